@@ -1,0 +1,118 @@
+# Architecture of the tandemrail MDLL
+
+A digital multiplying delay-locked loop on SKY130 (sky130A): 50-80 MHz reference, N = 8, 400-640 MHz
+bit clock, 1.8 V rail shared with noisy logic, -40 to 125 C. The reference edge replaces the ring's
+edge once every reference cycle (reference realignment, "Clock Multiplication Techniques Using Digital
+MDLLs", Section II and Section IV-D); a bang-bang detector of two sense-amplifier flip-flops and a
+digital integral path steer the ring through a 15-level current DAC, a second-order post filter and a
+replica-biased regulator that supplies the ring (VDDR).
+
+This page fixes the signal levels, port orders and polarities that every block file keeps. Figures
+quoted here are design targets, not results; results are in the datasheet, each naming its run.
+
+## Supplies and swings
+
+| Net | Level | Who uses it |
+|---|---|---|
+| VDD | 1.8 V +- 5 %, shared with logic, fed through 1 ohm in every bench | bias, idac, lpf, ldo, refbuf, div8, sel, saff, outbuf, kit cells |
+| VDDR | regulated ring supply, about 0.95 V (DAC level 2) to 1.35 V (level 12) at tt | dcell, mux, the VDDR stages of refbuf |
+| VSS | ground | all |
+
+Ring nodes swing from VSS to VDDR, not to VDD. Every block on VDD that takes a ring tap (div8, sel,
+outbuf, the detector's flip-flop) takes the tap as a differential pair (both ring halves, so the ring
+stays symmetrically loaded) and restores it to VDD swing in its own input stage (a DCVS level
+shifter or a sense stage); none relies on a VDD-powered inverter's threshold at VDDR swing.
+
+Digital inputs marked `*` in the blocks page (T0..T13, B0..B3, MODE, LDOEN, BIASEN, RSTB) are driven
+at 1.8 V by the logic through sky130_fd_sc_hd cells.
+
+## Port orders (blocks may add ports at the end; none is renamed or dropped)
+
+```
+bias    VDD VSS EN NBIAS
+idac    VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT
+lpf     VDD VSS IIN VCTRL
+ldo     VDD VSS NBIAS VCTRL EN VDDR
+refbuf  VDD VDDR VSS REF REFP REFN REFCK REFCKB
+mux     VDDR VSS FBP FBN REFP REFN SEL SELB OUTP OUTN
+dcell   VDDR VSS INP INN OUTP OUTN
+bank    X VSS B0 B1 B2 B3
+div8    VDD VSS CK RSTB DIV CKB
+sel     VDD VSS DIV CKTAP MODE SEL SELB CKTAPB
+saff    VDD VSS CK D DB Q QB
+outbuf  VDD VSS IN OUT INB
+xro     VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK OUTP OUTN DIV REFCKB
+bbpd    VDD VSS CK DP DN EARLY CKB
+mdll    VDD VSS REF OUT DIVOUT REFCK EARLY T0..T13 B0 B1 B2 B3 MODE LDOEN BIASEN RSTB
+```
+
+Added ports: `REFCKB` (refbuf, xro) is the complement of REFCK, which clocks the resampling
+flip-flop of the detector on the falling reference edge (port `CKB` of bbpd); `CKB` of div8,
+`CKTAPB` of sel and `INB` of outbuf are the complementary ring tap.
+
+## Polarities
+
+- dcell: INP drives the inverter to OUTN, INN the inverter to OUTP; a cross-coupled inverter pair
+  between OUTP and OUTN forces the halves into antiphase. Differentially the cell is non-inverting
+  (OUTP - OUTN follows INP - INN), each half inverts.
+- mux: same sense as dcell. SEL = 1: OUTN = not REFP, OUTP = not REFN. SEL = 0: OUTN = not FBP,
+  OUTP = not FBN.
+- Ring: mux -> d1 -> d2 -> d3 -> d4, wired OUTP -> INP and OUTN -> INN, and d4 crossed back into the
+  mux: d4.OUTN -> FBP, d4.OUTP -> FBN. Each half is then a five-inverter loop, and a rising REFP
+  edge injected at the mux returns as a rising FBP edge one ring period later.
+- Detector: the first flip-flop samples D = FBP, DB = FBN at the rising edge of REFCK. EARLY = 1
+  means FBP was already high: the ring's edge came before the reference edge, the ring is fast, and
+  the integral path lowers the DAC level.
+- Tuning: a higher DAC level gives more current, a higher VCTRL, a higher VDDR and a faster ring.
+  Band 0 is the fastest (no bank capacitance), band 15 the slowest.
+
+## Ring taps
+
+The ring has five inverting stages a half (mux and four dcells), so neighbouring stage outputs are
+T/10 apart plus the half-period inversion. FB (d4 output) feeds the mux and the detector. d1 feeds
+sel (CKTAP, CKTAPB), d2 feeds div8 (CK, CKB), d3 feeds xro's OUTP/OUTN, which go on to outbuf. Every
+ring node carries one bank, and each stage output carries the same tap load (a dummy where a tap is
+not used), so that the five stages stay equal.
+
+## Select timing
+
+With MODE = 1, sel makes one SEL pulse per DIV cycle. SEL rises in the low half-cycle of FBP before
+the edge to be replaced and falls in the high half-cycle after it, so that FBP and REFP agree at both
+switching moments and the mux output makes one clean edge, taken from REFP.
+
+## Targets at tt (design targets, to be met with margin at ss and ff later)
+
+| Quantity | Target |
+|---|---|
+| VCTRL over DAC levels 2..12 | about 0.95 V to 1.35 V, linear in the level |
+| VDDR | follows VCTRL within 30 mV at the ring's load, 400-640 MHz |
+| Band coverage, schematic with wire loads | slowest band at level 2 below 330 MHz, fastest band at level 12 above 1000 MHz |
+| Tuning per band, level 2 -> 12 | ratio about 1.3 to 1.5, far above the band step, for the 20 % overlap |
+| Tuning-path bandwidth (lpf and ldo together) | 2 to 5 MHz; delta-sigma noise at 20-40 MHz attenuated by 40 dB or more |
+| Detector | decision instant of the first flip-flop equal to REFP's differential crossing at the mux input within 5 ps at tt |
+| Power | under 12 mW at 640 MHz out with OUT into 0.3 pF |
+
+## Digital loop (reference rate, REFCK)
+
+- `acc`: 18-bit accumulator, preset by a parameter or register, stepped by -K when early and +K when
+  late; its top 14 bits are the modulator input.
+- `dsm2`: second-order error-feedback delta-sigma modulator; the 14-bit input is a level in units of
+  1/1024 (integer part 4 bits, fraction 10 bits), held between 2 * 1024 and 12 * 1024; the output is a
+  level 0..14.
+- `therm`: level to dac_t[13:0], thermometer (level L turns on T0..T(L-1)).
+
+## Conventions of every circuit file
+
+- One block a file in circuits/, one `.subckt`, ports as above; a header comment gives the topology
+  and the reason for each size, citing the gm/ID and delay tables in tables/ (made by
+  `make tables` from tandemrail/sizing.py).
+- Kit devices only: sky130_fd_pr__nfet_01v8, __nfet_01v8_lvt (W >= 0.42 um), __pfet_01v8,
+  __res_high_po, __cap_mim_m3_1. No ideal source, switch, delay or amplifier.
+- Junction areas on every transistor: for a device of total width W (um) in nf fingers,
+  ad = as = 0.29 * W, pd = ps = 2 * (W + nf * 0.29).
+- Estimated wire load on every inner net (and on each output port, counted in the block that drives
+  it): C_wire = 0.5 fF + 0.3 fF for each device terminal (gate, drain or source) on the net, as a plain
+  capacitor named `cw_<net>`. This is the schematic's estimate of routing; it is dropped once a block
+  is drawn and extracted. Leave band margin all the same: an extracted ring runs at 0.45 to 0.8 of its
+  bare schematic frequency.
+- Decks set no .temp, .lib or models of their own: signoff's $SIGNOFF_HEADER supplies them.
