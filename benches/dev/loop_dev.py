@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""NOT A SIGN-OFF BENCH. Development deck of the closed loop.
+
+Runs the loop bench's calibration and closed loop (tandemrail/loopbench.py) with any chosen leaf
+blocks replaced by the behavioural stand-ins of benches/dev/behavioural.spice, so that the loop can
+be closed on behavioural blocks first and each block swapped for its transistors one at a time.
+Models come from tandemrail.spice.write_header at the chosen corner; the sign-off bench
+(benches/loop.py) takes its models and blocks from signoff instead.
+
+    python3 benches/dev/loop_dev.py --behavioural all --out /path/to/run
+    python3 benches/dev/loop_dev.py --behavioural bias,idac,lpf,ldo --out /path/to/run
+"""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+
+from tandemrail import loopbench, spice  # noqa: E402
+
+BEHAVIOURAL = Path(__file__).resolve().parent / "behavioural.spice"
+
+
+def behavioural_blocks() -> dict[str, str]:
+    text = BEHAVIOURAL.read_text()
+    out = {}
+    for m in re.finditer(r"^\.subckt\s+(\w+)\s.*?^\.ends[^\n]*", text, re.M | re.S):
+        out[m.group(1)] = m.group(0)
+    preamble = text.split(".subckt", 1)[0]
+    preamble = "\n".join(ln for ln in preamble.splitlines()
+                         if ln.startswith((".param", ".func", ".model")))
+    models = "\n".join(re.findall(r"^\.model bh_\w+ [^\n]*", text, re.M))
+    out["__preamble__"] = preamble + "\n" + models
+    return out
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--behavioural", default="all",
+                    help="comma-separated leaf blocks to replace, 'all' or 'none'")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--fref", type=float, default=80.0)
+    ap.add_argument("--cycles", type=int, default=240)
+    ap.add_argument("--k", type=int, default=48)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--calibrate-only", action="store_true")
+    ap.add_argument("--save", default="", help="comma-separated extra vectors of the closed loop")
+    ap.add_argument("--closed-only", action="store_true", help="reuse calibration.json")
+    ap.add_argument("--parents", default=None, help="folder of xro/bbpd/mdll (default circuits/)")
+    a = ap.parse_args()
+
+    run = Path(a.out)
+    run.mkdir(parents=True, exist_ok=True)
+    beh = behavioural_blocks()
+    swap = set(spice.LEAVES) if a.behavioural == "all" else (
+        set() if a.behavioural == "none" else set(a.behavioural.split(",")))
+    parts = [beh["__preamble__"]]
+    for leaf in spice.LEAVES:
+        if leaf in swap:
+            parts.append(beh[leaf])
+        else:
+            parts.append((spice.CIRCUITS / f"{leaf}.spice").read_text())
+    netlist = run / "cells.spice"
+    netlist.write_text("* leaf blocks; behavioural: " + ",".join(sorted(swap)) + "\n"
+                       + "\n".join(parts) + "\n")
+    header = spice.write_header(run / "header.spice", a.corner)
+    vdd = spice.CORNERS[a.corner]["vdd"]
+    s = loopbench.Setup(header=header, netlist=netlist, run_dir=run, corner=a.corner, vdd=vdd,
+                        fref_mhz=a.fref, k_step=a.k, n_cycles=a.cycles,
+                        parents_dir=Path(a.parents) if a.parents else None,
+                        extra_saves=[x for x in a.save.split(",") if x])
+    loopbench._prepare(s)
+    if a.closed_only:
+        import json
+        cal = json.loads((run / "calibration.json").read_text())
+    else:
+        cal = loopbench.calibrate(s)
+    if a.calibrate_only:
+        return 0
+    res = loopbench.closed_loop(s, cal)
+    fig = loopbench.figures(s, res)
+    print(f"dev: locked {fig['locked']}, spur {fig['spur_dbc']:.2f} dBc, "
+          f"power {fig['power_mw']:.3f} mW, {fig['sub']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+"""Plots for the datasheet: the lock transient of one bench-loop run.
+
+    python3 -m tandemrail.plots RUN_DIR OUT_DIR
+
+reads RUN_DIR/trace.json (written by tandemrail/loopbench.py) and writes
+OUT_DIR/lock_transient_<corner>_<fref>MHz.png: the ring-to-reference edge error at the multiplexer
+inputs and the integral code, per reference cycle. The figure is from the transistor schematic.
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+
+def lock_transient(run_dir: Path, out_dir: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    trace_file = Path(run_dir) / "trace.json"
+    if not trace_file.is_file():
+        raise FileNotFoundError(f"no {trace_file}: run bench loop first")
+    tr = json.loads(trace_file.read_text())
+    err = tr["edge_error_ps"]
+    codes = tr["codes"]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=100)
+    a1.plot(range(len(err)), err, ".-", ms=2, lw=0.6)
+    a1.axhline(10, color="r", lw=0.5, ls="--")
+    a1.axhline(-10, color="r", lw=0.5, ls="--")
+    a1.set_ylabel("FB - REF edge (ps)")
+    a1.set_ylim(max(min(err), -200), min(max(err), 200))
+    a1.set_title(f"Closed loop on transistors (schematic), {tr['corner']}, "
+                 f"fref {tr['fref_mhz']:g} MHz, N = 8")
+    a2.plot(range(len(codes)), [c / 16384 for c in codes], lw=0.8)
+    a2.set_ylabel("integral code (DAC levels)")
+    a2.set_xlabel("reference cycle")
+    fig.tight_layout()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = out_dir / f"lock_transient_{tr['corner']}_{tr['fref_mhz']:g}MHz.png"
+    fig.savefig(out)
+    plt.close(fig)
+    return out
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        print(__doc__)
+        sys.exit(2)
+    print(lock_transient(Path(sys.argv[1]), Path(sys.argv[2])))
