@@ -303,8 +303,8 @@ def calibrate(s: Setup) -> dict:
         wins = []
         for L in lv:
             sched.append((0.0 if not sched else t, L))
-            wins.append((L, t + 350e-9, t + 350e-9 + 60e-9))
-            t += 410e-9
+            wins.append((L, t + 500e-9, t + 500e-9 + 60e-9))
+            t += 560e-9
         nodes = tuning_nodes(s)
         tvec, vec = _open_loop(s, f"calib_levels_b{band}", [(0.0, band)], sched, t, nodes)
         fl = []
