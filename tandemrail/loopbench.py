@@ -257,7 +257,7 @@ def _open_loop(s: Setup, tag: str, bands: list[tuple[float, int]],
     tmax = 1.0 / s.fout / STEPS_PER_RING_CYCLE
     saves = ["v(xmdll.fbp)", "v(xmdll.fbn)"] + [f"v({n})" for n in save_nodes]
     raw = s.run_dir / f"{tag}.raw"
-    control = [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
                f"write {raw} " + " ".join(saves)]
     deck = s.run_dir / f"{tag}.sp"
     deck.write_text(_deck(s, f"loop bench: {tag}, open loop, {s.corner}", body, control))
@@ -274,116 +274,152 @@ def tuning_nodes(s: Setup) -> list[str]:
     return nodes
 
 
-def calibrate(s: Setup) -> dict:
-    target = s.fout
-    settle0, win_settle, win_meas = 400e-9, 25e-9, 40e-9
-    order = list(range(15, -1, -1))
-    t = settle0
-    bands = []
-    wins = []
-    for b in order:
-        bands.append((0.0 if not bands else t, b))
-        wins.append((b, t + win_settle, t + win_settle + win_meas))
-        t += win_settle + win_meas
-    tvec, vec = _open_loop(s, "calib_bands", bands, [(0.0, 7)], t, [])
-    fband = {}
-    for b, t0, t1 in wins:
-        fband[b] = _ring_freq(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"], t0, t1)
-    s.say("band scan at level 7: " + ", ".join(f"b{b} {f / 1e6:.0f} MHz" for b, f in
-                                                  sorted(fband.items())))
-    good = {b: f for b, f in fband.items() if math.isfinite(f)}
-    if not good:
-        raise DesignMiss("the ring did not oscillate in any band at DAC level 7")
-    band = min(good, key=lambda b: abs(math.log(good[b] / target)))
+CAL_BANDS = [15, 10, 5, 0]      # scanned at level 7; the period is near linear in the band code
+CAL_LEVELS = (7, 11)            # the tuning slope, taken in the fastest band
 
-    for attempt in range(3):
-        lv = [3, 7, 11]
-        t = 300e-9
-        sched = []
-        wins = []
-        for L in lv:
-            sched.append((0.0 if not sched else t, L))
-            wins.append((L, t + 500e-9, t + 500e-9 + 60e-9))
-            t += 560e-9
-        nodes = tuning_nodes(s)
-        tvec, vec = _open_loop(s, f"calib_levels_b{band}", [(0.0, band)], sched, t, nodes)
-        fl = []
-        volts = []
-        for L, t0, t1 in wins:
-            fl.append(_ring_freq(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"], t0, t1))
-            sel = (tvec >= t0) & (tvec <= t1)
-            volts.append({n: float(np.mean(vec[f"v({n})"][sel])) for n in nodes})
-        s.say(f"band {band}: " + ", ".join(f"level {L} {f / 1e6:.1f} MHz" for L, f in zip(lv, fl)))
-        fl = np.array(fl)
-        if not np.all(np.isfinite(fl)) or not np.all(np.diff(fl) > 0):
-            raise DesignMiss(f"band {band} does not tune monotonically: {fl / 1e6} MHz")
-        coef = np.polyfit(lv, fl, 2)
-        roots = np.roots(coef - np.array([0, 0, target]))
-        roots = [r.real for r in roots if abs(r.imag) < 1e-9 and 0 <= r.real <= 14]
-        level = min(roots, key=lambda r: abs(r - 7)) if roots else (
-            -1.0 if target < fl[0] else 15.0)
-        if 2.0 <= level <= 12.0:
-            break
-        # outside the DAC's held range: move one band (lower band number is faster)
-        nb = band + 1 if level < 2 else band - 1
-        if not 0 <= nb <= 15:
-            raise DesignMiss(f"8 x fref = {target / 1e6:.1f} MHz lies outside every band")
-        s.say(f"level {level:.2f} is outside 2..12 in band {band}; trying band {nb}")
-        band = nb
-    else:
-        raise DesignMiss("no band holds 8 x fref between DAC levels 2 and 12")
-    # interpolate the tuning path's voltages at the preset level
-    xs = np.array(lv, dtype=float)
-    preset_v = {n: float(np.interp(level, xs, [v[n] for v in volts])) for n in volts[0]}
-    cal = {"band": band, "level": float(level), "f_band_level7": {str(k): v for k, v in fband.items()},
-           "f_levels": dict(zip(map(str, lv), fl.tolist())), "preset_v": preset_v}
-    (s.run_dir / "calibration.json").write_text(json.dumps(cal, indent=1))
-    s.say(f"calibrated: band {band}, DAC level {level:.3f}")
-    return cal
+
+def calibrate(s: Setup) -> dict:
+    """Band and DAC preset for 8 x fref at this corner.
+
+    One open-loop deck holds level 7 while the band steps 15, 10, 5, 0, then steps band 0 to level
+    11. The ring's period is close to linear in the band code (each band adds the same capacitance),
+    so a line through the four periods gives every band's frequency at level 7, and the relative
+    slope df/f per level (nearly the same in every band: it is set by VDDR) gives the level. The
+    band nearest the target at level 7 is taken. A dithered run (`refine`) then corrects the level
+    and gives the closed loop's preset voltages."""
+    target = s.fout
+    settle0, win_settle, win_meas = 400e-9, 25e-9, 50e-9
+    t = settle0
+    bands, wins = [], []
+    for b in CAL_BANDS:
+        bands.append((0.0 if not bands else t, b))
+        wins.append((b, CAL_LEVELS[0], t + win_settle, t + win_settle + win_meas))
+        t += win_settle + win_meas
+    levels = [(0.0, CAL_LEVELS[0]), (t, CAL_LEVELS[1])]
+    wins.append((CAL_BANDS[-1], CAL_LEVELS[1], t + 500e-9, t + 500e-9 + win_meas))
+    t += 500e-9 + win_meas
+    nodes = tuning_nodes(s)
+    tvec, vec = _open_loop(s, "calib_static", bands, levels, t, nodes)
+    f, volts = {}, {}
+    for b, lvl, t0, t1 in wins:
+        f[(b, lvl)] = _ring_freq(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"], t0, t1)
+        sel = (tvec >= t0) & (tvec <= t1)
+        volts[(b, lvl)] = {n: float(np.mean(vec[f"v({n})"][sel])) for n in nodes}
+    s.say("open loop: " + ", ".join(f"band {b} level {lvl} {x / 1e6:.1f} MHz"
+                                   for (b, lvl), x in f.items()))
+    fb = np.array([f[(b, CAL_LEVELS[0])] for b in CAL_BANDS])
+    if not np.all(np.isfinite(fb)) or not np.isfinite(f[(CAL_BANDS[-1], CAL_LEVELS[1])]):
+        raise DesignMiss("the ring did not oscillate in every scanned band at DAC level 7")
+    if not np.all(np.diff(fb) > 0):
+        raise DesignMiss(f"the bands are not monotonic: {fb / 1e6} MHz")
+    period = np.polyfit(CAL_BANDS, 1.0 / fb, 1)
+    f_band = {b: 1.0 / np.polyval(period, b) for b in range(16)}
+    rel = (f[(CAL_BANDS[-1], CAL_LEVELS[1])] / f[(CAL_BANDS[-1], CAL_LEVELS[0])] - 1.0) / (
+        CAL_LEVELS[1] - CAL_LEVELS[0])
+    if rel <= 0:
+        raise DesignMiss("the ring does not speed up with the DAC level")
+    band = min(range(16), key=lambda b: abs(math.log(f_band[b] / target)))
+    level = CAL_LEVELS[0] + (target / f_band[band] - 1.0) / rel
+    if not 2.0 <= level <= 12.0:
+        raise DesignMiss(f"8 x fref = {target / 1e6:.1f} MHz needs DAC level {level:.2f} in the "
+                         f"nearest band {band}, outside the held range 2..12")
+    cal = {"band": band, "level": float(level), "rel_slope_per_level": rel,
+           "f_scan": {f"{b}/{lvl}": x for (b, lvl), x in f.items()},
+           "f_band_level7": {str(b): x for b, x in f_band.items()}}
+    s.say(f"static calibration: band {band} (predicted {f_band[band] / 1e6:.1f} MHz at level 7), "
+          f"{100 * rel:.2f} % a level, DAC level {level:.3f}")
+    # first preset of the tuning path: linear in the level through the two measured levels
+    v7, v11 = volts[(CAL_BANDS[-1], CAL_LEVELS[0])], volts[(CAL_BANDS[-1], CAL_LEVELS[1])]
+    w = (level - CAL_LEVELS[0]) / (CAL_LEVELS[1] - CAL_LEVELS[0])
+    cal["preset_v"] = {n: v7[n] + w * (v11[n] - v7[n]) for n in nodes}
+    return refine(s, cal, nodes)
 
 
 # ---------------------------------------------------------------------------------------------
 # Closed loop
 
-def closed_loop(s: Setup, cal: dict) -> dict:
+def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: int,
+               save_nodes: list[str], title: str):
+    """The whole mdll with the digital filter in d_cosim; MODE = 1 closes the loop, MODE = 0 with
+    k_step = 0 holds the modulator at the preset code with the ring free-running."""
     from tandemrail import cosim
 
     vdd = s.vdd
     preset = int(round(cal["level"] * LEVEL_LSB))
     t_ref0 = 2e-9
     t_release = t_ref0 + 1.5 * s.tref      # divider released mid-way between reference edges
-    t_stop = t_ref0 + s.n_cycles * s.tref
+    t_stop = t_ref0 + n_cycles * s.tref
     body = _bench_supplies(vdd) + _ref_source(vdd, s.fref_mhz * 1e6, t_ref0) + _loads()
-    body += _static("mode", "MODE", vdd)
+    body += _static("mode", "MODE", vdd if mode else 0.0)
     edge = 100e-12
     rel = f"pwl(0 0 {t_release:.6g} 0 {t_release + edge:.6g} {vdd})"
     body += _static("rstb", "RSTB", rel) + _static("rstn", "RSTN", rel)
     body += _static("ldoen", "LDOEN", vdd) + _static("biasen", "BIASEN", vdd)
     for k in range(4):
         body += _static(f"b{k}", f"B{k}", vdd if (cal["band"] >> k) & 1 else 0.0)
-    cos = cosim.build(s.run_dir, preset=preset, k=s.k_step, clk="REFCK", early="EARLY",
+    cos = cosim.build(s.run_dir, preset=preset, k=k_step, clk="REFCK", early="EARLY",
                       rst_n="RSTN", vdd="VDDL", vss="0", outs=[f"T{i}" for i in range(14)],
-                      vdd_level=vdd, include_cells=False)
+                      vdd_level=vdd, include_cells=False, prefix=f"dlf_{tag}")
     body += cos.lines
     body.append(_mdll_instance())
     ics = [f"v({n})={v:.5f}" for n, v in cal["preset_v"].items()]
-    body.append(".ic " + " ".join(ics))
+    if ics:
+        body.append(".ic " + " ".join(ics))
     body += _ring_kick()
     tmax = 1.0 / s.fout / STEPS_PER_RING_CYCLE
     saves = ["v(xmdll.fbp)", "v(xmdll.fbn)", "v(xmdll.xro.refp)", "v(xmdll.xro.refn)",
              "v(refck)", "v(early)", "v(out)", "i(vsup)", "v(xmdll.vddr)", "v(xmdll.vctrl)"]
+    saves += [f"v({n})" for n in save_nodes]
     saves += [x for x in s.extra_saves if x not in saves]
-    raw = s.run_dir / "closed_loop.raw"
-    control = [f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", f"write {raw} " + " ".join(saves)]
-    deck = s.run_dir / "closed_loop.sp"
-    deck.write_text(_deck(s, f"loop bench: closed loop, {s.corner}, fref {s.fref_mhz} MHz",
-                          body, control))
-    s.say(f"running the closed loop: {s.n_cycles} reference cycles, band {cal['band']}, "
-          f"preset {preset} (level {cal['level']:.3f}), step {s.k_step}")
+    saves = list(dict.fromkeys(saves))
+    raw = s.run_dir / f"{tag}.raw"
+    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+               f"write {raw} " + " ".join(saves)]
+    deck = s.run_dir / f"{tag}.sp"
+    deck.write_text(_deck(s, title, body, control))
+    s.say(f"running {tag}: {n_cycles} reference cycles, MODE {mode}, band {cal['band']}, "
+          f"preset {preset} (level {cal['level']:.3f}), step {k_step}")
     spice.run(deck, s.run_dir, timeout_s=2400)
     tvec, vec = rawfile.read(raw)
     codes, earlies = cos.read_trace(s.run_dir)
-    return {"t": tvec, "v": vec, "codes": codes, "early": earlies, "t_release": t_release}
+    return {"t": tvec, "v": vec, "codes": codes, "early": earlies, "t_release": t_release,
+            "t_stop": t_stop}
+
+
+def refine(s: Setup, cal: dict, nodes: list[str], n_cycles: int = 48, rounds: int = 2) -> dict:
+    """Calibration's last step: the ring free-running (MODE = 0) with the modulator dithering at
+    the preset code (step 0), so that the DAC's switching and the regulator see what they see in
+    the loop. The level is corrected by the measured frequency error over the tuning slope, and the
+    tuning path's voltages at the end of the run become the next run's preset; two rounds."""
+    out = dict(cal)
+    out["rounds"] = []
+    for r in range(rounds):
+        res = _loop_deck(s, out, f"calib_dither{r}", mode=0, k_step=0, n_cycles=n_cycles,
+                         save_nodes=nodes,
+                         title=f"loop bench: calib_dither{r}, open loop, {s.corner}")
+        t, v = res["t"], res["v"]
+        t1 = res["t_stop"]
+        t0 = t1 - 16 * s.tref
+        f = _ring_freq(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], t0, t1)
+        if not math.isfinite(f):
+            raise LoopBenchError("the ring did not run in the dithered calibration run")
+        level = out["level"] + (s.fout / f - 1.0) / out["rel_slope_per_level"]
+        sel = (t >= t0) & (t <= t1)
+        out["rounds"].append({"level": out["level"], "f": f})
+        s.say(f"dithered at level {out['level']:.3f}: {f / 1e6:.2f} MHz; level {level:.3f} next")
+        if not 2.0 <= level <= 12.0:
+            raise DesignMiss(f"8 x fref needs DAC level {level:.2f} in band {out['band']}, "
+                             "outside the held range 2..12")
+        out["level"] = float(level)
+        out["preset_v"] = {n: float(np.mean(v[f"v({n})"][sel])) for n in nodes}
+    (s.run_dir / "calibration.json").write_text(json.dumps(out, indent=1))
+    return out
+
+
+def closed_loop(s: Setup, cal: dict) -> dict:
+    return _loop_deck(s, cal, "closed_loop", mode=1, k_step=s.k_step, n_cycles=s.n_cycles,
+                      save_nodes=[], title=f"loop bench: closed loop, {s.corner}, "
+                                           f"fref {s.fref_mhz} MHz")
 
 
 def figures(s: Setup, res: dict) -> dict:

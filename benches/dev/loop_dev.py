@@ -45,6 +45,8 @@ def main() -> int:
     ap.add_argument("--k", type=int, default=48)
     ap.add_argument("--out", required=True)
     ap.add_argument("--calibrate-only", action="store_true")
+    ap.add_argument("--override", action="append", default=[],
+                    help="BLOCK=FILE: take that leaf from another file (a trial variant)")
     ap.add_argument("--save", default="", help="comma-separated extra vectors of the closed loop")
     ap.add_argument("--closed-only", action="store_true", help="reuse calibration.json")
     ap.add_argument("--parents", default=None, help="folder of xro/bbpd/mdll (default circuits/)")
@@ -56,8 +58,11 @@ def main() -> int:
     swap = set(spice.LEAVES) if a.behavioural == "all" else (
         set() if a.behavioural == "none" else set(a.behavioural.split(",")))
     parts = [beh["__preamble__"]]
+    over = dict(x.split("=", 1) for x in a.override)
     for leaf in spice.LEAVES:
-        if leaf in swap:
+        if leaf in over:
+            parts.append(Path(over[leaf]).read_text())
+        elif leaf in swap:
             parts.append(beh[leaf])
         else:
             parts.append((spice.CIRCUITS / f"{leaf}.spice").read_text())
