@@ -27,8 +27,21 @@
 *   MSN W=2) left SU at 0.57 V at ff, MS1 on, and the bias moving 120 mV/V with VDD.
 * Supply current about 22 uA (two 10 uA branches and the start-up bleed), tt.
 * Sizes come from block-development runs (benches/blocks/tune.py and scratch sweeps of single
-* devices, tt 27 C unless stated); tables/ did not exist when they were chosen, so no table row is
-* cited yet. Junction areas on every transistor: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy
+* devices, tt 27 C unless stated).
+* Table rows (tables/gmid_*.csv from tandemrail/sizing.py: W = 2 um, nf = 1, |VDS| = 0.9 V, VSB = 0;
+* id/W interpolated in log between the 25 mV rows; tt, with ss / ff in brackets):
+*   MN1 (10 uA in 8 um, 1.25 uA/um), gmid_nfet_01v8.csv L = 2: VGS 0.700 V (row 0.7: 1.250 uA/um),
+*     gm/ID 12.8 /V (ss 10.6, ff 14.9), vth 0.558 V, gm/gds 194: moderate inversion, not the weak
+*     inversion that I = n Ut ln(4) / RB assumes (the table's largest gm/ID at L = 2 is 27.1); MN2
+*     (10 uA in 32 um, 0.31 uA/um): gm/ID 18.8 (ss 15.2, ff 22.0). RB was set by the L sweep above,
+*     not by that formula.
+*   MP1/MP2 (10 uA in 16 um, 0.625 uA/um), gmid_pfet_01v8.csv L = 2: |VGS| 1.175 V (ss 1.056,
+*     ff 1.249), gm/ID 9.6, vth 1.009 V, gm/gds 716: long and high-ro as intended; the 1.13 V above
+*     was simulated at the circuit's own VDS.
+*   MN1C/MN2C (10 uA in 32 um, 0.31 uA/um), gmid_nfet_01v8_lvt.csv L = 1: VGS 0.485 V, gm/ID 20.7,
+*     so MN1 is left about 0.700 - 0.485 = 0.21 V of VDS (VSB = 0 in the table; body effect lowers
+*     it), which agrees with the 0.2 V copy named above.
+* Junction areas on every transistor: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy
 * (nf = 1; parallel copies by m, with mult = m so that mismatch scales with the copies). Wire load
 * (architecture rule): cw_<net> = 0.5 fF + 0.3 fF per device terminal (gate, drain, source of each
 * transistor copy, each resistor or capacitor terminal) on every inner net and on the driven output.

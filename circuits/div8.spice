@@ -23,9 +23,15 @@
 *   W = 2 um keeps the tap pin near 5 fF (see the tap-load line of benches/blocks/divsel.py --taps).
 * Kit devices only; junction areas ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device;
 * wire load cw_<net> = 0.5 fF + 0.3 fF per device terminal on every inner net and output port
-* (docs/architecture.md). tables/ did not exist when the sizes were chosen: they come from
-* block-development runs (benches/blocks/divsel.py and scratch sweeps in the divsel run folder),
-* not from table rows yet.
+* (docs/architecture.md). Sizes come from block-development runs (benches/blocks/divsel.py and
+* scratch sweeps in the divsel run folder). Table rows (tables/, tandemrail/sizing.py):
+*   Inverters (NMOS:PMOS 1:2): delay_inv.csv nfet_01v8 L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at
+*   1.8 V (tphl 81.1, tplh 85.2 ps, vm 0.872 V); delay_inv_ss.csv 107.0 ps at 1.71 V;
+*   delay_inv_ff.csv 67.3 ps at 1.89 V. wp_wn = 3 gives 83.9 ps (tt, 1.8 V): 2 is as fast and smaller.
+*   Level shifter (W = 2 um table, |VDS| = 0.9 V): gmid_nfet_01v8_lvt.csv L = 0.15, VGS = 1.0 V:
+*   130.5 uA/um (x 2 um = 261 uA) against gmid_pfet_01v8.csv L = 0.15, |VGS| = 1.8 V: 144.7 uA/um
+*   (x 0.42 um = 60.8 uA): 4.3:1 at tt (the "about 5:1" above); ss 193.8 / 58.2 uA (3.3:1),
+*   ff 356.9 / 61.2 uA (5.8:1).
 * Measured (block-development, benches/blocks/divsel.py, real ring from circuits/ on an ideal
 *   VDDR, bands 0000/0100/1000 at VDDR 1.0/1.2/1.35 V): 8 FBP rising edges in every DIV cycle at
 *   tt, ss and ff, 351-753 MHz, VDDR 1.0-1.35 V; DIV duty 50.2-50.6 %; 0.05-0.09 mA from VDD. Tap pin load 3.05 fF

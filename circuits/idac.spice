@@ -25,8 +25,16 @@
 * The base current flows through one always-on switch MSB (gate at VSS) so that its drop matches.
 * Supply current constant with level: about 90 uA (75 uA base, 5.3 uA of cells steered, 10 uA reference).
 * Sizes come from block-development runs (benches/blocks/tune.py and scratch sweeps of single
-* devices, tt 27 C unless stated); tables/ did not exist when they were chosen, so no table row is
-* cited yet. Junction areas on every transistor: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy
+* devices, tt 27 C unless stated).
+* Table rows (tables/gmid_*.csv from tandemrail/sizing.py: W = 2 um, nf = 1, |VDS| = 0.9 V, VSB = 0;
+* id/W interpolated in log between the 25 mV rows; tt, with ss / ff in brackets):
+*   MNI: as bias's MN1 (1.25 uA/um), gmid_nfet_01v8.csv L = 2: gm/ID 12.8, VGS 0.700 V.
+*   PMOS segments (1.25 uA in W=8, 0.156 uA/um) are L = 4, which the tables do not hold (L = 0.15
+*     .. 2). At L = 2, gmid_pfet_01v8.csv gives |VGS| 1.06 V (ss 0.915, ff 1.153) and gm/ID 14.5
+*     (ss 11.8, ff 17.8) against a largest 30.7: moderate inversion, not the weak inversion stated
+*     above; at L = 4 the same id/W sits nearer weak inversion, but no table row shows it.
+*   The 1.3 um unit segment was set for the narrow-width effect, which the W = 2 um tables do not cover.
+* Junction areas on every transistor: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy
 * (nf = 1; parallel copies by m, with mult = m so that mismatch scales with the copies). Wire load
 * (architecture rule): cw_<net> = 0.5 fF + 0.3 fF per device terminal (gate, drain, source of each
 * transistor copy, each resistor or capacitor terminal) on every inner net and on the driven output.

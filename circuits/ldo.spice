@@ -50,8 +50,26 @@
 * Supply current besides the load: about 185 uA at tt (A1 and its bias 40 uA, trim pair 140 uA,
 * replica load 2 uA, A2 and soft start under 2 uA); the main pass current is 20 x the replica branch.
 * Sizes come from block-development runs (benches/blocks/tune.py and scratch sweeps of single
-* devices, tt 27 C unless stated); tables/ did not exist when they were chosen, so no table row is
-* cited yet. Junction areas on every transistor: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy
+* devices, tt 27 C unless stated).
+* Table rows (tables/gmid_*.csv from tandemrail/sizing.py: W = 2 um, nf = 1, |VDS| = 0.9 V, VSB = 0;
+* id/W interpolated in log between the 25 mV rows; tt, with ss / ff in brackets):
+*   A1 pair M1/M2 (5 uA in 8 um, 0.625 uA/um), gmid_nfet_01v8_lvt.csv L = 0.5: gm/ID 20.7 (ss 16.7,
+*     ff 24.1), VGS 0.521 V = vth: moderate inversion near its weak edge (largest gm/ID 27.9).
+*   NBIAS copies MT1, MT3, MBN1, MBN2 (nfet_01v8 W=4 L=2, 1.25 uA/um as bias's MN1): gm/ID 12.8, VGS
+*     0.700 V. MT2 (W=0.42 L=1 on the same gate): gmid_nfet_01v8.csv L = 1, VGS 0.7 V: 1.925 uA/um,
+*     x 0.42 um = 0.81 uA, which agrees with the 0.8 uA above (table width 2 um, MT2 narrower).
+*   MP1/MP2 (10 uA in 4 um, 2.5 uA/um), gmid_pfet_01v8.csv L = 0.5: |VGS| 1.126 V (ss 0.994, ff 1.206),
+*     gm/ID 9.4, vth 0.956 V, gm/gds 107.
+*   Pass MPM (300 um, L = 0.15) at 2 mA (6.67 uA/um), gmid_pfet_01v8.csv L = 0.15: |VGS| 0.845 V
+*     (ss 0.735, ff 0.890), gm/ID 8.7; at L = 0.3 the same id/W needs 1.139 V (ss 1.022, ff 1.206):
+*     L = 0.15 follows for headroom. The table's |VDS| of 0.9 V is above the pass device's own
+*     (VDD - VDDR), so these |VGS| are low estimates; gm/gds at L = 0.15 is only 8.
+*   Trim pair M9/M10 (70 uA each at balance in 16 um, 4.4 uA/um), gmid_nfet_01v8_lvt.csv L = 0.5:
+*     gm/ID 13.5 (ss 11.3, ff 15.8), VGS 0.634 V, 0.11 V above vth 0.521 V: moderate inversion, not
+*     the weak inversion stated above.
+*   A2 pair M5/M6 (about 0.4 uA each in 8 um, 0.05 uA/um), gmid_nfet_01v8_lvt.csv L = 1: gm/ID 24.5
+*     (ss 19.3, ff 29.1), VGS 0.405 V, below vth 0.489 V: weak inversion.
+* Junction areas on every transistor: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy
 * (nf = 1; parallel copies by m, with mult = m so that mismatch scales with the copies). Wire load
 * (architecture rule): cw_<net> = 0.5 fF + 0.3 fF per device terminal (gate, drain, source of each
 * transistor copy, each resistor or capacitor terminal) on every inner net and on the driven output.

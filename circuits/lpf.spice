@@ -14,8 +14,9 @@
 * Resistor and MIM values move together at the corners (high at ss, low at ff), so the poles move
 *   with 1/RC: see the measured figures in the report of benches/blocks/tune.py runs.
 * Sizes come from block-development runs (benches/blocks/tune.py and scratch sweeps of single
-* devices, tt 27 C unless stated); tables/ did not exist when they were chosen, so no table row is
-* cited yet. Junction areas on every transistor: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy
+* devices, tt 27 C unless stated). The block has no transistor, so no gmid or delay table row
+* applies; R1 follows from the idac's 0.38 uA a level. Junction areas on every transistor:
+* ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy
 * (nf = 1; parallel copies by m, with mult = m so that mismatch scales with the copies). Wire load
 * (architecture rule): cw_<net> = 0.5 fF + 0.3 fF per device terminal (gate, drain, source of each
 * transistor copy, each resistor or capacitor terminal) on every inner net and on the driven output.

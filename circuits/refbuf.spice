@@ -35,8 +35,14 @@
 *   faster than a ring stage's; REFP's rising half matches a dcell's pull-up. The ring's FB edge also
 *   carries a bank (band-dependent); REFP carries no bank: the slopes match a ring stage's only
 *   approximately.
-* Sizes: block-development sweeps with benches/blocks/detector.py (tt 27 C); tables/ did not exist
-*   when they were chosen, so no table row is cited yet. VDD-side devices use one finger each: some
+* Sizes: block-development sweeps with benches/blocks/detector.py (tt 27 C). Table rows (tables/):
+*   the VDD inverters (MP0/MN0 4/2, T/C drivers 4.5/2.25, MPK/MNK 6/3, B chain 0.84/0.42 and 2/1)
+*   all have p:n = 2: delay_inv.csv nfet_01v8 L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at 1.8 V (tphl
+*   81.1, tplh 85.2 ps), delay_inv_ss.csv 107.0 ps at 1.71 V, delay_inv_ff.csv 67.3 ps at 1.89 V.
+*   The dcell copy on VDDR (lvt NMOS at L = 0.18, p:n = 14/6 = 2.33) has no exact row; the nfet_01v8_lvt
+*   L = 0.15 rows wp_wn = 2 / 3 give 176.2 / 172.3 ps at 1.2 V and 361.7 / 348.9 ps at 1.0 V (tt),
+*   187.9 / 188.5 ps (ss) and 163.5 / 156.1 ps (ff) at 1.2 V. The T/C trim (X's load against REFP)
+*   was set by simulation; no table row sets it. VDD-side devices use one finger each: some
 *   W/nf combinations of the kit's fets give far less current than nf times one finger (pfet W=6 nf=3
 *   gave 13 %, W=4 nf=4 29 %, tt, ngspice 45); the dcell copy uses dcell's parallel 1 um fingers
 *   (m = N).

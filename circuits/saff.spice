@@ -20,12 +20,18 @@
 *   1.35 V (tt) its offset moved by 24 ps against 39 ps for this lvt pair, with an aperture of 100
 *   to 110 ps. It is the open alternative for VDDR tracking; this file keeps the lvt NMOS pair.
 * Sizes (block-development sweeps with benches/blocks/detector.py and a unit bench in the detector
-*   run folder, tt 27 C; tables/ did not exist when they were chosen, so no table row is cited yet):
+*   run folder, tt 27 C). Table rows (tables/gmid_*.csv, W = 2 um, VDS = 0.9 V, VSB = 0):
+*   gmid_nfet_01v8_lvt.csv L = 0.3: vth 0.554 V (ss 0.497, ff 0.586); at VGS = 0.5 / 0.6 / 0.7 V
+*     0.365 / 2.81 / 11.8 uA/um, gm/ID 22.6 / 17.8 / 11.3 (tt). The input crossing of 0.48-0.68 V thus
+*     runs from about 0.07 V below to 0.13 V above the tabulated vth, not 0.1 to 0.25 V above it as
+*     stated above: at the lowest VDDR the pair senses in weak inversion.
+*   Tail: gmid_nfet_01v8.csv L = 0.15, VGS = 1.8 V: 440 uA/um (x 3 um = 1.3 mA) against the pair's
+*     11.8 uA/um x 2 um at VGS = 0.7 V: the pair, not the tail, sets the evaluation current.
 *   Input pair lvt W=2.0 L=0.3: 0.6 um^2 a device for matching (the specification's 5 ps offset
 *     over mismatch; at an edge rate of about 10 mV/ps, an estimate not yet measured, that allows 15 mV at
 *     3 sigma), about 5 fF of gate load on each ring node, the size of the other ring taps. L = 0.15
 *     was 5 ps faster but halves the area; not taken.
-*   Tail nfet W=3.0 L=0.15 (2 fingers): strong enough that the input pair, not the tail, sets the
+*   Tail nfet W=3.0 L=0.15 (one finger: nf > 1 picks a wrong model bin, docs/failures/03-fingers-nf-model-bin.md): strong enough that the input pair, not the tail, sets the
 *     evaluation current; the tail's finger width was checked against the kit's models (some W/nf
 *     combinations of the kit's fets give far less current than nf times one finger: check any new
 *     finger count).
