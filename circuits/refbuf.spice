@@ -6,7 +6,7 @@
 *   MP0/MN0: one input inverter on VDD, REF -> X (not REF), the only load on REF (about 7 fF).
 *   From X, three branches of equal depth:
 *   - REFP/REFN: an inverter (MPT/MNT, X -> T = REF's phase) and an always-on transmission gate
-*     (MNG/MPG, X -> C = not REF), both p 4.5 / n 2.25, matched in delay, drive a stage sized
+*     (MNG/MPG, X -> C = not REF), both p 3.4 / n 1.7, matched in delay, drive a stage sized
 *     exactly as dcell (circuits/dcell.spice as of this file: lvt NMOS W=6 L=0.18, PMOS 14 parallel
 *     1 um fingers (m = 14), cross-coupled nfet W=0.8 / pfet 4 x 1 um) on VDDR: T -> REFN,
 *     C -> REFP; the cross-coupled pair aligns the two halves. REFP rises with REF
@@ -22,8 +22,13 @@
 *   which tracks the VDDR stages poorly over process; one stage keeps both paths short. The trim
 *   is the T/C drivers, which set X's load and so REFCK's delay against REFP's. First trimmed at
 *   band 7, VDDR 1.2 V (p 3.8 / n 1.9: +0.7 ps; 3.0 / 1.5 gave -11.7 ps, 4.0 / 2.0 +3.0 ps, tt),
-*   then moved to the loop's own operating point at 640 MHz, tt (band 3, VDDR 1.19 V, from the
-*   loop bench's calibration): p 3.8 / n 1.9 gave -8.3 ps there, p 4.5 / n 2.25 gives -1.2 ps.
+*   then moved to the loop's own operating point at 640 MHz, tt (band 3, VDDR about 1.165 V). On
+*   the block bench p 4.5 / n 2.25 gave -1.2 ps there (p 3.8 / n 1.9: -8.3 ps); in the closed loop,
+*   though, a sweep of the integral code with the detector's decisions recorded (development deck,
+*   ring and detector as transistors, tt) put the early/late threshold at FB - REF = +10 to +17 ps
+*   with p 4.5 / n 2.25: the block bench reads about 14 ps early against the loop, a discrepancy not
+*   yet explained (docs/failures/04-detector-offset-operating-point.md). The trim is now set from
+*   the loop: p 3.4 / n 1.7, about 13 ps earlier than p 4.5 / n 2.25 by the bench's slope.
 *   The figures below are of the first trim (p 3.8 / n 1.9) unless stated.
 *   Simulated with benches/blocks/detector.py (mux from circuits/mux.spice, SEL = 1; band 7 on the
 *   replica and mux nodes): decision instant minus REFP crossing at VDDR 1.2 V: tt +0.7 ps,
@@ -53,10 +58,10 @@
 .subckt refbuf VDD VDDR VSS REF REFP REFN REFCK REFCKB
 XMP0 X REF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN0 X REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPT T X VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMNT T X VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-XMNG C VDD X VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-XMPG C VSS X VDD sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMPT T X VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMNT T X VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XMNG C VDD X VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 nf=1 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XMPG C VSS X VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMN1B REFN T VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP1B REFN T VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14 mult=14
 XMN2B REFP C VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -57,8 +57,8 @@ class Setup:
     corner: str
     vdd: float
     fref_mhz: float
-    k_step: int = 48             # integral step, accumulator counts a decision
-    n_cycles: int = 240          # closed-loop length, reference cycles
+    k_step: int = 16             # integral step, accumulator counts a decision
+    n_cycles: int = 200          # closed-loop length, reference cycles
     parents_dir: Path | None = None   # development runs only: parents from another folder
     extra_saves: list = field(default_factory=list)   # development runs only: more vectors
     log: list = field(default_factory=list)

@@ -17,3 +17,13 @@ the operating point at 640 MHz: p 4.5 / n 2.25 um gives -1.2 ps at band 3, 1.19 
 aperture's dependence on band and VDDR remains, so the 400 MHz point and the other corners need a
 detector whose aperture does not follow the edge (signoff/pending, rows lock and
 detector_offset).
+
+Second finding (development deck benches/dev/loop_dev.py, ring and detector as transistors, tt,
+fref 80 MHz): with p 4.5 / n 2.25 the loop ran into the threshold from below and stayed "early" up
+to FB - REF = +10 ps. A run with the detector's input to the digital filter held at "early"
+(a planted stimulus in a scratch copy of the deck, K = 48, so that the code swept the edge error
+by about 0.6 ps a cycle) recorded the detector's own decisions against the measured edge error:
+early below +10 ps, late above +17 ps. The block bench reads the same trim as -1.2 ps: it is about
+14 ps early against the loop, for a reason not yet found (the bench holds SEL high and feeds FB from
+a two-stage replica, where the loop switches SEL around the edge and FB comes from the ring).
+Fix: the trim is set from the loop, p 3.4 / n 1.7, about 13 ps earlier by the bench's slope.
