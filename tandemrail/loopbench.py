@@ -196,12 +196,12 @@ def _prepare(s: Setup) -> None:
     (s.run_dir / "parents.spice").write_text(_parents(s.parents_dir))
 
 
-def _levels_pwl(schedule: list[tuple[float, int]], bit: int, vdd: float, edge=50e-12) -> str:
-    """PWL of thermometer bit `bit` for a schedule of (start time, level)."""
+def _schedule_pwl(schedule: list[tuple[float, int]], on, vdd: float, edge=50e-12) -> str:
+    """PWL of one digital input for a schedule of (start time, code); on(code) says if it is 1."""
     pts = []
     prev = None
-    for t, lvl in schedule:
-        v = vdd if lvl > bit else 0.0
+    for t, code in schedule:
+        v = vdd if on(code) else 0.0
         if prev is None:
             pts.append((0.0, v))
         elif v != prev:
@@ -211,18 +211,14 @@ def _levels_pwl(schedule: list[tuple[float, int]], bit: int, vdd: float, edge=50
     return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")"
 
 
-def _bands_pwl(schedule: list[tuple[float, int]], bit: int, vdd: float, edge=50e-12) -> str:
-    pts = []
-    prev = None
-    for t, band in schedule:
-        v = vdd if (band >> bit) & 1 else 0.0
-        if prev is None:
-            pts.append((0.0, v))
-        elif v != prev:
-            pts.append((t, prev))
-            pts.append((t + edge, v))
-        prev = v
-    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")"
+def _levels_pwl(schedule: list[tuple[float, int]], bit: int, vdd: float) -> str:
+    """Thermometer bit `bit` of the DAC: on at every level above it."""
+    return _schedule_pwl(schedule, lambda level: level > bit, vdd)
+
+
+def _bands_pwl(schedule: list[tuple[float, int]], bit: int, vdd: float) -> str:
+    """Binary bit `bit` of the band code."""
+    return _schedule_pwl(schedule, lambda band: (band >> bit) & 1, vdd)
 
 
 def _ring_kick() -> list[str]:
