@@ -17,7 +17,7 @@ Checks (exit 1 on any failure):
   - the mean level of T0..T13 over the alternating half is within 0.1 of the mean code / 16384
     and of the preset level;
   - the code falls over the biased half by the expected amount.
-Scratch (deck, log, waveforms) in /work/runs/rtl/dcosim_smoke_<corner>/.
+Scratch (deck, log, waveforms) in build/blocks/rtl/dcosim_smoke_<corner>/.
 """
 from __future__ import annotations
 
@@ -53,7 +53,7 @@ def main() -> int:
     ap.add_argument("--cycles", type=int, default=60)
     ap.add_argument("--level", type=float, default=7.3, help="preset DAC level")
     ap.add_argument("--k", type=int, default=40)
-    ap.add_argument("--out", default="/work/runs/rtl")
+    ap.add_argument("--out", default="build/blocks/rtl")
     ap.add_argument("--xtrtol", type=float, default=None,
                     help="set xtrtol (ngspice otherwise forces trtol to 1 once XSPICE devices exist)")
     args = ap.parse_args()

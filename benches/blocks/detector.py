@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Block-development bench of the detector and the reference front end (not a sign-off bench).
 
-It writes decks into a run folder (default /work/runs/detector/) and runs ngspice on them. Sign-off
+It writes decks into a run folder (default build/blocks/detector/) and runs ngspice on them. Sign-off
 benches take their models and leaf blocks from signoff's header and netlist; this one builds its
 own header with tandemrail.spice.write_header and reads the blocks from circuits/.
 
@@ -45,7 +45,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from tandemrail import spice  # noqa: E402
 
-RUN = Path("/work/runs/detector")
+RUN = Path("build/blocks/detector")
 TREF = 12.5e-9      # 80 MHz reference
 TRING = 1.5625e-9   # 640 MHz ring
 T_REF_EDGE = 1.5e-9  # ideal REF source's rising edge starts here

@@ -30,7 +30,7 @@ pulse (ps and fractions of the ring period T), the FBP level at both SEL edges; 
 swing, 20-80 % rise and fall, duty and mean current (also scaled to 640 MHz, current being
 proportional to frequency for a CMOS buffer). With --taps, also each block's tap-pin load
 (charge drawn from an ideal VDDR step, divided by the step) at tt.
-Scratch: decks, logs and waveforms in /work/runs/divsel/.
+Scratch: decks, logs and waveforms in build/blocks/divsel/.
 """
 from __future__ import annotations
 
@@ -44,7 +44,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from tandemrail.spice import CORNERS, SimulationError, run, std_cells, write_header  # noqa: E402
 
-RUN = Path("/work/runs/divsel")
+RUN = Path("build/blocks/divsel")
 CIRC = ROOT / "circuits"
 RING_NODES = ["mp", "mn", "d1p", "d1n", "d2p", "d2n", "d3p", "d3n", "d4p", "d4n"]
 

@@ -19,7 +19,7 @@ The band bits come from ideal sources through kit buffers, REFP/REFN are held at
 disabled reference path of the mux), VDD is fed through 1 ohm. Each run is a trap transient with
 50 time steps a ring cycle (the step follows a prediction from the previous band and is redone when
 the measured cycle is more than 15 % shorter than the prediction, or at the rough frequency when
-the run held too few cycles), bounded by a cycle count and a timeout. Decks, logs and waveforms go to /work/runs/ring/ (outside the repository).
+the run held too few cycles), bounded by a cycle count and a timeout. Decks, logs and waveforms go to build/blocks/ring/ (ignored by git).
 
 Usage:
   python3 benches/blocks/ring.py --corner tt --bands 0,5,10,15 --vddr 0.95,1.15,1.35
@@ -41,7 +41,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from tandemrail.spice import CIRCUITS, CORNERS, run, std_cells, write_header  # noqa: E402
 
-RUNDIR = Path("/work/runs/ring")
+RUNDIR = Path("build/blocks/ring")
 STAGES = ["m", "d1", "d2", "d3", "d4"]            # ring stage outputs, in ring order
 NODES = [f"{s}{h}" for s in STAGES for h in "pn"]  # the ten ring nodes
 TAPPED = ["d1", "d2", "d3", "d4"]                 # dcell outputs with a tap outside the core

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Block-development bench of the tuning path (bias, idac, lpf, ldo); not a sign-off bench.
 
-It writes ngspice decks into the run folder (default /work/runs/tune/), runs them one at a time and
+It writes ngspice decks into the run folder (default build/blocks/tune/), runs them one at a time and
 prints `name = number` lines. The decks hold the four leaf blocks from circuits/, with
 
 - VDD from an ideal source through 1 ohm (the AC source of the PSRR run sits there);
@@ -228,7 +228,7 @@ def main() -> int:
     ap.add_argument("--load", type=float, default=1.0, help="stand-in current at 1.15 V, mA")
     ap.add_argument("--v0", type=float, default=0.575, help="stand-in source voltage, V")
     ap.add_argument("--tests", default="dc,ac,psrr,step,ss")
-    ap.add_argument("--run", default="/work/runs/tune")
+    ap.add_argument("--run", default="build/blocks/tune")
     a = ap.parse_args()
     run = Path(a.run) / f"{a.corner}_{a.load:g}ma_v0{a.v0:g}"
     run.mkdir(parents=True, exist_ok=True)
