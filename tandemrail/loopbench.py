@@ -382,27 +382,42 @@ def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: 
             "t_stop": t_stop}
 
 
-def refine(s: Setup, cal: dict, nodes: list[str], n_cycles: int = 48, rounds: int = 2) -> dict:
-    """Calibration's last step: the ring free-running (MODE = 0) with the modulator dithering at
-    the preset code (step 0), so that the DAC's switching and the regulator see what they see in
-    the loop. The level is corrected by the measured frequency error over the tuning slope, and the
-    tuning path's voltages at the end of the run become the next run's preset; two rounds."""
+def refine(s: Setup, cal: dict, nodes: list[str], n_cycles: int = 48) -> dict:
+    """Calibration's last steps, with the modulator dithering at the preset code (step 0), so that
+    the DAC's switching and the regulator see what they see in the loop.
+
+    Round 0, realignment off (MODE = 0): the free-running frequency; the level is corrected by the
+    frequency error over the tuning slope. Round 1, realignment on (MODE = 1), the code still held:
+    the ring's feedback edge against the reference edge at the multiplexer inputs, which also holds
+    the difference between the reference and feedback paths through the multiplexer; the level is
+    corrected to null that edge error. The tuning path's voltages at the end of each round are the
+    next run's preset."""
     out = dict(cal)
     out["rounds"] = []
-    for r in range(rounds):
-        res = _loop_deck(s, out, f"calib_dither{r}", mode=0, k_step=0, n_cycles=n_cycles,
+    for r, mode in enumerate((0, 1)):
+        res = _loop_deck(s, out, f"calib_dither{r}", mode=mode, k_step=0, n_cycles=n_cycles,
                          save_nodes=nodes,
-                         title=f"loop bench: calib_dither{r}, open loop, {s.corner}")
+                         title=f"loop bench: calib_dither{r}, MODE {mode}, {s.corner}")
         t, v = res["t"], res["v"]
         t1 = res["t_stop"]
         t0 = t1 - 16 * s.tref
-        f = _ring_freq(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], t0, t1)
-        if not math.isfinite(f):
-            raise LoopBenchError("the ring did not run in the dithered calibration run")
-        level = out["level"] + (s.fout / f - 1.0) / out["rel_slope_per_level"]
         sel = (t >= t0) & (t <= t1)
-        out["rounds"].append({"level": out["level"], "f": f})
-        s.say(f"dithered at level {out['level']:.3f}: {f / 1e6:.2f} MHz; level {level:.3f} next")
+        if mode == 0:
+            f = _ring_freq(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], t0, t1)
+            if not math.isfinite(f):
+                raise LoopBenchError("the ring did not run in the dithered calibration run")
+            level = out["level"] + (s.fout / f - 1.0) / out["rel_slope_per_level"]
+            out["rounds"].append({"mode": 0, "level": out["level"], "f": f})
+            s.say(f"dithered at level {out['level']:.3f}, free-running: {f / 1e6:.2f} MHz; "
+                  f"level {level:.3f} next")
+        else:
+            err = _edge_errors(s, t, v, t0, t1)
+            e = float(np.mean(err))
+            # a late feedback edge (e > 0) means a slow ring: more level
+            level = out["level"] + e / (s.tref * out["rel_slope_per_level"])
+            out["rounds"].append({"mode": 1, "level": out["level"], "edge_error_ps": e * 1e12})
+            s.say(f"dithered at level {out['level']:.3f}, realigned: feedback - reference edge "
+                  f"{e * 1e12:.1f} ps; preset level {level:.3f}")
         if not 2.0 <= level <= 12.0:
             raise DesignMiss(f"8 x fref needs DAC level {level:.2f} in band {out['band']}, "
                              "outside the held range 2..12")
@@ -410,6 +425,17 @@ def refine(s: Setup, cal: dict, nodes: list[str], n_cycles: int = 48, rounds: in
         out["preset_v"] = {n: float(np.mean(v[f"v({n})"][sel])) for n in nodes}
     (s.run_dir / "calibration.json").write_text(json.dumps(out, indent=1))
     return out
+
+
+def _edge_errors(s: Setup, t, v, t0: float, t1: float) -> np.ndarray:
+    """Feedback minus reference edge at the multiplexer inputs, for each reference edge in
+    [t0, t1]: each reference edge paired with the nearest feedback edge."""
+    ref = measure.crossings(t, v["v(xmdll.xro.refp)"] - v["v(xmdll.xro.refn)"], 0.0, "rise")
+    fb = measure.crossings(t, v["v(xmdll.fbp)"] - v["v(xmdll.fbn)"], 0.0, "rise")
+    ref = ref[(ref >= t0) & (ref <= t1)]
+    if len(ref) < 4 or len(fb) < 4:
+        raise LoopBenchError("too few edges to measure the realigned edge error")
+    return np.array([fb[np.argmin(np.abs(fb - te))] - te for te in ref])
 
 
 def closed_loop(s: Setup, cal: dict) -> dict:
