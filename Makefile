@@ -23,12 +23,12 @@ pytest:
 test: pytest signoff
 
 signoff: | build
+	@echo "== signoff/pending (open items)"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$c"; \
 	  $(SIGNOFF) run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
-	@echo "== signoff/pending (open items)"; cat signoff/pending
 
 # Main job: the closed loop on transistors at the typical corner, 640 MHz out, with its
 # lock-transient plot in docs/plots/.
