@@ -29,7 +29,7 @@ def lock_transient(run_dir: Path, out_dir: Path) -> Path:
     a1.axhline(10, color="r", lw=0.5, ls="--")
     a1.axhline(-10, color="r", lw=0.5, ls="--")
     a1.set_ylabel("FB - REF edge (ps)")
-    a1.set_ylim(max(min(err), -200), min(max(err), 200))
+    a1.set_ylim(max(min(err), -100), min(max(err), 100))
     a1.set_title(f"Closed loop on transistors (schematic), {tr['corner']}, "
                  f"fref {tr['fref_mhz']:g} MHz, N = 8")
     a2.plot(range(len(codes)), [c / 16384 for c in codes], lw=0.8)

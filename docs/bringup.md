@@ -1,0 +1,27 @@
+# Bring-up of the closed loop: behavioural blocks first, then transistors one group at a time
+
+Every run below is the development deck benches/dev/loop_dev.py (not a sign-off bench) at tt,
+fref 80 MHz (640 MHz out), with the models from tandemrail.spice.write_header. "Behavioural" blocks
+are the stand-ins of benches/dev/behavioural.spice; the others are the transistor netlists of
+circuits/ (schematic, with junction areas and estimated wire loads). Figures are those of the lock
+decision over the last 32 reference cycles (tandemrail/measure.py): the mean |feedback edge -
+reference edge| at the multiplexer inputs, the integral code's span in % of full scale, and the
+early and late decisions. K is the integral step in accumulator counts.
+
+| Step | Transistor blocks | K, cycles | Locked | Mean edge error | Code span | Early / late | Note |
+|---|---|---|---|---|---|---|---|
+| 1 | none | 48, 200 | no | 22.3 ps | 0.57 % | 0 / 32 | limit cycle from the post filter's delay: docs/failures/01 |
+| 2 | none | 16, 240 | no | 15.6 ps | 0.05 % | 13 / 19 | delta-sigma residue through a coarse DAC step: docs/failures/02 |
+| 3 | none (DAC step 12 mV) | 16, 240 | yes | 6.4 ps | 0.05 % | 19 / 13 | |
+| 4 | dcell, mux, bank | 16, 240 | yes | 9.6 ps | 0.03 % | 15 / 17 | behavioural reference buffer's REFCK leads REFP by 16 ps |
+| 5 | ring + bias, idac, lpf, ldo | 16, 240 | no | 17.9 ps | 0.19 % | 0 / 32 | preset from static DAC levels: docs/failures/05 |
+| 6 | ring + div8, sel, outbuf | 16, 240 | yes | 6.9 ps | 0.07 % | 21 / 11 | |
+| 7 | ring + refbuf, saff (bbpd) | 16, 240 | no | 3.2 ps | 0.19 % | 32 / 0 | code still slewing at the end; detector trim: docs/failures/04 |
+| 8 | all twelve leaves | 24, 300 (stopped at 178) | no | | | all early | reference path faster than feedback: docs/failures/06 |
+| 9 | all twelve leaves | 16, 200 | yes | 6.3 ps | 0.12 % | 12 / 20 | preset from a realigned dithered run; spur -29.4 dBc, power 3.58 mW |
+
+Steps 1 to 3 are the behavioural loop; steps 4 to 7 add one group of blocks each to the transistor
+ring; step 9 is the whole mdll on transistors with the digital filter in d_cosim, as the sign-off
+bench runs it. Between steps the DAC step (idac), the detector's trim (refbuf) and the loop bench's
+calibration changed as the notes in docs/failures/ say; steps 4 to 7 ran before the last refbuf
+trim and the realigned calibration round.
