@@ -25,7 +25,29 @@ ring. ("Clock Multiplication Techniques Using Digital MDLLs", Sections II to IV.
 
 ## Results
 
-RESULTS_TABLE
+Figures from one `signoff run signoff/mdll.toml` (the CI command, through `bash .ci/run`) on a
+clean clone of commit 5e88eb0, 2026-12-19; the commits after it changed only the Makefile's
+printing order, a plot's axis range and documents, not a circuit, bench or figure.
+Source: **transistors, schematic** (the netlists of circuits/ with junction areas and estimated wire
+loads; no block is drawn or extracted yet). No row comes from the phase-domain model: it is not
+built yet. Every row not met is marked unmet; the open list signoff/pending says why.
+
+| Specification row | Limit | Figure (worst, where) | Source | Status |
+|---|---|---|---|---|
+| lock_typical: lock at 640 MHz, tt | locked = 1 | 1 (tt, fref 80 MHz: mean edge error 8.24 ps, code span 0.116 %, 26 early / 6 late in the last 32 cycles) | transistors, schematic | **met** |
+| lock: 400 and 640 MHz, every corner | locked = 1 | LOCK_ROW | transistors, schematic | unmet |
+| ref_spur | at most -35 dBc | SPUR_ROW | transistors, schematic | unmet |
+| power: tt, 640 MHz out, 0.3 pF | at most 12 mW | 3.585 mW (tt, fref 80 MHz) | transistors, schematic | **met** |
+| agreement: model against transistors | at most 20 % | not measured: the model is not built | | unmet |
+| range_low, range_high, band_overlap | 400 / 640 MHz, 20 % | not measured: bench osc is not built | | unmet |
+| detector_offset (30 mismatch samples) | at most 5 ps | not measured: bench detector is not built | | unmet |
+| random_jitter, supply_jitter, bandwidth, lock_time | 12 ps, 25 ps, 0.3-0.9 MHz, 30 us | not measured: the model is not built | | unmet |
+| logic_bench, logic_cases, flow_* | 0 failures, 5 cases, slack >= 0, 0 violations | not measured: benches rtl and flow are not built | | unmet |
+| stretch rows (random_jitter_stretch, supply_jitter_stretch, reg_*) | printed only | not measured | | stretch |
+
+The lock-transient plot of that run: docs/plots/lock_transient_tt_80MHz.png. The bring-up of the
+loop, block group by block group, is in docs/bringup.md, and each design failure met on the way is
+a note in docs/failures/.
 
 ## Two commands
 

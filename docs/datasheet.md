@@ -10,11 +10,38 @@ model yet (it is not built yet).
 
 ## Specification table
 
-SPEC_TABLE
+The table of every specification row, with its figure, source and status, is the README's
+(Results), from the sign-off run named there.
 
 ## Closed loop on transistors (bench loop)
 
-LOOP_SECTION
+Run: `signoff run signoff/mdll.toml` on a clean clone of commit 5e88eb0 (the CI command), bench loop,
+tt (1.8 V, 27 C), fref 80 MHz, N = 8. Source: transistors, schematic; the digital filter
+(rtl/acc, dsm2, therm) in ngspice's d_cosim on Icarus; integral step K = 16 counts of the 18-bit
+accumulator (1/1024 of a DAC level); 200 reference cycles.
+
+| Quantity | Value |
+|---|---|
+| Calibration: band, DAC preset | band 3; static scan gave level 6.153, the dithered free-running round 5.225 (648.45 MHz at 6.153), the realigned round 4.830 (edge error -69.4 ps at 5.225) |
+| Locked (the limits file's definition) | 1 |
+| Mean ring-to-reference edge error, last 32 cycles | 8.24 ps (limit 10 ps: thin margin) |
+| Integral code span, last 32 cycles | 0.116 % of full scale |
+| Early decisions, last 32 cycles | 26 of 32 |
+| Reference spur at OUT, last 64 cycles | -28.84 dBc (the specification's -35 dBc is not met) |
+| Power from the 1.8 V rail, last 64 cycles | 3.585 mW |
+
+The integral code settles into a bang-bang limit cycle of about +-0.01 DAC level, with the edge
+error inside +-20 ps after cycle 55 (docs/plots/lock_transient_tt_80MHz.png). The reference spur
+comes mostly from the reference path being about 60-70 ps faster through the multiplexer than the
+ring's own edge (docs/failures/06): the loop runs the ring slow to meet it, and the injected edge
+makes a phase step once every reference cycle. The same run found no band that holds 640 MHz between DAC
+levels 2 and 12 at the slow and fast corners, nor 400 MHz at the slow corner, because VCTRL (a
+constant-gm current times a res_high_po resistor) moves by about +-20 % with corner and the DAC's
+cells run out of headroom at the slow corner (the README's table, row lock).
+
+Not simulated yet: the noise of any block (ngspice's devices are silent in transient; the random
+jitter figures wait for the model and its .noise benches), mismatch, supply ripple, an extracted
+layout.
 
 ## Tuning path (block-development bench benches/blocks/tune.py, schematic, tt)
 
