@@ -39,6 +39,12 @@ levels 2 and 12 at the slow and fast corners, nor 400 MHz at the slow corner, be
 constant-gm current times a res_high_po resistor) moves by about +-20 % with corner and the DAC's
 cells run out of headroom at the slow corner (the README's table, row lock).
 
+The same sign-off run at tt, fref 50 MHz (400 MHz out, band 11) settled with a static +24.5 ps edge
+error (locked = 0: over 10 ps), spur -28.51 dBc, power 2.97 mW; at ff (1.89 V, -40 C), fref 50 MHz
+(band 1), +31.3 ps, spur -32.50 dBc, power 2.41 mW. The static error is the detector's aperture,
+which follows the feedback edge's rate and VDDR (docs/failures/04), and was trimmed at the tt
+640 MHz point only.
+
 Not simulated yet: the noise of any block (ngspice's devices are silent in transient; the random
 jitter figures wait for the model and its .noise benches), mismatch, supply ripple, an extracted
 layout.
