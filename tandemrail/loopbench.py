@@ -171,7 +171,6 @@ def _mdll_instance() -> str:
 
 
 def _deck(s: Setup, title: str, body: list[str], control: list[str]) -> str:
-    netlist = Path(s.netlist).read_text()
     parts = [
         f"* {title}",
         f".include {s.header}",
@@ -186,7 +185,6 @@ def _deck(s: Setup, title: str, body: list[str], control: list[str]) -> str:
         ".endc",
         ".end",
     ]
-    del netlist
     return "\n".join(parts) + "\n"
 
 
@@ -465,7 +463,7 @@ def figures(s: Setup, res: dict) -> dict:
     for te in ref_edges:
         j = np.argmin(np.abs(fb_edges - te))
         err.append((fb_edges[j] - te) * 1e12)
-    trace = {"fref_mhz": s.fref_mhz, "corner": s.corner, "band": None,
+    trace = {"fref_mhz": s.fref_mhz, "corner": s.corner,
              "ref_edges_s": ref_edges.tolist(), "edge_error_ps": err,
              "codes": codes.tolist(), "early": early.tolist(), "sub": sub}
     (s.run_dir / "trace.json").write_text(json.dumps(trace))
