@@ -2,13 +2,15 @@
 
 One run at one corner and one reference frequency:
 
-1. Calibration, open loop (MODE = 0, realignment off), on the whole mdll netlist: the DAC is held
-   at level 7 while the band steps from 15 (slowest) to 0 (fastest); the band whose ring frequency is
-   nearest 8 x fref is taken, and a second run steps the DAC over three levels in that band. The DAC
-   preset is the level, interpolated on the measured tuning curve, that puts the ring at 8 x fref.
-   The tuning path's node voltages at the bracketing levels are interpolated to preset the closed
-   loop. (The product's own band search counts DIV in the logic; this bench's calibration is the
-   same search made by simulation at this corner.)
+1. Calibration, on the whole mdll netlist (`calibrate`, `refine`): an open-loop deck (MODE = 0)
+   holds DAC level 7 while the band steps 15, 10, 5, 0, then steps band 0 to level 11; a line
+   through the four periods gives every band's frequency, the nearest band to 8 x fref is taken and
+   the relative tuning slope gives a first level. Two dithered rounds follow, with the modulator at
+   the preset code and a zero step: realignment off (the free-running frequency) and then on (the
+   edge error, which also holds the difference between the reference and feedback paths through
+   the multiplexer); each corrects the level, and the last one's tuning-path voltages preset the
+   closed loop. (The product's own band search counts DIV in the logic; this bench's calibration is
+   the same search made by simulation at this corner.)
 2. Closed loop (MODE = 1): every analog block as transistors, the digital filter (rtl/acc, dsm2,
    therm through rtl/dfilt) in ngspice's d_cosim on Icarus, kit buffers between the bridges and the
    analog inputs. The run starts from the calibrated band and DAC code with the loop's voltages
@@ -433,6 +435,11 @@ def _edge_errors(s: Setup, t, v, t0: float, t1: float) -> np.ndarray:
     ref = ref[(ref >= t0) & (ref <= t1)]
     if len(ref) < 4 or len(fb) < 4:
         raise LoopBenchError("too few edges to measure the realigned edge error")
+    return _paired_errors(ref, fb)
+
+
+def _paired_errors(ref: np.ndarray, fb: np.ndarray) -> np.ndarray:
+    """Each reference edge's nearest feedback edge, minus the reference edge (s)."""
     return np.array([fb[np.argmin(np.abs(fb - te))] - te for te in ref])
 
 
@@ -459,10 +466,7 @@ def figures(s: Setup, res: dict) -> dict:
     spur = measure.spur_dbc(t, v["v(out)"], s.fref_mhz * 1e6, s.fout, n_periods=64, t_end=t_hi)
     power = measure.power_mw(t, v["i(vsup)"], s.vdd, t_lo, t_hi)
     # the per-cycle trace for the lock-transient plot
-    err = []
-    for te in ref_edges:
-        j = np.argmin(np.abs(fb_edges - te))
-        err.append((fb_edges[j] - te) * 1e12)
+    err = (_paired_errors(ref_edges, fb_edges) * 1e12).tolist()
     trace = {"fref_mhz": s.fref_mhz, "corner": s.corner,
              "ref_edges_s": ref_edges.tolist(), "edge_error_ps": err,
              "codes": codes.tolist(), "early": early.tolist(), "sub": sub}
