@@ -30,6 +30,11 @@ module dfilt #(
 );
     localparam logic [17:0] ACC_LO = 18'(2 * 1024 * 16);
     localparam logic [17:0] ACC_HI = 18'(12 * 1024 * 16 + 15);
+    // The modulator holds the preset's nearest level through reset, so that the DAC carries the
+    // preset current while the loop is held (not level 0, which would pull the post filter and
+    // the regulator away from their preset voltages before the loop starts).
+    localparam int          PRESET_LEVEL = (int'(PRESET) + 8192) / 16384;
+    localparam logic [3:0]  L0 = 4'((PRESET_LEVEL < 2) ? 2 : (PRESET_LEVEL > 12) ? 12 : PRESET_LEVEL);
 
     logic [1:0]  rsync;
     logic        rst_sync_n;
@@ -45,7 +50,7 @@ module dfilt #(
     acc #(.W(18), .KW(6), .OW(14), .PRESET(PRESET), .LO(ACC_LO), .HI(ACC_HI)) u_acc (
         .clk(clk), .rst_n(rst_sync_n), .early(early), .k(6'(K)), .code(code), .msb(msb));
 
-    dsm2 #(.XW(14)) u_dsm2 (.clk(clk), .rst_n(rst_sync_n), .x(msb), .level(level));
+    dsm2 #(.XW(14), .L0(L0)) u_dsm2 (.clk(clk), .rst_n(rst_sync_n), .x(msb), .level(level));
 
     therm u_therm (.level(level), .dac_t(dac_t));
 

@@ -10,12 +10,13 @@
 // no subtractor follows the quantiser. With the clamp, y stays in [513, 13822] and q in 1..13;
 // q is limited to 0..14 as a guard that a clamped input never reaches (e = y[9:0] assumes it
 // inactive). q and the error history are registered on the rising edge of clk; the output is the
-// registered level.
+// registered level. Reset (asynchronous): e[n-1] = e[n-2] = 0 and the level to L0.
 `timescale 1ns/1ps
 module dsm2 #(
     parameter int XW   = 14,
     parameter int XMIN = 2 * 1024,
-    parameter int XMAX = 12 * 1024
+    parameter int XMAX = 12 * 1024,
+    parameter logic [3:0] L0 = 4'd0   // level held through reset
 ) (
     input  logic          clk,
     input  logic          rst_n,
@@ -36,7 +37,7 @@ module dsm2 #(
         if (!rst_n) begin
             e1    <= '0;
             e2    <= '0;
-            level <= 4'd0;
+            level <= L0;
         end else begin
             e1    <= y[9:0];
             e2    <= e1;

@@ -194,16 +194,22 @@ def test_therm_code(tmp_path):
 
 # ---------------------------------------------------------------- dfilt
 
+def reset_level(preset):
+    """The level dfilt's modulator holds through reset: the preset's nearest, within 2..12."""
+    return min(12, max(2, (preset + 8192) // 16384))
+
+
 def dfilt_model(stim, preset, k):
     """Per-cycle (pre_code, pre_level, post_code, post_level) of dfilt under its async reset."""
     lo, hi = 2 * LEVEL_UNIT, 12 * LEVEL_UNIT + 15
     rs0 = rs1 = 0
-    code, level, dsm = preset, 0, Dsm2()
+    l0 = reset_level(preset)
+    code, level, dsm = preset, l0, Dsm2()
     out = []
     for rst_n, early in stim:
         if not rst_n:
             rs0 = rs1 = 0
-            code, level, dsm = preset, 0, Dsm2()
+            code, level, dsm = preset, l0, Dsm2()
             out.append((code, level, code, level))
             continue
         pre = (code, level)
@@ -242,7 +248,8 @@ def test_dfilt_no_x_after_reset(tmp_path):
     stim = [(0, 0), (1, 0), (1, 1), (1, 0), (1, 1)]
     tr = sim(tmp_path, "tb_dfilt", ["acc.sv", "dsm2.sv", "therm.sv", "dfilt.sv"], stim,
              params={"tb_dfilt.PRESET": 119603, "tb_dfilt.K": 8})
-    assert int(tr[0][0]) == 119603 and tr[0][1] == "0" * 14      # pre-edge: async reset
+    # pre-edge: the asynchronous reset gives the preset code and the preset's level (7.3 -> 7)
+    assert int(tr[0][0]) == 119603 and tr[0][1] == therm_bits(7)
     for row in tr:
         assert all(known(t) for t in row), row
 
