@@ -1,7 +1,17 @@
 * idac: 14-cell thermometer-coded current DAC (levels 0..14) with an always-on base current.
-* Ports: VDD VSS NBIAS T0..T13 IOUT. IOUT sources current into lpf. T_k at 1.8 V (driven by kit
-* cells); T_k = 1 steers cell k to IOUT, T_k = 0 steers it to VSS (the dump), so every cell always
-* conducts and IOUT does not glitch when a cell changes side.
+* Ports: VDD VSS NBIAS T0..T13 IOUT VDMP. IOUT sources current into lpf. T_k at 1.8 V (driven by kit
+* cells); T_k = 1 steers cell k to IOUT, T_k = 0 steers it to VDMP (the dump), so every cell always
+* conducts and IOUT does not glitch when a cell changes side. VDMP (a port added at the end) is a
+* low-impedance node at about IOUT's voltage: mdll ties it to VDDR, which the replica-biased ldo
+* holds within about 10 mV of VCTRL, i.e. of IOUT's mean. With the dump at VSS (the first cut),
+* a cell's common source CS sat at IOUT (1.17 V at tt, level 4) while steered to IOUT and at 0.79 V
+* (a PMOS |Vgs| above VSS) while dumped (operating point, tt); every change of side then moved CS's
+* capacitance (about 2.5 fF: 1.7 fF of wire load and the junctions) by 0.38 V,
+* and the charge that this took from the segment's 0.38 uA (about 1 fC, a fifth of what a cell
+* gives in a reference cycle) made the mean current depend on how often the modulator's cells
+* changed side, not only on the mean level (docs/failures/08). With VDMP at VDDR, CS moves by the
+* few mV between VDDR and IOUT. The dumped current (at most 14 x 0.38 uA) enters VDDR, under 1 % of
+* the ring's load, and the ldo's trim loop holds VDDR's DC value against it.
 * Current: unit cell about 0.38 uA (one PMOS segment W=1.3 L=4 beside the 1.25 uA segments W=8 L=4
 * of the base and the diode; narrow-width effects give it more than its 1.3/8 share of current, so
 * the width was set by simulation: W = 2.25 and 1.6 gave 7.6 and 6.3 mV a level); base 60 segments
@@ -41,7 +51,7 @@
 * Device facts used below (pfet_01v8, this kit): |Vt| is about 0.70 V at L = 0.15 um but 0.9-1.0 V
 * at L >= 0.3 um, so PMOS that need headroom stay at L = 0.15 and long PMOS run at |Vgs| near 1.1 V.
 
-.subckt idac VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT
+.subckt idac VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT VDMP
 * PMOS bias: NBIAS unit copy (10 uA) into a diode of 8 segments
 XMNI ZI NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 XMNIC PBD NBIAS ZI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
@@ -49,7 +59,7 @@ XMPD PBD PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.
 * always-on base: 60 segments (75 uA) through an always-on switch
 XMPB CSB PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=60 mult=60
 XMSB IOUT VSS CSB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-* cell 0: one narrow segment (0.38 uA), steered to IOUT when T0 = 1, to VSS (dump) when T0 = 0
+* cell 0: one narrow segment (0.38 uA), steered to IOUT when T0 = 1, to VDMP (dump) when T0 = 0
 XMI1P0 N0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N0 N0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P0 GD0 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -58,8 +68,8 @@ XMI3P0 GO0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N0 GO0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC0 CS0 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO0 IOUT GO0 CS0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD0 VSS GD0 CS0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 1: one narrow segment (0.38 uA), steered to IOUT when T1 = 1, to VSS (dump) when T1 = 0
+XMSD0 VDMP GD0 CS0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 1: one narrow segment (0.38 uA), steered to IOUT when T1 = 1, to VDMP (dump) when T1 = 0
 XMI1P1 N1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N1 N1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P1 GD1 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,8 +78,8 @@ XMI3P1 GO1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N1 GO1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC1 CS1 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO1 IOUT GO1 CS1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD1 VSS GD1 CS1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 2: one narrow segment (0.38 uA), steered to IOUT when T2 = 1, to VSS (dump) when T2 = 0
+XMSD1 VDMP GD1 CS1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 2: one narrow segment (0.38 uA), steered to IOUT when T2 = 1, to VDMP (dump) when T2 = 0
 XMI1P2 N2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N2 N2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P2 GD2 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -78,8 +88,8 @@ XMI3P2 GO2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N2 GO2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC2 CS2 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO2 IOUT GO2 CS2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD2 VSS GD2 CS2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 3: one narrow segment (0.38 uA), steered to IOUT when T3 = 1, to VSS (dump) when T3 = 0
+XMSD2 VDMP GD2 CS2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 3: one narrow segment (0.38 uA), steered to IOUT when T3 = 1, to VDMP (dump) when T3 = 0
 XMI1P3 N3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N3 N3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P3 GD3 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -88,8 +98,8 @@ XMI3P3 GO3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N3 GO3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC3 CS3 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO3 IOUT GO3 CS3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD3 VSS GD3 CS3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 4: one narrow segment (0.38 uA), steered to IOUT when T4 = 1, to VSS (dump) when T4 = 0
+XMSD3 VDMP GD3 CS3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 4: one narrow segment (0.38 uA), steered to IOUT when T4 = 1, to VDMP (dump) when T4 = 0
 XMI1P4 N4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N4 N4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P4 GD4 N4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -98,8 +108,8 @@ XMI3P4 GO4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N4 GO4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC4 CS4 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO4 IOUT GO4 CS4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD4 VSS GD4 CS4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 5: one narrow segment (0.38 uA), steered to IOUT when T5 = 1, to VSS (dump) when T5 = 0
+XMSD4 VDMP GD4 CS4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 5: one narrow segment (0.38 uA), steered to IOUT when T5 = 1, to VDMP (dump) when T5 = 0
 XMI1P5 N5 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N5 N5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P5 GD5 N5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -108,8 +118,8 @@ XMI3P5 GO5 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N5 GO5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC5 CS5 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO5 IOUT GO5 CS5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD5 VSS GD5 CS5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 6: one narrow segment (0.38 uA), steered to IOUT when T6 = 1, to VSS (dump) when T6 = 0
+XMSD5 VDMP GD5 CS5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 6: one narrow segment (0.38 uA), steered to IOUT when T6 = 1, to VDMP (dump) when T6 = 0
 XMI1P6 N6 T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N6 N6 T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P6 GD6 N6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -118,8 +128,8 @@ XMI3P6 GO6 T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N6 GO6 T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC6 CS6 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO6 IOUT GO6 CS6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD6 VSS GD6 CS6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 7: one narrow segment (0.38 uA), steered to IOUT when T7 = 1, to VSS (dump) when T7 = 0
+XMSD6 VDMP GD6 CS6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 7: one narrow segment (0.38 uA), steered to IOUT when T7 = 1, to VDMP (dump) when T7 = 0
 XMI1P7 N7 T7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N7 N7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P7 GD7 N7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -128,8 +138,8 @@ XMI3P7 GO7 T7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N7 GO7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC7 CS7 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO7 IOUT GO7 CS7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD7 VSS GD7 CS7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 8: one narrow segment (0.38 uA), steered to IOUT when T8 = 1, to VSS (dump) when T8 = 0
+XMSD7 VDMP GD7 CS7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 8: one narrow segment (0.38 uA), steered to IOUT when T8 = 1, to VDMP (dump) when T8 = 0
 XMI1P8 N8 T8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N8 N8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P8 GD8 N8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -138,8 +148,8 @@ XMI3P8 GO8 T8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N8 GO8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC8 CS8 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO8 IOUT GO8 CS8 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD8 VSS GD8 CS8 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 9: one narrow segment (0.38 uA), steered to IOUT when T9 = 1, to VSS (dump) when T9 = 0
+XMSD8 VDMP GD8 CS8 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 9: one narrow segment (0.38 uA), steered to IOUT when T9 = 1, to VDMP (dump) when T9 = 0
 XMI1P9 N9 T9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N9 N9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P9 GD9 N9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -148,8 +158,8 @@ XMI3P9 GO9 T9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N9 GO9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC9 CS9 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO9 IOUT GO9 CS9 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD9 VSS GD9 CS9 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 10: one narrow segment (0.38 uA), steered to IOUT when T10 = 1, to VSS (dump) when T10 = 0
+XMSD9 VDMP GD9 CS9 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 10: one narrow segment (0.38 uA), steered to IOUT when T10 = 1, to VDMP (dump) when T10 = 0
 XMI1P10 N10 T10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N10 N10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P10 GD10 N10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -158,8 +168,8 @@ XMI3P10 GO10 T10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI3N10 GO10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC10 CS10 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO10 IOUT GO10 CS10 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD10 VSS GD10 CS10 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 11: one narrow segment (0.38 uA), steered to IOUT when T11 = 1, to VSS (dump) when T11 = 0
+XMSD10 VDMP GD10 CS10 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 11: one narrow segment (0.38 uA), steered to IOUT when T11 = 1, to VDMP (dump) when T11 = 0
 XMI1P11 N11 T11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N11 N11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P11 GD11 N11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -168,8 +178,8 @@ XMI3P11 GO11 T11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI3N11 GO11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC11 CS11 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO11 IOUT GO11 CS11 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD11 VSS GD11 CS11 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 12: one narrow segment (0.38 uA), steered to IOUT when T12 = 1, to VSS (dump) when T12 = 0
+XMSD11 VDMP GD11 CS11 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 12: one narrow segment (0.38 uA), steered to IOUT when T12 = 1, to VDMP (dump) when T12 = 0
 XMI1P12 N12 T12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N12 N12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P12 GD12 N12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -178,8 +188,8 @@ XMI3P12 GO12 T12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI3N12 GO12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC12 CS12 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO12 IOUT GO12 CS12 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD12 VSS GD12 CS12 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 13: one narrow segment (0.38 uA), steered to IOUT when T13 = 1, to VSS (dump) when T13 = 0
+XMSD12 VDMP GD12 CS12 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 13: one narrow segment (0.38 uA), steered to IOUT when T13 = 1, to VDMP (dump) when T13 = 0
 XMI1P13 N13 T13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N13 N13 T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P13 GD13 N13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -188,7 +198,7 @@ XMI3P13 GO13 T13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI3N13 GO13 T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC13 CS13 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMSO13 IOUT GO13 CS13 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD13 VSS GD13 CS13 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSD13 VDMP GD13 CS13 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * estimated wire load: 0.5 fF + 0.3 fF per device terminal on each inner net and driven output
 cw_CS0 CS0 VSS 1.7f
 cw_CS1 CS1 VSS 1.7f
@@ -250,4 +260,5 @@ cw_N9 N9 VSS 1.7f
 cw_PBD PBD VSS 32.3f
 cw_ZI ZI VSS 5.9f
 cw_IOUT IOUT VSS 5.9f
+cw_VDMP VDMP VSS 4.7f
 .ends idac

@@ -77,7 +77,7 @@ def deck_common(run: Path, corner: str, load_ma: float, v0: float, level: int,
         lines.append(f"xtb{k} ti{k} 0 0 vdd vdd t{k} sky130_fd_sc_hd__buf_2")
     lines += [
         "xbias vdd 0 biasen nbias bias",
-        "xidac vdd 0 nbias " + " ".join(f"t{k}" for k in range(14)) + " iout idac",
+        "xidac vdd 0 nbias " + " ".join(f"t{k}" for k in range(14)) + " iout vddr idac",
         "xlpf vdd 0 iout vctrl lpf",
         "xldo vdd 0 nbias vctrl ldoen vddr ldo",
         "* ring-load stand-in (bench element, not the ring)",
