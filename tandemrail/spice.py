@@ -96,7 +96,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck: Path, cwd: Path, timeout_s: float = 1800) -> str:
+def run(deck: Path, cwd: Path, timeout_s: float | None = 1800) -> str:
     """Run ngspice in batch mode on one deck; raise SimulationError on any failure."""
     deck = Path(deck)
     log = Path(cwd) / (deck.stem + ".log")

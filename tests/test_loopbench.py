@@ -65,3 +65,40 @@ def test_ring_frequency_from_differential_edges():
     # a swapped pair gives the same frequency; a window with too few edges gives nan
     assert loopbench._ring_freq(t, vn, vp, 10e-9, 90e-9) == pytest.approx(f, rel=1e-5)
     assert np.isnan(loopbench._ring_freq(t, vp, vn, 10e-9, 12e-9))
+
+
+def test_held_inputs_are_plain_sources():
+    # a DC level and a one-point PWL become a DC source on the node; a stepped PWL stays a PWL
+    assert loopbench._held("mode", "MODE", 1.8) == ["v_mode MODE 0 dc 1.8"]
+    assert loopbench._held("b0", "B0", "pwl(0 0)") == ["v_b0 B0 0 dc 0.0"]
+    step = "pwl(0 0 1e-07 0 1.5e-07 1.8)"
+    assert loopbench._held("rstb", "RSTB", step) == [f"v_rstb RSTB 0 {step}"]
+
+
+def _select_case(pulse_at, ref_at, period=1.5625e-9):
+    """A select pulse (1.8 V, 0.3 ns wide) at pulse_at, ring edges every period from 0.1 ns, one
+    reference edge at ref_at."""
+    t = np.linspace(0, 40e-9, 400001)
+    sel = np.where((t >= pulse_at) & (t < pulse_at + 0.3e-9), 1.8, 0.0)
+    fb = 0.1e-9 + period * np.arange(25)
+    return loopbench.first_select(t, sel, fb, np.array([ref_at]), 10e-9, 1.8, period)
+
+
+def test_first_select_counts_the_ring_periods_to_the_reference():
+    period = 1.5625e-9
+    # the pulse takes the edge at 0.1 + 8 T; the reference edge sits 3 periods and 100 ps later
+    got = _select_case(0.1e-9 + 8 * period - 0.2e-9, 0.1e-9 + 11 * period + 0.1e-9)
+    assert got["fb_edge"] == pytest.approx(0.1e-9 + 8 * period)
+    assert got["shift"] == 3
+    assert got["phase_error"] == pytest.approx(-3 * period - 0.1e-9)
+    assert got["period"] == pytest.approx(period)
+    # a reference edge 2 periods earlier gives a negative shift
+    got = _select_case(0.1e-9 + 8 * period - 0.2e-9, 0.1e-9 + 6 * period - 0.3e-9)
+    assert got["shift"] == -2
+
+
+def test_first_select_without_a_pulse_fails():
+    t = np.linspace(0, 40e-9, 4001)
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.first_select(t, np.zeros_like(t), np.array([1e-9, 2e-9]), np.array([15e-9]),
+                               10e-9, 1.8, 1.5e-9)
