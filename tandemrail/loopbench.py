@@ -6,7 +6,8 @@ One run at one corner and one reference frequency:
    holds DAC level 7 while the band steps 15, 10, 5, 0; a line through the four periods gives
    every band's frequency, and the band nearest 8 x fref is taken. Two static decks, each started
    from its own operating point, measure that band at level 7 and at level 3 or 11; the level for
-   8 x fref is interpolated between them. Dithered rounds follow, with the modulator at the preset
+   8 x fref is interpolated between them (and the neighbouring band is tried once where that level
+   falls outside 2..12). Dithered rounds follow, with the modulator at the preset
    code and a zero step and realignment on: each measures the edge error at the multiplexer inputs
    (the ring's frequency error, and the difference between the reference and feedback paths
    through the multiplexer) and corrects the level; the last one's tuning-path voltages preset the
@@ -337,9 +338,11 @@ def calibrate(s: Setup) -> dict:
     1. calib_scan: the band steps 15, 10, 5, 0 at level 7; the ring's period is close to linear in
        the band code (each band adds the same capacitance), so a line through the four periods
        gives every band's frequency at level 7, and the band nearest the target is taken.
-    2. calib_static_a and _b: that band at level 7 and at level 3 or 11 (the side of the target),
-       each deck started from its own operating point; the level for the target is interpolated
-       linearly in frequency between the two, and so are the tuning path's preset voltages.
+    2. calib_static_<band>a and b: that band at level 7 and at level 3 or 11 (the side of the
+       target), each deck started from its own operating point; the level for the target is
+       interpolated linearly in frequency between the two, and so are the tuning path's preset
+       voltages. Where that level falls outside 2..12, the neighbouring band on the target's side
+       is measured the same way, once (as a band search would step to it).
     3. `refine`: dithered rounds with realignment on correct the level and give the closed loop's
        preset."""
     target = s.fout
@@ -347,20 +350,29 @@ def calibrate(s: Setup) -> dict:
     scan = _scan(s, nodes)
     f_band = scan["f_band"]
     band = min(range(16), key=lambda b: abs(math.log(f_band[b] / target)))
-    guess = "above" if f_band[band] < target else "below"
-    lvl_b = SCAN_LEVEL + LEVEL_SPAN if guess == "above" else SCAN_LEVEL - LEVEL_SPAN
     s.say(f"band {band} (line through the scan: {f_band[band] / 1e6:.1f} MHz at level "
-          f"{SCAN_LEVEL}); the target lies {guess} level {SCAN_LEVEL}")
-    fa, va = _static_point(s, "calib_static_a", band, SCAN_LEVEL, nodes)
-    fb, vb = _static_point(s, "calib_static_b", band, lvl_b, nodes)
-    s.say(f"band {band}: level {SCAN_LEVEL} {fa / 1e6:.2f} MHz, level {lvl_b} {fb / 1e6:.2f} MHz")
-    rel = (fb / fa - 1.0) / (lvl_b - SCAN_LEVEL)
-    if rel <= 0:
-        raise DesignMiss(f"the ring does not speed up with the DAC level in band {band}")
-    level = SCAN_LEVEL + (target / fa - 1.0) / rel
-    if not 2.0 <= level <= 12.0:
-        raise DesignMiss(f"8 x fref = {target / 1e6:.1f} MHz needs DAC level {level:.2f} in the "
-                         f"nearest band {band}, outside the held range 2..12")
+          f"{SCAN_LEVEL})")
+    misses = []
+    for attempt in range(2):
+        lvl_b = SCAN_LEVEL + LEVEL_SPAN if f_band[band] < target else SCAN_LEVEL - LEVEL_SPAN
+        fa, va = _static_point(s, f"calib_static_{band}a", band, SCAN_LEVEL, nodes)
+        fb, vb = _static_point(s, f"calib_static_{band}b", band, lvl_b, nodes)
+        s.say(f"band {band}: level {SCAN_LEVEL} {fa / 1e6:.2f} MHz, level {lvl_b} "
+              f"{fb / 1e6:.2f} MHz")
+        rel = (fb / fa - 1.0) / (lvl_b - SCAN_LEVEL)
+        if rel <= 0:
+            raise DesignMiss(f"the ring does not speed up with the DAC level in band {band}")
+        level = SCAN_LEVEL + (target / fa - 1.0) / rel
+        if 2.0 <= level <= 12.0:
+            break
+        misses.append(f"DAC level {level:.2f} in band {band}")
+        # the neighbour on the side of the target: a higher band code is a slower ring
+        nxt = band + 1 if level < 2.0 else band - 1
+        if attempt == 1 or not 0 <= nxt <= 15:
+            raise DesignMiss(f"8 x fref = {target / 1e6:.1f} MHz needs "
+                             + " and ".join(misses) + ", outside the held range 2..12")
+        s.say(f"{misses[-1]} is outside 2..12: band {nxt} next")
+        band = nxt
     s.say(f"static calibration: {100 * rel:.2f} % a level, DAC level {level:.3f}")
     w = (level - SCAN_LEVEL) / (lvl_b - SCAN_LEVEL)
     cal = {"band": band, "level": float(level), "rel_slope_per_level": rel,

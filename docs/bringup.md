@@ -25,3 +25,18 @@ ring; step 9 is the whole mdll on transistors with the digital filter in d_cosim
 bench runs it. Between steps the DAC step (idac), the detector's trim (refbuf) and the loop bench's
 calibration changed as the notes in docs/failures/ say; steps 4 to 7 ran before the last refbuf
 trim and the realigned calibration round.
+
+## After the bring-up: the sign-off bench itself
+
+Two runs of the sign-off bench (`signoff sim signoff/mdll.toml loop --corner tt --at fref_mhz=80`,
+all twelve leaves as transistors, schematic, K = 16, 128 closed-loop cycles) with the calibration
+rebuilt for CI's time (band scan, two static points, realigned dithered rounds from an aligned
+release: docs/failures/07 and 09):
+
+| Run | idac dump | Locked | Mean edge error | Code span | Early / late | Note |
+|---|---|---|---|---|---|---|
+| 10 | VSS | no | 14.16 ps | 0.140 % | 23 / 9 | the DAC's mean current followed the modulator's activity: docs/failures/08 |
+| 11 | VDDR (port VDMP) | yes | 2.92 ps | 0.037 % | 14 / 18 | spur -28.35 dBc, power 3.584 mW |
+
+The sign-off bench then went to 104 closed-loop cycles (run 11 had settled by cycle 20); the
+README's table comes from the CI command's run after that.

@@ -51,11 +51,14 @@ layout.
 
 ## Tuning path (block-development bench benches/blocks/tune.py, schematic, tt)
 
+Run: `python3 benches/blocks/tune.py --tests dc --load 0.7` on commit eed1ad0 (the idac's off cells
+dumping into VDDR), tt, 0.7 mA ring stand-in at 1.15 V.
+
 | Quantity | Value | Source |
 |---|---|---|
 | VCTRL against DAC level | 1.137 + 0.0057 L V (1.148 V at level 2, 1.206 V at level 12) | schematic, tt, 0.7 mA ring stand-in |
-| VDDR - VCTRL | within 6 mV over levels 0 to 14 at that load | same run |
-| Current of bias, idac, lpf and ldo from VDD | about 300 uA | same run |
+| VDDR - VCTRL | 6.0 to 6.9 mV over levels 0 to 14 at that load | same run |
+| Current of bias, idac, lpf and ldo from VDD | 290 to 295 uA (levels 0 to 14) | same run |
 
 ## Ring (block-development bench benches/blocks/ring.py, schematic, ideal VDDR)
 
