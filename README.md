@@ -25,20 +25,19 @@ ring. ("Clock Multiplication Techniques Using Digital MDLLs", Sections II to IV.
 
 ## Results
 
-Figures from one `signoff run signoff/mdll.toml` (the CI command, through `bash .ci/run`; verdict
-SIGNOFF OPEN, 2 of 20 rows met, the spec check 63 minutes of wall time on 8 cores) on a
-clean clone of commit 5e88eb0, 2026-12-19; the commits after it changed only the Makefile's
-printing order, a plot's axis range and documents, not a circuit, bench or figure.
+Figures from one `signoff run signoff/mdll.toml` (the CI command, through `bash .ci/run` on a clean
+clone of commit 4872597 held to two cores, 2026-12-19; verdict SIGNOFF OPEN, 2 of 20 rows met, the
+whole CI 56 minutes); the commits after it changed only documents and the bench's time bound.
 Source: **transistors, schematic** (the netlists of circuits/ with junction areas and estimated wire
 loads; no block is drawn or extracted yet). No row comes from the phase-domain model: it is not
 built yet. Every row not met is marked unmet; the open list signoff/pending says why.
 
 | Specification row | Limit | Figure (worst, where) | Source | Status |
 |---|---|---|---|---|
-| lock_typical: lock at 640 MHz, tt | locked = 1 | 1 (tt, fref 80 MHz: mean edge error 8.24 ps, code span 0.116 %, 26 early / 6 late in the last 32 cycles) | transistors, schematic | **met** |
-| lock: 400 and 640 MHz, every corner | locked = 1 | 0 (tt 50 MHz: settled with a +24.5 ps static edge error; ff 50 MHz: +31.3 ps; ss 50 and 80, ff 80 MHz: calibration found no band between DAC levels 2 and 12); 1 at tt 80 MHz | transistors, schematic | unmet |
-| ref_spur | at most -35 dBc | -28.51 dBc (tt 50 MHz); tt 80 MHz -28.84, ff 50 MHz -32.50; not measured where calibration failed | transistors, schematic | unmet |
-| power: tt, 640 MHz out, 0.3 pF | at most 12 mW | 3.585 mW (tt, fref 80 MHz; 2.97 mW at tt 50 MHz, 2.41 mW at ff 50 MHz, printed only) | transistors, schematic | **met** |
+| lock_typical: lock at 640 MHz, tt | locked = 1 | 1 (tt, fref 80 MHz: mean edge error 4.85 ps, code span 0.146 %, 27 early / 5 late in the last 32 cycles) | transistors, schematic | **met** |
+| lock: 400 and 640 MHz, every corner | locked = 1 | 0 (tt 50 MHz: mean edge error 12.87 ps, the detector reading early while the ring was late; ff 50 MHz: 28.34 ps; ss 50 MHz: no band reaches 400 MHz; ss 80 MHz: 640 MHz falls between bands 8 and 7; ff 80 MHz: no band reaches 640 MHz); 1 at tt 80 MHz | transistors, schematic | unmet |
+| ref_spur | at most -35 dBc | not measured at every corner (no figure where calibration failed); printed: -28.54 dBc (tt 80 MHz), -29.35 (tt 50 MHz), -33.58 (ff 50 MHz) | transistors, schematic | unmet |
+| power: tt, 640 MHz out, 0.3 pF | at most 12 mW | 3.584 mW (tt, fref 80 MHz; 2.96 mW at tt 50 MHz and 2.41 mW at ff 50 MHz, printed only) | transistors, schematic | **met** |
 | agreement: model against transistors | at most 20 % | not measured: the model is not built | | unmet |
 | range_low, range_high, band_overlap | 400 / 640 MHz, 20 % | not measured: bench osc is not built | | unmet |
 | detector_offset (30 mismatch samples) | at most 5 ps | not measured: bench detector is not built | | unmet |
@@ -60,9 +59,9 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
     bash .ci/run           # the tests: installs what is used, then `make test` (pytest, then
                            # `signoff run` whole on every configuration in signoff/)
 
-`make test` is the test command that CI runs. CI took about 65 minutes on this 8-core machine (the
-six closed-loop runs of bench loop go in parallel, the longest about 60 minutes), over the 30 that it
-aims at; on a 2-core machine the same run would take about three times as long.
+`make test` is the test command that CI runs. On two cores it took 56 minutes (the six runs of bench
+loop, one a core: the three that close the loop 17 to 35 minutes each, ff 50 MHz the longest; the
+three whose calibration finds no band 3 to 6), over the 30 minutes that it aims at.
 
 ## Sign-off
 

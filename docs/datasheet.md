@@ -15,35 +15,38 @@ The table of every specification row, with its figure, source and status, is the
 
 ## Closed loop on transistors (bench loop)
 
-Run: `signoff run signoff/mdll.toml` on a clean clone of commit 5e88eb0 (the CI command), bench loop,
+Run: `signoff run signoff/mdll.toml` on a clean clone of commit 4872597 (the CI command), bench loop,
 tt (1.8 V, 27 C), fref 80 MHz, N = 8. Source: transistors, schematic; the digital filter
 (rtl/acc, dsm2, therm) in ngspice's d_cosim on Icarus; integral step K = 16 counts of the 18-bit
-accumulator (1/1024 of a DAC level); 200 reference cycles.
+accumulator (1/1024 of a DAC level); 104 reference cycles from the calibrated preset.
 
 | Quantity | Value |
 |---|---|
-| Calibration: band, DAC preset | band 3; static scan gave level 6.153, the dithered free-running round 5.225 (648.45 MHz at 6.153), the realigned round 4.830 (edge error -69.4 ps at 5.225) |
+| Calibration: band, DAC preset | band 3; static points 658.37 MHz at level 7 and 620.50 MHz at level 3 gave level 5.060; realigned dithered rounds: edge error -42.5 ps at 5.060, then -4.1 ps at 4.823; preset 4.801 |
+| Phase error at the first select pulse of the closed loop | -590 ps (feedback edge before the reference edge; removed by the first realigned edges) |
 | Locked (the limits file's definition) | 1 |
-| Mean ring-to-reference edge error, last 32 cycles | 8.24 ps (limit 10 ps: thin margin) |
-| Integral code span, last 32 cycles | 0.116 % of full scale |
-| Early decisions, last 32 cycles | 26 of 32 |
-| Reference spur at OUT, last 64 cycles | -28.84 dBc (the specification's -35 dBc is not met) |
-| Power from the 1.8 V rail, last 64 cycles | 3.585 mW |
+| Mean ring-to-reference edge error, last 32 cycles | 4.85 ps (limit 10 ps) |
+| Integral code span, last 32 cycles | 0.146 % of full scale |
+| Early decisions, last 32 cycles | 27 of 32 |
+| Reference spur at OUT, last 64 cycles | -28.54 dBc (the specification's -35 dBc is not met) |
+| Power from the 1.8 V rail, last 64 cycles | 3.584 mW |
 
-The integral code settles into a bang-bang limit cycle of about +-0.01 DAC level, with the edge
-error inside +-20 ps after cycle 55 (docs/plots/lock_transient_tt_80MHz.png). The reference spur
-comes mostly from the reference path being about 60-70 ps faster through the multiplexer than the
-ring's own edge (docs/failures/06): the loop runs the ring slow to meet it, and the injected edge
-makes a phase step once every reference cycle. The same run found no band that holds 640 MHz between DAC
-levels 2 and 12 at the slow and fast corners, nor 400 MHz at the slow corner, because VCTRL (a
-constant-gm current times a res_high_po resistor) moves by about +-20 % with corner and the DAC's
-cells run out of headroom at the slow corner (the README's table, row lock).
+The start rings for about 15 cycles (the capture of the reference edge moves VDDR by up to about 6 mV),
+and from cycle 20 the edge error stays within about +-12 ps (docs/plots/lock_transient_tt_80MHz.png); from
+about cycle 60 to 95 the detector read early in every cycle with the edge error between 0 and
+-12 ps, so the code was still stepping down slowly near the end of the run. The reference spur comes mostly
+from the reference path being about 60-70 ps faster through the multiplexer than the ring's own
+edge (docs/failures/06): the injected edge makes a phase step once every reference cycle.
 
-The same sign-off run at tt, fref 50 MHz (400 MHz out, band 11) settled with a static +24.5 ps edge
-error (locked = 0: over 10 ps), spur -28.51 dBc, power 2.97 mW; at ff (1.89 V, -40 C), fref 50 MHz
-(band 1), +31.3 ps, spur -32.50 dBc, power 2.41 mW. The static error is the detector's aperture,
-which follows the feedback edge's rate and VDDR (docs/failures/04), and was trimmed at the tt
-640 MHz point only.
+The same sign-off run at tt, fref 50 MHz (400 MHz out, band 11) did not lock: the detector read
+early in every cycle from cycle 11 while the ring's edge was 5 to 33 ps late at the multiplexer
+inputs (mean 12.87 ps), spur -29.35 dBc, power 2.96 mW; at ff (1.89 V, -40 C), fref 50 MHz (band 1),
+mean edge error 28.34 ps, spur -33.58 dBc, power 2.41 mW. That offset is the detector's aperture,
+which follows the feedback edge's rate and VDDR (docs/failures/04). At ss no band reaches 400 MHz
+(the slowest runs 442.5 MHz at level 7), 640 MHz falls in the gap between bands 8 and 7 (the DAC
+tunes 0.4-0.5 % a level there against about 1.4 % at tt), and at ff no band reaches 640 MHz (the
+fastest runs 478.1 MHz at level 11): VCTRL, a constant-gm current times a res_high_po resistor,
+moves by about +-20 % with corner (the README's table, row lock).
 
 Not simulated yet: the noise of any block (ngspice's devices are silent in transient; the random
 jitter figures wait for the model and its .noise benches), mismatch, supply ripple, an extracted

@@ -21,7 +21,10 @@ Fix: `set xtrtol=7` in every deck (the time step stays bounded at 50 steps a rin
 solver, the calibration rebuilt from a 320 ns band scan, two 168 ns static decks and dithered
 rounds of 32 cycles from an aligned release, a closed loop of 104 cycles, the blocks' static
 control inputs held by bench sources instead of kit buffers, and no time-out in the bench's decks:
-signoff's `minutes` (60) alone bounds a stuck run. The CI command (`bash .ci/run` on a clean clone
+signoff's `minutes` alone bounds a stuck run. The CI command (`bash .ci/run` on a clean clone
 of commit 94c098e, held to two cores of the development machine with taskset, empty HOME) then
-ended SIGNOFF OPEN after 45 minutes, the tt 80 MHz run taking 16 of them; that is still over the
-30 minutes that CI aims at.
+ended SIGNOFF OPEN after 45 minutes, the tt 80 MHz run taking 16 of them, and on commit 4872597
+after 56 minutes (ff 50 MHz, the longest run, 35 minutes): still over the 30 minutes that CI aims
+at. The bench's `minutes` went to 100 after that run, so that a core 1.7 times slower than the
+development machine's still finishes the longest run; the whole run stays under CI's 120 minutes
+at that speed.
