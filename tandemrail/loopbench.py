@@ -138,8 +138,9 @@ def _bench_supplies(vdd: float) -> list[str]:
 def _held(name: str, node: str, value: float | str) -> list[str]:
     """A digital control input of the blocks (band, mode, enables, reset, and the DAC code in the
     open-loop decks) held or stepped by a bench source, as a register would hold it: a DC level,
-    or a PWL with edges of 50 ps (100 ps for the reset). The signals that the loop itself makes (the DAC code in the
-    closed loop) reach the blocks through kit buffers instead (tandemrail/cosim.py)."""
+    or a PWL with edges of 50 ps (100 ps for the reset). The signals that the loop itself makes
+    (the DAC code in the closed loop) reach the blocks through kit buffers instead
+    (tandemrail/cosim.py)."""
     m = re.fullmatch(r"pwl\(0 ([-0-9.e+]+)\)", value) if isinstance(value, str) else None
     if m:
         value = float(m.group(1))
@@ -305,7 +306,8 @@ def _scan(s: Setup, nodes: list[str]) -> dict:
           + ", ".join(f"band {b} {x / 1e6:.1f} MHz" for b, x in f.items()))
     fb = np.array([f[b] for b in SCAN_BANDS])
     if not np.all(np.isfinite(fb)):
-        raise DesignMiss(f"the ring did not oscillate in every scanned band at DAC level {SCAN_LEVEL}")
+        raise DesignMiss("the ring did not oscillate in every scanned band at DAC level "
+                         f"{SCAN_LEVEL}")
     if not np.all(np.diff(fb) > 0):
         raise DesignMiss(f"the bands are not monotonic: {fb / 1e6} MHz")
     if fb.max() > F_SCAN_MAX:
@@ -477,10 +479,16 @@ def first_select(t: np.ndarray, sel: np.ndarray, fb_edges: np.ndarray, ref_edges
             "period": period, "shift": int(round((t_r - e_s) / period))}
 
 
-def _select_of(s: Setup, res: dict) -> dict:
-    t, v = res["t"], res["v"]
+def _mux_edges(t: np.ndarray, v: dict) -> tuple[np.ndarray, np.ndarray]:
+    """Rising differential edges at the multiplexer inputs: (reference pair, ring feedback pair)."""
     ref = measure.crossings(t, v["v(xmdll.xro.refp)"] - v["v(xmdll.xro.refn)"], 0.0, "rise")
     fb = measure.crossings(t, v["v(xmdll.fbp)"] - v["v(xmdll.fbn)"], 0.0, "rise")
+    return ref, fb
+
+
+def _select_of(s: Setup, res: dict) -> dict:
+    t, v = res["t"], res["v"]
+    ref, fb = _mux_edges(t, v)
     return first_select(t, v["v(xmdll.xro.sel)"], fb, ref, res["t_release"], s.vdd, 1.0 / s.fout)
 
 
@@ -557,8 +565,7 @@ def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
 def _edge_errors(s: Setup, t, v, t0: float, t1: float) -> np.ndarray:
     """Feedback minus reference edge at the multiplexer inputs, for each reference edge in
     [t0, t1]: each reference edge paired with the nearest feedback edge."""
-    ref = measure.crossings(t, v["v(xmdll.xro.refp)"] - v["v(xmdll.xro.refn)"], 0.0, "rise")
-    fb = measure.crossings(t, v["v(xmdll.fbp)"] - v["v(xmdll.fbn)"], 0.0, "rise")
+    ref, fb = _mux_edges(t, v)
     ref = ref[(ref >= t0) & (ref <= t1)]
     if len(ref) < 4 or len(fb) < 4:
         raise LoopBenchError("too few edges to measure the realigned edge error")
@@ -576,7 +583,6 @@ def closed_loop(s: Setup, cal: dict) -> dict:
                                           f"fref {s.fref_mhz} MHz",
                      t_release=cal.get("t_release"))
     sel = _select_of(s, res)
-    res["first_select"] = sel
     s.say(f"closed loop: the first select pulse met a phase error of "
           f"{sel['phase_error'] * 1e12:.0f} ps (feedback - reference edge)")
     return res
@@ -584,8 +590,7 @@ def closed_loop(s: Setup, cal: dict) -> dict:
 
 def figures(s: Setup, res: dict) -> dict:
     t, v = res["t"], res["v"]
-    ref_edges = measure.crossings(t, v["v(xmdll.xro.refp)"] - v["v(xmdll.xro.refn)"], 0.0, "rise")
-    fb_edges = measure.crossings(t, v["v(xmdll.fbp)"] - v["v(xmdll.fbn)"], 0.0, "rise")
+    ref_edges, fb_edges = _mux_edges(t, v)
     ref_edges = ref_edges[ref_edges > res["t_release"] + s.tref]
     codes = np.asarray(res["codes"], dtype=float)
     early = np.asarray(res["early"], dtype=int)
