@@ -6,8 +6,9 @@
 *   edge), half a reference period later, so that x1's output load and its metastable outcomes do
 *   not reach the logic and x1's decision node sees a fixed load whatever the logic does.
 *   EARLY = x2.Q: 1 when DP was already above DN at the sampling instant (ring early, ring fast).
+* RP/RN (added ports): the reference pair at the multiplexer input (VDDR domain).
 * Wire loads of Q1/QB1 are counted in saff (the driver); EARLY's in saff too.
-.subckt bbpd VDD VSS CK DP DN EARLY CKB
+.subckt bbpd VDD VSS CK DP DN EARLY CKB RP RN
 x1 VDD VSS CK DP DN Q1 QB1 saff
 x2 VDD VSS CKB Q1 QB1 EARLY LATEB saff
 .ends bbpd

@@ -2,7 +2,7 @@
 *
 * Signal flow (docs/architecture.md):
 *   REF -> xro (refbuf, mux, 4 dcell, 8 bank, sel, div8) -> ring tap -> outbuf -> OUT (0.3 pF)
-*   xro FBP/FBN and REFCK/REFCKB -> bbpd -> EARLY (to the logic, clocked by REFCK)
+*   xro FBP/FBN, REFCK/REFCKB and the multiplexer's reference pair RFP/RFN -> bbpd -> EARLY (to the logic, clocked by REFCK)
 *   logic T0..T13 -> idac -> lpf -> VCTRL -> ldo -> VDDR (the ring's supply); the idac's
 *   off cells dump into VDDR (its VDMP), which sits at about the idac output's voltage
 *   bias -> NBIAS -> idac, ldo
@@ -14,7 +14,7 @@ xbias VDD VSS BIASEN NBIAS bias
 xidac VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IDAC VDDR idac
 xlpf VDD VSS IDAC VCTRL lpf
 xldo VDD VSS NBIAS VCTRL LDOEN VDDR ldo
-xro VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK TAPP TAPN DIVOUT REFCKB xro
-xpd VDD VSS REFCK FBP FBN EARLY REFCKB bbpd
+xro VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK TAPP TAPN DIVOUT REFCKB RFP RFN xro
+xpd VDD VSS REFCK FBP FBN EARLY REFCKB RFP RFN bbpd
 xob VDD VSS TAPP OUT TAPN outbuf
 .ends mdll

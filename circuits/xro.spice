@@ -16,12 +16,13 @@
 *   the blocks page's "bank x8" counts the four dcells' nodes only. All ten share B0..B3.
 * REFP/REFN from refbuf (stages sized as the ring's), SEL/SELB from sel (0 to 1.8 V).
 * Wire loads of every net are counted in the block that drives it (mux, dcell, refbuf, sel, div8).
-* Ports: the blocks page's order with REFCKB added at the end (docs/architecture.md).
+* Ports: the blocks page's order with REFCKB, REFP and REFN added at the end (docs/architecture.md):
+*   REFP/REFN are the reference pair at the multiplexer input, which the detector takes as well.
 * Simulated so far (tt only, block-development smoke deck with these instances and the refbuf,
 *   sel, div8 and outbuf development cuts, VDDR from an ideal 1.2 V source, band 4, 80 MHz REF, open
 *   loop): MODE = 0 runs free; MODE = 1 gives one SEL pulse each DIV cycle bracketing the REFP edge,
 *   and one ring cycle in eight is shortened to the reference's timing. No other corner yet.
-.subckt xro VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK OUTP OUTN DIV REFCKB
+.subckt xro VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK OUTP OUTN DIV REFCKB REFP REFN
 xrefbuf VDD VDDR VSS REF REFP REFN REFCK REFCKB refbuf
 xmux VDDR VSS FBP FBN REFP REFN SEL SELB MP MN mux
 xd1 VDDR VSS MP MN D1P D1N dcell

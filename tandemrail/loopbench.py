@@ -33,12 +33,12 @@ from pathlib import Path
 
 import numpy as np
 
+from tandemrail import deck
 from tandemrail import spice
 from tandemrail import measure
 from tandemrail import rawfile
 
 ROOT = spice.ROOT
-KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__buf_2"]
 N_DIV = 8
 ACC_BITS = 18
 LEVEL_LSB = 1 << (ACC_BITS - 4)        # accumulator counts per DAC level (top 14 bits = level * 1024)
@@ -83,153 +83,18 @@ class Setup:
 
 
 # ---------------------------------------------------------------------------------------------
-# Deck pieces
+# Deck pieces (tandemrail/deck.py holds those that every bench shares)
 
-def _parents(folder: Path | None = None) -> str:
-    folder = Path(folder) if folder else spice.CIRCUITS
-    return "\n".join((folder / f"{p}.spice").read_text() for p in spice.PARENTS)
-
-
-def _subckt_body(netlist_text: str, name: str) -> list[str]:
-    m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
-    if not m:
-        raise LoopBenchError(f"the netlist has no subcircuit {name}")
-    text = re.sub(r"\n\+", " ", m.group(0))
-    return text.splitlines()
-
-
-def internal_nodes(netlist_text: str, name: str) -> list[str]:
-    """Nets of a leaf subcircuit that are not its ports (for .save and .ic)."""
-    lines = _subckt_body(netlist_text, name)
-    ports = {p.lower() for p in lines[0].split()[2:] if "=" not in p}
-    nodes: set[str] = set()
-    for ln in lines[1:]:
-        tok = ln.split()
-        if not tok or tok[0].startswith(("*", ".")):
-            continue
-        kind = tok[0][0].lower()
-        plain = [t for t in tok[1:] if "=" not in t]
-        if kind == "x":
-            nets = plain[:-1]
-        elif kind in "rcl":
-            nets = plain[:2]
-        elif kind == "m":
-            nets = plain[:4]
-        else:
-            continue
-        nodes.update(n.lower() for n in nets)
-    nodes -= ports
-    nodes -= {"0", "gnd"}
-    return sorted(n for n in nodes if "#" not in n)
-
-
-def _bench_supplies(vdd: float) -> list[str]:
-    # VDD from its source through 1 ohm (analog blocks only, so its current is their power);
-    # the bench's kit cells (REF driver, input buffers, DIVOUT load, bridges' buffers) have their
-    # own 1.8 V source through 1 ohm.
-    return [
-        f"vsup vsrc 0 dc {vdd}",
-        "rsup vsrc VDD 1",
-        f"vlog vlsrc 0 dc {vdd}",
-        "rlog vlsrc VDDL 1",
-    ]
-
-
-def _held(name: str, node: str, value: float | str) -> list[str]:
-    """A digital control input of the blocks (band, mode, enables, reset, and the DAC code in the
-    open-loop decks) held or stepped by a bench source, as a register would hold it: a DC level,
-    or a PWL with edges of 50 ps (100 ps for the reset). The signals that the loop itself makes
-    (the DAC code in the closed loop) reach the blocks through kit buffers instead
-    (tandemrail/cosim.py)."""
-    m = re.fullmatch(r"pwl\(0 ([-0-9.e+]+)\)", value) if isinstance(value, str) else None
-    if m:
-        value = float(m.group(1))
-    if isinstance(value, str):
-        return [f"v_{name} {node} 0 {value}"]
-    return [f"v_{name} {node} 0 dc {value}"]
-
-
-def _ref_source(vdd: float, fref_hz: float, t0: float = 2e-9) -> list[str]:
-    per = 1.0 / fref_hz
-    edge = 100e-12
-    return [
-        f"vref refsrc 0 pulse(0 {vdd} {t0:.6g} {edge:.3g} {edge:.3g} {per / 2 - edge:.6g} {per:.6g})",
-        "xrefdrv refsrc 0 0 VDDL VDDL REF sky130_fd_sc_hd__clkbuf_2",
-    ]
-
-
-def _loads() -> list[str]:
-    return [
-        "cout OUT 0 0.3p",
-        "xdivload DIVOUT 0 0 VDDL VDDL divcore sky130_fd_sc_hd__clkbuf_4",
-        "cdivcore divcore 0 5f",
-    ]
-
-
-def _mdll_instance() -> str:
-    t = " ".join(f"T{i}" for i in range(14))
-    return (f"xmdll VDD 0 REF OUT DIVOUT REFCK EARLY {t} B0 B1 B2 B3 MODE LDOEN BIASEN RSTB mdll")
+internal_nodes = deck.internal_nodes
 
 
 def _deck(s: Setup, title: str, body: list[str], control: list[str]) -> str:
-    parts = [
-        f"* {title}",
-        f".include {s.header}",
-        f".include {s.netlist}",
-        f".include {s.run_dir / 'kitcells.spice'}",
-        f".include {s.run_dir / 'parents.spice'}",
-        *body,
-        # KLU: the same waveforms as Sparse to about 1 ps of phase over 100 ns of the ring, some
-        # 12-25 % faster here; the bench runs no .noise, which KLU would break
-        ".options klu",
-        ".control",
-        "set num_threads=1",
-        "set filetype=binary",
-        # an XSPICE device (the bridges, d_cosim) would otherwise cut trtol to 1 for the whole
-        # circuit; the time step is held by tmax (50 steps a ring cycle) either way
-        "set xtrtol=7",
-        *control,
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(parts) + "\n"
+    return deck.deck(title, [s.header, s.netlist, s.run_dir / "kitcells.spice",
+                             s.run_dir / "parents.spice"], body, control)
 
 
 def _prepare(s: Setup) -> None:
-    s.run_dir.mkdir(parents=True, exist_ok=True)
-    (s.run_dir / "kitcells.spice").write_text(spice.std_cells(KIT_CELLS))
-    (s.run_dir / "parents.spice").write_text(_parents(s.parents_dir))
-
-
-def _schedule_pwl(schedule: list[tuple[float, int]], on, vdd: float, edge=50e-12) -> str:
-    """PWL of one digital input for a schedule of (start time, code); on(code) says if it is 1."""
-    pts = []
-    prev = None
-    for t, code in schedule:
-        v = vdd if on(code) else 0.0
-        if prev is None:
-            pts.append((0.0, v))
-        elif v != prev:
-            pts.append((t, prev))
-            pts.append((t + edge, v))
-        prev = v
-    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in pts) + ")"
-
-
-def _levels_pwl(schedule: list[tuple[float, int]], bit: int, vdd: float) -> str:
-    """Thermometer bit `bit` of the DAC: on at every level above it."""
-    return _schedule_pwl(schedule, lambda level: level > bit, vdd)
-
-
-def _bands_pwl(schedule: list[tuple[float, int]], bit: int, vdd: float) -> str:
-    """Binary bit `bit` of the band code."""
-    return _schedule_pwl(schedule, lambda band: (band >> bit) & 1, vdd)
-
-
-def _ring_kick() -> list[str]:
-    """A differential start for the ring: FB high / low, so that it cannot sit at its metastable
-    point. Only the feedback pair is set; the rest of the ring follows from the operating point."""
-    return [".ic v(xmdll.fbp)=0 v(xmdll.fbn)=1.0"]
+    deck.prepare(s.run_dir, s.parents_dir)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -251,24 +116,24 @@ def _open_loop(s: Setup, tag: str, bands: list[tuple[float, int]],
     inputs are bench sources on the blocks' digital inputs (a register's levels); the reference
     still comes through its kit buffer."""
     vdd = s.vdd
-    body = _bench_supplies(vdd) + _ref_source(vdd, s.fref_mhz * 1e6) + _loads()
-    body += _held("mode", "MODE", 0.0) + _held("rstb", "RSTB", vdd)
-    body += _held("ldoen", "LDOEN", vdd) + _held("biasen", "BIASEN", vdd)
+    body = deck.supplies(vdd) + deck.ref_source(vdd, s.fref_mhz * 1e6) + deck.loads()
+    body += deck.driven("mode", "MODE", 0.0) + deck.driven("rstb", "RSTB", vdd)
+    body += deck.driven("ldoen", "LDOEN", vdd) + deck.driven("biasen", "BIASEN", vdd)
     for k in range(4):
-        body += _held(f"b{k}", f"B{k}", _bands_pwl(bands, k, vdd))
+        body += deck.driven(f"b{k}", f"B{k}", deck.bands_pwl(bands, k, vdd))
     for i in range(14):
-        body += _held(f"t{i}", f"T{i}", _levels_pwl(levels, i, vdd))
-    body.append(_mdll_instance())
-    body += _ring_kick()
+        body += deck.driven(f"t{i}", f"T{i}", deck.levels_pwl(levels, i, vdd))
+    body.append(deck.mdll_instance())
+    body += deck.ring_kick()
     tmax = 1.0 / f_max / STEPS_PER_RING_CYCLE
     saves = ["v(xmdll.fbp)", "v(xmdll.fbn)"] + [f"v({n})" for n in save_nodes]
     raw = s.run_dir / f"{tag}.raw"
     control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
                f"write {raw} " + " ".join(saves)]
-    deck = s.run_dir / f"{tag}.sp"
-    deck.write_text(_deck(s, f"loop bench: {tag}, open loop, {s.corner}", body, control))
+    deck_path = s.run_dir / f"{tag}.sp"
+    deck_path.write_text(_deck(s, f"loop bench: {tag}, open loop, {s.corner}", body, control))
     s.say(f"running {tag} ({t_stop * 1e9:.0f} ns)")
-    spice.run(deck, s.run_dir, timeout_s=None)
+    spice.run(deck_path, s.run_dir, timeout_s=None)
     return rawfile.read(raw)
 
 
@@ -412,23 +277,23 @@ def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: 
     if t_release is None:
         t_release = default_release(s)
     t_stop = t_ref0 + n_cycles * s.tref
-    body = _bench_supplies(vdd) + _ref_source(vdd, s.fref_mhz * 1e6, t_ref0) + _loads()
-    body += _held("mode", "MODE", vdd if mode else 0.0)
+    body = deck.supplies(vdd) + deck.ref_source(vdd, s.fref_mhz * 1e6, t_ref0) + deck.loads()
+    body += deck.driven("mode", "MODE", vdd if mode else 0.0)
     edge = 100e-12
     rel = f"pwl(0 0 {t_release:.6g} 0 {t_release + edge:.6g} {vdd})"
-    body += _held("rstb", "RSTB", rel) + _held("rstn", "RSTN", rel)
-    body += _held("ldoen", "LDOEN", vdd) + _held("biasen", "BIASEN", vdd)
+    body += deck.driven("rstb", "RSTB", rel) + deck.driven("rstn", "RSTN", rel)
+    body += deck.driven("ldoen", "LDOEN", vdd) + deck.driven("biasen", "BIASEN", vdd)
     for k in range(4):
-        body += _held(f"b{k}", f"B{k}", vdd if (cal["band"] >> k) & 1 else 0.0)
+        body += deck.driven(f"b{k}", f"B{k}", vdd if (cal["band"] >> k) & 1 else 0.0)
     cos = cosim.build(s.run_dir, preset=preset, k=k_step, clk="REFCK", early="EARLY",
                       rst_n="RSTN", vdd="VDDL", vss="0", outs=[f"T{i}" for i in range(14)],
                       vdd_level=vdd, include_cells=False, prefix=f"dlf_{tag}")
     body += cos.lines
-    body.append(_mdll_instance())
+    body.append(deck.mdll_instance())
     ics = [f"v({n})={v:.5f}" for n, v in cal["preset_v"].items()]
     if ics:
         body.append(".ic " + " ".join(ics))
-    body += _ring_kick()
+    body += deck.ring_kick()
     tmax = 1.0 / s.fout / STEPS_PER_RING_CYCLE
     saves = ["v(xmdll.fbp)", "v(xmdll.fbn)", "v(xmdll.xro.refp)", "v(xmdll.xro.refn)",
              "v(refck)", "v(early)", "v(out)", "i(vsup)", "v(xmdll.vddr)", "v(xmdll.vctrl)",
@@ -439,11 +304,11 @@ def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: 
     raw = s.run_dir / f"{tag}.raw"
     control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
                f"write {raw} " + " ".join(saves)]
-    deck = s.run_dir / f"{tag}.sp"
-    deck.write_text(_deck(s, title, body, control))
+    deck_path = s.run_dir / f"{tag}.sp"
+    deck_path.write_text(_deck(s, title, body, control))
     s.say(f"running {tag}: {n_cycles} reference cycles, MODE {mode}, band {cal['band']}, "
           f"preset {preset} (level {cal['level']:.3f}), step {k_step}")
-    spice.run(deck, s.run_dir, timeout_s=None)
+    spice.run(deck_path, s.run_dir, timeout_s=None)
     tvec, vec = rawfile.read(raw)
     codes, earlies = cos.read_trace(s.run_dir)
     return {"t": tvec, "v": vec, "codes": codes, "early": earlies, "t_release": t_release,

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from tandemrail import loopbench
+from tandemrail import deck, loopbench
 
 SUB = """
 * a leaf for the node parser
@@ -20,12 +20,12 @@ cw_n1 n1 VSS 1f
 
 
 def test_internal_nodes_are_the_non_port_nets():
-    assert loopbench.internal_nodes(SUB, "lpf") == ["n1", "n2"]
+    assert deck.internal_nodes(SUB, "lpf") == ["n1", "n2"]
 
 
 def test_internal_nodes_missing_subckt_fails():
-    with pytest.raises(loopbench.LoopBenchError):
-        loopbench.internal_nodes(SUB, "ldo")
+    with pytest.raises(deck.DeckError):
+        deck.internal_nodes(SUB, "ldo")
 
 
 def _pwl_points(text):
@@ -36,11 +36,11 @@ def _pwl_points(text):
 def test_level_schedule_thermometer_bits():
     sched = [(0.0, 3), (100e-9, 7), (200e-9, 2)]
     # bit 4 is on only at level 7 (levels above 4 turn it on)
-    p = _pwl_points(loopbench._levels_pwl(sched, 4, 1.8))
+    p = _pwl_points(deck.levels_pwl(sched, 4, 1.8))
     v = np.interp([50e-9, 150e-9, 250e-9], p[:, 0], p[:, 1])
     assert list(v) == [0.0, 1.8, 0.0]
     # bit 2 is on at levels 3 and 7, off at level 2 (which turns on bits 0 and 1 only)
-    p = _pwl_points(loopbench._levels_pwl(sched, 2, 1.8))
+    p = _pwl_points(deck.levels_pwl(sched, 2, 1.8))
     v = np.interp([50e-9, 150e-9, 250e-9], p[:, 0], p[:, 1])
     assert list(v) == [1.8, 1.8, 0.0]
 
@@ -49,7 +49,7 @@ def test_band_schedule_binary_bits():
     sched = [(0.0, 15), (100e-9, 6), (200e-9, 9)]
     got = []
     for bit in range(4):
-        p = _pwl_points(loopbench._bands_pwl(sched, bit, 1.8))
+        p = _pwl_points(deck.bands_pwl(sched, bit, 1.8))
         got.append(np.interp([50e-9, 150e-9, 250e-9], p[:, 0], p[:, 1]) > 0.9)
     codes = [sum(int(got[b][k]) << b for b in range(4)) for k in range(3)]
     assert codes == [15, 6, 9]
@@ -67,12 +67,28 @@ def test_ring_frequency_from_differential_edges():
     assert np.isnan(loopbench._ring_freq(t, vp, vn, 10e-9, 12e-9))
 
 
-def test_held_inputs_are_plain_sources():
-    # a DC level and a one-point PWL become a DC source on the node; a stepped PWL stays a PWL
-    assert loopbench._held("mode", "MODE", 1.8) == ["v_mode MODE 0 dc 1.8"]
-    assert loopbench._held("b0", "B0", "pwl(0 0)") == ["v_b0 B0 0 dc 0.0"]
+def test_driven_inputs_go_through_a_buffer_sized_resistance():
+    # a DC level and a one-point PWL become a DC source behind SOURCE_OHMS; a stepped PWL stays
+    assert deck.driven("mode", "MODE", 1.8) == ["v_mode n_mode_src 0 dc 1.8",
+                                                 "r_mode n_mode_src MODE 1500"]
+    assert deck.driven("b0", "B0", "pwl(0 0)")[0] == "v_b0 n_b0_src 0 dc 0.0"
     step = "pwl(0 0 1e-07 0 1.5e-07 1.8)"
-    assert loopbench._held("rstb", "RSTB", step) == [f"v_rstb RSTB 0 {step}"]
+    assert deck.driven("rstb", "RSTB", step)[0] == f"v_rstb n_rstb_src 0 {step}"
+    assert 1000 <= deck.SOURCE_OHMS <= 2000
+
+
+def test_driven_input_refuses_a_fast_edge():
+    with pytest.raises(deck.DeckError):
+        deck.driven("rstb", "RSTB", "pwl(0 0 1e-07 0 1.5e-10 1.8)")
+    with pytest.raises(deck.DeckError):
+        deck.driven("rstb", "RSTB", "pwl(0 0 1e-07 0 1.0005e-07 1.8)")
+    with pytest.raises(deck.DeckError):
+        deck.schedule_pwl([(0.0, 0), (1e-7, 1)], bool, 1.8, edge=50e-12)
+
+
+def test_schedule_edges_are_a_buffers():
+    p = _pwl_points(deck.levels_pwl([(0.0, 0), (100e-9, 5)], 0, 1.8))
+    assert p[-1, 0] - p[-2, 0] == pytest.approx(deck.EDGE_S)
 
 
 def _select_case(pulse_at, ref_at, period=1.5625e-9):
