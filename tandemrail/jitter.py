@@ -20,25 +20,21 @@ import math
 
 import numpy as np
 
+from tandemrail import measure
+
 __all__ = ["JitterError", "integrated_jitter", "integrated_phase_power", "step_response"]
 
 
-class JitterError(ValueError):
+class JitterError(measure.MeasureError):
     """Input that a jitter or step-response measurement cannot judge."""
 
 
 def _vec(x, name: str, n_min: int) -> np.ndarray:
+    """A finite 1-D vector of at least n_min values (measure's check, raised as JitterError)."""
     try:
-        a = np.asarray(x, dtype=float)
-    except (TypeError, ValueError):
-        raise JitterError(f"{name}: not a numeric vector") from None
-    if a.ndim != 1:
-        raise JitterError(f"{name}: a 1-D vector is needed, not shape {a.shape}")
-    if a.size < n_min:
-        raise JitterError(f"{name}: {a.size} points, at least {n_min} needed")
-    if not np.isfinite(a).all():
-        raise JitterError(f"{name}: {int((~np.isfinite(a)).sum())} non-finite values")
-    return a
+        return measure._vector(x, name, n_min)
+    except measure.MeasureError as exc:
+        raise JitterError(str(exc)) from None
 
 
 def _power_law_integral(f_a, f_b, s_a, s_b) -> np.ndarray:
