@@ -78,8 +78,9 @@ class Plant:
 
     Each `reference_cycle(band, level, mode)`:
       1. the DAC level (the modulator's output, 0..14, held over the cycle) drives the tuning
-         path, modelled as one pole at tuning_pole_hz (lpf and regulator together): the ring sees
-         the mean of the filtered level over the cycle;
+         path, modelled as tuning_poles equal real poles at tuning_pole_hz (lpf and regulator
+         together; one pole by default): the ring sees the mean of the filtered level over the
+         cycle;
       2. the ring runs n_div cycles at ring_hz(band, filtered level); its edge lands at
          t_ring = n_div / f_ring after the cycle's start;
       3. with mode = 1 the reference edge replaced the ring's edge at the cycle's start (beta = 1,
@@ -94,25 +95,28 @@ class Plant:
     cycle's phase error (s, positive: the ring late), `f_ring_hz` the ring frequency of that cycle.
     """
 
+    SUBSTEPS = 8
+
     def __init__(self, fref_hz: float, dco: DcoTable | None = None, n_div: int = 8,
                  beta: float = 1.0, jitter_ps: float = 1.0, seed: int = 1,
-                 tuning_pole_hz: float = 2e6):
+                 tuning_pole_hz: float = 2e6, tuning_poles: int = 1):
         if not fref_hz > 0:
             raise ModelError(f"fref_hz must be positive, not {fref_hz}")
         if n_div < 1:
             raise ModelError(f"n_div must be at least 1, not {n_div}")
         if not 0.0 <= beta <= 1.0:
             raise ModelError(f"beta is a fraction 0..1, not {beta}")
-        if jitter_ps < 0 or tuning_pole_hz <= 0:
-            raise ModelError("jitter_ps must be >= 0 and tuning_pole_hz > 0")
+        if jitter_ps < 0 or tuning_pole_hz <= 0 or tuning_poles < 1:
+            raise ModelError("jitter_ps must be >= 0, tuning_pole_hz > 0, tuning_poles >= 1")
         self.fref_hz = float(fref_hz)
         self.dco = dco if dco is not None else default_dco()
         self.n_div = int(n_div)
         self.beta = float(beta)
         self.jitter_s = jitter_ps * 1e-12
         self.tuning_pole_hz = float(tuning_pole_hz)
+        self.tuning_poles = int(tuning_poles)
         self._rng = np.random.default_rng(seed)
-        self._level_state: float | None = None      # the tuning path's filtered level
+        self._level_state: list[float] | None = None   # each pole's filtered level
         self.error_s = 0.0
         self.f_ring_hz = float("nan")
         self.cycles = 0
@@ -128,14 +132,28 @@ class Plant:
         return float(np.interp(level, np.arange(N_LEVELS), self.dco.f_hz[b]))
 
     def _tuning_path(self, level: float, t_ref: float) -> float:
-        """Advance the tuning pole by one reference cycle; return the mean filtered level over it."""
+        """Advance the tuning path by one reference cycle with the DAC level held; return the
+        mean filtered level over the cycle. One pole: exact. Several equal poles in cascade: each
+        cycle in SUBSTEPS steps, each pole updated exactly for its input held over a step."""
         if self._level_state is None:
-            self._level_state = float(level)      # the loop starts settled at its first level
-        x0 = self._level_state
-        wt = 2.0 * math.pi * self.tuning_pole_hz * t_ref
-        a = math.exp(-wt)
-        self._level_state = level + (x0 - level) * a
-        return level + (x0 - level) * (1.0 - a) / wt
+            self._level_state = [float(level)] * self.tuning_poles   # start settled
+        w = 2.0 * math.pi * self.tuning_pole_hz
+        if self.tuning_poles == 1:
+            x0 = self._level_state[0]
+            wt = w * t_ref
+            a = math.exp(-wt)
+            self._level_state[0] = level + (x0 - level) * a
+            return level + (x0 - level) * (1.0 - a) / wt
+        a = math.exp(-w * t_ref / self.SUBSTEPS)
+        total = 0.0
+        for _ in range(self.SUBSTEPS):
+            u = level
+            for i, x in enumerate(self._level_state):
+                x_new = u + (x - u) * a
+                self._level_state[i] = x_new
+                u = 0.5 * (x + x_new)          # the next pole sees this step's mean
+            total += u
+        return total / self.SUBSTEPS
 
     def reference_cycle(self, band: int, level: float, mode: int) -> int:
         """One reference cycle; returns the detector's decision: 1 early (ring edge first), 0 late."""
@@ -158,3 +176,507 @@ class Plant:
         self.cycles += 1
         noise = self._rng.normal(0.0, self.jitter_s) if self.jitter_s > 0 else 0.0
         return 1 if e + noise < 0.0 else 0
+
+
+# ============================================================================================
+# Part 2: the logic's calibration as the model runs it (rtl/mdll_pkg.sv, bandsearch, gaintrim, seq)
+
+PKG_NAMES = ["BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES",
+             "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES"]
+# Further constants that the calibration below follows when the package holds them.
+PKG_OPTIONAL = ["MID_LEVEL", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "BAND_MARGIN_COUNTS",
+                "TRIM_TOL_COUNTS", "KTRIM_NUM", "K_MAX", "ACQ_SHIFT", "ACQ_FLIPS", "LOCK_BALANCE",
+                "LOCK_SPAN_CODES", "LEVEL_CODES"]
+LEVEL_CODES = 16384          # 18-bit accumulator codes a DAC level (10 fraction bits, 4 dropped)
+
+
+def read_pkg(path) -> dict[str, int]:
+    """The logic's timing constants, `localparam int NAME = <integer>;`, from rtl/mdll_pkg.sv.
+    Raises ModelError when the file or any of PKG_NAMES is missing."""
+    import re
+    from pathlib import Path
+    p = Path(path)
+    if not p.is_file():
+        raise ModelError(f"the logic's package {p} is missing: the lock time needs its cycle counts")
+    text = p.read_text()
+    found = {m.group(1): int(m.group(2))
+             for m in re.finditer(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(-?\d+)\s*;", text, re.M)}
+    missing = [n for n in PKG_NAMES if n not in found]
+    if missing:
+        raise ModelError(f"{p} has no `localparam int NAME = <integer>;` for {missing}")
+    return found
+
+
+def div_count(f_ring_hz: float, fref_hz: float, window: int, n_div: int = 8) -> int:
+    """DIV cycles counted over `window` reference cycles (fcount): floor(window f_ring / (N fref))."""
+    return int(math.floor(window * f_ring_hz / (n_div * fref_hz) + 1e-9))
+
+
+def band_search(dco: DcoTable, fref_hz: float, pkg: dict[str, int], n_div: int = 8) -> dict:
+    """rtl/bandsearch.sv on a tuning table: successive approximation over the four band bits for
+    b, the slowest band whose count at MID_LEVEL is still >= T = BAND_WINDOW_CYCLES, then the
+    nearer of b and b + 1. Returns {"band", "fail", "windows"} (windows counted)."""
+    win = pkg["BAND_WINDOW_CYCLES"]
+    mid = pkg.get("MID_LEVEL", 7)
+    margin = pkg.get("BAND_MARGIN_COUNTS", 8)
+    t_cnt = win
+
+    def count(b: int) -> int:
+        return div_count(float(dco.f_hz[b, mid]), fref_hz, win, n_div)
+
+    acc_b, kept, windows = 0, {}, 0
+    rejected = {}
+    for bit in (3, 2, 1, 0):
+        trial = acc_b | (1 << bit)
+        c = count(trial)
+        windows += 1
+        if c >= t_cnt:
+            acc_b = trial
+            kept[trial] = c
+        else:
+            rejected[trial] = c
+    if acc_b == 0:
+        c0 = count(0)
+        windows += 1
+        kept[0] = c0
+    b = acc_b
+    c_b = kept[b]
+    fail = (b == 0 and c_b < t_cnt - margin)
+    if b == 15:
+        fail = fail or c_b > t_cnt + margin
+        band = 15
+    else:
+        c_next = rejected.get(b + 1, count(b + 1))
+        band = b if (c_b - t_cnt) <= (t_cnt - c_next) else b + 1
+    return {"band": band, "fail": bool(fail), "windows": windows}
+
+
+def gain_trim(dco: DcoTable, band: int, fref_hz: float, pkg: dict[str, int],
+              n_div: int = 8) -> dict:
+    """rtl/gaintrim.sv: counts c_lo, c_hi at TRIM_LO_LEVEL and TRIM_HI_LEVEL over
+    TRIM_WINDOW_CYCLES; K = round(KTRIM_NUM / d) limited to 1..K_MAX (d = c_hi - c_lo), so that
+    K x (the band's relative gain a level) is the same in every band and corner; the preset code
+    interpolated for the target. Returns {"k", "preset", "c_lo", "c_hi", "fail"}."""
+    win = pkg["TRIM_WINDOW_CYCLES"]
+    lo, hi = pkg.get("TRIM_LO_LEVEL", 2), pkg.get("TRIM_HI_LEVEL", 12)
+    tol, num, kmax = pkg.get("TRIM_TOL_COUNTS", 1), pkg.get("KTRIM_NUM", 80), pkg.get("K_MAX", 63)
+    codes = pkg.get("LEVEL_CODES", LEVEL_CODES)
+    c_lo = div_count(float(dco.f_hz[band, lo]), fref_hz, win, n_div)
+    c_hi = div_count(float(dco.f_hz[band, hi]), fref_hz, win, n_div)
+    d = c_hi - c_lo
+    if d <= 0 or win + tol < c_lo or win > c_hi + tol:
+        return {"k": 1, "preset": 7 * codes, "c_lo": c_lo, "c_hi": c_hi, "fail": True}
+    dt = 0 if win <= c_lo else d if win >= c_hi else win - c_lo
+    k = (num + d // 2) // d
+    k = 1 if k == 0 else min(k, kmax)
+    preset = lo * codes + (dt * (hi - lo) * codes + d // 2) // d
+    return {"k": int(k), "preset": int(preset), "c_lo": c_lo, "c_hi": c_hi, "fail": False}
+
+
+class Dsm2:
+    """rtl/dsm2.sv, bit-exact: y = clamp(x) + 2 e[n-1] - e[n-2]; q = floor((y + 512) / 1024);
+    e = y - 1024 q; x is the accumulator's top 14 bits (a level in units of 1/1024)."""
+
+    def __init__(self, level0: int = 0):
+        self.e1 = 0
+        self.e2 = 0
+        self.level = level0
+
+    def step(self, code18: int) -> int:
+        """Register one cycle; returns the level the DAC holds from this edge on."""
+        x = min(max(code18 >> 4, 2 * 1024), 12 * 1024)
+        y = x + 2 * self.e1 - self.e2
+        q = (y + 512) >> 10
+        self.e2, self.e1 = self.e1, y - 1024 * q
+        self.level = min(max(q, 0), 14)
+        return self.level
+
+
+# ============================================================================================
+# Part 3: the realigned loop in the frequency domain ("Clock Multiplication Techniques Using
+# Digital MDLLs", Section III)
+#
+# Units: every phase is a time error (s, the TIE of the output edge); x_vco is the free-running
+# ring's TIE, n the detector's input-referred timing noise. T = T_REF = 1 / fref, N = n_div.
+#
+#   H_RL(s)  = 1 - beta / (1 + (beta - 1) e^{-sT}) e^{-sT/2} sinc(w T / 2)       (1)
+#   H_REF(s) = N beta / (1 + (beta - 1) e^{-sT}) e^{-sT/2} sinc(w T / 2)          (2)
+# with beta = 1 (the reference edge replaces the ring's: beta_MDLL = 1). H_RL carries the ring's
+# own phase to the output, averaged over the cycle between realignments.
+#
+# The detector samples the ring's edge just before the reference edge replaces it: it sees the
+# whole error accumulated over one cycle, (1 - e^{-sT}) x_osc, not the cycle's average that H_RL
+# gives (sT against sT/2 at low frequency). The integral path (equations 4, 5 with K_BB = 0):
+#   K_TDC = 2 K_bb,  K_bb = 1 / (sqrt(2 pi) sigma)   (the slope of P(early) against the error, the
+#                                                    detector linearised at its input jitter sigma;
+#                                                    the +-1 decision doubles it)
+#   code  = K fref / s x K_TDC e x e^{-s D T}        (accumulator step K counts a decision, D cycles
+#                                                    of latency: resample and modulator register)
+#   df    = K_DCO H_tune(s) code                     (Hz per count, through the post filter)
+#   x_ctl = - df / (f_out s)                         (a faster ring moves its edges earlier)
+# so the loop gain is
+#   L(s) = 2 K K_bb fref K_DCO H_tune(s) e^{-s D T} (1 - e^{-sT}) / (f_out s^2),
+# which at low frequency is the first-order loop w_c = 2 K K_bb K_DCO / f_out (the time-domain
+# plant's pole), and
+#   output TIE = H_RL / (1 + L) x_vco  -  H_RL L / ((1 - e^{-sT}) (1 + L)) n
+#   tracking   = L / (1 + L)                              (bw_mhz: its -3 dB frequency)
+
+def _sinc_half(f_hz, tref):
+    x = np.pi * np.asarray(f_hz, dtype=float) * tref          # w T / 2
+    return np.sinc(x / np.pi)                                   # sin(x) / x
+
+
+def h_rl(f_hz, tref: float, beta: float = 1.0) -> np.ndarray:
+    """Equation (1): the ring's phase to the output phase under realignment (complex)."""
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    z = np.exp(-s * tref)
+    return 1.0 - beta / (1.0 + (beta - 1.0) * z) * np.exp(-s * tref / 2) * _sinc_half(f_hz, tref)
+
+
+def h_ref(f_hz, tref: float, n_div: int, beta: float = 1.0) -> np.ndarray:
+    """Equation (2): the injected reference's phase to the output phase (complex)."""
+    s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+    z = np.exp(-s * tref)
+    return n_div * beta / (1.0 + (beta - 1.0) * z) * np.exp(-s * tref / 2) * _sinc_half(f_hz,
+                                                                                          tref)
+
+
+def k_bb(sigma_s: float) -> float:
+    """The bang-bang detector linearised at Gaussian input jitter sigma (s): dP(early)/de, 1/s."""
+    if not (sigma_s > 0 and math.isfinite(sigma_s)):
+        raise ModelError(f"the detector's input jitter must be positive, not {sigma_s!r}")
+    return 1.0 / (math.sqrt(2.0 * math.pi) * sigma_s)
+
+
+@dataclass
+class Loop:
+    """The integral loop's parameters at one corner and reference frequency."""
+    fref_hz: float
+    k_step: int                  # accumulator counts a decision (after the gain trim)
+    kdco_hz_per_count: float     # ring Hz per accumulator count (18-bit code) in the chosen band
+    sigma_s: float               # rms timing jitter at the detector's input (estimate)
+    n_div: int = 8
+    latency: int = 2             # reference cycles from a decision to the DAC level it moves
+    tune_f_hz: np.ndarray | None = None   # the tuning path's transfer, normalised to 1 at DC
+    tune_h: np.ndarray | None = None      # (complex, on tune_f_hz); None: flat
+
+    @property
+    def tref(self) -> float:
+        return 1.0 / self.fref_hz
+
+    @property
+    def f_out(self) -> float:
+        return self.n_div * self.fref_hz
+
+    def tune(self, f_hz) -> np.ndarray:
+        f = np.asarray(f_hz, dtype=float)
+        if self.tune_h is None:
+            return np.ones_like(f, dtype=complex)
+        tf = np.asarray(self.tune_f_hz, dtype=float)
+        th = np.asarray(self.tune_h, dtype=complex)
+        lf = np.log(np.clip(f, tf[0], tf[-1]))
+        mag = np.interp(lf, np.log(tf), np.log(np.abs(th)))
+        ph = np.interp(lf, np.log(tf), np.unwrap(np.angle(th)))
+        return np.exp(mag + 1j * ph)
+
+    def gain(self, f_hz) -> np.ndarray:
+        """L(s) above (complex)."""
+        f = np.asarray(f_hz, dtype=float)
+        s = 2j * np.pi * f
+        t = self.tref
+        return (2.0 * self.k_step * k_bb(self.sigma_s) * self.fref_hz * self.kdco_hz_per_count
+                * self.tune(f) * np.exp(-s * self.latency * t) * (1.0 - np.exp(-s * t))
+                / (self.f_out * s ** 2))
+
+    def vco_transfer(self, f_hz) -> np.ndarray:
+        """A ring-side perturbation (its free-running TIE) to the output TIE."""
+        return h_rl(f_hz, self.tref) / (1.0 + self.gain(f_hz))
+
+    def detector_transfer(self, f_hz) -> np.ndarray:
+        """The detector's input-referred timing noise to the output TIE."""
+        f = np.asarray(f_hz, dtype=float)
+        lg = self.gain(f)
+        acc = 1.0 - np.exp(-2j * np.pi * f * self.tref)
+        return -h_rl(f, self.tref) * lg / (acc * (1.0 + lg))
+
+    def tracking(self, f_hz) -> np.ndarray:
+        lg = self.gain(f_hz)
+        return lg / (1.0 + lg)
+
+    def bandwidth_hz(self) -> float:
+        """-3 dB frequency of the tracking response (first fall below 1/sqrt(2) of its DC value)."""
+        f = np.logspace(2, math.log10(0.5 * self.fref_hz), 2000)
+        mag = np.abs(self.tracking(f))
+        below = np.nonzero(mag < mag[0] / math.sqrt(2.0))[0]
+        if below.size == 0:
+            raise ModelError("the tracking response does not fall 3 dB below fref / 2")
+        i = int(below[0])
+        lf = np.interp(mag[0] / math.sqrt(2.0), [mag[i], mag[i - 1]],
+                       [math.log(f[i]), math.log(f[i - 1])])
+        return float(math.exp(lf))
+
+
+# ----------------------------------------------------------------------------- noise sources
+#
+# Each source is a one-sided PSD of the free-running ring's TIE, S_x(f) in s^2/Hz (a ring-side
+# perturbation), or of the detector's timing noise. L(f) = 10 log10((2 pi f_out)^2 S_x / 2).
+
+def tie_from_phase_psd(s_phi, f_out: float) -> np.ndarray:
+    """S_x = S_phi / (2 pi f_out)^2."""
+    return np.asarray(s_phi, dtype=float) / (2.0 * np.pi * f_out) ** 2
+
+
+def tie_from_freq_psd(f_hz, s_f, f_out: float) -> np.ndarray:
+    """A frequency noise S_f (Hz^2/Hz) of the ring as a TIE PSD: S_f / (f_out^2 (2 pi f)^2)."""
+    f = np.asarray(f_hz, dtype=float)
+    return np.asarray(s_f, dtype=float) / (f_out ** 2 * (2.0 * np.pi * f) ** 2)
+
+
+def ring_phase_psd(f_hz, gamma_q, s_white, s_total_fn, n_nodes: int) -> np.ndarray:
+    """The ring's phase noise S_phi(f) (rad^2/Hz, one-sided) from the impulse sensitivity function
+    and the current noise at the cycle's bias points (Hajimiri-Lee, cyclostationary form).
+
+    gamma_q: the ISF in rad per coulomb at M phases evenly over one cycle; s_white: the white
+    current noise (A^2/Hz) into the node at those phases; s_total_fn(f): (M,) the current noise at
+    offset f at those phases (white and flicker). Every ring node is taken as the measured one
+    (n_nodes alike, uncorrelated):
+      white:   S_phi = n mean(G^2 S_w) / (2 pi f)^2
+      flicker: S_phi = n mean(G sqrt(S_fl(f)))^2 / (2 pi f)^2,  S_fl = S_total - S_w >= 0
+    (the flicker, slow against the cycle, is weighted by the ISF's mean: Gamma_dc)."""
+    f = np.asarray(f_hz, dtype=float)
+    g = np.asarray(gamma_q, dtype=float)
+    sw = np.asarray(s_white, dtype=float)
+    white = n_nodes * float(np.mean(g ** 2 * sw))
+    out = np.empty_like(f)
+    for i, fi in enumerate(f):
+        sfl = np.clip(np.asarray(s_total_fn(fi), dtype=float) - sw, 0.0, None)
+        out[i] = white + n_nodes * float(np.mean(g * np.sqrt(sfl))) ** 2
+    return out / (2.0 * np.pi * f) ** 2
+
+
+def dsm_level_psd(f_hz, fref_hz: float) -> np.ndarray:
+    """The second-order modulator's error in DAC levels, one-sided (level^2/Hz): uniform error of
+    variance 1/12 a sample, shaped by (1 - z^-1)^2 and held for a reference cycle (sinc)."""
+    f = np.asarray(f_hz, dtype=float)
+    shape = (2.0 * np.sin(np.pi * f / fref_hz)) ** 4
+    return 2.0 / fref_hz / 12.0 * shape * np.sinc(f / fref_hz) ** 2
+
+
+def detector_tie_psd(sigma_s: float, fref_hz: float) -> float:
+    """White timing noise sampled once a reference cycle, one-sided: 2 sigma^2 / fref."""
+    return 2.0 * sigma_s ** 2 / fref_hz
+
+
+BB_QUANT = math.pi / 2.0 - 1.0     # a +-1 decision on Gaussian input: the part of its variance
+                                  # that the linear gain 2 K_bb does not carry, referred to the
+                                  # input: (pi / 2 - 1) sigma^2
+
+
+def accumulated_jitter(f_hz, s_x, tref: float, loop: Loop | None = None) -> float:
+    """rms of the error accumulated over one reference cycle, e_k = x(t) - x(t - T), of a TIE PSD
+    (s^2/Hz): sqrt(integral S_x |1 - e^{-j 2 pi f T}|^2 / |1 + L|^2 df), trapezoid in f."""
+    f = np.asarray(f_hz, dtype=float)
+    w = np.abs(1.0 - np.exp(-2j * np.pi * f * tref)) ** 2
+    if loop is not None:
+        w = w / np.abs(1.0 + loop.gain(f)) ** 2
+    return float(math.sqrt(np.trapezoid(np.asarray(s_x) * w, f)))
+
+
+def l_dbc(s_x, f_out: float) -> np.ndarray:
+    """SSB phase noise (dBc/Hz) of a TIE PSD: 10 log10((2 pi f_out)^2 S_x / 2)."""
+    return 10.0 * np.log10(np.maximum((2.0 * np.pi * f_out) ** 2 * np.asarray(s_x) / 2.0,
+                                      1e-300))
+
+
+def output_noise(loop: Loop, f_hz, vco_sources: dict[str, np.ndarray],
+                 det_sigma_s: float) -> dict[str, np.ndarray]:
+    """Output TIE PSD (s^2/Hz) by source: every ring-side source through vco_transfer, the
+    detector's own noise and its bang-bang quantisation (BB_QUANT x loop.sigma_s^2) through
+    detector_transfer. vco_sources: name -> free-running TIE PSD on f_hz."""
+    f = np.asarray(f_hz, dtype=float)
+    hv = np.abs(loop.vco_transfer(f)) ** 2
+    hd = np.abs(loop.detector_transfer(f)) ** 2
+    out = {name: np.asarray(s, dtype=float) * hv for name, s in vco_sources.items()}
+    out["detector"] = detector_tie_psd(det_sigma_s, loop.fref_hz) * hd
+    out["bang-bang quantisation"] = (detector_tie_psd(math.sqrt(BB_QUANT) * loop.sigma_s,
+                                                      loop.fref_hz) * hd)
+    return out
+
+
+def detector_sigma(f_hz, vco_total, det_sigma_s: float, loop: Loop, rounds: int = 8) -> float:
+    """The rms error at the detector's input, sigma_e^2 = det_sigma^2 + the one-cycle accumulated
+    TIE of the ring-side sources under the loop; the loop's gain depends on sigma_e itself, so the
+    two are iterated from the open-loop value (the change is small: the loop is far slower than a
+    cycle). Returns sigma_e (s) and leaves it in loop.sigma_s."""
+    sig = math.sqrt(det_sigma_s ** 2 + accumulated_jitter(f_hz, vco_total, loop.tref) ** 2)
+    for _ in range(rounds):
+        loop.sigma_s = sig
+        sig = math.sqrt(det_sigma_s ** 2
+                        + accumulated_jitter(f_hz, vco_total, loop.tref, loop) ** 2)
+    loop.sigma_s = sig
+    return sig
+
+
+# ============================================================================================
+# Part 4: time-domain runs of the plant: acquisition and lock, a reference step, supply ripple
+
+def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict[str, int],
+                    max_cycles: int = 20000, latency: int = 1) -> dict:
+    """The logic's S_ACQ and S_TRACK (rtl/seq.sv, lockdet.sv) around the plant, realignment on.
+
+    The accumulator starts at the trim's preset; each cycle the detector decides on the plant's
+    edge and the decision reaches the accumulator `latency` cycles later (the resampling flip-flop);
+    the step is K << gear, the gear starting at ACQ_SHIFT and dropping by one after ACQ_FLIPS
+    reversals of the decision; at gear 0 the lock watch opens windows of LOCK_WINDOW_CYCLES:
+    lock when |early - W/2| <= LOCK_BALANCE and the code's span is at most LOCK_SPAN_CODES.
+    The modulator (Dsm2, bit-exact) turns the code into the plant's DAC level.
+    Returns {"cycles_to_lock", "cycles_to_track", "codes"}."""
+    shift, flips_n = pkg.get("ACQ_SHIFT", 4), pkg.get("ACQ_FLIPS", 4)
+    win = pkg["LOCK_WINDOW_CYCLES"]
+    bal = pkg.get("LOCK_BALANCE", win // 4)
+    span_max = pkg.get("LOCK_SPAN_CODES", 2048)
+    codes_lvl = pkg.get("LEVEL_CODES", LEVEL_CODES)
+    lo = pkg.get("TRIM_LO_LEVEL", 2) * codes_lvl
+    hi = pkg.get("TRIM_HI_LEVEL", 12) * codes_lvl + 15
+    code = int(preset)
+    dsm = Dsm2(level0=min(max((code + codes_lvl // 2) // codes_lvl, 0), 14))
+    pending = []
+    gear, flips, prev = shift, 0, None
+    track_at = None
+    w_early, w_codes = 0, []
+    codes = [code]
+    for cyc in range(max_cycles):
+        early = plant.reference_cycle(band, dsm.level, 1)
+        pending.append(early)
+        if len(pending) <= latency:
+            dsm.step(code)
+            codes.append(code)
+            continue
+        d = pending.pop(0)
+        step = k_step << gear
+        code = max(lo, code - step) if d else min(hi, code + step)
+        if track_at is None:
+            if prev is not None and d != prev:
+                flips += 1
+                if flips == flips_n:
+                    gear, flips = gear - 1, 0
+            prev = d
+            if gear == 0:
+                track_at = cyc + 1
+        else:
+            w_early += d
+            w_codes.append(code)
+            if len(w_codes) == win:
+                if abs(w_early - win / 2) <= bal and max(w_codes) - min(w_codes) <= span_max:
+                    return {"cycles_to_lock": cyc + 1, "cycles_to_track": track_at,
+                            "codes": codes}
+                w_early, w_codes = 0, []
+        dsm.step(code)
+        codes.append(code)
+    raise ModelError(f"the plant did not lock within {max_cycles} cycles (band {band}, "
+                     f"K = {k_step})")
+
+
+def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: float,
+              jitter_ps: float, tuning_pole_hz: float, tuning_poles: int = 1, seed: int = 1,
+              n_div: int = 8) -> dict:
+    """Time from reset release to the lock flag, as the logic sequences it (rtl/seq.sv):
+    BIAS_CYCLES; the soft start, SOFTSTART_CYCLES or the regulator's measured soft start where
+    that is longer (the band search would otherwise count a ring still ramping); the band search's
+    windows of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES; the gain trim's two windows of
+    BAND_SETTLE_CYCLES + TRIM_WINDOW_CYCLES and its 20 cycles of division; then the acquisition
+    and the lock watch on the plant. Returns the parts in cycles and the total in seconds."""
+    tref = 1.0 / fref_hz
+    soft_cycles = max(pkg["SOFTSTART_CYCLES"], int(math.ceil(soft_start_s / tref)))
+    bs = band_search(dco, fref_hz, pkg, n_div)
+    if bs["fail"]:
+        raise ModelError(f"the band search fails at fref {fref_hz / 1e6:.1f} MHz")
+    gt = gain_trim(dco, bs["band"], fref_hz, pkg, n_div)
+    if gt["fail"]:
+        raise ModelError(f"the gain trim fails in band {bs['band']} at fref "
+                         f"{fref_hz / 1e6:.1f} MHz (counts {gt['c_lo']}, {gt['c_hi']})")
+    band_cycles = bs["windows"] * (pkg["BAND_SETTLE_CYCLES"] + pkg["BAND_WINDOW_CYCLES"])
+    trim_cycles = 2 * (pkg["BAND_SETTLE_CYCLES"] + pkg["TRIM_WINDOW_CYCLES"]) + 20
+    plant = Plant(fref_hz, dco, n_div=n_div, jitter_ps=jitter_ps, seed=seed,
+                  tuning_pole_hz=tuning_pole_hz, tuning_poles=tuning_poles)
+    acq = run_acquisition(plant, bs["band"], gt["preset"], gt["k"], pkg)
+    parts = {"bias": pkg["BIAS_CYCLES"], "soft_start": soft_cycles, "band_search": band_cycles,
+             "gain_trim": trim_cycles, "acquisition_and_lock": acq["cycles_to_lock"]}
+    total = sum(parts.values())
+    return {"cycles": parts, "total_cycles": total, "lock_s": total * tref, "band": bs["band"],
+            "k": gt["k"], "preset": gt["preset"], "acq": acq}
+
+
+def linear_dco(f_center_hz: float, kdco_hz_per_count: float, level0: float = 7.0) -> DcoTable:
+    """A table of one straight tuning line (every band alike): f = f_center at level0, slope
+    kdco_hz_per_count x LEVEL_CODES a level."""
+    lv = np.arange(N_LEVELS) - level0
+    row = f_center_hz + kdco_hz_per_count * LEVEL_CODES * lv
+    return DcoTable(np.tile(row, (N_BANDS, 1)))
+
+
+def code_after_step(kdco_hz_per_count: float, fref_hz: float, k_step: int, n_div: int = 8,
+                    step_frac: float = 1e-3, n_cycles: int = 30, jitter_ps: float = 1.0,
+                    tuning_pole_hz: float = 2e6, tuning_poles: int = 1, latency: int = 1,
+                    settle_cycles: int = 64, seed: int = 1) -> np.ndarray:
+    """The integral code's trajectory (18-bit accumulator codes) over n_cycles reference cycles
+    after the reference frequency steps by step_frac, as the time-domain plant predicts it.
+
+    The ring is a straight tuning line through N x fref at level 7 with kdco_hz_per_count (the
+    loop's measured ring gain per accumulator count); the loop (accumulator step k_step, decision
+    latency, the bit-exact modulator, the tuning path's pole) first runs settle_cycles at fref,
+    locked at level 7, then fref becomes fref (1 + step_frac). The tuning path is tuning_poles
+    equal poles at tuning_pole_hz (fit them to the measured IOUT -> VDDR transfer). Returns n_cycles + 1 codes: the
+    code at the step (k = 0) and after each of the next n_cycles decisions. With a noiseless
+    detector the bang-bang loop slews by k_step a cycle; jitter_ps spreads the decisions near
+    balance (the transistor run is noiseless: pass a small jitter for it)."""
+    if kdco_hz_per_count <= 0 or k_step < 1 or n_cycles < 1:
+        raise ModelError("code_after_step needs kdco > 0, k_step >= 1 and n_cycles >= 1")
+    dco = linear_dco(n_div * fref_hz, kdco_hz_per_count)
+    if (dco.f_hz <= 0).any():
+        raise ModelError("the tuning line reaches zero frequency inside the DAC range")
+    plant = Plant(fref_hz, dco, n_div=n_div, jitter_ps=jitter_ps, seed=seed,
+                  tuning_pole_hz=tuning_pole_hz, tuning_poles=tuning_poles)
+    code = 7 * LEVEL_CODES
+    dsm = Dsm2(level0=7)
+    pending: list[int] = []
+    codes = []
+    lo, hi = 2 * LEVEL_CODES, 12 * LEVEL_CODES + 15
+    for cyc in range(settle_cycles + n_cycles):
+        if cyc == settle_cycles:
+            plant.fref_hz = fref_hz * (1.0 + step_frac)
+            codes.append(code)
+        pending.append(plant.reference_cycle(0, dsm.level, 1))
+        if len(pending) > latency:
+            d = pending.pop(0)
+            code = max(lo, code - k_step) if d else min(hi, code + k_step)
+        dsm.step(code)
+        if cyc >= settle_cycles:
+            codes.append(code)
+    return np.array(codes, dtype=float)
+
+
+def supply_tie_pp(fm_hz: float, df_amp_hz: float, f_out: float, n_div: int, tref: float,
+                  n_phases: int = 8, min_cycles: int = 64) -> float:
+    """Peak-to-peak TIE (s) of the realigned ring's output edges under a sinusoidal frequency
+    deviation df_amp cos(2 pi fm t + theta) (the supply ripple through the regulator, the ring's
+    supply gain and the loop's correction).
+
+    Every reference edge replaces the ring's (beta = 1), so the n-th ring edge after the reference
+    edge at t_k lands late by dt = -(1 / f_out) integral_{t_k}^{t_k + n / f_out} df dt (n = 0..N-1;
+    the N-th is the next reference edge). Edges over at least two ripple periods (and min_cycles
+    reference cycles) and n_phases starting phases theta (a ripple locked to the reference would
+    see one phase only) are taken; the greatest peak-to-peak is returned."""
+    if fm_hz <= 0 or df_amp_hz < 0:
+        raise ModelError("the ripple needs fm > 0 and an amplitude >= 0")
+    n_ref = max(min_cycles, int(math.ceil(2.0 / (fm_hz * tref))) + 1)
+    k = np.arange(n_ref)[:, None]
+    n = np.arange(n_div)[None, :]
+    t_k = k * tref
+    t_kn = t_k + n / f_out
+    w = 2.0 * math.pi * fm_hz
+    worst = 0.0
+    for th in np.arange(n_phases) * 2.0 * math.pi / n_phases:
+        dt = -(df_amp_hz / (w * f_out)) * (np.sin(w * t_kn + th) - np.sin(w * t_k + th))
+        worst = max(worst, float(dt.max() - dt.min()))
+    return worst
