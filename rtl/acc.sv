@@ -6,6 +6,9 @@
 // The code saturates at [LO, HI] instead of wrapping. LO/HI default to the full 18-bit range; the
 // filter top (dfilt) sets them to the modulator's clamp range so that the code cannot wind up
 // beyond what the modulator passes.
+// load = 1 sets the code to din at the clock edge in place of the step (the sequencer's preset from
+// the gain trim; din is taken as given, the caller keeps it inside [LO, HI]). Both ports default to
+// 0 for instances that do not load.
 // Reset: asynchronous, to the constant PRESET (the caller synchronises the release).
 `timescale 1ns/1ps
 module acc #(
@@ -21,7 +24,9 @@ module acc #(
     input  logic          early,
     input  logic [KW-1:0] k,
     output logic [W-1:0]  code,   // the full accumulator
-    output logic [OW-1:0] msb     // its top OW bits, the modulator input
+    output logic [OW-1:0] msb,    // its top OW bits, the modulator input
+    input  logic          load = 1'b0,
+    input  logic [W-1:0]  din  = '0
 );
     // One guard bit above W so that the step cannot overflow before the limit check.
     logic [W:0] up, dn;
@@ -38,6 +43,7 @@ module acc #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) code <= PRESET;
+        else if (load) code <= din;
         else        code <= code_next;
     end
 

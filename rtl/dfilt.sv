@@ -48,7 +48,8 @@ module dfilt #(
     assign rst_sync_n = rsync[1];
 
     acc #(.W(18), .KW(6), .OW(14), .PRESET(PRESET), .LO(ACC_LO), .HI(ACC_HI)) u_acc (
-        .clk(clk), .rst_n(rst_sync_n), .early(early), .k(6'(K)), .code(code), .msb(msb));
+        .clk(clk), .rst_n(rst_sync_n), .early(early), .k(6'(K)), .code(code), .msb(msb),
+        .load(1'b0), .din(18'd0));
 
     dsm2 #(.XW(14), .L0(L0)) u_dsm2 (.clk(clk), .rst_n(rst_sync_n), .x(msb), .level(level));
 

@@ -1,0 +1,127 @@
+// gaintrim: DCO gain trim in the chosen band.
+// With the ring free-running (MODE = 0) in the band that the band search chose, fcount counts DIV
+// over TRIM_WINDOW_CYCLES at DAC level TRIM_LO_LEVEL (c_lo) and then at TRIM_HI_LEVEL (c_hi).
+// The difference d = c_hi - c_lo is the band's gain in counts over the span of levels; near the
+// target every count is about T = TRIM_WINDOW_CYCLES, so d / (T x span) is the ring's relative gain
+// a level, Kv. The tracking bandwidth of the bang-bang integral loop is proportional to K x Kv
+// ("Clock Multiplication Techniques Using Digital MDLLs", Section III and IV-B: a step of K codes
+// moves the ring's period, and with realignment the detector sees that as a time error every
+// cycle), so
+//     K = round(KTRIM_NUM / d), limited to 1..K_MAX,
+// keeps K x Kv, and the bandwidth, the same in every band and corner.
+// The same counts give the level at which the ring runs at 8 x fref, by linear interpolation:
+//     preset = TRIM_LO_LEVEL x 16384 + round(clamp(T - c_lo, 0, d) x span x 16384 / d)
+// (18-bit accumulator codes, 16384 a level), kept PRESET_MARGIN_CODES inside the levels
+// TRIM_LO_LEVEL..TRIM_HI_LEVEL (the loop must not start on the clamp), with which the loop starts
+// its acquisition.
+// fail (cal_fail): d <= 0 (the ring does not tune), or the band does not bracket the target:
+// T < c_lo - TRIM_TOL_COUNTS (too fast even at the lowest level) or T > c_hi + TRIM_TOL_COUNTS.
+// Length: 2 x (BAND_SETTLE_CYCLES + TRIM_WINDOW_CYCLES) + 2 + 18 cycles (two windows, one cycle to
+// register the operands, the two divisions in parallel, one cycle to limit the results).
+`timescale 1ns/1ps
+module gaintrim
+    import mdll_pkg::*;
+(
+    input  logic          clk,
+    input  logic          rst_n,
+    input  logic          start,
+    output logic          m_start,
+    input  logic          m_done,
+    input  logic [CW-1:0] m_count,
+    output logic [3:0]    level,     // static DAC level to apply while trimming
+    output logic [KW-1:0] k,         // trimmed step
+    output logic [17:0]   preset,    // accumulator code to start the loop from
+    output logic [CW-1:0] c_lo,
+    output logic [CW-1:0] c_hi,
+    output logic          done,
+    output logic          fail
+);
+    localparam int SPAN = TRIM_HI_LEVEL - TRIM_LO_LEVEL;
+    localparam int SPAN_CODES = SPAN * LEVEL_CODES;
+    localparam logic [CW-1:0] T   = CW'(TRIM_WINDOW_CYCLES);
+    localparam logic [CW-1:0] TOL = CW'(TRIM_TOL_COUNTS);
+    localparam logic [17:0] P_MIN = 18'(TRIM_LO_LEVEL * LEVEL_CODES + PRESET_MARGIN_CODES);
+    localparam logic [17:0] P_MAX = 18'(TRIM_HI_LEVEL * LEVEL_CODES - PRESET_MARGIN_CODES);
+    localparam logic [17:0] P_LO  = 18'(TRIM_LO_LEVEL * LEVEL_CODES);
+
+    typedef enum logic [2:0] {G_IDLE, G_LO, G_HI, G_CHECK, G_DIV, G_DONE} gstate_t;
+    gstate_t       gs;
+    logic [CW-1:0] d, dt;
+    logic          pdone;
+    logic [KW-1:0] kq;
+    logic [17:0]   pq, praw;
+    logic          div_start;
+
+    udiv #(.NW(32), .DW(CW), .QW(KW)) u_kdiv (
+        .clk, .rst_n, .start(div_start),
+        .num(32'(KTRIM_NUM) + 32'(d >> 1)), .den(d), .done(), .q(kq));
+
+    udiv #(.NW(32), .DW(CW), .QW(18)) u_pdiv (
+        .clk, .rst_n, .start(div_start),
+        .num(32'(dt) * 32'(SPAN_CODES) + 32'(d >> 1)), .den(d), .done(pdone), .q(pq));
+
+    assign praw = P_LO + pq;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gs        <= G_IDLE;
+            level     <= 4'(MID_LEVEL);
+            k         <= KW'(1);
+            preset    <= 18'(MID_LEVEL * LEVEL_CODES);
+            c_lo      <= '0;
+            c_hi      <= '0;
+            d         <= '0;
+            dt        <= '0;
+            m_start   <= 1'b0;
+            div_start <= 1'b0;
+            done      <= 1'b0;
+            fail      <= 1'b0;
+        end else begin
+            m_start   <= 1'b0;
+            div_start <= 1'b0;
+            done      <= 1'b0;
+            if (start) begin
+                fail    <= 1'b0;
+                level   <= 4'(TRIM_LO_LEVEL);
+                m_start <= 1'b1;
+                gs      <= G_LO;
+            end else begin
+                case (gs)
+                    G_LO: if (m_done) begin
+                        c_lo    <= m_count;
+                        level   <= 4'(TRIM_HI_LEVEL);
+                        m_start <= 1'b1;
+                        gs      <= G_HI;
+                    end
+                    G_HI: if (m_done) begin
+                        c_hi  <= m_count;
+                        level <= 4'(MID_LEVEL);
+                        gs    <= G_CHECK;
+                    end
+                    G_CHECK: begin
+                        d  <= c_hi - c_lo;
+                        dt <= (T <= c_lo) ? '0 : (T >= c_hi) ? c_hi - c_lo : T - c_lo;
+                        if (c_hi <= c_lo || T + TOL < c_lo || T > c_hi + TOL) begin
+                            fail <= 1'b1;
+                            gs   <= G_DONE;
+                        end else begin
+                            div_start <= 1'b1;
+                            gs        <= G_DIV;
+                        end
+                    end
+                    // the K division (KW bits) ends before the preset's (18 bits) and holds kq
+                    G_DIV: if (pdone) begin
+                        k      <= (kq == '0) ? KW'(1) : (kq > KW'(K_MAX)) ? KW'(K_MAX) : kq;
+                        preset <= (praw < P_MIN) ? P_MIN : (praw > P_MAX) ? P_MAX : praw;
+                        gs     <= G_DONE;
+                    end
+                    G_DONE: begin
+                        done <= 1'b1;
+                        gs   <= G_IDLE;
+                    end
+                    default: gs <= G_IDLE;
+                endcase
+            end
+        end
+    end
+endmodule

@@ -1,0 +1,99 @@
+// lockdet: lock and loss-of-lock detector of the closed loop.
+// Lock (rises at the end of a window of LOCK_WINDOW_CYCLES decisions while `watch` is high) when
+// both hold over the window:
+//   - the detector said early about as often as late: |n_early - LOCK_WINDOW_CYCLES / 2| <=
+//     LOCK_BALANCE (a ring still pulling in says one thing most of the time);
+//   - the accumulator stayed in a narrow span: max(code) - min(code) <= LOCK_SPAN_CODES.
+// Loss of lock (lol rises, lock falls, one pulse on lol_evt), either of:
+//   - LOL_RUN_CYCLES equal decisions in a row while `watch` is high (the ring's frequency left the
+//     reference's, e.g. a reference step, and the integral path slews one way);
+//   - the accumulator at either end of its range, ACC_LO or ACC_HI (the 2/12 DAC level clamp),
+//     while `guard` is high (acquisition and tracking): the loop cannot follow.
+// lock is held once set (a window that misses the balance does not drop it: only a loss of lock
+// does), and lol is held until the next lock or `clear`. clear (a pulse at each calibration start)
+// drops both and restarts the window.
+`timescale 1ns/1ps
+module lockdet
+    import mdll_pkg::*;
+(
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        clear,
+    input  logic        watch,
+    input  logic        guard,
+    input  logic        early,
+    input  logic [17:0] code,
+    output logic        lock,
+    output logic        lol,
+    output logic        lol_evt
+);
+    localparam int NW = $clog2(LOCK_WINDOW_CYCLES + 1);
+    localparam int RW = $clog2(LOL_RUN_CYCLES + 1);
+    localparam logic [NW-1:0] HALF = NW'(LOCK_WINDOW_CYCLES / 2);
+
+    logic [NW-1:0] n, n_early;
+    logic [17:0]   cmin, cmax;
+    logic [RW-1:0] run;
+    logic          prev;
+    logic          at_clamp, long_run, lose;
+    logic [NW-1:0] imbalance;
+    logic          good;
+
+    assign at_clamp  = (code == ACC_LO) || (code == ACC_HI);
+    assign long_run  = (run >= RW'(LOL_RUN_CYCLES));
+    assign lose      = !lol && ((watch && long_run) || (guard && at_clamp));
+    assign imbalance = (n_early >= HALF) ? n_early - HALF : HALF - n_early;
+    assign good      = (imbalance <= NW'(LOCK_BALANCE)) && (cmax - cmin <= 18'(LOCK_SPAN_CODES));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            n       <= '0;
+            n_early <= '0;
+            cmin    <= '1;
+            cmax    <= '0;
+            run     <= '0;
+            prev    <= 1'b0;
+            lock    <= 1'b0;
+            lol     <= 1'b0;
+            lol_evt <= 1'b0;
+        end else begin
+            lol_evt <= 1'b0;
+            // run of equal decisions (saturating)
+            prev <= early;
+            if (!watch || clear || early != prev) run <= RW'(1);
+            else if (!long_run)                   run <= run + 1'b1;
+
+            // flags
+            if (clear) begin
+                lock <= 1'b0;
+                lol  <= 1'b0;
+            end else if (lose) begin
+                lock    <= 1'b0;
+                lol     <= 1'b1;
+                lol_evt <= 1'b1;
+            end else if (watch && n == NW'(LOCK_WINDOW_CYCLES) && good) begin
+                lock <= 1'b1;
+                lol  <= 1'b0;
+            end
+
+            // window: restarted by clear, a loss or the watch off; a complete window is judged
+            // above and the next starts with this cycle's decision
+            if (clear || lose || !watch) begin
+                n       <= '0;
+                n_early <= '0;
+                cmin    <= '1;
+                cmax    <= '0;
+            end else if (n == NW'(LOCK_WINDOW_CYCLES)) begin
+                n       <= NW'(1);
+                n_early <= NW'(early);
+                cmin    <= code;
+                cmax    <= code;
+            end else begin
+                n       <= n + 1'b1;
+                n_early <= n_early + NW'(early);
+                if (code < cmin) cmin <= code;
+                if (code > cmax) cmax <= code;
+            end
+        end
+    end
+endmodule

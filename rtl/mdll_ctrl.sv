@@ -1,0 +1,123 @@
+// mdll_ctrl: the MDLL's reference-rate logic (clk = REFCK), top of rtl/. Description, timing in
+// reference cycles and the register map: docs/logic.md.
+//   regs        register block (control, overrides, status, read-back)
+//   seq         start-up sequencer: bias, regulator soft start, band search, gain trim, acquisition
+//               and tracking with realignment (MODE = 1), lock watch, restart on loss of lock
+//   fcount      DIV counter in the div domain, crossed into clk as a Gray code through a two-flop
+//               synchroniser, and the window measurement that bandsearch and gaintrim share
+//   bandsearch  picks the band whose DIV count at DAC level 7 is nearest the target; cal_fail
+//   gaintrim    counts at DAC levels 2 and 12: integral step K and the accumulator's preset
+//   acc         18-bit accumulator stepped by early, top 14 bits to the modulator
+//   dsm2        second-order delta-sigma modulator, input held between levels 2 and 12
+//   therm       level to dac_t[13:0]
+//   lockdet     lock and loss of lock
+// Ports as the blocks page gives them; `early` is the detector's decision, resampled by its second
+// flip-flop on the falling REFCK edge, so it is synchronous to clk and needs no synchroniser; `div`
+// is asynchronous (fcount). Reset: rst_n asserts asynchronously and is released synchronously
+// through two clk flops (and, for the div domain, two div flops inside fcount).
+// Modulator input: DAC_OVR when enabled; else the accumulator's top 14 bits in S_ACQ and S_TRACK;
+// else the calibration's static level (MID_LEVEL, or the gain trim's level in S_TRIM) x 1024.
+`timescale 1ns/1ps
+module mdll_ctrl
+    import mdll_pkg::*;
+(
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        div,
+    input  logic        reg_we,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [13:0] dac_t,
+    output logic [3:0]  band,
+    output logic        mode,
+    output logic        ldo_en,
+    output logic        bias_en,
+    output logic        div_rstb,
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_fail,
+    output logic [15:0] reg_rdata
+);
+    localparam int GW = $clog2(ACQ_SHIFT + 1);
+
+    // ------------------------------------------------------------ reset release
+    logic [1:0] rsync;
+    logic       rst_s_n;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rsync <= 2'b00;
+        else        rsync <= {rsync[0], 1'b1};
+    end
+    assign rst_s_n = rsync[1];
+
+    // ------------------------------------------------------------ nets
+    logic          start, auto_restart, band_ovr_en, dac_ovr_en, k_ovr_en;
+    logic [3:0]    band_ovr;
+    logic [13:0]   dac_ovr;
+    logic [KW-1:0] k_ovr, k_trim, k_use;
+    state_t        state;
+    logic          bs_start, bs_done, bs_fail, bs_m_start;
+    logic [3:0]    bs_band, bs_result;
+    logic          gt_start, gt_done, gt_fail, gt_m_start;
+    logic [3:0]    gt_level, cal_level;
+    logic [17:0]   preset, code;
+    logic [CW-1:0] c_lo, c_hi, m_count;
+    logic          m_done;
+    logic          acc_load, lock_clear, watch, guard, lol_evt;
+    logic [GW-1:0] gear;
+    logic [AKW-1:0] k_step;
+    logic [13:0]   msb, dsm_x;
+    logic [3:0]    level;
+    logic          loop_on, bs_m_done, gt_m_done;
+    logic [9:0]    m_window;
+
+    assign loop_on   = (state == S_ACQ) || (state == S_TRACK);
+    assign k_use     = k_ovr_en ? k_ovr : k_trim;
+    assign k_step    = (state == S_ACQ) ? AKW'(k_use) << gear
+                     : (state == S_TRACK) ? AKW'(k_use) : '0;
+    assign cal_level = (state == S_TRIM) ? gt_level : 4'(MID_LEVEL);
+    assign dsm_x     = dac_ovr_en ? dac_ovr : loop_on ? msb : {cal_level, 10'd0};
+    assign band      = band_ovr_en ? band_ovr : bs_band;
+    assign m_window  = (state == S_TRIM) ? 10'(TRIM_WINDOW_CYCLES) : 10'(BAND_WINDOW_CYCLES);
+    assign bs_m_done = m_done && (state == S_BAND);
+    assign gt_m_done = m_done && (state == S_TRIM);
+
+    // ------------------------------------------------------------ blocks
+    regs u_regs (
+        .clk, .rst_n(rst_s_n), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+        .start, .auto_restart, .band_ovr_en, .band_ovr, .dac_ovr_en, .dac_ovr, .k_ovr_en, .k_ovr,
+        .lock, .lol, .cal_fail, .state(state), .band, .code(msb), .k(k_use), .c_lo, .c_hi,
+        .preset);
+
+    seq u_seq (
+        .clk, .rst_n(rst_s_n), .start, .auto_restart, .early, .bs_done, .bs_fail, .gt_done,
+        .gt_fail, .lol_evt, .state, .bias_en, .ldo_en, .div_rstb, .mode, .bs_start, .gt_start,
+        .acc_load, .gear, .lock_clear, .watch, .guard, .cal_fail);
+
+    fcount u_fcount (
+        .clk, .rst_n(rst_s_n), .div, .div_arst_n(rst_n), .start(bs_m_start | gt_m_start),
+        .window(m_window),
+        .done(m_done), .count(m_count));
+
+    bandsearch u_bandsearch (
+        .clk, .rst_n(rst_s_n), .start(bs_start), .ovr_en(band_ovr_en), .ovr_band(band_ovr),
+        .m_start(bs_m_start), .m_done(bs_m_done), .m_count, .band(bs_band),
+        .result(bs_result), .done(bs_done), .fail(bs_fail));
+
+    gaintrim u_gaintrim (
+        .clk, .rst_n(rst_s_n), .start(gt_start), .m_start(gt_m_start),
+        .m_done(gt_m_done), .m_count, .level(gt_level), .k(k_trim), .preset,
+        .c_lo, .c_hi, .done(gt_done), .fail(gt_fail));
+
+    acc #(.W(18), .KW(AKW), .OW(14), .PRESET(18'(MID_LEVEL * LEVEL_CODES)), .LO(ACC_LO),
+          .HI(ACC_HI)) u_acc (
+        .clk, .rst_n(rst_s_n), .early, .k(k_step), .code, .msb, .load(acc_load), .din(preset));
+
+    dsm2 #(.XW(14), .L0(4'(MID_LEVEL))) u_dsm2 (.clk, .rst_n(rst_s_n), .x(dsm_x), .level);
+
+    therm u_therm (.level, .dac_t);
+
+    lockdet u_lockdet (
+        .clk, .rst_n(rst_s_n), .clear(lock_clear), .watch, .guard, .early, .code, .lock, .lol,
+        .lol_evt);
+endmodule

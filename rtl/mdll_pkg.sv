@@ -1,0 +1,91 @@
+// mdll_pkg: timing constants and calibration constants of the MDLL's reference-rate logic.
+// Every length is a count of reference cycles (clk = REFCK, 50-80 MHz; 12.5-20 ns a cycle).
+// The phase-domain model reads the constants below with the regex
+// `localparam int NAME = <integer>;`: keep that form, one a line.
+//
+// Budget of the start-up (docs/logic.md, "Timing"), cycles from reset release to the lock flag:
+//   BIAS 32 + SOFTSTART 400 + band search 4 (or 5) x (16 + 64) + gain trim 2 x (16 + 128)
+//   + 20 (divisions) + acquisition (about 100-250) + LOCK_WINDOW 64  ~ 1250-1500 cycles:
+//   about 25-29 us at 50 MHz and 16-19 us at 80 MHz, inside the specification's 30 us.
+// Reasons for each value:
+//   BIAS_CYCLES        32: 0.4 us at 80 MHz (0.64 us at 50 MHz) for the constant-gm bias and its
+//                      start-up circuit to settle before the regulator is enabled.
+//   SOFTSTART_CYCLES   400: 5.0 us at 80 MHz (8.0 us at 50 MHz), the upper end of the regulator's
+//                      soft start (about 3-5 us); counted in reference cycles, so the fastest
+//                      reference sets it.
+//   BAND_SETTLE_CYCLES 16: 0.2-0.32 us after a band or DAC level change: 2.5-4 time constants of a
+//                      2 MHz tuning path; the count then integrates over the window, so the rest of
+//                      the settling tail biases a count by less than 0.5 % of the step.
+//   BAND_WINDOW_CYCLES 64: DIV is the ring divided by 8, so a window of 64 reference cycles counts
+//                      64 DIV cycles (8 x 64 = 512 ring cycles) at the target; one count is 1.6 %,
+//                      under half the smallest band step (about 4 %), and the band search's
+//                      4 to 5 windows take 320-400 cycles.
+//   TRIM_WINDOW_CYCLES 128: the gain trim's two counts at DAC levels 2 and 12 differ by about
+//                      128 x 10 x 1.5 % = 19 counts at tt (the default tuning table of the model),
+//                      about 6 at the slow corner's 0.45 % a level; a longer window would break the
+//                      30 us budget at 50 MHz.
+//   LOCK_WINDOW_CYCLES 64: the lock detector's window: 64 decisions resolve an early/late balance of
+//                      +-25 % (LOCK_BALANCE) with a chance of a false miss in lock under 1e-4.
+`timescale 1ns/1ps
+package mdll_pkg;
+    localparam int BIAS_CYCLES = 32;
+    localparam int SOFTSTART_CYCLES = 400;
+    localparam int BAND_SETTLE_CYCLES = 16;
+    localparam int BAND_WINDOW_CYCLES = 64;
+    localparam int TRIM_WINDOW_CYCLES = 128;
+    localparam int LOCK_WINDOW_CYCLES = 64;
+
+    // Loss of lock: this many equal detector decisions in a row (in lock the chance of a run of 32
+    // is 2^-31 a cycle).
+    localparam int LOL_RUN_CYCLES = 32;
+    // Lock: early decisions in a window within LOCK_WINDOW_CYCLES / 2 +- LOCK_BALANCE, and the
+    // accumulator's span over the window at most LOCK_SPAN_CODES (18-bit code units, 16384 a level).
+    localparam int LOCK_BALANCE = 16;
+    localparam int LOCK_SPAN_CODES = 2048;
+
+    // DAC levels of the calibration: band search at MID_LEVEL, gain trim at TRIM_LO_LEVEL and
+    // TRIM_HI_LEVEL (the ends of the modulator's range, for the widest span and so the finest gain).
+    localparam int MID_LEVEL = 7;
+    localparam int TRIM_LO_LEVEL = 2;
+    localparam int TRIM_HI_LEVEL = 12;
+    // Band search: an end band (0 or 15) whose count at MID_LEVEL misses the target by more than
+    // this many counts (1/8 of the window, 12.5 %) raises cal_fail at once.
+    localparam int BAND_MARGIN_COUNTS = 8;
+    // Gain trim: the chosen band must bracket the target, count(TRIM_LO_LEVEL) - TRIM_TOL_COUNTS <=
+    // TRIM_WINDOW_CYCLES <= count(TRIM_HI_LEVEL) + TRIM_TOL_COUNTS, else cal_fail (one count of
+    // tolerance for the counter's quantisation).
+    localparam int TRIM_TOL_COUNTS = 1;
+    // Integral step K = round(KTRIM_NUM / (count(TRIM_HI_LEVEL) - count(TRIM_LO_LEVEL))), limited
+    // to 1..K_MAX; K x gain is then constant (docs/logic.md, "Gain trim").
+    localparam int KTRIM_NUM = 80;
+    // The preset is kept this many codes (1/4 level) inside the accumulator's range, so that the
+    // loop does not start on the clamp, which lockdet reads as a loss of lock.
+    localparam int PRESET_MARGIN_CODES = 4096;
+    localparam int K_MAX = 63;
+    // Acquisition: the step starts at K << ACQ_SHIFT and halves after every ACQ_FLIPS reversals of
+    // the detector's decision, down to K; then the loop tracks with K and the lock watch starts.
+    localparam int ACQ_SHIFT = 4;
+    localparam int ACQ_FLIPS = 4;
+
+    // Widths
+    localparam int CW = 12;          // DIV counter (counts up to 4095 in a window)
+    localparam int KW = 6;           // trimmed step K
+    localparam int AKW = KW + ACQ_SHIFT;  // accumulator step during acquisition
+
+    // Accumulator: 18 bits, 16384 codes a DAC level (10 fraction bits and 4 dropped LSBs), held
+    // inside the modulator's range of levels 2..12.
+    localparam int LEVEL_CODES = 16384;
+    localparam logic [17:0] ACC_LO = 18'(TRIM_LO_LEVEL * LEVEL_CODES);
+    localparam logic [17:0] ACC_HI = 18'(TRIM_HI_LEVEL * LEVEL_CODES + 15);
+
+    // Sequencer states (status register, docs/logic.md)
+    typedef enum logic [3:0] {
+        S_BIAS  = 4'd0,
+        S_SOFT  = 4'd1,
+        S_BAND  = 4'd2,
+        S_TRIM  = 4'd3,
+        S_ACQ   = 4'd4,
+        S_TRACK = 4'd5,
+        S_FAIL  = 4'd6
+    } state_t;
+endpackage

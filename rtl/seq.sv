@@ -1,0 +1,138 @@
+// seq: start-up sequencer of the MDLL (reference rate).
+// States (status register field `state`, docs/logic.md):
+//   S_BIAS  bias_en = 1, wait BIAS_CYCLES
+//   S_SOFT  ldo_en = 1 (the regulator's soft start), wait SOFTSTART_CYCLES
+//   S_BAND  div_rstb = 1, MODE = 0 (ring free-running): band search at DAC level MID_LEVEL
+//   S_TRIM  MODE = 0: gain trim in the chosen band (levels TRIM_LO_LEVEL, TRIM_HI_LEVEL)
+//   S_ACQ   MODE = 1 (realignment), the accumulator loaded with the trim's preset, the integral
+//           step K << gear; the gear starts at ACQ_SHIFT and drops by one after every ACQ_FLIPS
+//           reversals of the detector's decision; at gear 0 -> S_TRACK
+//   S_TRACK MODE = 1, step K, the lock watch on (lockdet)
+//   S_FAIL  cal_fail = 1, MODE = 0, DAC at MID_LEVEL; held until a start command
+// A band search or gain trim failure goes to S_FAIL. A loss of lock in S_ACQ or S_TRACK restarts
+// the calibration at S_BAND when auto_restart is set, and otherwise leaves the loop running (lol
+// stays up until the next lock). A start command (register CTRL.start) in any state after S_SOFT
+// restarts the calibration at S_BAND and clears cal_fail, lock and lol; bias and regulator stay on.
+// Reset (asynchronous, released synchronously by the caller): S_BIAS with every enable low.
+`timescale 1ns/1ps
+module seq
+    import mdll_pkg::*;
+(
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,          // register command: recalibrate
+    input  logic       auto_restart,
+    input  logic       early,
+    input  logic       bs_done,
+    input  logic       bs_fail,
+    input  logic       gt_done,
+    input  logic       gt_fail,
+    input  logic       lol_evt,
+    output state_t     state,
+    output logic       bias_en,
+    output logic       ldo_en,
+    output logic       div_rstb,
+    output logic       mode,
+    output logic       bs_start,
+    output logic       gt_start,
+    output logic       acc_load,
+    output logic [$clog2(ACQ_SHIFT+1)-1:0] gear,
+    output logic       lock_clear,
+    output logic       watch,
+    output logic       guard,
+    output logic       cal_fail
+);
+    localparam int GW = $clog2(ACQ_SHIFT + 1);
+    localparam int FW = $clog2(ACQ_FLIPS + 1);
+
+    logic [9:0]    timer;
+    logic [FW-1:0] flips;
+    logic          prev;
+    logic          recal;
+
+    assign recal = (start && (state != S_BIAS) && (state != S_SOFT))
+                || (lol_evt && auto_restart && (state == S_ACQ || state == S_TRACK));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= S_BIAS;
+            timer      <= 10'(BIAS_CYCLES - 1);
+            bias_en    <= 1'b0;
+            ldo_en     <= 1'b0;
+            div_rstb   <= 1'b0;
+            mode       <= 1'b0;
+            bs_start   <= 1'b0;
+            gt_start   <= 1'b0;
+            acc_load   <= 1'b0;
+            gear       <= GW'(ACQ_SHIFT);
+            flips      <= '0;
+            prev       <= 1'b0;
+            lock_clear <= 1'b0;
+            watch      <= 1'b0;
+            guard      <= 1'b0;
+            cal_fail   <= 1'b0;
+        end else begin
+            bs_start   <= 1'b0;
+            gt_start   <= 1'b0;
+            acc_load   <= 1'b0;
+            lock_clear <= 1'b0;
+            prev       <= early;
+            bias_en    <= 1'b1;
+            if (recal) begin
+                state      <= S_BAND;
+                mode       <= 1'b0;
+                watch      <= 1'b0;
+                guard      <= 1'b0;
+                cal_fail   <= 1'b0;
+                bs_start   <= 1'b1;
+                lock_clear <= start;      // a loss of lock keeps lol up until the next lock
+            end else begin
+                case (state)
+                    S_BIAS: if (timer == 0) begin
+                        state  <= S_SOFT;
+                        ldo_en <= 1'b1;
+                        timer  <= 10'(SOFTSTART_CYCLES - 1);
+                    end else timer <= timer - 10'd1;
+                    S_SOFT: if (timer == 0) begin
+                        state      <= S_BAND;
+                        div_rstb   <= 1'b1;
+                        bs_start   <= 1'b1;
+                        lock_clear <= 1'b1;
+                    end else timer <= timer - 10'd1;
+                    S_BAND: if (bs_done) begin
+                        if (bs_fail) begin
+                            state    <= S_FAIL;
+                            cal_fail <= 1'b1;
+                        end else begin
+                            state    <= S_TRIM;
+                            gt_start <= 1'b1;
+                        end
+                    end
+                    S_TRIM: if (gt_done) begin
+                        if (gt_fail) begin
+                            state    <= S_FAIL;
+                            cal_fail <= 1'b1;
+                        end else begin
+                            state    <= S_ACQ;
+                            acc_load <= 1'b1;
+                            mode     <= 1'b1;
+                            guard    <= 1'b1;
+                            gear     <= GW'(ACQ_SHIFT);
+                            flips    <= '0;
+                        end
+                    end
+                    S_ACQ: if (gear == '0) begin
+                        state <= S_TRACK;
+                        watch <= 1'b1;
+                    end else if (early != prev && !acc_load) begin
+                        if (flips == FW'(ACQ_FLIPS - 1)) begin
+                            gear  <= gear - 1'b1;
+                            flips <= '0;
+                        end else flips <= flips + 1'b1;
+                    end
+                    default: ;                    // S_TRACK, S_FAIL: held
+                endcase
+            end
+        end
+    end
+endmodule

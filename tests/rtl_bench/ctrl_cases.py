@@ -1,0 +1,346 @@
+"""System cases of mdll_ctrl closed around the plant (harness.py). Each case passes or fails on its
+own assertions; fixed seeds. Reference rates below and above the range are chosen against the
+default tuning table of tandemrail.model (band 15 at level 2: 310 MHz; band 0 at level 12:
+936 MHz), so that no band brackets 8 x fref: 36 MHz (288 MHz) and 120 MHz (960 MHz)."""
+from __future__ import annotations
+
+import cocotb
+from cocotb.types import LogicArray
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+import numpy as np
+
+from expect import acceptable_bands, therm_level, trim_expect, window_counts
+from harness import (A_BAND, A_BAND_OVR, A_CODE, A_CTRL, A_DAC_OVR, A_K, A_K_OVR, A_PRESET,
+                     A_STATUS, A_TRIM_HI, A_TRIM_LO, OUTPUTS, PKG, STATES, DcoTable, Loop, Plant,
+                     default_dco, known)
+
+LOCK_US = 30.0          # the specification's lock time from reset release
+HOLD_CYCLES = 1500      # cycles the lock must hold after it rises
+
+
+@cocotb.test()
+async def reset_no_unknowns(dut):
+    """Inputs at x before reset: every output defined as soon as rst_n is low (asynchronous, before
+    any clock edge), through the release, over 1200 cycles of start-up with the plant, and again
+    right after a reset asserted mid-run."""
+    errors: list[str] = []
+    for name in ("early", "div", "reg_we", "reg_addr", "reg_wdata", "rst_n"):
+        sig = getattr(dut, name)
+        sig.value = LogicArray("X" * len(sig))
+    await Timer(1, unit="ns")
+    # inputs at x; rst_n falls from x with no clock running
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    bad = [n for n in OUTPUTS if not known(getattr(dut, n))]
+    if bad:
+        errors.append(f"unknown during reset before any clock edge: {bad}")
+    loop = Loop(dut, 80e6, seed=8)
+    await loop.start(drive_inputs=False, reset_cycles=3)    # clock runs, inputs still x
+    # the inputs take defined values only after the release
+    dut.early.value = 0
+    dut.div.value = 0
+    dut.reg_we.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    for i in range(1200):
+        await FallingEdge(dut.clk)
+        bad = [n for n in OUTPUTS if not known(getattr(dut, n))]
+        if bad:
+            errors.append(f"cycle {i} after release: unknown {bad}")
+            break
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    bad = [n for n in OUTPUTS if not known(getattr(dut, n))]
+    if bad:
+        errors.append(f"unknown right after a mid-run reset: {bad}")
+    if int(dut.bias_en.value) or int(dut.ldo_en.value) or int(dut.mode.value) or \
+            int(dut.div_rstb.value) or int(dut.lock.value):
+        errors.append("enables, MODE or lock not low in reset")
+    if therm_level(int(dut.dac_t.value)) != PKG["MID_LEVEL"]:
+        errors.append("the DAC is not at the mid level in reset")
+    assert not errors, "; ".join(errors)
+
+
+def check_calibration(loop: Loop, errors: list[str]) -> tuple[int, float, float]:
+    """Check the band against the plant's table; return it with the trim counts that the plant
+    predicts for it at the low and high levels."""
+    p = loop.plant
+    tb, tt = PKG["BAND_WINDOW_CYCLES"], PKG["TRIM_WINDOW_CYCLES"]
+    counts = window_counts(p.ring_hz, p.fref_hz, tb, PKG["MID_LEVEL"])
+    ok = acceptable_bands(counts, tb, slack=2.0)
+    band = int(loop.dut.band.value)
+    if band not in ok:
+        errors.append(f"band {band} chosen, nearest bands {sorted(ok)} (counts "
+                      f"{[round(c, 1) for c in counts]})")
+    lo = window_counts(p.ring_hz, p.fref_hz, tt, PKG["TRIM_LO_LEVEL"], range(band, band + 1))[0]
+    hi = window_counts(p.ring_hz, p.fref_hz, tt, PKG["TRIM_HI_LEVEL"], range(band, band + 1))[0]
+    return band, lo, hi
+
+
+async def lock_case(dut, fref: float, seed: int, dco=None) -> int:
+    """Cold start to lock; returns the K in use."""
+    loop = Loop(dut, fref, seed=seed, dco=dco)
+    await loop.start()
+    errors: list[str] = []
+    limit = loop.cycles_in_us(LOCK_US + 10)
+    n = await loop.wait_for("lock", 1, limit)
+    if n is None:
+        raise AssertionError(f"no lock within {LOCK_US + 10} us at {fref / 1e6} MHz")
+    t_lock = loop.us_since_release()
+    if t_lock > LOCK_US:
+        errors.append(f"lock at {t_lock:.2f} us, over {LOCK_US} us")
+    if any(r["cal_fail"] for r in loop.trace):
+        errors.append("cal_fail rose on the way to lock")
+    band, lo, hi = check_calibration(loop, errors)
+    c_lo, c_hi, k = await loop.read(A_TRIM_LO), await loop.read(A_TRIM_HI), await loop.read(A_K)
+    for name, got, want in (("count at the low level", c_lo, lo), ("count at the high level",
+                                                                    c_hi, hi)):
+        if abs(got - want) > 1.5:
+            errors.append(f"{name} {got}, plant {want:.2f}")
+    ks = set()
+    for dl in (-1, 0, 1):
+        for dh in (-1, 0, 1):
+            fail, kk, _ = trim_expect(round(lo) + dl, round(hi) + dh, PKG["TRIM_WINDOW_CYCLES"],
+                                      PKG["KTRIM_NUM"], PKG["K_MAX"], PKG["TRIM_LO_LEVEL"],
+                                      PKG["TRIM_HI_LEVEL"], PKG["TRIM_TOL_COUNTS"],
+                       PKG["PRESET_MARGIN_CODES"])
+            if not fail:
+                ks.add(kk)
+    if k not in ks:
+        errors.append(f"K = {k}, expected one of {sorted(ks)} from the plant's gain")
+    # the lock holds, the level stays inside 2..12, the ring sits at 8 x fref
+    start = len(loop.trace)
+    await loop.cycles(HOLD_CYCLES)
+    held = loop.trace[start:]
+    if any(r["lock"] != 1 or r["lol"] != 0 for r in held):
+        errors.append("lock fell or lol rose while holding")
+    # the modulator's input stays inside levels 2..12 (off the clamp); its output, shaped, in 1..13
+    levels = [r["level"] for r in held]
+    if min(levels) < 1 or max(levels) > 13:
+        errors.append(f"DAC level left 1..13 in lock: {min(levels)}..{max(levels)}")
+    code = await loop.read(A_CODE)
+    if not 2 * 1024 < code < 12 * 1024:
+        errors.append(f"modulator input {code / 1024:.3f} levels in lock, not inside 2..12")
+    if any(r["mode"] != 1 for r in held):
+        errors.append("MODE is not 1 in lock")
+    tail = held[-500:]
+    f_mean = sum(r["f_ring"] for r in tail) / len(tail)
+    rel = f_mean / (8 * loop.plant.fref_hz) - 1
+    if abs(rel) > 2e-4:
+        errors.append(f"ring {f_mean / 1e6:.4f} MHz in lock, {rel * 1e6:.0f} ppm off 8 x fref")
+    state = await loop.state()
+    if state != STATES["S_TRACK"]:
+        errors.append(f"state {state} in lock, not S_TRACK")
+    dut._log.info(f"fref {fref / 1e6} MHz: band {band}, counts {c_lo}/{c_hi}, K {k}, lock at "
+                  f"{t_lock:.2f} us, ring {rel * 1e6:+.1f} ppm; states entered at (us) "
+                  + ", ".join(f"{k} {v:.2f}" for k, v in loop.phases().items()))
+    loop.stop()
+    assert not errors, "; ".join(errors)
+    return k
+
+
+@cocotb.test()
+async def lock_50mhz(dut):
+    """Cold start at 50 MHz: band, gain trim, lock within 30 us, held."""
+    await lock_case(dut, 50e6, seed=1)
+
+
+@cocotb.test()
+async def lock_80mhz(dut):
+    """Cold start at 80 MHz: band, gain trim, lock within 30 us, held."""
+    await lock_case(dut, 80e6, seed=2)
+
+
+@cocotb.test()
+async def lock_low_gain(dut):
+    """65 MHz on a tuning table with a third of the default's gain (0.45 % a level, as the slow
+    corner's DAC gives, schematic figure in signoff/pending): lock, and K about three times the
+    default table's, so that K x gain stays put (KTRIM_NUM / d)."""
+    p = Plant(fref_hz=65e6, dco=default_dco())
+    base = p.dco.f_hz[:, 7:8]
+    low = DcoTable(base * 1.0045 ** (np.arange(15)[None, :] - 7))
+    k_low = await lock_case(dut, 65e6, seed=9, dco=low)
+    k_def = await lock_case(dut, 65e6, seed=9)
+    ratio = k_low / k_def
+    assert 2.2 <= ratio <= 4.2, f"K {k_low} on the low-gain table, {k_def} on the default: " \
+        f"ratio {ratio:.2f}, gain ratio about 3.3"
+
+
+async def fail_case(dut, fref: float, seed: int) -> None:
+    loop = Loop(dut, fref, seed=seed)
+    await loop.start()
+    errors: list[str] = []
+    n = await loop.wait_for("cal_fail", 1, loop.cycles_in_us(LOCK_US + 10))
+    if n is None:
+        raise AssertionError(f"cal_fail never rose at {fref / 1e6} MHz")
+    await loop.cycles(1000)
+    if any(r["lock"] for r in loop.trace):
+        errors.append("lock rose although calibration failed")
+    if any(r["cal_fail"] != 1 for r in loop.trace[-1000:]):
+        errors.append("cal_fail did not stay up")
+    if any(r["mode"] != 0 for r in loop.trace[-1000:]):
+        errors.append("MODE is not 0 after the failure")
+    state = await loop.state()
+    if state != STATES["S_FAIL"]:
+        errors.append(f"state {state}, not S_FAIL")
+    status = await loop.read(A_STATUS)
+    if status & 0x7 != 0x4:
+        errors.append(f"status {status:#06x}: lock/lol/cal_fail bits not 0/0/1")
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def fail_below_range(dut):
+    """Reference 36 MHz: even band 15 at level 2 runs too fast: cal_fail, never lock."""
+    await fail_case(dut, 36e6, seed=3)
+
+
+@cocotb.test()
+async def fail_above_range(dut):
+    """Reference 120 MHz: even band 0 at level 12 runs too slow: cal_fail, never lock."""
+    await fail_case(dut, 120e6, seed=4)
+
+
+async def lock_then_step(loop: Loop, step: float) -> int:
+    """Lock, hold 200 cycles, step the reference; the cycle index of the step."""
+    n = await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US + 10))
+    if n is None:
+        raise AssertionError("no lock before the reference step")
+    await loop.cycles(200)
+    await loop.set_fref(loop.plant.fref_hz * (1 + step))
+    return loop.cycle
+
+
+@cocotb.test()
+async def step_loss_of_lock(dut):
+    """80 MHz, auto restart off: a +3 % reference step raises lol and drops lock, the loop stays in
+    S_TRACK; a start command recalibrates and locks at the new rate."""
+    loop = Loop(dut, 80e6, seed=5)
+    await loop.start()
+    await loop.write(A_CTRL, 0x0)                      # auto_restart off
+    errors: list[str] = []
+    at = await lock_then_step(loop, 0.03)
+    n = await loop.wait_for("lol", 1, 300)
+    if n is None:
+        raise AssertionError("lol did not rise within 300 cycles of a 3 % reference step")
+    await loop.cycles(200)
+    after = [r for r in loop.trace if r["cycle"] > at]
+    if after[-1]["lock"] != 0:
+        errors.append("lock still up after the loss")
+    if before := [r for r in loop.trace if r["cycle"] < at - 1 and r["lol"]]:
+        errors.append(f"lol up before the step (cycle {before[0]['cycle']})")
+    state = await loop.state()
+    if state != STATES["S_TRACK"]:
+        errors.append(f"state {state} with auto restart off, not S_TRACK")
+    await loop.write(A_CTRL, 0x1)                      # start
+    n = await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US))
+    if n is None:
+        errors.append("no lock after the start command")
+    else:
+        if int(dut.lol.value) != 0:
+            errors.append("lol still up after the relock")
+        check_calibration(loop, errors)
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def step_auto_restart(dut):
+    """50 MHz, auto restart on (reset value): a -3 % step raises lol, the sequencer goes back to
+    the band search by itself and locks again; lol falls at the new lock."""
+    loop = Loop(dut, 50e6, seed=6)
+    await loop.start()
+    errors: list[str] = []
+    at = await lock_then_step(loop, -0.03)
+    n = await loop.wait_for("lol", 1, 300)
+    if n is None:
+        raise AssertionError("lol did not rise within 300 cycles of a -3 % reference step")
+    n = await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US))
+    if n is None:
+        raise AssertionError("no relock after the loss of lock with auto restart")
+    after = [r for r in loop.trace if r["cycle"] > at]
+    if not any(r["mode"] == 0 for r in after):
+        errors.append("MODE never returned to 0: the calibration did not restart")
+    if int(dut.lol.value) != 0:
+        errors.append("lol still up after the relock")
+    check_calibration(loop, errors)
+    await loop.cycles(500)
+    if any(r["lock"] != 1 for r in loop.trace[-500:]):
+        errors.append("the new lock did not hold")
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def registers(dut):
+    """Reset values, write and read-back, read-only registers, and the overrides taking effect."""
+    loop = Loop(dut, 50e6, seed=7)
+    await loop.start()
+    errors: list[str] = []
+
+    def want(name, got, exp):
+        if got != exp:
+            errors.append(f"{name}: read {got:#06x}, expected {exp:#06x}")
+
+    resets = {A_CTRL: 0x0002, A_BAND_OVR: 0x0000, A_DAC_OVR: 0x1C00, A_K_OVR: 0x0001,
+              A_BAND: 0x0000, A_TRIM_LO: 0, A_TRIM_HI: 0, 0xB: 0, 0xF: 0}
+    for addr, val in resets.items():
+        want(f"reset value at {addr:#x}", await loop.read(addr), val)
+    st = await loop.read(A_STATUS)
+    if st & 0x7 or (st >> 4) not in (STATES["S_BIAS"], STATES["S_SOFT"]):
+        errors.append(f"status after reset {st:#06x}")
+    # read-write registers keep their defined bits only
+    for addr, val, exp in ((A_BAND_OVR, 0xFFFF, 0x001F), (A_BAND_OVR, 0x0005, 0x0005),
+                           (A_DAC_OVR, 0x7FFF, 0x3FFF), (A_DAC_OVR, 0x1C00, 0x1C00),
+                           (A_K_OVR, 0x7FFF, 0x003F), (A_K_OVR, 0x0001, 0x0001),
+                           (A_CTRL, 0xFFFC, 0x0000), (A_CTRL, 0x0002, 0x0002)):
+        await loop.write(addr, val)
+        want(f"read-back at {addr:#x} after {val:#06x}", await loop.read(addr), exp)
+    # read-only registers ignore writes
+    for addr in (A_STATUS, A_BAND, A_CODE, A_K, A_TRIM_LO, A_PRESET):
+        before = await loop.read(addr)
+        await loop.write(addr, 0xA5A5 ^ before)
+        want(f"read-only {addr:#x}", await loop.read(addr), before)
+    # band override: the band output follows at once
+    await loop.write(A_BAND_OVR, 0x10 | 12)
+    await RisingEdge(dut.clk)
+    want("band output under override", int(dut.band.value), 12)
+    # DAC override: a static level on dac_t
+    await loop.write(A_DAC_OVR, 0x8000 | (9 * 1024))
+    await loop.cycles(3)
+    start = len(loop.trace)
+    await loop.cycles(50)
+    lv = {r["level"] for r in loop.trace[start:] if "level" in r}
+    if lv != {9}:
+        errors.append(f"DAC override level 9 gives levels {sorted(lv)}")
+    await loop.write(A_DAC_OVR, 9 * 1024)
+    # K override, then a calibration under both overrides: band 12 kept, the loop steps by K
+    await loop.write(A_K_OVR, 0x8000 | 40)
+    want("K in use under override", await loop.read(A_K), 40)
+    n = await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US + 10))
+    if n is None:
+        errors.append("no lock with band and K overridden")
+    if any(r["band"] != 12 for r in loop.trace[start:]):
+        errors.append("band left the override value 12")
+    codes = []
+    for _ in range(64):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        codes.append(int(dut.u_acc.code.value))
+    steps = {abs(b - a) for a, b in zip(codes, codes[1:])}
+    if steps != {40}:
+        errors.append(f"accumulator steps {sorted(steps)} in tracking with K = 40")
+    want("band read-back", await loop.read(A_BAND), 12)
+    code = await loop.read(A_CODE)
+    if not 2 * 1024 <= code <= 12 * 1024:
+        errors.append(f"CODE read-back {code:#06x} outside levels 2..12")
+    preset = await loop.read(A_PRESET)
+    if not 2 * 1024 <= preset <= 12 * 1024:
+        errors.append(f"PRESET read-back {preset:#06x} outside levels 2..12")
+    st = await loop.read(A_STATUS)
+    want("status in lock", st, (STATES["S_TRACK"] << 4) | 0x1)
+    # overrides off: the trimmed K is back
+    await loop.write(A_K_OVR, 40)
+    k = await loop.read(A_K)
+    if k == 40 or not 1 <= k <= PKG["K_MAX"]:
+        errors.append(f"K {k} after the override was cleared")
+    assert not errors, "; ".join(errors)

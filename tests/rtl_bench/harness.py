@@ -1,0 +1,205 @@
+"""cocotb harness of mdll_ctrl closed around the phase-domain model's plant (tandemrail.model).
+
+Each reference cycle (rising clk edge n), the monitor reads band, the DAC level (from dac_t), MODE
+and the enables, and advances the plant by one cycle at that level; the plant's decision for the
+cycle (n, n+1] is taken by the detector's first flip-flop at edge n+1 and resampled on the falling
+edge after it, where the harness drives it on `early` (so the logic samples it at edge n+2, as in
+the transistor loop). DIV is a real asynchronous clock: a coroutine toggles it every half period of
+ring / 8 at the plant's ring frequency of the current cycle, from a phase accumulator in
+picoseconds (no rounding drift), while the regulator is enabled and div_rstb is high.
+The reference clock is a cocotb Clock whose period (whole picoseconds) sets the plant's fref_hz
+exactly; `set_fref` changes it at a rising edge (the reference step).
+"""
+from __future__ import annotations
+
+import math
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from tandemrail.model import DcoTable, Plant, default_dco  # noqa: E402,F401 (DcoTable for the cases)
+
+from expect import pkg_constants, therm_level  # noqa: E402
+
+PKG = pkg_constants(need=("BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES",
+                          "BAND_WINDOW_CYCLES", "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES",
+                          "KTRIM_NUM", "K_MAX", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "MID_LEVEL",
+                          "TRIM_TOL_COUNTS", "LOL_RUN_CYCLES", "PRESET_MARGIN_CODES"))
+OUTPUTS = ("dac_t", "band", "mode", "ldo_en", "bias_en", "div_rstb", "lock", "lol", "cal_fail",
+           "reg_rdata")
+STATES = {"S_BIAS": 0, "S_SOFT": 1, "S_BAND": 2, "S_TRIM": 3, "S_ACQ": 4, "S_TRACK": 5,
+          "S_FAIL": 6}
+A_CTRL, A_BAND_OVR, A_DAC_OVR, A_K_OVR, A_STATUS, A_BAND, A_CODE, A_K, A_TRIM_LO, A_TRIM_HI, \
+    A_PRESET = range(11)
+
+
+def known(sig) -> bool:
+    return sig.value.is_resolvable
+
+
+class Loop:
+    """mdll_ctrl with its plant; one instance a case."""
+
+    def __init__(self, dut, fref_hz: float, seed: int = 1, jitter_ps: float = 1.0, dco=None):
+        self.dut = dut
+        self.plant = Plant(fref_hz=fref_hz, dco=dco or default_dco(), n_div=8, seed=seed,
+                           jitter_ps=jitter_ps)
+        self.period_ps = 0
+        self._set_period(fref_hz)
+        self.clock: Clock | None = None
+        self.cycle = 0
+        self.t_release_ps: float | None = None
+        self.trace: list[dict] = []          # per-cycle record
+        self.keep_trace = True
+        self._pending = 0
+        self._tasks: list = []
+
+    def _set_period(self, fref_hz: float) -> None:
+        self.period_ps = 2 * int(round(0.5e12 / fref_hz))       # even: two equal halves
+        self.plant.fref_hz = 1e12 / self.period_ps
+
+    # ------------------------------------------------------------ start and reset
+    async def start(self, drive_inputs: bool = True, reset_cycles: int = 4) -> None:
+        """Start the clock and the plant, hold reset for reset_cycles, release it at a falling
+        edge (the reset is asynchronous; its release is synchronised inside), and return three
+        rising edges later, when the logic is out of reset."""
+        dut = self.dut
+        if drive_inputs:
+            dut.early.value = 0
+            dut.div.value = 0
+            dut.reg_we.value = 0
+            dut.reg_addr.value = 0
+            dut.reg_wdata.value = 0
+        dut.rst_n.value = 0
+        self.clock = Clock(dut.clk, self.period_ps, unit="ps")
+        self.clock.start(start_high=False)
+        for _ in range(reset_cycles):
+            await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+        self.t_release_ps = get_sim_time(unit="ps")
+        self._tasks = [cocotb.start_soon(self._monitor()), cocotb.start_soon(self._div())]
+        # the release passes two synchronising flops: registers answer from the third edge on
+        for _ in range(3):
+            await RisingEdge(dut.clk)
+
+    def stop(self) -> None:
+        """Stop the clock and the plant's coroutines (before another Loop in the same case)."""
+        for task in self._tasks:
+            task.cancel()
+        self.clock.stop()
+
+    async def set_fref(self, fref_hz: float) -> None:
+        """Change the reference frequency from the next cycle (at a rising edge)."""
+        await RisingEdge(self.dut.clk)
+        self.clock.stop()
+        self._set_period(fref_hz)
+        self.clock = Clock(self.dut.clk, self.period_ps, unit="ps")
+        self.clock.start(start_high=True)
+
+    # ------------------------------------------------------------ plant coroutines
+    async def _monitor(self) -> None:
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            rec = {"cycle": self.cycle, "t_ps": get_sim_time(unit="ps")}
+            for name in ("lock", "lol", "cal_fail", "mode", "ldo_en", "div_rstb", "band",
+                         "dac_t"):
+                sig = getattr(dut, name)
+                rec[name] = int(sig.value) if known(sig) else None
+            st = dut.u_seq.state
+            rec["state"] = int(st.value) if known(st) else None
+            decision = 0
+            if rec["ldo_en"] == 1 and rec["band"] is not None and rec["dac_t"] is not None:
+                rec["level"] = therm_level(rec["dac_t"])
+                decision = self.plant.reference_cycle(rec["band"], rec["level"], rec["mode"] or 0)
+                rec["f_ring"] = self.plant.f_ring_hz
+                rec["err_s"] = self.plant.error_s
+            if self.keep_trace:
+                self.trace.append(rec)
+            self.cycle += 1
+            await FallingEdge(dut.clk)
+            dut.early.value = self._pending
+            self._pending = decision
+
+    async def _div(self) -> None:
+        dut = self.dut
+        level = 0
+        t_next = None
+        while True:
+            running = (known(dut.ldo_en) and int(dut.ldo_en.value) == 1 and known(dut.div_rstb)
+                       and int(dut.div_rstb.value) == 1 and math.isfinite(self.plant.f_ring_hz))
+            if not running:
+                dut.div.value = 0
+                level = 0
+                t_next = None
+                await RisingEdge(dut.clk)
+                continue
+            now = get_sim_time(unit="ps")
+            if t_next is None:
+                t_next = float(now)
+            t_next += 0.5 * 8 / self.plant.f_ring_hz * 1e12
+            await Timer(max(1, int(round(t_next)) - now), unit="ps")
+            level ^= 1
+            dut.div.value = level
+
+    # ------------------------------------------------------------ register access
+    async def write(self, addr: int, data: int) -> None:
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.reg_we.value = 1
+        dut.reg_addr.value = addr
+        dut.reg_wdata.value = data
+        await FallingEdge(dut.clk)
+        dut.reg_we.value = 0
+
+    async def read(self, addr: int) -> int:
+        dut = self.dut
+        await FallingEdge(dut.clk)
+        dut.reg_addr.value = addr
+        await RisingEdge(dut.clk)
+        await FallingEdge(dut.clk)
+        if not known(dut.reg_rdata):
+            raise AssertionError(f"reg_rdata is unknown reading address {addr}")
+        return int(dut.reg_rdata.value)
+
+    async def state(self) -> int:
+        return (await self.read(A_STATUS) >> 4) & 0xF
+
+    # ------------------------------------------------------------ waiting
+    async def cycles(self, n: int) -> None:
+        for _ in range(n):
+            await RisingEdge(self.dut.clk)
+
+    async def wait_for(self, name: str, value: int, limit: int) -> int | None:
+        """Wait up to `limit` cycles for output `name` to read `value`; the cycle count or None."""
+        sig = getattr(self.dut, name)
+        for i in range(limit):
+            await RisingEdge(self.dut.clk)
+            await ReadOnly()
+            if known(sig) and int(sig.value) == value:
+                return i
+        return None
+
+    def phases(self) -> dict[str, float]:
+        """Microseconds from reset release to the first cycle of each sequencer state seen."""
+        names = {v: k for k, v in STATES.items()}
+        first: dict[str, float] = {}
+        for r in self.trace:
+            name = names.get(r.get("state"))
+            if name and name not in first:
+                first[name] = (r["t_ps"] - self.t_release_ps) * 1e-6
+        return first
+
+    def us_since_release(self) -> float:
+        return (get_sim_time(unit="ps") - self.t_release_ps) * 1e-6
+
+    def cycles_in_us(self, us: float) -> int:
+        return int(math.ceil(us * 1e6 / self.period_ps))
