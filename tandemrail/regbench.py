@@ -1,0 +1,451 @@
+"""Bench reg: the regulator's datasheet figures (dropout, PSRR, load step, soft start).
+
+The regulator (circuits/ldo.spice) is simulated with the bias block that feeds its NBIAS, VCTRL
+from a bench source (the regulator is a unity follower of VCTRL; the tuning path that makes VCTRL
+is not part of this bench) and VDD from its source through 1 ohm (tandemrail.deck.supplies).
+
+The ring load. The ring draws its current from VDDR in pulses at its own frequency; what the
+regulator sees of it at the frequencies of these figures (up to 50 MHz, far below the ring's 400
+to 640 MHz) is its mean current I and how that current moves with VDDR, dI/dV = g. Both are
+measured here on the ring itself: `ring_iv` runs the multiplexed ring (xro, MODE = 0, with the
+detector and the output buffer on its taps and the bench loads, as in mdll) from a bench source
+on VDDR stepped through a staircase of voltages, and reads at each step the ring frequency (from
+the feedback pair's differential crossings) and the mean current over whole ring cycles. From
+that curve `operating_point` takes, at the wanted ring frequency, the VDDR the ring needs, its
+mean current and its conductance (the slope of I(V) at that voltage). The regulator is then loaded
+with the ring's equivalent (`ring_load_lines`): a resistor 1/g from VDDR to a bench source
+V0 = V - I / g, which draws the ring's current at the ring's voltage and has the ring's dI/dV
+around it. This leaves out the ring's own capacitance on VDDR (its devices' junctions and the
+charge of its switching), which helps the regulator at high frequency: the PSRR printed is a
+lower bound in that respect. The reference band for each frequency is fixed (bands below); if the
+ring's staircase does not reach the wanted frequency, the bench fails rather than extrapolate.
+
+Figures (bench reg prints them; tandemrail.regbench computes them):
+  dropout_mv     rail minus VDDR at the rail voltage where VDDR has fallen 10 mV below its value at
+                 the corner's rail voltage, ring load at 640 MHz (a DC sweep of the rail)
+  psrr_worst_db  the least of -20 log10 |v(VDDR) / v(VDD)| from 100 kHz to 50 MHz (.ac, ring load
+                 at 640 MHz; v(VDD) is the rail after its 1 ohm)
+  load_step_mv   the largest excursion of VDDR from its settled value after the load steps from
+                 the ring's 400 MHz current to its 640 MHz current and back (edges of 1 ns)
+  soft_start_us  from EN's rising edge (50 % of the driven input) to VDDR at 90 % of its final value
+Figures of the soft start's overshoot and the load step's settling are printed as lines that do
+not look like figures.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from tandemrail import deck, measure, rawfile, spice
+
+PSRR_F_LO = 100e3
+PSRR_F_HI = 50e6
+PSRR_POINTS_PER_DECADE = 20
+DROPOUT_MV = 10.0
+SOFT_START_FRAC = 0.9
+
+# Ring frequencies of the figures: N = 8 times the 80 and 50 MHz ends of the reference.
+F_FAST = 640e6
+F_SLOW = 400e6
+# The staircase of VDDR for the ring's I(V), at one band: band 3, where the loop locks 640 MHz at
+# tt (bench loop); both 400 and 640 MHz fall inside its staircase at every corner. Each step holds
+# for SETTLE_CYCLES + MEAS_CYCLES ring cycles at STAIR_F_MIN (more cycles where the ring is faster).
+STAIR_BAND = 3
+STAIR_V = (0.9, 1.05, 1.2, 1.35, 1.5)
+STAIR_F_MIN = 300e6
+STAIR_F_MAX = 1.3e9
+SETTLE_CYCLES = 3
+MEAS_CYCLES = 8
+STEPS_PER_RING_CYCLE = 50
+
+
+class RegBenchError(RuntimeError):
+    """A figure of bench reg could not be made (a result missing, out of range or garbled)."""
+
+
+@dataclass
+class Setup:
+    header: Path            # model header ($SIGNOFF_HEADER, or spice.write_header in development)
+    netlist: Path           # leaf blocks ($SIGNOFF_NETLIST)
+    run_dir: Path
+    corner: str
+    vdd: float
+    parents_dir: Path | None = None
+    log: list = field(default_factory=list)
+
+    def say(self, text: str) -> None:
+        """Progress lines: never of the form 'name = number', which signoff reads as figures."""
+        line = f"reg: {text}"
+        self.log.append(line)
+        print(line, flush=True)
+
+
+# ---------------------------------------------------------------------------------------------
+# Measurement functions (known-answer tests in tests/test_reg.py)
+
+def _finite_vector(x, name: str, min_len: int = 2) -> np.ndarray:
+    a = np.asarray(x, dtype=float)
+    if a.ndim != 1 or a.size < min_len:
+        raise RegBenchError(f"{name}: a vector of at least {min_len} values is needed, got shape "
+                            f"{a.shape}")
+    if not np.all(np.isfinite(a)):
+        raise RegBenchError(f"{name}: holds a value that is not finite")
+    return a
+
+
+def psrr_db(freq, v_out, v_rail) -> tuple[np.ndarray, np.ndarray]:
+    """PSRR in positive dB (rejection) at each frequency: -20 log10 |v_out / v_rail|."""
+    f = _finite_vector(freq, "frequency")
+    vo = np.asarray(v_out, dtype=complex)
+    vr = np.asarray(v_rail, dtype=complex)
+    if vo.shape != f.shape or vr.shape != f.shape:
+        raise RegBenchError("frequency, output and rail vectors differ in length")
+    if not (np.all(np.isfinite(vo)) and np.all(np.isfinite(vr))):
+        raise RegBenchError("an AC vector holds a value that is not finite")
+    if np.any(np.abs(vr) == 0) or np.any(np.abs(vo) == 0):
+        raise RegBenchError("an AC vector is zero: the rail source or the output is not connected")
+    return f, -20.0 * np.log10(np.abs(vo) / np.abs(vr))
+
+
+def psrr_worst(freq, db, f_lo: float = PSRR_F_LO, f_hi: float = PSRR_F_HI) -> tuple[float, float]:
+    """The least rejection (dB) between f_lo and f_hi and the frequency where it falls.
+
+    The curve must span [f_lo, f_hi]; between points it is interpolated in log frequency, and
+    the band's two ends are included."""
+    f = _finite_vector(freq, "frequency")
+    d = _finite_vector(db, "PSRR", f.size)
+    if d.size != f.size:
+        raise RegBenchError("frequency and PSRR vectors differ in length")
+    if np.any(np.diff(f) <= 0):
+        raise RegBenchError("frequency must increase strictly")
+    if f[0] > f_lo * (1 + 1e-9) or f[-1] < f_hi * (1 - 1e-9):
+        raise RegBenchError(f"the curve spans {f[0]:.4g}..{f[-1]:.4g} Hz, not {f_lo:.4g}.."
+                            f"{f_hi:.4g} Hz")
+    inside = (f > f_lo) & (f < f_hi)
+    fx = np.concatenate([[f_lo], f[inside], [f_hi]])
+    dx = np.interp(np.log(fx), np.log(f), d)
+    k = int(np.argmin(dx))
+    return float(dx[k]), float(fx[k])
+
+
+def operating_point(volts, freqs, amps, f_target: float) -> tuple[float, float, float]:
+    """From a ring's staircase (VDDR, frequency, mean current at each step), the VDDR at which the
+    ring runs at f_target, its current there and its conductance dI/dV there.
+
+    The frequency must rise with VDDR and bracket f_target; V and I are interpolated linearly
+    between the two steps around it, and g is the slope of I(V) between them."""
+    v = _finite_vector(volts, "VDDR steps")
+    f = _finite_vector(freqs, "frequencies", v.size)
+    i = _finite_vector(amps, "currents", v.size)
+    if not (f.size == v.size == i.size):
+        raise RegBenchError("the staircase's vectors differ in length")
+    if np.any(np.diff(v) <= 0):
+        raise RegBenchError("the staircase's VDDR must increase step by step")
+    if not (f[0] <= f_target <= f[-1]):
+        raise RegBenchError(f"the ring runs {f[0] / 1e6:.1f}..{f[-1] / 1e6:.1f} MHz over "
+                            f"{v[0]:.2f}..{v[-1]:.2f} V: {f_target / 1e6:.1f} MHz is outside")
+    k = int(np.searchsorted(f, f_target))
+    k = min(max(k, 1), f.size - 1)
+    if np.any(np.diff(f[k - 1:]) <= 0) or f[k - 1] <= 0:
+        raise RegBenchError(f"the ring's frequency does not rise with VDDR: {f}")
+    x = (f_target - f[k - 1]) / (f[k] - f[k - 1])
+    vt = v[k - 1] + x * (v[k] - v[k - 1])
+    it = i[k - 1] + x * (i[k] - i[k - 1])
+    g = (i[k] - i[k - 1]) / (v[k] - v[k - 1])
+    if it <= 0 or g <= 0:
+        raise RegBenchError(f"the ring's current {it:.4g} A or its slope {g:.4g} S is not positive")
+    return float(vt), float(it), float(g)
+
+
+def dropout(rail, out, v_set: float, drop_mv: float = DROPOUT_MV) -> float:
+    """Dropout (mV): rail minus output where the output has fallen drop_mv below v_set.
+
+    rail, out: a DC sweep (any order of the rail). The output must be within drop_mv of v_set at
+    the sweep's highest rail and fall below v_set - drop_mv at its lowest; the crossing nearest
+    the highest rail is taken (interpolated)."""
+    r = _finite_vector(rail, "rail")
+    o = _finite_vector(out, "output", r.size)
+    if o.size != r.size:
+        raise RegBenchError("rail and output vectors differ in length")
+    order = np.argsort(-r)
+    r, o = r[order], o[order]
+    if np.any(np.diff(r) == 0):
+        raise RegBenchError("the rail sweep repeats a value")
+    level = v_set - drop_mv * 1e-3
+    if o[0] <= level:
+        raise RegBenchError(f"the output {o[0]:.4f} V is already {drop_mv:g} mV below its setting "
+                            f"{v_set:.4f} V at the highest rail {r[0]:.3f} V")
+    below = np.nonzero(o <= level)[0]
+    if below.size == 0:
+        raise RegBenchError(f"the output never falls {drop_mv:g} mV below {v_set:.4f} V down to "
+                            f"a rail of {r[-1]:.3f} V: extend the sweep")
+    k = int(below[0])
+    x = (o[k - 1] - level) / (o[k - 1] - o[k])
+    r_at = r[k - 1] + x * (r[k] - r[k - 1])
+    return float((r_at - level) * 1e3)
+
+
+def excursion(t, v, t_step: float, t_end: float, t_ref: float = 5e-9) -> tuple[float, float]:
+    """Largest |v - v_before| (V) in [t_step, t_end] and its sign-carrying value, where v_before
+    is the mean of v over the t_ref before t_step."""
+    t = _finite_vector(t, "time")
+    v = _finite_vector(v, "waveform", t.size)
+    if v.size != t.size:
+        raise RegBenchError("time and waveform differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise RegBenchError("time must increase strictly")
+    if not (t[0] <= t_step - t_ref and t_end <= t[-1] and t_step < t_end):
+        raise RegBenchError(f"the window {t_step - t_ref:.4g}..{t_end:.4g} s is not inside the run "
+                            f"{t[0]:.4g}..{t[-1]:.4g} s")
+    pre = (t >= t_step - t_ref) & (t < t_step)
+    if pre.sum() < 2:
+        raise RegBenchError("too few points before the step")
+    v0 = float(np.mean(v[pre]))
+    post = (t >= t_step) & (t <= t_end)
+    dev = v[post] - v0
+    k = int(np.argmax(np.abs(dev)))
+    return float(abs(dev[k])), float(dev[k])
+
+
+def time_to_fraction(t, v, t_start: float, v_final: float, frac: float = SOFT_START_FRAC) -> float:
+    """Time from t_start to the first crossing of frac * v_final (rising) after t_start."""
+    t = _finite_vector(t, "time")
+    v = _finite_vector(v, "waveform", t.size)
+    if v.size != t.size:
+        raise RegBenchError("time and waveform differ in length")
+    if not (0 < frac < 1) or v_final <= 0:
+        raise RegBenchError(f"fraction {frac} or final value {v_final} out of range")
+    level = frac * v_final
+    sel = t >= t_start
+    if not sel.any():
+        raise RegBenchError("the start lies after the run")
+    tt, vv = t[sel], v[sel]
+    if vv[0] >= level:
+        raise RegBenchError(f"the output is already at {vv[0]:.4f} V >= {level:.4f} V at the start")
+    up = measure.crossings(tt, vv, level, "rise")
+    if up.size == 0:
+        raise RegBenchError(f"the output never reaches {level:.4f} V")
+    return float(up[0] - t_start)
+
+
+def ring_staircase(t, vp, vn, i_supply, step_times) -> tuple[np.ndarray, np.ndarray]:
+    """Ring frequency and mean supply current in each step of a staircase.
+
+    step_times: (t_measure_start, t_step_end) of every step. Frequency from rising differential
+    crossings of vp - vn; the current is averaged between the first and last of those crossings
+    (whole ring cycles). i_supply is the current drawn from VDDR (positive). A step with fewer
+    than four rising edges (the ring stopped) gives 0 Hz and the step's mean current."""
+    t = _finite_vector(t, "time")
+    vp = _finite_vector(vp, "vp", t.size)
+    vn = _finite_vector(vn, "vn", t.size)
+    isup = _finite_vector(i_supply, "supply current", t.size)
+    if not (vp.size == vn.size == isup.size == t.size):
+        raise RegBenchError("staircase vectors differ in length")
+    edges = measure.crossings(t, vp - vn, 0.0, "rise", hysteresis=0.05)
+    freqs, amps = [], []
+    for t0, t1 in step_times:
+        e = edges[(edges >= t0) & (edges <= t1)]
+        if e.size < 4:
+            freqs.append(0.0)          # the ring does not run at this step
+            amps.append(float(np.mean(isup[(t >= t0) & (t <= t1)])))
+            continue
+        freqs.append((e.size - 1) / (e[-1] - e[0]))
+        sel = (t >= e[0]) & (t <= e[-1])
+        q = np.trapezoid(isup[sel], t[sel])
+        amps.append(q / (t[sel][-1] - t[sel][0]))
+    return np.array(freqs), np.array(amps)
+
+
+# ---------------------------------------------------------------------------------------------
+# Decks
+
+def _includes(s: Setup) -> list[Path]:
+    return [s.header, s.netlist, s.run_dir / "kitcells.spice", s.run_dir / "parents.spice"]
+
+
+def prepare(s: Setup) -> None:
+    deck.prepare(s.run_dir, s.parents_dir)
+
+
+def ring_iv(s: Setup, band: int, fref_hz: float, tag: str) -> tuple[np.ndarray, ...]:
+    """The ring's staircase: (VDDR steps, frequency, mean current) at one band, realignment off.
+
+    The ring is xro with bbpd on its feedback pair and outbuf on its output taps, wired as in mdll,
+    REF toggling at fref_hz through its kit buffer; VDDR comes from a bench source."""
+    vdd = s.vdd
+    per = [(SETTLE_CYCLES + MEAS_CYCLES) / STAIR_F_MIN] * len(STAIR_V)
+    edge = 0.5e-9
+    pts, times, t = [(0.0, STAIR_V[0])], [], 0.0
+    for k, v in enumerate(STAIR_V):
+        if k:
+            pts.append((t + edge, v))
+        t_meas = t + edge + SETTLE_CYCLES / STAIR_F_MIN
+        t += per[k]
+        times.append((t_meas, t))
+        pts.append((t, v))
+    pwl = "pwl(" + " ".join(f"{a:.6g} {b:.4g}" for a, b in pts) + ")"
+    body = deck.supplies(vdd) + deck.ref_source(vdd, fref_hz) + deck.loads()
+    body += [f"vring VDDR 0 {pwl}"]
+    body += deck.driven("mode", "MODE", 0.0) + deck.driven("rstb", "RSTB", vdd)
+    for k in range(4):
+        body += deck.driven(f"b{k}", f"B{k}", vdd if (band >> k) & 1 else 0.0)
+    body += [
+        "xro VDD VDDR 0 REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK TAPP TAPN DIVOUT REFCKB RFP RFN xro",
+        "xpd VDD 0 REFCK FBP FBN EARLY REFCKB RFP RFN bbpd",
+        "xob VDD 0 TAPP OUT TAPN outbuf",
+        ".ic v(fbp)=0 v(fbn)=1.0",
+    ]
+    tmax = 1.0 / STAIR_F_MAX / STEPS_PER_RING_CYCLE
+    raw = s.run_dir / f"{tag}.raw"
+    saves = ["v(fbp)", "v(fbn)", "i(vring)"]
+    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t:.6g} 0 {tmax:.4g}",
+               f"write {raw} " + " ".join(saves)]
+    path = s.run_dir / f"{tag}.sp"
+    path.write_text(deck.deck(f"reg bench: ring staircase, band {band}, {s.corner}", _includes(s),
+                              body, control))
+    s.say(f"running {tag}: the ring's current against VDDR, band {band}")
+    spice.run(path, s.run_dir, timeout_s=None)
+    tt, vec = rawfile.read(raw, saves)
+    f, i = ring_staircase(tt, vec["v(fbp)"], vec["v(fbn)"], -vec["i(vring)"], times)
+    return np.array(STAIR_V), f, i
+
+
+def ring_load_lines(v: float, i: float, g: float, v0_value: str | None = None) -> list[str]:
+    """The ring's equivalent on VDDR: 1/g to a bench source at V0 = v - i / g (or a PWL)."""
+    if i <= 0 or g <= 0:
+        raise RegBenchError(f"ring load {i} A, {g} S must be positive")
+    v0 = v - i / g
+    src = v0_value if v0_value else f"dc {v0:.6g}"
+    return [f"vload nload 0 {src}", f"rload VDDR nload {1.0 / g:.6g}"]
+
+
+def _ldo_body(vdd: float, vctrl: float, en: float | str, load: list[str]) -> list[str]:
+    body = deck.supplies(vdd)
+    body += deck.driven("biasen", "BIASEN", vdd) + deck.driven("ldoen", "LDOEN", en)
+    body += [f"vctl VCTRL 0 dc {vctrl:.6g}",
+             "xbias VDD 0 BIASEN NBIAS bias",
+             "xldo VDD 0 NBIAS VCTRL LDOEN VDDR ldo"]
+    return body + load
+
+
+def _run_ldo_deck(s: Setup, tag: str, title: str, body: list[str], analysis: str, names: list[str],
+                  klu: bool = True) -> tuple[np.ndarray, dict]:
+    """Write, run and read one regulator deck (no XSPICE devices): analysis is the ngspice line."""
+    raw = s.run_dir / f"{tag}.raw"
+    control = [analysis, f"write {raw} " + " ".join(names)]
+    path = s.run_dir / f"{tag}.sp"
+    path.write_text(deck.deck(f"reg bench: {title}", [s.header, s.netlist], body, control,
+                              klu=klu, xspice=False))
+    spice.run(path, s.run_dir, timeout_s=None)
+    kind = analysis.split()[0]
+    return rawfile.read_raw(raw, names, kind)
+
+
+def psrr_curve(header: Path, netlist: Path, run_dir: Path, vdd: float, vctrl: float,
+               i_load: float, g_load: float, f_lo: float = PSRR_F_LO, f_hi: float = PSRR_F_HI,
+               points_per_decade: int = PSRR_POINTS_PER_DECADE, tag: str = "psrr"
+               ) -> tuple[np.ndarray, np.ndarray]:
+    """PSRR of the regulator from the rail VDD to VDDR by .ac: (frequency Hz, rejection dB > 0).
+
+    header: the corner's model header; netlist: the leaf blocks (bias and ldo are used); run_dir:
+    where the deck, log and raw file go. The regulator follows VCTRL = vctrl (a bench source) with
+    the ring's equivalent on VDDR: i_load (A) at VDDR = vctrl and slope g_load (S). The AC source
+    is the rail's source before its 1 ohm; the rejection is taken against v(VDD) after it."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    body = _ldo_body(vdd, vctrl, vdd, ring_load_lines(vctrl, i_load, g_load))
+    body = [ln.replace(f"vsup vsrc 0 dc {vdd}", f"vsup vsrc 0 dc {vdd} ac 1") for ln in body]
+    if not any(" ac 1" in ln for ln in body):
+        raise RegBenchError("the rail source was not found in the deck")
+    s = Setup(header=Path(header), netlist=Path(netlist), run_dir=run_dir, corner="", vdd=vdd)
+    f, vec = _run_ldo_deck(s, tag, "PSRR of the regulator, VDD to VDDR", body,
+                           f"ac dec {points_per_decade} {f_lo:.6g} {f_hi:.6g}",
+                           ["v(vddr)", "v(vdd)"], klu=False)
+    return psrr_db(f.real, vec["v(vddr)"], vec["v(vdd)"])
+
+
+def dropout_sweep(s: Setup, vctrl: float, i_load: float, g_load: float, tag: str = "dropout"
+                  ) -> tuple[np.ndarray, np.ndarray]:
+    """A DC sweep of the rail source from the corner's VDD down to vctrl, ring load at 640 MHz."""
+    body = _ldo_body(s.vdd, vctrl, s.vdd, ring_load_lines(vctrl, i_load, g_load))
+    _, vec = _run_ldo_deck(s, tag, "dropout, rail swept down", body,
+                           f"dc vsup {s.vdd:.4g} {vctrl - 0.05:.4g} -0.005", ["v(vddr)", "v(vdd)"])
+    return vec["v(vdd)"], vec["v(vddr)"]
+
+
+def load_step_run(s: Setup, vctrl: float, i_lo: float, i_hi: float, g_load: float,
+                  t_up: float = 2e-6, t_down: float = 4e-6, t_stop: float = 6e-6,
+                  edge: float = 1e-9, tag: str = "loadstep") -> tuple[np.ndarray, np.ndarray]:
+    """VDDR while the ring's load steps i_lo -> i_hi at t_up and back at t_down (at VDDR = vctrl,
+    conductance g_load all along: the bench source V0 of the equivalent moves)."""
+    v0_lo = vctrl - i_lo / g_load
+    v0_hi = vctrl - i_hi / g_load
+    pwl = (f"pwl(0 {v0_lo:.6g} {t_up:.6g} {v0_lo:.6g} {t_up + edge:.6g} {v0_hi:.6g} "
+           f"{t_down:.6g} {v0_hi:.6g} {t_down + edge:.6g} {v0_lo:.6g})")
+    body = _ldo_body(s.vdd, vctrl, s.vdd, ring_load_lines(vctrl, i_lo, g_load, pwl))
+    t, vec = _run_ldo_deck(s, tag, "load step", body, f"tran 0.2n {t_stop:.6g} 0 2n", ["v(vddr)"])
+    return t, vec["v(vddr)"]
+
+
+def soft_start_run(s: Setup, vctrl: float, i_load: float, t_en: float = 1e-6,
+                   t_stop: float = 12e-6, tag: str = "softstart"
+                   ) -> tuple[np.ndarray, np.ndarray, float]:
+    """VDDR after EN rises at t_en (edge deck.EDGE_S), with a resistor vctrl / i_load on VDDR: it
+    draws the ring's 640 MHz current at the setting and, unlike the equivalent of the other
+    figures, nothing at 0 V (a ring that is not running draws nothing either).
+
+    Returns (time, VDDR, the time at which EN's bench source is half-way)."""
+    e = deck.EDGE_S
+    en = f"pwl(0 0 {t_en:.6g} 0 {t_en + e:.6g} {s.vdd:.4g})"
+    body = _ldo_body(s.vdd, vctrl, en, [f"rload VDDR 0 {vctrl / i_load:.6g}"])
+    t, vec = _run_ldo_deck(s, tag, "soft start", body, f"tran 2n {t_stop:.6g} 0 10n", ["v(vddr)"])
+    return t, vec["v(vddr)"], t_en + e / 2
+
+
+# ---------------------------------------------------------------------------------------------
+# The whole bench
+
+def write_csv(path: Path, f: np.ndarray, db: np.ndarray) -> Path:
+    """The PSRR curve as CSV: frequency_hz, psrr_db."""
+    lines = ["frequency_hz,psrr_db"] + [f"{a:.6g},{b:.4f}" for a, b in zip(f, db)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def run_all(s: Setup) -> dict:
+    """Every figure of bench reg at one corner; raises on any failed simulation or reading."""
+    prepare(s)
+    v, f, i = ring_iv(s, STAIR_BAND, F_FAST / 8, "ring_iv")
+    for a, b, c in zip(v, f, i):
+        s.say(f"ring, band {STAIR_BAND}: VDDR {a:.2f} V, {b / 1e6:.1f} MHz, {c * 1e3:.3f} mA")
+    v_hi, i_hi, g_hi = operating_point(v, f, i, F_FAST)
+    v_lo, i_lo, g_lo = operating_point(v, f, i, F_SLOW)
+    s.say(f"ring at 640 MHz: VDDR {v_hi:.4f} V, {i_hi * 1e3:.3f} mA, dI/dV {g_hi * 1e3:.3f} mS; "
+          f"at 400 MHz: VDDR {v_lo:.4f} V, {i_lo * 1e3:.3f} mA, dI/dV {g_lo * 1e3:.3f} mS")
+    out: dict = {"v_640": v_hi, "i_640": i_hi, "g_640": g_hi, "v_400": v_lo, "i_400": i_lo}
+
+    fr, db = psrr_curve(s.header, s.netlist, s.run_dir, s.vdd, v_hi, i_hi, g_hi, tag="psrr")
+    out["psrr_f"], out["psrr_db"] = fr, db
+    out["psrr_worst_db"], out["psrr_worst_hz"] = psrr_worst(fr, db)
+    write_csv(s.run_dir / "psrr.csv", fr, db)
+
+    rail, vddr = dropout_sweep(s, v_hi, i_hi, g_hi)
+    v_set = float(vddr[0])
+    out["vddr_set"] = v_set
+    out["dropout_mv"] = dropout(rail, vddr, v_set)
+
+    t, vl = load_step_run(s, v_hi, i_lo, i_hi, g_hi)
+    up, up_signed = excursion(t, vl, 2e-6, 4e-6)
+    down, down_signed = excursion(t, vl, 4e-6, 6e-6)
+    out["load_step_up_mv"], out["load_step_down_mv"] = up_signed * 1e3, down_signed * 1e3
+    out["load_step_mv"] = max(up, down) * 1e3
+
+    t, vs, t_en = soft_start_run(s, v_hi, i_hi)
+    v_final = float(np.mean(vs[t >= t[-1] - 1e-6]))
+    out["soft_start_us"] = time_to_fraction(t, vs, t_en, v_final) * 1e6
+    out["soft_start_final_v"] = v_final
+    out["soft_start_overshoot_mv"] = float(max(0.0, vs.max() - v_final) * 1e3)
+    return out
