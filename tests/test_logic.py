@@ -1,0 +1,187 @@
+"""Tests of the logic's bench helpers (tests/rtl_bench/expect.py, benches/rtl.py) with known
+answers, the RTL's lint and synthesis checks (Icarus -Wall, Yosys with no latch), and the unit-level
+cocotb cases of single modules (bandsearch, gaintrim, lockdet, fcount, udiv) through the bench's
+runner. A test that cannot run (no Icarus, no Yosys, no cocotb) fails."""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests" / "rtl_bench"))
+sys.path.insert(0, str(ROOT / "benches"))
+import rtl as bench  # noqa: E402  (benches/rtl.py)
+from expect import (acceptable_bands, parse_results, pkg_constants, therm_level,  # noqa: E402
+                    trim_expect, window_counts)
+
+PKG_NAMES = ("BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES",
+             "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES")
+
+
+# ------------------------------------------------------------------ package constants
+
+def test_pkg_constants_known_text():
+    text = ("package p;\n  localparam int A_B = 12;\n localparam int NEG = -3;\n"
+            "  localparam logic [3:0] NOT_INT = 4'd2;\n  localparam int EXPR = 2 * 3;\nendpackage\n")
+    got = pkg_constants(text)
+    assert got == {"A_B": 12, "NEG": -3}
+    with pytest.raises(KeyError, match="EXPR"):
+        pkg_constants(text, need=("A_B", "EXPR"))
+
+
+def test_pkg_has_timing_constants_in_model_form():
+    """The six timing constants stand one a line as `localparam int NAME = <integer>;`, and the
+    whole start-up fits the specification's 30 us at 50 MHz with room for acquisition."""
+    text = (ROOT / "rtl" / "mdll_pkg.sv").read_text()
+    for name in PKG_NAMES:
+        assert len(re.findall(rf"^\s*localparam int {name} = \d+;\s*$", text, re.M)) == 1, name
+    c = pkg_constants(text, need=PKG_NAMES)
+    search = 5 * (c["BAND_SETTLE_CYCLES"] + c["BAND_WINDOW_CYCLES"])
+    trim = 2 * (c["BAND_SETTLE_CYCLES"] + c["TRIM_WINDOW_CYCLES"]) + 22
+    fixed = c["BIAS_CYCLES"] + c["SOFTSTART_CYCLES"] + search + trim + c["LOCK_WINDOW_CYCLES"]
+    assert fixed / 50e6 < 26e-6, f"{fixed} cycles before acquisition: {fixed / 50:.1f} us"
+
+
+# ------------------------------------------------------------------ thermometer level
+
+def test_therm_level():
+    assert therm_level(0) == 0
+    assert therm_level(0b1111111) == 7
+    assert therm_level((1 << 14) - 1) == 14
+    for bad in (0b1011, 0b10, 1 << 13):
+        with pytest.raises(ValueError):
+            therm_level(bad)
+    with pytest.raises(ValueError):
+        therm_level(1 << 14)
+    with pytest.raises(ValueError):
+        therm_level(-1)
+
+
+# ------------------------------------------------------------------ window counts and bands
+
+def test_window_counts_known():
+    ring = {0: 640e6, 1: 320e6, 2: 1280e6}
+    got = window_counts(lambda b, lv: ring[b] * (1 + 0.01 * (lv - 7)), 80e6, 64, 7, range(3))
+    assert got == pytest.approx([64.0, 32.0, 128.0])
+    got = window_counts(lambda b, lv: ring[b] * (1 + 0.01 * (lv - 7)), 80e6, 128, 12, range(1))
+    assert got == pytest.approx([128 * 1.05])
+    for fref, win in ((0, 64), (80e6, 0)):
+        with pytest.raises(ValueError):
+            window_counts(lambda b, lv: 1.0, fref, win, 7)
+
+
+def test_acceptable_bands_both_orders():
+    # nearest is the faster neighbour, then the slower one; slack widens to the other
+    assert acceptable_bands([70.0, 65.0, 61.0, 58.0], 64, 0.0) == {1}
+    assert acceptable_bands([70.0, 66.5, 63.5, 58.0], 64, 0.0) == {2}
+    assert acceptable_bands([58.0, 61.0, 65.0, 70.0], 64, 0.0) == {2}
+    assert acceptable_bands([70.0, 65.0, 61.0, 58.0], 64, 2.0) == {1, 2}
+    with pytest.raises(ValueError):
+        acceptable_bands([], 64, 1.0)
+
+
+# ------------------------------------------------------------------ gain trim formulas
+
+def trim(c_lo, c_hi):
+    return trim_expect(c_lo, c_hi, 128, 80, 63, 2, 12, 1, 4096)
+
+
+def test_trim_expect_known():
+    fail, k, preset = trim(119, 138)            # d = 19: K = round(4.21) = 4
+    assert (fail, k) == (False, 4)
+    assert preset == 2 * 16384 + (9 * 163840 + 9) // 19 == 110376
+    assert trim(125, 131)[1:] == (13, 7 * 16384)   # d = 6: K 13, the middle of the span
+    assert trim(100, 138)[1] == 2                # twice the gain of 19, half the K
+    assert trim(128, 129)[1] == 63               # K limited to K_MAX
+    assert trim(20, 300)[1] == 1                 # K at least 1
+    assert trim(128, 134)[2] == 2 * 16384 + 4096  # kept 1/4 level off the low clamp
+    assert trim(122, 128)[2] == 12 * 16384 - 4096
+
+
+def test_trim_expect_failures():
+    for c_lo, c_hi in ((128, 128), (138, 119), (130, 150), (100, 126)):
+        assert trim(c_lo, c_hi)[0], (c_lo, c_hi)
+    for c_lo, c_hi in ((129, 150), (100, 127)):
+        assert not trim(c_lo, c_hi)[0], (c_lo, c_hi)
+
+
+# ------------------------------------------------------------------ results and case names
+
+XML_OK = """<testsuites><testsuite name="all" tests="3">
+<testcase name="a" classname="m"/><testcase name="b" classname="m"><failure message="x"/></testcase>
+<testcase name="c" classname="m"><error message="y"/></testcase></testsuite></testsuites>"""
+
+
+def test_parse_results(tmp_path):
+    f = tmp_path / "r.xml"
+    f.write_text(XML_OK)
+    assert parse_results(f, ["a", "b", "c"]) == {"a": True, "b": False, "c": False}
+    assert parse_results(f, ["c", "a"]) == {"c": False, "a": True}
+    with pytest.raises(RuntimeError, match="did not run"):
+        parse_results(f, ["a", "d"])
+    with pytest.raises(RuntimeError, match="no results"):
+        parse_results(tmp_path / "missing.xml", ["a"])
+    f.write_text(XML_OK[: len(XML_OK) // 2])       # truncated
+    with pytest.raises(RuntimeError, match="garbled"):
+        parse_results(f, ["a"])
+
+
+def test_case_names():
+    names = bench.case_names("ctrl_cases")
+    for need in ("reset_no_unknowns", "lock_50mhz", "lock_80mhz", "fail_below_range",
+                 "fail_above_range", "step_loss_of_lock", "registers"):
+        assert need in names
+    assert len(names) == len(set(names))
+    with pytest.raises(bench.BenchError):
+        bench.case_names("__init__")
+
+
+# ------------------------------------------------------------------ lint and synthesis
+
+def rtl_files() -> list[str]:
+    return [str(ROOT / "rtl" / f) for f in bench.LOGIC]
+
+
+def test_every_rtl_file_in_the_bench():
+    on_disk = {p.name for p in (ROOT / "rtl").glob("*.sv")} - {"dfilt.sv"}
+    assert on_disk == set(bench.LOGIC)
+
+
+def test_icarus_compiles_without_warnings(tmp_path):
+    assert shutil.which("iverilog"), "Icarus Verilog is not installed"
+    proc = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "mdll_ctrl", "-o",
+                           str(tmp_path / "ctrl.vvp"), *rtl_files()],
+                          capture_output=True, text=True, timeout=120)
+    assert proc.returncode == 0, proc.stderr
+    assert proc.stderr.strip() == "", proc.stderr
+
+
+def test_yosys_synthesises_without_latches(tmp_path):
+    """read_slang, synth: no latch, no warning but ABC's note on a combinational network."""
+    assert shutil.which("yosys"), "Yosys is not installed"
+    files = " ".join(sorted(rtl_files()))
+    proc = subprocess.run(["yosys", "-p", f"read_slang {files}; hierarchy -top mdll_ctrl; "
+                           "synth -top mdll_ctrl; check -assert; stat"],
+                          capture_output=True, text=True, timeout=600, cwd=tmp_path)
+    assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr
+    log = proc.stdout
+    assert not re.search(r"\$_?DLATCH|\$dlatch", log), "a latch was inferred"
+    warnings = [ln for ln in log.splitlines() if "warning" in ln.lower()
+                and "network is combinational" not in ln and "0 warnings" not in ln]
+    assert not warnings, warnings
+    flops = sum(int(m) for m in re.findall(r"^\s+(\d+)\s+\$_DFF", log, re.M))
+    assert flops > 300, f"only {flops} flip-flops: the design was optimised away"
+
+
+# ------------------------------------------------------------------ unit cases (cocotb)
+
+@pytest.mark.parametrize("top,module", [s for s in bench.SUITES if s[0] != "mdll_ctrl"])
+def test_unit_cases(tmp_path, top, module):
+    results = bench.run_suite(top, module, tmp_path)
+    failed = [n for n, ok in results.items() if not ok]
+    assert results and not failed, f"{module}: failed {failed} (logs in {tmp_path / top})"
