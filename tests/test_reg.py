@@ -1,0 +1,226 @@
+"""Known-answer tests of bench reg's measurement functions (tandemrail/regbench.py)."""
+import math
+
+import numpy as np
+import pytest
+
+from tandemrail import regbench as rb
+
+
+# ---- psrr_db and psrr_worst ----
+
+def test_psrr_db_known_levels():
+    f = np.array([1e5, 1e6, 1e7])
+    f2, db = rb.psrr_db(f, np.array([0.01, 0.02, 0.1 + 0.0j]), np.ones(3))
+    assert np.allclose(f2, f)
+    assert db == pytest.approx([40.0, 33.979, 20.0], abs=1e-3)
+
+
+def test_psrr_db_rail_not_unity():
+    # the rail after its 1 ohm carries 0.5: the output 0.005 is 40 dB below it, not 46
+    _, db = rb.psrr_db([1e6, 2e6], [0.005, 0.005j], [0.5, 0.5])
+    assert db == pytest.approx([40.0, 40.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("bad", [[0.01, np.nan], [0.01, 0.0]])
+def test_psrr_db_garbled_raises(bad):
+    with pytest.raises(rb.RegBenchError):
+        rb.psrr_db([1e6, 2e6], bad, [1.0, 1.0])
+
+
+def test_psrr_db_length_mismatch_raises():
+    with pytest.raises(rb.RegBenchError):
+        rb.psrr_db([1e6, 2e6, 3e6], [0.1, 0.1], [1.0, 1.0])
+
+
+def _curve(dips):
+    f = np.logspace(4, 8, 81)            # 10 kHz .. 100 MHz, 20 points a decade
+    db = np.full(f.size, 50.0)
+    for f0, depth in dips:
+        db[np.argmin(abs(np.log(f / f0)))] = depth
+    return f, db
+
+
+@pytest.mark.parametrize("dips,worst,f_at", [
+    ([(1e6, 30.0), (1e7, 20.0)], 20.0, 1e7),     # deeper dip second
+    ([(1e6, 20.0), (1e7, 30.0)], 20.0, 1e6),     # deeper dip first
+])
+def test_psrr_worst_picks_least_in_both_orders(dips, worst, f_at):
+    f, db = _curve(dips)
+    w, fw = rb.psrr_worst(f, db)
+    assert w == pytest.approx(worst)
+    assert fw == pytest.approx(f_at, rel=1e-6)
+
+
+def test_psrr_worst_ignores_outside_band():
+    f, db = _curve([(1e4, 5.0), (1e8, 5.0), (3e6, 35.0)])
+    w, fw = rb.psrr_worst(f, db)
+    assert w == pytest.approx(35.0)
+    assert fw == pytest.approx(3e6, rel=0.07)
+
+
+def test_psrr_worst_band_end_interpolated():
+    # a slope that falls towards 50 MHz: the worst is at the band's end, interpolated in log f
+    f = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
+    db = np.array([60.0, 60.0, 50.0, 40.0, 30.0])
+    w, fw = rb.psrr_worst(f, db)
+    assert fw == pytest.approx(5e7)
+    assert w == pytest.approx(40.0 - 10.0 * math.log10(5.0), abs=1e-9)
+
+
+def test_psrr_worst_short_curve_raises():
+    f = np.logspace(5, 7, 21)                # stops at 10 MHz: does not span 50 MHz
+    with pytest.raises(rb.RegBenchError):
+        rb.psrr_worst(f, np.full(21, 40.0))
+
+
+def test_psrr_worst_nan_raises():
+    f, db = _curve([])
+    db[30] = np.nan
+    with pytest.raises(rb.RegBenchError):
+        rb.psrr_worst(f, db)
+
+
+# ---- operating_point ----
+
+def _ring(v):
+    # a ring whose frequency is 1 GHz/V above 0.5 V and whose current is 1 mA/V^2 x V^2
+    return 1e9 * (v - 0.5), 1e-3 * v ** 2
+
+
+def test_operating_point_known_answer():
+    v = np.array([0.9, 1.05, 1.2, 1.35, 1.5])
+    f, i = _ring(v)
+    vt, it, g = rb.operating_point(v, f, i, 640e6)
+    assert vt == pytest.approx(1.14, abs=1e-9)                 # 0.5 + 0.64
+    # the chord between 1.05 and 1.2 V: 1.3050 mA at 1.14 V (the curve itself, 1.2996 mA, lies
+    # below it), slope 2.25 mS
+    assert it == pytest.approx(1.05 ** 2 * 1e-3 + 0.09 / 0.15 * (1.44 - 1.1025) * 1e-3)
+    assert g == pytest.approx(2.25e-3)
+
+
+def test_operating_point_stopped_steps_below():
+    v = np.array([0.9, 1.05, 1.2, 1.35])
+    f = np.array([0.0, 0.0, 500e6, 800e6])
+    i = np.array([1e-6, 2e-6, 0.5e-3, 0.9e-3])
+    vt, it, g = rb.operating_point(v, f, i, 640e6)
+    assert vt == pytest.approx(1.2 + 0.15 * 140 / 300)
+    assert g == pytest.approx(0.4e-3 / 0.15)
+
+
+@pytest.mark.parametrize("target", [300e6, 1.2e9])
+def test_operating_point_outside_raises(target):
+    v = np.array([0.9, 1.05, 1.2])
+    f, i = _ring(v)
+    with pytest.raises(rb.RegBenchError):
+        rb.operating_point(v, f, i, target)
+
+
+def test_operating_point_falling_frequency_raises():
+    v = np.array([0.9, 1.05, 1.2])
+    with pytest.raises(rb.RegBenchError):
+        rb.operating_point(v, [700e6, 600e6, 800e6], [1e-4, 2e-4, 3e-4], 650e6)
+
+
+def test_operating_point_garbled_raises():
+    with pytest.raises(rb.RegBenchError):
+        rb.operating_point([0.9, 1.0], [1e8, np.nan], [1e-4, 2e-4], 1e8)
+
+
+# ---- dropout ----
+
+def _rail_sweep(order):
+    rail = np.arange(1.89, 1.0, -0.005)
+    out = np.minimum(1.2, rail - 0.1)          # follows 1.2 V until 100 mV of headroom is left
+    return (rail, out) if order == "down" else (rail[::-1], out[::-1])
+
+
+@pytest.mark.parametrize("order", ["down", "up"])
+def test_dropout_known_answer(order):
+    rail, out = _rail_sweep(order)
+    assert rb.dropout(rail, out, 1.2) == pytest.approx(100.0, abs=1e-6)
+
+
+def test_dropout_scales_with_headroom():
+    rail = np.arange(1.89, 1.0, -0.005)
+    out = np.minimum(1.2, rail - 0.2)
+    assert rb.dropout(rail, out, 1.2) == pytest.approx(200.0, abs=1e-6)
+
+
+def test_dropout_never_falls_raises():
+    rail = np.arange(1.89, 1.5, -0.01)
+    with pytest.raises(rb.RegBenchError):
+        rb.dropout(rail, np.full(rail.size, 1.2), 1.2)
+
+
+def test_dropout_already_low_raises():
+    rail = np.arange(1.89, 1.0, -0.01)
+    with pytest.raises(rb.RegBenchError):
+        rb.dropout(rail, np.full(rail.size, 1.15), 1.2)
+
+
+# ---- excursion ----
+
+def _step_wave(dip, bump):
+    t = np.linspace(0, 4e-6, 4001)
+    v = np.full(t.size, 1.2)
+    v[(t > 1.1e-6) & (t < 1.2e-6)] = 1.2 - dip
+    v[(t > 1.5e-6) & (t < 1.6e-6)] = 1.2 + bump
+    return t, v
+
+
+@pytest.mark.parametrize("dip,bump,size,sign", [(0.03, 0.01, 0.03, -1), (0.01, 0.03, 0.03, 1)])
+def test_excursion_largest_in_both_orders(dip, bump, size, sign):
+    t, v = _step_wave(dip, bump)
+    mag, signed = rb.excursion(t, v, 1e-6, 3e-6)
+    assert mag == pytest.approx(size)
+    assert math.copysign(1, signed) == sign
+
+
+def test_excursion_window_outside_raises():
+    t, v = _step_wave(0.01, 0.0)
+    with pytest.raises(rb.RegBenchError):
+        rb.excursion(t, v, 1e-6, 5e-6)
+
+
+# ---- time_to_fraction ----
+
+def test_time_to_fraction_ramp():
+    t = np.linspace(0, 10e-6, 10001)
+    v = np.clip((t - 1e-6) / 4e-6, 0, 1) * 1.2     # 4 us ramp to 1.2 V from 1 us
+    assert rb.time_to_fraction(t, v, 1e-6, 1.2) == pytest.approx(3.6e-6, rel=1e-3)
+    assert rb.time_to_fraction(t, v, 1e-6, 1.2, 0.5) == pytest.approx(2.0e-6, rel=1e-3)
+
+
+def test_time_to_fraction_never_raises():
+    t = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(rb.RegBenchError):
+        rb.time_to_fraction(t, 0.5 * t / t[-1], 0.0, 1.2)
+
+
+# ---- ring_staircase ----
+
+def test_ring_staircase_known_frequencies_and_currents():
+    t = np.arange(0, 200e-9, 5e-12)
+    f = np.where(t < 100e-9, 400e6, 640e6)
+    phase = np.cumsum(2 * np.pi * f * 5e-12)
+    vp, vn = 0.6 + 0.5 * np.sin(phase), 0.6 - 0.5 * np.sin(phase)
+    isup = np.where(t < 100e-9, 0.4e-3, 0.7e-3)
+    fr, amps = rb.ring_staircase(t, vp, vn, isup, [(20e-9, 95e-9), (120e-9, 195e-9)])
+    assert fr == pytest.approx([400e6, 640e6], rel=2e-3)
+    assert amps == pytest.approx([0.4e-3, 0.7e-3], rel=1e-6)
+
+
+def test_ring_staircase_stopped_step_is_zero():
+    t = np.arange(0, 100e-9, 10e-12)
+    vp = np.full(t.size, 1.0)
+    fr, amps = rb.ring_staircase(t, vp, 1.0 - vp, np.full(t.size, 1e-6), [(10e-9, 90e-9)])
+    assert fr[0] == 0.0
+    assert amps[0] == pytest.approx(1e-6)
+
+
+def test_ring_staircase_truncated_raises():
+    t = np.arange(0, 100e-9, 10e-12)
+    with pytest.raises(rb.RegBenchError):
+        rb.ring_staircase(t, np.zeros(t.size), np.zeros(t.size - 5), np.zeros(t.size),
+                          [(10e-9, 90e-9)])
