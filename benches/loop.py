@@ -3,10 +3,11 @@
 
 signoff runs this once for each corner and reference frequency, with $SIGNOFF_HEADER (the
 corner's models), $SIGNOFF_NETLIST (the leaf blocks, schematic or extracted), $SIGNOFF_DIR (this
-run's folder), $SIGNOFF_CORNER, $SIGNOFF_VDD and $SIGNOFF_FREF_MHZ. It prints the figures
-locked, spur_dbc and power_mw as the limits file defines them (tandemrail/loopbench.py says how),
-and exits non-zero when a simulation fails or its results cannot be read. A corner at which no band
-holds 8 x fref is a measured miss: it prints locked = 0 and says why.
+run's folder), $SIGNOFF_CORNER, $SIGNOFF_VDD and $SIGNOFF_FREF_MHZ. It prints the figures locked,
+power_mw, spur_dbc (only when locked = 1) and agree_pct (when the phase-domain model offers
+`tandemrail.model.code_after_step`) as the limits file defines them (tandemrail/loopbench.py says
+how), and exits non-zero when a simulation fails or its results cannot be read. A corner at which
+no band holds 8 x fref is a measured miss: it prints locked = 0 and says why.
 """
 import os
 import sys
@@ -17,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tandemrail import loopbench  # noqa: E402
 from tandemrail.spice import SimulationError  # noqa: E402
 from tandemrail.rawfile import RawFileError  # noqa: E402
-from tandemrail.measure import MeasureError  # noqa: E402
+from tandemrail.measure import MeasureError, agree_pct  # noqa: E402
 
 
 def env(name: str) -> str:
@@ -26,6 +27,22 @@ def env(name: str) -> str:
         print(f"loop: ${name} is not set: this bench runs under signoff", file=sys.stderr)
         sys.exit(2)
     return value
+
+
+def model_codes(s, fig):
+    """The phase-domain model's integral code over the 30 cycles after the same reference step,
+    fed by what this run measured, or None when tandemrail.model offers no code_after_step."""
+    try:
+        from tandemrail import model
+    except ImportError:
+        return None
+    fn = getattr(model, "code_after_step", None)
+    if fn is None:
+        return None
+    g = fig["gain"]
+    return fn(code0=float(fig["code_step"][0]), k_step=s.k_step, fref_hz=s.fref_mhz * 1e6,
+              n_div=loopbench.N_DIV, rel_step=loopbench.REF_STEP,
+              hz_per_count=g["hz_per_count"], n_cycles=loopbench.AFTER_STEP)
 
 
 def main() -> int:
@@ -44,16 +61,38 @@ def main() -> int:
         return 1
     try:
         res = loopbench.closed_loop(s, cal)
-        fig = loopbench.figures(s, res)
+        fig = loopbench.figures(s, res, cal)
     except (SimulationError, RawFileError, MeasureError, loopbench.LoopBenchError) as exc:
         print(f"loop: the closed loop could not be measured: {exc}", file=sys.stderr)
         return 1
     sub = fig["sub"]
-    s.say(f"last 32 cycles: mean edge error {sub['mean_err_ps']:.2f} ps, code span "
-          f"{sub['code_span_pct']:.3f} % of full scale, early decisions {sub['n_early']} of 32")
-    print(f"locked = {fig['locked']}")
-    print(f"spur_dbc = {fig['spur_dbc']:.2f}")
-    print(f"power_mw = {fig['power_mw']:.3f}")
+    s.say(f"last 32 cycles before the step: mean edge error {sub['mean_err_ps']:.2f} ps (the 32 "
+          f"before: {sub['mean_err_prev_ps']:.2f} ps), early decisions {sub['n_early']}, late "
+          f"{sub['n_late']}")
+    s.say("integral code over the 30 cycles after the step: "
+          + " ".join(str(int(c)) for c in fig["code_step"]))
+    wall = sum(d["wall_s"] for d in s.decks)
+    s.say(f"{len(s.decks)} decks, {wall:.0f} s of simulation wall time")
+    if not fig["locked"]:
+        s.say("not locked: no spur figure")
+    try:
+        code_model = model_codes(s, fig)
+    except (ValueError, RuntimeError) as exc:
+        print(f"loop: the phase-domain model could not follow the step: {exc}", file=sys.stderr)
+        return 1
+    agree = None
+    if code_model is None:
+        s.say("tandemrail.model has no code_after_step: agree_pct is not printed")
+    else:
+        s.say("model's integral code after the step: "
+              + " ".join(f"{c:.0f}" for c in code_model))
+        try:
+            agree = agree_pct(fig["code_step"], code_model)
+        except MeasureError as exc:
+            print(f"loop: agree_pct cannot be judged: {exc}", file=sys.stderr)
+            return 1
+    for line in loopbench.figure_lines(fig, agree):
+        print(line)
     return 0
 
 

@@ -79,14 +79,15 @@ class CosimBlock:
         """The SPICE text as a list of lines."""
         return self.spice.splitlines()
 
-    def read_trace(self, run_dir: Path | None = None) -> tuple[list[int], list[int]]:
-        """(codes, earlies), one entry per rising clk edge once the code is defined: the code
-        before the edge and the early sampled at it (see `read_code`). run_dir is accepted for
-        callers that pass it; the log file's own path is used."""
+    def read_trace(self, run_dir: Path | None = None) -> tuple[list[float], list[int], list[int]]:
+        """(times, codes, earlies), one entry per rising clk edge, including those before the
+        code is defined (code -1): the edge's time (s), the code before the edge and the early
+        sampled at it (see `read_code`). run_dir is accepted for callers that pass it; the log
+        file's own path is used."""
         if self.log_file is None:
             raise RuntimeError("built with log=False: no trajectory was written")
-        edges = [e for e in read_code(self.log_file) if e.code >= 0]
-        return [e.code for e in edges], [e.early for e in edges]
+        edges = read_code(self.log_file)
+        return [e.time for e in edges], [e.code for e in edges], [e.early for e in edges]
 
 
 def build(run_dir: Path, preset: int, k: int, *, clk: str = "REFCK", early: str = "EARLY",
@@ -159,20 +160,48 @@ class Edge:
     early: int     # early as sampled at this edge (-1 if x/z)
 
 
+class TraceError(ValueError):
+    """A trajectory file that cannot be read completely (truncated, garbled or empty)."""
+
+
+_UNKNOWN = {"x", "X", "z", "Z"}
+
+
 def read_code(log_file: Path) -> list[Edge]:
     """The accumulator code trajectory, one entry per rising reference edge, from the log file that
-    `build(..., log=True)` has the Verilog side write. Values that were x/z read as -1."""
-    def num(tok: str) -> int:
+    `build(..., log=True)` has the Verilog side write ("time_ns code level early" a line). A value
+    that was x or z (before reset) reads as -1; anything else must be a whole line of four fields:
+    a line of another length, a field that is not a number, a time that does not increase, a last
+    line without its line end (a truncated write) or an empty file raise TraceError."""
+    path = Path(log_file)
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise TraceError(f"{path}: cannot be read ({exc.strerror})") from None
+    if not text.strip():
+        raise TraceError(f"{path}: empty: the logic logged no clock edge")
+    if not text.endswith("\n"):
+        raise TraceError(f"{path}: the last line has no line end: a truncated write")
+
+    def num(tok: str, k: int) -> int:
+        if tok in _UNKNOWN:
+            return -1
         try:
             return int(tok)
         except ValueError:
-            return -1
+            raise TraceError(f"{path}: line {k}: {tok!r} is not a number") from None
     out = []
-    for ln in Path(log_file).read_text().splitlines():
+    for k, ln in enumerate(text.splitlines(), 1):
         tok = ln.split()
         if len(tok) != 4:
-            continue
-        out.append(Edge(float(tok[0]) * 1e-9, num(tok[1]), num(tok[2]), num(tok[3])))
+            raise TraceError(f"{path}: line {k} has {len(tok)} fields, not 4: {ln[:60]!r}")
+        try:
+            t = float(tok[0]) * 1e-9
+        except ValueError:
+            raise TraceError(f"{path}: line {k}: time {tok[0]!r} is not a number") from None
+        if out and t <= out[-1].time:
+            raise TraceError(f"{path}: line {k}: time {tok[0]} ns does not increase")
+        out.append(Edge(t, num(tok[1], k), num(tok[2], k), num(tok[3], k)))
     return out
 
 

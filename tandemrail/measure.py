@@ -13,14 +13,17 @@ import math
 
 import numpy as np
 
-__all__ = ["MeasureError", "crossings", "crossings_diff", "lock_decision", "spur_sidebands",
-           "spur_dbc", "power_mw", "agree_pct", "LOCK_CYCLES", "LOCK_MEAN_PS", "LOCK_SPAN_PCT",
-           "SPUR_MIN_PERIODS", "AGREE_CYCLES"]
+__all__ = ["MeasureError", "crossings", "crossings_diff", "decisions_for_edges", "edge_errors",
+           "check_ring_edges", "lock_decision", "settled_frequency", "sidebands_from_spectrum", "spur_sidebands",
+           "spur_dbc", "power_mw", "agree_pct", "LOCK_CYCLES", "LOCK_MEAN_PS", "LOCK_MIN_EACH",
+           "LOCK_DRIFT_PS", "SPUR_MIN_PERIODS", "AGREE_CYCLES"]
 
 # The figures' fixed numbers, from the limits file's comments on bench loop.
 LOCK_CYCLES = 32        # "over the last 32 reference cycles"
 LOCK_MEAN_PS = 10.0     # mean |ring feedback edge - reference edge| "under 10 ps"
-LOCK_SPAN_PCT = 1.0     # integral code "spans under 1% of its full scale"
+LOCK_MIN_EACH = 12      # "at least 12 early AND at least 12 late"
+LOCK_DRIFT_PS = 3.0     # that mean "differs by less than 3 ps from the mean over the 32 cycles before"
+GLITCH_FRACTION = 0.5   # feedback edges closer than this many ring periods are not a ring's
 SPUR_MIN_PERIODS = 64   # "a whole number (64 or more) of reference periods"
 AGREE_CYCLES = 30       # "over the next 30 reference cycles"
 
@@ -125,31 +128,143 @@ def crossings_diff(t, vp, vn, level: float = 0.0, direction: str = "rise",
     return crossings(t, vp - vn, level, direction, hysteresis)
 
 
+# ------------------------------------------------------------------------------------ frequency
+
+def settled_frequency(edges, t_start: float, window_cycles: int = 16, tol_rel: float = 5e-4,
+                      min_windows: int = 2) -> dict:
+    """The frequency of an oscillator once it has settled, from its rising edges (s).
+
+    From t_start on, the edges are cut into consecutive windows of window_cycles whole periods
+    and each window's frequency is measured. The record has settled from the first window w after
+    which every window's frequency lies within tol_rel of the mean of them all (at least
+    min_windows windows): a start-up or a supply still moving shows as a trend across the
+    windows, not as a fixed wait that suits one corner. Returns {"f_hz": the frequency over the
+    settled windows' edges, "t_settled": the settled span's first edge, "windows_hz": every
+    window's frequency, "n_settled": the windows used}. Raises MeasureError when fewer than
+    min_windows windows fit, or when the last min_windows windows still do not agree (not
+    settled within the record).
+    """
+    e = _vector(edges, "edges", 2)
+    _increasing(e, "edges")
+    if int(window_cycles) != window_cycles or window_cycles < 2:
+        raise MeasureError(f"window_cycles = {window_cycles!r}: at least 2 whole periods")
+    if not (math.isfinite(tol_rel) and 0 < tol_rel < 0.1):
+        raise MeasureError(f"tol_rel = {tol_rel!r} must lie in (0, 0.1)")
+    w = int(window_cycles)
+    e = e[e >= t_start]
+    n_win = (e.size - 1) // w
+    if n_win < min_windows:
+        raise MeasureError(f"{e.size} edges after {t_start:.6g} s: fewer than {min_windows} "
+                           f"windows of {w} periods")
+    e = e[e.size - 1 - n_win * w:]           # whole windows ending at the last edge
+    bounds = e[::w]
+    f_win = w / np.diff(bounds)
+    for k in range(n_win - min_windows + 1):
+        tail = f_win[k:]
+        if np.max(np.abs(tail - tail.mean())) <= tol_rel * tail.mean():
+            f = (n_win - k) * w / (bounds[-1] - bounds[k])
+            return {"f_hz": float(f), "t_settled": float(bounds[k]),
+                    "windows_hz": [float(x) for x in f_win], "n_settled": n_win - k}
+    raise MeasureError("not settled: the last windows' frequencies "
+                       + ", ".join(f"{x / 1e6:.3f}" for x in f_win[-min_windows:])
+                       + f" MHz differ by more than {tol_rel * 100:.3f} %")
+
+
 # ----------------------------------------------------------------------------------------- lock
 
-def lock_decision(ref_edges, fb_edges, early_bits, codes, full_scale: float,
-                  n_last: int = LOCK_CYCLES, max_mean_ps: float = LOCK_MEAN_PS,
-                  max_span_pct: float = LOCK_SPAN_PCT) -> tuple[int, dict]:
-    """The limits file's `locked`: 1 when, over the last 32 reference cycles, the detector reported
-    both early and late, the mean |ring feedback edge - reference edge| at the multiplexer inputs is
-    under 10 ps, and the integral code spans under 1 % of its full scale; else 0.
+def decisions_for_edges(ref_edges, clk_times, early_logged, tref: float) -> np.ndarray:
+    """The detector decision that judged each reference edge, from the logic's per-edge log.
 
-    ref_edges: times (s) of the reference edges at the multiplexer inputs (REFP - REFN rising
-        crossings), one a reference cycle, strictly increasing.
-    fb_edges: times (s) of the ring feedback edges at the multiplexer inputs (FBP - FBN rising
-        crossings), strictly increasing; every ring edge may be given: each of the last n_last
-        reference edges is paired with the nearest feedback edge, before or after it.
-    early_bits: the detector's decision of each reference cycle, 1 = early, 0 = late.
-    codes: the integral code of each reference cycle.
-    full_scale: the width of the integral code's range (e.g. 2**18 for an 18-bit accumulator).
+    ref_edges: reference edges at the multiplexer inputs (s), strictly increasing.
+    clk_times: the logic's clock edges (REFCK rising, s) at which early_logged was sampled,
+        strictly increasing; early_logged[i]: the EARLY that the logic sampled at clock edge i
+        (1 early, 0 late, -1 unknown).
+    tref: the reference period (s).
 
-    The last n_last entries of ref_edges, early_bits and codes are judged, the last entry of each
-    being the last reference cycle; each must hold at least n_last, and the judged reference
-    periods must agree within 5 % (else an edge is missing or doubled). n_last may only be raised
-    above 32 and the two limits only tightened, never eased.
-    Returns (locked, figures) with figures = {"early_and_late": 0/1, "n_early", "n_late",
-    "mean_err_ps", "code_span_pct", "errors_ps": per-cycle signed fb - ref in ps}, plain Python
-    numbers and lists (JSON-serialisable).
+    The detector's first flip-flop decides at the rising reference edge (REFCK); the second
+    resamples that decision on the falling edge (REFCKB), so the logic samples it at the next
+    rising edge: the decision on reference edge i is early_logged[i + 1]. Each reference edge is
+    matched with the clock edge nearest to it, which must lie within a quarter reference period
+    (REFCK is timed with REFP). Returns one int a reference edge: 1, 0, or -1 where no decision
+    was logged for it (no clock edge near it, the run's last clock edge, or an unknown bit).
+    """
+    ref = _vector(ref_edges, "ref_edges", 1)
+    clk = _vector(clk_times, "clk_times", 1)
+    bits = _vector(early_logged, "early_logged", clk.size)
+    if bits.size != clk.size:
+        raise MeasureError(f"clk_times has {clk.size} entries, early_logged {bits.size}")
+    _increasing(ref, "ref_edges")
+    _increasing(clk, "clk_times")
+    if not np.isin(bits, (-1.0, 0.0, 1.0)).all():
+        raise MeasureError("early_logged: values other than 1, 0 and -1")
+    if not (math.isfinite(tref) and tref > 0):
+        raise MeasureError(f"tref {tref!r} must be finite and > 0")
+    i = np.searchsorted(clk, ref)
+    lo = np.clip(i - 1, 0, clk.size - 1)
+    hi = np.clip(i, 0, clk.size - 1)
+    j = np.where(np.abs(clk[lo] - ref) <= np.abs(clk[hi] - ref), lo, hi)
+    near = np.abs(clk[j] - ref) <= tref / 4
+    nxt = j + 1
+    out = np.full(ref.size, -1, dtype=int)
+    ok = near & (nxt < clk.size)
+    out[ok] = bits[nxt[ok]].astype(int)
+    return out
+
+
+def edge_errors(ref_edges, fb_edges) -> np.ndarray:
+    """Each reference edge's nearest ring feedback edge (before or after it) minus the reference
+    edge (s), one a reference edge."""
+    ref = _vector(ref_edges, "ref_edges", 1)
+    fb = _vector(fb_edges, "fb_edges", 1)
+    _increasing(ref, "ref_edges")
+    _increasing(fb, "fb_edges")
+    j = np.searchsorted(fb, ref)
+    before = fb[np.clip(j - 1, 0, fb.size - 1)]
+    after = fb[np.clip(j, 0, fb.size - 1)]
+    d_before = np.where(j > 0, before - ref, np.inf)
+    d_after = np.where(j < fb.size, after - ref, np.inf)
+    return np.where(np.abs(d_after) <= np.abs(d_before), d_after, d_before)
+
+
+def check_ring_edges(fb_edges, t_ring: float, t0: float, t1: float) -> None:
+    """Raise MeasureError when two feedback edges in [t0, t1] lie closer than half a ring period:
+    a glitch (a second crossing near the reference edge, where the multiplexer switches) and not
+    a ring's edge, which would pair with the reference edge and read as a small error."""
+    fb = _vector(fb_edges, "fb_edges", 1)
+    _increasing(fb, "fb_edges")
+    e = fb[(fb >= t0) & (fb <= t1)]
+    if e.size < 2:
+        raise MeasureError(f"fewer than two feedback edges in [{t0:.6g}, {t1:.6g}] s")
+    gaps = np.diff(e)
+    k = int(np.argmin(gaps))
+    if gaps[k] < GLITCH_FRACTION * t_ring:
+        raise MeasureError(f"feedback edges at {e[k]:.6g} s and {e[k + 1]:.6g} s are "
+                           f"{gaps[k] * 1e12:.1f} ps apart, less than half the ring period of "
+                           f"{t_ring * 1e12:.1f} ps: a glitch, not a ring's edge")
+
+
+def lock_decision(ref_edges, fb_edges, decisions, n_div: int = 8, n_last: int = LOCK_CYCLES,
+                  max_mean_ps: float = LOCK_MEAN_PS, min_each: int = LOCK_MIN_EACH,
+                  max_drift_ps: float = LOCK_DRIFT_PS) -> tuple[int, dict]:
+    """The limits file's `locked`: 1 when, over the last 32 reference cycles (before the reference
+    step), the detector reported at least 12 early and at least 12 late decisions, the mean
+    |ring feedback edge - reference edge| at the multiplexer inputs is under 10 ps, and that mean
+    differs by less than 3 ps from the mean over the 32 cycles before them; else 0.
+
+    ref_edges: the reference edges at the multiplexer inputs (REFP - REFN rising crossings), one a
+        reference cycle, strictly increasing, the last one the last judged (the caller leaves out
+        the edges from the reference step on); at least 2 * n_last of them.
+    fb_edges: the ring feedback edges at the multiplexer inputs (FBP - FBN rising crossings),
+        strictly increasing, every ring edge; each reference edge is paired with the nearest one.
+    decisions: the detector's decision on each reference edge (`decisions_for_edges`: 1 early,
+        0 late, -1 none), aligned with ref_edges; every judged edge must have one.
+    n_div: ring cycles a reference cycle; feedback edges closer than half a ring period
+        (tref / n_div) anywhere in the two windows are a glitch and raise MeasureError.
+
+    The judged reference periods must agree within 5 % (else an edge is missing or doubled).
+    n_last may only be raised and the limits only tightened, never eased. Returns (locked, figures)
+    with figures = {"n_early", "n_late", "mean_err_ps" (last n_last), "mean_err_prev_ps" (the
+    n_last before), "drift_ps", "errors_ps" (signed, the last 2 * n_last)}, plain Python numbers.
     """
     if int(n_last) != n_last or n_last < LOCK_CYCLES:
         raise MeasureError(f"n_last = {n_last}: the definition judges at least {LOCK_CYCLES} "
@@ -157,49 +272,46 @@ def lock_decision(ref_edges, fb_edges, early_bits, codes, full_scale: float,
     if not (0 < max_mean_ps <= LOCK_MEAN_PS):
         raise MeasureError(f"max_mean_ps = {max_mean_ps}: the limit is {LOCK_MEAN_PS} ps or "
                            "tighter, never eased")
-    if not (0 < max_span_pct <= LOCK_SPAN_PCT):
-        raise MeasureError(f"max_span_pct = {max_span_pct}: the limit is {LOCK_SPAN_PCT} % or "
+    if not (0 < max_drift_ps <= LOCK_DRIFT_PS):
+        raise MeasureError(f"max_drift_ps = {max_drift_ps}: the limit is {LOCK_DRIFT_PS} ps or "
                            "tighter, never eased")
+    if int(min_each) != min_each or min_each < LOCK_MIN_EACH:
+        raise MeasureError(f"min_each = {min_each}: the definition asks for {LOCK_MIN_EACH} or "
+                           "more of each decision")
+    if int(n_div) != n_div or n_div < 1:
+        raise MeasureError(f"n_div = {n_div!r} must be a positive integer")
     n = int(n_last)
-    ref = _vector(ref_edges, "ref_edges", n)
-    fb = _vector(fb_edges, "fb_edges", 1)
-    bits = _vector(early_bits, "early_bits", n)
-    code = _vector(codes, "codes", n)
+    ref = _vector(ref_edges, "ref_edges", 2 * n)
+    dec = _vector(decisions, "decisions", ref.size)
+    if dec.size != ref.size:
+        raise MeasureError(f"ref_edges has {ref.size} entries, decisions {dec.size}: they must "
+                           "be aligned, one decision a reference edge")
+    fb = _vector(fb_edges, "fb_edges", 2)
     _increasing(ref, "ref_edges")
     _increasing(fb, "fb_edges")
-    if not np.isin(bits, (0.0, 1.0)).all():
-        raise MeasureError("early_bits: values other than 0 and 1")
-    try:
-        fs = float(full_scale)
-    except (TypeError, ValueError):
-        raise MeasureError(f"full_scale {full_scale!r} is not a number") from None
-    if not (math.isfinite(fs) and fs > 0):
-        raise MeasureError(f"full_scale {full_scale!r} must be finite and > 0")
-
-    ref = ref[-n:]
-    bits = bits[-n:]
-    code = code[-n:]
+    ref = ref[-2 * n:]
+    dec = dec[-n:]
+    if not np.isin(dec, (0.0, 1.0)).all():
+        raise MeasureError("decisions: a judged reference edge without a decision (-1) or a "
+                           "value other than 0 and 1")
     per = np.diff(ref)
     med = float(np.median(per))
     if np.max(np.abs(per - med)) > 0.05 * med:
         k = int(np.argmax(np.abs(per - med)))
         raise MeasureError(f"ref_edges: reference period {per[k]:.6g} s against a median of "
                            f"{med:.6g} s inside the judged cycles (a missing or doubled edge)")
-    # Nearest feedback edge to each reference edge.
-    j = np.searchsorted(fb, ref)
-    before = fb[np.clip(j - 1, 0, fb.size - 1)]
-    after = fb[np.clip(j, 0, fb.size - 1)]
-    d_before = np.where(j > 0, before - ref, np.inf)
-    d_after = np.where(j < fb.size, after - ref, np.inf)
-    err = np.where(np.abs(d_after) <= np.abs(d_before), d_after, d_before)
-    mean_err_ps = float(np.mean(np.abs(err)) * 1e12)
-    n_early = int(bits.sum())
+    t_ring = med / int(n_div)
+    check_ring_edges(fb, t_ring, ref[0] - t_ring, ref[-1] + t_ring)
+    err = edge_errors(ref, fb)
+    mean_last = float(np.mean(np.abs(err[-n:])) * 1e12)
+    mean_prev = float(np.mean(np.abs(err[:n])) * 1e12)
+    drift = abs(mean_last - mean_prev)
+    n_early = int(dec.sum())
     n_late = n - n_early
-    both = int(n_early > 0 and n_late > 0)
-    span_pct = float((code.max() - code.min()) / fs * 100.0)
-    locked = int(both == 1 and mean_err_ps < max_mean_ps and span_pct < max_span_pct)
-    return locked, {"early_and_late": both, "n_early": n_early, "n_late": n_late,
-                    "mean_err_ps": mean_err_ps, "code_span_pct": span_pct,
+    locked = int(n_early >= min_each and n_late >= min_each and mean_last < max_mean_ps
+                 and drift < max_drift_ps)
+    return locked, {"n_early": n_early, "n_late": n_late, "mean_err_ps": mean_last,
+                    "mean_err_prev_ps": mean_prev, "drift_ps": drift,
                     "errors_ps": [float(e) for e in err * 1e12]}
 
 
@@ -265,17 +377,31 @@ def spur_sidebands(t, v, fref_hz: float, fout_hz: float, n_periods: int = SPUR_M
     tk = t_start + np.arange(m) * (span / m)
     x = np.interp(tk, t, v)
     spec = np.fft.rfft(x) * (2.0 / m)              # peak amplitude of each cosine component
-    amp_c = float(abs(spec[k_c]))
-    if not amp_c > 0:
+    out = sidebands_from_spectrum(spec, k_c, n)
+    out.update({"t_start": t_start, "t_stop": t_stop, "n_periods": n, "samples_per_period": spp})
+    return out
+
+
+def sidebands_from_spectrum(spec, k_c: int, n: int) -> dict:
+    """Carrier (bin k_c) and the sidebands n bins either side of a peak-amplitude spectrum.
+
+    Raises MeasureError when there is no carrier, or when a sideband is exactly zero or not finite:
+    a figure of -inf dBc says the record or its sampling is wrong (a constant or synthetic OUT),
+    never that the spur is infinitely small."""
+    a = np.abs(np.asarray(spec))
+    if a.ndim != 1 or not (0 < k_c - n and k_c + n < a.size):
+        raise MeasureError(f"bins {k_c} +- {n} are not inside a spectrum of {a.size} bins")
+    amp_c, amp_u, amp_l = float(a[k_c]), float(a[k_c + n]), float(a[k_c - n])
+    if not (math.isfinite(amp_c) and amp_c > 0):
         raise MeasureError("no carrier at fout: OUT has no component there")
-    amp_u = float(abs(spec[k_c + n]))
-    amp_l = float(abs(spec[k_c - n]))
-    with np.errstate(divide="ignore"):
-        up = float(20 * np.log10(amp_u / amp_c))
-        lo = float(20 * np.log10(amp_l / amp_c))
+    for name, amp in (("upper", amp_u), ("lower", amp_l)):
+        if not (math.isfinite(amp) and amp > 0):
+            raise MeasureError(f"the {name} sideband is {amp!r}: a spur of -inf dBc (or not a "
+                               "number) is no measurement")
+    up = float(20 * np.log10(amp_u / amp_c))
+    lo = float(20 * np.log10(amp_l / amp_c))
     return {"upper_dbc": up, "lower_dbc": lo, "spur_dbc": max(up, lo), "carrier_amp": amp_c,
-            "upper_amp": amp_u, "lower_amp": amp_l, "t_start": t_start, "t_stop": t_stop,
-            "n_periods": n, "samples_per_period": spp}
+            "upper_amp": amp_u, "lower_amp": amp_l}
 
 
 def spur_dbc(t, v, fref_hz: float, fout_hz: float, n_periods: int = SPUR_MIN_PERIODS,

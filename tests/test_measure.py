@@ -18,8 +18,10 @@ import numpy as np
 import pytest
 from scipy.special import jv
 
-from tandemrail.measure import (MeasureError, agree_pct, crossings, crossings_diff,
-                                lock_decision, power_mw, spur_dbc, spur_sidebands)
+from tandemrail.measure import (MeasureError, agree_pct, check_ring_edges, crossings,
+                                crossings_diff, decisions_for_edges, edge_errors, lock_decision,
+                                power_mw, settled_frequency, sidebands_from_spectrum, spur_dbc,
+                                spur_sidebands)
 from tandemrail.rawfile import RawFileError, read, read_plots, read_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -97,7 +99,6 @@ def test_crossings_rejects_garbled_input():
 
 FREF = 80e6
 TREF = 1 / FREF
-FULL = 2.0 ** 18
 
 
 def _edges(err_ps, n_ring=8):
@@ -109,77 +110,73 @@ def _edges(err_ps, n_ring=8):
     return ref, fb.ravel()
 
 
-def _lock_case(n=48, err=(3.0, -7.0), bits=(1, 0), span_pct=0.5):
-    errs = np.resize(np.asarray(err, dtype=float), n)
-    early = np.resize(np.asarray(bits), n)
-    codes = 100000 + span_pct / 100 * FULL * 0.5 * (1 + np.sin(np.arange(n)))
-    codes[-5] = 100000 + span_pct / 100 * FULL          # the extremes inside the last 32
-    codes[-6] = 100000
+def _lock_case(err=(3.0, -7.0), prev=None, n_early=16):
+    """64 reference cycles: the 32 before the judged window with errors `prev` (default: as
+    `err`), the judged 32 with `err` repeated; decisions early on n_early of the judged 32."""
+    errs = np.resize(np.asarray(err, dtype=float), 64)
+    if prev is not None:
+        errs[:32] = np.resize(np.asarray(prev, dtype=float), 32)
+    dec = np.zeros(64, dtype=int)
+    dec[32:32 + n_early] = 1
+    dec[:32] = 1 - np.arange(32) % 2
     ref, fb = _edges(errs)
-    return ref, fb, early, codes
+    return ref, fb, dec
 
 
 def test_lock_locked_case_and_subfigures():
-    ref, fb, early, codes = _lock_case()
-    locked, fig = lock_decision(ref, fb, early, codes, FULL)
+    ref, fb, dec = _lock_case(err=(3.0, -7.0), prev=(4.0, -8.0))
+    locked, fig = lock_decision(ref, fb, dec)
     assert locked == 1
-    assert fig["early_and_late"] == 1 and fig["n_early"] == 16 and fig["n_late"] == 16
+    assert fig["n_early"] == 16 and fig["n_late"] == 16
     assert fig["mean_err_ps"] == pytest.approx(5.0, abs=1e-6)          # mean of |3| and |-7|
-    assert fig["code_span_pct"] == pytest.approx(0.5, abs=1e-9)
-    assert np.allclose(fig["errors_ps"], np.resize([3.0, -7.0], 48)[-32:], atol=1e-6)
+    assert fig["mean_err_prev_ps"] == pytest.approx(6.0, abs=1e-6)
+    assert fig["drift_ps"] == pytest.approx(1.0, abs=1e-6)
+    assert np.allclose(fig["errors_ps"][-32:], np.resize([3.0, -7.0], 32), atol=1e-6)
     json.dumps(fig)                                        # the bench stores the sub-figures
 
 
-def test_lock_only_early_is_unlocked():
-    ref, fb, early, codes = _lock_case(bits=(1,))
-    locked, fig = lock_decision(ref, fb, early, codes, FULL)
-    assert locked == 0 and fig["early_and_late"] == 0 and fig["n_early"] == 32
-    ref, fb, early, codes = _lock_case(bits=(0,))
-    locked, fig = lock_decision(ref, fb, early, codes, FULL)
-    assert locked == 0 and fig["early_and_late"] == 0 and fig["n_late"] == 32
+@pytest.mark.parametrize("n_early, want", [(11, 0), (12, 1), (20, 1), (21, 0), (32, 0), (0, 0)])
+def test_lock_needs_12_early_and_12_late(n_early, want):
+    ref, fb, dec = _lock_case(n_early=n_early)
+    locked, fig = lock_decision(ref, fb, dec)
+    assert locked == want
+    assert fig["n_early"] == n_early and fig["n_late"] == 32 - n_early
 
 
 def test_lock_mean_error_12ps_is_unlocked():
     # +-12 ps: the signed mean is 0, so only the mean of |error| rejects it
-    ref, fb, early, codes = _lock_case(err=(12.0, -12.0))
-    locked, fig = lock_decision(ref, fb, early, codes, FULL)
+    ref, fb, dec = _lock_case(err=(12.0, -12.0))
+    locked, fig = lock_decision(ref, fb, dec)
     assert locked == 0
-    assert fig["mean_err_ps"] == pytest.approx(12.0, abs=1e-6)
-    assert fig["early_and_late"] == 1 and fig["code_span_pct"] < 1
+    assert fig["mean_err_ps"] == pytest.approx(12.0, abs=1e-6) and fig["drift_ps"] < 1e-6
 
 
-def test_lock_limits_on_either_side():
-    ref, fb, early, codes = _lock_case(err=(9.5, -9.5))
-    assert lock_decision(ref, fb, early, codes, FULL)[0] == 1
-    ref, fb, early, codes = _lock_case(err=(10.5, -10.5))
-    assert lock_decision(ref, fb, early, codes, FULL)[0] == 0
-    ref, fb, early, codes = _lock_case(span_pct=0.9)
-    assert lock_decision(ref, fb, early, codes, FULL)[0] == 1
+def test_lock_mean_limit_on_either_side():
+    assert lock_decision(*_lock_case(err=(9.5, -9.5)))[0] == 1
+    assert lock_decision(*_lock_case(err=(10.5, -10.5)))[0] == 0
 
 
-def test_lock_code_span_2pct_is_unlocked():
-    ref, fb, early, codes = _lock_case(span_pct=2.0)
-    locked, fig = lock_decision(ref, fb, early, codes, FULL)
-    assert locked == 0
-    assert fig["code_span_pct"] == pytest.approx(2.0, abs=1e-9)
-    assert fig["mean_err_ps"] < 10 and fig["early_and_late"] == 1
+@pytest.mark.parametrize("prev, want", [((2.5, -2.5), 1), ((7.5, -7.5), 1), ((1.5, -1.5), 0),
+                                        ((8.5, -8.5), 0)])
+def test_lock_settled_against_the_32_before_in_both_directions(prev, want):
+    # judged mean 5 ps: the 32 before must lie within 3 ps of it, above or below
+    ref, fb, dec = _lock_case(err=(5.0, -5.0), prev=prev)
+    locked, fig = lock_decision(ref, fb, dec)
+    assert locked == want
+    assert fig["drift_ps"] == pytest.approx(abs(5.0 - prev[0]), abs=1e-6)
 
 
-def test_lock_judges_only_the_last_32_cycles():
-    n = 48
-    errs = np.resize([3.0, -7.0], n)
-    errs[:16] = 150.0                                      # settling before the window
-    early = np.resize([1, 0], n)
-    early[:16] = 1
+def test_lock_judges_only_the_last_64_cycles():
+    errs = np.resize([3.0, -7.0], 80)
+    errs[:16] = 150.0                                      # acquisition before the two windows
     ref, fb = _edges(errs)
-    codes = np.full(n, 100000.0)
-    codes[:16] = 120000.0                                  # a 7.6 % swing before the window
-    codes[-3] += 0.004 * FULL
-    locked, fig = lock_decision(ref, fb, early, codes, FULL)
+    dec = np.resize([1, 0], 80)
+    dec[:16] = -1                                          # no decision logged there
+    locked, fig = lock_decision(ref, fb, dec)
     assert locked == 1 and fig["mean_err_ps"] == pytest.approx(5.0, abs=1e-6)
     errs[-10] = 200.0                                      # one bad cycle inside the window
     ref, fb = _edges(errs)
-    locked, fig = lock_decision(ref, fb, early, codes, FULL)
+    locked, fig = lock_decision(ref, fb, dec)
     assert locked == 0
     # 16 cycles of |3| and 16 of |-7| (160 ps), one 3 ps cycle replaced by 200 ps
     assert fig["mean_err_ps"] == pytest.approx((160.0 - 3.0 + 200.0) / 32, abs=1e-6)
@@ -187,41 +184,122 @@ def test_lock_judges_only_the_last_32_cycles():
 
 def test_lock_pairs_the_nearest_feedback_edge():
     # ring edges late by 40 ps and early by 40 ps must both read 40 ps, not a ring period
-    ref, fb, early, codes = _lock_case(err=(40.0, -40.0))
-    _, fig = lock_decision(ref, fb, early, codes, FULL)
+    ref, fb, dec = _lock_case(err=(40.0, -40.0))
+    _, fig = lock_decision(ref, fb, dec)
     assert fig["mean_err_ps"] == pytest.approx(40.0, abs=1e-6)
     assert np.allclose(fig["errors_ps"][:2], [40.0, -40.0], atol=1e-6)
+    assert np.allclose(edge_errors(ref[:2], fb) * 1e12, [40.0, -40.0], atol=1e-6)
+
+
+def test_lock_glitch_near_the_reference_fails():
+    # a second crossing 30 ps after a ring edge (the multiplexer's switching near REF) would pair
+    # with the reference edge as a small error: it must fail, not read as lock
+    ref, fb, dec = _lock_case(err=(40.0, -40.0))
+    glitch = np.sort(np.append(fb, ref[-5] + 1e-12))
+    with pytest.raises(MeasureError, match="glitch"):
+        lock_decision(ref, glitch, dec)
+    with pytest.raises(MeasureError, match="glitch"):
+        check_ring_edges(glitch, TREF / 8, ref[0], ref[-1])
+    check_ring_edges(fb, TREF / 8, ref[0], ref[-1])       # a clean ring passes
 
 
 def test_lock_raises_on_short_or_garbled_input():
-    ref, fb, early, codes = _lock_case(n=31)
+    ref, fb, dec = _lock_case()
     with pytest.raises(MeasureError):
-        lock_decision(ref, fb, early, codes, FULL)         # fewer than 32 cycles
-    ref, fb, early, codes = _lock_case()
+        lock_decision(ref[1:], fb, dec[1:])                # 63 cycles: two windows need 64
     with pytest.raises(MeasureError):
-        lock_decision(ref, fb, early[:31], codes, FULL)
+        lock_decision(ref, fb, dec[:63])                   # decisions not aligned
     bad = fb.copy()
     bad[100] = np.nan
     with pytest.raises(MeasureError):
-        lock_decision(ref, bad, early, codes, FULL)
+        lock_decision(ref, bad, dec)
     with pytest.raises(MeasureError):
-        lock_decision(ref[::-1], fb, early, codes, FULL)    # not increasing
+        lock_decision(ref[::-1], fb, dec)                  # not increasing
     with pytest.raises(MeasureError):
-        lock_decision(np.delete(ref, -7), fb, early, codes, FULL)   # a reference edge missing
+        lock_decision(np.delete(ref, -7), fb, np.delete(dec, -7))   # a reference edge missing
+    d2 = dec.copy()
+    d2[-1] = -1                                            # a judged edge without a decision
     with pytest.raises(MeasureError):
-        lock_decision(np.sort(np.append(ref, ref[-7] + 0.3e-9)), fb, early, codes, FULL)
-    e2 = early.copy()
-    e2[-1] = 2
+        lock_decision(ref, fb, d2)
+    d2[-1] = 2
     with pytest.raises(MeasureError):
-        lock_decision(ref, fb, e2, codes, FULL)
+        lock_decision(ref, fb, d2)
     with pytest.raises(MeasureError):
-        lock_decision(ref, fb, early, codes, 0.0)
+        lock_decision(ref, fb, dec, n_last=16)             # fewer cycles than defined
     with pytest.raises(MeasureError):
-        lock_decision(ref, fb, early, codes, FULL, n_last=16)       # fewer cycles than defined
+        lock_decision(ref, fb, dec, max_mean_ps=20)        # an eased limit
     with pytest.raises(MeasureError):
-        lock_decision(ref, fb, early, codes, FULL, max_mean_ps=20)  # an eased limit
+        lock_decision(ref, fb, dec, max_drift_ps=5)
     with pytest.raises(MeasureError):
-        lock_decision(ref, fb, early, codes, FULL, max_span_pct=2)
+        lock_decision(ref, fb, dec, min_each=8)
+
+
+def test_decisions_pair_each_edge_with_the_next_logged_bit():
+    # the detector decides at reference edge i; the logic logs that decision at clock edge i + 1
+    ref = 100e-9 + TREF * np.arange(6)
+    clk = ref + 35e-12                                     # REFCK a little after REFP
+    logged = np.array([-1, 1, 0, 0, 1, 1])                 # bit at clock edge i
+    got = decisions_for_edges(ref, clk, logged, TREF)
+    assert got.tolist() == [1, 0, 0, 1, 1, -1]             # edge i <- logged[i + 1]
+    # a reference edge with no clock edge near it gets no decision
+    got = decisions_for_edges(ref + TREF / 2, clk, logged, TREF)
+    assert got.tolist() == [-1] * 6
+    # clock edges before the reference edges pair just as well (nearest, either side)
+    got = decisions_for_edges(ref, ref - 40e-12, logged, TREF)
+    assert got.tolist() == [1, 0, 0, 1, 1, -1]
+
+
+def test_decisions_reject_garbled_input():
+    ref = 100e-9 + TREF * np.arange(4)
+    with pytest.raises(MeasureError):
+        decisions_for_edges(ref, ref, [1, 0, 1], TREF)     # unequal log
+    with pytest.raises(MeasureError):
+        decisions_for_edges(ref, ref, [1, 0, 3, 1], TREF)
+    with pytest.raises(MeasureError):
+        decisions_for_edges(ref, ref[::-1], [1, 0, 1, 1], TREF)
+    with pytest.raises(MeasureError):
+        decisions_for_edges(ref, ref, [1, 0, 1, 1], 0.0)
+
+
+# ------------------------------------------------------------------------------------ frequency
+
+def _settling_edges(f_end, rel0, tau, t_stop, t0=0.0):
+    """Rising edges of an oscillator whose frequency approaches f_end as
+    f(t) = f_end * (1 - rel0 * exp(-t / tau)): edge k where the phase reaches k cycles."""
+    t = np.linspace(t0, t_stop, 400001)
+    f = f_end * (1 - rel0 * np.exp(-(t - t0) / tau))
+    ph = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    k = np.arange(1, int(ph[-1]))
+    return np.interp(k, ph, t)
+
+
+def test_settled_frequency_waits_as_long_as_this_corner_needs():
+    # a quick and a slow settling (two corners): the settle time follows the corner's own tau
+    fast = settled_frequency(_settling_edges(640e6, 0.02, 10e-9, 200e-9), 0.0, 16, 5e-4)
+    slow = settled_frequency(_settling_edges(640e6, 0.02, 30e-9, 300e-9), 0.0, 16, 5e-4)
+    assert fast["f_hz"] == pytest.approx(640e6, rel=3e-4)
+    assert slow["f_hz"] == pytest.approx(640e6, rel=3e-4)
+    # 0.02 exp(-t / tau) falls under the 5e-4 band after about tau ln(40 / 2) (3.0 tau)
+    assert 25e-9 < fast["t_settled"] < 60e-9
+    assert 75e-9 < slow["t_settled"] < 160e-9
+    assert slow["t_settled"] > 2 * fast["t_settled"]
+
+
+def test_settled_frequency_not_settled_fails():
+    # tau of 100 ns in a 160 ns record: still moving at the end
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_frequency(_settling_edges(640e6, 0.02, 100e-9, 160e-9), 0.0, 16, 5e-4)
+    with pytest.raises(MeasureError):
+        settled_frequency(_settling_edges(640e6, 0.0, 1e-9, 40e-9), 0.0, 16, 5e-4)  # one window
+    with pytest.raises(MeasureError):
+        settled_frequency([1e-9, 2e-9, 2e-9, 3e-9], 0.0, 2, 5e-4)    # repeated edge
+
+
+def test_settled_frequency_exact_for_a_steady_ring():
+    e = 1e-9 + np.arange(200) / 500e6
+    got = settled_frequency(e, 0.0, 16, 1e-6)
+    assert got["f_hz"] == pytest.approx(500e6, rel=1e-12)
+    assert got["t_settled"] == pytest.approx(e[199 - (199 // 16) * 16])
 
 
 # ----------------------------------------------------------------------------------------- spur
@@ -334,6 +412,23 @@ def test_spur_raises_on_short_record_or_bad_request():
     v2[10] = np.nan
     with pytest.raises(MeasureError):
         spur_dbc(t, v2, FREF, FOUT)
+
+
+def test_spur_of_minus_infinity_fails():
+    # a spectrum whose sideband is exactly zero would read -inf dBc: no measurement
+    spec = np.zeros(2000, dtype=complex)
+    spec[512] = 0.8
+    spec[576] = 0.008
+    with pytest.raises(MeasureError, match="-inf"):
+        sidebands_from_spectrum(spec, 512, 64)
+    spec[448] = 0.0008
+    got = sidebands_from_spectrum(spec, 512, 64)
+    assert got["upper_dbc"] == pytest.approx(-40.0, abs=1e-9)
+    assert got["lower_dbc"] == pytest.approx(-60.0, abs=1e-9)
+    assert got["spur_dbc"] == pytest.approx(-40.0, abs=1e-9)
+    spec[576] = np.nan
+    with pytest.raises(MeasureError):
+        sidebands_from_spectrum(spec, 512, 64)
 
 
 # ---------------------------------------------------------------------------------------- power
