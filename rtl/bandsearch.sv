@@ -6,10 +6,10 @@
 // T = BAND_WINDOW_CYCLES (8 x T ring cycles). Bands are monotonic: band 0 is the fastest (largest
 // count), band 15 the slowest.
 // Search: successive approximation over the 4 band bits finds b, the slowest band whose count is
-// still >= T ("fast enough"); the trial of the last kept bit is b itself and the last rejected trial
-// is b + 1, so both neighbours of the target are counted on the way, except when no trial is kept
-// (b = 0 was never tried): band 0 is then counted in a fifth window. The result is the nearer of
-// b and b + 1: b when count(b) - T <= T - count(b + 1).
+// still >= T ("fast enough"); the trial of the last kept bit is b itself and the last rejected
+// trial is b + 1, so both neighbours of the target are counted on the way, except when no trial is
+// kept (b = 0 was never tried): band 0 is then counted in a fifth window. The result is the nearer
+// of b and b + 1: b when count(b) - T <= T - count(b + 1).
 // cal_fail: the slowest band 15 still counts more than T + BAND_MARGIN_COUNTS (the ring is too fast
 // for this reference) or the fastest band 0 less than T - BAND_MARGIN_COUNTS (too slow). Inside
 // that margin the gain trim decides, from the counts at the ends of the DAC range.

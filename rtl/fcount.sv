@@ -6,11 +6,12 @@
 //   glitch reaches the crossing. clk domain: two flops sample the Gray code, and a third register
 //   holds its binary value.
 // Reason: DIV runs asynchronously to clk (the ring free-runs during calibration, MODE = 0) and at
-// about the same rate, with no acknowledgement path that a handshake could use in one cycle; a Gray
-// code changes one bit per DIV edge, so a sample taken while a bit is changing is the old or the new
-// count, never a mix, and a metastable first flop has a full clk cycle to resolve. The layout must
-// keep the skew between the Gray bits under one DIV period (a set_max_delay on the crossing in the
-// flow); the count read in clk is at most one DIV edge behind.
+// about the same rate; a handshake would need a round trip of several clk cycles for each sample,
+// while a Gray code can be sampled every cycle: it changes one bit per DIV edge, so a sample taken
+// while a bit is changing is the old or the new count, never a mix, and a metastable first flop has
+// a full clk cycle to resolve. The layout must keep the skew between the Gray bits under one DIV
+// period (a set_max_delay on the crossing in the flow); the count read in clk lags the div domain
+// by the synchroniser's two to three clk cycles, the same at both ends of a window.
 //
 // Window measurement (clk domain): a pulse on start waits BAND_SETTLE_CYCLES cycles, takes the
 // synchronised count c0, waits `window` cycles, takes c1 and gives count = c1 - c0 (modulo 2^CW)

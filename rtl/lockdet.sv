@@ -11,7 +11,9 @@
 //     while `guard` is high (acquisition and tracking): the loop cannot follow.
 // lock is held once set (a window that misses the balance does not drop it: only a loss of lock
 // does), and lol is held until the next lock or `clear`. clear (a pulse at each calibration start)
-// drops both and restarts the window.
+// drops both and restarts the window. A loss is reported once (lol_evt) and then again only after
+// the detector is re-armed: by a new lock, by clear, or by guard falling (the sequencer leaving the
+// closed loop to recalibrate), so that every closed-loop session that fails reports its loss.
 `timescale 1ns/1ps
 module lockdet
     import mdll_pkg::*;
@@ -35,13 +37,13 @@ module lockdet
     logic [17:0]   cmin, cmax;
     logic [RW-1:0] run;
     logic          prev;
-    logic          at_clamp, long_run, lose;
+    logic          at_clamp, long_run, lose, armed;
     logic [NW-1:0] imbalance;
     logic          good;
 
     assign at_clamp  = (code == ACC_LO) || (code == ACC_HI);
     assign long_run  = (run >= RW'(LOL_RUN_CYCLES));
-    assign lose      = !lol && ((watch && long_run) || (guard && at_clamp));
+    assign lose      = armed && ((watch && long_run) || (guard && at_clamp));
     assign imbalance = (n_early >= HALF) ? n_early - HALF : HALF - n_early;
     assign good      = (imbalance <= NW'(LOCK_BALANCE)) && (cmax - cmin <= 18'(LOCK_SPAN_CODES));
 
@@ -56,8 +58,12 @@ module lockdet
             lock    <= 1'b0;
             lol     <= 1'b0;
             lol_evt <= 1'b0;
+            armed   <= 1'b1;
         end else begin
             lol_evt <= 1'b0;
+            if (clear || !guard)  armed <= 1'b1;
+            else if (lose)        armed <= 1'b0;
+            else if (watch && n == NW'(LOCK_WINDOW_CYCLES) && good) armed <= 1'b1;
             // run of equal decisions (saturating)
             prev <= early;
             if (!watch || clear || early != prev) run <= RW'(1);

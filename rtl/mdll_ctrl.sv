@@ -91,8 +91,8 @@ module mdll_ctrl
 
     seq u_seq (
         .clk, .rst_n(rst_s_n), .start, .auto_restart, .early, .bs_done, .bs_fail, .gt_done,
-        .gt_fail, .lol_evt, .state, .bias_en, .ldo_en, .div_rstb, .mode, .bs_start, .gt_start,
-        .acc_load, .gear, .lock_clear, .watch, .guard, .cal_fail);
+        .gt_fail, .lol_evt, .lock, .state, .bias_en, .ldo_en, .div_rstb, .mode, .bs_start,
+        .gt_start, .acc_load, .gear, .lock_clear, .watch, .guard, .cal_fail);
 
     fcount u_fcount (
         .clk, .rst_n(rst_s_n), .div, .div_arst_n(rst_n), .start(bs_m_start | gt_m_start),

@@ -24,8 +24,9 @@
 //                      128 x 10 x 1.5 % = 19 counts at tt (the default tuning table of the model),
 //                      about 6 at the slow corner's 0.45 % a level; a longer window would break the
 //                      30 us budget at 50 MHz.
-//   LOCK_WINDOW_CYCLES 64: the lock detector's window: 64 decisions resolve an early/late balance of
-//                      +-25 % (LOCK_BALANCE) with a chance of a false miss in lock under 1e-4.
+//   LOCK_WINDOW_CYCLES 64: the lock detector's window: 64 decisions resolve an early/late
+//                      balance of +-25 % (LOCK_BALANCE) with a chance of a false miss in lock
+//                      under 1e-4.
 `timescale 1ns/1ps
 package mdll_pkg;
     localparam int BIAS_CYCLES = 32;
@@ -39,12 +40,12 @@ package mdll_pkg;
     // is 2^-31 a cycle).
     localparam int LOL_RUN_CYCLES = 32;
     // Lock: early decisions in a window within LOCK_WINDOW_CYCLES / 2 +- LOCK_BALANCE, and the
-    // accumulator's span over the window at most LOCK_SPAN_CODES (18-bit code units, 16384 a level).
+    // accumulator's span over the window at most LOCK_SPAN_CODES (18-bit codes, 16384 a level).
     localparam int LOCK_BALANCE = 16;
     localparam int LOCK_SPAN_CODES = 2048;
 
     // DAC levels of the calibration: band search at MID_LEVEL, gain trim at TRIM_LO_LEVEL and
-    // TRIM_HI_LEVEL (the ends of the modulator's range, for the widest span and so the finest gain).
+    // TRIM_HI_LEVEL (the ends of the modulator's range: the widest span, so the finest gain).
     localparam int MID_LEVEL = 7;
     localparam int TRIM_LO_LEVEL = 2;
     localparam int TRIM_HI_LEVEL = 12;
@@ -66,6 +67,10 @@ package mdll_pkg;
     // the detector's decision, down to K; then the loop tracks with K and the lock watch starts.
     localparam int ACQ_SHIFT = 4;
     localparam int ACQ_FLIPS = 4;
+    // Automatic recalibrations after a loss of lock with no lock in between: at this many, the
+    // sequencer gives up with cal_fail (a band that the trim let through by its one count of
+    // tolerance but whose loop runs into the clamp would otherwise recalibrate for ever).
+    localparam int CAL_RETRIES = 2;
 
     // Widths
     localparam int CW = 12;          // DIV counter (counts up to 4095 in a window)

@@ -11,8 +11,10 @@
 //   S_FAIL  cal_fail = 1, MODE = 0, DAC at MID_LEVEL; held until a start command
 // A band search or gain trim failure goes to S_FAIL. A loss of lock in S_ACQ or S_TRACK restarts
 // the calibration at S_BAND when auto_restart is set, and otherwise leaves the loop running (lol
-// stays up until the next lock). A start command (register CTRL.start) in any state after S_SOFT
-// restarts the calibration at S_BAND and clears cal_fail, lock and lol; bias and regulator stay on.
+// stays up until the next lock). The CAL_RETRIES-th automatic restart with no lock since the
+// previous one goes to S_FAIL instead (the loop cannot hold in the calibrated band). A start
+// command (register CTRL.start) in any state after S_SOFT restarts the calibration at S_BAND and
+// clears cal_fail, lock and lol; bias and regulator stay on.
 // Reset (asynchronous, released synchronously by the caller): S_BIAS with every enable low.
 `timescale 1ns/1ps
 module seq
@@ -28,6 +30,7 @@ module seq
     input  logic       gt_done,
     input  logic       gt_fail,
     input  logic       lol_evt,
+    input  logic       lock,
     output state_t     state,
     output logic       bias_en,
     output logic       ldo_en,
@@ -44,14 +47,17 @@ module seq
 );
     localparam int GW = $clog2(ACQ_SHIFT + 1);
     localparam int FW = $clog2(ACQ_FLIPS + 1);
+    localparam int TW = $clog2(CAL_RETRIES + 1);
 
     logic [9:0]    timer;
     logic [FW-1:0] flips;
     logic          prev;
-    logic          recal;
+    logic [TW-1:0] tries;          // automatic restarts since the last lock
+    logic          auto, recal, give_up;
 
-    assign recal = (start && (state != S_BIAS) && (state != S_SOFT))
-                || (lol_evt && auto_restart && (state == S_ACQ || state == S_TRACK));
+    assign auto    = lol_evt && auto_restart && (state == S_ACQ || state == S_TRACK);
+    assign give_up = auto && (tries == TW'(CAL_RETRIES - 1));
+    assign recal   = (start && (state != S_BIAS) && (state != S_SOFT)) || (auto && !give_up);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -71,6 +77,7 @@ module seq
             watch      <= 1'b0;
             guard      <= 1'b0;
             cal_fail   <= 1'b0;
+            tries      <= '0;
         end else begin
             bs_start   <= 1'b0;
             gt_start   <= 1'b0;
@@ -78,7 +85,15 @@ module seq
             lock_clear <= 1'b0;
             prev       <= early;
             bias_en    <= 1'b1;
-            if (recal) begin
+            if (lock || start)  tries <= '0;
+            else if (auto)      tries <= tries + 1'b1;
+            if (give_up && !start) begin
+                state    <= S_FAIL;
+                mode     <= 1'b0;
+                watch    <= 1'b0;
+                guard    <= 1'b0;
+                cal_fail <= 1'b1;
+            end else if (recal) begin
                 state      <= S_BAND;
                 mode       <= 1'b0;
                 watch      <= 1'b0;

@@ -2,8 +2,8 @@
 // QW cycles after a start pulse, done pulses with q (QW bits). When the quotient does not fit in QW
 // bits (num >= den << QW), or den = 0, q saturates to all ones. One compare and one subtract a
 // cycle keep the combinational path short (DW + 1 bits).
-// Method: the remainder starts at num >> QW (< den when the quotient fits), and each cycle shifts in
-// the next lower numerator bit and subtracts den where it can, setting that quotient bit.
+// Method: the remainder starts at num >> QW (< den when the quotient fits), and each cycle shifts
+// in the next lower numerator bit and subtracts den where it can, setting that quotient bit.
 `timescale 1ns/1ps
 module udiv #(
     parameter int NW = 32,   // numerator width

@@ -27,7 +27,8 @@ PKG_NAMES = ("BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WIND
 
 def test_pkg_constants_known_text():
     text = ("package p;\n  localparam int A_B = 12;\n localparam int NEG = -3;\n"
-            "  localparam logic [3:0] NOT_INT = 4'd2;\n  localparam int EXPR = 2 * 3;\nendpackage\n")
+            "  localparam logic [3:0] NOT_INT = 4'd2;\n  localparam int EXPR = 2 * 3;\n"
+            "endpackage\n")
     got = pkg_constants(text)
     assert got == {"A_B": 12, "NEG": -3}
     with pytest.raises(KeyError, match="EXPR"):

@@ -12,8 +12,13 @@ import numpy as np
 
 from expect import acceptable_bands, therm_level, trim_expect, window_counts
 from harness import (A_BAND, A_BAND_OVR, A_CODE, A_CTRL, A_DAC_OVR, A_K, A_K_OVR, A_PRESET,
-                     A_STATUS, A_TRIM_HI, A_TRIM_LO, OUTPUTS, PKG, STATES, DcoTable, Loop, Plant,
+                     A_STATUS, A_TRIM_HI, A_TRIM_LO, OUTPUTS, PKG, STATES, DcoTable, Loop,
                      default_dco, known)
+
+def low_gain_table() -> DcoTable:
+    """The default table's level-7 frequencies with 0.45 % a level instead of 1.49 %."""
+    return DcoTable(default_dco().f_hz[:, 7:8] * 1.0045 ** (np.arange(15)[None, :] - 7))
+
 
 LOCK_US = 30.0          # the specification's lock time from reset release
 HOLD_CYCLES = 1500      # cycles the lock must hold after it rises
@@ -157,18 +162,17 @@ async def lock_low_gain(dut):
     """65 MHz on a tuning table with a third of the default's gain (0.45 % a level, as the slow
     corner's DAC gives, schematic figure in signoff/pending): lock, and K about three times the
     default table's, so that K x gain stays put (KTRIM_NUM / d)."""
-    p = Plant(fref_hz=65e6, dco=default_dco())
-    base = p.dco.f_hz[:, 7:8]
-    low = DcoTable(base * 1.0045 ** (np.arange(15)[None, :] - 7))
-    k_low = await lock_case(dut, 65e6, seed=9, dco=low)
+    k_low = await lock_case(dut, 65e6, seed=9, dco=low_gain_table())
     k_def = await lock_case(dut, 65e6, seed=9)
     ratio = k_low / k_def
     assert 2.2 <= ratio <= 4.2, f"K {k_low} on the low-gain table, {k_def} on the default: " \
         f"ratio {ratio:.2f}, gain ratio about 3.3"
 
 
-async def fail_case(dut, fref: float, seed: int) -> None:
-    loop = Loop(dut, fref, seed=seed)
+async def fail_case(dut, fref: float, seed: int, dco=None, lol: int = 0) -> None:
+    """Cold start that must end in S_FAIL with cal_fail, lock never up; lol as given (a failure
+    found by the calibration leaves it low, one found by the closed loop high)."""
+    loop = Loop(dut, fref, seed=seed, dco=dco)
     await loop.start()
     errors: list[str] = []
     n = await loop.wait_for("cal_fail", 1, loop.cycles_in_us(LOCK_US + 10))
@@ -185,8 +189,8 @@ async def fail_case(dut, fref: float, seed: int) -> None:
     if state != STATES["S_FAIL"]:
         errors.append(f"state {state}, not S_FAIL")
     status = await loop.read(A_STATUS)
-    if status & 0x7 != 0x4:
-        errors.append(f"status {status:#06x}: lock/lol/cal_fail bits not 0/0/1")
+    if status & 0x7 != 0x4 | lol << 1:
+        errors.append(f"status {status:#06x}: lock/lol/cal_fail bits not 0/{lol}/1")
     assert not errors, "; ".join(errors)
 
 
@@ -200,6 +204,15 @@ async def fail_below_range(dut):
 async def fail_above_range(dut):
     """Reference 120 MHz: even band 0 at level 12 runs too slow: cal_fail, never lock."""
     await fail_case(dut, 120e6, seed=4)
+
+
+@cocotb.test()
+async def fail_band_gap(dut):
+    """80 MHz on the low-gain table (0.45 % a level): 640 MHz falls in the gap between band 3
+    (643.8 MHz at level 2) and band 4 (623.0 MHz at level 12); the trim lets band 3 through on its
+    one count of tolerance, the loop runs into the clamp, and after CAL_RETRIES automatic
+    restarts with no lock the sequencer raises cal_fail; lock never rises."""
+    await fail_case(dut, 80e6, seed=10, dco=low_gain_table(), lol=1)
 
 
 async def lock_then_step(loop: Loop, step: float) -> int:

@@ -24,7 +24,8 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from tandemrail.model import DcoTable, Plant, default_dco  # noqa: E402,F401 (DcoTable for the cases)
+# DcoTable is imported for the cases (ctrl_cases.py)
+from tandemrail.model import DcoTable, Plant, default_dco  # noqa: E402,F401
 
 from expect import pkg_constants, therm_level  # noqa: E402
 
@@ -71,6 +72,7 @@ class Loop:
         edge (the reset is asynchronous; its release is synchronised inside), and return three
         rising edges later, when the logic is out of reset."""
         dut = self.dut
+        await Timer(1, unit="ps")                 # out of a ReadOnly phase
         if drive_inputs:
             dut.early.value = 0
             dut.div.value = 0

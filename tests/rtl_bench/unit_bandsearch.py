@@ -58,7 +58,7 @@ async def band_nearest_both_orders(dut):
 
 @cocotb.test()
 async def band_zero_fifth_window(dut):
-    """Only band 0 is fast enough: it is counted in a fifth window, and the nearer of 0 and 1 wins."""
+    """Only band 0 is fast enough: it is counted in a fifth window; the nearer of 0 and 1 wins."""
     errors = []
     run = unit(dut)
     for table, want in (([66] + [60 - b for b in range(15)], 0),       # 66 vs 60

@@ -50,8 +50,8 @@ async def measure(dut, window: int) -> int:
 @cocotb.test()
 async def fcount_ratios_and_gray(dut):
     """Ratios 0.73, 1.0 and 2.9: each window's count within one of window x ratio, the sum over 16
-    windows within 6 of its expectation; every Gray update changes one bit; the 12-bit count wraps inside
-    the run at ratio 2.9 and the differences stay right."""
+    windows within 6 of its expectation; every Gray update changes one bit; the 12-bit count
+    wraps inside the run at ratio 2.9 and the differences stay right."""
     errors = []
     for ratio in (0.73, 1.0, 2.9):
         await Timer(1, unit="ns")

@@ -1,5 +1,6 @@
 """Unit cases of rtl/gaintrim.sv against known gains: the counts at the two trim levels are given,
-and K, the preset and fail are checked against the formulas of docs/logic.md (expect.trim_expect)."""
+and K, the preset and fail are checked against the formulas of docs/logic.md
+(expect.trim_expect)."""
 from __future__ import annotations
 
 import cocotb
