@@ -38,6 +38,11 @@
 *   Cross-coupled pair nfet W=1.0, pfet W=0.84; precharge pfet W=0.84; MNSH nfet W=0.42 (minimum,
 *     small against the input pair so that it barely dilutes the input differential).
 *   Output inverters p 0.84 / n 0.42; output drivers p 1.0 / n 0.64; keepers W=0.42 L=0.3.
+* Bench detector (benches/detector.py, which took over benches/blocks/detector.py; schematic, the
+*   reference pair and REFCK from xro's reference path as of commit b1cf784): tt, band 7, VDDR 1.2 V,
+*   no mismatch: the first flip-flop balances at a feedback-minus-reference skew of +11.27 ps;
+*   signoff mismatch samples 1 and 2 at tt: 11.28 and 10.52 ps. Row detector_offset (5 ps) is unmet;
+*   the runs and the self-timed alternative are in docs/runs/detector.md and docs/failures/25.
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
 * Wire loads (architecture rule, 0.5 fF + 0.3 fF a terminal): inner nets count their own terminals;
 *   Q and QB count theirs plus one gate of the next stage (the resampler's input or the logic's).

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Bench detector (a signoff command bench): the timing offset of the bang-bang detector.
+
+Under signoff (row detector_offset, 30 mismatch samples at tt, ss and ff) this runs once per corner
+and sample with $SIGNOFF_HEADER (the corner's models, with the sample's seed), $SIGNOFF_NETLIST
+(the leaf blocks), $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD. It builds one deck
+(tandemrail/detbench.py): bbpd from circuits/ with its data from a ring-stage replica and its
+reference pair and clocks from xro's reference path, and bisects the replica's edge in one ngspice
+run (one sample: the mismatch holds across the steps). It prints offset_ps, the magnitude of the
+feedback-minus-reference skew of the differential crossings at the multiplexer inputs at which
+the first flip-flop decides early and late alike, and exits non-zero when a simulation fails or
+the threshold cannot be read.
+
+Operating point: band 7 and VDDR 1.2 V at every corner, the middle of the loop's range (VDDR about
+0.95 to 1.35 V over DAC levels 2 to 12, docs/architecture.md). One point fits the bench's CPU
+budget (15 s a run); the other bands and VDDR ends are development runs (docs/runs/detector.md).
+
+Without signoff's variables it is the development bench: `python3 benches/detector.py --corner ss
+--temp -40 --band 15 --vddr 1.0 --seed 3` writes its own header (tandemrail.spice.write_header,
+mismatch on with that seed when --seed is not 0) and takes every block from circuits/ (or
+--circuits DIR); --replica-ref takes the reference pair from a second copy of the replica instead
+of xro, which measures the detector alone.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tandemrail import detbench, spice  # noqa: E402
+from tandemrail.measure import MeasureError  # noqa: E402
+from tandemrail.rawfile import RawFileError  # noqa: E402
+
+POINT = detbench.Point(band=7, vddr=1.2)
+FAILURES = (spice.SimulationError, RawFileError, MeasureError, detbench.DetBenchError)
+
+
+def report(res: dict, seconds: float, out=sys.stdout) -> None:
+    p = res["point"]
+    thr = res["threshold_s"] * 1e12
+    print(f"detector: band {p.band}, VDDR {p.vddr:g} V: threshold skew {thr:+.2f} ps (bracket "
+          f"{res['bracket_s'] * 1e12:.2f} ps, {len(res['steps'])} steps, {seconds:.1f} s)",
+          file=out)
+    print(f"offset_ps = {abs(thr):.3f}", file=out)
+
+
+def signoff_main() -> int:
+    env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                          "SIGNOFF_VDD")}
+    missing = [k for k, v in env.items() if not v]
+    if missing:
+        print(f"detector: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    t0 = time.time()
+    try:
+        res = detbench.run_point(spice.run, Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
+                                 Path(env["SIGNOFF_NETLIST"]), float(env["SIGNOFF_VDD"]), POINT)
+    except FAILURES as exc:
+        print(f"detector: no threshold: {exc}", file=sys.stderr)
+        return 1
+    report(res, time.time() - t0)
+    return 0
+
+
+def dev_main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="development run of bench detector")
+    ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
+    ap.add_argument("--temp", type=float, default=None)
+    ap.add_argument("--band", type=int, default=POINT.band)
+    ap.add_argument("--vddr", type=float, default=POINT.vddr)
+    ap.add_argument("--seed", type=int, default=0, help="mismatch seed; 0: no mismatch")
+    ap.add_argument("--prior", type=int, default=0, choices=(0, 1))
+    ap.add_argument("--replica-ref", action="store_true")
+    ap.add_argument("--circuits", type=Path, default=spice.CIRCUITS)
+    ap.add_argument("--run", type=Path, default=spice.ROOT / "build/dev/detector/bench")
+    a = ap.parse_args(argv)
+    temp = spice.CORNERS[a.corner]["temp"] if a.temp is None else a.temp
+    run = a.run.resolve() / (f"{a.corner}_{temp:g}C_b{a.band}_{a.vddr:g}V_s{a.seed}_p{a.prior}"
+                   + ("_rep" if a.replica_ref else ""))
+    run.mkdir(parents=True, exist_ok=True)
+    hdr = detbench.dev_header(run / "header.spice", a.corner, temp, a.seed)
+    net = run / "cells.spice"
+    net.write_text("\n".join((a.circuits / f"{n}.spice").read_text() for n in detbench.leaves()))
+    t0 = time.time()
+    try:
+        res = detbench.run_point(spice.run, run, hdr, net, spice.CORNERS[a.corner]["vdd"],
+                                 detbench.Point(a.band, a.vddr), parents_dir=a.circuits,
+                                 prior=a.prior, replica_ref=a.replica_ref)
+    except FAILURES as exc:
+        print(f"detector: no threshold: {exc}", file=sys.stderr)
+        return 1
+    print(f"# {a.corner} {temp:g} C, seed {a.seed}, prior {a.prior}"
+          + (", replica reference" if a.replica_ref else ", xro reference path"))
+    report(res, time.time() - t0)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(signoff_main() if os.environ.get("SIGNOFF_HEADER") else dev_main())

@@ -1,0 +1,404 @@
+"""Bench detector: decks, bisection and read-out of the detector's timing offset.
+
+Row detector_offset (signoff/mdll.limits.toml): offset_ps is the magnitude of the data-to-clock
+skew, feedback edge minus reference edge (differential crossings of FBP/FBN and of REFP/REFN at the
+multiplexer inputs), at which the first flip-flop of bbpd decides early and late alike, found by
+bisection in one mismatch sample (one ngspice run: a sample keeps its mismatch across alterparam
+and reset).
+
+The deck (`deck_text`), edges shaped as in the loop:
+- data: a ring-stage replica, three dcells in a row (r2, r3, r4), a bank on every node, driven at
+  the first by one VDDR-swing edge pair with 80 ps ramps (the source is ideal; the stages shape
+  the edge): a rising edge, the one sampled, and a falling one half a 400 MHz period later; r4's
+  outputs are DP/DN (the loop's FBP/FBN), loaded as FBP/FBN are in xro: the mux's FB input, a
+  bank, the detector's DP/DN.
+- clock: the reference path as xro builds it. `refpath_cut` takes from circuits/xro.spice every
+  instance joined to REF by nets other than the supplies and digital inputs (refbuf and whatever
+  stages xro puts between REF and REFP/REFN), the mux itself (its FB inputs on DP/DN, SEL held at
+  1 as around an injected edge) and the mux's output loads. REFCK/REFCKB clock the detector, as in
+  mdll, with the logic's clock load (a clkbuf_2) on REFCK and the logic's input (a buf_2) on EARLY.
+- VDDR from a bench source (parameter vr) through 1 ohm; the band through deck.driven on B0..B3.
+- REF: an ideal pulse through a clkbuf_2 (deck.ref_source), REF_HIGH_S high so that the falling
+  reference edge, which clocks the resampler, comes early and the run stays short.
+- development mode replica_ref: the detector's reference pair from a second copy of the replica
+  instead of xro's path, so that the two pairs differ only in time: the detector alone.
+
+Each transient: the replica's sampled rising edge is shifted by tsk (the sources are altered, not
+re-parsed); the first run of a point (tsk = 0) measures both crossings and centres the
+bisection on equal crossings; then BISECT_STEPS steps halve a window of +-WINDOW_S. Every step writes its waveforms (appended to one
+raw file); the figure is computed here from those waveforms, not from the simulator's measures:
+`step_result` reads each step's crossings and decisions, `threshold` the early/late boundary.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tandemrail import deck as tdeck
+from tandemrail import measure, rawfile, spice
+
+WINDOW_S = 128e-12      # half width of the bisection window around equal crossings
+BISECT_STEPS = 10       # 256 ps / 2^10: 0.25 ps resolution
+T_REF = 0.3e-9          # ideal REF source's rising edge (start of its 100 ps ramp)
+REF_HIGH_S = 1.5e-9     # REF high time of the bench's pulse
+TSTOP_S = T_REF + REF_HIGH_S + 0.7e-9
+T_EDGE = 0.3e-9         # replica source's sampled rising edge at tsk = 0
+RING_T = 2.5e-9         # replica edge pair: the falling edge RING_T / 2 after the rising (400 MHz)
+ONE_SHOT_S = 50e-9      # the replica sources' period: one edge pair in the run
+RAMP_S = 80e-12         # replica source's ramps
+TMAX_S = 5e-12          # maximum time step of every transient
+READ_Q1_S = TSTOP_S - 10e-12    # both flip-flops' outputs read here, after the resampling edge
+# Nets of xro that join everything and so do not define the reference path.
+GLOBAL_NETS = {"vdd", "vddr", "vss", "0", "gnd", "b0", "b1", "b2", "b3", "mode", "rstb"}
+REPLICA_REF_S = 0.5e-9  # the replica reference source's edge (development mode replica_ref)
+SAVES = ["v(dp)", "v(dn)", "v(refp)", "v(refn)", "v(refck)", "v(xpd.q1)", "v(xpd.qb1)",
+         "v(early)"]
+
+
+class DetBenchError(RuntimeError):
+    """The bench could not measure a threshold (a failed run, no bracket, garbled data)."""
+
+
+@dataclass(frozen=True)
+class Point:
+    """One operating point of the bench: the band code and VDDR (V)."""
+    band: int
+    vddr: float
+
+    def __post_init__(self):
+        if not 0 <= self.band <= 15:
+            raise DetBenchError(f"band {self.band} is outside 0..15")
+        if not 0.8 <= self.vddr <= 1.6:
+            raise DetBenchError(f"VDDR {self.vddr} V is outside 0.8..1.6 V")
+
+
+# ------------------------------------------------------------------------------ reference path
+
+def _instances(lines: list[str]) -> list[tuple[str, list[str], str]]:
+    """(name, nets, cell) of every X instance line of a subcircuit body."""
+    out = []
+    for ln in lines:
+        tok = ln.split()
+        if tok and tok[0][0].lower() == "x":
+            plain = [t for t in tok[1:] if "=" not in t]
+            out.append((tok[0], plain[:-1], plain[-1]))
+    return out
+
+
+def refpath_cut(parents: str) -> str:
+    """Subcircuit det_refpath from xro: the reference path, the mux and the mux's output loads.
+
+    Ports: VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFP REFN REFCK REFCKB SELX SELBX, where
+    SELX/SELBX take the place of the mux's SEL/SELB (the select logic is not in the cut)."""
+    body = tdeck.subckt_body(parents, "xro")
+    head = body[0].split()
+    ports = [p for p in head[2:] if "=" not in p]
+    for need in ("REF", "REFP", "REFN", "REFCK", "REFCKB", "FBP", "FBN"):
+        if need not in ports:
+            raise DetBenchError(f"xro has no port {need}")
+    insts = _instances(body[1:])
+    muxes = [i for i in insts if i[2].lower() == "mux"]
+    if len(muxes) != 1:
+        raise DetBenchError(f"xro holds {len(muxes)} mux instances, one expected")
+    mux = muxes[0]
+    others = [i for i in insts if i is not mux]
+    # connected component of REF over the instances other than the mux
+    reach = {"ref"}
+    comp: list = []
+    grew = True
+    while grew:
+        grew = False
+        for inst in others:
+            if inst in comp:
+                continue
+            nets = {n.lower() for n in inst[1]} - GLOBAL_NETS
+            if nets & reach:
+                comp.append(inst)
+                reach |= nets
+                grew = True
+    if not any(i[2].lower() == "refbuf" for i in comp):
+        raise DetBenchError("xro's reference path holds no refbuf")
+    if not {"refp", "refn"} <= reach:
+        raise DetBenchError("xro's reference path does not reach REFP/REFN")
+    if {"fbp", "fbn"} & reach:
+        raise DetBenchError("xro's reference path joins the feedback pair: cannot cut it")
+    mux_nets = list(mux[1])
+    if len(mux_nets) != 10:
+        raise DetBenchError(f"mux instance {mux[0]} has {len(mux_nets)} nets, 10 expected")
+    out_nets = {mux_nets[8].lower(), mux_nets[9].lower()}
+    loads = [i for i in others if i not in comp and out_nets & {n.lower() for n in i[1]}]
+    mux_nets[6], mux_nets[7] = "SELX", "SELBX"
+    lines = [".subckt det_refpath VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFP REFN REFCK "
+             "REFCKB SELX SELBX"]
+    for name, nets, cell in comp + [(mux[0], mux_nets, "mux")] + loads:
+        lines.append(f"{name} {' '.join(nets)} {cell}")
+    lines.append(".ends det_refpath")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------------- the deck
+
+def ring_pulse(vp: bool, vddr: float, td: float, ramp: float = RAMP_S) -> str:
+    """Pulse of one half of the replica's source: VDDR swing, one rising ramp (P half; the N
+    half is its complement) starting at td and the falling one RING_T / 2 later, then quiet for
+    the rest of the run. It starts low (the operating point is the settled low half cycle); the
+    falling edge comes while the reference clock is still high, so the first flip-flop must hold
+    its decision through the ring's next edge."""
+    v1, v2 = (0.0, vddr) if vp else (vddr, 0.0)
+    return (f"pulse({v1:g} {v2:g} {td:.6g} {ramp:.6g} {ramp:.6g} {RING_T / 2 - ramp:.6g} "
+            f"{ONE_SHOT_S:.6g})")
+
+
+def _bank(node: str, tag: str) -> str:
+    return f"xbk_{tag} {node} 0 B0 B1 B2 B3 bank"
+
+
+def deck_body(vdd: float, point: Point, t_edge: float, prior: int = 0,
+              replica_ref: bool = False) -> list[str]:
+    """Bench body (without includes): supplies, reference path, replica, detector, loads."""
+    q1 = vdd if prior else 0.0
+    body = tdeck.supplies(vdd)
+    body += [f"vvddr nvddr 0 dc {point.vddr:g}", "rvddr nvddr VDDR 1"]
+    for k in range(4):
+        body += tdeck.driven(f"b{k}", f"B{k}", vdd if (point.band >> k) & 1 else 0.0)
+    body += tdeck.driven("mode", "MODE", vdd)
+    body += tdeck.driven("rstb", "RSTB", vdd)
+    body += tdeck.driven("selx", "SELX", vdd)
+    body += tdeck.driven("selbx", "SELBX", 0.0)
+    body += tdeck.ref_source(vdd, 1.0 / (2 * REF_HIGH_S + 200e-12), t0=T_REF)
+    body += [
+        f"xcut VDD VDDR 0 REF MODE RSTB B0 B1 B2 B3 DP DN {'XRP XRN' if replica_ref else 'REFP REFN'} "
+        "REFCK REFCKB SELX SELBX det_refpath",
+        f"vrip RIP 0 {ring_pulse(True, point.vddr, t_edge - RAMP_S / 2)}",
+        f"vrin RIN 0 {ring_pulse(False, point.vddr, t_edge - RAMP_S / 2)}",
+        "xr2 VDDR 0 RIP RIN R2P R2N dcell", _bank("R2P", "r2p"), _bank("R2N", "r2n"),
+        "xr3 VDDR 0 R2P R2N R3P R3N dcell", _bank("R3P", "r3p"), _bank("R3N", "r3n"),
+        "xr4 VDDR 0 R3P R3N DP DN dcell", _bank("DP", "dp"), _bank("DN", "dn"),
+    ]
+    if replica_ref:
+        # the detector's reference pair from a second copy of the replica, its edge fixed at
+        # t_ref_edge: the pairs then differ only in time, which measures the detector alone
+        body += [
+            f"vqip QIP 0 {ring_pulse(True, point.vddr, REPLICA_REF_S - RAMP_S / 2)}",
+            f"vqin QIN 0 {ring_pulse(False, point.vddr, REPLICA_REF_S - RAMP_S / 2)}",
+            "xq2 VDDR 0 QIP QIN Q2P Q2N dcell", _bank("Q2P", "q2p"), _bank("Q2N", "q2n"),
+            "xq3 VDDR 0 Q2P Q2N Q3P Q3N dcell", _bank("Q3P", "q3p"), _bank("Q3N", "q3n"),
+            "xq4 VDDR 0 Q3P Q3N REFP REFN dcell", _bank("REFP", "qrp"), _bank("REFN", "qrn"),
+            # the mux's FB input load, as DP/DN carry it
+            "xqm VDDR 0 REFP REFN 0 0 SELX SELBX QMP QMN mux"]
+    body += ["xpd VDD 0 REFCK DP DN EARLY REFCKB REFP REFN bbpd"]
+    body += [
+        "xle EARLY 0 0 VDDL VDDL earlyl sky130_fd_sc_hd__buf_2",
+        "xlc REFCK 0 0 VDDL VDDL refckl sky130_fd_sc_hd__clkbuf_2",
+        # both flip-flops start holding `prior`; the resampler is in evaluation at t = 0 (REFCKB
+        # high), so its sense nodes are set to agree with its input
+        f".ic v(xpd.q1)={q1} v(xpd.qb1)={vdd - q1} v(early)={q1} v(xpd.lateb)={vdd - q1} "
+        f"v(xpd.x2.sb)={vdd - q1} v(xpd.x2.rb)={q1}",
+    ]
+    return body
+
+
+def _tran() -> str:
+    return f"tran {TMAX_S:.3g} {TSTOP_S:.6g} 0 {TMAX_S:.3g}"
+
+
+def _alter_replica(vddr: float, td: str) -> list[str]:
+    """Control lines that move the replica's sampled edge: its ramp starts at td (a shell
+    variable reference such as "$tds")."""
+    out = []
+    for name, vp in (("vrip", True), ("vrin", False)):
+        v1, v2 = (0.0, vddr) if vp else (vddr, 0.0)
+        out.append(f"alter @{name}[pulse] = [ {v1:g} {v2:g} {td} {RAMP_S:.6g} {RAMP_S:.6g} "
+                   f"{RING_T / 2 - RAMP_S:.6g} {ONE_SHOT_S:.6g} ]")
+    return out
+
+
+def control_lines(raw: str, vdd: float, point: Point, t_edge: float) -> list[str]:
+    """Centring run and bisection for one point, every step appended to `raw`.
+
+    The replica's edge moves by `alter` of its sources (no reset, so no re-parse: about 0.8 s a
+    step instead of 2). Vectors made by `let` live in the current plot and every tran makes a new
+    one: the search's own vectors stay in the const plot, each step's measures cross over as
+    shell variables, and each step's plot is destroyed once written."""
+    half = vdd / 2
+    saves = " ".join(SAVES)
+    step = [_tran(),
+            f"meas tran earlyd find v(early) at={TSTOP_S - 10e-12:.6g}",
+            f"write {raw} {saves}",
+            "set earlys = $&earlyd",
+            "setplot const",
+            "destroy all"]
+    return [
+        "option method=trap",
+        "set appendwrite",
+        *step[:4],
+        f"meas tran trp0 when v(refp)=v(refn) rise=1 from={T_REF:.6g}",
+        f"meas tran tfb0 when v(dp)=v(dn) rise=1 from={T_REF:.6g}",
+        "let tcx = trp0 - tfb0",
+        "set tcs = $&tcx",
+        *step[4:],
+        "let tc = $tcs",
+        "echo centre $&tc",
+        f"let lo = tc - {WINDOW_S:.6g}",
+        f"let hi = tc + {WINDOW_S:.6g}",
+        "let k = 0",
+        f"while k < {BISECT_STEPS}",
+        "  let mid = (lo + hi) / 2",
+        f"  let tdv = mid + {t_edge - RAMP_S / 2:.6g}",
+        "  set tds = $&tdv",
+        *["  " + ln for ln in _alter_replica(point.vddr, "$tds")],
+        *["  " + ln for ln in step],
+        "  echo step $&k tsk $&mid early $earlys",
+        f"  if $earlys > {half:.4g}",
+        "    let lo = mid",
+        "  else",
+        "    let hi = mid",
+        "  end",
+        "  let k = k + 1",
+        "end",
+    ]
+
+
+def deck_text(header: Path, netlist: Path, kitcells: Path, parents: Path, cut: Path,
+              vdd: float, point: Point, raw: str, t_edge: float, prior: int = 0,
+              replica_ref: bool = False) -> str:
+    body = deck_body(vdd, point, t_edge, prior, replica_ref)
+    control = control_lines(raw, vdd, point, t_edge) + ["quit"]
+    return tdeck.deck(f"detector bench: band {point.band}, VDDR {point.vddr} V",
+                      [header, netlist, kitcells, parents, cut], body, control, klu=True,
+                      xspice=False)
+
+
+# -------------------------------------------------------------------------------- measurement
+
+@dataclass(frozen=True)
+class Step:
+    skew_s: float              # FB crossing minus REF crossing at the mux inputs
+    early: bool | None         # the first flip-flop's decision (Q1 above QB1); None: unresolved
+    early_out: bool | None     # EARLY after the resampler; None: unresolved
+
+
+SETTLED_FRAC = 0.5       # |Q1 - QB1| of a resolved decision, a fraction of VDD
+EARLY_FRAC = 0.3         # |EARLY - VDD/2| of a resolved output, a fraction of VDD
+
+
+def step_result(t, v: dict, vdd: float, t_read: float = READ_Q1_S) -> Step:
+    """One step's skew and decisions from its waveforms.
+
+    The reference crossing is REFP/REFN's first rising differential crossing after T_REF; the
+    feedback crossing is the rising DP/DN crossing nearest to it. The first flip-flop's decision
+    is the sign of Q1 - QB1 at t_read, resolved when |Q1 - QB1| >= SETTLED_FRAC * VDD (else None:
+    a step so near the threshold that the flip-flop is still metastable); EARLY is read at the
+    last point, resolved when it is EARLY_FRAC * VDD or more from VDD/2."""
+    for name in ("v(dp)", "v(dn)", "v(refp)", "v(refn)", "v(xpd.q1)", "v(xpd.qb1)", "v(early)"):
+        if name not in v:
+            raise measure.MeasureError(f"step waveform lacks {name}")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise measure.MeasureError(f"VDD {vdd!r} is not a positive level")
+    ref = measure.crossings_diff(t, v["v(refp)"], v["v(refn)"], 0.0, "rise", hysteresis=0.02)
+    ref = ref[ref > T_REF]
+    if ref.size == 0:
+        raise measure.MeasureError("no rising REFP/REFN crossing after the reference edge")
+    fb = measure.crossings_diff(t, v["v(dp)"], v["v(dn)"], 0.0, "rise", hysteresis=0.02)
+    if fb.size == 0:
+        raise measure.MeasureError("no rising DP/DN crossing")
+    tr = ref[0]
+    tf = fb[np.argmin(np.abs(fb - tr))]
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= t_read <= t[-1]:
+        raise measure.MeasureError(f"read time {t_read:.3e} s is outside the run")
+    dq = float(np.interp(t_read, t, np.asarray(v["v(xpd.q1)"]) - np.asarray(v["v(xpd.qb1)"])))
+    e = float(np.asarray(v["v(early)"])[-1])
+    early = None if abs(dq) < SETTLED_FRAC * vdd else dq > 0
+    early_out = None if abs(e - vdd / 2) < EARLY_FRAC * vdd else e > vdd / 2
+    return Step(skew_s=float(tf - tr), early=early, early_out=early_out)
+
+
+def threshold(steps: list[Step]) -> tuple[float, float]:
+    """(signed threshold skew, bracket width) from a bisection's steps, in seconds.
+
+    The threshold lies between the latest skew decided early and the earliest decided late; it
+    is their midpoint (steps left unresolved lie between them and are not used). Raises when no
+    resolved step of one kind exists (the window missed the threshold), when the decisions do
+    not order (an early decision at a later skew than a late one, beyond 0.05 ps), or when
+    EARLY disagrees with a resolved first flip-flop."""
+    if len(steps) < 2:
+        raise DetBenchError(f"{len(steps)} steps: a bisection needs two or more")
+    for s in steps:
+        if s.early is not None and s.early != s.early_out:
+            raise DetBenchError(f"EARLY ({s.early_out}) differs from the first flip-flop "
+                                f"({int(s.early)}) at skew {s.skew_s * 1e12:.2f} ps")
+    early = [s.skew_s for s in steps if s.early is True]
+    late = [s.skew_s for s in steps if s.early is False]
+    if not early or not late:
+        kind = "early" if early else "late"
+        span = [s.skew_s * 1e12 for s in steps]
+        raise DetBenchError(f"no step decided {'late' if early else 'early'} (skews "
+                            f"{min(span):.1f} to {max(span):.1f} ps, all {kind} or unresolved): "
+                            "the threshold is outside the window")
+    a, b = max(early), min(late)
+    if a > b + 0.05e-12:
+        raise DetBenchError(f"decisions out of order: early at {a * 1e12:.3f} ps, late at "
+                            f"{b * 1e12:.3f} ps")
+    return (a + b) / 2, abs(b - a)
+
+
+def read_steps(raw: Path, vdd: float) -> list[Step]:
+    """Every step of a point's raw file (centring run first)."""
+    plots = rawfile.read_plots(raw)
+    if not plots:
+        raise DetBenchError(f"{raw}: no plots")
+    out = []
+    for p in plots:
+        out.append(step_result(p.scale, p.data, vdd))
+    return out
+
+
+def run_point(spice_run, run_dir: Path, header: Path, netlist: Path, vdd: float, point: Point,
+              parents_dir: Path | None = None, tag: str = "", prior: int = 0,
+              t_edge: float | None = None, replica_ref: bool = False) -> dict:
+    """Write and run the deck of one point; return its threshold and steps."""
+    run_dir = Path(run_dir)
+    kc, pa = tdeck.prepare(run_dir, parents_dir)
+    cut = run_dir / "refpath_cut.spice"
+    cut.write_text(refpath_cut(pa.read_text()))
+    name = f"det_b{point.band}_v{point.vddr:g}{tag}"
+    raw = run_dir / f"{name}.raw"
+    if raw.exists():
+        raw.unlink()
+    te = T_EDGE if t_edge is None else t_edge
+    deck_path = run_dir / f"{name}.spice"
+    deck_path.write_text(deck_text(header, netlist, kc, pa, cut, vdd, point, raw.name, te, prior,
+                                   replica_ref))
+    text = spice_run(deck_path, run_dir)
+    if len(re.findall(r"^step \d+ ", text, re.M)) != BISECT_STEPS:
+        raise DetBenchError(f"{deck_path.name}: the bisection did not run all its steps")
+    steps = read_steps(raw, vdd)
+    if len(steps) != BISECT_STEPS + 1:
+        raise DetBenchError(f"{raw.name}: {len(steps)} steps written, {BISECT_STEPS + 1} expected")
+    thr, width = threshold(steps)
+    return {"point": point, "threshold_s": thr, "bracket_s": width, "steps": steps}
+
+
+# ------------------------------------------------------------------------ development runs
+
+def leaves() -> list[str]:
+    """The leaf blocks that a development deck of this bench takes (signoff's cells)."""
+    return list(spice.LEAVES)
+
+
+def dev_header(path: Path, corner: str, temp: float, seed: int = 0) -> Path:
+    """A development header (tandemrail.spice.write_header) with the kit's mismatch on and a
+    fixed seed, as signoff sets them for a sample; seed 0 leaves mismatch off."""
+    hdr = spice.write_header(path, corner, temp=temp)
+    if seed:
+        text = hdr.read_text()
+        if ".param MC_MM_SWITCH=0" not in text:
+            raise DetBenchError("the development header has no mismatch switch to turn on")
+        hdr.write_text(text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+                       + f".option seed={int(seed)}\n")
+    return hdr
