@@ -37,7 +37,6 @@ module gaintrim
     output logic          fail
 );
     localparam int SPAN = TRIM_HI_LEVEL - TRIM_LO_LEVEL;
-    localparam int SPAN_CODES = SPAN * LEVEL_CODES;
     localparam logic [CW-1:0] T   = CW'(TRIM_WINDOW_CYCLES);
     localparam logic [CW-1:0] TOL = CW'(TRIM_TOL_COUNTS);
     localparam logic [17:0] P_MIN = 18'(TRIM_LO_LEVEL * LEVEL_CODES + PRESET_MARGIN_CODES);
@@ -50,6 +49,7 @@ module gaintrim
     logic          pdone;
     logic [KW-1:0] kq;
     logic [17:0]   pq, praw;
+    logic [31:0]   pnum;
     logic          div_start;
 
     udiv #(.NW(32), .DW(CW), .QW(KW)) u_kdiv (
@@ -58,8 +58,14 @@ module gaintrim
 
     udiv #(.NW(32), .DW(CW), .QW(18)) u_pdiv (
         .clk, .rst_n, .start(div_start),
-        .num(32'(dt) * 32'(SPAN_CODES) + 32'(d >> 1)), .den(d), .done(pdone), .q(pq));
+        .num(pnum), .den(d), .done(pdone), .q(pq));
 
+    // dt x SPAN x 16384 + d / 2: LEVEL_CODES is 2^14 and d / 2 < 2^(CW-1) <= 2^14, so the
+    // rounding half fills the low 14 bits with no carry (one small multiply, no long adder)
+    assign pnum = {18'(32'(dt) * 32'(SPAN)), 14'(d >> 1)};
+    if (LEVEL_CODES != 16384 || CW > 15) begin : g_check
+        $error("gaintrim: the preset's numerator needs LEVEL_CODES = 2^14 and CW <= 15");
+    end
     assign praw = P_LO + pq;
 
     always_ff @(posedge clk or negedge rst_n) begin

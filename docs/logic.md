@@ -1,0 +1,192 @@
+# The MDLL's reference-rate logic (rtl/)
+
+Synthesisable SystemVerilog, one module a file, one clock (`clk` = REFCK, the reference, 50-80 MHz)
+and one asynchronous input (`div`, the ring divided by 8). Top: `mdll_ctrl`, with the ports of the
+blocks page. Every timing constant is a `localparam int` of the package `rtl/mdll_pkg.sv`, one a line
+in the form `localparam int NAME = <integer>;`, which the phase-domain model reads.
+
+| File | Module | Function |
+|---|---|---|
+| mdll_pkg.sv | `mdll_pkg` | timing and calibration constants, widths, sequencer state codes |
+| mdll_ctrl.sv | `mdll_ctrl` | top: reset release, the modulator input's source, the blocks below |
+| seq.sv | `seq` | start-up sequencer, acquisition gears, restart on loss of lock |
+| fcount.sv | `fcount` | DIV counter in the div domain, Gray-code crossing, window measurement |
+| bandsearch.sv | `bandsearch` | frequency-counting band search, cal_fail when no band reaches |
+| gaintrim.sv | `gaintrim` | DCO gain trim: integral step K and the accumulator's preset |
+| udiv.sv | `udiv` | sequential divider (one quotient bit a clock) for the gain trim |
+| lockdet.sv | `lockdet` | lock and loss of lock |
+| regs.sv | `regs` | register block |
+| acc.sv, dsm2.sv, therm.sv | `acc`, `dsm2`, `therm` | 18-bit accumulator, second-order modulator, thermometer code |
+| dfilt.sv | `dfilt` | acc, dsm2 and therm alone, for the transistor loop's d_cosim (not part of mdll_ctrl) |
+
+The references are "Clock Multiplication Techniques Using Digital MDLLs": Section IV-B (the
+accumulator driven by the sign of the phase error, its 14 MSBs to the modulator), Section IV-C (the
+second-order modulator and 15-level DAC) and Section IV-F (the counting frequency detector, here a
+band search instead of a frequency-locking loop).
+
+## Signals and polarities
+
+- `early` = 1: the ring's edge came before the reference edge, the ring is fast, the accumulator
+  steps down. It comes from the detector's second flip-flop, which resamples on the falling REFCK
+  edge, so it is synchronous to `clk` and is sampled with no synchroniser.
+- `dac_t[13:0]`: thermometer code of the modulator's level (level L turns on T0..T(L-1)).
+- `band[3:0]`: 0 is the fastest band, 15 the slowest. `mode` = 1: realignment on.
+- Reset: `rst_n` asserts asynchronously (every flop of the clk domain and of the div domain) and is
+  released through two clk flops (two div flops for the div domain). In reset every enable, `mode`,
+  `div_rstb`, `lock`, `lol`, `cal_fail` and `reg_rdata` are 0 and the DAC sits at level 7.
+
+## States and timing (reference cycles)
+
+| State (code) | Outputs | Leaves after |
+|---|---|---|
+| S_BIAS (0) | bias_en = 1 | BIAS_CYCLES = 32 |
+| S_SOFT (1) | + ldo_en = 1 (the regulator's soft start), DAC level 7 | SOFTSTART_CYCLES = 400 |
+| S_BAND (2) | + div_rstb = 1, mode = 0, DAC level 7 | 4 windows (5 when band 0 must be counted) of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES = 16 + 64, plus 2 |
+| S_TRIM (3) | mode = 0, DAC level 2, then 12 | 2 windows of 16 + TRIM_WINDOW_CYCLES = 16 + 128, plus 21 (divisions) |
+| S_ACQ (4) | mode = 1, accumulator preset, step K << gear, gear 4 -> 0 | ACQ_FLIPS = 4 decision reversals a gear |
+| S_TRACK (5) | mode = 1, step K, lock watch | (held) |
+| S_FAIL (6) | cal_fail = 1, mode = 0, DAC level 7 | a start command |
+
+Reasons for each length are in the header of rtl/mdll_pkg.sv. Measured from reset release in bench
+rtl (cocotb on Icarus, RTL, loops closed around `tandemrail.model.Plant` with the default tuning
+table and 1 ps of detector noise; run of commit 9562a14, case log
+build/dev/logic/rtl/mdll_ctrl/ctrl_cases.log):
+
+| fref | S_SOFT | S_BAND | S_TRIM | S_ACQ | S_TRACK | lock | band | K |
+|---|---|---|---|---|---|---|---|---|
+| 50 MHz | 0.67 us | 8.67 us | 15.31 us | 21.63 us | 23.67 us | 24.97 us | 11 | 4 |
+| 65 MHz | 0.52 us | 6.67 us | 11.78 us | 16.64 us | 18.11 us | 19.11 us | 6 | 4 |
+| 80 MHz | 0.42 us | 5.42 us | 9.57 us | 13.52 us | 15.74 us | 16.56 us | 3 | 4 |
+
+A development sweep of the same bench's harness (fref 50 to 80 MHz in 2.5 MHz steps, and tables with
+0.45 % and 2.5 % a level in place of the default 1.49 %, run folder build/dev/logic/dbg) locked
+every case that a band can reach, in 16.4 to 26.0 us; the longest was 50 MHz on the 2.5 % table.
+The specification's lock time (30 us, model) is the model's row: these are RTL figures.
+
+## Frequency counter and its crossing (fcount)
+
+DIV clocks a 12-bit binary counter and a register holding its Gray code; two clk flops sample the
+Gray code and a third register holds its binary value. The scheme is a Gray-coded counter sampled
+through a two-flop synchroniser: DIV is asynchronous and about as fast as clk, a handshake would
+need a round trip of several clk cycles for each sample, and a Gray code, changing one bit a DIV
+edge, is read either as the old count or as the new one. The layout must keep the skew between the
+Gray bits under one DIV period. A window measurement waits BAND_SETTLE_CYCLES after its start, then
+counts DIV edges over `window` reference cycles (the difference of two samples, modulo 4096); the
+count is quantised to one edge.
+
+## Band search (bandsearch)
+
+At DAC level 7 with the ring free-running, the target count is T = BAND_WINDOW_CYCLES = 64 (DIV at
+fref: 8 x 64 ring cycles). A successive approximation over the four band bits finds b, the slowest
+band whose count is still >= T; on the way it has counted b and b + 1 (band 0 needs a fifth
+window when no trial was kept). The result is the nearer of the two: b when count(b) - T <=
+T - count(b + 1). cal_fail at once when band 15 still counts more than T + 8 or band 0 less than
+T - 8 (BAND_MARGIN_COUNTS: 12.5 %); inside that margin the gain trim decides. With the band override
+enabled the search is skipped.
+
+## Gain trim (gaintrim)
+
+In the chosen band, counts c_lo at level 2 and c_hi at level 12 over TRIM_WINDOW_CYCLES = 128; the
+gain is d = c_hi - c_lo (counts over ten levels; d / (128 x 10) is the ring's relative gain a
+level). With realignment the detector sees the frequency error as a time error every cycle, so the
+bang-bang loop's tracking bandwidth goes with K x (relative gain a level), and
+
+    K      = round(KTRIM_NUM / d), limited to 1..K_MAX     (KTRIM_NUM = 80, K_MAX = 63)
+    preset = 2 x 16384 + round(clamp(T - c_lo, 0, d) x 10 x 16384 / d),
+             kept PRESET_MARGIN_CODES (4096, a quarter level) inside levels 2..12
+
+with T = TRIM_WINDOW_CYCLES. cal_fail when d <= 0 or when the band does not reach the target,
+T < c_lo - 1 or T > c_hi + 1 (TRIM_TOL_COUNTS). On the default table d is 19 to 20 counts (K = 4);
+on a table with 0.45 % a level d is 6 (K = 13): the bench's case lock_low_gain checks that the two
+K differ by the gains' ratio (2.2 to 4.2 for a ratio of about 3.3).
+
+KTRIM_NUM = 80 comes from the linearised bang-bang loop: a step of K codes moves the ring by
+K / 16384 x Kv of its frequency (Kv the relative gain a level), which the realigned detector sees as
+a time step Tref x Kv x K / 16384; with a detector gain of sqrt(2 / pi) / sigma for a timing noise
+sigma, the bandwidth is about sqrt(2 / pi) / sigma x Kv x K / (2 pi x 16384), independent of fref.
+With sigma = 1 ps (the plant's default) and Kv = 1.49 % this is 0.46 MHz at K = 4 (0.58 MHz at
+K = 5), inside the specification's 0.3-0.9 MHz. The bandwidth row itself is judged by the model
+with its own noise estimate; KTRIM_NUM is the one constant to move if that estimate differs.
+
+The counts are quantised to one: at 1.49 % a level the preset's error is up to about half a level,
+at 0.45 % about 1.7 levels, which the acquisition gears take up in about 100 cycles.
+
+## Acquisition and tracking (seq, acc)
+
+The accumulator is loaded with the preset as the loop closes (mode = 1). Its step is K << 4 at first
+and halves after every ACQ_FLIPS = 4 reversals of the detector's decision, down to K: S_TRACK. The
+accumulator saturates at levels 2 and 12 (codes 32768 and 196623); its top 14 bits feed the
+modulator, whose input therefore stays within levels 2..12 (its shaped output within 1..13).
+
+## Lock and loss of lock (lockdet)
+
+- Lock, judged at the end of each window of LOCK_WINDOW_CYCLES = 64 decisions in S_TRACK: the count
+  of early decisions within 32 +- 16 (LOCK_BALANCE) and the accumulator's span at most 2048 codes
+  (LOCK_SPAN_CODES, 1/8 level). Once set, lock falls only with a loss of lock.
+- Loss of lock (lol rises, lock falls): LOL_RUN_CYCLES = 32 equal decisions in a row in S_TRACK, or
+  the accumulator at either end of its range (the 2/12 clamp) in S_ACQ or S_TRACK. lol stays up until
+  the next lock or a start command.
+- With auto_restart (reset value 1) a loss of lock restarts the calibration at S_BAND (bias and
+  regulator stay on). The second automatic restart with no lock in between goes to S_FAIL with
+  cal_fail (CAL_RETRIES = 2), so that a band that passes the trim's tolerance but cannot hold the
+  loop does not recalibrate for ever. Without auto_restart the loop keeps running in S_TRACK.
+
+In bench rtl a 3 % reference step raised lol within 300 cycles at 80 MHz and at 50 MHz; with auto
+restart the loop recalibrated and locked again.
+
+## Register map
+
+16 registers of 16 bits at `reg_addr[3:0]`; a write is `reg_we` high at a rising clk edge;
+`reg_rdata` is registered and shows the register at `reg_addr` one cycle later. Writes to read-only
+or unused addresses are ignored; unused addresses read 0.
+
+| Addr | Name | Access | Bits (reset value) |
+|---|---|---|---|
+| 0x0 | CTRL | rw | [0] start: writing 1 restarts the calibration at S_BAND and clears cal_fail, lock and lol (a pulse, reads 0; ignored in S_BIAS and S_SOFT); [1] auto_restart (1) |
+| 0x1 | BAND_OVR | rw | [4] enable (0), [3:0] band (0): the band output is this band at once; the band search is skipped |
+| 0x2 | DAC_OVR | rw | [15] enable (0), [13:0] modulator input (0x1C00, level 7.0), in 1/1024 of a level: replaces the calibration's and the accumulator's input (clamped to levels 2..12; a whole level gives a static level) |
+| 0x3 | K_OVR | rw | [15] enable (0), [5:0] K (1): replaces the trimmed step (acquisition still starts at K << 4) |
+| 0x4 | STATUS | ro | [0] lock, [1] lol, [2] cal_fail, [7:4] state (codes above) |
+| 0x5 | BAND | ro | [3:0] band in use |
+| 0x6 | CODE | ro | [13:0] the accumulator's top 14 bits |
+| 0x7 | K | ro | [5:0] step in use (trimmed or overridden) |
+| 0x8 | TRIM_LO | ro | [11:0] gain trim's count at level 2 |
+| 0x9 | TRIM_HI | ro | [11:0] gain trim's count at level 12 |
+| 0xA | PRESET | ro | [13:0] top 14 bits of the trim's preset |
+
+## Synthesis
+
+`yosys -p "read_slang rtl/*.sv; hierarchy -top mdll_ctrl; synth -top mdll_ctrl"` (Yosys 0.69): no
+latch, no warning but ABC's note that a network is combinational; 2869 generic cells of which 504
+flip-flops (run of this page's commit; tests/test_logic.py checks it). Icarus (`iverilog -g2012
+-Wall`) compiles it with no warning. Paths are short: the divider does one compare and subtract a
+clock, the preset's numerator needs one 16-bit multiply by 10 and no long adder. The OpenROAD flow
+at 100 MHz (bench flow) is not run here.
+
+## Bench rtl (benches/rtl.py)
+
+cocotb 2.1 on Icarus 13 through `cocotb_tools.runner`. System cases on mdll_ctrl (tests/rtl_bench/
+ctrl_cases.py, around the plant): reset with the inputs at x (every output defined as soon as
+rst_n is low, before any clock edge, over 1200 cycles after the release and after a mid-run
+reset), lock at 50 and 80 MHz (band nearest to the target within two counts, the trim counts and K
+against the plant's table, lock within 30 us, held 1500 cycles with the ring within 200 ppm of
+8 x fref), lock on a table with a third of the default gain, cal_fail and no lock at 36 and
+120 MHz (below band 15 at level 2 and above band 0 at level 12 of the default table) and for a
+band gap on the low-gain table at 80 MHz, a +3 % reference step with auto restart off (lol, then a
+start command relocks) and a -3 % step with auto restart on, and the register block (reset values,
+read-back of the defined bits, read-only registers, the three overrides taking effect, K = 40 seen
+in the accumulator's steps). Unit cases (unit_*.py, each module as the top): band search against
+tables of counts with the nearer band on either side, the fifth window and the margins; gain trim
+against known gains (a factor 2 in gain halves K) and its failures; the lock detector's windows,
+runs and clamp; the crossing at DIV/clk ratios 0.73, 1.0 and 2.9 (one Gray bit a DIV edge, the
+12-bit count wrapping); the divider. 20 cases; the whole bench takes about 18 s
+(`signoff sim signoff/mdll.toml rtl --corner tt`: cases = 20, failures = 0).
+
+Planted fault: tests/faults/logic_bandsearch_reversed.patch reverses the band search's final
+comparison (the farther of b and b + 1); applied to a copy of the tree, bench rtl reports
+failures = 5 (lock_50mhz, lock_low_gain, step_loss_of_lock and two band-search unit cases).
+
+Not covered: a noiseless detector. With the plant's jitter at 0 and the lock point on a whole DAC
+level (band 11 at 50 MHz on the default table is 400.0 MHz at level 7), the modulator idles and the
+detector's decision is the same for up to 100 cycles, which lockdet reads as a loss of lock
+(docs/failures/37-noiseless-detector-reads-as-loss.md); with 0.2 ps of noise it holds.
