@@ -7,7 +7,7 @@ level-7 frequencies), seed 9; RTL of commit f146553 (trace in build/dev/logic/db
 Seen: the trim counted 128 at level 2 and 134 at level 12 in band 6; with the target T = 128 equal
 to the low count, the interpolated preset was exactly level 2.000, the accumulator's lower limit.
 lockdet read the code at the clamp in the first cycle of acquisition (cycle 1081) as a loss of lock,
-and the sequencer recalibrated (back in S_BAND at cycle 1104): lock came at 29.39 us from reset
+and the sequencer recalibrated (back in S_BAND at cycle 1084): lock came at 29.39 us from reset
 release instead of about 19 us. The level the loop settled at was 2.78: one count of quantisation
 is 1.7 levels at this gain.
 
