@@ -489,39 +489,49 @@ def l_dbc(s_x, f_out: float) -> np.ndarray:
 
 
 def output_noise(loop: Loop, f_hz, vco_sources: dict[str, np.ndarray],
-                 det_sigma_s: float) -> dict[str, np.ndarray]:
-    """Output TIE PSD (s^2/Hz) by source: every ring-side source through vco_transfer, the
-    detector's own noise and its bang-bang quantisation (BB_QUANT x loop.sigma_s^2) through
-    detector_transfer. vco_sources: name -> free-running TIE PSD on f_hz."""
+                 det_psd) -> dict[str, np.ndarray]:
+    """Output TIE PSD (s^2/Hz) by source: every ring-side source through vco_transfer; the
+    detector's own timing noise det_psd (one-sided, s^2/Hz on f_hz, or a constant) and the
+    bang-bang quantisation (BB_QUANT x loop.sigma_s^2, sampled white) through detector_transfer.
+    vco_sources: name -> free-running TIE PSD on f_hz."""
     f = np.asarray(f_hz, dtype=float)
     hv = np.abs(loop.vco_transfer(f)) ** 2
     hd = np.abs(loop.detector_transfer(f)) ** 2
     out = {name: np.asarray(s, dtype=float) * hv for name, s in vco_sources.items()}
-    out["detector"] = detector_tie_psd(det_sigma_s, loop.fref_hz) * hd
+    out["detector"] = np.broadcast_to(np.asarray(det_psd, dtype=float), f.shape) * hd
     out["bang-bang quantisation"] = (detector_tie_psd(math.sqrt(BB_QUANT) * loop.sigma_s,
                                                       loop.fref_hz) * hd)
     return out
 
 
-def detector_sigma(f_hz, vco_total, det_sigma_s: float, loop: Loop, rounds: int = 8) -> float:
-    """The rms error at the detector's input, sigma_e^2 = det_sigma^2 + the one-cycle accumulated
-    TIE of the ring-side sources under the loop; the loop's gain depends on sigma_e itself, so the
-    two are iterated from the open-loop value (the change is small: the loop is far slower than a
-    cycle). Returns sigma_e (s) and leaves it in loop.sigma_s."""
-    sig = math.sqrt(det_sigma_s ** 2 + accumulated_jitter(f_hz, vco_total, loop.tref) ** 2)
+def detector_sigma(f_hz, vco_total, det_sigma_s: float, loop: Loop, rounds: int = 200,
+                   tol: float = 1e-4) -> float:
+    """The rms error at the detector's input in lock: sigma_e^2 = det_sigma^2 + the one-cycle
+    accumulated TIE of the ring-side sources under the loop, whose gain (K_bb = 1 / (sqrt(2 pi)
+    sigma_e)) depends on sigma_e itself. The fixed point is found by iteration from the smallest
+    sigma_e the sources allow (the detector's own noise and the accumulation left by an infinitely
+    fast loop, none): the locked loop's operating point. A loop started from the open-loop sigma
+    can settle at a second, larger fixed point where a weak loop leaves the slow noise in; the
+    lower one is the one a loop that has locked keeps. Returns sigma_e (s), left in loop.sigma_s;
+    raises ModelError when the iteration does not settle."""
+    sig = det_sigma_s if det_sigma_s > 0 else 1e-15
     for _ in range(rounds):
         loop.sigma_s = sig
-        sig = math.sqrt(det_sigma_s ** 2
+        new = math.sqrt(det_sigma_s ** 2
                         + accumulated_jitter(f_hz, vco_total, loop.tref, loop) ** 2)
-    loop.sigma_s = sig
-    return sig
+        if abs(new - sig) <= tol * new:
+            loop.sigma_s = new
+            return new
+        sig = new
+    raise ModelError(f"the detector's input jitter did not settle in {rounds} rounds "
+                     f"(last {sig * 1e12:.4g} ps)")
 
 
 # ============================================================================================
 # Part 4: time-domain runs of the plant: acquisition and lock, a reference step, supply ripple
 
 def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict[str, int],
-                    max_cycles: int = 20000, latency: int = 1) -> dict:
+                    max_cycles: int = 20000, latency: int = 2) -> dict:
     """The logic's S_ACQ and S_TRACK (rtl/seq.sv, lockdet.sv) around the plant, realignment on.
 
     The accumulator starts at the trim's preset; each cycle the detector decides on the plant's
@@ -617,7 +627,7 @@ def linear_dco(f_center_hz: float, kdco_hz_per_count: float, level0: float = 7.0
 
 def code_after_step(kdco_hz_per_count: float, fref_hz: float, k_step: int, n_div: int = 8,
                     step_frac: float = 1e-3, n_cycles: int = 30, jitter_ps: float = 1.0,
-                    tuning_pole_hz: float = 2e6, tuning_poles: int = 1, latency: int = 1,
+                    tuning_pole_hz: float = 2e6, tuning_poles: int = 1, latency: int = 2,
                     settle_cycles: int = 64, seed: int = 1) -> np.ndarray:
     """The integral code's trajectory (18-bit accumulator codes) over n_cycles reference cycles
     after the reference frequency steps by step_frac, as the time-domain plant predicts it.
@@ -680,3 +690,121 @@ def supply_tie_pp(fm_hz: float, df_amp_hz: float, f_out: float, n_div: int, tref
         dt = -(df_amp_hz / (w * f_out)) * (np.sin(w * t_kn + th) - np.sin(w * t_k + th))
         worst = max(worst, float(dt.max() - dt.min()))
     return worst
+
+
+# ============================================================================================
+# Part 5: from block measurements to the model's inputs
+
+def dco_from_scan(bands, vddr_pts, f_hz, vddr_of_level) -> DcoTable:
+    """The tuning table from a ring scan: f_hz[i, j] at bands[i] and VDDR vddr_pts[j] (at least
+    two bands and two voltages), and VDDR at each DAC level 0..14 (from the tuning path).
+
+    The bank adds the same capacitance with each band code, so at each VDDR the period is fitted
+    as a line in the band code (least squares); the line's two coefficients are interpolated
+    linearly in VDDR (and extrapolated for levels outside the scanned voltages)."""
+    b = np.asarray(bands, dtype=float)
+    v = np.asarray(vddr_pts, dtype=float)
+    f = np.asarray(f_hz, dtype=float)
+    vl = np.asarray(vddr_of_level, dtype=float)
+    if f.shape != (b.size, v.size) or b.size < 2 or v.size < 2 or vl.shape != (N_LEVELS,):
+        raise ModelError(f"a scan of {b.size} bands x {v.size} voltages needs f of that shape "
+                         f"(got {f.shape}) and {N_LEVELS} levels' VDDR (got {vl.shape})")
+    if not np.isfinite(f).all() or (f <= 0).any() or (np.diff(v) <= 0).any():
+        raise ModelError("the scan holds a frequency that is not positive, or VDDR not rising")
+    coef = np.array([np.polyfit(b, 1.0 / f[:, j], 1) for j in range(v.size)])   # (V, 2)
+    slope = np.array([np.polyval(np.polyfit(v, coef[:, k], 1), vl) for k in range(2)])
+    period = slope[1][None, :] + slope[0][None, :] * np.arange(N_BANDS)[:, None]
+    if (period <= 0).any():
+        raise ModelError("the period line goes through zero within the table")
+    return DcoTable(1.0 / period)
+
+
+def fit_tuning_poles(f_hz, h, max_order: int = 4) -> tuple[int, float]:
+    """n equal real poles at f_p matching a measured low-pass transfer h(f) (complex, any scale):
+    the -3 dB frequency of |h / h(f_low)| fixes f_p = f_3dB / sqrt(2^(1/n) - 1) for each n, and n
+    is the one whose |H| at 4 f_3dB lies nearest (in dB) to the measurement."""
+    f = np.asarray(f_hz, dtype=float)
+    mag = np.abs(np.asarray(h)) / abs(h[0])
+    below = np.nonzero(mag < 1.0 / math.sqrt(2.0))[0]
+    if below.size == 0 or below[0] == 0:
+        raise ModelError("the tuning transfer does not fall 3 dB within the measured range")
+    i = int(below[0])
+    f3 = math.exp(np.interp(1.0 / math.sqrt(2.0), [mag[i], mag[i - 1]],
+                            [math.log(f[i]), math.log(f[i - 1])]))
+    f4 = 4.0 * f3
+    if f4 > f[-1]:
+        raise ModelError("the tuning transfer is not measured up to four times its bandwidth")
+    m4 = math.exp(np.interp(math.log(f4), np.log(f), np.log(mag)))
+    best = None
+    for n in range(1, max_order + 1):
+        fp = f3 / math.sqrt(2.0 ** (1.0 / n) - 1.0)
+        model = (1.0 + (f4 / fp) ** 2) ** (-n / 2.0)
+        err = abs(20.0 * math.log10(model / m4))
+        if best is None or err < best[0]:
+            best = (err, n, fp)
+    return best[1], float(best[2])
+
+
+def ring_tie_psd(f_hz, f0_hz: float, gamma_at_bias, noise_f_hz, noise_a2, n_nodes: int = 10
+                 ) -> np.ndarray:
+    """The free-running ring's TIE PSD (s^2/Hz) from the ISF (rad/C at the bias points) and the
+    node's current noise at those points (noise_a2: (M, F) A^2/Hz on noise_f_hz), by
+    ring_phase_psd: the white level is the noise at the carrier f0, the flicker the excess over
+    it at each offset (log-log interpolation in frequency)."""
+    nf = np.log(np.asarray(noise_f_hz, dtype=float))
+    s = np.log(np.asarray(noise_a2, dtype=float))
+
+    def at(fx):
+        return np.exp(np.array([np.interp(math.log(fx), nf, row) for row in s]))
+
+    s_phi = ring_phase_psd(f_hz, gamma_at_bias, at(f0_hz), at, n_nodes)
+    return tie_from_phase_psd(s_phi, f0_hz)
+
+
+def interp_loglog(f_hz, f_pts, y_pts) -> np.ndarray:
+    """y(f) interpolated linearly in log f and log y (positive y), held beyond the ends."""
+    return np.exp(np.interp(np.log(np.asarray(f_hz, dtype=float)), np.log(f_pts),
+                            np.log(np.asarray(y_pts, dtype=float))))
+
+
+SUPPLY_RIPPLE_V = 0.010          # 20 mVpp on the 1.8 V rail: 10 mV amplitude
+SUPPLY_F = (100e3, 50e6, 8)      # the sweep: 100 kHz to 50 MHz, points a decade
+
+
+def supply_points(f_lo: float = SUPPLY_F[0], f_hi: float = SUPPLY_F[1],
+                  per_decade: int = SUPPLY_F[2]) -> np.ndarray:
+    """Ripple frequencies evenly in log f from f_lo to f_hi inclusive, per_decade a decade."""
+    n = int(math.ceil(math.log10(f_hi / f_lo) * per_decade)) + 1
+    return np.logspace(math.log10(f_lo), math.log10(f_hi), n)
+
+
+def supply_dj(loop: Loop, kv_hz_per_v: float, supply_f_hz, supply_h, fm_hz=None,
+              ripple_v: float = SUPPLY_RIPPLE_V) -> list[tuple[float, float]]:
+    """Peak-to-peak TIE (s) added by a sine of amplitude ripple_v on the rail at each fm:
+    VDDR moves by ripple_v |H_supply(fm)| (the tuning path's measured transfer, VDD to VDDR), the
+    ring's frequency by kv_hz_per_v times that, the loop takes off |1 / (1 + L(fm))| of it, and
+    supply_tie_pp gives the realigned edges' peak-to-peak. Returns [(fm, pp)]."""
+    fm = supply_points() if fm_hz is None else np.asarray(fm_hz, dtype=float)
+    hs = interp_loglog(fm, supply_f_hz, np.abs(np.asarray(supply_h)))
+    corr = np.abs(1.0 / (1.0 + loop.gain(fm)))
+    out = []
+    for fi, h, c in zip(fm, hs, corr):
+        df = kv_hz_per_v * ripple_v * h * c
+        out.append((float(fi), supply_tie_pp(fi, df, loop.f_out, loop.n_div, loop.tref)))
+    return out
+
+
+K_BOLTZMANN = 1.380649e-23
+GAMMA_CHANNEL = 1.0      # channel-noise factor of a short device (2/3 long-channel): the larger
+
+
+def detector_sigma_pair(gm_s, temp_c: float, aperture_s: float, slope_v_per_s: float,
+                        gamma: float = GAMMA_CHANNEL) -> float:
+    """Timing noise (s rms) of the first flip-flop's decision from its input pair: each device's
+    channel noise 4 k T gamma / gm (V^2/Hz at the gate) over the flip-flop's noise bandwidth
+    1 / (2 aperture), against the differential slope of the ring pair at its crossing."""
+    if slope_v_per_s <= 0 or aperture_s <= 0 or any(g <= 0 for g in gm_s):
+        raise ModelError("the detector's gm, aperture and the ring's slope must be positive")
+    t_k = temp_c + 273.15
+    s_v = sum(4.0 * K_BOLTZMANN * t_k * gamma / g for g in gm_s)
+    return math.sqrt(s_v / (2.0 * aperture_s)) / slope_v_per_s

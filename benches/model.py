@@ -1,0 +1,246 @@
+"""Bench model: this corner's blocks measured on transistors, then the phase-domain model of the
+realigned loop at $SIGNOFF_FREF_MHZ. Prints rj_ps, supply_dj_ps, bw_mhz and lock_us as the locked
+limits file defines them (every jitter figure is an estimate of the model, from simulated
+sensitivities and device noise: ngspice's devices are silent in transient).
+
+Decks (tandemrail/blockmeas.py), each built from $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the leaves)
+with the parents of circuits/, in $SIGNOFF_DIR; nothing is cached or shared between runs:
+  1. tuning_dc     bias, idac, lpf, ldo with the ring's equivalent on VDDR: VDDR at DAC levels 0..14
+  2. ring_scan     the ring with its taps (xro's blocks, detector and output buffer as loads) from an
+                   ideal VDDR: bands 0, 5, 10, 15 at the VDDR of levels 2 and 12 -> the tuning
+                   table of every band and level, the ring's supply gain and its current
+  3. tuning_dc2    step 1 again with the ring's measured current and conductance at the operating
+                   point that the logic's band search and gain trim pick on that table
+  4. tuning_ac     at the operating level: VDD -> VDDR and IOUT -> VDDR by .ac, VDDR's noise by
+                   .noise (every device of bias, idac, lpf and ldo, flicker included)
+  5. ring_core, ring_isf   the ring's core at the operating band and VDDR: its period, then 30
+                   charge kicks in one transient at 200 steps a cycle: the ISF, the bias points, the
+                   feedback pair's crossing level and slope
+  6. stage_noise   .noise of one stage at 32 bias points of the cycle
+  7. detector_op   the first flip-flop at its balanced decision point: its input pair's gm
+  8. softstart     the regulator's soft start (tandemrail.regbench.soft_start_run)
+The model (tandemrail/model.py, docs/model.md) then gives the noise by source, the loop's
+bandwidth after the gain trim, the supply sweep and the lock time (with the logic's cycle counts
+from rtl/mdll_pkg.sv). A failed simulation or an unreadable result exits non-zero.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import pickle
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tandemrail import blockmeas as bm       # noqa: E402
+from tandemrail import jitter                # noqa: E402
+from tandemrail import model as m            # noqa: E402
+from tandemrail import regbench              # noqa: E402
+
+SCAN_BANDS = [0, 5, 10, 15]
+LEVELS = list(range(m.N_LEVELS))
+RJ_BAND = (10e3, 40e6)                      # the limits file's integration range
+F_MODEL = np.logspace(3, math.log10(2e9), 600)   # the model's frequency grid (1 kHz to 2 GHz)
+APERTURE_S = 100e-12                        # the first flip-flop's aperture (circuits/saff.spice,
+                                            # block bench: 100 to 110 ps): its noise bandwidth
+                                            # is 1 / (2 x aperture)
+I_GUESS_A, V_GUESS = 0.7e-3, 1.17           # the first tuning deck's ring load (the measured one
+G_GUESS_S = 2.7e-3                          # replaces it in step 3)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def _env_float(name: str) -> float:
+    val = os.environ.get(name)
+    if val is None:
+        raise BenchError(f"${name} is not set (run through signoff)")
+    try:
+        return float(val)
+    except ValueError:
+        raise BenchError(f"${name} = {val!r} is not a number") from None
+
+
+def setup() -> tuple[bm.Env, float]:
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise BenchError(f"${name} is not set (run through signoff)")
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    for p in (header, netlist):
+        if not p.is_file():
+            raise BenchError(f"{p} does not exist")
+    run_dir = Path(os.environ["SIGNOFF_DIR"]).resolve() / "model"
+    env = bm.Env(header, netlist, run_dir, os.environ.get("SIGNOFF_CORNER", "?"),
+                 _env_float("SIGNOFF_VDD"))
+    return env, _env_float("SIGNOFF_FREF_MHZ") * 1e6
+
+
+def load_lines(i_a: float, g_s: float, v: float) -> list[str]:
+    return regbench.ring_load_lines(v, i_a, g_s)
+
+
+def measure(env: bm.Env, fref: float) -> dict:
+    """Steps 1 to 8 of the module's docstring; returns every measured input of the model."""
+    bm._prepare(env)
+    pkg = m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv")
+    guess = load_lines(I_GUESS_A, G_GUESS_S, V_GUESS)
+    lv1 = bm.tuning_levels(env, LEVELS, guess, tag="tuning_dc")
+    v_scan = [lv1[2][1], lv1[12][1]]
+    scan = bm.ring_scan(env, SCAN_BANDS, v_scan, fref)
+    env.say("scan (MHz): " + "; ".join(
+        f"band {b}: " + ", ".join(f"{x / 1e6:.1f}" for x in scan.f_hz[i])
+        for i, b in enumerate(SCAN_BANDS)))
+    table1 = m.dco_from_scan(SCAN_BANDS, v_scan, scan.f_hz, [lv1[lv][1] for lv in LEVELS])
+    bs = m.band_search(table1, fref, pkg)
+    if bs["fail"]:
+        raise m.ModelError(f"the band search fails at fref {fref / 1e6:.1f} MHz on this "
+                           f"corner's table: no band brackets {8 * fref / 1e6:.0f} MHz")
+    band = bs["band"]
+    # the ring's current and conductance at the band (linear in band and VDDR over the scan)
+    i_b = np.array([np.interp(band, SCAN_BANDS, scan.i_a[:, j]) for j in range(2)])
+    g_op = float((i_b[1] - i_b[0]) / (v_scan[1] - v_scan[0]))
+    gt0 = m.gain_trim(table1, band, fref, pkg)
+    lvl_op = gt0["preset"] / m.LEVEL_CODES
+    v_op1 = float(np.interp(lvl_op, LEVELS, [lv1[lv][1] for lv in LEVELS]))
+    i_op = float(np.interp(v_op1, v_scan, i_b))
+    load = load_lines(i_op, g_op, v_op1)
+    lv2 = bm.tuning_levels(env, LEVELS, load, tag="tuning_dc2")
+    vddr_lv = [lv2[lv][1] for lv in LEVELS]
+    table = m.dco_from_scan(SCAN_BANDS, v_scan, scan.f_hz, vddr_lv)
+    ac = bm.tuning_ac(env, int(round(lvl_op)), load)
+    v_op = float(np.interp(lvl_op, LEVELS, vddr_lv))
+    vctrl_op = float(np.interp(lvl_op, LEVELS, [lv2[lv][0] for lv in LEVELS]))
+    f_est = float(np.interp(lvl_op, LEVELS, table.f_hz[band]))
+    isf = bm.ring_isf(env, band, v_op, f_est)
+    stage = bm.stage_noise(env, isf)
+    det = bm.detector_pair(env, isf.edge_vcm)
+    t, vs, t_en = regbench.soft_start_run(env, vctrl_op, i_op)
+    v_final = float(np.mean(vs[t >= t[-1] - 1e-6]))
+    t_soft = regbench.time_to_fraction(t, vs, t_en, v_final)
+    return {"pkg": pkg, "temp_c": _env_float("SIGNOFF_TEMP"), "scan": scan, "v_scan": v_scan, "table": table, "vddr_lv": vddr_lv,
+            "band": band, "ac": ac, "v_op": v_op, "vctrl_op": vctrl_op, "i_op": i_op,
+            "g_op": g_op, "isf": isf, "stage": stage, "det": det, "t_soft": t_soft}
+
+
+def ring_supply_gain(meas: dict) -> float:
+    """df/dVDDR (Hz/V) of the chosen band at the operating VDDR: the scan's period line in band
+    at each voltage, differenced between the two voltages."""
+    band, v = meas["band"], meas["v_scan"]
+    f = [1.0 / np.polyval(np.polyfit(SCAN_BANDS, 1.0 / meas["scan"].f_hz[:, j], 1), band)
+         for j in range(2)]
+    return float((f[1] - f[0]) / (v[1] - v[0]))
+
+
+def run_model(meas: dict, fref: float) -> dict:
+    pkg, table, band = meas["pkg"], meas["table"], meas["band"]
+    f_out = 8 * fref
+    f = F_MODEL
+    gt = m.gain_trim(table, band, fref, pkg)
+    if gt["fail"]:
+        raise m.ModelError(f"the gain trim fails in band {band}: counts {gt['c_lo']}, "
+                           f"{gt['c_hi']}")
+    lo, hi = pkg.get("TRIM_LO_LEVEL", 2), pkg.get("TRIM_HI_LEVEL", 12)
+    kdco_level = float((table.f_hz[band, hi] - table.f_hz[band, lo]) / (hi - lo))
+    kdco_count = kdco_level / m.LEVEL_CODES
+    kv = ring_supply_gain(meas)
+    ac = meas["ac"]
+    h_tune = ac.iout / ac.iout[0]
+    n_poles, f_pole = m.fit_tuning_poles(ac.f_hz, h_tune)
+    isf, stage, det = meas["isf"], meas["stage"], meas["det"]
+    gamma_fn = bm._fit_gamma(isf.phase, isf.gamma_q)
+    gamma_b = gamma_fn(isf.bias_phase)
+    # ring-side sources: free-running TIE PSDs
+    s_ring = m.ring_tie_psd(f, f_out, gamma_b, stage.f_hz, stage.s_a2)
+    h_t = np.abs(m.interp_loglog(f, ac.f_hz, np.abs(h_tune)))
+    s_dsm = m.tie_from_freq_psd(f, (kdco_level * h_t) ** 2 * m.dsm_level_psd(f, fref), f_out)
+    s_reg = m.tie_from_freq_psd(f, kv ** 2 * m.interp_loglog(f, ac.noise_f_hz, ac.noise_v2),
+                                f_out)
+    vco = {"ring": s_ring, "modulator through the post filter": s_dsm,
+           "tuning path devices (bias, idac, lpf, ldo)": s_reg}
+    vco_total = s_ring + s_dsm + s_reg
+    # detector: the input pair's channel noise over the flip-flop's bandwidth, against the slope
+    sigma_w = m.detector_sigma_pair(det.gm_s, meas["temp_c"], APERTURE_S, isf.edge_slope)
+    det_psd = m.detector_tie_psd(sigma_w, fref)
+    loop = m.Loop(fref, gt["k"], kdco_count, 1e-12, latency=2, tune_f_hz=ac.f_hz,
+                  tune_h=h_tune)
+    sigma_e = m.detector_sigma(f, vco_total, sigma_w, loop)
+    out = m.output_noise(loop, f, vco, det_psd)
+    total = sum(out.values())
+    ldb = m.l_dbc(total, f_out)
+    rj = jitter.integrated_jitter(f, ldb, RJ_BAND[0], RJ_BAND[1], f_out)
+    by_source = {k: jitter.integrated_jitter(f, m.l_dbc(v, f_out), *RJ_BAND, f_out)
+                 for k, v in out.items()}
+    bw = loop.bandwidth_hz()
+    sweep = m.supply_dj(loop, kv, ac.f_hz, ac.supply)
+    dj = max(pp for _, pp in sweep)
+    lock = m.lock_time(table, fref, pkg, meas["t_soft"], sigma_e * 1e12, f_pole, n_poles)
+    return {"fref_hz": fref, "band": band, "k": gt["k"], "preset": gt["preset"],
+            "kdco_hz_per_level": kdco_level, "kv_hz_per_v": kv, "tuning_poles": n_poles,
+            "tuning_pole_hz": f_pole, "sigma_det_s": sigma_w, "sigma_e_s": sigma_e,
+            "rj_s": rj, "rj_by_source_s": by_source, "bw_hz": bw, "supply_sweep": sweep,
+            "supply_dj_s": dj, "lock": lock, "f_hz": f, "l_dbc": {k: m.l_dbc(v, f_out)
+                                                                for k, v in out.items()},
+            "l_total_dbc": ldb, "l_free_ring_dbc": m.l_dbc(s_ring, f_out)}
+
+
+def report(env: bm.Env, meas: dict, res: dict) -> None:
+    """Progress lines (never 'name = number') and the run's record in the run folder."""
+    isf = meas["isf"]
+    env.say(f"band {res['band']}, K {res['k']}, preset level {res['preset'] / m.LEVEL_CODES:.3f}, "
+            f"VDDR {meas['v_op']:.4f} V, ring {meas['i_op'] * 1e3:.3f} mA")
+    env.say(f"ring gain {res['kdco_hz_per_level'] / 1e6:.3f} MHz a level, supply gain "
+            f"{res['kv_hz_per_v'] / 1e9:.3f} GHz/V; tuning path as {res['tuning_poles']} poles "
+            f"at {res['tuning_pole_hz'] / 1e6:.2f} MHz")
+    env.say(f"core {isf.f0_hz / 1e6:.2f} MHz; ISF peak {np.max(np.abs(isf.gamma_q)) * 1e-15:.4f} "
+            f"rad/fC; soft start {meas['t_soft'] * 1e6:.2f} us")
+    env.say(f"detector {res['sigma_det_s'] * 1e15:.1f} fs rms white; at its input "
+            f"{res['sigma_e_s'] * 1e15:.1f} fs rms")
+    for k, v in res["rj_by_source_s"].items():
+        env.say(f"jitter from {k}: {v * 1e12:.3f} ps rms (estimate)")
+    worst = max(res["supply_sweep"], key=lambda x: x[1])
+    env.say(f"supply sweep: worst {worst[1] * 1e12:.3f} ps pp at {worst[0] / 1e6:.3g} MHz")
+    env.say("lock cycles: " + ", ".join(f"{k} {v}" for k, v in res["lock"]["cycles"].items()))
+    rec = {k: v for k, v in res.items() if k not in ("f_hz", "l_dbc", "l_total_dbc",
+                                                      "l_free_ring_dbc", "lock")}
+    rec["lock_cycles"] = res["lock"]["cycles"]
+    rec["lock_s"] = res["lock"]["lock_s"]
+    rec["corner"] = env.corner
+    rec["spectra"] = {"f_hz": res["f_hz"].tolist(),
+                      "total": res["l_total_dbc"].tolist(),
+                      "free-running ring": res["l_free_ring_dbc"].tolist(),
+                      **{k: v.tolist() for k, v in res["l_dbc"].items()}}
+    (env.run_dir / "model_result.json").write_text(json.dumps(rec, indent=1, default=float))
+
+
+def main() -> int:
+    t0 = time.process_time()
+    try:
+        env, fref = setup()
+        meas = measure(env, fref)
+        with open(env.run_dir / "model_meas.pkl", "wb") as fh:   # the run's record, never read
+            pickle.dump(meas, fh)                                 # back by a bench
+        res = run_model(meas, fref)
+        report(env, meas, res)
+    except Exception as exc:                  # every failure is a failed bench, never a figure
+        print(f"model: bench failed: {type(exc).__name__}: {exc}", file=sys.stderr, flush=True)
+        if os.environ.get("MODEL_DEBUG"):
+            import traceback
+            traceback.print_exc()
+        return 1
+    print(f"rj_ps = {res['rj_s'] * 1e12:.4f}")
+    print(f"supply_dj_ps = {res['supply_dj_s'] * 1e12:.4f}")
+    print(f"bw_mhz = {res['bw_hz'] / 1e6:.4f}")
+    print(f"lock_us = {res['lock']['lock_s'] * 1e6:.3f}")
+    env.say(f"python CPU {time.process_time() - t0:.1f} s (ngspice runs apart)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

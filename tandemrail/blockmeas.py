@@ -1,0 +1,556 @@
+"""Block measurements on transistors that feed the phase-domain model (bench model).
+
+Each function builds a small deck from the corner's model header and the leaf netlist (signoff's
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST), runs it once with ngspice and returns plain numbers:
+
+    ring_scan       the ring (xro's contents, flattened so that a ring node can be kicked) from an
+                    ideal VDDR: frequency of several bands and VDDR values, its mean current
+    ring_isf        one transient of the free-running ring with small charge kicks at one ring
+                    node: the impulse sensitivity function (rad per coulomb) against the cycle's
+                    phase, and the node voltages over one cycle (the bias points of .noise)
+    stage_noise     .noise of one dcell held at the cycle's bias points: the current noise into
+                    a ring node (A^2/Hz over frequency, flicker included) at each point
+    tuning_path     bias, idac, lpf and ldo with a ring-like load on VDDR: VDDR against the DAC
+                    level, .ac from VDD to VDDR (PSRR) and from IOUT to VDDR (the post filter),
+                    .noise at VDDR, and the soft start (a transient of LDOEN rising)
+
+Nothing is cached: every call simulates. A failed simulation raises spice.SimulationError, an
+unreadable result BlockMeasError.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tandemrail import deck
+from tandemrail import measure
+from tandemrail import rawfile
+from tandemrail import regbench
+from tandemrail import spice
+
+RING_NODES = ["MP", "MN", "D1P", "D1N", "D2P", "D2N", "OUTP", "OUTN", "FBP", "FBN"]
+
+
+class BlockMeasError(RuntimeError):
+    """A block measurement could not produce its numbers (a result missing or out of reason)."""
+
+
+class Env(regbench.Setup):
+    """Where a block measurement runs (bench reg's setup: models, leaf netlist, run folder,
+    corner and supply), with this bench's progress prefix and its decks' includes."""
+
+    def say(self, text: str) -> None:
+        """Progress lines: never of the form 'name = number' (signoff reads those as figures)."""
+        line = f"model: {text}"
+        self.log.append(line)
+        print(line, flush=True)
+
+    def includes(self) -> list[Path]:
+        return [Path(self.header), Path(self.netlist), self.run_dir / "kitcells.spice",
+                self.run_dir / "parents.spice"]
+
+
+def _prepare(env: Env) -> None:
+    deck.prepare(env.run_dir, env.parents_dir)
+
+
+def _run(env: Env, tag: str, title: str, body: list[str], control: list[str],
+         klu: bool = True) -> Path:
+    path = env.run_dir / f"{tag}.sp"
+    path.write_text(deck.deck(title, env.includes(), body, control, klu=klu, xspice=False))
+    spice.run(path, env.run_dir, timeout_s=None)
+    return path
+
+
+# ------------------------------------------------------------------------------------- ring
+
+def flat_xro(parents_text: str, ports: dict[str, str]) -> list[str]:
+    """The instances of the parent xro written at the top level: its ports mapped to the deck's
+    nets by `ports` (every port must be mapped), its inner nets kept by name, so that a bench can
+    reach a ring node (e.g. D2P) with a source."""
+    lines = deck.subckt_body(parents_text, "xro")
+    head = lines[0].split()
+    names = [p for p in head[2:] if "=" not in p]
+    missing = [p for p in names if p not in ports]
+    if missing:
+        raise BlockMeasError(f"xro ports not mapped: {missing}")
+    out = []
+    for ln in lines[1:-1]:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if not tok[0].lower().startswith("x"):
+            raise BlockMeasError(f"xro holds a device, not only instances: {ln}")
+        nets = [ports.get(n, n) for n in tok[1:-1]]
+        out.append(" ".join([f"{tok[0]}_r", *nets, tok[-1]]))
+    return out
+
+
+# xro's ports at the top level of a ring deck: its own names, DIV as the bench's DIVOUT
+XRO_PORTS = {p: p for p in ["VDD", "VDDR", "REF", "MODE", "RSTB", "B0", "B1", "B2", "B3", "FBP",
+                            "FBN", "REFCK", "OUTP", "OUTN", "REFCKB", "REFP", "REFN"]}
+XRO_PORTS.update({"VSS": "0", "DIV": "DIVOUT"})
+
+
+def ring_body(env: Env, band: int | list[tuple[float, int]], vddr: float | str,
+              fref_hz: float = 80e6) -> list[str]:
+    """The ring as in the loop, from an ideal VDDR (a DC level or a PWL string): refbuf, mux, four
+    dcells, ten banks, sel and div8 (xro's instances), MODE = 0 (free running), with the detector
+    (bbpd) on FBP/FBN and the output buffer into 0.3 pF on OUTP/OUTN as their loads, DIV into the
+    core's clkbuf_4, REF through the kit's clkbuf_2. band: a code, or a schedule of (time, code)."""
+    vdd = env.vdd
+    parents = (env.run_dir / "parents.spice").read_text()
+    body = deck.supplies(vdd) + deck.ref_source(vdd, fref_hz) + deck.loads()
+    body.append(f"vddr VDDR 0 {vddr if isinstance(vddr, str) else f'dc {vddr:.6g}'}")
+    body += deck.driven("mode", "MODE", 0.0) + deck.driven("rstb", "RSTB", vdd)
+    sched = band if isinstance(band, list) else [(0.0, int(band))]
+    for k in range(4):
+        body += deck.driven(f"b{k}", f"B{k}", deck.bands_pwl(sched, k, vdd))
+    body += flat_xro(parents, XRO_PORTS)
+    body.append("xpd_r VDD 0 REFCK FBP FBN EARLY REFCKB REFP REFN bbpd")
+    body.append("xob_r VDD 0 OUTP OUT OUTN outbuf")
+    body.append(".ic v(FBP)=0 v(FBN)=1.0")
+    return body
+
+
+RING_CORE = ("xmux", "xd1", "xd2", "xd3", "xd4", "xbk_")
+
+
+def ring_core_body(env: Env, band: int, vddr: float) -> list[str]:
+    """The ring's core alone (mux, four dcells, ten banks) from an ideal VDDR, MODE's select held
+    at the feedback side (SEL = 0, SELB = 1.8 V through the bench's source resistance), the
+    reference pair held static (REFP low, REFN at VDDR): the deck for the ISF, small enough for
+    200 steps a cycle over a hundred cycles. Without the taps (sel, div8, the detector, the
+    output buffer) the core runs a little faster than the ring in the loop: ring_scan measures
+    the ring with its taps, and the bench reports both."""
+    vdd = env.vdd
+    parents = (env.run_dir / "parents.spice").read_text()
+    core = [ln for ln in flat_xro(parents, XRO_PORTS) if ln.startswith(RING_CORE)]
+    if len(core) != 15:
+        raise BlockMeasError(f"xro's core should be a mux, four dcells and ten banks, found "
+                             f"{len(core)} instances")
+    body = [f"vddr VDDR 0 dc {vddr:.6g}"]
+    body += deck.driven("sel", "SEL", 0.0) + deck.driven("selb", "SELB", vdd)
+    body += deck.driven("refp", "REFP", 0.0) + deck.driven("refn", "REFN", vddr)
+    for k in range(4):
+        body += deck.driven(f"b{k}", f"B{k}", vdd if (band >> k) & 1 else 0.0)
+    body += core
+    body.append(".ic v(FBP)=0 v(FBN)=1.0")
+    return body
+
+
+STEPS_FREQ = 50          # time steps a ring cycle for a frequency (shared/known.md)
+STEPS_JITTER = 200       # and for the ISF (a jitter figure)
+
+
+F_FLOOR_HZ = 600e6       # band 0's floor for the scan's window lengths (band b: / (1 + 0.15 b))
+
+
+@dataclass
+class RingScan:
+    bands: list[int]
+    vddr: list[float]
+    f_hz: np.ndarray          # (len(bands), len(vddr))
+    i_a: np.ndarray           # mean current from VDDR, same shape
+
+
+def ring_scan(env: Env, bands: list[int], vddr: list[float], fref_hz: float,
+              settle_s: float = 3e-9, meas_cycles: float = 3.5, f_max: float = 1.3e9,
+              tag: str = "ring_scan") -> RingScan:
+    """One transient of the ring with its taps (ring_body) from an ideal VDDR, stepping through
+    every (band, VDDR) pair: each pair holds settle_s, then its frequency (differential FBP - FBN
+    crossings) and mean current are read (regbench.ring_staircase) over meas_cycles of a floor
+    frequency for the band, F_FLOOR_HZ / (1 + 0.15 b): well below the ring's slowest corner (the
+    bank's header: band 15 at 286 MHz at ss, VDDR 1.15 V), so that every window holds four edges."""
+    edge = 0.2e-9
+    t = 0.0
+    v_pts, b_sched, windows = [], [], []
+    first = True
+    for b in bands:
+        for v in vddr:
+            if first:
+                v_pts.append((0.0, v))
+                b_sched.append((0.0, b))
+                t = 6e-9                    # the start from .ic takes a few cycles more
+                first = False
+            else:
+                v_pts += [(t, v_pts[-1][1]), (t + edge, v)]
+                b_sched.append((t, b))
+            meas_s = meas_cycles * (1.0 + 0.15 * b) / F_FLOOR_HZ
+            windows.append((t + settle_s, t + settle_s + meas_s))
+            t += settle_s + meas_s
+    v_pts.append((t, v_pts[-1][1]))
+    pwl = "pwl(" + " ".join(f"{a:.6g} {x:.5g}" for a, x in v_pts) + ")"
+    body = ring_body(env, b_sched, pwl, fref_hz)
+    raw = env.run_dir / f"{tag}.raw"
+    tmax = 1.0 / f_max / STEPS_FREQ
+    saves = ["v(FBP)", "v(FBN)", "i(vddr)"]
+    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t:.6g} 0 {tmax:.4g}",
+               f"write {raw} " + " ".join(saves)]
+    env.say(f"running {tag}: bands {bands} at VDDR {', '.join(f'{v:.3f}' for v in vddr)} V")
+    _run(env, tag, f"model bench: ring scan, {env.corner}", body, control)
+    tt, vec = rawfile.read(raw, [s.lower() for s in saves])
+    try:
+        f, i = regbench.ring_staircase(tt, vec["v(fbp)"], vec["v(fbn)"], -vec["i(vddr)"],
+                                       windows)
+    except (regbench.RegBenchError, measure.MeasureError) as exc:
+        raise BlockMeasError(f"{tag}: {exc}") from exc
+    shape = (len(bands), len(vddr))
+    return RingScan(list(bands), list(vddr), np.asarray(f).reshape(shape),
+                    np.asarray(i).reshape(shape))
+
+
+GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
+
+
+@dataclass
+class Isf:
+    f0_hz: float              # the core's free-running frequency
+    phase: np.ndarray         # kick phases, 0..1 of a cycle after the reference edge (sorted)
+    gamma_q: np.ndarray       # phase shift per charge at those phases, rad/C
+    dq_c: float               # the kick's charge
+    bias_phase: np.ndarray    # phases of the bias points (M, evenly over one cycle)
+    bias_v: dict              # node -> (M,) voltages at those phases (one unkicked cycle)
+    vddr: float
+    band: int
+    edge_slope: float         # d(FBP - FBN)/dt at its rising zero crossing, V/s
+    edge_vcm: float           # FBP's voltage at that crossing (the detector's input level)
+
+
+ISF_KICKS = 30
+ISF_GAP_CYCLES = 4            # whole ring cycles between kicks (plus a golden-ratio fraction)
+ISF_LEAD_CYCLES = 10          # unkicked cycles first: start-up and the reference period
+ISF_CHARGE_C = 2e-15          # 2 fC: a few % of the node's swing charge (tens of fC)
+ISF_PULSE_S = 10e-12
+ISF_NODE = "D2P"              # the kicked node: d2's OUTP
+ISF_EDGE = ("FBP", "FBN")     # edges read on the feedback pair
+BIAS_POINTS = 32
+BIAS_NODES = ["D1P", "D1N", "D2P", "D2N"]   # d2's inputs and outputs
+
+
+def _fit_gamma(phase, gamma, harmonics: int = 6):
+    """Least-squares Fourier series of the ISF samples; returns a function of the phase (0..1)."""
+    x = 2 * np.pi * np.asarray(phase)
+    cols = [np.ones_like(x)]
+    for h in range(1, harmonics + 1):
+        cols += [np.cos(h * x), np.sin(h * x)]
+    a = np.vstack(cols).T
+    coef, *_ = np.linalg.lstsq(a, np.asarray(gamma), rcond=None)
+
+    def fn(p):
+        xp = 2 * np.pi * np.asarray(p, dtype=float)
+        out = coef[0] * np.ones_like(xp)
+        for h in range(1, harmonics + 1):
+            out = out + coef[2 * h - 1] * np.cos(h * xp) + coef[2 * h] * np.sin(h * xp)
+        return out
+    return fn
+
+
+def isf_from_edges(edges, kick_times, dq: float, lead_cycles: int = ISF_LEAD_CYCLES):
+    """Phase shift per charge of each kick, from the ring's rising edges (s) of one transient.
+
+    Around each kick the ring's unkicked period is taken locally (it still drifts by a few
+    hundredths of a ps a cycle after the start): T_loc is the mean period of the two edges before
+    the kick and of the 2nd to 4th edges after it. With t_a the last edge before the kick, the
+    edges 2 to 4 after it are late by dt = mean(t_n - (t_a + n T_loc)), so the kick moved the
+    phase by -2 pi dt / T_loc. The kick's phase is (t_kick - t_a) / T_loc in 0..1 (0: the feedback
+    pair's rising crossing). Returns (T0 of the lead's last half, phases, gamma in rad/C)."""
+    e = np.asarray(edges, dtype=float)
+    k = np.asarray(kick_times, dtype=float)
+    if e.size < lead_cycles + 4 or k.size < 4:
+        raise BlockMeasError(f"the ISF transient has {e.size} edges and {k.size} kicks")
+    lead = e[e < k[0]]
+    if lead.size < lead_cycles // 2 + 2:
+        raise BlockMeasError("too few unkicked edges before the first kick")
+    half = lead[lead.size // 2:]
+    t0 = (half[-1] - half[0]) / (half.size - 1)
+    phases, gam = [], []
+    for j, tk in enumerate(k):
+        before = e[e < tk]
+        after = e[e > tk]
+        nxt = k[j + 1] if j + 1 < k.size else np.inf
+        if before.size < 2 or after.size < 4:
+            raise BlockMeasError(f"kick {j}: too few edges around it")
+        t_a = before[-1]
+        post = after[1:4]                           # the 2nd to 4th edges after the kick
+        if post[-1] >= nxt:
+            raise BlockMeasError(f"kick {j}: the next kick comes before its edges settle")
+        t_loc = float(np.mean([before[-1] - before[-2], *np.diff(post)]))
+        n = np.arange(2, 5)
+        dt = float(np.mean(post - (t_a + n * t_loc)))
+        phases.append((tk - t_a) / t_loc)
+        gam.append(-2.0 * np.pi * dt / t_loc / dq)
+    order = np.argsort(phases)
+    return t0, np.asarray(phases)[order], np.asarray(gam)[order]
+
+
+def core_frequency(env: Env, band: int, vddr: float, f_est_hz: float, cycles: int = 24,
+                   tag: str = "ring_core") -> float:
+    """The core's free-running frequency (ring_core_body), over the last half of `cycles` cycles
+    at 50 steps a cycle: the period that spaces the ISF's kicks."""
+    t_stop = cycles / f_est_hz
+    tmax = 1.0 / f_est_hz / STEPS_FREQ
+    raw = env.run_dir / f"{tag}.raw"
+    control = ["save v(FBP) v(FBN)", f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+               f"write {raw} v(FBP) v(FBN)"]
+    _run(env, tag, f"model bench: the ring core's period, {env.corner}",
+         ring_core_body(env, band, vddr), control)
+    t, v = rawfile.read(raw, ["v(fbp)", "v(fbn)"])
+    try:
+        e = measure.crossings(t, v["v(fbp)"] - v["v(fbn)"], 0.0, "rise", hysteresis=0.05)
+    except measure.MeasureError as exc:
+        raise BlockMeasError(f"{tag}: {exc}") from exc
+    e = e[e > t_stop / 2]
+    if e.size < 4:
+        raise BlockMeasError(f"{tag}: the core made {e.size} edges in its last half")
+    return float((e.size - 1) / (e[-1] - e[0]))
+
+
+def ring_isf(env: Env, band: int, vddr: float, f_est_hz: float, tag: str = "ring_isf") -> Isf:
+    """One transient of the free-running core (ring_core_body) with ISF_KICKS charge kicks of
+    ISF_CHARGE_C into ISF_NODE, spaced ISF_GAP_CYCLES + a golden-ratio fraction of a cycle so
+    that their phases cover the cycle; 200 steps a cycle. The lead's last cycle gives the bias
+    points (BIAS_NODES at BIAS_POINTS phases)."""
+    t_est = 1.0 / core_frequency(env, band, vddr, f_est_hz, tag=f"{tag}_pre")
+    t_k0 = (ISF_LEAD_CYCLES + 0.3) * t_est
+    kicks = [t_k0 + j * (ISF_GAP_CYCLES + GOLDEN) * t_est for j in range(ISF_KICKS)]
+    t_stop = kicks[-1] + (ISF_GAP_CYCLES + 1) * t_est
+    amp = ISF_CHARGE_C / ISF_PULSE_S
+    rise = 1e-12
+    pts = ["0 0"]
+    for tk in kicks:
+        a, b = tk - ISF_PULSE_S / 2, tk + ISF_PULSE_S / 2
+        pts += [f"{a - rise:.6e} 0", f"{a:.6e} {amp:.6g}", f"{b:.6e} {amp:.6g}",
+                f"{b + rise:.6e} 0"]
+    body = ring_core_body(env, band, vddr)
+    body.append(f"ikick 0 {ISF_NODE} pwl({' '.join(pts)})")
+    dq = amp * (ISF_PULSE_S + rise)                 # the trapezoid's charge
+    tmax = t_est / STEPS_JITTER
+    saves = [f"v({n})" for n in sorted(set(ISF_EDGE) | set(BIAS_NODES))]
+    raw = env.run_dir / f"{tag}.raw"
+    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+               f"write {raw} " + " ".join(saves)]
+    env.say(f"running {tag}: {ISF_KICKS} kicks of {ISF_CHARGE_C * 1e15:.1f} fC into "
+            f"{ISF_NODE}, band {band}, VDDR {vddr:.3f} V")
+    _run(env, tag, f"model bench: ISF of the ring core, {env.corner}", body, control)
+    t, v = rawfile.read(raw, [s.lower() for s in saves])
+    try:
+        edges = measure.crossings(t, v[f"v({ISF_EDGE[0].lower()})"]
+                                  - v[f"v({ISF_EDGE[1].lower()})"], 0.0, "rise",
+                                  hysteresis=0.05)
+    except measure.MeasureError as exc:
+        raise BlockMeasError(f"{tag}: {exc}") from exc
+    t0, ph, gam = isf_from_edges(edges, kicks, dq)
+    # bias points: the lead's last whole cycle, from its last rising edge before the first kick
+    lead = edges[edges < kicks[0]]
+    ta = lead[-2] if lead[-1] + t0 > kicks[0] else lead[-1]
+    bp = np.arange(BIAS_POINTS) / BIAS_POINTS
+    bias = {n: np.interp(ta + bp * t0, t, v[f"v({n.lower()})"]) for n in BIAS_NODES}
+    vdiff = v[f"v({ISF_EDGE[0].lower()})"] - v[f"v({ISF_EDGE[1].lower()})"]
+    i = int(np.searchsorted(t, ta))
+    slope = float((vdiff[i] - vdiff[i - 1]) / (t[i] - t[i - 1]))
+    vcm = float(np.interp(ta, t, v[f"v({ISF_EDGE[0].lower()})"]))
+    if not slope > 0:
+        raise BlockMeasError(f"{tag}: the feedback pair's rising crossing has slope {slope}")
+    return Isf(1.0 / t0, ph, gam, dq, bp, bias, vddr, band, slope, vcm)
+
+
+NOISE_F = (1e3, 1e10, 10)      # .noise from 1 kHz to 10 GHz, points a decade
+
+
+@dataclass
+class StageNoise:
+    f_hz: np.ndarray           # (F,)
+    s_a2: np.ndarray           # (M, F): current noise into the node at each bias point, A^2/Hz
+
+
+def stage_noise(env: Env, isf: Isf, tag: str = "stage_noise") -> StageNoise:
+    """.noise of one dcell (d2) with its inputs (D1P, D1N) and outputs (D2P, D2N) held by bench
+    sources at each of the cycle's bias points, and its bank (the band's bits) on OUTP: the noise
+    current into the source that holds OUTP, read through a noiseless current-controlled voltage
+    source of 1 ohm, is the current noise of every device on the ISF's node at that instant of the
+    cycle (flicker included). Sparse solver: KLU breaks .noise (shared/known.md)."""
+    vdd = env.vdd
+    bv = isf.bias_v
+    m = len(isf.bias_phase)
+    body = [f"vddr VDDR 0 dc {isf.vddr:.6g}",
+            f"vinp INP 0 dc {bv['D1P'][0]:.6g} ac 1", f"vinn INN 0 dc {bv['D1N'][0]:.6g}",
+            f"vop OUTP 0 dc {bv['D2P'][0]:.6g}", f"von OUTN 0 dc {bv['D2N'][0]:.6g}",
+            "hsense nsense 0 vop 1",
+            "xst VDDR 0 INP INN OUTP OUTN dcell",
+            "xbk OUTP 0 B0 B1 B2 B3 bank"]
+    for k in range(4):
+        body += deck.driven(f"b{k}", f"B{k}", vdd if (isf.band >> k) & 1 else 0.0)
+    f1, f2, ppd = NOISE_F
+    control = []
+    for j in range(m):
+        for src, node in (("vinp", "D1P"), ("vinn", "D1N"), ("vop", "D2P"), ("von", "D2N")):
+            control.append(f"alter {src} dc = {bv[node][j]:.6g}")
+        control.append(f"noise v(nsense) vinp dec {ppd} {f1:g} {f2:g}")
+    out = env.run_dir / f"{tag}.txt"
+    control.append(f"wrdata {out} " + " ".join(f"noise{2 * j + 1}.onoise_spectrum"
+                                               for j in range(m)))
+    env.say(f"running {tag}: .noise of one stage at {m} bias points")
+    _run(env, tag, f"model bench: stage noise at the cycle's bias points, {env.corner}", body,
+         control, klu=False)
+    try:
+        data = np.loadtxt(out)
+    except (OSError, ValueError) as exc:
+        raise BlockMeasError(f"{tag}: {exc}") from exc
+    if data.ndim != 2 or data.shape[1] != 2 * m:
+        raise BlockMeasError(f"{tag}: {out} holds shape {data.shape}, not (F, {2 * m})")
+    f = data[:, 0]
+    s = data[:, 1::2].T ** 2                      # ngspice writes the spectrum in A / sqrt(Hz)
+    if not np.isfinite(s).all() or (s <= 0).any():
+        raise BlockMeasError(f"{tag}: the noise spectra hold values that are not positive")
+    return StageNoise(f, s)
+
+
+# ------------------------------------------------------------------------------ tuning path
+
+def read_op_values(path: Path, n: int, what: str) -> list[float]:
+    """The n values of one operating point that ngspice's wrdata wrote (each vector as a pair of
+    columns: a scale and the value); raises BlockMeasError on a missing or garbled file."""
+    try:
+        row = np.loadtxt(path).ravel()
+    except (OSError, ValueError) as exc:
+        raise BlockMeasError(f"{what}: {exc}") from exc
+    if row.size != 2 * n or not np.isfinite(row).all():
+        raise BlockMeasError(f"{what}: garbled operating point {row} (expected {n} values)")
+    return [float(x) for x in row[1::2]]
+
+
+def tuning_body(env: Env, level: int, load: list[str], ldoen: float | str | None = None
+                ) -> list[str]:
+    """bias, idac, lpf and ldo wired as in mdll (the idac's dump VDMP on VDDR), the DAC held at a
+    level through the bench's drivers, and the ring's equivalent `load` on VDDR
+    (regbench.ring_load_lines). IDAC is the DAC's output net, VCTRL the post filter's."""
+    vdd = env.vdd
+    body = deck.supplies(vdd)
+    body += deck.driven("biasen", "BIASEN", vdd)
+    body += deck.driven("ldoen", "LDOEN", vdd if ldoen is None else ldoen)
+    for i in range(14):
+        body += deck.driven(f"t{i}", f"T{i}", vdd if level > i else 0.0)
+    t = " ".join(f"T{i}" for i in range(14))
+    body += ["xbias VDD 0 BIASEN NBIAS bias",
+             f"xidac VDD 0 NBIAS {t} IDAC VDDR idac",
+             "xlpf VDD 0 IDAC VCTRL lpf",
+             "xldo VDD 0 NBIAS VCTRL LDOEN VDDR ldo"]
+    return body + load
+
+
+def tuning_levels(env: Env, levels: list[int], load: list[str], tag: str = "tuning_dc"
+                  ) -> dict[int, tuple[float, float]]:
+    """VCTRL and VDDR at each DAC level (an operating point each, the thermometer inputs moved
+    with alter), the ring's equivalent on VDDR. Returns level -> (vctrl, vddr)."""
+    vdd = env.vdd
+    control, files = [], {}
+    for lv in levels:
+        for i in range(14):
+            control.append(f"alter v_t{i} dc = {vdd if lv > i else 0.0:.4g}")
+        files[lv] = env.run_dir / f"{tag}_{lv}.txt"
+        control += ["op", f"wrdata {files[lv]} v(VCTRL) v(VDDR)"]
+    _run(env, tag, f"model bench: tuning path at DAC levels {levels}, {env.corner}",
+         tuning_body(env, levels[0], load), control)
+    out = {}
+    for lv, p in files.items():
+        vctrl, vddr = read_op_values(p, 2, f"{tag}, level {lv}")
+        out[lv] = (vctrl, vddr)
+    return out
+
+
+@dataclass
+class TuningAc:
+    f_hz: np.ndarray
+    supply: np.ndarray         # v(VDDR) / v(VDD) (complex): the tuning path's supply transfer
+    iout: np.ndarray           # v(VDDR) / i(into IDAC), V/A (complex): DAC current to ring supply
+    noise_f_hz: np.ndarray
+    noise_v2: np.ndarray       # VDDR's noise, V^2/Hz (every device of bias, idac, lpf, ldo)
+
+
+TUNE_AC = (1e3, 1e9, 20)
+
+
+def tuning_ac(env: Env, level: int, load: list[str], tag: str = "tuning_ac") -> TuningAc:
+    """At one DAC level: .ac from the rail's source (VDD after its 1 ohm as the reference) to
+    VDDR; .ac from a current injected into the DAC's output net IDAC to VDDR; .noise at VDDR
+    (Sparse solver)."""
+    body = tuning_body(env, level, load)
+    body = [ln + " ac 0" if ln.startswith("vsup ") else ln for ln in body]
+    body.append("iinj 0 IDAC dc 0 ac 0")
+    f1, f2, ppd = TUNE_AC
+    raw_s = env.run_dir / f"{tag}_supply.raw"
+    raw_i = env.run_dir / f"{tag}_iout.raw"
+    nfile = env.run_dir / f"{tag}_noise.txt"
+    # the noise first: its spectrum is then plot noise1 (a later one is numbered otherwise)
+    control = ["alter @vsup[acmag] = 1",
+               f"noise v(VDDR) vsup dec {NOISE_F[2]} {f1:g} {f2:g}",
+               f"wrdata {nfile} noise1.onoise_spectrum",
+               f"ac dec {ppd} {f1:g} {f2:g}",
+               f"write {raw_s} v(VDDR) v(VDD)",
+               "alter @vsup[acmag] = 0", "alter @iinj[acmag] = 1",
+               f"ac dec {ppd} {f1:g} {f2:g}", f"write {raw_i} v(VDDR)"]
+    env.say(f"running {tag}: supply and DAC transfers to VDDR, VDDR's noise, level {level}")
+    _run(env, tag, f"model bench: tuning path .ac and .noise, {env.corner}", body, control,
+         klu=False)
+    try:
+        f, vs = rawfile.read_raw(raw_s, ["v(vddr)", "v(vdd)"], "ac")
+        f_i, vi = rawfile.read_raw(raw_i, ["v(vddr)"], "ac")
+        nd = np.loadtxt(nfile)
+    except (rawfile.RawFileError, OSError, ValueError) as exc:
+        raise BlockMeasError(f"{tag}: {exc}") from exc
+    sup = vs["v(vddr)"] / vs["v(vdd)"]
+    if nd.ndim != 2 or nd.shape[1] < 2 or not np.isfinite(nd).all():
+        raise BlockMeasError(f"{tag}: garbled noise spectrum in {nfile}")
+    if not (np.isfinite(sup).all() and np.isfinite(vi["v(vddr)"]).all()):
+        raise BlockMeasError(f"{tag}: an AC transfer is not finite")
+    return TuningAc(f.real, sup, vi["v(vddr)"], nd[:, 0], nd[:, 1] ** 2)
+
+
+# -------------------------------------------------------------------------------- detector
+
+@dataclass
+class DetectorPair:
+    gm_s: tuple[float, float]  # transconductance of the two input devices (D's, DB's), S
+    id_a: tuple[float, float]  # their drain currents, A
+    vcm: float
+
+
+DET_PAIR = ("xmnip", "xmnin")   # saff's input devices (circuits/saff.spice), D and DB
+
+
+def detector_pair(env: Env, vcm: float, tag: str = "detector_op") -> DetectorPair:
+    """Operating point of the first flip-flop (saff) at its decision point: CK high, D = DB = vcm
+    (the ring pair's crossing level), every inner node started from a balanced .nodeset so that
+    the op is the latch's symmetric (metastable) one; returns the input pair's gm and current
+    there, from which the model takes the pair's channel noise. The op must come out balanced
+    (|SB - RB| under 1 mV) or the measurement fails. (A .noise at that point refers the latch's
+    own noise to the input through the static gain, which regeneration does not have: it read
+    0.33 uV/rtHz at 100 MHz, tens of times the pair's channel noise, at tt.)"""
+    vdd = env.vdd
+    body = [f"vdd VDD 0 dc {vdd:.4g}", f"vck CK 0 dc {vdd:.4g}",
+            f"vd D 0 dc {vcm:.6g}", f"vdb DB 0 dc {vcm:.6g}",
+            "xs VDD 0 CK D DB Q QB saff",
+            f".nodeset v(xs.sb)={0.57 * vdd:.4g} v(xs.rb)={0.57 * vdd:.4g} v(xs.x)=0.3 "
+            f"v(xs.y)=0.3 v(q)={vdd / 2:.4g} v(qb)={vdd / 2:.4g} v(xs.sn)={vdd / 2:.4g} "
+            f"v(xs.rn)={vdd / 2:.4g} v(xs.z)=0.05"]
+    dev = "sky130_fd_pr__nfet_01v8_lvt"
+    params = [f"@m.xs.{d}.m{dev}[{q}]" for d in DET_PAIR for q in ("gm", "id")]
+    opfile = env.run_dir / f"{tag}.txt"
+    control = ["op", f"let sbrb = v(xs.sb) - v(xs.rb)",
+               "let pgm1 = " + params[0], "let pid1 = " + params[1],
+               "let pgm2 = " + params[2], "let pid2 = " + params[3],
+               f"wrdata {opfile} sbrb pgm1 pid1 pgm2 pid2"]
+    env.say(f"running {tag}: the first flip-flop at its balanced point")
+    _run(env, tag, f"model bench: detector input pair, {env.corner}", body, control, klu=False)
+    sbrb, gm1, id1, gm2, id2 = read_op_values(opfile, 5, tag)
+    if abs(sbrb) > 1e-3:
+        raise BlockMeasError(f"{tag}: the flip-flop's operating point is not balanced "
+                             f"(SB - RB = {sbrb:.4g} V)")
+    if gm1 <= 0 or gm2 <= 0:
+        raise BlockMeasError(f"{tag}: the input pair's gm is not positive ({gm1}, {gm2})")
+    return DetectorPair((float(gm1), float(gm2)), (float(id1), float(id2)), vcm)
