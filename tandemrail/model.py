@@ -597,7 +597,7 @@ def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: 
     BAND_SETTLE_CYCLES + TRIM_WINDOW_CYCLES and its 20 cycles of division; then the acquisition
     and the lock watch on the plant. Returns the parts in cycles and the total in seconds."""
     tref = 1.0 / fref_hz
-    soft_cycles = max(pkg["SOFTSTART_CYCLES"], int(math.ceil(soft_start_s / tref)))
+    soft_cycles = max(pkg["SOFTSTART_CYCLES"], int(math.ceil(soft_start_s / tref - 1e-9)))
     bs = band_search(dco, fref_hz, pkg, n_div)
     if bs["fail"]:
         raise ModelError(f"the band search fails at fref {fref_hz / 1e6:.1f} MHz")

@@ -94,3 +94,242 @@ def test_plant_rejects_bad_arguments():
         p.reference_cycle(3, 7, 2)
     with pytest.raises(m.ModelError):
         p.reference_cycle(3, 15, 1)
+
+
+# ------------------------------------------------------------------------ logic's calibration
+
+PKG = {"BIAS_CYCLES": 32, "SOFTSTART_CYCLES": 400, "BAND_SETTLE_CYCLES": 16,
+       "BAND_WINDOW_CYCLES": 64, "TRIM_WINDOW_CYCLES": 128, "LOCK_WINDOW_CYCLES": 64}
+
+
+def test_read_pkg(tmp_path):
+    p = tmp_path / "pkg.sv"
+    p.write_text("package p;\n" + "".join(f"    localparam int {k} = {v};\n"
+                                          for k, v in PKG.items()) + "endpackage\n")
+    assert m.read_pkg(p) == PKG
+    p.write_text(p.read_text().replace("    localparam int LOCK_WINDOW_CYCLES = 64;\n", ""))
+    with pytest.raises(m.ModelError, match="LOCK_WINDOW_CYCLES"):
+        m.read_pkg(p)
+    with pytest.raises(m.ModelError):
+        m.read_pkg(tmp_path / "missing.sv")
+
+
+def test_band_search_picks_the_nearer_band_from_either_side():
+    d = m.default_dco()
+    # band 3 at level 7 runs 658.37 MHz, band 4 slower: for 8 x fref between them, the nearer
+    f3, f4 = d.f_hz[3, 7], d.f_hz[4, 7]
+    near3 = (0.8 * f3 + 0.2 * f4) / 8
+    near4 = (0.2 * f3 + 0.8 * f4) / 8
+    assert m.band_search(d, near3, PKG)["band"] == 3
+    assert m.band_search(d, near4, PKG)["band"] == 4
+    # out of range: slower than band 15 can reach, faster than band 0
+    assert m.band_search(d, d.f_hz[15, 7] / 8 * 0.7, PKG)["fail"]
+    assert m.band_search(d, d.f_hz[0, 7] / 8 * 1.3, PKG)["fail"]
+
+
+def test_gain_trim_normalises_k_times_gain():
+    d = m.default_dco()
+    fref = d.f_hz[3, 7] / 8
+    g = m.gain_trim(d, 3, fref, PKG)
+    # counts at levels 2 and 12 over 128 cycles: 128 f / (8 fref)
+    c_lo = int(128 * d.f_hz[3, 2] / (8 * fref))
+    c_hi = int(128 * d.f_hz[3, 12] / (8 * fref))
+    assert (g["c_lo"], g["c_hi"]) == (c_lo, c_hi)
+    assert g["k"] == round(80 / (c_hi - c_lo))
+    # the preset lies at level 7 within a count's resolution (10 levels over c_hi - c_lo)
+    assert g["preset"] / m.LEVEL_CODES == pytest.approx(7.0, abs=10 / (c_hi - c_lo))
+    # a gain twice as large halves K
+    d2 = m.DcoTable(d.f_hz[3, 7] * (1 + 2 * (d.f_hz / d.f_hz[:, 7:8] - 1)))
+    g2 = m.gain_trim(d2, 3, fref, PKG)
+    assert g2["k"] == pytest.approx(g["k"] / 2, abs=1)
+    # a band that does not bracket the target fails
+    assert m.gain_trim(d, 0, fref, PKG)["fail"]
+
+
+def test_dsm2_mean_level_and_range():
+    s = m.Dsm2()
+    code = int(6.3 * m.LEVEL_CODES)
+    lv = [s.step(code) for _ in range(4000)]
+    assert np.mean(lv) == pytest.approx(6.3, abs=2e-3)
+    assert set(lv) <= set(range(4, 10))
+    # clamped input: below level 2 reads as 2
+    s2 = m.Dsm2()
+    assert np.mean([s2.step(0) for _ in range(100)]) == pytest.approx(2.0)
+
+
+# ------------------------------------------------------------------------ transfer functions
+
+def test_h_rl_and_h_ref_with_beta_one():
+    t = 12.5e-9
+    f = np.array([1e3, 1e5])
+    # low frequency: H_RL ~ s T / 2, H_REF ~ N
+    assert np.abs(m.h_rl(f, t)) == pytest.approx(np.pi * f * t, rel=1e-3)
+    assert np.abs(m.h_ref(f, t, 8)) == pytest.approx(8.0, rel=1e-4)
+    # at fref the sinc is zero: the ring's phase passes whole, the reference's not at all
+    assert abs(m.h_rl(80e6, t)) == pytest.approx(1.0, abs=1e-9)
+    assert abs(m.h_ref(80e6, t, 8)) == pytest.approx(0.0, abs=1e-9)
+    # a partial realignment (beta = 0.5) leaves three times the ring noise at low frequency
+    assert abs(m.h_rl(1e5, t, beta=0.5)) > 1.5 * abs(m.h_rl(1e5, t))
+
+
+def test_k_bb():
+    assert m.k_bb(1e-12) == pytest.approx(1 / (np.sqrt(2 * np.pi) * 1e-12))
+    with pytest.raises(m.ModelError):
+        m.k_bb(0.0)
+
+
+def test_loop_bandwidth_is_the_first_order_pole():
+    # w_c = 2 K K_bb K_DCO / f_out, flat tuning, no latency: bw = w_c / (2 pi) for w_c T << 1
+    lp = m.Loop(80e6, 4, 560.0, 1e-12, latency=0)
+    wc = 2 * 4 * m.k_bb(1e-12) * 560.0 / 640e6
+    assert lp.bandwidth_hz() == pytest.approx(wc / (2 * np.pi), rel=0.03)
+    # twice the jitter halves it; twice K doubles it
+    assert m.Loop(80e6, 4, 560.0, 2e-12, latency=0).bandwidth_hz() == pytest.approx(
+        lp.bandwidth_hz() / 2, rel=0.03)
+    assert m.Loop(80e6, 8, 560.0, 1e-12, latency=0).bandwidth_hz() == pytest.approx(
+        lp.bandwidth_hz() * 2, rel=0.05)
+
+
+def test_transfers_at_low_frequency():
+    lp = m.Loop(80e6, 4, 560.0, 1e-12)
+    f = np.array([1e3])
+    # a detector offset moves the output by half of it (the ring ramps over the cycle)
+    assert abs(lp.detector_transfer(f)[0]) == pytest.approx(0.5, rel=0.02)
+    # the loop takes ring-side noise off far below its bandwidth: |H| ~ pi f T x f / bw
+    assert abs(lp.vco_transfer(f)[0]) < np.pi * 1e3 * 12.5e-9 * 0.05
+
+
+def test_time_domain_plant_matches_the_loop_pole():
+    # linearised loop: per cycle the code error shrinks by g = 2 K K_bb K_DCO / (N fref^2)
+    fref, k, kdco, sig = 80e6, 4, 560.0, 3e-12
+    g = 2 * k * m.k_bb(sig) * kdco / (8 * fref ** 2)
+    n_runs, n_cyc = 60, 120
+    mean = np.zeros(n_cyc)
+    for seed in range(n_runs):
+        plant = m.Plant(fref, m.linear_dco(8 * fref, kdco), jitter_ps=sig * 1e12, seed=seed,
+                        tuning_pole_hz=1e9)
+        code = 7 * m.LEVEL_CODES + 200            # 200 counts off: 0.11 MHz, 1.7 ps a cycle
+        for c in range(n_cyc):
+            mean[c] += code - 7 * m.LEVEL_CODES
+            d = plant.reference_cycle(0, code / m.LEVEL_CODES, 1)
+            code += -k if d else k
+    mean /= n_runs
+    # time to fall to 1/e of 200 against 1/g cycles (within the spread of 60 runs)
+    n_e = int(np.argmax(mean < 200 * np.exp(-1)))
+    assert n_e == pytest.approx(1 / g, rel=0.25)
+
+
+# ----------------------------------------------------------------------------- noise sources
+
+def test_ring_phase_psd_white_and_flicker():
+    f = np.array([1e4, 1e6])
+    g = np.array([1e12, -1e12, 1e12, -1e12])          # rad/C, zero mean: no flicker upconversion
+    sw = np.full(4, 1e-23)
+    white_only = m.ring_phase_psd(f, g, sw, lambda fx: sw * (1 + 1e6 / fx), 10)
+    assert white_only == pytest.approx(10 * 1e24 * 1e-23 / (2 * np.pi * f) ** 2, rel=1e-9)
+    g2 = np.full(4, 1e12)                              # all positive: Gamma_dc = 1e12
+    both = m.ring_phase_psd(f, g2, sw, lambda fx: sw * (1 + 1e6 / fx), 10)
+    fl = 10 * (1e12 * np.sqrt(1e-23 * 1e6 / f)) ** 2 / (2 * np.pi * f) ** 2
+    assert both == pytest.approx(white_only + fl, rel=1e-9)
+
+
+def test_accumulated_jitter_of_a_random_walk():
+    # white frequency noise: S_phi = h / f^2 gives a one-cycle variance h T / (2 f0^2)
+    f0, t, h = 640e6, 12.5e-9, 1e-2
+    f = np.logspace(0, 11, 20000)
+    sx = m.tie_from_phase_psd(h / f ** 2, f0)
+    want = np.sqrt(h * t / (2 * f0 ** 2))
+    assert m.accumulated_jitter(f, sx, t) == pytest.approx(want, rel=0.02)
+
+
+def test_dsm_level_psd_integrates_to_its_variance():
+    # (1 - z^-1)^2 on white of 1/12: variance 6/12 over the band 0..fref/2 (sinc of the hold aside)
+    fref = 80e6
+    f = np.linspace(1, fref / 2, 200001)
+    v = np.trapezoid(m.dsm_level_psd(f, fref) / np.sinc(f / fref) ** 2, f)
+    assert v == pytest.approx(6 / 12, rel=1e-3)
+
+
+def test_detector_sigma_pair():
+    s = m.detector_sigma_pair((1e-4, 1e-4), 27.0, 100e-12, 10e-3 / 1e-12)
+    want = np.sqrt(2 * 4 * 1.380649e-23 * 300.15 / 1e-4 / 200e-12) / 1e10
+    assert s == pytest.approx(want, rel=1e-9)
+    with pytest.raises(m.ModelError):
+        m.detector_sigma_pair((1e-4, 0.0), 27.0, 100e-12, 1e10)
+
+
+def test_detector_sigma_settles_and_adds_in_quadrature():
+    lp = m.Loop(80e6, 4, 560.0, 1e-12)
+    f = np.logspace(3, 9, 400)
+    none = m.detector_sigma(f, np.zeros_like(f), 0.5e-12, lp)
+    assert none == pytest.approx(0.5e-12, rel=1e-6)
+    sx = m.tie_from_phase_psd(1e-2 / f ** 2, 640e6)
+    s = m.detector_sigma(f, sx, 0.5e-12, lp)
+    assert s > 0.5e-12 and lp.sigma_s == s
+
+
+# ----------------------------------------------------------------------- model inputs, runs
+
+def test_dco_from_scan_recovers_a_period_line():
+    bands, v = [0, 5, 10, 15], [1.1, 1.2]
+    per = lambda b, vv: (1.2e-9 + 0.12e-9 * b) * (1.2 / vv)   # linear in band at each VDDR
+    f = np.array([[1 / per(b, x) for x in v] for b in bands])
+    vl = np.linspace(1.1, 1.2, 15)
+    d = m.dco_from_scan(bands, v, f, vl)
+    assert d.f_hz[7, 0] == pytest.approx(1 / per(7, 1.1), rel=1e-9)
+    assert d.f_hz[7, 14] == pytest.approx(1 / per(7, 1.2), rel=1e-9)
+    with pytest.raises(m.ModelError):
+        m.dco_from_scan(bands, v, f[:, :1], vl)
+
+
+def test_fit_tuning_poles():
+    f = np.logspace(3, 9, 300)
+    for n, fp in [(1, 2e6), (2, 4e6), (3, 5e6)]:
+        h = (1 + 1j * f / fp) ** -n
+        got_n, got_fp = m.fit_tuning_poles(f, 3 * h)
+        assert got_n == n
+        assert got_fp == pytest.approx(fp, rel=0.01)
+    with pytest.raises(m.ModelError):
+        m.fit_tuning_poles(f, np.ones_like(f))
+
+
+def test_supply_tie_pp_slow_ripple():
+    # fm far below fref: df nearly constant over a cycle; the edges before the reference edge
+    # drift by up to (N - 1) / f_out x df / f_out either way: pp = 2 (N - 1) df / f_out^2
+    df, f_out = 1e5, 640e6
+    pp = m.supply_tie_pp(1e4, df, f_out, 8, 12.5e-9)
+    assert pp == pytest.approx(2 * 7 * df / f_out ** 2, rel=0.01)
+    # a faster ripple (fm = fref / 2) turns sign within the cycle: less
+    assert m.supply_tie_pp(40e6, df, f_out, 8, 12.5e-9) < pp
+    assert m.supply_tie_pp(1e4, 2 * df, f_out, 8, 12.5e-9) == pytest.approx(2 * pp, rel=1e-6)
+
+
+def test_supply_points_cover_the_sweep():
+    p = m.supply_points()
+    assert p[0] == pytest.approx(100e3) and p[-1] == pytest.approx(50e6)
+    assert len(p) >= 4 * np.log10(500) + 1
+
+
+def test_code_after_step_slews_k_a_cycle_when_noiseless():
+    c = m.code_after_step(560.0, 80e6, 16, jitter_ps=0.0, tuning_pole_hz=5e6, tuning_poles=3)
+    assert len(c) == 31
+    d = np.diff(c)
+    # the step needs 640 kHz / 560 Hz = 1143 counts: 30 cycles of +16 after the latency
+    assert (d[2:] == 16).all()
+    assert c[-1] - c[0] == pytest.approx(16 * 28, abs=32)
+    # a step down slews down
+    c2 = m.code_after_step(560.0, 80e6, 16, step_frac=-1e-3, jitter_ps=0.0)
+    assert c2[-1] < c2[0]
+
+
+def test_lock_time_counts_the_sequence():
+    d = m.default_dco()
+    r = m.lock_time(d, 80e6, PKG, 3e-6, 1.0, 5e6, 3)
+    c = r["cycles"]
+    assert c["bias"] == 32 and c["soft_start"] == 400
+    assert c["band_search"] in (4 * 80, 5 * 80)
+    assert c["gain_trim"] == 2 * (16 + 128) + 20
+    assert r["lock_s"] == pytest.approx(r["total_cycles"] / 80e6)
+    # a regulator slower than the logic's wait lengthens the soft start
+    r2 = m.lock_time(d, 80e6, PKG, 10e-6, 1.0, 5e6, 3)
+    assert r2["cycles"]["soft_start"] == 800
