@@ -73,10 +73,23 @@ module mdll_ctrl
 
     assign loop_on   = (state == S_ACQ) || (state == S_TRACK);
     assign k_use     = k_ovr_en ? k_ovr : k_trim;
-    assign k_step    = (state == S_ACQ) ? AKW'(k_use) << gear
-                     : (state == S_TRACK) ? AKW'(k_use) : '0;
+    // the step is registered (one cycle after a state or gear change) so that the state decode
+    // and the gear's shift do not add to the accumulator's adder and limit compare in one cycle
+    always_ff @(posedge clk or negedge rst_s_n) begin
+        if (!rst_s_n) k_step <= '0;
+        else          k_step <= (state == S_ACQ) ? AKW'(k_use) << gear
+                              : (state == S_TRACK) ? AKW'(k_use) : '0;
+    end
     assign cal_level = (state == S_TRIM) ? gt_level : 4'(MID_LEVEL);
-    assign dsm_x     = dac_ovr_en ? dac_ovr : loop_on ? msb : {cal_level, 10'd0};
+    // The modulator's input is registered: the accumulator's adder and limit compare and the
+    // modulator's clamp and error-feedback adder do not fit one 10 ns cycle at the slow corner
+    // together. Latency: early sampled at edge n changes the code at edge n, the modulator's
+    // input at n + 1 and the DAC level at n + 2 (dfilt, in the transistor loop, has no such
+    // register: level at n + 1).
+    always_ff @(posedge clk or negedge rst_s_n) begin
+        if (!rst_s_n) dsm_x <= 14'(MID_LEVEL * 1024);
+        else          dsm_x <= dac_ovr_en ? dac_ovr : loop_on ? msb : {cal_level, 10'd0};
+    end
     assign band      = band_ovr_en ? band_ovr : bs_band;
     assign m_window  = (state == S_TRIM) ? 10'(TRIM_WINDOW_CYCLES) : 10'(BAND_WINDOW_CYCLES);
     assign bs_m_done = m_done && (state == S_BAND);

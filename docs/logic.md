@@ -49,18 +49,20 @@ band search instead of a frequency-locking loop).
 
 Reasons for each length are in the header of rtl/mdll_pkg.sv. Measured from reset release in bench
 rtl (cocotb on Icarus, RTL, loops closed around `tandemrail.model.Plant` with the default tuning
-table and 1 ps of detector noise; run of commit 9562a14, case log
+table and 1 ps of detector noise; run of the RTL committed with this table, case log
 build/dev/logic/rtl/mdll_ctrl/ctrl_cases.log):
 
 | fref | S_SOFT | S_BAND | S_TRIM | S_ACQ | S_TRACK | lock | band | K |
 |---|---|---|---|---|---|---|---|---|
-| 50 MHz | 0.67 us | 8.67 us | 15.31 us | 21.63 us | 23.67 us | 24.97 us | 11 | 4 |
-| 65 MHz | 0.52 us | 6.67 us | 11.78 us | 16.64 us | 18.11 us | 19.11 us | 6 | 4 |
-| 80 MHz | 0.42 us | 5.42 us | 9.57 us | 13.52 us | 15.74 us | 16.56 us | 3 | 4 |
+| 50 MHz | 0.67 us | 8.67 us | 15.31 us | 21.63 us | 23.83 us | 25.13 us | 11 | 4 |
+| 65 MHz | 0.52 us | 6.67 us | 11.78 us | 16.64 us | 18.19 us | 19.19 us | 6 | 4 |
+| 80 MHz | 0.42 us | 5.42 us | 9.57 us | 13.52 us | 15.78 us | 16.59 us | 3 | 4 |
 
 A development sweep of the same bench's harness (fref 50 to 80 MHz in 2.5 MHz steps, and tables with
-0.45 % and 2.5 % a level in place of the default 1.49 %, run folder build/dev/logic/dbg) locked
-every case that a band can reach, in 16.4 to 26.0 us; the longest was 50 MHz on the 2.5 % table.
+0.45 % and 2.5 % a level in place of the default 1.49 % at 50, 57, 65, 72 and 80 MHz, detector noise
+0.2, 1 and 5 ps; run folder build/dev/logic/dbg, sweep.json) locked every case that a band can
+reach, in 15.6 to 27.3 us, and held it for 1500 cycles; the longest was 50 MHz on the 2.5 % table
+(K = 3). The two low-gain cases that no band reaches (57 and 80 MHz) ended in cal_fail.
 The specification's lock time (30 us, model) is the model's row: these are RTL figures.
 
 ## Frequency counter and its crossing (fcount)
@@ -116,7 +118,10 @@ at 0.45 % about 1.7 levels, which the acquisition gears take up in about 100 cyc
 The accumulator is loaded with the preset as the loop closes (mode = 1). Its step is K << 4 at first
 and halves after every ACQ_FLIPS = 4 reversals of the detector's decision, down to K: S_TRACK. The
 accumulator saturates at levels 2 and 12 (codes 32768 and 196623); its top 14 bits feed the
-modulator, whose input therefore stays within levels 2..12 (its shaped output within 1..13).
+modulator, whose input therefore stays within levels 2..12 (its shaped output within 1..13). The
+step and the modulator's input are registered in mdll_ctrl, so an early sampled at edge n changes
+the code at edge n, the modulator's input at n + 1 and the DAC level at n + 2 (dfilt, the loop filter
+that runs inside the transistor loop, has no input register: level at n + 1).
 
 ## Lock and loss of lock (lockdet)
 
@@ -157,11 +162,16 @@ or unused addresses are ignored; unused addresses read 0.
 ## Synthesis
 
 `yosys -p "read_slang rtl/*.sv; hierarchy -top mdll_ctrl; synth -top mdll_ctrl"` (Yosys 0.69): no
-latch, no warning but ABC's note that a network is combinational; 2869 generic cells of which 504
+latch, no warning but ABC's note that a network is combinational; 2867 generic cells of which 504
 flip-flops (run of this page's commit; tests/test_logic.py checks it). Icarus (`iverilog -g2012
 -Wall`) compiles it with no warning. Paths are short: the divider does one compare and subtract a
-clock, the preset's numerator needs one 16-bit multiply by 10 and no long adder. The OpenROAD flow
-at 100 MHz (bench flow) is not run here.
+clock, the preset's numerator needs one 16-bit multiply by 10 and no long adder, and the integral
+step and the modulator's input are registered (docs/failures/38-accumulator-and-modulator-in-one-cycle.md).
+A quick estimate, not the flow: Yosys mapped to sky130_fd_sc_hd__ss_100C_1v60 (abc -D 10000) and
+OpenSTA with ideal clocks, no wires, 10 ns on clk and on div and 2 ns of input and output delay gave
+a worst setup slack of +1.27 ns on clk (the window timer of fcount) and +6.6 ns on div; the reset
+net (fanout 477, unbuffered before the flow) is left to the flow's buffering. The OpenROAD flow at
+100 MHz (bench flow) is not run here.
 
 ## Bench rtl (benches/rtl.py)
 
