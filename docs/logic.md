@@ -193,8 +193,9 @@ runs and clamp; the crossing at DIV/clk ratios 0.73, 1.0 and 2.9 (one Gray bit a
 (`signoff sim signoff/mdll.toml rtl --corner tt`: cases = 20, failures = 0).
 
 Planted fault: tests/faults/logic_bandsearch_reversed.patch reverses the band search's final
-comparison (the farther of b and b + 1); applied to a copy of the tree, bench rtl reports
-failures = 5 (lock_50mhz, lock_low_gain, step_loss_of_lock and two band-search unit cases).
+comparison (the farther of b and b + 1); applied to a copy of the tree (the committed files of
+3d33459), bench rtl reports failures = 6 (lock_50mhz, lock_low_gain, fail_band_gap,
+step_loss_of_lock and two band-search unit cases).
 
 Not covered: a noiseless detector. With the plant's jitter at 0 and the lock point on a whole DAC
 level (band 11 at 50 MHz on the default table is 400.0 MHz at level 7), the modulator idles and the
