@@ -18,7 +18,9 @@ with the parents of circuits/, in $SIGNOFF_DIR; nothing is cached or shared betw
                    feedback pair's crossing level and slope
   6. stage_noise   .noise of one stage at 32 bias points of the cycle
   7. detector_op   the first flip-flop at its balanced decision point: its input pair's gm
-  8. softstart     the regulator's soft start (tandemrail.regbench.soft_start_run)
+  8. psrr_ldo      the regulator alone from a bench VCTRL (tandemrail.regbench.psrr_curve): printed
+                   beside the tuning path's own supply transfer, to tell the parts apart
+  9. softstart     the regulator's soft start (tandemrail.regbench.soft_start_run)
 The model (tandemrail/model.py, docs/model.md) then gives the noise by source, the loop's
 bandwidth after the gain trim, the supply sweep and the lock time (with the logic's cycle counts
 from rtl/mdll_pkg.sv). A failed simulation or an unreadable result exits non-zero.
@@ -87,7 +89,7 @@ def load_lines(i_a: float, g_s: float, v: float) -> list[str]:
 
 
 def measure(env: bm.Env, fref: float) -> dict:
-    """Steps 1 to 8 of the module's docstring; returns every measured input of the model."""
+    """Steps 1 to 9 of the module's docstring; returns every measured input of the model."""
     bm._prepare(env)
     pkg = m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv")
     guess = load_lines(I_GUESS_A, G_GUESS_S, V_GUESS)
@@ -121,12 +123,17 @@ def measure(env: bm.Env, fref: float) -> dict:
     isf = bm.ring_isf(env, band, v_op, f_est)
     stage = bm.stage_noise(env, isf)
     det = bm.detector_pair(env, isf.edge_vcm)
+    # the regulator alone, VCTRL from a bench source (bench reg's PSRR deck): which part of the
+    # tuning path's supply transfer is the regulator's own (printed, not used by the model)
+    f_reg, psrr_reg = regbench.psrr_curve(env.header, env.netlist, env.run_dir, env.vdd,
+                                          vctrl_op, i_op, g_op, tag="psrr_ldo")
     t, vs, t_en = regbench.soft_start_run(env, vctrl_op, i_op)
     v_final = float(np.mean(vs[t >= t[-1] - 1e-6]))
     t_soft = regbench.time_to_fraction(t, vs, t_en, v_final)
     return {"pkg": pkg, "temp_c": _env_float("SIGNOFF_TEMP"), "scan": scan, "v_scan": v_scan, "table": table, "vddr_lv": vddr_lv,
             "band": band, "ac": ac, "v_op": v_op, "vctrl_op": vctrl_op, "i_op": i_op,
-            "g_op": g_op, "isf": isf, "stage": stage, "det": det, "t_soft": t_soft}
+            "g_op": g_op, "isf": isf, "stage": stage, "det": det, "t_soft": t_soft,
+            "psrr_ldo": (f_reg, psrr_reg)}
 
 
 def ring_supply_gain(meas: dict) -> float:
@@ -204,6 +211,14 @@ def report(env: bm.Env, meas: dict, res: dict) -> None:
             f"{res['sigma_e_s'] * 1e15:.1f} fs rms")
     for k, v in res["rj_by_source_s"].items():
         env.say(f"jitter from {k}: {v * 1e12:.3f} ps rms (estimate)")
+    ac = meas["ac"]
+    f_reg, db_reg = meas["psrr_ldo"]
+    path_db = -20 * np.log10(np.abs(m.interp_loglog(f_reg, ac.f_hz, np.abs(ac.supply))))
+    k = int(np.argmin(path_db))
+    env.say(f"supply rejection: tuning path {path_db[k]:.1f} dB at {f_reg[k] / 1e6:.3g} MHz "
+            f"(its least from {f_reg[0] / 1e3:.0f} kHz to {f_reg[-1] / 1e6:.0f} MHz); regulator "
+            f"alone from a bench VCTRL {np.min(db_reg):.1f} dB at "
+            f"{f_reg[int(np.argmin(db_reg))] / 1e6:.3g} MHz")
     worst = max(res["supply_sweep"], key=lambda x: x[1])
     env.say(f"supply sweep: worst {worst[1] * 1e12:.3f} ps pp at {worst[0] / 1e6:.3g} MHz")
     env.say("lock cycles: " + ", ".join(f"{k} {v}" for k, v in res["lock"]["cycles"].items()))

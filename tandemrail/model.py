@@ -531,11 +531,13 @@ def detector_sigma(f_hz, vco_total, det_sigma_s: float, loop: Loop, rounds: int 
 # Part 4: time-domain runs of the plant: acquisition and lock, a reference step, supply ripple
 
 def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict[str, int],
-                    max_cycles: int = 20000, latency: int = 2) -> dict:
+                    max_cycles: int = 20000, latency: int = 1) -> dict:
     """The logic's S_ACQ and S_TRACK (rtl/seq.sv, lockdet.sv) around the plant, realignment on.
 
     The accumulator starts at the trim's preset; each cycle the detector decides on the plant's
-    edge and the decision reaches the accumulator `latency` cycles later (the resampling flip-flop);
+    edge and the decision reaches the accumulator `latency` edges later (1: the resampling
+    flip-flop), and the modulator registers the code from before the edge's update, so that a
+    decision moves the DAC two edges later, as in rtl/dfilt.sv;
     the step is K << gear, the gear starting at ACQ_SHIFT and dropping by one after ACQ_FLIPS
     reversals of the decision; at gear 0 the lock watch opens windows of LOCK_WINDOW_CYCLES:
     lock when |early - W/2| <= LOCK_BALANCE and the code's span is at most LOCK_SPAN_CODES.
@@ -550,21 +552,24 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
     hi = pkg.get("TRIM_HI_LEVEL", 12) * codes_lvl + 15
     code = int(preset)
     dsm = Dsm2(level0=min(max((code + codes_lvl // 2) // codes_lvl, 0), 14))
-    pending = []
+    pending: list[int] = []
     gear, flips, prev = shift, 0, None
     track_at = None
     w_early, w_codes = 0, []
     codes = [code]
     for cyc in range(max_cycles):
-        early = plant.reference_cycle(band, dsm.level, 1)
-        pending.append(early)
+        # edge cyc: the cycle that ends here ran at the level registered at the last edge; the
+        # detector decides; the modulator registers the code before this edge's update; the
+        # accumulator takes the decision of `latency` edges before
+        pending.append(plant.reference_cycle(band, dsm.level, 1))
+        dsm.step(code)
         if len(pending) <= latency:
-            dsm.step(code)
             codes.append(code)
             continue
         d = pending.pop(0)
         step = k_step << gear
         code = max(lo, code - step) if d else min(hi, code + step)
+        codes.append(code)
         if track_at is None:
             if prev is not None and d != prev:
                 flips += 1
@@ -581,8 +586,6 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
                     return {"cycles_to_lock": cyc + 1, "cycles_to_track": track_at,
                             "codes": codes}
                 w_early, w_codes = 0, []
-        dsm.step(code)
-        codes.append(code)
     raise ModelError(f"the plant did not lock within {max_cycles} cycles (band {band}, "
                      f"K = {k_step})")
 
@@ -625,24 +628,34 @@ def linear_dco(f_center_hz: float, kdco_hz_per_count: float, level0: float = 7.0
     return DcoTable(np.tile(row, (N_BANDS, 1)))
 
 
-def code_after_step(kdco_hz_per_count: float, fref_hz: float, k_step: int, n_div: int = 8,
-                    step_frac: float = 1e-3, n_cycles: int = 30, jitter_ps: float = 1.0,
-                    tuning_pole_hz: float = 2e6, tuning_poles: int = 1, latency: int = 2,
-                    settle_cycles: int = 64, seed: int = 1) -> np.ndarray:
+def code_after_step(kdco_hz_per_count: float | None = None, fref_hz: float | None = None,
+                    k_step: int | None = None, n_div: int = 8, step_frac: float = 1e-3,
+                    n_cycles: int = 30, jitter_ps: float = 0.3, tuning_pole_hz: float = 2e6,
+                    tuning_poles: int = 1, latency: int = 1, settle_cycles: int = 64,
+                    seed: int = 1, code0: float | None = None, hz_per_count: float | None = None,
+                    rel_step: float | None = None) -> np.ndarray:
     """The integral code's trajectory (18-bit accumulator codes) over n_cycles reference cycles
     after the reference frequency steps by step_frac, as the time-domain plant predicts it.
 
     The ring is a straight tuning line through N x fref at level 7 with kdco_hz_per_count (the
-    loop's measured ring gain per accumulator count); the loop (accumulator step k_step, decision
-    latency, the bit-exact modulator, the tuning path's pole) first runs settle_cycles at fref,
-    locked at level 7, then fref becomes fref (1 + step_frac). The tuning path is tuning_poles
-    equal poles at tuning_pole_hz (fit them to the measured IOUT -> VDDR transfer). Returns n_cycles + 1 codes: the
-    code at the step (k = 0) and after each of the next n_cycles decisions. With a noiseless
-    detector the bang-bang loop slews by k_step a cycle; jitter_ps spreads the decisions near
-    balance (the transistor run is noiseless: pass a small jitter for it)."""
-    if kdco_hz_per_count <= 0 or k_step < 1 or n_cycles < 1:
-        raise ModelError("code_after_step needs kdco > 0, k_step >= 1 and n_cycles >= 1")
-    dco = linear_dco(n_div * fref_hz, kdco_hz_per_count)
+    loop's measured ring gain per accumulator count); the loop (accumulator step k_step, the
+    decision taken `latency` edges later, the bit-exact modulator registering the code from before
+    each edge's update, the tuning path as tuning_poles equal poles at tuning_pole_hz: fit them to
+    the measured IOUT -> VDDR transfer) first runs settle_cycles at fref, locked at level 7; the
+    last of them ends at edge 0, after which the reference period is 1 / (fref (1 + step_frac)).
+    Returns n_cycles + 1 codes: entry k is the code that the update at reference edge k produced
+    (k = 0 the step's own edge), as bench loop logs the transistor run's; with code0 the
+    trajectory is shifted to start at that code. With a noiseless detector the bang-bang loop
+    slews by k_step a cycle; jitter_ps spreads the decisions near balance (the transistor run is
+    noiseless: a small jitter stands for the edge's interpolation in the transistor run).
+    hz_per_count and rel_step are other names of kdco_hz_per_count and step_frac."""
+    kdco = kdco_hz_per_count if kdco_hz_per_count is not None else hz_per_count
+    step = rel_step if rel_step is not None else step_frac
+    if kdco is None or fref_hz is None or k_step is None:
+        raise ModelError("code_after_step needs the ring gain, fref and the step K")
+    if kdco <= 0 or k_step < 1 or n_cycles < 1 or fref_hz <= 0:
+        raise ModelError("code_after_step needs kdco > 0, fref > 0, k_step >= 1, n_cycles >= 1")
+    dco = linear_dco(n_div * fref_hz, kdco)
     if (dco.f_hz <= 0).any():
         raise ModelError("the tuning line reaches zero frequency inside the DAC range")
     plant = Plant(fref_hz, dco, n_div=n_div, jitter_ps=jitter_ps, seed=seed,
@@ -650,20 +663,22 @@ def code_after_step(kdco_hz_per_count: float, fref_hz: float, k_step: int, n_div
     code = 7 * LEVEL_CODES
     dsm = Dsm2(level0=7)
     pending: list[int] = []
-    codes = []
+    codes: list[int] = []
     lo, hi = 2 * LEVEL_CODES, 12 * LEVEL_CODES + 15
     for cyc in range(settle_cycles + n_cycles):
         if cyc == settle_cycles:
-            plant.fref_hz = fref_hz * (1.0 + step_frac)
-            codes.append(code)
+            plant.fref_hz = fref_hz * (1.0 + step)
         pending.append(plant.reference_cycle(0, dsm.level, 1))
+        dsm.step(code)
         if len(pending) > latency:
             d = pending.pop(0)
             code = max(lo, code - k_step) if d else min(hi, code + k_step)
-        dsm.step(code)
-        if cyc >= settle_cycles:
+        if cyc >= settle_cycles - 1:
             codes.append(code)
-    return np.array(codes, dtype=float)
+    out = np.array(codes, dtype=float)
+    if code0 is not None:
+        out = out - out[0] + float(code0)
+    return out
 
 
 def supply_tie_pp(fm_hz: float, df_amp_hz: float, f_out: float, n_div: int, tref: float,

@@ -312,10 +312,15 @@ def test_supply_points_cover_the_sweep():
 
 def test_code_after_step_slews_k_a_cycle_when_noiseless():
     c = m.code_after_step(560.0, 80e6, 16, jitter_ps=0.0, tuning_pole_hz=5e6, tuning_poles=3)
+    # the loop bench's names of the arguments, and its starting code
+    c_b = m.code_after_step(code0=1000.0, k_step=16, fref_hz=80e6, n_div=8, rel_step=1e-3,
+                            hz_per_count=560.0, n_cycles=30, jitter_ps=0.0, tuning_pole_hz=5e6,
+                            tuning_poles=3)
+    assert c_b == pytest.approx(c - c[0] + 1000.0)
     assert len(c) == 31
     d = np.diff(c)
     # the step needs 640 kHz / 560 Hz = 1143 counts: 30 cycles of +16 after the latency
-    assert (d[2:] == 16).all()
+    assert (d[1:] == 16).all()
     assert c[-1] - c[0] == pytest.approx(16 * 28, abs=32)
     # a step down slews down
     c2 = m.code_after_step(560.0, 80e6, 16, step_frac=-1e-3, jitter_ps=0.0)
@@ -333,3 +338,75 @@ def test_lock_time_counts_the_sequence():
     # a regulator slower than the logic's wait lengthens the soft start
     r2 = m.lock_time(d, 80e6, PKG, 10e-6, 1.0, 5e6, 3)
     assert r2["cycles"]["soft_start"] == 800
+
+
+# ------------------------------------------------------------ block measurements (no simulator)
+
+from tandemrail import blockmeas as bm   # noqa: E402
+
+
+def _kicked_edges(t0, kicks, shifts, n_edges, drift=0.0):
+    """Edges of a ring of period t0 (drifting by `drift` a cycle) whose kicks move every later
+    edge by `shifts` (s, positive: later) from the second edge after each kick on."""
+    e, t, p, moved = [], 0.0, t0, 0.0
+    k = list(zip(kicks, shifts))
+    pending = []
+    for _ in range(n_edges):
+        t += p
+        p += drift
+        while k and k[0][0] < t:
+            pending.append([k.pop(0)[1], 0])
+        for item in pending:
+            item[1] += 1
+            if item[1] == 2:
+                moved += item[0]
+        e.append(t + moved)
+    return np.array(e)
+
+
+def test_isf_from_edges_reads_shift_sign_and_phase():
+    t0 = 1.5e-9
+    kicks = [(12 + 4.618 * j + 0.25) * t0 for j in range(6)]
+    shifts = [-2e-12, 1e-12, -3e-12, 0.5e-12, -1e-12, 2e-12]   # earlier edge: phase advanced
+    e = _kicked_edges(t0, kicks, shifts, 60, drift=-0.04e-12)
+    got_t0, ph, g = bm.isf_from_edges(e, kicks, 2e-15)
+    # expected: each kick's phase after the last edge before it, its shift as -2 pi dt / T / dq
+    want_ph = [(k - e[e < k][-1]) / t0 for k in kicks]
+    want_g = [-2 * np.pi * s / t0 / 2e-15 for s in shifts]
+    order = np.argsort(want_ph)
+    assert ph == pytest.approx(np.array(want_ph)[order], abs=2e-3)
+    assert g == pytest.approx(np.array(want_g)[order], abs=1e11)     # 0.05 ps of shift
+    assert got_t0 == pytest.approx(t0, rel=1e-3)
+    with pytest.raises(bm.BlockMeasError):
+        bm.isf_from_edges(e[:8], kicks, 2e-15)
+
+
+def test_fit_gamma_recovers_a_fourier_series():
+    ph = np.linspace(0, 1, 30, endpoint=False) + 0.01
+    g = 1e12 * (0.3 + np.sin(2 * np.pi * ph) - 0.5 * np.cos(4 * np.pi * ph))
+    fn = bm._fit_gamma(ph, g)
+    x = np.linspace(0, 1, 7)
+    assert fn(x) == pytest.approx(1e12 * (0.3 + np.sin(2 * np.pi * x)
+                                          - 0.5 * np.cos(4 * np.pi * x)), rel=1e-6, abs=1e3)
+
+
+def test_read_op_values(tmp_path):
+    p = tmp_path / "op.txt"
+    p.write_text(" 0 1.15 0 1.18\n")
+    assert bm.read_op_values(p, 2, "t") == [1.15, 1.18]
+    with pytest.raises(bm.BlockMeasError):
+        bm.read_op_values(p, 3, "t")                 # a value missing
+    p.write_text(" 0 nan 0 1.18\n")
+    with pytest.raises(bm.BlockMeasError):
+        bm.read_op_values(p, 2, "t")
+    with pytest.raises(bm.BlockMeasError):
+        bm.read_op_values(tmp_path / "none.txt", 2, "t")
+
+
+def test_flat_xro_maps_ports_and_keeps_inner_nets():
+    text = (".subckt xro VDD VSS A B\nxd1 VDD VSS A M dcell\nxd2 VDD VSS M B dcell\n"
+            ".ends xro\n")
+    lines = bm.flat_xro(text, {"VDD": "VDDR", "VSS": "0", "A": "IN", "B": "OUT"})
+    assert lines == ["xd1_r VDDR 0 IN M dcell", "xd2_r VDDR 0 M OUT dcell"]
+    with pytest.raises(bm.BlockMeasError):
+        bm.flat_xro(text, {"VDD": "VDDR"})

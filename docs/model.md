@@ -1,0 +1,128 @@
+# Phase-domain model of the realigned MDLL (bench model)
+
+The model is tandemrail/model.py; the block measurements that feed it are tandemrail/blockmeas.py;
+bench model (benches/model.py) runs both at one corner and one reference frequency and prints the
+four figures of the locked limits file: `rj_ps`, `supply_dj_ps`, `bw_mhz`, `lock_us`. Every jitter
+figure is an **estimate of the model**: ngspice's devices are silent in transient, so the noise comes
+from simulated sensitivities (an impulse sensitivity function, transfer functions) and device noise
+(.noise), never from the jitter of a noiseless run. The references are "Clock Multiplication
+Techniques Using Digital MDLLs" (Sections III, IV-A to IV-E, VI) and "A Digital Multiplying Delay
+Locked Loop for High Frequency Clock Generation" (Chapter 2).
+
+Units: every phase below is a time error (s), the TIE of an output edge; T = 1 / fref, N = 8,
+f_out = N fref.
+
+## 1. Realignment: H_RL and H_REF (Section III, equations 1 and 2, beta = 1)
+
+    H_RL(s)  = 1 - beta / (1 + (beta - 1) e^{-sT}) e^{-sT/2} sin(wT/2) / (wT/2)
+    H_REF(s) = N beta / (1 + (beta - 1) e^{-sT}) e^{-sT/2} sin(wT/2) / (wT/2)
+
+`h_rl`, `h_ref`. With beta = 1 the reference edge replaces the ring's every cycle: H_RL carries the
+ring's own phase to the output, about sT/2 at low frequency (the ring's error, reset every cycle,
+averaged over the cycle), and 1 at fref.
+
+## 2. The integral loop (equations 3 to 5 with K_BB = 0)
+
+The detector samples the ring's edge just before the reference edge replaces it, so it sees the
+error accumulated over the whole cycle, (1 - e^{-sT}) x, not H_RL's cycle average (sT against
+sT/2 at low frequency). The model writes the detector's path with (1 - e^{-sT}); the time-domain
+plant (section 6) does the same cycle by cycle, and a test checks that the two give the same pole.
+
+    K_bb   = 1 / (sqrt(2 pi) sigma_e)      slope of P(early) against the error, the detector
+                                           linearised at its input jitter sigma_e (an estimate);
+                                           the +-1 decision doubles it: K_TDC = 2 K_bb
+    K_ACC  = K fref / s                    accumulator step K counts a decision (after the trim)
+    K_DCO  = ring Hz per accumulator count in the chosen band (the tuning table, section 5)
+    H_tune = the tuning path IOUT -> VDDR, measured by .ac, normalised to 1 at DC
+    L(s)   = 2 K K_bb fref K_DCO H_tune(s) e^{-2sT} (1 - e^{-sT}) / (f_out s^2)
+
+The latency e^{-2sT}: the decision on reference edge k is resampled on the falling edge and taken
+by the accumulator at edge k + 1; the modulator registers the new level at edge k + 2. At low
+frequency L is the first-order loop w_c = 2 K K_bb K_DCO / f_out.
+
+    output TIE = H_RL / (1 + L) x_vco  -  H_RL L / ((1 - e^{-sT}) (1 + L)) n_det
+    tracking   = L / (1 + L)           bw_mhz: its -3 dB frequency (`Loop.bandwidth_hz`)
+
+x_vco is every ring-side perturbation as the free-running ring's TIE; n_det the detector's timing
+noise. A detector offset moves the output by half of it (the ring ramps over the cycle).
+
+**Gain trim.** K comes from the logic's own rule (rtl/gaintrim.sv, mirrored by `gain_trim`):
+counts c_lo, c_hi of DIV over TRIM_WINDOW_CYCLES at DAC levels 2 and 12, K = round(KTRIM_NUM /
+(c_hi - c_lo)) limited to 1..K_MAX, so K times the band's relative gain a level is the same in every
+band and corner; the preset level is interpolated from the same counts. The band is the logic's
+band search (rtl/bandsearch.sv, `band_search`) on this corner's tuning table.
+
+## 3. Noise by source (each from transistors at the bench's corner)
+
+| Source | Measured by | Enters as |
+|---|---|---|
+| ring | `ring_isf`: 30 charge kicks of 2 fC into one ring node (d2's OUTP) of the free-running ring core in one transient at 200 steps a cycle, the phase shift of each read from the feedback pair's edges; `stage_noise`: .noise of one stage held at 32 bias points of the cycle (flicker included, Sparse solver: KLU breaks .noise) | S_phi = n [mean(G^2 S_w) + mean(G sqrt(S_fl(f)))^2] / (2 pi f)^2 over the n = 10 ring nodes (G: ISF in rad/C at the bias points; S_w the white current noise, S_fl the excess at offset f, weighted by the ISF's mean) |
+| modulator | (1 - z^-1)^2 shaped error of variance 1/12 level^2 a sample, held a cycle (rtl/dsm2.sv) | S_f = (K_DCO,level \|H_tune\|)^2 S_q, through H_RL / (1 + L) |
+| tuning path devices | .noise at VDDR of bias, idac, lpf and ldo with the ring's equivalent load | S_f = K_v^2 S_VDDR (K_v: the ring's supply gain, Hz/V, from the ring scan) |
+| detector | the first flip-flop's input pair at its balanced decision point (op): 4 k T gamma / gm of each device (gamma = 1) over the flip-flop's noise bandwidth 1 / (2 x 100 ps aperture), against the ring pair's differential slope at its crossing (from the ISF transient) | white, sampled: 2 sigma^2 / fref, through the detector transfer |
+| bang-bang quantisation | the part of a +-1 decision on Gaussian input that the linear gain does not carry: (pi / 2 - 1) sigma_e^2 | as the detector |
+
+A frequency noise S_f becomes a TIE PSD S_f / (f_out^2 (2 pi f)^2). The output's L(f) = 10 log10((2
+pi f_out)^2 S_x / 2); `rj_ps` integrates it from 10 kHz to 40 MHz with tandemrail/jitter.py
+(sigma_t = sqrt(2 integral 10^(L/10) df) / (2 pi f_out), the spectrum a power law between points).
+
+**The detector's input jitter sigma_e** (`detector_sigma`): sigma_e^2 = sigma_det^2 + the one-cycle
+accumulation of the ring-side sources under the loop, integral S_x |1 - e^{-jwT}|^2 / |1 + L|^2 df.
+The loop's gain depends on sigma_e, so the two are iterated to their fixed point, starting from the
+smallest sigma_e (the detector alone): the locked loop's operating point.
+
+What is left out: the reference's own noise (the limits file's model runs with a noiseless
+reference); the mux stage's noise (counted as a dcell's); the noise of the blocks on VDD that
+touch the ring's edges (refbuf, sel, div8): their timing noise reaches the injected edge, not the
+ring's frequency; the detector pair's flicker (a slow offset).
+
+## 4. Supply ripple (supply_dj_ps)
+
+A sine of 10 mV amplitude (20 mVpp) on the rail at fm, 100 kHz to 50 MHz at 8 points a decade
+(`supply_points`): VDDR moves by 10 mV |H_supply(fm)| (the tuning path's VDD -> VDDR transfer by
+.ac, with VDD after its 1 ohm as the reference, bias and DAC included), the ring's frequency by K_v
+times that, and the loop takes off |1 / (1 + L(fm))|. `supply_tie_pp` then places every output edge
+of the realigned ring (the n-th edge after reference edge t_k is late by -(1 / f_out) integral of
+df over it) over two ripple periods or 64 reference cycles and eight starting phases of the ripple,
+and takes the greatest peak-to-peak. The ring's direct sensitivity to VDD through its taps is not
+modelled (the ring runs from VDDR alone).
+
+## 5. Tuning table and the ring's gains
+
+`dco_from_scan`: the ring with its taps (xro's blocks, the detector and the output buffer as loads)
+from an ideal VDDR, bands 0, 5, 10, 15 at the VDDR of DAC levels 2 and 12 (from the tuning path's
+DC); at each VDDR the period is a line in the band code (each band adds the same capacitance), and
+the line's coefficients are interpolated in VDDR at each level's VDDR. K_v is the chosen band's df /
+dVDDR over the two voltages; K_DCO,level = (f(12) - f(2)) / 10 in that band. The ring's mean current
+and conductance at the operating point give its load on the tuning path
+(tandemrail.regbench.ring_load_lines). The tuning path's IOUT -> VDDR transfer is fitted as n equal
+real poles (`fit_tuning_poles`) for the time-domain plant.
+
+## 6. Time-domain plant, lock time, and the code after a step
+
+`Plant` (for the logic's cocotb bench and for this model): each reference cycle the DAC level goes
+through the tuning path's poles, the ring runs N cycles at the table's frequency, realignment erases
+the last error (beta = 1), and the detector decides with a seeded Gaussian jitter. `default_dco` is a
+table fitted to schematic figures at tt (bench loop's calibration in the CI command's run of commit
+4872597 and the ring block bench), for the logic's bench.
+
+`lock_time`: the logic's sequence (rtl/seq.sv) with the cycle counts read from rtl/mdll_pkg.sv
+(BIAS_CYCLES, SOFTSTART_CYCLES, BAND_SETTLE_CYCLES, BAND_WINDOW_CYCLES, TRIM_WINDOW_CYCLES,
+LOCK_WINDOW_CYCLES; the bench fails when the file or a name is missing): bias; soft start
+(SOFTSTART_CYCLES, or the regulator's measured soft start to 90 % where that is longer); the band
+search's 4 or 5 windows; the gain trim's two windows and 20 cycles of division; then the plant's
+acquisition (step K << gear, the gear dropping after ACQ_FLIPS reversals) and the lock watch
+(windows of LOCK_WINDOW_CYCLES, balance within LOCK_BALANCE, span within LOCK_SPAN_CODES), with the
+bit-exact modulator, the plant's jitter at sigma_e and the fitted tuning poles.
+
+`code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: for the loop bench's agreement row, the
+integral code over the 30 reference cycles after a 0.1 % reference step, from the loop's measured
+parameters, on the same plant (a straight tuning line through N fref at level 7, the modulator, the
+tuning poles, two cycles of latency). With a noiseless detector (the transistor run) the bang-bang
+loop slews by K a cycle; a small jitter_ps spreads the decisions near balance.
+
+## Figures
+
+Each figure of a run names the run (signoff sim or signoff run, corner, fref) and is a model
+estimate fed by the schematic (the netlists of circuits/ with junction areas and estimated wire
+loads). The runs and their figures are in docs/runs/model.md.
