@@ -110,6 +110,15 @@ With sigma = 1 ps (the plant's default) and Kv = 1.49 % this is 0.46 MHz at K = 
 K = 5), inside the specification's 0.3-0.9 MHz. The bandwidth row itself is judged by the model
 with its own noise estimate; KTRIM_NUM is the one constant to move if that estimate differs.
 
+A development check of the scaling, RTL around the plant (build/dev/logic/dbg/bw_cases.py, seed
+21, detector noise 5 ps so that a step of two picoseconds a period stays near the linear range;
+60 alternating reference steps of one period's 2 ps, the accumulator's mean response fitted to its
+1/e point): 80 MHz, default table, K = 4: 1/e after 147 cycles, a first-order bandwidth of
+0.087 MHz, against 0.092 MHz from the formula above at sigma = 5 ps; 65 MHz, default table, K = 4:
+0.068 MHz; 65 MHz, table with 0.45 % a level, K = 13: 0.086 MHz. The trim keeps the bandwidth within
+about 25 % across a gain ratio of 3.3; it scales as 1 / sigma, so a model estimate of sigma ps would
+want KTRIM_NUM of about 80 x sigma / 1 ps for the same 0.46 MHz (K_MAX = 63 bounds it).
+
 The counts are quantised to one: at 1.49 % a level the preset's error is up to about half a level,
 at 0.45 % about 1.7 levels, which the acquisition gears take up in about 100 cycles.
 
