@@ -175,7 +175,7 @@ def run_model(meas: dict, fref: float) -> dict:
     # detector: the input pair's channel noise over the flip-flop's bandwidth, against the slope
     sigma_w = m.detector_sigma_pair(det.gm_s, meas["temp_c"], APERTURE_S, isf.edge_slope)
     det_psd = m.detector_tie_psd(sigma_w, fref)
-    loop = m.Loop(fref, gt["k"], kdco_count, 1e-12, latency=2, tune_f_hz=ac.f_hz,
+    loop = m.Loop(fref, gt["k"], kdco_count, 1e-12, latency=3, tune_f_hz=ac.f_hz,
                   tune_h=h_tune)
     sigma_e = m.detector_sigma(f, vco_total, sigma_w, loop)
     out = m.output_noise(loop, f, vco, det_psd)

@@ -147,7 +147,7 @@ STEPS_FREQ = 50          # time steps a ring cycle for a frequency (shared/known
 STEPS_JITTER = 200       # and for the ISF (a jitter figure)
 
 
-F_FLOOR_HZ = 600e6       # band 0's floor for the scan's window lengths (band b: / (1 + 0.15 b))
+F_FLOOR_HZ = 300e6       # band 0's floor for the scan's window lengths (band b: / (1 + 0.15 b))
 
 
 @dataclass
@@ -159,13 +159,14 @@ class RingScan:
 
 
 def ring_scan(env: Env, bands: list[int], vddr: list[float], fref_hz: float,
-              settle_s: float = 3e-9, meas_cycles: float = 3.5, f_max: float = 1.3e9,
+              settle_s: float = 3e-9, meas_cycles: float = 4.0, f_max: float = 1.3e9,
               tag: str = "ring_scan") -> RingScan:
     """One transient of the ring with its taps (ring_body) from an ideal VDDR, stepping through
     every (band, VDDR) pair: each pair holds settle_s, then its frequency (differential FBP - FBN
     crossings) and mean current are read (regbench.ring_staircase) over meas_cycles of a floor
-    frequency for the band, F_FLOOR_HZ / (1 + 0.15 b): well below the ring's slowest corner (the
-    bank's header: band 15 at 286 MHz at ss, VDDR 1.15 V), so that every window holds four edges."""
+    frequency for the band, F_FLOOR_HZ / (1 + 0.15 b): below the ring's slowest corner (ff at
+    -40 C, VDDR 0.996 V: band 0 at 355 MHz, band 5 at 250 MHz in this bench's ff runs), so that
+    every window holds four edges. A window with fewer raises BlockMeasError."""
     edge = 0.2e-9
     t = 0.0
     v_pts, b_sched, windows = [], [], []
@@ -200,6 +201,10 @@ def ring_scan(env: Env, bands: list[int], vddr: list[float], fref_hz: float,
     except (regbench.RegBenchError, measure.MeasureError) as exc:
         raise BlockMeasError(f"{tag}: {exc}") from exc
     shape = (len(bands), len(vddr))
+    dead = [(b, v) for (b, v), x in zip([(b, v) for b in bands for v in vddr], f) if not x > 0]
+    if dead:
+        raise BlockMeasError(f"{tag}: the ring made fewer than four edges in its window at "
+                             + ", ".join(f"band {b} VDDR {v:.3f} V" for b, v in dead))
     return RingScan(list(bands), list(vddr), np.asarray(f).reshape(shape),
                     np.asarray(i).reshape(shape))
 

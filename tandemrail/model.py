@@ -356,7 +356,9 @@ class Loop:
     kdco_hz_per_count: float     # ring Hz per accumulator count (18-bit code) in the chosen band
     sigma_s: float               # rms timing jitter at the detector's input (estimate)
     n_div: int = 8
-    latency: int = 2             # reference cycles from a decision to the DAC level it moves
+    latency: int = 3             # reference edges from a decision to the DAC level it moves: 3 in
+                                 # rtl/mdll_ctrl.sv (resample, accumulator, modulator input), 2 in
+                                 # rtl/dfilt.sv (the transistor loop's filter)
     tune_f_hz: np.ndarray | None = None   # the tuning path's transfer, normalised to 1 at DC
     tune_h: np.ndarray | None = None      # (complex, on tune_f_hz); None: flat
 
@@ -531,13 +533,14 @@ def detector_sigma(f_hz, vco_total, det_sigma_s: float, loop: Loop, rounds: int 
 # Part 4: time-domain runs of the plant: acquisition and lock, a reference step, supply ripple
 
 def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict[str, int],
-                    max_cycles: int = 20000, latency: int = 1) -> dict:
+                    max_cycles: int = 20000, latency: int = 1, x_register: bool = True) -> dict:
     """The logic's S_ACQ and S_TRACK (rtl/seq.sv, lockdet.sv) around the plant, realignment on.
 
     The accumulator starts at the trim's preset; each cycle the detector decides on the plant's
     edge and the decision reaches the accumulator `latency` edges later (1: the resampling
     flip-flop), and the modulator registers the code from before the edge's update, so that a
-    decision moves the DAC two edges later, as in rtl/dfilt.sv;
+    decision moves the DAC two edges later, as in rtl/dfilt.sv; with x_register (rtl/mdll_ctrl.sv,
+    the product's controller) the modulator's input is a register of its own: three edges;
     the step is K << gear, the gear starting at ACQ_SHIFT and dropping by one after ACQ_FLIPS
     reversals of the decision; at gear 0 the lock watch opens windows of LOCK_WINDOW_CYCLES:
     lock when |early - W/2| <= LOCK_BALANCE and the code's span is at most LOCK_SPAN_CODES.
@@ -552,6 +555,7 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
     hi = pkg.get("TRIM_HI_LEVEL", 12) * codes_lvl + 15
     code = int(preset)
     dsm = Dsm2(level0=min(max((code + codes_lvl // 2) // codes_lvl, 0), 14))
+    x_reg = code
     pending: list[int] = []
     gear, flips, prev = shift, 0, None
     track_at = None
@@ -562,7 +566,8 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
         # detector decides; the modulator registers the code before this edge's update; the
         # accumulator takes the decision of `latency` edges before
         pending.append(plant.reference_cycle(band, dsm.level, 1))
-        dsm.step(code)
+        dsm.step(x_reg if x_register else code)
+        x_reg = code
         if len(pending) <= latency:
             codes.append(code)
             continue
@@ -592,7 +597,7 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
 
 def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: float,
               jitter_ps: float, tuning_pole_hz: float, tuning_poles: int = 1, seed: int = 1,
-              n_div: int = 8) -> dict:
+              n_div: int = 8, x_register: bool = True) -> dict:
     """Time from reset release to the lock flag, as the logic sequences it (rtl/seq.sv):
     BIAS_CYCLES; the soft start, SOFTSTART_CYCLES or the regulator's measured soft start where
     that is longer (the band search would otherwise count a ring still ramping); the band search's
@@ -612,7 +617,7 @@ def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: 
     trim_cycles = 2 * (pkg["BAND_SETTLE_CYCLES"] + pkg["TRIM_WINDOW_CYCLES"]) + 20
     plant = Plant(fref_hz, dco, n_div=n_div, jitter_ps=jitter_ps, seed=seed,
                   tuning_pole_hz=tuning_pole_hz, tuning_poles=tuning_poles)
-    acq = run_acquisition(plant, bs["band"], gt["preset"], gt["k"], pkg)
+    acq = run_acquisition(plant, bs["band"], gt["preset"], gt["k"], pkg, x_register=x_register)
     parts = {"bias": pkg["BIAS_CYCLES"], "soft_start": soft_cycles, "band_search": band_cycles,
              "gain_trim": trim_cycles, "acquisition_and_lock": acq["cycles_to_lock"]}
     total = sum(parts.values())

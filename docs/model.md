@@ -34,11 +34,13 @@ plant (section 6) does the same cycle by cycle, and a test checks that the two g
     K_ACC  = K fref / s                    accumulator step K counts a decision (after the trim)
     K_DCO  = ring Hz per accumulator count in the chosen band (the tuning table, section 5)
     H_tune = the tuning path IOUT -> VDDR, measured by .ac, normalised to 1 at DC
-    L(s)   = 2 K K_bb fref K_DCO H_tune(s) e^{-2sT} (1 - e^{-sT}) / (f_out s^2)
+    L(s)   = 2 K K_bb fref K_DCO H_tune(s) e^{-3sT} (1 - e^{-sT}) / (f_out s^2)
 
-The latency e^{-2sT}: the decision on reference edge k is resampled on the falling edge and taken
-by the accumulator at edge k + 1; the modulator registers the new level at edge k + 2. At low
-frequency L is the first-order loop w_c = 2 K K_bb K_DCO / f_out.
+The latency e^{-3sT}: the decision on reference edge k is resampled on the falling edge and taken
+by the accumulator at edge k + 1; the product's controller (rtl/mdll_ctrl.sv) registers the
+modulator's input at edge k + 2 and the modulator the new level at edge k + 3 (rtl/dfilt.sv, the
+filter of the transistor loop, has no input register: k + 2). At low frequency L is the
+first-order loop w_c = 2 K K_bb K_DCO / f_out.
 
     output TIE = H_RL / (1 + L) x_vco  -  H_RL L / ((1 - e^{-sT}) (1 + L)) n_det
     tracking   = L / (1 + L)           bw_mhz: its -3 dB frequency (`Loop.bandwidth_hz`)
@@ -118,7 +120,7 @@ bit-exact modulator, the plant's jitter at sigma_e and the fitted tuning poles.
 `code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: for the loop bench's agreement row, the
 integral code over the 30 reference cycles after a 0.1 % reference step, from the loop's measured
 parameters, on the same plant (a straight tuning line through N fref at level 7, the modulator, the
-tuning poles, two cycles of latency). With a noiseless detector (the transistor run) the bang-bang
+tuning poles, and dfilt's latency: the level two edges after a decision). With a noiseless detector (the transistor run) the bang-bang
 loop slews by K a cycle; a small jitter_ps spreads the decisions near balance.
 
 ## Figures
