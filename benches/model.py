@@ -52,6 +52,7 @@ F_MODEL = np.logspace(3, math.log10(2e9), 600)   # the model's frequency grid (1
 APERTURE_S = 100e-12                        # the first flip-flop's aperture (circuits/saff.spice,
                                             # block bench: 100 to 110 ps): its noise bandwidth
                                             # is 1 / (2 x aperture)
+LOCK_MAX_CYCLES = 20000                     # the acquisition's bound (250 to 400 us)
 I_GUESS_A, V_GUESS = 0.7e-3, 1.17           # the first tuning deck's ring load (the measured one
 G_GUESS_S = 2.7e-3                          # replaces it in step 3)
 
@@ -130,7 +131,8 @@ def measure(env: bm.Env, fref: float) -> dict:
     t, vs, t_en = regbench.soft_start_run(env, vctrl_op, i_op)
     v_final = float(np.mean(vs[t >= t[-1] - 1e-6]))
     t_soft = regbench.time_to_fraction(t, vs, t_en, v_final)
-    return {"pkg": pkg, "temp_c": _env_float("SIGNOFF_TEMP"), "scan": scan, "v_scan": v_scan, "table": table, "vddr_lv": vddr_lv,
+    return {"pkg": pkg, "temp_c": _env_float("SIGNOFF_TEMP"),
+            "seed": int(os.environ.get("SIGNOFF_SEED") or 1), "scan": scan, "v_scan": v_scan, "table": table, "vddr_lv": vddr_lv,
             "band": band, "ac": ac, "v_op": v_op, "vctrl_op": vctrl_op, "i_op": i_op,
             "g_op": g_op, "isf": isf, "stage": stage, "det": det, "t_soft": t_soft,
             "psrr_ldo": (f_reg, psrr_reg)}
@@ -187,7 +189,14 @@ def run_model(meas: dict, fref: float) -> dict:
     bw = loop.bandwidth_hz()
     sweep = m.supply_dj(loop, kv, ac.f_hz, ac.supply)
     dj = max(pp for _, pp in sweep)
-    lock = m.lock_time(table, fref, pkg, meas["t_soft"], sigma_e * 1e12, f_pole, n_poles)
+    # the plant's detector noise: the ring-side sources' one-cycle accumulation (before the
+    # loop, which the plant closes itself) folded into 0..fref/2, plus the detector's own
+    acc = vco_total * np.abs(1.0 - np.exp(-2j * np.pi * f / fref)) ** 2
+    fg, s_fold = m.folded_psd(f, acc, fref)
+    series = m.noise_series(fg, s_fold + m.detector_tie_psd(sigma_w, fref), fref,
+                            LOCK_MAX_CYCLES, seed=meas["seed"])
+    lock = m.lock_time(table, fref, pkg, meas["t_soft"], 0.0, f_pole, n_poles, noise_s=series,
+                       max_cycles=LOCK_MAX_CYCLES)
     return {"fref_hz": fref, "band": band, "k": gt["k"], "preset": gt["preset"],
             "kdco_hz_per_level": kdco_level, "kv_hz_per_v": kv, "tuning_poles": n_poles,
             "tuning_pole_hz": f_pole, "sigma_det_s": sigma_w, "sigma_e_s": sigma_e,

@@ -89,7 +89,8 @@ class Plant:
          runs free and the error accumulates, e = e_prev + t_ring - T_ref, wrapped into one ring
          period;
       4. the bang-bang detector decides early (1: the ring's edge came first, e + n < 0) with a
-         Gaussian timing noise n of jitter_ps rms from a generator seeded once by `seed`.
+         Gaussian timing noise n of jitter_ps rms from a generator seeded once by `seed`, plus
+         noise_s[k] in cycle k where a series is given (a coloured noise: `noise_series`).
 
     The attribute fref_hz may be changed between calls (a reference step). `error_s` is the last
     cycle's phase error (s, positive: the ring late), `f_ring_hz` the ring frequency of that cycle.
@@ -99,7 +100,8 @@ class Plant:
 
     def __init__(self, fref_hz: float, dco: DcoTable | None = None, n_div: int = 8,
                  beta: float = 1.0, jitter_ps: float = 1.0, seed: int = 1,
-                 tuning_pole_hz: float = 2e6, tuning_poles: int = 1):
+                 tuning_pole_hz: float = 2e6, tuning_poles: int = 1,
+                 noise_s: np.ndarray | None = None):
         if not fref_hz > 0:
             raise ModelError(f"fref_hz must be positive, not {fref_hz}")
         if n_div < 1:
@@ -116,6 +118,10 @@ class Plant:
         self.tuning_pole_hz = float(tuning_pole_hz)
         self.tuning_poles = int(tuning_poles)
         self._rng = np.random.default_rng(seed)
+        self.noise_s = None if noise_s is None else np.asarray(noise_s, dtype=float)
+        if self.noise_s is not None and (self.noise_s.ndim != 1
+                                         or not np.isfinite(self.noise_s).all()):
+            raise ModelError("noise_s must be a finite 1-D series of timing errors (s)")
         self._level_state: list[float] | None = None   # each pole's filtered level
         self.error_s = 0.0
         self.f_ring_hz = float("nan")
@@ -175,6 +181,10 @@ class Plant:
         self.f_ring_hz = f
         self.cycles += 1
         noise = self._rng.normal(0.0, self.jitter_s) if self.jitter_s > 0 else 0.0
+        if self.noise_s is not None:
+            if self.cycles > self.noise_s.size:
+                raise ModelError(f"the plant's noise series ends at {self.noise_s.size} cycles")
+            noise += self.noise_s[self.cycles - 1]
         return 1 if e + noise < 0.0 else 0
 
 
@@ -597,13 +607,15 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
 
 def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: float,
               jitter_ps: float, tuning_pole_hz: float, tuning_poles: int = 1, seed: int = 1,
-              n_div: int = 8, x_register: bool = True) -> dict:
+              n_div: int = 8, x_register: bool = True,
+              noise_s: np.ndarray | None = None, max_cycles: int = 20000) -> dict:
     """Time from reset release to the lock flag, as the logic sequences it (rtl/seq.sv):
     BIAS_CYCLES; the soft start, SOFTSTART_CYCLES or the regulator's measured soft start where
     that is longer (the band search would otherwise count a ring still ramping); the band search's
     windows of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES; the gain trim's two windows of
     BAND_SETTLE_CYCLES + TRIM_WINDOW_CYCLES and its 20 cycles of division; then the acquisition
-    and the lock watch on the plant. Returns the parts in cycles and the total in seconds."""
+    and the lock watch on the plant (white jitter_ps, plus a coloured series noise_s where given).
+    Returns the parts in cycles and the total in seconds."""
     tref = 1.0 / fref_hz
     soft_cycles = max(pkg["SOFTSTART_CYCLES"], int(math.ceil(soft_start_s / tref - 1e-9)))
     bs = band_search(dco, fref_hz, pkg, n_div)
@@ -616,8 +628,9 @@ def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: 
     band_cycles = bs["windows"] * (pkg["BAND_SETTLE_CYCLES"] + pkg["BAND_WINDOW_CYCLES"])
     trim_cycles = 2 * (pkg["BAND_SETTLE_CYCLES"] + pkg["TRIM_WINDOW_CYCLES"]) + 20
     plant = Plant(fref_hz, dco, n_div=n_div, jitter_ps=jitter_ps, seed=seed,
-                  tuning_pole_hz=tuning_pole_hz, tuning_poles=tuning_poles)
-    acq = run_acquisition(plant, bs["band"], gt["preset"], gt["k"], pkg, x_register=x_register)
+                  tuning_pole_hz=tuning_pole_hz, tuning_poles=tuning_poles, noise_s=noise_s)
+    acq = run_acquisition(plant, bs["band"], gt["preset"], gt["k"], pkg, max_cycles=max_cycles,
+                          x_register=x_register)
     parts = {"bias": pkg["BIAS_CYCLES"], "soft_start": soft_cycles, "band_search": band_cycles,
              "gain_trim": trim_cycles, "acquisition_and_lock": acq["cycles_to_lock"]}
     total = sum(parts.values())
@@ -828,3 +841,39 @@ def detector_sigma_pair(gm_s, temp_c: float, aperture_s: float, slope_v_per_s: f
     t_k = temp_c + 273.15
     s_v = sum(4.0 * K_BOLTZMANN * t_k * gamma / g for g in gm_s)
     return math.sqrt(s_v / (2.0 * aperture_s)) / slope_v_per_s
+
+
+def folded_psd(f_hz, psd, fs_hz: float, n_fold: int = 40) -> tuple[np.ndarray, np.ndarray]:
+    """A continuous one-sided PSD sampled at fs: its aliases folded into 0..fs/2,
+    S_s(f) = sum over m of S(m fs + f) + S((m + 1) fs - f), on a grid of 512 points (log-log
+    interpolation of the given PSD, zero beyond its last point)."""
+    f = np.asarray(f_hz, dtype=float)
+    p = np.asarray(psd, dtype=float)
+    fg = np.linspace(fs_hz / 1024, fs_hz / 2, 512)
+    lf, lp = np.log(f), np.log(np.maximum(p, 1e-300))
+
+    def at(x):
+        return np.where(x <= f[-1], np.exp(np.interp(np.log(x), lf, lp)), 0.0)
+
+    out = np.zeros_like(fg)
+    for m in range(n_fold):
+        out += at(m * fs_hz + fg) + at((m + 1) * fs_hz - fg)
+    return fg, out
+
+
+def noise_series(fg_hz, psd_one_sided, fs_hz: float, n: int, seed: int = 1) -> np.ndarray:
+    """A real Gaussian series of n samples at fs with the given one-sided PSD on 0..fs/2 (s^2/Hz),
+    from a seeded generator: spectral amplitudes N sqrt(S df / 4) (g1 + j g2) through an inverse
+    real FFT, so that the variance is the integral of S from fs / n to fs / 2."""
+    if n < 4:
+        raise ModelError("a noise series needs at least 4 samples")
+    rng = np.random.default_rng(seed)
+    n2 = 1 << int(math.ceil(math.log2(n)))
+    fk = np.arange(n2 // 2 + 1) * fs_hz / n2
+    df = fs_hz / n2
+    sk = np.interp(fk, np.asarray(fg_hz, dtype=float), np.asarray(psd_one_sided, dtype=float))
+    sk[0] = 0.0
+    z = n2 * np.sqrt(sk * df / 4.0) * (rng.standard_normal(fk.size)
+                                       + 1j * rng.standard_normal(fk.size))
+    z[-1] = z[-1].real * math.sqrt(2.0)
+    return np.fft.irfft(z, n2)[:n]

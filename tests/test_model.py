@@ -410,3 +410,33 @@ def test_flat_xro_maps_ports_and_keeps_inner_nets():
     assert lines == ["xd1_r VDDR 0 IN M dcell", "xd2_r VDDR 0 M OUT dcell"]
     with pytest.raises(bm.BlockMeasError):
         bm.flat_xro(text, {"VDD": "VDDR"})
+
+
+def test_noise_series_has_its_spectrum():
+    fs = 80e6
+    fg = np.linspace(fs / 1024, fs / 2, 512)
+    white = np.full(fg.size, 2 * (2e-12) ** 2 / fs)           # 2 ps rms, white
+    x = m.noise_series(fg, white, fs, 1 << 16, seed=3)
+    assert np.std(x) == pytest.approx(2e-12, rel=0.02)
+    assert abs(np.corrcoef(x[:-1], x[1:])[0, 1]) < 0.02
+    # a low-pass spectrum: neighbouring samples correlate
+    red = white * (1 / (1 + (fg / 1e6) ** 2))
+    y = m.noise_series(fg, red, fs, 1 << 16, seed=3)
+    assert np.corrcoef(y[:-1], y[1:])[0, 1] > 0.8
+    np.testing.assert_array_equal(x, m.noise_series(fg, white, fs, 1 << 16, seed=3))
+
+
+def test_folded_psd_keeps_the_variance():
+    fs = 80e6
+    f = np.logspace(3, np.log10(2e9), 2000)
+    s = 1e-30 / (1 + (f / 30e6) ** 2)
+    fg, sf = m.folded_psd(f, s, fs)
+    assert np.trapezoid(sf, fg) == pytest.approx(np.trapezoid(s, f), rel=0.03)
+
+
+def test_plant_adds_the_noise_series():
+    f = m.default_dco().f_hz[3, 7]
+    p = m.Plant(f / 8, jitter_ps=0.0, noise_s=np.array([-1e-12, 1e-12, -1e-12]))
+    assert [p.reference_cycle(3, 7, 1) for _ in range(3)] == [1, 0, 1]
+    with pytest.raises(m.ModelError):
+        p.reference_cycle(3, 7, 1)                       # the series has ended
