@@ -91,7 +91,7 @@ class Setup:
     fref_mhz: float
     k_step: int = 16             # integral step, accumulator counts a decision
     acq_cycles: int = ACQ_CYCLES  # closed loop: cycles before the 64-cycle lock window
-    steps_freq: int = 25         # time steps a ring cycle in the frequency-only decks
+    steps_freq: int = 20         # time steps a ring cycle (at F_SCAN_MAX) in the band scan
     steps_loop: int = 35         # time steps a ring cycle in the realigned decks
     parents_dir: Path | None = None   # development runs only: parents from another folder
     extra_saves: list = field(default_factory=list)   # development runs only: more vectors
@@ -243,9 +243,12 @@ STATIC_TOL = 5e-4               # 0.05 % of frequency: under 0.05 DAC level at t
 STATIC_FROM = 40e-9             # settle windows start after the ring's own start-up
 LONGER = 1.5                    # an unsettled deck runs again this much longer, once
 LEVEL_SPAN = 4                  # the second static level lies this far from SCAN_LEVEL
-REFINE_CYCLES = 32              # each dithered round: reference cycles, the last 16 measured
+REFINE_CYCLES = 24              # each dithered round: reference cycles...
+REFINE_MEASURED = 8             # ...of which the last 8 are measured (the tuning path still
+                                # drifts through a round: docs/runs/loop.md)
+PRESET_CYCLES = 2               # the next deck's preset voltages: the round's last 2 cycles
 REFINE_ROUNDS = 2               # at most; the second runs only if the first moved the level much
-REFINE_AGAIN = 0.05             # DAC levels: a first correction larger than this is refined again
+REFINE_AGAIN = 0.15             # DAC levels: a first correction larger than this is refined again
 
 
 def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
@@ -413,9 +416,9 @@ def ref_step_source(vdd: float, edges: np.ndarray, node: str = "REF") -> list[st
 
 
 def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: float,
-              src_edges: np.ndarray | None):
+              src_edges: np.ndarray | None, t_ref0: float = T_REF0):
     """The realigned deck's circuit and its d_cosim block: supplies, REF through its kit buffer
-    (a plain pulse, or the stepped source when src_edges is given), the loads, MODE, the
+    (a plain pulse from t_ref0, or the stepped source when src_edges is given), the loads, MODE, the
     releases, the enables and the band through deck.driven, the digital filter in d_cosim with
     T0..T13 from its kit buffers, mdll, and the preset voltages. Returns (lines, CosimBlock)."""
     from tandemrail import cosim
@@ -423,7 +426,7 @@ def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: 
     vdd = s.vdd
     preset = int(round(cal["level"] * LEVEL_LSB))
     if src_edges is None:
-        ref = deck.ref_source(vdd, s.fref_mhz * 1e6, T_REF0)
+        ref = deck.ref_source(vdd, s.fref_mhz * 1e6, t_ref0)
     else:
         ref = ref_step_source(vdd, src_edges)
     body = deck.supplies(vdd) + ref + deck.loads()
@@ -447,23 +450,25 @@ def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: 
 
 def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: int,
                save_nodes: list[str], title: str, t_release: float | None = None,
-               step_at: int | None = None):
+               step_at: int | None = None, t_ref0: float = T_REF0):
     """The whole mdll with the digital filter in d_cosim; MODE = 1 closes the loop, MODE = 0 with
     k_step = 0 holds the modulator at the preset code with the ring free-running. RSTB (divider)
     and RSTN (filter) are released together at t_release. step_at: the reference source's edge
-    (counted from T_REF0) after which its frequency is REF_STEP higher (None: no step)."""
+    (counted from T_REF0) after which its frequency is REF_STEP higher (None: no step).
+    t_ref0: the plain reference source's first edge (a calibration round moves it to meet the
+    ring's phase)."""
     from tandemrail import cosim
 
     preset = int(round(cal["level"] * LEVEL_LSB))
     if t_release is None:
         t_release = default_release(s)
     if step_at is None:
-        t_stop = T_REF0 + n_cycles * s.tref
+        t_stop = t_ref0 + n_cycles * s.tref
         src_edges = None
     else:
         src_edges = ref_step_edges(s.tref, step_at, n_cycles - step_at, REF_STEP)
         t_stop = float(src_edges[-1])
-    body, cos = loop_body(s, cal, tag, mode, k_step, t_release, src_edges)
+    body, cos = loop_body(s, cal, tag, mode, k_step, t_release, src_edges, t_ref0)
     tmax = 1.0 / s.fout / s.steps_loop
     saves = ["v(xmdll.fbp)", "v(xmdll.fbn)", REFP_V, REFN_V,
              "v(refck)", "v(early)", "v(out)", "i(vsup)", "v(xmdll.vddr)", "v(xmdll.vctrl)",
@@ -569,47 +574,56 @@ def _select_of(s: Setup, res: dict) -> dict:
     return first_select(t, v["v(xmdll.xro.sel)"], fb, ref, res["t_release"], s.vdd, 1.0 / s.fout)
 
 
-ALIGN_CYCLES = 4     # the alignment deck: reference cycles, enough for the first select pulse
+ALIGN_CYCLES = 3     # the alignment deck: reference cycles, enough for the first select pulse
 
 
-def align(s: Setup, cal: dict) -> float:
+def align(s: Setup, cal: dict) -> tuple[float, float]:
     """The release time that puts the first select pulse on the ring edge nearest a reference
-    edge. A short deck (MODE = 1, step 0, the preset of `cal`) releases at `default_release` and
-    shows which ring edge the first pulse took; the release moves by that many ring periods. Every
-    dithered round and the closed loop start the same way from the same preset, so the ring's
-    phase at the release is the same in each to within a small fraction of a period (checked again
-    in each round). Without it the first pulses can miss the reference edge by up to half a
-    reference period, and the multiplexer then pulls the ring toward it by only a fraction of a
-    period each cycle (up to about 30 cycles at 640 MHz)."""
+    edge, and the phase error that the pulse then meets. A short deck (MODE = 1, step 0, the
+    preset of `cal`) releases at `default_release` and shows which ring edge the first pulse took;
+    the release moves by that many ring periods. Every dithered round and the closed loop start
+    the same way from the same preset, so the ring's phase at the release is the same in each to
+    within a small fraction of a period (checked again in each round). Without it the first
+    pulses can miss the reference edge by up to half a reference period, and the multiplexer then
+    pulls the ring toward it by only a fraction of a period each cycle (up to about 30 cycles at
+    640 MHz). Returns (release, phase): phase is the covered feedback edge minus the reference
+    edge after the move (within half a ring period), which the dithered rounds take out by moving
+    their reference source (the closed loop keeps it: it starts with that phase error)."""
     res = _loop_deck(s, cal, "calib_align", mode=1, k_step=0, n_cycles=ALIGN_CYCLES, save_nodes=[],
                      title=f"loop bench: calib_align, MODE 1, {s.corner}")
     sel = _select_of(s, res)
     t_rel = res["t_release"] + sel["shift"] * sel["period"]
+    phase = sel["phase_error"] + sel["shift"] * sel["period"]
     s.say(f"first select pulse: feedback - reference edge {sel['phase_error'] * 1e12:.0f} ps; "
-          f"release moved by {sel['shift']} ring periods to {t_rel * 1e9:.3f} ns")
-    return t_rel
+          f"release moved by {sel['shift']} ring periods to {t_rel * 1e9:.3f} ns, leaving "
+          f"{phase * 1e12:.0f} ps")
+    return t_rel, phase
 
 
-def _round(s: Setup, out: dict, r: int, t_rel: float, nodes: list[str]) -> tuple:
-    """One dithered round from the release t_rel: (edge error, the round's result, its first
-    select pulse, the early decisions of its last 16 cycles)."""
+def _round(s: Setup, out: dict, r: int, t_rel: float, t_ref0: float,
+           nodes: list[str]) -> tuple:
+    """One dithered round from the release t_rel with the reference's first edge at t_ref0:
+    (edge error, the round's result, its first select pulse, the early decisions of its last
+    REFINE_MEASURED cycles)."""
     tag = f"calib_dither{r}"
     res = _loop_deck(s, out, tag, mode=1, k_step=0, n_cycles=REFINE_CYCLES, save_nodes=nodes,
-                     title=f"loop bench: {tag}, MODE 1, {s.corner}", t_release=t_rel)
+                     title=f"loop bench: {tag}, MODE 1, {s.corner}", t_release=t_rel,
+                     t_ref0=t_ref0)
     sel = _select_of(s, res)
     t, v = res["t"], res["v"]
     t1 = res["t_stop"]
-    t0 = t1 - 16 * s.tref
+    t0 = t1 - REFINE_MEASURED * s.tref
     ref, fb = _mux_edges(t, v)
     rises = measure.crossings(t, v["v(xmdll.xro.sel)"], s.vdd / 2, "rise")
     rises = rises[(rises >= t0 - 0.5 * s.tref) & (rises <= t1 - 0.5 / s.fout)]
-    if len(rises) < 8:
-        raise LoopBenchError(f"{tag}: only {len(rises)} select pulses in its last 16 cycles")
+    if len(rises) < REFINE_MEASURED // 2:
+        raise LoopBenchError(f"{tag}: only {len(rises)} select pulses in its last "
+                             f"{REFINE_MEASURED} cycles")
     e_sel = select_errors(rises, fb, ref)
     # the same reference edges, each paired with its nearest feedback edge instead
     covered = [fb[fb >= x][0] for x in rises]
     e_near = measure.edge_errors(ref[[int(np.argmin(np.abs(ref - c))) for c in covered]], fb)
-    early = [x for x in res["early"][-16:] if x >= 0]
+    early = [x for x in res["early"][-REFINE_MEASURED:] if x >= 0]
     e = round_error(e_sel, e_near, 1.0 / s.fout)
     return e, res, sel, early
 
@@ -618,24 +632,29 @@ def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
     """Calibration's last step: dithered rounds with realignment on (MODE = 1) and the modulator at
     the preset code with a zero step, so that the DAC's switching and the regulator see what they
     see in the loop (docs/failures/05). Each round runs REFINE_CYCLES reference cycles from the
-    aligned release and measures the ring's feedback edge that each select pulse covers against
-    the reference edge at the multiplexer inputs over the last 16; that edge error holds the
+    aligned release, with its reference source moved by the phase that `align` left so that the
+    realignment starts without a phase step (a step of half a ring period rings through the
+    regulator for some 15 cycles: docs/runs/loop.md), and measures the ring's feedback edge that
+    each select pulse covers against the reference edge at the multiplexer inputs over the last
+    REFINE_MEASURED cycles; that edge error holds the
     ring's frequency error (its period error accumulated over N cycles) and the difference
     between the reference and feedback paths through the multiplexer. The level is corrected by
     error / (Tref x tuning slope); a second round runs only when the first correction exceeds
     REFINE_AGAIN levels. A round whose pulses covered a neighbouring ring edge (`round_error`:
     a mispairing) is rejected: the release moves by the whole ring periods it was off and the
-    round runs again, once. The tuning path's voltages at the end of a round, moved by the
-    static decks' volts per level for the corrected level, are the next run's preset."""
+    round runs again, once. The tuning path's voltages over the round's last PRESET_CYCLES
+    cycles (its end, not its mean: the post filter is still settling from the static preset
+    towards the dithered DAC's level), moved by the static decks' volts per level for the
+    corrected level, are the next run's preset."""
     out = dict(cal)
     out["rounds"] = []
-    t_rel = align(s, out)
+    t_rel, phase = align(s, out)
     dv = out["dv_per_level"]
     r = 0
     rejected = 0
     while r < REFINE_ROUNDS:
         try:
-            e, res, sel, early = _round(s, out, r + rejected, t_rel, nodes)
+            e, res, sel, early = _round(s, out, r + rejected, t_rel, T_REF0 + phase, nodes)
         except Mispairing as exc:
             if rejected:
                 raise LoopBenchError(f"a second dithered round was mispaired: {exc}") from None
@@ -648,22 +667,25 @@ def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
             continue
         t, v = res["t"], res["v"]
         t1 = res["t_stop"]
-        win = (t >= t1 - 16 * s.tref) & (t <= t1)
+        win = (t >= t1 - PRESET_CYCLES * s.tref) & (t <= t1)
         # a late feedback edge (e > 0) means a slow ring: more level
         step = e / (s.tref * out["rel_slope_per_level"])
         level = out["level"] + step
         out["rounds"].append({"mode": 1, "level": out["level"], "edge_error_ps": e * 1e12,
-                              "early_of_16": sum(early),
+                              "early": sum(early), "measured": len(early),
+                              "reference_moved_ps": phase * 1e12,
                               "first_select_error_ps": sel["phase_error"] * 1e12})
-        s.say(f"dithered at level {out['level']:.3f} (first select {sel['phase_error'] * 1e12:.0f} "
-              f"ps), realigned: feedback - reference edge {e * 1e12:.1f} ps over the last 16 "
-              f"(early {sum(early)} of {len(early)}); level {level:.3f} next")
+        s.say(f"dithered at level {out['level']:.3f} (reference moved by {phase * 1e12:.0f} ps, "
+              f"first select {sel['phase_error'] * 1e12:.0f} ps), realigned: feedback - "
+              f"reference edge {e * 1e12:.1f} ps over the last {REFINE_MEASURED} (early "
+              f"{sum(early)} of {len(early)}); level {level:.3f} next")
         if not 2.0 <= level <= 12.0:
             raise DesignMiss(f"8 x fref needs DAC level {level:.2f} in band {out['band']}, "
                              "outside the held range 2..12")
         out["level"] = float(level)
         out["preset_v"] = {n: float(np.mean(v[f"v({n})"][win])) + step * dv[n] for n in nodes}
         t_rel += sel["shift"] * sel["period"]
+        phase += sel["phase_error"] + sel["shift"] * sel["period"]
         r += 1
         if abs(step) <= REFINE_AGAIN:
             break

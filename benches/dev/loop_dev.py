@@ -57,7 +57,7 @@ def main() -> int:
     ap.add_argument("--acq", type=int, default=loopbench.ACQ_CYCLES,
                     help="closed-loop cycles of acquisition before the 64-cycle lock window")
     ap.add_argument("--k", type=int, default=16)
-    ap.add_argument("--steps-freq", type=int, default=25)
+    ap.add_argument("--steps-freq", type=int, default=20)
     ap.add_argument("--steps-loop", type=int, default=35)
     ap.add_argument("--head", action="store_true", help="transistor leaves from git HEAD")
     ap.add_argument("--out", required=True)
