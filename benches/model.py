@@ -214,8 +214,13 @@ def report(env: bm.Env, meas: dict, res: dict) -> None:
     env.say(f"ring gain {res['kdco_hz_per_level'] / 1e6:.3f} MHz a level, supply gain "
             f"{res['kv_hz_per_v'] / 1e9:.3f} GHz/V; tuning path as {res['tuning_poles']} poles "
             f"at {res['tuning_pole_hz'] / 1e6:.2f} MHz")
-    env.say(f"core {isf.f0_hz / 1e6:.2f} MHz; ISF peak {np.max(np.abs(isf.gamma_q)) * 1e-15:.4f} "
-            f"rad/fC; soft start {meas['t_soft'] * 1e6:.2f} us")
+    f_ring = float(np.interp(res["preset"] / m.LEVEL_CODES, LEVELS,
+                             meas["table"].f_hz[res["band"]]))
+    l1 = float(np.interp(6.0, np.log10(res["f_hz"]), res["l_free_ring_dbc"]))
+    env.say(f"ring core alone {isf.f0_hz / 1e6:.2f} MHz against {f_ring / 1e6:.2f} MHz with its "
+            f"taps at the preset; ISF peak {np.max(np.abs(isf.gamma_q)) * 1e-15:.4f} rad/fC; "
+            f"free-running ring {l1:.1f} dBc/Hz at 1 MHz (8 x fref carrier); soft start "
+            f"{meas['t_soft'] * 1e6:.2f} us")
     env.say(f"detector {res['sigma_det_s'] * 1e15:.1f} fs rms white; at its input "
             f"{res['sigma_e_s'] * 1e15:.1f} fs rms")
     for k, v in res["rj_by_source_s"].items():
