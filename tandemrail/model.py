@@ -191,6 +191,7 @@ class Plant:
 # ============================================================================================
 # Part 2: the logic's calibration as the model runs it (rtl/mdll_pkg.sv, bandsearch, gaintrim, seq)
 
+TRIM_DIV_CYCLES = 20     # the gain trim's operand register, divisions and limit (rtl/gaintrim.sv)
 PKG_NAMES = ["BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES",
              "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES"]
 # Further constants that the calibration below follows when the package holds them.
@@ -262,17 +263,19 @@ def band_search(dco: DcoTable, fref_hz: float, pkg: dict[str, int], n_div: int =
 
 
 def gain_trim(dco: DcoTable, band: int, fref_hz: float, pkg: dict[str, int],
-              n_div: int = 8) -> dict:
+              n_div: int = 8, extra_counts: tuple[int, int] = (0, 0)) -> dict:
     """rtl/gaintrim.sv: counts c_lo, c_hi at TRIM_LO_LEVEL and TRIM_HI_LEVEL over
     TRIM_WINDOW_CYCLES; K = round(KTRIM_NUM / d) limited to 1..K_MAX (d = c_hi - c_lo), so that
     K x (the band's relative gain a level) is the same in every band and corner; the preset code
-    interpolated for the target. Returns {"k", "preset", "c_lo", "c_hi", "fail"}."""
+    interpolated for the target. extra_counts adds a count to c_lo and c_hi (the counter's phase
+    at a window's start can give one count more than the floor). Returns {"k", "preset", "c_lo",
+    "c_hi", "fail"}."""
     win = pkg["TRIM_WINDOW_CYCLES"]
     lo, hi = pkg.get("TRIM_LO_LEVEL", 2), pkg.get("TRIM_HI_LEVEL", 12)
     tol, num, kmax = pkg.get("TRIM_TOL_COUNTS", 1), pkg.get("KTRIM_NUM", 80), pkg.get("K_MAX", 63)
     codes = pkg.get("LEVEL_CODES", LEVEL_CODES)
-    c_lo = div_count(float(dco.f_hz[band, lo]), fref_hz, win, n_div)
-    c_hi = div_count(float(dco.f_hz[band, hi]), fref_hz, win, n_div)
+    c_lo = div_count(float(dco.f_hz[band, lo]), fref_hz, win, n_div) + extra_counts[0]
+    c_hi = div_count(float(dco.f_hz[band, hi]), fref_hz, win, n_div) + extra_counts[1]
     d = c_hi - c_lo
     if d <= 0 or win + tol < c_lo or win > c_hi + tol:
         return {"k": 1, "preset": 7 * codes, "c_lo": c_lo, "c_hi": c_hi, "fail": True}
@@ -614,8 +617,11 @@ def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: 
     that is longer (the band search would otherwise count a ring still ramping); the band search's
     windows of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES; the gain trim's two windows of
     BAND_SETTLE_CYCLES + TRIM_WINDOW_CYCLES and its 20 cycles of division; then the acquisition
-    and the lock watch on the plant (white jitter_ps, plus a coloured series noise_s where given).
-    Returns the parts in cycles and the total in seconds."""
+    and the lock watch on the plant (white jitter_ps, plus a coloured series noise_s where given),
+    the plant's tuning path starting from the trim's last cycles at MID_LEVEL. A trim count can
+    come out one above its floor (the counter's phase at the window's start), which moves the
+    preset by up to half a level: the acquisition runs for each of the four outcomes of the two
+    counts and the longest is taken. Returns the parts in cycles and the total in seconds."""
     tref = 1.0 / fref_hz
     soft_cycles = max(pkg["SOFTSTART_CYCLES"], int(math.ceil(soft_start_s / tref - 1e-9)))
     bs = band_search(dco, fref_hz, pkg, n_div)
@@ -626,16 +632,28 @@ def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: 
         raise ModelError(f"the gain trim fails in band {bs['band']} at fref "
                          f"{fref_hz / 1e6:.1f} MHz (counts {gt['c_lo']}, {gt['c_hi']})")
     band_cycles = bs["windows"] * (pkg["BAND_SETTLE_CYCLES"] + pkg["BAND_WINDOW_CYCLES"])
-    trim_cycles = 2 * (pkg["BAND_SETTLE_CYCLES"] + pkg["TRIM_WINDOW_CYCLES"]) + 20
-    plant = Plant(fref_hz, dco, n_div=n_div, jitter_ps=jitter_ps, seed=seed,
-                  tuning_pole_hz=tuning_pole_hz, tuning_poles=tuning_poles, noise_s=noise_s)
-    acq = run_acquisition(plant, bs["band"], gt["preset"], gt["k"], pkg, max_cycles=max_cycles,
-                          x_register=x_register)
+    trim_cycles = 2 * (pkg["BAND_SETTLE_CYCLES"] + pkg["TRIM_WINDOW_CYCLES"]) + TRIM_DIV_CYCLES
+    worst = None
+    for extra in ((0, 0), (1, 0), (0, 1), (1, 1)):
+        g = gain_trim(dco, bs["band"], fref_hz, pkg, n_div, extra) if extra != (0, 0) else gt
+        if g["fail"]:
+            continue
+        plant = Plant(fref_hz, dco, n_div=n_div, jitter_ps=jitter_ps, seed=seed,
+                      tuning_pole_hz=tuning_pole_hz, tuning_poles=tuning_poles, noise_s=noise_s)
+        # the trim's divisions run with the DAC back at MID_LEVEL and the ring free: the tuning
+        # path starts the acquisition from there
+        for _ in range(TRIM_DIV_CYCLES):
+            plant.reference_cycle(bs["band"], pkg.get("MID_LEVEL", 7), 0)
+        acq = run_acquisition(plant, bs["band"], g["preset"], g["k"], pkg,
+                              max_cycles=max_cycles, x_register=x_register)
+        if worst is None or acq["cycles_to_lock"] > worst[1]["cycles_to_lock"]:
+            worst = (g, acq, extra)
+    g, acq, extra = worst
     parts = {"bias": pkg["BIAS_CYCLES"], "soft_start": soft_cycles, "band_search": band_cycles,
              "gain_trim": trim_cycles, "acquisition_and_lock": acq["cycles_to_lock"]}
     total = sum(parts.values())
     return {"cycles": parts, "total_cycles": total, "lock_s": total * tref, "band": bs["band"],
-            "k": gt["k"], "preset": gt["preset"], "acq": acq}
+            "k": g["k"], "preset": g["preset"], "acq": acq, "extra_counts": extra}
 
 
 def linear_dco(f_center_hz: float, kdco_hz_per_count: float, level0: float = 7.0) -> DcoTable:

@@ -1,6 +1,8 @@
 """Tests of the phase-domain model (tandemrail/model.py) with known answers."""
 from __future__ import annotations
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -440,3 +442,22 @@ def test_plant_adds_the_noise_series():
     assert [p.reference_cycle(3, 7, 1) for _ in range(3)] == [1, 0, 1]
     with pytest.raises(m.ModelError):
         p.reference_cycle(3, 7, 1)                       # the series has ended
+
+
+def test_gain_trim_extra_counts():
+    d = m.default_dco()
+    fref = d.f_hz[3, 7] / 8
+    g = m.gain_trim(d, 3, fref, PKG)
+    g1 = m.gain_trim(d, 3, fref, PKG, extra_counts=(1, 0))
+    assert (g1["c_lo"], g1["c_hi"]) == (g["c_lo"] + 1, g["c_hi"])
+    assert g1["preset"] < g["preset"]           # a faster-looking ring at level 2: lower preset
+
+
+def test_lock_time_agrees_with_the_logic_bench():
+    # bench rtl (docs/logic.md): RTL around this plant, default table, 1 ps of detector noise,
+    # single 2 MHz tuning pole: lock at 25.13 us at 50 MHz and 16.59 us at 80 MHz
+    pkg = m.read_pkg(Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv")
+    d = m.default_dco()
+    for fref, want in ((50e6, 25.13e-6), (80e6, 16.59e-6)):
+        r = m.lock_time(d, fref, pkg, 0.0, 1.0, 2e6, 1)
+        assert r["lock_s"] == pytest.approx(want, rel=0.05)

@@ -115,7 +115,16 @@ LOCK_WINDOW_CYCLES; the bench fails when the file or a name is missing): bias; s
 search's 4 or 5 windows; the gain trim's two windows and 20 cycles of division; then the plant's
 acquisition (step K << gear, the gear dropping after ACQ_FLIPS reversals) and the lock watch
 (windows of LOCK_WINDOW_CYCLES, balance within LOCK_BALANCE, span within LOCK_SPAN_CODES), with the
-bit-exact modulator, the plant's jitter at sigma_e and the fitted tuning poles.
+bit-exact modulator, the modulator's input register of rtl/mdll_ctrl.sv and the fitted tuning poles;
+the plant's tuning path starts from the trim's last 20 cycles at MID_LEVEL. The detector's noise in
+the plant is a seeded series (`noise_series`) with the measured spectrum: the ring-side sources'
+one-cycle accumulation before the loop (the plant closes the loop itself), folded into 0 to fref/2
+(`folded_psd`), and the detector's own white noise. A trim count can come out one above its floor
+(the counter's phase), which moves the preset by up to half a level: the acquisition runs for the
+four outcomes of the two counts and the longest counts. Cross-check against the logic's own bench
+(bench rtl, RTL around this plant with the default table and 1 ps of white detector noise,
+docs/logic.md): lock at 25.13 us (50 MHz) and 16.59 us (80 MHz) there, 24.78 and 16.40 us from
+`lock_time` on the same table and noise (`python3 -c` on the commit that added the count outcomes).
 
 `code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: for the loop bench's agreement row, the
 integral code over the 30 reference cycles after a 0.1 % reference step, from the loop's measured
