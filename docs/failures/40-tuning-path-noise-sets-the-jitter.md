@@ -25,9 +25,16 @@ level) times the lpf's 15 kohm: the bias current's and the mirrors' relative noi
 included, appears on VCTRL scaled by its full 1.14 V, and the post filter passes it up to about
 4 MHz; the regulator follows VCTRL and adds its own amplifier's noise.
 
-Fix (not in the model: the tuning path's blocks): the rms VDDR noise from about 100 kHz to 5 MHz
-has to come down by roughly a factor of 10 for rj_ps under 12 ps and the detector's jitter near
-1 ps (where K = 4 gives about 0.5 MHz): a VCTRL whose DC part does not carry the bias current's
+What-if on the same run's recorded measurement (the model alone, tandemrail.model via
+benches/model.py's run_model with the tuning path's VDDR noise power scaled; development script in
+the run folder, not a bench): power x 0.1: rj 5.07 ps, detector jitter 10.2 ps, bw 0.046 MHz;
+x 0.01: 1.66 ps, 3.36 ps, 0.157 MHz; x 1e-4: 0.73 ps, 1.57 ps, 0.427 MHz. So rj_ps meets 12 ps with
+about half the noise power, but the bandwidth row needs the detector's input jitter near 2 ps or
+less, a VDDR noise some 30 times lower in amplitude, or a larger integral step from the logic's gain
+trim (the bandwidth goes as K / sigma_e; K_MAX = 63 allows at most 16 times K = 4).
+
+Fix (not in the model: the tuning path's blocks and the logic's KTRIM_NUM): the VDDR noise from
+about 100 kHz to 5 MHz has to come down: a VCTRL whose DC part does not carry the bias current's
 noise at full scale (the DAC's fixed part from a quieter or filtered reference, larger mirror
 devices for their flicker), a lower post-filter corner that the loop's latency allows (failure 01),
 and the regulator's amplifier noise. The model's part is unchanged: it reports the figures.

@@ -16,6 +16,10 @@ Cause: below about 1 MHz the rail reaches VDDR mostly through VCTRL (the bias an
 ride on VDD, and VCTRL carries their whole current times 15 kohm), where the regulator's rejection
 does not act; near 1.5 MHz the regulator's own rejection dips as well.
 
+What-if on the same run's recorded measurement (the model alone, the tuning path's supply transfer
+scaled; development script in the run folder): x 0.3 (10.5 dB more rejection) gives 25.3 ps, x 0.1
+gives 8.4 ps.
+
 Fix (the tuning path's blocks): about 11 dB more rejection at the worst point for 25 ps (18 dB for
 12 ps): a VCTRL that does not follow VDD (the DAC's current sources referred to a supply-independent
 bias, or VCTRL filtered to VSS below the loop's corner), and the regulator's dip near 1.5 MHz. A
