@@ -1,49 +1,53 @@
-* idac: 14-cell thermometer-coded current DAC (levels 0..14) with an always-on base current.
+* idac: 14-cell thermometer-coded current DAC (levels 0..14) on a constant-gm base current.
 * Ports: VDD VSS NBIAS T0..T13 IOUT VDMP. IOUT sources current into lpf. T_k at 1.8 V (driven by kit
 * cells); T_k = 1 steers cell k to IOUT, T_k = 0 steers it to VDMP (the dump), so every cell always
 * conducts and IOUT does not glitch when a cell changes side. VDMP (a port added at the end) is a
 * low-impedance node at about IOUT's voltage: mdll ties it to VDDR, which the replica-biased ldo
-* holds within about 10 mV of VCTRL, i.e. of IOUT's mean. With the dump at VSS (the first cut),
-* a cell's common source CS sat at IOUT (1.17 V at tt, level 4) while steered to IOUT and at 0.79 V
-* (a PMOS |Vgs| above VSS) while dumped (operating point, tt); every change of side then moved CS's
-* capacitance (about 2.5 fF: 1.7 fF of wire load and the junctions) by 0.38 V,
-* and the charge that this took from the segment's 0.38 uA (about 1 fC, a fifth of what a cell
-* gives in a reference cycle) made the mean current depend on how often the modulator's cells
-* changed side, not only on the mean level (docs/failures/08). With VDMP at VDDR, CS moves by the
-* few mV between VDDR and IOUT. The dumped current (at most 14 x 0.38 uA) enters VDDR, under 1 % of
-* the ring's load, and the ldo's trim loop holds VDDR's DC value against it.
-* Current: unit cell about 0.38 uA (one PMOS segment W=1.3 L=4 beside the 1.25 uA segments W=8 L=4
-* of the base and the diode; narrow-width effects give it more than its 1.3/8 share of current, so
-* the width was set by simulation: W = 2.25 and 1.6 gave 7.6 and 6.3 mV a level); base 60 segments
-* (75 uA, always to IOUT). With lpf's 15 kohm, VCTRL(L) = 1.137 + 0.0057 L V at tt
-* (benches/blocks/tune.py, tt, 0.7 mA ring stand-in): 1.148 V at level 2, 1.206 V at level 12. The
-* ring's gain near 1.15 V is about 0.3 % of frequency a mV of VDDR (benches/blocks/ring.py), so
-* 5.7 mV a level gives about 1.6 % a level, enough tuning in each band for the 20 % overlap of
-* adjacent bands, while the delta-sigma modulator's residue after the post filter stays a few ps of
-* edge error a reference cycle (docs/failures/02-dsm-noise-dac-step.md). The first cut had 2.5 uA
-* cells and a 23-unit base (37.5 mV a level), which let that residue break lock.
+* holds within a few mV of VCTRL, i.e. of IOUT's mean. With the dump at VSS (an earlier cut), a
+* cell's common source CS moved by about 0.38 V at every change of side and the charge this took
+* made the mean current depend on how often the modulator's cells changed side (docs/failures/08).
+* The dumped current (at most 14 cells) enters VDDR, where the ldo's trim loop holds VDDR's DC
+* value against it.
+* Current: every source is the same PMOS segment, pfet W=8 L=4 (about 1.26 uA at tt 27 C, a copy
+*   of the 10 uA NBIAS unit through the 8-segment diode MPD): the base is 56 segments (70.7 uA at
+*   tt 27 C) and each DAC cell 5 segments (6.31 uA), so the cells are matched to the base and to
+*   each other by construction (an earlier cut used one narrow W=1.3 segment a cell, whose current
+*   was set by the narrow-width effect, not by the ratio). lpf turns IOUT into VCTRL with a Vgs
+*   multiplier whose voltage follows the ring's need over process and temperature; the DAC's span
+*   rides on that base: one cell is 8.9 % of the base, which moves the multiplier by
+*   (1 + RA/RB) n Ut ln(1 + cell / current) a level (see lpf.spice).
+*   DC VCTRL (bias, idac, lpf from build/dev/tuning/v4, VDMP at 1.2 V, dev runs dcv.py) at levels
+*   2 / 7 / 12 and the step a level over levels 2..7 and 7..12:
+*     tt -40 C 1.223 / 1.247 / 1.266 V, 4.95 / 3.77 mV; tt 27 C 1.142 / 1.172 / 1.195 V,
+*     6.12 / 4.67 mV; tt 125 C 1.035 / 1.075 / 1.105 V, 7.86 / 6.00 mV; ss -40 C 1.300 / 1.325 /
+*     1.344 V, 4.96 / 3.76 mV; ss 125 C 1.107 / 1.147 / 1.177 V, 7.92 / 6.03 mV; ff -40 C
+*     1.145 / 1.170 / 1.189 V, 4.96 / 3.79 mV; ff 125 C 0.965 / 1.004 / 1.034 V, 7.80 / 5.97 mV.
+*   The step grows with temperature as the ring's gain per mV falls (about 3.8 /V at tt -40 C,
+*   2.1 /V at tt 125 C near 800 MHz, ring core with ideal VDDR), so the tuning a level stays near
+*   1.2 to 1.9 % of frequency at every point; the first cut gave 5.7 mV a level at tt falling to
+*   3.7 mV at ss, where its 75 uA base left saturation at VCTRL near 1.5 V.
+* Headroom: the segments (W=8 L=4, |Vgs| about 1.1 V, weak to moderate inversion, Vdsat under
+*   0.15 V) stay saturated with IOUT at the highest VCTRL of the six points (1.34 V at ss -40 C,
+*   1.71 V supply): the cell current at level 14 is that at level 1 within 0.3 % (4.40 / 4.41 uA
+*   at ss -40 C, 6.54 / 6.56 uA at ss 125 C, dev run dcv.py).
 * Topology: MNI (NBIAS unit copy, 10 uA, cascoded by MNIC lvt so that its Vds matches the bias core
 *   and does not follow VDD) into the PMOS diode MPD (8 segments); every segment is a pfet W=8 L=4
-*   mirrored from MPD (weak inversion, |Vgs| about 1.1 V, Vdsat under 0.1 V, so a segment stays
-*   saturated with IOUT up to about 1.4 V at 1.71 V supply). L=4 rather than 2 halves the output
-*   conductance that lets IOUT follow VDD (PSRR at 100 kHz -22.7 dB against -21.2 dB, tt) and gives
-*   32 um2 a segment for matching.
-* Switches: pfet W=0.5 L=0.15 pairs MSO (to IOUT) / MSD (to VSS). Each T_k drives three inverters
+*   mirrored from MPD. L=4 rather than 2 halves the output conductance that lets IOUT follow VDD
+*   and gives 32 um2 a segment for matching.
+* Switches: pfet W=0.5 L=0.15 pairs MSO (to IOUT) / MSD (to VDMP). Each T_k drives three inverters
 *   made here: X1 (minimum, T -> N), X2 (N -> GD, gate of the dump switch, = T) and X3 (T -> GO, gate of
 *   the IOUT switch, = not T); X2 and X3 have weak long PMOS (W=0.42 L=0.5) and strong NMOS (W=0.84),
 *   so a gate falls faster than the other rises and the pair makes before it breaks.
 * The base current flows through one always-on switch MSB (gate at VSS) so that its drop matches.
-* Supply current constant with level: about 90 uA (75 uA base, 5.3 uA of cells steered, 10 uA reference).
-* Sizes come from block-development runs (benches/blocks/tune.py and scratch sweeps of single
-* devices, tt 27 C unless stated).
+* Supply current constant with level: about 170 uA at tt (70.7 uA base, 14 x 6.3 uA of cells,
+*   10 uA reference).
 * Table rows (tables/gmid_*.csv from tandemrail/sizing.py: W = 2 um, nf = 1, |VDS| = 0.9 V, VSB = 0;
 * id/W interpolated in log between the 25 mV rows; tt, with ss / ff in brackets):
 *   MNI: as bias's MN1 (1.25 uA/um), gmid_nfet_01v8.csv L = 2: gm/ID 12.8, VGS 0.700 V.
 *   PMOS segments (1.25 uA in W=8, 0.156 uA/um) are L = 4, which the tables do not hold (L = 0.15
 *     .. 2). At L = 2, gmid_pfet_01v8.csv gives |VGS| 1.06 V (ss 0.915, ff 1.153) and gm/ID 14.5
-*     (ss 11.8, ff 17.8) against a largest 30.7: moderate inversion, not the weak inversion stated
-*     above; at L = 4 the same id/W sits nearer weak inversion, but no table row shows it.
-*   The 1.3 um unit segment was set for the narrow-width effect, which the W = 2 um tables do not cover.
+*     (ss 11.8, ff 17.8) against a largest 30.7: moderate inversion; at L = 4 the same id/W sits
+*     nearer weak inversion, but no table row shows it.
 * Junction areas on every transistor: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy
 * (nf = 1; parallel copies by m, with mult = m so that mismatch scales with the copies). Wire load
 * (architecture rule): cw_<net> = 0.5 fF + 0.3 fF per device terminal (gate, drain, source of each
@@ -57,7 +61,7 @@ XMNI ZI NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.
 XMNIC PBD NBIAS ZI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 XMPD PBD PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
 * always-on base: 60 segments (75 uA) through an always-on switch
-XMPB CSB PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=60 mult=60
+XMPB CSB PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=56 mult=56
 XMSB IOUT VSS CSB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 * cell 0: one narrow segment (0.38 uA), steered to IOUT when T0 = 1, to VDMP (dump) when T0 = 0
 XMI1P0 N0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -66,7 +70,7 @@ XMI2P0 GD0 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI2N0 GD0 N0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P0 GO0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N0 GO0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC0 CS0 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC0 CS0 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO0 IOUT GO0 CS0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD0 VDMP GD0 CS0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 1: one narrow segment (0.38 uA), steered to IOUT when T1 = 1, to VDMP (dump) when T1 = 0
@@ -76,7 +80,7 @@ XMI2P1 GD1 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI2N1 GD1 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P1 GO1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N1 GO1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC1 CS1 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC1 CS1 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO1 IOUT GO1 CS1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD1 VDMP GD1 CS1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 2: one narrow segment (0.38 uA), steered to IOUT when T2 = 1, to VDMP (dump) when T2 = 0
@@ -86,7 +90,7 @@ XMI2P2 GD2 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI2N2 GD2 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P2 GO2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N2 GO2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC2 CS2 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC2 CS2 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO2 IOUT GO2 CS2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD2 VDMP GD2 CS2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 3: one narrow segment (0.38 uA), steered to IOUT when T3 = 1, to VDMP (dump) when T3 = 0
@@ -96,7 +100,7 @@ XMI2P3 GD3 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI2N3 GD3 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P3 GO3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N3 GO3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC3 CS3 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC3 CS3 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO3 IOUT GO3 CS3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD3 VDMP GD3 CS3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 4: one narrow segment (0.38 uA), steered to IOUT when T4 = 1, to VDMP (dump) when T4 = 0
@@ -106,7 +110,7 @@ XMI2P4 GD4 N4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI2N4 GD4 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P4 GO4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N4 GO4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC4 CS4 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC4 CS4 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO4 IOUT GO4 CS4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD4 VDMP GD4 CS4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 5: one narrow segment (0.38 uA), steered to IOUT when T5 = 1, to VDMP (dump) when T5 = 0
@@ -116,7 +120,7 @@ XMI2P5 GD5 N5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI2N5 GD5 N5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P5 GO5 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N5 GO5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC5 CS5 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC5 CS5 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO5 IOUT GO5 CS5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD5 VDMP GD5 CS5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 6: one narrow segment (0.38 uA), steered to IOUT when T6 = 1, to VDMP (dump) when T6 = 0
@@ -126,7 +130,7 @@ XMI2P6 GD6 N6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI2N6 GD6 N6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P6 GO6 T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N6 GO6 T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC6 CS6 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC6 CS6 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO6 IOUT GO6 CS6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD6 VDMP GD6 CS6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 7: one narrow segment (0.38 uA), steered to IOUT when T7 = 1, to VDMP (dump) when T7 = 0
@@ -136,7 +140,7 @@ XMI2P7 GD7 N7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI2N7 GD7 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P7 GO7 T7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N7 GO7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC7 CS7 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC7 CS7 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO7 IOUT GO7 CS7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD7 VDMP GD7 CS7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 8: one narrow segment (0.38 uA), steered to IOUT when T8 = 1, to VDMP (dump) when T8 = 0
@@ -146,7 +150,7 @@ XMI2P8 GD8 N8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI2N8 GD8 N8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P8 GO8 T8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N8 GO8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC8 CS8 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC8 CS8 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO8 IOUT GO8 CS8 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD8 VDMP GD8 CS8 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 9: one narrow segment (0.38 uA), steered to IOUT when T9 = 1, to VDMP (dump) when T9 = 0
@@ -156,7 +160,7 @@ XMI2P9 GD9 N9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI2N9 GD9 N9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P9 GO9 T9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N9 GO9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC9 CS9 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC9 CS9 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO9 IOUT GO9 CS9 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD9 VDMP GD9 CS9 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 10: one narrow segment (0.38 uA), steered to IOUT when T10 = 1, to VDMP (dump) when T10 = 0
@@ -166,7 +170,7 @@ XMI2P10 GD10 N10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI2N10 GD10 N10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P10 GO10 T10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N10 GO10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC10 CS10 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC10 CS10 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO10 IOUT GO10 CS10 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD10 VDMP GD10 CS10 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 11: one narrow segment (0.38 uA), steered to IOUT when T11 = 1, to VDMP (dump) when T11 = 0
@@ -176,7 +180,7 @@ XMI2P11 GD11 N11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI2N11 GD11 N11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P11 GO11 T11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N11 GO11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC11 CS11 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC11 CS11 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO11 IOUT GO11 CS11 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD11 VDMP GD11 CS11 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 12: one narrow segment (0.38 uA), steered to IOUT when T12 = 1, to VDMP (dump) when T12 = 0
@@ -186,7 +190,7 @@ XMI2P12 GD12 N12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI2N12 GD12 N12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P12 GO12 T12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N12 GO12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC12 CS12 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC12 CS12 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO12 IOUT GO12 CS12 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD12 VDMP GD12 CS12 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cell 13: one narrow segment (0.38 uA), steered to IOUT when T13 = 1, to VDMP (dump) when T13 = 0
@@ -196,25 +200,25 @@ XMI2P13 GD13 N13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI2N13 GD13 N13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMI3P13 GO13 T13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3N13 GO13 T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMC13 CS13 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMC13 CS13 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO13 IOUT GO13 CS13 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD13 VDMP GD13 CS13 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * estimated wire load: 0.5 fF + 0.3 fF per device terminal on each inner net and driven output
-cw_CS0 CS0 VSS 1.7f
-cw_CS1 CS1 VSS 1.7f
-cw_CS10 CS10 VSS 1.7f
-cw_CS11 CS11 VSS 1.7f
-cw_CS12 CS12 VSS 1.7f
-cw_CS13 CS13 VSS 1.7f
-cw_CS2 CS2 VSS 1.7f
-cw_CS3 CS3 VSS 1.7f
-cw_CS4 CS4 VSS 1.7f
-cw_CS5 CS5 VSS 1.7f
-cw_CS6 CS6 VSS 1.7f
-cw_CS7 CS7 VSS 1.7f
-cw_CS8 CS8 VSS 1.7f
-cw_CS9 CS9 VSS 1.7f
-cw_CSB CSB VSS 15.5f
+cw_CS0 CS0 VSS 2.9f
+cw_CS1 CS1 VSS 2.9f
+cw_CS10 CS10 VSS 2.9f
+cw_CS11 CS11 VSS 2.9f
+cw_CS12 CS12 VSS 2.9f
+cw_CS13 CS13 VSS 2.9f
+cw_CS2 CS2 VSS 2.9f
+cw_CS3 CS3 VSS 2.9f
+cw_CS4 CS4 VSS 2.9f
+cw_CS5 CS5 VSS 2.9f
+cw_CS6 CS6 VSS 2.9f
+cw_CS7 CS7 VSS 2.9f
+cw_CS8 CS8 VSS 2.9f
+cw_CS9 CS9 VSS 2.9f
+cw_CSB CSB VSS 14.3f
 cw_GD0 GD0 VSS 1.4f
 cw_GD1 GD1 VSS 1.4f
 cw_GD10 GD10 VSS 1.4f
@@ -257,8 +261,8 @@ cw_N6 N6 VSS 1.7f
 cw_N7 N7 VSS 1.7f
 cw_N8 N8 VSS 1.7f
 cw_N9 N9 VSS 1.7f
-cw_PBD PBD VSS 32.3f
+cw_PBD PBD VSS 47.9f
 cw_ZI ZI VSS 5.9f
-cw_IOUT IOUT VSS 5.9f
+cw_IOUT IOUT VSS 36.8f
 cw_VDMP VDMP VSS 4.7f
 .ends idac

@@ -1,0 +1,174 @@
+"""Known-answer tests of the oscillator bench's measurements (tandemrail/osc.py)."""
+import math
+
+import numpy as np
+import pytest
+
+from tandemrail import osc
+from tandemrail.measure import MeasureError
+
+
+def curves_from(mids, span=0.15):
+    """Bands 0..15 with the given f_mid (Hz), each tuned +- span/2 around it."""
+    return {b: (m * (1 - span / 2), m, m * (1 + span / 2)) for b, m in enumerate(mids)}
+
+
+def geometric_mids(f0=1.0e9, ratio=0.94):
+    return [f0 * ratio ** b for b in range(16)]
+
+
+def test_overlap_known_answer():
+    # equal relative steps of 6 %, tuning +-7.5 %: for any adjacent pair (slow s, fast q = s/0.94)
+    # overlap = (1.075 s - 0.925 q) / (q - s)
+    mids = geometric_mids()
+    ov, pair = osc.band_overlap(curves_from(mids))
+    s, q = 1.0, 1 / 0.94
+    assert ov == pytest.approx(100 * (1.075 * s - 0.925 * q) / (q - s), rel=1e-9)
+    assert ov == pytest.approx(142.5, rel=1e-6)
+
+
+def test_overlap_unequal_bands_both_orders():
+    # one narrow band (band 5, +-1 %) makes the worst pairs; its neighbours in frequency are bands 4
+    # and 6 whatever order the bands are given in
+    mids = geometric_mids()
+    c = curves_from(mids)
+    m5 = mids[5]
+    c[5] = (m5 * 0.99, m5, m5 * 1.01)
+    ov, pair = osc.band_overlap(c)
+    # pair (slower 6, faster 5): (f_hi(6) - f_lo(5)) / (f_mid(5) - f_mid(6))
+    want_65 = 100 * (mids[6] * 1.075 - m5 * 0.99) / (m5 - mids[6])
+    want_54 = 100 * (m5 * 1.01 - mids[4] * 0.925) / (mids[4] - m5)
+    assert pair == (6, 5) if want_65 < want_54 else (5, 4)
+    assert ov == pytest.approx(min(want_65, want_54), rel=1e-9)
+    # the same bands with the codes reversed (band 0 slowest): sorted by f_mid, same answer
+    rev = {15 - b: v for b, v in c.items()}
+    ov2, pair2 = osc.band_overlap(rev)
+    assert ov2 == pytest.approx(ov, rel=1e-12)
+    assert pair2 == tuple(15 - b for b in pair)
+    # and shuffled codes
+    rng = np.random.default_rng(3)
+    perm = rng.permutation(16)
+    shuf = {int(perm[b]): v for b, v in c.items()}
+    ov3, pair3 = osc.band_overlap(shuf)
+    assert ov3 == pytest.approx(ov, rel=1e-12)
+    assert pair3 == (int(perm[pair[0]]), int(perm[pair[1]]))
+
+
+def test_overlap_negative_for_a_gap():
+    # tuning +-2 % against 6 % steps: each pair leaves a gap
+    mids = geometric_mids()
+    ov, _ = osc.band_overlap(curves_from(mids, span=0.04))
+    s, q = 1.0, 1 / 0.94
+    assert ov == pytest.approx(100 * (1.02 * s - 0.98 * q) / (q - s), rel=1e-9)
+    assert ov < 0
+
+
+def test_overlap_sign_and_scale():
+    # two halves of the table with different steps: 3 % and 12 %; the larger step gives the least
+    mids = [1e9 * 0.97 ** b for b in range(8)]
+    mids += [mids[-1] * 0.88 ** (k + 1) for k in range(8)]
+    ov, pair = osc.band_overlap(curves_from(mids, span=0.15))
+    s, q = 1.0, 1 / 0.88
+    assert ov == pytest.approx(100 * (1.075 * s - 0.925 * q) / (q - s), rel=1e-9)
+    assert pair[1] >= 7 and pair[0] == pair[1] + 1
+
+
+def test_figures_range():
+    mids = geometric_mids()
+    fig = osc.figures(curves_from(mids))
+    assert fig["f_low_mhz"] == pytest.approx(mids[15] * 0.925 / 1e6)
+    assert fig["f_high_mhz"] == pytest.approx(mids[0] * 1.075 / 1e6)
+    assert fig["monotonic_bands"] and fig["monotonic_levels"]
+    # the least f_lo and the greatest f_hi, wherever they sit
+    c = curves_from(mids)
+    c[3] = (0.1e9, c[3][1], 2.0e9)
+    fig = osc.figures(c)
+    assert fig["f_low_mhz"] == pytest.approx(100.0)
+    assert fig["f_high_mhz"] == pytest.approx(2000.0)
+    assert fig["monotonic_levels"]
+    # a band whose f_hi lies below its f_mid
+    c[3] = (c[3][0], c[3][1], c[3][1] * 0.99)
+    assert osc.figures(c)["monotonic_levels"] is False
+    # a band out of order
+    c = curves_from(mids)
+    c[7], c[8] = c[8], c[7]
+    assert osc.figures(c)["monotonic_bands"] is False
+
+
+@pytest.mark.parametrize("bad", [
+    lambda c: c.pop(9),
+    lambda c: c.__setitem__(16, (1.0, 2.0, 3.0)),
+    lambda c: c.__setitem__(4, (1e8, float("nan"), 2e8)),
+    lambda c: c.__setitem__(4, (1e8, 2e8)),
+    lambda c: c.__setitem__(4, (1e8, -2e8, 3e8)),
+    lambda c: c.__setitem__(4, "garbled"),
+    lambda c: c.__setitem__(4, None),
+])
+def test_missing_or_garbled_band_fails(bad):
+    c = curves_from(geometric_mids())
+    bad(c)
+    with pytest.raises(MeasureError):
+        osc.band_overlap(c)
+    with pytest.raises(MeasureError):
+        osc.figures(c)
+
+
+def test_equal_mids_fail():
+    mids = geometric_mids()
+    mids[6] = mids[5]
+    with pytest.raises(MeasureError):
+        osc.band_overlap(curves_from(mids))
+
+
+def ring_wave(f, t_stop, vddr=1.2, dt=None, chirp=0.0, phase_pn=0.5):
+    """FBP/FBN of an ideal ring (sines, 0..vddr) at frequency f (with an optional linear chirp:
+    frequency f (1 + chirp t / t_stop)); phase_pn = 0.5 is antiphase."""
+    dt = dt or 1 / (f * 50)
+    t = np.arange(0, t_stop, dt)
+    ph = 2 * np.pi * f * (t + chirp * t * t / (2 * t_stop))
+    vp = vddr / 2 * (1 + np.sin(ph))
+    vn = vddr / 2 * (1 + np.sin(ph - 2 * np.pi * phase_pn))
+    return t, vp, vn, np.full_like(t, vddr)
+
+
+def test_segment_frequency_known_answer():
+    t, vp, vn, _ = ring_wave(613e6, 80e-9)
+    r = osc.segment_frequency(t, vp, vn, 5e-9, 80e-9)
+    assert r["f_hz"] == pytest.approx(613e6, rel=1e-4)
+
+
+def test_segment_frequency_unsettled_fails():
+    # a 20 % drift across the segment (about 1.7 % a window) never settles to 0.2 %
+    t, vp, vn, _ = ring_wave(600e6, 80e-9, chirp=0.2)
+    with pytest.raises(MeasureError):
+        osc.segment_frequency(t, vp, vn, 5e-9, 80e-9)
+
+
+def test_segment_frequency_no_ring_fails():
+    t = np.linspace(0, 50e-9, 2001)
+    with pytest.raises(MeasureError):
+        osc.segment_frequency(t, np.full_like(t, 0.6), np.full_like(t, 0.6), 0, 50e-9)
+
+
+def test_differential_swing_antiphase_and_in_phase():
+    t, vp, vn, vr = ring_wave(500e6, 40e-9)
+    assert osc.differential(t, vp, vn, vr, 2e-9, 40e-9) == pytest.approx(1.0, abs=0.01)
+    t, vp, vn, vr = ring_wave(500e6, 40e-9, phase_pn=0.0)
+    assert osc.differential(t, vp, vn, vr, 2e-9, 40e-9) == pytest.approx(0.0, abs=1e-9)
+    # a quarter cycle apart: sqrt(2)/2
+    t, vp, vn, vr = ring_wave(500e6, 40e-9, phase_pn=0.25)
+    assert osc.differential(t, vp, vn, vr, 2e-9, 40e-9) == pytest.approx(math.sqrt(0.5), abs=0.01)
+    with pytest.raises(MeasureError):
+        osc.differential(t, vp[:-5], vn, vr, 2e-9, 40e-9)
+
+
+def test_band_schedule_segments():
+    sched, segs = osc.band_schedule()
+    assert [b for _, b in sched] == list(range(16))
+    assert sched[0][0] == 0.0
+    assert segs[0][1] == pytest.approx(osc.SETTLE0_S)
+    for (b, t0, t1), (b2, t2, _) in zip(segs, segs[1:]):
+        assert t2 == pytest.approx(t1) and b2 == b + 1
+        assert (t1 - t0) * osc.f_estimate(b) == pytest.approx(osc.SEGMENT_CYCLES)
+    # slower bands get longer segments
+    assert segs[15][2] - segs[15][1] > segs[0][2] - segs[0][1]
