@@ -76,7 +76,13 @@ smallest sigma_e (the detector alone): the locked loop's operating point.
 What is left out: the reference's own noise (the limits file's model runs with a noiseless
 reference); the mux stage's noise (counted as a dcell's); the noise of the blocks on VDD that
 touch the ring's edges (refbuf, sel, div8): their timing noise reaches the injected edge, not the
-ring's frequency; the detector pair's flicker (a slow offset).
+ring's frequency; the detector pair's flicker (a slow offset); the latch's own noise in the
+detector (a .noise at the metastable point refers it to the input through the static gain, which
+regeneration does not have: it read 0.33 uV/rtHz at 100 MHz at tt, tens of times the pair's
+channel noise, and is not used). The ISF is measured on the ring's core without its taps (sel,
+div8, the detector, the output buffer), which runs faster: at tt, band 3, VDDR 1.179 V the core ran
+670.5 MHz against 638.9 MHz for the ring with its taps at the same point (run 4 of
+docs/runs/model.md); the taps' capacitance would lower the ISF per coulomb by a few per cent.
 
 ## 4. Supply ripple (supply_dj_ps)
 
