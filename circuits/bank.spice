@@ -5,8 +5,9 @@
 *   The plate is on the ring side and the switch on the ground side, so the switch sees Vgs = 1.8 V
 *   (lowest on-resistance) and, when off, leaves only its drain junction in series with the plate.
 *   The MIM top plate (c0) is on X, the bottom plate (c1, metal3) on n_k.
-* Sizes come from block-development sweeps of the whole ring core (benches/blocks/ring.py, tt 27 C
-* unless a corner is named). Device rows cited from tables/ (tandemrail/sizing.py: tt, 27 C,
+* Sizes come from block-development sweeps of the whole ring core (benches/blocks/ring.py, a script
+* since removed now that bench osc measures every band in the whole mdll; tt 27 C unless a corner
+* is named). Device rows cited from tables/ (tandemrail/sizing.py: tt, 27 C,
 * W = 2 um, VDS = 0.9 V): gmid_pfet_01v8.csv L = 0.15, |VGS| = 0.95 V: 14.3 uA/um, vth 0.66 V
 * (|VGS| = 1.35 V: 66.6 uA/um; L = 0.3 at 0.95 V: 0.91 uA/um, vth 0.91 V); gmid_nfet_01v8_lvt.csv
 * L = 0.15, VGS = 0.95 V: 108 uA/um; gmid_nfet_01v8.csv L = 0.15, VGS = 0.95 V: 58 uA/um;

@@ -26,8 +26,8 @@
 *   EN. A weaker start-up (MSP L=8, MS1 W=0.42) took 2.5 us at ss; a stronger one (MSP L=4 against
 *   MSN W=2) left SU at 0.57 V at ff, MS1 on, and the bias moving 120 mV/V with VDD.
 * Supply current about 22 uA (two 10 uA branches and the start-up bleed), tt.
-* Sizes come from block-development runs (benches/blocks/tune.py and scratch sweeps of single
-* devices, tt 27 C unless stated).
+* Sizes come from block-development runs (benches/blocks/tune.py, a script since removed now that
+* bench osc runs the whole tuning path, and scratch sweeps of single devices, tt 27 C unless stated).
 * Table rows (tables/gmid_*.csv from tandemrail/sizing.py: W = 2 um, nf = 1, |VDS| = 0.9 V, VSB = 0;
 * id/W interpolated in log between the 25 mV rows; tt, with ss / ff in brackets):
 *   MN1 (10 uA in 8 um, 1.25 uA/um), gmid_nfet_01v8.csv L = 2: VGS 0.700 V (row 0.7: 1.250 uA/um),

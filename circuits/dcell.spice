@@ -3,8 +3,9 @@
 * between OUTP and OUTN that forces the two halves into antiphase (docs/architecture.md, Polarities:
 * each half inverts, the cell is differentially non-inverting). Multiplexed ring and delay cell as in
 * "Clock Multiplication Techniques Using Digital MDLLs", Section IV-D, Fig. 11.
-* Sizes come from block-development sweeps of the whole ring core (benches/blocks/ring.py, tt 27 C
-* unless a corner is named). Device rows cited from tables/ (tandemrail/sizing.py: tt, 27 C,
+* Sizes come from block-development sweeps of the whole ring core (benches/blocks/ring.py, a script
+* since removed now that bench osc measures every band in the whole mdll; tt 27 C unless a corner
+* is named). Device rows cited from tables/ (tandemrail/sizing.py: tt, 27 C,
 * W = 2 um, VDS = 0.9 V): gmid_pfet_01v8.csv L = 0.15, |VGS| = 0.95 V: 14.3 uA/um, vth 0.66 V
 * (|VGS| = 1.35 V: 66.6 uA/um; L = 0.3 at 0.95 V: 0.91 uA/um, vth 0.91 V); gmid_nfet_01v8_lvt.csv
 * L = 0.15, VGS = 0.95 V: 108 uA/um; gmid_nfet_01v8.csv L = 0.15, VGS = 0.95 V: 58 uA/um;
