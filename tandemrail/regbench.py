@@ -17,8 +17,14 @@ with the ring's equivalent (`ring_load_lines`): a resistor 1/g from VDDR to a be
 V0 = V - I / g, which draws the ring's current at the ring's voltage and has the ring's dI/dV
 around it. This leaves out the ring's own capacitance on VDDR (its devices' junctions and the
 charge of its switching), which helps the regulator at high frequency: the PSRR printed is a
-lower bound in that respect. The reference band for each frequency is fixed (bands below); if the
-ring's staircase does not reach the wanted frequency, the bench fails rather than extrapolate.
+lower bound in that respect. The staircase runs at one band (STAIR_BAND, where the loop locks
+640 MHz at tt); at one VDDR the ring's mean current moves little with the band, since the bank's
+capacitance slows the ring about as much as it adds charge a cycle. If the staircase does not
+bracket the wanted frequency, the bench fails rather than extrapolate.
+
+For the model bench: `psrr_curve(header, netlist, run_dir, vdd, vctrl, i_load, g_load)` gives the
+curve at any operating point, and `ring_equivalent(header, netlist, run_dir, vdd, f_rings)` the
+ring's (VDDR, current, dI/dV) at the ring frequencies wanted, from one staircase.
 
 Figures (bench reg prints them; tandemrail.regbench computes them):
   dropout_mv     rail minus VDDR at the rail voltage where VDDR has fallen 10 mV below its value at
@@ -28,8 +34,8 @@ Figures (bench reg prints them; tandemrail.regbench computes them):
   load_step_mv   the largest excursion of VDDR from its settled value after the load steps from
                  the ring's 400 MHz current to its 640 MHz current and back (edges of 1 ns)
   soft_start_us  from EN's rising edge (50 % of the driven input) to VDDR at 90 % of its final value
-Figures of the soft start's overshoot and the load step's settling are printed as lines that do
-not look like figures.
+The soft start's overshoot and the load step's excursion in each direction are printed on lines
+that do not look like figures.
 """
 from __future__ import annotations
 
@@ -54,7 +60,7 @@ F_SLOW = 400e6
 # tt (bench loop); both 400 and 640 MHz fall inside its staircase at every corner. Each step holds
 # for SETTLE_CYCLES + MEAS_CYCLES ring cycles at STAIR_F_MIN (more cycles where the ring is faster).
 STAIR_BAND = 3
-STAIR_V = (0.9, 1.05, 1.2, 1.35, 1.5)
+STAIR_V = (0.8, 0.95, 1.1, 1.3, 1.5)
 STAIR_F_MIN = 300e6
 STAIR_F_MAX = 1.3e9
 SETTLE_CYCLES = 3
@@ -313,6 +319,20 @@ def ring_iv(s: Setup, band: int, fref_hz: float, tag: str) -> tuple[np.ndarray, 
     return np.array(STAIR_V), f, i
 
 
+def ring_equivalent(header: Path, netlist: Path, run_dir: Path, vdd: float,
+                    f_rings: tuple[float, ...] = (F_FAST,), fref_hz: float = F_FAST / 8
+                    ) -> list[tuple[float, float, float]]:
+    """The ring's equivalent at each ring frequency: [(VDDR V, mean current A, dI/dV S), ...].
+
+    One staircase transient of the ring (ring_iv, band STAIR_BAND) in run_dir; header, netlist as
+    for psrr_curve (the leaves xro and the detector and buffer need), the parents from circuits/."""
+    s = Setup(header=Path(header), netlist=Path(netlist), run_dir=Path(run_dir), corner="",
+              vdd=vdd)
+    prepare(s)
+    v, f, i = ring_iv(s, STAIR_BAND, fref_hz, "ring_iv")
+    return [operating_point(v, f, i, fr) for fr in f_rings]
+
+
 def ring_load_lines(v: float, i: float, g: float, v0_value: str | None = None) -> list[str]:
     """The ring's equivalent on VDDR: 1/g to a bench source at V0 = v - i / g (or a PWL)."""
     if i <= 0 or g <= 0:
@@ -449,3 +469,50 @@ def run_all(s: Setup) -> dict:
     out["soft_start_final_v"] = v_final
     out["soft_start_overshoot_mv"] = float(max(0.0, vs.max() - v_final) * 1e3)
     return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The datasheet's PSRR plot
+
+def read_csv(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    """A PSRR curve written by write_csv; raises on a missing, garbled or truncated file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RegBenchError(f"no PSRR curve {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != "frequency_hz,psrr_db":
+        raise RegBenchError(f"{path}: not a PSRR curve (header {lines[:1]})")
+    try:
+        rows = [tuple(float(x) for x in ln.split(",")) for ln in lines[1:]]
+    except ValueError as exc:
+        raise RegBenchError(f"{path}: a value that does not parse: {exc}") from exc
+    if len(rows) < 2 or any(len(r) != 2 for r in rows):
+        raise RegBenchError(f"{path}: rows of two values are needed")
+    f, db = (np.array(c) for c in zip(*rows))
+    _finite_vector(f, "frequency")
+    _finite_vector(db, "PSRR")
+    return f, db
+
+
+def plot_psrr(curves: dict[str, Path], out_png: Path, title: str) -> Path:
+    """One PSRR plot of several curves (label -> CSV), 100 kHz to 50 MHz shaded."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for label, path in curves.items():
+        f, db = read_csv(path)
+        ax.semilogx(f, db, lw=1.0, label=label)
+    ax.axvspan(PSRR_F_LO, PSRR_F_HI, color="0.92", zorder=0)
+    ax.set_xlabel("frequency of the rail ripple (Hz)")
+    ax.set_ylabel("PSRR, VDD to VDDR (dB)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    out_png = Path(out_png)
+    out_png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out_png)
+    plt.close(fig)
+    return out_png

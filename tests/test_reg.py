@@ -224,3 +224,32 @@ def test_ring_staircase_truncated_raises():
     with pytest.raises(rb.RegBenchError):
         rb.ring_staircase(t, np.zeros(t.size), np.zeros(t.size - 5), np.zeros(t.size),
                           [(10e-9, 90e-9)])
+
+
+# ---- the PSRR curve's CSV ----
+
+def test_csv_round_trip(tmp_path):
+    f = np.array([1e5, 1e6, 5e7])
+    db = np.array([41.5, 40.25, 38.125])
+    p = rb.write_csv(tmp_path / "psrr.csv", f, db)
+    f2, db2 = rb.read_csv(p)
+    assert f2 == pytest.approx(f)
+    assert db2 == pytest.approx(db, abs=1e-4)
+
+
+def test_csv_missing_raises(tmp_path):
+    with pytest.raises(rb.RegBenchError):
+        rb.read_csv(tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("text", [
+    "frequency_hz,psrr_db\n1e5,40\n1e6,4x\n",        # garbled value
+    "frequency_hz,psrr_db\n1e5,40\n1e6\n",           # truncated row
+    "freq,db\n1e5,40\n1e6,41\n",                     # not a PSRR curve
+    "frequency_hz,psrr_db\n",                        # empty
+])
+def test_csv_garbled_raises(tmp_path, text):
+    p = tmp_path / "bad.csv"
+    p.write_text(text)
+    with pytest.raises(rb.RegBenchError):
+        rb.read_csv(p)

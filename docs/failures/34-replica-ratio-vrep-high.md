@@ -1,0 +1,16 @@
+# 34: with too small a pass ratio the replica node rose to the rail at the top of the range
+
+Block: ldo. Source: schematic; build/dev/regulator/vstep.py (VCTRL stepped by 10 mV, a ring-like
+load on VDDR), ldo_i and ldo_j.
+
+Seen: with the replica load (2 um of the ring's PMOS) and a pass ratio N = 164 / 24 = 6.8, VREP sat
+54 mV above VDDR at tt 27 C, 640 MHz. At VCTRL = 1.5 V and ss -40 C (1.71 V rail, 1.75 mA load,
+3.3 mS) the step in VDDR overshot by 216 % (10-90 % in 18 ns, 5 % settling 485 ns): the replica
+pass device had left saturation, its gain fell, and the amplifier moved VG far enough to overdrive
+the main pass device before the slow path through RF corrected it.
+
+Cause: the replica draws less than the ring / N at equal voltage, so VREP settles above VDDR and
+nearer the rail.
+
+Fix: N = 164 / 20 = 8.2: VREP 3 mV above VDDR at tt 27 C and 28 mV at ss -40 C; the same step
+overshoots by 21 % at ss -40 C (1.35 mA, 3.0 mS) and 11 % at tt 27 C.

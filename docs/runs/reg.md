@@ -1,0 +1,20 @@
+# Runs of the regulator (ldo) and bench reg
+
+Bench reg's rows (reg_dropout, reg_psrr, reg_load_step, reg_soft_start) carry no limit; the row
+that the regulator serves is supply_jitter (model: at most 25 ps peak-to-peak, stretch 12 ps),
+which the model bench computes from the PSRR curve that tandemrail/regbench.py makes. Every figure
+below is from the schematic (circuits/ldo.spice with the tree's bias block, junction areas and
+estimated wire loads), with the ring's equivalent on VDDR measured in the same run from the ring's
+own staircase (bench reg's ring_iv, band 3). Development runs used
+`python3 build/dev/regulator/dev_reg.py CORNER TEMP LDO TAG` (bench reg's run_all on a header
+from tandemrail.spice.write_header and the tree's leaves at 78b3a27 with the ldo under test), one
+ngspice process at a time; "least PSRR" is psrr_worst_db, 100 kHz to 50 MHz.
+
+| # | Date | Tree | Command | What changed | Figures |
+|---|---|---|---|---|---|
+| 1 | 2026-12-19 | b1cf784 | dev_reg.py tt 27 ldo_old.spice old | the first cut (replica of 2 uA and a trim integrator, 30 pF) | least PSRR 19.24 dB at 50 MHz (60.2 dB at 100 kHz, 25.3 dB at 10 MHz); dropout 89.0 mV; load step 81.1 mV; soft start 3.06 us; VDDR 6 mV above VCTRL |
+| 2 | 2026-12-19 | b1cf784 | dev_reg.py tt 27 ldo_a.spice a | one loop: replica of the ring's PMOS carrying about 1/7 of the ring, feedback blended from VDDR (DC) and the replica (above 0.38 MHz), pass L = 0.35, 100 pF on VDDR | least PSRR 26.91 dB at 5.4 MHz; VDDR = VCTRL within 0.1 mV; load step 113.1 mV (docs/failures/30) |
+| 3 | 2026-12-19 | b1cf784 | dev_reg.py tt 27 ldo_d.spice d | ground-referenced cascode bias, reference filter R/3 C x3, amplifier 80 uA | least PSRR 38.70 dB at 9.7 MHz; soft start 2.10 us |
+| 4 | 2026-12-19 | b1cf784 | corners.sh ldo_f.spice f (tt, ss, ff at -40 and 125 C) | soft-start capacitor 32 um | ss -40 C least PSRR 26.44 dB (docs/failures/32); soft start 0.07-0.18 us at three points (docs/failures/31); bench failed at ff -40 and ff 125 C (docs/failures/33) |
+| 5 | 2026-12-19 | b1cf784 | corners.sh ldo_g.spice g | wider cascodes and PCAS diode, MOFF m=8, clamp W=2 RCL L=50, staircase 0.8-1.5 V | least PSRR 34.00 (ff 125 C) to 39.62 dB (ff -40 C); soft start 2.76-6.25 us |
+| 6 | 2026-12-19 | b1cf784 | corners.sh ldo_k.spice k (7 points) | pass ratio 8.2 (docs/failures/34), lvt clamp, RCL L=70, CSS 26 um | see docs/regulator.md |
