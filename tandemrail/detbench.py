@@ -43,18 +43,19 @@ from tandemrail import measure, rawfile, spice
 
 WINDOW_S = 128e-12      # half width of the bisection window around equal crossings
 BISECT_STEPS = 10       # 256 ps / 2^10: 0.25 ps resolution
-T_REF = 0.3e-9          # ideal REF source's rising edge (start of its 100 ps ramp)
-REF_HIGH_S = 1.5e-9     # REF high time of the bench's pulse
-TSTOP_S = T_REF + REF_HIGH_S + 0.7e-9
+T_REF = 1.2e-9          # ideal REF source's rising edge (start of its 100 ps ramp); late enough
+                        # that the replica's edge, three stages slower at band 15, can lead it
+REF_HIGH_S = 2.0e-9     # REF high time of the bench's pulse
+TSTOP_S = T_REF + REF_HIGH_S + 1.2e-9
 T_EDGE = 0.3e-9         # replica source's sampled rising edge at tsk = 0
 RING_T = 2.5e-9         # replica edge pair: the falling edge RING_T / 2 after the rising (400 MHz)
 ONE_SHOT_S = 50e-9      # the replica sources' period: one edge pair in the run
 RAMP_S = 80e-12         # replica source's ramps
-TMAX_S = 5e-12          # maximum time step of every transient
+TMAX_S = 8e-12          # maximum time step of every transient
 READ_Q1_S = TSTOP_S - 10e-12    # both flip-flops' outputs read here, after the resampling edge
 # Nets of xro that join everything and so do not define the reference path.
 GLOBAL_NETS = {"vdd", "vddr", "vss", "0", "gnd", "b0", "b1", "b2", "b3", "mode", "rstb"}
-REPLICA_REF_S = 0.5e-9  # the replica reference source's edge (development mode replica_ref)
+REPLICA_REF_S = T_REF + 0.3e-9   # the replica reference source's edge (development mode replica_ref)
 SAVES = ["v(dp)", "v(dn)", "v(refp)", "v(refn)", "v(refck)", "v(xpd.q1)", "v(xpd.qb1)",
          "v(early)"]
 
@@ -237,7 +238,7 @@ def control_lines(raw: str, vdd: float, point: Point, t_edge: float) -> list[str
         "set appendwrite",
         *step[:4],
         f"meas tran trp0 when v(refp)=v(refn) rise=1 from={T_REF:.6g}",
-        f"meas tran tfb0 when v(dp)=v(dn) rise=1 from={T_REF:.6g}",
+        "meas tran tfb0 when v(dp)=v(dn) rise=1",
         "let tcx = trp0 - tfb0",
         "set tcs = $&tcx",
         *step[4:],
@@ -375,12 +376,20 @@ def run_point(spice_run, run_dir: Path, header: Path, netlist: Path, vdd: float,
     deck_path.write_text(deck_text(header, netlist, kc, pa, cut, vdd, point, raw.name, te, prior,
                                    replica_ref))
     text = spice_run(deck_path, run_dir)
+    m = re.search(r"^centre (\S+)", text, re.M)
+    if not m:
+        raise DetBenchError(f"{deck_path.name}: the centring run printed no centre")
+    if te + float(m.group(1)) - WINDOW_S - RAMP_S / 2 <= 0:
+        raise DetBenchError(f"{deck_path.name}: the replica's edge would have to start before the "
+                            f"run (centre {float(m.group(1)) * 1e12:.0f} ps): T_REF is too early")
     if len(re.findall(r"^step \d+ ", text, re.M)) != BISECT_STEPS:
         raise DetBenchError(f"{deck_path.name}: the bisection did not run all its steps")
     steps = read_steps(raw, vdd)
     if len(steps) != BISECT_STEPS + 1:
         raise DetBenchError(f"{raw.name}: {len(steps)} steps written, {BISECT_STEPS + 1} expected")
-    thr, width = threshold(steps)
+    # the centring run (first) lies anywhere against the threshold, up to a ring half-period
+    # away, where the replica's next edge decides: only the bisection's steps bracket it
+    thr, width = threshold(steps[1:])
     return {"point": point, "threshold_s": thr, "bracket_s": width, "steps": steps}
 
 

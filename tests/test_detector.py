@@ -85,30 +85,32 @@ def _waves(t_ref, t_fb, q1_early: bool, early: bool, vr=1.2):
 
 
 def test_step_result_skew_is_feedback_minus_reference():
-    t, v = _waves(t_ref=0.9e-9, t_fb=0.93e-9, q1_early=False, early=False)
+    tr = detbench.T_REF + 0.4e-9
+    t, v = _waves(t_ref=tr, t_fb=tr + 30e-12, q1_early=False, early=False)
     s = step_result(t, v, VDD)
     assert s.skew_s == pytest.approx(30e-12, abs=0.05e-12)
     assert s.early is False and s.early_out is False
-    t, v = _waves(t_ref=0.9e-9, t_fb=0.85e-9, q1_early=True, early=True)
+    t, v = _waves(t_ref=tr, t_fb=tr - 50e-12, q1_early=True, early=True)
     s = step_result(t, v, VDD)
     assert s.skew_s == pytest.approx(-50e-12, abs=0.05e-12)
     assert s.early is True and s.early_out is True
 
 
 def test_step_result_unresolved_and_garbled_inputs():
-    t, v = _waves(0.9e-9, 0.9e-9, True, True)
+    tr = detbench.T_REF + 0.4e-9
+    t, v = _waves(tr, tr, True, True)
     v["v(xpd.q1)"] = np.full_like(t, 0.95)
     v["v(xpd.qb1)"] = np.full_like(t, 0.85)
     assert step_result(t, v, VDD).early is None
-    t, v = _waves(0.9e-9, 0.9e-9, True, True)
+    t, v = _waves(tr, tr, True, True)
     del v["v(dp)"]
     with pytest.raises(measure.MeasureError):
         step_result(t, v, VDD)
-    t, v = _waves(0.9e-9, 0.9e-9, True, True)
+    t, v = _waves(tr, tr, True, True)
     v["v(refp)"] = np.zeros_like(t)            # no reference edge at all
     with pytest.raises(measure.MeasureError):
         step_result(t, v, VDD)
-    t, v = _waves(0.9e-9, 0.9e-9, True, True)
+    t, v = _waves(tr, tr, True, True)
     with pytest.raises(measure.MeasureError):
         step_result(t[:-1], v, VDD)             # vectors of unequal length
 
