@@ -14,16 +14,19 @@
 * Simulated (block-development, ideal differential VDDR-swing clock through VDDR inverters):
 *   divides by 8 at 300 MHz and 1.2 GHz at tt, ss and ff with VDDR 0.95 V, and at 1.6 GHz (ss,
 *   VDDR 1.35) / 2.5 GHz (ff, VDDR 1.35); fails at 1.6 GHz with VDDR 0.95 at ss. In the ring
-*   (benches/blocks/divsel.py) it divides by 8 at every run corner and VDDR; DIV duty 50-51 %.
+*   (divsel.py) it divides by 8 at every run corner and VDDR; DIV duty 50-51 %.
 * Input stage (each tap pin loads the ring with one NMOS gate): DCVS level shifter, NMOS
 *   nfet_01v8_lvt W=2 L=0.15 on each tap phase, cross-coupled pfet_01v8 W=0.42 L=0.15 loads. The
 *   ring swings 0..VDDR (0.95-1.35 V), so a VDD inverter's threshold is never used: an lvt NMOS at
 *   Vgs = VDDR overpowers the minimum PMOS (about 5:1 at 1.0 V, tt) and each output falls fast
 *   (about 60 ps in the ring at 1.2 V, tt) and rises slowly through the PMOS (130-260 ps).
-*   W = 2 um keeps the tap pin near 5 fF (see the tap-load line of benches/blocks/divsel.py --taps).
+*   W = 2 um keeps the tap pin near 5 fF (see the tap-load line of divsel.py --taps).
+* divsel.py (cited in this header): the block-development script benches/blocks/divsel.py, removed when
+*   tandemrail/refpath.py took over its ring deck (git history holds it); its figures are of
+*   the tristate multiplexer that circuits/mux.spice had then.
 * Kit devices only; junction areas ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device;
 * wire load cw_<net> = 0.5 fF + 0.3 fF per device terminal on every inner net and output port
-* (docs/architecture.md). Sizes come from block-development runs (benches/blocks/divsel.py and
+* (docs/architecture.md). Sizes come from block-development runs (divsel.py and
 * scratch sweeps in the divsel run folder). Table rows (tables/, tandemrail/sizing.py):
 *   Inverters (NMOS:PMOS 1:2): delay_inv.csv nfet_01v8 L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at
 *   1.8 V (tphl 81.1, tplh 85.2 ps, vm 0.872 V); delay_inv_ss.csv 107.0 ps at 1.71 V;
@@ -32,7 +35,7 @@
 *   130.5 uA/um (x 2 um = 261 uA) against gmid_pfet_01v8.csv L = 0.15, |VGS| = 1.8 V: 144.7 uA/um
 *   (x 0.42 um = 60.8 uA): 4.3:1 at tt (the "about 5:1" above); ss 193.8 / 58.2 uA (3.3:1),
 *   ff 356.9 / 61.2 uA (5.8:1).
-* Measured (block-development, benches/blocks/divsel.py, real ring from circuits/ on an ideal
+* Measured (block-development, divsel.py, real ring from circuits/ on an ideal
 *   VDDR, bands 0000/0100/1000 at VDDR 1.0/1.2/1.35 V): 8 FBP rising edges in every DIV cycle at
 *   tt, ss and ff, 351-753 MHz, VDDR 1.0-1.35 V; DIV duty 50.2-50.6 %; 0.05-0.09 mA from VDD. Tap pin load 3.05 fF
 *   (charge of a 0 -> 1.2 V step on CK with CKB falling, tt, --taps).

@@ -1,68 +1,75 @@
 * mux: reference/feedback multiplexer, the first stage of the ring, on VDDR.
-* Topology: per output two tristate (clocked) inverters, data device at the rail and select device
-*   at the output (a disabled path's data edges then reach the output only through the select
-*   device's overlap), and a cross-coupled inverter pair between OUTP and OUTN as in dcell.
-*   SEL = 1: OUTN = not REFP, OUTP = not REFN. SEL = 0: OUTN = not FBP, OUTP = not FBN
-*   (docs/architecture.md, Polarities). The REF and FB paths are the same devices in the same
-*   stack order, so they are matched in delay and input load ("Clock Multiplication Techniques Using
-*   Digital MDLLs", Section IV-D: the reference path matched to the ring's).
-*   SEL/SELB swing 0 to 1.8 V (from sel on VDD): a PMOS select gate at 1.8 V is off with margin above
-*   VDDR, an NMOS select gate at 1.8 V has more overdrive than the data device.
-* Sizes come from block-development sweeps of the whole ring core (benches/blocks/ring.py, tt 27 C
-* unless a corner is named). Device rows cited from tables/ (tandemrail/sizing.py: tt, 27 C,
-* W = 2 um, VDS = 0.9 V): gmid_pfet_01v8.csv L = 0.15, |VGS| = 0.95 V: 14.3 uA/um, vth 0.66 V
-* (|VGS| = 1.35 V: 66.6 uA/um; L = 0.3 at 0.95 V: 0.91 uA/um, vth 0.91 V); gmid_nfet_01v8_lvt.csv
-* L = 0.15, VGS = 0.95 V: 108 uA/um; gmid_nfet_01v8.csv L = 0.15, VGS = 0.95 V: 58 uA/um;
-* delay_inv.csv nfet_01v8_lvt L = 0.15 wp_wn = 3: tpd 349 ps at 1.0 V, 116 ps at 1.4 V.
-* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
-* Every device has nf = 1: a wide PMOS is written as parallel 1 um fingers (names _1.._k), so each
-* finger is binned at its own width whatever the simulator's nf convention (with nf > 1 and no
-* ngbehavior=hsa, ngspice 45 bins by the total width and evaluates at the finger width: fatal Vsat
-* at ff). A fingered device counts as one device in the wire-load rule.
-*
-* Data devices: NMOS nfet_01v8_lvt W=6 L=0.18 (as dcell's), PMOS W=16 L=0.15 in 1 um fingers (dcell's 14
-*   plus two, for the series select device), so the mux loads d4 (FB) and refbuf (REF) about as a
-*   dcell loads its driver.
-* Select devices: PMOS W=16 L=0.15 in 1 um fingers (the pull-up is two PMOS in series), NMOS nfet_01v8
-*   W=3 L=0.15 (its gate at 1.8 V gives it about three times the data device's overdrive). Wider
-*   select devices add their drains to the output: in the ring bench (tt, fastest band, 1.35 V)
-*   data 24/8 with select 28/6 ran 3 % faster for 12 % more current, and select 24 with data 8
-*   ran slower than select 10. The mux stage stays slower than a dcell (about 130 ps against
-*   65 ps at 1.35 V, tt): the ring bench prints every stage's delay.
-* Cross-coupled pair: NMOS nfet_01v8 W=0.42 L=0.15, PMOS W=2 L=0.15, half of dcell's: against a stacked pull-up
-*   the full pair slowed the mux (2 % on the ring); the dcells hold the halves in antiphase.
-* SEL/SELB load (for sel): SEL drives the FB path's PMOS select gates (2 x 16 um) and the REF
-*   path's NMOS select gates (2 x 3 um), SELB the other two pairs: about 38 um of gate a line.
+* Topology: per output and per path one CMOS inverter (the data stage) and one transmission gate
+*   from its output to the multiplexer output, and a cross-coupled inverter pair between OUTP and
+*   OUTN as in dcell. SEL = 1: OUTN = not REFP, OUTP = not REFN. SEL = 0: OUTN = not FBP,
+*   OUTP = not FBN (docs/architecture.md, Polarities). The REF and FB paths are the same devices in
+*   the same order (inverter, then gate), so they load REFP/REFN and FBP/FBN alike and, when
+*   selected, drive the output alike ("Clock Multiplication Techniques Using Digital MDLLs",
+*   Section IV-D: the reference path matched to the ring's).
+* Why a transmission gate after the inverter, not a clocked (tristate) inverter: in the tristate
+*   form (data device at the rail, select device at the output, the previous version of this file)
+*   the deselected reference path's inner node between the two NMOS sat at 0 V for half a
+*   reference period, and SEL rose about 260 ps before the reference edge while SELB fell 80 ps
+*   later: in between, both pull-ups were cut and the output, floating, shared charge with that
+*   node. The output sagged by about 60 mV before the injected edge (xro development deck
+*   tandemrail/refpath.py, tt 27 C, VDDR 1.17 V, band 3), which moved the injected edge 7 ps early
+*   even with a reference pair shaped like the feedback pair (docs/failures/20). Here each path's
+*   inverter always drives its own node, so when a gate opens it joins two driven nodes at the same
+*   level: the output never floats and no inner node holds a stale level. The SEL/SELB edges couple
+*   into each output through one NMOS and one PMOS gate each way (SEL: the REF gate's NMOS and the
+*   FB gate's PMOS; SELB: the others), equal widths, so their kicks cancel but for the SEL-to-SELB
+*   skew, 180-260 ps before the edge.
+*   SEL/SELB swing 0 to 1.8 V (from sel on VDD): the NMOS of a gate sees 1.8 V, the PMOS 0 V, so an
+*   open gate conducts over the whole 0..VDDR swing and a shut one is off with margin.
+* Sizes (block-development runs of the xro development deck tandemrail/refpath.py, run folder
+*   build/dev/refpath/runs/; tt unless a corner is named). Device rows cited from tables/
+*   (tandemrail/sizing.py: tt, 27 C, W = 2 um, VDS = 0.9 V): gmid_pfet_01v8.csv L = 0.15,
+*   |VGS| = 0.95 V: 14.3 uA/um; gmid_nfet_01v8_lvt.csv L = 0.15, VGS = 0.95 V: 108 uA/um;
+*   gmid_nfet_01v8.csv L = 0.15, VGS = 1.8 V: 440 uA/um (a gate's NMOS at full gate drive).
+* Data inverters: NMOS nfet_01v8_lvt W=6 L=0.18 (as dcell's), PMOS W=16 L=0.15 as 16 parallel
+*   1 um fingers: the same gates as the previous tristate form, so the mux loads d4 (FB) and the
+*   reference copy stage (REF) as before, about as a dcell loads its driver.
+* Gates: NMOS nfet_01v8 W=4 L=0.15, PMOS W=4 L=0.15 (4 fingers), equal widths for the select
+*   coupling above. Not swept: with these sizes the ring runs 13 % faster than with the tristate
+*   form (720.2 against 635.0 MHz, tt 27 C, VDDR 1.17 V, band 3, refpath runs base2 and v6), so
+*   the range rows gain; a sweep of the gate widths is still to do.
+* Cross-coupled pair: NMOS nfet_01v8 W=0.42 L=0.15, PMOS W=2 L=0.15, half of dcell's (kept from the
+*   tristate form, where the full pair slowed the mux by 2 % on the ring); the dcells hold the
+*   halves in antiphase.
 * Dummy tap load on OUTP and OUTN: the mux output is the only ring node with no tap (d1 feeds sel,
 *   d2 div8, d3 outbuf, d4 the detector), so each output carries one dummy gate equal to a tap's
-*   input device: the taps are DCVS level shifters whose input is one NMOS gate a pin (nfet_01v8_lvt W=2.0 L=0.15 in the
-*   sel/div8 development cuts), so the dummy is that device with drain, source and body on VSS
-*   (about 4 fF; the real tap adds its drain's Miller charge, which the dummy lacks).
-* Wire load: OUTP/OUTN carry 9 terminals here plus 6 of the fan-out (d1's 2 gates, the bank's 4
-*   plates): 0.5 + 0.3 * 15 fF; each inner stack node has 2 terminals: 1.1 fF.
-* Parallel 1 um PMOS fingers are one instance with m = N (mult = N for mismatch): the same model
-* bin as a single finger, evaluated once (ngspice picks a wrong bin for nf > 1 without ngbehavior=hsa).
+*   input device (nfet_01v8_lvt W=2.0 L=0.15, the DCVS input of sel, div8 and outbuf), drain,
+*   source and body on VSS.
+* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
+* Every device has nf = 1; parallel 1 um PMOS fingers are one instance with m = N (mult = N for
+*   mismatch): the same model bin as a single finger (ngspice picks a wrong bin for nf > 1 without
+*   ngbehavior=hsa, docs/failures/03).
+* Wire load (0.5 fF + 0.3 fF a terminal): OUTP/OUTN carry 9 terminals here (the four gate
+*   devices' drains, the pair's two drains and two gates, the dummy gate) plus 6 of the fan-out
+*   (d1's 2 gates, the bank's 4 plates): 5.0 fF; each inverter node has 4: 1.7 fF.
+* SEL/SELB load (for sel): each line drives two NMOS (4 um) and two PMOS (4 um) gates: 16 um of
+*   gate a line, against 38 um in the tristate form.
 .subckt mux VDDR VSS FBP FBN REFP REFN SEL SELB OUTP OUTN
-* OUTN from FBP (SEL = 0: PMOS select gate SEL low, NMOS select gate SELB high)
-XMPFn pfn FBP VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XMPFSn OUTN SEL pfn VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XMNFSn OUTN SELB nfn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNFn nfn FBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* OUTN from REFP (SEL = 1)
-XMPRn prn REFP VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XMPRSn OUTN SELB prn VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XMNRSn OUTN SEL nrn VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNRn nrn REFP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* OUTP from FBN (SEL = 0: PMOS select gate SEL low, NMOS select gate SELB high)
-XMPFp pfp FBN VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XMPFSp OUTP SEL pfp VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XMNFSp OUTP SELB nfp VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNFp nfp FBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* OUTP from REFN (SEL = 1)
-XMPRp prp REFN VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XMPRSp OUTP SELB prp VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-XMNRSp OUTP SEL nrp VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMNRp nrp REFN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* FB path to OUTN: inverter FBP -> fin, gate fin -> OUTN, open with SEL = 0
+XMPFn fin FBP VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+XMNFn fin FBP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNFSn OUTN SELB fin VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPFSn OUTN SEL fin VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+* REF path to OUTN: inverter REFP -> rin, gate rin -> OUTN, open with SEL = 1
+XMPRn rin REFP VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+XMNRn rin REFP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNRSn OUTN SEL rin VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPRSn OUTN SELB rin VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+* FB path to OUTP
+XMPFp fip FBN VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+XMNFp fip FBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNFSp OUTP SELB fip VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPFSp OUTP SEL fip VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+* REF path to OUTP
+XMPRp rip REFN VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+XMNRp rip REFN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNRSp OUTP SEL rip VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPRSp OUTP SELB rip VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 * cross-coupled pair
 XMNXN OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPXN OUTN OUTP VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
@@ -73,12 +80,8 @@ XMNDP VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.
 XMNDN VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ccw_OUTP OUTP VSS 5f
 Ccw_OUTN OUTN VSS 5f
-Ccw_pfn pfn VSS 1.1f
-Ccw_nfn nfn VSS 1.1f
-Ccw_prn prn VSS 1.1f
-Ccw_nrn nrn VSS 1.1f
-Ccw_pfp pfp VSS 1.1f
-Ccw_nfp nfp VSS 1.1f
-Ccw_prp prp VSS 1.1f
-Ccw_nrp nrp VSS 1.1f
+Ccw_fin fin VSS 1.7f
+Ccw_rin rin VSS 1.7f
+Ccw_fip fip VSS 1.7f
+Ccw_rip rip VSS 1.7f
 .ends mux

@@ -13,10 +13,13 @@
 *   ring swings 0..VDDR (0.95-1.35 V), so a VDD inverter's threshold is never used: an lvt NMOS at
 *   Vgs = VDDR overpowers the minimum PMOS (about 5:1 at 1.0 V, tt) and each output falls fast
 *   (about 60 ps in the ring at 1.2 V, tt) and rises slowly through the PMOS (130-260 ps).
-*   W = 2 um keeps the tap pin near 5 fF (see the tap-load line of benches/blocks/divsel.py --taps).
+*   W = 2 um keeps the tap pin near 5 fF (see the tap-load line of divsel.py --taps).
+* divsel.py (cited in this header): the block-development script benches/blocks/divsel.py, removed when
+*   tandemrail/refpath.py took over its ring deck (git history holds it); its figures are of
+*   the tristate multiplexer that circuits/mux.spice had then.
 * Kit devices only; junction areas ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device;
 * wire load cw_<net> = 0.5 fF + 0.3 fF per device terminal on every inner net and output port
-* (docs/architecture.md). Sizes come from block-development runs (benches/blocks/divsel.py and
+* (docs/architecture.md). Sizes come from block-development runs (divsel.py and
 * scratch sweeps in the divsel run folder). Table rows (tables/, tandemrail/sizing.py):
 *   Inverters (NMOS:PMOS 1:2): delay_inv.csv nfet_01v8 L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at
 *   1.8 V (tphl 81.1, tplh 85.2 ps, vm 0.872 V); delay_inv_ss.csv 107.0 ps at 1.71 V;
@@ -25,7 +28,7 @@
 *   130.5 uA/um (x 2 um = 261 uA) against gmid_pfet_01v8.csv L = 0.15, |VGS| = 1.8 V: 144.7 uA/um
 *   (x 0.42 um = 60.8 uA): 4.3:1 at tt (the "about 5:1" above); ss 193.8 / 58.2 uA (3.3:1),
 *   ff 356.9 / 61.2 uA (5.8:1).
-* Measured (benches/blocks/divsel.py, in the ring, OUT into 0.3 pF): tt OUT -0.03..1.85 V,
+* Measured (divsel.py, in the ring, OUT into 0.3 pF): tt OUT -0.03..1.85 V,
 *   rise (20-80 %) 67 ps, fall 48 ps, duty 50.2-50.3 %, 0.70 mA scaled to 640 MHz (0.665 mA at
 *   610 MHz); ss 1.71 V: 78 / 61 ps, duty 50.7-51.3 %, 0.67 mA at 640 MHz; ff 1.89 V: 57 / 36 ps,
 *   duty 50.1-50.2 %, 0.72 mA at 640 MHz. Of the 0.70 mA, C V f of the 0.3 pF load alone is

@@ -1,61 +1,58 @@
-* refbuf: reference front end. REF (1.8 V, from the SoC's sky130_fd_sc_hd__clkbuf_2) into the ring's
-*   differential reference REFP/REFN (VDDR swing, ring-stage slopes, into the mux's REF input), and
+* refbuf: reference front end. REF (1.8 V, from the SoC's sky130_fd_sc_hd__clkbuf_2) into a
+*   VDDR-swing differential pair REFP/REFN, which enters the reference path's copy stages in xro
+*   (four dcell instances, each loaded as a ring stage, before the multiplexer's REF input), and
 *   REFCK (full-swing 1.8 V, clocks the detector's first flip-flop and the logic) with its
 *   complement REFCKB (clocks the resampling flip-flop on the falling reference edge).
+* Ports: the blocks page's order with TAPP/TAPN added at the end: two dummy tap gates that xro puts
+*   on the input pair of its last copy stage, where the ring's d4 input (d3's outputs) carries the
+*   output buffer's tap (docs/architecture.md, Ring taps).
 * Topology:
 *   MP0/MN0: one input inverter on VDD, REF -> X (not REF), the only load on REF (about 7 fF).
-*   From X, three branches of equal depth:
+*   From X, three branches:
 *   - REFP/REFN: an inverter (MPT/MNT, X -> T = REF's phase) and an always-on transmission gate
-*     (MNG/MPG, X -> C = not REF), both p 3.4 / n 1.7, matched in delay, drive a stage sized
-*     exactly as dcell (circuits/dcell.spice as of this file: lvt NMOS W=6 L=0.18, PMOS 14 parallel
-*     1 um fingers (m = 14), cross-coupled nfet W=0.8 / pfet 4 x 1 um) on VDDR: T -> REFN,
-*     C -> REFP; the cross-coupled pair aligns the two halves. REFP rises with REF
-*     (docs/architecture.md, Polarities). If dcell is resized, copy its sizes here and re-trim.
-*   - REFCK: one inverter MPK/MNK (p 6.0 / n 3.0), X -> REFCK.
+*     (MNG/MPG, X -> C = not REF), both p 3.4 / n 1.7, matched in delay, drive a stage on VDDR with
+*     dcell's devices (lvt NMOS W=6 L=0.18, PMOS 14 parallel 1 um fingers, cross-coupled nfet
+*     W=0.8 / pfet 4 x 1 um): T -> REFN, C -> REFP; REFP rises with REF. This stage only brings the
+*     reference to VDDR swing. Driven at 1.8 V, its falling half (an NMOS with a 1.8 V gate) is
+*     faster than a ring stage's and its rising half is not, so its pair is skewed unlike the
+*     ring's, and more so at low VDDR; it does not drive the multiplexer itself. Each dcell copy
+*     in xro passes that skew error on with a gain of about -0.6 (docs/failures/21), so xro puts
+*     four copies between this stage and the multiplexer. Its outputs carry no bank (with banks
+*     the injected edge came 4 ps earlier at tt 27 C, VDDR 1.17 V, band 3, runs v3 and v6 of
+*     tandemrail/refpath.py), one dummy tap gate each, and the first copy's gates.
+*   - REFCK: ten inverters X -> K1 .. K10 (p 0.84 / n 0.42; K8, K9 p 1.68 / n 0.84; K10 p 3.36 /
+*     n 1.68) and the driver MPK/MNK (p 6.0 / n 3.0). The detector's decision instant (REFCK's
+*     edge plus the flip-flop's aperture) had been trimmed against the reference pair at the
+*     multiplexer inputs with one inverter here and one VDDR stage in the reference path: REFCK
+*     rose 92.5 ps before the REFP - REFN crossing (tt 27 C, VDDR 1.17 V, band 3; run base2 of
+*     tandemrail/refpath.py with the previous refbuf, xro and mux). The copy stages put the
+*     crossing later; the chain restores REFCK at 93 ps before it at the same point (run
+*     ck_dev15). These are VDD-side delays and do not follow VDDR as the copy stages do: over the
+*     corners and VDDR REFCK - REFP moves by hundreds of ps (docs/runs/refpath.md), so a
+*     detector clocked by REFCK keeps a VDDR-dependent offset; the reference pair at the
+*     multiplexer (xro REFP/REFN, bbpd RP/RN) is the VDDR-domain edge to time the first
+*     flip-flop from instead.
 *   - REFCKB: two inverters X -> B1 -> REFCKB (p 0.84 / n 0.42, then p 2.0 / n 1.0); its timing is
 *     not critical (it resamples half a reference period later).
-* Timing (the design goal): the detector's decision instant, REFCK's edge plus the flip-flop's
-*   aperture (about 76 ps at tt, VDDR = 1.19 V, band 3), must equal REFP/REFN's differential crossing at the
-*   mux input. The REFP branch has one VDDR stage only, driven at full swing: a second, VDDR-driven
-*   stage (ring-like input edges) was simulated and made REFP's delay vary by 130 ps over VDDR 1.0
-*   to 1.35 V against 50 ps for the flip-flop's aperture, and needed more VDD-side delay in REFCK,
-*   which tracks the VDDR stages poorly over process; one stage keeps both paths short. The trim
-*   is the T/C drivers, which set X's load and so REFCK's delay against REFP's. First trimmed at
-*   band 7, VDDR 1.2 V (p 3.8 / n 1.9: +0.7 ps; 3.0 / 1.5 gave -11.7 ps, 4.0 / 2.0 +3.0 ps, tt),
-*   then moved to the loop's own operating point at 640 MHz, tt (band 3, VDDR about 1.165 V). On
-*   the block bench p 4.5 / n 2.25 gave -1.2 ps there (p 3.8 / n 1.9: -8.3 ps); in the closed loop,
-*   though, a sweep of the integral code with the detector's decisions recorded (development deck,
-*   ring and detector as transistors, tt) put the early/late threshold at FB - REF = +10 to +17 ps
-*   with p 4.5 / n 2.25: the block bench reads about 14 ps early against the loop, a discrepancy not
-*   yet explained (docs/failures/04-detector-offset-operating-point.md). The trim is now set from
-*   the loop: p 3.4 / n 1.7, about 13 ps earlier than p 4.5 / n 2.25 by the bench's slope.
-*   The figures below are of the first trim (p 3.8 / n 1.9) unless stated.
-*   Simulated with benches/blocks/detector.py (mux from circuits/mux.spice, SEL = 1; band 7 on the
-*   replica and mux nodes): decision instant minus REFP crossing at VDDR 1.2 V: tt +0.7 ps,
-*   ss +6.1 ps, ff -3.2 ps; at tt, VDDR 1.0 V +28.1 ps and 1.35 V -12.1 ps (the lvt input pair's
-*   aperture follows VDDR), band 0 -16.3 ps and band 15 +14.8 ps (the FB edge rate moves the
-*   aperture); prior state of the first flip-flop 1 instead of 0: +0.55 ps (11 steps). Not yet
-*   simulated: mismatch, other VDDR at ss/ff, the loop's own VDDR at lock.
-*   Because REFP's stage is driven at 1.8 V, its falling half (REFN, NMOS with a 1.8 V gate) is
-*   faster than a ring stage's; REFP's rising half matches a dcell's pull-up. The ring's FB edge also
-*   carries a bank (band-dependent); REFP carries no bank: the slopes match a ring stage's only
-*   approximately.
-* Sizes: block-development sweeps with benches/blocks/detector.py (tt 27 C). Table rows (tables/):
-*   the VDD inverters (MP0/MN0 4/2, T/C drivers 4.5/2.25, MPK/MNK 6/3, B chain 0.84/0.42 and 2/1)
-*   all have p:n = 2: delay_inv.csv nfet_01v8 L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at 1.8 V (tphl
-*   81.1, tplh 85.2 ps), delay_inv_ss.csv 107.0 ps at 1.71 V, delay_inv_ff.csv 67.3 ps at 1.89 V.
-*   The dcell copy on VDDR (lvt NMOS at L = 0.18, p:n = 14/6 = 2.33) has no exact row; the nfet_01v8_lvt
-*   L = 0.15 rows wp_wn = 2 / 3 give 176.2 / 172.3 ps at 1.2 V and 361.7 / 348.9 ps at 1.0 V (tt),
-*   187.9 / 188.5 ps (ss) and 163.5 / 156.1 ps (ff) at 1.2 V. The T/C trim (X's load against REFP)
-*   was set by simulation; no table row sets it. VDD-side devices use one finger each: some
-*   W/nf combinations of the kit's fets give far less current than nf times one finger (pfet W=6 nf=3
-*   gave 13 %, W=4 nf=4 29 %, tt, ngspice 45); the dcell copy uses dcell's parallel 1 um fingers
-*   (m = N).
+* Supply current: this stage and the copies switch at each reference edge, rising and falling
+*   alike, so their VDDR charge comes twice a reference period in equal parts and its
+*   reference-rate component nearly cancels: a few uA at fref against 0.3-0.9 mA of ring current
+*   (docs/runs/refpath.md).
+* Sizes: VDD-side devices from the earlier block-development sweeps (benches/blocks/detector.py)
+*   and the xro development deck tandemrail/refpath.py (tt 27 C). Table rows (tables/): the VDD
+*   inverters all have p:n = 2: delay_inv.csv nfet_01v8 L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at
+*   1.8 V (tphl 81.1, tplh 85.2 ps), delay_inv_ss.csv 107.0 ps at 1.71 V, delay_inv_ff.csv 67.3 ps
+*   at 1.89 V. The VDDR stage (lvt NMOS at L = 0.18, p:n = 14/6 = 2.33) has no exact row; the
+*   nfet_01v8_lvt L = 0.15 rows wp_wn = 2 / 3 give 176.2 / 172.3 ps at 1.2 V and 361.7 / 348.9 ps
+*   at 1.0 V (tt). The REFCK chain was set by simulation; no table row sets it. VDD-side devices
+*   use one finger each (some W/nf combinations of the kit's fets give far less current than nf
+*   times one finger, docs/failures/03); the VDDR stage uses dcell's parallel 1 um fingers (m = N).
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
-* Wire loads (0.5 fF + 0.3 fF a terminal): inner nets count their own terminals; REFP/REFN add the
-*   mux's 2 gates, REFCK the first flip-flop's 3 clock gates and 2 of the logic's clock input,
-*   REFCKB the resampler's 3 clock gates.
-.subckt refbuf VDD VDDR VSS REF REFP REFN REFCK REFCKB
+* Wire loads (0.5 fF + 0.3 fF a terminal): inner nets count their own terminals; REFP/REFN their 6,
+*   the dummy gate and the first copy's 2 gates; REFCK the first flip-flop's 3 clock gates and 2 of
+*   the logic's clock input; REFCKB the resampler's 3 clock gates. TAPP/TAPN carry no wire load
+*   here: the copy stage that drives them counts it (dcell).
+.subckt refbuf VDD VDDR VSS REF REFP REFN REFCK REFCKB TAPP TAPN
 XMP0 X REF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN0 X REF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPT T X VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
@@ -70,19 +67,54 @@ XMN3B REFN REFP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.
 XMP3B REFN REFP VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 XMN4B REFP REFN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMP4B REFP REFN VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-XMPK REFCK X VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNK REFCK X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPK1 K1 X VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNK1 K1 X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPK2 K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNK2 K2 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPK3 K3 K2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNK3 K3 K2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPK4 K4 K3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNK4 K4 K3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPK5 K5 K4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNK5 K5 K4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPK6 K6 K5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNK6 K6 K5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPK7 K7 K6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNK7 K7 K6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPK8 K8 K7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNK8 K8 K7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPK9 K9 K8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNK9 K9 K8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPK10 K10 K9 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMNK10 K10 K9 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPK REFCK K10 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNK REFCK K10 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPB1 B1 X VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB1 B1 X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPB2 REFCKB B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB2 REFCKB B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dummy tap gates: on the own outputs, and on the last copy stage's input pair (TAPP/TAPN)
+XMNDP VSS REFP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNDN VSS REFN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNDTP VSS TAPP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNDTN VSS TAPN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * estimated wire loads: 0.5 fF + 0.3 fF per device terminal on the net
 Ccw_X X VSS 3.5f
+Ccw_K1 K1 VSS 1.7f
+Ccw_K2 K2 VSS 1.7f
+Ccw_K3 K3 VSS 1.7f
+Ccw_K4 K4 VSS 1.7f
+Ccw_K5 K5 VSS 1.7f
+Ccw_K6 K6 VSS 1.7f
+Ccw_K7 K7 VSS 1.7f
+Ccw_K8 K8 VSS 1.7f
+Ccw_K9 K9 VSS 1.7f
+Ccw_K10 K10 VSS 1.7f
 Ccw_T T VSS 1.7f
 Ccw_C C VSS 1.7f
 Ccw_B1 B1 VSS 1.7f
-Ccw_REFP REFP VSS 2.9f
-Ccw_REFN REFN VSS 2.9f
+Ccw_REFP REFP VSS 3.2f
+Ccw_REFN REFN VSS 3.2f
 Ccw_REFCK REFCK VSS 2.6f
 Ccw_REFCKB REFCKB VSS 2f
 .ends refbuf

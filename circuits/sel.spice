@@ -1,7 +1,7 @@
 * sel: select logic ("Clock Multiplication Techniques Using Digital MDLLs", Section II, Fig. 3),
 *   on VDD, timed by the ring tap d1 (CKTAP = d1.OUTP, CKTAPB = d1.OUTN, as xro wires it).
 * Timing: with FBP rising at t = 0 (the edge to be replaced), d1.OUTN rises at about -T/4 and
-*   d1.OUTP at about +T/4 (measured in the ring, benches/blocks/divsel.py: d1.OUTP rises
+*   d1.OUTP at about +T/4 (measured in the ring, divsel.py: d1.OUTP rises
 *   0.21-0.25 T after FBP; the mux stage is slower than a dcell, so d1 leads FBP by about a
 *   quarter period rather than 3/10). SEL is d1.OUTN-high of the selected cycle, so its edges sit
 *   at -T/4 + d and +T/4 + d, d being sel's own delay: with this tap the best SEL is the fastest
@@ -9,8 +9,10 @@
 *   two before its fall.
 * Topology: DCVS level shifter (below): lsp = CKTAP level, lsn = CKTAPB level, each with a fast
 *   fall (input NMOS) and a slow rise (cross-coupled PMOS); only the fast falls time SEL.
-*   SEL = nor(lsp, enb) (PMOS 8 + 8 um in series, NMOS 4 um each, for the mux's select gates,
-*     about 38 um of gate a line by mux.spice): rises with the fast fall of lsp (CKTAPB rising).
+*   SEL = nor(lsp, enb) (PMOS 8 + 8 um in series, NMOS 4 um each, sized for the tristate mux's
+*     select gates, about 38 um of gate a line; the transmission-gate mux of circuits/mux.spice
+*     puts 16 um on each line and the gate was not resized): rises with the fast fall of lsp
+*     (CKTAPB rising).
 *   enb (0 = this cycle is selected), one complex gate: pull-down (lsn | h) . q1 . q2b (NMOS
 *     1.0 um on lsn, 2.0 um otherwise), pull-up q1 | q2b (PMOS 0.84 um) and lsn . h in series
 *     (PMOS 5 + 5 um): enb rises as soon as lsn falls (CKTAP rising), and SEL falls one gate later.
@@ -37,10 +39,13 @@
 *   ring swings 0..VDDR (0.95-1.35 V), so a VDD inverter's threshold is never used: an lvt NMOS at
 *   Vgs = VDDR overpowers the minimum PMOS (about 5:1 at 1.0 V, tt) and each output falls fast
 *   (about 60 ps in the ring at 1.2 V, tt) and rises slowly through the PMOS (130-260 ps).
-*   W = 2 um keeps the tap pin near 5 fF (see the tap-load line of benches/blocks/divsel.py --taps).
+*   W = 2 um keeps the tap pin near 5 fF (see the tap-load line of divsel.py --taps).
+* divsel.py (cited in this header): the block-development script benches/blocks/divsel.py, removed when
+*   tandemrail/refpath.py took over its ring deck (git history holds it); its figures are of
+*   the tristate multiplexer that circuits/mux.spice had then.
 * Kit devices only; junction areas ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device;
 * wire load cw_<net> = 0.5 fF + 0.3 fF per device terminal on every inner net and output port
-* (docs/architecture.md). Sizes come from block-development runs (benches/blocks/divsel.py and
+* (docs/architecture.md). Sizes come from block-development runs (divsel.py and
 * scratch sweeps in the divsel run folder). Table rows (tables/, tandemrail/sizing.py):
 *   Inverters (NMOS:PMOS 1:2): delay_inv.csv nfet_01v8 L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at
 *   1.8 V (tphl 81.1, tplh 85.2 ps, vm 0.872 V); delay_inv_ss.csv 107.0 ps at 1.71 V;
@@ -49,7 +54,7 @@
 *   130.5 uA/um (x 2 um = 261 uA) against gmid_pfet_01v8.csv L = 0.15, |VGS| = 1.8 V: 144.7 uA/um
 *   (x 0.42 um = 60.8 uA): 4.3:1 at tt (the "about 5:1" above); ss 193.8 / 58.2 uA (3.3:1),
 *   ff 356.9 / 61.2 uA (5.8:1).
-* Measured (benches/blocks/divsel.py, real ring from circuits/ on an ideal VDDR, REFP/REFN tied
+* Measured (divsel.py, real ring from circuits/ on an ideal VDDR, REFP/REFN tied
 *   to FBP/FBN so the ring runs undisturbed; SEL edges against the FBP rising edge inside the
 *   pulse, T = ring period; bands 0000/0000/0100/1000 at VDDR 1.0/1.1/1.2/1.35 V):
 *   tt 427 / 626 / 610 / 653 MHz: rise -0.131 / -0.121 / -0.137 / -0.142 T,

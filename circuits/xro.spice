@@ -1,5 +1,5 @@
-* xro: the multiplexed ring with its bank and select path (a parent: instances only; decks
-* .include it, signoff does not list it as a cell).
+* xro: the multiplexed ring with its bank, its select path and its matched reference path (a
+* parent: instances only; decks .include it, signoff does not list it as a cell).
 *
 * Ring (docs/architecture.md, Polarities): mux -> d1 -> d2 -> d3 -> d4, each wired OUTP -> INP and
 *   OUTN -> INN, and d4 crossed back into the mux: d4.OUTN is the net FBP, d4.OUTP the net FBN, so
@@ -7,23 +7,56 @@
 *   edge one ring period later ("Clock Multiplication Techniques Using Digital MDLLs", Section IV-D).
 * Nets: MP/MN mux outputs; D1P/D1N d1 outputs; D2P/D2N d2 outputs; OUTP/OUTN d3 outputs (ports, to
 *   outbuf outside xro); FBP/FBN d4 outputs (ports, to the detector outside xro, and to the mux).
+* Matched reference path (the same paper, Section IV-D, Fig. 11): refbuf brings REF to a VDDR-swing
+*   pair R0P/R0N; four instances of dcell follow, xrc1 (R0 -> R1), xrc2 (R1 -> R2), xrc3 (R2 -> RA)
+*   and xrc4 (RA -> REFP/REFN), xrc4 wired as d4 is (RAN at INP, RAP at INN, REFP on OUTN, as d4
+*   puts FBP on OUTN), so REFP rises with REF. The copies' outputs carry what the ring's do: R1,
+*   R2 and RA a bank and the next stage's gates, RA also a tap gate (refbuf's TAPP/TAPN dummies,
+*   where d3's outputs carry the output buffer's input); REFP/REFN (as FBP/FBN) a bank, the mux's
+*   REF inputs (the same devices as its FB inputs) and the detector's RP/RN (which bbpd is to load
+*   as DP/DN load FBP/FBN). Being instances of dcell, the copies follow any resize of dcell, and
+*   their banks follow the band, so the multiplexer's two inputs see edges of the same shape from
+*   the same kind of stage.
+*   Why four: refbuf's first VDDR stage is driven at 1.8 V, and its pair's skew differs from the
+*   ring's, more at low VDDR; a dcell copy passes that error on with a gain of about -0.6
+*   (docs/failures/21). Where the injected edge left the multiplexer against the ring's own edge
+*   (tt 27 C; band 0 at VDDR 0.95 V / band 15 at 1.35 V): two copies +17.3 / -4.4 ps, four copies
+*   +6.6 / -4.6 ps (runs s7 and dev9 of tandemrail/refpath.py); other first stages tried (docs/
+*   runs/refpath.md) did no better over VDDR.
 * Taps (each ring node carries one tap input, so the five stages see equal loads):
 *   d1 -> sel (CKTAP = D1P, CKTAPB = D1N); d2 -> div8 (CK = D2P, CKB = D2N);
 *   d3 -> OUTP/OUTN -> outbuf (outside); d4 -> FBP/FBN -> detector (outside) besides the mux;
 *   the mux outputs have no tap: the mux carries its own dummy tap gates (see mux.spice).
-* Banks: ten, one on every ring node of all five stages (the mux outputs included), so that the
-*   five stages stay equal (docs/architecture.md, Ring taps: every ring node carries one bank);
-*   the blocks page's "bank x8" counts the four dcells' nodes only. All ten share B0..B3.
-* REFP/REFN from refbuf (stages sized as the ring's), SEL/SELB from sel (0 to 1.8 V).
-* Wire loads of every net are counted in the block that drives it (mux, dcell, refbuf, sel, div8).
+* Banks: eighteen. Ten, one on every ring node of all five stages (the mux outputs included), so
+*   that the five stages stay equal (docs/architecture.md, Ring taps: every ring node carries one
+*   bank); the blocks page's "bank x8" counts the four dcells' nodes only. Eight on the reference
+*   copies' outputs (R1, R2, RA, REFP, both halves), so that their edges follow the band as the
+*   ring's do. All eighteen share B0..B3. The reference path's instances are named xrc* (copies)
+*   and xrb_* (their banks), apart from the ring's xd* and xbk_*.
+* SEL/SELB from sel (0 to 1.8 V). Wire loads of every net are counted in the block that drives it
+*   (mux, dcell, refbuf, sel, div8).
 * Ports: the blocks page's order with REFCKB, REFP and REFN added at the end (docs/architecture.md):
 *   REFP/REFN are the reference pair at the multiplexer input, which the detector takes as well.
-* Simulated so far (tt only, block-development smoke deck with these instances and the refbuf,
-*   sel, div8 and outbuf development cuts, VDDR from an ideal 1.2 V source, band 4, 80 MHz REF, open
-*   loop): MODE = 0 runs free; MODE = 1 gives one SEL pulse each DIV cycle bracketing the REFP edge,
-*   and one ring cycle in eight is shortened to the reference's timing. No other corner yet.
+* Simulated (tandemrail/refpath.py: xro with these instances, VDDR from a source through 1 ohm with
+*   a bypass like the regulator's, MODE = 1, a static band, REF at 1/8 of the ring's measured
+*   frequency through a clkbuf_2, the detector, output buffer and DIV loads as in mdll; run folders
+*   build/dev/refpath/runs/): tt, ss and ff at -40 C and 125 C and tt at 27 C, bands 0, 7 and 15 at
+*   VDDR 0.95, 1.17 and 1.35 V; the figures are in docs/runs/refpath.md. Not simulated in the
+*   closed loop yet, nor with mismatch, nor extracted.
 .subckt xro VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK OUTP OUTN DIV REFCKB REFP REFN
-xrefbuf VDD VDDR VSS REF REFP REFN REFCK REFCKB refbuf
+xrefbuf VDD VDDR VSS REF R0P R0N REFCK REFCKB RAP RAN refbuf
+xrc1 VDDR VSS R0P R0N R1P R1N dcell
+xrb_r1p R1P VSS B0 B1 B2 B3 bank
+xrb_r1n R1N VSS B0 B1 B2 B3 bank
+xrc2 VDDR VSS R1P R1N R2P R2N dcell
+xrb_r2p R2P VSS B0 B1 B2 B3 bank
+xrb_r2n R2N VSS B0 B1 B2 B3 bank
+xrc3 VDDR VSS R2P R2N RAP RAN dcell
+xrc4 VDDR VSS RAN RAP REFN REFP dcell
+xrb_rap RAP VSS B0 B1 B2 B3 bank
+xrb_ran RAN VSS B0 B1 B2 B3 bank
+xrb_refp REFP VSS B0 B1 B2 B3 bank
+xrb_refn REFN VSS B0 B1 B2 B3 bank
 xmux VDDR VSS FBP FBN REFP REFN SEL SELB MP MN mux
 xd1 VDDR VSS MP MN D1P D1N dcell
 xd2 VDDR VSS D1P D1N D2P D2N dcell
