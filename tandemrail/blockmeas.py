@@ -117,7 +117,25 @@ def ring_body(env: Env, band: int | list[tuple[float, int]], vddr: float | str,
     return body
 
 
-RING_CORE = ("xmux", "xd1", "xd2", "xd3", "xd4", "xbk_")
+def ring_core_lines(lines: list[str]) -> list[str]:
+    """The ring's core among xro's flattened instances, chosen by the ring's nets (RING_NODES,
+    xro's header): the mux, the dcells whose outputs are ring nodes, the banks on ring nodes.
+    Raises BlockMeasError unless that is one mux, four dcells and ten banks."""
+    ring = {n.lower() for n in RING_NODES}
+    core, count = [], {"mux": 0, "dcell": 0, "bank": 0}
+    for ln in lines:
+        tok = ln.split()
+        cell, nets = tok[-1].lower(), [n.lower() for n in tok[1:-1]]
+        keep = (cell == "mux" or (cell == "dcell" and set(nets[-2:]) <= ring)
+                or (cell == "bank" and nets[0] in ring))
+        if keep:
+            core.append(ln)
+            count[cell] += 1
+    if count != {"mux": 1, "dcell": 4, "bank": 10}:
+        raise BlockMeasError(f"xro's ring core should be a mux, four dcells and ten banks on "
+                             f"the ring's nets {RING_NODES}, found {count}")
+    return core
+
 
 
 def ring_core_body(env: Env, band: int, vddr: float) -> list[str]:
@@ -129,10 +147,7 @@ def ring_core_body(env: Env, band: int, vddr: float) -> list[str]:
     the ring with its taps, and the bench reports both."""
     vdd = env.vdd
     parents = (env.run_dir / "parents.spice").read_text()
-    core = [ln for ln in flat_xro(parents, XRO_PORTS) if ln.startswith(RING_CORE)]
-    if len(core) != 15:
-        raise BlockMeasError(f"xro's core should be a mux, four dcells and ten banks, found "
-                             f"{len(core)} instances")
+    core = ring_core_lines(flat_xro(parents, XRO_PORTS))
     body = [f"vddr VDDR 0 dc {vddr:.6g}"]
     body += deck.driven("sel", "SEL", 0.0) + deck.driven("selb", "SELB", vdd)
     body += deck.driven("refp", "REFP", 0.0) + deck.driven("refn", "REFN", vddr)

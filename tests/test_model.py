@@ -461,3 +461,17 @@ def test_lock_time_agrees_with_the_logic_bench():
     for fref, want in ((50e6, 25.13e-6), (80e6, 16.59e-6)):
         r = m.lock_time(d, fref, pkg, 0.0, 1.0, 2e6, 1)
         assert r["lock_s"] == pytest.approx(want, rel=0.05)
+
+
+def test_ring_core_lines_choose_by_the_ring_nets():
+    lines = ["x1 VDDR 0 FBP FBN REFP REFN SEL SELB MP MN mux",
+             "xa VDDR 0 R0P R0N R1P R1N dcell",                   # a reference-path stage: out
+             "xb R1P 0 B0 B1 B2 B3 bank"]                         # its bank: out
+    pairs = [("MP", "MN", "D1P", "D1N"), ("D1P", "D1N", "D2P", "D2N"),
+             ("D2P", "D2N", "OUTP", "OUTN"), ("OUTP", "OUTN", "FBN", "FBP")]
+    lines += [f"xd{i} VDDR 0 {a} {b} {c} {d} dcell" for i, (a, b, c, d) in enumerate(pairs)]
+    lines += [f"xk{n} {n} 0 B0 B1 B2 B3 bank" for n in bm.RING_NODES]
+    core = bm.ring_core_lines(lines)
+    assert len(core) == 15 and not any(ln.startswith(("xa ", "xb ")) for ln in core)
+    with pytest.raises(bm.BlockMeasError):
+        bm.ring_core_lines(lines[:-1])                    # a bank missing
