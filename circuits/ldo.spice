@@ -8,8 +8,8 @@
 * Topology (one loop, no trim integrator):
 *   Reference filter: VCTRL -> RI1 -> VCF1 (CI1) -> RI2 -> VCF (CI2), two poles for the delta-sigma
 *     noise with no DC current: RI1 res_high_po W=0.69 L=82.6 (about 39 kohm), CI1 MIM 10.7 um side
-*     (0.24 pF), RI2 W=0.69 L=166.7 (about 79 kohm), CI2 MIM 7.27 um (0.11 pF). The same time
-*     constants as the first cut (RI1, RI2 three times larger, CI1, CI2 three times smaller): VCF is
+*     (0.24 pF), RI2 W=0.69 L=166.7 (about 79 kohm), CI2 MIM 7.27 um (0.11 pF): the first cut's
+*     time constants, with resistors three times smaller and capacitors three times larger. VCF is
 *     the node that the input pair's gate-drain capacitance couples to the rail, so its impedance is
 *     what the rejection at 3 to 30 MHz rests on (transfer from the rail to VCF at 3 MHz: -30.9 dB
 *     with the first cut's values and cascode bias, -48.3 dB with these and the cascode bias below;
@@ -17,19 +17,19 @@
 *     draw three times the current from VCTRL). Development runs of this section:
 *     build/dev/regulator/diag.py, .ac from the rail, tt 27 C, ring equivalent at 640 MHz.
 *   Error amplifier (folded cascode, NMOS input): FB against VCF, output VG. Tail MT1 = 16 NBIAS
-*     copies (80 uA); input pair M1 (FB) / M2 (VCF) nfet_01v8_lvt W=8 L=1 m=2, 40 uA in 16 um a side;
-*     L = 1 um (twice the first cut's) and 16 um2 of gate a side (four times) for flicker noise. The
-*     PMOS sources MP1/MP2 (80 uA each, gate PBC from the diode MBP1 on 5 uA from MBN1) feed the
-*     cascodes MC1/MC2 (W=2 L=0.15 m=16, 40 uA), whose gate PCAS is PBC through RPC (res_high_po
-*     W=0.69 L=420, about 198 kohm) with CPC (MIM 32 um, 2.1 pF) to VSS: at DC the folding nodes
-*     F1/F2 sit at PBC + |VGS(MC)|, about 0.35 V below the rail at every corner (so the amplifier
-*     keeps its headroom as the rail falls), and above 0.38 MHz PCAS is held to VSS, so F1/F2 do not
-*     follow the rail where the input pair's gate-drain capacitance would carry it into VCF. With the
-*     cascode gate on a diode to VDD (the first cut) F1/F2 followed the rail to within 1.3 dB at all
-*     frequencies (failure note 30); with it on a diode to VSS they did not, but they then sat too
-*     high at ss -40 C and too low at ff 125 C, where VG (1.10 V) rose above F2 and the cascode left
-*     saturation (least PSRR 33.05 dB; failure note 32). NMOS mirror MN3/MN4 nfet W=2 L=1 m=4
-*     (40 uA).
+*     copies (80 uA); input pair M1 (FB) / M2 (VCF) nfet_01v8_lvt W=8 L=1 m=2, 40 uA in 16 um a
+*     side; L = 1 um (twice the first cut's) and 16 um2 of gate a side (four times) for flicker
+*     noise. The PMOS sources MP1/MP2 (80 uA each, gate PBC from the diode MBP1 on 5 uA from MBN1)
+*     feed the cascodes MC1/MC2 (W=2 L=0.15 m=16, 40 uA), whose gate PCAS is PBC through RPC
+*     (res_high_po W=0.69 L=420, about 198 kohm) with CPC (MIM 32 um, 2.1 pF) to VSS: at DC the
+*     folding nodes F1/F2 sit at PBC + |VGS(MC)|, 0.25 to 0.48 V below the rail over the corners (so
+*     the amplifier keeps its headroom as the rail falls), and above 0.38 MHz PCAS is held to VSS,
+*     so F1/F2 do not follow the rail where the input pair's gate-drain capacitance would carry it
+*     into VCF. With the cascode gate on a diode to VDD (the first cut) F1/F2 followed the rail to
+*     within 1.3 dB at all frequencies (failure note 30); with it on a diode to VSS they did not,
+*     but then they sat too high at ss -40 C and too low at ff 125 C, where VG (1.10 V) rose above
+*     F2 and the cascode left saturation (least PSRR 33.05 dB; failure note 32). NMOS mirror MN3/MN4
+*     nfet W=2 L=1 m=4 (40 uA).
 *   Pass devices, one gate VG: main MPM pfet W=5 L=0.35 m=164 (820 um) and replica MPR m=20
 *     (100 um), ratio N = 8.2. L = 0.35 um rather than 0.15: at high frequency the rail reaches VDDR
 *     through the pass device's output conductance, gds / (g_ring + j w C_D); gm/gds is 6 to 8 at
@@ -40,13 +40,14 @@
 *   Replica load on VREP: pfet_01v8 W=1 L=0.15 m=2, the ring's own PMOS finger, source and body on
 *     VREP, gate and drain on VSS: it draws a PMOS saturation current at |VGS| = VREP, and the
 *     ring's current follows its PMOS (dcell: the PMOS limits the ring). Fitted to the ring's own
-*     staircase (bench reg's ring_iv, band 3, at tt, ss and ff, each at -40 C and 125 C):
-*     1.37 um of this device draws the ring's current / 10 within -11 % .. +14 % from 1.05 to 1.5 V
-*     at all six points, so it tracks corner, temperature and VDDR; with N = 8.2 the replica carries
-*     about 0.12 of the ring's current (93 uA of 0.76 mA at 640 MHz, tt) and VREP sits 3 mV above
-*     VDDR at tt 640 MHz and 28 mV above at ss -40 C (1.377 V against 1.349 V). With N = 6.8 VREP
-*     sat 54 mV above VDDR at tt and the replica pass device left saturation near the top of the
-*     range (VCTRL step at 1.5 V, ss -40 C: 216 % overshoot against 21 % with N = 8.2).
+*     staircase (bench reg's ring_iv, band 3, at tt, ss and ff, each at -40 C and 125 C, steps of
+*     1.05 to 1.5 V): 2 um of this device draws the ring's current / 8.1 within -16 % .. +14 % at
+*     all six points (more when hot, less when cold), so it tracks corner, temperature and VDDR.
+*     With N = 8.2 the replica carries about 0.12 of the ring's current (93 uA of 0.76 mA at
+*     640 MHz, tt) and VREP sits 3 mV above VDDR at tt 640 MHz and 28 mV above at ss -40 C
+*     (1.377 V against 1.349 V). With N = 6.8 VREP sat 54 mV above VDDR at tt and the replica pass
+*     device left saturation near the top of the range (VCTRL step at 1.5 V, ss -40 C: 216 %
+*     overshoot against 21 % with N = 8.2; failure note 34).
 *     The band is not copied: at one VDDR the ring's mean current moves little with the band (the
 *     bank's capacitance slows the ring as much as it adds charge a cycle), and what is left is
 *     corrected through RF below.
@@ -54,15 +55,18 @@
 *     198 kohm) and VREP through CF (MIM 32 um, 2.1 pF): below 1 / (2 pi RF CF) = 0.38 MHz the loop
 *     regulates VDDR itself (so its DC value is VCTRL plus the amplifier's offset, whatever the
 *     replica's match), above it the replica, a small node, so that the big C_D on VDDR lies outside
-*     the loop. One amplifier and one loop; the blend is passive. RF CF is set against the pole of
-*     VDDR, g_ring / C_D (0.6 to 5 MHz over the ring's loads): a shorter RF CF made the light-load
-*     step ring (ring at 0.05 mA: 28 % overshoot with this value, ss -40 C, VCTRL step of 10 mV).
+*     the loop. One amplifier and one loop; the blend is passive. RF CF stays longer than the VDDR
+*     pole's time constant C_D / g_ring (0.16 us at a 0.6 mS load, 35 ns at 2.7 mS) so that the two
+*     do not form a lightly damped pair: at a 0.05 mA, 0.6 mS load a 10 mV VCTRL step overshoots
+*     28 % with this value (ss -40 C, build/dev/regulator/vstep.py); RF of half the length took the
+*     640 MHz load step only from 112.1 to 102.8 mV (tt 27 C, development variants d and e).
 *   C_D on VDDR: MIM 4 x 61.2 um (30 pF) above MOS capacitance MCD (nfet_01v8 W=10 L=5 m=170, gate
-*     on VDDR, 8500 um2: about 70 pF in inversion), about 100 pF. It sets the rejection above the
-*     loop's bandwidth and holds VDDR against the charge a ring edge and a select pulse take:
-*     135 fC (4.5 mV on the first cut's 30 pF at tt 80 MHz) is 1.35 mV on 100 pF. It also sets the
-*     tuning pole g_ring / C_D: 3.9 MHz at 640 MHz, 2.9 MHz at 400 MHz (tt), inside the 2-5 MHz that
-*     docs/architecture.md gives the tuning path.
+*     on VDDR, 8500 um2 in inversion): 95.8 pF together at 1.17 V, 94.5 pF at 0.95 V (.ac of the
+*     two alone, tt 27 C, build/dev/regulator/cd/). It sets the rejection above the loop's
+*     bandwidth and holds VDDR against the charge a ring edge and a select pulse take: 135 fC
+*     (4.5 mV on the first cut's 30 pF at tt 80 MHz) is 1.4 mV on 96 pF. It also sets the tuning
+*     pole g_ring / C_D: 4.5 MHz at 640 MHz, 3.4 MHz at 400 MHz (tt 27 C, the ring's slope from
+*     bench reg), inside the 2-5 MHz that docs/architecture.md gives the tuning path.
 *   Soft start: EN = 0 precharges SRB (MSRP, nfet from VDD) to VDD less an nfet threshold (0.85 V
 *     at ss -40 C, about 1 V at tt); EN = 1: MSRN (nfet W=0.42 L=8 on NBIAS) discharges CSS (MIM
 *     26 um, 1.4 pF); MCL (nfet_01v8_lvt W=2 L=0.5, gate SRB) with RCL (res_high_po W=0.69 L=70,

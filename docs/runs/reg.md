@@ -13,8 +13,14 @@ ngspice process at a time; "least PSRR" is psrr_worst_db, 100 kHz to 50 MHz.
 | # | Date | Tree | Command | What changed | Figures |
 |---|---|---|---|---|---|
 | 1 | 2026-12-19 | b1cf784 | dev_reg.py tt 27 ldo_old.spice old | the first cut (replica of 2 uA and a trim integrator, 30 pF) | least PSRR 19.24 dB at 50 MHz (60.2 dB at 100 kHz, 25.3 dB at 10 MHz); dropout 89.0 mV; load step 81.1 mV; soft start 3.06 us; VDDR 6 mV above VCTRL |
-| 2 | 2026-12-19 | b1cf784 | dev_reg.py tt 27 ldo_a.spice a | one loop: replica of the ring's PMOS carrying about 1/7 of the ring, feedback blended from VDDR (DC) and the replica (above 0.38 MHz), pass L = 0.35, 100 pF on VDDR | least PSRR 26.91 dB at 5.4 MHz; VDDR = VCTRL within 0.1 mV; load step 113.1 mV (docs/failures/30) |
+| 2 | 2026-12-19 | b1cf784 | dev_reg.py tt 27 ldo_a.spice a | one loop: replica of the ring's PMOS carrying about 1/7 of the ring, feedback blended from VDDR (DC) and the replica (above 0.38 MHz), pass L = 0.35, 96 pF on VDDR | least PSRR 26.91 dB at 5.4 MHz; VDDR = VCTRL within 0.1 mV; load step 113.1 mV (docs/failures/30) |
 | 3 | 2026-12-19 | b1cf784 | dev_reg.py tt 27 ldo_d.spice d | ground-referenced cascode bias, reference filter R/3 C x3, amplifier 80 uA | least PSRR 38.70 dB at 9.7 MHz; soft start 2.10 us |
 | 4 | 2026-12-19 | b1cf784 | corners.sh ldo_f.spice f (tt, ss, ff at -40 and 125 C) | soft-start capacitor 32 um | ss -40 C least PSRR 26.44 dB (docs/failures/32); soft start 0.07-0.18 us at three points (docs/failures/31); bench failed at ff -40 and ff 125 C (docs/failures/33) |
 | 5 | 2026-12-19 | b1cf784 | corners.sh ldo_g.spice g | wider cascodes and PCAS diode, MOFF m=8, clamp W=2 RCL L=50, staircase 0.8-1.5 V | least PSRR 34.00 (ff 125 C) to 39.62 dB (ff -40 C); soft start 2.76-6.25 us |
-| 6 | 2026-12-19 | b1cf784 | corners.sh ldo_k.spice k (7 points) | pass ratio 8.2 (docs/failures/34), lvt clamp, RCL L=70, CSS 26 um | see docs/regulator.md |
+| 6 | 2026-12-19 | b1cf784 | corners.sh ldo_k.spice k (7 points) | pass ratio 8.2 (docs/failures/34), lvt clamp, RCL L=70, CSS 26 um | least PSRR 33.05 dB at ff 125 C (cascode out of saturation, docs/failures/32), 36.41-38.67 dB elsewhere; dropout up to 272 mV; soft start 3.35-5.12 us |
+| 7 | 2026-12-19 | b1cf784 | corners.sh ldo_m.spice m (7 points) | cascode gate = PBC low-passed to VSS (198 kohm, 2.1 pF) | least PSRR 36.74 dB (ss 125 C) to 39.10 dB; dropout 28.8-164.1 mV; soft start 3.35-5.12 us; the table in docs/regulator.md; committed as 15a6689 |
+| 8 | 2026-12-19 | 3467665 | `signoff sim signoff/mdll.toml reg --corner tt` (then ss, ff) | the sign-off command on the committed tree | tt: dropout 44.21 mV, PSRR 37.92 dB, load step 104.89 mV, soft start 4.276 us, 56 s; ss: 39.53 mV, 36.73 dB, 150.13 mV, 5.132 us, 52 s; ff: 59.00 mV, 38.79 dB, 78.76 mV, 3.426 us, 75 s |
+| 9 | 2026-12-19 | 3467665 copy + tests/faults/ldo_bypass_mos_decade_small.patch | `signoff sim signoff/mdll.toml reg --corner tt` in build/dev/regulator/faultcopy | planted fault: MOS bypass m=17 | psrr_worst_db 31.29 dB (against 37.92), load step 111.94 mV |
+
+The regulator's own rows carry no limit; none is called out of reach. Row supply_jitter is the
+model's (bench model) and is not judged here.
