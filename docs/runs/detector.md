@@ -1,33 +1,156 @@
 # Runs of row detector_offset (bench detector)
 
 Row detector_offset: offset_ps at most 5 ps in each of 30 mismatch samples at tt, ss and ff
-(transistors). Every figure below is from the schematic with estimated wire loads, bench detector
-(benches/detector.py, tandemrail/detbench.py): the data from a three-dcell ring-stage replica with
-banks, the clock and reference pair from xro's reference path (refbuf, the mux and its loads cut
-from circuits/xro.spice), VDDR from a source through 1 ohm. Skews are feedback minus reference
-(differential crossings at the mux inputs); "threshold" is the signed skew at which the first
-flip-flop decides early and late alike. The row is unmet.
+(transistors). Every figure here is from the schematic with estimated wire loads, bench detector
+(benches/detector.py, tandemrail/detbench.py): the data pair from a three-dcell ring-stage replica
+with banks, the clock and the reference pair from xro's reference path (every instance of
+circuits/xro.spice joined to REF, with the mux and its loads), VDDR from a source through 1 ohm.
+A skew is feedback minus reference (differential crossings at the mux inputs); "threshold" is the
+signed skew at which the first flip-flop decides early and late alike. "--replica-ref" takes the
+reference pair from a second copy of the replica instead: the two pairs then differ only in time
+(and in their own mismatch), which measures the detector alone. The row is unmet.
 
-| # | Date | Tree | Command | What | Figure |
-|---|---|---|---|---|---|
-| 1 | 2026-12-19 | 5137cec + bench files | `signoff sim signoff/mdll.toml detector --corner tt --samples 2` | the tree's bbpd/saff (first flip-flop on FBP/FBN clocked by REFCK) | tt sample 1: 11.28 ps, sample 2: 10.52 ps (threshold +11.28 / +10.52); 10-11 s a run |
-| 2 | 2026-12-19 | 5137cec, dev copies | `python3 benches/detector.py --circuits build/dev/detector/circ` (sense stage with four inputs, REFCK clock) | the sign of (FB pair) - (REF pair) sampled at REFCK | tt b7 1.2 V, no mismatch: threshold +50.6 ps (docs/failures/25) |
-| 3 | 2026-12-19 | 5137cec, dev copies | same, first flip-flop self-timed by its own level-shifted reference pair (two DCVS level shifters, lvt W=2 L=0.15 inputs, pfet 0.42 cross pair; four-input sense stage) | detector alone (--replica-ref): tt b7 1.2 V -0.68 ps, b0 1.35 V -0.62 ps, no mismatch; tt seed 1 +5.77 ps | with the tree's reference path (xro): b0 1.35 V -1.80 ps, b3 1.19 V -13.16 ps, b7 1.2 V -32.76 ps, b15 1.35 V -42.37 ps; with the reference path under development in xro (dcell copy with banks): 42.9 ps at b7 1.2 V |
-| 3b | 2026-12-19 | 5137cec, dev copies | as 3 with the level shifters' inputs W=4 L=0.3 | mismatch | tt seed 1 (--replica-ref): +8.52 ps, worse than W=2 L=0.15 |
-| 4 | 2026-12-19 | 5137cec, dev copies | two instances of outbuf as the pairs' level shifters | | outbuf's chain (level shifter and five inverters sized for 0.3 pF) delays each pair by about 450 ps at tt 1.2 V: abandoned before a figure |
+## The flip-flop in circuits/ (first flip-flop on FBP/FBN, clocked by REFCK)
+
+| Date | Tree | Command | Figure |
+|---|---|---|---|
+| 2026-12-19 | 9255eda | `signoff sim signoff/mdll.toml detector --corner tt --samples 2` | 11.28, 10.52 ps |
+| 2026-12-19 | 3467665 | `signoff sim signoff/mdll.toml detector --corner tt --samples 3` (and ss, ff) | tt 10.44 to 15.20 ps, ss 6.84 to 13.10 ps, ff 7.13 to 11.55 ps (3 samples each) |
+| 2026-12-19 | 3467665 | `python3 benches/detector.py --band B --vddr V` (tt, no mismatch) | b3 1.19 V +0.52 ps, b7 1.2 V +11.28 ps, b11 1.1 V +45.11 ps, b15 1.0 V +101.96 ps |
+
+Its threshold follows band and VDDR (docs/failures/04): the REFCK edge plus the sense stage's
+aperture against the ring pair's slope. Band 3 at 1.19 V is where the loop locks at tt 80 MHz
+with it; band 11 at 1.1 V (400 MHz) is 45 ps off. Time per run: 6 to 8 s alone on one core,
+14 to 16 s with three samples in parallel on the shared machine.
+
+## Attempts at a first flip-flop whose threshold does not follow band or VDDR
+
+Development copies of saff and bbpd in build/dev/detector (the files of the last one are in the
+section below); every run on tree 9255eda or 3467665 with those copies.
+
+1. Four-input sense stage (DP and RN on one side, DN and RP on the other), clocked by REFCK: tt b7
+   1.2 V +50.6 ps: it decided before the reference pair moved (docs/failures/25).
+2. The two instances of outbuf as the pairs' level shifters: about 450 ps of delay at tt 1.2 V
+   (a chain sized for 0.3 pF); abandoned before a figure.
+3. Self-timed: two identical DCVS level shifters inside saff (one on each pair), the sense stage
+   comparing their outputs, clocked by the reference shifter's own edge (RO). With inverters
+   between shifters and sense stage (p 0.84 / n 0.42, W=2 L=0.15 lvt inputs, 0.42 pfets):
+   --replica-ref tt b7 1.2 V -0.68 ps, b0 1.35 V -0.62 ps; mismatch seeds 1-5: +5.77, -3.71,
+   +4.53, -11.73, -7.98 ps. Wider inputs (W=4 L=0.3) and pfets (0.84/0.3): seeds 1-4 +9.77,
+   -3.47, +7.01, -15.23 ps. Slow inverters (p 0.42 / n 0.42) into W=4 L=0.3 sense inputs: seeds
+   1-5 -2.70, -0.22, -0.47, -13.98, +0.76 ps; seed 4 was the lan-to-A inverter's delay mismatch
+   (docs/failures/26).
+4. As 3 with the sense stage on the shifters' own nodes (no inverters), shifter nfet lvt W=8
+   L=0.15 and pfet W=2 L=0.15, sense inputs W=4 L=0.3 (the candidate below): see the table.
+5. A pfet differential pair with a grounded-gate tail and cross-coupled nfet loads in place of
+   the DCVS (it steers at the differential crossing): nominal -3.21 ps, seeds 2, 1, 3, 5: +0.28,
+   +14.28, +55.34, -40.73 ps, seed 4 beyond the window: the loads' hysteresis and its mismatch.
+   With diode loads and a weak cross pair it no longer decided inside the window.
+6. As 4 with a second, pfet-input DCVS on each pair (timed by the falling half) feeding four more
+   sense inputs: nominal -1.06 ps, seed 2 +12.71 ps. As 4 with a 0.5 um shifter pfet: nominal
+   -0.08 ps, seeds 2 and 4 -13.13 and +1.41 ps.
+
+Candidate (attempt 4), threshold in ps:
+
+| Bench mode | Corner, temperature | Points | Threshold |
+|---|---|---|---|
+| --replica-ref, no mismatch | tt 27 C | b7 1.2 V, b15 1.0 V, b0 1.35 V, b11 1.1 V | -0.24, -0.09, -0.07, -0.26 |
+| --replica-ref, no mismatch | ss 125 C / ss -40 C | b7 1.2, b15 1.0, b0 1.35 | -0.11, -0.15, +0.03 / -0.08, (no run: the replica's edge did not cross inside the run), +0.01 |
+| --replica-ref, no mismatch | ff -40 C / ff 125 C | b7 1.2, b15 1.0, b0 1.35 | -0.27, -0.32, -0.12 / -0.29, -0.30, -0.19 |
+| --replica-ref, seeds 2, 1, 3, 4, 5, 6, 7 | tt 27 C | b7 1.2 | -9.23, -1.72, -2.48, -0.75, +2.24, -0.75, +1.02 |
+| --replica-ref, seeds 1, 2, 3 | ss 125 C | b7 1.2 | -2.36, -10.65, -0.59 |
+| --replica-ref, seeds 1, 2, 3 | ff -40 C | b7 1.2 | -1.55, -8.50, -3.46 |
+| xro, tree's reference path (3467665) | tt 27 C | b3 1.19, b11 1.1 | -7.03, -64.49 |
+| xro, the matched reference path under development (its files copied from the reference-path run folder) | tt 27 C | b7 1.2, b3 1.19, b0 1.35, b15 1.35, b0 1.0, b11 1.1 | -1.16, +6.23, +5.82, -11.61, +18.36, -16.73 |
+| same path, the tree's flip-flop | tt 27 C | b7 1.2, b3 1.19, b11 1.1 | -45.75, -8.72, beyond -127 |
 
 What the runs say:
-- The tree's first flip-flop sits 10.5-11.3 ps off at the bench's point (tt, band 7, 1.2 V), and
-  its threshold follows band and VDDR (docs/failures/04).
-- Comparing the two pairs in a self-timed flip-flop removes band and VDDR from the detector
-  itself (attempt 3, --replica-ref: within 0.06 ps from band 0 / 1.35 V to band 7 / 1.2 V), but
-  then the figure follows any difference in shape between the reference pair and the feedback pair
-  at the mux inputs: the tree's REFP/REFN cross near 0.72 V with a sharp rising half, FBP/FBN near
-  0.47 V (the dcell's pull-down is faster than its pull-up), and the level shifters time the rising
-  halves. The row needs the reference pair shaped as the feedback pair (the same stage, bank and
-  loads), and the mismatch of the self-timed flip-flop is still above 5 ps in one of the first
-  seeds (+5.77 ps), so its level shifters' cross-coupled pfets and inverters need sizing for
-  matching.
-- Not run: ss and ff with mismatch, both temperature ends, for attempt 3; the self-timed design is
-  not in circuits/ because at the loop's tt 80 MHz point it reads 13 ps off with the tree's
-  reference path, where the trimmed tree design holds lock.
+- The candidate's threshold with two identical pairs stays within 0.32 ps over tt, ss and ff, both
+  temperature ends, bands 0 to 15 and VDDR 1.0 to 1.35 V: the decision no longer follows band,
+  VDDR or REFCK's timing.
+- What is left is (a) the shape of each pair: a level shifter times mostly the rising half, so a
+  reference pair shaped unlike the feedback pair moves the threshold (4 fF added on REFP: +3.9 ps,
+  on REFN: -1.1 ps, --replica-ref tt b7 1.2 V; the matched path under development: -17 to +18 ps
+  over bands and VDDR), and (b) mismatch. One of the seeds (2) sits near -9 to -11 ps at every
+  corner with every sizing of the flip-flop, the same to 0.01 ps when only the flip-flop's sizes
+  changed: it comes from the replica stages' mismatch (the pair shapes of that sample: the feedback
+  pair's rising half 5.8 ps later and its falling half 3.8 ps earlier against its crossing than the
+  reference pair's), the same mechanism as (a) (docs/failures/27).
+- Not in circuits/: with the tree's reference path the candidate reads -7.0 ps at the loop's tt 80
+  MHz point (band 3, 1.19 V), where the tree's flip-flop holds lock at +0.5 ps. With the matched
+  reference path it is better than the tree's flip-flop at every point run (-1.2 against -45.8 ps
+  at b7 1.2 V, +6.2 against -8.7 ps at b3 1.19 V, -16.7 ps against beyond -127 ps at b11 1.1 V).
+- Not run: the candidate's 30-sample runs; ss at -40 C, band 15, 1.0 V (the bench's run is too
+  short there); the closed loop with it.
+
+## Candidate files (attempt 4), as simulated
+
+bbpd:
+
+```
+.subckt bbpd VDD VSS CK DP DN EARLY CKB RP RN
+x1 VDD VSS RO1 DP DN Q1 QB1 RP RN RO1 saff
+x2 VDD VSS CKB Q1 QB1 EARLY LATEB QB1 Q1 RO2 saff
+.ends bbpd
+```
+
+saff (ports VDD VSS CK D DB Q QB DR DRB RO; wire loads as docs/architecture.md):
+
+```
+.subckt saff VDD VSS CK D DB Q QB DR DRB RO
+XMNA1 lan D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNA2 lap DB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPA3 lan lap VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA4 lap lan VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPAO AO lan VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNAO AO lan VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNB1 lbn DR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNB2 lbp DRB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB3 lbn lbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB4 lbp lbn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPRO RO lbn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNRO RO lbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPDC1 VDD AO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPDC2 VDD AO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNDC VSS AO VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPPS SB CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPPR RB CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPXS SB RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPXR RB SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNXS SB RB X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNXR RB SB Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIP X lap Z VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNIRB X lbn Z VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNIN Y lan Z VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNIR Y lbp Z VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNSH X VDD Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNT Z CK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPIS SN SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNIS SN SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPIR RN RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNIR2 RN RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPQ Q SB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNQ Q RN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMPQB QB RB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNQB QB SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMPKQ Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNKQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPKQB QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNKQB QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Ccw_lan lan VSS 2.3f
+Ccw_lap lap VSS 1.7f
+Ccw_AO AO VSS 2f
+Ccw_lbn lbn VSS 2.3f
+Ccw_lbp lbp VSS 1.7f
+Ccw_RO RO VSS 2f
+Ccw_SB SB VSS 2.9f
+Ccw_RB RB VSS 2.9f
+Ccw_X X VSS 1.7f
+Ccw_Y Y VSS 1.7f
+Ccw_Z Z VSS 2f
+Ccw_SN SN VSS 1.4f
+Ccw_RN RN VSS 1.4f
+Ccw_Q Q VSS 2.6f
+Ccw_QB QB VSS 2.6f
+.ends saff
+```
