@@ -44,9 +44,10 @@ from tandemrail import spice
 LEVELS = (2, 7, 12)                 # f_lo, f_mid, f_hi (the limits file)
 BANDS = tuple(range(16))
 STEPS_PER_CYCLE = 25                # time steps a ring cycle at F_STEP (25-50 for frequency)
-F_STEP = 1.1e9                      # the time step gives STEPS_PER_CYCLE a cycle up to this
-                                    # frequency (the fastest band at level 12 runs below it at
-                                    # every point); slower bands get more steps a cycle
+F_STEP = 1.0e9                      # the time step gives STEPS_PER_CYCLE a cycle up to this
+                                    # frequency (the fastest band at level 12 ran at 874 MHz at
+                                    # tt -40 C); slower bands get more steps a cycle, and a band
+                                    # above it is named in the run's log
 SETTLE0_S = 120e-9                  # before band 0: from the kick's operating point the ring
                                     # and the regulator settle in about 80 ns (tt 27 C, level 2);
                                     # the settle check below judges it at every point
@@ -198,6 +199,9 @@ def measure_level(s: Setup, level: int, t, v) -> dict[int, dict]:
         if sw < SWING_MIN:
             raise OscBenchError(f"level {level} band {b}: differential swing {sw:.2f} of VDDR, "
                                 "the halves do not run in antiphase")
+        if r["f_hz"] > F_STEP:
+            s.say(f"level {level} band {b} ran at {r['f_hz'] / 1e6:.1f} MHz, above the "
+                  f"{STEPS_PER_CYCLE} steps a cycle of {F_STEP / 1e6:.0f} MHz: its point is coarser")
         m = (t >= r["t_settled"]) & (t <= t1)
         out[b] = {"f_hz": r["f_hz"], "vddr": float(np.mean(vr[m])),
                   "vctrl": float(np.mean(v["v(xmdll.vctrl)"][m])), "swing": sw,
@@ -287,14 +291,17 @@ def figure_lines(fig: dict) -> list[str]:
 
 def development_setup(corner: str, temp: float, leaves: Path, run_dir: Path) -> Setup:
     """A development run: a header from the kit at this corner and temperature, and the leaf
-    blocks from a folder (every leaf's .spice file)."""
+    blocks from a folder (every leaf's .spice file); the parents too when the folder holds them
+    (xro.spice, bbpd.spice, mdll.spice: a snapshot of one commit), else from circuits/."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     hdr = spice.write_header(run_dir / "header.spice", corner, temp=temp)
     net = run_dir / "leaves.spice"
     net.write_text("\n".join((Path(leaves) / f"{n}.spice").read_text() for n in spice.LEAVES))
+    parents = Path(leaves) if all((Path(leaves) / f"{p}.spice").is_file()
+                               for p in spice.PARENTS) else None
     return Setup(header=hdr, netlist=net, run_dir=run_dir, corner=corner,
-                 vdd=spice.CORNERS[corner]["vdd"], temp=temp)
+                 vdd=spice.CORNERS[corner]["vdd"], temp=temp, parents_dir=parents)
 
 
 def env_setup() -> Setup:

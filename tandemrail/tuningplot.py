@@ -51,6 +51,7 @@ def plot(out_png: Path, run_dirs: list[Path]) -> Path:
         fg = d["figures"]
         ax.set_title(f"{d['corner']} {d['vdd']:g} V {d['temp']:g} C: overlap "
                      f"{fg['overlap_min_pct']:.0f} %", fontsize=9)
+        ax.set_xticks(range(0, 16, 3))
         ax.grid(alpha=0.3)
     for ax in axes.flat[n:]:
         ax.set_visible(False)
