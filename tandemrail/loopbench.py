@@ -634,10 +634,11 @@ def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
     see in the loop (docs/failures/05). Each round runs REFINE_CYCLES reference cycles from the
     aligned release, with its reference source moved by the phase that `align` left so that the
     realignment starts without a phase step (a step of half a ring period rings through the
-    regulator for some 15 cycles: docs/runs/loop.md), and measures the ring's feedback edge that
-    each select pulse covers against the reference edge at the multiplexer inputs over the last
-    REFINE_MEASURED cycles; that edge error holds the
-    ring's frequency error (its period error accumulated over N cycles) and the difference
+    regulator for some 15 cycles: docs/runs/loop.md; a later round moves it further by the
+    corrected level's change of the ring's phase at its first select pulse), and measures the
+    ring's feedback edge that each select pulse covers against the reference edge at the
+    multiplexer inputs over the last REFINE_MEASURED cycles; that edge error holds the ring's
+    frequency error (its period error accumulated over N cycles) and the difference
     between the reference and feedback paths through the multiplexer. The level is corrected by
     error / (Tref x tuning slope); a second round runs only when the first correction exceeds
     REFINE_AGAIN levels. A round whose pulses covered a neighbouring ring edge (`round_error`:
@@ -685,7 +686,10 @@ def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
         out["level"] = float(level)
         out["preset_v"] = {n: float(np.mean(v[f"v({n})"][win])) + step * dv[n] for n in nodes}
         t_rel += sel["shift"] * sel["period"]
-        phase += sel["phase_error"] + sel["shift"] * sel["period"]
+        # the next round's ring runs step * slope faster from its start to the first select
+        # pulse, so its edge there comes that fraction of the time earlier
+        phase += (sel["phase_error"] + sel["shift"] * sel["period"]
+                  - sel["fb_edge"] * step * out["rel_slope_per_level"])
         r += 1
         if abs(step) <= REFINE_AGAIN:
             break

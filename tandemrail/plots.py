@@ -4,7 +4,8 @@
 
 reads RUN_DIR/trace.json (written by tandemrail/loopbench.py) and writes
 OUT_DIR/lock_transient_<corner>_<fref>MHz.png: the ring-to-reference edge error at the multiplexer
-inputs and the integral code, per reference cycle. The figure is from the transistor schematic.
+inputs and the integral code, per reference cycle, with the 64-cycle lock window shaded and the
+0.1 % reference step marked. The figure is from the transistor schematic.
 """
 from __future__ import annotations
 
@@ -34,6 +35,13 @@ def lock_transient(run_dir: Path, out_dir: Path) -> Path:
                  f"fref {tr['fref_mhz']:g} MHz, N = 8")
     a2.plot(range(len(codes)), [c / 16384 for c in codes], lw=0.8)
     a2.set_ylabel("integral code (DAC levels)")
+    if "step_edge_s" in tr:
+        # the lock window (the 64 cycles before the reference step) and the step itself
+        k = min(range(len(tr["ref_edges_s"])),
+                key=lambda i: abs(tr["ref_edges_s"][i] - tr["step_edge_s"]))
+        for ax in (a1, a2):
+            ax.axvspan(k - 64, k, color="0.9", zorder=0)
+            ax.axvline(k, color="k", lw=0.5, ls=":")
     a2.set_xlabel("reference cycle")
     fig.tight_layout()
     out_dir = Path(out_dir)

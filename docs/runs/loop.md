@@ -18,3 +18,4 @@ times and time points are in each run folder's decks.json.
 | 3 | 5137cec (before its commit) | dev, tt, 80 MHz, K 16 (build/dev/loop/r1) | the new bench: lock definition of 12 early and 12 late, settle-checked scan (25 steps a cycle) and static decks, static and realigned decks at 35 steps a cycle, dithered rounds of 32 cycles (last 16 measured), closed loop of 138 cycles with the 0.1 % step at edge 106 | calibration band 3, static level 5.278, round 0 -49.9 ps (early 16 of 16), round 1 -4.8 ps at level 5.001, preset 4.975; closed loop: locked 0 (early 25, late 7 over the last 32; mean edge error 3.79 ps, the 32 before 6.03 ps), power 3.585 mW; the code slewed down 864 counts (0.053 level) from cycle 5 to 90 before it dithered: the preset was that far off; agree_pct against tandemrail.model.code_after_step (working tree) 7.14 % offline from trace.json; decks 90 + 64 + 66 + 31 + 169 + 180 + 564 s = 1164 s wall with up to 8 other simulations on the machine |
 | 4 | 5137cec | dev, tt, 80 MHz, K 16, `--steps-loop 50` (build/dev/loop/r50) | the realigned and static decks at 50 steps a cycle instead of 35, all else as run 3 | static level 5.109, rounds -49.4 ps (at 5.109) and -6.5 ps (at 4.836), preset 4.800 (0.175 level below run 3's: the coarser step's slower ring, docs/failures/11); closed loop locked 0 (early 26, late 6; mean edge error 5.17 ps, the 32 before 6.16 ps), power 3.584 mW; closed loop 310,137 iterations, 590 s, against run 3's 273,085 and 564 s |
 | 5 | 5137cec + working tree | dev, tt, 80 MHz, K 16 (build/dev/loop/r2) | scan at 20 steps a cycle; rounds of 24 cycles (last 12 measured) with the reference source moved by the phase that calib_align left; align deck of 3 cycles; a second round only for a first correction above 0.15 level | scan 72 s (band 0 825.9 MHz against 830.4 MHz at 50 steps: -0.54 %); round 0 at 5.278 without the realignment's ringing (first select 1 ps) but drifting from -20 to -55 ps over its 24 cycles (VCTRL rising 1.1 mV, VDDR 0.8 mV: the post filter settling from the static preset); round 1 at 5.022: -5.0 ps, preset 4.994; closed loop locked 0 (early 25, late 7; mean 4.22 ps, the 32 before 7.03 ps), power 3.586 mW; 823 s in all (closed loop 496 s), at a load of 4 to 6 other simulations |
+| 6 | 04f8526 | sim, tt, 80 MHz (build/dev/loop/sim1_tt80, a copy of signoff's run folder) | rounds corrected from their last 8 cycles and preset from their last 2; the working tree's blocks (signoff's netlist) | static 5.285; round 0 -49.2 ps (first select 3 ps), round 1 at 5.011 -9.2 ps (first select 122 ps: the corrected level moved the ring's phase), preset 4.961; locked 0: early 22, late 10, mean edge error 2.93 ps, the 32 before 3.87 ps (the code still slewing, 0.036 level in all); power_mw 3.586; agree_pct 7.14 (tandemrail.model.code_after_step of the working tree); decks 66 + 46 + 33 + 11 + 77 + 81 + 625 s = 938 s |
