@@ -63,6 +63,8 @@ Candidate (attempt 4), threshold in ps:
 | xro, tree's reference path (3467665) | tt 27 C | b3 1.19, b11 1.1 | -7.03, -64.49 |
 | xro, the matched reference path under development (its files copied from the reference-path run folder) | tt 27 C | b7 1.2, b3 1.19, b0 1.35, b15 1.35, b0 1.0, b11 1.1 | -1.16, +6.23, +5.82, -11.61, +18.36, -16.73 |
 | same path, the tree's flip-flop | tt 27 C | b7 1.2, b3 1.19, b11 1.1 | -45.75, -8.72, beyond -127 |
+| xro, a later version of that path (three dcell copies) | tt 27 C | b3 1.19, b0 1.0, b7 1.2, b15 1.35, b11 1.1 | -0.21, +0.56, -5.30, -10.42, -18.78 |
+| same later path, the tree's flip-flop | tt 27 C | b3 1.19, b7 1.2, b11 1.1 | -34.50, beyond -127, beyond -127 |
 
 What the runs say:
 - The candidate's threshold with two identical pairs stays within 0.32 ps over tt, ss and ff, both
@@ -76,6 +78,12 @@ What the runs say:
   changed: it comes from the replica stages' mismatch (the pair shapes of that sample: the feedback
   pair's rising half 5.8 ps later and its falling half 3.8 ps earlier against its crossing than the
   reference pair's), the same mechanism as (a) (docs/failures/27).
+- With the later reference path the candidate's threshold follows the difference in how far each
+  pair's rising half lags its crossing (crossing of VDDR/2 minus the differential crossing,
+  feedback / reference): b3 1.19 V +23.3 / +24.9 ps (threshold -0.2 ps), b7 1.2 V +27.6 / +23.4
+  (-5.3), b15 1.35 V +22.5 / +12.0 (-10.4), b11 1.1 V +49.2 / +29.5 ps (-18.8): about one to one.
+  The multiplexer's inverters answer the rising half as well, so matching the halves, not only the
+  crossings, is what the reference path needs for both the detector and the injected edge.
 - Not in circuits/: with the tree's reference path the candidate reads -7.0 ps at the loop's tt 80
   MHz point (band 3, 1.19 V), where the tree's flip-flop holds lock at +0.5 ps. With the matched
   reference path it is better than the tree's flip-flop at every point run (-1.2 against -45.8 ps
