@@ -19,9 +19,11 @@ build/dev/model/runs (run 4), each with the bench's log (command.log) and its re
 
 | 4 | b4432f2 | the acquisition's plant sees the measured noise as a coloured series (the ring-side sources' one-cycle accumulation and the detector's own) instead of white jitter at sigma_e | rj 16.64, dj 84.36, bw 0.0136, lock 15.60 | rj 27.69, dj 138.25, bw 0.0083, lock 32.56 | rj 5.17, dj 147.23, bw 0.0471, lock 15.80 | fails as in run 3 | fails as in run 3 | rj 66.31, dj 315.87, bw 0.0039, lock 40.88 |
 
+| 5 | 4b63b75 to 005a617 (the tree moved during the batch: tt and ss on the tuning path of acd30d8 with the regulator of the working tree before 15a6689, ff on 7bbb429 and 005a617 with the new regulator and xro's matched reference path) | the tuning path redesigned (lpf's resistor an lvt Vgs multiplier with a 20 pF first pole, new idac); the ring core chosen by its nets (6e45db6) | rj 6.59, dj 48.22, bw 0.0416, lock 16.94 | rj 11.05, dj 66.10, bw 0.0203, lock 27.94 | rj 5.95, dj 28.17, bw 0.0395, lock 17.58 | rj 4.77, dj 22.85, bw 0.0511, lock 26.56 | rj 3.03, dj 11.88, bw 0.0914, lock 16.18 | rj 6.40, dj 21.70, bw 0.0355, lock 25.38 |
 Units: rj ps rms, dj ps peak-to-peak, bw MHz, lock us. Time per run: 79 to 99 s of CPU on one core
 (budget 4 minutes), almost all of it ngspice (ring scan 40 to 70 s, ISF 25 s); run 4: 77 to
-100 s a run, 53 s where the band search fails (ff 80).
+100 s a run, 53 s where the band search fails (ff 80); run 5: 84 to 132 s (xro with its matched
+reference path is larger).
 
 What the runs say (run 4, the model as committed):
 - random_jitter: met only at ss 80 MHz (5.17 ps). Everywhere the tuning path's device noise at VDDR
