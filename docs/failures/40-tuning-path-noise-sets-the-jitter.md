@@ -38,3 +38,8 @@ about 100 kHz to 5 MHz has to come down: a VCTRL whose DC part does not carry th
 noise at full scale (the DAC's fixed part from a quieter or filtered reference, larger mirror
 devices for their flicker), a lower post-filter corner that the loop's latency allows (failure 01),
 and the regulator's amplifier noise. The model's part is unchanged: it reports the figures.
+
+Later: with the tuning path redesigned (commit acd30d8: lpf's current-to-voltage resistor an lvt
+Vgs multiplier with a 20 pF first pole, a new idac), run 5 of docs/runs/model.md gave rj_ps 6.59
+at tt 80 MHz and 3.03 to 11.05 ps over every corner (met), with the detector's input jitter 6.0 to
+21.7 ps: the bandwidth is still far below its range (failure note 43).

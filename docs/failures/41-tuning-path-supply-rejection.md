@@ -25,3 +25,7 @@ Fix (the tuning path's blocks): about 11 dB more rejection at the worst point fo
 bias, or VCTRL filtered to VSS below the loop's corner), and the regulator's dip near 1.5 MHz. A
 loop with the bandwidth that the specification asks (0.3 to 0.9 MHz) would also take a part of the
 slow ripple off.
+
+Later: with the redesigned regulator (commit 15a6689) the tuning path's least rejection at ff rose
+to 34.6 to 35.4 dB and supply_dj_ps came to 11.9 (ff 80) and 21.7 ps (ff 50) in run 5 of
+docs/runs/model.md; tt and ss in that run still had the earlier regulator (48.2 and 66.1 ps at tt).
