@@ -9,6 +9,8 @@ with the parents of circuits/, in $SIGNOFF_DIR; nothing is cached or shared betw
   2. ring_scan     the ring with its taps (xro's blocks, detector and output buffer as loads) from an
                    ideal VDDR: bands 0, 5, 10, 15 at the VDDR of levels 2 and 12 -> the tuning
                    table of every band and level, the ring's supply gain and its current
+  2b. ring_bands  the band that the logic's search picks on that table and its neighbours, measured
+                   on their own at the same two VDDR: their rows of the table, the ring's current
   3. tuning_dc2    step 1 again with the ring's measured current and conductance at the operating
                    point that the logic's band search and gain trim pick on that table
   4. tuning_ac     at the operating level: VDD -> VDDR and IOUT -> VDDR by .ac, VDDR's noise by
@@ -105,9 +107,22 @@ def measure(env: bm.Env, fref: float) -> dict:
     if bs["fail"]:
         raise m.ModelError(f"the band search fails at fref {fref / 1e6:.1f} MHz on this "
                            f"corner's table: no band brackets {8 * fref / 1e6:.0f} MHz")
+    # the chosen band and its neighbours measured on their own (the period line through four
+    # bands is good to a few per cent, a preset's worth of levels), then the search again
+    near = sorted({max(0, bs["band"] - 1), bs["band"], min(15, bs["band"] + 1)})
+    floor = {b: 0.8 * float(table1.f_hz[b, 2]) for b in near}
+    fine = bm.ring_scan(env, near, v_scan, fref, f_floor=floor, tag="ring_bands")
+    env.say("bands (MHz): " + "; ".join(
+        f"band {b}: " + ", ".join(f"{x / 1e6:.1f}" for x in fine.f_hz[i])
+        for i, b in enumerate(near)))
+    table1 = m.dco_with_bands(table1, near, v_scan, fine.f_hz, [lv1[lv][1] for lv in LEVELS])
+    bs = m.band_search(table1, fref, pkg)
+    if bs["fail"]:
+        raise m.ModelError(f"the band search fails at fref {fref / 1e6:.1f} MHz on this "
+                           f"corner's measured bands")
     band = bs["band"]
-    # the ring's current and conductance at the band (linear in band and VDDR over the scan)
-    i_b = np.array([np.interp(band, SCAN_BANDS, scan.i_a[:, j]) for j in range(2)])
+    # the ring's current and conductance at the band, from its own measurement
+    i_b = fine.i_a[near.index(band)]
     g_op = float((i_b[1] - i_b[0]) / (v_scan[1] - v_scan[0]))
     gt0 = m.gain_trim(table1, band, fref, pkg)
     lvl_op = gt0["preset"] / m.LEVEL_CODES
@@ -116,7 +131,8 @@ def measure(env: bm.Env, fref: float) -> dict:
     load = load_lines(i_op, g_op, v_op1)
     lv2 = bm.tuning_levels(env, LEVELS, load, tag="tuning_dc2")
     vddr_lv = [lv2[lv][1] for lv in LEVELS]
-    table = m.dco_from_scan(SCAN_BANDS, v_scan, scan.f_hz, vddr_lv)
+    table = m.dco_with_bands(m.dco_from_scan(SCAN_BANDS, v_scan, scan.f_hz, vddr_lv), near,
+                             v_scan, fine.f_hz, vddr_lv)
     ac = bm.tuning_ac(env, int(round(lvl_op)), load)
     v_op = float(np.interp(lvl_op, LEVELS, vddr_lv))
     vctrl_op = float(np.interp(lvl_op, LEVELS, [lv2[lv][0] for lv in LEVELS]))
@@ -131,7 +147,7 @@ def measure(env: bm.Env, fref: float) -> dict:
     t, vs, t_en = regbench.soft_start_run(env, vctrl_op, i_op)
     v_final = float(np.mean(vs[t >= t[-1] - 1e-6]))
     t_soft = regbench.time_to_fraction(t, vs, t_en, v_final)
-    return {"pkg": pkg, "temp_c": _env_float("SIGNOFF_TEMP"),
+    return {"pkg": pkg, "temp_c": _env_float("SIGNOFF_TEMP"), "near": near, "fine": fine,
             "seed": int(os.environ.get("SIGNOFF_SEED") or 1), "scan": scan, "v_scan": v_scan, "table": table, "vddr_lv": vddr_lv,
             "band": band, "ac": ac, "v_op": v_op, "vctrl_op": vctrl_op, "i_op": i_op,
             "g_op": g_op, "isf": isf, "stage": stage, "det": det, "t_soft": t_soft,
@@ -139,11 +155,9 @@ def measure(env: bm.Env, fref: float) -> dict:
 
 
 def ring_supply_gain(meas: dict) -> float:
-    """df/dVDDR (Hz/V) of the chosen band at the operating VDDR: the scan's period line in band
-    at each voltage, differenced between the two voltages."""
-    band, v = meas["band"], meas["v_scan"]
-    f = [1.0 / np.polyval(np.polyfit(SCAN_BANDS, 1.0 / meas["scan"].f_hz[:, j], 1), band)
-         for j in range(2)]
+    """df/dVDDR (Hz/V) of the chosen band over the two scanned VDDR, from its own measurement."""
+    f = meas["fine"].f_hz[meas["near"].index(meas["band"])]
+    v = meas["v_scan"]
     return float((f[1] - f[0]) / (v[1] - v[0]))
 
 

@@ -175,13 +175,14 @@ class RingScan:
 
 def ring_scan(env: Env, bands: list[int], vddr: list[float], fref_hz: float,
               settle_s: float = 3e-9, meas_cycles: float = 4.0, f_max: float = 1.3e9,
-              tag: str = "ring_scan") -> RingScan:
+              f_floor: dict[int, float] | None = None, tag: str = "ring_scan") -> RingScan:
     """One transient of the ring with its taps (ring_body) from an ideal VDDR, stepping through
     every (band, VDDR) pair: each pair holds settle_s, then its frequency (differential FBP - FBN
     crossings) and mean current are read (regbench.ring_staircase) over meas_cycles of a floor
     frequency for the band, F_FLOOR_HZ / (1 + 0.15 b): below the ring's slowest corner (ff at
     -40 C, VDDR 0.996 V: band 0 at 355 MHz, band 5 at 250 MHz in this bench's ff runs), so that
-    every window holds four edges. A window with fewer raises BlockMeasError."""
+    every window holds four edges; f_floor (band -> Hz) gives a band's floor instead where an
+    earlier scan knows it. A window with fewer edges raises BlockMeasError."""
     edge = 0.2e-9
     t = 0.0
     v_pts, b_sched, windows = [], [], []
@@ -196,7 +197,8 @@ def ring_scan(env: Env, bands: list[int], vddr: list[float], fref_hz: float,
             else:
                 v_pts += [(t, v_pts[-1][1]), (t + edge, v)]
                 b_sched.append((t, b))
-            meas_s = meas_cycles * (1.0 + 0.15 * b) / F_FLOOR_HZ
+            floor = (f_floor or {}).get(b, F_FLOOR_HZ / (1.0 + 0.15 * b))
+            meas_s = meas_cycles / floor
             windows.append((t + settle_s, t + settle_s + meas_s))
             t += settle_s + meas_s
     v_pts.append((t, v_pts[-1][1]))

@@ -770,6 +770,23 @@ def dco_from_scan(bands, vddr_pts, f_hz, vddr_of_level) -> DcoTable:
     return DcoTable(1.0 / period)
 
 
+def dco_with_bands(table: DcoTable, bands, vddr_pts, f_hz, vddr_of_level) -> DcoTable:
+    """The table with the rows of `bands` replaced by their own measurement: f_hz[i, j] at
+    VDDR vddr_pts[j], linear in VDDR between the points (extrapolated beyond them), at each
+    level's VDDR."""
+    v = np.asarray(vddr_pts, dtype=float)
+    f = np.asarray(f_hz, dtype=float)
+    vl = np.asarray(vddr_of_level, dtype=float)
+    if f.shape != (len(bands), v.size) or v.size < 2 or (np.diff(v) <= 0).any():
+        raise ModelError("a band measurement needs f of shape (bands, voltages), VDDR rising")
+    if not np.isfinite(f).all() or (f <= 0).any():
+        raise ModelError("a band measurement holds a frequency that is not positive")
+    out = table.f_hz.copy()
+    for i, b in enumerate(bands):
+        out[int(b)] = np.polyval(np.polyfit(v, f[i], 1), vl)
+    return DcoTable(out)
+
+
 def fit_tuning_poles(f_hz, h, max_order: int = 4) -> tuple[int, float]:
     """n equal real poles at f_p matching a measured low-pass transfer h(f) (complex, any scale):
     the -3 dB frequency of |h / h(f_low)| fixes f_p = f_3dB / sqrt(2^(1/n) - 1) for each n, and n

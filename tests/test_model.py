@@ -475,3 +475,15 @@ def test_ring_core_lines_choose_by_the_ring_nets():
     assert len(core) == 15 and not any(ln.startswith(("xa ", "xb ")) for ln in core)
     with pytest.raises(bm.BlockMeasError):
         bm.ring_core_lines(lines[:-1])                    # a bank missing
+
+
+def test_dco_with_bands_replaces_rows():
+    d = m.default_dco()
+    vl = np.linspace(1.1, 1.2, 15)
+    f = np.array([[500e6, 600e6]])
+    d2 = m.dco_with_bands(d, [4], [1.1, 1.2], f, vl)
+    assert d2.f_hz[4, 0] == pytest.approx(500e6) and d2.f_hz[4, 14] == pytest.approx(600e6)
+    assert d2.f_hz[4, 7] == pytest.approx(550e6)
+    np.testing.assert_array_equal(d2.f_hz[3], d.f_hz[3])
+    with pytest.raises(m.ModelError):
+        m.dco_with_bands(d, [4], [1.2, 1.1], f, vl)
