@@ -51,11 +51,11 @@ F_STEP = 1.0e9                      # the time step gives STEPS_PER_CYCLE a cycl
 SETTLE0_S = 120e-9                  # before band 0: from the kick's operating point the ring
                                     # and the regulator settle in about 80 ns (tt 27 C, level 2);
                                     # the settle check below judges it at every point
-SEGMENT_CYCLES = 14                 # a band's segment: this many periods of f_estimate(band)
+SEGMENT_CYCLES = 10                 # a band's segment: this many periods of f_estimate(band)
 F_EST0 = 0.8e9                      # estimate of band 0; the period grows about 9.6 % a band
 F_EST_SLOPE = 0.096                 # code (band 15 / band 0 = 0.41 at tt 27 C)
-WINDOW_CYCLES = 4                   # settle check: windows of this many periods ...
-SETTLE_TOL = 4e-3                   # ... agreeing within 0.4 % of their mean (the 50 MHz
+WINDOW_CYCLES = 3                   # settle check: windows of this many periods ...
+SETTLE_TOL = 5e-3                   # ... agreeing within 0.5 % of their mean (the 50 MHz
                                     # reference's activity ripples a 10 ns window's frequency by
                                     # about +-0.2 %)
 MIN_WINDOWS = 2

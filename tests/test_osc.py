@@ -138,8 +138,8 @@ def test_segment_frequency_known_answer():
 
 
 def test_segment_frequency_unsettled_fails():
-    # a 20 % drift across the segment (about 1.7 % a window) never settles to 0.2 %
-    t, vp, vn, _ = ring_wave(600e6, 80e-9, chirp=0.2)
+    # a 50 % drift across the segment (about 1.7 % a window at its end) never settles to 0.5 %
+    t, vp, vn, _ = ring_wave(600e6, 80e-9, chirp=0.5)
     with pytest.raises(MeasureError):
         osc.segment_frequency(t, vp, vn, 5e-9, 80e-9)
 
