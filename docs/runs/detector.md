@@ -50,6 +50,17 @@ section below); every run on tree 9255eda or 3467665 with those copies.
    sense inputs: nominal -1.06 ps, seed 2 +12.71 ps. As 4 with a 0.5 um shifter pfet: nominal
    -0.08 ps, seeds 2 and 4 -13.13 and +1.41 ps.
 
+7. A current-mirror comparator per pair half in place of the DCVS (nfet lvt W=2 inputs, pfet
+   mirror W=2): nominal -0.59 ps, seeds 2, 4, 1: -22.62, -5.59, -0.85 ps; it still answered the
+   rising half (4 fF on REFP +4.3 ps, on REFN -1.0 ps): at the crossing level (about 0.45 V) the
+   lvt inputs are in weak inversion and the output moves only once the rising half is high.
+8. A pfet-input current-mirror comparator (pfet W=2 L=0.3 inputs, nfet W=2 mirrors), which works
+   in strong inversion at the crossing and answers both halves alike (4 fF on REFP +1.0 ps, on
+   REFN +0.5 ps, against +3.9 / -1.1 ps for the candidate): nominal -5.83 ps, but seeds 2 and 4
+   +40.87 and +59.70 ps; with the clock taken from its fast output, nominal -3.33 ps, seed 2
+   +17.40 ps (the two comparators' delays, about 120 ps after the crossing, 9.9 ps apart), seed 4
+   beyond the window. Its delay is too long for its mismatch.
+
 Candidate (attempt 4), threshold in ps:
 
 | Bench mode | Corner, temperature | Points | Threshold |
@@ -64,6 +75,7 @@ Candidate (attempt 4), threshold in ps:
 | xro, the matched reference path under development (its files copied from the reference-path run folder) | tt 27 C | b7 1.2, b3 1.19, b0 1.35, b15 1.35, b0 1.0, b11 1.1 | -1.16, +6.23, +5.82, -11.61, +18.36, -16.73 |
 | same path, the tree's flip-flop | tt 27 C | b7 1.2, b3 1.19, b11 1.1 | -45.75, -8.72, beyond -127 |
 | xro, a later version of that path (three dcell copies) | tt 27 C | b3 1.19, b0 1.0, b7 1.2, b15 1.35, b11 1.1 | -0.21, +0.56, -5.30, -10.42, -18.78 |
+| same later path, \`signoff sim ... --corner tt --samples 10\` on a copy of the tree | tt 27 C | b7 1.2, samples 1-10 | offset 1.09 to 13.86 ps (sigma 4.03), 6 of 10 above 5 ps; 15-21 s a run, two at a time |
 | same later path, the tree's flip-flop | tt 27 C | b3 1.19, b7 1.2, b11 1.1 | -34.50, beyond -127, beyond -127 |
 
 What the runs say:
