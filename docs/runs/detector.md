@@ -75,7 +75,7 @@ Candidate (attempt 4), threshold in ps:
 | xro, the matched reference path under development (its files copied from the reference-path run folder) | tt 27 C | b7 1.2, b3 1.19, b0 1.35, b15 1.35, b0 1.0, b11 1.1 | -1.16, +6.23, +5.82, -11.61, +18.36, -16.73 |
 | same path, the tree's flip-flop | tt 27 C | b7 1.2, b3 1.19, b11 1.1 | -45.75, -8.72, beyond -127 |
 | xro, a later version of that path (three dcell copies) | tt 27 C | b3 1.19, b0 1.0, b7 1.2, b15 1.35, b11 1.1 | -0.21, +0.56, -5.30, -10.42, -18.78 |
-| same later path, \`signoff sim ... --corner tt --samples 10\` on a copy of the tree | tt 27 C | b7 1.2, samples 1-10 | offset 1.09 to 13.86 ps (sigma 4.03), 6 of 10 above 5 ps; 15-21 s a run, two at a time |
+| same later path, `signoff sim ... --corner tt --samples 10` on a copy of the tree | tt 27 C | b7 1.2, samples 1-10 | offset 1.09 to 13.86 ps (sigma 4.03), 6 of 10 above 5 ps; 15-21 s a run, two at a time |
 | same later path, the tree's flip-flop | tt 27 C | b3 1.19, b7 1.2, b11 1.1 | -34.50, beyond -127, beyond -127 |
 
 What the runs say:
