@@ -6,11 +6,12 @@ sensitivities and device noise: ngspice's devices are silent in transient).
 Decks (tandemrail/blockmeas.py), each built from $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the leaves)
 with the parents of circuits/, in $SIGNOFF_DIR; nothing is cached or shared between runs:
   1. tuning_dc     bias, idac, lpf, ldo with the ring's equivalent on VDDR: VDDR at DAC levels 0..14
-  2. ring_scan     the ring with its taps (xro's blocks, detector and output buffer as loads) from an
-                   ideal VDDR: bands 0, 5, 10, 15 at the VDDR of levels 2 and 12 -> the tuning
-                   table of every band and level, the ring's supply gain and its current
-  2b. ring_bands  the band that the logic's search picks on that table and its neighbours, measured
-                   on their own at the same two VDDR: their rows of the table, the ring's current
+  2. ring_scan     the ring's core (mux, dcells, banks) from an ideal VDDR: bands 0, 5, 10, 15 at
+                   the VDDR of levels 2 and 12 -> a coarse tuning table of every band and level
+  2b. ring_bands   the ring with its taps (xro's blocks, the detector and the output buffer as
+                   loads) in the band that the logic's search picks on that table and its
+                   neighbours, at the same two VDDR: their rows of the table (the other rows
+                   scaled by the ratio of ring to core), the ring's supply gain and its current
   3. tuning_dc2    step 1 again with the ring's measured current and conductance at the operating
                    point that the logic's band search and gain trim pick on that table
   4. tuning_ac     at the operating level: VDD -> VDDR and IOUT -> VDDR by .ac, VDDR's noise by
@@ -98,7 +99,7 @@ def measure(env: bm.Env, fref: float) -> dict:
     guess = load_lines(I_GUESS_A, G_GUESS_S, V_GUESS)
     lv1 = bm.tuning_levels(env, LEVELS, guess, tag="tuning_dc")
     v_scan = [lv1[2][1], lv1[12][1]]
-    scan = bm.ring_scan(env, SCAN_BANDS, v_scan, fref)
+    scan = bm.ring_scan(env, SCAN_BANDS, v_scan, fref, core=True)
     env.say("scan (MHz): " + "; ".join(
         f"band {b}: " + ", ".join(f"{x / 1e6:.1f}" for x in scan.f_hz[i])
         for i, b in enumerate(SCAN_BANDS)))
@@ -115,7 +116,8 @@ def measure(env: bm.Env, fref: float) -> dict:
     env.say("bands (MHz): " + "; ".join(
         f"band {b}: " + ", ".join(f"{x / 1e6:.1f}" for x in fine.f_hz[i])
         for i, b in enumerate(near)))
-    table1 = m.dco_with_bands(table1, near, v_scan, fine.f_hz, [lv1[lv][1] for lv in LEVELS])
+    table1 = m.dco_with_bands(table1, near, v_scan, fine.f_hz, [lv1[lv][1] for lv in LEVELS],
+                              scale_rest=True)
     bs = m.band_search(table1, fref, pkg)
     if bs["fail"]:
         raise m.ModelError(f"the band search fails at fref {fref / 1e6:.1f} MHz on this "
@@ -132,7 +134,7 @@ def measure(env: bm.Env, fref: float) -> dict:
     lv2 = bm.tuning_levels(env, LEVELS, load, tag="tuning_dc2")
     vddr_lv = [lv2[lv][1] for lv in LEVELS]
     table = m.dco_with_bands(m.dco_from_scan(SCAN_BANDS, v_scan, scan.f_hz, vddr_lv), near,
-                             v_scan, fine.f_hz, vddr_lv)
+                             v_scan, fine.f_hz, vddr_lv, scale_rest=True)
     ac = bm.tuning_ac(env, int(round(lvl_op)), load)
     v_op = float(np.interp(lvl_op, LEVELS, vddr_lv))
     vctrl_op = float(np.interp(lvl_op, LEVELS, [lv2[lv][0] for lv in LEVELS]))

@@ -138,21 +138,28 @@ def ring_core_lines(lines: list[str]) -> list[str]:
 
 
 
-def ring_core_body(env: Env, band: int, vddr: float) -> list[str]:
-    """The ring's core alone (mux, four dcells, ten banks) from an ideal VDDR, MODE's select held
-    at the feedback side (SEL = 0, SELB = 1.8 V through the bench's source resistance), the
-    reference pair held static (REFP low, REFN at VDDR): the deck for the ISF, small enough for
-    200 steps a cycle over a hundred cycles. Without the taps (sel, div8, the detector, the
-    output buffer) the core runs a little faster than the ring in the loop: ring_scan measures
-    the ring with its taps, and the bench reports both."""
+def ring_core_body(env: Env, band: int | list[tuple[float, int]], vddr: float | str,
+                   refn_v: float | None = None) -> list[str]:
+    """The ring's core alone (mux, four dcells, ten banks) from an ideal VDDR (a DC level or a
+    PWL string), MODE's select held at the feedback side (SEL = 0, SELB = 1.8 V through the
+    bench's source resistance), the reference pair held static (REFP low, REFN at refn_v, by
+    default VDDR's DC level): the deck for the ISF and the coarse band scan, small enough for 200
+    steps a cycle over a hundred cycles. Without the taps (sel, div8, the detector, the output
+    buffer) the core runs a few per cent faster than the ring in the loop: ring_scan(core=False)
+    measures the ring with its taps, and the bench reports both. band: a code or a schedule."""
     vdd = env.vdd
     parents = (env.run_dir / "parents.spice").read_text()
     core = ring_core_lines(flat_xro(parents, XRO_PORTS))
-    body = [f"vddr VDDR 0 dc {vddr:.6g}"]
+    if refn_v is None:
+        if isinstance(vddr, str):
+            raise BlockMeasError("a PWL VDDR needs refn_v for the static reference pair")
+        refn_v = vddr
+    body = [f"vddr VDDR 0 {vddr if isinstance(vddr, str) else f'dc {vddr:.6g}'}"]
     body += deck.driven("sel", "SEL", 0.0) + deck.driven("selb", "SELB", vdd)
-    body += deck.driven("refp", "REFP", 0.0) + deck.driven("refn", "REFN", vddr)
+    body += deck.driven("refp", "REFP", 0.0) + deck.driven("refn", "REFN", refn_v)
+    sched = band if isinstance(band, list) else [(0.0, int(band))]
     for k in range(4):
-        body += deck.driven(f"b{k}", f"B{k}", vdd if (band >> k) & 1 else 0.0)
+        body += deck.driven(f"b{k}", f"B{k}", deck.bands_pwl(sched, k, vdd))
     body += core
     body.append(".ic v(FBP)=0 v(FBN)=1.0")
     return body
@@ -175,14 +182,16 @@ class RingScan:
 
 def ring_scan(env: Env, bands: list[int], vddr: list[float], fref_hz: float,
               settle_s: float = 3e-9, meas_cycles: float = 4.0, f_max: float = 1.3e9,
-              f_floor: dict[int, float] | None = None, tag: str = "ring_scan") -> RingScan:
+              f_floor: dict[int, float] | None = None, core: bool = False,
+              tag: str = "ring_scan") -> RingScan:
     """One transient of the ring with its taps (ring_body) from an ideal VDDR, stepping through
     every (band, VDDR) pair: each pair holds settle_s, then its frequency (differential FBP - FBN
     crossings) and mean current are read (regbench.ring_staircase) over meas_cycles of a floor
     frequency for the band, F_FLOOR_HZ / (1 + 0.15 b): below the ring's slowest corner (ff at
     -40 C, VDDR 0.996 V: band 0 at 355 MHz, band 5 at 250 MHz in this bench's ff runs), so that
     every window holds four edges; f_floor (band -> Hz) gives a band's floor instead where an
-    earlier scan knows it. A window with fewer edges raises BlockMeasError."""
+    earlier scan knows it. A window with fewer edges raises BlockMeasError. core: the ring's core
+    alone (ring_core_body), about four times faster to simulate, a few per cent fast."""
     edge = 0.2e-9
     t = 0.0
     v_pts, b_sched, windows = [], [], []
@@ -203,7 +212,10 @@ def ring_scan(env: Env, bands: list[int], vddr: list[float], fref_hz: float,
             t += settle_s + meas_s
     v_pts.append((t, v_pts[-1][1]))
     pwl = "pwl(" + " ".join(f"{a:.6g} {x:.5g}" for a, x in v_pts) + ")"
-    body = ring_body(env, b_sched, pwl, fref_hz)
+    if core:
+        body = ring_core_body(env, b_sched, pwl, refn_v=max(vddr))
+    else:
+        body = ring_body(env, b_sched, pwl, fref_hz)
     raw = env.run_dir / f"{tag}.raw"
     tmax = 1.0 / f_max / STEPS_FREQ
     saves = ["v(FBP)", "v(FBN)", "i(vddr)"]

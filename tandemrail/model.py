@@ -770,10 +770,13 @@ def dco_from_scan(bands, vddr_pts, f_hz, vddr_of_level) -> DcoTable:
     return DcoTable(1.0 / period)
 
 
-def dco_with_bands(table: DcoTable, bands, vddr_pts, f_hz, vddr_of_level) -> DcoTable:
+def dco_with_bands(table: DcoTable, bands, vddr_pts, f_hz, vddr_of_level,
+                   scale_rest: bool = False) -> DcoTable:
     """The table with the rows of `bands` replaced by their own measurement: f_hz[i, j] at
     VDDR vddr_pts[j], linear in VDDR between the points (extrapolated beyond them), at each
-    level's VDDR."""
+    level's VDDR. scale_rest: every other row is scaled by the mean ratio of the measured rows to
+    the rows they replace (a coarse table from the ring's core, corrected to the ring with its
+    taps)."""
     v = np.asarray(vddr_pts, dtype=float)
     f = np.asarray(f_hz, dtype=float)
     vl = np.asarray(vddr_of_level, dtype=float)
@@ -782,8 +785,13 @@ def dco_with_bands(table: DcoTable, bands, vddr_pts, f_hz, vddr_of_level) -> Dco
     if not np.isfinite(f).all() or (f <= 0).any():
         raise ModelError("a band measurement holds a frequency that is not positive")
     out = table.f_hz.copy()
-    for i, b in enumerate(bands):
-        out[int(b)] = np.polyval(np.polyfit(v, f[i], 1), vl)
+    rows = [int(b) for b in bands]
+    for i, b in enumerate(rows):
+        out[b] = np.polyval(np.polyfit(v, f[i], 1), vl)
+    if scale_rest:
+        ratio = float(np.mean(out[rows] / table.f_hz[rows]))
+        rest = [b for b in range(N_BANDS) if b not in rows]
+        out[rest] = table.f_hz[rest] * ratio
     return DcoTable(out)
 
 

@@ -487,3 +487,14 @@ def test_dco_with_bands_replaces_rows():
     np.testing.assert_array_equal(d2.f_hz[3], d.f_hz[3])
     with pytest.raises(m.ModelError):
         m.dco_with_bands(d, [4], [1.2, 1.1], f, vl)
+
+
+def test_dco_with_bands_scales_the_other_rows():
+    d = m.default_dco()
+    vl = np.linspace(1.1, 1.2, 15)
+    # the measured band 3 runs 5 % slower than the table at every level
+    f = np.array([[0.95 * d.f_hz[3, 0], 0.95 * d.f_hz[3, 14]]])
+    d2 = m.dco_with_bands(d, [3], [1.1, 1.2], f, vl, scale_rest=True)
+    ratio = np.mean(d2.f_hz[3] / d.f_hz[3])
+    assert d2.f_hz[10] == pytest.approx(d.f_hz[10] * ratio, rel=1e-12)
+    assert ratio == pytest.approx(0.95, rel=0.01)

@@ -97,12 +97,16 @@ modelled (the ring runs from VDDR alone).
 
 ## 5. Tuning table and the ring's gains
 
-`dco_from_scan`: the ring with its taps (xro's blocks, the detector and the output buffer as loads)
-from an ideal VDDR, bands 0, 5, 10, 15 at the VDDR of DAC levels 2 and 12 (from the tuning path's
-DC); at each VDDR the period is a line in the band code (each band adds the same capacitance), and
-the line's coefficients are interpolated in VDDR at each level's VDDR. K_v is the chosen band's df /
-dVDDR over the two voltages; K_DCO,level = (f(12) - f(2)) / 10 in that band. The ring's mean current
-and conductance at the operating point give its load on the tuning path
+`dco_from_scan`: the ring's core (mux, four dcells, ten banks; about four times faster to simulate
+than xro) from an ideal VDDR, bands 0, 5, 10, 15 at the VDDR of DAC levels 2 and 12 (from the tuning
+path's DC); at each VDDR the period is a line in the band code (each band adds the same
+capacitance), and the line's coefficients are interpolated in VDDR at each level's VDDR. The logic's
+band search on that coarse table picks a band; that band and its two neighbours are then measured
+on the ring with its taps (xro's blocks, the detector and the output buffer as loads, as in mdll)
+at the same two VDDR (`dco_with_bands`: their rows replaced, every other row scaled by the mean
+ratio of ring to core), and the search runs again. K_v is the chosen band's df / dVDDR between its
+two points; K_DCO,level = (f(12) - f(2)) / 10 in that band. The ring's mean current and
+conductance at the operating point, from the same band's points, give its load on the tuning path
 (tandemrail.regbench.ring_load_lines). The tuning path's IOUT -> VDDR transfer is fitted as n equal
 real poles (`fit_tuning_poles`) for the time-domain plant.
 
