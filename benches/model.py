@@ -150,10 +150,10 @@ def measure(env: bm.Env, fref: float) -> dict:
     v_final = float(np.mean(vs[t >= t[-1] - 1e-6]))
     t_soft = regbench.time_to_fraction(t, vs, t_en, v_final)
     return {"pkg": pkg, "temp_c": _env_float("SIGNOFF_TEMP"), "near": near, "fine": fine,
-            "seed": int(os.environ.get("SIGNOFF_SEED") or 1), "scan": scan, "v_scan": v_scan, "table": table, "vddr_lv": vddr_lv,
-            "band": band, "ac": ac, "v_op": v_op, "vctrl_op": vctrl_op, "i_op": i_op,
-            "g_op": g_op, "isf": isf, "stage": stage, "det": det, "t_soft": t_soft,
-            "psrr_ldo": (f_reg, psrr_reg)}
+            "seed": int(os.environ.get("SIGNOFF_SEED") or 1), "scan": scan, "v_scan": v_scan,
+            "table": table, "vddr_lv": vddr_lv, "band": band, "ac": ac, "v_op": v_op,
+            "vctrl_op": vctrl_op, "i_op": i_op, "g_op": g_op, "isf": isf, "stage": stage,
+            "det": det, "t_soft": t_soft, "psrr_ldo": (f_reg, psrr_reg)}
 
 
 def ring_supply_gain(meas: dict) -> float:

@@ -75,7 +75,7 @@ def integrated_phase_power(f, l_dbc, f1: float, f2: float) -> float:
 
 
 def integrated_jitter(f, l_dbc, f1: float, f2: float, f0: float) -> float:
-    """rms jitter (s) of an SSB phase-noise spectrum L(f) (dBc/Hz) over [f1, f2], carrier f0 (Hz)."""
+    """rms jitter (s) of an SSB phase-noise spectrum L(f) (dBc/Hz) over [f1, f2], carrier f0."""
     if not (math.isfinite(f0) and f0 > 0):
         raise JitterError(f"carrier f0 = {f0!r} must be positive")
     return math.sqrt(2.0 * integrated_phase_power(f, l_dbc, f1, f2)) / (2.0 * math.pi * f0)

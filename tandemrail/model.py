@@ -162,7 +162,7 @@ class Plant:
         return total / self.SUBSTEPS
 
     def reference_cycle(self, band: int, level: float, mode: int) -> int:
-        """One reference cycle; returns the detector's decision: 1 early (ring edge first), 0 late."""
+        """One reference cycle; returns the detector's decision: 1 early (ring first), 0 late."""
         if mode not in (0, 1):
             raise ModelError(f"mode is 0 or 1, not {mode}")
         if not 0.0 <= level <= N_LEVELS - 1:
@@ -208,7 +208,7 @@ def read_pkg(path) -> dict[str, int]:
     from pathlib import Path
     p = Path(path)
     if not p.is_file():
-        raise ModelError(f"the logic's package {p} is missing: the lock time needs its cycle counts")
+        raise ModelError(f"the logic's package {p} is missing: the lock time needs its counts")
     text = p.read_text()
     found = {m.group(1): int(m.group(2))
              for m in re.finditer(r"^\s*localparam\s+int\s+(\w+)\s*=\s*(-?\d+)\s*;", text, re.M)}
@@ -219,7 +219,7 @@ def read_pkg(path) -> dict[str, int]:
 
 
 def div_count(f_ring_hz: float, fref_hz: float, window: int, n_div: int = 8) -> int:
-    """DIV cycles counted over `window` reference cycles (fcount): floor(window f_ring / (N fref))."""
+    """DIV cycles counted over `window` reference cycles (fcount): floor(window f / (N fref))."""
     return int(math.floor(window * f_ring_hz / (n_div * fref_hz) + 1e-9))
 
 

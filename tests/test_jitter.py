@@ -1,4 +1,4 @@
-"""Known-answer tests of tandemrail/jitter.py: spectra with analytic integrals, a first-order step."""
+"""Known-answer tests of tandemrail/jitter.py: spectra with known integrals, a first-order step."""
 from __future__ import annotations
 
 import math
