@@ -233,15 +233,15 @@ def tuning_nodes(s: Setup) -> list[str]:
 SCAN_BANDS = [15, 10, 5, 0]     # scanned at SCAN_LEVEL; the period is near linear in the band code
 SCAN_LEVEL = 7
 F_SCAN_MAX = 1.25e9             # the scan's time step gives steps_freq steps a cycle up to this
-SCAN_FIRST = 110e-9             # the first band's span: the start from the operating point
-SCAN_SPAN = 45e-9               # every later band's span (a band switch settles in a window)
+SCAN_FIRST = 120e-9             # the first band's span: the start from the operating point
+SCAN_SPAN = 60e-9               # every later band's span (the regulator follows the band's load)
 SCAN_WINDOW = 6                 # ring cycles a settle window in the scan
-SCAN_TOL = 2e-3                 # the scan picks a band: 0.2 % agreement is settled enough
+SCAN_TOL = 1e-2                 # the scan picks a band (bands lie 4 to 10 % apart): 1 % will do
 STATIC_STOP = 168e-9            # a static deck's length (run again 1.5 times as long if unsettled)
 STATIC_WINDOW = 16              # ring cycles a settle window in a static deck
-STATIC_TOL = 5e-4               # 0.05 % of frequency: under 0.05 DAC level at tt
+STATIC_TOL = 1e-3               # 0.1 % of frequency: 0.07 DAC level at tt, which the rounds correct
 STATIC_FROM = 40e-9             # settle windows start after the ring's own start-up
-LONGER = 1.5                    # an unsettled deck runs again this much longer, once
+LONGER = 1.5                    # an unsettled deck runs again this much longer, at most twice
 LEVEL_SPAN = 4                  # the second static level lies this far from SCAN_LEVEL
 REFINE_CYCLES = 24              # each dithered round: reference cycles...
 REFINE_MEASURED = 8             # ...of which the last 8 are measured (the tuning path still
@@ -255,14 +255,14 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
     """Deck calib_scan: the ring at SCAN_LEVEL while the band steps through SCAN_BANDS. Each
     band's frequency is read once successive windows of SCAN_WINDOW cycles agree within SCAN_TOL
     (`measure.settled_frequency`); a scan in which one band has not settled runs again with every
-    span LONGER times as long."""
+    span LONGER times as long, at most twice."""
     t, bands, spans = 0.0, [], []
     for b in SCAN_BANDS:
         span = (SCAN_FIRST if not bands else SCAN_SPAN) * stretch
         bands.append((t, b))
         spans.append((b, t, t + span))
         t += span
-    tvec, vec = _open_loop(s, "calib_scan" + ("" if stretch == 1.0 else "_long"), bands,
+    tvec, vec = _open_loop(s, "calib_scan" + ("" if stretch == 1.0 else f"_x{stretch:g}"), bands,
                            [(0.0, SCAN_LEVEL)], t, [], F_SCAN_MAX, s.steps_freq)
     edges = _ring_edges(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"])
     f = {}
@@ -274,11 +274,11 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
                                  f"{SCAN_LEVEL}")
             f[b] = measure.settled_frequency(e, t0, SCAN_WINDOW, SCAN_TOL)["f_hz"]
     except measure.MeasureError as exc:
-        if stretch != 1.0:
-            raise LoopBenchError(f"the band scan did not settle in {LONGER} times its spans: "
-                                 f"{exc}") from None
+        if stretch >= LONGER ** 2:
+            raise LoopBenchError(f"the band scan did not settle in {stretch:.2f} times its "
+                                 f"spans: {exc}") from None
         s.say(f"band scan not settled ({exc}): run again with spans {LONGER} times as long")
-        return _scan(s, nodes, LONGER)
+        return _scan(s, nodes, stretch * LONGER)
     s.say("band scan at level %d: " % SCAN_LEVEL
           + ", ".join(f"band {b} {x / 1e6:.1f} MHz" for b, x in f.items()))
     fb = np.array([f[b] for b in SCAN_BANDS])
@@ -298,7 +298,7 @@ def _static_point(s: Setup, tag: str, band: int, level: int, nodes: list[str],
     starts near settled). The ring's frequency is read from the first window of STATIC_WINDOW
     cycles after which all agree within STATIC_TOL (`measure.settled_frequency`), and the tuning
     path's mean voltages over that settled span; a deck that has not settled runs again LONGER
-    times as long, once. The time step is the closed loop's (Setup.steps_loop a cycle at 8 x
+    times as long, at most twice. The time step is the closed loop's (Setup.steps_loop a cycle at 8 x
     fref): trap integration slows a ring by a fraction of a percent that grows with the step
     (docs/runs/loop.md), so the static points and the loop must share it for the interpolated
     level to hold in the loop."""
@@ -311,7 +311,7 @@ def _static_point(s: Setup, tag: str, band: int, level: int, nodes: list[str],
     try:
         st = measure.settled_frequency(edges, STATIC_FROM, STATIC_WINDOW, STATIC_TOL)
     except measure.MeasureError as exc:
-        if t_stop != STATIC_STOP:
+        if t_stop >= STATIC_STOP * LONGER ** 2 * (1 - 1e-9):
             raise LoopBenchError(f"{tag} did not settle in {t_stop * 1e9:.0f} ns: {exc}") from None
         s.say(f"{tag} not settled ({exc}): run again {LONGER} times as long")
         return _static_point(s, tag + "_long", band, level, nodes, LONGER * t_stop)

@@ -19,3 +19,6 @@ times and time points are in each run folder's decks.json.
 | 4 | 5137cec | dev, tt, 80 MHz, K 16, `--steps-loop 50` (build/dev/loop/r50) | the realigned and static decks at 50 steps a cycle instead of 35, all else as run 3 | static level 5.109, rounds -49.4 ps (at 5.109) and -6.5 ps (at 4.836), preset 4.800 (0.175 level below run 3's: the coarser step's slower ring, docs/failures/11); closed loop locked 0 (early 26, late 6; mean edge error 5.17 ps, the 32 before 6.16 ps), power 3.584 mW; closed loop 310,137 iterations, 590 s, against run 3's 273,085 and 564 s |
 | 5 | 5137cec + working tree | dev, tt, 80 MHz, K 16 (build/dev/loop/r2) | scan at 20 steps a cycle; rounds of 24 cycles (last 12 measured) with the reference source moved by the phase that calib_align left; align deck of 3 cycles; a second round only for a first correction above 0.15 level | scan 72 s (band 0 825.9 MHz against 830.4 MHz at 50 steps: -0.54 %); round 0 at 5.278 without the realignment's ringing (first select 1 ps) but drifting from -20 to -55 ps over its 24 cycles (VCTRL rising 1.1 mV, VDDR 0.8 mV: the post filter settling from the static preset); round 1 at 5.022: -5.0 ps, preset 4.994; closed loop locked 0 (early 25, late 7; mean 4.22 ps, the 32 before 7.03 ps), power 3.586 mW; 823 s in all (closed loop 496 s), at a load of 4 to 6 other simulations |
 | 6 | 04f8526 | sim, tt, 80 MHz (build/dev/loop/sim1_tt80, a copy of signoff's run folder) | rounds corrected from their last 8 cycles and preset from their last 2; the working tree's blocks (signoff's netlist) | static 5.285; round 0 -49.2 ps (first select 3 ps), round 1 at 5.011 -9.2 ps (first select 122 ps: the corrected level moved the ring's phase), preset 4.961; locked 0: early 22, late 10, mean edge error 2.93 ps, the 32 before 3.87 ps (the code still slewing, 0.036 level in all); power_mw 3.586; agree_pct 7.14 (tandemrail.model.code_after_step of the working tree); decks 66 + 46 + 33 + 11 + 77 + 81 + 625 s = 938 s |
+| 7 | 04f8526 | dev, tt, 50 MHz, K 16 (build/dev/loop/r3_50) | as run 6, at 400 MHz out | band 11 (407.7 MHz at level 7 by the scan's line); calib_static_11b not settled in 168 ns (383.50 against 383.09 MHz in its last two windows) and run again for 252 ns: the settle check at work; static level 5.845, round 0 -62.5 ps, round 1 at 5.633 -1.4 ps (8 of 8 early), preset 5.628; locked 0: early 31, late 1, mean edge error 20.67 ps, the 32 before 12.49 ps: the detector read early in almost every cycle while the ring's edge came 0 to 40 ps late, so the code fell 1,550 counts through the run (the detector's aperture at band 11, docs/failures/04); the edge error ripples with a period of about 8 cycles; power 2.961 mW; decks 50 + 27 + 28 + 36 + 16 + 85 + 106 + 746 s = 1093 s |
+| 8 | 7bbb429 | sim, tt, 80 MHz | the blocks of the tree after the regulator and reference-path commits (15a6689, 0486d40, 2cb481e) | exited 1 before the closed loop: the band scan did not settle in 1.5 times its spans (band 15: 312.30 against 314.29 MHz in its last two windows): docs/failures/13 |
+| 9 | 7bbb429 | sim, ss, 80 MHz | as run 8 | exited 1 the same way (band 0 rising from 766.0 to 790.6 MHz over the 55 ns after its switch); scan 59 s, longer scan 151 s |
