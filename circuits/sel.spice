@@ -70,6 +70,16 @@
 *   the ring's own edge): in each of five pulses FBP = REFP at the SEL rise and at the SEL fall,
 *   the ring waited inside the pulse for the reference edge and the mux output made one falling
 *   edge; SEL fell 581 ps (0.37 T) after the reference edge.
+* Measured with the transmission-gate multiplexer (tandemrail/refpath.py, xro from circuits/ at
+*   commit 0486d40, VDDR from a source through 1 ohm, MODE = 1, REF at 1/8 of the ring's rate,
+*   SEL edges against the reference edge at the multiplexer input, T = ring period; run folders
+*   build/dev/refpath/runs/f15*): tt 27 C band 7 1.17 V -0.219 / +0.358 T, band 15 1.35 V
+*   -0.239 / +0.331 T; tt -40 C band 0 1.1 V -0.160 / +0.386 T, band 15 1.35 V -0.222 / +0.327 T;
+*   tt 125 C band 0 0.95 V -0.171 / +0.421 T; ss 125 C band 0 0.95 V -0.143 / +0.431 T, band 15
+*   1.35 V -0.218 / +0.335 T; ff -40 C band 0 1.1 V -0.196 / +0.383 T, band 15 1.35 V -0.237 /
+*   +0.324 T (rings of 420 to 795 MHz). A select pulse bracketed every reference edge in every
+*   run (the deck's measurement fails otherwise). The rest of docs/runs/refpath.md gives the
+*   remaining corners.
 .subckt sel VDD VSS DIV CKTAP MODE SEL SELB CKTAPB
 XMNL1 lsn CKTAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL2 lsp CKTAPB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -38,11 +38,14 @@
 * Ports: the blocks page's order with REFCKB, REFP and REFN added at the end (docs/architecture.md):
 *   REFP/REFN are the reference pair at the multiplexer input, which the detector takes as well.
 * Simulated (tandemrail/refpath.py: xro with these instances, VDDR from a source through 1 ohm with
-*   a bypass like the regulator's, MODE = 1, a static band, REF at 1/8 of the ring's measured
-*   frequency through a clkbuf_2, the detector, output buffer and DIV loads as in mdll; run folders
-*   build/dev/refpath/runs/): tt, ss and ff at -40 C and 125 C and tt at 27 C, bands 0, 7 and 15 at
-*   VDDR 0.95, 1.17 and 1.35 V; the figures are in docs/runs/refpath.md. Not simulated in the
-*   closed loop yet, nor with mismatch, nor extracted.
+*   30 pF of MIM bypass, MODE = 1, a static band, REF at 1/8 of the ring's measured frequency
+*   through a clkbuf_2, the detector, output buffer and DIV loads as in mdll; run folders
+*   build/dev/refpath/runs/f15*): tt 27 C at band 0 / 7 / 15 and VDDR 0.95 / 1.17 / 1.35 V;
+*   tt, ss and ff at -40 C and 125 C at band 0 (0.95 V, or 1.1 V at -40 C, where 0.95 V runs the
+*   ring at about 180 MHz) and band 15 (1.35 V). The injected edge left the multiplexer within
+*   -8.0 to +6.5 ps of the ring's own edge wherever the ring ran at 350 to 810 MHz (-20.8 ps at
+*   band 15, ss -40 C, a ring at 327 MHz); docs/runs/refpath.md has every figure. Not simulated
+*   with mismatch, nor extracted; in the closed loop only by the loop bench's run in that file.
 .subckt xro VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK OUTP OUTN DIV REFCKB REFP REFN
 xrefbuf VDD VDDR VSS REF R0P R0N REFCK REFCKB RAP RAN refbuf
 xrc1 VDDR VSS R0P R0N R1P R1N dcell

@@ -14,9 +14,13 @@ a weakly damped mode of the pseudo-differential stage (the same mode that the ri
 relaxes by). And the 1.8 V stage's skew error moves with VDDR: with two copies dt was +17.3 ps at
 band 0, VDDR 0.95 V and -4.4 ps at band 15, 1.35 V (run s7); with four copies +6.6 / -4.6 ps.
 
-Fix (partial): a pair of VDDR inverters sized as dcell's main inverters between the 1.8 V drivers
-and the first VDDR stage, so that the first stage that sets the pair's skew sees gate swings of
-0..VDDR as a ring stage does, and banks on the first stage's outputs; the spread over VDDR fell to
-about 9 ps (-12.3 ps at 0.95 V, -3.3 ps at 1.35 V, run dev10). The figures of the design as
-committed, over corners and temperatures, are in docs/runs/refpath.md. Open: a first stage whose
-skew follows the ring's at every VDDR.
+Tried: a pair of VDDR inverters sized as dcell's main inverters between the 1.8 V drivers and the
+first VDDR stage, so that the stage that sets the pair's skew sees gate swings of 0..VDDR as a ring
+stage does (band 0 at 0.95 V / band 15 at 1.35 V: -15.2 / -7.7 ps; with banks on its outputs
+-12.3 / -3.3 ps; twice the size -9.5 / -2.5 ps; their NMOS as a VDDR-gated stack -19.2 ps at
+0.95 V). None kept the error within a few ps at 0.95 V.
+
+Fix (partial): four copies after the 1.8 V stage (+6.6 / -4.6 ps at the same two points, run
+dev9), which is circuits/xro.spice as committed; its figures over the corners and both
+temperature ends are in docs/runs/refpath.md. Open: a first stage whose skew follows the ring's at
+every VDDR, so that fewer copies (and a shorter delay from REF, which REFCK has to follow) would do.
