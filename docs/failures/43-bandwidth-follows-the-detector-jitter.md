@@ -25,3 +25,11 @@ these corners on the range, K_MAX = 63 allows it) and less spread of sigma_e ove
 tuning path's noise, failure note 40); or a trim of the bang-bang gain itself (the logic can
 measure the detector's decision statistics). The model computes the figure as the limits file
 defines it.
+
+Later (run 6 of docs/runs/model.md, the tree of aa55bc3): bw_mhz 0.036 to 0.129, detector jitter
+4.8 ps (tt 80) to 12.7 ps (tt 50, ff 50); the same what-if (build/dev/model/whatif_run6.txt) gives
+0.24 to 0.97 MHz with KTRIM_NUM = 420 and 0.29 to 1.11 MHz with 480. The jitter at 50 MHz is about
+twice that at 80 MHz (eight slower ring cycles between realignments accumulate more of the tuning
+path's noise), so a K that holds both rates inside 0.3 to 0.9 MHz needs the trim to know the
+rate (the band search's band, or the count window, gives it) or less noise at 50 MHz; a larger K
+also raised supply_dj_ps at tt 50 MHz from 26.1 to 31.5 ps.

@@ -20,33 +20,32 @@ build/dev/model/runs (run 4), each with the bench's log (command.log) and its re
 | 4 | b4432f2 | the acquisition's plant sees the measured noise as a coloured series (the ring-side sources' one-cycle accumulation and the detector's own) instead of white jitter at sigma_e | rj 16.64, dj 84.36, bw 0.0136, lock 15.60 | rj 27.69, dj 138.25, bw 0.0083, lock 32.56 | rj 5.17, dj 147.23, bw 0.0471, lock 15.80 | fails as in run 3 | fails as in run 3 | rj 66.31, dj 315.87, bw 0.0039, lock 40.88 |
 
 | 5 | 4b63b75 to 005a617 (the tree moved during the batch: tt and ss on the tuning path of acd30d8 with the regulator of the working tree before 15a6689, ff on 7bbb429 and 005a617 with the new regulator and xro's matched reference path) | the tuning path redesigned (lpf's resistor an lvt Vgs multiplier with a 20 pF first pole, new idac); the ring core chosen by its nets (6e45db6) | rj 6.59, dj 48.22, bw 0.0416, lock 16.94 | rj 11.05, dj 66.10, bw 0.0203, lock 27.94 | rj 5.95, dj 28.17, bw 0.0395, lock 17.58 | rj 4.77, dj 22.85, bw 0.0511, lock 26.56 | rj 3.03, dj 11.88, bw 0.0914, lock 16.18 | rj 6.40, dj 21.70, bw 0.0355, lock 25.38 |
+| 6 | aa55bc3 (tt 80: 029b1c1, tt 50: 2c1e6d6) with the working tree's circuits/ldo.spice, sel.spice and xro.spice of the blocks under design | the coarse band scan on the ring's core and the chosen band with its neighbours on the ring with its taps (6e45db6 and the two commits after it) | rj 2.40, dj 9.09, bw 0.1289, lock 17.35 | rj 6.37, dj 26.14, bw 0.0410, lock 28.30 | rj 2.79, dj 13.42, bw 0.0864, lock 19.86 | rj 4.83, dj 21.65, bw 0.0481, lock 30.18 | rj 3.33, dj 13.39, bw 0.0774, lock 17.11 | rj 6.44, dj 21.44, bw 0.0355, lock 25.74 |
+
 Units: rj ps rms, dj ps peak-to-peak, bw MHz, lock us. Time per run: 79 to 99 s of CPU on one core
 (budget 4 minutes), almost all of it ngspice (ring scan 40 to 70 s, ISF 25 s); run 4: 77 to
 100 s a run, 53 s where the band search fails (ff 80); run 5: 84 to 132 s (xro with its matched
-reference path is larger).
+reference path is larger); run 6 (the coarse scan on the ring's core): 75 to 93 s.
 
-What the runs say (run 4, the model as committed):
-- random_jitter: met only at ss 80 MHz (5.17 ps). Everywhere the tuning path's device noise at VDDR
-  dominates (tt 80: 16.62 of 16.64 ps; tt 50: 27.52; ff 50: 64.93; ss 80: 5.16), far above the
-  ring (0.24 to 1.16 ps), the modulator (0.08 to 13.41 ps) and the detector (under 0.03 ps):
-  docs/failures/40. At 50 MHz the ring accumulates 8 cycles of a slower ring between
-  realignments, so the same VDDR noise costs more.
-- bandwidth: unmet everywhere (3.9 to 47 kHz against 0.3 to 0.9 MHz). The bang-bang gain is
-  linearised at the detector's input jitter, 10.3 ps (ss 80) to 137 ps (ff 50), which the same
-  VDDR noise sets; with the gain trim's K (2 to 13) the loop is 10 to 100 times too slow. A
-  detector jitter near 1 ps would put tt 80 near 0.5 MHz.
-- supply_jitter: unmet everywhere (84 to 316 ps against 25 ps): the tuning path's supply
-  rejection is 17 dB at its worst at tt and 5.6 dB at ss (the regulator alone 19.2 and 17.6 dB):
-  docs/failures/41.
-- lock_time: met at tt 80 and ss 80 (15.6, 15.8 us), unmet at tt 50 (32.6 us) and ff 50
-  (40.9 us). At 50 MHz the logic's fixed sequence alone (bias, soft start, band search, gain trim:
-  1060 cycles, 1140 at ff with five band windows) takes 21.2 us (22.8 us); the acquisition of the
-  plant with the measured noise adds 568 cycles, 11.4 us, at tt (the loop slowed by the same noise,
-  K = 4) and 904 cycles, 18.1 us, at ff (K = 2).
-- ss 50 and ff 80 cannot calibrate at all (the ring's range at those corners, open item
-  design-vctrl-corners): the bench fails there with the logic's own reason, as a check that
-  cannot run must.
-
-None of these rows is out of reach: each waits for the tuning path (bias, idac, lpf, ldo), whose
-noise and supply rejection the model reports; the model's own parts are not the limit (the ring's
-realigned jitter is 0.2 to 1.2 ps).
+What the runs say (run 6, the model as committed; the earlier runs are kept as they ran):
+- random_jitter: met at every corner and both rates: 2.40 ps (tt 80) to 6.44 ps (ff 50); the
+  stretch row (8 ps at tt) too. The tuning path's devices still give most of it (tt 80: 2.33 ps,
+  ff 50: 5.01 ps), then the modulator through the post filter (0.48 ps at tt 80, 4.02 ps at ff 50),
+  the realigned ring 0.34 to 0.53 ps, the detector and its quantisation under 0.3 ps. Runs 1 to 4 missed the row on the earlier tuning path
+  (docs/failures/40).
+- supply_jitter: met at five points (9.09 to 21.65 ps), missed at tt 50 MHz by 1.1 ps (26.14 ps,
+  the worst at 1.27 MHz, where the tuning path rejects 30.7 dB); the stretch row (12 ps) is met
+  at tt 80 only. Runs 1 to 4 missed it everywhere on the earlier regulator (docs/failures/41).
+- bandwidth: unmet at every point, 0.036 to 0.129 MHz against 0.3 to 0.9 MHz: the gain trim's
+  K = 4 or 5 (KTRIM_NUM = 80) against a detector jitter of 4.8 to 12.7 ps (docs/failures/43).
+  A what-if on run 6's records (the model alone with the logic's KTRIM_NUM changed,
+  build/dev/model/whatif_run6.txt) gives 0.24 to 0.97 MHz at KTRIM_NUM = 420 and 0.29 to
+  1.11 MHz at 480: the jitter at 50 MHz is about twice that at 80 MHz, so one KTRIM_NUM does not
+  hold both rates inside the 3 times window, and the larger K raises supply_dj_ps at tt 50 to
+  31.5 ps.
+- lock_time: met at five points (17.1 to 28.3 us), missed at ss 50 MHz by 0.18 us (30.18 us): at
+  50 MHz the logic's fixed sequence takes 21.2 us (1060 cycles) and the acquisition 355 to 449
+  cycles on the plant with the measured noise.
+- No row is called out of reach: bandwidth, supply_jitter at tt 50 and lock_time at ss 50 wait for
+  the logic's gain trim and sequence and the tuning path, which the model reports on; the model's
+  own parts are not the limit.
