@@ -114,7 +114,8 @@ real poles (`fit_tuning_poles`) for the time-domain plant.
 
 `Plant` (for the logic's cocotb bench and for this model): each reference cycle the DAC level goes
 through the tuning path's poles, the ring runs N cycles at the table's frequency, realignment erases
-the last error (beta = 1), and the detector decides with a seeded Gaussian jitter. `default_dco` is a
+the last error (beta = 1), and the detector decides with a seeded Gaussian jitter (and a coloured
+series of timing noise where one is given). `default_dco` is a
 table fitted to schematic figures at tt (bench loop's calibration in the CI command's run of commit
 4872597 and the ring block bench), for the logic's bench.
 
@@ -134,7 +135,7 @@ one-cycle accumulation before the loop (the plant closes the loop itself), folde
 four outcomes of the two counts and the longest counts. Cross-check against the logic's own bench
 (bench rtl, RTL around this plant with the default table and 1 ps of white detector noise,
 docs/logic.md): lock at 25.13 us (50 MHz) and 16.59 us (80 MHz) there, 24.78 and 16.40 us from
-`lock_time` on the same table and noise (`python3 -c` on the commit that added the count outcomes).
+`lock_time` on the same table and noise (commit e92cfd1; tests/test_model.py holds it within 5 %).
 
 `code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: for the loop bench's agreement row, the
 integral code over the 30 reference cycles after a 0.1 % reference step, from the loop's measured
