@@ -191,12 +191,12 @@ def _ring_freq(t: np.ndarray, vp: np.ndarray, vn: np.ndarray, t0: float, t1: flo
 
 def _open_loop(s: Setup, tag: str, bands: list[tuple[float, int]],
                levels: list[tuple[float, int]], t_stop: float, save_nodes: list[str],
-               f_max: float, steps: int):
+               f_max: float, steps: int, preset: dict | None = None):
     """An open-loop deck (MODE = 0): the band and DAC codes follow their schedules; the time step
     gives `steps` steps a cycle up to the ring frequency f_max. The static control
     inputs are bench sources on the blocks' digital inputs (a register's levels, through
     deck.driven); the reference still comes through its kit buffer."""
-    body = open_loop_body(s, bands, levels)
+    body = open_loop_body(s, bands, levels, preset)
     tmax = 1.0 / f_max / steps
     saves = ["v(xmdll.fbp)", "v(xmdll.fbn)"] + [f"v({n})" for n in save_nodes]
     s.say(f"running {tag} ({t_stop * 1e9:.0f} ns, {steps} steps a cycle up to "
@@ -206,9 +206,10 @@ def _open_loop(s: Setup, tag: str, bands: list[tuple[float, int]],
 
 
 def open_loop_body(s: Setup, bands: list[tuple[float, int]],
-                   levels: list[tuple[float, int]]) -> list[str]:
+                   levels: list[tuple[float, int]], preset: dict | None = None) -> list[str]:
     """The open-loop deck's circuit: supplies, REF through its kit buffer, the loads, every
-    digital input of mdll through deck.driven (band and DAC codes on their schedules), mdll."""
+    digital input of mdll through deck.driven (band and DAC codes on their schedules), mdll,
+    and the tuning path's node voltages of `preset` (node -> V) as initial conditions."""
     vdd = s.vdd
     body = deck.supplies(vdd) + deck.ref_source(vdd, s.fref_mhz * 1e6) + deck.loads()
     body += deck.driven("mode", "MODE", 0.0) + deck.driven("rstb", "RSTB", vdd)
@@ -218,6 +219,8 @@ def open_loop_body(s: Setup, bands: list[tuple[float, int]],
     for i in range(14):
         body += deck.driven(f"t{i}", f"T{i}", deck.levels_pwl(levels, i, vdd))
     body.append(deck.mdll_instance())
+    if preset:
+        body.append(".ic " + " ".join(f"v({n})={x:.5f}" for n, x in preset.items()))
     body += deck.ring_kick()
     return body
 
@@ -263,7 +266,7 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
         spans.append((b, t, t + span))
         t += span
     tvec, vec = _open_loop(s, "calib_scan" + ("" if stretch == 1.0 else f"_x{stretch:g}"), bands,
-                           [(0.0, SCAN_LEVEL)], t, [], F_SCAN_MAX, s.steps_freq)
+                           [(0.0, SCAN_LEVEL)], t, nodes, F_SCAN_MAX, s.steps_freq)
     edges = _ring_edges(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"])
     f = {}
     try:
@@ -288,14 +291,19 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
         s.say(f"the fastest scanned band ran at {fb.max() / 1e6:.0f} MHz, above the scan's "
               f"{F_SCAN_MAX / 1e6:.0f} MHz of {s.steps_freq} steps a cycle: its point is coarse")
     period = np.polyfit(SCAN_BANDS, 1.0 / fb, 1)
+    # the tuning path at the scan's end (the running ring at SCAN_LEVEL, settled through the
+    # regulator's slow start): the static decks start from it
+    end = tvec >= t - 4 * SCAN_WINDOW / fb[-1]
     return {"f_scan": {str(b): x for b, x in f.items()},
-            "f_band": {b: 1.0 / np.polyval(period, b) for b in range(16)}}
+            "f_band": {b: 1.0 / np.polyval(period, b) for b in range(16)},
+            "end_v": {n: float(np.mean(vec[f"v({n})"][end])) for n in nodes}}
 
 
 def _static_point(s: Setup, tag: str, band: int, level: int, nodes: list[str],
-                  t_stop: float = STATIC_STOP) -> tuple:
-    """One static deck: band and DAC level held from the operating point (so the post filter
-    starts near settled). The ring's frequency is read from the first window of STATIC_WINDOW
+                  t_stop: float = STATIC_STOP, preset: dict | None = None) -> tuple:
+    """One static deck: band and DAC level held, the tuning path started from `preset` (the band
+    scan's end: the regulator's recovery from the ring's start, some 600 ns since 15a6689, is
+    then behind it; a level other than the scan's moves only the post filter). The ring's frequency is read from the first window of STATIC_WINDOW
     cycles after which all agree within STATIC_TOL (`measure.settled_frequency`), and the tuning
     path's mean voltages over that settled span; a deck that has not settled runs again LONGER
     times as long, at most twice. The time step is the closed loop's (Setup.steps_loop a cycle at 8 x
@@ -304,7 +312,7 @@ def _static_point(s: Setup, tag: str, band: int, level: int, nodes: list[str],
     level to hold in the loop."""
     f_max = 1.2 * s.fout
     tvec, vec = _open_loop(s, tag, [(0.0, band)], [(0.0, level)], t_stop, nodes, s.fout,
-                           s.steps_loop)
+                           s.steps_loop, preset)
     edges = _ring_edges(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"])
     if len(edges[edges > STATIC_FROM]) < 2 * STATIC_WINDOW + 1:
         raise DesignMiss(f"the ring did not oscillate in band {band} at DAC level {level}")
@@ -314,7 +322,7 @@ def _static_point(s: Setup, tag: str, band: int, level: int, nodes: list[str],
         if t_stop >= STATIC_STOP * LONGER ** 2 * (1 - 1e-9):
             raise LoopBenchError(f"{tag} did not settle in {t_stop * 1e9:.0f} ns: {exc}") from None
         s.say(f"{tag} not settled ({exc}): run again {LONGER} times as long")
-        return _static_point(s, tag + "_long", band, level, nodes, LONGER * t_stop)
+        return _static_point(s, tag + "_long", band, level, nodes, LONGER * t_stop, preset)
     f = st["f_hz"]
     if f > f_max:
         s.say(f"band {band} level {level} ran at {f / 1e6:.1f} MHz, 20 % above 8 x fref, with "
@@ -348,8 +356,10 @@ def calibrate(s: Setup) -> dict:
     misses = []
     for attempt in range(2):
         lvl_b = SCAN_LEVEL + LEVEL_SPAN if f_band[band] < target else SCAN_LEVEL - LEVEL_SPAN
-        fa, va = _static_point(s, f"calib_static_{band}a", band, SCAN_LEVEL, nodes)
-        fb, vb = _static_point(s, f"calib_static_{band}b", band, lvl_b, nodes)
+        fa, va = _static_point(s, f"calib_static_{band}a", band, SCAN_LEVEL, nodes,
+                               preset=scan["end_v"])
+        fb, vb = _static_point(s, f"calib_static_{band}b", band, lvl_b, nodes,
+                               preset=scan["end_v"])
         s.say(f"band {band}: level {SCAN_LEVEL} {fa / 1e6:.2f} MHz, level {lvl_b} "
               f"{fb / 1e6:.2f} MHz")
         rel = (fb / fa - 1.0) / (lvl_b - SCAN_LEVEL)
@@ -634,8 +644,8 @@ def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
     see in the loop (docs/failures/05). Each round runs REFINE_CYCLES reference cycles from the
     aligned release, with its reference source moved by the phase that `align` left so that the
     realignment starts without a phase step (a step of half a ring period rings through the
-    regulator for some 15 cycles: docs/runs/loop.md; a later round moves it further by the
-    corrected level's change of the ring's phase at its first select pulse), and measures the
+    regulator for some 15 cycles: docs/runs/loop.md; a later round moves it further by what the
+    last round's first select pulse still met), and measures the
     ring's feedback edge that each select pulse covers against the reference edge at the
     multiplexer inputs over the last REFINE_MEASURED cycles; that edge error holds the ring's
     frequency error (its period error accumulated over N cycles) and the difference
@@ -686,10 +696,10 @@ def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
         out["level"] = float(level)
         out["preset_v"] = {n: float(np.mean(v[f"v({n})"][win])) + step * dv[n] for n in nodes}
         t_rel += sel["shift"] * sel["period"]
-        # the next round's ring runs step * slope faster from its start to the first select
-        # pulse, so its edge there comes that fraction of the time earlier
-        phase += (sel["phase_error"] + sel["shift"] * sel["period"]
-                  - sel["fb_edge"] * step * out["rel_slope_per_level"])
+        # what this round's first select pulse still met (a level's change of the ring's phase
+        # there is not predicted: with the regulator of 15a6689 the ring's start, not its settled
+        # frequency, sets it; docs/runs/loop.md, run 11)
+        phase += sel["phase_error"] + sel["shift"] * sel["period"]
         r += 1
         if abs(step) <= REFINE_AGAIN:
             break
