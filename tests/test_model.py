@@ -498,3 +498,17 @@ def test_dco_with_bands_scales_the_other_rows():
     ratio = np.mean(d2.f_hz[3] / d.f_hz[3])
     assert d2.f_hz[10] == pytest.approx(d.f_hz[10] * ratio, rel=1e-12)
     assert ratio == pytest.approx(0.95, rel=0.01)
+
+
+def test_supply_dj_sweep_in_either_order():
+    lp = m.Loop(80e6, 4, 560.0, 5e-12)
+    f = np.logspace(4, 9, 200)
+    h = 0.05 / (1 + 1j * f / 2e6)                 # a supply transfer falling past 2 MHz
+    fm = [200e3, 5e6]
+    a = m.supply_dj(lp, 1.6e9, f, h, fm)
+    b = m.supply_dj(lp, 1.6e9, f, h, fm[::-1])
+    assert dict(a) == pytest.approx(dict(b))
+    assert max(pp for _, pp in a) == max(pp for _, pp in b)
+    # the slow ripple: 10 mV x 0.05 x 1.6 GHz/V = 0.8 MHz, less the loop's share, over 7 edges
+    want = 2 * 7 * 0.8e6 * abs(h[0]) / 0.05 / 640e6 ** 2 * abs(1 / (1 + lp.gain(200e3)))
+    assert dict(a)[200e3] == pytest.approx(want, rel=0.05)
