@@ -64,6 +64,11 @@ band search (rtl/bandsearch.sv, `band_search`) on this corner's tuning table.
 | detector | the first flip-flop's input pair at its balanced decision point (op): 4 k T gamma / gm of each device (gamma = 1) over the flip-flop's noise bandwidth 1 / (2 x 100 ps aperture), against the ring pair's differential slope at its crossing (from the ISF transient) | white, sampled: 2 sigma^2 / fref, through the detector transfer |
 | bang-bang quantisation | the part of a +-1 decision on Gaussian input that the linear gain does not carry: (pi / 2 - 1) sigma_e^2 | as the detector |
 
+The kick is small enough to be linear: a development run of `ring_isf` (tt, band 4, VDDR 1.16 V,
+leaves from git HEAD at commit 3ff474b, build/dev/model/lin) with kicks of 1, 2 and 4 fC gave an
+ISF of 0.00177, 0.00175 and 0.00174 rad/fC rms and 0.00027 rad/fC mean each (peak 0.00430, 0.00424,
+0.00417): the bench's 2 fC reads within 1.1 % of half the charge.
+
 A frequency noise S_f becomes a TIE PSD S_f / (f_out^2 (2 pi f)^2). The output's L(f) = 10 log10((2
 pi f_out)^2 S_x / 2); `rj_ps` integrates it from 10 kHz to 40 MHz with tandemrail/jitter.py
 (sigma_t = sqrt(2 integral 10^(L/10) df) / (2 pi f_out), the spectrum a power law between points).
