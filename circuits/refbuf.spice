@@ -36,8 +36,8 @@
 *     not critical (it resamples half a reference period later).
 * Supply current: this stage and the copies switch at each reference edge, rising and falling
 *   alike, so their VDDR charge comes twice a reference period in equal parts and its
-*   reference-rate component nearly cancels: a few uA at fref against 0.3-0.9 mA of ring current
-*   (docs/runs/refpath.md).
+*   reference-rate component nearly cancels: 0.4 to 3.1 uA at fref against 0.7 to 1.3 mA of ring
+*   current in the development deck's lock decks (docs/runs/refpath.md).
 * Sizes: VDD-side devices from the earlier block-development sweeps (benches/blocks/detector.py)
 *   and the xro development deck tandemrail/refpath.py (tt 27 C). Table rows (tables/): the VDD
 *   inverters all have p:n = 2: delay_inv.csv nfet_01v8 L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at

@@ -54,17 +54,43 @@ count on this design was not checked. REFCK - REFP is REFCK's rise through VDD/2
 pair's crossing. The edge spur of a "match" row holds the open loop's frequency error and is no
 figure of the design.
 
-TABLE_F15
+| Corner | Band | VDDR (V) | Ring (MHz) | Deck | dt (ps) | e (ps) | SEL rise / fall (T) | REF pin to REFP (ps) | REFCK - REFP (ps) | I(VDDR) at fref (uA) / mean (mA) | Edge spur mux / OUT (dBc) | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff -40 C | 0 | 1.10 | 794.5 | match | +2.9 | -68.3 | -0.196 / +0.383 | 687 | -175 | 8.9 / 0.668 | -25.4 / -25.6 | f15_ff_-40C_b0_1.1V |
+| ff -40 C | 15 | 1.35 | 641.7 | match | -2.5 | -69.3 | -0.237 / +0.324 | 747 | -236 | 15.4 / 1.574 | -27.3 / -27.2 | f15_ff_-40C_b15_1.35V |
+| ff 125 C | 0 | 0.95 | 811.3 | match | +1.3 | -99.5 | -0.206 / +0.403 | 693 | -156 | 12.3 / 0.671 | -22.0 / -22.0 | f15_ff_125C_b0_0.95V |
+| ff 125 C | 15 | 1.35 | 727.7 | match | +0.3 | -102.6 | -0.267 / +0.331 | 699 | -163 | 33.0 / 1.947 | -22.6 / -22.6 | f15_ff_125C_b15_1.35V |
+| ss -40 C | 0 | 1.10 | 352.9 | match | -4.1 | -31.3 | -0.155 / +0.375 | 1348 | -485 | 0.8 / 0.301 | -36.6 / -38.0 | f15_ss_-40C_b0_1.1V |
+| ss -40 C | 15 | 1.35 | 327.1 | match | -20.8 | -51.5 | -0.207 / +0.323 | 1287 | -421 | 2.2 / 0.991 | -37.1 / -37.1 | f15_ss_-40C_b15_1.35V |
+| ss 125 C | 0 | 0.95 | 487.2 | match | +3.2 | -81.4 | -0.143 / +0.431 | 1092 | -233 | 3.6 / 0.395 | -28.1 / -28.2 | f15_ss_125C_b0_0.95V |
+| ss 125 C | 15 | 1.35 | 419.8 | match | -4.2 | -68.4 | -0.218 / +0.335 | 1091 | -232 | 8.4 / 1.337 | -31.2 / -31.2 | f15_ss_125C_b15_1.35V |
+| tt -40 C | 0 | 1.10 | 557.0 | match | +1.3 | -38.6 | -0.160 / +0.386 | 919 | -281 | 2.6 / 0.469 | -33.0 / -33.4 | f15_tt_-40C_b0_1.1V |
+| tt -40 C | 15 | 1.35 | 470.7 | match | -8.0 | -67.7 | -0.222 / +0.327 | 949 | -307 | 8.2 / 1.279 | -30.6 / -30.6 | f15_tt_-40C_b15_1.35V |
+| tt 125 C | 0 | 0.95 | 637.9 | match | +1.7 | -92.3 | -0.171 / +0.421 | 852 | -196 | 7.0 / 0.522 | -24.8 / -24.8 | f15_tt_125C_b0_0.95V |
+| tt 125 C | 15 | 1.35 | 560.6 | match | -1.0 | -87.6 | -0.240 / +0.335 | 855 | -199 | 18.0 / 1.629 | -26.3 / -26.3 | f15_tt_125C_b15_1.35V |
+| tt 27 C | 15 | 1.35 | 520.5 | match | -3.9 | -95.7 | -0.239 / +0.331 | 888 | -241 | 15.7 / 1.447 | -26.3 / -26.3 | f15_tt_27C_b15_1.35V |
+| tt 27 C | 7 | 1.17 | 544.2 | match | -0.6 | -99.5 | -0.219 / +0.358 | 890 | -244 | 10.8 / 0.868 | -25.5 / -25.4 | f15_tt_27C_b7_1.17V |
+| tt 27 C | 0 | 0.95 | 431.9 | match | +6.5 | -74.7 | -0.163 / +0.394 | 1131 | -483 | 1.9 / 0.322 | -29.4 / -29.5 | f15b_tt_27C_b0_0.95V |
+| ff -40 C | 0 | 1.10 | 794.5 | match | +2.9 | -68.3 | -0.196 / +0.383 | 687 | -175 | 8.9 / 0.668 | -25.4 / -25.6 | L15_ff_-40C_b0_1.1V |
+| ff -40 C | 0 | 1.10 | 794.5 | lock | +2.4 | -0.1 | -0.142 / +0.383 | 687 | -175 | 1.0 / 0.672 | -38.2 / -37.7 | L15_ff_-40C_b0_1.1V |
+| ss 125 C | 15 | 1.35 | 419.8 | match | -4.2 | -68.4 | -0.218 / +0.335 | 1091 | -232 | 8.4 / 1.337 | -31.2 / -31.2 | L15_ss_125C_b15_1.35V |
+| ss 125 C | 15 | 1.35 | 419.8 | lock | -5.5 | -0.9 | -0.190 / +0.334 | 1091 | -232 | 0.4 / 1.341 | -42.9 / -42.4 | L15_ss_125C_b15_1.35V |
+| tt 27 C | 3 | 1.17 | 716.1 | match | +0.4 | -80.4 | -0.202 / +0.389 | 747 | -103 | 12.8 / 0.874 | -25.0 / -25.0 | L15_tt_27C_b3_1.17V |
+| tt 27 C | 3 | 1.17 | 716.1 | lock | -0.5 | +0.1 | -0.145 / +0.388 | 747 | -103 | 1.7 / 0.881 | -39.1 / -39.2 | L15_tt_27C_b3_1.17V |
+| tt 27 C | 3 | 1.17 | 717.5 | match | -0.8 | -85.5 | -0.206 / +0.388 | 746 | -113 | 14.9 / 0.874 | -24.2 / -24.2 | L15held_tt_27C_b3_1.17V |
+| tt 27 C | 3 | 1.17 | 717.5 | lock | -1.7 | -0.4 | -0.145 / +0.387 | 746 | -113 | 3.1 / 0.880 | -56.6 / -56.1 | L15held_tt_27C_b3_1.17V |
 
 Findings:
 - dt, the reference path's own error, stayed within -8.0 to +6.5 ps at every point with the ring in
   or near the 400-640 MHz range; the one outlier, -20.8 ps, is band 15 at ss -40 C, 1.35 V, a ring
-  at 327 MHz, below the range. The error is positive at band 0 and negative at band 15.
+  at 327 MHz, below the range. The error is mostly positive at band 0 and negative at band 15.
 - In the lock deck at tt 27 C, band 3 (ring 716 MHz) the output's edge spur was -39.1 dBc with the
   detector as it is and -56.6 dBc with its clock held: the remaining spur is the detector's input
-  load switching with REFCK (docs/failures/22), not the reference path.
-- The ring supply's current at fref stayed at 1.7 to 16 uA (0.4 to 1.6 mA in all): into the
-  regulator's 100 pF of bypass, 0.3 mV or less at 80 MHz.
+  load switching with REFCK (docs/failures/22), not the reference path. Lock decks at ss 125 C,
+  band 15 (420 MHz) and ff -40 C, band 0 (795 MHz), detector as it is: -42.9 and -38.2 dBc.
+- The ring supply's current at fref was 0.4 to 3.1 uA in the lock decks (0.7 to 1.3 mA in all) and
+  up to 33 uA in the open-loop match decks, where the ring takes a phase step every cycle: into
+  the regulator's 100 pF of bypass, 0.06 mV or less at 80 MHz in lock.
 - REFCK - REFP moved from -93 ps (tt 27 C, band 3, 1.17 V) to -483 ps (band 0, 0.95 V) and
   -244 ps (band 7, 1.17 V): the copies' delay follows band and VDDR, REFCK's does not
   (docs/failures/23). A detector clocked by REFCK is off by that much away from band 3.
