@@ -11,8 +11,8 @@ Models come from tandemrail.spice.write_header at the chosen corner; the sign-of
     python3 benches/dev/loop_dev.py --behavioural bias,idac,lpf,ldo --out /path/to/run
     python3 benches/dev/loop_dev.py --behavioural none --head --steps-loop 50 --out /path/to/run
 
---head takes every transistor leaf from git HEAD instead of the working tree (a run insulated
-from blocks being edited); --steps-freq and --steps-loop set the time steps a ring cycle of the
+--head takes every transistor leaf and parent from git HEAD (or --rev REV) instead of the
+working tree (a run insulated from blocks being edited); --steps-freq and --steps-loop set the time steps a ring cycle of the
 frequency-only and the realigned decks (for the step-count checks in docs/runs/loop.md).
 """
 import argparse
@@ -42,9 +42,9 @@ def behavioural_blocks() -> dict[str, str]:
     return out
 
 
-def git_head(path: str) -> str:
-    """A file as committed at git HEAD."""
-    return subprocess.run(["git", "show", f"HEAD:{path}"], cwd=spice.ROOT, check=True,
+def git_head(path: str, rev: str = "HEAD") -> str:
+    """A file as committed at git HEAD (or another commit)."""
+    return subprocess.run(["git", "show", f"{rev}:{path}"], cwd=spice.ROOT, check=True,
                           capture_output=True, text=True).stdout
 
 
@@ -60,6 +60,7 @@ def main() -> int:
     ap.add_argument("--steps-freq", type=int, default=20)
     ap.add_argument("--steps-loop", type=int, default=35)
     ap.add_argument("--head", action="store_true", help="transistor leaves from git HEAD")
+    ap.add_argument("--rev", default="HEAD", help="with --head: the commit to take them from")
     ap.add_argument("--out", required=True)
     ap.add_argument("--calibrate-only", action="store_true")
     ap.add_argument("--override", action="append", default=[],
@@ -82,7 +83,7 @@ def main() -> int:
         elif leaf in swap:
             parts.append(beh[leaf])
         elif a.head:
-            parts.append(git_head(f"circuits/{leaf}.spice"))
+            parts.append(git_head(f"circuits/{leaf}.spice", a.rev))
         else:
             parts.append((spice.CIRCUITS / f"{leaf}.spice").read_text())
     netlist = run / "cells.spice"
@@ -93,7 +94,7 @@ def main() -> int:
         parents = run / "parents_head"
         parents.mkdir(exist_ok=True)
         for p in spice.PARENTS:
-            (parents / f"{p}.spice").write_text(git_head(f"circuits/{p}.spice"))
+            (parents / f"{p}.spice").write_text(git_head(f"circuits/{p}.spice", a.rev))
     header = spice.write_header(run / "header.spice", a.corner)
     vdd = spice.CORNERS[a.corner]["vdd"]
     s = loopbench.Setup(header=header, netlist=netlist, run_dir=run, corner=a.corner, vdd=vdd,

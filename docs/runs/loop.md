@@ -22,3 +22,6 @@ times and time points are in each run folder's decks.json.
 | 7 | 04f8526 | dev, tt, 50 MHz, K 16 (build/dev/loop/r3_50) | as run 6, at 400 MHz out | band 11 (407.7 MHz at level 7 by the scan's line); calib_static_11b not settled in 168 ns (383.50 against 383.09 MHz in its last two windows) and run again for 252 ns: the settle check at work; static level 5.845, round 0 -62.5 ps, round 1 at 5.633 -1.4 ps (8 of 8 early), preset 5.628; locked 0: early 31, late 1, mean edge error 20.67 ps, the 32 before 12.49 ps: the detector read early in almost every cycle while the ring's edge came 0 to 40 ps late, so the code fell 1,550 counts through the run (the detector's aperture at band 11, docs/failures/04); the edge error ripples with a period of about 8 cycles; power 2.961 mW; decks 50 + 27 + 28 + 36 + 16 + 85 + 106 + 746 s = 1093 s |
 | 8 | 7bbb429 | sim, tt, 80 MHz | the blocks of the tree after the regulator and reference-path commits (15a6689, 0486d40, 2cb481e) | exited 1 before the closed loop: the band scan did not settle in 1.5 times its spans (band 15: 312.30 against 314.29 MHz in its last two windows): docs/failures/13 |
 | 9 | 7bbb429 | sim, ss, 80 MHz | as run 8 | exited 1 the same way (band 0 rising from 766.0 to 790.6 MHz over the 55 ns after its switch); scan 59 s, longer scan 151 s |
+| 10 | aa55bc3 | dev, tt, 80 MHz (build/dev/loop/r4) | HEAD's blocks after 15a6689 and 2cb481e; scan to 1 %, statics to 0.1 %, two retries | scan 121 s (band 15 311.1, band 10 398.5, band 5 563.3, band 0 869.0 MHz); calib_static_3a unsettled at 168, 252 and 378 ns (640.4 MHz at 97 ns rising to 676.3 MHz at 341 ns): exited with an error (docs/failures/14) |
+| 11 | aa55bc3 | dev, ss, 80 MHz, 1.71 V, 125 C (build/dev/loop/r4_ss) | HEAD's blocks after 0486d40 (matched reference path) and 15a6689 | scan 93 s (band 15 270.8, band 10 345.9, band 5 489.4, band 0 780.4 MHz); band 2, static decks settled (from 91 and 71 ns), level 8.277; round 0 -302.0 ps (8 of 8 early), round 1 at 6.642 -106.0 ps (first select -833 ps), preset 6.068; closed loop locked 0: the edge error ran through whole ring periods, from about -1350 ps rising 100 to 150 ps a cycle to +390 ps and wrapping, every 17 or 18 cycles (mean |error| 627 ps, 28 early of 32): the ring ran free against the reference, the multiplexer not replacing its edge; power 3.406 mW; decks 93 + 56 + 44 + 26 + 117 + 129 + 727 s = 1192 s |
+| 12 | e5e1b47 (before its commit) | dev, tt, 80 MHz (build/dev/loop/r5) | static decks preset from the scan's end | calib_static_3a still creeping 679.1 to 692.7 MHz over 160 ns, settled only in its longer run (697.84 MHz at level 7, 667.59 MHz at level 3): level -0.65, band 4 tried next; the scan's line had put band 3 at 649.7 MHz |
