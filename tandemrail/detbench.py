@@ -41,10 +41,11 @@ import numpy as np
 from tandemrail import deck as tdeck
 from tandemrail import measure, rawfile, spice
 
-WINDOW_S = 128e-12      # half width of the bisection window around equal crossings
-BISECT_STEPS = 10       # 256 ps / 2^10: 0.25 ps resolution
-T_REF = 1.2e-9          # ideal REF source's rising edge (start of its 100 ps ramp); late enough
-                        # that the replica's edge, three stages slower at band 15, can lead it
+WINDOW_S = 64e-12       # half width of the bisection window around equal crossings
+BISECT_STEPS = 9        # 128 ps / 2^9: 0.25 ps resolution
+T_REF = 0.3e-9          # ideal REF source's rising edge (start of its 100 ps ramp): the reference
+                        # path (refbuf and four dcell copies) is longer than the replica's three
+                        # stages, so the replica's edge can still lead the reference crossing
 REF_HIGH_S = 2.0e-9     # REF high time of the bench's pulse
 TSTOP_S = T_REF + REF_HIGH_S + 1.2e-9
 T_EDGE = 0.3e-9         # replica source's sampled rising edge at tsk = 0
@@ -319,22 +320,24 @@ def step_result(t, v: dict, vdd: float, t_read: float = READ_Q1_S) -> Step:
     return Step(skew_s=float(tf - tr), early=early, early_out=early_out)
 
 
+DISAGREE_TOL_S = 2e-12   # a resampler that disagrees this near the threshold met a metastable Q1
+
+
 def threshold(steps: list[Step]) -> tuple[float, float]:
     """(signed threshold skew, bracket width) from a bisection's steps, in seconds.
 
     The threshold lies between the latest skew decided early and the earliest decided late; it
-    is their midpoint (steps left unresolved lie between them and are not used). Raises when no
-    resolved step of one kind exists (the window missed the threshold), when the decisions do
-    not order (an early decision at a later skew than a late one, beyond 0.05 ps), or when
-    EARLY disagrees with a resolved first flip-flop."""
+    is their midpoint (steps left unresolved lie between them and are not used). A step in which
+    EARLY disagrees with the first flip-flop counts as unresolved when it lies within
+    DISAGREE_TOL_S of the threshold (the first flip-flop was still metastable when the resampler
+    took it); farther out it raises, as a resampler that does not pass the decision on. Raises
+    too when no resolved step of one kind exists (the window missed the threshold) or when the
+    decisions do not order (an early decision at a later skew than a late one, beyond 0.05 ps)."""
     if len(steps) < 2:
         raise DetBenchError(f"{len(steps)} steps: a bisection needs two or more")
-    for s in steps:
-        if s.early is not None and s.early != s.early_out:
-            raise DetBenchError(f"EARLY ({s.early_out}) differs from the first flip-flop "
-                                f"({int(s.early)}) at skew {s.skew_s * 1e12:.2f} ps")
-    early = [s.skew_s for s in steps if s.early is True]
-    late = [s.skew_s for s in steps if s.early is False]
+    agree = [s for s in steps if s.early is not None and s.early == s.early_out]
+    early = [s.skew_s for s in agree if s.early is True]
+    late = [s.skew_s for s in agree if s.early is False]
     if not early or not late:
         kind = "early" if early else "late"
         span = [s.skew_s * 1e12 for s in steps]
@@ -345,7 +348,13 @@ def threshold(steps: list[Step]) -> tuple[float, float]:
     if a > b + 0.05e-12:
         raise DetBenchError(f"decisions out of order: early at {a * 1e12:.3f} ps, late at "
                             f"{b * 1e12:.3f} ps")
-    return (a + b) / 2, abs(b - a)
+    thr = (a + b) / 2
+    for s in steps:
+        if s.early is not None and s.early != s.early_out and abs(s.skew_s - thr) > DISAGREE_TOL_S:
+            raise DetBenchError(f"EARLY ({s.early_out}) differs from the first flip-flop "
+                                f"({int(s.early)}) at skew {s.skew_s * 1e12:.2f} ps, "
+                                f"{(s.skew_s - thr) * 1e12:+.2f} ps from the threshold")
+    return thr, abs(b - a)
 
 
 def read_steps(raw: Path, vdd: float) -> list[Step]:

@@ -40,6 +40,13 @@ def test_threshold_takes_the_tightest_steps_in_either_order():
     assert w1 == w2 == pytest.approx(_ps(1.25))
 
 
+def test_threshold_takes_a_disagreement_next_to_the_threshold_as_unresolved():
+    steps = [Step(_ps(0.0), True, True), Step(_ps(2.0), False, False),
+             Step(_ps(1.2), True, False)]
+    thr, width = threshold(steps)
+    assert thr == pytest.approx(_ps(1.0)) and width == pytest.approx(_ps(2.0))
+
+
 def test_threshold_skips_unresolved_steps():
     steps = [Step(_ps(0.0), True, True), Step(_ps(2.0), False, False),
              Step(_ps(1.0), None, None)]
@@ -57,7 +64,8 @@ def test_threshold_raises_on_disorder_and_on_a_resampler_that_disagrees():
     with pytest.raises(DetBenchError, match="out of order"):
         threshold([Step(_ps(5), True, True), Step(_ps(1), False, False)])
     with pytest.raises(DetBenchError, match="EARLY"):
-        threshold([Step(_ps(-5), True, False), Step(_ps(5), False, False)])
+        threshold([Step(_ps(-5), True, True), Step(_ps(5), False, False),
+                   Step(_ps(-4), True, False)])
     with pytest.raises(DetBenchError):
         threshold([Step(_ps(0), True, True)])
 
