@@ -4,8 +4,9 @@ One run at one corner and one reference frequency:
 
 1. Calibration, on the whole mdll netlist (`calibrate`, `refine`): an open-loop deck (MODE = 0)
    holds DAC level 7 while the band steps 15, 10, 5, 0; a line through the four periods gives
-   every band's frequency, and the band nearest 8 x fref is taken. Two static decks, each started
-   from its own operating point, measure that band at level 7 and at level 3 or 11; the level for
+   every band's frequency, and the band nearest 8 x fref is taken. Two static decks measure that
+   band at level 7 (started from the scan's end) and at level 3 or 11 (from its own operating
+   point); the level for
    8 x fref is interpolated between them (and the neighbouring band is tried once where that level
    falls outside 2..12). Every frequency of these decks is read only once it has settled
    (`measure.settled_frequency`: successive windows agree), not after a fixed wait; a deck that
@@ -302,8 +303,8 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
 def _static_point(s: Setup, tag: str, band: int, level: int, nodes: list[str],
                   t_stop: float = STATIC_STOP, preset: dict | None = None) -> tuple:
     """One static deck: band and DAC level held, the tuning path started from `preset` (the band
-    scan's end: the regulator's recovery from the ring's start, some 600 ns since 15a6689, is
-    then behind it; a level other than the scan's moves only the post filter). The ring's frequency is read from the first window of STATIC_WINDOW
+    scan's end, for the scan's own level: the regulator's recovery from the ring's start, some
+    600 ns since 15a6689, is then behind it) or else from the operating point. The ring's frequency is read from the first window of STATIC_WINDOW
     cycles after which all agree within STATIC_TOL (`measure.settled_frequency`), and the tuning
     path's mean voltages over that settled span; a deck that has not settled runs again LONGER
     times as long, at most twice. The time step is the closed loop's (Setup.steps_loop a cycle at 8 x
@@ -340,7 +341,8 @@ def calibrate(s: Setup) -> dict:
        the band code (each band adds the same capacitance), so a line through the four periods
        gives every band's frequency at level 7, and the band nearest the target is taken.
     2. calib_static_<band>a and b: that band at level 7 and at level 3 or 11 (the side of the
-       target), each deck started from its own operating point; the level for the target is
+       target), the first started from the scan's end state, the second from its own
+       operating point; the level for the target is
        interpolated linearly in frequency between the two, and so are the tuning path's preset
        voltages. Where that level falls outside 2..12, the neighbouring band on the target's side
        is measured the same way, once (as a band search would step to it).
@@ -358,8 +360,9 @@ def calibrate(s: Setup) -> dict:
         lvl_b = SCAN_LEVEL + LEVEL_SPAN if f_band[band] < target else SCAN_LEVEL - LEVEL_SPAN
         fa, va = _static_point(s, f"calib_static_{band}a", band, SCAN_LEVEL, nodes,
                                preset=scan["end_v"])
-        fb, vb = _static_point(s, f"calib_static_{band}b", band, lvl_b, nodes,
-                               preset=scan["end_v"])
+        # the other level starts from its own operating point: a DC solution holds its post
+        # filter at that level, which a start from the scan's level 7 would have to slew
+        fb, vb = _static_point(s, f"calib_static_{band}b", band, lvl_b, nodes)
         s.say(f"band {band}: level {SCAN_LEVEL} {fa / 1e6:.2f} MHz, level {lvl_b} "
               f"{fb / 1e6:.2f} MHz")
         rel = (fb / fa - 1.0) / (lvl_b - SCAN_LEVEL)
