@@ -21,14 +21,18 @@ build/dev/model/runs (run 4), each with the bench's log (command.log) and its re
 
 | 5 | 4b63b75 to 005a617 (the tree moved during the batch: tt and ss on the tuning path of acd30d8 with the regulator of the working tree before 15a6689, ff on 7bbb429 and 005a617 with the new regulator and xro's matched reference path) | the tuning path redesigned (lpf's resistor an lvt Vgs multiplier with a 20 pF first pole, new idac); the ring core chosen by its nets (6e45db6) | rj 6.59, dj 48.22, bw 0.0416, lock 16.94 | rj 11.05, dj 66.10, bw 0.0203, lock 27.94 | rj 5.95, dj 28.17, bw 0.0395, lock 17.58 | rj 4.77, dj 22.85, bw 0.0511, lock 26.56 | rj 3.03, dj 11.88, bw 0.0914, lock 16.18 | rj 6.40, dj 21.70, bw 0.0355, lock 25.38 |
 | 6 | aa55bc3 (tt 80: 029b1c1, tt 50: 2c1e6d6) with the working tree's circuits/ldo.spice, sel.spice and xro.spice of the blocks under design | the coarse band scan on the ring's core and the chosen band with its neighbours on the ring with its taps (6e45db6 and the two commits after it) | rj 2.40, dj 9.09, bw 0.1289, lock 17.35 | rj 6.37, dj 26.14, bw 0.0410, lock 28.30 | rj 2.79, dj 13.42, bw 0.0864, lock 19.86 | rj 4.83, dj 21.65, bw 0.0481, lock 30.18 | rj 3.33, dj 13.39, bw 0.0774, lock 17.11 | rj 6.44, dj 21.44, bw 0.0355, lock 25.74 |
+| 7 | 9099b84, a clean clone (the committed tree alone, as CI runs it; `--out` in the clone) | none: run 6's bench on the committed blocks | rj 2.40, dj 9.09, bw 0.1289, lock 17.35 | rj 6.37, dj 26.14, bw 0.0410, lock 28.30 | rj 2.79, dj 13.42, bw 0.0864, lock 19.86 | rj 4.75, dj 21.44, bw 0.0487, lock 30.34 | rj 3.23, dj 12.87, bw 0.0798, lock 16.95 | rj 6.22, dj 20.44, bw 0.0370, lock 25.66 |
 
 Units: rj ps rms, dj ps peak-to-peak, bw MHz, lock us. Time per run: 79 to 99 s of CPU on one core
 (budget 4 minutes), almost all of it ngspice (ring scan 40 to 70 s, ISF 25 s); run 4: 77 to
 100 s a run, 53 s where the band search fails (ff 80); run 5: 84 to 132 s (xro with its matched
-reference path is larger); run 6 (the coarse scan on the ring's core): 75 to 93 s.
+reference path is larger); run 6 (the coarse scan on the ring's core): 75 to 93 s; run 7: 89 to
+112 s (build/dev/model/runs7).
 
-What the runs say (run 6, the model as committed; the earlier runs are kept as they ran):
-- random_jitter: met at every corner and both rates: 2.40 ps (tt 80) to 6.44 ps (ff 50); the
+What the runs say (runs 6 and 7, the model as committed; run 7 is the committed tree alone; the
+earlier runs are kept as they ran):
+- random_jitter: met at every corner and both rates: 2.40 ps (tt 80) to 6.44 ps (ff 50, run 6;
+  6.37 ps at tt 50 in run 7); the
   stretch row (8 ps at tt) too. The tuning path's devices still give most of it (tt 80: 2.33 ps,
   ff 50: 5.01 ps), then the modulator through the post filter (0.48 ps at tt 80, 4.02 ps at ff 50),
   the realigned ring 0.34 to 0.53 ps, the detector and its quantisation under 0.3 ps. Runs 1 to 4 missed the row on the earlier tuning path
@@ -43,7 +47,8 @@ What the runs say (run 6, the model as committed; the earlier runs are kept as t
   1.11 MHz at 480: the jitter at 50 MHz is about twice that at 80 MHz, so one KTRIM_NUM does not
   hold both rates inside the 3 times window, and the larger K raises supply_dj_ps at tt 50 to
   31.5 ps.
-- lock_time: met at five points (17.1 to 28.3 us), missed at ss 50 MHz by 0.18 us (30.18 us): at
+- lock_time: met at five points (17.0 to 28.3 us), missed at ss 50 MHz by 0.18 us (30.18 us; 30.34
+  us in run 7): at
   50 MHz the logic's fixed sequence takes 21.2 us (1060 cycles) and the acquisition 355 to 449
   cycles on the plant with the measured noise.
 - No row is called out of reach: bandwidth, supply_jitter at tt 50 and lock_time at ss 50 wait for
