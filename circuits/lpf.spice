@@ -44,6 +44,17 @@
 *   2.19 MHz ss 125 C, 2.30 MHz ss -40 C, 4.22 MHz ff -40 C, 4.19 MHz ff 125 C; attenuation at
 *   20 MHz 41.5 dB (tt), 56.1 (ss 125 C), 49.5 (ss -40 C), 27.0 (ff -40 C), 34.5 (ff 125 C); no
 *   peaking. The first cut gave 2.32 MHz and 44.1 dB at tt.
+* Bench osc (the whole mdll, every circuit of commit 005a617 with this lpf and idac; dev runs of
+*   benches/osc.py, run folders build/dev/tuning/six2, six3; docs/runs/osc.md), f_low / f_high /
+*   least overlap: tt 27 C 322 / 904 MHz / 69 %; ss 1.71 V -40 C 254 / 809 MHz / 29 %; ss 125 C
+*   261 / 837 MHz / 59 %; ff 1.89 V 125 C 371 / 957 MHz / 106 %; the other points in
+*   docs/runs/osc.md. The least overlap is between bands 1 and 2 at ss -40 C, where the band step
+*   (11.6 %) is largest against the tuning over levels 2..12 (15 %).
+* Noise and supply: the small-signal resistance at IIN (824 ohm at tt, level 7, .ac of
+*   build/dev/tuning/acbw.py) against the first cut's 14.7 kohm means that a relative change of
+*   the constant-gm base current (its device noise, its supply dependence) reaches VCTRL about
+*   13 times smaller (82 mV against 1.11 V per unit relative change). MR's own noise, which the
+*   multiplier gains by 2.05, was not simulated here.
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy (nf = 1; parallel copies by m,
 * with mult = m so that mismatch scales with the copies). Wire load (architecture rule):
 * cw_<net> = 0.5 fF + 0.3 fF per device terminal on every inner net and on the driven output; IIN's
