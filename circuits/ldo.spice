@@ -49,17 +49,24 @@
 *     device left saturation near the top of the range (VCTRL step at 1.5 V, ss -40 C: 216 %
 *     overshoot against 21 % with N = 8.2; failure note 34).
 *     The band is not copied: at one VDDR the ring's mean current moves little with the band (the
-*     bank's capacitance slows the ring as much as it adds charge a cycle), and what is left is
+*     bank's capacitance slows the ring about as much as it adds charge a cycle: 1.4 % at 1.1 V and
+*     2.3 % at 1.3 V from band 0 to band 11, tt 27 C, bench reg's staircase), and what is left is
 *     corrected through RF below.
-*   Feedback: FB, the amplifier's input, takes VDDR through RF (res_high_po W=0.69 L=420, about
-*     198 kohm) and VREP through CF (MIM 32 um, 2.1 pF): below 1 / (2 pi RF CF) = 0.38 MHz the loop
+*   Feedback: FB, the amplifier's input, takes VDDR through RF (res_high_po W=0.69 L=210, about
+*     99 kohm) and VREP through CF (MIM 32 um, 2.1 pF): below 1 / (2 pi RF CF) = 0.76 MHz the loop
 *     regulates VDDR itself (so its DC value is VCTRL plus the amplifier's offset, whatever the
 *     replica's match), above it the replica, a small node, so that the big C_D on VDDR lies outside
-*     the loop. One amplifier and one loop; the blend is passive. RF CF stays longer than the VDDR
-*     pole's time constant C_D / g_ring (0.16 us at a 0.6 mS load, 35 ns at 2.7 mS) so that the two
-*     do not form a lightly damped pair: at a 0.05 mA, 0.6 mS load a 10 mV VCTRL step overshoots
-*     28 % with this value (ss -40 C, build/dev/regulator/vstep.py); RF of half the length took the
-*     640 MHz load step only from 112.1 to 102.8 mV (tt 27 C, development variants d and e).
+*     the loop. One amplifier and one loop; the blend is passive. The replica matches the running
+*     ring only to about 10 %, so a sudden change of the ring's current (the ring started from a
+*     static operating point, a load step) first moves VDDR by the mismatch over g_ring and RF CF
+*     then takes it out: started from bench loop's kick (FBP 0 V, FBN 1 V, the static ring drawing
+*     no current) at tt 27 C, VCTRL 1.173 V, VDDR fell by 42 mV within 100 ns and was back within
+*     2 mV at 600 ns (build/dev/regulator/ringstart.py; with RF L=420 by 48 mV and still 5 mV low
+*     at 1 us). RF CF stays longer than the VDDR pole's time constant C_D / g_ring (0.16 us at a
+*     0.6 mS load, 35 ns at 2.7 mS) so that the two do not form a lightly damped pair: a 10 mV VCTRL
+*     step overshoots 17 to 22 % at the 640 MHz load (0.76 mA, 2.45 mS) and 26 to 37 % at a 0.05 mA,
+*     0.6 mS load (tt 27 C, ss and ff -40 C, build/dev/regulator/vstep.py), against 15 to 21 % and
+*     21 to 34 % with RF L=420.
 *   C_D on VDDR: MIM 4 x 61.2 um (30 pF) above MOS capacitance MCD (nfet_01v8 W=10 L=5 m=170, gate
 *     on VDDR, 8500 um2 in inversion): 95.8 pF together at 1.17 V, 94.5 pF at 0.95 V (.ac of the
 *     two alone, tt 27 C, build/dev/regulator/cd/). It sets the rejection above the loop's
@@ -134,7 +141,7 @@ XMPM VDDR VG VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=
 * replica load: the ring's PMOS, gate and drain at VSS
 XMRP VSS VSS VREP VREP sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 * feedback: VDDR at low frequency through RF, the replica above through CF
-XRF VDDR FB VSS sky130_fd_pr__res_high_po w=0.69 l=420
+XRF VDDR FB VSS sky130_fd_pr__res_high_po w=0.69 l=210
 XCF VREP FB sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * bypass capacitance on VDDR: MIM above MOS
 XCD VDDR VSS sky130_fd_pr__cap_mim_m3_1 w=61.2 l=61.2 m=4 mult=4

@@ -57,14 +57,16 @@ SOFT_START_FRAC = 0.9
 F_FAST = 640e6
 F_SLOW = 400e6
 # The staircase of VDDR for the ring's I(V), at one band: band 3, where the loop locks 640 MHz at
-# tt (bench loop); both 400 and 640 MHz fall inside its staircase at every corner. Each step holds
-# for SETTLE_CYCLES + MEAS_CYCLES ring cycles at STAIR_F_MIN (more cycles where the ring is faster).
+# tt (bench loop); both 400 and 640 MHz fall inside its staircase at every corner and both
+# temperature ends (docs/failures/33). Each step holds for SETTLE_CYCLES + MEAS_CYCLES ring cycles
+# at STAIR_F_MIN (more cycles where the ring is faster).
 STAIR_BAND = 3
-STAIR_V = (0.8, 0.95, 1.1, 1.3, 1.5)
+STAIR_V = (0.7, 0.85, 0.95, 1.05, 1.2, 1.35, 1.5)
+STAIR_V_OP = 1.0
 STAIR_F_MIN = 300e6
 STAIR_F_MAX = 1.3e9
 SETTLE_CYCLES = 3
-MEAS_CYCLES = 8
+MEAS_CYCLES = 6
 STEPS_PER_RING_CYCLE = 50
 
 
@@ -284,10 +286,11 @@ def ring_iv(s: Setup, band: int, fref_hz: float, tag: str) -> tuple[np.ndarray, 
     vdd = s.vdd
     per = [(SETTLE_CYCLES + MEAS_CYCLES) / STAIR_F_MIN] * len(STAIR_V)
     edge = 0.5e-9
-    pts, times, t = [(0.0, STAIR_V[0])], [], 0.0
+    # the operating point is taken at STAIR_V_OP (at -40 C and ff the ring's operating point at
+    # 0.7 V took ngspice's gmin and source stepping and five minutes); the first step follows it
+    pts, times, t = [(0.0, STAIR_V_OP)], [], 0.0
     for k, v in enumerate(STAIR_V):
-        if k:
-            pts.append((t + edge, v))
+        pts.append((t + edge, v))
         t_meas = t + edge + SETTLE_CYCLES / STAIR_F_MIN
         t += per[k]
         times.append((t_meas, t))

@@ -14,3 +14,14 @@ nearer the rail.
 
 Fix: N = 164 / 20 = 8.2: VREP 3 mV above VDDR at tt 27 C and 28 mV at ss -40 C; the same step
 overshoots by 21 % at ss -40 C (1.35 mA, 3.0 mS) and 11 % at tt 27 C.
+
+What remains: the replica matches the running ring only to about 10 % (2 um of the ring's PMOS draws
+the ring's current / 8.1 within -16 .. +14 % over the corners and temperatures, and the matched
+reference path added to xro later draws from VDDR too), so a sudden change of the ring's current
+first moves VDDR by the mismatch over the ring's conductance, and the slow path through RF takes it
+out. Started from bench loop's kick (FBP 0 V, FBN 1 V: a static ring that draws nothing at the
+operating point) at tt 27 C, VCTRL 1.173 V, VDDR fell by 48 mV within 100 ns and was still 5 mV low
+at 1 us with RF L=420 (0.38 MHz); with RF L=210 (0.76 MHz) it fell by 42 mV and was back within
+2 mV at 600 ns (build/dev/regulator/ringstart.py, ringstart_n.log). Presetting VREP and VDDR at the
+operating point (.ic) took only 12 mV off the dip. A bench that starts the ring from a static
+operating point must let VDDR settle for about 0.6 us, or judge the ring after it.
