@@ -18,8 +18,9 @@ budget (15 s a run); the other bands and VDDR ends are development runs (docs/ru
 Without signoff's variables it is the development bench: `python3 benches/detector.py --corner ss
 --temp -40 --band 15 --vddr 1.0 --seed 3` writes its own header (tandemrail.spice.write_header,
 mismatch on with that seed when --seed is not 0) and takes every block from circuits/ (or
---circuits DIR); --replica-ref takes the reference pair from a second copy of the replica instead
-of xro, which measures the detector alone.
+--circuits DIR), with signoff's simulator settings (a .spiceinit in the run folder); --replica-ref
+takes the reference pair from a second copy of the replica instead of xro, which measures the
+detector alone.
 """
 from __future__ import annotations
 
@@ -36,6 +37,11 @@ from tandemrail.measure import MeasureError  # noqa: E402
 from tandemrail.rawfile import RawFileError  # noqa: E402
 
 POINT = detbench.Point(band=7, vddr=1.2)
+# The simulator settings that signoff gives every run (its .spiceinit, read through
+# SPICE_USERINIT_DIR): a development run without them draws other mismatch samples and, with
+# ngbehavior=hsa, parses the kit differently (docs/failures/28).
+SIGNOFF_SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                     "set ngbehavior=hsa"]
 FAILURES = (spice.SimulationError, RawFileError, MeasureError, detbench.DetBenchError)
 
 
@@ -83,6 +89,10 @@ def dev_main(argv=None) -> int:
                    + ("_rep" if a.replica_ref else ""))
     run.mkdir(parents=True, exist_ok=True)
     hdr = detbench.dev_header(run / "header.spice", a.corner, temp, a.seed)
+    init = run / "spiceinit"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("\n".join(SIGNOFF_SPICEINIT) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
     net = run / "cells.spice"
     net.write_text("\n".join((a.circuits / f"{n}.spice").read_text() for n in detbench.leaves()))
     t0 = time.time()

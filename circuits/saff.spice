@@ -23,7 +23,9 @@
 *   comparators' matching, not REFCK's timing, the band, VDDR or the pairs' shapes. The resampler takes Q1/QB1 on D/DB and QB1/Q1 on DR/DRB (its arbiter then compares Q1
 *   with QB1), clocked by REFCKB.
 * Sizes (bench detector, benches/detector.py; --replica-ref is the detector alone, its reference
-*   pair from a second copy of the ring-stage replica; schematic, tt 27 C, band 7, VDDR 1.2 V):
+*   pair from a second copy of the ring-stage replica; schematic, tt 27 C, band 7, VDDR 1.2 V; these
+*   sizing runs lacked signoff's simulator settings, so their seeds are other samples, see
+*   docs/failures/28-development-runs-without-signoffs-settings.md):
 *   Comparator pfets W=4 L=0.3 and nfet mirrors W=4 L=0.3: with W=2 L=0.15 (same current) mismatch
 *   seeds 2, 4, 1, 3, 5 gave +1.93, +2.41, +2.37, -3.57, +5.63 ps; with W=4 L=0.3 (four times the
 *   area) +1.16, -0.34, -0.08, -0.58, +0.70 ps. gmid_pfet_01v8.csv L = 0.15 (tt, VDS = 0.9 V):
@@ -35,8 +37,13 @@
 *   cross-coupled nfet W=1, pfet W=0.84; precharge pfet W=0.84; MNSH W=0.42; output inverters
 *   p 0.84 / n 0.42; output drivers p 1.0 / n 0.64; keepers W=0.42 L=0.3. delay_inv.csv nfet_01v8
 *   L = 0.15 wp_wn = 2: FO4 83.2 ps at 1.8 V (ss 107.0 ps at 1.71 V, ff 67.3 ps at 1.89 V).
-* Static current: in each comparator the pfet whose gate is low carries the diode's current (the
-*   figures of the development run are in docs/runs/detector.md).
+* Bench detector, xro's reference path (commit 0486d40), band 7, VDDR 1.2 V, signoff's simulator
+*   settings: no mismatch tt +0.36 ps, ss -2.37 ps, ff +1.02 ps; signoff mismatch samples 1-4:
+*   tt -3.66, +1.10, +2.88, -0.38 ps; ss -7.83, -1.12, +0.40, -3.91 ps; ff -2.00, +1.51, +3.23,
+*   +0.74 ps. Row detector_offset (5 ps in every sample) is not yet met at ss: docs/runs/detector.md.
+*   Through that path at tt: band 3 1.19 V -0.70 ps, band 11 1.1 V +2.74 ps, band 0 1.0 V +0.00 ps,
+*   band 15 1.35 V +2.85 ps; ff band 0 1.35 V -0.51 ps (-40 C), -1.53 ps (125 C) (no mismatch).
+* Static current: in each comparator the pfet whose gate is low carries its diode's current.
 * Every device nf = 1 (docs/failures/03-fingers-nf-model-bin.md).
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
 * Wire loads (architecture rule, 0.5 fF + 0.3 fF a terminal): inner nets count their own terminals;

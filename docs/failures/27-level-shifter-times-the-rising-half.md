@@ -20,6 +20,9 @@ the ring's) then differ by that spread. A pfet-input second shifter on the falli
 and a differential pair in place of the shifter (attempt 5) did not remove it (+12.7 ps, and
 larger mismatch).
 
-Open: a front end that weighs both halves alike (the shifter's pfet strength moved the weighting:
-seed 2 at -13.1 ps with a 0.5 um pfet, -9.2 ps with 2 um), and a reference path whose pair matches
-the feedback pair half by half, not only at the crossing.
+Fix: a pfet-input current-mirror comparator on each pair, whose pfets are in strong inversion at
+the crossing level, and a sense stage that arbitrates between the two comparators with REFCK
+leading both (circuits/saff.spice, commit de38490): 4 fF on the reference pair's rising half moved
+the threshold by -0.25 ps and on its falling half by +0.26 ps; seed 2 gave +1.16 ps (detector
+alone, development settings), and through the matched reference path the threshold stayed within
+-0.7 to +2.9 ps over bands 0 to 15 and VDDR 1.0 to 1.35 V at tt (docs/runs/detector.md).

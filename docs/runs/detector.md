@@ -8,9 +8,9 @@ circuits/xro.spice joined to REF, with the mux and its loads), VDDR from a sourc
 A skew is feedback minus reference (differential crossings at the mux inputs); "threshold" is the
 signed skew at which the first flip-flop decides early and late alike. "--replica-ref" takes the
 reference pair from a second copy of the replica instead: the two pairs then differ only in time
-(and in their own mismatch), which measures the detector alone. The row is unmet.
+(and in their own mismatch), which measures the detector alone. The row is unmet (ss).
 
-## The flip-flop in circuits/ (first flip-flop on FBP/FBN, clocked by REFCK)
+## The earlier flip-flop (first flip-flop on FBP/FBN, clocked by REFCK; in circuits/ until de38490)
 
 | Date | Tree | Command | Figure |
 |---|---|---|---|
@@ -96,81 +96,50 @@ What the runs say:
   (-5.3), b15 1.35 V +22.5 / +12.0 (-10.4), b11 1.1 V +49.2 / +29.5 ps (-18.8): about one to one.
   The multiplexer's inverters answer the rising half as well, so matching the halves, not only the
   crossings, is what the reference path needs for both the detector and the injected edge.
-- Not in circuits/: with the tree's reference path the candidate reads -7.0 ps at the loop's tt 80
+- Not put in circuits/ (attempt 9 was): with the reference path of the time the candidate read -7.0 ps at the loop's tt 80
   MHz point (band 3, 1.19 V), where the tree's flip-flop holds lock at +0.5 ps. With the matched
   reference path it is better than the tree's flip-flop at every point run (-1.2 against -45.8 ps
   at b7 1.2 V, +6.2 against -8.7 ps at b3 1.19 V, -16.7 ps against beyond -127 ps at b11 1.1 V).
 - Not run: the candidate's 30-sample runs; ss at -40 C, band 15, 1.0 V (the bench's run is too
   short there); the closed loop with it.
 
-## Candidate files (attempt 4), as simulated
+## Attempt 9, in circuits/ since de38490: crossing comparators and an arbiter
 
-bbpd:
+saff (circuits/saff.spice): a pfet-input current-mirror comparator on each pair (pfets W=4 L=0.3,
+nfet mirrors W=4 L=0.3) whose output rises at the pair's differential crossing; a two-input sense
+stage clocked by REFCK, which leads both comparators, so it arbitrates which pair crossed first.
+bbpd: the first flip-flop on DP/DN against RP/RN, the resampler on Q1/QB1 against QB1/Q1.
 
-```
-.subckt bbpd VDD VSS CK DP DN EARLY CKB RP RN
-x1 VDD VSS RO1 DP DN Q1 QB1 RP RN RO1 saff
-x2 VDD VSS CKB Q1 QB1 EARLY LATEB QB1 Q1 RO2 saff
-.ends bbpd
-```
+Development settings (before docs/failures/28; seeds are not signoff's samples):
 
-saff (ports VDD VSS CK D DB Q QB DR DRB RO; wire loads as docs/architecture.md):
+| Bench mode | Corner, temperature | Points | Threshold (ps) |
+|---|---|---|---|
+| --replica-ref, no mismatch | tt 27 C | b7 1.2, b15 1.0, b0 1.35 | -0.06, -0.10, -0.06 |
+| --replica-ref, no mismatch | ss 125 C / ss -40 C | b7 1.2, b15 1.0, b0 1.35 | -0.09, -0.16, -0.15 / -0.08, (not run: the replica's edge did not cross in the run), -0.06 |
+| --replica-ref, no mismatch | ff -40 C / ff 125 C | b7 1.2, b15 1.0, b0 1.35 | -0.27, -0.08, -0.14 / -0.05, -0.05, -0.09 |
+| --replica-ref, seeds 5, 3, 1, 2, 4 | tt 27 C | b7 1.2 | +0.70, -0.58, -0.08, +1.16, -0.34 (W=2 L=0.15 comparators: +5.63, -3.57, +2.37, +1.93, +2.41) |
+| --replica-ref, seeds 1-4 | ss 125 C / ff -40 C | b7 1.2 | -0.36, +2.39, -0.12, -0.63 / -0.25, +0.48, -0.73, -0.27 |
+| --replica-ref, 4 fF on REFP / on REFN | tt 27 C | b7 1.2 | -0.34 / +0.17 (nominal -0.06): the pairs' shapes barely matter |
+| xro (the tree's path, 0486d40), no mismatch | tt 27 C | b3 1.19, b7 1.2, b11 1.1, b0 1.0, b15 1.35 | -0.70, +0.43, +2.74, +0.00, +2.85 |
+| xro, no mismatch | ff -40 C / ff 125 C | b0 1.35 | -0.51 / -1.53 (REFCK lags the reference crossing by 24 / 38 ps there, inside the comparators' delay) |
+| xro, the earlier flip-flop | tt 27 C | b3 1.19, b7 1.2, b11 1.1 | -34.50, beyond -127, beyond -127 (the sign-off bench printed no figure) |
 
-```
-.subckt saff VDD VSS CK D DB Q QB DR DRB RO
-XMNA1 lan D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNA2 lap DB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPA3 lan lap VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPA4 lap lan VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPAO AO lan VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNAO AO lan VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNB1 lbn DR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNB2 lbp DRB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPB3 lbn lbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB4 lbp lbn VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPRO RO lbn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNRO RO lbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPDC1 VDD AO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPDC2 VDD AO VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNDC VSS AO VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPPS SB CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPPR RB CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPXS SB RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPXR RB SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNXS SB RB X VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNXR RB SB Y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNIP X lap Z VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNIRB X lbn Z VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNIN Y lan Z VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNIR Y lbp Z VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNSH X VDD Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNT Z CK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPIS SN SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNIS SN SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPIR RN RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNIR2 RN RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPQ Q SB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNQ Q RN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMPQB QB RB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNQB QB SN VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMPKQ Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNKQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPKQB QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNKQB QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Ccw_lan lan VSS 2.3f
-Ccw_lap lap VSS 1.7f
-Ccw_AO AO VSS 2f
-Ccw_lbn lbn VSS 2.3f
-Ccw_lbp lbp VSS 1.7f
-Ccw_RO RO VSS 2f
-Ccw_SB SB VSS 2.9f
-Ccw_RB RB VSS 2.9f
-Ccw_X X VSS 1.7f
-Ccw_Y Y VSS 1.7f
-Ccw_Z Z VSS 2f
-Ccw_SN SN VSS 1.4f
-Ccw_RN RN VSS 1.4f
-Ccw_Q Q VSS 2.6f
-Ccw_QB QB VSS 2.6f
-.ends saff
-```
+With signoff's settings (`signoff sim signoff/mdll.toml detector --corner C --samples 4` on
+de38490, or the development mode after docs/failures/28), xro path, band 7, VDDR 1.2 V:
+
+| Corner | No mismatch | Samples 1-4 | Figure (magnitude, worst) |
+|---|---|---|---|
+| tt 27 C | +0.36 | -3.66, +1.10, +2.88, -0.38 | 3.66 ps: met in these 4 |
+| ss 125 C | -2.37 | -7.83, -1.12, +0.40, -3.91 | 7.83 ps: missed in sample 1 |
+| ff -40 C | +1.02 | -2.00, +1.51, +3.23, +0.74 | 3.23 ps: met in these 4 |
+
+Time per run: 17 to 21 s alone on one core of the shared machine, 19 to 28 s with four samples on
+two cores; the budget is 15 s. Not run: the 30-sample runs at each corner (the coordinator's
+sign-off run); the closed loop with this flip-flop.
+
+ss sample 1 (-7.83 ps) taken apart with the same deck: with the two pairs swapped between the
+comparators (and the decision read the other way) it balanced at +1.94 ps, so about -4.9 ps is
+the flip-flop's own and about -2.9 ps follows the pairs (the reference pair's halves 21.2 / -18.5
+ps from its crossing against 15.2 / -12.9 ps for the feedback pair in that sample). Wider sense
+inputs (W=4 L=0.3) gave -8.59 ps, a latch twice as wide -5.82 ps, comparators twice as wide -7.33
+ps, shorter comparator devices -6.13 ps: no one device sets it.
