@@ -46,13 +46,13 @@ BISECT_STEPS = 9        # 128 ps / 2^9: 0.25 ps resolution
 T_REF = 0.3e-9          # ideal REF source's rising edge (start of its 100 ps ramp): the reference
                         # path (refbuf and four dcell copies) is longer than the replica's three
                         # stages, so the replica's edge can still lead the reference crossing
-REF_HIGH_S = 2.0e-9     # REF high time of the bench's pulse
+REF_HIGH_S = 1.5e-9     # REF high time of the bench's pulse
 TSTOP_S = T_REF + REF_HIGH_S + 1.2e-9
 T_EDGE = 0.3e-9         # replica source's sampled rising edge at tsk = 0
 RING_T = 2.5e-9         # replica edge pair: the falling edge RING_T / 2 after the rising (400 MHz)
 ONE_SHOT_S = 50e-9      # the replica sources' period: one edge pair in the run
 RAMP_S = 80e-12         # replica source's ramps
-TMAX_S = 8e-12          # maximum time step of every transient
+TMAX_S = 10e-12         # maximum time step of every transient
 READ_Q1_S = TSTOP_S - 10e-12    # both flip-flops' outputs read here, after the resampling edge
 # Nets of xro that join everything and so do not define the reference path.
 GLOBAL_NETS = {"vdd", "vddr", "vss", "0", "gnd", "b0", "b1", "b2", "b3", "mode", "rstb"}

@@ -134,7 +134,9 @@ de38490, or the development mode after docs/failures/28), xro path, band 7, VDDR
 | ff -40 C | +1.02 | -2.00, +1.51, +3.23, +0.74 | 3.23 ps: met in these 4 |
 
 Time per run: 17 to 21 s alone on one core of the shared machine, 19 to 28 s with four samples on
-two cores; the budget is 15 s. Not run: the 30-sample runs at each corner (the coordinator's
+two cores, with a 2 ns reference pulse and an 8 ps maximum step; with a 1.5 ns pulse and a 10 ps
+step (commit after a1069fe) 13.4 s (tt), 14.9 s (ss), 15.3 s (ff) alone, and the same thresholds
+within 0.03 ps (tt +0.35, ss -2.36, ff +0.99; ss sample 1 -7.86 ps); the budget is 15 s. Not run: the 30-sample runs at each corner (the coordinator's
 sign-off run); the closed loop with this flip-flop.
 
 ss sample 1 (-7.83 ps) taken apart with the same deck: with the two pairs swapped between the
