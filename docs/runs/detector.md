@@ -145,3 +145,14 @@ the flip-flop's own and about -2.9 ps follows the pairs (the reference pair's ha
 ps from its crossing against 15.2 / -12.9 ps for the feedback pair in that sample). Wider sense
 inputs (W=4 L=0.3) gave -8.59 ps, a latch twice as wide -5.82 ps, comparators twice as wide -7.33
 ps, shorter comparator devices -6.13 ps: no one device sets it.
+
+The replica's length (development mode with signoff's settings, xro path, band 7, VDDR 1.2 V, no
+mismatch; the bench keeps three stages): three dcells tt +0.35, ss -2.36, ff +0.99 ps; four dcells
+tt -2.67, ss -3.27, ff -2.10 ps; five dcells tt -0.51, ss -2.61 ps. An odd count keeps the last
+stages' edges in the ring's order, and three and five agree within 0.9 ps. The ss residual at no
+mismatch (-2.4 ps) follows the pairs, not the flip-flop: with the pairs swapped between the
+comparators it is -2.36 ps as well (at tt +0.60 against +0.35 ps). At ss the reference pair
+crosses at 0.519 V with its halves 17.9 / -15.5 ps from the crossing, the feedback pair at 0.542 V
+with 13.0 / -10.9 ps (tt: 0.488 V 24.4 / -14.9 against 0.466 V 28.6 / -18.0; ff: 0.483 V 25.1 /
+-12.4 against 0.432 V 33.8 / -17.8): the comparators' delay follows the crossing level by about
+0.1 ps a mV at ss.
