@@ -641,6 +641,24 @@ def _round(s: Setup, out: dict, r: int, t_rel: float, t_ref0: float,
     return e, res, sel, early
 
 
+def secant_slope(rounds: list[dict], level: float, e: float, static_slope: float) -> float:
+    """The edge error's fall for a rise of one DAC level (s) for a round's correction: the
+    secant through the last accepted round and this one where it is sane (positive, within a
+    factor 3 of the static decks' slope, and the levels at least 0.02 apart), else the static
+    decks' slope (static_slope = Tref x relative frequency a level). The secant holds the
+    dithered loop's own gain, which the static decks miss where their tuning path has not
+    settled (docs/runs/loop.md, run 12)."""
+    done = [r for r in rounds if "edge_error_ps" in r]
+    if done:
+        d_level = level - done[-1]["level"]
+        if abs(d_level) >= 0.02:
+            # more level, a faster ring, an earlier edge: the error falls as the level rises
+            sec = -(e - done[-1]["edge_error_ps"] * 1e-12) / d_level
+            if static_slope / 3 <= sec <= 3 * static_slope:
+                return sec
+    return static_slope
+
+
 def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
     """Calibration's last step: dithered rounds with realignment on (MODE = 1) and the modulator at
     the preset code with a zero step, so that the DAC's switching and the regulator see what they
@@ -653,7 +671,9 @@ def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
     multiplexer inputs over the last REFINE_MEASURED cycles; that edge error holds the ring's
     frequency error (its period error accumulated over N cycles) and the difference
     between the reference and feedback paths through the multiplexer. The level is corrected by
-    error / (Tref x tuning slope); a second round runs only when the first correction exceeds
+    error / slope (the static decks' Tref x tuning slope, and for a later round the secant
+    through the last two rounds, `secant_slope`); a second round runs only when the first
+    correction exceeds
     REFINE_AGAIN levels. A round whose pulses covered a neighbouring ring edge (`round_error`:
     a mispairing) is rejected: the release moves by the whole ring periods it was off and the
     round runs again, once. The tuning path's voltages over the round's last PRESET_CYCLES
@@ -683,9 +703,11 @@ def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
         t1 = res["t_stop"]
         win = (t >= t1 - PRESET_CYCLES * s.tref) & (t <= t1)
         # a late feedback edge (e > 0) means a slow ring: more level
-        step = e / (s.tref * out["rel_slope_per_level"])
+        slope = secant_slope(out["rounds"], out["level"], e, s.tref * out["rel_slope_per_level"])
+        step = e / slope
         level = out["level"] + step
         out["rounds"].append({"mode": 1, "level": out["level"], "edge_error_ps": e * 1e12,
+                              "slope_ps_per_level": slope * 1e12,
                               "early": sum(early), "measured": len(early),
                               "reference_moved_ps": phase * 1e12,
                               "first_select_error_ps": sel["phase_error"] * 1e12})

@@ -428,3 +428,23 @@ def test_loop_deck_drives_every_input_through_a_buffer_or_resistance(tmp_path, s
     for i in range(14):
         assert any(ln.startswith(f"xdlf_t_buf{i} ") and ln.endswith("sky130_fd_sc_hd__buf_2")
                    and f" T{i} " in ln for ln in lines), i
+
+
+def test_secant_slope_of_the_rounds():
+    static = 180e-12                          # ps a level, as Tref x 1.44 % at 80 MHz
+    # no round yet: the static slope
+    assert loopbench.secant_slope([], 5.0, -40e-12, static) == static
+    # round 0 at 6.309 read -211.9 ps, round 1 at 4.618 +122.1 ps: 197.5 ps a level
+    r0 = [{"level": 6.309, "edge_error_ps": -211.9}]
+    got = loopbench.secant_slope(r0, 4.618, 122.1e-12, static)
+    assert got == pytest.approx(-(122.1 + 211.9) / (4.618 - 6.309) * 1e-12, rel=1e-9)
+    assert got == pytest.approx(197.52e-12, rel=1e-3)
+    # the same two rounds in the other order give the same slope
+    r1 = [{"level": 4.618, "edge_error_ps": 122.1}]
+    assert loopbench.secant_slope(r1, 6.309, -211.9e-12, static) == pytest.approx(got, rel=1e-9)
+    # a rejected round is skipped; a negative or wild secant or too close a level falls back
+    assert loopbench.secant_slope(r0 + [{"rejected": "x"}], 4.618, 122.1e-12, static) == \
+        pytest.approx(got, rel=1e-9)
+    assert loopbench.secant_slope(r0, 4.618, -400e-12, static) == static      # wrong sign
+    assert loopbench.secant_slope(r0, 6.0, 2000e-12, static) == static        # 7x static
+    assert loopbench.secant_slope(r0, 6.30, 0.0, static) == static            # 0.009 level
