@@ -43,7 +43,10 @@
 *   +0.74 ps. Row detector_offset (5 ps in every sample) is not yet met at ss: docs/runs/detector.md.
 *   Through that path at tt: band 3 1.19 V -0.70 ps, band 11 1.1 V +2.74 ps, band 0 1.0 V +0.00 ps,
 *   band 15 1.35 V +2.85 ps; ff band 0 1.35 V -0.51 ps (-40 C), -1.53 ps (125 C) (no mismatch).
-* Static current: in each comparator the pfet whose gate is low carries its diode's current.
+* Static current: in each comparator the pfet whose gate is low carries its diode's current. An
+*   operating point (development header, signoff's simulator settings) of the first flip-flop with
+*   its pairs at rest (VDDR 1.2 V) drew 0.54 mA (ss 0.45, ff 0.67 mA) and of the resampler with
+*   Q1/QB1 at the rails 0.27 mA (ss 0.22, ff 0.34 mA): about 1.5 mW for bbpd at tt.
 * Every device nf = 1 (docs/failures/03-fingers-nf-model-bin.md).
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
 * Wire loads (architecture rule, 0.5 fF + 0.3 fF a terminal): inner nets count their own terminals;

@@ -156,3 +156,14 @@ crosses at 0.519 V with its halves 17.9 / -15.5 ps from the crossing, the feedba
 with 13.0 / -10.9 ps (tt: 0.488 V 24.4 / -14.9 against 0.466 V 28.6 / -18.0; ff: 0.483 V 25.1 /
 -12.4 against 0.432 V 33.8 / -17.8): the comparators' delay follows the crossing level by about
 0.1 ps a mV at ss.
+
+Eight samples a corner (`signoff sim signoff/mdll.toml detector --corner C --samples 8`, commit
+c0d40c1, two cores): tt 0.338 to 4.407 ps (sigma 1.51), met in all 8; ss 0.405 to 7.864 ps
+(sigma 2.38), sample 1 above 5 ps; ff -2.26, +1.47, +3.27, +0.72, +1.95, +4.25, +1.75, +1.03 ps
+(0.72 to 4.25, sigma 1.17), met in all 8. 14.8 to 18.6 s a run, two at a time.
+
+Static current of bbpd (operating points, development header with signoff's settings): first
+flip-flop 0.54 mA (ss 0.45, ff 0.67 mA), resampler 0.27 mA (ss 0.22, ff 0.34 mA), about 1.5 mW at
+tt, against none for the earlier flip-flop (row power: 3.58 mW measured with it). The resampler
+needs no comparators (its inputs are at the rails); a cell without them would save 0.27 mA but is
+a second leaf, not done.
