@@ -16,8 +16,9 @@ the DAC held at a static level through tandemrail.deck.driven.
 3. In each segment the ring frequency comes from the differential rising edges of FBP - FBN by
    tandemrail.measure.settled_frequency: windows of WINDOW_CYCLES periods, settled once every later
    window agrees within SETTLE_TOL (a supply still moving or a band switch still ringing shows as a
-   trend and is not measured); a segment that does not settle, or whose halves are not in
-   antiphase, fails the run.
+   trend and is not measured). A segment that does not settle is measured again in a deck of its
+   own (that band alone, from the kick's operating point, RETRY_STRETCH times as long); if it still
+   does not settle, or if a segment's halves are not in antiphase, the run fails.
 
 Figures (the limits file's definitions): f_lo, f_mid, f_hi are the settled frequencies at levels 2,
 7 and 12; f_low_mhz is the least f_lo, f_high_mhz the greatest f_hi, overlap_min_pct the least,
@@ -60,6 +61,7 @@ SETTLE_TOL = 5e-3                   # ... agreeing within 0.5 % of their mean (t
                                     # about +-0.2 %)
 MIN_WINDOWS = 2
 SWING_MIN = 0.6                     # differential swing of FB, fraction of VDDR, both ways
+RETRY_STRETCH = 3                   # a band measured again gets this many segments' length
 START_LEVEL, START_BAND = 7, 7      # the symmetric-start deck's codes ...
 START_S = 80e-9                     # ... and its length (judged over its second half)
 
@@ -146,6 +148,16 @@ def run_level(s: Setup, level: int) -> tuple[np.ndarray, dict]:
     return _transient(s, f"osc_l{level}", level_body(s, level, sched), segs[-1][2])
 
 
+def remeasure(s: Setup, level: int, band: int) -> dict:
+    """One band at one level in a deck of its own, from the kick's operating point, with
+    RETRY_STRETCH times the segment: for a band whose segment in the level deck did not settle
+    (the regulator re-settling after the band switch, docs/failures/18)."""
+    sched = [(0.0, band)]
+    t1 = SETTLE0_S + RETRY_STRETCH * SEGMENT_CYCLES / f_estimate(band)
+    t, v = _transient(s, f"osc_l{level}_b{band}", level_body(s, level, sched), t1)
+    return measure_level(s, level, t, v, segs=[(band, SETTLE0_S, t1)])[band]
+
+
 def symmetric_start(s: Setup) -> float:
     """A short deck from the plain DC operating point, where both halves of the ring sit at the
     same voltage (no .ic): the cross-coupling must take the ring into differential operation.
@@ -186,15 +198,22 @@ def segment_frequency(t, vp, vn, t0: float, t1: float) -> dict:
     return measure.settled_frequency(e, t0, WINDOW_CYCLES, SETTLE_TOL, MIN_WINDOWS)
 
 
-def measure_level(s: Setup, level: int, t, v) -> dict[int, dict]:
-    _, segs = band_schedule()
+def measure_level(s: Setup, level: int, t, v, segs=None, unsettled: dict | None = None
+                  ) -> dict[int, dict]:
+    """Each segment's settled frequency, mean VDDR and VCTRL. A segment that does not settle goes
+    into `unsettled` ({band: reason}) when that dict is given (to be measured again), else it
+    fails the run."""
+    segs = segs or band_schedule()[1]
     vp, vn, vr = v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], v["v(xmdll.vddr)"]
     out = {}
     for b, t0, t1 in segs:
         try:
             r = segment_frequency(t, vp, vn, t0, t1)
         except measure.MeasureError as exc:
-            raise OscBenchError(f"level {level} band {b}: {exc}") from None
+            if unsettled is None:
+                raise OscBenchError(f"level {level} band {b}: {exc}") from None
+            unsettled[b] = str(exc)
+            continue
         sw = differential(t, vp, vn, vr, r["t_settled"], t1)
         if sw < SWING_MIN:
             raise OscBenchError(f"level {level} band {b}: differential swing {sw:.2f} of VDDR, "
@@ -275,7 +294,12 @@ def run(s: Setup) -> dict:
     per = {}
     for lv in LEVELS:
         t, v = run_level(s, lv)
-        per[lv] = measure_level(s, lv, t, v)
+        unsettled: dict[int, str] = {}
+        per[lv] = measure_level(s, lv, t, v, unsettled=unsettled)
+        for b, why in sorted(unsettled.items()):
+            s.say(f"level {lv} band {b} did not settle in the level deck ({why}); measured again "
+                  "in a deck of its own")
+            per[lv][b] = remeasure(s, lv, b)
         r = per[lv]
         s.say(f"level {lv}: VCTRL {r[0]['vctrl']:.4f} V, VDDR {r[0]['vddr']:.4f} V (band 0) .. "
               f"{r[15]['vddr']:.4f} V (band 15); band 0 {r[0]['f_hz'] / 1e6:.1f} MHz, band 15 "

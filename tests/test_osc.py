@@ -172,3 +172,22 @@ def test_band_schedule_segments():
         assert (t1 - t0) * osc.f_estimate(b) == pytest.approx(osc.SEGMENT_CYCLES)
     # slower bands get longer segments
     assert segs[15][2] - segs[15][1] > segs[0][2] - segs[0][1]
+
+
+def test_measure_level_collects_an_unsettled_segment(tmp_path):
+    # segment 0 at a steady 600 MHz, segment 1 drifting by 50 % over its length
+    f = 600e6
+    t = np.arange(0, 80e-9, 1 / (f * 50))
+    ph = np.where(t < 40e-9, 2 * np.pi * f * t,
+                  2 * np.pi * f * (t + 0.5 * (t - 40e-9) ** 2 / (2 * 40e-9)))
+    v = {"v(xmdll.fbp)": 0.6 * (1 + np.sin(ph)), "v(xmdll.fbn)": 0.6 * (1 - np.sin(ph)),
+         "v(xmdll.vddr)": np.full_like(t, 1.2), "v(xmdll.vctrl)": np.full_like(t, 1.19)}
+    s = osc.Setup(header=tmp_path, netlist=tmp_path, run_dir=tmp_path, corner="tt", vdd=1.8)
+    segs = [(0, 2e-9, 40e-9), (1, 40e-9, 80e-9)]
+    bad = {}
+    out = osc.measure_level(s, 7, t, v, segs=segs, unsettled=bad)
+    assert list(out) == [0] and list(bad) == [1]
+    assert out[0]["f_hz"] == pytest.approx(f, rel=1e-4)
+    assert out[0]["vddr"] == pytest.approx(1.2) and out[0]["vctrl"] == pytest.approx(1.19)
+    with pytest.raises(osc.OscBenchError):
+        osc.measure_level(s, 7, t, v, segs=segs)
