@@ -44,10 +44,14 @@
 *     1.05 to 1.5 V): 2 um of this device draws the ring's current / 8.1 within -16 % .. +14 % at
 *     all six points (more when hot, less when cold), so it tracks corner, temperature and VDDR.
 *     With N = 8.2 the replica carries about 0.12 of the ring's current (93 uA of 0.76 mA at
-*     640 MHz, tt) and VREP sits 3 mV above VDDR at tt 640 MHz and 28 mV above at ss -40 C
-*     (1.377 V against 1.349 V). With N = 6.8 VREP sat 54 mV above VDDR at tt and the replica pass
-*     device left saturation near the top of the range (VCTRL step at 1.5 V, ss -40 C: 216 %
-*     overshoot against 21 % with N = 8.2; failure note 34).
+*     640 MHz, tt) and VREP sat 3 mV above VDDR at tt 640 MHz and 28 mV above at ss -40 C
+*     (1.377 V against 1.349 V) with the ring of commit b1cf784; the ring of commit de38490 (with
+*     the matched reference path on VDDR) draws more at a given VDDR, and VREP sits 50 mV above
+*     VDDR at tt (1.178 V against 1.128 V) and 70 mV at ss -40 C, where a 10 mV VCTRL step at
+*     1.5 V (1.45 mA, 3.0 mS) overshoots 31.5 % (diag.py, vstep.py); N of about 9.6 (m=17) would
+*     suit that ring and has not been run. With N = 6.8 VREP sat 54 mV above VDDR at tt and the
+*     replica pass device left saturation near the top of the range (VCTRL step at 1.5 V,
+*     ss -40 C: 216 % overshoot against 21 % with N = 8.2; failure note 34).
 *     The band is not copied: at one VDDR the ring's mean current moves little with the band (the
 *     bank's capacitance slows the ring about as much as it adds charge a cycle: 1.4 % at 1.1 V and
 *     2.3 % at 1.3 V from band 0 to band 11, tt 27 C, bench reg's staircase), and what is left is
@@ -82,7 +86,7 @@
 *     VCTRL / (RI1 + RI2) (up to 13 uA) at ss -40 C, where SRB precharges lowest and the threshold
 *     is highest: with a standard nfet there (L=0.5, RCL L=50) VCF sat at 0.94 V while disabled and
 *     VDDR overshot to 1.24 V at enable (failure note 31); the lvt device holds it at 5 mV. Measured
-*     EN to 90 %: 3.4 to 5.1 us over the corners and temperature ends, at most 4 mV above the final
+*     EN to 90 %: 3.6 to 5.4 us over the corners and temperature ends, under 0.1 mV above the final
 *     value (table in docs/regulator.md). The clamp draws up to about 18 uA from VCTRL during the
 *     ramp, none after.
 *   Disable: MOFF (pfet W=1 m=8, gate EN) holds VG at VDD against the output mirror's 40 uA (with
@@ -91,8 +95,8 @@
 * Supply current besides the load: about 170 uA for the amplifier and its bias, the replica branch
 * (the load current / 8.2), under 1 uA for soft start.
 * Measured (bench reg's decks, ring equivalent at 640 MHz from the ring's own staircase, schematic;
-* build/dev/regulator/run_m_<corner>_<temp>/, each corner at both temperature ends and tt 27 C):
-* the table is in docs/regulator.md. PSRR from 100 kHz to 50 MHz at least 36.7 dB at every point,
+* build/dev/regulator/run_fin_<corner>_<temp>/, each corner at both temperature ends and tt 27 C):
+* the table is in docs/regulator.md. PSRR from 100 kHz to 50 MHz at least 37.0 dB at every point,
 * against 19.2 dB (at 50 MHz, tt 27 C) for the first cut in the same bench.
 * Table rows (tables/gmid_*.csv from tandemrail/sizing.py: W = 2 um, nf = 1, |VDS| = 0.9 V, VSB = 0;
 * id/W interpolated in log; tt, with ss / ff in brackets):

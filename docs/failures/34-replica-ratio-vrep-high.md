@@ -15,6 +15,10 @@ nearer the rail.
 Fix: N = 164 / 20 = 8.2: VREP 3 mV above VDDR at tt 27 C and 28 mV at ss -40 C; the same step
 overshoots by 21 % at ss -40 C (1.35 mA, 3.0 mS) and 11 % at tt 27 C.
 
+With the ring of commit de38490 (the matched reference path draws from VDDR as well) VREP sits
+50 mV above VDDR at tt 27 C and 70 mV at ss -40 C again, and the 1.5 V step at ss -40 C (1.45 mA,
+3.0 mS) overshoots 31.5 %: the ratio wants about 9.6 (m=17) for that ring; not run yet.
+
 What remains: the replica matches the running ring only to about 10 % (2 um of the ring's PMOS draws
 the ring's current / 8.1 within -16 .. +14 % over the corners and temperatures, and the matched
 reference path added to xro later draws from VDDR too), so a sudden change of the ring's current

@@ -21,6 +21,10 @@ ngspice process at a time; "least PSRR" is psrr_worst_db, 100 kHz to 50 MHz.
 | 7 | 2026-12-19 | b1cf784 | corners.sh ldo_m.spice m (7 points) | cascode gate = PBC low-passed to VSS (198 kohm, 2.1 pF) | least PSRR 36.74 dB (ss 125 C) to 39.10 dB; dropout 28.8-164.1 mV; soft start 3.35-5.12 us; the table in docs/regulator.md; committed as 15a6689 |
 | 8 | 2026-12-19 | 3467665 | `signoff sim signoff/mdll.toml reg --corner tt` (then ss, ff) | the sign-off command on the committed tree | tt: dropout 44.21 mV, PSRR 37.92 dB, load step 104.89 mV, soft start 4.276 us, 56 s; ss: 39.53 mV, 36.73 dB, 150.13 mV, 5.132 us, 52 s; ff: 59.00 mV, 38.79 dB, 78.76 mV, 3.426 us, 75 s |
 | 9 | 2026-12-19 | 3467665 copy + tests/faults/ldo_bypass_mos_decade_small.patch | `signoff sim signoff/mdll.toml reg --corner tt` in build/dev/regulator/faultcopy | planted fault: MOS bypass m=17 | psrr_worst_db 31.29 dB (against 37.92), load step 111.94 mV |
+| 10 | 2026-12-19 | leaves of 259eac0 | ringstart.py tt 27 (ldo of 15a6689, then RF L=210) | the ring started from the kick's static operating point on the regulator | VDDR dip 48 mV, 5 mV low at 1 us; with RF L=210: 42 mV, within 2 mV at 600 ns (docs/failures/34) |
+| 11 | 2026-12-19 | ldo of 7199ea8, leaves and parents of de38490 | corners.sh circuits/ldo.spice fin (7 points) | RF L=210; staircase 0.7-1.5 V in seven steps, operating point at 1.0 V (docs/failures/33) | least PSRR 37.06 (ss 125 C) to 39.00 dB; dropout 34.1-199.4 mV; load step 69.5-136.1 mV; soft start 3.58-5.39 us; 86-127 s a point |
+| 12 | 2026-12-19 | 7199ea8 (working tree) | `signoff sim signoff/mdll.toml reg --corner tt`, ss, ff | the sign-off command | tt 54.48 mV, 37.86 dB, 95.37 mV, 4.485 us (105 s); ss 45.92 mV, 37.07 dB, 136.27 mV, 5.396 us (111 s); ff 86.26 mV, 38.68 dB, 67.92 mV, 3.584 us (117 s) |
+| 13 | 2026-12-19 | 7199ea8 copy + the planted fault | `signoff sim signoff/mdll.toml reg --corner tt` (and ss) in build/dev/regulator/faultcopy | MOS bypass m=17 | tt psrr_worst_db 31.22 dB (against 37.86); ss 31.11 dB (against 37.07), load step 148.99 mV (136.27) |
 
 The regulator's own rows carry no limit; none is called out of reach. Row supply_jitter is the
 model's (bench model) and is not judged here.
