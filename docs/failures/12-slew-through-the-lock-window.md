@@ -22,6 +22,13 @@ end, so a round's mean error is not its settled error; (2) in the closed loop th
 moved only about 5 ps for 0.066 level of code over 100 cycles (run 5), less than half of the
 static decks' 180 ps a level at 12.5 ns, so the code reaches balance late.
 
+Later attempts (docs/runs/loop.md, runs 6 and 13, with the rounds below) came closer and missed
+the same way: early 22 and 23 of 32, mean |edge error| 2.93 and 3.52 ps, settled against the 32
+cycles before (3.87 and 4.66 ps), the code still falling from a preset some 0.03 level above the
+balance; in each, the dithered round that set the preset read -9.2 and -2.7 ps at its level,
+while the closed loop at about the same code read -5 ps for tens of cycles: the loop with K = 16
+settles a few ps, some 0.02 level, away from where the held-code round reads zero.
+
 Fix in the bench: the rounds start without the realignment's phase step (their reference moved by
 the phase that calib_align left), the correction uses the round's last 8 cycles, and the next
 preset is the round's last 2 cycles' voltages instead of the round's mean. Open: the post filter's
