@@ -94,3 +94,23 @@ Findings:
 - REFCK - REFP moved from -93 ps (tt 27 C, band 3, 1.17 V) to -483 ps (band 0, 0.95 V) and
   -244 ps (band 7, 1.17 V): the copies' delay follows band and VDDR, REFCK's does not
   (docs/failures/23). A detector clocked by REFCK is off by that much away from band 3.
+
+## 2026-12-19, the loop bench on commit 9099b84 plus the working tree
+
+Command: `signoff sim signoff/mdll.toml loop --corner tt --at fref_mhz=80`, 10:48 to 11:26 (38 min
+wall, 2257 s of CPU), with circuits/ldo.spice, tandemrail/regbench.py and other files of other
+blocks modified in the working tree at the time (the regulator's work in progress), so the run is
+not a clean measure of this change. Run folder build/signoff/mdll.sim.loop/spec/loop/tt_fref_mhz_80.0.
+
+Calibration: band 4 (the transmission-gate multiplexer's faster ring: band 3 before), static level
+5.295; dithered rounds at 5.295 (feedback - reference edge -118.1 ps, early 8 of 8) and at 4.581
+(+1.3 ps, early 0 of 8); preset 4.589. Closed loop (138 cycles, K 16): the first select pulse met a
+phase error of 362 ps; over the last 32 cycles before the step the mean edge error was 40.75 ps (the
+32 before 31.56 ps), early 2 and late 30, the integral code rising by one step a cycle: still
+slewing, not locked. Figures: locked 0, power_mw 3.932, agree_pct 0; no spur_dbc (not locked).
+The loop bench's own runs before this change (docs/runs/loop.md, runs 3 to 5 at b1cf784 and
+5137cec) were not locked either, with mean edge errors of 3.8 to 5.2 ps. The cause of the larger
+error here was not isolated: the closed loop's start 362 ps off the reference against -99 and
++63 ps in the calibration's rounds, the regulator's files mid-edit, and REFCK's offset against the
+reference pair at band 4 (about -130 ps against -93 ps at band 3, docs/failures/23) are all
+candidates.
