@@ -3,7 +3,7 @@
 Synthetic edge trains with answers set by construction: a ring of period T whose multiplexer adds a
 known delay to the feedback edges and another to the reference edge, a timing modulation of known
 amplitude, and a rail with a known dip. The tolerances catch a factor of 2, a swapped edge or a
-flipped sign. The deck helpers are checked on the parents as they stand in circuits/.
+flipped sign. The reference path's wiring is checked on circuits/xro.spice as it stands.
 """
 from __future__ import annotations
 
@@ -185,3 +185,42 @@ def test_select_timing_known_pulse():
     assert r["fall_T"] == pytest.approx(0.35, abs=0.002)
     with pytest.raises(RefPathError):      # an edge with no pulse around it
         refpath.select_timing(t, sel, 1.8, np.r_[edges, 20e-9], T)
+
+
+def _instances(name: str) -> dict:
+    from tandemrail import deck
+    body = deck.subckt_body(deck.parents_text(), name)
+    out = {}
+    for ln in body[1:]:
+        tok = ln.split()
+        if tok and tok[0].lower().startswith("x"):
+            out[tok[0].lower()] = ([t.lower() for t in tok[1:-1]], tok[-1].lower())
+    return out
+
+
+def test_xro_reference_path_mirrors_the_feedback_stage():
+    """circuits/xro.spice: the copy that drives REFP/REFN is wired as d4 (REFP on the OUTN pin,
+    driven from INP), each copy output carries one bank as FBP/FBN do, and the mux takes REFP/REFN
+    on its REF pins."""
+    inst = _instances("xro")
+    d4 = inst["xd4"]
+    assert d4[1] == "dcell" and d4[0][5] == "fbp"          # FBP on d4's OUTN pin
+    last = [v for v in inst.values() if v[1] == "dcell" and v[0][5] == "refp"]
+    assert len(last) == 1 and last[0][0][4] == "refn"
+    banks = [v[0][0] for v in inst.values() if v[1] == "bank"]
+    for node in ("refp", "refn", "fbp", "fbn"):
+        assert banks.count(node) == 1
+    mux = inst["xmux"]
+    assert mux[0][2:6] == ["fbp", "fbn", "refp", "refn"]
+    # the copies' chain reaches refbuf: each copy's inputs are the previous stage's outputs
+    refbuf = inst["xrefbuf"][0]
+    net = {refbuf[4], refbuf[5]}                      # refbuf's REFP/REFN outputs
+    copies = 0
+    while not {"refp", "refn"} <= net:
+        nxt = [v for v in inst.values() if v[1] == "dcell" and set(v[0][2:4]) == net]
+        assert len(nxt) == 1, f"no single copy stage after {net}"
+        net = set(nxt[0][0][4:6])
+        assert banks.count(nxt[0][0][4]) == 1 and banks.count(nxt[0][0][5]) == 1
+        copies += 1
+    assert copies == 4
+
