@@ -8,7 +8,8 @@ circuits/xro.spice joined to REF, with the mux and its loads), VDDR from a sourc
 A skew is feedback minus reference (differential crossings at the mux inputs); "threshold" is the
 signed skew at which the first flip-flop decides early and late alike. "--replica-ref" takes the
 reference pair from a second copy of the replica instead: the two pairs then differ only in time
-(and in their own mismatch), which measures the detector alone. The row is unmet (ss).
+(and in their own mismatch), which measures the detector alone. The row was unmet (ss) until the sizes of the last section; with them the 8 samples a corner
+run here all hold (the 30-sample sign-off run is not run here).
 
 ## The earlier flip-flop (first flip-flop on FBP/FBN, clocked by REFCK; in circuits/ until de38490)
 
@@ -167,3 +168,22 @@ flip-flop 0.54 mA (ss 0.45, ff 0.67 mA), resampler 0.27 mA (ss 0.22, ff 0.34 mA)
 tt, against none for the earlier flip-flop (row power: 3.58 mW measured with it). The resampler
 needs no comparators (its inputs are at the rails); a cell without them would save 0.27 mA but is
 a second leaf, not done.
+
+## Latch and comparators resized (circuits/saff.spice after commit 5676d51)
+
+Variants of attempt 9 in a copy of the tree, `signoff sim signoff/mdll.toml detector --corner C
+--samples 8` (signoff's settings, xro path, band 7, VDDR 1.2 V), worst sample's magnitude:
+
+| Comparators (pfet, nfet mirror) | Latch nfet / pfet | tt | ss | ff |
+|---|---|---|---|---|
+| W=4 L=0.3 | 1 / 0.84 | 4.41 (sigma 1.51) | 7.86 (sigma 2.38) | 4.25 (sigma 1.17) |
+| W=4 L=0.15 | 4 / 3.36 | 5.16 (sigma 1.31) | 5.13 (sigma 1.51) | 4.49 (sigma 1.24) |
+| W=6 L=0.15 (in circuits/) | 4 / 3.36 | 3.90 (sigma 1.04), 0.63 to 3.90 | 3.89 (sigma 1.29), 0.59 to 3.89 | 3.99 (sigma 1.08), 0.73 to 3.99 |
+
+The last one, no mismatch: tt +0.35, ss -0.86, ff +0.73 ps; at tt b3 1.19 V -0.12, b11 1.1 V
++1.64, b0 1.0 V -0.15, b15 1.35 V +1.68 ps; ff -40 C b0 1.35 V -0.18 ps. Static current of bbpd:
+first flip-flop 1.65 mA (ss 1.33, ff 2.16), resampler 0.82 mA (ss 0.66, ff 1.06): about 4.4 mW
+at tt, three times the W=4 L=0.3 comparators'. Row power (12 mW) had 3.58 mW measured with the
+earlier flip-flop; the loop has not been run with this one. Planted fault
+(tests/faults/detector_comparator_mirror_narrow.patch, MNCA4 6 to 4 um): +17.13 ps at tt, +20.67
+ps at ss, +17.26 ps at ff (no mismatch), against 5 ps.
