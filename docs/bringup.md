@@ -47,16 +47,24 @@ The lock rows now judge the last 32 reference cycles before a 0.1 % reference st
 early and 12 late decisions (each decision paired with the reference edge it judged, one logic
 edge later, as the resampling flip-flop passes it on), a mean |edge error| under 10 ps, and that
 mean within 3 ps of the 32 cycles before. Development runs of the whole loop on transistors
-(schematic, tt, fref 80 MHz, K = 16; docs/runs/loop.md, runs 3 to 5):
+(schematic, tt, fref 80 MHz, K = 16, the blocks of 9255eda; docs/runs/loop.md, runs 3 to 13):
 
 | Run | Steps a ring cycle | Locked | Early / late (last 32) | Mean edge error | The 32 before | Note |
 |---|---|---|---|---|---|---|
 | 3 | 35 | no | 25 / 7 | 3.79 ps | 6.03 ps | the code still slewing down (0.053 level) until cycle 90: docs/failures/12 |
 | 4 | 50 | no | 26 / 6 | 5.17 ps | 6.16 ps | the same; the acquisition transient within 35 ps of run 3's, the steady spread 2.3 against 3.2 ps rms |
 | 5 | 35 | no | 25 / 7 | 4.22 ps | 7.03 ps | rounds without the realignment's phase step; still 0.07 level to slew |
+| 6 | 35 | no | 22 / 10 | 2.93 ps | 3.87 ps | sign-off bench (`signoff sim`); rounds corrected from their last 8 cycles; agree_pct 7.14 % |
+| 13 | 35 | no | 23 / 9 | 3.52 ps | 4.66 ps | static deck at level 7 from the scan's end |
 
 In all three the detector's decisions follow the sign of the edge error at the multiplexer inputs
 with a threshold near 0 to +1 ps (a few single cycles disagree: -11.1 ps read late in run 3), and
 the decision that the bench pairs with each edge is the EARLY level seen after that edge's
 resampling in every cycle of run 3's waveforms (checked against v(early) three quarters of a
 period after each edge).
+
+On the blocks after 15a6689 (regulator) and 0486d40 (matched reference path) the bench did not
+reach a lock decision worth the name: at tt the regulator's recovery from the ring's start
+outlasted the calibration's decks (docs/failures/13 and 14; run 12 ended with the ring 1.5 % fast
+and every decision early), and at ss the ring ran free against the reference, its edge sweeping
+through whole ring periods every 17 or 18 cycles (run 11).
