@@ -27,11 +27,11 @@
 *     rose 92.5 ps before the REFP - REFN crossing (tt 27 C, VDDR 1.17 V, band 3; run base2 of
 *     tandemrail/refpath.py with the previous refbuf, xro and mux). The copy stages put the
 *     crossing later; the chain restores REFCK at 93 ps before it at the same point (run
-*     ck_dev15). These are VDD-side delays and do not follow VDDR as the copy stages do: over the
-*     corners and VDDR REFCK - REFP moves by hundreds of ps (docs/runs/refpath.md), so a
-*     detector clocked by REFCK keeps a VDDR-dependent offset; the reference pair at the
-*     multiplexer (xro REFP/REFN, bbpd RP/RN) is the VDDR-domain edge to time the first
-*     flip-flop from instead.
+*     ck_dev15). These are VDD-side delays and do not follow VDDR as the copy stages do: over
+*     the corners and VDDR REFCK led the crossing by 93 to 485 ps (docs/runs/refpath.md,
+*     docs/failures/23). The detector of bbpd as of commit de38490 compares the ring pair with
+*     the reference pair at the multiplexer (RP/RN) directly and needs REFCK only to lead both,
+*     which it does at every point run.
 *   - REFCKB: two inverters X -> B1 -> REFCKB (p 0.84 / n 0.42, then p 2.0 / n 1.0); its timing is
 *     not critical (it resamples half a reference period later).
 * Supply current: this stage and the copies switch at each reference edge, rising and falling

@@ -26,3 +26,10 @@ the loop (docs/failures/04).
 Fix: open, in the detector (bbpd/saff): an input stage whose load on FBP/FBN (and RP/RN) does not
 depend on the clock phase, e.g. a pair whose source node is held at one level in both clock phases,
 or a small always-on buffer between the ring node and the sense stage.
+
+Since: bbpd and saff of commits de38490 to 35b7437 (the first flip-flop compares the ring pair with
+the reference pair through two pfet-input crossing comparators). With them, in the same deck at
+the same point (run head_tt_27C_b3_1.17V on circuits/ at a625d17, MODE = 1) the ring's free
+periods stayed within 1401.3 to 1402.6 ps, and the lock deck's edge spur was -59.1 dBc at the
+multiplexer output and -57.4 dBc at OUT (run headL_tt_27C_b3_1.17V), against -39.1 / -39.2 dBc
+with the earlier detector.

@@ -25,3 +25,7 @@ pair (bbpd RP/RN, xro REFP/REFN), which carries exactly the feedback pair's load
 than from REFCK. A REFCK taken through a level shifter from a copy stage's outputs would follow
 the copies ahead of that stage but not the ones after it (each about 100-250 ps, band-dependent),
 so it was not built.
+
+Since: bbpd of commit de38490 compares the ring pair with the reference pair directly (REFCK only
+has to lead both), which is the fix above. REFCK led the reference pair's crossing by 93 to 485 ps
+at every point run (docs/runs/refpath.md).

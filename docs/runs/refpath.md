@@ -114,3 +114,27 @@ error here was not isolated: the closed loop's start 362 ps off the reference ag
 +63 ps in the calibration's rounds, the regulator's files mid-edit, and REFCK's offset against the
 reference pair at band 4 (about -130 ps against -93 ps at band 3, docs/failures/23) are all
 candidates.
+
+## 2026-12-19, commit a625d17 (circuits/ as committed, with bbpd and saff of 35b7437)
+
+Command: `python3 -m tandemrail.refpath --dev FOLDER --corner C --temp T --points B:V --fguess
+300e6 --steps 120`, FOLDER holding every block as committed at a625d17 (the detector compares the
+ring pair with the reference pair through two pfet-input comparators, commit de38490 on). About 2
+minutes a point without the lock deck, 3.5 with it, on one core beside other simulations.
+
+| Corner | Band | VDDR (V) | Ring (MHz) | Deck | dt (ps) | e (ps) | SEL rise / fall (T) | REF pin to REFP (ps) | REFCK - REFP (ps) | I(VDDR) at fref (uA) / mean (mA) | Edge spur mux / OUT (dBc) | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff -40 C | 0 | 1.10 | 781.7 | match | +1.5 | -64.8 | -0.192 / +0.381 | 690 | -184 | 10.3 / 0.668 | -25.9 / -26.0 | headL_ff_-40C_b0_1.1V |
+| ff -40 C | 0 | 1.10 | 781.7 | lock | +1.0 | -0.3 | -0.141 / +0.380 | 690 | -184 | 2.9 / 0.672 | -53.6 / -53.4 | headL_ff_-40C_b0_1.1V |
+| ss 125 C | 15 | 1.35 | 418.3 | match | -5.1 | -63.8 | -0.217 / +0.334 | 1093 | -241 | 9.1 / 1.338 | -31.7 / -31.8 | headL_ss_125C_b15_1.35V |
+| ss 125 C | 15 | 1.35 | 418.3 | lock | -6.3 | -1.0 | -0.190 / +0.333 | 1093 | -241 | 1.3 / 1.342 | -53.1 / -51.0 | headL_ss_125C_b15_1.35V |
+| tt 27 C | 3 | 1.17 | 707.9 | match | -0.5 | -87.7 | -0.207 / +0.386 | 751 | -111 | 15.3 / 0.874 | -24.1 / -24.1 | headL_tt_27C_b3_1.17V |
+| tt 27 C | 3 | 1.17 | 707.9 | lock | -1.3 | -0.4 | -0.145 / +0.386 | 751 | -111 | 3.4 / 0.881 | -59.1 / -57.4 | headL_tt_27C_b3_1.17V |
+| tt 27 C | 3 | 1.17 | 707.9 | match | -0.5 | -87.7 | -0.207 / +0.386 | 751 | -111 | 15.3 / 0.874 | -24.1 / -24.1 | head_tt_27C_b3_1.17V |
+
+Findings: with this detector the ring's periods no longer follow REFCK (1401.3 to 1402.6 ps at
+tt 27 C, band 3), and the lock decks' edge spur is -59.1 / -57.4 dBc (multiplexer output / OUT) at
+tt 27 C, band 3, 708 MHz; -53.1 / -51.0 dBc at ss 125 C, band 15, 418 MHz; -53.6 / -53.4 dBc at
+ff -40 C, band 0, 782 MHz: the reference path's own dt (-6.3 to +1.0 ps there) now sets the spur,
+as 20 log10(fout x dt) predicts (-51.6 dBc for 6.3 ps at 418 MHz). The specification's row
+(ref_spur, bench loop) has not been run on this state.
