@@ -8,8 +8,8 @@ circuits/xro.spice joined to REF, with the mux and its loads), VDDR from a sourc
 A skew is feedback minus reference (differential crossings at the mux inputs); "threshold" is the
 signed skew at which the first flip-flop decides early and late alike. "--replica-ref" takes the
 reference pair from a second copy of the replica instead: the two pairs then differ only in time
-(and in their own mismatch), which measures the detector alone. The row was unmet (ss) until the sizes of the last section; with them the 8 samples a corner
-run here all hold (the 30-sample sign-off run is not run here).
+(and in their own mismatch), which measures the detector alone. With the sizes of the last section every sample run here holds (16 at ss, 8 at tt and ff); the
+30-sample sign-off run was not run here.
 
 ## The earlier flip-flop (first flip-flop on FBP/FBN, clocked by REFCK; in circuits/ until de38490)
 
@@ -178,7 +178,7 @@ Variants of attempt 9 in a copy of the tree, `signoff sim signoff/mdll.toml dete
 |---|---|---|---|---|
 | W=4 L=0.3 | 1 / 0.84 | 4.41 (sigma 1.51) | 7.86 (sigma 2.38) | 4.25 (sigma 1.17) |
 | W=4 L=0.15 | 4 / 3.36 | 5.16 (sigma 1.31) | 5.13 (sigma 1.51) | 4.49 (sigma 1.24) |
-| W=6 L=0.15 (in circuits/) | 4 / 3.36 | 3.90 (sigma 1.04), 0.63 to 3.90 | 3.89 (sigma 1.29), 0.59 to 3.89 | 3.99 (sigma 1.08), 0.73 to 3.99 |
+| W=6 L=0.15 | 4 / 3.36 | 3.90 (sigma 1.04), 0.63 to 3.90 | 3.89 (sigma 1.29), 0.59 to 3.89 | 3.99 (sigma 1.08), 0.73 to 3.99 |
 
 The last one, no mismatch: tt +0.35, ss -0.86, ff +0.73 ps; at tt b3 1.19 V -0.12, b11 1.1 V
 +1.64, b0 1.0 V -0.15, b15 1.35 V +1.68 ps; ff -40 C b0 1.35 V -0.18 ps. Static current of bbpd:
@@ -187,3 +187,24 @@ at tt, three times the W=4 L=0.3 comparators'. Row power (12 mW) had 3.58 mW mea
 earlier flip-flop; the loop has not been run with this one. Planted fault
 (tests/faults/detector_comparator_mirror_narrow.patch, MNCA4 6 to 4 um): +17.13 ps at tt, +20.67
 ps at ss, +17.26 ps at ff (no mismatch), against 5 ps.
+
+Then 16 samples at ss (same command, `--samples 16`):
+
+| Comparators: pfet / nfet mirror | Latch nfet / pfet | ss, 16 samples | tt, 8 | ff, 8 |
+|---|---|---|---|---|
+| 6 / 0.15, 6 / 0.15 | 4 / 3.36 | 0.37 to 6.89 (sigma 1.98), samples 11 (-6.89) and 14 (+5.91) above 5 | see above | see above |
+| 8 / 0.15, 8 / 0.15 | 6 / 5 | 0.13 to 5.88 (sigma 1.73), sample 11 -5.88 | | |
+| 6 / 0.15, 12 / 0.3 (in circuits/) | 6 / 5 | 0.35 to 4.89 (sigma 1.24) | 0.09 to 2.38 (sigma 0.96) | 0.04 to 2.24 (sigma 0.87) |
+
+ss sample 11 with the 8 / 0.15 comparators, taken apart with the pairs swapped between the
+comparators: -5.88 and +4.38 ps, so -5.13 ps was the flip-flop's own; on that sample the sense
+inputs at W=6 gave -5.88 ps again (they do not set it), pfets 12 / 0.3 -6.35 ps, nfet mirrors
+12 / 0.3 -4.14 ps: the mirrors' matching was the largest part.
+
+In circuits/, no mismatch: tt +0.10, ss -1.11, ff +0.24 ps; ss at -40 C +2.17 ps (the earlier
+sizes: +3.32); tt b11 1.1 V +1.14 ps; ff -40 C b0 1.35 V -0.17 ps. Other points and temperatures
+with these sizes were not run (the earlier sizes: tt -40 C +1.57, tt 125 C -0.88, ff 125 C -0.90
+ps, and at ss -40 C seeds 1 and 2 +0.25 and +0.98 ps, ff 125 C seeds 1 and 2 -2.10 and -2.13 ps).
+Static current of bbpd: first flip-flop 1.69 mA (ss 1.38, ff 2.13), resampler 0.84 mA (ss 0.68,
+ff 1.04): about 4.6 mW at tt. Planted fault (MNCA4 12 to 8 um): +21.61 ps at tt, +26.17 ps at
+ss, +19.04 ps at ff (no mismatch). Time per run 8 to 12 s alone, 12 to 17 s two at a time.
