@@ -26,3 +26,4 @@ times and time points are in each run folder's decks.json.
 | 11 | aa55bc3 | dev, ss, 80 MHz, 1.71 V, 125 C (build/dev/loop/r4_ss) | HEAD's blocks after 0486d40 (matched reference path) and 15a6689 | scan 93 s (band 15 270.8, band 10 345.9, band 5 489.4, band 0 780.4 MHz); band 2, static decks settled (from 91 and 71 ns), level 8.277; round 0 -302.0 ps (8 of 8 early), round 1 at 6.642 -106.0 ps (first select -833 ps), preset 6.068; closed loop locked 0: the edge error ran through whole ring periods, from about -1350 ps rising 100 to 150 ps a cycle to +390 ps and wrapping, every 17 or 18 cycles (mean |error| 627 ps, 28 early of 32): the ring ran free against the reference, the multiplexer not replacing its edge; power 3.406 mW; decks 93 + 56 + 44 + 26 + 117 + 129 + 727 s = 1192 s |
 | 12 | e5e1b47 (before its commit) | dev, tt, 80 MHz (build/dev/loop/r5) | static decks preset from the scan's end | calib_static_3a still creeping 679.1 to 692.7 MHz over 160 ns, settled only in its longer run (697.84 MHz at level 7, 667.59 MHz at level 3): level -0.65, band 4 tried next; the scan's line had put band 3 at 649.7 MHz; band 4 (644.46 MHz at level 7 after 378 ns, 670.30 MHz at level 11: 1.00 % a level) gave level 6.309; round 0 -211.9 ps, round 1 at 4.618 +122.1 ps (198 ps a level between the rounds against the static decks' 125), preset 5.593; closed loop locked 0: the edge error stayed at -180 to -190 ps (early 32 of 32) while the code fell 1,970 counts; power 3.949 mW; 2692 s in all, with three static decks run twice over |
 | 13 | e5e1b47 | dev, tt, 80 MHz, blocks of 9255eda (build/dev/loop/r6: the blocks of runs 3 to 6) | static deck at level 7 from the scan's end | calib_static_3a settled from 46 ns (run 5: 118 ns); calib_static_3b, also preset from the scan's level 7, had to slew its post filter (VCTRL 1175 to 1156 mV) and settled only in its 252 ns run (so 8a0a24f starts that deck from its own operating point again); round 0 at 5.192 -36.3 ps, round 1 at 4.975 -2.7 ps (early 5 of 8), preset 4.959; locked 0: early 23, late 9, mean edge error 3.52 ps, the 32 before 4.66 ps; power 3.587 mW; 509,033 iterations, 1601 s at a load of 6 to 7 other simulations (run 5's 509,000 iterations took 823 s) |
+| 14 | b242835 | dev, tt, 80 MHz, blocks of 9255eda (build/dev/loop/r7) | the bench as committed: second static deck from its own operating point, a later round corrected by the secant through the rounds | statics settled from 46 and 64 ns (655.87 and 618.82 MHz, 1.41 % a level), level 5.287; round 0 -49.8 ps, round 1 at 5.005 -5.3 ps (early 7 of 8; secant 158 ps a level), preset 4.971; locked 0: early 27, late 5, mean edge error 5.21 ps, the 32 before 4.22 ps (the same slow slew, docs/failures/12); power 3.585 mW; agree_pct 7.14 % offline against tandemrail.model.code_after_step; decks 94 + 63 + 64 + 31 + 138 + 126 + 489 s = 1006 s, 469,683 iterations, at a load of about 6 other simulations |
