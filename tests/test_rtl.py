@@ -23,8 +23,11 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 CASES = ROOT / "tests" / "cases"
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                reason="Icarus Verilog is not installed")
+
+
+def test_icarus_is_installed():
+    """Every case below needs Icarus: a machine without it fails here (and below), never skips."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
 
 W = 18
 FULL = (1 << W) - 1
@@ -275,14 +278,13 @@ def test_cosim_build_text(tmp_path):
     assert text.count("sky130_fd_sc_hd__buf_2") == 14
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_cosim_in_ngspice(tmp_path):
     """The d_cosim deck of benches/blocks/dcosim_smoke.py, shortened to 20 reference cycles at tt:
     the code steps, the sampled early, the bridged code nodes and T0..T13 after the kit buffers
     all agree with the RTL (the bench exits non-zero otherwise)."""
     import os
-    if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set")
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
     bench = ROOT / "benches" / "blocks" / "dcosim_smoke.py"
     proc = subprocess.run([sys.executable, str(bench), "--cycles", "20", "--out", str(tmp_path)],
                           capture_output=True, text=True, timeout=600)
