@@ -23,3 +23,5 @@ simulations beside it.
 | 5 | 259eac0 | dev, ss 1.71 V -40 C, snapshot of 005a617 (six3/osc_ss_-40) | bench: 10 estimated cycles a band, 3-cycle windows within 0.5 % | f_low_mhz 254.04, f_high_mhz 808.68, overlap_min_pct 28.89 (bands 2 and 1: band step 11.6 % against 15 % of tuning over levels 2..12); monotonic; symmetric start 1.09; VDDR 48 mV below VCTRL at band 0, level 2; 8 min 3 s |
 | 6 | 259eac0 | dev, ff 1.89 V 125 C, snapshot of 005a617 (six3/osc_ff_125) | none | f_low_mhz 370.53, f_high_mhz 956.54, overlap_min_pct 105.86 (bands 8 and 7); monotonic; symmetric start 1.18; 9 min 41 s |
 | 7 | 259eac0 | dev, ss 1.71 V 125 C, snapshot of 005a617 (six3/osc_ss_125) | none | f_low_mhz 261.00, f_high_mhz 837.29, overlap_min_pct 58.51 (bands 2 and 1); monotonic; symmetric start 1.08; 10 min 33 s |
+| 8 | 259eac0 | dev, ff 1.89 V -40 C, snapshot of 005a617 (six3/osc_ff_-40) | none | failed: level 7 band 5 not settled (612.0 / 618.3 MHz in its last two windows; docs/failures/18); level 2 had measured band 0 793.7 MHz, band 15 364.1 MHz; about 13 min of CPU to the failure |
+| 9 | c8c1f43 | sim, tt -40 C (`signoff sim signoff/mdll.toml osc --corner tt --at temp=-40`, run folder build/signoff/mdll.sim.osc/spec/osc/tt_temp_-40.0) | a band that does not settle is measured again in a deck of its own | not finished: symmetric start 1.09; level 2 band 0 774.9 MHz, band 15 326.0 MHz (VDDR 1.1853 to 1.2088 V against VCTRL 1.2228 V); level 7 band 0 840.4 MHz, band 15 353.0 MHz, band 4 measured again after 602.3 / 608.7 MHz in the level deck; the level-12 deck had run 18 min 43 s of CPU (level 2 took about 4 min) when it was stopped, at the end of the working session; no figure printed |
