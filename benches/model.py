@@ -52,9 +52,10 @@ SCAN_BANDS = [0, 5, 10, 15]
 LEVELS = list(range(m.N_LEVELS))
 RJ_BAND = (10e3, 40e6)                      # the limits file's integration range
 F_MODEL = np.logspace(3, math.log10(2e9), 600)   # the model's frequency grid (1 kHz to 2 GHz)
-APERTURE_S = 100e-12                        # the first flip-flop's aperture (circuits/saff.spice,
-                                            # block bench: 100 to 110 ps): its noise bandwidth
-                                            # is 1 / (2 x aperture)
+APERTURE_S = 100e-12                        # the decision's noise window: the first flip-flop's
+                                            # aperture as measured on its earlier form (100 to
+                                            # 110 ps), taken for its crossing comparators too
+                                            # (an estimate): bandwidth 1 / (2 x aperture)
 LOCK_MAX_CYCLES = 20000                     # the acquisition's bound (250 to 400 us)
 I_GUESS_A, V_GUESS = 0.7e-3, 1.17           # the first tuning deck's ring load (the measured one
 G_GUESS_S = 2.7e-3                          # replaces it in step 3)

@@ -549,42 +549,46 @@ def tuning_ac(env: Env, level: int, load: list[str], tag: str = "tuning_ac") -> 
 
 @dataclass
 class DetectorPair:
-    gm_s: tuple[float, float]  # transconductance of the two input devices (D's, DB's), S
-    id_a: tuple[float, float]  # their drain currents, A
+    gm_s: tuple[float, ...]    # transconductance of the first flip-flop's input devices, S
+    id_a: tuple[float, ...]    # their drain currents, A
     vcm: float
 
 
-DET_PAIR = ("xmnip", "xmnin")   # saff's input devices (circuits/saff.spice), D and DB
+# The first flip-flop's input devices (circuits/saff.spice): the pfet pairs of its two crossing
+# comparators, the ring pair's (D, DB) and the reference pair's (DR, DRB). The decision is which
+# pair crossed first, so the timing noise of both comparators adds.
+DET_INPUTS = ("xmpca2", "xmpca1", "xmpcb2", "xmpcb1")
+DET_DEVICE = "sky130_fd_pr__pfet_01v8"
 
 
 def detector_pair(env: Env, vcm: float, tag: str = "detector_op") -> DetectorPair:
-    """Operating point of the first flip-flop (saff) at its decision point: CK high, D = DB = vcm
-    (the ring pair's crossing level), every inner node started from a balanced .nodeset so that
-    the op is the latch's symmetric (metastable) one; returns the input pair's gm and current
-    there, from which the model takes the pair's channel noise. The op must come out balanced
-    (|SB - RB| under 1 mV) or the measurement fails. (A .noise at that point refers the latch's
-    own noise to the input through the static gain, which regeneration does not have: it read
-    0.33 uV/rtHz at 100 MHz, tens of times the pair's channel noise, at tt.)"""
+    """Operating point of the first flip-flop (saff) with both pairs at their crossing: D = DB =
+    DR = DRB = vcm (the ring pair's crossing level), CK low (the sense stage precharged, so that
+    the op is not the latch's metastable one, which the comparators do not see); returns the
+    comparators' input devices' gm and current, from which the model takes their channel noise.
+    The two comparators must come out balanced (their outputs within 1 mV) or the measurement
+    fails. (A .noise at a latch's metastable point would refer the latch's own noise to the input
+    through the static gain, which regeneration does not have.)"""
     vdd = env.vdd
-    body = [f"vdd VDD 0 dc {vdd:.4g}", f"vck CK 0 dc {vdd:.4g}",
+    body = [f"vdd VDD 0 dc {vdd:.4g}", "vck CK 0 dc 0",
             f"vd D 0 dc {vcm:.6g}", f"vdb DB 0 dc {vcm:.6g}",
-            "xs VDD 0 CK D DB Q QB saff",
-            f".nodeset v(xs.sb)={0.57 * vdd:.4g} v(xs.rb)={0.57 * vdd:.4g} v(xs.x)=0.3 "
-            f"v(xs.y)=0.3 v(q)={vdd / 2:.4g} v(qb)={vdd / 2:.4g} v(xs.sn)={vdd / 2:.4g} "
-            f"v(xs.rn)={vdd / 2:.4g} v(xs.z)=0.05"]
-    dev = "sky130_fd_pr__nfet_01v8_lvt"
-    params = [f"@m.xs.{d}.m{dev}[{q}]" for d in DET_PAIR for q in ("gm", "id")]
+            f"vdr DR 0 dc {vcm:.6g}", f"vdrb DRB 0 dc {vcm:.6g}",
+            "xs VDD 0 CK D DB Q QB DR DRB saff"]
+    names = [f"p{k}{q}" for k in range(len(DET_INPUTS)) for q in ("gm", "id")]
+    lets = [f"let {n} = @m.xs.{d}.m{DET_DEVICE}[{q}]"
+            for n, (d, q) in zip(names, [(d, q) for d in DET_INPUTS for q in ("gm", "id")])]
     opfile = env.run_dir / f"{tag}.txt"
-    control = ["op", f"let sbrb = v(xs.sb) - v(xs.rb)",
-               "let pgm1 = " + params[0], "let pid1 = " + params[1],
-               "let pgm2 = " + params[2], "let pid2 = " + params[3],
-               f"wrdata {opfile} sbrb pgm1 pid1 pgm2 pid2"]
-    env.say(f"running {tag}: the first flip-flop at its balanced point")
-    _run(env, tag, f"model bench: detector input pair, {env.corner}", body, control, klu=False)
-    sbrb, gm1, id1, gm2, id2 = read_op_values(opfile, 5, tag)
-    if abs(sbrb) > 1e-3:
-        raise BlockMeasError(f"{tag}: the flip-flop's operating point is not balanced "
-                             f"(SB - RB = {sbrb:.4g} V)")
-    if gm1 <= 0 or gm2 <= 0:
-        raise BlockMeasError(f"{tag}: the input pair's gm is not positive ({gm1}, {gm2})")
-    return DetectorPair((float(gm1), float(gm2)), (float(id1), float(id2)), vcm)
+    control = ["op", "let cacb = v(xs.ca) - v(xs.cb)", *lets,
+               f"wrdata {opfile} cacb " + " ".join(names)]
+    env.say(f"running {tag}: the first flip-flop's comparators at the pairs' crossing")
+    _run(env, tag, f"model bench: detector input devices, {env.corner}", body, control, klu=False)
+    vals = read_op_values(opfile, 1 + len(names), tag)
+    cacb, rest = vals[0], vals[1:]
+    if abs(cacb) > 1e-3:
+        raise BlockMeasError(f"{tag}: the two comparators are not balanced "
+                             f"(ca - cb = {cacb:.4g} V)")
+    gm = tuple(float(g) for g in rest[0::2])
+    ids = tuple(abs(float(i)) for i in rest[1::2])
+    if any(g <= 0 for g in gm):
+        raise BlockMeasError(f"{tag}: an input device's gm is not positive ({gm})")
+    return DetectorPair(gm, ids, vcm)

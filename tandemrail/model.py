@@ -876,9 +876,10 @@ GAMMA_CHANNEL = 1.0      # channel-noise factor of a short device (2/3 long-chan
 
 def detector_sigma_pair(gm_s, temp_c: float, aperture_s: float, slope_v_per_s: float,
                         gamma: float = GAMMA_CHANNEL) -> float:
-    """Timing noise (s rms) of the first flip-flop's decision from its input pair: each device's
-    channel noise 4 k T gamma / gm (V^2/Hz at the gate) over the flip-flop's noise bandwidth
-    1 / (2 aperture), against the differential slope of the ring pair at its crossing."""
+    """Timing noise (s rms) of the first flip-flop's decision from its input devices (the pfet
+    pairs of both crossing comparators): each device's channel noise 4 k T gamma / gm (V^2/Hz at
+    the gate) over the decision's noise bandwidth 1 / (2 aperture), against the differential
+    slope of the pairs at their crossing."""
     if slope_v_per_s <= 0 or aperture_s <= 0 or any(g <= 0 for g in gm_s):
         raise ModelError("the detector's gm, aperture and the ring's slope must be positive")
     t_k = temp_c + 273.15
