@@ -6,8 +6,8 @@
 * holds within a few mV of VCTRL, i.e. of IOUT's mean. With the dump at VSS (an earlier cut), a
 * cell's common source CS moved by about 0.38 V at every change of side and the charge this took
 * made the mean current depend on how often the modulator's cells changed side (docs/failures/08).
-* The dumped current (at most 14 cells) enters VDDR, where the ldo's trim loop holds VDDR's DC
-* value against it.
+* The dumped current (at most 14 cells) enters VDDR, where the ldo's loop, which senses VDDR itself
+* below about 0.76 MHz (circuits/ldo.spice), holds VDDR's DC value against it.
 * Current: every source is the same PMOS segment, pfet W=8 L=4 (about 1.26 uA at tt 27 C, a copy
 *   of the 10 uA NBIAS unit through the 8-segment diode MPD): the base is 56 segments (70.7 uA at
 *   tt 27 C) and each DAC cell 5 segments (6.31 uA), so the cells are matched to the base and to

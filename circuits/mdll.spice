@@ -1,7 +1,8 @@
 * mdll: the whole analog MDLL, every analog block as an instance (a parent: instances only).
 *
 * Signal flow (docs/architecture.md):
-*   REF -> xro (refbuf, mux, 4 dcell, 8 bank, sel, div8) -> ring tap -> outbuf -> OUT (0.3 pF)
+*   REF -> xro (refbuf, the reference path's four dcell copies with their banks, mux, the ring's
+*   four dcells with their banks, sel, div8) -> ring tap -> outbuf -> OUT (0.3 pF)
 *   xro FBP/FBN, REFCK/REFCKB and the multiplexer's reference pair RFP/RFN -> bbpd -> EARLY (to the logic, clocked by REFCK)
 *   logic T0..T13 -> idac -> lpf -> VCTRL -> ldo -> VDDR (the ring's supply); the idac's
 *   off cells dump into VDDR (its VDMP), which sits at about the idac output's voltage

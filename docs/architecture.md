@@ -15,7 +15,7 @@ quoted here are design targets, not results; results are in the datasheet, each 
 | Net | Level | Who uses it |
 |---|---|---|
 | VDD | 1.8 V +- 5 %, shared with logic, fed through 1 ohm in every bench | bias, idac, lpf, ldo, refbuf, div8, sel, saff, outbuf, kit cells |
-| VDDR | regulated ring supply, about 0.95 V (DAC level 2) to 1.35 V (level 12) at tt | dcell, mux, the VDDR stages of refbuf |
+| VDDR | regulated ring supply, following VCTRL (within a few mV at DC); VCTRL is about two gate voltages of an nfet_01v8_lvt, so it falls with temperature and follows process as the ring needs: the VDDR that runs band 0 at 800 MHz and band 15 at 350 MHz is 0.97-1.10 V at ff 125 C, 1.09-1.27 V at tt, 1.33-1.40 V at ss -40 C (circuits/lpf.spice, ring runs there); the DAC spans 4.9-7.9 mV a level, about 1.2-1.9 % of frequency | dcell, mux, the reference path's stages in xro |
 | VSS | ground | all |
 
 Ring nodes swing from VSS to VDDR, not to VDD. Every block on VDD that takes a ring tap (div8, sel,
@@ -33,13 +33,13 @@ bias    VDD VSS EN NBIAS
 idac    VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT VDMP
 lpf     VDD VSS IIN VCTRL
 ldo     VDD VSS NBIAS VCTRL EN VDDR
-refbuf  VDD VDDR VSS REF REFP REFN REFCK REFCKB
+refbuf  VDD VDDR VSS REF REFP REFN REFCK REFCKB TAPP TAPN
 mux     VDDR VSS FBP FBN REFP REFN SEL SELB OUTP OUTN
 dcell   VDDR VSS INP INN OUTP OUTN
 bank    X VSS B0 B1 B2 B3
 div8    VDD VSS CK RSTB DIV CKB
 sel     VDD VSS DIV CKTAP MODE SEL SELB CKTAPB
-saff    VDD VSS CK D DB Q QB
+saff    VDD VSS CK D DB Q QB DR DRB
 outbuf  VDD VSS IN OUT INB
 xro     VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK OUTP OUTN DIV REFCKB REFP REFN
 bbpd    VDD VSS CK DP DN EARLY CKB RP RN
@@ -48,7 +48,9 @@ mdll    VDD VSS REF OUT DIVOUT REFCK EARLY T0..T13 B0 B1 B2 B3 MODE LDOEN BIASEN
 
 Added ports: `REFCKB` (refbuf, xro) is the complement of REFCK, which clocks the resampling
 flip-flop of the detector on the falling reference edge (port `CKB` of bbpd); `CKB` of div8,
-`CKTAPB` of sel and `INB` of outbuf are the complementary ring tap.
+`CKTAPB` of sel and `INB` of outbuf are the complementary ring tap. `REFP`/`REFN` of xro are the
+reference pair at the multiplexer input, which bbpd takes as `RP`/`RN` and its first flip-flop as
+`DR`/`DRB`; `TAPP`/`TAPN` of refbuf are the dummy tap gates on the reference path's last copy input.
 
 ## Polarities
 
@@ -60,9 +62,11 @@ flip-flop of the detector on the falling reference edge (port `CKB` of bbpd); `C
 - Ring: mux -> d1 -> d2 -> d3 -> d4, wired OUTP -> INP and OUTN -> INN, and d4 crossed back into the
   mux: d4.OUTN -> FBP, d4.OUTP -> FBN. Each half is then a five-inverter loop, and a rising REFP
   edge injected at the mux returns as a rising FBP edge one ring period later.
-- Detector: the first flip-flop samples D = FBP, DB = FBN at the rising edge of REFCK. EARLY = 1
-  means FBP was already high: the ring's edge came before the reference edge, the ring is fast, and
-  the integral path lowers the DAC level.
+- Detector: the first flip-flop compares the ring pair (D = FBP, DB = FBN) with the reference pair
+  at the multiplexer input (DR = REFP, DRB = REFN): each pair drives its own crossing comparator,
+  and a sense stage clocked by REFCK (which rises before both crossings) decides which crossed
+  first (circuits/saff.spice). EARLY = 1 means the ring's edge came before the reference edge, the
+  ring is fast, and the integral path lowers the DAC level.
 - Tuning: a higher DAC level gives more current, a higher VCTRL, a higher VDDR and a faster ring.
   Band 0 is the fastest (no bank capacitance), band 15 the slowest.
 
@@ -74,6 +78,16 @@ sel (CKTAP, CKTAPB), d2 feeds div8 (CK, CKB), d3 feeds xro's OUTP/OUTN, which go
 ring node carries one bank, and each stage output carries the same tap load (a dummy where a tap is
 not used), so that the five stages stay equal.
 
+## Reference path
+
+REF (1.8 V) enters refbuf, whose stage driven at full swing gives a VDDR-swing pair; four
+instances of dcell in xro, each with its own two banks on B0..B3 and the ring's loads, carry it
+to REFP/REFN, the last one wired as d4 and loaded as FBP/FBN are (the mux input, the detector's
+input, a bank, the wire), so that the injected edge has the ring's own slope and delay
+("Clock Multiplication Techniques Using Digital MDLLs", Section IV-D). Four copies, not one,
+because each copy passes on the full-swing stage's skew with a gain of about -0.6
+(circuits/xro.spice gives the runs).
+
 ## Select timing
 
 With MODE = 1, sel makes one SEL pulse per DIV cycle. SEL rises in the low half-cycle of FBP before
@@ -84,12 +98,12 @@ switching moments and the mux output makes one clean edge, taken from REFP.
 
 | Quantity | Target |
 |---|---|
-| VCTRL over DAC levels 2..12 | about 0.95 V to 1.35 V, linear in the level |
+| VCTRL over DAC levels 2..12 | the ring's need at each corner and temperature (above), 4.9-7.9 mV a level |
 | VDDR | follows VCTRL within 30 mV at the ring's load, 400-640 MHz |
 | Band coverage, schematic with wire loads | slowest band at level 2 below 330 MHz, fastest band at level 12 above 1000 MHz |
 | Tuning per band, level 2 -> 12 | ratio about 1.3 to 1.5, far above the band step, for the 20 % overlap |
 | Tuning-path bandwidth (lpf and ldo together) | 2 to 5 MHz; delta-sigma noise at 20-40 MHz attenuated by 40 dB or more |
-| Detector | decision instant of the first flip-flop equal to REFP's differential crossing at the mux input within 5 ps at tt |
+| Detector | decision threshold (ring pair against reference pair at the mux input) within 5 ps in every mismatch sample, untrimmed, at tt, ss and ff |
 | Power | under 12 mW at 640 MHz out with OUT into 0.3 pF |
 
 ## Digital loop (reference rate, REFCK)
