@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables test pytest signoff loop-tt plots clean
+.PHONY: all setup tables test pytest signoff typical loop-tt plots clean
 
 all: tables
 
@@ -30,8 +30,20 @@ signoff: | build
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-# Main job: the closed loop on transistors at the typical corner, 640 MHz out, with its
-# lock-transient plot in docs/plots/.
+# Main job: every bench at the typical corner (the ring's range at both temperature ends, the
+# detector, the regulator, the model at 80 MHz, the logic's bench, the closed loop at 640 MHz out),
+# each printing its figures; a bench whose row is missed does not stop the others.
+TYPICAL := osc:temp=-40 osc:temp=125 detector: reg: model:fref_mhz=80 rtl: loop:fref_mhz=80
+typical: | build
+	@for b in $(TYPICAL); do \
+	  name=$${b%%:*}; at=$${b#*:}; \
+	  echo "== $(SIGNOFF) sim signoff/mdll.toml $$name --corner tt $${at:+--at $$at}"; \
+	  $(SIGNOFF) sim signoff/mdll.toml $$name --corner tt $${at:+--at $$at} \
+	    --out build/typical/$$name$${at:+_$${at%%=*}_$${at#*=}} || true; \
+	done
+
+# The closed loop on transistors at the typical corner, 640 MHz out, with its lock-transient plot
+# in docs/plots/.
 loop-tt:
 	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt --at fref_mhz=80
 	$(PYTHON) -m tandemrail.plots build/signoff/mdll.sim.loop/spec/loop/tt_fref_mhz_80.0 docs/plots

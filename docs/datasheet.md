@@ -3,77 +3,95 @@
 SKY130 (sky130A), 1.8 V rail (5 % either way), -40 to 125 C; 50-80 MHz reference, N = 8, 400-640 MHz
 bit clock into 0.3 pF; reference-rate clock DIVOUT to the core. Architecture: docs/architecture.md.
 
-Every figure names its source and the run that made it. "Schematic" means the transistor netlists
-of circuits/ with junction areas and the estimated wire loads of docs/architecture.md; nothing here
-comes from an extracted layout yet (the ring is not drawn yet), and nothing from the phase-domain
-model yet (it is not built yet).
+Every figure names its source and the run that made it. **Schematic**: the transistor netlists of
+circuits/ with junction areas and the estimated wire loads of docs/architecture.md. **Model**: the
+phase-domain model (tandemrail/model.py, docs/model.md) fed by block measurements on the schematic
+at the same corner; its jitter figures are estimates (ngspice's devices are silent in transient).
+**RTL**: the logic in Icarus. Nothing here comes from an extracted layout: the ring is not drawn yet.
 
-## Specification table
+"The CI run" below is `bash .ci/run` on a clean clone of commit 33d5e80 (2026-12-19, 8 cores);
+the specification table with every row's status is the README's (Results), from the same run.
 
-The table of every specification row, with its figure, source and status, is the README's
-(Results), from the sign-off run named there.
+## Tuning range (bench osc, schematic, the CI run)
+
+Every band 0..15 at DAC levels 2, 7 and 12, realignment off, through bias, idac, lpf, ldo and xro as
+in the loop. Corner = process and supply of tt (1.8 V), ss (1.71 V), ff (1.89 V).
+
+| Point | Slowest band at level 2 | Fastest band at level 12 | Least overlap of adjacent bands |
+|---|---|---|---|
+| tt, -40 C | 326.5 MHz | 890.9 MHz | 58.7 % |
+| tt, 125 C | 320.3 MHz | 897.3 MHz | 87.2 % |
+| ss, 125 C | 265.6 MHz | 829.9 MHz | 58.4 % |
+| ff, 125 C | 382.8 MHz | 971.2 MHz | 98.5 % |
+| ss, -40 C | no figure: the start deck ran past the bench's 25-minute bound | | |
+| ff, -40 C | no figure: band 0 at level 2 did not settle after the ring's start | | |
+
+Development runs of the same bench (docs/runs/osc.md) gave at tt 27 C 322 / 904 MHz / 69 % and at
+ss -40 C 254 / 809 MHz / 29 % on the circuits of commit 005a617; the tuning curves of those runs
+are docs/plots/tuning_six_points.png. VCTRL is about two gate voltages of an nfet_01v8_lvt
+(circuits/lpf.spice), so it falls about 0.9 mV/K and follows process as the ring needs; the DAC
+step is 4.9-7.9 mV a level, about 1.2-1.9 % of frequency.
+
+## Detector (bench detector, schematic, the CI run)
+
+The first flip-flop compares the ring pair with the reference pair at the multiplexer input
+(circuits/saff.spice); band 7, VDDR 1.2 V; 30 mismatch samples a corner, untrimmed.
+
+| Corner | Offset, magnitude, least to most | Sigma | Samples above 5 ps |
+|---|---|---|---|
+| tt | 0.07-5.40 ps | 1.32 ps | 1 of 30 |
+| ss | 0.12-7.90 ps | 1.86 ps | 2 of 30 |
+| ff | 0.04-4.07 ps | 1.03 ps | 0 of 30 |
+
+Without mismatch the threshold is +0.10 / -1.11 / +0.24 ps (tt / ss / ff, docs/runs/detector.md).
+The detector draws about 4.6 mW at tt (its crossing comparators' static current).
+
+## Regulator
+
+The regulator's own section (dropout, PSRR curve, load step, soft start at every corner and both
+temperature ends) is docs/regulator.md. The CI run's bench reg, schematic:
+
+| Corner | Dropout | Least PSRR, 100 kHz-50 MHz | Load step 400 <-> 640 MHz ring | Soft start, EN to 90 % |
+|---|---|---|---|---|
+| tt 27 C | 54.3 mV | 37.8 dB | 96.6 mV | 4.49 us |
+| ss 125 C | 45.9 mV | 37.1 dB | 135.8 mV | 5.40 us |
+| ff -40 C | 86.6 mV | 38.7 dB | 68.9 mV | 3.58 us |
+
+## Jitter, bandwidth and lock time (bench model: model estimates, the CI run)
+
+| Corner, fref | Random jitter, 10 kHz-40 MHz | Supply-induced jitter, 20 mVpp | Tracking bandwidth | Lock from reset |
+|---|---|---|---|---|
+| tt, 80 MHz | 2.87 ps rms | 11.9 ps pp | 0.098 MHz | 16.8 us |
+| tt, 50 MHz | 6.96 ps rms | 29.8 ps pp | 0.037 MHz | 28.3 us |
+| ss, 80 MHz | 2.69 ps rms | 12.4 ps pp | 0.091 MHz | 19.1 us |
+| ss, 50 MHz | 4.93 ps rms | 22.4 ps pp | 0.047 MHz | 28.2 us |
+| ff, 80 MHz | 3.14 ps rms | 12.6 ps pp | 0.087 MHz | 19.0 us |
+| ff, 50 MHz | 6.76 ps rms | 23.5 ps pp | 0.042 MHz | 25.2 us |
+
+Phase noise by source at tt 80 MHz: docs/plots/phase_noise_tt_80MHz.png (a development run of the
+model, docs/runs/model.md). The tuning path's device noise is the largest source; the realigned
+ring contributes 0.3-0.5 ps.
+
+## Logic (bench rtl, RTL around the model's plant)
+
+The CI run met both of the logic's rows; `signoff sim signoff/mdll.toml rtl` printed 20 cases and
+0 failures: lock at 50, 65 and 80 MHz from reset, references out of range raising
+cal_fail, a reference step with loss of lock, the registers, a reset test with every output known.
+States, timing and the register map: docs/logic.md.
 
 ## Closed loop on transistors (bench loop)
 
-Run: `signoff run signoff/mdll.toml` on a clean clone of commit 4872597 (the CI command), bench loop,
-tt (1.8 V, 27 C), fref 80 MHz, N = 8. Source: transistors, schematic; the digital filter
-(rtl/acc, dsm2, therm) in ngspice's d_cosim on Icarus; integral step K = 16 counts of the 18-bit
-accumulator (1/1024 of a DAC level); 104 reference cycles from the calibrated preset.
+Not locked at any corner on the present blocks: in the CI run the calibration's static decks did
+not settle within 378 ns (the regulator recovers from a change of the ring's current over about
+0.6 us, docs/failures/14), so the loop was not closed; power, spur and the model agreement have no
+figure there. On the blocks of commit 9255eda (before the regulator and reference-path
+redesigns), a development run at tt 80 MHz came within reach of the locked row (22 early, 10 late,
+mean edge error 2.93 ps, the code still slewing), 3.586 mW, agreement 7.14 % (docs/runs/loop.md);
+docs/plots/lock_transient_tt_80MHz.png is the closed loop of commit 4872597, on blocks since
+redesigned.
 
-| Quantity | Value |
-|---|---|
-| Calibration: band, DAC preset | band 3; static points 658.37 MHz at level 7 and 620.50 MHz at level 3 gave level 5.060; realigned dithered rounds: edge error -42.5 ps at 5.060, then -4.1 ps at 4.823; preset 4.801 |
-| Phase error at the first select pulse of the closed loop | -590 ps (feedback edge before the reference edge; removed by the first realigned edges) |
-| Locked (the limits file's definition) | 1 |
-| Mean ring-to-reference edge error, last 32 cycles | 4.85 ps (limit 10 ps) |
-| Integral code span, last 32 cycles | 0.146 % of full scale |
-| Early decisions, last 32 cycles | 27 of 32 |
-| Reference spur at OUT, last 64 cycles | -28.54 dBc (the specification's -35 dBc is not met) |
-| Power from the 1.8 V rail, last 64 cycles | 3.584 mW |
+## Not in this datasheet yet
 
-The start rings for about 15 cycles (the capture of the reference edge moves VDDR by up to about 6 mV),
-and from cycle 20 the edge error stays within about +-12 ps (docs/plots/lock_transient_tt_80MHz.png); from
-about cycle 60 to 95 the detector read early in every cycle with the edge error between 0 and
--12 ps, so the code was still stepping down slowly near the end of the run. The reference spur comes mostly
-from the reference path being about 60-70 ps faster through the multiplexer than the ring's own
-edge (docs/failures/06): the injected edge makes a phase step once every reference cycle.
-
-The same sign-off run at tt, fref 50 MHz (400 MHz out, band 11) did not lock: the detector read
-early in every cycle from cycle 11 while the ring's edge was 5 to 33 ps late at the multiplexer
-inputs (mean 12.87 ps), spur -29.35 dBc, power 2.96 mW; at ff (1.89 V, -40 C), fref 50 MHz (band 1),
-mean edge error 28.34 ps, spur -33.58 dBc, power 2.41 mW. That offset is the detector's aperture,
-which follows the feedback edge's rate and VDDR (docs/failures/04). At ss no band reaches 400 MHz
-(the slowest runs 442.5 MHz at level 7), 640 MHz falls in the gap between bands 8 and 7 (the DAC
-tunes 0.4-0.5 % a level there against about 1.4 % at tt), and at ff no band reaches 640 MHz (the
-fastest runs 478.1 MHz at level 11): VCTRL, a constant-gm current times a res_high_po resistor,
-moves by about +-20 % with corner (the README's table, row lock).
-
-Not simulated yet: the noise of any block (ngspice's devices are silent in transient; the random
-jitter figures wait for the model and its .noise benches), mismatch, supply ripple, an extracted
-layout.
-
-## Tuning path (block-development bench benches/blocks/tune.py, schematic, tt)
-
-Run: `python3 benches/blocks/tune.py --tests dc --load 0.7` on commit eed1ad0 (the idac's off cells
-dumping into VDDR), tt, 0.7 mA ring stand-in at 1.15 V.
-
-| Quantity | Value | Source |
-|---|---|---|
-| VCTRL against DAC level | 1.137 + 0.0057 L V (1.148 V at level 2, 1.206 V at level 12) | schematic, tt, 0.7 mA ring stand-in |
-| VDDR - VCTRL | 6.0 to 6.9 mV over levels 0 to 14 at that load | same run |
-| Current of bias, idac, lpf and ldo from VDD | 290 to 295 uA (levels 0 to 14) | same run |
-
-## Ring (block-development bench benches/blocks/ring.py, schematic, ideal VDDR)
-
-| Corner | Band 0 / 15 at VDDR 1.15 V | Current from VDDR at 1.15 V |
-|---|---|---|
-| tt 27 C | 768 / 315 MHz | 0.68 mA |
-| ss 125 C | 731 / 286 MHz | |
-| ff -40 C | 781 / 342 MHz | |
-
-## Not yet in this datasheet
-
-The regulator's own section (dropout, PSRR curve, load step, soft start: bench reg), the tuning
-curves of every band at every corner (bench osc), the detector's offset over mismatch (bench
-detector), the jitter, supply-jitter, bandwidth and lock-time figures (the phase-domain model), the
-200-sample mismatch run and the finer ripple sweep: each is on the open list, signoff/pending.
+The closed loop's lock, spur, power and step response on the present blocks; the 200-sample
+mismatch run and the finer ripple sweep (make targets not written); the drawn ring's extracted
+figures. Each is on the open list, signoff/pending.

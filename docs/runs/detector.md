@@ -137,8 +137,8 @@ de38490, or the development mode after docs/failures/28), xro path, band 7, VDDR
 Time per run: 17 to 21 s alone on one core of the shared machine, 19 to 28 s with four samples on
 two cores, with a 2 ns reference pulse and an 8 ps maximum step; with a 1.5 ns pulse and a 10 ps
 step (commit after a1069fe) 13.4 s (tt), 14.9 s (ss), 15.3 s (ff) alone, and the same thresholds
-within 0.03 ps (tt +0.35, ss -2.36, ff +0.99; ss sample 1 -7.86 ps); the budget is 15 s. Not run: the 30-sample runs at each corner (the coordinator's
-sign-off run); the closed loop with this flip-flop.
+within 0.03 ps (tt +0.35, ss -2.36, ff +0.99; ss sample 1 -7.86 ps); the budget is 15 s. Not run here: the 30-sample runs at each corner (those are
+the sign-off run's: the README's table gives them); the closed loop with this flip-flop.
 
 ss sample 1 (-7.83 ps) taken apart with the same deck: with the two pairs swapped between the
 comparators (and the decision read the other way) it balanced at +1.94 ps, so about -4.9 ps is
