@@ -257,7 +257,7 @@ class Isf:
 
 ISF_KICKS = 30
 ISF_GAP_CYCLES = 4            # whole ring cycles between kicks (plus a golden-ratio fraction)
-ISF_LEAD_CYCLES = 10          # unkicked cycles first: start-up and the reference period
+ISF_RUNIN_CYCLES = 10          # unkicked cycles first: start-up and the reference period
 ISF_CHARGE_C = 2e-15          # 2 fC: a few % of the node's swing charge (tens of fC)
 ISF_PULSE_S = 10e-12
 ISF_NODE = "D2P"              # the kicked node: d2's OUTP
@@ -284,7 +284,7 @@ def _fit_gamma(phase, gamma, harmonics: int = 6):
     return fn
 
 
-def isf_from_edges(edges, kick_times, dq: float, lead_cycles: int = ISF_LEAD_CYCLES):
+def isf_from_edges(edges, kick_times, dq: float, runin_cycles: int = ISF_RUNIN_CYCLES):
     """Phase shift per charge of each kick, from the ring's rising edges (s) of one transient.
 
     Around each kick the ring's unkicked period is taken locally (it still drifts by a few
@@ -292,15 +292,15 @@ def isf_from_edges(edges, kick_times, dq: float, lead_cycles: int = ISF_LEAD_CYC
     the kick and of the 2nd to 4th edges after it. With t_a the last edge before the kick, the
     edges 2 to 4 after it are late by dt = mean(t_n - (t_a + n T_loc)), so the kick moved the
     phase by -2 pi dt / T_loc. The kick's phase is (t_kick - t_a) / T_loc in 0..1 (0: the feedback
-    pair's rising crossing). Returns (T0 of the lead's last half, phases, gamma in rad/C)."""
+    pair's rising crossing). Returns (T0 of the unkicked run-in's last half, phases, gamma in rad/C)."""
     e = np.asarray(edges, dtype=float)
     k = np.asarray(kick_times, dtype=float)
-    if e.size < lead_cycles + 4 or k.size < 4:
+    if e.size < runin_cycles + 4 or k.size < 4:
         raise BlockMeasError(f"the ISF transient has {e.size} edges and {k.size} kicks")
-    lead = e[e < k[0]]
-    if lead.size < lead_cycles // 2 + 2:
+    runin = e[e < k[0]]
+    if runin.size < runin_cycles // 2 + 2:
         raise BlockMeasError("too few unkicked edges before the first kick")
-    half = lead[lead.size // 2:]
+    half = runin[runin.size // 2:]
     t0 = (half[-1] - half[0]) / (half.size - 1)
     phases, gam = [], []
     for j, tk in enumerate(k):
@@ -347,10 +347,10 @@ def core_frequency(env: Env, band: int, vddr: float, f_est_hz: float, cycles: in
 def ring_isf(env: Env, band: int, vddr: float, f_est_hz: float, tag: str = "ring_isf") -> Isf:
     """One transient of the free-running core (ring_core_body) with ISF_KICKS charge kicks of
     ISF_CHARGE_C into ISF_NODE, spaced ISF_GAP_CYCLES + a golden-ratio fraction of a cycle so
-    that their phases cover the cycle; 200 steps a cycle. The lead's last cycle gives the bias
+    that their phases cover the cycle; 200 steps a cycle. The unkicked run-in's last cycle gives the bias
     points (BIAS_NODES at BIAS_POINTS phases)."""
     t_est = 1.0 / core_frequency(env, band, vddr, f_est_hz, tag=f"{tag}_pre")
-    t_k0 = (ISF_LEAD_CYCLES + 0.3) * t_est
+    t_k0 = (ISF_RUNIN_CYCLES + 0.3) * t_est
     kicks = [t_k0 + j * (ISF_GAP_CYCLES + GOLDEN) * t_est for j in range(ISF_KICKS)]
     t_stop = kicks[-1] + (ISF_GAP_CYCLES + 1) * t_est
     amp = ISF_CHARGE_C / ISF_PULSE_S
@@ -379,9 +379,9 @@ def ring_isf(env: Env, band: int, vddr: float, f_est_hz: float, tag: str = "ring
     except measure.MeasureError as exc:
         raise BlockMeasError(f"{tag}: {exc}") from exc
     t0, ph, gam = isf_from_edges(edges, kicks, dq)
-    # bias points: the lead's last whole cycle, from its last rising edge before the first kick
-    lead = edges[edges < kicks[0]]
-    ta = lead[-2] if lead[-1] + t0 > kicks[0] else lead[-1]
+    # bias points: the unkicked run-in's last whole cycle, from its last rising edge before the first kick
+    runin = edges[edges < kicks[0]]
+    ta = runin[-2] if runin[-1] + t0 > kicks[0] else runin[-1]
     bp = np.arange(BIAS_POINTS) / BIAS_POINTS
     bias = {n: np.interp(ta + bp * t0, t, v[f"v({n.lower()})"]) for n in BIAS_NODES}
     vdiff = v[f"v({ISF_EDGE[0].lower()})"] - v[f"v({ISF_EDGE[1].lower()})"]
