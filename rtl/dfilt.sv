@@ -1,24 +1,33 @@
-// dfilt: the digital loop filter and modulator that run inside the transistor loop (d_cosim):
-// acc (18-bit, stepped by early) -> top 14 bits -> dsm2 -> therm -> dac_t[13:0].
+// dfilt: the loop datapath of mdll_ctrl (acquisition gear, accumulator, registered modulator input,
+// dsm2, therm) as a top of its own, for the transistor loop (d_cosim). It is what mdll_ctrl runs
+// in its states S_ACQ and S_TRACK once the gain trim has loaded the accumulator, with the band, the
+// preset and K given as parameters (the values that BAND_OVR, the trim's preset and K_OVR would
+// give) instead of the sequencer's calibration, which takes thousands of reference cycles.
+//   acquisition: the step starts at K << ACQ_SHIFT and drops by one gear after every ACQ_FLIPS
+//                reversals of early, as seq.sv's S_ACQ; at gear 0 the step is K (S_TRACK)
+//   step:        registered, one cycle after a gear change, as in mdll_ctrl
+//   acc:         18-bit, stepped by early, saturating at levels 2..12 (ACC_LO, ACC_HI of mdll_pkg)
+//   modulator:   its input (the accumulator's top 14 bits) registered, as in mdll_ctrl
 // Port order is fixed: d_cosim maps ports in declaration order (inputs, then outputs), each bus
 // MSB first.
 //   clk    reference clock REFCK; every register updates on its rising edge, where early is sampled
 //   rst_n  asynchronous assert, released synchronously through a two-flop synchroniser
-//   early  detector decision: 1 = ring fast -> accumulator steps down by K
+//   early  detector decision: 1 = ring fast -> accumulator steps down
 //   dac_t  thermometer code for the IDAC (T0..T13)
 //   code   the 18-bit accumulator, for observation
-// Latency: early sampled at edge n changes code at edge n and the modulator level (dac_t) at edge
-// n + 1.
-// The accumulator saturates at the modulator's clamp range (levels 2..12 in its top 14 bits), so
-// that it does not wind up outside what the modulator passes.
+// Latency (as mdll_ctrl): early sampled at edge n changes the code at edge n, the modulator's input
+// at n + 1 and the DAC level at n + 2.
 // Reset in d_cosim: the inputs start at their t = 0 levels without an event, so the asynchronous
 // reset acts only once a rising clk edge arrives with rst_n low; a deck holds rst_n low over at
-// least one edge (tandemrail/cosim.py).
+// least one edge (tandemrail/cosim.py). Through reset the modulator holds the preset's nearest
+// level, so that the DAC carries the preset current while the loop is held.
 // Simulation only: with DFILT_LOG defined (a quoted file name), the file is opened for writing and
 // every rising clk edge adds one line "time_ns code level early"; synthesis never sees it, and
 // nothing goes to the simulator's standard output.
 `timescale 1ns/1ps
-module dfilt #(
+module dfilt
+    import mdll_pkg::*;
+#(
     parameter logic [17:0] PRESET = 18'd114688,   // level 7.0 (7 * 1024 * 16)
     parameter int          K      = 8
 ) (
@@ -28,18 +37,19 @@ module dfilt #(
     output logic [13:0] dac_t,
     output logic [17:0] code
 );
-    localparam logic [17:0] ACC_LO = 18'(2 * 1024 * 16);
-    localparam logic [17:0] ACC_HI = 18'(12 * 1024 * 16 + 15);
-    // The modulator holds the preset's nearest level through reset, so that the DAC carries the
-    // preset current while the loop is held (not level 0, which would pull the post filter and
-    // the regulator away from their preset voltages before the loop starts).
+    localparam int          GW = $clog2(ACQ_SHIFT + 1);
+    localparam int          FW = $clog2(ACQ_FLIPS + 1);
     localparam int          PRESET_LEVEL = (int'(PRESET) + 8192) / 16384;
     localparam logic [3:0]  L0 = 4'((PRESET_LEVEL < 2) ? 2 : (PRESET_LEVEL > 12) ? 12 : PRESET_LEVEL);
 
-    logic [1:0]  rsync;
-    logic        rst_sync_n;
-    logic [13:0] msb;
-    logic [3:0]  level;
+    logic [1:0]     rsync;
+    logic           rst_sync_n;
+    logic [13:0]    msb, dsm_x;
+    logic [3:0]     level;
+    logic [GW-1:0]  gear;
+    logic [FW-1:0]  flips;
+    logic           prev;
+    logic [AKW-1:0] k_step;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) rsync <= 2'b00;
@@ -47,11 +57,38 @@ module dfilt #(
     end
     assign rst_sync_n = rsync[1];
 
-    acc #(.W(18), .KW(6), .OW(14), .PRESET(PRESET), .LO(ACC_LO), .HI(ACC_HI)) u_acc (
-        .clk(clk), .rst_n(rst_sync_n), .early(early), .k(6'(K)), .code(code), .msb(msb),
+    // the acquisition gear (seq.sv, S_ACQ)
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            gear  <= GW'(ACQ_SHIFT);
+            flips <= '0;
+            prev  <= 1'b0;
+        end else begin
+            prev <= early;
+            if (gear != '0 && early != prev) begin
+                if (flips == FW'(ACQ_FLIPS - 1)) begin
+                    gear  <= gear - 1'b1;
+                    flips <= '0;
+                end else flips <= flips + 1'b1;
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) k_step <= AKW'(K) << ACQ_SHIFT;
+        else             k_step <= AKW'(K) << gear;
+    end
+
+    acc #(.W(18), .KW(AKW), .OW(14), .PRESET(PRESET), .LO(ACC_LO), .HI(ACC_HI)) u_acc (
+        .clk(clk), .rst_n(rst_sync_n), .early(early), .k(k_step), .code(code), .msb(msb),
         .load(1'b0), .din(18'd0));
 
-    dsm2 #(.XW(14), .L0(L0)) u_dsm2 (.clk(clk), .rst_n(rst_sync_n), .x(msb), .level(level));
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) dsm_x <= PRESET[17:4];
+        else             dsm_x <= msb;
+    end
+
+    dsm2 #(.XW(14), .L0(L0)) u_dsm2 (.clk(clk), .rst_n(rst_sync_n), .x(dsm_x), .level(level));
 
     therm u_therm (.level(level), .dac_t(dac_t));
 

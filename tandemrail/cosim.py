@@ -1,4 +1,5 @@
-"""The digital loop filter (rtl/dfilt.sv: acc -> dsm2 -> therm) inside an ngspice deck via d_cosim.
+"""The loop datapath (rtl/dfilt.sv: acquisition gear, acc -> dsm2 -> therm) inside an ngspice deck via
+d_cosim.
 
 `build` compiles the RTL with Icarus Verilog into a run folder and returns the SPICE text of one
 d_cosim instance with its bridges:
@@ -33,7 +34,7 @@ from pathlib import Path
 from tandemrail.spice import ROOT, std_cells
 
 RTL = ROOT / "rtl"
-RTL_FILES = ["acc.sv", "dsm2.sv", "therm.sv", "dfilt.sv"]
+RTL_FILES = ["mdll_pkg.sv", "acc.sv", "dsm2.sv", "therm.sv", "dfilt.sv"]
 TOP = "dfilt"
 LEVEL_UNIT = 1024 * 16      # accumulator LSBs per DAC level (10 fraction bits + 4 dropped LSBs)
 
@@ -48,7 +49,7 @@ def preset_for_level(level: float) -> int:
 
 def compile_rtl(run_dir: Path, preset: int, k: int, name: str = "dfilt",
                 log_file: Path | None = None) -> Path:
-    """Compile rtl/{acc,dsm2,therm,dfilt}.sv with iverilog into run_dir/<name>.vvp."""
+    """Compile rtl/{mdll_pkg,acc,dsm2,therm,dfilt}.sv with iverilog into run_dir/<name>.vvp."""
     if not 0 <= preset < 1 << 18:
         raise ValueError(f"preset {preset} does not fit the 18-bit accumulator")
     if not 0 <= k < 1 << 6:
@@ -65,6 +66,40 @@ def compile_rtl(run_dir: Path, preset: int, k: int, name: str = "dfilt",
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
     if proc.returncode != 0 or not out.is_file():
         raise RuntimeError(f"iverilog failed (exit {proc.returncode}): {proc.stderr.strip()}")
+    return out
+
+
+def acq_constants() -> tuple[int, int]:
+    """(ACQ_SHIFT, ACQ_FLIPS) of rtl/mdll_pkg.sv, the acquisition gear that dfilt shares with
+    mdll_ctrl."""
+    import re
+    text = (RTL / "mdll_pkg.sv").read_text()
+    out = []
+    for name in ("ACQ_SHIFT", "ACQ_FLIPS"):
+        m = re.search(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text, re.M)
+        if not m:
+            raise RuntimeError(f"rtl/mdll_pkg.sv has no `localparam int {name} = <integer>;`")
+        out.append(int(m.group(1)))
+    return out[0], out[1]
+
+
+def gear_steps(earlies: list[int], k: int) -> list[int]:
+    """The accumulator step that dfilt applies at each edge after its reset release, for the
+    decisions `earlies` sampled at those edges: K << gear, with the gear starting at ACQ_SHIFT and
+    dropping by one after every ACQ_FLIPS reversals of early; the step is registered, so the step
+    at edge j follows the gear before edge j - 1 (rtl/dfilt.sv)."""
+    shift, per_gear = acq_constants()
+    gear, flips, prev, k_reg = shift, 0, 0, k << shift
+    out = []
+    for e in earlies:
+        out.append(k_reg)
+        k_reg = k << gear
+        if gear and e != prev:
+            if flips == per_gear - 1:
+                gear, flips = gear - 1, 0
+            else:
+                flips += 1
+        prev = e
     return out
 
 

@@ -32,6 +32,20 @@ def test_icarus_is_installed():
 W = 18
 FULL = (1 << W) - 1
 LEVEL_UNIT = 1024 * 16
+# dfilt imports the logic's package: its acquisition constants are read from it
+DFILT_FILES = ["mdll_pkg.sv", "acc.sv", "dsm2.sv", "therm.sv", "dfilt.sv"]
+
+
+def _pkg_constant(name: str) -> int:
+    import re
+    m = re.search(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;",
+                  (RTL / "mdll_pkg.sv").read_text(), re.M)
+    assert m, f"rtl/mdll_pkg.sv has no localparam int {name}"
+    return int(m.group(1))
+
+
+ACQ_SHIFT = _pkg_constant("ACQ_SHIFT")
+ACQ_FLIPS = _pkg_constant("ACQ_FLIPS")
 
 
 def sim(tmp: Path, tb: str, rtl: list[str], stim: list[tuple[int, ...]] | None,
@@ -203,25 +217,39 @@ def reset_level(preset):
 
 
 def dfilt_model(stim, preset, k):
-    """Per-cycle (pre_code, pre_level, post_code, post_level) of dfilt under its async reset."""
+    """Per-cycle (pre_code, pre_level, post_code, post_level) of dfilt under its async reset: the
+    acquisition gear (K << ACQ_SHIFT, one gear down after every ACQ_FLIPS reversals of early), the
+    registered step and the registered modulator input, as rtl/dfilt.sv describes them."""
     lo, hi = 2 * LEVEL_UNIT, 12 * LEVEL_UNIT + 15
     rs0 = rs1 = 0
     l0 = reset_level(preset)
-    code, level, dsm = preset, l0, Dsm2()
+
+    def cleared():
+        return {"code": preset, "level": l0, "dsm": Dsm2(), "x": preset >> 4,
+                "gear": ACQ_SHIFT, "flips": 0, "prev": 0, "k": k << ACQ_SHIFT}
+    st = cleared()
     out = []
     for rst_n, early in stim:
         if not rst_n:
             rs0 = rs1 = 0
-            code, level, dsm = preset, l0, Dsm2()
-            out.append((code, level, code, level))
+            st = cleared()
+            out.append((st["code"], st["level"], st["code"], st["level"]))
             continue
-        pre = (code, level)
-        if rs1:                                   # acc and dsm2 out of reset before this edge
-            new_level = dsm.step(code >> 4)
-            code = acc_next(code, early, k, lo, hi)
-            level = new_level
+        pre = (st["code"], st["level"])
+        if rs1:                                   # out of reset before this edge
+            level = st["dsm"].step(st["x"])
+            x = st["code"] >> 4
+            code = acc_next(st["code"], early, st["k"], lo, hi)
+            k_next = k << st["gear"]
+            if st["gear"] and early != st["prev"]:
+                if st["flips"] == ACQ_FLIPS - 1:
+                    st["gear"] -= 1
+                    st["flips"] = 0
+                else:
+                    st["flips"] += 1
+            st.update(level=level, x=x, code=code, k=k_next, prev=early)
         rs1, rs0 = rs0, 1
-        out.append((*pre, code, level))
+        out.append((*pre, st["code"], st["level"]))
     return out
 
 
@@ -233,7 +261,7 @@ def test_dfilt_chain(tmp_path, level, k):
     stim += [(1, rng.randint(0, 1)) for _ in range(800)]
     stim += [(1, 1)] * 400 + [(1, 0)] * 400               # into both limits when K is large
     stim += [(0, 1)] + [(1, rng.randint(0, 1)) for _ in range(200)]
-    tr = sim(tmp_path, "tb_dfilt", ["acc.sv", "dsm2.sv", "therm.sv", "dfilt.sv"], stim,
+    tr = sim(tmp_path, "tb_dfilt", DFILT_FILES, stim,
              params={"tb_dfilt.PRESET": preset, "tb_dfilt.K": k})
     want = dfilt_model(stim, preset, k)
     assert len(tr) == len(want)
@@ -249,7 +277,7 @@ def test_dfilt_no_x_after_reset(tmp_path):
     """Outputs are defined as soon as rst_n is low, before any clock edge (asynchronous assert),
     and stay defined through the release."""
     stim = [(0, 0), (1, 0), (1, 1), (1, 0), (1, 1)]
-    tr = sim(tmp_path, "tb_dfilt", ["acc.sv", "dsm2.sv", "therm.sv", "dfilt.sv"], stim,
+    tr = sim(tmp_path, "tb_dfilt", DFILT_FILES, stim,
              params={"tb_dfilt.PRESET": 119603, "tb_dfilt.K": 8})
     # pre-edge: the asynchronous reset gives the preset code and the preset's level (7.3 -> 7)
     assert int(tr[0][0]) == 119603 and tr[0][1] == therm_bits(7)

@@ -9,7 +9,8 @@ a stand-in for the IDAC's gates. VDD through 1 ohm. The early pattern is alterna
 half (the code dithers around the preset) and 2-of-3 early for the second half (the code falls).
 
 Checks (exit 1 on any failure):
-  - every accumulator step in the Verilog-side log equals -K (early) or +K (late), clamped;
+  - every accumulator step in the Verilog-side log equals -K (early) or +K (late) shifted by the
+    acquisition gear (tandemrail.cosim.gear_steps), clamped;
   - the early that the Verilog side sampled equals the pattern driven;
   - at each mid-cycle, T0..T13 form a thermometer code whose level equals the modulator level
     in the log (the bridges and buffers pass the code unchanged);
@@ -128,9 +129,11 @@ def main() -> int:
     first = A0
     lo, hi = 2 * cosim.LEVEL_UNIT, 12 * cosim.LEVEL_UNIT + 15
     n_step = 0
+    steps = cosim.gear_steps([edges[i].early for i in range(first, len(edges))], args.k)
     for i in range(first, len(edges) - 1):
         e = edges[i].early
-        want = min(max(codes[i] + (-args.k if e else args.k), lo), hi)
+        k_i = steps[i - first]
+        want = min(max(codes[i] + (-k_i if e else k_i), lo), hi)
         if codes[i + 1] != want:
             fails.append(f"edge {i}: code {codes[i]} -> {codes[i + 1]} with early={e}, want {want}")
         n_step += 1
@@ -166,7 +169,8 @@ def main() -> int:
             fails.append(f"t={tm * 1e9:.2f} ns: a T output is not at a rail")
 
     # mean level of T0..T13 over the alternating half: levels_a[j] is the level between edges
-    # A0 + j and A0 + j + 1, made from the code before edge A0 + j (one-edge modulator latency)
+    # A0 + j and A0 + j + 1, made from the code before edge A0 + j - 1 (the modulator's input is
+    # registered: two edges from a decision to the level); over the half the means agree
     half = n // 2
     lev_alt = levels_a[:half]
     code_alt = [edges[A0 + j].code for j in range(half)]
@@ -178,7 +182,7 @@ def main() -> int:
         fails.append(f"alternating half: mean level {mean_lev:.3f}, preset level {args.level}")
     drop = codes[A0 + n] - codes[A0 + half]
     pat2 = pat[half:n]
-    want_drop = sum(-args.k if b else args.k for b in pat2)
+    want_drop = sum(-k_i if b else k_i for b, k_i in zip(pat2, steps[half:n]))
     if drop != want_drop:
         fails.append(f"biased half: code changed by {drop}, expected {want_drop}")
 
