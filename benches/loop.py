@@ -40,7 +40,7 @@ def model_codes(s, fig):
     if fn is None:
         return None
     g = fig["gain"]
-    return fn(code0=float(fig["code_step"][0]), k_step=s.k_step, fref_hz=s.fref_mhz * 1e6,
+    return fn(code0=float(fig["code_step"][0]), k_step=fig["k_step"], fref_hz=s.fref_mhz * 1e6,
               n_div=loopbench.N_DIV, rel_step=loopbench.REF_STEP,
               hz_per_count=g["hz_per_count"], n_cycles=loopbench.AFTER_STEP)
 

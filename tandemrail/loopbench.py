@@ -2,28 +2,28 @@
 
 One run at one corner and one reference frequency:
 
-1. Calibration, on the whole mdll netlist (`calibrate`, `refine`): an open-loop deck (MODE = 0)
-   holds DAC level 7 while the band steps 15, 10, 5, 0; a line through the four periods gives
-   every band's frequency, and the band nearest 8 x fref is taken. Two static decks measure that
-   band at level 7 (started from the scan's end) and at level 3 or 11 (from its own operating
-   point); the level for
-   8 x fref is interpolated between them (and the neighbouring band is tried once where that level
-   falls outside 2..12). Every frequency of these decks is read only once it has settled
+1. Calibration, on the whole mdll netlist (`calibrate`): an open-loop deck (MODE = 0) holds DAC
+   level 7 while the band steps through 15, 10, 5 and 0; a line through the four periods gives
+   every band's frequency, and the band nearest 8 x fref is taken. Settle decks continue the
+   scan's running ring in that band, at level 7 (another band where the settled point shows it
+   nearer) and then at a level near the target; the two frequencies give the band's slope, the level for 8 x fref is interpolated from
+   the near one, and the logic's gain trim (its bit-exact copy in tandemrail.model) gives the
+   integral step K from that tuning. Every frequency is read only once it has settled
    (`measure.settled_frequency`: successive windows agree), not after a fixed wait; a deck that
-   has not settled is run again, longer. The scan is frequency-only and runs at Setup.steps_freq
-   steps a ring cycle; the static decks run at the closed loop's time step. Dithered rounds follow, with the modulator at the preset
-   code and a zero step and realignment on: each measures the edge error at the multiplexer inputs
-   (the ring's frequency error, and the difference between the reference and feedback paths
-   through the multiplexer) and corrects the level; a second round runs only when the first
-   moved the level by more than REFINE_AGAIN; a round whose select pulse covered a neighbouring
-   ring edge (edge error near a whole ring period) is rejected, realigned and run again. The
-   last round's tuning-path voltages preset the closed loop. (The product's own band search
-   counts DIV in the logic; this bench's calibration is the same search made by simulation at
-   this corner.)
-2. Closed loop (MODE = 1): every analog block as transistors, the digital filter (rtl/acc, dsm2,
-   therm through rtl/dfilt) in ngspice's d_cosim on Icarus, kit buffers between the bridges and the
-   analog inputs. The run starts from the calibrated band and DAC code with the loop's voltages
-   preset; the divider is released at a time that leaves the ring out of phase with the reference.
+   has not settled is run again, longer. Each deck after the first starts from the end of the one
+   before (`state_nodes`: the ring's nets and the tuning path as initial conditions), so the ring
+   keeps running, as it does in the product through its band search and gain trim, and the
+   regulator does not have to recover from a ring that starts from rest. The scan runs at
+   Setup.steps_freq steps a ring cycle; the settle deck at the closed loop's time step. A short
+   realigned deck then finds the divider's release that puts the first select pulse on the ring
+   edge nearest a reference edge. (The product's own band search and gain trim count DIV in the
+   logic over thousands of reference cycles; this bench's calibration is the same search made by
+   simulation at this corner.)
+2. Closed loop (MODE = 1): every analog block as transistors, the loop datapath of mdll_ctrl
+   (rtl/dfilt: the acquisition gear, acc, dsm2, therm) in ngspice's d_cosim on Icarus, kit buffers
+   between the bridges and the analog inputs. The run starts from the calibrated band, DAC code and
+   K, continuing the settle deck's ring; the divider is released where the first select pulse
+   meets the ring edge nearest a reference edge, with the phase error between them left in.
    After ACQ_CYCLES of acquisition and LOCK_WINDOW cycles in lock, the reference frequency steps
    by REF_STEP (the bench's source changes its period at a reference edge, still through the kit
    clkbuf_2), and the run goes on for AFTER_STEP cycles (and two more, so that the last code is
@@ -72,16 +72,6 @@ class DesignMiss(RuntimeError):
     """The design cannot reach the operating point (no band brackets 8 x fref): a measured miss."""
 
 
-class Mispairing(LoopBenchError):
-    """A realigned round whose select pulse covered a neighbouring ring edge: its edge error is
-    near a whole ring period and says nothing about the ring's frequency. periods: how many ring
-    periods the covered edge lay from the nearest one (feedback minus reference, rounded)."""
-
-    def __init__(self, text: str, periods: int):
-        super().__init__(text)
-        self.periods = periods
-
-
 @dataclass
 class Setup:
     header: Path                 # model header (signoff's $SIGNOFF_HEADER)
@@ -90,7 +80,8 @@ class Setup:
     corner: str
     vdd: float
     fref_mhz: float
-    k_step: int = 16             # integral step, accumulator counts a decision
+    k_step: int | None = None    # integral step (accumulator counts a decision): None takes
+                                 # the gain trim's K from the calibration
     acq_cycles: int = ACQ_CYCLES  # closed loop: cycles before the 64-cycle lock window
     steps_freq: int = 20         # time steps a ring cycle (at F_SCAN_MAX) in the band scan
     steps_loop: int = 35         # time steps a ring cycle in the realigned decks
@@ -178,16 +169,14 @@ def _transient(s: Setup, tag: str, title: str, body: list[str], saves: list[str]
 # ---------------------------------------------------------------------------------------------
 # Calibration
 
+# Differential edges are counted with this hysteresis (V): a pair that wiggles through zero near
+# an edge (the reference pair as the multiplexer switches) gives one edge, not two; a ring's
+# differential swing is about +-1 V.
+EDGE_HYST = 0.1
+
+
 def _ring_edges(t: np.ndarray, vp: np.ndarray, vn: np.ndarray) -> np.ndarray:
-    return measure.crossings(t, vp - vn, 0.0, "rise")
-
-
-def _ring_freq(t: np.ndarray, vp: np.ndarray, vn: np.ndarray, t0: float, t1: float) -> float:
-    edges = _ring_edges(t, vp, vn)
-    e = edges[(edges >= t0) & (edges <= t1)]
-    if len(e) < 4:
-        return float("nan")
-    return (len(e) - 1) / (e[-1] - e[0])
+    return measure.crossings(t, vp - vn, 0.0, "rise", EDGE_HYST)
 
 
 def _open_loop(s: Setup, tag: str, bands: list[tuple[float, int]],
@@ -200,6 +189,7 @@ def _open_loop(s: Setup, tag: str, bands: list[tuple[float, int]],
     body = open_loop_body(s, bands, levels, preset)
     tmax = 1.0 / f_max / steps
     saves = ["v(xmdll.fbp)", "v(xmdll.fbn)"] + [f"v({n})" for n in save_nodes]
+    saves = list(dict.fromkeys(saves))
     s.say(f"running {tag} ({t_stop * 1e9:.0f} ns, {steps} steps a cycle up to "
           f"{f_max / 1e6:.0f} MHz)")
     return _transient(s, tag, f"loop bench: {tag}, open loop, {s.corner}", body, saves, tmax,
@@ -210,7 +200,9 @@ def open_loop_body(s: Setup, bands: list[tuple[float, int]],
                    levels: list[tuple[float, int]], preset: dict | None = None) -> list[str]:
     """The open-loop deck's circuit: supplies, REF through its kit buffer, the loads, every
     digital input of mdll through deck.driven (band and DAC codes on their schedules), mdll,
-    and the tuning path's node voltages of `preset` (node -> V) as initial conditions."""
+    and the node voltages of `preset` (node -> V) as initial conditions: a running ring's state
+    (`state_nodes`, from an earlier deck's end) continues that ring; without one the ring is
+    kicked from the operating point."""
     vdd = s.vdd
     body = deck.supplies(vdd) + deck.ref_source(vdd, s.fref_mhz * 1e6) + deck.loads()
     body += deck.driven("mode", "MODE", 0.0) + deck.driven("rstb", "RSTB", vdd)
@@ -220,10 +212,15 @@ def open_loop_body(s: Setup, bands: list[tuple[float, int]],
     for i in range(14):
         body += deck.driven(f"t{i}", f"T{i}", deck.levels_pwl(levels, i, vdd))
     body.append(deck.mdll_instance())
-    if preset:
-        body.append(".ic " + " ".join(f"v({n})={x:.5f}" for n, x in preset.items()))
-    body += deck.ring_kick()
-    return body
+    return body + initial_state(preset)
+
+
+def initial_state(preset: dict | None) -> list[str]:
+    """.ic lines for `preset` (node -> V), six nodes a line; the ring's differential kick
+    (deck.ring_kick) when the preset holds no running ring."""
+    items = [f"v({n})={x:.5f}" for n, x in (preset or {}).items()]
+    lines = [("+ " if i else ".ic ") + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    return lines if _continues(preset) else lines + deck.ring_kick()
 
 
 def tuning_nodes(s: Setup) -> list[str]:
@@ -234,34 +231,82 @@ def tuning_nodes(s: Setup) -> list[str]:
     return nodes
 
 
-SCAN_BANDS = [15, 10, 5, 0]     # scanned at SCAN_LEVEL; the period is near linear in the band code
+# The ring's own nets (xro's feedback loop: the multiplexer's outputs, the four stages, the taps,
+# the feedback pair), the multiplexer's feedback-side inner nets and the inner nets of the banks on
+# those nets. With the tuning path's nodes they are a running ring's state: a deck whose .ic holds
+# their values at the end of an earlier deck continues that ring (phase, supply, post filter), where
+# a start from the operating point (a static ring that draws no current) would make the regulator
+# recover from the ring's start for some 0.6 us (docs/failures/14). The reference path, the select
+# lines, the divider and the detector are left to the operating point: each deck starts with REF
+# low and the divider in reset or counting afresh.
+RING_NETS = ["xmdll.fbp", "xmdll.fbn", "xmdll.tapp", "xmdll.tapn", "xmdll.xro.mp", "xmdll.xro.mn",
+             "xmdll.xro.d1p", "xmdll.xro.d1n", "xmdll.xro.d2p", "xmdll.xro.d2n",
+             "xmdll.xro.xmux.fin", "xmdll.xro.xmux.fip"]
+RING_BANKS = ["xbk_mp", "xbk_mn", "xbk_d1p", "xbk_d1n", "xbk_d2p", "xbk_d2n", "xbk_outp",
+              "xbk_outn", "xbk_fbp", "xbk_fbn"]
+
+
+def state_nodes(s: Setup) -> list[str]:
+    """The nodes whose values at a deck's end let the next deck continue its running ring: the
+    ring's nets, its banks' inner nets and the tuning path (`tuning_nodes`)."""
+    text = Path(s.netlist).read_text()
+    banks = [f"xmdll.xro.{b}.{n}" for b in RING_BANKS for n in internal_nodes(text, "bank")]
+    return RING_NETS + banks + tuning_nodes(s)
+
+
+def end_state(vec: dict, nodes: list[str]) -> dict:
+    """The node voltages at a deck's last time point (node -> V), for the next deck's .ic."""
+    return {n: float(vec[f"v({n})"][-1]) for n in nodes}
+
+
+def _continues(preset: dict | None) -> bool:
+    """Whether a preset holds a running ring's state (then the ring is not kicked)."""
+    return bool(preset) and "xmdll.fbp" in preset
+
+
 SCAN_LEVEL = 7
 F_SCAN_MAX = 1.25e9             # the scan's time step gives steps_freq steps a cycle up to this
-SCAN_FIRST = 120e-9             # the first band's span: the start from the operating point
+SCAN_FIRST = 180e-9             # the first band's span: the ring's start from the operating point
+                                # (the regulator recovers from it over some 0.3 us: the first band
+                                # is read late in its span)
 SCAN_SPAN = 60e-9               # every later band's span (the regulator follows the band's load)
 SCAN_WINDOW = 6                 # ring cycles a settle window in the scan
 SCAN_TOL = 1e-2                 # the scan picks a band (bands lie 4 to 10 % apart): 1 % will do
-STATIC_STOP = 168e-9            # a static deck's length (run again 1.5 times as long if unsettled)
-STATIC_WINDOW = 16              # ring cycles a settle window in a static deck
-STATIC_TOL = 1e-3               # 0.1 % of frequency: 0.07 DAC level at tt, which the rounds correct
-STATIC_FROM = 40e-9             # settle windows start after the ring's own start-up
-LONGER = 1.5                    # an unsettled deck runs again this much longer, at most twice
-LEVEL_SPAN = 4                  # the second static level lies this far from SCAN_LEVEL
-REFINE_CYCLES = 24              # each dithered round: reference cycles...
-REFINE_MEASURED = 8             # ...of which the last 8 are measured (the tuning path still
-                                # drifts through a round: docs/runs/loop.md)
-PRESET_CYCLES = 2               # the next deck's preset voltages: the round's last 2 cycles
-REFINE_ROUNDS = 2               # at most; the second runs only if the first moved the level much
-REFINE_AGAIN = 0.15             # DAC levels: a first correction larger than this is refined again
+SETTLE_BAND = 120e-9            # a settle deck at the scan's level after a change of band only
+SETTLE_LEVEL = 320e-9           # a settle deck after a change of DAC level (the post filter's pole,
+                                # about 56 ns at tt, and the regulator take some 300 ns to 0.1 %:
+                                # docs/failures/60)
+SETTLE_MORE = 160e-9            # a continuation deck where a settle deck has not settled
+SETTLE_TRIES = 2                # continuations at most
+SETTLE_WINDOW = 16              # ring cycles a settle window in a settle deck
+SETTLE_TOL = 1e-3               # a level the loop may start from: 0.1 % of frequency
+SETTLE_TOL_BAND = 3e-3          # the scan's level, which picks the band and gives the slope with
+                                # the near level (two or more levels away: 0.3 % of frequency is
+                                # under 10 % of the slope)
+SETTLE_FROM = 20e-9             # settle windows start this long after a deck's start
+BAND_HOPS = 3                   # band changes at the scan's level at most
+LONGER = 1.5                    # an unsettled scan runs again this much longer, at most twice
+LEVEL_MIN_STEP = 2              # the near level lies at least this far from the scan's level
+REL_NOMINAL = 0.014             # relative frequency a DAC level (tt, band 3, docs/runs/loop.md):
+                                # only to pick the settle deck's near level before it is measured
+
+
+def scan_bands(fout: float) -> list[int]:
+    """The scan's bands, in order: 15, 10, 5 and 0, ending on the one nearest the band that 8 x
+    fref usually needs (640 MHz near band 4, 400 MHz near band 10 at level 7), so that the settle
+    deck, which continues the scan's ring, starts with a small change of band."""
+    return [15, 10, 0, 5] if fout > 520e6 else [0, 5, 15, 10]
 
 
 def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
-    """Deck calib_scan: the ring at SCAN_LEVEL while the band steps through SCAN_BANDS. Each
+    """Deck calib_scan: the ring at SCAN_LEVEL while the band steps through `scan_bands`. Each
     band's frequency is read once successive windows of SCAN_WINDOW cycles agree within SCAN_TOL
     (`measure.settled_frequency`); a scan in which one band has not settled runs again with every
-    span LONGER times as long, at most twice."""
+    span LONGER times as long, at most twice. Returns the bands' frequencies, a line through
+    their periods for every band, and the running ring's state at the deck's end."""
+    order = scan_bands(s.fout)
     t, bands, spans = 0.0, [], []
-    for b in SCAN_BANDS:
+    for b in order:
         span = (SCAN_FIRST if not bands else SCAN_SPAN) * stretch
         bands.append((t, b))
         spans.append((b, t, t + span))
@@ -284,110 +329,156 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
         s.say(f"band scan not settled ({exc}): run again with spans {LONGER} times as long")
         return _scan(s, nodes, stretch * LONGER)
     s.say("band scan at level %d: " % SCAN_LEVEL
-          + ", ".join(f"band {b} {x / 1e6:.1f} MHz" for b, x in f.items()))
-    fb = np.array([f[b] for b in SCAN_BANDS])
-    if not np.all(np.diff(fb) > 0):
-        raise DesignMiss(f"the bands are not monotonic: {fb / 1e6} MHz")
+          + ", ".join(f"band {b} {f[b] / 1e6:.1f} MHz" for b in sorted(f)))
+    bs = sorted(f)
+    fb = np.array([f[b] for b in bs])
+    if not np.all(np.diff(fb) < 0):
+        raise DesignMiss(f"the bands are not monotonic: {fb / 1e6} MHz for bands {bs}")
     if fb.max() > F_SCAN_MAX:
         s.say(f"the fastest scanned band ran at {fb.max() / 1e6:.0f} MHz, above the scan's "
               f"{F_SCAN_MAX / 1e6:.0f} MHz of {s.steps_freq} steps a cycle: its point is coarse")
-    period = np.polyfit(SCAN_BANDS, 1.0 / fb, 1)
-    # the tuning path at the scan's end (the running ring at SCAN_LEVEL, settled through the
-    # regulator's slow start): the static decks start from it
-    end = tvec >= t - 4 * SCAN_WINDOW / fb[-1]
-    return {"f_scan": {str(b): x for b, x in f.items()},
+    period = np.polyfit(bs, 1.0 / fb, 1)
+    return {"f_scan": {str(b): x for b, x in f.items()}, "last_band": order[-1],
             "f_band": {b: 1.0 / np.polyval(period, b) for b in range(16)},
-            "end_v": {n: float(np.mean(vec[f"v({n})"][end])) for n in nodes}}
+            "end": end_state(vec, nodes)}
 
 
-def _static_point(s: Setup, tag: str, band: int, level: int, nodes: list[str],
-                  t_stop: float = STATIC_STOP, preset: dict | None = None) -> tuple:
-    """One static deck: band and DAC level held, the tuning path started from `preset` (the band
-    scan's end, for the scan's own level: the regulator's recovery from the ring's start, some
-    600 ns since 15a6689, is then behind it) or else from the operating point. The ring's frequency is read from the first window of STATIC_WINDOW
-    cycles after which all agree within STATIC_TOL (`measure.settled_frequency`), and the tuning
-    path's mean voltages over that settled span; a deck that has not settled runs again LONGER
-    times as long, at most twice. The time step is the closed loop's (Setup.steps_loop a cycle at 8 x
-    fref): trap integration slows a ring by a fraction of a percent that grows with the step
-    (docs/runs/loop.md), so the static points and the loop must share it for the interpolated
-    level to hold in the loop."""
-    f_max = 1.2 * s.fout
-    tvec, vec = _open_loop(s, tag, [(0.0, band)], [(0.0, level)], t_stop, nodes, s.fout,
-                           s.steps_loop, preset)
-    edges = _ring_edges(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"])
-    if len(edges[edges > STATIC_FROM]) < 2 * STATIC_WINDOW + 1:
-        raise DesignMiss(f"the ring did not oscillate in band {band} at DAC level {level}")
-    try:
-        st = measure.settled_frequency(edges, STATIC_FROM, STATIC_WINDOW, STATIC_TOL)
-    except measure.MeasureError as exc:
-        if t_stop >= STATIC_STOP * LONGER ** 2 * (1 - 1e-9):
-            raise LoopBenchError(f"{tag} did not settle in {t_stop * 1e9:.0f} ns: {exc}") from None
-        s.say(f"{tag} not settled ({exc}): run again {LONGER} times as long")
-        return _static_point(s, tag + "_long", band, level, nodes, LONGER * t_stop, preset)
-    f = st["f_hz"]
-    if f > f_max:
-        s.say(f"band {band} level {level} ran at {f / 1e6:.1f} MHz, 20 % above 8 x fref, with "
-              f"fewer than {s.steps_loop} steps a cycle: the point is coarse")
-    sel = (tvec >= st["t_settled"]) & (tvec <= t_stop)
-    s.say(f"{tag}: settled from {st['t_settled'] * 1e9:.0f} ns ({st['n_settled']} windows of "
-          f"{STATIC_WINDOW} cycles)")
-    return f, {n: float(np.mean(vec[f"v({n})"][sel])) for n in nodes}
+def _settle(s: Setup, tag: str, band: int, level: int, start: dict, nodes: list[str],
+            span: float, tol: float) -> dict:
+    """A settle deck: the ring of `start` (a running ring's state, `state_nodes`) continued in
+    `band` at DAC `level`, MODE 0, at the closed loop's time step (Setup.steps_loop a cycle at
+    8 x fref: trap integration slows a ring by a fraction of a percent that grows with the step,
+    docs/runs/loop.md, so the settle decks and the loop must share it for the level to hold in the
+    loop). The frequency is read once successive windows of SETTLE_WINDOW cycles agree within
+    `tol` (from SETTLE_FROM on); a deck that has not settled is continued from its end by a deck
+    of SETTLE_MORE, at most SETTLE_TRIES times. Returns the frequency and the ring's state at the
+    end."""
+    cur, t_span = start, span
+    for more in range(SETTLE_TRIES + 1):
+        name = tag if more == 0 else f"{tag}_more{more}"
+        tvec, vec = _open_loop(s, name, [(0.0, band)], [(0.0, level)], t_span, nodes, s.fout,
+                               s.steps_loop, cur)
+        edges = _ring_edges(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"])
+        if len(edges) < 2 * SETTLE_WINDOW + 1:
+            raise DesignMiss(f"the ring did not oscillate in band {band} at DAC level {level}")
+        cur = end_state(vec, nodes)
+        try:
+            f = measure.settled_frequency(edges, SETTLE_FROM, SETTLE_WINDOW, tol)["f_hz"]
+            break
+        except measure.MeasureError as exc:
+            if more == SETTLE_TRIES:
+                raise LoopBenchError(f"{tag} did not settle in band {band} at level {level} "
+                                     f"after {SETTLE_TRIES} continuations: {exc}") from None
+            s.say(f"{name} not settled ({exc}): continued for {SETTLE_MORE * 1e9:.0f} ns")
+            t_span = SETTLE_MORE
+    s.say(f"{tag}: band {band}, level {level}: {f / 1e6:.2f} MHz")
+    return {"f": f, "end": cur}
+
+
+def near_level(target: float, f7: float) -> int:
+    """The settle deck's near level: the integer level nearest the target by a nominal slope from
+    the band's frequency f7 at SCAN_LEVEL, inside 2..12 and at least LEVEL_MIN_STEP from
+    SCAN_LEVEL (so that the two parts give the slope)."""
+    guess = SCAN_LEVEL + math.log(target / f7) / math.log(1.0 + REL_NOMINAL)
+    near = int(min(12, max(2, round(guess))))
+    if abs(near - SCAN_LEVEL) < LEVEL_MIN_STEP:
+        near = SCAN_LEVEL + (LEVEL_MIN_STEP if guess >= SCAN_LEVEL else -LEVEL_MIN_STEP)
+    return near
+
+
+def trim_step(band: int, f_near: float, near: int, rel: float, fref_hz: float) -> dict:
+    """The integral step K and preset that the logic's gain trim (rtl/gaintrim.sv, through its
+    bit-exact copy tandemrail.model.gain_trim) sets in `band` for the ring that the settle deck
+    measured: f = f_near (1 + rel)^(level - near) at every DAC level of that band."""
+    from tandemrail import model
+    levels = np.arange(model.N_LEVELS, dtype=float)
+    # every band the same line (the trim reads only `band`; the table must be positive throughout)
+    f = np.tile(f_near * (1.0 + rel) ** (levels - near), (model.N_BANDS, 1))
+    pkg = model.read_pkg(ROOT / "rtl" / "mdll_pkg.sv")
+    return model.gain_trim(model.DcoTable(f), band, fref_hz, pkg, n_div=N_DIV)
 
 
 def calibrate(s: Setup) -> dict:
-    """Band and DAC preset for 8 x fref at this corner.
+    """Band, DAC preset and integral step for 8 x fref at this corner, and the running ring's
+    state that the closed loop starts from. Every deck after the scan continues the ring of the
+    deck before it (`state_nodes`).
 
-    1. calib_scan: the band steps 15, 10, 5, 0 at level 7; the ring's period is close to linear in
-       the band code (each band adds the same capacitance), so a line through the four periods
-       gives every band's frequency at level 7, and the band nearest the target is taken.
-    2. calib_static_<band>a and b: that band at level 7 and at level 3 or 11 (the side of the
-       target), the first started from the scan's end state, the second from its own
-       operating point; the level for the target is
-       interpolated linearly in frequency between the two, and so are the tuning path's preset
-       voltages. Where that level falls outside 2..12, the neighbouring band on the target's side
-       is measured the same way, once (as a band search would step to it).
-    3. `refine`: dithered rounds with realignment on correct the level and give the closed loop's
-       preset."""
+    1. calib_scan: the band steps through 15, 10, 5, 0 (`scan_bands`) at level 7; the ring's
+       period is close to linear in the band code (each band adds the same capacitance), so a
+       line through the four periods gives every band's frequency at level 7, and the band
+       nearest the target is taken.
+    2. calib_band_<b>: that band at level 7 (a change of band only). The scan's line, scaled
+       through this settled point, is asked again for the band nearest the target; where that is
+       another band, it is settled the same way (BAND_HOPS at most).
+    3. calib_slope_<b>: the near level (`near_level`: the integer level nearest the target by a
+       nominal slope, two or more from 7); the two settled frequencies give the band's relative
+       slope a level, and the level for the target is interpolated from the near one. A level
+       outside 2..12 is a miss (no band holds the target).
+    4. calib_final_<b>: where the nearest integer level to that level is not the near one, the
+       ring is settled there too and the level interpolated again from it.
+    5. The integral step K: the logic's gain trim on that band's tuning (`trim_step`), unless the
+       run sets Setup.k_step.
+    The closed loop starts from the last settle deck's end: the ring running in that band within
+    half a level of the target, its regulator and post filter settled there."""
     target = s.fout
-    nodes = tuning_nodes(s)
+    nodes = state_nodes(s)
     scan = _scan(s, nodes)
-    f_band = scan["f_band"]
-    band = min(range(16), key=lambda b: abs(math.log(f_band[b] / target)))
-    s.say(f"band {band} (line through the scan: {f_band[band] / 1e6:.1f} MHz at level "
+    f_line = dict(scan["f_band"])
+    band = min(range(16), key=lambda b: abs(math.log(f_line[b] / target)))
+    s.say(f"band {band} (line through the scan: {f_line[band] / 1e6:.1f} MHz at level "
           f"{SCAN_LEVEL})")
-    misses = []
-    for attempt in range(2):
-        lvl_b = SCAN_LEVEL + LEVEL_SPAN if f_band[band] < target else SCAN_LEVEL - LEVEL_SPAN
-        fa, va = _static_point(s, f"calib_static_{band}a", band, SCAN_LEVEL, nodes,
-                               preset=scan["end_v"])
-        # the other level starts from its own operating point: a DC solution holds its post
-        # filter at that level, which a start from the scan's level 7 would have to slew
-        fb, vb = _static_point(s, f"calib_static_{band}b", band, lvl_b, nodes)
-        s.say(f"band {band}: level {SCAN_LEVEL} {fa / 1e6:.2f} MHz, level {lvl_b} "
-              f"{fb / 1e6:.2f} MHz")
-        rel = (fb / fa - 1.0) / (lvl_b - SCAN_LEVEL)
-        if rel <= 0:
-            raise DesignMiss(f"the ring does not speed up with the DAC level in band {band}")
-        level = SCAN_LEVEL + (target / fa - 1.0) / rel
-        if 2.0 <= level <= 12.0:
+    cur, hops, f7 = scan["end"], [], None
+    for hop in range(BAND_HOPS + 1):
+        st = _settle(s, f"calib_band_{band}", band, SCAN_LEVEL, cur, nodes, SETTLE_BAND,
+                     SETTLE_TOL_BAND)
+        cur, f7 = st["end"], st["f"]
+        hops.append({"band": band, "f_hz": f7})
+        scale = f7 / f_line[band]
+        f_line = {b: x * scale for b, x in f_line.items()}
+        nxt = min(range(16), key=lambda b: abs(math.log(f_line[b] / target)))
+        if nxt == band or any(h["band"] == nxt for h in hops) or hop == BAND_HOPS:
             break
-        misses.append(f"DAC level {level:.2f} in band {band}")
-        # the neighbour on the side of the target: a higher band code is a slower ring
-        nxt = band + 1 if level < 2.0 else band - 1
-        if attempt == 1 or not 0 <= nxt <= 15:
-            raise DesignMiss(f"8 x fref = {target / 1e6:.1f} MHz needs "
-                             + " and ".join(misses) + ", outside the held range 2..12")
-        s.say(f"{misses[-1]} is outside 2..12: band {nxt} next")
+        s.say(f"band {band} runs at {f7 / 1e6:.2f} MHz at level {SCAN_LEVEL}: band {nxt} is "
+              "nearer the target")
         band = nxt
-    s.say(f"static calibration: {100 * rel:.2f} % a level, DAC level {level:.3f}")
-    w = (level - SCAN_LEVEL) / (lvl_b - SCAN_LEVEL)
-    cal = {"band": band, "level": float(level), "rel_slope_per_level": rel,
-           "f_scan": scan["f_scan"],
-           "f_band_level7": {str(b): x for b, x in f_band.items()},
-           "f_static": {str(SCAN_LEVEL): fa, str(lvl_b): fb},
-           "dv_per_level": {n: (vb[n] - va[n]) / (lvl_b - SCAN_LEVEL) for n in nodes},
-           "preset_v": {n: va[n] + w * (vb[n] - va[n]) for n in nodes}}
-    return refine(s, cal, nodes)
+    near = near_level(target, f7)
+    st = _settle(s, f"calib_slope_{band}", band, near, cur, nodes, SETTLE_LEVEL, SETTLE_TOL)
+    cur, f_near = st["end"], st["f"]
+    rel = (f_near / f7) ** (1.0 / (near - SCAN_LEVEL)) - 1.0
+    if rel <= 0:
+        raise DesignMiss(f"the ring does not speed up with the DAC level in band {band}")
+    level = near + math.log(target / f_near) / math.log(1.0 + rel)
+    if not 2.0 <= level <= 12.0:
+        raise DesignMiss(f"8 x fref = {target / 1e6:.1f} MHz needs DAC level {level:.2f} in band "
+                         f"{band} ({100 * rel:.2f} % a level), outside the held range 2..12")
+    start_level = near
+    if int(round(level)) != near:
+        start_level = int(round(level))
+        st = _settle(s, f"calib_final_{band}", band, start_level, cur, nodes, SETTLE_LEVEL,
+                     SETTLE_TOL)
+        cur = st["end"]
+        level = start_level + math.log(target / st["f"]) / math.log(1.0 + rel)
+        if not 2.0 <= level <= 12.0:
+            raise DesignMiss(f"8 x fref needs DAC level {level:.2f} in band {band}, outside "
+                             "the held range 2..12")
+    trim = trim_step(band, f_near, near, rel, s.fref_mhz * 1e6)
+    if trim["fail"]:
+        raise DesignMiss(f"the gain trim fails in band {band} (counts {trim['c_lo']} and "
+                         f"{trim['c_hi']} at its two levels)")
+    k = s.k_step if s.k_step is not None else trim["k"]
+    s.say(f"calibration: band {band}, {100 * rel:.2f} % a level, DAC level {level:.3f} (the loop "
+          f"starts from the ring settled at level {start_level}); the gain trim's K {trim['k']} "
+          f"(counts {trim['c_lo']}, {trim['c_hi']})"
+          + ("" if k == trim["k"] else f", K {k} set for this run"))
+    cal = {"band": band, "level": float(level), "start_level": start_level,
+           "rel_slope_per_level": rel, "k_step": int(k), "k_trim": int(trim["k"]),
+           "trim_counts": [trim["c_lo"], trim["c_hi"]], "band_hops": hops,
+           "f_scan": scan["f_scan"], "f_band_level7": {str(b): x for b, x in f_line.items()},
+           "f_settle": {str(SCAN_LEVEL): f7, str(near): f_near},
+           "preset_v": cur}
+    cal["t_release"], cal["phase_s"] = align(s, cal)
+    (s.run_dir / "calibration.json").write_text(json.dumps(cal, indent=1))
+    return cal
 
 
 # ---------------------------------------------------------------------------------------------
@@ -454,11 +545,7 @@ def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: 
                       vdd_level=vdd, include_cells=False, prefix=f"dlf_{tag}")
     body += cos.lines
     body.append(deck.mdll_instance())
-    ics = [f"v({n})={v:.5f}" for n, v in cal["preset_v"].items()]
-    if ics:
-        body.append(".ic " + " ".join(ics))
-    body += deck.ring_kick()
-    return body, cos
+    return body + initial_state(cal["preset_v"]), cos
 
 
 def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: int,
@@ -531,53 +618,14 @@ def first_select(t: np.ndarray, sel: np.ndarray, fb_edges: np.ndarray, ref_edges
             "period": period, "shift": int(round((t_r - e_s) / period))}
 
 
-def select_errors(sel_rises: np.ndarray, fb_edges: np.ndarray,
-                  ref_edges: np.ndarray) -> np.ndarray:
-    """For each select pulse (its rising edge), the feedback edge that it covers (the first after
-    the rise: the ring edge that the multiplexer replaces) minus the reference edge nearest that
-    feedback edge (s)."""
-    fb = np.asarray(fb_edges, dtype=float)
-    ref = np.asarray(ref_edges, dtype=float)
-    out = []
-    for t_sel in np.asarray(sel_rises, dtype=float):
-        after = fb[fb >= t_sel]
-        if len(after) == 0 or len(ref) == 0:
-            raise LoopBenchError(f"no feedback or reference edge after the select pulse at "
-                                 f"{t_sel:.6g} s")
-        out.append(after[0] - ref[np.argmin(np.abs(ref - after[0]))])
-    return np.array(out)
-
-
-def round_error(sel_err: np.ndarray, near_err: np.ndarray, t_ring: float) -> float:
-    """The edge error of a realigned round (s): the mean over its measured cycles of the
-    covered feedback edge minus the reference edge (`select_errors`).
-
-    With the select pulse on the right ring edge this equals the nearest-edge error
-    (`measure.edge_errors`) and lies well inside half a ring period. A pulse on a neighbouring
-    edge reads a whole ring period off the nearest-edge error (near +-t_ring): that is a
-    mispairing, not a frequency error, and raises Mispairing rather than steering the level by it.
-    """
-    a = np.asarray(sel_err, dtype=float)
-    b = np.asarray(near_err, dtype=float)
-    if a.size == 0 or a.size != b.size or not np.isfinite(a).all() or not np.isfinite(b).all():
-        raise LoopBenchError("a round's edge errors are missing, unequal in number or not finite")
-    e, e_near = float(np.mean(a)), float(np.mean(b))
-    if abs(e - e_near) > t_ring / 2 or abs(e) > t_ring / 2:
-        raise Mispairing(f"the select pulses covered a feedback edge {e * 1e12:.0f} ps from the "
-                         f"reference edge, {(e - e_near) / t_ring:+.2f} ring periods from the "
-                         f"nearest one ({e_near * 1e12:.0f} ps): a neighbouring ring edge",
-                         int(round((e - e_near) / t_ring)))
-    return e
-
-
 # the multiplexer's reference pair: xro's REFP/REFN ports, nets RFP/RFN of mdll
 REFP_V, REFN_V = "v(xmdll.rfp)", "v(xmdll.rfn)"
 
 
 def _mux_edges(t: np.ndarray, v: dict) -> tuple[np.ndarray, np.ndarray]:
     """Rising differential edges at the multiplexer inputs: (reference pair, ring feedback pair)."""
-    ref = measure.crossings(t, v[REFP_V] - v[REFN_V], 0.0, "rise")
-    fb = measure.crossings(t, v["v(xmdll.fbp)"] - v["v(xmdll.fbn)"], 0.0, "rise")
+    ref = measure.crossings(t, v[REFP_V] - v[REFN_V], 0.0, "rise", EDGE_HYST)
+    fb = measure.crossings(t, v["v(xmdll.fbp)"] - v["v(xmdll.fbn)"], 0.0, "rise", EDGE_HYST)
     return ref, fb
 
 
@@ -593,15 +641,14 @@ ALIGN_CYCLES = 3     # the alignment deck: reference cycles, enough for the firs
 def align(s: Setup, cal: dict) -> tuple[float, float]:
     """The release time that puts the first select pulse on the ring edge nearest a reference
     edge, and the phase error that the pulse then meets. A short deck (MODE = 1, step 0, the
-    preset of `cal`) releases at `default_release` and shows which ring edge the first pulse took;
-    the release moves by that many ring periods. Every dithered round and the closed loop start
-    the same way from the same preset, so the ring's phase at the release is the same in each to
-    within a small fraction of a period (checked again in each round). Without it the first
-    pulses can miss the reference edge by up to half a reference period, and the multiplexer then
-    pulls the ring toward it by only a fraction of a period each cycle (up to about 30 cycles at
-    640 MHz). Returns (release, phase): phase is the covered feedback edge minus the reference
-    edge after the move (within half a ring period), which the dithered rounds take out by moving
-    their reference source (the closed loop keeps it: it starts with that phase error)."""
+    preset of `cal`: the settle deck's running ring) releases at `default_release` and shows which
+    ring edge the first pulse took; the release moves by that many ring periods. The closed loop
+    starts from the same state with the same sources up to the release, so the ring's phase at the
+    release is the same in both. Without it the first pulses can miss the reference edge by up to
+    half a reference period, and the multiplexer then pulls the ring toward it by only a fraction
+    of a period each cycle (up to about 30 cycles at 640 MHz). Returns (release, phase): phase is
+    the covered feedback edge minus the reference edge after the move (within half a ring
+    period), the phase error with which the closed loop starts."""
     res = _loop_deck(s, cal, "calib_align", mode=1, k_step=0, n_cycles=ALIGN_CYCLES, save_nodes=[],
                      title=f"loop bench: calib_align, MODE 1, {s.corner}")
     sel = _select_of(s, res)
@@ -613,131 +660,11 @@ def align(s: Setup, cal: dict) -> tuple[float, float]:
     return t_rel, phase
 
 
-def _round(s: Setup, out: dict, r: int, t_rel: float, t_ref0: float,
-           nodes: list[str]) -> tuple:
-    """One dithered round from the release t_rel with the reference's first edge at t_ref0:
-    (edge error, the round's result, its first select pulse, the early decisions of its last
-    REFINE_MEASURED cycles)."""
-    tag = f"calib_dither{r}"
-    res = _loop_deck(s, out, tag, mode=1, k_step=0, n_cycles=REFINE_CYCLES, save_nodes=nodes,
-                     title=f"loop bench: {tag}, MODE 1, {s.corner}", t_release=t_rel,
-                     t_ref0=t_ref0)
-    sel = _select_of(s, res)
-    t, v = res["t"], res["v"]
-    t1 = res["t_stop"]
-    t0 = t1 - REFINE_MEASURED * s.tref
-    ref, fb = _mux_edges(t, v)
-    rises = measure.crossings(t, v["v(xmdll.xro.sel)"], s.vdd / 2, "rise")
-    rises = rises[(rises >= t0 - 0.5 * s.tref) & (rises <= t1 - 0.5 / s.fout)]
-    if len(rises) < REFINE_MEASURED // 2:
-        raise LoopBenchError(f"{tag}: only {len(rises)} select pulses in its last "
-                             f"{REFINE_MEASURED} cycles")
-    e_sel = select_errors(rises, fb, ref)
-    # the same reference edges, each paired with its nearest feedback edge instead
-    covered = [fb[fb >= x][0] for x in rises]
-    e_near = measure.edge_errors(ref[[int(np.argmin(np.abs(ref - c))) for c in covered]], fb)
-    early = [x for x in res["early"][-REFINE_MEASURED:] if x >= 0]
-    e = round_error(e_sel, e_near, 1.0 / s.fout)
-    return e, res, sel, early
-
-
-def secant_slope(rounds: list[dict], level: float, e: float, static_slope: float) -> float:
-    """The edge error's fall for a rise of one DAC level (s) for a round's correction: the
-    secant through the last accepted round and this one where it is sane (positive, within a
-    factor 3 of the static decks' slope, and the levels at least 0.02 apart), else the static
-    decks' slope (static_slope = Tref x relative frequency a level). The secant holds the
-    dithered loop's own gain, which the static decks miss where their tuning path has not
-    settled (docs/runs/loop.md, run 12)."""
-    done = [r for r in rounds if "edge_error_ps" in r]
-    if done:
-        d_level = level - done[-1]["level"]
-        if abs(d_level) >= 0.02:
-            # more level, a faster ring, an earlier edge: the error falls as the level rises
-            sec = -(e - done[-1]["edge_error_ps"] * 1e-12) / d_level
-            if static_slope / 3 <= sec <= 3 * static_slope:
-                return sec
-    return static_slope
-
-
-def refine(s: Setup, cal: dict, nodes: list[str]) -> dict:
-    """Calibration's last step: dithered rounds with realignment on (MODE = 1) and the modulator at
-    the preset code with a zero step, so that the DAC's switching and the regulator see what they
-    see in the loop (docs/failures/05). Each round runs REFINE_CYCLES reference cycles from the
-    aligned release, with its reference source moved by the phase that `align` left so that the
-    realignment starts without a phase step (a step of half a ring period rings through the
-    regulator for some 15 cycles: docs/runs/loop.md; a later round moves it further by what the
-    last round's first select pulse still met), and measures the
-    ring's feedback edge that each select pulse covers against the reference edge at the
-    multiplexer inputs over the last REFINE_MEASURED cycles; that edge error holds the ring's
-    frequency error (its period error accumulated over N cycles) and the difference
-    between the reference and feedback paths through the multiplexer. The level is corrected by
-    error / slope (the static decks' Tref x tuning slope, and for a later round the secant
-    through the last two rounds, `secant_slope`); a second round runs only when the first
-    correction exceeds
-    REFINE_AGAIN levels. A round whose pulses covered a neighbouring ring edge (`round_error`:
-    a mispairing) is rejected: the release moves by the whole ring periods it was off and the
-    round runs again, once. The tuning path's voltages over the round's last PRESET_CYCLES
-    cycles (its end, not its mean: the post filter is still settling from the static preset
-    towards the dithered DAC's level), moved by the static decks' volts per level for the
-    corrected level, are the next run's preset."""
-    out = dict(cal)
-    out["rounds"] = []
-    t_rel, phase = align(s, out)
-    dv = out["dv_per_level"]
-    r = 0
-    rejected = 0
-    while r < REFINE_ROUNDS:
-        try:
-            e, res, sel, early = _round(s, out, r + rejected, t_rel, T_REF0 + phase, nodes)
-        except Mispairing as exc:
-            if rejected:
-                raise LoopBenchError(f"a second dithered round was mispaired: {exc}") from None
-            rejected += 1
-            # a pulse that covered a later ring edge comes from a release that late: move it
-            shift = -exc.periods
-            t_rel += shift / s.fout
-            s.say(f"round rejected: {exc}; release moved by {shift} ring periods, run again")
-            out["rounds"].append({"rejected": str(exc)})
-            continue
-        t, v = res["t"], res["v"]
-        t1 = res["t_stop"]
-        win = (t >= t1 - PRESET_CYCLES * s.tref) & (t <= t1)
-        # a late feedback edge (e > 0) means a slow ring: more level
-        slope = secant_slope(out["rounds"], out["level"], e, s.tref * out["rel_slope_per_level"])
-        step = e / slope
-        level = out["level"] + step
-        out["rounds"].append({"mode": 1, "level": out["level"], "edge_error_ps": e * 1e12,
-                              "slope_ps_per_level": slope * 1e12,
-                              "early": sum(early), "measured": len(early),
-                              "reference_moved_ps": phase * 1e12,
-                              "first_select_error_ps": sel["phase_error"] * 1e12})
-        s.say(f"dithered at level {out['level']:.3f} (reference moved by {phase * 1e12:.0f} ps, "
-              f"first select {sel['phase_error'] * 1e12:.0f} ps), realigned: feedback - "
-              f"reference edge {e * 1e12:.1f} ps over the last {REFINE_MEASURED} (early "
-              f"{sum(early)} of {len(early)}); level {level:.3f} next")
-        if not 2.0 <= level <= 12.0:
-            raise DesignMiss(f"8 x fref needs DAC level {level:.2f} in band {out['band']}, "
-                             "outside the held range 2..12")
-        out["level"] = float(level)
-        out["preset_v"] = {n: float(np.mean(v[f"v({n})"][win])) + step * dv[n] for n in nodes}
-        t_rel += sel["shift"] * sel["period"]
-        # what this round's first select pulse still met (a level's change of the ring's phase
-        # there is not predicted: with the regulator of 15a6689 the ring's start, not its settled
-        # frequency, sets it; docs/runs/loop.md, run 11)
-        phase += sel["phase_error"] + sel["shift"] * sel["period"]
-        r += 1
-        if abs(step) <= REFINE_AGAIN:
-            break
-    out["t_release"] = t_rel
-    (s.run_dir / "calibration.json").write_text(json.dumps(out, indent=1))
-    return out
-
-
 def closed_loop(s: Setup, cal: dict) -> dict:
     """The closed loop: acquisition, the 64-cycle lock window, the reference step at the source's
     edge 2 + acq_cycles + 64 and AFTER_STEP (+2) cycles after it."""
     step_at = 2 + s.acq_cycles + LOCK_WINDOW
-    res = _loop_deck(s, cal, "closed_loop", mode=1, k_step=s.k_step, n_cycles=s.n_cycles,
+    res = _loop_deck(s, cal, "closed_loop", mode=1, k_step=cal["k_step"], n_cycles=s.n_cycles,
                      save_nodes=[], title=f"loop bench: closed loop, {s.corner}, "
                                           f"fref {s.fref_mhz} MHz",
                      t_release=cal.get("t_release"), step_at=step_at)
@@ -826,7 +753,8 @@ def figures(s: Setup, res: dict, cal: dict | None = None) -> dict:
     err = (measure.edge_errors(all_ref, fb_edges) * 1e12).tolist()
     dec_all = measure.decisions_for_edges(all_ref, res["clk_times"], res["early"], s.tref)
     codes = [c for c in res["codes"] if c >= 0]
-    trace = {"fref_mhz": s.fref_mhz, "corner": s.corner, "k_step": s.k_step,
+    k_used = cal.get("k_step", s.k_step) if cal is not None else s.k_step
+    trace = {"fref_mhz": s.fref_mhz, "corner": s.corner, "k_step": k_used,
              "ref_edges_s": all_ref.tolist(), "edge_error_ps": err,
              "decisions": dec_all.tolist(), "codes": codes,
              "step_edge_s": t_step, "ref_step_rel": REF_STEP,
@@ -834,7 +762,7 @@ def figures(s: Setup, res: dict, cal: dict | None = None) -> dict:
              "sub": {k: x for k, x in sub.items() if k != "errors_ps"}}
     (s.run_dir / "trace.json").write_text(json.dumps(trace))
     return {"locked": int(locked), "spur_dbc": spur, "power_mw": power, "sub": sub,
-            "code_step": code_step, "gain": gain}
+            "code_step": code_step, "gain": gain, "k_step": k_used}
 
 
 def figure_lines(fig: dict, agree: float | None) -> list[str]:

@@ -55,16 +55,18 @@ def test_band_schedule_binary_bits():
     assert codes == [15, 6, 9]
 
 
-def test_ring_frequency_from_differential_edges():
+def test_ring_edges_count_a_wiggle_through_zero_once():
     f = 640e6
-    t = np.linspace(0, 100e-9, 200001)
-    vp = 0.6 + 0.5 * np.sin(2 * np.pi * f * t)
-    vn = 0.6 - 0.5 * np.sin(2 * np.pi * f * t)
-    got = loopbench._ring_freq(t, vp, vn, 10e-9, 90e-9)
-    assert got == pytest.approx(f, rel=1e-5)
-    # a swapped pair gives the same frequency; a window with too few edges gives nan
-    assert loopbench._ring_freq(t, vn, vp, 10e-9, 90e-9) == pytest.approx(f, rel=1e-5)
-    assert np.isnan(loopbench._ring_freq(t, vp, vn, 10e-9, 12e-9))
+    t = np.linspace(0, 20e-9, 200001)
+    vd = np.sin(2 * np.pi * f * t)
+    # a 30 mV wiggle through zero just after each rising crossing (a pair disturbed at its edge)
+    vd = vd + 0.03 * np.sin(2 * np.pi * 40e9 * t) * (np.abs(vd) < 0.05)
+    edges = loopbench._ring_edges(t, 0.6 + vd / 2, 0.6 - vd / 2)
+    assert len(edges) == len(measure.crossings(t, np.sin(2 * np.pi * f * t), 0.0, "rise"))
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 1 / f), rel=1e-2)
+    # the swapped pair's rising edges are the falling ones, half a period later
+    other = loopbench._ring_edges(t, 0.6 - vd / 2, 0.6 + vd / 2)
+    assert abs(other[0] - edges[0]) == pytest.approx(0.5 / f, rel=2e-2)
 
 
 def test_driven_inputs_go_through_a_buffer_sized_resistance():
@@ -285,39 +287,6 @@ def test_step_index_and_code_after_step():
 
 # --------------------------------------------------------------------- calibration's decisions
 
-def test_round_error_accepts_a_round_on_the_right_edge():
-    sel = np.array([-20e-12, -24e-12, -18e-12])
-    assert loopbench.round_error(sel, sel, T_RING) == pytest.approx(-20.667e-12, rel=1e-3)
-
-
-@pytest.mark.parametrize("periods", [1, -1])
-def test_round_error_rejects_a_round_a_ring_period_off(periods):
-    near = np.array([-20e-12, -24e-12, -18e-12])
-    sel = near + periods * T_RING            # the pulses covered the neighbouring ring edge
-    with pytest.raises(loopbench.Mispairing) as exc:
-        loopbench.round_error(sel, near, T_RING)
-    assert exc.value.periods == periods
-    assert "neighbouring ring edge" in str(exc.value)
-
-
-def test_round_error_garbled_input_fails():
-    with pytest.raises(loopbench.LoopBenchError):
-        loopbench.round_error(np.array([]), np.array([]), T_RING)
-    with pytest.raises(loopbench.LoopBenchError):
-        loopbench.round_error(np.array([1e-12, 2e-12]), np.array([1e-12]), T_RING)
-
-
-def test_select_errors_take_the_covered_edge():
-    fb = 1e-9 + T_RING * np.arange(40)
-    ref = np.array([fb[8] + 30e-12, fb[16] + 30e-12])
-    # pulses just before ring edges 8 and 16: -30 ps each
-    got = loopbench.select_errors(np.array([fb[8] - 0.2e-9, fb[16] - 0.2e-9]), fb, ref)
-    assert np.allclose(got, -30e-12, atol=1e-18)
-    # pulses one ring period late cover edges 9 and 17: a period later
-    got = loopbench.select_errors(np.array([fb[9] - 0.2e-9, fb[17] - 0.2e-9]), fb, ref)
-    assert np.allclose(got, T_RING - 30e-12, atol=1e-18)
-
-
 def test_sim_stats_read_and_missing():
     text = ("Total analysis time (seconds) = 12.5\nTransient iterations = 2000\n"
             "Transient timepoints = 1000\nAccepted timepoints = 900\nRejected timepoints = 100\n"
@@ -347,12 +316,16 @@ def test_read_code_of_a_real_icarus_log(tmp_path):
     assert len(edges) >= 20
     assert edges[0].code == -1                       # before reset: x
     assert all(abs(b.time - a.time - 10e-9) < 1e-15 for a, b in zip(edges, edges[1:]))
-    # once released, the code after edge j (logged at j + 1) is the code before it -+ K by the
-    # early sampled at edge j: early steps down, late up
-    tail = edges[-14:]
-    for a, b in zip(tail, tail[1:]):
-        assert b.code - a.code == (-16 if a.early == 1 else 16)
-    assert {e.early for e in tail} == {0, 1}
+    # once released, the code after edge j (logged at j + 1) is the code before it -+ the step
+    # by the early sampled at edge j (early down, late up); the step is K = 16 shifted by the
+    # acquisition gear (cosim.gear_steps), 256 at the first released edge
+    first = next(j for j in range(len(edges) - 1)
+                 if edges[j].code >= 0 and edges[j + 1].code != edges[j].code)
+    steps = cosim.gear_steps([e.early for e in edges[first:]], 16)
+    assert steps[0] == 16 << cosim.acq_constants()[0]
+    for j, (a, b) in enumerate(zip(edges[first:], edges[first + 1:])):
+        assert b.code - a.code == (-steps[j] if a.early == 1 else steps[j]), j
+    assert {e.early for e in edges[first:]} == {0, 1}
 
 
 def _write(tmp_path, text):
@@ -430,21 +403,65 @@ def test_loop_deck_drives_every_input_through_a_buffer_or_resistance(tmp_path, s
                    and f" T{i} " in ln for ln in lines), i
 
 
-def test_secant_slope_of_the_rounds():
-    static = 180e-12                          # ps a level, as Tref x 1.44 % at 80 MHz
-    # no round yet: the static slope
-    assert loopbench.secant_slope([], 5.0, -40e-12, static) == static
-    # round 0 at 6.309 read -211.9 ps, round 1 at 4.618 +122.1 ps: 197.5 ps a level
-    r0 = [{"level": 6.309, "edge_error_ps": -211.9}]
-    got = loopbench.secant_slope(r0, 4.618, 122.1e-12, static)
-    assert got == pytest.approx(-(122.1 + 211.9) / (4.618 - 6.309) * 1e-12, rel=1e-9)
-    assert got == pytest.approx(197.52e-12, rel=1e-3)
-    # the same two rounds in the other order give the same slope
-    r1 = [{"level": 4.618, "edge_error_ps": 122.1}]
-    assert loopbench.secant_slope(r1, 6.309, -211.9e-12, static) == pytest.approx(got, rel=1e-9)
-    # a rejected round is skipped; a negative or wild secant or too close a level falls back
-    assert loopbench.secant_slope(r0 + [{"rejected": "x"}], 4.618, 122.1e-12, static) == \
-        pytest.approx(got, rel=1e-9)
-    assert loopbench.secant_slope(r0, 4.618, -400e-12, static) == static      # wrong sign
-    assert loopbench.secant_slope(r0, 6.0, 2000e-12, static) == static        # 7x static
-    assert loopbench.secant_slope(r0, 6.30, 0.0, static) == static            # 0.009 level
+# ------------------------------------------------------------------ calibration pieces
+
+def test_initial_state_continues_a_running_ring_or_kicks_it():
+    kick = deck.ring_kick()
+    assert loopbench.initial_state(None) == kick
+    tuning = {"xmdll.vctrl": 1.1, "xmdll.vddr": 1.05}
+    lines = loopbench.initial_state(tuning)
+    assert lines[0] == ".ic v(xmdll.vctrl)=1.10000 v(xmdll.vddr)=1.05000" and lines[1:] == kick
+    ring = {f"n{i}": 0.1 * i for i in range(8)} | {"xmdll.fbp": 0.2}
+    lines = loopbench.initial_state(ring)
+    assert lines[0].startswith(".ic ") and lines[1].startswith("+ ") and len(lines) == 2
+    assert all(ln not in lines for ln in kick)
+    assert " ".join(lines).count("=") == 9
+
+
+def test_end_state_takes_the_last_point():
+    vec = {"v(a)": np.array([0.0, 0.5, 0.7]), "v(b)": np.array([1.0, 1.1, 1.2])}
+    assert loopbench.end_state(vec, ["b", "a"]) == {"b": 1.2, "a": 0.7}
+    with pytest.raises(KeyError):
+        loopbench.end_state(vec, ["c"])
+
+
+def test_scan_order_ends_near_the_usual_band():
+    for fout in (400e6, 640e6):
+        order = loopbench.scan_bands(fout)
+        assert sorted(order) == [0, 5, 10, 15]
+    assert loopbench.scan_bands(640e6)[-1] == 5 and loopbench.scan_bands(400e6)[-1] == 10
+
+
+def test_near_level_is_the_nominal_guess_two_or_more_from_the_scans():
+    f7 = 600e6
+    # 640 MHz from 600 MHz at 1.4 % a level: 7 + 4.64 -> 12 (clamped to 12 at most)
+    assert loopbench.near_level(640e6, f7) == 12
+    assert loopbench.near_level(600e6 * 1.014 ** 3.4, f7) == 10
+    assert loopbench.near_level(600e6 * 1.014 ** -4.6, f7) == 2
+    # within one level of the scan's: pushed two levels away, on the target's side
+    assert loopbench.near_level(600e6 * 1.014 ** 0.3, f7) == 9
+    assert loopbench.near_level(600e6 * 1.014 ** -0.3, f7) == 5
+    assert loopbench.near_level(600e6 * 1.014 ** -1.2, f7) == 5
+    assert loopbench.near_level(600e6 * 1.014 ** -30, f7) == 2
+
+
+def test_trim_step_is_the_logics_rule():
+    from tandemrail import model
+    pkg = model.read_pkg(loopbench.ROOT / "rtl" / "mdll_pkg.sv")
+    fref = 80e6
+    # 1.4 % a level, 640 MHz at level 5.2 of band 3
+    f_near, near, rel = 640e6 * 1.014 ** (-0.2), 5, 0.014
+    got = loopbench.trim_step(3, f_near, near, rel, fref)
+    win = pkg["TRIM_WINDOW_CYCLES"]
+    lo, hi = pkg["TRIM_LO_LEVEL"], pkg["TRIM_HI_LEVEL"]
+    c_lo = int(np.floor(win * f_near * 1.014 ** (lo - near) / (8 * fref) + 1e-9))
+    c_hi = int(np.floor(win * f_near * 1.014 ** (hi - near) / (8 * fref) + 1e-9))
+    assert (got["c_lo"], got["c_hi"]) == (c_lo, c_hi) and not got["fail"]
+    table = np.tile(f_near * 1.014 ** (np.arange(model.N_LEVELS) - near), (model.N_BANDS, 1))
+    assert got == model.gain_trim(model.DcoTable(table), 3, fref, pkg)
+    # twice the slope: about half the step
+    steep = loopbench.trim_step(3, f_near, near, 2 * rel, fref)
+    assert steep["k"] <= (got["k"] + 1) // 2 + 1 and steep["c_hi"] - steep["c_lo"] > \
+        got["c_hi"] - got["c_lo"]
+    # a ring that cannot reach 8 x fref in that band fails
+    assert loopbench.trim_step(3, 2 * f_near, near, rel, fref)["fail"]

@@ -56,7 +56,7 @@ def main() -> int:
     ap.add_argument("--fref", type=float, default=80.0)
     ap.add_argument("--acq", type=int, default=loopbench.ACQ_CYCLES,
                     help="closed-loop cycles of acquisition before the 64-cycle lock window")
-    ap.add_argument("--k", type=int, default=16)
+    ap.add_argument("--k", type=int, default=None, help="integral step (default: the gain trim's)")
     ap.add_argument("--steps-freq", type=int, default=20)
     ap.add_argument("--steps-loop", type=int, default=35)
     ap.add_argument("--head", action="store_true", help="transistor leaves from git HEAD")
