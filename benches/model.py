@@ -215,6 +215,7 @@ def run_model(meas: dict, fref: float) -> dict:
     lock = m.lock_time(table, fref, pkg, meas["t_soft"], 0.0, f_pole, n_poles, noise_s=series,
                        max_cycles=LOCK_MAX_CYCLES)
     return {"fref_hz": fref, "band": band, "k": gt["k"], "preset": gt["preset"],
+            "c_lo": gt["c_lo"], "c_hi": gt["c_hi"],
             "kdco_hz_per_level": kdco_level, "kv_hz_per_v": kv, "tuning_poles": n_poles,
             "tuning_pole_hz": f_pole, "sigma_det_s": sigma_w, "sigma_e_s": sigma_e,
             "rj_s": rj, "rj_by_source_s": by_source, "bw_hz": bw, "supply_sweep": sweep,
@@ -226,6 +227,9 @@ def run_model(meas: dict, fref: float) -> dict:
 def report(env: bm.Env, meas: dict, res: dict) -> None:
     """Progress lines (never 'name = number') and the run's record in the run folder."""
     isf = meas["isf"]
+    rule = ("K from the gain and the band (KTRIM_RATE 1)" if meas["pkg"].get("KTRIM_RATE", 0)
+            else "K from the gain alone (KTRIM_RATE 0)")
+    env.say(f"gain trim: counts {res['c_lo']} and {res['c_hi']}, {rule}")
     env.say(f"band {res['band']}, K {res['k']}, preset level {res['preset'] / m.LEVEL_CODES:.3f}, "
             f"VDDR {meas['v_op']:.4f} V, ring {meas['i_op'] * 1e3:.3f} mA")
     env.say(f"ring gain {res['kdco_hz_per_level'] / 1e6:.3f} MHz a level, supply gain "

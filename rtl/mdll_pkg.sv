@@ -56,15 +56,27 @@ package mdll_pkg;
     // TRIM_WINDOW_CYCLES <= count(TRIM_HI_LEVEL) + TRIM_TOL_COUNTS, else cal_fail (one count of
     // tolerance for the counter's quantisation).
     localparam int TRIM_TOL_COUNTS = 1;
-    // Integral step K = round(KTRIM_NUM / (count(TRIM_HI_LEVEL) - count(TRIM_LO_LEVEL))), limited
-    // to 1..K_MAX; K x gain is then constant (docs/logic.md, "Gain trim").
+    // Integral step K (gaintrim.sv, docs/logic.md "Gain trim"), limited to 1..K_MAX, with
+    // d = count(TRIM_HI_LEVEL) - count(TRIM_LO_LEVEL):
+    //   KTRIM_RATE = 0: K = round(KTRIM_NUM / d), K x gain constant;
+    //   KTRIM_RATE = 1: K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), also scaled with
+    //   the band in use, which gives the reference rate against the ring (needs mdll_ctrl to drive
+    //   gaintrim's band input). KTRIM_RATE_NUM = 40 and KTRIM_BAND_OFS = 4 put bench model's six
+    //   points (tt, ss, ff at 50 and 80 MHz) at 0.41 to 0.66 MHz, inside the specification's
+    //   0.3-0.9 MHz with a margin of 1.36 at both ends (docs/failures/56). The rule goes with
+    //   ACQ_SHIFT = 2 (docs/failures/58). Kept at 0 until mdll_ctrl drives gaintrim's band.
+    localparam int KTRIM_RATE = 0;
     localparam int KTRIM_NUM = 80;
+    localparam int KTRIM_RATE_NUM = 40;
+    localparam int KTRIM_BAND_OFS = 4;
     // The preset is kept this many codes (1/4 level) inside the accumulator's range, so that the
     // loop does not start on the clamp, which lockdet reads as a loss of lock.
     localparam int PRESET_MARGIN_CODES = 4096;
     localparam int K_MAX = 63;
     // Acquisition: the step starts at K << ACQ_SHIFT and halves after every ACQ_FLIPS reversals of
     // the detector's decision, down to K; then the loop tracks with K and the lock watch starts.
+    // 4 with the gain-only trim (K of 4 or 5); 2 with KTRIM_RATE = 1, whose K of 13 to 45 at
+    // ACQ_SHIFT = 4 ran a preset on its margin into the clamp (docs/failures/58).
     localparam int ACQ_SHIFT = 4;
     localparam int ACQ_FLIPS = 4;
     // Automatic recalibrations after a loss of lock with no lock in between: at this many, the

@@ -196,7 +196,8 @@ PKG_NAMES = ["BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WIND
              "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES"]
 # Further constants that the calibration below follows when the package holds them.
 PKG_OPTIONAL = ["MID_LEVEL", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "BAND_MARGIN_COUNTS",
-                "TRIM_TOL_COUNTS", "KTRIM_NUM", "K_MAX", "ACQ_SHIFT", "ACQ_FLIPS", "LOCK_BALANCE",
+                "TRIM_TOL_COUNTS", "KTRIM_RATE", "KTRIM_NUM", "KTRIM_RATE_NUM", "KTRIM_BAND_OFS",
+                "K_MAX", "PRESET_MARGIN_CODES", "ACQ_SHIFT", "ACQ_FLIPS", "LOCK_BALANCE",
                 "LOCK_SPAN_CODES", "LEVEL_CODES"]
 LEVEL_CODES = 16384          # 18-bit accumulator codes a DAC level (10 fraction bits, 4 dropped)
 
@@ -264,25 +265,55 @@ def band_search(dco: DcoTable, fref_hz: float, pkg: dict[str, int], n_div: int =
 
 def gain_trim(dco: DcoTable, band: int, fref_hz: float, pkg: dict[str, int],
               n_div: int = 8, extra_counts: tuple[int, int] = (0, 0)) -> dict:
-    """rtl/gaintrim.sv: counts c_lo, c_hi at TRIM_LO_LEVEL and TRIM_HI_LEVEL over
-    TRIM_WINDOW_CYCLES; K = round(KTRIM_NUM / d) limited to 1..K_MAX (d = c_hi - c_lo), so that
-    K x (the band's relative gain a level) is the same in every band and corner; the preset code
+    """rtl/gaintrim.sv: counts c_lo, c_hi of the band in use at TRIM_LO_LEVEL and TRIM_HI_LEVEL
+    over TRIM_WINDOW_CYCLES (d = c_hi - c_lo), then `trim_step` (K) and the preset code
     interpolated for the target. extra_counts adds a count to c_lo and c_hi (the counter's phase
     at a window's start can give one count more than the floor). Returns {"k", "preset", "c_lo",
     "c_hi", "fail"}."""
     win = pkg["TRIM_WINDOW_CYCLES"]
-    lo, hi = pkg.get("TRIM_LO_LEVEL", 2), pkg.get("TRIM_HI_LEVEL", 12)
-    tol, num, kmax = pkg.get("TRIM_TOL_COUNTS", 1), pkg.get("KTRIM_NUM", 80), pkg.get("K_MAX", 63)
-    codes = pkg.get("LEVEL_CODES", LEVEL_CODES)
+    lo = pkg.get("TRIM_LO_LEVEL", 2)
     c_lo = div_count(float(dco.f_hz[band, lo]), fref_hz, win, n_div) + extra_counts[0]
-    c_hi = div_count(float(dco.f_hz[band, hi]), fref_hz, win, n_div) + extra_counts[1]
+    c_hi = div_count(float(dco.f_hz[band, pkg.get("TRIM_HI_LEVEL", 12)]), fref_hz, win,
+                     n_div) + extra_counts[1]
+    return trim_from_counts(c_lo, c_hi, band, pkg)
+
+
+def trim_step(d: int, band: int, pkg: dict[str, int]) -> int:
+    """The integral step K that rtl/gaintrim.sv sets from the gain d = c_hi - c_lo (> 0) and the
+    band in use, bit-exact, limited to 1..K_MAX:
+      KTRIM_RATE = 0: K = round(KTRIM_NUM / d)
+      KTRIM_RATE = 1: K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d)
+    (round half up: floor((num + floor(d / 2)) / d), as the divider computes it)."""
+    if d <= 0:
+        raise ModelError(f"the trim's gain d must be positive, not {d}")
+    if int(band) != band or not 0 <= band < N_BANDS:
+        raise ModelError(f"band {band} is not one of 0..{N_BANDS - 1}")
+    if pkg.get("KTRIM_RATE", 0):
+        num = pkg["KTRIM_RATE_NUM"] * (pkg["KTRIM_BAND_OFS"] + int(band))
+    else:
+        num = pkg.get("KTRIM_NUM", 80)
+    k = (num + d // 2) // d
+    return 1 if k == 0 else min(k, pkg.get("K_MAX", 63))
+
+
+def trim_from_counts(c_lo: int, c_hi: int, band: int, pkg: dict[str, int]) -> dict:
+    """rtl/gaintrim.sv from its two counts and the band in use: fail when the band does not
+    tune or does not bracket the target (TRIM_TOL_COUNTS), else K (`trim_step`) and the preset
+    code interpolated for the target, kept PRESET_MARGIN_CODES inside the trim's levels. The
+    function that a bench presetting mdll_ctrl through its registers reads the logic's K from.
+    Returns {"k", "preset", "c_lo", "c_hi", "fail"}."""
+    win = pkg["TRIM_WINDOW_CYCLES"]
+    lo, hi = pkg.get("TRIM_LO_LEVEL", 2), pkg.get("TRIM_HI_LEVEL", 12)
+    tol = pkg.get("TRIM_TOL_COUNTS", 1)
+    codes = pkg.get("LEVEL_CODES", LEVEL_CODES)
+    margin = pkg.get("PRESET_MARGIN_CODES", 0)
     d = c_hi - c_lo
     if d <= 0 or win + tol < c_lo or win > c_hi + tol:
         return {"k": 1, "preset": 7 * codes, "c_lo": c_lo, "c_hi": c_hi, "fail": True}
     dt = 0 if win <= c_lo else d if win >= c_hi else win - c_lo
-    k = (num + d // 2) // d
-    k = 1 if k == 0 else min(k, kmax)
+    k = trim_step(d, band, pkg)
     preset = lo * codes + (dt * (hi - lo) * codes + d // 2) // d
+    preset = min(max(preset, lo * codes + margin), hi * codes - margin)
     return {"k": int(k), "preset": int(preset), "c_lo": c_lo, "c_hi": c_hi, "fail": False}
 
 

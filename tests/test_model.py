@@ -148,6 +148,63 @@ def test_gain_trim_normalises_k_times_gain():
     assert m.gain_trim(d, 0, fref, PKG)["fail"]
 
 
+RATE = {**PKG, "KTRIM_RATE": 1, "KTRIM_RATE_NUM": 40, "KTRIM_BAND_OFS": 4, "K_MAX": 63}
+
+
+def test_trim_step_rate_rule_known():
+    """K = round(40 (4 + band) / d), half up: band 4, d 17: 320 / 17 = 18.8 -> 19; band 13, d 16:
+    680 / 16 = 42.5 -> 43; band 2, d 18: 13.3 -> 13; band 15, d 17: 44.7 -> 45. Swapping the
+    bands of two trims swaps their K; the gain-only rule ignores the band."""
+    assert m.trim_step(17, 4, RATE) == 19
+    assert m.trim_step(16, 13, RATE) == 43
+    assert m.trim_step(18, 2, RATE) == 13
+    assert m.trim_step(17, 15, RATE) == 45
+    assert (m.trim_step(17, 13, RATE), m.trim_step(17, 4, RATE)) == (40, 19)
+    assert m.trim_step(16, 4, RATE) == 20 and m.trim_step(8, 4, RATE) == 40   # half the gain
+    assert m.trim_step(1, 15, RATE) == 63 and m.trim_step(2000, 0, RATE) == 1
+    gain_only = {**RATE, "KTRIM_RATE": 0, "KTRIM_NUM": 80}
+    assert m.trim_step(19, 4, gain_only) == m.trim_step(19, 13, gain_only) == 4
+    for d, band in ((0, 4), (-3, 4), (17, 16), (17, -1), (17, 2.5)):
+        with pytest.raises(m.ModelError):
+            m.trim_step(d, band, RATE)
+    with pytest.raises(KeyError):
+        m.trim_step(17, 4, {k: v for k, v in RATE.items() if k != "KTRIM_BAND_OFS"})
+
+
+def test_trim_from_counts_preset_and_failures():
+    """The preset by interpolation, kept PRESET_MARGIN_CODES off the ends; the band moves K only;
+    no gain or a band that does not bracket the target fails."""
+    pk = {**RATE, "PRESET_MARGIN_CODES": 4096}
+    a = m.trim_from_counts(119, 137, 4, pk)
+    b = m.trim_from_counts(119, 137, 13, pk)
+    assert (a["k"], b["k"]) == (18, 38)                  # 320 / 18 = 17.8, 680 / 18 = 37.8
+    assert a["preset"] == b["preset"] == 2 * 16384 + (9 * 163840 + 9) // 18
+    assert m.trim_from_counts(128, 134, 4, pk)["preset"] == 2 * 16384 + 4096
+    assert m.trim_from_counts(122, 128, 4, pk)["preset"] == 12 * 16384 - 4096
+    for c_lo, c_hi in ((128, 128), (138, 119), (130, 150), (100, 126)):
+        assert m.trim_from_counts(c_lo, c_hi, 4, pk)["fail"], (c_lo, c_hi)
+
+
+def test_gain_trim_rate_rule_follows_the_reference():
+    """On the default table, 640 MHz (80 MHz reference) falls in band 3 and 400 MHz (50 MHz) in
+    band 11: with the same gain in counts K grows by (4 + 11) / (4 + 3) = 2.14, with the gain-only
+    rule it does not."""
+    d = m.default_dco()
+    full = {**RATE, "BAND_WINDOW_CYCLES": 64, "MID_LEVEL": 7, "BAND_MARGIN_COUNTS": 8}
+    ks = {}
+    for fref in (80e6, 50e6):
+        bs = m.band_search(d, fref, full)
+        g = m.gain_trim(d, bs["band"], fref, full)
+        ks[fref] = (bs["band"], g["k"], g["c_hi"] - g["c_lo"])
+    (b80, k80, d80), (b50, k50, d50) = ks[80e6], ks[50e6]
+    assert (b80, b50) == (3, 11)
+    assert k80 == m.trim_step(d80, 3, full) and k50 == m.trim_step(d50, 11, full)
+    assert k50 / k80 == pytest.approx(15 / 7 * d80 / d50, rel=0.06)
+    g80 = m.gain_trim(d, 3, 80e6, {**full, "KTRIM_RATE": 0, "KTRIM_NUM": 80})
+    g50 = m.gain_trim(d, 11, 50e6, {**full, "KTRIM_RATE": 0, "KTRIM_NUM": 80})
+    assert abs(g50["k"] - g80["k"]) <= 1
+
+
 def test_dsm2_mean_level_and_range():
     s = m.Dsm2()
     code = int(6.3 * m.LEVEL_CODES)
@@ -455,10 +512,18 @@ def test_gain_trim_extra_counts():
 
 def test_lock_time_agrees_with_the_logic_bench():
     # bench rtl (docs/logic.md): RTL around this plant, default table, 1 ps of detector noise,
-    # single 2 MHz tuning pole: lock at 25.13 us at 50 MHz and 16.59 us at 80 MHz
+    # single 2 MHz tuning pole: with the gain-only trim (KTRIM_RATE = 0, ACQ_SHIFT = 4) lock at
+    # 25.13 us at 50 MHz and 16.59 us at 80 MHz; with the rate rule (KTRIM_RATE = 1,
+    # KTRIM_RATE_NUM = 40, KTRIM_BAND_OFS = 4, ACQ_SHIFT = 2) 24.25 and 16.44 us
     pkg = m.read_pkg(Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv")
     d = m.default_dco()
-    for fref, want in ((50e6, 25.13e-6), (80e6, 16.59e-6)):
+    rate = (pkg.get("KTRIM_RATE", 0), pkg.get("KTRIM_RATE_NUM"), pkg.get("KTRIM_BAND_OFS"),
+            pkg.get("ACQ_SHIFT"))
+    figures = {(0, 40, 4, 4): (25.13e-6, 16.59e-6), (1, 40, 4, 2): (24.25e-6, 16.44e-6)}
+    assert rate in figures or rate[0] == 0 and rate[3] == 4, \
+        f"no bench rtl lock times recorded for the package's trim {rate}"
+    want50, want80 = figures.get(rate, figures[(0, 40, 4, 4)])
+    for fref, want in ((50e6, want50), (80e6, want80)):
         r = m.lock_time(d, fref, pkg, 0.0, 1.0, 2e6, 1)
         assert r["lock_s"] == pytest.approx(want, rel=0.05)
 

@@ -106,10 +106,8 @@ async def lock_case(dut, fref: float, seed: int, dco=None) -> int:
     ks = set()
     for dl in (-1, 0, 1):
         for dh in (-1, 0, 1):
-            fail, kk, _ = trim_expect(round(lo) + dl, round(hi) + dh, PKG["TRIM_WINDOW_CYCLES"],
-                                      PKG["KTRIM_NUM"], PKG["K_MAX"], PKG["TRIM_LO_LEVEL"],
-                                      PKG["TRIM_HI_LEVEL"], PKG["TRIM_TOL_COUNTS"],
-                       PKG["PRESET_MARGIN_CODES"])
+            # the package's rule (KTRIM_RATE): the gain alone, or the gain and the band
+            fail, kk, _ = trim_expect(round(lo) + dl, round(hi) + dh, band, PKG)
             if not fail:
                 ks.add(kk)
     if k not in ks:

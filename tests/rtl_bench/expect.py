@@ -61,20 +61,13 @@ def acceptable_bands(counts: list[float], target: float, slack: float) -> set[in
     return {b for b, m in enumerate(miss) if m <= best + slack}
 
 
-def trim_expect(c_lo: int, c_hi: int, target: int, knum: int, kmax: int, lo_level: int,
-                hi_level: int, tol: int, margin: int) -> tuple[bool, int, int]:
-    """(fail, K, preset) that rtl/gaintrim.sv computes from its two counts (docs/logic.md); the
-    preset is kept `margin` codes inside the levels lo_level..hi_level."""
-    d = c_hi - c_lo
-    if d <= 0 or target + tol < c_lo or target > c_hi + tol:
-        return True, 0, 0
-    k = (knum + d // 2) // d
-    k = min(max(k, 1), kmax)
-    dt = min(max(target - c_lo, 0), d)
-    span_codes = (hi_level - lo_level) * LEVEL_CODES
-    preset = lo_level * LEVEL_CODES + (dt * span_codes + d // 2) // d
-    preset = min(max(preset, lo_level * LEVEL_CODES + margin), hi_level * LEVEL_CODES - margin)
-    return False, k, preset
+def trim_expect(c_lo: int, c_hi: int, band: int, pkg: dict[str, int]) -> tuple[bool, int, int]:
+    """(fail, K, preset) that rtl/gaintrim.sv computes from its two counts and the band in use
+    (docs/logic.md), with the package constants `pkg` (KTRIM_RATE picks the rule): the model's
+    bit-exact copy, tandemrail.model.trim_from_counts, which the bench thus holds to the RTL."""
+    from tandemrail.model import trim_from_counts
+    r = trim_from_counts(int(c_lo), int(c_hi), band, pkg)
+    return (True, 0, 0) if r["fail"] else (False, r["k"], r["preset"])
 
 
 def parse_results(xml_path: Path, expected: list[str]) -> dict[str, bool]:

@@ -1,6 +1,6 @@
-"""Unit cases of rtl/gaintrim.sv against known gains: the counts at the two trim levels are given,
-and K, the preset and fail are checked against the formulas of docs/logic.md
-(expect.trim_expect)."""
+"""Unit cases of rtl/gaintrim.sv with RATE = 0 (K from the gain alone; benches/rtl.py sets the
+parameter) against known gains: the counts at the two trim levels are given, and K, the preset and
+fail are checked against the formulas of docs/logic.md (expect.trim_expect)."""
 from __future__ import annotations
 
 import cocotb
@@ -17,15 +17,17 @@ async def trim(run: UnitRun, c_lo: int, c_hi: int) -> tuple[int, int, int, list[
     """One trim on the given counts: (fail, K, preset, levels counted)."""
     dut = run.dut
     resp = await run.reset(lambda lv: {LO: c_lo, HI: c_hi}.get(lv, 0))
+    dut.band.value = 9                  # not read with RATE = 0
     await pulse(dut, "start")
     await wait_done(dut, 200)
     return int(dut.fail.value), int(dut.k.value), int(dut.preset.value), resp.asked
 
 
+GAIN_PKG = {**PKG, "KTRIM_RATE": 0}      # this top's RATE
+
+
 def model(c_lo: int, c_hi: int) -> tuple[int, int, int]:
-    return trim_expect(c_lo, c_hi, T, PKG["KTRIM_NUM"], PKG["K_MAX"], LO, HI,
-                       PKG["TRIM_TOL_COUNTS"],
-                       PKG["PRESET_MARGIN_CODES"])
+    return trim_expect(c_lo, c_hi, 0, GAIN_PKG)
 
 
 @cocotb.test()

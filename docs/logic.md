@@ -93,7 +93,8 @@ gain is d = c_hi - c_lo (counts over ten levels; d / (128 x 10) is the ring's re
 level). With realignment the detector sees the frequency error as a time error every cycle, so the
 bang-bang loop's tracking bandwidth goes with K x (relative gain a level), and
 
-    K      = round(KTRIM_NUM / d), limited to 1..K_MAX     (KTRIM_NUM = 80, K_MAX = 63)
+    K      = round(KTRIM_NUM / d), limited to 1..K_MAX     (KTRIM_NUM = 80, K_MAX = 63;
+             KTRIM_RATE = 0, the rule of the tree as committed; KTRIM_RATE = 1 below)
     preset = 2 x 16384 + round(clamp(T - c_lo, 0, d) x 10 x 16384 / d),
              kept PRESET_MARGIN_CODES (4096, a quarter level) inside levels 2..12
 
@@ -121,6 +122,49 @@ want KTRIM_NUM of about 80 x sigma / 1 ps for the same 0.46 MHz (K_MAX = 63 boun
 
 The counts are quantised to one: at 1.49 % a level the preset's error is up to about half a level,
 at 0.45 % about 1.7 levels, which the acquisition gears take up in about 100 cycles.
+
+### The rule that knows the reference rate (KTRIM_RATE = 1)
+
+The bandwidth of the bang-bang loop goes as K x Kv / sigma_e, and the detector's input jitter
+sigma_e is the tuning path's noise accumulated over one reference cycle: bench model's runs
+(docs/runs/model.md, run 8) put it at 13.4 to 14.9 ps at 50 MHz against 5.5 to 6.4 ps at 80 MHz,
+so K from the gain alone gives a loop about 2.5 to 3.5 times narrower at 50 MHz than at 80 MHz
+(docs/failures/56), wider than the specification's 0.3-0.9 MHz window. The logic has no clock but
+the reference, but the band in use says how fast the reference is against the ring: the bank adds
+the same capacitance with every band code, so the ring's period in band b goes as (1 / a + b)
+(a about 0.11 of the ring's own capacitance a code), and the band that brackets 8 x fref rises as
+fref falls (bench model's runs chose bands 2, 4, 6 for 640 MHz and 9, 13, 15 for 400 MHz at ss,
+tt and ff). With the package's KTRIM_RATE = 1:
+
+    K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to 1..K_MAX
+        (KTRIM_RATE_NUM = 40, KTRIM_BAND_OFS = 4, K_MAX = 63; round half up, as the divider)
+
+gaintrim reads `band` (the band in use, the override's where it is on) in G_CHECK and registers
+the numerator, a constant times a 5-bit sum, for the same divider. KTRIM_BAND_OFS = 4, below
+1 / a = 9, makes K grow faster than the reference period, as sigma_e does. The two constants were
+chosen on the model's loop at the six points of bench model's run 8 (the what-if of
+docs/failures/56, build/dev/model2/exp/e4.py): K = round(NUM x (B + band) / d) over B = 0 to 20
+and every NUM; B from 3.5 to 5 gives the widest margin, 0.41 to 0.66 MHz (1.36 times inside
+either end of the window); run 6's records (an earlier tree) give the same B with 0.43 to
+0.64 MHz. The same rule puts K at 13 (ss, 80 MHz) to 45 (ff, 50 MHz), against 4 or 5 before.
+
+With K this large the acquisition starts from K << ACQ_SHIFT: at ACQ_SHIFT = 4 a trim whose preset
+sits on its quarter-level margin (a band bracketing the target by its last count) ran into the
+level-2 clamp before the tuning path had settled from the trim's level 7, and bench rtl's case
+lock_low_gain failed (K = 63 on the low-gain table; docs/failures/58). The rule goes with
+ACQ_SHIFT = 2: the first step is then K x 4, 52 to 180 codes at the model's K, still more than
+the gain-only rule's 64 to 80 with ACQ_SHIFT = 4.
+
+Switching it on takes three lines: mdll_ctrl connects the band in use to gaintrim's `band` input
+(`.band` in the u_gaintrim instance), and the package sets KTRIM_RATE = 1 and ACQ_SHIFT = 2.
+Without the connection gaintrim reads its input's default, band 0; tests/test_logic.py fails when
+KTRIM_RATE = 1 and mdll_ctrl does not drive the band. The tree as committed keeps KTRIM_RATE = 0
+and ACQ_SHIFT = 4 (the gain-only rule, K = round(80 / d)), because mdll_ctrl does not yet connect
+the band. Bench rtl tests both rules at the unit level whatever the package selects (unit_gaintrim
+with RATE = 0, unit_gaintrim_rate with RATE = 1 at the bands of both rates), and its system cases
+check K against the package's rule. On a copy of the tree with the three lines changed, bench rtl
+ran 22 cases with no failure (lock at 24.25 us at 50 MHz with K = 32 and 16.44 us at 80 MHz with
+K = 15 on the default table; build/dev/model2/rtl_rate2).
 
 ## Acquisition and tracking (seq, acc)
 
@@ -196,10 +240,14 @@ start command relocks) and a -3 % step with auto restart on, and the register bl
 read-back of the defined bits, read-only registers, the three overrides taking effect, K = 40 seen
 in the accumulator's steps). Unit cases (unit_*.py, each module as the top): band search against
 tables of counts with the nearer band on either side, the fifth window and the margins; gain trim
-against known gains (a factor 2 in gain halves K) and its failures; the lock detector's windows,
-runs and clamp; the crossing at DIV/clk ratios 0.73, 1.0 and 2.9 (one Gray bit a DIV edge, the
-12-bit count wrapping); the divider. 20 cases; the whole bench takes about 18 s
-(`signoff sim signoff/mdll.toml rtl --corner tt`: cases = 20, failures = 0).
+against known gains (a factor 2 in gain halves K) and its failures, with RATE = 0; the rule that
+knows the rate (RATE = 1) at the bands that bench model chose for both reference rates, against
+the model's copy and K worked out by hand, and its limits; the lock detector's windows, runs and
+clamp; the crossing at DIV/clk ratios 0.73, 1.0 and 2.9 (one Gray bit a DIV edge, the 12-bit count
+wrapping); the divider. 22 cases; the whole bench takes about 18 s (`signoff sim signoff/mdll.toml
+rtl`, tree of this page's commit: cases = 22, failures = 0, run folder build/dev/model2/rtl_main).
+The K that the trim sets is also given by tandemrail.model.trim_from_counts(c_lo, c_hi, band, pkg),
+the model's bit-exact copy, which the bench's expectations call.
 
 Planted fault: tests/faults/logic_bandsearch_reversed.patch reverses the band search's final
 comparison (the farther of b and b + 1); applied to a copy of the tree (the committed files of

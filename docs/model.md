@@ -48,11 +48,19 @@ first-order loop w_c = 2 K K_bb K_DCO / f_out.
 x_vco is every ring-side perturbation as the free-running ring's TIE; n_det the detector's timing
 noise. A detector offset moves the output by half of it (the ring ramps over the cycle).
 
-**Gain trim.** K comes from the logic's own rule (rtl/gaintrim.sv, mirrored by `gain_trim`):
-counts c_lo, c_hi of DIV over TRIM_WINDOW_CYCLES at DAC levels 2 and 12, K = round(KTRIM_NUM /
-(c_hi - c_lo)) limited to 1..K_MAX, so K times the band's relative gain a level is the same in every
-band and corner; the preset level is interpolated from the same counts. The band is the logic's
-band search (rtl/bandsearch.sv, `band_search`) on this corner's tuning table.
+**Gain trim.** K comes from the logic's own rule (rtl/gaintrim.sv, mirrored bit-exact by
+`trim_step` and `trim_from_counts`, which `gain_trim` calls on this corner's tuning table): counts
+c_lo, c_hi of DIV over TRIM_WINDOW_CYCLES at DAC levels 2 and 12, d = c_hi - c_lo, and, as the
+package's KTRIM_RATE selects, K = round(KTRIM_NUM / d) (0: K times the band's relative gain a level
+the same in every band and corner) or K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d) (1:
+also scaled with the band in use, which tells the reference rate against the ring), limited to
+1..K_MAX; the preset level is interpolated from the same counts and kept PRESET_MARGIN_CODES
+inside levels 2..12. The band is the logic's band search (rtl/bandsearch.sv, `band_search`) on
+this corner's tuning table. The bandwidth then goes as K x Kv / sigma_e: with the gain alone it
+follows sigma_e, about 2.5 times larger at 50 MHz than at 80 MHz, and no one constant holds both
+rates inside 0.3 to 0.9 MHz (docs/failures/43, 56); the second rule does (0.41 to 0.66 MHz at the
+six points, docs/runs/model.md run 9), and is switched on by the package and one connection in
+mdll_ctrl (docs/logic.md, "The rule that knows the reference rate").
 
 ## 3. Noise by source (each from transistors at the bench's corner)
 

@@ -22,35 +22,35 @@ build/dev/model/runs (run 4), each with the bench's log (command.log) and its re
 | 5 | 4b63b75 to 005a617 (the tree moved during the batch: tt and ss on the tuning path of acd30d8 with the regulator of the working tree before 15a6689, ff on 7bbb429 and 005a617 with the new regulator and xro's matched reference path) | the tuning path redesigned (lpf's resistor an lvt Vgs multiplier with a 20 pF first pole, new idac); the ring core chosen by its nets (6e45db6) | rj 6.59, dj 48.22, bw 0.0416, lock 16.94 | rj 11.05, dj 66.10, bw 0.0203, lock 27.94 | rj 5.95, dj 28.17, bw 0.0395, lock 17.58 | rj 4.77, dj 22.85, bw 0.0511, lock 26.56 | rj 3.03, dj 11.88, bw 0.0914, lock 16.18 | rj 6.40, dj 21.70, bw 0.0355, lock 25.38 |
 | 6 | aa55bc3 (tt 80: 029b1c1, tt 50: 2c1e6d6) with the working tree's circuits/ldo.spice, sel.spice and xro.spice of the blocks under design | the coarse band scan on the ring's core and the chosen band with its neighbours on the ring with its taps (6e45db6 and the two commits after it) | rj 2.40, dj 9.09, bw 0.1289, lock 17.35 | rj 6.37, dj 26.14, bw 0.0410, lock 28.30 | rj 2.79, dj 13.42, bw 0.0864, lock 19.86 | rj 4.83, dj 21.65, bw 0.0481, lock 30.18 | rj 3.33, dj 13.39, bw 0.0774, lock 17.11 | rj 6.44, dj 21.44, bw 0.0355, lock 25.74 |
 | 7 | 9099b84, a clean clone (the committed tree alone, as CI runs it; `--out` in the clone) | none: run 6's bench on the committed blocks | rj 2.40, dj 9.09, bw 0.1289, lock 17.35 | rj 6.37, dj 26.14, bw 0.0410, lock 28.30 | rj 2.79, dj 13.42, bw 0.0864, lock 19.86 | rj 4.75, dj 21.44, bw 0.0487, lock 30.34 | rj 3.23, dj 12.87, bw 0.0798, lock 16.95 | rj 6.22, dj 20.44, bw 0.0370, lock 25.66 |
+| 8 | 7d4db8a (the committed tree; run folders build/dev/model2/base/C_F) | none: the bench as committed, gain trim K = round(80 / d) | rj 2.87, dj 11.89, bw 0.0981, lock 16.81 | rj 6.96, dj 29.82, bw 0.0373, lock 28.26 | rj 2.69, dj 12.35, bw 0.0910, lock 19.09 | rj 4.93, dj 22.39, bw 0.0465, lock 28.22 | rj 3.14, dj 12.56, bw 0.0874, lock 18.96 | rj 6.76, dj 23.52, bw 0.0417, lock 24.44 |
+| 9 | 7d4db8a + the working tree of the next commit, on a copy of the tree with the rate rule switched on (mdll_ctrl drives gaintrim's band, KTRIM_RATE = 1, ACQ_SHIFT = 2; build/dev/model2/mkcopy.sh; run folders build/dev/model2/rate1/C_F) | gain trim K = round(40 (4 + band) / d): K 19 (tt 80), 43 (tt 50), 13 (ss 80), 29 (ss 50), 24 (ff 80), 45 (ff 50) | rj 2.96, dj 14.62, bw 0.5324, lock 16.54 | rj 7.54, dj 41.04, bw 0.4110, lock 25.12 | rj 2.77, dj 14.85, bw 0.4103, lock 17.95 | rj 5.29, dj 31.43, bw 0.6627, lock 26.46 | rj 3.21, dj 15.49, bw 0.6006, lock 17.31 | rj 6.96, dj 30.84, bw 0.6050, lock 23.94 |
+| 10 | as run 9, with KTRIM_RATE_NUM = 36 (run folders build/dev/model2/rate36/C_50) | the rate rule's bandwidth lowered toward the row's lower end, to take less of the loop's peaking into the supply ripple; 50 MHz only (80 MHz met supply_jitter in run 9) | | rj 7.44, dj 39.18, bw 0.3389, lock 25.36 | | rj 5.23, dj 30.13, bw 0.5130, lock 25.64 | | rj 6.92, dj 29.75, bw 0.4945, lock 23.92 |
 
 Units: rj ps rms, dj ps peak-to-peak, bw MHz, lock us. Time per run: 79 to 99 s of CPU on one core
 (budget 4 minutes), almost all of it ngspice (ring scan 40 to 70 s, ISF 25 s); run 4: 77 to
 100 s a run, 53 s where the band search fails (ff 80); run 5: 84 to 132 s (xro with its matched
 reference path is larger); run 6 (the coarse scan on the ring's core): 75 to 93 s; run 7: 89 to
-112 s (build/dev/model/runs7).
+112 s (build/dev/model/runs7); runs 8 to 10: 57 to 102 s of CPU a run (build/dev/model2/*.log,
+`/usr/bin/time`, other simulations running on the machine's other cores).
 
-What the runs say (runs 6 and 7, the model as committed; run 7 is the committed tree alone; the
-earlier runs are kept as they ran):
-- random_jitter: met at every corner and both rates: 2.40 ps (tt 80) to 6.44 ps (ff 50, run 6;
-  6.37 ps at tt 50 in run 7); the
-  stretch row (8 ps at tt) too. The tuning path's devices still give most of it (tt 80: 2.33 ps,
-  ff 50: 5.01 ps), then the modulator through the post filter (0.48 ps at tt 80, 4.02 ps at ff 50),
-  the realigned ring 0.34 to 0.53 ps, the detector and its quantisation under 0.3 ps. Runs 1 to 4 missed the row on the earlier tuning path
-  (docs/failures/40).
-- supply_jitter: met at five points (9.09 to 21.65 ps), missed at tt 50 MHz by 1.1 ps (26.14 ps,
-  the worst at 1.27 MHz, where the tuning path rejects 30.7 dB); the stretch row (12 ps) is met
-  at tt 80 only. Runs 1 to 4 missed it everywhere on the earlier regulator (docs/failures/41).
-- bandwidth: unmet at every point, 0.036 to 0.129 MHz against 0.3 to 0.9 MHz: the gain trim's
-  K = 4 or 5 (KTRIM_NUM = 80) against a detector jitter of 4.8 to 12.7 ps (docs/failures/43).
-  A what-if on run 6's records (the model alone with the logic's KTRIM_NUM changed,
-  build/dev/model/whatif_run6.txt) gives 0.24 to 0.97 MHz at KTRIM_NUM = 420 and 0.29 to
-  1.11 MHz at 480: the jitter at 50 MHz is about twice that at 80 MHz, so one KTRIM_NUM does not
-  hold both rates inside the 3 times window, and the larger K raises supply_dj_ps at tt 50 to
-  31.5 ps.
-- lock_time: met at five points (17.0 to 28.3 us), missed at ss 50 MHz by 0.18 us (30.18 us; 30.34
-  us in run 7): at
-  50 MHz the logic's fixed sequence takes 21.2 us (1060 cycles) and the acquisition 355 to 449
-  cycles on the plant with the measured noise.
-- No row is called out of reach: bandwidth, supply_jitter at tt 50 and lock_time at ss 50 wait for
-  the logic's gain trim and sequence and the tuning path, which the model reports on; the model's
-  own parts are not the limit.
+What the runs say (runs 8 to 10; run 8 is the committed tree of 7d4db8a, runs 9 and 10 a copy of
+the tree with the gain trim's rate rule switched on, which the committed mdll_ctrl does not yet
+allow; the earlier runs are kept as they ran):
+- bandwidth: unmet on the committed tree, 0.037 to 0.098 MHz with K = 4 or 5 (docs/failures/43,
+  56). With the rate rule, K = round(40 (4 + band) / d) (rtl/gaintrim.sv, RATE = 1), met at all six
+  points: 0.410 (ss 80) to 0.663 MHz (ss 50), 1.36 times inside both ends of the 0.3-0.9 MHz
+  window (run 9). A what-if on run 8's records had given the same six figures to the third digit
+  (build/dev/model2/exp/e6.py): the model's bandwidth is the loop's at the logic's K.
+- random_jitter: met everywhere, 2.69 to 6.96 ps (run 8) and 2.77 to 7.54 ps with the wider loop
+  (run 9; tt 50 MHz the largest); the stretch row (8 ps at tt) too.
+- lock_time: met everywhere, 16.81 to 28.26 us (run 8); 16.54 to 26.46 us with the rate rule and
+  ACQ_SHIFT = 2 (run 9).
+- supply_jitter: unmet at 50 MHz. Run 8: 29.82 ps at tt 50 (22.39 and 23.52 at ss and ff 50,
+  11.89 to 12.56 at 80 MHz). With the rate rule's wider loop (run 9) 41.04 (tt), 31.43 (ss),
+  30.84 ps (ff) at 50 MHz, 14.62 to 15.49 ps at 80 MHz (met); with the rule's bandwidth lowered
+  (run 10) 39.18, 30.13, 29.75 ps. The worst ripple sits at 0.96 to 1.6 MHz, where the tuning path
+  rejects least (29.3 to 33.8 dB) and the integral loop's error transfer peaks at 1.35 to 1.47
+  (docs/failures/57). Three recorded attempts (runs 8, 9, 10): no loop bandwidth inside the
+  bandwidth row's window brings the 50 MHz points under 25 ps (about 38.5 ps at tt and 27.7 ps at
+  ss and ff at 0.3 MHz; 29 ps at tt even with no loop): the row waits for about 4.5 dB more
+  supply rejection near 1 to 1.6 MHz at tt (2 dB at ss and ff) from the tuning path's blocks.
