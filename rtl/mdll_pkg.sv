@@ -64,7 +64,8 @@ package mdll_pkg;
     //   gaintrim's band input). KTRIM_RATE_NUM = 40 and KTRIM_BAND_OFS = 4 put bench model's six
     //   points (tt, ss, ff at 50 and 80 MHz) at 0.41 to 0.66 MHz, inside the specification's
     //   0.3-0.9 MHz with a margin of 1.36 at both ends (docs/failures/56). The rule goes with
-    //   ACQ_SHIFT = 2 (docs/failures/58). Kept at 0 until mdll_ctrl drives gaintrim's band.
+    //   ACQ_SHIFT = 2 (docs/failures/58); tests/test_logic.py fails KTRIM_RATE = 1 while
+    //   mdll_ctrl does not drive the band.
     localparam int KTRIM_RATE = 0;
     localparam int KTRIM_NUM = 80;
     localparam int KTRIM_RATE_NUM = 40;

@@ -251,8 +251,10 @@ the model's bit-exact copy, which the bench's expectations call.
 
 Planted fault: tests/faults/logic_bandsearch_reversed.patch reverses the band search's final
 comparison (the farther of b and b + 1); applied to a copy of the tree (the committed files of
-3d33459), bench rtl reports failures = 6 (lock_50mhz, lock_low_gain, fail_band_gap,
-step_loss_of_lock and two band-search unit cases).
+3d33459, and again of c7188ce with 22 cases, build/dev/model2/rtl_fault), bench rtl reports
+failures = 6 (lock_50mhz, lock_low_gain, fail_band_gap, step_loss_of_lock and two band-search unit
+cases); on the copy with the rate rule switched on, failures = 6 as well
+(build/dev/model2/rtl_fault_rate).
 
 Not covered: a noiseless detector. With the plant's jitter at 0 and the lock point on a whole DAC
 level (band 11 at 50 MHz on the default table is 400.0 MHz at level 7), the modulator idles and the

@@ -33,6 +33,10 @@ reference path is larger); run 6 (the coarse scan on the ring's core): 75 to 93 
 112 s (build/dev/model/runs7); runs 8 to 10: 57 to 102 s of CPU a run (build/dev/model2/*.log,
 `/usr/bin/time`, other simulations running on the machine's other cores).
 
+The committed tree of c7188ce (the rate rule's code in, KTRIM_RATE = 0) gave run 8's figures at
+tt 50 MHz to the last digit (rj 6.9574, dj 29.816, bw 0.0373, lock 28.26; 82.7 s of CPU;
+build/dev/model2/head/tt_50).
+
 What the runs say (runs 8 to 10; run 8 is the committed tree of 7d4db8a, runs 9 and 10 a copy of
 the tree with the gain trim's rate rule switched on, which the committed mdll_ctrl does not yet
 allow; the earlier runs are kept as they ran):
@@ -54,3 +58,10 @@ allow; the earlier runs are kept as they ran):
   bandwidth row's window brings the 50 MHz points under 25 ps (about 38.5 ps at tt and 27.7 ps at
   ss and ff at 0.3 MHz; 29 ps at tt even with no loop): the row waits for about 4.5 dB more
   supply rejection near 1 to 1.6 MHz at tt (2 dB at ss and ff) from the tuning path's blocks.
+
+Planted fault tests/faults/lpf_c2_to_rail.patch (the post filter's second capacitor returned to
+VDD; row supply_jitter): `patch -p1 --dry-run` then applied on a copy of the committed tree of
+c7188ce, bench model at tt 80 MHz gave supply_dj_ps = 142.71 (run 8, clean: 11.89; run folder
+build/dev/model2/fault_lpf/tt_80), and on the copy with the rate rule switched on 143.98 (run 9,
+clean: 14.62; build/dev/model2/fault_lpf_rate/tt_80): caught either way, 5.7 times the limit.
+
