@@ -147,6 +147,10 @@ docs/failures/56, build/dev/model2/exp/e4.py): K = round(NUM x (B + band) / d) o
 and every NUM; B from 3.5 to 5 gives the widest margin, 0.41 to 0.66 MHz (1.36 times inside
 either end of the window); run 6's records (an earlier tree) give the same B with 0.43 to
 0.64 MHz. The same rule puts K at 13 (ss, 80 MHz) to 45 (ff, 50 MHz), against 4 or 5 before.
+The rule reads the band as a measure of the reference against the schematic ring's speed: a ring
+that runs slower as a whole (an extracted ring runs at 0.45 to 0.8 of its schematic frequency)
+brackets both rates in lower bands, and K falls with (4 + band); KTRIM_RATE_NUM and
+KTRIM_BAND_OFS are then to be chosen again on bench model's runs of that netlist.
 
 With K this large the acquisition starts from K << ACQ_SHIFT: at ACQ_SHIFT = 4 a trim whose preset
 sits on its quarter-level margin (a band bracketing the target by its last count) ran into the

@@ -59,6 +59,30 @@ allow; the earlier runs are kept as they ran):
   ss and ff at 0.3 MHz; 29 ps at tt even with no loop): the row waits for about 4.5 dB more
   supply rejection near 1 to 1.6 MHz at tt (2 dB at ss and ff) from the tuning path's blocks.
 
+Run 11, the rate rule beside the rows (the copy of run 9, KTRIM_RATE_NUM = 40; `signoff sim
+signoff/mdll.toml model --corner C --at fref_mhz=F [--at temp=T]`, run folders
+build/dev/model2/extra/C_F[_tT]; schematic, model estimate):
+
+| point | band, K | rj | dj | bw | lock | sigma_e |
+|---|---|---|---|---|---|---|
+| tt 57 MHz | 10, 35 | 4.90 | 25.20 | 0.7456 | 22.39 | 9.68 ps |
+| tt 65 MHz | 8, 30 | 3.28 | 15.35 | 0.8065 | 21.06 | 6.48 ps |
+| tt 72 MHz | 6, 25 | 3.35 | 16.60 | 0.6884 | 18.65 | 6.64 ps |
+| ss 80 MHz, -40 C | 3, 19 | 2.81 | 17.07 | 0.5222 | 18.05 | 5.59 ps |
+| ss 50 MHz, -40 C | 10, 37 | 5.78 | 36.45 | 0.5206 | 25.50 | 11.41 ps |
+| ff 80 MHz, 125 C | 6, 20 | 3.49 | 14.74 | 0.5324 | 17.61 | 6.93 ps |
+| ff 50 MHz, 125 C | 15, 36 | 6.19 | 23.49 | 0.7264 | 24.26 | 12.15 ps |
+
+At tt the bandwidth runs 0.41 (50 MHz), 0.75 (57), 0.81 (65), 0.69 (72) and 0.53 MHz (80):
+inside the window at every rate, with the least margin (1.12 from the top) at 65 MHz. The
+detector's input jitter is not a smooth function of the rate: 5.9 to 6.6 ps from 65 to 80 MHz,
+then 9.7 and 14.9 ps at 57 and 50 MHz, where the tuning path at the operating level passes more
+(its fit: 2 poles at 2.6 MHz at 65 MHz, level 10.1; 4 poles at 8.7 MHz at 50 MHz, level 8.3) and
+the modulator's shaped noise, clocked at the reference, lies lower; K, linear in the band, rises
+faster than the jitter in the middle of the range. The other temperature end of ss and ff keeps
+every bandwidth inside (0.52 to 0.73 MHz). supply_dj_ps at 50 MHz stays over 25 ps (ss -40 C
+36.45 ps), as in runs 9 and 10.
+
 Planted fault tests/faults/lpf_c2_to_rail.patch (the post filter's second capacitor returned to
 VDD; row supply_jitter): `patch -p1 --dry-run` then applied on a copy of the committed tree of
 c7188ce, bench model at tt 80 MHz gave supply_dj_ps = 142.71 (run 8, clean: 11.89; run folder
