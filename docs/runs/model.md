@@ -81,7 +81,11 @@ then 9.7 and 14.9 ps at 57 and 50 MHz, where the tuning path at the operating le
 the modulator's shaped noise, clocked at the reference, lies lower; K, linear in the band, rises
 faster than the jitter in the middle of the range. The other temperature end of ss and ff keeps
 every bandwidth inside (0.52 to 0.73 MHz). supply_dj_ps at 50 MHz stays over 25 ps (ss -40 C
-36.45 ps), as in runs 9 and 10.
+36.45 ps), as in runs 9 and 10. A what-if over the thirteen points of runs 9 and 11 (the model
+alone on their records, every B = KTRIM_BAND_OFS from 0 to 20 and every numerator;
+build/dev/model2/exp/e7.py) still puts the best B at 4: KTRIM_RATE_NUM = 37 gives 0.35 to
+0.74 MHz (1.17 inside both ends), the package's 40 gives 0.41 to 0.81 MHz (1.12) and keeps the six
+rows' points at 1.36.
 
 Planted fault tests/faults/lpf_c2_to_rail.patch (the post filter's second capacitor returned to
 VDD; row supply_jitter): `patch -p1 --dry-run` then applied on a copy of the committed tree of
