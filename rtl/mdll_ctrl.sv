@@ -118,7 +118,7 @@ module mdll_ctrl
         .result(bs_result), .done(bs_done), .fail(bs_fail));
 
     gaintrim u_gaintrim (
-        .clk, .rst_n(rst_s_n), .start(gt_start), .m_start(gt_m_start),
+        .clk, .rst_n(rst_s_n), .start(gt_start), .band, .m_start(gt_m_start),
         .m_done(gt_m_done), .m_count, .level(gt_level), .k(k_trim), .preset,
         .c_lo, .c_hi, .done(gt_done), .fail(gt_fail));
 

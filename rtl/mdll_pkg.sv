@@ -66,7 +66,7 @@ package mdll_pkg;
     //   0.3-0.9 MHz with a margin of 1.36 at both ends (docs/failures/56). The rule goes with
     //   ACQ_SHIFT = 2 (docs/failures/58); tests/test_logic.py fails KTRIM_RATE = 1 while
     //   mdll_ctrl does not drive the band.
-    localparam int KTRIM_RATE = 0;
+    localparam int KTRIM_RATE = 1;
     localparam int KTRIM_NUM = 80;
     localparam int KTRIM_RATE_NUM = 40;
     localparam int KTRIM_BAND_OFS = 4;
@@ -78,7 +78,7 @@ package mdll_pkg;
     // the detector's decision, down to K; then the loop tracks with K and the lock watch starts.
     // 4 with the gain-only trim (K of 4 or 5); 2 with KTRIM_RATE = 1, whose K of 13 to 45 at
     // ACQ_SHIFT = 4 ran a preset on its margin into the clamp (docs/failures/58).
-    localparam int ACQ_SHIFT = 4;
+    localparam int ACQ_SHIFT = 2;
     localparam int ACQ_FLIPS = 4;
     // Automatic recalibrations after a loss of lock with no lock in between: at this many, the
     // sequencer gives up with cal_fail (a band that the trim let through by its one count of
