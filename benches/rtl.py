@@ -35,11 +35,8 @@ LOGIC = ["mdll_pkg.sv", "acc.sv", "dsm2.sv", "therm.sv", "udiv.sv", "fcount.sv",
          "gaintrim.sv", "lockdet.sv", "seq.sv", "regs.sv", "mdll_ctrl.sv"]
 # (top, cocotb module)
 SUITES = [("mdll_ctrl", "ctrl_cases"), ("bandsearch", "unit_bandsearch"),
-          ("gaintrim", "unit_gaintrim"), ("gaintrim", "unit_gaintrim_rate"),
-          ("lockdet", "unit_lockdet"), ("fcount", "unit_fcount"), ("udiv", "unit_udiv")]
-# parameters of a suite's top: gaintrim's two rules of K (RATE 0: the gain alone; RATE 1: the
-# gain and the band in use), each tested whichever the package's KTRIM_RATE selects
-PARAMS = {"unit_gaintrim": {"RATE": 0}, "unit_gaintrim_rate": {"RATE": 1}}
+          ("gaintrim", "unit_gaintrim"), ("lockdet", "unit_lockdet"), ("fcount", "unit_fcount"),
+          ("udiv", "unit_udiv")]
 _CASE = re.compile(r"^@cocotb\.test\(\)\s*\nasync def (\w+)", re.M)
 
 
@@ -57,14 +54,12 @@ def case_names(module: str) -> list[str]:
 
 def run_suite(top: str, module: str, out: Path) -> dict[str, bool]:
     from cocotb_tools.runner import get_runner
-    params = PARAMS.get(module, {})
-    build = out / (f"{top}_{module}" if params else top)
+    build = out / top
     build.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
     try:
         runner.build(sources=[RTL / f for f in LOGIC], hdl_toplevel=top, build_dir=build,
-                     always=True, timescale=("1ns", "1ps"), parameters=params,
-                     log_file=build / "build.log")
+                     always=True, timescale=("1ns", "1ps"), log_file=build / "build.log")
     except Exception as exc:                      # compile error
         raise BenchError(f"building {top} failed ({exc}); see {build / 'build.log'}") from exc
     xml = build / f"{module}.results.xml"

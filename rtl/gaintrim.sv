@@ -6,19 +6,16 @@
 // a level, Kv. The tracking bandwidth of the bang-bang integral loop is proportional to K x Kv
 // ("Clock Multiplication Techniques Using Digital MDLLs", Section III and IV-B: a step of K codes
 // moves the ring's period, and with realignment the detector sees that as a time error every
-// cycle) divided by the detector's input jitter sigma_e, so
-//   RATE = 0 (KTRIM_RATE = 0):  K = round(KTRIM_NUM / d)
-//     keeps K x Kv the same in every band and corner; the bandwidth then follows 1 / sigma_e, and
-//     sigma_e, the tuning path's noise accumulated over one reference cycle, is about twice as
-//     large at 50 MHz as at 80 MHz (docs/failures/43);
-//   RATE = 1 (KTRIM_RATE = 1):  K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d)
-//     also scales K with the band in use, which gives the reference rate against the ring: the
-//     bank adds the same capacitance with each band code, so the ring's period in band b goes as
-//     (1 / a + b) (a, the bank's capacitance a code against the ring's own, about 0.11), and the
-//     band that brackets 8 x fref grows as the reference slows. KTRIM_BAND_OFS below 1 / a makes
-//     K grow faster than the reference period, as sigma_e does (docs/model.md, "Gain trim").
-//     The band input must then be driven with the band in use (mdll_ctrl: `.band(band)`).
-// Both are limited to 1..K_MAX.
+// cycle) divided by the detector's input jitter sigma_e, the tuning path's noise accumulated over
+// one reference cycle, which grows faster than the reference period as the reference slows
+// (docs/failures/56). The trim therefore scales K with the band in use as well as with 1 / d:
+//     K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to 1..K_MAX
+// The band gives the reference rate against the ring: the bank adds the same capacitance with
+// each band code, so the ring's period in band b goes as (1 / a + b) (a, the bank's capacitance
+// a code against the ring's own, about 0.11), and the band that brackets 8 x fref grows as the
+// reference slows. KTRIM_BAND_OFS below 1 / a makes K grow faster than the reference period, as
+// sigma_e does; the two constants come from bench model's runs (rtl/mdll_pkg.sv, docs/logic.md
+// "Gain trim"). `band` must be the band in use (mdll_ctrl: `.band`, the override's where it is on).
 // The same counts give the level at which the ring runs at 8 x fref, by linear interpolation:
 //     preset = TRIM_LO_LEVEL x 16384 + round(clamp(T - c_lo, 0, d) x span x 16384 / d)
 // (18-bit accumulator codes, 16384 a level), kept PRESET_MARGIN_CODES inside the levels
@@ -31,13 +28,11 @@
 `timescale 1ns/1ps
 module gaintrim
     import mdll_pkg::*;
-#(
-    parameter int RATE = KTRIM_RATE      // 1: K scales with the band in use (header)
-) (
+(
     input  logic          clk,
     input  logic          rst_n,
     input  logic          start,
-    input  logic [3:0]    band = 4'd0,  // band in use; read only when RATE = 1
+    input  logic [3:0]    band,      // band in use, read in G_CHECK
     output logic          m_start,
     input  logic          m_done,
     input  logic [CW-1:0] m_count,
@@ -66,7 +61,7 @@ module gaintrim
     logic [15:0]   kn;               // K's numerator before rounding
     logic          div_start;
 
-    if (KTRIM_RATE_NUM * (KTRIM_BAND_OFS + 15) >= 65536 || KTRIM_NUM >= 65536) begin : g_kn
+    if (KTRIM_RATE_NUM * (KTRIM_BAND_OFS + 15) >= 65536) begin : g_kn
         $error("gaintrim: K's numerator does not fit 16 bits");
     end
 
@@ -126,8 +121,7 @@ module gaintrim
                     G_CHECK: begin
                         d  <= c_hi - c_lo;
                         // a constant times a 5-bit sum: one small multiply
-                        kn <= (RATE != 0) ? 16'(KTRIM_RATE_NUM * (KTRIM_BAND_OFS + 32'(band)))
-                                          : 16'(KTRIM_NUM);
+                        kn <= 16'(KTRIM_RATE_NUM * (KTRIM_BAND_OFS + 32'(band)));
                         dt <= (T <= c_lo) ? '0 : (T >= c_hi) ? c_hi - c_lo : T - c_lo;
                         if (c_hi <= c_lo || T + TOL < c_lo || T > c_hi + TOL) begin
                             fail <= 1'b1;

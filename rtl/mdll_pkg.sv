@@ -56,18 +56,15 @@ package mdll_pkg;
     // TRIM_WINDOW_CYCLES <= count(TRIM_HI_LEVEL) + TRIM_TOL_COUNTS, else cal_fail (one count of
     // tolerance for the counter's quantisation).
     localparam int TRIM_TOL_COUNTS = 1;
-    // Integral step K (gaintrim.sv, docs/logic.md "Gain trim"), limited to 1..K_MAX, with
-    // d = count(TRIM_HI_LEVEL) - count(TRIM_LO_LEVEL):
-    //   KTRIM_RATE = 0: K = round(KTRIM_NUM / d), K x gain constant;
-    //   KTRIM_RATE = 1: K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), also scaled with
-    //   the band in use, which gives the reference rate against the ring (needs mdll_ctrl to drive
-    //   gaintrim's band input). KTRIM_RATE_NUM = 40 and KTRIM_BAND_OFS = 4 put bench model's six
-    //   points (tt, ss, ff at 50 and 80 MHz) at 0.41 to 0.66 MHz, inside the specification's
-    //   0.3-0.9 MHz with a margin of 1.36 at both ends (docs/failures/56). The rule goes with
-    //   ACQ_SHIFT = 2 (docs/failures/58); tests/test_logic.py fails KTRIM_RATE = 1 while
-    //   mdll_ctrl does not drive the band.
-    localparam int KTRIM_RATE = 1;
-    localparam int KTRIM_NUM = 80;
+    // Integral step K (gaintrim.sv, docs/logic.md "Gain trim"), with d = count(TRIM_HI_LEVEL) -
+    // count(TRIM_LO_LEVEL) and the band in use:
+    //   K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to 1..K_MAX;
+    // the band gives the reference rate against the ring, so K follows the detector's input
+    // jitter, which grows faster than the reference period (docs/failures/56). KTRIM_RATE_NUM = 40
+    // and KTRIM_BAND_OFS = 4 come from bench model's runs (docs/runs/model.md, runs 8, 9 and 11):
+    // a what-if over every offset from 0 to 20 and every numerator put the best offset at 3.5 to
+    // 5, and these two put the six rows' points (tt, ss, ff at 50 and 80 MHz) at 0.41 to
+    // 0.66 MHz, inside the specification's 0.3-0.9 MHz with a margin of 1.36 at both ends.
     localparam int KTRIM_RATE_NUM = 40;
     localparam int KTRIM_BAND_OFS = 4;
     // The preset is kept this many codes (1/4 level) inside the accumulator's range, so that the
@@ -76,8 +73,8 @@ package mdll_pkg;
     localparam int K_MAX = 63;
     // Acquisition: the step starts at K << ACQ_SHIFT and halves after every ACQ_FLIPS reversals of
     // the detector's decision, down to K; then the loop tracks with K and the lock watch starts.
-    // 4 with the gain-only trim (K of 4 or 5); 2 with KTRIM_RATE = 1, whose K of 13 to 45 at
-    // ACQ_SHIFT = 4 ran a preset on its margin into the clamp (docs/failures/58).
+    // 2: with the trim's K of 13 to 45 (63 on a low-gain table) a first step of K << 4 ran a
+    // preset on its margin into the clamp (docs/failures/58).
     localparam int ACQ_SHIFT = 2;
     localparam int ACQ_FLIPS = 4;
     // Automatic recalibrations after a loss of lock with no lock in between: at this many, the

@@ -194,10 +194,11 @@ class Plant:
 TRIM_DIV_CYCLES = 20     # the gain trim's operand register, divisions and limit (rtl/gaintrim.sv)
 PKG_NAMES = ["BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES",
              "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES"]
-# Further constants that the calibration below follows when the package holds them.
+# Further constants that the calibration below reads: the gain trim's KTRIM_RATE_NUM and
+# KTRIM_BAND_OFS have no default (`trim_step`), the others default to the package's values.
 PKG_OPTIONAL = ["MID_LEVEL", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "BAND_MARGIN_COUNTS",
-                "TRIM_TOL_COUNTS", "KTRIM_RATE", "KTRIM_NUM", "KTRIM_RATE_NUM", "KTRIM_BAND_OFS",
-                "K_MAX", "PRESET_MARGIN_CODES", "ACQ_SHIFT", "ACQ_FLIPS", "LOCK_BALANCE",
+                "TRIM_TOL_COUNTS", "KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX",
+                "PRESET_MARGIN_CODES", "ACQ_SHIFT", "ACQ_FLIPS", "LOCK_BALANCE",
                 "LOCK_SPAN_CODES", "LEVEL_CODES"]
 LEVEL_CODES = 16384          # 18-bit accumulator codes a DAC level (10 fraction bits, 4 dropped)
 
@@ -280,18 +281,15 @@ def gain_trim(dco: DcoTable, band: int, fref_hz: float, pkg: dict[str, int],
 
 def trim_step(d: int, band: int, pkg: dict[str, int]) -> int:
     """The integral step K that rtl/gaintrim.sv sets from the gain d = c_hi - c_lo (> 0) and the
-    band in use, bit-exact, limited to 1..K_MAX:
-      KTRIM_RATE = 0: K = round(KTRIM_NUM / d)
-      KTRIM_RATE = 1: K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d)
-    (round half up: floor((num + floor(d / 2)) / d), as the divider computes it)."""
+    band in use, bit-exact: K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to
+    1..K_MAX (round half up: floor((num + floor(d / 2)) / d), as the divider computes it).
+    Raises ModelError for a gain or band out of range and KeyError when pkg lacks KTRIM_RATE_NUM
+    or KTRIM_BAND_OFS."""
     if d <= 0:
         raise ModelError(f"the trim's gain d must be positive, not {d}")
     if int(band) != band or not 0 <= band < N_BANDS:
         raise ModelError(f"band {band} is not one of 0..{N_BANDS - 1}")
-    if pkg.get("KTRIM_RATE", 0):
-        num = pkg["KTRIM_RATE_NUM"] * (pkg["KTRIM_BAND_OFS"] + int(band))
-    else:
-        num = pkg.get("KTRIM_NUM", 80)
+    num = pkg["KTRIM_RATE_NUM"] * (pkg["KTRIM_BAND_OFS"] + int(band))
     k = (num + d // 2) // d
     return 1 if k == 0 else min(k, pkg.get("K_MAX", 63))
 
@@ -590,7 +588,7 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
     lock when |early - W/2| <= LOCK_BALANCE and the code's span is at most LOCK_SPAN_CODES.
     The modulator (Dsm2, bit-exact) turns the code into the plant's DAC level.
     Returns {"cycles_to_lock", "cycles_to_track", "codes"}."""
-    shift, flips_n = pkg.get("ACQ_SHIFT", 4), pkg.get("ACQ_FLIPS", 4)
+    shift, flips_n = pkg.get("ACQ_SHIFT", 2), pkg.get("ACQ_FLIPS", 4)
     win = pkg["LOCK_WINDOW_CYCLES"]
     bal = pkg.get("LOCK_BALANCE", win // 4)
     span_max = pkg.get("LOCK_SPAN_CODES", 2048)

@@ -89,58 +89,57 @@ def test_acceptable_bands_both_orders():
 # ------------------------------------------------------------------ gain trim formulas
 
 # the trim's constants as the tests below were worked out for (the package's own may differ)
-TRIM_PKG = {"TRIM_WINDOW_CYCLES": 128, "KTRIM_RATE": 0, "KTRIM_NUM": 80, "KTRIM_RATE_NUM": 37,
-            "KTRIM_BAND_OFS": 4, "K_MAX": 63, "TRIM_LO_LEVEL": 2, "TRIM_HI_LEVEL": 12,
-            "TRIM_TOL_COUNTS": 1, "PRESET_MARGIN_CODES": 4096, "LEVEL_CODES": 16384}
-RATE_PKG = {**TRIM_PKG, "KTRIM_RATE": 1}
+TRIM_PKG = {"TRIM_WINDOW_CYCLES": 128, "KTRIM_RATE_NUM": 37, "KTRIM_BAND_OFS": 4, "K_MAX": 63,
+            "TRIM_LO_LEVEL": 2, "TRIM_HI_LEVEL": 12, "TRIM_TOL_COUNTS": 1,
+            "PRESET_MARGIN_CODES": 4096, "LEVEL_CODES": 16384}
 
 
-def trim(c_lo, c_hi, band=0, pkg=TRIM_PKG):
+def trim(c_lo, c_hi, band=4, pkg=TRIM_PKG):
     return trim_expect(c_lo, c_hi, band, pkg)
 
 
-def test_trim_expect_known():
-    fail, k, preset = trim(119, 138)            # d = 19: K = round(4.21) = 4
-    assert (fail, k) == (False, 4)
-    assert preset == 2 * 16384 + (9 * 163840 + 9) // 19 == 110376
-    assert trim(125, 131)[1:] == (13, 7 * 16384)   # d = 6: K 13, the middle of the span
-    assert trim(100, 138)[1] == 2                # twice the gain of 19, half the K
-    assert trim(128, 129)[1] == 63               # K limited to K_MAX
-    assert trim(20, 300)[1] == 1                 # K at least 1
-    assert trim(128, 134)[2] == 2 * 16384 + 4096  # kept 1/4 level off the low clamp
+def test_trim_expect_preset_known():
+    """The preset by interpolation (d = 19, 9 counts above c_lo: level 2 + 90 / 19), the middle
+    of the span, 1/4 level off either clamp; it does not depend on the band."""
+    assert trim(119, 138)[2] == 2 * 16384 + (9 * 163840 + 9) // 19 == 110376
+    assert trim(125, 131)[2] == 7 * 16384
+    assert trim(128, 134)[2] == 2 * 16384 + 4096
     assert trim(122, 128)[2] == 12 * 16384 - 4096
-    assert trim(119, 138, band=13) == trim(119, 138, band=2)   # the band is not read
+    assert trim(119, 138, band=13)[2] == trim(119, 138, band=2)[2] == 110376
 
 
-def test_trim_expect_rate_rule_known():
+def test_trim_expect_k_known():
     """K = round(37 (4 + band) / d): band 4 (640 MHz at tt) and 13 (400 MHz) with d = 17 give
     round(17.41) = 17 and round(37.0) = 37; half the gain doubles K; the band's order matters
-    (a swapped band gives the other K), and the preset does not depend on the rule."""
-    assert trim(120, 137, band=4, pkg=RATE_PKG)[1] == 17
-    assert trim(120, 137, band=13, pkg=RATE_PKG)[1] == 37
-    assert trim(120, 137, band=0, pkg=RATE_PKG)[1] == 9          # 148 / 17 = 8.71
-    assert trim(124, 132, band=4, pkg=RATE_PKG)[1] == 37        # d = 8: 296 / 8
-    assert trim(120, 137, band=15, pkg=RATE_PKG)[1] == 41       # 703 / 17 = 41.35
-    assert trim(128, 129, band=15, pkg=RATE_PKG)[1] == 63       # limited to K_MAX
-    assert trim(120, 137, band=4, pkg=RATE_PKG)[2] == trim(120, 137)[2]
+    (a swapped band gives the other K); K is limited to 1..K_MAX."""
+    assert trim(120, 137, band=4)[:2] == (False, 17)
+    assert trim(120, 137, band=13)[1] == 37
+    assert trim(120, 137, band=0)[1] == 9           # 148 / 17 = 8.71
+    assert trim(124, 132, band=4)[1] == 37          # d = 8: 296 / 8
+    assert trim(119, 138, band=4)[1] == 16          # d = 19: 296 / 19 = 15.6
+    assert trim(100, 138, band=4)[1] == 8           # twice the gain of 19, half the K
+    assert trim(120, 137, band=15)[1] == 41         # 703 / 17 = 41.35
+    assert trim(128, 129, band=15)[1] == 63         # limited to K_MAX
+    assert trim(20, 300, band=0)[1] == 1            # 148 / 280: at least 1
     # round half up, as the divider: 37 x 8 = 296 over d = 16 is 18.5 -> 19
-    assert trim(120, 136, band=4, pkg=RATE_PKG)[1] == 19
+    assert trim(120, 136, band=4)[1] == 19
     with pytest.raises(Exception):
-        trim(120, 137, band=16, pkg=RATE_PKG)
+        trim(120, 137, band=16)
 
 
 def test_trim_expect_failures():
     for c_lo, c_hi in ((128, 128), (138, 119), (130, 150), (100, 126)):
-        assert trim(c_lo, c_hi)[0], (c_lo, c_hi)
-        assert trim(c_lo, c_hi, 5, RATE_PKG)[0], (c_lo, c_hi)
+        for band in (0, 5, 15):
+            assert trim(c_lo, c_hi, band)[0], (c_lo, c_hi, band)
     for c_lo, c_hi in ((129, 150), (100, 127)):
         assert not trim(c_lo, c_hi)[0], (c_lo, c_hi)
 
 
 def test_trim_expect_needs_its_constants():
-    short = {k: v for k, v in RATE_PKG.items() if k != "KTRIM_BAND_OFS"}
-    with pytest.raises(KeyError):
-        trim(120, 137, band=4, pkg=short)
+    for name in ("KTRIM_BAND_OFS", "KTRIM_RATE_NUM"):
+        short = {k: v for k, v in TRIM_PKG.items() if k != name}
+        with pytest.raises(KeyError):
+            trim(120, 137, band=4, pkg=short)
 
 
 def gaintrim_instance(text: str) -> str:
@@ -159,16 +158,13 @@ def test_gaintrim_instance_reader():
         gaintrim_instance("udiv u_d (.clk);")
 
 
-def test_rate_rule_has_its_band():
-    """KTRIM_RATE = 1 (K scaled with the band) needs mdll_ctrl to drive gaintrim's band input
-    (otherwise its default, band 0, would be read); the package's constants of the rule are
-    there and K fits its KW bits."""
-    c = pkg_constants(need=("KTRIM_RATE", "KTRIM_NUM", "KTRIM_RATE_NUM", "KTRIM_BAND_OFS",
-                            "K_MAX", "KW"))
-    assert c["KTRIM_RATE"] in (0, 1)
+def test_gaintrim_has_its_band():
+    """The trim scales K with the band in use: mdll_ctrl must drive gaintrim's band input (the
+    port has no default); the package's two constants of the rule are there and K's numerator
+    fits its 16 bits and K its KW bits."""
+    c = pkg_constants(need=("KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX", "KW"))
     wired = re.search(r"\.band\b", gaintrim_instance((ROOT / "rtl" / "mdll_ctrl.sv").read_text()))
-    if c["KTRIM_RATE"] == 1:
-        assert wired, "KTRIM_RATE = 1 but mdll_ctrl does not connect gaintrim's band"
+    assert wired, "mdll_ctrl does not connect gaintrim's band"
     assert 1 <= c["K_MAX"] < 1 << c["KW"]
     assert c["KTRIM_RATE_NUM"] * (c["KTRIM_BAND_OFS"] + 15) < 1 << 16
 

@@ -129,32 +129,35 @@ def test_band_search_picks_the_nearer_band_from_either_side():
     assert m.band_search(d, d.f_hz[0, 7] / 8 * 1.3, PKG)["fail"]
 
 
-def test_gain_trim_normalises_k_times_gain():
+RULE = {"KTRIM_RATE_NUM": 40, "KTRIM_BAND_OFS": 4, "K_MAX": 63}
+RATE = {**PKG, **RULE}
+
+
+def test_gain_trim_k_goes_as_one_over_the_gain():
     d = m.default_dco()
     fref = d.f_hz[3, 7] / 8
-    g = m.gain_trim(d, 3, fref, PKG)
+    g = m.gain_trim(d, 3, fref, RATE)
     # counts at levels 2 and 12 over 128 cycles: 128 f / (8 fref)
     c_lo = int(128 * d.f_hz[3, 2] / (8 * fref))
     c_hi = int(128 * d.f_hz[3, 12] / (8 * fref))
     assert (g["c_lo"], g["c_hi"]) == (c_lo, c_hi)
-    assert g["k"] == round(80 / (c_hi - c_lo))
+    assert g["k"] == round(40 * (4 + 3) / (c_hi - c_lo))
     # the preset lies at level 7 within a count's resolution (10 levels over c_hi - c_lo)
     assert g["preset"] / m.LEVEL_CODES == pytest.approx(7.0, abs=10 / (c_hi - c_lo))
     # a gain twice as large halves K
     d2 = m.DcoTable(d.f_hz[3, 7] * (1 + 2 * (d.f_hz / d.f_hz[:, 7:8] - 1)))
-    g2 = m.gain_trim(d2, 3, fref, PKG)
+    g2 = m.gain_trim(d2, 3, fref, RATE)
     assert g2["k"] == pytest.approx(g["k"] / 2, abs=1)
     # a band that does not bracket the target fails
-    assert m.gain_trim(d, 0, fref, PKG)["fail"]
+    assert m.gain_trim(d, 0, fref, RATE)["fail"]
+    with pytest.raises(KeyError):
+        m.gain_trim(d, 3, fref, PKG)                   # the rule's constants missing
 
 
-RATE = {**PKG, "KTRIM_RATE": 1, "KTRIM_RATE_NUM": 40, "KTRIM_BAND_OFS": 4, "K_MAX": 63}
-
-
-def test_trim_step_rate_rule_known():
+def test_trim_step_known():
     """K = round(40 (4 + band) / d), half up: band 4, d 17: 320 / 17 = 18.8 -> 19; band 13, d 16:
     680 / 16 = 42.5 -> 43; band 2, d 18: 13.3 -> 13; band 15, d 17: 44.7 -> 45. Swapping the
-    bands of two trims swaps their K; the gain-only rule ignores the band."""
+    bands of two trims swaps their K."""
     assert m.trim_step(17, 4, RATE) == 19
     assert m.trim_step(16, 13, RATE) == 43
     assert m.trim_step(18, 2, RATE) == 13
@@ -162,13 +165,13 @@ def test_trim_step_rate_rule_known():
     assert (m.trim_step(17, 13, RATE), m.trim_step(17, 4, RATE)) == (40, 19)
     assert m.trim_step(16, 4, RATE) == 20 and m.trim_step(8, 4, RATE) == 40   # half the gain
     assert m.trim_step(1, 15, RATE) == 63 and m.trim_step(2000, 0, RATE) == 1
-    gain_only = {**RATE, "KTRIM_RATE": 0, "KTRIM_NUM": 80}
-    assert m.trim_step(19, 4, gain_only) == m.trim_step(19, 13, gain_only) == 4
+    assert m.trim_step(17, 4, {**RATE, "KTRIM_BAND_OFS": 9}) == 31          # 520 / 17 = 30.6
     for d, band in ((0, 4), (-3, 4), (17, 16), (17, -1), (17, 2.5)):
         with pytest.raises(m.ModelError):
             m.trim_step(d, band, RATE)
-    with pytest.raises(KeyError):
-        m.trim_step(17, 4, {k: v for k, v in RATE.items() if k != "KTRIM_BAND_OFS"})
+    for name in ("KTRIM_BAND_OFS", "KTRIM_RATE_NUM"):
+        with pytest.raises(KeyError):
+            m.trim_step(17, 4, {k: v for k, v in RATE.items() if k != name})
 
 
 def test_trim_from_counts_preset_and_failures():
@@ -185,10 +188,9 @@ def test_trim_from_counts_preset_and_failures():
         assert m.trim_from_counts(c_lo, c_hi, 4, pk)["fail"], (c_lo, c_hi)
 
 
-def test_gain_trim_rate_rule_follows_the_reference():
+def test_gain_trim_follows_the_reference():
     """On the default table, 640 MHz (80 MHz reference) falls in band 3 and 400 MHz (50 MHz) in
-    band 11: with the same gain in counts K grows by (4 + 11) / (4 + 3) = 2.14, with the gain-only
-    rule it does not."""
+    band 11: with the same gain in counts K grows by (4 + 11) / (4 + 3) = 2.14."""
     d = m.default_dco()
     full = {**RATE, "BAND_WINDOW_CYCLES": 64, "MID_LEVEL": 7, "BAND_MARGIN_COUNTS": 8}
     ks = {}
@@ -200,9 +202,6 @@ def test_gain_trim_rate_rule_follows_the_reference():
     assert (b80, b50) == (3, 11)
     assert k80 == m.trim_step(d80, 3, full) and k50 == m.trim_step(d50, 11, full)
     assert k50 / k80 == pytest.approx(15 / 7 * d80 / d50, rel=0.06)
-    g80 = m.gain_trim(d, 3, 80e6, {**full, "KTRIM_RATE": 0, "KTRIM_NUM": 80})
-    g50 = m.gain_trim(d, 11, 50e6, {**full, "KTRIM_RATE": 0, "KTRIM_NUM": 80})
-    assert abs(g50["k"] - g80["k"]) <= 1
 
 
 def test_dsm2_mean_level_and_range():
@@ -388,14 +387,14 @@ def test_code_after_step_slews_k_a_cycle_when_noiseless():
 
 def test_lock_time_counts_the_sequence():
     d = m.default_dco()
-    r = m.lock_time(d, 80e6, PKG, 3e-6, 1.0, 5e6, 3)
+    r = m.lock_time(d, 80e6, RATE, 3e-6, 1.0, 5e6, 3)
     c = r["cycles"]
     assert c["bias"] == 32 and c["soft_start"] == 400
     assert c["band_search"] in (4 * 80, 5 * 80)
     assert c["gain_trim"] == 2 * (16 + 128) + 20
     assert r["lock_s"] == pytest.approx(r["total_cycles"] / 80e6)
     # a regulator slower than the logic's wait lengthens the soft start
-    r2 = m.lock_time(d, 80e6, PKG, 10e-6, 1.0, 5e6, 3)
+    r2 = m.lock_time(d, 80e6, RATE, 10e-6, 1.0, 5e6, 3)
     assert r2["cycles"]["soft_start"] == 800
 
 
@@ -504,25 +503,22 @@ def test_plant_adds_the_noise_series():
 def test_gain_trim_extra_counts():
     d = m.default_dco()
     fref = d.f_hz[3, 7] / 8
-    g = m.gain_trim(d, 3, fref, PKG)
-    g1 = m.gain_trim(d, 3, fref, PKG, extra_counts=(1, 0))
+    g = m.gain_trim(d, 3, fref, RATE)
+    g1 = m.gain_trim(d, 3, fref, RATE, extra_counts=(1, 0))
     assert (g1["c_lo"], g1["c_hi"]) == (g["c_lo"] + 1, g["c_hi"])
     assert g1["preset"] < g["preset"]           # a faster-looking ring at level 2: lower preset
 
 
 def test_lock_time_agrees_with_the_logic_bench():
     # bench rtl (docs/logic.md): RTL around this plant, default table, 1 ps of detector noise,
-    # single 2 MHz tuning pole: with the gain-only trim (KTRIM_RATE = 0, ACQ_SHIFT = 4) lock at
-    # 25.13 us at 50 MHz and 16.59 us at 80 MHz; with the rate rule (KTRIM_RATE = 1,
-    # KTRIM_RATE_NUM = 40, KTRIM_BAND_OFS = 4, ACQ_SHIFT = 2) 24.25 and 16.44 us
+    # single 2 MHz tuning pole, the package's trim (KTRIM_RATE_NUM = 40, KTRIM_BAND_OFS = 4,
+    # ACQ_SHIFT = 2): lock at 24.25 us at 50 MHz and 16.44 us at 80 MHz
     pkg = m.read_pkg(Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv")
     d = m.default_dco()
-    rate = (pkg.get("KTRIM_RATE", 0), pkg.get("KTRIM_RATE_NUM"), pkg.get("KTRIM_BAND_OFS"),
-            pkg.get("ACQ_SHIFT"))
-    figures = {(0, 40, 4, 4): (25.13e-6, 16.59e-6), (1, 40, 4, 2): (24.25e-6, 16.44e-6)}
-    assert rate in figures or rate[0] == 0 and rate[3] == 4, \
-        f"no bench rtl lock times recorded for the package's trim {rate}"
-    want50, want80 = figures.get(rate, figures[(0, 40, 4, 4)])
+    trim = (pkg.get("KTRIM_RATE_NUM"), pkg.get("KTRIM_BAND_OFS"), pkg.get("ACQ_SHIFT"))
+    figures = {(40, 4, 2): (24.25e-6, 16.44e-6)}
+    assert trim in figures, f"no bench rtl lock times recorded for the package's trim {trim}"
+    want50, want80 = figures[trim]
     for fref, want in ((50e6, want50), (80e6, want80)):
         r = m.lock_time(d, fref, pkg, 0.0, 1.0, 2e6, 1)
         assert r["lock_s"] == pytest.approx(want, rel=0.05)

@@ -106,7 +106,7 @@ async def lock_case(dut, fref: float, seed: int, dco=None) -> int:
     ks = set()
     for dl in (-1, 0, 1):
         for dh in (-1, 0, 1):
-            # the package's rule (KTRIM_RATE): the gain alone, or the gain and the band
+            # the package's rule: K from the gain and the band in use
             fail, kk, _ = trim_expect(round(lo) + dl, round(hi) + dh, band, PKG)
             if not fail:
                 ks.add(kk)
@@ -159,7 +159,7 @@ async def lock_80mhz(dut):
 async def lock_low_gain(dut):
     """65 MHz on a tuning table with a third of the default's gain (0.45 % a level, as the slow
     corner's DAC gives, schematic figure in signoff/pending): lock, and K about three times the
-    default table's, so that K x gain stays put (KTRIM_NUM / d)."""
+    default table's, as K goes as 1 / d in a band (both tables put 65 MHz in band 6)."""
     k_low = await lock_case(dut, 65e6, seed=9, dco=low_gain_table())
     k_def = await lock_case(dut, 65e6, seed=9)
     ratio = k_low / k_def

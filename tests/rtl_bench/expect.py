@@ -63,8 +63,8 @@ def acceptable_bands(counts: list[float], target: float, slack: float) -> set[in
 
 def trim_expect(c_lo: int, c_hi: int, band: int, pkg: dict[str, int]) -> tuple[bool, int, int]:
     """(fail, K, preset) that rtl/gaintrim.sv computes from its two counts and the band in use
-    (docs/logic.md), with the package constants `pkg` (KTRIM_RATE picks the rule): the model's
-    bit-exact copy, tandemrail.model.trim_from_counts, which the bench thus holds to the RTL."""
+    (docs/logic.md), with the package constants `pkg`: the model's bit-exact copy,
+    tandemrail.model.trim_from_counts, which the bench thus holds to the RTL."""
     from tandemrail.model import trim_from_counts
     r = trim_from_counts(int(c_lo), int(c_hi), band, pkg)
     return (True, 0, 0) if r["fail"] else (False, r["k"], r["preset"])

@@ -31,7 +31,7 @@ from expect import pkg_constants, therm_level  # noqa: E402
 
 PKG = pkg_constants(need=("BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES",
                           "BAND_WINDOW_CYCLES", "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES",
-                          "KTRIM_RATE", "KTRIM_NUM", "KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX",
+                          "KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX",
                           "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "MID_LEVEL",
                           "TRIM_TOL_COUNTS", "LOL_RUN_CYCLES", "PRESET_MARGIN_CODES"))
 OUTPUTS = ("dac_t", "band", "mode", "ldo_en", "bias_en", "div_rstb", "lock", "lol", "cal_fail",
