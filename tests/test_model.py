@@ -573,3 +573,33 @@ def test_supply_dj_sweep_in_either_order():
     # the slow ripple: 10 mV x 0.05 x 1.6 GHz/V = 0.8 MHz, less the loop's share, over 7 edges
     want = 2 * 7 * 0.8e6 * abs(h[0]) / 0.05 / 640e6 ** 2 * abs(1 / (1 + lp.gain(200e3)))
     assert dict(a)[200e3] == pytest.approx(want, rel=0.05)
+
+
+# ------------------------------------------------------------ phase-noise plot (noiseplot)
+
+def test_noiseplot_reads_a_record_and_names_its_run(tmp_path):
+    import json
+    from tandemrail import noiseplot as npl
+    rec = {"corner": "tt", "fref_hz": 80e6, "rj_s": 2.96e-12,
+           "spectra": {"f_hz": [1e3, 1e5, 1e7], "total": [-110.0, -105.0, -140.0],
+                       "ring": [-160.0, -135.0, -138.0]}}
+    good = tmp_path / "rec.json"
+    good.write_text(json.dumps(rec))
+    out = npl.plot(npl.load(good), tmp_path / "p.png", "run 1, tt 80 MHz")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and out.stat().st_size < 60000
+    with pytest.raises(npl.PlotError):
+        npl.plot(rec, tmp_path / "q.png", "  ")                 # a plot must name its run
+    bad = [{**rec, "spectra": {**rec["spectra"], "f_hz": [1e3, 1e7, 1e5]}},   # not increasing
+           {**rec, "spectra": {**rec["spectra"], "ring": [-160.0, -135.0]}},  # a short curve
+           {k: v for k, v in rec.items() if k != "rj_s"},
+           {k: v for k, v in rec.items() if k != "spectra"}]
+    for i, r in enumerate(bad):
+        p = tmp_path / f"bad{i}.json"
+        p.write_text(json.dumps(r))
+        with pytest.raises(npl.PlotError):
+            npl.load(p)
+    with pytest.raises(npl.PlotError):
+        npl.load(tmp_path / "missing.json")
+    (tmp_path / "garbled.json").write_text("{\"spectra\": ")
+    with pytest.raises(npl.PlotError):
+        npl.load(tmp_path / "garbled.json")
