@@ -43,26 +43,32 @@ band search instead of a frequency-locking loop).
 | S_SOFT (1) | + ldo_en = 1 (the regulator's soft start), DAC level 7 | SOFTSTART_CYCLES = 400 |
 | S_BAND (2) | + div_rstb = 1, mode = 0, DAC level 7 | 4 windows (5 when band 0 must be counted) of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES = 16 + 64, plus 2 |
 | S_TRIM (3) | mode = 0, DAC level 2, then 12 | 2 windows of 16 + TRIM_WINDOW_CYCLES = 16 + 128, plus 21 (divisions) |
-| S_ACQ (4) | mode = 1, accumulator preset, step K << gear, gear 4 -> 0 | ACQ_FLIPS = 4 decision reversals a gear |
+| S_ACQ (4) | mode = 1, accumulator preset, step K << gear, gear ACQ_SHIFT = 2 -> 0 | ACQ_FLIPS = 4 decision reversals a gear |
 | S_TRACK (5) | mode = 1, step K, lock watch | (held) |
 | S_FAIL (6) | cal_fail = 1, mode = 0, DAC level 7 | a start command |
 
 Reasons for each length are in the header of rtl/mdll_pkg.sv. Measured from reset release in bench
 rtl (cocotb on Icarus, RTL, loops closed around `tandemrail.model.Plant` with the default tuning
-table and 1 ps of detector noise; run of the RTL committed with this table, case log
-build/dev/logic/rtl/mdll_ctrl/ctrl_cases.log):
+table and 1 ps of detector noise; `signoff sim signoff/mdll.toml rtl --out build/dev/logic2/rtl`
+on the tree of commit 113e87b, case log build/dev/logic2/rtl/spec/rtl/tt/mdll_ctrl/ctrl_cases.log;
+the 65 MHz row is lock_low_gain's run on the default table):
 
 | fref | S_SOFT | S_BAND | S_TRIM | S_ACQ | S_TRACK | lock | band | K |
 |---|---|---|---|---|---|---|---|---|
-| 50 MHz | 0.67 us | 8.67 us | 15.31 us | 21.63 us | 23.83 us | 25.13 us | 11 | 4 |
-| 65 MHz | 0.52 us | 6.67 us | 11.78 us | 16.64 us | 18.19 us | 19.19 us | 6 | 4 |
-| 80 MHz | 0.42 us | 5.42 us | 9.57 us | 13.52 us | 15.78 us | 16.59 us | 3 | 4 |
+| 50 MHz | 0.67 us | 8.67 us | 15.31 us | 21.63 us | 22.95 us | 24.25 us | 11 | 32 |
+| 65 MHz | 0.52 us | 6.67 us | 11.78 us | 16.64 us | 17.93 us | 18.93 us | 6 | 20 |
+| 80 MHz | 0.42 us | 5.42 us | 9.57 us | 13.52 us | 15.63 us | 16.44 us | 3 | 15 |
 
-A development sweep of the same bench's harness (fref 50 to 80 MHz in 2.5 MHz steps, and tables with
-0.45 % and 2.5 % a level in place of the default 1.49 % at 50, 57, 65, 72 and 80 MHz, detector noise
-0.2, 1 and 5 ps; run folder build/dev/logic/dbg, sweep.json) locked every case that a band can
-reach, in 15.6 to 27.3 us, and held it for 1500 cycles; the longest was 50 MHz on the 2.5 % table
-(K = 3). The two low-gain cases that no band reaches (57 and 80 MHz) ended in cal_fail.
+A development sweep of the same bench's harness (fref 50 to 80 MHz in 2.5 MHz steps on the default
+table of 1.49 % a level; tables with 0.45 % and 2.5 % a level at 50, 57, 65, 72 and 80 MHz;
+detector noise 0, 0.2 and 5 ps at 50 and 80 MHz; the case file of build/dev/logic/dbg run on a
+clean clone of commit 113e87b, run folder build/dev/logic2/sweep, sweep.json) locked every case
+that a band can reach, in 15.38 to 24.69 us, and held it for 1500 cycles with the ring within
+64 ppm of 8 x fref: on the default table K ran from 15 (80 MHz, band 3) to 32 (50 MHz, band 11),
+on the 2.5 % table from 9 to 19; on the 0.45 % table (d = 5 or 6) the rule asks for 67 to 120
+and K sits at K_MAX = 63 at 50, 65 and 72 MHz (the model's copy on the same table), so a ring of
+that gain gets a loop as little as half as wide as the rule intends. The two low-gain cases that
+no band reaches (57 and 80 MHz) ended in cal_fail.
 The specification's lock time (30 us, model) is the model's row: these are RTL figures.
 
 ## Frequency counter and its crossing (fcount)
@@ -90,91 +96,65 @@ enabled the search is skipped.
 
 In the chosen band, counts c_lo at level 2 and c_hi at level 12 over TRIM_WINDOW_CYCLES = 128; the
 gain is d = c_hi - c_lo (counts over ten levels; d / (128 x 10) is the ring's relative gain a
-level). With realignment the detector sees the frequency error as a time error every cycle, so the
-bang-bang loop's tracking bandwidth goes with K x (relative gain a level), and
+level, Kv). The step K and the accumulator's preset are
 
-    K      = round(KTRIM_NUM / d), limited to 1..K_MAX     (KTRIM_NUM = 80, K_MAX = 63;
-             KTRIM_RATE = 0, the rule of the tree as committed; KTRIM_RATE = 1 below)
+    K      = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to 1..K_MAX
+             (KTRIM_RATE_NUM = 40, KTRIM_BAND_OFS = 4, K_MAX = 63; round half up, as the divider)
     preset = 2 x 16384 + round(clamp(T - c_lo, 0, d) x 10 x 16384 / d),
              kept PRESET_MARGIN_CODES (4096, a quarter level) inside levels 2..12
 
-with T = TRIM_WINDOW_CYCLES. cal_fail when d <= 0 or when the band does not reach the target,
-T < c_lo - 1 or T > c_hi + 1 (TRIM_TOL_COUNTS). On the default table d is 19 to 20 counts (K = 4);
-on a table with 0.45 % a level d is 6 (K = 13): the bench's case lock_low_gain checks that the two
-K differ by the gains' ratio (2.2 to 4.2 for a ratio of about 3.3).
+with T = TRIM_WINDOW_CYCLES and `band` the band in use (mdll_ctrl connects its band output, the
+override's where that is on). gaintrim reads the band in G_CHECK and registers the numerator, a
+constant times a 5-bit sum, for the same divider as the preset's (udiv, one quotient bit a clock).
+cal_fail when d <= 0 or when the band does not reach the target, T < c_lo - 1 or T > c_hi + 1
+(TRIM_TOL_COUNTS). On the default table d is 19 counts, and K is 15 at 80 MHz (band 3) and 32 at
+50 MHz (band 11); on a table with 0.45 % a level d is 5 or 6 and K sits at K_MAX (bench rtl and
+the development sweep, "States and timing" above).
 
-KTRIM_NUM = 80 comes from the linearised bang-bang loop: a step of K codes moves the ring by
-K / 16384 x Kv of its frequency (Kv the relative gain a level), which the realigned detector sees as
-a time step Tref x Kv x K / 16384; with a detector gain of sqrt(2 / pi) / sigma for a timing noise
-sigma, the bandwidth is about sqrt(2 / pi) / sigma x Kv x K / (2 pi x 16384), independent of fref.
-With sigma = 1 ps (the plant's default) and Kv = 1.49 % this is 0.46 MHz at K = 4 (0.58 MHz at
-K = 5), inside the specification's 0.3-0.9 MHz. The bandwidth row itself is judged by the model
-with its own noise estimate; KTRIM_NUM is the one constant to move if that estimate differs.
+Why K has this form. With realignment the detector sees the frequency error as a time error every
+cycle: a step of K codes moves the ring by K / 16384 x Kv of its frequency, which the detector
+sees as a time step Tref x Kv x K / 16384; with the decision's gain of sqrt(2 / pi) / sigma_e for
+an input jitter sigma_e, the bang-bang loop's tracking bandwidth is about
+sqrt(2 / pi) x Kv x K / (2 pi x 16384 x sigma_e) ("Clock Multiplication Techniques Using Digital
+MDLLs", Section III; docs/model.md, section 2). The factor 1 / d keeps K x Kv the same in every
+band and corner; the factor (KTRIM_BAND_OFS + band) makes K follow sigma_e, the tuning path's
+noise accumulated over one reference cycle, which grows faster than the reference period as the
+reference slows (bench model's run 8: 13.4 to 14.9 ps at 50 MHz against 5.5 to 6.4 ps at 80 MHz;
+docs/failures/56). The logic has no clock but the reference; the band in use says how fast the
+reference is against the ring: the bank adds the same capacitance with
+every band code, so the ring's period in band b goes as (1 / a + b) (a about 0.11 of the ring's
+own capacitance a code), and the band that brackets 8 x fref rises as fref falls (bench model's
+runs chose bands 2, 4, 6 for 640 MHz and 9, 13, 15 for 400 MHz at ss, tt and ff). KTRIM_BAND_OFS
+= 4, below 1 / a = 9, makes K grow faster than the reference period, as sigma_e does.
 
-A development check of the scaling, RTL around the plant (build/dev/logic/dbg/bw_cases.py, seed
-21, detector noise 5 ps so that a step of two picoseconds a period stays near the linear range;
-60 alternating reference steps of one period's 2 ps, the accumulator's mean response fitted to its
-1/e point): 80 MHz, default table, K = 4: 1/e after 147 cycles, a first-order bandwidth of
-0.087 MHz, against 0.092 MHz from the formula above at sigma = 5 ps; 65 MHz, default table, K = 4:
-0.068 MHz; 65 MHz, table with 0.45 % a level, K = 13: 0.086 MHz. The trim keeps the bandwidth within
-about 25 % across a gain ratio of 3.3; it scales as 1 / sigma, so a model estimate of sigma ps would
-want KTRIM_NUM of about 80 x sigma / 1 ps for the same 0.46 MHz (K_MAX = 63 bounds it).
+Where the constants come from (docs/runs/model.md; schematic, model estimates): a what-if on
+the records of bench model's run 8 at the six points of the rows (tt, ss, ff at 50 and 80 MHz;
+the model's loop alone with K = round(NUM x (B + band) / d), build/dev/model2/exp/e4.py) over
+B = 0 to 20 and every NUM put the widest margin at B = 3.5 to 5; B = 4 with NUM = 40 gives 0.41
+to 0.66 MHz, 1.36 times inside either end of the specification's 0.3-0.9 MHz. Run 9, bench model
+with the rule in the RTL, measured the same six figures (0.410 at ss 80 to 0.663 MHz at ss 50);
+run 11 added tt at 57, 65 and 72 MHz and the other temperature end of ss and ff (0.52 to
+0.81 MHz, the least margin 1.12 from the top at tt 65 MHz), and a what-if over all thirteen
+points (build/dev/model2/exp/e7.py) kept B = 4 (NUM = 37 would centre them at 0.35 to 0.74 MHz,
+1.17 inside both ends, at the cost of the six rows' 1.36). Run 12 (the tree of 113e87b, tt 80 and
+tt 50 MHz) gave 0.5324 and 0.4110 MHz, as run 9. The rule reads the band as a measure of the
+reference against the schematic ring's speed: a ring that runs slower as a whole (an extracted
+ring runs at 0.45 to 0.8 of its schematic frequency) brackets both rates in lower bands, and K
+falls with (4 + band); KTRIM_RATE_NUM and KTRIM_BAND_OFS are then to be chosen again on bench
+model's runs of that netlist.
 
 The counts are quantised to one: at 1.49 % a level the preset's error is up to about half a level,
-at 0.45 % about 1.7 levels, which the acquisition gears take up in about 100 cycles.
-
-### The rule that knows the reference rate (KTRIM_RATE = 1)
-
-The bandwidth of the bang-bang loop goes as K x Kv / sigma_e, and the detector's input jitter
-sigma_e is the tuning path's noise accumulated over one reference cycle: bench model's runs
-(docs/runs/model.md, run 8) put it at 13.4 to 14.9 ps at 50 MHz against 5.5 to 6.4 ps at 80 MHz,
-so K from the gain alone gives a loop about 2.5 to 3.5 times narrower at 50 MHz than at 80 MHz
-(docs/failures/56), wider than the specification's 0.3-0.9 MHz window. The logic has no clock but
-the reference, but the band in use says how fast the reference is against the ring: the bank adds
-the same capacitance with every band code, so the ring's period in band b goes as (1 / a + b)
-(a about 0.11 of the ring's own capacitance a code), and the band that brackets 8 x fref rises as
-fref falls (bench model's runs chose bands 2, 4, 6 for 640 MHz and 9, 13, 15 for 400 MHz at ss,
-tt and ff). With the package's KTRIM_RATE = 1:
-
-    K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to 1..K_MAX
-        (KTRIM_RATE_NUM = 40, KTRIM_BAND_OFS = 4, K_MAX = 63; round half up, as the divider)
-
-gaintrim reads `band` (the band in use, the override's where it is on) in G_CHECK and registers
-the numerator, a constant times a 5-bit sum, for the same divider. KTRIM_BAND_OFS = 4, below
-1 / a = 9, makes K grow faster than the reference period, as sigma_e does. The two constants were
-chosen on the model's loop at the six points of bench model's run 8 (the what-if of
-docs/failures/56, build/dev/model2/exp/e4.py): K = round(NUM x (B + band) / d) over B = 0 to 20
-and every NUM; B from 3.5 to 5 gives the widest margin, 0.41 to 0.66 MHz (1.36 times inside
-either end of the window); run 6's records (an earlier tree) give the same B with 0.43 to
-0.64 MHz. The same rule puts K at 13 (ss, 80 MHz) to 45 (ff, 50 MHz), against 4 or 5 before.
-The rule reads the band as a measure of the reference against the schematic ring's speed: a ring
-that runs slower as a whole (an extracted ring runs at 0.45 to 0.8 of its schematic frequency)
-brackets both rates in lower bands, and K falls with (4 + band); KTRIM_RATE_NUM and
-KTRIM_BAND_OFS are then to be chosen again on bench model's runs of that netlist.
-
-With K this large the acquisition starts from K << ACQ_SHIFT: at ACQ_SHIFT = 4 a trim whose preset
-sits on its quarter-level margin (a band bracketing the target by its last count) ran into the
-level-2 clamp before the tuning path had settled from the trim's level 7, and bench rtl's case
-lock_low_gain failed (K = 63 on the low-gain table; docs/failures/58). The rule goes with
-ACQ_SHIFT = 2: the first step is then K x 4, 52 to 180 codes at the model's K, still more than
-the gain-only rule's 64 to 80 with ACQ_SHIFT = 4.
-
-Switching it on takes three lines: mdll_ctrl connects the band in use to gaintrim's `band` input
-(`.band` in the u_gaintrim instance), and the package sets KTRIM_RATE = 1 and ACQ_SHIFT = 2.
-Without the connection gaintrim reads its input's default, band 0; tests/test_logic.py fails when
-KTRIM_RATE = 1 and mdll_ctrl does not drive the band. The tree as committed keeps KTRIM_RATE = 0
-and ACQ_SHIFT = 4 (the gain-only rule, K = round(80 / d)), because mdll_ctrl does not yet connect
-the band. Bench rtl tests both rules at the unit level whatever the package selects (unit_gaintrim
-with RATE = 0, unit_gaintrim_rate with RATE = 1 at the bands of both rates), and its system cases
-check K against the package's rule. On a copy of the tree with the three lines changed, bench rtl
-ran 22 cases with no failure (lock at 24.25 us at 50 MHz with K = 32 and 16.44 us at 80 MHz with
-K = 15 on the default table; build/dev/model2/rtl_rate2).
+at 0.45 % about 1.7 levels, which the acquisition gears take up in about 100 cycles. With K of
+13 to 45 at bench model's points the acquisition starts from K << ACQ_SHIFT with ACQ_SHIFT = 2
+(a first step of 52 to 180 codes, 252 at K_MAX): with K << 4 a preset on its quarter-level margin
+ran into the level-2 clamp before the tuning path had settled from the trim's level 7
+(docs/failures/58).
 
 ## Acquisition and tracking (seq, acc)
 
-The accumulator is loaded with the preset as the loop closes (mode = 1). Its step is K << 4 at first
-and halves after every ACQ_FLIPS = 4 reversals of the detector's decision, down to K: S_TRACK. The
-accumulator saturates at levels 2 and 12 (codes 32768 and 196623); its top 14 bits feed the
+The accumulator is loaded with the preset as the loop closes (mode = 1). Its step is K << ACQ_SHIFT
+(K x 4) at first and halves after every ACQ_FLIPS = 4 reversals of the detector's decision, down
+to K: S_TRACK. The accumulator saturates at levels 2 and 12 (codes 32768 and 196623); its top 14 bits feed the
 modulator, whose input therefore stays within levels 2..12 (its shaped output within 1..13). The
 step and the modulator's input are registered in mdll_ctrl, so an early sampled at edge n changes
 the code at edge n, the modulator's input at n + 1 and the DAC level at n + 2 (dfilt, the loop filter
@@ -207,7 +187,7 @@ or unused addresses are ignored; unused addresses read 0.
 | 0x0 | CTRL | rw | [0] start: writing 1 restarts the calibration at S_BAND and clears cal_fail, lock and lol (a pulse, reads 0; ignored in S_BIAS and S_SOFT); [1] auto_restart (1) |
 | 0x1 | BAND_OVR | rw | [4] enable (0), [3:0] band (0): the band output is this band at once; the band search is skipped |
 | 0x2 | DAC_OVR | rw | [15] enable (0), [13:0] modulator input (0x1C00, level 7.0), in 1/1024 of a level: replaces the calibration's and the accumulator's input (clamped to levels 2..12; a whole level gives a static level) |
-| 0x3 | K_OVR | rw | [15] enable (0), [5:0] K (1): replaces the trimmed step (acquisition still starts at K << 4) |
+| 0x3 | K_OVR | rw | [15] enable (0), [5:0] K (1): replaces the trimmed step (acquisition still starts at K << ACQ_SHIFT) |
 | 0x4 | STATUS | ro | [0] lock, [1] lol, [2] cal_fail, [7:4] state (codes above) |
 | 0x5 | BAND | ro | [3:0] band in use |
 | 0x6 | CODE | ro | [13:0] the accumulator's top 14 bits |
@@ -219,8 +199,9 @@ or unused addresses are ignored; unused addresses read 0.
 ## Synthesis
 
 `yosys -p "read_slang rtl/*.sv; hierarchy -top mdll_ctrl; synth -top mdll_ctrl"` (Yosys 0.69): no
-latch, no warning but ABC's note that a network is combinational; 2867 generic cells of which 504
-flip-flops (run of this page's commit; tests/test_logic.py checks it). Icarus (`iverilog -g2012
+latch, no warning but ABC's note that a network is combinational; 2893 generic cells of which 532
+flip-flops (the tree of commit 113e87b, log build/dev/logic2/yosys.log; tests/test_logic.py
+checks it). Icarus (`iverilog -g2012
 -Wall`) compiles it with no warning. Paths are short: the divider does one compare and subtract a
 clock, the preset's numerator needs one 16-bit multiply by 10 and no long adder, and the integral
 step and the modulator's input are registered (docs/failures/38-accumulator-and-modulator-in-one-cycle.md).
@@ -244,23 +225,27 @@ start command relocks) and a -3 % step with auto restart on, and the register bl
 read-back of the defined bits, read-only registers, the three overrides taking effect, K = 40 seen
 in the accumulator's steps). Unit cases (unit_*.py, each module as the top): band search against
 tables of counts with the nearer band on either side, the fifth window and the margins; gain trim
-against known gains (a factor 2 in gain halves K) and its failures, with RATE = 0; the rule that
-knows the rate (RATE = 1) at the bands that bench model chose for both reference rates, against
-the model's copy and K worked out by hand, and its limits; the lock detector's windows, runs and
-clamp; the crossing at DIV/clk ratios 0.73, 1.0 and 2.9 (one Gray bit a DIV edge, the 12-bit count
-wrapping); the divider. 22 cases; the whole bench takes about 18 s (`signoff sim signoff/mdll.toml
-rtl`, tree of this page's commit: cases = 22, failures = 0, run folder build/dev/model2/rtl_main).
+(unit_gaintrim) against known gains in one band (the preset by interpolation and on its margins,
+both levels counted low first, a factor 2 in gain halving K), its failures and the one count of
+tolerance, K at the bands that bench model chose for both reference rates (trim_rate_both_rates:
+against the model's copy and K worked out by hand; the same gain in band 13 and band 4 gives K in
+the ratio 17 / 8) and its limits 1 and K_MAX (trim_rate_limits); the lock detector's windows, runs
+and clamp; the crossing at DIV/clk ratios 0.73, 1.0 and 2.9 (one Gray bit a DIV edge, the 12-bit
+count wrapping); the divider. 22 cases; the whole bench takes 17 s of wall time, 16.7 s of CPU
+(`signoff sim signoff/mdll.toml rtl --out build/dev/logic2/rtl`, tree of commit 113e87b:
+cases = 22, failures = 0).
 The K that the trim sets is also given by tandemrail.model.trim_from_counts(c_lo, c_hi, band, pkg),
 the model's bit-exact copy, which the bench's expectations call.
 
 Planted fault: tests/faults/logic_bandsearch_reversed.patch reverses the band search's final
-comparison (the farther of b and b + 1); applied to a copy of the tree (the committed files of
-3d33459, and again of c7188ce with 22 cases, build/dev/model2/rtl_fault), bench rtl reports
-failures = 6 (lock_50mhz, lock_low_gain, fail_band_gap, step_loss_of_lock and two band-search unit
-cases); on the copy with the rate rule switched on, failures = 6 as well
-(build/dev/model2/rtl_fault_rate).
+comparison (the farther of b and b + 1); `patch -p1 --dry-run` then applied on a clean clone of
+commit 113e87b (build/dev/logic2/faultcopy), bench rtl reports failures = 6 of 22 (lock_50mhz,
+lock_low_gain, fail_band_gap, step_loss_of_lock and the band-search unit cases
+band_nearest_both_orders and band_zero_fifth_window; run folder build/dev/logic2/rtl_fault).
 
-Not covered: a noiseless detector. With the plant's jitter at 0 and the lock point on a whole DAC
-level (band 11 at 50 MHz on the default table is 400.0 MHz at level 7), the modulator idles and the
-detector's decision is the same for up to 100 cycles, which lockdet reads as a loss of lock
-(docs/failures/37-noiseless-detector-reads-as-loss.md); with 0.2 ps of noise it holds.
+Not covered by a case: a noiseless detector. With the plant's jitter at 0 and the lock point on a
+whole DAC level (band 11 at 50 MHz on the default table is 400.0 MHz at level 7) the modulator can
+idle and the detector's decision stay the same for up to 100 cycles, which lockdet reads as a loss
+of lock (docs/failures/37-noiseless-detector-reads-as-loss.md, an earlier tree with a smaller step).
+In the sweep above the noiseless runs at 50 and 80 MHz locked and held 1500 cycles, but no case
+checks it.

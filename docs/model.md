@@ -50,17 +50,17 @@ noise. A detector offset moves the output by half of it (the ring ramps over the
 
 **Gain trim.** K comes from the logic's own rule (rtl/gaintrim.sv, mirrored bit-exact by
 `trim_step` and `trim_from_counts`, which `gain_trim` calls on this corner's tuning table): counts
-c_lo, c_hi of DIV over TRIM_WINDOW_CYCLES at DAC levels 2 and 12, d = c_hi - c_lo, and, as the
-package's KTRIM_RATE selects, K = round(KTRIM_NUM / d) (0: K times the band's relative gain a level
-the same in every band and corner) or K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d) (1:
-also scaled with the band in use, which tells the reference rate against the ring), limited to
-1..K_MAX; the preset level is interpolated from the same counts and kept PRESET_MARGIN_CODES
-inside levels 2..12. The band is the logic's band search (rtl/bandsearch.sv, `band_search`) on
-this corner's tuning table. The bandwidth then goes as K x Kv / sigma_e: with the gain alone it
-follows sigma_e, about 2.5 times larger at 50 MHz than at 80 MHz, and no one constant holds both
-rates inside 0.3 to 0.9 MHz (docs/failures/43, 56); the second rule does (0.41 to 0.66 MHz at the
-six points, docs/runs/model.md run 9), and is switched on by the package and one connection in
-mdll_ctrl (docs/logic.md, "The rule that knows the reference rate").
+c_lo, c_hi of DIV over TRIM_WINDOW_CYCLES at DAC levels 2 and 12, d = c_hi - c_lo, and
+K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to 1..K_MAX, with the package's
+KTRIM_RATE_NUM = 40 and KTRIM_BAND_OFS = 4 (read from rtl/mdll_pkg.sv; `trim_step` raises when
+either is missing); the preset level is interpolated from the same counts and kept
+PRESET_MARGIN_CODES inside levels 2..12. The band is the logic's band search (rtl/bandsearch.sv,
+`band_search`) on this corner's tuning table. The bandwidth goes as K x Kv / sigma_e: the factor
+1 / d holds K x Kv, and the band, which says how fast the reference is against the ring, makes K
+follow sigma_e, about 2.5 times larger at 50 MHz than at 80 MHz (docs/failures/56). The two
+constants were chosen on this model's loop at the six points of the rows (what-ifs on bench
+model's recorded runs, then runs 9, 11 and 12 of docs/runs/model.md: 0.41 to 0.66 MHz at the six
+points; docs/logic.md, "Gain trim", gives the reasoning and the choice).
 
 ## 3. Noise by source (each from transistors at the bench's corner)
 
@@ -147,8 +147,9 @@ one-cycle accumulation before the loop (the plant closes the loop itself), folde
 (the counter's phase), which moves the preset by up to half a level: the acquisition runs for the
 four outcomes of the two counts and the longest counts. Cross-check against the logic's own bench
 (bench rtl, RTL around this plant with the default table and 1 ps of white detector noise,
-docs/logic.md): lock at 25.13 us (50 MHz) and 16.59 us (80 MHz) there, 24.78 and 16.40 us from
-`lock_time` on the same table and noise (commit e92cfd1; tests/test_model.py holds it within 5 %).
+docs/logic.md): lock at 24.25 us (50 MHz, K = 32) and 16.44 us (80 MHz, K = 15) there, 23.48 and
+16.11 us from `lock_time` on the same table and noise (the tree of commit 113e87b; bench rtl's run
+folder build/dev/logic2/rtl; tests/test_model.py holds it within 5 %).
 
 `code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: for the loop bench's agreement row, the
 integral code over the 30 reference cycles after a 0.1 % reference step, from the loop's measured
@@ -161,3 +162,15 @@ loop slews by K a cycle; a small jitter_ps spreads the decisions near balance.
 Each figure of a run names the run (signoff sim or signoff run, corner, fref) and is a model
 estimate fed by the schematic (the netlists of circuits/ with junction areas and estimated wire
 loads). The runs and their figures are in docs/runs/model.md.
+
+Phase noise by source (`python3 -m tandemrail.noiseplot RECORD.json OUT.png RUN`, from the run's
+model_result.json; the plot names its run under the axes):
+
+- docs/plots/phase_noise_tt_80MHz.png: model estimate, run 12 of docs/runs/model.md (`signoff sim
+  signoff/mdll.toml model --corner tt --at fref_mhz=80` on a clean clone of commit 113e87b, run
+  folder build/dev/logic2/tt80): rj 2.96 ps from 10 kHz to 40 MHz; each source alone: the tuning
+  path's devices 2.88 ps, the modulator 0.56 ps, the ring 0.34 ps; band 4, K = 19.
+- docs/plots/phase_noise_tt_50MHz.png: model estimate, run 12 (the same at `--at fref_mhz=50`,
+  run folder build/dev/logic2/tt50): rj 7.54 ps; each source alone: the tuning path's devices
+  6.72 ps, the modulator 3.25 ps, the bang-bang quantisation 0.97 ps, the ring 0.46 ps; band 13,
+  K = 43.

@@ -38,8 +38,8 @@ tt 50 MHz to the last digit (rj 6.9574, dj 29.816, bw 0.0373, lock 28.26; 82.7 s
 build/dev/model2/head/tt_50).
 
 What the runs say (runs 8 to 10; run 8 is the committed tree of 7d4db8a, runs 9 and 10 a copy of
-the tree with the gain trim's rate rule switched on, which the committed mdll_ctrl does not yet
-allow; the earlier runs are kept as they ran):
+the tree with the gain trim's rate rule switched on, the tree's only rule since 113e87b; the
+earlier runs are kept as they ran):
 - bandwidth: unmet on the committed tree, 0.037 to 0.098 MHz with K = 4 or 5 (docs/failures/43,
   56). With the rate rule, K = round(40 (4 + band) / d) (rtl/gaintrim.sv, RATE = 1), met at all six
   points: 0.410 (ss 80) to 0.663 MHz (ss 50), 1.36 times inside both ends of the 0.3-0.9 MHz
@@ -86,6 +86,25 @@ alone on their records, every B = KTRIM_BAND_OFS from 0 to 20 and every numerato
 build/dev/model2/exp/e7.py) still puts the best B at 4: KTRIM_RATE_NUM = 37 gives 0.35 to
 0.74 MHz (1.17 inside both ends), the package's 40 gives 0.41 to 0.81 MHz (1.12) and keeps the six
 rows' points at 1.36.
+
+Run 12, the tree with one gain-trim rule (a clean clone of commit 113e87b, where the rate rule
+K = round(40 (4 + band) / d) is the only one; `signoff sim signoff/mdll.toml model --corner tt
+--at fref_mhz=F --out build/dev/logic2/ttF` run in the clone, one at a time; schematic, model
+estimate; these runs made docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png):
+
+| point | band, counts, K | rj_ps | supply_dj_ps | bw_mhz | lock_us | sigma_e | CPU |
+|---|---|---|---|---|---|---|---|
+| tt 80 MHz | 4, 122/139, 19 | 2.9617 | 14.615 | 0.5324 | 16.537 | 5.89 ps | 98.9 s |
+| tt 50 MHz | 13, 118/134, 43 | 7.5407 | 41.040 | 0.4110 | 25.120 | 14.88 ps | 96.9 s |
+
+Both equal run 9 (the rule on a copy of 7d4db8a) to the digits recorded there: removing the
+other rule changed no figure. supply_jitter stays unmet at tt 50 MHz (41.04 ps against 25; worst
+ripple at 1.27 MHz; tt 80 MHz's worst at 0.958 MHz), for the reason given under runs 8 to 10.
+CPU is /usr/bin/time's user plus system time of `signoff sim` (1:50 and 1:39 of wall time, other
+simulations running on the machine's other cores). The bench's progress line still reads "K from
+the gain alone (KTRIM_RATE 0)" although K is the rate rule's (19 = round(320 / 17), 43 =
+round(680 / 16)): benches/model.py reads the removed constant with a default of 0
+(docs/failures/61).
 
 Planted fault tests/faults/lpf_c2_to_rail.patch (the post filter's second capacitor returned to
 VDD; row supply_jitter): `patch -p1 --dry-run` then applied on a copy of the committed tree of
