@@ -227,9 +227,7 @@ def run_model(meas: dict, fref: float) -> dict:
 def report(env: bm.Env, meas: dict, res: dict) -> None:
     """Progress lines (never 'name = number') and the run's record in the run folder."""
     isf = meas["isf"]
-    rule = ("K from the gain and the band (KTRIM_RATE 1)" if meas["pkg"].get("KTRIM_RATE", 0)
-            else "K from the gain alone (KTRIM_RATE 0)")
-    env.say(f"gain trim: counts {res['c_lo']} and {res['c_hi']}, {rule}")
+    env.say(f"gain trim: counts {res['c_lo']} and {res['c_hi']}, K from the gain and the band")
     env.say(f"band {res['band']}, K {res['k']}, preset level {res['preset'] / m.LEVEL_CODES:.3f}, "
             f"VDDR {meas['v_op']:.4f} V, ring {meas['i_op'] * 1e3:.3f} mA")
     env.say(f"ring gain {res['kdco_hz_per_level'] / 1e6:.3f} MHz a level, supply gain "

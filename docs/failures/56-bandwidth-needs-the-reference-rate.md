@@ -27,5 +27,5 @@ ends); B = 0 (K proportional to the band) at best 0.21 to 1.27 MHz, B = 9 (K pro
 reference period alone) 0.38 to 0.73 MHz. Run 6's records (an earlier tree of the tuning path)
 give the same B and 0.43 to 0.64 MHz. Run 9 of docs/runs/model.md (bench model on a copy of the
 tree with the rule switched on) measured 0.41 to 0.66 MHz. The rule needs mdll_ctrl to drive
-gaintrim's band input, which the committed mdll_ctrl does not yet do: the committed package keeps
-KTRIM_RATE = 0 until it does (docs/logic.md).
+gaintrim's band input; mdll_ctrl does so since commit 9b3d94e, and the rule is now the trim's
+only one (docs/logic.md).

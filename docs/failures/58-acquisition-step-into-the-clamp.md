@@ -22,5 +22,5 @@ Fix: ACQ_SHIFT = 2 with the rate rule (first step K x 4: 52 to 180 codes at the 
 six points, 252 at K_MAX): bench rtl on the copy then ran 22 cases with no failure
 (build/dev/model2/rtl_rate2; lock_low_gain locked at 18.88 us with K = 63). The model's
 lock time with ACQ_SHIFT = 2 was 16.5 to 26.5 us at the six points (what-if on run 8's records,
-build/dev/model2/exp/e6.py; 17.4 to 27.9 us with ACQ_SHIFT = 4). The gain-only rule keeps
-ACQ_SHIFT = 4 (its K of 4 or 5 would slew too slowly from K x 4).
+build/dev/model2/exp/e6.py; 17.4 to 27.9 us with ACQ_SHIFT = 4). The package now holds
+ACQ_SHIFT = 2 with the rate rule, the trim's only rule.
