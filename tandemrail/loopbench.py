@@ -18,7 +18,9 @@ One run at one corner and one reference frequency:
    realigned deck then finds the divider's release that puts the first select pulse on the ring
    edge nearest a reference edge. (The product's own band search and gain trim count DIV in the
    logic over thousands of reference cycles; this bench's calibration is the same search made by
-   simulation at this corner.)
+   simulation at this corner.) Last, a realigned deck with the step held at zero (`held`)
+   measures the edge error that the settle decks cannot see (the dithered DAC, the realignment's
+   load, the logic's events in the time step) and corrects the level.
 2. Closed loop (MODE = 1): every analog block as transistors, the loop datapath of mdll_ctrl
    (rtl/dfilt: the acquisition gear, acc, dsm2, therm) in ngspice's d_cosim on Icarus, kit buffers
    between the bridges and the analog inputs. The run starts from the calibrated band, DAC code and
@@ -70,6 +72,16 @@ class LoopBenchError(RuntimeError):
 
 class DesignMiss(RuntimeError):
     """The design cannot reach the operating point (no band brackets 8 x fref): a measured miss."""
+
+
+class Mispairing(LoopBenchError):
+    """A realigned round whose select pulse covered a neighbouring ring edge: its edge error is
+    near a whole ring period and says nothing about the ring's frequency. periods: how many ring
+    periods the covered edge lay from the nearest one (feedback minus reference, rounded)."""
+
+    def __init__(self, text: str, periods: int):
+        super().__init__(text)
+        self.periods = periods
 
 
 @dataclass
@@ -414,12 +426,12 @@ def calibrate(s: Setup) -> dict:
        nominal slope, two or more from 7); the two settled frequencies give the band's relative
        slope a level, and the level for the target is interpolated from the near one. A level
        outside 2..12 is a miss (no band holds the target).
-    4. calib_final_<b>: where the nearest integer level to that level is not the near one, the
-       ring is settled there too and the level interpolated again from it.
-    5. The integral step K: the logic's gain trim on that band's tuning (`trim_step`), unless the
+    4. The integral step K: the logic's gain trim on that band's tuning (`trim_step`), unless the
        run sets Setup.k_step.
-    The closed loop starts from the last settle deck's end: the ring running in that band within
-    half a level of the target, its regulator and post filter settled there."""
+    5. `align` (the divider's release) and `held`: the realigned deck with the step held at zero,
+       continued from the slope deck's ring, which corrects the level and settles the tuning path
+       at the dithered level; the closed loop starts from its end, with the release aligned again.
+    """
     target = s.fout
     nodes = state_nodes(s)
     scan = _scan(s, nodes)
@@ -452,15 +464,6 @@ def calibrate(s: Setup) -> dict:
         raise DesignMiss(f"8 x fref = {target / 1e6:.1f} MHz needs DAC level {level:.2f} in band "
                          f"{band} ({100 * rel:.2f} % a level), outside the held range 2..12")
     start_level = near
-    if int(round(level)) != near:
-        start_level = int(round(level))
-        st = _settle(s, f"calib_final_{band}", band, start_level, cur, nodes, SETTLE_LEVEL,
-                     SETTLE_TOL)
-        cur = st["end"]
-        level = start_level + math.log(target / st["f"]) / math.log(1.0 + rel)
-        if not 2.0 <= level <= 12.0:
-            raise DesignMiss(f"8 x fref needs DAC level {level:.2f} in band {band}, outside "
-                             "the held range 2..12")
     trim = trim_step(band, f_near, near, rel, s.fref_mhz * 1e6)
     if trim["fail"]:
         raise DesignMiss(f"the gain trim fails in band {band} (counts {trim['c_lo']} and "
@@ -476,6 +479,8 @@ def calibrate(s: Setup) -> dict:
            "f_scan": scan["f_scan"], "f_band_level7": {str(b): x for b, x in f_line.items()},
            "f_settle": {str(SCAN_LEVEL): f7, str(near): f_near},
            "preset_v": cur}
+    cal["t_release"], cal["phase_s"] = align(s, cal)
+    held(s, cal, nodes)
     cal["t_release"], cal["phase_s"] = align(s, cal)
     (s.run_dir / "calibration.json").write_text(json.dumps(cal, indent=1))
     return cal
@@ -618,6 +623,45 @@ def first_select(t: np.ndarray, sel: np.ndarray, fb_edges: np.ndarray, ref_edges
             "period": period, "shift": int(round((t_r - e_s) / period))}
 
 
+def select_errors(sel_rises: np.ndarray, fb_edges: np.ndarray,
+                  ref_edges: np.ndarray) -> np.ndarray:
+    """For each select pulse (its rising edge), the feedback edge that it covers (the first after
+    the rise: the ring edge that the multiplexer replaces) minus the reference edge nearest that
+    feedback edge (s)."""
+    fb = np.asarray(fb_edges, dtype=float)
+    ref = np.asarray(ref_edges, dtype=float)
+    out = []
+    for t_sel in np.asarray(sel_rises, dtype=float):
+        after = fb[fb >= t_sel]
+        if len(after) == 0 or len(ref) == 0:
+            raise LoopBenchError(f"no feedback or reference edge after the select pulse at "
+                                 f"{t_sel:.6g} s")
+        out.append(after[0] - ref[np.argmin(np.abs(ref - after[0]))])
+    return np.array(out)
+
+
+def round_error(sel_err: np.ndarray, near_err: np.ndarray, t_ring: float) -> float:
+    """The edge error of a realigned round (s): the mean over its measured cycles of the
+    covered feedback edge minus the reference edge (`select_errors`).
+
+    With the select pulse on the right ring edge this equals the nearest-edge error
+    (`measure.edge_errors`) and lies well inside half a ring period. A pulse on a neighbouring
+    edge reads a whole ring period off the nearest-edge error (near +-t_ring): that is a
+    mispairing, not a frequency error, and raises Mispairing rather than steering the level by it.
+    """
+    a = np.asarray(sel_err, dtype=float)
+    b = np.asarray(near_err, dtype=float)
+    if a.size == 0 or a.size != b.size or not np.isfinite(a).all() or not np.isfinite(b).all():
+        raise LoopBenchError("a round's edge errors are missing, unequal in number or not finite")
+    e, e_near = float(np.mean(a)), float(np.mean(b))
+    if abs(e - e_near) > t_ring / 2 or abs(e) > t_ring / 2:
+        raise Mispairing(f"the select pulses covered a feedback edge {e * 1e12:.0f} ps from the "
+                         f"reference edge, {(e - e_near) / t_ring:+.2f} ring periods from the "
+                         f"nearest one ({e_near * 1e12:.0f} ps): a neighbouring ring edge",
+                         int(round((e - e_near) / t_ring)))
+    return e
+
+
 # the multiplexer's reference pair: xro's REFP/REFN ports, nets RFP/RFN of mdll
 REFP_V, REFN_V = "v(xmdll.rfp)", "v(xmdll.rfn)"
 
@@ -658,6 +702,64 @@ def align(s: Setup, cal: dict) -> tuple[float, float]:
           f"release moved by {sel['shift']} ring periods to {t_rel * 1e9:.3f} ns, leaving "
           f"{phase * 1e12:.0f} ps")
     return t_rel, phase
+
+
+HELD_SPAN = 480e-9    # the held deck: about this long (whole reference cycles; the tuning
+                      # path's recovery from the level's change and the realignment's start)...
+HELD_MEASURED = 8     # ...of which the last 8 cycles give the edge error
+
+
+def held(s: Setup, cal: dict, nodes: list[str]) -> None:
+    """Calibration's last deck, calib_held: the closed loop's own deck (MODE = 1, realignment on,
+    the modulator dithering at the preset code) with the step held at zero, continued from the
+    slope deck's ring, with the release of `align` and the reference source moved by the phase
+    that align left (a phase step of a third of a ring period at the first realignment moves
+    VDDR by about 8 mV for some 300 ns: build/dev/loop2, tt 80 MHz). The mean edge error over its
+    last HELD_MEASURED cycles (each select pulse's covered feedback edge against the reference
+    edge at the multiplexer inputs) holds what the settle decks cannot see: the dithered DAC and
+    the realignment's load on the tuning path (docs/failures/05), and the time steps that the
+    logic's events add; the level is corrected by error / (Tref x the relative slope a level).
+    A deck whose pulses covered a neighbouring ring edge (`round_error`: a mispairing) moves the
+    release by the whole ring periods it was off and runs again, once. The deck's end (the ring
+    running, the tuning path settled at the dithered level) is the closed loop's start. Updates
+    cal (level, t_release, preset_v, held)."""
+    n_cycles = max(2 * HELD_MEASURED, int(round(HELD_SPAN / s.tref)))
+    for attempt in range(2):
+        res = _loop_deck(s, cal, "calib_held", mode=1, k_step=0, n_cycles=n_cycles,
+                         save_nodes=nodes, title=f"loop bench: calib_held, MODE 1, {s.corner}",
+                         t_release=cal["t_release"], t_ref0=T_REF0 + cal["phase_s"])
+        t, v = res["t"], res["v"]
+        t1 = res["t_stop"]
+        t0 = t1 - HELD_MEASURED * s.tref
+        ref, fb = _mux_edges(t, v)
+        rises = measure.crossings(t, v["v(xmdll.xro.sel)"], s.vdd / 2, "rise", EDGE_HYST)
+        rises = rises[(rises >= t0 - 0.5 * s.tref) & (rises <= t1 - 0.5 / s.fout)]
+        if len(rises) < HELD_MEASURED // 2:
+            raise LoopBenchError(f"calib_held: only {len(rises)} select pulses in its last "
+                                 f"{HELD_MEASURED} cycles")
+        e_sel = select_errors(rises, fb, ref)
+        covered = [fb[fb >= x][0] for x in rises]
+        e_near = measure.edge_errors(ref[[int(np.argmin(np.abs(ref - c))) for c in covered]], fb)
+        try:
+            e = round_error(e_sel, e_near, 1.0 / s.fout)
+            break
+        except Mispairing as exc:
+            if attempt:
+                raise LoopBenchError(f"calib_held was mispaired twice: {exc}") from None
+            cal["t_release"] -= exc.periods / s.fout
+            s.say(f"calib_held rejected: {exc}; release moved by {-exc.periods} ring periods")
+    early = [x for x in res["early"][-HELD_MEASURED:] if x >= 0]
+    old = cal["level"]
+    new = old + e / (s.tref * cal["rel_slope_per_level"])
+    s.say(f"calib_held at level {old:.3f}: feedback - reference edge {e * 1e12:.1f} ps over the "
+          f"last {HELD_MEASURED} cycles (early {sum(early)} of {len(early)}): level {new:.3f}")
+    if not 2.0 <= new <= 12.0:
+        raise DesignMiss(f"8 x fref needs DAC level {new:.2f} in band {cal['band']} in the "
+                         "realigned loop, outside the held range 2..12")
+    cal["held"] = {"level": old, "edge_error_ps": e * 1e12, "early": sum(early),
+                   "measured": len(early), "level_after": new, "cycles": n_cycles}
+    cal["level"] = float(new)
+    cal["preset_v"] = end_state(v, nodes)
 
 
 def closed_loop(s: Setup, cal: dict) -> dict:

@@ -287,6 +287,39 @@ def test_step_index_and_code_after_step():
 
 # --------------------------------------------------------------------- calibration's decisions
 
+def test_round_error_accepts_a_round_on_the_right_edge():
+    sel = np.array([-20e-12, -24e-12, -18e-12])
+    assert loopbench.round_error(sel, sel, T_RING) == pytest.approx(-20.667e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("periods", [1, -1])
+def test_round_error_rejects_a_round_a_ring_period_off(periods):
+    near = np.array([-20e-12, -24e-12, -18e-12])
+    sel = near + periods * T_RING            # the pulses covered the neighbouring ring edge
+    with pytest.raises(loopbench.Mispairing) as exc:
+        loopbench.round_error(sel, near, T_RING)
+    assert exc.value.periods == periods
+    assert "neighbouring ring edge" in str(exc.value)
+
+
+def test_round_error_garbled_input_fails():
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.round_error(np.array([]), np.array([]), T_RING)
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.round_error(np.array([1e-12, 2e-12]), np.array([1e-12]), T_RING)
+
+
+def test_select_errors_take_the_covered_edge():
+    fb = 1e-9 + T_RING * np.arange(40)
+    ref = np.array([fb[8] + 30e-12, fb[16] + 30e-12])
+    # pulses just before ring edges 8 and 16: -30 ps each
+    got = loopbench.select_errors(np.array([fb[8] - 0.2e-9, fb[16] - 0.2e-9]), fb, ref)
+    assert np.allclose(got, -30e-12, atol=1e-18)
+    # pulses one ring period late cover edges 9 and 17: a period later
+    got = loopbench.select_errors(np.array([fb[9] - 0.2e-9, fb[17] - 0.2e-9]), fb, ref)
+    assert np.allclose(got, T_RING - 30e-12, atol=1e-18)
+
+
 def test_sim_stats_read_and_missing():
     text = ("Total analysis time (seconds) = 12.5\nTransient iterations = 2000\n"
             "Transient timepoints = 1000\nAccepted timepoints = 900\nRejected timepoints = 100\n"

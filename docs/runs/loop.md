@@ -27,3 +27,9 @@ times and time points are in each run folder's decks.json.
 | 12 | e5e1b47 (before its commit) | dev, tt, 80 MHz (build/dev/loop/r5) | static decks preset from the scan's end | calib_static_3a still creeping 679.1 to 692.7 MHz over 160 ns, settled only in its longer run (697.84 MHz at level 7, 667.59 MHz at level 3): level -0.65, band 4 tried next; the scan's line had put band 3 at 649.7 MHz; band 4 (644.46 MHz at level 7 after 378 ns, 670.30 MHz at level 11: 1.00 % a level) gave level 6.309; round 0 -211.9 ps, round 1 at 4.618 +122.1 ps (198 ps a level between the rounds against the static decks' 125), preset 5.593; closed loop locked 0: the edge error stayed at -180 to -190 ps (early 32 of 32) while the code fell 1,970 counts; power 3.949 mW; 2692 s in all, with three static decks run twice over |
 | 13 | e5e1b47 | dev, tt, 80 MHz, blocks of 9255eda (build/dev/loop/r6: the blocks of runs 3 to 6) | static deck at level 7 from the scan's end | calib_static_3a settled from 46 ns (run 5: 118 ns); calib_static_3b, also preset from the scan's level 7, had to slew its post filter (VCTRL 1175 to 1156 mV) and settled only in its 252 ns run (so 8a0a24f starts that deck from its own operating point again); round 0 at 5.192 -36.3 ps, round 1 at 4.975 -2.7 ps (early 5 of 8), preset 4.959; locked 0: early 23, late 9, mean edge error 3.52 ps, the 32 before 4.66 ps; power 3.587 mW; 509,033 iterations, 1601 s at a load of 6 to 7 other simulations (run 5's 509,000 iterations took 823 s) |
 | 14 | b242835 | dev, tt, 80 MHz, blocks of 9255eda (build/dev/loop/r7) | the bench as committed: second static deck from its own operating point, a later round corrected by the secant through the rounds | statics settled from 46 and 64 ns (655.87 and 618.82 MHz, 1.41 % a level), level 5.287; round 0 -49.8 ps, round 1 at 5.005 -5.3 ps (early 7 of 8; secant 158 ps a level), preset 4.971; locked 0: early 27, late 5, mean edge error 5.21 ps, the 32 before 4.22 ps (the same slow slew, docs/failures/12); power 3.585 mW; agree_pct 7.14 % offline against tandemrail.model.code_after_step; decks 94 + 63 + 64 + 31 + 138 + 126 + 489 s = 1006 s, 469,683 iterations, at a load of about 6 other simulations |
+| 15 | 28be4d9 + working tree | sim, tt, 80 MHz (build/dev/loop2/tt80) | calibration continued from deck to deck (the ring's nets and the tuning path as .ic); one settle deck of 160 ns at a level three from the near one, then 160 ns at the near level; no dithered rounds; dfilt with the acquisition gear | scan 157 s; calib_settle_4 not settled (655.1 / 659.4 MHz in its last windows: the post filter's pole and the regulator after two level changes, docs/failures/60); stopped |
+| 16 | as 15 | sim, ss, 50 MHz (build/dev/loop2/ss50) | as 15 | calib_settle_8 not settled (415.5 / 419.2 MHz at the far level); stopped |
+| 17 | 3d5ec25 (before its commit) | sim, tt, 80 MHz | settle deck: level 7 for 120 ns, then the near level for 320 ns | band 4: level 7 652.33 MHz, level 9 670.65 MHz (1.40 % a level), level 5.623 by extrapolation from the level-9 state; K 4 (KTRIM_NUM rule); align left -534 ps; closed loop slewed down at 64 counts a cycle (gear 4 held: early in almost every cycle) from 92130 to 86562 over 128 cycles; stopped by signoff's 25-minute bound before its end (no figure) |
+| 18 | as 17 | sim, ss, 50 MHz | as 17 | band 8 at level 7 415.30 MHz, level 5 410.10 MHz (0.63 % a level), level 1.05: band 9, level 8.596 from its level-10 state; K 3; closed loop slewed down 288 counts every 6 cycles over 108 cycles; stopped by the bound |
+| 19 | 3d5ec25 + working tree | dev, tt, 80 MHz, calibration only (build/dev/loop2/cal_tt_80), then a realigned deck with the step held at zero for 32 cycles from its end (build/dev/loop2/held_tt_80, development script build/dev/loop2/diag/held.py) | band decks at level 7 with band hops, slope deck at the near level | band 4 at level 7 652.35 MHz, level 5 639.34 MHz (1.01 % a level), level 5.102, K 25 (rate rule); held deck: at the first realignment (align left -597 ps) VDDR rose 8 mV in one cycle (1167 to 1175.5 mV) then fell to 1156.3 mV at 230 ns and was back at 1160.8 mV at 390 ns; edge error -381, +167 (at 240 ns), +23 ps (at 390 ns): the release's phase step, not the level, set the deck's end |
+| 20 | as 19 | dev, ss, 50 MHz (build/dev/loop2/cal_ss_50, held_ss_50) | as 19 | band 8 at level 7 415.84 MHz: band 9 nearer (395.83 MHz at level 7); slope 1.69 % a level (level 9), level 7.144, K 25; held deck from the level-8 state: VDDR 1156.3 to 1147.0 mV over 400 ns, edge error -333 ps at the start, +59 ps at 400 ns, -21 ps at 620 ns |
