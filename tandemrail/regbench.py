@@ -36,6 +36,10 @@ Figures (bench reg prints them; tandemrail.regbench computes them):
   soft_start_us  from EN's rising edge (50 % of the driven input) to VDDR at 90 % of its final value
 The soft start's overshoot and the load step's excursion in each direction are printed on lines
 that do not look like figures.
+
+For the regulator's recovery (datasheet lines in docs/regulator.md, not figures of this bench):
+`settling_time` gives the time after a step from which a waveform stays within a tolerance of its
+final value, and `window_mean` takes the ring's per-cycle ripple off VDDR before that is read.
 """
 from __future__ import annotations
 
@@ -102,6 +106,17 @@ def _finite_vector(x, name: str, min_len: int = 2) -> np.ndarray:
     if not np.all(np.isfinite(a)):
         raise RegBenchError(f"{name}: holds a value that is not finite")
     return a
+
+
+def _waveform(t, v) -> tuple[np.ndarray, np.ndarray]:
+    """A transient's time and one waveform: finite, of one length, time increasing strictly."""
+    t = _finite_vector(t, "time")
+    v = _finite_vector(v, "waveform", t.size)
+    if v.size != t.size:
+        raise RegBenchError("time and waveform differ in length")
+    if np.any(np.diff(t) <= 0):
+        raise RegBenchError("time must increase strictly")
+    return t, v
 
 
 def psrr_db(freq, v_out, v_rail) -> tuple[np.ndarray, np.ndarray]:
@@ -199,12 +214,7 @@ def dropout(rail, out, v_set: float, drop_mv: float = DROPOUT_MV) -> float:
 def excursion(t, v, t_step: float, t_end: float, t_ref: float = 5e-9) -> tuple[float, float]:
     """Largest |v - v_before| (V) in [t_step, t_end] and its sign-carrying value, where v_before
     is the mean of v over the t_ref before t_step."""
-    t = _finite_vector(t, "time")
-    v = _finite_vector(v, "waveform", t.size)
-    if v.size != t.size:
-        raise RegBenchError("time and waveform differ in length")
-    if np.any(np.diff(t) <= 0):
-        raise RegBenchError("time must increase strictly")
+    t, v = _waveform(t, v)
     if not (t[0] <= t_step - t_ref and t_end <= t[-1] and t_step < t_end):
         raise RegBenchError(f"the window {t_step - t_ref:.4g}..{t_end:.4g} s is not inside the run "
                             f"{t[0]:.4g}..{t[-1]:.4g} s")
@@ -216,6 +226,61 @@ def excursion(t, v, t_step: float, t_end: float, t_ref: float = 5e-9) -> tuple[f
     dev = v[post] - v0
     k = int(np.argmax(np.abs(dev)))
     return float(abs(dev[k])), float(dev[k])
+
+
+def window_mean(t, v, span: float, step: float | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """v averaged over the span before each point of a uniform grid (the ring's supply with its
+    per-cycle ripple taken out: span is a whole number of ring cycles or longer).
+
+    Returns (grid, mean of v over [grid - span, grid]) for grid points from t[0] + span to t[-1]
+    at `step` (span / 20 unless given); v is integrated by the trapezoid rule on its own
+    samples (piecewise linear between them)."""
+    t, v = _waveform(t, v)
+    step = span / 20 if step is None else step
+    if not (span > 0 and step > 0) or t[-1] - t[0] < 2 * span:
+        raise RegBenchError(f"a span of {span:.4g} s (step {step:.4g} s) does not fit the run "
+                            f"{t[0]:.4g}..{t[-1]:.4g} s")
+    q = np.concatenate([[0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))])
+    grid = np.arange(t[0] + span, t[-1] + step * 1e-6, step)
+    grid = grid[grid <= t[-1]]
+    return grid, (np.interp(grid, t, q) - np.interp(grid - span, t, q)) / span
+
+
+def settling_time(t, v, t_step: float, t_end: float, tol: float, t_final: float = 50e-9
+                  ) -> tuple[float, float, float]:
+    """Time after t_step from which v stays within tol of its final value up to t_end.
+
+    The final value is the mean of v over the last t_final before t_end. Returns (settling time
+    s, the largest |v - final| after t_step, final value). A waveform still outside tol within
+    the last t_final, or whose mean there differs by more than tol / 2 from its mean over the
+    t_final before (still drifting), has not settled and raises."""
+    t, v = _waveform(t, v)
+    if not (tol > 0 and t_final > 0):
+        raise RegBenchError(f"tolerance {tol} and final window {t_final} must be positive")
+    if not (t[0] <= t_step < t_end - t_final and t_end <= t[-1]):
+        raise RegBenchError(f"the window {t_step:.4g}..{t_end:.4g} s is not inside the run "
+                            f"{t[0]:.4g}..{t[-1]:.4g} s")
+    tail = (t >= t_end - t_final) & (t <= t_end)
+    if tail.sum() < 2:
+        raise RegBenchError("too few points in the final window")
+    v_fin = float(np.mean(v[tail]))
+    before = (t >= t_end - 2 * t_final) & (t < t_end - t_final) & (t >= t_step)
+    if before.sum() >= 2 and abs(float(np.mean(v[before])) - v_fin) > tol / 2:
+        raise RegBenchError(f"the final value still moves: {float(np.mean(v[before])):.5f} V then "
+                            f"{v_fin:.5f} V in the last two windows of {t_final:.3g} s")
+    sel = (t >= t_step) & (t <= t_end)
+    ts, dev = t[sel], np.abs(v[sel] - v_fin)
+    out = np.nonzero(dev > tol)[0]
+    if out.size and ts[out[-1]] >= t_end - t_final:
+        raise RegBenchError(f"the waveform is still {dev[out[-1]] * 1e3:.3f} mV from its final "
+                            f"value at {ts[out[-1]]:.4g} s: it has not settled by {t_end:.4g} s")
+    if not out.size:
+        return 0.0, float(dev.max()), v_fin
+    # the last sample outside tol and the next one inside: interpolate the crossing of tol
+    k = int(out[-1])
+    x = (dev[k] - tol) / (dev[k] - dev[k + 1])
+    t_in = ts[k] + x * (ts[k + 1] - ts[k])
+    return float(t_in - t_step), float(dev.max()), v_fin
 
 
 def time_to_fraction(t, v, t_start: float, v_final: float, frac: float = SOFT_START_FRAC) -> float:

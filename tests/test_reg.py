@@ -253,3 +253,105 @@ def test_csv_garbled_raises(tmp_path, text):
     p.write_text(text)
     with pytest.raises(rb.RegBenchError):
         rb.read_csv(p)
+
+
+# ---- settling_time ----
+
+def _decay(tau, amp, t_step=1e-6, t_end=3e-6):
+    t = np.linspace(0, t_end, 30001)
+    v = np.where(t < t_step, 1.0, 1.0 - amp * np.exp(-(t - t_step) / tau))
+    return t, v
+
+
+def test_settling_time_exponential_known_answer():
+    # 10 mV decaying with 20 ns: within 0.4 mV after 20 ns * ln(25) = 64.4 ns
+    t, v = _decay(20e-9, 10e-3)
+    ts, peak, fin = rb.settling_time(t, v, 1e-6, 3e-6, 0.4e-3)
+    assert ts == pytest.approx(20e-9 * math.log(25), rel=2e-3)
+    assert peak == pytest.approx(10e-3, rel=1e-3)
+    assert fin == pytest.approx(1.0, abs=1e-9)
+
+
+def test_settling_time_scales_with_tau_and_tolerance():
+    t, v = _decay(40e-9, 10e-3)
+    ts, _, _ = rb.settling_time(t, v, 1e-6, 3e-6, 0.4e-3)
+    assert ts == pytest.approx(40e-9 * math.log(25), rel=2e-3)
+    ts2, _, _ = rb.settling_time(t, v, 1e-6, 3e-6, 2e-3)
+    assert ts2 == pytest.approx(40e-9 * math.log(5), rel=2e-3)
+
+
+def test_settling_time_takes_the_last_exit_not_the_first_entry():
+    # a ringing wave that crosses its final value early, comes back out, then settles
+    t = np.linspace(0, 2e-6, 20001)
+    v = np.ones(t.size)
+    v[(t > 1e-6) & (t < 1.01e-6)] = 1.0 + 1e-4      # inside tol at once
+    v[(t >= 1.05e-6) & (t < 1.2e-6)] = 1.0 - 3e-3   # then out again until 200 ns
+    ts, peak, _ = rb.settling_time(t, v, 1e-6, 2e-6, 0.4e-3)
+    assert ts == pytest.approx(200e-9, abs=0.2e-9)
+    assert peak == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_settling_time_rising_and_falling_alike():
+    t, v = _decay(20e-9, -10e-3)                    # a bump above, decaying
+    ts, _, _ = rb.settling_time(t, v, 1e-6, 3e-6, 0.4e-3)
+    assert ts == pytest.approx(20e-9 * math.log(25), rel=2e-3)
+
+
+def test_settling_time_still_ringing_raises():
+    t = np.linspace(0, 3e-6, 30001)
+    v = 1.0 + np.where(t < 1e-6, 0.0, 2e-3 * np.sin(2 * np.pi * 10e6 * t))
+    with pytest.raises(rb.RegBenchError):
+        rb.settling_time(t, v, 1e-6, 3e-6, 0.4e-3)
+
+
+def test_settling_time_still_drifting_raises():
+    t = np.linspace(0, 3e-6, 30001)
+    v = 1.0 + np.where(t < 1e-6, 0.0, 1e4 * (t - 1e-6))   # 10 mV/us ramp
+    with pytest.raises(rb.RegBenchError):
+        rb.settling_time(t, v, 1e-6, 3e-6, 0.4e-3)
+
+
+@pytest.mark.parametrize("t_step,t_end", [(-1e-6, 2e-6), (1e-6, 4e-6), (2.99e-6, 3e-6)])
+def test_settling_time_window_outside_raises(t_step, t_end):
+    t, v = _decay(20e-9, 10e-3)
+    with pytest.raises(rb.RegBenchError):
+        rb.settling_time(t, v, t_step, t_end, 0.4e-3)
+
+
+def test_settling_time_garbled_raises():
+    t, v = _decay(20e-9, 10e-3)
+    v[100] = np.nan
+    with pytest.raises(rb.RegBenchError):
+        rb.settling_time(t, v, 1e-6, 3e-6, 0.4e-3)
+
+
+# ---- window_mean ----
+
+def test_window_mean_removes_whole_cycles_of_ripple():
+    # 1 V with a 5 mV, 1.6 ns ripple: the mean over 10 cycles is 1 V within the integration error
+    t = np.linspace(0, 200e-9, 200001)
+    v = 1.0 + 5e-3 * np.sin(2 * np.pi * t / 1.6e-9)
+    g, m = rb.window_mean(t, v, 16e-9)
+    assert g[0] == pytest.approx(16e-9)
+    assert np.max(np.abs(m - 1.0)) < 1e-6
+
+
+def test_window_mean_of_a_ramp_lags_half_the_span():
+    t = np.linspace(0, 100e-9, 10001)
+    v = 1e6 * t                                     # 1 mV/ns
+    g, m = rb.window_mean(t, v, 10e-9)
+    assert m == pytest.approx(1e6 * (g - 5e-9), abs=1e-9)
+
+
+def test_window_mean_span_too_long_raises():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(rb.RegBenchError):
+        rb.window_mean(t, np.ones(t.size), 6e-9)
+
+
+def test_window_mean_garbled_raises():
+    t = np.linspace(0, 100e-9, 101)
+    v = np.ones(t.size)
+    v[3] = np.inf
+    with pytest.raises(rb.RegBenchError):
+        rb.window_mean(t, v, 10e-9)

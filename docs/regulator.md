@@ -2,12 +2,15 @@
 
 The ring's supply VDDR comes from a replica-biased regulator (circuits/ldo.spice; "Clock
 Multiplication Techniques Using Digital MDLLs", Section IV-E, Fig. 13): a unity follower of VCTRL,
-one loop, an error amplifier closed around a replica of the ring's PMOS that carries about an
-eighth of the ring's current, the pass device matched to the replica's, 96 pF on VDDR, soft
-start on EN and VDDR pulled to VSS when EN = 0. The circuit file's header gives every size and its
-reason. Every figure below is from the **schematic** (transistor netlists with junction areas and
-the estimated wire loads of docs/architecture.md); nothing here is from an extracted layout (the
-regulator is not drawn) or from the model.
+one loop, one folded-cascode amplifier with two input pairs, about 123 pF on VDDR, soft start on EN
+and VDDR pulled to VSS when EN = 0. Pair 1 takes FB, which carries VDDR up to about 30 MHz (RF CF)
+and above that a replica of the ring's load that carries 1/7.13 of the ring's current (the pass
+device matched to the replica's); pair 2 takes VDDR against VDDR low-passed (RB CB), so that the
+loop sees VDDR itself without taking weight from the replica, whose feedback cancels the rail's
+ripple. The circuit file's header gives every size and its reason. Every figure below is from the
+**schematic** (transistor netlists with junction areas and the estimated wire loads of
+docs/architecture.md); nothing here is from an extracted layout (the regulator is not drawn) or
+from the model.
 
 ## How the figures are made (bench reg)
 
@@ -18,12 +21,16 @@ band 3, with the detector and the output buffer on its taps) runs from a bench s
 stepped through 0.7, 0.85, 0.95, 1.05, 1.2, 1.35 and 1.5 V; at each step the bench reads the ring
 frequency and its mean current, and at 640 MHz (and 400 MHz) it takes the VDDR the ring needs, its
 current and its slope dI/dV. The regulator then drives a resistor 1/g to a bench source at V - I/g
-(the ring's current at its VDDR, the ring's change of current with VDDR around it). At one VDDR the
-ring's mean current hardly moves with the band (tt 27 C, the same staircase: 0.579, 0.574 and 0.571
-mA at 1.1 V in bands 0, 3 and 11 while the ring runs 656, 517 and 319 MHz; 1.094, 1.115 and 1.119 mA
-at 1.3 V; build/dev/regulator/bands.py, the ring of commit b1cf784), so one band stands for all. The
+(the ring's current at its VDDR, the ring's change of current with VDDR around it). The
 equivalent leaves out the ring's own capacitance on VDDR, which would help at high frequency: the
 PSRR is a lower bound in that respect.
+
+At one VDDR the present ring's current moves with the band by more than the earlier ring's did
+(its reference path's four dcell copies and their banks are on VDDR): band 15 draws 6 to 9 % more
+than band 0 at tt and ff 125 C, 5 to 24 % more at tt and ss -40 C (bench reg's staircase at 0.95,
+1.05, 1.15, 1.25 and 1.4 V, bands 0 and 15, the ring of git HEAD 7d4db8a; build/dev/regulator2/
+iv.py, iv_<corner>_<temp>_b<band>/iv.json). Band 3 stands for the ring in the figures; the band's
+change is one of the steps that the recovery figures below cover.
 
 - dropout_mv: rail minus VDDR where VDDR has fallen 10 mV below its setting (DC sweep of the rail
   from the corner's voltage down), ring load at 640 MHz.
@@ -38,88 +45,128 @@ PSRR is a lower bound in that respect.
 
 Runs: bench reg's own decks (tandemrail.regbench.run_all) on headers from
 tandemrail.spice.write_header at each corner's process, rail and passives, at -40 C and 125 C
-besides the corner's own temperature, with circuits/ldo.spice of commit 7199ea8 and the other
-leaves and the parents of commit de38490 (build/dev/regulator/run_fin_<corner>_<temp>/,
-dev_reg.py, 86 to 127 s a point on a shared machine). The sign-off command's figures are in the
-next paragraph. The ring's VDDR and current at 640 MHz come from the same runs.
+besides the corner's own temperature, with the other leaves and the parents of git HEAD 7d4db8a
+(build/dev/regulator2/devreg.py, reg_e5_<corner>_<temp>/, 61 to 95 s a point on a shared machine).
+The regulator of those runs (e5.spice there) is the committed one except its soft-start capacitor
+(26 um then, 25.3 um now), which acts only during the start; the soft-start column is from the
+committed circuit (ss.py, bench reg's soft-start deck, ss_final.log). The ring's VDDR and current at
+640 MHz come from the same runs.
 
 | Corner, rail, temperature | VDDR at 640 MHz (ring) | VDDR - VCTRL | Dropout | Least PSRR (at) | PSRR 1 / 10 / 50 MHz | Load step 400 <-> 640 MHz (up / down) | Soft start, EN to 90 % (overshoot) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.1280 V | +0.0 mV | 54.5 mV | 37.86 dB (7.66 MHz) | 41.6 / 38.0 / 39.2 dB | 95.4 mV (-95.4 / +91.1) | 4.49 us (0.00 mV) |
-| tt, 1.8 V, -40 C | 1.2050 V | -1.0 mV | 49.7 mV | 38.28 dB (12.24 MHz) | 45.2 / 38.3 / 38.9 dB | 74.8 mV (-74.8 / +72.1) | 4.07 us (0.00 mV) |
-| tt, 1.8 V, 125 C | 1.0430 V | +3.0 mV | 69.4 mV | 37.70 dB (6.06 MHz) | 40.2 / 38.0 / 39.8 dB | 108.4 mV (-108.4 / +103.1) | 4.87 us (0.00 mV) |
-| ss, 1.71 V, -40 C | 1.3250 V | -2.0 mV | 34.1 mV | 37.54 dB (15.48 MHz) | 57.4 / 37.6 / 37.8 dB | 102.3 mV (-102.3 / +97.3) | 3.58 us (0.00 mV) |
-| ss, 1.71 V, 125 C | 1.1740 V | +1.0 mV | 46.3 mV | 37.06 dB (6.06 MHz) | 40.4 / 37.4 / 38.9 dB | 136.1 mV (-136.1 / +128.5) | 5.39 us (0.05 mV) |
-| ff, 1.89 V, -40 C | 1.1040 V | +0.0 mV | 87.0 mV | 39.00 dB (9.68 MHz) | 42.2 / 39.0 / 40.2 dB | 69.5 mV (-69.5 / +67.0) | 3.59 us (0.00 mV) |
-| ff, 1.89 V, 125 C | 0.9358 V | +3.6 mV | 199.4 mV | 38.64 dB (5.39 MHz) | 41.0 / 39.0 / 40.8 dB | 89.4 mV (-89.4 / +85.3) | 3.88 us (0.00 mV) |
+| tt, 1.8 V, 27 C | 1.1273 V | +0.4 mV | 35.4 mV | 39.23 dB (6.81 MHz) | 46.1 / 40.9 / 44.6 dB | 22.4 mV (-22.4 / +21.0) | 4.39 us (0.00 mV) |
+| tt, 1.8 V, -40 C | 1.2044 V | -0.5 mV | 35.1 mV | 38.35 dB (6.81 MHz) | 44.9 / 39.5 / 45.5 dB | 18.2 mV (-18.2 / +17.2) | 3.99 us (0.00 mV) |
+| tt, 1.8 V, 125 C | 1.0426 V | +2.1 mV | 33.7 mV | 43.08 dB (50.00 MHz) | 61.3 / 46.9 / 43.1 dB | 24.8 mV (-24.8 / +23.2) | 4.76 us (0.00 mV) |
+| ss, 1.71 V, -40 C | 1.3247 V | -1.2 mV | 27.5 mV | 37.80 dB (6.06 MHz) | 44.3 / 39.8 / 41.9 dB | 22.9 mV (-22.9 / +21.6) | 3.56 us (0.00 mV) |
+| ss, 1.71 V, 125 C | 1.1735 V | +1.0 mV | 31.6 mV | 40.98 dB (5.39 MHz) | 49.1 / 44.4 / 41.4 dB | 30.7 mV (-30.7 / +28.7) | 5.27 us (0.04 mV) |
+| ff, 1.89 V, -40 C | 1.1030 V | +0.3 mV | 55.1 mV | 38.55 dB (8.61 MHz) | 45.7 / 38.9 / 48.5 dB | 16.5 mV (-16.5 / +15.6) | 3.50 us (0.00 mV) |
+| ff, 1.89 V, 125 C | 0.9345 V | +3.1 mV | 39.3 mV | 43.88 dB (50.00 MHz) | 46.2 / 47.3 / 43.9 dB | 21.3 mV (-21.3 / +19.9) | 3.79 us (0.00 mV) |
 
-Ring at 640 MHz (band 3, same runs): 0.776 mA, 2.67 mS at 1.128 V (tt 27 C); 0.939 mA, 2.80 mS
-at 1.325 V (ss -40 C); 0.639 mA, 2.23 mS at 0.936 V (ff 125 C); at 400 MHz 0.36 to 0.56 mA.
-"VDDR - VCTRL" is the DC sweep's value at the corner's rail, to the 1 mV that the printout keeps.
+Ring at 640 MHz (band 3, same runs): 0.771 mA, 2.62 mS at 1.127 V (tt 27 C); 0.938 mA, 2.80 mS
+at 1.325 V (ss -40 C); 0.640 mA, 2.37 mS at 0.935 V (ff 125 C). The previous regulator (commit
+7199ea8) in the same bench: least PSRR 37.06 (ss 125 C) to 39.00 dB, dropout 34.1 to 199.4 mV,
+load step 69.5 to 136.1 mV, soft start 3.58 to 5.39 us (docs/runs/reg.md run 11). Point by point
+every column above is that or better, except the least PSRR at ff -40 C (38.55 against 39.00 dB);
+the least over all points rose from 37.06 to 37.80 dB.
 
-The sign-off command, `signoff sim signoff/mdll.toml reg --corner C` on the working tree at commit
-7199ea8 (the corners' own temperatures; a shared machine, one core a run): tt 27 C dropout 54.48 mV,
-PSRR 37.86 dB, load step 95.37 mV, soft start 4.485 us (105 s); ss 125 C 45.92 mV, 37.07 dB,
-136.27 mV, 5.396 us (111 s); ff -40 C 86.26 mV, 38.68 dB, 67.92 mV, 3.584 us (117 s). The
-development runs above differ from these in the last digits (their leaves are of commit de38490).
-
-VDDR against VCTRL over the load (DC, a bench current source of 0.05 to 3 mA on VDDR, VCTRL = 0.8,
-1.2 and 1.5 V, each corner at -40 C and 125 C; build/dev/regulator/dcload.py on the circuit of
-commit 15a6689, whose DC path is this one's): VDDR - VCTRL stays within -3.1 to +6.6 mV at every
-point (the largest, +6.6 mV, at ff 125 C, 0.8 V, 3 mA), including VCTRL = 1.5 V with 3 mA at
-ss -40 C on 1.71 V (-2.7 mV).
+The sign-off command, `signoff sim signoff/mdll.toml reg --corner C` on the working tree with the
+committed regulator (the corners' own temperatures; a shared machine, one core a run): tt 27 C
+dropout 35.42 mV, PSRR 39.23 dB, load step 22.398 mV, soft start 4.386 us (123 s, 113 s of CPU);
+ss 125 C 31.29 mV, 41.03 dB, 30.668 mV, 5.282 us (102 s); ff -40 C 54.79 mV, 38.31 dB, 16.425 mV,
+3.500 us (109 s).
 
 ## PSRR curve
 
-![PSRR from 100 kHz to 50 MHz at every corner and both temperature ends](plots/psrr_corners.png)
+![PSRR from 100 kHz to 50 MHz, previous regulator at every corner and both temperature ends](plots/psrr_corners.png)
 
-docs/plots/psrr_corners.png: the curves of the runs above (bench reg's .ac deck, schematic), with
-the first cut of the regulator (a 2 uA replica with a second, slow trim integrator, 30 pF on VDDR;
-commit b1cf784, with the ring of that commit) at tt 27 C for comparison. The first cut rejected more
-below about 1.5 MHz (60 dB at 100 kHz, its trim integrator's gain) and fell to 19.2 dB at 50 MHz;
-this regulator stays between 37.0 and 63 dB over the whole band at every point. Below 1 MHz the rail
-reaches the ring through VCTRL as well (the tuning path's own supply transfer, which bench model
-measures with this regulator in it); that path is not this bench's.
+docs/plots/psrr_corners.png still shows the previous regulator's curves (commit 7199ea8 at every
+corner and both temperature ends, docs/runs/reg.md run 11) and the first cut (a 2 uA replica with
+a second, slow trim integrator, 30 pF on VDDR; commit b1cf784) at tt 27 C; the present
+regulator's curves are the runs above (build/dev/regulator2/reg_e5_<corner>_<temp>/psrr.csv;
+tandemrail.regbench.plot_psrr draws them), not yet in the plot. This regulator stays between 37.8
+and 68 dB over the band at every point, against 37.1 to 63 dB for the previous one; its least lies
+at 5 to 9 MHz (where the loop hands VDDR from the amplifier's gain to C_D) or at 50 MHz. Below
+1 MHz the rail reaches the ring through VCTRL as well (the tuning path's own supply transfer, which
+bench model measures with this regulator in it); that path is not this bench's.
 
-## Response to VCTRL, to the ring's start, and stability
+## Recovery after a change of the ring's current, and stability
 
-A 10 mV step of VCTRL (1 ns edge; build/dev/regulator/vstep.py, ring-like equivalents on VDDR;
-tt 27 C, ss -40 C, ff -40 C): at 640 MHz's operating point (1.17 V, 0.76 mA, 2.45 mS) VDDR's
-10-90 % time is 52 to 64 ns, its overshoot 17 to 22 %, 5 % settling within 0.34 to 0.49 us; at the
-lightest load (0.9 V, 0.05 mA, 0.6 mS) the overshoot is 26 to 37 % (ff -40 C the most) and
-settling up to 0.86 us. No point rang or oscillated. With the slow path's resistor twice as long
-(commit 15a6689) the same steps overshot 15 to 21 % and 21 to 34 % but settled up to 1.2 us, and
-at ss 125 C and ff 125 C 0 to 13 %. The VDDR pole g_ring / C_D is 4.5 MHz at 640 MHz and 3.4 MHz
-at 400 MHz (tt 27 C; C_D 95.8 pF at 1.17 V by .ac of the bypass alone).
+These are datasheet lines, not limit rows; bench reg does not print them as figures. All are from
+the schematic.
 
-The replica matches the running ring only to about 10 %, so a sudden change of the ring's current
-moves VDDR first and the slow path (RF CF, 0.76 MHz) takes it out. The ring started from bench
-loop's kick (FBP 0 V, FBN 1 V, so that the static ring draws nothing at the operating point) with
-the regulator at VCTRL = 1.173 V, tt 27 C (build/dev/regulator/ringstart.py, the ring of commit
-259eac0): VDDR fell by 42 mV within 100 ns and was back within 2 mV at 600 ns (ring at 725 MHz
-there). A bench that starts the ring from a static operating point has to let VDDR settle for
-about 0.6 us (docs/failures/34).
+| Event | Measure | This regulator | Previous (7199ea8 / git HEAD 7d4db8a) |
+|---|---|---|---|
+| Ring's current steps +-5 % (a band change or a few DAC levels), 640 MHz load | VDDR within 0.4 mV of its final value | 50 to 84 ns (peak 1.8 to 2.9 mV) | 530 to 790 ns (peak 8.1 to 13.8 mV) |
+| The same at the 400 MHz load | VDDR within 0.4 mV | 51 to 87 ns (peak 1.3 to 2.0 mV) | not run |
+| The ring started from bench loop's kick (the ring itself on the regulator, VCTRL at the 640 MHz VDDR) | VDDR, averaged over a reference cycle, within 2 mV / 0.4 mV of its final value | 63 to 78 ns / 97 to 147 ns (raw dip 7.2 to 14.4 mV); six points, ff -40 C unfinished | tt 27 C: not within 2 mV by 600 ns (raw dip 48.9 mV) |
+| The ring's equivalent stepped from no current to the full current (the current at a fixed VDDR, harsher than the ring) | VDDR within 2 mV | 123 to 193 ns (dip 68 to 108 mV) | tt 27 C 1169 ns, ss 125 C 1498 ns (dip 263, 358 mV) |
+| 10 mV step of VCTRL (1 ns edge), 640 MHz load | overshoot; 5 % settling | 1.6 to 8.4 %; 72 to 110 ns | 12.0 % (tt 27 C), 16.5 % (ss 125 C); 370, 512 ns |
+| The same at the 400 MHz load | overshoot; 5 % settling | 3.5 to 11.8 %; 72 to 141 ns | not run |
+| The same at 0.05 mA, 0.6 mS, 0.9 V (lighter than any ring load) | overshoot | 17.0 to 25.7 % (tt 27 C, ss and ff at both ends) | 26 to 37 % (docs/runs/reg.md; tt 27 C, ss and ff -40 C) |
+
+Runs: build/dev/regulator2/dev.py (bench reg's regulator deck with the ring's equivalent of
+ops.json, the ring's 640 and 400 MHz points at each corner and temperature; steps at 3, 4 and
+5 us after a 3 us settle, 0.1 ns step cap; the +-5 % step moves the equivalent's source by
+0.05 I / g, so the ring's current changes by 5 % at a fixed VDDR), pts_e5.log and
+dev_e5_<corner>_<temp>_<640|400|light>/; the previous regulator: pts_head.log. The ring's start:
+ringstart.py (xro band 3, bbpd and outbuf on its taps, REF at 80 MHz, MODE = 0, .ic FBP 0 V and
+FBN 1 V as bench loop kicks it, 0.6 us, 30 ps steps), verify_rs_e5.log and
+rs_e5_<corner>_<temp>_b3/post.json; settling is read on VDDR averaged over one reference cycle
+(tandemrail.regbench.window_mean and settling_time), because the ring's charge pulses and the
+reference path's 80 MHz switching leave about +-2 mV of ripple on the raw VDDR (docs/failures/47).
+
+Why the recovery is fast now, and where its limit lies: after a step dI of the ring's current the
+loop first holds gm1 VREP + gm2 VDDR, leaving gm1 / (gm1 + gm2) = 1/3 of dI / g_ring on VDDR, and
+that rest decays with RF CF (1 + gm2 / gm1), about 15 ns with RF CF about 5 ns (circuit header).
+A faster RF CF and a larger gm2 each trade against the rail rejection between the VDDR pole and
+RF CF's corner, which rests on the amplifier's gain there; the present sizes leave the least PSRR
+0.8 dB above 37 dB at ss -40 C (docs/failures/44, 45).
+
+## Replica and pass ratio
+
+The replica is fitted to the ring as it is now (xro with the reference path's four dcell copies
+on VDDR): bench reg's staircase (ring_iv) at 0.95, 1.05, 1.15, 1.25 and 1.4 V, bands 0 and 15,
+tt 27 C and tt, ss and ff each at -40 C and 125 C, against candidate replica devices swept at DC
+(build/dev/regulator2/iv.py, repfit.py, fitmix.py). N = 164 / 23 = 7.13 with a replica of pfet W=1
+L=0.15 m=2 (source on VREP, gate and drain on VSS) in parallel with nfet W=0.42 L=1 m=2 (gate and
+drain on VREP): the ring's current over N times the replica's lies within 0.86 to 1.13 wherever the
+ring runs (geometric mean 0.98). The previous replica (the pfet alone) with N = 8.2 gave 0.95 to
+1.74 (geometric mean 1.17; 1.25 to 1.58 at tt and ss -40 C), which is why VREP sat 50 to 70 mV
+above VDDR (docs/failures/34). Single devices did no better than -19 % .. +49 % (the pfet); the
+pfet's current rises with temperature faster than the ring's, the strongly inverted nfet's falls.
+What no static replica can follow is the band (up to 24 % at one VDDR, above); pair 2 takes that
+out within the recovery times above.
+
+VDDR against VCTRL over the load (DC): the DC path is VDDR through RF into pair 1 and VDDR into
+pair 2, both against VCTRL's filtered copy; VDDR - VCTRL at the 640 MHz load is -1.2 to +3.1 mV
+at the seven points (table). The earlier sweep of 0.05 to 3 mA on the circuit of commit 15a6689
+(-3.1 to +6.6 mV) was not repeated on this circuit.
 
 ## What is not met or not run
 
-- The load step (70 to 136 mV) is large: a step of load current at a fixed VDDR is taken by the
-  ring's own conductance and the 96 pF at first, and the loop corrects VDDR itself only below
-  0.76 MHz (above that it regulates the replica, which does not see the load). The ring's own
-  current follows VDDR, which the replica copies, so this figure overstates what the ring does in
-  the loop; a band change at a fixed VDDR moves its current by 1.4 % at 1.1 V and 2.3 % at 1.3 V
-  (bands 0 to 11, above).
-- The soft start ends 3.6 to 5.4 us after EN, with under 0.1 mV of overshoot.
-- The pass ratio N = 8.2 was set on the ring of commit b1cf784; the ring of commit de38490 draws
-  more at a given VDDR (its matched reference path is on VDDR), VREP sits 50 mV (tt 27 C) to
-  70 mV (ss -40 C) above VDDR, and a 10 mV VCTRL step at 1.5 V, ss -40 C overshoots 31.5 %
-  (docs/failures/34). N of about 9.6 would suit that ring; not run.
-- No figure here is from an extracted layout, and no mismatch run was made.
+- The ring's start settles to 2 mV in 63 to 78 ns at six points (the aim's 150 ns is met there);
+  the ff -40 C run of the ring's start had not ended when this was written, so that point has no
+  figure. The ring's equivalent
+  stepped from no current to the full current at a fixed VDDR (a harsher event than the ring's
+  start, whose current grows with VDDR as it recovers) settles to 2 mV in 123 to 193 ns: above
+  150 ns at tt 27 C, tt 125 C, ss -40 C and ss 125 C.
+- At the lightest load run (0.05 mA, 0.6 mS, not a ring load) a 10 mV VCTRL step overshoots up to
+  25.7 % (ff -40 C); at the ring's 400 and 640 MHz loads at most 11.8 %.
+- The DC sweep of VDDR against VCTRL over 0.05 to 3 mA was not rerun on this circuit; no mismatch
+  run was made (pair 2's offset reaches VDDR times gm2 / gm1 = 2 at its input, a DC shift the
+  tuning loop takes up), and no figure here is from an extracted layout.
+- Power: the amplifier draws about 330 uA from VDD (170 uA before) and the replica about 1/7.13
+  of the ring's current (1/8.2 before): about 0.3 mW more at tt 640 MHz; bench loop's power row
+  was not rerun here.
 - Rows of the specification that this section feeds: supply_jitter (model) is the model bench's.
 
 ## Planted fault
 
-tests/faults/ldo_bypass_mos_decade_small.patch writes the MOS bypass capacitance with m=17 instead
-of 170 (about 37 pF on VDDR instead of 96 pF). On a copy of the tree at commit 7199ea8 with it
-applied, `signoff sim signoff/mdll.toml reg` printed psrr_worst_db = 31.22 at tt (37.86 without it)
-and 31.11 at ss (37.07), the rejection falling from 10 MHz up; dropout and soft start did not move
-and the load step grew by 9 to 13 mV. It was not run at ff, nor through the model.
+tests/faults/ldo_bypass_mos_decade_small.patch writes the MOS bypass capacitance with m=24 instead
+of 240 (about 39 pF on VDDR instead of about 123 pF). On a copy of the tree with the committed
+regulator and the patch applied (build/dev/regulator2/faultcopy), `signoff sim signoff/mdll.toml
+reg --corner tt` printed psrr_worst_db = 37.09 (39.23 without it), the least moving to 50 MHz
+(44.6 dB there without it); the load step grew from 22.40 to 27.58 mV, dropout and soft start did
+not move. With the amplifier holding VDDR up to a few MHz the fault moves the least PSRR by 2.1 dB,
+where it moved it 6.6 dB on the previous regulator. It was not run at ss or ff, nor through the
+model.
