@@ -137,10 +137,11 @@ pfet's current rises with temperature faster than the ring's, the strongly inver
 What no static replica can follow is the band (up to 24 % at one VDDR, above); pair 2 takes that
 out within the recovery times above.
 
-VDDR against VCTRL over the load (DC): the DC path is VDDR through RF into pair 1 and VDDR into
-pair 2, both against VCTRL's filtered copy; VDDR - VCTRL at the 640 MHz load is -1.2 to +3.1 mV
-at the seven points (table). The earlier sweep of 0.05 to 3 mA on the circuit of commit 15a6689
-(-3.1 to +6.6 mV) was not repeated on this circuit.
+VDDR against VCTRL over the load (DC, a bench current source of 0.05 to 3 mA on VDDR, VCTRL = 0.8,
+1.2 and 1.5 V, the seven points; build/dev/regulator2/dcload.py on the committed circuit,
+dcload_final.log): VDDR - VCTRL stays within -2.5 to +6.1 mV (the largest at ff 125 C, 0.8 V;
+-3.1 to +6.6 mV on the circuit of commit 15a6689), including VCTRL = 1.5 V with 3 mA at ss -40 C
+on 1.71 V (-1.8 mV, VG at 0.44 V).
 
 ## What is not met or not run
 
@@ -152,8 +153,7 @@ at the seven points (table). The earlier sweep of 0.05 to 3 mA on the circuit of
   150 ns at tt 27 C, tt 125 C, ss -40 C and ss 125 C.
 - At the lightest load run (0.05 mA, 0.6 mS, not a ring load) a 10 mV VCTRL step overshoots up to
   25.7 % (ff -40 C); at the ring's 400 and 640 MHz loads at most 11.8 %.
-- The DC sweep of VDDR against VCTRL over 0.05 to 3 mA was not rerun on this circuit; no mismatch
-  run was made (pair 2's offset reaches VDDR times gm2 / gm1 = 2 at its input, a DC shift the
+- No mismatch run was made (pair 2's offset reaches VDDR times gm2 / gm1 = 2 at its input, a DC shift the
   tuning loop takes up), and no figure here is from an extracted layout.
 - Power: the amplifier draws about 330 uA from VDD (170 uA before) and the replica about 1/7.13
   of the ring's current (1/8.2 before): about 0.3 mW more at tt 640 MHz; bench loop's power row
