@@ -8,6 +8,20 @@
 * made the mean current depend on how often the modulator's cells changed side (docs/failures/08).
 * The dumped current (at most 14 cells) enters VDDR, where the ldo's loop, which senses VDDR itself
 * below about 0.76 MHz (circuits/ldo.spice), holds VDDR's DC value against it.
+* Dump sink MNS: 24 NBIAS copies (nfet_01v8 W=4 L=2, the bias block's unit, 120 uA) from VDMP to
+*   VSS, more than the 14 cells can dump (about 88 uA at tt, 92 uA at ss 125 C), so that the idac
+*   always draws net current from VDDR and never pushes it up. Without it, a ring that is not
+*   running (a DC operating point: the ring at its symmetric point, or held by a kick) draws less
+*   than the dump at the cold corners (its PMOS below threshold at -40 C), and the only DC state
+*   has the ldo's pass devices off and VDDR held above VCTRL by the dump (ff 1.89 V -40 C, level 2:
+*   VDDR 1.303 V against VCTRL 1.148 V, the pass gate at VDD): at ss 1.71 V -40 C no operating point
+*   converged (Newton, gmin and source stepping failed) and ngspice's transient fallback, a 10 us
+*   run with the ring oscillating in it, did not end (docs/failures/48). With MNS the operating
+*   point converges at both (ss -40 C, level 7: VDDR 1.3283 V against VCTRL 1.3291 V; dev runs of
+*   build/dev/osc2, op2.py). It costs 120 uA from VDDR, about 0.2 mW. Its drain sits at VDDR
+*   (0.9 to 1.45 V), far above the unit's 0.2 V saturation voltage; its current need not match
+*   anything, only exceed the dump at every corner (at level 0, 14 cells dumped, the margin is about
+*   30 uA).
 * Current: every source is the same PMOS segment, pfet W=8 L=4 (about 1.26 uA at tt 27 C, a copy
 *   of the 10 uA NBIAS unit through the 8-segment diode MPD): the base is 56 segments (70.7 uA at
 *   tt 27 C) and each DAC cell 5 segments (6.31 uA), so the cells are matched to the base and to
@@ -40,10 +54,11 @@
 *   so a gate falls faster than the other rises and the pair makes before it breaks.
 * The base current flows through one always-on switch MSB (gate at VSS) so that its drop matches.
 * Supply current constant with level: about 170 uA at tt (70.7 uA base, 14 x 6.3 uA of cells,
-*   10 uA reference).
+*   10 uA reference), and the sink's 120 uA from VDDR.
 * Table rows (tables/gmid_*.csv from tandemrail/sizing.py: W = 2 um, nf = 1, |VDS| = 0.9 V, VSB = 0;
 * id/W interpolated in log between the 25 mV rows; tt, with ss / ff in brackets):
 *   MNI: as bias's MN1 (1.25 uA/um), gmid_nfet_01v8.csv L = 2: gm/ID 12.8, VGS 0.700 V.
+*   MNS: the same unit and current density as MNI (1.25 uA/um, VGS 0.700 V at tt); its VDS is VDDR.
 *   PMOS segments (1.25 uA in W=8, 0.156 uA/um) are L = 4, which the tables do not hold (L = 0.15
 *     .. 2). At L = 2, gmid_pfet_01v8.csv gives |VGS| 1.06 V (ss 0.915, ff 1.153) and gm/ID 14.5
 *     (ss 11.8, ff 17.8) against a largest 30.7: moderate inversion; at L = 4 the same id/W sits
@@ -203,6 +218,8 @@ XMI3N13 GO13 T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 XMC13 CS13 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO13 IOUT GO13 CS13 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD13 VDMP GD13 CS13 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dump sink: NBIAS copies from VDMP to VSS, more than the 14 cells can dump
+XMNS VDMP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24 mult=24
 * estimated wire load: 0.5 fF + 0.3 fF per device terminal on each inner net and driven output
 cw_CS0 CS0 VSS 2.9f
 cw_CS1 CS1 VSS 2.9f
@@ -264,5 +281,5 @@ cw_N9 N9 VSS 1.7f
 cw_PBD PBD VSS 47.9f
 cw_ZI ZI VSS 5.9f
 cw_IOUT IOUT VSS 36.8f
-cw_VDMP VDMP VSS 4.7f
+cw_VDMP VDMP VSS 11.9f
 .ends idac
