@@ -98,7 +98,7 @@ the schematic.
 |---|---|---|---|
 | Ring's current steps +-5 % (a band change or a few DAC levels), 640 MHz load | VDDR within 0.4 mV of its final value | 50 to 84 ns (peak 1.8 to 2.9 mV) | 530 to 790 ns (peak 8.1 to 13.8 mV) |
 | The same at the 400 MHz load | VDDR within 0.4 mV | 51 to 87 ns (peak 1.3 to 2.0 mV) | not run |
-| The ring started from bench loop's kick (the ring itself on the regulator, VCTRL at the 640 MHz VDDR) | VDDR, averaged over a reference cycle, within 2 mV / 0.4 mV of its final value | 63 to 78 ns / 97 to 147 ns (raw dip 7.2 to 14.4 mV); six points, ff -40 C unfinished | tt 27 C: not within 2 mV by 600 ns (raw dip 48.9 mV) |
+| The ring started from bench loop's kick (the ring itself on the regulator, VCTRL at the 640 MHz VDDR) | VDDR, averaged over a reference cycle, within 2 mV / 0.4 mV of its final value | 63 to 78 ns / 97 to 147 ns (raw dip 7.2 to 14.4 mV); six points, ff -40 C unfinished; band 15 at tt 27 C (320 MHz): 72 / 143 ns | tt 27 C: not within 2 mV by 600 ns (raw dip 48.9 mV) |
 | The ring's equivalent stepped from no current to the full current (the current at a fixed VDDR, harsher than the ring) | VDDR within 2 mV | 123 to 193 ns (dip 68 to 108 mV) | tt 27 C 1169 ns, ss 125 C 1498 ns (dip 263, 358 mV) |
 | 10 mV step of VCTRL (1 ns edge), 640 MHz load | overshoot; 5 % settling | 1.6 to 8.4 %; 72 to 110 ns | 12.0 % (tt 27 C), 16.5 % (ss 125 C); 370, 512 ns |
 | The same at the 400 MHz load | overshoot; 5 % settling | 3.5 to 11.8 %; 72 to 141 ns | not run |
