@@ -115,6 +115,12 @@ rs_e5_<corner>_<temp>_b3/post.json; settling is read on VDDR averaged over one r
 (tandemrail.regbench.window_mean and settling_time), because the ring's charge pulses and the
 reference path's 80 MHz switching leave about +-2 mV of ripple on the raw VDDR (docs/failures/47).
 
+At the top of the ring's range at ss -40 C on 1.71 V (bench equivalents of 1.28 mA, 3.2 mS at
+1.4 V and 1.45 mA, 3.0 mS at 1.5 V; dev.py top14, top15): the +-5 % step settles in 69 and 68 ns,
+a VCTRL step overshoots 0.8 and 0.6 %, and the least PSRR is 37.76 dB at 1.4 V and 30.89 dB at
+1.5 V (7.7 MHz; 0.21 V across the pass device, beyond the 1.33-1.40 V that the ring needs there),
+where the previous regulator had 608 ns, 31.5 % and 17.62 dB at 1.5 V.
+
 Why the recovery is fast now, and where its limit lies: after a step dI of the ring's current the
 loop first holds gm1 VREP + gm2 VDDR, leaving gm1 / (gm1 + gm2) = 1/3 of dI / g_ring on VDDR, and
 that rest decays with RF CF (1 + gm2 / gm1), about 15 ns with RF CF about 5 ns (circuit header).
