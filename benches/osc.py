@@ -5,7 +5,8 @@ signoff runs this once for each corner and temperature with $SIGNOFF_HEADER (the
 $SIGNOFF_NETLIST (the leaf blocks, schematic or extracted), $SIGNOFF_DIR (this run's folder),
 $SIGNOFF_CORNER, $SIGNOFF_VDD and $SIGNOFF_TEMP. It prints f_low_mhz, f_high_mhz and
 overlap_min_pct as the limits file defines them (tandemrail/osc.py says how), and exits non-zero
-when a simulation fails, a band does not settle or the ring does not run differentially.
+when a simulation fails, an operating point does not converge, a band does not settle or the ring
+does not run differentially (from the symmetric start or in any band).
 
 Development run (not signoff's): --corner C --temp T --leaves FOLDER --run DIR takes the models
 from the kit (tandemrail.spice.write_header) and the leaf blocks from FOLDER, and writes the
@@ -57,7 +58,9 @@ def main(argv=None) -> int:
         {"corner": s.corner, "temp": s.temp, "vdd": s.vdd,
          "curves": {str(b): c for b, c in res["curves"].items()},
          "levels": {str(lv): {str(b): r for b, r in per.items()} for lv, per in res["levels"].items()},
-         "figures": fig}, indent=1))
+         "figures": fig, "start_swing": res["start_swing"],
+         "settles": {str(lv): r for lv, r in res["settles"].items()}, "decks": res["decks"]},
+        indent=1))
     for line in osc.figure_lines(fig):
         print(line)
     return 0

@@ -5,20 +5,34 @@ band_overlap): the whole mdll (bias, idac, lpf, ldo and xro, loaded as in the lo
 the DIVOUT load, REF running at 50 MHz through its kit buffer) with realignment off (MODE = 0) and
 the DAC held at a static level through tandemrail.deck.driven.
 
-1. A short deck from the plain DC operating point, where both halves of the ring sit at the same
-   voltage: the cross-coupling must separate them (differential swing of FBP - FBN at least
-   SWING_MIN of VDDR over its second half), or the run fails (`symmetric_start`).
-2. For each of the levels 2, 7 and 12 one deck that starts from its own operating point with the
-   loop bench's differential kick (deck.ring_kick), so that the tuning path (idac, lpf, ldo)
-   begins settled at that level and the regulator's trim is not wound up by a ring parked at its
-   metastable point, then steps the band code 0, 1, ..., 15 through deck.driven; each band's
-   segment lasts SEGMENT_CYCLES periods of a generous frequency estimate.
+The run is one chain of decks, each after the first continuing the ring and the tuning path of the
+one before (the bench loop's `state_nodes` as initial conditions), so that the regulator recovers
+from the ring's start once and not in every deck (its recovery from a change of the ring's current
+takes some 0.6 us to 1.1 us, docs/failures/48):
+
+1. Start (`settle` with no preset): level 2, band 0, from the plain DC operating point, where
+   both halves of the ring sit at the same voltage; the cross-coupling must separate them
+   (differential swing of FBP - FBN at least SWING_MIN of VDDR over [START_CHECK_S, SETTLE_S]),
+   or the run fails. At a DC point the regulator's replica carries the resting ring's small
+   current and sits 0.35 V or more below where the running ring holds it, and the regulator's
+   slow path takes about 1 to 1.4 us to walk it there (docs/failures/49). The deck is continued (SETTLE_S a deck, at most SETTLE_TRIES times) until the frequency has settled:
+   successive windows of SETTLE_WINDOW_S agree within SETTLE_TOL. Start and settle decks take
+   SETTLE_STEPS a cycle as their largest step (no figure is read from them; ngspice's own error
+   control sets most of their steps).
+2. For each level of LEVEL_ORDER (2, 7, 12) one level deck steps the band code through the bands
+   in the order of `band_order` (0..15, then 15..0, then 0..15), each band's segment lasting
+   SEGMENT_CYCLES periods of a generous frequency estimate. Between two levels a settle deck holds
+   the band where the last level ended and the next begins, at the new level, until it has
+   settled as in 1.
 3. In each segment the ring frequency comes from the differential rising edges of FBP - FBN by
    tandemrail.measure.settled_frequency: windows of WINDOW_CYCLES periods, settled once every later
-   window agrees within SETTLE_TOL (a supply still moving or a band switch still ringing shows as a
-   trend and is not measured). A segment that does not settle is measured again in a deck of its
-   own (that band alone, from the kick's operating point, RETRY_STRETCH times as long); if it still
-   does not settle, or if a segment's halves are not in antiphase, the run fails.
+   window agrees within SETTLE_TOL_BAND. A segment that does not settle is measured again in a
+   deck of its own (that band alone, continuing the level deck's end, RETRY_STRETCH segments
+   long); if it still does not settle, or if a segment's halves are not in antiphase, the run fails.
+
+Every deck bounds ngspice's fallback for an operating point that does not converge (OPTRAN: a
+transient of 50 steps instead of the default 10 us, which ran without an end with the ring
+oscillating in it) and fails when the fallback was used: its end is not a DC solution.
 
 Figures (the limits file's definitions): f_lo, f_mid, f_hi are the settled frequencies at levels 2,
 7 and 12; f_low_mhz is the least f_lo, f_high_mhz the greatest f_hi, overlap_min_pct the least,
@@ -32,43 +46,58 @@ from __future__ import annotations
 
 import math
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from tandemrail import deck
+from tandemrail import loopbench
 from tandemrail import measure
 from tandemrail import rawfile
 from tandemrail import spice
 
 LEVELS = (2, 7, 12)                 # f_lo, f_mid, f_hi (the limits file)
+LEVEL_ORDER = (2, 7, 12)            # the order the chain runs them in
 BANDS = tuple(range(16))
-STEPS_PER_CYCLE = 25                # time steps a ring cycle at F_STEP (25-50 for frequency)
+STEPS_PER_CYCLE = 25                # time steps a ring cycle at F_STEP (the level decks)
+SETTLE_STEPS = 10                   # a start or settle deck's steps a cycle at F_STEP: it only
+                                    # brings the ring and the regulator to their running state,
+                                    # and no figure is read from it
 F_STEP = 1.0e9                      # the time step gives STEPS_PER_CYCLE a cycle up to this
-                                    # frequency (the fastest band at level 12 ran at 874 MHz at
-                                    # tt -40 C); slower bands get more steps a cycle, and a band
+                                    # frequency; slower bands get more steps a cycle, and a band
                                     # above it is named in the run's log
-SETTLE0_S = 120e-9                  # before band 0: from the kick's operating point the ring
-                                    # and the regulator settle in about 80 ns (tt 27 C, level 2);
-                                    # the settle check below judges it at every point
 SEGMENT_CYCLES = 10                 # a band's segment: this many periods of f_estimate(band)
 F_EST0 = 0.8e9                      # estimate of band 0; the period grows about 9.6 % a band
 F_EST_SLOPE = 0.096                 # code (band 15 / band 0 = 0.41 at tt 27 C)
-WINDOW_CYCLES = 3                   # settle check: windows of this many periods ...
-SETTLE_TOL = 5e-3                   # ... agreeing within 0.5 % of their mean (the 50 MHz
+LEAD_S = 2e-9                       # a continuing deck's first segment starts this late (the
+                                    # initial conditions' release)
+WINDOW_CYCLES = 3                   # a segment's settle check: windows of this many periods ...
+SETTLE_TOL_BAND = 5e-3              # ... agreeing within 0.5 % of their mean (the 50 MHz
                                     # reference's activity ripples a 10 ns window's frequency by
                                     # about +-0.2 %)
 MIN_WINDOWS = 2
 SWING_MIN = 0.6                     # differential swing of FB, fraction of VDDR, both ways
 RETRY_STRETCH = 3                   # a band measured again gets this many segments' length
-START_LEVEL, START_BAND = 7, 7      # the symmetric-start deck's codes ...
-START_S = 80e-9                     # ... and its length (judged over its second half)
+SETTLE_S = 200e-9                   # a start or settle deck's length ...
+SETTLE_TRIES = 8                    # ... and how many times it may be continued
+SETTLE_WINDOW_S = 40e-9             # settle check of a start or settle deck: windows of about
+                                    # two periods of the 50 MHz reference (whose activity ripples
+                                    # a shorter window's frequency) ...
+SETTLE_TOL = 1e-3                   # ... agreeing within 0.1 %, at least
+SETTLE_WINDOWS = 2                  # this many windows (the regulator of commit 112c64b takes the
+                                    # ring's start within 2 mV in 63-78 ns, circuits/ldo.spice)
+SETTLE_FROM_S = 40e-9               # a start deck's settle windows start this late
+START_CHECK_S = 100e-9              # the symmetric start is judged over [this, SETTLE_S]
+OPTRAN = "optran 1 1 1 400p 20n 0"  # operating point: Newton, gmin and source stepping as
+                                    # ngspice's default, and a fallback transient of 50 steps
+OPTRAN_NOTE = "Transient op started"
 
 
 class OscBenchError(RuntimeError):
-    """The bench could not produce its figures (a failed simulation, an unsettled band, a ring
-    that did not run differentially)."""
+    """The bench could not produce its figures (a failed simulation, an operating point that did
+    not converge, an unsettled band, a ring that did not run differentially)."""
 
 
 @dataclass
@@ -81,6 +110,7 @@ class Setup:
     temp: float | None = None    # for the progress lines only (the header sets the temperature)
     parents_dir: Path | None = None
     log: list = field(default_factory=list)
+    decks: list = field(default_factory=list)
 
     def say(self, text: str) -> None:
         """Progress lines: never of the form 'name = number', which signoff reads as figures."""
@@ -94,12 +124,20 @@ def f_estimate(band: int) -> float:
     return F_EST0 / (1.0 + F_EST_SLOPE * band)
 
 
-def band_schedule(bands=BANDS) -> tuple[list[tuple[float, int]], list[tuple[int, float, float]]]:
+def band_order(level: int) -> list[int]:
+    """The bands of a level deck in the order they run: up at the first and last level of
+    LEVEL_ORDER, down at the middle one, so that each change of level keeps the band."""
+    k = LEVEL_ORDER.index(level)
+    return list(BANDS) if k % 2 == 0 else list(reversed(BANDS))
+
+
+def band_schedule(bands=BANDS, t0: float = LEAD_S
+                  ) -> tuple[list[tuple[float, int]], list[tuple[int, float, float]]]:
     """(schedule, segments): the band code's (start time, band) list for deck.bands_pwl and each
-    band's measured segment (band, t_start, t_stop). Band b starts at the end of the previous
-    segment (band 0 at t = 0, measured from SETTLE0_S)."""
+    band's measured segment (band, t_start, t_stop). The first band holds from t = 0 and is
+    measured from t0; each later band starts at the end of the previous segment."""
     sched, segs = [], []
-    t = SETTLE0_S
+    t = t0
     for b in bands:
         sched.append((0.0 if not sched else t, b))
         t1 = t + SEGMENT_CYCLES / f_estimate(b)
@@ -108,69 +146,140 @@ def band_schedule(bands=BANDS) -> tuple[list[tuple[float, int]], list[tuple[int,
     return sched, segs
 
 
-def level_body(s: Setup, level: int, sched: list[tuple[float, int]], kick: bool = True
-               ) -> list[str]:
-    """The deck body of one level: supplies, REF through its kit buffer, the loads, every digital
-    input through deck.driven (band bits stepping by sched), the mdll, and (kick) the loop
-    bench's differential start (deck.ring_kick)."""
+def settle_window_cycles(band: int) -> int:
+    """Periods of a start or settle deck's window: about SETTLE_WINDOW_S at the band's estimate."""
+    return max(WINDOW_CYCLES, int(round(SETTLE_WINDOW_S * f_estimate(band))))
+
+
+def level_body(s: Setup, level: int, sched: list[tuple[float, int]],
+               preset: dict | None = None) -> list[str]:
+    """The deck body at one level: supplies, REF through its kit buffer, the loads, every digital
+    input through deck.driven (band bits stepping by sched), the mdll, and the running ring's
+    state of an earlier deck's end as initial conditions (none: the plain operating point)."""
     vdd = s.vdd
     body = deck.supplies(vdd) + deck.ref_source(vdd, 50e6) + deck.loads()
     body += deck.static_inputs(vdd, band="pwl", level=level, mode=0)
     for k in range(4):
         body += deck.driven(f"b{k}", f"B{k}", deck.bands_pwl(sched, k, vdd))
     body.append(deck.mdll_instance())
-    if kick:
-        body += deck.ring_kick()
+    if preset:
+        if "xmdll.fbp" not in preset:
+            raise OscBenchError("a preset must hold the running ring's state (bench loop's "
+                                "state_nodes): without it the ring would be kicked")
+        body += loopbench.initial_state(preset)
     return body
 
 
 SAVES = ["v(xmdll.fbp)", "v(xmdll.fbn)", "v(xmdll.vddr)", "v(xmdll.vctrl)"]
 
 
-def _transient(s: Setup, tag: str, body: list[str], t_stop: float) -> tuple[np.ndarray, dict]:
-    tmax = 1.0 / (F_STEP * STEPS_PER_CYCLE)
+def op_fallback(log_text: str) -> bool:
+    """Whether ngspice found its operating point only by its transient fallback (OPTRAN_NOTE in
+    its log): that end state is not a DC solution."""
+    if not isinstance(log_text, str) or not log_text.strip():
+        raise measure.MeasureError("no simulator log to read")
+    return OPTRAN_NOTE in log_text
+
+
+def _cpu_children() -> float:
+    t = os.times()
+    return t.children_user + t.children_system
+
+
+def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[str],
+               steps: int = STEPS_PER_CYCLE) -> tuple[np.ndarray, dict]:
+    tmax = 1.0 / (F_STEP * steps)
     raw = s.run_dir / f"{tag}.raw"
-    control = ["option method=trap", "save " + " ".join(SAVES),
-               f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", f"write {raw} " + " ".join(SAVES)]
+    saves = list(dict.fromkeys(SAVES + [f"v({n})" for n in state]))
+    control = ["option method=trap", OPTRAN, "save " + " ".join(saves),
+               f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", f"write {raw} " + " ".join(saves)]
     text = deck.deck(f"osc bench: {tag}, corner {s.corner}",
                      [s.header, s.netlist, s.run_dir / "kitcells.spice", s.run_dir / "parents.spice"],
                      body, control)
     path = s.run_dir / f"{tag}.sp"
     path.write_text(text)
     s.say(f"running {tag} ({t_stop * 1e9:.0f} ns)")
-    spice.run(path, s.run_dir, timeout_s=None)
-    return rawfile.read(raw, SAVES)
+    c0 = _cpu_children()
+    log = spice.run(path, s.run_dir, timeout_s=None)
+    cpu = _cpu_children() - c0
+    s.decks.append({"deck": tag, "t_stop_ns": round(t_stop * 1e9, 3), "cpu_s": round(cpu, 1),
+                    "tmax_ps": round(tmax * 1e12, 2)})
+    s.say(f"{tag}: {cpu:.0f} s of simulator CPU")
+    if op_fallback(log):
+        raise OscBenchError(f"{tag}: the DC operating point did not converge (ngspice fell back "
+                            "on its transient operating point, which is not a DC solution)")
+    return rawfile.read(raw, saves)
 
 
-def run_level(s: Setup, level: int) -> tuple[np.ndarray, dict]:
-    """One level's deck: bands 0..15 stepped from a kicked operating point."""
-    sched, segs = band_schedule()
-    return _transient(s, f"osc_l{level}", level_body(s, level, sched), segs[-1][2])
+def _edges(t, v) -> np.ndarray:
+    return measure.crossings_diff(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], 0.0, "rise",
+                                  hysteresis=0.05)
 
 
-def remeasure(s: Setup, level: int, band: int) -> dict:
-    """One band at one level in a deck of its own, from the kick's operating point, with
+def settle(s: Setup, tag: str, level: int, band: int, preset: dict | None) -> dict:
+    """A start (preset None: the plain operating point) or settle deck at one level and band,
+    continued from its end until the frequency has settled (SETTLE_WINDOWS windows of
+    settle_window_cycles(band) agreeing within SETTLE_TOL), at most SETTLE_TRIES times.
+    Returns {"f_hz", "end": the running ring's state, "swing": the start's differential swing
+    (start decks only), "t_ns": the simulated time}."""
+    state = loopbench.state_nodes(s)
+    start = preset is None
+    cur, swing, total = preset, None, 0.0
+    for more in range(SETTLE_TRIES + 1):
+        name = tag if more == 0 else f"{tag}_more{more}"
+        t, v = _transient(s, name, level_body(s, level, [(0.0, band)], cur), SETTLE_S, state,
+                          SETTLE_STEPS)
+        total += SETTLE_S
+        if start and more == 0:
+            swing = differential(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], v["v(xmdll.vddr)"],
+                                 START_CHECK_S, SETTLE_S)
+            if swing < SWING_MIN:
+                raise OscBenchError(f"from the symmetric start the ring's halves did not "
+                                    f"separate: differential swing {swing:.2f} of VDDR over "
+                                    f"{START_CHECK_S * 1e9:.0f}..{SETTLE_S * 1e9:.0f} ns")
+        cur = loopbench.end_state(v, state)
+        t_from = SETTLE_FROM_S if (start and more == 0) else LEAD_S
+        try:
+            r = measure.settled_frequency(_edges(t, v), t_from, settle_window_cycles(band),
+                                          SETTLE_TOL, SETTLE_WINDOWS)
+            break
+        except measure.MeasureError as exc:
+            if more == SETTLE_TRIES:
+                raise OscBenchError(f"{tag} did not settle in band {band} at level {level} "
+                                    f"after {SETTLE_TRIES} continuations: {exc}") from None
+            s.say(f"{name} not settled ({exc}): continued")
+    m = t >= r["t_settled"]
+    s.say(f"{tag}: level {level} band {band} settled at {r['f_hz'] / 1e6:.2f} MHz after "
+          f"{total * 1e9:.0f} ns, VDDR {np.mean(v['v(xmdll.vddr)'][m]):.4f} V against VCTRL "
+          f"{np.mean(v['v(xmdll.vctrl)'][m]):.4f} V")
+    return {"f_hz": r["f_hz"], "end": cur, "swing": swing, "t_ns": total * 1e9}
+
+
+def run_level(s: Setup, level: int, preset: dict) -> tuple[dict, dict]:
+    """One level's deck, continuing `preset`: its bands in band_order(level). Returns the
+    measured bands (measure_level) and the ring's state at the deck's end."""
+    state = loopbench.state_nodes(s)
+    sched, segs = band_schedule(band_order(level))
+    t, v = _transient(s, f"osc_l{level}", level_body(s, level, sched, preset), segs[-1][2],
+                      state)
+    unsettled: dict[int, str] = {}
+    out = measure_level(s, level, t, v, segs=segs, unsettled=unsettled)
+    end = loopbench.end_state(v, state)
+    for b, why in sorted(unsettled.items()):
+        s.say(f"level {level} band {b} did not settle in the level deck ({why}); measured again "
+              "in a deck of its own")
+        out[b] = remeasure(s, level, b, end)
+    return out, end
+
+
+def remeasure(s: Setup, level: int, band: int, preset: dict) -> dict:
+    """One band at one level in a deck of its own, continuing the level deck's end, with
     RETRY_STRETCH times the segment: for a band whose segment in the level deck did not settle
     (the regulator re-settling after the band switch, docs/failures/18)."""
     sched = [(0.0, band)]
-    t1 = SETTLE0_S + RETRY_STRETCH * SEGMENT_CYCLES / f_estimate(band)
-    t, v = _transient(s, f"osc_l{level}_b{band}", level_body(s, level, sched), t1)
-    return measure_level(s, level, t, v, segs=[(band, SETTLE0_S, t1)])[band]
-
-
-def symmetric_start(s: Setup) -> float:
-    """A short deck from the plain DC operating point, where both halves of the ring sit at the
-    same voltage (no .ic): the cross-coupling must take the ring into differential operation.
-    Returns the differential swing (fraction of VDDR, see `differential`) over its second half;
-    raises OscBenchError below SWING_MIN (the halves stayed together)."""
-    body = level_body(s, START_LEVEL, [(0.0, START_BAND)], kick=False)
-    t, v = _transient(s, "osc_start", body, START_S)
-    sw = differential(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], v["v(xmdll.vddr)"],
-                      START_S / 2, START_S)
-    if sw < SWING_MIN:
-        raise OscBenchError(f"from the symmetric start the ring's halves did not separate: "
-                            f"differential swing {sw:.2f} of VDDR after {START_S / 2 * 1e9:.0f} ns")
-    return sw
+    t1 = LEAD_S + RETRY_STRETCH * SEGMENT_CYCLES / f_estimate(band)
+    t, v = _transient(s, f"osc_l{level}_b{band}", level_body(s, level, sched, preset), t1, [])
+    return measure_level(s, level, t, v, segs=[(band, LEAD_S, t1)])[band]
 
 
 def differential(t, vp, vn, vddr, t0: float, t1: float) -> float:
@@ -195,7 +304,7 @@ def segment_frequency(t, vp, vn, t0: float, t1: float) -> dict:
     if e.size < 2:
         raise measure.MeasureError(f"{e.size} ring edges in [{t0:.4g}, {t1:.4g}] s: the ring "
                                    "does not run")
-    return measure.settled_frequency(e, t0, WINDOW_CYCLES, SETTLE_TOL, MIN_WINDOWS)
+    return measure.settled_frequency(e, t0, WINDOW_CYCLES, SETTLE_TOL_BAND, MIN_WINDOWS)
 
 
 def measure_level(s: Setup, level: int, t, v, segs=None, unsettled: dict | None = None
@@ -284,28 +393,35 @@ def figures(curves) -> dict:
 
 
 def run(s: Setup) -> dict:
-    """All three levels: {"curves": {band: (f_lo, f_mid, f_hi)}, "levels": per-level records,
-    "figures": figures(curves)}."""
+    """The chain of decks: {"curves": {band: (f_lo, f_mid, f_hi)}, "levels": per-level records,
+    "figures": figures(curves), "start_swing", "settles": each start or settle deck's record,
+    "decks": each deck's simulated time and CPU seconds}."""
     deck.prepare(s.run_dir, s.parents_dir)
-    sw = symmetric_start(s)
-    s.say(f"symmetric start (level {START_LEVEL}, band {START_BAND}, both halves equal at the "
-          f"operating point): differential swing {sw:.2f} of VDDR over {START_S / 2 * 1e9:.0f}.."
-          f"{START_S * 1e9:.0f} ns")
-    per = {}
-    for lv in LEVELS:
-        t, v = run_level(s, lv)
-        unsettled: dict[int, str] = {}
-        per[lv] = measure_level(s, lv, t, v, unsettled=unsettled)
-        for b, why in sorted(unsettled.items()):
-            s.say(f"level {lv} band {b} did not settle in the level deck ({why}); measured again "
-                  "in a deck of its own")
-            per[lv][b] = remeasure(s, lv, b)
+    per, settles = {}, {}
+    first = LEVEL_ORDER[0]
+    st = settle(s, "osc_start", first, band_order(first)[0], None)
+    s.say(f"symmetric start (level {first}, band {band_order(first)[0]}, both halves equal at the "
+          f"operating point): differential swing {st['swing']:.2f} of VDDR over "
+          f"{START_CHECK_S * 1e9:.0f}..{SETTLE_S * 1e9:.0f} ns")
+    settles[first] = {k: st[k] for k in ("f_hz", "swing", "t_ns")}
+    cur = st["end"]
+    for k, lv in enumerate(LEVEL_ORDER):
+        if k:
+            band = band_order(lv)[0]
+            st = settle(s, f"osc_settle_l{lv}", lv, band, cur)
+            settles[lv] = {"f_hz": st["f_hz"], "t_ns": st["t_ns"]}
+            cur = st["end"]
+        per[lv], cur = run_level(s, lv, cur)
         r = per[lv]
         s.say(f"level {lv}: VCTRL {r[0]['vctrl']:.4f} V, VDDR {r[0]['vddr']:.4f} V (band 0) .. "
               f"{r[15]['vddr']:.4f} V (band 15); band 0 {r[0]['f_hz'] / 1e6:.1f} MHz, band 15 "
               f"{r[15]['f_hz'] / 1e6:.1f} MHz")
     curves = {b: tuple(per[lv][b]["f_hz"] for lv in LEVELS) for b in BANDS}
-    return {"curves": curves, "levels": per, "figures": figures(curves), "start_swing": sw}
+    cpu = sum(d["cpu_s"] for d in s.decks)
+    s.say(f"{len(s.decks)} decks, {sum(d['t_stop_ns'] for d in s.decks):.0f} ns simulated, "
+          f"{cpu:.0f} s of simulator CPU")
+    return {"curves": curves, "levels": per, "figures": figures(curves),
+            "start_swing": settles[first]["swing"], "settles": settles, "decks": s.decks}
 
 
 def figure_lines(fig: dict) -> list[str]:

@@ -166,12 +166,85 @@ def test_band_schedule_segments():
     sched, segs = osc.band_schedule()
     assert [b for _, b in sched] == list(range(16))
     assert sched[0][0] == 0.0
-    assert segs[0][1] == pytest.approx(osc.SETTLE0_S)
+    assert segs[0][1] == pytest.approx(osc.LEAD_S)
     for (b, t0, t1), (b2, t2, _) in zip(segs, segs[1:]):
         assert t2 == pytest.approx(t1) and b2 == b + 1
         assert (t1 - t0) * osc.f_estimate(b) == pytest.approx(osc.SEGMENT_CYCLES)
     # slower bands get longer segments
     assert segs[15][2] - segs[15][1] > segs[0][2] - segs[0][1]
+    # a descending order: band 15 first, from t0, and each band's segment as long as before
+    sched, segs2 = osc.band_schedule(list(range(15, -1, -1)), t0=5e-9)
+    assert [b for _, b in sched] == list(range(15, -1, -1)) and sched[0] == (0.0, 15)
+    assert segs2[0][1] == pytest.approx(5e-9)
+    assert {b: t1 - t0 for b, t0, t1 in segs2} == pytest.approx({b: t1 - t0 for b, t0, t1 in segs})
+
+
+def test_band_order_keeps_the_band_at_each_level_change():
+    orders = [osc.band_order(lv) for lv in osc.LEVEL_ORDER]
+    assert orders[0] == list(range(16)) and orders[1] == list(range(15, -1, -1))
+    for a, b in zip(orders, orders[1:]):
+        assert a[-1] == b[0]
+    assert sorted(osc.LEVEL_ORDER) == list(osc.LEVELS)
+    with pytest.raises(ValueError):
+        osc.band_order(5)
+
+
+def test_settle_window_cycles():
+    # about SETTLE_WINDOW_S at the band's estimate: 40 ns at 800 MHz is 32 periods, at band 15
+    # (800 / 2.44 MHz) 13; never fewer than a segment's window
+    assert osc.settle_window_cycles(0) == round(osc.SETTLE_WINDOW_S * osc.F_EST0)
+    assert osc.settle_window_cycles(0) == 32
+    assert osc.settle_window_cycles(15) == 13
+    assert osc.settle_window_cycles(15) < osc.settle_window_cycles(0)
+
+
+NGSPICE_OK = """Note: Compatibility modes selected: hs a
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+NGSPICE_FALLBACK = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_op_fallback_read_from_the_log():
+    assert osc.op_fallback(NGSPICE_OK) is False
+    assert osc.op_fallback(NGSPICE_FALLBACK) is True
+    for bad in ("", "   \n", None, b"Note: Transient op started"):
+        with pytest.raises(MeasureError):
+            osc.op_fallback(bad)
+
+
+def test_optran_bounds_the_fallback_to_50_steps():
+    # optran <opiter> <gmin> <src> <step> <stop> <ramp>: the fallback runs stop / step steps
+    words = osc.OPTRAN.split()
+    assert words[0] == "optran" and words[1:4] == ["1", "1", "1"]
+    step, stop = (float(w.replace("p", "e-12").replace("n", "e-9")) for w in words[4:6])
+    assert stop / step == pytest.approx(50)
+
+
+def test_level_body_initial_conditions(tmp_path):
+    s = osc.Setup(header=tmp_path, netlist=tmp_path, run_dir=tmp_path, corner="tt", vdd=1.8)
+    plain = osc.level_body(s, 7, [(0.0, 3)])
+    assert not any(ln.startswith(".ic") for ln in plain)
+    # the symmetric start: no kick either
+    assert not any("xmdll.fbp" in ln for ln in plain if not ln.startswith("x"))
+    cont = osc.level_body(s, 7, [(0.0, 3)], {"xmdll.fbp": 0.1, "xmdll.fbn": 1.1,
+                                             "xmdll.vddr": 1.2})
+    ic = [ln for ln in cont if ln.startswith(".ic")]
+    assert len(ic) == 1 and "v(xmdll.fbp)=0.10000" in ic[0] and "v(xmdll.vddr)=1.20000" in ic[0]
+    # level 7: T0..T6 high, T7..T13 low; band 3: B0, B1 high
+    src = {ln.split()[0]: ln for ln in cont if ln.startswith("v_")}
+    assert "dc 1.8" in src["v_t6"] and "dc 0.0" in src["v_t7"]
+    assert "1.8" in src["v_b0"] and "1.8" in src["v_b1"] and "1.8" not in src["v_b2"]
 
 
 def test_measure_level_collects_an_unsettled_segment(tmp_path):
@@ -191,3 +264,12 @@ def test_measure_level_collects_an_unsettled_segment(tmp_path):
     assert out[0]["vddr"] == pytest.approx(1.2) and out[0]["vctrl"] == pytest.approx(1.19)
     with pytest.raises(osc.OscBenchError):
         osc.measure_level(s, 7, t, v, segs=segs)
+
+
+
+def test_a_preset_without_the_ring_fails(tmp_path):
+    # a preset must continue a running ring: without its nodes the loop bench's helper would kick
+    # the ring, which the symmetric start must not see
+    s = osc.Setup(header=tmp_path, netlist=tmp_path, run_dir=tmp_path, corner="tt", vdd=1.8)
+    with pytest.raises(osc.OscBenchError):
+        osc.level_body(s, 2, [(0.0, 0)], {"xmdll.xldo.vrep": 1.2})
