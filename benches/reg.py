@@ -50,6 +50,8 @@ def main() -> int:
     s.say(f"VDDR setting {r['vddr_set']:.4f} V against VCTRL {r['v_640']:.4f} V; load step "
           f"up {r['load_step_up_mv']:+.2f} mV, down {r['load_step_down_mv']:+.2f} mV; soft start "
           f"overshoot {r['soft_start_overshoot_mv']:.2f} mV")
+    s.say(f"recovery: the ring's current 5 % up and back at the 640 MHz point, VDDR within 0.4 mV "
+          f"after {r['recovery_up_ns']:.1f} ns and {r['recovery_down_ns']:.1f} ns")
     print(f"dropout_mv = {r['dropout_mv']:.2f}")
     print(f"psrr_worst_db = {r['psrr_worst_db']:.2f}")
     print(f"load_step_mv = {r['load_step_mv']:.3f}")

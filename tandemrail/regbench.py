@@ -40,6 +40,8 @@ that do not look like figures.
 For the regulator's recovery (datasheet lines in docs/regulator.md, not figures of this bench):
 `settling_time` gives the time after a step from which a waveform stays within a tolerance of its
 final value, and `window_mean` takes the ring's per-cycle ripple off VDDR before that is read.
+run_all also steps the ring's equivalent by +5 % and back and prints, on a line that is not a
+figure, the time for VDDR to come within 0.4 mV (recovery_up_ns, recovery_down_ns).
 """
 from __future__ import annotations
 
@@ -56,6 +58,10 @@ PSRR_F_HI = 50e6
 PSRR_POINTS_PER_DECADE = 20
 DROPOUT_MV = 10.0
 SOFT_START_FRAC = 0.9
+# The recovery line: the ring's current stepped up by RECOVERY_STEP at its 640 MHz VDDR and back;
+# the time for VDDR to come within RECOVERY_TOL of its final value (docs/regulator.md).
+RECOVERY_STEP = 0.05
+RECOVERY_TOL = 0.4e-3
 
 # Ring frequencies of the figures: N = 8 times the 80 and 50 MHz ends of the reference.
 F_FAST = 640e6
@@ -466,7 +472,8 @@ def dropout_sweep(s: Setup, vctrl: float, i_load: float, g_load: float, tag: str
 
 def load_step_run(s: Setup, vctrl: float, i_lo: float, i_hi: float, g_load: float,
                   t_up: float = 2e-6, t_down: float = 4e-6, t_stop: float = 6e-6,
-                  edge: float = 1e-9, tag: str = "loadstep") -> tuple[np.ndarray, np.ndarray]:
+                  edge: float = 1e-9, tag: str = "loadstep", max_step: float = 2e-9
+                  ) -> tuple[np.ndarray, np.ndarray]:
     """VDDR while the ring's load steps i_lo -> i_hi at t_up and back at t_down (at VDDR = vctrl,
     conductance g_load all along: the bench source V0 of the equivalent moves)."""
     v0_lo = vctrl - i_lo / g_load
@@ -474,7 +481,8 @@ def load_step_run(s: Setup, vctrl: float, i_lo: float, i_hi: float, g_load: floa
     pwl = (f"pwl(0 {v0_lo:.6g} {t_up:.6g} {v0_lo:.6g} {t_up + edge:.6g} {v0_hi:.6g} "
            f"{t_down:.6g} {v0_hi:.6g} {t_down + edge:.6g} {v0_lo:.6g})")
     body = _ldo_body(s.vdd, vctrl, s.vdd, ring_load_lines(vctrl, i_lo, g_load, pwl))
-    t, vec = _run_ldo_deck(s, tag, "load step", body, f"tran 0.2n {t_stop:.6g} 0 2n", ["v(vddr)"])
+    t, vec = _run_ldo_deck(s, tag, "load step", body,
+                           f"tran 0.2n {t_stop:.6g} 0 {max_step:.4g}", ["v(vddr)"])
     return t, vec["v(vddr)"]
 
 
@@ -530,6 +538,12 @@ def run_all(s: Setup) -> dict:
     down, down_signed = excursion(t, vl, 4e-6, 6e-6)
     out["load_step_up_mv"], out["load_step_down_mv"] = up_signed * 1e3, down_signed * 1e3
     out["load_step_mv"] = max(up, down) * 1e3
+
+    # recovery (a datasheet line, not a figure): the ring's current up by RECOVERY_STEP and back
+    t, vr = load_step_run(s, v_hi, i_hi, i_hi * (1 + RECOVERY_STEP), g_hi, t_up=2e-6, t_down=3e-6,
+                          t_stop=4e-6, tag="recovery", max_step=0.5e-9)
+    out["recovery_up_ns"] = settling_time(t, vr, 2e-6, 3e-6, RECOVERY_TOL)[0] * 1e9
+    out["recovery_down_ns"] = settling_time(t, vr, 3e-6, 4e-6, RECOVERY_TOL)[0] * 1e9
 
     t, vs, t_en = soft_start_run(s, v_hi, i_hi)
     v_final = float(np.mean(vs[t >= t[-1] - 1e-6]))

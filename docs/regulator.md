@@ -41,6 +41,10 @@ change is one of the steps that the recovery figures below cover.
 - soft_start_us: from EN's rising edge (through the bench's buffer-size source, 100 ps edge) to
   VDDR at 90 % of its final value, a resistor drawing the 640 MHz current at the setting on VDDR.
 
+Besides the figures, bench reg prints the recovery line (not a figure): the ring's equivalent at
+its 640 MHz point stepped 5 % up and back (1 ns edges, 0.5 ns time step cap), and the time for
+VDDR to come within 0.4 mV of its final value after each step.
+
 ## Figures at every corner and both temperature ends
 
 Runs: bench reg's own decks (tandemrail.regbench.run_all) on headers from
@@ -73,7 +77,9 @@ The sign-off command, `signoff sim signoff/mdll.toml reg --corner C` on the work
 committed regulator (the corners' own temperatures; a shared machine, one core a run): tt 27 C
 dropout 35.42 mV, PSRR 39.23 dB, load step 22.398 mV, soft start 4.386 us (123 s, 113 s of CPU);
 ss 125 C 31.29 mV, 41.03 dB, 30.668 mV, 5.282 us (102 s); ff -40 C 54.79 mV, 38.31 dB, 16.425 mV,
-3.500 us (109 s).
+3.500 us (109 s). With the recovery line added (same figures; build/signoff/mdll.sim.reg/spec/reg/
+<corner>/command.log): within 0.4 mV after 63.2 / 63.5 ns (tt 27 C), 82.6 / 83.0 ns (ss 125 C),
+49.4 / 49.6 ns (ff -40 C), up / down; 92, 98 and 111 s a run (83, 86 and 100 s of CPU).
 
 ## PSRR curve
 
