@@ -5,7 +5,8 @@ signoff runs this once a corner with $SIGNOFF_HEADER (the corner's models), $SIG
 leaf blocks), $SIGNOFF_DIR (this run's folder), $SIGNOFF_CORNER and $SIGNOFF_VDD. It prints
 dropout_mv, psrr_worst_db, load_step_mv and soft_start_us as the limits file defines them, writes
 the PSRR curve (frequency_hz, psrr_db) to $SIGNOFF_DIR/psrr.csv, and exits non-zero when a
-simulation fails or a result cannot be read.
+simulation fails or a result cannot be read. The regulator's recovery after a 5 % step of the
+ring's current goes on a progress line (a datasheet line of docs/regulator.md, not a figure).
 
 The regulator's load is the ring's equivalent, measured on the ring itself in this run: the
 multiplexed ring (xro, MODE = 0, with the detector and output buffer on its taps as in mdll) runs
