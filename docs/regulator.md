@@ -121,6 +121,12 @@ rs_e5_<corner>_<temp>_b3/post.json; settling is read on VDDR averaged over one r
 (tandemrail.regbench.window_mean and settling_time), because the ring's charge pulses and the
 reference path's 80 MHz switching leave about +-2 mV of ripple on the raw VDDR (docs/failures/47).
 
+VCTRL to VDDR (.ac, the ring's equivalent at 640 MHz; build/dev/regulator2/vtf.py): -3 dB at
+7.9 MHz (tt 27 C), 5.6 MHz (ss 125 C), 10.0 MHz (ff -40 C) with no peaking, phase -14, -19 and
+-11 degrees at 1 MHz; the previous regulator had -3 dB at 5.0, 4.0 and 5.0 MHz with 0.95, 1.39
+and 0.17 dB of peaking near 1 MHz (-17, -21, -16 degrees at 1 MHz). The tuning path (lpf, then
+this follower) sees less of the regulator's lag than before.
+
 At the top of the ring's range at ss -40 C on 1.71 V (bench equivalents of 1.28 mA, 3.2 mS at
 1.4 V and 1.45 mA, 3.0 mS at 1.5 V; dev.py top14, top15): the +-5 % step settles in 69 and 68 ns,
 a VCTRL step overshoots 0.8 and 0.6 %, and the least PSRR is 37.76 dB at 1.4 V and 30.89 dB at

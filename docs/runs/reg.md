@@ -58,6 +58,7 @@ ldo of 7d4db8a (its arguments name each run's change). "5 %" is the time for VDD
 | 26 | 2026-12-19 | committed ldo | ringstart.py tt 27 circuits/ldo.spice 1.128 fin 15 | the ring's start in band 15 (320 MHz at that VCTRL) | within 2 mV in 72 ns, 0.4 mV in 143 ns (averaged), dip 5.4 mV on the averaged VDDR |
 | 27 | 2026-12-19 | committed ldo and that of 7d4db8a | dev.py ss -40 LDO TAG rvp top14 / top15 | the top of the range: 1.28 mA, 3.2 mS at 1.4 V; 1.45 mA, 3.0 mS at 1.5 V | 5 % 69 / 68 ns, VCTRL step 0.8 / 0.6 %, least PSRR 37.76 / 30.89 dB; the previous ldo at 1.5 V: 608 ns, 31.5 %, 17.62 dB |
 | 28 | 2026-12-19 | working tree with the committed ldo, bench reg with its recovery line | `signoff sim signoff/mdll.toml reg --corner tt` (then ss, ff) | bench reg steps the ring's equivalent 5 % up and back and prints the recovery on a line that is not a figure | figures as run 23; recovery up / down 63.2 / 63.5 ns (tt), 82.6 / 83.0 ns (ss), 49.4 / 49.6 ns (ff); 92, 98, 111 s a run |
+| 29 | 2026-12-19 | committed ldo and that of 7d4db8a | vtf.py CORNER TEMP LDO TAG (tt 27, ss 125, ff -40) | VCTRL to VDDR by .ac, ring equivalent at 640 MHz | -3 dB at 7.9 / 5.6 / 10.0 MHz, no peaking (previous 5.0 / 4.0 / 5.0 MHz, peaking 0.95 / 1.39 / 0.17 dB) |
 
 The recovery aims (within 0.4 mV 100 ns after a +-5 % step, within 2 mV 150 ns after the ring's
 start) are met on these development decks at every point; they are datasheet lines, not rows.
