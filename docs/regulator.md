@@ -185,6 +185,7 @@ of 240 (about 39 pF on VDDR instead of about 123 pF). On a copy of the tree with
 regulator and the patch applied (build/dev/regulator2/faultcopy), `signoff sim signoff/mdll.toml
 reg --corner tt` printed psrr_worst_db = 37.09 (39.23 without it), the least moving to 50 MHz
 (44.6 dB there without it); the load step grew from 22.40 to 27.58 mV, dropout and soft start did
-not move. With the amplifier holding VDDR up to a few MHz the fault moves the least PSRR by 2.1 dB,
-where it moved it 6.6 dB on the previous regulator. It was not run at ss or ff, nor through the
-model.
+not move. At ss (125 C) it printed 33.02 dB (41.03 without it) and a load step of 36.74 mV
+(30.67). With the amplifier holding VDDR up to a few MHz the fault moves the least PSRR by 2.1 dB
+at tt and 8.0 dB at ss, where it moved it 6.6 and 6.0 dB on the previous regulator. It was not run
+at ff, nor through the model.

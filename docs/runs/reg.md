@@ -53,7 +53,7 @@ ldo of 7d4db8a (its arguments name each run's change). "5 %" is the time for VDD
 | 21 | 2026-12-19 | 7d4db8a | dev.py e1 .. e6, pts.sh e5, dev.py e5 (400 MHz and 0.05 mA loads) | RF = RB L 10, 7, 6, 5 um; MCD m 240 / 280; gm2 2 or 3 gm1 | e5 (L=5, gm2 = 2 gm1, MCD 240): 5 % 50-84 ns (640 MHz), 51-87 ns (400 MHz); equivalent's start 123-193 ns to 2 mV; VCTRL step 1.6-8.4 % / 3.5-11.8 % / 17.0-25.7 %; least PSRR 37.70-43.53 dB |
 | 22 | 2026-12-19 | 7d4db8a | devreg.py e5 (seven points), ss.py (committed ldo, CSS 25.3 um), ringstart.py e5 (seven points) | the committed regulator | table of docs/regulator.md; soft start 3.50-5.27 us; ring start within 2 mV in 63-78 ns, 0.4 mV in 97-147 ns (averaged; six points, ff -40 C unfinished) |
 | 23 | 2026-12-19 | working tree with the committed ldo | `signoff sim signoff/mdll.toml reg --corner tt` (then ss, ff) | the sign-off command | tt 35.42 mV, 39.23 dB, 22.398 mV, 4.386 us (123 s); ss 31.29 mV, 41.03 dB, 30.668 mV, 5.282 us (102 s); ff 54.79 mV, 38.31 dB, 16.425 mV, 3.500 us (109 s) |
-| 24 | 2026-12-19 | copy of the working tree + tests/faults/ldo_bypass_mos_decade_small.patch (MCD m=24) | `signoff sim signoff/mdll.toml reg --corner tt` in build/dev/regulator2/faultcopy | planted fault | psrr_worst_db 37.09 dB (39.23 without), load step 27.58 mV (22.40) |
+| 24 | 2026-12-19 | copy of the working tree + tests/faults/ldo_bypass_mos_decade_small.patch (MCD m=24) | `signoff sim signoff/mdll.toml reg --corner tt` in build/dev/regulator2/faultcopy | planted fault | tt: psrr_worst_db 37.09 dB (39.23 without), load step 27.58 mV (22.40); ss: 33.02 dB (41.03), 36.74 mV (30.67) |
 | 25 | 2026-12-19 | committed ldo | dcload.py circuits/ldo.spice (seven points) | VDDR - VCTRL against a DC load of 0.05-3 mA at VCTRL 0.8, 1.2, 1.5 V | -2.5 to +6.1 mV (dcload_final.log) |
 | 26 | 2026-12-19 | committed ldo | ringstart.py tt 27 circuits/ldo.spice 1.128 fin 15 | the ring's start in band 15 (320 MHz at that VCTRL) | within 2 mV in 72 ns, 0.4 mV in 143 ns (averaged), dip 5.4 mV on the averaged VDDR |
 | 27 | 2026-12-19 | committed ldo and that of 7d4db8a | dev.py ss -40 LDO TAG rvp top14 / top15 | the top of the range: 1.28 mA, 3.2 mS at 1.4 V; 1.45 mA, 3.0 mS at 1.5 V | 5 % 69 / 68 ns, VCTRL step 0.8 / 0.6 %, least PSRR 37.76 / 30.89 dB; the previous ldo at 1.5 V: 608 ns, 31.5 %, 17.62 dB |
