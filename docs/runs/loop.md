@@ -33,3 +33,5 @@ times and time points are in each run folder's decks.json.
 | 18 | as 17 | sim, ss, 50 MHz | as 17 | band 8 at level 7 415.30 MHz, level 5 410.10 MHz (0.63 % a level), level 1.05: band 9, level 8.596 from its level-10 state; K 3; closed loop slewed down 288 counts every 6 cycles over 108 cycles; stopped by the bound |
 | 19 | 3d5ec25 + working tree | dev, tt, 80 MHz, calibration only (build/dev/loop2/cal_tt_80), then a realigned deck with the step held at zero for 32 cycles from its end (build/dev/loop2/held_tt_80, development script build/dev/loop2/diag/held.py) | band decks at level 7 with band hops, slope deck at the near level | band 4 at level 7 652.35 MHz, level 5 639.34 MHz (1.01 % a level), level 5.102, K 25 (rate rule); held deck: at the first realignment (align left -597 ps) VDDR rose 8 mV in one cycle (1167 to 1175.5 mV) then fell to 1156.3 mV at 230 ns and was back at 1160.8 mV at 390 ns; edge error -381, +167 (at 240 ns), +23 ps (at 390 ns): the release's phase step, not the level, set the deck's end |
 | 20 | as 19 | dev, ss, 50 MHz (build/dev/loop2/cal_ss_50, held_ss_50) | as 19 | band 8 at level 7 415.84 MHz: band 9 nearer (395.83 MHz at level 7); slope 1.69 % a level (level 9), level 7.144, K 25; held deck from the level-8 state: VDDR 1156.3 to 1147.0 mV over 400 ns, edge error -333 ps at the start, +59 ps at 400 ns, -21 ps at 620 ns |
+| 21 | 10ca8d4, ldo of 112c64b | sim, tt, 80 MHz (build/dev/loop2/tt80) | the bench as committed: scan, band deck, slope deck, align, held deck (reference moved by align's phase, 38 cycles), align again, closed loop from the held deck's end; dfilt with the gear; K from the rate rule | band 4: level 7 (scan's line 633.1 MHz), level 5 639.83 MHz, 1.32 % a level, level 5.020, K 19; held: +3.5 ps (early 1 of 8), level 5.041; align left -432 ps; closed loop: **locked 1** (early 19, late 13; mean edge error 3.67 ps, the 32 before 3.98 ps), spur_dbc -60.45, power_mw 7.422, agree_pct 15.38; decks 126 + 47 + 127 + 27 + 292 + 30 + 849 s = 1499 s at a load of 8 to 9 simulations |
+| 22 | as 21 | sim, ss, 50 MHz (build/dev/loop2/ss50) | as 21 | band 8 at level 7 415.84 MHz: band 9 (395.83 MHz); slope deck at level 9; level 7.150, K 35; held: -15.0 ps (early 7 of 8), level 7.087; align left -1142 ps; closed loop: **locked 1** (early 17, late 15; mean edge error 8.12 ps, the 32 before 7.66 ps), spur_dbc -50.67, power_mw 5.832, agree_pct 16.67; decks 116 + 31 + 101 + 26 + 201 + 31 + 917 s = 1421 s |
