@@ -71,8 +71,10 @@ F_STEP = 1.0e9                      # the time step gives STEPS_PER_CYCLE a cycl
 SEGMENT_CYCLES = 10                 # a band's segment: this many periods of f_estimate(band)
 F_EST0 = 0.8e9                      # estimate of band 0; the period grows about 9.6 % a band
 F_EST_SLOPE = 0.096                 # code (band 15 / band 0 = 0.41 at tt 27 C)
-LEAD_S = 2e-9                       # a continuing deck's first segment starts this late (the
-                                    # initial conditions' release)
+LEAD_S = 20e-9                      # a continuing deck's first segment starts this late: its
+                                    # initial conditions are a snapshot of a running ring, whose
+                                    # operating point moves VDDR by up to 8 mV at the release
+                                    # (ss -40 C, docs/failures/50), back within about 20 ns
 WINDOW_CYCLES = 3                   # a segment's settle check: windows of this many periods ...
 SETTLE_TOL_BAND = 5e-3              # ... agreeing within 0.5 % of their mean (the 50 MHz
                                     # reference's activity ripples a 10 ns window's frequency by
@@ -249,10 +251,11 @@ def settle(s: Setup, tag: str, level: int, band: int, preset: dict | None) -> di
                                     f"after {SETTLE_TRIES} continuations: {exc}") from None
             s.say(f"{name} not settled ({exc}): continued")
     m = t >= r["t_settled"]
+    rec = {"f_hz": r["f_hz"], "vddr": float(np.mean(v["v(xmdll.vddr)"][m])),
+           "vctrl": float(np.mean(v["v(xmdll.vctrl)"][m])), "windows": r["n_settled"]}
     s.say(f"{tag}: level {level} band {band} settled at {r['f_hz'] / 1e6:.2f} MHz after "
-          f"{total * 1e9:.0f} ns, VDDR {np.mean(v['v(xmdll.vddr)'][m]):.4f} V against VCTRL "
-          f"{np.mean(v['v(xmdll.vctrl)'][m]):.4f} V")
-    return {"f_hz": r["f_hz"], "end": cur, "swing": swing, "t_ns": total * 1e9}
+          f"{total * 1e9:.0f} ns, VDDR {rec['vddr']:.4f} V against VCTRL {rec['vctrl']:.4f} V")
+    return {**rec, "end": cur, "swing": swing, "t_ns": total * 1e9}
 
 
 def run_level(s: Setup, level: int, preset: dict) -> tuple[dict, dict]:
@@ -412,6 +415,12 @@ def run(s: Setup) -> dict:
             settles[lv] = {"f_hz": st["f_hz"], "t_ns": st["t_ns"]}
             cur = st["end"]
         per[lv], cur = run_level(s, lv, cur)
+        # the band held from the settle deck is read there (windows of 40 ns within 0.1 %), not
+        # in the level deck's first segment, just after the initial conditions' release
+        b0 = band_order(lv)[0]
+        s.say(f"level {lv} band {b0}: {per[lv][b0]['f_hz'] / 1e6:.2f} MHz in the level deck's "
+              f"first segment, {st['f_hz'] / 1e6:.2f} MHz settled: the latter is taken")
+        per[lv][b0] = {k: st[k] for k in ("f_hz", "vddr", "vctrl", "windows")}
         r = per[lv]
         s.say(f"level {lv}: VCTRL {r[0]['vctrl']:.4f} V, VDDR {r[0]['vddr']:.4f} V (band 0) .. "
               f"{r[15]['vddr']:.4f} V (band 15); band 0 {r[0]['f_hz'] / 1e6:.1f} MHz, band 15 "

@@ -21,10 +21,17 @@ def load(run_dir: Path) -> dict:
     f = Path(run_dir) / "curves.json"
     if not f.is_file():
         raise FileNotFoundError(f"no {f}: run benches/osc.py into that folder first")
-    d = json.loads(f.read_text())
-    curves = {int(b): c for b, c in d["curves"].items()}
+    try:
+        d = json.loads(f.read_text())
+        curves = {int(b): [float(x) for x in c] for b, c in d["curves"].items()}
+        for key in ("corner", "vdd", "temp", "figures"):
+            d[key]
+    except (ValueError, KeyError, TypeError, AttributeError) as exc:
+        raise ValueError(f"{f}: not a record of bench osc ({exc!r})") from None
     if sorted(curves) != list(range(16)) or any(len(c) != 3 for c in curves.values()):
         raise ValueError(f"{f}: curves of bands 0..15 with three levels each are needed")
+    if not all(math.isfinite(x) and x > 0 for c in curves.values() for x in c):
+        raise ValueError(f"{f}: a frequency that is not finite and positive")
     d["curves"] = curves
     return d
 
@@ -62,7 +69,9 @@ def plot(out_png: Path, run_dirs: list[Path]) -> Path:
     axes.flat[0].legend(fontsize=7)
     fig.suptitle("Bench osc tuning curves (transistor schematic, estimated wire loads); shaded: "
                  "400-640 MHz, dotted: 350 and 800 MHz", fontsize=9)
-    fig.tight_layout()
+    fig.text(0.01, 0.005, "runs: " + ", ".join(Path(r).name for r in run_dirs), fontsize=6,
+             color="grey", va="bottom")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
     out_png = Path(out_png)
     out_png.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out_png, dpi=110)

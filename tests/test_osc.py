@@ -273,3 +273,43 @@ def test_a_preset_without_the_ring_fails(tmp_path):
     s = osc.Setup(header=tmp_path, netlist=tmp_path, run_dir=tmp_path, corner="tt", vdd=1.8)
     with pytest.raises(osc.OscBenchError):
         osc.level_body(s, 2, [(0.0, 0)], {"xmdll.xldo.vrep": 1.2})
+
+
+def _record(tmp_path, name="run", **change):
+    import json
+    d = {"corner": "tt", "temp": 27.0, "vdd": 1.8,
+         "curves": {str(b): list(c) for b, c in curves_from(geometric_mids()).items()},
+         "figures": {"overlap_min_pct": 142.5}}
+    d.update(change)
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / "curves.json").write_text(json.dumps(d))
+    return folder
+
+
+def test_tuning_plot_reads_records_and_draws(tmp_path):
+    from tandemrail import tuningplot
+    a = _record(tmp_path, "a")
+    b = _record(tmp_path, "b", corner="ss", temp=-40.0, vdd=1.71)
+    d = tuningplot.load(b)
+    assert d["curves"][0][1] == pytest.approx(1.0e9) and d["curves"][15][0] < d["curves"][15][2]
+    out = tuningplot.plot(tmp_path / "p.png", [a, b])
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("change", [
+    {"curves": {str(b): [1e8, 2e8, 3e8] for b in range(15)}},
+    {"curves": {str(b): [1e8, 2e8] for b in range(16)}},
+    {"curves": {**{str(b): [1e8, 2e8, 3e8] for b in range(16)}, "4": [1e8, "x", 3e8]}},
+    {"curves": {**{str(b): [1e8, 2e8, 3e8] for b in range(16)}, "4": [1e8, -2e8, 3e8]}},
+    {"figures": None, "corner": None},
+])
+def test_tuning_plot_garbled_record_fails(tmp_path, change):
+    from tandemrail import tuningplot
+    folder = _record(tmp_path, **change)
+    if change.get("corner", "") is None:
+        (folder / "curves.json").write_text('{"curves": {}}')
+    with pytest.raises(ValueError):
+        tuningplot.load(folder)
+    with pytest.raises(FileNotFoundError):
+        tuningplot.load(tmp_path / "nothing")

@@ -25,3 +25,22 @@ simulations beside it.
 | 7 | 259eac0 | dev, ss 1.71 V 125 C, snapshot of 005a617 (six3/osc_ss_125) | none | f_low_mhz 261.00, f_high_mhz 837.29, overlap_min_pct 58.51 (bands 2 and 1); monotonic; symmetric start 1.08; 10 min 33 s |
 | 8 | 259eac0 | dev, ff 1.89 V -40 C, snapshot of 005a617 (six3/osc_ff_-40) | none | failed: level 7 band 5 not settled (612.0 / 618.3 MHz in its last two windows; docs/failures/18); level 2 had measured band 0 793.7 MHz, band 15 364.1 MHz; about 13 min of CPU to the failure |
 | 9 | c8c1f43 | sim, tt -40 C (`signoff sim signoff/mdll.toml osc --corner tt --at temp=-40`, run folder build/signoff/mdll.sim.osc/spec/osc/tt_temp_-40.0) | a band that does not settle is measured again in a deck of its own | not finished: symmetric start 1.09; level 2 band 0 774.9 MHz, band 15 326.0 MHz (VDDR 1.1853 to 1.2088 V against VCTRL 1.2228 V); level 7 band 0 840.4 MHz, band 15 353.0 MHz, band 4 measured again after 602.3 / 608.7 MHz in the level deck; the level-12 deck had run 18 min 43 s of CPU (level 2 took about 4 min) when it was stopped, at the end of the working session; no figure printed |
+| 10 | 33d5e80 | sim at all six points on a clean clone (the CI command's run; the clone's run folders spec/osc/*_temp_*) | none | tt -40 C 326.5 / 890.9 MHz / 58.7 %, tt 125 C 320.3 / 897.3 / 87.2 %, ss 125 C 265.6 / 829.9 / 58.4 %, ff 125 C 382.8 / 971.2 / 98.5 % (f_low / f_high / least overlap); ff -40 C failed: level 2 band 0 not settled (254.5 then 229.1 MHz); ss -40 C: the 80 ns start deck had not ended after 20 and 25 minutes |
+
+Runs 11 to 17 are development decks and bench runs in build/dev/osc2 (not committed), with models
+from tandemrail.spice.write_header and signoff's simulator settings (SPICE_USERINIT_DIR), leaves and
+parents from a snapshot of one commit (snap: 7d4db8a; snap_sink: 7d4db8a with the dump sink of
+6c23e87; snap_final: 655cd50, with the ldo of 112c64b). Times are simulator CPU seconds of one
+ngspice process, with seven to nine other simulations on the eight cores.
+
+| # | Commit | Command | Change | Result |
+|---|---|---|---|---|
+| 11 | 7d4db8a | operating points, ff 1.89 V -40 C and ss 1.71 V -40 C (op_tran.py, op2.py, startdeck.py) | none | ff -40 C with the kick: Newton, gmin and source stepping failed, ngspice's transient fallback ended at VDDR 1.888 V, FBP 1.888 / FBN 0 V (the .ic not applied), VCTRL 1.148 V; without the kick: true gmin, VDDR 1.303 V, pass gate at VDD; ss -40 C start deck: every stepping failed and the fallback had not ended after a minute (docs/failures/48) |
+| 12 | 7d4db8a + dump on a 1.2 V bench source (snap_vdmpx) | op2.py, ss -40 C level 7, ff -40 C level 2 | the dump off VDDR (test only) | ss -40 C converged (VDDR 1.3290 V, VCTRL 1.3291 V); ff -40 C converged without the kick (1.1495 / 1.1476 V), with the kick the fallback ran past 15 min |
+| 13 | 7d4db8a + dump sink (snap_sink) | op2.py as run 12 | idac sink, 24 NBIAS copies | ss -40 C converged (true gmin; VDDR 1.3283 V, VCTRL 1.3291 V, VG 0.670 V); ff -40 C with the kick still in the fallback after 4 min (stopped) |
+| 14 | 7d4db8a, snap and snap_sink | longrun.py: ff -40 C level 2 band 0 from the kick, 1.5 us; ff -40 C and ss -40 C from the symmetric operating point with the sink, 600 ns | none | from the kick: VREP -0.21 V at 50 ns, VDDR 0.865 V at 400 ns (143 MHz), back within 2 mV at 1.4 us (923 MHz); with the sink, from the symmetric point: ff VDDR 0.916 V at 100 ns, 1.140 V at 575 ns (VCTRL 1.148 V); ss VDDR 1.006 V at 200 ns, 1.243 V at 575 ns (VCTRL 1.304 V); 371 s and 214 s wall (docs/failures/49) |
+| 15 | 7d4db8a, snap_sink | vrep.py, ff -40 C level 2 band 0, 400 ns | VREP preset to VCTRL + 30 mV | VDDR least 1.119 V at 80 ns, 4 mV low at 380 ns (910 MHz); with VCTRL + 50 mV the operating point fell to the fallback: not used |
+| 16 | 7d4db8a + working tree (the chain of decks), snap_sink | dev, ss -40 C (r2_ss_-40) | bench: one chain of decks continuing the running ring; settle decks judged by three 40 ns windows within 0.1 % | start settled after 1400 ns at 806.66 MHz (VDDR 1.3009 V, VCTRL 1.3040 V), symmetric start 1.06; level 2 band 0 809.9, band 15 280.5 MHz (106 s for the level deck); level 7 settle 600 ns; stopped at the level-7 deck when the ldo of 112c64b was committed. ff -40 C (r1, r2) stopped in its start for the same reason |
+| 17 | 655cd50 + working tree (the chain, first band taken from the settle deck not yet), snap_final | dev, ff 1.89 V -40 C (fin_ff_-40) | the ldo of 112c64b | f_low_mhz 396.59, f_high_mhz 1044.95, overlap_min_pct 43.86: all three met (f_low by 0.9 %); start settled in one 200 ns deck at 921.27 MHz (VDDR 1.1476 V, VCTRL 1.1476 V), symmetric start 1.08; level 2 band 15 396.6 MHz; 1025 s of CPU (17 min 57 s wall) |
+| 18 | 655cd50 + working tree, snap_final | dev, ss 1.71 V -40 C (fin_ss_-40) | as run 17 | f_low_mhz 288.57, f_high_mhz 914.02, overlap_min_pct -3.01 (bands 1 and 0): band_overlap unmet; with band 0 at level 2 as settled in the start deck (809.98 against 824.4 MHz in the level deck's first segment) 11.3 % (bands 2 and 1); symmetric start 1.06; start settled after 400 ns; 808 s of CPU (docs/failures/50) |
+| 19 | 655cd50 | DC decks of bias, idac and lpf at the six points (build/dev/osc2/dac, dac.py) with the idac's base at 56, 44, 36 and 28 segments | the base | span over levels 2..12 at -40 C 43.6 / 50.6 / 56.8 / 65.0 mV, at 125 C 69 / 80 / 90 / 102 mV; a fit of run 18's curves to VCTRL: least overlap at ss -40 C 11.3 / 42.1 / 69.8 / 106.6 %, f_low 288.6 / 275.7 / 265.4 / 252.9 MHz, f_high 914.0 / 896.2 / 882.5 / 867.1 MHz; 36 taken |
