@@ -33,22 +33,22 @@ DIR` in a copy of the tree), bypass.py (the rail's direct paths, docs/failures/6
 | 11 | 99a2af8 (tree_head), and with MCX (tree_fix) | runmodel.sh, six points each | bench model on a copy of the tree | supply_dj_ps (without / with): tt 50 18.611 / 14.367, ss 50 17.461 / 13.333, ff 50 20.508 / 16.020, ss 50 -40 C 32.153 / 23.424, ff 50 125 C 6.827 / 6.563, tt 80 11.012 / 8.438 ps |
 | 12 | 409ae6a + fix_idac.diff (tree_final) | runmodel.sh tree_final m_final_tt50 tt 50 | the diff as saved | supply_dj_ps 14.367 ps, rj_ps 6.8471, bw_mhz 0.5272, lock_us 25; worst ripple 0.958 MHz |
 | 13 | leaves of 99a2af8 | bypass.py bp_tt tt 27 1.177 13, bp_ss ss 125 1.154 9, bp_ff ff -40 1.150 15 | VDD 10 mV up, VDDR held | reference path -79 / -85 / -1 ps/V, output buffer -285 / -392 / -475 ps/V (tt / ss / ff): 7.3, 9.5 and 9.5 ps pp for 20 mVpp, not in bench model (docs/failures/64) |
+| 14 | 99a2af8 (tree_head), and with MCX (tree_fix) | runmodel.sh, ss 80 and ff 80 | as run 11 | supply_dj_ps (without / with): ss 80 9.816 / 7.469, ff 80 12.208 / 9.333 ps; rj_ps 3.089 / 3.042, 4.030 / 3.979; bw_mhz 0.3300 / 0.3370, 0.4052 / 0.4124; lock_us 18.612, 16.887 both |
 
 Bench model's other figures in run 11 (without / with MCX): rj_ps tt 50 6.912 / 6.847, ss 50
 5.415 / 5.344, ff 50 9.436 / 9.371, ss 50 -40 C 5.397 / 5.321, ff 50 125 C 9.436 / 9.379, tt 80
 3.393 / 3.342; bw_mhz 0.5200 / 0.5272, 0.5101 / 0.5198, 0.3575 / 0.3612, 0.5387 / 0.5491, 0.3367 /
 0.3401, 0.4099 / 0.4185; lock_us 25 / 25, 25.9 / 26.2, 23.78 / 23.78, 25.98 / 25.98, 24.58 /
-24.58, 16.525 / 16.525. Not run on 99a2af8: ss 80 and ff 80 MHz, and the 80 MHz points at the
-other temperature ends.
+24.58, 16.525 / 16.525. Not run on 99a2af8: the 80 MHz points at the other temperature ends.
 
-Time per bench model run (run 11 and 12, `/usr/bin/time` of `signoff sim`, one at a time, other
-simulations on the machine's other cores): 55 to 84 s of wall time, 54 to 82 s of user
+Time per bench model run (runs 11, 12 and 14, `/usr/bin/time` of `signoff sim`, one at a time, other
+simulations on the machine's other cores): 55 to 88 s of wall time, 54 to 87 s of user
 CPU; split.py 9 s for three corners, verify.py 8 s a point, bypass.py 70 s a corner.
 
-Status of the row: on 99a2af8 bench model meets supply_jitter at every point run at the sign-off
-corners' own temperatures (at most 20.51 ps, ff 50 MHz) but not at ss -40 C, 50 MHz (32.15 ps);
-with MCX every point run is within 25 ps (at most 23.42 ps, ss -40 C) and tt 80 MHz meets the
-stretch figure (8.44 ps). Both leave out the rail's direct paths to the output's timing, up to
+Status of the row: on 99a2af8 bench model meets supply_jitter at all six sign-off points (at most
+20.51 ps, ff 50 MHz) but not at ss -40 C, 50 MHz (32.15 ps); with MCX every point run is within
+25 ps (at most 23.42 ps, ss -40 C) and the three 80 MHz points meet the stretch figure (7.47 to
+9.33 ps). Both leave out the rail's direct paths to the output's timing, up to
 7.3 to 9.5 ps pp (docs/failures/64).
 
 ## The split at 0.3, 1, 1.6 and 3 MHz
