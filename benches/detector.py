@@ -20,7 +20,10 @@ Without signoff's variables it is the development bench: `python3 benches/detect
 mismatch on with that seed when --seed is not 0) and takes every block from circuits/ (or
 --circuits DIR), with signoff's simulator settings (a .spiceinit in the run folder); --replica-ref
 takes the reference pair from a second copy of the replica instead of xro, which measures the
-detector alone.
+detector alone; --ref-high-ns lengthens REF's pulse for slow points (VDDR 1.0 V, -40 C), where
+the reference pair crosses after the sign-off run's REFCK has fallen (docs/failures/53); and
+--vt-shift DEVICE=MV puts a dc source in series with one saff device's gate, whose effect on
+the threshold is that device's sensitivity to its threshold voltage (docs/runs/detector.md).
 """
 from __future__ import annotations
 
@@ -81,12 +84,28 @@ def dev_main(argv=None) -> int:
     ap.add_argument("--seed", type=int, default=0, help="mismatch seed; 0: no mismatch")
     ap.add_argument("--prior", type=int, default=0, choices=(0, 1))
     ap.add_argument("--replica-ref", action="store_true")
+    ap.add_argument("--ref-high-ns", type=float, default=detbench.REF_HIGH_S * 1e9,
+                    help="REF's high time (ns): longer where the reference pair crosses more "
+                         "than 1.5 ns after REFCK rises (VDDR 1.0 V, -40 C)")
     ap.add_argument("--circuits", type=Path, default=spice.CIRCUITS)
+    ap.add_argument("--vt-shift", default="", metavar="DEVICE=MV",
+                    help="a dc source of MV millivolts in series with the gate of saff's DEVICE "
+                         "(e.g. XMPCA1=20): the threshold's sensitivity to that device")
     ap.add_argument("--run", type=Path, default=spice.ROOT / "build/dev/detector/bench")
     a = ap.parse_args(argv)
     temp = spice.CORNERS[a.corner]["temp"] if a.temp is None else a.temp
+    cells = {n: (a.circuits / f"{n}.spice").read_text() for n in detbench.leaves()}
+    shift = ""
+    if a.vt_shift:
+        dev, _, mv = a.vt_shift.partition("=")
+        try:
+            cells["saff"] = detbench.gate_shift(cells["saff"], dev, float(mv) * 1e-3)
+        except (ValueError, detbench.DetBenchError) as exc:
+            print(f"detector: --vt-shift {a.vt_shift}: {exc}", file=sys.stderr)
+            return 2
+        shift = f"_{dev}{float(mv):+g}mV"
     run = a.run.resolve() / (f"{a.corner}_{temp:g}C_b{a.band}_{a.vddr:g}V_s{a.seed}_p{a.prior}"
-                   + ("_rep" if a.replica_ref else ""))
+                   + ("_rep" if a.replica_ref else "") + f"_h{a.ref_high_ns:g}" + shift)
     run.mkdir(parents=True, exist_ok=True)
     hdr = detbench.dev_header(run / "header.spice", a.corner, temp, a.seed)
     init = run / "spiceinit"
@@ -94,17 +113,19 @@ def dev_main(argv=None) -> int:
     (init / ".spiceinit").write_text("\n".join(SIGNOFF_SPICEINIT) + "\n")
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     net = run / "cells.spice"
-    net.write_text("\n".join((a.circuits / f"{n}.spice").read_text() for n in detbench.leaves()))
+    net.write_text("\n".join(cells[n] for n in detbench.leaves()))
     t0 = time.time()
     try:
         res = detbench.run_point(spice.run, run, hdr, net, spice.CORNERS[a.corner]["vdd"],
                                  detbench.Point(a.band, a.vddr), parents_dir=a.circuits,
-                                 prior=a.prior, replica_ref=a.replica_ref)
+                                 prior=a.prior, replica_ref=a.replica_ref,
+                                 ref_high=a.ref_high_ns * 1e-9)
     except FAILURES as exc:
         print(f"detector: no threshold: {exc}", file=sys.stderr)
         return 1
     print(f"# {a.corner} {temp:g} C, seed {a.seed}, prior {a.prior}"
-          + (", replica reference" if a.replica_ref else ", xro reference path"))
+          + (", replica reference" if a.replica_ref else ", xro reference path")
+          + (f", gate shift {a.vt_shift} mV" if a.vt_shift else ""))
     report(res, time.time() - t0)
     return 0
 

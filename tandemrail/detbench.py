@@ -159,9 +159,21 @@ def _bank(node: str, tag: str) -> str:
     return f"xbk_{tag} {node} 0 B0 B1 B2 B3 bank"
 
 
+def tstop(ref_high: float = REF_HIGH_S) -> float:
+    """End of a run whose REF pulse stays high for ref_high: the resampling edge (REFCK's fall)
+    plus 1.2 ns for the resampler and the read-out."""
+    if not (math.isfinite(ref_high) and 0.5e-9 <= ref_high <= 20e-9):
+        raise DetBenchError(f"REF high time {ref_high!r} s is outside 0.5 to 20 ns")
+    return T_REF + ref_high + 1.2e-9
+
+
 def deck_body(vdd: float, point: Point, t_edge: float, prior: int = 0,
-              replica_ref: bool = False) -> list[str]:
-    """Bench body (without includes): supplies, reference path, replica, detector, loads."""
+              replica_ref: bool = False, ref_high: float = REF_HIGH_S) -> list[str]:
+    """Bench body (without includes): supplies, reference path, replica, detector, loads.
+    ref_high: REF's high time; the sign-off bench keeps REF_HIGH_S, and a development run at a
+    slow point (VDDR 1.0 V, -40 C), where the reference pair crosses more than REF_HIGH_S after
+    REFCK rises, takes a longer one."""
+    tstop(ref_high)
     q1 = vdd if prior else 0.0
     body = tdeck.supplies(vdd)
     body += [f"vvddr nvddr 0 dc {point.vddr:g}", "rvddr nvddr VDDR 1"]
@@ -171,7 +183,7 @@ def deck_body(vdd: float, point: Point, t_edge: float, prior: int = 0,
     body += tdeck.driven("rstb", "RSTB", vdd)
     body += tdeck.driven("selx", "SELX", vdd)
     body += tdeck.driven("selbx", "SELBX", 0.0)
-    body += tdeck.ref_source(vdd, 1.0 / (2 * REF_HIGH_S + 200e-12), t0=T_REF)
+    body += tdeck.ref_source(vdd, 1.0 / (2 * ref_high + 200e-12), t0=T_REF)
     body += [
         f"xcut VDD VDDR 0 REF MODE RSTB B0 B1 B2 B3 DP DN {'XRP XRN' if replica_ref else 'REFP REFN'} "
         "REFCK REFCKB SELX SELBX det_refpath",
@@ -204,8 +216,8 @@ def deck_body(vdd: float, point: Point, t_edge: float, prior: int = 0,
     return body
 
 
-def _tran() -> str:
-    return f"tran {TMAX_S:.3g} {TSTOP_S:.6g} 0 {TMAX_S:.3g}"
+def _tran(ref_high: float = REF_HIGH_S) -> str:
+    return f"tran {TMAX_S:.3g} {tstop(ref_high):.6g} 0 {TMAX_S:.3g}"
 
 
 def _alter_replica(vddr: float, td: str) -> list[str]:
@@ -219,7 +231,8 @@ def _alter_replica(vddr: float, td: str) -> list[str]:
     return out
 
 
-def control_lines(raw: str, vdd: float, point: Point, t_edge: float) -> list[str]:
+def control_lines(raw: str, vdd: float, point: Point, t_edge: float,
+                  ref_high: float = REF_HIGH_S) -> list[str]:
     """Centring run and bisection for one point, every step appended to `raw`.
 
     The replica's edge moves by `alter` of its sources (no reset, so no re-parse: about 0.8 s a
@@ -228,8 +241,8 @@ def control_lines(raw: str, vdd: float, point: Point, t_edge: float) -> list[str
     shell variables, and each step's plot is destroyed once written."""
     half = vdd / 2
     saves = " ".join(SAVES)
-    step = [_tran(),
-            f"meas tran earlyd find v(early) at={TSTOP_S - 10e-12:.6g}",
+    step = [_tran(ref_high),
+            f"meas tran earlyd find v(early) at={tstop(ref_high) - 10e-12:.6g}",
             f"write {raw} {saves}",
             "set earlys = $&earlyd",
             "setplot const",
@@ -267,9 +280,9 @@ def control_lines(raw: str, vdd: float, point: Point, t_edge: float) -> list[str
 
 def deck_text(header: Path, netlist: Path, kitcells: Path, parents: Path, cut: Path,
               vdd: float, point: Point, raw: str, t_edge: float, prior: int = 0,
-              replica_ref: bool = False) -> str:
-    body = deck_body(vdd, point, t_edge, prior, replica_ref)
-    control = control_lines(raw, vdd, point, t_edge) + ["quit"]
+              replica_ref: bool = False, ref_high: float = REF_HIGH_S) -> str:
+    body = deck_body(vdd, point, t_edge, prior, replica_ref, ref_high)
+    control = control_lines(raw, vdd, point, t_edge, ref_high) + ["quit"]
     return tdeck.deck(f"detector bench: band {point.band}, VDDR {point.vddr} V",
                       [header, netlist, kitcells, parents, cut], body, control, klu=True,
                       xspice=False)
@@ -357,20 +370,22 @@ def threshold(steps: list[Step]) -> tuple[float, float]:
     return thr, abs(b - a)
 
 
-def read_steps(raw: Path, vdd: float) -> list[Step]:
-    """Every step of a point's raw file (centring run first)."""
+def read_steps(raw: Path, vdd: float, ref_high: float = REF_HIGH_S) -> list[Step]:
+    """Every step of a point's raw file (centring run first), each read 10 ps before the end
+    of a run whose REF pulse was high for ref_high."""
     plots = rawfile.read_plots(raw)
     if not plots:
         raise DetBenchError(f"{raw}: no plots")
     out = []
     for p in plots:
-        out.append(step_result(p.scale, p.data, vdd))
+        out.append(step_result(p.scale, p.data, vdd, t_read=tstop(ref_high) - 10e-12))
     return out
 
 
 def run_point(spice_run, run_dir: Path, header: Path, netlist: Path, vdd: float, point: Point,
               parents_dir: Path | None = None, tag: str = "", prior: int = 0,
-              t_edge: float | None = None, replica_ref: bool = False) -> dict:
+              t_edge: float | None = None, replica_ref: bool = False,
+              ref_high: float = REF_HIGH_S) -> dict:
     """Write and run the deck of one point; return its threshold and steps."""
     run_dir = Path(run_dir)
     kc, pa = tdeck.prepare(run_dir, parents_dir)
@@ -383,7 +398,7 @@ def run_point(spice_run, run_dir: Path, header: Path, netlist: Path, vdd: float,
     te = T_EDGE if t_edge is None else t_edge
     deck_path = run_dir / f"{name}.spice"
     deck_path.write_text(deck_text(header, netlist, kc, pa, cut, vdd, point, raw.name, te, prior,
-                                   replica_ref))
+                                   replica_ref, ref_high))
     text = spice_run(deck_path, run_dir)
     m = re.search(r"^centre (\S+)", text, re.M)
     if not m:
@@ -393,7 +408,7 @@ def run_point(spice_run, run_dir: Path, header: Path, netlist: Path, vdd: float,
                             f"run (centre {float(m.group(1)) * 1e12:.0f} ps): T_REF is too early")
     if len(re.findall(r"^step \d+ ", text, re.M)) != BISECT_STEPS:
         raise DetBenchError(f"{deck_path.name}: the bisection did not run all its steps")
-    steps = read_steps(raw, vdd)
+    steps = read_steps(raw, vdd, ref_high)
     if len(steps) != BISECT_STEPS + 1:
         raise DetBenchError(f"{raw.name}: {len(steps)} steps written, {BISECT_STEPS + 1} expected")
     # the centring run (first) lies anywhere against the threshold, up to a ring half-period
@@ -407,6 +422,29 @@ def run_point(spice_run, run_dir: Path, header: Path, netlist: Path, vdd: float,
 def leaves() -> list[str]:
     """The leaf blocks that a development deck of this bench takes (signoff's cells)."""
     return list(spice.LEAVES)
+
+
+def gate_shift(cell_text: str, device: str, dv: float) -> str:
+    """A leaf's text with a dc source of dv volts in series with one device's gate (development
+    runs: the threshold's sensitivity to that device's threshold voltage). The device's gate
+    becomes the net <gate>_dv, dv above the gate's net: an nfet's threshold lowered by dv, a
+    pfet's |threshold| raised by dv. Raises on an unknown device or a value that is not finite."""
+    if not math.isfinite(dv):
+        raise DetBenchError(f"gate shift {dv!r} V is not a number")
+    out, found = [], 0
+    for ln in cell_text.splitlines():
+        tok = ln.split()
+        if tok and tok[0].lower() == device.lower() and len(tok) >= 6:
+            found += 1
+            gate = tok[2]
+            tok[2] = f"{gate}_dv"
+            out.append(" ".join(tok))
+            out.append(f"Vdv_{tok[0]} {gate}_dv {gate} dc {dv:.6g}")
+        else:
+            out.append(ln)
+    if found != 1:
+        raise DetBenchError(f"device {device} appears {found} times, once expected")
+    return "\n".join(out) + "\n"
 
 
 def dev_header(path: Path, corner: str, temp: float, seed: int = 0) -> Path:

@@ -195,3 +195,74 @@ def test_dev_header_turns_mismatch_on_with_its_seed(tmp_path):
     assert ".param MC_MM_SWITCH=1" in h and ".option seed=7" in h and ".temp -40" in h
     h0 = detbench.dev_header(tmp_path / "h0.spice", "tt", 27.0, seed=0).read_text()
     assert ".param MC_MM_SWITCH=0" in h0 and "seed" not in h0
+
+
+def test_ref_high_time_sets_the_pulse_the_run_and_the_read_out():
+    assert detbench.tstop() == pytest.approx(detbench.TSTOP_S)
+    assert detbench.tstop(4e-9) == pytest.approx(detbench.T_REF + 4e-9 + 1.2e-9)
+    for bad in (0.1e-9, 50e-9, float("nan")):
+        with pytest.raises(DetBenchError):
+            detbench.tstop(bad)
+    body = detbench.deck_body(VDD, detbench.Point(7, 1.2), detbench.T_EDGE, ref_high=4e-9)
+    vref = next(ln for ln in body if ln.startswith("vref ")).split("pulse(")[1].split()
+    # high for 4 ns after its 100 ps rise; the period leaves it low as long
+    assert float(vref[5]) == pytest.approx(4e-9, rel=1e-6)
+    assert float(vref[6].rstrip(")")) == pytest.approx(8.2e-9, rel=1e-6)
+    ctl = detbench.control_lines("x.raw", VDD, detbench.Point(7, 1.2), detbench.T_EDGE,
+                                 ref_high=4e-9)
+    assert any(ln.startswith("tran ") and f"{detbench.tstop(4e-9):.6g}" in ln for ln in ctl)
+    assert not any(f"{detbench.TSTOP_S:.6g}" in ln for ln in ctl)
+
+
+def test_read_steps_reads_at_the_end_of_a_longer_run(tmp_path):
+    # a decision that arrives only after the default read time is read with the longer run's
+    raw = tmp_path / "steps.raw"
+    th = detbench.tstop(4e-9)
+    t = np.linspace(0, th, 2001)
+    tr = detbench.T_REF + 2.0e-9
+    names = ["time"] + detbench.SAVES
+    late_q1 = np.where(t > detbench.TSTOP_S + 0.2e-9, VDD, 0.0)
+    cols = {"v(dp)": _ramp(t, tr - 5e-12, 60e-12, 0.0, 1.2),
+            "v(dn)": _ramp(t, tr - 5e-12, 60e-12, 1.2, 0.0),
+            "v(refp)": _ramp(t, tr, 60e-12, 0.0, 1.2), "v(refn)": _ramp(t, tr, 60e-12, 1.2, 0.0),
+            "v(refck)": np.zeros_like(t), "v(xpd.q1)": late_q1, "v(xpd.qb1)": VDD - late_q1,
+            "v(early)": late_q1}
+    head = ("Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: {len(names)}\nNo. Points: {t.size}\nVariables:\n"
+            + "".join(f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}\n"
+                      for i, n in enumerate(names)) + "Binary:\n")
+    data = np.column_stack([t] + [cols[n] for n in detbench.SAVES])
+    raw.write_bytes(head.encode() + data.astype("<f8").tobytes())
+    s = detbench.read_steps(raw, VDD, ref_high=4e-9)[0]
+    assert s.early is True and s.early_out is True
+    assert s.skew_s == pytest.approx(-5e-12, abs=0.05e-12)
+    # read at the sign-off run's time, Q1 is still low there: the read time moved
+    s0 = detbench.read_steps(raw, VDD)[0]
+    assert s0.early is False
+
+
+CELL = """.subckt c VDD VSS A B Y
+XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1
+XMN1 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1
+.ends c
+"""
+
+
+def test_gate_shift_puts_a_source_in_series_with_one_gate_only():
+    out = detbench.gate_shift(CELL, "XMN1", 0.02).splitlines()
+    assert "XMN1 Y B_dv VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1" in out
+    src = next(ln for ln in out if ln.startswith("Vdv_XMN1 "))
+    # the device's gate sits dv above the net: plus node on the device's side
+    assert src.split()[1:4] == ["B_dv", "B", "dc"] and float(src.split()[4]) == pytest.approx(0.02)
+    assert "XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1" in out   # untouched
+    neg = detbench.gate_shift(CELL, "xmp1", -0.005)
+    assert "XMP1 Y A_dv VDD VDD" in neg and "Vdv_XMP1 A_dv A dc -0.005" in neg
+
+
+def test_gate_shift_refuses_an_unknown_device_or_value():
+    with pytest.raises(DetBenchError, match="0 times"):
+        detbench.gate_shift(CELL, "XMN9", 0.01)
+    with pytest.raises(DetBenchError, match="2 times"):
+        detbench.gate_shift(CELL + CELL, "XMN1", 0.01)
+    with pytest.raises(DetBenchError):
+        detbench.gate_shift(CELL, "XMN1", float("nan"))

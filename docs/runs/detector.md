@@ -208,3 +208,86 @@ ps, and at ss -40 C seeds 1 and 2 +0.25 and +0.98 ps, ff 125 C seeds 1 and 2 -2.
 Static current of bbpd: first flip-flop 1.69 mA (ss 1.38, ff 2.13), resampler 0.84 mA (ss 0.68,
 ff 1.04): about 4.6 mW at tt. Planted fault (MNCA4 12 to 8 um): +21.61 ps at tt, +26.17 ps at
 ss, +19.04 ps at ff (no mismatch). Time per run 8 to 12 s alone, 12 to 17 s two at a time.
+
+## Mismatch: which devices set it, and attempts at the 30-sample row (2026-12-19)
+
+All on the schematic with estimated wire loads, band 7 and VDDR 1.2 V unless a point is named.
+"30 samples" is `signoff sim signoff/mdll.toml detector --corner C --samples 30 -j 2` in a copy of
+the tree at commit 7d4db8a (the blocks this bench takes as committed) with the saff variant in
+its circuits/ (run folders build/dev/detector2/mc/, not committed). mean and sd are of the signed
+thresholds; signoff's own sigma is of the magnitudes. The variants' device order differs from
+circuits/ where devices were added, so their samples are other draws of the same seeds.
+
+**Row as committed (saff of commit a0a5622), 30 samples at ss:** mean -0.92 ps, sd 2.60 ps
+(signoff: 0.121 to 7.897 ps, sigma 1.86), samples 22 (-7.13 ps) and 28 (-7.90 ps) above 5 ps.
+
+**Which devices.** `python3 benches/detector.py --corner C --vt-shift DEVICE=MV` (development
+mode, no mismatch) puts a dc source in series with one device's gate; the threshold's shift per mV
+is that device's sensitivity to its threshold voltage, and times the kit's Pelgrom sigma
+(sw_mm_vth0 / sqrt(W L mult): pfet_01v8 5.856, nfet_01v8 3.356, nfet_01v8_lvt 5.456 mV um, the
+only mismatch term of these models) it is the device's part of the flip-flop's own sigma. For
+saff of a0a5622 (10 mV at tt, 20 mV at ss; 0.25 ps resolution):
+
+| Device | Size | tt ps/mV | ss ps/mV | sigma Vt (mV) | ss part (ps) |
+|---|---|---|---|---|---|
+| MPCA1, MPCB1 (pfet on the falling half, drain on ca / cb) | 6 / 0.15 | -0.125, +0.101 | -0.163, +0.177 | 6.17 | 1.00, 1.10 |
+| MPCA2, MPCB2 (pfet on the rising half, into the mirror) | 6 / 0.15 | +0.075, -0.075 | +0.088, -0.088 | 6.17 | 0.55, 0.54 |
+| MNIP, MNIN (sense inputs, lvt) | 2 / 0.15 | +0.050, -0.075 | +0.076, -0.075 | 9.96 | 0.75, 0.75 |
+| MNCA3/4, MNCB3/4 (mirrors) | 12 / 0.3 | 0.22 to 0.25 | 0.26 to 0.30 | 1.77 | 0.46 to 0.53 |
+| MNXS, MNXR (latch nfets) | 6 / 0.15 | +0.025, -0.050 | +0.063, -0.051 | 3.54 | 0.22, 0.18 |
+| every other device | | 0.000 | within 0.001 | | |
+
+Root sum of squares: 1.71 ps (tt), 2.23 ps (ss). The rest of the row's spread follows the two
+pairs: swapping them between the comparators (bbpd's first flip-flop on RP/RN as D/DB and DP/DN as
+DR/DRB, the decision read from QB) keeps the pairs' part of each sample and turns the sign of the
+flip-flop's own part. At ss: own part sd 2.47 ps, pairs' part mean -1.17, sd 0.55 ps
+(docs/failures/52).
+
+**Attempts** (sensitivity screens at ss, then 30 samples):
+
+| # | saff variant | ss screen: own sigma, nominal | 30 samples | Other checks |
+|---|---|---|---|---|
+| 1 | sense inputs nfet_01v8 4 / 0.3 | 2.12 ps, -1.12 ps | not run | |
+| 2 | pfets 12 / 0.3, mirrors 12 / 0.3, sense as 1 | 1.53, -2.33 | not run | |
+| 3 | pfets 12 / 0.3, mirrors 6 / 0.6 (lower gm/ID halves the mirrors' part) | 1.33, -2.33 | not run | static current 1.23 mA (tt, first flip-flop, pairs at rest) |
+| 4 | pfets 16 / 0.3, mirrors 8 / 0.6, sense as 1 | 1.18, -2.32 | ss: mean -2.30, sd 1.72, worst 6.84 (sample 22), 2 above 5 ps | own part sd 1.19, pairs' part mean -2.49 sd 1.16: the larger, slower comparator weighs the falling half more (-0.249 / +0.087 ps/mV) |
+| 5 | 4 with a tail pfet 56 / 0.5 per comparator, one shared bias (diode 1 / 0.5, nfet sink 0.42 / 2), pfets 20 / 0.15, mirrors 6 / 0.6 | 1.38, -0.25 (-0.149 / +0.124 ps/mV) | tt: mean -0.58 sd 0.83 worst 2.12; ss: -0.42, 1.27, 3.48; ff: -0.64, 0.59, 1.75 ps; none above 5 (signoff sigma 0.553 / 0.862 / 0.456) | VDDR 1.0 V off by up to 4.5 ps (33 ps at ss -40 C band 0, as committed: -32 ps); static-pair kickback 3.4 mV pp against 0.18; tail in triode at -40 C |
+| 6 | 5 with a tail 24 / 0.15 and its own bias for each comparator | -0.11 (-0.113 / +0.176 ps/mV) | see below | kickback 0.20 / 0.61 mV (as committed 0.18 / 0.58); static current 0.75 mA (tt, at rest; as committed 1.69); tt -40 C band 7 1.0 V -8.98 ps, tt 125 C band 0 1.0 V -5.07, ff 125 C band 0 1.0 V -5.79 |
+
+Other screens at ss (nominal, falling / rising half's pfet in ps/mV): pfets 8 / 0.3 own sigma
+1.96; pfets 6 / 0.6 no threshold in the window (too slow); pfets 12 / 0.4 1.42; mirrors 6 / 0.8
+1.39; sense nfet 2 / 0.3 1.45; mirror 12 / 0.3 or 4 / 0.3 with pfets 16 / 0.3: -2.07 and -1.82;
+pfets 8 / 0.15: -1.86; lvt sense 4 / 0.3: -2.32; pfets 16 / 0.15 with a 4 / 0.6 mirror: -4.32
+(+0.012 ps/mV on the rising half); the a0a5622 flip-flop with mirrors 6 / 0.6 and lvt sense
+4 / 0.3: -2.12 ps, tt 125 C band 0 1.0 V -8.21 ps; tails 12, 24, 40 and 80 / 0.5: failure
+note 54; variant 5 with sense inputs 8 / 0.3: own sigma 1.34 ps.
+
+Variant 5 over bands and VDDR (no mismatch, `--ref-high-ns 4`, docs/failures/53), threshold in ps:
+
+| Corner | b7 1.2 | b0 1.0 | b0 1.2 | b0 1.35 | b7 1.0 | b7 1.35 | b15 1.0 | b15 1.2 | b15 1.35 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | -1.94 | -2.69 | -0.40 | -0.51 | -6.46 | -1.08 | no figure | -0.94 | -0.39 |
+| tt 125 C | -1.38 | -5.55 | -3.09 | -1.21 | -2.50 | -0.89 | +0.44 | -0.02 | -0.34 |
+| ss -40 C | -3.17 | -33.32 | -1.10 | -0.82 | no figure | -1.36 | no figure | -0.48 | +0.56 |
+| ss 125 C | -0.25 | -3.26 | -1.22 | +0.35 | -0.77 | -0.45 | +0.70 | -0.16 | -0.65 |
+| ff -40 C | -0.53 | -0.35 | -0.17 | -0.38 | -0.60 | -0.58 | +0.73 | -0.41 | -0.40 |
+| ff 125 C | -1.64 | -6.04 | -3.32 | -1.90 | -3.60 | -1.15 | -0.46 | -0.28 | -0.30 |
+
+("no figure": the bench's bisection found no early decision in its window.) The flip-flop as
+committed at the VDDR 1.0 V points, same bench: tt -40 C b7 1.2 +0.81, b0 1.0 -0.59, b7 1.0
+-1.00; tt 125 C -0.88, +0.27, -1.06, b15 1.0 +0.13; ss -40 C +2.30, -31.97; ss 125 C -1.11, +1.71,
+-0.80, +1.45; ff -40 C +0.24, -0.12, +1.49, +4.25; ff 125 C -0.65, -0.73, -1.16, -0.49 ps. Not run
+for it: the 1.2 and 1.35 V points of bands 0 and 15 with this bench.
+
+Why variants 5 and 6 are not in circuits/: they meet the row at its point (band 7, 1.2 V) but
+move the threshold at VDDR 1.0 V by 4 to 7 ps from its band-7, 1.2 V value, where the committed
+flip-flop moves by 1.2 to 2.8 ps (4.0 ps at ff -40 C band 15) (docs/failures/55), variant 5 also kicks the static pair twenty times harder and starves its
+tail at -40 C (docs/failures/54), and both load DP/DN and RP/RN with a W=20 gate instead of W=6
+(variant 5: the reference pair's crossing 12.6 ps later at tt, 934.0 against 921.4 ps after the
+REF source's edge; 14.8 ps at ss, 11.7 ps at ff). Status of
+the row: unmet with the committed flip-flop (2 of 30 samples above 5 ps at ss, 7.90 ps worst);
+best figure of the attempts, variant 5: 3.48 ps worst, sd 1.27 ps at ss.
+
+Time per run (`signoff sim ... --samples 30 -j 2`, two at a time on the shared machine): 11.2 s a
+sample at ss for variant 5 (12.6 s for the committed flip-flop), 13.1 s on average over its 90
+samples, 22.2 s the longest.
