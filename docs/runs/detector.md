@@ -252,7 +252,7 @@ flip-flop's own part. At ss: own part sd 2.47 ps, pairs' part mean -1.17, sd 0.5
 | 3 | pfets 12 / 0.3, mirrors 6 / 0.6 (lower gm/ID halves the mirrors' part) | 1.33, -2.33 | not run | static current 1.23 mA (tt, first flip-flop, pairs at rest) |
 | 4 | pfets 16 / 0.3, mirrors 8 / 0.6, sense as 1 | 1.18, -2.32 | ss: mean -2.30, sd 1.72, worst 6.84 (sample 22), 2 above 5 ps | own part sd 1.19, pairs' part mean -2.49 sd 1.16: the larger, slower comparator weighs the falling half more (-0.249 / +0.087 ps/mV) |
 | 5 | 4 with a tail pfet 56 / 0.5 per comparator, one shared bias (diode 1 / 0.5, nfet sink 0.42 / 2), pfets 20 / 0.15, mirrors 6 / 0.6 | 1.38, -0.25 (-0.149 / +0.124 ps/mV) | tt: mean -0.58 sd 0.83 worst 2.12; ss: -0.42, 1.27, 3.48; ff: -0.64, 0.59, 1.75 ps; none above 5 (signoff sigma 0.553 / 0.862 / 0.456) | VDDR 1.0 V off by up to 4.5 ps (33 ps at ss -40 C band 0, as committed: -32 ps); static-pair kickback 3.4 mV pp against 0.18; tail in triode at -40 C |
-| 6 | 5 with a tail 24 / 0.15 and its own bias for each comparator | -0.11 (-0.113 / +0.176 ps/mV) | see below | kickback 0.20 / 0.61 mV (as committed 0.18 / 0.58); static current 0.75 mA (tt, at rest; as committed 1.69); tt -40 C band 7 1.0 V -8.98 ps, tt 125 C band 0 1.0 V -5.07, ff 125 C band 0 1.0 V -5.79 |
+| 6 | 5 with a tail 24 / 0.15 and its own bias for each comparator (diode 1 / 0.15, sink 0.42 / 2) | -0.11 (-0.113 / +0.176 ps/mV) | ss, first 11 samples (run stopped): +0.12, +10.12, +1.37, -12.89, -7.35, -13.37, -3.65, -16.13, -22.39, -16.37, +15.14 ps: each tail's current now follows its own small bias devices (a W=1 L=0.15 diode: 15 mV sigma), unlike the shared bias of 5, where their mismatch is common to both tails | kickback 0.20 / 0.61 mV (as committed 0.18 / 0.58); static current 0.75 mA (tt, at rest; as committed 1.69); tt -40 C band 7 1.0 V -8.98 ps, tt 125 C band 0 1.0 V -5.07, ff 125 C band 0 1.0 V -5.79 |
 
 Other screens at ss (nominal, falling / rising half's pfet in ps/mV): pfets 8 / 0.3 own sigma
 1.96; pfets 6 / 0.6 no threshold in the window (too slow); pfets 12 / 0.4 1.42; mirrors 6 / 0.8
@@ -278,6 +278,16 @@ committed at the VDDR 1.0 V points, same bench: tt -40 C b7 1.2 +0.81, b0 1.0 -0
 -1.00; tt 125 C -0.88, +0.27, -1.06, b15 1.0 +0.13; ss -40 C +2.30, -31.97; ss 125 C -1.11, +1.71,
 -0.80, +1.45; ff -40 C +0.24, -0.12, +1.49, +4.25; ff 125 C -0.65, -0.73, -1.16, -0.49 ps. Not run
 for it: the 1.2 and 1.35 V points of bands 0 and 15 with this bench.
+
+The kit's pfet_01v8 has a threshold of 0.666 V at L=0.15 but 0.913 V at L=0.3 and 0.956 V at
+L=0.5 (gmid_pfet_01v8.csv, tt 27 C, |VGS| 1.2 V; ss 125 C: 0.531, 0.767, 0.806 V): a comparator
+pfet at L=0.3 has little overdrive at the crossing (VSG about 1.3 V) and is slow, which is why
+attempt 4 weighs the halves so unequally, and a long tail pfet needs about 1.5 V of VSG, which
+starves it at -40 C.
+
+Planted fault on the committed saff (tests/faults/detector_comparator_mirror_narrow.patch applied
+to a copy of the tree, `patch -p1`; development mode, tt, no mismatch): threshold +21.61 ps
+against +0.10 ps clean, as recorded before.
 
 Why variants 5 and 6 are not in circuits/: they meet the row at its point (band 7, 1.2 V) but
 move the threshold at VDDR 1.0 V by 4 to 7 ps from its band-7, 1.2 V value, where the committed
