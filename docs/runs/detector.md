@@ -276,8 +276,16 @@ Variant 5 over bands and VDDR (no mismatch, `--ref-high-ns 4`, docs/failures/53)
 ("no figure": the bench's bisection found no early decision in its window.) The flip-flop as
 committed at the VDDR 1.0 V points, same bench: tt -40 C b7 1.2 +0.81, b0 1.0 -0.59, b7 1.0
 -1.00; tt 125 C -0.88, +0.27, -1.06, b15 1.0 +0.13; ss -40 C +2.30, -31.97; ss 125 C -1.11, +1.71,
--0.80, +1.45; ff -40 C +0.24, -0.12, +1.49, +4.25; ff 125 C -0.65, -0.73, -1.16, -0.49 ps. Not run
-for it: the 1.2 and 1.35 V points of bands 0 and 15 with this bench.
+-0.80, +1.45; ff -40 C +0.24, -0.12, +1.49, +4.25; ff 125 C -0.65, -0.73, -1.16, -0.49 ps; and at
+b0 1.2, b0 1.35, b7 1.35, b15 1.2, b15 1.35: tt -40 C -0.21, -0.18, +0.79, +3.48, +3.15; tt 125 C
+-0.26, -0.75, -0.88, -0.23, -0.27; ss -40 C -0.16, -0.22, +2.63, +7.36, +6.90; ss 125 C -0.46,
+-1.82, -1.30, +0.71, +0.27; ff -40 C -0.10, -0.17, +0.15, +1.85, +1.32; ff 125 C -0.30, -0.45,
+-0.65, -0.27, -0.28 ps. Counting the points with a figure that lie more than 2 ps from their
+corner's band-7, 1.2 V value: 10 of 49 for the committed flip-flop (band 15 at -40 C, VDDR 1.0 V
+at ss 125 C and ff -40 C, and ss -40 C, whose band-7, 1.2 V value +2.30 ps stands apart), 9 of 51
+for variant 5 (VDDR 1.0 V at bands 0 and 7, and ss -40 C, whose value -3.17 ps stands apart):
+neither holds +-2 ps everywhere; the committed one misses at band 15 when cold (up to +7.36 ps),
+variant 5 at VDDR 1.0 V (up to -6.46 ps).
 
 The kit's pfet_01v8 has a threshold of 0.666 V at L=0.15 but 0.913 V at L=0.3 and 0.956 V at
 L=0.5 (gmid_pfet_01v8.csv, tt 27 C, |VGS| 1.2 V; ss 125 C: 0.531, 0.767, 0.806 V): a comparator
@@ -289,9 +297,14 @@ Planted fault on the committed saff (tests/faults/detector_comparator_mirror_nar
 to a copy of the tree, `patch -p1`; development mode, tt, no mismatch): threshold +21.61 ps
 against +0.10 ps clean, as recorded before.
 
+Variant 5 with a cap_mim_m3_1 of 22 x 22 um from its bias node to VDD: static-pair kickback
+0.87 / 1.01 mV at tt (10 x 10 um: 2.15 / 2.12 mV; without: 3.41 / 3.25; committed 0.18 / 0.58):
+the shared bias node is most of the path, not all of it. Not run further.
+
 Why variants 5 and 6 are not in circuits/: they meet the row at its point (band 7, 1.2 V) but
 move the threshold at VDDR 1.0 V by 4 to 7 ps from its band-7, 1.2 V value, where the committed
-flip-flop moves by 1.2 to 2.8 ps (4.0 ps at ff -40 C band 15) (docs/failures/55), variant 5 also kicks the static pair twenty times harder and starves its
+flip-flop moves by 1.2 to 2.8 ps (4.0 ps at ff -40 C band 15; it misses at band 15 when cold
+instead) (docs/failures/55), variant 5 also kicks the static pair twenty times harder and starves its
 tail at -40 C (docs/failures/54), and both load DP/DN and RP/RN with a W=20 gate instead of W=6
 (variant 5: the reference pair's crossing 12.6 ps later at tt, 934.0 against 921.4 ps after the
 REF source's edge; 14.8 ps at ss, 11.7 ps at ff). Status of
