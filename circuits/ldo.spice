@@ -56,7 +56,7 @@
 *       L = 0.15 and 63-67 at L = 0.3 (table rows below), and with pair 2's current on the folding
 *       nodes the short cascode's output resistance set the amplifier's gain: the dropout figure
 *       (a 10 mV fall of VDDR as the rail falls, which here is the amplifier's gain) went from
-*       199 to 395 mV at ff 125 C (docs/failures/46) and the least PSRR was 37.2 to 38.6 dB; with
+*       199 to 395 mV at ff 125 C (docs/failures/45) and the least PSRR was 37.2 to 38.6 dB; with
 *       L = 0.25 and the mirror below VDDR stays within 7 mV down to a 1.14 V rail at ff 125 C and
 *       the least PSRR is 42.3 to 46.3 dB at the previous RF CF (run d3, seven points), the margin
 *       that the short RF CF spends. Headroom: with |VGS(MC)| larger at L = 0.25, F1/F2 sit 0.18 V
@@ -100,6 +100,12 @@
 *     pulse take (135 fC is 1.1 mV on 123 pF), and sets the tuning pole g_ring / C_D: about 3.4 MHz
 *     at 640 MHz (2.6 mS, tt 27 C), inside the 2-5 MHz that docs/architecture.md gives the tuning
 *     path.
+*   Minimum load: MBL, 8 NBIAS copies (nfet_01v8 W=4 L=2, 40 uA) from VDDR to VSS, so that the pass
+*     devices always conduct. Without it a resting ring (kicked, at -40 C: its PMOS below threshold)
+*     draws almost nothing, VG must sit at the top of the output stage's reach, and the operating
+*     point of the ring's start deck at ff -40 C did not converge within 26 minutes (docs/failures/46);
+*     with it the deck ran in 147 s and the recovery and rejection did not move (run g5). Its drain
+*     sits at VDDR (0.9 to 1.45 V), far above the unit's saturation voltage.
 *   Soft start: EN = 0 precharges SRB (MSRP, nfet from VDD) to VDD less an nfet threshold; EN = 1:
 *     MSRN (nfet W=0.42 L=8 on NBIAS) discharges CSS (MIM 25.3 um, 1.3 pF; 26 um before: with the
 *     second pair and the larger C_D the ramp took 3 to 4 % longer, run e5, and 25.3 um brings every
@@ -112,17 +118,17 @@
 *     MDIS (nfet W=2, gate ENB) pulls VDDR to VSS.
 * Supply current besides the load: about 330 uA for the amplifier and its bias (240 uA of tails,
 * 2 x 40 uA of cascode branches, 5 uA bias), the replica branch (the load current / 7.13, about
-* 110 uA at 640 MHz), under 1 uA for soft start.
+* 110 uA at 640 MHz), the minimum load's 40 uA through the pass device, under 1 uA for soft start.
 * Measured (schematic; ring equivalent from bench reg's staircase, build/dev/regulator2/, each
-* corner at both temperature ends and tt 27 C; docs/regulator.md has the table and docs/runs/reg.md
-* the runs): PSRR 100 kHz to 50 MHz at least 37.80 dB (ss -40 C, 6.06 MHz; 37.06 dB before);
-* after a +-5 % step of the ring's current VDDR is within 0.4 mV in 50 to 84 ns at the 640 MHz
-* load and 51 to 87 ns at the 400 MHz load (530 to 790 ns before); the ring started from bench
-* loop's kick on the regulator is within 2 mV in 63 to 78 ns and within 0.4 mV in 97 to 147 ns
-* (VDDR averaged over a reference cycle; six points, the ff -40 C run unfinished; raw dip 7.2 to
-* 14.4 mV, 48.9 mV before at tt 27 C); a 10 mV VCTRL step overshoots 1.6 to 8.4 % at 640 MHz,
-* 3.5 to 11.8 % at 400 MHz and 17 to 25.7 % at a 0.05 mA, 0.6 mS load (26 to 37 % before); dropout
-* 27 to 55 mV (34 to 199 before), load step 16.5 to 30.7 mV (70 to 136 before).
+* corner at both temperature ends and tt 27 C, runs g5; docs/regulator.md has the table and
+* docs/runs/reg.md the runs): PSRR 100 kHz to 50 MHz at least 37.93 dB (ss -40 C, 6.06 MHz; 37.06 dB
+* before); after a +-5 % step of the ring's current VDDR is within 0.4 mV in 49 to 83 ns at the
+* 640 MHz load and 49 to 84 ns at the 400 MHz load (530 to 790 ns before); the ring started from
+* bench loop's kick on the regulator is within 2 mV in 58 to 77 ns and within 0.4 mV in 96 to
+* 145 ns (VDDR averaged over a reference cycle; raw dip 7.1 to 14.3 mV, 48.9 mV before at
+* tt 27 C); a 10 mV VCTRL step overshoots 1.5 to 8.0 % at 640 MHz, 3.3 to 11.1 % at 400 MHz and
+* 16.3 to 24.0 % at a 0.05 mA, 0.6 mS load (26 to 37 % before); dropout 28 to 55 mV (34 to 199
+* before), load step 16.1 to 30.0 mV (70 to 136 before), soft start 3.50 to 5.26 us (3.58 to 5.39).
 * Table rows (tables/gmid_*.csv from tandemrail/sizing.py: W = 2 um, nf = 1, |VDS| = 0.9 V, VSB = 0;
 * nearest tabulated id/W; tt, with ss / ff in brackets):
 *   M1/M2, M3/M4 (2.5 uA/um), gmid_nfet_01v8_lvt.csv L = 1: gm/ID 13.2 (10.5 / 14.2), VGS 0.600 V
@@ -182,6 +188,8 @@ XCF VREP FB sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * bypass capacitance on VDDR: MIM above MOS
 XCD VDDR VSS sky130_fd_pr__cap_mim_m3_1 w=61.2 l=61.2 m=4 mult=4
 XMCD VSS VDDR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=240 mult=240
+* minimum load: NBIAS copies from VDDR, so that the pass devices always conduct
+XMBL VDDR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 * soft start
 XMSRP VDD ENB SRB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSRN SRB NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -205,7 +213,7 @@ cw_TL2 TL2 VSS 12.5f
 cw_VB VB VSS 2.3f
 cw_VCF VCF VSS 2f
 cw_VCF1 VCF1 VSS 1.4f
-cw_VDDR VDDR VSS 125f
+cw_VDDR VDDR VSS 127.4f
 cw_VG VG VSS 65f
 cw_VREP VREP VSS 9.5f
 cw_X1 X1 VSS 8.9f

@@ -2,8 +2,8 @@
 
 The ring's supply VDDR comes from a replica-biased regulator (circuits/ldo.spice; "Clock
 Multiplication Techniques Using Digital MDLLs", Section IV-E, Fig. 13): a unity follower of VCTRL,
-one loop, one folded-cascode amplifier with two input pairs, about 123 pF on VDDR, soft start on EN
-and VDDR pulled to VSS when EN = 0. Pair 1 takes FB, which carries VDDR up to about 30 MHz (RF CF)
+one loop, one folded-cascode amplifier with two input pairs, about 123 pF on VDDR, a 40 uA minimum load,
+soft start on EN and VDDR pulled to VSS when EN = 0. Pair 1 takes FB, which carries VDDR up to about 30 MHz (RF CF)
 and above that a replica of the ring's load that carries 1/7.13 of the ring's current (the pass
 device matched to the replica's); pair 2 takes VDDR against VDDR low-passed (RB CB), so that the
 loop sees VDDR itself without taking weight from the replica, whose feedback cancels the rail's
@@ -49,37 +49,34 @@ VDDR to come within 0.4 mV of its final value after each step.
 
 Runs: bench reg's own decks (tandemrail.regbench.run_all) on headers from
 tandemrail.spice.write_header at each corner's process, rail and passives, at -40 C and 125 C
-besides the corner's own temperature, with the other leaves and the parents of git HEAD 7d4db8a
-(build/dev/regulator2/devreg.py, reg_e5_<corner>_<temp>/, 61 to 95 s a point on a shared machine).
-The regulator of those runs (e5.spice there) is the committed one except its soft-start capacitor
-(26 um then, 25.3 um now), which acts only during the start; the soft-start column is from the
-committed circuit (ss.py, bench reg's soft-start deck, ss_final.log). The ring's VDDR and current at
-640 MHz come from the same runs.
+besides the corner's own temperature, with the committed regulator and the other leaves and the
+parents of git HEAD 7d4db8a (build/dev/regulator2/devreg.py, reg_g5_<corner>_<temp>/, 52 to 79 s
+a point on a shared machine). The ring's VDDR and current at 640 MHz come from the same runs.
 
 | Corner, rail, temperature | VDDR at 640 MHz (ring) | VDDR - VCTRL | Dropout | Least PSRR (at) | PSRR 1 / 10 / 50 MHz | Load step 400 <-> 640 MHz (up / down) | Soft start, EN to 90 % (overshoot) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 1.1273 V | +0.4 mV | 35.4 mV | 39.23 dB (6.81 MHz) | 46.1 / 40.9 / 44.6 dB | 22.4 mV (-22.4 / +21.0) | 4.39 us (0.00 mV) |
-| tt, 1.8 V, -40 C | 1.2044 V | -0.5 mV | 35.1 mV | 38.35 dB (6.81 MHz) | 44.9 / 39.5 / 45.5 dB | 18.2 mV (-18.2 / +17.2) | 3.99 us (0.00 mV) |
-| tt, 1.8 V, 125 C | 1.0426 V | +2.1 mV | 33.7 mV | 43.08 dB (50.00 MHz) | 61.3 / 46.9 / 43.1 dB | 24.8 mV (-24.8 / +23.2) | 4.76 us (0.00 mV) |
-| ss, 1.71 V, -40 C | 1.3247 V | -1.2 mV | 27.5 mV | 37.80 dB (6.06 MHz) | 44.3 / 39.8 / 41.9 dB | 22.9 mV (-22.9 / +21.6) | 3.56 us (0.00 mV) |
-| ss, 1.71 V, 125 C | 1.1735 V | +1.0 mV | 31.6 mV | 40.98 dB (5.39 MHz) | 49.1 / 44.4 / 41.4 dB | 30.7 mV (-30.7 / +28.7) | 5.27 us (0.04 mV) |
-| ff, 1.89 V, -40 C | 1.1030 V | +0.3 mV | 55.1 mV | 38.55 dB (8.61 MHz) | 45.7 / 38.9 / 48.5 dB | 16.5 mV (-16.5 / +15.6) | 3.50 us (0.00 mV) |
-| ff, 1.89 V, 125 C | 0.9345 V | +3.1 mV | 39.3 mV | 43.88 dB (50.00 MHz) | 46.2 / 47.3 / 43.9 dB | 21.3 mV (-21.3 / +19.9) | 3.79 us (0.00 mV) |
+| tt, 1.8 V, 27 C | 1.1273 V | +0.4 mV | 36.0 mV | 39.30 dB (6.81 MHz) | 46.0 / 40.9 / 44.5 dB | 21.8 mV (-21.8 / +20.6) | 4.38 us (0.00 mV) |
+| tt, 1.8 V, -40 C | 1.2044 V | -0.5 mV | 35.7 mV | 38.42 dB (6.81 MHz) | 44.9 / 39.6 / 45.4 dB | 17.9 mV (-17.9 / +16.9) | 3.99 us (0.00 mV) |
+| tt, 1.8 V, 125 C | 1.0426 V | +2.0 mV | 34.5 mV | 42.97 dB (50.00 MHz) | 60.7 / 46.9 / 43.0 dB | 24.0 mV (-24.0 / +22.6) | 4.75 us (0.00 mV) |
+| ss, 1.71 V, -40 C | 1.3247 V | -1.3 mV | 28.2 mV | 37.93 dB (6.06 MHz) | 44.3 / 40.0 / 41.7 dB | 22.6 mV (-22.6 / +21.4) | 3.55 us (0.00 mV) |
+| ss, 1.71 V, 125 C | 1.1735 V | +1.0 mV | 32.7 mV | 41.16 dB (5.39 MHz) | 49.0 / 44.6 / 41.3 dB | 30.0 mV (-30.0 / +28.2) | 5.26 us (0.04 mV) |
+| ff, 1.89 V, -40 C | 1.1030 V | +0.2 mV | 55.4 mV | 38.59 dB (8.61 MHz) | 45.7 / 38.9 / 48.4 dB | 16.1 mV (-16.1 / +15.3) | 3.50 us (0.00 mV) |
+| ff, 1.89 V, 125 C | 0.9345 V | +3.0 mV | 39.9 mV | 43.78 dB (50.00 MHz) | 46.4 / 47.3 / 43.8 dB | 20.3 mV (-20.3 / +19.2) | 3.79 us (0.00 mV) |
 
 Ring at 640 MHz (band 3, same runs): 0.771 mA, 2.62 mS at 1.127 V (tt 27 C); 0.938 mA, 2.80 mS
 at 1.325 V (ss -40 C); 0.640 mA, 2.37 mS at 0.935 V (ff 125 C). The previous regulator (commit
 7199ea8) in the same bench: least PSRR 37.06 (ss 125 C) to 39.00 dB, dropout 34.1 to 199.4 mV,
 load step 69.5 to 136.1 mV, soft start 3.58 to 5.39 us (docs/runs/reg.md run 11). Point by point
-every column above is that or better, except the least PSRR at ff -40 C (38.55 against 39.00 dB);
-the least over all points rose from 37.06 to 37.80 dB.
+every column above is that or better, except the least PSRR at ff -40 C (38.59 against 39.00 dB);
+the least over all points rose from 37.06 to 37.93 dB.
 
 The sign-off command, `signoff sim signoff/mdll.toml reg --corner C` on the working tree with the
 committed regulator (the corners' own temperatures; a shared machine, one core a run): tt 27 C
-dropout 35.42 mV, PSRR 39.23 dB, load step 22.398 mV, soft start 4.386 us (123 s, 113 s of CPU);
-ss 125 C 31.29 mV, 41.03 dB, 30.668 mV, 5.282 us (102 s); ff -40 C 54.79 mV, 38.31 dB, 16.425 mV,
-3.500 us (109 s). With the recovery line added (same figures; build/signoff/mdll.sim.reg/spec/reg/
-<corner>/command.log): within 0.4 mV after 63.2 / 63.5 ns (tt 27 C), 82.6 / 83.0 ns (ss 125 C),
-49.4 / 49.6 ns (ff -40 C), up / down; 92, 98 and 111 s a run (83, 86 and 100 s of CPU).
+dropout 36.04 mV, PSRR 39.30 dB, load step 21.829 mV, soft start 4.378 us, recovery line 62.3 /
+62.6 ns (81 s, 77 s of CPU); ss 125 C 32.39 mV, 41.20 dB, 29.955 mV, 5.273 us, 81.5 / 81.9 ns
+(82 s, 73 s of CPU); ff -40 C 55.07 mV, 38.35 dB, 15.998 mV, 3.494 us, 48.5 / 48.8 ns (109 s,
+105 s of CPU). The recovery line is the time for VDDR to come within 0.4 mV after the +5 % step
+and after the step back (build/signoff/mdll.sim.reg/spec/reg/<corner>/command.log).
 
 ## PSRR curve
 
@@ -88,8 +85,8 @@ ss 125 C 31.29 mV, 41.03 dB, 30.668 mV, 5.282 us (102 s); ff -40 C 54.79 mV, 38.
 docs/plots/psrr_corners.png still shows the previous regulator's curves (commit 7199ea8 at every
 corner and both temperature ends, docs/runs/reg.md run 11) and the first cut (a 2 uA replica with
 a second, slow trim integrator, 30 pF on VDDR; commit b1cf784) at tt 27 C; the present
-regulator's curves are the runs above (build/dev/regulator2/reg_e5_<corner>_<temp>/psrr.csv;
-tandemrail.regbench.plot_psrr draws them), not yet in the plot. This regulator stays between 37.8
+regulator's curves are the runs above (build/dev/regulator2/reg_g5_<corner>_<temp>/psrr.csv;
+tandemrail.regbench.plot_psrr draws them), not yet in the plot. This regulator stays between 37.9
 and 68 dB over the band at every point, against 37.1 to 63 dB for the previous one; its least lies
 at 5 to 9 MHz (where the loop hands VDDR from the amplifier's gain to C_D) or at 50 MHz. Below
 1 MHz the rail reaches the ring through VCTRL as well (the tuning path's own supply transfer, which
@@ -102,35 +99,35 @@ the schematic.
 
 | Event | Measure | This regulator | Previous (7199ea8 / git HEAD 7d4db8a) |
 |---|---|---|---|
-| Ring's current steps +-5 % (a band change or a few DAC levels), 640 MHz load | VDDR within 0.4 mV of its final value | 50 to 84 ns (peak 1.8 to 2.9 mV) | 530 to 790 ns (peak 8.1 to 13.8 mV) |
-| The same at the 400 MHz load | VDDR within 0.4 mV | 51 to 87 ns (peak 1.3 to 2.0 mV) | not run |
-| The ring started from bench loop's kick (the ring itself on the regulator, VCTRL at the 640 MHz VDDR) | VDDR, averaged over a reference cycle, within 2 mV / 0.4 mV of its final value | 63 to 78 ns / 97 to 147 ns (raw dip 7.2 to 14.4 mV); six points, ff -40 C unfinished; band 15 at tt 27 C (320 MHz): 72 / 143 ns | tt 27 C: not within 2 mV by 600 ns (raw dip 48.9 mV) |
-| The ring's equivalent stepped from no current to the full current (the current at a fixed VDDR, harsher than the ring) | VDDR within 2 mV | 123 to 193 ns (dip 68 to 108 mV) | tt 27 C 1169 ns, ss 125 C 1498 ns (dip 263, 358 mV) |
-| 10 mV step of VCTRL (1 ns edge), 640 MHz load | overshoot; 5 % settling | 1.6 to 8.4 %; 72 to 110 ns | 12.0 % (tt 27 C), 16.5 % (ss 125 C); 370, 512 ns |
-| The same at the 400 MHz load | overshoot; 5 % settling | 3.5 to 11.8 %; 72 to 141 ns | not run |
-| The same at 0.05 mA, 0.6 mS, 0.9 V (lighter than any ring load) | overshoot | 17.0 to 25.7 % (tt 27 C, ss and ff at both ends) | 26 to 37 % (docs/runs/reg.md; tt 27 C, ss and ff -40 C) |
+| Ring's current steps +-5 % (a band change or a few DAC levels), 640 MHz load | VDDR within 0.4 mV of its final value | 49 to 83 ns (peak 1.8 to 2.9 mV) | 530 to 790 ns (peak 8.1 to 13.8 mV) |
+| The same at the 400 MHz load | VDDR within 0.4 mV | 49 to 84 ns (peak 1.2 to 1.9 mV) | not run |
+| The ring started from bench loop's kick (the ring itself on the regulator, VCTRL at the 640 MHz VDDR) | VDDR, averaged over a reference cycle, within 2 mV / 0.4 mV of its final value | 58 to 77 ns / 96 to 145 ns (raw dip 7.1 to 14.3 mV); band 15 at tt 27 C (320 MHz, the regulator of commit 112c64b, without the minimum load): 72 / 143 ns | tt 27 C: not within 2 mV by 600 ns (raw dip 48.9 mV) |
+| The ring's equivalent stepped from no current to the full current (the current at a fixed VDDR, harsher than the ring) | VDDR within 2 mV | 114 to 182 ns (dip 55 to 91 mV; from the minimum load's 40 uA) | tt 27 C 1169 ns, ss 125 C 1498 ns (dip 263, 358 mV) |
+| 10 mV step of VCTRL (1 ns edge), 640 MHz load | overshoot; 5 % settling | 1.5 to 8.0 %; 72 to 108 ns | 12.0 % (tt 27 C), 16.5 % (ss 125 C); 370, 512 ns |
+| The same at the 400 MHz load | overshoot; 5 % settling | 3.3 to 11.1 %; 72 to 136 ns | not run |
+| The same at 0.05 mA, 0.6 mS, 0.9 V (lighter than any ring load) | overshoot | 16.3 to 24.0 % (seven points) | 26 to 37 % (docs/runs/reg.md; tt 27 C, ss and ff -40 C) |
 
 Runs: build/dev/regulator2/dev.py (bench reg's regulator deck with the ring's equivalent of
 ops.json, the ring's 640 and 400 MHz points at each corner and temperature; steps at 3, 4 and
 5 us after a 3 us settle, 0.1 ns step cap; the +-5 % step moves the equivalent's source by
-0.05 I / g, so the ring's current changes by 5 % at a fixed VDDR), pts_e5.log and
-dev_e5_<corner>_<temp>_<640|400|light>/; the previous regulator: pts_head.log. The ring's start:
+0.05 I / g, so the ring's current changes by 5 % at a fixed VDDR), pts_g5.log, checks_g5.log and
+dev_g5_<corner>_<temp>_<640|400|light>/; the previous regulator: pts_head.log. The ring's start:
 ringstart.py (xro band 3, bbpd and outbuf on its taps, REF at 80 MHz, MODE = 0, .ic FBP 0 V and
-FBN 1 V as bench loop kicks it, 0.6 us, 30 ps steps), verify_rs_e5.log and
-rs_e5_<corner>_<temp>_b3/post.json; settling is read on VDDR averaged over one reference cycle
+FBN 1 V as bench loop kicks it, 0.6 us, 30 ps steps), rs_g5_<corner>_<temp>.log and
+rs_g5_<corner>_<temp>_b3/post.json; settling is read on VDDR averaged over one reference cycle
 (tandemrail.regbench.window_mean and settling_time), because the ring's charge pulses and the
 reference path's 80 MHz switching leave about +-2 mV of ripple on the raw VDDR (docs/failures/47).
 
-VCTRL to VDDR (.ac, the ring's equivalent at 640 MHz; build/dev/regulator2/vtf.py): -3 dB at
+VCTRL to VDDR (.ac, the ring's equivalent at 640 MHz; build/dev/regulator2/vtf.py, checks_g5.log): -3 dB at
 7.9 MHz (tt 27 C), 5.6 MHz (ss 125 C), 10.0 MHz (ff -40 C) with no peaking, phase -14, -19 and
 -11 degrees at 1 MHz; the previous regulator had -3 dB at 5.0, 4.0 and 5.0 MHz with 0.95, 1.39
 and 0.17 dB of peaking near 1 MHz (-17, -21, -16 degrees at 1 MHz). The tuning path (lpf, then
 this follower) sees less of the regulator's lag than before.
 
 At the top of the ring's range at ss -40 C on 1.71 V (bench equivalents of 1.28 mA, 3.2 mS at
-1.4 V and 1.45 mA, 3.0 mS at 1.5 V; dev.py top14, top15): the +-5 % step settles in 69 and 68 ns,
-a VCTRL step overshoots 0.8 and 0.6 %, and the least PSRR is 37.76 dB at 1.4 V and 30.89 dB at
-1.5 V (7.7 MHz; 0.21 V across the pass device, beyond the 1.33-1.40 V that the ring needs there),
+1.4 V and 1.45 mA, 3.0 mS at 1.5 V; dev.py top14, top15, checks_g5.log): the +-5 % step settles
+in 68 ns at both, a VCTRL step overshoots 0.8 and 0.6 %, and the least PSRR is 38.07 dB at 1.4 V
+and 31.09 dB at 1.5 V (7.7 MHz; 0.21 V across the pass device, beyond the 1.33-1.40 V that the ring needs there),
 where the previous regulator had 608 ns, 31.5 % and 17.62 dB at 1.5 V.
 
 Why the recovery is fast now, and where its limit lies: after a step dI of the ring's current the
@@ -138,7 +135,7 @@ loop first holds gm1 VREP + gm2 VDDR, leaving gm1 / (gm1 + gm2) = 1/3 of dI / g_
 that rest decays with RF CF (1 + gm2 / gm1), about 15 ns with RF CF about 5 ns (circuit header).
 A faster RF CF and a larger gm2 each trade against the rail rejection between the VDDR pole and
 RF CF's corner, which rests on the amplifier's gain there; the present sizes leave the least PSRR
-0.8 dB above 37 dB at ss -40 C (docs/failures/44, 45).
+0.9 dB above 37 dB at ss -40 C (docs/failures/44, 45).
 
 ## Replica and pass ratio
 
@@ -157,25 +154,24 @@ out within the recovery times above.
 
 VDDR against VCTRL over the load (DC, a bench current source of 0.05 to 3 mA on VDDR, VCTRL = 0.8,
 1.2 and 1.5 V, the seven points; build/dev/regulator2/dcload.py on the committed circuit,
-dcload_final.log): VDDR - VCTRL stays within -2.5 to +6.1 mV (the largest at ff 125 C, 0.8 V;
+dcload_g5.log): VDDR - VCTRL stays within -2.5 to +5.3 mV (the largest at ff 125 C, 0.8 V;
 -3.1 to +6.6 mV on the circuit of commit 15a6689), including VCTRL = 1.5 V with 3 mA at ss -40 C
 on 1.71 V (-1.8 mV, VG at 0.44 V).
 
 ## What is not met or not run
 
-- The ring's start settles to 2 mV in 63 to 78 ns at six points (the aim's 150 ns is met there);
-  the ff -40 C run of the ring's start had not ended when this was written, so that point has no
-  figure. The ring's equivalent
+- The ring's start settles to 2 mV in 58 to 77 ns at the seven points (the aim's 150 ns is met).
+  The ring's equivalent
   stepped from no current to the full current at a fixed VDDR (a harsher event than the ring's
-  start, whose current grows with VDDR as it recovers) settles to 2 mV in 123 to 193 ns: above
-  150 ns at tt 27 C, tt 125 C, ss -40 C and ss 125 C.
+  start, whose current grows with VDDR as it recovers) settles to 2 mV in 114 to 182 ns: above
+  150 ns at tt 125 C, ss -40 C and ss 125 C.
 - At the lightest load run (0.05 mA, 0.6 mS, not a ring load) a 10 mV VCTRL step overshoots up to
-  25.7 % (ff -40 C); at the ring's 400 and 640 MHz loads at most 11.8 %.
+  24.0 % (ff -40 C); at the ring's 400 and 640 MHz loads at most 11.1 %.
 - No mismatch run was made (pair 2's offset reaches VDDR times gm2 / gm1 = 2 at its input, a DC shift the
   tuning loop takes up), and no figure here is from an extracted layout.
-- Power: the amplifier draws about 330 uA from VDD (170 uA before) and the replica about 1/7.13
-  of the ring's current (1/8.2 before): about 0.3 mW more at tt 640 MHz; bench loop's power row
-  was not rerun here.
+- Power: the amplifier draws about 330 uA from VDD (170 uA before), the replica about 1/7.13 of
+  the ring's current (1/8.2 before) and the minimum load 40 uA: about 0.4 mW more at tt 640 MHz;
+  bench loop's power row was not rerun here.
 - Rows of the specification that this section feeds: supply_jitter (model) is the model bench's.
 
 ## Planted fault
@@ -183,9 +179,9 @@ on 1.71 V (-1.8 mV, VG at 0.44 V).
 tests/faults/ldo_bypass_mos_decade_small.patch writes the MOS bypass capacitance with m=24 instead
 of 240 (about 39 pF on VDDR instead of about 123 pF). On a copy of the tree with the committed
 regulator and the patch applied (build/dev/regulator2/faultcopy), `signoff sim signoff/mdll.toml
-reg --corner tt` printed psrr_worst_db = 37.09 (39.23 without it), the least moving to 50 MHz
-(44.6 dB there without it); the load step grew from 22.40 to 27.58 mV, dropout and soft start did
-not move. At ss (125 C) it printed 33.02 dB (41.03 without it) and a load step of 36.74 mV
-(30.67). With the amplifier holding VDDR up to a few MHz the fault moves the least PSRR by 2.1 dB
-at tt and 8.0 dB at ss, where it moved it 6.6 and 6.0 dB on the previous regulator. It was not run
-at ff, nor through the model.
+reg --corner tt` printed psrr_worst_db = 37.12 (39.30 without it), the least moving to 50 MHz;
+the load step grew from 21.83 to 26.82 mV, dropout and soft start did not move. At ss (125 C) it
+printed 32.99 dB (41.20 without it) and a load step of 36.01 mV (29.96). With the amplifier
+holding VDDR up to a few MHz the fault moves the least PSRR by 2.2 dB at tt and 8.2 dB at ss,
+where it moved it 6.6 and 6.0 dB on the previous regulator. It was not run at ff, nor through the
+model.

@@ -48,7 +48,7 @@ ldo of 7d4db8a (its arguments name each run's change). "5 %" is the time for VDD
 | 16 | 2026-12-19 | 7d4db8a | pts.sh ldo_head.spice head | the regulator as it was, seven points | 5 %: 529-788 ns (peak 8.1-13.8 mV); least PSRR 37.06-39.00 dB; VCTRL step 12.0 % (tt 27 C) |
 | 17 | 2026-12-19 | 7d4db8a | dev.py tt 27 v_a .. v_q | replica of run 15 (v_a: 5 % 606 ns, 37.10 dB); VDDR into FB through a capacitor, RF shorter, the amplifier 2-4 times, VDD-VG capacitor | 5 % 84-175 ns, least PSRR 22.6-34.9 dB (docs/failures/44) |
 | 18 | 2026-12-19 | 7d4db8a | dev.py, pts.sh w_a .. w_z, x_a .. x_d, y_a, y_b | second input pair on VDDR / VB (gm2 = gm1 .. 4 gm1), RF CF 7-60 um of RF, MP1/MP2 L, MCD m | y_b (gm2 = 2 gm1, RF L=20, MP L=0.75, MCD m=240), seven points: 5 % 116-217 ns, least PSRR 37.16-38.55 dB |
-| 19 | 2026-12-19 | 7d4db8a | devreg.py (y_b, seven points); ringstart.py (five points) | bench reg's figures on y_b | dropout 395.3 mV at ff 125 C (docs/failures/46), load step 20.9-39.0 mV; ring start within 2 mV in 149-195 ns (averaged; docs/failures/47) |
+| 19 | 2026-12-19 | 7d4db8a | devreg.py (y_b, seven points); ringstart.py (five points) | bench reg's figures on y_b | dropout 395.3 mV at ff 125 C (docs/failures/45), load step 20.9-39.0 mV; ring start within 2 mV in 149-195 ns (averaged; docs/failures/47) |
 | 20 | 2026-12-19 | 7d4db8a | drop.py, dev.py d1 .. d3 (seven points for d3) | cascodes W=3 L=0.25, mirror W=4 L=2 | VDDR within 7 mV to a 1.14 V rail at ff 125 C; d3 least PSRR 42.3-46.3 dB, 5 % as y_b (docs/failures/45) |
 | 21 | 2026-12-19 | 7d4db8a | dev.py e1 .. e6, pts.sh e5, dev.py e5 (400 MHz and 0.05 mA loads) | RF = RB L 10, 7, 6, 5 um; MCD m 240 / 280; gm2 2 or 3 gm1 | e5 (L=5, gm2 = 2 gm1, MCD 240): 5 % 50-84 ns (640 MHz), 51-87 ns (400 MHz); equivalent's start 123-193 ns to 2 mV; VCTRL step 1.6-8.4 % / 3.5-11.8 % / 17.0-25.7 %; least PSRR 37.70-43.53 dB |
 | 22 | 2026-12-19 | 7d4db8a | devreg.py e5 (seven points), ss.py (committed ldo, CSS 25.3 um), ringstart.py e5 (seven points) | the committed regulator | table of docs/regulator.md; soft start 3.50-5.27 us; ring start within 2 mV in 63-78 ns, 0.4 mV in 97-147 ns (averaged; six points, ff -40 C unfinished) |
@@ -60,5 +60,13 @@ ldo of 7d4db8a (its arguments name each run's change). "5 %" is the time for VDD
 | 28 | 2026-12-19 | working tree with the committed ldo, bench reg with its recovery line | `signoff sim signoff/mdll.toml reg --corner tt` (then ss, ff) | bench reg steps the ring's equivalent 5 % up and back and prints the recovery on a line that is not a figure | figures as run 23; recovery up / down 63.2 / 63.5 ns (tt), 82.6 / 83.0 ns (ss), 49.4 / 49.6 ns (ff); 92, 98, 111 s a run |
 | 29 | 2026-12-19 | committed ldo and that of 7d4db8a | vtf.py CORNER TEMP LDO TAG (tt 27, ss 125, ff -40) | VCTRL to VDDR by .ac, ring equivalent at 640 MHz | -3 dB at 7.9 / 5.6 / 10.0 MHz, no peaking (previous 5.0 / 4.0 / 5.0 MHz, peaking 0.95 / 1.39 / 0.17 dB) |
 
-The recovery aims (within 0.4 mV 100 ns after a +-5 % step, within 2 mV 150 ns after the ring's
-start) are met on these development decks at every point; they are datasheet lines, not rows.
+| 30 | 2026-12-19 | 7d4db8a | ringstart.py ff -40 (e5, stopped after 26 min; 0.2 us op test op_fin / op_head; PRESET=1 nodeset, rs_fp) | the ring's start at ff -40 C | e5: no operating point (docs/failures/46); the previous ldo ran in 52 s; with a nodeset 192 s, within 2 mV in 59 ns |
+| 31 | 2026-12-19 | 7d4db8a | pts.sh ldo_g5.spice g5; devreg.py g5 (seven points); ringstart.py g5 (seven points); checks_g5.log (400 MHz and 0.05 mA loads, top14/15, vtf.py) | minimum load MBL (8 NBIAS copies, 40 uA): the committed regulator | table of docs/regulator.md; 5 % 49-83 ns (640 MHz), 49-84 ns (400 MHz); ring start within 2 mV in 58-77 ns, 0.4 mV in 96-145 ns; least PSRR 37.93-43.78 dB; light-load overshoot 16.3-24.0 % |
+| 32 | 2026-12-19 | working tree with the committed ldo | `signoff sim signoff/mdll.toml reg --corner tt` (then ss, ff) | the sign-off command | tt 36.04 mV, 39.30 dB, 21.829 mV, 4.378 us, recovery 62.3 / 62.6 ns (81 s); ss 32.39 mV, 41.20 dB, 29.955 mV, 5.273 us, 81.5 / 81.9 ns (82 s); ff 55.07 mV, 38.35 dB, 15.998 mV, 3.494 us, 48.5 / 48.8 ns (109 s) |
+| 33 | 2026-12-19 | copy of the working tree + the planted fault | `signoff sim ... reg --corner tt --out build/signoff/fault_tt` (and ss) in faultcopy | MCD m=24 | tt 37.12 dB (39.30), load step 26.82 mV; ss 32.99 dB (41.20), 36.01 mV |
+| 34 | 2026-12-19 | committed ldo | dcload.py circuits/ldo.spice | DC load 0.05-3 mA | VDDR - VCTRL -2.5 to +5.3 mV (dcload_g5.log) |
+
+Runs 21-29 are of e5 (the same circuit without the minimum load, CSS 26 um or, from run 22's
+soft start on, 25.3 um); the committed regulator is g5, runs 31-34. The recovery aims (within
+0.4 mV 100 ns after a +-5 % step, within 2 mV 150 ns after the ring's start) are met on these
+development decks at every point; they are datasheet lines, not rows.
