@@ -25,5 +25,15 @@ shapes the halves further apart, and a tail sized to balance the halves at 1.2 V
 balances them at 1.0 V (at tt 125 C, band 0, 1.0 V: -0.146 / +0.074 ps/mV for the falling and
 rising half's pfets). Not isolated further.
 
+The tail's current moves the tail-fed variant's threshold in opposite ways at the two
+temperature ends (tail W=32, 44, 56, 72, 100 at L=0.5; tt, no mismatch; ps):
+- -40 C band 7 1.2 V: -3.66, -2.78, -1.94, -0.97, +0.44; 1.0 V: -10.29, -8.55, -6.46, -3.60, +0.74
+- 125 C band 7 1.2 V: -0.13, -0.90, -1.38, -1.86, -2.86; band 0 1.0 V: -3.79, -4.61, -5.55, -7.90, -11.20
+Cold it wants about three times the current that it wants hot. The bias (a diode fed by an nfet
+with its gate at VDD, in triode) gives about the same current at both ends (0.62 mA at -40 C,
+0.58 mA at 125 C, tt, W=56, a 0.4 V crossing), so no single size serves both; a bias that falls
+with temperature by about three times over -40 to 125 C (a threshold-referenced current, or one
+taken from bias's NBIAS through a new port) is the next thing to try. Not built.
+
 Fix: none found. circuits/saff.spice keeps the flip-flop of commit a0a5622; the mismatch
 candidates and their figures are in docs/runs/detector.md.
