@@ -27,7 +27,9 @@ both comparators, carried one comparator's tail swing to the other: 3.4 mV peak-
 static DP/DN pair at tt against 0.18 mV for the flip-flop of commit a0a5622. A tail of W=24
 L=0.15 from a diode of W=1 L=0.15 per comparator (each its own nfet sink) stays in saturation but
 at ss -40 C with a 0.6 V crossing (VSD 0.09 V, vdsat 0.18 V) and brings the static-pair kickback
-back to 0.20 mV; with it the sensitivities at ss were -0.113 / +0.176 ps/mV (nominal -0.11 ps).
+back to 0.20 mV; with it the sensitivities at ss were -0.113 / +0.176 ps/mV (nominal -0.11 ps),
+but its first 11 samples at ss spread from -22.39 to +15.14 ps: each tail now follows its own
+bias diode (W=1 L=0.15, 15 mV sigma), whose mismatch the shared bias had made common to both.
 The bias follows the corner (an nfet with its gate at VDD sets it: 0.13 to 0.52 mA a W=24 tail over
 the corners and crossing levels); a bias from bias's NBIAS would hold it better but needs a port
 on saff and bbpd. None of these is in circuits/ (failure note 55).
