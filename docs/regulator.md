@@ -167,8 +167,13 @@ on 1.71 V (-1.8 mV, VG at 0.44 V).
   150 ns at tt 125 C, ss -40 C and ss 125 C.
 - At the lightest load run (0.05 mA, 0.6 mS, not a ring load) a 10 mV VCTRL step overshoots up to
   24.0 % (ff -40 C); at the ring's 400 and 640 MHz loads at most 11.1 %.
-- No mismatch run was made (pair 2's offset reaches VDDR times gm2 / gm1 = 2 at its input, a DC shift the
-  tuning loop takes up), and no figure here is from an extracted layout.
+- Mismatch was run at DC only: VDDR - VCTRL with the kit's mismatch (MC_MM_SWITCH = 1, seeds 1 to
+  20, the ring's equivalent at 640 MHz; build/dev/regulator2/mm.py, mm_fin.log): sigma 2.94 mV at
+  tt 27 C, 2.99 mV at ss -40 C, 2.98 mV at ff 125 C, the worst sample -9.3 mV (ss -40 C); the
+  previous regulator in the same deck 3.19, 3.08 and 3.40 mV, worst -10.3 mV (mm_head.log). At DC
+  VDDR - VCTRL = -(Vos1 + 2 Vos2) besides the replica's share (pair 2's offset reaches VDDR times
+  gm2 / gm1); the samples show no larger spread than before. The recovery and the rejection were not run with mismatch, and no figure here is from an
+  extracted layout.
 - Power: the amplifier draws about 330 uA from VDD (170 uA before), the replica about 1/7.13 of
   the ring's current (1/8.2 before) and the minimum load 40 uA: about 0.4 mW more at tt 640 MHz;
   bench loop's power row was not rerun here.

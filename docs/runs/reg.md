@@ -65,6 +65,7 @@ ldo of 7d4db8a (its arguments name each run's change). "5 %" is the time for VDD
 | 32 | 2026-12-19 | working tree with the committed ldo | `signoff sim signoff/mdll.toml reg --corner tt` (then ss, ff) | the sign-off command | tt 36.04 mV, 39.30 dB, 21.829 mV, 4.378 us, recovery 62.3 / 62.6 ns (81 s); ss 32.39 mV, 41.20 dB, 29.955 mV, 5.273 us, 81.5 / 81.9 ns (82 s); ff 55.07 mV, 38.35 dB, 15.998 mV, 3.494 us, 48.5 / 48.8 ns (109 s) |
 | 33 | 2026-12-19 | copy of the working tree + the planted fault | `signoff sim ... reg --corner tt --out build/signoff/fault_tt` (and ss) in faultcopy | MCD m=24 | tt 37.12 dB (39.30), load step 26.82 mV; ss 32.99 dB (41.20), 36.01 mV |
 | 34 | 2026-12-19 | committed ldo | dcload.py circuits/ldo.spice | DC load 0.05-3 mA | VDDR - VCTRL -2.5 to +5.3 mV (dcload_g5.log) |
+| 35 | 2026-12-19 | committed ldo and that of 7d4db8a | mm.py CORNER TEMP LDO 20 (tt 27, ss -40, ff 125) | VDDR - VCTRL at DC with the kit's mismatch, seeds 1-20 | sigma 2.94 / 2.99 / 2.98 mV, worst -9.3 mV; previous 3.19 / 3.08 / 3.40 mV, worst -10.3 mV |
 
 Runs 21-29 are of e5 (the same circuit without the minimum load, CSS 26 um or, from run 22's
 soft start on, 25.3 um); the committed regulator is g5, runs 31-34. The recovery aims (within
