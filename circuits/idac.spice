@@ -23,22 +23,29 @@
 *   anything, only exceed the dump at every corner (at level 0, 14 cells dumped, the margin is about
 *   30 uA).
 * Current: every source is the same PMOS segment, pfet W=8 L=4 (about 1.26 uA at tt 27 C, a copy
-*   of the 10 uA NBIAS unit through the 8-segment diode MPD): the base is 56 segments (70.7 uA at
+*   of the 10 uA NBIAS unit through the 8-segment diode MPD): the base is 36 segments (45.4 uA at
 *   tt 27 C) and each DAC cell 5 segments (6.31 uA), so the cells are matched to the base and to
 *   each other by construction (an earlier cut used one narrow W=1.3 segment a cell, whose current
 *   was set by the narrow-width effect, not by the ratio). lpf turns IOUT into VCTRL with a Vgs
 *   multiplier whose voltage follows the ring's need over process and temperature; the DAC's span
-*   rides on that base: one cell is 8.9 % of the base, which moves the multiplier by
+*   rides on that base: one cell is 13.9 % of the base, which moves the multiplier by
 *   (1 + RA/RB) n Ut ln(1 + cell / current) a level (see lpf.spice).
-*   DC VCTRL (bias, idac, lpf from build/dev/tuning/v4, VDMP at 1.2 V, dev runs dcv.py) at levels
-*   2 / 7 / 12 and the step a level over levels 2..7 and 7..12:
-*     tt -40 C 1.223 / 1.247 / 1.266 V, 4.95 / 3.77 mV; tt 27 C 1.142 / 1.172 / 1.195 V,
-*     6.12 / 4.67 mV; tt 125 C 1.035 / 1.075 / 1.105 V, 7.86 / 6.00 mV; ss -40 C 1.300 / 1.325 /
-*     1.344 V, 4.96 / 3.76 mV; ss 125 C 1.107 / 1.147 / 1.177 V, 7.92 / 6.03 mV; ff -40 C
-*     1.145 / 1.170 / 1.189 V, 4.96 / 3.79 mV; ff 125 C 0.965 / 1.004 / 1.034 V, 7.80 / 5.97 mV.
+*   Base 36 rather than 56 segments: with 56 the span over levels 2..12 was 43.6 mV at -40 C, and
+*   bench osc at ss 1.71 V -40 C (the ldo of 112c64b, VDDR within 3 mV of VCTRL) tuned band 0 by
+*   only 12.5 % from level 2 to 12 against band steps of 10 to 11 %: least overlap 11.3 % (bands 2
+*   and 1) against the specification's 20 % (docs/failures/50). Fewer base segments widen the span
+*   (ln of a larger current ratio) and lower VCTRL a little; a fit of that run's curves to VCTRL
+*   gave 42 % with 44 segments, 70 % with 36 and 107 % with 28 at ss -40 C.
+*   DC VCTRL (bias, idac, lpf of commit 655cd50 with this base, VDMP at 1.2 V; build/dev/osc2/dac,
+*   dac.py) at levels 2 / 7 / 12 and the span over levels 2..12: tt -40 C 1.195 / 1.228 /
+*   1.252 V, 56.8 mV; tt 125 C 0.992 / 1.044 / 1.081 V, 89.8 mV; ss -40 C 1.272 / 1.306 /
+*   1.329 V, 57.0 mV; ss 125 C 1.063 / 1.116 / 1.154 V, 90.5 mV; ff -40 C 1.117 / 1.151 /
+*   1.174 V, 56.7 mV; ff 125 C 0.922 / 0.974 / 1.011 V, 88.9 mV (with 56 segments: 43.6 to
+*   69.8 mV, VCTRL 12 to 29 mV higher at level 7).
 *   The step grows with temperature as the ring's gain per mV falls (about 3.8 /V at tt -40 C,
 *   2.1 /V at tt 125 C near 800 MHz, ring core with ideal VDDR), so the tuning a level stays near
-*   1.2 to 1.9 % of frequency at every point; the first cut gave 5.7 mV a level at tt falling to
+*   1.2 to 1.9 % of frequency at every point (with 56 base segments; the 36 of now give about
+*   1.3 times that); the first cut gave 5.7 mV a level at tt falling to
 *   3.7 mV at ss, where its 75 uA base left saturation at VCTRL near 1.5 V.
 * Headroom: the segments (W=8 L=4, |Vgs| about 1.1 V, weak to moderate inversion, Vdsat under
 *   0.15 V) stay saturated with IOUT at the highest VCTRL of the six points (1.34 V at ss -40 C,
@@ -53,7 +60,7 @@
 *   the IOUT switch, = not T); X2 and X3 have weak long PMOS (W=0.42 L=0.5) and strong NMOS (W=0.84),
 *   so a gate falls faster than the other rises and the pair makes before it breaks.
 * The base current flows through one always-on switch MSB (gate at VSS) so that its drop matches.
-* Supply current constant with level: about 170 uA at tt (70.7 uA base, 14 x 6.3 uA of cells,
+* Supply current constant with level: about 144 uA at tt (45.4 uA base, 14 x 6.3 uA of cells,
 *   10 uA reference), and the sink's 120 uA from VDDR.
 * Table rows (tables/gmid_*.csv from tandemrail/sizing.py: W = 2 um, nf = 1, |VDS| = 0.9 V, VSB = 0;
 * id/W interpolated in log between the 25 mV rows; tt, with ss / ff in brackets):
@@ -75,8 +82,8 @@
 XMNI ZI NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 XMNIC PBD NBIAS ZI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 XMPD PBD PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
-* always-on base: 60 segments (75 uA) through an always-on switch
-XMPB CSB PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=56 mult=56
+* always-on base: 36 segments (45 uA) through an always-on switch
+XMPB CSB PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=36 mult=36
 XMSB IOUT VSS CSB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 * cell 0: one narrow segment (0.38 uA), steered to IOUT when T0 = 1, to VDMP (dump) when T0 = 0
 XMI1P0 N0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -235,7 +242,7 @@ cw_CS6 CS6 VSS 2.9f
 cw_CS7 CS7 VSS 2.9f
 cw_CS8 CS8 VSS 2.9f
 cw_CS9 CS9 VSS 2.9f
-cw_CSB CSB VSS 14.3f
+cw_CSB CSB VSS 8.3f
 cw_GD0 GD0 VSS 1.4f
 cw_GD1 GD1 VSS 1.4f
 cw_GD10 GD10 VSS 1.4f
@@ -278,7 +285,7 @@ cw_N6 N6 VSS 1.7f
 cw_N7 N7 VSS 1.7f
 cw_N8 N8 VSS 1.7f
 cw_N9 N9 VSS 1.7f
-cw_PBD PBD VSS 47.9f
+cw_PBD PBD VSS 41.9f
 cw_ZI ZI VSS 5.9f
 cw_IOUT IOUT VSS 36.8f
 cw_VDMP VDMP VSS 11.9f
