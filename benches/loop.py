@@ -7,7 +7,8 @@ run's folder), $SIGNOFF_CORNER, $SIGNOFF_VDD and $SIGNOFF_FREF_MHZ. It prints th
 power_mw, spur_dbc (only when locked = 1) and agree_pct (when the phase-domain model offers
 `tandemrail.model.code_after_step`) as the limits file defines them (tandemrail/loopbench.py says
 how), and exits non-zero when a simulation fails or its results cannot be read. A corner at which
-no band holds 8 x fref is a measured miss: it prints locked = 0 and says why.
+no band holds 8 x fref, or whose select line does not pulse once a reference cycle, is a measured
+miss: it prints locked = 0 and says why.
 """
 import os
 import sys
@@ -62,6 +63,10 @@ def main() -> int:
     try:
         res = loopbench.closed_loop(s, cal)
         fig = loopbench.figures(s, res, cal)
+    except loopbench.DesignMiss as miss:
+        s.say(f"the closed loop did not run as a loop: {miss}")
+        print("locked = 0")
+        return 0
     except (SimulationError, RawFileError, MeasureError, loopbench.LoopBenchError) as exc:
         print(f"loop: the closed loop could not be measured: {exc}", file=sys.stderr)
         return 1
@@ -86,6 +91,7 @@ def main() -> int:
     else:
         s.say("model's integral code after the step: "
               + " ".join(f"{c:.0f}" for c in code_model))
+        loopbench.add_to_trace(s, {"code_model_after_step": [float(c) for c in code_model]})
         try:
             agree = agree_pct(fig["code_step"], code_model)
         except MeasureError as exc:

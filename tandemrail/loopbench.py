@@ -60,7 +60,10 @@ N_DIV = 8
 ACC_BITS = 18
 LEVEL_LSB = 1 << (ACC_BITS - 4)        # accumulator counts per DAC level (top 14 bits = level * 1024)
 
-ACQ_CYCLES = 40        # closed loop: reference cycles of acquisition before the lock window
+ACQ_CYCLES = 56        # closed loop: reference cycles of acquisition before the lock window (the
+                       # first realignment's phase step moves VDDR for some 300 ns, the gear
+                       # drops to K within it, and K then takes the code back: at tt 80 MHz the
+                       # code still fell 0.04 level from cycle 15 to 80, docs/runs/loop.md run 21)
 LOCK_WINDOW = 2 * measure.LOCK_CYCLES   # the 32 judged cycles and the 32 before them
 AFTER_STEP = measure.AGREE_CYCLES       # cycles recorded after the reference step
 REF_STEP = 1e-3        # the reference step: +0.1 % of frequency
@@ -704,8 +707,27 @@ def align(s: Setup, cal: dict) -> tuple[float, float]:
     return t_rel, phase
 
 
-HELD_SPAN = 480e-9    # the held deck: about this long (whole reference cycles; the tuning
-                      # path's recovery from the level's change and the realignment's start)...
+def check_select(rises: np.ndarray, tref: float, tol: float = 0.1) -> None:
+    """The select line must pulse once a reference cycle after the release: every interval
+    between its rising edges within tol of tref (after the first, which the release sets).
+    Raises DesignMiss (the divider or the select logic miscounts: a measured miss of the design,
+    not a bench failure) otherwise."""
+    r = np.asarray(rises, dtype=float)
+    if r.size < 3:
+        raise DesignMiss(f"the select line pulsed {r.size} times after the release")
+    gaps = np.diff(r[1:])
+    bad = np.abs(gaps / tref - 1.0) > tol
+    if bad.any():
+        k = int(np.argmax(bad))
+        raise DesignMiss(f"the select line does not pulse once a reference cycle: "
+                         f"{int(bad.sum())} of {gaps.size} intervals off by more than "
+                         f"{100 * tol:.0f} %, the first {gaps[k] * 1e9:.2f} ns at "
+                         f"{r[k + 1] * 1e9:.1f} ns")
+
+
+HELD_SPAN = 320e-9    # the held deck: about this long (whole reference cycles; the tuning
+                      # path's recovery from the level's change: the regulator of 8ff95c1 is
+                      # back within 0.4 mV of a 5 % step in 49-83 ns)...
 HELD_MEASURED = 8     # ...of which the last 8 cycles give the edge error
 
 
@@ -733,6 +755,7 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
         t0 = t1 - HELD_MEASURED * s.tref
         ref, fb = _mux_edges(t, v)
         rises = measure.crossings(t, v["v(xmdll.xro.sel)"], s.vdd / 2, "rise", EDGE_HYST)
+        check_select(rises[rises > cal["t_release"]], s.tref)
         rises = rises[(rises >= t0 - 0.5 * s.tref) & (rises <= t1 - 0.5 / s.fout)]
         if len(rises) < HELD_MEASURED // 2:
             raise LoopBenchError(f"calib_held: only {len(rises)} select pulses in its last "
@@ -771,6 +794,9 @@ def closed_loop(s: Setup, cal: dict) -> dict:
                                           f"fref {s.fref_mhz} MHz",
                      t_release=cal.get("t_release"), step_at=step_at)
     sel = _select_of(s, res)
+    rises = measure.crossings(res["t"], res["v"]["v(xmdll.xro.sel)"], s.vdd / 2, "rise",
+                              EDGE_HYST)
+    check_select(rises[rises > res["t_release"]], s.tref)
     s.say(f"closed loop: the first select pulse met a phase error of "
           f"{sel['phase_error'] * 1e12:.0f} ps (feedback - reference edge)")
     return res
@@ -865,6 +891,14 @@ def figures(s: Setup, res: dict, cal: dict | None = None) -> dict:
     (s.run_dir / "trace.json").write_text(json.dumps(trace))
     return {"locked": int(locked), "spur_dbc": spur, "power_mw": power, "sub": sub,
             "code_step": code_step, "gain": gain, "k_step": k_used}
+
+
+def add_to_trace(s: Setup, items: dict) -> None:
+    """Add entries (e.g. the model's code after the step) to the run's trace.json."""
+    path = s.run_dir / "trace.json"
+    trace = json.loads(path.read_text())
+    trace.update(items)
+    path.write_text(json.dumps(trace))
 
 
 def figure_lines(fig: dict, agree: float | None) -> list[str]:

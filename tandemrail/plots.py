@@ -1,11 +1,13 @@
-"""Plots for the datasheet: the lock transient of one bench-loop run.
+"""Plots for the datasheet from one bench-loop run.
 
     python3 -m tandemrail.plots RUN_DIR OUT_DIR
 
-reads RUN_DIR/trace.json (written by tandemrail/loopbench.py) and writes
+reads RUN_DIR/trace.json (written by tandemrail/loopbench.py and benches/loop.py) and writes
 OUT_DIR/lock_transient_<corner>_<fref>MHz.png: the ring-to-reference edge error at the multiplexer
 inputs and the integral code, per reference cycle, with the 64-cycle lock window shaded and the
-0.1 % reference step marked. The figure is from the transistor schematic.
+0.1 % reference step marked (transistor schematic); and OUT_DIR/step_response_<corner>_<fref>MHz.png:
+the integral code over the 30 cycles after the step, the transistor run against the phase-domain
+model fed by the same run (the row agreement's comparison).
 """
 from __future__ import annotations
 
@@ -52,8 +54,39 @@ def lock_transient(run_dir: Path, out_dir: Path) -> Path:
     return out
 
 
+def step_response(run_dir: Path, out_dir: Path) -> Path:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    trace_file = Path(run_dir) / "trace.json"
+    if not trace_file.is_file():
+        raise FileNotFoundError(f"no {trace_file}: run bench loop first")
+    tr = json.loads(trace_file.read_text())
+    if "code_model_after_step" not in tr:
+        raise KeyError(f"{trace_file} has no model trajectory: the run did not reach agree_pct")
+    tx, mo = tr["code_after_step"], tr["code_model_after_step"]
+    if len(tx) != len(mo) or not tx:
+        raise ValueError(f"{trace_file}: {len(tx)} transistor codes against {len(mo)} model codes")
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    ax.plot(range(len(tx)), [c - tx[0] for c in tx], ".-", lw=0.8, label="transistors (schematic)")
+    ax.plot(range(len(mo)), [c - mo[0] for c in mo], "x--", lw=0.8, label="phase-domain model")
+    ax.set_xlabel("reference cycle after the +0.1 % reference step")
+    ax.set_ylabel("integral code change (counts)")
+    ax.set_title(f"Step response, {tr['corner']}, fref {tr['fref_mhz']:g} MHz, K {tr['k_step']}")
+    ax.legend(loc="upper left", fontsize=8)
+    fig.tight_layout()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = out_dir / f"step_response_{tr['corner']}_{tr['fref_mhz']:g}MHz.png"
+    fig.savefig(out)
+    plt.close(fig)
+    return out
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         print(__doc__)
         sys.exit(2)
     print(lock_transient(Path(sys.argv[1]), Path(sys.argv[2])))
+    print(step_response(Path(sys.argv[1]), Path(sys.argv[2])))

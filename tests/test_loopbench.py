@@ -498,3 +498,20 @@ def test_trim_step_is_the_logics_rule():
         got["c_hi"] - got["c_lo"]
     # a ring that cannot reach 8 x fref in that band fails
     assert loopbench.trim_step(3, 2 * f_near, near, rel, fref)["fail"]
+
+
+def test_check_select_once_a_reference_cycle():
+    tref = 12.5e-9
+    good = 30e-9 + tref * np.arange(12) + np.resize([0.0, 3e-12, -2e-12], 12)
+    loopbench.check_select(good, tref)
+    # the first interval (set by the release) may be anything
+    loopbench.check_select(np.concatenate([[good[0] - 7e-9], good]), tref)
+    # pulses on five consecutive ring edges (1.7 ns apart) are a miss
+    bad = np.sort(np.concatenate([good, good[5] + 1.7e-9 * np.arange(1, 5)]))
+    with pytest.raises(loopbench.DesignMiss, match="once a reference cycle"):
+        loopbench.check_select(bad, tref)
+    # a missing pulse (two periods apart) too
+    with pytest.raises(loopbench.DesignMiss):
+        loopbench.check_select(np.delete(good, 6), tref)
+    with pytest.raises(loopbench.DesignMiss):
+        loopbench.check_select(good[:2], tref)
