@@ -24,6 +24,11 @@ with the parents of circuits/, in $SIGNOFF_DIR; nothing is cached or shared betw
   8. psrr_ldo      the regulator alone from a bench VCTRL (tandemrail.regbench.psrr_curve): printed
                    beside the tuning path's own supply transfer, to tell the parts apart
   9. softstart     the regulator's soft start (tandemrail.regbench.soft_start_run)
+ 10. direct_0, direct_1   xro free-running in the operating band on VDDR held at the operating
+                   point, loaded as in mdll, at VDD 10 mV below and above its corner value: the
+                   output buffer's and the reference path's delay against VDD (the rail's paths
+                   to the output edge that bypass VDDR), which the supply sweep adds to the
+                   tuning path's in their phases
 The model (tandemrail/model.py, docs/model.md) then gives the noise by source, the loop's
 bandwidth after the gain trim, the supply sweep and the lock time (with the logic's cycle counts
 from rtl/mdll_pkg.sv). A failed simulation or an unreadable result exits non-zero.
@@ -150,7 +155,8 @@ def measure(env: bm.Env, fref: float) -> dict:
     t, vs, t_en = regbench.soft_start_run(env, vctrl_op, i_op)
     v_final = float(np.mean(vs[t >= t[-1] - 1e-6]))
     t_soft = regbench.time_to_fraction(t, vs, t_en, v_final)
-    return {"pkg": pkg, "temp_c": _env_float("SIGNOFF_TEMP"), "near": near, "fine": fine,
+    direct = bm.direct_paths(env, band, v_op, fref, f_est, _env_float("SIGNOFF_TEMP"))
+    return {"direct": direct, "pkg": pkg, "temp_c": _env_float("SIGNOFF_TEMP"), "near": near, "fine": fine,
             "seed": int(os.environ.get("SIGNOFF_SEED") or 1), "scan": scan, "v_scan": v_scan,
             "table": table, "vddr_lv": vddr_lv, "band": band, "ac": ac, "v_op": v_op,
             "vctrl_op": vctrl_op, "i_op": i_op, "g_op": g_op, "isf": isf, "stage": stage,
@@ -204,8 +210,11 @@ def run_model(meas: dict, fref: float) -> dict:
     by_source = {k: jitter.integrated_jitter(f, m.l_dbc(v, f_out), *RJ_BAND, f_out)
                  for k, v in out.items()}
     bw = loop.bandwidth_hz()
-    sweep = m.supply_dj(loop, kv, ac.f_hz, ac.supply)
+    direct = meas["direct"]
+    s_buf, s_ref = direct.s_buf, direct.s_ref
+    sweep = m.supply_dj(loop, kv, ac.f_hz, ac.supply, buf_s_per_v=s_buf, ref_s_per_v=s_ref)
     dj = max(pp for _, pp in sweep)
+    sweep_tune = m.supply_dj(loop, kv, ac.f_hz, ac.supply)     # the tuning path alone (printed)
     # the plant's detector noise: the ring-side sources' one-cycle accumulation (before the
     # loop, which the plant closes itself) folded into 0..fref/2, plus the detector's own
     acc = vco_total * np.abs(1.0 - np.exp(-2j * np.pi * f / fref)) ** 2
@@ -219,6 +228,9 @@ def run_model(meas: dict, fref: float) -> dict:
             "kdco_hz_per_level": kdco_level, "kv_hz_per_v": kv, "tuning_poles": n_poles,
             "tuning_pole_hz": f_pole, "sigma_det_s": sigma_w, "sigma_e_s": sigma_e,
             "rj_s": rj, "rj_by_source_s": by_source, "bw_hz": bw, "supply_sweep": sweep,
+            "supply_sweep_tuning_only": sweep_tune, "buf_s_per_v": s_buf, "ref_s_per_v": s_ref,
+            "direct_vdd_v": direct.vdd_v, "direct_buf_delay_s": direct.buf_delay_s,
+            "direct_ref_delay_s": direct.ref_delay_s,
             "supply_dj_s": dj, "lock": lock, "f_hz": f, "l_dbc": {k: m.l_dbc(v, f_out)
                                                                 for k, v in out.items()},
             "l_total_dbc": ldb, "l_free_ring_dbc": m.l_dbc(s_ring, f_out)}
@@ -254,6 +266,15 @@ def report(env: bm.Env, meas: dict, res: dict) -> None:
             f"{f_reg[int(np.argmin(db_reg))] / 1e6:.3g} MHz")
     worst = max(res["supply_sweep"], key=lambda x: x[1])
     env.say(f"supply sweep: worst {worst[1] * 1e12:.3f} ps pp at {worst[0] / 1e6:.3g} MHz")
+    wt = max(res["supply_sweep_tuning_only"], key=lambda x: x[1])
+    env.say(f"supply sweep, the tuning path alone: worst {wt[1] * 1e12:.3f} ps pp at "
+            f"{wt[0] / 1e6:.3g} MHz")
+    env.say("direct paths: output buffer delay " + ", ".join(
+        f"{d * 1e12:.2f} ps at VDD {v:.4f} V" for d, v in zip(res["direct_buf_delay_s"],
+                                                              res["direct_vdd_v"]))
+            + f" ({res['buf_s_per_v'] * 1e12:.1f} ps/V); reference path " + ", ".join(
+        f"{d * 1e12:.2f} ps" for d in res["direct_ref_delay_s"])
+            + f" ({res['ref_s_per_v'] * 1e12:.1f} ps/V)")
     env.say("lock cycles: " + ", ".join(f"{k} {v}" for k, v in res["lock"]["cycles"].items()))
     rec = {k: v for k, v in res.items() if k not in ("f_hz", "l_dbc", "l_total_dbc",
                                                       "l_free_ring_dbc", "lock")}

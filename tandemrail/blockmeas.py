@@ -13,6 +13,9 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST), runs it once with ngspice and returns pla
     tuning_path     bias, idac, lpf and ldo with a ring-like load on VDDR: VDDR against the DAC
                     level, .ac from VDD to VDDR (PSRR) and from IOUT to VDDR (the post filter),
                     .noise at VDDR, and the soft start (a transient of LDOEN rising)
+    direct_paths    xro free-running on a held VDDR with the detector and the output buffer as in
+                    mdll, at two VDD values: the output buffer's and the reference path's delay
+                    against VDD (the rail's paths to the output edge that bypass VDDR)
 
 Nothing is cached: every call simulates. A failed simulation raises spice.SimulationError, an
 unreadable result BlockMeasError.
@@ -29,6 +32,7 @@ import numpy as np
 from tandemrail import deck
 from tandemrail import measure
 from tandemrail import rawfile
+from tandemrail import refpath
 from tandemrail import regbench
 from tandemrail import spice
 
@@ -592,3 +596,106 @@ def detector_pair(env: Env, vcm: float, tag: str = "detector_op") -> DetectorPai
     if any(g <= 0 for g in gm):
         raise BlockMeasError(f"{tag}: an input device's gm is not positive ({gm})")
     return DetectorPair(gm, ids, vcm)
+
+
+# --------------------------------------------------------------- the rail's direct paths
+
+DIRECT_REF_CYCLES = 4           # reference cycles a deck (REF's first edge at DIRECT_T0)
+DIRECT_T0 = 2e-9
+DIRECT_SETTLE = 20e-9           # the buffer's edges are read after this (the ring's start)
+DIRECT_DV = (-0.010, 0.010)     # VDD about its corner value: the ripple's own 20 mV span
+DIRECT_STEPS = 50               # time steps a ring cycle
+DIRECT_SAVES = ["v(tapp)", "v(tapn)", "v(out)", "v(vdd)", "v(rfp)", "v(rfn)"]
+
+
+def buffer_delays(t, tapp, tapn, out, vdd: float, t_after: float = 0.0) -> np.ndarray:
+    """Delays (s) from each rising crossing of TAPP - TAPN after t_after to OUT's next rising
+    crossing of vdd / 2, each taken only when it comes before the tap's next rising crossing
+    (the buffer's delay is under a ring period). At least three are needed."""
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise BlockMeasError(f"buffer delay: VDD must be positive, not {vdd!r}")
+    taps = measure.crossings_diff(t, tapp, tapn, 0.0, "rise")
+    outs = measure.crossings(t, out, vdd / 2.0, "rise")
+    taps = taps[taps > t_after]
+    d = []
+    for i, x in enumerate(taps):
+        nxt = taps[i + 1] if i + 1 < taps.size else math.inf
+        later = outs[outs > x]
+        if later.size and later[0] < nxt:
+            d.append(later[0] - x)
+    if len(d) < 3:
+        raise BlockMeasError(f"buffer delay: {len(d)} output edges follow the tap's edges "
+                             f"after {t_after * 1e9:.1f} ns (three or more needed)")
+    return np.asarray(d)
+
+
+def delay_slope(vdd_pts, delays) -> float:
+    """d(delay)/dVDD (s/V) by a least-squares line through (VDD, delay) pairs."""
+    v = np.asarray(vdd_pts, dtype=float)
+    d = np.asarray(delays, dtype=float)
+    if v.ndim != 1 or v.shape != d.shape or v.size < 2:
+        raise BlockMeasError("delay slope: matching VDD and delay vectors of two or more values")
+    if not (np.isfinite(v).all() and np.isfinite(d).all()) or np.ptp(v) <= 0:
+        raise BlockMeasError("delay slope: values not finite, or every VDD the same")
+    return float(np.polyfit(v, d, 1)[0])
+
+
+@dataclass
+class DirectPaths:
+    vdd_v: list                # VDD of each deck (its mean after the 1 ohm)
+    ref_delay_s: list          # REF's mid-edge to the reference pair's crossing (refpath)
+    buf_delay_s: list          # TAPP - TAPN crossing to OUT at VDD / 2, median of the edges
+    buf_edges: list            # edges measured in each deck
+
+    @property
+    def s_ref(self) -> float:
+        return delay_slope(self.vdd_v, self.ref_delay_s)
+
+    @property
+    def s_buf(self) -> float:
+        return delay_slope(self.vdd_v, self.buf_delay_s)
+
+
+def direct_paths(env: Env, band: int, vddr: float, fref_hz: float, f_ring_hz: float,
+                 temp_c: float, tag: str = "direct") -> DirectPaths:
+    """xro with MODE = 0 (the ring free-running in `band`, the reference path carrying REF) on a
+    bench VDDR held at `vddr` (a source through 1 ohm with the regulator's bypass), loaded as in
+    mdll (tandemrail.refpath's deck: the detector on FB and the reference pair, the output buffer
+    on the d3 tap into 0.3 pF, DIVOUT into a clkbuf_4, REF through a clkbuf_2 on the bench's own
+    rail VDDL), run at VDD = corner value + each of DIRECT_DV with VDDR and VDDL unchanged:
+    DIRECT_REF_CYCLES reference cycles at DIRECT_STEPS steps a ring cycle (trap)."""
+    p = refpath.Point(env.corner, temp_c, vddr, band, env.run_dir, env.netlist,
+                      parents_dir=env.parents_dir)
+    kit, parents = env.run_dir / "kitcells.spice", env.run_dir / "parents.spice"
+    tmax = 1.0 / (DIRECT_STEPS * f_ring_hz)
+    t_stop = DIRECT_T0 + DIRECT_REF_CYCLES / fref_hz
+    vd, dr, db, nb = [], [], [], []
+    for i, dv in enumerate(DIRECT_DV):
+        raw = env.run_dir / f"{tag}_{i}.raw"
+        txt = refpath.deck_text(p, Path(env.header), kit, parents, fref_hz, DIRECT_T0, t_stop,
+                                tmax, 0, raw)
+        src = f"vsup vsrc 0 dc {p.vdd}"
+        if txt.count(src) != 1 or txt.count(" ".join(refpath.SAVES)) != 2:
+            raise BlockMeasError(f"{tag}: the reference-path deck's VDD source or saves changed")
+        txt = txt.replace(src, f"vsup vsrc 0 dc {env.vdd + dv:.6g}")
+        txt = txt.replace(" ".join(refpath.SAVES), " ".join(DIRECT_SAVES))
+        path = env.run_dir / f"{tag}_{i}.sp"
+        path.write_text(txt)
+        env.say(f"running {tag}_{i}: buffer and reference path delays, VDD {env.vdd + dv:.3f} V, "
+                f"VDDR {vddr:.4f} V held, band {band}")
+        spice.run(path, env.run_dir, timeout_s=None)
+        try:
+            t, v = rawfile.read(raw, DIRECT_SAVES)
+        except rawfile.RawFileError as exc:
+            raise BlockMeasError(f"{tag}: {exc}") from exc
+        vdd_mean = float(np.mean(v["v(vdd)"][t > DIRECT_SETTLE]))
+        d = buffer_delays(t, v["v(tapp)"], v["v(tapn)"], v["v(out)"], vdd_mean, DIRECT_SETTLE)
+        try:
+            r = refpath.ref_delay(t, v, fref_hz, DIRECT_T0)
+        except refpath.RefPathError as exc:
+            raise BlockMeasError(f"{tag}: {exc}") from exc
+        vd.append(vdd_mean)
+        dr.append(r)
+        db.append(float(np.median(d)))
+        nb.append(int(d.size))
+    return DirectPaths(vd, dr, db, nb)

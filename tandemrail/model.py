@@ -747,16 +747,26 @@ def code_after_step(kdco_hz_per_count: float | None = None, fref_hz: float | Non
 
 
 def supply_tie_pp(fm_hz: float, df_amp_hz: float, f_out: float, n_div: int, tref: float,
-                  n_phases: int = 8, min_cycles: int = 64) -> float:
-    """Peak-to-peak TIE (s) of the realigned ring's output edges under a sinusoidal frequency
-    deviation df_amp cos(2 pi fm t + theta) (the supply ripple through the regulator, the ring's
-    supply gain and the loop's correction).
+                  n_phases: int = 8, min_cycles: int = 64, df_phase: float = 0.0,
+                  buf_s: float = 0.0, ref_s: float = 0.0) -> float:
+    """Peak-to-peak TIE (s) of the realigned ring's output edges under a rail ripple
+    cos(2 pi fm t + theta) that moves the ring's frequency by df_amp cos(2 pi fm t + theta +
+    df_phase) (the ripple through the regulator, the ring's supply gain and the loop's
+    correction), the output buffer's delay by buf_s cos(2 pi fm t + theta) and the reference
+    path's delay by ref_s cos(2 pi fm t + theta) (both quasi-static: their delays are far below a
+    ripple period; s, positive = later).
 
     Every reference edge replaces the ring's (beta = 1), so the n-th ring edge after the reference
-    edge at t_k lands late by dt = -(1 / f_out) integral_{t_k}^{t_k + n / f_out} df dt (n = 0..N-1;
-    the N-th is the next reference edge). Edges over at least two ripple periods (and min_cycles
-    reference cycles) and n_phases starting phases theta (a ripple locked to the reference would
-    see one phase only) are taken; the greatest peak-to-peak is returned."""
+    edge at t_k lands late by -(1 / f_out) integral_{t_k}^{t_k + n / f_out} df dt (n = 0..N-1;
+    the N-th is the next reference edge). The reference path's delay at t_k moves the injected
+    edge, and the realignment holds that shift for the N edges that follow it (the hold whose
+    transfer is H_REF / N, equation (2)); the buffer's delay adds at each output edge's own time
+    t_k + n / f_out. Edges over at least two ripple periods (and min_cycles reference cycles) and
+    n_phases starting phases theta (a ripple locked to the reference would see one phase only)
+    are taken; the greatest peak-to-peak is returned."""
+    vals = (fm_hz, df_amp_hz, df_phase, buf_s, ref_s)
+    if not all(math.isfinite(float(x)) for x in vals):
+        raise ModelError("the ripple's figures must be finite")
     if fm_hz <= 0 or df_amp_hz < 0:
         raise ModelError("the ripple needs fm > 0 and an amplitude >= 0")
     n_ref = max(min_cycles, int(math.ceil(2.0 / (fm_hz * tref))) + 1)
@@ -767,7 +777,9 @@ def supply_tie_pp(fm_hz: float, df_amp_hz: float, f_out: float, n_div: int, tref
     w = 2.0 * math.pi * fm_hz
     worst = 0.0
     for th in np.arange(n_phases) * 2.0 * math.pi / n_phases:
-        dt = -(df_amp_hz / (w * f_out)) * (np.sin(w * t_kn + th) - np.sin(w * t_k + th))
+        ph = th + df_phase
+        dt = -(df_amp_hz / (w * f_out)) * (np.sin(w * t_kn + ph) - np.sin(w * t_k + ph))
+        dt = dt + buf_s * np.cos(w * t_kn + th) + ref_s * np.cos(w * t_k + th) * np.ones_like(n)
         worst = max(worst, float(dt.max() - dt.min()))
     return worst
 
@@ -884,18 +896,31 @@ def supply_points(f_lo: float = SUPPLY_F[0], f_hi: float = SUPPLY_F[1],
 
 
 def supply_dj(loop: Loop, kv_hz_per_v: float, supply_f_hz, supply_h, fm_hz=None,
-              ripple_v: float = SUPPLY_RIPPLE_V) -> list[tuple[float, float]]:
+              ripple_v: float = SUPPLY_RIPPLE_V, buf_s_per_v: float = 0.0,
+              ref_s_per_v: float = 0.0) -> list[tuple[float, float]]:
     """Peak-to-peak TIE (s) added by a sine of amplitude ripple_v on the rail at each fm:
-    VDDR moves by ripple_v |H_supply(fm)| (the tuning path's measured transfer, VDD to VDDR), the
-    ring's frequency by kv_hz_per_v times that, the loop takes off |1 / (1 + L(fm))| of it, and
-    supply_tie_pp gives the realigned edges' peak-to-peak. Returns [(fm, pp)]."""
+    VDDR moves by ripple_v H_supply(fm) (the tuning path's measured transfer, VDD to VDDR,
+    complex), the ring's frequency by kv_hz_per_v times that, the loop takes off 1 / (1 + L(fm))
+    of it (complex); the output buffer's delay moves by buf_s_per_v ripple_v and the reference
+    path's by ref_s_per_v ripple_v, in phase with the rail (their quasi-static sensitivities to
+    VDD, s/V). supply_tie_pp gives the output edges' peak-to-peak with the three in their
+    phases. Returns [(fm, pp)]."""
     fm = supply_points() if fm_hz is None else np.asarray(fm_hz, dtype=float)
-    hs = interp_loglog(fm, supply_f_hz, np.abs(np.asarray(supply_h)))
-    corr = np.abs(1.0 / (1.0 + loop.gain(fm)))
+    sf = np.asarray(supply_f_hz, dtype=float)
+    sh = np.asarray(supply_h, dtype=complex)
+    if sf.shape != sh.shape or sf.size < 2:
+        raise ModelError("the supply transfer needs matching frequency and value vectors")
+    hs = interp_loglog(fm, sf, np.abs(sh))
+    lf = np.log(np.clip(fm, sf[0], sf[-1]))
+    ph = np.interp(lf, np.log(sf), np.unwrap(np.angle(sh)))
+    corr = 1.0 / (1.0 + loop.gain(fm))
     out = []
-    for fi, h, c in zip(fm, hs, corr):
-        df = kv_hz_per_v * ripple_v * h * c
-        out.append((float(fi), supply_tie_pp(fi, df, loop.f_out, loop.n_div, loop.tref)))
+    for fi, h, p, c in zip(fm, hs, ph, corr):
+        d = kv_hz_per_v * ripple_v * h * np.exp(1j * p) * c
+        out.append((float(fi), supply_tie_pp(fi, float(abs(d)), loop.f_out, loop.n_div,
+                                             loop.tref, df_phase=float(np.angle(d)),
+                                             buf_s=buf_s_per_v * ripple_v,
+                                             ref_s=ref_s_per_v * ripple_v)))
     return out
 
 

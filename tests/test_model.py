@@ -1,6 +1,7 @@
 """Tests of the phase-domain model (tandemrail/model.py) with known answers."""
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -603,3 +604,104 @@ def test_noiseplot_reads_a_record_and_names_its_run(tmp_path):
     (tmp_path / "garbled.json").write_text("{\"spectra\": ")
     with pytest.raises(npl.PlotError):
         npl.load(tmp_path / "garbled.json")
+
+
+# ------------------------------------------------- the rail's direct paths to the output edge
+
+def test_supply_tie_pp_buffer_and_reference_path_alone():
+    f_out, tref = 640e6, 12.5e-9
+    # a slow ripple: either delay swings by twice its amplitude
+    assert m.supply_tie_pp(1e4, 0.0, f_out, 8, tref, buf_s=2e-12) == pytest.approx(4e-12,
+                                                                                  rel=0.01)
+    assert m.supply_tie_pp(1e4, 0.0, f_out, 8, tref, ref_s=3e-12) == pytest.approx(6e-12,
+                                                                                  rel=0.01)
+    # a ripple at fref: the realignment holds the reference path's delay of each reference edge,
+    # which then sees one phase only; the buffer's delay follows each output edge's own time
+    assert m.supply_tie_pp(80e6, 0.0, f_out, 8, tref, ref_s=3e-12) < 1e-16
+    assert m.supply_tie_pp(80e6, 0.0, f_out, 8, tref, buf_s=2e-12) == pytest.approx(4e-12,
+                                                                                   rel=0.01)
+
+
+def test_supply_tie_pp_adds_the_paths_with_their_signs():
+    f_out, tref = 640e6, 12.5e-9
+    df = 1e5
+    a = 7 * df / f_out ** 2              # the tuning path's drift over a cycle's 7 free edges
+    # slow ripple: the n-th edge moves by cos (buf - n a / 7 x 7); a buffer delay that falls as
+    # the ring speeds up (the same sign as the drift) adds, the other sign subtracts
+    same = m.supply_tie_pp(1e4, df, f_out, 8, tref, buf_s=-a)
+    other = m.supply_tie_pp(1e4, df, f_out, 8, tref, buf_s=a)
+    assert same == pytest.approx(4 * a, rel=0.02)
+    assert other == pytest.approx(2 * a, rel=0.02)
+    # a frequency deviation in antiphase is the other sign of the deviation
+    flip = m.supply_tie_pp(1e4, df, f_out, 8, tref, buf_s=a, df_phase=math.pi)
+    assert flip == pytest.approx(same, rel=1e-6)
+
+
+def test_supply_tie_pp_refuses_garbled_figures():
+    with pytest.raises(m.ModelError):
+        m.supply_tie_pp(1e6, 1e5, 640e6, 8, 12.5e-9, buf_s=float("nan"))
+    with pytest.raises(m.ModelError):
+        m.supply_tie_pp(1e6, 1e5, 640e6, 8, 12.5e-9, ref_s=float("inf"))
+    with pytest.raises(m.ModelError):
+        m.supply_tie_pp(-1e6, 1e5, 640e6, 8, 12.5e-9)
+
+
+def test_supply_dj_adds_the_direct_paths():
+    lp = m.Loop(80e6, 4, 560.0, 5e-12)
+    f = np.logspace(4, 9, 200)
+    h = 1e-9 / (1 + 1j * f / 2e6)                # a tuning path that passes next to nothing
+    fm = [200e3, 5e6]
+    a = dict(m.supply_dj(lp, 1.6e9, f, h, fm, buf_s_per_v=-300e-12))
+    b = dict(m.supply_dj(lp, 1.6e9, f, h, fm[::-1], buf_s_per_v=-300e-12, ref_s_per_v=-80e-12))
+    # 10 mV x 300 ps/V = 3 ps amplitude, 6 ps pp; with the reference path in phase 3.8 ps, 7.6 pp
+    assert a[200e3] == pytest.approx(6e-12, rel=0.01)
+    assert b[200e3] == pytest.approx(7.6e-12, rel=0.01)
+    with pytest.raises(m.ModelError):
+        m.supply_dj(lp, 1.6e9, f[:-1], h, fm)
+
+
+def _tap_wave(t, period, t_rise, edge, vddr):
+    ph = np.mod(t - t_rise, period)
+    up = np.clip(ph / edge, 0, 1)
+    down = np.clip((ph - period / 2) / edge, 0, 1)
+    return vddr * (up - down)
+
+
+def test_buffer_delays_known_delay_and_swapped_taps():
+    t = np.arange(0, 20e-9, 5e-12)
+    per, vddr, vdd = 1.6e-9, 1.2, 1.8
+    tapp = _tap_wave(t, per, 0.1e-9, 60e-12, vddr)
+    tapn = vddr - tapp
+    out = _tap_wave(t, per, 0.4e-9, 60e-12, vdd)          # 300 ps after each tap edge
+    d = bm.buffer_delays(t, tapp, tapn, out, vdd, t_after=2e-9)
+    assert d.size >= 10
+    assert np.median(d) == pytest.approx(300e-12, abs=1e-12)
+    # the taps swapped: the crossing is the tap's falling edge, 800 ps earlier than OUT's cause
+    ds = bm.buffer_delays(t, tapn, tapp, out, vdd, t_after=2e-9)
+    assert np.median(ds) == pytest.approx(1.1e-9, abs=2e-12)
+
+
+def test_buffer_delays_refuses_short_or_garbled_input():
+    t = np.arange(0, 3e-9, 5e-12)
+    per = 1.6e-9
+    tapp = _tap_wave(t, per, 0.1e-9, 60e-12, 1.2)
+    out = _tap_wave(t, per, 0.4e-9, 60e-12, 1.8)
+    with pytest.raises(bm.BlockMeasError):
+        bm.buffer_delays(t, tapp, 1.2 - tapp, out, 1.8)     # two edges only
+    with pytest.raises(bm.BlockMeasError):
+        bm.buffer_delays(t, tapp, 1.2 - tapp, out, float("nan"))
+    with pytest.raises(Exception):
+        bm.buffer_delays(t[:-5], tapp, 1.2 - tapp, out, 1.8)
+
+
+def test_delay_slope_known_and_in_either_order():
+    s = bm.delay_slope([1.79, 1.81], [303e-12, 297e-12])
+    assert s == pytest.approx(-300e-12, rel=1e-9)
+    assert bm.delay_slope([1.81, 1.79], [297e-12, 303e-12]) == pytest.approx(s, rel=1e-9)
+    dp = bm.DirectPaths([1.79, 1.81], [1100e-12, 1099e-12], [303e-12, 297e-12], [20, 20])
+    assert dp.s_buf == pytest.approx(-300e-12, rel=1e-9)
+    assert dp.s_ref == pytest.approx(-50e-12, rel=1e-9)
+    for v, d in (([1.8, 1.8], [1e-12, 2e-12]), ([1.79, 1.81], [1e-12, float("nan")]),
+                 ([1.79], [1e-12]), ([1.79, 1.81], [1e-12])):
+        with pytest.raises(bm.BlockMeasError):
+            bm.delay_slope(v, d)
