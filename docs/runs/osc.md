@@ -44,4 +44,5 @@ ngspice process, with seven to nine other simulations on the eight cores.
 | 17 | 655cd50 + working tree (the chain, first band taken from the settle deck not yet), snap_final | dev, ff 1.89 V -40 C (fin_ff_-40) | the ldo of 112c64b | f_low_mhz 396.59, f_high_mhz 1044.95, overlap_min_pct 43.86: all three met (f_low by 0.9 %); start settled in one 200 ns deck at 921.27 MHz (VDDR 1.1476 V, VCTRL 1.1476 V), symmetric start 1.08; level 2 band 15 396.6 MHz; 1025 s of CPU (17 min 57 s wall) |
 | 18 | 655cd50 + working tree, snap_final | dev, ss 1.71 V -40 C (fin_ss_-40) | as run 17 | f_low_mhz 288.57, f_high_mhz 914.02, overlap_min_pct -3.01 (bands 1 and 0): band_overlap unmet; with band 0 at level 2 as settled in the start deck (809.98 against 824.4 MHz in the level deck's first segment) 11.3 % (bands 2 and 1); symmetric start 1.06; start settled after 400 ns; 808 s of CPU (docs/failures/50) |
 | 19 | 655cd50 | DC decks of bias, idac and lpf at the six points (build/dev/osc2/dac, dac.py) with the idac's base at 56, 44, 36 and 28 segments | the base | span over levels 2..12 at -40 C 43.6 / 50.6 / 56.8 / 65.0 mV, at 125 C 69 / 80 / 90 / 102 mV; a fit of run 18's curves to VCTRL: least overlap at ss -40 C 11.3 / 42.1 / 69.8 / 106.6 %, f_low 288.6 / 275.7 / 265.4 / 252.9 MHz, f_high 914.0 / 896.2 / 882.5 / 867.1 MHz; 36 taken |
-| 20 | 655cd50 + the idac's base at 36 segments (snap_final2), the bench of d3c1d0e's parent chain with the first band taken from its settle deck | dev, ss 1.71 V -40 C (fin2_ss_-40) | idac base 36 | f_low_mhz 265.13, f_high_mhz 879.90, overlap_min_pct 53.80 (bands 1 and 0): all three met; symmetric start 1.06; start settled after 400 ns at 747.09 MHz (VDDR 1.2746 V, VCTRL 1.2758 V); each change of level settled in 400 ns; first segments against their settle decks +0.2, +0.4, +0.2 %; 857 s of CPU (14 min 55 s wall) |
+| 20 | 545471e (bench) with the circuits of 655cd50 and the idac's base at 36 segments (snap_final2; ldo of 112c64b) | dev, ss 1.71 V -40 C (fin2_ss_-40) | idac base 36 | f_low_mhz 265.13, f_high_mhz 879.90, overlap_min_pct 53.80 (bands 1 and 0): all three met; symmetric start 1.06; start settled after 400 ns at 747.09 MHz (VDDR 1.2746 V, VCTRL 1.2758 V); each change of level settled in 400 ns; first segments against their settle decks +0.2, +0.4, +0.2 %; 857 s of CPU (14 min 55 s wall) |
+| 21 | as run 20 | dev, ff 1.89 V -40 C (fin2_ff_-40) | idac base 36 | f_low_mhz 361.41, f_high_mhz 1003.20, overlap_min_pct 103.15 (bands 4 and 3): all three met; symmetric start at level 2 band 0 (swing in the start deck's 100..200 ns); start settled in one deck; level 7 settle 400 ns; the level decks' steps a cycle (ngspice's own error control under the 40 ps bound): 43 at 838 MHz, 61 at 591, 76 at 443, 89 at 361 MHz; 1203 s of CPU (20 min 51 s wall; decks: start 173 s, level 2 167 s, settle to level 7 255 s, level 7 219 s, settle to level 12 185 s, level 12 209 s) |
