@@ -34,6 +34,9 @@
 *   the DC VCTRL at level 7 sits in the middle of the six points' errors (dev runs dcv.py on
 *   build/dev/tuning/v4: VCTRL at level 7 minus the ring's need: tt -40 C -6 mV, tt 125 C -23,
 *   ss -40 C -38, ss 125 C -80, ff -40 C +12, ff 125 C +20). The divider draws about 6 uA.
+*   These figures are of the idac's earlier base of 56 segments; with its 36 (commit a7c6927)
+*   VCTRL at level 7 sits 12 to 29 mV lower and spans 57 to 91 mV over levels 2..12
+*   (circuits/idac.spice); bench osc's runs on it are in docs/runs/osc.md (runs 20 on).
 * CA: MIM 10 x 10 um (0.2 pF), a few times MR's gate capacitance, so NG follows IIN by about the
 *   resistive ratio at high frequency (no second pole in the multiplier's loop).
 * C1: MIM 4 x 50 x 50 um (about 20 pF). With the multiplier's small-signal resistance (about

@@ -46,3 +46,4 @@ ngspice process, with seven to nine other simulations on the eight cores.
 | 19 | 655cd50 | DC decks of bias, idac and lpf at the six points (build/dev/osc2/dac, dac.py) with the idac's base at 56, 44, 36 and 28 segments | the base | span over levels 2..12 at -40 C 43.6 / 50.6 / 56.8 / 65.0 mV, at 125 C 69 / 80 / 90 / 102 mV; a fit of run 18's curves to VCTRL: least overlap at ss -40 C 11.3 / 42.1 / 69.8 / 106.6 %, f_low 288.6 / 275.7 / 265.4 / 252.9 MHz, f_high 914.0 / 896.2 / 882.5 / 867.1 MHz; 36 taken |
 | 20 | 545471e (bench) with the circuits of 655cd50 and the idac's base at 36 segments (snap_final2; ldo of 112c64b) | dev, ss 1.71 V -40 C (fin2_ss_-40) | idac base 36 | f_low_mhz 265.13, f_high_mhz 879.90, overlap_min_pct 53.80 (bands 1 and 0): all three met; symmetric start 1.06; start settled after 400 ns at 747.09 MHz (VDDR 1.2746 V, VCTRL 1.2758 V); each change of level settled in 400 ns; first segments against their settle decks +0.2, +0.4, +0.2 %; 857 s of CPU (14 min 55 s wall) |
 | 21 | as run 20 | dev, ff 1.89 V -40 C (fin2_ff_-40) | idac base 36 | f_low_mhz 361.41, f_high_mhz 1003.20, overlap_min_pct 103.15 (bands 4 and 3): all three met; symmetric start at level 2 band 0 (swing in the start deck's 100..200 ns); start settled in one deck; level 7 settle 400 ns; the level decks' steps a cycle (ngspice's own error control under the 40 ps bound): 43 at 838 MHz, 61 at 591, 76 at 443, 89 at 361 MHz; 1203 s of CPU (20 min 51 s wall; decks: start 173 s, level 2 167 s, settle to level 7 255 s, level 7 219 s, settle to level 12 185 s, level 12 209 s) |
+| 22 | 545471e (bench) with the circuits of a7c6927 (snap_final3: the ldo of 8ff95c1, with its 40 uA minimum load) | dev, ss 1.71 V 125 C (fin3_ss_125) | none | f_low_mhz 248.81, f_high_mhz 797.66, overlap_min_pct 102.57: all three met; symmetric start 1.07; start settled in one deck at 662.32 MHz (VDDR 1.0670 V, VCTRL 1.0640 V); each change of level 400 ns; 660 s of CPU (11 min 47 s wall) |
