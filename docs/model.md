@@ -99,14 +99,51 @@ docs/runs/model.md); the taps' capacitance would lower the ISF per coulomb by a 
 
 ## 4. Supply ripple (supply_dj_ps)
 
-A sine of 10 mV amplitude (20 mVpp) on the rail at fm, 100 kHz to 50 MHz at 8 points a decade
-(`supply_points`): VDDR moves by 10 mV |H_supply(fm)| (the tuning path's VDD -> VDDR transfer by
-.ac, with VDD after its 1 ohm as the reference, bias and DAC included), the ring's frequency by K_v
-times that, and the loop takes off |1 / (1 + L(fm))|. `supply_tie_pp` then places every output edge
-of the realigned ring (the n-th edge after reference edge t_k is late by -(1 / f_out) integral of
-df over it) over two ripple periods or 64 reference cycles and eight starting phases of the ripple,
-and takes the greatest peak-to-peak. The ring's direct sensitivity to VDD through its taps is not
-modelled (the ring runs from VDDR alone).
+A sine of 10 mV amplitude (20 mVpp) on the rail, A cos(2 pi fm t + theta), at fm from 100 kHz to
+50 MHz at 8 points a decade (`supply_points`), reaches the output edges by three paths, each
+measured at the bench's corner and added in its own phase (`supply_dj`, `supply_tie_pp`):
+
+1. The tuning path. VDDR moves by A H_supply(fm) (the tuning path's VDD -> VDDR transfer by .ac,
+   complex, with VDD after its 1 ohm as the reference, bias and DAC included), the ring's frequency
+   by K_v times that, and the loop takes off 1 / (1 + L(fm)) (complex): the frequency deviation is
+   df(t) = Re(D e^{j(2 pi fm t + theta)}) with D = K_v A H_supply / (1 + L). Under realignment the
+   n-th edge after reference edge t_k is late by -(1 / f_out) integral of df from t_k over n / f_out
+   (n = 0..N-1).
+2. The output buffer. Its delay from the ring's tap to OUT is on VDD (a level shifter from the
+   ring's VDDR swing, then a chain to 0.3 pF) and follows the rail without the loop's filtering:
+   each output edge at t_k + n / f_out moves by s_buf A cos(2 pi fm (t_k + n / f_out) + theta).
+3. The reference path. refbuf's delay from REF to the reference pair is on VDD too; it moves the
+   injected edge, which the loop sees as a phase modulation of the reference. The realignment
+   passes a reference phase to the output through H_REF (equation 2), the reference edge's shift
+   held for the N edges that follow it (H_REF / N = e^{-sT/2} sinc(fT), that hold's transfer): in
+   the edge domain every edge of cycle k moves by s_ref A cos(2 pi fm t_k + theta). The loop's own
+   response to that phase (the detector sees the step between consecutive reference shifts, which
+   the integral path follows at most at the tracking bandwidth) is not added: at 10 mV and s_ref
+   below 100 ps/V the shift is under 1 ps either way.
+
+s_buf and s_ref (s/V, positive: later with a higher VDD) are quasi-static sensitivities: both
+delays (0.4-0.7 and about 1.1 ns) are far below the shortest ripple period (20 ns). Bench model
+measures them in two short transients, direct_0 and direct_1 (`blockmeas.direct_paths`):
+tandemrail/refpath.py's deck of xro with MODE = 0 (the ring free-running, the reference path
+carrying REF) in the chosen band on a bench VDDR held at the operating point's (a source through 1
+ohm with the regulator's bypass), loaded as in mdll (the detector on FB and on the reference pair,
+the output buffer on the d3 tap into 0.3 pF, DIVOUT into a clkbuf_4, REF from an ideal pulse
+through a clkbuf_2 on the bench's own rail VDDL, which stays at its value), VDD at the corner
+value -10 mV and +10 mV, four reference cycles at 50 steps a ring cycle. The buffer's delay is the
+median of TAPP - TAPN's rising crossings to OUT's next rising crossing of VDD / 2 after the first
+20 ns (`buffer_delays`), the reference path's the median of REF's mid-edge to the reference pair's
+crossing (`refpath.ref_delay`), and each sensitivity the slope between the two decks
+(`delay_slope`). At 50 steps a cycle the crossings are read to a fraction of a picosecond, so a
+reference-path slope under about 30 ps/V is at that resolution (0.6 ps over 20 mV). The rising
+edges alone are measured: the falling edges' sensitivity was within 40 ps/V of the rising edges'
+at every point of the buffer's own sweep (circuits/outbuf.spice's header).
+
+For each ripple frequency, edges over two ripple periods or 64 reference cycles and eight starting
+phases theta are placed and the greatest peak-to-peak is supply_dj_ps. The bench also prints the
+tuning path's figure alone and both sensitivities (progress lines, not figures). What is still not
+modelled: the ring's own delay through blocks on VDD that time its edges (sel's pulse edges fall
+mid-transition and do not set an edge; div8 does not time the ring), and a ripple's effect on the
+detector's decision through its clock on VDD (REFCK): both were not run.
 
 ## 5. Tuning table and the ring's gains
 
