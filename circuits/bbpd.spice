@@ -4,7 +4,7 @@
 *   x1 compares the ring's pair DP/DN (FBP/FBN) with the reference pair RP/RN (REFP/REFN at the
 *   multiplexer input), both VDDR swing, each through one of saff's two identical crossing
 *   comparators, clocked by CK (REFCK), which rises before either crossing: it decides which pair
-*   crossed first. DP/DN and RP/RN carry the same load: one pfet gate (W=6 L=0.15) a pin.
+*   crossed first. DP/DN and RP/RN carry the same load: one pfet gate (W=20 L=0.15) a pin.
 *   x2 resamples x1's full-swing Q1/QB1 at the rising edge of CKB (REFCKB, the falling reference
 *   edge), half a reference period later, so that x1's output load and its metastable outcomes do
 *   not reach the logic; its second pair takes QB1/Q1, so its sense stage compares Q1 with QB1.

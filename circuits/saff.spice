@@ -1,11 +1,14 @@
-* saff: sense-amplifier flip-flop with a crossing comparator on each of two input pairs, on VDD.
+* saff: sense-amplifier flip-flop with a tail-fed crossing comparator on each of two input pairs, on VDD.
 * Topology ("Clock Multiplication Techniques Using Digital MDLLs", Section IV-A, Fig. 8: the 1-bit
 *   detector is a sense-amplifier flip-flop, the improved form of Nikolic et al. that the paper cites):
 *   Front end: two identical pfet-input current-mirror comparators, A on the pair D/DB and B on the
-*   pair DR/DRB. In A, MPCA2 (gate D) feeds the nfet diode MNCA3, mirrored by MNCA4 onto node ca,
-*   which MPCA1 (gate DB) pulls up: ca rises when D rises past DB, at the pair's differential
-*   crossing, whatever the level of that crossing (0.45 to 0.7 V: the pfets are in strong inversion
-*   there, VSG = VDD minus the crossing). B gives cb from DR/DRB the same way.
+*   pair DR/DRB, each fed from its own tail pfet (MPCAT on node ta, MPCBT on tb). In A, MPCA2 (gate
+*   D) feeds the nfet diode MNCA3, mirrored by MNCA4 onto node ca, which MPCA1 (gate DB) pulls up:
+*   ca rises when D rises past DB, at the pair's differential crossing, whatever the level of that
+*   crossing (0.45 to 0.7 V). B gives cb from DR/DRB the same way. Both tails share one bias node
+*   pb: the diode MPBD fed by the nfet MNBS (gate at VDD), decoupled to VDD by the MIM capacitor
+*   XCPB. A shared bias makes the bias devices' mismatch common to both tails (each tail with its
+*   own small diode drew its own current: docs/failures/54).
 *   Sense stage: clocked tail MNT (gate CK) and two input devices on its node Z: MNIP (ca) into X,
 *   MNIN (cb) into Y. CK rises before either comparator output, so the stage waits with no input
 *   current and then acts as an arbiter: the comparator output that rises first discharges its side
@@ -16,67 +19,76 @@
 *   by MNQB (SN = not SB); a weak keeper pair (L = 0.3) holds Q/QB while SB and RB are precharged.
 *   Polarity: the D pair's rising crossing before the DR pair's (with CK high) sets Q = 1.
 * Use in bbpd: the first flip-flop takes the ring's pair on D/DB and the reference pair on DR/DRB,
-*   clocked by REFCK, which must rise before the comparators' outputs do: through the reference
-*   path of commit 0486d40 REFCK leads the reference crossing by 128 ps (tt, band 3, 1.19 V) to
-*   1.1 ns (ss, band 15, 1.0 V) and lags it by 24 ps (ff -40 C) and 38 ps (ff 125 C) at band 0,
-*   1.35 V, which the comparators' delay (about 40 ps) still covers. Its threshold is then the two
-*   comparators' matching, not REFCK's timing, the band, VDDR or the pairs' shapes. The resampler takes Q1/QB1 on D/DB and QB1/Q1 on DR/DRB (its arbiter then compares Q1
-*   with QB1), clocked by REFCKB.
-* Sizes (bench detector, benches/detector.py; --replica-ref is the detector alone, its reference
-*   pair from a second copy of the ring-stage replica; schematic, tt 27 C, band 7, VDDR 1.2 V; these
-*   sizing runs lacked signoff's simulator settings, so their seeds are other samples, see
-*   docs/failures/28-development-runs-without-signoffs-settings.md):
-*   Comparator pfets W=6 L=0.15, nfet mirrors W=12 L=0.3; latch nfets W=6, pfets W=5.
-*   Development settings, --replica-ref: comparators W=2 L=0.15 gave seeds 2, 4, 1, 3, 5 +1.93,
-*   +2.41, +2.37, -3.57, +5.63 ps and W=4 L=0.3 +1.16, -0.34, -0.08, -0.58, +0.70 ps. With
-*   signoff's settings and xro's reference path (8 samples a corner, band 7, VDDR 1.2 V): W=4 L=0.3
-*   with the latch at nfet W=1 / pfet 0.84 gave worst samples tt 4.41, ss 7.86, ff 4.25 ps; ss
-*   sample 1 went from -7.83 ps to -5.82 / -5.31 ps with the latch twice / four times as wide and
-*   to -3.66 ps with W=4 L=0.15 comparators as well (a faster comparator follows the pairs'
-*   crossing level less: about 0.1 ps a mV at ss with W=4 L=0.3); W=6 L=0.15 with the latch at
-*   4 / 3.36: worst samples tt 3.90, ss 3.89, ff 3.99 ps, but 16 ss samples reached 6.89 ps; taken
-*   apart (pairs swapped between the comparators), its worst sample was the flip-flop's own, the
-*   sense inputs' width changed nothing and a 12 / 0.3 mirror helped most: pfets 6 / 0.15, mirrors
-*   12 / 0.3, latch 6 / 5: 16 ss samples within 4.89 ps, 8 at tt within 2.38, 8 at ff within 2.24. gmid_pfet_01v8.csv L = 0.15 (tt, VDS = 0.9 V):
-*   145 uA/um at |VGS| = 1.8 V, 43.5 uA/um at 1.2 V, vth 0.66 V: at the crossing (VSG about 1.1 to
-*   1.35 V) both pfets conduct strongly, while a half at VDDR leaves its pfet at VSG = VDD - VDDR.
-*   A comparator whose inputs were lvt nfets (gmid_nfet_01v8_lvt.csv L = 0.15: vth 0.555 V, 0.38
-*   uA/um at 0.5 V) answered the rising half only: at the crossing level the nfets are in weak
-*   inversion (docs/failures/27). Sense inputs lvt W=2 L=0.15 (full-swing gates); tail nfet W=3;
-*   cross-coupled nfet W=6, pfet W=5 (above); precharge pfet W=0.84; MNSH W=0.42; output inverters
-*   p 0.84 / n 0.42; output drivers p 1.0 / n 0.64; keepers W=0.42 L=0.3. delay_inv.csv nfet_01v8
-*   L = 0.15 wp_wn = 2: FO4 83.2 ps at 1.8 V (ss 107.0 ps at 1.71 V, ff 67.3 ps at 1.89 V).
-* Bench detector, xro's reference path (commit 0486d40), band 7, VDDR 1.2 V, signoff's simulator
-*   settings: no mismatch tt +0.10 ps, ss -1.11 ps, ff +0.24 ps, ss at -40 C +2.17 ps; signoff
-*   mismatch samples (magnitudes): tt 1-8 0.09 to 2.38 ps, ss 1-16 0.35 to 4.89 ps, ff 1-8 0.04 to
-*   2.24 ps (docs/runs/detector.md). No mismatch, tt band 11 1.1 V +1.14 ps, ff -40 C band 0
-*   1.35 V -0.17 ps.
-* Static current: in each comparator the pfet whose gate is low carries its diode's current. An
-*   operating point (development header, signoff's simulator settings) of the first flip-flop with
-*   its pairs at rest (VDDR 1.2 V) drew 1.69 mA (ss 1.38, ff 2.13 mA) and of the resampler with
-*   Q1/QB1 at the rails 0.84 mA (ss 0.68, ff 1.04 mA): about 4.6 mW for bbpd at tt, the price of
-*   the comparators' speed (W=4 L=0.3 pfets drew a third of it).
+*   clocked by REFCK, which must rise before the comparators' outputs do (through the reference
+*   path of commit 0486d40 REFCK leads the reference crossing by 128 ps at tt, band 3, 1.19 V, and
+*   lags it by 24 / 38 ps at ff -40 C / 125 C, band 0, 1.35 V, inside the comparators' delay). Its
+*   threshold is then the two comparators' matching. The resampler takes Q1/QB1 on D/DB and
+*   QB1/Q1 on DR/DRB (its arbiter then compares Q1 with QB1), clocked by REFCKB.
+* Sizes (bench detector, benches/detector.py, schematic with estimated wire loads, band 7, VDDR
+*   1.2 V unless named; docs/runs/detector.md, attempts 1-6 and the tail-fed variant's section):
+*   Comparator pfets W=20 L=0.15: at L=0.15 the kit's pfet threshold is 0.666 V against 0.913 V
+*   at L=0.3 (gmid_pfet_01v8.csv, tt 27 C), so at the crossing (VSG about 1.1 to 1.35 V) they are
+*   in strong inversion: 30.2 uA/um at |VGS| 1.1 V, gm/ID 4.3 (58.5 uA/um, gm/ID 2.9 at 1.3 V);
+*   W=20 for their Pelgrom sigma (5.856 mV um / sqrt(W L) = 1.51 mV): the sensitivity screens at
+*   ss 125 C gave -0.149 / +0.124 ps/mV for the falling / rising half's pfet.
+*   Tail pfets W=56 L=0.5 (about 0.57 mA each, 10 uA/um: gmid_pfet_01v8.csv L=0.5 gives 8.4
+*   uA/um at |VGS| 1.3 V, threshold 0.956 V): the tail's current against the pair's swing sets how
+*   the comparator weighs the two halves; tails of W=32, 44, 56, 72, 100 moved the nominal
+*   threshold at tt band 7 1.2 V from -3.66 to +0.44 ps at -40 C and from -0.13 to -2.86 ps at
+*   125 C; W=56 balances it best across the ends (docs/failures/54, 55). Bias diode W=1 L=0.5 fed
+*   by MNBS W=0.42 L=2 (about 10 uA, nearly flat over temperature: 56 : 1 to each tail).
+*   Bias capacitor XCPB, cap_mim_m3_1 22 x 22 um (about 0.99 pF at 2 fF/um^2 with the model's
+*   0.15 um a side): the shared pb carries one comparator's tail swing to the other and back to
+*   the pins; on a static DP/DN pair (tt, band 7, 1.2 V) the kickback was 3.41 / 3.25 mV pp
+*   (DP / DN) without it, 2.15 / 2.12 mV with 10 x 10 um, 0.87 / 1.01 mV with 22 x 22 um; the
+*   committed saff of a0a5622 (no tail) had 0.18 / 0.58 mV.
+*   Mirrors nfet W=6 L=0.6 (lower gm/ID than 12 / 0.3 halves the mirrors' part of the offset:
+*   attempt 3). Sense inputs nfet_01v8 W=4 L=0.3 (regular Vt, full-swing gates; Pelgrom sigma
+*   3.356 / sqrt(1.2) = 3.06 mV against 9.96 mV for the earlier lvt 2 / 0.15: attempt 1).
+*   Tail nfet W=3; cross-coupled nfet W=6, pfet W=5; precharge pfet W=0.84; MNSH W=0.42; output
+*   inverters p 0.84 / n 0.42; output drivers p 1.0 / n 0.64; keepers W=0.42 L=0.3 (as in the
+*   flip-flop of a0a5622: 16 ss samples within 4.89 ps). delay_inv.csv nfet_01v8 L = 0.15 wp_wn =
+*   2: FO4 83.2 ps at 1.8 V (ss 107.0 ps at 1.71 V, ff 67.3 ps at 1.89 V).
+* The tail at -40 C: an operating point with both pairs at one crossing level (CK low) puts the
+*   tail below its vdsat when cold: VSD 0.211 / 0.128 V against 0.354 V at tt -40 C (crossing
+*   0.45 / 0.6 V), 0.137 / 0.062 against 0.304 V at ss -40 C, 0.291 / 0.205 against 0.403 V at
+*   ff -40 C; in saturation at 125 C for a 0.45 V crossing (VSD 0.36 to 0.47 V against 0.36 to
+*   0.45 V), at the edge for 0.6 V. So when cold the tail works as a resistor: the comparator
+*   pfets need about 1.1 V of VSG at -40 C and VDD 1.71 V leaves too little. Tails and diode m=8
+*   (the same ratio, vdsat 0.12 to 0.16 V) saturate at tt and ff -40 C but not at ss -40 C
+*   (VSD 0.068 V at a 0.52 V crossing), and moved the ss samples: worst 5.85 ps of 30
+*   (docs/failures/69); not taken.
+* Bench detector's mismatch row (signoff sim signoff/mdll.toml detector --corner C --samples 30
+*   -j 2 on a copy of the tree of commit a7c6927 with this saff; run folders
+*   build/dev/detector3/mc/v5c_C; schematic, band 7, VDDR 1.2 V): tt 27 C 0.037 to 2.165 ps (signed
+*   mean -0.60, sd 0.83), ss 125 C 0.102 to 3.334 ps (mean -0.36, sd 1.21), ff -40 C 0.039 to
+*   1.794 ps (mean -0.70, sd 0.58): all 90 within 5 ps (the flip-flop of a0a5622: 3 of 90 above
+*   5 ps, 7.90 ps worst at ss).
 * Every device nf = 1 (docs/failures/03-fingers-nf-model-bin.md).
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
 * Wire loads (architecture rule, 0.5 fF + 0.3 fF a terminal): inner nets count their own terminals;
 *   Q and QB count theirs plus one gate of the next stage.
 .subckt saff VDD VSS CK D DB Q QB DR DRB
-XMPCA1 ca DB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPCA2 ma D VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNCA3 ma ma VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMNCA4 ca ma VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMPCB1 cb DRB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPCB2 mb DR VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNCB3 mb mb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMNCB4 cb mb VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPCA1 ca DB ta ta sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPCA2 ma D ta ta sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPCAT ta pb VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XMNCA3 ma ma VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNCA4 ca ma VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPCB1 cb DRB tb tb sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPCB2 mb DR tb tb sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPCBT tb pb VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.5 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58
+XMPBD pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNBS pb VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNCB3 mb mb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNCB4 cb mb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPPS SB CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPPR RB CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPXS SB RB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMPXR RB SB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNXS SB RB X VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNXR RB SB Y VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMNIP X ca Z VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNIN Y cb Z VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNIP X ca Z VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNIN Y cb Z VSS sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNSH X VDD Y VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNT Z CK VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPIS SN SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -91,9 +103,13 @@ XMPKQ Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218
 XMNKQ Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPKQB QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNKQB QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCPB pb VDD sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 Ccw_ca ca VSS 1.4f
+Ccw_ta ta VSS 1.4f
 Ccw_ma ma VSS 1.7f
 Ccw_cb cb VSS 1.4f
+Ccw_tb tb VSS 1.4f
+Ccw_pb pb VSS 2.3f
 Ccw_mb mb VSS 1.7f
 Ccw_SB SB VSS 2.9f
 Ccw_RB RB VSS 2.9f
