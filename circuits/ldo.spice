@@ -8,12 +8,20 @@
 * Topology (one loop, no trim integrator; one amplifier output VG, two input pairs summed into its
 * folding nodes):
 *   Reference filter: VCTRL -> RI1 -> VCF1 (CI1) -> RI2 -> VCF (CI2), two poles for the delta-sigma
-*     noise with no DC current: RI1 res_high_po W=0.69 L=82.6 (about 39 kohm), CI1 MIM 10.7 um side
-*     (0.24 pF), RI2 W=0.69 L=166.7 (about 79 kohm), CI2 MIM 7.27 um (0.11 pF): the first cut's
-*     time constants, with resistors three times smaller and capacitors three times larger. VCF is
-*     the node that the input pair's gate-drain capacitance couples to the rail, so its impedance is
-*     what the rejection at 3 to 30 MHz rests on (build/dev/regulator/diag.py, .ac from the rail,
-*     tt 27 C; unchanged in this version).
+*     noise with no DC current: RI1 res_high_po W=0.69 L=82.6 (about 39 kohm), CI1 MIM 21.4 um side
+*     (about 0.92 pF), RI2 W=0.69 L=166.7 (about 79 kohm), CI2 MIM 14.54 um (about 0.42 pF): poles
+*     near 4.4 and 4.8 MHz. With a quarter of these capacitances (poles near 17 and 18 MHz) the
+*     closed loop on transistors at tt, fref 50 MHz (bench loop, docs/runs/loop.md run 23) carried
+*     the modulator's level steps to the ring edge as a cycle-to-cycle edge error of +-15 to 20 ps
+*     (mean |error| 12.09 ps in the lock window against the locked row's 10 ps): at 50 MHz the
+*     modulator's shaped error sits at 12.5 to 25 MHz, where the faster regulator of this version
+*     (VCTRL to VDDR 5.6 to 10 MHz) no longer filters it, and the two poles now take it down by
+*     about 6 x at 12.5 MHz and 10 x at 25 MHz. VCF is the node that the input pair's gate-drain
+*     capacitance couples to the rail, so its impedance is what the rejection at 3 to 30 MHz rests
+*     on (build/dev/regulator/diag.py, .ac from the rail, tt 27 C): with these capacitances bench
+*     reg's least PSRR rose from 39.30 to 43.12 dB at tt and from 38.35 to 42.53 dB at ff and read
+*     41.06 dB at ss (41.20 before); soft start 4.427 / 5.337 / 3.530 us at tt / ss / ff (4.378 /
+*     5.273 / 3.494 before); dropout and load step within 0.3 mV of before (build/dev/loop2/ci4).
 *   Why two input pairs. The replica (below) matches the running ring only statically, and not
 *     at all when the ring's own current changes (the ring starting from a static state, a band
 *     change, which moves the ring's current by up to 24 % between bands 0 and 15 at one VDDR):
@@ -154,9 +162,9 @@ XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * reference filter: VCTRL through two RC sections to VCF
 XRI1 VCTRL VCF1 VSS sky130_fd_pr__res_high_po w=0.69 l=82.6
-XCI1 VCF1 VSS sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
+XCI1 VCF1 VSS sky130_fd_pr__cap_mim_m3_1 w=21.4 l=21.4
 XRI2 VCF1 VCF VSS sky130_fd_pr__res_high_po w=0.69 l=166.7
-XCI2 VCF VSS sky130_fd_pr__cap_mim_m3_1 w=7.27 l=7.27
+XCI2 VCF VSS sky130_fd_pr__cap_mim_m3_1 w=14.54 l=14.54
 * error amplifier (folded cascode): FB against VCF, output VG
 XMT1 TL1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 XM1 F1 FB TL1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 mult=2

@@ -45,6 +45,23 @@ Besides the figures, bench reg prints the recovery line (not a figure): the ring
 its 640 MHz point stepped 5 % up and back (1 ns edges, 0.5 ns time step cap), and the time for
 VDDR to come within 0.4 mV of its final value after each step.
 
+## The reference filter's capacitors (this version)
+
+The table below was made with the reference filter's capacitors of a quarter of the present ones
+(CI1 0.24 pF, CI2 0.11 pF). With the present ones (CI1 0.92 pF, CI2 0.42 pF: the circuit file's
+header gives the reason, the modulator's error reaching the ring edge at 50 MHz), `signoff sim
+signoff/mdll.toml reg --corner C --out build/dev/loop2/ci4/reg_C` on the working tree (the
+corners' own temperatures) gave, schematic:
+
+| Corner | Dropout | Least PSRR | Load step | Soft start |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 36.04 mV | 43.12 dB | 22.104 mV | 4.427 us |
+| ss, 1.71 V, 125 C | 32.39 mV | 41.06 dB | 30.371 mV | 5.337 us |
+| ff, 1.89 V, -40 C | 55.19 mV | 42.53 dB | 16.196 mV | 3.530 us |
+
+The other temperature ends were not rerun with these capacitors; the table below stands for them
+with the smaller ones.
+
 ## Figures at every corner and both temperature ends
 
 Runs: bench reg's own decks (tandemrail.regbench.run_all) on headers from
