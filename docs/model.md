@@ -134,7 +134,11 @@ median of TAPP - TAPN's rising crossings to OUT's next rising crossing of VDD / 
 20 ns (`buffer_delays`), the reference path's the median of REF's mid-edge to the reference pair's
 crossing (`refpath.ref_delay`), and each sensitivity the slope between the two decks
 (`delay_slope`). At 50 steps a cycle the crossings are read to a fraction of a picosecond, so a
-reference-path slope under about 30 ps/V is at that resolution (0.6 ps over 20 mV). The rising
+reference-path slope under about 30 ps/V is at that resolution (0.6 ps over 20 mV); the
+buffer's slope, a median over some 25 edges, read +22 ps/V in bench model's run at tt 50 MHz and
++86 ps/V in the same deck with the development models and a time step for 400 MHz (build/dev/outbuf/inring.py;
+docs/runs/model.md, run 13): about +-35 ps/V, or +-0.7 ps pp at 20 mVpp, is the spread of one
+reading. The rising
 edges alone are measured: the falling edges' sensitivity was within 40 ps/V of the rising edges'
 at every point of the buffer's own sweep (circuits/outbuf.spice's header).
 
