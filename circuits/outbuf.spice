@@ -30,9 +30,11 @@
 *   but 2.15 with the 0.42 um device's junction areas). In the ring (bench model's direct decks
 *   through build/dev/outbuf/inring.py, tt 27 C VDDR 1.143 V band 11 / ss 125 C 1.1295 V band 8
 *   / ff -40 C 1.150 V band 15, 50 MHz): 0.42 -268 (tt, bench model); 1.68 -127 (tt); 1.9 +86 /
-*   +7 / -109; 2.15 +171 / +261 (tt, ss; bench model runs). 1.9 um is the width with the least
-*   worst case in the ring at the sign-off points; no width run is under 100 ps/V in both decks at
-*   every point. Stronger loads turn steeply positive at ss -40 C (docs/failures/72); an
+*   +7 / -109; 2.15 +171 / +261 (tt, ss; bench model runs). 1.9 um has the least worst case of
+*   the widths run in the ring at the 50 MHz points; bench model on it at the six sign-off points
+*   (docs/runs/model.md run 13b) reads +22 (tt 50), +93 (ss 50), -35 (ff 50), -84 (tt 80), -17
+*   (ss 80) and -130 ps/V (ff 80), each to about +-35 ps/V. No width run is under 100 ps/V in
+*   both decks at every point. Stronger loads turn steeply positive at ss -40 C (docs/failures/72); an
 *   AC-coupled self-biased input stage was run first and dropped (docs/failures/71).
 * divsel.py (cited in this header): the block-development script benches/blocks/divsel.py, removed when
 *   tandemrail/refpath.py took over its ring deck (git history holds it); its figures are of
