@@ -64,6 +64,27 @@
 *   mean -0.60, sd 0.83), ss 125 C 0.102 to 3.334 ps (mean -0.36, sd 1.21), ff -40 C 0.039 to
 *   1.794 ps (mean -0.70, sd 0.58): all 90 within 5 ps (the flip-flop of a0a5622: 3 of 90 above
 *   5 ps, 7.90 ps worst at ss).
+* Kickback (bench detector's deck with the ring pair held static while REFCK rises, the reference
+*   pair crosses and both flip-flops decide; peak-to-peak on DP / DN - VDDR; run folder
+*   build/dev/detector3/kick): tt 0.87 / 1.01 mV, ss 125 C 0.40 / 0.66 mV, ff -40 C 0.96 / 1.36 mV
+*   (without XCPB 3.41 / 3.25 mV at tt; the flip-flop of a0a5622 0.18 / 0.58 mV). The W=20 gates
+*   load the pins: the reference pair crosses 934.0 ps after the REF source's edge at tt against
+*   921.4 ps with W=6 gates (both pairs carry the same load).
+* Threshold without mismatch over bands and VDDR (development mode of bench detector, --ref-high-ns
+*   4, docs/runs/detector.md; ps, band 7 1.2 V first, then the largest distance from it among
+*   the other eight points of bands 0/7/15 at VDDR 1.0/1.2/1.35 V): tt -40 C -1.80, 4.72 (band 7
+*   1.0 V -6.52); tt 125 C -1.35, 4.40 (band 0 1.0 V -5.75); ss -40 C -2.88, 30.58 (band 0 1.0 V
+*   -33.46, as the flip-flop of a0a5622: -31.97, set by the pairs; band 7 and 15 at 1.0 V gave no
+*   figure in the bench's window); ss 125 C -0.39, 2.74; ff -40 C -0.56, 0.99; ff 125 C -1.63,
+*   4.39 (band 0 1.0 V -6.02). At VDDR 1.2 and 1.35 V every point lies within 2.0 ps of its band-7,
+*   1.2 V value except ss -40 C band 15 (1.2 V +0.22, 1.35 V +1.33: 3.10 and 4.21 ps from -2.88);
+*   at VDDR 1.0 V it moves by up to 4.7 ps (ss -40 C band 0 aside), docs/failures/55: the tail
+*   sized for 1.2 V no longer balances the halves there.
+* Static current (operating points, development header; first flip-flop in its four rest states
+*   of the pairs at VDDR 1.2 V halves, resampler with its inputs at the rails): first flip-flop
+*   mean 0.63 mA (1.21 mA with both pairs' D low, 0.05 mA with both high; ss 0.43, ff 0.92 mA),
+*   resampler 0.61 mA (ss 0.41, ff 0.89 mA): about 2.2 mW for bbpd at tt, against 1.69 + 0.84 mA
+*   for the flip-flop of a0a5622.
 * Every device nf = 1 (docs/failures/03-fingers-nf-model-bin.md).
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
 * Wire loads (architecture rule, 0.5 fF + 0.3 fF a terminal): inner nets count their own terminals;

@@ -314,3 +314,73 @@ best figure of the attempts, variant 5: 3.48 ps worst, sd 1.27 ps at ss.
 Time per run (`signoff sim ... --samples 30 -j 2`, two at a time on the shared machine): 11.2 s a
 sample at ss for variant 5 (12.6 s for the committed flip-flop), 13.1 s on average over its 90
 samples, 22.2 s the longest.
+
+## The tail-fed variant in circuits/ since 0b73ef7 (attempt 5 with a bias capacitor)
+
+saff as attempt 5 (comparator pfets W=20 L=0.15, a tail pfet W=56 L=0.5 per comparator from one
+shared bias, mirrors 6 / 0.6, sense inputs nfet_01v8 4 / 0.3) with a cap_mim_m3_1 of 22 x 22 um
+(about 0.99 pF) from the bias node pb to VDD, placed after the transistors in the file so that the
+transistors' mismatch draws are attempt 5's. All on the schematic with estimated wire loads. Run
+folder build/dev/detector3 (not committed); the copies of the tree are of commit a7c6927 with the
+variant in their circuits/.
+
+| Date | Tree | Command | What changed | Figure |
+|---|---|---|---|---|
+| 2026-12-19 | a7c6927 + variant | operating point, both pairs at 0.45 / 0.6 V, CK low (every corner, -40 and 125 C) | attempt 5 as recorded | tail VSD against vdsat: tt -40 C 0.211 / 0.128 V against 0.354; ss -40 C 0.137 / 0.062 against 0.304; ff -40 C 0.291 / 0.205 against 0.403; 125 C 0.362 to 0.474 V against 0.355 to 0.448 V at 0.45 V (0.254 to 0.408 V at 0.6 V): in triode when cold |
+| 2026-12-19 | a7c6927 + variant | the same, crossing 0.45 / 0.52 V | tails and bias diode m=8 (same 56 : 1 ratio), the MIM capacitor | tt -40 C 0.179 / 0.128 against 0.136 V; ss -40 C 0.106 / 0.068 against 0.116 V; ff -40 C 0.254 / 0.202 against 0.157 V: saturated at tt and ff -40 C at 0.45 V, not at ss -40 C |
+| 2026-12-19 | a7c6927 + variant | `signoff sim signoff/mdll.toml detector --corner C --samples 30 -j 2` (mc/v8_C) | m=8 tails, the MIM capacitor | tt mean -0.44 sd 1.12 worst 3.90 ps, none above 5; ss mean -0.61 sd 1.78 worst 5.85 ps (sample 11), one above 5; ff stopped after 4 samples (worst 0.91): not taken (docs/failures/69) |
+| 2026-12-19 | a7c6927 + variant | the same (mc/v5c_C) | m=1 tails, the MIM capacitor | tt 0.037 to 2.165 ps (mean -0.60, sd 0.83, signoff sigma 0.565); ss 0.102 to 3.334 ps (mean -0.36, sd 1.21, sigma 0.817); ff 0.039 to 1.794 ps (mean -0.70, sd 0.58, sigma 0.449): all 90 within 5 ps |
+
+The row detector_offset is met by this saff in these 90 samples (the sign-off run's own 30-sample
+runs were not run here). Time per sample (the bisection's own count, two at a time on the shared
+machine with the other designs' runs): tt 10.8 to 20.0 s (mean 14.5), ss 9.9 to 15.9 s (mean
+11.9), ff 12.9 to 21.1 s (mean 17.4); 30 samples at one corner took 4 to 5 minutes on two cores.
+
+The tail at -40 C: it works in triode at every corner when cold (table above). The comparator
+pfets need about 1.1 V of VSG at -40 C; with the crossing at 0.45 to 0.55 V and VDD 1.71 V at ss
+that leaves 0.06 to 0.14 V across the tail, under the vdsat of any tail that carries its 0.4 to
+0.6 mA at a usable width. The m=8 tail came closest and moved the ss samples past 5 ps, so the
+committed tail is m=1 and its triode region when cold is written in the circuit's header.
+
+Threshold without mismatch over bands and VDDR (`python3 benches/detector.py --corner C --temp T
+--band B --vddr V --ref-high-ns 4` with this saff in a copy of circuits/, two at a time; run
+folder build/dev/detector3/runs), ps:
+
+| Corner | b7 1.2 | b0 1.0 | b0 1.2 | b0 1.35 | b7 1.0 | b7 1.35 | b15 1.0 | b15 1.2 | b15 1.35 | max from b7 1.2 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | -1.80 | -2.77 | -0.39 | -0.48 | -6.52 | -1.05 | no figure | -0.86 | -0.18 | 4.72 |
+| tt +125 C | -1.35 | -5.75 | -3.10 | -0.97 | -2.52 | -0.86 | +0.42 | +0.01 | -0.28 | 4.40 |
+| ss -40 C | -2.88 | -33.46 | -1.13 | -0.97 | no figure | -0.99 | no figure | +0.22 | +1.33 | 30.58 |
+| ss +125 C | -0.39 | -3.13 | -1.22 | +0.37 | -0.51 | -0.58 | +0.72 | -0.30 | -0.52 | 2.74 |
+| ff -40 C | -0.56 | -0.52 | -0.17 | -0.21 | -0.82 | -0.65 | +0.43 | -0.47 | -0.24 | 0.99 |
+| ff +125 C | -1.63 | -6.02 | -3.32 | -1.90 | -3.61 | -1.14 | -0.48 | -0.27 | -0.28 | 4.39 |
+
+("no figure": the bench's bisection found no early decision in its window; "max from b7 1.2":
+the largest distance of a point with a figure from the corner's band-7, 1.2 V value.) Within
+0.30 ps of attempt 5 without the capacitor (table above) at every point but those of ss -40 C
+(up to 0.77 ps there, band 15 1.35 V: +1.33 against +0.56 ps). At VDDR 1.2 and 1.35 V every point lies within 2.0 ps of its band-7, 1.2 V
+value except ss -40 C band 15 (3.10 and 4.21 ps); at VDDR 1.0 V the threshold moves by up to 4.72
+ps (tt -40 C band 7), and at ss -40 C band 0 1.0 V it is -33.46 ps, as the flip-flop of a0a5622
+(-31.97 ps): that point is set by the pairs. Unchanged from attempt 5: the VDDR 1.0 V points
+remain the variant's weak side (docs/failures/55); the committed flip-flop before it missed at
+band 15 when cold instead (up to +7.36 ps).
+
+Kickback and input load (build/dev/detector3/kick.py: bench detector's deck with the replica's
+edge moved past the run, DP/DN static while REFCK rises and both flip-flops decide; peak-to-peak
+of DP and DN - VDDR): tt 0.87 / 1.01 mV, ss 125 C 0.40 / 0.66 mV, ff -40 C 0.96 / 1.36 mV;
+attempt 5 without the capacitor at tt 3.41 / 3.25 mV; the flip-flop of a0a5622 0.18 / 0.58 mV.
+The reference pair's crossing 934.04 ps after the REF source's edge at tt (ss 1102.68, ff
+814.61 ps), against 921.4 ps with the W=6 gates of a0a5622: the W=20 gates delay both pairs alike.
+
+Static current (operating points, same script): first flip-flop in the four rest states of its
+pairs (VDDR 1.2 V halves) 1.211, 0.624, 0.629, 0.048 mA at tt (mean 0.63; ss mean 0.43, ff 0.92),
+resampler 0.61 mA (ss 0.41, ff 0.89): about 1.24 mA, 2.2 mW for bbpd at tt, against 1.69 + 0.84
+mA (4.6 mW) for the flip-flop of a0a5622.
+
+Planted fault (tests/faults/detector_comparator_mirror_narrow.patch, MNCA4 6 to 4 um, applied
+with `patch -p1` to a copy of the tree of commit 0b73ef7; development mode, tt 27 C, no
+mismatch): threshold +17.54 ps against -0.46 ps clean (8.8 and 11.1 s a run).
+
+Not run: the closed loop and bench model with this saff (the model bench reads the comparators'
+input devices xmpca1/2, xmpcb1/2 at their crossing; their currents now come from the tails); the
+30-sample runs at -40 C and 125 C other than the sign-off pairings.
