@@ -308,7 +308,7 @@ instead) (docs/failures/55), variant 5 also kicks the static pair twenty times h
 tail at -40 C (docs/failures/54), and both load DP/DN and RP/RN with a W=20 gate instead of W=6
 (variant 5: the reference pair's crossing 12.6 ps later at tt, 934.0 against 921.4 ps after the
 REF source's edge; 14.8 ps at ss, 11.7 ps at ff). Status of
-the row: unmet with the committed flip-flop (2 of 30 samples above 5 ps at ss, 7.90 ps worst);
+the row before commit 0b73ef7 (next section): unmet with the flip-flop of a0a5622 (2 of 30 samples above 5 ps at ss, 7.90 ps worst);
 best figure of the attempts, variant 5: 3.48 ps worst, sd 1.27 ps at ss.
 
 Time per run (`signoff sim ... --samples 30 -j 2`, two at a time on the shared machine): 11.2 s a
