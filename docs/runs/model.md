@@ -167,3 +167,12 @@ Planted fault tests/faults/lpf_c2_to_rail.patch (row supply_jitter) on a copy of
 (`patch -p1 --dry-run`, then applied; build/dev/outbuf/tree_fault, run folder
 build/dev/outbuf/fault_tt_80): bench model at tt 80 MHz gave supply_dj_ps = 196.0164 (clean
 13.2110): caught, 7.8 times the limit; 94 s of wall time.
+
+Run 13c, the old buffer at ff 50 MHz (run 13b's tree with circuits/outbuf.spice of 21d142b, 0.42
+um loads; build/dev/outbuf/tree_old, run folder build/dev/outbuf/old_ff_50): supply_dj_ps 29.486
+(worst ripple 1.27 MHz; the tuning path alone 19.716), output buffer 491.1 ps, -397.1 ps/V,
+reference path -93.3 ps/V; rj_ps 11.8453, bw_mhz 0.2503, lock_us 26.02; band 15, K 33 (run 13b:
+K 32, the ring's taps loaded by the new level shifter). With the direct paths in the model the old
+buffer misses supply_jitter at ff 50 MHz (29.49 against 25 ps), the committed one meets it
+(22.48). The bandwidth is under 0.3 MHz at ff 50 MHz with either buffer (0.2503 and 0.2407).
+114 s of user CPU.
