@@ -35,3 +35,6 @@ times and time points are in each run folder's decks.json.
 | 20 | as 19 | dev, ss, 50 MHz (build/dev/loop2/cal_ss_50, held_ss_50) | as 19 | band 8 at level 7 415.84 MHz: band 9 nearer (395.83 MHz at level 7); slope 1.69 % a level (level 9), level 7.144, K 25; held deck from the level-8 state: VDDR 1156.3 to 1147.0 mV over 400 ns, edge error -333 ps at the start, +59 ps at 400 ns, -21 ps at 620 ns |
 | 21 | 10ca8d4, ldo of 112c64b | sim, tt, 80 MHz (build/dev/loop2/tt80) | the bench as committed: scan, band deck, slope deck, align, held deck (reference moved by align's phase, 38 cycles), align again, closed loop from the held deck's end; dfilt with the gear; K from the rate rule | band 4: level 7 (scan's line 633.1 MHz), level 5 639.83 MHz, 1.32 % a level, level 5.020, K 19; held: +3.5 ps (early 1 of 8), level 5.041; align left -432 ps; closed loop: **locked 1** (early 19, late 13; mean edge error 3.67 ps, the 32 before 3.98 ps), spur_dbc -60.45, power_mw 7.422, agree_pct 15.38; decks 126 + 47 + 127 + 27 + 292 + 30 + 849 s = 1499 s at a load of 8 to 9 simulations |
 | 22 | as 21 | sim, ss, 50 MHz (build/dev/loop2/ss50) | as 21 | band 8 at level 7 415.84 MHz: band 9 (395.83 MHz); slope deck at level 9; level 7.150, K 35; held: -15.0 ps (early 7 of 8), level 7.087; align left -1142 ps; closed loop: **locked 1** (early 17, late 15; mean edge error 8.12 ps, the 32 before 7.66 ps), spur_dbc -50.67, power_mw 5.832, agree_pct 16.67; decks 116 + 31 + 101 + 26 + 201 + 31 + 917 s = 1421 s |
+| 23 | 10ca8d4 | sim, tt, 50 MHz (build/dev/loop2/tt50) | as 21 | band 13, 1.15 % a level, level 7.552, K 49; held: -10.5 ps, level 7.506; locked 0: early 15, late 17 (dithering), but the mean edge error 12.09 ps (the 32 before 8.38 ps) against 10 ps: the edge error swings +-15 to 20 ps from cycle to cycle with a period of about four cycles, the modulator's level steps reaching the ring edge through the faster regulator (ldo 112c64b); power_mw 7.113, agree_pct 7.69; 1786 s |
+| 24 | 10ca8d4 | sim, ss, 80 MHz (build/dev/loop2/ss80) | as 21 | band 2, level 5.205; calib_held: the select line rose at 370.6, 387.7, 402.0, 414.8 ns and then on five consecutive ring edges (414.8 to 421.6 ns): the divider or the select logic miscounts at ss 125 C, 640 MHz; the bench stopped on the doubled pairing (a reference edge paired twice); since de155d6 such a run prints locked = 0 with the reason (check_select) |
+| 25 | 10ca8d4 | sim, ff, 80 MHz (build/dev/loop2/ff80) | as 21 | band 6, 1.32 % a level, level 5.209, K 24; held: -1.3 ps (early 4 of 8), level 5.201; stopped by signoff's 45-minute bound at cycle 98 of the closed loop: at ff -40 C the decks need 6.0 to 6.5 Newton iterations a time point against 4.6 to 4.8 at tt (decks.json), and the machine carried 8 to 10 simulations; an `.options rshunt=1e12` trial of its band deck took as many iterations (32,136 against 32,857) |
