@@ -47,3 +47,15 @@ ngspice process, with seven to nine other simulations on the eight cores.
 | 20 | 545471e (bench) with the circuits of 655cd50 and the idac's base at 36 segments (snap_final2; ldo of 112c64b) | dev, ss 1.71 V -40 C (fin2_ss_-40) | idac base 36 | f_low_mhz 265.13, f_high_mhz 879.90, overlap_min_pct 53.80 (bands 1 and 0): all three met; symmetric start 1.06; start settled after 400 ns at 747.09 MHz (VDDR 1.2746 V, VCTRL 1.2758 V); each change of level settled in 400 ns; first segments against their settle decks +0.2, +0.4, +0.2 %; 857 s of CPU (14 min 55 s wall) |
 | 21 | as run 20 | dev, ff 1.89 V -40 C (fin2_ff_-40) | idac base 36 | f_low_mhz 361.41, f_high_mhz 1003.20, overlap_min_pct 103.15 (bands 4 and 3): all three met; symmetric start at level 2 band 0 (swing in the start deck's 100..200 ns); start settled in one deck; level 7 settle 400 ns; the level decks' steps a cycle (ngspice's own error control under the 40 ps bound): 43 at 838 MHz, 61 at 591, 76 at 443, 89 at 361 MHz; 1203 s of CPU (20 min 51 s wall; decks: start 173 s, level 2 167 s, settle to level 7 255 s, level 7 219 s, settle to level 12 185 s, level 12 209 s) |
 | 22 | 545471e (bench) with the circuits of a7c6927 (snap_final3: the ldo of 8ff95c1, with its 40 uA minimum load) | dev, ss 1.71 V 125 C (fin3_ss_125) | none | f_low_mhz 248.81, f_high_mhz 797.66, overlap_min_pct 102.57: all three met; symmetric start 1.07; start settled in one deck at 662.32 MHz (VDDR 1.0670 V, VCTRL 1.0640 V); each change of level 400 ns; 660 s of CPU (11 min 47 s wall) |
+| 23 | as run 22 | dev, tt 1.8 V -40 C (fin3_tt_-40) | none | f_low_mhz 310.89, f_high_mhz 942.07, overlap_min_pct 79.40 (bands 2 and 1): all three met; symmetric start 1.07; each change of level 400 ns; 1125 s of CPU (20 min 45 s wall) |
+| 24 | as run 22 | dev, ff 1.89 V 125 C (fin3_ff_125) | none | f_low_mhz 346.92, f_high_mhz 943.10, overlap_min_pct 168.57: all three met; symmetric start 1.07; 991 s of CPU (18 min 33 s wall) |
+| 25 | as run 22 | dev, tt 1.8 V 125 C (fin3_tt_125) | none | f_low_mhz 295.16, f_high_mhz 872.28, overlap_min_pct 142.58: all three met; symmetric start 1.07; 797 s of CPU (14 min 4 s wall) |
+
+Runs 20 to 25 are the six points of the bench as committed (545471e and after), all three rows met
+at each: f_low_mhz 265.13 to 361.41 (limit at most 400), f_high_mhz 797.66 to 1003.20 (at least
+640), overlap_min_pct 53.80 to 168.57 (at least 20); the ring separated from its symmetric
+operating point at every point (swing 1.06 to 1.08 of VDDR). The two -40 C points at ss and ff ran
+with the ldo of 112c64b, the four others with that of 8ff95c1 (its 40 uA minimum load added); the
+figures are the schematic's. Not run: `signoff sim` of this bench on the committed tree (the
+development runs take the same decks, with signoff's simulator settings, from a snapshot of the
+committed circuits). The plot docs/plots/tuning_six_points.png is drawn from these six records.
