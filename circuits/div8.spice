@@ -8,7 +8,14 @@
 *   Ripple (not synchronous) because only the count and DIV's duty matter: sel retimes DIV to the
 *   ring, so DIV's delay from CK (LS + 3 stages + buffer) does not set any edge of SEL.
 * Reset: RSTB low (active low, asynchronous) opens each stage's output pull-down stack (series
-*   NMOS) and pulls qb high (PMOS 0.42), so DIV is held low and the stages hold still.
+*   NMOS) and pulls qb high (PMOS 0.42), so DIV is held low and the stages hold still. In reset,
+*   rst = not RSTB (0.42/0.84 um) also discharges f1y through an NMOS (0.64 um) onto the node
+*   under the ck1 pull-down, during each ck1-high phase (when f1y's precharge is off, so nothing
+*   fights). Stage 1 then cannot evaluate at the release itself: without it, a release inside a
+*   ck1-high phase let qb1 fall at once, and the first DIV edge came 0.8 ns after the release
+*   wherever the ring stood, so the first select interval held 7 ring edges (docs/failures/67).
+*   With it, the first count is taken on the first rising ck1 after the release, and the first DIV
+*   edge comes on the first or second ring edge.
 * Sizes: first TSPC stage NMOS 1.0 / PMOS 1.5 um (it runs at the ring rate), later stages
 *   0.64 / 0.84 um, clock inverter 0.84 / 1.68 um, L = 0.15 everywhere.
 * Simulated (block-development, ideal differential VDDR-swing clock through VDDR inverters):
@@ -39,6 +46,15 @@
 *   VDDR, bands 0000/0100/1000 at VDDR 1.0/1.2/1.35 V): 8 FBP rising edges in every DIV cycle at
 *   tt, ss and ff, 351-753 MHz, VDDR 1.0-1.35 V; DIV duty 50.2-50.6 %; 0.05-0.09 mA from VDD. Tap pin load 3.05 fF
 *   (charge of a 0 -> 1.2 V step on CK with CKB falling, tt, --taps).
+* Measured with the present ring (build/dev/divsel/ringcheck.py, development script: xro from circuits/ on a bench
+*   VDDR through 1 ohm, MODE = 1, REF injected every 8 - 0.06 and 8 + 0.2 ring periods, RSTB
+*   released at 12 ns, 205 ring cycles; run folders build/dev/divsel/runs/vB/*, docs/runs/divsel.md):
+*   DIV rose every 8 FBP rising edges at every point run, tt 27 C / -40 C / 125 C, ss and ff at
+*   -40 C and 125 C, 349 to 1060 MHz (runs vB; the vC runs, with vC's sel, likewise in the range). DIV's rise came 0.18 T (0.22 ns) before the rising d1
+*   edge that sel samples it on at ss 125 C, 824 MHz (0.43 T at 481 MHz): the ripple's delay
+*   (about 0.9 ns at ss 125 C) leaves that setup margin; with the delay held, it would close near
+*   1.0 GHz at ss 125 C (an estimate, not a run). DIV is measured from the vA run (div8 as before;
+*   the reset change does not touch the count path).
 .subckt div8 VDD VSS CK RSTB DIV CKB
 XMNL1 lsn CK VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL2 lsp CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -58,6 +74,9 @@ XMP15 qb1 f1y VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.43
 XMN16 qb1 ck1 f1n3 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN17 f1n3 f1y f1n4 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN18 f1n4 RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR1 f1y rst f1n2 VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMPR2 rst RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNR3 rst RSTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP19 qb1 RSTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP20 ck2 qb1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN21 ck2 qb1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -98,11 +117,11 @@ cw_ck2 ck2 VSS 2.30f
 cw_ck3 ck3 VSS 2.30f
 cw_dmy dmy VSS 1.10f
 cw_f1n1 f1n1 VSS 1.10f
-cw_f1n2 f1n2 VSS 1.10f
+cw_f1n2 f1n2 VSS 1.40f
 cw_f1n3 f1n3 VSS 1.10f
 cw_f1n4 f1n4 VSS 1.10f
 cw_f1x f1x VSS 1.40f
-cw_f1y f1y VSS 1.70f
+cw_f1y f1y VSS 2.00f
 cw_f2n1 f2n1 VSS 1.10f
 cw_f2n2 f2n2 VSS 1.10f
 cw_f2n3 f2n3 VSS 1.10f
@@ -122,4 +141,5 @@ cw_o2 o2 VSS 1.70f
 cw_qb1 qb1 VSS 2.60f
 cw_qb2 qb2 VSS 2.60f
 cw_qb3 qb3 VSS 2.60f
+cw_rst rst VSS 1.40f
 .ends div8

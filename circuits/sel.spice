@@ -15,18 +15,19 @@
 *     (CKTAPB rising).
 *   enb (0 = this cycle is selected), one complex gate: pull-down (lsn | h) . q1 . q2b (NMOS
 *     1.0 um on lsn, 2.0 um otherwise), pull-up q1 | q2b (PMOS 0.84 um) and lsn . h in series
-*     (PMOS 5 + 5 um): enb rises as soon as lsn falls (CKTAP rising), and SEL falls one gate later.
-*   h = twb (= not lsn, CKTAP level, 0.42/0.84 um) delayed by four inverters (0.42/0.84 um):
+*     (PMOS 2.5 + 2.5 um, see "Sizes against a shortened half" below): enb rises as soon as lsn
+*     falls (CKTAP rising), and SEL falls one gate later.
+*   h = twb (= not lsn, CKTAP level, 0.84/1.26 um) delayed by four inverters (0.42/0.84 um):
 *     high around the rising CKTAPB edge, so that lsn's slow rise after it cannot cut enb's
 *     pull-down; low around the rising CKTAP edge, so that lsn's fast fall cuts it and opens the
-*     pull-up. lsn is kept lightly loaded and its DCVS pull-up is 0.6 um (lsp's 0.42 um), because
+*     pull-up. lsn is kept lightly loaded and its DCVS pull-up is 0.84 um (lsp's 0.42 um), because
 *     h can fall only after lsn has risen, and must fall before the next rising CKTAP: with six
 *     inverters and a heavier lsn, SEL fell after FBP at ss, VDDR 1.1 V, 622 MHz (0.54 T).
 *     Needs T/2 > about h's delay + 160 ps: at 1.1 GHz (tt, VDDR 1.35, band 0, far above the
 *     400-640 MHz range) SEL still pulsed once per DIV cycle but the pulse did not bracket one
 *     FBP rising edge, so MODE = 1 is for the locking range only.
 *   ff1, ff2: static master-slave flip-flops (transmission gates, clocked keepers), clocked by twb
-*     (CKTAP rising): q1 = DIV.MODE, q2 = q1 one ring period later; they move just after the rising
+*     and twbn (= not twb, 0.84/1.68 um) (CKTAP rising): q1 = DIV.MODE, q2 = q1 one ring period later; they move just after the rising
 *     CKTAP edge, when lsn low and h low hold enb high whatever q1 and q2 do. One SEL pulse per
 *     DIV cycle: the first d1.OUTN-high half-cycle after q1 has risen.
 *   SELB = nand(tw, en), tw = not lsp, en = not enb: one gate behind SEL on both edges
@@ -80,43 +81,68 @@
 *   +0.324 T (rings of 420 to 795 MHz). A select pulse bracketed every reference edge in every
 *   run (the deck's measurement fails otherwise). The rest of docs/runs/refpath.md gives the
 *   remaining corners.
+* Sizes against a shortened half (docs/failures/66): a reference edge that comes before the
+*   ring's own edge shortens d1's low half, and in that half lsn must rise (the slow edge of the
+*   level shifter), then twb must fall, and then ff1's and ff2's masters must capture before the
+*   next rising CKTAP. With lsn's pull-up at 0.6 um, 5 + 5 um of enb pull-up and a 0.42/0.84 um
+*   twb inverter, bench loop's calib_held deck at ss 125 C, 80 MHz (ring 638 MHz, REF 0.18 ns
+*   early) left twb low for 0.30 ns, and ff2 lost its capture: SEL pulsed on every ring edge. The
+*   sizes now: lsn's pull-up 0.84 um (ss 125 C: gmid_pfet_01v8_ss.csv L = 0.15, |VGS| = 1.7 V,
+*   124.1 uA/um, so 104 uA, against gmid_nfet_01v8_lvt_ss.csv 96.9 uA/um at VGS = 1.0 V, so 194 uA
+*   for the 2 um input: 1.9:1, which still flips at VDDR 0.95 V at ss 125 C and 1.1 V at ss -40 C
+*   in the runs below); enb's series pull-up 2.5 + 2.5 um (half the gate on lsn; SEL falls
+*   +0.48 T after the FBP edge at ss 125 C, 824 MHz); twb inverter 0.84/1.26 um and twbn inverter
+*   0.84/1.68 um, which drive the flip-flops' eight clock gates. The masters' input gates of
+*   ff1 and ff2 0.84 um (were 0.42), ff1na's nfet 0.84 um, ff2na's inverter 0.84/0.84 um, q1's
+*   inverter 0.64/1.26 um (was 0.42/0.42), so that a master charges and flips within a quarter
+*   period: with the masters at 0.42 um, at ss -40 C, 664 MHz, a reference edge that came before
+*   SEL rose left d1's low half at 0.4 ns, ff2's master node stopped at 0.97 V, and SEL pulsed on
+*   three edges in a row (docs/failures/68). Input devices unchanged: each tap pin stays 3.05 fF
+*   (build/dev/divsel/taps.py, tt 27 C, the block alone, before and after).
+*   Runs (build/dev/divsel/ringcheck.py, development script: tandemrail/refpath.py's deck, xro from
+*   circuits/ with these leaves, VDDR from a source through 1 ohm, MODE = 1 from t = 0, RSTB
+*   released at 12 ns through tandemrail.deck.driven, REF every 8 - 0.06 and 8 + 0.2 ring periods,
+*   205 ring cycles, 50 steps a cycle; run folders build/dev/divsel/runs/vB/*): see
+*   docs/runs/divsel.md. Every SEL interval held 8 FBP rising edges and every pulse held one,
+*   from the first pulse after the release on, at every point run in the range (tt 27 C, -40 C,
+*   125 C; ss and ff at -40 C and 125 C; 349 to 824 MHz).
 .subckt sel VDD VSS DIV CKTAP MODE SEL SELB CKTAPB
 XMNL1 lsn CKTAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL2 lsp CKTAPB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3 lsn lsp VDD VDD sky130_fd_pr__pfet_01v8 W=0.6 L=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMP3 lsn lsp VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP4 lsp lsn VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP5 tw lsp VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN6 tw lsp VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP7 twb lsn VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN8 twb lsn VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP9 twbn twb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN10 twbn twb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP7 twb lsn VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN8 twb lsn VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP9 twbn twb VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN10 twbn twb VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP11 d1b DIV VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP12 d1b MODE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN13 d1b DIV g0_s0 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN14 g0_s0 MODE VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP15 d1 d1b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN16 d1 d1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN17 ff1a twbn d1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP18 ff1a twb d1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN17 ff1a twbn d1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP18 ff1a twb d1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP19 ff1na ff1a VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN20 ff1na ff1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN20 ff1na ff1a VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP21 ff1fa ff1na VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN22 ff1fa ff1na VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN23 ff1a twb ff1fa VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP24 ff1a twbn ff1fa VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN25 q1b twb ff1na VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP26 q1b twbn ff1na VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP27 q1 q1b VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN28 q1 q1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP27 q1 q1b VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN28 q1 q1b VSS VSS sky130_fd_pr__nfet_01v8 W=0.64 L=0.15 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMP29 ff1fb q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN30 ff1fb q1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN31 q1b twbn ff1fb VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP32 q1b twb ff1fb VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN33 ff2a twbn q1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP34 ff2a twb q1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP35 ff2na ff2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN36 ff2na ff2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN33 ff2a twbn q1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP34 ff2a twb q1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP35 ff2na ff2a VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN36 ff2na ff2a VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP37 ff2fa ff2na VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN38 ff2fa ff2na VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN39 ff2a twb ff2fa VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -143,8 +169,8 @@ XMN59 es1 q1 es2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=
 XMN60 es2 q2b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP61 enb q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP62 enb q2b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP63 ep1 h VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP64 enb lsn ep1 VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP63 ep1 h VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMP64 enb lsn ep1 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMP65 sp1 enb VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP66 SEL lsp sp1 VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN67 SEL lsp VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
