@@ -55,6 +55,35 @@
 *   and does not follow VDD) into the PMOS diode MPD (8 segments); every segment is a pfet W=8 L=4
 *   mirrored from MPD. L=4 rather than 2 halves the output conductance that lets IOUT follow VDD
 *   and gives 32 um2 a segment for matching.
+* Supply rejection: MCX, a MOS capacitor (pfet W=10 L=5 m=86, 4300 um2, about 36 pF; gate on PBD,
+*   source, drain and body on VDD; |VGS| 1.02 to 1.24 V at tt, ss and ff, above the long device's
+*   |Vt| of about 1.0 V at L = 2 in gmid_pfet_01v8.csv, so the channel is inverted) holds the
+*   mirror gate PBD to the rail above the diode's corner. Without it PBD follows VDD through MPD
+*   (about 0.2 mS) only below about 0.5 MHz; above, the segments' gate-drain capacitance to their
+*   drains (about 0.3 pF against about 29 pF from PBD to VDD) leaves VDD - PBD at 1 % of the
+*   ripple (-41.1 dB at 1.6 MHz, tt 27 C, this block alone with IOUT held; build/dev/supply/diag0),
+*   which every segment's gm turns into IOUT: 16.8 uA/V at 1.6 MHz, of which 4.7 uA/V remain with
+*   the segments' gates tied to VDD by an ideal offset (their output conductance and their drain
+*   junctions to the well; dg_trk). That was the largest path from the rail to VDDR near 1 MHz:
+*   -39.3 dB at 1 MHz against -42.0 dB through the regulator's pass devices (tt 27 C, bias, idac,
+*   lpf and ldo of 99a2af8 with the ring's load at bench model's tt 50 MHz point, one AC source a
+*   block; build/dev/supply/split.py, run s_new). With MCX the DAC's path is -42.6 dB there and
+*   the tuning path's least rejection from 100 kHz to 50 MHz rises from 35.35 to 37.65 dB
+*   (tt 27 C), 34.60 to 36.03 (ss 125 C), 36.27 to 38.30 (ff -40 C) and 31.83 to 34.67 dB
+*   (ss -40 C), bench model's supply_dj_ps from 18.61 to 14.37 ps at tt 50 MHz
+*   (docs/failures/63). These figures are of the idac before its base went from 56 to 36 segments
+*   (a7c6927); on the present idac bench model's supply figure was rerun (docs/runs/model.md).
+*   m = 40 and 170 gave 1.6 and 3.0 dB at tt 27 C against 2.5 dB for m = 86
+*   (with the regulator of d2c71f1); longer segments
+*   (W=4 L=8) lowered PBD to 0.50 V and made ss 125 C worse (22.5 against 19.4 uA/V at 1.6 MHz);
+*   a diode branch four times stronger (40 uA) took 2.2 dB off the DAC's current at 1.6 MHz but
+*   moved VCTRL by 0.7 to 2.6 mV. MCX moves no DC value (VCTRL at levels 2, 7, 12 within 0.01 mV
+*   and the supply current within 0.1 uA at tt, ss and ff at -40 and 125 C) and keeps the tuning
+*   path's -3 dB point within 0.02 MHz; it costs up to 4.1 dB of rejection at 6 to 8 MHz, where
+*   the rejection is 40 to 56 dB (the DAC's path no longer cancels part of the regulator's), and
+*   0.12 dB of the least rejection at ff 125 C (41.25 against 41.13 dB). VCTRL comes within 1 mV
+*   2.6 to 3.5 us after BIASEN rises (1.1 to 2.4 us without it), inside the sequencer's bias and
+*   soft-start wait (5.4 us at 80 MHz). Runs: build/dev/supply/verify.py, ver_new and ver_fixn.
 * Switches: pfet W=0.5 L=0.15 pairs MSO (to IOUT) / MSD (to VDMP). Each T_k drives three inverters
 *   made here: X1 (minimum, T -> N), X2 (N -> GD, gate of the dump switch, = T) and X3 (T -> GO, gate of
 *   the IOUT switch, = not T); X2 and X3 have weak long PMOS (W=0.42 L=0.5) and strong NMOS (W=0.84),
@@ -82,6 +111,8 @@
 XMNI ZI NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 XMNIC PBD NBIAS ZI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
 XMPD PBD PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 mult=8
+* MOS capacitor from the rail to the mirror gate (supply rejection)
+XMCX VDD PBD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=86 mult=86
 * always-on base: 36 segments (45 uA) through an always-on switch
 XMPB CSB PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=36 mult=36
 XMSB IOUT VSS CSB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
@@ -285,7 +316,7 @@ cw_N6 N6 VSS 1.7f
 cw_N7 N7 VSS 1.7f
 cw_N8 N8 VSS 1.7f
 cw_N9 N9 VSS 1.7f
-cw_PBD PBD VSS 41.9f
+cw_PBD PBD VSS 67.7f
 cw_ZI ZI VSS 5.9f
 cw_IOUT IOUT VSS 36.8f
 cw_VDMP VDMP VSS 11.9f

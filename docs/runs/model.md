@@ -176,3 +176,25 @@ K 32, the ring's taps loaded by the new level shifter). With the direct paths in
 buffer misses supply_jitter at ff 50 MHz (29.49 against 25 ps), the committed one meets it
 (22.48). The bandwidth is under 0.3 MHz at ff 50 MHz with either buffer (0.2503 and 0.2407).
 114 s of user CPU.
+
+## Run 14 (2026-12-19): the tree with the tail-fed detector, the outbuf of 4a7bcf3, the ldo's larger reference-filter capacitors and the idac's MOS capacitor MCX
+
+`signoff sim signoff/mdll.toml model --corner C --at fref_mhz=F --out build/dev/loop2/model_CF`
+on the working tree of 959f9b3 (before MCX) and `--out build/dev/loop2/mcx_CF` with MCX added to
+circuits/idac.spice (docs/failures/63); model estimates fed by the schematic.
+
+| Point | rj_ps | supply_dj_ps | bw_mhz | lock_us |
+|---|---|---|---|---|
+| tt 80, before MCX | 2.9297 | 12.622 | 0.5187 | 19.812 |
+| ss 80, before MCX | 2.7375 | 9.2917 | 0.3905 | 22.65 |
+| ff 80, before MCX | 3.1381 | 14.078 | 0.6131 | 18.162 |
+| tt 50, before MCX | 4.9746 | 18.003 | 0.704 | 26.34 |
+| ss 50, before MCX | 4.5965 | 14.482 | 0.5576 | 30.32 |
+| ff 50, before MCX | 5.9536 | **25.802** | 0.7328 | 25.54 |
+| tt 50, with MCX | 4.868 | 16.648 | 0.7185 | 26.34 |
+| ss 50, with MCX | 4.4974 | 14.487 | 0.5683 | 30.26 |
+| ff 50, with MCX | 5.8431 | 20.218 | 0.7489 | 25.54 |
+
+The tail-fed detector's lower jitter widened the loop at 50 MHz (ff 50 MHz 0.24 MHz in run 13b, 0.73
+here) and with it the ripple it passes: supply_jitter at ff 50 MHz rose over its 25 ps before MCX.
+ss 50 MHz's lock_us of 30.32 and 30.26 us lies just over the lock_time row's 30 us.
