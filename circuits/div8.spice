@@ -46,15 +46,17 @@
 *   VDDR, bands 0000/0100/1000 at VDDR 1.0/1.2/1.35 V): 8 FBP rising edges in every DIV cycle at
 *   tt, ss and ff, 351-753 MHz, VDDR 1.0-1.35 V; DIV duty 50.2-50.6 %; 0.05-0.09 mA from VDD. Tap pin load 3.05 fF
 *   (charge of a 0 -> 1.2 V step on CK with CKB falling, tt, --taps).
-* Measured with the present ring (build/dev/divsel/ringcheck.py, development script: xro from circuits/ on a bench
-*   VDDR through 1 ohm, MODE = 1, REF injected every 8 - 0.06 and 8 + 0.2 ring periods, RSTB
-*   released at 12 ns, 205 ring cycles; run folders build/dev/divsel/runs/vB/*, docs/runs/divsel.md):
-*   DIV rose every 8 FBP rising edges at every point run, tt 27 C / -40 C / 125 C, ss and ff at
-*   -40 C and 125 C, 349 to 1060 MHz (runs vB; the vC runs, with vC's sel, likewise in the range). DIV's rise came 0.18 T (0.22 ns) before the rising d1
-*   edge that sel samples it on at ss 125 C, 824 MHz (0.43 T at 481 MHz): the ripple's delay
-*   (about 0.9 ns at ss 125 C) leaves that setup margin; with the delay held, it would close near
-*   1.0 GHz at ss 125 C (an estimate, not a run). DIV is measured from the vA run (div8 as before;
-*   the reset change does not touch the count path).
+* Measured with the present ring (build/dev/divsel/ringcheck.py, development script: xro from
+*   circuits/ on a bench VDDR through 1 ohm, MODE = 1, REF injected every 8 - 0.06 and 8 + 0.2
+*   ring periods, RSTB released at 12 ns, 205 ring cycles; run folders
+*   build/dev/divsel/runs/vB/* and vC/*, docs/runs/divsel.md): DIV rose every 8 FBP rising edges
+*   at every point run: tt 27 C, and tt, ss and ff at -40 C and 125 C. That is 167 to 1060 MHz in
+*   the vB runs, and 336 to 793 MHz with the committed sel (vC). DIV's rise came 0.18 T (0.22 ns)
+*   before the rising d1 edge that sel samples it on at ss 125 C, 824 MHz, and 0.43 T at
+*   481 MHz. The ripple's delay (about 0.9 ns at ss 125 C) sets that setup margin. With the delay
+*   held, the margin would close near 1.0 GHz at ss 125 C (an estimate, not a run). These DIV
+*   figures come from the vA run (div8 as before: the reset change does not touch the count
+*   path).
 .subckt div8 VDD VSS CK RSTB DIV CKB
 XMNL1 lsn CK VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL2 lsp CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

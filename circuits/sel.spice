@@ -98,14 +98,14 @@
 *   period: with the masters at 0.42 um, at ss -40 C, 664 MHz, a reference edge that came before
 *   SEL rose left d1's low half at 0.4 ns, ff2's master node stopped at 0.97 V, and SEL pulsed on
 *   three edges in a row (docs/failures/68). Input devices unchanged: each tap pin stays 3.05 fF
-*   (build/dev/divsel/taps.py, tt 27 C, the block alone, before and after).
+*   (build/dev/divsel/taps.py, tt 27 C, the block alone, before and after; development script).
 *   Runs (build/dev/divsel/ringcheck.py, development script: tandemrail/refpath.py's deck, xro from
 *   circuits/ with these leaves, VDDR from a source through 1 ohm, MODE = 1 from t = 0, RSTB
 *   released at 12 ns through tandemrail.deck.driven, REF every 8 - 0.06 and 8 + 0.2 ring periods,
 *   205 ring cycles, 50 steps a cycle; run folders build/dev/divsel/runs/vB/*): see
 *   docs/runs/divsel.md. Every SEL interval held 8 FBP rising edges and every pulse held one,
 *   from the first pulse after the release on, at every point run in the range (tt 27 C, -40 C,
-*   125 C; ss and ff at -40 C and 125 C; 349 to 824 MHz).
+*   125 C; ss and ff at -40 C and 125 C; 336 to 793 MHz).
 .subckt sel VDD VSS DIV CKTAP MODE SEL SELB CKTAPB
 XMNL1 lsn CKTAP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL2 lsp CKTAPB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

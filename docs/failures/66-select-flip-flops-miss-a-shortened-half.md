@@ -36,5 +36,5 @@ Fix (sizes only, circuits/sel.spice): lsn's pull-up 0.6 to 0.84 um. enb's series
 flip-flop sizes of docs/failures/68 (vC), because vB alone failed at ss -40 C, 664 MHz. With vB,
 at ss 125 C, 824 MHz, REF 0.06 T early and 0.2 T late, every SEL interval held 8 ring edges and
 every pulse held one FBP edge. With vC the same held at every point run in the range, tt, ss and
-ff at both temperature ends and tt 27 C, 349 to 793 MHz, including ss 125 C, 793 MHz. Bench loop
+ff at both temperature ends and tt 27 C, 336 to 793 MHz, including ss 125 C, 793 MHz. Bench loop
 at ss 80 MHz has not been rerun with it. docs/runs/divsel.md has every point.

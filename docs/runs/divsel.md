@@ -110,12 +110,29 @@ build/dev/divsel/runs/vC/*:
 | ff_-40C_b0_1.1V | 745.9 | -0.06 | -0.141 .. -0.139 | +0.222 .. +0.397 | 1 / 2 | 3.183 | pass |
 | ff_125C_b0_0.95V | 766.9 | +0.20 | -0.131 .. -0.130 | +0.268 .. +0.706 | 0 / 1 | 3.246 | pass |
 | ff_125C_b0_0.95V | 766.9 | -0.06 | -0.132 .. -0.130 | +0.268 .. +0.444 | 0 / 1 | 3.255 | pass |
+| ss_-40C_b0_1.1V | 335.7 | +0.20 | -0.139 .. -0.137 | +0.615 .. +3.625 | 1 / 2 | 1.605 | pass |
+| ss_-40C_b0_1.1V | 335.7 | -0.06 | -0.138 .. -0.136 | +0.351 .. +3.363 | 1 / 2 | 1.612 | pass |
 | ss_-40C_b0_1.25V | 663.8 | -0.06 | -0.131 .. -0.127 | +0.360 .. +0.379 | 1 / 2 | 2.011 | pass |
 | ss_125C_b0_1.17V | 792.9 | +0.20 | -0.121 .. -0.118 | +0.440 .. +0.642 | 1 / 1 | 2.067 | pass |
 | ss_125C_b0_1.17V | 792.9 | -0.06 | -0.119 .. -0.118 | +0.440 .. +0.441 | 1 / 1 | 2.108 | pass |
+| ss_125C_b15_1.35V | 412.6 | +0.20 | -0.190 .. -0.189 | +0.576 .. +2.833 | 1 / 2 | 1.530 | pass |
+| ss_125C_b15_1.35V | 412.6 | -0.06 | -0.190 .. -0.189 | +0.310 .. +2.573 | 1 / 2 | 1.527 | pass |
 | tt_-40C_b0_1.2V | 774.8 | +0.20 | -0.131 .. -0.129 | +0.303 .. +0.674 | 0 / 1 | 2.615 | pass |
 | tt_-40C_b0_1.2V | 774.8 | -0.06 | -0.131 .. -0.129 | +0.303 .. +0.412 | 0 / 1 | 2.634 | pass |
 | tt_125C_b0_1.02V | 726.1 | +0.20 | -0.122 .. -0.121 | +0.316 .. +0.699 | 1 / 2 | 2.501 | pass |
 | tt_125C_b0_1.02V | 726.1 | -0.06 | -0.123 .. -0.121 | +0.315 .. +0.439 | 1 / 2 | 2.545 | pass |
 | tt_27C_b0_1.12V | 762.1 | +0.20 | -0.127 .. -0.126 | +0.305 .. +0.687 | 0 / 1 | 2.477 | pass |
 | tt_27C_b0_1.12V | 762.1 | -0.06 | -0.127 .. -0.125 | +0.305 .. +0.426 | 0 / 1 | 2.513 | pass |
+
+Every point passed: tt 27 C, and tt, ss and ff at -40 C and 125 C, the fast end (band 0, ring
+664-793 MHz at ss, 726-775 MHz at tt, 746-767 MHz at ff) and the slow end at ss (336 MHz at
+-40 C, 413 MHz at 125 C). The ring's range at tt and ff below 700 MHz was not run with vC (vB
+ran tt 27 C at 167 MHz and tt -40 C at 210 MHz, both passing). SEL's rise led the FBP edge by
+0.118-0.190 T. Its fall in the settled pulses (o = -0.06, least value) came +0.22 T (ff -40 C)
+to +0.44 T (ss 125 C) after it.
+Against vB at the same band and VDDR: ss 125 C, 1.17 V, rise -0.119 T (vB -0.076 T at 824 MHz),
+fall +0.440 T (vB +0.479 T). I(VDD) (the deck's whole VDD) 2.11 mA (vB 2.63 mA). The ring ran at
+793 MHz instead of 824 MHz, because the other leaves changed at HEAD between the runs, so these
+are not like for like. Before (git HEAD 21d142b), the same deck at 828 MHz failed.
+Tap pins, build/dev/divsel/taps.py (the same measurement as above) on vC: div8 3.05 fF, sel
+3.05 fF, the same as before.
