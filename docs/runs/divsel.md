@@ -136,3 +136,13 @@ fall +0.440 T (vB +0.479 T). I(VDD) (the deck's whole VDD) 2.11 mA (vB 2.63 mA).
 are not like for like. Before (git HEAD 21d142b), the same deck at 828 MHz failed.
 Tap pins, build/dev/divsel/taps.py (the same measurement as above) on vC: div8 3.05 fF, sel
 3.05 fF, the same as before.
+
+## 2026-12-19, bench loop's failing deck with vC
+
+Bench loop's calib_held deck at ss 125 C, 80 MHz (run folder
+build/dev/loop2/ss80/spec/loop/ss_fref_mhz_80.0), its first 110 ns, with that run's cells and
+only div8 and sel replaced by the committed ones (build/dev/divsel/r2). SEL rose at 27.02,
+39.57, 52.09, 64.60, 77.10, 89.59 and 102.09 ns, once every reference cycle (12.5 ns), each pulse
+0.80-0.87 ns long. DIV rose 1.49-1.50 ns before each SEL rise. In the same 110 ns with the old
+sel (build/dev/divsel/r1), SEL rose at 89.62, 91.14, 92.82, 94.49 and 96.16 ns. The whole
+476 ns deck and the closed loop have not been rerun.
