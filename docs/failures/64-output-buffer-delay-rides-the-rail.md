@@ -1,4 +1,4 @@
-# The output buffer's delay rides the rail: a path to the output's timing that bench model leaves out
+# The output buffer's delay rides the rail: a path to the output's timing that bench model left out
 
 Runs: build/dev/supply/bypass.py CORNER TEMP VDDR BAND (development script, schematic; models from
 tandemrail.spice.write_header): tandemrail/refpath.py's deck (xro on a bench VDDR through 1 ohm
@@ -45,3 +45,11 @@ transients of the ring with its taps at VDD and VDD + 10 mV, about 70 s of CPU a
 one with both in the deck that measures the ring's bands); the output buffer to take its supply
 dependence down (a level shifter whose pull-up does not rest on a minimum PMOS, or its first
 stages on a quiet supply).
+
+Later: both parts of the fix were made. Bench model measures the output buffer's and the reference
+path's delay slopes at its corner and adds them to the supply sweep (commits 477bc45, 1229b2c;
+docs/model.md, section 4), and circuits/outbuf.spice's level shifter takes the delay's slope from
+-268 to +86 ps/V in the ring at tt 50 MHz (4a7bcf3; docs/failures/71, 72). The DAC's MOS capacitor
+(docs/failures/63) is in circuits/idac.spice since 3b83122; bench model run 14 of docs/runs/model.md
+gives the supply figures with all three.
+
