@@ -15,7 +15,7 @@ quoted here are design targets, not results; results are in the datasheet, each 
 | Net | Level | Who uses it |
 |---|---|---|
 | VDD | 1.8 V +- 5 %, shared with logic, fed through 1 ohm in every bench | bias, idac, lpf, ldo, refbuf, div8, sel, saff, outbuf, kit cells |
-| VDDR | regulated ring supply, following VCTRL (within a few mV at DC); VCTRL is about two gate voltages of an nfet_01v8_lvt, so it falls with temperature and follows process as the ring needs: the VDDR that runs band 0 at 800 MHz and band 15 at 350 MHz is 0.97-1.10 V at ff 125 C, 1.09-1.27 V at tt, 1.33-1.40 V at ss -40 C (circuits/lpf.spice, ring runs there); the DAC spans 4.9-7.9 mV a level, about 1.2-1.9 % of frequency | dcell, mux, the reference path's stages in xro |
+| VDDR | regulated ring supply, following VCTRL (within a few mV at DC); VCTRL is about two gate voltages of an nfet_01v8_lvt, so it falls with temperature and follows process as the ring needs: the VDDR that runs band 0 at 800 MHz and band 15 at 350 MHz is 0.97-1.10 V at ff 125 C, 1.09-1.27 V at tt, 1.33-1.40 V at ss -40 C (circuits/lpf.spice, ring runs there); the DAC spans about 5.7-9.0 mV a level since its base went from 56 to 36 segments (circuits/idac.spice, docs/failures/50; VCTRL at level 7 sits 12-29 mV lower than with the earlier base), 1.0-1.75 % of frequency a level in bench loop's calibrations (docs/runs/loop.md) | dcell, mux, the reference path's stages in xro |
 | VSS | ground | all |
 
 Ring nodes swing from VSS to VDDR, not to VDD. Every block on VDD that takes a ring tap (div8, sel,
@@ -98,7 +98,7 @@ switching moments and the mux output makes one clean edge, taken from REFP.
 
 | Quantity | Target |
 |---|---|
-| VCTRL over DAC levels 2..12 | the ring's need at each corner and temperature (above), 4.9-7.9 mV a level |
+| VCTRL over DAC levels 2..12 | the ring's need at each corner and temperature (above), about 5.7-9.0 mV a level |
 | VDDR | follows VCTRL within 30 mV at the ring's load, 400-640 MHz |
 | Band coverage, schematic with wire loads | slowest band at level 2 below 330 MHz, fastest band at level 12 above 1000 MHz |
 | Tuning per band, level 2 -> 12 | ratio about 1.3 to 1.5, far above the band step, for the 20 % overlap |
