@@ -429,10 +429,13 @@ def calibrate(s: Setup) -> dict:
        nominal slope, two or more from 7); the two settled frequencies give the band's relative
        slope a level, and the level for the target is interpolated from the near one. A level
        outside 2..12 is a miss (no band holds the target).
-    4. The integral step K: the logic's gain trim on that band's tuning (`trim_step`), unless the
+    4. calib_final_<b>: where the nearest integer level to that level is not the near one, the
+       ring is settled there too and the level interpolated again from it, so that the held deck
+       starts within half a level of the target.
+    5. The integral step K: the logic's gain trim on that band's tuning (`trim_step`), unless the
        run sets Setup.k_step.
-    5. `align` (the divider's release) and `held`: the realigned deck with the step held at zero,
-       continued from the slope deck's ring, which corrects the level and settles the tuning path
+    6. `align` (the divider's release) and `held`: the realigned deck with the step held at zero,
+       continued from the last settle deck's ring, which corrects the level and settles the tuning path
        at the dithered level; the closed loop starts from its end, with the release aligned again.
     """
     target = s.fout
@@ -467,6 +470,18 @@ def calibrate(s: Setup) -> dict:
         raise DesignMiss(f"8 x fref = {target / 1e6:.1f} MHz needs DAC level {level:.2f} in band "
                          f"{band} ({100 * rel:.2f} % a level), outside the held range 2..12")
     start_level = near
+    if int(round(level)) != near:
+        # the near level keeps two levels from 7 for the slope; the held deck must start within
+        # half a level of the target, or its tuning path is still moving at its end
+        # (docs/failures/73)
+        start_level = int(round(level))
+        st = _settle(s, f"calib_final_{band}", band, start_level, cur, nodes, SETTLE_LEVEL,
+                     SETTLE_TOL)
+        cur = st["end"]
+        level = start_level + math.log(target / st["f"]) / math.log(1.0 + rel)
+        if not 2.0 <= level <= 12.0:
+            raise DesignMiss(f"8 x fref needs DAC level {level:.2f} in band {band}, outside "
+                             "the held range 2..12")
     trim = trim_step(band, f_near, near, rel, s.fref_mhz * 1e6)
     if trim["fail"]:
         raise DesignMiss(f"the gain trim fails in band {band} (counts {trim['c_lo']} and "
@@ -725,16 +740,17 @@ def check_select(rises: np.ndarray, tref: float, tol: float = 0.1) -> None:
                          f"{r[k + 1] * 1e9:.1f} ns")
 
 
-HELD_SPAN = 320e-9    # the held deck: about this long (whole reference cycles; the tuning
-                      # path's recovery from the level's change: the regulator of 8ff95c1 is
-                      # back within 0.4 mV of a 5 % step in 49-83 ns)...
+HELD_SPAN = 600e-9    # the held deck: about this long (whole reference cycles): the tuning path
+                      # moves from the static level to the dithered one, VCTRL by up to half a
+                      # level through the post filter and the regulator's reference filter (320 ns
+                      # left it still moving: docs/failures/73)...
 HELD_MEASURED = 8     # ...of which the last 8 cycles give the edge error
 
 
 def held(s: Setup, cal: dict, nodes: list[str]) -> None:
     """Calibration's last deck, calib_held: the closed loop's own deck (MODE = 1, realignment on,
     the modulator dithering at the preset code) with the step held at zero, continued from the
-    slope deck's ring, with the release of `align` and the reference source moved by the phase
+    last settle deck's ring, with the release of `align` and the reference source moved by the phase
     that align left (a phase step of a third of a ring period at the first realignment moves
     VDDR by about 8 mV for some 300 ns: build/dev/loop2, tt 80 MHz). The mean edge error over its
     last HELD_MEASURED cycles (each select pulse's covered feedback edge against the reference
