@@ -38,3 +38,6 @@ times and time points are in each run folder's decks.json.
 | 23 | 10ca8d4 | sim, tt, 50 MHz (build/dev/loop2/tt50) | as 21 | band 13, 1.15 % a level, level 7.552, K 49; held: -10.5 ps, level 7.506; locked 0: early 15, late 17 (dithering), but the mean edge error 12.09 ps (the 32 before 8.38 ps) against 10 ps: the edge error swings +-15 to 20 ps from cycle to cycle with a period of about four cycles, the modulator's level steps reaching the ring edge through the faster regulator (ldo 112c64b); power_mw 7.113, agree_pct 7.69; 1786 s |
 | 24 | 10ca8d4 | sim, ss, 80 MHz (build/dev/loop2/ss80) | as 21 | band 2, level 5.205; calib_held: the select line rose at 370.6, 387.7, 402.0, 414.8 ns and then on five consecutive ring edges (414.8 to 421.6 ns): the divider or the select logic miscounts at ss 125 C, 640 MHz; the bench stopped on the doubled pairing (a reference edge paired twice); since de155d6 such a run prints locked = 0 with the reason (check_select) |
 | 25 | 10ca8d4 | sim, ff, 80 MHz (build/dev/loop2/ff80) | as 21 | band 6, 1.32 % a level, level 5.209, K 24; held: -1.3 ps (early 4 of 8), level 5.201; stopped by signoff's 45-minute bound at cycle 98 of the closed loop: at ff -40 C the decks need 6.0 to 6.5 Newton iterations a time point against 4.6 to 4.8 at tt (decks.json), and the machine carried 8 to 10 simulations; an `.options rshunt=1e12` trial of its band deck took as many iterations (32,136 against 32,857) |
+| 26 | 10ca8d4 | sim, ff, 50 MHz (build/dev/loop2/ff50) | as 21 | band 15 at level 7 427.53 MHz (the slowest band above 400 MHz at ff -40 C), 1.53 % a level, level 2.629 from level 2, K 36; held: -39.7 ps (early 7 of 8), level 2.500 (at the modulator's clamp); stopped by the 45-minute bound at cycle 50 of the closed loop; decks at 6.1 to 8.3 Newton iterations a time point |
+| 27 | de155d6, ldo with the larger reference-filter capacitors (working tree of 959f9b3) | sim, tt, 50 MHz (build/dev/loop2/ci4/tt50) | 56 cycles of acquisition, held deck 320 ns | band 11, 1.75 % a level, level 5.346 from level 5, K 26; held: +127.9 ps (early 0 of 8), level 5.712: the tuning path still moving at the held deck's end (VCTRL 1133.6 to 1136.3 mV over 320 ns, docs/failures/73); locked 0: early 10, late 22, mean edge error 14.03 ps (the 32 before 19.54 ps): still acquiring; power_mw 6.941, agree_pct 27.27 |
+| 28 | 8ca1c7f | `bash .ci/run` on a clean clone, stopped after 10 minutes | as 27, with the blocks of 8ca1c7f | held decks: tt 80 MHz +82.1 ps (level 5.752 from level 5), tt 50 MHz +215.0 ps (6.650 from 5), ss 50 MHz +105.8 ps (4.922 from 5), each early 0 or 1 of 8: the same cause; the run was stopped and the bench mended (b22fb0f) |
