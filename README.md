@@ -25,55 +25,55 @@ ring. ("Clock Multiplication Techniques Using Digital MDLLs", Sections II to IV.
 ## Results
 
 Figures from one run of the CI command, `bash .ci/run` (pytest, then `signoff run` on every
-configuration in signoff/), on a clean clone of commit 33d5e80 on the 8-core development machine,
-2026-12-19, 62 minutes: `signoff run signoff/mdll.toml` ended SIGNOFF FAIL on its faults check alone
-(every failed spec row was on the open list, so spec was OPEN; two planted faults guard rows that
-are not met yet, which signoff cannot judge, and were not on the open list). They are on it now
-(mdll:faults:...), so that the same figures give SIGNOFF OPEN; the whole CI was not run again after
-that change and the time bounds below. make stopped before signoff/xro.toml, which ends SIGNOFF
-OPEN when run alone (its rows are open: the ring is not drawn).
+configuration in signoff/), on a clean clone of commit b22fb0f on the 8-core development machine,
+2026-12-19, 67 minutes of wall time (295 CPU-minutes). `signoff run signoff/mdll.toml` ended SIGNOFF
+FAIL on its spec check: of its 13 failed items, range_low, range_high, band_overlap and
+lock_typical were not on that run's open list, which had been written before the run from
+development runs; the list holds them now, so the same figures give SIGNOFF OPEN (the whole CI was
+not run again after that change). Faults: 3 of 3 caught. make stopped there, before
+signoff/xro.toml, which ended SIGNOFF OPEN when run alone on the same clone with the present open
+list (its rows are open: the ring is not drawn).
 
-Source of each figure: **schematic** (the transistor netlists of circuits/
-with junction areas and estimated wire loads; no block is drawn or extracted yet), **model** (the
-phase-domain model of tandemrail/model.py fed by block measurements on the schematic at the same
-corner: every jitter figure from it is an estimate), or **RTL** (the logic in Icarus around the
-model's plant). "Every corner" means tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C);
-the range rows also run each corner at -40 C and 125 C. Every row not met is on the open list
-signoff/pending, which says why.
+Source of each figure: **schematic** (the transistor netlists of circuits/ with junction areas and
+estimated wire loads; no block is drawn or extracted yet), **model** (the phase-domain model of
+tandemrail/model.py fed by block measurements on the schematic at the same corner: every jitter
+figure from it is an estimate), or **RTL** (the logic in Icarus around the model's plant). "Every
+corner" means tt (1.8 V, 27 C), ss (1.71 V, 125 C) and ff (1.89 V, -40 C); the range rows also run
+each corner at -40 C and 125 C. Every row not met is on the open list signoff/pending, which says
+why.
 
 | Specification row | Limit | Figure (worst, where) | Source | Status |
 |---|---|---|---|---|
-| range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | tt -40 / tt 125 / ss 125 / ff 125 C: f_low 326.5 / 320.3 / 265.6 / 382.8 MHz, f_high 890.9 / 897.3 / 829.9 / 971.2 MHz, least overlap 58.7 / 87.2 / 58.4 / 98.5 %; **no figure** at ff -40 C (band 0 did not settle after the ring's start) and ss -40 C (the start deck ran past the 25-minute bound of that run) | schematic | unmet (two points of six) |
-| lock_typical, lock (bench loop) | locked = 1 | no figure: the calibration's static decks do not settle within 378 ns on the present regulator (tt 80 MHz: 667.8 then 670.3 MHz), so the loop is not closed; ff: the band scan ran past the 45-minute bound of that run; ss 80 MHz stopped on a doubled edge | schematic | unmet |
-| ref_spur | at most -35 dBc | no figure (printed only when locked) | schematic | unmet |
-| agreement | at most 20 % | no figure on the present blocks | schematic, model | unmet |
-| power | at most 12 mW | no figure on the present blocks (3.58-3.93 mW before the detector's redesign, which adds about 4.6 mW) | schematic | unmet |
-| detector_offset (30 mismatch samples a corner) | at most 5 ps | 3 of 90 samples outside: worst 7.90 ps (ss), 5.40 (tt), 4.07 (ff); sigma 1.32 / 1.86 / 1.03 ps | schematic | unmet |
-| random_jitter, 10 kHz-40 MHz | at most 12 ps rms | 6.96 ps (tt 50 MHz); 2.69-6.76 elsewhere | model | **met** |
-| supply_jitter, 20 mVpp 100 kHz-50 MHz | at most 25 ps pp | 29.8 ps (tt 50 MHz); 11.9-23.5 elsewhere | model | unmet |
-| bandwidth | 0.3-0.9 MHz | 0.037 (tt 50) to 0.098 MHz (tt 80) | model | unmet |
-| lock_time | at most 30 us | 28.3 us (tt 50 MHz); 16.8-28.2 elsewhere | model | **met** |
-| logic_bench, logic_cases (bench rtl) | 0 failures, at least 5 cases | 0 failures, at least 5 cases (the CI run met both rows; `signoff sim` of bench rtl printed cases = 20, failures = 0) | RTL | **met** |
+| range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | f_low / f_high / least overlap: tt -40 C 305.65 / 896.99 MHz / 81.77 %, tt 125 C 289.89 / 833.45 / 150.10, ss 125 C 245.22 / 768.18 / 108.78, ff -40 C 354.04 / 952.67 / 108.06, ff 125 C 339.63 / 897.08 / 177.41; **no figure** at ss -40 C: its first deck's DC operating point did not converge (ngspice fell back on its transient operating point, which the bench refuses) | schematic | unmet (one point of six) |
+| lock_typical (tt, 80 MHz) | locked = 1 | 0: early 25, late 7 in the last 32 cycles, mean edge error 3.45 ps (the 32 before 10.54 ps): the code still falling after the acquisition | schematic | unmet |
+| lock (every corner, 50 and 80 MHz) | locked = 1 | tt 50 MHz **1** (7.71 ps, early 19 / late 13); tt 80 MHz 0 (above); ss 50 MHz 0 (early 1 / late 31, 18.31 ps: still climbing); ss 80 MHz no figure (the held calibration deck's select pulses covered a neighbouring ring edge twice, mispaired); ff 80 MHz 0 (early 10 / late 22, 5.47 ps: settled, but under 12 early); ff 50 MHz 0 (early 17 / late 15, but the mean edge error 11.52 ps against 10: the cycle-to-cycle ripple of the modulator's steps) | schematic | unmet |
+| ref_spur | at most -35 dBc | -57.51 dBc at tt 50 MHz (printed only for a locked run; no figure elsewhere) | schematic | unmet |
+| agreement | at most 20 % | 45.45 % (ff 50 MHz), 27.27 % (tt 50); 7.14 % (tt 80), 16.67 % (ss 50), 15.38 % (ff 80); no figure at ss 80 MHz | schematic, model | unmet |
+| power (tt, 80 MHz) | at most 12 mW | 6.954 mW | schematic | **met** |
+| detector_offset (30 mismatch samples a corner) | at most 5 ps | worst 3.334 ps (ss), 2.165 (tt), 1.794 (ff) | schematic | **met** |
+| random_jitter, 10 kHz-40 MHz | at most 12 ps rms | 5.84 ps (ff 50 MHz); 2.69-4.87 elsewhere | model | **met** |
+| supply_jitter, 20 mVpp 100 kHz-50 MHz | at most 25 ps pp | 20.22 ps (ff 50 MHz); 8.32-16.65 elsewhere | model | **met** |
+| bandwidth | 0.3-0.9 MHz | 0.400 (ss 80) to 0.749 MHz (ff 50) | model | **met** |
+| lock_time | at most 30 us | 30.26 us (ss 50 MHz); 18.16-26.34 elsewhere | model | unmet (one point) |
+| logic_bench, logic_cases (bench rtl) | 0 failures, at least 5 cases | 0 failures, 22 cases | RTL | **met** |
 | flow_* | period 10 ns, derate 5 %, slack >= 0, 0 violations | not measured: bench flow is not built | | unmet |
-| random_jitter_stretch (8 ps, tt) | stretch | 6.96 ps (tt 50 MHz) | model | met (gates nothing) |
-| supply_jitter_stretch (12 ps) | stretch | 29.8 ps (tt 50 MHz) | model | missed (gates nothing) |
-| reg_dropout, reg_psrr, reg_load_step, reg_soft_start | printed | tt / ss / ff: 54.3 / 45.9 / 86.6 mV; 37.8 / 37.1 / 38.7 dB; 96.6 / 135.8 / 68.9 mV; 4.49 / 5.40 / 3.58 us | schematic | printed (docs/regulator.md) |
+| random_jitter_stretch (8 ps, tt) | stretch | 4.87 ps (tt 50 MHz) | model | met (gates nothing) |
+| supply_jitter_stretch (12 ps) | stretch | 20.22 ps (ff 50 MHz) | model | missed (gates nothing) |
+| reg_dropout, reg_psrr, reg_load_step, reg_soft_start | printed | tt / ss / ff: 35.86 / 32.95 / 52.79 mV; 43.15 / 40.94 / 42.51 dB; 23.03 / 33.01 / 17.05 mV; 4.42 / 5.32 / 3.53 us | schematic | printed (docs/regulator.md) |
 | xro: ring_fast, ring_slow | 640 / 400 MHz, drawn ring | not measured: the ring is not drawn yet | | unmet |
 
 Planted faults listed in signoff/mdll.toml, each a patch applied to a copy: the band search's
-comparison reversed (row logic_bench), one crossing comparator's mirror a third narrower (row
-detector_offset), the post filter's second capacitor returned to VDD (row supply_jitter: 11.9 ps
-clean against 142.7 ps patched at tt 80 MHz in a development run). Their outcome in the run
-above: the logic fault was caught; the other two could not be judged, because their rows fail
-without them (on copies of the tree each moved its row clearly: docs/runs/detector.md, and
-11.9 -> 142.7 ps above).
+comparison reversed (row logic_bench), one crossing comparator's mirror narrowed (row
+detector_offset), the post filter's second capacitor returned to VDD (row supply_jitter). In the run above all three were caught.
 
-Plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc),
-docs/plots/phase_noise_tt_80MHz.png (phase noise by source, model), docs/plots/psrr_corners.png
-(regulator PSRR), docs/plots/lock_transient_tt_80MHz.png (the earlier closed loop of commit 4872597,
-on blocks since redesigned). Records of every attempt: docs/runs/; design failures:
-docs/failures/; the logic: docs/logic.md; the model: docs/model.md; the regulator's datasheet
-section: docs/regulator.md; the datasheet: docs/datasheet.md.
+Plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc, docs/runs/osc.md),
+docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (phase noise by source, model),
+docs/plots/psrr_corners.png (regulator PSRR, the regulator before its reference-filter capacitors
+grew, docs/regulator.md), docs/plots/lock_transient_tt_50MHz.png, lock_transient_tt_80MHz.png,
+lock_transient_ss_50MHz.png and step_response_*.png (the closed loop on transistors of the CI run
+above, the step response against the model). Records of every attempt: docs/runs/; design
+failures: docs/failures/; the logic: docs/logic.md; the model: docs/model.md; the regulator's
+datasheet section: docs/regulator.md; the datasheet: docs/datasheet.md.
 
 ## Two commands
 
@@ -86,13 +86,11 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
     bash .ci/run           # the tests: installs what is used, then `make test` (pytest, then
                            # `signoff run` whole on every configuration in signoff/)
 
-`make test` is the test command that CI runs. The run above took 62 minutes (3717 s) on 8 cores,
-over the 30 minutes that CI aims at. It was not timed on two cores: its runs, one core each, add
-up to about 235 CPU-minutes (bench loop about 120, of which the two ff runs that ran into the
-45-minute bound 90; osc 61; faults 23; detector 18; model 8; reg 4), so on two cores it would
-take about two hours. The bounds are now osc 20 and loop 25 minutes (both only cut runs that were
-stuck), which brings the sum to about 185 CPU-minutes, near 95 minutes on two cores: still too
-long for comfort (the open list's item ci-time-2-cores).
+`make test` is the test command that CI runs. The run above took 67 minutes (4044 s) on 8 cores,
+over the 30 minutes that CI aims at; its runs, one core each, add up to 295 CPU-minutes (bench loop
+170 of simulation wall time, of which the two ff runs at -40 C took 48 and 37 minutes; osc 74), so on two
+cores it would take about two and a half hours, over CI's 120 minutes. It was not timed on two
+cores (the open list's item ci-time-2-cores).
 
 ## Sign-off
 

@@ -41,3 +41,4 @@ times and time points are in each run folder's decks.json.
 | 26 | 10ca8d4 | sim, ff, 50 MHz (build/dev/loop2/ff50) | as 21 | band 15 at level 7 427.53 MHz (the slowest band above 400 MHz at ff -40 C), 1.53 % a level, level 2.629 from level 2, K 36; held: -39.7 ps (early 7 of 8), level 2.500 (at the modulator's clamp); stopped by the 45-minute bound at cycle 50 of the closed loop; decks at 6.1 to 8.3 Newton iterations a time point |
 | 27 | de155d6, ldo with the larger reference-filter capacitors (working tree of 959f9b3) | sim, tt, 50 MHz (build/dev/loop2/ci4/tt50) | 56 cycles of acquisition, held deck 320 ns | band 11, 1.75 % a level, level 5.346 from level 5, K 26; held: +127.9 ps (early 0 of 8), level 5.712: the tuning path still moving at the held deck's end (VCTRL 1133.6 to 1136.3 mV over 320 ns, docs/failures/73); locked 0: early 10, late 22, mean edge error 14.03 ps (the 32 before 19.54 ps): still acquiring; power_mw 6.941, agree_pct 27.27 |
 | 28 | 8ca1c7f | `bash .ci/run` on a clean clone, stopped after 10 minutes | as 27, with the blocks of 8ca1c7f | held decks: tt 80 MHz +82.1 ps (level 5.752 from level 5), tt 50 MHz +215.0 ps (6.650 from 5), ss 50 MHz +105.8 ps (4.922 from 5), each early 0 or 1 of 8: the same cause; the run was stopped and the bench mended (b22fb0f) |
+| 29 | b22fb0f | `bash .ci/run` on a clean clone (8 cores, the CI command's run of the README) | settle at the nearest integer level before the held deck; held deck 600 ns; the blocks of b22fb0f (tail-fed detector, sel and div8 of 543a449, outbuf of 4a7bcf3, ldo's larger reference-filter capacitors, idac's MCX) | tt 80: band 3, 1.38 % a level, final level 6, held -53.3 ps (6.176 -> 5.867), K 16; locked 0 (early 25, late 7; 3.45 ps, the 32 before 10.54 ps), power 6.954 mW, agree 7.14 %; 22.3 min. tt 50: band 11, held -61.1 ps (6.749 -> 6.568), K 29; **locked 1** (19 / 13; 7.71 ps, 8.70 before), spur -57.51 dBc, 6.279 mW, agree 27.27 %; 29.3 min. ss 50: band 7, held +142.8 ps (4.922 -> 5.348), K 20; locked 0 (1 / 31; 18.31 ps), 5.111 mW, agree 16.67 %; 21.8 min. ss 80: band 1, K 12; calib_held mispaired twice (the select pulses covered the next ring edge, +1.01 periods): no figure; 12.6 min. ff 80: band 5, held +32.6 ps (7.190 -> 7.380), K 20; locked 0 (10 / 22; 5.47 ps, 5.77 before), 8.611 mW, agree 15.38 %; 36.6 min. ff 50: band 15, final level 8, held +53.5 ps (7.565 -> 7.757), K 42; locked 0 (17 / 15, but 11.52 ps against 10), 7.881 mW, agree 45.45 %; 47.7 min |
