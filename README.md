@@ -68,8 +68,8 @@ detector_offset), the post filter's second capacitor returned to VDD (row supply
 
 Plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc, docs/runs/osc.md),
 docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (phase noise by source, model),
-docs/plots/psrr_corners.png (regulator PSRR, the regulator before its reference-filter capacitors
-grew, docs/regulator.md), docs/plots/lock_transient_tt_50MHz.png, lock_transient_tt_80MHz.png,
+docs/plots/psrr_corners.png (PSRR of the regulator of commit 7199ea8, before its rework:
+the present regulator's figures are in docs/regulator.md), docs/plots/lock_transient_tt_50MHz.png, lock_transient_tt_80MHz.png,
 lock_transient_ss_50MHz.png and step_response_*.png (the closed loop on transistors of the CI run
 above, the step response against the model). Records of every attempt: docs/runs/; design
 failures: docs/failures/; the logic: docs/logic.md; the model: docs/model.md; the regulator's
