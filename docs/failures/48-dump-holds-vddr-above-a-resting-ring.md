@@ -1,8 +1,8 @@
 # The DAC's dump held VDDR above a resting ring: no operating point at the cold corners
 
-Runs: bench osc in the CI command's run of commit 33d5e80 (run folders
-/tmp/presim/osc/spec/osc/ff_temp_-40 and ss_temp_-40 of that clean clone: `signoff sim
-signoff/mdll.toml osc --corner ff --at temp=-40` and `--corner ss --at temp=-40`), and development
+Runs: bench osc in the CI command's run of commit 33d5e80 (the run folders spec/osc/ff_temp_-40
+and ss_temp_-40 of that clean clone's signoff output: `signoff sim signoff/mdll.toml osc --corner
+ff --at temp=-40` and `--corner ss --at temp=-40`), and development
 decks of the circuits of commit 7d4db8a in build/dev/osc2 (op_tran.py, op2.py, startdeck.py,
 longrun.py; models from tandemrail.spice.write_header with signoff's simulator settings; schematic).
 
