@@ -16,15 +16,33 @@ import sys
 from pathlib import Path
 
 
-def lock_transient(run_dir: Path, out_dir: Path) -> Path:
+def _pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
+
+def _trace(run_dir: Path) -> tuple[Path, dict]:
+    """The run's trace.json (its path and contents); FileNotFoundError when the run left none."""
     trace_file = Path(run_dir) / "trace.json"
     if not trace_file.is_file():
         raise FileNotFoundError(f"no {trace_file}: run bench loop first")
-    tr = json.loads(trace_file.read_text())
+    return trace_file, json.loads(trace_file.read_text())
+
+
+def _save(plt, fig, out_dir: Path, name: str) -> Path:
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    out = out_dir / name
+    fig.savefig(out)
+    plt.close(fig)
+    return out
+
+
+def lock_transient(run_dir: Path, out_dir: Path) -> Path:
+    plt = _pyplot()
+    _, tr = _trace(run_dir)
     err = tr["edge_error_ps"]
     codes = tr["codes"]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=100)
@@ -46,23 +64,12 @@ def lock_transient(run_dir: Path, out_dir: Path) -> Path:
             ax.axvline(k, color="k", lw=0.5, ls=":")
     a2.set_xlabel("reference cycle")
     fig.tight_layout()
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    out = out_dir / f"lock_transient_{tr['corner']}_{tr['fref_mhz']:g}MHz.png"
-    fig.savefig(out)
-    plt.close(fig)
-    return out
+    return _save(plt, fig, out_dir, f"lock_transient_{tr['corner']}_{tr['fref_mhz']:g}MHz.png")
 
 
 def step_response(run_dir: Path, out_dir: Path) -> Path:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    trace_file = Path(run_dir) / "trace.json"
-    if not trace_file.is_file():
-        raise FileNotFoundError(f"no {trace_file}: run bench loop first")
-    tr = json.loads(trace_file.read_text())
+    plt = _pyplot()
+    trace_file, tr = _trace(run_dir)
     if "code_model_after_step" not in tr:
         raise KeyError(f"{trace_file} has no model trajectory: the run did not reach agree_pct")
     tx, mo = tr["code_after_step"], tr["code_model_after_step"]
@@ -76,12 +83,7 @@ def step_response(run_dir: Path, out_dir: Path) -> Path:
     ax.set_title(f"Step response, {tr['corner']}, fref {tr['fref_mhz']:g} MHz, K {tr['k_step']}")
     ax.legend(loc="upper left", fontsize=8)
     fig.tight_layout()
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    out = out_dir / f"step_response_{tr['corner']}_{tr['fref_mhz']:g}MHz.png"
-    fig.savefig(out)
-    plt.close(fig)
-    return out
+    return _save(plt, fig, out_dir, f"step_response_{tr['corner']}_{tr['fref_mhz']:g}MHz.png")
 
 
 if __name__ == "__main__":
