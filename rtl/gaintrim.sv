@@ -16,15 +16,24 @@
 // reference slows. KTRIM_BAND_OFS below 1 / a makes K grow faster than the reference period, as
 // sigma_e does; the two constants come from bench model's runs (rtl/mdll_pkg.sv, docs/logic.md
 // "Gain trim"). `band` must be the band in use (mdll_ctrl: `.band`, the override's where it is on).
-// The same counts give the level at which the ring runs at 8 x fref, by linear interpolation:
-//     preset = TRIM_LO_LEVEL x 16384 + round(clamp(T - c_lo, 0, d) x span x 16384 / d)
-// (18-bit accumulator codes, 16384 a level), kept PRESET_MARGIN_CODES inside the levels
-// TRIM_LO_LEVEL..TRIM_HI_LEVEL (the loop must not start on the clamp), with which the loop starts
-// its acquisition.
+// The same counts give the level at which the ring runs at 8 x fref: first by linear
+// interpolation,
+//     lin = round(clamp(T - c_lo, 0, d) x span x 16384 / d)       (0 .. span x 16384)
+// then through the tuning path's shape (PRESET_SHAPE_j, rtl/mdll_pkg.sv: the level, in 1/1024 of
+// a level above TRIM_LO_LEVEL, where the ring has made the fraction j / span of its change from
+// TRIM_LO_LEVEL to TRIM_HI_LEVEL), piecewise linear between the whole levels of lin:
+//     j = min(lin >> 14, span - 1), f = lin - 16384 j,
+//     preset = TRIM_LO_LEVEL x 16384 + 16 S(j) + ((S(j + 1) - S(j)) x f + 512) >> 10
+// (18-bit accumulator codes, 16384 a level; S(0) = 0, S(span) = 1024 span), kept
+// PRESET_MARGIN_CODES inside the levels TRIM_LO_LEVEL..TRIM_HI_LEVEL (the loop must not start on
+// the clamp), with which the loop starts its acquisition. The straight line alone put the preset
+// up to 0.9 level off on bench model's concave tuning rows, which the acquisition then slews at
+// K << ACQ_SHIFT, some 240 cycles a level (docs/logic.md, "Gain trim").
 // fail (cal_fail): d <= 0 (the ring does not tune), or the band does not bracket the target:
 // T < c_lo - TRIM_TOL_COUNTS (too fast even at the lowest level) or T > c_hi + TRIM_TOL_COUNTS.
-// Length: 2 x (BAND_SETTLE_CYCLES + TRIM_WINDOW_CYCLES) + 2 + 18 cycles (two windows, one cycle to
-// register the operands, the two divisions in parallel, one cycle to limit the results).
+// Length: 2 x (BAND_SETTLE_CYCLES + TRIM_WINDOW_CYCLES) + 3 + 18 cycles (two windows, one cycle to
+// register the operands, the two divisions in parallel, one cycle for the shape's segment and one
+// to limit the results).
 `timescale 1ns/1ps
 module gaintrim
     import mdll_pkg::*;
@@ -51,7 +60,9 @@ module gaintrim
     localparam logic [17:0] P_MAX = 18'(TRIM_HI_LEVEL * LEVEL_CODES - PRESET_MARGIN_CODES);
     localparam logic [17:0] P_LO  = 18'(TRIM_LO_LEVEL * LEVEL_CODES);
 
-    typedef enum logic [2:0] {G_IDLE, G_LO, G_HI, G_CHECK, G_DIV, G_DONE} gstate_t;
+    localparam int SHAPE_END = SPAN * 1024;
+
+    typedef enum logic [2:0] {G_IDLE, G_LO, G_HI, G_CHECK, G_DIV, G_SHAPE, G_DONE} gstate_t;
     gstate_t       gs;
     logic [CW-1:0] d, dt;
     logic          pdone;
@@ -60,6 +71,36 @@ module gaintrim
     logic [31:0]   pnum;
     logic [15:0]   kn;               // K's numerator before rounding
     logic          div_start;
+    logic [3:0]    seg;              // its segment of the shape, 0..SPAN-1
+    logic [14:0]   frac;             // its place in the segment, 0..16384
+    logic [13:0]   s0, s1;           // the shape at the segment's ends (1/1024 level)
+    logic [25:0]   sprod;
+    logic [17:0]   pshape;
+
+    // the tuning path's shape at whole levels of the linear estimate (rtl/mdll_pkg.sv)
+    function automatic logic [13:0] shape_at(input logic [3:0] j);
+        case (j)
+            4'd0:    shape_at = 14'd0;
+            4'd1:    shape_at = 14'(PRESET_SHAPE_1);
+            4'd2:    shape_at = 14'(PRESET_SHAPE_2);
+            4'd3:    shape_at = 14'(PRESET_SHAPE_3);
+            4'd4:    shape_at = 14'(PRESET_SHAPE_4);
+            4'd5:    shape_at = 14'(PRESET_SHAPE_5);
+            4'd6:    shape_at = 14'(PRESET_SHAPE_6);
+            4'd7:    shape_at = 14'(PRESET_SHAPE_7);
+            4'd8:    shape_at = 14'(PRESET_SHAPE_8);
+            4'd9:    shape_at = 14'(PRESET_SHAPE_9);
+            default: shape_at = 14'(SHAPE_END);
+        endcase
+    endfunction
+
+    if (SPAN != 10 || !(0 < PRESET_SHAPE_1 && PRESET_SHAPE_1 < PRESET_SHAPE_2
+                        && PRESET_SHAPE_2 < PRESET_SHAPE_3 && PRESET_SHAPE_3 < PRESET_SHAPE_4
+                        && PRESET_SHAPE_4 < PRESET_SHAPE_5 && PRESET_SHAPE_5 < PRESET_SHAPE_6
+                        && PRESET_SHAPE_6 < PRESET_SHAPE_7 && PRESET_SHAPE_7 < PRESET_SHAPE_8
+                        && PRESET_SHAPE_8 < PRESET_SHAPE_9 && PRESET_SHAPE_9 < SHAPE_END)) begin : g_shape
+        $error("gaintrim: the preset's shape needs a span of 10 levels and rising PRESET_SHAPE_j");
+    end
 
     if (KTRIM_RATE_NUM * (KTRIM_BAND_OFS + 15) >= 65536) begin : g_kn
         $error("gaintrim: K's numerator does not fit 16 bits");
@@ -79,7 +120,12 @@ module gaintrim
     if (LEVEL_CODES != 16384 || CW > 15) begin : g_check
         $error("gaintrim: the preset's numerator needs LEVEL_CODES = 2^14 and CW <= 15");
     end
-    assign praw = P_LO + pq;
+    assign s0     = shape_at(seg);
+    assign s1     = shape_at(seg + 4'd1);
+    // (S(j + 1) - S(j)) x f: an 11-bit rise (at most SHAPE_END) by a 15-bit place
+    assign sprod  = 26'(s1 - s0) * 26'(frac) + 26'd512;
+    assign pshape = 18'({s0, 4'b0000}) + 18'(sprod >> 10);
+    assign praw   = P_LO + pshape;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -92,6 +138,8 @@ module gaintrim
             d         <= '0;
             dt        <= '0;
             kn        <= '0;
+            seg       <= '0;
+            frac      <= '0;
             m_start   <= 1'b0;
             div_start <= 1'b0;
             done      <= 1'b0;
@@ -133,7 +181,14 @@ module gaintrim
                     end
                     // the K division (KW bits) ends before the preset's (18 bits) and holds kq
                     G_DIV: if (pdone) begin
-                        k      <= (kq == '0) ? KW'(1) : (kq > KW'(K_MAX)) ? KW'(K_MAX) : kq;
+                        k    <= (kq == '0) ? KW'(1) : (kq > KW'(K_MAX)) ? KW'(K_MAX) : kq;
+                        // the segment of the shape: the whole level of pq, the last one at its end
+                        seg  <= (pq >= 18'((SPAN - 1) * LEVEL_CODES)) ? 4'(SPAN - 1) : 4'(pq >> 14);
+                        frac <= (pq >= 18'((SPAN - 1) * LEVEL_CODES))
+                                ? 15'(pq - 18'((SPAN - 1) * LEVEL_CODES)) : 15'(pq[13:0]);
+                        gs   <= G_SHAPE;
+                    end
+                    G_SHAPE: begin
                         preset <= (praw < P_MIN) ? P_MIN : (praw > P_MAX) ? P_MAX : praw;
                         gs     <= G_DONE;
                     end

@@ -4,35 +4,46 @@
 // `localparam int NAME = <integer>;`: keep that form, one a line.
 //
 // Budget of the start-up (docs/logic.md, "Timing"), cycles from reset release to the lock flag:
-//   BIAS 32 + SOFTSTART 400 + band search 4 (or 5) x (16 + 64) + gain trim 2 x (16 + 128)
-//   + 20 (divisions) + acquisition (about 100-250) + LOCK_WINDOW 64  ~ 1250-1500 cycles:
-//   about 25-29 us at 50 MHz and 16-19 us at 80 MHz, inside the specification's 30 us.
+//   BIAS 32 + SOFTSTART 512 + band search 4 (or 5) x (16 + 32) + gain trim 2 x (16 + 128)
+//   + 21 (divisions and the preset's shape) + acquisition (about 150-250) + LOCK_WINDOW 64
+//   ~ 1200-1350 cycles: about 24-27 us at 50 MHz and 15-17 us at 80 MHz, inside the
+//   specification's 30 us (the model's lock_us, bench model, holds the row).
 // Reasons for each value:
 //   BIAS_CYCLES        32: 0.4 us at 80 MHz (0.64 us at 50 MHz) for the constant-gm bias and its
 //                      start-up circuit to settle before the regulator is enabled.
-//   SOFTSTART_CYCLES   400: 5.0 us at 80 MHz (8.0 us at 50 MHz), the upper end of the regulator's
-//                      soft start (about 3-5 us); counted in reference cycles, so the fastest
-//                      reference sets it.
-//   BAND_SETTLE_CYCLES 16: 0.2-0.32 us after a band or DAC level change: 2.5-4 time constants of a
-//                      2 MHz tuning path; the count then integrates over the window, so the rest of
-//                      the settling tail biases a count by less than 0.5 % of the step.
-//   BAND_WINDOW_CYCLES 64: DIV is the ring divided by 8, so a window of 64 reference cycles counts
-//                      64 DIV cycles (8 x 64 = 512 ring cycles) at the target; one count is 1.6 %,
-//                      under half the smallest band step (about 4 %), and the band search's
-//                      4 to 5 windows take 320-400 cycles.
+//   SOFTSTART_CYCLES   512: 6.4 us at 80 MHz (10.24 us at 50 MHz). The regulator reaches 90 % of
+//                      its output 5.32 us after enable at ss (bench reg; 4.42 tt, 3.53 ff) and
+//                      5.39 us in bench model's soft-start deck at ss 50 MHz (its own load and
+//                      VCTRL): the wait is 1.19 times the slower of the two at the fastest
+//                      reference (80 MHz; counted in reference cycles, so the fastest reference
+//                      sets it), so the band search's first window starts on a settled rail.
+//   BAND_SETTLE_CYCLES 16: 0.2-0.32 us after a band or DAC level change: at the trim's level
+//                      steps (7 -> 2 -> 12) 2.5 time constants of the slow corner's tuning path
+//                      (two poles near 1.2 MHz, bench model at ss 50 MHz), where the rest of the
+//                      tail biases a 128-cycle count by under half a count; after a band change
+//                      it covers the regulator's load step (the ring's current changes).
+//   BAND_WINDOW_CYCLES 32: DIV is the ring divided by 8, so a window of 32 reference cycles counts
+//                      32 DIV cycles (8 x 32 = 256 ring cycles) at the target; one count is
+//                      3.1 %, under the least band step at level 7 in bench model's tables (5.9 %
+//                      at ss 50 MHz); where the target lies within a count of the middle between
+//                      two bands either band brackets it (the bands overlap over levels 2 to 12)
+//                      and the gain trim takes its counts and preset from the band chosen. The
+//                      band search's 4 to 5 windows take 192-240 cycles (64 was 320-400: with the
+//                      longer soft start the 50 MHz budget needs the difference).
 //   TRIM_WINDOW_CYCLES 128: the gain trim's two counts at DAC levels 2 and 12 differ by about
-//                      128 x 10 x 1.5 % = 19 counts at tt (the default tuning table of the model),
-//                      about 6 at the slow corner's 0.45 % a level; a longer window would break the
-//                      30 us budget at 50 MHz.
+//                      26 counts in bench model's tables (17 to 19 on the cocotb bench's default
+//                      table); K's rounding and the preset rest on that resolution (one count is
+//                      about 0.4 level of the preset); a longer window would break the 30 us
+//                      budget at 50 MHz.
 //   LOCK_WINDOW_CYCLES 64: the lock detector's window: 64 decisions resolve an early/late
 //                      balance of +-25 % (LOCK_BALANCE) with a chance of a false miss in lock
 //                      under 1e-4.
 `timescale 1ns/1ps
 package mdll_pkg;
     localparam int BIAS_CYCLES = 32;
-    localparam int SOFTSTART_CYCLES = 400;
+    localparam int SOFTSTART_CYCLES = 512;
     localparam int BAND_SETTLE_CYCLES = 16;
-    localparam int BAND_WINDOW_CYCLES = 64;
+    localparam int BAND_WINDOW_CYCLES = 32;
     localparam int TRIM_WINDOW_CYCLES = 128;
     localparam int LOCK_WINDOW_CYCLES = 64;
 
@@ -51,7 +62,7 @@ package mdll_pkg;
     localparam int TRIM_HI_LEVEL = 12;
     // Band search: an end band (0 or 15) whose count at MID_LEVEL misses the target by more than
     // this many counts (1/8 of the window, 12.5 %) raises cal_fail at once.
-    localparam int BAND_MARGIN_COUNTS = 8;
+    localparam int BAND_MARGIN_COUNTS = 4;
     // Gain trim: the chosen band must bracket the target, count(TRIM_LO_LEVEL) - TRIM_TOL_COUNTS <=
     // TRIM_WINDOW_CYCLES <= count(TRIM_HI_LEVEL) + TRIM_TOL_COUNTS, else cal_fail (one count of
     // tolerance for the counter's quantisation).
@@ -70,6 +81,27 @@ package mdll_pkg;
     // The preset is kept this many codes (1/4 level) inside the accumulator's range, so that the
     // loop does not start on the clamp, which lockdet reads as a loss of lock.
     localparam int PRESET_MARGIN_CODES = 4096;
+    // The preset's shape (gaintrim.sv, docs/logic.md "Gain trim"): the DAC level at which the ring
+    // reaches the fraction j / 10 of its frequency change from TRIM_LO_LEVEL to TRIM_HI_LEVEL,
+    // PRESET_SHAPE_j, in 1/1024 of a level above TRIM_LO_LEVEL (0 at j = 0, 10240 at j = 10);
+    // the trim maps its linear interpolation through this curve, piecewise linear between the
+    // whole levels of the linear estimate. The tuning path's DC transfer (idac, lpf, ldo) is
+    // concave: the ring gains about 1.9 times as much a level at level 2 as at level 12, and a
+    // straight line between the two counts put the preset 1.13 level too high at ss 50 MHz (the
+    // acquisition then slews that at K << ACQ_SHIFT: 453 of the 1513 cycles there). The values
+    // are the mean of the chosen band's table row in bench model's runs at ss, tt and ff 50 MHz
+    // (docs/runs/model.md, run 15; their spread is 6 / 1024 level); the fraction depends on the
+    // level-to-VDDR transfer alone, the same in every band, and is to be read again on bench
+    // model's runs of an extracted tuning path. All 1024 x j: the straight line of before.
+    localparam int PRESET_SHAPE_1 = 730;
+    localparam int PRESET_SHAPE_2 = 1506;
+    localparam int PRESET_SHAPE_3 = 2338;
+    localparam int PRESET_SHAPE_4 = 3234;
+    localparam int PRESET_SHAPE_5 = 4200;
+    localparam int PRESET_SHAPE_6 = 5241;
+    localparam int PRESET_SHAPE_7 = 6362;
+    localparam int PRESET_SHAPE_8 = 7567;
+    localparam int PRESET_SHAPE_9 = 8859;
     localparam int K_MAX = 63;
     // Acquisition: the step starts at K << ACQ_SHIFT and halves after every ACQ_FLIPS reversals of
     // the detector's decision, down to K; then the loop tracks with K and the lock watch starts.

@@ -191,7 +191,7 @@ class Plant:
 # ============================================================================================
 # Part 2: the logic's calibration as the model runs it (rtl/mdll_pkg.sv, bandsearch, gaintrim, seq)
 
-TRIM_DIV_CYCLES = 20     # the gain trim's operand register, divisions and limit (rtl/gaintrim.sv)
+TRIM_DIV_CYCLES = 21     # the gain trim's operand register, divisions, shape and limit (rtl/gaintrim.sv)
 PKG_NAMES = ["BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES",
              "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES"]
 # Further constants that the calibration below reads: the gain trim's KTRIM_RATE_NUM and
@@ -199,7 +199,7 @@ PKG_NAMES = ["BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WIND
 PKG_OPTIONAL = ["MID_LEVEL", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "BAND_MARGIN_COUNTS",
                 "TRIM_TOL_COUNTS", "KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX",
                 "PRESET_MARGIN_CODES", "ACQ_SHIFT", "ACQ_FLIPS", "LOCK_BALANCE",
-                "LOCK_SPAN_CODES", "LEVEL_CODES"]
+                "LOCK_SPAN_CODES", "LEVEL_CODES"] + [f"PRESET_SHAPE_{j}" for j in range(1, 10)]
 LEVEL_CODES = 16384          # 18-bit accumulator codes a DAC level (10 fraction bits, 4 dropped)
 
 
@@ -294,11 +294,40 @@ def trim_step(d: int, band: int, pkg: dict[str, int]) -> int:
     return 1 if k == 0 else min(k, pkg.get("K_MAX", 63))
 
 
+def preset_shape(pkg: dict[str, int]) -> list[int]:
+    """The tuning path's shape that rtl/gaintrim.sv maps its linear preset through: S(0..span),
+    1/1024 level above TRIM_LO_LEVEL (PRESET_SHAPE_1..9 of rtl/mdll_pkg.sv, S(0) = 0, S(span) =
+    1024 span). Without PRESET_SHAPE_j in pkg: the straight line, S(j) = 1024 j. Raises
+    ModelError for a span other than 10 with a shape, or a shape that does not rise."""
+    span = pkg.get("TRIM_HI_LEVEL", 12) - pkg.get("TRIM_LO_LEVEL", 2)
+    if not any(f"PRESET_SHAPE_{j}" in pkg for j in range(1, 10)):
+        return [1024 * j for j in range(span + 1)]
+    if span != 10:
+        raise ModelError(f"the preset's shape needs a span of 10 levels, not {span}")
+    s = [0] + [int(pkg[f"PRESET_SHAPE_{j}"]) for j in range(1, 10)] + [1024 * span]
+    if any(b <= a for a, b in zip(s, s[1:])):
+        raise ModelError(f"the preset's shape must rise: {s}")
+    return s
+
+
+def shaped_preset(lin: int, pkg: dict[str, int]) -> int:
+    """rtl/gaintrim.sv's G_SHAPE, bit-exact: the linear estimate `lin` (codes above
+    TRIM_LO_LEVEL, 0 .. span x 16384) mapped through `preset_shape`, piecewise linear between its
+    whole levels: j = min(lin >> 14, span - 1), f = lin - 16384 j, 16 S(j) + ((S(j + 1) - S(j)) f
+    + 512) >> 10. With the straight line it returns lin."""
+    s = preset_shape(pkg)
+    span = len(s) - 1
+    j = min(lin >> 14, span - 1)
+    f = lin - (j << 14)
+    return 16 * s[j] + (((s[j + 1] - s[j]) * f + 512) >> 10)
+
+
 def trim_from_counts(c_lo: int, c_hi: int, band: int, pkg: dict[str, int]) -> dict:
     """rtl/gaintrim.sv from its two counts and the band in use: fail when the band does not
     tune or does not bracket the target (TRIM_TOL_COUNTS), else K (`trim_step`) and the preset
-    code interpolated for the target, kept PRESET_MARGIN_CODES inside the trim's levels. The
-    function that a bench presetting mdll_ctrl through its registers reads the logic's K from.
+    code interpolated for the target (linearly, then through the tuning path's shape,
+    `shaped_preset`), kept PRESET_MARGIN_CODES inside the trim's levels. The function that a
+    bench presetting mdll_ctrl through its registers reads the logic's K from.
     Returns {"k", "preset", "c_lo", "c_hi", "fail"}."""
     win = pkg["TRIM_WINDOW_CYCLES"]
     lo, hi = pkg.get("TRIM_LO_LEVEL", 2), pkg.get("TRIM_HI_LEVEL", 12)
@@ -310,7 +339,8 @@ def trim_from_counts(c_lo: int, c_hi: int, band: int, pkg: dict[str, int]) -> di
         return {"k": 1, "preset": 7 * codes, "c_lo": c_lo, "c_hi": c_hi, "fail": True}
     dt = 0 if win <= c_lo else d if win >= c_hi else win - c_lo
     k = trim_step(d, band, pkg)
-    preset = lo * codes + (dt * (hi - lo) * codes + d // 2) // d
+    lin = (dt * (hi - lo) * codes + d // 2) // d
+    preset = lo * codes + (shaped_preset(lin, pkg) if codes == LEVEL_CODES else lin)
     preset = min(max(preset, lo * codes + margin), hi * codes - margin)
     return {"k": int(k), "preset": int(preset), "c_lo": c_lo, "c_hi": c_hi, "fail": False}
 
@@ -645,7 +675,7 @@ def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: 
     BIAS_CYCLES; the soft start, SOFTSTART_CYCLES or the regulator's measured soft start where
     that is longer (the band search would otherwise count a ring still ramping); the band search's
     windows of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES; the gain trim's two windows of
-    BAND_SETTLE_CYCLES + TRIM_WINDOW_CYCLES and its 20 cycles of division; then the acquisition
+    BAND_SETTLE_CYCLES + TRIM_WINDOW_CYCLES and its 21 cycles of division; then the acquisition
     and the lock watch on the plant (white jitter_ps, plus a coloured series noise_s where given),
     the plant's tuning path starting from the trim's last cycles at MID_LEVEL. A trim count can
     come out one above its floor (the counter's phase at the window's start), which moves the

@@ -189,6 +189,56 @@ def test_trim_from_counts_preset_and_failures():
         assert m.trim_from_counts(c_lo, c_hi, 4, pk)["fail"], (c_lo, c_hi)
 
 
+SHAPE = {f"PRESET_SHAPE_{j}": v for j, v in
+         enumerate((730, 1506, 2338, 3234, 4200, 5241, 6362, 7567, 8859), start=1)}
+
+
+def test_shaped_preset_known():
+    """The straight line (no PRESET_SHAPE_j) returns the linear estimate unchanged; with a shape,
+    the whole levels of the estimate land on the shape's points (16 codes a 1/1024 level) and a
+    place between two of them is interpolated: half way from level 5 (3234) to 6 (4200) of the
+    estimate gives 16 x 3234 + (966 x 8192 + 512) >> 10 = 59472; the last segment reaches its
+    end at 10 levels. A shape that does not rise, or a span other than 10, fails."""
+    for lin in (0, 1, 8191, 16384, 81920, 163839, 163840):
+        assert m.shaped_preset(lin, RATE) == lin
+    pk = {**RATE, **SHAPE}
+    assert m.preset_shape(pk)[5] == 4200 and m.preset_shape(pk)[10] == 10240
+    assert m.shaped_preset(0, pk) == 0
+    assert m.shaped_preset(5 * 16384, pk) == 16 * 4200
+    assert m.shaped_preset(4 * 16384 + 8192, pk) == 16 * 3234 + (966 * 8192 + 512 >> 10) == 59472
+    assert m.shaped_preset(163840, pk) == 163840
+    assert m.shaped_preset(9 * 16384 + 8192, pk) == 16 * 8859 + (1381 * 8192 + 512 >> 10)
+    # the shape moves a target half way between the counts from level 7 down to 6.10
+    a = m.trim_from_counts(125, 131, 4, {**pk, "PRESET_MARGIN_CODES": 4096})
+    assert a["preset"] == 2 * 16384 + 16 * 4200
+    with pytest.raises(m.ModelError, match="rise"):
+        m.shaped_preset(8192, {**pk, "PRESET_SHAPE_4": 2338})
+    with pytest.raises(m.ModelError, match="span"):
+        m.preset_shape({**pk, "TRIM_HI_LEVEL": 11})
+
+
+def test_shaped_preset_on_a_concave_row():
+    """On a row whose level-to-frequency curve is the shape itself (the ring gains twice as much
+    a level at level 2 as at 12), the shaped preset lands within 0.05 level of the exact level
+    for targets across the band, where the straight line misses by up to 0.9 level."""
+    pk = {**RATE, **SHAPE, "TRIM_WINDOW_CYCLES": 1024, "PRESET_MARGIN_CODES": 0}
+    pts = np.array(m.preset_shape(pk)) / 1024 + 2          # levels where x = 0, 0.1 .. 1
+    f2, f12 = 360e6, 440e6
+    levels = np.arange(m.N_LEVELS)
+    row = f2 + (f12 - f2) * np.interp(levels, pts, np.linspace(0, 1, 11))
+    worst_line = 0.0
+    for f_target in np.linspace(370e6, 430e6, 7):
+        exact = float(np.interp(f_target, row, levels))
+        c_lo = int(1024 * f2 / f_target)
+        c_hi = int(1024 * f12 / f_target)
+        shaped = m.trim_from_counts(c_lo, c_hi, 8, pk)["preset"] / 16384
+        line = m.trim_from_counts(c_lo, c_hi, 8, {**pk, **{k: 1024 * j for j, k in
+                                                         enumerate(SHAPE, start=1)}})
+        assert shaped == pytest.approx(exact, abs=0.05), f_target
+        worst_line = max(worst_line, abs(line["preset"] / 16384 - exact))
+    assert worst_line > 0.5
+
+
 def test_gain_trim_follows_the_reference():
     """On the default table, 640 MHz (80 MHz reference) falls in band 3 and 400 MHz (50 MHz) in
     band 11: with the same gain in counts K grows by (4 + 11) / (4 + 3) = 2.14."""
@@ -392,7 +442,8 @@ def test_lock_time_counts_the_sequence():
     c = r["cycles"]
     assert c["bias"] == 32 and c["soft_start"] == 400
     assert c["band_search"] in (4 * 80, 5 * 80)
-    assert c["gain_trim"] == 2 * (16 + 128) + 20
+    # two windows, the operand register, 18 division cycles, the preset's shape and the limit
+    assert c["gain_trim"] == 2 * (16 + 128) + 21
     assert r["lock_s"] == pytest.approx(r["total_cycles"] / 80e6)
     # a regulator slower than the logic's wait lengthens the soft start
     r2 = m.lock_time(d, 80e6, RATE, 10e-6, 1.0, 5e6, 3)
@@ -513,11 +564,14 @@ def test_gain_trim_extra_counts():
 def test_lock_time_agrees_with_the_logic_bench():
     # bench rtl (docs/logic.md): RTL around this plant, default table, 1 ps of detector noise,
     # single 2 MHz tuning pole, the package's trim (KTRIM_RATE_NUM = 40, KTRIM_BAND_OFS = 4,
-    # ACQ_SHIFT = 2): lock at 24.25 us at 50 MHz and 16.44 us at 80 MHz
+    # ACQ_SHIFT = 2) and start-up (SOFTSTART_CYCLES = 512, BAND_WINDOW_CYCLES = 32, the preset's
+    # shape with PRESET_SHAPE_5 = 4200): lock at 25.55 us at 50 MHz and 17.51 us at 80 MHz
+    # (before, with 400, 64 and the straight line: 24.25 and 16.44 us)
     pkg = m.read_pkg(Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv")
     d = m.default_dco()
-    trim = (pkg.get("KTRIM_RATE_NUM"), pkg.get("KTRIM_BAND_OFS"), pkg.get("ACQ_SHIFT"))
-    figures = {(40, 4, 2): (24.25e-6, 16.44e-6)}
+    trim = tuple(pkg.get(k) for k in ("KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "ACQ_SHIFT",
+                                      "SOFTSTART_CYCLES", "BAND_WINDOW_CYCLES", "PRESET_SHAPE_5"))
+    figures = {(40, 4, 2, 512, 32, 4200): (25.55e-6, 17.51e-6)}
     assert trim in figures, f"no bench rtl lock times recorded for the package's trim {trim}"
     want50, want80 = figures[trim]
     for fref, want in ((50e6, want50), (80e6, want80)):

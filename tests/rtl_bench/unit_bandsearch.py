@@ -1,5 +1,6 @@
-"""Unit cases of rtl/bandsearch.sv against tables of counts (T = BAND_WINDOW_CYCLES = 64, margin
-BAND_MARGIN_COUNTS = 8). Tables fall with the band (band 0 fastest)."""
+"""Unit cases of rtl/bandsearch.sv against tables of counts (T = BAND_WINDOW_CYCLES, margin
+M = BAND_MARGIN_COUNTS; 32 and 4 in rtl/mdll_pkg.sv). The tables are written as T plus an offset
+in counts, so that they hold for any window; they fall with the band (band 0 fastest)."""
 from __future__ import annotations
 
 import cocotb
@@ -8,6 +9,14 @@ from harness import PKG
 from units import UnitRun, pulse, wait_done
 
 T = PKG["BAND_WINDOW_CYCLES"]
+M = PKG["BAND_MARGIN_COUNTS"]
+
+
+def around(offsets: list[int]) -> list[int]:
+    """A table of counts T + offset, band by band."""
+    if len(offsets) != 16 or min(offsets) + T < 0:
+        raise ValueError(f"16 offsets with T + offset >= 0, not {offsets}")
+    return [T + o for o in offsets]
 
 
 def geometric(count0: float, step: float) -> list[int]:
@@ -42,12 +51,14 @@ async def band_nearest_both_orders(dut):
     one; four windows when the result is not band 0."""
     errors = []
     run = unit(dut)
-    for table, want in ((
-            [100, 95, 90, 85, 81, 77, 73, 70, 67, 65, 61, 58, 55, 52, 50, 48], 9),   # 65 vs 61
-            ([100, 95, 90, 85, 81, 77, 73, 70, 67, 66, 63, 58, 55, 52, 50, 48], 10),  # 66 vs 63
-            ([100, 95, 90, 85, 81, 77, 73, 70, 67, 66, 64, 58, 55, 52, 50, 48], 10),  # exact 64
-            ([90, 70, 65, 62, 60, 58, 56, 54, 52, 50, 48, 46, 44, 42, 40, 38], 2),    # 65 vs 62
-            ([90, 70, 67, 63, 60, 58, 56, 54, 52, 50, 48, 46, 44, 42, 40, 38], 3)):   # 67 vs 63
+    slow = [-2 * b for b in range(2, 15)]
+    for offsets, want in ((
+            [36, 31, 26, 21, 17, 13, 9, 6, 3, 1, -3, -6, -9, -12, -14, -16], 9),    # +1 vs -3
+            ([36, 31, 26, 21, 17, 13, 9, 6, 3, 2, -1, -6, -9, -12, -14, -16], 10),  # +2 vs -1
+            ([36, 31, 26, 21, 17, 13, 9, 6, 3, 2, 0, -6, -9, -12, -14, -16], 10),   # exact T
+            ([26, 6, 1] + slow, 2),                                                 # +1 vs -4
+            ([26, 6, 3, -1] + slow[1:], 3)):                                         # +3 vs -1
+        table = around(offsets)
         got, fail, asked = await search(run, table)
         if got != want or fail or len(asked) != 4:
             errors.append(f"table {table}: band {got} fail {fail} windows {asked}, want {want}")
@@ -61,8 +72,8 @@ async def band_zero_fifth_window(dut):
     """Only band 0 is fast enough: it is counted in a fifth window; the nearer of 0 and 1 wins."""
     errors = []
     run = unit(dut)
-    for table, want in (([66] + [60 - b for b in range(15)], 0),       # 66 vs 60
-                        ([70] + [62 - b for b in range(15)], 1)):      # 70 vs 62
+    for table, want in ((around([2] + [-4 - b for b in range(15)]), 0),     # +2 vs -4
+                        (around([6] + [-2 - b for b in range(15)]), 1)):    # +6 vs -2
         got, fail, asked = await search(run, table)
         if got != want or fail or asked[-1] != 0 or len(asked) != 5:
             errors.append(f"table {table}: band {got} fail {fail} windows {asked}, want {want}")
@@ -71,14 +82,14 @@ async def band_zero_fifth_window(dut):
 
 @cocotb.test()
 async def band_out_of_reach(dut):
-    """Every band too fast (band 15 more than 8 counts over) or too slow (band 0 more than 8 under):
-    fail; inside the margin: the end band with no fail."""
+    """Every band too fast (band 15 more than M counts over) or too slow (band 0 more than M
+    under): fail; inside the margin: the end band with no fail."""
     errors = []
     run = unit(dut)
-    for table, want, wfail in ((geometric(155, 0.05), 15, 1),     # band 15 counts 74.6
-                               (geometric(140, 0.05), 15, 0),     # band 15 counts 67
-                               ([55 - b for b in range(16)], 0, 1),
-                               ([57 - b for b in range(16)], 0, 0)):
+    for table, want, wfail in ((around([M + 2 + 15 - b for b in range(16)]), 15, 1),
+                               (around([M - 1 + 15 - b for b in range(16)]), 15, 0),
+                               (around([-M - 2 - b for b in range(16)]), 0, 1),
+                               (around([-M + 1 - b for b in range(16)]), 0, 0)):
         got, fail, asked = await search(run, table)
         if (got, fail) != (want, wfail):
             errors.append(f"table {table}: band {got} fail {fail}, want {want} fail {wfail}")

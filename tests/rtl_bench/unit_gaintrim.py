@@ -21,6 +21,18 @@ def hand_k(d: int, band: int) -> int:
     return min(max((2 * num + d) // (2 * d), 1), PKG["K_MAX"])
 
 
+def hand_level(c_lo: int, c_hi: int) -> float:
+    """The preset's level by the header's rule in floating point, apart from the model's copy:
+    the straight line's fraction x of the span from the two counts, then the level at which the
+    tuning path's shape (PRESET_SHAPE_j, 1/1024 level above level 2 at x = j / 10) reaches it,
+    linear between the package's points."""
+    t = PKG["TRIM_WINDOW_CYCLES"]
+    x = min(max((t - c_lo) / (c_hi - c_lo), 0.0), 1.0) * (HI - LO)
+    shape = [0] + [PKG[f"PRESET_SHAPE_{j}"] for j in range(1, 10)] + [1024 * (HI - LO)]
+    j = min(int(x), HI - LO - 1)
+    return LO + (shape[j] + (shape[j + 1] - shape[j]) * (x - j)) / 1024
+
+
 async def trim(run: UnitRun, c_lo: int, c_hi: int, band: int) -> tuple[int, int, int, list[int]]:
     """One trim on the given counts in `band`: (fail, K, preset, levels counted)."""
     dut = run.dut
@@ -34,13 +46,14 @@ async def trim(run: UnitRun, c_lo: int, c_hi: int, band: int) -> tuple[int, int,
 @cocotb.test()
 async def trim_known_gains(dut):
     """Band 4, gains of 19, 6 and 38 counts: K = round(40 x 8 / d) = 17, 53, 8 for the package's
-    40 and 4 (a factor 2 in gain halves K), preset by interpolation, kept 1/4 level inside 2..12
-    at the ends; both levels counted, low first."""
+    40 and 4 (a factor 2 in gain halves K), preset by interpolation through the tuning path's
+    shape (target half way between the counts: level 2 + 4200 / 1024 = 6.1016 with the package's
+    PRESET_SHAPE_5), kept 1/4 level inside 2..12 at the ends; both levels counted, low first."""
     errors = []
     run = UnitRun(dut, INPUTS, "level")
     ks = {}
-    for c_lo, c_hi, lev_want in ((119, 138, 2 + 10 * 9 / 19), (125, 131, 7.0),
-                                 (100, 138, 2 + 10 * 28 / 38), (128, 134, 2.25),
+    for c_lo, c_hi, lev_want in ((119, 138, hand_level(119, 138)), (125, 131, hand_level(125, 131)),
+                                 (100, 138, hand_level(100, 138)), (128, 134, 2.25),
                                  (122, 128, 11.75)):
         fail, k, preset, asked = await trim(run, c_lo, c_hi, 4)
         mfail, mk, mpreset = trim_expect(c_lo, c_hi, 4, PKG)

@@ -40,24 +40,31 @@ band search instead of a frequency-locking loop).
 | State (code) | Outputs | Leaves after |
 |---|---|---|
 | S_BIAS (0) | bias_en = 1 | BIAS_CYCLES = 32 |
-| S_SOFT (1) | + ldo_en = 1 (the regulator's soft start), DAC level 7 | SOFTSTART_CYCLES = 400 |
-| S_BAND (2) | + div_rstb = 1, mode = 0, DAC level 7 | 4 windows (5 when band 0 must be counted) of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES = 16 + 64, plus 2 |
-| S_TRIM (3) | mode = 0, DAC level 2, then 12 | 2 windows of 16 + TRIM_WINDOW_CYCLES = 16 + 128, plus 21 (divisions) |
+| S_SOFT (1) | + ldo_en = 1 (the regulator's soft start), DAC level 7 | SOFTSTART_CYCLES = 512 (6.4 us at 80 MHz: 1.19 times the slowest measured soft start, 5.39 us) |
+| S_BAND (2) | + div_rstb = 1, mode = 0, DAC level 7 | 4 windows (5 when band 0 must be counted) of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES = 16 + 32, plus 2 |
+| S_TRIM (3) | mode = 0, DAC level 2, then 12 | 2 windows of 16 + TRIM_WINDOW_CYCLES = 16 + 128, plus 21 (operands, divisions, the preset's shape, limit) |
 | S_ACQ (4) | mode = 1, accumulator preset, step K << gear, gear ACQ_SHIFT = 2 -> 0 | ACQ_FLIPS = 4 decision reversals a gear |
 | S_TRACK (5) | mode = 1, step K, lock watch | (held) |
 | S_FAIL (6) | cal_fail = 1, mode = 0, DAC level 7 | a start command |
 
 Reasons for each length are in the header of rtl/mdll_pkg.sv. Measured from reset release in bench
 rtl (cocotb on Icarus, RTL, loops closed around `tandemrail.model.Plant` with the default tuning
-table and 1 ps of detector noise; `signoff sim signoff/mdll.toml rtl --out build/dev/logic2/rtl`
-on the tree of commit 113e87b, case log build/dev/logic2/rtl/spec/rtl/tt/mdll_ctrl/ctrl_cases.log;
-the 65 MHz row is lock_low_gain's run on the default table):
+table and 1 ps of detector noise; `signoff sim signoff/mdll.toml rtl --out build/dev/logic/rtl2`
+on the working tree after commit ca67263 with SOFTSTART_CYCLES = 512, BAND_WINDOW_CYCLES = 32 and
+the preset's shape, case log build/dev/logic/rtl2/spec/rtl/tt/mdll_ctrl/ctrl_cases.log; the
+65 MHz row is lock_low_gain's run on the default table):
 
 | fref | S_SOFT | S_BAND | S_TRIM | S_ACQ | S_TRACK | lock | band | K |
 |---|---|---|---|---|---|---|---|---|
-| 50 MHz | 0.67 us | 8.67 us | 15.31 us | 21.63 us | 22.95 us | 24.25 us | 11 | 32 |
-| 65 MHz | 0.52 us | 6.67 us | 11.78 us | 16.64 us | 17.93 us | 18.93 us | 6 | 20 |
-| 80 MHz | 0.42 us | 5.42 us | 9.57 us | 13.52 us | 15.63 us | 16.44 us | 3 | 15 |
+| 50 MHz | 0.67 us | 10.91 us | 14.99 us | 21.33 us | 24.25 us | 25.55 us | 11 | 30 |
+| 65 MHz | 0.52 us | 8.39 us | 11.53 us | 16.41 us | 20.01 us | 21.01 us | 6 | 22 |
+| 80 MHz | 0.42 us | 6.82 us | 9.37 us | 13.33 us | 16.69 us | 17.51 us | 3 | 14 |
+
+The default table's levels are geometric (1.49 % a level, slightly convex), not the concave shape
+of bench model's tuning rows that the preset assumes, so on it the shaped preset lies up to about
+one level from the lock level and the acquisition takes 3 to 4 us (the same tree with the
+straight line of before, 400 and 64: lock at 24.25 us at 50 MHz and 16.44 us at 80 MHz, on the
+tree of 113e87b). The table below these lines is of that earlier tree.
 
 A development sweep of the same bench's harness (fref 50 to 80 MHz in 2.5 MHz steps on the default
 table of 1.49 % a level; tables with 0.45 % and 2.5 % a level at 50, 57, 65, 72 and 80 MHz;
@@ -84,12 +91,13 @@ count is quantised to one edge.
 
 ## Band search (bandsearch)
 
-At DAC level 7 with the ring free-running, the target count is T = BAND_WINDOW_CYCLES = 64 (DIV at
-fref: 8 x 64 ring cycles). A successive approximation over the four band bits finds b, the slowest
+At DAC level 7 with the ring free-running, the target count is T = BAND_WINDOW_CYCLES = 32 (DIV at
+fref: 8 x 32 ring cycles; one count is 3.1 %, under the least band step at level 7 in bench model's
+tables, 5.9 %). A successive approximation over the four band bits finds b, the slowest
 band whose count is still >= T; on the way it has counted b and b + 1 (band 0 needs a fifth
 window when no trial was kept). The result is the nearer of the two: b when count(b) - T <=
-T - count(b + 1). cal_fail at once when band 15 still counts more than T + 8 or band 0 less than
-T - 8 (BAND_MARGIN_COUNTS: 12.5 %); inside that margin the gain trim decides. With the band override
+T - count(b + 1). cal_fail at once when band 15 still counts more than T + 4 or band 0 less than
+T - 4 (BAND_MARGIN_COUNTS: 12.5 %); inside that margin the gain trim decides. With the band override
 enabled the search is skipped.
 
 ## Gain trim (gaintrim)
@@ -100,7 +108,9 @@ level, Kv). The step K and the accumulator's preset are
 
     K      = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to 1..K_MAX
              (KTRIM_RATE_NUM = 40, KTRIM_BAND_OFS = 4, K_MAX = 63; round half up, as the divider)
-    preset = 2 x 16384 + round(clamp(T - c_lo, 0, d) x 10 x 16384 / d),
+    lin    = round(clamp(T - c_lo, 0, d) x 10 x 16384 / d)         (the straight line)
+    preset = 2 x 16384 + 16 S(j) + ((S(j + 1) - S(j)) x f + 512) >> 10,
+             j = min(lin >> 14, 9), f = lin - 16384 j,
              kept PRESET_MARGIN_CODES (4096, a quarter level) inside levels 2..12
 
 with T = TRIM_WINDOW_CYCLES and `band` the band in use (mdll_ctrl connects its band output, the
@@ -142,6 +152,21 @@ reference against the schematic ring's speed: a ring that runs slower as a whole
 ring runs at 0.45 to 0.8 of its schematic frequency) brackets both rates in lower bands, and K
 falls with (4 + band); KTRIM_RATE_NUM and KTRIM_BAND_OFS are then to be chosen again on bench
 model's runs of that netlist.
+
+The preset's shape. S(j) = PRESET_SHAPE_j (S(0) = 0, S(10) = 10240) is the level, in 1/1024 of a
+level above level 2, at which the ring has made the fraction j / 10 of its frequency change from
+level 2 to level 12. The tuning path's DC transfer (idac, lpf, ldo) is concave: in bench model's
+tables the ring gains 1.9 times as much a level at level 2 as at level 12, and the straight line
+put the preset 0.84 (ss 50 MHz) to 1.06 levels (tt 80 MHz) above the lock level; the acquisition
+slews at K << ACQ_SHIFT, about 240 cycles a level at ss 50 MHz, and took 453 of that point's 1513
+cycles. The fraction depends on the level-to-VDDR transfer alone, the same in every band: the
+chosen bands of bench model's records at ss, tt and ff 50 MHz (build/dev/logic/model1*, the
+tree of ca67263) give S within 6 / 1024 level of their mean, which the package holds
+(build/dev/logic/exp/shape.py). A what-if on the four records then (build/dev/logic/exp/e7.py)
+put the shaped preset within 0.29 level of the lock level and the acquisition at 147 to 247
+cycles (docs/runs/model.md, run 15). The shape is the schematic's: an extracted tuning path is to
+be read again on bench model's runs of that netlist. With every S(j) = 1024 j the rule is the
+straight line of before, bit for bit (tandemrail.model.shaped_preset).
 
 The counts are quantised to one: at 1.49 % a level the preset's error is up to about half a level,
 at 0.45 % about 1.7 levels, which the acquisition gears take up in about 100 cycles. With K of
@@ -233,7 +258,14 @@ the ratio 17 / 8) and its limits 1 and K_MAX (trim_rate_limits); the lock detect
 and clamp; the crossing at DIV/clk ratios 0.73, 1.0 and 2.9 (one Gray bit a DIV edge, the 12-bit
 count wrapping); the divider. 22 cases; the whole bench takes 17 s of wall time, 16.7 s of CPU
 (`signoff sim signoff/mdll.toml rtl --out build/dev/logic2/rtl`, tree of commit 113e87b:
-cases = 22, failures = 0).
+cases = 22, failures = 0). With the start-up of SOFTSTART_CYCLES = 512, BAND_WINDOW_CYCLES = 32
+and the preset's shape (the working tree after ca67263, `--out build/dev/logic/rtl2`): cases = 22,
+failures = 0, 20 s of wall time. The band search's unit tables are written as T plus offsets in
+counts, and its margin cases at T +- (BAND_MARGIN_COUNTS + 2) and T +- (BAND_MARGIN_COUNTS - 1),
+so that they hold for any window; the gain trim's known gains expect the shaped preset worked out
+in floating point apart from the model's copy (unit_gaintrim.hand_level). A first run of that
+tree (build/dev/logic/rtl1) failed 2 cases, both of the bench's own expectations, not yet
+rewritten for the new window and preset.
 The K that the trim sets is also given by tandemrail.model.trim_from_counts(c_lo, c_hi, band, pkg),
 the model's bit-exact copy, which the bench's expectations call.
 

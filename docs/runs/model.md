@@ -198,3 +198,56 @@ circuits/idac.spice (docs/failures/63); model estimates fed by the schematic.
 The tail-fed detector's lower jitter widened the loop at 50 MHz (ff 50 MHz 0.24 MHz in run 13b, 0.73
 here) and with it the ripple it passes: supply_jitter at ff 50 MHz rose over its 25 ps before MCX.
 ss 50 MHz's lock_us of 30.32 and 30.26 us lies just over the lock_time row's 30 us.
+
+## Run 15 (2026-12-19): the start-up shortened for a longer soft-start wait (lock_time)
+
+Rows lock_time (lock_us at most 30 us) and the open item of the soft-start wait. Model estimates fed
+by the schematic. `signoff sim signoff/mdll.toml model --corner C --at fref_mhz=F -j 1 --out
+build/dev/logic/RUN`, one ngspice process at a time, other designers' simulations on the
+machine's other cores.
+
+Run 15a, the tree of ca67263 as committed (SOFTSTART_CYCLES 400, BAND_WINDOW_CYCLES 64, the
+preset by a straight line; run folders build/dev/logic/model1 (ss 50) and model1_tt_50,
+model1_ff_50, model1_tt_80), the records for the what-ifs: lock_us 30.26 (ss 50: bias 32, soft
+start 400, band search 320, gain trim 308, acquisition and lock 453 cycles; preset level 6.231
+against the lock level 5.105), 26.34 (tt 50), 25.54 (ff 50), 19.50 (tt 80). Bench model's
+soft-start deck at ss 50 MHz: 5.39 us to 90 %. ss 80 and ff 80 were not run.
+
+What-ifs on those records (the model alone, build/dev/logic/exp/e1.py to e8.py):
+- The acquisition slews the preset's error at K << ACQ_SHIFT, about 240 cycles a level at ss 50
+  MHz (K 17); with the exact lock level as preset it still takes 184 cycles (the tuning path's
+  start from level 7, the gears' reversals and one lock window), with the preset 0.2 / 0.4 / 0.6
+  / 1.0 level off 165-195 / 263-291 / 280-333 / 341-395 cycles.
+- The straight line between the counts at levels 2 and 12 misses the lock level by 0.84 (ss 50),
+  0.89 (tt 50) and 1.0 level (ff 50) before quantisation: the rows are concave, with the same
+  normalised shape in every chosen band to 6 / 1024 level (build/dev/logic/exp/shape.py). Mapped
+  through that shape (PRESET_SHAPE_1..9), the preset lies within 0.29 level of the lock level.
+- The gear: ACQ_SHIFT 3 or 4 with the preset anywhere from -1 to +1 level off took 228-429 and
+  360-466 cycles at ss 50 MHz against 165-395 with 2: a larger first step does not shorten the
+  acquisition (the loop's two-pole tuning path near 1.2 MHz and its latency make the larger
+  steps ring); the gear need not change for this row.
+- With SOFTSTART_CYCLES 512, BAND_WINDOW_CYCLES 32 and the shaped preset: ss 50 25.84, tt 50
+  24.12, ff 50 23.84, tt 80 16.05 us; over ten seeds of the plant's noise series (the bench uses
+  seed 1) at most 26.98 (ss 50), 24.68 (tt 50), 23.84 (ff 50) and 16.49 us (tt 80).
+
+Run 15b, the working tree after ca67263 with SOFTSTART_CYCLES 512, BAND_WINDOW_CYCLES 32,
+BAND_MARGIN_COUNTS 4 and the preset's shape (run folders build/dev/logic/model2_C_F):
+
+| point | band, counts, K | preset level | lock_us | cycles: bias, soft start, band search, gain trim, acquisition and lock | rj_ps | supply_dj_ps | bw_mhz |
+|---|---|---|---|---|---|---|---|
+| ss 50 MHz | 7, 117/143, 17 | 5.376 | 25.84 | 32, 512, 192, 309, 247 | 4.4894 | 16.780 | 0.5697 |
+| tt 50 MHz | 11, 115/139, 25 | 6.525 | 23.86 | 32, 512, 192, 309, 148 | 4.9370 | 19.129 | 0.7081 |
+| ff 50 MHz | 14, 117/140, 31 | 5.896 | 23.84 | 32, 512, 192, 309, 147 | 5.8064 | 18.382 | 0.7560 |
+| ss 80 MHz | 1, 116/141, 8 | 5.913 | 17.35 | 32, 512, 192, 309, 343 | 2.6845 | 7.714 | 0.4020 |
+| tt 80 MHz | not run | | | | | | |
+| ff 80 MHz | not run | | | | | | |
+
+Units: rj ps rms, supply_dj ps peak-to-peak, bw MHz, lock us. lock_us is met at the four points
+run, 17.35 to 25.84 us (ss 50 MHz the longest, 1292 cycles); tt 80 and ff 80 MHz were not run
+(the what-if on run 15a's tt 80 record gave 16.05 us). Every soft start here is the package's 512
+cycles: the measured 90 % point (5.39 us at ss 50 MHz) is shorter at both rates. The operating
+point that bench model measures at (the trim's preset) moved with the shaped preset toward the
+lock level, so the figures other than lock_us moved too: supply_dj_ps 14.49 -> 16.78 at ss 50 MHz
+(run 14 with MCX), 16.65 -> 19.13 at tt 50 and 20.22 -> 18.38 at ff 50, all under their 25 ps;
+bw_mhz 0.5683 -> 0.5697 (ss 50), 0.7185 -> 0.7081 (tt 50), 0.7489 -> 0.7560 (ff 50), inside
+0.3-0.9; rj_ps within 0.07 ps of run 14. Wall time 2:11 to 3:50 a run.
