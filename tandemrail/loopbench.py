@@ -274,6 +274,25 @@ def end_state(vec: dict, nodes: list[str]) -> dict:
     return {n: float(vec[f"v({n})"][-1]) for n in nodes}
 
 
+def tuning_gradient(a: tuple[float, dict], b: tuple[float, dict], nodes: list[str]) -> dict:
+    """Each tuning-path node's change a DAC level (node -> V a level), from the end states of two
+    settled static decks at different levels: a and b are (level, state)."""
+    (la, va), (lb, vb) = a, b
+    if la == lb:
+        raise ValueError("two settled states at the same DAC level give no gradient")
+    return {n: (va[n] - vb[n]) / (la - lb) for n in nodes}
+
+
+def shift_tuning(state: dict, d_level: float, grad: dict) -> dict:
+    """A running ring's state with its tuning path moved by d_level DAC levels along `grad`
+    (`tuning_gradient`): the loop's voltages preset for a level that the state was not settled
+    at. The ring's own nets are left as they are (they follow VDDR within a ring cycle)."""
+    out = dict(state)
+    for n, g in grad.items():
+        out[n] = state[n] + d_level * g
+    return out
+
+
 def _continues(preset: dict | None) -> bool:
     """Whether a preset holds a running ring's state (then the ring is not kicked)."""
     return bool(preset) and "xmdll.fbp" in preset
@@ -460,6 +479,7 @@ def calibrate(s: Setup) -> dict:
               "nearer the target")
         band = nxt
     near = near_level(target, f7)
+    hops_end = cur
     st = _settle(s, f"calib_slope_{band}", band, near, cur, nodes, SETTLE_LEVEL, SETTLE_TOL)
     cur, f_near = st["end"], st["f"]
     rel = (f_near / f7) ** (1.0 / (near - SCAN_LEVEL)) - 1.0
@@ -470,6 +490,7 @@ def calibrate(s: Setup) -> dict:
         raise DesignMiss(f"8 x fref = {target / 1e6:.1f} MHz needs DAC level {level:.2f} in band "
                          f"{band} ({100 * rel:.2f} % a level), outside the held range 2..12")
     start_level = near
+    settled = [(float(SCAN_LEVEL), hops_end), (float(near), cur)]
     if int(round(level)) != near:
         # the near level keeps two levels from 7 for the slope; the held deck must start within
         # half a level of the target, or its tuning path is still moving at its end
@@ -478,6 +499,7 @@ def calibrate(s: Setup) -> dict:
         st = _settle(s, f"calib_final_{band}", band, start_level, cur, nodes, SETTLE_LEVEL,
                      SETTLE_TOL)
         cur = st["end"]
+        settled.append((float(start_level), cur))
         level = start_level + math.log(target / st["f"]) / math.log(1.0 + rel)
         if not 2.0 <= level <= 12.0:
             raise DesignMiss(f"8 x fref needs DAC level {level:.2f} in band {band}, outside "
@@ -497,6 +519,13 @@ def calibrate(s: Setup) -> dict:
            "f_scan": scan["f_scan"], "f_band_level7": {str(b): x for b, x in f_line.items()},
            "f_settle": {str(SCAN_LEVEL): f7, str(near): f_near},
            "preset_v": cur}
+    # the tuning path's change a level, from the last two settled decks (the two nearest the
+    # target); the held deck and the closed loop start with their tuning path moved to their own
+    # level along it, so that the DAC's move from the settled level to the dithered one does not
+    # start the loop with a tuning-path transient of some 20 reference cycles (docs/failures/74)
+    grad = tuning_gradient(settled[-1], settled[-2], tuning_nodes(s))
+    cal["tuning_gradient"] = grad
+    cal["preset_v"] = shift_tuning(cur, level - settled[-1][0], grad)
     cal["t_release"], cal["phase_s"] = align(s, cal)
     held(s, cal, nodes)
     cal["t_release"], cal["phase_s"] = align(s, cal)
@@ -680,6 +709,45 @@ def round_error(sel_err: np.ndarray, near_err: np.ndarray, t_ring: float) -> flo
     return e
 
 
+def captured(sel_rises: np.ndarray, sel_falls: np.ndarray, ref_edges: np.ndarray) -> np.ndarray:
+    """For each select pulse, whether the reference edge nearest its rise fell inside it (rise
+    before the edge, fall after it): only then does the multiplexer pass the reference's edge.
+    A pulse that opens after the reference edge passes the reference's level at its own rise, so
+    the ring is realigned to its own select timing and runs free of the reference."""
+    rises = np.asarray(sel_rises, dtype=float)
+    falls = np.asarray(sel_falls, dtype=float)
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.size == 0:
+        raise LoopBenchError("no reference edge to judge the select pulses by")
+    out = []
+    for r in rises:
+        f = falls[falls > r]
+        if f.size == 0:
+            out.append(False)
+            continue
+        e = ref[np.argmin(np.abs(ref - r))]
+        out.append(bool(r < e < f[0]))
+    return np.array(out, dtype=bool)
+
+
+def capture_loss_error(sel_err: np.ndarray, ok: np.ndarray, n_last: int = 2) -> float | None:
+    """The edge error (s) of a realigned deck that lost the reference: the mean of sel_err over
+    the last n_last captured pulses (ok, `captured`) before the first pulse that missed it, where
+    the ring's late edge let the select pulse open after the reference edge. None when no pulse
+    missed it, or when fewer than n_last captured pulses precede the first miss (nothing to
+    steer by)."""
+    a = np.asarray(sel_err, dtype=float)
+    ok = np.asarray(ok, dtype=bool)
+    if a.size != ok.size:
+        raise LoopBenchError("the select errors and the capture flags differ in number")
+    if ok.all():
+        return None
+    first = int(np.argmin(ok))
+    if first < n_last:
+        return None
+    return float(np.mean(a[first - n_last:first]))
+
+
 # the multiplexer's reference pair: xro's REFP/REFN ports, nets RFP/RFN of mdll
 REFP_V, REFN_V = "v(xmdll.rfp)", "v(xmdll.rfn)"
 
@@ -758,11 +826,15 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
     the realignment's load on the tuning path (docs/failures/05), and the time steps that the
     logic's events add; the level is corrected by error / (Tref x the relative slope a level).
     A deck whose pulses covered a neighbouring ring edge (`round_error`: a mispairing) moves the
-    release by the whole ring periods it was off and runs again, once. The deck's end (the ring
+    release by the whole ring periods it was off and runs again, once. A deck whose ring ran so
+    late that its select pulses opened after the reference edge (`captured`, `capture_loss_error`)
+    is corrected by the error of its last pulses that still passed the reference, aligned again
+    and run again, once (docs/failures/76). The deck's end (the ring
     running, the tuning path settled at the dithered level) is the closed loop's start. Updates
     cal (level, t_release, preset_v, held)."""
     n_cycles = max(2 * HELD_MEASURED, int(round(HELD_SPAN / s.tref)))
-    for attempt in range(2):
+    moved = corrected = False
+    for attempt in range(3):
         res = _loop_deck(s, cal, "calib_held", mode=1, k_step=0, n_cycles=n_cycles,
                          save_nodes=nodes, title=f"loop bench: calib_held, MODE 1, {s.corner}",
                          t_release=cal["t_release"], t_ref0=T_REF0 + cal["phase_s"])
@@ -771,7 +843,12 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
         t0 = t1 - HELD_MEASURED * s.tref
         ref, fb = _mux_edges(t, v)
         rises = measure.crossings(t, v["v(xmdll.xro.sel)"], s.vdd / 2, "rise", EDGE_HYST)
+        falls = measure.crossings(t, v["v(xmdll.xro.sel)"], s.vdd / 2, "fall", EDGE_HYST)
         check_select(rises[rises > cal["t_release"]], s.tref)
+        # the pulses after the first realignment: did each pass the reference's edge?
+        after = rises[(rises > cal["t_release"]) & (rises <= t1 - 0.5 / s.fout)][1:]
+        ok = captured(after, falls, ref)
+        lost = capture_loss_error(select_errors(after, fb, ref), ok)
         rises = rises[(rises >= t0 - 0.5 * s.tref) & (rises <= t1 - 0.5 / s.fout)]
         if len(rises) < HELD_MEASURED // 2:
             raise LoopBenchError(f"calib_held: only {len(rises)} select pulses in its last "
@@ -783,10 +860,32 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
             e = round_error(e_sel, e_near, 1.0 / s.fout)
             break
         except Mispairing as exc:
-            if attempt:
+            if lost is not None and not corrected:
+                # the ring ran late enough that the select pulses opened after the reference
+                # edge (docs/failures/76): the level is corrected by the error of the last
+                # pulses that still passed the reference, and the deck runs again
+                corrected = True
+                old = cal["level"]
+                cal["level"] = old + lost / (s.tref * cal["rel_slope_per_level"])
+                cal["preset_v"] = shift_tuning(cal["preset_v"], cal["level"] - old,
+                                               cal["tuning_gradient"])
+                first = int(np.argmin(ok))
+                s.say(f"calib_held lost the reference at select pulse {first + 1} after the "
+                      f"first ({exc}); the pulses before it read {lost * 1e12:.1f} ps: level "
+                      f"{old:.3f} -> {cal['level']:.3f}, deck run again")
+                if not 2.0 <= cal["level"] <= 12.0:
+                    raise DesignMiss(f"8 x fref needs DAC level {cal['level']:.2f} in band "
+                                     f"{cal['band']} in the realigned loop, outside 2..12")
+                # the moved tuning path changes the ring's phase at the release: align again
+                cal["t_release"], cal["phase_s"] = align(s, cal)
+                continue
+            if moved:
                 raise LoopBenchError(f"calib_held was mispaired twice: {exc}") from None
+            moved = True
             cal["t_release"] -= exc.periods / s.fout
             s.say(f"calib_held rejected: {exc}; release moved by {-exc.periods} ring periods")
+    else:
+        raise LoopBenchError("calib_held found no measurable round in three runs")
     early = [x for x in res["early"][-HELD_MEASURED:] if x >= 0]
     old = cal["level"]
     new = old + e / (s.tref * cal["rel_slope_per_level"])
@@ -798,7 +897,8 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
     cal["held"] = {"level": old, "edge_error_ps": e * 1e12, "early": sum(early),
                    "measured": len(early), "level_after": new, "cycles": n_cycles}
     cal["level"] = float(new)
-    cal["preset_v"] = end_state(v, nodes)
+    # the held deck's end, its tuning path moved from the held level to the corrected one
+    cal["preset_v"] = shift_tuning(end_state(v, nodes), new - old, cal["tuning_gradient"])
 
 
 def closed_loop(s: Setup, cal: dict) -> dict:

@@ -515,3 +515,42 @@ def test_check_select_once_a_reference_cycle():
         loopbench.check_select(np.delete(good, 6), tref)
     with pytest.raises(loopbench.DesignMiss):
         loopbench.check_select(good[:2], tref)
+
+
+def test_tuning_gradient_and_shift_move_only_the_tuning_nodes():
+    at5 = {"xmdll.vctrl": 1.100, "xmdll.vddr": 1.098, "xmdll.fbp": 0.3}
+    at7 = {"xmdll.vctrl": 1.120, "xmdll.vddr": 1.114, "xmdll.fbp": 0.9}
+    grad = loopbench.tuning_gradient((7.0, at7), (5.0, at5), ["xmdll.vctrl", "xmdll.vddr"])
+    assert grad == pytest.approx({"xmdll.vctrl": 0.010, "xmdll.vddr": 0.008})
+    moved = loopbench.shift_tuning(at5, 0.5, grad)
+    assert moved["xmdll.vctrl"] == pytest.approx(1.105)
+    assert moved["xmdll.vddr"] == pytest.approx(1.102)
+    assert moved["xmdll.fbp"] == 0.3          # the ring's own nets are left as they are
+    assert at5["xmdll.vctrl"] == 1.100        # the state given is not changed
+
+
+def test_tuning_gradient_of_one_level_fails():
+    with pytest.raises(ValueError):
+        loopbench.tuning_gradient((5.0, {"a": 1.0}), (5.0, {"a": 1.1}), ["a"])
+
+
+def test_captured_needs_the_reference_edge_inside_the_pulse():
+    ref = np.array([10e-9, 22.5e-9, 35e-9])
+    rises = np.array([9.8e-9, 22.6e-9, 34.9e-9])
+    falls = np.array([10.7e-9, 23.3e-9, 35.7e-9])
+    assert loopbench.captured(rises, falls, ref).tolist() == [True, False, True]
+    # a pulse with no fall recorded did not pass the edge
+    assert loopbench.captured(np.array([40e-9]), falls, ref).tolist() == [False]
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.captured(rises, falls, np.array([]))
+
+
+def test_capture_loss_error_is_the_last_captured_pulses():
+    err = np.array([5e-12, 120e-12, 180e-12, 230e-12, 260e-12])
+    ok = np.array([True, True, True, False, False])
+    assert loopbench.capture_loss_error(err, ok) == pytest.approx(150e-12)
+    assert loopbench.capture_loss_error(err, np.ones(5, dtype=bool)) is None
+    # lost at once: nothing to steer by
+    assert loopbench.capture_loss_error(err, np.array([True, False, True, True, True])) is None
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.capture_loss_error(err, ok[:3])
