@@ -3,8 +3,11 @@
 // in its states S_ACQ and S_TRACK once the gain trim has loaded the accumulator, with the band, the
 // preset and K given as parameters (the values that BAND_OVR, the trim's preset and K_OVR would
 // give) instead of the sequencer's calibration, which takes thousands of reference cycles.
-//   acquisition: the step starts at K << ACQ_SHIFT and drops by one gear after every ACQ_FLIPS
-//                reversals of early, as seq.sv's S_ACQ; at gear 0 the step is K (S_TRACK)
+//   blanking:    for the first ACQ_BLANK edges after the reset release the accumulator reloads
+//                the preset (no step) and the gear is held as at the release (no reversal
+//                counts), as seq.sv holds its load; the modulator runs at the preset
+//   acquisition: then the step starts at K << ACQ_SHIFT and drops by one gear after every
+//                ACQ_FLIPS reversals of early, as seq.sv's S_ACQ; at gear 0 the step is K (S_TRACK)
 //   step:        registered, one cycle after a gear change, as in mdll_ctrl
 //   acc:         18-bit, stepped by early, saturating at levels 2..12 (ACC_LO, ACC_HI of mdll_pkg)
 //   modulator:   its input (the accumulator's top 14 bits) registered, as in mdll_ctrl
@@ -16,7 +19,8 @@
 //   dac_t  thermometer code for the IDAC (T0..T13)
 //   code   the 18-bit accumulator, for observation
 // Latency (as mdll_ctrl): early sampled at edge n changes the code at edge n, the modulator's input
-// at n + 1 and the DAC level at n + 2.
+// at n + 1 and the DAC level at n + 2. The first edge that steps is the (ACQ_BLANK + 1)-th after
+// the release (the first with ACQ_BLANK = 0), as the (ACQ_BLANK + 1)-th after seq.sv's load edge.
 // Reset in d_cosim: the inputs start at their t = 0 levels without an event, so the asynchronous
 // reset acts only once a rising clk edge arrives with rst_n low; a deck holds rst_n low over at
 // least one edge (tandemrail/cosim.py). Through reset the modulator holds the preset's nearest
@@ -39,6 +43,7 @@ module dfilt
 );
     localparam int          GW = $clog2(ACQ_SHIFT + 1);
     localparam int          FW = $clog2(ACQ_FLIPS + 1);
+    localparam int          BW = $clog2(ACQ_BLANK + 1) > 0 ? $clog2(ACQ_BLANK + 1) : 1;
     localparam int          PRESET_LEVEL = (int'(PRESET) + 8192) / 16384;
     localparam logic [3:0]  L0 = 4'((PRESET_LEVEL < 2) ? 2 : (PRESET_LEVEL > 12) ? 12 : PRESET_LEVEL);
 
@@ -50,6 +55,8 @@ module dfilt
     logic [FW-1:0]  flips;
     logic           prev;
     logic [AKW-1:0] k_step;
+    logic [BW-1:0]  blank_n;       // blanked edges still to come
+    logic           blank;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) rsync <= 2'b00;
@@ -57,7 +64,16 @@ module dfilt
     end
     assign rst_sync_n = rsync[1];
 
-    // the acquisition gear (seq.sv, S_ACQ)
+    // blanking (seq.sv, S_ACQ's held load): the first ACQ_BLANK edges after the release
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)  blank_n <= BW'(ACQ_BLANK);
+        else if (blank)   blank_n <= blank_n - 1'b1;
+    end
+    assign blank = (blank_n != '0);
+
+    // the acquisition gear (seq.sv, S_ACQ), held at its release state while blanked; prev
+    // follows every decision, as seq's does, so the first edge that steps compares its decision
+    // with the last blanked one
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             gear  <= GW'(ACQ_SHIFT);
@@ -65,7 +81,7 @@ module dfilt
             prev  <= 1'b0;
         end else begin
             prev <= early;
-            if (gear != '0 && early != prev) begin
+            if (!blank && gear != '0 && early != prev) begin
                 if (flips == FW'(ACQ_FLIPS - 1)) begin
                     gear  <= gear - 1'b1;
                     flips <= '0;
@@ -81,7 +97,7 @@ module dfilt
 
     acc #(.W(18), .KW(AKW), .OW(14), .PRESET(PRESET), .LO(ACC_LO), .HI(ACC_HI)) u_acc (
         .clk(clk), .rst_n(rst_sync_n), .early(early), .k(k_step), .code(code), .msb(msb),
-        .load(1'b0), .din(18'd0));
+        .load(blank), .din(PRESET));
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) dsm_x <= PRESET[17:4];

@@ -5,7 +5,8 @@
 //
 // Budget of the start-up (docs/logic.md, "Timing"), cycles from reset release to the lock flag:
 //   BIAS 32 + SOFTSTART 512 + band search 4 (or 5) x (16 + 32) + gain trim 2 x (16 + 128)
-//   + 21 (divisions and the preset's shape) + acquisition (about 150-250) + LOCK_WINDOW 64
+//   + 21 (divisions and the preset's shape) + ACQ_BLANK 16 + acquisition (about 130-330)
+//   + LOCK_WINDOW 64
 //   ~ 1200-1350 cycles: about 24-27 us at 50 MHz and 15-17 us at 80 MHz, inside the
 //   specification's 30 us (the model's lock_us, bench model, holds the row).
 // Reasons for each value:
@@ -109,6 +110,22 @@ package mdll_pkg;
     // preset on its margin into the clamp (docs/failures/58).
     localparam int ACQ_SHIFT = 2;
     localparam int ACQ_FLIPS = 4;
+    // Acquisition blanking: for this many reference cycles after the load of the preset (seq.sv
+    // holds acc_load; dfilt.sv after its reset release) the accumulator does not step and the
+    // reversals do not count; the modulator and the DAC run at the preset; then the gear above.
+    // In the first 10 to 20 cycles after the loop closes the edge error is the closing transient
+    // (the first realignment's phase step, the tuning path settling from the trim's level 7 or
+    // its preset: two poles near 1.1-1.5 MHz in bench model's fits, and the regulator's recovery
+    // of some 300 ns), not the loop's frequency error; the gear at K << 2 integrated it, drove the
+    // code 0.05 to 0.1 level the wrong way, its reversals dropped the gear and the code came back
+    // at 2K or K (docs/failures/58, 74). 16: 0.2 us at 80 MHz, 0.32 us at 50 MHz, the
+    // regulator's recovery at the fastest reference and 1.4 to 2.9 time constants of the tuning
+    // path's poles. Model what-ifs on bench model's records (docs/runs/model.md, run 16): from the
+    // trim's level 7 with the preset 0.1 or 0.2 level off, the code's first move the wrong way
+    // fell from at most 0.116 to 0.054 level (mean 0.041 to 0.012); lock_us 25.80 / 24.12 /
+    // 23.86 / 17.01 / 15.62 us at ss 50 / tt 50 / ff 50 / ss 80 / tt 80 MHz against 25.84 /
+    // 23.86 / 23.84 / 17.35 / 16.05 without; 12 and 14 gave 27.82 and 26.04 us at ss 50 MHz.
+    localparam int ACQ_BLANK = 16;
     // Automatic recalibrations after a loss of lock with no lock in between: at this many, the
     // sequencer gives up with cal_fail (a band that the trim let through by its one count of
     // tolerance but whose loop runs into the clamp would otherwise recalibrate for ever).

@@ -4,9 +4,12 @@
 //   S_SOFT  ldo_en = 1 (the regulator's soft start), wait SOFTSTART_CYCLES
 //   S_BAND  div_rstb = 1, MODE = 0 (ring free-running): band search at DAC level MID_LEVEL
 //   S_TRIM  MODE = 0: gain trim in the chosen band (levels TRIM_LO_LEVEL, TRIM_HI_LEVEL)
-//   S_ACQ   MODE = 1 (realignment), the accumulator loaded with the trim's preset, the integral
-//           step K << gear; the gear starts at ACQ_SHIFT and drops by one after every ACQ_FLIPS
-//           reversals of the detector's decision; at gear 0 -> S_TRACK
+//   S_ACQ   MODE = 1 (realignment), the accumulator loaded with the trim's preset; blanking: the
+//           load (acc_load) is held for ACQ_BLANK more cycles, so that the accumulator does not
+//           step and the modulator runs at the preset while the tuning path and the regulator
+//           settle from the trim's level and the first realignment, and no reversal counts; then
+//           the integral step K << gear; the gear starts at ACQ_SHIFT and drops by one after
+//           every ACQ_FLIPS reversals of the detector's decision; at gear 0 -> S_TRACK
 //   S_TRACK MODE = 1, step K, the lock watch on (lockdet)
 //   S_FAIL  cal_fail = 1, MODE = 0, DAC at MID_LEVEL; held until a start command
 // A band search or gain trim failure goes to S_FAIL. A loss of lock in S_ACQ or S_TRACK restarts
@@ -134,9 +137,16 @@ module seq
                             guard    <= 1'b1;
                             gear     <= GW'(ACQ_SHIFT);
                             flips    <= '0;
+                            timer    <= 10'(ACQ_BLANK);
                         end
                     end
-                    S_ACQ: if (gear == '0) begin
+                    // blanking: the load edge and ACQ_BLANK edges after it load the preset (the
+                    // timer counts the edges still to load after the next); a reversal counts
+                    // only at an edge that steps (acc_load low)
+                    S_ACQ: if (timer != 0) begin
+                        acc_load <= 1'b1;
+                        timer    <= timer - 10'd1;
+                    end else if (gear == '0) begin
                         state <= S_TRACK;
                         watch <= 1'b1;
                     end else if (early != prev && !acc_load) begin

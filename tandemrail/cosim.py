@@ -1,4 +1,4 @@
-"""The loop datapath (rtl/dfilt.sv: acquisition gear, acc -> dsm2 -> therm) inside an ngspice deck via
+"""The loop datapath (rtl/dfilt.sv: acquisition blanking and gear, acc -> dsm2 -> therm) inside an ngspice deck via
 d_cosim.
 
 `build` compiles the RTL with Icarus Verilog into a run folder and returns the SPICE text of one
@@ -69,29 +69,38 @@ def compile_rtl(run_dir: Path, preset: int, k: int, name: str = "dfilt",
     return out
 
 
-def acq_constants() -> tuple[int, int]:
-    """(ACQ_SHIFT, ACQ_FLIPS) of rtl/mdll_pkg.sv, the acquisition gear that dfilt shares with
-    mdll_ctrl."""
+def acq_constants() -> tuple[int, int, int]:
+    """(ACQ_SHIFT, ACQ_FLIPS, ACQ_BLANK) of rtl/mdll_pkg.sv, the acquisition gear and its blanking
+    that dfilt shares with mdll_ctrl."""
     import re
     text = (RTL / "mdll_pkg.sv").read_text()
     out = []
-    for name in ("ACQ_SHIFT", "ACQ_FLIPS"):
+    for name in ("ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK"):
         m = re.search(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text, re.M)
         if not m:
             raise RuntimeError(f"rtl/mdll_pkg.sv has no `localparam int {name} = <integer>;`")
         out.append(int(m.group(1)))
-    return out[0], out[1]
+    return out[0], out[1], out[2]
 
 
-def gear_steps(earlies: list[int], k: int) -> list[int]:
+def gear_steps(earlies: list[int], k: int, blank: int | None = None) -> list[int]:
     """The accumulator step that dfilt applies at each edge after its reset release, for the
-    decisions `earlies` sampled at those edges: K << gear, with the gear starting at ACQ_SHIFT and
-    dropping by one after every ACQ_FLIPS reversals of early; the step is registered, so the step
-    at edge j follows the gear before edge j - 1 (rtl/dfilt.sv)."""
-    shift, per_gear = acq_constants()
+    decisions `earlies` sampled at those edges: 0 at the first `blank` edges (ACQ_BLANK when None:
+    the blanking, code held at the preset, the gear held as at the release), then K << gear, with
+    the gear starting at ACQ_SHIFT and dropping by one after every ACQ_FLIPS reversals of early
+    (the first compared with the decision before it, 0 at the release: the blanked decisions count as
+    the previous one, as in rtl/seq.sv); the step is registered, so the step at edge j follows the gear
+    before edge j - 1 (rtl/dfilt.sv). blank=0 gives the steps from the first edge that steps."""
+    shift, per_gear, n_blank = acq_constants()
+    if blank is not None:
+        n_blank = int(blank)
     gear, flips, prev, k_reg = shift, 0, 0, k << shift
     out = []
-    for e in earlies:
+    for j, e in enumerate(earlies):
+        if j < n_blank:
+            out.append(0)
+            prev = e
+            continue
         out.append(k_reg)
         k_reg = k << gear
         if gear and e != prev:

@@ -60,10 +60,17 @@ N_DIV = 8
 ACC_BITS = 18
 LEVEL_LSB = 1 << (ACC_BITS - 4)        # accumulator counts per DAC level (top 14 bits = level * 1024)
 
-ACQ_CYCLES = 56        # closed loop: reference cycles of acquisition before the lock window (the
-                       # first realignment's phase step moves VDDR for some 300 ns, the gear
-                       # drops to K within it, and K then takes the code back: at tt 80 MHz the
-                       # code still fell 0.04 level from cycle 15 to 80, docs/runs/loop.md run 21)
+
+def _acq_blank() -> int:
+    from tandemrail import cosim
+    return int(cosim.acq_constants()[2])
+
+
+ACQ_BLANK = _acq_blank()   # the logic's blanking after the loop closes (rtl/mdll_pkg.sv)
+ACQ_CYCLES = 56 + ACQ_BLANK  # closed loop: reference cycles of acquisition before the lock
+                       # window: the logic's blanking, then 56 (the first realignment's phase step
+                       # moves VDDR for some 300 ns, and the gear's 4K overshoots on the tuning
+                       # path's two poles before it drops: docs/runs/loop.md runs 21 and 30-36)
 LOCK_WINDOW = 2 * measure.LOCK_CYCLES   # the 32 judged cycles and the 32 before them
 AFTER_STEP = measure.AGREE_CYCLES       # cycles recorded after the reference step
 REF_STEP = 1e-3        # the reference step: +0.1 % of frequency

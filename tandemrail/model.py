@@ -195,10 +195,11 @@ TRIM_DIV_CYCLES = 21     # the gain trim's operand register, divisions, shape an
 PKG_NAMES = ["BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES",
              "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES"]
 # Further constants that the calibration below reads: the gain trim's KTRIM_RATE_NUM and
-# KTRIM_BAND_OFS have no default (`trim_step`), the others default to the package's values.
+# KTRIM_BAND_OFS have no default (`trim_step`), ACQ_BLANK defaults to 0 (no blanking), the others
+# default to the package's values.
 PKG_OPTIONAL = ["MID_LEVEL", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "BAND_MARGIN_COUNTS",
                 "TRIM_TOL_COUNTS", "KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX",
-                "PRESET_MARGIN_CODES", "ACQ_SHIFT", "ACQ_FLIPS", "LOCK_BALANCE",
+                "PRESET_MARGIN_CODES", "ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK", "LOCK_BALANCE",
                 "LOCK_SPAN_CODES", "LEVEL_CODES"] + [f"PRESET_SHAPE_{j}" for j in range(1, 10)]
 LEVEL_CODES = 16384          # 18-bit accumulator codes a DAC level (10 fraction bits, 4 dropped)
 
@@ -613,12 +614,17 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
     flip-flop), and the modulator registers the code from before the edge's update, so that a
     decision moves the DAC two edges later, as in rtl/dfilt.sv; with x_register (rtl/mdll_ctrl.sv,
     the product's controller) the modulator's input is a register of its own: three edges;
-    the step is K << gear, the gear starting at ACQ_SHIFT and dropping by one after ACQ_FLIPS
-    reversals of the decision; at gear 0 the lock watch opens windows of LOCK_WINDOW_CYCLES:
+    for the first ACQ_BLANK decisions after the load the step is 0 and the reversals do not count
+    (the logic reloads the preset: the closing transient of the tuning path and the regulator is
+    not integrated; the modulator runs at the preset), each of them still the reference of the
+    next reversal; then the step is K << gear, the gear starting at ACQ_SHIFT and dropping by one
+    after ACQ_FLIPS reversals of the decision; at gear 0 the lock watch opens windows of
+    LOCK_WINDOW_CYCLES:
     lock when |early - W/2| <= LOCK_BALANCE and the code's span is at most LOCK_SPAN_CODES.
     The modulator (Dsm2, bit-exact) turns the code into the plant's DAC level.
     Returns {"cycles_to_lock", "cycles_to_track", "codes"}."""
     shift, flips_n = pkg.get("ACQ_SHIFT", 2), pkg.get("ACQ_FLIPS", 4)
+    blank = pkg.get("ACQ_BLANK", 0)
     win = pkg["LOCK_WINDOW_CYCLES"]
     bal = pkg.get("LOCK_BALANCE", win // 4)
     span_max = pkg.get("LOCK_SPAN_CODES", 2048)
@@ -644,6 +650,13 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
             codes.append(code)
             continue
         d = pending.pop(0)
+        if blank > 0:
+            # rtl/seq.sv's blanking: acc_load held, the code stays at the preset, no reversal
+            # counted; the decision is still the one the next is compared with
+            blank -= 1
+            prev = d
+            codes.append(code)
+            continue
         step = k_step << gear
         code = max(lo, code - step) if d else min(hi, code + step)
         codes.append(code)

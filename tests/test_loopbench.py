@@ -351,10 +351,11 @@ def test_read_code_of_a_real_icarus_log(tmp_path):
     assert all(abs(b.time - a.time - 10e-9) < 1e-15 for a, b in zip(edges, edges[1:]))
     # once released, the code after edge j (logged at j + 1) is the code before it -+ the step
     # by the early sampled at edge j (early down, late up); the step is K = 16 shifted by the
-    # acquisition gear (cosim.gear_steps), 256 at the first released edge
+    # acquisition gear (cosim.gear_steps), 256 at the first edge that steps (after the
+    # acquisition's blanking, ACQ_BLANK edges from the release at which the code holds)
     first = next(j for j in range(len(edges) - 1)
                  if edges[j].code >= 0 and edges[j + 1].code != edges[j].code)
-    steps = cosim.gear_steps([e.early for e in edges[first:]], 16)
+    steps = cosim.gear_steps([e.early for e in edges[first:]], 16, blank=0)
     assert steps[0] == 16 << cosim.acq_constants()[0]
     for j, (a, b) in enumerate(zip(edges[first:], edges[first + 1:])):
         assert b.code - a.code == (-steps[j] if a.early == 1 else steps[j]), j

@@ -436,6 +436,30 @@ def test_code_after_step_slews_k_a_cycle_when_noiseless():
     assert c2[-1] < c2[0]
 
 
+def test_acquisition_blanking_holds_the_preset():
+    """ACQ_BLANK decisions after the load leave the code at the preset and count no reversal
+    (rtl/seq.sv's held load); then the first step is K << ACQ_SHIFT; with ACQ_BLANK = 0 the run is
+    the one without the constant."""
+    d = m.default_dco()
+    base = dict(RATE, ACQ_SHIFT=2, ACQ_FLIPS=4)
+    band = m.band_search(d, 80e6, base)["band"]
+    g = m.gain_trim(d, band, 80e6, base)
+    preset, k = g["preset"], g["k"]
+
+    def run(pkg):
+        plant = m.Plant(80e6, d, jitter_ps=1.0, seed=3, tuning_pole_hz=2e6)
+        return m.run_acquisition(plant, band, preset, k, pkg)
+    a0, a00 = run(base), run(dict(base, ACQ_BLANK=0))
+    assert a0["codes"] == a00["codes"] and a0["cycles_to_lock"] == a00["cycles_to_lock"]
+    for blank in (1, 5, 16):
+        a = run(dict(base, ACQ_BLANK=blank))
+        c = a["codes"]
+        # the load edge (the decision not yet through its flip-flop) and the blanked decisions
+        assert c[:blank + 2] == [preset] * (blank + 2)
+        assert abs(c[blank + 2] - preset) == k << 2
+        assert a["cycles_to_track"] > blank
+
+
 def test_lock_time_counts_the_sequence():
     d = m.default_dco()
     r = m.lock_time(d, 80e6, RATE, 3e-6, 1.0, 5e6, 3)
@@ -564,14 +588,17 @@ def test_gain_trim_extra_counts():
 def test_lock_time_agrees_with_the_logic_bench():
     # bench rtl (docs/logic.md): RTL around this plant, default table, 1 ps of detector noise,
     # single 2 MHz tuning pole, the package's trim (KTRIM_RATE_NUM = 40, KTRIM_BAND_OFS = 4,
-    # ACQ_SHIFT = 2) and start-up (SOFTSTART_CYCLES = 512, BAND_WINDOW_CYCLES = 32, the preset's
-    # shape with PRESET_SHAPE_5 = 4200): lock at 25.55 us at 50 MHz and 17.51 us at 80 MHz
-    # (before, with 400, 64 and the straight line: 24.25 and 16.44 us)
+    # ACQ_SHIFT = 2, ACQ_BLANK = 16) and start-up (SOFTSTART_CYCLES = 512, BAND_WINDOW_CYCLES = 32,
+    # the preset's shape with PRESET_SHAPE_5 = 4200): lock at 25.83 us at 50 MHz and 17.58 us at
+    # 80 MHz (build/dev/blank/rtl1; without the blanking 25.55 and 17.51 us; before, with 400, 64
+    # and the straight line: 24.25 and 16.44 us)
     pkg = m.read_pkg(Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv")
     d = m.default_dco()
-    trim = tuple(pkg.get(k) for k in ("KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "ACQ_SHIFT",
-                                      "SOFTSTART_CYCLES", "BAND_WINDOW_CYCLES", "PRESET_SHAPE_5"))
-    figures = {(40, 4, 2, 512, 32, 4200): (25.55e-6, 17.51e-6)}
+    trim = tuple(pkg.get(k, 0) for k in ("KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "ACQ_SHIFT",
+                                         "ACQ_BLANK", "SOFTSTART_CYCLES", "BAND_WINDOW_CYCLES",
+                                         "PRESET_SHAPE_5"))
+    figures = {(40, 4, 2, 0, 512, 32, 4200): (25.55e-6, 17.51e-6),
+               (40, 4, 2, 16, 512, 32, 4200): (25.83e-6, 17.58e-6)}
     assert trim in figures, f"no bench rtl lock times recorded for the package's trim {trim}"
     want50, want80 = figures[trim]
     for fref, want in ((50e6, want50), (80e6, want80)):

@@ -46,6 +46,7 @@ def _pkg_constant(name: str) -> int:
 
 ACQ_SHIFT = _pkg_constant("ACQ_SHIFT")
 ACQ_FLIPS = _pkg_constant("ACQ_FLIPS")
+ACQ_BLANK = _pkg_constant("ACQ_BLANK")
 
 
 def sim(tmp: Path, tb: str, rtl: list[str], stim: list[tuple[int, ...]] | None,
@@ -218,15 +219,18 @@ def reset_level(preset):
 
 def dfilt_model(stim, preset, k):
     """Per-cycle (pre_code, pre_level, post_code, post_level) of dfilt under its async reset: the
-    acquisition gear (K << ACQ_SHIFT, one gear down after every ACQ_FLIPS reversals of early), the
-    registered step and the registered modulator input, as rtl/dfilt.sv describes them."""
+    blanking (ACQ_BLANK edges after the release: the code held at the preset, the gear held as at
+    the release), the acquisition gear (K << ACQ_SHIFT, one gear down after every ACQ_FLIPS
+    reversals of early), the registered step and the registered modulator input, as rtl/dfilt.sv
+    describes them."""
     lo, hi = 2 * LEVEL_UNIT, 12 * LEVEL_UNIT + 15
     rs0 = rs1 = 0
     l0 = reset_level(preset)
 
     def cleared():
         return {"code": preset, "level": l0, "dsm": Dsm2(), "x": preset >> 4,
-                "gear": ACQ_SHIFT, "flips": 0, "prev": 0, "k": k << ACQ_SHIFT}
+                "gear": ACQ_SHIFT, "flips": 0, "prev": 0, "k": k << ACQ_SHIFT,
+                "blank": ACQ_BLANK}
     st = cleared()
     out = []
     for rst_n, early in stim:
@@ -239,6 +243,11 @@ def dfilt_model(stim, preset, k):
         if rs1:                                   # out of reset before this edge
             level = st["dsm"].step(st["x"])
             x = st["code"] >> 4
+            if st["blank"]:                       # blanked: the preset reloaded, gear held
+                st.update(level=level, x=x, code=preset, blank=st["blank"] - 1, prev=early)
+                rs1, rs0 = rs0, 1
+                out.append((*pre, st["code"], st["level"]))
+                continue
             code = acc_next(st["code"], early, st["k"], lo, hi)
             k_next = k << st["gear"]
             if st["gear"] and early != st["prev"]:
@@ -271,6 +280,43 @@ def test_dfilt_chain(tmp_path, level, k):
         exp = (w[0], therm_bits(w[1]), w[2], therm_bits(w[3]))
         assert got == exp, f"cycle {i}: got {got}, model {exp}"
     assert max(w[3] for w in want) <= 13
+
+
+@pytest.mark.parametrize("early", [0, 1])
+def test_dfilt_blanking(tmp_path, early):
+    """After the release the code holds the preset for ACQ_BLANK edges whatever early says (the
+    modulator runs at the preset), then steps by K << ACQ_SHIFT; the reversals during the blanking
+    do not count: ACQ_FLIPS - 1 reversals right after it leave the step at K << ACQ_SHIFT."""
+    assert 12 <= ACQ_BLANK <= 16
+    preset, k = int(round(6.4 * LEVEL_UNIT)), 9
+    n_pre = 3
+    # two edges of the release's synchroniser, then ACQ_BLANK blanked edges that alternate (they
+    # would drop the gear if they counted), then a reversal pattern of ACQ_FLIPS - 1 reversals
+    blanked = [(early + j) % 2 for j in range(ACQ_BLANK)]
+    # (after the blanking the gear starts as at the release, the last blanked decision taken as
+    # the previous one, as in rtl/seq.sv)
+    after, prev, revs = [], blanked[-1], 0
+    for j in range(12):
+        b = early if j < 3 else (1 - after[-1] if revs < ACQ_FLIPS - 1 else after[-1])
+        revs += b != prev
+        after.append(b)
+        prev = b
+    assert revs == ACQ_FLIPS - 1
+    stim = [(0, 0)] * n_pre + [(1, early)] * 2 + [(1, b) for b in blanked]
+    stim += [(1, b) for b in after]
+    tr = sim(tmp_path, "tb_dfilt", DFILT_FILES, stim,
+             params={"tb_dfilt.PRESET": preset, "tb_dfilt.K": k})
+    codes = [int(row[2]) for row in tr]                  # the code after each edge
+    first = n_pre + 2                                    # the first edge after the release
+    assert codes[:first + ACQ_BLANK] == [preset] * (first + ACQ_BLANK)
+    levels = {row[3] for row in tr[first:first + ACQ_BLANK]}
+    assert levels <= {therm_bits(6), therm_bits(7)}      # the modulator dithers about level 6.4
+    steps = [b - a for a, b in zip(codes[first + ACQ_BLANK - 1:], codes[first + ACQ_BLANK:])]
+    want = [(-1 if e else 1) * (k << ACQ_SHIFT) for e in after]
+    assert steps == want, (steps, want)
+    assert tr and [tuple(r) for r in tr] == [tuple(map(str, (w[0], therm_bits(w[1]), w[2],
+                                                              therm_bits(w[3]))))
+                                             for w in dfilt_model(stim, preset, k)]
 
 
 def test_dfilt_no_x_after_reset(tmp_path):

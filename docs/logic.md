@@ -43,7 +43,7 @@ band search instead of a frequency-locking loop).
 | S_SOFT (1) | + ldo_en = 1 (the regulator's soft start), DAC level 7 | SOFTSTART_CYCLES = 512 (6.4 us at 80 MHz: 1.19 times the slowest measured soft start, 5.39 us) |
 | S_BAND (2) | + div_rstb = 1, mode = 0, DAC level 7 | 4 windows (5 when band 0 must be counted) of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES = 16 + 32, plus 2 |
 | S_TRIM (3) | mode = 0, DAC level 2, then 12 | 2 windows of 16 + TRIM_WINDOW_CYCLES = 16 + 128, plus 21 (operands, divisions, the preset's shape, limit) |
-| S_ACQ (4) | mode = 1, accumulator preset, step K << gear, gear ACQ_SHIFT = 2 -> 0 | ACQ_FLIPS = 4 decision reversals a gear |
+| S_ACQ (4) | mode = 1, accumulator preset; for ACQ_BLANK = 16 cycles the preset held (acc_load, step 0, no reversal counted), then step K << gear, gear ACQ_SHIFT = 2 -> 0 | ACQ_BLANK cycles, then ACQ_FLIPS = 4 decision reversals a gear |
 | S_TRACK (5) | mode = 1, step K, lock watch | (held) |
 | S_FAIL (6) | cal_fail = 1, mode = 0, DAC level 7 | a start command |
 
@@ -59,6 +59,23 @@ the preset's shape, case log build/dev/logic/rtl2/spec/rtl/tt/mdll_ctrl/ctrl_cas
 | 50 MHz | 0.67 us | 10.91 us | 14.99 us | 21.33 us | 24.25 us | 25.55 us | 11 | 30 |
 | 65 MHz | 0.52 us | 8.39 us | 11.53 us | 16.41 us | 20.01 us | 21.01 us | 6 | 22 |
 | 80 MHz | 0.42 us | 6.82 us | 9.37 us | 13.33 us | 16.69 us | 17.51 us | 3 | 14 |
+
+With the acquisition's blanking (ACQ_BLANK = 16; `signoff sim signoff/mdll.toml rtl --out
+build/dev/blank/rtl1`, 22 cases, no failure) S_TRACK is entered at 24.53 us (50 MHz), 20.22 us
+(65 MHz) and 16.77 us (80 MHz) and lock comes at 25.83, 21.22 and 17.58 us; lock_low_gain (K 63)
+locks at 18.59 us.
+
+Acquisition blanking (rtl/seq.sv, S_ACQ; rtl/dfilt.sv after its reset release): the load of the
+preset is held for ACQ_BLANK cycles after the load edge, so the accumulator does not step, the
+modulator and the DAC run at the preset and no reversal of the decision counts toward the gear;
+the first step, K << ACQ_SHIFT, comes at the (ACQ_BLANK + 1)-th edge after the load, and the gear
+then runs as without the blanking. In those cycles the edge error is the closing transient (the
+first realignment's phase step, the tuning path and the regulator settling from the trim's level
+or the held level), which the gear would otherwise integrate the wrong way (docs/failures/58, 74).
+dfilt holds its gear in its release state through the blanking (the last decision taken as 0);
+tandemrail.cosim.gear_steps gives 0 for the blanked edges (its `blank` argument, ACQ_BLANK by
+default) and tandemrail.model.run_acquisition does the same (the blanked decisions are the
+reference of the next reversal, as seq.sv's `prev`).
 
 The default table's levels are geometric (1.49 % a level, slightly convex), not the concave shape
 of bench model's tuning rows that the preset assumes, so on it the shaped preset lies up to about

@@ -42,3 +42,9 @@ times and time points are in each run folder's decks.json.
 | 27 | de155d6, ldo with the larger reference-filter capacitors (working tree of 959f9b3) | sim, tt, 50 MHz (build/dev/loop2/ci4/tt50) | 56 cycles of acquisition, held deck 320 ns | band 11, 1.75 % a level, level 5.346 from level 5, K 26; held: +127.9 ps (early 0 of 8), level 5.712: the tuning path still moving at the held deck's end (VCTRL 1133.6 to 1136.3 mV over 320 ns, docs/failures/73); locked 0: early 10, late 22, mean edge error 14.03 ps (the 32 before 19.54 ps): still acquiring; power_mw 6.941, agree_pct 27.27 |
 | 28 | 8ca1c7f | `bash .ci/run` on a clean clone, stopped after 10 minutes | as 27, with the blocks of 8ca1c7f | held decks: tt 80 MHz +82.1 ps (level 5.752 from level 5), tt 50 MHz +215.0 ps (6.650 from 5), ss 50 MHz +105.8 ps (4.922 from 5), each early 0 or 1 of 8: the same cause; the run was stopped and the bench mended (b22fb0f) |
 | 29 | b22fb0f | `bash .ci/run` on a clean clone (8 cores, the CI command's run of the README) | settle at the nearest integer level before the held deck; held deck 600 ns; the blocks of b22fb0f (tail-fed detector, sel and div8 of 543a449, outbuf of 4a7bcf3, ldo's larger reference-filter capacitors, idac's MCX) | tt 80: band 3, 1.38 % a level, final level 6, held -53.3 ps (6.176 -> 5.867), K 16; locked 0 (early 25, late 7; 3.45 ps, the 32 before 10.54 ps), power 6.954 mW, agree 7.14 %; 22.3 min. tt 50: band 11, held -61.1 ps (6.749 -> 6.568), K 29; **locked 1** (19 / 13; 7.71 ps, 8.70 before), spur -57.51 dBc, 6.279 mW, agree 27.27 %; 29.3 min. ss 50: band 7, held +142.8 ps (4.922 -> 5.348), K 20; locked 0 (1 / 31; 18.31 ps), 5.111 mW, agree 16.67 %; 21.8 min. ss 80: band 1, K 12; calib_held mispaired twice (the select pulses covered the next ring edge, +1.01 periods): no figure; 12.6 min. ff 80: band 5, held +32.6 ps (7.190 -> 7.380), K 20; locked 0 (10 / 22; 5.47 ps, 5.77 before), 8.611 mW, agree 15.38 %; 36.6 min. ff 50: band 15, final level 8, held +53.5 ps (7.565 -> 7.757), K 42; locked 0 (17 / 15, but 11.52 ps against 10), 7.881 mW, agree 45.45 %; 47.7 min |
+| 30 | ca67263 + working tree (the tuning-path preset of 4784d93; blocks of b22fb0f) | sim, tt, 80 MHz (build/dev/loop3/tt80), 8 cores shared with 11 to 13 other simulations | realigned decks start with the tuning path moved to their own level along the settled decks' gradient (docs/failures/74) | band 3, 1.38 % a level, level 6.176 from level 6; held -53.9 ps (early 8 of 8), level 5.863, K 16; closed loop from +56 ps: the code rose at 4K for 36 cycles while the edge error stayed +3 to +14 ps (0.07 level past the lock level), fell at 2K for 48 cycles, then rose at K; locked 0 (early 8, late 24; 4.57 ps, the 32 before 5.14 ps); power 6.955 mW; agree 7.14 %; 2190 s of CPU |
+| 31 | as 30 | sim, tt, 50 MHz (build/dev/loop3/tt50) | as 30 | band 11, 1.68 % a level, level 6.749; held -59.3 ps, level 6.573, K 29; closed loop: +98 then -64 ps in its first 4 cycles, code 0.03 level down and back, dithering from cycle 50 at +-15 ps; locked 0 (early 18, late 14, 5.48 ps, but the 32 before 8.92 ps: 3.44 ps apart against 3); power 6.275 mW; agree 36.36 %; 2505 s of CPU |
+| 32 | as 30 | sim, ss, 50 MHz (build/dev/loop3/ss50) | as 30 | band 7, 1.67 % a level, level 4.922; held +146.8 ps (early 0 of 8; in the held deck VDDR fell 1.5 mV below the static deck's with VCTRL flat, the edge error rising 63 -> 146 ps over 25 cycles), level 5.360, K 20; closed loop from +50 ps (CI run 29: +130 ps): 4K up 0.05 level in 16 cycles, then 2K down for some 70 cycles to 5.22 (the held correction 0.13 level too large); locked 0 (early 15, late 17; 9.54 ps, the 32 before 25.53 ps); power 5.120 mW; agree 16.67 %; 1860 s of CPU |
+| 33 | as 30 | sim, ss, 80 MHz (build/dev/loop3/ss80) | as 30 | band 1, 1.31 % a level, level 5.184, K 12; calib_held: VDDR 5 mV below the static deck's within 5 cycles, the ring late by 122, 177, 228 ps, and from the fourth realignment the select pulse opened after the reference edge (docs/failures/76); mispaired twice: no figure; 1053 s of CPU |
+| 34 | as 30 | sim, ff, 80 MHz (build/dev/loop3/ff80) | as 30 | band 5, 1.37 % a level, level 7.190; held +33.0 ps, level 7.382, K 20; closed loop: 4K up 0.06 level, 2K down, dithering at K with runs of 1 to 3 from cycle 60; **locked 1** (early 16, late 16; 2.98 ps, the 32 before 4.58 ps), spur_dbc -54.29, power 8.620 mW, agree 7.69 %; 3060 s of CPU |
+| 36 | ca67263 + working tree (4784d93's loop bench, both changes) | sim, ss, 80 MHz (build/dev/loop3/ss80b) | the held deck tells a lost reference from a mispairing (docs/failures/76) | held at 5.184 lost the reference after 5 pulses (193.8 ps before it): level 6.368, aligned again; held at 6.368 -49.8 ps (early 8 of 8), level 6.063, K 12; closed loop: 4K up 0.11 level over 48 cycles (0.045 past the lock level), then at K down; locked 0 (early 32, late 0; 7.36 ps, the 32 before 7.24 ps); power 5.800 mW; agree 7.69 %; 1936 s of CPU |

@@ -251,3 +251,42 @@ lock level, so the figures other than lock_us moved too: supply_dj_ps 14.49 -> 1
 (run 14 with MCX), 16.65 -> 19.13 at tt 50 and 20.22 -> 18.38 at ff 50, all under their 25 ps;
 bw_mhz 0.5683 -> 0.5697 (ss 50), 0.7185 -> 0.7081 (tt 50), 0.7489 -> 0.7560 (ff 50), inside
 0.3-0.9; rj_ps within 0.07 ps of run 14. Wall time 2:11 to 3:50 a run.
+
+## Run 16 (2026-12-19): the acquisition's blanking (ACQ_BLANK = 16)
+
+Working tree after the acquisition's blanking (rtl/seq.sv holds the preset's load for ACQ_BLANK
+cycles after the load edge, rtl/dfilt.sv for ACQ_BLANK edges after its release, the model's
+run_acquisition the same; the gear afterwards unchanged). Model estimates fed by the schematic.
+
+What-ifs (the model alone, offline, on the plants of run 15b's records and run 15a's tt 80 record
+as build/dev/gear/exp/plants.pkl holds them; build/dev/blank/exp/whatif.py, sweep.py, detail.py,
+output in sweep.txt and detail.txt). ff 80 MHz has no record and was not run.
+
+| ACQ_BLANK | ss 50 | tt 50 | ff 50 | ss 80 | tt 80 |
+|---|---|---|---|---|---|
+| 0 (before) | 25.84 (247) | 23.86 (148) | 23.84 (147) | 17.35 (343) | 16.05 (239) |
+| 8 | 25.56 (233) | 24.18 (164) | 23.56 (133) | 17.35 (343) | 16.01 (236) |
+| 12 | 27.82 (346) | 24.12 (161) | 23.80 (145) | 17.35 (343) | 15.57 (201) |
+| 14 | 26.04 (257) | 24.00 (155) | 23.54 (132) | 16.79 (298) | 15.75 (215) |
+| 16 | 25.80 (245) | 24.12 (161) | 23.86 (148) | 17.01 (316) | 15.62 (205) |
+| 20 | 27.32 (321) | 24.00 (155) | 23.96 (153) | 16.97 (313) | 15.67 (209) |
+
+lock_us, in brackets the cycles of acquisition and lock (the blanking included). Acquisition at
+each point's K with the preset -0.2, -0.1, +0.1, +0.2 level off the lock level (20 cases):
+- tuning path starting at the trim's level 7 (as lock_time): the code's first move the wrong way
+  (against the preset's error, before the first crossing) at most 0.116 level, mean 0.041,
+  without blanking; at most 0.054, mean 0.012, with 16; the overshoot past the lock level after
+  the first crossing at most 0.077, mean 0.050, without; at most 0.081 (tt 50, -0.2), mean 0.038,
+  with; cycles to S_TRACK 40-257 without, 47-246 with.
+- tuning path settled at the preset (as bench loop's closed loop starts): wrong way at most 0.057,
+  mean 0.018, without; 0.025, 0.002 with; overshoot at most 0.070, mean 0.041, without; 0.074,
+  0.040 with.
+- over K 12, 30, 63 and the point's K (80 cases a start): overshoot at most 0.500 -> 0.384 level
+  from level 7 (mean 0.110 -> 0.094), 0.361 -> 0.361 from the preset (mean 0.094 -> 0.091).
+16 is the shortest of those tried that lowers lock_us at ss 50 MHz; 12 and 20 lengthen it (the
+blanking shifts where the slew meets the gear's reversals).
+
+Bench model at ss 50 MHz (`signoff sim signoff/mdll.toml model --corner ss --at fref_mhz=50 -j 1
+--out build/dev/blank/model1`; 108 s of CPU, 1:50 wall): rj_ps 4.4894, supply_dj_ps 16.78,
+bw_mhz 0.5697, lock_us 25.80 (band 7, K 17, preset 88079; cycles 32, 512, 192, 309, 245), against
+25.84 in run 15b; the other figures as in run 15b.
