@@ -15,7 +15,13 @@ takes some 0.6 us to 1.1 us, docs/failures/48):
    (differential swing of FBP - FBN at least SWING_MIN of VDDR over [START_CHECK_S, SETTLE_S]),
    or the run fails. At a DC point the regulator's replica carries the resting ring's small
    current and sits 0.35 V or more below where the running ring holds it, and the regulator's
-   slow path takes about 1 to 1.4 us to walk it there (docs/failures/49). The deck is continued (SETTLE_S a deck, at most SETTLE_TRIES times) until the frequency has settled:
+   slow path takes about 1 to 1.4 us to walk it there (docs/failures/49). The start deck's
+   operating point is found from a known state (`start_nodeset`, docs/failures/75): a first,
+   zero-length deck (osc_op) holds the level shifters of sel, div8 and outbuf, whose two inputs
+   are equal at the symmetric point, in one of their latched states and sel's flip-flops in the
+   state MODE = 0 leaves them in (START_LATCH), and gives every node's voltage, which the start
+   deck takes as its .nodeset; the start deck's own operating point holds nothing. The deck is
+   continued (SETTLE_S a deck, at most SETTLE_TRIES times) until the frequency has settled:
    successive windows of SETTLE_WINDOW_S agree within SETTLE_TOL. Start and settle decks take
    SETTLE_STEPS a cycle as their largest step (no figure is read from them; ngspice's own error
    control sets most of their steps).
@@ -95,6 +101,23 @@ START_CHECK_S = 100e-9              # the symmetric start is judged over [this, 
 OPTRAN = "optran 1 1 1 400p 20n 0"  # operating point: Newton, gmin and source stepping as
                                     # ngspice's default, and a fallback transient of 50 steps
 OPTRAN_NOTE = "Transient op started"
+# The start's known state (docs/failures/75): at the symmetric operating point the ring's taps into
+# the VDD logic are equal, so each level shifter there (cross-coupled PMOS over two lvt NMOS on a
+# tap pair: sel on D1P/D1N, div8 on D2P/D2N, outbuf on TAPP/TAPN) has two latched DC states and a
+# symmetric one between them, and the operating point of the whole MDLL depends on which one
+# ngspice's stepping falls into (at ss 1.71 V -40 C on the blocks of ca67263 none: Newton, gmin and
+# source stepping failed). With the level shifters' clocks static, sel's two flip-flops hold
+# whatever their slave latches start in, and with both q1 and q2b high sel drives SEL high at DC,
+# so that the mux takes the reference path and the ring latches (FBP at VDDR, FBN at 0). osc_op
+# holds the level shifters in one latched state and the flip-flops in the state MODE = 0 leaves
+# them in (q1 = q2 = 0, so SEL is low) (node, 1 = VDD, 0 = VSS); that state is a DC solution at
+# every corner (the start deck's Newton converges from it with nothing held and leaves each node
+# there, a few mV to 0.1 V inside its rail).
+START_LATCH = (("xmdll.xro.xsel.lsn", 1), ("xmdll.xro.xsel.lsp", 0),
+               ("xmdll.xro.xdiv8.lsn", 1), ("xmdll.xro.xdiv8.lsp", 0),
+               ("xmdll.xob.lsn", 1), ("xmdll.xob.lsp", 0),
+               ("xmdll.xro.xsel.q1", 0), ("xmdll.xro.xsel.q2", 0))
+START_OP_TRAN = "tran 1e-11 2e-11"  # osc_op: its initial transient solution is the known state
 
 
 class OscBenchError(RuntimeError):
@@ -218,6 +241,42 @@ def _edges(t, v) -> np.ndarray:
                                   hysteresis=0.05)
 
 
+def start_nodeset(s: Setup, level: int, band: int) -> list[str]:
+    """The start deck's .nodeset (docs/failures/75): deck osc_op, the start deck's body with the
+    nets of START_LATCH held by .ic, whose initial transient solution (the operating point with
+    those nets held) gives every node's voltage. Fails when that operating point needed
+    ngspice's transient fallback or a START_LATCH net is not in the netlist."""
+    raw = s.run_dir / "osc_op.raw"
+    body = level_body(s, level, [(0.0, band)], None)
+    body += [f".ic v({n})={(s.vdd if hi else 0.0):.4f}" for n, hi in START_LATCH]
+    control = ["option method=trap", OPTRAN, START_OP_TRAN, f"write {raw}"]
+    text = deck.deck(f"osc bench: osc_op (the start's known state), corner {s.corner}",
+                     [s.header, s.netlist, s.run_dir / "kitcells.spice", s.run_dir / "parents.spice"],
+                     body, control)
+    path = s.run_dir / "osc_op.sp"
+    path.write_text(text)
+    s.say("running osc_op (the start's operating point with the logic's latches held)")
+    c0 = _cpu_children()
+    log = spice.run(path, s.run_dir, timeout_s=None)
+    cpu = _cpu_children() - c0
+    s.decks.append({"deck": "osc_op", "t_stop_ns": 0.0, "cpu_s": round(cpu, 1), "tmax_ps": 0.0})
+    if op_fallback(log):
+        raise OscBenchError("osc_op: the DC operating point with the logic's latches held did not "
+                            "converge (ngspice fell back on its transient operating point)")
+    plot = rawfile.read_plots(raw)[-1]
+    volts = {n[2:-1] if n.startswith("v(") else n: float(plot.data[n.lower()][0])
+             for n, kind in zip(plot.names, plot.types)
+             if kind == "voltage" and not n.startswith("m.") and "#" not in n}
+    missing = [n for n, _ in START_LATCH if n not in volts]
+    if missing:
+        raise OscBenchError(f"osc_op: the netlist has no node {', '.join(missing)} (START_LATCH "
+                            "names nets of sel, div8 and outbuf)")
+    lines = [f"v({n})={x:.6g}" for n, x in volts.items()]
+    s.say(f"osc_op: {len(lines)} node voltages for the start deck's .nodeset, "
+          f"{cpu:.0f} s of simulator CPU")
+    return [".nodeset " + " ".join(lines[i:i + 6]) for i in range(0, len(lines), 6)]
+
+
 def settle(s: Setup, tag: str, level: int, band: int, preset: dict | None) -> dict:
     """A start (preset None: the plain operating point) or settle deck at one level and band,
     continued from its end until the frequency has settled (SETTLE_WINDOWS windows of
@@ -226,11 +285,12 @@ def settle(s: Setup, tag: str, level: int, band: int, preset: dict | None) -> di
     (start decks only), "t_ns": the simulated time}."""
     state = loopbench.state_nodes(s)
     start = preset is None
+    known = start_nodeset(s, level, band) if start else []
     cur, swing, total = preset, None, 0.0
     for more in range(SETTLE_TRIES + 1):
         name = tag if more == 0 else f"{tag}_more{more}"
-        t, v = _transient(s, name, level_body(s, level, [(0.0, band)], cur), SETTLE_S, state,
-                          SETTLE_STEPS)
+        body = level_body(s, level, [(0.0, band)], cur) + (known if more == 0 else [])
+        t, v = _transient(s, name, body, SETTLE_S, state, SETTLE_STEPS)
         total += SETTLE_S
         if start and more == 0:
             swing = differential(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], v["v(xmdll.vddr)"],

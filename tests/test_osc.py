@@ -247,6 +247,25 @@ def test_level_body_initial_conditions(tmp_path):
     assert "1.8" in src["v_b0"] and "1.8" in src["v_b1"] and "1.8" not in src["v_b2"]
 
 
+def test_start_latch_names_nodes_of_the_committed_cells():
+    # the start's known state (docs/failures/75) holds nets of sel, div8 and outbuf by name: each
+    # must be an inner net of its cell, in the instance that the parents give it
+    from pathlib import Path
+    from tandemrail import deck, spice
+    inst = {"xmdll.xro.xsel": "sel", "xmdll.xro.xdiv8": "div8", "xmdll.xob": "outbuf"}
+    for node, level in osc.START_LATCH:
+        path, net = node.rsplit(".", 1)
+        text = (Path(spice.CIRCUITS) / f"{inst[path]}.spice").read_text()
+        assert net in deck.internal_nodes(text, inst[path]), node
+        assert level in (0, 1)
+    # each level shifter is held to one side: one output high, the other low
+    held = dict(osc.START_LATCH)
+    for path in ("xmdll.xro.xsel", "xmdll.xro.xdiv8", "xmdll.xob"):
+        assert {held[f"{path}.lsn"], held[f"{path}.lsp"]} == {0, 1}
+    # sel's flip-flops in the state MODE = 0 leaves them in, so SEL is low
+    assert held["xmdll.xro.xsel.q1"] == 0 and held["xmdll.xro.xsel.q2"] == 0
+
+
 def test_measure_level_collects_an_unsettled_segment(tmp_path):
     # segment 0 at a steady 600 MHz, segment 1 drifting by 50 % over its length
     f = 600e6

@@ -47,4 +47,5 @@ times and time points are in each run folder's decks.json.
 | 32 | as 30 | sim, ss, 50 MHz (build/dev/loop3/ss50) | as 30 | band 7, 1.67 % a level, level 4.922; held +146.8 ps (early 0 of 8; in the held deck VDDR fell 1.5 mV below the static deck's with VCTRL flat, the edge error rising 63 -> 146 ps over 25 cycles), level 5.360, K 20; closed loop from +50 ps (CI run 29: +130 ps): 4K up 0.05 level in 16 cycles, then 2K down for some 70 cycles to 5.22 (the held correction 0.13 level too large); locked 0 (early 15, late 17; 9.54 ps, the 32 before 25.53 ps); power 5.120 mW; agree 16.67 %; 1860 s of CPU |
 | 33 | as 30 | sim, ss, 80 MHz (build/dev/loop3/ss80) | as 30 | band 1, 1.31 % a level, level 5.184, K 12; calib_held: VDDR 5 mV below the static deck's within 5 cycles, the ring late by 122, 177, 228 ps, and from the fourth realignment the select pulse opened after the reference edge (docs/failures/76); mispaired twice: no figure; 1053 s of CPU |
 | 34 | as 30 | sim, ff, 80 MHz (build/dev/loop3/ff80) | as 30 | band 5, 1.37 % a level, level 7.190; held +33.0 ps, level 7.382, K 20; closed loop: 4K up 0.06 level, 2K down, dithering at K with runs of 1 to 3 from cycle 60; **locked 1** (early 16, late 16; 2.98 ps, the 32 before 4.58 ps), spur_dbc -54.29, power 8.620 mW, agree 7.69 %; 3060 s of CPU |
+| 35 | ca67263 + working tree (the tuning-path preset of 4784d93; blocks of b22fb0f) | sim, ff, 50 MHz (build/dev/loop3/ff50) | as 30 | band 15, 1.40 % a level, level 7.565 from level 8; held +55.8 ps (early 0 of 8), level 7.765, K 42; closed loop from a first phase error of +581 ps: 4K up and 2K down over 30 cycles, dithering at K from cycle 40 with the edge error swinging +-10 to 20 ps from cycle to cycle; locked 0 (early 15, late 17, but 12.86 ps against 10; the 32 before 11.19 ps); power 7.881 mW; agree 36.36 %; 4129 s of CPU |
 | 36 | ca67263 + working tree (4784d93's loop bench, both changes) | sim, ss, 80 MHz (build/dev/loop3/ss80b) | the held deck tells a lost reference from a mispairing (docs/failures/76) | held at 5.184 lost the reference after 5 pulses (193.8 ps before it): level 6.368, aligned again; held at 6.368 -49.8 ps (early 8 of 8), level 6.063, K 12; closed loop: 4K up 0.11 level over 48 cycles (0.045 past the lock level), then at K down; locked 0 (early 32, late 0; 7.36 ps, the 32 before 7.24 ps); power 5.800 mW; agree 7.69 %; 1936 s of CPU |

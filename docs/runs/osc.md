@@ -59,3 +59,14 @@ with the ldo of 112c64b, the four others with that of 8ff95c1 (its 40 uA minimum
 figures are the schematic's. Not run: `signoff sim` of this bench on the committed tree (the
 development runs take the same decks, with signoff's simulator settings, from a snapshot of the
 committed circuits). The plot docs/plots/tuning_six_points.png is drawn from these six records.
+
+Runs 26 to 29 are `signoff sim` runs with `-j 1` on this machine (run folders under
+build/dev/osccold, not committed) and development decks of the start's operating point
+(build/dev/osccold/op and start: opdeck.py, startcheck.py; docs/failures/75).
+
+| # | Commit | Command | Change | Result |
+|---|---|---|---|---|
+| 26 | ca67263 | sim, ss 1.71 V -40 C (head_ss_-40) | none | failed in osc_start: Newton, dynamic and true gmin and source stepping failed, and the bench refused the transient fallback; 39 s of CPU |
+| 27 | ca67263, 58e7cad and mixes of their blocks | the osc_start deck cut down to its operating point, seven points | none | Newton alone never converged. On ca67263: ss -40 C none; ff -40 C source stepping; the other five dynamic gmin. On 58e7cad: ss -40 C true gmin. 58e7cad plus the idac, sel or div8 of ca67263 each converged, and so did ca67263 with any one of them from 58e7cad: no single change is the cause (docs/failures/75) |
+| 28 | ca67263 + working tree (osc_op: the start's known state) | sim, ss 1.71 V -40 C (fix_ss_-40) | the start deck's .nodeset from osc_op (START_LATCH held) | f_low_mhz 261.72, f_high_mhz 846.21, overlap_min_pct 50.76 (bands 1 and 0): all three met. osc_op converged by true gmin (9 s of CPU) and osc_start by Newton. Symmetric start: swing 1.06; start settled after 400 ns at 719.24 MHz (VDDR 1.2746 V, VCTRL 1.2758 V). 12 decks, 1174 s of CPU (19 min 35 s wall) |
+| 29 | as run 28 | sim, ff 1.89 V -40 C (fix_ff_-40) | as run 28 | f_low_mhz 354.11, f_high_mhz 952.59, overlap_min_pct 106.77 (bands 4 and 3): all three met. osc_op converged by dynamic gmin (15 s of CPU) and osc_start by Newton. Symmetric start: swing 1.06; start settled after 400 ns at 800.46 MHz (VDDR 1.1204 V, VCTRL 1.1202 V). 10 decks, 1745 s of CPU (29 min 7 s wall) |
