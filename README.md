@@ -25,14 +25,12 @@ ring. ("Clock Multiplication Techniques Using Digital MDLLs", Sections II to IV.
 ## Results
 
 Figures from one run of the CI command, `bash .ci/run` (pytest, then `signoff run` on every
-configuration in signoff/), on a clean clone of commit b22fb0f on the 8-core development machine,
-2026-12-19, 67 minutes of wall time (295 CPU-minutes). `signoff run signoff/mdll.toml` ended SIGNOFF
-FAIL on its spec check: of its 13 failed items, range_low, range_high, band_overlap and
-lock_typical were not on that run's open list, which had been written before the run from
-development runs; the list holds them now, so the same figures give SIGNOFF OPEN (the whole CI was
-not run again after that change). Faults: 3 of 3 caught. make stopped there, before
-signoff/xro.toml, which ended SIGNOFF OPEN when run alone on the same clone with the present open
-list (its rows are open: the ring is not drawn).
+configuration in signoff/), on a clean clone of commit 3fb847b on the 8-core development machine,
+2026-12-19, 66.7 minutes of wall time (335 CPU-minutes of user time). `signoff run
+signoff/mdll.toml` ended SIGNOFF OPEN: its spec check failed 9 of 20 items, each on the open list
+signoff/pending; faults: 3 of 3 caught. `signoff run signoff/xro.toml` ended SIGNOFF OPEN (its rows
+are open: the ring is not drawn). The open list's reasons were rewritten from this run's figures
+after it (their keys, which signoff reads, did not change).
 
 Source of each figure: **schematic** (the transistor netlists of circuits/ with junction areas and
 estimated wire loads; no block is drawn or extracted yet), **model** (the phase-domain model of
@@ -44,27 +42,27 @@ why.
 
 | Specification row | Limit | Figure (worst, where) | Source | Status |
 |---|---|---|---|---|
-| range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | f_low / f_high / least overlap: tt -40 C 305.65 / 896.99 MHz / 81.77 %, tt 125 C 289.89 / 833.45 / 150.10, ss 125 C 245.22 / 768.18 / 108.78, ff -40 C 354.04 / 952.67 / 108.06, ff 125 C 339.63 / 897.08 / 177.41; **no figure** at ss -40 C: its first deck's DC operating point did not converge (ngspice fell back on its transient operating point, which the bench refuses) | schematic | unmet (one point of six) |
-| lock_typical (tt, 80 MHz) | locked = 1 | 0: early 25, late 7 in the last 32 cycles, mean edge error 3.45 ps (the 32 before 10.54 ps): the code still falling after the acquisition | schematic | unmet |
-| lock (every corner, 50 and 80 MHz) | locked = 1 | tt 50 MHz **1** (7.71 ps, early 19 / late 13); tt 80 MHz 0 (above); ss 50 MHz 0 (early 1 / late 31, 18.31 ps: still climbing); ss 80 MHz no figure (the held calibration deck's select pulses covered a neighbouring ring edge twice, mispaired); ff 80 MHz 0 (early 10 / late 22, 5.47 ps: settled, but under 12 early); ff 50 MHz 0 (early 17 / late 15, but the mean edge error 11.52 ps against 10: the cycle-to-cycle ripple of the modulator's steps) | schematic | unmet |
-| ref_spur | at most -35 dBc | -57.51 dBc at tt 50 MHz (printed only for a locked run; no figure elsewhere) | schematic | unmet |
-| agreement | at most 20 % | 45.45 % (ff 50 MHz), 27.27 % (tt 50); 7.14 % (tt 80), 16.67 % (ss 50), 15.38 % (ff 80); no figure at ss 80 MHz | schematic, model | unmet |
-| power (tt, 80 MHz) | at most 12 mW | 6.954 mW | schematic | **met** |
+| range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | f_low / f_high / least overlap: tt -40 C 305.65 / 901.80 MHz / 97.55 %, tt 125 C 289.90 / 833.55 / 155.83, ss -40 C 261.72 / 846.21 / 50.76, ss 125 C 245.12 / 765.63 / 103.55, ff -40 C 354.11 / 952.59 / 106.77, ff 125 C 339.73 / 897.26 / 179.89 | schematic | **met** |
+| lock_typical (tt, 80 MHz) | locked = 1 | 0: early 5, late 27 in the last 32 cycles, mean edge error 5.56 ps (the 32 before 3.70 ps): the code still slewing at K after the gear's overshoot | schematic | unmet |
+| lock (every corner, 50 and 80 MHz) | locked = 1 | **1** at tt 50 MHz (6.06 ps, early 13 / late 19) and ff 80 MHz (3.77 ps, early 13 / late 19); 0 at tt 80 MHz (above), ss 50 MHz (early 22 / late 10, 7.83 ps, the 32 before 17.50 ps: the gear at 4K ringing with the tuning path), ss 80 MHz (early 31 / late 1, 7.25 ps: K = 12 still bringing back the overshoot) and ff 50 MHz (early 17 / late 15 but 10.65 ps against 10: the modulator's level steps reach the edge) | schematic | unmet (four points of six) |
+| ref_spur | at most -35 dBc | -58.89 dBc (tt 50 MHz), -47.28 dBc (ff 80 MHz); printed only for a locked run, no figure at the four others | schematic | unmet |
+| agreement | at most 20 % | 27.27 % (tt 50 MHz), 23.08 % (ss 80); 7.14 % (tt 80), 16.67 % (ss 50), 15.38 % (ff 80), 18.18 % (ff 50) | schematic, model | unmet (two points) |
+| power (tt, 80 MHz) | at most 12 mW | 6.960 mW | schematic | **met** |
 | detector_offset (30 mismatch samples a corner) | at most 5 ps | worst 3.334 ps (ss), 2.165 (tt), 1.794 (ff) | schematic | **met** |
-| random_jitter, 10 kHz-40 MHz | at most 12 ps rms | 5.84 ps (ff 50 MHz); 2.69-4.87 elsewhere | model | **met** |
-| supply_jitter, 20 mVpp 100 kHz-50 MHz | at most 25 ps pp | 20.22 ps (ff 50 MHz); 8.32-16.65 elsewhere | model | **met** |
-| bandwidth | 0.3-0.9 MHz | 0.400 (ss 80) to 0.749 MHz (ff 50) | model | **met** |
-| lock_time | at most 30 us | 30.26 us (ss 50 MHz); 18.16-26.34 elsewhere | model | unmet (one point) |
+| random_jitter, 10 kHz-40 MHz | at most 12 ps rms | 5.81 ps (ff 50 MHz); 2.68-4.94 elsewhere | model | **met** |
+| supply_jitter, 20 mVpp 100 kHz-50 MHz | at most 25 ps pp | 19.13 ps (tt 50 MHz); 7.71-18.38 elsewhere | model | **met** |
+| bandwidth | 0.3-0.9 MHz | 0.402 (ss 80) to 0.756 MHz (ff 50) | model | **met** |
+| lock_time | at most 30 us | 25.80 us (ss 50 MHz); 15.96-24.12 elsewhere (soft-start wait 512 cycles, band window 32, the trim's shaped preset, 16 blanked cycles of acquisition) | model | **met** |
 | logic_bench, logic_cases (bench rtl) | 0 failures, at least 5 cases | 0 failures, 22 cases | RTL | **met** |
 | flow_* | period 10 ns, derate 5 %, slack >= 0, 0 violations | not measured: bench flow is not built | | unmet |
-| random_jitter_stretch (8 ps, tt) | stretch | 4.87 ps (tt 50 MHz) | model | met (gates nothing) |
-| supply_jitter_stretch (12 ps) | stretch | 20.22 ps (ff 50 MHz) | model | missed (gates nothing) |
+| random_jitter_stretch (8 ps, tt) | stretch | 4.94 ps (tt 50 MHz) | model | met (gates nothing) |
+| supply_jitter_stretch (12 ps) | stretch | 19.13 ps (tt 50 MHz), 3 points of 6 over 12 | model | missed (gates nothing) |
 | reg_dropout, reg_psrr, reg_load_step, reg_soft_start | printed | tt / ss / ff: 35.86 / 32.95 / 52.79 mV; 43.15 / 40.94 / 42.51 dB; 23.03 / 33.01 / 17.05 mV; 4.42 / 5.32 / 3.53 us | schematic | printed (docs/regulator.md) |
 | xro: ring_fast, ring_slow | 640 / 400 MHz, drawn ring | not measured: the ring is not drawn yet | | unmet |
 
 Planted faults listed in signoff/mdll.toml, each a patch applied to a copy: the band search's
 comparison reversed (row logic_bench), one crossing comparator's mirror narrowed (row
-detector_offset), the post filter's second capacitor returned to VDD (row supply_jitter). In the run above all three were caught.
+detector_offset), the post filter's second capacitor returned to VDD (row supply_jitter). In the run above all three were caught (425 s).
 
 Plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc, docs/runs/osc.md),
 docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (phase noise by source, model),
@@ -86,11 +84,13 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
     bash .ci/run           # the tests: installs what is used, then `make test` (pytest, then
                            # `signoff run` whole on every configuration in signoff/)
 
-`make test` is the test command that CI runs. The run above took 67 minutes (4044 s) on 8 cores,
-over the 30 minutes that CI aims at; its runs, one core each, add up to 295 CPU-minutes (bench loop
-170 of simulation wall time, of which the two ff runs at -40 C took 48 and 37 minutes; osc 74), so on two
-cores it would take about two and a half hours, over CI's 120 minutes. It was not timed on two
-cores (the open list's item ci-time-2-cores).
+`make test` is the test command that CI runs. The run above took 66.7 minutes (4003 s) on 8 cores,
+over the 30 minutes that CI aims at; its runs, one core each, add up to 335 CPU-minutes of user time
+(bench loop's six runs 180 minutes of simulation wall time, 22 to 43 each; bench osc 108 minutes of
+simulator CPU), so on two cores it would take some 170 minutes, over CI's 120. A two-core run
+(taskset) of the CI command on ca67263 was stopped after 68 minutes with bench osc just done, on a
+machine carrying 10 to 13 other simulations: no clean two-core timing exists (the open list's item
+ci-time-2-cores).
 
 ## Sign-off
 

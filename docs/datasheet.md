@@ -9,7 +9,7 @@ phase-domain model (tandemrail/model.py, docs/model.md) fed by block measurement
 at the same corner; its jitter figures are estimates (ngspice's devices are silent in transient).
 **RTL**: the logic in Icarus. Nothing here comes from an extracted layout: the ring is not drawn yet.
 
-"The CI run" below is `bash .ci/run` on a clean clone of commit b22fb0f (2026-12-19, 8 cores);
+"The CI run" below is `bash .ci/run` on a clean clone of commit 3fb847b (2026-12-19, 8 cores);
 the specification table with every row's status is the README's (Results), from the same run.
 
 ## Tuning range (bench osc, schematic, the CI run)
@@ -19,16 +19,18 @@ in the loop. Corner = process and supply of tt (1.8 V), ss (1.71 V), ff (1.89 V)
 
 | Point | Slowest band at level 2 | Fastest band at level 12 | Least overlap of adjacent bands |
 |---|---|---|---|
-| tt, -40 C | 305.65 MHz | 896.99 MHz | 81.77 % |
-| tt, 125 C | 289.89 MHz | 833.45 MHz | 150.10 % |
-| ss, 125 C | 245.22 MHz | 768.18 MHz | 108.78 % |
-| ss, -40 C | no figure: the first deck's DC operating point did not converge | | |
-| ff, -40 C | 354.04 MHz | 952.67 MHz | 108.06 % |
-| ff, 125 C | 339.63 MHz | 897.08 MHz | 177.41 % |
+| tt, -40 C | 305.65 MHz | 901.80 MHz | 97.55 % |
+| tt, 125 C | 289.90 MHz | 833.55 MHz | 155.83 % |
+| ss, -40 C | 261.72 MHz | 846.21 MHz | 50.76 % |
+| ss, 125 C | 245.12 MHz | 765.63 MHz | 103.55 % |
+| ff, -40 C | 354.11 MHz | 952.59 MHz | 106.77 % |
+| ff, 125 C | 339.73 MHz | 897.26 MHz | 179.89 % |
 
-Development runs of the same bench on the blocks of 58e7cad (docs/runs/osc.md) gave ss -40 C
-265.13 / 879.90 MHz / 53.80 %; the tuning curves of those runs are
-docs/plots/tuning_six_points.png. VCTRL is about two gate voltages of an nfet_01v8_lvt
+Every point meets all three rows; the least margins are f_low at ff -40 C (354.11 MHz against at most
+400, 11 %) and the overlap at ss -40 C (50.76 % against 20). The bench starts the ring from its
+symmetric operating point found from a known state of the logic's latches (docs/failures/75). The
+tuning curves of the development runs of docs/runs/osc.md are docs/plots/tuning_six_points.png.
+VCTRL is about two gate voltages of an nfet_01v8_lvt
 (circuits/lpf.spice), so it falls with temperature and follows process as the ring needs; the DAC
 step is about 5.7-9.0 mV a level, 1.0-1.75 % of frequency in the loop's calibrations.
 
@@ -64,12 +66,18 @@ and both temperature ends) is docs/regulator.md. The CI run's bench reg, schemat
 
 | Corner, fref | Random jitter, 10 kHz-40 MHz | Supply-induced jitter, 20 mVpp | Tracking bandwidth | Lock from reset |
 |---|---|---|---|---|
-| tt, 80 MHz | 2.86 ps rms | 10.23 ps pp | 0.533 MHz | 19.50 us |
-| tt, 50 MHz | 4.87 ps rms | 16.65 ps pp | 0.719 MHz | 26.34 us |
-| ss, 80 MHz | 2.69 ps rms | 8.32 ps pp | 0.400 MHz | 22.48 us |
-| ss, 50 MHz | 4.50 ps rms | 14.49 ps pp | 0.568 MHz | 30.26 us |
-| ff, 80 MHz | 3.07 ps rms | 12.69 ps pp | 0.631 MHz | 18.16 us |
-| ff, 50 MHz | 5.84 ps rms | 20.22 ps pp | 0.749 MHz | 25.54 us |
+| tt, 80 MHz | 2.86 ps rms | 10.05 ps pp | 0.535 MHz | 16.93 us |
+| tt, 50 MHz | 4.94 ps rms | 19.13 ps pp | 0.708 MHz | 24.12 us |
+| ss, 80 MHz | 2.68 ps rms | 7.71 ps pp | 0.402 MHz | 17.01 us |
+| ss, 50 MHz | 4.49 ps rms | 16.78 ps pp | 0.570 MHz | 25.80 us |
+| ff, 80 MHz | 3.15 ps rms | 10.77 ps pp | 0.488 MHz | 15.96 us |
+| ff, 50 MHz | 5.81 ps rms | 18.38 ps pp | 0.756 MHz | 23.86 us |
+
+Lock time counts from reset release: bias 32 reference cycles, the regulator's soft start 512
+(6.4 us at 80 MHz, 1.2 times the regulator's 5.32 us at ss), the band search (32-cycle windows),
+the gain trim with its preset through the tuning path's measured shape, 16 blanked cycles after
+the accumulator's load, then acquisition and the lock detector's window (docs/logic.md; at ss 50
+MHz 32 + 512 + 192 + 309 + 245 cycles).
 
 The supply figure holds the tuning path's transfer with its phase and the output buffer's and the
 reference path's delay slopes (docs/model.md, section 4). Phase noise by source:
@@ -86,24 +94,27 @@ register map: docs/logic.md.
 ## Closed loop on transistors (bench loop, schematic, the CI run)
 
 Calibration by simulation at the corner (band scan, settle decks continuing the running ring, the
-gain trim's K, a realigned deck with the step held at zero), then the closed loop with the loop
-datapath of mdll_ctrl (acquisition gear, accumulator, modulator) in d_cosim, 154 reference cycles
-with a 0.1 % reference step after the lock window.
+gain trim's K, a realigned deck with the step held at zero, each realigned deck with its tuning
+path moved to its own level along the settled decks' gradient), then the closed loop with the loop
+datapath of mdll_ctrl (16 blanked cycles, acquisition gear, accumulator, modulator) in d_cosim, 170
+reference cycles with a 0.1 % reference step after the lock window.
 
 | Corner, fref | Locked | Last 32 cycles: early / late, mean edge error (32 before) | Spur at fout +- fref | Power | Agreement with the model |
 |---|---|---|---|---|---|
-| tt, 80 MHz | 0 | 25 / 7, 3.45 ps (10.54 ps) | (not locked) | 6.954 mW | 7.14 % |
-| tt, 50 MHz | 1 | 19 / 13, 7.71 ps (8.70 ps) | -57.51 dBc | 6.279 mW | 27.27 % |
-| ss, 50 MHz | 0 | 1 / 31, 18.31 ps (19.74 ps) | (not locked) | 5.111 mW | 16.67 % |
-| ss, 80 MHz | no figure | the held calibration deck was mispaired twice | | | |
-| ff, 80 MHz | 0 | 10 / 22, 5.47 ps (5.77 ps) | (not locked) | 8.611 mW | 15.38 % |
-| ff, 50 MHz | 0 | 17 / 15, 11.52 ps (11.36 ps) | (not locked) | 7.881 mW | 45.45 % |
+| tt, 80 MHz | 0 | 5 / 27, 5.56 ps (3.70 ps) | (not locked) | 6.960 mW | 7.14 % |
+| tt, 50 MHz | 1 | 13 / 19, 6.06 ps (8.20 ps) | -58.89 dBc | 6.280 mW | 27.27 % |
+| ss, 80 MHz | 0 | 31 / 1, 7.25 ps (7.69 ps) | (not locked) | 5.802 mW | 23.08 % |
+| ss, 50 MHz | 0 | 22 / 10, 7.83 ps (17.50 ps) | (not locked) | 5.121 mW | 16.67 % |
+| ff, 80 MHz | 1 | 13 / 19, 3.77 ps (5.91 ps) | -47.28 dBc | 8.616 mW | 15.38 % |
+| ff, 50 MHz | 0 | 17 / 15, 10.65 ps (11.57 ps) | (not locked) | 7.878 mW | 18.18 % |
 
 Plots: docs/plots/lock_transient_tt_50MHz.png, lock_transient_tt_80MHz.png, lock_transient_ss_50MHz.png
-and step_response_*.png (this run). At tt 50 MHz the code still drifts by about 0.01 level over
-the judged window; at ff 50 MHz the decisions balance but the cycle-to-cycle edge error from the modulator's steps keeps the mean above 10 ps; at ff 80 MHz the run settled with 10 early of 32; at tt 80 and ss 50 MHz the acquisition had not finished: the realignment's
-first phase step moves VDDR for some 300 ns, the gear drops to K within it, and K then takes tens
-of cycles to bring the code back (docs/runs/loop.md).
+and step_response_*.png (this run). The unlocked points: at tt 80 and ss 80 MHz the gear's 4K
+overshoots on the tuning path's two poles and K (16, 12) is still bringing the code back in the
+judged window; at ss 50 MHz the gear at 4K rings with the tuning path (0.18 level down, 0.08 back);
+at ff 50 MHz the decisions balance but the modulator's level steps keep the mean edge error above
+10 ps (docs/runs/loop.md runs 37-41, docs/failures/74, 76, 77). At ss 80 MHz the held calibration
+deck lost the reference once (its select pulse opened after the reference edge) and was corrected.
 
 ## Not in this datasheet yet
 
