@@ -20,11 +20,16 @@ One run at one corner and one reference frequency:
    logic over thousands of reference cycles; this bench's calibration is the same search made by
    simulation at this corner.) Last, a realigned deck with the step held at zero (`held`)
    measures the edge error that the settle decks cannot see (the dithered DAC, the realignment's
-   load, the logic's events in the time step) and corrects the level.
+   load, the logic's events in the time step) and corrects the level; where its select pulses
+   lost the reference (a ring so late that the pulse opened after the reference edge), it is
+   corrected from the last captured pulses and run again. Every realigned deck starts with the
+   tuning path's nodes moved from the level they were settled at to its own level, along the
+   gradient of the last two settled decks (`tuning_gradient`, `shift_tuning`).
 2. Closed loop (MODE = 1): every analog block as transistors, the loop datapath of mdll_ctrl
-   (rtl/dfilt: the acquisition gear, acc, dsm2, therm) in ngspice's d_cosim on Icarus, kit buffers
-   between the bridges and the analog inputs. The run starts from the calibrated band, DAC code and
-   K, continuing the settle deck's ring; the divider is released where the first select pulse
+   (rtl/dfilt: the blanking, the acquisition gear, acc, dsm2, therm) in ngspice's d_cosim on
+   Icarus, kit buffers between the bridges and the analog inputs. The run starts from the
+   calibrated band, DAC code and K, continuing the held deck's ring with its tuning path moved to
+   the corrected level; the divider is released where the first select pulse
    meets the ring edge nearest a reference edge, with the phase error between them left in.
    After ACQ_CYCLES of acquisition and LOCK_WINDOW cycles in lock, the reference frequency steps
    by REF_STEP (the bench's source changes its period at a reference edge, still through the kit
