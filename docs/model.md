@@ -177,8 +177,9 @@ table fitted to schematic figures at tt (bench loop's calibration in the CI comm
 (BIAS_CYCLES, SOFTSTART_CYCLES, BAND_SETTLE_CYCLES, BAND_WINDOW_CYCLES, TRIM_WINDOW_CYCLES,
 LOCK_WINDOW_CYCLES; the bench fails when the file or a name is missing): bias; soft start
 (SOFTSTART_CYCLES, or the regulator's measured soft start to 90 % where that is longer); the band
-search's 4 or 5 windows; the gain trim's two windows and 20 cycles of division; then the plant's
-acquisition (step K << gear, the gear dropping after ACQ_FLIPS reversals) and the lock watch
+search's 4 or 5 windows; the gain trim's two windows, 20 cycles of division and one for the
+preset's shape (PRESET_SHAPE_j); then the plant's acquisition (ACQ_BLANK cycles held at the preset
+with no reversal counted, then step K << gear, the gear dropping after ACQ_FLIPS reversals) and the lock watch
 (windows of LOCK_WINDOW_CYCLES, balance within LOCK_BALANCE, span within LOCK_SPAN_CODES), with the
 bit-exact modulator, the modulator's input register of rtl/mdll_ctrl.sv and the fitted tuning poles;
 the plant's tuning path starts from the trim's last 20 cycles at MID_LEVEL. The detector's noise in
