@@ -54,3 +54,9 @@ times and time points are in each run folder's decks.json.
 | 39 | as 37 | sim, ss, 50 MHz (build/val/ss50) | as 37 | as run 32 up to the closed loop (level 5.360, K 20); held 16 cycles (+50 -> +24 ps), then 4K down 0.18 level over 40 cycles and up 0.08 (the gear at 4K ringing with the tuning path, period some 80 cycles); locked 0 (early 22, late 10; 7.83 ps, the 32 before 17.50 ps); power 5.121 mW; agree 16.67 %; 1940 s of CPU |
 | 40 | as 37 | sim, ss, 80 MHz (build/val/ss80) | as 37 | as run 36 up to the closed loop (level 6.063, K 12; the held deck lost the reference once and was corrected); locked 0 (early 31, late 1; 7.25 ps, the 32 before 7.69 ps); power 5.802 mW; agree 23.08 %; 2142 s of CPU. ff 80 MHz on the same clone was stopped in its held deck for the CI command's run |
 | 41 | 3fb847b | `bash .ci/run` on a clean clone (8 cores, the CI command's run of the README; 66.7 minutes) | the tree of runs 37-40 with bench osc's known start | tt 80, tt 50, ss 50, ss 80 MHz as runs 37-40, figure for figure; ff 80: held +33.0 ps, level 7.382, K 20; **locked 1** (early 13, late 19; 3.77 ps, the 32 before 5.91 ps), spur_dbc -47.28, power 8.616 mW, agree 15.38 %; 32.2 min of simulation wall time. ff 50: held +55.8 ps, level 7.765, K 42; locked 0 (early 17, late 15, but 10.65 ps against 10; the 32 before 11.57 ps), power 7.878 mW, agree 18.18 %; 42.7 min. The six runs: 1295 to 2559 s of simulation wall time each |
+| 42 | abafa2d + circuits/ldo.spice with the reference filter's capacitors at a quarter (CI1 10.7 um, CI2 7.27 um side), a development clone (/work/exp, not committed) | sim, tt, 80 MHz (build/exp/tt80 of that clone), 6 loop runs and up to 4 other simulations on the 8 cores | the regulator's reference filter as before 959f9b3 (poles near 17 and 18 MHz; docs/failures/78) | band 3, 1.87 % a level (1.38 % with the present filter), level 5.960; held -7.4 ps (early 8 of 8), level 5.928, K 11; **locked 1** (early 18, late 14; 2.51 ps, the 32 before 3.50 ps), spur_dbc -58.94, power 6.964 mW, agree 40.00 %; 1224 s of CPU |
+| 43 | as 42 | sim, tt, 50 MHz (build/exp/tt50) | as 42 | band 11, 1.87 % a level, level 6.651; held -32.4 ps, level 6.564, K 25; locked 0 (early 16, late 16, but 13.57 ps against 10, the 32 before 10.98 ps: the modulator's ripple); power 6.274 mW; agree 21.43 %; 1406 s of CPU |
+| 44 | as 42 | sim, ss, 50 MHz (build/exp/ss50) | as 42 | band 7, 1.91 % a level, level 5.173; held +45.0 ps (early 0 of 8), level 5.290, K 18; **locked 1** (early 19, late 13; 8.80 ps, the 32 before 9.65 ps), spur_dbc -48.97, power 5.118 mW, agree 40.00 %; 1091 s of CPU |
+| 45 | as 42 | sim, ss, 80 MHz (build/exp/ss80) | as 42 | band 1, 1.94 % a level, level 5.885; held +60.2 ps (early 0 of 8; the reference not lost), level 6.133, K 8; locked 0 (early 21, late 11: one late decision short; 3.29 ps, the 32 before 2.65 ps); power 5.818 mW; agree 25.00 %; 1154 s of CPU |
+| 46 | as 42 | sim, ff, 80 MHz (build/exp/ff80) | as 42 | band 5 at level 7 636.04 MHz; calib_slope_5 (320 ns) still running after 35 minutes of CPU (its deck took 4 to 5 minutes in every other run): stopped, no figure |
+| 47 | as 42 | sim, ff, 50 MHz (build/exp/ff50) | as 42 | band 15, 1.56 % a level, level 7.714; held +11.1 ps (early 2 of 8), level 7.750, K 40; locked 0 (early 16, late 16, but 20.04 ps against 10, the 32 before 25.65 ps: the modulator's ripple twice that of run 41); power 7.875 mW; agree 72.73 %; 2907 s of CPU. Bench osc on the same clone (build/exp/osc): tt -40 C 305.65 / 903.13 MHz / 89.70 %, tt 125 C 289.90 / 835.56 / 151.74, ss -40 C 261.72 / 848.65 / 59.10, ss 125 C 245.11 / 768.88 / 108.55 (the ff points stopped unfinished) |
