@@ -49,12 +49,12 @@ times and time points are in each run folder's decks.json.
 | 34 | as 30 | sim, ff, 80 MHz (build/dev/loop3/ff80) | as 30 | band 5, 1.37 % a level, level 7.190; held +33.0 ps, level 7.382, K 20; closed loop: 4K up 0.06 level, 2K down, dithering at K with runs of 1 to 3 from cycle 60; **locked 1** (early 16, late 16; 2.98 ps, the 32 before 4.58 ps), spur_dbc -54.29, power 8.620 mW, agree 7.69 %; 3060 s of CPU |
 | 35 | ca67263 + working tree (the tuning-path preset of 4784d93; blocks of b22fb0f) | sim, ff, 50 MHz (build/dev/loop3/ff50) | as 30 | band 15, 1.40 % a level, level 7.565 from level 8; held +55.8 ps (early 0 of 8), level 7.765, K 42; closed loop from a first phase error of +581 ps: 4K up and 2K down over 30 cycles, dithering at K from cycle 40 with the edge error swinging +-10 to 20 ps from cycle to cycle; locked 0 (early 15, late 17, but 12.86 ps against 10; the 32 before 11.19 ps); power 7.881 mW; agree 36.36 %; 4129 s of CPU |
 | 36 | ca67263 + working tree (4784d93's loop bench, both changes) | sim, ss, 80 MHz (build/dev/loop3/ss80b) | the held deck tells a lost reference from a mispairing (docs/failures/76) | held at 5.184 lost the reference after 5 pulses (193.8 ps before it): level 6.368, aligned again; held at 6.368 -49.8 ps (early 8 of 8), level 6.063, K 12; closed loop: 4K up 0.11 level over 48 cycles (0.045 past the lock level), then at K down; locked 0 (early 32, late 0; 7.36 ps, the 32 before 7.24 ps); power 5.800 mW; agree 7.69 %; 1936 s of CPU |
-| 37 | 782362a (a clone of it: /work/val, not committed) | sim, tt, 80 MHz (build/val/tt80 of that clone), 5 loop runs and 2 other simulations on the 8 cores | acquisition blanking (ACQ_BLANK 16) and 72 cycles of acquisition | calibration and held deck as run 30 (level 5.863, K 16); closed loop: the code held for 16 cycles at +4 to +6 ps, then 4K up 0.10 level while the edge error stayed +10 to +15 ps, 2K down from cycle 48 to 100, then K up; locked 0 (early 5, late 27; 5.56 ps, the 32 before 3.70 ps); power 6.960 mW; agree 7.14 %; 2194 s of CPU |
+| 37 | 782362a (a development clone of it, not committed) | sim, tt, 80 MHz (build/val/tt80 of that clone), 5 loop runs and 2 other simulations on the 8 cores | acquisition blanking (ACQ_BLANK 16) and 72 cycles of acquisition | calibration and held deck as run 30 (level 5.863, K 16); closed loop: the code held for 16 cycles at +4 to +6 ps, then 4K up 0.10 level while the edge error stayed +10 to +15 ps, 2K down from cycle 48 to 100, then K up; locked 0 (early 5, late 27; 5.56 ps, the 32 before 3.70 ps); power 6.960 mW; agree 7.14 %; 2194 s of CPU |
 | 38 | as 37 | sim, tt, 50 MHz (build/val/tt50) | as 37 | as run 31 up to the closed loop (level 6.573, K 29); held through its first 16 cycles (+98, -31 ps), 4K down 0.05 level and up 0.09, 2K back, dithering from cycle 100; **locked 1** (early 13, late 19; 6.06 ps, the 32 before 8.20 ps), spur_dbc -58.89, power 6.280 mW, agree 27.27 %; 2433 s of CPU |
 | 39 | as 37 | sim, ss, 50 MHz (build/val/ss50) | as 37 | as run 32 up to the closed loop (level 5.360, K 20); held 16 cycles (+50 -> +24 ps), then 4K down 0.18 level over 40 cycles and up 0.08 (the gear at 4K ringing with the tuning path, period some 80 cycles); locked 0 (early 22, late 10; 7.83 ps, the 32 before 17.50 ps); power 5.121 mW; agree 16.67 %; 1940 s of CPU |
 | 40 | as 37 | sim, ss, 80 MHz (build/val/ss80) | as 37 | as run 36 up to the closed loop (level 6.063, K 12; the held deck lost the reference once and was corrected); locked 0 (early 31, late 1; 7.25 ps, the 32 before 7.69 ps); power 5.802 mW; agree 23.08 %; 2142 s of CPU. ff 80 MHz on the same clone was stopped in its held deck for the CI command's run |
 | 41 | 3fb847b | `bash .ci/run` on a clean clone (8 cores, the CI command's run of the README; 66.7 minutes) | the tree of runs 37-40 with bench osc's known start | tt 80, tt 50, ss 50, ss 80 MHz as runs 37-40, figure for figure; ff 80: held +33.0 ps, level 7.382, K 20; **locked 1** (early 13, late 19; 3.77 ps, the 32 before 5.91 ps), spur_dbc -47.28, power 8.616 mW, agree 15.38 %; 32.2 min of simulation wall time. ff 50: held +55.8 ps, level 7.765, K 42; locked 0 (early 17, late 15, but 10.65 ps against 10; the 32 before 11.57 ps), power 7.878 mW, agree 18.18 %; 42.7 min. The six runs: 1295 to 2559 s of simulation wall time each |
-| 42 | abafa2d + circuits/ldo.spice with the reference filter's capacitors at a quarter (CI1 10.7 um, CI2 7.27 um side), a development clone (/work/exp, not committed) | sim, tt, 80 MHz (build/exp/tt80 of that clone), 6 loop runs and up to 4 other simulations on the 8 cores | the regulator's reference filter as before 959f9b3 (poles near 17 and 18 MHz; docs/failures/78) | band 3, 1.87 % a level (1.38 % with the present filter), level 5.960; held -7.4 ps (early 8 of 8), level 5.928, K 11; **locked 1** (early 18, late 14; 2.51 ps, the 32 before 3.50 ps), spur_dbc -58.94, power 6.964 mW, agree 40.00 %; 1224 s of CPU |
+| 42 | abafa2d + circuits/ldo.spice with the reference filter's capacitors at a quarter (CI1 10.7 um, CI2 7.27 um side), a development clone, not committed | sim, tt, 80 MHz (build/exp/tt80 of that clone), 6 loop runs and up to 4 other simulations on the 8 cores | the regulator's reference filter as before 959f9b3 (poles near 17 and 18 MHz; docs/failures/78) | band 3, 1.87 % a level (1.38 % with the present filter), level 5.960; held -7.4 ps (early 8 of 8), level 5.928, K 11; **locked 1** (early 18, late 14; 2.51 ps, the 32 before 3.50 ps), spur_dbc -58.94, power 6.964 mW, agree 40.00 %; 1224 s of CPU |
 | 43 | as 42 | sim, tt, 50 MHz (build/exp/tt50) | as 42 | band 11, 1.87 % a level, level 6.651; held -32.4 ps, level 6.564, K 25; locked 0 (early 16, late 16, but 13.57 ps against 10, the 32 before 10.98 ps: the modulator's ripple); power 6.274 mW; agree 21.43 %; 1406 s of CPU |
 | 44 | as 42 | sim, ss, 50 MHz (build/exp/ss50) | as 42 | band 7, 1.91 % a level, level 5.173; held +45.0 ps (early 0 of 8), level 5.290, K 18; **locked 1** (early 19, late 13; 8.80 ps, the 32 before 9.65 ps), spur_dbc -48.97, power 5.118 mW, agree 40.00 %; 1091 s of CPU |
 | 45 | as 42 | sim, ss, 80 MHz (build/exp/ss80) | as 42 | band 1, 1.94 % a level, level 5.885; held +60.2 ps (early 0 of 8; the reference not lost), level 6.133, K 8; locked 0 (early 21, late 11: one late decision short; 3.29 ps, the 32 before 2.65 ps); power 5.818 mW; agree 25.00 %; 1154 s of CPU |
