@@ -55,6 +55,7 @@ from pathlib import Path
 
 import numpy as np
 
+from tandemrail import cosim
 from tandemrail import deck
 from tandemrail import spice
 from tandemrail import measure
@@ -65,13 +66,7 @@ N_DIV = 8
 ACC_BITS = 18
 LEVEL_LSB = 1 << (ACC_BITS - 4)        # accumulator counts per DAC level (top 14 bits = level * 1024)
 
-
-def _acq_blank() -> int:
-    from tandemrail import cosim
-    return int(cosim.acq_constants()[2])
-
-
-ACQ_BLANK = _acq_blank()   # the logic's blanking after the loop closes (rtl/mdll_pkg.sv)
+ACQ_BLANK = cosim.acq_constants()[2]   # the logic's blanking after the loop closes (rtl/mdll_pkg.sv)
 ACQ_CYCLES = 56 + ACQ_BLANK  # closed loop: reference cycles of acquisition before the lock
                        # window: the logic's blanking, then 56 (the first realignment's phase step
                        # moves VDDR for some 300 ns, and the gear's 4K overshoots on the tuning
@@ -589,8 +584,6 @@ def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: 
     (a plain pulse from t_ref0, or the stepped source when src_edges is given), the loads, MODE, the
     releases, the enables and the band through deck.driven, the digital filter in d_cosim with
     T0..T13 from its kit buffers, mdll, and the preset voltages. Returns (lines, CosimBlock)."""
-    from tandemrail import cosim
-
     vdd = s.vdd
     preset = int(round(cal["level"] * LEVEL_LSB))
     if src_edges is None:
@@ -621,8 +614,6 @@ def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: 
     (counted from T_REF0) after which its frequency is REF_STEP higher (None: no step).
     t_ref0: the plain reference source's first edge (a calibration round moves it to meet the
     ring's phase)."""
-    from tandemrail import cosim
-
     preset = int(round(cal["level"] * LEVEL_LSB))
     if t_release is None:
         t_release = default_release(s)
