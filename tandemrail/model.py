@@ -365,6 +365,55 @@ class Dsm2:
         return self.level
 
 
+
+class FinePath:
+    """rtl/fine.sv, bit-exact: the fast fine path beside the modulator's slow one.
+
+    The DAC level reaches VDDR through the post filter and the regulator's reference filter (two
+    poles near 1 MHz, 150-300 ns); the fine current DAC (fdac) reaches it through the regulator's
+    feedback node within 12-25 ns. The logic drives the fine DAC with the modulator's input less a
+    fixed two-pole model of the slow path's response to it, so that the two paths' sum is nearly
+    flat and the fine path carries only the transient:
+
+        xs = x << FRAC                          x: the value the modulator's input register takes
+        m1 <- m1 + ((xs - m1) >> s1)               at this edge (1/1024 level, 14 bits)
+        m2 <- m2 + ((m1 - m2) >> s2)            two first-order sections, a = 2^-s each
+        d  = xs - m2                            the part of x the slow path has not delivered yet
+        fine <- clamp(MID + ((d g) >> (FRAC + GAIN_SHIFT)), 0, TOP)
+
+    Every right shift is arithmetic (floor, as SystemVerilog's >>> on a signed value); m1, m2, d
+    and fine are computed from the registers as they stood before the edge. While the loop is
+    off (not S_ACQ or S_TRACK) or the path is disabled, m1 = m2 = xs and fine = MID (the fine
+    DAC's zero); s1, s2 (0..7) and g (0..255) are register fields."""
+
+    FRAC = 8
+    GAIN_SHIFT = 8
+    MID = 64
+    TOP = 127
+
+    def __init__(self, s1: int, s2: int, gain: int, enable: bool = True, x0: int = 7 * 1024):
+        if not (0 <= s1 <= 7 and 0 <= s2 <= 7 and 0 <= gain <= 255):
+            raise ModelError(f"fine path: s1, s2 in 0..7 and gain in 0..255, not "
+                             f"{s1}, {s2}, {gain}")
+        self.s1, self.s2, self.gain, self.enable = int(s1), int(s2), int(gain), bool(enable)
+        self.m1 = self.m2 = int(x0) << self.FRAC
+        self.fine = self.MID
+
+    def step(self, x: int, loop_on: bool = True) -> int:
+        """Register one edge for the modulator input x; returns the fine code from this edge on."""
+        xs = int(x) << self.FRAC
+        if not (loop_on and self.enable):
+            self.m1 = self.m2 = xs
+            self.fine = self.MID
+            return self.fine
+        d = xs - self.m2
+        fine = self.MID + ((d * self.gain) >> (self.FRAC + self.GAIN_SHIFT))
+        m1, m2 = self.m1, self.m2
+        self.m1 = m1 + ((xs - m1) >> self.s1)
+        self.m2 = m2 + ((m1 - m2) >> self.s2)
+        self.fine = min(max(fine, 0), self.TOP)
+        return self.fine
+
 # ============================================================================================
 # Part 3: the realigned loop in the frequency domain ("Clock Multiplication Techniques Using
 # Digital MDLLs", Section III)
