@@ -1,9 +1,12 @@
 """Bench rtl: the logic's self-checking bench (cocotb on Icarus).
 
 Runs the cocotb cases of tests/rtl_bench/ on the RTL of rtl/: the system cases (ctrl_cases.py) on
-mdll_ctrl with its loops closed around the phase-domain model's plant (tandemrail.model.Plant), and
-the unit cases of single modules (unit_*.py, each on its own top). Every case passes or fails on its
-own assertions; the seeds are fixed.
+mdll_ctrl with its loops closed around the phase-domain model's plant (tandemrail.model.Plant), the
+bypass cases (bypass_cases.py) on mdll_ctrl built with the parameters of expect.BYPASS_RUN (the
+start-up bypass and the overrides that the transistor loop bench uses) and its per-edge log
+(MDLL_CTRL_LOG) on, and the unit cases of single modules (unit_*.py, each on its own top). Every
+case passes or fails on its own assertions; the seeds are fixed. The plant has no fine path: the
+fine code is checked as logic (against tandemrail.model.FinePath), not in the loop.
 
 Prints two figures, `cases = N` (cases run) and `failures = N` (cases that failed), and one line a
 case ("case NAME: pass" / "case NAME: FAIL"). Exits non-zero only when the bench could not run:
@@ -27,16 +30,21 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "rtl_bench"
 RTL = ROOT / "rtl"
 sys.path.insert(0, str(BENCH))
-from expect import parse_results  # noqa: E402
+from expect import BYPASS_RUN, parse_results  # noqa: E402
 
 SEED = 20261219
 # package first: every module imports it
 LOGIC = ["mdll_pkg.sv", "acc.sv", "dsm2.sv", "therm.sv", "udiv.sv", "fcount.sv", "bandsearch.sv",
-         "gaintrim.sv", "lockdet.sv", "seq.sv", "regs.sv", "mdll_ctrl.sv"]
+         "gaintrim.sv", "lockdet.sv", "seq.sv", "regs.sv", "fine.sv", "mdll_ctrl.sv"]
 # (top, cocotb module)
-SUITES = [("mdll_ctrl", "ctrl_cases"), ("bandsearch", "unit_bandsearch"),
+SUITES = [("mdll_ctrl", "ctrl_cases"), ("mdll_ctrl", "bypass_cases"),
+          ("bandsearch", "unit_bandsearch"),
           ("gaintrim", "unit_gaintrim"), ("lockdet", "unit_lockdet"), ("fcount", "unit_fcount"),
           ("udiv", "unit_udiv")]
+# suites built with parameters of their top and mdll_ctrl's per-edge log (file LOG_NAME in the
+# suite's build folder, its path in the cases' environment as MDLL_CTRL_LOG_FILE)
+CONFIGURED = {"bypass_cases": BYPASS_RUN}
+LOG_NAME = "mdll_ctrl_edges.txt"
 _CASE = re.compile(r"^@cocotb\.test\(\)\s*\nasync def (\w+)", re.M)
 
 
@@ -54,19 +62,28 @@ def case_names(module: str) -> list[str]:
 
 def run_suite(top: str, module: str, out: Path) -> dict[str, bool]:
     from cocotb_tools.runner import get_runner
-    build = out / top
+    params = CONFIGURED.get(module)
+    build = out / (top if params is None else f"{top}_{module}")
     build.mkdir(parents=True, exist_ok=True)
+    env = {"PYTHONPATH": os.pathsep.join([str(BENCH), str(ROOT)]),
+           "COCOTB_LOG_LEVEL": "INFO"}
+    extra: dict = {}
+    if params is not None:
+        log = build / LOG_NAME
+        if log.exists():
+            log.unlink()
+        extra = {"parameters": params, "defines": {"MDLL_CTRL_LOG": f'"{log}"'}}
+        env["MDLL_CTRL_LOG_FILE"] = str(log)
     runner = get_runner("icarus")
     try:
         runner.build(sources=[RTL / f for f in LOGIC], hdl_toplevel=top, build_dir=build,
-                     always=True, timescale=("1ns", "1ps"), log_file=build / "build.log")
+                     always=True, timescale=("1ns", "1ps"), log_file=build / "build.log",
+                     **extra)
     except Exception as exc:                      # compile error
         raise BenchError(f"building {top} failed ({exc}); see {build / 'build.log'}") from exc
     xml = build / f"{module}.results.xml"
     if xml.exists():
         xml.unlink()
-    env = {"PYTHONPATH": os.pathsep.join([str(BENCH), str(ROOT)]),
-           "COCOTB_LOG_LEVEL": "INFO"}
     try:
         runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=build,
                     seed=SEED, results_xml=str(xml), extra_env=env,

@@ -11,16 +11,49 @@
 //   dsm2        second-order delta-sigma modulator, input held between levels 2 and 12
 //   therm       level to dac_t[13:0]
 //   lockdet     lock and loss of lock
+//   fine        the fast fine path: the fine DAC's code from the modulator's input (fine[6:0])
 // Ports as the blocks page gives them; `early` is the detector's decision, resampled by its second
 // flip-flop on the falling REFCK edge, so it is synchronous to clk and needs no synchroniser; `div`
 // is asynchronous (fcount). Reset: rst_n asserts asynchronously and is released synchronously
 // through two clk flops (and, for the div domain, two div flops inside fcount).
 // Modulator input: DAC_OVR when enabled; else the accumulator's top 14 bits in S_ACQ and S_TRACK;
-// else the calibration's static level (MID_LEVEL, or the gain trim's level in S_TRIM) x 1024.
+// else, with the start-up bypass, the preset (override) in the states before and after the loop
+// (S_BIAS, S_FAIL); else the calibration's static level (MID_LEVEL, or the gain trim's level in
+// S_TRIM) x 1024.
+// Accumulator's load (S_ACQ): the preset override's code when enabled, else the trim's preset.
+// Parameters: the reset values of register fields (docs/logic.md, "Register map"), so that a
+// simulation starts configured with no register write (iverilog -P mdll_ctrl.NAME=value); the
+// defaults are the product's reset. With BYPASS = 1 the accumulator and the modulator's input
+// reset to the preset (PRESET_OVR when PRESET_OVR_EN = 1, else level 7.0) and the modulator's
+// level to its nearest level within 2..12, so that the DAC carries the preset from reset on.
+//   AUTO_RESTART   CTRL.auto_restart (1)
+//   BAND_OVR_EN    BAND_OVR.enable (0)        BAND_OVR    BAND_OVR.band, 0..15 (0)
+//   K_OVR_EN       K_OVR.enable (0)           K_OVR       K_OVR.K, 0..63 (1)
+//   PRESET_OVR_EN  PRESET_OVR_HI.enable (0)   PRESET_OVR  the 18-bit preset override (114688)
+//   BYPASS         PRESET_OVR_HI.bypass (0)
+//   FINE_EN        FINE.enable (1)            FINE_S1, FINE_S2, FINE_GAIN  FINE.s1, .s2 (0..7),
+//                                             .gain (0..255) (mdll_pkg's FINE_S1, FINE_S2, FINE_GAIN)
+// Simulation only: with MDLL_CTRL_LOG defined (a quoted file name), every rising clk edge writes
+// one line "time_ns code level early fine gear state" to that file (the values just before the
+// edge: the 18-bit accumulator, the DAC level, the early that the edge samples, the fine code, the
+// acquisition gear and the sequencer's state code); nothing goes to standard output.
 `timescale 1ns/1ps
 module mdll_ctrl
     import mdll_pkg::*;
-(
+#(
+    parameter int AUTO_RESTART  = 1,
+    parameter int BAND_OVR_EN   = 0,
+    parameter int BAND_OVR      = 0,
+    parameter int K_OVR_EN      = 0,
+    parameter int K_OVR         = 1,
+    parameter int PRESET_OVR_EN = 0,
+    parameter int PRESET_OVR    = MID_LEVEL * LEVEL_CODES,
+    parameter int BYPASS        = 0,
+    parameter int FINE_EN       = 1,
+    parameter int FINE_S1       = mdll_pkg::FINE_S1,
+    parameter int FINE_S2       = mdll_pkg::FINE_S2,
+    parameter int FINE_GAIN     = mdll_pkg::FINE_GAIN
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        early,
@@ -37,9 +70,27 @@ module mdll_ctrl
     output logic        lock,
     output logic        lol,
     output logic        cal_fail,
-    output logic [15:0] reg_rdata
+    output logic [15:0] reg_rdata,
+    output logic [6:0]  fine
 );
     localparam int GW = $clog2(ACQ_SHIFT + 1);
+    // reset values that follow from the parameters
+    localparam logic [17:0] PRESET_RST = (PRESET_OVR_EN != 0) ? 18'(PRESET_OVR)
+                                                              : 18'(MID_LEVEL * LEVEL_CODES);
+    localparam logic [17:0] CODE_RST   = (BYPASS != 0) ? PRESET_RST : 18'(MID_LEVEL * LEVEL_CODES);
+    localparam logic [13:0] X_RST      = CODE_RST[17:4];
+    localparam int          L_NEAR     = (int'(CODE_RST) + LEVEL_CODES / 2) / LEVEL_CODES;
+    localparam logic [3:0]  L_RST      = 4'((L_NEAR < TRIM_LO_LEVEL) ? TRIM_LO_LEVEL
+                                          : (L_NEAR > TRIM_HI_LEVEL) ? TRIM_HI_LEVEL : L_NEAR);
+
+    if (AUTO_RESTART < 0 || AUTO_RESTART > 1 || BAND_OVR_EN < 0 || BAND_OVR_EN > 1 ||
+        BAND_OVR < 0 || BAND_OVR > 15 || K_OVR_EN < 0 || K_OVR_EN > 1 || K_OVR < 0 ||
+        K_OVR > (1 << KW) - 1 || PRESET_OVR_EN < 0 || PRESET_OVR_EN > 1 || PRESET_OVR < 0 ||
+        PRESET_OVR > (1 << 18) - 1 || BYPASS < 0 || BYPASS > 1 || FINE_EN < 0 || FINE_EN > 1 ||
+        FINE_S1 < 0 || FINE_S1 > 7 || FINE_S2 < 0 || FINE_S2 > 7 || FINE_GAIN < 0 ||
+        FINE_GAIN > 255) begin : g_bad_parameter
+        $error("mdll_ctrl: a parameter is outside its register field's range");
+    end
 
     // ------------------------------------------------------------ reset release
     logic [1:0] rsync;
@@ -66,7 +117,11 @@ module mdll_ctrl
     logic          acc_load, lock_clear, watch, guard, lol_evt;
     logic [GW-1:0] gear;
     logic [AKW-1:0] k_step;
-    logic [13:0]   msb, dsm_x;
+    logic [13:0]   msb, dsm_x, dsm_x_d;
+    logic          preset_ovr_en, bypass, fine_en;
+    logic [17:0]   preset_ovr, preset_use;
+    logic [2:0]    fine_s1, fine_s2;
+    logic [7:0]    fine_gain;
     logic [3:0]    level;
     logic          loop_on, bs_m_done, gt_m_done;
     logic [9:0]    m_window;
@@ -86,9 +141,12 @@ module mdll_ctrl
     // together. Latency: early sampled at edge n changes the code at edge n, the modulator's
     // input at n + 1 and the DAC level at n + 2 (dfilt, in the transistor loop, has no such
     // register: level at n + 1).
+    assign preset_use = preset_ovr_en ? preset_ovr : preset;
+    assign dsm_x_d = dac_ovr_en ? dac_ovr : loop_on ? msb
+                   : bypass ? preset_use[17:4] : {cal_level, 10'd0};
     always_ff @(posedge clk or negedge rst_s_n) begin
-        if (!rst_s_n) dsm_x <= 14'(MID_LEVEL * 1024);
-        else          dsm_x <= dac_ovr_en ? dac_ovr : loop_on ? msb : {cal_level, 10'd0};
+        if (!rst_s_n) dsm_x <= X_RST;
+        else          dsm_x <= dsm_x_d;
     end
     assign band      = band_ovr_en ? band_ovr : bs_band;
     assign m_window  = (state == S_TRIM) ? 10'(TRIM_WINDOW_CYCLES) : 10'(BAND_WINDOW_CYCLES);
@@ -96,14 +154,21 @@ module mdll_ctrl
     assign gt_m_done = m_done && (state == S_TRIM);
 
     // ------------------------------------------------------------ blocks
-    regs u_regs (
+    regs #(
+        .R_AUTO_RESTART(1'(AUTO_RESTART)), .R_BAND_OVR_EN(1'(BAND_OVR_EN)),
+        .R_BAND_OVR(4'(BAND_OVR)), .R_K_OVR_EN(1'(K_OVR_EN)), .R_K_OVR(KW'(K_OVR)),
+        .R_PRESET_OVR_EN(1'(PRESET_OVR_EN)), .R_PRESET_OVR(18'(PRESET_OVR)),
+        .R_BYPASS(1'(BYPASS)), .R_FINE_EN(1'(FINE_EN)), .R_FINE_S1(3'(FINE_S1)),
+        .R_FINE_S2(3'(FINE_S2)), .R_FINE_GAIN(8'(FINE_GAIN))
+    ) u_regs (
         .clk, .rst_n(rst_s_n), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .start, .auto_restart, .band_ovr_en, .band_ovr, .dac_ovr_en, .dac_ovr, .k_ovr_en, .k_ovr,
+        .preset_ovr_en, .preset_ovr, .bypass, .fine_en, .fine_s1, .fine_s2, .fine_gain,
         .lock, .lol, .cal_fail, .state(state), .band, .code(msb), .k(k_use), .c_lo, .c_hi,
         .preset);
 
     seq u_seq (
-        .clk, .rst_n(rst_s_n), .start, .auto_restart, .early, .bs_done, .bs_fail, .gt_done,
+        .clk, .rst_n(rst_s_n), .start, .auto_restart, .bypass, .early, .bs_done, .bs_fail, .gt_done,
         .gt_fail, .lol_evt, .lock, .state, .bias_en, .ldo_en, .div_rstb, .mode, .bs_start,
         .gt_start, .acc_load, .gear, .lock_clear, .watch, .guard, .cal_fail);
 
@@ -122,15 +187,33 @@ module mdll_ctrl
         .m_done(gt_m_done), .m_count, .level(gt_level), .k(k_trim), .preset,
         .c_lo, .c_hi, .done(gt_done), .fail(gt_fail));
 
-    acc #(.W(18), .KW(AKW), .OW(14), .PRESET(18'(MID_LEVEL * LEVEL_CODES)), .LO(ACC_LO),
-          .HI(ACC_HI)) u_acc (
-        .clk, .rst_n(rst_s_n), .early, .k(k_step), .code, .msb, .load(acc_load), .din(preset));
+    acc #(.W(18), .KW(AKW), .OW(14), .PRESET(CODE_RST), .LO(ACC_LO), .HI(ACC_HI)) u_acc (
+        .clk, .rst_n(rst_s_n), .early, .k(k_step), .code, .msb, .load(acc_load),
+        .din(preset_use));
 
-    dsm2 #(.XW(14), .L0(4'(MID_LEVEL))) u_dsm2 (.clk, .rst_n(rst_s_n), .x(dsm_x), .level);
+    dsm2 #(.XW(14), .L0(L_RST)) u_dsm2 (.clk, .rst_n(rst_s_n), .x(dsm_x), .level);
+
+    // the fine path takes the modulator's input as dsm_x takes it: the fine code changes at the
+    // same edge as dsm_x, one edge before the DAC level
+    fine #(.X0(X_RST)) u_fine (
+        .clk, .rst_n(rst_s_n), .on(loop_on && fine_en), .x(dsm_x_d), .s1(fine_s1),
+        .s2(fine_s2), .g(fine_gain), .fine);
 
     therm u_therm (.level, .dac_t);
 
     lockdet u_lockdet (
         .clk, .rst_n(rst_s_n), .clear(lock_clear), .watch, .guard, .early, .code, .lock, .lol,
         .lol_evt);
+
+`ifdef MDLL_CTRL_LOG
+    // simulation only: the values just before the edge (the nonblocking updates of this edge come
+    // after this block reads them), and the early that this edge samples
+    integer log_fd;
+    initial log_fd = $fopen(`MDLL_CTRL_LOG, "w");
+    always @(posedge clk) begin
+        $fwrite(log_fd, "%0.4f %0d %0d %0d %0d %0d %0d\n", $realtime, code, level, early, fine,
+                gear, state);
+        $fflush(log_fd);
+    end
+`endif
 endmodule

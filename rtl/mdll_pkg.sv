@@ -130,6 +130,13 @@ package mdll_pkg;
     // sequencer gives up with cal_fail (a band that the trim let through by its one count of
     // tolerance but whose loop runs into the clamp would otherwise recalibrate for ever).
     localparam int CAL_RETRIES = 2;
+    // Fine path (rtl/fine.sv, docs/logic.md "Fine path"): reset values of the register FINE's
+    // fields: the shifts of the slow path's two-section model (a = 2^-s a section) and the gain g
+    // (the fine code is (x << 8 less the model) x g >> 16 about code 64). Provisional: 3, 3 and
+    // 116 stand until bench model's time-domain study of the measured tuning path sets them.
+    localparam int FINE_S1 = 3;
+    localparam int FINE_S2 = 3;
+    localparam int FINE_GAIN = 116;
 
     // Widths
     localparam int CW = 12;          // DIV counter (counts up to 4095 in a window)

@@ -18,6 +18,13 @@
 // previous one goes to S_FAIL instead (the loop cannot hold in the calibrated band). A start
 // command (register CTRL.start) in any state after S_SOFT restarts the calibration at S_BAND and
 // clears cal_fail, lock and lol; bias and regulator stay on.
+// Start-up bypass (register PRESET_OVR_HI.bypass, for the transistor loop bench): in S_BIAS or
+// S_SOFT the sequencer goes at once to S_ACQ with every enable up (bias_en, ldo_en, div_rstb,
+// MODE = 1), skipping the bias wait, the soft start, the band search and the gain trim; the load,
+// the blanking, the gear, tracking and the lock watch are then as above. With the bypass set a
+// recalibration (a start command or an automatic restart) also goes to S_ACQ and loads the preset
+// again; guard falls for one cycle there, so that lockdet is re-armed as on the way through
+// S_BAND (the caller's preset is then the preset override, docs/logic.md).
 // Reset (asynchronous, released synchronously by the caller): S_BIAS with every enable low.
 `timescale 1ns/1ps
 module seq
@@ -27,6 +34,7 @@ module seq
     input  logic       rst_n,
     input  logic       start,          // register command: recalibrate
     input  logic       auto_restart,
+    input  logic       bypass,         // register command: skip the calibration
     input  logic       early,
     input  logic       bs_done,
     input  logic       bs_fail,
@@ -96,6 +104,19 @@ module seq
                 watch    <= 1'b0;
                 guard    <= 1'b0;
                 cal_fail <= 1'b1;
+            end else if (recal && bypass) begin
+                // the calibration skipped: the preset loaded again; guard low for this cycle
+                // re-arms lockdet, set again at the next edge (S_ACQ's blanking)
+                state      <= S_ACQ;
+                acc_load   <= 1'b1;
+                mode       <= 1'b1;
+                watch      <= 1'b0;
+                guard      <= 1'b0;
+                cal_fail   <= 1'b0;
+                gear       <= GW'(ACQ_SHIFT);
+                flips      <= '0;
+                timer      <= 10'(ACQ_BLANK);
+                lock_clear <= start;
             end else if (recal) begin
                 state      <= S_BAND;
                 mode       <= 1'b0;
@@ -104,6 +125,18 @@ module seq
                 cal_fail   <= 1'b0;
                 bs_start   <= 1'b1;
                 lock_clear <= start;      // a loss of lock keeps lol up until the next lock
+            end else if (bypass && (state == S_BIAS || state == S_SOFT)) begin
+                // start-up bypass: straight to the closed loop with every enable up
+                state      <= S_ACQ;
+                ldo_en     <= 1'b1;
+                div_rstb   <= 1'b1;
+                acc_load   <= 1'b1;
+                mode       <= 1'b1;
+                guard      <= 1'b1;
+                lock_clear <= 1'b1;
+                gear       <= GW'(ACQ_SHIFT);
+                flips      <= '0;
+                timer      <= 10'(ACQ_BLANK);
             end else begin
                 case (state)
                     S_BIAS: if (timer == 0) begin
@@ -143,17 +176,20 @@ module seq
                     // blanking: the load edge and ACQ_BLANK edges after it load the preset (the
                     // timer counts the edges still to load after the next); a reversal counts
                     // only at an edge that steps (acc_load low)
-                    S_ACQ: if (timer != 0) begin
-                        acc_load <= 1'b1;
-                        timer    <= timer - 10'd1;
-                    end else if (gear == '0) begin
-                        state <= S_TRACK;
-                        watch <= 1'b1;
-                    end else if (early != prev && !acc_load) begin
-                        if (flips == FW'(ACQ_FLIPS - 1)) begin
-                            gear  <= gear - 1'b1;
-                            flips <= '0;
-                        end else flips <= flips + 1'b1;
+                    S_ACQ: begin
+                        guard <= 1'b1;        // already up unless a bypassed restart dropped it
+                        if (timer != 0) begin
+                            acc_load <= 1'b1;
+                            timer    <= timer - 10'd1;
+                        end else if (gear == '0) begin
+                            state <= S_TRACK;
+                            watch <= 1'b1;
+                        end else if (early != prev && !acc_load) begin
+                            if (flips == FW'(ACQ_FLIPS - 1)) begin
+                                gear  <= gear - 1'b1;
+                                flips <= '0;
+                            end else flips <= flips + 1'b1;
+                        end
                     end
                     default: ;                    // S_TRACK, S_FAIL: held
                 endcase

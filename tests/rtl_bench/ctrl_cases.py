@@ -11,9 +11,10 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 import numpy as np
 
 from expect import acceptable_bands, therm_level, trim_expect, window_counts
-from harness import (A_BAND, A_BAND_OVR, A_CODE, A_CTRL, A_DAC_OVR, A_K, A_K_OVR, A_PRESET,
-                     A_STATUS, A_TRIM_HI, A_TRIM_LO, OUTPUTS, PKG, STATES, DcoTable, Loop,
-                     default_dco, known)
+from harness import (A_BAND, A_BAND_OVR, A_CODE, A_CTRL, A_DAC_OVR, A_FINE, A_K, A_K_OVR,
+                     A_PRESET, A_PRESET_OVR_HI, A_PRESET_OVR_LO, A_STATUS, A_TRIM_HI, A_TRIM_LO,
+                     FINE_RESET, LOOP_ON, OUTPUTS, PKG, STATES, DcoTable, Loop, default_dco,
+                     fine_errors, known)
 
 def low_gain_table() -> DcoTable:
     """The default table's level-7 frequencies with 0.45 % a level instead of 1.49 %."""
@@ -40,6 +41,8 @@ async def reset_no_unknowns(dut):
     bad = [n for n in OUTPUTS if not known(getattr(dut, n))]
     if bad:
         errors.append(f"unknown during reset before any clock edge: {bad}")
+    elif int(dut.fine.value) != 64:
+        errors.append(f"fine {int(dut.fine.value)} in reset, not 64")
     loop = Loop(dut, 80e6, seed=8)
     await loop.start(drive_inputs=False, reset_cycles=3)    # clock runs, inputs still x
     # the inputs take defined values only after the release
@@ -64,6 +67,8 @@ async def reset_no_unknowns(dut):
         errors.append("enables, MODE or lock not low in reset")
     if therm_level(int(dut.dac_t.value)) != PKG["MID_LEVEL"]:
         errors.append("the DAC is not at the mid level in reset")
+    if known(dut.fine) and int(dut.fine.value) != 64:
+        errors.append(f"fine {int(dut.fine.value)} after a mid-run reset, not 64")
     assert not errors, "; ".join(errors)
 
 
@@ -292,8 +297,10 @@ async def registers(dut):
         if got != exp:
             errors.append(f"{name}: read {got:#06x}, expected {exp:#06x}")
 
+    # 0xB-0xD: the preset override (0x1C000, level 7.0, disabled; bypass off) and the fine path
     resets = {A_CTRL: 0x0002, A_BAND_OVR: 0x0000, A_DAC_OVR: 0x1C00, A_K_OVR: 0x0001,
-              A_BAND: 0x0000, A_TRIM_LO: 0, A_TRIM_HI: 0, 0xB: 0, 0xF: 0}
+              A_BAND: 0x0000, A_TRIM_LO: 0, A_TRIM_HI: 0, A_PRESET_OVR_LO: 0xC000,
+              A_PRESET_OVR_HI: 0x0001, A_FINE: FINE_RESET, 0xE: 0, 0xF: 0}
     for addr, val in resets.items():
         want(f"reset value at {addr:#x}", await loop.read(addr), val)
     st = await loop.read(A_STATUS)
@@ -303,11 +310,15 @@ async def registers(dut):
     for addr, val, exp in ((A_BAND_OVR, 0xFFFF, 0x001F), (A_BAND_OVR, 0x0005, 0x0005),
                            (A_DAC_OVR, 0x7FFF, 0x3FFF), (A_DAC_OVR, 0x1C00, 0x1C00),
                            (A_K_OVR, 0x7FFF, 0x003F), (A_K_OVR, 0x0001, 0x0001),
-                           (A_CTRL, 0xFFFC, 0x0000), (A_CTRL, 0x0002, 0x0002)):
+                           (A_CTRL, 0xFFFC, 0x0000), (A_CTRL, 0x0002, 0x0002),
+                           (A_PRESET_OVR_LO, 0xFFFF, 0xFFFF), (A_PRESET_OVR_LO, 0xC000, 0xC000),
+                           (A_PRESET_OVR_HI, 0x3FFF, 0x0003), (A_PRESET_OVR_HI, 0x0001, 0x0001),
+                           (A_FINE, 0x7FFF, 0x3FFF), (A_FINE, 0xFFFF, 0xBFFF),
+                           (A_FINE, FINE_RESET, FINE_RESET)):
         await loop.write(addr, val)
         want(f"read-back at {addr:#x} after {val:#06x}", await loop.read(addr), exp)
-    # read-only registers ignore writes
-    for addr in (A_STATUS, A_BAND, A_CODE, A_K, A_TRIM_LO, A_PRESET):
+    # read-only registers ignore writes (the unused ones read 0)
+    for addr in (A_STATUS, A_BAND, A_CODE, A_K, A_TRIM_LO, A_PRESET, 0xE, 0xF):
         before = await loop.read(addr)
         await loop.write(addr, 0xA5A5 ^ before)
         want(f"read-only {addr:#x}", await loop.read(addr), before)
@@ -354,4 +365,112 @@ async def registers(dut):
     k = await loop.read(A_K)
     if k == 40 or not 1 <= k <= PKG["K_MAX"]:
         errors.append(f"K {k} after the override was cleared")
+    assert not errors, "; ".join(errors)
+
+
+def lock_code(band: int, fref: float, dco=None) -> float:
+    """The accumulator code (16384 a level) at which the plant's ring runs at 8 x fref in band."""
+    f = (dco or default_dco()).f_hz[band]
+    return float(np.interp(8 * fref, f, np.arange(15))) * 16384
+
+
+@cocotb.test()
+async def preset_override(dut):
+    """The preset override in the normal start-up (bias, soft start, band search, gain trim): with
+    its enable the load of S_ACQ takes the override's code, held through the blanking, in place of
+    the trim's; lock within 30 us and held. Cleared, a start command loads the trim's preset again."""
+    fref = 80e6
+    loop = Loop(dut, fref, seed=23)
+    await loop.start()
+    errors: list[str] = []
+    blank = PKG.get("ACQ_BLANK", 16)
+    preset = int(round(lock_code(3, fref) - 0.2 * 16384))     # 0.2 level under the lock level
+    await loop.write(A_PRESET_OVR_LO, preset & 0xFFFF)
+    await loop.write(A_PRESET_OVR_HI, 0x8000 | preset >> 16)
+    for addr, exp in ((A_PRESET_OVR_LO, preset & 0xFFFF), (A_PRESET_OVR_HI, 0x8000 | preset >> 16)):
+        got = await loop.read(addr)
+        if got != exp:
+            errors.append(f"register {addr:#x} reads {got:#06x}, expected {exp:#06x}")
+    n = await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US + 10))
+    if n is None:
+        raise AssertionError("no lock with the preset override")
+    t_lock = loop.us_since_release()
+    if t_lock > LOCK_US:
+        errors.append(f"lock at {t_lock:.2f} us, over {LOCK_US} us")
+    states = [r["state"] for r in loop.trace]
+    for name in ("S_SOFT", "S_BAND", "S_TRIM"):
+        if STATES[name] not in states:
+            errors.append(f"the start-up did not pass {name}")
+    acq = states.index(STATES["S_ACQ"])
+    held = [r["code"] for r in loop.trace[acq + 1:acq + blank + 2]]
+    if held != [preset] * (blank + 1):
+        errors.append(f"the blanking held {sorted(set(held))}, not the override's {preset}")
+    trim = int(dut.u_gaintrim.preset.value)
+    if trim == preset:
+        errors.append("the trim's preset equals the override's: the case shows nothing")
+    await loop.cycles(300)
+    if any(r["lock"] != 1 for r in loop.trace[-300:]):
+        errors.append("the lock did not hold")
+    band = int(dut.band.value)
+    if band != 3:
+        errors.append(f"band {band}, the case's preset is for band 3")
+    # the override cleared: a start command loads the trim's preset
+    await loop.write(A_PRESET_OVR_HI, preset >> 16)
+    at = len(loop.trace)
+    await loop.write(A_CTRL, 0x3)
+    if await loop.wait_for("lock", 0, 10) is None:
+        errors.append("lock did not fall at the start command")
+    n = await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US))
+    if n is None:
+        errors.append("no lock after the override was cleared")
+    states = [r["state"] for r in loop.trace[at:]]
+    acq = at + states.index(STATES["S_ACQ"])
+    trim = int(dut.u_gaintrim.preset.value)
+    held = [r["code"] for r in loop.trace[acq + 1:acq + blank + 2]]
+    if held != [trim] * (blank + 1):
+        errors.append(f"with the override off the blanking held {sorted(set(held))}, not the "
+                      f"trim's {trim}")
+    dut._log.info(f"override {preset}, trim {trim}; lock at {t_lock:.2f} us")
+    loop.stop()
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def fine_mid_when_off(dut):
+    """The fine output over a cold start to lock: 64 in every state with the loop off (bias, soft
+    start, band search, gain trim) and bit for bit tandemrail.model.FinePath (the package's fields)
+    with the loop on, moving off 64 as the loop closes; with FINE.enable cleared 64 in tracking,
+    and set again the path restarts from the modulator's input."""
+    fref = 80e6
+    loop = Loop(dut, fref, seed=24)
+    await loop.start()
+    errors: list[str] = []
+    n = await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US + 10))
+    if n is None:
+        raise AssertionError("no lock")
+    await loop.cycles(100)
+    tr = list(loop.trace)
+    fine_errors(tr, errors, 7 * 1024)
+    off = [r for r, p in zip(tr[1:], tr) if p["state"] not in LOOP_ON]
+    if len(off) < 1000 or any(r["fine"] != 64 for r in off):
+        errors.append(f"fine off 64 with the loop off ({len(off)} edges)")
+    on = [r["fine"] for r, p in zip(tr[1:], tr) if p["state"] in LOOP_ON]
+    if not on or all(f == 64 for f in on):
+        errors.append("the fine code never left 64 in the loop")
+    # disabled: 64 in tracking
+    await loop.write(A_FINE, FINE_RESET & 0x7FFF)
+    at = len(loop.trace)
+    await loop.cycles(200)
+    tail = loop.trace[at + 1:]
+    if any(r["fine"] != 64 for r in tail) or any(r["state"] != STATES["S_TRACK"] for r in tail):
+        errors.append("fine off 64 (or the state not S_TRACK) with FINE.enable cleared")
+    # enabled again, other fields: the model from the input register at the last disabled edge
+    s1, s2, gain = 1, 2, 255
+    await loop.write(A_FINE, 0x8000 | s2 << 11 | s1 << 8 | gain)
+    at = len(loop.trace)
+    await loop.cycles(300)
+    # the write's edge (the last record before `at`) registered x << 8 with the path still off
+    fine_errors(loop.trace[at:], errors, loop.trace[at - 1]["dsm_x"], s1, s2, gain, first_on=True)
+    dut._log.info(f"fine codes in the loop {min(on)}..{max(on)}")
+    loop.stop()
     assert not errors, "; ".join(errors)

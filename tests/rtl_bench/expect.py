@@ -6,6 +6,8 @@
     acceptable_bands the bands a counting band search may pick: nearest to the target, within slack
     trim_expect      K and accumulator preset that the gain trim computes from two counts
     parse_results    per-case pass/fail from cocotb's results.xml, every expected case present
+    fine_expect      the fine path's codes (tandemrail.model.FinePath) for per-edge x and loop state
+    BYPASS_RUN       the configuration of the bypass suite's build (mdll_ctrl's parameters)
 """
 from __future__ import annotations
 
@@ -18,6 +20,15 @@ PKG = ROOT / "rtl" / "mdll_pkg.sv"
 _CONST = re.compile(r"^\s*localparam\s+int\s+([A-Z][A-Z0-9_]*)\s*=\s*(-?\d+)\s*;", re.M)
 N_DIV = 8
 LEVEL_CODES = 16384
+
+# The bypass suite (tests/rtl_bench/bypass_cases.py) runs mdll_ctrl built with these parameters
+# (benches/rtl.py passes them as iverilog -P mdll_ctrl.NAME=value), as the transistor loop bench
+# configures it: the start-up bypass, the band, K and the preset overridden. At 80 MHz on the
+# default table band 3 brackets 640 MHz at level 5.09; the preset is 5.35 levels (0.26 above) and
+# not a multiple of 16, and K is the trim's on that table (14).
+BYPASS_FREF_HZ = 80e6
+BYPASS_RUN = {"BYPASS": 1, "PRESET_OVR_EN": 1, "PRESET_OVR": 87654, "BAND_OVR_EN": 1,
+              "BAND_OVR": 3, "K_OVR_EN": 1, "K_OVR": 14}
 
 
 def pkg_constants(text: str | None = None, need: tuple[str, ...] = ()) -> dict[str, int]:
@@ -68,6 +79,16 @@ def trim_expect(c_lo: int, c_hi: int, band: int, pkg: dict[str, int]) -> tuple[b
     from tandemrail.model import trim_from_counts
     r = trim_from_counts(int(c_lo), int(c_hi), band, pkg)
     return (True, 0, 0) if r["fail"] else (False, r["k"], r["preset"])
+
+
+def fine_expect(xs: list[int], on: list[bool], s1: int, s2: int, gain: int,
+                x0: int) -> list[int]:
+    """The fine code after each edge: xs[n] the value the modulator's input register took at edge
+    n, on[n] the loop on (S_ACQ or S_TRACK before the edge, and the path enabled); the registers
+    start at x0 << 8 (reset). tandemrail.model.FinePath, the reference of rtl/fine.sv."""
+    from tandemrail.model import FinePath
+    fp = FinePath(s1, s2, gain, enable=True, x0=x0)
+    return [fp.step(x, loop_on=o) for x, o in zip(xs, on)]
 
 
 def parse_results(xml_path: Path, expected: list[str]) -> dict[str, bool]:

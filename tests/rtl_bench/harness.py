@@ -27,19 +27,47 @@ if str(ROOT) not in sys.path:
 # DcoTable is imported for the cases (ctrl_cases.py)
 from tandemrail.model import DcoTable, Plant, default_dco  # noqa: E402,F401
 
-from expect import pkg_constants, therm_level  # noqa: E402
+from expect import fine_expect, pkg_constants, therm_level  # noqa: E402
 
 PKG = pkg_constants(need=("BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES",
                           "BAND_WINDOW_CYCLES", "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES",
                           "KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX",
                           "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "MID_LEVEL",
-                          "TRIM_TOL_COUNTS", "LOL_RUN_CYCLES", "PRESET_MARGIN_CODES"))
+                          "TRIM_TOL_COUNTS", "LOL_RUN_CYCLES", "PRESET_MARGIN_CODES",
+                          "FINE_S1", "FINE_S2", "FINE_GAIN", "CAL_RETRIES"))
 OUTPUTS = ("dac_t", "band", "mode", "ldo_en", "bias_en", "div_rstb", "lock", "lol", "cal_fail",
-           "reg_rdata")
+           "reg_rdata", "fine")
 STATES = {"S_BIAS": 0, "S_SOFT": 1, "S_BAND": 2, "S_TRIM": 3, "S_ACQ": 4, "S_TRACK": 5,
           "S_FAIL": 6}
 A_CTRL, A_BAND_OVR, A_DAC_OVR, A_K_OVR, A_STATUS, A_BAND, A_CODE, A_K, A_TRIM_LO, A_TRIM_HI, \
-    A_PRESET = range(11)
+    A_PRESET, A_PRESET_OVR_LO, A_PRESET_OVR_HI, A_FINE = range(14)
+LOOP_ON = (STATES["S_ACQ"], STATES["S_TRACK"])
+# register FINE's reset value: enable, s2, s1, gain from the package
+FINE_RESET = 0x8000 | PKG["FINE_S2"] << 11 | PKG["FINE_S1"] << 8 | PKG["FINE_GAIN"]
+
+
+def fine_errors(trace: list[dict], errors: list[str], x0: int, s1: int | None = None,
+                s2: int | None = None, gain: int | None = None, first_on: bool = False) -> None:
+    """The fine code of every record against the model (FinePath, fed with the modulator's input
+    register as it stood after edge n and the state before edge n: the loop on), from registers
+    at x0 << 8 (their reset value, or the input register's value at an edge with the loop off);
+    fine = 64 wherever the loop is off. The fields are the package's reset values unless given.
+    first_on: the loop on at the first record's edge (the trace starts inside the loop). Adds the
+    first mismatch to errors."""
+    s1 = PKG["FINE_S1"] if s1 is None else s1
+    s2 = PKG["FINE_S2"] if s2 is None else s2
+    gain = PKG["FINE_GAIN"] if gain is None else gain
+    xs = [r["dsm_x"] for r in trace]
+    on = [first_on] + [r["state"] in LOOP_ON for r in trace[:-1]]
+    want = fine_expect(xs, on, s1, s2, gain, x0)
+    for n, (r, w, o) in enumerate(zip(trace, want, on)):
+        if not o and r["fine"] != 64:
+            errors.append(f"edge {r['cycle']}: fine {r['fine']} with the loop off")
+            return
+        if r["fine"] != w:
+            errors.append(f"edge {r['cycle']}: fine {r['fine']}, model {w} (x {r['dsm_x']}, "
+                          f"loop {'on' if o else 'off'})")
+            return
 
 
 def known(sig) -> bool:
@@ -119,6 +147,13 @@ class Loop:
                 rec[name] = int(sig.value) if known(sig) else None
             st = dut.u_seq.state
             rec["state"] = int(st.value) if known(st) else None
+            # the fine path's code, the modulator's input register and the accumulator after the
+            # edge, the gear, the early that the edge sampled (it changes at falling edges) and
+            # lockdet's loss pulse
+            for name, sig in (("fine", dut.fine), ("dsm_x", dut.dsm_x), ("code", dut.u_acc.code),
+                              ("gear", dut.u_seq.gear), ("early", dut.early),
+                              ("lol_evt", dut.u_lockdet.lol_evt)):
+                rec[name] = int(sig.value) if known(sig) else None
             decision = 0
             if rec["ldo_en"] == 1 and rec["band"] is not None and rec["dac_t"] is not None:
                 rec["level"] = therm_level(rec["dac_t"])

@@ -8,7 +8,7 @@ in the form `localparam int NAME = <integer>;`, which the phase-domain model rea
 | File | Module | Function |
 |---|---|---|
 | mdll_pkg.sv | `mdll_pkg` | timing and calibration constants, widths, sequencer state codes |
-| mdll_ctrl.sv | `mdll_ctrl` | top: reset release, the modulator input's source, the blocks below |
+| mdll_ctrl.sv | `mdll_ctrl` | top: reset release, the modulator input's source, the blocks below, the parameters that set the overrides' reset values, the per-edge log (simulation) |
 | seq.sv | `seq` | start-up sequencer, acquisition gears, restart on loss of lock |
 | fcount.sv | `fcount` | DIV counter in the div domain, Gray-code crossing, window measurement |
 | bandsearch.sv | `bandsearch` | frequency-counting band search, cal_fail when no band reaches |
@@ -17,6 +17,7 @@ in the form `localparam int NAME = <integer>;`, which the phase-domain model rea
 | lockdet.sv | `lockdet` | lock and loss of lock |
 | regs.sv | `regs` | register block |
 | acc.sv, dsm2.sv, therm.sv | `acc`, `dsm2`, `therm` | 18-bit accumulator, second-order modulator, thermometer code |
+| fine.sv | `fine` | the fast fine path: the fine DAC's code `fine[6:0]` from the modulator's input ("Fine path" below) |
 | dfilt.sv | `dfilt` | acc, dsm2 and therm alone, for the transistor loop's d_cosim (not part of mdll_ctrl) |
 
 The references are "Clock Multiplication Techniques Using Digital MDLLs": Section IV-B (the
@@ -31,9 +32,12 @@ band search instead of a frequency-locking loop).
   edge, so it is synchronous to `clk` and is sampled with no synchroniser.
 - `dac_t[13:0]`: thermometer code of the modulator's level (level L turns on T0..T(L-1)).
 - `band[3:0]`: 0 is the fastest band, 15 the slowest. `mode` = 1: realignment on.
+- `fine[6:0]`: the fine current DAC's code (fdac, F6 the MSB), 64 its zero; a larger code raises
+  VDDR. It is mdll_ctrl's last port, after `reg_rdata`.
 - Reset: `rst_n` asserts asynchronously (every flop of the clk domain and of the div domain) and is
   released through two clk flops (two div flops for the div domain). In reset every enable, `mode`,
-  `div_rstb`, `lock`, `lol`, `cal_fail` and `reg_rdata` are 0 and the DAC sits at level 7.
+  `div_rstb`, `lock`, `lol`, `cal_fail` and `reg_rdata` are 0, `fine` is 64 and the DAC sits at
+  level 7 (with the parameter BYPASS = 1: the preset's nearest level, "Start-up bypass" below).
 
 ## States and timing (reference cycles)
 
@@ -47,7 +51,10 @@ band search instead of a frequency-locking loop).
 | S_TRACK (5) | mode = 1, step K, lock watch | (held) |
 | S_FAIL (6) | cal_fail = 1, mode = 0, DAC level 7 | a start command |
 
-Reasons for each length are in the header of rtl/mdll_pkg.sv. Measured from reset release in bench
+With the start-up bypass (register PRESET_OVR_HI.bypass or the parameter BYPASS) the sequencer goes
+from S_BIAS to S_ACQ at the first edge after the release's synchroniser ("Start-up bypass and
+overrides" below). Reasons for each length are in the header of rtl/mdll_pkg.sv. Measured from reset
+release in bench
 rtl (cocotb on Icarus, RTL, loops closed around `tandemrail.model.Plant` with the default tuning
 table and 1 ps of detector noise; `signoff sim signoff/mdll.toml rtl --out build/dev/logic/rtl2`
 on the working tree after commit ca67263 with SOFTSTART_CYCLES = 512, BAND_WINDOW_CYCLES = 32 and
@@ -200,7 +207,88 @@ to K: S_TRACK. The accumulator saturates at levels 2 and 12 (codes 32768 and 196
 modulator, whose input therefore stays within levels 2..12 (its shaped output within 1..13). The
 step and the modulator's input are registered in mdll_ctrl, so an early sampled at edge n changes
 the code at edge n, the modulator's input at n + 1 and the DAC level at n + 2 (dfilt, the loop filter
-that runs inside the transistor loop, has no input register: level at n + 1).
+that runs inside the transistor loop, has no input register: level at n + 1). The fine code changes at
+the same edge as the modulator's input (n + 1), one edge before the DAC level.
+
+## Fine path (fine)
+
+The DAC level reaches VDDR through the post filter and the regulator's reference filter (two poles
+near 1 MHz, 150-300 ns); the fine current DAC (fdac, 7 bits into the regulator's feedback node)
+reaches it within tens of ns. rtl/fine.sv drives the fine DAC with the modulator's input less a fixed
+two-pole model of the slow path's response to it, so that it carries only the part of a step that
+the slow path has not delivered yet. It is bit-exact to tandemrail.model.FinePath (FRAC = 8,
+GAIN_SHIFT = 8, MID = 64, TOP = 127). At each rising edge, from the registers before the edge:
+
+    xs   = x << 8                     x: the value that the modulator's input register dsm_x takes
+                                         at this edge (14 bits, 1/1024 level)
+    m1  <= m1 + ((xs - m1) >>> s1)    two first-order sections, a = 2^-s each
+    m2  <= m2 + ((m1 - m2) >>> s2)
+    d    = xs - m2
+    fine <= clamp(64 + ((d g) >>> 16), 0, 127)
+
+every shift arithmetic (floor). While the loop is off (any state but S_ACQ and S_TRACK) or the path
+is disabled (FINE.enable = 0), m1 <= m2 <= xs and fine <= 64. As the loop closes the sections start
+from the last x of the loop-off states (the gain trim's level in the normal start-up, the preset
+with the bypass), so the first loop edges carry the step from there to the accumulator's code.
+
+Widths (rtl/fine.sv's header): xs is at most 16383 x 256 < 2^22; each section moves from its value
+toward its input and never past it (for D = in - m >= 0, 0 <= D >>> s <= D; for D < 0,
+D <= D >>> s <= -1), so m1 and m2 stay in [0, 16383 x 256] and are 22-bit unsigned registers; the
+differences are 23-bit signed; g is 8 bits unsigned (9 bits signed), |d g| <= 16383 x 256 x 255 <
+2^30, a 31-bit signed product; (d g) >>> 16 is its bits [30:16] (15 bits signed), and 64 plus it
+(16 bits signed) is clamped to 0..127. Nothing can overflow. Registers: m1, m2 (22 bits each) and
+fine (7): 51 flip-flops. Reset: m1 = m2 = (the modulator input's reset value) << 8, fine = 64.
+
+Fields (register FINE, 0xD): enable (reset 1), s1 and s2 (3 bits, reset mdll_pkg's FINE_S1 = 3 and
+FINE_S2 = 3), gain g (8 bits, reset FINE_GAIN = 116). The three values are provisional, to be set by
+the model's time-domain study of the measured tuning path. The cocotb bench's plant
+(tandemrail.model.Plant) has no fine path: bench rtl checks the fine code as logic, bit for bit
+against FinePath fed with dsm_x, not its effect on the loop.
+
+## Start-up bypass and overrides
+
+- Preset override (PRESET_OVR_LO, PRESET_OVR_HI): with its enable, the accumulator's load in S_ACQ
+  (the load edge and the ACQ_BLANK edges of the blanking) takes the 18-bit override in place of the
+  trim's preset; the trim still runs and PRESET (0xA) still shows its preset. Write LO, then HI.
+- Start-up bypass (PRESET_OVR_HI.bypass): in S_BIAS or S_SOFT the sequencer goes at once to S_ACQ
+  with bias_en, ldo_en, div_rstb and MODE at 1 (skipping the bias wait, the soft start, the band
+  search and the gain trim) and loads the preset (the override's when enabled, else the trim's
+  reset value, level 7.0); then the same blanking, gear, tracking and lock watch as the product.
+  With the bypass set, a start command or an automatic restart also goes straight to S_ACQ and
+  loads the preset again (guard falls for that edge, so lockdet reports the next session's loss and
+  CAL_RETRIES still ends in S_FAIL). Outside the loop (S_BIAS, S_FAIL) the modulator's input is the
+  preset. It is meant with the band and K overrides, as the transistor loop bench runs it.
+- Parameters of mdll_ctrl, the reset values of these fields (defaults: the product's reset), so
+  that a simulation starts configured with no register write:
+
+  | Parameter | Field (reset default) |
+  |---|---|
+  | AUTO_RESTART | CTRL.auto_restart (1) |
+  | BAND_OVR_EN, BAND_OVR | BAND_OVR.enable (0), .band 0..15 (0) |
+  | K_OVR_EN, K_OVR | K_OVR.enable (0), .K 0..63 (1) |
+  | PRESET_OVR_EN, PRESET_OVR | PRESET_OVR_HI.enable (0), the 18-bit preset (114688, level 7.0) |
+  | BYPASS | PRESET_OVR_HI.bypass (0) |
+  | FINE_EN, FINE_S1, FINE_S2, FINE_GAIN | FINE.enable (1), .s1, .s2 0..7, .gain 0..255 (mdll_pkg's FINE_S1, FINE_S2, FINE_GAIN) |
+
+  All are `int`; a value outside its field stops elaboration ($error). With BYPASS = 1 the
+  accumulator and the modulator's input reset to the preset (PRESET_OVR when PRESET_OVR_EN = 1,
+  else level 7.0) and the modulator's level to the preset's nearest level within 2..12, so the DAC
+  carries the preset from reset on (as rtl/dfilt.sv does). For example, band 3, K 14 and a preset
+  of 5.35 levels:
+
+      iverilog -g2012 -s mdll_ctrl -Pmdll_ctrl.BYPASS=1 -Pmdll_ctrl.PRESET_OVR_EN=1
+          -Pmdll_ctrl.PRESET_OVR=87654 -Pmdll_ctrl.BAND_OVR_EN=1 -Pmdll_ctrl.BAND_OVR=3
+          -Pmdll_ctrl.K_OVR_EN=1 -Pmdll_ctrl.K_OVR=14 -DMDLL_CTRL_LOG='"edges.txt"' ...
+
+  (the files of benches/rtl.py's LOGIC list). S_ACQ is then entered at the third rising edge after
+  rst_n rises (two synchroniser edges, then the sequencer's), and the first step comes
+  ACQ_BLANK + 1 edges after the load edge.
+- Per-edge log (simulation only): with MDLL_CTRL_LOG defined as a quoted file name, every rising clk
+  edge writes one line `time_ns code level early fine gear state` (`%0.4f` ns, then integers: the
+  18-bit accumulator, the DAC level, the early that this edge samples, the fine code, the gear and
+  the sequencer's state code, all but early as they stood just before the edge), with $fflush
+  after each line and nothing on standard output. Values that are unknown (before a reset has
+  acted) print as x.
 
 ## Lock and loss of lock (lockdet)
 
@@ -226,7 +314,7 @@ or unused addresses are ignored; unused addresses read 0.
 
 | Addr | Name | Access | Bits (reset value) |
 |---|---|---|---|
-| 0x0 | CTRL | rw | [0] start: writing 1 restarts the calibration at S_BAND and clears cal_fail, lock and lol (a pulse, reads 0; ignored in S_BIAS and S_SOFT); [1] auto_restart (1) |
+| 0x0 | CTRL | rw | [0] start: writing 1 restarts the calibration at S_BAND (S_ACQ with the bypass) and clears cal_fail, lock and lol (a pulse, reads 0; ignored in S_BIAS and S_SOFT); [1] auto_restart (1). Every write sets both bits: a start that keeps auto_restart writes 0x3; writing 0x1 clears it |
 | 0x1 | BAND_OVR | rw | [4] enable (0), [3:0] band (0): the band output is this band at once; the band search is skipped |
 | 0x2 | DAC_OVR | rw | [15] enable (0), [13:0] modulator input (0x1C00, level 7.0), in 1/1024 of a level: replaces the calibration's and the accumulator's input (clamped to levels 2..12; a whole level gives a static level) |
 | 0x3 | K_OVR | rw | [15] enable (0), [5:0] K (1): replaces the trimmed step (acquisition still starts at K << ACQ_SHIFT) |
@@ -237,21 +325,46 @@ or unused addresses are ignored; unused addresses read 0.
 | 0x8 | TRIM_LO | ro | [11:0] gain trim's count at level 2 |
 | 0x9 | TRIM_HI | ro | [11:0] gain trim's count at level 12 |
 | 0xA | PRESET | ro | [13:0] top 14 bits of the trim's preset |
+| 0xB | PRESET_OVR_LO | rw | [15:0] bits [15:0] of the 18-bit preset override (0xC000) |
+| 0xC | PRESET_OVR_HI | rw | [15] enable (0): the accumulator's load takes the override in place of the trim's preset; [14] bypass (0): the start-up and every recalibration go straight to S_ACQ; [1:0] bits [17:16] of the override (1); reset override 0x1C000, level 7.0 |
+| 0xD | FINE | rw | [15] enable (1), [13:11] s2 (FINE_S2 = 3), [10:8] s1 (FINE_S1 = 3), [7:0] gain (FINE_GAIN = 116); reset 0x9B74 with the package's values |
+| 0xE, 0xF | - | - | unused, read 0 |
+
+The reset values of BAND_OVR, K_OVR, PRESET_OVR_LO/HI, FINE and CTRL.auto_restart are mdll_ctrl's
+parameters ("Start-up bypass and overrides"); the table gives their defaults.
 
 ## Synthesis
 
-`yosys -p "read_slang rtl/*.sv; hierarchy -top mdll_ctrl; synth -top mdll_ctrl"` (Yosys 0.69): no
-latch, no warning but ABC's note that a network is combinational; 2893 generic cells of which 532
-flip-flops (the tree of commit 113e87b, log build/dev/logic2/yosys.log; tests/test_logic.py
-checks it). Icarus (`iverilog -g2012
--Wall`) compiles it with no warning. Paths are short: the divider does one compare and subtract a
-clock, the preset's numerator needs one 16-bit multiply by 10 and no long adder, and the integral
-step and the modulator's input are registered (docs/failures/38-accumulator-and-modulator-in-one-cycle.md).
-A quick estimate, not the flow: Yosys mapped to sky130_fd_sc_hd__ss_100C_1v60 (abc -D 10000) and
-OpenSTA with ideal clocks, no wires, 10 ns on clk and on div and 2 ns of input and output delay gave
-a worst setup slack of +1.27 ns on clk (the window timer of fcount) and +6.6 ns on div; the reset
-net (fanout 477, unbuffered before the flow) is left to the flow's buffering. The OpenROAD flow at
-100 MHz (bench flow) is not run here.
+`yosys -p "read_slang <the files of benches/rtl.py's LOGIC>; hierarchy -top mdll_ctrl; synth -top
+mdll_ctrl; check -assert; stat"` (Yosys 0.69, read_slang built in; tests/test_logic.py runs it and
+checks no latch and no warning but ABC's note that a network is combinational): 6211 generic cells
+of which 640 flip-flops (352 $_DFFE_PN0P_, 51 $_DFFE_PN1P_, 221 $_DFF_PN0_, 16 $_DFF_PN1_), no latch,
+0 problems (the tree with the fine path, log build/dev/logic3/yosys.log). The tree before it (commit
+5aa2d53) gave 4170 cells and 552 flip-flops (build/dev/logic3/yosys_base.log); the fine module alone
+is 1867 cells with 51 flip-flops, the rest of the difference the new register fields (preset
+override, bypass, fine fields: 36 flip-flops) and their muxes. Icarus (`iverilog -g2012 -Wall`)
+compiles it with no warning. The divider does one compare and subtract a clock, the preset's
+numerator needs one 16-bit multiply by 10, and the integral step and the modulator's input are
+registered (docs/failures/38-accumulator-and-modulator-in-one-cycle.md).
+
+A quick timing estimate, not the flow (build/dev/logic3/map.sh and flop_slack.py): Yosys's generic
+synthesis mapped to sky130_fd_sc_hd__ss_100C_1v60 with ABC's delay script (`strash; dch; map -D
+10000; buffer -p; upsize -D 10000; dnsize -D 10000`), OpenSTA with ideal clocks, no wires, 10 ns on
+clk and div and 2 ns of input and output delay. The longest clk paths, to each register: the fine
+code 12.5 ns (slack -2.8 ns), the trim's preset 12.4 ns (-2.7 ns), the fine path's m2 12.3 ns and
+m1 12.0 ns, the accumulator 9.1 ns; the same estimate on the tree before the fine path put the
+trim's preset (since the preset's shape) at 12.6 ns and the next path at 8.9 ns. The fine path's
+arithmetic (x's source mux, a 23-bit subtract, a 23 x 9 multiply, the clamp) is one cycle because
+its code must change at the edge where the modulator's input does and FinePath is its reference;
+it misses the flow's 10 ns (signoff/mdll.limits.toml, flow_period) and, by about 0.3 ns, even the
+12.5 ns of the fastest reference (80 MHz). Rewriting the sections as one sum of three
+terms and a shift, and the product as one sum of products with 64 x 2^16 inside, measured no better
+(12.6 ns for the fine code, 14.3 ns for m1), and was not kept. An estimate with ABC's default area
+script (`abc -D 10000`, the earlier figure's) gives 17.9 ns for the fine code and 19.2 ns for the
+preset: the paths need the flow's sizing and buffering either way; the reset net (fanout 613,
+unbuffered before the flow) is left to the flow's buffering. The OpenROAD flow at 100 MHz (bench
+flow) is not run here; the earlier figure (+1.27 ns of slack on clk) was of the tree of commit
+113e87b, before the preset's shape.
 
 ## Bench rtl (benches/rtl.py)
 
@@ -283,6 +396,35 @@ so that they hold for any window; the gain trim's known gains expect the shaped 
 in floating point apart from the model's copy (unit_gaintrim.hand_level). A first run of that
 tree (build/dev/logic/rtl1) failed 2 cases, both of the bench's own expectations, not yet
 rewritten for the new window and preset.
+
+The fine path, the preset override and the bypass added five cases (27 in all). In ctrl_cases:
+the reset case covers `fine` (defined and 64 in reset); the register case reads the new registers'
+reset values and read-back (0xB-0xD; 0xE, 0xF read 0 and ignore writes) in place of 0xB's earlier
+0; preset_override (80 MHz, the normal start-up: the override, 0.2 level under the plant's lock
+level, held through the blanking in place of the trim's preset, lock within 30 us and held; cleared,
+a start command loads the trim's preset again); fine_mid_when_off (80 MHz cold start to lock: fine
+at 64 in every loop-off state, bit for bit FinePath in the loop, 64 with FINE.enable cleared in
+tracking, bit for bit again from the re-enable with other fields). A suite of its own,
+bypass_cases, runs mdll_ctrl built with the parameters of tests/rtl_bench/expect.py's BYPASS_RUN
+(bypass, band 3, K 14, preset 87654 = 5.35 levels, at 80 MHz; no register write) and with
+MDLL_CTRL_LOG on: bypass_start (in reset the DAC at level 5, the accumulator and the modulator's
+input at the preset, fine 64; S_ACQ at the third edge after the release, bias, regulator, DIV and
+MODE up, the preset held through the blanking, the DAC's levels those of the bit-exact modulator
+on the preset from the first edge, their mean within 0.2 level of 5.35, the first step K << 2,
+lock, ring within 200 ppm; the registers' reset values the parameters'; every log line against the
+trace), bypass_restart (a start command in S_TRACK: S_ACQ at once with the preset, relock; a +3 %
+step: the automatic restart into S_ACQ, never S_BAND or S_TRIM) and bypass_gives_up (a +25 % step
+that no level reaches: CAL_RETRIES losses, each restart into S_ACQ with the preset, then S_FAIL,
+which shows that the bypassed restart re-arms the loss detector: without its guard drop the case
+fails). The plant (tandemrail.model.Plant) has no fine path, and the bench leaves it unchanged.
+
+Outside the bench: tests/test_fine.py runs rtl/fine.sv alone against FinePath over three seeded
+sequences (every pair s1, s2 of 0..7 with gains 0 to 255, x in holds, steps, walks and both ends
+of 14 bits, the loop off and on, resets, fields changed for single cycles; both clamps reached) and
+the loop-off hold; tests/test_ctrl_log.py compiles mdll_ctrl with `-s mdll_ctrl` and `-P
+mdll_ctrl.NAME=value` only (a second root drives its ports by force, as a co-simulator does) and
+checks the log's format, that nothing is printed, the bypass and the defaults' start-up read from
+the log, and that a parameter outside its field is refused.
 The K that the trim sets is also given by tandemrail.model.trim_from_counts(c_lo, c_hi, band, pkg),
 the model's bit-exact copy, which the bench's expectations call.
 
