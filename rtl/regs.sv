@@ -2,7 +2,8 @@
 // A write (reg_we high at a rising clk edge) stores reg_wdata at reg_addr; reg_rdata is registered:
 // it shows the register at reg_addr one cycle after the address is applied. Writes to read-only or
 // unused addresses are ignored; unused addresses read 0. Reset values in brackets.
-//   0x0 CTRL      rw  [0] start: writing 1 restarts the calibration (a pulse; reads 0)
+//   0x0 CTRL      rw  [0] start: writing 1 restarts the calibration (a pulse; reads 0; with the
+//                     bypass it goes straight to S_ACQ)
 //                     [1] auto_restart: recalibrate on loss of lock [1]; every write sets it,
 //                     so a start that keeps it writes 0x3 (0x1 clears it)
 //   0x1 BAND_OVR  rw  [4] enable [0], [3:0] band [0]: with enable, the band search is skipped and

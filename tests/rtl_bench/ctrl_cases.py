@@ -405,7 +405,7 @@ async def preset_override(dut):
     held = [r["code"] for r in loop.trace[acq + 1:acq + blank + 2]]
     if held != [preset] * (blank + 1):
         errors.append(f"the blanking held {sorted(set(held))}, not the override's {preset}")
-    trim = int(dut.u_gaintrim.preset.value)
+    trim = first_trim = int(dut.u_gaintrim.preset.value)
     if trim == preset:
         errors.append("the trim's preset equals the override's: the case shows nothing")
     await loop.cycles(300)
@@ -430,7 +430,8 @@ async def preset_override(dut):
     if held != [trim] * (blank + 1):
         errors.append(f"with the override off the blanking held {sorted(set(held))}, not the "
                       f"trim's {trim}")
-    dut._log.info(f"override {preset}, trim {trim}; lock at {t_lock:.2f} us")
+    dut._log.info(f"override {preset}, trim's preset {first_trim} (then {trim} after the start); "
+                  f"lock at {t_lock:.2f} us")
     loop.stop()
     assert not errors, "; ".join(errors)
 

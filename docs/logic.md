@@ -2,7 +2,7 @@
 
 Synthesisable SystemVerilog, one module a file, one clock (`clk` = REFCK, the reference, 50-80 MHz)
 and one asynchronous input (`div`, the ring divided by 8). Top: `mdll_ctrl`, with the ports of the
-blocks page. Every timing constant is a `localparam int` of the package `rtl/mdll_pkg.sv`, one a line
+blocks page and `fine[6:0]` as its last port (after `reg_rdata`). Every timing constant is a `localparam int` of the package `rtl/mdll_pkg.sv`, one a line
 in the form `localparam int NAME = <integer>;`, which the phase-domain model reads.
 
 | File | Module | Function |
@@ -299,7 +299,7 @@ against FinePath fed with dsm_x, not its effect on the loop.
   the accumulator at either end of its range (the 2/12 clamp) in S_ACQ or S_TRACK. lol stays up until
   the next lock or a start command.
 - With auto_restart (reset value 1) a loss of lock restarts the calibration at S_BAND (bias and
-  regulator stay on). The second automatic restart with no lock in between goes to S_FAIL with
+  regulator stay on; with the bypass, S_ACQ and the preset). The second automatic restart with no lock in between goes to S_FAIL with
   cal_fail (CAL_RETRIES = 2), so that a band that passes the trim's tolerance but cannot hold the
   loop does not recalibrate for ever. Without auto_restart the loop keeps running in S_TRACK.
 
@@ -341,8 +341,8 @@ checks no latch and no warning but ABC's note that a network is combinational): 
 of which 640 flip-flops (352 $_DFFE_PN0P_, 51 $_DFFE_PN1P_, 221 $_DFF_PN0_, 16 $_DFF_PN1_), no latch,
 0 problems (the tree with the fine path, log build/dev/logic3/yosys.log). The tree before it (commit
 5aa2d53) gave 4170 cells and 552 flip-flops (build/dev/logic3/yosys_base.log); the fine module alone
-is 1867 cells with 51 flip-flops, the rest of the difference the new register fields (preset
-override, bypass, fine fields: 36 flip-flops) and their muxes. Icarus (`iverilog -g2012 -Wall`)
+is 1867 cells with 51 flip-flops; the new register fields (preset override, bypass, fine fields)
+hold 35, and their muxes and the preset's source make most of the rest. Icarus (`iverilog -g2012 -Wall`)
 compiles it with no warning. The divider does one compare and subtract a clock, the preset's
 numerator needs one 16-bit multiply by 10, and the integral step and the modulator's input are
 registered (docs/failures/38-accumulator-and-modulator-in-one-cycle.md).
@@ -417,6 +417,9 @@ step: the automatic restart into S_ACQ, never S_BAND or S_TRIM) and bypass_gives
 that no level reaches: CAL_RETRIES losses, each restart into S_ACQ with the preset, then S_FAIL,
 which shows that the bypassed restart re-arms the loss detector: without its guard drop the case
 fails). The plant (tandemrail.model.Plant) has no fine path, and the bench leaves it unchanged.
+`signoff sim signoff/mdll.toml rtl --corner tt --out build/dev/logic3/rtl_signoff` on the tree of
+that change: cases = 27, failures = 0, 48 s of wall time (the earlier 22 cases' figures, lock
+times included, unchanged: 25.83 us at 50 MHz, 17.58 us at 80 MHz, 18.59 us on the low-gain table).
 
 Outside the bench: tests/test_fine.py runs rtl/fine.sv alone against FinePath over three seeded
 sequences (every pair s1, s2 of 0..7 with gains 0 to 255, x in holds, steps, walks and both ends
@@ -425,6 +428,7 @@ the loop-off hold; tests/test_ctrl_log.py compiles mdll_ctrl with `-s mdll_ctrl`
 mdll_ctrl.NAME=value` only (a second root drives its ports by force, as a co-simulator does) and
 checks the log's format, that nothing is printed, the bypass and the defaults' start-up read from
 the log, and that a parameter outside its field is refused.
+
 The K that the trim sets is also given by tandemrail.model.trim_from_counts(c_lo, c_hi, band, pkg),
 the model's bit-exact copy, which the bench's expectations call.
 
