@@ -1067,3 +1067,376 @@ def noise_series(fg_hz, psd_one_sided, fs_hz: float, n: int, seed: int = 1) -> n
                                        + 1j * rng.standard_normal(fk.size))
     z[-1] = z[-1].real * math.sqrt(2.0)
     return np.fft.irfft(z, n2)[:n]
+
+
+# ============================================================================================
+# Part 6: the measured tuning path, the fine path and the logic's loop arithmetic, bit for bit
+#
+# The plant of this part works in VDDR: each path (the DAC level through the post filter, the
+# idac's dump into VDDR where it has one, the fine DAC's code through the regulator's feedback
+# node) is a continuous-time transfer fitted to the block's .ac (`fit_transfer`), run exactly
+# (`LtiPath`: its input held between reference edges, the matrix exponential of each held
+# interval, a pure delay as a shift of the input's change); the paths' outputs add on VDDR and
+# the ring's frequency is f_lock + kv (VDDR - VDDR at the lock level), kv in Hz/V.
+
+@dataclass
+class TransferFit:
+    """H(s) = e^{-s delay} N(s_n) / D(s_n), s_n = s / (2 pi f_norm); num, den in ascending powers
+    of s_n (den[0] = 1). Units of H are the measured transfer's (V/A, V a level, V a code)."""
+    num: np.ndarray
+    den: np.ndarray
+    delay_s: float = 0.0
+    f_norm_hz: float = 1e6
+
+    def h(self, f_hz) -> np.ndarray:
+        sn = 1j * np.asarray(f_hz, dtype=float) / self.f_norm_hz
+        return (np.polyval(self.num[::-1], sn) / np.polyval(self.den[::-1], sn)
+                * np.exp(-2j * np.pi * np.asarray(f_hz, dtype=float) * self.delay_s))
+
+    @property
+    def dc(self) -> float:
+        return float(self.num[0] / self.den[0])
+
+    def poles_hz(self) -> np.ndarray:
+        """The poles as complex frequencies (Hz): s / (2 pi)."""
+        return np.roots(self.den[::-1]) * self.f_norm_hz
+
+    def zeros_hz(self) -> np.ndarray:
+        return np.roots(self.num[::-1]) * self.f_norm_hz if len(self.num) > 1 else np.array([])
+
+    def scaled(self, k: float) -> "TransferFit":
+        return TransferFit(self.num * k, self.den.copy(), self.delay_s, self.f_norm_hz)
+
+    def state_space(self) -> tuple[np.ndarray, np.ndarray, np.ndarray, float]:
+        """(A, B, C, D) in seconds: x' = A x + B u, y = C x + D u (controllable canonical form
+        of N / D in s_n, time scaled by 2 pi f_norm); the delay is not in it."""
+        a = np.asarray(self.den, dtype=float) / self.den[-1]
+        b = np.zeros(len(a))
+        b[:len(self.num)] = np.asarray(self.num, dtype=float) / self.den[-1]
+        n = len(a) - 1
+        if n < 1:
+            raise ModelError("a transfer with no pole has no state")
+        d = b[n]                            # direct term (a proper transfer)
+        bb = b[:n] - d * a[:n]
+        A = np.zeros((n, n))
+        A[:-1, 1:] = np.eye(n - 1)
+        A[-1, :] = -a[:n]
+        B = np.zeros(n)
+        B[-1] = 1.0
+        w = 2.0 * math.pi * self.f_norm_hz
+        return A * w, B * w, bb.copy(), float(d)
+
+
+def one_pole(dc: float, f_pole_hz: float, delay_s: float = 0.0) -> TransferFit:
+    """dc / (1 + s / (2 pi f_pole)) e^{-s delay}."""
+    return TransferFit(np.array([float(dc)]), np.array([1.0, 1e6 / f_pole_hz]), delay_s, 1e6)
+
+
+def _sk_fit(sn, h, n_poles, n_zeros, iters):
+    den = np.zeros(n_poles + 1)
+    den[0] = 1.0
+    wprev = np.ones(sn.size)
+    hm = np.abs(h)
+    for _ in range(iters):
+        w = 1.0 / (wprev * hm)
+        cols = [sn ** k for k in range(n_zeros + 1)] + [-h * sn ** k
+                                                         for k in range(1, n_poles + 1)]
+        m = np.stack(cols, axis=1) * w[:, None]
+        rhs = h * w
+        mr = np.concatenate([m.real, m.imag])
+        rr = np.concatenate([rhs.real, rhs.imag])
+        scale = np.linalg.norm(mr, axis=0)
+        sol = np.linalg.lstsq(mr / scale, rr, rcond=None)[0] / scale
+        num = sol[:n_zeros + 1]
+        den = np.concatenate([[1.0], sol[n_zeros + 1:]])
+        r = np.roots(den[::-1])
+        if (r.real > 0).any():               # reflect an unstable pole into the left half
+            r = np.where(r.real > 0, -r.conj(), r)
+            p = np.real(np.poly(r))[::-1]
+            den = p / p[0]
+        wprev = np.abs(np.polyval(den[::-1], sn))
+    return num, den
+
+
+def fit_transfer(f_hz, h, n_poles: int, n_zeros: int = 0, delay_s: float | None = 0.0,
+                 f_max_hz: float | None = None, f_norm_hz: float = 1e6, iters: int = 40,
+                 delays=None) -> TransferFit:
+    """A rational transfer (n_poles, n_zeros, stable) and a pure delay fitted to a measured one
+    (complex h on f_hz, any units) by Sanathanan-Koerner iteration on the relative error, up to
+    f_max_hz. delay_s None: the delay is chosen from `delays` (default 0 to 200 ns in 2 ns) as the
+    one of least rms relative error."""
+    f = np.asarray(f_hz, dtype=float)
+    hv = np.asarray(h, dtype=complex)
+    if f.shape != hv.shape or f.size < 2 * (n_poles + n_zeros) + 2:
+        raise ModelError("fit_transfer needs matching f and h with enough points")
+    keep = f <= (f_max_hz if f_max_hz is not None else f[-1])
+    f, hv = f[keep], hv[keep]
+    sn = 1j * f / f_norm_hz
+
+    def one(tau):
+        hd = hv * np.exp(2j * np.pi * f * tau)
+        num, den = _sk_fit(sn, hd, n_poles, n_zeros, iters)
+        fit = TransferFit(num, den, float(tau), f_norm_hz)
+        err = float(np.sqrt(np.mean(np.abs(fit.h(f) / hv - 1.0) ** 2)))
+        return err, fit
+
+    if delay_s is not None:
+        return one(delay_s)[1]
+    grid = np.arange(0.0, 201e-9, 2e-9) if delays is None else np.asarray(delays, dtype=float)
+    return min((one(t) for t in grid), key=lambda x: x[0])[1]
+
+
+def fit_error(fit: TransferFit, f_hz, h, f_max_hz: float | None = None) -> float:
+    """rms relative error |fit / h - 1| up to f_max_hz."""
+    f = np.asarray(f_hz, dtype=float)
+    hv = np.asarray(h, dtype=complex)
+    k = f <= (f_max_hz if f_max_hz is not None else f[-1])
+    return float(np.sqrt(np.mean(np.abs(fit.h(f[k]) / hv[k] - 1.0) ** 2)))
+
+
+class LtiPath:
+    """A TransferFit run in time: its input is held between changes (`set_input`, which take
+    effect delay_s later), and `advance(t_end)` returns the integral of the output from the last
+    time to t_end, exact for the held input (the matrix exponential of [[A, 0, B], [C, 0, D],
+    [0, 0, 0]] over each held interval, cached by its length). Starts settled at u0."""
+
+    def __init__(self, fit: TransferFit, u0: float = 0.0, t0: float = 0.0):
+        self.fit = fit
+        A, B, C, D = fit.state_space()
+        n = A.shape[0]
+        self._n = n
+        m = np.zeros((n + 2, n + 2))
+        m[:n, :n] = A
+        m[:n, n + 1] = B
+        m[n, :n] = C
+        m[n, n + 1] = D
+        self._m = m
+        self._cache: dict[int, np.ndarray] = {}
+        self.u = float(u0)
+        self.x = -np.linalg.solve(A, B) * self.u
+        self.t = float(t0)
+        self.delay = float(fit.delay_s)
+        self._events: list[tuple[float, float]] = []
+
+    def _phi(self, h: float) -> np.ndarray:
+        key = int(round(h * 1e16))
+        p = self._cache.get(key)
+        if p is None:
+            from scipy.linalg import expm
+            p = expm(self._m * (key * 1e-16))
+            if len(self._cache) < 4096:
+                self._cache[key] = p
+        return p
+
+    def output(self) -> float:
+        A, B, C, D = None, None, self._m[self._n, :self._n], self._m[self._n, self._n + 1]
+        return float(C @ self.x + D * self.u)
+
+    def set_input(self, t: float, u: float) -> None:
+        self._events.append((float(t) + self.delay, float(u)))
+
+    def _hold(self, h: float) -> float:
+        if h <= 0.0:
+            return 0.0
+        p = self._phi(h)
+        n = self._n
+        z = p[:n, :n] @ self.x + p[:n, n + 1] * self.u
+        q = float(p[n, :n] @ self.x + p[n, n + 1] * self.u)
+        self.x = z
+        return q
+
+    def advance(self, t_end: float) -> float:
+        total = 0.0
+        while self._events and self._events[0][0] <= t_end:
+            te, ue = self._events.pop(0)
+            total += self._hold(te - self.t)
+            self.t = max(self.t, te)
+            self.u = ue
+        total += self._hold(t_end - self.t)
+        self.t = t_end
+        return total
+
+
+class SupplyPlant(Plant):
+    """The loop's analog side from measured transfers, one reference cycle a call.
+
+    VDDR's deviation from its value at the lock level is the sum of the paths' outputs:
+      slow: (level - level_lock) through `slow` (V a level: idac -> lpf -> ldo, the post filter);
+      dump: (level - level_lock) through `dump` (V a level; the idac's off cells into VDDR, where
+            the design has that path: I_cell times minus the regulator's output impedance);
+      fine: (fine code - 64) through `fine` (V a code: fdac into the regulator's feedback node).
+    The ring runs n_div cycles at f_lock + kv_hz_per_v x (mean VDDR deviation over the cycle),
+    f_lock = n_div x the first fref (the lock level's frequency; `fref_hz` may change between
+    calls: a reference step); realignment erases the last error (beta = 1), so the edge error is
+    n_div / f - 1 / fref, plus first_error_s on the first cycle (the divider's release). The
+    detector decides early (1) when error + noise < 0, the noise Gaussian of jitter_ps rms.
+    Every path starts settled at level0 (default level_lock) and code 64. `reference_cycle(band,
+    level, mode, fine=64)` keeps Plant's signature (band and mode are not used: the plant is
+    one band, realigned), so that run_acquisition runs on it too."""
+
+    def __init__(self, fref_hz: float, kv_hz_per_v: float, level_lock: float,
+                 slow: TransferFit, dump: TransferFit | None = None,
+                 fine: TransferFit | None = None, n_div: int = 8, jitter_ps: float = 0.0,
+                 seed: int = 1, level0: float | None = None, first_error_s: float = 0.0,
+                 noise_s: np.ndarray | None = None):
+        super().__init__(fref_hz, n_div=n_div, jitter_ps=jitter_ps, seed=seed, noise_s=noise_s)
+        if not kv_hz_per_v > 0:
+            raise ModelError(f"the ring's gain kv must be positive, not {kv_hz_per_v}")
+        self.kv = float(kv_hz_per_v)
+        self.level_lock = float(level_lock)
+        self.f_lock = n_div * self.fref_hz
+        lv0 = self.level_lock if level0 is None else float(level0)
+        u0 = lv0 - self.level_lock
+        self.paths = {"slow": LtiPath(slow, u0)}
+        if dump is not None:
+            self.paths["dump"] = LtiPath(dump, u0)
+        if fine is not None:
+            self.paths["fine"] = LtiPath(fine, 0.0)
+        self.t = 0.0
+        self.first_error_s = float(first_error_s)
+        self.vddr_dev = 0.0
+
+    def reference_cycle(self, band: int, level: float, mode: int = 1, fine: int = 64) -> int:
+        t_ref = 1.0 / self.fref_hz
+        du = float(level) - self.level_lock
+        for name, p in self.paths.items():
+            p.set_input(self.t, float(fine) - 64.0 if name == "fine" else du)
+        t1 = self.t + t_ref
+        v = sum(p.advance(t1) for p in self.paths.values()) / t_ref
+        self.t = t1
+        self.vddr_dev = v
+        f = self.f_lock + self.kv * v
+        if f <= 0:
+            raise ModelError("the ring's frequency fell to zero")
+        e = self.n_div / f - t_ref
+        if self.cycles == 0:
+            e += self.first_error_s
+        self.error_s = e
+        self.f_ring_hz = f
+        self.cycles += 1
+        noise = self._rng.normal(0.0, self.jitter_s) if self.jitter_s > 0 else 0.0
+        if self.noise_s is not None:
+            if self.cycles > self.noise_s.size:
+                raise ModelError(f"the plant's noise series ends at {self.noise_s.size} cycles")
+            noise += self.noise_s[self.cycles - 1]
+        return 1 if e + noise < 0.0 else 0
+
+
+class LoopLogic:
+    """The logic's loop datapath from the loop's closing (rtl/dfilt.sv after its reset release;
+    rtl/mdll_ctrl.sv's S_ACQ and S_TRACK after the start-up bypass), bit for bit, one rising clk
+    edge a call with the decision `early` that the edge samples (the detector's decision on the
+    reference edge before: resampled on the falling edge):
+      blanking  the first ACQ_BLANK edges load the preset (no step, the gear held, prev follows);
+      gear      from ACQ_SHIFT, down by one after ACQ_FLIPS reversals of early, to 0;
+      step      registered: K << gear of before the edge;
+      acc       18-bit, saturating at ACC_LO..ACC_HI (levels 2..12);
+      dsm_x     the modulator's input register: the accumulator's top 14 bits before the edge;
+      dsm2      rtl/dsm2.sv (Dsm2) on dsm_x before the edge;
+      fine      FinePath on the value dsm_x takes at the edge (None: no fine path, code 64).
+    `edge(early)` returns (level, fine) held from this edge on; `code`, `gear` and `dsm_x` are
+    the registers after the edge."""
+
+    def __init__(self, preset: int, k: int, pkg: dict[str, int] | None = None,
+                 fine: FinePath | None = None):
+        pkg = pkg or {}
+        self.shift = pkg.get("ACQ_SHIFT", 2)
+        self.flips_n = pkg.get("ACQ_FLIPS", 4)
+        self.blank_n = pkg.get("ACQ_BLANK", 16)
+        codes = pkg.get("LEVEL_CODES", LEVEL_CODES)
+        self.lo = pkg.get("TRIM_LO_LEVEL", 2) * codes
+        self.hi = pkg.get("TRIM_HI_LEVEL", 12) * codes + 15
+        if not 0 <= preset < 1 << 18 or not 1 <= k < 64:
+            raise ModelError(f"preset {preset} or K {k} out of the logic's range")
+        self.preset, self.k = int(preset), int(k)
+        self.code = self.preset
+        self.gear, self.flips, self.prev = self.shift, 0, 0
+        self.k_step = self.k << self.shift
+        self.dsm_x = self.preset >> 4
+        lvl0 = (self.preset + 8192) // 16384
+        self.dsm = Dsm2(level0=min(max(lvl0, 2), 12))
+        self.fine_path = fine
+        if fine is not None:
+            fine.m1 = fine.m2 = self.dsm_x << FinePath.FRAC
+            fine.fine = FinePath.MID
+        self.fine = FinePath.MID
+
+    def edge(self, early: int) -> tuple[int, int]:
+        e = 1 if early else 0
+        blank = self.blank_n > 0
+        if blank:
+            code_next = self.preset
+            self.blank_n -= 1
+        else:
+            if e:
+                code_next = max(self.lo, self.code - self.k_step)
+            else:
+                code_next = min(self.hi, self.code + self.k_step)
+        gear = self.gear
+        if not blank and self.gear != 0 and e != self.prev:
+            if self.flips == self.flips_n - 1:
+                self.gear, self.flips = self.gear - 1, 0
+            else:
+                self.flips += 1
+        self.prev = e
+        self.k_step = self.k << gear
+        x_old = self.dsm_x
+        self.dsm_x = self.code >> 4
+        self.code = code_next
+        level = self.dsm.step(x_old << 4)
+        if self.fine_path is not None:
+            self.fine = self.fine_path.step(self.dsm_x, True)
+        return level, self.fine
+
+
+LOCK_LAST = 32          # the limits file's lock definition (tandemrail/measure.py lock_decision)
+LOCK_EACH = 12
+LOCK_MEAN_S = 10e-12
+LOCK_DRIFT_S = 3e-12
+
+
+def lock_at(errors_s, decisions, end: int) -> bool:
+    """The limits file's `locked` on the reference edges before index `end`: over the last 32, at
+    least 12 early and 12 late decisions, mean |edge error| under 10 ps, and within 3 ps of the
+    mean over the 32 before them."""
+    if end < 2 * LOCK_LAST:
+        return False
+    e = np.abs(np.asarray(errors_s[end - 2 * LOCK_LAST:end], dtype=float))
+    d = np.asarray(decisions[end - LOCK_LAST:end])
+    n_early = int(d.sum())
+    m1, m0 = float(e[LOCK_LAST:].mean()), float(e[:LOCK_LAST].mean())
+    return (n_early >= LOCK_EACH and LOCK_LAST - n_early >= LOCK_EACH and m1 < LOCK_MEAN_S
+            and abs(m1 - m0) < LOCK_DRIFT_S)
+
+
+def run_loop(plant: SupplyPlant, logic: LoopLogic, n_cycles: int, step_at: int | None = None,
+             step_frac: float = 1e-3) -> dict:
+    """The closed loop from the logic's first edge: at edge j the logic samples the decision on
+    reference edge j - 1 (0 at the first two edges), then the plant runs the cycle from edge j to
+    j + 1 at the level and fine code that edge set. With step_at, the reference frequency steps
+    by step_frac at that edge. Returns arrays indexed by reference edge 1..n_cycles (index 0 is
+    edge 1): error_s, early, and per edge the level, fine code and accumulator code set there."""
+    err, dec, lvl, fin, code = [], [], [], [], []
+    f0 = plant.fref_hz
+    for j in range(n_cycles):
+        early = dec[j - 2] if j >= 2 else 0
+        level, fine = logic.edge(early)
+        if step_at is not None and j == step_at:
+            plant.fref_hz = f0 * (1.0 + step_frac)
+        d = plant.reference_cycle(0, level, 1, fine)
+        err.append(plant.error_s)
+        dec.append(d)
+        lvl.append(level)
+        fin.append(fine)
+        code.append(logic.code)
+    return {"error_s": np.array(err), "early": np.array(dec), "level": np.array(lvl),
+            "fine": np.array(fin), "code": np.array(code)}
+
+
+def lock_cycle(errors_s, decisions, first: int = 2 * LOCK_LAST) -> int | None:
+    """The first edge count n (from `first` on) at which `lock_at` holds: the loop's first lock
+    window ends at edge n; None if it never holds in the record."""
+    for k in range(first, len(errors_s) + 1):
+        if lock_at(errors_s, decisions, k):
+            return k
+    return None

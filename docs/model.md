@@ -199,6 +199,46 @@ parameters, on the same plant (a straight tuning line through N fref at level 7,
 tuning poles, and dfilt's latency: the level two edges after a decision). With a noiseless detector (the transistor run) the bang-bang
 loop slews by K a cycle; a small jitter_ps spreads the decisions near balance.
 
+## 7. The measured tuning path, the fine path and the logic's loop, bit for bit
+
+Part 6 of tandemrail/model.py, for the loop's design with the fine path (docs/runs/model.md,
+run 17). Plant and run_acquisition above are unchanged.
+
+- `fit_transfer(f, h, n_poles, n_zeros, delay_s)`: a stable rational transfer and a pure delay
+  fitted to a measured .ac (Sanathanan-Koerner iteration on the relative error, s normalised to
+  1 MHz; with delay_s None the delay of least error on a 2 ns grid). `TransferFit` holds it:
+  `h(f)`, `dc`, `poles_hz`, `zeros_hz`, `state_space` (controllable canonical form, seconds);
+  `one_pole(dc, f_pole, delay)` is the simplest.
+- `LtiPath`: a TransferFit run in time, its input held between changes that take effect
+  delay_s after they are set; `advance(t)` returns the output's integral over the interval,
+  exact for the held input (the matrix exponential of [[A, 0, B], [C, 0, D], [0, 0, 0]] over
+  each held piece, cached by length). It starts settled at its first input.
+- `SupplyPlant(fref, kv, level_lock, slow, dump, fine)`: VDDR's deviation is the sum of the
+  paths: (level - level_lock) through the post filter's path (V a level: I_cell Z_iout), through
+  the dump's path where the design has one (-I_cell Z_vddr), and (fine code - 64) through
+  fdac's transfer (V a code); the ring runs at n_div fref0 + kv (mean VDDR deviation over the
+  cycle), kv in Hz/V; realigned, the edge error is n_div / f - 1 / fref (fref may step between
+  calls), plus a first phase error on the first cycle; Gaussian detector noise. It is a Plant
+  (reference_cycle(band, level, mode, fine=64)).
+- `LoopLogic(preset, K, pkg, FinePath)`: rtl/dfilt.sv after its release and rtl/mdll_ctrl.sv's
+  S_ACQ and S_TRACK after the start-up bypass, bit for bit: ACQ_BLANK edges loading the preset,
+  the gear from ACQ_SHIFT down after ACQ_FLIPS reversals, the registered step, the saturating
+  accumulator, the modulator's input register dsm_x, Dsm2, and the fine path on the value dsm_x
+  takes at the edge (FinePath). A test checks its steps against tandemrail.cosim.gear_steps.
+- `run_loop(plant, logic, n)`: the logic at edge j takes the decision on reference edge j - 1 (the
+  detector's resampling), so a decision moves the code one edge later, the fine code two and the
+  DAC level three. `lock_at(errors, decisions, end)` is the limits file's lock on the 32 edges
+  before `end` (12 early and 12 late, mean |edge error| under 10 ps, within 3 ps of the 32 before);
+  `lock_cycle` the first edge at which it holds.
+
+The transistor loop bench's closed loop is replayed by starting the plant settled at the
+calibrated level with the lock level 0.05-0.1 level away, the recorded K, a first phase error
+within half a ring period and a few ps of detector noise, and judging `lock_at` at edge 136
+(72 cycles of acquisition and the 64-cycle window). What it leaves out: the tuning path's
+concave DC curve (the plant is linear about the lock level, good for a few tenths of a level),
+the regulator's response to the ring's current at the first realignment, and the ring's own
+noise (the detector's noise stands for all of it).
+
 ## Figures
 
 Each figure of a run names the run (signoff sim or signoff run, corner, fref) and is a model

@@ -290,3 +290,99 @@ Bench model at ss 50 MHz (`signoff sim signoff/mdll.toml model --corner ss --at 
 --out build/dev/blank/model1`; 108 s of CPU, 1:50 wall): rj_ps 4.4894, supply_dj_ps 16.78,
 bw_mhz 0.5697, lock_us 25.80 (band 7, K 17, preset 88079; cycles 32, 512, 192, 309, 245), against
 25.84 in run 15b; the other figures as in run 15b.
+
+## Run 17 (2026-12-20): the measured tuning path in the time domain, the replica of the transistor loop, and the fine path's fields
+
+Tree of commit 5aa2d53 (blocks of 3fb847b: the idac's dump on VDDR, no fdac), schematic, model
+estimates. Development scripts and their outputs in build/dev/replica/ (not committed).
+
+**Block measurements.** `signoff sim signoff/mdll.toml model --corner C --at fref_mhz=F` at the six
+points (two at a time), for each point's ring load (current and conductance of the chosen band,
+its supply gain kv from the ring with its taps). Then, at each point's band and corrected DAC level
+of the CI command's run of 3fb847b (docs/runs/loop.md, run 41 and runs 37-40), a deck of bias,
+idac, lpf and ldo as in mdll with the ring's equivalent on VDDR (models from
+tandemrail.spice.write_header, `.options klu`, one thread): an operating point at the two whole
+levels around the corrected one (VDDR a level, and from it one cell's current, I_cell =
+dVDDR / (Z_iout(0) - Z_vddr(0))); .ac of a current into IDAC (the post filter's path) and of a
+current into VDDR (the dump's path, the regulator's output impedance), 10 kHz to 1 GHz; two 1 us
+transients from the operating point: a step of one cell's current out of VDDR (the dump alone)
+and a whole +1 level step (+I_cell into IDAC, -I_cell into VDDR).
+
+Fits (`model.fit_transfer`, up to 60 MHz, relative error): slow path = I_cell Z_iout, 5 poles,
+2 zeros; dump path = -I_cell Z_vddr, 4 poles, 3 zeros; the pure delay chosen by the fit (0-2 ns:
+the poles carry the delay).
+
+| point (band, level, K) | I_cell | VDDR a level | -3 dB | group delay | slow path's poles (MHz) | fit error | dump at fref/4, fref/2 | kv | % a level (calibration) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 80 (3, 5.863, 16) | 6.57 uA | 7.47 mV | 1.07 MHz | 210 ns | 1.15, 4.08, 5.22 +- 6.17j, 20.8 | 0.3 % | -26.0, -30.6 dB | 1.67 GHz/V | 1.95 (1.38) |
+| tt 50 (11, 6.573, 29) | 6.55 uA | 6.93 mV | 1.08 MHz | 207 ns | 1.15, 4.20, 5.08 +- 6.49j, 21.2 | 0.3 % | -22.0, -26.8 dB | 1.06 GHz/V | 1.84 (1.68) |
+| ss 80 (1, 6.063, 12) | 6.34 uA | 8.95 mV | 0.79 MHz | 283 ns | 0.86, 2.78, 3.93 +- 4.67j, 18.6 | 1.3 % | -27.9, -32.3 dB | 1.40 GHz/V | 1.96 (1.31) |
+| ss 50 (7, 5.360, 20) | 6.32 uA | 9.65 mV | 0.79 MHz | 287 ns | 0.86, 2.67, 3.90 +- 4.53j, 18.3 | 1.3 % | -25.5, -29.9 dB | 0.89 GHz/V | 2.14 (1.67) |
+| ff 80 (5, 7.382, 20) | 6.24 uA | 5.23 mV | 1.46 MHz | 155 ns | 1.56, 5.98, 6.74 +- 7.51j, 30.5 | 0.2 % | -23.8, -28.4 dB | 2.05 GHz/V | 1.68 (1.37) |
+| ff 50 (15, 7.765, 42) | 6.67 uA | 5.23 mV | 1.47 MHz | 153 ns | 1.56, 6.14, 6.45 +- 8.02j, 31.1 | 0.2 % | -20.2, -24.4 dB | 1.31 GHz/V | 1.71 (1.40) |
+
+"dump": |level -> VDDR through the dump| against the slow path's DC value; kv is the bench model
+band's df/dVDDR scaled to 8 fref (the same fraction of frequency a volt); "% a level" is kv times
+VDDR a level over 8 fref, beside the loop bench's calibration slope of run 41. The static
+measurement reads 1.09 to 1.50 times the calibration's slope (1.29 on average), as the slope
+deck's under-reading would give. The level step's cycle means in the transient against the fit:
+tt 80 -0.208 / -0.366 / -0.274 / -0.069 / +0.208 / +0.535 mV against -0.230 / -0.366 / -0.273 /
+-0.067 / +0.211 / +0.542 mV (the first cycle within 0.02 mV at every point, the others within
+0.05 mV): VDDR moves down for two to three cycles through the dump before the post filter's rise.
+
+**Replica of today's design** (`SupplyPlant` with the fitted slow and dump paths, `LoopLogic`
+with dfilt's arithmetic, `lock_at` on edge 136 as the bench judges it; 42 seeded starts a point:
+the preset at the record's level, the lock level 0.05-0.1 level away in the direction of the held
+deck's overshoot, K as the record's, a first phase error uniform within half a ring period,
+white detector noise 2 ps rms):
+
+| | tt 80 | tt 50 | ss 80 | ss 50 | ff 80 | ff 50 |
+|---|---|---|---|---|---|---|
+| with the dump (today) | 9 | 13 | 0 | 1 | 26 | 6 |
+| mean \|edge error\|, ps | 4.6 | 9.1 | 6.6 | 9.0 | 4.1 | 11.1 |
+| the transistor record (run 41) | 0, 5.56 ps | **1**, 6.06 ps | 0, 7.25 ps | 0, 7.83 ps | **1**, 3.77 ps | 0, 10.65 ps |
+| with the dump, 1 ps noise | 5 | 13 | 0 | 0 | 20 | 5 |
+| no dump, no fine path | 0 | 0 | 4 | 0 | 9 | 6 |
+
+The two points that lock on transistors are the replica's two best (ff 80, tt 50); ss 80 and
+ss 50 lock in at most one start of 42; the mean edge errors lie within 1 to 3 ps of the record's.
+Removing the dump alone makes lock worse at four points.
+
+**The fine path** (no dump path; fdac modelled as one pole at 10 MHz and 14 uV a code, until its
+block is measured). A deterministic screen of every s1, s2 in 0..7 and gain 40..248 (step 8): the
+mean VDDR a cycle after a step of the modulator's input, slow path plus fine path, against the
+flat step, at the six points and fine-gain factors 0.7, 1.0, 1.3; then 42 seeded starts a point
+for the best candidates. Locked starts of 42 at edge 136 (in brackets at edge 152: an
+acquisition of 88 cycles), mean |edge error| in the judged window, and the edge at which the
+first lock window ends (median / latest):
+
+| FINE_S1, S2, GAIN; gain error | tt 80 | tt 50 | ss 80 | ss 50 | ff 80 | ff 50 |
+|---|---|---|---|---|---|---|
+| 4, 3, 144; x 0.7 | 38 (37), 0.7 ps, 93/109 | 42 (42), 2.8 ps, 84/114 | 36 (40), 0.5 ps, 100/123 | 40 (40), 1.6 ps, 91/107 | 42 (41), 1.2 ps, 83/97 | 40 (42), 4.9 ps, 84/110 |
+| 4, 3, 144; x 1.0 | 39 (41), 0.8 ps, 89/118 | 42 (42), 3.0 ps, 83/104 | 40 (42), 0.5 ps, 91/102 | 42 (41), 1.7 ps, 89/102 | 40 (41), 1.2 ps, 83/117 | 40 (41), 5.3 ps, 98/125 |
+| 4, 3, 144; x 1.3 | 39 (41), 0.9 ps, 86/113 | 41 (42), 3.4 ps, 84/114 | 40 (42), 0.5 ps, 88/105 | 42 (42), 1.9 ps, 87/112 | 40 (40), 1.3 ps, 81/111 | 39 (41), 5.6 ps, 111/139 |
+| 3, 3, 128; x 0.7 / 1.0 / 1.3 (ss 80) | | | 27 / 36 / 36 | | | |
+| 3, 3, 160; x 0.7 / 1.0 / 1.3 (ss 80) | | | 33 / 38 / 40 | | | |
+| 3, 4, 160; x 0.7 / 1.0 / 1.3 (worst point) | 39 / 40 / 39 | | | | | 37 / 40 / 37 |
+
+Every start of the chosen setting locks at some edge within the 236 run (42 of 42 at every
+point and gain); the few unlocked at edge 136 are starts whose window held 11 of one decision
+or ended still slewing. ss 80 is the point that sets the setting: its slow path is the slowest
+against the reference (0.86 MHz against 80 MHz) and its K the smallest (12), so a fine path
+that lets go too early (s = 3) or is too weak leaves the slew to the slow path: s1 = 4 there.
+One setting serves 50 and 80 MHz (the sections' 2^-s per reference cycle give the 50 MHz points
+a slower model than their path, which the gain and the loop tolerate).
+
+Other constants, tried with 3, 3, 128: ACQ_SHIFT 3 lowers tt 50 and ff 50 to 23-39 of 42 (the
+8K gear overshoots at the largest K); ACQ_BLANK 8 brings the median lock 6-15 edges earlier at
+every point but lowers ss 80 at gain x 0.7 (24 against 27 of 42); neither is recommended, and
+the blanking also covers the closing transient that this plant does not model (the first
+realignment's phase step on VDDR). The acquisition length: the latest first lock is edge 102-139
+with the chosen setting, so the bench's 72 cycles before its 64-cycle window (edge 136) are not
+to be shortened; 88 (edge 152) gives every point 40 or more of 42 at every gain. K: the trim's K,
+about 30 % above its rule's intent through the slope deck, was kept as recorded; with the fine
+path the lock did not depend on it at any point but ss 80, where a smaller K would slow the
+slew further.
+
+Not run: the measured fdac and the idac without its dump (not in this tree); a jitter other than
+2 ps with the fine path.
