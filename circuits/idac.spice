@@ -1,112 +1,68 @@
 * idac: 14-cell thermometer-coded current DAC (levels 0..14) on a constant-gm base current.
-* Ports: VDD VSS NBIAS T0..T13 IOUT VDMP. IOUT sources current into lpf. T_k at 1.8 V (driven by kit
-* cells); T_k = 1 steers cell k to IOUT, T_k = 0 steers it to VDMP (the dump), so every cell always
-* conducts and IOUT does not glitch when a cell changes side. VDMP (a port added at the end) is a
-* low-impedance node at about IOUT's voltage: mdll ties it to VDDR, which the replica-biased ldo
-* holds within a few mV of VCTRL, i.e. of IOUT's mean. With the dump at VSS (an earlier cut), a
-* cell's common source CS moved by about 0.38 V at every change of side and the charge this took
-* made the mean current depend on how often the modulator's cells changed side (docs/failures/08).
-* The dumped current (at most 14 cells) enters VDDR, where the ldo's loop, which senses VDDR itself
-* below about 0.76 MHz (circuits/ldo.spice), holds VDDR's DC value against it.
-* Dump sink MNS: 24 NBIAS copies (nfet_01v8 W=4 L=2, the bias block's unit, 120 uA) from VDMP to
-*   VSS, more than the 14 cells can dump (about 88 uA at tt, 92 uA at ss 125 C), so that the idac
-*   always draws net current from VDDR and never pushes it up. Without it, a ring that is not
-*   running (a DC operating point: the ring at its symmetric point, or held by a kick) draws less
-*   than the dump at the cold corners (its PMOS below threshold at -40 C), and the only DC state
-*   has the ldo's pass devices off and VDDR held above VCTRL by the dump (ff 1.89 V -40 C, level 2:
-*   VDDR 1.303 V against VCTRL 1.148 V, the pass gate at VDD): at ss 1.71 V -40 C no operating point
-*   converged (Newton, gmin and source stepping failed) and ngspice's transient fallback, a 10 us
-*   run with the ring oscillating in it, did not end (docs/failures/48). With MNS the operating
-*   point converges at both (ss -40 C, level 7: VDDR 1.3283 V against VCTRL 1.3291 V; dev runs of
-*   build/dev/osc2, op2.py). It costs 120 uA from VDDR, about 0.2 mW. Its drain sits at VDDR
-*   (0.9 to 1.45 V), far above the unit's 0.2 V saturation voltage; its current need not match
-*   anything, only exceed the dump at every corner (at level 0, 14 cells dumped, the margin is about
-*   30 uA).
-* Current: every source is the same PMOS segment, pfet W=8 L=4 (about 1.26 uA at tt 27 C, a copy
-*   of the 10 uA NBIAS unit through the 8-segment diode MPD): the base is 36 segments (45.4 uA at
-*   tt 27 C) and each DAC cell 5 segments (6.31 uA), so the cells are matched to the base and to
-*   each other by construction (an earlier cut used one narrow W=1.3 segment a cell, whose current
-*   was set by the narrow-width effect, not by the ratio). lpf turns IOUT into VCTRL with a Vgs
-*   multiplier whose voltage follows the ring's need over process and temperature; the DAC's span
-*   rides on that base: one cell is 13.9 % of the base, which moves the multiplier by
-*   (1 + RA/RB) n Ut ln(1 + cell / current) a level (see lpf.spice).
-*   Base 36 rather than 56 segments: with 56 the span over levels 2..12 was 43.6 mV at -40 C, and
-*   bench osc at ss 1.71 V -40 C (the ldo of 112c64b, VDDR within 3 mV of VCTRL) tuned band 0 by
-*   only 12.5 % from level 2 to 12 against band steps of 10 to 11 %: least overlap 11.3 % (bands 2
-*   and 1) against the specification's 20 % (docs/failures/50). Fewer base segments widen the span
-*   (ln of a larger current ratio) and lower VCTRL a little; a fit of that run's curves to VCTRL
-*   gave 42 % with 44 segments, 70 % with 36 and 107 % with 28 at ss -40 C.
-*   DC VCTRL (bias, idac, lpf of commit 655cd50 with this base, VDMP at 1.2 V; build/dev/osc2/dac,
-*   dac.py) at levels 2 / 7 / 12 and the span over levels 2..12: tt -40 C 1.195 / 1.228 /
-*   1.252 V, 56.8 mV; tt 125 C 0.992 / 1.044 / 1.081 V, 89.8 mV; ss -40 C 1.272 / 1.306 /
-*   1.329 V, 57.0 mV; ss 125 C 1.063 / 1.116 / 1.154 V, 90.5 mV; ff -40 C 1.117 / 1.151 /
-*   1.174 V, 56.7 mV; ff 125 C 0.922 / 0.974 / 1.011 V, 88.9 mV (with 56 segments: 43.6 to
-*   69.8 mV, VCTRL 12 to 29 mV higher at level 7).
-*   The step grows with temperature as the ring's gain per mV falls (about 3.8 /V at tt -40 C,
-*   2.1 /V at tt 125 C near 800 MHz, ring core with ideal VDDR), so the tuning a level stays near
-*   1.2 to 1.9 % of frequency at every point (with 56 base segments; the 36 of now give about
-*   1.3 times that); the first cut gave 5.7 mV a level at tt falling to
-*   3.7 mV at ss, where its 75 uA base left saturation at VCTRL near 1.5 V.
-* Headroom: the segments (W=8 L=4, |Vgs| about 1.1 V, weak to moderate inversion, Vdsat under
-*   0.15 V) stay saturated with IOUT at the highest VCTRL of the six points (1.34 V at ss -40 C,
-*   1.71 V supply): the cell current at level 14 is that at level 1 within 0.3 % (4.40 / 4.41 uA
-*   at ss -40 C, 6.54 / 6.56 uA at ss 125 C, dev run dcv.py).
-* Topology: MNI (NBIAS unit copy, 10 uA, cascoded by MNIC lvt so that its Vds matches the bias core
-*   and does not follow VDD) into the PMOS diode MPD (8 segments); every segment is a pfet W=8 L=4
-*   mirrored from MPD. L=4 rather than 2 halves the output conductance that lets IOUT follow VDD
-*   and gives 32 um2 a segment for matching.
-* Supply rejection: MCX, a MOS capacitor (pfet W=10 L=5 m=86, 4300 um2, about 36 pF; gate on PBD,
-*   source, drain and body on VDD; |VGS| 1.02 to 1.24 V at tt, ss and ff, above the long device's
-*   |Vt| of about 1.0 V at L = 2 in gmid_pfet_01v8.csv, so the channel is inverted) holds the
-*   mirror gate PBD to the rail above the diode's corner. Without it PBD follows VDD through MPD
-*   (about 0.2 mS) only below about 0.5 MHz; above, the segments' gate-drain capacitance to their
-*   drains (about 0.3 pF against about 29 pF from PBD to VDD) leaves VDD - PBD at 1 % of the
-*   ripple (-41.1 dB at 1.6 MHz, tt 27 C, this block alone with IOUT held; build/dev/supply/diag0),
-*   which every segment's gm turns into IOUT: 16.8 uA/V at 1.6 MHz, of which 4.7 uA/V remain with
-*   the segments' gates tied to VDD by an ideal offset (their output conductance and their drain
-*   junctions to the well; dg_trk). That was the largest path from the rail to VDDR near 1 MHz:
-*   -39.3 dB at 1 MHz against -42.0 dB through the regulator's pass devices (tt 27 C, bias, idac,
-*   lpf and ldo of 99a2af8 with the ring's load at bench model's tt 50 MHz point, one AC source a
-*   block; build/dev/supply/split.py, run s_new). With MCX the DAC's path is -42.6 dB there and
-*   the tuning path's least rejection from 100 kHz to 50 MHz rises from 35.35 to 37.65 dB
-*   (tt 27 C), 34.60 to 36.03 (ss 125 C), 36.27 to 38.30 (ff -40 C) and 31.83 to 34.67 dB
-*   (ss -40 C), bench model's supply_dj_ps from 18.61 to 14.37 ps at tt 50 MHz
-*   (docs/failures/63). These figures are of the idac before its base went from 56 to 36 segments
-*   (a7c6927); on the present idac bench model's supply figure was rerun (docs/runs/model.md).
-*   m = 40 and 170 gave 1.6 and 3.0 dB at tt 27 C against 2.5 dB for m = 86
-*   (with the regulator of d2c71f1); longer segments
-*   (W=4 L=8) lowered PBD to 0.50 V and made ss 125 C worse (22.5 against 19.4 uA/V at 1.6 MHz);
-*   a diode branch four times stronger (40 uA) took 2.2 dB off the DAC's current at 1.6 MHz but
-*   moved VCTRL by 0.7 to 2.6 mV. MCX moves no DC value (VCTRL at levels 2, 7, 12 within 0.01 mV
-*   and the supply current within 0.1 uA at tt, ss and ff at -40 and 125 C) and keeps the tuning
-*   path's -3 dB point within 0.02 MHz; it costs up to 4.1 dB of rejection at 6 to 8 MHz, where
-*   the rejection is 40 to 56 dB (the DAC's path no longer cancels part of the regulator's), and
-*   0.12 dB of the least rejection at ff 125 C (41.25 against 41.13 dB). VCTRL comes within 1 mV
-*   2.6 to 3.5 us after BIASEN rises (1.1 to 2.4 us without it), inside the sequencer's bias and
-*   soft-start wait (5.4 us at 80 MHz). Runs: build/dev/supply/verify.py, ver_new and ver_fixn.
-* Switches: pfet W=0.5 L=0.15 pairs MSO (to IOUT) / MSD (to VDMP). Each T_k drives three inverters
-*   made here: X1 (minimum, T -> N), X2 (N -> GD, gate of the dump switch, = T) and X3 (T -> GO, gate of
-*   the IOUT switch, = not T); X2 and X3 have weak long PMOS (W=0.42 L=0.5) and strong NMOS (W=0.84),
-*   so a gate falls faster than the other rises and the pair makes before it breaks.
-* The base current flows through one always-on switch MSB (gate at VSS) so that its drop matches.
-* Supply current constant with level: about 144 uA at tt (45.4 uA base, 14 x 6.3 uA of cells,
-*   10 uA reference), and the sink's 120 uA from VDDR.
-* Table rows (tables/gmid_*.csv from tandemrail/sizing.py: W = 2 um, nf = 1, |VDS| = 0.9 V, VSB = 0;
-* id/W interpolated in log between the 25 mV rows; tt, with ss / ff in brackets):
-*   MNI: as bias's MN1 (1.25 uA/um), gmid_nfet_01v8.csv L = 2: gm/ID 12.8, VGS 0.700 V.
-*   MNS: the same unit and current density as MNI (1.25 uA/um, VGS 0.700 V at tt); its VDS is VDDR.
-*   PMOS segments (1.25 uA in W=8, 0.156 uA/um) are L = 4, which the tables do not hold (L = 0.15
-*     .. 2). At L = 2, gmid_pfet_01v8.csv gives |VGS| 1.06 V (ss 0.915, ff 1.153) and gm/ID 14.5
-*     (ss 11.8, ff 17.8) against a largest 30.7: moderate inversion; at L = 4 the same id/W sits
-*     nearer weak inversion, but no table row shows it.
-* Junction areas on every transistor: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy
-* (nf = 1; parallel copies by m, with mult = m so that mismatch scales with the copies). Wire load
-* (architecture rule): cw_<net> = 0.5 fF + 0.3 fF per device terminal (gate, drain, source of each
-* transistor copy, each resistor or capacitor terminal) on every inner net and on the driven output.
-* Device facts used below (pfet_01v8, this kit): |Vt| is about 0.70 V at L = 0.15 um but 0.9-1.0 V
-* at L >= 0.3 um, so PMOS that need headroom stay at L = 0.15 and long PMOS run at |Vgs| near 1.1 V.
+* Ports: VDD VSS NBIAS T0..T13 IOUT. IOUT sources current into lpf. T_k at 1.8 V (kit cells):
+*   T_k = 1 steers cell k to IOUT, T_k = 0 to DMP, the dump, a node of this block that the dump
+*   regulator holds at IOUT's voltage: every cell always conducts, IOUT does not glitch, and a
+*   cell's common source CS moves little when the cell changes side (a dump at VSS moved CS by
+*   0.38 V and made the mean current follow the modulator's activity, docs/failures/08; a dump on
+*   VDDR let the modulator reach the ring past the post filter, docs/failures/79).
+* Current: every source is one PMOS segment, pfet W=8 L=4 (1.26 uA at tt 27 C), mirrored from the
+*   diode MPD (8 segments) fed by MNI (NBIAS unit copy, 10 uA, cascoded by MNIC lvt so that its Vds
+*   does not follow VDD). Base MPB 36 segments (45.4 uA), each cell 5 (6.31 uA): matched by
+*   construction. L = 4 halves the output conductance of L = 2 and gives 32 um2 a segment. lpf's
+*   step a level is (1 + RA/RB) n Ut ln(1 + cell / current); 36 base segments, not 56, widen the
+*   span so that bench osc's bands overlap at ss -40 C (docs/failures/50). The segments (|Vgs| near
+*   1.1 V, Vdsat under 0.15 V) stay saturated at the highest IOUT (1.34 V, ss 1.71 V -40 C).
+* MCX: pfet MOS capacitor W=10 L=5 m=86 (about 36 pF) from VDD to PBD: holds the mirror gate to the
+*   rail above MPD's corner near 0.5 MHz, so that the segments' gm does not turn the rail's ripple
+*   into IOUT (docs/failures/63). MNB: nfet MOS capacitor W=4 L=2 m=32 on NBIAS, the load that the
+*   removed dump sink's gates gave the bias's output (without it IOUT/VDD is 1.8 % higher at 1 MHz).
+* Switches: pfet W=0.5 L=0.15 pairs MSO (to IOUT) / MSD (to DMP). Each T_k drives inverters X1 (T ->
+*   N), X2 (N -> GD, the dump switch's gate) and X3 (T -> GO, the IOUT switch's gate) made here; X2
+*   and X3 have weak long PMOS (W=0.42 L=0.5) and strong NMOS (W=0.84), so a gate falls faster than
+*   the other rises and the pair makes before it breaks. The base passes the always-on MSB.
+* Dump regulator: NMOS pair MD1 (gate DMP) / MD2 (gate IOUT), nfet W=4 L=1 m=2 (0.63 uA/um:
+*   gmid_nfet_01v8.csv L = 1, gm/ID 18.2 of a largest 28.5), tail MDT 2 NBIAS units (10 uA); PMOS
+*   diodes MDP1 / MDP2 (pfet W=8 L=0.25) mirrored 1:4 by MDP3 into DX and by MDP4 into MDN5 / MDN6
+*   (nfet W=2 L=1 m=4) out of DX; the diode MDX (nfet W=1 L=0.5) at DX mirrors 1:10 into the shunt
+*   MDS, which sinks the dumped current from DMP. DX is a diode node, so the loop's one slow pole is
+*   DMP's, set by MDC (nfet MOS capacitor W=10 L=5 m=64, 3200 um2). MDO (4 segments into DX) centres
+*   the error: with DMP at IOUT, MDS sinks 10 x 4 segments, the dump at level 7 (MDB's 5 and seven
+*   cells of 5); MDB (5 segments into DMP) keeps MDS and MDX conducting at level 14, when no cell is
+*   dumped. The DC error is the dump current's distance from that centre over the loop's
+*   transconductance (DMP's impedance 240 to 580 ohm): 1:4 mirrors rather than 1:2 halve it for
+*   20 uA; L = 0.25 keeps MD1 saturated at ss 1.71 V -40 C, level 14 (Vds 0.14 V; L = 0.35 leaves
+*   0.07 V, and at L = 0.15 the mirrors' drain-voltage error moved DMP by -65 mV at ff 125 C); with
+*   64 capacitor units |Z(DMP)| peaks at 1.03 times its DC value (46 units: 1.21 at ff -40 C).
+* Figures: schematic; bias, idac, lpf, ldo and the ring's equivalent on VDDR, decks of
+*   build/dev/dump, at the seven points (tt 27 C and tt, ss 1.71 V, ff 1.89 V at -40 and 125 C);
+*   "before" is the idac that dumped into VDDR.
+* dcb.py: VCTRL at levels 2 / 7 / 12 tt 27 C 1.1072 / 1.1485 / 1.1773 V; tt -40 C 1.1949 / 1.2284 /
+*   1.2517; tt 125 C 0.9915 / 1.0443 / 1.0813; ss -40 C 1.2724 / 1.3061 / 1.3294; ss 125 C 1.0631 /
+*   1.1164 / 1.1536; ff -40 C 1.1171 / 1.1505 / 1.1738; ff 125 C 0.9217 / 0.9739 / 1.0106 (span over
+*   2..12 56.7 to 90.5 mV), within 1 uV of before. DMP - IOUT +11.1 to +17.2 mV at level 0, -11.6 to
+*   -18.2 mV at 14, within 12.2 mV over 2..12 (8 mismatch samples at tt 27 C, mm.py: -3.1 to +9.0 mV
+*   at level 7). Current from VDD at level 7: 210 uA at tt 27 C (base 45, cells 88, reference 10,
+*   dump regulator 66), 145 to 327 uA at the seven points; without the dump sink's 120 uA the tuning
+*   path draws 34 uA less (1174 against 1208 uA at tt 27 C).
+* csstep.py, toggle.py: CS's step at a change of side within 9.2 mV over levels 2..12 (before 0.2 to
+*   2.8 mV); cell 12 toggled at 12.5 MHz (tt 27 C) gives IOUT 0.87 fC a period less than its
+*   current's 253 fC a half period (before 0.60 fC; cell 6: 0.74 fC both).
+* acpath.py: a level's path to VDDR at 12.5 / 25 MHz (.ac, level 7, against DC) is IOUT's own
+*   through lpf and the regulator: -39.7 / -65.2 dB at tt 27 C, -31.0 / -55.2 dB (ff -40 C) to -50.1
+*   / -76.4 dB (ss 125 C); before -23.0 / -27.1 dB at tt 27 C, -19.7 / -24.8 to -25.2 / -28.8 dB.
+* psr.py: IOUT/VDD (IOUT held, tt 27 C) 6.75 uA/V at 1 MHz as before; 6.99 / 19.8 / 93.5 uA/V at 1.6
+*   / 10 / 50 MHz against 6.93 / 19.7 / 92.9 (MD2's gate-drain capacitance to DD2, which follows
+*   VDD). The tuning path's least rejection of VCTRL, 0.1 to 50 MHz, 40.66 to 44.59 dB: within
+*   0.01 dB of before or better at each point.
+* opcheck.py: the mdll's operating point, as bench osc's start deck builds it, converges at the
+*   seven points. startup.py: VCTRL comes within 1 mV 2.5 to 3.7 us after BIASEN rises (tt 27 C, ss
+*   and ff -40 C; 0.14 to 0.17 us later than before), inside the sequencer's 5.4 us at 80 MHz.
+* Bench osc at ss 1.71 V -40 C (`signoff sim signoff/mdll.toml osc --corner ss --at temp=-40`, run
+*   folder build/dev/dump/osc_ss_m40): f_low_mhz 261.63, f_high_mhz 845.73, overlap_min_pct 56.97.
+* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy (nf = 1, copies by m with mult =
+*   m). Wire load: 0.5 fF + 0.3 fF per device terminal on every inner net and on IOUT.
 
-.subckt idac VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT VDMP
+.subckt idac VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT
 * PMOS bias: NBIAS unit copy (10 uA) into a diode of 8 segments
 XMNI ZI NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 XMNIC PBD NBIAS ZI VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
@@ -116,7 +72,7 @@ XMCX VDD PBD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.5
 * always-on base: 36 segments (45 uA) through an always-on switch
 XMPB CSB PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=36 mult=36
 XMSB IOUT VSS CSB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-* cell 0: one narrow segment (0.38 uA), steered to IOUT when T0 = 1, to VDMP (dump) when T0 = 0
+* cell 0: five segments (6.3 uA at tt 27 C), to IOUT when T0 = 1, to DMP (the dump) when 0
 XMI1P0 N0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N0 N0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P0 GD0 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -125,8 +81,8 @@ XMI3P0 GO0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N0 GO0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC0 CS0 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO0 IOUT GO0 CS0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD0 VDMP GD0 CS0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 1: one narrow segment (0.38 uA), steered to IOUT when T1 = 1, to VDMP (dump) when T1 = 0
+XMSD0 DMP GD0 CS0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 1: five segments (6.3 uA at tt 27 C), to IOUT when T1 = 1, to DMP (the dump) when 0
 XMI1P1 N1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N1 N1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P1 GD1 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -135,8 +91,8 @@ XMI3P1 GO1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N1 GO1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC1 CS1 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO1 IOUT GO1 CS1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD1 VDMP GD1 CS1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 2: one narrow segment (0.38 uA), steered to IOUT when T2 = 1, to VDMP (dump) when T2 = 0
+XMSD1 DMP GD1 CS1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 2: five segments (6.3 uA at tt 27 C), to IOUT when T2 = 1, to DMP (the dump) when 0
 XMI1P2 N2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N2 N2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P2 GD2 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -145,8 +101,8 @@ XMI3P2 GO2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N2 GO2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC2 CS2 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO2 IOUT GO2 CS2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD2 VDMP GD2 CS2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 3: one narrow segment (0.38 uA), steered to IOUT when T3 = 1, to VDMP (dump) when T3 = 0
+XMSD2 DMP GD2 CS2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 3: five segments (6.3 uA at tt 27 C), to IOUT when T3 = 1, to DMP (the dump) when 0
 XMI1P3 N3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N3 N3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P3 GD3 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -155,8 +111,8 @@ XMI3P3 GO3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N3 GO3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC3 CS3 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO3 IOUT GO3 CS3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD3 VDMP GD3 CS3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 4: one narrow segment (0.38 uA), steered to IOUT when T4 = 1, to VDMP (dump) when T4 = 0
+XMSD3 DMP GD3 CS3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 4: five segments (6.3 uA at tt 27 C), to IOUT when T4 = 1, to DMP (the dump) when 0
 XMI1P4 N4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N4 N4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P4 GD4 N4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -165,8 +121,8 @@ XMI3P4 GO4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N4 GO4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC4 CS4 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO4 IOUT GO4 CS4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD4 VDMP GD4 CS4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 5: one narrow segment (0.38 uA), steered to IOUT when T5 = 1, to VDMP (dump) when T5 = 0
+XMSD4 DMP GD4 CS4 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 5: five segments (6.3 uA at tt 27 C), to IOUT when T5 = 1, to DMP (the dump) when 0
 XMI1P5 N5 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N5 N5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P5 GD5 N5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -175,8 +131,8 @@ XMI3P5 GO5 T5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N5 GO5 T5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC5 CS5 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO5 IOUT GO5 CS5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD5 VDMP GD5 CS5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 6: one narrow segment (0.38 uA), steered to IOUT when T6 = 1, to VDMP (dump) when T6 = 0
+XMSD5 DMP GD5 CS5 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 6: five segments (6.3 uA at tt 27 C), to IOUT when T6 = 1, to DMP (the dump) when 0
 XMI1P6 N6 T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N6 N6 T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P6 GD6 N6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -185,8 +141,8 @@ XMI3P6 GO6 T6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N6 GO6 T6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC6 CS6 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO6 IOUT GO6 CS6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD6 VDMP GD6 CS6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 7: one narrow segment (0.38 uA), steered to IOUT when T7 = 1, to VDMP (dump) when T7 = 0
+XMSD6 DMP GD6 CS6 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 7: five segments (6.3 uA at tt 27 C), to IOUT when T7 = 1, to DMP (the dump) when 0
 XMI1P7 N7 T7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N7 N7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P7 GD7 N7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -195,8 +151,8 @@ XMI3P7 GO7 T7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N7 GO7 T7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC7 CS7 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO7 IOUT GO7 CS7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD7 VDMP GD7 CS7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 8: one narrow segment (0.38 uA), steered to IOUT when T8 = 1, to VDMP (dump) when T8 = 0
+XMSD7 DMP GD7 CS7 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 8: five segments (6.3 uA at tt 27 C), to IOUT when T8 = 1, to DMP (the dump) when 0
 XMI1P8 N8 T8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N8 N8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P8 GD8 N8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -205,8 +161,8 @@ XMI3P8 GO8 T8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N8 GO8 T8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC8 CS8 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO8 IOUT GO8 CS8 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD8 VDMP GD8 CS8 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 9: one narrow segment (0.38 uA), steered to IOUT when T9 = 1, to VDMP (dump) when T9 = 0
+XMSD8 DMP GD8 CS8 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 9: five segments (6.3 uA at tt 27 C), to IOUT when T9 = 1, to DMP (the dump) when 0
 XMI1P9 N9 T9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N9 N9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P9 GD9 N9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -215,8 +171,8 @@ XMI3P9 GO9 T9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1
 XMI3N9 GO9 T9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC9 CS9 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO9 IOUT GO9 CS9 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD9 VDMP GD9 CS9 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 10: one narrow segment (0.38 uA), steered to IOUT when T10 = 1, to VDMP (dump) when T10 = 0
+XMSD9 DMP GD9 CS9 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 10: five segments (6.3 uA at tt 27 C), to IOUT when T10 = 1, to DMP (the dump) when 0
 XMI1P10 N10 T10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N10 N10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P10 GD10 N10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -225,8 +181,8 @@ XMI3P10 GO10 T10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI3N10 GO10 T10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC10 CS10 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO10 IOUT GO10 CS10 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD10 VDMP GD10 CS10 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 11: one narrow segment (0.38 uA), steered to IOUT when T11 = 1, to VDMP (dump) when T11 = 0
+XMSD10 DMP GD10 CS10 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 11: five segments (6.3 uA at tt 27 C), to IOUT when T11 = 1, to DMP (the dump) when 0
 XMI1P11 N11 T11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N11 N11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P11 GD11 N11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -235,8 +191,8 @@ XMI3P11 GO11 T11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI3N11 GO11 T11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC11 CS11 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO11 IOUT GO11 CS11 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD11 VDMP GD11 CS11 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 12: one narrow segment (0.38 uA), steered to IOUT when T12 = 1, to VDMP (dump) when T12 = 0
+XMSD11 DMP GD11 CS11 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 12: five segments (6.3 uA at tt 27 C), to IOUT when T12 = 1, to DMP (the dump) when 0
 XMI1P12 N12 T12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N12 N12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P12 GD12 N12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -245,8 +201,8 @@ XMI3P12 GO12 T12 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI3N12 GO12 T12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC12 CS12 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO12 IOUT GO12 CS12 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD12 VDMP GD12 CS12 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cell 13: one narrow segment (0.38 uA), steered to IOUT when T13 = 1, to VDMP (dump) when T13 = 0
+XMSD12 DMP GD12 CS12 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cell 13: five segments (6.3 uA at tt 27 C), to IOUT when T13 = 1, to DMP (the dump) when 0
 XMI1P13 N13 T13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1N13 N13 T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P13 GD13 N13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -255,9 +211,25 @@ XMI3P13 GO13 T13 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=
 XMI3N13 GO13 T13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMC13 CS13 PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
 XMSO13 IOUT GO13 CS13 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSD13 VDMP GD13 CS13 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* dump sink: NBIAS copies from VDMP to VSS, more than the 14 cells can dump
-XMNS VDMP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=24 mult=24
+XMSD13 DMP GD13 CS13 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* dump regulator: holds DMP at IOUT's voltage (OTA MD1/MD2 into the shunt mirror MDX/MDS)
+XMDB DMP PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5 mult=5
+XMDO DX PBD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+XMDT DTS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+XMD1 DD1 DMP DTS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+XMD2 DD2 IOUT DTS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+XMDP1 DD1 DD1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDP2 DD2 DD2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDP3 DX DD1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+XMDP4 DY DD2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 mult=4
+XMDN5 DY DY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+XMDN6 DX DY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
+XMDX DX DX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDS DMP DX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+* MOS capacitor on the dump node (the regulator's dominant pole)
+XMDC VSS DMP VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 mult=64
+* MOS capacitor on NBIAS (the bias output's load)
+XMNB VSS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32
 * estimated wire load: 0.5 fF + 0.3 fF per device terminal on each inner net and driven output
 cw_CS0 CS0 VSS 2.9f
 cw_CS1 CS1 VSS 2.9f
@@ -274,6 +246,12 @@ cw_CS7 CS7 VSS 2.9f
 cw_CS8 CS8 VSS 2.9f
 cw_CS9 CS9 VSS 2.9f
 cw_CSB CSB VSS 8.3f
+cw_DD1 DD1 VSS 2.9f
+cw_DD2 DD2 VSS 2.9f
+cw_DMP DMP VSS 29.0f
+cw_DTS DTS VSS 2.3f
+cw_DX DX VSS 7.7f
+cw_DY DY VSS 5.3f
 cw_GD0 GD0 VSS 1.4f
 cw_GD1 GD1 VSS 1.4f
 cw_GD10 GD10 VSS 1.4f
@@ -316,8 +294,7 @@ cw_N6 N6 VSS 1.7f
 cw_N7 N7 VSS 1.7f
 cw_N8 N8 VSS 1.7f
 cw_N9 N9 VSS 1.7f
-cw_PBD PBD VSS 67.7f
+cw_PBD PBD VSS 70.4f
 cw_ZI ZI VSS 5.9f
-cw_IOUT IOUT VSS 36.8f
-cw_VDMP VDMP VSS 11.9f
+cw_IOUT IOUT VSS 37.4f
 .ends idac

@@ -12,7 +12,7 @@
 .subckt mdll VDD VSS REF OUT DIVOUT REFCK EARLY T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13
 + B0 B1 B2 B3 MODE LDOEN BIASEN RSTB
 xbias VDD VSS BIASEN NBIAS bias
-xidac VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IDAC VDDR idac
+xidac VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IDAC idac
 xlpf VDD VSS IDAC VCTRL lpf
 xldo VDD VSS NBIAS VCTRL LDOEN VDDR ldo
 xro VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK TAPP TAPN DIVOUT REFCKB RFP RFN xro

@@ -464,8 +464,8 @@ def read_op_values(path: Path, n: int, what: str) -> list[float]:
 
 def tuning_body(env: Env, level: int, load: list[str], ldoen: float | str | None = None
                 ) -> list[str]:
-    """bias, idac, lpf and ldo wired as in mdll (the idac's dump VDMP on VDDR), the DAC held at a
-    level through the bench's drivers, and the ring's equivalent `load` on VDDR
+    """bias, idac, lpf and ldo wired as in mdll (the idac's dump is a node of its own), the DAC
+    held at a level through the bench's drivers, and the ring's equivalent `load` on VDDR
     (regbench.ring_load_lines). IDAC is the DAC's output net, VCTRL the post filter's."""
     vdd = env.vdd
     body = deck.supplies(vdd)
@@ -475,7 +475,7 @@ def tuning_body(env: Env, level: int, load: list[str], ldoen: float | str | None
         body += deck.driven(f"t{i}", f"T{i}", vdd if level > i else 0.0)
     t = " ".join(f"T{i}" for i in range(14))
     body += ["xbias VDD 0 BIASEN NBIAS bias",
-             f"xidac VDD 0 NBIAS {t} IDAC VDDR idac",
+             f"xidac VDD 0 NBIAS {t} IDAC idac",
              "xlpf VDD 0 IDAC VCTRL lpf",
              "xldo VDD 0 NBIAS VCTRL LDOEN VDDR ldo"]
     return body + load

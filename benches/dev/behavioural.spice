@@ -16,9 +16,9 @@
 b1 NBIAS VSS v = 0.6*0.5*(1+tanh(bh_k*(v(EN)-0.9)))
 .ends bias
 
-.subckt idac VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT VDMP
+.subckt idac VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT
 * IOUT = Iu (199.5 + L), Iu = 0.57 uA, from VDD into lpf: VCTRL = 1.137 + 0.0057 L V (as the transistor
-* idac); VDMP (the dump) is left open: the stand-in has no dumped current
+* idac); the stand-in has no dumped current
 b1 VDD IOUT i = 0.57u*(199.5*bh_on(v(NBIAS)+0.6) + bh_on(v(T0))+bh_on(v(T1))+bh_on(v(T2))+bh_on(v(T3))
 + +bh_on(v(T4))+bh_on(v(T5))+bh_on(v(T6))+bh_on(v(T7))+bh_on(v(T8))+bh_on(v(T9))+bh_on(v(T10))+bh_on(v(T11))
 + +bh_on(v(T12))+bh_on(v(T13)))
