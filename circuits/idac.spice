@@ -4,7 +4,7 @@
 *   regulator holds at IOUT's voltage: every cell always conducts, IOUT does not glitch, and a
 *   cell's common source CS moves little when the cell changes side (a dump at VSS moved CS by
 *   0.38 V and made the mean current follow the modulator's activity, docs/failures/08; a dump on
-*   VDDR let the modulator reach the ring past the post filter, docs/failures/79).
+*   VDDR let the modulator reach the ring past the post filter, docs/failures/80).
 * Current: every source is one PMOS segment, pfet W=8 L=4 (1.26 uA at tt 27 C), mirrored from the
 *   diode MPD (8 segments) fed by MNI (NBIAS unit copy, 10 uA, cascoded by MNIC lvt so that its Vds
 *   does not follow VDD). Base MPB 36 segments (45.4 uA), each cell 5 (6.31 uA): matched by

@@ -5,7 +5,7 @@
 *   four dcells with their banks, sel, div8) -> ring tap -> outbuf -> OUT (0.3 pF)
 *   xro FBP/FBN, REFCK/REFCKB and the multiplexer's reference pair RFP/RFN -> bbpd -> EARLY (to the logic, clocked by REFCK)
 *   logic T0..T13 -> idac -> lpf -> VCTRL -> ldo -> VDDR (the ring's supply); the idac's
-*   off cells dump into VDDR (its VDMP), which sits at about the idac output's voltage
+*   off cells dump into a node of its own held at IOUT's voltage (never into VDDR)
 *   bias -> NBIAS -> idac, ldo
 *   xro DIV -> DIVOUT (the reference-rate clock for the core)
 * Ports: the blocks page's order. Wire loads of each net are counted in the block that drives it.
