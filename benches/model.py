@@ -4,7 +4,9 @@ limits file defines them (every jitter figure is an estimate of the model, from 
 sensitivities and device noise: ngspice's devices are silent in transient).
 
 Decks (tandemrail/blockmeas.py), each built from $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the leaves)
-with the parents of circuits/, in $SIGNOFF_DIR; nothing is cached or shared between runs:
+with the parents of circuits/, in $SIGNOFF_DIR; nothing is cached or shared between runs. Every
+deck with the regulator has fdac on its feedback node, held at code 64 (the fine path's zero)
+except where a step says otherwise:
   1. tuning_dc     bias, idac, lpf, ldo with the ring's equivalent on VDDR: VDDR at DAC levels 0..14
   2. ring_scan     the ring's core (mux, dcells, banks) from an ideal VDDR: bands 0, 5, 10, 15 at
                    the VDDR of levels 2 and 12 -> a coarse tuning table of every band and level
@@ -14,8 +16,12 @@ with the parents of circuits/, in $SIGNOFF_DIR; nothing is cached or shared betw
                    scaled by the ratio of ring to core), the ring's supply gain and its current
   3. tuning_dc2    step 1 again with the ring's measured current and conductance at the operating
                    point that the logic's band search and gain trim pick on that table
-  4. tuning_ac     at the operating level: VDD -> VDDR and IOUT -> VDDR by .ac, VDDR's noise by
-                   .noise (every device of bias, idac, lpf and ldo, flicker included)
+  4. tuning_ac     at the operating level: VDD -> VDDR, IOUT -> VDDR and a current sunk from the
+                   regulator's feedback node FB -> VDDR (fdac's path) by .ac, VDDR's noise by
+                   .noise (every device of bias, idac, lpf, ldo and fdac, flicker included)
+  4b. fine_dc, fine_tran   at the same level: VDDR at fine codes 56, 64 and 72 (fdac's VDDR step
+                   a code at the operating point), and a transient of the code stepping 64 -> 72
+                   (the .ac's shape checked against fdac switching)
   5. ring_core, ring_isf   the ring's core at the operating band and VDDR: its period, then 30
                    charge kicks in one transient at 200 steps a cycle: the ISF, the bias points, the
                    feedback pair's crossing level and slope
@@ -101,6 +107,9 @@ def load_lines(i_a: float, g_s: float, v: float) -> list[str]:
 def measure(env: bm.Env, fref: float) -> dict:
     """Steps 1 to 9 of the module's docstring; returns every measured input of the model."""
     bm._prepare(env)
+    if not bm.has_fdac(env.netlist):
+        raise BenchError(f"the leaf netlist {env.netlist} has no fdac: the product's tuning path "
+                         f"(the fine DAC on the regulator's feedback node) cannot be measured")
     pkg = m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv")
     guess = load_lines(I_GUESS_A, G_GUESS_S, V_GUESS)
     lv1 = bm.tuning_levels(env, LEVELS, guess, tag="tuning_dc")
@@ -142,6 +151,8 @@ def measure(env: bm.Env, fref: float) -> dict:
     table = m.dco_with_bands(m.dco_from_scan(SCAN_BANDS, v_scan, scan.f_hz, vddr_lv), near,
                              v_scan, fine.f_hz, vddr_lv, scale_rest=True)
     ac = bm.tuning_ac(env, int(round(lvl_op)), load)
+    fine_dc = bm.fine_step_dc(env, int(round(lvl_op)), load)
+    fine_tran = bm.fine_step_tran(env, int(round(lvl_op)), load)
     v_op = float(np.interp(lvl_op, LEVELS, vddr_lv))
     vctrl_op = float(np.interp(lvl_op, LEVELS, [lv2[lv][0] for lv in LEVELS]))
     f_est = float(np.interp(lvl_op, LEVELS, table.f_hz[band]))
@@ -160,7 +171,9 @@ def measure(env: bm.Env, fref: float) -> dict:
             "seed": int(os.environ.get("SIGNOFF_SEED") or 1), "scan": scan, "v_scan": v_scan,
             "table": table, "vddr_lv": vddr_lv, "band": band, "ac": ac, "v_op": v_op,
             "vctrl_op": vctrl_op, "i_op": i_op, "g_op": g_op, "isf": isf, "stage": stage,
-            "det": det, "t_soft": t_soft, "psrr_ldo": (f_reg, psrr_reg)}
+            "det": det, "t_soft": t_soft, "psrr_ldo": (f_reg, psrr_reg),
+            "fine_dc": fine_dc, "v_code": bm.fine_volts_per_code(fine_dc),
+            "fine_tran": fine_tran}
 
 
 def ring_supply_gain(meas: dict) -> float:
@@ -168,6 +181,64 @@ def ring_supply_gain(meas: dict) -> float:
     f = meas["fine"].f_hz[meas["near"].index(meas["band"])]
     v = meas["v_scan"]
     return float((f[1] - f[0]) / (v[1] - v[0]))
+
+
+FIT_F_MAX = 60e6                            # the transfers' fits, up to 60 MHz (run 17)
+FIT_ORDERS = [(1, 0), (2, 0), (2, 1), (3, 1), (3, 2), (4, 2), (4, 3), (5, 2), (5, 3)]
+FIT_GOOD = 0.01                             # the least order whose rms relative error is below
+FINE_CHECK_NS = (10, 20, 50, 100, 200, 400, 800)   # the code step against the .ac's fit
+
+
+def fit_path(f_hz, h, f_max_hz: float = FIT_F_MAX) -> tuple[m.TransferFit, float]:
+    """The least order of FIT_ORDERS (poles, zeros; the delay chosen by the fit) whose rms
+    relative error up to f_max_hz is under FIT_GOOD, else the best of them: (fit, error)."""
+    best = None
+    for n_p, n_z in FIT_ORDERS:
+        fit = m.fit_transfer(f_hz, h, n_p, n_z, None, f_max_hz)
+        err = m.fit_error(fit, f_hz, h, f_max_hz)
+        if err < FIT_GOOD:
+            return fit, err
+        if best is None or err < best[1]:
+            best = (fit, err)
+    return best
+
+
+def step_response(fit: m.TransferFit, t_s) -> np.ndarray:
+    """The unit-step response of a fitted transfer at times t_s (rising), from LtiPath."""
+    path = m.LtiPath(fit, 0.0)
+    path.set_input(0.0, 1.0)
+    out = []
+    for x in t_s:
+        path.advance(float(x))
+        out.append(path.output())
+    return np.asarray(out)
+
+
+def fine_fields(pkg: dict) -> tuple[int, int, int]:
+    """The fine path's register fields at reset (rtl/mdll_pkg.sv FINE_S1, FINE_S2, FINE_GAIN)."""
+    try:
+        return int(pkg["FINE_S1"]), int(pkg["FINE_S2"]), int(pkg["FINE_GAIN"])
+    except KeyError as exc:
+        raise BenchError(f"rtl/mdll_pkg.sv has no {exc.args[0]}: the fine path's reset "
+                         f"fields are part of the product's loop") from None
+
+
+def _figures(loop: m.Loop, f, vco: dict, sigma_w: float, fref: float, f_out: float,
+             kv: float, ac, s_buf: float, s_ref: float) -> dict:
+    """rj (with its sources), bandwidth and the supply sweep of one loop."""
+    vco_total = sum(vco.values())
+    det_psd = m.detector_tie_psd(sigma_w, fref)
+    sigma_e = m.detector_sigma(f, vco_total, sigma_w, loop)
+    out = m.output_noise(loop, f, vco, det_psd)
+    total = sum(out.values())
+    ldb = m.l_dbc(total, f_out)
+    rj = jitter.integrated_jitter(f, ldb, RJ_BAND[0], RJ_BAND[1], f_out)
+    by_source = {k: jitter.integrated_jitter(f, m.l_dbc(v, f_out), *RJ_BAND, f_out)
+                 for k, v in out.items()}
+    sweep = m.supply_dj(loop, kv, ac.f_hz, ac.supply, buf_s_per_v=s_buf, ref_s_per_v=s_ref)
+    return {"sigma_e_s": sigma_e, "out": out, "ldb": ldb, "rj_s": rj, "by_source": by_source,
+            "bw_hz": loop.bandwidth_hz(), "sweep": sweep,
+            "dj_s": max(pp for _, pp in sweep)}
 
 
 def run_model(meas: dict, fref: float) -> dict:
@@ -185,6 +256,11 @@ def run_model(meas: dict, fref: float) -> dict:
     ac = meas["ac"]
     h_tune = ac.iout / ac.iout[0]
     n_poles, f_pole = m.fit_tuning_poles(ac.f_hz, h_tune)
+    # the fine path: fdac's current into FB -> VDDR (.ac), its step a code at the operating point
+    s1, s2, g_fine = fine_fields(pkg)
+    v_code = float(meas["v_code"])
+    h_fine = ac.fb / ac.fb[0]
+    k_fine = kv * v_code                       # ring Hz a fine code
     isf, stage, det = meas["isf"], meas["stage"], meas["det"]
     gamma_fn = bm._fit_gamma(isf.phase, isf.gamma_q)
     gamma_b = gamma_fn(isf.bias_phase)
@@ -194,46 +270,90 @@ def run_model(meas: dict, fref: float) -> dict:
     s_dsm = m.tie_from_freq_psd(f, (kdco_level * h_t) ** 2 * m.dsm_level_psd(f, fref), f_out)
     s_reg = m.tie_from_freq_psd(f, kv ** 2 * m.interp_loglog(f, ac.noise_f_hz, ac.noise_v2),
                                 f_out)
-    vco = {"ring": s_ring, "modulator through the post filter": s_dsm,
-           "tuning path devices (bias, idac, lpf, ldo)": s_reg}
-    vco_total = s_ring + s_dsm + s_reg
+    h_f = np.abs(m.interp_loglog(f, ac.f_hz, np.abs(h_fine)))
+    s_fq = m.tie_from_freq_psd(f, (k_fine * h_f) ** 2 * m.fine_code_psd(f, fref), f_out)
+    vco_off = {"ring": s_ring, "modulator through the post filter": s_dsm,
+               "tuning path devices (bias, idac, lpf, ldo, fdac)": s_reg}
+    vco = dict(vco_off)
+    vco["fine code quantisation through fdac"] = s_fq
     # detector: the input pair's channel noise over the flip-flop's bandwidth, against the slope
     sigma_w = m.detector_sigma_pair(det.gm_s, meas["temp_c"], APERTURE_S, isf.edge_slope)
-    det_psd = m.detector_tie_psd(sigma_w, fref)
-    loop = m.Loop(fref, gt["k"], kdco_count, 1e-12, latency=3, tune_f_hz=ac.f_hz,
-                  tune_h=h_tune)
-    sigma_e = m.detector_sigma(f, vco_total, sigma_w, loop)
-    out = m.output_noise(loop, f, vco, det_psd)
-    total = sum(out.values())
-    ldb = m.l_dbc(total, f_out)
-    rj = jitter.integrated_jitter(f, ldb, RJ_BAND[0], RJ_BAND[1], f_out)
-    by_source = {k: jitter.integrated_jitter(f, m.l_dbc(v, f_out), *RJ_BAND, f_out)
-                 for k, v in out.items()}
-    bw = loop.bandwidth_hz()
     direct = meas["direct"]
     s_buf, s_ref = direct.s_buf, direct.s_ref
-    sweep = m.supply_dj(loop, kv, ac.f_hz, ac.supply, buf_s_per_v=s_buf, ref_s_per_v=s_ref)
-    dj = max(pp for _, pp in sweep)
+    loop = m.Loop(fref, gt["k"], kdco_count, 1e-12, latency=3, tune_f_hz=ac.f_hz,
+                  tune_h=h_tune, fine_s1=s1, fine_s2=s2, fine_gain=g_fine,
+                  fine_hz_per_code=k_fine, fine_f_hz=ac.f_hz, fine_h=h_fine)
+    fig = _figures(loop, f, vco, sigma_w, fref, f_out, kv, ac, s_buf, s_ref)
     sweep_tune = m.supply_dj(loop, kv, ac.f_hz, ac.supply)     # the tuning path alone (printed)
+    # the same blocks with the fine path off (the loop of the model before it; printed)
+    loop_off = m.Loop(fref, gt["k"], kdco_count, 1e-12, latency=3, tune_f_hz=ac.f_hz,
+                      tune_h=h_tune)
+    fig_off = _figures(loop_off, f, vco_off, sigma_w, fref, f_out, kv, ac, s_buf, s_ref)
     # the plant's detector noise: the ring-side sources' one-cycle accumulation (before the
     # loop, which the plant closes itself) folded into 0..fref/2, plus the detector's own
+    vco_total = sum(vco.values())
     acc = vco_total * np.abs(1.0 - np.exp(-2j * np.pi * f / fref)) ** 2
     fg, s_fold = m.folded_psd(f, acc, fref)
     series = m.noise_series(fg, s_fold + m.detector_tie_psd(sigma_w, fref), fref,
                             LOCK_MAX_CYCLES, seed=meas["seed"])
-    lock = m.lock_time(table, fref, pkg, meas["t_soft"], 0.0, f_pole, n_poles, noise_s=series,
-                       max_cycles=LOCK_MAX_CYCLES)
+    # the product's acquisition: the measured slow path (levels a level) through the table, the
+    # measured fine path (V a code) through kv, the logic's loop bit for bit
+    slow_fit, slow_err = fit_path(ac.f_hz, h_tune)
+    slow_fit = slow_fit.scaled(1.0 / slow_fit.dc)
+    fine_fit, fine_err = fit_path(ac.f_hz, h_fine * v_code)
+    lock = m.lock_time_product(table, fref, pkg, meas["t_soft"], slow_fit, kv, fine_fit,
+                               (s1, s2, g_fine), noise_s=series, max_cycles=LOCK_MAX_CYCLES)
+    lock_off = m.lock_time_product(table, fref, pkg, meas["t_soft"], slow_fit, kv, None, None,
+                                   noise_s=series, max_cycles=LOCK_MAX_CYCLES)
+    lock_old = m.lock_time(table, fref, pkg, meas["t_soft"], 0.0, f_pole, n_poles,
+                           noise_s=series, max_cycles=LOCK_MAX_CYCLES)
+    # fdac's code step (transient) against the .ac's fit
+    t_tr, v_tr = meas["fine_tran"]
+    dcode = bm.FINE_TRAN_CODES[1] - bm.FINE_TRAN_CODES[0]
+    t_chk = np.array(FINE_CHECK_NS) * 1e-9
+    v_meas = np.interp(t_chk, t_tr, v_tr) / dcode
+    v_fit = step_response(fine_fit, t_chk)
     return {"fref_hz": fref, "band": band, "k": gt["k"], "preset": gt["preset"],
             "c_lo": gt["c_lo"], "c_hi": gt["c_hi"],
             "kdco_hz_per_level": kdco_level, "kv_hz_per_v": kv, "tuning_poles": n_poles,
-            "tuning_pole_hz": f_pole, "sigma_det_s": sigma_w, "sigma_e_s": sigma_e,
-            "rj_s": rj, "rj_by_source_s": by_source, "bw_hz": bw, "supply_sweep": sweep,
-            "supply_sweep_tuning_only": sweep_tune, "buf_s_per_v": s_buf, "ref_s_per_v": s_ref,
+            "tuning_pole_hz": f_pole, "sigma_det_s": sigma_w, "sigma_e_s": fig["sigma_e_s"],
+            "rj_s": fig["rj_s"], "rj_by_source_s": fig["by_source"], "bw_hz": fig["bw_hz"],
+            "supply_sweep": fig["sweep"], "supply_sweep_tuning_only": sweep_tune,
+            "buf_s_per_v": s_buf, "ref_s_per_v": s_ref,
             "direct_vdd_v": direct.vdd_v, "direct_buf_delay_s": direct.buf_delay_s,
             "direct_ref_delay_s": direct.ref_delay_s,
-            "supply_dj_s": dj, "lock": lock, "f_hz": f, "l_dbc": {k: m.l_dbc(v, f_out)
-                                                                for k, v in out.items()},
-            "l_total_dbc": ldb, "l_free_ring_dbc": m.l_dbc(s_ring, f_out)}
+            "supply_dj_s": fig["dj_s"], "lock": lock, "f_hz": f,
+            "l_dbc": {k: m.l_dbc(v, f_out) for k, v in fig["out"].items()},
+            "l_total_dbc": fig["ldb"], "l_free_ring_dbc": m.l_dbc(s_ring, f_out),
+            "fine_fields": [s1, s2, g_fine], "fine_v_per_code": v_code,
+            "fine_vddr_at_codes": {int(c): float(v) for c, v in meas["fine_dc"].items()},
+            "fine_hz_per_code": k_fine, "fine_rho": loop.rho,
+            "fine_bw_hz": _bw3(ac.f_hz, h_fine), "slow_bw_hz": _bw3(ac.f_hz, h_tune),
+            "slow_fit": _fit_rec(slow_fit, slow_err), "fine_fit": _fit_rec(fine_fit, fine_err),
+            "fine_step_check": {"t_s": t_chk.tolist(), "tran_v_per_code": v_meas.tolist(),
+                                "fit_v_per_code": v_fit.tolist()},
+            "fine_off": {"rj_s": fig_off["rj_s"], "bw_hz": fig_off["bw_hz"],
+                         "supply_dj_s": fig_off["dj_s"], "sigma_e_s": fig_off["sigma_e_s"],
+                         "lock_s_product_loop": lock_off["lock_s"],
+                         "lock_s_plant": lock_old["lock_s"],
+                         "lock_cycles_plant": lock_old["cycles"]}}
+
+
+def _bw3(f_hz, h) -> float:
+    """The -3 dB frequency of |h / h(f_low)| (first fall below 1 / sqrt(2)); nan if none."""
+    mag = np.abs(np.asarray(h)) / abs(h[0])
+    below = np.nonzero(mag < 1.0 / math.sqrt(2.0))[0]
+    if below.size == 0 or below[0] == 0:
+        return float("nan")
+    i = int(below[0])
+    return float(math.exp(np.interp(1.0 / math.sqrt(2.0), [mag[i], mag[i - 1]],
+                                    [math.log(f_hz[i]), math.log(f_hz[i - 1])])))
+
+
+def _fit_rec(fit: m.TransferFit, err: float) -> dict:
+    return {"poles_hz": [[float(x.real), float(x.imag)] for x in fit.poles_hz()],
+            "zeros_hz": [[float(x.real), float(x.imag)] for x in fit.zeros_hz()],
+            "delay_s": fit.delay_s, "dc": fit.dc, "rms_rel_error": err}
 
 
 def report(env: bm.Env, meas: dict, res: dict) -> None:
@@ -275,6 +395,24 @@ def report(env: bm.Env, meas: dict, res: dict) -> None:
             + f" ({res['buf_s_per_v'] * 1e12:.1f} ps/V); reference path " + ", ".join(
         f"{d * 1e12:.2f} ps" for d in res["direct_ref_delay_s"])
             + f" ({res['ref_s_per_v'] * 1e12:.1f} ps/V)")
+    s1, s2, g = res["fine_fields"]
+    env.say(f"fine path: s1 {s1}, s2 {s2}, gain {g}; fdac {res['fine_v_per_code'] * 1e6:.3f} uV "
+            f"a code at the operating point (VDDR at codes " + ", ".join(
+                f"{c}: {v:.6f} V" for c, v in res["fine_vddr_at_codes"].items())
+            + f"), {res['fine_hz_per_code'] / 1e3:.2f} kHz a code; rho {res['fine_rho']:.3f} "
+            f"(the fine path's gain against the slow path's, 1 matched)")
+    env.say(f"-3 dB: slow path {res['slow_bw_hz'] / 1e6:.3f} MHz, fine path "
+            f"{res['fine_bw_hz'] / 1e6:.3f} MHz; fits (poles, zeros, delay, rms error): slow "
+            + _fit_text(res["slow_fit"]) + "; fine " + _fit_text(res["fine_fit"]))
+    chk = res["fine_step_check"]
+    env.say("fdac's code step 64 -> 72, VDDR a code (transient against the .ac's fit): " + ", ".join(
+        f"{t * 1e9:.0f} ns {a * 1e6:.2f}/{b * 1e6:.2f} uV" for t, a, b in
+        zip(chk["t_s"], chk["tran_v_per_code"], chk["fit_v_per_code"])))
+    off = res["fine_off"]
+    env.say(f"fine path off (the same blocks): rj {off['rj_s'] * 1e12:.3f} ps, supply "
+            f"{off['supply_dj_s'] * 1e12:.3f} ps pp, bw {off['bw_hz'] / 1e6:.4f} MHz, lock "
+            f"{off['lock_s_product_loop'] * 1e6:.3f} us (the product's loop) and "
+            f"{off['lock_s_plant'] * 1e6:.3f} us (the table plant of lock_time)")
     env.say("lock cycles: " + ", ".join(f"{k} {v}" for k, v in res["lock"]["cycles"].items()))
     rec = {k: v for k, v in res.items() if k not in ("f_hz", "l_dbc", "l_total_dbc",
                                                       "l_free_ring_dbc", "lock")}
@@ -286,6 +424,11 @@ def report(env: bm.Env, meas: dict, res: dict) -> None:
                       "free-running ring": res["l_free_ring_dbc"].tolist(),
                       **{k: v.tolist() for k, v in res["l_dbc"].items()}}
     (env.run_dir / "model_result.json").write_text(json.dumps(rec, indent=1, default=float))
+
+
+def _fit_text(rec: dict) -> str:
+    return (f"{len(rec['poles_hz'])}, {len(rec['zeros_hz'])}, {rec['delay_s'] * 1e9:.0f} ns, "
+            f"{rec['rms_rel_error'] * 100:.2f} %")
 
 
 def main() -> int:

@@ -10,9 +10,11 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST), runs it once with ngspice and returns pla
                     phase, and the node voltages over one cycle (the bias points of .noise)
     stage_noise     .noise of one dcell held at the cycle's bias points: the current noise into
                     a ring node (A^2/Hz over frequency, flicker included) at each point
-    tuning_path     bias, idac, lpf and ldo with a ring-like load on VDDR: VDDR against the DAC
-                    level, .ac from VDD to VDDR (PSRR) and from IOUT to VDDR (the post filter),
-                    .noise at VDDR, and the soft start (a transient of LDOEN rising)
+    tuning_path     bias, idac, lpf, ldo and fdac (at code 64) with a ring-like load on VDDR:
+                    VDDR against the DAC level, .ac from VDD to VDDR (PSRR), from IOUT to VDDR
+                    (the post filter) and from a current sunk from FB to VDDR (fdac's path),
+                    .noise at VDDR; VDDR at three fine codes (fdac's step a code) and a code-step
+                    transient
     direct_paths    xro free-running on a held VDDR with the detector and the output buffer as in
                     mdll, at two VDD values: the output buffer's and the reference path's delay
                     against VDD (the rail's paths to the output edge that bypass VDDR)
@@ -462,11 +464,52 @@ def read_op_values(path: Path, n: int, what: str) -> list[float]:
     return [float(x) for x in row[1::2]]
 
 
-def tuning_body(env: Env, level: int, load: list[str], ldoen: float | str | None = None
-                ) -> list[str]:
-    """bias, idac, lpf and ldo wired as in mdll (the idac's dump VDMP on VDDR), the DAC held at a
-    level through the bench's drivers, and the ring's equivalent `load` on VDDR
-    (regbench.ring_load_lines). IDAC is the DAC's output net, VCTRL the post filter's."""
+FINE_MID = 64                # the fine path's zero: fdac's code with the loop off
+FINE_BITS = 7
+
+
+def fine_bit(code: int, k: int) -> bool:
+    """Bit k of a fine code (F0 the LSB, F6 the MSB); raises BlockMeasError off 0..127."""
+    if not 0 <= int(code) < 1 << FINE_BITS:
+        raise BlockMeasError(f"fine code {code} is not one of 0..{(1 << FINE_BITS) - 1}")
+    return bool((int(code) >> k) & 1)
+
+
+def fdac_lines(vdd: float, code: int | list[tuple[float, int]] = FINE_MID) -> list[str]:
+    """fdac as in mdll, its current IFB sunk from the regulator's feedback node FB, its inputs
+    F0..F6 held at a code (default 64, the fine path's zero: F6 high, the rest low) or stepped by
+    a schedule of (time, code), through the bench's drivers (deck.driven, as every other logic
+    input of the IP)."""
+    sched = code if isinstance(code, list) else [(0.0, int(code))]
+    for _, c in sched:
+        fine_bit(c, 0)
+    body = []
+    for k in range(FINE_BITS):
+        if len(sched) == 1:
+            val: float | str = vdd if fine_bit(sched[0][1], k) else 0.0
+        else:
+            val = deck.schedule_pwl(sched, lambda c, k=k: fine_bit(c, k), vdd)
+        body += deck.driven(f"f{k}", f"F{k}", val)
+    f = " ".join(f"F{k}" for k in range(FINE_BITS))
+    return body + [f"xfdac VDD 0 NBIAS {f} FB fdac"]
+
+
+def has_fdac(netlist: Path) -> bool:
+    """True when the leaf netlist defines fdac (`.subckt fdac ...`)."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as exc:
+        raise BlockMeasError(f"the leaf netlist {netlist}: {exc}") from exc
+    return re.search(r"^\s*\.subckt\s+fdac\b", text, re.I | re.M) is not None
+
+
+def tuning_body(env: Env, level: int, load: list[str], ldoen: float | str | None = None,
+                fine: int | list[tuple[float, int]] = FINE_MID) -> list[str]:
+    """bias, idac, lpf, ldo and fdac wired as in mdll (the idac's dump on a node of its own,
+    fdac's current from the regulator's feedback node FB), the DAC held at a level and fdac at
+    the fine code `fine` (default 64, the fine path's zero; or a schedule, `fdac_lines`) through
+    the bench's drivers, and the ring's equivalent `load` on VDDR (regbench.ring_load_lines).
+    IDAC is the DAC's output net, VCTRL the post filter's, FB the regulator's feedback node."""
     vdd = env.vdd
     body = deck.supplies(vdd)
     body += deck.driven("biasen", "BIASEN", vdd)
@@ -475,9 +518,10 @@ def tuning_body(env: Env, level: int, load: list[str], ldoen: float | str | None
         body += deck.driven(f"t{i}", f"T{i}", vdd if level > i else 0.0)
     t = " ".join(f"T{i}" for i in range(14))
     body += ["xbias VDD 0 BIASEN NBIAS bias",
-             f"xidac VDD 0 NBIAS {t} IDAC VDDR idac",
+             f"xidac VDD 0 NBIAS {t} IDAC idac",
              "xlpf VDD 0 IDAC VCTRL lpf",
-             "xldo VDD 0 NBIAS VCTRL LDOEN VDDR ldo"]
+             "xldo VDD 0 NBIAS VCTRL LDOEN VDDR FB ldo"]
+    body += fdac_lines(vdd, fine)
     return body + load
 
 
@@ -507,22 +551,27 @@ class TuningAc:
     supply: np.ndarray         # v(VDDR) / v(VDD) (complex): the tuning path's supply transfer
     iout: np.ndarray           # v(VDDR) / i(into IDAC), V/A (complex): DAC current to ring supply
     noise_f_hz: np.ndarray
-    noise_v2: np.ndarray       # VDDR's noise, V^2/Hz (every device of bias, idac, lpf, ldo)
+    noise_v2: np.ndarray       # VDDR's noise, V^2/Hz (every device of bias, idac, lpf, ldo, fdac)
+    fb: np.ndarray | None = None   # v(VDDR) / i(sunk from FB), V/A (complex): fdac's current
+                                   # into the regulator's feedback node to the ring supply
 
 
 TUNE_AC = (1e3, 1e9, 20)
 
 
 def tuning_ac(env: Env, level: int, load: list[str], tag: str = "tuning_ac") -> TuningAc:
-    """At one DAC level: .ac from the rail's source (VDD after its 1 ohm as the reference) to
-    VDDR; .ac from a current injected into the DAC's output net IDAC to VDDR; .noise at VDDR
+    """At one DAC level, fdac at code 64: .ac from the rail's source (VDD after its 1 ohm as the
+    reference) to VDDR; .ac from a current injected into the DAC's output net IDAC to VDDR; .ac
+    from a current sunk from FB (beside fdac's own, as fdac sinks it) to VDDR; .noise at VDDR
     (Sparse solver)."""
     body = tuning_body(env, level, load)
     body = [ln + " ac 0" if ln.startswith("vsup ") else ln for ln in body]
     body.append("iinj 0 IDAC dc 0 ac 0")
+    body.append("iinjf FB 0 dc 0 ac 0")
     f1, f2, ppd = TUNE_AC
     raw_s = env.run_dir / f"{tag}_supply.raw"
     raw_i = env.run_dir / f"{tag}_iout.raw"
+    raw_f = env.run_dir / f"{tag}_fb.raw"
     nfile = env.run_dir / f"{tag}_noise.txt"
     # the noise first: its spectrum is then plot noise1 (a later one is numbered otherwise)
     control = ["alter @vsup[acmag] = 1",
@@ -531,22 +580,99 @@ def tuning_ac(env: Env, level: int, load: list[str], tag: str = "tuning_ac") -> 
                f"ac dec {ppd} {f1:g} {f2:g}",
                f"write {raw_s} v(VDDR) v(VDD)",
                "alter @vsup[acmag] = 0", "alter @iinj[acmag] = 1",
-               f"ac dec {ppd} {f1:g} {f2:g}", f"write {raw_i} v(VDDR)"]
-    env.say(f"running {tag}: supply and DAC transfers to VDDR, VDDR's noise, level {level}")
+               f"ac dec {ppd} {f1:g} {f2:g}", f"write {raw_i} v(VDDR)",
+               "alter @iinj[acmag] = 0", "alter @iinjf[acmag] = 1",
+               f"ac dec {ppd} {f1:g} {f2:g}", f"write {raw_f} v(VDDR)"]
+    env.say(f"running {tag}: supply, DAC and fine-DAC transfers to VDDR, VDDR's noise, "
+            f"level {level}")
     _run(env, tag, f"model bench: tuning path .ac and .noise, {env.corner}", body, control,
          klu=False)
     try:
         f, vs = rawfile.read_raw(raw_s, ["v(vddr)", "v(vdd)"], "ac")
         f_i, vi = rawfile.read_raw(raw_i, ["v(vddr)"], "ac")
+        f_f, vf = rawfile.read_raw(raw_f, ["v(vddr)"], "ac")
         nd = np.loadtxt(nfile)
     except (rawfile.RawFileError, OSError, ValueError) as exc:
         raise BlockMeasError(f"{tag}: {exc}") from exc
     sup = vs["v(vddr)"] / vs["v(vdd)"]
     if nd.ndim != 2 or nd.shape[1] < 2 or not np.isfinite(nd).all():
         raise BlockMeasError(f"{tag}: garbled noise spectrum in {nfile}")
-    if not (np.isfinite(sup).all() and np.isfinite(vi["v(vddr)"]).all()):
+    if not (np.isfinite(sup).all() and np.isfinite(vi["v(vddr)"]).all()
+            and np.isfinite(vf["v(vddr)"]).all()):
         raise BlockMeasError(f"{tag}: an AC transfer is not finite")
-    return TuningAc(f.real, sup, vi["v(vddr)"], nd[:, 0], nd[:, 1] ** 2)
+    if f_i.shape != f.shape or f_f.shape != f.shape:
+        raise BlockMeasError(f"{tag}: the three .ac sweeps have different frequency grids")
+    if not vf["v(vddr)"][0].real > 0:
+        raise BlockMeasError(f"{tag}: a current sunk from FB does not raise VDDR "
+                             f"({vf['v(vddr)'][0]:.4g} V/A at {f[0].real:g} Hz)")
+    return TuningAc(f.real, sup, vi["v(vddr)"], nd[:, 0], nd[:, 1] ** 2, vf["v(vddr)"])
+
+
+FINE_STEP_CODES = (56, 64, 72)     # the operating points of fdac's step a code: 64 +- 8 codes
+
+
+def fine_step_dc(env: Env, level: int, load: list[str], codes=FINE_STEP_CODES,
+                 tag: str = "fine_dc") -> dict[int, float]:
+    """VDDR at fdac codes `codes` (an operating point each, F0..F6 moved with alter), the DAC at
+    `level` and the ring's equivalent on VDDR. Returns code -> VDDR (V)."""
+    vdd = env.vdd
+    control, files = [], {}
+    for c in codes:
+        for k in range(FINE_BITS):
+            control.append(f"alter v_f{k} dc = {vdd if fine_bit(c, k) else 0.0:.4g}")
+        files[c] = env.run_dir / f"{tag}_{c}.txt"
+        control += ["op", f"wrdata {files[c]} v(VDDR) v(FB)"]
+    env.say(f"running {tag}: VDDR at fine codes {list(codes)}, level {level}")
+    _run(env, tag, f"model bench: fdac's step a code at level {level}, {env.corner}",
+         tuning_body(env, level, load, fine=int(codes[0])), control)
+    return {c: read_op_values(p, 2, f"{tag}, code {c}")[0] for c, p in files.items()}
+
+
+def fine_volts_per_code(vddr_at: dict[int, float]) -> float:
+    """dVDDR / dcode (V a code) by a least-squares line through (code, VDDR) pairs; raises
+    BlockMeasError unless VDDR rises with the code (fdac's interface: a larger code sinks more
+    current from FB)."""
+    c = np.array(sorted(vddr_at), dtype=float)
+    v = np.array([vddr_at[int(x)] for x in c])
+    if c.size < 2 or not np.isfinite(v).all():
+        raise BlockMeasError(f"fdac's step: two or more finite points needed, not {vddr_at}")
+    slope = float(np.polyfit(c, v, 1)[0])
+    if not slope > 0:
+        raise BlockMeasError(f"fdac's step: VDDR does not rise with the fine code "
+                             f"({slope * 1e6:.3f} uV a code)")
+    return slope
+
+
+FINE_TRAN_CODES = (64, 72)         # the code-step transient: 64 -> 72 at FINE_TRAN_T0
+FINE_TRAN_T0 = 200e-9
+FINE_TRAN_LEN = 800e-9             # after the step
+FINE_TRAN_STEP = 0.5e-9
+
+
+def fine_step_tran(env: Env, level: int, load: list[str], codes=FINE_TRAN_CODES,
+                   tag: str = "fine_tran") -> tuple[np.ndarray, np.ndarray]:
+    """One transient from the operating point at codes[0]: fdac's inputs step to codes[1] at
+    FINE_TRAN_T0 (through the drivers' edges), VDDR over FINE_TRAN_LEN after it at a
+    FINE_TRAN_STEP maximum step (trap). Returns (t - FINE_TRAN_T0, VDDR - its mean over the
+    last 50 ns before the step)."""
+    sched = [(0.0, int(codes[0])), (FINE_TRAN_T0, int(codes[1]))]
+    body = tuning_body(env, level, load, fine=sched)
+    raw = env.run_dir / f"{tag}.raw"
+    t_stop = FINE_TRAN_T0 + FINE_TRAN_LEN
+    control = ["save v(VDDR)", f"tran {FINE_TRAN_STEP:.4g} {t_stop:.6g} 0 {FINE_TRAN_STEP:.4g}",
+               f"write {raw} v(VDDR)"]
+    env.say(f"running {tag}: fdac's code {codes[0]} -> {codes[1]} at "
+            f"{FINE_TRAN_T0 * 1e9:.0f} ns, level {level}")
+    _run(env, tag, f"model bench: fdac's code step, {env.corner}", body, control)
+    try:
+        tt, vec = rawfile.read(raw, ["v(vddr)"])
+    except rawfile.RawFileError as exc:
+        raise BlockMeasError(f"{tag}: {exc}") from exc
+    v = vec["v(vddr)"]
+    before = (tt > FINE_TRAN_T0 - 50e-9) & (tt < FINE_TRAN_T0)
+    if before.sum() < 10 or not np.isfinite(v).all():
+        raise BlockMeasError(f"{tag}: too few points before the step, or VDDR not finite")
+    return tt - FINE_TRAN_T0, v - float(np.mean(v[before]))
 
 
 # -------------------------------------------------------------------------------- detector

@@ -195,12 +195,14 @@ TRIM_DIV_CYCLES = 21     # the gain trim's operand register, divisions, shape an
 PKG_NAMES = ["BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES",
              "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES"]
 # Further constants that the calibration below reads: the gain trim's KTRIM_RATE_NUM and
-# KTRIM_BAND_OFS have no default (`trim_step`), ACQ_BLANK defaults to 0 (no blanking), the others
+# KTRIM_BAND_OFS have no default (`trim_step`), ACQ_BLANK defaults to 0 (no blanking), the fine
+# path's FINE_S1, FINE_S2, FINE_GAIN (the register FINE's reset) to no fine path, the others
 # default to the package's values.
 PKG_OPTIONAL = ["MID_LEVEL", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "BAND_MARGIN_COUNTS",
                 "TRIM_TOL_COUNTS", "KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX",
                 "PRESET_MARGIN_CODES", "ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK", "LOCK_BALANCE",
-                "LOCK_SPAN_CODES", "LEVEL_CODES"] + [f"PRESET_SHAPE_{j}" for j in range(1, 10)]
+                "LOCK_SPAN_CODES", "LEVEL_CODES", "FINE_S1", "FINE_S2", "FINE_GAIN"] + [
+                    f"PRESET_SHAPE_{j}" for j in range(1, 10)]
 LEVEL_CODES = 16384          # 18-bit accumulator codes a DAC level (10 fraction bits, 4 dropped)
 
 
@@ -442,6 +444,22 @@ class FinePath:
 # plant's pole), and
 #   output TIE = H_RL / (1 + L) x_vco  -  H_RL L / ((1 - e^{-sT}) (1 + L)) n
 #   tracking   = L / (1 + L)                              (bw_mhz: its -3 dB frequency)
+#
+# The fine path (FinePath, rtl/fine.sv) adds a second way from the code to VDDR. With z = e^{sT}
+# and a_i = 2^-s_i, the fine code follows the modulator's input register x (the same edge as x,
+# one edge before the DAC level, so D - 1 edges after the decision):
+#   M(z)   = a1 a2 z^-2 / ((1 - (1 - a1) z^-1) (1 - (1 - a2) z^-1))    the two-section model
+#   fine   = 64 + G (1 - M(z)) x,   G = g / 2^12 fine codes a count   (x << 8, x g >> 16; x the
+#                                                                      code's top 14 bits)
+# and reaches the ring as K_F H_fine(s) fine, K_F the ring's Hz a fine code (kv times fdac's VDDR
+# step a code), H_fine fdac's transfer normalised to 1 at DC. The ring's Hz a count is then
+#   P(s) = K_DCO H_tune(s) + K_F G H_fine(s) (1 - M(e^{sT})) e^{sT}      (e^{sT}: one edge sooner)
+#        = K_DCO T(s),   T(s) = H_tune(s) + rho H_fine(s) (1 - M(e^{sT})) e^{sT},
+#   rho    = K_F G / K_DCO                                   (1: the fine path matches the slow)
+# and L(s) is the line above with H_tune replaced by T(s); T(0) = 1 (M(1) = 1), so the loop's
+# low-frequency gain and the trim's K rule stay as they were. When H_tune(s) = M(e^{sT}) e^{sT}
+# (the model matches the slow path) and rho H_fine = 1, T = 1: the two paths' sum is flat.
+# With no fine path (g = 0 or K_F = 0) L(s) is the expression above, unchanged.
 
 def _sinc_half(f_hz, tref):
     x = np.pi * np.asarray(f_hz, dtype=float) * tref          # w T / 2
@@ -470,6 +488,21 @@ def k_bb(sigma_s: float) -> float:
     return 1.0 / (math.sqrt(2.0 * math.pi) * sigma_s)
 
 
+def fine_codes_per_count(gain: int) -> float:
+    """G: fine codes an accumulator count, g / 2^12 (FinePath: x = code >> 4, (x << FRAC) g >>
+    (FRAC + GAIN_SHIFT); the floor left out)."""
+    return gain / float(1 << (FinePath.GAIN_SHIFT + 4))
+
+
+def fine_model_z(f_hz, fref_hz: float, s1: int, s2: int) -> np.ndarray:
+    """M(z) on z = e^{j 2 pi f / fref}: FinePath's two sections, m1 <- m1 + a1 (xs - m1), m2 <-
+    m2 + a2 (m1 - m2), each from the registers before the edge, so that
+    M(z) = a1 a2 z^-2 / ((1 - (1 - a1) z^-1) (1 - (1 - a2) z^-1)), a_i = 2^-s_i (complex)."""
+    zi = np.exp(-2j * np.pi * np.asarray(f_hz, dtype=float) / fref_hz)
+    a1, a2 = 2.0 ** -int(s1), 2.0 ** -int(s2)
+    return a1 * a2 * zi ** 2 / ((1.0 - (1.0 - a1) * zi) * (1.0 - (1.0 - a2) * zi))
+
+
 @dataclass
 class Loop:
     """The integral loop's parameters at one corner and reference frequency."""
@@ -483,6 +516,12 @@ class Loop:
                                  # rtl/dfilt.sv (the transistor loop's filter)
     tune_f_hz: np.ndarray | None = None   # the tuning path's transfer, normalised to 1 at DC
     tune_h: np.ndarray | None = None      # (complex, on tune_f_hz); None: flat
+    fine_s1: int = 0                      # the fine path's register fields (FinePath); gain 0 or
+    fine_s2: int = 0                      # fine_hz_per_code 0: no fine path, L(s) as before
+    fine_gain: int = 0
+    fine_hz_per_code: float = 0.0         # K_F: ring Hz a fine code at DC (kv x fdac's VDDR step)
+    fine_f_hz: np.ndarray | None = None   # fdac's transfer to VDDR, normalised to 1 at DC
+    fine_h: np.ndarray | None = None      # (complex, on fine_f_hz); None: flat
 
     @property
     def tref(self) -> float:
@@ -492,24 +531,61 @@ class Loop:
     def f_out(self) -> float:
         return self.n_div * self.fref_hz
 
-    def tune(self, f_hz) -> np.ndarray:
-        f = np.asarray(f_hz, dtype=float)
-        if self.tune_h is None:
+    @staticmethod
+    def _measured(f, tf, th) -> np.ndarray:
+        """A measured transfer at f: magnitude and unwrapped phase interpolated in log f, held
+        beyond the measured range; flat (1) when none is given."""
+        if th is None:
             return np.ones_like(f, dtype=complex)
-        tf = np.asarray(self.tune_f_hz, dtype=float)
-        th = np.asarray(self.tune_h, dtype=complex)
+        tf = np.asarray(tf, dtype=float)
+        th = np.asarray(th, dtype=complex)
         lf = np.log(np.clip(f, tf[0], tf[-1]))
         mag = np.interp(lf, np.log(tf), np.log(np.abs(th)))
         ph = np.interp(lf, np.log(tf), np.unwrap(np.angle(th)))
         return np.exp(mag + 1j * ph)
 
+    def tune(self, f_hz) -> np.ndarray:
+        """H_tune(f): the slow path (DAC level -> VDDR), normalised to 1 at DC."""
+        return self._measured(np.asarray(f_hz, dtype=float), self.tune_f_hz, self.tune_h)
+
+    def fine_tune(self, f_hz) -> np.ndarray:
+        """H_fine(f): fdac's code -> VDDR, normalised to 1 at DC."""
+        return self._measured(np.asarray(f_hz, dtype=float), self.fine_f_hz, self.fine_h)
+
+    @property
+    def fine_on(self) -> bool:
+        return self.fine_gain > 0 and self.fine_hz_per_code != 0.0
+
+    @property
+    def rho(self) -> float:
+        """rho = K_F G / K_DCO: the fine path's DC gain against the slow path's (0 when off)."""
+        if not self.fine_on:
+            return 0.0
+        return self.fine_hz_per_code * fine_codes_per_count(self.fine_gain) \
+            / self.kdco_hz_per_count
+
+    def tuning(self, f_hz) -> np.ndarray:
+        """T(s) = H_tune(s) + rho H_fine(s) (1 - M(e^{sT})) e^{sT}: the ring's response to a
+        count, both paths, against K_DCO (H_tune alone with no fine path)."""
+        f = np.asarray(f_hz, dtype=float)
+        h = self.tune(f)
+        if not self.fine_on:
+            return h
+        z = np.exp(2j * np.pi * f * self.tref)
+        mz = fine_model_z(f, self.fref_hz, self.fine_s1, self.fine_s2)
+        return h + self.rho * self.fine_tune(f) * (1.0 - mz) * z
+
     def gain(self, f_hz) -> np.ndarray:
-        """L(s) above (complex)."""
+        """L(s) above (complex): H_tune alone with no fine path, T(s) with it."""
         f = np.asarray(f_hz, dtype=float)
         s = 2j * np.pi * f
         t = self.tref
+        if not self.fine_on:
+            return (2.0 * self.k_step * k_bb(self.sigma_s) * self.fref_hz
+                    * self.kdco_hz_per_count * self.tune(f) * np.exp(-s * self.latency * t)
+                    * (1.0 - np.exp(-s * t)) / (self.f_out * s ** 2))
         return (2.0 * self.k_step * k_bb(self.sigma_s) * self.fref_hz * self.kdco_hz_per_count
-                * self.tune(f) * np.exp(-s * self.latency * t) * (1.0 - np.exp(-s * t))
+                * self.tuning(f) * np.exp(-s * self.latency * t) * (1.0 - np.exp(-s * t))
                 / (self.f_out * s ** 2))
 
     def vco_transfer(self, f_hz) -> np.ndarray:
@@ -584,6 +660,18 @@ def dsm_level_psd(f_hz, fref_hz: float) -> np.ndarray:
     f = np.asarray(f_hz, dtype=float)
     shape = (2.0 * np.sin(np.pi * f / fref_hz)) ** 4
     return 2.0 / fref_hz / 12.0 * shape * np.sinc(f / fref_hz) ** 2
+
+
+def fine_code_psd(f_hz, fref_hz: float) -> np.ndarray:
+    """The fine code's own quantisation in fine codes, one-sided (code^2/Hz): FinePath's floor
+    leaves an error uniform over one code (variance 1/12, its mean of -1/2 code a static offset
+    that the integral path takes up), white from edge to edge (the code's fraction moves with
+    every step of x), held for a reference cycle (sinc) and not shaped: it reaches VDDR through
+    fdac's transfer alone. The modulator's own error does not pass the fine path, which reads the
+    modulator's input, not its output: that error still reaches VDDR only through the DAC level
+    and the slow path (`dsm_level_psd`)."""
+    f = np.asarray(f_hz, dtype=float)
+    return 2.0 / fref_hz / 12.0 * np.sinc(f / fref_hz) ** 2
 
 
 def detector_tie_psd(sigma_s: float, fref_hz: float) -> float:
@@ -1272,21 +1360,35 @@ class SupplyPlant(Plant):
     detector decides early (1) when error + noise < 0, the noise Gaussian of jitter_ps rms.
     Every path starts settled at level0 (default level_lock) and code 64. `reference_cycle(band,
     level, mode, fine=64)` keeps Plant's signature (band and mode are not used: the plant is
-    one band, realigned), so that run_acquisition runs on it too."""
+    one band, realigned), so that run_acquisition runs on it too.
+
+    With a tuning table `dco` (and its `band`) the slow path keeps the table's curve: `slow` is
+    then the post filter's transfer in levels a level (DC 1), its input the DAC level itself, and
+    the ring runs at ring_hz(band, mean filtered level) + kv x (mean VDDR deviation of the dump and
+    fine paths); level_lock is then only the default level0. The linear form above is good for a
+    few tenths of a level about the lock level; the table's form for an acquisition that starts
+    from the calibration's MID_LEVEL."""
 
     def __init__(self, fref_hz: float, kv_hz_per_v: float, level_lock: float,
                  slow: TransferFit, dump: TransferFit | None = None,
                  fine: TransferFit | None = None, n_div: int = 8, jitter_ps: float = 0.0,
                  seed: int = 1, level0: float | None = None, first_error_s: float = 0.0,
-                 noise_s: np.ndarray | None = None):
-        super().__init__(fref_hz, n_div=n_div, jitter_ps=jitter_ps, seed=seed, noise_s=noise_s)
+                 noise_s: np.ndarray | None = None, dco: DcoTable | None = None,
+                 band: int = 0):
+        super().__init__(fref_hz, dco=dco, n_div=n_div, jitter_ps=jitter_ps, seed=seed,
+                         noise_s=noise_s)
         if not kv_hz_per_v > 0:
             raise ModelError(f"the ring's gain kv must be positive, not {kv_hz_per_v}")
         self.kv = float(kv_hz_per_v)
         self.level_lock = float(level_lock)
         self.f_lock = n_div * self.fref_hz
+        self.table_mode = dco is not None
+        self.band = int(band)
+        if self.table_mode and abs(slow.dc - 1.0) > 1e-6:
+            raise ModelError(f"with a tuning table the slow path is in levels a level (DC 1), "
+                             f"not {slow.dc:.6g}")
         lv0 = self.level_lock if level0 is None else float(level0)
-        u0 = lv0 - self.level_lock
+        u0 = lv0 if self.table_mode else lv0 - self.level_lock
         self.paths = {"slow": LtiPath(slow, u0)}
         if dump is not None:
             self.paths["dump"] = LtiPath(dump, u0)
@@ -1298,14 +1400,22 @@ class SupplyPlant(Plant):
 
     def reference_cycle(self, band: int, level: float, mode: int = 1, fine: int = 64) -> int:
         t_ref = 1.0 / self.fref_hz
-        du = float(level) - self.level_lock
+        du = float(level) if self.table_mode else float(level) - self.level_lock
         for name, p in self.paths.items():
             p.set_input(self.t, float(fine) - 64.0 if name == "fine" else du)
         t1 = self.t + t_ref
-        v = sum(p.advance(t1) for p in self.paths.values()) / t_ref
+        means = {name: p.advance(t1) / t_ref for name, p in self.paths.items()}
         self.t = t1
-        self.vddr_dev = v
-        f = self.f_lock + self.kv * v
+        if self.table_mode:
+            lvl = min(max(means.pop("slow"), 0.0), N_LEVELS - 1.0)
+            v = sum(means.values())
+            self.vddr_dev = v
+            self.level_seen = lvl
+            f = self.ring_hz(self.band, lvl) + self.kv * v
+        else:
+            v = sum(means.values())
+            self.vddr_dev = v
+            f = self.f_lock + self.kv * v
         if f <= 0:
             raise ModelError("the ring's frequency fell to zero")
         e = self.n_div / f - t_ref
@@ -1335,10 +1445,20 @@ class LoopLogic:
       dsm2      rtl/dsm2.sv (Dsm2) on dsm_x before the edge;
       fine      FinePath on the value dsm_x takes at the edge (None: no fine path, code 64).
     `edge(early)` returns (level, fine) held from this edge on; `code`, `gear` and `dsm_x` are
-    the registers after the edge."""
+    the registers after the edge.
+
+    By default the registers start as the start-up bypass leaves them: the accumulator, dsm_x and
+    the fine path's sections at the preset. After the calibration (rtl/mdll_ctrl.sv entering
+    S_ACQ from S_TRIM) they start as the calibration left them: `code0` the accumulator before
+    its load (CODE_RST, level 7), `x0` the modulator's input (MID_LEVEL x 1024) and the fine
+    path's sections (m1 = m2 = x0 << FRAC, as the path holds them while the loop is off), the
+    modulator's level at x0's level; the first edge then loads the preset and takes dsm_x from
+    code0, the second takes dsm_x from the preset, so the fine code sees the step from x0 to the
+    preset at once (and clamps at 0 or TOP while the model catches up)."""
 
     def __init__(self, preset: int, k: int, pkg: dict[str, int] | None = None,
-                 fine: FinePath | None = None):
+                 fine: FinePath | None = None, code0: int | None = None,
+                 x0: int | None = None):
         pkg = pkg or {}
         self.shift = pkg.get("ACQ_SHIFT", 2)
         self.flips_n = pkg.get("ACQ_FLIPS", 4)
@@ -1349,11 +1469,11 @@ class LoopLogic:
         if not 0 <= preset < 1 << 18 or not 1 <= k < 64:
             raise ModelError(f"preset {preset} or K {k} out of the logic's range")
         self.preset, self.k = int(preset), int(k)
-        self.code = self.preset
+        self.code = self.preset if code0 is None else int(code0)
         self.gear, self.flips, self.prev = self.shift, 0, 0
         self.k_step = self.k << self.shift
-        self.dsm_x = self.preset >> 4
-        lvl0 = (self.preset + 8192) // 16384
+        self.dsm_x = self.preset >> 4 if x0 is None else int(x0)
+        lvl0 = ((self.dsm_x << 4) + 8192) // 16384
         self.dsm = Dsm2(level0=min(max(lvl0, 2), 12))
         self.fine_path = fine
         if fine is not None:
@@ -1440,3 +1560,110 @@ def lock_cycle(errors_s, decisions, first: int = 2 * LOCK_LAST) -> int | None:
         if lock_at(errors_s, decisions, k):
             return k
     return None
+
+
+# ------------------------------------------------------- the product's acquisition and lock time
+
+def run_product_acquisition(plant: SupplyPlant, logic: LoopLogic, pkg: dict[str, int],
+                            max_cycles: int = 20000) -> dict:
+    """The product's S_ACQ and S_TRACK around a SupplyPlant: `run_loop`'s edge order (at edge j
+    the logic takes the decision on reference edge j - 1, then the plant runs the cycle that the
+    edge's level and fine code set), LoopLogic bit for bit (blanking, gear, registered step,
+    modulator input register, Dsm2, FinePath), and the lock watch that run_acquisition mirrors
+    from rtl/lockdet.sv: from the edge at which the gear reaches 0 (S_TRACK), windows of
+    LOCK_WINDOW_CYCLES decisions; lock at the end of the first window with |early - W/2| <=
+    LOCK_BALANCE and the accumulator's span at most LOCK_SPAN_CODES. Returns
+    {"cycles_to_lock", "cycles_to_track", "codes", "fine", "level"} (cycles from the first edge of
+    S_ACQ, the accumulator's load); raises ModelError when no lock comes in max_cycles."""
+    win = pkg["LOCK_WINDOW_CYCLES"]
+    bal = pkg.get("LOCK_BALANCE", win // 4)
+    span_max = pkg.get("LOCK_SPAN_CODES", 2048)
+    dec: list[int] = []
+    codes, fines, levels = [], [], []
+    track_at = None
+    w_early, w_codes = 0, []
+    for j in range(max_cycles):
+        early = dec[j - 2] if j >= 2 else 0
+        level, fine = logic.edge(early)
+        dec.append(plant.reference_cycle(0, level, 1, fine))
+        codes.append(logic.code)
+        fines.append(fine)
+        levels.append(level)
+        if track_at is None:
+            if logic.gear == 0 and logic.blank_n == 0:
+                track_at = j + 1
+            continue
+        w_early += early
+        w_codes.append(logic.code)
+        if len(w_codes) == win:
+            if abs(w_early - win / 2) <= bal and max(w_codes) - min(w_codes) <= span_max:
+                return {"cycles_to_lock": j + 1, "cycles_to_track": track_at, "codes": codes,
+                        "fine": fines, "level": levels}
+            w_early, w_codes = 0, []
+    raise ModelError(f"the product's loop did not lock within {max_cycles} cycles "
+                     f"(K = {logic.k})")
+
+
+def _calibration(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: float,
+                 n_div: int) -> tuple[dict, dict, dict]:
+    """The sequence before the loop closes (rtl/seq.sv), as `lock_time` counts it: the band
+    search, the gain trim and the cycles of bias, soft start, band search and trim."""
+    tref = 1.0 / fref_hz
+    soft_cycles = max(pkg["SOFTSTART_CYCLES"], int(math.ceil(soft_start_s / tref - 1e-9)))
+    bs = band_search(dco, fref_hz, pkg, n_div)
+    if bs["fail"]:
+        raise ModelError(f"the band search fails at fref {fref_hz / 1e6:.1f} MHz")
+    gt = gain_trim(dco, bs["band"], fref_hz, pkg, n_div)
+    if gt["fail"]:
+        raise ModelError(f"the gain trim fails in band {bs['band']} at fref "
+                         f"{fref_hz / 1e6:.1f} MHz (counts {gt['c_lo']}, {gt['c_hi']})")
+    parts = {"bias": pkg["BIAS_CYCLES"], "soft_start": soft_cycles,
+             "band_search": bs["windows"] * (pkg["BAND_SETTLE_CYCLES"]
+                                             + pkg["BAND_WINDOW_CYCLES"]),
+             "gain_trim": 2 * (pkg["BAND_SETTLE_CYCLES"] + pkg["TRIM_WINDOW_CYCLES"])
+             + TRIM_DIV_CYCLES}
+    return bs, gt, parts
+
+
+def lock_time_product(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: float,
+                      slow: TransferFit, kv_hz_per_v: float, fine: TransferFit | None = None,
+                      fine_fields: tuple[int, int, int] | None = None, jitter_ps: float = 0.0,
+                      seed: int = 1, n_div: int = 8, noise_s: np.ndarray | None = None,
+                      max_cycles: int = 20000) -> dict:
+    """`lock_time` with the product's loop in the acquisition: the same sequence before the loop
+    closes (bias, soft start, band search, gain trim: `_calibration`), then
+    `run_product_acquisition` on a SupplyPlant of this corner's measured paths in the tuning
+    table's form: `slow` the post filter's transfer in levels a level (DC 1: the measured IOUT ->
+    VDDR normalised), through the table's row of the chosen band; `fine` fdac's transfer in V a
+    code (the measured FB -> VDDR shape times fdac's step a code), through the ring's supply gain
+    kv_hz_per_v; fine_fields (s1, s2, gain) the fine path's register fields (None or gain 0: the
+    fine path off, fine = 64). The plant starts settled at MID_LEVEL (the trim's divisions run
+    there), the logic from the calibration's registers (LoopLogic code0 = level 7, x0 =
+    MID_LEVEL x 1024). The detector's noise: white jitter_ps and the series noise_s. As in
+    lock_time the four outcomes of the trim's two counts are run and the longest counts.
+    Returns the parts in cycles and the total in seconds, as lock_time does."""
+    tref = 1.0 / fref_hz
+    bs, gt, parts = _calibration(dco, fref_hz, pkg, soft_start_s, n_div)
+    codes = pkg.get("LEVEL_CODES", LEVEL_CODES)
+    mid = pkg.get("MID_LEVEL", 7)
+    on = fine is not None and fine_fields is not None and fine_fields[2] > 0
+    worst = None
+    for extra in ((0, 0), (1, 0), (0, 1), (1, 1)):
+        g = gain_trim(dco, bs["band"], fref_hz, pkg, n_div, extra) if extra != (0, 0) else gt
+        if g["fail"]:
+            continue
+        plant = SupplyPlant(fref_hz, kv_hz_per_v, float(mid), slow, None,
+                            fine if on else None, n_div=n_div, jitter_ps=jitter_ps, seed=seed,
+                            level0=float(mid), noise_s=noise_s, dco=dco, band=bs["band"])
+        fp = FinePath(*fine_fields, x0=mid * 1024) if on else None
+        logic = LoopLogic(g["preset"], g["k"], pkg, fp, code0=7 * codes, x0=mid * 1024)
+        acq = run_product_acquisition(plant, logic, pkg, max_cycles)
+        if worst is None or acq["cycles_to_lock"] > worst[1]["cycles_to_lock"]:
+            worst = (g, acq, extra)
+    if worst is None:
+        raise ModelError("every outcome of the trim's counts fails")
+    g, acq, extra = worst
+    parts["acquisition_and_lock"] = acq["cycles_to_lock"]
+    total = sum(parts.values())
+    return {"cycles": parts, "total_cycles": total, "lock_s": total * tref, "band": bs["band"],
+            "k": g["k"], "preset": g["preset"], "acq": acq, "extra_counts": extra}
