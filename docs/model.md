@@ -48,6 +48,44 @@ first-order loop w_c = 2 K K_bb K_DCO / f_out.
 x_vco is every ring-side perturbation as the free-running ring's TIE; n_det the detector's timing
 noise. A detector offset moves the output by half of it (the ring ramps over the cycle).
 
+**The fine path in the loop.** The product reaches VDDR from the code by two paths: the DAC level
+through the post filter (H_tune, above) and the fine current DAC (fdac) through the regulator's
+feedback node, driven by the logic's fine path (rtl/fine.sv = `FinePath`). With z = e^{sT},
+a_i = 2^-s_i (s1, s2 the register fields FINE.s1, FINE.s2) and g = FINE.gain:
+
+    M(z)   = a1 a2 z^-2 / ((1 - (1 - a1) z^-1) (1 - (1 - a2) z^-1))     the two-section model
+    fine   = 64 + G (1 - M(z)) x,   G = g / 2^12 fine codes a count      (floor left out)
+    level  = z^-1 x + (1 - z^-1)^2 e_dsm                                (rtl/dsm2.sv)
+
+x is the modulator's input register (dsm_x, in accumulator counts: the code one edge before); the
+fine code changes at the edge at which x does, one edge before the DAC level, so D - 1 = 2 edges
+after the decision against the level's D = 3. `fine_model_z` is M(z) and a test checks it against
+the sections' own impulse response. The ring's Hz a count is then
+
+    P(s)   = K_DCO H_tune(s) + K_F G H_fine(s) (1 - M(e^{sT})) e^{sT} = K_DCO T(s)
+    T(s)   = H_tune(s) + rho H_fine(s) (1 - M(e^{sT})) e^{sT},   rho = K_F G / K_DCO
+    L(s)   = 2 K K_bb fref K_DCO T(s) e^{-3sT} (1 - e^{-sT}) / (f_out s^2)
+
+K_F is the ring's Hz a fine code (K_v times fdac's VDDR step a code at the operating point) and
+H_fine fdac's current into FB -> VDDR, normalised to 1 at DC (both measured, section 5). T(0) = 1
+(M(1) = 1): the loop's low-frequency gain, and so the trim's K rule, are the slow path's alone.
+Seen from x the two paths sum to z^-1 T(s); when the model matches the slow path (H_tune = z M)
+and rho H_fine = 1, T(s) = e^{sT} and the loop is the first-order loop with the fine path's
+latency of two edges and a flat tuning path (`Loop.tuning`, `Loop.rho`; tests hold the sum flat
+within 3 %, its bandwidth at the flat loop's within 1 %, and both miss by far at twice the
+fine gain). With no fine path (gain 0 or K_F = 0) `Loop.gain` is the expression above with
+H_tune alone, bit for bit (a test compares the arrays). `bw_mhz`, the noise transfers and the
+supply sweep's 1 / (1 + L) all use this L.
+
+A consequence for bw_mhz: the slow path's lag alone makes the loop peak, which lifted its -3 dB
+frequency above the first-order w_c / (2 pi) (tt 80 MHz: 0.535 MHz with the slow path alone
+against 0.32 MHz for w_c); the fine path takes most of that lag away, so the tracking bandwidth
+falls toward w_c / (2 pi) where rho is near 1 and the model is faster than the slow path (80
+MHz), and rises where the model is slower than the slow path (50 MHz, where a_i per reference
+cycle is a slower section in time), as a rho above 1 would. On run 17's block records with a
+stand-in fdac (docs/runs/model.md, run 18) this put ss 80 MHz at 0.300 MHz and ff 50 MHz at
+1.115 MHz with the package's FINE_S1/S2/GAIN = 3/3/116.
+
 **Gain trim.** K comes from the logic's own rule (rtl/gaintrim.sv, mirrored bit-exact by
 `trim_step` and `trim_from_counts`, which `gain_trim` calls on this corner's tuning table): counts
 c_lo, c_hi of DIV over TRIM_WINDOW_CYCLES at DAC levels 2 and 12, d = c_hi - c_lo, and
@@ -67,8 +105,9 @@ points; docs/logic.md, "Gain trim", gives the reasoning and the choice).
 | Source | Measured by | Enters as |
 |---|---|---|
 | ring | `ring_isf`: 30 charge kicks of 2 fC into one ring node (d2's OUTP) of the free-running ring core in one transient at 200 steps a cycle, the phase shift of each read from the feedback pair's edges; `stage_noise`: .noise of one stage held at 32 bias points of the cycle (flicker included, Sparse solver: KLU breaks .noise) | S_phi = n [mean(G^2 S_w) + mean(G sqrt(S_fl(f)))^2] / (2 pi f)^2 over the n = 10 ring nodes (G: ISF in rad/C at the bias points; S_w the white current noise, S_fl the excess at offset f, weighted by the ISF's mean) |
-| modulator | (1 - z^-1)^2 shaped error of variance 1/12 level^2 a sample, held a cycle (rtl/dsm2.sv) | S_f = (K_DCO,level \|H_tune\|)^2 S_q, through H_RL / (1 + L) |
-| tuning path devices | .noise at VDDR of bias, idac, lpf and ldo with the ring's equivalent load | S_f = K_v^2 S_VDDR (K_v: the ring's supply gain, Hz/V, from the ring scan) |
+| modulator | (1 - z^-1)^2 shaped error of variance 1/12 level^2 a sample, held a cycle (rtl/dsm2.sv) | S_f = (K_DCO,level \|H_tune\|)^2 S_q, through H_RL / (1 + L): the fine path reads the modulator's input x, not its output, so the shaped error reaches VDDR through the DAC level and the post filter alone (the fine path neither carries nor cancels it; the loop's L now holds both paths) |
+| fine code quantisation | FinePath's floor: an error uniform over one fine code (variance 1/12 code^2; its mean of -1/2 code is a static offset the integral path takes up), white from edge to edge, held a cycle, not shaped (`fine_code_psd`) | S_f = (K_F \|H_fine\|)^2 2 / (12 fref) sinc^2(f / fref), through H_RL / (1 + L); fdac's own device noise is in the tuning path's .noise (fdac at code 64 in that deck) |
+| tuning path devices | .noise at VDDR of bias, idac, lpf, ldo and fdac (at code 64) with the ring's equivalent load | S_f = K_v^2 S_VDDR (K_v: the ring's supply gain, Hz/V, from the ring scan) |
 | detector | the first flip-flop's input pair at its balanced decision point (op): 4 k T gamma / gm of each device (gamma = 1) over the flip-flop's noise bandwidth 1 / (2 x 100 ps aperture), against the ring pair's differential slope at its crossing (from the ISF transient) | white, sampled: 2 sigma^2 / fref, through the detector transfer |
 | bang-bang quantisation | the part of a +-1 decision on Gaussian input that the linear gain does not carry: (pi / 2 - 1) sigma_e^2 | as the detector |
 
@@ -162,7 +201,19 @@ ratio of ring to core), and the search runs again. K_v is the chosen band's df /
 two points; K_DCO,level = (f(12) - f(2)) / 10 in that band. The ring's mean current and
 conductance at the operating point, from the same band's points, give its load on the tuning path
 (tandemrail.regbench.ring_load_lines). The tuning path's IOUT -> VDDR transfer is fitted as n equal
-real poles (`fit_tuning_poles`) for the time-domain plant.
+real poles (`fit_tuning_poles`) for the time-domain plant of `lock_time`.
+
+**fdac's path.** Every deck of the tuning path (tuning_dc, tuning_dc2, tuning_ac) has fdac on the
+regulator's feedback node FB as in mdll, its inputs F0..F6 held at code 64 (F6 high) through the
+bench's drivers (`blockmeas.fdac_lines`, `tuning_body`). At the operating level, with the ring's
+equivalent load: tuning_ac adds a third .ac, a current sunk from FB beside fdac's own (as fdac
+sinks it) to VDDR, V/A, whose shape normalised to DC is H_fine; fine_dc takes VDDR at codes 56, 64
+and 72 (an operating point each, the inputs moved with alter) and fdac's step a code is the slope
+of the line through them (`fine_volts_per_code`: the bench fails unless VDDR rises with the code);
+fine_tran steps the code 64 -> 72 at 200 ns in one transient (0.5 ns steps, 800 ns after the
+step), and the bench prints VDDR a code at 10 to 800 ns beside the step response of the .ac's fit,
+the check that fdac's switching adds nothing the small-signal path leaves out. The bench fails
+when the leaf netlist has no fdac. K_F = K_v x the step a code.
 
 ## 6. Time-domain plant, lock time, and the code after a step
 
@@ -193,6 +244,23 @@ docs/logic.md): lock at 24.25 us (50 MHz, K = 32) and 16.44 us (80 MHz, K = 15) 
 16.11 us from `lock_time` on the same table and noise (the tree of commit 113e87b; bench rtl's run
 folder build/dev/logic2/rtl; tests/test_model.py holds it within 5 %).
 
+**lock_us is the product's loop** (`lock_time_product`): the same sequence and counts before the
+loop closes as `lock_time`, then `run_product_acquisition` on a `SupplyPlant` in the tuning
+table's form with this corner's measured paths: the post filter's IOUT -> VDDR fitted as a
+rational transfer (`fit_transfer`, the least order of up to 5 poles and 3 zeros under 1 % rms
+error to 60 MHz, normalised to a level a level) through the table's row of the chosen band, so the
+ring keeps the table's concave curve from MID_LEVEL to the lock level; fdac's path (the FB -> VDDR
+shape times the step a code, fitted the same way) through K_v; no dump path (the idac's dump no
+longer reaches VDDR). The logic is `LoopLogic` bit for bit with the package's FINE_S1, FINE_S2,
+FINE_GAIN, started from the registers the calibration leaves (the accumulator at level 7 before
+its load, the modulator's input and the fine path's sections at MID_LEVEL, so the fine code sees
+the step from MID_LEVEL to the preset at once and clamps while its model catches up); the lock
+watch is run_acquisition's (windows of LOCK_WINDOW_CYCLES from the gear's reaching 0). The
+detector's noise series, the four outcomes of the trim's counts and the longest of them are as in
+`lock_time`. The bench also prints the same acquisition with the fine path off and `lock_time`'s
+table plant (the model before), beside the figure: on run 17's block records the two fine-off
+figures were within 0.5 us at five points and 1.5 us at ss 50 MHz (docs/runs/model.md, run 18).
+
 `code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: for the loop bench's agreement row, the
 integral code over the 30 reference cycles after a 0.1 % reference step, from the loop's measured
 parameters, on the same plant (a straight tuning line through N fref at level 7, the modulator, the
@@ -202,7 +270,7 @@ loop slews by K a cycle; a small jitter_ps spreads the decisions near balance.
 ## 7. The measured tuning path, the fine path and the logic's loop, bit for bit
 
 Part 6 of tandemrail/model.py, for the loop's design with the fine path (docs/runs/model.md,
-run 17). Plant and run_acquisition above are unchanged.
+run 17) and bench model's lock_us (section 6). Plant and run_acquisition above are unchanged.
 
 - `fit_transfer(f, h, n_poles, n_zeros, delay_s)`: a stable rational transfer and a pure delay
   fitted to a measured .ac (Sanathanan-Koerner iteration on the relative error, s normalised to
@@ -219,12 +287,16 @@ run 17). Plant and run_acquisition above are unchanged.
   fdac's transfer (V a code); the ring runs at n_div fref0 + kv (mean VDDR deviation over the
   cycle), kv in Hz/V; realigned, the edge error is n_div / f - 1 / fref (fref may step between
   calls), plus a first phase error on the first cycle; Gaussian detector noise. It is a Plant
-  (reference_cycle(band, level, mode, fine=64)).
+  (reference_cycle(band, level, mode, fine=64)). With a tuning table (`dco`, `band`) the slow
+  path is in levels a level (DC 1), its input the level itself, and the ring runs at the table's
+  frequency of the filtered level plus K_v times the other paths' VDDR (lock_time_product).
 - `LoopLogic(preset, K, pkg, FinePath)`: rtl/dfilt.sv after its release and rtl/mdll_ctrl.sv's
   S_ACQ and S_TRACK after the start-up bypass, bit for bit: ACQ_BLANK edges loading the preset,
   the gear from ACQ_SHIFT down after ACQ_FLIPS reversals, the registered step, the saturating
   accumulator, the modulator's input register dsm_x, Dsm2, and the fine path on the value dsm_x
   takes at the edge (FinePath). A test checks its steps against tandemrail.cosim.gear_steps.
+  By default it starts as the start-up bypass leaves the registers; `code0` and `x0` start it as
+  the calibration leaves them.
 - `run_loop(plant, logic, n)`: the logic at edge j takes the decision on reference edge j - 1 (the
   detector's resampling), so a decision moves the code one edge later, the fine code two and the
   DAC level three. `lock_at(errors, decisions, end)` is the limits file's lock on the 32 edges

@@ -386,3 +386,87 @@ slew further.
 
 Not run: the measured fdac and the idac without its dump (not in this tree); a jitter other than
 2 ps with the fine path.
+
+## Run 18 (2026-12-20): the fine path in the loop's transfer, lock_us on the product's loop
+
+Tree of commit d8b4d49 and its documentation (the fine path in `Loop`, `fine_code_psd`,
+`lock_time_product`; bench model's fdac decks). Model estimates. Development scripts and outputs in
+build/dev/mfreq/ (not committed).
+
+**Not run: bench model at the six points with fdac.** fdac (circuits/fdac.spice) and the idac
+without its dump were not in the project's history when this run was made; bench model now fails
+at once when the leaf netlist has no fdac, so `signoff sim signoff/mdll.toml model` was not run on
+this tree. The figures below are what-ifs, not the rows' figures.
+
+**What-if A: run 17's block records with a stand-in fdac** (build/dev/mfreq/exp/synth.py,
+synth_pkg.txt, synth_432.txt). Bench model's `run_model` on the records of run 17's six bench
+model runs (blocks of 3fb847b: the idac's dump still on VDDR), with fdac's path given as 14 uV a
+code through one pole at 10 MHz (FB -> VDDR 2.4 kohm at DC) and its code-step transient the same
+pole's. The package's fine fields (rtl/mdll_pkg.sv: FINE_S1 3, FINE_S2 3, FINE_GAIN 116) and run
+17's choice (4, 3, 144); python CPU 24-36 s a point (fits, three acquisitions of four trim
+outcomes each).
+
+| point (band, K) | rho | rj_ps | supply_dj_ps | bw_mhz | lock_us | fine path off: rj, dj, bw, lock (product loop / lock_time plant) |
+|---|---|---|---|---|---|---|
+| tt 80 (3/3/116) | 0.93 | 2.692 | 7.05 | 0.3628 | 15.82 | 2.861, 10.05, 0.5351, 16.96 / 16.92 |
+| tt 50 (3/3/116) | 0.93 | 4.649 | 12.96 | 0.6369 | 23.98 | 4.937, 19.13, 0.7081, 24.48 / 24.12 |
+| ss 80 (3/3/116) | 0.72 | 2.554 | 5.95 | 0.3004 | 16.40 | 2.684, 7.71, 0.4020, 17.20 / 17.01 |
+| ss 50 (3/3/116) | 0.72 | 4.156 | 11.41 | 0.4341 | 24.38 | 4.489, 16.78, 0.5697, 27.26 / 25.80 |
+| ff 80 (3/3/116) | 1.16 | 2.983 | 7.55 | 0.3254 | 15.62 | 3.153, 10.77, 0.4883, 15.94 / 15.96 |
+| ff 50 (3/3/116) | 1.16 | 5.617 | 13.00 | **1.1146** | 23.74 | 5.806, 18.38, 0.7560, 24.32 / 23.86 |
+| tt 80 (4/3/144) | 1.15 | 2.669 | 6.57 | 0.3657 | 15.62 | as above |
+| tt 50 (4/3/144) | 1.15 | 4.685 | 13.57 | **1.1187** | 24.00 | |
+| ss 80 (4/3/144) | 0.90 | 2.516 | 5.05 | **0.2756** | 16.04 | |
+| ss 50 (4/3/144) | 0.90 | 4.137 | 10.95 | 0.6112 | 24.62 | |
+| ff 80 (4/3/144) | 1.44 | 2.976 | 7.74 | 0.3530 | 15.52 | |
+| ff 50 (4/3/144) | 1.44 | 5.699 | 13.92 | **1.5197** | 24.54 | |
+
+Bands and K as run 15b (tt 80: band 3, K 12; tt 50: 11, 25; ss 80: 1, 8; ss 50: 7, 17; ff 80:
+5, 13; ff 50: 14, 31). With the fine path off the figures are those of runs 15b and 16 to every
+printed digit (ss 80: 2.6845, 7.714, 0.4020, 17.01 us; ss 50: 4.4894, 16.78, 0.5697, 25.80 us;
+tt 50: 4.9370, 19.129, 0.7081; ff 50: 5.8064, 18.382, 0.7560), as the loop's code path promises.
+rj and supply_dj fall at every point with the fine path (the loop's correction now reaches VDDR
+within fdac's 10 MHz, and the tuning path's device noise under the loop falls with it); the fine
+code's own quantisation adds 0.03-0.09 ps. lock_us moves by -1.1 to +0.8 us against the fine path
+off. **bw_mhz** is the row at risk: with the slow path alone the loop's lag made it peak, which
+lifted the -3 dB frequency; the fine path removes the lag, so at 80 MHz it falls to near the
+first-order w_c / (2 pi) (ss 80: 0.300 against 0.402), and at 50 MHz, where the sections (2^-s a
+reference cycle) are slower than the slow path, the fine path over-delivers between the model's
+poles and the slow path's and the bandwidth rises (ff 50: 1.115 MHz, above the row's 0.9).
+
+**What-if B: bw_mhz against the fine fields, K and fdac's step** (build/dev/mfreq/exp/bwgrid.py,
+bwk.py; the frequency-domain loop alone on the same records and stand-in, sigma_e iterated):
+
+| s1, s2, gain | tt 80 | tt 50 | ss 80 | ss 50 | ff 80 | ff 50 |
+|---|---|---|---|---|---|---|
+| 3, 3, 116 (package) | 0.363 | 0.637 | 0.300 | 0.434 | 0.325 | 1.115 |
+| 3, 3, 116, fdac 12 / 17 uV a code | 0.377 / 0.345 | 0.626 / 0.690 | 0.311 / 0.287 | 0.449 / 0.415 | 0.337 / 0.313 | 0.946 / 1.367 |
+| 3, 3, 116, K x 1.25 | 0.466 | 1.024 | 0.380 | 0.565 | 0.420 | 1.576 |
+| 3, 3, 80 | 0.398 | 0.627 | 0.324 | 0.470 | 0.353 | 0.804 |
+| 2, 3, 116 | 0.378 | 0.507 | 0.315 | 0.424 | 0.336 | 0.537 |
+| 2, 2, 116 | 0.404 | 0.487 | 0.334 | 0.436 | 0.358 | 0.469 |
+| 2, 2, 80 | 0.436 | 0.541 | 0.352 | 0.472 | 0.386 | 0.526 |
+| 2, 2, 80, K x 1.25 | 0.553 | 0.666 | 0.448 | 0.562 | 0.491 | 0.700 |
+| 2, 2, 80, fdac 12 / 17 uV a code | 0.448 / 0.397 ... | 0.561 / 0.513 | 0.359 / 0.344 | 0.485 / 0.454 | 0.397 / 0.372 | 0.550 / 0.496 |
+| fine path off | 0.535 | 0.708 | 0.402 | 0.570 | 0.488 | 0.756 |
+
+(The 2, 2, 80 row at 12 / 17 uV: tt 80 0.448 / 0.420.) The package's fields leave ss 80 at the
+row's edge and ff 50 above it; what would hold the row at all six points here: faster sections
+(s1 = s2 = 2, a model near the slow path at 50 MHz as well) with a gain for rho below 1 (80),
+which gives 0.35-0.54 MHz, or with the package's fields a larger K at 80 MHz only, which the trim's
+one rule cannot give (K x 1.25 lifts ff 50 to 1.58 MHz). Either change is the logic's (the
+register fields' reset values, or KTRIM_RATE_NUM / KTRIM_BAND_OFS) and needs run 17's time-domain
+lock screen again, which chose its fields for lock at 80 MHz against the slow path (ss 80 needed
+s1 = 4 there). Not changed here; to be judged on bench model's figures with the measured fdac.
+
+**Smoke test of the decks** (build/dev/mfreq/smoke/smoke.py, whatif.py): bench model's fdac decks
+(tuning_ac with its third .ac, fine_dc, fine_tran) on the tt corner with the leaves of this tree
+changed for the test only (the regulator's FB as a port, the idac's dump tied to a 1.1 V source as
+a stand-in for its own node, a behavioural fdac of 5 nA a code from FB with 50 fF) at run 17's
+tt 80 MHz operating point (level 6): FB -> VDDR 2875 V/A at DC, -3 dB at 9.75 MHz; 14.38 uV a code
+from the operating points at codes 56, 64, 72; the code step 64 -> 72 read 2.75, 6.69, 14.48,
+14.94, 14.39, 14.39, 14.39 uV a code at 10, 20, 50, 100, 200, 400, 800 ns against 2.75, 6.72,
+14.49, 14.95, 14.37, 14.38, 14.38 from the .ac's fit (3 poles, 1 zero, 0.48 % rms); the slow path
+without the dump fitted with 5 poles, 2 zeros at 0.54 %. 16 s of wall time for the three decks.
+`run_model` on those transfers with run 17's tt 80 record: rho 0.954, rj 2.688 ps, supply_dj
+6.95 ps, bw 0.3614 MHz, lock 15.82 us (fine path off: 2.853, 9.99, 0.5370, 16.96).
