@@ -447,10 +447,10 @@ bwk.py; the frequency-domain loop alone on the same records and stand-in, sigma_
 | 2, 2, 116 | 0.404 | 0.487 | 0.334 | 0.436 | 0.358 | 0.469 |
 | 2, 2, 80 | 0.436 | 0.541 | 0.352 | 0.472 | 0.386 | 0.526 |
 | 2, 2, 80, K x 1.25 | 0.553 | 0.666 | 0.448 | 0.562 | 0.491 | 0.700 |
-| 2, 2, 80, fdac 12 / 17 uV a code | 0.448 / 0.397 ... | 0.561 / 0.513 | 0.359 / 0.344 | 0.485 / 0.454 | 0.397 / 0.372 | 0.550 / 0.496 |
+| 2, 2, 80, fdac 12 / 17 uV a code | 0.448 / 0.420 | 0.561 / 0.513 | 0.359 / 0.344 | 0.485 / 0.454 | 0.397 / 0.372 | 0.550 / 0.496 |
 | fine path off | 0.535 | 0.708 | 0.402 | 0.570 | 0.488 | 0.756 |
 
-(The 2, 2, 80 row at 12 / 17 uV: tt 80 0.448 / 0.420.) The package's fields leave ss 80 at the
+The package's fields leave ss 80 at the
 row's edge and ff 50 above it; what would hold the row at all six points here: faster sections
 (s1 = s2 = 2, a model near the slow path at 50 MHz as well) with a gain for rho below 1 (80),
 which gives 0.35-0.54 MHz, or with the package's fields a larger K at 80 MHz only, which the trim's
