@@ -214,13 +214,13 @@ def step_response(fit: m.TransferFit, t_s) -> np.ndarray:
     return np.asarray(out)
 
 
-def fine_fields(pkg: dict) -> tuple[int, int, int]:
-    """The fine path's register fields at reset (rtl/mdll_pkg.sv FINE_S1, FINE_S2, FINE_GAIN)."""
+def fine_fields(pkg: dict, fref_hz: float) -> tuple[int, int, int]:
+    """The fine path's register fields programmed for this reference (tandemrail.model.fine_fields:
+    rtl/mdll_pkg.sv FINE_* at and above FINE_LOW_BELOW_MHZ, FINE_LOW_* below)."""
     try:
-        return int(pkg["FINE_S1"]), int(pkg["FINE_S2"]), int(pkg["FINE_GAIN"])
-    except KeyError as exc:
-        raise BenchError(f"rtl/mdll_pkg.sv has no {exc.args[0]}: the fine path's reset "
-                         f"fields are part of the product's loop") from None
+        return m.fine_fields(pkg, fref_hz)
+    except m.ModelError as exc:
+        raise BenchError(f"{exc}: the fine path's fields are part of the product's loop") from None
 
 
 def _figures(loop: m.Loop, f, vco: dict, sigma_w: float, fref: float, f_out: float,
@@ -257,7 +257,7 @@ def run_model(meas: dict, fref: float) -> dict:
     h_tune = ac.iout / ac.iout[0]
     n_poles, f_pole = m.fit_tuning_poles(ac.f_hz, h_tune)
     # the fine path: fdac's current into FB -> VDDR (.ac), its step a code at the operating point
-    s1, s2, g_fine = fine_fields(pkg)
+    s1, s2, g_fine = fine_fields(pkg, fref)
     v_code = float(meas["v_code"])
     h_fine = ac.fb / ac.fb[0]
     k_fine = kv * v_code                       # ring Hz a fine code

@@ -130,13 +130,26 @@ package mdll_pkg;
     // sequencer gives up with cal_fail (a band that the trim let through by its one count of
     // tolerance but whose loop runs into the clamp would otherwise recalibrate for ever).
     localparam int CAL_RETRIES = 2;
-    // Fine path (rtl/fine.sv, docs/logic.md "Fine path"): reset values of the register FINE's
-    // fields: the shifts of the slow path's two-section model (a = 2^-s a section) and the gain g
-    // (the fine code is (x << 8 less the model) x g >> 16 about code 64). Provisional: 3, 3 and
-    // 116 stand until bench model's time-domain study of the measured tuning path sets them.
-    localparam int FINE_S1 = 3;
+    // Fine path (rtl/fine.sv, docs/logic.md "Fine path"): the register FINE's fields, the shifts
+    // of the slow path's two-section model (a = 2^-s a section, a pole near a fref / 2 pi) and the
+    // gain g (the fine code is (x << 8 less the model) x g >> 16 about code 64). The slow path is
+    // fixed in seconds (DAC level to VDDR: -3 dB at 0.79 / 1.07 / 1.46 MHz at ss / tt / ff, about
+    // 150-290 ns of delay: docs/runs/model.md run 17) while the sections are fixed in reference
+    // cycles, so the register is programmed for the reference: FINE_* (the reset, for a reference
+    // of FINE_LOW_BELOW_MHZ and above) and FINE_LOW_* below it. Chosen by the model's time-domain
+    // study (run 17: 42 seeded starts a point, the lock row's test at the bench's window) together
+    // with bench model's bandwidth (run 19): 4 / 3 at 80 MHz (0.80 and 1.6 MHz sections) locked
+    // 39-41 of 42 at tt, ss and ff 80 MHz with bw 0.38-0.69 MHz, where 2 / 2 left ss 80 MHz at 17
+    // of 42; at 50 MHz 2 / 2 (2.0 MHz sections) kept bw 0.51-0.61 MHz, where 3 / 3 put ff 50 MHz at
+    // 1.65 MHz (the model's sections slower than the fast corner's path: a shelf in the tuning
+    // transfer), and locked 39-42 of 42. The gains are for fdac's measured step (fdac.spice).
+    localparam int FINE_S1 = 4;
     localparam int FINE_S2 = 3;
-    localparam int FINE_GAIN = 116;
+    localparam int FINE_GAIN = 120;
+    localparam int FINE_LOW_S1 = 2;
+    localparam int FINE_LOW_S2 = 2;
+    localparam int FINE_LOW_GAIN = 144;
+    localparam int FINE_LOW_BELOW_MHZ = 65;
 
     // Widths
     localparam int CW = 12;          // DIV counter (counts up to 4095 in a window)

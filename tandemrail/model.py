@@ -201,7 +201,8 @@ PKG_NAMES = ["BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WIND
 PKG_OPTIONAL = ["MID_LEVEL", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "BAND_MARGIN_COUNTS",
                 "TRIM_TOL_COUNTS", "KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX",
                 "PRESET_MARGIN_CODES", "ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK", "LOCK_BALANCE",
-                "LOCK_SPAN_CODES", "LEVEL_CODES", "FINE_S1", "FINE_S2", "FINE_GAIN"] + [
+                "LOCK_SPAN_CODES", "LEVEL_CODES", "FINE_S1", "FINE_S2", "FINE_GAIN", "FINE_LOW_S1",
+                "FINE_LOW_S2", "FINE_LOW_GAIN", "FINE_LOW_BELOW_MHZ"] + [
                     f"PRESET_SHAPE_{j}" for j in range(1, 10)]
 LEVEL_CODES = 16384          # 18-bit accumulator codes a DAC level (10 fraction bits, 4 dropped)
 
@@ -415,6 +416,23 @@ class FinePath:
         self.m2 = m2 + ((m1 - m2) >> self.s2)
         self.fine = min(max(fine, 0), self.TOP)
         return self.fine
+
+
+def fine_fields(pkg: dict[str, int], fref_hz: float) -> tuple[int, int, int]:
+    """The fine path's register fields (s1, s2, gain) that the SoC programs for its reference
+    (rtl/mdll_pkg.sv, docs/logic.md "Fine path"): FINE_S1, FINE_S2, FINE_GAIN (the register's
+    reset) for a reference of FINE_LOW_BELOW_MHZ and above, FINE_LOW_S1, FINE_LOW_S2,
+    FINE_LOW_GAIN below it. Raises ModelError when the package lacks one of them."""
+    names = ["FINE_S1", "FINE_S2", "FINE_GAIN", "FINE_LOW_S1", "FINE_LOW_S2", "FINE_LOW_GAIN",
+             "FINE_LOW_BELOW_MHZ"]
+    missing = [n for n in names if n not in pkg]
+    if missing:
+        raise ModelError(f"the logic's package has no {missing}: the fine path's fields")
+    if not fref_hz > 0:
+        raise ModelError(f"fref_hz must be positive, not {fref_hz}")
+    low = fref_hz < pkg["FINE_LOW_BELOW_MHZ"] * 1e6
+    pre = "FINE_LOW_" if low else "FINE_"
+    return int(pkg[pre + "S1"]), int(pkg[pre + "S2"]), int(pkg[pre + "GAIN"])
 
 # ============================================================================================
 # Part 3: the realigned loop in the frequency domain ("Clock Multiplication Techniques Using

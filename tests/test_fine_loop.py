@@ -268,3 +268,20 @@ def test_bench_fits_a_synthetic_fine_transfer():
     want = 14e-6 * (1.0 - np.exp(-t * 2 * np.pi * 10e6))
     assert np.max(np.abs(bench.step_response(fit, t) / want - 1.0)) < 0.01
     assert bench._bw3(f, h) == pytest.approx(10e6, rel=0.01)
+
+
+def test_fine_fields_follow_the_reference():
+    """The SoC programs the fine path's fields for its reference: the reset set at and above
+    FINE_LOW_BELOW_MHZ, the low set below it; a package without them fails."""
+    pkg = {"FINE_S1": 4, "FINE_S2": 3, "FINE_GAIN": 120, "FINE_LOW_S1": 2, "FINE_LOW_S2": 1,
+           "FINE_LOW_GAIN": 144, "FINE_LOW_BELOW_MHZ": 65}
+    assert m.fine_fields(pkg, 80e6) == (4, 3, 120)
+    assert m.fine_fields(pkg, 65e6) == (4, 3, 120)
+    assert m.fine_fields(pkg, 64.9e6) == (2, 1, 144)
+    assert m.fine_fields(pkg, 50e6) == (2, 1, 144)
+    for name in list(pkg):
+        short = {k: v for k, v in pkg.items() if k != name}
+        with pytest.raises(m.ModelError):
+            m.fine_fields(short, 80e6)
+    with pytest.raises(m.ModelError):
+        m.fine_fields(pkg, 0.0)
