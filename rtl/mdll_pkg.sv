@@ -72,12 +72,16 @@ package mdll_pkg;
     // count(TRIM_LO_LEVEL) and the band in use:
     //   K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to 1..K_MAX;
     // the band gives the reference rate against the ring, so K follows the detector's input
-    // jitter, which grows faster than the reference period (docs/failures/56). KTRIM_RATE_NUM = 40
-    // and KTRIM_BAND_OFS = 4 come from bench model's runs (docs/runs/model.md, runs 8, 9 and 11):
-    // a what-if over every offset from 0 to 20 and every numerator put the best offset at 3.5 to
-    // 5, and these two put the six rows' points (tt, ss, ff at 50 and 80 MHz) at 0.41 to
-    // 0.66 MHz, inside the specification's 0.3-0.9 MHz with a margin of 1.36 at both ends.
-    localparam int KTRIM_RATE_NUM = 40;
+    // jitter, which grows faster than the reference period (docs/failures/56). KTRIM_BAND_OFS = 4
+    // comes from bench model's runs (docs/runs/model.md, runs 8, 9 and 11: a what-if over every
+    // offset from 0 to 20 put the best at 3.5 to 5). KTRIM_RATE_NUM = 52 (40 before the fine
+    // path): with the fine path the tuning transfer is nearly flat, so the loop no longer peaks on
+    // the slow path's lag and the bandwidth falls to about the first-order loop's; at 40 bench
+    // model's what-ifs put ss 80 MHz at 0.29 MHz against the specification's 0.3, at 52 (x 1.3)
+    // the six points at 0.38-0.69 MHz (docs/runs/model.md run 19). 52 is also the K that the
+    // transistor loop's calibration gave before its slope deck settled (it read the ring's gain
+    // some 30 % low), at which the time-domain study's lock counts were made.
+    localparam int KTRIM_RATE_NUM = 52;
     localparam int KTRIM_BAND_OFS = 4;
     // The preset is kept this many codes (1/4 level) inside the accumulator's range, so that the
     // loop does not start on the clamp, which lockdet reads as a loss of lock.
@@ -103,7 +107,9 @@ package mdll_pkg;
     localparam int PRESET_SHAPE_7 = 6362;
     localparam int PRESET_SHAPE_8 = 7567;
     localparam int PRESET_SHAPE_9 = 8859;
-    localparam int K_MAX = 63;
+    // K_MAX = 127 (K 7 bits): with KTRIM_RATE_NUM = 52 a ring of a third of the typical gain (bench
+    // rtl's low-gain case) asks for K near 90, which 63 would have clipped.
+    localparam int K_MAX = 127;
     // Acquisition: the step starts at K << ACQ_SHIFT and halves after every ACQ_FLIPS reversals of
     // the detector's decision, down to K; then the loop tracks with K and the lock watch starts.
     // 2: with the trim's K of 13 to 45 (63 on a low-gain table) a first step of K << 4 ran a
@@ -153,7 +159,7 @@ package mdll_pkg;
 
     // Widths
     localparam int CW = 12;          // DIV counter (counts up to 4095 in a window)
-    localparam int KW = 6;           // trimmed step K
+    localparam int KW = 7;           // trimmed step K
     localparam int AKW = KW + ACQ_SHIFT;  // accumulator step during acquisition
 
     // Accumulator: 18 bits, 16384 codes a DAC level (10 fraction bits and 4 dropped LSBs), held

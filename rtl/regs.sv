@@ -12,12 +12,12 @@
 //                     the modulator takes this code (DAC level x 1024, clamped to levels 2..12) in
 //                     place of the calibration's and the accumulator's; a whole level gives a
 //                     static DAC level
-//   0x3 K_OVR     rw  [15] enable [0], [5:0] K [1]: with enable, this integral step replaces the
+//   0x3 K_OVR     rw  [15] enable [0], [6:0] K [1]: with enable, this integral step replaces the
 //                     trimmed one (acquisition still starts at K << ACQ_SHIFT)
 //   0x4 STATUS    ro  [0] lock, [1] lol, [2] cal_fail, [7:4] sequencer state (seq.sv)
 //   0x5 BAND      ro  [3:0] band in use
 //   0x6 CODE      ro  [13:0] the accumulator's top 14 bits (modulator input in the loop)
-//   0x7 K         ro  [5:0] integral step in use (trimmed or overridden)
+//   0x7 K         ro  [6:0] integral step in use (trimmed or overridden)
 //   0x8 TRIM_LO   ro  [11:0] gain trim's count at level TRIM_LO_LEVEL
 //   0x9 TRIM_HI   ro  [11:0] gain trim's count at level TRIM_HI_LEVEL
 //   0xA PRESET    ro  [13:0] top 14 bits of the trim's accumulator preset

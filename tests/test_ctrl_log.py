@@ -124,7 +124,7 @@ def test_log_with_the_defaults(tmp_path):
 
 
 @pytest.mark.parametrize("name,value", [("FINE_S1", 8), ("FINE_GAIN", 256), ("BAND_OVR", 16),
-                                        ("K_OVR", 64), ("PRESET_OVR", 1 << 18), ("BYPASS", 2)])
+                                        ("K_OVR", 128), ("PRESET_OVR", 1 << 18), ("BYPASS", 2)])
 def test_parameter_out_of_range_refused(tmp_path, name, value):
     cmd = ["iverilog", "-g2012", "-s", "mdll_ctrl", f"-Pmdll_ctrl.{name}={value}", "-o",
            str(tmp_path / "x.vvp")] + [str(ROOT / "rtl" / f) for f in bench.LOGIC]

@@ -591,14 +591,16 @@ def test_lock_time_agrees_with_the_logic_bench():
     # ACQ_SHIFT = 2, ACQ_BLANK = 16) and start-up (SOFTSTART_CYCLES = 512, BAND_WINDOW_CYCLES = 32,
     # the preset's shape with PRESET_SHAPE_5 = 4200): lock at 25.83 us at 50 MHz and 17.58 us at
     # 80 MHz (build/dev/blank/rtl1; without the blanking 25.55 and 17.51 us; before, with 400, 64
-    # and the straight line: 24.25 and 16.44 us)
+    # and the straight line: 24.25 and 16.44 us); with KTRIM_RATE_NUM = 52 and K_MAX = 127 (KW 7)
+    # 25.55 and 16.91 us (build/dev/k52/rtl3)
     pkg = m.read_pkg(Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv")
     d = m.default_dco()
     trim = tuple(pkg.get(k, 0) for k in ("KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "ACQ_SHIFT",
                                          "ACQ_BLANK", "SOFTSTART_CYCLES", "BAND_WINDOW_CYCLES",
                                          "PRESET_SHAPE_5"))
     figures = {(40, 4, 2, 0, 512, 32, 4200): (25.55e-6, 17.51e-6),
-               (40, 4, 2, 16, 512, 32, 4200): (25.83e-6, 17.58e-6)}
+               (40, 4, 2, 16, 512, 32, 4200): (25.83e-6, 17.58e-6),
+               (52, 4, 2, 16, 512, 32, 4200): (25.55e-6, 16.91e-6)}
     assert trim in figures, f"no bench rtl lock times recorded for the package's trim {trim}"
     want50, want80 = figures[trim]
     for fref, want in ((50e6, want50), (80e6, want80)):

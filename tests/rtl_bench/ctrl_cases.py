@@ -309,7 +309,7 @@ async def registers(dut):
     # read-write registers keep their defined bits only
     for addr, val, exp in ((A_BAND_OVR, 0xFFFF, 0x001F), (A_BAND_OVR, 0x0005, 0x0005),
                            (A_DAC_OVR, 0x7FFF, 0x3FFF), (A_DAC_OVR, 0x1C00, 0x1C00),
-                           (A_K_OVR, 0x7FFF, 0x003F), (A_K_OVR, 0x0001, 0x0001),
+                           (A_K_OVR, 0x7FFF, 0x007F), (A_K_OVR, 0x0001, 0x0001),
                            (A_CTRL, 0xFFFC, 0x0000), (A_CTRL, 0x0002, 0x0002),
                            (A_PRESET_OVR_LO, 0xFFFF, 0xFFFF), (A_PRESET_OVR_LO, 0xC000, 0xC000),
                            (A_PRESET_OVR_HI, 0x3FFF, 0x0003), (A_PRESET_OVR_HI, 0x0001, 0x0001),

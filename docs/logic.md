@@ -97,8 +97,9 @@ clean clone of commit 113e87b, run folder build/dev/logic2/sweep, sweep.json) lo
 that a band can reach, in 15.38 to 24.69 us, and held it for 1500 cycles with the ring within
 64 ppm of 8 x fref: on the default table K ran from 15 (80 MHz, band 3) to 32 (50 MHz, band 11),
 on the 2.5 % table from 9 to 19; on the 0.45 % table (d = 5 or 6) the rule asks for 67 to 120
-and K sits at K_MAX = 63 at 50, 65 and 72 MHz (the model's copy on the same table), so a ring of
-that gain gets a loop as little as half as wide as the rule intends. The two low-gain cases that
+and K sat at K_MAX = 63 at 50, 65 and 72 MHz (the model's copy on the same table), so a ring of
+that gain got a loop as little as half as wide as the rule intends (that sweep ran with
+KTRIM_RATE_NUM = 40 and K_MAX = 63; with 52 and 127 it was not run again). The two low-gain cases that
 no band reaches (57 and 80 MHz) ended in cal_fail.
 The specification's lock time (30 us, model) is the model's row: these are RTL figures.
 
@@ -131,7 +132,8 @@ gain is d = c_hi - c_lo (counts over ten levels; d / (128 x 10) is the ring's re
 level, Kv). The step K and the accumulator's preset are
 
     K      = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to 1..K_MAX
-             (KTRIM_RATE_NUM = 40, KTRIM_BAND_OFS = 4, K_MAX = 63; round half up, as the divider)
+             (KTRIM_RATE_NUM = 52, KTRIM_BAND_OFS = 4, K_MAX = 127; round half up, as the divider;
+             40 and 63 before the fine path, rtl/mdll_pkg.sv says why)
     lin    = round(clamp(T - c_lo, 0, d) x 10 x 16384 / d)         (the straight line)
     preset = 2 x 16384 + 16 S(j) + ((S(j + 1) - S(j)) x f + 512) >> 10,
              j = min(lin >> 14, 9), f = lin - 16384 j,
@@ -317,11 +319,11 @@ or unused addresses are ignored; unused addresses read 0.
 | 0x0 | CTRL | rw | [0] start: writing 1 restarts the calibration at S_BAND (S_ACQ with the bypass) and clears cal_fail, lock and lol (a pulse, reads 0; ignored in S_BIAS and S_SOFT); [1] auto_restart (1). Every write sets both bits: a start that keeps auto_restart writes 0x3; writing 0x1 clears it |
 | 0x1 | BAND_OVR | rw | [4] enable (0), [3:0] band (0): the band output is this band at once; the band search is skipped |
 | 0x2 | DAC_OVR | rw | [15] enable (0), [13:0] modulator input (0x1C00, level 7.0), in 1/1024 of a level: replaces the calibration's and the accumulator's input (clamped to levels 2..12; a whole level gives a static level) |
-| 0x3 | K_OVR | rw | [15] enable (0), [5:0] K (1): replaces the trimmed step (acquisition still starts at K << ACQ_SHIFT) |
+| 0x3 | K_OVR | rw | [15] enable (0), [6:0] K (1): replaces the trimmed step (acquisition still starts at K << ACQ_SHIFT) |
 | 0x4 | STATUS | ro | [0] lock, [1] lol, [2] cal_fail, [7:4] state (codes above) |
 | 0x5 | BAND | ro | [3:0] band in use |
 | 0x6 | CODE | ro | [13:0] the accumulator's top 14 bits |
-| 0x7 | K | ro | [5:0] step in use (trimmed or overridden) |
+| 0x7 | K | ro | [6:0] step in use (trimmed or overridden) |
 | 0x8 | TRIM_LO | ro | [11:0] gain trim's count at level 2 |
 | 0x9 | TRIM_HI | ro | [11:0] gain trim's count at level 12 |
 | 0xA | PRESET | ro | [13:0] top 14 bits of the trim's preset |
