@@ -3,12 +3,13 @@
 
 signoff runs this once for each corner and reference frequency, with $SIGNOFF_HEADER (the
 corner's models), $SIGNOFF_NETLIST (the leaf blocks, schematic or extracted), $SIGNOFF_DIR (this
-run's folder), $SIGNOFF_CORNER, $SIGNOFF_VDD and $SIGNOFF_FREF_MHZ. It prints the figures locked,
-power_mw, spur_dbc (only when locked = 1) and agree_pct (when the phase-domain model offers
-`tandemrail.model.code_after_step`) as the limits file defines them (tandemrail/loopbench.py says
-how), and exits non-zero when a simulation fails or its results cannot be read. A corner at which
-no band holds 8 x fref, or whose select line does not pulse once a reference cycle, is a measured
-miss: it prints locked = 0 and says why.
+run's folder), $SIGNOFF_CORNER, $SIGNOFF_VDD and $SIGNOFF_FREF_MHZ. It prints the
+figure locked and, only when locked = 1, spur_dbc, power_mw and agree_pct (the last when the
+phase-domain model offers `tandemrail.model.code_after_step`), as the limits file defines them
+(tandemrail/loopbench.py says how); for an unlocked run it says plainly which figures it withholds
+and why. It exits non-zero when a simulation fails or its results cannot be read. A corner at
+which no band holds 8 x fref, or whose select line does not pulse once a reference cycle, is a
+measured miss: it prints locked = 0 and says why.
 """
 import os
 import sys
@@ -46,6 +47,15 @@ def model_codes(s, fig):
               hz_per_count=g["hz_per_count"], n_cycles=loopbench.AFTER_STEP)
 
 
+def miss_figures(s) -> int:
+    """A measured miss: locked = 0, and the reasons for the figures withheld."""
+    for line in loopbench.withheld({"locked": 0}, None):
+        s.say(line)
+    for line in loopbench.figure_lines({"locked": 0}, None):
+        print(line)
+    return 0
+
+
 def main() -> int:
     s = loopbench.Setup(header=Path(env("SIGNOFF_HEADER")), netlist=Path(env("SIGNOFF_NETLIST")),
                         run_dir=Path(env("SIGNOFF_DIR")), corner=env("SIGNOFF_CORNER"),
@@ -55,8 +65,7 @@ def main() -> int:
         cal = loopbench.calibrate(s)
     except loopbench.DesignMiss as miss:
         s.say(f"calibration failed, so the loop was not closed: {miss}")
-        print("locked = 0")
-        return 0
+        return miss_figures(s)
     except (SimulationError, RawFileError, MeasureError, loopbench.LoopBenchError) as exc:
         print(f"loop: calibration could not run: {exc}", file=sys.stderr)
         return 1
@@ -65,8 +74,7 @@ def main() -> int:
         fig = loopbench.figures(s, res, cal)
     except loopbench.DesignMiss as miss:
         s.say(f"the closed loop did not run as a loop: {miss}")
-        print("locked = 0")
-        return 0
+        return miss_figures(s)
     except (SimulationError, RawFileError, MeasureError, loopbench.LoopBenchError) as exc:
         print(f"loop: the closed loop could not be measured: {exc}", file=sys.stderr)
         return 1
@@ -78,25 +86,40 @@ def main() -> int:
           + " ".join(str(int(c)) for c in fig["code_step"]))
     wall = sum(d["wall_s"] for d in s.decks)
     s.say(f"{len(s.decks)} decks, {wall:.0f} s of simulation wall time")
-    if not fig["locked"]:
-        s.say("not locked: no spur figure")
+    agree = None
     try:
         code_model = model_codes(s, fig)
     except (ValueError, RuntimeError) as exc:
-        print(f"loop: the phase-domain model could not follow the step: {exc}", file=sys.stderr)
-        return 1
-    agree = None
+        if fig["locked"]:
+            print(f"loop: the phase-domain model could not follow the step: {exc}",
+                  file=sys.stderr)
+            return 1
+        s.say(f"the phase-domain model could not follow the step ({exc}); the run did not "
+              "lock, so no agreement figure is due")
+        code_model = None
     if code_model is None:
-        s.say("tandemrail.model has no code_after_step: agree_pct is not printed")
+        s.say("tandemrail.model gave no trajectory after the step")
     else:
         s.say("model's integral code after the step: "
               + " ".join(f"{c:.0f}" for c in code_model))
         loopbench.add_to_trace(s, {"code_model_after_step": [float(c) for c in code_model]})
-        try:
-            agree = agree_pct(fig["code_step"], code_model)
-        except MeasureError as exc:
-            print(f"loop: agree_pct cannot be judged: {exc}", file=sys.stderr)
-            return 1
+        if fig["locked"]:
+            try:
+                agree = agree_pct(fig["code_step"], code_model)
+            except MeasureError as exc:
+                print(f"loop: agree_pct cannot be judged: {exc}", file=sys.stderr)
+                return 1
+        else:
+            # for the run's record only (trace.json and a progress line), not a figure
+            try:
+                a = agree_pct(fig["code_step"], code_model)
+                loopbench.add_to_trace(s, {"agreement_unlocked_pct": a})
+                s.say(f"the agreement over the 30 cycles after the step reads {a:.2f} % (not a "
+                      "figure: the run did not lock)")
+            except MeasureError as exc:
+                s.say(f"the agreement cannot be read ({exc})")
+    for line in loopbench.withheld(fig, agree):
+        s.say(line)
     for line in loopbench.figure_lines(fig, agree):
         print(line)
     return 0

@@ -36,8 +36,10 @@ One run at one corner and one reference frequency:
    clkbuf_2), and the run goes on for AFTER_STEP cycles (and two more, so that the last code is
    logged).
 3. Figures, as the limits file defines them: locked (the last 32 cycles before the step against
-   the 32 before them), spur_dbc (printed only when locked), power_mw (the last 32 cycles before
-   the step), and the integral code's trajectory over the 30 cycles after the step for agree_pct.
+   the 32 before them); only when locked = 1 (`figure_lines`): spur_dbc, power_mw (the last 32
+   cycles before the step) and agree_pct (the integral code's trajectory over the 30 cycles after
+   the step against the model's); for an unlocked run each withheld figure's reason is printed
+   instead (`withheld`).
 
 Every deck's models come from $SIGNOFF_HEADER and the leaf blocks from $SIGNOFF_NETLIST (or, in a
 development run, from the caller); the parents (xro, bbpd, mdll) are included from circuits/.
@@ -1021,17 +1023,46 @@ def add_to_trace(s: Setup, items: dict) -> None:
 
 
 def figure_lines(fig: dict, agree: float | None) -> list[str]:
-    """The lines `name = number` that the bench prints, as signoff reads them: locked and
-    power_mw always, spur_dbc only when locked = 1 (an unlocked run has no spur figure), agree_pct
-    only when the model gave one (None: not printed)."""
-    out = [f"locked = {int(fig['locked'])}", f"power_mw = {fig['power_mw']:.3f}"]
-    if fig["locked"]:
-        spur = fig["spur_dbc"]
-        if spur is None or not math.isfinite(spur):
-            raise LoopBenchError(f"locked, but the spur figure is {spur!r}")
-        out.append(f"spur_dbc = {spur:.2f}")
+    """The lines `name = number` that the bench prints, as signoff reads them. locked always;
+    spur_dbc, power_mw and agree_pct only when locked = 1: the rows define the spur "of the locked
+    output", the power "locked at 640 MHz out" over the lock window, and the agreement "after
+    lock", so an unlocked run has none of them (its rows fail on the missing figure, and
+    `withheld` says why). agree_pct also needs the model's trajectory (agree None: not printed).
+    Raises LoopBenchError when a locked run's figure is missing or not finite."""
+    locked = int(fig["locked"])
+    if locked not in (0, 1):
+        raise LoopBenchError(f"locked is {fig['locked']!r}, not 0 or 1")
+    out = [f"locked = {locked}"]
+    if not locked:
+        return out
+    for name in ("spur_dbc", "power_mw"):
+        x = fig.get(name)
+        if x is None or not math.isfinite(x):
+            raise LoopBenchError(f"locked, but the {name} figure is {x!r}")
+    if not fig["power_mw"] > 0:
+        raise LoopBenchError(f"locked, but the power is {fig['power_mw']!r} mW")
+    out.append(f"spur_dbc = {fig['spur_dbc']:.2f}")
+    out.append(f"power_mw = {fig['power_mw']:.3f}")
     if agree is not None:
         if not math.isfinite(agree):
             raise LoopBenchError(f"agree_pct is {agree!r}")
         out.append(f"agree_pct = {agree:.2f}")
+    return out
+
+
+def withheld(fig: dict, agree: float | None) -> list[str]:
+    """The plain reasons for every loop figure that `figure_lines` does not print (progress lines,
+    never of the form `name = number`): spur_dbc, power_mw and agree_pct of an unlocked run, and
+    agree_pct when the model gave no trajectory."""
+    out = []
+    if not int(fig["locked"]):
+        out.append("spur_dbc withheld: the run did not lock, and the row judges the spur of the "
+                   "locked output")
+        out.append("power_mw withheld: the run did not lock, and the row states the power locked "
+                   "at the output frequency over the lock window")
+        out.append("agree_pct withheld: the run did not lock, and the row compares the integral "
+                   "code after a reference step made after lock")
+    elif agree is None:
+        out.append("agree_pct withheld: the phase-domain model gave no trajectory to compare "
+                   "with")
     return out

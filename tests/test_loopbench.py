@@ -215,7 +215,10 @@ def test_figures_on_a_synthetic_run(tmp_path):
     assert fig["code_step"].tolist() == [100000 + 16 * k for k in range(31)]
     assert fig["gain"]["hz_per_count"] == pytest.approx(0.0144 * FOUT / 16384)
     lines = loopbench.figure_lines(fig, None)
-    assert lines == ["locked = 1", "power_mw = 3.600", "spur_dbc = -40.00"]
+    assert lines == ["locked = 1", "spur_dbc = -40.00", "power_mw = 3.600"]
+    assert loopbench.figure_lines(fig, 12.5)[-1] == "agree_pct = 12.50"
+    assert loopbench.withheld(fig, 12.5) == []
+    assert [ln.split()[0] for ln in loopbench.withheld(fig, None)] == ["agree_pct"]
     assert (tmp_path / "trace.json").is_file()
 
 
@@ -225,9 +228,16 @@ def test_figures_unlocked_prints_no_spur(tmp_path):
     fig = loopbench.figures(s, res, cal)
     assert fig["locked"] == 0 and fig["spur_dbc"] is None
     assert fig["sub"]["drift_ps"] == pytest.approx(4.0, abs=0.05)
+    # the power and the agreement are measured, but an unlocked run prints neither: the rows say
+    # "locked at 640 MHz out" and "after lock"
+    assert fig["power_mw"] == pytest.approx(3.6, rel=1e-3)
     lines = loopbench.figure_lines(fig, 12.5)
-    assert lines == ["locked = 0", "power_mw = 3.600", "agree_pct = 12.50"]
-    assert not any(ln.startswith("spur_dbc") for ln in lines)
+    assert lines == ["locked = 0"]
+    why = loopbench.withheld(fig, 12.5)
+    assert [ln.split()[0] for ln in why] == ["spur_dbc", "power_mw", "agree_pct"]
+    assert all("did not lock" in ln for ln in why)
+    # a reason is never read as a figure
+    assert not any(re.match(r"^\s*\w+\s*=\s*[-+0-9.]", ln) for ln in why)
 
 
 def test_figures_pair_each_decision_with_the_edge_it_judged(tmp_path):
@@ -250,6 +260,29 @@ def test_figure_lines_refuse_a_locked_run_without_a_finite_spur():
         loopbench.figure_lines({"locked": 1, "power_mw": 3.0, "spur_dbc": float("-inf")}, None)
     with pytest.raises(loopbench.LoopBenchError):
         loopbench.figure_lines({"locked": 1, "power_mw": 3.0, "spur_dbc": None}, None)
+
+
+def test_figure_lines_refuse_a_locked_run_without_a_valid_power_or_agreement():
+    ok = {"locked": 1, "power_mw": 3.0, "spur_dbc": -50.0}
+    assert loopbench.figure_lines(ok, 7.0) == ["locked = 1", "spur_dbc = -50.00",
+                                               "power_mw = 3.000", "agree_pct = 7.00"]
+    for bad in [{"power_mw": None}, {"power_mw": float("nan")}, {"power_mw": -3.0},
+                {"power_mw": 0.0}]:
+        with pytest.raises(loopbench.LoopBenchError):
+            loopbench.figure_lines({**ok, **bad}, 7.0)
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.figure_lines(ok, float("inf"))
+    # a garbled lock flag is no figure
+    for flag in (2, -1):
+        with pytest.raises(loopbench.LoopBenchError):
+            loopbench.figure_lines({**ok, "locked": flag}, 7.0)
+
+
+def test_an_unlocked_run_prints_locked_alone_whatever_else_it_measured():
+    # a miss (no power, no spur measured) and an unlocked run with every number present alike
+    for fig in ({"locked": 0}, {"locked": 0, "power_mw": 6.9, "spur_dbc": -55.0}):
+        assert loopbench.figure_lines(fig, 7.14) == ["locked = 0"]
+        assert len(loopbench.withheld(fig, 7.14)) == 3
 
 
 # ------------------------------------------------------------------------------ the reference step
