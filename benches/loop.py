@@ -62,6 +62,16 @@ def main() -> int:
                         vdd=float(env("SIGNOFF_VDD")), fref_mhz=float(env("SIGNOFF_FREF_MHZ")))
     loopbench._prepare(s)
     try:
+        return run(s)
+    finally:
+        wall = sum(d["wall_s"] for d in s.decks)
+        cpu = loopbench.run_cpu_s(s.decks)
+        s.say(f"{len(s.decks)} decks, {cpu:.0f} s ({cpu / 60:.1f} min) of simulation CPU time, "
+              f"{wall:.0f} s of wall time")
+
+
+def run(s) -> int:
+    try:
         cal = loopbench.calibrate(s)
     except loopbench.DesignMiss as miss:
         s.say(f"calibration failed, so the loop was not closed: {miss}")
@@ -84,8 +94,6 @@ def main() -> int:
           f"{sub['n_late']}")
     s.say("integral code over the 30 cycles after the step: "
           + " ".join(str(int(c)) for c in fig["code_step"]))
-    wall = sum(d["wall_s"] for d in s.decks)
-    s.say(f"{len(s.decks)} decks, {wall:.0f} s of simulation wall time")
     agree = None
     try:
         code_model = model_codes(s, fig)

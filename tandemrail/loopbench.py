@@ -4,27 +4,34 @@ One run at one corner and one reference frequency:
 
 1. Calibration, on the whole mdll netlist (`calibrate`): an open-loop deck (MODE = 0) holds DAC
    level 7 while the band steps through 15, 10, 5 and 0; a line through the four periods gives
-   every band's frequency, and the band nearest 8 x fref is taken. Settle decks continue the
-   scan's running ring in that band, at level 7 (another band where the settled point shows it
-   nearer) and then at a level near the target; the two frequencies give the band's slope, the level for 8 x fref is interpolated from
-   the near one, and the logic's gain trim (its bit-exact copy in tandemrail.model) gives the
-   integral step K from that tuning. Every frequency is read only once it has settled
-   (`measure.settled_frequency`: successive windows agree), not after a fixed wait; a deck that
-   has not settled is run again, longer. Each deck after the first starts from the end of the one
-   before (`state_nodes`: the ring's nets and the tuning path as initial conditions), so the ring
-   keeps running, as it does in the product through its band search and gain trim, and the
-   regulator does not have to recover from a ring that starts from rest. The scan runs at
-   Setup.steps_freq steps a ring cycle; the settle deck at the closed loop's time step. A short
-   realigned deck then finds the divider's release that puts the first select pulse on the ring
-   edge nearest a reference edge. (The product's own band search and gain trim count DIV in the
-   logic over thousands of reference cycles; this bench's calibration is the same search made by
-   simulation at this corner.) Last, a realigned deck with the step held at zero (`held`)
-   measures the edge error that the settle decks cannot see (the dithered DAC, the realignment's
-   load, the logic's events in the time step) and corrects the level; where its select pulses
-   lost the reference (a ring so late that the pulse opened after the reference edge), it is
-   corrected from the last captured pulses and run again. Every realigned deck starts with the
-   tuning path's nodes moved from the level they were settled at to its own level, along the
-   gradient of the last two settled decks (`tuning_gradient`, `shift_tuning`).
+   every band's frequency, and the band nearest 8 x fref is taken. A settle deck continues the
+   scan's running ring in that band at level 7 (another band where the settled point shows it
+   nearer); a deck of operating points gives the tuning path's DC solution at every DAC level
+   (`tuning_dc`); a slope deck continues the ring at a level near the target with its tuning
+   path started at that level's DC solution (`move_tuning`: the post filter and the
+   regulator's reference filter, some 300 ns, start settled). The two frequencies give the
+   band's slope, the level for 8 x fref is interpolated from the near one, and the logic's gain
+   trim (its bit-exact copy in tandemrail.model) gives the integral step K from that tuning.
+   Every frequency is the asymptote of its deck's approach (`measure.settled_approach`: the
+   tail of its windows' frequencies fitted with one exponential, read once the record ends
+   within 0.1 % of it, or within 0.3 % over a tail that spans the fit's time constant), not a
+   reading after a fixed wait or of windows that merely agree (which called a ring still 0.7 %
+   off settled: docs/runs/loop.md run 48); a deck that has not settled is continued, longer.
+   Each deck after the first starts from the end of the one before (`state_nodes`: the ring's
+   nets and the tuning path as initial conditions), so the ring keeps running, as it does in the
+   product through its band search and gain trim, and the regulator does not have to recover
+   from a ring that starts from rest. The scan runs at Setup.steps_freq steps a ring cycle; the
+   settle decks at the closed loop's time step. A short realigned deck then finds the divider's
+   release that puts the first select pulse on the ring edge nearest a reference edge. (The
+   product's own band search and gain trim count DIV in the logic over thousands of reference
+   cycles; this bench's calibration is the same search made by simulation at this corner.)
+   Last, a realigned deck with the step held at zero (`held`) measures the edge error that the
+   settle decks cannot see (the dithered DAC, the realignment's load, the logic's events in the
+   time step) and corrects the level by the settled slope; it starts with its tuning path at the
+   level's DC solution and is continued only where its last cycles' mean still moves
+   (`held_flat`); where its select pulses lost the reference (a ring so late that the pulse
+   opened after the reference edge), it is corrected from the last captured pulses and run
+   again.
 2. Closed loop (MODE = 1): every analog block as transistors, the loop datapath of mdll_ctrl
    (rtl/dfilt: the blanking, the acquisition gear, acc, dsm2, therm) in ngspice's d_cosim on
    Icarus, kit buffers between the bridges and the analog inputs. The run starts from the
@@ -43,14 +50,16 @@ One run at one corner and one reference frequency:
 
 Every deck's models come from $SIGNOFF_HEADER and the leaf blocks from $SIGNOFF_NETLIST (or, in a
 development run, from the caller); the parents (xro, bbpd, mdll) are included from circuits/.
-Each deck's wall time and the simulator's accepted and rejected time points (ngspice's rusage)
-are logged and written to decks.json in the run folder.
+Each deck's CPU time (the simulator's process), wall time and the simulator's accepted and rejected
+time points (ngspice's rusage) are logged and written to decks.json in the run folder; the bench
+prints the run's total CPU time.
 """
 from __future__ import annotations
 
 import json
 import math
 import re
+import resource
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -177,17 +186,37 @@ def _transient(s: Setup, tag: str, title: str, body: list[str], saves: list[str]
                RUSAGE, f"write {raw} " + " ".join(saves)]
     deck_path = s.run_dir / f"{tag}.sp"
     deck_path.write_text(_deck(s, title, body, control))
+    text, wall, cpu = _run_timed(s, deck_path)
+    st = sim_stats(text)
+    st.update({"deck": tag, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
+               "t_stop_ns": round(t_stop * 1e9, 3), "tmax_ps": round(tmax * 1e12, 3)})
+    _log_deck(s, st)
+    s.say(f"{tag}: {cpu:.0f} s of CPU ({wall:.0f} s wall), {st['accepted']} accepted and "
+          f"{st['rejected']} rejected time points over {t_stop * 1e9:.0f} ns")
+    return rawfile.read(raw)
+
+
+def _run_timed(s: Setup, deck_path: Path) -> tuple[str, float, float]:
+    """Run one deck; returns (the simulator's output, wall s, CPU s). The CPU time is the
+    simulator process's own (user + system, the children's rusage around the run; d_cosim's
+    Icarus runs inside it), the steadier measure on a shared machine."""
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.monotonic()
     text = spice.run(deck_path, s.run_dir, timeout_s=None)
     wall = time.monotonic() - t0
-    st = sim_stats(text)
-    st.update({"deck": tag, "wall_s": round(wall, 1), "t_stop_ns": round(t_stop * 1e9, 3),
-               "tmax_ps": round(tmax * 1e12, 3)})
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    return text, wall, cpu
+
+
+def _log_deck(s: Setup, st: dict) -> None:
     s.decks.append(st)
     (s.run_dir / "decks.json").write_text(json.dumps(s.decks, indent=1))
-    s.say(f"{tag}: {wall:.0f} s wall, {st['accepted']} accepted and {st['rejected']} rejected "
-          f"time points over {t_stop * 1e9:.0f} ns")
-    return rawfile.read(raw)
+
+
+def run_cpu_s(decks: list[dict]) -> float:
+    """The run's simulation CPU time (s): the sum over its decks (decks.json)."""
+    return float(sum(d.get("cpu_s", 0.0) for d in decks))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -283,22 +312,158 @@ def end_state(vec: dict, nodes: list[str]) -> dict:
     return {n: float(vec[f"v({n})"][-1]) for n in nodes}
 
 
-def tuning_gradient(a: tuple[float, dict], b: tuple[float, dict], nodes: list[str]) -> dict:
-    """Each tuning-path node's change a DAC level (node -> V a level), from the end states of two
-    settled static decks at different levels: a and b are (level, state)."""
-    (la, va), (lb, vb) = a, b
-    if la == lb:
-        raise ValueError("two settled states at the same DAC level give no gradient")
-    return {n: (va[n] - vb[n]) / (la - lb) for n in nodes}
+def slow_nodes(s: Setup) -> list[str]:
+    """The tuning path's nodes whose settled value depends on the DAC level alone, not on the
+    ring's load: the DAC's output net and the post filter (VCTRL carries no DC current), the
+    regulator's reference filter (VCF1, VCF: gates and a high-value RC; with the post filter
+    the slow part of the path, some 300 ns: a slope deck started from the last level's state
+    was still 0.7 % off at its end, docs/runs/loop.md run 48). A deck at a new level takes them
+    from the tuning path's DC solution at that level (`move_tuning`). The regulator's cascode
+    bias PCAS (behind RPC, some 0.4 us) is not among them: a running ring holds it about 0.9 mV
+    below its DC value (run 49), so it keeps the running ring's value."""
+    text = Path(s.netlist).read_text()
+    return (["xmdll.idac", "xmdll.vctrl"]
+            + [f"xmdll.xlpf.{n}" for n in internal_nodes(text, "lpf")]
+            + [f"xmdll.xldo.{n}" for n in ("vcf1", "vcf") if n in internal_nodes(text, "ldo")])
 
 
-def shift_tuning(state: dict, d_level: float, grad: dict) -> dict:
-    """A running ring's state with its tuning path moved by d_level DAC levels along `grad`
-    (`tuning_gradient`): the loop's voltages preset for a level that the state was not settled
-    at. The ring's own nets are left as they are (they follow VDDR within a ring cycle)."""
+DC_LEVELS = list(range(2, 13))    # the DC table's DAC levels: the modulator's range
+TUNING_CELLS = ("bias", "idac", "lpf", "ldo", "fdac")   # mdll's instances on the tuning path
+RING_LOAD_OHMS = 600.0            # the running ring's stand-in on VDDR in the DC table (about its
+                                  # 1.9 mA at 1.15 V, tt 640 MHz): only the change of the
+                                  # load-dependent nodes from level to level is taken from it
+
+
+def tuning_circuit(parents: str) -> tuple[list[str], list[str]]:
+    """mdll's tuning path alone, as a subcircuit mdll_tuning of the ports it uses, with the same
+    instance and net names (so that its nodes read xmdll.vctrl, xmdll.xldo.vcf, ... as in the
+    whole mdll) and RING_LOAD_OHMS on VDDR for the ring; taken from mdll's own text, so that it
+    follows mdll's connections. Returns (the subcircuit's lines, mdll's ports that it keeps)."""
+    lines = deck.subckt_body(parents, "mdll")
+    ports = lines[0].split()[2:]
+    keep, used = [], set()
+    for ln in lines[1:]:
+        tok = ln.split()
+        if tok and tok[0][0].lower() == "x" and tok[-1].lower() in TUNING_CELLS:
+            keep.append(ln)
+            used.update(t.upper() for t in tok[1:-1])
+    cells = {ln.split()[-1].lower() for ln in keep}
+    if not {"idac", "lpf", "ldo"} <= cells or "VDDR" not in used:
+        raise LoopBenchError(f"mdll's tuning path lacks idac, lpf or ldo (found {sorted(cells)})")
+    kept = [p for p in ports if p.upper() in used]
+    sub = [f".subckt mdll_tuning {' '.join(kept)}", *keep,
+           f"rringload VDDR VSS {RING_LOAD_OHMS:g}", ".ends mdll_tuning"]
+    return sub, kept
+
+
+def tuning_dc(s: Setup, levels: list[int] | None = None, tag: str = "calib_dc"
+              ) -> dict[int, dict]:
+    """The tuning path's DC solution at each DAC level: mdll's tuning path alone
+    (`tuning_circuit`, the ring's stand-in on VDDR), one deck of operating points, the
+    thermometer inputs moved with alter between them, each writing the tuning path's nodes
+    (`tuning_nodes`). The slow nodes (`slow_nodes`) do not depend on the load; the others (VDDR,
+    the regulator's amplifier) differ from a running ring's by its load, and `move_tuning` takes
+    only their change from level to level from here. Returns level -> {node: V}."""
+    levels = list(DC_LEVELS if levels is None else levels)
+    nodes = tuning_nodes(s)
+    vdd = s.vdd
+    parents = (s.run_dir / "parents.spice").read_text()
+    sub, kept = tuning_circuit(parents)
+    top = dict(zip(deck.subckt_body(parents, "mdll")[0].split()[2:],
+                   deck.mdll_instance().split()[1:-1]))
+    body = deck.supplies(vdd) + sub
+    fixed = {"BIASEN": vdd, "LDOEN": vdd, "F6": vdd}      # F0..F6: the fine path's zero, 64
+    for p in kept:
+        u = p.upper()
+        if u in ("VDD", "VSS"):
+            continue
+        if re.fullmatch(r"T\d+", u):
+            body += deck.driven(u.lower(), top[p], vdd if levels[0] > int(u[1:]) else 0.0)
+        elif u in fixed or re.fullmatch(r"F\d", u):
+            body += deck.driven(u.lower(), top[p], fixed.get(u, 0.0))
+        else:
+            raise LoopBenchError(f"the tuning path uses mdll's port {p}, which the DC table "
+                                 "does not drive")
+    body.append("xmdll " + " ".join(top[p] for p in kept) + " mdll_tuning")
+    control, files = [], {}
+    vecs = " ".join(f"v({n})" for n in nodes)
+    for lv in levels:
+        for i in range(14):
+            control.append(f"alter v_t{i} dc = {vdd if lv > i else 0.0:.4g}")
+        files[lv] = s.run_dir / f"{tag}_{lv}.raw"
+        control += ["op", f"write {files[lv]} {vecs}"]
+    deck_path = s.run_dir / f"{tag}.sp"
+    deck_path.write_text(deck.deck(f"loop bench: {tag}, the tuning path's DC solution, "
+                                   f"{s.corner}", [s.header, s.netlist], body, control,
+                                   xspice=False))
+    s.say(f"running {tag}: the tuning path's operating points at DAC levels "
+          f"{levels[0]}..{levels[-1]}")
+    _, wall, cpu = _run_timed(s, deck_path)
+    _log_deck(s, {"deck": tag, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
+                  "operating_points": len(levels)})
+    out = {}
+    for lv, path in files.items():
+        _, vec = rawfile.read_raw(path, [f"v({n})" for n in nodes], "op")
+        out[lv] = {n: float(vec[f"v({n})"][0]) for n in nodes}
+    check_dc(out)
+    s.say(f"{tag}: {cpu:.0f} s of CPU; VCTRL " + ", ".join(
+        f"{out[lv]['xmdll.vctrl'] * 1e3:.1f}" for lv in (levels[0], levels[-1]))
+          + f" mV at levels {levels[0]} and {levels[-1]}")
+    return out
+
+
+def check_dc(dc: dict[int, dict]) -> None:
+    """A DC table must hold two or more integer levels with the same nodes, and VCTRL must rise
+    with the level (the post filter follows the DAC current); raises LoopBenchError otherwise."""
+    lv = sorted(dc)
+    if len(lv) < 2 or any(int(x) != x for x in lv):
+        raise LoopBenchError(f"the tuning path's DC table holds levels {lv}: two or more whole "
+                             "levels are needed")
+    keys = set(dc[lv[0]])
+    if "xmdll.vctrl" not in keys or any(set(dc[x]) != keys for x in lv):
+        raise LoopBenchError("the tuning path's DC table lacks VCTRL or its levels hold "
+                             "different nodes")
+    v = np.array([dc[x]["xmdll.vctrl"] for x in lv])
+    if not np.isfinite(v).all() or not (np.diff(v) > 0).all():
+        raise LoopBenchError(f"VCTRL does not rise with the DAC level in the DC table: "
+                             f"{np.round(v * 1e3, 2)} mV at levels {lv}")
+
+
+def dc_at(dc: dict[int, dict], level: float) -> dict:
+    """The DC table's node voltages at a (fractional) DAC level, linear between its whole
+    levels (the post filter averages a dithered DAC's current, which is linear in the level);
+    a level outside the table raises LoopBenchError."""
+    lv = sorted(dc)
+    if not lv[0] <= level <= lv[-1]:
+        raise LoopBenchError(f"DAC level {level:.3f} is outside the DC table's {lv[0]}..{lv[-1]}")
+    k = min(int(np.searchsorted(lv, level, side="right")) - 1, len(lv) - 2)
+    a, b = lv[k], lv[k + 1]
+    w = (level - a) / (b - a)
+    return {n: (1 - w) * dc[a][n] + w * dc[b][n] for n in dc[a]}
+
+
+def _dc_of(cal: dict) -> dict[int, dict]:
+    """The calibration's DC table (`tuning_dc`), its levels as integers again (calibration.json
+    writes them as strings)."""
+    return {int(k): v for k, v in cal["tuning_dc"].items()}
+
+
+def move_tuning(state: dict, level_from: float, level_to: float, dc: dict[int, dict],
+                slow: list[str]) -> dict:
+    """A running ring's state (settled, or nearly, at level_from) with its tuning path moved to
+    level_to: the `slow` nodes take the DC solution at level_to outright (their settled value
+    depends on the level alone), every other node of the DC table moves by its DC change from
+    level_from to level_to (VDDR and the regulator's amplifier: their offset from the DC
+    solution is the running ring's load, which the new level hardly changes). The ring's own
+    nets are left as they are (they follow VDDR within a ring cycle)."""
+    a, b = dc_at(dc, level_from), dc_at(dc, level_to)
+    missing = [n for n in b if n not in state]
+    if missing:
+        raise LoopBenchError(f"the state lacks tuning-path nodes {missing[:4]}")
     out = dict(state)
-    for n, g in grad.items():
-        out[n] = state[n] + d_level * g
+    slow = set(slow)
+    for n in b:
+        out[n] = b[n] if n in slow else state[n] + b[n] - a[n]
     return out
 
 
@@ -316,16 +481,19 @@ SCAN_SPAN = 60e-9               # every later band's span (the regulator follows
 SCAN_WINDOW = 6                 # ring cycles a settle window in the scan
 SCAN_TOL = 1e-2                 # the scan picks a band (bands lie 4 to 10 % apart): 1 % will do
 SETTLE_BAND = 120e-9            # a settle deck at the scan's level after a change of band only
-SETTLE_LEVEL = 320e-9           # a settle deck after a change of DAC level (the post filter's pole,
-                                # about 56 ns at tt, and the regulator take some 300 ns to 0.1 %:
-                                # docs/failures/60)
+                                # (the regulator recovers from the ring's new load with a tail
+                                # of some 40 ns: the fit reads its asymptote)
+SETTLE_LEVEL = 200e-9           # a settle deck after a change of DAC level, its tuning path
+                                # started at the new level's DC solution (`move_tuning`): the
+                                # ring settles to 0.03 % in some 120 ns (docs/runs/loop.md run 49;
+                                # from the last level's state it was 0.7 % off after 320 ns)
 SETTLE_MORE = 160e-9            # a continuation deck where a settle deck has not settled
 SETTLE_TRIES = 2                # continuations at most
-SETTLE_WINDOW = 16              # ring cycles a settle window in a settle deck
-SETTLE_TOL = 1e-3               # a level the loop may start from: 0.1 % of frequency
-SETTLE_TOL_BAND = 3e-3          # the scan's level, which picks the band and gives the slope with
-                                # the near level (two or more levels away: 0.3 % of frequency is
-                                # under 10 % of the slope)
+SETTLE_WINDOW = 8               # ring cycles a settle window in a settle deck: one reference
+                                # period, over which the reference path's disturbance averages
+SETTLE_MIN_WINDOWS = 6          # windows in the fitted tail at least
+SETTLE_TOL = 1e-3               # the record's end within 0.1 % of its asymptote, or...
+SETTLE_EXTRAPOLATE = 3e-3       # ...within 0.3 % of it over a tail that spans the fit's tau
 SETTLE_FROM = 20e-9             # settle windows start this long after a deck's start
 BAND_HOPS = 3                   # band changes at the scan's level at most
 LONGER = 1.5                    # an unsettled scan runs again this much longer, at most twice
@@ -388,14 +556,17 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
 
 def _settle(s: Setup, tag: str, band: int, level: int, start: dict, nodes: list[str],
             span: float, tol: float) -> dict:
-    """A settle deck: the ring of `start` (a running ring's state, `state_nodes`) continued in
+    """A settle deck: the ring of `start` (a running ring's state, `state_nodes`, its tuning path
+    already at this level's DC solution where the level changed: `move_tuning`) continued in
     `band` at DAC `level`, MODE 0, at the closed loop's time step (Setup.steps_loop a cycle at
     8 x fref: trap integration slows a ring by a fraction of a percent that grows with the step,
     docs/runs/loop.md, so the settle decks and the loop must share it for the level to hold in the
-    loop). The frequency is read once successive windows of SETTLE_WINDOW cycles agree within
-    `tol` (from SETTLE_FROM on); a deck that has not settled is continued from its end by a deck
-    of SETTLE_MORE, at most SETTLE_TRIES times. Returns the frequency and the ring's state at the
-    end."""
+    loop). The frequency is the asymptote of its approach (`measure.settled_approach`: windows of
+    SETTLE_WINDOW cycles from SETTLE_FROM on, the tail fitted with one exponential), read once the
+    record ends within `tol` of it, or within SETTLE_EXTRAPOLATE of it over a tail that spans the
+    fit's time constant; a deck that has not settled, or whose approach the fit does not follow,
+    is continued from its end by a deck of SETTLE_MORE, at most SETTLE_TRIES times. Returns the
+    frequency, the fit and the ring's state at the end."""
     cur, t_span = start, span
     for more in range(SETTLE_TRIES + 1):
         name = tag if more == 0 else f"{tag}_more{more}"
@@ -406,16 +577,29 @@ def _settle(s: Setup, tag: str, band: int, level: int, start: dict, nodes: list[
             raise DesignMiss(f"the ring did not oscillate in band {band} at DAC level {level}")
         cur = end_state(vec, nodes)
         try:
-            f = measure.settled_frequency(edges, SETTLE_FROM, SETTLE_WINDOW, tol)["f_hz"]
+            fit = measure.settled_approach(edges, SETTLE_FROM, SETTLE_WINDOW, tol,
+                                           SETTLE_MIN_WINDOWS, extrapolate_rel=SETTLE_EXTRAPOLATE)
             break
         except measure.MeasureError as exc:
             if more == SETTLE_TRIES:
                 raise LoopBenchError(f"{tag} did not settle in band {band} at level {level} "
                                      f"after {SETTLE_TRIES} continuations: {exc}") from None
             s.say(f"{name} not settled ({exc}): continued for {SETTLE_MORE * 1e9:.0f} ns")
-            t_span = SETTLE_MORE
-    s.say(f"{tag}: band {band}, level {level}: {f / 1e6:.2f} MHz")
-    return {"f": f, "end": cur}
+            t_span = settle_span(SETTLE_MORE, s.fout)
+    f = fit["f_hz"]
+    s.say(f"{tag}: band {band}, level {level}: {f / 1e6:.3f} MHz (the record ends "
+          f"{100 * fit['offset_end_rel']:+.3f} % from it; tail fit from "
+          f"{fit['t_tail'] * 1e9:.0f} ns, tau {fit['tau_s'] * 1e9:.0f} ns, residual "
+          f"{100 * fit['resid_rel']:.4f} % rms)")
+    keep = ("offset_end_rel", "tau_s", "resid_rel", "t_tail", "n_tail")
+    return {"f": f, "end": cur, "fit": {k: fit[k] for k in keep}, "deck": name}
+
+
+def settle_span(span: float, f_ring: float) -> float:
+    """A settle deck's length: `span`, or as long as SETTLE_FROM and SETTLE_MIN_WINDOWS + 2
+    windows of SETTLE_WINDOW ring cycles at f_ring where that is longer (at 400 MHz a window is
+    20 ns)."""
+    return max(span, SETTLE_FROM + (SETTLE_MIN_WINDOWS + 2) * SETTLE_WINDOW / f_ring)
 
 
 def near_level(target: float, f7: float) -> int:
@@ -453,18 +637,21 @@ def calibrate(s: Setup) -> dict:
     2. calib_band_<b>: that band at level 7 (a change of band only). The scan's line, scaled
        through this settled point, is asked again for the band nearest the target; where that is
        another band, it is settled the same way (BAND_HOPS at most).
-    3. calib_slope_<b>: the near level (`near_level`: the integer level nearest the target by a
-       nominal slope, two or more from 7); the two settled frequencies give the band's relative
-       slope a level, and the level for the target is interpolated from the near one. A level
-       outside 2..12 is a miss (no band holds the target).
-    4. calib_final_<b>: where the nearest integer level to that level is not the near one, the
-       ring is settled there too and the level interpolated again from it, so that the held deck
-       starts within half a level of the target.
+    3. calib_dc: the tuning path's DC solution at every DAC level 2..12 (`tuning_dc`), from which
+       every later deck at another level starts its tuning path (`move_tuning`): the post
+       filter and the regulator's reference filter (some 300 ns) start settled, and no deck
+       waits for them.
+    4. calib_slope_<b>: the near level (`near_level`: the integer level nearest the target by a
+       nominal slope, two or more from 7); the two settled frequencies (each the asymptote of its
+       deck's approach, `measure.settled_approach`) give the band's relative slope a level, and
+       the level for the target is interpolated from the near one. A level outside 2..12 is a
+       miss (no band holds the target).
     5. The integral step K: the logic's gain trim on that band's tuning (`trim_step`), unless the
        run sets Setup.k_step.
     6. `align` (the divider's release) and `held`: the realigned deck with the step held at zero,
-       continued from the last settle deck's ring, which corrects the level and settles the tuning path
-       at the dithered level; the closed loop starts from its end, with the release aligned again.
+       continued from the slope deck's ring with its tuning path at the level's DC solution,
+       which corrects the level by the settled slope; the closed loop starts from its end, its
+       tuning path moved to the corrected level, with the release aligned again.
     """
     target = s.fout
     nodes = state_nodes(s)
@@ -475,10 +662,10 @@ def calibrate(s: Setup) -> dict:
           f"{SCAN_LEVEL})")
     cur, hops, f7 = scan["end"], [], None
     for hop in range(BAND_HOPS + 1):
-        st = _settle(s, f"calib_band_{band}", band, SCAN_LEVEL, cur, nodes, SETTLE_BAND,
-                     SETTLE_TOL_BAND)
+        st = _settle(s, f"calib_band_{band}", band, SCAN_LEVEL, cur, nodes,
+                     settle_span(SETTLE_BAND, s.fout), SETTLE_TOL)
         cur, f7 = st["end"], st["f"]
-        hops.append({"band": band, "f_hz": f7})
+        hops.append({"band": band, "f_hz": f7, "fit": st["fit"]})
         scale = f7 / f_line[band]
         f_line = {b: x * scale for b, x in f_line.items()}
         nxt = min(range(16), key=lambda b: abs(math.log(f_line[b] / target)))
@@ -487,9 +674,12 @@ def calibrate(s: Setup) -> dict:
         s.say(f"band {band} runs at {f7 / 1e6:.2f} MHz at level {SCAN_LEVEL}: band {nxt} is "
               "nearer the target")
         band = nxt
+    dc = tuning_dc(s)
+    slow = slow_nodes(s)
     near = near_level(target, f7)
-    hops_end = cur
-    st = _settle(s, f"calib_slope_{band}", band, near, cur, nodes, SETTLE_LEVEL, SETTLE_TOL)
+    start = move_tuning(cur, SCAN_LEVEL, near, dc, slow)
+    st = _settle(s, f"calib_slope_{band}", band, near, start, nodes,
+                 settle_span(SETTLE_LEVEL, s.fout), SETTLE_TOL)
     cur, f_near = st["end"], st["f"]
     rel = (f_near / f7) ** (1.0 / (near - SCAN_LEVEL)) - 1.0
     if rel <= 0:
@@ -498,43 +688,25 @@ def calibrate(s: Setup) -> dict:
     if not 2.0 <= level <= 12.0:
         raise DesignMiss(f"8 x fref = {target / 1e6:.1f} MHz needs DAC level {level:.2f} in band "
                          f"{band} ({100 * rel:.2f} % a level), outside the held range 2..12")
-    start_level = near
-    settled = [(float(SCAN_LEVEL), hops_end), (float(near), cur)]
-    if int(round(level)) != near:
-        # the near level keeps two levels from 7 for the slope; the held deck must start within
-        # half a level of the target, or its tuning path is still moving at its end
-        # (docs/failures/73)
-        start_level = int(round(level))
-        st = _settle(s, f"calib_final_{band}", band, start_level, cur, nodes, SETTLE_LEVEL,
-                     SETTLE_TOL)
-        cur = st["end"]
-        settled.append((float(start_level), cur))
-        level = start_level + math.log(target / st["f"]) / math.log(1.0 + rel)
-        if not 2.0 <= level <= 12.0:
-            raise DesignMiss(f"8 x fref needs DAC level {level:.2f} in band {band}, outside "
-                             "the held range 2..12")
     trim = trim_step(band, f_near, near, rel, s.fref_mhz * 1e6)
     if trim["fail"]:
         raise DesignMiss(f"the gain trim fails in band {band} (counts {trim['c_lo']} and "
                          f"{trim['c_hi']} at its two levels)")
     k = s.k_step if s.k_step is not None else trim["k"]
-    s.say(f"calibration: band {band}, {100 * rel:.2f} % a level, DAC level {level:.3f} (the loop "
-          f"starts from the ring settled at level {start_level}); the gain trim's K {trim['k']} "
-          f"(counts {trim['c_lo']}, {trim['c_hi']})"
+    s.say(f"calibration: band {band}, {100 * rel:.3f} % a level (settled levels {SCAN_LEVEL} "
+          f"and {near}), DAC level {level:.3f}; the gain trim's K {trim['k']} (counts "
+          f"{trim['c_lo']}, {trim['c_hi']})"
           + ("" if k == trim["k"] else f", K {k} set for this run"))
-    cal = {"band": band, "level": float(level), "start_level": start_level,
+    cal = {"band": band, "level": float(level), "start_level": near,
            "rel_slope_per_level": rel, "k_step": int(k), "k_trim": int(trim["k"]),
            "trim_counts": [trim["c_lo"], trim["c_hi"]], "band_hops": hops,
            "f_scan": scan["f_scan"], "f_band_level7": {str(b): x for b, x in f_line.items()},
-           "f_settle": {str(SCAN_LEVEL): f7, str(near): f_near},
-           "preset_v": cur}
-    # the tuning path's change a level, from the last two settled decks (the two nearest the
-    # target); the held deck and the closed loop start with their tuning path moved to their own
-    # level along it, so that the DAC's move from the settled level to the dithered one does not
-    # start the loop with a tuning-path transient of some 20 reference cycles (docs/failures/74)
-    grad = tuning_gradient(settled[-1], settled[-2], tuning_nodes(s))
-    cal["tuning_gradient"] = grad
-    cal["preset_v"] = shift_tuning(cur, level - settled[-1][0], grad)
+           "f_settle": {str(SCAN_LEVEL): f7, str(near): f_near}, "slope_fit": st["fit"],
+           "tuning_dc": {str(lv): v for lv, v in dc.items()}}
+    # the held deck and the closed loop start with their tuning path at their own level's DC
+    # solution, so that the DAC's move from the settled level to the dithered one does not start
+    # the loop with a tuning-path transient (docs/failures/73, 74)
+    cal["preset_v"] = move_tuning(cur, near, level, dc, slow)
     cal["t_release"], cal["phase_s"] = align(s, cal)
     held(s, cal, nodes)
     cal["t_release"], cal["phase_s"] = align(s, cal)
@@ -813,35 +985,60 @@ def check_select(rises: np.ndarray, tref: float, tol: float = 0.1) -> None:
                          f"{r[k + 1] * 1e9:.1f} ns")
 
 
-HELD_SPAN = 600e-9    # the held deck: about this long (whole reference cycles): the tuning path
-                      # moves from the static level to the dithered one, VCTRL by up to half a
-                      # level through the post filter and the regulator's reference filter (320 ns
-                      # left it still moving: docs/failures/73)...
-HELD_MEASURED = 8     # ...of which the last 8 cycles give the edge error
+HELD_SPAN = 240e-9    # the held deck: about this long (whole reference cycles, at least
+                      # 2 x HELD_MEASURED): it starts with its tuning path at the held level's DC
+                      # solution (`move_tuning`), so only the closing transient (the realignment's
+                      # load, the regulator's recovery: some 100 ns) precedes the measured cycles
+                      # (from the last level's state, VCF still moved 1.3 mV over 600 ns:
+                      # docs/runs/loop.md run 48)...
+HELD_MEASURED = 8     # ...of which the last 8 cycles give the edge error...
+HELD_FLAT_PS = 3.0    # ...once their mean lies within 3 ps of the 8 cycles' before (the lock
+                      # rule's own test of a settled mean); else the deck is continued
+HELD_MORE = 2         # continuations of an unsettled held deck at most
+
+
+def held_flat(e_last: np.ndarray, e_prev: np.ndarray, tol_ps: float = HELD_FLAT_PS) -> dict:
+    """Whether a held deck's edge error has settled: the mean of its last cycles' errors (s)
+    against the mean of the same number of cycles before them. Returns {"mean_ps",
+    "prev_ps", "drift_ps", "flat"}; raises LoopBenchError on missing, unequal or non-finite
+    input."""
+    a = np.asarray(e_last, dtype=float)
+    b = np.asarray(e_prev, dtype=float)
+    if a.size == 0 or a.size != b.size or not np.isfinite(a).all() or not np.isfinite(b).all():
+        raise LoopBenchError("the held deck's edge errors are missing, unequal in number or not "
+                             "finite")
+    m, p = float(np.mean(a)) * 1e12, float(np.mean(b)) * 1e12
+    return {"mean_ps": m, "prev_ps": p, "drift_ps": m - p, "flat": abs(m - p) <= tol_ps}
 
 
 def held(s: Setup, cal: dict, nodes: list[str]) -> None:
     """Calibration's last deck, calib_held: the closed loop's own deck (MODE = 1, realignment on,
     the modulator dithering at the preset code) with the step held at zero, continued from the
-    last settle deck's ring, with the release of `align` and the reference source moved by the phase
-    that align left (a phase step of a third of a ring period at the first realignment moves
-    VDDR by about 8 mV for some 300 ns: build/dev/loop2, tt 80 MHz). The mean edge error over its
-    last HELD_MEASURED cycles (each select pulse's covered feedback edge against the reference
-    edge at the multiplexer inputs) holds what the settle decks cannot see: the dithered DAC and
-    the realignment's load on the tuning path (docs/failures/05), and the time steps that the
-    logic's events add; the level is corrected by error / (Tref x the relative slope a level).
+    last settle deck's ring with its tuning path at this level's DC solution, with the release of
+    `align` and the reference source moved by the phase that align left (a phase step of a third
+    of a ring period at the first realignment moves VDDR by about 8 mV for some 300 ns:
+    build/dev/loop2, tt 80 MHz). The mean edge error over its last HELD_MEASURED cycles (each
+    select pulse's covered feedback edge against the reference edge at the multiplexer inputs)
+    holds what the settle decks cannot see: the dithered DAC and the realignment's load on the
+    tuning path (docs/failures/05), and the time steps that the logic's events add; the level is
+    corrected by error / (Tref x the relative slope a level). The deck is as short as
+    HELD_SPAN; where its last cycles' mean still moves (`held_flat`: against the cycles before
+    them) it is continued from its end, aligned again, at most HELD_MORE times.
     A deck whose pulses covered a neighbouring ring edge (`round_error`: a mispairing) moves the
     release by the whole ring periods it was off and runs again, once. A deck whose ring ran so
     late that its select pulses opened after the reference edge (`captured`, `capture_loss_error`)
     is corrected by the error of its last pulses that still passed the reference, aligned again
-    and run again, once (docs/failures/76). The deck's end (the ring
-    running, the tuning path settled at the dithered level) is the closed loop's start. Updates
-    cal (level, t_release, preset_v, held)."""
+    and run again, once (docs/failures/76). The deck's end (the ring running, the tuning path
+    settled at the dithered level) is the closed loop's start. Updates cal (level, t_release,
+    preset_v, held)."""
     n_cycles = max(2 * HELD_MEASURED, int(round(HELD_SPAN / s.tref)))
     moved = corrected = False
-    for attempt in range(3):
-        res = _loop_deck(s, cal, "calib_held", mode=1, k_step=0, n_cycles=n_cycles,
-                         save_nodes=nodes, title=f"loop bench: calib_held, MODE 1, {s.corner}",
+    more = 0
+    runs = []
+    for attempt in range(3 + HELD_MORE):
+        tag = "calib_held" if attempt == 0 else f"calib_held_{attempt}"
+        res = _loop_deck(s, cal, tag, mode=1, k_step=0, n_cycles=n_cycles,
+                         save_nodes=nodes, title=f"loop bench: {tag}, MODE 1, {s.corner}",
                          t_release=cal["t_release"], t_ref0=T_REF0 + cal["phase_s"])
         t, v = res["t"], res["v"]
         t1 = res["t_stop"]
@@ -854,16 +1051,16 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
         after = rises[(rises > cal["t_release"]) & (rises <= t1 - 0.5 / s.fout)][1:]
         ok = captured(after, falls, ref)
         lost = capture_loss_error(select_errors(after, fb, ref), ok)
+        prev = after[(after >= t0 - (HELD_MEASURED + 0.5) * s.tref) & (after < t0 - 0.5 * s.tref)]
         rises = rises[(rises >= t0 - 0.5 * s.tref) & (rises <= t1 - 0.5 / s.fout)]
         if len(rises) < HELD_MEASURED // 2:
-            raise LoopBenchError(f"calib_held: only {len(rises)} select pulses in its last "
+            raise LoopBenchError(f"{tag}: only {len(rises)} select pulses in its last "
                                  f"{HELD_MEASURED} cycles")
         e_sel = select_errors(rises, fb, ref)
         covered = [fb[fb >= x][0] for x in rises]
         e_near = measure.edge_errors(ref[[int(np.argmin(np.abs(ref - c))) for c in covered]], fb)
         try:
             e = round_error(e_sel, e_near, 1.0 / s.fout)
-            break
         except Mispairing as exc:
             if lost is not None and not corrected:
                 # the ring ran late enough that the select pulses opened after the reference
@@ -872,38 +1069,58 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
                 corrected = True
                 old = cal["level"]
                 cal["level"] = old + lost / (s.tref * cal["rel_slope_per_level"])
-                cal["preset_v"] = shift_tuning(cal["preset_v"], cal["level"] - old,
-                                               cal["tuning_gradient"])
-                first = int(np.argmin(ok))
-                s.say(f"calib_held lost the reference at select pulse {first + 1} after the "
-                      f"first ({exc}); the pulses before it read {lost * 1e12:.1f} ps: level "
-                      f"{old:.3f} -> {cal['level']:.3f}, deck run again")
                 if not 2.0 <= cal["level"] <= 12.0:
                     raise DesignMiss(f"8 x fref needs DAC level {cal['level']:.2f} in band "
                                      f"{cal['band']} in the realigned loop, outside 2..12")
+                cal["preset_v"] = move_tuning(cal["preset_v"], old, cal["level"],
+                                              _dc_of(cal), slow_nodes(s))
+                first = int(np.argmin(ok))
+                s.say(f"{tag} lost the reference at select pulse {first + 1} after the "
+                      f"first ({exc}); the pulses before it read {lost * 1e12:.1f} ps: level "
+                      f"{old:.3f} -> {cal['level']:.3f}, deck run again")
                 # the moved tuning path changes the ring's phase at the release: align again
                 cal["t_release"], cal["phase_s"] = align(s, cal)
                 continue
             if moved:
-                raise LoopBenchError(f"calib_held was mispaired twice: {exc}") from None
+                raise LoopBenchError(f"{tag} was mispaired twice: {exc}") from None
             moved = True
             cal["t_release"] -= exc.periods / s.fout
-            s.say(f"calib_held rejected: {exc}; release moved by {-exc.periods} ring periods")
+            s.say(f"{tag} rejected: {exc}; release moved by {-exc.periods} ring periods")
+            continue
+        flat = None
+        if len(prev) == len(rises):
+            flat = held_flat(e_sel, select_errors(prev, fb, ref))
+            runs.append({"deck": tag, **flat})
+        if flat is not None and not flat["flat"] and more < HELD_MORE:
+            more += 1
+            s.say(f"{tag}: edge error {flat['mean_ps']:.1f} ps over its last {HELD_MEASURED} "
+                  f"cycles, {flat['prev_ps']:.1f} ps over the {HELD_MEASURED} before: still "
+                  f"moving, continued from its end")
+            cal["preset_v"] = end_state(v, nodes)
+            cal["t_release"], cal["phase_s"] = align(s, cal)
+            continue
+        if flat is None or not flat["flat"]:
+            s.say(f"{tag}: the edge error's mean "
+                  + ("could not be compared with the cycles before" if flat is None else
+                     f"still moved by {flat['drift_ps']:.1f} ps after {more} continuations")
+                  + ": the correction is read from the last cycles as they are")
+        break
     else:
-        raise LoopBenchError("calib_held found no measurable round in three runs")
+        raise LoopBenchError("calib_held found no measurable round in its runs")
     early = [x for x in res["early"][-HELD_MEASURED:] if x >= 0]
     old = cal["level"]
     new = old + e / (s.tref * cal["rel_slope_per_level"])
-    s.say(f"calib_held at level {old:.3f}: feedback - reference edge {e * 1e12:.1f} ps over the "
+    s.say(f"{tag} at level {old:.3f}: feedback - reference edge {e * 1e12:.1f} ps over the "
           f"last {HELD_MEASURED} cycles (early {sum(early)} of {len(early)}): level {new:.3f}")
     if not 2.0 <= new <= 12.0:
         raise DesignMiss(f"8 x fref needs DAC level {new:.2f} in band {cal['band']} in the "
                          "realigned loop, outside the held range 2..12")
     cal["held"] = {"level": old, "edge_error_ps": e * 1e12, "early": sum(early),
-                   "measured": len(early), "level_after": new, "cycles": n_cycles}
+                   "measured": len(early), "level_after": new, "cycles": n_cycles,
+                   "decks": runs}
     cal["level"] = float(new)
     # the held deck's end, its tuning path moved from the held level to the corrected one
-    cal["preset_v"] = shift_tuning(end_state(v, nodes), new - old, cal["tuning_gradient"])
+    cal["preset_v"] = move_tuning(end_state(v, nodes), old, new, _dc_of(cal), slow_nodes(s))
 
 
 def closed_loop(s: Setup, cal: dict) -> dict:

@@ -14,7 +14,7 @@ import math
 import numpy as np
 
 __all__ = ["MeasureError", "crossings", "crossings_diff", "decisions_for_edges", "edge_errors",
-           "check_ring_edges", "lock_decision", "settled_frequency", "sidebands_from_spectrum", "spur_sidebands",
+           "check_ring_edges", "lock_decision", "settled_frequency", "settled_approach", "sidebands_from_spectrum", "spur_sidebands",
            "spur_dbc", "power_mw", "agree_pct", "LOCK_CYCLES", "LOCK_MEAN_PS", "LOCK_MIN_EACH",
            "LOCK_DRIFT_PS", "SPUR_MIN_PERIODS", "AGREE_CYCLES"]
 
@@ -168,6 +168,104 @@ def settled_frequency(edges, t_start: float, window_cycles: int = 16, tol_rel: f
     raise MeasureError("not settled: the last windows' frequencies "
                        + ", ".join(f"{x / 1e6:.3f}" for x in f_win[-min_windows:])
                        + f" MHz differ by more than {tol_rel * 100:.3f} %")
+
+
+def _exp_fit(t, f, taus):
+    """Least-squares fit of f = c + a exp(-(t - t[-1]) / tau) over a grid of tau (and the constant
+    f = c): for each tau the best c and a are linear. Returns (sse, c, a, tau) of the best;
+    tau = inf for the constant."""
+    n = t.size
+    best = (float(np.sum((f - f.mean()) ** 2)), float(f.mean()), 0.0, math.inf)
+    one = np.ones(n)
+    for tau in taus:
+        x = np.exp(-(t - t[-1]) / tau)
+        m = np.column_stack([one, x])
+        coef, *_ = np.linalg.lstsq(m, f, rcond=None)
+        sse = float(np.sum((m @ coef - f) ** 2))
+        if sse < best[0] * (1 - 1e-12):
+            best = (sse, float(coef[0]), float(coef[1]), float(tau))
+    return best
+
+
+def settled_approach(edges, t_start: float, window_cycles: int = 16, tol_rel: float = 1e-3,
+                     min_windows: int = 6, fit_tol_rel: float | None = None,
+                     extrapolate_rel: float = 0.0) -> dict:
+    """The frequency that an oscillator approaches, from its rising edges (s), with the tail of
+    its approach fitted: a supply still moving on a slow pole shows as a trend whose size a fit
+    gives, where successive windows that agree (`settled_frequency`) can hide it (a ring 1.8 %
+    off and recovering with a 300 ns time constant moves by under 0.15 % in a 25 ns window).
+
+    From t_start on, the edges are cut into consecutive windows of window_cycles whole periods
+    (whole windows ending at the last edge); each window gives its frequency at its middle. The
+    tail from window k on is fitted with f(t) = f_inf + a exp(-(t - t_last) / tau) (t_last: the
+    last window's middle; tau on a log grid from a quarter window to 30 spans, and the constant
+    f = f_inf) by least squares; the tail is the longest (smallest k) whose fit leaves an rms
+    residual within fit_tol_rel (default tol_rel / 4) of f_inf, over at least min_windows windows.
+    No such tail: MeasureError (the approach is not one exponential within the record: ringing, a
+    step, or two modes of like size).
+
+    a / f_inf is the record's end offset from the asymptote. Settled when |a| / f_inf <= tol_rel
+    (the record ends within tol_rel of where it is going), or, with extrapolate_rel > 0, when the
+    tail spans at least one tau (the approach's curvature is resolved) and |a| / f_inf <=
+    extrapolate_rel. Otherwise MeasureError (not settled: the message gives the fit). Returns
+    {"f_hz": f_inf, "f_end_hz": the last window's frequency, "offset_end_rel": a / f_inf,
+    "tau_s", "resid_rel": the fit's rms residual / f_inf, "t_tail": the tail's first window's
+    start, "n_tail": its windows, "windows_hz", "t_windows_s"}."""
+    e = _vector(edges, "edges", 2)
+    _increasing(e, "edges")
+    if int(window_cycles) != window_cycles or window_cycles < 2:
+        raise MeasureError(f"window_cycles = {window_cycles!r}: at least 2 whole periods")
+    if not (math.isfinite(tol_rel) and 0 < tol_rel < 0.1):
+        raise MeasureError(f"tol_rel = {tol_rel!r} must lie in (0, 0.1)")
+    if int(min_windows) != min_windows or min_windows < 4:
+        raise MeasureError(f"min_windows = {min_windows!r}: at least 4 (a fit of three unknowns)")
+    fit_tol = tol_rel / 4 if fit_tol_rel is None else float(fit_tol_rel)
+    if not (math.isfinite(fit_tol) and fit_tol > 0):
+        raise MeasureError(f"fit_tol_rel = {fit_tol_rel!r} must be positive")
+    if not (math.isfinite(extrapolate_rel) and 0 <= extrapolate_rel < 0.1):
+        raise MeasureError(f"extrapolate_rel = {extrapolate_rel!r} must lie in [0, 0.1)")
+    w = int(window_cycles)
+    e = e[e >= t_start]
+    n_win = (e.size - 1) // w
+    if n_win < min_windows:
+        raise MeasureError(f"{e.size} edges after {t_start:.6g} s: fewer than {min_windows} "
+                           f"windows of {w} periods")
+    e = e[e.size - 1 - n_win * w:]
+    bounds = e[::w]
+    f_win = w / np.diff(bounds)
+    t_win = 0.5 * (bounds[:-1] + bounds[1:])
+    t_w = float(np.median(np.diff(bounds)))
+    fit = None
+    for k in range(n_win - min_windows + 1):
+        tt, ff = t_win[k:], f_win[k:]
+        span = float(bounds[-1] - bounds[k])
+        taus = np.geomspace(t_w / 4, 30 * span, 240)
+        sse, c, a, tau = _exp_fit(tt, ff, taus)
+        rms = math.sqrt(sse / tt.size) / c
+        if rms <= fit_tol:
+            fit = (k, c, a, tau, rms, span)
+            break
+        if fit is None or rms < fit[4]:
+            best = (k, c, a, tau, rms, span)
+    if fit is None:
+        k, c, a, tau, rms, span = best
+        raise MeasureError(f"the frequency's approach is not one exponential: the best tail fit "
+                           f"(from {bounds[k]:.6g} s) leaves {rms * 100:.4f} % rms, against "
+                           f"{fit_tol * 100:.4f} %")
+    k, c, a, tau, rms, span = fit
+    off = a / c
+    out = {"f_hz": float(c), "f_end_hz": float(f_win[-1]), "offset_end_rel": float(off),
+           "tau_s": float(tau), "resid_rel": float(rms), "t_tail": float(bounds[k]),
+           "n_tail": int(n_win - k), "windows_hz": [float(x) for x in f_win],
+           "t_windows_s": [float(x) for x in t_win]}
+    if abs(off) <= tol_rel:
+        return out
+    if extrapolate_rel > 0 and tau <= span and abs(off) <= extrapolate_rel:
+        return out
+    raise MeasureError(f"not settled: the record ends {off * 100:+.3f} % from the fitted "
+                       f"asymptote {c / 1e6:.3f} MHz (tau {tau * 1e9:.0f} ns over a "
+                       f"{span * 1e9:.0f} ns tail, fit residual {rms * 100:.4f} %), against "
+                       f"{tol_rel * 100:.3f} %")
 
 
 # ----------------------------------------------------------------------------------------- lock

@@ -551,21 +551,84 @@ def test_check_select_once_a_reference_cycle():
         loopbench.check_select(good[:2], tref)
 
 
-def test_tuning_gradient_and_shift_move_only_the_tuning_nodes():
-    at5 = {"xmdll.vctrl": 1.100, "xmdll.vddr": 1.098, "xmdll.fbp": 0.3}
-    at7 = {"xmdll.vctrl": 1.120, "xmdll.vddr": 1.114, "xmdll.fbp": 0.9}
-    grad = loopbench.tuning_gradient((7.0, at7), (5.0, at5), ["xmdll.vctrl", "xmdll.vddr"])
-    assert grad == pytest.approx({"xmdll.vctrl": 0.010, "xmdll.vddr": 0.008})
-    moved = loopbench.shift_tuning(at5, 0.5, grad)
-    assert moved["xmdll.vctrl"] == pytest.approx(1.105)
-    assert moved["xmdll.vddr"] == pytest.approx(1.102)
+DC = {5: {"xmdll.vctrl": 1.100, "xmdll.vddr": 1.098, "xmdll.xldo.vg": 0.700},
+      6: {"xmdll.vctrl": 1.110, "xmdll.vddr": 1.106, "xmdll.xldo.vg": 0.705},
+      7: {"xmdll.vctrl": 1.120, "xmdll.vddr": 1.114, "xmdll.xldo.vg": 0.712}}
+
+
+def test_dc_at_interpolates_between_whole_levels():
+    assert loopbench.dc_at(DC, 6.0) == DC[6]
+    got = loopbench.dc_at(DC, 6.25)
+    assert got["xmdll.vctrl"] == pytest.approx(1.1125)
+    assert got["xmdll.xldo.vg"] == pytest.approx(0.70675)
+    assert loopbench.dc_at(DC, 7.0) == pytest.approx(DC[7])
+    for bad in (4.99, 7.01):
+        with pytest.raises(loopbench.LoopBenchError):
+            loopbench.dc_at(DC, bad)
+
+
+def test_move_tuning_takes_slow_nodes_from_dc_and_moves_the_rest_by_their_change():
+    # a running ring settled at level 5: VCTRL at its DC value, VDDR 3 mV above it (the load)
+    at5 = {"xmdll.vctrl": 1.100, "xmdll.vddr": 1.101, "xmdll.xldo.vg": 0.650, "xmdll.fbp": 0.3}
+    moved = loopbench.move_tuning(at5, 5, 6.5, DC, ["xmdll.vctrl"])
+    assert moved["xmdll.vctrl"] == pytest.approx(1.115)            # DC at 6.5 outright
+    assert moved["xmdll.vddr"] == pytest.approx(1.101 + 0.012)     # its DC change, 1.098 -> 1.110
+    assert moved["xmdll.xldo.vg"] == pytest.approx(0.650 + 0.0085)
     assert moved["xmdll.fbp"] == 0.3          # the ring's own nets are left as they are
     assert at5["xmdll.vctrl"] == 1.100        # the state given is not changed
+    # a slow node off its DC value (a deck not yet settled) is put on it; the move is reversible
+    off = dict(at5, **{"xmdll.vctrl": 1.097})
+    assert loopbench.move_tuning(off, 5, 5, DC, ["xmdll.vctrl"])["xmdll.vctrl"] == 1.100
+    back = loopbench.move_tuning(moved, 6.5, 5, DC, ["xmdll.vctrl"])
+    assert back == pytest.approx(at5)
+    # the sign: a higher level raises VDDR, a lower one lowers it
+    assert loopbench.move_tuning(at5, 5, 7, DC, [])["xmdll.vddr"] > at5["xmdll.vddr"]
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.move_tuning({"xmdll.vctrl": 1.1}, 5, 6, DC, [])    # a state without VDDR
 
 
-def test_tuning_gradient_of_one_level_fails():
-    with pytest.raises(ValueError):
-        loopbench.tuning_gradient((5.0, {"a": 1.0}), (5.0, {"a": 1.1}), ["a"])
+def test_check_dc_refuses_a_table_that_does_not_rise_or_is_garbled():
+    loopbench.check_dc(DC)
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.check_dc({5: DC[5]})                                 # one level
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.check_dc({5: DC[7], 6: DC[6], 7: DC[5]})             # VCTRL falling
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.check_dc({5: DC[5], 6: {"xmdll.vctrl": 1.11}})       # unequal nodes
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.check_dc({5: DC[5], 6: dict(DC[6], **{"xmdll.vctrl": float("nan")})})
+
+
+def test_tuning_circuit_keeps_mdlls_tuning_path_and_its_names():
+    parents = deck.parents_text()
+    sub, kept = loopbench.tuning_circuit(parents)
+    assert sub[0].split()[:2] == [".subckt", "mdll_tuning"] and sub[-1] == ".ends mdll_tuning"
+    cells = [ln.split()[-1] for ln in sub[1:-2]]
+    assert {"bias", "idac", "lpf", "ldo"} <= set(cells) and "xro" not in cells
+    insts = [ln.split()[0] for ln in sub[1:-2]]
+    assert {"xidac", "xlpf", "xldo"} <= set(insts)          # so that xmdll.xldo.vcf reads alike
+    assert sub[-2].startswith("rringload VDDR VSS ")
+    assert "VDDR" not in kept and "REF" not in kept and "T0" in kept and "LDOEN" in kept
+    # a mdll without a regulator has no tuning path to solve
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.tuning_circuit(re_drop(parents, " ldo"))
+
+
+def re_drop(text, cell):
+    return "\n".join(ln for ln in text.splitlines() if not ln.rstrip().endswith(cell))
+
+
+def test_slow_nodes_are_the_load_independent_tuning_nodes(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(SUB + "\n.subckt ldo VDD VSS NBIAS VCTRL EN VDDR\nr1 VCTRL vcf1 1k\n"
+                   "r2 vcf1 vcf 1k\nr3 pbc pcas 1k\nm1 vg vcf VDDR VSS n w=1 l=1\n.ends ldo\n")
+    s = loopbench.Setup(header=Path("h"), netlist=net, run_dir=tmp_path, corner="tt", vdd=1.8,
+                        fref_mhz=80.0)
+    slow = loopbench.slow_nodes(s)
+    assert slow == ["xmdll.idac", "xmdll.vctrl", "xmdll.xlpf.n1", "xmdll.xlpf.n2",
+                    "xmdll.xldo.vcf1", "xmdll.xldo.vcf"]
+    assert "xmdll.vddr" not in slow and "xmdll.xldo.vg" not in slow
+    assert "xmdll.xldo.pcas" not in slow     # a running ring holds it off its DC value
 
 
 def test_captured_needs_the_reference_edge_inside_the_pulse():
@@ -588,3 +651,57 @@ def test_capture_loss_error_is_the_last_captured_pulses():
     assert loopbench.capture_loss_error(err, np.array([True, False, True, True, True])) is None
     with pytest.raises(loopbench.LoopBenchError):
         loopbench.capture_loss_error(err, ok[:3])
+
+
+def test_held_flat_compares_the_last_cycles_with_those_before():
+    last = np.array([-50.0, -56.0, -49.0, -57.0, -51.0, -55.0, -50.0, -58.0]) * 1e-12
+    got = loopbench.held_flat(last, last + 2e-12)
+    assert got["mean_ps"] == pytest.approx(-53.25) and got["prev_ps"] == pytest.approx(-51.25)
+    assert got["drift_ps"] == pytest.approx(-2.0) and got["flat"]
+    # still moving by 4 ps (either way) is not flat; a factor of 2 on the same drift is not either
+    assert not loopbench.held_flat(last, last + 4e-12)["flat"]
+    assert not loopbench.held_flat(last, last - 4e-12)["flat"]
+    assert loopbench.held_flat(last, last + 1.6e-12, tol_ps=1.5)["flat"] is False
+    for bad in ((last, last[:4]), (last[:0], last[:0]), (last, np.full(8, np.nan))):
+        with pytest.raises(loopbench.LoopBenchError):
+            loopbench.held_flat(*bad)
+
+
+def _ring_record(f_of_t, t_stop, n=200001):
+    """A running ring's feedback pair whose frequency follows f_of_t (Hz, of t in s)."""
+    t = np.linspace(0.0, t_stop, n)
+    f = f_of_t(t)
+    ph = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    vd = np.sin(2 * np.pi * ph)
+    return t, {"v(xmdll.fbp)": 0.6 + vd / 2, "v(xmdll.fbn)": 0.6 - vd / 2,
+               "v(xmdll.vddr)": np.full_like(t, 1.14)}
+
+
+def test_settle_reads_the_asymptote_and_continues_a_deck_still_moving(tmp_path, monkeypatch):
+    s = loopbench.Setup(header=Path("h"), netlist=Path("n"), run_dir=tmp_path, corner="tt",
+                        vdd=1.8, fref_mhz=80.0)
+    calls = []
+
+    def fake(s_, tag, bands, levels, t_stop, nodes, f_max, steps, preset=None):
+        # a ring 2 % slow recovering with tau = 120 ns over the first deck; the continuation
+        # carries on from where the first left off
+        t0 = sum(c[1] for c in calls)
+        calls.append((tag, t_stop))
+        return _ring_record(lambda t: 640e6 * (1 - 0.02 * np.exp(-(t + t0) / 120e-9)), t_stop)
+
+    monkeypatch.setattr(loopbench, "_open_loop", fake)
+    got = loopbench._settle(s, "calib_slope_3", 3, 5, {}, ["xmdll.vddr"], 200e-9,
+                            loopbench.SETTLE_TOL)
+    # 200 ns ends 0.38 % off: beyond the extrapolation; the 160 ns continuation ends 0.1 % off
+    # with its tail resolved: read at the asymptote, not at the record's end
+    assert [c[0] for c in calls] == ["calib_slope_3", "calib_slope_3_more1"]
+    assert got["f"] == pytest.approx(640e6, rel=3e-4)
+    assert got["deck"] == "calib_slope_3_more1"
+    assert got["end"] == {"xmdll.vddr": pytest.approx(1.14)}
+    # a ring that never settles within the continuations is an error, not a figure
+    calls.clear()
+    monkeypatch.setattr(loopbench, "_open_loop", lambda *a, **k: _ring_record(
+        lambda t: 640e6 * (1 - 0.05 * np.exp(-t / 3e-6)), a[4]))
+    with pytest.raises(loopbench.LoopBenchError, match="did not settle"):
+        loopbench._settle(s, "calib_slope_3", 3, 5, {}, ["xmdll.vddr"], 200e-9,
+                          loopbench.SETTLE_TOL)

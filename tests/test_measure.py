@@ -20,7 +20,8 @@ from scipy.special import jv
 
 from tandemrail.measure import (MeasureError, agree_pct, check_ring_edges, crossings,
                                 crossings_diff, decisions_for_edges, edge_errors, lock_decision,
-                                power_mw, settled_frequency, sidebands_from_spectrum, spur_dbc,
+                                power_mw, settled_approach, settled_frequency,
+                                sidebands_from_spectrum, spur_dbc,
                                 spur_sidebands)
 from tandemrail.rawfile import RawFileError, read, read_plots, read_raw
 
@@ -694,3 +695,91 @@ def test_rawfile_garbled_copies_raise(rc_raw, tmp_path):
         bad.write_bytes(data)
         with pytest.raises(RawFileError):
             read_raw(bad)
+
+
+# ------------------------------------------------------------------ the tail of a frequency's approach
+
+def _jittered(edges, sigma_s=0.3e-12, seed=3):
+    rng = np.random.default_rng(seed)
+    return np.asarray(edges) + rng.normal(0.0, sigma_s, len(edges))
+
+
+@pytest.mark.parametrize("rel0,rel_end", [(0.02, 0.018), (0.05, 0.045), (0.10, 0.09)])
+def test_settled_approach_refuses_a_slow_recovery_still_off(rel0, rel_end):
+    # a ring recovering with a 300 ns time constant from rel0 off, recorded until it is rel_end
+    # off: never settled, in windows of any size, with or without extrapolation
+    tau = 300e-9
+    e = _settling_edges(640e6, rel0, tau, tau * math.log(rel0 / rel_end))
+    for w in (2, 3):
+        for ext in (0.0, 0.01, 0.05):
+            with pytest.raises(MeasureError):
+                settled_approach(e, 0.0, w, 1e-3, extrapolate_rel=ext)
+    # the same recovery over a slope deck's 320 ns: the end still rel0 e^(-320/300) off (0.7 to
+    # 3.4 %), which successive 16-cycle windows within 0.1 % call settled
+    e = _jittered(_settling_edges(640e6, rel0, tau, 320e-9))
+    if rel0 == 0.02:
+        old = settled_frequency(e, 20e-9, 16, 1e-3)
+        assert old["f_hz"] < 640e6 * (1 - 0.006)            # the old reading, 0.6 % low
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_approach(e, 20e-9, 16, 1e-3)
+
+
+def test_settled_approach_takes_the_asymptote_of_a_resolved_tail():
+    tau = 60e-9
+    # the record ends 0.03 % off the asymptote: settled, and f_inf is the final frequency
+    e = _jittered(_settling_edges(640e6, 0.02, tau, 520e-9))
+    got = settled_approach(e, 20e-9, 16, 1e-3)
+    assert got["f_hz"] == pytest.approx(640e6, rel=5e-5)
+    assert abs(got["offset_end_rel"]) < 1e-3
+    assert got["tau_s"] == pytest.approx(tau, rel=0.3)
+    # the record ends 0.3 % off: not settled; with extrapolation allowed to 0.5 % over a tail of
+    # several tau it is, at the asymptote (not at the last window's 0.3 % low frequency)
+    e = _jittered(_settling_edges(640e6, 0.02, tau, 130e-9))
+    with pytest.raises(MeasureError, match="not settled"):
+        settled_approach(e, 0.0, 8, 1e-3)
+    got = settled_approach(e, 0.0, 8, 1e-3, extrapolate_rel=5e-3)
+    assert got["f_hz"] == pytest.approx(640e6, rel=2e-4)
+    assert got["f_end_hz"] < 640e6 * (1 - 2e-3)
+
+
+def test_settled_approach_either_sign_and_a_factor_of_two():
+    tau = 40e-9
+    up = settled_approach(_settling_edges(640e6, 0.02, tau, 500e-9), 0.0, 16, 1e-3)
+    down = settled_approach(_settling_edges(640e6, -0.02, tau, 500e-9), 0.0, 16, 1e-3)
+    assert up["f_hz"] == pytest.approx(640e6, rel=1e-5)
+    assert down["f_hz"] == pytest.approx(640e6, rel=1e-5)
+    assert up["offset_end_rel"] < 0 < down["offset_end_rel"]     # below and above the asymptote
+    half = settled_approach(_settling_edges(320e6, 0.02, tau, 1000e-9), 0.0, 16, 1e-3)
+    assert half["f_hz"] == pytest.approx(320e6, rel=1e-5)
+
+
+def test_settled_approach_of_two_poles_fits_the_tail():
+    # two equal poles: f = f_end (1 - 0.02 (1 + t / tau) e^(-t / tau)); the early windows do not
+    # fit one exponential, the tail does
+    tau = 50e-9
+    t = np.linspace(0.0, 700e-9, 400001)
+    f = 640e6 * (1 - 0.02 * (1 + t / tau) * np.exp(-t / tau))
+    ph = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    e = np.interp(np.arange(1, int(ph[-1])), ph, t)
+    got = settled_approach(e, 0.0, 16, 1e-3)
+    assert got["f_hz"] == pytest.approx(640e6, rel=2e-4)
+    assert got["t_tail"] > 0.0
+
+
+def test_settled_approach_fails_on_ringing_and_garbled_input():
+    # a supply that rings (a damped 8 MHz swing of 0.5 %) is no exponential approach
+    t = np.linspace(0.0, 400e-9, 400001)
+    f = 640e6 * (1 + 0.005 * np.cos(2 * np.pi * 8e6 * t) * np.exp(-t / 2e-6))
+    ph = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    e = np.interp(np.arange(1, int(ph[-1])), ph, t)
+    with pytest.raises(MeasureError, match="not one exponential"):
+        settled_approach(e, 0.0, 8, 1e-3)
+    steady = 1e-9 + np.arange(400) / 500e6
+    assert settled_approach(steady, 0.0, 16, 1e-3)["f_hz"] == pytest.approx(500e6, rel=1e-12)
+    for bad in (steady[::-1], np.append(steady, np.nan), steady[:50]):
+        with pytest.raises(MeasureError):
+            settled_approach(bad, 0.0, 16, 1e-3)
+    with pytest.raises(MeasureError):
+        settled_approach(steady, 0.0, 16, 0.0)            # no tolerance
+    with pytest.raises(MeasureError):
+        settled_approach(steady, 0.0, 16, 1e-3, min_windows=3)
