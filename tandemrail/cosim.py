@@ -20,6 +20,10 @@ Behaviour measured with benches/blocks/dcosim_smoke.py (tt, ss, ff):
   does not fire the asynchronous reset: the registers stay x (the bridged outputs then sit at 0 V)
   until a rising clk edge arrives with rst_n low. A deck must hold rst_n low over at least one
   rising clk edge; the code steps from the third edge after rst_n rises (two-flop release).
+  The outputs that the Verilog holds at t = 0 (a variable's initial value) reach the bridges at
+  once (within d_cosim's delay), so the bench's top (tandemrail/sv/dfilt_start.sv) holds dac_t
+  at the preset's level until the first clock edge: at 0 V the DAC's output net fell 5.6 mV in
+  those 4 ns and every realigned deck began with that dip (docs/failures/79).
 - REFCK (50 %) to the bridged code nodes takes about 28-36 ps, to T0..T13 after the kit buffers
   (5 fF each) about 100-135 ps; the spread is the adc_bridge's time-step quantisation.
 - Once any XSPICE device is in a deck, ngspice forces trtol to 1 for the whole circuit ("Reducing
@@ -35,7 +39,9 @@ from tandemrail.spice import ROOT, std_cells
 
 RTL = ROOT / "rtl"
 RTL_FILES = ["mdll_pkg.sv", "acc.sv", "dsm2.sv", "therm.sv", "dfilt.sv"]
-TOP = "dfilt"
+SV = Path(__file__).resolve().parent / "sv"
+BENCH_FILES = ["dfilt_start.sv"]    # the bench's top: DAC at the preset before the first clock edge
+TOP = "dfilt_start"
 LEVEL_UNIT = 1024 * 16      # accumulator LSBs per DAC level (10 fraction bits + 4 dropped LSBs)
 
 
@@ -49,7 +55,9 @@ def preset_for_level(level: float) -> int:
 
 def compile_rtl(run_dir: Path, preset: int, k: int, name: str = "dfilt",
                 log_file: Path | None = None) -> Path:
-    """Compile rtl/{mdll_pkg,acc,dsm2,therm,dfilt}.sv with iverilog into run_dir/<name>.vvp."""
+    """Compile rtl/{mdll_pkg,acc,dsm2,therm,dfilt}.sv under the bench's top
+    tandemrail/sv/dfilt_start.sv (dfilt with its DAC outputs at the preset's level before the
+    first rising clk edge) with iverilog into run_dir/<name>.vvp."""
     if not 0 <= preset < 1 << 18:
         raise ValueError(f"preset {preset} does not fit the 18-bit accumulator")
     if not 0 <= k < 1 << 6:
@@ -62,7 +70,7 @@ def compile_rtl(run_dir: Path, preset: int, k: int, name: str = "dfilt",
     if log_file is not None:
         # a quoted string macro; passed without a shell, so the quotes reach the preprocessor
         cmd.append(f'-DDFILT_LOG="{Path(log_file).resolve()}"')
-    cmd += [str(RTL / f) for f in RTL_FILES]
+    cmd += [str(RTL / f) for f in RTL_FILES] + [str(SV / f) for f in BENCH_FILES]
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
     if proc.returncode != 0 or not out.is_file():
         raise RuntimeError(f"iverilog failed (exit {proc.returncode}): {proc.stderr.strip()}")

@@ -9,6 +9,8 @@ a stand-in for the IDAC's gates. VDD through 1 ohm. The early pattern is alterna
 half (the code dithers around the preset) and 2-of-3 early for the second half (the code falls).
 
 Checks (exit 1 on any failure):
+  - before the first clock edge, T0..T13 carry the preset's level (the bench's top,
+    tandemrail/sv/dfilt_start.sv: the registers are still x there);
   - every accumulator step in the Verilog-side log equals -K (early) or +K (late) shifted by the
     acquisition gear (tandemrail.cosim.gear_steps), clamped;
   - the early that the Verilog side sampled equals the pattern driven;
@@ -150,6 +152,18 @@ def main() -> int:
     tv = w[:, 4:18]                                  # T0..T13
     cv = w[:, 18:36]                                 # C0..C17
     t_edges = np.array([e.time for e in edges])
+    # before the first clock edge (the registers still x) the bench's top holds the DAC at the
+    # preset's level: from 0.5 ns to just before the first edge, T0..T13 carry that level
+    l0 = min(max(int((preset + 8192) // 16384), 2), 12)
+    pre = (t >= 0.5e-9) & (t < t_edges[0] - 0.2e-9)
+    if not pre.any():
+        fails.append("no sample between 0.5 ns and the first clock edge")
+    for k in np.nonzero(pre)[0][::10]:
+        bits = [tv[k, b] > vdd / 2 for b in range(14)]
+        if bits != [b < l0 for b in range(14)]:
+            fails.append(f"t={t[k] * 1e9:.2f} ns, before the first clock edge: T0..T13 "
+                         f"{''.join('1' if x else '0' for x in bits)}, not level {l0}")
+            break
     levels_a = []
     for i in range(first, len(edges) - 1):
         tm = 0.5 * (t_edges[i] + t_edges[i + 1])
