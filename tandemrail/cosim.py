@@ -1,36 +1,49 @@
-"""The loop datapath (rtl/dfilt.sv: acquisition blanking and gear, acc -> dsm2 -> therm) inside an ngspice deck via
-d_cosim.
+"""The product's controller rtl/mdll_ctrl.sv inside an ngspice deck via d_cosim.
 
-`build` compiles the RTL with Icarus Verilog into a run folder and returns the SPICE text of one
-d_cosim instance with its bridges:
+`build` compiles mdll_ctrl (the file list of benches/rtl.py) with Icarus Verilog into a run folder,
+under the bench's top tandemrail/sv/ctrl_start.sv, and returns the SPICE text of one d_cosim
+instance with its bridges:
 
-    clk, rst_n, early (analog, VDD swing) -> adc_bridge (one threshold) -> d_cosim (Icarus, vvp)
+    clk, rst_n, early, div (analog, VDD swing)  -> adc_bridge (one threshold) -> d_cosim (Icarus)
+    reg_we, reg_addr[3:0], reg_wdata[15:0]      <- held at 0 (the deck's ground through the bridge)
     d_cosim dac_t[13:0] -> dac_bridge -> sky130_fd_sc_hd__buf_2 -> T0..T13 (analog)
-    d_cosim code[17:0]  -> dac_bridge -> code nodes (observation only, optional)
+    d_cosim fine[6:0]   -> dac_bridge -> sky130_fd_sc_hd__buf_2 -> F0..F6 (analog, when given;
+                           else observation nodes)
+    d_cosim band, mode, ldo_en, bias_en, div_rstb, lock, lol, cal_fail, reg_rdata
+                        -> dac_bridge -> observation nodes <prefix>_<name> (nothing else on them)
+
+The controller runs with the start-up bypass and the band, K and preset overrides from its
+parameters (`ctrl_params`): from its reset release it goes straight to S_ACQ (bias wait, soft
+start, band search and gain trim skipped), loads the preset, blanks for ACQ_BLANK edges and then
+steps at K << gear, down to K, with the lock watch of the product: the loop datapath of the
+product, with the calibration that this bench makes by simulation in its place. Latency: early
+sampled at edge n changes the code at edge n, the modulator's input at n + 1 and the DAC level at
+n + 2 (the fine code at n + 1), as rtl/dfilt.sv's was before it (tandemrail.model.LoopLogic).
 
 The IDAC inputs therefore see the edges and drive of a kit buffer on VDD/VSS, never an ideal
 bridge. Tool facts this relies on (shared/known.md): d_cosim maps the module's ports in declaration
 order, inputs then outputs, each bus MSB first; XSPICE bridges and d_cosim default to 1 ns delays,
 so every delay here is set explicitly; adc_bridge gets one threshold (in_low = in_high) so that a
 clock never passes through x and clocks twice. Nothing is printed by the Verilog side: the
-accumulator trajectory goes to a file (`read_code`), never to ngspice's output.
+per-edge log (MDLL_CTRL_LOG, "time_ns code level early fine gear state") goes to a file
+(`read_code`), never to ngspice's output.
 
 Behaviour measured with benches/blocks/dcosim_smoke.py (tt, ss, ff):
 - d_cosim gives the Verilog inputs their t = 0 levels without an event, so a low rst_n at t = 0
   does not fire the asynchronous reset: the registers stay x (the bridged outputs then sit at 0 V)
   until a rising clk edge arrives with rst_n low. A deck must hold rst_n low over at least one
-  rising clk edge; the code steps from the third edge after rst_n rises (two-flop release).
-  The outputs that the Verilog holds at t = 0 (a variable's initial value) reach the bridges at
-  once (within d_cosim's delay), so the bench's top (tandemrail/sv/dfilt_start.sv) holds dac_t
-  at the preset's level until the first clock edge: at 0 V the DAC's output net fell 5.6 mV in
-  those 4 ns and every realigned deck began with that dip (docs/failures/79).
-- REFCK (50 %) to the bridged code nodes takes about 28-36 ps, to T0..T13 after the kit buffers
-  (5 fF each) about 100-135 ps; the spread is the adc_bridge's time-step quantisation.
+  rising clk edge. The outputs that the Verilog holds at t = 0 (a variable's initial value) reach
+  the bridges at once (within d_cosim's delay), so the bench's top holds dac_t at the reset level
+  and fine at 64 until the first clock edge: at 0 V the DAC's output net fell 5.6 mV in those
+  4 ns and every realigned deck began with that dip (docs/failures/79).
+- REFCK (50 %) to T0..T13 after the kit buffers (5 fF each) takes about 100-135 ps; the spread
+  is the adc_bridge's time-step quantisation.
 - Once any XSPICE device is in a deck, ngspice forces trtol to 1 for the whole circuit ("Reducing
   trtol to 1 for xspice 'A' devices"); `set xtrtol=7` in .control keeps the default instead.
 """
 from __future__ import annotations
 
+import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,11 +51,21 @@ from pathlib import Path
 from tandemrail.spice import ROOT, std_cells
 
 RTL = ROOT / "rtl"
-RTL_FILES = ["mdll_pkg.sv", "acc.sv", "dsm2.sv", "therm.sv", "dfilt.sv"]
+# mdll_ctrl's files (benches/rtl.py's LOGIC, the order Icarus needs: the package first)
+RTL_FILES = ["mdll_pkg.sv", "acc.sv", "dsm2.sv", "therm.sv", "udiv.sv", "fcount.sv",
+             "bandsearch.sv", "gaintrim.sv", "lockdet.sv", "seq.sv", "regs.sv", "fine.sv",
+             "mdll_ctrl.sv"]
 SV = Path(__file__).resolve().parent / "sv"
-BENCH_FILES = ["dfilt_start.sv"]    # the bench's top: DAC at the preset before the first clock edge
-TOP = "dfilt_start"
+BENCH_FILES = ["ctrl_start.sv"]     # the bench's top: the DAC at its reset level before the first
+TOP = "mdll_ctrl_start"             # clock edge (docs/failures/79)
 LEVEL_UNIT = 1024 * 16      # accumulator LSBs per DAC level (10 fraction bits + 4 dropped LSBs)
+FINE_BITS = 7
+FINE_MID = 64               # the fine DAC's zero
+# observation outputs in declaration order after dac_t: (name, width)
+OBS_PORTS = [("band", 4), ("mode", 1), ("ldo_en", 1), ("bias_en", 1), ("div_rstb", 1),
+             ("lock", 1), ("lol", 1), ("cal_fail", 1), ("reg_rdata", 16)]
+STATES = {"S_BIAS": 0, "S_SOFT": 1, "S_BAND": 2, "S_TRIM": 3, "S_ACQ": 4, "S_TRACK": 5,
+          "S_FAIL": 6}
 
 
 def preset_for_level(level: float) -> int:
@@ -53,23 +76,43 @@ def preset_for_level(level: float) -> int:
     return code
 
 
-def compile_rtl(run_dir: Path, preset: int, k: int, name: str = "dfilt",
-                log_file: Path | None = None) -> Path:
-    """Compile rtl/{mdll_pkg,acc,dsm2,therm,dfilt}.sv under the bench's top
-    tandemrail/sv/dfilt_start.sv (dfilt with its DAC outputs at the preset's level before the
-    first rising clk edge) with iverilog into run_dir/<name>.vvp."""
+def ctrl_params(preset: int, k: int, band: int, fine: dict | None = None) -> dict[str, int]:
+    """mdll_ctrl's parameters for the transistor loop: the start-up bypass, the band, K and
+    preset overrides on, the calibration's values in them; the fine path's fields (en, s1, s2,
+    gain) from `fine`, else the product's reset (mdll_pkg). Raises ValueError outside the
+    register fields' ranges."""
     if not 0 <= preset < 1 << 18:
         raise ValueError(f"preset {preset} does not fit the 18-bit accumulator")
     if not 0 <= k < 1 << 6:
-        raise ValueError(f"step K = {k} does not fit the accumulator's 6-bit step")
+        raise ValueError(f"step K = {k} does not fit K_OVR's 6 bits")
+    if not 0 <= band < 16:
+        raise ValueError(f"band {band} is not one of 0..15")
+    out = {"BYPASS": 1, "BAND_OVR_EN": 1, "BAND_OVR": int(band), "K_OVR_EN": 1, "K_OVR": int(k),
+           "PRESET_OVR_EN": 1, "PRESET_OVR": int(preset)}
+    names = {"en": ("FINE_EN", 0, 1), "s1": ("FINE_S1", 0, 7), "s2": ("FINE_S2", 0, 7),
+             "gain": ("FINE_GAIN", 0, 255)}
+    for key, val in (fine or {}).items():
+        if key not in names:
+            raise ValueError(f"fine path field {key!r} is not one of {sorted(names)}")
+        name, lo, hi = names[key]
+        if not lo <= int(val) <= hi:
+            raise ValueError(f"fine path {key} = {val} is outside {lo}..{hi}")
+        out[name] = int(val)
+    return out
+
+
+def compile_rtl(run_dir: Path, params: dict[str, int], name: str = "ctrl",
+                log_file: Path | None = None) -> Path:
+    """Compile mdll_ctrl under the bench's top with iverilog into run_dir/<name>.vvp, with
+    `params` (`ctrl_params`) as its parameters and, with log_file, the per-edge log on."""
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     out = run_dir / f"{name}.vvp"
-    cmd = ["iverilog", "-g2012", "-s", TOP, "-o", str(out),
-           f"-P{TOP}.PRESET={preset}", f"-P{TOP}.K={k}"]
+    cmd = ["iverilog", "-g2012", "-s", TOP, "-o", str(out)]
+    cmd += [f"-P{TOP}.{k}={int(v)}" for k, v in params.items()]
     if log_file is not None:
         # a quoted string macro; passed without a shell, so the quotes reach the preprocessor
-        cmd.append(f'-DDFILT_LOG="{Path(log_file).resolve()}"')
+        cmd.append(f'-DMDLL_CTRL_LOG="{Path(log_file).resolve()}"')
     cmd += [str(RTL / f) for f in RTL_FILES] + [str(SV / f) for f in BENCH_FILES]
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
     if proc.returncode != 0 or not out.is_file():
@@ -78,9 +121,8 @@ def compile_rtl(run_dir: Path, preset: int, k: int, name: str = "dfilt",
 
 
 def acq_constants() -> tuple[int, int, int]:
-    """(ACQ_SHIFT, ACQ_FLIPS, ACQ_BLANK) of rtl/mdll_pkg.sv, the acquisition gear and its blanking
-    that dfilt shares with mdll_ctrl."""
-    import re
+    """(ACQ_SHIFT, ACQ_FLIPS, ACQ_BLANK) of rtl/mdll_pkg.sv: the acquisition gear and its
+    blanking (rtl/seq.sv's S_ACQ)."""
     text = (RTL / "mdll_pkg.sv").read_text()
     out = []
     for name in ("ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK"):
@@ -92,13 +134,14 @@ def acq_constants() -> tuple[int, int, int]:
 
 
 def gear_steps(earlies: list[int], k: int, blank: int | None = None) -> list[int]:
-    """The accumulator step that dfilt applies at each edge after its reset release, for the
-    decisions `earlies` sampled at those edges: 0 at the first `blank` edges (ACQ_BLANK when None:
-    the blanking, code held at the preset, the gear held as at the release), then K << gear, with
-    the gear starting at ACQ_SHIFT and dropping by one after every ACQ_FLIPS reversals of early
-    (the first compared with the decision before it, 0 at the release: the blanked decisions count as
-    the previous one, as in rtl/seq.sv); the step is registered, so the step at edge j follows the gear
-    before edge j - 1 (rtl/dfilt.sv). blank=0 gives the steps from the first edge that steps."""
+    """The accumulator step that the loop datapath applies at each edge from the preset's load
+    (rtl/seq.sv's S_ACQ and S_TRACK, as tandemrail.model.LoopLogic), for the decisions `earlies`
+    sampled at those edges: 0 at the first `blank` edges (ACQ_BLANK when None: the blanking, code
+    held at the preset, the gear held), then K << gear, with the gear starting at ACQ_SHIFT and
+    dropping by one after every ACQ_FLIPS reversals of early (the first compared with the
+    decision before it, 0 at the load: the blanked decisions count as the previous one); the step
+    is registered, so the step at edge j follows the gear before edge j - 1. blank=0 gives the
+    steps from the first edge that steps."""
     shift, per_gear, n_blank = acq_constants()
     if blank is not None:
         n_blank = int(blank)
@@ -124,40 +167,50 @@ def gear_steps(earlies: list[int], k: int, blank: int | None = None) -> list[int
 class CosimBlock:
     spice: str            # instance text (bridges, d_cosim, kit buffers, kit cell subckts)
     vvp: Path             # compiled simulation
-    log_file: Path | None  # per-edge trajectory written by the Verilog side
+    log_file: Path | None  # per-edge log written by the Verilog side
+    params: dict          # mdll_ctrl's parameters
+    obs: dict             # observation name -> analog node names (MSB last: index i = bit i)
 
     @property
     def lines(self) -> list[str]:
         """The SPICE text as a list of lines."""
         return self.spice.splitlines()
 
+    def read_log(self) -> list["Edge"]:
+        """Every logged rising clk edge (`read_code`)."""
+        if self.log_file is None:
+            raise RuntimeError("built with log=False: no trajectory was written")
+        return read_code(self.log_file)
+
     def read_trace(self, run_dir: Path | None = None) -> tuple[list[float], list[int], list[int]]:
         """(times, codes, earlies), one entry per rising clk edge, including those before the
         code is defined (code -1): the edge's time (s), the code before the edge and the early
         sampled at it (see `read_code`). run_dir is accepted for callers that pass it; the log
         file's own path is used."""
-        if self.log_file is None:
-            raise RuntimeError("built with log=False: no trajectory was written")
-        edges = read_code(self.log_file)
+        edges = self.read_log()
         return [e.time for e in edges], [e.code for e in edges], [e.early for e in edges]
 
 
-def build(run_dir: Path, preset: int, k: int, *, clk: str = "REFCK", early: str = "EARLY",
-          rst_n: str = "RSTB", vdd: str = "VDD", vss: str = "VSS",
-          t_nodes: list[str] | None = None, code_nodes: list[str] | None = None,
-          prefix: str = "dlf", vdd_level: float = 1.8, threshold: float | None = None,
-          cosim_delay: float = 10e-12, bridge_delay: float = 1e-12, edge: float = 20e-12,
-          log: bool = True, include_cells: bool = True,
-          outs: list[str] | None = None) -> CosimBlock:
-    """Compile the loop filter and return the SPICE text of its d_cosim instance and bridges.
+def build(run_dir: Path, preset: int, k: int, band: int, *, clk: str = "REFCK",
+          early: str = "EARLY", rst_n: str = "RSTB", div: str | None = None, vdd: str = "VDD",
+          vss: str = "VSS", t_nodes: list[str] | None = None, f_nodes: list[str] | None = None,
+          fine: dict | None = None, prefix: str = "dlf", vdd_level: float = 1.8,
+          threshold: float | None = None, cosim_delay: float = 10e-12,
+          bridge_delay: float = 1e-12, edge: float = 20e-12, log: bool = True,
+          include_cells: bool = True, outs: list[str] | None = None) -> CosimBlock:
+    """Compile mdll_ctrl with the transistor loop's parameters (`ctrl_params`: bypass, band, K,
+    preset) and return the SPICE text of its d_cosim instance and bridges.
 
-    clk, early, rst_n: analog nodes at VDD swing (rst_n low = reset).
+    clk, early, rst_n, div: analog nodes at VDD swing (rst_n low = reset); div None ties the
+    controller's DIV input low (a deck without the divider's output). reg_we, reg_addr and
+    reg_wdata are held at 0 (no register write).
     t_nodes: the 14 analog outputs T0..T13 (after the kit buffers), index i = dac_t[i].
-    code_nodes: optional 18 analog nodes code[0]..code[17] (index i = bit i, 0 V / vdd_level),
-    straight from dac_bridges, for observation only.
+    f_nodes: the 7 analog outputs F0..F6 (after kit buffers), index i = fine[i]; None puts the
+    fine code on observation nodes <prefix>_fine0..6 instead (a mdll without the fine DAC).
+    Every other output goes to observation nodes <prefix>_<port><bit> (CosimBlock.obs).
     vdd_level: dac_bridge high level (the corner's VDD); threshold: adc_bridge threshold
     (default vdd_level / 2). cosim_delay: d_cosim output delay after an input event.
-    log: have the Verilog side write its per-edge trajectory to run_dir/<prefix>_code.txt.
+    log: have the Verilog side write its per-edge log to run_dir/<prefix>_code.txt.
     include_cells: append the kit buffer subckt (set False if the deck already has it).
     outs: another name for t_nodes.
     """
@@ -167,41 +220,68 @@ def build(run_dir: Path, preset: int, k: int, *, clk: str = "REFCK", early: str 
     t_nodes = list(t_nodes or outs or [f"T{i}" for i in range(14)])
     if len(t_nodes) != 14:
         raise ValueError("t_nodes needs 14 names, T0..T13")
-    if code_nodes is not None and len(code_nodes) != 18:
-        raise ValueError("code_nodes needs 18 names, code[0]..code[17]")
+    if f_nodes is not None and len(f_nodes) != FINE_BITS:
+        raise ValueError("f_nodes needs 7 names, F0..F6")
+    params = ctrl_params(preset, k, band, fine)
     log_file = run_dir / f"{prefix}_code.txt" if log else None
     if log_file is not None and log_file.exists():
         log_file.unlink()
-    vvp = compile_rtl(run_dir, preset, k, name=prefix, log_file=log_file)
+    vvp = compile_rtl(run_dir, params, name=prefix, log_file=log_file)
     th = vdd_level / 2 if threshold is None else threshold
     p = prefix
-    # digital (event) node names
-    d_in = [f"{p}_clk_d", f"{p}_rstn_d", f"{p}_early_d"]
-    d_t = [f"{p}_t{i}_d" for i in range(14)]
-    d_code = [f"{p}_c{i}_d" for i in range(18)]
-    a_t = [f"{p}_t{i}_a" for i in range(14)]
     msb_first = lambda names: " ".join(reversed(names))  # noqa: E731
+    # digital (event) node names; inputs in declaration order: clk rst_n early div reg_we
+    # reg_addr[3:0] reg_wdata[15:0]
+    d_in = [f"{p}_clk_d", f"{p}_rstn_d", f"{p}_early_d", f"{p}_div_d"]
+    d_zero = f"{p}_zero_d"
+    a_in = [clk, rst_n, early, div if div is not None else "0"]
+    d_reg = [d_zero] * (1 + 4 + 16)
+    d_t = [f"{p}_t{i}_d" for i in range(14)]
+    a_t = [f"{p}_t{i}_a" for i in range(14)]
+    d_f = [f"{p}_f{i}_d" for i in range(FINE_BITS)]
+    obs = {}
+    d_obs = []
+    for name, width in OBS_PORTS:
+        bits = [f"{p}_{name}{i}" for i in range(width)] if width > 1 else [f"{p}_{name}"]
+        obs[name] = bits
+        d_obs.append([b + "_d" for b in bits])
+    if f_nodes is None:
+        obs["fine"] = [f"{p}_fine{i}" for i in range(FINE_BITS)]
+    outs_d = msb_first(d_t) + " " + " ".join(msb_first(b) for b in d_obs) + " " + msb_first(d_f)
+    dac = (f"dac_bridge out_low=0 out_high={vdd_level:.4g} out_undef={vdd_level / 2:.4g} "
+           f"t_rise={edge:.4g} t_fall={edge:.4g}")
     lines = [
-        f"* digital loop filter (rtl/dfilt.sv) by d_cosim + Icarus, PRESET={preset} K={k}",
-        f"a{p}_in [{clk} {rst_n} {early}] [{' '.join(d_in)}] {p}_adc",
+        f"* mdll_ctrl (rtl/mdll_ctrl.sv) by d_cosim + Icarus under tandemrail/sv/ctrl_start.sv: "
+        + " ".join(f"{k}={v}" for k, v in params.items())
+        + ("" if div is not None else "; DIV tied low (no divider output in this deck)"),
+        f"a{p}_in [{' '.join(a_in)} 0] [{' '.join(d_in)} {d_zero}] {p}_adc",
         f".model {p}_adc adc_bridge in_low={th:.4g} in_high={th:.4g} "
         f"rise_delay={bridge_delay:.4g} fall_delay={bridge_delay:.4g}",
-        # ports in declaration order: clk rst_n early | dac_t[13:0] code[17:0], buses MSB first
-        f"a{p}_core [{' '.join(d_in)}] [{msb_first(d_t)} {msb_first(d_code)}] {p}_cosim",
+        # ports in declaration order, buses MSB first: clk rst_n early div reg_we reg_addr
+        # reg_wdata | dac_t band mode ldo_en bias_en div_rstb lock lol cal_fail reg_rdata fine
+        f"a{p}_core [{' '.join(d_in)} {' '.join(d_reg)}] [{outs_d}] {p}_cosim",
         f'.model {p}_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={cosim_delay:.4g}',
         f"a{p}_out [{' '.join(d_t)}] [{' '.join(a_t)}] {p}_dac",
-        f".model {p}_dac dac_bridge out_low=0 out_high={vdd_level:.4g} out_undef={vdd_level / 2:.4g} "
-        f"t_rise={edge:.4g} t_fall={edge:.4g}",
+        f".model {p}_dac {dac}",
     ]
     for i in range(14):
         lines.append(f"x{p}_buf{i} {a_t[i]} {vss} {vss} {vdd} {vdd} {t_nodes[i]} "
                      "sky130_fd_sc_hd__buf_2")
-    if code_nodes is not None:
-        lines.append(f"a{p}_code [{' '.join(d_code)}] [{' '.join(code_nodes)}] {p}_dac")
+    if f_nodes is not None:
+        a_f = [f"{p}_f{i}_a" for i in range(FINE_BITS)]
+        lines.append(f"a{p}_fout [{' '.join(d_f)}] [{' '.join(a_f)}] {p}_dac")
+        for i in range(FINE_BITS):
+            lines.append(f"x{p}_fbuf{i} {a_f[i]} {vss} {vss} {vdd} {vdd} {f_nodes[i]} "
+                         "sky130_fd_sc_hd__buf_2")
+    else:
+        lines.append(f"a{p}_fobs [{' '.join(d_f)}] [{' '.join(obs['fine'])}] {p}_dac")
+    obs_d = [b for bits in d_obs for b in bits]
+    obs_a = [b for name, _ in OBS_PORTS for b in obs[name]]
+    lines.append(f"a{p}_obs [{' '.join(obs_d)}] [{' '.join(obs_a)}] {p}_dac")
     text = "\n".join(lines) + "\n"
     if include_cells:
         text += std_cells(["sky130_fd_sc_hd__buf_2"])
-    return CosimBlock(spice=text, vvp=vvp, log_file=log_file)
+    return CosimBlock(spice=text, vvp=vvp, log_file=log_file, params=params, obs=obs)
 
 
 @dataclass
@@ -210,6 +290,9 @@ class Edge:
     code: int      # accumulator before this edge (the value the previous edge produced)
     level: int     # modulator level (dac_t count) before this edge
     early: int     # early as sampled at this edge (-1 if x/z)
+    fine: int      # the fine code before this edge
+    gear: int      # the acquisition gear before this edge
+    state: int     # the sequencer's state code before this edge (STATES)
 
 
 class TraceError(ValueError):
@@ -217,14 +300,16 @@ class TraceError(ValueError):
 
 
 _UNKNOWN = {"x", "X", "z", "Z"}
+LOG_FIELDS = ("time_ns", "code", "level", "early", "fine", "gear", "state")
 
 
 def read_code(log_file: Path) -> list[Edge]:
-    """The accumulator code trajectory, one entry per rising reference edge, from the log file that
-    `build(..., log=True)` has the Verilog side write ("time_ns code level early" a line). A value
-    that was x or z (before reset) reads as -1; anything else must be a whole line of four fields:
-    a line of another length, a field that is not a number, a time that does not increase, a last
-    line without its line end (a truncated write) or an empty file raise TraceError."""
+    """The controller's per-edge log, one entry per rising clk edge, from the file that
+    `build(..., log=True)` has the Verilog side write ("time_ns code level early fine gear state"
+    a line: mdll_ctrl's MDLL_CTRL_LOG). A value that was x or z (before reset) reads as -1;
+    anything else must be a whole line of seven fields: a line of another length, a field that
+    is not a number, a time that does not increase, a last line without its line end (a truncated
+    write) or an empty file raise TraceError."""
     path = Path(log_file)
     try:
         text = path.read_text()
@@ -243,29 +328,28 @@ def read_code(log_file: Path) -> list[Edge]:
         except ValueError:
             raise TraceError(f"{path}: line {k}: {tok!r} is not a number") from None
     out = []
+    n = len(LOG_FIELDS)
     for k, ln in enumerate(text.splitlines(), 1):
         tok = ln.split()
-        if len(tok) != 4:
-            raise TraceError(f"{path}: line {k} has {len(tok)} fields, not 4: {ln[:60]!r}")
+        if len(tok) != n:
+            raise TraceError(f"{path}: line {k} has {len(tok)} fields, not {n}: {ln[:60]!r}")
         try:
             t = float(tok[0]) * 1e-9
         except ValueError:
             raise TraceError(f"{path}: line {k}: time {tok[0]!r} is not a number") from None
         if out and t <= out[-1].time:
             raise TraceError(f"{path}: line {k}: time {tok[0]} ns does not increase")
-        out.append(Edge(t, num(tok[1], k), num(tok[2], k), num(tok[3], k)))
+        out.append(Edge(t, *(num(x, k) for x in tok[1:])))
     return out
 
 
-def code_from_nodes(bits, threshold: float = 0.9) -> list[int]:
-    """Accumulator codes from the 18 bridged code nodes (build(..., code_nodes=...)).
-
-    bits: 18 sequences, code[0]..code[17], of node voltages sampled at the same instants (mid-cycle,
-    away from the bridges' edges); a bit is 1 above `threshold` (half the dac_bridge high level).
-    Returns one integer per instant."""
+def bits_value(bits, threshold: float = 0.9) -> list[int]:
+    """Integers from bridged bit nodes: bits holds one sequence of node voltages a bit (bit 0
+    first), sampled at the same instants away from the bridges' edges; a bit is 1 above
+    `threshold` (half the dac_bridge's high level). Returns one integer an instant."""
     import numpy as np
     b = np.asarray(bits, dtype=float)
-    if b.ndim != 2 or b.shape[0] != 18:
-        raise ValueError("need 18 code bits, each a sequence of samples")
-    weights = (1 << np.arange(18, dtype=np.int64)).reshape(18, 1)
+    if b.ndim != 2 or b.shape[0] < 1:
+        raise ValueError("need one or more bits, each a sequence of samples")
+    weights = (1 << np.arange(b.shape[0], dtype=np.int64)).reshape(-1, 1)
     return [int(v) for v in ((b > threshold).astype(np.int64) * weights).sum(axis=0)]

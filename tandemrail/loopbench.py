@@ -32,9 +32,12 @@ One run at one corner and one reference frequency:
    (`held_flat`); where its select pulses lost the reference (a ring so late that the pulse
    opened after the reference edge), it is corrected from the last captured pulses and run
    again.
-2. Closed loop (MODE = 1): every analog block as transistors, the loop datapath of mdll_ctrl
-   (rtl/dfilt: the blanking, the acquisition gear, acc, dsm2, therm) in ngspice's d_cosim on
-   Icarus, kit buffers between the bridges and the analog inputs. The run starts from the
+2. Closed loop (MODE = 1): every analog block as transistors, the product's controller
+   rtl/mdll_ctrl.sv in ngspice's d_cosim on Icarus (tandemrail.cosim: its start-up bypass and its
+   band, K and preset overrides set from the calibration, so that it goes from its reset release
+   straight to S_ACQ: the blanking, the acquisition gear, acc, dsm2, therm and the fine path, and
+   S_TRACK with its lock watch), kit buffers between the bridges and the analog inputs (T0..T13,
+   and F0..F6 where mdll has the fine DAC), DIVOUT into its DIV input. The run starts from the
    calibrated band, DAC code and K, continuing the held deck's ring with its tuning path moved to
    the corrected level; the divider is released where the first select pulse
    meets the ring edge nearest a reference edge, with the phase error between them left in.
@@ -264,6 +267,7 @@ def open_loop_body(s: Setup, bands: list[tuple[float, int]],
         body += deck.driven(f"b{k}", f"B{k}", deck.bands_pwl(bands, k, vdd))
     for i in range(14):
         body += deck.driven(f"t{i}", f"T{i}", deck.levels_pwl(levels, i, vdd))
+    body += fine_zero(s, vdd)
     body.append(deck.mdll_instance())
     return body + initial_state(preset)
 
@@ -474,9 +478,11 @@ def _continues(preset: dict | None) -> bool:
 
 SCAN_LEVEL = 7
 F_SCAN_MAX = 1.25e9             # the scan's time step gives steps_freq steps a cycle up to this
-SCAN_FIRST = 180e-9             # the first band's span: the ring's start from the operating point
-                                # (the regulator recovers from it over some 0.3 us: the first band
-                                # is read late in its span)
+SCAN_FIRST = 120e-9             # the first band's span: the ring's start from the operating point,
+                                # whose tuning path is the DC solution already; the regulator
+                                # recovers from the ring's start in some 100 ns (band 15 read
+                                # 339.94 MHz over its first 120 ns against 340.35 over 180 ns:
+                                # docs/runs/loop.md run 48), and the scan needs 1 %
 SCAN_SPAN = 60e-9               # every later band's span (the regulator follows the band's load)
 SCAN_WINDOW = 6                 # ring cycles a settle window in the scan
 SCAN_TOL = 1e-2                 # the scan picks a band (bands lie 4 to 10 % apart): 1 % will do
@@ -717,13 +723,13 @@ def calibrate(s: Setup) -> dict:
 # ---------------------------------------------------------------------------------------------
 # Closed loop
 
-T_REF0 = 2e-9          # the bench's first reference edge (the filter's reset acts at it)
+T_REF0 = 2e-9          # the bench's first reference edge (the controller's reset acts at it)
 EDGE = 100e-12         # the reference source's edges (into the kit clkbuf_2)
 
 
 def default_release(s: Setup) -> float:
-    """The divider's and the filter's release before any alignment is known: mid-way between the
-    second and third reference edges, which leaves room to move it by up to half a reference
+    """The divider's and the controller's release before any alignment is known: mid-way between
+    the second and third reference edges, which leaves room to move it by up to half a reference
     period either way."""
     return T_REF0 + 1.5 * s.tref
 
@@ -752,12 +758,29 @@ def ref_step_source(vdd: float, edges: np.ndarray, node: str = "REF") -> list[st
             f"xrefdrv refsrc 0 0 VDDL VDDL {node} sky130_fd_sc_hd__clkbuf_2"]
 
 
+def fine_ports(s: Setup) -> list[str]:
+    """mdll's fine-DAC inputs F0..F6 where its ports have them (the fine DAC, fdac), else []."""
+    ports = deck.subckt_body(deck.parents_text(s.parents_dir), "mdll")[0].split()[2:]
+    return [p for p in ports if re.fullmatch(r"F\d", p, re.I)]
+
+
+def fine_zero(s: Setup, vdd: float) -> list[str]:
+    """F0..F6 held at the fine DAC's zero, code 64 (F6 high, the rest low), through deck.driven,
+    for the decks that do not run the loop; none where mdll has no fine DAC."""
+    out = []
+    for p in fine_ports(s):
+        out += deck.driven(p.lower(), p, vdd if p.upper() == "F6" else 0.0)
+    return out
+
+
 def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: float,
               src_edges: np.ndarray | None, t_ref0: float = T_REF0):
     """The realigned deck's circuit and its d_cosim block: supplies, REF through its kit buffer
     (a plain pulse from t_ref0, or the stepped source when src_edges is given), the loads, MODE, the
-    releases, the enables and the band through deck.driven, the digital filter in d_cosim with
-    T0..T13 from its kit buffers, mdll, and the preset voltages. Returns (lines, CosimBlock)."""
+    releases, the enables and the band through deck.driven, the product's controller mdll_ctrl in
+    d_cosim (tandemrail.cosim: the start-up bypass, the band, K and preset overrides) with
+    T0..T13 (and F0..F6, where mdll has the fine DAC) from its kit buffers and DIVOUT into its DIV
+    input, mdll, and the preset voltages. Returns (lines, CosimBlock)."""
     vdd = s.vdd
     preset = int(round(cal["level"] * LEVEL_LSB))
     if src_edges is None:
@@ -771,8 +794,11 @@ def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: 
     body += deck.driven("ldoen", "LDOEN", vdd) + deck.driven("biasen", "BIASEN", vdd)
     for k in range(4):
         body += deck.driven(f"b{k}", f"B{k}", vdd if (cal["band"] >> k) & 1 else 0.0)
-    cos = cosim.build(s.run_dir, preset=preset, k=k_step, clk="REFCK", early="EARLY",
-                      rst_n="RSTN", vdd="VDDL", vss="0", outs=[f"T{i}" for i in range(14)],
+    fp = fine_ports(s)
+    cos = cosim.build(s.run_dir, preset=preset, k=k_step, band=cal["band"], clk="REFCK",
+                      early="EARLY", rst_n="RSTN", div="DIVOUT", vdd="VDDL", vss="0",
+                      outs=[f"T{i}" for i in range(14)],
+                      f_nodes=[f"F{i}" for i in range(7)] if fp else None,
                       vdd_level=vdd, include_cells=False, prefix=f"dlf_{tag}")
     body += cos.lines
     body.append(deck.mdll_instance())
@@ -782,9 +808,9 @@ def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: 
 def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: int,
                save_nodes: list[str], title: str, t_release: float | None = None,
                step_at: int | None = None, t_ref0: float = T_REF0):
-    """The whole mdll with the digital filter in d_cosim; MODE = 1 closes the loop, MODE = 0 with
+    """The whole mdll with the controller in d_cosim; MODE = 1 closes the loop, MODE = 0 with
     k_step = 0 holds the modulator at the preset code with the ring free-running. RSTB (divider)
-    and RSTN (filter) are released together at t_release. step_at: the reference source's edge
+    and RSTN (the controller) are released together at t_release. step_at: the reference source's edge
     (counted from T_REF0) after which its frequency is REF_STEP higher (None: no step).
     t_ref0: the plain reference source's first edge (a calibration round moves it to meet the
     ring's phase)."""
@@ -810,10 +836,11 @@ def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: 
           "ring cycle" + ("" if step_at is None else f", reference step at edge {step_at}"))
     tvec, vec = _transient(s, tag, title, body, saves, tmax, t_stop)
     try:
-        times, codes, earlies = cos.read_trace(s.run_dir)
+        log = cos.read_log()
     except cosim.TraceError as exc:
         raise LoopBenchError(f"the logic's trajectory of {tag} cannot be read: {exc}") from None
-    return {"t": tvec, "v": vec, "clk_times": times, "codes": codes, "early": earlies,
+    return {"t": tvec, "v": vec, "clk_times": [e.time for e in log],
+            "codes": [e.code for e in log], "early": [e.early for e in log], "log": log,
             "t_release": t_release, "t_stop": t_stop, "src_edges": src_edges,
             "step_at": step_at}
 
@@ -985,30 +1012,42 @@ def check_select(rises: np.ndarray, tref: float, tol: float = 0.1) -> None:
                          f"{r[k + 1] * 1e9:.1f} ns")
 
 
-HELD_SPAN = 240e-9    # the held deck: about this long (whole reference cycles, at least
-                      # 2 x HELD_MEASURED): it starts with its tuning path at the held level's DC
-                      # solution (`move_tuning`), so only the closing transient (the realignment's
-                      # load, the regulator's recovery: some 100 ns) precedes the measured cycles
-                      # (from the last level's state, VCF still moved 1.3 mV over 600 ns:
-                      # docs/runs/loop.md run 48)...
-HELD_MEASURED = 8     # ...of which the last 8 cycles give the edge error...
+HELD_LEAD = 100e-9    # the held deck: after the release, the closing transient (the
+                      # realignment's load on the regulator: VDDR 0.8 mV in some 80 ns, the edge
+                      # error from +13 to -5 ps, docs/runs/loop.md run 51) before the cycles it
+                      # compares; it starts with its tuning path at the held level's DC solution
+                      # (`move_tuning`), so nothing slower follows (from the last level's state,
+                      # VCF still moved 1.3 mV over 600 ns: run 48)...
+HELD_MEASURED = 8     # ...then twice 8 cycles: the last 8 give the edge error...
 HELD_FLAT_PS = 3.0    # ...once their mean lies within 3 ps of the 8 cycles' before (the lock
-                      # rule's own test of a settled mean); else the deck is continued
+                      # rule's own test of a settled mean), or within 2.5 standard errors of
+                      # the difference where the cycles scatter more (the dithered DAC); else
+                      # the deck is continued
 HELD_MORE = 2         # continuations of an unsettled held deck at most
+
+
+def held_cycles(tref: float) -> int:
+    """The held deck's reference cycles: two to the release, HELD_LEAD of closing transient (whole
+    cycles, rounded up) and twice HELD_MEASURED."""
+    return 2 + int(math.ceil(HELD_LEAD / tref - 1e-9)) + 2 * HELD_MEASURED
 
 
 def held_flat(e_last: np.ndarray, e_prev: np.ndarray, tol_ps: float = HELD_FLAT_PS) -> dict:
     """Whether a held deck's edge error has settled: the mean of its last cycles' errors (s)
-    against the mean of the same number of cycles before them. Returns {"mean_ps",
-    "prev_ps", "drift_ps", "flat"}; raises LoopBenchError on missing, unequal or non-finite
-    input."""
-    a = np.asarray(e_last, dtype=float)
-    b = np.asarray(e_prev, dtype=float)
-    if a.size == 0 or a.size != b.size or not np.isfinite(a).all() or not np.isfinite(b).all():
-        raise LoopBenchError("the held deck's edge errors are missing, unequal in number or not "
-                             "finite")
-    m, p = float(np.mean(a)) * 1e12, float(np.mean(b)) * 1e12
-    return {"mean_ps": m, "prev_ps": p, "drift_ps": m - p, "flat": abs(m - p) <= tol_ps}
+    against the mean of the same number of cycles before them, flat when they differ by at most
+    tol_ps or by at most 2.5 standard errors of the difference (the cycles' own scatter, from
+    the dithered DAC). Returns {"mean_ps", "prev_ps", "drift_ps", "limit_ps", "flat"}; raises
+    LoopBenchError on missing, unequal, too few (under 3) or non-finite input."""
+    a = np.asarray(e_last, dtype=float) * 1e12
+    b = np.asarray(e_prev, dtype=float) * 1e12
+    if a.size < 3 or a.size != b.size or not np.isfinite(a).all() or not np.isfinite(b).all():
+        raise LoopBenchError("the held deck's edge errors are missing, too few, unequal in "
+                             "number or not finite")
+    m, p = float(np.mean(a)), float(np.mean(b))
+    se = math.sqrt((np.var(a, ddof=1) + np.var(b, ddof=1)) / a.size)
+    limit = max(tol_ps, 2.5 * se)
+    return {"mean_ps": m, "prev_ps": p, "drift_ps": m - p, "limit_ps": limit,
+            "flat": abs(m - p) <= limit}
 
 
 def held(s: Setup, cal: dict, nodes: list[str]) -> None:
@@ -1021,9 +1060,10 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
     select pulse's covered feedback edge against the reference edge at the multiplexer inputs)
     holds what the settle decks cannot see: the dithered DAC and the realignment's load on the
     tuning path (docs/failures/05), and the time steps that the logic's events add; the level is
-    corrected by error / (Tref x the relative slope a level). The deck is as short as
-    HELD_SPAN; where its last cycles' mean still moves (`held_flat`: against the cycles before
-    them) it is continued from its end, aligned again, at most HELD_MORE times.
+    corrected by error / (Tref x the relative slope a level). The deck runs the release, a
+    HELD_LEAD of closing transient and twice HELD_MEASURED cycles; where its last cycles' mean
+    still moves (`held_flat`: against the cycles before them) it is continued from its end,
+    aligned again, at most HELD_MORE times.
     A deck whose pulses covered a neighbouring ring edge (`round_error`: a mispairing) moves the
     release by the whole ring periods it was off and runs again, once. A deck whose ring ran so
     late that its select pulses opened after the reference edge (`captured`, `capture_loss_error`)
@@ -1031,7 +1071,7 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
     and run again, once (docs/failures/76). The deck's end (the ring running, the tuning path
     settled at the dithered level) is the closed loop's start. Updates cal (level, t_release,
     preset_v, held)."""
-    n_cycles = max(2 * HELD_MEASURED, int(round(HELD_SPAN / s.tref)))
+    n_cycles = held_cycles(s.tref)
     moved = corrected = False
     more = 0
     runs = []
@@ -1220,9 +1260,13 @@ def figures(s: Setup, res: dict, cal: dict | None = None) -> dict:
     dec_all = measure.decisions_for_edges(all_ref, res["clk_times"], res["early"], s.tref)
     codes = [c for c in res["codes"] if c >= 0]
     k_used = cal.get("k_step", s.k_step) if cal is not None else s.k_step
+    log = res.get("log") or []
     trace = {"fref_mhz": s.fref_mhz, "corner": s.corner, "k_step": k_used,
              "ref_edges_s": all_ref.tolist(), "edge_error_ps": err,
              "decisions": dec_all.tolist(), "codes": codes,
+             "ctrl_log": {"fields": ["time_s", "code", "level", "early", "fine", "gear", "state"],
+                          "edges": [[e.time, e.code, e.level, e.early, e.fine, e.gear, e.state]
+                                    for e in log]},
              "step_edge_s": t_step, "ref_step_rel": REF_STEP,
              "code_after_step": code_step.tolist(), "ring_gain": gain,
              "sub": {k: x for k, x in sub.items() if k != "errors_ps"}}

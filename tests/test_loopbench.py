@@ -365,34 +365,79 @@ def test_sim_stats_read_and_missing():
 
 # ------------------------------------------------------------------------- the logic's trace file
 
-def test_read_code_of_a_real_icarus_log(tmp_path):
+def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None):
+    """Compile the loop's d_cosim top (cosim.compile_rtl: mdll_ctrl under
+    tandemrail/sv/ctrl_start.sv, the bypass and overrides) with tests/cases/tb_start_drive.sv as
+    a second root and run it; returns (the log's edges, the top's outputs printed at 1 ns)."""
     exe = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if exe is None or vvp is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH: this test needs it")
-    log = tmp_path / "dfilt_log.txt"
+    log = tmp_path / "ctrl_log.txt"
     out = tmp_path / "tb.vvp"
     cases = Path(__file__).resolve().parent / "cases"
-    rtl = [cosim.RTL / f for f in cosim.RTL_FILES]
-    cmd = [exe, "-g2012", "-s", "tb_dfilt_log", "-o", str(out), f'-DDFILT_LOG="{log}"',
-           *map(str, rtl), str(cases / "tb_dfilt_log.sv")]
+    params = cosim.ctrl_params(preset, k, band, fine)
+    cmd = [exe, "-g2012", "-s", cosim.TOP, "-s", "tb_start_drive", "-o", str(out),
+           f'-DMDLL_CTRL_LOG="{log}"', *[f"-P{cosim.TOP}.{n}={v}" for n, v in params.items()],
+           *[str(cosim.RTL / f) for f in cosim.RTL_FILES],
+           *[str(cosim.SV / f) for f in cosim.BENCH_FILES], str(cases / "tb_start_drive.sv")]
     subprocess.run(cmd, check=True, capture_output=True, timeout=120)
-    subprocess.run([vvp, str(out)], check=True, capture_output=True, timeout=120, cwd=tmp_path)
-    edges = cosim.read_code(log)
-    assert len(edges) >= 20
-    assert edges[0].code == -1                       # before reset: x
+    run = subprocess.run([vvp, "-n", str(out), f"+cycles={cycles}"], check=True,
+                         capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    start = [ln.split()[1:] for ln in run.stdout.splitlines() if ln.startswith("start ")]
+    return cosim.read_code(log), start
+
+
+def test_read_code_of_a_real_icarus_log(tmp_path):
+    from tandemrail import model
+    preset, k, band = cosim.preset_for_level(5.35), 14, 3
+    edges, start = _run_start_top(tmp_path, preset, k, band)
+    assert len(edges) == 3 + 120
+    # before the first edge: x under d_cosim; Icarus alone takes rst_n's start at 0 as a reset
+    assert edges[0].code in (-1, preset)
     assert all(abs(b.time - a.time - 10e-9) < 1e-15 for a, b in zip(edges, edges[1:]))
-    # once released, the code after edge j (logged at j + 1) is the code before it -+ the step
-    # by the early sampled at edge j (early down, late up); the step is K = 16 shifted by the
-    # acquisition gear (cosim.gear_steps), 256 at the first edge that steps (after the
-    # acquisition's blanking, ACQ_BLANK edges from the release at which the code holds)
-    first = next(j for j in range(len(edges) - 1)
-                 if edges[j].code >= 0 and edges[j + 1].code != edges[j].code)
-    steps = cosim.gear_steps([e.early for e in edges[first:]], 16, blank=0)
-    assert steps[0] == 16 << cosim.acq_constants()[0]
-    for j, (a, b) in enumerate(zip(edges[first:], edges[first + 1:])):
+    # before the first clock edge the top holds the DAC at the preset's level (5) and fine at 64
+    assert start == [["00000000011111", "1000000"]]
+    # the bypass: S_ACQ within a few edges of the release, then S_TRACK; the code held at the
+    # preset through the blanking, then LoopLogic's (bit for bit: code, level, fine, gear) from
+    # the second edge after the entry, its modulator stepped from the release at the preset
+    states = [e.state for e in edges]
+    a0 = states.index(cosim.STATES["S_ACQ"])
+    assert 4 <= a0 <= 7 and cosim.STATES["S_TRACK"] in states
+    pkg = model.read_pkg(cosim.RTL / "mdll_pkg.sv")
+    logic = model.LoopLogic(preset, k, pkg, model.FinePath(pkg["FINE_S1"], pkg["FINE_S2"],
+                                                           pkg["FINE_GAIN"], x0=preset >> 4))
+    logic.dsm.step(preset)
+    logic.dsm.step(preset)
+    for j in range(a0 + 1, len(edges) - 1):
+        level, fine = logic.edge(edges[j].early)
+        e = edges[j + 1]
+        assert (e.code, e.level, e.fine, e.gear) == (logic.code, level, fine, logic.gear), j
+    assert {e.early for e in edges[a0:]} == {0, 1}
+    # the steps follow the gear (cosim.gear_steps) from the same start: the blanking's
+    # ACQ_BLANK edges at 0, then K << 2 at the first that steps
+    codes = [e.code for e in edges]
+    steps = cosim.gear_steps([e.early for e in edges[a0 + 1:]], k)
+    first = a0 + 1 + cosim.acq_constants()[2]
+    assert codes[a0:first + 1] == [preset] * (first + 1 - a0)
+    assert abs(codes[first + 1] - codes[first]) == k << cosim.acq_constants()[0]
+    for j, (a, b) in enumerate(zip(edges[a0 + 1:], edges[a0 + 2:])):
         assert b.code - a.code == (-steps[j] if a.early == 1 else steps[j]), j
-    assert {e.early for e in edges[first:]} == {0, 1}
+
+
+def test_ctrl_params_are_the_bypass_and_the_overrides():
+    got = cosim.ctrl_params(97668, 11, 3)
+    assert got == {"BYPASS": 1, "BAND_OVR_EN": 1, "BAND_OVR": 3, "K_OVR_EN": 1, "K_OVR": 11,
+                   "PRESET_OVR_EN": 1, "PRESET_OVR": 97668}
+    assert cosim.ctrl_params(97668, 0, 3)["K_OVR"] == 0           # the held deck: no step
+    fine = cosim.ctrl_params(97668, 11, 3, {"en": 1, "s1": 2, "s2": 4, "gain": 200})
+    assert (fine["FINE_EN"], fine["FINE_S1"], fine["FINE_S2"], fine["FINE_GAIN"]) == (1, 2, 4, 200)
+    for bad in [(1 << 18, 11, 3), (-1, 11, 3), (97668, 64, 3), (97668, 11, 16)]:
+        with pytest.raises(ValueError):
+            cosim.ctrl_params(*bad)
+    for fine in [{"s1": 8}, {"gain": 256}, {"shift": 1}]:
+        with pytest.raises(ValueError):
+            cosim.ctrl_params(97668, 11, 3, fine)
 
 
 def _write(tmp_path, text):
@@ -402,13 +447,15 @@ def _write(tmp_path, text):
 
 
 def test_read_code_truncated_or_malformed_fails(tmp_path):
-    good = "5.0000 x x 0\n15.0000 114688 7 1\n25.0000 114672 7 0\n"
+    good = ("5.0000 x x 0 x x x\n15.0000 114688 7 1 64 2 4\n"
+            "25.0000 114672 7 0 61 2 4\n")
     got = cosim.read_code(_write(tmp_path, good))
-    assert [(e.code, e.level, e.early) for e in got] == [(-1, -1, 0), (114688, 7, 1),
-                                                         (114672, 7, 0)]
+    assert [(e.code, e.level, e.early, e.fine, e.gear, e.state) for e in got] == [
+        (-1, -1, 0, -1, -1, -1), (114688, 7, 1, 64, 2, 4), (114672, 7, 0, 61, 2, 4)]
     assert got[1].time == pytest.approx(15e-9)
     for bad in [good[:-1],                                   # the last line cut (no line end)
                 good + "35.0000 114688\n",                  # a line of two fields
+                good + "35.0000 114688 7 1\n",              # dfilt's four fields
                 good.replace("114672", "11a672"),           # a field that is not a number
                 good.replace("25.0000", "2q.0000"),
                 good.replace("25.0000", "15.0000"),         # time does not increase
@@ -464,10 +511,15 @@ def test_loop_deck_drives_every_input_through_a_buffer_or_resistance(tmp_path, s
     src = loopbench.ref_step_edges(TREF, 4, 4, 1e-3) if stepped else None
     lines, cos = loopbench.loop_body(s, cal, "t", 1, 16, 20e-9, src)
     _check_inputs(lines)
-    # T0..T13 come from the filter's kit buffers
+    # T0..T13 come from the controller's kit buffers
     for i in range(14):
         assert any(ln.startswith(f"xdlf_t_buf{i} ") and ln.endswith("sky130_fd_sc_hd__buf_2")
                    and f" T{i} " in ln for ln in lines), i
+    # mdll_ctrl with the bypass and the calibration's band, K and preset; DIVOUT into DIV
+    assert cos.params["BYPASS"] == 1 and cos.params["BAND_OVR"] == 3
+    assert cos.params["K_OVR"] == 16 and cos.params["PRESET_OVR"] == 5 * 16384
+    core = next(ln for ln in lines if ln.startswith("adlf_t_in "))
+    assert core.split("[")[1].split("]")[0].split() == ["REFCK", "RSTN", "EARLY", "DIVOUT", "0"]
 
 
 # ------------------------------------------------------------------ calibration pieces
@@ -654,17 +706,31 @@ def test_capture_loss_error_is_the_last_captured_pulses():
 
 
 def test_held_flat_compares_the_last_cycles_with_those_before():
-    last = np.array([-50.0, -56.0, -49.0, -57.0, -51.0, -55.0, -50.0, -58.0]) * 1e-12
+    # the dithered DAC's scatter of about 0.5 ps here: the 3 ps limit rules
+    last = np.array([-53.0, -54.0, -52.5, -53.5, -53.0, -54.0, -52.5, -53.5]) * 1e-12
     got = loopbench.held_flat(last, last + 2e-12)
     assert got["mean_ps"] == pytest.approx(-53.25) and got["prev_ps"] == pytest.approx(-51.25)
     assert got["drift_ps"] == pytest.approx(-2.0) and got["flat"]
-    # still moving by 4 ps (either way) is not flat; a factor of 2 on the same drift is not either
+    assert got["limit_ps"] == pytest.approx(3.0)
+    # still moving by 4 ps (either way) is not flat
     assert not loopbench.held_flat(last, last + 4e-12)["flat"]
     assert not loopbench.held_flat(last, last - 4e-12)["flat"]
     assert loopbench.held_flat(last, last + 1.6e-12, tol_ps=1.5)["flat"] is False
-    for bad in ((last, last[:4]), (last[:0], last[:0]), (last, np.full(8, np.nan))):
+    # cycles that scatter by +-4 ps (sd 4.3 ps): 2.5 standard errors of the difference, 5.3 ps
+    noisy = last + np.array([4, -4, 4, -4, 4, -4, 4, -4]) * 1e-12
+    got = loopbench.held_flat(noisy, noisy + 4e-12)
+    assert got["limit_ps"] == pytest.approx(2.5 * np.sqrt(2 * np.var(noisy * 1e12, ddof=1) / 8))
+    assert got["flat"]
+    assert not loopbench.held_flat(noisy, noisy + 8e-12)["flat"]     # twice that drift
+    for bad in ((last, last[:4]), (last[:2], last[:2]), (last, np.full(8, np.nan))):
         with pytest.raises(loopbench.LoopBenchError):
             loopbench.held_flat(*bad)
+
+
+def test_held_cycles_cover_the_release_the_transient_and_twice_the_measured():
+    assert loopbench.held_cycles(12.5e-9) == 2 + 8 + 16           # 80 MHz: 100 ns in 8 cycles
+    assert loopbench.held_cycles(20e-9) == 2 + 5 + 16             # 50 MHz: in 5
+    assert loopbench.held_cycles(1 / 65e6) == 2 + 7 + 16
 
 
 def _ring_record(f_of_t, t_stop, n=200001):

@@ -1,4 +1,4 @@
-"""RTL tests of the digital loop filter (rtl/acc.sv, dsm2.sv, therm.sv, dfilt.sv).
+"""RTL tests of the loop datapath's blocks (rtl/acc.sv, dsm2.sv, therm.sv) and of the d_cosim glue.
 
 Each test compiles one plain SystemVerilog testbench from tests/cases/ with Icarus Verilog, feeds it
 a stimulus file written here (one line a clock cycle), and checks its trace against a bit-exact
@@ -6,8 +6,9 @@ Python model of the block written from docs/architecture.md ("Digital loop"):
   acc:   code -= K when early, += K when late, saturating at [LO, HI]; msb = code >> 4
   dsm2:  y = clamp(x, 2048, 12288) + 2 e[n-1] - e[n-2]; q = floor((y + 512) / 1024); e = y - 1024 q
   therm: level L turns on dac_t[0..L-1]
-  dfilt: two-flop reset release synchroniser, acc (limits at levels 2..12) -> dsm2 -> therm
-Stimuli use fixed seeds.
+Stimuli use fixed seeds. mdll_ctrl, whose datapath they are, is tested by tests/test_logic.py,
+tests/test_ctrl_log.py and bench rtl; tandemrail.cosim, which runs it in the transistor loop, by
+test_cosim_build_text and test_cosim_in_ngspice below and tests/test_loopbench.py.
 """
 from __future__ import annotations
 
@@ -32,21 +33,6 @@ def test_icarus_is_installed():
 W = 18
 FULL = (1 << W) - 1
 LEVEL_UNIT = 1024 * 16
-# dfilt imports the logic's package: its acquisition constants are read from it
-DFILT_FILES = ["mdll_pkg.sv", "acc.sv", "dsm2.sv", "therm.sv", "dfilt.sv"]
-
-
-def _pkg_constant(name: str) -> int:
-    import re
-    m = re.search(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;",
-                  (RTL / "mdll_pkg.sv").read_text(), re.M)
-    assert m, f"rtl/mdll_pkg.sv has no localparam int {name}"
-    return int(m.group(1))
-
-
-ACQ_SHIFT = _pkg_constant("ACQ_SHIFT")
-ACQ_FLIPS = _pkg_constant("ACQ_FLIPS")
-ACQ_BLANK = _pkg_constant("ACQ_BLANK")
 
 
 def sim(tmp: Path, tb: str, rtl: list[str], stim: list[tuple[int, ...]] | None,
@@ -210,152 +196,53 @@ def test_therm_code(tmp_path):
         assert bits == therm_bits(lev), f"level {lev}: {bits}"
 
 
-# ---------------------------------------------------------------- dfilt
-
-def reset_level(preset):
-    """The level dfilt's modulator holds through reset: the preset's nearest, within 2..12."""
-    return min(12, max(2, (preset + 8192) // 16384))
-
-
-def dfilt_model(stim, preset, k):
-    """Per-cycle (pre_code, pre_level, post_code, post_level) of dfilt under its async reset: the
-    blanking (ACQ_BLANK edges after the release: the code held at the preset, the gear held as at
-    the release), the acquisition gear (K << ACQ_SHIFT, one gear down after every ACQ_FLIPS
-    reversals of early), the registered step and the registered modulator input, as rtl/dfilt.sv
-    describes them."""
-    lo, hi = 2 * LEVEL_UNIT, 12 * LEVEL_UNIT + 15
-    rs0 = rs1 = 0
-    l0 = reset_level(preset)
-
-    def cleared():
-        return {"code": preset, "level": l0, "dsm": Dsm2(), "x": preset >> 4,
-                "gear": ACQ_SHIFT, "flips": 0, "prev": 0, "k": k << ACQ_SHIFT,
-                "blank": ACQ_BLANK}
-    st = cleared()
-    out = []
-    for rst_n, early in stim:
-        if not rst_n:
-            rs0 = rs1 = 0
-            st = cleared()
-            out.append((st["code"], st["level"], st["code"], st["level"]))
-            continue
-        pre = (st["code"], st["level"])
-        if rs1:                                   # out of reset before this edge
-            level = st["dsm"].step(st["x"])
-            x = st["code"] >> 4
-            if st["blank"]:                       # blanked: the preset reloaded, gear held
-                st.update(level=level, x=x, code=preset, blank=st["blank"] - 1, prev=early)
-                rs1, rs0 = rs0, 1
-                out.append((*pre, st["code"], st["level"]))
-                continue
-            code = acc_next(st["code"], early, st["k"], lo, hi)
-            k_next = k << st["gear"]
-            if st["gear"] and early != st["prev"]:
-                if st["flips"] == ACQ_FLIPS - 1:
-                    st["gear"] -= 1
-                    st["flips"] = 0
-                else:
-                    st["flips"] += 1
-            st.update(level=level, x=x, code=code, k=k_next, prev=early)
-        rs1, rs0 = rs0, 1
-        out.append((*pre, st["code"], st["level"]))
-    return out
-
-
-@pytest.mark.parametrize("level,k", [(7.3, 8), (2.05, 63), (11.97, 63)])
-def test_dfilt_chain(tmp_path, level, k):
-    preset = int(round(level * LEVEL_UNIT))
-    rng = random.Random(3)
-    stim = [(0, 0)] * 3
-    stim += [(1, rng.randint(0, 1)) for _ in range(800)]
-    stim += [(1, 1)] * 400 + [(1, 0)] * 400               # into both limits when K is large
-    stim += [(0, 1)] + [(1, rng.randint(0, 1)) for _ in range(200)]
-    tr = sim(tmp_path, "tb_dfilt", DFILT_FILES, stim,
-             params={"tb_dfilt.PRESET": preset, "tb_dfilt.K": k})
-    want = dfilt_model(stim, preset, k)
-    assert len(tr) == len(want)
-    for i, (row, w) in enumerate(zip(tr, want)):
-        assert all(known(t) for t in row), f"cycle {i}: x/z on the outputs after reset: {row}"
-        got = (int(row[0]), row[1], int(row[2]), row[3])
-        exp = (w[0], therm_bits(w[1]), w[2], therm_bits(w[3]))
-        assert got == exp, f"cycle {i}: got {got}, model {exp}"
-    assert max(w[3] for w in want) <= 13
-
-
-@pytest.mark.parametrize("early", [0, 1])
-def test_dfilt_blanking(tmp_path, early):
-    """After the release the code holds the preset for ACQ_BLANK edges whatever early says (the
-    modulator runs at the preset), then steps by K << ACQ_SHIFT; the reversals during the blanking
-    do not count: ACQ_FLIPS - 1 reversals right after it leave the step at K << ACQ_SHIFT."""
-    assert 12 <= ACQ_BLANK <= 16
-    preset, k = int(round(6.4 * LEVEL_UNIT)), 9
-    n_pre = 3
-    # two edges of the release's synchroniser, then ACQ_BLANK blanked edges that alternate (they
-    # would drop the gear if they counted), then a reversal pattern of ACQ_FLIPS - 1 reversals
-    blanked = [(early + j) % 2 for j in range(ACQ_BLANK)]
-    # (after the blanking the gear starts as at the release, the last blanked decision taken as
-    # the previous one, as in rtl/seq.sv)
-    after, prev, revs = [], blanked[-1], 0
-    for j in range(12):
-        b = early if j < 3 else (1 - after[-1] if revs < ACQ_FLIPS - 1 else after[-1])
-        revs += b != prev
-        after.append(b)
-        prev = b
-    assert revs == ACQ_FLIPS - 1
-    stim = [(0, 0)] * n_pre + [(1, early)] * 2 + [(1, b) for b in blanked]
-    stim += [(1, b) for b in after]
-    tr = sim(tmp_path, "tb_dfilt", DFILT_FILES, stim,
-             params={"tb_dfilt.PRESET": preset, "tb_dfilt.K": k})
-    codes = [int(row[2]) for row in tr]                  # the code after each edge
-    first = n_pre + 2                                    # the first edge after the release
-    assert codes[:first + ACQ_BLANK] == [preset] * (first + ACQ_BLANK)
-    levels = {row[3] for row in tr[first:first + ACQ_BLANK]}
-    assert levels <= {therm_bits(6), therm_bits(7)}      # the modulator dithers about level 6.4
-    steps = [b - a for a, b in zip(codes[first + ACQ_BLANK - 1:], codes[first + ACQ_BLANK:])]
-    want = [(-1 if e else 1) * (k << ACQ_SHIFT) for e in after]
-    assert steps == want, (steps, want)
-    assert tr and [tuple(r) for r in tr] == [tuple(map(str, (w[0], therm_bits(w[1]), w[2],
-                                                              therm_bits(w[3]))))
-                                             for w in dfilt_model(stim, preset, k)]
-
-
-def test_dfilt_no_x_after_reset(tmp_path):
-    """Outputs are defined as soon as rst_n is low, before any clock edge (asynchronous assert),
-    and stay defined through the release."""
-    stim = [(0, 0), (1, 0), (1, 1), (1, 0), (1, 1)]
-    tr = sim(tmp_path, "tb_dfilt", DFILT_FILES, stim,
-             params={"tb_dfilt.PRESET": 119603, "tb_dfilt.K": 8})
-    # pre-edge: the asynchronous reset gives the preset code and the preset's level (7.3 -> 7)
-    assert int(tr[0][0]) == 119603 and tr[0][1] == therm_bits(7)
-    for row in tr:
-        assert all(known(t) for t in row), row
-
-
 # ---------------------------------------------------------------- cosim glue
 
 def test_cosim_build_text(tmp_path):
-    """tandemrail.cosim compiles the RTL and writes the bridges with the ports in declaration
-    order, buses MSB first, and every delay set."""
+    """tandemrail.cosim compiles mdll_ctrl under the bench's top and writes the bridges with the
+    ports in declaration order, buses MSB first, and every delay set."""
     sys.path.insert(0, str(ROOT))
     from tandemrail import cosim
-    blk = cosim.build(tmp_path, cosim.preset_for_level(7.3), 8, include_cells=False,
-                      code_nodes=[f"C{i}" for i in range(18)])
+    blk = cosim.build(tmp_path, cosim.preset_for_level(7.3), 8, 5, div="DIVOUT",
+                      include_cells=False)
     assert blk.vvp.is_file()
     core = next(ln for ln in blk.spice.splitlines() if ln.startswith("adlf_core"))
+    ins = core.split("[")[1].split("]")[0].split()
+    # clk rst_n early div, then reg_we, reg_addr[3:0], reg_wdata[15:0] on the held-low node
+    assert ins[:4] == ["dlf_clk_d", "dlf_rstn_d", "dlf_early_d", "dlf_div_d"]
+    assert ins[4:] == ["dlf_zero_d"] * 21
     outs = core.split("[")[2].split("]")[0].split()
+    assert len(outs) == 14 + 4 + 7 + 16 + 7
     assert outs[0] == "dlf_t13_d" and outs[13] == "dlf_t0_d"
-    assert outs[14] == "dlf_c17_d" and outs[-1] == "dlf_c0_d"
+    assert outs[14:18] == ["dlf_band3_d", "dlf_band2_d", "dlf_band1_d", "dlf_band0_d"]
+    assert outs[18:25] == [f"dlf_{n}_d" for n in ("mode", "ldo_en", "bias_en", "div_rstb",
+                                                  "lock", "lol", "cal_fail")]
+    assert outs[25] == "dlf_reg_rdata15_d" and outs[40] == "dlf_reg_rdata0_d"
+    assert outs[41] == "dlf_f6_d" and outs[-1] == "dlf_f0_d"
+    adc = next(ln for ln in blk.spice.splitlines() if ln.startswith("adlf_in"))
+    assert adc.split("[")[1].split("]")[0].split() == ["REFCK", "RSTB", "EARLY", "DIVOUT", "0"]
     text = blk.spice
     assert "in_low=0.9 in_high=0.9" in text
     assert 'simulation="ivlng"' in text and "delay=1e-11" in text
     assert "rise_delay=" in text and "t_rise=" in text
+    # T0..T13 through kit buffers; without F nodes the fine code goes to observation nodes
     assert text.count("sky130_fd_sc_hd__buf_2") == 14
+    assert blk.obs["fine"] == [f"dlf_fine{i}" for i in range(7)]
+    assert "BYPASS=1" in text.splitlines()[0] and "K_OVR=8" in text.splitlines()[0]
+    # with F nodes: seven more kit buffers, F0 from fine[0]
+    blk = cosim.build(tmp_path, cosim.preset_for_level(7.3), 8, 5, include_cells=False,
+                      f_nodes=[f"F{i}" for i in range(7)], prefix="dlg")
+    assert blk.spice.count("sky130_fd_sc_hd__buf_2") == 21 and "fine" not in blk.obs
+    assert any(ln.startswith("xdlg_fbuf0 dlg_f0_a ") and " F0 " in ln
+               for ln in blk.spice.splitlines())
+    assert "DIV tied low" in blk.spice.splitlines()[0]
 
 
 def test_cosim_in_ngspice(tmp_path):
-    """The d_cosim deck of benches/blocks/dcosim_smoke.py, shortened to 20 reference cycles at tt:
-    the code steps, the sampled early, the bridged code nodes and T0..T13 after the kit buffers
-    all agree with the RTL (the bench exits non-zero otherwise)."""
+    """The d_cosim deck of benches/blocks/dcosim_smoke.py, shortened to 20 stepping reference
+    cycles at tt: mdll_ctrl's log against tandemrail.model.LoopLogic, the sampled early, T0..T13
+    and F0..F6 after the kit buffers and the observation nodes all agree (the bench exits
+    non-zero otherwise)."""
     import os
     assert shutil.which("ngspice"), "ngspice is not installed"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"

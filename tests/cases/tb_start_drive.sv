@@ -1,0 +1,36 @@
+// tb_start_drive: a second root beside the transistor loop's d_cosim top mdll_ctrl_start
+// (tandemrail/sv/ctrl_start.sv; iverilog -s mdll_ctrl_start -s tb_start_drive), driving its input
+// ports by hierarchical force as a co-simulator drives a root's ports, so that it is configured by
+// its own parameters alone. At 1 ns, before the first clock edge, it prints "start <dac_t> <fine>"
+// (binary) once; then: clock period 10 ns from 5 ns, rst_n low over the first three rising edges,
+// early alternating on falling edges for the first 40 cycles after the release, then 2 early of
+// every 3; div low; no register write. Runs +cycles=N rising edges (default 120) after the release.
+`timescale 1ns/1ps
+module tb_start_drive;
+    logic clk = 1'b0, rst_n = 1'b0, early = 1'b0;
+    integer n, cycles;
+    initial begin
+        force mdll_ctrl_start.clk = clk;
+        force mdll_ctrl_start.rst_n = rst_n;
+        force mdll_ctrl_start.early = early;
+        force mdll_ctrl_start.div = 1'b0;
+        force mdll_ctrl_start.reg_we = 1'b0;
+        force mdll_ctrl_start.reg_addr = 4'd0;
+        force mdll_ctrl_start.reg_wdata = 16'd0;
+        if (!$value$plusargs("cycles=%d", cycles)) cycles = 120;
+        #1 $display("start %b %b", mdll_ctrl_start.dac_t, mdll_ctrl_start.fine);
+        #4 clk = 1'b1;
+        #5 clk = 1'b0;
+        repeat (2) begin
+            #5 clk = 1'b1;
+            #5 clk = 1'b0;
+        end
+        rst_n = 1'b1;
+        for (n = 0; n < cycles; n++) begin
+            #5 clk = 1'b1;
+            #5 clk = 1'b0;
+            early = (n < 40) ? ~early : (n % 3 != 0);
+        end
+        $finish;
+    end
+endmodule

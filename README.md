@@ -106,7 +106,7 @@ every part of the specification not yet built.
 | Path | What |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block: twelve leaves and the parents xro, bbpd, mdll |
-| rtl/ | synthesisable SystemVerilog: the controller mdll_ctrl (seq, fcount, bandsearch, gaintrim, udiv, lockdet, regs, acc, dsm2, therm; constants in mdll_pkg) and the digital filter dfilt that the transistor loop runs in d_cosim |
+| rtl/ | synthesisable SystemVerilog: the controller mdll_ctrl (seq, fcount, bandsearch, gaintrim, udiv, lockdet, regs, acc, dsm2, therm, fine; constants in mdll_pkg), which the transistor loop runs in d_cosim (under the bench's top tandemrail/sv/ctrl_start.sv) |
 | benches/ | the sign-off benches, one a file: osc, detector, reg, model, rtl, loop (signoff/mdll.toml runs them) |
 | benches/blocks/, benches/dev/ | the d_cosim smoke deck that a test runs; the loop's development deck |
 | tandemrail/ | Python: deck pieces shared by every bench (deck.py), each bench's decks and figures (osc, detbench, regbench, blockmeas, loopbench, refpath), the phase-domain model (model.py), jitter integration and step response (jitter.py), measurement (measure.py), raw files, d_cosim glue, sizing sweeps, plots |

@@ -18,8 +18,10 @@ then the bridged dac_t outputs sit at 0 V and T0..T13 turn every DAC cell off. 4
 DAC's some 100 uA on its 20 pF net is the 5.6 mV seen. In the product the logic has run in reset
 over many reference edges before the loop closes, with the DAC at the preset.
 
-Mended: the d_cosim's top is a bench module, tandemrail/sv/dfilt_start.sv, that holds dac_t at the
-preset's thermometer code until the first rising clk edge. The development deck showed that
+Mended: the d_cosim's top is a bench module that holds dac_t at the preset's thermometer code
+until the first rising clk edge (tandemrail/sv/dfilt_start.sv around rtl/dfilt.sv at first; since
+mdll_ctrl replaced dfilt in the loop, tandemrail/sv/ctrl_start.sv around mdll_ctrl, which also
+holds the fine code at 64). The development deck showed that
 d_cosim passes a module's t = 0 output values to its bridges at once (within its own delay): the
 T lines reach the preset's level by 0.2 ns. benches/blocks/dcosim_smoke.py checks T0..T13 against
-the preset's level between 0.5 ns and the first clock edge (it fails with dfilt as the top).
+the preset's level between 0.5 ns and the first clock edge (it failed with dfilt alone as the top).
