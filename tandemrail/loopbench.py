@@ -14,9 +14,9 @@ One run at one corner and one reference frequency:
    trim (its bit-exact copy in tandemrail.model) gives the integral step K from that tuning.
    Every frequency is the asymptote of its deck's approach (`measure.settled_approach`: the
    tail of its windows' frequencies fitted with one exponential, read once the record ends
-   within 0.1 % of it, or within 0.3 % over a tail that spans the fit's time constant), not a
-   reading after a fixed wait or of windows that merely agree (which called a ring still 0.7 %
-   off settled: docs/runs/loop.md run 48); a deck that has not settled is continued, longer.
+   within 0.1 % of it), not a reading after a fixed wait or of windows that merely agree (which
+   called a ring still 0.7 % off settled: docs/runs/loop.md run 48); a deck that has not settled
+   is continued, longer.
    Each deck after the first starts from the end of the one before (`state_nodes`: the ring's
    nets and the tuning path as initial conditions), so the ring keeps running, as it does in the
    product through its band search and gain trim, and the regulator does not have to recover
@@ -498,8 +498,11 @@ SETTLE_TRIES = 2                # continuations at most
 SETTLE_WINDOW = 8               # ring cycles a settle window in a settle deck: one reference
                                 # period, over which the reference path's disturbance averages
 SETTLE_MIN_WINDOWS = 6          # windows in the fitted tail at least
-SETTLE_TOL = 1e-3               # the record's end within 0.1 % of its asymptote, or...
-SETTLE_EXTRAPOLATE = 3e-3       # ...within 0.3 % of it over a tail that spans the fit's tau
+SETTLE_TOL = 1e-3               # the record's end within 0.1 % of its asymptote; no reading is
+SETTLE_EXTRAPOLATE = 0.0        # extrapolated beyond that: a band deck whose record ended 0.115 %
+                                # below its fitted asymptote read 653.01 MHz, where one that had
+                                # settled read 651.93 (the regulator's recovery from the band's
+                                # load is not one exponential: docs/runs/loop.md runs 50 and 52)
 SETTLE_FROM = 20e-9             # settle windows start this long after a deck's start
 BAND_HOPS = 3                   # band changes at the scan's level at most
 LONGER = 1.5                    # an unsettled scan runs again this much longer, at most twice
@@ -569,8 +572,9 @@ def _settle(s: Setup, tag: str, band: int, level: int, start: dict, nodes: list[
     docs/runs/loop.md, so the settle decks and the loop must share it for the level to hold in the
     loop). The frequency is the asymptote of its approach (`measure.settled_approach`: windows of
     SETTLE_WINDOW cycles from SETTLE_FROM on, the tail fitted with one exponential), read once the
-    record ends within `tol` of it, or within SETTLE_EXTRAPOLATE of it over a tail that spans the
-    fit's time constant; a deck that has not settled, or whose approach the fit does not follow,
+    record ends within `tol` of it (and, were SETTLE_EXTRAPOLATE above it, within that over a tail
+    that spans the fit's time constant); a deck that has not settled, or whose approach the fit
+    does not follow,
     is continued from its end by a deck of SETTLE_MORE, at most SETTLE_TRIES times. Returns the
     frequency, the fit and the ring's state at the end."""
     cur, t_span = start, span
@@ -1019,10 +1023,12 @@ HELD_LEAD = 100e-9    # the held deck: after the release, the closing transient 
                       # (`move_tuning`), so nothing slower follows (from the last level's state,
                       # VCF still moved 1.3 mV over 600 ns: run 48)...
 HELD_MEASURED = 8     # ...then twice 8 cycles: the last 8 give the edge error...
-HELD_FLAT_PS = 3.0    # ...once their mean lies within 3 ps of the 8 cycles' before (the lock
-                      # rule's own test of a settled mean), or within 2.5 standard errors of
-                      # the difference where the cycles scatter more (the dithered DAC); else
-                      # the deck is continued
+HELD_FLAT_PS = 5.0    # ...once their mean lies within 5 ps of the 8 cycles' before, or within
+                      # 2.5 standard errors of the difference where the cycles scatter more;
+                      # else the deck is continued. The dithered DAC moves 8-cycle means by a few
+                      # ps with the tuning path flat (run 52: -13.7 then -18.2 ps, and the
+                      # continuation, with a closing transient of its own, -18.9 ps); 5 ps is
+                      # 0.02 level at 80 MHz, which the acquisition takes
 HELD_MORE = 2         # continuations of an unsettled held deck at most
 
 

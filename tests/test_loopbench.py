@@ -706,22 +706,22 @@ def test_capture_loss_error_is_the_last_captured_pulses():
 
 
 def test_held_flat_compares_the_last_cycles_with_those_before():
-    # the dithered DAC's scatter of about 0.5 ps here: the 3 ps limit rules
+    # the dithered DAC's scatter of about 0.5 ps here: the 5 ps limit rules
     last = np.array([-53.0, -54.0, -52.5, -53.5, -53.0, -54.0, -52.5, -53.5]) * 1e-12
-    got = loopbench.held_flat(last, last + 2e-12)
-    assert got["mean_ps"] == pytest.approx(-53.25) and got["prev_ps"] == pytest.approx(-51.25)
-    assert got["drift_ps"] == pytest.approx(-2.0) and got["flat"]
-    assert got["limit_ps"] == pytest.approx(3.0)
-    # still moving by 4 ps (either way) is not flat
-    assert not loopbench.held_flat(last, last + 4e-12)["flat"]
-    assert not loopbench.held_flat(last, last - 4e-12)["flat"]
+    got = loopbench.held_flat(last, last + 4e-12)
+    assert got["mean_ps"] == pytest.approx(-53.25) and got["prev_ps"] == pytest.approx(-49.25)
+    assert got["drift_ps"] == pytest.approx(-4.0) and got["flat"]
+    assert got["limit_ps"] == pytest.approx(loopbench.HELD_FLAT_PS) == 5.0
+    # still moving by 6 ps (either way) is not flat
+    assert not loopbench.held_flat(last, last + 6e-12)["flat"]
+    assert not loopbench.held_flat(last, last - 6e-12)["flat"]
     assert loopbench.held_flat(last, last + 1.6e-12, tol_ps=1.5)["flat"] is False
-    # cycles that scatter by +-4 ps (sd 4.3 ps): 2.5 standard errors of the difference, 5.3 ps
-    noisy = last + np.array([4, -4, 4, -4, 4, -4, 4, -4]) * 1e-12
-    got = loopbench.held_flat(noisy, noisy + 4e-12)
+    # cycles that scatter by +-6 ps (sd 6.4 ps): 2.5 standard errors of the difference, 8.0 ps
+    noisy = last + np.array([6, -6, 6, -6, 6, -6, 6, -6]) * 1e-12
+    got = loopbench.held_flat(noisy, noisy + 7e-12)
     assert got["limit_ps"] == pytest.approx(2.5 * np.sqrt(2 * np.var(noisy * 1e12, ddof=1) / 8))
     assert got["flat"]
-    assert not loopbench.held_flat(noisy, noisy + 8e-12)["flat"]     # twice that drift
+    assert not loopbench.held_flat(noisy, noisy + 14e-12)["flat"]    # twice that drift
     for bad in ((last, last[:4]), (last[:2], last[:2]), (last, np.full(8, np.nan))):
         with pytest.raises(loopbench.LoopBenchError):
             loopbench.held_flat(*bad)
@@ -749,19 +749,20 @@ def test_settle_reads_the_asymptote_and_continues_a_deck_still_moving(tmp_path, 
     calls = []
 
     def fake(s_, tag, bands, levels, t_stop, nodes, f_max, steps, preset=None):
-        # a ring 2 % slow recovering with tau = 120 ns over the first deck; the continuation
-        # carries on from where the first left off
+        # a ring 2 % slow recovering with tau = 80 ns over the first deck; each continuation
+        # carries on from where the one before left off
         t0 = sum(c[1] for c in calls)
         calls.append((tag, t_stop))
-        return _ring_record(lambda t: 640e6 * (1 - 0.02 * np.exp(-(t + t0) / 120e-9)), t_stop)
+        return _ring_record(lambda t: 640e6 * (1 - 0.02 * np.exp(-(t + t0) / 80e-9)), t_stop)
 
     monkeypatch.setattr(loopbench, "_open_loop", fake)
     got = loopbench._settle(s, "calib_slope_3", 3, 5, {}, ["xmdll.vddr"], 200e-9,
                             loopbench.SETTLE_TOL)
-    # 200 ns ends 0.38 % off: beyond the extrapolation; the 160 ns continuation ends 0.1 % off
-    # with its tail resolved: read at the asymptote, not at the record's end
+    # 200 ns ends 0.16 % off: not settled (no reading is extrapolated); the 160 ns continuation
+    # ends 0.02 % off: read at the asymptote, not at the record's end
     assert [c[0] for c in calls] == ["calib_slope_3", "calib_slope_3_more1"]
-    assert got["f"] == pytest.approx(640e6, rel=3e-4)
+    assert got["f"] == pytest.approx(640e6, rel=5e-5)
+    assert got["fit"]["offset_end_rel"] < 0
     assert got["deck"] == "calib_slope_3_more1"
     assert got["end"] == {"xmdll.vddr": pytest.approx(1.14)}
     # a ring that never settles within the continuations is an error, not a figure
