@@ -72,4 +72,4 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 48 | 5aa2d53 | sim, tt, 80 MHz (build/dev/loop/r48_base_tt80), 2 to 4 other simulations on the 8 cores | none: the bench as it stood, a base for the runs below | band 3: level 7 651.02 MHz (band deck, 120 ns), level 5 633.45 MHz (slope deck, 320 ns: 1.38 % a level), level 6 638.46 MHz (final deck), level 6.176, K 16. The slope deck was not settled: its record ends 1.0 % above the asymptote that a tail fit gives (measure.settled_approach: 626.7 MHz, tau 170 ns), VCF still 2.7 mV above its DC value at 320 ns; successive 16-cycle windows agreed within 0.1 % all the same. Held -53.9 ps (early 8 of 8), level 5.863: over its 600 ns VCF rose 1141.4 -> 1142.7 mV and the edge error drifted -28 -> -55 ps. Closed loop as run 37, figure for figure: locked 0 (early 5, late 27; 5.56 ps, the 32 before 3.70 ps), power 6.960 mW, agree 7.14 % (both printed although unlocked). Decks 284 + 130 + 310 + 302 + 43 + 675 + 46 + 2304 s = 4094 s of wall time (65.3 min of CPU for the whole command) |
 | 49 | 0be4fcf's working tree before its commit | development script build/dev/exp/dcstart.py (not committed): run 48's band-deck end state, its tuning path moved to level 5's DC solution (loopbench.move_tuning; the DC table of mdll's tuning path alone with 600 ohm for the ring, 11 operating points in 4 s of CPU, against 84 s for the whole mdll's), 1000 ns at level 5 in band 3, tt | the slope deck started from the tuning path's DC solution | 628.14 MHz at 117 ns, 628.35 at 320 ns, 628.42 at 900 ns (16-cycle windows): settled within 0.03 % by 120 ns, where run 48's deck was 0.8 % off at 320 ns. VCTRL held at 1134.05 mV throughout; PCAS (the regulator's cascode bias, 0.4 us) fell from its DC value 630.79 to 629.93 mV over 1 us, the running ring's value: it keeps the ring's value since. Slope against run 48's band deck 1.76 % a level; 727 s of CPU |
 | 50 | 0be4fcf | sim, tt, 80 MHz (build/dev/loop/r50_tt80) | DC start of every deck at a new level, tail-fitted frequencies, no final deck, held deck of 240 ns continued while its mean moves | band deck 653.010 MHz (its record ends -0.115 % from the asymptote, tau 41 ns: the regulator's recovery from the band's load); slope deck (200 ns) 628.193 MHz (ends -0.001 % from it); 1.956 % a level, level 5.961, K 11 (counts 118, 143). The held deck started with the DAC's net 5.6 mV low (docs/failures/79: the DAC at level 0 until the logic's first clock edge); its last 8 cycles read 10.4 ps against 18.1 ps before: continued. Stopped in that continuation to mend the start; calibration 1042 s of CPU to there |
-| 51 | 224107b | sim, tt, 80 MHz (build/dev/loop/r51_tt80) | the d_cosim top holds the DAC at the preset's level until the first clock edge | calibration as run 50 (level 5.961, K 11). Held deck: the DAC's net 1141.26 -> 1140.87 mV in the first ns (no dip), VCF flat within 0.1 mV; the edge error +13 ps in the first cycle after the release, falling to -5 ps in some 80 ns (the realignment's load: VDDR +0.8 mV), then -1 to -8 ps: its last 8 cycles -3.9 ps against 0.0 ps before (the closing transient among them): continued, twice; each continuation began with a closing transient of its own (25.8 ps over its first 8 cycles) and read -3.9 and -5.2 ps over its last 8: level 5.940. Closed loop: see below |
+| 51 | 224107b | sim, tt, 80 MHz (build/dev/loop/r51_tt80) | the d_cosim top holds the DAC at the preset's level until the first clock edge | calibration as run 50 (level 5.961, K 11). Held deck: the DAC's net 1141.26 -> 1140.87 mV in the first ns (no dip), VCF flat within 0.1 mV; the edge error +13 ps in the first cycle after the release, falling to -5 ps in some 80 ns (the realignment's load: VDDR +0.8 mV), then -1 to -8 ps: its last 8 cycles -3.9 ps against 0.0 ps before (the closing transient among them): continued, twice; each continuation began with a closing transient of its own (25.8 ps over its first 8 cycles) and read -3.9 and -5.2 ps over its last 8: level 5.940. Closed loop (rtl/dfilt in d_cosim): **locked 1** (early 18, late 14; 3.05 ps, the 32 before 3.91 ps), spur_dbc -60.36, power_mw 6.962, agree_pct 50.00 (tandemrail.model.code_after_step, its typed 2 MHz pole, against K 11: the model's code first falls, the transistors' rises by K a cycle from the step). The limits file's lock, judged over every 64 edges (build/dev/exp/lock_scan.py on trace.json), first holds at edge 67 after the release (and at 68-71, then from 105 on). Decks 291 + 84 + 4 + 141 + 41 + 244 + 39 + 219 + 39 + 255 + 52 + 1675 s = 3084 s of CPU (51.4 min; closed loop 1675 s for 170 cycles) |
