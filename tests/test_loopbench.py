@@ -215,7 +215,10 @@ def test_figures_on_a_synthetic_run(tmp_path):
     assert fig["code_step"].tolist() == [100000 + 16 * k for k in range(31)]
     assert fig["gain"]["hz_per_count"] == pytest.approx(0.0144 * FOUT / 16384)
     lines = loopbench.figure_lines(fig, None)
-    assert lines == ["locked = 1", "power_mw = 3.600", "spur_dbc = -40.00"]
+    assert lines == ["locked = 1", "spur_dbc = -40.00", "power_mw = 3.600"]
+    assert loopbench.figure_lines(fig, 12.5)[-1] == "agree_pct = 12.50"
+    assert loopbench.withheld(fig, 12.5) == []
+    assert [ln.split()[0] for ln in loopbench.withheld(fig, None)] == ["agree_pct"]
     assert (tmp_path / "trace.json").is_file()
 
 
@@ -225,9 +228,16 @@ def test_figures_unlocked_prints_no_spur(tmp_path):
     fig = loopbench.figures(s, res, cal)
     assert fig["locked"] == 0 and fig["spur_dbc"] is None
     assert fig["sub"]["drift_ps"] == pytest.approx(4.0, abs=0.05)
+    # the power and the agreement are measured, but an unlocked run prints neither: the rows say
+    # "locked at 640 MHz out" and "after lock"
+    assert fig["power_mw"] == pytest.approx(3.6, rel=1e-3)
     lines = loopbench.figure_lines(fig, 12.5)
-    assert lines == ["locked = 0", "power_mw = 3.600", "agree_pct = 12.50"]
-    assert not any(ln.startswith("spur_dbc") for ln in lines)
+    assert lines == ["locked = 0"]
+    why = loopbench.withheld(fig, 12.5)
+    assert [ln.split()[0] for ln in why] == ["spur_dbc", "power_mw", "agree_pct"]
+    assert all("did not lock" in ln for ln in why)
+    # a reason is never read as a figure
+    assert not any(re.match(r"^\s*\w+\s*=\s*[-+0-9.]", ln) for ln in why)
 
 
 def test_figures_pair_each_decision_with_the_edge_it_judged(tmp_path):
@@ -250,6 +260,29 @@ def test_figure_lines_refuse_a_locked_run_without_a_finite_spur():
         loopbench.figure_lines({"locked": 1, "power_mw": 3.0, "spur_dbc": float("-inf")}, None)
     with pytest.raises(loopbench.LoopBenchError):
         loopbench.figure_lines({"locked": 1, "power_mw": 3.0, "spur_dbc": None}, None)
+
+
+def test_figure_lines_refuse_a_locked_run_without_a_valid_power_or_agreement():
+    ok = {"locked": 1, "power_mw": 3.0, "spur_dbc": -50.0}
+    assert loopbench.figure_lines(ok, 7.0) == ["locked = 1", "spur_dbc = -50.00",
+                                               "power_mw = 3.000", "agree_pct = 7.00"]
+    for bad in [{"power_mw": None}, {"power_mw": float("nan")}, {"power_mw": -3.0},
+                {"power_mw": 0.0}]:
+        with pytest.raises(loopbench.LoopBenchError):
+            loopbench.figure_lines({**ok, **bad}, 7.0)
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.figure_lines(ok, float("inf"))
+    # a garbled lock flag is no figure
+    for flag in (2, -1):
+        with pytest.raises(loopbench.LoopBenchError):
+            loopbench.figure_lines({**ok, "locked": flag}, 7.0)
+
+
+def test_an_unlocked_run_prints_locked_alone_whatever_else_it_measured():
+    # a miss (no power, no spur measured) and an unlocked run with every number present alike
+    for fig in ({"locked": 0}, {"locked": 0, "power_mw": 6.9, "spur_dbc": -55.0}):
+        assert loopbench.figure_lines(fig, 7.14) == ["locked = 0"]
+        assert len(loopbench.withheld(fig, 7.14)) == 3
 
 
 # ------------------------------------------------------------------------------ the reference step
@@ -332,34 +365,79 @@ def test_sim_stats_read_and_missing():
 
 # ------------------------------------------------------------------------- the logic's trace file
 
-def test_read_code_of_a_real_icarus_log(tmp_path):
+def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None):
+    """Compile the loop's d_cosim top (cosim.compile_rtl: mdll_ctrl under
+    tandemrail/sv/ctrl_start.sv, the bypass and overrides) with tests/cases/tb_start_drive.sv as
+    a second root and run it; returns (the log's edges, the top's outputs printed at 1 ns)."""
     exe = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if exe is None or vvp is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH: this test needs it")
-    log = tmp_path / "dfilt_log.txt"
+    log = tmp_path / "ctrl_log.txt"
     out = tmp_path / "tb.vvp"
     cases = Path(__file__).resolve().parent / "cases"
-    rtl = [cosim.RTL / f for f in cosim.RTL_FILES]
-    cmd = [exe, "-g2012", "-s", "tb_dfilt_log", "-o", str(out), f'-DDFILT_LOG="{log}"',
-           *map(str, rtl), str(cases / "tb_dfilt_log.sv")]
+    params = cosim.ctrl_params(preset, k, band, fine)
+    cmd = [exe, "-g2012", "-s", cosim.TOP, "-s", "tb_start_drive", "-o", str(out),
+           f'-DMDLL_CTRL_LOG="{log}"', *[f"-P{cosim.TOP}.{n}={v}" for n, v in params.items()],
+           *[str(cosim.RTL / f) for f in cosim.RTL_FILES],
+           *[str(cosim.SV / f) for f in cosim.BENCH_FILES], str(cases / "tb_start_drive.sv")]
     subprocess.run(cmd, check=True, capture_output=True, timeout=120)
-    subprocess.run([vvp, str(out)], check=True, capture_output=True, timeout=120, cwd=tmp_path)
-    edges = cosim.read_code(log)
-    assert len(edges) >= 20
-    assert edges[0].code == -1                       # before reset: x
+    run = subprocess.run([vvp, "-n", str(out), f"+cycles={cycles}"], check=True,
+                         capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    start = [ln.split()[1:] for ln in run.stdout.splitlines() if ln.startswith("start ")]
+    return cosim.read_code(log), start
+
+
+def test_read_code_of_a_real_icarus_log(tmp_path):
+    from tandemrail import model
+    preset, k, band = cosim.preset_for_level(5.35), 14, 3
+    edges, start = _run_start_top(tmp_path, preset, k, band)
+    assert len(edges) == 3 + 120
+    # before the first edge: x under d_cosim; Icarus alone takes rst_n's start at 0 as a reset
+    assert edges[0].code in (-1, preset)
     assert all(abs(b.time - a.time - 10e-9) < 1e-15 for a, b in zip(edges, edges[1:]))
-    # once released, the code after edge j (logged at j + 1) is the code before it -+ the step
-    # by the early sampled at edge j (early down, late up); the step is K = 16 shifted by the
-    # acquisition gear (cosim.gear_steps), 256 at the first edge that steps (after the
-    # acquisition's blanking, ACQ_BLANK edges from the release at which the code holds)
-    first = next(j for j in range(len(edges) - 1)
-                 if edges[j].code >= 0 and edges[j + 1].code != edges[j].code)
-    steps = cosim.gear_steps([e.early for e in edges[first:]], 16, blank=0)
-    assert steps[0] == 16 << cosim.acq_constants()[0]
-    for j, (a, b) in enumerate(zip(edges[first:], edges[first + 1:])):
+    # before the first clock edge the top holds the DAC at the preset's level (5) and fine at 64
+    assert start == [["00000000011111", "1000000"]]
+    # the bypass: S_ACQ within a few edges of the release, then S_TRACK; the code held at the
+    # preset through the blanking, then LoopLogic's (bit for bit: code, level, fine, gear) from
+    # the second edge after the entry, its modulator stepped from the release at the preset
+    states = [e.state for e in edges]
+    a0 = states.index(cosim.STATES["S_ACQ"])
+    assert 4 <= a0 <= 7 and cosim.STATES["S_TRACK"] in states
+    pkg = model.read_pkg(cosim.RTL / "mdll_pkg.sv")
+    logic = model.LoopLogic(preset, k, pkg, model.FinePath(pkg["FINE_S1"], pkg["FINE_S2"],
+                                                           pkg["FINE_GAIN"], x0=preset >> 4))
+    logic.dsm.step(preset)
+    logic.dsm.step(preset)
+    for j in range(a0 + 1, len(edges) - 1):
+        level, fine = logic.edge(edges[j].early)
+        e = edges[j + 1]
+        assert (e.code, e.level, e.fine, e.gear) == (logic.code, level, fine, logic.gear), j
+    assert {e.early for e in edges[a0:]} == {0, 1}
+    # the steps follow the gear (cosim.gear_steps) from the same start: the blanking's
+    # ACQ_BLANK edges at 0, then K << 2 at the first that steps
+    codes = [e.code for e in edges]
+    steps = cosim.gear_steps([e.early for e in edges[a0 + 1:]], k)
+    first = a0 + 1 + cosim.acq_constants()[2]
+    assert codes[a0:first + 1] == [preset] * (first + 1 - a0)
+    assert abs(codes[first + 1] - codes[first]) == k << cosim.acq_constants()[0]
+    for j, (a, b) in enumerate(zip(edges[a0 + 1:], edges[a0 + 2:])):
         assert b.code - a.code == (-steps[j] if a.early == 1 else steps[j]), j
-    assert {e.early for e in edges[first:]} == {0, 1}
+
+
+def test_ctrl_params_are_the_bypass_and_the_overrides():
+    got = cosim.ctrl_params(97668, 11, 3)
+    assert got == {"BYPASS": 1, "BAND_OVR_EN": 1, "BAND_OVR": 3, "K_OVR_EN": 1, "K_OVR": 11,
+                   "PRESET_OVR_EN": 1, "PRESET_OVR": 97668}
+    assert cosim.ctrl_params(97668, 0, 3)["K_OVR"] == 0           # the held deck: no step
+    fine = cosim.ctrl_params(97668, 11, 3, {"en": 1, "s1": 2, "s2": 4, "gain": 200})
+    assert (fine["FINE_EN"], fine["FINE_S1"], fine["FINE_S2"], fine["FINE_GAIN"]) == (1, 2, 4, 200)
+    for bad in [(1 << 18, 11, 3), (-1, 11, 3), (97668, 64, 3), (97668, 11, 16)]:
+        with pytest.raises(ValueError):
+            cosim.ctrl_params(*bad)
+    for fine in [{"s1": 8}, {"gain": 256}, {"shift": 1}]:
+        with pytest.raises(ValueError):
+            cosim.ctrl_params(97668, 11, 3, fine)
 
 
 def _write(tmp_path, text):
@@ -369,13 +447,15 @@ def _write(tmp_path, text):
 
 
 def test_read_code_truncated_or_malformed_fails(tmp_path):
-    good = "5.0000 x x 0\n15.0000 114688 7 1\n25.0000 114672 7 0\n"
+    good = ("5.0000 x x 0 x x x\n15.0000 114688 7 1 64 2 4\n"
+            "25.0000 114672 7 0 61 2 4\n")
     got = cosim.read_code(_write(tmp_path, good))
-    assert [(e.code, e.level, e.early) for e in got] == [(-1, -1, 0), (114688, 7, 1),
-                                                         (114672, 7, 0)]
+    assert [(e.code, e.level, e.early, e.fine, e.gear, e.state) for e in got] == [
+        (-1, -1, 0, -1, -1, -1), (114688, 7, 1, 64, 2, 4), (114672, 7, 0, 61, 2, 4)]
     assert got[1].time == pytest.approx(15e-9)
     for bad in [good[:-1],                                   # the last line cut (no line end)
                 good + "35.0000 114688\n",                  # a line of two fields
+                good + "35.0000 114688 7 1\n",              # dfilt's four fields
                 good.replace("114672", "11a672"),           # a field that is not a number
                 good.replace("25.0000", "2q.0000"),
                 good.replace("25.0000", "15.0000"),         # time does not increase
@@ -431,10 +511,15 @@ def test_loop_deck_drives_every_input_through_a_buffer_or_resistance(tmp_path, s
     src = loopbench.ref_step_edges(TREF, 4, 4, 1e-3) if stepped else None
     lines, cos = loopbench.loop_body(s, cal, "t", 1, 16, 20e-9, src)
     _check_inputs(lines)
-    # T0..T13 come from the filter's kit buffers
+    # T0..T13 come from the controller's kit buffers
     for i in range(14):
         assert any(ln.startswith(f"xdlf_t_buf{i} ") and ln.endswith("sky130_fd_sc_hd__buf_2")
                    and f" T{i} " in ln for ln in lines), i
+    # mdll_ctrl with the bypass and the calibration's band, K and preset; DIVOUT into DIV
+    assert cos.params["BYPASS"] == 1 and cos.params["BAND_OVR"] == 3
+    assert cos.params["K_OVR"] == 16 and cos.params["PRESET_OVR"] == 5 * 16384
+    core = next(ln for ln in lines if ln.startswith("adlf_t_in "))
+    assert core.split("[")[1].split("]")[0].split() == ["REFCK", "RSTN", "EARLY", "DIVOUT", "0"]
 
 
 # ------------------------------------------------------------------ calibration pieces
@@ -518,21 +603,84 @@ def test_check_select_once_a_reference_cycle():
         loopbench.check_select(good[:2], tref)
 
 
-def test_tuning_gradient_and_shift_move_only_the_tuning_nodes():
-    at5 = {"xmdll.vctrl": 1.100, "xmdll.vddr": 1.098, "xmdll.fbp": 0.3}
-    at7 = {"xmdll.vctrl": 1.120, "xmdll.vddr": 1.114, "xmdll.fbp": 0.9}
-    grad = loopbench.tuning_gradient((7.0, at7), (5.0, at5), ["xmdll.vctrl", "xmdll.vddr"])
-    assert grad == pytest.approx({"xmdll.vctrl": 0.010, "xmdll.vddr": 0.008})
-    moved = loopbench.shift_tuning(at5, 0.5, grad)
-    assert moved["xmdll.vctrl"] == pytest.approx(1.105)
-    assert moved["xmdll.vddr"] == pytest.approx(1.102)
+DC = {5: {"xmdll.vctrl": 1.100, "xmdll.vddr": 1.098, "xmdll.xldo.vg": 0.700},
+      6: {"xmdll.vctrl": 1.110, "xmdll.vddr": 1.106, "xmdll.xldo.vg": 0.705},
+      7: {"xmdll.vctrl": 1.120, "xmdll.vddr": 1.114, "xmdll.xldo.vg": 0.712}}
+
+
+def test_dc_at_interpolates_between_whole_levels():
+    assert loopbench.dc_at(DC, 6.0) == DC[6]
+    got = loopbench.dc_at(DC, 6.25)
+    assert got["xmdll.vctrl"] == pytest.approx(1.1125)
+    assert got["xmdll.xldo.vg"] == pytest.approx(0.70675)
+    assert loopbench.dc_at(DC, 7.0) == pytest.approx(DC[7])
+    for bad in (4.99, 7.01):
+        with pytest.raises(loopbench.LoopBenchError):
+            loopbench.dc_at(DC, bad)
+
+
+def test_move_tuning_takes_slow_nodes_from_dc_and_moves_the_rest_by_their_change():
+    # a running ring settled at level 5: VCTRL at its DC value, VDDR 3 mV above it (the load)
+    at5 = {"xmdll.vctrl": 1.100, "xmdll.vddr": 1.101, "xmdll.xldo.vg": 0.650, "xmdll.fbp": 0.3}
+    moved = loopbench.move_tuning(at5, 5, 6.5, DC, ["xmdll.vctrl"])
+    assert moved["xmdll.vctrl"] == pytest.approx(1.115)            # DC at 6.5 outright
+    assert moved["xmdll.vddr"] == pytest.approx(1.101 + 0.012)     # its DC change, 1.098 -> 1.110
+    assert moved["xmdll.xldo.vg"] == pytest.approx(0.650 + 0.0085)
     assert moved["xmdll.fbp"] == 0.3          # the ring's own nets are left as they are
     assert at5["xmdll.vctrl"] == 1.100        # the state given is not changed
+    # a slow node off its DC value (a deck not yet settled) is put on it; the move is reversible
+    off = dict(at5, **{"xmdll.vctrl": 1.097})
+    assert loopbench.move_tuning(off, 5, 5, DC, ["xmdll.vctrl"])["xmdll.vctrl"] == 1.100
+    back = loopbench.move_tuning(moved, 6.5, 5, DC, ["xmdll.vctrl"])
+    assert back == pytest.approx(at5)
+    # the sign: a higher level raises VDDR, a lower one lowers it
+    assert loopbench.move_tuning(at5, 5, 7, DC, [])["xmdll.vddr"] > at5["xmdll.vddr"]
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.move_tuning({"xmdll.vctrl": 1.1}, 5, 6, DC, [])    # a state without VDDR
 
 
-def test_tuning_gradient_of_one_level_fails():
-    with pytest.raises(ValueError):
-        loopbench.tuning_gradient((5.0, {"a": 1.0}), (5.0, {"a": 1.1}), ["a"])
+def test_check_dc_refuses_a_table_that_does_not_rise_or_is_garbled():
+    loopbench.check_dc(DC)
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.check_dc({5: DC[5]})                                 # one level
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.check_dc({5: DC[7], 6: DC[6], 7: DC[5]})             # VCTRL falling
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.check_dc({5: DC[5], 6: {"xmdll.vctrl": 1.11}})       # unequal nodes
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.check_dc({5: DC[5], 6: dict(DC[6], **{"xmdll.vctrl": float("nan")})})
+
+
+def test_tuning_circuit_keeps_mdlls_tuning_path_and_its_names():
+    parents = deck.parents_text()
+    sub, kept = loopbench.tuning_circuit(parents)
+    assert sub[0].split()[:2] == [".subckt", "mdll_tuning"] and sub[-1] == ".ends mdll_tuning"
+    cells = [ln.split()[-1] for ln in sub[1:-2]]
+    assert {"bias", "idac", "lpf", "ldo"} <= set(cells) and "xro" not in cells
+    insts = [ln.split()[0] for ln in sub[1:-2]]
+    assert {"xidac", "xlpf", "xldo"} <= set(insts)          # so that xmdll.xldo.vcf reads alike
+    assert sub[-2].startswith("rringload VDDR VSS ")
+    assert "VDDR" not in kept and "REF" not in kept and "T0" in kept and "LDOEN" in kept
+    # a mdll without a regulator has no tuning path to solve
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.tuning_circuit(re_drop(parents, " ldo"))
+
+
+def re_drop(text, cell):
+    return "\n".join(ln for ln in text.splitlines() if not ln.rstrip().endswith(cell))
+
+
+def test_slow_nodes_are_the_load_independent_tuning_nodes(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(SUB + "\n.subckt ldo VDD VSS NBIAS VCTRL EN VDDR\nr1 VCTRL vcf1 1k\n"
+                   "r2 vcf1 vcf 1k\nr3 pbc pcas 1k\nm1 vg vcf VDDR VSS n w=1 l=1\n.ends ldo\n")
+    s = loopbench.Setup(header=Path("h"), netlist=net, run_dir=tmp_path, corner="tt", vdd=1.8,
+                        fref_mhz=80.0)
+    slow = loopbench.slow_nodes(s)
+    assert slow == ["xmdll.idac", "xmdll.vctrl", "xmdll.xlpf.n1", "xmdll.xlpf.n2",
+                    "xmdll.xldo.vcf1", "xmdll.xldo.vcf"]
+    assert "xmdll.vddr" not in slow and "xmdll.xldo.vg" not in slow
+    assert "xmdll.xldo.pcas" not in slow     # a running ring holds it off its DC value
 
 
 def test_captured_needs_the_reference_edge_inside_the_pulse():
@@ -555,3 +703,72 @@ def test_capture_loss_error_is_the_last_captured_pulses():
     assert loopbench.capture_loss_error(err, np.array([True, False, True, True, True])) is None
     with pytest.raises(loopbench.LoopBenchError):
         loopbench.capture_loss_error(err, ok[:3])
+
+
+def test_held_flat_compares_the_last_cycles_with_those_before():
+    # the dithered DAC's scatter of about 0.5 ps here: the 5 ps limit rules
+    last = np.array([-53.0, -54.0, -52.5, -53.5, -53.0, -54.0, -52.5, -53.5]) * 1e-12
+    got = loopbench.held_flat(last, last + 4e-12)
+    assert got["mean_ps"] == pytest.approx(-53.25) and got["prev_ps"] == pytest.approx(-49.25)
+    assert got["drift_ps"] == pytest.approx(-4.0) and got["flat"]
+    assert got["limit_ps"] == pytest.approx(loopbench.HELD_FLAT_PS) == 5.0
+    # still moving by 6 ps (either way) is not flat
+    assert not loopbench.held_flat(last, last + 6e-12)["flat"]
+    assert not loopbench.held_flat(last, last - 6e-12)["flat"]
+    assert loopbench.held_flat(last, last + 1.6e-12, tol_ps=1.5)["flat"] is False
+    # cycles that scatter by +-6 ps (sd 6.4 ps): 2.5 standard errors of the difference, 8.0 ps
+    noisy = last + np.array([6, -6, 6, -6, 6, -6, 6, -6]) * 1e-12
+    got = loopbench.held_flat(noisy, noisy + 7e-12)
+    assert got["limit_ps"] == pytest.approx(2.5 * np.sqrt(2 * np.var(noisy * 1e12, ddof=1) / 8))
+    assert got["flat"]
+    assert not loopbench.held_flat(noisy, noisy + 14e-12)["flat"]    # twice that drift
+    for bad in ((last, last[:4]), (last[:2], last[:2]), (last, np.full(8, np.nan))):
+        with pytest.raises(loopbench.LoopBenchError):
+            loopbench.held_flat(*bad)
+
+
+def test_held_cycles_cover_the_release_the_transient_and_twice_the_measured():
+    assert loopbench.held_cycles(12.5e-9) == 2 + 8 + 16           # 80 MHz: 100 ns in 8 cycles
+    assert loopbench.held_cycles(20e-9) == 2 + 5 + 16             # 50 MHz: in 5
+    assert loopbench.held_cycles(1 / 65e6) == 2 + 7 + 16
+
+
+def _ring_record(f_of_t, t_stop, n=200001):
+    """A running ring's feedback pair whose frequency follows f_of_t (Hz, of t in s)."""
+    t = np.linspace(0.0, t_stop, n)
+    f = f_of_t(t)
+    ph = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    vd = np.sin(2 * np.pi * ph)
+    return t, {"v(xmdll.fbp)": 0.6 + vd / 2, "v(xmdll.fbn)": 0.6 - vd / 2,
+               "v(xmdll.vddr)": np.full_like(t, 1.14)}
+
+
+def test_settle_reads_the_asymptote_and_continues_a_deck_still_moving(tmp_path, monkeypatch):
+    s = loopbench.Setup(header=Path("h"), netlist=Path("n"), run_dir=tmp_path, corner="tt",
+                        vdd=1.8, fref_mhz=80.0)
+    calls = []
+
+    def fake(s_, tag, bands, levels, t_stop, nodes, f_max, steps, preset=None):
+        # a ring 2 % slow recovering with tau = 80 ns over the first deck; each continuation
+        # carries on from where the one before left off
+        t0 = sum(c[1] for c in calls)
+        calls.append((tag, t_stop))
+        return _ring_record(lambda t: 640e6 * (1 - 0.02 * np.exp(-(t + t0) / 80e-9)), t_stop)
+
+    monkeypatch.setattr(loopbench, "_open_loop", fake)
+    got = loopbench._settle(s, "calib_slope_3", 3, 5, {}, ["xmdll.vddr"], 200e-9,
+                            loopbench.SETTLE_TOL)
+    # 200 ns ends 0.16 % off: not settled (no reading is extrapolated); the 160 ns continuation
+    # ends 0.02 % off: read at the asymptote, not at the record's end
+    assert [c[0] for c in calls] == ["calib_slope_3", "calib_slope_3_more1"]
+    assert got["f"] == pytest.approx(640e6, rel=5e-5)
+    assert got["fit"]["offset_end_rel"] < 0
+    assert got["deck"] == "calib_slope_3_more1"
+    assert got["end"] == {"xmdll.vddr": pytest.approx(1.14)}
+    # a ring that never settles within the continuations is an error, not a figure
+    calls.clear()
+    monkeypatch.setattr(loopbench, "_open_loop", lambda *a, **k: _ring_record(
+        lambda t: 640e6 * (1 - 0.05 * np.exp(-t / 3e-6)), a[4]))
+    with pytest.raises(loopbench.LoopBenchError, match="did not settle"):
+        loopbench._settle(s, "calib_slope_3", 3, 5, {}, ["xmdll.vddr"], 200e-9,
+                          loopbench.SETTLE_TOL)
