@@ -83,8 +83,9 @@ def ctrl_params(preset: int, k: int, band: int, fine: dict | None = None) -> dic
     register fields' ranges."""
     if not 0 <= preset < 1 << 18:
         raise ValueError(f"preset {preset} does not fit the 18-bit accumulator")
-    if not 0 <= k < 1 << 6:
-        raise ValueError(f"step K = {k} does not fit K_OVR's 6 bits")
+    kw = pkg_int("KW")
+    if not 0 <= k < 1 << kw:
+        raise ValueError(f"step K = {k} does not fit K_OVR's {kw} bits")
     if not 0 <= band < 16:
         raise ValueError(f"band {band} is not one of 0..15")
     out = {"BYPASS": 1, "BAND_OVR_EN": 1, "BAND_OVR": int(band), "K_OVR_EN": 1, "K_OVR": int(k),
@@ -120,17 +121,20 @@ def compile_rtl(run_dir: Path, params: dict[str, int], name: str = "ctrl",
     return out
 
 
+def pkg_int(name: str) -> int:
+    """The constant `localparam int NAME = <integer>;` of rtl/mdll_pkg.sv; RuntimeError when the
+    package lacks it."""
+    text = (RTL / "mdll_pkg.sv").read_text()
+    m = re.search(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text, re.M)
+    if not m:
+        raise RuntimeError(f"rtl/mdll_pkg.sv has no `localparam int {name} = <integer>;`")
+    return int(m.group(1))
+
+
 def acq_constants() -> tuple[int, int, int]:
     """(ACQ_SHIFT, ACQ_FLIPS, ACQ_BLANK) of rtl/mdll_pkg.sv: the acquisition gear and its
     blanking (rtl/seq.sv's S_ACQ)."""
-    text = (RTL / "mdll_pkg.sv").read_text()
-    out = []
-    for name in ("ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK"):
-        m = re.search(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text, re.M)
-        if not m:
-            raise RuntimeError(f"rtl/mdll_pkg.sv has no `localparam int {name} = <integer>;`")
-        out.append(int(m.group(1)))
-    return out[0], out[1], out[2]
+    return pkg_int("ACQ_SHIFT"), pkg_int("ACQ_FLIPS"), pkg_int("ACQ_BLANK")
 
 
 def gear_steps(earlies: list[int], k: int, blank: int | None = None) -> list[int]:

@@ -762,6 +762,15 @@ def ref_step_source(vdd: float, edges: np.ndarray, node: str = "REF") -> list[st
             f"xrefdrv refsrc 0 0 VDDL VDDL {node} sky130_fd_sc_hd__clkbuf_2"]
 
 
+def fine_register(fref_hz: float) -> dict:
+    """The fine path's register fields as the SoC programs them for its reference
+    (tandemrail.model.fine_fields: rtl/mdll_pkg.sv FINE_* from FINE_LOW_BELOW_MHZ up, FINE_LOW_*
+    below), for mdll_ctrl's reset values in the run."""
+    from tandemrail import model
+    s1, s2, gain = model.fine_fields(model.read_pkg(ROOT / "rtl" / "mdll_pkg.sv"), fref_hz)
+    return {"en": 1, "s1": s1, "s2": s2, "gain": gain}
+
+
 def fine_ports(s: Setup) -> list[str]:
     """mdll's fine-DAC inputs F0..F6 where its ports have them (the fine DAC, fdac), else []."""
     ports = deck.subckt_body(deck.parents_text(s.parents_dir), "mdll")[0].split()[2:]
@@ -803,6 +812,7 @@ def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: 
                       early="EARLY", rst_n="RSTN", div="DIVOUT", vdd="VDDL", vss="0",
                       outs=[f"T{i}" for i in range(14)],
                       f_nodes=[f"F{i}" for i in range(7)] if fp else None,
+                      fine=fine_register(s.fref_mhz * 1e6),
                       vdd_level=vdd, include_cells=False, prefix=f"dlf_{tag}")
     body += cos.lines
     body.append(deck.mdll_instance())

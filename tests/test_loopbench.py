@@ -432,7 +432,7 @@ def test_ctrl_params_are_the_bypass_and_the_overrides():
     assert cosim.ctrl_params(97668, 0, 3)["K_OVR"] == 0           # the held deck: no step
     fine = cosim.ctrl_params(97668, 11, 3, {"en": 1, "s1": 2, "s2": 4, "gain": 200})
     assert (fine["FINE_EN"], fine["FINE_S1"], fine["FINE_S2"], fine["FINE_GAIN"]) == (1, 2, 4, 200)
-    for bad in [(1 << 18, 11, 3), (-1, 11, 3), (97668, 64, 3), (97668, 11, 16)]:
+    for bad in [(1 << 18, 11, 3), (-1, 11, 3), (97668, 128, 3), (97668, 11, 16)]:
         with pytest.raises(ValueError):
             cosim.ctrl_params(*bad)
     for fine in [{"s1": 8}, {"gain": 256}, {"shift": 1}]:
@@ -470,7 +470,7 @@ def test_read_code_truncated_or_malformed_fails(tmp_path):
 # ------------------------------------------------------------------- no bare source on an IP pin
 
 IP_INPUTS = {"REF", "MODE", "RSTB", "LDOEN", "BIASEN", *(f"B{k}" for k in range(4)),
-             *(f"T{i}" for i in range(14))}
+             *(f"T{i}" for i in range(14)), *(f"F{k}" for k in range(7))}
 
 
 def _source_nodes(lines):

@@ -14,7 +14,7 @@ quoted here are design targets, not results; results are in the datasheet, each 
 
 | Net | Level | Who uses it |
 |---|---|---|
-| VDD | 1.8 V +- 5 %, shared with logic, fed through 1 ohm in every bench | bias, idac, lpf, ldo, refbuf, div8, sel, saff, outbuf, kit cells |
+| VDD | 1.8 V +- 5 %, shared with logic, fed through 1 ohm in every bench | bias, idac, lpf, ldo, fdac, refbuf, div8, sel, saff, outbuf, kit cells |
 | VDDR | regulated ring supply, following VCTRL (within a few mV at DC); VCTRL is about two gate voltages of an nfet_01v8_lvt, so it falls with temperature and follows process as the ring needs: the VDDR that runs band 0 at 800 MHz and band 15 at 350 MHz is 0.97-1.10 V at ff 125 C, 1.09-1.27 V at tt, 1.33-1.40 V at ss -40 C (circuits/lpf.spice, ring runs there); the DAC spans about 5.7-9.0 mV a level since its base went from 56 to 36 segments (circuits/idac.spice, docs/failures/50; VCTRL at level 7 sits 12-29 mV lower than with the earlier base), 1.0-1.75 % of frequency a level in bench loop's calibrations (docs/runs/loop.md) | dcell, mux, the reference path's stages in xro |
 | VSS | ground | all |
 
@@ -23,8 +23,8 @@ outbuf, the detector's flip-flop) takes the tap as a differential pair (both rin
 stays symmetrically loaded) and restores it to VDD swing in its own input stage (a DCVS level
 shifter or a sense stage); none relies on a VDD-powered inverter's threshold at VDDR swing.
 
-Digital inputs marked `*` in the blocks page (T0..T13, B0..B3, MODE, LDOEN, BIASEN, RSTB) are driven
-at 1.8 V by the logic through sky130_fd_sc_hd cells.
+Digital inputs marked `*` in the blocks page (T0..T13, B0..B3, MODE, LDOEN, BIASEN, RSTB) and the fine
+code F0..F6 are driven at 1.8 V by the logic through sky130_fd_sc_hd cells.
 
 ## Port orders (blocks may add ports at the end; none is renamed or dropped)
 
@@ -32,7 +32,8 @@ at 1.8 V by the logic through sky130_fd_sc_hd cells.
 bias    VDD VSS EN NBIAS
 idac    VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT
 lpf     VDD VSS IIN VCTRL
-ldo     VDD VSS NBIAS VCTRL EN VDDR
+ldo     VDD VSS NBIAS VCTRL EN VDDR FB
+fdac    VDD VSS NBIAS F0 F1 F2 F3 F4 F5 F6 IFB
 refbuf  VDD VDDR VSS REF REFP REFN REFCK REFCKB TAPP TAPN
 mux     VDDR VSS FBP FBN REFP REFN SEL SELB OUTP OUTN
 dcell   VDDR VSS INP INN OUTP OUTN
@@ -43,7 +44,7 @@ saff    VDD VSS CK D DB Q QB DR DRB
 outbuf  VDD VSS IN OUT INB
 xro     VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK OUTP OUTN DIV REFCKB REFP REFN
 bbpd    VDD VSS CK DP DN EARLY CKB RP RN
-mdll    VDD VSS REF OUT DIVOUT REFCK EARLY T0..T13 B0 B1 B2 B3 MODE LDOEN BIASEN RSTB
+mdll    VDD VSS REF OUT DIVOUT REFCK EARLY T0..T13 B0 B1 B2 B3 MODE LDOEN BIASEN RSTB F0..F6
 ```
 
 Added ports: `REFCKB` (refbuf, xro) is the complement of REFCK, which clocks the resampling
@@ -51,6 +52,8 @@ flip-flop of the detector on the falling reference edge (port `CKB` of bbpd); `C
 `CKTAPB` of sel and `INB` of outbuf are the complementary ring tap. `REFP`/`REFN` of xro are the
 reference pair at the multiplexer input, which bbpd takes as `RP`/`RN` and its first flip-flop as
 `DR`/`DRB`; `TAPP`/`TAPN` of refbuf are the dummy tap gates on the reference path's last copy input.
+`FB` of ldo is its feedback node, brought out for the fine path; `F0`..`F6` of mdll are the fine
+code, which fdac (a block added beyond the blocks page's list) turns into a current sunk from FB.
 
 ## Polarities
 
