@@ -498,6 +498,10 @@ SETTLE_TRIES = 2                # continuations at most
 SETTLE_WINDOW = 8               # ring cycles a settle window in a settle deck: one reference
                                 # period, over which the reference path's disturbance averages
 SETTLE_MIN_WINDOWS = 6          # windows in the fitted tail at least
+SETTLE_FIT_TOL = 5e-4           # the tail fit's rms residual at most 0.05 %: a free-running ring's
+                                # windows scatter by some 0.02 % against the reference path's
+                                # disturbance (ff 50 MHz: 0.0246 % on a settled slope deck,
+                                # docs/runs/loop.md run 53); a ringing or stepped record leaves more
 SETTLE_TOL = 1e-3               # the record's end within 0.1 % of its asymptote; no reading is
 SETTLE_EXTRAPOLATE = 0.0        # extrapolated beyond that: a band deck whose record ended 0.115 %
                                 # below its fitted asymptote read 653.01 MHz, where one that had
@@ -588,7 +592,8 @@ def _settle(s: Setup, tag: str, band: int, level: int, start: dict, nodes: list[
         cur = end_state(vec, nodes)
         try:
             fit = measure.settled_approach(edges, SETTLE_FROM, SETTLE_WINDOW, tol,
-                                           SETTLE_MIN_WINDOWS, extrapolate_rel=SETTLE_EXTRAPOLATE)
+                                           SETTLE_MIN_WINDOWS, fit_tol_rel=SETTLE_FIT_TOL,
+                                           extrapolate_rel=SETTLE_EXTRAPOLATE)
             break
         except measure.MeasureError as exc:
             if more == SETTLE_TRIES:

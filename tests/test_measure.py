@@ -783,3 +783,19 @@ def test_settled_approach_fails_on_ringing_and_garbled_input():
         settled_approach(steady, 0.0, 16, 0.0)            # no tolerance
     with pytest.raises(MeasureError):
         settled_approach(steady, 0.0, 16, 1e-3, min_windows=3)
+
+
+def test_settled_approach_fit_tolerance_takes_the_windows_scatter():
+    # a settled ring whose 8-cycle windows scatter by about 0.03 % rms (a beat against a
+    # disturbance): within a fit tolerance of 0.05 %, not within the default tol / 4 = 0.025 %
+    t = np.linspace(0.0, 300e-9, 300001)
+    f = 400e6 * (1 + 6e-4 * np.sin(2 * np.pi * 7.3e6 * t))
+    ph = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    e = np.interp(np.arange(1, int(ph[-1])), ph, t)
+    got = settled_approach(e, 20e-9, 8, 1e-3, fit_tol_rel=5e-4)
+    assert got["f_hz"] == pytest.approx(400e6, rel=3e-4)
+    assert 2.5e-4 < got["resid_rel"] < 5e-4
+    with pytest.raises(MeasureError, match="not one exponential"):
+        settled_approach(e, 20e-9, 8, 1e-3)
+    with pytest.raises(MeasureError):
+        settled_approach(e, 20e-9, 8, 1e-3, fit_tol_rel=0.0)
