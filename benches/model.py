@@ -5,7 +5,8 @@ sensitivities and device noise: ngspice's devices are silent in transient).
 
 Decks (tandemrail/blockmeas.py), each built from $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the leaves)
 with the parents of circuits/, in $SIGNOFF_DIR; nothing is cached or shared between runs:
-  1. tuning_dc     bias, idac, lpf, ldo with the ring's equivalent on VDDR: VDDR at DAC levels 0..14
+  1. tuning_dc     bias, idac, lpf, ldo and fdac (at code 64) with the ring's equivalent on VDDR:
+                   VDDR at DAC levels 0..14
   2. ring_scan     the ring's core (mux, dcells, banks) from an ideal VDDR: bands 0, 5, 10, 15 at
                    the VDDR of levels 2 and 12 -> a coarse tuning table of every band and level
   2b. ring_bands   the ring with its taps (xro's blocks, the detector and the output buffer as
@@ -15,14 +16,15 @@ with the parents of circuits/, in $SIGNOFF_DIR; nothing is cached or shared betw
   3. tuning_dc2    step 1 again with the ring's measured current and conductance at the operating
                    point that the logic's band search and gain trim pick on that table
   4. tuning_ac     at the operating level: VDD -> VDDR and IOUT -> VDDR by .ac, VDDR's noise by
-                   .noise (every device of bias, idac, lpf and ldo, flicker included)
+                   .noise (every device of bias, idac, lpf, ldo and fdac, flicker included)
   5. ring_core, ring_isf   the ring's core at the operating band and VDDR: its period, then 30
                    charge kicks in one transient at 200 steps a cycle: the ISF, the bias points, the
                    feedback pair's crossing level and slope
   6. stage_noise   .noise of one stage at 32 bias points of the cycle
   7. detector_op   the first flip-flop at its balanced decision point: its input pair's gm
-  8. psrr_ldo      the regulator alone from a bench VCTRL (tandemrail.regbench.psrr_curve): printed
-                   beside the tuning path's own supply transfer, to tell the parts apart
+  8. psrr_ldo      the regulator (with fdac at code 64) from a bench VCTRL
+                   (tandemrail.regbench.psrr_curve): printed beside the tuning path's own supply
+                   transfer, to tell the parts apart
   9. softstart     the regulator's soft start (tandemrail.regbench.soft_start_run)
  10. direct_0, direct_1   xro free-running in the operating band on VDDR held at the operating
                    point, loaded as in mdll, at VDD 10 mV below and above its corner value: the
@@ -195,7 +197,7 @@ def run_model(meas: dict, fref: float) -> dict:
     s_reg = m.tie_from_freq_psd(f, kv ** 2 * m.interp_loglog(f, ac.noise_f_hz, ac.noise_v2),
                                 f_out)
     vco = {"ring": s_ring, "modulator through the post filter": s_dsm,
-           "tuning path devices (bias, idac, lpf, ldo)": s_reg}
+           "tuning path devices (bias, idac, lpf, ldo, fdac)": s_reg}
     vco_total = s_ring + s_dsm + s_reg
     # detector: the input pair's channel noise over the flip-flop's bandwidth, against the slope
     sigma_w = m.detector_sigma_pair(det.gm_s, meas["temp_c"], APERTURE_S, isf.edge_slope)

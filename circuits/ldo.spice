@@ -2,8 +2,11 @@
 * Digital MDLLs", Section IV-E, Fig. 13: an error amplifier closed around a replica of the
 * oscillator's load, the pass device matched to the replica's, a large bypass capacitor C_D on the
 * oscillator supply so that its pole lies below the amplifier's and the rejection has no peak).
-* Ports: VDD VSS NBIAS VCTRL EN VDDR. A unity follower: VDDR = VCTRL at ring loads of about 0.05 to
-* 3 mA. EN = 0: VDDR held at VSS, pass devices off. EN rising: VDDR ramps to VCTRL (soft start).
+* Ports: VDD VSS NBIAS VCTRL EN VDDR FB. A unity follower: VDDR = VCTRL at ring loads of about 0.05
+* to 3 mA. EN = 0: VDDR held at VSS, pass devices off. EN rising: VDDR ramps to VCTRL (soft start).
+* FB (the last port) is the feedback node below, brought out for the fine path: circuits/fdac.spice
+* sinks its current I from FB, and since the loop holds FB at VCF, VDDR = VCF + RF I (RF about
+* 2.4 kohm); a deck without fdac leaves FB on a node of its own.
 *
 * Topology (one loop, no trim integrator; one amplifier output VG, two input pairs summed into its
 * folding nodes):
@@ -156,7 +159,7 @@
 * (architecture rule): cw_<net> = 0.5 fF + 0.3 fF per device terminal (gate, drain, source of each
 * transistor copy, each resistor or capacitor terminal) on every inner net and on the driven output.
 
-.subckt ldo VDD VSS NBIAS VCTRL EN VDDR
+.subckt ldo VDD VSS NBIAS VCTRL EN VDDR FB
 * enable inverter
 XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

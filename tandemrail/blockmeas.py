@@ -10,9 +10,9 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST), runs it once with ngspice and returns pla
                     phase, and the node voltages over one cycle (the bias points of .noise)
     stage_noise     .noise of one dcell held at the cycle's bias points: the current noise into
                     a ring node (A^2/Hz over frequency, flicker included) at each point
-    tuning_path     bias, idac, lpf and ldo with a ring-like load on VDDR: VDDR against the DAC
-                    level, .ac from VDD to VDDR (PSRR) and from IOUT to VDDR (the post filter),
-                    .noise at VDDR, and the soft start (a transient of LDOEN rising)
+    tuning_path     bias, idac, lpf, ldo and fdac (at code 64) with a ring-like load on VDDR: VDDR
+                    against the DAC level, .ac from VDD to VDDR (PSRR) and from IOUT to VDDR (the
+                    post filter), .noise at VDDR, and the soft start (a transient of LDOEN rising)
     direct_paths    xro free-running on a held VDDR with the detector and the output buffer as in
                     mdll, at two VDD values: the output buffer's and the reference path's delay
                     against VDD (the rail's paths to the output edge that bypass VDDR)
@@ -464,20 +464,23 @@ def read_op_values(path: Path, n: int, what: str) -> list[float]:
 
 def tuning_body(env: Env, level: int, load: list[str], ldoen: float | str | None = None
                 ) -> list[str]:
-    """bias, idac, lpf and ldo wired as in mdll (the idac's dump VDMP on VDDR), the DAC held at a
-    level through the bench's drivers, and the ring's equivalent `load` on VDDR
-    (regbench.ring_load_lines). IDAC is the DAC's output net, VCTRL the post filter's."""
+    """bias, idac, lpf, ldo and fdac wired as in mdll (the idac's dump VDMP on VDDR, fdac on the
+    regulator's FB with its code at the fine path's zero), the DAC held at a level through the
+    bench's drivers, and the ring's equivalent `load` on VDDR (regbench.ring_load_lines). IDAC is
+    the DAC's output net, VCTRL the post filter's."""
     vdd = env.vdd
     body = deck.supplies(vdd)
     body += deck.driven("biasen", "BIASEN", vdd)
     body += deck.driven("ldoen", "LDOEN", vdd if ldoen is None else ldoen)
     for i in range(14):
         body += deck.driven(f"t{i}", f"T{i}", vdd if level > i else 0.0)
+    body += deck.fine_inputs(vdd)
     t = " ".join(f"T{i}" for i in range(14))
     body += ["xbias VDD 0 BIASEN NBIAS bias",
              f"xidac VDD 0 NBIAS {t} IDAC VDDR idac",
              "xlpf VDD 0 IDAC VCTRL lpf",
-             "xldo VDD 0 NBIAS VCTRL LDOEN VDDR ldo"]
+             "xldo VDD 0 NBIAS VCTRL LDOEN VDDR FB ldo",
+             "xfdac VDD 0 NBIAS F0 F1 F2 F3 F4 F5 F6 FB fdac"]
     return body + load
 
 

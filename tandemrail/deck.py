@@ -6,9 +6,11 @@ blocks page's bench conditions:
 - `supplies`: VDD from its source through 1 ohm (the analog blocks, so that its current is their
   power), and a separate 1.8 V rail VDDL, also through 1 ohm, for the bench's kit cells (the REF
   driver, the DIVOUT load, the bridges' buffers).
-- `driven`: a digital input of the IP (B0..B3, T0..T13, MODE, LDOEN, BIASEN, RSTB) held or
+- `driven`: a digital input of the IP (B0..B3, T0..T13, F0..F6, MODE, LDOEN, BIASEN, RSTB) held or
   stepped as a register would drive it: through a series resistance of a kit buffer's size
   (SOURCE_OHMS) with edges of EDGE_S or slower. No IP pin sees a bare source.
+- `fine_inputs`: the fine current DAC's code F0..F6 (F6 the MSB) held through `driven`, by default
+  at FINE_ZERO, the fine path's zero, as every bench that does not run the loop's logic holds it.
 - `ref_source`: REF from an ideal pulse through a sky130_fd_sc_hd__clkbuf_2 on VDDL.
 - `loads`: OUT into 0.3 pF, DIVOUT into a sky130_fd_sc_hd__clkbuf_4.
 - `deck`: a whole deck around a body and a .control block, with the simulator settings that every
@@ -30,6 +32,10 @@ KIT_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_f
 # on an IP pin goes through the middle of that range, with edges no faster than a buffer's.
 SOURCE_OHMS = 1500.0
 EDGE_S = 100e-12
+
+# The fine path's zero code (tandemrail.model.FinePath.MID): fdac's F0..F6 at 64, F6 high.
+FINE_ZERO = 64
+FINE_BITS = 7
 
 
 class DeckError(RuntimeError):
@@ -165,15 +171,28 @@ def loads() -> list[str]:
 
 def mdll_instance() -> str:
     t = " ".join(f"T{i}" for i in range(14))
-    return f"xmdll VDD 0 REF OUT DIVOUT REFCK EARLY {t} B0 B1 B2 B3 MODE LDOEN BIASEN RSTB mdll"
+    f = " ".join(f"F{k}" for k in range(FINE_BITS))
+    return (f"xmdll VDD 0 REF OUT DIVOUT REFCK EARLY {t} B0 B1 B2 B3 MODE LDOEN BIASEN RSTB {f} "
+            "mdll")
+
+
+def fine_inputs(vdd: float, code: int = FINE_ZERO, prefix: str = "f") -> list[str]:
+    """F0..F6, the fine current DAC's code (F6 the MSB), held at `code` through `driven`."""
+    if not 0 <= code < 2 ** FINE_BITS:
+        raise DeckError(f"fine code {code} is outside 0..{2 ** FINE_BITS - 1}")
+    out: list[str] = []
+    for k in range(FINE_BITS):
+        out += driven(f"{prefix}{k}", f"F{k}", vdd if (code >> k) & 1 else 0.0)
+    return out
 
 
 def static_inputs(vdd: float, band: int | str, level: int | None, mode: int = 0,
                   ldoen: float | str | None = None, biasen: float | str | None = None,
-                  rstb: float | str | None = None) -> list[str]:
+                  rstb: float | str | None = None, fine: int | None = FINE_ZERO) -> list[str]:
     """Every digital input of mdll held through SOURCE_OHMS: the band code (an int, or per-bit
     PWL strings are built by the caller), the DAC level as a thermometer code (None: the caller
-    drives T0..T13 itself), MODE, and the enables and reset (default: on)."""
+    drives T0..T13 itself), MODE, the enables and reset (default: on) and the fine code F0..F6
+    (default FINE_ZERO; None: the caller drives F0..F6 itself)."""
     out = driven("mode", "MODE", vdd if mode else 0.0)
     out += driven("rstb", "RSTB", vdd if rstb is None else rstb)
     out += driven("ldoen", "LDOEN", vdd if ldoen is None else ldoen)
@@ -184,6 +203,8 @@ def static_inputs(vdd: float, band: int | str, level: int | None, mode: int = 0,
     if level is not None:
         for i in range(14):
             out += driven(f"t{i}", f"T{i}", vdd if level > i else 0.0)
+    if fine is not None:
+        out += fine_inputs(vdd, fine)
     return out
 
 

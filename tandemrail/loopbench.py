@@ -233,6 +233,7 @@ def open_loop_body(s: Setup, bands: list[tuple[float, int]],
         body += deck.driven(f"b{k}", f"B{k}", deck.bands_pwl(bands, k, vdd))
     for i in range(14):
         body += deck.driven(f"t{i}", f"T{i}", deck.levels_pwl(levels, i, vdd))
+    body += deck.fine_inputs(vdd)
     body.append(deck.mdll_instance())
     return body + initial_state(preset)
 
@@ -247,7 +248,7 @@ def initial_state(preset: dict | None) -> list[str]:
 
 def tuning_nodes(s: Setup) -> list[str]:
     text = Path(s.netlist).read_text()
-    nodes = ["xmdll.vctrl", "xmdll.vddr", "xmdll.idac", "xmdll.nbias"]
+    nodes = ["xmdll.vctrl", "xmdll.vddr", "xmdll.idac", "xmdll.nbias", "xmdll.fb"]
     for inst, cell in (("xlpf", "lpf"), ("xldo", "ldo")):
         nodes += [f"xmdll.{inst}.{n}" for n in internal_nodes(text, cell)]
     return nodes
@@ -601,6 +602,7 @@ def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: 
                       rst_n="RSTN", vdd="VDDL", vss="0", outs=[f"T{i}" for i in range(14)],
                       vdd_level=vdd, include_cells=False, prefix=f"dlf_{tag}")
     body += cos.lines
+    body += deck.fine_inputs(vdd)
     body.append(deck.mdll_instance())
     return body + initial_state(cal["preset_v"]), cos
 

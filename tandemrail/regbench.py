@@ -2,7 +2,9 @@
 
 The regulator (circuits/ldo.spice) is simulated with the bias block that feeds its NBIAS, VCTRL
 from a bench source (the regulator is a unity follower of VCTRL; the tuning path that makes VCTRL
-is not part of this bench) and VDD from its source through 1 ohm (tandemrail.deck.supplies).
+is not part of this bench), VDD from its source through 1 ohm (tandemrail.deck.supplies) and the
+fine current DAC (circuits/fdac.spice) on its feedback node FB as in mdll, its code F0..F6 held
+at the fine path's zero (deck.FINE_ZERO) through the bench's drivers.
 
 The ring load. The ring draws its current from VDDR in pulses at its own frequency; what the
 regulator sees of it at the frequencies of these figures (up to 50 MHz, far below the ring's 400
@@ -417,11 +419,15 @@ def ring_load_lines(v: float, i: float, g: float, v0_value: str | None = None) -
 
 
 def _ldo_body(vdd: float, vctrl: float, en: float | str, load: list[str]) -> list[str]:
+    """bias, ldo and fdac as in mdll (fdac on the regulator's FB, its code at the fine path's zero,
+    so that its load on FB and its supply path are in every figure), VCTRL from a bench source."""
     body = deck.supplies(vdd)
     body += deck.driven("biasen", "BIASEN", vdd) + deck.driven("ldoen", "LDOEN", en)
+    body += deck.fine_inputs(vdd)
     body += [f"vctl VCTRL 0 dc {vctrl:.6g}",
              "xbias VDD 0 BIASEN NBIAS bias",
-             "xldo VDD 0 NBIAS VCTRL LDOEN VDDR ldo"]
+             "xldo VDD 0 NBIAS VCTRL LDOEN VDDR FB ldo",
+             "xfdac VDD 0 NBIAS F0 F1 F2 F3 F4 F5 F6 FB fdac"]
     return body + load
 
 
@@ -444,8 +450,8 @@ def psrr_curve(header: Path, netlist: Path, run_dir: Path, vdd: float, vctrl: fl
                ) -> tuple[np.ndarray, np.ndarray]:
     """PSRR of the regulator from the rail VDD to VDDR by .ac: (frequency Hz, rejection dB > 0).
 
-    header: the corner's model header; netlist: the leaf blocks (bias and ldo are used); run_dir:
-    where the deck, log and raw file go. The regulator follows VCTRL = vctrl (a bench source) with
+    header: the corner's model header; netlist: the leaf blocks (bias, ldo and fdac are used);
+    run_dir: where the deck, log and raw file go. The regulator follows VCTRL = vctrl (a bench source) with
     the ring's equivalent on VDDR: i_load (A) at VDDR = vctrl and slope g_load (S). The AC source
     is the rail's source before its 1 ohm; the rejection is taken against v(VDD) after it."""
     run_dir = Path(run_dir)

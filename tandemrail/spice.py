@@ -23,8 +23,8 @@ CORNERS = {
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "low", "cap": "low"},
 }
 
-LEAVES = ["bias", "idac", "lpf", "ldo", "refbuf", "mux", "dcell", "bank", "div8", "sel", "saff",
-          "outbuf"]
+LEAVES = ["bias", "idac", "lpf", "ldo", "fdac", "refbuf", "mux", "dcell", "bank", "div8", "sel",
+          "saff", "outbuf"]
 PARENTS = ["xro", "bbpd", "mdll"]
 
 

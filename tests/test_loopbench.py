@@ -390,7 +390,7 @@ def test_read_code_truncated_or_malformed_fails(tmp_path):
 # ------------------------------------------------------------------- no bare source on an IP pin
 
 IP_INPUTS = {"REF", "MODE", "RSTB", "LDOEN", "BIASEN", *(f"B{k}" for k in range(4)),
-             *(f"T{i}" for i in range(14))}
+             *(f"T{i}" for i in range(14)), *(f"F{k}" for k in range(7))}
 
 
 def _source_nodes(lines):

@@ -33,11 +33,19 @@ r2 n1 VCTRL 10k
 c2 VCTRL VSS 1.5p
 .ends lpf
 
-.subckt ldo VDD VSS NBIAS VCTRL EN VDDR
-b1 vin VSS v = v(VCTRL)*0.5*(1+tanh(bh_k*(v(EN)-0.9)))
+.subckt ldo VDD VSS NBIAS VCTRL EN VDDR FB
+* FB takes VDDR through RF: a current I sunk from FB sets VDDR = VCTRL + RF I (the fine path)
+b1 vin VSS v = (v(VCTRL)+v(VDDR)-v(FB))*0.5*(1+tanh(bh_k*(v(EN)-0.9)))
 r1 vin VDDR 20
 c1 VDDR VSS 20p
+rf VDDR FB 2.9k
 .ends ldo
+
+.subckt fdac VDD VSS NBIAS F0 F1 F2 F3 F4 F5 F6 IFB
+* I(IFB) = (code + 215) x 5.2 nA sunk from IFB (circuits/fdac.spice at tt 27 C)
+b1 IFB VSS i = 5.2n*(215+bh_on(v(F0))+2*bh_on(v(F1))+4*bh_on(v(F2))+8*bh_on(v(F3))
++ +16*bh_on(v(F4))+32*bh_on(v(F5))+64*bh_on(v(F6)))
+.ends fdac
 
 * ---- reference front end ----
 .subckt refbuf VDD VDDR VSS REF REFP REFN REFCK REFCKB

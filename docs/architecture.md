@@ -14,7 +14,7 @@ quoted here are design targets, not results; results are in the datasheet, each 
 
 | Net | Level | Who uses it |
 |---|---|---|
-| VDD | 1.8 V +- 5 %, shared with logic, fed through 1 ohm in every bench | bias, idac, lpf, ldo, refbuf, div8, sel, saff, outbuf, kit cells |
+| VDD | 1.8 V +- 5 %, shared with logic, fed through 1 ohm in every bench | bias, idac, lpf, ldo, fdac, refbuf, div8, sel, saff, outbuf, kit cells |
 | VDDR | regulated ring supply, following VCTRL (within a few mV at DC); VCTRL is about two gate voltages of an nfet_01v8_lvt, so it falls with temperature and follows process as the ring needs: the VDDR that runs band 0 at 800 MHz and band 15 at 350 MHz is 0.97-1.10 V at ff 125 C, 1.09-1.27 V at tt, 1.33-1.40 V at ss -40 C (circuits/lpf.spice, ring runs there); the DAC spans about 5.7-9.0 mV a level since its base went from 56 to 36 segments (circuits/idac.spice, docs/failures/50; VCTRL at level 7 sits 12-29 mV lower than with the earlier base), 1.0-1.75 % of frequency a level in bench loop's calibrations (docs/runs/loop.md) | dcell, mux, the reference path's stages in xro |
 | VSS | ground | all |
 
@@ -23,8 +23,8 @@ outbuf, the detector's flip-flop) takes the tap as a differential pair (both rin
 stays symmetrically loaded) and restores it to VDD swing in its own input stage (a DCVS level
 shifter or a sense stage); none relies on a VDD-powered inverter's threshold at VDDR swing.
 
-Digital inputs marked `*` in the blocks page (T0..T13, B0..B3, MODE, LDOEN, BIASEN, RSTB) are driven
-at 1.8 V by the logic through sky130_fd_sc_hd cells.
+Digital inputs marked `*` in the blocks page (T0..T13, B0..B3, MODE, LDOEN, BIASEN, RSTB) and the fine
+code F0..F6 are driven at 1.8 V by the logic through sky130_fd_sc_hd cells.
 
 ## Port orders (blocks may add ports at the end; none is renamed or dropped)
 
@@ -32,7 +32,8 @@ at 1.8 V by the logic through sky130_fd_sc_hd cells.
 bias    VDD VSS EN NBIAS
 idac    VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT VDMP
 lpf     VDD VSS IIN VCTRL
-ldo     VDD VSS NBIAS VCTRL EN VDDR
+ldo     VDD VSS NBIAS VCTRL EN VDDR FB
+fdac    VDD VSS NBIAS F0 F1 F2 F3 F4 F5 F6 IFB
 refbuf  VDD VDDR VSS REF REFP REFN REFCK REFCKB TAPP TAPN
 mux     VDDR VSS FBP FBN REFP REFN SEL SELB OUTP OUTN
 dcell   VDDR VSS INP INN OUTP OUTN
@@ -43,7 +44,7 @@ saff    VDD VSS CK D DB Q QB DR DRB
 outbuf  VDD VSS IN OUT INB
 xro     VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK OUTP OUTN DIV REFCKB REFP REFN
 bbpd    VDD VSS CK DP DN EARLY CKB RP RN
-mdll    VDD VSS REF OUT DIVOUT REFCK EARLY T0..T13 B0 B1 B2 B3 MODE LDOEN BIASEN RSTB
+mdll    VDD VSS REF OUT DIVOUT REFCK EARLY T0..T13 B0 B1 B2 B3 MODE LDOEN BIASEN RSTB F0..F6
 ```
 
 Added ports: `REFCKB` (refbuf, xro) is the complement of REFCK, which clocks the resampling
@@ -51,6 +52,8 @@ flip-flop of the detector on the falling reference edge (port `CKB` of bbpd); `C
 `CKTAPB` of sel and `INB` of outbuf are the complementary ring tap. `REFP`/`REFN` of xro are the
 reference pair at the multiplexer input, which bbpd takes as `RP`/`RN` and its first flip-flop as
 `DR`/`DRB`; `TAPP`/`TAPN` of refbuf are the dummy tap gates on the reference path's last copy input.
+`FB` of ldo is its feedback node, brought out for the fine path; `F0`..`F6` of mdll are the fine
+code, which fdac (a block added beyond the blocks page's list) turns into a current sunk from FB.
 
 ## Polarities
 
@@ -114,6 +117,35 @@ switching moments and the mux output makes one clean edge, taken from REFP.
   1/1024 (integer part 4 bits, fraction 10 bits), held between 2 * 1024 and 12 * 1024; the output is a
   level 0..14.
 - `therm`: level to dac_t[13:0], thermometer (level L turns on T0..T(L-1)).
+
+## Fine path (fdac)
+
+`fdac VDD VSS NBIAS F0 F1 F2 F3 F4 F5 F6 IFB` is a 7-bit binary current DAC (F6 the MSB; F0..F6 at
+1.8 V from the logic's kit buffers) that sinks (code + B) x LSB from IFB: LSB about 5 nA (5.2 nA
+at tt 27 C, 3.6-8.1 nA over the corners and temperature ends), B a constant bleed of about 215 LSB
+at tt 27 C. Its current comes from NBIAS through a mirror chain (one NBIAS unit, 5 uA, into a
+64:1 PMOS divider, 78 nA, into a diode of 16 sink units of 4.9 nA; bit k is 2^k units), and every
+cell is steered, never cut, between IFB and a dump on VDD (never VDDR), through cascodes that hold
+both sides at about the same voltage; circuits/fdac.spice gives the sizes and the figures.
+
+IFB enters the regulator's feedback node FB, brought out as ldo's last port. FB takes VDDR through
+RF (res_high_po, 2.6-3.4 kohm seen from FB) and VREP through CF, and the loop holds FB at VCF, so
+a current I sunk from FB sets VDDR = VCF + RF x I: VDDR rises with the code, 11-21 uV a step over
+the seven points, and follows with the regulator's loop bandwidth (7-12 MHz, 21-30 ns to half of
+a step), where the DAC level reaches VDDR only through the post filter and the regulator's
+reference filter (150-300 ns, two poles near 1 MHz). That is the node for the fine path because it
+lies inside the loop after the reference filter, at a resistance that turns nanoamperes into the
+microvolts wanted, and because at DC it is the node through which the loop senses VDDR, so the
+step is set by a resistor and a bias-derived current alone (both rise with temperature, as the
+ring's gain per mV falls). Code 64 is the logic's zero (tandemrail.model.FinePath); the static
+offset, (64 + B) x LSB x RF (VDDR 2.9-6.6 mV above a regulator without fdac), is the integral
+path's to absorb. The logic sends the integral code less a model of the slow path's response, so
+the fine path carries only the transient.
+
+Every bench that does not run the logic holds F0..F6 at 64 through deck.driven
+(tandemrail.deck.fine_inputs, also part of deck.static_inputs); bench reg's regulator decks and
+bench model's tuning-path decks carry fdac at code 64, so its load on FB and its supply path are
+in their figures; a deck of the regulator without fdac leaves FB on a node of its own.
 
 ## Conventions of every circuit file
 

@@ -68,7 +68,7 @@ points; docs/logic.md, "Gain trim", gives the reasoning and the choice).
 |---|---|---|
 | ring | `ring_isf`: 30 charge kicks of 2 fC into one ring node (d2's OUTP) of the free-running ring core in one transient at 200 steps a cycle, the phase shift of each read from the feedback pair's edges; `stage_noise`: .noise of one stage held at 32 bias points of the cycle (flicker included, Sparse solver: KLU breaks .noise) | S_phi = n [mean(G^2 S_w) + mean(G sqrt(S_fl(f)))^2] / (2 pi f)^2 over the n = 10 ring nodes (G: ISF in rad/C at the bias points; S_w the white current noise, S_fl the excess at offset f, weighted by the ISF's mean) |
 | modulator | (1 - z^-1)^2 shaped error of variance 1/12 level^2 a sample, held a cycle (rtl/dsm2.sv) | S_f = (K_DCO,level \|H_tune\|)^2 S_q, through H_RL / (1 + L) |
-| tuning path devices | .noise at VDDR of bias, idac, lpf and ldo with the ring's equivalent load | S_f = K_v^2 S_VDDR (K_v: the ring's supply gain, Hz/V, from the ring scan) |
+| tuning path devices | .noise at VDDR of bias, idac, lpf, ldo and fdac (at code 64) with the ring's equivalent load | S_f = K_v^2 S_VDDR (K_v: the ring's supply gain, Hz/V, from the ring scan) |
 | detector | the first flip-flop's input pair at its balanced decision point (op): 4 k T gamma / gm of each device (gamma = 1) over the flip-flop's noise bandwidth 1 / (2 x 100 ps aperture), against the ring pair's differential slope at its crossing (from the ISF transient) | white, sampled: 2 sigma^2 / fref, through the detector transfer |
 | bang-bang quantisation | the part of a +-1 decision on Gaussian input that the linear gain does not carry: (pi / 2 - 1) sigma_e^2 | as the detector |
 

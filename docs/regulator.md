@@ -62,6 +62,31 @@ corners' own temperatures) gave, schematic:
 The other temperature ends were not rerun with these capacitors; the table below stands for them
 with the smaller ones.
 
+## The fine current DAC on FB (this version)
+
+FB is now ldo's last port, and bench reg's regulator decks carry fdac (circuits/fdac.spice) on it
+at code 64, the fine path's zero, as mdll does: its bleed and code 64 sink 1.45 uA from FB at
+tt 27 C, which sets VDDR 4.2 mV above VCTRL (2.9 to 6.6 mV over the seven points). `signoff sim
+signoff/mdll.toml reg --corner C --out build/dev/fdac/reg_C` on the working tree (the corners' own
+temperatures; the ring's staircase of the present blocks: 1.1406 V, 0.807 mA at 640 MHz at tt,
+1.1912 V, 0.941 mA at ss) printed, schematic:
+
+| Corner | Dropout | Least PSRR | Load step | Soft start | Recovery (up / down) | VDDR - VCTRL |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 38.38 mV | 42.96 dB (100 kHz) | 22.889 mV | 4.415 us | 60.8 / 61.1 ns | +4.5 mV |
+| ss, 1.71 V, 125 C | 34.28 mV | 40.70 dB (50 MHz) | 32.814 mV | 5.317 us | 79.6 / 80.0 ns | +6.1 mV |
+
+The same bench's decks with fdac taken off FB (development runs on the kit's headers,
+build/dev/fdac/reg_nofdac.py): tt 27 C 35.86 mV, 43.15 dB, 23.027 mV, 4.419 us; ss 125 C
+33.06 mV, 41.03 dB, 32.913 mV, 5.315 us, against 38.38 mV, 42.96 dB, 22.889 mV, 4.415 us and
+34.60 mV, 40.78 dB, 32.716 mV, 5.309 us with it. fdac costs 1.5 to 2.5 mV of dropout (VDDR sits
+higher by its offset) and 0.2 to 0.25 dB of the least PSRR; the load step and the soft start do
+not move. The differences from the table above (load step 22.1 / 30.4 mV, dropout 36.0 / 32.4 mV)
+are not fdac's, since the decks without it show them too: the ring's staircase has moved since
+that table (at tt 1.1406 V, 0.807 mA against 1.1273 V, 0.771 mA). fdac's own figures (its step,
+bandwidth, the charge of a code change, its supply and noise paths at every point) are in its
+circuit file's header.
+
 ## Figures at every corner and both temperature ends
 
 Runs: bench reg's own decks (tandemrail.regbench.run_all) on headers from
