@@ -1,5 +1,5 @@
 * fdac: the fine path's 7-bit binary current DAC, sinking its current from the regulator's feedback
-* node FB (circuits/ldo.spice), where VDDR = VCF + RF I (RF: 2.6-3.4 kohm seen from FB over the
+* node FB (circuits/ldo.spice), where VDDR = VCF + RF I (RF: 2.4-3.4 kohm seen from FB over the
 * points below), so VDDR rises with the code by about RF x LSB a step, with 7-12 MHz of bandwidth.
 * Ports: VDD VSS NBIAS F0..F6 IFB. F0..F6: the code (F6 the MSB), 1.8 V logic from kit buffers;
 * IFB: into ldo's FB (0.9-1.45 V). I(IFB) = (code + B) x LSB, LSB 5.2 nA and B about 215 (the

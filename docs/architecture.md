@@ -129,7 +129,7 @@ cell is steered, never cut, between IFB and a dump on VDD (never VDDR), through 
 both sides at about the same voltage; circuits/fdac.spice gives the sizes and the figures.
 
 IFB enters the regulator's feedback node FB, brought out as ldo's last port. FB takes VDDR through
-RF (res_high_po, 2.6-3.4 kohm seen from FB) and VREP through CF, and the loop holds FB at VCF, so
+RF (res_high_po, 2.4-3.4 kohm seen from FB) and VREP through CF, and the loop holds FB at VCF, so
 a current I sunk from FB sets VDDR = VCF + RF x I: VDDR rises with the code, 11-21 uV a step over
 the seven points, and follows with the regulator's loop bandwidth (7-12 MHz, 21-30 ns to half of
 a step), where the DAC level reaches VDDR only through the post filter and the regulator's
