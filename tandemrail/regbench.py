@@ -450,8 +450,8 @@ def psrr_curve(header: Path, netlist: Path, run_dir: Path, vdd: float, vctrl: fl
                ) -> tuple[np.ndarray, np.ndarray]:
     """PSRR of the regulator from the rail VDD to VDDR by .ac: (frequency Hz, rejection dB > 0).
 
-    header: the corner's model header; netlist: the leaf blocks (bias, ldo and fdac are used); run_dir:
-    where the deck, log and raw file go. The regulator follows VCTRL = vctrl (a bench source) with
+    header: the corner's model header; netlist: the leaf blocks (bias, ldo and fdac are used);
+    run_dir: where the deck, log and raw file go. The regulator follows VCTRL = vctrl (a bench source) with
     the ring's equivalent on VDDR: i_load (A) at VDDR = vctrl and slope g_load (S). The AC source
     is the rail's source before its 1 ohm; the rejection is taken against v(VDD) after it."""
     run_dir = Path(run_dir)

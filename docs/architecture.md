@@ -118,6 +118,35 @@ switching moments and the mux output makes one clean edge, taken from REFP.
   level 0..14.
 - `therm`: level to dac_t[13:0], thermometer (level L turns on T0..T(L-1)).
 
+## Fine path (fdac)
+
+`fdac VDD VSS NBIAS F0 F1 F2 F3 F4 F5 F6 IFB` is a 7-bit binary current DAC (F6 the MSB; F0..F6 at
+1.8 V from the logic's kit buffers) that sinks (code + B) x LSB from IFB: LSB about 5 nA (5.2 nA
+at tt 27 C, 3.6-8.1 nA over the corners and temperature ends), B a constant bleed of about 215 LSB
+at tt 27 C. Its current comes from NBIAS through a mirror chain (one NBIAS unit, 5 uA, into a
+64:1 PMOS divider, 78 nA, into a diode of 16 sink units of 4.9 nA; bit k is 2^k units), and every
+cell is steered, never cut, between IFB and a dump on VDD (never VDDR), through cascodes that hold
+both sides at about the same voltage; circuits/fdac.spice gives the sizes and the figures.
+
+IFB enters the regulator's feedback node FB, brought out as ldo's last port. FB takes VDDR through
+RF (res_high_po, 2.4-3.4 kohm seen from FB) and VREP through CF, and the loop holds FB at VCF, so
+a current I sunk from FB sets VDDR = VCF + RF x I: VDDR rises with the code, 11-21 uV a step over
+the seven points, and follows with the regulator's loop bandwidth (7-12 MHz, 21-30 ns to half of
+a step), where the DAC level reaches VDDR only through the post filter and the regulator's
+reference filter (150-300 ns, two poles near 1 MHz). That is the node for the fine path because it
+lies inside the loop after the reference filter, at a resistance that turns nanoamperes into the
+microvolts wanted, and because at DC it is the node through which the loop senses VDDR, so the
+step is set by a resistor and a bias-derived current alone (both rise with temperature, as the
+ring's gain per mV falls). Code 64 is the logic's zero (tandemrail.model.FinePath); the static
+offset, (64 + B) x LSB x RF (VDDR 2.9-6.6 mV above a regulator without fdac), is the integral
+path's to absorb. The logic sends the integral code less a model of the slow path's response, so
+the fine path carries only the transient.
+
+Every bench that does not run the logic holds F0..F6 at 64 through deck.driven
+(tandemrail.deck.fine_inputs, also part of deck.static_inputs); bench reg's regulator decks and
+bench model's tuning-path decks carry fdac at code 64, so its load on FB and its supply path are
+in their figures; a deck of the regulator without fdac leaves FB on a node of its own.
+
 ## Conventions of every circuit file
 
 - One block a file in circuits/, one `.subckt`, ports as above; a header comment gives the topology
