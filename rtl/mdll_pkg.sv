@@ -142,14 +142,17 @@ package mdll_pkg;
     // fixed in seconds (DAC level to VDDR: -3 dB at 0.79 / 1.07 / 1.46 MHz at ss / tt / ff, about
     // 150-290 ns of delay: docs/runs/model.md run 17) while the sections are fixed in reference
     // cycles, so the register is programmed for the reference: FINE_* (the reset, for a reference
-    // of FINE_LOW_BELOW_MHZ and above) and FINE_LOW_* below it. Chosen by the model's time-domain
-    // study (run 17: 42 seeded starts a point, the lock row's test at the bench's window) together
-    // with bench model's bandwidth (run 19): 4 / 3 at 80 MHz (0.80 and 1.6 MHz sections) locked
-    // 39-41 of 42 at tt, ss and ff 80 MHz with bw 0.38-0.69 MHz, where 2 / 2 left ss 80 MHz at 17
-    // of 42; at 50 MHz 2 / 2 (2.0 MHz sections) kept bw 0.51-0.61 MHz, where 3 / 3 put ff 50 MHz at
-    // 1.65 MHz (the model's sections slower than the fast corner's path: a shelf in the tuning
-    // transfer), and locked 39-42 of 42. The gains are for fdac's measured step (fdac.spice).
-    localparam int FINE_S1 = 4;
+    // of FINE_LOW_BELOW_MHZ and above) and FINE_LOW_* below it. Chosen from the model's
+    // time-domain study (run 17: 42 seeded starts a point, the lock row's test at the bench's
+    // window) and bench model's bandwidth on its own block measurements of the present circuits
+    // (run 19): at 80 MHz 3 / 3 / 120 gives bw 0.36-0.56 MHz and locked 39-41 of 42 seeded starts
+    // at tt and ff (23-38 at ss 80 MHz, the slowest path); 4 / 3 locked ss 80 MHz more often
+    // (33-39) but put ff 80 MHz's bandwidth at 1.05 MHz, over the specification's 0.9 (the
+    // model's sections slower than the fast corner's path: a shelf in the tuning transfer); at
+    // 50 MHz 2 / 2 / 144 gives bw 0.47-0.71 MHz and locked 39-42 of 42, where 3 / 3 put ff 50 MHz
+    // at 1.65 MHz. g sets fine codes a level, 4 g: fdac's step (11.4-21.2 uV a code, fdac.spice)
+    // follows the slow path's mV a level over temperature (about 2 uV a code per mV a level).
+    localparam int FINE_S1 = 3;
     localparam int FINE_S2 = 3;
     localparam int FINE_GAIN = 120;
     localparam int FINE_LOW_S1 = 2;
