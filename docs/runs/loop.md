@@ -73,3 +73,6 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 49 | 0be4fcf's working tree before its commit | development script build/dev/exp/dcstart.py (not committed): run 48's band-deck end state, its tuning path moved to level 5's DC solution (loopbench.move_tuning; the DC table of mdll's tuning path alone with 600 ohm for the ring, 11 operating points in 4 s of CPU, against 84 s for the whole mdll's), 1000 ns at level 5 in band 3, tt | the slope deck started from the tuning path's DC solution | 628.14 MHz at 117 ns, 628.35 at 320 ns, 628.42 at 900 ns (16-cycle windows): settled within 0.03 % by 120 ns, where run 48's deck was 0.8 % off at 320 ns. VCTRL held at 1134.05 mV throughout; PCAS (the regulator's cascode bias, 0.4 us) fell from its DC value 630.79 to 629.93 mV over 1 us, the running ring's value: it keeps the ring's value since. Slope against run 48's band deck 1.76 % a level; 727 s of CPU |
 | 50 | 0be4fcf | sim, tt, 80 MHz (build/dev/loop/r50_tt80) | DC start of every deck at a new level, tail-fitted frequencies, no final deck, held deck of 240 ns continued while its mean moves | band deck 653.010 MHz (its record ends -0.115 % from the asymptote, tau 41 ns: the regulator's recovery from the band's load); slope deck (200 ns) 628.193 MHz (ends -0.001 % from it); 1.956 % a level, level 5.961, K 11 (counts 118, 143). The held deck started with the DAC's net 5.6 mV low (docs/failures/79: the DAC at level 0 until the logic's first clock edge); its last 8 cycles read 10.4 ps against 18.1 ps before: continued. Stopped in that continuation to mend the start; calibration 1042 s of CPU to there |
 | 51 | 224107b | sim, tt, 80 MHz (build/dev/loop/r51_tt80) | the d_cosim top holds the DAC at the preset's level until the first clock edge | calibration as run 50 (level 5.961, K 11). Held deck: the DAC's net 1141.26 -> 1140.87 mV in the first ns (no dip), VCF flat within 0.1 mV; the edge error +13 ps in the first cycle after the release, falling to -5 ps in some 80 ns (the realignment's load: VDDR +0.8 mV), then -1 to -8 ps: its last 8 cycles -3.9 ps against 0.0 ps before (the closing transient among them): continued, twice; each continuation began with a closing transient of its own (25.8 ps over its first 8 cycles) and read -3.9 and -5.2 ps over its last 8: level 5.940. Closed loop (rtl/dfilt in d_cosim): **locked 1** (early 18, late 14; 3.05 ps, the 32 before 3.91 ps), spur_dbc -60.36, power_mw 6.962, agree_pct 50.00 (tandemrail.model.code_after_step, its typed 2 MHz pole, against K 11: the model's code first falls, the transistors' rises by K a cycle from the step). The limits file's lock, judged over every 64 edges (build/dev/exp/lock_scan.py on trace.json), first holds at edge 67 after the release (and at 68-71, then from 105 on). Decks 291 + 84 + 4 + 141 + 41 + 244 + 39 + 219 + 39 + 255 + 52 + 1675 s = 3084 s of CPU (51.4 min; closed loop 1675 s for 170 cycles) |
+| 52 | 5fd0023 | sim, tt, 80 MHz (build/dev/loop/r52_tt80) | mdll_ctrl in the loop in place of rtl/dfilt (bypass, band 3, K 11 and the preset as parameters; DIVOUT into DIV; F0..F6 not in mdll yet: the fine code on observation nodes); the held deck with 100 ns of closing transient before its compared cycles; the scan's first band 120 ns | scan 300 ns (band 15 339.9 MHz against 340.4); band deck 651.932 MHz, its record flat (ends +0.008 % from the asymptote; run 50's, from another scan end, ended 0.115 % below a fitted 653.010: extrapolated 0.17 % high, so no reading is extrapolated since 601cc08); slope deck 628.131 MHz (run 50: 628.193); 1.877 % a level, level 6.007, K 11. Held: -18.2 ps over its last 8 cycles against -13.7 ps before (the dithered DAC's wander, the tuning path flat): continued; the continuation -18.9 ps: level 5.926. Closed loop: S_TRACK from edge 48; **locked 1** (early 15, late 17; 2.98 ps, the 32 before 4.75 ps), spur_dbc -63.42, power_mw 6.965, agree_pct 50.00 (the model as in run 51); the lock rule first holds at edge 118. The fine code (not connected) moved 52..68. Decks 151 + 88 + 5 + 156 + 37 + 303 + 30 + 260 + 28 + 1579 s = 2636 s of CPU (43.9 min; run 48, the same point before: 65.3 min) |
+| 53 | 601cc08 | sim, ff, 50 MHz (build/dev/loop/r53_ff50) | as run 52, at the slowest point | see below |
+| 54 | 601cc08 | development script build/dev/exp/held_ctrl.py (not committed): run 51's calibration, a held deck of 19 cycles with mdll_ctrl, tt 80 MHz, at Setup.steps_loop 35 and 25 | the closed loop's time step 44.6 ps against 62.5 ps, to see what a coarser step would save | 35 steps: 6889 accepted and 1477 rejected time points, 39,795 Newton iterations; 25 steps: 6306 accepted and 2196 rejected, 40,977 iterations (CPU 140 s and 215 s at different loads). The step is set by the truncation error, not by its limit: a coarser limit saves nothing (so no six-point A/B of it was run) |
