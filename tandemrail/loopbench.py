@@ -303,12 +303,25 @@ RING_BANKS = ["xbk_mp", "xbk_mn", "xbk_d1p", "xbk_d1n", "xbk_d2p", "xbk_d2n", "x
               "xbk_outn", "xbk_fbp", "xbk_fbn"]
 
 
+# The select line and the divider, which the ring's taps clock (sel on D1P/D1N and DIV, div8 on
+# D2P/D2N): left to the operating point, sel's latches could start with SEL high, so that the
+# multiplexer passed the reference pair (low until the first reference edge) in place of the
+# ring's feedback and held the ring for some 2 ns at a deck's start; the ring's load dropped and
+# VDDR rose 11 mV, from which the regulator took over 150 ns to recover (ss 80 MHz, calib_slope_1
+# of docs/runs/loop.md run 55).
+SELECT_NETS = ["xmdll.xro.sel", "xmdll.xro.selb", "divout"]
+SELECT_CELLS = [("xsel", "sel"), ("xdiv8", "div8")]
+
+
 def state_nodes(s: Setup) -> list[str]:
     """The nodes whose values at a deck's end let the next deck continue its running ring: the
-    ring's nets, its banks' inner nets and the tuning path (`tuning_nodes`)."""
+    ring's nets, its banks' inner nets, the select line and the divider (SELECT_NETS and their
+    cells' inner nets) and the tuning path (`tuning_nodes`)."""
     text = Path(s.netlist).read_text()
     banks = [f"xmdll.xro.{b}.{n}" for b in RING_BANKS for n in internal_nodes(text, "bank")]
-    return RING_NETS + banks + tuning_nodes(s)
+    select = SELECT_NETS + [f"xmdll.xro.{inst}.{n}" for inst, cell in SELECT_CELLS
+                            for n in internal_nodes(text, cell)]
+    return RING_NETS + banks + select + tuning_nodes(s)
 
 
 def end_state(vec: dict, nodes: list[str]) -> dict:

@@ -772,3 +772,25 @@ def test_settle_reads_the_asymptote_and_continues_a_deck_still_moving(tmp_path, 
     with pytest.raises(loopbench.LoopBenchError, match="did not settle"):
         loopbench._settle(s, "calib_slope_3", 3, 5, {}, ["xmdll.vddr"], 200e-9,
                           loopbench.SETTLE_TOL)
+
+
+def test_state_nodes_hold_the_select_line_and_the_divider(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(SUB + "\n.subckt ldo VDD VSS NBIAS VCTRL EN VDDR\nr1 VCTRL vcf1 1k\n"
+                   "r2 vcf1 vcf 1k\n.ends ldo\n"
+                   ".subckt bank X VSS B0 B1 B2 B3\nr1 X n0 1k\nr2 n0 VSS 1k\n.ends bank\n"
+                   ".subckt sel VDD VSS DIV CKTAP MODE SEL SELB CKTAPB\nr1 DIV q1 1k\n"
+                   "r2 q1 SEL 1k\n.ends sel\n"
+                   ".subckt div8 VDD VSS CK RSTB DIV CKB\nr1 CK ck1 1k\nr2 ck1 DIV 1k\n"
+                   ".ends div8\n")
+    s = loopbench.Setup(header=Path("h"), netlist=net, run_dir=tmp_path, corner="tt", vdd=1.8,
+                        fref_mhz=80.0)
+    nodes = loopbench.state_nodes(s)
+    # the select line and the divider (the multiplexer passed the reference pair at a deck's
+    # start while sel's latches sat at their operating point: docs/runs/loop.md run 55)
+    for n in ("xmdll.xro.sel", "xmdll.xro.selb", "divout", "xmdll.xro.xsel.q1",
+              "xmdll.xro.xdiv8.ck1"):
+        assert n in nodes, n
+    # the ring, its banks and the tuning path as before; no node twice
+    assert {"xmdll.fbp", "xmdll.xro.xbk_mp.n0", "xmdll.vctrl", "xmdll.xldo.vcf"} <= set(nodes)
+    assert len(nodes) == len(set(nodes))
