@@ -76,5 +76,5 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 52 | 5fd0023 | sim, tt, 80 MHz (build/dev/loop/r52_tt80) | mdll_ctrl in the loop in place of rtl/dfilt (bypass, band 3, K 11 and the preset as parameters; DIVOUT into DIV; F0..F6 not in mdll yet: the fine code on observation nodes); the held deck with 100 ns of closing transient before its compared cycles; the scan's first band 120 ns | scan 300 ns (band 15 339.9 MHz against 340.4); band deck 651.932 MHz, its record flat (ends +0.008 % from the asymptote; run 50's, from another scan end, ended 0.115 % below a fitted 653.010: extrapolated 0.17 % high, so no reading is extrapolated since 601cc08); slope deck 628.131 MHz (run 50: 628.193); 1.877 % a level, level 6.007, K 11. Held: -18.2 ps over its last 8 cycles against -13.7 ps before (the dithered DAC's wander, the tuning path flat): continued; the continuation -18.9 ps: level 5.926. Closed loop: S_TRACK from edge 48; **locked 1** (early 15, late 17; 2.98 ps, the 32 before 4.75 ps), spur_dbc -63.42, power_mw 6.965, agree_pct 50.00 (the model as in run 51); the lock rule first holds at edge 118. The fine code (not connected) moved 52..68. Decks 151 + 88 + 5 + 156 + 37 + 303 + 30 + 260 + 28 + 1579 s = 2636 s of CPU (43.9 min; run 48, the same point before: 65.3 min) |
 | 53 | 601cc08 | sim, ff, 50 MHz (build/dev/loop/r53_ff50) | as run 52, at the slowest point | see below |
 | 54 | 601cc08 | development script build/dev/exp/held_ctrl.py (not committed): run 51's calibration, a held deck of 19 cycles with mdll_ctrl, tt 80 MHz, at Setup.steps_loop 35 and 25 | the closed loop's time step 44.6 ps against 62.5 ps, to see what a coarser step would save | 35 steps: 6889 accepted and 1477 rejected time points, 39,795 Newton iterations; 25 steps: 6306 accepted and 2196 rejected, 40,977 iterations (CPU 140 s and 215 s at different loads). The step is set by the truncation error, not by its limit: a coarser limit saves nothing (so no six-point A/B of it was run) |
-| 55 | ba9f0b5 | sim, ss, 80 MHz (build/dev/loop/r55_ss80) | as run 53 | scan 200 s (band 0 719.7, band 5 471.3, band 10 350.0, band 15 275.9 MHz): band 1; calib_band_1 not settled in 120 ns (its record 2.2 % from a drifting fit), its continuation 654.575 MHz; slope deck at level 5 and two continuations not settled (0.81 %, 0.64 % from slowly drifting asymptotes): each began with the ring held still for 2 ns and VDDR 11 mV high (docs/failures/80). Stopped in the second continuation; 670 s of CPU to there |
+| 55 | ba9f0b5 | sim, ss, 80 MHz (build/dev/loop/r55_ss80) | as run 53 | scan 200 s (band 0 719.7, band 5 471.3, band 10 350.0, band 15 275.9 MHz): band 1; calib_band_1 not settled in 120 ns (its record 2.2 % from a drifting fit), its continuation 654.575 MHz; slope deck at level 5 and two continuations not settled (0.81 %, 0.64 % from slowly drifting asymptotes): each began with the ring held still for 2 ns and VDDR 11 mV high (docs/failures/81). Stopped in the second continuation; 670 s of CPU to there |
 | 56 | 601cc08 + working tree | development script build/dev/exp/stall.py (not committed): run 55's last slope-deck state, level 5, band 1, ss 80 MHz: 30 ns from the bench's state, then 200 ns from that deck's end with SEL, SELB, DIVOUT and sel's and div8's inner nets added | the select logic in the running ring's state | first deck: SEL 1.71 V in the first 3 ns, first ring period 4056 ps, VDDR 1098.0 -> 1108.6 mV at 5 ns; second deck: SEL at most 3 mV, first periods 1589-1597 ps, VDDR 1097.4-1099.6 mV; its windows rose 628.1 -> 630.4 MHz over 100 ns (the first deck's surge still in the regulator) and settled at 630.41 MHz (tail fit, residual 0.027 %). 38 + 125 s of CPU |
