@@ -470,3 +470,45 @@ from the operating points at codes 56, 64, 72; the code step 64 -> 72 read 2.75,
 without the dump fitted with 5 poles, 2 zeros at 0.54 %. 16 s of wall time for the three decks.
 `run_model` on those transfers with run 17's tt 80 record: rho 0.954, rj 2.688 ps, supply_dj
 6.95 ps, bw 0.3614 MHz, lock 15.82 us (fine path off: 2.853, 9.99, 0.5370, 16.96).
+
+## Run 19 (2026-12-20): bench model on the present circuits (the idac's own dump node, fdac on the regulator's feedback node), and the fine path's fields
+
+Command: `signoff sim signoff/mdll.toml model --corner C --at fref_mhz=F` at the six points, on an
+integration tree of commit ed989ff's descendants (the idac of cd2985b, fdac and the regulator's FB
+port, mdll_ctrl with the fine path, KTRIM_RATE_NUM = 52, K 7 bits), 8-core machine carrying 10 to
+12 simulations; schematic; every figure a model estimate. The fine path's fields then were 4 / 3 /
+120 at 80 MHz and 2 / 2 / 144 at 50 MHz.
+
+| point | rj_ps | supply_dj_ps | bw_mhz | lock_us |
+|---|---|---|---|---|
+| tt 80 | 2.672 | 7.876 | 0.646 | 15.387 |
+| tt 50 | 4.485 | 12.801 | 0.628 | 24.06 |
+| ss 80 | 2.478 | 4.442 | 0.362 | 15.625 |
+| ss 50 | 4.122 | 6.015 | 0.473 | 24.62 |
+| ff 80 | 2.934 | 11.445 | **1.054** | 15.725 |
+| ff 50 | 5.371 | 14.460 | 0.705 | 23.92 |
+
+ff 80 MHz's bandwidth was over the specification's 0.9 MHz. What-ifs on the same runs' block
+measurements (bench model's own `run_model` on each run's model_meas.pkl, the fields and the trim's
+numerator changed; development script, not committed), bw_mhz at tt 80 / tt 50 / ss 80 / ss 50 /
+ff 80 / ff 50:
+
+| KTRIM_RATE_NUM, fields at 80 MHz | tt 80 | tt 50 | ss 80 | ss 50 | ff 80 | ff 50 |
+|---|---|---|---|---|---|---|
+| 52, 4 / 3 / 120 (the runs above) | 0.646 | 0.628 | 0.362 | 0.473 | 1.054 | 0.705 |
+| 52, 4 / 3 / 100 | 0.634 | 0.628 | 0.378 | 0.473 | 0.919 | 0.705 |
+| 52, 4 / 4 / 120 | 1.001 | 0.628 | 0.418 | 0.473 | 1.376 | 0.705 |
+| 48, 4 / 3 / 120 | 0.562 | 0.573 | 0.318 | 0.439 | 0.906 | 0.634 |
+| 48, 4 / 3 / 110 | 0.561 | 0.573 | 0.324 | 0.439 | 0.842 | 0.634 |
+| 46, 4 / 3 / 120 | 0.490 | 0.555 | 0.318 | 0.421 | 0.746 | 0.590 |
+| 52, 3 / 2 / 120 | 0.499 | 0.628 | 0.374 | 0.473 | 0.538 | 0.705 |
+| 52, 3 / 3 / 120 (kept) | 0.494 | 0.628 | 0.356 | 0.473 | 0.559 | 0.705 |
+
+With 3 / 3 / 120 at 80 MHz the same what-if gives rj_ps 2.664 / 2.489 / 2.912, supply_dj_ps 7.704 /
+4.981 / 10.785 and bw_mhz 0.494 / 0.356 / 0.559 at tt / ss / ff 80 MHz; the fine path's match
+rho (fine path's Hz a code times its codes a level against the slow path's Hz a level) 1.03 /
+0.98 / 1.12, fdac's transfer -3 dB at 9.7 / 7.2 / 12.2 MHz against the slow path's 1.07 / 0.79 /
+1.47 MHz. The 50 MHz runs above ran with the fields that are kept. In run 17's time-domain study
+3 / 3 / 120 locked 39-41 of 42 seeded starts at tt and ff 80 MHz and 23-38 at ss 80 MHz (fine gain
+x 0.7 to x 1.3), against 33-39 with 4 / 3 / 120: the bandwidth row decides (docs/failures/82).
+The figures of the tree as committed are the CI command's run (README).
