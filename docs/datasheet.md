@@ -116,6 +116,30 @@ at ff 50 MHz the decisions balance but the modulator's level steps keep the mean
 10 ps (docs/runs/loop.md runs 37-41, docs/failures/74, 76, 77). At ss 80 MHz the held calibration
 deck lost the reference once (its select pulse opened after the reference edge) and was corrected.
 
+## Fine path (fdac and rtl/fine.sv)
+
+The logic drives a 7-bit fine current DAC (circuits/fdac.spice) with the modulator's input less a
+two-section model of the slow path (docs/logic.md "Fine path"); its current is sunk from the
+regulator's feedback node, so it reaches VDDR in some 20-30 ns where the DAC level takes 150-290 ns.
+Development decks of fdac with the regulator and bench reg's ring equivalent at 640 MHz
+(schematic; build/dev/fdac, not committed), at tt 27 C and at tt, ss, ff each at -40 C and 125 C:
+
+| Point | VDDR a code step | -3 dB, a current into FB (fdac in) | 63 -> 64 carry, LSB ns | fdac's VDD current |
+|---|---|---|---|---|
+| tt 27 C | 14.99 uV | 9.50 MHz | +1.5 | 6.95 uA |
+| tt -40 C | 12.08 uV | 9.67 MHz | +18.0 | 5.69 uA |
+| tt 125 C | 19.57 uV | 8.67 MHz | -5.1 | 9.00 uA |
+| ss -40 C | 11.41 uV | 8.14 MHz | +77.7 | 4.76 uA |
+| ss 125 C | 18.45 uV | 7.33 MHz | +37.2 | 7.34 uA |
+| ff -40 C | 12.99 uV | 11.92 MHz | -7.0 | 7.11 uA |
+| ff 125 C | 21.15 uV | 10.78 MHz | -24.7 | 12.65 uA |
+
+Monotonic at every point (nominal devices; no mismatch run). The step a code follows the slow
+path's mV a level over temperature (the fine path's match rho 0.98-1.12 at tt, ss and ff 80 MHz
+in bench model's block measurements, docs/runs/model.md run 19). With fdac the regulator's least
+PSRR is 0.2-0.4 dB lower and its dropout 1.5-2.5 mV larger (bench reg, docs/regulator.md). The
+register FINE is programmed for the reference: 3 / 3 / 120 (reset) from 65 MHz, 2 / 2 / 144 below.
+
 ## Not in this datasheet yet
 
 The 200-sample mismatch run and the finer ripple sweep (make targets not written); the drawn ring's
