@@ -10,7 +10,12 @@ reference/feedback multiplexer, and once every reference cycle the clean referen
 the ring's own edge, so the ring's accumulated jitter is cut off every eight output cycles. A
 sense-amplifier flip-flop bang-bang detector and a digital integral path steer the ring through a
 15-level current DAC, a second-order post filter and a replica-biased regulator that supplies the
-ring. ("Clock Multiplication Techniques Using Digital MDLLs", Sections II to IV.)
+ring. ("Clock Multiplication Techniques Using Digital MDLLs", Sections II to IV.) The post filter
+and the regulator's reference filter take 150-290 ns to carry a DAC step to the ring; a fast fine
+path beside them, a 7-bit fine current DAC (fdac) into the regulator's feedback node driven by the
+integral code less a model of the slow path's response, carries the transient in some 25 ns, so
+that the integral loop sees a nearly delay-free tuning path while the modulator's shaped error
+still goes through the slow filter.
 
 ```
  REF -> [refbuf] -> [dcell copy] x 4 --REFP/REFN--> [mux] -> [dcell] x 4 --FBP/FBN--> back to [mux]
@@ -19,7 +24,8 @@ ring. ("Clock Multiplication Techniques Using Digital MDLLs", Sections II to IV.
           |                   ^ MODE                                        ^ B0..B3
           +--> CK [saff: FBP/FBN against REFP/REFN] ; [saff] resample -> EARLY -> logic (REFCK)
  logic (mdll_ctrl) -> T0..T13 -> [idac] -> [lpf] -> VCTRL -> [ldo] -> VDDR (ring supply, replica)
- [bias] -> NBIAS -> idac, ldo          ring tap -> [outbuf] -> OUT (0.3 pF)     DIV -> DIVOUT (core)
+ logic (mdll_ctrl) -> F0..F6 -> [fdac] -> the ldo's feedback node FB (the fine path)
+ [bias] -> NBIAS -> idac, ldo, fdac    ring tap -> [outbuf] -> OUT (0.3 pF)     DIV -> DIVOUT (core)
 ```
 
 ## Results
@@ -105,7 +111,7 @@ every part of the specification not yet built.
 
 | Path | What |
 |---|---|
-| circuits/ | one hand-written SPICE subcircuit a block: twelve leaves and the parents xro, bbpd, mdll |
+| circuits/ | one hand-written SPICE subcircuit a block: thirteen leaves (fdac the fine path's) and the parents xro, bbpd, mdll |
 | rtl/ | synthesisable SystemVerilog: the controller mdll_ctrl (seq, fcount, bandsearch, gaintrim, udiv, lockdet, regs, acc, dsm2, therm, fine; constants in mdll_pkg), which the transistor loop runs in d_cosim (under the bench's top tandemrail/sv/ctrl_start.sv) |
 | benches/ | the sign-off benches, one a file: osc, detector, reg, model, rtl, loop (signoff/mdll.toml runs them) |
 | benches/blocks/, benches/dev/ | the d_cosim smoke deck that a test runs; the loop's development deck |
