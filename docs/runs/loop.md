@@ -74,7 +74,9 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 50 | 0be4fcf | sim, tt, 80 MHz (build/dev/loop/r50_tt80) | DC start of every deck at a new level, tail-fitted frequencies, no final deck, held deck of 240 ns continued while its mean moves | band deck 653.010 MHz (its record ends -0.115 % from the asymptote, tau 41 ns: the regulator's recovery from the band's load); slope deck (200 ns) 628.193 MHz (ends -0.001 % from it); 1.956 % a level, level 5.961, K 11 (counts 118, 143). The held deck started with the DAC's net 5.6 mV low (docs/failures/79: the DAC at level 0 until the logic's first clock edge); its last 8 cycles read 10.4 ps against 18.1 ps before: continued. Stopped in that continuation to mend the start; calibration 1042 s of CPU to there |
 | 51 | 224107b | sim, tt, 80 MHz (build/dev/loop/r51_tt80) | the d_cosim top holds the DAC at the preset's level until the first clock edge | calibration as run 50 (level 5.961, K 11). Held deck: the DAC's net 1141.26 -> 1140.87 mV in the first ns (no dip), VCF flat within 0.1 mV; the edge error +13 ps in the first cycle after the release, falling to -5 ps in some 80 ns (the realignment's load: VDDR +0.8 mV), then -1 to -8 ps: its last 8 cycles -3.9 ps against 0.0 ps before (the closing transient among them): continued, twice; each continuation began with a closing transient of its own (25.8 ps over its first 8 cycles) and read -3.9 and -5.2 ps over its last 8: level 5.940. Closed loop (rtl/dfilt in d_cosim): **locked 1** (early 18, late 14; 3.05 ps, the 32 before 3.91 ps), spur_dbc -60.36, power_mw 6.962, agree_pct 50.00 (tandemrail.model.code_after_step, its typed 2 MHz pole, against K 11: the model's code first falls, the transistors' rises by K a cycle from the step). The limits file's lock, judged over every 64 edges (build/dev/exp/lock_scan.py on trace.json), first holds at edge 67 after the release (and at 68-71, then from 105 on). Decks 291 + 84 + 4 + 141 + 41 + 244 + 39 + 219 + 39 + 255 + 52 + 1675 s = 3084 s of CPU (51.4 min; closed loop 1675 s for 170 cycles) |
 | 52 | 5fd0023 | sim, tt, 80 MHz (build/dev/loop/r52_tt80) | mdll_ctrl in the loop in place of rtl/dfilt (bypass, band 3, K 11 and the preset as parameters; DIVOUT into DIV; F0..F6 not in mdll yet: the fine code on observation nodes); the held deck with 100 ns of closing transient before its compared cycles; the scan's first band 120 ns | scan 300 ns (band 15 339.9 MHz against 340.4); band deck 651.932 MHz, its record flat (ends +0.008 % from the asymptote; run 50's, from another scan end, ended 0.115 % below a fitted 653.010: extrapolated 0.17 % high, so no reading is extrapolated since 601cc08); slope deck 628.131 MHz (run 50: 628.193); 1.877 % a level, level 6.007, K 11. Held: -18.2 ps over its last 8 cycles against -13.7 ps before (the dithered DAC's wander, the tuning path flat): continued; the continuation -18.9 ps: level 5.926. Closed loop: S_TRACK from edge 48; **locked 1** (early 15, late 17; 2.98 ps, the 32 before 4.75 ps), spur_dbc -63.42, power_mw 6.965, agree_pct 50.00 (the model as in run 51); the lock rule first holds at edge 118. The fine code (not connected) moved 52..68. Decks 151 + 88 + 5 + 156 + 37 + 303 + 30 + 260 + 28 + 1579 s = 2636 s of CPU (43.9 min; run 48, the same point before: 65.3 min) |
-| 53 | 601cc08 | sim, ff, 50 MHz (build/dev/loop/r53_ff50) | as run 52, at the slowest point | see below |
+| 53 | 601cc08 | sim, ff, 50 MHz (build/dev/loop/r53_ff50), 1 to 8 other simulations on the 8 cores | as run 52, at the slowest point | scan 226 s of CPU (band 0 893.9, band 5 635.8, band 10 483.5, band 15 395.4 MHz): band 15; calib_band_15 (180 ns) not settled (its windows rose to 395.31 MHz and fell 0.07 % over 80 ns: the fit took the tail for a slow drift), its continuation 395.067 MHz; slope deck at level 9 407.833 MHz (settled at once, fit residual 0.0246 %); 1.603 % a level, level 7.780, K 38 (counts 116, 136). Held (23 cycles, 463 ns, 645 s of CPU): -18.3 ps (early 8 of 8), flat: level 7.723. Closed loop stopped by signoff's 75-minute bound at edge 94 of 170 (46.5 min of wall time in it). Calibration 1656 s of CPU (27.6 min) |
 | 54 | 601cc08 | development script build/dev/exp/held_ctrl.py (not committed): run 51's calibration, a held deck of 19 cycles with mdll_ctrl, tt 80 MHz, at Setup.steps_loop 35 and 25 | the closed loop's time step 44.6 ps against 62.5 ps, to see what a coarser step would save | 35 steps: 6889 accepted and 1477 rejected time points, 39,795 Newton iterations; 25 steps: 6306 accepted and 2196 rejected, 40,977 iterations (CPU 140 s and 215 s at different loads). The step is set by the truncation error, not by its limit: a coarser limit saves nothing (so no six-point A/B of it was run) |
 | 55 | ba9f0b5 | sim, ss, 80 MHz (build/dev/loop/r55_ss80) | as run 53 | scan 200 s (band 0 719.7, band 5 471.3, band 10 350.0, band 15 275.9 MHz): band 1; calib_band_1 not settled in 120 ns (its record 2.2 % from a drifting fit), its continuation 654.575 MHz; slope deck at level 5 and two continuations not settled (0.81 %, 0.64 % from slowly drifting asymptotes): each began with the ring held still for 2 ns and VDDR 11 mV high (docs/failures/81). Stopped in the second continuation; 670 s of CPU to there |
 | 56 | 601cc08 + working tree | development script build/dev/exp/stall.py (not committed): run 55's last slope-deck state, level 5, band 1, ss 80 MHz: 30 ns from the bench's state, then 200 ns from that deck's end with SEL, SELB, DIVOUT and sel's and div8's inner nets added | the select logic in the running ring's state | first deck: SEL 1.71 V in the first 3 ns, first ring period 4056 ps, VDDR 1098.0 -> 1108.6 mV at 5 ns; second deck: SEL at most 3 mV, first periods 1589-1597 ps, VDDR 1097.4-1099.6 mV; its windows rose 628.1 -> 630.4 MHz over 100 ns (the first deck's surge still in the regulator) and settled at 630.41 MHz (tail fit, residual 0.027 %). 38 + 125 s of CPU |
+| 57 | 4a1c4dd | sim, ss, 80 MHz (build/dev/loop/r57_ss80) | the select line and the divider in the running ring's state | scan as run 55; calib_band_1 not settled in 120 ns (the regulator's recovery from band 5's load to band 1's), its continuation 654.569 MHz (run 55: 654.575); slope deck settled at once: 628.643 MHz at level 5 (ends +0.013 % from the asymptote); 2.041 % a level, level 5.886, K 8 (counts 118, 144). Held: clean start (SEL low until the release, first ring period 1.56 ns); +62.6 ps over its last 8 cycles (early 0 of 8; 87 ps just after the release falling to 57-72 ps), flat: level 6.131. The align deck after it, from the held deck's end, fired a select pulse at 0.79-3.7 ns and held the ring (first period 3.65 ns, VDDR 1112 -> 1120 mV: docs/failures/81); the closed loop would have started so: stopped in it. Calibration 1196 s of CPU |
+| 58 | 4a1c4dd + working tree | development script build/dev/exp/idle_sel.py (not committed): run 57's held-deck end with sel's and div8's nodes from its slope deck's end, a 3-cycle realigned deck, ss 80 MHz | a realigned deck continued from another with the open-loop deck's idle select logic | the first select pulse at 24.1 ns, after the release at 20.75 ns; ring periods 1547-1559 ps from the first; VDDR 1108.3-1110.0 mV; 45 s of CPU |
