@@ -30,13 +30,30 @@ still goes through the slow filter.
 
 ## Results
 
-Figures from one run of the CI command, `bash .ci/run` (pytest, then `signoff run` on every
-configuration in signoff/), on a clean clone of commit 3fb847b on the 8-core development machine,
+**The present design** (the idac's dump on a node of its own, the fine path fdac with rtl/fine.sv,
+mdll_ctrl itself in the transistor loop, the calibration that settles, the gain trim's numerator
+52) has **no complete run of the CI command yet**. `bash .ci/run` on a clean clone of commit
+c5c8787 (2026-12-20, the 8-core development machine with one or two other simulations beside
+it) was still running when these lines were written: pytest passed (403 tests) and `signoff lock`
+passed; after 55 minutes bench osc had finished three of its six points and bench loop's runs at tt
+were in their closed loops, on course for the bench's 75-minute bound. Its run is longer than CI's
+120 minutes (signoff/pending, ci-time-2-cores). What the present design has shown, and where:
+
+| Specification row | Limit | Figure | Source, run | Status |
+|---|---|---|---|---|
+| range_low, range_high, band_overlap | at most 400 MHz, at least 640 MHz, 20 % | tt 125 C 294.37 / 843.49 MHz / 147.48 %, ss 125 C 248.21 / 773.18 / 100.61, ff 125 C 346.25 / 910.40 / 170.80 (the CI command's run of c5c8787, three points finished); ss -40 C 261.63 / 845.73 / 56.97 (development run of the idac's branch, before fdac) | schematic | met where run; three points not finished |
+| lock_typical, lock, ref_spur, agreement, power | as below | no figure of the present design: the runs did not finish (the open list says what was seen); on the tree before fdac and the dump change, with the settling calibration, tt 80 MHz locked twice (docs/runs/loop.md runs 51, 52: 3.05 and 2.98 ps, spur -60.36 and -63.42 dBc, 6.962 and 6.965 mW) | schematic | open |
+| random_jitter, supply_jitter, bandwidth, lock_time | 12 ps, 25 ps, 0.3-0.9 MHz, 30 us | bench model at the six points on the integration tree (docs/runs/model.md run 19): rj 2.48-5.37 ps, supply_dj 4.44-14.46 ps, lock 15.39-24.62 us; bw 0.356-0.705 MHz with the committed fine fields (80 MHz points by bench model's own computation on those runs' block measurements; with the fields run first, ff 80 MHz read 1.054 MHz, docs/failures/82) | model | met in those runs; not yet a CI figure |
+| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures, 27 cases (`signoff sim ... rtl`, the tree of 1068ff3) | RTL | met |
+| reg_* (printed) | | tt / ss: dropout 38.38 / 34.28 mV, least PSRR 42.96 / 40.70 dB, load step 22.89 / 32.81 mV, soft start 4.415 / 5.317 us (`signoff sim ... reg`, fdac's branch) | schematic | printed |
+| detector_offset | at most 5 ps | not rerun on the present design (the detector's blocks did not change) | | CI figure pending |
+
+**The earlier design** (the dump into VDDR, no fine path, rtl/dfilt in the loop): figures from one
+run of the CI command on a clean clone of commit 3fb847b on the 8-core development machine,
 2026-12-19, 66.7 minutes of wall time (335 CPU-minutes of user time). `signoff run
 signoff/mdll.toml` ended SIGNOFF OPEN: its spec check failed 9 of 20 items, each on the open list
-signoff/pending; faults: 3 of 3 caught. `signoff run signoff/xro.toml` ended SIGNOFF OPEN (its rows
-are open: the ring is not drawn). The open list's reasons were rewritten from this run's figures
-after it (their keys, which signoff reads, did not change).
+of then; faults: 3 of 3 caught. `signoff run signoff/xro.toml` ended SIGNOFF OPEN (the ring is not
+drawn). Its power figure came from an unlocked run, which the bench no longer prints.
 
 Source of each figure: **schematic** (the transistor netlists of circuits/ with junction areas and
 estimated wire loads; no block is drawn or extracted yet), **model** (the phase-domain model of
@@ -90,10 +107,12 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
     bash .ci/run           # the tests: installs what is used, then `make test` (pytest, then
                            # `signoff run` whole on every configuration in signoff/)
 
-`make test` is the test command that CI runs. The run above took 66.7 minutes (4003 s) on 8 cores,
-over the 30 minutes that CI aims at; its runs, one core each, add up to 335 CPU-minutes of user time
-(bench loop's six runs 180 minutes of simulation wall time, 22 to 43 each; bench osc 108 minutes of
-simulator CPU), so on two cores it would take some 170 minutes, over CI's 120. A two-core run
+`make test` is the test command that CI runs. The earlier design's run took 66.7 minutes (4003 s)
+on 8 cores, over the 30 minutes that CI aims at; its runs, one core each, added up to 335
+CPU-minutes of user time (bench loop's six runs 180 minutes of simulation wall time, 22 to 43 each;
+bench osc 108 minutes of simulator CPU), so on two cores it would take some 170 minutes, over CI's
+120. The present design's run of c5c8787 is longer: bench osc 50-60 minutes a point and bench
+loop's runs at its 75-minute bound, over 120 minutes on 8 cores (ci-time-2-cores). A two-core run
 (taskset) of the CI command on ca67263 was stopped after 68 minutes with bench osc just done, on a
 machine carrying 10 to 13 other simulations: no clean two-core timing exists (the open list's item
 ci-time-2-cores).
