@@ -130,6 +130,19 @@ def crossings_diff(t, vp, vn, level: float = 0.0, direction: str = "rise",
 
 # ------------------------------------------------------------------------------------ frequency
 
+
+def _window_bounds(e: np.ndarray, t_start: float, w: int, min_windows: int
+                   ) -> tuple[np.ndarray, int]:
+    """The edges from t_start on, cut into whole windows of w periods that end at the last edge:
+    (the windows' bounding edges, their number). MeasureError when fewer than min_windows fit."""
+    e = e[e >= t_start]
+    n_win = (e.size - 1) // w
+    if n_win < min_windows:
+        raise MeasureError(f"{e.size} edges after {t_start:.6g} s: fewer than {min_windows} "
+                           f"windows of {w} periods")
+    e = e[e.size - 1 - n_win * w:]
+    return e[::w], n_win
+
 def settled_frequency(edges, t_start: float, window_cycles: int = 16, tol_rel: float = 5e-4,
                       min_windows: int = 2) -> dict:
     """The frequency of an oscillator once it has settled, from its rising edges (s).
@@ -151,13 +164,7 @@ def settled_frequency(edges, t_start: float, window_cycles: int = 16, tol_rel: f
     if not (math.isfinite(tol_rel) and 0 < tol_rel < 0.1):
         raise MeasureError(f"tol_rel = {tol_rel!r} must lie in (0, 0.1)")
     w = int(window_cycles)
-    e = e[e >= t_start]
-    n_win = (e.size - 1) // w
-    if n_win < min_windows:
-        raise MeasureError(f"{e.size} edges after {t_start:.6g} s: fewer than {min_windows} "
-                           f"windows of {w} periods")
-    e = e[e.size - 1 - n_win * w:]           # whole windows ending at the last edge
-    bounds = e[::w]
+    bounds, n_win = _window_bounds(e, t_start, w, min_windows)
     f_win = w / np.diff(bounds)
     for k in range(n_win - min_windows + 1):
         tail = f_win[k:]
@@ -225,13 +232,7 @@ def settled_approach(edges, t_start: float, window_cycles: int = 16, tol_rel: fl
     if not (math.isfinite(extrapolate_rel) and 0 <= extrapolate_rel < 0.1):
         raise MeasureError(f"extrapolate_rel = {extrapolate_rel!r} must lie in [0, 0.1)")
     w = int(window_cycles)
-    e = e[e >= t_start]
-    n_win = (e.size - 1) // w
-    if n_win < min_windows:
-        raise MeasureError(f"{e.size} edges after {t_start:.6g} s: fewer than {min_windows} "
-                           f"windows of {w} periods")
-    e = e[e.size - 1 - n_win * w:]
-    bounds = e[::w]
+    bounds, n_win = _window_bounds(e, t_start, w, min_windows)
     f_win = w / np.diff(bounds)
     t_win = 0.5 * (bounds[:-1] + bounds[1:])
     t_w = float(np.median(np.diff(bounds)))

@@ -177,6 +177,11 @@ class Plant:
         if mode == 0:
             period = 1.0 / f
             e = (e + period / 2.0) % period - period / 2.0
+        return self._decide(e, f)
+
+    def _decide(self, e: float, f: float) -> int:
+        """Record the cycle's phase error e (s) and ring frequency f, and return the detector's
+        decision on e with this cycle's noise (white, plus noise_s where given): 1 early."""
         self.error_s = e
         self.f_ring_hz = f
         self.cycles += 1
@@ -186,7 +191,6 @@ class Plant:
                 raise ModelError(f"the plant's noise series ends at {self.noise_s.size} cycles")
             noise += self.noise_s[self.cycles - 1]
         return 1 if e + noise < 0.0 else 0
-
 
 # ============================================================================================
 # Part 2: the logic's calibration as the model runs it (rtl/mdll_pkg.sv, bandsearch, gaintrim, seq)
@@ -1439,15 +1443,7 @@ class SupplyPlant(Plant):
         e = self.n_div / f - t_ref
         if self.cycles == 0:
             e += self.first_error_s
-        self.error_s = e
-        self.f_ring_hz = f
-        self.cycles += 1
-        noise = self._rng.normal(0.0, self.jitter_s) if self.jitter_s > 0 else 0.0
-        if self.noise_s is not None:
-            if self.cycles > self.noise_s.size:
-                raise ModelError(f"the plant's noise series ends at {self.noise_s.size} cycles")
-            noise += self.noise_s[self.cycles - 1]
-        return 1 if e + noise < 0.0 else 0
+        return self._decide(e, f)
 
 
 class LoopLogic:
