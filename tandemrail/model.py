@@ -854,16 +854,7 @@ def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: 
     preset by up to half a level: the acquisition runs for each of the four outcomes of the two
     counts and the longest is taken. Returns the parts in cycles and the total in seconds."""
     tref = 1.0 / fref_hz
-    soft_cycles = max(pkg["SOFTSTART_CYCLES"], int(math.ceil(soft_start_s / tref - 1e-9)))
-    bs = band_search(dco, fref_hz, pkg, n_div)
-    if bs["fail"]:
-        raise ModelError(f"the band search fails at fref {fref_hz / 1e6:.1f} MHz")
-    gt = gain_trim(dco, bs["band"], fref_hz, pkg, n_div)
-    if gt["fail"]:
-        raise ModelError(f"the gain trim fails in band {bs['band']} at fref "
-                         f"{fref_hz / 1e6:.1f} MHz (counts {gt['c_lo']}, {gt['c_hi']})")
-    band_cycles = bs["windows"] * (pkg["BAND_SETTLE_CYCLES"] + pkg["BAND_WINDOW_CYCLES"])
-    trim_cycles = 2 * (pkg["BAND_SETTLE_CYCLES"] + pkg["TRIM_WINDOW_CYCLES"]) + TRIM_DIV_CYCLES
+    bs, gt, parts = _calibration(dco, fref_hz, pkg, soft_start_s, n_div)
     worst = None
     for extra in ((0, 0), (1, 0), (0, 1), (1, 1)):
         g = gain_trim(dco, bs["band"], fref_hz, pkg, n_div, extra) if extra != (0, 0) else gt
@@ -880,8 +871,7 @@ def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: 
         if worst is None or acq["cycles_to_lock"] > worst[1]["cycles_to_lock"]:
             worst = (g, acq, extra)
     g, acq, extra = worst
-    parts = {"bias": pkg["BIAS_CYCLES"], "soft_start": soft_cycles, "band_search": band_cycles,
-             "gain_trim": trim_cycles, "acquisition_and_lock": acq["cycles_to_lock"]}
+    parts = dict(parts, acquisition_and_lock=acq["cycles_to_lock"])
     total = sum(parts.values())
     return {"cycles": parts, "total_cycles": total, "lock_s": total * tref, "band": bs["band"],
             "k": g["k"], "preset": g["preset"], "acq": acq, "extra_counts": extra}
