@@ -43,7 +43,7 @@ were in their closed loops, on course for the bench's 75-minute bound. Its run i
 |---|---|---|---|---|
 | range_low, range_high, band_overlap | at most 400 MHz, at least 640 MHz, 20 % | tt 125 C 294.37 / 843.49 MHz / 147.48 %, ss 125 C 248.21 / 773.18 / 100.61, ff 125 C 346.25 / 910.40 / 170.80, ss -40 C 263.94 / 851.66 / 55.67 (the CI command's run of c5c8787, four points finished, 36-44 minutes of simulator CPU each); tt -40 C and ff -40 C not finished when these lines were written | schematic | met where run |
 | lock_typical, lock, ref_spur, agreement, power | as below | no figure of the present design: the runs did not finish (the open list says what was seen); on the tree before fdac and the dump change, with the settling calibration, tt 80 MHz locked twice (docs/runs/loop.md runs 51, 52: 3.05 and 2.98 ps, spur -60.36 and -63.42 dBc, 6.962 and 6.965 mW) | schematic | open |
-| random_jitter, supply_jitter, bandwidth, lock_time | 12 ps, 25 ps, 0.3-0.9 MHz, 30 us | bench model at the six points on the integration tree (docs/runs/model.md run 19): rj 2.48-5.37 ps, supply_dj 4.44-14.46 ps, lock 15.39-24.62 us; bw 0.356-0.705 MHz with the committed fine fields (80 MHz points by bench model's own computation on those runs' block measurements; with the fields run first, ff 80 MHz read 1.054 MHz, docs/failures/82) | model | met in those runs; not yet a CI figure |
+| random_jitter, supply_jitter, bandwidth, lock_time | 12 ps, 25 ps, 0.3-0.9 MHz, 30 us | bench model at the six points on the integration tree (docs/runs/model.md run 19): rj 2.48-5.37 ps, supply_dj 4.44-14.46 ps, lock 15.39-24.62 us; bw 0.356-0.705 MHz with the committed fine fields (80 MHz points by bench model's own computation on those runs' block measurements, confirmed by `signoff sim ... model` on commit a3d7b17 at tt 80 MHz, 0.4937, and ff 80 MHz, 0.559; with the fields run first, ff 80 MHz read 1.054 MHz, docs/failures/82) | model | met in those runs; not yet a CI figure |
 | logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures, 27 cases (`signoff sim ... rtl`, the tree of 1068ff3) | RTL | met |
 | reg_* (printed) | | tt / ss: dropout 38.38 / 34.28 mV, least PSRR 42.96 / 40.70 dB, load step 22.89 / 32.81 mV, soft start 4.415 / 5.317 us (`signoff sim ... reg`, fdac's branch) | schematic | printed |
 | detector_offset | at most 5 ps | not rerun on the present design (the detector's blocks did not change) | | CI figure pending |

@@ -512,3 +512,9 @@ rho (fine path's Hz a code times its codes a level against the slow path's Hz a 
 3 / 3 / 120 locked 39-41 of 42 seeded starts at tt and ff 80 MHz and 23-38 at ss 80 MHz (fine gain
 x 0.7 to x 1.3), against 33-39 with 4 / 3 / 120: the bandwidth row decides (docs/failures/82).
 The figures of the tree as committed are the CI command's run (README).
+
+Confirmation on the committed tree (commit a3d7b17 and its parent's fields), `signoff sim
+signoff/mdll.toml model --corner C --at fref_mhz=80`, 8-core machine with the CI command's run
+beside it: tt 80 MHz rj_ps 2.6641, supply_dj_ps 7.7039, bw_mhz 0.4937, lock_us 15.312; ff 80 MHz
+2.9122, 10.785, 0.559, 15.037 (the what-if's figures to the digit; lock_us, which the what-if did
+not compute, from the bench). The other four points were not rerun on this tree.
