@@ -35,13 +35,13 @@ mdll_ctrl itself in the transistor loop, the calibration that settles, the gain 
 52) has **no complete run of the CI command yet**. `bash .ci/run` on a clean clone of commit
 c5c8787 (2026-12-20, the 8-core development machine with one or two other simulations beside
 it) was still running when these lines were written: pytest passed (403 tests) and `signoff lock`
-passed; after 55 minutes bench osc had finished four of its six points and bench loop's runs at tt
-were in their closed loops, on course for the bench's 75-minute bound. Its run is longer than CI's
+passed; bench osc met its rows at all six points (42-74 minutes of wall time a point) and, after 75
+minutes, bench loop's runs at tt were still in their closed loops, on their bench's 75-minute bound. Its run is longer than CI's
 120 minutes (signoff/pending, ci-time-2-cores). What the present design has shown, and where:
 
 | Specification row | Limit | Figure | Source, run | Status |
 |---|---|---|---|---|
-| range_low, range_high, band_overlap | at most 400 MHz, at least 640 MHz, 20 % | tt 125 C 294.37 / 843.49 MHz / 147.48 %, ss 125 C 248.21 / 773.18 / 100.61, ff 125 C 346.25 / 910.40 / 170.80, ss -40 C 263.94 / 851.66 / 55.67 (the CI command's run of c5c8787, four points finished, 36-44 minutes of simulator CPU each); tt -40 C and ff -40 C not finished when these lines were written | schematic | met where run |
+| range_low, range_high, band_overlap | at most 400 MHz, at least 640 MHz, 20 % | tt -40 C 308.94 / 904.93 MHz / 83.42 %, tt 125 C 294.37 / 843.49 / 147.48, ss -40 C 263.94 / 851.66 / 55.67, ss 125 C 248.21 / 773.18 / 100.61, ff -40 C 358.83 / 962.38 / 103.98, ff 125 C 346.25 / 910.40 / 170.80 (the CI command's run of c5c8787; 42-74 minutes of wall time a point, ff -40 C the longest with 62.7 minutes of simulator CPU) | schematic | **met** at all six points |
 | lock_typical, lock, ref_spur, agreement, power | as below | no figure of the present design: the runs did not finish (the open list says what was seen); on the tree before fdac and the dump change, with the settling calibration, tt 80 MHz locked twice (docs/runs/loop.md runs 51, 52: 3.05 and 2.98 ps, spur -60.36 and -63.42 dBc, 6.962 and 6.965 mW) | schematic | open |
 | random_jitter, supply_jitter, bandwidth, lock_time | 12 ps, 25 ps, 0.3-0.9 MHz, 30 us | bench model at the six points on the integration tree (docs/runs/model.md run 19): rj 2.48-5.37 ps, supply_dj 4.44-14.46 ps, lock 15.39-24.62 us; bw 0.356-0.705 MHz with the committed fine fields (80 MHz points by bench model's own computation on those runs' block measurements, confirmed by `signoff sim ... model` on commit a3d7b17 at tt 80 MHz, 0.4937, and ff 80 MHz, 0.559; with the fields run first, ff 80 MHz read 1.054 MHz, docs/failures/82) | model | met in those runs; not yet a CI figure |
 | logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures, 27 cases (`signoff sim ... rtl`, the tree of 1068ff3) | RTL | met |
@@ -111,7 +111,7 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
 on 8 cores, over the 30 minutes that CI aims at; its runs, one core each, added up to 335
 CPU-minutes of user time (bench loop's six runs 180 minutes of simulation wall time, 22 to 43 each;
 bench osc 108 minutes of simulator CPU), so on two cores it would take some 170 minutes, over CI's
-120. The present design's run of c5c8787 is longer: bench osc 42-53 minutes of wall time a point (36-44 of simulator CPU) and bench
+120. The present design's run of c5c8787 is longer: bench osc 42-74 minutes of wall time a point (36-63 of simulator CPU) and bench
 loop's runs at its 75-minute bound, over 120 minutes on 8 cores (ci-time-2-cores). A two-core run
 (taskset) of the CI command on ca67263 was stopped after 68 minutes with bench osc just done, on a
 machine carrying 10 to 13 other simulations: no clean two-core timing exists (the open list's item
