@@ -81,4 +81,4 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 57 | 4a1c4dd | sim, ss, 80 MHz (build/dev/loop/r57_ss80) | the select line and the divider in the running ring's state | scan as run 55; calib_band_1 not settled in 120 ns (the regulator's recovery from band 5's load to band 1's), its continuation 654.569 MHz (run 55: 654.575); slope deck settled at once: 628.643 MHz at level 5 (ends +0.013 % from the asymptote); 2.041 % a level, level 5.886, K 8 (counts 118, 144). Held: clean start (SEL low until the release, first ring period 1.56 ns); +62.6 ps over its last 8 cycles (early 0 of 8; 87 ps just after the release falling to 57-72 ps), flat: level 6.131. The align deck after it, from the held deck's end, fired a select pulse at 0.79-3.7 ns and held the ring (first period 3.65 ns, VDDR 1112 -> 1120 mV: docs/failures/81); the closed loop would have started so: stopped in it. Calibration 1196 s of CPU |
 | 58 | 4a1c4dd + working tree | development script build/dev/exp/idle_sel.py (not committed): run 57's held-deck end with sel's and div8's nodes from its slope deck's end, a 3-cycle realigned deck, ss 80 MHz | a realigned deck continued from another with the open-loop deck's idle select logic | the first select pulse at 24.1 ns, after the release at 20.75 ns; ring periods 1547-1559 ps from the first; VDDR 1108.3-1110.0 mV; 45 s of CPU |
 | 59 | the integration tree of a301d3c to b58cc93 (fdac, the idac's dump regulator, mdll_ctrl in the loop, the fine fields 4 / 3 / 120 at 80 MHz and 2 / 2 / 144 at 50 MHz, KTRIM_RATE_NUM 52) | sim at the six points (build/int/loop_* of that tree), 10 to 12 simulations on the 8 cores | the present circuits in the loop for the first time | ss 80 MHz: calib_band_1 not settled after two continuations (the record ends +1.961 % from a fitted asymptote of 649.511 MHz with a 3985 ns time constant over a 133 ns tail, residual 0.0121 %): the bench exited 1, twice (the second run with the settle fit's 0.05 % tolerance of 1e10426); 632 and 652 s of CPU. tt 80 MHz: band 3, level 5.414 after the held deck, K 15; tt 50 MHz: band 11, held -16.0 ps (early 8 of 8), level 5.987, K 31; ss 50 MHz: band 8, level 8.202, K 30; these three were in their closed loops, and ff 80 and ff 50 MHz still in their 300 ns scans after 30 minutes of CPU, when they were stopped for the CI command's run. The scan's cost, A/B on tt 80 MHz's scan deck cut to 60 ns at the same load: 49.6 s of CPU with fdac, 40.4 s with an empty fdac, 43.1 s with the old idac as well (1695, 1685, 1685 accepted time points) |
-| 60 | c5c8787 | `bash .ci/run` on a clean clone (8 cores, 1 to 2 other simulations beside it), started 08:09 | the present design as committed (the fine fields 3 / 3 / 120 at 80 MHz) | pytest 403 passed; signoff lock passed; bench osc: tt 125 C 294.37 / 843.49 MHz / 147.48 %, ss 125 C 248.21 / 773.18 / 100.61 %, ff 125 C 346.25 / 910.40 / 170.80 %, ss -40 C 263.94 / 851.66 / 55.67 %, tt -40 C 308.94 / 904.93 / 83.42 %, ff -40 C 358.83 / 962.38 / 103.98 % (42-74 minutes of wall time each, ff -40 C 73.9 minutes with 62.7 of simulator CPU, inside its 75-minute bound by a minute); bench loop tt 80 MHz: band 3, level 5.413 after three held decks, K 15, its closed loop at edge 33 of 170 about 15 minutes into it (edge 51 at 09:08: the decisions after the blanking in runs of 15 late and 24 early, the fine code moving 64 -> 39 -> 51, still acquiring at 4K); tt 50 MHz: band 11, level 5.986, K 31, at edge 86 of 170 at 09:08, its decisions after the blanking in runs of 4 to 6 (a limit cycle of about 10 cycles, the fine code between 58 and 68, the 18-bit code within 97450..98318). Neither run can finish inside the bench's 75-minute bound at that pace. The run had not ended when this session closed; no verdict |
+| 60 | c5c8787 | `bash .ci/run` on a clean clone (8 cores, 1 to 2 other simulations beside it), started 08:09 | the present design as committed (the fine fields 3 / 3 / 120 at 80 MHz) | pytest 403 passed; signoff lock passed; bench osc: tt 125 C 294.37 / 843.49 MHz / 147.48 %, ss 125 C 248.21 / 773.18 / 100.61 %, ff 125 C 346.25 / 910.40 / 170.80 %, ss -40 C 263.94 / 851.66 / 55.67 %, tt -40 C 308.94 / 904.93 / 83.42 %, ff -40 C 358.83 / 962.38 / 103.98 % (42-74 minutes of wall time each, ff -40 C 73.9 minutes with 62.7 of simulator CPU, inside its 75-minute bound by a minute); bench loop tt 80 MHz: band 3, level 5.413 after three held decks, K 15, its closed loop at edge 33 of 170 about 15 minutes into it (edge 51 at 09:08: the decisions after the blanking in runs of 15 late and 24 early, the fine code moving 64 -> 39 -> 51, still acquiring at 4K); tt 50 MHz: band 11, level 5.986, K 31, at edge 86 of 170 at 09:08, its decisions after the blanking in runs of 4 to 6 (a limit cycle of about 10 cycles, the fine code between 58 and 68, the 18-bit code within 97450..98318). Neither run can finish inside the bench's 75-minute bound at that pace. At 09:28 (78 minutes in, still running) tt 50 MHz had logged 139 edges, its last 32 decisions before the step edge 18 early and 14 late; tt 80 MHz 119 edges, its last 32 decisions 16 early and 16 late (the decisions as mdll_ctrl's log gives them; the lock row's edge-error tests need the run's waveforms, which it had not written). The run had not ended when this session closed; no verdict |
