@@ -293,9 +293,10 @@ def tuning_nodes(s: Setup) -> list[str]:
 # those nets. With the tuning path's nodes they are a running ring's state: a deck whose .ic holds
 # their values at the end of an earlier deck continues that ring (phase, supply, post filter), where
 # a start from the operating point (a static ring that draws no current) would make the regulator
-# recover from the ring's start for some 0.6 us (docs/failures/14). The reference path, the select
-# lines, the divider and the detector are left to the operating point: each deck starts with REF
-# low and the divider in reset or counting afresh.
+# recover from the ring's start for some 0.6 us (docs/failures/14). The select line and the
+# divider are in the state too (SELECT_NETS below), as the last open-loop deck left them wherever
+# a deck continues a realigned one (`with_idle_select`); the reference path and the detector are
+# left to the operating point: each deck starts with REF low and the divider in reset or counting.
 RING_NETS = ["xmdll.fbp", "xmdll.fbn", "xmdll.tapp", "xmdll.tapn", "xmdll.xro.mp", "xmdll.xro.mn",
              "xmdll.xro.d1p", "xmdll.xro.d1n", "xmdll.xro.d2p", "xmdll.xro.d2n",
              "xmdll.xro.xmux.fin", "xmdll.xro.xmux.fip"]
@@ -313,15 +314,39 @@ SELECT_NETS = ["xmdll.xro.sel", "xmdll.xro.selb", "divout"]
 SELECT_CELLS = [("xsel", "sel"), ("xdiv8", "div8")]
 
 
+def select_nodes(s: Setup) -> list[str]:
+    """The select logic's nodes: SELECT_NETS and the inner nets of sel and div8 (SELECT_CELLS)."""
+    text = Path(s.netlist).read_text()
+    return SELECT_NETS + [f"xmdll.xro.{inst}.{n}" for inst, cell in SELECT_CELLS
+                          for n in internal_nodes(text, cell)]
+
+
 def state_nodes(s: Setup) -> list[str]:
     """The nodes whose values at a deck's end let the next deck continue its running ring: the
-    ring's nets, its banks' inner nets, the select line and the divider (SELECT_NETS and their
-    cells' inner nets) and the tuning path (`tuning_nodes`)."""
+    ring's nets, its banks' inner nets, the select line and the divider (`select_nodes`) and the
+    tuning path (`tuning_nodes`)."""
     text = Path(s.netlist).read_text()
     banks = [f"xmdll.xro.{b}.{n}" for b in RING_BANKS for n in internal_nodes(text, "bank")]
-    select = SELECT_NETS + [f"xmdll.xro.{inst}.{n}" for inst, cell in SELECT_CELLS
-                            for n in internal_nodes(text, cell)]
-    return RING_NETS + banks + select + tuning_nodes(s)
+    return RING_NETS + banks + select_nodes(s) + tuning_nodes(s)
+
+
+def with_idle_select(state: dict, idle: dict) -> dict:
+    """A realigned deck's end state (MODE = 1) made fit to start another deck: the select logic's
+    nodes (`select_nodes`) replaced by `idle`, their values at the last open-loop (MODE = 0)
+    deck's end, every other node as the realigned deck left it. At a realigned deck's end sel is
+    armed (the deck stops at a reference edge, where a select pulse is due): a deck that started
+    from those values fired a select pulse before its first reference edge and held the ring for
+    about 2 ns (VDDR 8-11 mV high, over 150 ns to recover: docs/failures/81, docs/runs/loop.md runs
+    57 and 58); from the open-loop deck's values the first select pulse is the first after the
+    release. Raises LoopBenchError when `idle` is empty or a node of it is not in `state`."""
+    if not idle:
+        raise LoopBenchError("no open-loop select state to start a deck from a realigned one")
+    missing = [n for n in idle if n not in state]
+    if missing:
+        raise LoopBenchError(f"the realigned deck's state lacks select nodes {missing[:4]}")
+    out = dict(state)
+    out.update(idle)
+    return out
 
 
 def end_state(vec: dict, nodes: list[str]) -> dict:
@@ -735,6 +760,9 @@ def calibrate(s: Setup) -> dict:
     # solution, so that the DAC's move from the settled level to the dithered one does not start
     # the loop with a tuning-path transient (docs/failures/73, 74)
     cal["preset_v"] = move_tuning(cur, near, level, dc, slow)
+    # the select logic as the last open-loop deck left it: every deck continued from a realigned
+    # deck's end takes these in place of that deck's armed ones (`with_idle_select`)
+    cal["select_idle_v"] = {n: cur[n] for n in select_nodes(s)}
     cal["t_release"], cal["phase_s"] = align(s, cal)
     held(s, cal, nodes)
     cal["t_release"], cal["phase_s"] = align(s, cal)
@@ -1170,7 +1198,7 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
             s.say(f"{tag}: edge error {flat['mean_ps']:.1f} ps over its last {HELD_MEASURED} "
                   f"cycles, {flat['prev_ps']:.1f} ps over the {HELD_MEASURED} before: still "
                   f"moving, continued from its end")
-            cal["preset_v"] = end_state(v, nodes)
+            cal["preset_v"] = with_idle_select(end_state(v, nodes), cal["select_idle_v"])
             cal["t_release"], cal["phase_s"] = align(s, cal)
             continue
         if flat is None or not flat["flat"]:
@@ -1193,8 +1221,10 @@ def held(s: Setup, cal: dict, nodes: list[str]) -> None:
                    "measured": len(early), "level_after": new, "cycles": n_cycles,
                    "decks": runs}
     cal["level"] = float(new)
-    # the held deck's end, its tuning path moved from the held level to the corrected one
-    cal["preset_v"] = move_tuning(end_state(v, nodes), old, new, _dc_of(cal), slow_nodes(s))
+    # the held deck's end, its select logic idle (`with_idle_select`) and its tuning path moved
+    # from the held level to the corrected one
+    cal["preset_v"] = move_tuning(with_idle_select(end_state(v, nodes), cal["select_idle_v"]),
+                                  old, new, _dc_of(cal), slow_nodes(s))
 
 
 def closed_loop(s: Setup, cal: dict) -> dict:

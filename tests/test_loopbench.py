@@ -794,3 +794,105 @@ def test_state_nodes_hold_the_select_line_and_the_divider(tmp_path):
     # the ring, its banks and the tuning path as before; no node twice
     assert {"xmdll.fbp", "xmdll.xro.xbk_mp.n0", "xmdll.vctrl", "xmdll.xldo.vcf"} <= set(nodes)
     assert len(nodes) == len(set(nodes))
+
+
+SELECT_NETLIST = (SUB + "\n.subckt ldo VDD VSS NBIAS VCTRL EN VDDR\nr1 VCTRL vcf1 1k\n"
+                  "r2 vcf1 vcf 1k\n.ends ldo\n"
+                  ".subckt sel VDD VSS DIV CKTAP MODE SEL SELB CKTAPB\nr1 DIV q1 1k\n"
+                  "r2 q1 SEL 1k\n.ends sel\n"
+                  ".subckt div8 VDD VSS CK RSTB DIV CKB\nr1 CK ck1 1k\nr2 ck1 DIV 1k\n"
+                  ".ends div8\n")
+
+
+def test_with_idle_select_takes_the_select_logic_from_the_open_loop_end(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(SELECT_NETLIST)
+    s = loopbench.Setup(header=Path("h"), netlist=net, run_dir=tmp_path, corner="tt", vdd=1.8,
+                        fref_mhz=80.0)
+    sel = loopbench.select_nodes(s)
+    assert sel == ["xmdll.xro.sel", "xmdll.xro.selb", "divout", "xmdll.xro.xsel.q1",
+                   "xmdll.xro.xdiv8.ck1"]
+    armed = {n: 1.7 for n in sel} | {"xmdll.fbp": 0.3, "xmdll.vctrl": 1.1}
+    idle = {n: 0.01 for n in sel}
+    got = loopbench.with_idle_select(armed, idle)
+    assert {n: got[n] for n in sel} == idle
+    assert got["xmdll.fbp"] == 0.3 and got["xmdll.vctrl"] == 1.1
+    assert armed["xmdll.xro.sel"] == 1.7                    # the deck's own end is not changed
+    with pytest.raises(loopbench.LoopBenchError, match="no open-loop select state"):
+        loopbench.with_idle_select(armed, {})
+    with pytest.raises(loopbench.LoopBenchError, match="lacks select nodes"):
+        loopbench.with_idle_select({"xmdll.fbp": 0.3}, idle)
+
+
+def _realigned_record(s, t_ref0, n_cycles, err_of_t, nodes, end):
+    """A realigned deck's record: the reference pair with rising edges 0.5 ns after each source
+    edge, the ring's feedback pair at 8 x fref with every eighth edge err_of_t(t) from them, SEL
+    pulsing around each reference edge after the release, and the state nodes ending at `end`."""
+    fout = s.fout
+    t_stop = t_ref0 + n_cycles * s.tref
+    t = np.arange(0.0, t_stop, 5e-12)
+    tr0 = t_ref0 + 0.5e-9
+    ph_ref = 2 * np.pi * (t - tr0) / s.tref
+    ph_fb = 2 * np.pi * fout * (t - tr0 - err_of_t(t))
+    k = np.round((t - tr0) / s.tref)
+    near = tr0 + k * s.tref
+    sel = np.where((np.abs(t - near) < 0.3 / fout) & (near > loopbench.default_release(s)),
+                   s.vdd, 0.0)
+    v = {loopbench.REFP_V: 0.6 + np.sin(ph_ref) / 2, loopbench.REFN_V: 0.6 - np.sin(ph_ref) / 2,
+         "v(xmdll.fbp)": 0.6 + np.sin(ph_fb) / 2, "v(xmdll.fbn)": 0.6 - np.sin(ph_fb) / 2,
+         "v(xmdll.xro.sel)": sel}
+    for n in nodes:
+        if f"v({n})" not in v:
+            v[f"v({n})"] = np.full(t.size, end[n])
+    return t, v, t_stop
+
+
+def test_decks_after_a_realigned_deck_start_with_the_open_loop_select_logic(tmp_path,
+                                                                           monkeypatch):
+    net = tmp_path / "cells.spice"
+    net.write_text(SELECT_NETLIST)
+    s = loopbench.Setup(header=Path("h"), netlist=net, run_dir=tmp_path, corner="tt", vdd=1.8,
+                        fref_mhz=80.0)
+    sel = loopbench.select_nodes(s)
+    tuning = loopbench.tuning_nodes(s)
+    nodes = ["xmdll.fbp", "xmdll.fbn", "xmdll.xro.mp"] + sel + tuning
+    dc = {lv: {n: 1.0 + 0.01 * lv for n in tuning} for lv in (4, 5, 6, 7)}
+    idle = {n: 0.02 for n in sel}                         # the slope deck's end: sel idle
+    cal = {"band": 3, "level": 5.5, "rel_slope_per_level": 0.015, "phase_s": 0.0,
+           "t_release": loopbench.default_release(s),
+           "tuning_dc": {str(k): x for k, x in dc.items()}, "select_idle_v": idle,
+           "preset_v": {n: 0.5 for n in nodes} | idle}
+    armed = {n: 1.75 for n in sel}                        # a realigned deck's end: sel armed
+    starts = []
+
+    def fake_deck(s_, cal_, tag, mode, k_step, n_cycles, save_nodes, title, t_release=None,
+                  step_at=None, t_ref0=loopbench.T_REF0):
+        starts.append((tag, dict(cal_["preset_v"])))
+        t_cut = t_ref0 + (n_cycles - 8.5) * s.tref + 0.25 / s.fout
+        if tag == "calib_held":       # still moving: -10 ps, then -25 ps over its last 8 cycles
+            err = lambda t: np.where(t < t_cut, -10e-12, -25e-12)   # noqa: E731
+        else:                         # the continuation: flat at -20 ps
+            err = lambda t: np.full(t.size, -20e-12)                # noqa: E731
+        end = {n: 0.7 for n in nodes} | armed
+        t, v, t_stop = _realigned_record(s, t_ref0, n_cycles, err, nodes, end)
+        return {"t": t, "v": v, "t_stop": t_stop, "t_release": t_release,
+                "early": [1] * n_cycles, "clk_times": [], "codes": [], "log": []}
+
+    def fake_align(s_, cal_):
+        starts.append(("calib_align", dict(cal_["preset_v"])))
+        return loopbench.default_release(s), 0.0
+
+    monkeypatch.setattr(loopbench, "_loop_deck", fake_deck)
+    monkeypatch.setattr(loopbench, "align", fake_align)
+    loopbench.held(s, cal, nodes)
+    assert [x[0] for x in starts] == ["calib_held", "calib_align", "calib_held_1"]
+    # the first held deck continues the open-loop deck (its select logic idle already); the align
+    # deck and the continuation after it take the held deck's end with the open-loop select logic
+    for tag, pre in starts:
+        assert {n: pre[n] for n in sel} == idle, tag
+    assert starts[1][1]["xmdll.xro.mp"] == 0.7 and starts[2][1]["xmdll.xro.mp"] == 0.7
+    # the closed loop's start (cal["preset_v"]): the continuation's end, the select logic idle
+    assert {n: cal["preset_v"][n] for n in sel} == idle
+    assert cal["preset_v"]["xmdll.xro.mp"] == 0.7
+    assert cal["held"]["edge_error_ps"] == pytest.approx(-20.0, abs=0.5)
+    assert [d["flat"] for d in cal["held"]["decks"]] == [False, True]

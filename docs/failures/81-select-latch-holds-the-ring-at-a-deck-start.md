@@ -26,3 +26,34 @@ some 3 ns in) in place of the ring's feedback.
 Mended: state_nodes holds SEL, SELB, DIVOUT and the inner nets of sel and div8 (SELECT_NETS,
 SELECT_CELLS), so every deck continued from another's end (settle decks, their continuations, the
 held deck and the closed loop) starts with the select logic where the ring left it.
+
+## Addendum: the same at the start of every deck continued from a realigned deck
+
+Runs: bench loop at ss, fref 80 MHz (docs/runs/loop.md run 57), its align deck after calib_held;
+development script build/dev/exp/idle_sel.py (run 58); bench loop at tt, fref 80 MHz on e41c8e6
+(run 61, /work/runs/h_loop/r61_base_tt80), the align deck after calib_held and calib_held_1.
+
+Seen: the mend above left the select logic in the state that a deck hands on, and a realigned deck
+(MODE = 1) hands on an armed one: it ends at a reference edge, where a select pulse is due. In run
+57 the align deck after the held deck fired a select pulse at 0.79-3.7 ns and held the ring (first
+period 3.65 ns, VDDR 1112 -> 1120 mV). In run 61 (tt 80 MHz) the align deck after calib_held and
+calib_held_1 itself (each continued from a held deck's end) had SEL at 1.84 V by 0.62 ns, a first
+ring period of 3.58 and 3.46 ns (1.53 ns after it) and VDDR 1143.1 mV at the start, 1151.9 and
+1151.3 mV at 3 ns, back to 1142.5 mV only by 20 ns; calib_held_1's edge error read -1917, -124,
++60, +80 ps over its first four cycles after the release. The closed loop, continued from the last
+held deck's end, started the same way. In run 58 the same realigned deck, with sel's and div8's
+nodes taken from the last open-loop deck's end instead, fired its first select pulse at 24.1 ns,
+after the release at 20.75 ns, with ring periods of 1547-1559 ps from the first.
+
+Cause: at a realigned deck's end sel's latches and the divider are where a select pulse is about
+to fire; a deck that starts from them (with the divider in reset until its own release and REF
+low until its first edge) lets the pulse fire at once, and the multiplexer passes the reference
+pair's low level in place of the ring's feedback.
+
+Mended: the calibration keeps the select logic's nodes (loopbench.select_nodes: SELECT_NETS and
+the inner nets of sel and div8) as the last open-loop deck (the slope deck) left them
+(cal["select_idle_v"]); every state taken from a realigned deck's end for another deck (a held
+deck's continuation and its align deck, and the closed loop and its align deck) takes those nodes
+from there (loopbench.with_idle_select), every other node from the realigned deck's end.
+tests/test_loopbench.py runs the held deck on synthetic records and checks that the align deck,
+the continuation and the closed loop's start all carry the open-loop select logic.
