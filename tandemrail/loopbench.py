@@ -1043,8 +1043,10 @@ def align(s: Setup, cal: dict) -> tuple[float, float]:
     of a period each cycle (up to about 30 cycles at 640 MHz). Returns (release, phase): phase is
     the covered feedback edge minus the reference edge after the move (within half a ring
     period), the phase error with which the closed loop starts."""
-    res = _loop_deck(s, cal, "calib_align", mode=1, k_step=0, n_cycles=ALIGN_CYCLES, save_nodes=[],
-                     title=f"loop bench: calib_align, MODE 1, {s.corner}")
+    n = sum(1 for d in s.decks if re.fullmatch(r"calib_align(_\d+)?", str(d.get("deck"))))
+    tag = "calib_align" if n == 0 else f"calib_align_{n}"     # each its own raw file and record
+    res = _loop_deck(s, cal, tag, mode=1, k_step=0, n_cycles=ALIGN_CYCLES, save_nodes=[],
+                     title=f"loop bench: {tag}, MODE 1, {s.corner}")
     sel = _select_of(s, res)
     t_rel = res["t_release"] + sel["shift"] * sel["period"]
     phase = sel["phase_error"] + sel["shift"] * sel["period"]
@@ -1072,12 +1074,18 @@ def check_select(rises: np.ndarray, tref: float, tol: float = 0.1) -> None:
                          f"{r[k + 1] * 1e9:.1f} ns")
 
 
-HELD_LEAD = 100e-9    # the held deck: after the release, the closing transient (the
-                      # realignment's load on the regulator: VDDR 0.8 mV in some 80 ns, the edge
-                      # error from +13 to -5 ps, docs/runs/loop.md run 51) before the cycles it
-                      # compares; it starts with its tuning path at the held level's DC solution
-                      # (`move_tuning`), so nothing slower follows (from the last level's state,
-                      # VCF still moved 1.3 mV over 600 ns: run 48)...
+HELD_LEAD = 300e-9    # the held deck: after the release, the closing transient before the cycles
+                      # it compares. Every realigned deck starts with its tuning path at the
+                      # dithered level's DC solution, but the controller holds the DAC at the
+                      # preset's nearest whole level from the deck's start until it enters S_ACQ,
+                      # three reference edges after the release (some 65 ns at 80 MHz), and the
+                      # dithered DAC then settles VCTRL some 0.6 mV above the DC table's
+                      # interpolation: at tt 80 MHz (level 5.411) VCTRL fell 1.1 mV and rose 1.7,
+                      # VCF fell 0.6 mV, and the edge error rose from 0 to +16 ps at 110 ns after
+                      # the release and came back to -1 ps only by some 280 ns (docs/runs/loop.md
+                      # run 61). A continuation, released and reset afresh, repeats the transient,
+                      # so with 100 ns here the held deck was continued twice and read as it stood
+                      # (run 60); 300 ns lets one deck pass it...
 HELD_MEASURED = 8     # ...then twice 8 cycles: the last 8 give the edge error...
 HELD_FLAT_PS = 5.0    # ...once their mean lies within 5 ps of the 8 cycles' before, or within
                       # 2.5 standard errors of the difference where the cycles scatter more;

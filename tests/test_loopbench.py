@@ -728,9 +728,9 @@ def test_held_flat_compares_the_last_cycles_with_those_before():
 
 
 def test_held_cycles_cover_the_release_the_transient_and_twice_the_measured():
-    assert loopbench.held_cycles(12.5e-9) == 2 + 8 + 16           # 80 MHz: 100 ns in 8 cycles
-    assert loopbench.held_cycles(20e-9) == 2 + 5 + 16             # 50 MHz: in 5
-    assert loopbench.held_cycles(1 / 65e6) == 2 + 7 + 16
+    assert loopbench.held_cycles(12.5e-9) == 2 + 24 + 16          # 80 MHz: 300 ns in 24 cycles
+    assert loopbench.held_cycles(20e-9) == 2 + 15 + 16            # 50 MHz: in 15
+    assert loopbench.held_cycles(1 / 65e6) == 2 + 20 + 16
 
 
 def _ring_record(f_of_t, t_stop, n=200001):

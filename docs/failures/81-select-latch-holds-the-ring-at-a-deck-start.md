@@ -39,8 +39,9 @@ Seen: the mend above left the select logic in the state that a deck hands on, an
 period 3.65 ns, VDDR 1112 -> 1120 mV). In run 61 (tt 80 MHz) the align deck after calib_held and
 calib_held_1 itself (each continued from a held deck's end) had SEL at 1.84 V by 0.62 ns, a first
 ring period of 3.58 and 3.46 ns (1.53 ns after it) and VDDR 1143.1 mV at the start, 1151.9 and
-1151.3 mV at 3 ns, back to 1142.5 mV only by 20 ns; calib_held_1's edge error read -1917, -124,
-+60, +80 ps over its first four cycles after the release. The closed loop, continued from the last
+1151.3 mV at 3 ns, back to 1142.5 mV only by 20 ns; in calib_held_1 that pulse covered a ring edge
+1917 ps before the reference edge, and the first pulses after the release read -124, +60 and
++80 ps. The closed loop, continued from the last
 held deck's end, started the same way. In run 58 the same realigned deck, with sel's and div8's
 nodes taken from the last open-loop deck's end instead, fired its first select pulse at 24.1 ns,
 after the release at 20.75 ns, with ring periods of 1547-1559 ps from the first.
