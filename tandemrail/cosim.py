@@ -35,7 +35,11 @@ Behaviour measured with benches/blocks/dcosim_smoke.py (tt, ss, ff):
   rising clk edge. The outputs that the Verilog holds at t = 0 (a variable's initial value) reach
   the bridges at once (within d_cosim's delay), so the bench's top holds dac_t at the reset level
   and fine at 64 until the first clock edge: at 0 V the DAC's output net fell 5.6 mV in those
-  4 ns and every realigned deck began with that dip (docs/failures/79).
+  4 ns and every realigned deck began with that dip (docs/failures/79). From the first edge
+  until mdll_ctrl's modulator takes its first step (two edges after rst_n's release, when its
+  reset synchroniser lets go) the top drives dac_t from a first-order modulator of the preset,
+  where mdll_ctrl holds the preset's whole level, so that the DAC's mean is the preset's level
+  from the start (docs/failures/83).
 - REFCK (50 %) to T0..T13 after the kit buffers (5 fF each) takes about 100-135 ps; the spread
   is the adc_bridge's time-step quantisation.
 - Once any XSPICE device is in a deck, ngspice forces trtol to 1 for the whole circuit ("Reducing
@@ -57,7 +61,8 @@ RTL_FILES = ["mdll_pkg.sv", "acc.sv", "dsm2.sv", "therm.sv", "udiv.sv", "fcount.
              "mdll_ctrl.sv"]
 SV = Path(__file__).resolve().parent / "sv"
 BENCH_FILES = ["ctrl_start.sv"]     # the bench's top: the DAC at its reset level before the first
-TOP = "mdll_ctrl_start"             # clock edge (docs/failures/79)
+TOP = "mdll_ctrl_start"             # clock edge, then at the preset's mean until the controller's
+                                    # modulator runs (docs/failures/79, 83)
 LEVEL_UNIT = 1024 * 16      # accumulator LSBs per DAC level (10 fraction bits + 4 dropped LSBs)
 FINE_BITS = 7
 FINE_MID = 64               # the fine DAC's zero

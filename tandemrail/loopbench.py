@@ -1074,18 +1074,18 @@ def check_select(rises: np.ndarray, tref: float, tol: float = 0.1) -> None:
                          f"{r[k + 1] * 1e9:.1f} ns")
 
 
-HELD_LEAD = 300e-9    # the held deck: after the release, the closing transient before the cycles
-                      # it compares. Every realigned deck starts with its tuning path at the
-                      # dithered level's DC solution, but the controller holds the DAC at the
-                      # preset's nearest whole level from the deck's start until it enters S_ACQ,
-                      # three reference edges after the release (some 65 ns at 80 MHz), and the
-                      # dithered DAC then settles VCTRL some 0.6 mV above the DC table's
-                      # interpolation: at tt 80 MHz (level 5.411) VCTRL fell 1.1 mV and rose 1.7,
-                      # VCF fell 0.6 mV, and the edge error rose from 0 to +16 ps at 110 ns after
-                      # the release and came back to -1 ps only by some 280 ns (docs/runs/loop.md
-                      # run 61). A continuation, released and reset afresh, repeats the transient,
-                      # so with 100 ns here the held deck was continued twice and read as it stood
-                      # (run 60); 300 ns lets one deck pass it...
+HELD_LEAD = 200e-9    # the held deck: after the release, the closing transient before the cycles
+                      # it compares. The deck starts with its tuning path at the dithered level's
+                      # DC solution and (since the d_cosim top's modulator of the preset) the DAC
+                      # at the preset's mean level from the first clock edge; what is left is the
+                      # dithered DAC's own settling (its output net some 0.9 mV above the DC
+                      # table's, VCTRL 0.2-0.6 mV): at tt 80 MHz the edge error went from 0 to
+                      # -12 ps in some 125 ns after the release, overshot to -16 ps until 200 ns
+                      # and held -12 +- 1.5 ps from there (docs/runs/loop.md run 62). With the DAC
+                      # at the whole level until the controller's modulator ran, the transient
+                      # lasted some 300 ns, every continuation repeated it, and with 100 ns here
+                      # the deck was continued twice and read as it stood (runs 60, 61:
+                      # docs/failures/83)...
 HELD_MEASURED = 8     # ...then twice 8 cycles: the last 8 give the edge error...
 HELD_FLAT_PS = 5.0    # ...once their mean lies within 5 ps of the 8 cycles' before, or within
                       # 2.5 standard errors of the difference where the cycles scatter more;

@@ -365,7 +365,7 @@ def test_sim_stats_read_and_missing():
 
 # ------------------------------------------------------------------------- the logic's trace file
 
-def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None):
+def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None, dac=False):
     """Compile the loop's d_cosim top (cosim.compile_rtl: mdll_ctrl under
     tandemrail/sv/ctrl_start.sv, the bypass and overrides) with tests/cases/tb_start_drive.sv as
     a second root and run it; returns (the log's edges, the top's outputs printed at 1 ns)."""
@@ -382,9 +382,12 @@ def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None):
            *[str(cosim.RTL / f) for f in cosim.RTL_FILES],
            *[str(cosim.SV / f) for f in cosim.BENCH_FILES], str(cases / "tb_start_drive.sv")]
     subprocess.run(cmd, check=True, capture_output=True, timeout=120)
-    run = subprocess.run([vvp, "-n", str(out), f"+cycles={cycles}"], check=True,
-                         capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    run = subprocess.run([vvp, "-n", str(out), f"+cycles={cycles}"] + (["+dac"] if dac else []),
+                         check=True, capture_output=True, text=True, timeout=120, cwd=tmp_path)
     start = [ln.split()[1:] for ln in run.stdout.splitlines() if ln.startswith("start ")]
+    if dac:
+        start = [(float(ln.split()[1]) * 1e-12, ln.split()[2].count("1"))   # %t in ps
+                 for ln in run.stdout.splitlines() if ln.startswith("dac ")]
     return cosim.read_code(log), start
 
 
@@ -728,9 +731,9 @@ def test_held_flat_compares_the_last_cycles_with_those_before():
 
 
 def test_held_cycles_cover_the_release_the_transient_and_twice_the_measured():
-    assert loopbench.held_cycles(12.5e-9) == 2 + 24 + 16          # 80 MHz: 300 ns in 24 cycles
-    assert loopbench.held_cycles(20e-9) == 2 + 15 + 16            # 50 MHz: in 15
-    assert loopbench.held_cycles(1 / 65e6) == 2 + 20 + 16
+    assert loopbench.held_cycles(12.5e-9) == 2 + 16 + 16          # 80 MHz: 200 ns in 16 cycles
+    assert loopbench.held_cycles(20e-9) == 2 + 10 + 16            # 50 MHz: in 10
+    assert loopbench.held_cycles(1 / 65e6) == 2 + 13 + 16
 
 
 def _ring_record(f_of_t, t_stop, n=200001):
@@ -896,3 +899,23 @@ def test_decks_after_a_realigned_deck_start_with_the_open_loop_select_logic(tmp_
     assert cal["preset_v"]["xmdll.xro.mp"] == 0.7
     assert cal["held"]["edge_error_ps"] == pytest.approx(-20.0, abs=0.5)
     assert [d["flat"] for d in cal["held"]["decks"]] == [False, True]
+
+
+def test_start_top_gives_the_dac_the_presets_mean_until_the_controllers_modulator_runs(tmp_path):
+    # the top's first-order modulator of the preset from the first edge, where mdll_ctrl holds
+    # its modulator at the whole level 5 in reset (docs/failures/83); then mdll_ctrl's own DAC
+    preset = cosim.preset_for_level(5.411)
+    edges, dac = _run_start_top(tmp_path, preset, 0, 3, cycles=40, dac=True)
+    # dac: (time of a falling edge, DAC level); the tb's rising edges at 5, 15, ... ns; the log's
+    # edges give mdll_ctrl's level and state as they stood before each rising edge
+    own = {round(e.time * 1e9): e.level for e in edges if e.level >= 0}
+    by_rise = [(round(t * 1e9) - 5, lv) for t, lv in dac]      # the rising edge before each
+    # mdll_ctrl enters S_ACQ at the edge at which its modulator takes its first step
+    first_run = min(round(e.time * 1e9) for e in edges
+                    if e.state == cosim.STATES["S_ACQ"]) - 10
+    pre = [lv for t, lv in by_rise if t < first_run]
+    assert len(pre) >= 5 and set(pre) == {5, 6}
+    assert sum(pre) / len(pre) == pytest.approx(5.411, abs=0.5 / len(pre))
+    # from there on the top passes mdll_ctrl's own level
+    after = [(t, lv) for t, lv in by_rise if t >= first_run and t + 10 in own]
+    assert len(after) > 20 and all(lv == own[t + 10] for t, lv in after)

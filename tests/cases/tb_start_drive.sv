@@ -5,10 +5,13 @@
 // (binary) once; then: clock period 10 ns from 5 ns, rst_n low over the first three rising edges,
 // early alternating on falling edges for the first 40 cycles after the release, then 2 early of
 // every 3; div low; no register write. Runs +cycles=N rising edges (default 120) after the release.
+// With +dac it also prints "dac <time ns> <dac_t>" (binary) at every falling clock edge.
 `timescale 1ns/1ps
 module tb_start_drive;
     logic clk = 1'b0, rst_n = 1'b0, early = 1'b0;
     integer n, cycles;
+    always @(negedge clk)
+        if ($test$plusargs("dac")) $display("dac %0t %b", $time, mdll_ctrl_start.dac_t);
     initial begin
         force mdll_ctrl_start.clk = clk;
         force mdll_ctrl_start.rst_n = rst_n;
