@@ -42,7 +42,8 @@ ring period of 3.58 and 3.46 ns (1.53 ns after it) and VDDR 1143.1 mV at the sta
 1151.3 mV at 3 ns, back to 1142.5 mV only by 20 ns; in calib_held_1 that pulse covered a ring edge
 1917 ps before the reference edge, and the first pulses after the release read -124, +60 and
 +80 ps. The closed loop, continued from the last
-held deck's end, started the same way. In run 58 the same realigned deck, with sel's and div8's
+held deck's end, started the same way (SEL up at 0.62 ns, a first period of 3.58 ns, VDDR 1151.9 mV
+at 3 ns). In run 58 the same realigned deck, with sel's and div8's
 nodes taken from the last open-loop deck's end instead, fired its first select pulse at 24.1 ns,
 after the release at 20.75 ns, with ring periods of 1547-1559 ps from the first.
 
@@ -57,4 +58,7 @@ the inner nets of sel and div8) as the last open-loop deck (the slope deck) left
 deck's continuation and its align deck, and the closed loop and its align deck) takes those nodes
 from there (loopbench.with_idle_select), every other node from the realigned deck's end.
 tests/test_loopbench.py runs the held deck on synthetic records and checks that the align deck,
-the continuation and the closed loop's start all carry the open-loop select logic.
+the continuation and the closed loop's start all carry the open-loop select logic. In run 62 (tt
+80 MHz) the closed loop, continued from the held deck's end, started clean: SEL at most 4 mV over
+its first 5 ns, its first ring periods 1552-1564 ps, its first select pulse at 27.2 ns after the
+release at 23.9 ns.
