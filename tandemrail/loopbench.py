@@ -181,15 +181,31 @@ def _prepare(s: Setup) -> None:
     deck.prepare(s.run_dir, s.parents_dir)
 
 
+# Every deck bounds ngspice's fallback for an operating point that does not converge (a transient
+# of 50 steps instead of the default 10 us, which runs with the ring oscillating in it: the ff
+# scan deck spent over 30 minutes of CPU there, docs/failures/83) and fails when it was used.
+OPTRAN = "optran 1 1 1 400p 20n 0"
+OPTRAN_NOTE = "Transient op started"
+
+
+def check_op(log_text: str, tag: str) -> None:
+    """Raise LoopBenchError when a deck's operating point needed ngspice's transient fallback
+    (OPTRAN_NOTE in its log): its start is then not a DC solution."""
+    if OPTRAN_NOTE in log_text:
+        raise LoopBenchError(f"{tag}: the DC operating point did not converge (ngspice fell back "
+                             "on its transient operating point, which is not a DC solution)")
+
+
 def _transient(s: Setup, tag: str, title: str, body: list[str], saves: list[str], tmax: float,
                t_stop: float) -> tuple[np.ndarray, dict]:
     """Write, run and read one transient deck; log its wall time and time points."""
     raw = s.run_dir / f"{tag}.raw"
-    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+    control = [OPTRAN, "save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
                RUSAGE, f"write {raw} " + " ".join(saves)]
     deck_path = s.run_dir / f"{tag}.sp"
     deck_path.write_text(_deck(s, title, body, control))
     text, wall, cpu = _run_timed(s, deck_path)
+    check_op(text, tag)
     st = sim_stats(text)
     st.update({"deck": tag, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
                "t_stop_ns": round(t_stop * 1e9, 3), "tmax_ps": round(tmax * 1e12, 3)})
@@ -237,12 +253,14 @@ def _ring_edges(t: np.ndarray, vp: np.ndarray, vn: np.ndarray) -> np.ndarray:
 
 def _open_loop(s: Setup, tag: str, bands: list[tuple[float, int]],
                levels: list[tuple[float, int]], t_stop: float, save_nodes: list[str],
-               f_max: float, steps: int, preset: dict | None = None):
+               f_max: float, steps: int, preset: dict | None = None,
+               extra: list[str] | None = None):
     """An open-loop deck (MODE = 0): the band and DAC codes follow their schedules; the time step
     gives `steps` steps a cycle up to the ring frequency f_max. The static control
     inputs are bench sources on the blocks' digital inputs (a register's levels, through
-    deck.driven); the reference still comes through its kit buffer."""
-    body = open_loop_body(s, bands, levels, preset)
+    deck.driven); the reference still comes through its kit buffer. extra: lines added to the
+    body (the scan's .nodeset, `start_nodeset`)."""
+    body = open_loop_body(s, bands, levels, preset) + list(extra or [])
     tmax = 1.0 / f_max / steps
     saves = ["v(xmdll.fbp)", "v(xmdll.fbn)"] + [f"v({n})" for n in save_nodes]
     saves = list(dict.fromkeys(saves))
@@ -535,6 +553,40 @@ def scan_bands(fout: float) -> list[int]:
     return [15, 10, 0, 5] if fout > 520e6 else [0, 5, 15, 10]
 
 
+def start_nodeset(s: Setup, bands: list[tuple[float, int]],
+                  levels: list[tuple[float, int]]) -> list[str]:
+    """The scan deck's .nodeset (the one deck that starts from an operating point): deck
+    calib_op, the scan's body (its ring kicked) with the logic's latches held in a known state
+    by .ic (bench osc's START_LATCH: at a ring at rest the level shifters of sel, div8 and outbuf
+    are bistable, docs/failures/75), whose initial transient solution gives every node's
+    voltage. Without it the whole mdll's operating point did not converge at ff 1.89 V -40 C
+    (dynamic gmin, true gmin and source stepping failed: docs/failures/83). Fails when that
+    operating point needed ngspice's transient fallback."""
+    from tandemrail.osc import START_LATCH, START_OP_TRAN   # bench osc's known start state
+    raw = s.run_dir / "calib_op.raw"
+    body = open_loop_body(s, bands[:1], levels[:1], None)
+    body += [f".ic v({n})={(s.vdd if hi else 0.0):.4f}" for n, hi in START_LATCH]
+    control = [OPTRAN, START_OP_TRAN, f"write {raw}"]
+    deck_path = s.run_dir / "calib_op.sp"
+    deck_path.write_text(_deck(s, f"loop bench: calib_op (the scan's start with the logic's "
+                                  f"latches held), {s.corner}", body, control))
+    s.say("running calib_op (the scan's operating point with the logic's latches held)")
+    text, wall, cpu = _run_timed(s, deck_path)
+    check_op(text, "calib_op")
+    _log_deck(s, {"deck": "calib_op", "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
+                  "t_stop_ns": 0.0})
+    plot = rawfile.read_plots(raw)[-1]
+    volts = {n[2:-1] if n.startswith("v(") else n: float(plot.data[n.lower()][0])
+             for n, kind in zip(plot.names, plot.types)
+             if kind == "voltage" and not n.startswith("m.") and "#" not in n}
+    missing = [n for n, _ in START_LATCH if n not in volts]
+    if missing:
+        raise LoopBenchError(f"calib_op: the netlist has no node {', '.join(missing)}")
+    lines = [f"v({n})={x:.6g}" for n, x in volts.items()]
+    s.say(f"calib_op: {len(lines)} node voltages for the scan's .nodeset, {cpu:.0f} s of CPU")
+    return [".nodeset " + " ".join(lines[i:i + 6]) for i in range(0, len(lines), 6)]
+
+
 def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
     """Deck calib_scan: the ring at SCAN_LEVEL while the band steps through `scan_bands`. Each
     band's frequency is read once successive windows of SCAN_WINDOW cycles agree within SCAN_TOL
@@ -548,8 +600,10 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
         bands.append((t, b))
         spans.append((b, t, t + span))
         t += span
+    known = start_nodeset(s, bands, [(0.0, SCAN_LEVEL)])
     tvec, vec = _open_loop(s, "calib_scan" + ("" if stretch == 1.0 else f"_x{stretch:g}"), bands,
-                           [(0.0, SCAN_LEVEL)], t, nodes, F_SCAN_MAX, s.steps_freq)
+                           [(0.0, SCAN_LEVEL)], t, nodes, F_SCAN_MAX, s.steps_freq,
+                           extra=known)
     edges = _ring_edges(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"])
     f = {}
     try:

@@ -794,3 +794,13 @@ def test_state_nodes_hold_the_select_line_and_the_divider(tmp_path):
     # the ring, its banks and the tuning path as before; no node twice
     assert {"xmdll.fbp", "xmdll.xro.xbk_mp.n0", "xmdll.vctrl", "xmdll.xldo.vcf"} <= set(nodes)
     assert len(nodes) == len(set(nodes))
+
+
+def test_a_deck_whose_operating_point_fell_back_fails():
+    ok = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    fell = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+            "Note: Transient op started\nNote: Transient op finished successfully\n")
+    loopbench.check_op(ok, "calib_scan")
+    with pytest.raises(loopbench.LoopBenchError, match="did not converge"):
+        loopbench.check_op(fell, "calib_scan")
+
