@@ -575,10 +575,7 @@ def start_nodeset(s: Setup, bands: list[tuple[float, int]],
     check_op(text, "calib_op")
     _log_deck(s, {"deck": "calib_op", "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
                   "t_stop_ns": 0.0})
-    plot = rawfile.read_plots(raw)[-1]
-    volts = {n[2:-1] if n.startswith("v(") else n: float(plot.data[n.lower()][0])
-             for n, kind in zip(plot.names, plot.types)
-             if kind == "voltage" and not n.startswith("m.") and "#" not in n}
+    volts = rawfile.first_node_voltages(raw)
     missing = [n for n, _ in START_LATCH if n not in volts]
     if missing:
         raise LoopBenchError(f"calib_op: the netlist has no node {', '.join(missing)}")

@@ -41,7 +41,7 @@ from pathlib import Path
 
 import numpy as np
 
-__all__ = ["RawFileError", "RawPlot", "read_plots", "read_raw", "read"]
+__all__ = ["RawFileError", "RawPlot", "read_plots", "read_raw", "read", "first_node_voltages"]
 
 
 class RawFileError(ValueError):
@@ -305,3 +305,13 @@ def read(path: str | Path, names: list[str] | tuple[str, ...] | None = None
          ) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """(time, vectors) of the one transient plot of a raw file: read_raw(path, names, "tran")."""
     return read_raw(path, names, "tran")
+
+
+def first_node_voltages(path: str | Path) -> dict[str, float]:
+    """Every node voltage at the first point of the raw file's last plot (node name -> V, the
+    v(...) wrapper removed; device vectors and internal nodes left out): the operating point
+    of a deck whose transient starts from it, for a .nodeset of the next deck."""
+    plot = read_plots(path)[-1]
+    return {n[2:-1] if n.startswith("v(") else n: float(plot.data[n.lower()][0])
+            for n, kind in zip(plot.names, plot.types)
+            if kind == "voltage" and not n.startswith("m.") and "#" not in n}

@@ -799,3 +799,25 @@ def test_settled_approach_fit_tolerance_takes_the_windows_scatter():
         settled_approach(e, 20e-9, 8, 1e-3)
     with pytest.raises(MeasureError):
         settled_approach(e, 20e-9, 8, 1e-3, fit_tol_rel=0.0)
+
+
+def test_first_node_voltages_reads_the_start_of_the_last_plot(tmp_path):
+    """A divider's transient from its operating point: every node's voltage at the first point,
+    device currents left out (the .nodeset of a following deck)."""
+    exe = shutil.which("ngspice")
+    if exe is None:
+        pytest.fail("ngspice is not on PATH: the raw-file tests need it")
+    raw = tmp_path / "div.raw"
+    deck = tmp_path / "div.cir"
+    deck.write_text("* divider\nv1 top 0 dc 1.5\nr1 top mid 1k\nxd mid 0 half\n"
+                    ".subckt half a b\nr2 a c 500\nr3 c b 500\n.ends\n"
+                    f".control\nset num_threads=1\ntran 1e-9 2e-9\nwrite {raw}\n.endc\n.end\n")
+    res = subprocess.run([exe, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=60)
+    assert res.returncode == 0, res.stdout[-2000:]
+    from tandemrail.rawfile import first_node_voltages
+    v = first_node_voltages(raw)
+    assert v["top"] == pytest.approx(1.5, abs=1e-9)
+    assert v["mid"] == pytest.approx(0.75, abs=1e-9)
+    assert v["xd.c"] == pytest.approx(0.375, abs=1e-9)
+    assert not any(k.startswith("i(") or "#" in k for k in v)
