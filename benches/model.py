@@ -183,24 +183,10 @@ def ring_supply_gain(meas: dict) -> float:
     return float((f[1] - f[0]) / (v[1] - v[0]))
 
 
-FIT_F_MAX = 60e6                            # the transfers' fits, up to 60 MHz (run 17)
-FIT_ORDERS = [(1, 0), (2, 0), (2, 1), (3, 1), (3, 2), (4, 2), (4, 3), (5, 2), (5, 3)]
-FIT_GOOD = 0.01                             # the least order whose rms relative error is below
 FINE_CHECK_NS = (10, 20, 50, 100, 200, 400, 800)   # the code step against the .ac's fit
-
-
-def fit_path(f_hz, h, f_max_hz: float = FIT_F_MAX) -> tuple[m.TransferFit, float]:
-    """The least order of FIT_ORDERS (poles, zeros; the delay chosen by the fit) whose rms
-    relative error up to f_max_hz is under FIT_GOOD, else the best of them: (fit, error)."""
-    best = None
-    for n_p, n_z in FIT_ORDERS:
-        fit = m.fit_transfer(f_hz, h, n_p, n_z, None, f_max_hz)
-        err = m.fit_error(fit, f_hz, h, f_max_hz)
-        if err < FIT_GOOD:
-            return fit, err
-        if best is None or err < best[1]:
-            best = (fit, err)
-    return best
+# the transfers' fits: the least order under 1 % rms relative error up to 60 MHz
+# (tandemrail.model.fit_path, which bench loop's agreement fits with too)
+fit_path = m.fit_path
 
 
 def step_response(fit: m.TransferFit, t_s) -> np.ndarray:

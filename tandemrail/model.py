@@ -1294,6 +1294,26 @@ def fit_error(fit: TransferFit, f_hz, h, f_max_hz: float | None = None) -> float
     return float(np.sqrt(np.mean(np.abs(fit.h(f[k]) / hv[k] - 1.0) ** 2)))
 
 
+FIT_F_MAX = 60e6                 # the fits reach 60 MHz (docs/runs/model.md run 17)
+FIT_ORDERS = [(1, 0), (2, 0), (2, 1), (3, 1), (3, 2), (4, 2), (4, 3), (5, 2), (5, 3)]
+FIT_GOOD = 0.01                  # the least order whose rms relative error is below
+
+
+def fit_path(f_hz, h, f_max_hz: float = FIT_F_MAX) -> tuple[TransferFit, float]:
+    """A measured tuning-path transfer fitted (bench model's fits, and bench loop's for the
+    agreement): the least order of FIT_ORDERS (poles, zeros; the delay chosen by the fit) whose
+    rms relative error up to f_max_hz is under FIT_GOOD, else the best of them: (fit, error)."""
+    best = None
+    for n_p, n_z in FIT_ORDERS:
+        fit = fit_transfer(f_hz, h, n_p, n_z, None, f_max_hz)
+        err = fit_error(fit, f_hz, h, f_max_hz)
+        if err < FIT_GOOD:
+            return fit, err
+        if best is None or err < best[1]:
+            best = (fit, err)
+    return best
+
+
 class LtiPath:
     """A TransferFit run in time: its input is held between changes (`set_input`, which take
     effect delay_s later), and `advance(t_end)` returns the integral of the output from the last
