@@ -4,23 +4,30 @@
 signoff runs this once for each corner and reference frequency, with $SIGNOFF_HEADER (the
 corner's models), $SIGNOFF_NETLIST (the leaf blocks, schematic or extracted), $SIGNOFF_DIR (this
 run's folder), $SIGNOFF_CORNER, $SIGNOFF_VDD and $SIGNOFF_FREF_MHZ. It prints the
-figure locked and, only when locked = 1, spur_dbc, power_mw and agree_pct (the last when the
-phase-domain model offers `tandemrail.model.code_after_step`), as the limits file defines them
-(tandemrail/loopbench.py says how); for an unlocked run it says plainly which figures it withholds
-and why. It exits non-zero when a simulation fails or its results cannot be read. A corner at
-which no band holds 8 x fref, or whose select line does not pulse once a reference cycle, is a
-measured miss: it prints locked = 0 and says why.
+figure locked and, only when locked = 1, spur_dbc, power_mw and agree_pct, as the limits file
+defines them (tandemrail/loopbench.py says how); for an unlocked run it says plainly which figures
+it withholds and why. agree_pct compares the run's integral code after the reference step with the
+phase-domain model's started from the run's own state at the step (tandemrail/agree.py: the
+logic's registers replayed bit for bit from the run's log, the tuning path's state from the run's
+levels and fine codes through this corner's measured and fitted transfer, loopbench.tuning_fit,
+the ring's gain from the calibration; noiseless, an ideal bang-bang detector); the same at
++-10 % ring gain is printed beside it as a progress line and kept in trace.json, a sensitivity
+that gates nothing. It exits non-zero when a simulation fails or its results cannot be read. A
+corner at which no band holds 8 x fref, or whose select line does not pulse once a reference
+cycle, is a measured miss: it prints locked = 0 and says why.
 """
+import json
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tandemrail import loopbench  # noqa: E402
+from tandemrail import agree, loopbench  # noqa: E402
+from tandemrail.blockmeas import BlockMeasError  # noqa: E402
 from tandemrail.spice import SimulationError  # noqa: E402
 from tandemrail.rawfile import RawFileError  # noqa: E402
-from tandemrail.measure import MeasureError, agree_pct  # noqa: E402
+from tandemrail.measure import MeasureError  # noqa: E402
 
 
 def env(name: str) -> str:
@@ -31,20 +38,38 @@ def env(name: str) -> str:
     return value
 
 
-def model_codes(s, fig):
+def model_codes(s, cal):
     """The phase-domain model's integral code over the 30 cycles after the same reference step,
-    fed by what this run measured, or None when tandemrail.model offers no code_after_step."""
-    try:
-        from tandemrail import model
-    except ImportError:
-        return None
-    fn = getattr(model, "code_after_step", None)
-    if fn is None:
-        return None
-    g = fig["gain"]
-    return fn(code0=float(fig["code_step"][0]), k_step=fig["k_step"], fref_hz=s.fref_mhz * 1e6,
-              n_div=loopbench.N_DIV, rel_step=loopbench.REF_STEP,
-              hz_per_count=g["hz_per_count"], n_cycles=loopbench.AFTER_STEP)
+    started from this run's own state at the step (tandemrail.agree.compare on the run's
+    trace.json), with this corner's tuning path measured and fitted (loopbench.tuning_fit, whose
+    record goes into trace.json first) and the ring's gain from the calibration; also at +-10 %
+    ring gain. Returns compare's result (its "codes" the model's, "code_run" the run's)."""
+    fit = loopbench.tuning_fit(s, cal)
+    loopbench.add_to_trace(s, {"tuning_fit": fit})
+    trace = json.loads((s.run_dir / "trace.json").read_text())
+    return agree.compare(agree.inputs_from_trace(trace))
+
+
+def report_model(s, cmp) -> None:
+    """Progress lines and trace.json entries of the model's side: never `name = number`."""
+    s.say("model's integral code after the step, from the run's state: "
+          + " ".join(f"{c:.0f}" for c in cmp["codes"]))
+    rep = cmp["replay"]
+    s.say(f"the model's state: the logic replayed bit for bit over {rep['checked']} edges from "
+          f"edge {rep['start']} (the modulator {rep['preroll']} edges at the preset before it; "
+          + ("every logged edge reproduced" if rep["parted"] is None else
+             f"the log parts from the replay at edge {rep['parted']}, after the step")
+          + f"); lock level {cmp['offset_level']:+.4f} level from the preset's, where the "
+          f"model's detector agrees with the run's in {cmp['window_agree']} of the "
+          f"{cmp['window']} cycles before the step; the model's logic restarted "
+          f"{cmp['restarts']} times (a loss of lock) after the step")
+    sens = ", ".join(f"{v['gain_scale']:g} x: " + ("no figure (the model's code does not move)"
+                                                    if v["agree_pct"] is None
+                                                    else f"{v['agree_pct']:.2f} %")
+                     for v in cmp["sensitivity"].values())
+    s.say(f"agreement at other ring gains (a sensitivity, not a figure): {sens}")
+    loopbench.add_to_trace(s, {"code_model_after_step": [float(c) for c in cmp["codes"]],
+                               "agreement": agree.record(cmp)})
 
 
 def miss_figures(s) -> int:
@@ -94,41 +119,37 @@ def run(s) -> int:
           f"{sub['n_late']}")
     s.say("integral code over the 30 cycles after the step: "
           + " ".join(str(int(c)) for c in fig["code_step"]))
-    agree = None
+    agree_fig = None
     try:
-        code_model = model_codes(s, fig)
+        cmp = model_codes(s, cal)
+    except (SimulationError, RawFileError, BlockMeasError) as exc:
+        print(f"loop: the tuning path's decks for the agreement could not run: {exc}",
+              file=sys.stderr)
+        return 1
     except (ValueError, RuntimeError) as exc:
         if fig["locked"]:
-            print(f"loop: the phase-domain model could not follow the step: {exc}",
-                  file=sys.stderr)
+            print(f"loop: the phase-domain model could not follow the step from the run's "
+                  f"state: {exc}", file=sys.stderr)
             return 1
         s.say(f"the phase-domain model could not follow the step ({exc}); the run did not "
               "lock, so no agreement figure is due")
-        code_model = None
-    if code_model is None:
-        s.say("tandemrail.model gave no trajectory after the step")
-    else:
-        s.say("model's integral code after the step: "
-              + " ".join(f"{c:.0f}" for c in code_model))
-        loopbench.add_to_trace(s, {"code_model_after_step": [float(c) for c in code_model]})
+        cmp = None
+    if cmp is not None:
+        if [int(c) for c in cmp["code_run"]] != [int(c) for c in fig["code_step"]]:
+            print("loop: the run's code after the step read from its log differs from the "
+                  "bench's", file=sys.stderr)
+            return 1
+        report_model(s, cmp)
         if fig["locked"]:
-            try:
-                agree = agree_pct(fig["code_step"], code_model)
-            except MeasureError as exc:
-                print(f"loop: agree_pct cannot be judged: {exc}", file=sys.stderr)
-                return 1
+            agree_fig = cmp["agree_pct"]
         else:
             # for the run's record only (trace.json and a progress line), not a figure
-            try:
-                a = agree_pct(fig["code_step"], code_model)
-                loopbench.add_to_trace(s, {"agreement_unlocked_pct": a})
-                s.say(f"the agreement over the 30 cycles after the step reads {a:.2f} % (not a "
-                      "figure: the run did not lock)")
-            except MeasureError as exc:
-                s.say(f"the agreement cannot be read ({exc})")
-    for line in loopbench.withheld(fig, agree):
+            loopbench.add_to_trace(s, {"agreement_unlocked_pct": cmp["agree_pct"]})
+            s.say(f"the agreement over the 30 cycles after the step reads "
+                  f"{cmp['agree_pct']:.2f} % (not a figure: the run did not lock)")
+    for line in loopbench.withheld(fig, agree_fig):
         s.say(line)
-    for line in loopbench.figure_lines(fig, agree):
+    for line in loopbench.figure_lines(fig, agree_fig):
         print(line)
     return 0
 

@@ -1265,7 +1265,9 @@ def figures(s: Setup, res: dict, cal: dict | None = None) -> dict:
     judged it (`measure.decisions_for_edges`). spur_dbc: OUT over those 64 periods, ending at the
     step's edge; None unless locked (an unlocked run has no spur figure). power_mw: the mean over
     the 32 judged cycles. code_step: the integral code over the 30 cycles after the step
-    (`code_after_step`), with the ring's gain from the calibration (`ring_gain`) for the model."""
+    (`code_after_step`), with the ring's gain from the calibration (`ring_gain`) for the model.
+    trace.json holds the per-cycle record and what tandemrail.agree needs to replay the run's
+    logic (its log, K, the preset, the fine path's fields, the step edge, the ring's gain)."""
     t, v = res["t"], res["v"]
     ref_edges, fb_edges = _mux_edges(t, v)
     src = res.get("src_edges")
@@ -1295,7 +1297,11 @@ def figures(s: Setup, res: dict, cal: dict | None = None) -> dict:
     codes = [c for c in res["codes"] if c >= 0]
     k_used = cal.get("k_step", s.k_step) if cal is not None else s.k_step
     log = res.get("log") or []
-    trace = {"fref_mhz": s.fref_mhz, "corner": s.corner, "k_step": k_used,
+    # the preset and the fine path's fields that the run's logic had (loop_body), for the
+    # model's replay of it (tandemrail.agree)
+    preset = int(round(cal["level"] * LEVEL_LSB)) if cal and "level" in cal else None
+    trace = {"fref_mhz": s.fref_mhz, "corner": s.corner, "k_step": k_used, "preset": preset,
+             "fine_register": fine_register(s.fref_mhz * 1e6),
              "ref_edges_s": all_ref.tolist(), "edge_error_ps": err,
              "decisions": dec_all.tolist(), "codes": codes,
              "ctrl_log": {"fields": ["time_s", "code", "level", "early", "fine", "gear", "state"],
@@ -1361,3 +1367,54 @@ def withheld(fig: dict, agree: float | None) -> list[str]:
         out.append("agree_pct withheld: the phase-domain model gave no trajectory to compare "
                    "with")
     return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The tuning path's fit for the agreement (tandemrail.agree)
+
+def _timed_block(s: Setup, tag: str, fn, **info):
+    """Run one block measurement (its deck through spice.run) and log its CPU time (the
+    simulator's: the children's rusage around it) and wall time as a deck of this run."""
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t0 = time.monotonic()
+    out = fn()
+    wall = time.monotonic() - t0
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    _log_deck(s, {"deck": tag, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1), **info})
+    s.say(f"{tag}: {cpu:.1f} s of CPU ({wall:.1f} s wall)")
+    return out
+
+
+def tuning_fit(s: Setup, cal: dict) -> dict:
+    """This corner's tuning path for the agreement (tandemrail.agree.path_fit): bench model's
+    decks of the tuning path alone (tandemrail.blockmeas: bias, idac, lpf, ldo and fdac as in
+    mdll, RING_LOAD_OHMS on VDDR for the ring as in this bench's DC table) at the whole DAC level
+    nearest the calibrated one: the .ac from the DAC's current and from a current sunk from FB to
+    VDDR (`blockmeas.tuning_ac`, with its .noise), VDDR at the levels either side
+    (`blockmeas.tuning_levels`) and at fine codes 56, 64 and 72 (`blockmeas.fine_step_dc`),
+    fitted as bench model fits them. Operating points and .ac only, seconds of CPU, each logged
+    as a deck (decks.json). Returns path_fit's record with the level. A failed deck raises
+    spice.SimulationError or blockmeas.BlockMeasError."""
+    from tandemrail import agree, blockmeas
+    if not blockmeas.has_fdac(s.netlist):
+        raise LoopBenchError(f"the leaf netlist {s.netlist} has no fdac: the tuning path's fine "
+                             "DAC cannot be measured")
+    # bench model's block-measurement setup in this run's folder (its kit cells and parents),
+    # with this bench's progress lines
+    env = blockmeas.Env(s.header, s.netlist, s.run_dir, s.corner, s.vdd, s.parents_dir)
+    env.say = s.say
+    level = min(max(int(round(cal["level"])), 3), 11)
+    load = [f"rringload VDDR 0 {RING_LOAD_OHMS:g}"]
+    ac = _timed_block(s, "agree_ac", lambda: blockmeas.tuning_ac(env, level, load, "agree_ac"),
+                      level=level)
+    dc = _timed_block(s, "agree_dc", lambda: blockmeas.tuning_levels(
+        env, [level - 1, level, level + 1], load, "agree_dc"), operating_points=3)
+    fine = _timed_block(s, "agree_fine_dc", lambda: blockmeas.fine_step_dc(
+        env, level, load, tag="agree_fine_dc"), operating_points=len(blockmeas.FINE_STEP_CODES))
+    fit = agree.path_fit(ac.f_hz, ac.iout, ac.fb, {lv: v[1] for lv, v in dc.items()}, fine)
+    fit["level"] = level
+    s.say(f"tuning path at level {level} for the agreement: VDDR {fit['v_per_level'] * 1e3:.3f} "
+          f"mV a level, {fit['v_per_code'] * 1e6:.3f} uV a fine code; the fits' rms error "
+          f"{100 * fit['slow_err']:.2f} % (slow path) and {100 * fit['fine_err']:.2f} % (fine)")
+    return fit

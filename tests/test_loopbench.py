@@ -365,10 +365,11 @@ def test_sim_stats_read_and_missing():
 
 # ------------------------------------------------------------------------- the logic's trace file
 
-def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None):
+def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None, late_run=0):
     """Compile the loop's d_cosim top (cosim.compile_rtl: mdll_ctrl under
     tandemrail/sv/ctrl_start.sv, the bypass and overrides) with tests/cases/tb_start_drive.sv as
-    a second root and run it; returns (the log's edges, the top's outputs printed at 1 ns)."""
+    a second root and run it (late_run: the driver's +late_run); returns (the log's edges, the
+    top's outputs printed at 1 ns)."""
     exe = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if exe is None or vvp is None:
@@ -382,8 +383,8 @@ def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None):
            *[str(cosim.RTL / f) for f in cosim.RTL_FILES],
            *[str(cosim.SV / f) for f in cosim.BENCH_FILES], str(cases / "tb_start_drive.sv")]
     subprocess.run(cmd, check=True, capture_output=True, timeout=120)
-    run = subprocess.run([vvp, "-n", str(out), f"+cycles={cycles}"], check=True,
-                         capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    run = subprocess.run([vvp, "-n", str(out), f"+cycles={cycles}", f"+late_run={late_run}"],
+                         check=True, capture_output=True, text=True, timeout=120, cwd=tmp_path)
     start = [ln.split()[1:] for ln in run.stdout.splitlines() if ln.startswith("start ")]
     return cosim.read_code(log), start
 

@@ -5,10 +5,12 @@
 // (binary) once; then: clock period 10 ns from 5 ns, rst_n low over the first three rising edges,
 // early alternating on falling edges for the first 40 cycles after the release, then 2 early of
 // every 3; div low; no register write. Runs +cycles=N rising edges (default 120) after the release.
+// With +late_run=M: early alternating, but late for M cycles from cycle 60 (tests/test_agree.py:
+// more than LOL_RUN_CYCLES in a row after S_TRACK, a loss of lock and the automatic restart).
 `timescale 1ns/1ps
 module tb_start_drive;
     logic clk = 1'b0, rst_n = 1'b0, early = 1'b0;
-    integer n, cycles;
+    integer n, cycles, late_run;
     initial begin
         force mdll_ctrl_start.clk = clk;
         force mdll_ctrl_start.rst_n = rst_n;
@@ -18,6 +20,7 @@ module tb_start_drive;
         force mdll_ctrl_start.reg_addr = 4'd0;
         force mdll_ctrl_start.reg_wdata = 16'd0;
         if (!$value$plusargs("cycles=%d", cycles)) cycles = 120;
+        if (!$value$plusargs("late_run=%d", late_run)) late_run = 0;
         #1 $display("start %b %b", mdll_ctrl_start.dac_t, mdll_ctrl_start.fine);
         #4 clk = 1'b1;
         #5 clk = 1'b0;
@@ -29,7 +32,8 @@ module tb_start_drive;
         for (n = 0; n < cycles; n++) begin
             #5 clk = 1'b1;
             #5 clk = 1'b0;
-            early = (n < 40) ? ~early : (n % 3 != 0);
+            if (late_run > 0) early = (n >= 60 && n < 60 + late_run) ? 1'b0 : ~early;
+            else              early = (n < 40) ? ~early : (n % 3 != 0);
         end
         $finish;
     end

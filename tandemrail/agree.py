@@ -1,0 +1,458 @@
+"""Bench loop's agreement (the limits file's agree_pct): the phase-domain model's integral code over
+the 30 reference cycles after the 0.1 % reference step, started from the transistor run's own
+state at the step, against the run's own code.
+
+Everything here takes plain data (`Inputs`; `inputs_from_trace` reads them from a run's
+trace.json): the controller's per-edge log (rtl/mdll_ctrl.sv's MDLL_CTRL_LOG through
+tandemrail.cosim: time, code, level, early, fine, gear and state, the values just before each
+rising clk edge, the early the one that edge samples), the step's reference edge, the reference
+before the step and the step, the loop's K and preset, the fine path's register fields, the
+ring's gain a DAC level from the calibration (loopbench.ring_gain) and this corner's tuning path
+as fitted transfers (`path_fit`, from loopbench.tuning_fit's decks). No simulation runs here.
+
+1. The logic's state (`replay`): tandemrail.model.LoopLogic (its Dsm2 and FinePath copy
+   rtl/mdll_ctrl.sv bit for bit) inside `Watched` (the sequencer's S_ACQ / S_TRACK, the lock
+   detector and the automatic restart on a loss of lock, bit for bit) is driven by the run's own
+   logged decisions from the loop's entry into S_ACQ, and every edge's code, level, fine code,
+   gear and state is checked against the log. A difference up to the step edge raises
+   AgreeError: the replay would not be the run's state (after it the log is checked as far as it
+   agrees, and that is reported). The modulator runs at the preset from the reset's release, a
+   number of edges before the entry that the log does not show: every count is tried and the
+   one that reproduces the log is kept (two that reproduce it but leave different registers
+   raise AgreeError).
+2. The tuning path's state (`plant_replay`): a tandemrail.model.SupplyPlant in its linear form,
+   in DAC levels: the ring runs at N fref + (Hz a level) x (effective level - lock level), the
+   effective level being the DAC level through the slow path's fit (DC 1) plus the fine code's
+   offset from 64 through the fine path's fit (levels a fine code). It runs the logged levels and
+   fine codes from the log's first edge, started settled at the preset's level (the transistor
+   run starts its tuning path at the calibrated level's DC solution).
+3. The lock level (`lock_offset`): the static calibration does not place the ring's frequency to
+   the few ps a cycle that set the dither, so the lock level is read from the run itself: over
+   the 64 cycles before the step, the model's detector (early where the cycle's effective level
+   lies above the lock level) agrees with the run's logged decisions at most cycles in some
+   interval of lock levels; its middle is taken (the one nearest the cycles' mean where several
+   tie), and the count is reported.
+4. The trajectory (`trajectory`): from the logic's registers after the step edge's update (the lock
+   detector's run of equal decisions among them), the pending decision (the run's own, on the step
+   edge, which the logic samples at the next edge) and the tuning path's state at the step edge, the
+   model alone runs 30 cycles at the stepped reference: noiseless, the detector an ideal bang-bang
+   on the model's own edge error, in run_loop's order (clk edge j samples the decision on reference
+   edge j - 1).
+
+`compare` gives the model's codes, the run's, agree_pct and the same at other ring gains (a
+sensitivity, bench loop prints it at +-10 %).
+"""
+from __future__ import annotations
+
+import copy
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from tandemrail import blockmeas
+from tandemrail import cosim
+from tandemrail import measure
+from tandemrail import model as m
+
+ROOT = Path(__file__).resolve().parent.parent
+LOG_FIELDS = ["time_s", "code", "level", "early", "fine", "gear", "state"]   # trace's ctrl_log
+T, CODE, LEVEL, EARLY, FINE, GEAR, STATE = range(7)
+LOOP_STATES = (cosim.STATES["S_ACQ"], cosim.STATES["S_TRACK"])
+WINDOW = 2 * measure.LOCK_CYCLES        # cycles before the step that place the lock level
+AFTER = measure.AGREE_CYCLES            # cycles after the step
+SENSITIVITY = (0.9, 1.1)                # ring-gain factors of the printed sensitivity
+
+
+class AgreeError(ValueError):
+    """The run's record cannot give the model's state at the step (a log the bit-exact logic
+    does not reproduce, a missing field, no step edge)."""
+
+
+@dataclass
+class Inputs:
+    """A run's plain data for the comparison (see the module's docstring)."""
+    edges: list                  # [time_s, code, level, early, fine, gear, state] a clk edge
+    t_step_s: float              # the step's reference edge (at the multiplexer inputs)
+    fref_hz: float               # the reference before the step
+    rel_step: float              # the step: the reference frequency x (1 + rel_step)
+    k: int                       # the integral step K
+    preset: int                  # the accumulator's preset (18-bit)
+    fine: tuple | None           # the fine path's (s1, s2, gain); None: off
+    hz_per_level: float          # the ring's gain, Hz a DAC level (the calibration's slope)
+    slow: m.TransferFit          # DAC level -> effective level (DC 1)
+    fine_fit: m.TransferFit | None   # fine code - 64 -> effective level (levels a code)
+    pkg: dict = field(default_factory=dict)   # rtl/mdll_pkg.sv's constants
+    n_div: int = 8
+
+    @property
+    def tref(self) -> float:
+        return 1.0 / self.fref_hz
+
+
+# ---------------------------------------------------------------------- the tuning path's fit
+
+def path_fit(f_hz, h_iout, h_fb, vddr_at_levels: dict, vddr_at_codes: dict) -> dict:
+    """The tuning path in DAC levels from its measurements (loopbench.tuning_fit): h_iout the .ac
+    from the DAC's current to VDDR, h_fb from fdac's current into FB to VDDR (None: no fine DAC),
+    vddr_at_levels VDDR at whole DAC levels about the operating one, vddr_at_codes VDDR at fine
+    codes (fdac's step a code: blockmeas.fine_volts_per_code). Fitted as bench model fits them
+    (tandemrail.model.fit_path): the slow path normalised to DC 1 (levels a level), the fine path's
+    shape times its VDDR a code over VDDR a level (levels a fine code: the ring's frequency follows
+    VDDR alone). Returns {"slow", "fine", "slow_err", "fine_err", "v_per_level", "v_per_code"} (fits
+    as `fit_record`s)."""
+    f = np.asarray(f_hz, dtype=float)
+    hi = np.asarray(h_iout, dtype=complex)
+    lv = np.array(sorted(vddr_at_levels), dtype=float)
+    if lv.size < 2:
+        raise AgreeError("VDDR at two or more DAC levels is needed for its volts a level")
+    v_level = float(np.polyfit(lv, [vddr_at_levels[int(x)] for x in lv], 1)[0])
+    if not v_level > 0:
+        raise AgreeError(f"VDDR does not rise with the DAC level ({v_level * 1e3:.3f} mV a level)")
+    slow, slow_err = m.fit_path(f, hi / hi[0])
+    slow = slow.scaled(1.0 / slow.dc)
+    out = {"slow": fit_record(slow), "slow_err": slow_err, "v_per_level": v_level,
+           "fine": None, "fine_err": None, "v_per_code": None}
+    if h_fb is not None:
+        try:
+            v_code = blockmeas.fine_volts_per_code(vddr_at_codes)
+        except blockmeas.BlockMeasError as exc:
+            raise AgreeError(str(exc)) from None
+        hf = np.asarray(h_fb, dtype=complex)
+        fine, fine_err = m.fit_path(f, hf / hf[0] * (v_code / v_level))
+        out.update({"fine": fit_record(fine), "fine_err": fine_err, "v_per_code": v_code})
+    return out
+
+
+def fit_record(fit: m.TransferFit) -> dict:
+    """A TransferFit as plain data (trace.json)."""
+    return {"num": [float(x) for x in fit.num], "den": [float(x) for x in fit.den],
+            "delay_s": float(fit.delay_s), "f_norm_hz": float(fit.f_norm_hz)}
+
+
+def fit_from_record(rec: dict) -> m.TransferFit:
+    try:
+        return m.TransferFit(np.array(rec["num"], dtype=float), np.array(rec["den"], dtype=float),
+                             float(rec["delay_s"]), float(rec["f_norm_hz"]))
+    except (KeyError, TypeError, ValueError) as exc:
+        raise AgreeError(f"a fit record lacks or garbles {exc}") from None
+
+
+# ------------------------------------------------------------------------------ the run's record
+
+def inputs_from_trace(trace: dict, pkg: dict | None = None) -> Inputs:
+    """The comparison's inputs from a run's trace.json (loopbench.figures writes it, bench loop
+    adds "tuning_fit"); pkg: rtl/mdll_pkg.sv's constants (read from the tree when None)."""
+    need = ["ctrl_log", "step_edge_s", "fref_mhz", "ref_step_rel", "k_step", "preset",
+            "fine_register", "ring_gain", "tuning_fit"]
+    missing = [k for k in need if trace.get(k) is None]
+    if missing:
+        raise AgreeError(f"the run's trace lacks {missing}")
+    log = trace["ctrl_log"]
+    if list(log.get("fields", [])) != LOG_FIELDS:
+        raise AgreeError(f"the ctrl_log's fields are {log.get('fields')}, not {LOG_FIELDS}")
+    reg = trace["fine_register"]
+    fine = (int(reg["s1"]), int(reg["s2"]), int(reg["gain"])) if int(reg.get("en", 1)) else None
+    tf = trace["tuning_fit"]
+    return Inputs(edges=[list(e) for e in log["edges"]], t_step_s=float(trace["step_edge_s"]),
+                  fref_hz=float(trace["fref_mhz"]) * 1e6, rel_step=float(trace["ref_step_rel"]),
+                  k=int(trace["k_step"]), preset=int(trace["preset"]), fine=fine,
+                  hz_per_level=float(trace["ring_gain"]["hz_per_level"]),
+                  slow=fit_from_record(tf["slow"]),
+                  fine_fit=fit_from_record(tf["fine"]) if tf.get("fine") else None,
+                  pkg=pkg if pkg is not None else m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv"))
+
+
+def step_edge_index(edges, t_step_s: float, tref: float) -> int:
+    """The clk edge of the step's reference edge: the nearest, within a quarter period (as
+    loopbench.code_after_step pairs them)."""
+    t = np.array([e[T] for e in edges], dtype=float)
+    if t.size == 0:
+        raise AgreeError("the controller's log is empty")
+    j = int(np.argmin(np.abs(t - t_step_s)))
+    if abs(t[j] - t_step_s) > tref / 4:
+        raise AgreeError(f"no clk edge within a quarter period of the step edge at "
+                         f"{t_step_s * 1e9:.3f} ns")
+    return j
+
+
+# ----------------------------------------------------------------------------- 1. the logic
+
+class Watched:
+    """tandemrail.model.LoopLogic with the rest of the logic that acts in S_ACQ and S_TRACK under
+    the start-up bypass, bit for bit: rtl/seq.sv's move to S_TRACK (the first edge that finds the
+    blanking's timer out and the gear at 0, which also raises lockdet's watch), rtl/lockdet.sv
+    (the lock window, and the loss of lock: LOL_RUN_CYCLES equal decisions in a row while
+    watched, or the accumulator at either end of its range while guarded) and seq's automatic
+    restart at the edge after a loss: under the bypass it loads the preset again for ACQ_BLANK + 1
+    edges with the gear back at ACQ_SHIFT, as at start-up; the CAL_RETRIES-th restart with no
+    lock between gives up (S_FAIL), which raises AgreeError (the loop is off). One rising clk edge
+    a call, `edge(early)` -> (level, fine) as LoopLogic's; `state` is seq's after the edge.
+
+    It starts as the bypass's entry leaves the registers before the logic's first loop edge (the
+    edge after the first logged in S_ACQ): the timer at ACQ_BLANK - 1, lockdet cleared (at the
+    entry's edge), `prev` the decision sampled there."""
+
+    def __init__(self, logic: m.LoopLogic, pkg: dict, prev: int = 0):
+        self.logic = logic
+        self.blank = pkg.get("ACQ_BLANK", 16)
+        self.shift = pkg.get("ACQ_SHIFT", 2)
+        self.window = pkg.get("LOCK_WINDOW_CYCLES", 64)
+        self.balance = pkg.get("LOCK_BALANCE", self.window // 4)
+        self.span = pkg.get("LOCK_SPAN_CODES", 2048)
+        self.run_max = pkg.get("LOL_RUN_CYCLES", 32)
+        self.retries = pkg.get("CAL_RETRIES", 2)
+        self.state = LOOP_STATES[0]
+        self.timer = self.blank - 1
+        self.watch, self.guard, self.tries, self.restarts = False, True, 0, 0
+        self.n, self.n_early, self.cmin, self.cmax = 0, 0, (1 << 18) - 1, 0
+        self.run, self.prev = 1, 1 if prev == 1 else 0
+        self.lock, self.lol_evt, self.armed = False, False, True
+
+    def edge(self, early: int) -> tuple[int, int]:
+        lg = self.logic
+        e = 1 if early else 0
+        code = lg.code
+        # lockdet, from its registers before the edge
+        long_run = self.run >= self.run_max
+        lose = self.armed and ((self.watch and long_run)
+                               or (self.guard and code in (lg.lo, lg.hi)))
+        good = (abs(self.n_early - self.window // 2) <= self.balance
+                and self.cmax - self.cmin <= self.span)
+        judged = self.watch and self.n == self.window and good
+        auto = self.lol_evt and self.state in LOOP_STATES
+        give_up = auto and self.tries == self.retries - 1
+        to_track = (self.state == LOOP_STATES[0] and self.timer == 0 and lg.gear == 0
+                    and not auto)
+        lock_before = self.lock
+        level, fine = lg.edge(e)
+        # lockdet's updates
+        if not self.guard:
+            self.armed = True
+        elif lose:
+            self.armed = False
+        elif judged:
+            self.armed = True
+        self.run = 1 if (not self.watch or e != self.prev) else (
+            self.run if long_run else self.run + 1)
+        self.prev = e
+        if lose:
+            self.lock = False
+        elif judged:
+            self.lock = True
+        if lose or not self.watch:
+            self.n, self.n_early, self.cmin, self.cmax = 0, 0, (1 << 18) - 1, 0
+        elif self.n == self.window:
+            self.n, self.n_early, self.cmin, self.cmax = 1, e, code, code
+        else:
+            self.n, self.n_early = self.n + 1, self.n_early + e
+            self.cmin, self.cmax = min(self.cmin, code), max(self.cmax, code)
+        # seq's updates (its tries from lockdet's lock before the edge)
+        self.tries = 0 if lock_before else (self.tries + 1 if auto else self.tries)
+        if give_up:
+            raise AgreeError("the logic gave up after its restarts (S_FAIL): the loop is off")
+        if auto:
+            self.state, self.watch, self.guard = LOOP_STATES[0], False, False
+            self.timer = self.blank
+            lg.gear, lg.flips, lg.blank_n = self.shift, 0, self.blank + 1
+            self.restarts += 1
+        elif self.state == LOOP_STATES[0]:
+            self.guard = True
+            if self.timer:
+                self.timer -= 1
+            elif to_track:
+                self.state, self.watch = LOOP_STATES[1], True
+        self.lol_evt = lose
+        return level, fine
+
+
+def _new_logic(inp: Inputs, preroll: int, prev: int) -> Watched:
+    fp = m.FinePath(*inp.fine, x0=inp.preset >> 4) if inp.fine is not None else None
+    logic = m.LoopLogic(inp.preset, inp.k, inp.pkg, fp)
+    for _ in range(preroll):               # the modulator at the preset since the release
+        logic.dsm.step(inp.preset)
+    return Watched(logic, inp.pkg, prev)
+
+
+def _follow(w: Watched, edges, start: int, keep: int):
+    """Drive the logic with the logged early from edge `start` to the log's end; returns (the
+    first edge whose outcome differs from the log's or None, the edges reproduced, a copy of the
+    logic after edge `keep`)."""
+    kept = None
+    checked = 0
+    for j in range(start, len(edges) - 1):
+        nxt = edges[j + 1]
+        early = edges[j][EARLY]
+        if early not in (0, 1):
+            return j, checked, kept
+        try:
+            level, fine = w.edge(early)
+        except AgreeError:
+            return j, checked, kept
+        lg = w.logic
+        if ((lg.code, level, fine, lg.gear, w.state)
+                != (nxt[CODE], nxt[LEVEL], nxt[FINE], nxt[GEAR], nxt[STATE])):
+            return j, checked, kept
+        checked += 1
+        if j == keep:
+            kept = copy.deepcopy(w)
+    return None, checked, kept
+
+
+def replay(inp: Inputs, upto: int) -> dict:
+    """The logic's registers after clk edge `upto` (a `Watched`), replayed from the loop's entry
+    into S_ACQ with the run's own decisions and checked against the log at every edge up to
+    `upto` + 1 (see the module's docstring); the edges after it are checked as far as the log
+    goes and their count reported. Returns {"logic", "start", "preroll", "checked", "parted"}
+    (parted: the first edge after `upto` whose outcome differs from the log's, or None)."""
+    edges = inp.edges
+    states = [e[STATE] for e in edges]
+    if LOOP_STATES[0] not in states:
+        raise AgreeError("the log never enters S_ACQ")
+    a0 = states.index(LOOP_STATES[0])
+    found, parted = [], []
+    for start in (a0, a0 + 1, a0 + 2):
+        if start > upto:
+            continue
+        prev = edges[start - 1][EARLY]
+        for pre in range(0, start + 2):
+            bad, checked, kept = _follow(_new_logic(inp, pre, prev), edges, start, upto)
+            if kept is not None:
+                found.append({"logic": kept, "start": start, "preroll": pre, "checked": checked,
+                              "parted": bad})
+            else:
+                parted.append(bad if bad is not None else start + checked)
+    if not found:
+        raise AgreeError(f"the bit-exact logic does not reproduce the run's log up to the step "
+                         f"edge {upto} (S_ACQ from edge {a0}; the longest replay parted from it "
+                         f"at edge {max(parted)})")
+    regs = {_registers(f["logic"]) for f in found}
+    if len(regs) > 1:
+        raise AgreeError(f"{len(found)} replays reproduce the log but leave different registers "
+                         "at the step")
+    return max(found, key=lambda f: f["checked"])
+
+
+def _registers(w: Watched) -> tuple:
+    lg, fp = w.logic, w.logic.fine_path
+    return (lg.code, lg.gear, lg.flips, lg.prev, lg.k_step, lg.dsm_x, lg.blank_n, lg.dsm.e1,
+            lg.dsm.e2, lg.dsm.level, lg.fine,
+            None if fp is None else (fp.m1, fp.m2, fp.fine),
+            w.state, w.timer, w.watch, w.guard, w.tries, w.n, w.n_early, w.cmin, w.cmax, w.run,
+            w.prev, w.lock, w.lol_evt, w.armed)
+
+
+# ------------------------------------------------------------------------ 2. the tuning path
+
+def _start_level(inp: Inputs) -> int:
+    """The DAC level that the bench's top holds before the first clk edge: the preset's nearest
+    level within 2..12 (tandemrail/sv/ctrl_start.sv)."""
+    lo, hi = inp.pkg.get("TRIM_LO_LEVEL", 2), inp.pkg.get("TRIM_HI_LEVEL", 12)
+    return min(max((inp.preset + m.LEVEL_CODES // 2) // m.LEVEL_CODES, lo), hi)
+
+
+def plant_replay(inp: Inputs, upto: int, level_lock: float, gain_scale: float = 1.0):
+    """A SupplyPlant (linear, in levels) that has run the cycles from the log's first clk edge to
+    edge `upto` at the logged levels and fine codes (the level and code held from edge j are
+    those logged at edge j + 1). Returns (plant, each cycle's effective level - level_lock)."""
+    kv = inp.hz_per_level * gain_scale
+    plant = m.SupplyPlant(inp.fref_hz, kv, level_lock, inp.slow, None, inp.fine_fit,
+                          n_div=inp.n_div, jitter_ps=0.0, level0=inp.preset / m.LEVEL_CODES)
+    held = _start_level(inp)
+    dev = []
+    for j in range(upto):
+        nxt = inp.edges[j + 1]
+        level = nxt[LEVEL] if nxt[LEVEL] >= 0 else held
+        fine = nxt[FINE] if nxt[FINE] >= 0 else cosim.FINE_MID
+        plant.reference_cycle(0, level, 1, fine)
+        dev.append(plant.vddr_dev)
+    return plant, np.array(dev)
+
+
+def lock_offset(dev, early) -> tuple[float, int]:
+    """The lock level (as an offset of the cycles' effective levels `dev`) at which an ideal
+    detector, early where dev > offset, agrees with the decisions `early` (1 early, 0 late) at
+    the most cycles: the middle of the interval that does, the one nearest dev's mean where
+    several tie. Returns (offset, cycles that agree)."""
+    v = np.asarray(dev, dtype=float)
+    d = np.asarray(early)
+    if v.size == 0 or v.size != d.size or not np.isin(d, (0, 1)).all():
+        raise AgreeError("the lock window's levels and decisions are missing, unequal in number "
+                         "or not 0/1")
+    s = np.unique(v)
+    span = max(float(s[-1] - s[0]), 1e-9)
+    cand = np.concatenate([[s[0] - span], (s[:-1] + s[1:]) / 2.0, [s[-1] + span]])
+    score = np.array([int(((v > c) == (d == 1)).sum()) for c in cand])
+    best = cand[score == score.max()]
+    off = float(best[np.argmin(np.abs(best - v.mean()))])
+    return off, int(score.max())
+
+
+# --------------------------------------------------------------------------- 3. the trajectory
+
+def trajectory(inp: Inputs, gain_scale: float = 1.0, n: int = AFTER) -> dict:
+    """The model's integral code over the n cycles after the step from the run's state at the
+    step (the module's docstring, 1 to 4), with the ring's gain times gain_scale. Returns
+    {"codes" (n + 1, k = 0 the code after the step edge's update), "code_run" (the run's, from
+    the same log), "edge_error_ps" and "early" (the model's, cycles 1..n), "offset_level",
+    "window_agree", "window", "step_edge", "replay"}."""
+    j = step_edge_index(inp.edges, inp.t_step_s, inp.tref)
+    if j < WINDOW + 1 or j + n + 1 >= len(inp.edges):
+        raise AgreeError(f"the log holds {len(inp.edges)} edges with the step at {j}: {WINDOW} "
+                         f"before it and {n + 1} after it are needed")
+    rep = replay(inp, j)
+    logic = rep["logic"]                   # a Watched
+    pending = inp.edges[j + 1][EARLY]
+    if pending not in (0, 1):
+        raise AgreeError("the run's decision on the step edge is unknown")
+    ref_level = inp.preset / m.LEVEL_CODES
+    _, dev = plant_replay(inp, j, ref_level, gain_scale)
+    # cycle i runs from clk edge i to i + 1; the reference edge i + 1 judges it (logged at i + 2)
+    cyc = np.arange(j - WINDOW, j)
+    off, agree_n = lock_offset(dev[cyc], [inp.edges[i + 2][EARLY] for i in cyc])
+    plant, _ = plant_replay(inp, j, ref_level + off, gain_scale)
+    plant.fref_hz = inp.fref_hz * (1.0 + inp.rel_step)
+    level, fine = logic.logic.dsm.level, logic.logic.fine
+    codes, errs, decs = [logic.logic.code], [], []
+    restarts = logic.restarts
+    for _ in range(n):
+        d = plant.reference_cycle(0, level, 1, fine)
+        errs.append(plant.error_s * 1e12)
+        decs.append(d)
+        level, fine = logic.edge(pending)
+        codes.append(logic.logic.code)
+        pending = d
+    run = [inp.edges[j + 1 + k][CODE] for k in range(n + 1)]
+    return {"codes": np.array(codes, dtype=float), "code_run": np.array(run, dtype=float),
+            "edge_error_ps": errs, "early": decs, "offset_level": off,
+            "window_agree": agree_n, "window": WINDOW, "step_edge": j,
+            "restarts": logic.restarts - restarts,
+            "replay": {"start": rep["start"], "preroll": rep["preroll"],
+                       "checked": rep["checked"], "parted": rep["parted"]}}
+
+
+def compare(inp: Inputs, scales=SENSITIVITY) -> dict:
+    """The model's trajectory (`trajectory`), the run's code and agree_pct, and the trajectory and
+    agree_pct at each ring-gain factor of `scales` (a sensitivity; None where the model's code
+    does not move). agree_pct raises measure.MeasureError where the model's own code does not."""
+    tr = trajectory(inp)
+    out = dict(tr, agree_pct=measure.agree_pct(tr["code_run"], tr["codes"]), sensitivity={})
+    for g in scales:
+        other = trajectory(inp, gain_scale=g)
+        try:
+            a = measure.agree_pct(other["code_run"], other["codes"])
+        except measure.MeasureError:
+            a = None
+        out["sensitivity"][f"{g:g}"] = {"gain_scale": g, "agree_pct": a,
+                                        "codes": other["codes"].tolist()}
+    return out
+
+
+def record(res: dict) -> dict:
+    """`compare`'s result as plain data for trace.json."""
+    keep = ("edge_error_ps", "early", "offset_level", "window_agree", "window", "step_edge",
+            "restarts", "replay", "agree_pct", "sensitivity")
+    out = {k: res[k] for k in keep}
+    out["codes"] = res["codes"].tolist()
+    out["code_run"] = res["code_run"].tolist()
+    return out
