@@ -261,11 +261,12 @@ detector's noise series, the four outcomes of the trim's counts and the longest 
 table plant (the model before), beside the figure: on run 17's block records the two fine-off
 figures were within 0.5 us at five points and 1.5 us at ss 50 MHz (docs/runs/model.md, run 18).
 
-`code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: for the loop bench's agreement row, the
-integral code over the 30 reference cycles after a 0.1 % reference step, from the loop's measured
-parameters, on the same plant (a straight tuning line through N fref at level 7, the modulator, the
-tuning poles, and dfilt's latency: the level two edges after a decision). With a noiseless detector (the transistor run) the bang-bang
-loop slews by K a cycle; a small jitter_ps spreads the decisions near balance.
+`code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: the integral code over the 30 reference
+cycles after a 0.1 % reference step from typed parameters, on the same plant (a straight tuning
+line through N fref at level 7, the modulator, the tuning poles, and dfilt's latency: the level two
+edges after a decision), after a settle of its own. With a noiseless detector the bang-bang loop
+slews by K a cycle; a small jitter_ps spreads the decisions near balance. Bench loop's agreement
+row no longer uses it: its model starts from the transistor run's own state (section 8).
 
 ## 7. The measured tuning path, the fine path and the logic's loop, bit for bit
 
@@ -310,6 +311,72 @@ within half a ring period and a few ps of detector noise, and judging `lock_at` 
 concave DC curve (the plant is linear about the lock level, good for a few tenths of a level),
 the regulator's response to the ring's current at the first realignment, and the ring's own
 noise (the detector's noise stands for all of it).
+
+## 8. The agreement after the reference step (bench loop's agree_pct)
+
+The limits file's agree_pct compares the transistor run's integral code over the 30 reference
+cycles after its 0.1 % reference step with the model's. The model's trajectory starts from the
+run's own state at the step, so that the figure compares like with like (tandemrail/agree.py; the
+inputs are plain data from the run's trace.json, and tests/test_agree.py checks it without a
+simulation):
+
+- The logic: `LoopLogic` (with `Dsm2` and `FinePath`, rtl/mdll_ctrl.sv bit for bit) inside
+  `agree.Watched` (rtl/seq.sv's move to S_TRACK and its automatic restart under the start-up
+  bypass, rtl/lockdet.sv's lock window and loss of lock: LOL_RUN_CYCLES equal decisions in a row
+  while tracking, or the accumulator at a clamp) replays the run's logged decisions from the
+  loop's entry into S_ACQ (mdll_ctrl's per-edge log, trace.json's ctrl_log), and every edge's
+  18-bit code, DAC level, fine code, gear and state up to the step must equal the log's (a
+  difference is an error, not a figure). The modulator's error registers before the entry are
+  found by trying each count of edges at the preset. After the step edge's update this gives the
+  whole code, the modulator's registers, the fine path's sections, the gear, the registered step
+  and the lock detector's run of equal decisions; the pending decision is the run's own decision
+  on the step edge, which the logic samples at the next edge. A test drives mdll_ctrl in Icarus
+  through a loss of lock (tests/cases/tb_start_drive.sv with +late_run) and the replay follows
+  it bit for bit.
+- The tuning path: a `SupplyPlant` in its linear form, in DAC levels, with this corner's
+  measured transfers. Bench loop measures them after its closed loop (`loopbench.tuning_fit`):
+  bench model's decks of the tuning path alone (`blockmeas.tuning_ac`, `tuning_levels`,
+  `fine_step_dc`: bias, idac, lpf, ldo and fdac with the loop bench's 600 ohm stand-in for the
+  ring on VDDR, at the whole level nearest the calibrated one; operating points and an .ac,
+  seconds of CPU, logged as decks). `fit_path` (the least order under 1 % rms error to 60 MHz, as
+  bench model fits) gives the slow path normalised to a level a level and the fine path's shape
+  times its VDDR a code over VDDR a level (levels a fine code). The ring's gain is the
+  calibration's (`loopbench.ring_gain`: Hz a level). The plant runs the run's logged levels and
+  fine codes from the log's first edge, started settled at the preset's level, as the transistor
+  run starts its tuning path.
+- The lock level: the calibration does not place the ring to the few ps a cycle that set the
+  dither, so it is read from the run: the level at which the model's ideal detector (early where
+  a cycle's effective level lies above it) agrees with the run's decisions at most of the 64
+  cycles before the step (the middle of that interval); the bench prints how many agree.
+- The trajectory: the model alone for 30 cycles at the stepped reference, noiseless, the detector
+  an ideal bang-bang on the model's own edge error, in `run_loop`'s order.
+
+Beside the figure the bench prints the same comparison at 0.9 and 1.1 times the ring's gain (a
+progress line and trace.json's "agreement", a sensitivity that gates nothing). With the K and
+the slopes of the calibrations in docs/runs/loop.md (runs 52 to 60: K 8 at ss 80 MHz to 38 at ff
+50 MHz, 1.6 to 2.0 % a level) a 0.1 % step takes some 25 to 100 cycles of slewing at K a cycle to
+recover, so over the 30 cycles the figure is set by the first cycles after the step (where the
+lock's dither meets the step's 12.5 or 20 ps) and, where the loop recovers inside the window (the
+50 MHz points), by when it does: the sensitivity says which.
+What the model leaves out: the ring's load on VDDR (a resistor in the fitted decks), the
+tuning path's DC curve (linear about the operating level) and the realignment's load on the
+regulator.
+
+On a transistor run: `signoff sim signoff/mdll.toml loop --corner tt --at fref_mhz=80` on a clean
+copy of commit e41c8e6 (schematic; 61.0 minutes of simulation CPU), whose bench still printed the
+old comparison (agree_pct 263.64 against the typed model's own settle), locked (early 16, late 16;
+1.73 ps, the 32 before 1.87 ps; band 3, level 5.413, K 15). Its trace.json, with the preset and the
+fine fields added and loopbench.tuning_fit run on the same corner's header and netlist afterwards
+(13 to 16 s of CPU for the three decks in two runs; the slow path five poles, 0.84 % rms fit error;
+fdac 15.0 uV a code against 7.81 mV a level), compared by this module: the whole log (163 edges from
+the loop's entry) reproduced bit for bit; the lock level placed 55 of the 64 decisions before the
+step; the model's code equals the run's at all 31 points, **0.00 %**, and so at 0.9 and 1.1 times
+the ring's gain (0.00 % from 0.5 to 2 times, 5.13 % at 3 times). Both codes rise by K a cycle for 27
+cycles (the model's edge error falls from 12.4 to 4.8 ps: the loop would need some 50 cycles to take
+up the step) and then jump back to the preset: 32 late decisions in a row (the first 6 of them
+before the step) are a loss of lock for rtl/lockdet.sv, and the sequencer restarts the acquisition.
+At this point the row therefore checks the logic's slew and its restart, which the model copies bit
+for bit, far more than the tuning path's model.
 
 ## Figures
 
