@@ -4,16 +4,22 @@
 //   - the detector said early about as often as late: |n_early - LOCK_WINDOW_CYCLES / 2| <=
 //     LOCK_BALANCE (a ring still pulling in says one thing most of the time);
 //   - the accumulator stayed in a narrow span: max(code) - min(code) <= LOCK_SPAN_CODES.
-// Loss of lock (lol rises, lock falls, one pulse on lol_evt), either of:
-//   - LOL_RUN_CYCLES equal decisions in a row while `watch` is high (the ring's frequency left the
-//     reference's, e.g. a reference step, and the integral path slews one way);
-//   - the accumulator at either end of its range, ACC_LO or ACC_HI (the 2/12 DAC level clamp),
-//     while `guard` is high (acquisition and tracking): the loop cannot follow.
+// Loss of lock (lol rises, lock falls), either of:
+//   - a run: LOL_RUN_CYCLES equal decisions in a row while `watch` is high (tracking: the ring's
+//     frequency left the reference's, e.g. a reference step, and the integral path slews one way
+//     at K); one pulse on run_evt, on which the sequencer re-enters acquisition from the present
+//     code (seq.sv); the run count starts again at the loss, so a run that goes on reports again
+//     only after another LOL_RUN_CYCLES decisions;
+//   - the clamp: the accumulator at either end of its range, ACC_LO or ACC_HI (the 2/12 DAC level
+//     clamp), while `guard` is high (acquisition and tracking): the loop cannot hold the target in
+//     this band; one pulse on clamp_evt, on which the sequencer recalibrates (with auto_restart).
 // lock is held once set (a window that misses the balance does not drop it: only a loss of lock
 // does), and lol is held until the next lock or `clear`. clear (a pulse at each calibration start)
-// drops both and restarts the window. A loss is reported once (lol_evt) and then again only after
-// the detector is re-armed: by a new lock, by clear, or by guard falling (the sequencer leaving the
-// closed loop to recalibrate), so that every closed-loop session that fails reports its loss.
+// drops both and restarts the window. The clamp is reported once (clamp_evt) and then again only
+// after the detector is re-armed: by a new lock, by clear, or by guard falling (the sequencer
+// leaving the closed loop to recalibrate), so that every closed-loop session that fails reports
+// its clamp; a run does not disarm it (a loop that re-acquires after a run and then reaches the
+// clamp reports the clamp).
 `timescale 1ns/1ps
 module lockdet
     import mdll_pkg::*;
@@ -27,7 +33,8 @@ module lockdet
     input  logic [17:0] code,
     output logic        lock,
     output logic        lol,
-    output logic        lol_evt
+    output logic        run_evt,
+    output logic        clamp_evt
 );
     localparam int NW = $clog2(LOCK_WINDOW_CYCLES + 1);
     localparam int RW = $clog2(LOL_RUN_CYCLES + 1);
@@ -37,46 +44,51 @@ module lockdet
     logic [17:0]   cmin, cmax;
     logic [RW-1:0] run;
     logic          prev;
-    logic          at_clamp, long_run, lose, armed;
+    logic          at_clamp, long_run, lose_run, lose_clamp, lose, armed;
     logic [NW-1:0] imbalance;
     logic          good;
 
-    assign at_clamp  = (code == ACC_LO) || (code == ACC_HI);
-    assign long_run  = (run >= RW'(LOL_RUN_CYCLES));
-    assign lose      = armed && ((watch && long_run) || (guard && at_clamp));
-    assign imbalance = (n_early >= HALF) ? n_early - HALF : HALF - n_early;
-    assign good      = (imbalance <= NW'(LOCK_BALANCE)) && (cmax - cmin <= 18'(LOCK_SPAN_CODES));
+    assign at_clamp   = (code == ACC_LO) || (code == ACC_HI);
+    assign long_run   = (run >= RW'(LOL_RUN_CYCLES));
+    assign lose_run   = watch && long_run;
+    assign lose_clamp = armed && guard && at_clamp;
+    assign lose       = lose_run || lose_clamp;
+    assign imbalance  = (n_early >= HALF) ? n_early - HALF : HALF - n_early;
+    assign good       = (imbalance <= NW'(LOCK_BALANCE)) && (cmax - cmin <= 18'(LOCK_SPAN_CODES));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            n       <= '0;
-            n_early <= '0;
-            cmin    <= '1;
-            cmax    <= '0;
-            run     <= '0;
-            prev    <= 1'b0;
-            lock    <= 1'b0;
-            lol     <= 1'b0;
-            lol_evt <= 1'b0;
-            armed   <= 1'b1;
+            n         <= '0;
+            n_early   <= '0;
+            cmin      <= '1;
+            cmax      <= '0;
+            run       <= '0;
+            prev      <= 1'b0;
+            lock      <= 1'b0;
+            lol       <= 1'b0;
+            run_evt   <= 1'b0;
+            clamp_evt <= 1'b0;
+            armed     <= 1'b1;
         end else begin
-            lol_evt <= 1'b0;
+            run_evt   <= 1'b0;
+            clamp_evt <= 1'b0;
             if (clear || !guard)  armed <= 1'b1;
-            else if (lose)        armed <= 1'b0;
+            else if (lose_clamp)  armed <= 1'b0;
             else if (watch && n == NW'(LOCK_WINDOW_CYCLES) && good) armed <= 1'b1;
-            // run of equal decisions (saturating)
+            // run of equal decisions (saturating; restarted by a run's loss)
             prev <= early;
-            if (!watch || clear || early != prev) run <= RW'(1);
-            else if (!long_run)                   run <= run + 1'b1;
+            if (!watch || clear || early != prev || lose_run) run <= RW'(1);
+            else if (!long_run)                               run <= run + 1'b1;
 
             // flags
             if (clear) begin
                 lock <= 1'b0;
                 lol  <= 1'b0;
             end else if (lose) begin
-                lock    <= 1'b0;
-                lol     <= 1'b1;
-                lol_evt <= 1'b1;
+                lock      <= 1'b0;
+                lol       <= 1'b1;
+                run_evt   <= lose_run;
+                clamp_evt <= lose_clamp;
             end else if (watch && n == NW'(LOCK_WINDOW_CYCLES) && good) begin
                 lock <= 1'b1;
                 lol  <= 1'b0;

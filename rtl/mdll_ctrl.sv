@@ -2,7 +2,9 @@
 // reference cycles and the register map: docs/logic.md.
 //   regs        register block (control, overrides, status, read-back)
 //   seq         start-up sequencer: bias, regulator soft start, band search, gain trim, acquisition
-//               and tracking with realignment (MODE = 1), lock watch, restart on loss of lock
+//               and tracking with realignment (MODE = 1), lock watch; on a loss of lock either
+//               re-acquisition from the present code (a run of equal decisions in tracking) or a
+//               restart of the calibration (the accumulator at its clamp)
 //   fcount      DIV counter in the div domain, crossed into clk as a Gray code through a two-flop
 //               synchroniser, and the window measurement that bandsearch and gaintrim share
 //   bandsearch  picks the band whose DIV count at DAC level 7 is nearest the target; cal_fail
@@ -10,7 +12,7 @@
 //   acc         18-bit accumulator stepped by early, top 14 bits to the modulator
 //   dsm2        second-order delta-sigma modulator, input held between levels 2 and 12
 //   therm       level to dac_t[13:0]
-//   lockdet     lock and loss of lock
+//   lockdet     lock and loss of lock (run_evt: a run in tracking; clamp_evt: the clamp)
 //   fine        the fast fine path: the fine DAC's code from the modulator's input (fine[6:0])
 // Ports as the blocks page gives them; `early` is the detector's decision, resampled by its second
 // flip-flop on the falling REFCK edge, so it is synchronous to clk and needs no synchroniser; `div`
@@ -36,7 +38,10 @@
 // Simulation only: with MDLL_CTRL_LOG defined (a quoted file name), every rising clk edge writes
 // one line "time_ns code level early fine gear state" to that file (the values just before the
 // edge: the 18-bit accumulator, the DAC level, the early that the edge samples, the fine code, the
-// acquisition gear and the sequencer's state code); nothing goes to standard output.
+// acquisition gear and the sequencer's state code, mdll_pkg's state_t, e.g. 4 S_ACQ, 5 S_TRACK: a
+// re-acquisition on a run reads 5 -> 4 with the gear back at ACQ_SHIFT and the code going on from
+// where it was, an entry from the calibration 4 with the code held at the preset); nothing goes
+// to standard output.
 `timescale 1ns/1ps
 module mdll_ctrl
     import mdll_pkg::*;
@@ -114,7 +119,7 @@ module mdll_ctrl
     logic [17:0]   preset, code;
     logic [CW-1:0] c_lo, c_hi, m_count;
     logic          m_done;
-    logic          acc_load, lock_clear, watch, guard, lol_evt;
+    logic          acc_load, lock_clear, watch, guard, run_evt, clamp_evt;
     logic [GW-1:0] gear;
     logic [AKW-1:0] k_step;
     logic [13:0]   msb, dsm_x, dsm_x_d;
@@ -169,8 +174,8 @@ module mdll_ctrl
 
     seq u_seq (
         .clk, .rst_n(rst_s_n), .start, .auto_restart, .bypass, .early, .bs_done, .bs_fail, .gt_done,
-        .gt_fail, .lol_evt, .lock, .state, .bias_en, .ldo_en, .div_rstb, .mode, .bs_start,
-        .gt_start, .acc_load, .gear, .lock_clear, .watch, .guard, .cal_fail);
+        .gt_fail, .run_evt, .clamp_evt, .lock, .state, .bias_en, .ldo_en, .div_rstb, .mode,
+        .bs_start, .gt_start, .acc_load, .gear, .lock_clear, .watch, .guard, .cal_fail);
 
     fcount u_fcount (
         .clk, .rst_n(rst_s_n), .div, .div_arst_n(rst_n), .start(bs_m_start | gt_m_start),
@@ -203,7 +208,7 @@ module mdll_ctrl
 
     lockdet u_lockdet (
         .clk, .rst_n(rst_s_n), .clear(lock_clear), .watch, .guard, .early, .code, .lock, .lol,
-        .lol_evt);
+        .run_evt, .clamp_evt);
 
 `ifdef MDLL_CTRL_LOG
     // simulation only: the values just before the edge (the nonblocking updates of this edge come

@@ -48,8 +48,11 @@ package mdll_pkg;
     localparam int TRIM_WINDOW_CYCLES = 128;
     localparam int LOCK_WINDOW_CYCLES = 64;
 
-    // Loss of lock: this many equal detector decisions in a row (in lock the chance of a run of 32
-    // is 2^-31 a cycle).
+    // Loss of lock: this many equal detector decisions in a row in S_TRACK (in lock the chance of a
+    // run of 32 is 2^-31 a cycle): lol, and the loop re-enters acquisition from its present code
+    // (the gear back at ACQ_SHIFT, no load, no blanking; seq.sv); a reference step of 0.1 % at
+    // 80 MHz needs some 870 codes, about 58 cycles at K = 15, and is re-acquired, not recalibrated
+    // (docs/failures/84). Only the accumulator at its clamp restarts the calibration.
     localparam int LOL_RUN_CYCLES = 32;
     // Lock: early decisions in a window within LOCK_WINDOW_CYCLES / 2 +- LOCK_BALANCE, and the
     // accumulator's span over the window at most LOCK_SPAN_CODES (18-bit codes, 16384 a level).
@@ -171,7 +174,9 @@ package mdll_pkg;
     localparam logic [17:0] ACC_LO = 18'(TRIM_LO_LEVEL * LEVEL_CODES);
     localparam logic [17:0] ACC_HI = 18'(TRIM_HI_LEVEL * LEVEL_CODES + 15);
 
-    // Sequencer states (status register, docs/logic.md)
+    // Sequencer states (status register and the per-edge log, docs/logic.md). S_ACQ is entered
+    // from the calibration (the preset loaded, the blanking) or from S_TRACK on a run of equal
+    // decisions (re-acquisition: the present code, no load, no blanking).
     typedef enum logic [3:0] {
         S_BIAS  = 4'd0,
         S_SOFT  = 4'd1,

@@ -1,30 +1,46 @@
 // seq: start-up sequencer of the MDLL (reference rate).
 // States (status register field `state`, docs/logic.md):
-//   S_BIAS  bias_en = 1, wait BIAS_CYCLES
-//   S_SOFT  ldo_en = 1 (the regulator's soft start), wait SOFTSTART_CYCLES
-//   S_BAND  div_rstb = 1, MODE = 0 (ring free-running): band search at DAC level MID_LEVEL
-//   S_TRIM  MODE = 0: gain trim in the chosen band (levels TRIM_LO_LEVEL, TRIM_HI_LEVEL)
-//   S_ACQ   MODE = 1 (realignment), the accumulator loaded with the trim's preset; blanking: the
-//           load (acc_load) is held for ACQ_BLANK more cycles, so that the accumulator does not
-//           step and the modulator runs at the preset while the tuning path and the regulator
-//           settle from the trim's level and the first realignment, and no reversal counts; then
-//           the integral step K << gear; the gear starts at ACQ_SHIFT and drops by one after
-//           every ACQ_FLIPS reversals of the detector's decision; at gear 0 -> S_TRACK
-//   S_TRACK MODE = 1, step K, the lock watch on (lockdet)
-//   S_FAIL  cal_fail = 1, MODE = 0, DAC at MID_LEVEL; held until a start command
-// A band search or gain trim failure goes to S_FAIL. A loss of lock in S_ACQ or S_TRACK restarts
-// the calibration at S_BAND when auto_restart is set, and otherwise leaves the loop running (lol
-// stays up until the next lock). The CAL_RETRIES-th automatic restart with no lock since the
-// previous one goes to S_FAIL instead (the loop cannot hold in the calibrated band). A start
-// command (register CTRL.start) in any state after S_SOFT restarts the calibration at S_BAND and
-// clears cal_fail, lock and lol; bias and regulator stay on.
+//   S_BIAS  (0) bias_en = 1, wait BIAS_CYCLES
+//   S_SOFT  (1) ldo_en = 1 (the regulator's soft start), wait SOFTSTART_CYCLES
+//   S_BAND  (2) div_rstb = 1, MODE = 0 (ring free-running): band search at DAC level MID_LEVEL
+//   S_TRIM  (3) MODE = 0: gain trim in the chosen band (levels TRIM_LO_LEVEL, TRIM_HI_LEVEL)
+//   S_ACQ   (4) MODE = 1 (realignment), the integral step K << gear; the gear starts at ACQ_SHIFT
+//           and drops by one after every ACQ_FLIPS reversals of the detector's decision; at gear
+//           0 -> S_TRACK. Entered two ways:
+//             - from the calibration (S_TRIM, a recalibration with the bypass, the start-up
+//               bypass): the accumulator loaded with the preset; blanking: the load (acc_load) is
+//               held for ACQ_BLANK more cycles, so that the accumulator does not step and the
+//               modulator runs at the preset while the tuning path and the regulator settle from
+//               the trim's level and the first realignment, and no reversal counts; the clamp
+//               watch (guard) up from the edge after the entry, when the accumulator holds the
+//               preset and no longer its code of the last closed loop (after a recalibration
+//               on the clamp, the clamp); with the start-up bypass at the entry (the accumulator
+//               resets to the preset);
+//             - from S_TRACK on a run (re-acquisition, lockdet's run_evt): from the present code,
+//               no load and no blanking (timer at 0, acc_load low), the gear back to ACQ_SHIFT,
+//               the modulator, the fine path and the clamp watch (guard) running on; only the
+//               lock watch (watch) is off until S_TRACK again
+//   S_TRACK (5) MODE = 1, step K, the lock watch on (lockdet)
+//   S_FAIL  (6) cal_fail = 1, MODE = 0, DAC at MID_LEVEL; held until a start command
+// A band search or gain trim failure goes to S_FAIL. Loss of lock (lockdet; lol and lock are its
+// status flags):
+//   - a run of LOL_RUN_CYCLES equal decisions in S_TRACK (run_evt): re-acquisition, S_ACQ from the
+//     present code as above, with or without auto_restart (a small reference step or wander is
+//     tracked, not recalibrated);
+//   - the accumulator at its clamp in S_ACQ or S_TRACK (clamp_evt: the loop cannot hold the
+//     target in this band): with auto_restart the calibration restarts at S_BAND; without it the
+//     loop keeps running (lol stays up until the next lock). The CAL_RETRIES-th automatic restart
+//     with no lock since the previous one goes to S_FAIL instead (the loop cannot hold in the
+//     calibrated band).
+// A start command (register CTRL.start) in any state after S_SOFT restarts the calibration at
+// S_BAND and clears cal_fail, lock and lol; bias and regulator stay on.
 // Start-up bypass (register PRESET_OVR_HI.bypass, for the transistor loop bench): in S_BIAS or
 // S_SOFT the sequencer goes at once to S_ACQ with every enable up (bias_en, ldo_en, div_rstb,
 // MODE = 1), skipping the bias wait, the soft start, the band search and the gain trim; the load,
-// the blanking, the gear, tracking and the lock watch are then as above. With the bypass set a
-// recalibration (a start command or an automatic restart) also goes to S_ACQ and loads the preset
-// again; guard falls for one cycle there, so that lockdet is re-armed as on the way through
-// S_BAND (the caller's preset is then the preset override, docs/logic.md).
+// the blanking, the gear, tracking, re-acquisition and the lock watch are then as above. With the
+// bypass set a recalibration (a start command or an automatic restart) also goes to S_ACQ and
+// loads the preset again; guard falls for one cycle there, so that lockdet is re-armed as on the
+// way through S_BAND (the caller's preset is then the preset override, docs/logic.md).
 // Reset (asynchronous, released synchronously by the caller): S_BIAS with every enable low.
 `timescale 1ns/1ps
 module seq
@@ -40,7 +56,8 @@ module seq
     input  logic       bs_fail,
     input  logic       gt_done,
     input  logic       gt_fail,
-    input  logic       lol_evt,
+    input  logic       run_evt,        // lockdet: a run in S_TRACK (re-acquire)
+    input  logic       clamp_evt,      // lockdet: the clamp in S_ACQ or S_TRACK (recalibrate)
     input  logic       lock,
     output state_t     state,
     output logic       bias_en,
@@ -66,7 +83,7 @@ module seq
     logic [TW-1:0] tries;          // automatic restarts since the last lock
     logic          auto, recal, give_up;
 
-    assign auto    = lol_evt && auto_restart && (state == S_ACQ || state == S_TRACK);
+    assign auto    = clamp_evt && auto_restart && (state == S_ACQ || state == S_TRACK);
     assign give_up = auto && (tries == TW'(CAL_RETRIES - 1));
     assign recal   = (start && (state != S_BIAS) && (state != S_SOFT)) || (auto && !give_up);
 
@@ -164,10 +181,13 @@ module seq
                             state    <= S_FAIL;
                             cal_fail <= 1'b1;
                         end else begin
+                            // guard rises at the next edge (S_ACQ), when the accumulator
+                            // holds the preset: until the load it still holds its code of the
+                            // last closed loop, which after a recalibration on the clamp is the
+                            // clamp, and lockdet would read it as a new loss
                             state    <= S_ACQ;
                             acc_load <= 1'b1;
                             mode     <= 1'b1;
-                            guard    <= 1'b1;
                             gear     <= GW'(ACQ_SHIFT);
                             flips    <= '0;
                             timer    <= 10'(ACQ_BLANK);
@@ -177,7 +197,7 @@ module seq
                     // timer counts the edges still to load after the next); a reversal counts
                     // only at an edge that steps (acc_load low)
                     S_ACQ: begin
-                        guard <= 1'b1;        // already up unless a bypassed restart dropped it
+                        guard <= 1'b1;        // up from the first edge after the entry
                         if (timer != 0) begin
                             acc_load <= 1'b1;
                             timer    <= timer - 10'd1;
@@ -191,7 +211,16 @@ module seq
                             end else flips <= flips + 1'b1;
                         end
                     end
-                    default: ;                    // S_TRACK, S_FAIL: held
+                    // re-acquisition: a run of equal decisions in tracking; the gear back up
+                    // from the present code (no load, no blanking: timer 0, acc_load low)
+                    S_TRACK: if (run_evt) begin
+                        state <= S_ACQ;
+                        watch <= 1'b0;
+                        gear  <= GW'(ACQ_SHIFT);
+                        flips <= '0;
+                        timer <= '0;
+                    end
+                    default: ;                    // S_FAIL: held
                 endcase
             end
         end

@@ -137,33 +137,55 @@ def acq_constants() -> tuple[int, int, int]:
     return pkg_int("ACQ_SHIFT"), pkg_int("ACQ_FLIPS"), pkg_int("ACQ_BLANK")
 
 
-def gear_steps(earlies: list[int], k: int, blank: int | None = None) -> list[int]:
+def gear_steps(earlies: list[int], k: int, blank: int | None = None,
+               run: int | None = None) -> list[int]:
     """The accumulator step that the loop datapath applies at each edge from the preset's load
-    (rtl/seq.sv's S_ACQ and S_TRACK, as tandemrail.model.LoopLogic), for the decisions `earlies`
-    sampled at those edges: 0 at the first `blank` edges (ACQ_BLANK when None: the blanking, code
-    held at the preset, the gear held), then K << gear, with the gear starting at ACQ_SHIFT and
-    dropping by one after every ACQ_FLIPS reversals of early (the first compared with the
-    decision before it, 0 at the load: the blanked decisions count as the previous one); the step
-    is registered, so the step at edge j follows the gear before edge j - 1. blank=0 gives the
-    steps from the first edge that steps."""
+    (rtl/seq.sv's S_ACQ and S_TRACK with rtl/lockdet.sv's run rule, as
+    tandemrail.model.LoopLogic), for the decisions `earlies` sampled at those edges: 0 at the
+    first `blank` edges (ACQ_BLANK when None: the blanking, code held at the preset, the gear
+    held), then K << gear, with the gear starting at ACQ_SHIFT and dropping by one after every
+    ACQ_FLIPS reversals of early (the first compared with the decision before it, 0 at the load:
+    the blanked decisions count as the previous one); at an edge with the gear at 0 the sequencer
+    goes to S_TRACK and the lock watch opens; there `run` (LOL_RUN_CYCLES when None) equal
+    decisions in a row, the first being the one before the watch opened, give lockdet's run pulse
+    at the next edge and the sequencer's re-entry into S_ACQ at the one after (the gear back at
+    ACQ_SHIFT, the flips at 0, the watch closed; no load, no blanking). The step is registered, so
+    the step at edge j follows the gear before edge j - 1. blank=0 gives the steps from the first
+    edge that steps."""
     shift, per_gear, n_blank = acq_constants()
+    n_run = pkg_int("LOL_RUN_CYCLES") if run is None else int(run)
     if blank is not None:
         n_blank = int(blank)
     gear, flips, prev, k_reg = shift, 0, 0, k << shift
+    tracking = watch = pulse = False
+    count = 1                              # lockdet's run count (1 while the watch is closed)
     out = []
     for j, e in enumerate(earlies):
         if j < n_blank:
             out.append(0)
+            if j == n_blank - 1 and gear == 0:     # only with ACQ_SHIFT = 0
+                tracking = watch = True
             prev = e
             continue
         out.append(k_reg)
         k_reg = k << gear
-        if gear and e != prev:
+        fire = watch and count >= n_run
+        if not watch or fire or e != prev:
+            next_count = 1
+        else:
+            next_count = min(count + 1, n_run)
+        if tracking:
+            if pulse:
+                tracking = watch = False
+                gear, flips = shift, 0
+        elif gear == 0:
+            tracking = watch = True
+        elif e != prev:
             if flips == per_gear - 1:
                 gear, flips = gear - 1, 0
             else:
                 flips += 1
-        prev = e
+        count, pulse, prev = next_count, fire, e
     return out
 
 

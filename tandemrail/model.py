@@ -780,10 +780,14 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
     after ACQ_FLIPS reversals of the decision; at gear 0 the lock watch opens windows of
     LOCK_WINDOW_CYCLES:
     lock when |early - W/2| <= LOCK_BALANCE and the code's span is at most LOCK_SPAN_CODES.
+    In tracking, LOL_RUN_CYCLES equal decisions in a row re-enter acquisition from the present
+    code two edges later (lockdet's pulse, then seq): the gear back at ACQ_SHIFT, no load, no
+    blanking, the windows ended until the gear is at 0 again (rtl/seq.sv's re-acquisition).
     The modulator (Dsm2, bit-exact) turns the code into the plant's DAC level.
-    Returns {"cycles_to_lock", "cycles_to_track", "codes"}."""
+    Returns {"cycles_to_lock", "cycles_to_track", "codes", "reacquisitions"}."""
     shift, flips_n = pkg.get("ACQ_SHIFT", 2), pkg.get("ACQ_FLIPS", 4)
     blank = pkg.get("ACQ_BLANK", 0)
+    run_n = pkg.get("LOL_RUN_CYCLES", 32)
     win = pkg["LOCK_WINDOW_CYCLES"]
     bal = pkg.get("LOCK_BALANCE", win // 4)
     span_max = pkg.get("LOCK_SPAN_CODES", 2048)
@@ -797,6 +801,7 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
     gear, flips, prev = shift, 0, None
     track_at = None
     w_early, w_codes = 0, []
+    run, reenter, reacq = 0, 0, 0     # the run in tracking, edges to the re-entry, re-entries
     codes = [code]
     for cyc in range(max_cycles):
         # edge cyc: the cycle that ends here ran at the level registered at the last edge; the
@@ -827,13 +832,25 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
             prev = d
             if gear == 0:
                 track_at = cyc + 1
+                run = 1
+        elif reenter:
+            reenter -= 1
+            if reenter == 0:
+                gear, flips, track_at, prev = shift, 0, None, d
+                reacq += 1
         else:
+            run = run + 1 if d == prev else 1
+            prev = d
+            if run >= run_n:
+                # lockdet's run pulse at the next edge, seq's re-entry at the one after
+                reenter, w_early, w_codes = 2, 0, []
+                continue
             w_early += d
             w_codes.append(code)
             if len(w_codes) == win:
                 if abs(w_early - win / 2) <= bal and max(w_codes) - min(w_codes) <= span_max:
                     return {"cycles_to_lock": cyc + 1, "cycles_to_track": track_at,
-                            "codes": codes}
+                            "codes": codes, "reacquisitions": reacq}
                 w_early, w_codes = 0, []
     raise ModelError(f"the plant did not lock within {max_cycles} cycles (band {band}, "
                      f"K = {k_step})")
@@ -1436,29 +1453,47 @@ class SupplyPlant(Plant):
         return self._decide(e, f)
 
 
+S_ACQ, S_TRACK = 4, 5      # rtl/mdll_pkg.sv's state codes (the status register, the per-edge log)
+
+
 class LoopLogic:
-    """The logic's loop datapath from the loop's closing (rtl/dfilt.sv after its reset release;
-    rtl/mdll_ctrl.sv's S_ACQ and S_TRACK after the start-up bypass), bit for bit, one rising clk
-    edge a call with the decision `early` that the edge samples (the detector's decision on the
-    reference edge before: resampled on the falling edge):
+    """The logic's loop datapath from the loop's closing (rtl/mdll_ctrl.sv's S_ACQ and S_TRACK;
+    the start-up bypass or the calibration), bit for bit, one rising clk edge a call with the
+    decision `early` that the edge samples (the detector's decision on the reference edge before:
+    resampled on the falling edge):
       blanking  the first ACQ_BLANK edges load the preset (no step, the gear held, prev follows);
-      gear      from ACQ_SHIFT, down by one after ACQ_FLIPS reversals of early, to 0;
+      gear      from ACQ_SHIFT, down by one after ACQ_FLIPS reversals of early, to 0; at an edge
+                with the gear at 0 (the blanking over) seq goes to S_TRACK and the lock watch on;
+      run       rtl/lockdet.sv's run rule: with the watch on, LOL_RUN_CYCLES equal decisions in
+                a row register lockdet's run pulse at the next edge (the count restarting), and
+                at the edge after it seq re-enters S_ACQ from the present code: the gear back at
+                ACQ_SHIFT, the flips at 0, the watch off, no load and no blanking
+                (re-acquisition; `reacquisitions` counts them);
       step      registered: K << gear of before the edge;
       acc       18-bit, saturating at ACC_LO..ACC_HI (levels 2..12);
       dsm_x     the modulator's input register: the accumulator's top 14 bits before the edge;
       dsm2      rtl/dsm2.sv (Dsm2) on dsm_x before the edge;
       fine      FinePath on the value dsm_x takes at the edge (None: no fine path, code 64).
-    `edge(early)` returns (level, fine) held from this edge on; `code`, `gear` and `dsm_x` are
-    the registers after the edge.
+    `edge(early)` returns (level, fine) held from this edge on; `code`, `gear`, `state` (S_ACQ or
+    S_TRACK), `watch` and `dsm_x` are the registers after the edge.
 
-    By default the registers start as the start-up bypass leaves them: the accumulator, dsm_x and
-    the fine path's sections at the preset. After the calibration (rtl/mdll_ctrl.sv entering
-    S_ACQ from S_TRIM) they start as the calibration left them: `code0` the accumulator before
-    its load (CODE_RST, level 7), `x0` the modulator's input (MID_LEVEL x 1024) and the fine
-    path's sections (m1 = m2 = x0 << FRAC, as the path holds them while the loop is off), the
-    modulator's level at x0's level; the first edge then loads the preset and takes dsm_x from
-    code0, the second takes dsm_x from the preset, so the fine code sees the step from x0 to the
-    preset at once (and clamps at 0 or TOP while the model catches up)."""
+    The accumulator at its clamp (ACC_LO or ACC_HI before an edge, seq's guard up: from the
+    edge after the entry) is lockdet's other loss: with auto_restart the product then
+    recalibrates (the bypass: the preset loaded again) and leaves this copy, which holds no
+    calibration; `clamped` is set at the first such edge. Without auto_restart the product runs
+    on as this copy does.
+
+    By default the registers start as the start-up bypass leaves them at the second edge after
+    the entry into S_ACQ (the entry edge sets the load, the next loads the preset): the
+    accumulator, dsm_x and the fine path's sections at the preset, ACQ_BLANK edges still to load.
+    After the calibration (rtl/mdll_ctrl.sv entering S_ACQ from S_TRIM) they start as the
+    calibration left them at the entry edge: `code0` the accumulator before its load (CODE_RST,
+    level 7), `x0` the modulator's input (MID_LEVEL x 1024) and the fine path's sections (m1 = m2
+    = x0 << FRAC, as the path holds them while the loop is off), the modulator's level at x0's
+    level; the first call is then the first edge after the entry, which loads the preset and
+    takes dsm_x from code0 (ACQ_BLANK + 1 edges load the preset), the second takes dsm_x from the
+    preset, so the fine code sees the step from x0 to the preset at once (and clamps at 0 or TOP
+    while the model catches up)."""
 
     def __init__(self, preset: int, k: int, pkg: dict[str, int] | None = None,
                  fine: FinePath | None = None, code0: int | None = None,
@@ -1466,16 +1501,24 @@ class LoopLogic:
         pkg = pkg or {}
         self.shift = pkg.get("ACQ_SHIFT", 2)
         self.flips_n = pkg.get("ACQ_FLIPS", 4)
-        self.blank_n = pkg.get("ACQ_BLANK", 16)
+        self.blank_n = pkg.get("ACQ_BLANK", 16) + (0 if code0 is None else 1)
+        self.run_n = pkg.get("LOL_RUN_CYCLES", 32)
         codes = pkg.get("LEVEL_CODES", LEVEL_CODES)
         self.lo = pkg.get("TRIM_LO_LEVEL", 2) * codes
         self.hi = pkg.get("TRIM_HI_LEVEL", 12) * codes + 15
-        if not 0 <= preset < 1 << 18 or not 1 <= k < 64:
+        if not 0 <= preset < 1 << 18 or not 1 <= k < 1 << 7:
             raise ModelError(f"preset {preset} or K {k} out of the logic's range")
         self.preset, self.k = int(preset), int(k)
         self.code = self.preset if code0 is None else int(code0)
         self.gear, self.flips, self.prev = self.shift, 0, 0
         self.k_step = self.k << self.shift
+        self.state, self.watch = S_ACQ, False
+        self.run, self.run_evt = 1, False        # lockdet's run count and its registered pulse
+        self.reacquisitions = 0
+        self.clamped = False
+        # lockdet's clamp watch (seq's guard): up with the bypass's entry, one edge after the
+        # calibration's (the accumulator still holds its old code before the load)
+        self.guard = code0 is None
         self.dsm_x = self.preset >> 4 if x0 is None else int(x0)
         lvl0 = ((self.dsm_x << 4) + 8192) // 16384
         self.dsm = Dsm2(level0=min(max(lvl0, 2), 12))
@@ -1487,7 +1530,8 @@ class LoopLogic:
 
     def edge(self, early: int) -> tuple[int, int]:
         e = 1 if early else 0
-        blank = self.blank_n > 0
+        to_load = self.blank_n            # edges still to load the preset, this one included
+        blank = to_load > 0
         if blank:
             code_next = self.preset
             self.blank_n -= 1
@@ -1496,13 +1540,33 @@ class LoopLogic:
                 code_next = max(self.lo, self.code - self.k_step)
             else:
                 code_next = min(self.hi, self.code + self.k_step)
+        if self.guard and self.code in (self.lo, self.hi):
+            self.clamped = True
+        self.guard = True
+        # lockdet's run count (from the registers before the edge)
+        long_run = self.run >= self.run_n
+        lose_run = self.watch and long_run
+        if not self.watch or e != self.prev or lose_run:
+            run_next = 1
+        else:
+            run_next = self.run if long_run else self.run + 1
+        # seq: S_TRACK re-enters S_ACQ on lockdet's pulse; S_ACQ's gear and its end
         gear = self.gear
-        if not blank and self.gear != 0 and e != self.prev:
+        if self.state == S_TRACK:
+            if self.run_evt:
+                self.state, self.watch = S_ACQ, False
+                self.gear, self.flips = self.shift, 0
+                self.reacquisitions += 1
+        elif to_load <= 1 and self.gear == 0:
+            # the timer at 0 (the last loading edge has acc_load set but the timer out)
+            self.state, self.watch = S_TRACK, True
+        elif not blank and e != self.prev:
             if self.flips == self.flips_n - 1:
                 self.gear, self.flips = self.gear - 1, 0
             else:
                 self.flips += 1
         self.prev = e
+        self.run, self.run_evt = run_next, lose_run
         self.k_step = self.k << gear
         x_old = self.dsm_x
         self.dsm_x = self.code >> 4
@@ -1576,7 +1640,8 @@ def run_product_acquisition(plant: SupplyPlant, logic: LoopLogic, pkg: dict[str,
     modulator input register, Dsm2, FinePath), and the lock watch that run_acquisition mirrors
     from rtl/lockdet.sv: from the edge at which the gear reaches 0 (S_TRACK), windows of
     LOCK_WINDOW_CYCLES decisions; lock at the end of the first window with |early - W/2| <=
-    LOCK_BALANCE and the accumulator's span at most LOCK_SPAN_CODES. Returns
+    LOCK_BALANCE and the accumulator's span at most LOCK_SPAN_CODES; a re-acquisition (LoopLogic's
+    run rule: the gear back up) ends the windows until the gear is at 0 again. Returns
     {"cycles_to_lock", "cycles_to_track", "codes", "fine", "level"} (cycles from the first edge of
     S_ACQ, the accumulator's load); raises ModelError when no lock comes in max_cycles."""
     win = pkg["LOCK_WINDOW_CYCLES"]
@@ -1593,6 +1658,9 @@ def run_product_acquisition(plant: SupplyPlant, logic: LoopLogic, pkg: dict[str,
         codes.append(logic.code)
         fines.append(fine)
         levels.append(level)
+        if track_at is not None and logic.gear != 0:
+            # a run in tracking: LoopLogic re-entered S_ACQ (the gear back up), the windows end
+            track_at, w_early, w_codes = None, 0, []
         if track_at is None:
             if logic.gear == 0 and logic.blank_n == 0:
                 track_at = j + 1

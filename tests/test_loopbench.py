@@ -365,10 +365,11 @@ def test_sim_stats_read_and_missing():
 
 # ------------------------------------------------------------------------- the logic's trace file
 
-def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None):
+def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None, run_at=0, run_len=0):
     """Compile the loop's d_cosim top (cosim.compile_rtl: mdll_ctrl under
     tandemrail/sv/ctrl_start.sv, the bypass and overrides) with tests/cases/tb_start_drive.sv as
-    a second root and run it; returns (the log's edges, the top's outputs printed at 1 ns)."""
+    a second root and run it (early held at 1 for run_len cycles from run_at); returns (the log's
+    edges, the top's outputs printed at 1 ns)."""
     exe = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if exe is None or vvp is None:
@@ -382,14 +383,32 @@ def _run_start_top(tmp_path, preset, k, band, cycles=120, fine=None):
            *[str(cosim.RTL / f) for f in cosim.RTL_FILES],
            *[str(cosim.SV / f) for f in cosim.BENCH_FILES], str(cases / "tb_start_drive.sv")]
     subprocess.run(cmd, check=True, capture_output=True, timeout=120)
-    run = subprocess.run([vvp, "-n", str(out), f"+cycles={cycles}"], check=True,
+    run = subprocess.run([vvp, "-n", str(out), f"+cycles={cycles}", f"+run_at={run_at}",
+                          f"+run_len={run_len}"], check=True,
                          capture_output=True, text=True, timeout=120, cwd=tmp_path)
     start = [ln.split()[1:] for ln in run.stdout.splitlines() if ln.startswith("start ")]
     return cosim.read_code(log), start
 
 
-def test_read_code_of_a_real_icarus_log(tmp_path):
+def _replay_bypass_log(edges, a0, preset, k):
+    """model.LoopLogic on the log's decisions from the second edge after the entry into S_ACQ
+    (log line a0), its modulator stepped from the release at the preset: every later line's code,
+    level, fine code, gear and state must be the copy's (bit for bit). Returns the copy."""
     from tandemrail import model
+    pkg = model.read_pkg(cosim.RTL / "mdll_pkg.sv")
+    logic = model.LoopLogic(preset, k, pkg, model.FinePath(pkg["FINE_S1"], pkg["FINE_S2"],
+                                                           pkg["FINE_GAIN"], x0=preset >> 4))
+    logic.dsm.step(preset)
+    logic.dsm.step(preset)
+    for j in range(a0 + 1, len(edges) - 1):
+        level, fine = logic.edge(edges[j].early)
+        e = edges[j + 1]
+        assert (e.code, e.level, e.fine, e.gear, e.state) == (logic.code, level, fine, logic.gear,
+                                                             logic.state), j
+    return logic
+
+
+def test_read_code_of_a_real_icarus_log(tmp_path):
     preset, k, band = cosim.preset_for_level(5.35), 14, 3
     edges, start = _run_start_top(tmp_path, preset, k, band)
     assert len(edges) == 3 + 120
@@ -404,15 +423,8 @@ def test_read_code_of_a_real_icarus_log(tmp_path):
     states = [e.state for e in edges]
     a0 = states.index(cosim.STATES["S_ACQ"])
     assert 4 <= a0 <= 7 and cosim.STATES["S_TRACK"] in states
-    pkg = model.read_pkg(cosim.RTL / "mdll_pkg.sv")
-    logic = model.LoopLogic(preset, k, pkg, model.FinePath(pkg["FINE_S1"], pkg["FINE_S2"],
-                                                           pkg["FINE_GAIN"], x0=preset >> 4))
-    logic.dsm.step(preset)
-    logic.dsm.step(preset)
-    for j in range(a0 + 1, len(edges) - 1):
-        level, fine = logic.edge(edges[j].early)
-        e = edges[j + 1]
-        assert (e.code, e.level, e.fine, e.gear) == (logic.code, level, fine, logic.gear), j
+    logic = _replay_bypass_log(edges, a0, preset, k)
+    assert logic.reacquisitions == 0
     assert {e.early for e in edges[a0:]} == {0, 1}
     # the steps follow the gear (cosim.gear_steps) from the same start: the blanking's
     # ACQ_BLANK edges at 0, then K << 2 at the first that steps
@@ -423,6 +435,45 @@ def test_read_code_of_a_real_icarus_log(tmp_path):
     assert abs(codes[first + 1] - codes[first]) == k << cosim.acq_constants()[0]
     for j, (a, b) in enumerate(zip(edges[a0 + 1:], edges[a0 + 2:])):
         assert b.code - a.code == (-steps[j] if a.early == 1 else steps[j]), j
+
+
+def test_real_icarus_log_across_a_reacquisition(tmp_path):
+    """The same top with early held at 1 for 45 cycles once the loop tracks: lockdet's run, and
+    mdll_ctrl re-enters S_ACQ from its present code (5 -> 4, the gear back at ACQ_SHIFT, no load
+    of the preset, no blanking), then S_TRACK again; LoopLogic and cosim.gear_steps follow the
+    log bit for bit (code, level, fine, gear, state) across it."""
+    from tandemrail import model
+    preset, k, band = cosim.preset_for_level(5.35), 14, 3
+    pkg = model.read_pkg(cosim.RTL / "mdll_pkg.sv")
+    shift, run = pkg["ACQ_SHIFT"], pkg["LOL_RUN_CYCLES"]
+    edges, _ = _run_start_top(tmp_path, preset, k, band, cycles=240, run_at=70, run_len=45)
+    states = [e.state for e in edges]
+    a0 = states.index(cosim.STATES["S_ACQ"])
+    t0 = states.index(cosim.STATES["S_TRACK"])
+    assert t0 < a0 + 3 + 70, "the loop did not track before the run"
+    # the re-entry: the first S_ACQ after tracking, the gear back up, the code going on
+    r0 = next(j for j in range(t0, len(edges)) if states[j] == cosim.STATES["S_ACQ"])
+    assert states[r0 - 1] == cosim.STATES["S_TRACK"] and edges[r0].gear == shift
+    codes = [e.code for e in edges]
+    assert preset not in codes[r0 - 3:r0 + 20]
+    assert all(abs(b - a) in (k, k << 1, k << 2) for a, b in zip(codes[r0 - 3:], codes[r0 - 2:]))
+    assert cosim.STATES["S_TRACK"] in states[r0:]
+    # the re-entry comes two edges after the run's last needed decision: the run counted from
+    # the release's edge 70 + 3 (the two synchroniser edges and the entry's), its 32nd equal
+    # decision, lockdet's pulse, then seq
+    logic = _replay_bypass_log(edges, a0, preset, k)
+    assert logic.reacquisitions == 1 and not logic.clamped
+    steps = cosim.gear_steps([e.early for e in edges[a0 + 1:]], k)
+    for j, (a, b) in enumerate(zip(edges[a0 + 1:], edges[a0 + 2:])):
+        assert b.code - a.code == (-steps[j] if a.early == 1 else steps[j]), j
+    # the run of equal decisions that the log shows before the re-entry is LOL_RUN_CYCLES long
+    # at least: early at 1 from the run's start to the edge that registered lockdet's pulse
+    ones = 0
+    for e in edges[r0 - 3::-1]:
+        if e.early != 1:
+            break
+        ones += 1
+    assert ones >= run
 
 
 def test_ctrl_params_are_the_bypass_and_the_overrides():

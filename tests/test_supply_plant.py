@@ -99,6 +99,53 @@ def test_loop_logic_steps_follow_dfilt_gear():
     assert steps[:16] == [0] * 16 and steps[16] == k << 2
 
 
+def test_loop_logic_reacquires_on_a_run_from_the_present_code():
+    # alternating decisions take the gear to 0 and the loop to S_TRACK; then 40 early decisions:
+    # the 32nd equal one (with the one before the watch opened counted as lockdet counts it)
+    # registers lockdet's pulse at the next edge and seq re-enters S_ACQ at the one after, the
+    # gear back at ACQ_SHIFT, the code going on (no load, no blanking); alternating again, the
+    # gear falls after ACQ_FLIPS reversals a gear and the loop tracks again
+    pkg = {"ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 16, "LOL_RUN_CYCLES": 32}
+    preset, k = 6 * m.LEVEL_CODES, 20
+    earlies = [(j + 1) % 2 for j in range(16 + 40)] + [1] * 40 + [j % 2 for j in range(40)]
+    logic = m.LoopLogic(preset, k, pkg)
+    codes, states, gears = [preset], [], []
+    for e in earlies:
+        logic.edge(e)
+        codes.append(logic.code)
+        states.append(logic.state)
+        gears.append(logic.gear)
+    steps = [abs(b - a) for a, b in zip(codes, codes[1:])]
+    assert steps == cosim.gear_steps(earlies, k, blank=16, run=32) if \
+        cosim.acq_constants()[:2] == (2, 4) else True
+    t0 = states.index(m.S_TRACK)
+    run0 = 56                                 # the first of the 40 early decisions
+    assert t0 < run0 and states[run0 - 1] == m.S_TRACK
+    r0 = states.index(m.S_ACQ, t0)            # the edge that re-enters S_ACQ
+    assert r0 == run0 + 32 + 1 and gears[r0] == 2
+    assert logic.reacquisitions == 1 and not logic.clamped
+    # the step: K through the re-entry's next edge (the gear and the step are registers), then
+    # K << 2; the code never returns to the preset and moves by a step every edge
+    assert steps[r0 - 5:r0 + 2] == [k] * 7 and steps[r0 + 2] == k << 2
+    assert preset not in codes[r0 - 10:] and all(st > 0 for st in steps[16:])
+    assert codes[r0 + 3] == codes[r0 + 2] - (k << 2)     # still early: down by 4K
+    assert states[-1] == m.S_TRACK and gears[-1] == 0
+    # a run of LOL_RUN_CYCLES - 1 does not re-enter, one of LOL_RUN_CYCLES does
+    for n_run, want in ((31, 0), (32, 1)):
+        logic = m.LoopLogic(preset, k, pkg)
+        for e in [(j + 1) % 2 for j in range(56)] + [1] * n_run + [0] * 5:
+            logic.edge(e)
+        assert logic.reacquisitions == want and logic.state == (m.S_ACQ if want else m.S_TRACK)
+
+
+def test_loop_logic_flags_the_clamp():
+    pkg = {"ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 0}
+    logic = m.LoopLogic(int(2.05 * m.LEVEL_CODES), 63, pkg)
+    for _ in range(8):
+        logic.edge(1)
+    assert logic.code == 2 * m.LEVEL_CODES and logic.clamped
+
+
 def test_loop_logic_latency_three_edges():
     # a decision sampled at edge j moves the code at j, the modulator's input at j + 1 and the
     # DAC level at j + 2 (the fine code at j + 1)

@@ -13,7 +13,8 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from expect import BYPASS_FREF_HZ, BYPASS_RUN, LEVEL_CODES, pkg_constants, therm_level
 from harness import (A_BAND_OVR, A_CTRL, A_FINE, A_K, A_K_OVR, A_PRESET_OVR_HI, A_PRESET_OVR_LO,
-                     FINE_RESET, OUTPUTS, PKG, STATES, Loop, fine_errors, known)
+                     FINE_RESET, OUTPUTS, PKG, STATES, Loop, fine_errors, known,
+                     reacquisition_errors)
 from tandemrail.model import Dsm2
 
 C = pkg_constants(need=("ACQ_BLANK", "ACQ_SHIFT", "FINE_S1", "FINE_S2", "FINE_GAIN"))
@@ -148,10 +149,10 @@ async def bypass_start(dut):
 @cocotb.test()
 async def bypass_restart(dut):
     """With the bypass a start command in S_TRACK skips the calibration: S_ACQ at once, the preset
-    loaded again through the blanking, lock again; a loss of lock (a +3 % reference step) with auto
-    restart goes to S_ACQ too, never through S_BAND or S_TRIM, and each closed-loop session that
-    fails reports its loss (lockdet re-armed): the loop locks again or, after CAL_RETRIES restarts
-    with no lock, stops in S_FAIL with cal_fail."""
+    loaded again through the blanking, lock again. A +3 % reference step then makes a run of
+    equal decisions in tracking: lol, and the loop re-enters acquisition from its present code
+    (S_ACQ at ACQ_SHIFT at the edge after lockdet's run pulse, no load of the preset, never
+    S_BAND or S_TRIM, no clamp) and locks again at the new rate."""
     errors: list[str] = []
     loop = Loop(dut, BYPASS_FREF_HZ, seed=22)
     await loop.start()
@@ -176,42 +177,28 @@ async def bypass_restart(dut):
                           f"{sorted(set(blank))}")
     if CAL_STATES & set(states):
         errors.append(f"a calibration state after the start command: {sorted(set(states))}")
-    # a reference step: loss of lock, automatic restart into S_ACQ
+    # a reference step: a run in tracking, the re-acquisition from the present code
     await loop.cycles(100)
     at = len(loop.trace)
     await loop.set_fref(BYPASS_FREF_HZ * 1.03)
     if await loop.wait_for("lol", 1, 400) is None:
         raise AssertionError("lol did not rise within 400 cycles of a 3 % step")
-    await loop.cycles(loop.cycles_in_us(30))
+    if await loop.wait_for("lock", 1, 2000) is None:
+        errors.append("no lock again within 2000 cycles of the loss")
+    await loop.cycles(300)
     after = loop.trace[at:]
-    states = [r["state"] for r in after]
-    if CAL_STATES & set(states):
-        errors.append(f"a calibration state after the loss of lock: {sorted(set(states))}")
-    events = [i for i, r in enumerate(after) if r["lol_evt"]]
-    failed = after[-1]["state"] == STATES["S_FAIL"]
-    if not events:
-        errors.append("no loss reported after the step")
-    for j, i in enumerate(events):
-        if failed and j == len(events) - 1:
-            break                                   # the last loss gave up: S_FAIL
-        nxt = after[i + 1:i + C["ACQ_BLANK"] + 3]
-        if not nxt or nxt[0]["state"] != STATES["S_ACQ"]:
-            errors.append(f"loss {j + 1}: no restart into S_ACQ at the next edge")
-            break
-        held = [r["code"] for r in nxt[1:]]
-        if held != [PRESET] * len(held):
-            errors.append(f"restart {j + 1}: the preset not held through the blanking")
-            break
+    reacquisition_errors(after, K, errors)
+    runs = [i for i, r in enumerate(after) if r["run_evt"]]
     last = after[-1]
-    if not (last["lock"] == 1 and last["state"] == STATES["S_TRACK"]) and \
-            not (last["cal_fail"] == 1 and failed):
-        errors.append(f"after the step neither locked nor failed: state {last['state']}, lock "
-                      f"{last['lock']}, lol {last['lol']}, cal_fail {last['cal_fail']}")
-    if failed and len(events) != PKG["CAL_RETRIES"]:
-        errors.append(f"S_FAIL after {len(events)} losses, not CAL_RETRIES = "
-                      f"{PKG['CAL_RETRIES']}")
-    dut._log.info(f"after the step: {len(events)} losses reported, last state "
-                  f"{last['state']}, lock {last['lock']}, cal_fail {last['cal_fail']}")
+    if (last["lock"], last["lol"], last["state"]) != (1, 0, STATES["S_TRACK"]):
+        errors.append(f"after the step: state {last['state']}, lock {last['lock']}, lol "
+                      f"{last['lol']}")
+    tail = after[-250:]
+    rel = sum(r["f_ring"] for r in tail) / len(tail) / (8 * loop.plant.fref_hz) - 1
+    if abs(rel) > 2e-4:
+        errors.append(f"ring {rel * 1e6:.0f} ppm off 8 x fref after the step")
+    dut._log.info(f"after the step: {len(runs)} run(s), last state {last['state']}, lock "
+                  f"{last['lock']}")
     fine_errors(loop.trace, errors, X_RST)
     loop.stop()
     assert not errors, "; ".join(errors)
@@ -219,9 +206,10 @@ async def bypass_restart(dut):
 
 @cocotb.test()
 async def bypass_gives_up(dut):
-    """With the bypass and auto restart a reference that no level reaches (+25 % after lock): each
-    loss restarts into S_ACQ (never S_BAND or S_TRIM) with the preset, lockdet reports the loss of
-    every session (re-armed by the restart), and after CAL_RETRIES losses with no lock the
+    """With the bypass and auto restart a reference that no level reaches (+25 % after lock): the
+    run in tracking re-enters acquisition from the present code, which runs into the clamp; each
+    clamp restarts into S_ACQ (never S_BAND or S_TRIM) with the preset, lockdet reports the clamp
+    of every session (re-armed by the restart), and after CAL_RETRIES clamps with no lock the
     sequencer stops in S_FAIL with cal_fail, MODE 0 and the DAC's input at the preset."""
     errors: list[str] = []
     loop = Loop(dut, BYPASS_FREF_HZ, seed=25)
@@ -238,9 +226,15 @@ async def bypass_gives_up(dut):
     states = [r["state"] for r in after]
     if CAL_STATES & set(states):
         errors.append(f"a calibration state after the step: {sorted(set(states))}")
-    events = [i for i, r in enumerate(after) if r["lol_evt"]]
+    events = [i for i, r in enumerate(after) if r["clamp_evt"]]
     if len(events) != PKG["CAL_RETRIES"]:
-        errors.append(f"{len(events)} losses reported, not CAL_RETRIES = {PKG['CAL_RETRIES']}")
+        errors.append(f"{len(events)} clamps reported, not CAL_RETRIES = {PKG['CAL_RETRIES']}")
+    runs = [i for i, r in enumerate(after) if r["run_evt"]]
+    if not runs or not events or runs[0] > events[0] or \
+            after[runs[0] + 1]["state"] != STATES["S_ACQ"] or \
+            after[runs[0] + 1]["code"] == PRESET:
+        errors.append(f"no re-acquisition from the present code before the first clamp (runs "
+                      f"{runs[:3]}, clamps {events})")
     for j, i in enumerate(events[:-1]):
         nxt = after[i + 1:i + C["ACQ_BLANK"] + 3]
         if nxt[0]["state"] != STATES["S_ACQ"] or [r["code"] for r in nxt[1:]] != \

@@ -14,7 +14,7 @@ from expect import acceptable_bands, therm_level, trim_expect, window_counts
 from harness import (A_BAND, A_BAND_OVR, A_CODE, A_CTRL, A_DAC_OVR, A_FINE, A_K, A_K_OVR,
                      A_PRESET, A_PRESET_OVR_HI, A_PRESET_OVR_LO, A_STATUS, A_TRIM_HI, A_TRIM_LO,
                      FINE_RESET, LOOP_ON, OUTPUTS, PKG, STATES, DcoTable, Loop, default_dco,
-                     fine_errors, known)
+                     fine_errors, known, reacquisition_errors, replay_errors)
 
 def low_gain_table() -> DcoTable:
     """The default table's level-7 frequencies with 0.45 % a level instead of 1.49 %."""
@@ -228,61 +228,197 @@ async def lock_then_step(loop: Loop, step: float) -> int:
     return loop.cycle
 
 
+def state_runs(records: list[dict]) -> str:
+    """The states of the records as 'state@first cycle' for each change (a failure's message)."""
+    out, last = [], None
+    for r in records:
+        if r["state"] != last:
+            out.append(f"{r['state']}@{r['cycle']}")
+            last = r["state"]
+    return " ".join(out)
+
+
+def reacquired(loop: Loop, at: int, k: int, errors: list[str]) -> list[dict]:
+    """The records after the step (cycle `at` on), checked by harness.reacquisition_errors."""
+    after = [r for r in loop.trace if r["cycle"] >= at]
+    reacquisition_errors(after, k, errors)
+    return after
+
+
+def relocked(loop: Loop, after: list[dict], errors: list[str]) -> int | None:
+    """The first record after the step's loss with lock up again (its index), lol down there,
+    and the ring at 8 x the new fref over the last 500 records; None (and an error) if none."""
+    lost = next((i for i, r in enumerate(after) if r["lol"]), None)
+    if lost is None:
+        errors.append("lol never rose after the step")
+        return None
+    back = next((i for i, r in enumerate(after[lost:], lost) if r["lock"]), None)
+    if back is None:
+        errors.append("no lock again after the loss")
+        return None
+    if after[back]["lol"]:
+        errors.append("lol still up at the new lock")
+    tail = after[-500:]
+    rel = sum(r["f_ring"] for r in tail) / len(tail) / (8 * loop.plant.fref_hz) - 1
+    if abs(rel) > 2e-4:
+        errors.append(f"ring {rel * 1e6:.0f} ppm off 8 x fref after the step")
+    return back
+
+
 @cocotb.test()
 async def step_loss_of_lock(dut):
-    """80 MHz, auto restart off: a +3 % reference step raises lol and drops lock, the loop stays in
-    S_TRACK; a start command recalibrates and locks at the new rate."""
+    """80 MHz, auto restart off: a +3 % reference step makes a run of equal decisions in
+    tracking: lol rises within 300 cycles and lock falls, the loop re-enters acquisition from its
+    present code (S_ACQ at ACQ_SHIFT, no load, no recalibration: auto restart does not govern the
+    re-acquisition) and locks again at the new rate; a start command then recalibrates and locks
+    again."""
     loop = Loop(dut, 80e6, seed=5)
     await loop.start()
     await loop.write(A_CTRL, 0x0)                      # auto_restart off
     errors: list[str] = []
     at = await lock_then_step(loop, 0.03)
+    k = await loop.read(A_K)
     n = await loop.wait_for("lol", 1, 300)
     if n is None:
         raise AssertionError("lol did not rise within 300 cycles of a 3 % reference step")
-    await loop.cycles(200)
-    after = [r for r in loop.trace if r["cycle"] > at]
-    if after[-1]["lock"] != 0:
-        errors.append("lock still up after the loss")
+    if int(dut.lock.value):
+        errors.append("lock still up at the loss")
+    if await loop.wait_for("lock", 1, 2000) is None:
+        errors.append("no lock again within 2000 cycles of the loss")
+    await loop.cycles(600)
     if before := [r for r in loop.trace if r["cycle"] < at - 1 and r["lol"]]:
         errors.append(f"lol up before the step (cycle {before[0]['cycle']})")
+    after = reacquired(loop, at, k, errors)
+    back = relocked(loop, after, errors)
     state = await loop.state()
     if state != STATES["S_TRACK"]:
-        errors.append(f"state {state} with auto restart off, not S_TRACK")
+        errors.append(f"state {state} after the relock, not S_TRACK")
+    if back is not None:
+        dut._log.info(f"+3 % at 80 MHz: {sum(r['run_evt'] for r in after)} run(s), lock again "
+                      f"{back} cycles after the step")
+    at = len(loop.trace)
     await loop.write(A_CTRL, 0x1)                      # start
+    if await loop.wait_for("lock", 0, 10) is None:
+        errors.append("lock did not fall at the start command")
     n = await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US))
     if n is None:
         errors.append("no lock after the start command")
     else:
         if int(dut.lol.value) != 0:
             errors.append("lol still up after the relock")
+        if STATES["S_BAND"] not in {r["state"] for r in loop.trace[at:]}:
+            errors.append("the start command did not recalibrate")
         check_calibration(loop, errors)
     assert not errors, "; ".join(errors)
 
 
 @cocotb.test()
-async def step_auto_restart(dut):
-    """50 MHz, auto restart on (reset value): a -3 % step raises lol, the sequencer goes back to
-    the band search by itself and locks again; lol falls at the new lock."""
+async def step_reacquire_50mhz(dut):
+    """50 MHz, auto restart on (reset value): a -3 % step raises lol, the loop re-enters
+    acquisition from its present code with no recalibration (never MODE 0 or S_BAND, the band
+    kept), locks again and holds; lol falls at the new lock."""
     loop = Loop(dut, 50e6, seed=6)
     await loop.start()
     errors: list[str] = []
     at = await lock_then_step(loop, -0.03)
+    k = await loop.read(A_K)
     n = await loop.wait_for("lol", 1, 300)
     if n is None:
         raise AssertionError("lol did not rise within 300 cycles of a -3 % reference step")
-    n = await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US))
+    if await loop.wait_for("lock", 1, 2000) is None:
+        raise AssertionError("no lock again within 2000 cycles of the loss")
+    await loop.cycles(600)
+    after = reacquired(loop, at, k, errors)
+    back = relocked(loop, after, errors)
+    if any(r["lock"] != 1 for r in loop.trace[-500:]):
+        errors.append("the new lock did not hold")
+    if back is not None:
+        dut._log.info(f"-3 % at 50 MHz: {sum(r['run_evt'] for r in after)} run(s), lock again "
+                      f"{back} cycles after the step")
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def step_small_80mhz(dut):
+    """80 MHz, auto restart on: a +0.1 % reference step (about 870 codes at K = 14 or 15, some 60
+    cycles at K) is tracked, not recalibrated: the run of equal decisions re-enters acquisition
+    from the present code (no load of the preset, no state outside S_ACQ and S_TRACK), lock
+    comes again within 400 cycles of the step and holds with the ring at 8 x the new fref. From
+    the loop's closing through the step, the re-acquisition and the new lock, every edge's code,
+    DAC level, fine code, gear and state are those of tandemrail.model.LoopLogic run on the
+    trace's own decisions (bit for bit)."""
+    loop = Loop(dut, 80e6, seed=26)
+    await loop.start()
+    errors: list[str] = []
+    at = await lock_then_step(loop, 0.001)
+    k = await loop.read(A_K)
+    if await loop.wait_for("lock", 0, 200) is None:
+        errors.append("lock did not fall within 200 cycles of the step (no run reported)")
+    if await loop.wait_for("lock", 1, 600) is None:
+        errors.append("no lock again within 800 cycles of the step")
+    await loop.cycles(600)
+    after = reacquired(loop, at, k, errors)
+    back = relocked(loop, after, errors)
+    if back is not None and back > 400:
+        errors.append(f"lock again {back} cycles after the step, over 400")
+    if any(r["lock"] != 1 for r in loop.trace[-500:]):
+        errors.append("the new lock did not hold")
+    preset = int(dut.u_gaintrim.preset.value)
+    logic, n = replay_errors(loop.trace, errors, preset, k)
+    if logic is not None and logic.reacquisitions < 1:
+        errors.append("the replay saw no re-acquisition")
+    if n < len(after) + 200:
+        errors.append(f"the replay compared only {n} edges")
+    if back is not None:
+        dut._log.info(f"+0.1 % at 80 MHz: K {k}, {sum(r['run_evt'] for r in after)} run(s), "
+                      f"lock again {back} cycles ({back / 80:.2f} us) after the step; LoopLogic "
+                      f"matched {n} edges, {logic.reacquisitions} re-acquisition(s)")
+    loop.stop()
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def step_clamp_recalibrates(dut):
+    """80 MHz, auto restart on: a +15 % reference step (736 MHz out; band 3 reaches 709 MHz at
+    level 12) is beyond the band: the run re-enters acquisition from the present code, the
+    accumulator reaches the clamp (lockdet's clamp_evt) and the sequencer recalibrates (S_BAND,
+    MODE 0), chooses a band that brackets the new rate and locks again within 30 us of the
+    restart; lol falls at the new lock."""
+    loop = Loop(dut, 80e6, seed=27)
+    await loop.start()
+    errors: list[str] = []
+    at = await lock_then_step(loop, 0.15)
+    n = await loop.wait_for("mode", 0, 4000)
     if n is None:
-        raise AssertionError("no relock after the loss of lock with auto restart")
-    after = [r for r in loop.trace if r["cycle"] > at]
-    if not any(r["mode"] == 0 for r in after):
-        errors.append("MODE never returned to 0: the calibration did not restart")
+        raise AssertionError("no recalibration within 4000 cycles of a 15 % step")
+    if await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US)) is None:
+        after = [r for r in loop.trace if r["cycle"] >= at]
+        raise AssertionError(f"no lock within 30 us of the recalibration (states after the step "
+                             f"{state_runs(after)}, band {int(dut.band.value)}, cal_fail "
+                             f"{int(dut.cal_fail.value)})")
+    await loop.cycles(500)
+    after = [r for r in loop.trace if r["cycle"] >= at]
+    runs = [i for i, r in enumerate(after) if r["run_evt"]]
+    clamps = [i for i, r in enumerate(after) if r["clamp_evt"]]
+    if not runs or len(clamps) != 1 or runs[0] > clamps[0]:
+        errors.append(f"runs at {runs[:4]}, clamps at {clamps}: not a re-acquisition, then one "
+                      f"clamp")
+    else:
+        if after[runs[0] + 1]["state"] != STATES["S_ACQ"]:
+            errors.append("the run did not re-enter S_ACQ")
+        if after[clamps[0] + 1]["state"] != STATES["S_BAND"]:
+            errors.append("the clamp did not restart the calibration at S_BAND")
+        if after[clamps[0] - 1]["code"] not in (12 * 16384 + 15, 2 * 16384):
+            errors.append("the clamp reported with the code off the clamp")
     if int(dut.lol.value) != 0:
         errors.append("lol still up after the relock")
     check_calibration(loop, errors)
-    await loop.cycles(500)
+    if int(dut.band.value) == 3:
+        errors.append("band 3 kept after the recalibration")
     if any(r["lock"] != 1 for r in loop.trace[-500:]):
         errors.append("the new lock did not hold")
+    dut._log.info(f"+15 % at 80 MHz: band {int(dut.band.value)} after the recalibration")
+    loop.stop()
     assert not errors, "; ".join(errors)
 
 

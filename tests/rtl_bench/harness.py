@@ -34,7 +34,8 @@ PKG = pkg_constants(need=("BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES
                           "KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX",
                           "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "MID_LEVEL",
                           "TRIM_TOL_COUNTS", "LOL_RUN_CYCLES", "PRESET_MARGIN_CODES",
-                          "FINE_S1", "FINE_S2", "FINE_GAIN", "CAL_RETRIES"))
+                          "FINE_S1", "FINE_S2", "FINE_GAIN", "CAL_RETRIES", "ACQ_SHIFT",
+                          "ACQ_FLIPS", "ACQ_BLANK"))
 OUTPUTS = ("dac_t", "band", "mode", "ldo_en", "bias_en", "div_rstb", "lock", "lol", "cal_fail",
            "reg_rdata", "fine")
 STATES = {"S_BIAS": 0, "S_SOFT": 1, "S_BAND": 2, "S_TRIM": 3, "S_ACQ": 4, "S_TRACK": 5,
@@ -68,6 +69,70 @@ def fine_errors(trace: list[dict], errors: list[str], x0: int, s1: int | None = 
             errors.append(f"edge {r['cycle']}: fine {r['fine']}, model {w} (x {r['dsm_x']}, "
                           f"loop {'on' if o else 'off'})")
             return
+
+
+def reacquisition_errors(after: list[dict], k: int, errors: list[str]) -> None:
+    """Records after a reference step against the re-acquisition: every loss a run in tracking
+    (run_evt, no clamp_evt), each followed at the next edge by S_ACQ with the gear at ACQ_SHIFT;
+    no state but S_ACQ and S_TRACK (no recalibration: MODE 1, the band kept, no cal_fail); the
+    accumulator moving by K << gear at every edge (never a load of the preset). Adds what fails
+    to errors."""
+    band = after[0]["band"]
+    runs = [i for i, r in enumerate(after) if r["run_evt"]]
+    if not runs:
+        errors.append("no run of equal decisions reported after the step")
+    if any(r["clamp_evt"] for r in after):
+        errors.append("the clamp was reported after the step")
+    for i in runs:
+        nxt = after[i + 1] if i + 1 < len(after) else None
+        if after[i]["state"] != STATES["S_TRACK"] or nxt is None or \
+                (nxt["state"], nxt["gear"]) != (STATES["S_ACQ"], PKG["ACQ_SHIFT"]):
+            errors.append(f"edge {after[i]['cycle']}: the run's pulse not followed by S_ACQ at "
+                          f"gear {PKG['ACQ_SHIFT']}")
+            break
+    bad = sorted({r["state"] for r in after} - set(LOOP_ON))
+    if bad:
+        errors.append(f"states {bad} after the step: the loop recalibrated")
+    if any(r["mode"] != 1 or r["cal_fail"] or r["band"] != band for r in after):
+        errors.append("MODE, cal_fail or the band changed after the step")
+    steps = {k << g for g in range(PKG["ACQ_SHIFT"] + 1)}
+    for a, b in zip(after, after[1:]):
+        if abs(b["code"] - a["code"]) not in steps:
+            errors.append(f"edge {b['cycle']}: the code moved {b['code'] - a['code']}, not by "
+                          f"K << gear (K {k})")
+            break
+
+
+def replay_errors(trace: list[dict], errors: list[str], preset: int, k: int):
+    """tandemrail.model.LoopLogic, the bit-exact copy of the loop's datapath and its states (the
+    gear, the blanking, lockdet's run rule and the re-acquisition), run from the trace's entry
+    into S_ACQ after the calibration (the first record in S_ACQ: its code and modulator input
+    are the calibration's, the fine path's sections at that input) on the trace's own decisions:
+    every later record's accumulator code, DAC level, fine code, gear and state must be the
+    copy's, up to the end of the trace or the first record outside S_ACQ and S_TRACK. Adds the
+    first mismatch to errors; returns (the copy, the records compared)."""
+    from tandemrail.model import FinePath, LoopLogic
+    entry = next((i for i, r in enumerate(trace) if r["state"] == STATES["S_ACQ"]), None)
+    if entry is None:
+        errors.append("replay: S_ACQ never entered")
+        return None, 0
+    r0 = trace[entry]
+    logic = LoopLogic(preset, k, PKG, FinePath(PKG["FINE_S1"], PKG["FINE_S2"], PKG["FINE_GAIN"],
+                                               x0=r0["dsm_x"]),
+                      code0=r0["code"], x0=r0["dsm_x"])
+    n = 0
+    for r in trace[entry + 1:]:
+        if r["state"] not in LOOP_ON:
+            break
+        level, fine = logic.edge(r["early"])
+        got = (r["code"], therm_level(r["dac_t"]), r["fine"], r["gear"], r["state"])
+        want = (logic.code, level, fine, logic.gear, logic.state)
+        if got != want:
+            errors.append(f"replay: edge {r['cycle']} (code, level, fine, gear, state) = {got}, "
+                          f"LoopLogic {want}")
+            break
+        n += 1
+    return logic, n
 
 
 def known(sig) -> bool:
@@ -149,10 +214,12 @@ class Loop:
             rec["state"] = int(st.value) if known(st) else None
             # the fine path's code, the modulator's input register and the accumulator after the
             # edge, the gear, the early that the edge sampled (it changes at falling edges) and
-            # lockdet's loss pulse
+            # lockdet's two loss pulses (a run in tracking: re-acquisition; the clamp:
+            # recalibration)
             for name, sig in (("fine", dut.fine), ("dsm_x", dut.dsm_x), ("code", dut.u_acc.code),
                               ("gear", dut.u_seq.gear), ("early", dut.early),
-                              ("lol_evt", dut.u_lockdet.lol_evt)):
+                              ("run_evt", dut.u_lockdet.run_evt),
+                              ("clamp_evt", dut.u_lockdet.clamp_evt)):
                 rec[name] = int(sig.value) if known(sig) else None
             decision = 0
             if rec["ldo_en"] == 1 and rec["band"] is not None and rec["dac_t"] is not None:
