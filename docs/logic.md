@@ -9,12 +9,12 @@ in the form `localparam int NAME = <integer>;`, which the phase-domain model rea
 |---|---|---|
 | mdll_pkg.sv | `mdll_pkg` | timing and calibration constants, widths, sequencer state codes |
 | mdll_ctrl.sv | `mdll_ctrl` | top: reset release, the modulator input's source, the blocks below, the parameters that set the overrides' reset values, the per-edge log (simulation) |
-| seq.sv | `seq` | start-up sequencer, acquisition gears, restart on loss of lock |
+| seq.sv | `seq` | start-up sequencer, acquisition gears, re-acquisition on a run, restart on the clamp |
 | fcount.sv | `fcount` | DIV counter in the div domain, Gray-code crossing, window measurement |
 | bandsearch.sv | `bandsearch` | frequency-counting band search, cal_fail when no band reaches |
 | gaintrim.sv | `gaintrim` | DCO gain trim: integral step K and the accumulator's preset |
 | udiv.sv | `udiv` | sequential divider (one quotient bit a clock) for the gain trim |
-| lockdet.sv | `lockdet` | lock and loss of lock |
+| lockdet.sv | `lockdet` | lock and loss of lock (a run in tracking, the clamp) |
 | regs.sv | `regs` | register block |
 | acc.sv, dsm2.sv, therm.sv | `acc`, `dsm2`, `therm` | 18-bit accumulator, second-order modulator, thermometer code |
 | fine.sv | `fine` | the fast fine path: the fine DAC's code `fine[6:0]` from the modulator's input ("Fine path" below) |
@@ -47,13 +47,16 @@ band search instead of a frequency-locking loop).
 | S_SOFT (1) | + ldo_en = 1 (the regulator's soft start), DAC level 7 | SOFTSTART_CYCLES = 512 (6.4 us at 80 MHz: 1.19 times the slowest measured soft start, 5.39 us) |
 | S_BAND (2) | + div_rstb = 1, mode = 0, DAC level 7 | 4 windows (5 when band 0 must be counted) of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES = 16 + 32, plus 2 |
 | S_TRIM (3) | mode = 0, DAC level 2, then 12 | 2 windows of 16 + TRIM_WINDOW_CYCLES = 16 + 128, plus 21 (operands, divisions, the preset's shape, limit) |
-| S_ACQ (4) | mode = 1, accumulator preset; for ACQ_BLANK = 16 cycles the preset held (acc_load, step 0, no reversal counted), then step K << gear, gear ACQ_SHIFT = 2 -> 0 | ACQ_BLANK cycles, then ACQ_FLIPS = 4 decision reversals a gear |
-| S_TRACK (5) | mode = 1, step K, lock watch | (held) |
+| S_ACQ (4) | mode = 1, step K << gear, gear ACQ_SHIFT = 2 -> 0. Entered from the calibration (S_TRIM, a restart with the bypass, the start-up bypass): accumulator preset; for ACQ_BLANK = 16 cycles the preset held (acc_load, step 0, no reversal counted). Entered from S_TRACK on a run (re-acquisition): the present code, no load, no blanking | (from the calibration) ACQ_BLANK cycles, then ACQ_FLIPS = 4 decision reversals a gear; (re-acquisition) ACQ_FLIPS reversals a gear |
+| S_TRACK (5) | mode = 1, step K, lock watch | LOL_RUN_CYCLES = 32 equal decisions in a row: S_ACQ (re-acquisition), two edges after the 32nd |
 | S_FAIL (6) | cal_fail = 1, mode = 0, DAC level 7 | a start command |
 
 With the start-up bypass (register PRESET_OVR_HI.bypass or the parameter BYPASS) the sequencer goes
 from S_BIAS to S_ACQ at the first edge after the release's synchroniser ("Start-up bypass and
-overrides" below). Reasons for each length are in the header of rtl/mdll_pkg.sv. Measured from reset
+overrides" below). The codes are the status register's `state` field and the per-edge log's last
+field (mdll_pkg's state_t); a re-acquisition reads 5 -> 4 with the gear back at ACQ_SHIFT and the
+code going on from where it was, an entry from the calibration 4 with the code at the preset
+("Lock and loss of lock" below). Reasons for each length are in the header of rtl/mdll_pkg.sv. Measured from reset
 release in bench
 rtl (cocotb on Icarus, RTL, loops closed around `tandemrail.model.Plant` with the default tuning
 table and 1 ps of detector noise; `signoff sim signoff/mdll.toml rtl --out build/dev/logic/rtl2`
@@ -206,7 +209,11 @@ ran into the level-2 clamp before the tuning path had settled from the trim's le
 The accumulator is loaded with the preset as the loop closes (mode = 1). Its step is K << ACQ_SHIFT
 (K x 4) at first and halves after every ACQ_FLIPS = 4 reversals of the detector's decision, down
 to K: S_TRACK. The accumulator saturates at levels 2 and 12 (codes 32768 and 196623); its top 14 bits feed the
-modulator, whose input therefore stays within levels 2..12 (its shaped output within 1..13). The
+modulator, whose input therefore stays within levels 2..12 (its shaped output within 1..13).
+In S_TRACK a run of LOL_RUN_CYCLES equal decisions brings the gear back: S_ACQ again from the
+present code, the step K << ACQ_SHIFT and down a gear after every ACQ_FLIPS reversals, with no
+load of the preset and no blanking, the modulator and the fine path running on (re-acquisition,
+"Lock and loss of lock" below). The
 step and the modulator's input are registered in mdll_ctrl, so an early sampled at edge n changes
 the code at edge n, the modulator's input at n + 1 and the DAC level at n + 2 (dfilt, the loop filter
 that runs inside the transistor loop, has no input register: level at n + 1). The fine code changes at
@@ -263,7 +270,7 @@ against FinePath fed with dsm_x, not its effect on the loop.
   reset value, level 7.0); then the same blanking, gear, tracking and lock watch as the product.
   With the bypass set, a start command or an automatic restart also goes straight to S_ACQ and
   loads the preset again (guard falls for that edge, so lockdet reports the next session's loss and
-  CAL_RETRIES still ends in S_FAIL). Outside the loop (S_BIAS, S_FAIL) the modulator's input is the
+  CAL_RETRIES still ends in S_FAIL); a re-acquisition on a run loads nothing. Outside the loop (S_BIAS, S_FAIL) the modulator's input is the
   preset. It is meant with the band and K overrides, as the transistor loop bench runs it.
 - Parameters of mdll_ctrl, the reset values of these fields (defaults: the product's reset), so
   that a simulation starts configured with no register write:
@@ -302,16 +309,40 @@ against FinePath fed with dsm_x, not its effect on the loop.
 - Lock, judged at the end of each window of LOCK_WINDOW_CYCLES = 64 decisions in S_TRACK: the count
   of early decisions within 32 +- 16 (LOCK_BALANCE) and the accumulator's span at most 2048 codes
   (LOCK_SPAN_CODES, 1/8 level). Once set, lock falls only with a loss of lock.
-- Loss of lock (lol rises, lock falls): LOL_RUN_CYCLES = 32 equal decisions in a row in S_TRACK, or
-  the accumulator at either end of its range (the 2/12 clamp) in S_ACQ or S_TRACK. lol stays up until
-  the next lock or a start command.
-- With auto_restart (reset value 1) a loss of lock restarts the calibration at S_BAND (bias and
-  regulator stay on; with the bypass, S_ACQ and the preset). The second automatic restart with no lock in between goes to S_FAIL with
-  cal_fail (CAL_RETRIES = 2), so that a band that passes the trim's tolerance but cannot hold the
-  loop does not recalibrate for ever. Without auto_restart the loop keeps running in S_TRACK.
+- Loss of lock (lol rises, lock falls), of two kinds; lol stays up until the next lock or a start
+  command:
+  - A run: LOL_RUN_CYCLES = 32 equal decisions in a row in S_TRACK (lockdet's run_evt). The loop
+    re-acquires from its present code: at the second edge after the 32nd decision seq goes back to
+    S_ACQ with the gear at ACQ_SHIFT and the flips at 0, with no load of the preset and no
+    blanking; the accumulator, the modulator, the fine path and the clamp watch run on, the lock
+    watch is off until S_TRACK again (gear 0 after ACQ_FLIPS reversals a gear), where lock comes
+    back at a good window. The registered step follows: K at the re-entry edge and the next, then
+    K << ACQ_SHIFT. This does not depend on auto_restart and is no recalibration: a small step
+    or wander of the reference is tracked (a 0.1 % step at 80 MHz needs some 870 codes, about
+    58 cycles at K = 15: docs/failures/84). The run count starts again at the loss. In S_ACQ runs
+    are not counted.
+  - The clamp: the accumulator at either end of its range (the 2/12 level clamp) in S_ACQ or
+    S_TRACK (lockdet's clamp_evt): the loop cannot hold the target in this band. With
+    auto_restart (reset value 1) the calibration restarts at S_BAND (bias and regulator stay on;
+    with the bypass, S_ACQ and the preset). The second automatic restart with no lock in between
+    goes to S_FAIL with cal_fail (CAL_RETRIES = 2), so that a band that passes the trim's tolerance
+    but cannot hold the loop does not recalibrate for ever. Without auto_restart the loop keeps
+    running (re-acquiring on its runs). The clamp is reported once a closed-loop session (lockdet
+    is re-armed by a lock, a start or the sequencer leaving the loop, not by a run), so a
+    re-acquisition that runs into the clamp is reported.
+- The clamp watch (seq's guard) rises at the first edge after the entry into S_ACQ from the
+  calibration, when the accumulator holds the preset: before the load it holds its code of the
+  last closed loop, which after a recalibration on the clamp is the clamp, and lockdet would read
+  it as the session's loss (with CAL_RETRIES = 2 the restart would go to S_FAIL at once).
 
-In bench rtl a 3 % reference step raised lol within 300 cycles at 80 MHz and at 50 MHz; with auto
-restart the loop recalibrated and locked again.
+In bench rtl (the working tree after commit ea3c6fa, "Bench rtl" below) a +3 % reference step
+raised lol within 300 cycles at 80 MHz (auto restart off) and a -3 % step at 50 MHz (auto restart
+on); in both the loop re-acquired from its code with no recalibration and locked again 566 and
+317 cycles after the step. A +0.1 % step at 80 MHz was re-acquired and locked again 120 cycles
+(1.50 us) after the step, where the same case on the tree of ea3c6fa recalibrated (S_BAND
+35 cycles after the step) and locked again 10.65 us after it (/work/runs/h_relock/before). A
++15 % step at 80 MHz (beyond band 3's level 12) re-acquired, reached the clamp and recalibrated
+into band 2, where it locked again.
 
 ## Register map
 
@@ -321,7 +352,7 @@ or unused addresses are ignored; unused addresses read 0.
 
 | Addr | Name | Access | Bits (reset value) |
 |---|---|---|---|
-| 0x0 | CTRL | rw | [0] start: writing 1 restarts the calibration at S_BAND (S_ACQ with the bypass) and clears cal_fail, lock and lol (a pulse, reads 0; ignored in S_BIAS and S_SOFT); [1] auto_restart (1). Every write sets both bits: a start that keeps auto_restart writes 0x3; writing 0x1 clears it |
+| 0x0 | CTRL | rw | [0] start: writing 1 restarts the calibration at S_BAND (S_ACQ with the bypass) and clears cal_fail, lock and lol (a pulse, reads 0; ignored in S_BIAS and S_SOFT); [1] auto_restart (1): a loss of lock on the clamp restarts the calibration (a run in tracking re-acquires either way). Every write sets both bits: a start that keeps auto_restart writes 0x3; writing 0x1 clears it |
 | 0x1 | BAND_OVR | rw | [4] enable (0), [3:0] band (0): the band output is this band at once; the band search is skipped |
 | 0x2 | DAC_OVR | rw | [15] enable (0), [13:0] modulator input (0x1C00, level 7.0), in 1/1024 of a level: replaces the calibration's and the accumulator's input (clamped to levels 2..12; a whole level gives a static level) |
 | 0x3 | K_OVR | rw | [15] enable (0), [6:0] K (1): replaces the trimmed step (acquisition still starts at K << ACQ_SHIFT) |
@@ -344,9 +375,14 @@ parameters ("Start-up bypass and overrides"); the table gives their defaults.
 
 `yosys -p "read_slang <the files of benches/rtl.py's LOGIC>; hierarchy -top mdll_ctrl; synth -top
 mdll_ctrl; check -assert; stat"` (Yosys 0.69, read_slang built in; tests/test_logic.py runs it and
-checks no latch and no warning but ABC's note that a network is combinational): 6211 generic cells
-of which 640 flip-flops (352 $_DFFE_PN0P_, 51 $_DFFE_PN1P_, 221 $_DFF_PN0_, 16 $_DFF_PN1_), no latch,
-0 problems (the tree with the fine path, log build/dev/logic3/yosys.log). The tree before it (commit
+checks no latch and no warning but ABC's note that a network is combinational): 6268 generic cells
+of which 647 flip-flops (351 $_DFFE_PN0P_, 51 $_DFFE_PN1P_, 229 $_DFF_PN0_, 16 $_DFF_PN1_), no latch,
+0 problems (the working tree after commit ea3c6fa with the re-acquisition, log
+/work/runs/h_relock/yosys/yosys_new.log). The same command on the tree of ea3c6fa gives 6226 cells
+and 646 flip-flops (357 / 51 / 222 / 16, yosys_base.log there): the new flip-flop is lockdet's
+second loss pulse (run_evt beside clamp_evt), and the re-entry's muxes on seq's state, gear, flips,
+timer and watch make the 42 cells. Earlier, the tree with the fine path gave 6211 cells and 640
+flip-flops (352 / 51 / 221 / 16, build/dev/logic3/yosys.log). The tree before it (commit
 5aa2d53) gave 4170 cells and 552 flip-flops (build/dev/logic3/yosys_base.log); the fine module alone
 is 1867 cells with 51 flip-flops; the new register fields (preset override, bypass, fine fields)
 hold 35, and their muxes and the preset's source make most of the rest. Icarus (`iverilog -g2012 -Wall`)
@@ -382,8 +418,8 @@ reset), lock at 50 and 80 MHz (band nearest to the target within two counts, the
 against the plant's table, lock within 30 us, held 1500 cycles with the ring within 200 ppm of
 8 x fref), lock on a table with a third of the default gain, cal_fail and no lock at 36 and
 120 MHz (below band 15 at level 2 and above band 0 at level 12 of the default table) and for a
-band gap on the low-gain table at 80 MHz, a +3 % reference step with auto restart off (lol, then a
-start command relocks) and a -3 % step with auto restart on, and the register block (reset values,
+band gap on the low-gain table at 80 MHz, reference steps (below: re-acquisition and the clamp),
+and the register block (reset values,
 read-back of the defined bits, read-only registers, the three overrides taking effect, K = 40 seen
 in the accumulator's steps). Unit cases (unit_*.py, each module as the top): band search against
 tables of counts with the nearer band on either side, the fifth window and the margins; gain trim
@@ -420,13 +456,48 @@ MODE up, the preset held through the blanking, the DAC's levels those of the bit
 on the preset from the first edge, their mean within 0.2 level of 5.35, the first step K << 2,
 lock, ring within 200 ppm; the registers' reset values the parameters'; every log line against the
 trace), bypass_restart (a start command in S_TRACK: S_ACQ at once with the preset, relock; a +3 %
-step: the automatic restart into S_ACQ, never S_BAND or S_TRIM) and bypass_gives_up (a +25 % step
-that no level reaches: CAL_RETRIES losses, each restart into S_ACQ with the preset, then S_FAIL,
-which shows that the bypassed restart re-arms the loss detector: without its guard drop the case
-fails). The plant (tandemrail.model.Plant) has no fine path, and the bench leaves it unchanged.
+step: since the re-acquisition, S_ACQ from the present code, never S_BAND or S_TRIM, below) and
+bypass_gives_up (a +25 % step that no level reaches: CAL_RETRIES losses on the clamp, each restart
+into S_ACQ with the preset, then S_FAIL, which shows that the bypassed restart re-arms the loss
+detector: without its guard drop the case fails). The plant (tandemrail.model.Plant) has no fine path, and the bench leaves it unchanged.
 `signoff sim signoff/mdll.toml rtl --corner tt --out build/dev/logic3/rtl_signoff` on the tree of
 that change: cases = 27, failures = 0, 48 s of wall time (the earlier 22 cases' figures, lock
 times included, unchanged: 25.83 us at 50 MHz, 17.58 us at 80 MHz, 18.59 us on the low-gain table).
+
+The re-acquisition (a run in tracking re-enters S_ACQ from the present code; the clamp alone
+recalibrates) rewrote the step cases and added two (29 in all). The harness records lockdet's two
+pulses (run_evt, clamp_evt). In ctrl_cases: step_loss_of_lock (80 MHz, auto restart off, +3 %:
+lol within 300 cycles, lock down, every loss a run followed at the next edge by S_ACQ at gear
+ACQ_SHIFT, no state but S_ACQ and S_TRACK, MODE 1, the band kept, the code moving by K << gear at
+every edge, never a load; lock again, lol down, the ring within 200 ppm of 8 x the new fref; then
+a start command recalibrates through S_BAND and locks), step_reacquire_50mhz (50 MHz, auto restart
+on, -3 %: the same checks, the new lock held 500 cycles; it was step_auto_restart, which expected
+the recalibration), step_small_80mhz (80 MHz, +0.1 %: the same checks, lock again within 400
+cycles of the step and held; and tandemrail.model.LoopLogic run on the trace's own decisions from
+the entry into S_ACQ after the calibration: every edge's code, DAC level, fine code, gear and state
+bit for bit through the lock, the step, the re-acquisition and the new lock, harness.replay_errors)
+and step_clamp_recalibrates (80 MHz, +15 %, beyond band 3 at level 12: a run, the re-acquisition,
+then one clamp, S_BAND at the next edge, a band that brackets the new rate, lock within 30 us,
+lol down). In bypass_cases: bypass_restart's +3 % step now re-acquires (S_ACQ at gear ACQ_SHIFT
+after each run, no preset load, no clamp, lock again); bypass_gives_up (+25 %) counts the clamps
+(CAL_RETRIES, then S_FAIL) and checks that the first loss was a run re-acquiring from the present
+code. In unit_lockdet.lockdet_loss: RUN - 1, RUN, RUN + 20 and 2 RUN + 1 equal decisions give 0, 1,
+1 and 2 run pulses and no clamp pulse; a run with the watch low reports nothing; the clamp with
+guard high gives one clamp pulse and no run pulse; a run's loss leaves the clamp armed; a clamp
+held is reported once and again after guard falls for a cycle. fail_band_gap (the clamp in every
+session, CAL_RETRIES, S_FAIL) is unchanged and still passes. `python3 benches/rtl.py` under
+`signoff sim signoff/mdll.toml rtl --out /work/runs/h_relock/rtl` on the working tree after
+commit ea3c6fa with these changes: cases = 29, failures = 0, 42 s of wall time, 41 s of CPU
+(figures in "Lock and loss of lock" above); the lock cases' lines are those of the tree of
+ea3c6fa to the digit (lock at 25.55 us at 50 MHz, 16.91 us at 80 MHz, 18.45 us on the low-gain
+table; /work/runs/h_relock/rtl_base).
+
+The step cases found a fault of the calibration's entry into S_ACQ, masked while a run
+recalibrated: guard rose at the entry edge, one edge before the accumulator's load, so that
+lockdet read the accumulator's code of the last closed loop; after a recalibration on the clamp
+that is the clamp, and the restart went to S_FAIL two edges after S_ACQ (step_clamp_recalibrates
+without the fix: band 2 chosen and trimmed, then cal_fail). guard now rises at the first edge
+after the entry, as after a restart with the bypass.
 
 Outside the bench: tests/test_fine.py runs rtl/fine.sv alone against FinePath over three seeded
 sequences (every pair s1, s2 of 0..7 with gains 0 to 255, x in holds, steps, walks and both ends
@@ -443,7 +514,11 @@ Planted fault: tests/faults/logic_bandsearch_reversed.patch reverses the band se
 comparison (the farther of b and b + 1); `patch -p1 --dry-run` then applied on a clean clone of
 commit 113e87b (build/dev/logic2/faultcopy), bench rtl reports failures = 6 of 22 (lock_50mhz,
 lock_low_gain, fail_band_gap, step_loss_of_lock and the band-search unit cases
-band_nearest_both_orders and band_zero_fifth_window; run folder build/dev/logic2/rtl_fault).
+band_nearest_both_orders and band_zero_fifth_window; run folder build/dev/logic2/rtl_fault). With
+the re-acquisition (the working tree after ea3c6fa with these changes, copied to
+/work/runs/h_relock/faultcopy, `patch -p1 --dry-run` then applied) it reports failures = 6 of 29
+(lock_low_gain, fail_band_gap, step_loss_of_lock, preset_override, band_nearest_both_orders and
+band_zero_fifth_window; run folder /work/runs/h_relock/rtl_fault).
 
 Not covered by a case: a noiseless detector. With the plant's jitter at 0 and the lock point on a
 whole DAC level (band 11 at 50 MHz on the default table is 400.0 MHz at level 7) the modulator can

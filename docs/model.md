@@ -230,7 +230,9 @@ LOCK_WINDOW_CYCLES; the bench fails when the file or a name is missing): bias; s
 (SOFTSTART_CYCLES, or the regulator's measured soft start to 90 % where that is longer); the band
 search's 4 or 5 windows; the gain trim's two windows, 20 cycles of division and one for the
 preset's shape (PRESET_SHAPE_j); then the plant's acquisition (ACQ_BLANK cycles held at the preset
-with no reversal counted, then step K << gear, the gear dropping after ACQ_FLIPS reversals) and the lock watch
+with no reversal counted, then step K << gear, the gear dropping after ACQ_FLIPS reversals; in
+tracking a run of LOL_RUN_CYCLES equal decisions brings the gear back to ACQ_SHIFT from the present
+code two edges later, as rtl/seq.sv's re-acquisition) and the lock watch
 (windows of LOCK_WINDOW_CYCLES, balance within LOCK_BALANCE, span within LOCK_SPAN_CODES), with the
 bit-exact modulator, the modulator's input register of rtl/mdll_ctrl.sv and the fitted tuning poles;
 the plant's tuning path starts from the trim's last 20 cycles at MID_LEVEL. The detector's noise in
@@ -255,7 +257,8 @@ longer reaches VDDR). The logic is `LoopLogic` bit for bit with the package's FI
 FINE_GAIN, started from the registers the calibration leaves (the accumulator at level 7 before
 its load, the modulator's input and the fine path's sections at MID_LEVEL, so the fine code sees
 the step from MID_LEVEL to the preset at once and clamps while its model catches up); the lock
-watch is run_acquisition's (windows of LOCK_WINDOW_CYCLES from the gear's reaching 0). The
+watch is run_acquisition's (windows of LOCK_WINDOW_CYCLES from the gear's reaching 0, ended by a
+re-acquisition, LoopLogic's run rule, until the gear is at 0 again). The
 detector's noise series, the four outcomes of the trim's counts and the longest of them are as in
 `lock_time`. The bench also prints the same acquisition with the fine path off and `lock_time`'s
 table plant (the model before), beside the figure: on run 17's block records the two fine-off
@@ -290,13 +293,26 @@ run 17) and bench model's lock_us (section 6). Plant and run_acquisition above a
   (reference_cycle(band, level, mode, fine=64)). With a tuning table (`dco`, `band`) the slow
   path is in levels a level (DC 1), its input the level itself, and the ring runs at the table's
   frequency of the filtered level plus K_v times the other paths' VDDR (lock_time_product).
-- `LoopLogic(preset, K, pkg, FinePath)`: rtl/dfilt.sv after its release and rtl/mdll_ctrl.sv's
-  S_ACQ and S_TRACK after the start-up bypass, bit for bit: ACQ_BLANK edges loading the preset,
-  the gear from ACQ_SHIFT down after ACQ_FLIPS reversals, the registered step, the saturating
-  accumulator, the modulator's input register dsm_x, Dsm2, and the fine path on the value dsm_x
-  takes at the edge (FinePath). A test checks its steps against tandemrail.cosim.gear_steps.
-  By default it starts as the start-up bypass leaves the registers; `code0` and `x0` start it as
-  the calibration leaves them.
+- `LoopLogic(preset, K, pkg, FinePath)`: rtl/mdll_ctrl.sv's S_ACQ and S_TRACK, bit for bit:
+  ACQ_BLANK edges loading the preset, the gear from ACQ_SHIFT down after ACQ_FLIPS reversals,
+  S_TRACK at gear 0 (`state`, the per-edge log's code 4 or 5, and the lock watch), lockdet's run
+  rule and seq's re-acquisition (LOL_RUN_CYCLES equal decisions with the watch on: S_ACQ two edges
+  later from the present code, the gear back at ACQ_SHIFT, no load, no blanking;
+  `reacquisitions` counts them), the registered step, the saturating accumulator, the
+  modulator's input register dsm_x, Dsm2, and the fine path on the value dsm_x takes at the edge
+  (FinePath); `clamped` marks the accumulator at its clamp with the clamp watch up, where the
+  product with auto_restart recalibrates and leaves the copy. Tests check its steps against
+  tandemrail.cosim.gear_steps (which has the run rule too) and every edge of an Icarus log of
+  mdll_ctrl (tests/test_loopbench.py, with a run that crosses a re-acquisition) and of bench
+  rtl's step_small_80mhz (the calibration's entry, a 0.1 % step, the re-acquisition, the new
+  lock). By default it starts as the start-up bypass leaves the registers (its first call the
+  second edge after the entry); `code0` and `x0` start it as the calibration leaves them (its
+  first call the first edge after the entry, ACQ_BLANK + 1 edges loading the preset: until the
+  working tree after ea3c6fa it loaded ACQ_BLANK and stepped one edge early, which that case's
+  replay showed). The two changes move lock_time_product's acquisition by some cycles: on
+  tests/test_fine_loop.py's plant (default table, one pole at 1 MHz, fine path 4 / 3 / 144, 1 ps)
+  288 -> 287 cycles at 80 MHz and 143 -> 129 at 50 MHz, the trees of ea3c6fa and after it; bench
+  model's lock_us was not run again.
 - `run_loop(plant, logic, n)`: the logic at edge j takes the decision on reference edge j - 1 (the
   detector's resampling), so a decision moves the code one edge later, the fine code two and the
   DAC level three. `lock_at(errors, decisions, end)` is the limits file's lock on the 32 edges
