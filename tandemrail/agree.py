@@ -11,8 +11,8 @@ ring's gain a DAC level from the calibration (loopbench.ring_gain) and this corn
 as fitted transfers (`path_fit`, from loopbench.tuning_fit's decks). No simulation runs here.
 
 1. The logic's state (`replay`): tandemrail.model.LoopLogic (its Dsm2 and FinePath copy
-   rtl/mdll_ctrl.sv bit for bit) inside `Watched` (the sequencer's S_ACQ / S_TRACK, the lock
-   detector and the automatic restart on a loss of lock, bit for bit) is driven by the run's own
+   rtl/mdll_ctrl.sv bit for bit, with the sequencer's S_ACQ / S_TRACK and the lock detector's
+   re-acquisition on a run of equal decisions; `Watched`) is driven by the run's own
    logged decisions from the loop's entry into S_ACQ, and every edge's code, level, fine code,
    gear and state is checked against the log. A difference up to the step edge raises
    AgreeError: the replay would not be the run's state (after it the log is checked as far as it
@@ -179,90 +179,35 @@ def step_edge_index(edges, t_step_s: float, tref: float) -> int:
 # ----------------------------------------------------------------------------- 1. the logic
 
 class Watched:
-    """tandemrail.model.LoopLogic with the rest of the logic that acts in S_ACQ and S_TRACK under
-    the start-up bypass, bit for bit: rtl/seq.sv's move to S_TRACK (the first edge that finds the
-    blanking's timer out and the gear at 0, which also raises lockdet's watch), rtl/lockdet.sv
-    (the lock window, and the loss of lock: LOL_RUN_CYCLES equal decisions in a row while
-    watched, or the accumulator at either end of its range while guarded) and seq's automatic
-    restart at the edge after a loss: under the bypass it loads the preset again for ACQ_BLANK + 1
-    edges with the gear back at ACQ_SHIFT, as at start-up; the CAL_RETRIES-th restart with no
-    lock between gives up (S_FAIL), which raises AgreeError (the loop is off). One rising clk edge
-    a call, `edge(early)` -> (level, fine) as LoopLogic's; `state` is seq's after the edge.
+    """tandemrail.model.LoopLogic as the replay drives it, bit for bit: LoopLogic holds
+    rtl/seq.sv's S_ACQ and S_TRACK (the move to S_TRACK, which also raises the lock watch) and
+    rtl/lockdet.sv's run rule (LOL_RUN_CYCLES equal decisions in a row while watched: the
+    re-acquisition from the present code, the gear back at ACQ_SHIFT, no load). What it does not
+    hold is the product's recalibration on the accumulator's clamp (with the start-up bypass the
+    preset loaded again): a clamp raises AgreeError, since the loop then leaves the copy (and a
+    locked run does not reach it). One rising clk edge a call, `edge(early)` -> (level, fine) as
+    LoopLogic's; `state` is seq's after the edge, `restarts` the re-acquisitions so far.
 
     It starts as the bypass's entry leaves the registers before the logic's first loop edge (the
-    edge after the first logged in S_ACQ): the timer at ACQ_BLANK - 1, lockdet cleared (at the
-    entry's edge), `prev` the decision sampled there."""
+    edge after the first logged in S_ACQ), `prev` the decision sampled there."""
 
     def __init__(self, logic: m.LoopLogic, pkg: dict, prev: int = 0):
         self.logic = logic
-        self.blank = pkg.get("ACQ_BLANK", 16)
-        self.shift = pkg.get("ACQ_SHIFT", 2)
-        self.window = pkg.get("LOCK_WINDOW_CYCLES", 64)
-        self.balance = pkg.get("LOCK_BALANCE", self.window // 4)
-        self.span = pkg.get("LOCK_SPAN_CODES", 2048)
-        self.run_max = pkg.get("LOL_RUN_CYCLES", 32)
-        self.retries = pkg.get("CAL_RETRIES", 2)
-        self.state = LOOP_STATES[0]
-        self.timer = self.blank - 1
-        self.watch, self.guard, self.tries, self.restarts = False, True, 0, 0
-        self.n, self.n_early, self.cmin, self.cmax = 0, 0, (1 << 18) - 1, 0
-        self.run, self.prev = 1, 1 if prev == 1 else 0
-        self.lock, self.lol_evt, self.armed = False, False, True
+        logic.prev = 1 if prev == 1 else 0
+
+    @property
+    def state(self) -> int:
+        return self.logic.state
+
+    @property
+    def restarts(self) -> int:
+        return self.logic.reacquisitions
 
     def edge(self, early: int) -> tuple[int, int]:
-        lg = self.logic
-        e = 1 if early else 0
-        code = lg.code
-        # lockdet, from its registers before the edge
-        long_run = self.run >= self.run_max
-        lose = self.armed and ((self.watch and long_run)
-                               or (self.guard and code in (lg.lo, lg.hi)))
-        good = (abs(self.n_early - self.window // 2) <= self.balance
-                and self.cmax - self.cmin <= self.span)
-        judged = self.watch and self.n == self.window and good
-        auto = self.lol_evt and self.state in LOOP_STATES
-        give_up = auto and self.tries == self.retries - 1
-        to_track = (self.state == LOOP_STATES[0] and self.timer == 0 and lg.gear == 0
-                    and not auto)
-        lock_before = self.lock
-        level, fine = lg.edge(e)
-        # lockdet's updates
-        if not self.guard:
-            self.armed = True
-        elif lose:
-            self.armed = False
-        elif judged:
-            self.armed = True
-        self.run = 1 if (not self.watch or e != self.prev) else (
-            self.run if long_run else self.run + 1)
-        self.prev = e
-        if lose:
-            self.lock = False
-        elif judged:
-            self.lock = True
-        if lose or not self.watch:
-            self.n, self.n_early, self.cmin, self.cmax = 0, 0, (1 << 18) - 1, 0
-        elif self.n == self.window:
-            self.n, self.n_early, self.cmin, self.cmax = 1, e, code, code
-        else:
-            self.n, self.n_early = self.n + 1, self.n_early + e
-            self.cmin, self.cmax = min(self.cmin, code), max(self.cmax, code)
-        # seq's updates (its tries from lockdet's lock before the edge)
-        self.tries = 0 if lock_before else (self.tries + 1 if auto else self.tries)
-        if give_up:
-            raise AgreeError("the logic gave up after its restarts (S_FAIL): the loop is off")
-        if auto:
-            self.state, self.watch, self.guard = LOOP_STATES[0], False, False
-            self.timer = self.blank
-            lg.gear, lg.flips, lg.blank_n = self.shift, 0, self.blank + 1
-            self.restarts += 1
-        elif self.state == LOOP_STATES[0]:
-            self.guard = True
-            if self.timer:
-                self.timer -= 1
-            elif to_track:
-                self.state, self.watch = LOOP_STATES[1], True
-        self.lol_evt = lose
+        level, fine = self.logic.edge(1 if early else 0)
+        if self.logic.clamped:
+            raise AgreeError("the accumulator reached its clamp: the product recalibrates there, "
+                             "which this copy does not follow")
         return level, fine
 
 
@@ -338,8 +283,7 @@ def _registers(w: Watched) -> tuple:
     return (lg.code, lg.gear, lg.flips, lg.prev, lg.k_step, lg.dsm_x, lg.blank_n, lg.dsm.e1,
             lg.dsm.e2, lg.dsm.level, lg.fine,
             None if fp is None else (fp.m1, fp.m2, fp.fine),
-            w.state, w.timer, w.watch, w.guard, w.tries, w.n, w.n_early, w.cmin, w.cmax, w.run,
-            w.prev, w.lock, w.lol_evt, w.armed)
+            lg.state, lg.watch, lg.guard, lg.run, lg.run_evt, lg.reacquisitions, lg.clamped)
 
 
 # ------------------------------------------------------------------------ 2. the tuning path

@@ -75,10 +75,11 @@ def test_replay_reproduces_an_icarus_log_bit_for_bit(tmp_path):
             agree.replay(_replay_inputs(bad, preset, k), 100)
 
 
-def test_replay_follows_a_loss_of_lock_and_the_restart(tmp_path):
+def test_replay_follows_a_run_and_the_reacquisition(tmp_path):
     """tests/cases/tb_start_drive.sv with +late_run=40: S_TRACK, then 40 late decisions: lockdet's
-    loss of lock after LOL_RUN_CYCLES and seq's restart under the bypass (the preset again, the gear
-    back, the blanking), reproduced bit for bit with the states; a wrong run length is refused."""
+    run after LOL_RUN_CYCLES and seq's re-acquisition from the present code (S_ACQ, the gear back
+    at ACQ_SHIFT, no load), reproduced bit for bit with the states; a wrong run length is
+    refused."""
     from test_loopbench import _run_start_top
     preset, k = cosim.preset_for_level(6.2), 9
     edges, _ = _run_start_top(tmp_path, preset, k, 3, cycles=160, late_run=40)
@@ -86,11 +87,14 @@ def test_replay_follows_a_loss_of_lock_and_the_restart(tmp_path):
     states = [e[agree.STATE] for e in edges]
     s_acq, s_track = cosim.STATES["S_ACQ"], cosim.STATES["S_TRACK"]
     back = [i for i in range(1, len(states)) if states[i] == s_acq and states[i - 1] == s_track]
-    assert len(back) == 1, "the driver's late run did not make the logic restart once"
+    assert len(back) == 1, "the driver's late run did not make the logic re-acquire once"
     rep = agree.replay(_replay_inputs(edges, preset, k), back[0] + 20)
     assert rep["parted"] is None and rep["checked"] == len(edges) - 1 - rep["start"]
     assert rep["logic"].restarts == 1
-    assert edges[back[0] + 1][agree.CODE] == preset          # the preset loaded again
+    b = back[0]
+    assert edges[b][agree.GEAR] == 2 and edges[b - 1][agree.GEAR] == 0   # the gear back up
+    assert edges[b + 1][agree.CODE] != preset            # no load: the code carries on
+    assert abs(edges[b + 1][agree.CODE] - edges[b][agree.CODE]) <= 4 * k
     inp = _replay_inputs(edges, preset, k)
     inp.pkg = dict(inp.pkg, LOL_RUN_CYCLES=inp.pkg["LOL_RUN_CYCLES"] - 1)
     with pytest.raises(agree.AgreeError, match="does not reproduce"):
