@@ -181,15 +181,31 @@ def _prepare(s: Setup) -> None:
     deck.prepare(s.run_dir, s.parents_dir)
 
 
+# Every deck bounds ngspice's fallback for an operating point that does not converge (a transient
+# of 50 steps instead of the default 10 us, which runs with the ring oscillating in it: the ff
+# scan deck spent over 30 minutes of CPU there, docs/failures/83) and fails when it was used.
+OPTRAN = "optran 1 1 1 400p 20n 0"
+OPTRAN_NOTE = "Transient op started"
+
+
+def check_op(log_text: str, tag: str) -> None:
+    """Raise LoopBenchError when a deck's operating point needed ngspice's transient fallback
+    (OPTRAN_NOTE in its log): its start is then not a DC solution."""
+    if OPTRAN_NOTE in log_text:
+        raise LoopBenchError(f"{tag}: the DC operating point did not converge (ngspice fell back "
+                             "on its transient operating point, which is not a DC solution)")
+
+
 def _transient(s: Setup, tag: str, title: str, body: list[str], saves: list[str], tmax: float,
                t_stop: float) -> tuple[np.ndarray, dict]:
     """Write, run and read one transient deck; log its wall time and time points."""
     raw = s.run_dir / f"{tag}.raw"
-    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+    control = [OPTRAN, "save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
                RUSAGE, f"write {raw} " + " ".join(saves)]
     deck_path = s.run_dir / f"{tag}.sp"
     deck_path.write_text(_deck(s, title, body, control))
     text, wall, cpu = _run_timed(s, deck_path)
+    check_op(text, tag)
     st = sim_stats(text)
     st.update({"deck": tag, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
                "t_stop_ns": round(t_stop * 1e9, 3), "tmax_ps": round(tmax * 1e12, 3)})
@@ -237,12 +253,14 @@ def _ring_edges(t: np.ndarray, vp: np.ndarray, vn: np.ndarray) -> np.ndarray:
 
 def _open_loop(s: Setup, tag: str, bands: list[tuple[float, int]],
                levels: list[tuple[float, int]], t_stop: float, save_nodes: list[str],
-               f_max: float, steps: int, preset: dict | None = None):
+               f_max: float, steps: int, preset: dict | None = None,
+               extra: list[str] | None = None):
     """An open-loop deck (MODE = 0): the band and DAC codes follow their schedules; the time step
     gives `steps` steps a cycle up to the ring frequency f_max. The static control
     inputs are bench sources on the blocks' digital inputs (a register's levels, through
-    deck.driven); the reference still comes through its kit buffer."""
-    body = open_loop_body(s, bands, levels, preset)
+    deck.driven); the reference still comes through its kit buffer. extra: lines added to the
+    body (the scan's .nodeset, `start_nodeset`)."""
+    body = open_loop_body(s, bands, levels, preset) + list(extra or [])
     tmax = 1.0 / f_max / steps
     saves = ["v(xmdll.fbp)", "v(xmdll.fbn)"] + [f"v({n})" for n in save_nodes]
     saves = list(dict.fromkeys(saves))
@@ -560,6 +578,37 @@ def scan_bands(fout: float) -> list[int]:
     return [15, 10, 0, 5] if fout > 520e6 else [0, 5, 15, 10]
 
 
+def start_nodeset(s: Setup, bands: list[tuple[float, int]],
+                  levels: list[tuple[float, int]]) -> list[str]:
+    """The scan deck's .nodeset (the one deck that starts from an operating point): deck
+    calib_op, the scan's body (its ring kicked) with the logic's latches held in a known state
+    by .ic (bench osc's START_LATCH: at a ring at rest the level shifters of sel, div8 and outbuf
+    are bistable, docs/failures/75), whose initial transient solution gives every node's
+    voltage. Without it the whole mdll's operating point did not converge at ff 1.89 V -40 C
+    (dynamic gmin, true gmin and source stepping failed: docs/failures/83). Fails when that
+    operating point needed ngspice's transient fallback."""
+    from tandemrail.osc import START_LATCH, START_OP_TRAN   # bench osc's known start state
+    raw = s.run_dir / "calib_op.raw"
+    body = open_loop_body(s, bands[:1], levels[:1], None)
+    body += [f".ic v({n})={(s.vdd if hi else 0.0):.4f}" for n, hi in START_LATCH]
+    control = [OPTRAN, START_OP_TRAN, f"write {raw}"]
+    deck_path = s.run_dir / "calib_op.sp"
+    deck_path.write_text(_deck(s, f"loop bench: calib_op (the scan's start with the logic's "
+                                  f"latches held), {s.corner}", body, control))
+    s.say("running calib_op (the scan's operating point with the logic's latches held)")
+    text, wall, cpu = _run_timed(s, deck_path)
+    check_op(text, "calib_op")
+    _log_deck(s, {"deck": "calib_op", "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
+                  "t_stop_ns": 0.0})
+    volts = rawfile.first_node_voltages(raw)
+    missing = [n for n, _ in START_LATCH if n not in volts]
+    if missing:
+        raise LoopBenchError(f"calib_op: the netlist has no node {', '.join(missing)}")
+    lines = [f"v({n})={x:.6g}" for n, x in volts.items()]
+    s.say(f"calib_op: {len(lines)} node voltages for the scan's .nodeset, {cpu:.0f} s of CPU")
+    return [".nodeset " + " ".join(lines[i:i + 6]) for i in range(0, len(lines), 6)]
+
+
 def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
     """Deck calib_scan: the ring at SCAN_LEVEL while the band steps through `scan_bands`. Each
     band's frequency is read once successive windows of SCAN_WINDOW cycles agree within SCAN_TOL
@@ -573,8 +622,10 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
         bands.append((t, b))
         spans.append((b, t, t + span))
         t += span
+    known = start_nodeset(s, bands, [(0.0, SCAN_LEVEL)])
     tvec, vec = _open_loop(s, "calib_scan" + ("" if stretch == 1.0 else f"_x{stretch:g}"), bands,
-                           [(0.0, SCAN_LEVEL)], t, nodes, F_SCAN_MAX, s.steps_freq)
+                           [(0.0, SCAN_LEVEL)], t, nodes, F_SCAN_MAX, s.steps_freq,
+                           extra=known)
     edges = _ring_edges(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"])
     f = {}
     try:
@@ -1085,7 +1136,7 @@ HELD_LEAD = 200e-9    # the held deck: after the release, the closing transient 
                       # at the whole level until the controller's modulator ran, the transient
                       # lasted some 300 ns, every continuation repeated it, and with 100 ns here
                       # the deck was continued twice and read as it stood (runs 60, 61:
-                      # docs/failures/83)...
+                      # docs/failures/85)...
 HELD_MEASURED = 8     # ...then twice 8 cycles: the last 8 give the edge error...
 HELD_FLAT_PS = 5.0    # ...once their mean lies within 5 ps of the 8 cycles' before, or within
                       # 2.5 standard errors of the difference where the cycles scatter more;
@@ -1303,7 +1354,9 @@ def figures(s: Setup, res: dict, cal: dict | None = None) -> dict:
     judged it (`measure.decisions_for_edges`). spur_dbc: OUT over those 64 periods, ending at the
     step's edge; None unless locked (an unlocked run has no spur figure). power_mw: the mean over
     the 32 judged cycles. code_step: the integral code over the 30 cycles after the step
-    (`code_after_step`), with the ring's gain from the calibration (`ring_gain`) for the model."""
+    (`code_after_step`), with the ring's gain from the calibration (`ring_gain`) for the model.
+    trace.json holds the per-cycle record and what tandemrail.agree needs to replay the run's
+    logic (its log, K, the preset, the fine path's fields, the step edge, the ring's gain)."""
     t, v = res["t"], res["v"]
     ref_edges, fb_edges = _mux_edges(t, v)
     src = res.get("src_edges")
@@ -1333,7 +1386,11 @@ def figures(s: Setup, res: dict, cal: dict | None = None) -> dict:
     codes = [c for c in res["codes"] if c >= 0]
     k_used = cal.get("k_step", s.k_step) if cal is not None else s.k_step
     log = res.get("log") or []
-    trace = {"fref_mhz": s.fref_mhz, "corner": s.corner, "k_step": k_used,
+    # the preset and the fine path's fields that the run's logic had (loop_body), for the
+    # model's replay of it (tandemrail.agree)
+    preset = int(round(cal["level"] * LEVEL_LSB)) if cal and "level" in cal else None
+    trace = {"fref_mhz": s.fref_mhz, "corner": s.corner, "k_step": k_used, "preset": preset,
+             "fine_register": fine_register(s.fref_mhz * 1e6),
              "ref_edges_s": all_ref.tolist(), "edge_error_ps": err,
              "decisions": dec_all.tolist(), "codes": codes,
              "ctrl_log": {"fields": ["time_s", "code", "level", "early", "fine", "gear", "state"],
@@ -1399,3 +1456,54 @@ def withheld(fig: dict, agree: float | None) -> list[str]:
         out.append("agree_pct withheld: the phase-domain model gave no trajectory to compare "
                    "with")
     return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The tuning path's fit for the agreement (tandemrail.agree)
+
+def _timed_block(s: Setup, tag: str, fn, **info):
+    """Run one block measurement (its deck through spice.run) and log its CPU time (the
+    simulator's: the children's rusage around it) and wall time as a deck of this run."""
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    t0 = time.monotonic()
+    out = fn()
+    wall = time.monotonic() - t0
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    _log_deck(s, {"deck": tag, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1), **info})
+    s.say(f"{tag}: {cpu:.1f} s of CPU ({wall:.1f} s wall)")
+    return out
+
+
+def tuning_fit(s: Setup, cal: dict) -> dict:
+    """This corner's tuning path for the agreement (tandemrail.agree.path_fit): bench model's
+    decks of the tuning path alone (tandemrail.blockmeas: bias, idac, lpf, ldo and fdac as in
+    mdll, RING_LOAD_OHMS on VDDR for the ring as in this bench's DC table) at the whole DAC level
+    nearest the calibrated one: the .ac from the DAC's current and from a current sunk from FB to
+    VDDR (`blockmeas.tuning_ac`, with its .noise), VDDR at the levels either side
+    (`blockmeas.tuning_levels`) and at fine codes 56, 64 and 72 (`blockmeas.fine_step_dc`),
+    fitted as bench model fits them. Operating points and .ac only, seconds of CPU, each logged
+    as a deck (decks.json). Returns path_fit's record with the level. A failed deck raises
+    spice.SimulationError or blockmeas.BlockMeasError."""
+    from tandemrail import agree, blockmeas
+    if not blockmeas.has_fdac(s.netlist):
+        raise LoopBenchError(f"the leaf netlist {s.netlist} has no fdac: the tuning path's fine "
+                             "DAC cannot be measured")
+    # bench model's block-measurement setup in this run's folder (its kit cells and parents),
+    # with this bench's progress lines
+    env = blockmeas.Env(s.header, s.netlist, s.run_dir, s.corner, s.vdd, s.parents_dir)
+    env.say = s.say
+    level = min(max(int(round(cal["level"])), 3), 11)
+    load = [f"rringload VDDR 0 {RING_LOAD_OHMS:g}"]
+    ac = _timed_block(s, "agree_ac", lambda: blockmeas.tuning_ac(env, level, load, "agree_ac"),
+                      level=level)
+    dc = _timed_block(s, "agree_dc", lambda: blockmeas.tuning_levels(
+        env, [level - 1, level, level + 1], load, "agree_dc"), operating_points=3)
+    fine = _timed_block(s, "agree_fine_dc", lambda: blockmeas.fine_step_dc(
+        env, level, load, tag="agree_fine_dc"), operating_points=len(blockmeas.FINE_STEP_CODES))
+    fit = agree.path_fit(ac.f_hz, ac.iout, ac.fb, {lv: v[1] for lv, v in dc.items()}, fine)
+    fit["level"] = level
+    s.say(f"tuning path at level {level} for the agreement: VDDR {fit['v_per_level'] * 1e3:.3f} "
+          f"mV a level, {fit['v_per_code'] * 1e6:.3f} uV a fine code; the fits' rms error "
+          f"{100 * fit['slow_err']:.2f} % (slow path) and {100 * fit['fine_err']:.2f} % (fine)")
+    return fit

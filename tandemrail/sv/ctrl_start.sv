@@ -13,7 +13,7 @@
 // in reset, at that whole level, until two edges after rst_n's release, which the bench makes
 // some 1.5 reference periods into a deck: some five cycles in all, while the deck's tuning path
 // starts at the preset's own (dithered) level; at level 5.411 the DAC's 0.41 level short over
-// them moved the held deck's edge error by 16 ps for some 300 ns (docs/failures/83). The
+// them moved the held deck's edge error by 16 ps for some 300 ns (docs/failures/85). The
 // first-order modulator gives the DAC the preset's mean level over those cycles.
 `timescale 1ns/1ps
 module mdll_ctrl_start

@@ -230,7 +230,9 @@ LOCK_WINDOW_CYCLES; the bench fails when the file or a name is missing): bias; s
 (SOFTSTART_CYCLES, or the regulator's measured soft start to 90 % where that is longer); the band
 search's 4 or 5 windows; the gain trim's two windows, 20 cycles of division and one for the
 preset's shape (PRESET_SHAPE_j); then the plant's acquisition (ACQ_BLANK cycles held at the preset
-with no reversal counted, then step K << gear, the gear dropping after ACQ_FLIPS reversals) and the lock watch
+with no reversal counted, then step K << gear, the gear dropping after ACQ_FLIPS reversals; in
+tracking a run of LOL_RUN_CYCLES equal decisions brings the gear back to ACQ_SHIFT from the present
+code two edges later, as rtl/seq.sv's re-acquisition) and the lock watch
 (windows of LOCK_WINDOW_CYCLES, balance within LOCK_BALANCE, span within LOCK_SPAN_CODES), with the
 bit-exact modulator, the modulator's input register of rtl/mdll_ctrl.sv and the fitted tuning poles;
 the plant's tuning path starts from the trim's last 20 cycles at MID_LEVEL. The detector's noise in
@@ -255,17 +257,19 @@ longer reaches VDDR). The logic is `LoopLogic` bit for bit with the package's FI
 FINE_GAIN, started from the registers the calibration leaves (the accumulator at level 7 before
 its load, the modulator's input and the fine path's sections at MID_LEVEL, so the fine code sees
 the step from MID_LEVEL to the preset at once and clamps while its model catches up); the lock
-watch is run_acquisition's (windows of LOCK_WINDOW_CYCLES from the gear's reaching 0). The
+watch is run_acquisition's (windows of LOCK_WINDOW_CYCLES from the gear's reaching 0, ended by a
+re-acquisition, LoopLogic's run rule, until the gear is at 0 again). The
 detector's noise series, the four outcomes of the trim's counts and the longest of them are as in
 `lock_time`. The bench also prints the same acquisition with the fine path off and `lock_time`'s
 table plant (the model before), beside the figure: on run 17's block records the two fine-off
 figures were within 0.5 us at five points and 1.5 us at ss 50 MHz (docs/runs/model.md, run 18).
 
-`code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: for the loop bench's agreement row, the
-integral code over the 30 reference cycles after a 0.1 % reference step, from the loop's measured
-parameters, on the same plant (a straight tuning line through N fref at level 7, the modulator, the
-tuning poles, and dfilt's latency: the level two edges after a decision). With a noiseless detector (the transistor run) the bang-bang
-loop slews by K a cycle; a small jitter_ps spreads the decisions near balance.
+`code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: the integral code over the 30 reference
+cycles after a 0.1 % reference step from typed parameters, on the same plant (a straight tuning
+line through N fref at level 7, the modulator, the tuning poles, and dfilt's latency: the level two
+edges after a decision), after a settle of its own. With a noiseless detector the bang-bang loop
+slews by K a cycle; a small jitter_ps spreads the decisions near balance. Bench loop's agreement
+row no longer uses it: its model starts from the transistor run's own state (section 8).
 
 ## 7. The measured tuning path, the fine path and the logic's loop, bit for bit
 
@@ -290,13 +294,26 @@ run 17) and bench model's lock_us (section 6). Plant and run_acquisition above a
   (reference_cycle(band, level, mode, fine=64)). With a tuning table (`dco`, `band`) the slow
   path is in levels a level (DC 1), its input the level itself, and the ring runs at the table's
   frequency of the filtered level plus K_v times the other paths' VDDR (lock_time_product).
-- `LoopLogic(preset, K, pkg, FinePath)`: rtl/dfilt.sv after its release and rtl/mdll_ctrl.sv's
-  S_ACQ and S_TRACK after the start-up bypass, bit for bit: ACQ_BLANK edges loading the preset,
-  the gear from ACQ_SHIFT down after ACQ_FLIPS reversals, the registered step, the saturating
-  accumulator, the modulator's input register dsm_x, Dsm2, and the fine path on the value dsm_x
-  takes at the edge (FinePath). A test checks its steps against tandemrail.cosim.gear_steps.
-  By default it starts as the start-up bypass leaves the registers; `code0` and `x0` start it as
-  the calibration leaves them.
+- `LoopLogic(preset, K, pkg, FinePath)`: rtl/mdll_ctrl.sv's S_ACQ and S_TRACK, bit for bit:
+  ACQ_BLANK edges loading the preset, the gear from ACQ_SHIFT down after ACQ_FLIPS reversals,
+  S_TRACK at gear 0 (`state`, the per-edge log's code 4 or 5, and the lock watch), lockdet's run
+  rule and seq's re-acquisition (LOL_RUN_CYCLES equal decisions with the watch on: S_ACQ two edges
+  later from the present code, the gear back at ACQ_SHIFT, no load, no blanking;
+  `reacquisitions` counts them), the registered step, the saturating accumulator, the
+  modulator's input register dsm_x, Dsm2, and the fine path on the value dsm_x takes at the edge
+  (FinePath); `clamped` marks the accumulator at its clamp with the clamp watch up, where the
+  product with auto_restart recalibrates and leaves the copy. Tests check its steps against
+  tandemrail.cosim.gear_steps (which has the run rule too) and every edge of an Icarus log of
+  mdll_ctrl (tests/test_loopbench.py, with a run that crosses a re-acquisition) and of bench
+  rtl's step_small_80mhz (the calibration's entry, a 0.1 % step, the re-acquisition, the new
+  lock). By default it starts as the start-up bypass leaves the registers (its first call the
+  second edge after the entry); `code0` and `x0` start it as the calibration leaves them (its
+  first call the first edge after the entry, ACQ_BLANK + 1 edges loading the preset: until the
+  working tree after ea3c6fa it loaded ACQ_BLANK and stepped one edge early, which that case's
+  replay showed). The two changes move lock_time_product's acquisition by some cycles: on
+  tests/test_fine_loop.py's plant (default table, one pole at 1 MHz, fine path 4 / 3 / 144, 1 ps)
+  288 -> 287 cycles at 80 MHz and 143 -> 129 at 50 MHz, the trees of ea3c6fa and after it; bench
+  model's lock_us was not run again.
 - `run_loop(plant, logic, n)`: the logic at edge j takes the decision on reference edge j - 1 (the
   detector's resampling), so a decision moves the code one edge later, the fine code two and the
   DAC level three. `lock_at(errors, decisions, end)` is the limits file's lock on the 32 edges
@@ -310,6 +327,74 @@ within half a ring period and a few ps of detector noise, and judging `lock_at` 
 concave DC curve (the plant is linear about the lock level, good for a few tenths of a level),
 the regulator's response to the ring's current at the first realignment, and the ring's own
 noise (the detector's noise stands for all of it).
+
+## 8. The agreement after the reference step (bench loop's agree_pct)
+
+The limits file's agree_pct compares the transistor run's integral code over the 30 reference
+cycles after its 0.1 % reference step with the model's. The model's trajectory starts from the
+run's own state at the step, so that the figure compares like with like (tandemrail/agree.py; the
+inputs are plain data from the run's trace.json, and tests/test_agree.py checks it without a
+simulation):
+
+- The logic: `LoopLogic` (with `Dsm2` and `FinePath`, rtl/mdll_ctrl.sv bit for bit, with
+  rtl/seq.sv's move to S_TRACK and rtl/lockdet.sv's run rule: LOL_RUN_CYCLES equal decisions in a
+  row while tracking re-enter the acquisition gear from the present code), through
+  `agree.Watched` (which refuses a run that reaches the accumulator's clamp, where the product
+  recalibrates), replays the run's logged decisions from the
+  loop's entry into S_ACQ (mdll_ctrl's per-edge log, trace.json's ctrl_log), and every edge's
+  18-bit code, DAC level, fine code, gear and state up to the step must equal the log's (a
+  difference is an error, not a figure). The modulator's error registers before the entry are
+  found by trying each count of edges at the preset. After the step edge's update this gives the
+  whole code, the modulator's registers, the fine path's sections, the gear, the registered step
+  and the lock detector's run of equal decisions; the pending decision is the run's own decision
+  on the step edge, which the logic samples at the next edge. A test drives mdll_ctrl in Icarus
+  through a loss of lock (tests/cases/tb_start_drive.sv with +late_run) and the replay follows
+  it bit for bit.
+- The tuning path: a `SupplyPlant` in its linear form, in DAC levels, with this corner's
+  measured transfers. Bench loop measures them after its closed loop (`loopbench.tuning_fit`):
+  bench model's decks of the tuning path alone (`blockmeas.tuning_ac`, `tuning_levels`,
+  `fine_step_dc`: bias, idac, lpf, ldo and fdac with the loop bench's 600 ohm stand-in for the
+  ring on VDDR, at the whole level nearest the calibrated one; operating points and an .ac,
+  seconds of CPU, logged as decks). `fit_path` (the least order under 1 % rms error to 60 MHz, as
+  bench model fits) gives the slow path normalised to a level a level and the fine path's shape
+  times its VDDR a code over VDDR a level (levels a fine code). The ring's gain is the
+  calibration's (`loopbench.ring_gain`: Hz a level). The plant runs the run's logged levels and
+  fine codes from the log's first edge, started settled at the preset's level, as the transistor
+  run starts its tuning path.
+- The lock level: the calibration does not place the ring to the few ps a cycle that set the
+  dither, so it is read from the run: the level at which the model's ideal detector (early where
+  a cycle's effective level lies above it) agrees with the run's decisions at most of the 64
+  cycles before the step (the middle of that interval); the bench prints how many agree.
+- The trajectory: the model alone for 30 cycles at the stepped reference, noiseless, the detector
+  an ideal bang-bang on the model's own edge error, in `run_loop`'s order.
+
+Beside the figure the bench prints the same comparison at 0.9 and 1.1 times the ring's gain (a
+progress line and trace.json's "agreement", a sensitivity that gates nothing). With the K and
+the slopes of the calibrations in docs/runs/loop.md (runs 52 to 60: K 8 at ss 80 MHz to 38 at ff
+50 MHz, 1.6 to 2.0 % a level) a 0.1 % step takes some 25 to 100 cycles of slewing at K a cycle to
+recover, so over the 30 cycles the figure is set by the first cycles after the step (where the
+lock's dither meets the step's 12.5 or 20 ps) and, where the loop recovers inside the window (the
+50 MHz points), by when it does: the sensitivity says which.
+What the model leaves out: the ring's load on VDDR (a resistor in the fitted decks), the
+tuning path's DC curve (linear about the operating level) and the realignment's load on the
+regulator.
+
+On a transistor run: `signoff sim signoff/mdll.toml loop --corner tt --at fref_mhz=80` on a clean
+copy of commit e41c8e6 (schematic; 61.0 minutes of simulation CPU), whose bench still printed the
+old comparison (agree_pct 263.64 against the typed model's own settle), locked (early 16, late 16;
+1.73 ps, the 32 before 1.87 ps; band 3, level 5.413, K 15). Its trace.json, with the preset and the
+fine fields added and loopbench.tuning_fit run on the same corner's header and netlist afterwards
+(13 to 16 s of CPU for the three decks in two runs; the slow path five poles, 0.84 % rms fit error;
+fdac 15.0 uV a code against 7.81 mV a level), compared by this module: the whole log (163 edges from
+the loop's entry) reproduced bit for bit; the lock level placed 55 of the 64 decisions before the
+step; the model's code equals the run's at all 31 points, **0.00 %**, and so at 0.9 and 1.1 times
+the ring's gain (0.00 % from 0.5 to 2 times, 5.13 % at 3 times). Both codes rise by K a cycle for 27
+cycles (the model's edge error falls from 12.4 to 4.8 ps: the loop would need some 50 cycles to take
+up the step) and then jump back to the preset: 32 late decisions in a row (the first 6 of them
+before the step) were a loss of lock for the logic of that run, and its sequencer restarted the
+acquisition from the preset. That logic recalibrated on a 0.1 % step (docs/failures/84); the
+logic now re-enters the acquisition gear from the present code on such a run, which the model
+copies bit for bit; the figure on a run of the present logic is the CI command's.
 
 ## Figures
 
