@@ -19,7 +19,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tandemrail import osc  # noqa: E402
+from tandemrail import loopbench, osc  # noqa: E402
 from tandemrail.measure import MeasureError  # noqa: E402
 from tandemrail.rawfile import RawFileError  # noqa: E402
 from tandemrail.spice import SimulationError  # noqa: E402
@@ -44,7 +44,8 @@ def main(argv=None) -> int:
             return 2
     try:
         res = osc.run(s)
-    except (SimulationError, RawFileError, MeasureError, osc.OscBenchError) as exc:
+    except (SimulationError, RawFileError, MeasureError, osc.OscBenchError,
+            loopbench.LoopBenchError) as exc:
         print(f"osc: the bench could not be measured: {exc}", file=sys.stderr)
         return 1
     fig = res["figures"]
@@ -59,7 +60,9 @@ def main(argv=None) -> int:
          "curves": {str(b): c for b, c in res["curves"].items()},
          "levels": {str(lv): {str(b): r for b, r in per.items()} for lv, per in res["levels"].items()},
          "figures": fig, "start_swing": res["start_swing"],
-         "settles": {str(lv): r for lv, r in res["settles"].items()}, "decks": res["decks"]},
+         "settles": {str(lv): r for lv, r in res["settles"].items()},
+         "stand_in_ma": {str(lv): x for lv, x in res["stand_in_ma"].items()},
+         "decks": res["decks"]},
         indent=1))
     for line in osc.figure_lines(fig):
         print(line)

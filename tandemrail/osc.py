@@ -7,38 +7,57 @@ the DAC held at a static level through tandemrail.deck.driven.
 
 The run is one chain of decks, each after the first continuing the ring and the tuning path of the
 one before (the bench loop's `state_nodes` as initial conditions), so that the regulator recovers
-from the ring's start once and not in every deck (its recovery from a change of the ring's current
-takes some 0.6 us to 1.1 us, docs/failures/48):
+from the ring's start once and not in every deck (docs/failures/48, 49):
 
-1. Start (`settle` with no preset): level 2, band 0, from the plain DC operating point, where
-   both halves of the ring sit at the same voltage; the cross-coupling must separate them
+0. The DC table (`tuning_table`, deck osc_dc, a few seconds): the tuning path alone (bench loop's
+   `tuning_circuit`) at levels 2, 7 and 12, its ring stand-in a current sink swept at each level
+   and taken where the regulator's replica node VREP meets VDDR, the load that the replica (fitted
+   to the ring) says the running ring draws. It gives the start its tuning path and each change of
+   level the new level's slow nodes.
+1. Start (`settle` with no preset, deck osc_start): level 2, band 0, from the plain operating point,
+   where both halves of the ring sit at the same voltage; the cross-coupling must separate them
    (differential swing of FBP - FBN at least SWING_MIN of VDDR over [START_CHECK_S, SETTLE_S]),
-   or the run fails. At a DC point the regulator's replica carries the resting ring's small
-   current and sits 0.35 V or more below where the running ring holds it, and the regulator's
-   slow path takes about 1 to 1.4 us to walk it there (docs/failures/49). The start deck's
-   operating point is found from a known state (`start_nodeset`, docs/failures/75): a first,
-   zero-length deck (osc_op) holds the level shifters of sel, div8 and outbuf, whose two inputs
-   are equal at the symmetric point, in one of their latched states and sel's flip-flops in the
-   state MODE = 0 leaves them in (START_LATCH), and gives every node's voltage, which the start
-   deck takes as its .nodeset; the start deck's own operating point holds nothing. The deck is
-   continued (SETTLE_S a deck, at most SETTLE_TRIES times) until the frequency has settled:
-   successive windows of SETTLE_WINDOW_S agree within SETTLE_TOL. Start and settle decks take
-   SETTLE_STEPS a cycle as their largest step (no figure is read from them; ngspice's own error
-   control sets most of their steps).
+   or the run fails. Its operating point holds two things by .ic, released at t = 0: the tuning
+   path's nodes at the DC table's level 2 (`tuning_ic`: the post filter, the reference filter and
+   the regulator's replica and amplifier near where the running ring holds them, so that VDDR does
+   not dip 56 mV and walk back for 0.4 us, docs/failures/49), and the known state of the VDD
+   logic that takes the ring's taps (`latch_ic`, START_LATCH, docs/failures/75: the level
+   shifters of sel, div8 and outbuf, whose two inputs are equal at the symmetric point, in one of
+   their latched states and sel's flip-flops in the state MODE = 0 leaves them in). The ring's own
+   nets are left to the operating point.
 2. For each level of LEVEL_ORDER (2, 7, 12) one level deck steps the band code through the bands
    in the order of `band_order` (0..15, then 15..0, then 0..15), each band's segment lasting
    SEGMENT_CYCLES periods of a generous frequency estimate. Between two levels a settle deck holds
-   the band where the last level ended and the next begins, at the new level, until it has
-   settled as in 1.
-3. In each segment the ring frequency comes from the differential rising edges of FBP - FBN by
-   tandemrail.measure.settled_frequency: windows of WINDOW_CYCLES periods, settled once every later
-   window agrees within SETTLE_TOL_BAND. A segment that does not settle is measured again in a
-   deck of its own (that band alone, continuing the level deck's end, RETRY_STRETCH segments
-   long); if it still does not settle, or if a segment's halves are not in antiphase, the run fails.
+   the band where the last level ended and the next begins, at the new level, from the last level
+   deck's end with its tuning path moved to the new level (bench loop's `move_tuning`: the post
+   filter and the regulator's reference filter take the DC table's values at the new level, every
+   other node of the tuning path keeps the running ring's value plus the table's change),
+   LEVEL_SETTLE_S long.
+3. A start or settle deck that has not settled is continued from its end (SETTLE_MORE_S a deck, at
+   most SETTLE_TRIES times). Settled (`settle_reading`) needs two checks on its differential
+   edges: successive windows of SETTLE_WINDOW_S agree within SETTLE_TOL (SETTLE_WINDOWS at least;
+   their mean is the band's reading at that level), and the tail of the approach, in windows of
+   one reference period fitted by one exponential (`measure.settled_approach`, FIT_TOL rms),
+   ends within SETTLE_TOL of its asymptote: the windows alone passed slow approaches 0.3 to 0.6 %
+   short (docs/failures/83). The band a level deck starts in is read here, not in the level
+   deck's first segment, just after the release of its initial conditions.
+4. In each level deck's segment the ring frequency comes from the differential rising edges of
+   FBP - FBN by tandemrail.measure.settled_frequency: windows of WINDOW_CYCLES periods, settled
+   once every later window agrees within SETTLE_TOL_BAND. A segment that does not settle is
+   measured again in a deck of its own (that band alone, continuing the level deck's end,
+   RETRY_STRETCH segments long); if it still does not settle, or if a segment's halves are not in
+   antiphase, the run fails.
 
-Every deck bounds ngspice's fallback for an operating point that does not converge (OPTRAN: a
-transient of 50 steps instead of the default 10 us, which ran without an end with the ring
-oscillating in it) and fails when the fallback was used: its end is not a DC solution.
+Every deck takes the same time step bound (STEPS_PER_CYCLE), bounds ngspice's fallback for an
+operating point that does not converge (OPTRAN: a transient of 50 steps instead of the default
+10 us, which ran without an end with the ring oscillating in it) and fails when the fallback was
+used: its end is not a DC solution. A run is 7 decks where nothing needs continuing (osc_dc,
+osc_start, osc_l2, osc_settle_l7, osc_l7, osc_settle_l12, osc_l12), 1.57 us of simulated time
+against 2.5 us before the DC table: at tt 27 C 19 to 20 minutes of simulator CPU against 28.7
+(development runs), at ff -40 C 23.0 (development) and 32.9 (`signoff sim`, with its settings
+and a heavier load) against 62.7 in the CI command's run of the bench before (docs/runs/osc.md
+runs 30 to 44). The three level decks are some two thirds of it: their 48 segments are counts of
+ring periods, at the time-step bound.
 
 Figures (the limits file's definitions): f_lo, f_mid, f_hi are the settled frequencies at levels 2,
 7 and 12; f_low_mhz is the least f_lo, f_high_mhz the greatest f_hi, overlap_min_pct the least,
@@ -67,10 +86,11 @@ from tandemrail import spice
 LEVELS = (2, 7, 12)                 # f_lo, f_mid, f_hi (the limits file)
 LEVEL_ORDER = (2, 7, 12)            # the order the chain runs them in
 BANDS = tuple(range(16))
-STEPS_PER_CYCLE = 25                # time steps a ring cycle at F_STEP (the level decks)
-SETTLE_STEPS = 10                   # a start or settle deck's steps a cycle at F_STEP: it only
-                                    # brings the ring and the regulator to their running state,
-                                    # and no figure is read from it
+STEPS_PER_CYCLE = 25                # time steps a ring cycle at F_STEP, in every deck: the
+                                    # band a start or settle deck holds is read there as a figure,
+                                    # and trap integration reads a ring faster at a finer step
+                                    # (band 0 at level 2, tt 27 C: 745.75 MHz at this bound, 744.95
+                                    # at the 100 ps that those decks had before, docs/runs/osc.md)
 F_STEP = 1.0e9                      # the time step gives STEPS_PER_CYCLE a cycle up to this
                                     # frequency; slower bands get more steps a cycle, and a band
                                     # above it is named in the run's log
@@ -88,15 +108,24 @@ SETTLE_TOL_BAND = 5e-3              # ... agreeing within 0.5 % of their mean (t
 MIN_WINDOWS = 2
 SWING_MIN = 0.6                     # differential swing of FB, fraction of VDDR, both ways
 RETRY_STRETCH = 3                   # a band measured again gets this many segments' length
-SETTLE_S = 200e-9                   # a start or settle deck's length ...
-SETTLE_TRIES = 8                    # ... and how many times it may be continued
+SETTLE_S = 200e-9                   # the start deck's length
+LEVEL_SETTLE_S = 140e-9             # a settle deck's length at a change of level (the tuning
+                                    # path moved: at tt 27 C the ring settled by 110-130 ns)
+SETTLE_MORE_S = 140e-9              # a continuation deck where a start or settle deck has not
+                                    # settled ...
+SETTLE_TRIES = 8                    # ... and how many of them at most
 SETTLE_WINDOW_S = 40e-9             # settle check of a start or settle deck: windows of about
                                     # two periods of the 50 MHz reference (whose activity ripples
                                     # a shorter window's frequency) ...
 SETTLE_TOL = 1e-3                   # ... agreeing within 0.1 %, at least
 SETTLE_WINDOWS = 2                  # this many windows (the regulator of commit 112c64b takes the
                                     # ring's start within 2 mV in 63-78 ns, circuits/ldo.spice)
-SETTLE_FROM_S = 40e-9               # a start deck's settle windows start this late
+F_REF = 50e6                        # the reference's frequency (REF runs as in the loop)
+                                    # the settle check's tail fit: windows of one reference
+                                    # period, as near as whole ring periods come ...
+FIT_WINDOWS = 4                     # ... at least this many in the fitted tail ...
+FIT_TOL = 5e-4                      # ... with an rms residual of at most 0.05 % (bench loop's)
+SETTLE_FROM_S = 40e-9               # the start's settle windows start this late
 START_CHECK_S = 100e-9              # the symmetric start is judged over [this, SETTLE_S]
 OPTRAN = "optran 1 1 1 400p 20n 0"  # operating point: Newton, gmin and source stepping as
                                     # ngspice's default, and a fallback transient of 50 steps
@@ -108,16 +137,21 @@ OPTRAN_NOTE = "Transient op started"
 # ngspice's stepping falls into (at ss 1.71 V -40 C on the blocks of ca67263 none: Newton, gmin and
 # source stepping failed). With the level shifters' clocks static, sel's two flip-flops hold
 # whatever their slave latches start in, and with both q1 and q2b high sel drives SEL high at DC,
-# so that the mux takes the reference path and the ring latches (FBP at VDDR, FBN at 0). osc_op
-# holds the level shifters in one latched state and the flip-flops in the state MODE = 0 leaves
-# them in (q1 = q2 = 0, so SEL is low) (node, 1 = VDD, 0 = VSS); that state is a DC solution at
-# every corner (the start deck's Newton converges from it with nothing held and leaves each node
-# there, a few mV to 0.1 V inside its rail).
+# so that the mux takes the reference path and the ring latches (FBP at VDDR, FBN at 0). The start
+# deck's operating point holds the level shifters in one latched state and the flip-flops in the
+# state MODE = 0 leaves them in (q1 = q2 = 0, so SEL is low) (node, 1 = VDD, 0 = VSS); that state
+# is a DC solution at every corner (from it Newton converged with nothing held and left each node a
+# few mV to 0.1 V inside its rail, where the .ic releases it at t = 0). Until the DC table's preset
+# a zero-length deck of its own (osc_op) found that operating point and gave the start deck every
+# node as its .nodeset; with the tuning path held too, the start deck's own operating point is the
+# same problem, and the extra deck's model parsing (22 to 26 s) is saved.
 START_LATCH = (("xmdll.xro.xsel.lsn", 1), ("xmdll.xro.xsel.lsp", 0),
                ("xmdll.xro.xdiv8.lsn", 1), ("xmdll.xro.xdiv8.lsp", 0),
                ("xmdll.xob.lsn", 1), ("xmdll.xob.lsp", 0),
                ("xmdll.xro.xsel.q1", 0), ("xmdll.xro.xsel.q2", 0))
-START_OP_TRAN = "tran 1e-11 2e-11"  # osc_op: its initial transient solution is the known state
+START_CELLS = {"xmdll.xro.xsel": "sel", "xmdll.xro.xdiv8": "div8", "xmdll.xob": "outbuf"}
+TUNING_PREFIXES = ("xmdll.vctrl", "xmdll.vddr", "xmdll.idac", "xmdll.nbias", "xmdll.xlpf.",
+                   "xmdll.xldo.")      # the tuning path's nodes (bench loop's tuning_nodes)
 
 
 class OscBenchError(RuntimeError):
@@ -177,25 +211,168 @@ def settle_window_cycles(band: int) -> int:
 
 
 def level_body(s: Setup, level: int, sched: list[tuple[float, int]],
-               preset: dict | None = None) -> list[str]:
+               preset: dict | None = None, tuning: dict | None = None) -> list[str]:
     """The deck body at one level: supplies, REF through its kit buffer, the loads, every digital
-    input through deck.driven (band bits stepping by sched), the mdll, and the running ring's
-    state of an earlier deck's end as initial conditions (none: the plain operating point)."""
+    input through deck.driven (band bits stepping by sched), the mdll, and as initial conditions
+    either the running ring's state of an earlier deck's end (`preset`) or, for the symmetric
+    start, the tuning path's nodes alone (`tuning`, `tuning_ic`); neither: the plain operating
+    point."""
     vdd = s.vdd
-    body = deck.supplies(vdd) + deck.ref_source(vdd, 50e6) + deck.loads()
+    body = deck.supplies(vdd) + deck.ref_source(vdd, F_REF) + deck.loads()
     body += deck.static_inputs(vdd, band="pwl", level=level, mode=0)
     for k in range(4):
         body += deck.driven(f"b{k}", f"B{k}", deck.bands_pwl(sched, k, vdd))
     body.append(deck.mdll_instance())
+    if preset and tuning:
+        raise OscBenchError("a deck continues a running ring or presets the tuning path, not both")
     if preset:
         if "xmdll.fbp" not in preset:
             raise OscBenchError("a preset must hold the running ring's state (bench loop's "
                                 "state_nodes): without it the ring would be kicked")
         body += loopbench.initial_state(preset)
+    if tuning:
+        body += tuning_ic(tuning)
     return body
 
 
+def tuning_ic(tuning: dict) -> list[str]:
+    """.ic lines (six nodes a line) for the tuning path's nodes alone: the symmetric start's
+    preset. A node of the ring, its banks or the select logic (anything outside the tuning path,
+    the nets of bench loop's `tuning_nodes`) would break the start's symmetry or its known
+    state: OscBenchError."""
+    bad = [n for n in tuning if not n.startswith(TUNING_PREFIXES)]
+    if bad:
+        raise OscBenchError(f"the start's preset holds nodes outside the tuning path: {bad[:4]}")
+    items = [f"v({n})={x:.5f}" for n, x in tuning.items()]
+    return [(".ic " if i == 0 else "+ ") + " ".join(items[i:i + 6])
+            for i in range(0, len(items), 6)]
+
+
 SAVES = ["v(xmdll.fbp)", "v(xmdll.fbn)", "v(xmdll.vddr)", "v(xmdll.vctrl)"]
+
+
+# The tuning path's DC table (`tuning_table`): bench loop's tuning path alone (`tuning_circuit`)
+# with its resistor stand-in for the ring replaced by a current sink that a bench source sets, swept
+# at each level, and the point taken where the regulator's replica node VREP meets VDDR: the replica
+# is fitted to the ring (circuits/ldo.spice: the ring draws 0.86 to 1.13 times N replicas at every
+# point), so that load is the running ring's as the regulator itself estimates it. Bench loop's
+# fixed 600 ohm draws about 2.5 times the present ring's current at tt 27 C (VG 75 mV low, VREP
+# 0.30 V high against a running ring): a start preset from it overshot VDDR by 60 mV and did not
+# settle in its 200 ns deck, where one from the matched load settled (docs/runs/osc.md).
+LOAD_GRID_MA = tuple(round(0.3 + 0.1 * k, 3) for k in range(13))   # the stand-in's loads (mA):
+                                    # one operating point each (0.3 to 1.5 mA; the crossings lay at
+                                    # 0.60 to 0.98 mA at the five points run; a sweep 10 uA a step
+                                    # gave the same table within 0.008 mV at ff -40 C). Not a DC sweep:
+                                    # with signoff's ngbehavior=hsa a sweep of this circuit fell
+                                    # to gmin stepping at every point and had not ended after 8
+                                    # minutes (docs/runs/osc.md)
+LOAD_GAIN = 1e-3                    # the sink's transconductance (A/V) from its bench source
+
+
+def table_circuit(vdd: float, parents: str) -> list[str]:
+    """The DC table's circuit: bench loop's `tuning_circuit` (mdll's tuning path alone, its
+    instance and net names as in mdll) with its resistor stand-in for the ring replaced by a
+    sink of LOAD_GAIN times the voltage of bench source vload (its node ILOAD a port of the
+    subcircuit), the thermometer inputs at 0 (each level sets them by alter), the enables on and
+    the fine DAC at its zero, every input through `deck.driven`."""
+    try:
+        sub, kept = loopbench.tuning_circuit(parents)
+    except (loopbench.LoopBenchError, deck.DeckError) as exc:
+        raise OscBenchError(f"the tuning path's DC table: {exc}") from None
+    res = [ln for ln in sub if ln.split()[0].lower() == "rringload"]
+    if len(res) != 1:
+        raise OscBenchError("bench loop's tuning circuit has no single resistor stand-in")
+    sub = [f"{sub[0]} ILOAD", *(ln for ln in sub[1:-1] if ln not in res),
+           f"gringload VDDR VSS ILOAD VSS {LOAD_GAIN:g}", sub[-1]]
+    top = dict(zip(deck.subckt_body(parents, "mdll")[0].split()[2:],
+                   deck.mdll_instance().split()[1:-1]))
+    body = deck.supplies(vdd) + sub + ["vload nload 0 dc 0"]
+    fixed = {"BIASEN": vdd, "LDOEN": vdd}
+    fixed.update({f"F{k}": vdd if (deck.FINE_ZERO >> k) & 1 else 0.0
+                  for k in range(deck.FINE_BITS)})
+    for p in kept:
+        u = p.upper()
+        if re.fullmatch(r"T\d+", u):
+            body += deck.driven(u.lower(), top[p], 0.0)
+        elif u in fixed:
+            body += deck.driven(u.lower(), top[p], fixed[u])
+        elif u not in ("VDD", "VSS"):
+            raise OscBenchError(f"the tuning path uses mdll's port {p}, which the DC table "
+                                "does not drive")
+    body.append("xmdll " + " ".join(top[p] for p in kept) + " nload mdll_tuning")
+    return body
+
+
+def tuning_table(s: Setup, levels=LEVELS, tag: str = "osc_dc"
+                 ) -> tuple[dict[int, dict], dict[int, float]]:
+    """The tuning path's DC solution at each level with the running ring's stand-in (the load at
+    which VREP = VDDR, interpolated between its loads): (level -> {node: V} over bench loop's
+    `tuning_nodes`, the table that `loopbench.move_tuning` reads; level -> the stand-in's mA).
+    One deck of operating points, LOAD_GRID_MA at each level. OscBenchError when VREP does not
+    cross VDDR over the grid or the table fails bench loop's `check_dc`."""
+    nodes = loopbench.tuning_nodes(s)
+    vdd = s.vdd
+    body = table_circuit(vdd, (s.run_dir / "parents.spice").read_text())
+    vecs = [f"v({n})" for n in nodes]
+    control, files = ["set appendwrite"], {}
+    for lv in levels:
+        control += [f"alter v_t{i} dc = {vdd if lv > i else 0.0:.4g}" for i in range(14)]
+        files[lv] = s.run_dir / f"{tag}_{lv}.raw"
+        files[lv].unlink(missing_ok=True)
+        for x in LOAD_GRID_MA:
+            control += [f"alter vload dc = {x * 1e-3 / LOAD_GAIN:.6g}", "op",
+                        f"write {files[lv]} " + " ".join(vecs)]
+    path = s.run_dir / f"{tag}.sp"
+    path.write_text(deck.deck(f"osc bench: {tag}, the tuning path's DC solution with the ring's "
+                              f"stand-in, corner {s.corner}", [s.header, s.netlist], body,
+                              control, xspice=False))
+    s.say(f"running {tag}: the tuning path's operating points with its ring stand-in at "
+          f"{len(LOAD_GRID_MA)} loads, levels " + ", ".join(str(lv) for lv in levels))
+    c0 = _cpu_children()
+    spice.run(path, s.run_dir, timeout_s=None)
+    cpu = _cpu_children() - c0
+    s.decks.append({"deck": tag, "t_stop_ns": 0.0, "cpu_s": round(cpu, 1), "tmax_ps": 0.0})
+    out, load = {}, {}
+    for lv, raw in files.items():
+        plots = [pl for pl in rawfile.read_plots(raw)
+                 if pl.plotname.lower().startswith("operating")]
+        if len(plots) != len(LOAD_GRID_MA):
+            raise OscBenchError(f"{tag}: {raw.name} holds {len(plots)} operating points, not "
+                                f"{len(LOAD_GRID_MA)}")
+        try:
+            volts = {n: np.array([float(pl.data[f"v({n})"][0]) for pl in plots]) for n in nodes}
+        except KeyError as exc:
+            raise OscBenchError(f"{tag}: {raw.name} lacks {exc.args[0]}") from None
+        out[lv], load[lv] = matched_point(np.array(LOAD_GRID_MA) * 1e-3, volts)
+    try:
+        loopbench.check_dc(out)
+    except loopbench.LoopBenchError as exc:
+        raise OscBenchError(f"{tag}: {exc}") from None
+    s.say(f"{tag}: {cpu:.0f} s of simulator CPU; stand-in " + ", ".join(
+        f"{load[lv]:.3f} mA (VDDR {out[lv]['xmdll.vddr']:.4f} V)" for lv in levels)
+          + " at levels " + ", ".join(str(lv) for lv in levels))
+    return out, load
+
+
+def matched_point(load_a, volts: dict) -> tuple[dict, float]:
+    """Every node's voltage where VREP - VDDR first crosses zero along the ring's stand-in's
+    loads (load_a, A, rising), linear between the two points that bracket it (VREP - VDDR is
+    close to linear in the load: 31, 29 and 28 mV a 0.1 mA step at ff -40 C), and the load there
+    (mA). VREP rises with the load (the replica follows the pass devices' gate): no crossing,
+    or loads that do not rise, raises OscBenchError."""
+    x = np.asarray(load_a, dtype=float)
+    d = np.asarray(volts["xmdll.xldo.vrep"], dtype=float) - np.asarray(volts["xmdll.vddr"], float)
+    if x.size < 2 or d.shape != x.shape or not np.all(np.diff(x) > 0):
+        raise OscBenchError("the stand-in's loads do not rise")
+    k = np.flatnonzero((d[:-1] < 0) & (d[1:] >= 0))
+    if k.size == 0:
+        raise OscBenchError(f"VREP does not meet VDDR over the stand-in's {x[0] * 1e3:.2f} to "
+                            f"{x[-1] * 1e3:.2f} mA (VREP - VDDR {d[0] * 1e3:+.1f} to "
+                            f"{d[-1] * 1e3:+.1f} mV)")
+    i = int(k[0])
+    w = -d[i] / (d[i + 1] - d[i])
+    out = {n: float((1 - w) * v[i] + w * v[i + 1]) for n, v in volts.items()}
+    return out, float(((1 - w) * x[i] + w * x[i + 1]) * 1e3)
 
 
 def op_fallback(log_text: str) -> bool:
@@ -241,58 +418,92 @@ def _edges(t, v) -> np.ndarray:
                                   hysteresis=0.05)
 
 
-def start_nodeset(s: Setup, level: int, band: int) -> list[str]:
-    """The start deck's .nodeset (docs/failures/75): deck osc_op, the start deck's body with the
-    nets of START_LATCH held by .ic, whose initial transient solution (the operating point with
-    those nets held) gives every node's voltage. Fails when that operating point needed
-    ngspice's transient fallback or a START_LATCH net is not in the netlist."""
-    raw = s.run_dir / "osc_op.raw"
-    body = level_body(s, level, [(0.0, band)], None)
-    body += [f".ic v({n})={(s.vdd if hi else 0.0):.4f}" for n, hi in START_LATCH]
-    control = ["option method=trap", OPTRAN, START_OP_TRAN, f"write {raw}"]
-    text = deck.deck(f"osc bench: osc_op (the start's known state), corner {s.corner}",
-                     [s.header, s.netlist, s.run_dir / "kitcells.spice", s.run_dir / "parents.spice"],
-                     body, control)
-    path = s.run_dir / "osc_op.sp"
-    path.write_text(text)
-    s.say("running osc_op (the start's operating point with the logic's latches held)")
-    c0 = _cpu_children()
-    log = spice.run(path, s.run_dir, timeout_s=None)
-    cpu = _cpu_children() - c0
-    s.decks.append({"deck": "osc_op", "t_stop_ns": 0.0, "cpu_s": round(cpu, 1), "tmax_ps": 0.0})
-    if op_fallback(log):
-        raise OscBenchError("osc_op: the DC operating point with the logic's latches held did not "
-                            "converge (ngspice fell back on its transient operating point)")
-    plot = rawfile.read_plots(raw)[-1]
-    volts = {n[2:-1] if n.startswith("v(") else n: float(plot.data[n.lower()][0])
-             for n, kind in zip(plot.names, plot.types)
-             if kind == "voltage" and not n.startswith("m.") and "#" not in n}
-    missing = [n for n, _ in START_LATCH if n not in volts]
+def latch_ic(s: Setup) -> list[str]:
+    """.ic of the start's known state (START_LATCH, docs/failures/75): the level shifters of sel,
+    div8 and outbuf latched and sel's flip-flops in the state MODE = 0 leaves them in. ngspice
+    passes over an .ic of a node that is not there, so each net is first looked up among the
+    inner nets of its cell in the leaf netlist: OscBenchError names any that is missing."""
+    text = Path(s.netlist).read_text()
+    missing = []
+    for node, _ in START_LATCH:
+        path, net = node.rsplit(".", 1)
+        try:
+            inner = deck.internal_nodes(text, START_CELLS[path])
+        except deck.DeckError:
+            inner = []
+        if net not in inner:
+            missing.append(node)
     if missing:
-        raise OscBenchError(f"osc_op: the netlist has no node {', '.join(missing)} (START_LATCH "
-                            "names nets of sel, div8 and outbuf)")
-    lines = [f"v({n})={x:.6g}" for n, x in volts.items()]
-    s.say(f"osc_op: {len(lines)} node voltages for the start deck's .nodeset, "
-          f"{cpu:.0f} s of simulator CPU")
-    return [".nodeset " + " ".join(lines[i:i + 6]) for i in range(0, len(lines), 6)]
+        raise OscBenchError(f"the netlist has no node {', '.join(missing)} (START_LATCH names "
+                            "nets of sel, div8 and outbuf)")
+    return [f".ic v({n})={(s.vdd if hi else 0.0):.4f}" for n, hi in START_LATCH]
 
 
-def settle(s: Setup, tag: str, level: int, band: int, preset: dict | None) -> dict:
-    """A start (preset None: the plain operating point) or settle deck at one level and band,
-    continued from its end until the frequency has settled (SETTLE_WINDOWS windows of
-    settle_window_cycles(band) agreeing within SETTLE_TOL), at most SETTLE_TRIES times.
-    Returns {"f_hz", "end": the running ring's state, "swing": the start's differential swing
-    (start decks only), "t_ns": the simulated time}."""
+def fit_window_cycles(f_hz: float) -> int:
+    """Ring periods of the settle check's tail-fit window: the whole number nearest one reference
+    period at the ring's frequency f_hz (the reference's activity ripples the ring at F_REF, and
+    a window of 7 periods at 398 MHz, 0.88 of a reference period, left 0.061 % rms about the fit
+    where 8 left 0.008 %: ff -40 C, level 7, band 15, docs/runs/osc.md); at least WINDOW_CYCLES."""
+    if not (math.isfinite(f_hz) and f_hz > 0):
+        raise measure.MeasureError(f"ring frequency {f_hz!r}: no fit window")
+    return max(WINDOW_CYCLES, int(round(f_hz / F_REF)))
+
+
+def settle_reading(t, v: dict, t_from: float, t_to: float, band: int) -> dict:
+    """The settled frequency of a band held over [t_from, t_to] (a start's or a level change's
+    settle span), once two checks pass on its differential edges there:
+    - successive windows of settle_window_cycles(band) (about 40 ns) agree within SETTLE_TOL, at
+      least SETTLE_WINDOWS of them (`measure.settled_frequency`: the reading);
+    - the tail of the approach, in windows of `fit_window_cycles` (one reference period at the
+      span's mean frequency), is fitted
+      by one exponential within FIT_TOL rms and the record ends within SETTLE_TOL of its
+      asymptote (`measure.settled_approach`, at least FIT_WINDOWS windows): a slow approach
+      whose windows already agree (a ring 0.3 % short with a 130 ns time constant passed the
+      first check alone, docs/failures/83) is not settled.
+    Returns {"f_hz", "vddr", "vctrl" (means over the settled windows), "windows", "f_fit_hz",
+    "fit_end_rel", "tau_ns", "fit_resid_rel"}; MeasureError when either check fails."""
+    e = _edges(t, v)
+    e = e[(e >= t_from) & (e <= t_to)]
+    if e.size < 2:
+        raise measure.MeasureError(f"{e.size} ring edges in [{t_from:.4g}, {t_to:.4g}] s: the "
+                                   "ring does not run")
+    r = measure.settled_frequency(e, t_from, settle_window_cycles(band), SETTLE_TOL,
+                                  SETTLE_WINDOWS)
+    f_mean = (e.size - 1) / (e[-1] - e[0])
+    fit = measure.settled_approach(e, t_from, fit_window_cycles(f_mean), SETTLE_TOL, FIT_WINDOWS,
+                                   fit_tol_rel=FIT_TOL)
+    m = (t >= r["t_settled"]) & (t <= t_to)
+    return {"f_hz": r["f_hz"], "vddr": float(np.mean(v["v(xmdll.vddr)"][m])),
+            "vctrl": float(np.mean(v["v(xmdll.vctrl)"][m])), "windows": r["n_settled"],
+            "f_fit_hz": fit["f_hz"], "fit_end_rel": fit["offset_end_rel"],
+            "tau_ns": fit["tau_s"] * 1e9, "fit_resid_rel": fit["resid_rel"]}
+
+
+def settle(s: Setup, tag: str, level: int, band: int, preset: dict | None,
+           tuning: dict | None = None) -> dict:
+    """A start or settle deck: one band at one level, continued from its end until
+    `settle_reading` passes, at most SETTLE_TRIES times (continuations of SETTLE_MORE_S, judged
+    from LEAD_S). preset None: the symmetric start, SETTLE_S long, judged from SETTLE_FROM_S: the
+    plain operating point with the tuning path held at `tuning` and the logic at START_LATCH
+    (released at t = 0), from which the ring's halves must separate (differential swing at least
+    SWING_MIN over [START_CHECK_S, SETTLE_S]). Otherwise `preset` is a running ring's state (its
+    tuning path moved to this level by `loopbench.move_tuning`) and the deck LEVEL_SETTLE_S
+    long, judged from LEAD_S. Every deck takes the level decks' time step, so that the band read
+    here is read as the level deck reads the others. Returns the reading with "end" (the ring's
+    state at the last deck's end), "swing" (the start's) and "t_ns" (the simulated time)."""
     state = loopbench.state_nodes(s)
     start = preset is None
-    known = start_nodeset(s, level, band) if start else []
     cur, swing, total = preset, None, 0.0
     for more in range(SETTLE_TRIES + 1):
-        name = tag if more == 0 else f"{tag}_more{more}"
-        body = level_body(s, level, [(0.0, band)], cur) + (known if more == 0 else [])
-        t, v = _transient(s, name, body, SETTLE_S, state, SETTLE_STEPS)
-        total += SETTLE_S
-        if start and more == 0:
+        first = more == 0
+        name = tag if first else f"{tag}_more{more}"
+        span = (SETTLE_S if start else LEVEL_SETTLE_S) if first else SETTLE_MORE_S
+        body = level_body(s, level, [(0.0, band)], cur, tuning if start and first else None)
+        if start and first:
+            body += latch_ic(s)
+        t, v = _transient(s, name, body, span, state)
+        total += span
+        if start and first:
             swing = differential(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], v["v(xmdll.vddr)"],
                                  START_CHECK_S, SETTLE_S)
             if swing < SWING_MIN:
@@ -300,21 +511,18 @@ def settle(s: Setup, tag: str, level: int, band: int, preset: dict | None) -> di
                                     f"separate: differential swing {swing:.2f} of VDDR over "
                                     f"{START_CHECK_S * 1e9:.0f}..{SETTLE_S * 1e9:.0f} ns")
         cur = loopbench.end_state(v, state)
-        t_from = SETTLE_FROM_S if (start and more == 0) else LEAD_S
         try:
-            r = measure.settled_frequency(_edges(t, v), t_from, settle_window_cycles(band),
-                                          SETTLE_TOL, SETTLE_WINDOWS)
+            rec = settle_reading(t, v, SETTLE_FROM_S if start and first else LEAD_S, span, band)
             break
         except measure.MeasureError as exc:
             if more == SETTLE_TRIES:
                 raise OscBenchError(f"{tag} did not settle in band {band} at level {level} "
                                     f"after {SETTLE_TRIES} continuations: {exc}") from None
             s.say(f"{name} not settled ({exc}): continued")
-    m = t >= r["t_settled"]
-    rec = {"f_hz": r["f_hz"], "vddr": float(np.mean(v["v(xmdll.vddr)"][m])),
-           "vctrl": float(np.mean(v["v(xmdll.vctrl)"][m])), "windows": r["n_settled"]}
-    s.say(f"{tag}: level {level} band {band} settled at {r['f_hz'] / 1e6:.2f} MHz after "
-          f"{total * 1e9:.0f} ns, VDDR {rec['vddr']:.4f} V against VCTRL {rec['vctrl']:.4f} V")
+    s.say(f"{tag}: level {level} band {band} settled at {rec['f_hz'] / 1e6:.2f} MHz after "
+          f"{total * 1e9:.0f} ns (tail fit {rec['f_fit_hz'] / 1e6:.2f} MHz, the record "
+          f"{100 * rec['fit_end_rel']:+.3f} % from it), VDDR {rec['vddr']:.4f} V against VCTRL "
+          f"{rec['vctrl']:.4f} V")
     return {**rec, "end": cur, "swing": swing, "t_ns": total * 1e9}
 
 
@@ -458,29 +666,37 @@ def figures(curves) -> dict:
 def run(s: Setup) -> dict:
     """The chain of decks: {"curves": {band: (f_lo, f_mid, f_hi)}, "levels": per-level records,
     "figures": figures(curves), "start_swing", "settles": each start or settle deck's record,
-    "decks": each deck's simulated time and CPU seconds}."""
+    "stand_in_ma": the DC table's ring stand-in a level, "decks": each deck's simulated time and
+    CPU seconds}."""
     deck.prepare(s.run_dir, s.parents_dir)
-    per, settles = {}, {}
-    first = LEVEL_ORDER[0]
-    st = settle(s, "osc_start", first, band_order(first)[0], None)
-    s.say(f"symmetric start (level {first}, band {band_order(first)[0]}, both halves equal at the "
-          f"operating point): differential swing {st['swing']:.2f} of VDDR over "
-          f"{START_CHECK_S * 1e9:.0f}..{SETTLE_S * 1e9:.0f} ns")
-    settles[first] = {k: st[k] for k in ("f_hz", "swing", "t_ns")}
-    cur = st["end"]
+    table, load = tuning_table(s)
+    slow = loopbench.slow_nodes(s)
+    per, settles, cur = {}, {}, None
     for k, lv in enumerate(LEVEL_ORDER):
-        if k:
-            band = band_order(lv)[0]
-            st = settle(s, f"osc_settle_l{lv}", lv, band, cur)
-            settles[lv] = {"f_hz": st["f_hz"], "t_ns": st["t_ns"]}
-            cur = st["end"]
-        per[lv], cur = run_level(s, lv, cur)
-        # the band held from the settle deck is read there (windows of 40 ns within 0.1 %), not
-        # in the level deck's first segment, just after the initial conditions' release
-        b0 = band_order(lv)[0]
-        s.say(f"level {lv} band {b0}: {per[lv][b0]['f_hz'] / 1e6:.2f} MHz in the level deck's "
-              f"first segment, {st['f_hz'] / 1e6:.2f} MHz settled: the latter is taken")
-        per[lv][b0] = {k: st[k] for k in ("f_hz", "vddr", "vctrl", "windows")}
+        band = band_order(lv)[0]
+        if k == 0:
+            st = settle(s, "osc_start", lv, band, None, table[lv])
+            s.say(f"symmetric start (level {lv}, band {band}, both halves equal at the operating "
+                  f"point): differential swing {st['swing']:.2f} of VDDR over "
+                  f"{START_CHECK_S * 1e9:.0f}..{SETTLE_S * 1e9:.0f} ns")
+        else:
+            # the slow nodes take the new level's DC solution, the others the running ring's
+            # value plus the table's change (bench loop's move_tuning)
+            try:
+                pre = loopbench.move_tuning(cur, LEVEL_ORDER[k - 1], lv, table, slow)
+            except loopbench.LoopBenchError as exc:
+                raise OscBenchError(str(exc)) from None
+            st = settle(s, f"osc_settle_l{lv}", lv, band, pre)
+        settles[lv] = {key: st[key] for key in ("f_hz", "f_fit_hz", "fit_end_rel", "tau_ns",
+                                                "t_ns", "swing")}
+        per[lv], cur = run_level(s, lv, st["end"])
+        # the band held from the start or settle deck is read there (settle_reading), not in the
+        # level deck's first segment: at the release of its initial conditions VDDR dips by 0.2
+        # to 0.6 mV for some 40 ns (tt -40 C, level 7: that segment read 343.09 MHz against
+        # 343.78 settled), and that segment keeps the next band away from the release
+        s.say(f"level {lv} band {band}: {per[lv][band]['f_hz'] / 1e6:.2f} MHz in the level "
+              f"deck's first segment, {st['f_hz'] / 1e6:.2f} MHz settled: the latter is taken")
+        per[lv][band] = {key: st[key] for key in ("f_hz", "vddr", "vctrl", "windows")}
         r = per[lv]
         s.say(f"level {lv}: VCTRL {r[0]['vctrl']:.4f} V, VDDR {r[0]['vddr']:.4f} V (band 0) .. "
               f"{r[15]['vddr']:.4f} V (band 15); band 0 {r[0]['f_hz'] / 1e6:.1f} MHz, band 15 "
@@ -490,7 +706,8 @@ def run(s: Setup) -> dict:
     s.say(f"{len(s.decks)} decks, {sum(d['t_stop_ns'] for d in s.decks):.0f} ns simulated, "
           f"{cpu:.0f} s of simulator CPU")
     return {"curves": curves, "levels": per, "figures": figures(curves),
-            "start_swing": settles[first]["swing"], "settles": settles, "decks": s.decks}
+            "start_swing": settles[LEVEL_ORDER[0]]["swing"], "settles": settles,
+            "stand_in_ma": load, "decks": s.decks}
 
 
 def figure_lines(fig: dict) -> list[str]:

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from tandemrail import osc
+from tandemrail import measure, osc
 from tandemrail.measure import MeasureError
 
 
@@ -332,3 +332,142 @@ def test_tuning_plot_garbled_record_fails(tmp_path, change):
         tuningplot.load(folder)
     with pytest.raises(FileNotFoundError):
         tuningplot.load(tmp_path / "nothing")
+
+
+# ---------------------------------------------- the preset start, the DC table, the settle check
+
+def test_tuning_ic_lines_and_refusal():
+    tun = {f"xmdll.xldo.n{k}": 1.0 + k / 100 for k in range(8)}
+    tun["xmdll.vddr"] = 1.2
+    lines = osc.tuning_ic(tun)
+    assert lines[0].startswith(".ic ") and all(ln.startswith("+ ") for ln in lines[1:])
+    assert len(lines) == 2 and "v(xmdll.vddr)=1.20000" in lines[1]
+    # a node of the ring, a bank or the select logic would break the symmetric start
+    for bad in ("xmdll.fbp", "xmdll.xro.d1p", "xmdll.xro.xsel.q1", "xmdll.tapp"):
+        with pytest.raises(osc.OscBenchError):
+            osc.tuning_ic({**tun, bad: 0.5})
+
+
+def test_level_body_tuning_preset_and_no_kick(tmp_path):
+    s = osc.Setup(header=tmp_path, netlist=tmp_path, run_dir=tmp_path, corner="tt", vdd=1.8)
+    body = osc.level_body(s, 2, [(0.0, 0)], None, {"xmdll.vddr": 1.11, "xmdll.xldo.vrep": 1.1})
+    ic = [ln for ln in body if ln.startswith((".ic", "+ "))]
+    assert ic == [".ic v(xmdll.vddr)=1.11000 v(xmdll.xldo.vrep)=1.10000"]
+    # the ring is left at its symmetric operating point: no kick
+    assert not any("xmdll.fbp" in ln or "xmdll.fbn" in ln for ln in ic)
+    # a running ring's state and a start preset are not given together
+    with pytest.raises(osc.OscBenchError):
+        osc.level_body(s, 2, [(0.0, 0)], {"xmdll.fbp": 0.1, "xmdll.fbn": 1.1},
+                       {"xmdll.vddr": 1.11})
+
+
+def test_latch_ic_checks_the_nets(tmp_path):
+    from tandemrail import spice
+    net = tmp_path / "leaves.spice"
+    net.write_text(spice.leaf_netlist())
+    s = osc.Setup(header=tmp_path, netlist=net, run_dir=tmp_path, corner="tt", vdd=1.8)
+    lines = osc.latch_ic(s)
+    assert len(lines) == len(osc.START_LATCH)
+    assert ".ic v(xmdll.xro.xsel.lsn)=1.8000" in lines
+    assert ".ic v(xmdll.xro.xsel.q1)=0.0000" in lines
+    # ngspice passes over an .ic of a missing node: the bench must not
+    net.write_text(spice.leaf_netlist().replace(" LSN ", " LSX ").replace(" lsn ", " lsx "))
+    with pytest.raises(osc.OscBenchError):
+        osc.latch_ic(s)
+
+
+def test_matched_point_known_answer():
+    # VREP - VDDR rises through zero between 0.6 and 0.7 mA, at 0.64 mA
+    load = np.arange(0.1e-3, 1.0e-3 + 1e-12, 0.1e-3)
+    vddr = 1.1 + 0.01 * load / 1e-3
+    vrep = vddr + (load - 0.64e-3) * 400.0
+    volts = {"xmdll.vddr": vddr, "xmdll.xldo.vrep": vrep, "xmdll.xldo.vg": 0.9 - 200.0 * load}
+    out, ma = osc.matched_point(load, volts)
+    assert ma == pytest.approx(0.64, rel=1e-9)
+    assert out["xmdll.xldo.vrep"] == pytest.approx(out["xmdll.vddr"], abs=1e-12)
+    assert out["xmdll.vddr"] == pytest.approx(1.1064, rel=1e-9)
+    assert out["xmdll.xldo.vg"] == pytest.approx(0.9 - 0.128, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["no_crossing", "falling_sweep", "short"])
+def test_matched_point_refuses(case):
+    load = np.linspace(0.1e-3, 1e-3, 10)
+    vddr = np.full_like(load, 1.1)
+    vrep = vddr + (load - 0.64e-3) * 400.0
+    if case == "no_crossing":
+        vrep = vddr - 0.05
+    elif case == "falling_sweep":
+        load = load[::-1]
+    else:
+        load, vddr, vrep = load[:1], vddr[:1], vrep[:1]
+    with pytest.raises(osc.OscBenchError):
+        osc.matched_point(load, {"xmdll.vddr": vddr, "xmdll.xldo.vrep": vrep})
+
+
+def test_table_circuit_replaces_the_stand_in():
+    from tandemrail import deck
+    body = osc.table_circuit(1.8, deck.parents_text())
+    sub = [ln for ln in body if ln.startswith(".subckt mdll_tuning")]
+    assert len(sub) == 1 and sub[0].split()[-1] == "ILOAD"
+    assert not any(ln.lower().startswith("rringload") for ln in body)
+    assert f"gringload VDDR VSS ILOAD VSS {osc.LOAD_GAIN:g}" in body
+    inst = [ln for ln in body if ln.startswith("xmdll ")]
+    assert len(inst) == 1 and inst[0].split()[-2:] == ["nload", "mdll_tuning"]
+    src = {ln.split()[0]: ln for ln in body if ln.startswith("v_")}
+    # every thermometer input driven (at 0 until a level's alter), the fine DAC at its zero
+    assert all(f"v_t{i}" in src for i in range(14)) and "dc 0.0" in src["v_t0"]
+    assert "dc 1.8" in src["v_f6"] and "dc 0.0" in src["v_f0"]
+    assert "vload nload 0 dc 0" in body
+
+
+def ring_chirp(f_inf, t_stop, offset=0.0, tau=100e-9, dt=None):
+    """FBP/FBN of an ideal ring whose frequency approaches f_inf as f_inf (1 - offset e^(-t/tau));
+    VDDR 1.2 V, VCTRL 1.19 V."""
+    dt = dt or 1 / (f_inf * 50)
+    t = np.arange(0, t_stop, dt)
+    ph = 2 * np.pi * f_inf * (t - offset * tau * (1 - np.exp(-t / tau)))
+    v = {"v(xmdll.fbp)": 0.6 * (1 + np.sin(ph)), "v(xmdll.fbn)": 0.6 * (1 - np.sin(ph)),
+         "v(xmdll.vddr)": np.full_like(t, 1.2), "v(xmdll.vctrl)": np.full_like(t, 1.19)}
+    return t, v
+
+
+def test_fit_window_cycles():
+    # one reference period (20 ns at 50 MHz) in whole ring periods
+    assert osc.fit_window_cycles(398e6) == 8
+    assert osc.fit_window_cycles(745e6) == 15
+    assert osc.fit_window_cycles(344e6) == 7
+    assert osc.fit_window_cycles(60e6) == osc.WINDOW_CYCLES
+    for bad in (0.0, -1e9, float("nan")):
+        with pytest.raises(MeasureError):
+            osc.fit_window_cycles(bad)
+
+
+def test_settle_reading_settled_and_fast_approach():
+    t, v = ring_chirp(740e6, 140e-9, offset=0.02, tau=10e-9)
+    r = osc.settle_reading(t, v, osc.LEAD_S, 140e-9, 0)
+    assert r["f_hz"] == pytest.approx(740e6, rel=2e-4)
+    assert r["f_fit_hz"] == pytest.approx(740e6, rel=2e-4)
+    assert abs(r["fit_end_rel"]) < osc.SETTLE_TOL
+    assert r["vddr"] == pytest.approx(1.2) and r["vctrl"] == pytest.approx(1.19)
+
+
+def test_settle_reading_refuses_a_slow_approach_whose_windows_agree():
+    # 0.6 % short with a 130 ns time constant over a 140 ns span: the last 40 ns windows differ
+    # by under 0.1 % (the window check alone passes), but the record still ends 0.2 % short
+    t, v = ring_chirp(340e6, 140e-9, offset=0.006, tau=130e-9)
+    e = osc._edges(t, v)
+    e = e[(e >= osc.LEAD_S) & (e <= 140e-9)]
+    alone = measure.settled_frequency(e, osc.LEAD_S, osc.settle_window_cycles(15),
+                                      osc.SETTLE_TOL, osc.SETTLE_WINDOWS)
+    assert alone["f_hz"] < 340e6 * (1 - 1e-3)
+    with pytest.raises(MeasureError):
+        osc.settle_reading(t, v, osc.LEAD_S, 140e-9, 15)
+
+
+def test_settle_reading_no_ring_fails():
+    t = np.linspace(0, 140e-9, 4001)
+    v = {k: np.full_like(t, 0.6) for k in ("v(xmdll.fbp)", "v(xmdll.fbn)", "v(xmdll.vddr)",
+                                           "v(xmdll.vctrl)")}
+    with pytest.raises(MeasureError):
+        osc.settle_reading(t, v, osc.LEAD_S, 140e-9, 0)
+
