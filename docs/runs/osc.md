@@ -70,3 +70,56 @@ build/dev/osccold, not committed) and development decks of the start's operating
 | 27 | ca67263, 58e7cad and mixes of their blocks | the osc_start deck cut down to its operating point, seven points | none | Newton alone never converged. On ca67263: ss -40 C none; ff -40 C source stepping; the other five dynamic gmin. On 58e7cad: ss -40 C true gmin. 58e7cad plus the idac, sel or div8 of ca67263 each converged, and so did ca67263 with any one of them from 58e7cad: no single change is the cause (docs/failures/75) |
 | 28 | ca67263 + working tree (osc_op: the start's known state) | sim, ss 1.71 V -40 C (fix_ss_-40) | the start deck's .nodeset from osc_op (START_LATCH held) | f_low_mhz 261.72, f_high_mhz 846.21, overlap_min_pct 50.76 (bands 1 and 0): all three met. osc_op converged by true gmin (9 s of CPU) and osc_start by Newton. Symmetric start: swing 1.06; start settled after 400 ns at 719.24 MHz (VDDR 1.2746 V, VCTRL 1.2758 V). 12 decks, 1174 s of CPU (19 min 35 s wall) |
 | 29 | as run 28 | sim, ff 1.89 V -40 C (fix_ff_-40) | as run 28 | f_low_mhz 354.11, f_high_mhz 952.59, overlap_min_pct 106.77 (bands 4 and 3): all three met. osc_op converged by dynamic gmin (15 s of CPU) and osc_start by Newton. Symmetric start: swing 1.06; start settled after 400 ns at 800.46 MHz (VDDR 1.1204 V, VCTRL 1.1202 V). 10 decks, 1745 s of CPU (29 min 7 s wall) |
+
+## 2026-12-20: the bench's CPU (the tuning path preset from a DC table)
+
+Runs 30 to 47: development runs (`python3 benches/osc.py --corner C --temp T --leaves circuits
+--run FOLDER`, models from tandemrail.spice.write_header, plain ngspice settings, leaves and parents
+from circuits/ of e41c8e6) and development decks, run folders under runs/h_osc and runs/osc_base_tt27
+of the development machine (not committed), each with the tree's diff beside it; "sim" is `signoff
+sim signoff/mdll.toml osc --corner C --at temp=T -j 1` (signoff's simulator settings,
+ngbehavior=hsa among them). Schematic throughout. CPU is the simulator's (the sum of the decks'
+cpu_s in curves.json), one ngspice process on one core with six to eight other simulations on the
+eight cores: the same deck took 96 s and 171 s at two loads, and one run 1136 s and 1204 s twice
+(runs 38 and 40).
+
+| # | Commit | Command | Change | Result |
+|---|---|---|---|---|
+| 30 | e41c8e6 | dev, tt 27 C (osc_base_tt27): the A run | none | f_low_mhz 307.32, f_high_mhz 884.59, overlap_min_pct 101.60 (bands 2 and 1); start settled after 400 ns at 744.89 MHz; level 7's settle decks "settled" after 600 ns at 341.75 MHz and level 12's after 400 ns at 884.59 MHz, each still on a slow approach (0.29 % and 0.62 % short of the fitted asymptote, VCTRL 0.4 and 1.3 mV short: docs/failures/83); 11 decks, 2492 ns, 1721 s of CPU (osc_op 22, osc_start 171 + 166, osc_l2 237, settle to level 7 119 + 103 + 120, osc_l7 220, settle to level 12 158 + 175, osc_l12 230) |
+| 31 | e41c8e6 | DC decks of the tuning path alone (bench loop's `tuning_dc`), tt 27 C, its 600 ohm stand-in altered from 600 to 3000 ohm (exp/dc_tt27) | none | 600 ohm: VG 0.717 V, VREP 1.423 V, VDDR 1.1113 V; the running ring of run 30 (band 0, level 2) holds VG 0.792 V and VREP 1.120 V, which the stand-in gives near 1.6 kohm (0.69 mA): 600 ohm draws about 2.5 times the present ring's current; VREP = VDDR near 1.65 kohm; 5 s of CPU |
+| 32 | e41c8e6 + working tree | the start (osc_op and osc_start, 200 ns, 100 ps bound) with the tuning path's nodes by .ic from the 600 ohm table, tt 27 C (exp/s1_tt27) | start preset | VDDR 1.160 V over the first 10 ns and 1.171 V over the next (VCTRL 1.107 V); not settled in 200 ns (741.54 / 745.09 MHz); 24 + 162 s |
+| 33 | as 32 | the same from the DC solution at 1650 ohm (exp/s2_tt27) | preset with VREP = VDDR | VDDR's dip 6 mV (1.106 V at 40 ns) against 56 mV in run 30; settled in the one 200 ns deck at 744.73 MHz (run 30: 744.89 after 400 ns); 24 + 158 s |
+| 34 | as 32 | `tuning_table` (the stand-in a current sink, swept by `dc`, taken where VREP = VDDR) at tt 27, ff -40, ss 125, ss -40 and ff 125 C (exp/tab_*) | | the stand-in at levels 2 / 7 / 12: tt 27 C 0.660 / 0.777 / 0.863 mA, ff -40 C 0.705 / 0.811 / 0.888, ss 125 C 0.611 / 0.735 / 0.827, ss -40 C 0.789 / 0.897 / 0.975, ff 125 C 0.598 / 0.724 / 0.818; 7 to 16 s of CPU each |
+| 35 | as 32 | the start from that table, ff -40 C (exp/s2_ff-40) | | settled in one 200 ns deck at 804.03 MHz; 26 + 279 s |
+| 36 | as 32 | a settle deck at level 7, band 15, from run 30's level-2 end with the tuning path moved (bench loop's `move_tuning` on the table), tt 27 C, 100 ps bound (exp/l7_tt27) | settle preset | VDDR within 0.3 mV of its end from 60 ns on; settled in one 200 ns deck at 342.85 MHz (tail fit 342.85 MHz) against run 30's 341.75 after 600 ns; 123 s |
+| 37 | as 32 | dev, tt 27 C (b1_tt27) | each settle span at the head of its level deck (four decks; osc_op merged into the start) | 307.36 / 892.31 / 107.13 %; 4 decks, 1456 ns, 956 s. Not kept: the spans passed with little margin (read again at shorter lengths: level 7 settled from 110 ns but not at 120, level 12 from 120 ns, the start only at 200 ns), and a span that does not settle voids the whole level deck after it (some 600 s again at ff -40 C), where a settle deck of its own is continued for some 100 s |
+| 38 | as 32 | dev, tt 27 C (b2_tt27) | the bench of this commit with the tail fit's windows from the band's estimate | 307.31 / 892.37 / 107.42 % (bands 2 and 1); every start and settle deck settled at once; 7 decks, 1572 ns, 1136 s (osc_dc 13, osc_start 207, osc_l2 272, settle to level 7 87, osc_l7 225, settle to level 12 105, osc_l12 226); judged again with this commit's fit windows: the same decisions |
+| 39 | as 38 | dev, ff -40 C (b2_ff-40) | as 38 | osc_settle_l7 not settled: fit windows of 7 periods (0.88 of a reference period at 398 MHz) left 0.061 % rms about the fit; windows of 8 (one reference period) leave 0.008 % and settle it at 397.48 MHz, so the fit's windows are now one reference period at the span's frequency; stopped in its continuation |
+| 40 | this commit's bench (its DC table still a `dc` sweep: the same table within 0.008 mV) | dev, tt 27 C (b3_tt27) | | 307.31 / 892.37 / 107.42 % (bands 2 and 1), as run 38 figure for figure; symmetric start: swing 1.07; 7 decks, 1204 s (20.1 min; osc_dc 8, osc_start 156, osc_l2 254, settle to level 7 107, osc_l7 260, settle to level 12 152, osc_l12 267) |
+| 41 | as 40 | dev, ff 1.89 V -40 C (b3_ff-40) | | f_low_mhz 355.59, f_high_mhz 959.29, overlap_min_pct 107.59 (bands 4 and 3): all three met; start settled in its 200 ns at 804.75 MHz (swing 1.06), each change of level in one 140 ns deck (397.48 and 959.29 MHz), no band measured again; 7 decks, 1382 s (23.0 min; osc_dc 12, osc_start 207, osc_l2 260, settle to level 7 104, osc_l7 290, settle to level 12 184, osc_l12 326) |
+| 42 | as 40 | dev, tt 1.8 V -40 C (b3_tt-40) | | f_low_mhz 309.09, f_high_mhz 911.56, overlap_min_pct 88.27 (bands 2 and 1): all three met; swing 1.06; every start and settle deck settled at once; 7 decks, 1149 s (19.2 min) |
+| 43 | as 40 | `tuning_table` at ff -40 C with signoff's .spiceinit (exp/tab3_ff-40_hsa) | | with ngbehavior=hsa the `dc` sweep fell to gmin stepping at every point and had not ended after 8 minutes of CPU (the first sim run of this bench, stopped); the table is now 13 operating points a level (0.3 to 1.5 mA): 27 s, the same values as the sweep within 0.008 mV without hsa; with hsa VCTRL sits 3.1 mV higher at level 2 (1.1202 V against 1.1171 V): signoff's settings read the kit otherwise, so development and CI figures differ by more than the bench's own scatter |
+| 44 | this commit | sim, ff 1.89 V -40 C (sim_ff-40) | | f_low_mhz 358.80, f_high_mhz 965.72, overlap_min_pct 105.49 (bands 4 and 3): all three met; start settled in its 200 ns at 811.46 MHz (swing 1.07), each change of level in one 140 ns deck; 7 decks, 1972 s (32.9 min; osc_dc 30, osc_start 279, osc_l2 399, settle to level 7 152, osc_l7 440, settle to level 12 236, osc_l12 436). The CI command's run of c5c8787 (docs/runs/loop.md run 60, the bench before): 358.83 / 962.38 / 103.98 % in 62.7 minutes of CPU |
+| 45 | as 40 | dev, ss 1.71 V -40 C (b3_ss-40) | | f_low_mhz 260.57, f_high_mhz 845.58, overlap_min_pct 56.86 (bands 1 and 0): all three met; the start's operating point (the tuning path and START_LATCH held, no osc_op) converged; the start settled only after 620 ns (716.80 MHz): its first continuations rose 0.1 % within their 140 ns (716.0 to 716.9 MHz at a flat VDDR), which the tail fit refused; level 7 settled after one continuation (280 ns); 11 decks, 2132 ns, 1754 s (29.2 min) |
+| 46 | as 40 | a continuation at ss -40 C from run 45's settled start (exp/rel_ss-40): from bench loop's state (the ring, banks, select logic and tuning path) against one from every node of the deck | | with every node held the windows ran flat from the release (717.01, 716.99, 716.89, 717.16, 716.96 MHz); from the bench's state they rose 0.07 % over the first 60 ns (716.70 to 717.23); the nodes outside that state lay far from where the operating point puts them (the detector's latches, outbuf's level shifter and refbuf's nets up to a rail apart) |
+| 47 | as 40 with every inner net of mdll in the state | dev, ss -40 C and tt 27 C (b4_ss-40, b4_tt27), stopped | the whole mdll held at each continuation | the start at ss -40 C still needed two continuations (its approach itself is slow there); at tt 27 C the settle deck at level 7 swung 0.3 % between its windows: held at the old level, the idac's inner nets stepped at the release. Not kept: the state stays bench loop's |
+
+A/B at tt 27 C (run 30, the bench before, against run 40, this commit's; development runs of the
+same circuits): f_low_mhz 307.32 / 307.31 (-0.003 %), f_high_mhz 884.59 / 892.37 (+0.88 %),
+overlap_min_pct 101.60 / 107.42; 1721 s of CPU in 11 decks against 1204 s (1136 s in run 38) in 7.
+The largest change of each band's three frequencies, in band order 0..15: +0.88, +0.44, +0.39,
++0.34, +0.33, +0.33, +0.22, +0.16, +0.19, +0.16, +0.13, +0.10, +0.11, +0.11, +0.16, +0.71 %. The
+level-2 curves agree within -0.11 to +0.01 % (band 0 +0.12 %: run 30 read it at the settle decks'
+100 ps bound, this bench at the level decks' 40 ps); level 12 reads 0.88 % (band 0) falling to
+0.02 to 0.11 % (bands 11 to 15) higher and level 7's band 15 0.71 % higher: run 30's settle decks passed slow
+approaches at both changes of level, and its level decks stepped on while the tuning path was
+still moving (docs/failures/83). At -40 C against the CI command's run of c5c8787: tt -40 C
+(development, run 42) 309.09 / 911.56 / 88.27 % against 308.94 / 904.93 / 83.42 %; ff -40 C
+(sim, run 44) 358.80 / 965.72 / 105.49 % against 358.83 / 962.38 / 103.98 %. A development run
+reads otherwise than signoff's settings (run 43: VCTRL 3.1 mV apart at ff -40 C; ff -40 C
+development run 41: 355.59 / 959.29 / 107.59 %), so only run 44 compares like with like. CPU a
+point: tt 27 C 19 to 20 minutes, tt -40 C 19.2, ff -40 C 23.0 (development) and 32.9 (sim), ss
+-40 C 29.2 with its four continuations, against 36 to 63 minutes in the CI command's run. The
+target of 12 minutes at ff -40 C is not reached: the three level decks (their 48 segments of ten
+estimated periods at the 40 ps time-step bound, which binds 65 % of their steps at tt 27 C) take
+two thirds of a run, and none of the levers here shortens them.
