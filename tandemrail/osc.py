@@ -9,10 +9,11 @@ The run is one chain of decks, each after the first continuing the ring and the 
 one before (the bench loop's `state_nodes` as initial conditions), so that the regulator recovers
 from the ring's start once and not in every deck (docs/failures/48, 49):
 
-0. The DC table (`tuning_table`, deck osc_dc, a few seconds): the tuning path alone (bench loop's
-   `tuning_circuit`) at levels 2, 7 and 12, its ring stand-in a current sink swept at each level
-   and taken where the regulator's replica node VREP meets VDDR, the load that the replica (fitted
-   to the ring) says the running ring draws. It gives the start its tuning path and each change of
+0. The DC table (`tuning_table`, deck osc_dc, 10 to 45 s): the tuning path alone (bench loop's
+   `tuning_circuit`) at levels 2, 7 and 12, its ring stand-in a current sink set to each load of
+   LOAD_GRID_MA in turn (an operating point each) and the table taken, between two loads, where
+   the regulator's replica node VREP meets VDDR: the load that the replica (fitted to the ring)
+   says the running ring draws. It gives the start its tuning path and each change of
    level the new level's slow nodes.
 1. Start (`settle` with no preset, deck osc_start): level 2, band 0, from the plain operating point,
    where both halves of the ring sit at the same voltage; the cross-coupling must separate them
