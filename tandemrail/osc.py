@@ -40,7 +40,7 @@ from the ring's start once and not in every deck (docs/failures/48, 49):
    their mean is the band's reading at that level), and the tail of the approach, in windows of
    one reference period fitted by one exponential (`measure.settled_approach`, FIT_TOL rms),
    ends within SETTLE_TOL of its asymptote: the windows alone passed slow approaches 0.3 to 0.6 %
-   short (docs/failures/83). The band a level deck starts in is read here, not in the level
+   short (docs/failures/86). The band a level deck starts in is read here, not in the level
    deck's first segment, just after the release of its initial conditions.
 4. In each level deck's segment the ring frequency comes from the differential rising edges of
    FBP - FBN by tandemrail.measure.settled_frequency: windows of WINDOW_CYCLES periods, settled
@@ -460,7 +460,7 @@ def settle_reading(t, v: dict, t_from: float, t_to: float, band: int) -> dict:
       by one exponential within FIT_TOL rms and the record ends within SETTLE_TOL of its
       asymptote (`measure.settled_approach`, at least FIT_WINDOWS windows): a slow approach
       whose windows already agree (a ring 0.3 % short with a 130 ns time constant passed the
-      first check alone, docs/failures/83) is not settled.
+      first check alone, docs/failures/86) is not settled.
     Returns {"f_hz", "vddr", "vctrl" (means over the settled windows), "windows", "f_fit_hz",
     "fit_end_rel", "tau_ns", "fit_resid_rel"}; MeasureError when either check fails."""
     e = _edges(t, v)

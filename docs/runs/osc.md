@@ -85,7 +85,7 @@ eight cores: the same deck took 96 s and 171 s at two loads, and one run 1136 s 
 
 | # | Commit | Command | Change | Result |
 |---|---|---|---|---|
-| 30 | e41c8e6 | dev, tt 27 C (osc_base_tt27): the A run | none | f_low_mhz 307.32, f_high_mhz 884.59, overlap_min_pct 101.60 (bands 2 and 1); start settled after 400 ns at 744.89 MHz; level 7's settle decks "settled" after 600 ns at 341.75 MHz and level 12's after 400 ns at 884.59 MHz, each still on a slow approach (0.29 % and 0.62 % short of the fitted asymptote, VCTRL 0.4 and 1.3 mV short: docs/failures/83); 11 decks, 2492 ns, 1721 s of CPU (osc_op 22, osc_start 171 + 166, osc_l2 237, settle to level 7 119 + 103 + 120, osc_l7 220, settle to level 12 158 + 175, osc_l12 230) |
+| 30 | e41c8e6 | dev, tt 27 C (osc_base_tt27): the A run | none | f_low_mhz 307.32, f_high_mhz 884.59, overlap_min_pct 101.60 (bands 2 and 1); start settled after 400 ns at 744.89 MHz; level 7's settle decks "settled" after 600 ns at 341.75 MHz and level 12's after 400 ns at 884.59 MHz, each still on a slow approach (0.29 % and 0.62 % short of the fitted asymptote, VCTRL 0.4 and 1.3 mV short: docs/failures/86); 11 decks, 2492 ns, 1721 s of CPU (osc_op 22, osc_start 171 + 166, osc_l2 237, settle to level 7 119 + 103 + 120, osc_l7 220, settle to level 12 158 + 175, osc_l12 230) |
 | 31 | e41c8e6 | DC decks of the tuning path alone (bench loop's `tuning_dc`), tt 27 C, its 600 ohm stand-in altered from 600 to 3000 ohm (exp/dc_tt27) | none | 600 ohm: VG 0.717 V, VREP 1.423 V, VDDR 1.1113 V; the running ring of run 30 (band 0, level 2) holds VG 0.792 V and VREP 1.120 V, which the stand-in gives near 1.6 kohm (0.69 mA): 600 ohm draws about 2.5 times the present ring's current; VREP = VDDR near 1.65 kohm; 5 s of CPU |
 | 32 | e41c8e6 + working tree | the start (osc_op and osc_start, 200 ns, 100 ps bound) with the tuning path's nodes by .ic from the 600 ohm table, tt 27 C (exp/s1_tt27) | start preset | VDDR 1.160 V over the first 10 ns and 1.171 V over the next (VCTRL 1.107 V); not settled in 200 ns (741.54 / 745.09 MHz); 24 + 162 s |
 | 33 | as 32 | the same from the DC solution at 1650 ohm (exp/s2_tt27) | preset with VREP = VDDR | VDDR's dip 6 mV (1.106 V at 40 ns) against 56 mV in run 30; settled in the one 200 ns deck at 744.73 MHz (run 30: 744.89 after 400 ns); 24 + 158 s |
@@ -113,7 +113,7 @@ level-2 curves agree within -0.11 to +0.01 % (band 0 +0.12 %: run 30 read it at 
 100 ps bound, this bench at the level decks' 40 ps); level 12 reads 0.88 % (band 0) falling to
 0.02 to 0.11 % (bands 11 to 15) higher and level 7's band 15 0.71 % higher: run 30's settle decks passed slow
 approaches at both changes of level, and its level decks stepped on while the tuning path was
-still moving (docs/failures/83). At -40 C against the CI command's run of c5c8787: tt -40 C
+still moving (docs/failures/86). At -40 C against the CI command's run of c5c8787: tt -40 C
 (development, run 42) 309.09 / 911.56 / 88.27 % against 308.94 / 904.93 / 83.42 %; ff -40 C
 (sim, run 44) 358.80 / 965.72 / 105.49 % against 358.83 / 962.38 / 103.98 %. A development run
 reads otherwise than signoff's settings (run 43: VCTRL 3.1 mV apart at ff -40 C; ff -40 C
