@@ -578,6 +578,17 @@ def scan_bands(fout: float) -> list[int]:
     return [15, 10, 0, 5] if fout > 520e6 else [0, 5, 15, 10]
 
 
+START_OP_TRAN = "tran 1e-11 2e-11"  # calib_op: its initial transient solution is the known state
+
+
+def start_latch() -> tuple:
+    """Bench osc's START_LATCH (node, 1 = VDD / 0 = VSS): the logic's latches held at the start's
+    operating point (docs/failures/75). Imported here, not at the module's top, since
+    tandemrail.osc imports this module."""
+    from tandemrail.osc import START_LATCH
+    return START_LATCH
+
+
 def start_nodeset(s: Setup, bands: list[tuple[float, int]],
                   levels: list[tuple[float, int]]) -> list[str]:
     """The scan deck's .nodeset (the one deck that starts from an operating point): deck
@@ -587,10 +598,10 @@ def start_nodeset(s: Setup, bands: list[tuple[float, int]],
     voltage. Without it the whole mdll's operating point did not converge at ff 1.89 V -40 C
     (dynamic gmin, true gmin and source stepping failed: docs/failures/83). Fails when that
     operating point needed ngspice's transient fallback."""
-    from tandemrail.osc import START_LATCH, START_OP_TRAN   # bench osc's known start state
+    latch = start_latch()
     raw = s.run_dir / "calib_op.raw"
     body = open_loop_body(s, bands[:1], levels[:1], None)
-    body += [f".ic v({n})={(s.vdd if hi else 0.0):.4f}" for n, hi in START_LATCH]
+    body += [f".ic v({n})={(s.vdd if hi else 0.0):.4f}" for n, hi in latch]
     control = [OPTRAN, START_OP_TRAN, f"write {raw}"]
     deck_path = s.run_dir / "calib_op.sp"
     deck_path.write_text(_deck(s, f"loop bench: calib_op (the scan's start with the logic's "
@@ -601,7 +612,7 @@ def start_nodeset(s: Setup, bands: list[tuple[float, int]],
     _log_deck(s, {"deck": "calib_op", "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
                   "t_stop_ns": 0.0})
     volts = rawfile.first_node_voltages(raw)
-    missing = [n for n, _ in START_LATCH if n not in volts]
+    missing = [n for n, _ in latch if n not in volts]
     if missing:
         raise LoopBenchError(f"calib_op: the netlist has no node {', '.join(missing)}")
     lines = [f"v({n})={x:.6g}" for n, x in volts.items()]

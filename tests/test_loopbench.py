@@ -980,3 +980,16 @@ def test_a_deck_whose_operating_point_fell_back_fails():
     with pytest.raises(loopbench.LoopBenchError, match="did not converge"):
         loopbench.check_op(fell, "calib_scan")
 
+
+
+def test_the_scans_known_start_names_nets_of_the_netlist():
+    """calib_op holds bench osc's START_LATCH: the names must resolve and name nets of the
+    leaf blocks that the loop bench simulates (a name missing here fails the scan's start)."""
+    latch = loopbench.start_latch()
+    assert latch and all(v in (0, 1) for _, v in latch)
+    text = "\n".join(p.read_text() for p in (loopbench.ROOT / "circuits").glob("*.spice"))
+    for node, _ in latch:
+        inst, net = node.split(".")[-2], node.split(".")[-1]
+        cell = {"xsel": "sel", "xdiv8": "div8", "xob": "outbuf"}[inst]
+        assert net in loopbench.internal_nodes(text, cell), node
+    assert loopbench.START_OP_TRAN.startswith("tran ")
