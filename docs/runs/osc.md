@@ -73,7 +73,7 @@ build/dev/osccold, not committed) and development decks of the start's operating
 
 ## 2026-12-20: the bench's CPU (the tuning path preset from a DC table)
 
-Runs 30 to 47: development runs (`python3 benches/osc.py --corner C --temp T --leaves circuits
+Runs 30 to 49: development runs (`python3 benches/osc.py --corner C --temp T --leaves circuits
 --run FOLDER`, models from tandemrail.spice.write_header, plain ngspice settings, leaves and parents
 from circuits/ of e41c8e6) and development decks, run folders under runs/h_osc and runs/osc_base_tt27
 of the development machine (not committed), each with the tree's diff beside it; "sim" is `signoff
@@ -103,6 +103,8 @@ eight cores: the same deck took 96 s and 171 s at two loads, and one run 1136 s 
 | 45 | as 40 | dev, ss 1.71 V -40 C (b3_ss-40) | | f_low_mhz 260.57, f_high_mhz 845.58, overlap_min_pct 56.86 (bands 1 and 0): all three met; the start's operating point (the tuning path and START_LATCH held, no osc_op) converged; the start settled only after 620 ns (716.80 MHz): its first continuations rose 0.1 % within their 140 ns (716.0 to 716.9 MHz at a flat VDDR), which the tail fit refused; level 7 settled after one continuation (280 ns); 11 decks, 2132 ns, 1754 s (29.2 min) |
 | 46 | as 40 | a continuation at ss -40 C from run 45's settled start (exp/rel_ss-40): from bench loop's state (the ring, banks, select logic and tuning path) against one from every node of the deck | | with every node held the windows ran flat from the release (717.01, 716.99, 716.89, 717.16, 716.96 MHz); from the bench's state they rose 0.07 % over the first 60 ns (716.70 to 717.23); the nodes outside that state lay far from where the operating point puts them (the detector's latches, outbuf's level shifter and refbuf's nets up to a rail apart) |
 | 47 | as 40 with every inner net of mdll in the state | dev, ss -40 C and tt 27 C (b4_ss-40, b4_tt27), stopped | the whole mdll held at each continuation | the start at ss -40 C still needed two continuations (its approach itself is slow there); at tt 27 C the settle deck at level 7 swung 0.3 % between its windows: held at the old level, the idac's inner nets stepped at the release. Not kept: the state stays bench loop's |
+| 48 | 620bc73 (this bench) | sim, tt 1.8 V -40 C (sim_tt-40), not finished: its simulator was stopped in osc_l7 while the CI command ran on d510f8d (the merge of this bench) | | start settled after 480 ns at 769.02 MHz (swing 1.07; the tail fit refused its first continuation, 0.12 % short of a 175 ns approach); level 2 band 15 309.0 MHz (f_low_mhz 308.94 in the CI command's run of c5c8787); level 7 settled in its 140 ns deck at 343.73 MHz; 1004 s of CPU to there (osc_dc 31, osc_start 184 + 155 + 158, osc_l2 348, settle to level 7 128) |
+| 49 | as 48 | sim, ss 1.71 V -40 C (sim_ss-40), not finished, stopped as run 48 | | the start's operating point (tuning path and START_LATCH held, no osc_op) converged under signoff's settings; start settled after 340 ns at 725.75 MHz, swing 1.06; level 2 band 15 263.9 MHz (263.94 in the CI command's run); level 7 settled after one continuation (280 ns) at 292.08 MHz; 913 s of CPU to there (osc_dc 36, osc_start 172 + 148, osc_l2 323, settle to level 7 118 + 116) |
 
 A/B at tt 27 C (run 30, the bench before, against run 40, this commit's; development runs of the
 same circuits): f_low_mhz 307.32 / 307.31 (-0.003 %), f_high_mhz 884.59 / 892.37 (+0.88 %),
