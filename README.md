@@ -31,22 +31,32 @@ still goes through the slow filter.
 ## Results
 
 **The present design** (the idac's dump on a node of its own, the fine path fdac with rtl/fine.sv,
-mdll_ctrl itself in the transistor loop, the calibration that settles, the gain trim's numerator
-52) has **no complete run of the CI command yet**. `bash .ci/run` on a clean clone of commit
-c5c8787 (2026-12-20, the 8-core development machine with one or two other simulations beside
-it) was still running when these lines were written: pytest passed (403 tests) and `signoff lock`
-passed; bench osc met its rows at all six points (42-74 minutes of wall time a point) and, after 75
-minutes, bench loop's runs at tt were still in their closed loops, on their bench's 75-minute bound. Its run is longer than CI's
-120 minutes (signoff/pending, ci-time-2-cores). What the present design has shown, and where:
+mdll_ctrl itself in the transistor loop, re-acquisition from the present code on a run of equal
+decisions, bench osc with its tuning path preset from a DC table). CI_RUN_PARAGRAPH
 
-| Specification row | Limit | Figure | Source, run | Status |
-|---|---|---|---|---|
-| range_low, range_high, band_overlap | at most 400 MHz, at least 640 MHz, 20 % | tt -40 C 308.94 / 904.93 MHz / 83.42 %, tt 125 C 294.37 / 843.49 / 147.48, ss -40 C 263.94 / 851.66 / 55.67, ss 125 C 248.21 / 773.18 / 100.61, ff -40 C 358.83 / 962.38 / 103.98, ff 125 C 346.25 / 910.40 / 170.80 (the CI command's run of c5c8787; 42-74 minutes of wall time a point, ff -40 C the longest with 62.7 minutes of simulator CPU) | schematic | **met** at all six points |
-| lock_typical, lock, ref_spur, agreement, power | as below | no figure of the present design: the runs did not finish (the open list says what was seen); on the tree before fdac and the dump change, with the settling calibration, tt 80 MHz locked twice (docs/runs/loop.md runs 51, 52: 3.05 and 2.98 ps, spur -60.36 and -63.42 dBc, 6.962 and 6.965 mW) | schematic | open |
-| random_jitter, supply_jitter, bandwidth, lock_time | 12 ps, 25 ps, 0.3-0.9 MHz, 30 us | bench model at the six points on the integration tree (docs/runs/model.md run 19): rj 2.48-5.37 ps, supply_dj 4.44-14.46 ps, lock 15.39-24.62 us; bw 0.356-0.705 MHz with the committed fine fields (80 MHz points by bench model's own computation on those runs' block measurements, confirmed by `signoff sim ... model` on commit a3d7b17 at tt 80 MHz, 0.4937, and ff 80 MHz, 0.559; with the fields run first, ff 80 MHz read 1.054 MHz, docs/failures/82) | model | met in those runs; not yet a CI figure |
-| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures, 27 cases (`signoff sim ... rtl`, the tree of 1068ff3) | RTL | met |
-| reg_* (printed) | | tt / ss: dropout 38.38 / 34.28 mV, least PSRR 42.96 / 40.70 dB, load step 22.89 / 32.81 mV, soft start 4.415 / 5.317 us (`signoff sim ... reg`, fdac's branch) | schematic | printed |
-| detector_offset | at most 5 ps | not rerun on the present design (the detector's blocks did not change) | | CI figure pending |
+The closed loop on transistors locked at five of the six points in development runs of this
+design (`signoff sim` of a copy of signoff/mdll.toml whose loop bound is 200 minutes, on the 8-core
+development machine with 8 to 16 simulations on it; docs/runs/loop.md runs 62 and 91-95; the logic
+of those runs recalibrated on a run of 32 equal decisions, which the present logic does not, and
+acts the same up to the reference step):
+
+| point | band, level, K | locked (early / late of the last 32, mean edge error, the 32 before) | spur_dbc | power_mw | CPU | run |
+|---|---|---|---|---|---|---|
+| tt 80 MHz | 3, 5.413, 15 | 1 (16 / 16, 1.73 ps, 1.87 ps) | -63.31 | 6.925 | 61.0 min | 91 |
+| tt 80 MHz | 3, 5.356, 15 | 1 (14 / 18, 1.65 ps, 1.61 ps) | -66.35 | 6.934 | 51.7 min | 62 |
+| tt 50 MHz | 11, 5.985, 31 | 1 (17 / 15, 3.40 ps, 3.79 ps) | -52.70 | 6.235 | 65.3 min | 94 |
+| ss 80 MHz | 1, 5.619, 9 | 1 (16 / 16, 2.66 ps, 3.05 ps) | **-25.22** | 5.791 | 45.2 min | 92 |
+| ss 50 MHz | 8, 8.176, 30 | 1 (16 / 16, 2.96 ps, 3.95 ps) | -55.30 | 5.206 | 53.6 min | 93 |
+| ff 80 MHz | 5, 6.640, 20 | 1 (18 / 14, 1.71 ps, 1.84 ps) | -51.74 | 8.565 | 99.3 min | 95 |
+| ff 50 MHz | FF50_ROW |
+
+The rows lock_typical, lock, ref_spur, power and agreement stay open (signoff/pending): these are
+development runs, not the CI command's, whose loop runs end at the bench's 45-minute bound; and at
+ss 80 MHz the spur misses its -35 dBc (the injected edge leaves the multiplexer 92 ps late at ss
+125 C, docs/runs/loop.md run 92: design-select-window-late). The agreement figure of the present
+bench (the model started from the run's own state, tandemrail/agree.py) has no locked run of the
+present logic yet; applied to run 91's trace it read 0.00 % (docs/model.md section 8).
+CI_TABLE
 
 **The earlier design** (the dump into VDDR, no fine path, rtl/dfilt in the loop): figures from one
 run of the CI command on a clean clone of commit 3fb847b on the 8-core development machine,

@@ -88,3 +88,7 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 91 | e41c8e6 (a clean copy) | sim, tt, 80 MHz (/work/runs/h_agree/tt80) | none | scan: band 0 836.0, band 5 569.0, band 10 427.6, band 15 343.5 MHz; band 3, 1.845 % a level, level 5.411, K 15 (counts 120, 144); held three times (2.3 / 11.2, 1.4 / 8.4 ps over the last 8 / the 8 before, then still moving by -6.3 ps): level 5.413 (306 + 328 + 299 s of CPU); closed loop from -151 ps: **locked 1** (early 16, late 16; 1.73 ps, the 32 before 1.87 ps), spur_dbc -63.31, power_mw 6.925; agree_pct 263.64 with the model of then (code_after_step's typed pole): the code slewed by K for 27 cycles after the step, then 32 late decisions in a row made the logic of then recalibrate from the preset (docs/failures/84); the agreement from the run's own state on its trace reads 0.00 % (docs/model.md section 8). 12 decks, 61.0 minutes of CPU (closed loop 2028 s) |
 | 92 | 5729a61 | as run 90, ss, 80 MHz (/work/runs/main/loop_ss80) | none | scan: band 0 728.8 ... band 15 279.1 MHz; band 1, 2.172 % a level, level 5.367, K 9 (counts 119, 147); held +68.5 ps (early 0 of 8): level 5.619; closed loop from -180 ps: **locked 1** (early 16, late 16; 2.66 ps, the 32 before 3.05 ps), spur_dbc **-25.22** (the limit -35): OUT's cycle that starts with the injected edge is 92 ps longer than the free-running one (ref edge to the next feedback edge 1643.7 ps against 1551 ps), SEL 195 ps before the reference edge (tt 80 MHz: +9 ps, SEL 224 ps before it); power_mw 5.791; agree_pct 27.27 (the model of then). 9 decks, 45.2 minutes of CPU |
 | 93 | 5729a61 | as run 90, ss, 50 MHz (/work/runs/main/loop_ss50) | none | band 8, 1.725 % a level, level 8.200, K 30 (counts 115, 136); held twice: -8.2 ps (early 8 of 8), level 8.176; closed loop from -74 ps: **locked 1** (early 16, late 16; 2.96 ps, the 32 before 3.95 ps), spur_dbc -55.30 (the injected cycle 16 ps long, SEL 414 ps before the reference edge), power_mw 5.206; agree_pct 75.00 (the model of then). 10 decks, 53.6 minutes of CPU |
+| 94 | 1977cbf (the scan's known operating point) | as run 90, tt, 50 MHz (/work/runs/main/loop2_tt50) | none | calib_op 11 s; scan 237 s: band 0 831.7, band 5 570.3, band 10 427.1, band 15 343.4 MHz; band 11, 1.909 % a level, level 6.030, K 31 (counts 118, 143); held -17.5 ps (early 8 of 8): level 5.985; closed loop from -42 ps: **locked 1** (early 17, late 15; 3.40 ps, the 32 before 3.79 ps), spur_dbc -52.70 (the injected cycle 12 ps long), power_mw 6.235; agree_pct 100.00 (the model of then). 9 decks, 65.3 minutes of CPU (4833 s of wall time, 10 to 16 simulations on the 8 cores) |
+| 95 | 1977cbf | as run 90, ff, 80 MHz (/work/runs/main/loop2_ff80) | the scan from calib_op's known operating point (docs/failures/83) | calib_op 11 s; scan 283 s (against over 34 minutes in run 90): band 0 905.8, band 5 642.5, band 10 489.4, band 15 400.7 MHz; band 5, 1.841 % a level, level 6.712, K 20 (counts 117, 140); held three times (492 + 532 + 510 s, still moving by 10.2 ps): -16.7 ps (early 8 of 8), level 6.640; closed loop from -110 ps: **locked 1** (early 18, late 14; 1.71 ps, the 32 before 1.84 ps), spur_dbc -51.74 (the injected cycle 6 ps long), power_mw 8.565; agree_pct 15.38 (the model of then). 13 decks, 99.3 minutes of CPU (8881 s of wall time, 10 to 16 simulations on the 8 cores) |
+| 97 | e41c8e6 + the sel change of this run (a development branch; the change staged as docs/candidates/sel-window-from-mux-outputs.patch, not in circuits/) | sim, ss, 80 MHz (/work/runs/h_sel/loop_ss80) | sel's window timed from the mux outputs (a second level shifter on them), each select line switched by its level shifter's fast fall, so that the window closes before the ring's next edge reaches the mux (docs/failures/87) | **locked 1** (early 14, late 18; 2.22 ps, the 32 before 2.01 ps), spur_dbc **-49.59** (run 92, the committed sel: -25.22), power_mw 6.046; agree_pct 36.36 (the model of then). 10 decks, 52.8 minutes of CPU. Not yet run at the other points nor through bench osc and bench detector at every corner |
+| 98 | d510f8d | `bash .ci/run` on a clean clone (/work/citree, empty HOME), 14:55-16:3x, 8 to 16 simulations on the 8 cores (the runs above beside it) | the CI command on this tree | every loop run stopped at its scan's start: loopbench imported START_OP_TRAN from tandemrail.osc, which bench osc's rework had removed (mended in 151f1be, with a test); pytest had passed (no test reached that import). SIGNOFF FAIL (see README) |
