@@ -84,3 +84,4 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 60 | c5c8787 | `bash .ci/run` on a clean clone (8 cores, 1 to 2 other simulations beside it), started 08:09 | the present design as committed (the fine fields 3 / 3 / 120 at 80 MHz) | pytest 403 passed; signoff lock passed; bench osc: tt 125 C 294.37 / 843.49 MHz / 147.48 %, ss 125 C 248.21 / 773.18 / 100.61 %, ff 125 C 346.25 / 910.40 / 170.80 %, ss -40 C 263.94 / 851.66 / 55.67 %, tt -40 C 308.94 / 904.93 / 83.42 %, ff -40 C 358.83 / 962.38 / 103.98 % (42-74 minutes of wall time each, ff -40 C 73.9 minutes with 62.7 of simulator CPU, inside its 75-minute bound by a minute); bench loop tt 80 MHz: band 3, level 5.413 after three held decks, K 15, its closed loop at edge 33 of 170 about 15 minutes into it (edge 51 at 09:08: the decisions after the blanking in runs of 15 late and 24 early, the fine code moving 64 -> 39 -> 51, still acquiring at 4K); tt 50 MHz: band 11, level 5.986, K 31, at edge 86 of 170 at 09:08, its decisions after the blanking in runs of 4 to 6 (a limit cycle of about 10 cycles, the fine code between 58 and 68, the 18-bit code within 97450..98318). Neither run can finish inside the bench's 75-minute bound at that pace. At 09:28 (78 minutes in, still running) tt 50 MHz had logged 139 edges, its last 32 decisions before the step edge 18 early and 14 late; tt 80 MHz 119 edges, its last 32 decisions 16 early and 16 late (the decisions as mdll_ctrl's log gives them; the lock row's edge-error tests need the run's waveforms, which it had not written). The run had not ended when this session closed; no verdict |
 | 61 | e41c8e6 | sim, tt, 80 MHz (`signoff sim signoff/mdll.toml loop --corner tt --at fref_mhz=80 -j 1 --out /work/runs/h_loop/r61_base_tt80` in the worktree h_loop), 4 to 8 other simulations on the 8 cores | none: the bench as it stood, a base for the runs below | scan 300 ns (band 0 836.0, 5 569.0, 10 427.6, 15 343.5 MHz): band 3; calib_band_3 658.873 MHz at level 7 (ends +0.014 % from the asymptote); calib_slope_3 635.212 MHz at level 5 (+0.000 %): 1.845 % a level, level 5.411, K 15 (counts 120, 144). Held (26 cycles): +2.3 ps over its last 8 cycles against +11.2 ps before: continued; the continuation 1.4 against 8.4 ps: continued again; the third still moving by -6.3 ps: read as it stood, +0.6 ps (early 4 of 8), level 5.413. In every held deck the edge error rose from 0 to +12..16 ps some 110-150 ns after the release and came back over some 300 ns: the DAC at the preset's whole level until the controller's modulator ran (docs/failures/85). The align decks after calib_held and calib_held_1, calib_held_1 and calib_held_2 themselves and the closed loop started with SEL at 1.84 V by 0.62 ns, a first ring period of 3.46-3.58 ns and VDDR 8-9 mV high at 3 ns (docs/failures/81, addendum). Closed loop: first select -147 ps; **locked 1** (early 19, late 13; 1.35 ps, the 32 before 2.17 ps), spur_dbc -71.98, power_mw 6.926, agree_pct 36.36. CPU (decks.json): scan 241 + band 113 + dc 6 + slope 161 + align 48 + held 322 + align 47 + held_1 317 + align 48 + held_2 308 + align 52 + closed loop 2053 s = 3715 s (61.9 min; calibration 1662 s) |
 | 62 | bb66711 + tandemrail/sv/ctrl_start.sv and its test as committed in 42ec13d (the top's change reached the run from its first realigned deck on) | sim, tt, 80 MHz (as run 61, `--out /work/runs/h_loop/r62_tt80`), 4 to 8 other simulations | the select logic of every deck continued from a realigned deck from the last open-loop deck's end (fca7fd1); the held deck's lead 300 ns (42 cycles); the d_cosim top's first-order modulator of the preset until mdll_ctrl's modulator runs | calibration as run 61 up to the held deck (band 3, 658.873 and 635.212 MHz, level 5.411, K 15). Held, one deck of 42 cycles: the edge error 0 to -12 ps by some 125 ns after the release, -16 ps until 200 ns, then -12 +- 1.5 ps to its end (the DAC's output net 0.9 mV above the DC table's, VCTRL 0.2 mV); -12.51 ps over its last 8 cycles against -12.42 ps before them (early 8 of 8): flat, level 5.356. The closed loop started clean (SEL at most 4 mV over its first 5 ns, first ring periods 1552-1564 ps); first select -454 ps; **locked 1** (early 14, late 18; 1.65 ps, the 32 before 1.61 ps), spur_dbc -66.35, power_mw 6.934, agree_pct 27.27. CPU: scan 231 + band 92 + dc 7 + slope 168 + align 58 + held 598 + align 55 + closed loop 1893 s = 3101 s (51.7 min; calibration 1208 s against run 61's 1662 s) |
+| 64 | 42ec13d | sim, tt, 80 MHz (`signoff sim ... --out /work/runs/h_loop/r64_tt80` from a copy of the commit's tree), 6 to 9 other simulations on the 8 cores | the held deck's lead 200 ns (34 cycles), all else as run 62 | calibration as run 62 (band 3, 658.873 and 635.212 MHz, 1.845 % a level, level 5.411, K 15). Held, one deck of 34 cycles (its edge errors those of run 62's first 34 cycles): -12.42 ps over its last 8 cycles against -12.81 ps before them (early 8 of 8), level 5.357. The closed loop started clean (SEL at most 5 mV over its first 5 ns, first ring periods 1552-1564 ps); first select -448 ps; **locked 1** (early 20, late 12; 1.46 ps, the 32 before 1.44 ps), spur_dbc -57.69, power_mw 6.924, agree_pct 36.36. CPU: scan 246 + band 111 + dc 7 + slope 190 + align 59 + held 437 + align 50 + closed loop 2276 s = 3376 s (56.3 min; calibration 1100 s against run 61's 1662 s; the closed loop's 61,106 accepted and 13,117 rejected time points against run 62's 61,100 and 13,045, its CPU 20 % more at the machine's load) |
