@@ -36,3 +36,7 @@ cycles was flat (-12.51 ps over its last 8 cycles against -12.42 ps before them)
 The held deck's lead (loopbench.HELD_LEAD) is 200 ns, which covers that settling; the held
 deck's flat test and its continuations are unchanged. tests/test_loopbench.py checks the top's
 DAC levels before and after the controller's first step (tests/cases/tb_start_drive.sv, +dac).
+At ff 50 MHz (run 63, on the tree with main merged) one held deck of 28 cycles was flat: +4.46 ps
+over its last 8 cycles against +1.32 ps before them (the modulator's ripple moves the edge by
++-10 ps from cycle to cycle; no closing transient stood out of it), 960 s of CPU; and at tt
+80 MHz the 34-cycle deck of run 64 read -12.42 ps against -12.81 ps, 437 s.
