@@ -32,31 +32,56 @@ still goes through the slow filter.
 
 **The present design** (the idac's dump on a node of its own, the fine path fdac with rtl/fine.sv,
 mdll_ctrl itself in the transistor loop, re-acquisition from the present code on a run of equal
-decisions, bench osc with its tuning path preset from a DC table). CI_RUN_PARAGRAPH
+decisions, bench osc with its tuning path preset from a DC table). The CI command's run on a clean clone of commit
+d510f8d (2026-12-20, from 14:55, the 8-core development machine carrying 8 to 16 other
+simulations) ended **SIGNOFF FAIL** on errors, not on a missed row: every bench loop run stopped at
+its first deck on an import that bench osc's rework had removed (mended in 151f1be, with a test),
+and bench osc's three -40 C points passed their 70-minute bound under that load (their development
+and `signoff sim` runs of the same bench take 19 to 33 minutes of CPU). signoff reports a run that
+gave no value as an error, which the open list does not cover, so the CI command cannot pass until
+every loop run ends inside its bound: today a loop run takes 45 to 130 minutes of CPU
+(signoff/pending, ci-time-2-cores).
 
-The closed loop on transistors locked at five of the six points in development runs of this
+The closed loop on transistors locked at all six points in development runs of this
 design (`signoff sim` of a copy of signoff/mdll.toml whose loop bound is 200 minutes, on the 8-core
-development machine with 8 to 16 simulations on it; docs/runs/loop.md runs 62 and 91-95; the logic
-of those runs recalibrated on a run of 32 equal decisions, which the present logic does not, and
-acts the same up to the reference step):
+development machine with 8 to 16 simulations on it; docs/runs/loop.md runs 62, 63 and 91-95; the logic
+of all but run 63 recalibrated on a run of 32 equal decisions, which the present logic does not,
+and acts the same up to the reference step):
 
 | point | band, level, K | locked (early / late of the last 32, mean edge error, the 32 before) | spur_dbc | power_mw | CPU | run |
 |---|---|---|---|---|---|---|
 | tt 80 MHz | 3, 5.413, 15 | 1 (16 / 16, 1.73 ps, 1.87 ps) | -63.31 | 6.925 | 61.0 min | 91 |
 | tt 80 MHz | 3, 5.356, 15 | 1 (14 / 18, 1.65 ps, 1.61 ps) | -66.35 | 6.934 | 51.7 min | 62 |
+| tt 80 MHz | 3, 5.357, 15 | 1 (20 / 12, 1.46 ps, 1.44 ps) | -57.69 | 6.924 | 56.3 min | 64 |
 | tt 50 MHz | 11, 5.985, 31 | 1 (17 / 15, 3.40 ps, 3.79 ps) | -52.70 | 6.235 | 65.3 min | 94 |
 | ss 80 MHz | 1, 5.619, 9 | 1 (16 / 16, 2.66 ps, 3.05 ps) | **-25.22** | 5.791 | 45.2 min | 92 |
 | ss 50 MHz | 8, 8.176, 30 | 1 (16 / 16, 2.96 ps, 3.95 ps) | -55.30 | 5.206 | 53.6 min | 93 |
 | ff 80 MHz | 5, 6.640, 20 | 1 (18 / 14, 1.71 ps, 1.84 ps) | -51.74 | 8.565 | 99.3 min | 95 |
-| ff 50 MHz | FF50_ROW |
+| ff 50 MHz | 15, 7.038, 49 | 1 (16 / 16, 6.11 ps, 7.22 ps) | -56.46 | 7.818 | 129.7 min | 63 |
 
 The rows lock_typical, lock, ref_spur, power and agreement stay open (signoff/pending): these are
-development runs, not the CI command's, whose loop runs end at the bench's 45-minute bound; and at
-ss 80 MHz the spur misses its -35 dBc (the injected edge leaves the multiplexer 92 ps late at ss
-125 C, docs/runs/loop.md run 92: design-select-window-late). The agreement figure of the present
-bench (the model started from the run's own state, tandemrail/agree.py) has no locked run of the
-present logic yet; applied to run 91's trace it read 0.00 % (docs/model.md section 8).
-CI_TABLE
+development runs, not the CI command's (a loop run does not end inside the bench's 45-minute
+bound); and at ss 80 MHz the spur misses its -35 dBc (at ss 125 C the select window closes after
+the ring's next edge and the period after each injection is 92 ps long, docs/failures/87; a
+staged change gave -49.59 dBc, docs/runs/loop.md run 97). The agreement figure of the present
+bench (the model started from the run's own state, tandemrail/agree.py) read 22.22 % at ff 50 MHz
+in run 63, the one locked run of the present logic (the limit 20 %; 30.00 and 25.00 % at 0.9 and
+1.1 times the ring's gain); applied afterwards to run 91's trace it read 0.00 % (docs/model.md
+section 8).
+
+What the CI command's run of d510f8d measured:
+
+| Specification row | Limit | Figure (the CI command's run of d510f8d unless named) | Source | Status |
+|---|---|---|---|---|
+| range_low, range_high, band_overlap | at most 400 MHz, at least 640 MHz, 20 % | tt 125 C 294.44 / 848.15 MHz / 148.96 %, ss 125 C 248.36 / 779.56 / 103.69, ff 125 C 346.29 / 916.26 / 174.89; the -40 C points ran past the bound in that run; `signoff sim` of the same bench: ff -40 C 358.80 / 965.72 / 105.49 (docs/runs/osc.md run 44); development runs tt -40 C 309.09 / 911.56 / 88.27 (run 42), ss -40 C 260.57 / 845.58 / 56.86 (run 45) | schematic | met where measured; no CI figure at -40 C |
+| detector_offset (30 mismatch samples a corner) | at most 5 ps | worst 2.165 ps (tt), 3.334 (ss), 1.794 (ff) | schematic | **met** |
+| random_jitter, supply_jitter, bandwidth, lock_time | 12 ps, 25 ps, 0.3-0.9 MHz, 30 us | rj 2.49-5.37 ps (ff 50 MHz the worst), supply_dj 4.98-14.46 ps (ff 50), bw 0.356 (ss 80) to 0.705 MHz (ff 50), lock 15.03-24.62 us (ss 50) | model | **met** |
+| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures, 29 cases | RTL | **met** |
+| reg_* (printed) | | tt / ss / ff: dropout 38.38 / 34.28 / 55.97 mV, least PSRR 42.96 / 40.70 / 42.70 dB, load step 22.89 / 32.81 / 16.94 mV, soft start 4.415 / 5.317 / 3.523 us | schematic | printed |
+| lock_typical, lock, ref_spur, agreement, power | as the limits file | the CI run's loop runs stopped at once (above); development runs in the table above | schematic | open |
+| supply_jitter_stretch (12 ps) | stretch | 14.46 ps (ff 50 MHz), 2 points of 6 over 12 | model | missed (gates nothing) |
+| flow_*, xro ring_fast / ring_slow | | bench flow and the drawn ring are not built | | open |
+
 
 **The earlier design** (the dump into VDDR, no fine path, rtl/dfilt in the loop): figures from one
 run of the CI command on a clean clone of commit 3fb847b on the 8-core development machine,
@@ -100,11 +125,13 @@ detector_offset), the post filter's second capacitor returned to VDD (row supply
 Plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc, docs/runs/osc.md),
 docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (phase noise by source, model),
 docs/plots/psrr_corners.png (PSRR of the regulator of commit 7199ea8, before its rework:
-the present regulator's figures are in docs/regulator.md), docs/plots/lock_transient_tt_50MHz.png, lock_transient_tt_80MHz.png,
-lock_transient_ss_50MHz.png and step_response_*.png (the closed loop on transistors of the CI run
-above, the step response against the model). Records of every attempt: docs/runs/; design
-failures: docs/failures/; the logic: docs/logic.md; the model: docs/model.md; the regulator's
-datasheet section: docs/regulator.md; the datasheet: docs/datasheet.md.
+the present regulator's figures are in docs/regulator.md), docs/plots/lock_transient_tt_80MHz.png,
+lock_transient_tt_50MHz.png, lock_transient_ss_80MHz.png and lock_transient_ss_50MHz.png (the
+present design's closed loop on transistors in the development runs 91, 94, 92 and 93 of
+docs/runs/loop.md: edge error and integral code a reference cycle, the lock window shaded; no
+step-response plot of the present bench's agreement exists yet). Records of every attempt:
+docs/runs/; design failures: docs/failures/; the logic: docs/logic.md; the model: docs/model.md;
+the regulator's datasheet section: docs/regulator.md; the datasheet: docs/datasheet.md.
 
 ## Two commands
 
@@ -117,15 +144,14 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
     bash .ci/run           # the tests: installs what is used, then `make test` (pytest, then
                            # `signoff run` whole on every configuration in signoff/)
 
-`make test` is the test command that CI runs. The earlier design's run took 66.7 minutes (4003 s)
-on 8 cores, over the 30 minutes that CI aims at; its runs, one core each, added up to 335
-CPU-minutes of user time (bench loop's six runs 180 minutes of simulation wall time, 22 to 43 each;
-bench osc 108 minutes of simulator CPU), so on two cores it would take some 170 minutes, over CI's
-120. The present design's run of c5c8787 is longer: bench osc 42-74 minutes of wall time a point (36-63 of simulator CPU) and bench
-loop's runs at its 75-minute bound, over 120 minutes on 8 cores (ci-time-2-cores). A two-core run
-(taskset) of the CI command on ca67263 was stopped after 68 minutes with bench osc just done, on a
-machine carrying 10 to 13 other simulations: no clean two-core timing exists (the open list's item
-ci-time-2-cores).
+`make test` is the test command that CI runs. CI time: the earlier design's run took 66.7 minutes
+(4003 s) on 8 cores and 335 CPU-minutes of user time. The present design holds some 600
+CPU-minutes: a bench loop run 45 to 130 minutes of simulator CPU (docs/runs/loop.md runs 62-64, 91-95),
+a bench osc point 19 to 33 (docs/runs/osc.md runs 40-49), bench model 2 to 5 a point, bench
+detector some 15 s a sample. On 8 cores that is over 75 minutes at the least, and on two cores
+some 300 minutes, against CI's 120; the CI command's run of d510f8d took CI_WALL of wall time on
+a machine shared with 8 to 16 other simulations and stopped its loop runs at once, so it is no
+timing of the whole configuration. No two-core run was made (signoff/pending, ci-time-2-cores).
 
 ## Sign-off
 
