@@ -9,8 +9,9 @@ phase-domain model (tandemrail/model.py, docs/model.md) fed by block measurement
 at the same corner; its jitter figures are estimates (ngspice's devices are silent in transient).
 **RTL**: the logic in Icarus. Nothing here comes from an extracted layout: the ring is not drawn yet.
 
-"The CI run" below is `bash .ci/run` on a clean clone of commit 3fb847b (2026-12-19, 8 cores);
-the specification table with every row's status is the README's (Results), from the same run.
+"The CI run" below is `bash .ci/run` on a clean clone of commit 3fb847b (2026-12-19, 8 cores),
+the earlier design's, unless a section names another run; the README's Results give the present
+design's figures from the CI command's run of d510f8d and from development runs.
 
 ## Tuning range (bench osc, schematic, the CI run)
 
@@ -91,30 +92,32 @@ references out of range raising cal_fail, a reference step with loss of lock, th
 gain trim's rule at both rates, a reset test with every output known. States, timing and the
 register map: docs/logic.md.
 
-## Closed loop on transistors (bench loop, schematic, the CI run)
+## Closed loop on transistors (bench loop, schematic, development runs)
 
-Calibration by simulation at the corner (band scan, settle decks continuing the running ring, the
-gain trim's K, a realigned deck with the step held at zero, each realigned deck with its tuning
-path moved to its own level along the settled decks' gradient), then the closed loop with the loop
-datapath of mdll_ctrl (16 blanked cycles, acquisition gear, accumulator, modulator) in d_cosim, 170
-reference cycles with a 0.1 % reference step after the lock window.
+Calibration by simulation at the corner (band scan from a known operating point, settle decks
+continuing the running ring, the tuning path's DC table, the gain trim's K, a realigned deck with
+the step held at zero), then the closed loop with mdll_ctrl itself in d_cosim (start-up bypass,
+16 blanked cycles, acquisition gear, accumulator, modulator, fine path, lock watch), 170 reference
+cycles with a 0.1 % reference step after the lock window. The figures are of development runs
+(`signoff sim` of a copy of signoff/mdll.toml with a longer loop bound, docs/runs/loop.md), not of
+a CI run: a loop run takes 45 to 130 minutes of CPU, more than the CI command's bound (README).
 
-| Corner, fref | Locked | Last 32 cycles: early / late, mean edge error (32 before) | Spur at fout +- fref | Power | Agreement with the model |
-|---|---|---|---|---|---|
-| tt, 80 MHz | 0 | 5 / 27, 5.56 ps (3.70 ps) | (not locked) | 6.960 mW | 7.14 % |
-| tt, 50 MHz | 1 | 13 / 19, 6.06 ps (8.20 ps) | -58.89 dBc | 6.280 mW | 27.27 % |
-| ss, 80 MHz | 0 | 31 / 1, 7.25 ps (7.69 ps) | (not locked) | 5.802 mW | 23.08 % |
-| ss, 50 MHz | 0 | 22 / 10, 7.83 ps (17.50 ps) | (not locked) | 5.121 mW | 16.67 % |
-| ff, 80 MHz | 1 | 13 / 19, 3.77 ps (5.91 ps) | -47.28 dBc | 8.616 mW | 15.38 % |
-| ff, 50 MHz | 0 | 17 / 15, 10.65 ps (11.57 ps) | (not locked) | 7.878 mW | 18.18 % |
+| Corner, fref | Run | Locked | Last 32 cycles: early / late, mean edge error (32 before) | Spur at fout +- fref | Power | Agreement with the model |
+|---|---|---|---|---|---|---|
+| tt, 80 MHz | 91 | 1 | 16 / 16, 1.73 ps (1.87 ps) | -63.31 dBc | 6.925 mW | 0.00 % (afterwards, on its trace) |
+| tt, 80 MHz | 64 | 1 | 20 / 12, 1.46 ps (1.44 ps) | -57.69 dBc | 6.924 mW | (the model of then) |
+| tt, 50 MHz | 94 | 1 | 17 / 15, 3.40 ps (3.79 ps) | -52.70 dBc | 6.235 mW | (the model of then) |
+| ss, 80 MHz | 92 | 1 | 16 / 16, 2.66 ps (3.05 ps) | **-25.22 dBc** | 5.791 mW | (the model of then) |
+| ss, 50 MHz | 93 | 1 | 16 / 16, 2.96 ps (3.95 ps) | -55.30 dBc | 5.206 mW | (the model of then) |
+| ff, 80 MHz | 95 | 1 | 18 / 14, 1.71 ps (1.84 ps) | -51.74 dBc | 8.565 mW | (the model of then) |
+| ff, 50 MHz | 63 | 1 | 16 / 16, 6.11 ps (7.22 ps) | -56.46 dBc | 7.818 mW | 22.22 % (limit 20) |
 
-Plots: docs/plots/lock_transient_tt_50MHz.png, lock_transient_tt_80MHz.png, lock_transient_ss_50MHz.png
-and step_response_*.png (this run). The unlocked points: at tt 80 and ss 80 MHz the gear's 4K
-overshoots on the tuning path's two poles and K (16, 12) is still bringing the code back in the
-judged window; at ss 50 MHz the gear at 4K rings with the tuning path (0.18 level down, 0.08 back);
-at ff 50 MHz the decisions balance but the modulator's level steps keep the mean edge error above
-10 ps (docs/runs/loop.md runs 37-41, docs/failures/74, 76, 77). At ss 80 MHz the held calibration
-deck lost the reference once (its select pulse opened after the reference edge) and was corrected.
+Power counts the 1.8 V rail over the lock window; the row power holds tt 80 MHz (limit 12 mW).
+The spur at ss 80 MHz misses the -35 dBc row: at ss 125 C the select window closes after the
+ring's next edge and the period after each injection is 92 ps long (docs/failures/87); a change
+staged in docs/candidates gave -49.59 dBc there (run 97). Runs 91-95 ran the logic that
+recalibrated on a run of 32 equal decisions (docs/failures/84); the present logic re-acquires, and
+acts the same before the reference step. Plots: docs/plots/lock_transient_*.png (runs 91-94).
 
 ## Fine path (fdac and rtl/fine.sv)
 
