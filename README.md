@@ -82,6 +82,10 @@ What the CI command's run of d510f8d measured:
 | supply_jitter_stretch (12 ps) | stretch | 14.46 ps (ff 50 MHz), 2 points of 6 over 12 | model | missed (gates nothing) |
 | flow_*, xro ring_fast / ring_slow | | bench flow and the drawn ring are not built | | open |
 
+In that run the three planted faults were caught (faults 3 of 3, 1660 s); `signoff run
+signoff/xro.toml` did not run (make stops at the first configuration that does not end PASS or
+OPEN).
+
 
 **The earlier design** (the dump into VDDR, no fine path, rtl/dfilt in the loop): figures from one
 run of the CI command on a clean clone of commit 3fb847b on the 8-core development machine,
@@ -149,7 +153,7 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
 CPU-minutes: a bench loop run 45 to 130 minutes of simulator CPU (docs/runs/loop.md runs 62-64, 91-95),
 a bench osc point 19 to 33 (docs/runs/osc.md runs 40-49), bench model 2 to 5 a point, bench
 detector some 15 s a sample. On 8 cores that is over 75 minutes at the least, and on two cores
-some 300 minutes, against CI's 120; the CI command's run of d510f8d took CI_WALL of wall time on
+some 300 minutes, against CI's 120; the CI command's run of d510f8d took 108.6 minutes of wall time (320 CPU-minutes of user time) on
 a machine shared with 8 to 16 other simulations and stopped its loop runs at once, so it is no
 timing of the whole configuration. No two-core run was made (signoff/pending, ci-time-2-cores).
 
