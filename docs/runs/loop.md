@@ -86,3 +86,4 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 62 | bb66711 + tandemrail/sv/ctrl_start.sv and its test as committed in 42ec13d (the top's change reached the run from its first realigned deck on) | sim, tt, 80 MHz (as run 61, `--out /work/runs/h_loop/r62_tt80`), 4 to 8 other simulations | the select logic of every deck continued from a realigned deck from the last open-loop deck's end (fca7fd1); the held deck's lead 300 ns (42 cycles); the d_cosim top's first-order modulator of the preset until mdll_ctrl's modulator runs | calibration as run 61 up to the held deck (band 3, 658.873 and 635.212 MHz, level 5.411, K 15). Held, one deck of 42 cycles: the edge error 0 to -12 ps by some 125 ns after the release, -16 ps until 200 ns, then -12 +- 1.5 ps to its end (the DAC's output net 0.9 mV above the DC table's, VCTRL 0.2 mV); -12.51 ps over its last 8 cycles against -12.42 ps before them (early 8 of 8): flat, level 5.356. The closed loop started clean (SEL at most 4 mV over its first 5 ns, first ring periods 1552-1564 ps); first select -454 ps; **locked 1** (early 14, late 18; 1.65 ps, the 32 before 1.61 ps), spur_dbc -66.35, power_mw 6.934, agree_pct 27.27. CPU: scan 231 + band 92 + dc 7 + slope 168 + align 58 + held 598 + align 55 + closed loop 1893 s = 3101 s (51.7 min; calibration 1208 s against run 61's 1662 s) |
 | 64 | 42ec13d | sim, tt, 80 MHz (`signoff sim ... --out /work/runs/h_loop/r64_tt80` from a copy of the commit's tree), 6 to 9 other simulations on the 8 cores | the held deck's lead 200 ns (34 cycles), all else as run 62 | calibration as run 62 (band 3, 658.873 and 635.212 MHz, 1.845 % a level, level 5.411, K 15). Held, one deck of 34 cycles (its edge errors those of run 62's first 34 cycles): -12.42 ps over its last 8 cycles against -12.81 ps before them (early 8 of 8), level 5.357. The closed loop started clean (SEL at most 5 mV over its first 5 ns, first ring periods 1552-1564 ps); first select -448 ps; **locked 1** (early 20, late 12; 1.46 ps, the 32 before 1.44 ps), spur_dbc -57.69, power_mw 6.924, agree_pct 36.36. CPU: scan 246 + band 111 + dc 7 + slope 190 + align 59 + held 437 + align 50 + closed loop 2276 s = 3376 s (56.3 min; calibration 1100 s against run 61's 1662 s; the closed loop's 61,106 accepted and 13,117 rejected time points against run 62's 61,100 and 13,045, its CPU 20 % more at the machine's load) |
 | 63 | 4852090 (h_loop with main merged: the scan's calib_op start, the agreement from the run's own state, the re-acquisition on a run), its bench loop bound raised to 300 minutes in a copy of the tree (/work/runs/h_loop/tree_4852090_ff; at 75 minutes the closed loop would have been stopped, run 53) | sim, ff, 50 MHz (`signoff sim signoff/mdll.toml loop --corner ff --at fref_mhz=50 -j 1 --out /work/runs/h_loop/r63_ff50` in that copy), 6 to 14 simulations on the 8 cores. A first attempt on 42ec13d was stopped after 26 CPU-minutes in its scan (the operating point's transient fallback, docs/failures/83, mended on main) | runs 62 and 64's mends at the slowest point | calib_op 13 s; scan (band 0 904.1, 5 643.2, 10 489.1, 15 400.2 MHz): band 15; calib_band_15 399.855 MHz at level 7 (ends -0.000 % from the asymptote, settled in one deck); calib_slope_15 412.387 MHz at level 9: 1.555 % a level, level 7.023, K 49 (counts 118, 138). Held, one deck of 28 cycles: +4.46 ps over its last 8 cycles against +1.32 ps before (flat by 2.5 standard errors, 10.86 ps: the modulator's ripple moves the edge by +-10 ps from cycle to cycle; no closing transient showed), early 3 of 8, level 7.038. The closed loop started clean (SEL at most 2 mV over its first 5 ns, first ring periods 2490-2520 ps); first select +582 ps; **locked 1** (early 16, late 16; 6.11 ps, the 32 before 7.22 ps), spur_dbc -56.46, power_mw 7.818, agree_pct 22.22 (against 20: missed; 30.00 and 25.00 % at 0.9 and 1.1 x ring gain). CPU: calib_op 13 + scan 343 + band 252 + dc 9 + slope 266 + align 108 + held 960 + align 98 + closed loop 5719 + agree decks 14 s = 7781 s (129.7 min; calibration 2049 s, 34.2 min, against run 53's 1656 s before fdac with a continued band deck; the closed loop 87,501 accepted and 28,113 rejected time points, 7.9 Newton iterations a point, 95.3 min) |
+| 65 | 4852090 (as run 63), from the same copy of the tree | sim, tt, 80 MHz (`--out /work/runs/h_loop/r65_tt80`), 6 to 14 simulations on the 8 cores; its closed loop's ngspice was found stopped (SIGSTOP from outside the run) some 50 minutes into its wall time and was continued (kill -CONT), so its wall time (6713 s) says nothing | the bench of runs 62-64 with main's changes | calib_op 11 s; scan as run 61 (band 0 835.9, 5 569.0, 10 427.5, 15 343.5 MHz): band 3; calib_band_3 658.835 MHz, calib_slope_3 635.182 MHz: 1.845 % a level, level 5.413, K 15. Held, one deck of 34 cycles: -13.57 ps over its last 8 cycles against -12.39 ps before (early 8 of 8), level 5.355. The closed loop started clean (SEL at most 5 mV over its first 5 ns, first ring periods 1552-1565 ps); first select -454 ps; **locked 1** (early 19, late 13; 1.59 ps, the 32 before 2.45 ps), spur_dbc -68.90, power_mw 6.926, agree_pct 0.00 (0.00 % at 0.9 and 1.1 x ring gain). CPU: calib_op 11 + scan 211 + band 114 + dc 8 + slope 186 + align 64 + held 488 + align 51 + closed loop 2401 + agree decks 9 s = 3542 s (59.0 min; calibration 1132 s; the closed loop's 61,187 accepted and 13,081 rejected time points as runs 62 and 64) |
