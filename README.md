@@ -44,8 +44,8 @@ every loop run ends inside its bound: today a loop run takes 45 to 130 minutes o
 
 The closed loop on transistors locked at all six points in development runs of this
 design (`signoff sim` of a copy of signoff/mdll.toml whose loop bound is 200 minutes, on the 8-core
-development machine with 8 to 16 simulations on it; docs/runs/loop.md runs 62, 63 and 91-95; the logic
-of all but run 63 recalibrated on a run of 32 equal decisions, which the present logic does not,
+development machine with 8 to 16 simulations on it; docs/runs/loop.md runs 62-65 and 91-95; the logic
+of all but runs 63 and 65 recalibrated on a run of 32 equal decisions, which the present logic does not,
 and acts the same up to the reference step):
 
 | point | band, level, K | locked (early / late of the last 32, mean edge error, the 32 before) | spur_dbc | power_mw | CPU | run |
@@ -53,6 +53,7 @@ and acts the same up to the reference step):
 | tt 80 MHz | 3, 5.413, 15 | 1 (16 / 16, 1.73 ps, 1.87 ps) | -63.31 | 6.925 | 61.0 min | 91 |
 | tt 80 MHz | 3, 5.356, 15 | 1 (14 / 18, 1.65 ps, 1.61 ps) | -66.35 | 6.934 | 51.7 min | 62 |
 | tt 80 MHz | 3, 5.357, 15 | 1 (20 / 12, 1.46 ps, 1.44 ps) | -57.69 | 6.924 | 56.3 min | 64 |
+| tt 80 MHz | 3, 5.355, 15 | 1 (19 / 13, 1.59 ps, 2.45 ps) | -68.90 | 6.926 | 59.0 min | 65 |
 | tt 50 MHz | 11, 5.985, 31 | 1 (17 / 15, 3.40 ps, 3.79 ps) | -52.70 | 6.235 | 65.3 min | 94 |
 | ss 80 MHz | 1, 5.619, 9 | 1 (16 / 16, 2.66 ps, 3.05 ps) | **-25.22** | 5.791 | 45.2 min | 92 |
 | ss 50 MHz | 8, 8.176, 30 | 1 (16 / 16, 2.96 ps, 3.95 ps) | -55.30 | 5.206 | 53.6 min | 93 |
@@ -64,9 +65,9 @@ development runs, not the CI command's (a loop run does not end inside the bench
 bound); and at ss 80 MHz the spur misses its -35 dBc (at ss 125 C the select window closes after
 the ring's next edge and the period after each injection is 92 ps long, docs/failures/87; a
 staged change gave -49.59 dBc, docs/runs/loop.md run 97). The agreement figure of the present
-bench (the model started from the run's own state, tandemrail/agree.py) read 22.22 % at ff 50 MHz
-in run 63, the one locked run of the present logic (the limit 20 %; 30.00 and 25.00 % at 0.9 and
-1.1 times the ring's gain); applied afterwards to run 91's trace it read 0.00 % (docs/model.md
+bench (the model started from the run's own state, tandemrail/agree.py) read 0.00 % at tt 80 MHz (run 65)
+and 22.22 % at ff 50 MHz (run 63), the two locked runs of the present logic (the limit 20 %; at ff
+50 MHz 30.00 and 25.00 % at 0.9 and 1.1 times the ring's gain); applied afterwards to run 91's trace it read 0.00 % (docs/model.md
 section 8).
 
 What the CI command's run of d510f8d measured:

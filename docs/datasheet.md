@@ -106,6 +106,7 @@ a CI run: a loop run takes 45 to 130 minutes of CPU, more than the CI command's 
 |---|---|---|---|---|---|---|
 | tt, 80 MHz | 91 | 1 | 16 / 16, 1.73 ps (1.87 ps) | -63.31 dBc | 6.925 mW | 0.00 % (afterwards, on its trace) |
 | tt, 80 MHz | 64 | 1 | 20 / 12, 1.46 ps (1.44 ps) | -57.69 dBc | 6.924 mW | (the model of then) |
+| tt, 80 MHz | 65 | 1 | 19 / 13, 1.59 ps (2.45 ps) | -68.90 dBc | 6.926 mW | 0.00 % |
 | tt, 50 MHz | 94 | 1 | 17 / 15, 3.40 ps (3.79 ps) | -52.70 dBc | 6.235 mW | (the model of then) |
 | ss, 80 MHz | 92 | 1 | 16 / 16, 2.66 ps (3.05 ps) | **-25.22 dBc** | 5.791 mW | (the model of then) |
 | ss, 50 MHz | 93 | 1 | 16 / 16, 2.96 ps (3.95 ps) | -55.30 dBc | 5.206 mW | (the model of then) |
