@@ -340,7 +340,7 @@ raised lol within 300 cycles at 80 MHz (auto restart off) and a -3 % step at 50 
 on); in both the loop re-acquired from its code with no recalibration and locked again 566 and
 317 cycles after the step. A +0.1 % step at 80 MHz was re-acquired and locked again 120 cycles
 (1.50 us) after the step, where the same case on the tree of ea3c6fa recalibrated (S_BAND
-35 cycles after the step) and locked again 10.65 us after it (/work/runs/h_relock/before). A
+35 cycles after the step) and locked again 10.65 us after it (build/dev/runs/h_relock/before). A
 +15 % step at 80 MHz (beyond band 3's level 12) re-acquired, reached the clamp and recalibrated
 into band 2, where it locked again.
 
@@ -378,7 +378,7 @@ mdll_ctrl; check -assert; stat"` (Yosys 0.69, read_slang built in; tests/test_lo
 checks no latch and no warning but ABC's note that a network is combinational): 6268 generic cells
 of which 647 flip-flops (351 $_DFFE_PN0P_, 51 $_DFFE_PN1P_, 229 $_DFF_PN0_, 16 $_DFF_PN1_), no latch,
 0 problems (the working tree after commit ea3c6fa with the re-acquisition, log
-/work/runs/h_relock/yosys/yosys_new.log). The same command on the tree of ea3c6fa gives 6226 cells
+build/dev/runs/h_relock/yosys/yosys_new.log). The same command on the tree of ea3c6fa gives 6226 cells
 and 646 flip-flops (357 / 51 / 222 / 16, yosys_base.log there): the new flip-flop is lockdet's
 second loss pulse (run_evt beside clamp_evt), and the re-entry's muxes on seq's state, gear, flips,
 timer and watch make the 42 cells. Earlier, the tree with the fine path gave 6211 cells and 640
@@ -486,11 +486,11 @@ code. In unit_lockdet.lockdet_loss: RUN - 1, RUN, RUN + 20 and 2 RUN + 1 equal d
 guard high gives one clamp pulse and no run pulse; a run's loss leaves the clamp armed; a clamp
 held is reported once and again after guard falls for a cycle. fail_band_gap (the clamp in every
 session, CAL_RETRIES, S_FAIL) is unchanged and still passes. `python3 benches/rtl.py` under
-`signoff sim signoff/mdll.toml rtl --out /work/runs/h_relock/rtl` on the working tree after
+`signoff sim signoff/mdll.toml rtl --out build/dev/runs/h_relock/rtl` on the working tree after
 commit ea3c6fa with these changes: cases = 29, failures = 0, 42 s of wall time, 41 s of CPU
 (figures in "Lock and loss of lock" above); the lock cases' lines are those of the tree of
 ea3c6fa to the digit (lock at 25.55 us at 50 MHz, 16.91 us at 80 MHz, 18.45 us on the low-gain
-table; /work/runs/h_relock/rtl_base).
+table; build/dev/runs/h_relock/rtl_base).
 
 The step cases found a fault of the calibration's entry into S_ACQ, masked while a run
 recalibrated: guard rose at the entry edge, one edge before the accumulator's load, so that
@@ -516,9 +516,9 @@ commit 113e87b (build/dev/logic2/faultcopy), bench rtl reports failures = 6 of 2
 lock_low_gain, fail_band_gap, step_loss_of_lock and the band-search unit cases
 band_nearest_both_orders and band_zero_fifth_window; run folder build/dev/logic2/rtl_fault). With
 the re-acquisition (the working tree after ea3c6fa with these changes, copied to
-/work/runs/h_relock/faultcopy, `patch -p1 --dry-run` then applied) it reports failures = 6 of 29
+build/dev/runs/h_relock/faultcopy, `patch -p1 --dry-run` then applied) it reports failures = 6 of 29
 (lock_low_gain, fail_band_gap, step_loss_of_lock, preset_override, band_nearest_both_orders and
-band_zero_fifth_window; run folder /work/runs/h_relock/rtl_fault).
+band_zero_fifth_window; run folder build/dev/runs/h_relock/rtl_fault).
 
 Not covered by a case: a noiseless detector. With the plant's jitter at 0 and the lock point on a
 whole DAC level (band 11 at 50 MHz on the default table is 400.0 MHz at level 7) the modulator can

@@ -31,7 +31,7 @@ held deck and the closed loop) starts with the select logic where the ring left 
 
 Runs: bench loop at ss, fref 80 MHz (docs/runs/loop.md run 57), its align deck after calib_held;
 development script build/dev/exp/idle_sel.py (run 58); bench loop at tt, fref 80 MHz on e41c8e6
-(run 61, /work/runs/h_loop/r61_base_tt80), the align deck after calib_held and calib_held_1.
+(run 61, build/dev/runs/h_loop/r61_base_tt80), the align deck after calib_held and calib_held_1.
 
 Seen: the mend above left the select logic in the state that a deck hands on, and a realigned deck
 (MODE = 1) hands on an armed one: it ends at a reference edge, where a select pulse is due. In run

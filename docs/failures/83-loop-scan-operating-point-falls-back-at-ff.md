@@ -1,8 +1,8 @@
 # The loop bench's first deck found no operating point at ff and ran ngspice's 10 us fallback
 
-Runs: bench loop at ff 1.89 V -40 C, fref 80 MHz (docs/runs/loop.md run 90, /work/runs/main/
+Runs: bench loop at ff 1.89 V -40 C, fref 80 MHz (docs/runs/loop.md run 90, build/dev/runs/main/
 loop_ff80 of the development machine, the tree of commit 5729a61), and development decks made
-from its calib_scan deck in /work/runs/main/ffprobe (schematic, signoff's header and settings).
+from its calib_scan deck in build/dev/runs/main/ffprobe (schematic, signoff's header and settings).
 
 Seen: calib_scan (300 ns) took over 34 minutes of CPU where the same deck takes 3 to 4 minutes at
 tt and ss; runs 46, 59 and 60 had seen the ff scans (and once an ff slope deck) run 30 to 78

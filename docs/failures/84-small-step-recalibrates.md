@@ -1,12 +1,12 @@
 # A 0.1 % reference step dropped the locked loop into a recalibration
 
 Runs: bench loop at tt, fref 80 MHz, on the tree of commit e41c8e6 (run folder
-/work/runs/h_agree/tt80, spec/loop/tt_fref_mhz_80.0/trace.json, its ctrl_log: mdll_ctrl's
+build/dev/runs/h_agree/tt80, spec/loop/tt_fref_mhz_80.0/trace.json, its ctrl_log: mdll_ctrl's
 per-edge log; schematic); bench rtl's harness (cocotb on Icarus around tandemrail.model.Plant, the
 default table, 1 ps of detector noise) with the same step, 80 MHz, seed 26, on the tree of commit
-ea3c6fa (/work/runs/h_relock/before: the tree and a one-case module small_step_before) and, as
+ea3c6fa (build/dev/runs/h_relock/before: the tree and a one-case module small_step_before) and, as
 the case step_small_80mhz, on the working tree after it with the fix below
-(/work/runs/h_relock/rtl).
+(build/dev/runs/h_relock/rtl).
 
 Seen: the transistor loop locked (K = 15, preset 88688, 5.41 levels, start-up bypass with auto
 restart) and tracked in S_TRACK up to the bench's +0.1 % reference step at 1.7279 us. The

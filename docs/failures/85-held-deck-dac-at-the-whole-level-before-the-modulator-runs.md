@@ -2,7 +2,7 @@
 
 Runs: bench loop at tt, fref 80 MHz, `signoff sim signoff/mdll.toml loop --corner tt --at
 fref_mhz=80` (docs/runs/loop.md run 61 on e41c8e6, run 62 on bb66711 with the d_cosim top of the
-mend below; run folders /work/runs/h_loop/r61_base_tt80 and r62_tt80 of the worktree they ran in),
+mend below; run folders build/dev/runs/h_loop/r61_base_tt80 and r62_tt80 of the worktree they ran in),
 the held decks' saved tuning-path nodes and mdll_ctrl's per-edge logs (dlf_calib_held*_code.txt).
 
 Seen: in run 61 the held deck (level 5.411, its tuning path at that level's DC solution) was not

@@ -50,7 +50,7 @@ corner and temperature runs are rows of docs/runs/refpath.md, the stress runs of
 (reference 0.06 T early, 0.2 T late, 0.3 T early) rows of docs/runs/divsel.md, both carried in the
 staged patch. Bench loop at ss 80 MHz
 on cfcdf2a (`signoff sim signoff/mdll.toml loop --corner ss --at fref_mhz=80`, run folder
-/work/runs/h_sel/loop_ss80, 52.8 minutes of simulation CPU): locked (early 14, late 18; mean edge
+build/dev/runs/h_sel/loop_ss80, 52.8 minutes of simulation CPU): locked (early 14, late 18; mean edge
 error 2.22 ps, the 32 cycles before 2.01 ps), spur_dbc -49.59, power_mw 6.046 (agree_pct 36.36,
 the model row, still missed); the half periods after each injection 778 and 784 ps against
 777-784 ps elsewhere.
@@ -61,7 +61,7 @@ delay 263 ps there; the mux output reaches 95 % of VDDR only 650 ps after its cr
 ring's own edge that the reference replaces, which the detector compares, reaches the mux input
 12.6-12.7 ps later than the free-running edges, so the output steps by that much once a reference
 cycle in lock (edge spur -46.9 and -43.8 dBc). In a rerun with d1's outputs saved (ff -40 C,
-/work/runs/h_sel/rp/v6_ff_-40C_b15_1.155V) that half's mux-to-d1 delay was 258.6 ps against
+build/dev/runs/h_sel/rp/v6_ff_-40C_b15_1.155V) that half's mux-to-d1 delay was 258.6 ps against
 250.7 ps in the other halves of its polarity, and d1-to-FB 735.4 against 730.1 ps. The base design opened about 300 ps later there.
 To try: a SEL/SELB pair that switches together at the opening (their kicks on the mux output
 cancel but for the skew, 41-79 ps now), or a later opening at the slow bands. (2) dt at ss -40 C,

@@ -7,7 +7,8 @@ changed, and the figures. "dev" runs are `benches/dev/loop_dev.py --behavioural 
 parents from git HEAD, models from tandemrail.spice.write_header); "sim" runs are
 `signoff sim signoff/mdll.toml loop --corner C --at fref_mhz=F`. Wall times are of one ngspice
 process on one core of the development machine with other runs beside it; the decks' own wall
-times and time points are in each run folder's decks.json.
+times and time points are in each run folder's decks.json. Run folders (build/dev/...) are the
+development machine's and are not committed.
 
 ## 2026-12-19
 
@@ -82,17 +83,17 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 58 | 4a1c4dd + working tree | development script build/dev/exp/idle_sel.py (not committed): run 57's held-deck end with sel's and div8's nodes from its slope deck's end, a 3-cycle realigned deck, ss 80 MHz | a realigned deck continued from another with the open-loop deck's idle select logic | the first select pulse at 24.1 ns, after the release at 20.75 ns; ring periods 1547-1559 ps from the first; VDDR 1108.3-1110.0 mV; 45 s of CPU |
 | 59 | the integration tree of a301d3c to b58cc93 (fdac, the idac's dump regulator, mdll_ctrl in the loop, the fine fields 4 / 3 / 120 at 80 MHz and 2 / 2 / 144 at 50 MHz, KTRIM_RATE_NUM 52) | sim at the six points (build/int/loop_* of that tree), 10 to 12 simulations on the 8 cores | the present circuits in the loop for the first time | ss 80 MHz: calib_band_1 not settled after two continuations (the record ends +1.961 % from a fitted asymptote of 649.511 MHz with a 3985 ns time constant over a 133 ns tail, residual 0.0121 %): the bench exited 1, twice (the second run with the settle fit's 0.05 % tolerance of 1e10426); 632 and 652 s of CPU. tt 80 MHz: band 3, level 5.414 after the held deck, K 15; tt 50 MHz: band 11, held -16.0 ps (early 8 of 8), level 5.987, K 31; ss 50 MHz: band 8, level 8.202, K 30; these three were in their closed loops, and ff 80 and ff 50 MHz still in their 300 ns scans after 30 minutes of CPU, when they were stopped for the CI command's run. The scan's cost, A/B on tt 80 MHz's scan deck cut to 60 ns at the same load: 49.6 s of CPU with fdac, 40.4 s with an empty fdac, 43.1 s with the old idac as well (1695, 1685, 1685 accepted time points) |
 | 60 | c5c8787 | `bash .ci/run` on a clean clone (8 cores, 1 to 2 other simulations beside it), started 08:09 | the present design as committed (the fine fields 3 / 3 / 120 at 80 MHz) | pytest 403 passed; signoff lock passed; bench osc: tt 125 C 294.37 / 843.49 MHz / 147.48 %, ss 125 C 248.21 / 773.18 / 100.61 %, ff 125 C 346.25 / 910.40 / 170.80 %, ss -40 C 263.94 / 851.66 / 55.67 %, tt -40 C 308.94 / 904.93 / 83.42 %, ff -40 C 358.83 / 962.38 / 103.98 % (42-74 minutes of wall time each, ff -40 C 73.9 minutes with 62.7 of simulator CPU, inside its 75-minute bound by a minute); bench loop tt 80 MHz: band 3, level 5.413 after three held decks, K 15, its closed loop at edge 33 of 170 about 15 minutes into it (edge 51 at 09:08: the decisions after the blanking in runs of 15 late and 24 early, the fine code moving 64 -> 39 -> 51, still acquiring at 4K); tt 50 MHz: band 11, level 5.986, K 31, at edge 86 of 170 at 09:08, its decisions after the blanking in runs of 4 to 6 (a limit cycle of about 10 cycles, the fine code between 58 and 68, the 18-bit code within 97450..98318). Neither run can finish inside the bench's 75-minute bound at that pace. At 09:28 (78 minutes in, still running) tt 50 MHz had logged 139 edges, its last 32 decisions before the step edge 18 early and 14 late; tt 80 MHz 119 edges, its last 32 decisions 16 early and 16 late (the decisions as mdll_ctrl's log gives them; the lock row's edge-error tests need the run's waveforms, which it had not written). The run had not ended when this session closed; no verdict |
-| 61 | e41c8e6 | sim, tt, 80 MHz (`signoff sim signoff/mdll.toml loop --corner tt --at fref_mhz=80 -j 1 --out /work/runs/h_loop/r61_base_tt80` in the worktree h_loop), 4 to 8 other simulations on the 8 cores | none: the bench as it stood, a base for the runs below | scan 300 ns (band 0 836.0, 5 569.0, 10 427.6, 15 343.5 MHz): band 3; calib_band_3 658.873 MHz at level 7 (ends +0.014 % from the asymptote); calib_slope_3 635.212 MHz at level 5 (+0.000 %): 1.845 % a level, level 5.411, K 15 (counts 120, 144). Held (26 cycles): +2.3 ps over its last 8 cycles against +11.2 ps before: continued; the continuation 1.4 against 8.4 ps: continued again; the third still moving by -6.3 ps: read as it stood, +0.6 ps (early 4 of 8), level 5.413. In every held deck the edge error rose from 0 to +12..16 ps some 110-150 ns after the release and came back over some 300 ns: the DAC at the preset's whole level until the controller's modulator ran (docs/failures/85). The align decks after calib_held and calib_held_1, calib_held_1 and calib_held_2 themselves and the closed loop started with SEL at 1.84 V by 0.62 ns, a first ring period of 3.46-3.58 ns and VDDR 8-9 mV high at 3 ns (docs/failures/81, addendum). Closed loop: first select -147 ps; **locked 1** (early 19, late 13; 1.35 ps, the 32 before 2.17 ps), spur_dbc -71.98, power_mw 6.926, agree_pct 36.36. CPU (decks.json): scan 241 + band 113 + dc 6 + slope 161 + align 48 + held 322 + align 47 + held_1 317 + align 48 + held_2 308 + align 52 + closed loop 2053 s = 3715 s (61.9 min; calibration 1662 s) |
-| 62 | bb66711 + tandemrail/sv/ctrl_start.sv and its test as committed in 42ec13d (the top's change reached the run from its first realigned deck on) | sim, tt, 80 MHz (as run 61, `--out /work/runs/h_loop/r62_tt80`), 4 to 8 other simulations | the select logic of every deck continued from a realigned deck from the last open-loop deck's end (fca7fd1); the held deck's lead 300 ns (42 cycles); the d_cosim top's first-order modulator of the preset until mdll_ctrl's modulator runs | calibration as run 61 up to the held deck (band 3, 658.873 and 635.212 MHz, level 5.411, K 15). Held, one deck of 42 cycles: the edge error 0 to -12 ps by some 125 ns after the release, -16 ps until 200 ns, then -12 +- 1.5 ps to its end (the DAC's output net 0.9 mV above the DC table's, VCTRL 0.2 mV); -12.51 ps over its last 8 cycles against -12.42 ps before them (early 8 of 8): flat, level 5.356. The closed loop started clean (SEL at most 4 mV over its first 5 ns, first ring periods 1552-1564 ps); first select -454 ps; **locked 1** (early 14, late 18; 1.65 ps, the 32 before 1.61 ps), spur_dbc -66.35, power_mw 6.934, agree_pct 27.27. CPU: scan 231 + band 92 + dc 7 + slope 168 + align 58 + held 598 + align 55 + closed loop 1893 s = 3101 s (51.7 min; calibration 1208 s against run 61's 1662 s) |
-| 63 | 4852090 (h_loop with main merged: the scan's calib_op start, the agreement from the run's own state, the re-acquisition on a run), its bench loop bound raised to 300 minutes in a copy of the tree (/work/runs/h_loop/tree_4852090_ff; at 75 minutes the closed loop would have been stopped, run 53) | sim, ff, 50 MHz (`signoff sim signoff/mdll.toml loop --corner ff --at fref_mhz=50 -j 1 --out /work/runs/h_loop/r63_ff50` in that copy), 6 to 14 simulations on the 8 cores. A first attempt on 42ec13d was stopped after 26 CPU-minutes in its scan (the operating point's transient fallback, docs/failures/83, mended on main) | runs 62 and 64's mends at the slowest point | calib_op 13 s; scan (band 0 904.1, 5 643.2, 10 489.1, 15 400.2 MHz): band 15; calib_band_15 399.855 MHz at level 7 (ends -0.000 % from the asymptote, settled in one deck); calib_slope_15 412.387 MHz at level 9: 1.555 % a level, level 7.023, K 49 (counts 118, 138). Held, one deck of 28 cycles: +4.46 ps over its last 8 cycles against +1.32 ps before (flat by 2.5 standard errors, 10.86 ps: the modulator's ripple moves the edge by +-10 ps from cycle to cycle; no closing transient showed), early 3 of 8, level 7.038. The closed loop started clean (SEL at most 2 mV over its first 5 ns, first ring periods 2490-2520 ps); first select +582 ps; **locked 1** (early 16, late 16; 6.11 ps, the 32 before 7.22 ps), spur_dbc -56.46, power_mw 7.818, agree_pct 22.22 (against 20: missed; 30.00 and 25.00 % at 0.9 and 1.1 x ring gain). CPU: calib_op 13 + scan 343 + band 252 + dc 9 + slope 266 + align 108 + held 960 + align 98 + closed loop 5719 + agree decks 14 s = 7781 s (129.7 min; calibration 2049 s, 34.2 min, against run 53's 1656 s before fdac with a continued band deck; the closed loop 87,501 accepted and 28,113 rejected time points, 7.9 Newton iterations a point, 95.3 min) |
-| 64 | 42ec13d | sim, tt, 80 MHz (`signoff sim ... --out /work/runs/h_loop/r64_tt80` from a copy of the commit's tree), 6 to 9 other simulations on the 8 cores | the held deck's lead 200 ns (34 cycles), all else as run 62 | calibration as run 62 (band 3, 658.873 and 635.212 MHz, 1.845 % a level, level 5.411, K 15). Held, one deck of 34 cycles (its edge errors those of run 62's first 34 cycles): -12.42 ps over its last 8 cycles against -12.81 ps before them (early 8 of 8), level 5.357. The closed loop started clean (SEL at most 5 mV over its first 5 ns, first ring periods 1552-1564 ps); first select -448 ps; **locked 1** (early 20, late 12; 1.46 ps, the 32 before 1.44 ps), spur_dbc -57.69, power_mw 6.924, agree_pct 36.36. CPU: scan 246 + band 111 + dc 7 + slope 190 + align 59 + held 437 + align 50 + closed loop 2276 s = 3376 s (56.3 min; calibration 1100 s against run 61's 1662 s; the closed loop's 61,106 accepted and 13,117 rejected time points against run 62's 61,100 and 13,045, its CPU 20 % more at the machine's load) |
-| 65 | 4852090 (as run 63), from the same copy of the tree | sim, tt, 80 MHz (`--out /work/runs/h_loop/r65_tt80`), 6 to 14 simulations on the 8 cores; its closed loop's ngspice was found stopped (SIGSTOP from outside the run) some 50 minutes into its wall time and was continued (kill -CONT), so its wall time (6713 s) says nothing | the bench of runs 62-64 with main's changes | calib_op 11 s; scan as run 61 (band 0 835.9, 5 569.0, 10 427.5, 15 343.5 MHz): band 3; calib_band_3 658.835 MHz, calib_slope_3 635.182 MHz: 1.845 % a level, level 5.413, K 15. Held, one deck of 34 cycles: -13.57 ps over its last 8 cycles against -12.39 ps before (early 8 of 8), level 5.355. The closed loop started clean (SEL at most 5 mV over its first 5 ns, first ring periods 1552-1565 ps); first select -454 ps; **locked 1** (early 19, late 13; 1.59 ps, the 32 before 2.45 ps), spur_dbc -68.90, power_mw 6.926, agree_pct 0.00 (0.00 % at 0.9 and 1.1 x ring gain). CPU: calib_op 11 + scan 211 + band 114 + dc 8 + slope 186 + align 64 + held 488 + align 51 + closed loop 2401 + agree decks 9 s = 3542 s (59.0 min; calibration 1132 s; the closed loop's 61,187 accepted and 13,081 rejected time points as runs 62 and 64) |
-| 90 | 5729a61 (e41c8e6 + docs) | `signoff sim` of a copy of signoff/mdll.toml with the loop bench's bound at 200 minutes (a development config outside the repository), ff, 80 MHz (/work/runs/main/loop_ff80), 8 to 10 simulations on the 8 cores | none: the present tree at the point the CI runs had never passed | calib_scan (300 ns) ran 34 minutes of CPU where tt and ss take 3 to 4: a 20 ns piece of it in a development deck logged dynamic gmin, true gmin and source stepping failed and ngspice's 10 us transient fallback (docs/failures/83); stopped in the scan, no figure |
-| 91 | e41c8e6 (a clean copy) | sim, tt, 80 MHz (/work/runs/h_agree/tt80) | none | scan: band 0 836.0, band 5 569.0, band 10 427.6, band 15 343.5 MHz; band 3, 1.845 % a level, level 5.411, K 15 (counts 120, 144); held three times (2.3 / 11.2, 1.4 / 8.4 ps over the last 8 / the 8 before, then still moving by -6.3 ps): level 5.413 (306 + 328 + 299 s of CPU); closed loop from -151 ps: **locked 1** (early 16, late 16; 1.73 ps, the 32 before 1.87 ps), spur_dbc -63.31, power_mw 6.925; agree_pct 263.64 with the model of then (code_after_step's typed pole): the code slewed by K for 27 cycles after the step, then 32 late decisions in a row made the logic of then recalibrate from the preset (docs/failures/84); the agreement from the run's own state on its trace reads 0.00 % (docs/model.md section 8). 12 decks, 61.0 minutes of CPU (closed loop 2028 s) |
-| 92 | 5729a61 | as run 90, ss, 80 MHz (/work/runs/main/loop_ss80) | none | scan: band 0 728.8 ... band 15 279.1 MHz; band 1, 2.172 % a level, level 5.367, K 9 (counts 119, 147); held +68.5 ps (early 0 of 8): level 5.619; closed loop from -180 ps: **locked 1** (early 16, late 16; 2.66 ps, the 32 before 3.05 ps), spur_dbc **-25.22** (the limit -35): OUT's cycle that starts with the injected edge is 92 ps longer than the free-running one (ref edge to the next feedback edge 1643.7 ps against 1551 ps), SEL 195 ps before the reference edge (tt 80 MHz: +9 ps, SEL 224 ps before it); power_mw 5.791; agree_pct 27.27 (the model of then). 9 decks, 45.2 minutes of CPU |
-| 93 | 5729a61 | as run 90, ss, 50 MHz (/work/runs/main/loop_ss50) | none | band 8, 1.725 % a level, level 8.200, K 30 (counts 115, 136); held twice: -8.2 ps (early 8 of 8), level 8.176; closed loop from -74 ps: **locked 1** (early 16, late 16; 2.96 ps, the 32 before 3.95 ps), spur_dbc -55.30 (the injected cycle 16 ps long, SEL 414 ps before the reference edge), power_mw 5.206; agree_pct 75.00 (the model of then). 10 decks, 53.6 minutes of CPU |
-| 94 | 1977cbf (the scan's known operating point) | as run 90, tt, 50 MHz (/work/runs/main/loop2_tt50) | none | calib_op 11 s; scan 237 s: band 0 831.7, band 5 570.3, band 10 427.1, band 15 343.4 MHz; band 11, 1.909 % a level, level 6.030, K 31 (counts 118, 143); held -17.5 ps (early 8 of 8): level 5.985; closed loop from -42 ps: **locked 1** (early 17, late 15; 3.40 ps, the 32 before 3.79 ps), spur_dbc -52.70 (the injected cycle 12 ps long), power_mw 6.235; agree_pct 100.00 (the model of then). 9 decks, 65.3 minutes of CPU (4833 s of wall time, 10 to 16 simulations on the 8 cores) |
-| 95 | 1977cbf | as run 90, ff, 80 MHz (/work/runs/main/loop2_ff80) | the scan from calib_op's known operating point (docs/failures/83) | calib_op 11 s; scan 283 s (against over 34 minutes in run 90): band 0 905.8, band 5 642.5, band 10 489.4, band 15 400.7 MHz; band 5, 1.841 % a level, level 6.712, K 20 (counts 117, 140); held three times (492 + 532 + 510 s, still moving by 10.2 ps): -16.7 ps (early 8 of 8), level 6.640; closed loop from -110 ps: **locked 1** (early 18, late 14; 1.71 ps, the 32 before 1.84 ps), spur_dbc -51.74 (the injected cycle 6 ps long), power_mw 8.565; agree_pct 15.38 (the model of then). 13 decks, 99.3 minutes of CPU (8881 s of wall time, 10 to 16 simulations on the 8 cores) |
-| 97 | e41c8e6 + the sel change of this run (a development branch; the change staged as docs/candidates/sel-window-from-mux-outputs.patch, not in circuits/) | sim, ss, 80 MHz (/work/runs/h_sel/loop_ss80) | sel's window timed from the mux outputs (a second level shifter on them), each select line switched by its level shifter's fast fall, so that the window closes before the ring's next edge reaches the mux (docs/failures/87) | **locked 1** (early 14, late 18; 2.22 ps, the 32 before 2.01 ps), spur_dbc **-49.59** (run 92, the committed sel: -25.22), power_mw 6.046; agree_pct 36.36 (the model of then). 10 decks, 52.8 minutes of CPU. Not yet run at the other points nor through bench osc and bench detector at every corner |
-| 98 | d510f8d | `bash .ci/run` on a clean clone (/work/citree, empty HOME), 14:55-16:44 (108.6 minutes of wall time, 320 CPU-minutes of user time), 8 to 16 simulations on the 8 cores (the runs above beside it) | the CI command on this tree | every loop run stopped at its scan's start: loopbench imported START_OP_TRAN from tandemrail.osc, which bench osc's rework had removed (mended in 151f1be, with a test); pytest had passed (no test reached that import). Bench osc's -40 C points passed their 70-minute bound under the load; its 125 C points, bench detector, model, reg and rtl gave their figures (README); faults 3 of 3 caught. SIGNOFF FAIL on the spec check's errors |
-| 99 | 151f1be (the mended import; the loop bound 45 minutes raised to 200 in a development copy of signoff/mdll.toml) | sim, tt, 80 MHz (/work/runs/main/loop3_tt80), 8 to 16 simulations on the 8 cores | the present tree's bench loop end to end (calib_op, the re-acquiring logic, the agreement from the run's own state) | calib_op 8 s; scan; band 3; held -13.6 ps (early 8 of 8): level 5.355; closed loop running when the session ended: no figure |
+| 61 | e41c8e6 | sim, tt, 80 MHz (`signoff sim signoff/mdll.toml loop --corner tt --at fref_mhz=80 -j 1 --out build/dev/runs/h_loop/r61_base_tt80` in the worktree h_loop), 4 to 8 other simulations on the 8 cores | none: the bench as it stood, a base for the runs below | scan 300 ns (band 0 836.0, 5 569.0, 10 427.6, 15 343.5 MHz): band 3; calib_band_3 658.873 MHz at level 7 (ends +0.014 % from the asymptote); calib_slope_3 635.212 MHz at level 5 (+0.000 %): 1.845 % a level, level 5.411, K 15 (counts 120, 144). Held (26 cycles): +2.3 ps over its last 8 cycles against +11.2 ps before: continued; the continuation 1.4 against 8.4 ps: continued again; the third still moving by -6.3 ps: read as it stood, +0.6 ps (early 4 of 8), level 5.413. In every held deck the edge error rose from 0 to +12..16 ps some 110-150 ns after the release and came back over some 300 ns: the DAC at the preset's whole level until the controller's modulator ran (docs/failures/85). The align decks after calib_held and calib_held_1, calib_held_1 and calib_held_2 themselves and the closed loop started with SEL at 1.84 V by 0.62 ns, a first ring period of 3.46-3.58 ns and VDDR 8-9 mV high at 3 ns (docs/failures/81, addendum). Closed loop: first select -147 ps; **locked 1** (early 19, late 13; 1.35 ps, the 32 before 2.17 ps), spur_dbc -71.98, power_mw 6.926, agree_pct 36.36. CPU (decks.json): scan 241 + band 113 + dc 6 + slope 161 + align 48 + held 322 + align 47 + held_1 317 + align 48 + held_2 308 + align 52 + closed loop 2053 s = 3715 s (61.9 min; calibration 1662 s) |
+| 62 | bb66711 + tandemrail/sv/ctrl_start.sv and its test as committed in 42ec13d (the top's change reached the run from its first realigned deck on) | sim, tt, 80 MHz (as run 61, `--out build/dev/runs/h_loop/r62_tt80`), 4 to 8 other simulations | the select logic of every deck continued from a realigned deck from the last open-loop deck's end (fca7fd1); the held deck's lead 300 ns (42 cycles); the d_cosim top's first-order modulator of the preset until mdll_ctrl's modulator runs | calibration as run 61 up to the held deck (band 3, 658.873 and 635.212 MHz, level 5.411, K 15). Held, one deck of 42 cycles: the edge error 0 to -12 ps by some 125 ns after the release, -16 ps until 200 ns, then -12 +- 1.5 ps to its end (the DAC's output net 0.9 mV above the DC table's, VCTRL 0.2 mV); -12.51 ps over its last 8 cycles against -12.42 ps before them (early 8 of 8): flat, level 5.356. The closed loop started clean (SEL at most 4 mV over its first 5 ns, first ring periods 1552-1564 ps); first select -454 ps; **locked 1** (early 14, late 18; 1.65 ps, the 32 before 1.61 ps), spur_dbc -66.35, power_mw 6.934, agree_pct 27.27. CPU: scan 231 + band 92 + dc 7 + slope 168 + align 58 + held 598 + align 55 + closed loop 1893 s = 3101 s (51.7 min; calibration 1208 s against run 61's 1662 s) |
+| 63 | 4852090 (h_loop with main merged: the scan's calib_op start, the agreement from the run's own state, the re-acquisition on a run), its bench loop bound raised to 300 minutes in a copy of the tree (build/dev/runs/h_loop/tree_4852090_ff; at 75 minutes the closed loop would have been stopped, run 53) | sim, ff, 50 MHz (`signoff sim signoff/mdll.toml loop --corner ff --at fref_mhz=50 -j 1 --out build/dev/runs/h_loop/r63_ff50` in that copy), 6 to 14 simulations on the 8 cores. A first attempt on 42ec13d was stopped after 26 CPU-minutes in its scan (the operating point's transient fallback, docs/failures/83, mended on main) | runs 62 and 64's mends at the slowest point | calib_op 13 s; scan (band 0 904.1, 5 643.2, 10 489.1, 15 400.2 MHz): band 15; calib_band_15 399.855 MHz at level 7 (ends -0.000 % from the asymptote, settled in one deck); calib_slope_15 412.387 MHz at level 9: 1.555 % a level, level 7.023, K 49 (counts 118, 138). Held, one deck of 28 cycles: +4.46 ps over its last 8 cycles against +1.32 ps before (flat by 2.5 standard errors, 10.86 ps: the modulator's ripple moves the edge by +-10 ps from cycle to cycle; no closing transient showed), early 3 of 8, level 7.038. The closed loop started clean (SEL at most 2 mV over its first 5 ns, first ring periods 2490-2520 ps); first select +582 ps; **locked 1** (early 16, late 16; 6.11 ps, the 32 before 7.22 ps), spur_dbc -56.46, power_mw 7.818, agree_pct 22.22 (against 20: missed; 30.00 and 25.00 % at 0.9 and 1.1 x ring gain). CPU: calib_op 13 + scan 343 + band 252 + dc 9 + slope 266 + align 108 + held 960 + align 98 + closed loop 5719 + agree decks 14 s = 7781 s (129.7 min; calibration 2049 s, 34.2 min, against run 53's 1656 s before fdac with a continued band deck; the closed loop 87,501 accepted and 28,113 rejected time points, 7.9 Newton iterations a point, 95.3 min) |
+| 64 | 42ec13d | sim, tt, 80 MHz (`signoff sim ... --out build/dev/runs/h_loop/r64_tt80` from a copy of the commit's tree), 6 to 9 other simulations on the 8 cores | the held deck's lead 200 ns (34 cycles), all else as run 62 | calibration as run 62 (band 3, 658.873 and 635.212 MHz, 1.845 % a level, level 5.411, K 15). Held, one deck of 34 cycles (its edge errors those of run 62's first 34 cycles): -12.42 ps over its last 8 cycles against -12.81 ps before them (early 8 of 8), level 5.357. The closed loop started clean (SEL at most 5 mV over its first 5 ns, first ring periods 1552-1564 ps); first select -448 ps; **locked 1** (early 20, late 12; 1.46 ps, the 32 before 1.44 ps), spur_dbc -57.69, power_mw 6.924, agree_pct 36.36. CPU: scan 246 + band 111 + dc 7 + slope 190 + align 59 + held 437 + align 50 + closed loop 2276 s = 3376 s (56.3 min; calibration 1100 s against run 61's 1662 s; the closed loop's 61,106 accepted and 13,117 rejected time points against run 62's 61,100 and 13,045, its CPU 20 % more at the machine's load) |
+| 65 | 4852090 (as run 63), from the same copy of the tree | sim, tt, 80 MHz (`--out build/dev/runs/h_loop/r65_tt80`), 6 to 14 simulations on the 8 cores; its closed loop's ngspice was found stopped (SIGSTOP from outside the run) some 50 minutes into its wall time and was continued (kill -CONT), so its wall time (6713 s) says nothing | the bench of runs 62-64 with main's changes | calib_op 11 s; scan as run 61 (band 0 835.9, 5 569.0, 10 427.5, 15 343.5 MHz): band 3; calib_band_3 658.835 MHz, calib_slope_3 635.182 MHz: 1.845 % a level, level 5.413, K 15. Held, one deck of 34 cycles: -13.57 ps over its last 8 cycles against -12.39 ps before (early 8 of 8), level 5.355. The closed loop started clean (SEL at most 5 mV over its first 5 ns, first ring periods 1552-1565 ps); first select -454 ps; **locked 1** (early 19, late 13; 1.59 ps, the 32 before 2.45 ps), spur_dbc -68.90, power_mw 6.926, agree_pct 0.00 (0.00 % at 0.9 and 1.1 x ring gain). CPU: calib_op 11 + scan 211 + band 114 + dc 8 + slope 186 + align 64 + held 488 + align 51 + closed loop 2401 + agree decks 9 s = 3542 s (59.0 min; calibration 1132 s; the closed loop's 61,187 accepted and 13,081 rejected time points as runs 62 and 64) |
+| 90 | 5729a61 (e41c8e6 + docs) | `signoff sim` of a copy of signoff/mdll.toml with the loop bench's bound at 200 minutes (a development config outside the repository), ff, 80 MHz (build/dev/runs/main/loop_ff80), 8 to 10 simulations on the 8 cores | none: the present tree at the point the CI runs had never passed | calib_scan (300 ns) ran 34 minutes of CPU where tt and ss take 3 to 4: a 20 ns piece of it in a development deck logged dynamic gmin, true gmin and source stepping failed and ngspice's 10 us transient fallback (docs/failures/83); stopped in the scan, no figure |
+| 91 | e41c8e6 (a clean copy) | sim, tt, 80 MHz (build/dev/runs/h_agree/tt80) | none | scan: band 0 836.0, band 5 569.0, band 10 427.6, band 15 343.5 MHz; band 3, 1.845 % a level, level 5.411, K 15 (counts 120, 144); held three times (2.3 / 11.2, 1.4 / 8.4 ps over the last 8 / the 8 before, then still moving by -6.3 ps): level 5.413 (306 + 328 + 299 s of CPU); closed loop from -151 ps: **locked 1** (early 16, late 16; 1.73 ps, the 32 before 1.87 ps), spur_dbc -63.31, power_mw 6.925; agree_pct 263.64 with the model of then (code_after_step's typed pole): the code slewed by K for 27 cycles after the step, then 32 late decisions in a row made the logic of then recalibrate from the preset (docs/failures/84); the agreement from the run's own state on its trace reads 0.00 % (docs/model.md section 8). 12 decks, 61.0 minutes of CPU (closed loop 2028 s) |
+| 92 | 5729a61 | as run 90, ss, 80 MHz (build/dev/runs/main/loop_ss80) | none | scan: band 0 728.8 ... band 15 279.1 MHz; band 1, 2.172 % a level, level 5.367, K 9 (counts 119, 147); held +68.5 ps (early 0 of 8): level 5.619; closed loop from -180 ps: **locked 1** (early 16, late 16; 2.66 ps, the 32 before 3.05 ps), spur_dbc **-25.22** (the limit -35): OUT's cycle that starts with the injected edge is 92 ps longer than the free-running one (ref edge to the next feedback edge 1643.7 ps against 1551 ps), SEL 195 ps before the reference edge (tt 80 MHz: +9 ps, SEL 224 ps before it); power_mw 5.791; agree_pct 27.27 (the model of then). 9 decks, 45.2 minutes of CPU |
+| 93 | 5729a61 | as run 90, ss, 50 MHz (build/dev/runs/main/loop_ss50) | none | band 8, 1.725 % a level, level 8.200, K 30 (counts 115, 136); held twice: -8.2 ps (early 8 of 8), level 8.176; closed loop from -74 ps: **locked 1** (early 16, late 16; 2.96 ps, the 32 before 3.95 ps), spur_dbc -55.30 (the injected cycle 16 ps long, SEL 414 ps before the reference edge), power_mw 5.206; agree_pct 75.00 (the model of then). 10 decks, 53.6 minutes of CPU |
+| 94 | 1977cbf (the scan's known operating point) | as run 90, tt, 50 MHz (build/dev/runs/main/loop2_tt50) | none | calib_op 11 s; scan 237 s: band 0 831.7, band 5 570.3, band 10 427.1, band 15 343.4 MHz; band 11, 1.909 % a level, level 6.030, K 31 (counts 118, 143); held -17.5 ps (early 8 of 8): level 5.985; closed loop from -42 ps: **locked 1** (early 17, late 15; 3.40 ps, the 32 before 3.79 ps), spur_dbc -52.70 (the injected cycle 12 ps long), power_mw 6.235; agree_pct 100.00 (the model of then). 9 decks, 65.3 minutes of CPU (4833 s of wall time, 10 to 16 simulations on the 8 cores) |
+| 95 | 1977cbf | as run 90, ff, 80 MHz (build/dev/runs/main/loop2_ff80) | the scan from calib_op's known operating point (docs/failures/83) | calib_op 11 s; scan 283 s (against over 34 minutes in run 90): band 0 905.8, band 5 642.5, band 10 489.4, band 15 400.7 MHz; band 5, 1.841 % a level, level 6.712, K 20 (counts 117, 140); held three times (492 + 532 + 510 s, still moving by 10.2 ps): -16.7 ps (early 8 of 8), level 6.640; closed loop from -110 ps: **locked 1** (early 18, late 14; 1.71 ps, the 32 before 1.84 ps), spur_dbc -51.74 (the injected cycle 6 ps long), power_mw 8.565; agree_pct 15.38 (the model of then). 13 decks, 99.3 minutes of CPU (8881 s of wall time, 10 to 16 simulations on the 8 cores) |
+| 97 | e41c8e6 + the sel change of this run (a development branch; the change staged as docs/candidates/sel-window-from-mux-outputs.patch, not in circuits/) | sim, ss, 80 MHz (build/dev/runs/h_sel/loop_ss80) | sel's window timed from the mux outputs (a second level shifter on them), each select line switched by its level shifter's fast fall, so that the window closes before the ring's next edge reaches the mux (docs/failures/87) | **locked 1** (early 14, late 18; 2.22 ps, the 32 before 2.01 ps), spur_dbc **-49.59** (run 92, the committed sel: -25.22), power_mw 6.046; agree_pct 36.36 (the model of then). 10 decks, 52.8 minutes of CPU. Not yet run at the other points nor through bench osc and bench detector at every corner |
+| 98 | d510f8d | `bash .ci/run` on a clean clone beside ../shared (an empty HOME), 14:55-16:44 (108.6 minutes of wall time, 320 CPU-minutes of user time), 8 to 16 simulations on the 8 cores (the runs above beside it) | the CI command on this tree | every loop run stopped at its scan's start: loopbench imported START_OP_TRAN from tandemrail.osc, which bench osc's rework had removed (mended in 151f1be, with a test); pytest had passed (no test reached that import). Bench osc's -40 C points passed their 70-minute bound under the load; its 125 C points, bench detector, model, reg and rtl gave their figures (README); faults 3 of 3 caught. SIGNOFF FAIL on the spec check's errors |
+| 99 | 151f1be (the mended import; the loop bound 45 minutes raised to 200 in a development copy of signoff/mdll.toml) | sim, tt, 80 MHz (build/dev/runs/main/loop3_tt80), 8 to 16 simulations on the 8 cores | the present tree's bench loop end to end (calib_op, the re-acquiring logic, the agreement from the run's own state) | calib_op 8 s; scan; band 3; held -13.6 ps (early 8 of 8): level 5.355; closed loop running when the session ended: no figure |
