@@ -581,24 +581,26 @@ def scan_bands(fout: float) -> list[int]:
 START_OP_TRAN = "tran 1e-11 2e-11"  # calib_op: its initial transient solution is the known state
 
 
-def start_latch() -> tuple:
-    """Bench osc's START_LATCH (node, 1 = VDD / 0 = VSS): the logic's latches held at the start's
-    operating point (docs/failures/75). Imported here, not at the module's top, since
-    tandemrail.osc imports this module."""
-    from tandemrail.osc import START_LATCH
-    return START_LATCH
+# The logic's latches held at an operating point of a ring at rest (node, 1 = VDD / 0 = VSS): the
+# level shifters of sel, div8 and outbuf, bistable at the symmetric point, in one latched state and
+# sel's flip-flops as MODE = 0 leaves them (SEL low): a DC solution at every corner
+# (docs/failures/75; bench osc's start and this bench's calib_op hold it).
+START_LATCH = (("xmdll.xro.xsel.lsn", 1), ("xmdll.xro.xsel.lsp", 0),
+               ("xmdll.xro.xdiv8.lsn", 1), ("xmdll.xro.xdiv8.lsp", 0),
+               ("xmdll.xob.lsn", 1), ("xmdll.xob.lsp", 0),
+               ("xmdll.xro.xsel.q1", 0), ("xmdll.xro.xsel.q2", 0))
 
 
 def start_nodeset(s: Setup, bands: list[tuple[float, int]],
                   levels: list[tuple[float, int]]) -> list[str]:
     """The scan deck's .nodeset (the one deck that starts from an operating point): deck
     calib_op, the scan's body (its ring kicked) with the logic's latches held in a known state
-    by .ic (bench osc's START_LATCH: at a ring at rest the level shifters of sel, div8 and outbuf
+    by .ic (START_LATCH, as bench osc's start: at a ring at rest the level shifters of sel, div8 and outbuf
     are bistable, docs/failures/75), whose initial transient solution gives every node's
     voltage. Without it the whole mdll's operating point did not converge at ff 1.89 V -40 C
     (dynamic gmin, true gmin and source stepping failed: docs/failures/83). Fails when that
     operating point needed ngspice's transient fallback."""
-    latch = start_latch()
+    latch = START_LATCH
     raw = s.run_dir / "calib_op.raw"
     body = open_loop_body(s, bands[:1], levels[:1], None)
     body += [f".ic v({n})={(s.vdd if hi else 0.0):.4f}" for n, hi in latch]

@@ -128,9 +128,9 @@ FIT_WINDOWS = 4                     # ... at least this many in the fitted tail 
 FIT_TOL = 5e-4                      # ... with an rms residual of at most 0.05 % (bench loop's)
 SETTLE_FROM_S = 40e-9               # the start's settle windows start this late
 START_CHECK_S = 100e-9              # the symmetric start is judged over [this, SETTLE_S]
-OPTRAN = "optran 1 1 1 400p 20n 0"  # operating point: Newton, gmin and source stepping as
+OPTRAN = loopbench.OPTRAN           # operating point: Newton, gmin and source stepping as
                                     # ngspice's default, and a fallback transient of 50 steps
-OPTRAN_NOTE = "Transient op started"
+OPTRAN_NOTE = loopbench.OPTRAN_NOTE
 # The start's known state (docs/failures/75): at the symmetric operating point the ring's taps into
 # the VDD logic are equal, so each level shifter there (cross-coupled PMOS over two lvt NMOS on a
 # tap pair: sel on D1P/D1N, div8 on D2P/D2N, outbuf on TAPP/TAPN) has two latched DC states and a
@@ -146,10 +146,7 @@ OPTRAN_NOTE = "Transient op started"
 # a zero-length deck of its own (osc_op) found that operating point and gave the start deck every
 # node as its .nodeset; with the tuning path held too, the start deck's own operating point is the
 # same problem, and the extra deck's model parsing (22 to 26 s) is saved.
-START_LATCH = (("xmdll.xro.xsel.lsn", 1), ("xmdll.xro.xsel.lsp", 0),
-               ("xmdll.xro.xdiv8.lsn", 1), ("xmdll.xro.xdiv8.lsp", 0),
-               ("xmdll.xob.lsn", 1), ("xmdll.xob.lsp", 0),
-               ("xmdll.xro.xsel.q1", 0), ("xmdll.xro.xsel.q2", 0))
+START_LATCH = loopbench.START_LATCH   # (defined there: bench loop's first deck holds it too)
 START_CELLS = {"xmdll.xro.xsel": "sel", "xmdll.xro.xdiv8": "div8", "xmdll.xob": "outbuf"}
 TUNING_PREFIXES = ("xmdll.vctrl", "xmdll.vddr", "xmdll.idac", "xmdll.nbias", "xmdll.xlpf.",
                    "xmdll.xldo.")      # the tuning path's nodes (bench loop's tuning_nodes)

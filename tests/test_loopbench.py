@@ -985,7 +985,7 @@ def test_a_deck_whose_operating_point_fell_back_fails():
 def test_the_scans_known_start_names_nets_of_the_netlist():
     """calib_op holds bench osc's START_LATCH: the names must resolve and name nets of the
     leaf blocks that the loop bench simulates (a name missing here fails the scan's start)."""
-    latch = loopbench.start_latch()
+    latch = loopbench.START_LATCH
     assert latch and all(v in (0, 1) for _, v in latch)
     text = "\n".join(p.read_text() for p in (loopbench.ROOT / "circuits").glob("*.spice"))
     for node, _ in latch:
