@@ -595,8 +595,8 @@ def start_nodeset(s: Setup, bands: list[tuple[float, int]],
                   levels: list[tuple[float, int]]) -> list[str]:
     """The scan deck's .nodeset (the one deck that starts from an operating point): deck
     calib_op, the scan's body (its ring kicked) with the logic's latches held in a known state
-    by .ic (START_LATCH, as bench osc's start: at a ring at rest the level shifters of sel, div8 and outbuf
-    are bistable, docs/failures/75), whose initial transient solution gives every node's
+    by .ic (START_LATCH, as bench osc's start: at a ring at rest the level shifters of sel, div8
+    and outbuf are bistable, docs/failures/75), whose initial transient solution gives every node's
     voltage. Without it the whole mdll's operating point did not converge at ff 1.89 V -40 C
     (dynamic gmin, true gmin and source stepping failed: docs/failures/83). Fails when that
     operating point needed ngspice's transient fallback."""
