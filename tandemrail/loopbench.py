@@ -88,6 +88,10 @@ ACQ_CYCLES = 56 + ACQ_BLANK  # closed loop: reference cycles of acquisition befo
 LOCK_WINDOW = 2 * measure.LOCK_CYCLES   # the 32 judged cycles and the 32 before them
 AFTER_STEP = measure.AGREE_CYCLES       # cycles recorded after the reference step
 REF_STEP = 1e-3        # the reference step: +0.1 % of frequency
+F_LOOP_STEP = 640e6    # the realigned and settle decks' step: steps_loop a cycle of 640 MHz at every
+                       # reference. At 400 MHz, steps of 1/35 of the ring's own cycle (71 ps) took
+                       # 7.8 Newton iterations a time point and a quarter of the points rejected;
+                       # at 44.6 ps the ring's edges converge in fewer (docs/runs/simulator.md)
 
 
 class LoopBenchError(RuntimeError):
@@ -120,7 +124,8 @@ class Setup:
                                  # the gain trim's K from the calibration
     acq_cycles: int = ACQ_CYCLES  # closed loop: cycles before the 64-cycle lock window
     steps_freq: int = 20         # time steps a ring cycle (at F_SCAN_MAX) in the band scan
-    steps_loop: int = 35         # time steps a ring cycle in the realigned decks
+    steps_loop: int = 35         # time steps a ring cycle at F_LOOP_STEP in the realigned and
+                                 # settle decks (`loop_f_step`)
     parents_dir: Path | None = None   # development runs only: parents from another folder
     extra_saves: list = field(default_factory=list)   # development runs only: more vectors
     log: list = field(default_factory=list)
@@ -133,6 +138,13 @@ class Setup:
     @property
     def tref(self) -> float:
         return 1e-6 / self.fref_mhz
+
+    @property
+    def loop_f_step(self) -> float:
+        """The frequency whose cycle the realigned and settle decks' time step divides into
+        steps_loop steps: the fastest output, F_LOOP_STEP, at every reference (44.6 ps), so that
+        a slower ring gets more steps a cycle, not longer steps."""
+        return max(self.fout, F_LOOP_STEP)
 
     @property
     def n_cycles(self) -> int:
@@ -673,10 +685,10 @@ def _settle(s: Setup, tag: str, band: int, level: int, start: dict, nodes: list[
             span: float, tol: float) -> dict:
     """A settle deck: the ring of `start` (a running ring's state, `state_nodes`, its tuning path
     already at this level's DC solution where the level changed: `move_tuning`) continued in
-    `band` at DAC `level`, MODE 0, at the closed loop's time step (Setup.steps_loop a cycle at
-    8 x fref: trap integration slows a ring by a fraction of a percent that grows with the step,
-    docs/runs/loop.md, so the settle decks and the loop must share it for the level to hold in the
-    loop). The frequency is the asymptote of its approach (`measure.settled_approach`: windows of
+    `band` at DAC `level`, MODE 0, at the closed loop's time step (Setup.steps_loop a cycle of
+    Setup.loop_f_step: trap integration slows a ring by a fraction of a percent that grows with
+    the step, docs/runs/loop.md, so the settle decks and the loop must share it for the level to
+    hold in the loop). The frequency is the asymptote of its approach (`measure.settled_approach`: windows of
     SETTLE_WINDOW cycles from SETTLE_FROM on, the tail fitted with one exponential), read once the
     record ends within `tol` of it (and, were SETTLE_EXTRAPOLATE above it, within that over a tail
     that spans the fit's time constant); a deck that has not settled, or whose approach the fit
@@ -686,8 +698,8 @@ def _settle(s: Setup, tag: str, band: int, level: int, start: dict, nodes: list[
     cur, t_span = start, span
     for more in range(SETTLE_TRIES + 1):
         name = tag if more == 0 else f"{tag}_more{more}"
-        tvec, vec = _open_loop(s, name, [(0.0, band)], [(0.0, level)], t_span, nodes, s.fout,
-                               s.steps_loop, cur)
+        tvec, vec = _open_loop(s, name, [(0.0, band)], [(0.0, level)], t_span, nodes,
+                               s.loop_f_step, s.steps_loop, cur)
         edges = _ring_edges(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"])
         if len(edges) < 2 * SETTLE_WINDOW + 1:
             raise DesignMiss(f"the ring did not oscillate in band {band} at DAC level {level}")
@@ -948,7 +960,7 @@ def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: 
         src_edges = ref_step_edges(s.tref, step_at, n_cycles - step_at, REF_STEP)
         t_stop = float(src_edges[-1])
     body, cos = loop_body(s, cal, tag, mode, k_step, t_release, src_edges, t_ref0)
-    tmax = 1.0 / s.fout / s.steps_loop
+    tmax = 1.0 / s.loop_f_step / s.steps_loop
     saves = ["v(xmdll.fbp)", "v(xmdll.fbn)", REFP_V, REFN_V,
              "v(refck)", "v(early)", "v(out)", "i(vsup)", "v(xmdll.vddr)", "v(xmdll.vctrl)",
              "v(xmdll.xro.sel)"]
@@ -957,7 +969,8 @@ def _loop_deck(s: Setup, cal: dict, tag: str, mode: int, k_step: int, n_cycles: 
     saves = list(dict.fromkeys(saves))
     s.say(f"running {tag}: {n_cycles} reference cycles, MODE {mode}, band {cal['band']}, "
           f"preset {preset} (level {cal['level']:.3f}), step {k_step}, {s.steps_loop} steps a "
-          "ring cycle" + ("" if step_at is None else f", reference step at edge {step_at}"))
+          f"cycle of {s.loop_f_step / 1e6:.0f} MHz"
+          + ("" if step_at is None else f", reference step at edge {step_at}"))
     tvec, vec = _transient(s, tag, title, body, saves, tmax, t_stop)
     try:
         log = cos.read_log()

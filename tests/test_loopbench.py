@@ -993,3 +993,16 @@ def test_the_scans_known_start_names_nets_of_the_netlist():
         cell = {"xsel": "sel", "xdiv8": "div8", "xob": "outbuf"}[inst]
         assert net in loopbench.internal_nodes(text, cell), node
     assert loopbench.START_OP_TRAN.startswith("tran ")
+
+
+def test_realigned_and_settle_decks_share_one_step_at_both_references(tmp_path):
+    # the step is steps_loop a cycle of 640 MHz at 50 and 80 MHz alike: a 400 MHz ring gets more
+    # steps a cycle (56), not 71 ps steps
+    steps = {}
+    for fref in (50.0, 80.0):
+        s = loopbench.Setup(header=Path("h"), netlist=Path("n"), run_dir=tmp_path, corner="tt",
+                            vdd=1.8, fref_mhz=fref)
+        steps[fref] = 1.0 / s.loop_f_step / s.steps_loop
+    assert steps[50.0] == steps[80.0]
+    assert steps[80.0] * 1e12 == pytest.approx(1e12 / 640e6 / 35, abs=1e-9)
+    assert 1.0 / (400e6 * steps[50.0]) == pytest.approx(56.0, abs=0.01)

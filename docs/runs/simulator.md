@@ -23,3 +23,31 @@ Reading: the ring's readings are settled to 0.1 % (a start or settle deck) and 0
 segment), and the regulator's point to about 0.1 mV; every setting that saved CPU moved one of
 them by more (a millivolt of VDDR is some 0.1 to 0.5 % of frequency). The benches keep ngspice's
 default tolerances; their CPU is cut by simulating less (fewer and shorter decks), not coarser.
+
+## 2026-12-20, the loop's time step
+
+Pieces of bench loop's decks, run by hand from the run folders of docs/runs/loop.md run 96 (ff,
+50 MHz: its calib_band_15 deck cut to 60 ns, band 15 at level 7, MODE 0; its closed_loop deck cut to
+120 ns, 6 reference cycles from the release) and run 65 (tt, 80 MHz: its closed_loop deck cut to
+100 ns), each with `rusage` (schematic, the decks as the bench wrote them but for the stop time and
+the one setting named). Runs 9 and 13's first line had the machine to themselves; the others ran
+beside 8 to 11 simulations, where one Newton iteration took 9.7 ms of CPU against 5.2 ms on the idle
+machine (the same deck): CPU time is compared here by Newton iterations, not seconds.
+
+| # | Deck | Setting | Newton iterations, accepted / rejected time points | Reading |
+|---|---|---|---|---|
+| 9 | run 96's calib_band_15, 60 ns | as the bench runs it: step bound 71.4 ps (35 steps a 400 MHz cycle) | 15,421; 1,502 / 485 (7.8 iterations a point); 103.6 s of CPU, 23 s of it reading the netlist and expanding its subcircuits and parameters; a 30 ns piece with `rusage all`: 34.3 s in the transient, 27.4 s of it the device load (3.5 ms an iteration), 3.9 s factoring, 1.1 s solving | the device evaluations are four fifths of the transient |
+| 10 | as 9 | itl4=40; vntol=1e-5; abstol=1e-10; chgtol=1e-13; rshunt=1e12; gmin=1e-15 (one at a time) | 15,421; 15,114; 14,520; 15,334 (1,185 / 174); 15,890; 14,885 | none saves more than 6 % of the iterations, and each is a tolerance: not pursued |
+| 11 | as 9, diagnostic only: idac, lpf, fdac and bias replaced by ideal VCTRL and NBIAS | - | 15,242; 1,500 / 484 | the tuning path's blocks are not what costs the iterations: the ring at 71 ps steps is |
+| 12 | as 9 | step bound 50, 35 and 25 ps | 13,516 (1,618 / 318); 10,530 (1,934 / 209; 4.9 a point); 11,910 (2,560 / 149) | at 35 ps the ring's edges converge in fewer iterations: 32 % fewer than at 71 ps |
+| 13 | run 96's closed_loop, 120 ns | 71.4 ps (as run); 35 ps | 30,277 (3,018 / 991), 158.4 s of transient on the idle machine; 21,240 (3,911 / 409) | 30 % fewer iterations at 35 ps |
+| 14 | run 65's closed_loop, 100 ns (tt 80 MHz) | 44.6 ps (as run: 35 steps a 640 MHz cycle); 35 ps; 30 ps | 16,542 (2,879 / 587; 4.8 a point); 17,763 (3,346 / 432); 18,537 (3,708 / 286) | at 640 MHz a finer step costs more (+7 %, +12 %) |
+
+Reading: the iterations a time point grow with the step past some 40 ps whatever the ring's
+period, so steps of a fixed fraction of a 400 MHz ring's cycle (71 ps) cost more than finer ones.
+Bench loop now bounds the step of its realigned and settle decks at 35 steps a cycle of 640 MHz
+(44.6 ps) at both references (loopbench.F_LOOP_STEP): at 80 MHz nothing changes; at 50 MHz the step
+is finer (more accurate, not coarser), and runs 12 and 13 put the saving between 12 and 30 % of the
+iterations. Bench osc's decks already run at 40 ps (tandemrail/osc.py STEPS_PER_CYCLE, F_STEP). The
+A/B of the 50 MHz figures is the CI command's run of this tree against the development runs of the
+same circuits at 71.4 ps (docs/runs/loop.md).
