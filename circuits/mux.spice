@@ -18,7 +18,10 @@
 *   level: the output never floats and no inner node holds a stale level. The SEL/SELB edges couple
 *   into each output through one NMOS and one PMOS gate each way (SEL: the REF gate's NMOS and the
 *   FB gate's PMOS; SELB: the others), equal widths, so their kicks cancel but for the SEL-to-SELB
-*   skew, 180-260 ps before the edge.
+*   skew (34-79 ps; both lines switched 0.14-0.29 T before the edge and back 0.22-0.37 T after it,
+*   circuits/sel.spice). Every path must be switched before the ring's next edge reaches the
+*   multiplexer at +T/2: REFP is still high there, and a reference gate still on holds the output
+*   against FBP (docs/failures/85).
 *   SEL/SELB swing 0 to 1.8 V (from sel on VDD): the NMOS of a gate sees 1.8 V, the PMOS 0 V, so an
 *   open gate conducts over the whole 0..VDDR swing and a shut one is off with margin.
 * Sizes (block-development runs of the xro development deck tandemrail/refpath.py, run folder
@@ -36,17 +39,17 @@
 * Cross-coupled pair: NMOS nfet_01v8 W=0.42 L=0.15, PMOS W=2 L=0.15, half of dcell's (kept from the
 *   tristate form, where the full pair slowed the mux by 2 % on the ring); the dcells hold the
 *   halves in antiphase.
-* Dummy tap load on OUTP and OUTN: the mux output is the only ring node with no tap (d1 feeds sel,
-*   d2 div8, d3 outbuf, d4 the detector), so each output carries one dummy gate equal to a tap's
-*   input device (nfet_01v8_lvt W=2.0 L=0.15, the DCVS input of sel, div8 and outbuf), drain,
-*   source and body on VSS.
+* Tap on OUTP and OUTN: sel's select-window level shifter (its WTAP/WTAPB, one nfet_01v8_lvt
+*   W=2.0 L=0.15 gate a side, as every ring node's tap: d1 feeds sel's clock tap, d2 div8, d3
+*   outbuf, d4 the detector). These outputs carried a dummy gate of that size until sel took them
+*   as its window tap (docs/failures/85), so their load is unchanged.
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
 * Every device has nf = 1; parallel 1 um PMOS fingers are one instance with m = N (mult = N for
 *   mismatch): the same model bin as a single finger (ngspice picks a wrong bin for nf > 1 without
 *   ngbehavior=hsa, docs/failures/03).
-* Wire load (0.5 fF + 0.3 fF a terminal): OUTP/OUTN carry 9 terminals here (the four gate
-*   devices' drains, the pair's two drains and two gates, the dummy gate) plus 6 of the fan-out
-*   (d1's 2 gates, the bank's 4 plates): 5.0 fF; each inverter node has 4: 1.7 fF.
+* Wire load (0.5 fF + 0.3 fF a terminal): OUTP/OUTN carry 8 terminals here (the four gate
+*   devices' drains, the pair's two drains and two gates) plus 7 of the fan-out (d1's 2 gates,
+*   sel's window tap gate, the bank's 4 plates): 5.0 fF; each inverter node has 4: 1.7 fF.
 * SEL/SELB load (for sel): each line drives two NMOS (4 um) and two PMOS (4 um) gates: 16 um of
 *   gate a line, against 38 um in the tristate form.
 .subckt mux VDDR VSS FBP FBN REFP REFN SEL SELB OUTP OUTN
@@ -75,9 +78,6 @@ XMNXN OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 XMPXN OUTN OUTP VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 XMNXP OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPXP OUTP OUTN VDDR VDDR sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
-* dummy tap loads (gates only; sources and drains on the rails)
-XMNDP VSS OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNDN VSS OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ccw_OUTP OUTP VSS 5f
 Ccw_OUTN OUTN VSS 5f
 Ccw_fin fin VSS 1.7f

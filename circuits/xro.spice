@@ -24,9 +24,11 @@
 *   +6.6 / -4.6 ps (runs s7 and dev9 of tandemrail/refpath.py); other first stages tried (docs/
 *   runs/refpath.md) did no better over VDDR.
 * Taps (each ring node carries one tap input, so the five stages see equal loads):
-*   d1 -> sel (CKTAP = D1P, CKTAPB = D1N); d2 -> div8 (CK = D2P, CKB = D2N);
-*   d3 -> OUTP/OUTN -> outbuf (outside); d4 -> FBP/FBN -> detector (outside) besides the mux;
-*   the mux outputs have no tap: the mux carries its own dummy tap gates (see mux.spice).
+*   mux -> sel's select window (WTAP = MP, WTAPB = MN); d1 -> sel's flip-flop clock (CKTAP =
+*   D1P, CKTAPB = D1N); d2 -> div8 (CK = D2P, CKB = D2N); d3 -> OUTP/OUTN -> outbuf (outside);
+*   d4 -> FBP/FBN -> detector (outside) besides the mux. sel takes the mux outputs, one stage
+*   earlier than d1, so that its window closes before the ring's next edge reaches the mux
+*   (docs/failures/85); they carried a dummy tap gate in the mux before.
 * Banks: eighteen. Ten, one on every ring node of all five stages (the mux outputs included), so
 *   that the five stages stay equal (docs/architecture.md, Ring taps: every ring node carries one
 *   bank); the blocks page's "bank x8" counts the four dcells' nodes only. Eight on the reference
@@ -66,7 +68,7 @@ xd1 VDDR VSS MP MN D1P D1N dcell
 xd2 VDDR VSS D1P D1N D2P D2N dcell
 xd3 VDDR VSS D2P D2N OUTP OUTN dcell
 xd4 VDDR VSS OUTP OUTN FBN FBP dcell
-xsel VDD VSS DIV D1P MODE SEL SELB D1N sel
+xsel VDD VSS DIV D1P MODE SEL SELB D1N MP MN sel
 xdiv8 VDD VSS D2P RSTB DIV D2N div8
 xbk_mp MP VSS B0 B1 B2 B3 bank
 xbk_mn MN VSS B0 B1 B2 B3 bank

@@ -134,10 +134,28 @@ def refpath_cut(parents: str) -> str:
     out_nets = {mux_nets[8].lower(), mux_nets[9].lower()}
     loads = [i for i in others if i not in comp and out_nets & {n.lower() for n in i[1]}]
     mux_nets[6], mux_nets[7] = "SELX", "SELBX"
-    lines = [".subckt det_refpath VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFP REFN REFCK "
-             "REFCKB SELX SELBX"]
+    ports = ["VDD", "VDDR", "VSS", "REF", "MODE", "RSTB", "B0", "B1", "B2", "B3", "FBP", "FBN",
+             "REFP", "REFN", "REFCK", "REFCKB", "SELX", "SELBX"]
+    lines = [".subckt det_refpath " + " ".join(ports)]
     for name, nets, cell in comp + [(mux[0], mux_nets, "mux")] + loads:
         lines.append(f"{name} {' '.join(nets)} {cell}")
+    # A load's nets that nothing else in the cut touches are its outputs or inputs that the cut
+    # does not drive (sel takes the mux outputs as its select-window tap, and its DIV comes from
+    # div8, which is not in the cut): each gets a DC path to VSS, so that an input sits at 0
+    # (sel idle, SEL low) and the deck has no floating gate node.
+    known = {x.lower() for x in ports} | GLOBAL_NETS
+    for _, nets, _ in comp + [(mux[0], mux_nets, "mux")]:
+        known |= {n.lower() for n in nets}
+    count: dict[str, int] = {}
+    for _, nets, _ in loads:
+        for n in {x.lower() for x in nets}:
+            count[n] = count.get(n, 0) + 1
+    tied = []
+    for _, nets, _ in loads:
+        for n in nets:
+            if n.lower() not in known and count[n.lower()] == 1 and n.lower() not in tied:
+                tied.append(n.lower())
+                lines.append(f"rtie_{n} {n} VSS 1e9")
     lines.append(".ends det_refpath")
     return "\n".join(lines) + "\n"
 

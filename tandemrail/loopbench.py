@@ -586,6 +586,7 @@ START_OP_TRAN = "tran 1e-11 2e-11"  # calib_op: its initial transient solution i
 # sel's flip-flops as MODE = 0 leaves them (SEL low): a DC solution at every corner
 # (docs/failures/75; bench osc's start and this bench's calib_op hold it).
 START_LATCH = (("xmdll.xro.xsel.lsn", 1), ("xmdll.xro.xsel.lsp", 0),
+               ("xmdll.xro.xsel.wlsn", 1), ("xmdll.xro.xsel.wlsp", 0),
                ("xmdll.xro.xdiv8.lsn", 1), ("xmdll.xro.xdiv8.lsp", 0),
                ("xmdll.xob.lsn", 1), ("xmdll.xob.lsp", 0),
                ("xmdll.xro.xsel.q1", 0), ("xmdll.xro.xsel.q2", 0))

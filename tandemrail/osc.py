@@ -133,7 +133,7 @@ OPTRAN = loopbench.OPTRAN           # operating point: Newton, gmin and source s
 OPTRAN_NOTE = loopbench.OPTRAN_NOTE
 # The start's known state (docs/failures/75): at the symmetric operating point the ring's taps into
 # the VDD logic are equal, so each level shifter there (cross-coupled PMOS over two lvt NMOS on a
-# tap pair: sel on D1P/D1N, div8 on D2P/D2N, outbuf on TAPP/TAPN) has two latched DC states and a
+# tap pair: sel's on D1P/D1N and on MP/MN, div8 on D2P/D2N, outbuf on TAPP/TAPN) has two latched DC states and a
 # symmetric one between them, and the operating point of the whole MDLL depends on which one
 # ngspice's stepping falls into (at ss 1.71 V -40 C on the blocks of ca67263 none: Newton, gmin and
 # source stepping failed). With the level shifters' clocks static, sel's two flip-flops hold

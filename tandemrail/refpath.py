@@ -16,9 +16,12 @@ tested in tests/test_refpath.py):
 - d_fb: the same for the ring's own edges in the other, free-running, cycles of that reference
   cycle: the feedback path's delay through the multiplexer;
 - dt = d_ref - d_fb: where the injected edge leaves the multiplexer against where the ring's own
-  edge would have left it, had the two inputs crossed together. In lock the detector aligns the
-  two input edges and dt is the phase step that the output takes once every reference cycle:
-  20 log10(fout * dt) dBc is the spur it makes.
+  edge would have left it, had the two inputs crossed together;
+- step: the period that starts on the injected edge less the free-running periods after it
+  (`injected_step`): what the injection, or the select line switching back, does to the ring's
+  next edges. In lock the detector aligns the two input edges and dt + step is the phase step
+  that the output takes once every reference cycle: 20 log10(fout * |dt + step|) dBc is about
+  the spur it makes (the lock deck's edge spur measures it directly).
 
 Run sequence of `match_point` (one corner, temperature, VDDR and band): an alignment deck finds the
 ring's free-running period and the feedback edge inside the first select pulse (the ring's phase
@@ -119,6 +122,25 @@ def period_sequence(mux, ref) -> list[list[float]]:
                                f"and {r_next * 1e9:.3f} ns")
         seqs.append([float(x) for x in np.diff(mux[a:b + 1])])
     return seqs
+
+
+def injected_step(seqs) -> float:
+    """The injected cycle's excess (s): in each reference cycle's list of `period_sequence`, the
+    period that starts on the injected edge less the mean of the free-running periods after it
+    (all but the first and the last, which ends on the next injected edge); the mean over the
+    cycles. dt counts where the injected edge leaves the multiplexer; this counts what the
+    injection does to the ring's next edges (a select line that switches while the next ring
+    edge passes the multiplexer lengthens that period: docs/failures/85). In lock (e = 0) the
+    output's phase step once a reference cycle is dt plus this step."""
+    steps = []
+    for s in seqs:
+        s = np.asarray(s, dtype=float)
+        if s.ndim != 1 or s.size < 3 or not np.isfinite(s).all():
+            raise RefPathError("each reference cycle needs three or more finite periods")
+        steps.append(s[0] - s[1:-1].mean())
+    if not steps:
+        raise RefPathError("no reference cycle")
+    return float(np.mean(steps))
 
 
 def select_timing(t, sel, vdd: float, ref_edges, t_ring: float) -> dict:
@@ -357,7 +379,9 @@ def _measure(p: Point, t, v, t_ring: float, after: float) -> dict:
     o_edges = out[(out >= o0) & (out < o0 + (N_MEAS - 1) * t_ref - 0.5 * t_ring)]
     dt = float(np.mean([c["dt"] for c in last]))
     sel = select_timing(t, v["v(xro.sel)"], p.vdd, [c["t_ref"] for c in last], t_ring)
-    return {"sel_rise_T": sel["rise_T"], "sel_fall_T": sel["fall_T"], "dt_ps": dt * 1e12, "dt_spread_ps": float(np.ptp([c["dt"] for c in last]) * 1e12),
+    return {"sel_rise_T": sel["rise_T"], "sel_fall_T": sel["fall_T"], "dt_ps": dt * 1e12,
+            "dt_spread_ps": float(np.ptp([c["dt"] for c in last]) * 1e12),
+            "step_ps": injected_step(seq) * 1e12,
             "e_ps": float(np.mean([c["e"] for c in last]) * 1e12),
             "e_drift_ps": float((last[-1]["e"] - last[0]["e"]) * 1e12),
             "d_ref_ps": float(np.mean([c["d_ref"] for c in last]) * 1e12),
@@ -403,7 +427,8 @@ def summary(name: str, r: dict) -> str:
         lines.append(
             f"  {tag}: Tref {m['t_ref_ps']:.1f} ps; SEL {m['sel_rise_T']:+.3f} T / "
             f"{m['sel_fall_T']:+.3f} T; dt {m['dt_ps']:+.1f} ps (spread "
-            f"{m['dt_spread_ps']:.1f}), e {m['e_ps']:+.1f} ps (drift {m['e_drift_ps']:+.1f}), "
+            f"{m['dt_spread_ps']:.1f}), injected-cycle step {m['step_ps']:+.1f} ps, e "
+            f"{m['e_ps']:+.1f} ps (drift {m['e_drift_ps']:+.1f}), "
             f"d_ref {m['d_ref_ps']:.1f}, d_fb {m['d_fb_ps']:.1f} ps; periods from the injected "
             f"edge " + " ".join(f"{x:.1f}" for x in m["periods_ps"]) +
             f"; edge spur mux {m['mux_spur_dbc']:.1f} / OUT {m['out_spur_dbc']:.1f} dBc; VDDR "

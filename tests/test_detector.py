@@ -163,6 +163,21 @@ def test_refpath_cut_keeps_the_reference_path_the_mux_and_its_loads():
     assert mux.split()[7:9] == ["SELX", "SELBX"]
 
 
+def test_refpath_cut_ties_a_load_input_that_the_cut_does_not_drive():
+    # sel on the mux outputs (its select-window tap): DIV would float in the cut
+    xro = XRO.replace("xsel VDD VSS DIV D1P MODE SEL SELB D1N sel",
+                      "xsel VDD VSS DIV D1P MODE SEL SELB D1N MP MN sel")
+    cut = detbench.refpath_cut(xro)
+    names = [ln.split()[0] for ln in cut.splitlines() if ln.startswith("x")]
+    assert names == ["xrefbuf", "xdref", "xbk_refp", "xmux", "xd1", "xbk_mp", "xsel"]
+    ties = {ln.split()[1] for ln in cut.splitlines() if ln.startswith("rtie_")}
+    assert ties == {"DIV", "SEL", "SELB"}
+    # with sel off the mux outputs nothing is left floating but d1's outputs, tied alike
+    ties_old = {ln.split()[1] for ln in detbench.refpath_cut(XRO).splitlines()
+                if ln.startswith("rtie_")}
+    assert ties_old == {"D1P", "D1N"}
+
+
 def test_refpath_cut_refuses_a_path_joined_to_the_ring():
     with pytest.raises(DetBenchError, match="feedback"):
         detbench.refpath_cut(XRO.replace("xdref VDDR VSS RAN RAP", "xdref VDDR VSS FBP RAP"))

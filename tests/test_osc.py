@@ -262,6 +262,8 @@ def test_start_latch_names_nodes_of_the_committed_cells():
     held = dict(osc.START_LATCH)
     for path in ("xmdll.xro.xsel", "xmdll.xro.xdiv8", "xmdll.xob"):
         assert {held[f"{path}.lsn"], held[f"{path}.lsp"]} == {0, 1}
+    # sel's second level shifter (its select-window tap on the mux outputs)
+    assert {held["xmdll.xro.xsel.wlsn"], held["xmdll.xro.xsel.wlsp"]} == {0, 1}
     # sel's flip-flops in the state MODE = 0 leaves them in, so SEL is low
     assert held["xmdll.xro.xsel.q1"] == 0 and held["xmdll.xro.xsel.q2"] == 0
 

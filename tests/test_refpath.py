@@ -14,7 +14,8 @@ import pytest
 
 from tandemrail import refpath
 from tandemrail.refpath import (RefPathError, cycle_match, detector_loads_ref, edge_spur_dbc,
-                                period_sequence, ripple_per_cycle, spur_estimate_dbc)
+                                injected_step, period_sequence, ripple_per_cycle,
+                                spur_estimate_dbc)
 
 T = 1.5e-9          # ring period
 D_FB = 150e-12      # feedback path's delay through the multiplexer
@@ -81,6 +82,34 @@ def test_period_sequence_puts_the_step_last():
         assert s[-1] == pytest.approx(T + 20e-12, abs=1e-15)
         assert s[0] == pytest.approx(T - 20e-12, abs=1e-15)
         assert s[3] == pytest.approx(T, abs=1e-15)
+
+
+def realigned_ring(n_cycles: int, dt: float, step: float, t0: float = 10e-9):
+    """A realigned ring in lock: the output edge injected dt late, the period after it step long
+    (the ring's next edge delayed), the other periods T; the reference period makes up the sum."""
+    t_ref = N * T + dt + step
+    ref = t0 + t_ref * np.arange(n_cycles)
+    mux = []
+    for r in ref:
+        m0 = r + D_FB + dt
+        mux += [m0] + [m0 + step + k * T for k in range(1, N)]
+    return ref, np.array(mux)
+
+
+@pytest.mark.parametrize("dt,step", [(0.0, 80e-12), (3e-12, -5e-12), (-20e-12, 0.0)])
+def test_injected_step_known_answer(dt, step):
+    ref, mux = realigned_ring(5, dt, step)
+    seq = period_sequence(mux, ref)
+    assert injected_step(seq) == pytest.approx(step, abs=1e-15)
+    # the period that ends on the next injected edge carries dt (here e = 0)
+    assert np.mean([s[-1] for s in seq]) == pytest.approx(T + dt, abs=1e-15)
+
+
+def test_injected_step_short_cycle_raises():
+    with pytest.raises(RefPathError):
+        injected_step([[T, T]])
+    with pytest.raises(RefPathError):
+        injected_step([])
 
 
 def test_period_sequence_short_record_raises():

@@ -113,7 +113,8 @@ a8 nq3 nq2 zero d_rst q3 nq3 bh_dff
 a10 [q3] [DIV] bh_dac
 .ends div8
 
-.subckt sel VDD VSS DIV CKTAP MODE SEL SELB CKTAPB
+.subckt sel VDD VSS DIV CKTAP MODE SEL SELB CKTAPB WTAP WTAPB
+* WTAP/WTAPB (the transistor sel's select-window tap on the mux outputs) are not used here
 az zero bh_pd
 b1 ckd VSS v = v(CKTAP)-v(CKTAPB)
 a1 [ckd] [d_ck] bh_adc

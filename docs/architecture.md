@@ -39,7 +39,7 @@ mux     VDDR VSS FBP FBN REFP REFN SEL SELB OUTP OUTN
 dcell   VDDR VSS INP INN OUTP OUTN
 bank    X VSS B0 B1 B2 B3
 div8    VDD VSS CK RSTB DIV CKB
-sel     VDD VSS DIV CKTAP MODE SEL SELB CKTAPB
+sel     VDD VSS DIV CKTAP MODE SEL SELB CKTAPB WTAP WTAPB
 saff    VDD VSS CK D DB Q QB DR DRB
 outbuf  VDD VSS IN OUT INB
 xro     VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK OUTP OUTN DIV REFCKB REFP REFN
@@ -49,7 +49,9 @@ mdll    VDD VSS REF OUT DIVOUT REFCK EARLY T0..T13 B0 B1 B2 B3 MODE LDOEN BIASEN
 
 Added ports: `REFCKB` (refbuf, xro) is the complement of REFCK, which clocks the resampling
 flip-flop of the detector on the falling reference edge (port `CKB` of bbpd); `CKB` of div8,
-`CKTAPB` of sel and `INB` of outbuf are the complementary ring tap. `REFP`/`REFN` of xro are the
+`CKTAPB` of sel and `INB` of outbuf are the complementary ring tap; `WTAP`/`WTAPB` of sel are a
+second tap pair, the mux outputs MP/MN, which time its select window (CKTAP/CKTAPB, d1's outputs,
+clock its flip-flops). `REFP`/`REFN` of xro are the
 reference pair at the multiplexer input, which bbpd takes as `RP`/`RN` and its first flip-flop as
 `DR`/`DRB`; `TAPP`/`TAPN` of refbuf are the dummy tap gates on the reference path's last copy input.
 `FB` of ldo is its feedback node, brought out for the fine path; `F0`..`F6` of mdll are the fine
@@ -76,10 +78,11 @@ code, which fdac (a block added beyond the blocks page's list) turns into a curr
 ## Ring taps
 
 The ring has five inverting stages a half (mux and four dcells), so neighbouring stage outputs are
-T/10 apart plus the half-period inversion. FB (d4 output) feeds the mux and the detector. d1 feeds
-sel (CKTAP, CKTAPB), d2 feeds div8 (CK, CKB), d3 feeds xro's OUTP/OUTN, which go on to outbuf. Every
-ring node carries one bank, and each stage output carries the same tap load (a dummy where a tap is
-not used), so that the five stages stay equal.
+T/10 apart plus the half-period inversion. FB (d4 output) feeds the mux and the detector. The mux
+outputs feed sel's select window (WTAP, WTAPB), d1 sel's flip-flop clock (CKTAP, CKTAPB), d2 div8
+(CK, CKB), d3 xro's OUTP/OUTN, which go on to outbuf. Every ring node carries one bank, and each
+stage output carries the same tap load (one 2 um lvt gate a side), so that the five stages stay
+equal.
 
 ## Reference path
 
@@ -95,7 +98,10 @@ because each copy passes on the full-swing stage's skew with a gain of about -0.
 
 With MODE = 1, sel makes one SEL pulse per DIV cycle. SEL rises in the low half-cycle of FBP before
 the edge to be replaced and falls in the high half-cycle after it, so that FBP and REFP agree at both
-switching moments and the mux output makes one clean edge, taken from REFP.
+switching moments and the mux output makes one clean edge, taken from REFP. Both lines must have
+switched back before FBP falls at +T/2, the next edge the mux passes (REFP is still high there):
+sel times the window from the mux outputs: both lines have switched 0.14-0.29 T before the edge
+and are back 0.22-0.37 T after it (circuits/sel.spice, docs/failures/85).
 
 ## Targets at tt (design targets, to be met with margin at ss and ff later)
 

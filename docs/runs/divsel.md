@@ -146,3 +146,34 @@ only div8 and sel replaced by the committed ones (build/dev/divsel/r2). SEL rose
 0.80-0.87 ns long. DIV rose 1.49-1.50 ns before each SEL rise. In the same 110 ns with the old
 sel (build/dev/divsel/r1), SEL rose at 89.62, 91.14, 92.82, 94.49 and 96.16 ns. The whole
 476 ns deck and the closed loop have not been rerun.
+
+## 2026-12-20, commit cfcdf2a (the select window on the mux outputs, docs/failures/85)
+
+Script: build/dev/runs/h_sel/dev/ringcheck.py (development script in the run folder, not kept in the
+repository), the same deck and checks as ringcheck.py above: refpath's deck, xro with the leaves
+of cfcdf2a (development copy build/dev/runs/h_sel/dev/v6, the same devices and nets), MODE = 1 from
+t = 0, RSTB released at 12 ns, REF every (8 + o) ring periods from a first edge at 20.3 ns, the
+ring period from refpath's alignment deck, 110 ring cycles at 60 steps a cycle. o = -0.3 puts the
+reference edge before SEL's rise: the multiplexer passes the reference's level at SEL's rise, the
+shortest d1-low half that the flip-flops meet (docs/failures/68); the reference is not captured
+there ("captured 0"), by design. Run folders build/dev/runs/h_sel/rc/fin_* and v6_*.
+
+| point | ring (MHz) | o (T) | SEL rise (T) | SEL fall (T), least | captured (last 5 pulses) | result |
+|---|---|---|---|---|---|---|
+| ss_-40C_b0_1.25V | 665.7 | -0.06 | -0.117 .. -0.115 | +0.232 | 5 of 5 | pass |
+| ss_-40C_b0_1.25V | 665.7 | +0.20 | -0.117 .. -0.115 | +0.497 | 5 of 5 | pass |
+| ss_-40C_b0_1.25V | 665.7 | -0.30 | -0.116 .. -0.115 | +0.203 | 0 of 5 | pass |
+| ss_125C_b0_1.10V | 691.1 | -0.06 | -0.141 .. -0.140 | +0.222 | 5 of 5 | pass |
+| ss_125C_b0_1.10V | 691.1 | +0.20 | -0.141 .. -0.140 | +0.481 | 5 of 5 | pass |
+| ss_125C_b0_1.10V | 691.1 | -0.30 | -0.140 .. -0.139 | +0.209 | 0 of 5 | pass |
+| ff_-40C_b0_1.085V | 702.8 | -0.06 | -0.217 .. -0.215 | +0.185 | 5 of 5 | pass |
+| ff_-40C_b0_1.085V | 702.8 | +0.20 | -0.217 .. -0.215 | +0.444 | 5 of 5 | pass |
+| ff_-40C_b0_1.085V | 702.8 | -0.30 | -0.223 .. -0.213 | +0.033 | 0 of 5 | pass |
+
+Pass: every SEL interval held 8 FBP rising edges and every pulse one, from the first pulse on (13
+or 14 pulses a run). SEL against the FBP edge inside the pulse: with o = -0.06 the reference
+edge comes 0.06 T before it, so the window stayed open 0.22-0.29 T after the reference edge;
+with o = +0.2 the ring waits for the reference inside the pulse. MODE = 0 (the ring's frequency
+sweep at ff -40 C band 0, 233 to 1016 MHz, build/dev/runs/h_sel/fs/ff_-40C_b0): SEL at most 22 mV,
+SELB at least 1.80 V. A development copy with the same flip-flops and smaller output gates
+(v5) passed the same three offsets at ss -40 C 666 MHz and ss 125 C 690 MHz.

@@ -138,3 +138,69 @@ tt 27 C, band 3, 708 MHz; -53.1 / -51.0 dBc at ss 125 C, band 15, 418 MHz; -53.6
 ff -40 C, band 0, 782 MHz: the reference path's own dt (-6.3 to +1.0 ps there) now sets the spur,
 as 20 log10(fout x dt) predicts (-51.6 dBc for 6.3 ps at 418 MHz). The specification's row
 (ref_spur, bench loop) has not been run on this state.
+
+## 2026-12-20, the select window against the ring's next edge (ea3c6fa before, cfcdf2a after)
+
+Command: `python3 -m tandemrail.refpath [--dev FOLDER] --out build/dev/runs/h_sel/ver --tag T_ --corner C
+--temp T --points B:V --fguess 300e6 --steps 120`; "before": the leaves of git HEAD with sel, mux
+and xro of ea3c6fa (development folder build/dev/runs/h_sel/dev/base), "after": git HEAD cfcdf2a (sel
+on the mux outputs, docs/failures/85). Run folders build/dev/runs/h_sel/ver/{base,new}_<point>. The
+bands and VDDRs: those of bench loop's calibrations at tt 27 C, ss 125 C and ff -40 C (640 MHz: the
+80 MHz runs' bands; 400 MHz: the 50 MHz runs'), and at the other temperature ends a VDDR in the
+regulator's range there with the band that gives about 640 and 400 MHz (a development deck that
+steps the band at that VDDR, build/dev/runs/h_sel/fs). The lock deck's figures (the reference period
+set so that the feedback edge meets the reference edge at the mux inputs, as the detector aligns
+them in lock); SEL rise / fall against the reference edge.
+
+New figure: the step, the period that starts on the injected edge less the free-running periods
+(`refpath.injected_step`, printed as "injected-cycle step"; earlier rows did not print it).
+dt counts where the injected edge leaves the mux; the step counts what the injection does to the
+ring's next edges. Before, at ss 125 C and ss -40 C, 640 MHz, the window closed after the ring's
+falling edge reached the mux at +T/2 and the step was +85 to +89 ps with dt near 0: the edge spur
+-24.8 and -26.3 dBc, as bench loop's -25.22 dBc at ss 80 MHz.
+
+Columns: replaced edge = the ring's own edge that the reference replaces (the one the detector
+compares) against the free-running edges, each timed from the mux output edge one period before it
+(positive: late); in lock the output's phase step once a reference cycle is about dt + step +
+replaced edge. Schematic; one sample (no mismatch).
+
+| Corner | Band | VDDR (V) | Ring (MHz) | SEL rise / fall (T) before | after | dt (ps) before / after | step (ps) before / after | replaced edge (ps) before / after | edge spur mux / OUT (dBc) before | after |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 4 | 1.250 | 645.2 | -0.154 / +0.418 | -0.196 / +0.283 | -3.4 / -1.9 | +4.8 / -3.3 | +0.5 / -2.8 | -54.2 / -55.2 | -45.7 / -45.0 |
+| tt -40 C | 12 | 1.250 | 407.0 | -0.182 / +0.361 | -0.245 / +0.240 | -7.4 / -6.5 | +2.4 / -2.3 | +2.8 / +1.7 | -54.4 / -53.3 | -49.1 / -48.4 |
+| tt 27 C | 3 | 1.140 | 635.4 | -0.145 / +0.427 | -0.202 / +0.283 | +0.4 / +1.4 | +2.9 / -3.8 | -0.2 / -2.7 | -53.9 / -54.7 | -50.7 / -50.4 |
+| tt 27 C | 11 | 1.145 | 398.1 | -0.179 / +0.367 | -0.253 / +0.238 | -2.3 / -1.4 | +0.2 / -2.5 | +2.0 / +3.2 | -65.4 / -63.0 | -60.7 / -59.3 |
+| tt 125 C | 2 | 1.030 | 636.4 | -0.136 / +0.448 | -0.201 / +0.285 | +0.9 / +1.3 | +7.1 / -2.4 | -0.3 / -0.6 | -46.2 / -46.7 | -58.8 / -59.0 |
+| tt 125 C | 9 | 1.020 | 400.9 | -0.172 / +0.385 | -0.252 / +0.241 | +0.6 / +1.1 | -1.6 / -0.8 | +1.1 / +3.8 | -65.3 / -62.5 | -57.2 / -57.0 |
+| ss -40 C | 4 | 1.370 | 636.8 | -0.150 / +0.449 | -0.144 / +0.319 | -11.1 / -7.7 | +85.3 / -0.5 | +0.6 / +0.2 | -26.3 / -26.5 | -45.9 / -45.0 |
+| ss -40 C | 11 | 1.370 | 406.9 | -0.178 / +0.380 | -0.201 / +0.279 | -16.9 / -14.6 | +11.8 / +4.2 | +2.5 / -3.6 | -47.2 / -49.6 | -43.2 / -43.3 |
+| ss 125 C | 0 | 1.100 | 689.6 | -0.121 / +0.493 | -0.140 / +0.329 | +0.4 / +2.6 | +116.6 / -4.2 | +0.6 / +0.3 | -21.7 / -21.7 | -53.4 / -59.9 |
+| ss 125 C | 1 | 1.110 | 644.0 | -0.128 / +0.476 | -0.152 / +0.321 | -0.2 / +1.5 | +88.8 / -4.3 | +0.5 / +0.3 | -24.8 / -24.8 | -54.4 / -61.5 |
+| ss 125 C | 8 | 1.133 | 401.0 | -0.169 / +0.393 | -0.220 / +0.271 | -1.9 / -0.5 | +2.3 / -1.1 | +0.5 / -2.2 | -69.1 / -65.3 | -55.8 / -55.6 |
+| ff -40 C | 5 | 1.155 | 638.0 | -0.164 / +0.387 | -0.246 / +0.240 | +0.7 / +1.3 | -1.8 / -4.4 | +0.9 / -0.4 | -65.2 / -62.8 | -51.3 / -49.9 |
+| ff -40 C | 15 | 1.155 | 396.9 | -0.192 / +0.340 | -0.292 / +0.205 | -1.7 / -1.1 | +0.5 / +1.9 | +1.7 / +12.6 | -64.8 / -60.8 | -46.9 / -48.7 |
+| ff 125 C | 6 | 1.030 | 643.2 | -0.164 / +0.401 | -0.246 / +0.245 | +0.6 / +0.9 | -1.7 / -0.5 | +0.5 / +2.5 | -61.5 / -58.3 | -55.5 / -55.0 |
+| ff 125 C | 15 | 0.985 | 392.5 | -0.193 / +0.354 | -0.289 / +0.210 | +0.6 / +0.8 | -1.2 / +5.1 | +1.3 / +12.7 | -67.7 / -64.1 | -43.8 / -43.2 |
+
+Findings:
+- Before, at ss 125 C (644, 690 MHz) and ss -40 C (637 MHz), the step was +85 to +117 ps and the
+  edge spur -21.7 to -26.3 dBc: SEL fell at +0.45 to +0.49 T and SELB later still, after the ring's
+  falling edge had reached the mux (docs/failures/85). Elsewhere the old design's step was -1.8 to
+  +11.8 ps (tt 125 C 636 MHz +7.1 ps, -46.2 dBc). Its SEL rise is given; its SELB fell after it (at
+  ss 125 C 644 MHz -0.03 T), so the window was whole only from then on.
+- After: the step -4.4 to +5.1 ps and dt -14.6 to +2.6 ps at every point, the edge spur -43.2 to
+  -61.5 dBc (multiplexer output), 8 dB or more inside the row's -35 dBc. SEL (the later of the two
+  lines at the opening) rises -0.14 to -0.29 T before the reference edge; SELB (the later at the
+  closing) is back +0.22 to +0.37 T after it.
+- Left: dt at ss -40 C (-7.7, -14.6 ps) is the reference pair's, as before (-11.1, -16.9 ps): it
+  crosses 85-112 mV above the feedback pair there. At ff, band 15 (393-397 MHz) the replaced edge
+  comes 12.6-12.7 ps late: the window's opening (SELB 214 ps after the mux output's crossing, SEL
+  46 ps later, ff -40 C) falls on d1's switching on that crossing (d1's delay 263 ps there; in a
+  rerun with d1 saved, build/dev/runs/h_sel/rp/v6_ff_-40C_b15_1.155V, that half's mux-to-d1 delay was
+  258.6 ps against 250.7 ps, d1-to-FB 735.4 against 730.1 ps). Where
+  the old design was clean (400 MHz, and tt and ff at 640 MHz) the new one's spur is 3 to 24 dB
+  higher. The step of about -4 ps at 640 MHz comes with the reference path alone driving the mux at
+  the edge: at ss 125 C, 631 MHz (development runs build/dev/runs/h_sel/rp/v6_* and base_*) the
+  reference pair crossed 43 mV below the feedback pair, the mux output's injected edge crossed
+  25 mV above its free edges (6 mV in the old design, whose feedback gates were still half on at
+  the edge), and d1 answered it 3.9 ps early.
