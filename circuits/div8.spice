@@ -11,10 +11,9 @@
 *   NMOS) and pulls qb high (PMOS 0.42), so DIV is held low and the stages hold still. In reset,
 *   rst = not RSTB (0.42/0.84 um) also discharges f1y through an NMOS (0.64 um) onto the node
 *   under the ck1 pull-down, during each ck1-high phase (when f1y's precharge is off, so nothing
-*   fights). Stage 1 then cannot evaluate at the release itself: without it, a release inside a
-*   ck1-high phase let qb1 fall at once, and the first DIV edge came 0.8 ns after the release
-*   wherever the ring stood, so the first select interval held 7 ring edges (docs/failures/67).
-*   With it, the first count is taken on the first rising ck1 after the release, and the first DIV
+*   fights). Stage 1 then cannot evaluate at the release itself (docs/failures/67: a release in a
+*   ck1-high phase cut the first select interval to 7 ring edges); the first count is taken on
+*   the first rising ck1 after the release, and the first DIV
 *   edge comes on the first or second ring edge.
 * Sizes: first TSPC stage NMOS 1.0 / PMOS 1.5 um (it runs at the ring rate), later stages
 *   0.64 / 0.84 um, clock inverter 0.84 / 1.68 um, L = 0.15 everywhere.
@@ -28,9 +27,8 @@
 *   Vgs = VDDR overpowers the minimum PMOS (about 5:1 at 1.0 V, tt) and each output falls fast
 *   (about 60 ps in the ring at 1.2 V, tt) and rises slowly through the PMOS (130-260 ps).
 *   W = 2 um keeps the tap pin near 5 fF (see the tap-load line of divsel.py --taps).
-* divsel.py (cited in this header): the block-development script benches/blocks/divsel.py, removed when
-*   tandemrail/refpath.py took over its ring deck (git history holds it); its figures are of
-*   the tristate multiplexer that circuits/mux.spice had then.
+* divsel.py: the removed block-development script benches/blocks/divsel.py (git history holds it);
+*   its figures are of the tristate multiplexer of that time (docs/failures/20).
 * Kit devices only; junction areas ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device;
 * wire load cw_<net> = 0.5 fF + 0.3 fF per device terminal on every inner net and output port
 * (docs/architecture.md). Sizes come from block-development runs (divsel.py and
@@ -53,10 +51,8 @@
 *   at every point run: tt 27 C, and tt, ss and ff at -40 C and 125 C. That is 167 to 1060 MHz in
 *   the vB runs, and 336 to 793 MHz with the committed sel (vC). DIV's rise came 0.18 T (0.22 ns)
 *   before the rising d1 edge that sel samples it on at ss 125 C, 824 MHz, and 0.43 T at
-*   481 MHz. The ripple's delay (about 0.9 ns at ss 125 C) sets that setup margin. With the delay
-*   held, the margin would close near 1.0 GHz at ss 125 C (an estimate, not a run). These DIV
-*   figures come from the vA run (div8 as before: the reset change does not touch the count
-*   path).
+*   481 MHz (run vA, the count path as now). The ripple's delay (about 0.9 ns at ss 125 C) sets
+*   that setup margin; it would close near 1.0 GHz at ss 125 C (an estimate, not a run).
 .subckt div8 VDD VSS CK RSTB DIV CKB
 XMNL1 lsn CK VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL2 lsp CKB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

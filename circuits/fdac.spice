@@ -26,11 +26,9 @@
 *     MCD 7.5 % narrower than MCO (its drain at VDD; +3.6 mV with equal widths).
 *   Charge of a change of side: X1 (F -> N) and a pass gate (F -> M) feed X2 (N -> G) and X3 (M ->
 *     GB) so that G and GB cross within 10-50 ps; half-size dummies (nfet W=0.42 L=0.15, S = D) on Y
-*     (gate GB) and Z (gate G) cancel the switches' overlap and half their channel: without them and
-*     with an earlier cut's drivers the charge of 63 <-> 64 at IFB (held at 1.1 V, tt 27 C) was +1.8
-*     / -3.8 fC, with them and these drivers +0.02 / -0.00 fC (1 LSB-ns: 5.2 aC). A cascode under
-*     each bit (to hide CS6's 64 unit drains) set the units' drains 0.1 V apart and gave DNL -0.55
-*     LSB at 63 -> 64; it was not kept.
+*     (gate GB) and Z (gate G) cancel the switches' overlap and half their channel: the charge of
+*     63 <-> 64 at IFB (held at 1.1 V, tt 27 C) +0.02 / -0.00 fC (1 LSB-ns: 5.2 aC; docs/failures/91).
+*     No cascode under each bit (docs/failures/92).
 * Measured (schematic; build/dev/fdac, reg7.py: bias, ldo and fdac, VCTRL at the ring's 640 MHz
 * VDDR, the ring's equivalent from bench reg's staircase; tt 27 C and tt, ss, ff at -40 / 125 C):
 *   point     uV/step (min..max)   c64-c0 c64-none -3dB FB/code t50 id/fdac carry      fdac VDD

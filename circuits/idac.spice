@@ -2,9 +2,9 @@
 * Ports: VDD VSS NBIAS T0..T13 IOUT. IOUT sources current into lpf. T_k at 1.8 V (kit cells):
 *   T_k = 1 steers cell k to IOUT, T_k = 0 to DMP, the dump, a node of this block that the dump
 *   regulator holds at IOUT's voltage: every cell always conducts, IOUT does not glitch, and a
-*   cell's common source CS moves little when the cell changes side (a dump at VSS moved CS by
-*   0.38 V and made the mean current follow the modulator's activity, docs/failures/08; a dump on
-*   VDDR let the modulator reach the ring past the post filter, docs/failures/80).
+*   cell's common source CS moves little when the cell changes side (a dump at VSS made the mean
+*   current follow the modulator's activity, docs/failures/08; a dump on VDDR let the modulator
+*   reach the ring past the post filter, docs/failures/80).
 * Current: every source is one PMOS segment, pfet W=8 L=4 (1.26 uA at tt 27 C), mirrored from the
 *   diode MPD (8 segments) fed by MNI (NBIAS unit copy, 10 uA, cascoded by MNIC lvt so that its Vds
 *   does not follow VDD). Base MPB 36 segments (45.4 uA), each cell 5 (6.31 uA): matched by
@@ -33,34 +33,32 @@
 *   20 uA; L = 0.25 keeps MD1 saturated at ss 1.71 V -40 C, level 14 (Vds 0.14 V; L = 0.35 leaves
 *   0.07 V, and at L = 0.15 the mirrors' drain-voltage error moved DMP by -65 mV at ff 125 C); with
 *   64 capacitor units |Z(DMP)| peaks at 1.03 times its DC value (46 units: 1.21 at ff -40 C).
-* Figures: schematic; bias, idac, lpf, ldo and the ring's equivalent on VDDR, decks of
-*   build/dev/dump, at the seven points (tt 27 C and tt, ss 1.71 V, ff 1.89 V at -40 and 125 C);
-*   "before" is the idac that dumped into VDDR.
+* Figures (schematic). Development decks of build/dev/dump (bias, idac, lpf, ldo and the ring's
+*   equivalent on VDDR; tt 27 C and tt, ss 1.71 V, ff 1.89 V at -40 and 125 C; docs/failures/80):
 * dcb.py: VCTRL at levels 2 / 7 / 12 tt 27 C 1.1072 / 1.1485 / 1.1773 V; tt -40 C 1.1949 / 1.2284 /
 *   1.2517; tt 125 C 0.9915 / 1.0443 / 1.0813; ss -40 C 1.2724 / 1.3061 / 1.3294; ss 125 C 1.0631 /
 *   1.1164 / 1.1536; ff -40 C 1.1171 / 1.1505 / 1.1738; ff 125 C 0.9217 / 0.9739 / 1.0106 (span over
-*   2..12 56.7 to 90.5 mV), within 1 uV of before. DMP - IOUT +11.1 to +17.2 mV at level 0, -11.6 to
-*   -18.2 mV at 14, within 12.2 mV over 2..12 (8 mismatch samples at tt 27 C, mm.py: -3.1 to +9.0 mV
-*   at level 7). Current from VDD at level 7: 210 uA at tt 27 C (base 45, cells 88, reference 10,
-*   dump regulator 66), 145 to 327 uA at the seven points; without the dump sink's 120 uA the tuning
-*   path draws 34 uA less (1174 against 1208 uA at tt 27 C).
-* csstep.py, toggle.py: CS's step at a change of side within 9.2 mV over levels 2..12 (before 0.2 to
-*   2.8 mV); cell 12 toggled at 12.5 MHz (tt 27 C) gives IOUT 0.87 fC a period less than its
-*   current's 253 fC a half period (before 0.60 fC; cell 6: 0.74 fC both).
+*   2..12 56.7 to 90.5 mV). DMP - IOUT +11.1 to +17.2 mV at level 0, -11.6 to -18.2 mV at 14,
+*   within 12.2 mV over 2..12 (8 mismatch samples at tt 27 C, mm.py: -3.1 to +9.0 mV at level 7).
+*   Current from VDD at level 7: 210 uA at tt 27 C (base 45, cells 88, reference 10, dump
+*   regulator 66), 145 to 327 uA at the seven points.
+* csstep.py, toggle.py: CS's step at a change of side within 9.2 mV over levels 2..12; cell 12
+*   toggled at 12.5 MHz (tt 27 C) gives IOUT 0.87 fC a period less than its current's 253 fC a half
+*   period (cell 6: 0.74 fC).
 * acpath.py: a level's path to VDDR at 12.5 / 25 MHz (.ac, level 7, against DC) is IOUT's own
 *   through lpf and the regulator: -39.7 / -65.2 dB at tt 27 C, -31.0 / -55.2 dB (ff -40 C) to -50.1
-*   / -76.4 dB (ss 125 C); before -23.0 / -27.1 dB at tt 27 C, -19.7 / -24.8 to -25.2 / -28.8 dB.
-* psr.py: IOUT/VDD (IOUT held, tt 27 C) 6.75 uA/V at 1 MHz as before; 6.99 / 19.8 / 93.5 uA/V at 1.6
-*   / 10 / 50 MHz against 6.93 / 19.7 / 92.9 (MD2's gate-drain capacitance to DD2, which follows
-*   VDD). The tuning path's least rejection of VCTRL, 0.1 to 50 MHz, 40.66 to 44.59 dB: within
-*   0.01 dB of before or better at each point.
-* opcheck.py: the mdll's operating point, as bench osc's start deck builds it, converges at the
-*   seven points. startup.py: VCTRL comes within 1 mV 2.5 to 3.7 us after BIASEN rises (tt 27 C, ss
-*   and ff -40 C; 0.14 to 0.17 us later than before), inside the sequencer's 5.4 us at 80 MHz.
-* Bench osc at ss 1.71 V -40 C (`signoff sim signoff/mdll.toml osc --corner ss --at temp=-40`, run
-*   folder build/dev/dump/osc_ss_m40): f_low_mhz 261.63, f_high_mhz 845.73, overlap_min_pct 56.97.
-* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy (nf = 1, copies by m with mult =
-*   m). Wire load: 0.5 fF + 0.3 fF per device terminal on every inner net and on IOUT.
+*   / -76.4 dB (ss 125 C).
+* psr.py: IOUT/VDD (IOUT held, tt 27 C) 6.75 / 6.99 / 19.8 / 93.5 uA/V at 1 / 1.6 / 10 / 50 MHz
+*   (above 1 MHz MD2's gate-drain capacitance to DD2, which follows VDD). The tuning path's least
+*   rejection of VCTRL, 0.1 to 50 MHz, 40.66 to 44.59 dB.
+* opcheck.py: bench osc's start operating point converges at the seven points. startup.py: VCTRL
+*   within 1 mV 2.5 to 3.7 us after BIASEN rises (tt 27 C, ss and ff -40 C; the sequencer: 5.4 us).
+* One cell in the loop's tuning path: 6.24 to 6.67 uA at the six sign-off points (docs/runs/model.md
+*   run 17, blocks of 3fb847b; its transfer to VDDR: circuits/lpf.spice). Bench osc at ss 1.71 V
+*   -40 C (`signoff sim signoff/mdll.toml osc --corner ss --at temp=-40`, build/dev/dump/osc_ss_m40):
+*   f_low_mhz 261.63, f_high_mhz 845.73, overlap_min_pct 56.97.
+* Junction areas ad = as = 0.29 W, pd = ps = 2 (W + 0.29) per copy (nf = 1, mult = m); wire load
+*   0.5 fF + 0.3 fF per device terminal on every inner net and on IOUT.
 
 .subckt idac VDD VSS NBIAS T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 IOUT
 * PMOS bias: NBIAS unit copy (10 uA) into a diode of 8 segments

@@ -6,22 +6,17 @@
 *   the same order (inverter, then gate), so they load REFP/REFN and FBP/FBN alike and, when
 *   selected, drive the output alike ("Clock Multiplication Techniques Using Digital MDLLs",
 *   Section IV-D: the reference path matched to the ring's).
-* Why a transmission gate after the inverter, not a clocked (tristate) inverter: in the tristate
-*   form (data device at the rail, select device at the output, the previous version of this file)
-*   the deselected reference path's inner node between the two NMOS sat at 0 V for half a
-*   reference period, and SEL rose about 260 ps before the reference edge while SELB fell 80 ps
-*   later: in between, both pull-ups were cut and the output, floating, shared charge with that
-*   node. The output sagged by about 60 mV before the injected edge (xro development deck
-*   tandemrail/refpath.py, tt 27 C, VDDR 1.17 V, band 3), which moved the injected edge 7 ps early
-*   even with a reference pair shaped like the feedback pair (docs/failures/20). Here each path's
-*   inverter always drives its own node, so when a gate opens it joins two driven nodes at the same
+* Why a transmission gate after the inverter, not a clocked (tristate) inverter: between the SEL
+*   and SELB edges the tristate form left the output floating against a stale inner node, which
+*   moved the injected edge 7 ps early (docs/failures/20). Here each path's inverter always drives
+*   its own node, so when a gate opens it joins two driven nodes at the same
 *   level: the output never floats and no inner node holds a stale level. The SEL/SELB edges couple
 *   into each output through one NMOS and one PMOS gate each way (SEL: the REF gate's NMOS and the
 *   FB gate's PMOS; SELB: the others), equal widths, so their kicks cancel but for the SEL-to-SELB
 *   skew (34-79 ps; both lines switched 0.14-0.29 T before the edge and back 0.22-0.37 T after it,
 *   circuits/sel.spice). Every path must be switched before the ring's next edge reaches the
 *   multiplexer at +T/2: REFP is still high there, and a reference gate still on holds the output
-*   against FBP (docs/failures/85).
+*   against FBP (docs/failures/87).
 *   SEL/SELB swing 0 to 1.8 V (from sel on VDD): the NMOS of a gate sees 1.8 V, the PMOS 0 V, so an
 *   open gate conducts over the whole 0..VDDR swing and a shut one is off with margin.
 * Sizes (block-development runs of the xro development deck tandemrail/refpath.py, run folder
@@ -42,7 +37,7 @@
 * Tap on OUTP and OUTN: sel's select-window level shifter (its WTAP/WTAPB, one nfet_01v8_lvt
 *   W=2.0 L=0.15 gate a side, as every ring node's tap: d1 feeds sel's clock tap, d2 div8, d3
 *   outbuf, d4 the detector). These outputs carried a dummy gate of that size until sel took them
-*   as its window tap (docs/failures/85), so their load is unchanged.
+*   as its window tap (docs/failures/87), so their load is unchanged.
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
 * Every device has nf = 1; parallel 1 um PMOS fingers are one instance with m = N (mult = N for
 *   mismatch): the same model bin as a single finger (ngspice picks a wrong bin for nf > 1 without

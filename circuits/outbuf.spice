@@ -4,77 +4,55 @@
 *   cross-coupled inverter pair (0.84/1.68 um) between a1 and c1: the level shifter's outputs
 *   each have one fast and one slow edge, but by symmetry their differential crossing is the
 *   same for both edges; the coupled pair makes a1's crossing follow it, which removed the
-*   8-10 % duty error of a plain inverter chain (simulated in the ring, tt 1.2 V: 40 % duty
-*   without the pair, 50.2 % with it). c1 carries a dummy inverter equal to a1's load.
+*   8-10 % duty error of a plain inverter chain (in the ring, tt 1.2 V: 40 % duty without the
+*   pair, 50.2 % with it). c1 carries a dummy inverter equal to a1's load.
 *   Tapered chain a1 -> 0.84/1.68 -> 2.4/4.8 -> 7/14 -> 20/40 um (NMOS/PMOS, L = 0.15), a
 *   fan-out of about 3 a stage into 0.3 pF.
 * Input stage (each tap pin loads the ring with one NMOS gate): DCVS level shifter, NMOS
 *   nfet_01v8_lvt W=2 L=0.15 on each tap phase, cross-coupled pfet_01v8 W=1.9 L=0.15 loads. The
 *   ring swings 0..VDDR (0.95-1.35 V), so a VDD inverter's threshold is never used: the lvt NMOS at
 *   Vgs = VDDR pulls its side down against the PMOS load that is still on, and the output that
-*   rises does so through the other PMOS. W = 2 um keeps the tap pin near 5 fF (see the tap-load
-*   line of divsel.py --taps).
-* Why the loads are W = 1.9 um (they were the minimum 0.42 um, docs/failures/64): each stage on
-*   VDD gets faster as VDD rises, and the slow rise through a minimum PMOS the most (its current
-*   goes as (VDD - |Vtp|)^a): with 0.42 um the whole buffer moved its delay by -268 ps/V in the
-*   ring at tt 50 MHz (bench model, docs/runs/model.md run 13) and by -359 ps/V at tt 27 C and
-*   -744 ps/V at ss -40 C in the development deck below. The pull-down, in contrast, works against
-*   the load that is still on, whose current grows with VDD while the NMOS's (Vgs = VDDR) does not:
-*   that part of the delay grows with VDD. A stronger load trades the first for the second. The
-*   balance depends on the NMOS's overdrive and on the tap's edge (VDDR and the band): the same
-*   width reads more positive in the ring (400 MHz, slower banked taps, VDDR 1.13-1.15 V) than in
-*   the development deck (600 MHz, VDDR 1.15-1.18 V). Width sweep, d(rise delay)/dVDD in ps/V:
-*   development deck, tt 27 / ss -40 / ff 125 C: 0.42 -359 / -744 / -192; 0.84 -274 / -540 /
-*   -155; 1.26 -232 / -429 / -130; 1.68 -181 / -296 / -113; 2.0 -128 / -100 / -99; 2.1 -106 / +4
-*   / -98; 2.15 -93 / +59 / -91; 2.2 -81 / +151 / -90; 2.5 +36 / +1443 / -77 (rows 0.84 to 2.2
-*   but 2.15 with the 0.42 um device's junction areas). In the ring (bench model's direct decks
-*   through build/dev/outbuf/inring.py, tt 27 C VDDR 1.143 V band 11 / ss 125 C 1.1295 V band 8
-*   / ff -40 C 1.150 V band 15, 50 MHz): 0.42 -268 (tt, bench model); 1.68 -127 (tt); 1.9 +86 /
-*   +7 / -109; 2.15 +171 / +261 (tt, ss; bench model runs). 1.9 um has the least worst case of
-*   the widths run in the ring at the 50 MHz points; bench model on it at the six sign-off points
-*   (docs/runs/model.md run 13b) reads +22 (tt 50), +93 (ss 50), -35 (ff 50), -84 (tt 80), -17
-*   (ss 80) and -130 ps/V (ff 80), each to about +-35 ps/V. No width run is under 100 ps/V in
-*   both decks at every point. Stronger loads turn steeply positive at ss -40 C (docs/failures/72); an
-*   AC-coupled self-biased input stage was run first and dropped (docs/failures/71).
-* divsel.py (cited in this header): the block-development script benches/blocks/divsel.py, removed when
-*   tandemrail/refpath.py took over its ring deck (git history holds it); its figures are of
-*   the tristate multiplexer that circuits/mux.spice had then.
+*   rises does so through the other PMOS. W = 2 um keeps the tap pin near 5 fF.
+* Why the loads are W = 1.9 um: the buffer's delay rides VDD (docs/failures/64). The slow rise
+*   through the load gets faster as VDD rises (its current goes as (VDD - |Vtp|)^a), while the
+*   pull-down works against the load that is still on, whose current grows with VDD: a stronger
+*   load trades the first for the second, and the balance moves with the tap's edge (VDDR, band).
+*   d(rise delay)/dVDD in ps/V by load width, development deck (below) at tt 27 / ss -40 /
+*   ff 125 C: 0.42 -359 / -744 / -192; 1.68 -181 / -296 / -113; 2.0 -128 / -100 / -99; 2.2 -81 /
+*   +151 / -90; 2.5 +36 / +1443 / -77. In the ring (build/dev/outbuf/inring.py, bench model's direct
+*   decks, 50 MHz: tt 27 C 1.143 V band 11 / ss 125 C 1.1295 V band 8 / ff -40 C 1.150 V band 15):
+*   1.9 +86 / +7 / -109, 2.15 +171 / +261 (tt, ss). 1.9 um has the least worst case of the widths
+*   run in the ring; no width is under 100 ps/V in both decks at every point; stronger loads turn
+*   steeply positive at ss -40 C (docs/failures/72); an AC-coupled input stage was dropped
+*   (docs/failures/71).
+* Table rows (tables/, tandemrail/sizing.py): inverters NMOS:PMOS 1:2, delay_inv.csv nfet_01v8
+*   L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at 1.8 V (tphl 81.1, tplh 85.2 ps, vm 0.872 V);
+*   delay_inv_ss.csv 107.0 ps at 1.71 V; delay_inv_ff.csv 67.3 ps at 1.89 V (wp_wn = 3: 83.9 ps at
+*   tt, no faster). Level shifter (W = 2 um table, |VDS| = 0.9 V): gmid_nfet_01v8_lvt.csv L = 0.15,
+*   VGS = 1.0 V, x 2 um, against gmid_pfet_01v8.csv L = 0.15, |VGS| = 1.8 V, x 1.9 um: 261 / 275 uA
+*   at tt, 194 / 263 uA at ss, 357 / 277 uA at ff. The pull-down does not overpower a load held
+*   fully on; it flips because the load's drain starts near VDD (little |VDS|) while the other
+*   side is released at once, so the width is set by the transient sweep above, not by these rows.
+* Measured (development deck build/dev/outbuf/ob.py, schematic: the buffer alone after two dcells
+*   of the ring on an ideal VDDR, 1.177 / 1.154 / 1.150 V at tt / ss / ff, driven by a 600 MHz
+*   differential pulse with 150 ps edges; OUT into 0.3 pF; VDD from its source through 1 ohm at the
+*   corner value -10 mV and +10 mV; 200 steps a cycle, trap; run folder build/dev/outbuf/ls_p1.9j).
+*   Delay is the tap's crossing to OUT at VDD/2; current is VDD's at 600 MHz:
+*   | point     | rise delay, d/dVDD | fall delay, d/dVDD | OUT 20-80 % rise/fall | duty %  | I(VDD) mA |
+*   | tt 27 C   | 468 ps, -148 ps/V  | 462 ps, -140 ps/V  | 68 / 48 ps            | 49.68   | 0.653     |
+*   | tt -40 C  | 486 ps, -161       | 477 ps, -142       | 70 / 44 ps            | 49.41   | 0.647     |
+*   | tt 125 C  | 464 ps, -130       | 465 ps, -129       | 67 / 54 ps            | 50.07   | 0.667     |
+*   | ss 125 C  | 602 ps, -123       | 602 ps, -118       | 79 / 62 ps            | 49.96   | 0.637     |
+*   | ss -40 C  | 682 ps, -183       | 665 ps, -146       | 89 / 52 ps            | 48.99   | 0.620     |
+*   | ff -40 C  | 385 ps, -121       | 381 ps, -113       | 57 / 36 ps            | 49.77   | 0.677     |
+*   | ff 125 C  | 383 ps, -103       | 386 ps, -107       | 61 / 50 ps            | 50.15   | 0.706     |
+*   Of the current, C V f of the 0.3 pF load alone is about half. In the ring at the six sign-off
+*   points (bench model's direct decks, docs/model.md section 4): docs/runs/model.md run 13b,
+*   d/dVDD +22 (tt 50), +93 (ss 50), -35 (ff 50), -84 (tt 80), -17 (ss 80), -130 ps/V (ff 80),
+*   each to about +-35 ps/V.
 * Kit devices only; junction areas ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device;
 * wire load cw_<net> = 0.5 fF + 0.3 fF per device terminal on every inner net and output port
-* (docs/architecture.md). Sizes come from block-development runs (divsel.py and
-* scratch sweeps in the divsel run folder). Table rows (tables/, tandemrail/sizing.py):
-*   Inverters (NMOS:PMOS 1:2): delay_inv.csv nfet_01v8 L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at
-*   1.8 V (tphl 81.1, tplh 85.2 ps, vm 0.872 V); delay_inv_ss.csv 107.0 ps at 1.71 V;
-*   delay_inv_ff.csv 67.3 ps at 1.89 V. wp_wn = 3 gives 83.9 ps (tt, 1.8 V): 2 is as fast and smaller.
-*   Level shifter (W = 2 um table, |VDS| = 0.9 V): gmid_nfet_01v8_lvt.csv L = 0.15, VGS = 1.0 V:
-*   130.5 uA/um (x 2 um = 261 uA) against gmid_pfet_01v8.csv L = 0.15, |VGS| = 1.8 V: 144.7 uA/um
-*   (x 0.42 um = 60.8 uA, the old load): 4.3:1 at tt; ss 193.8 / 58.2 uA (3.3:1), ff 356.9 /
-*   61.2 uA (5.8:1). With the 1.9 um load the same rows give 261 / 275 uA at tt (0.95:1), 194 /
-*   263 uA at ss, 357 / 277 uA at ff: the pull-down no longer overpowers a load held fully on by
-*   the table's figures, and flips only because the load's drain starts near VDD (little |VDS|)
-*   while the other side is released at once; that is why the load's width is set by the
-*   transient sweep above and its margin stated there, not by a ratio of these rows.
-* Measured (divsel.py, in the ring, OUT into 0.3 pF): tt OUT -0.03..1.85 V,
-*   rise (20-80 %) 67 ps, fall 48 ps, duty 50.2-50.3 %, 0.70 mA scaled to 640 MHz (0.665 mA at
-*   610 MHz); ss 1.71 V: 78 / 61 ps, duty 50.7-51.3 %, 0.67 mA at 640 MHz; ff 1.89 V: 57 / 36 ps,
-*   duty 50.1-50.2 %, 0.72 mA at 640 MHz. Of the 0.70 mA, C V f of the 0.3 pF load alone is
-*   0.35 mA. The current is scaled from 427-753 MHz runs (proportional to f), not run at 640 MHz.
-* Measured with the 1.9 um loads (development deck build/dev/outbuf/ob.py, schematic: the buffer
-*   alone after two dcells of the ring on an ideal VDDR, 1.177 / 1.154 / 1.150 V at tt / ss / ff,
-*   driven by a 600 MHz differential pulse with 150 ps edges; OUT into 0.3 pF; VDD from its source
-*   through 1 ohm at the corner value -10 mV and +10 mV; 200 steps a cycle, trap; run folder
-*   build/dev/outbuf/ls_p1.9j). Delay is the tap's crossing to OUT at VDD/2; current is VDD's at
-*   600 MHz. Old loads (0.42 um, run folder base) in brackets:
-*   | point     | rise delay, d/dVDD        | fall delay, d/dVDD        | OUT 20-80 % rise/fall | duty %        | I(VDD) mA     |
-*   | tt 27 C   | 468 ps, -148 (500, -359)  | 462 ps, -140 (502, -358)  | 68 / 48 ps (68 / 48)  | 49.68 (50.12) | 0.653 (0.648) |
-*   | tt -40 C  | 486 ps, -161 (524, -416)  | 477 ps, -142 (521, -408)  | 70 / 44 ps (70 / 44)  | 49.41 (49.82) | 0.647 (0.642) |
-*   | tt 125 C  | 464 ps, -130 (480, -295)  | 465 ps, -129 (491, -301)  | 67 / 54 ps (67 / 54)  | 50.07 (50.64) | 0.667 (0.659) |
-*   | ss 125 C  | 602 ps, -123 (616, -470)  | 602 ps, -118 (629, -477)  | 79 / 62 ps (79 / 62)  | 49.96 (50.79) | 0.637 (0.624) |
-*   | ss -40 C  | 682 ps, -183 (733, -744)  | 665 ps, -146 (726, -720)  | 89 / 52 ps (89 / 52)  | 48.99 (49.59) | 0.620 (0.613) |
-*   | ff -40 C  | 385 ps, -121 (406, -241)  | 381 ps, -113 (406, -238)  | 57 / 36 ps (57 / 36)  | 49.77 (50.04) | 0.677 (0.671) |
-*   | ff 125 C  | 383 ps, -103 (397, -192)  | 386 ps, -107 (406, -195)  | 61 / 50 ps (61 / 50)  | 50.15 (50.50) | 0.706 (0.700) |
-*   The tap pins' load is unchanged (the same input NMOS). In the ring at the six sign-off points
-*   (bench model's direct_0 / direct_1 decks, docs/model.md section 4): docs/runs/model.md, run 13.
+* (docs/architecture.md).
 .subckt outbuf VDD VSS IN OUT INB
 XMNL1 lsn IN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNL2 lsp INB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -21,17 +21,12 @@
 *     the injected edge came 4 ps earlier at tt 27 C, VDDR 1.17 V, band 3, runs v3 and v6 of
 *     tandemrail/refpath.py), one dummy tap gate each, and the first copy's gates.
 *   - REFCK: ten inverters X -> K1 .. K10 (p 0.84 / n 0.42; K8, K9 p 1.68 / n 0.84; K10 p 3.36 /
-*     n 1.68) and the driver MPK/MNK (p 6.0 / n 3.0). The detector's decision instant (REFCK's
-*     edge plus the flip-flop's aperture) had been trimmed against the reference pair at the
-*     multiplexer inputs with one inverter here and one VDDR stage in the reference path: REFCK
-*     rose 92.5 ps before the REFP - REFN crossing (tt 27 C, VDDR 1.17 V, band 3; run base2 of
-*     tandemrail/refpath.py with the previous refbuf, xro and mux). The copy stages put the
-*     crossing later; the chain restores REFCK at 93 ps before it at the same point (run
-*     ck_dev15). These are VDD-side delays and do not follow VDDR as the copy stages do: over
-*     the corners and VDDR REFCK led the crossing by 93 to 485 ps (docs/runs/refpath.md,
-*     docs/failures/23). The detector of bbpd as of commit de38490 compares the ring pair with
-*     the reference pair at the multiplexer (RP/RN) directly and needs REFCK only to lead both,
-*     which it does at every point run.
+*     n 1.68) and the driver MPK/MNK (p 6.0 / n 3.0): REFCK 93 ps before the REFP - REFN
+*     crossing at tt 27 C, VDDR 1.17 V, band 3 (run ck_dev15 of tandemrail/refpath.py). These are
+*     VDD-side delays and do not follow VDDR as the copy stages do: over the corners and VDDR REFCK
+*     led the crossing by 93 to 485 ps (docs/runs/refpath.md, docs/failures/23). bbpd compares the
+*     ring pair with the reference pair at the multiplexer (RP/RN) directly and needs REFCK only
+*     to lead both, which it does at every point run.
 *   - REFCKB: two inverters X -> B1 -> REFCKB (p 0.84 / n 0.42, then p 2.0 / n 1.0); its timing is
 *     not critical (it resamples half a reference period later).
 * Supply current: this stage and the copies switch at each reference edge, rising and falling

@@ -7,8 +7,7 @@
 *   ca rises when D rises past DB, at the pair's differential crossing, whatever the level of that
 *   crossing (0.45 to 0.7 V). B gives cb from DR/DRB the same way. Both tails share one bias node
 *   pb: the diode MPBD fed by the nfet MNBS (gate at VDD), decoupled to VDD by the MIM capacitor
-*   XCPB. A shared bias makes the bias devices' mismatch common to both tails (each tail with its
-*   own small diode drew its own current: docs/failures/54).
+*   XCPB; the shared bias makes the bias devices' mismatch common to both tails (docs/failures/54).
 *   Sense stage: clocked tail MNT (gate CK) and two input devices on its node Z: MNIP (ca) into X,
 *   MNIN (cb) into Y. CK rises before either comparator output, so the stage waits with no input
 *   current and then acts as an arbiter: the comparator output that rises first discharges its side
@@ -19,76 +18,47 @@
 *   by MNQB (SN = not SB); a weak keeper pair (L = 0.3) holds Q/QB while SB and RB are precharged.
 *   Polarity: the D pair's rising crossing before the DR pair's (with CK high) sets Q = 1.
 * Use in bbpd: the first flip-flop takes the ring's pair on D/DB and the reference pair on DR/DRB,
-*   clocked by REFCK, which must rise before the comparators' outputs do (through the reference
-*   path of commit 0486d40 REFCK leads the reference crossing by 128 ps at tt, band 3, 1.19 V, and
-*   lags it by 24 / 38 ps at ff -40 C / 125 C, band 0, 1.35 V, inside the comparators' delay). Its
-*   threshold is then the two comparators' matching. The resampler takes Q1/QB1 on D/DB and
-*   QB1/Q1 on DR/DRB (its arbiter then compares Q1 with QB1), clocked by REFCKB.
+*   clocked by REFCK, which must rise before the comparators' outputs do; its threshold is then the
+*   two comparators' matching. The resampler takes Q1/QB1 on D/DB and QB1/Q1 on DR/DRB (its
+*   arbiter then compares Q1 with QB1), clocked by REFCKB.
 * Sizes (bench detector, benches/detector.py, schematic with estimated wire loads, band 7, VDDR
 *   1.2 V unless named; docs/runs/detector.md, attempts 1-6 and the tail-fed variant's section):
-*   Comparator pfets W=20 L=0.15: at L=0.15 the kit's pfet threshold is 0.666 V against 0.913 V
-*   at L=0.3 (gmid_pfet_01v8.csv, tt 27 C), so at the crossing (VSG about 1.1 to 1.35 V) they are
-*   in strong inversion: 30.2 uA/um at |VGS| 1.1 V, gm/ID 4.3 (58.5 uA/um, gm/ID 2.9 at 1.3 V);
-*   W=20 for their Pelgrom sigma (5.856 mV um / sqrt(W L) = 1.51 mV): the sensitivity screens at
-*   ss 125 C gave -0.149 / +0.124 ps/mV for the falling / rising half's pfet.
-*   Tail pfets W=56 L=0.5 (about 0.57 mA each, 10 uA/um: gmid_pfet_01v8.csv L=0.5 gives 8.4
-*   uA/um at |VGS| 1.3 V, threshold 0.956 V): the tail's current against the pair's swing sets how
-*   the comparator weighs the two halves; tails of W=32, 44, 56, 72, 100 moved the nominal
-*   threshold at tt band 7 1.2 V from -3.66 to +0.44 ps at -40 C and from -0.13 to -2.86 ps at
-*   125 C; W=56 balances it best across the ends (docs/failures/54, 55). Bias diode W=1 L=0.5 fed
-*   by MNBS W=0.42 L=2 (about 10 uA, nearly flat over temperature: 56 : 1 to each tail).
-*   Bias capacitor XCPB, cap_mim_m3_1 22 x 22 um (about 0.99 pF at 2 fF/um^2 with the model's
-*   0.15 um a side): the shared pb carries one comparator's tail swing to the other and back to
-*   the pins; on a static DP/DN pair (tt, band 7, 1.2 V) the kickback was 3.41 / 3.25 mV pp
-*   (DP / DN) without it, 2.15 / 2.12 mV with 10 x 10 um, 0.87 / 1.01 mV with 22 x 22 um; the
-*   committed saff of a0a5622 (no tail) had 0.18 / 0.58 mV.
+*   Comparator pfets W=20 L=0.15: at L=0.15 the pfet threshold is 0.666 V against 0.913 V at L=0.3
+*   (gmid_pfet_01v8.csv, tt 27 C), so at the crossing (VSG 1.1 to 1.35 V) they are strongly
+*   inverted: 30.2 uA/um at |VGS| 1.1 V, gm/ID 4.3; W=20 for their Pelgrom sigma (5.856 mV um /
+*   sqrt(W L) = 1.51 mV): -0.149 / +0.124 ps/mV for the falling / rising half's pfet at ss 125 C.
+*   Tail pfets W=56 L=0.5 (about 0.57 mA each, 10 uA/um; gmid_pfet_01v8.csv L=0.5: 8.4 uA/um at
+*   |VGS| 1.3 V): the tail's current against the pair's swing sets how the comparator weighs the two
+*   halves; tails of W=32 to 100 moved the threshold at tt band 7 1.2 V from -3.66 to +0.44 ps at
+*   -40 C and from -0.13 to -2.86 ps at 125 C: W=56 balances the ends best (docs/failures/54, 55);
+*   larger tails for cold saturation moved the ss samples (docs/failures/69). Bias diode W=1 L=0.5
+*   fed by MNBS W=0.42 L=2 (about 10 uA, nearly flat over temperature: 56 : 1 to each tail).
+*   XCPB cap_mim_m3_1 22 x 22 um (about 0.99 pF): the shared pb carries one tail's swing to the
+*   other and back to the pins; kickback on a static DP/DN pair 3.41 / 3.25 mV pp without it,
+*   2.15 / 2.12 mV with 10 x 10 um, 0.87 / 1.01 mV with 22 x 22 um (tt).
 *   Mirrors nfet W=6 L=0.6 (lower gm/ID than 12 / 0.3 halves the mirrors' part of the offset:
 *   attempt 3). Sense inputs nfet_01v8 W=4 L=0.3 (regular Vt, full-swing gates; Pelgrom sigma
-*   3.356 / sqrt(1.2) = 3.06 mV against 9.96 mV for the earlier lvt 2 / 0.15: attempt 1).
-*   Tail nfet W=3; cross-coupled nfet W=6, pfet W=5; precharge pfet W=0.84; MNSH W=0.42; output
-*   inverters p 0.84 / n 0.42; output drivers p 1.0 / n 0.64; keepers W=0.42 L=0.3 (as in the
-*   flip-flop of a0a5622: 16 ss samples within 4.89 ps). delay_inv.csv nfet_01v8 L = 0.15 wp_wn =
-*   2: FO4 83.2 ps at 1.8 V (ss 107.0 ps at 1.71 V, ff 67.3 ps at 1.89 V).
-* The tail at -40 C: an operating point with both pairs at one crossing level (CK low) puts the
-*   tail below its vdsat when cold: VSD 0.211 / 0.128 V against 0.354 V at tt -40 C (crossing
-*   0.45 / 0.6 V), 0.137 / 0.062 against 0.304 V at ss -40 C, 0.291 / 0.205 against 0.403 V at
-*   ff -40 C; in saturation at 125 C for a 0.45 V crossing (VSD 0.36 to 0.47 V against 0.36 to
-*   0.45 V), at the edge for 0.6 V. So when cold the tail works as a resistor: the comparator
-*   pfets need about 1.1 V of VSG at -40 C and VDD 1.71 V leaves too little. Tails and diode m=8
-*   (the same ratio, vdsat 0.12 to 0.16 V) saturate at tt and ff -40 C but not at ss -40 C
-*   (VSD 0.068 V at a 0.52 V crossing), and moved the ss samples: worst 5.85 ps of 30
-*   (docs/failures/69); not taken.
-* Bench detector's mismatch row (signoff sim signoff/mdll.toml detector --corner C --samples 30
-*   -j 2 on a copy of the tree of commit a7c6927 with this saff; run folders
-*   build/dev/detector3/mc/v5c_C; schematic, band 7, VDDR 1.2 V): tt 27 C 0.037 to 2.165 ps (signed
-*   mean -0.60, sd 0.83), ss 125 C 0.102 to 3.334 ps (mean -0.36, sd 1.21), ff -40 C 0.039 to
-*   1.794 ps (mean -0.70, sd 0.58): all 90 within 5 ps (the flip-flop of a0a5622: 3 of 90 above
-*   5 ps, 7.90 ps worst at ss).
-* Kickback (bench detector's deck with the ring pair held static while REFCK rises, the reference
-*   pair crosses and both flip-flops decide; peak-to-peak on DP / DN - VDDR; run folder
-*   build/dev/detector3/kick): tt 0.87 / 1.01 mV, ss 125 C 0.40 / 0.66 mV, ff -40 C 0.96 / 1.36 mV
-*   (without XCPB 3.41 / 3.25 mV at tt; the flip-flop of a0a5622 0.18 / 0.58 mV). The W=20 gates
-*   load the pins: the reference pair crosses 934.0 ps after the REF source's edge at tt against
-*   921.4 ps with W=6 gates (both pairs carry the same load).
-* Threshold without mismatch over bands and VDDR (development mode of bench detector, --ref-high-ns
-*   4, docs/runs/detector.md; ps, band 7 1.2 V first, then the largest distance from it among
-*   the other eight points of bands 0/7/15 at VDDR 1.0/1.2/1.35 V): tt -40 C -1.80, 4.72 (band 7
-*   1.0 V -6.52); tt 125 C -1.35, 4.40 (band 0 1.0 V -5.75); ss -40 C -2.88, 30.58 (band 0 1.0 V
-*   -33.46, as the flip-flop of a0a5622: -31.97, set by the pairs; band 7 and 15 at 1.0 V gave no
-*   figure in the bench's window); ss 125 C -0.39, 2.74; ff -40 C -0.56, 0.99; ff 125 C -1.63,
-*   4.39 (band 0 1.0 V -6.02). At VDDR 1.2 and 1.35 V every point lies within 2.0 ps of its band-7,
-*   1.2 V value except ss -40 C band 15 (1.2 V +0.22, 1.35 V +1.33: 3.10 and 4.21 ps from -2.88);
-*   at VDDR 1.0 V it moves by up to 4.7 ps (ss -40 C band 0 aside), docs/failures/55: the tail
-*   sized for 1.2 V no longer balances the halves there.
-* Static current (operating points, development header; first flip-flop in its four rest states
-*   of the pairs at VDDR 1.2 V halves, resampler with its inputs at the rails): first flip-flop
-*   mean 0.63 mA (1.21 mA with both pairs' D low, 0.05 mA with both high; ss 0.43, ff 0.92 mA),
-*   resampler 0.61 mA (ss 0.41, ff 0.89 mA): about 2.2 mW for bbpd at tt, against 1.69 + 0.84 mA
-*   for the flip-flop of a0a5622.
-* Every device nf = 1 (docs/failures/03-fingers-nf-model-bin.md).
-* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + nf 0.29) on every device (W total, um).
-* Wire loads (architecture rule, 0.5 fF + 0.3 fF a terminal): inner nets count their own terminals;
-*   Q and QB count theirs plus one gate of the next stage.
+*   3.06 mV against 9.96 mV for lvt 2 / 0.15: attempt 1). Tail nfet W=3; cross-coupled nfet W=6,
+*   pfet W=5; precharge pfet W=0.84; MNSH W=0.42; output inverters p 0.84 / n 0.42; output drivers
+*   p 1.0 / n 0.64; keepers W=0.42 L=0.3. delay_inv.csv nfet_01v8 L = 0.15 wp_wn = 2: FO4 83.2 ps
+*   at 1.8 V (ss 107.0 ps at 1.71 V, ff 67.3 ps at 1.89 V).
+* Figures (schematic, band 7, VDDR 1.2 V unless named):
+*   Mismatch row, `signoff sim signoff/mdll.toml detector --corner C --samples 30 -j 2` on a copy of
+*   the tree of a7c6927 (build/dev/detector3/mc/v5c_C): tt 27 C 0.037 to 2.165 ps (mean -0.60, sd
+*   0.83), ss 125 C 0.102 to 3.334 ps (-0.36, 1.21), ff -40 C 0.039 to 1.794 ps (-0.70, 0.58): 90 in 5 ps.
+*   Kickback (bench detector's deck, ring pair static while REFCK rises and both flip-flops decide;
+*   pp on DP / DN - VDDR; build/dev/detector3/kick): tt 0.87 / 1.01, ss 125 C 0.40 / 0.66, ff -40 C
+*   0.96 / 1.36 mV. The W=20 gates load the pins: the reference pair crosses 934.0 ps after the REF
+*   source's edge at tt (921.4 ps with W=6 gates; both pairs carry the same load).
+*   Threshold without mismatch (bench detector's development mode, --ref-high-ns 4, bands 0/7/15 at
+*   VDDR 1.0/1.2/1.35 V; docs/runs/detector.md): band 7 1.2 V tt -40 C -1.80, tt 125 C -1.35,
+*   ss -40 C -2.88, ss 125 C -0.39, ff -40 C -0.56, ff 125 C -1.63 ps; at 1.2 and 1.35 V every point
+*   within 2.0 ps of that (ss -40 C band 15: 3.10 and 4.21 ps); at 1.0 V up to 4.7 ps off, and
+*   -33.46 ps at ss -40 C band 0 (set by the pairs; docs/failures/55).
+*   Static current (operating points, VDDR 1.2 V halves): first flip-flop mean 0.63 mA (ss 0.43, ff
+*   0.92), resampler 0.61 mA (ss 0.41, ff 0.89): about 2.2 mW for bbpd at tt.
+* Every device nf = 1 (docs/failures/03); ad = as = 0.29 W, pd = ps = 2 (W + 0.29). Wire loads
+*   (0.5 fF + 0.3 fF a terminal) on inner nets; Q and QB count one gate of the next stage too.
 .subckt saff VDD VSS CK D DB Q QB DR DRB
 XMPCA1 ca DB ta ta sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMPCA2 ma D ta ta sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -6,9 +6,7 @@
 *   +0.115 T (the mux's delay, after the injected edge). SEL must be high and SELB low before the
 *   reference edge, and both back before FBP falls at +T/2, the next edge that the mux passes:
 *   there REFP is still high, so a reference path still on holds the mux output against FBP.
-*   With the d1 tap and SELB one gate behind SEL, at ss 125 C 631 MHz the window closed at SEL
-*   +0.476 T / SELB +0.613 T and the period after each injection was 82 ps long (spur -25.6 dBc in
-*   refpath's lock deck, -25.22 dBc in bench loop; docs/failures/85). The mux tap is one stage
+*   Timed from d1 the window closed after +T/2 at ss (docs/failures/87); the mux tap is one stage
 *   earlier than d1, and each output gate takes the fast fall of its level shifter:
 *   SEL = not(o + twa.hb): rises 3 gates after wlsp falls (MN rising: tw, o, SEL); falls 2 gates
 *     after wlsn falls (MP rising: twa, SEL).
@@ -19,9 +17,8 @@
 * Level shifters (DCVS, lvt NMOS W=2 L=0.15 on each tap phase, cross-coupled PMOS): only the fast
 *   falls (input NMOS) time anything; the slow rises (PMOS) must finish within a half period.
 *   d1's (lsn, lsp) drives only twb (flip-flop clock, h) and its latch; the window's (wlsn, wlsp),
-*   0.42 um PMOS each, drives one inverter a side (tw, twa 2/4 um): with SEL's stack gate on wlsp
-*   itself (development copy v3) its rise settled only at 0.58 T, its load differed in the
-*   selected cycle, and the input device's Miller charge moved d1's next edge by 16 ps.
+*   0.42 um PMOS each, drives one inverter a side (tw, twa 2/4 um), so that its load is the same
+*   in every cycle and its slow rise ends within the half period (docs/failures/87).
 *   Each tap pin stays one 2 um lvt gate; the mux outputs lost their dummy gates to it.
 * Flip-flops ff1, ff2 (static master-slave, transmission gates, clocked keepers, clocked by twb /
 *   twbn, CKTAP rising): q1 = DIV.MODE, q2 = q1 one ring period later; enb = nand(q1, q2b) is 0 in
@@ -45,14 +42,14 @@
 *   -0.14 to -0.29 T before the reference edge, SELB up (the later line) +0.22 to +0.37 T after it,
 *   SELB 41-79 ps ahead of SEL at the opening and 34-66 ps behind it at the closing; at 636-645 MHz
 *   SEL -0.144 (ss -40 C) to -0.247 T (ff 125 C), SELB up +0.266 (ff) to +0.361 T (ss); at
-*   ss 125 C 690 MHz -0.141 / +0.369 T. The period after each injection -4.4 to +5.1 ps (before:
-*   +88.8 ps at ss 125 C, +85.3 ps at ss -40 C, 640 MHz); dt +2.6 to -14.6 ps (ss -40 C: the
+*   ss 125 C 690 MHz -0.141 / +0.369 T. The period after each injection -4.4 to +5.1 ps longer
+*   than the free-running one; dt +2.6 to -14.6 ps (ss -40 C: the
 *   reference pair's crossing level, as before). Select stress (docs/runs/divsel.md: REF 0.06 T
 *   early, 0.2 T late, 0.3 T early, ss -40 C 666 MHz, ss 125 C 691 MHz, ff -40 C 703 MHz): one
 *   pulse every 8 ring edges holding one FBP edge, in every run. MODE = 0: SEL at most 22 mV.
 *   Left: at ff, band 15 (393-397 MHz), the opening (SELB 214 ps after the mux output's crossing)
 *   falls on d1's transition (263 ps): the replaced ring edge, which the detector compares, comes
-*   12.6-12.7 ps late, edge spur -44 to -47 dBc (docs/failures/85).
+*   12.6-12.7 ps late, edge spur -44 to -47 dBc (docs/failures/87).
 *   Not measured: sel's own VDD current, the tap pin's capacitance, mismatch.
 * Kit devices only; nf = 1; ad = as = 0.29 W, pd = ps = 2 (W + 0.29); wire load cw_<net> = 0.5 fF +
 *   0.3 fF per device terminal on every inner net and output port (docs/architecture.md).

@@ -28,7 +28,7 @@
 *   D1P, CKTAPB = D1N); d2 -> div8 (CK = D2P, CKB = D2N); d3 -> OUTP/OUTN -> outbuf (outside);
 *   d4 -> FBP/FBN -> detector (outside) besides the mux. sel takes the mux outputs, one stage
 *   earlier than d1, so that its window closes before the ring's next edge reaches the mux
-*   (docs/failures/85); they carried a dummy tap gate in the mux before.
+*   (docs/failures/87); the mux outputs' dummy tap gates gave way to it.
 * Banks: eighteen. Ten, one on every ring node of all five stages (the mux outputs included), so
 *   that the five stages stay equal (docs/architecture.md, Ring taps: every ring node carries one
 *   bank); the blocks page's "bank x8" counts the four dcells' nodes only. Eight on the reference
