@@ -1,4 +1,4 @@
-# At ss the select window closed after the ring's next edge: the period after each injection 82-92 ps long (fix staged, not applied)
+# At ss the select window closed after the ring's next edge: the period after each injection 82-92 ps long (fixed: the window timed from the mux outputs)
 
 Runs (schematic; ngspice 45 with the SKY130 models of tandemrail.spice.write_header):
 - bench loop at ss 80 MHz (1.71 V, 125 C) on the tree of ea3c6fa, `signoff sim signoff/mdll.toml
@@ -30,9 +30,8 @@ two small inverters (en 92 ps, SELB 125 ps): 610 ps, 0.39 T, at ss 125 C. dt, th
 then printed, counts the injected edge only and missed it. The opening was not the cause (dt 0),
 although SELB fell only 44 ps before the edge, which left little capture range for a late ring.
 
-Fix, staged as docs/candidates/sel-window-from-mux-outputs.patch and not yet in circuits/ (not yet
-through bench osc, bench detector and bench loop at every point; circuits/sel.spice, mux.spice,
-xro.spice; sel's ports gain WTAP/WTAPB at the end):
+Fix, in circuits/sel.spice, mux.spice and xro.spice since d1bdcc5 (sel's ports gain WTAP/WTAPB
+at the end):
 - sel takes a second tap, the mux outputs (WTAP = MP, WTAPB = MN), one stage earlier than d1, into
   a level shifter of its own; the mux outputs' dummy tap gates give way to it (the same 2 um lvt
   gate), d1 keeps sel's first level shifter, which now clocks only the flip-flops and h;

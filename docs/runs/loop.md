@@ -95,6 +95,6 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 94 | 1977cbf (the scan's known operating point) | as run 90, tt, 50 MHz (build/dev/runs/main/loop2_tt50) | none | calib_op 11 s; scan 237 s: band 0 831.7, band 5 570.3, band 10 427.1, band 15 343.4 MHz; band 11, 1.909 % a level, level 6.030, K 31 (counts 118, 143); held -17.5 ps (early 8 of 8): level 5.985; closed loop from -42 ps: **locked 1** (early 17, late 15; 3.40 ps, the 32 before 3.79 ps), spur_dbc -52.70 (the injected cycle 12 ps long), power_mw 6.235; agree_pct 100.00 (the model of then). 9 decks, 65.3 minutes of CPU (4833 s of wall time, 10 to 16 simulations on the 8 cores) |
 | 95 | 1977cbf | as run 90, ff, 80 MHz (build/dev/runs/main/loop2_ff80) | the scan from calib_op's known operating point (docs/failures/83) | calib_op 11 s; scan 283 s (against over 34 minutes in run 90): band 0 905.8, band 5 642.5, band 10 489.4, band 15 400.7 MHz; band 5, 1.841 % a level, level 6.712, K 20 (counts 117, 140); held three times (492 + 532 + 510 s, still moving by 10.2 ps): -16.7 ps (early 8 of 8), level 6.640; closed loop from -110 ps: **locked 1** (early 18, late 14; 1.71 ps, the 32 before 1.84 ps), spur_dbc -51.74 (the injected cycle 6 ps long), power_mw 8.565; agree_pct 15.38 (the model of then). 13 decks, 99.3 minutes of CPU (8881 s of wall time, 10 to 16 simulations on the 8 cores) |
 | 96 | 1977cbf | as run 90, ff, 50 MHz (build/dev/runs/main/loop2_ff50), 8 to 16 simulations on the 8 cores | the scan from calib_op's known operating point at the slowest point | calib_op 10 s; scan 299 s: band 0 904.1, band 5 643.2, band 10 489.1, band 15 400.2 MHz; band 15: calib_band_15 399.855 MHz at level 7, calib_slope_15 412.387 MHz at level 9: 1.555 % a level, level 7.023, K 49 (counts 118, 138); held once (23 cycles, 741 s): +5.2 ps over its last 8 cycles (early 2 of 8), level 7.040; closed loop from +3 ps: **locked 1** (early 16, late 16; 6.05 ps, the 32 before 7.24 ps), spur_dbc -57.72, power_mw 7.817; agree_pct 25 (the model of then, code_after_step's typed pole, not the comparison from the run's own state). The closed loop 87,290 accepted and 28,008 rejected time points, 5632 s of CPU; 9 decks, 123.1 minutes of CPU (11,522 s of wall time) |
-| 97 | e41c8e6 + the sel change of this run (a development branch; the change staged as docs/candidates/sel-window-from-mux-outputs.patch, not in circuits/) | sim, ss, 80 MHz (build/dev/runs/h_sel/loop_ss80) | sel's window timed from the mux outputs (a second level shifter on them), each select line switched by its level shifter's fast fall, so that the window closes before the ring's next edge reaches the mux (docs/failures/87) | **locked 1** (early 14, late 18; 2.22 ps, the 32 before 2.01 ps), spur_dbc **-49.59** (run 92, the committed sel: -25.22), power_mw 6.046; agree_pct 36.36 (the model of then). 10 decks, 52.8 minutes of CPU. Not yet run at the other points nor through bench osc and bench detector at every corner |
+| 97 | e41c8e6 + the sel change of this run (a development branch; the change applied to circuits/ in d1bdcc5) | sim, ss, 80 MHz (build/dev/runs/h_sel/loop_ss80) | sel's window timed from the mux outputs (a second level shifter on them), each select line switched by its level shifter's fast fall, so that the window closes before the ring's next edge reaches the mux (docs/failures/87) | **locked 1** (early 14, late 18; 2.22 ps, the 32 before 2.01 ps), spur_dbc **-49.59** (run 92, the committed sel: -25.22), power_mw 6.046; agree_pct 36.36 (the model of then). 10 decks, 52.8 minutes of CPU. Not yet run at the other points nor through bench osc and bench detector at every corner |
 | 98 | d510f8d | `bash .ci/run` on a clean clone beside ../shared (an empty HOME), 14:55-16:44 (108.6 minutes of wall time, 320 CPU-minutes of user time), 8 to 16 simulations on the 8 cores (the runs above beside it) | the CI command on this tree | every loop run stopped at its scan's start: loopbench imported START_OP_TRAN from tandemrail.osc, which bench osc's rework had removed (mended in 151f1be, with a test); pytest had passed (no test reached that import). Bench osc's -40 C points passed their 70-minute bound under the load; its 125 C points, bench detector, model, reg and rtl gave their figures (README); faults 3 of 3 caught. SIGNOFF FAIL on the spec check's errors |
 | 99 | 151f1be (the mended import; the loop bound 45 minutes raised to 200 in a development copy of signoff/mdll.toml) | sim, tt, 80 MHz (build/dev/runs/main/loop3_tt80), 8 to 16 simulations on the 8 cores | the present tree's bench loop end to end (calib_op, the re-acquiring logic, the agreement from the run's own state) | calib_op 8 s; scan; band 3; held -13.6 ps (early 8 of 8): level 5.355; closed loop from -454 ps: **locked 1** (early 19, late 13; 1.59 ps, the 32 before 2.45 ps), spur_dbc -68.90, power_mw 6.926, agree_pct 0.00 (from the run's own state; 0.00 % at 0.9 and 1.1 x ring gain): run 65's figures to the last digit. CPU: calib_op 8 + scan 249 + band 112 + dc 9 + slope 195 + align 64 + held 524 + align 66 + closed loop 2249 + agree decks 10 s = 3486 s (58.1 min; 5156 s of wall time); the run ended after the session that started it, and its record was read from its folder |
