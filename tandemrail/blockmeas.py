@@ -225,11 +225,12 @@ def ring_scan(env: Env, bands: list[int], vddr: list[float], fref_hz: float,
     raw = env.run_dir / f"{tag}.raw"
     tmax = 1.0 / f_max / STEPS_FREQ
     saves = ["v(FBP)", "v(FBN)", "i(vddr)"]
-    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t:.6g} 0 {tmax:.4g}",
+    stop = deck.stop_time(t)
+    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {stop} 0 {tmax:.4g}",
                f"write {raw} " + " ".join(saves)]
     env.say(f"running {tag}: bands {bands} at VDDR {', '.join(f'{v:.3f}' for v in vddr)} V")
     _run(env, tag, f"model bench: ring scan, {env.corner}", body, control)
-    tt, vec = rawfile.read(raw, [s.lower() for s in saves])
+    tt, vec = rawfile.read(raw, [s.lower() for s in saves], t_stop=float(stop))
     try:
         f, i = regbench.ring_staircase(tt, vec["v(fbp)"], vec["v(fbn)"], -vec["i(vddr)"],
                                        windows)
@@ -335,11 +336,12 @@ def core_frequency(env: Env, band: int, vddr: float, f_est_hz: float, cycles: in
     t_stop = cycles / f_est_hz
     tmax = 1.0 / f_est_hz / STEPS_FREQ
     raw = env.run_dir / f"{tag}.raw"
-    control = ["save v(FBP) v(FBN)", f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+    stop = deck.stop_time(t_stop)
+    control = ["save v(FBP) v(FBN)", f"tran {tmax:.4g} {stop} 0 {tmax:.4g}",
                f"write {raw} v(FBP) v(FBN)"]
     _run(env, tag, f"model bench: the ring core's period, {env.corner}",
          ring_core_body(env, band, vddr), control)
-    t, v = rawfile.read(raw, ["v(fbp)", "v(fbn)"])
+    t, v = rawfile.read(raw, ["v(fbp)", "v(fbn)"], t_stop=float(stop))
     try:
         e = measure.crossings(t, v["v(fbp)"] - v["v(fbn)"], 0.0, "rise", hysteresis=0.05)
     except measure.MeasureError as exc:
@@ -372,12 +374,13 @@ def ring_isf(env: Env, band: int, vddr: float, f_est_hz: float, tag: str = "ring
     tmax = t_est / STEPS_JITTER
     saves = [f"v({n})" for n in sorted(set(ISF_EDGE) | set(BIAS_NODES))]
     raw = env.run_dir / f"{tag}.raw"
-    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+    stop = deck.stop_time(t_stop)
+    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {stop} 0 {tmax:.4g}",
                f"write {raw} " + " ".join(saves)]
     env.say(f"running {tag}: {ISF_KICKS} kicks of {ISF_CHARGE_C * 1e15:.1f} fC into "
             f"{ISF_NODE}, band {band}, VDDR {vddr:.3f} V")
     _run(env, tag, f"model bench: ISF of the ring core, {env.corner}", body, control)
-    t, v = rawfile.read(raw, [s.lower() for s in saves])
+    t, v = rawfile.read(raw, [s.lower() for s in saves], t_stop=float(stop))
     try:
         edges = measure.crossings(t, v[f"v({ISF_EDGE[0].lower()})"]
                                   - v[f"v({ISF_EDGE[1].lower()})"], 0.0, "rise",
@@ -659,13 +662,14 @@ def fine_step_tran(env: Env, level: int, load: list[str], codes=FINE_TRAN_CODES,
     body = tuning_body(env, level, load, fine=sched)
     raw = env.run_dir / f"{tag}.raw"
     t_stop = FINE_TRAN_T0 + FINE_TRAN_LEN
-    control = ["save v(VDDR)", f"tran {FINE_TRAN_STEP:.4g} {t_stop:.6g} 0 {FINE_TRAN_STEP:.4g}",
+    stop = deck.stop_time(t_stop)
+    control = ["save v(VDDR)", f"tran {FINE_TRAN_STEP:.4g} {stop} 0 {FINE_TRAN_STEP:.4g}",
                f"write {raw} v(VDDR)"]
     env.say(f"running {tag}: fdac's code {codes[0]} -> {codes[1]} at "
             f"{FINE_TRAN_T0 * 1e9:.0f} ns, level {level}")
     _run(env, tag, f"model bench: fdac's code step, {env.corner}", body, control)
     try:
-        tt, vec = rawfile.read(raw, ["v(vddr)"])
+        tt, vec = rawfile.read(raw, ["v(vddr)"], t_stop=float(stop))
     except rawfile.RawFileError as exc:
         raise BlockMeasError(f"{tag}: {exc}") from exc
     v = vec["v(vddr)"]
@@ -811,7 +815,7 @@ def direct_paths(env: Env, band: int, vddr: float, fref_hz: float, f_ring_hz: fl
                 f"VDDR {vddr:.4f} V held, band {band}")
         spice.run(path, env.run_dir, timeout_s=None)
         try:
-            t, v = rawfile.read(raw, DIRECT_SAVES)
+            t, v = rawfile.read(raw, DIRECT_SAVES, t_stop=float(deck.stop_time(t_stop)))
         except rawfile.RawFileError as exc:
             raise BlockMeasError(f"{tag}: {exc}") from exc
         vdd_mean = float(np.mean(v["v(vdd)"][t > DIRECT_SETTLE]))

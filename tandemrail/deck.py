@@ -234,6 +234,13 @@ def deck(title: str, includes: list[Path | str], body: list[str], control: list[
     return "\n".join(parts) + "\n"
 
 
+def stop_time(t_stop: float) -> str:
+    """A transient's stop time (s) as a deck's `tran` line writes it (6 significant digits): the
+    time that its raw file's time vector must reach, float() of this text
+    (tandemrail.rawfile.check_stop)."""
+    return f"{t_stop:.6g}"
+
+
 def prepare(run_dir: Path, parents_dir: Path | None = None) -> tuple[Path, Path]:
     """Write the kit cells and the parents into a run folder; return their two paths."""
     run_dir = Path(run_dir)

@@ -217,7 +217,7 @@ def deck_body(vdd: float, point: Point, t_edge: float, prior: int = 0,
 
 
 def _tran(ref_high: float = REF_HIGH_S) -> str:
-    return f"tran {TMAX_S:.3g} {tstop(ref_high):.6g} 0 {TMAX_S:.3g}"
+    return f"tran {TMAX_S:.3g} {tdeck.stop_time(tstop(ref_high))} 0 {TMAX_S:.3g}"
 
 
 def _alter_replica(vddr: float, td: str) -> list[str]:
@@ -378,6 +378,11 @@ def read_steps(raw: Path, vdd: float, ref_high: float = REF_HIGH_S) -> list[Step
         raise DetBenchError(f"{raw}: no plots")
     out = []
     for p in plots:
+        try:
+            rawfile.check_stop(p.scale, float(tdeck.stop_time(tstop(ref_high))),
+                               f"{raw}: plot {p.plotname!r}")
+        except rawfile.RawFileError as exc:
+            raise DetBenchError(str(exc)) from None
         out.append(step_result(p.scale, p.data, vdd, t_read=tstop(ref_high) - 10e-12))
     return out
 

@@ -198,9 +198,11 @@ def check_op(log_text: str, tag: str) -> None:
 
 def _transient(s: Setup, tag: str, title: str, body: list[str], saves: list[str], tmax: float,
                t_stop: float) -> tuple[np.ndarray, dict]:
-    """Write, run and read one transient deck; log its wall time and time points."""
+    """Write, run and read one transient deck; log its wall time and time points. A raw file
+    whose time ends before the deck's stop time fails (rawfile.check_stop)."""
     raw = s.run_dir / f"{tag}.raw"
-    control = [OPTRAN, "save " + " ".join(saves), f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}",
+    stop = deck.stop_time(t_stop)
+    control = [OPTRAN, "save " + " ".join(saves), f"tran {tmax:.4g} {stop} 0 {tmax:.4g}",
                RUSAGE, f"write {raw} " + " ".join(saves)]
     deck_path = s.run_dir / f"{tag}.sp"
     deck_path.write_text(_deck(s, title, body, control))
@@ -212,7 +214,7 @@ def _transient(s: Setup, tag: str, title: str, body: list[str], saves: list[str]
     _log_deck(s, st)
     s.say(f"{tag}: {cpu:.0f} s of CPU ({wall:.0f} s wall), {st['accepted']} accepted and "
           f"{st['rejected']} rejected time points over {t_stop * 1e9:.0f} ns")
-    return rawfile.read(raw)
+    return rawfile.read(raw, t_stop=float(stop))
 
 
 def _run_timed(s: Setup, deck_path: Path) -> tuple[str, float, float]:

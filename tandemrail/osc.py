@@ -391,8 +391,9 @@ def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[s
     tmax = 1.0 / (F_STEP * steps)
     raw = s.run_dir / f"{tag}.raw"
     saves = list(dict.fromkeys(SAVES + [f"v({n})" for n in state]))
+    stop = deck.stop_time(t_stop)
     control = ["option method=trap", OPTRAN, "save " + " ".join(saves),
-               f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", f"write {raw} " + " ".join(saves)]
+               f"tran {tmax:.4g} {stop} 0 {tmax:.4g}", f"write {raw} " + " ".join(saves)]
     text = deck.deck(f"osc bench: {tag}, corner {s.corner}",
                      [s.header, s.netlist, s.run_dir / "kitcells.spice", s.run_dir / "parents.spice"],
                      body, control)
@@ -408,7 +409,7 @@ def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[s
     if op_fallback(log):
         raise OscBenchError(f"{tag}: the DC operating point did not converge (ngspice fell back "
                             "on its transient operating point, which is not a DC solution)")
-    return rawfile.read(raw, saves)
+    return rawfile.read(raw, saves, t_stop=float(stop))
 
 
 def _edges(t, v) -> np.ndarray:

@@ -23,7 +23,9 @@ name), for data that ends before "No. Points" records are complete (a truncated 
 cut in the middle), for bytes left over after the last record that do not start another plot, for a
 value that does not parse, for any non-finite value (NaN or inf) in any vector, and, in a transient
 plot, for a time vector that is not strictly increasing (a repeated time point included).
-`read_raw` also raises when a requested vector is not in the file.
+`read_raw` also raises when a requested vector is not in the file, and `read` (every transient that
+a bench reads) when the time vector ends before the deck's stop time (`check_stop`): a transient
+that stopped early is refused, whatever else it holds.
 
 An ASCII file must end its last value with a line end: a file cut right after a digit may still
 parse as numbers, so a missing final line end is taken as truncation. The blank line that the
@@ -41,7 +43,8 @@ from pathlib import Path
 
 import numpy as np
 
-__all__ = ["RawFileError", "RawPlot", "read_plots", "read_raw", "read", "first_node_voltages"]
+__all__ = ["RawFileError", "RawPlot", "read_plots", "read_raw", "read", "check_stop",
+           "first_node_voltages"]
 
 
 class RawFileError(ValueError):
@@ -271,18 +274,43 @@ _ANALYSES = {"tran": "transient analysis", "ac": "ac analysis", "dc": "dc transf
              "op": "operating point", "noise": "noise"}
 
 
+STOP_FRACTION = 0.01    # a transient's last time point may fall short of the deck's stop time by
+                        # this fraction of its last step (the simulator lands on the stop time
+                        # itself: 3.27442e-07 s in a deck's `tran` line read back as 3.27442e-07)
+
+
+def check_stop(t, t_stop: float, where: str = "transient") -> None:
+    """Raise RawFileError unless the time vector t reaches t_stop (s, the stop time as the deck's
+    `tran` line writes it) within STOP_FRACTION of its last step: a transient that ended early
+    (ngspice stopped before its stop time and still wrote what it had) is refused."""
+    t = np.asarray(t, dtype=float)
+    if not (isinstance(t_stop, (int, float, np.floating)) and np.isfinite(t_stop) and t_stop > 0):
+        raise RawFileError(f"{where}: the deck's stop time {t_stop!r} is not a positive number")
+    if t.size < 2:
+        raise RawFileError(f"{where}: a transient of {t.size} points cannot reach its stop time")
+    last_step = float(t[-1] - t[-2])
+    if t[-1] < t_stop - STOP_FRACTION * last_step:
+        raise RawFileError(f"{where}: the transient ends at {t[-1]:.6g} s, before its stop time "
+                           f"{t_stop:.6g} s (short by {(t_stop - t[-1]) / last_step:.3g} of its "
+                           f"last step of {last_step:.3g} s)")
+
+
 def read_raw(path: str | Path, names: list[str] | tuple[str, ...] | None = None,
-             analysis: str = "tran") -> tuple[np.ndarray, dict[str, np.ndarray]]:
+             analysis: str = "tran", t_stop: float | None = None
+             ) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Return (scale, vectors) of the one plot of `analysis` in an ngspice raw file.
 
     analysis: "tran" (scale = time, vectors real), "ac" (scale = frequency, vectors complex), or
     "dc", "op", "noise". names: the vectors wanted (case-insensitive, e.g. "v(xdut.out)", "i(vdd)");
     None returns every vector but the scale. A name that is not in the plot raises RawFileError, as
-    does a file with no plot or several plots of that analysis.
+    does a file with no plot or several plots of that analysis. t_stop (a transient only): the
+    deck's stop time, which the time vector must reach (`check_stop`).
     """
     path = Path(path)
     if analysis not in _ANALYSES:
         raise ValueError(f"unknown analysis {analysis!r}: one of {sorted(_ANALYSES)}")
+    if t_stop is not None and analysis != "tran":
+        raise ValueError(f"a stop time is a transient's, not an {analysis!r} analysis'")
     plots = read_plots(path)
     want = _ANALYSES[analysis]
     found = [p for p in plots if p.plotname.lower().startswith(want)]
@@ -298,13 +326,17 @@ def read_raw(path: str | Path, names: list[str] | tuple[str, ...] | None = None,
         if missing:
             raise _fail(path, f"vectors {missing} are not in plot {plot.plotname!r}; it holds "
                               f"{plot.names}")
+    if t_stop is not None:
+        check_stop(plot.scale, t_stop, f"{path}: plot {plot.plotname!r}")
     return plot.scale, {k: plot.data[k] for k in keys}
 
 
-def read(path: str | Path, names: list[str] | tuple[str, ...] | None = None
+def read(path: str | Path, names: list[str] | tuple[str, ...] | None = None, *, t_stop: float
          ) -> tuple[np.ndarray, dict[str, np.ndarray]]:
-    """(time, vectors) of the one transient plot of a raw file: read_raw(path, names, "tran")."""
-    return read_raw(path, names, "tran")
+    """(time, vectors) of the one transient plot of a raw file, its time reaching the deck's stop
+    time t_stop (s, as its `tran` line writes it; `check_stop`): read_raw(path, names, "tran",
+    t_stop)."""
+    return read_raw(path, names, "tran", t_stop)
 
 
 def first_node_voltages(path: str | Path) -> dict[str, float]:

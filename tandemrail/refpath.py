@@ -253,7 +253,8 @@ def deck_text(p: Point, header: Path, kit: Path, parents: Path, fref_hz: float, 
         body.append(f"xpd_ref VDD 0 {p.detector_clock} RFP RFN pdr_q pdr_qb saff")
     body.append(f".ic v(fbp)=0 v(fbn)={p.vddr}")
     control = ["option method=trap", "save " + " ".join(SAVES),
-               f"tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g}", f"write {raw} " + " ".join(SAVES)]
+               f"tran {tmax:.4g} {deck.stop_time(t_stop)} 0 {tmax:.4g}",
+               f"write {raw} " + " ".join(SAVES)]
     return deck.deck(f"refpath development deck, {p.corner} {p.temp} C, VDDR {p.vddr} V, "
                      f"band {p.band}, MODE {mode}", [header, p.leaves, kit, parents], body,
                      control)
@@ -283,7 +284,7 @@ def _run(p: Point, tag: str, fref_hz: float, t0_ref: float, t_stop: float, tmax:
     path.write_text(deck_text(p, header, kit, parents, fref_hz, t0_ref, t_stop, tmax, mode, raw,
                               t_mode))
     spice.run(path, d, timeout_s=None)
-    return rawfile.read(raw, SAVES)
+    return rawfile.read(raw, SAVES, t_stop=float(deck.stop_time(t_stop)))
 
 
 def _diff_edges(t, v, p_name, n_name):

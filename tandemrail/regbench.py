@@ -383,14 +383,15 @@ def ring_iv(s: Setup, band: int, fref_hz: float, tag: str) -> tuple[np.ndarray, 
     tmax = 1.0 / STAIR_F_MAX / STEPS_PER_RING_CYCLE
     raw = s.run_dir / f"{tag}.raw"
     saves = ["v(fbp)", "v(fbn)", "i(vring)"]
-    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {t:.6g} 0 {tmax:.4g}",
+    stop = deck.stop_time(t)
+    control = ["save " + " ".join(saves), f"tran {tmax:.4g} {stop} 0 {tmax:.4g}",
                f"write {raw} " + " ".join(saves)]
     path = s.run_dir / f"{tag}.sp"
     path.write_text(deck.deck(f"reg bench: ring staircase, band {band}, {s.corner}", _includes(s),
                               body, control))
     s.say(f"running {tag}: the ring's current against VDDR, band {band}")
     spice.run(path, s.run_dir, timeout_s=None)
-    tt, vec = rawfile.read(raw, saves)
+    tt, vec = rawfile.read(raw, saves, t_stop=float(stop))
     f, i = ring_staircase(tt, vec["v(fbp)"], vec["v(fbn)"], -vec["i(vring)"], times)
     return np.array(STAIR_V), f, i
 
@@ -433,7 +434,9 @@ def _ldo_body(vdd: float, vctrl: float, en: float | str, load: list[str]) -> lis
 
 def _run_ldo_deck(s: Setup, tag: str, title: str, body: list[str], analysis: str, names: list[str],
                   klu: bool = True) -> tuple[np.ndarray, dict]:
-    """Write, run and read one regulator deck (no XSPICE devices): analysis is the ngspice line."""
+    """Write, run and read one regulator deck (no XSPICE devices): analysis is the ngspice line;
+    a transient's raw file must reach the stop time that the line writes (`tran tstep tstop ...`,
+    rawfile.check_stop)."""
     raw = s.run_dir / f"{tag}.raw"
     control = [analysis, f"write {raw} " + " ".join(names)]
     path = s.run_dir / f"{tag}.sp"
@@ -441,7 +444,13 @@ def _run_ldo_deck(s: Setup, tag: str, title: str, body: list[str], analysis: str
                               klu=klu, xspice=False))
     spice.run(path, s.run_dir, timeout_s=None)
     kind = analysis.split()[0]
-    return rawfile.read_raw(raw, names, kind)
+    t_stop = None
+    if kind == "tran":
+        try:
+            t_stop = float(analysis.split()[2])
+        except (IndexError, ValueError):
+            raise RegBenchError(f"{tag}: no stop time in seconds in {analysis!r}") from None
+    return rawfile.read_raw(raw, names, kind, t_stop)
 
 
 def psrr_curve(header: Path, netlist: Path, run_dir: Path, vdd: float, vctrl: float,
@@ -488,7 +497,7 @@ def load_step_run(s: Setup, vctrl: float, i_lo: float, i_hi: float, g_load: floa
            f"{t_down:.6g} {v0_hi:.6g} {t_down + edge:.6g} {v0_lo:.6g})")
     body = _ldo_body(s.vdd, vctrl, s.vdd, ring_load_lines(vctrl, i_lo, g_load, pwl))
     t, vec = _run_ldo_deck(s, tag, "load step", body,
-                           f"tran 0.2n {t_stop:.6g} 0 {max_step:.4g}", ["v(vddr)"])
+                           f"tran 0.2n {deck.stop_time(t_stop)} 0 {max_step:.4g}", ["v(vddr)"])
     return t, vec["v(vddr)"]
 
 
@@ -503,7 +512,7 @@ def soft_start_run(s: Setup, vctrl: float, i_load: float, t_en: float = 1e-6,
     e = deck.EDGE_S
     en = f"pwl(0 0 {t_en:.6g} 0 {t_en + e:.6g} {s.vdd:.4g})"
     body = _ldo_body(s.vdd, vctrl, en, [f"rload VDDR 0 {vctrl / i_load:.6g}"])
-    t, vec = _run_ldo_deck(s, tag, "soft start", body, f"tran 2n {t_stop:.6g} 0 10n", ["v(vddr)"])
+    t, vec = _run_ldo_deck(s, tag, "soft start", body, f"tran 2n {deck.stop_time(t_stop)} 0 10n", ["v(vddr)"])
     return t, vec["v(vddr)"], t_en + e / 2
 
 

@@ -993,3 +993,48 @@ def test_the_scans_known_start_names_nets_of_the_netlist():
         cell = {"xsel": "sel", "xdiv8": "div8", "xob": "outbuf"}[inst]
         assert net in loopbench.internal_nodes(text, cell), node
     assert loopbench.START_OP_TRAN.startswith("tran ")
+
+
+def _ascii_raw(path, t, vecs):
+    """A transient raw file in ngspice's ASCII layout: time and the named vectors."""
+    names = ["time"] + list(vecs)
+    lines = ["Title: a bench deck", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(t)}", "Variables:"]
+    lines += [f"\t{k}\t{n}\t{'time' if k == 0 else 'voltage'}" for k, n in enumerate(names)]
+    lines.append("Values:")
+    for i, x in enumerate(t):
+        lines.append(f" {i}\t{x:.15e}")
+        lines += [f"\t{vecs[n][i]:.15e}" for n in vecs]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_a_transient_deck_that_stops_early_fails(tmp_path, monkeypatch):
+    """loopbench's transient decks (`_transient`: every calibration and loop deck) read their raw
+    file with the deck's stop time: one whose time reaches the stop time (or falls short by 0.5 %
+    of its last step) is read, one that ends three steps, one step or 2 % of a step before it is
+    refused."""
+    s = loopbench.Setup(header=tmp_path / "h", netlist=tmp_path / "n", run_dir=tmp_path,
+                        corner="tt", vdd=1.8, fref_mhz=80.0)
+    log = ("Transient iterations = 20\nAccepted timepoints = 9\nRejected timepoints = 0\n"
+           "Transient analysis time = 0.1\n")
+    t_stop = 1.23456e-9
+    ends = {}
+
+    def fake_run(s_, deck_path):
+        assert f" {t_stop:.6g} 0 " in deck_path.read_text()      # the stop as the deck writes it
+        t = np.linspace(0.0, ends[deck_path.stem], 10)
+        _ascii_raw(tmp_path / f"{deck_path.stem}.raw", t, {"v(a)": np.sin(t * 1e9)})
+        return log, 1.0, 1.0
+
+    monkeypatch.setattr(loopbench, "_run_timed", fake_run)
+    step = t_stop / 9
+    ends["full"] = t_stop
+    t, v = loopbench._transient(s, "full", "t", [], ["v(a)"], 1e-12, t_stop)
+    assert t[-1] == pytest.approx(t_stop, rel=1e-12, abs=0) and "v(a)" in v
+    ends["near"] = t_stop - 0.005 * step                    # within 1 % of the last step
+    loopbench._transient(s, "near", "t", [], ["v(a)"], 1e-12, t_stop)
+    for tag, end in (("short3", t_stop - 3 * step), ("short1", t_stop - step),
+                     ("short_2pct", t_stop - 0.02 * step)):
+        ends[tag] = end
+        with pytest.raises(loopbench.rawfile.RawFileError, match="before its stop time"):
+            loopbench._transient(s, tag, "t", [], ["v(a)"], 1e-12, t_stop)

@@ -23,7 +23,7 @@ from tandemrail.measure import (MeasureError, agree_pct, check_ring_edges, cross
                                 power_mw, settled_approach, settled_frequency,
                                 sidebands_from_spectrum, spur_dbc,
                                 spur_sidebands)
-from tandemrail.rawfile import RawFileError, read, read_plots, read_raw
+from tandemrail.rawfile import RawFileError, check_stop, read, read_plots, read_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
 RNG_SEED = 20261218
@@ -555,7 +555,7 @@ def rc_raw(request, tmp_path):
 def test_rawfile_rc_transient_matches_analytic(rc_raw):
     t, vec = read_raw(rc_raw, ["v(in)", "V(OUT)", "v(xdiv.mid)", "i(v1)"])
     assert set(vec) == {"v(in)", "v(out)", "v(xdiv.mid)", "i(v1)"}
-    t_all, vec_all = read(rc_raw)                            # every vector but the time
+    t_all, vec_all = read(rc_raw, t_stop=5e-6)               # every vector but the time
     assert np.array_equal(t_all, t) and set(vec) <= set(vec_all) and "time" not in vec_all
     assert t[0] == 0.0 and t[-1] == pytest.approx(5e-6, rel=1e-9) and t.size > 2000
     assert np.max(np.abs(vec["v(in)"] - _vin(t))) < 1e-9
@@ -695,6 +695,62 @@ def test_rawfile_garbled_copies_raise(rc_raw, tmp_path):
         bad.write_bytes(data)
         with pytest.raises(RawFileError):
             read_raw(bad)
+
+
+def _ended_early(buf: bytes, sec: dict, keep: int) -> bytes:
+    """The raw file with its transient plot's first `keep` points only, its header's count
+    changed to match: a complete, consistent file of a transient that stopped early."""
+    start, end, npts, nvars = sec["start"], sec["end"], sec["npts"], sec["nvars"]
+    if sec["kind"] == "Binary":
+        data = buf[start:start + keep * nvars * 8]
+    else:
+        rows = buf[start:end].decode().split("\n")
+        heads = [k for k, r in enumerate(rows) if r[:1] not in ("\t", "")]
+        data = ("\n".join(rows[:heads[keep]]) + "\n").encode()
+    head = buf[sec["head"]:start].replace(b"No. Points: %d" % npts, b"No. Points: %d" % keep)
+    return buf[:sec["head"]] + head + data + buf[end:]
+
+
+def test_rawfile_transient_that_ends_early_is_refused(rc_raw, tmp_path):
+    """The deck's stop time is 5 us: its own raw file reaches it; the same file with its last
+    points dropped (a transient that stopped early, every record complete) reads as a plot but
+    `read` with the stop time refuses it, as it refuses a stop time past the file's end by 2 %
+    of the last step; 0.5 % of the last step short is within the tolerance."""
+    t, _ = read(rc_raw, t_stop=5e-6)
+    step = t[-1] - t[-2]
+    with pytest.raises(RawFileError, match="before its stop time"):
+        read(rc_raw, t_stop=t[-1] + 0.02 * step)
+    read(rc_raw, t_stop=t[-1] + 0.005 * step)
+    buf = rc_raw.read_bytes()
+    sec = _tran_section(buf)
+    for keep in (sec["npts"] - 1, sec["npts"] // 2):
+        bad = tmp_path / f"early_{keep}.raw"
+        bad.write_bytes(_ended_early(buf, sec, keep))
+        t_bad, _ = read_raw(bad)                            # a consistent file
+        assert t_bad.size == keep and t_bad[-1] < 5e-6
+        with pytest.raises(RawFileError, match="before its stop time"):
+            read(bad, t_stop=5e-6)
+        with pytest.raises(RawFileError, match="before its stop time"):
+            read_raw(bad, None, "tran", 5e-6)
+    for bad_stop in (0.0, -1e-6, float("nan")):
+        with pytest.raises(RawFileError):
+            read(rc_raw, t_stop=bad_stop)
+    with pytest.raises(TypeError):
+        read(rc_raw)                                        # a transient names its stop time
+    with pytest.raises(ValueError):
+        read_raw(rc_raw, None, "ac", 5e-6)
+
+
+def test_check_stop_known_cases():
+    t = np.array([0.0, 1e-9, 2e-9, 2.5e-9])                # last step 0.5 ns
+    check_stop(t, 2.5e-9)
+    check_stop(t, 2.5e-9 + 0.004e-9)                       # 0.8 % of the last step short
+    with pytest.raises(RawFileError, match="before its stop time"):
+        check_stop(t, 2.5e-9 + 0.006e-9)                   # 1.2 %
+    with pytest.raises(RawFileError, match="before its stop time"):
+        check_stop(t, 3e-9)                                # a whole step short
+    with pytest.raises(RawFileError):
+        check_stop(t[:1], 1e-9)
 
 
 # ------------------------------------------------------------------ the tail of a frequency's approach

@@ -355,3 +355,29 @@ def test_window_mean_garbled_raises():
     v[3] = np.inf
     with pytest.raises(rb.RegBenchError):
         rb.window_mean(t, v, 10e-9)
+
+
+def test_a_regulator_transient_that_stops_early_fails(tmp_path, monkeypatch):
+    """bench reg's decks (`_run_ldo_deck`: the load step and the soft start) check their raw
+    file against the stop time of their own `tran` line: a file that reaches it is read, one that
+    ends a step short is refused; an operating point has no stop time to check."""
+    import importlib
+    tlb = importlib.import_module("test_loopbench")
+    s = rb.Setup(header=tmp_path / "h", netlist=tmp_path / "n", run_dir=tmp_path, corner="tt",
+                 vdd=1.8)
+    ends = {}
+
+    def fake_run(path, cwd, timeout_s=None):
+        t = np.linspace(0.0, ends[path.stem], 31)
+        tlb._ascii_raw(tmp_path / f"{path.stem}.raw", t, {"v(vddr)": np.full(t.size, 1.1)})
+        return ""
+
+    monkeypatch.setattr(rb.spice, "run", fake_run)
+    ends["ok"] = 6e-6
+    t, v = rb._run_ldo_deck(s, "ok", "x", [], "tran 0.2n 6e-06 0 2e-09", ["v(vddr)"])
+    assert t[-1] == 6e-6 and v["v(vddr)"][0] == 1.1
+    ends["short"] = 6e-6 - 0.2e-6
+    with pytest.raises(rb.rawfile.RawFileError, match="before its stop time"):
+        rb._run_ldo_deck(s, "short", "x", [], "tran 0.2n 6e-06 0 2e-09", ["v(vddr)"])
+    with pytest.raises(rb.RegBenchError, match="no stop time"):
+        rb._run_ldo_deck(s, "ok", "x", [], "tran 0.2n 6u 0 2n", ["v(vddr)"])
