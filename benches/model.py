@@ -183,6 +183,14 @@ def ring_supply_gain(meas: dict) -> float:
     return float((f[1] - f[0]) / (v[1] - v[0]))
 
 
+def ring_gain_per_level(table: m.DcoTable, band: int, pkg: dict) -> float:
+    """The ring's gain (Hz a DAC level) in the band in use, from the tuning table: the chord
+    between the gain trim's levels, (f(TRIM_HI_LEVEL) - f(TRIM_LO_LEVEL)) / (HI - LO), as the trim
+    measures it (tandemrail.model.pkg_value: the package's levels, never a default)."""
+    lo, hi = m.pkg_value(pkg, "TRIM_LO_LEVEL"), m.pkg_value(pkg, "TRIM_HI_LEVEL")
+    return float((table.f_hz[band, hi] - table.f_hz[band, lo]) / (hi - lo))
+
+
 FINE_CHECK_NS = (10, 20, 50, 100, 200, 400, 800)   # the code step against the .ac's fit
 # the transfers' fits: the least order under 1 % rms relative error up to 60 MHz
 # (tandemrail.model.fit_path, which bench loop's agreement fits with too)
@@ -235,8 +243,7 @@ def run_model(meas: dict, fref: float) -> dict:
     if gt["fail"]:
         raise m.ModelError(f"the gain trim fails in band {band}: counts {gt['c_lo']}, "
                            f"{gt['c_hi']}")
-    lo, hi = pkg.get("TRIM_LO_LEVEL", 2), pkg.get("TRIM_HI_LEVEL", 12)
-    kdco_level = float((table.f_hz[band, hi] - table.f_hz[band, lo]) / (hi - lo))
+    kdco_level = ring_gain_per_level(table, band, pkg)
     kdco_count = kdco_level / m.LEVEL_CODES
     kv = ring_supply_gain(meas)
     ac = meas["ac"]

@@ -196,23 +196,23 @@ class Plant:
 # Part 2: the logic's calibration as the model runs it (rtl/mdll_pkg.sv, bandsearch, gaintrim, seq)
 
 TRIM_DIV_CYCLES = 21     # the gain trim's operand register, divisions, shape and limit (rtl/gaintrim.sv)
+# Every constant of rtl/mdll_pkg.sv that the model reads: `read_pkg` fails without any of them,
+# and the functions below take none of them from a default of their own (`pkg_value`: a dict
+# that lacks one fails with ModelError). The one choice a dict makes by leaving names out:
+# no PRESET_SHAPE_j at all is the straight line (`preset_shape`), for what-ifs; the package
+# holds all nine.
 PKG_NAMES = ["BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "BAND_WINDOW_CYCLES",
-             "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES"]
-# Further constants that the calibration below reads: the gain trim's KTRIM_RATE_NUM and
-# KTRIM_BAND_OFS have no default (`trim_step`), ACQ_BLANK defaults to 0 (no blanking), the fine
-# path's FINE_S1, FINE_S2, FINE_GAIN (the register FINE's reset) to no fine path, the others
-# default to the package's values.
-PKG_OPTIONAL = ["MID_LEVEL", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "BAND_MARGIN_COUNTS",
-                "TRIM_TOL_COUNTS", "KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "K_MAX",
-                "PRESET_MARGIN_CODES", "ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK", "LOCK_BALANCE",
-                "LOCK_SPAN_CODES", "LEVEL_CODES", "FINE_S1", "FINE_S2", "FINE_GAIN", "FINE_LOW_S1",
-                "FINE_LOW_S2", "FINE_LOW_GAIN", "FINE_LOW_BELOW_MHZ"] + [
-                    f"PRESET_SHAPE_{j}" for j in range(1, 10)]
+             "TRIM_WINDOW_CYCLES", "LOCK_WINDOW_CYCLES", "MID_LEVEL", "TRIM_LO_LEVEL",
+             "TRIM_HI_LEVEL", "BAND_MARGIN_COUNTS", "TRIM_TOL_COUNTS", "KTRIM_RATE_NUM",
+             "KTRIM_BAND_OFS", "K_MAX", "PRESET_MARGIN_CODES", "ACQ_SHIFT", "ACQ_FLIPS",
+             "ACQ_BLANK", "LOL_RUN_CYCLES", "LOCK_BALANCE", "LOCK_SPAN_CODES", "LEVEL_CODES",
+             "FINE_S1", "FINE_S2", "FINE_GAIN", "FINE_LOW_S1", "FINE_LOW_S2", "FINE_LOW_GAIN",
+             "FINE_LOW_BELOW_MHZ"] + [f"PRESET_SHAPE_{j}" for j in range(1, 10)]
 LEVEL_CODES = 16384          # 18-bit accumulator codes a DAC level (10 fraction bits, 4 dropped)
 
 
 def read_pkg(path) -> dict[str, int]:
-    """The logic's timing constants, `localparam int NAME = <integer>;`, from rtl/mdll_pkg.sv.
+    """The logic's constants, `localparam int NAME = <integer>;`, from rtl/mdll_pkg.sv.
     Raises ModelError when the file or any of PKG_NAMES is missing."""
     import re
     from pathlib import Path
@@ -228,6 +228,16 @@ def read_pkg(path) -> dict[str, int]:
     return found
 
 
+def pkg_value(pkg: dict[str, int], name: str) -> int:
+    """The logic's constant `name` from pkg (`read_pkg`'s dict, or one built alike); raises
+    ModelError when pkg lacks it: the model has no value of its own for a package constant."""
+    try:
+        return pkg[name]
+    except KeyError:
+        raise ModelError(f"the logic's package constants lack {name} (rtl/mdll_pkg.sv; "
+                         f"tandemrail.model.PKG_NAMES)") from None
+
+
 def div_count(f_ring_hz: float, fref_hz: float, window: int, n_div: int = 8) -> int:
     """DIV cycles counted over `window` reference cycles (fcount): floor(window f / (N fref))."""
     return int(math.floor(window * f_ring_hz / (n_div * fref_hz) + 1e-9))
@@ -237,9 +247,9 @@ def band_search(dco: DcoTable, fref_hz: float, pkg: dict[str, int], n_div: int =
     """rtl/bandsearch.sv on a tuning table: successive approximation over the four band bits for
     b, the slowest band whose count at MID_LEVEL is still >= T = BAND_WINDOW_CYCLES, then the
     nearer of b and b + 1. Returns {"band", "fail", "windows"} (windows counted)."""
-    win = pkg["BAND_WINDOW_CYCLES"]
-    mid = pkg.get("MID_LEVEL", 7)
-    margin = pkg.get("BAND_MARGIN_COUNTS", 8)
+    win = pkg_value(pkg, "BAND_WINDOW_CYCLES")
+    mid = pkg_value(pkg, "MID_LEVEL")
+    margin = pkg_value(pkg, "BAND_MARGIN_COUNTS")
     t_cnt = win
 
     def count(b: int) -> int:
@@ -279,11 +289,10 @@ def gain_trim(dco: DcoTable, band: int, fref_hz: float, pkg: dict[str, int],
     interpolated for the target. extra_counts adds a count to c_lo and c_hi (the counter's phase
     at a window's start can give one count more than the floor). Returns {"k", "preset", "c_lo",
     "c_hi", "fail"}."""
-    win = pkg["TRIM_WINDOW_CYCLES"]
-    lo = pkg.get("TRIM_LO_LEVEL", 2)
+    win = pkg_value(pkg, "TRIM_WINDOW_CYCLES")
+    lo, hi = pkg_value(pkg, "TRIM_LO_LEVEL"), pkg_value(pkg, "TRIM_HI_LEVEL")
     c_lo = div_count(float(dco.f_hz[band, lo]), fref_hz, win, n_div) + extra_counts[0]
-    c_hi = div_count(float(dco.f_hz[band, pkg.get("TRIM_HI_LEVEL", 12)]), fref_hz, win,
-                     n_div) + extra_counts[1]
+    c_hi = div_count(float(dco.f_hz[band, hi]), fref_hz, win, n_div) + extra_counts[1]
     return trim_from_counts(c_lo, c_hi, band, pkg)
 
 
@@ -291,28 +300,31 @@ def trim_step(d: int, band: int, pkg: dict[str, int]) -> int:
     """The integral step K that rtl/gaintrim.sv sets from the gain d = c_hi - c_lo (> 0) and the
     band in use, bit-exact: K = round(KTRIM_RATE_NUM x (KTRIM_BAND_OFS + band) / d), limited to
     1..K_MAX (round half up: floor((num + floor(d / 2)) / d), as the divider computes it).
-    Raises ModelError for a gain or band out of range and KeyError when pkg lacks KTRIM_RATE_NUM
-    or KTRIM_BAND_OFS."""
+    Raises ModelError for a gain or band out of range and when pkg lacks KTRIM_RATE_NUM,
+    KTRIM_BAND_OFS or K_MAX."""
     if d <= 0:
         raise ModelError(f"the trim's gain d must be positive, not {d}")
     if int(band) != band or not 0 <= band < N_BANDS:
         raise ModelError(f"band {band} is not one of 0..{N_BANDS - 1}")
-    num = pkg["KTRIM_RATE_NUM"] * (pkg["KTRIM_BAND_OFS"] + int(band))
+    num = pkg_value(pkg, "KTRIM_RATE_NUM") * (pkg_value(pkg, "KTRIM_BAND_OFS") + int(band))
+    k_max = pkg_value(pkg, "K_MAX")
     k = (num + d // 2) // d
-    return 1 if k == 0 else min(k, pkg.get("K_MAX", 63))
+    return 1 if k == 0 else min(k, k_max)
 
 
 def preset_shape(pkg: dict[str, int]) -> list[int]:
     """The tuning path's shape that rtl/gaintrim.sv maps its linear preset through: S(0..span),
     1/1024 level above TRIM_LO_LEVEL (PRESET_SHAPE_1..9 of rtl/mdll_pkg.sv, S(0) = 0, S(span) =
-    1024 span). Without PRESET_SHAPE_j in pkg: the straight line, S(j) = 1024 j. Raises
-    ModelError for a span other than 10 with a shape, or a shape that does not rise."""
-    span = pkg.get("TRIM_HI_LEVEL", 12) - pkg.get("TRIM_LO_LEVEL", 2)
+    1024 span). Without any PRESET_SHAPE_j in pkg: the straight line, S(j) = 1024 j (a what-if;
+    rtl/mdll_pkg.sv holds all nine, and read_pkg requires them). Raises ModelError for a span
+    other than 10 with a shape, a shape that lacks some of its nine points, or one that does
+    not rise."""
+    span = pkg_value(pkg, "TRIM_HI_LEVEL") - pkg_value(pkg, "TRIM_LO_LEVEL")
     if not any(f"PRESET_SHAPE_{j}" in pkg for j in range(1, 10)):
         return [1024 * j for j in range(span + 1)]
     if span != 10:
         raise ModelError(f"the preset's shape needs a span of 10 levels, not {span}")
-    s = [0] + [int(pkg[f"PRESET_SHAPE_{j}"]) for j in range(1, 10)] + [1024 * span]
+    s = [0] + [int(pkg_value(pkg, f"PRESET_SHAPE_{j}")) for j in range(1, 10)] + [1024 * span]
     if any(b <= a for a, b in zip(s, s[1:])):
         raise ModelError(f"the preset's shape must rise: {s}")
     return s
@@ -337,11 +349,11 @@ def trim_from_counts(c_lo: int, c_hi: int, band: int, pkg: dict[str, int]) -> di
     `shaped_preset`), kept PRESET_MARGIN_CODES inside the trim's levels. The function that a
     bench presetting mdll_ctrl through its registers reads the logic's K from.
     Returns {"k", "preset", "c_lo", "c_hi", "fail"}."""
-    win = pkg["TRIM_WINDOW_CYCLES"]
-    lo, hi = pkg.get("TRIM_LO_LEVEL", 2), pkg.get("TRIM_HI_LEVEL", 12)
-    tol = pkg.get("TRIM_TOL_COUNTS", 1)
-    codes = pkg.get("LEVEL_CODES", LEVEL_CODES)
-    margin = pkg.get("PRESET_MARGIN_CODES", 0)
+    win = pkg_value(pkg, "TRIM_WINDOW_CYCLES")
+    lo, hi = pkg_value(pkg, "TRIM_LO_LEVEL"), pkg_value(pkg, "TRIM_HI_LEVEL")
+    tol = pkg_value(pkg, "TRIM_TOL_COUNTS")
+    codes = pkg_value(pkg, "LEVEL_CODES")
+    margin = pkg_value(pkg, "PRESET_MARGIN_CODES")
     d = c_hi - c_lo
     if d <= 0 or win + tol < c_lo or win > c_hi + tol:
         return {"k": 1, "preset": 7 * codes, "c_lo": c_lo, "c_hi": c_hi, "fail": True}
@@ -785,15 +797,15 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
     blanking, the windows ended until the gear is at 0 again (rtl/seq.sv's re-acquisition).
     The modulator (Dsm2, bit-exact) turns the code into the plant's DAC level.
     Returns {"cycles_to_lock", "cycles_to_track", "codes", "reacquisitions"}."""
-    shift, flips_n = pkg.get("ACQ_SHIFT", 2), pkg.get("ACQ_FLIPS", 4)
-    blank = pkg.get("ACQ_BLANK", 0)
-    run_n = pkg.get("LOL_RUN_CYCLES", 32)
-    win = pkg["LOCK_WINDOW_CYCLES"]
-    bal = pkg.get("LOCK_BALANCE", win // 4)
-    span_max = pkg.get("LOCK_SPAN_CODES", 2048)
-    codes_lvl = pkg.get("LEVEL_CODES", LEVEL_CODES)
-    lo = pkg.get("TRIM_LO_LEVEL", 2) * codes_lvl
-    hi = pkg.get("TRIM_HI_LEVEL", 12) * codes_lvl + 15
+    shift, flips_n = pkg_value(pkg, "ACQ_SHIFT"), pkg_value(pkg, "ACQ_FLIPS")
+    blank = pkg_value(pkg, "ACQ_BLANK")
+    run_n = pkg_value(pkg, "LOL_RUN_CYCLES")
+    win = pkg_value(pkg, "LOCK_WINDOW_CYCLES")
+    bal = pkg_value(pkg, "LOCK_BALANCE")
+    span_max = pkg_value(pkg, "LOCK_SPAN_CODES")
+    codes_lvl = pkg_value(pkg, "LEVEL_CODES")
+    lo = pkg_value(pkg, "TRIM_LO_LEVEL") * codes_lvl
+    hi = pkg_value(pkg, "TRIM_HI_LEVEL") * codes_lvl + 15
     code = int(preset)
     dsm = Dsm2(level0=min(max((code + codes_lvl // 2) // codes_lvl, 0), 14))
     x_reg = code
@@ -882,7 +894,7 @@ def lock_time(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_s: 
         # the trim's divisions run with the DAC back at MID_LEVEL and the ring free: the tuning
         # path starts the acquisition from there
         for _ in range(TRIM_DIV_CYCLES):
-            plant.reference_cycle(bs["band"], pkg.get("MID_LEVEL", 7), 0)
+            plant.reference_cycle(bs["band"], pkg_value(pkg, "MID_LEVEL"), 0)
         acq = run_acquisition(plant, bs["band"], g["preset"], g["k"], pkg,
                               max_cycles=max_cycles, x_register=x_register)
         if worst is None or acq["cycles_to_lock"] > worst[1]["cycles_to_lock"]:
@@ -1664,9 +1676,9 @@ def run_product_acquisition(plant: SupplyPlant, logic: LoopLogic, pkg: dict[str,
     run rule: the gear back up) ends the windows until the gear is at 0 again. Returns
     {"cycles_to_lock", "cycles_to_track", "codes", "fine", "level"} (cycles from the first edge of
     S_ACQ, the accumulator's load); raises ModelError when no lock comes in max_cycles."""
-    win = pkg["LOCK_WINDOW_CYCLES"]
-    bal = pkg.get("LOCK_BALANCE", win // 4)
-    span_max = pkg.get("LOCK_SPAN_CODES", 2048)
+    win = pkg_value(pkg, "LOCK_WINDOW_CYCLES")
+    bal = pkg_value(pkg, "LOCK_BALANCE")
+    span_max = pkg_value(pkg, "LOCK_SPAN_CODES")
     dec: list[int] = []
     codes, fines, levels = [], [], []
     track_at = None
@@ -1701,7 +1713,8 @@ def _calibration(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_
     """The sequence before the loop closes (rtl/seq.sv), as `lock_time` counts it: the band
     search, the gain trim and the cycles of bias, soft start, band search and trim."""
     tref = 1.0 / fref_hz
-    soft_cycles = max(pkg["SOFTSTART_CYCLES"], int(math.ceil(soft_start_s / tref - 1e-9)))
+    soft_cycles = max(pkg_value(pkg, "SOFTSTART_CYCLES"),
+                      int(math.ceil(soft_start_s / tref - 1e-9)))
     bs = band_search(dco, fref_hz, pkg, n_div)
     if bs["fail"]:
         raise ModelError(f"the band search fails at fref {fref_hz / 1e6:.1f} MHz")
@@ -1709,10 +1722,10 @@ def _calibration(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_start_
     if gt["fail"]:
         raise ModelError(f"the gain trim fails in band {bs['band']} at fref "
                          f"{fref_hz / 1e6:.1f} MHz (counts {gt['c_lo']}, {gt['c_hi']})")
-    parts = {"bias": pkg["BIAS_CYCLES"], "soft_start": soft_cycles,
-             "band_search": bs["windows"] * (pkg["BAND_SETTLE_CYCLES"]
-                                             + pkg["BAND_WINDOW_CYCLES"]),
-             "gain_trim": 2 * (pkg["BAND_SETTLE_CYCLES"] + pkg["TRIM_WINDOW_CYCLES"])
+    settle = pkg_value(pkg, "BAND_SETTLE_CYCLES")
+    parts = {"bias": pkg_value(pkg, "BIAS_CYCLES"), "soft_start": soft_cycles,
+             "band_search": bs["windows"] * (settle + pkg_value(pkg, "BAND_WINDOW_CYCLES")),
+             "gain_trim": 2 * (settle + pkg_value(pkg, "TRIM_WINDOW_CYCLES"))
              + TRIM_DIV_CYCLES}
     return bs, gt, parts
 
@@ -1736,8 +1749,8 @@ def lock_time_product(dco: DcoTable, fref_hz: float, pkg: dict[str, int], soft_s
     Returns the parts in cycles and the total in seconds, as lock_time does."""
     tref = 1.0 / fref_hz
     bs, gt, parts = _calibration(dco, fref_hz, pkg, soft_start_s, n_div)
-    codes = pkg.get("LEVEL_CODES", LEVEL_CODES)
-    mid = pkg.get("MID_LEVEL", 7)
+    codes = pkg_value(pkg, "LEVEL_CODES")
+    mid = pkg_value(pkg, "MID_LEVEL")
     on = fine is not None and fine_fields is not None and fine_fields[2] > 0
     worst = None
     for extra in ((0, 0), (1, 0), (0, 1), (1, 1)):

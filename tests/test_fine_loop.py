@@ -201,7 +201,10 @@ def test_loop_logic_from_the_calibration_registers():
 
 RATE = {"BIAS_CYCLES": 32, "SOFTSTART_CYCLES": 400, "BAND_SETTLE_CYCLES": 16,
         "BAND_WINDOW_CYCLES": 64, "TRIM_WINDOW_CYCLES": 128, "LOCK_WINDOW_CYCLES": 64,
-        "KTRIM_RATE_NUM": 40, "KTRIM_BAND_OFS": 4, "ACQ_BLANK": 16}
+        "KTRIM_RATE_NUM": 40, "KTRIM_BAND_OFS": 4, "ACQ_BLANK": 16, "K_MAX": 63,
+        "MID_LEVEL": 7, "BAND_MARGIN_COUNTS": 8, "TRIM_LO_LEVEL": 2, "TRIM_HI_LEVEL": 12,
+        "TRIM_TOL_COUNTS": 1, "LEVEL_CODES": 16384, "PRESET_MARGIN_CODES": 0, "ACQ_SHIFT": 2,
+        "ACQ_FLIPS": 4, "LOL_RUN_CYCLES": 32, "LOCK_BALANCE": 16, "LOCK_SPAN_CODES": 2048}
 
 
 def test_lock_time_product_counts_the_same_sequence():
@@ -285,3 +288,31 @@ def test_fine_fields_follow_the_reference():
             m.fine_fields(short, 80e6)
     with pytest.raises(m.ModelError):
         m.fine_fields(pkg, 0.0)
+
+
+def test_bench_model_ring_gains_known():
+    """Bench model's ring gains. kv (`ring_supply_gain`): the chosen band's own row of the
+    ring_bands scan over the two scanned VDDR, (640 - 600) MHz / (1.2 - 1.1) V = 400 MHz/V in band
+    3 (its neighbours' 600 and 300 MHz/V not taken); the gain a level (`ring_gain_per_level`):
+    the tuning table's chord between the package's trim levels, on the default table (band 3,
+    658.37 MHz at level 7, a geometric step of r = 1.0149 a level) f7 (r^5 - r^-5) / 10 = 9.76
+    MHz a level; other trim levels give their own chord; a package without them fails."""
+    bench = _bench()
+    from types import SimpleNamespace
+    rows = np.array([[700e6, 760e6], [600e6, 640e6], [500e6, 530e6]])
+    meas = {"fine": SimpleNamespace(f_hz=rows), "near": [2, 3, 4], "band": 3,
+            "v_scan": [1.1, 1.2]}
+    assert bench.ring_supply_gain(meas) == pytest.approx(400e6, rel=1e-12, abs=0)
+    assert bench.ring_supply_gain(dict(meas, band=4)) == pytest.approx(300e6, rel=1e-12, abs=0)
+    d = m.default_dco()
+    pkg = m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv")
+    r = (658.37 / 620.50) ** 0.25
+    want = 658.37e6 * (r ** 5 - r ** -5) / 10
+    assert want == pytest.approx(9.76e6, rel=1e-3)
+    assert bench.ring_gain_per_level(d, 3, pkg) == pytest.approx(want, rel=1e-9, abs=0)
+    narrow = dict(pkg, TRIM_LO_LEVEL=4, TRIM_HI_LEVEL=10)
+    assert bench.ring_gain_per_level(d, 3, narrow) == pytest.approx(
+        658.37e6 * (r ** 3 - r ** -3) / 6, rel=1e-9, abs=0)
+    for name in ("TRIM_LO_LEVEL", "TRIM_HI_LEVEL"):
+        with pytest.raises(m.ModelError, match=name):
+            bench.ring_gain_per_level(d, 3, {k: v for k, v in pkg.items() if k != name})

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import pytest
 
+from tandemrail.model import ModelError
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "rtl_bench"))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -138,7 +140,7 @@ def test_trim_expect_failures():
 def test_trim_expect_needs_its_constants():
     for name in ("KTRIM_BAND_OFS", "KTRIM_RATE_NUM"):
         short = {k: v for k, v in TRIM_PKG.items() if k != name}
-        with pytest.raises(KeyError):
+        with pytest.raises(ModelError, match=name):
             trim(120, 137, band=4, pkg=short)
 
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -101,20 +102,70 @@ def test_plant_rejects_bad_arguments():
 
 # ------------------------------------------------------------------------ logic's calibration
 
+# The logic's constants of these tests' known answers, every one stated (the model has no default
+# for a package constant): the timing of an earlier package (soft start 400, band window 64) and
+# a calibration without the package's margins or blanking (band margin 8, preset margin 0,
+# ACQ_BLANK 0); the trim's rule is RULE below.
 PKG = {"BIAS_CYCLES": 32, "SOFTSTART_CYCLES": 400, "BAND_SETTLE_CYCLES": 16,
-       "BAND_WINDOW_CYCLES": 64, "TRIM_WINDOW_CYCLES": 128, "LOCK_WINDOW_CYCLES": 64}
+       "BAND_WINDOW_CYCLES": 64, "TRIM_WINDOW_CYCLES": 128, "LOCK_WINDOW_CYCLES": 64,
+       "MID_LEVEL": 7, "BAND_MARGIN_COUNTS": 8, "TRIM_LO_LEVEL": 2, "TRIM_HI_LEVEL": 12,
+       "TRIM_TOL_COUNTS": 1, "LEVEL_CODES": 16384, "PRESET_MARGIN_CODES": 0, "ACQ_SHIFT": 2,
+       "ACQ_FLIPS": 4, "ACQ_BLANK": 0, "LOL_RUN_CYCLES": 32, "LOCK_BALANCE": 16,
+       "LOCK_SPAN_CODES": 2048}
+PKG_SV = Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv"
 
 
 def test_read_pkg(tmp_path):
     p = tmp_path / "pkg.sv"
     p.write_text("package p;\n" + "".join(f"    localparam int {k} = {v};\n"
                                           for k, v in PKG.items()) + "endpackage\n")
-    assert m.read_pkg(p) == PKG
-    p.write_text(p.read_text().replace("    localparam int LOCK_WINDOW_CYCLES = 64;\n", ""))
-    with pytest.raises(m.ModelError, match="LOCK_WINDOW_CYCLES"):
-        m.read_pkg(p)
+    with pytest.raises(m.ModelError, match="K_MAX"):
+        m.read_pkg(p)                                    # the trim's rule and the fine path lack
     with pytest.raises(m.ModelError):
         m.read_pkg(tmp_path / "missing.sv")
+    # the package itself: every constant the model reads, with the package's own values
+    text = PKG_SV.read_text()
+    pkg = m.read_pkg(PKG_SV)
+    assert set(m.PKG_NAMES) <= set(pkg)
+    assert (pkg["BAND_MARGIN_COUNTS"], pkg["PRESET_MARGIN_CODES"], pkg["ACQ_BLANK"],
+            pkg["MID_LEVEL"]) == (4, 4096, 16, 7)
+    # the package's text lacking any one of them fails, naming it
+    for name in m.PKG_NAMES:
+        line = re.search(rf"^\s*localparam\s+int\s+{name}\s*=.*\n", text, re.M)
+        assert line, name
+        p.write_text(text.replace(line.group(0), ""))
+        with pytest.raises(m.ModelError, match=name):
+            m.read_pkg(p)
+
+
+def test_model_functions_take_no_default_for_a_package_constant():
+    """A dict that lacks a constant fails with ModelError naming it, in every function that
+    reads it (no stand-in value: BAND_MARGIN_COUNTS 8 against the package's 4, ACQ_BLANK 0 against
+    16 were such defaults)."""
+    d = m.default_dco()
+    full = {**m.read_pkg(PKG_SV)}
+    band = m.band_search(d, 80e6, full)["band"]
+    g = m.gain_trim(d, band, 80e6, full)
+    calls = {
+        "band_search": (lambda pk: m.band_search(d, 80e6, pk),
+                        ("BAND_WINDOW_CYCLES", "MID_LEVEL", "BAND_MARGIN_COUNTS")),
+        "gain_trim": (lambda pk: m.gain_trim(d, band, 80e6, pk),
+                      ("TRIM_WINDOW_CYCLES", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "TRIM_TOL_COUNTS",
+                       "LEVEL_CODES", "PRESET_MARGIN_CODES", "KTRIM_RATE_NUM",
+                       "KTRIM_BAND_OFS", "K_MAX", "PRESET_SHAPE_5")),
+        "run_acquisition": (lambda pk: m.run_acquisition(
+            m.Plant(80e6, d, jitter_ps=1.0), band, g["preset"], g["k"], pk, max_cycles=50),
+            ("ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK", "LOL_RUN_CYCLES", "LOCK_WINDOW_CYCLES",
+             "LOCK_BALANCE", "LOCK_SPAN_CODES", "LEVEL_CODES", "TRIM_LO_LEVEL",
+             "TRIM_HI_LEVEL")),
+        "lock_time": (lambda pk: m.lock_time(d, 80e6, pk, 3e-6, 1.0, 2e6, 1, max_cycles=50),
+                      ("BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "MID_LEVEL")),
+    }
+    for fn, names in calls.values():
+        for name in names:
+            short = {k: v for k, v in full.items() if k != name}
+            with pytest.raises(m.ModelError, match=name):
+                fn(short)
 
 
 def test_band_search_picks_the_nearer_band_from_either_side():
@@ -151,7 +202,7 @@ def test_gain_trim_k_goes_as_one_over_the_gain():
     assert g2["k"] == pytest.approx(g["k"] / 2, abs=1)
     # a band that does not bracket the target fails
     assert m.gain_trim(d, 0, fref, RATE)["fail"]
-    with pytest.raises(KeyError):
+    with pytest.raises(m.ModelError, match="KTRIM_RATE_NUM"):
         m.gain_trim(d, 3, fref, PKG)                   # the rule's constants missing
 
 
@@ -170,8 +221,8 @@ def test_trim_step_known():
     for d, band in ((0, 4), (-3, 4), (17, 16), (17, -1), (17, 2.5)):
         with pytest.raises(m.ModelError):
             m.trim_step(d, band, RATE)
-    for name in ("KTRIM_BAND_OFS", "KTRIM_RATE_NUM"):
-        with pytest.raises(KeyError):
+    for name in ("KTRIM_BAND_OFS", "KTRIM_RATE_NUM", "K_MAX"):
+        with pytest.raises(m.ModelError, match=name):
             m.trim_step(17, 4, {k: v for k, v in RATE.items() if k != name})
 
 
@@ -438,8 +489,8 @@ def test_code_after_step_slews_k_a_cycle_when_noiseless():
 
 def test_acquisition_blanking_holds_the_preset():
     """ACQ_BLANK decisions after the load leave the code at the preset and count no reversal
-    (rtl/seq.sv's held load); then the first step is K << ACQ_SHIFT; with ACQ_BLANK = 0 the run is
-    the one without the constant."""
+    (rtl/seq.sv's held load); then the first step is K << ACQ_SHIFT; with ACQ_BLANK = 0 the code
+    steps from the first decision on; without the constant the run fails (no default)."""
     d = m.default_dco()
     base = dict(RATE, ACQ_SHIFT=2, ACQ_FLIPS=4)
     band = m.band_search(d, 80e6, base)["band"]
@@ -449,8 +500,10 @@ def test_acquisition_blanking_holds_the_preset():
     def run(pkg):
         plant = m.Plant(80e6, d, jitter_ps=1.0, seed=3, tuning_pole_hz=2e6)
         return m.run_acquisition(plant, band, preset, k, pkg)
-    a0, a00 = run(base), run(dict(base, ACQ_BLANK=0))
-    assert a0["codes"] == a00["codes"] and a0["cycles_to_lock"] == a00["cycles_to_lock"]
+    a0 = run(dict(base, ACQ_BLANK=0))
+    assert a0["codes"][:2] == [preset] * 2 and abs(a0["codes"][2] - preset) == k << 2
+    with pytest.raises(m.ModelError, match="ACQ_BLANK"):
+        run({key: v for key, v in base.items() if key != "ACQ_BLANK"})
     for blank in (1, 5, 16):
         a = run(dict(base, ACQ_BLANK=blank))
         c = a["codes"]
@@ -595,7 +648,7 @@ def test_lock_time_agrees_with_the_logic_bench():
     # 25.55 and 16.91 us (build/dev/k52/rtl3)
     pkg = m.read_pkg(Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv")
     d = m.default_dco()
-    trim = tuple(pkg.get(k, 0) for k in ("KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "ACQ_SHIFT",
+    trim = tuple(pkg[k] for k in ("KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "ACQ_SHIFT",
                                          "ACQ_BLANK", "SOFTSTART_CYCLES", "BAND_WINDOW_CYCLES",
                                          "PRESET_SHAPE_5"))
     figures = {(40, 4, 2, 0, 512, 32, 4200): (25.55e-6, 17.51e-6),

@@ -519,7 +519,7 @@ async def preset_override(dut):
     loop = Loop(dut, fref, seed=23)
     await loop.start()
     errors: list[str] = []
-    blank = PKG.get("ACQ_BLANK", 16)
+    blank = PKG["ACQ_BLANK"]
     preset = int(round(lock_code(3, fref) - 0.2 * 16384))     # 0.2 level under the lock level
     await loop.write(A_PRESET_OVR_LO, preset & 0xFFFF)
     await loop.write(A_PRESET_OVR_HI, 0x8000 | preset >> 16)
