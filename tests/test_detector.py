@@ -20,37 +20,37 @@ def test_threshold_midpoint_of_the_bracket():
     steps = [Step(_ps(-10), True, True), Step(_ps(20), False, False),
              Step(_ps(3.0), True, True), Step(_ps(4.0), False, False)]
     thr, width = threshold(steps)
-    assert thr == pytest.approx(_ps(3.5))
-    assert width == pytest.approx(_ps(1.0))
+    assert thr == pytest.approx(_ps(3.5), rel=1e-6, abs=0)
+    assert width == pytest.approx(_ps(1.0), rel=1e-6, abs=0)
 
 
 def test_threshold_sign_follows_the_skew():
     # a late threshold (+7 ps) and an early one (-7 ps) must not come out alike
     late = threshold([Step(_ps(6.5), True, True), Step(_ps(7.5), False, False)])[0]
     early = threshold([Step(_ps(-7.5), True, True), Step(_ps(-6.5), False, False)])[0]
-    assert late == pytest.approx(_ps(7.0))
-    assert early == pytest.approx(_ps(-7.0))
+    assert late == pytest.approx(_ps(7.0), rel=1e-6, abs=0)
+    assert early == pytest.approx(_ps(-7.0), rel=1e-6, abs=0)
 
 
 def test_threshold_takes_the_tightest_steps_in_either_order():
     a = [Step(_ps(s), s < 2.0, s < 2.0) for s in (-40, 40, 0, 20, 10, 5, 2.5, 1.25)]
     thr1, w1 = threshold(a)
     thr2, w2 = threshold(list(reversed(a)))
-    assert thr1 == thr2 == pytest.approx(_ps(1.875))
-    assert w1 == w2 == pytest.approx(_ps(1.25))
+    assert thr1 == thr2 == pytest.approx(_ps(1.875), rel=1e-6, abs=0)
+    assert w1 == w2 == pytest.approx(_ps(1.25), rel=1e-6, abs=0)
 
 
 def test_threshold_takes_a_disagreement_next_to_the_threshold_as_unresolved():
     steps = [Step(_ps(0.0), True, True), Step(_ps(2.0), False, False),
              Step(_ps(1.2), True, False)]
     thr, width = threshold(steps)
-    assert thr == pytest.approx(_ps(1.0)) and width == pytest.approx(_ps(2.0))
+    assert thr == pytest.approx(_ps(1.0), rel=1e-6, abs=0) and width == pytest.approx(_ps(2.0), rel=1e-6, abs=0)
 
 
 def test_threshold_skips_unresolved_steps():
     steps = [Step(_ps(0.0), True, True), Step(_ps(2.0), False, False),
              Step(_ps(1.0), None, None)]
-    assert threshold(steps)[0] == pytest.approx(_ps(1.0))
+    assert threshold(steps)[0] == pytest.approx(_ps(1.0), rel=1e-6, abs=0)
 
 
 def test_threshold_raises_without_a_bracket():

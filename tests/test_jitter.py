@@ -14,7 +14,7 @@ def test_flat_spectrum():
     l = np.full(f.size, -100.0)
     f1, f2, f0 = 1e4, 4e7, 640e6
     want = math.sqrt(2 * 1e-10 * (f2 - f1)) / (2 * math.pi * f0)       # 22.2 fs
-    assert j.integrated_jitter(f, l, f1, f2, f0) == pytest.approx(want, rel=1e-9)
+    assert j.integrated_jitter(f, l, f1, f2, f0) == pytest.approx(want, rel=1e-9, abs=0)
 
 
 def test_one_over_f2_spectrum():
@@ -24,11 +24,11 @@ def test_one_over_f2_spectrum():
     l = 10 * np.log10(a / f ** 2)
     f1, f2, f0 = 1e4, 4e7, 400e6
     want = math.sqrt(2 * a * (1 / f1 - 1 / f2)) / (2 * math.pi * f0)
-    assert j.integrated_jitter(f, l, f1, f2, f0) == pytest.approx(want, rel=1e-9)
+    assert j.integrated_jitter(f, l, f1, f2, f0) == pytest.approx(want, rel=1e-9, abs=0)
     # a factor 2 in carrier halves the jitter; 3 dB more doubles the power
-    assert j.integrated_jitter(f, l, f1, f2, 2 * f0) == pytest.approx(want / 2, rel=1e-9)
+    assert j.integrated_jitter(f, l, f1, f2, 2 * f0) == pytest.approx(want / 2, rel=1e-9, abs=0)
     assert j.integrated_jitter(f, l + 10 * math.log10(2), f1, f2, f0) == pytest.approx(
-        want * math.sqrt(2), rel=1e-9)
+        want * math.sqrt(2), rel=1e-9, abs=0)
 
 
 def test_spectrum_of_unequal_pieces_and_range():

@@ -66,7 +66,7 @@ def test_ring_edges_count_a_wiggle_through_zero_once():
     assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 1 / f), rel=1e-2)
     # the swapped pair's rising edges are the falling ones, half a period later
     other = loopbench._ring_edges(t, 0.6 - vd / 2, 0.6 + vd / 2)
-    assert abs(other[0] - edges[0]) == pytest.approx(0.5 / f, rel=2e-2)
+    assert abs(other[0] - edges[0]) == pytest.approx(0.5 / f, rel=2e-2, abs=0)
 
 
 def test_driven_inputs_go_through_a_buffer_sized_resistance():
@@ -90,7 +90,7 @@ def test_driven_input_refuses_a_fast_edge():
 
 def test_schedule_edges_are_a_buffers():
     p = _pwl_points(deck.levels_pwl([(0.0, 0), (100e-9, 5)], 0, 1.8))
-    assert p[-1, 0] - p[-2, 0] == pytest.approx(deck.EDGE_S)
+    assert p[-1, 0] - p[-2, 0] == pytest.approx(deck.EDGE_S, rel=1e-6, abs=0)
 
 
 def _select_case(pulse_at, ref_at, period=1.5625e-9):
@@ -322,7 +322,7 @@ def test_step_index_and_code_after_step():
 
 def test_round_error_accepts_a_round_on_the_right_edge():
     sel = np.array([-20e-12, -24e-12, -18e-12])
-    assert loopbench.round_error(sel, sel, T_RING) == pytest.approx(-20.667e-12, rel=1e-3)
+    assert loopbench.round_error(sel, sel, T_RING) == pytest.approx(-20.667e-12, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("periods", [1, -1])
@@ -753,7 +753,7 @@ def test_captured_needs_the_reference_edge_inside_the_pulse():
 def test_capture_loss_error_is_the_last_captured_pulses():
     err = np.array([5e-12, 120e-12, 180e-12, 230e-12, 260e-12])
     ok = np.array([True, True, True, False, False])
-    assert loopbench.capture_loss_error(err, ok) == pytest.approx(150e-12)
+    assert loopbench.capture_loss_error(err, ok) == pytest.approx(150e-12, rel=1e-6, abs=0)
     assert loopbench.capture_loss_error(err, np.ones(5, dtype=bool)) is None
     # lost at once: nothing to steer by
     assert loopbench.capture_loss_error(err, np.array([True, False, True, True, True])) is None
@@ -903,8 +903,9 @@ def _realigned_record(s, t_ref0, n_cycles, err_of_t, nodes, end):
     return t, v, t_stop
 
 
-def test_decks_after_a_realigned_deck_start_with_the_open_loop_select_logic(tmp_path,
-                                                                           monkeypatch):
+def _held_setup(tmp_path):
+    """A held deck's bench at tt 80 MHz, band 3, level 5.5, 1.5 % a level: (setup, select nodes,
+    saved nodes, the select logic idle, cal)."""
     net = tmp_path / "cells.spice"
     net.write_text(SELECT_NETLIST)
     s = loopbench.Setup(header=Path("h"), netlist=net, run_dir=tmp_path, corner="tt", vdd=1.8,
@@ -913,11 +914,17 @@ def test_decks_after_a_realigned_deck_start_with_the_open_loop_select_logic(tmp_
     tuning = loopbench.tuning_nodes(s)
     nodes = ["xmdll.fbp", "xmdll.fbn", "xmdll.xro.mp"] + sel + tuning
     dc = {lv: {n: 1.0 + 0.01 * lv for n in tuning} for lv in (4, 5, 6, 7)}
-    idle = {n: 0.02 for n in sel}                         # the slope deck's end: sel idle
+    idle = {n: 0.02 for n in sel}
     cal = {"band": 3, "level": 5.5, "rel_slope_per_level": 0.015, "phase_s": 0.0,
            "t_release": loopbench.default_release(s),
            "tuning_dc": {str(k): x for k, x in dc.items()}, "select_idle_v": idle,
            "preset_v": {n: 0.5 for n in nodes} | idle}
+    return s, sel, nodes, idle, cal
+
+
+def test_decks_after_a_realigned_deck_start_with_the_open_loop_select_logic(tmp_path,
+                                                                           monkeypatch):
+    s, sel, nodes, idle, cal = _held_setup(tmp_path)       # idle: the slope deck's end
     armed = {n: 1.75 for n in sel}                        # a realigned deck's end: sel armed
     starts = []
 
@@ -1038,3 +1045,35 @@ def test_a_transient_deck_that_stops_early_fails(tmp_path, monkeypatch):
         ends[tag] = end
         with pytest.raises(loopbench.rawfile.RawFileError, match="before its stop time"):
             loopbench._transient(s, tag, "t", [], ["v(a)"], 1e-12, t_stop)
+
+
+@pytest.mark.parametrize("err_ps", [20.0, -20.0])
+def test_held_deck_corrects_the_level_by_its_edge_error_with_its_sign(tmp_path, monkeypatch,
+                                                                      err_ps):
+    """The held deck's mean edge error e (feedback - reference, positive: the ring late) moves the
+    level by e / (Tref x the relative slope a level): a ring 20 ps late a 12.5 ns cycle runs
+    1.6e-3 slow, which at 1.5 % a level is 0.1067 level more (levels rise in frequency); a ring
+    20 ps early gets 0.1067 level less."""
+    s, sel, nodes, idle, cal = _held_setup(tmp_path)
+    tags = []
+
+    def fake_deck(s_, cal_, tag, mode, k_step, n_cycles, save_nodes, title, t_release=None,
+                  step_at=None, t_ref0=loopbench.T_REF0):
+        tags.append(tag)
+        t, v, t_stop = _realigned_record(s, t_ref0, n_cycles,
+                                         lambda t: np.full(t.size, err_ps * 1e-12), nodes,
+                                         {n: 0.7 for n in nodes})
+        return {"t": t, "v": v, "t_stop": t_stop, "t_release": t_release,
+                "early": [0 if err_ps > 0 else 1] * n_cycles, "clk_times": [], "codes": [],
+                "log": []}
+
+    monkeypatch.setattr(loopbench, "_loop_deck", fake_deck)
+    monkeypatch.setattr(loopbench, "align", lambda s_, cal_: (loopbench.default_release(s), 0.0))
+    loopbench.held(s, cal, nodes)
+    assert tags == ["calib_held"]                       # flat at once: one deck
+    want = 5.5 + err_ps * 1e-12 / (12.5e-9 * 0.015)
+    assert abs(want - 5.5) == pytest.approx(0.10667, rel=1e-3)
+    assert cal["held"]["edge_error_ps"] == pytest.approx(err_ps, rel=0.02, abs=0)
+    assert cal["level"] == pytest.approx(want, rel=0, abs=0.003)
+    assert (cal["level"] > 5.5) == (err_ps > 0)         # late: a higher (faster) level
+    assert cal["held"]["level"] == 5.5 and cal["held"]["level_after"] == cal["level"]

@@ -46,9 +46,9 @@ def test_realigned_error_is_one_cycle_of_frequency_error():
     # band 3 level 7: 658.37 MHz, 8 cycles = 12.151 ns against 12.5 ns at 80 MHz: 349 ps early
     p = m.Plant(80e6, jitter_ps=0.0)
     assert p.reference_cycle(3, 7, 1) == 1
-    assert p.error_s == pytest.approx(8 / 658.37e6 - 12.5e-9, rel=1e-9)
+    assert p.error_s == pytest.approx(8 / 658.37e6 - 12.5e-9, rel=1e-9, abs=0)
     assert p.reference_cycle(3, 7, 1) == 1
-    assert p.error_s == pytest.approx(8 / 658.37e6 - 12.5e-9, rel=1e-9)   # erased each cycle
+    assert p.error_s == pytest.approx(8 / 658.37e6 - 12.5e-9, rel=1e-9, abs=0)   # erased each cycle
     # a slow ring reads late (0)
     q = m.Plant(80e6, jitter_ps=0.0)
     assert q.reference_cycle(11, 7, 1) == 0
@@ -62,8 +62,8 @@ def test_free_running_error_accumulates():
     p.reference_cycle(3, 7, 0)
     e1 = p.error_s
     p.reference_cycle(3, 7, 0)
-    assert p.error_s == pytest.approx(2 * e1, rel=1e-9)
-    assert e1 == pytest.approx(8 / f - 1 / fref, rel=1e-9)
+    assert p.error_s == pytest.approx(2 * e1, rel=1e-9, abs=0)
+    assert e1 == pytest.approx(8 / f - 1 / fref, rel=1e-9, abs=0)
     assert e1 < 0
 
 
@@ -386,11 +386,11 @@ def test_ring_phase_psd_white_and_flicker():
     g = np.array([1e12, -1e12, 1e12, -1e12])          # rad/C, zero mean: no flicker upconversion
     sw = np.full(4, 1e-23)
     white_only = m.ring_phase_psd(f, g, sw, lambda fx: sw * (1 + 1e6 / fx), 10)
-    assert white_only == pytest.approx(10 * 1e24 * 1e-23 / (2 * np.pi * f) ** 2, rel=1e-9)
+    assert white_only == pytest.approx(10 * 1e24 * 1e-23 / (2 * np.pi * f) ** 2, rel=1e-9, abs=0)
     g2 = np.full(4, 1e12)                              # all positive: Gamma_dc = 1e12
     both = m.ring_phase_psd(f, g2, sw, lambda fx: sw * (1 + 1e6 / fx), 10)
     fl = 10 * (1e12 * np.sqrt(1e-23 * 1e6 / f)) ** 2 / (2 * np.pi * f) ** 2
-    assert both == pytest.approx(white_only + fl, rel=1e-9)
+    assert both == pytest.approx(white_only + fl, rel=1e-9, abs=0)
 
 
 def test_accumulated_jitter_of_a_random_walk():
@@ -399,7 +399,7 @@ def test_accumulated_jitter_of_a_random_walk():
     f = np.logspace(0, 11, 20000)
     sx = m.tie_from_phase_psd(h / f ** 2, f0)
     want = np.sqrt(h * t / (2 * f0 ** 2))
-    assert m.accumulated_jitter(f, sx, t) == pytest.approx(want, rel=0.02)
+    assert m.accumulated_jitter(f, sx, t) == pytest.approx(want, rel=0.02, abs=0)
 
 
 def test_dsm_level_psd_integrates_to_its_variance():
@@ -413,7 +413,7 @@ def test_dsm_level_psd_integrates_to_its_variance():
 def test_detector_sigma_pair():
     s = m.detector_sigma_pair((1e-4, 1e-4), 27.0, 100e-12, 10e-3 / 1e-12)
     want = np.sqrt(2 * 4 * 1.380649e-23 * 300.15 / 1e-4 / 200e-12) / 1e10
-    assert s == pytest.approx(want, rel=1e-9)
+    assert s == pytest.approx(want, rel=1e-9, abs=0)
     with pytest.raises(m.ModelError):
         m.detector_sigma_pair((1e-4, 0.0), 27.0, 100e-12, 1e10)
 
@@ -422,10 +422,21 @@ def test_detector_sigma_settles_and_adds_in_quadrature():
     lp = m.Loop(80e6, 4, 560.0, 1e-12)
     f = np.logspace(3, 9, 400)
     none = m.detector_sigma(f, np.zeros_like(f), 0.5e-12, lp)
-    assert none == pytest.approx(0.5e-12, rel=1e-6)
+    assert none == pytest.approx(0.5e-12, rel=1e-6, abs=0)
     sx = m.tie_from_phase_psd(1e-2 / f ** 2, 640e6)
     s = m.detector_sigma(f, sx, 0.5e-12, lp)
     assert s > 0.5e-12 and lp.sigma_s == s
+    # a ring term of the detector's size (open loop sqrt(h T / (2 f0^2)) = 0.39 ps at h = 10):
+    # the fixed point s^2 = (0.5 ps)^2 + the one-cycle accumulation under the loop whose K_bb is
+    # taken at s itself
+    sx = m.tie_from_phase_psd(10.0 / f ** 2, 640e6)
+    s = m.detector_sigma(f, sx, 0.5e-12, lp)
+    acc = m.accumulated_jitter(f, sx, lp.tref, lp)
+    assert acc > 0.1e-12
+    assert s ** 2 == pytest.approx(0.5e-12 ** 2 + acc ** 2, rel=1e-3, abs=0)
+    # the detector's own term alone sets s where the ring is silent: 2 ps in, 2 ps out
+    assert m.detector_sigma(f, np.zeros_like(f), 2e-12, lp) == pytest.approx(2e-12, rel=1e-6,
+                                                                           abs=0)
 
 
 # ----------------------------------------------------------------------- model inputs, runs
@@ -458,10 +469,10 @@ def test_supply_tie_pp_slow_ripple():
     # drift by up to (N - 1) / f_out x df / f_out either way: pp = 2 (N - 1) df / f_out^2
     df, f_out = 1e5, 640e6
     pp = m.supply_tie_pp(1e4, df, f_out, 8, 12.5e-9)
-    assert pp == pytest.approx(2 * 7 * df / f_out ** 2, rel=0.01)
+    assert pp == pytest.approx(2 * 7 * df / f_out ** 2, rel=0.01, abs=0)
     # a faster ripple (fm = fref / 2) turns sign within the cycle: less
     assert m.supply_tie_pp(40e6, df, f_out, 8, 12.5e-9) < pp
-    assert m.supply_tie_pp(1e4, 2 * df, f_out, 8, 12.5e-9) == pytest.approx(2 * pp, rel=1e-6)
+    assert m.supply_tie_pp(1e4, 2 * df, f_out, 8, 12.5e-9) == pytest.approx(2 * pp, rel=1e-6, abs=0)
 
 
 def test_supply_points_cover_the_sweep():
@@ -604,7 +615,7 @@ def test_noise_series_has_its_spectrum():
     fg = np.linspace(fs / 1024, fs / 2, 512)
     white = np.full(fg.size, 2 * (2e-12) ** 2 / fs)           # 2 ps rms, white
     x = m.noise_series(fg, white, fs, 1 << 16, seed=3)
-    assert np.std(x) == pytest.approx(2e-12, rel=0.02)
+    assert np.std(x) == pytest.approx(2e-12, rel=0.02, abs=0)
     assert abs(np.corrcoef(x[:-1], x[1:])[0, 1]) < 0.02
     # a low-pass spectrum: neighbouring samples correlate
     red = white * (1 / (1 + (fg / 1e6) ** 2))
@@ -618,7 +629,7 @@ def test_folded_psd_keeps_the_variance():
     f = np.logspace(3, np.log10(2e9), 2000)
     s = 1e-30 / (1 + (f / 30e6) ** 2)
     fg, sf = m.folded_psd(f, s, fs)
-    assert np.trapezoid(sf, fg) == pytest.approx(np.trapezoid(s, f), rel=0.03)
+    assert np.trapezoid(sf, fg) == pytest.approx(np.trapezoid(s, f), rel=0.03, abs=0)
 
 
 def test_plant_adds_the_noise_series():
@@ -705,11 +716,11 @@ def test_supply_dj_sweep_in_either_order():
     fm = [200e3, 5e6]
     a = m.supply_dj(lp, 1.6e9, f, h, fm)
     b = m.supply_dj(lp, 1.6e9, f, h, fm[::-1])
-    assert dict(a) == pytest.approx(dict(b))
+    assert dict(a) == pytest.approx(dict(b), rel=1e-6, abs=0)
     assert max(pp for _, pp in a) == max(pp for _, pp in b)
     # the slow ripple: 10 mV x 0.05 x 1.6 GHz/V = 0.8 MHz, less the loop's share, over 7 edges
     want = 2 * 7 * 0.8e6 * abs(h[0]) / 0.05 / 640e6 ** 2 * abs(1 / (1 + lp.gain(200e3)))
-    assert dict(a)[200e3] == pytest.approx(want, rel=0.05)
+    assert dict(a)[200e3] == pytest.approx(want, rel=0.05, abs=0)
 
 
 # ------------------------------------------------------------ phase-noise plot (noiseplot)
@@ -748,14 +759,14 @@ def test_supply_tie_pp_buffer_and_reference_path_alone():
     f_out, tref = 640e6, 12.5e-9
     # a slow ripple: either delay swings by twice its amplitude
     assert m.supply_tie_pp(1e4, 0.0, f_out, 8, tref, buf_s=2e-12) == pytest.approx(4e-12,
-                                                                                  rel=0.01)
+                                                                                  rel=0.01, abs=0)
     assert m.supply_tie_pp(1e4, 0.0, f_out, 8, tref, ref_s=3e-12) == pytest.approx(6e-12,
-                                                                                  rel=0.01)
+                                                                                  rel=0.01, abs=0)
     # a ripple at fref: the realignment holds the reference path's delay of each reference edge,
     # which then sees one phase only; the buffer's delay follows each output edge's own time
     assert m.supply_tie_pp(80e6, 0.0, f_out, 8, tref, ref_s=3e-12) < 1e-16
     assert m.supply_tie_pp(80e6, 0.0, f_out, 8, tref, buf_s=2e-12) == pytest.approx(4e-12,
-                                                                                   rel=0.01)
+                                                                                   rel=0.01, abs=0)
 
 
 def test_supply_tie_pp_adds_the_paths_with_their_signs():
@@ -766,11 +777,11 @@ def test_supply_tie_pp_adds_the_paths_with_their_signs():
     # the ring speeds up (the same sign as the drift) adds, the other sign subtracts
     same = m.supply_tie_pp(1e4, df, f_out, 8, tref, buf_s=-a)
     other = m.supply_tie_pp(1e4, df, f_out, 8, tref, buf_s=a)
-    assert same == pytest.approx(4 * a, rel=0.02)
-    assert other == pytest.approx(2 * a, rel=0.02)
+    assert same == pytest.approx(4 * a, rel=0.02, abs=0)
+    assert other == pytest.approx(2 * a, rel=0.02, abs=0)
     # a frequency deviation in antiphase is the other sign of the deviation
     flip = m.supply_tie_pp(1e4, df, f_out, 8, tref, buf_s=a, df_phase=math.pi)
-    assert flip == pytest.approx(same, rel=1e-6)
+    assert flip == pytest.approx(same, rel=1e-6, abs=0)
 
 
 def test_supply_tie_pp_refuses_garbled_figures():
@@ -790,8 +801,8 @@ def test_supply_dj_adds_the_direct_paths():
     a = dict(m.supply_dj(lp, 1.6e9, f, h, fm, buf_s_per_v=-300e-12))
     b = dict(m.supply_dj(lp, 1.6e9, f, h, fm[::-1], buf_s_per_v=-300e-12, ref_s_per_v=-80e-12))
     # 10 mV x 300 ps/V = 3 ps amplitude, 6 ps pp; with the reference path in phase 3.8 ps, 7.6 pp
-    assert a[200e3] == pytest.approx(6e-12, rel=0.01)
-    assert b[200e3] == pytest.approx(7.6e-12, rel=0.01)
+    assert a[200e3] == pytest.approx(6e-12, rel=0.01, abs=0)
+    assert b[200e3] == pytest.approx(7.6e-12, rel=0.01, abs=0)
     with pytest.raises(m.ModelError):
         m.supply_dj(lp, 1.6e9, f[:-1], h, fm)
 
@@ -832,11 +843,11 @@ def test_buffer_delays_refuses_short_or_garbled_input():
 
 def test_delay_slope_known_and_in_either_order():
     s = bm.delay_slope([1.79, 1.81], [303e-12, 297e-12])
-    assert s == pytest.approx(-300e-12, rel=1e-9)
-    assert bm.delay_slope([1.81, 1.79], [297e-12, 303e-12]) == pytest.approx(s, rel=1e-9)
+    assert s == pytest.approx(-300e-12, rel=1e-9, abs=0)
+    assert bm.delay_slope([1.81, 1.79], [297e-12, 303e-12]) == pytest.approx(s, rel=1e-9, abs=0)
     dp = bm.DirectPaths([1.79, 1.81], [1100e-12, 1099e-12], [303e-12, 297e-12], [20, 20])
-    assert dp.s_buf == pytest.approx(-300e-12, rel=1e-9)
-    assert dp.s_ref == pytest.approx(-50e-12, rel=1e-9)
+    assert dp.s_buf == pytest.approx(-300e-12, rel=1e-9, abs=0)
+    assert dp.s_ref == pytest.approx(-50e-12, rel=1e-9, abs=0)
     for v, d in (([1.8, 1.8], [1e-12, 2e-12]), ([1.79, 1.81], [1e-12, float("nan")]),
                  ([1.79], [1e-12]), ([1.79, 1.81], [1e-12])):
         with pytest.raises(bm.BlockMeasError):

@@ -79,7 +79,7 @@ def test_supply_plant_level_and_fine_paths_add():
     v = 5e-3 + 10 * 1e-5
     assert plant.vddr_dev == pytest.approx(v, rel=1e-6)
     assert plant.f_ring_hz == pytest.approx(8 * fref + 2e9 * v, rel=1e-9)
-    assert plant.error_s == pytest.approx(8 / (8 * fref + 2e9 * v) - 1 / fref, rel=1e-9)
+    assert plant.error_s == pytest.approx(8 / (8 * fref + 2e9 * v) - 1 / fref, rel=1e-9, abs=0)
 
 
 def test_loop_logic_steps_follow_dfilt_gear():
