@@ -396,6 +396,28 @@ acquisition from the preset. That logic recalibrated on a 0.1 % step (docs/failu
 logic now re-enters the acquisition gear from the present code on such a run, which the model
 copies bit for bit; the figure on a run of the present logic is the CI command's.
 
+## How the model's tests were checked
+
+A comparison of a time in seconds with `pytest.approx(x, rel=...)` alone keeps approx's absolute
+tolerance of 1e-12, which passes any jitter or delay of a few ps whatever its value; every such
+comparison in tests/ states `abs=0`, so that its relative bound, from the equation the test
+derives its answer from, is the bound. To check that the tests catch a wrong factor, each of
+five factors was planted in tandemrail/model.py on a copy of the tree with the model and tests of
+commit d26e55b (outside the repository), one at a time, and the whole suite run on it: `git apply
+tests/faults/model_<name>.patch` in the copy, then `python3 -m pytest -q tests`. The patches
+(never to be applied to the repository) and the test that failed for each:
+
+| patch (tests/faults/) | planted | failed |
+|---|---|---|
+| model_detector_sigma_pair_doubled | x2 on the detector's timing noise | test_detector_sigma_pair |
+| model_accumulated_jitter_doubled | x2 on the one-cycle accumulated jitter | test_accumulated_jitter_of_a_random_walk |
+| model_detector_sigma_detector_term_doubled | x2 on detector_sigma's detector term | test_detector_sigma_settles_and_adds_in_quadrature |
+| model_folded_psd_doubled | x2 on the folded PSD | test_folded_psd_keeps_the_variance |
+| model_noise_series_times_1p5 | x1.5 on the noise series | test_noise_series_has_its_spectrum |
+
+Each patch failed that one test and passed the other 449; the copy without a patch passed all
+450.
+
 ## Figures
 
 Each figure of a run names the run (signoff sim or signoff run, corner, fref) and is a model
