@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -45,9 +46,9 @@ def test_realigned_error_is_one_cycle_of_frequency_error():
     # band 3 level 7: 658.37 MHz, 8 cycles = 12.151 ns against 12.5 ns at 80 MHz: 349 ps early
     p = m.Plant(80e6, jitter_ps=0.0)
     assert p.reference_cycle(3, 7, 1) == 1
-    assert p.error_s == pytest.approx(8 / 658.37e6 - 12.5e-9, rel=1e-9)
+    assert p.error_s == pytest.approx(8 / 658.37e6 - 12.5e-9, rel=1e-9, abs=0)
     assert p.reference_cycle(3, 7, 1) == 1
-    assert p.error_s == pytest.approx(8 / 658.37e6 - 12.5e-9, rel=1e-9)   # erased each cycle
+    assert p.error_s == pytest.approx(8 / 658.37e6 - 12.5e-9, rel=1e-9, abs=0)   # erased each cycle
     # a slow ring reads late (0)
     q = m.Plant(80e6, jitter_ps=0.0)
     assert q.reference_cycle(11, 7, 1) == 0
@@ -61,8 +62,8 @@ def test_free_running_error_accumulates():
     p.reference_cycle(3, 7, 0)
     e1 = p.error_s
     p.reference_cycle(3, 7, 0)
-    assert p.error_s == pytest.approx(2 * e1, rel=1e-9)
-    assert e1 == pytest.approx(8 / f - 1 / fref, rel=1e-9)
+    assert p.error_s == pytest.approx(2 * e1, rel=1e-9, abs=0)
+    assert e1 == pytest.approx(8 / f - 1 / fref, rel=1e-9, abs=0)
     assert e1 < 0
 
 
@@ -101,20 +102,70 @@ def test_plant_rejects_bad_arguments():
 
 # ------------------------------------------------------------------------ logic's calibration
 
+# The logic's constants of these tests' known answers, every one stated (the model has no default
+# for a package constant): the timing of an earlier package (soft start 400, band window 64) and
+# a calibration without the package's margins or blanking (band margin 8, preset margin 0,
+# ACQ_BLANK 0); the trim's rule is RULE below.
 PKG = {"BIAS_CYCLES": 32, "SOFTSTART_CYCLES": 400, "BAND_SETTLE_CYCLES": 16,
-       "BAND_WINDOW_CYCLES": 64, "TRIM_WINDOW_CYCLES": 128, "LOCK_WINDOW_CYCLES": 64}
+       "BAND_WINDOW_CYCLES": 64, "TRIM_WINDOW_CYCLES": 128, "LOCK_WINDOW_CYCLES": 64,
+       "MID_LEVEL": 7, "BAND_MARGIN_COUNTS": 8, "TRIM_LO_LEVEL": 2, "TRIM_HI_LEVEL": 12,
+       "TRIM_TOL_COUNTS": 1, "LEVEL_CODES": 16384, "PRESET_MARGIN_CODES": 0, "ACQ_SHIFT": 2,
+       "ACQ_FLIPS": 4, "ACQ_BLANK": 0, "LOL_RUN_CYCLES": 32, "LOCK_BALANCE": 16,
+       "LOCK_SPAN_CODES": 2048}
+PKG_SV = Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv"
 
 
 def test_read_pkg(tmp_path):
     p = tmp_path / "pkg.sv"
     p.write_text("package p;\n" + "".join(f"    localparam int {k} = {v};\n"
                                           for k, v in PKG.items()) + "endpackage\n")
-    assert m.read_pkg(p) == PKG
-    p.write_text(p.read_text().replace("    localparam int LOCK_WINDOW_CYCLES = 64;\n", ""))
-    with pytest.raises(m.ModelError, match="LOCK_WINDOW_CYCLES"):
-        m.read_pkg(p)
+    with pytest.raises(m.ModelError, match="K_MAX"):
+        m.read_pkg(p)                                    # the trim's rule and the fine path lack
     with pytest.raises(m.ModelError):
         m.read_pkg(tmp_path / "missing.sv")
+    # the package itself: every constant the model reads, with the package's own values
+    text = PKG_SV.read_text()
+    pkg = m.read_pkg(PKG_SV)
+    assert set(m.PKG_NAMES) <= set(pkg)
+    assert (pkg["BAND_MARGIN_COUNTS"], pkg["PRESET_MARGIN_CODES"], pkg["ACQ_BLANK"],
+            pkg["MID_LEVEL"]) == (4, 4096, 16, 7)
+    # the package's text lacking any one of them fails, naming it
+    for name in m.PKG_NAMES:
+        line = re.search(rf"^\s*localparam\s+int\s+{name}\s*=.*\n", text, re.M)
+        assert line, name
+        p.write_text(text.replace(line.group(0), ""))
+        with pytest.raises(m.ModelError, match=name):
+            m.read_pkg(p)
+
+
+def test_model_functions_take_no_default_for_a_package_constant():
+    """A dict that lacks a constant fails with ModelError naming it, in every function that
+    reads it (no stand-in value: BAND_MARGIN_COUNTS 8 against the package's 4, ACQ_BLANK 0 against
+    16 were such defaults)."""
+    d = m.default_dco()
+    full = {**m.read_pkg(PKG_SV)}
+    band = m.band_search(d, 80e6, full)["band"]
+    g = m.gain_trim(d, band, 80e6, full)
+    calls = {
+        "band_search": (lambda pk: m.band_search(d, 80e6, pk),
+                        ("BAND_WINDOW_CYCLES", "MID_LEVEL", "BAND_MARGIN_COUNTS")),
+        "gain_trim": (lambda pk: m.gain_trim(d, band, 80e6, pk),
+                      ("TRIM_WINDOW_CYCLES", "TRIM_LO_LEVEL", "TRIM_HI_LEVEL", "TRIM_TOL_COUNTS",
+                       "LEVEL_CODES", "PRESET_MARGIN_CODES", "KTRIM_RATE_NUM",
+                       "KTRIM_BAND_OFS", "K_MAX", "PRESET_SHAPE_5")),
+        "run_acquisition": (lambda pk: m.run_acquisition(
+            m.Plant(80e6, d, jitter_ps=1.0), band, g["preset"], g["k"], pk, max_cycles=50),
+            ("ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK", "LOL_RUN_CYCLES", "LOCK_WINDOW_CYCLES",
+             "LOCK_BALANCE", "LOCK_SPAN_CODES", "LEVEL_CODES", "TRIM_LO_LEVEL",
+             "TRIM_HI_LEVEL")),
+        "lock_time": (lambda pk: m.lock_time(d, 80e6, pk, 3e-6, 1.0, 2e6, 1, max_cycles=50),
+                      ("BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "MID_LEVEL")),
+    }
+    for fn, names in calls.values():
+        for name in names:
+            short = {k: v for k, v in full.items() if k != name}
+            with pytest.raises(m.ModelError, match=name):
+                fn(short)
 
 
 def test_band_search_picks_the_nearer_band_from_either_side():
@@ -151,7 +202,7 @@ def test_gain_trim_k_goes_as_one_over_the_gain():
     assert g2["k"] == pytest.approx(g["k"] / 2, abs=1)
     # a band that does not bracket the target fails
     assert m.gain_trim(d, 0, fref, RATE)["fail"]
-    with pytest.raises(KeyError):
+    with pytest.raises(m.ModelError, match="KTRIM_RATE_NUM"):
         m.gain_trim(d, 3, fref, PKG)                   # the rule's constants missing
 
 
@@ -170,8 +221,8 @@ def test_trim_step_known():
     for d, band in ((0, 4), (-3, 4), (17, 16), (17, -1), (17, 2.5)):
         with pytest.raises(m.ModelError):
             m.trim_step(d, band, RATE)
-    for name in ("KTRIM_BAND_OFS", "KTRIM_RATE_NUM"):
-        with pytest.raises(KeyError):
+    for name in ("KTRIM_BAND_OFS", "KTRIM_RATE_NUM", "K_MAX"):
+        with pytest.raises(m.ModelError, match=name):
             m.trim_step(17, 4, {k: v for k, v in RATE.items() if k != name})
 
 
@@ -335,11 +386,11 @@ def test_ring_phase_psd_white_and_flicker():
     g = np.array([1e12, -1e12, 1e12, -1e12])          # rad/C, zero mean: no flicker upconversion
     sw = np.full(4, 1e-23)
     white_only = m.ring_phase_psd(f, g, sw, lambda fx: sw * (1 + 1e6 / fx), 10)
-    assert white_only == pytest.approx(10 * 1e24 * 1e-23 / (2 * np.pi * f) ** 2, rel=1e-9)
+    assert white_only == pytest.approx(10 * 1e24 * 1e-23 / (2 * np.pi * f) ** 2, rel=1e-9, abs=0)
     g2 = np.full(4, 1e12)                              # all positive: Gamma_dc = 1e12
     both = m.ring_phase_psd(f, g2, sw, lambda fx: sw * (1 + 1e6 / fx), 10)
     fl = 10 * (1e12 * np.sqrt(1e-23 * 1e6 / f)) ** 2 / (2 * np.pi * f) ** 2
-    assert both == pytest.approx(white_only + fl, rel=1e-9)
+    assert both == pytest.approx(white_only + fl, rel=1e-9, abs=0)
 
 
 def test_accumulated_jitter_of_a_random_walk():
@@ -348,7 +399,7 @@ def test_accumulated_jitter_of_a_random_walk():
     f = np.logspace(0, 11, 20000)
     sx = m.tie_from_phase_psd(h / f ** 2, f0)
     want = np.sqrt(h * t / (2 * f0 ** 2))
-    assert m.accumulated_jitter(f, sx, t) == pytest.approx(want, rel=0.02)
+    assert m.accumulated_jitter(f, sx, t) == pytest.approx(want, rel=0.02, abs=0)
 
 
 def test_dsm_level_psd_integrates_to_its_variance():
@@ -362,7 +413,7 @@ def test_dsm_level_psd_integrates_to_its_variance():
 def test_detector_sigma_pair():
     s = m.detector_sigma_pair((1e-4, 1e-4), 27.0, 100e-12, 10e-3 / 1e-12)
     want = np.sqrt(2 * 4 * 1.380649e-23 * 300.15 / 1e-4 / 200e-12) / 1e10
-    assert s == pytest.approx(want, rel=1e-9)
+    assert s == pytest.approx(want, rel=1e-9, abs=0)
     with pytest.raises(m.ModelError):
         m.detector_sigma_pair((1e-4, 0.0), 27.0, 100e-12, 1e10)
 
@@ -371,10 +422,21 @@ def test_detector_sigma_settles_and_adds_in_quadrature():
     lp = m.Loop(80e6, 4, 560.0, 1e-12)
     f = np.logspace(3, 9, 400)
     none = m.detector_sigma(f, np.zeros_like(f), 0.5e-12, lp)
-    assert none == pytest.approx(0.5e-12, rel=1e-6)
+    assert none == pytest.approx(0.5e-12, rel=1e-6, abs=0)
     sx = m.tie_from_phase_psd(1e-2 / f ** 2, 640e6)
     s = m.detector_sigma(f, sx, 0.5e-12, lp)
     assert s > 0.5e-12 and lp.sigma_s == s
+    # a ring term of the detector's size (open loop sqrt(h T / (2 f0^2)) = 0.39 ps at h = 10):
+    # the fixed point s^2 = (0.5 ps)^2 + the one-cycle accumulation under the loop whose K_bb is
+    # taken at s itself
+    sx = m.tie_from_phase_psd(10.0 / f ** 2, 640e6)
+    s = m.detector_sigma(f, sx, 0.5e-12, lp)
+    acc = m.accumulated_jitter(f, sx, lp.tref, lp)
+    assert acc > 0.1e-12
+    assert s ** 2 == pytest.approx(0.5e-12 ** 2 + acc ** 2, rel=1e-3, abs=0)
+    # the detector's own term alone sets s where the ring is silent: 2 ps in, 2 ps out
+    assert m.detector_sigma(f, np.zeros_like(f), 2e-12, lp) == pytest.approx(2e-12, rel=1e-6,
+                                                                           abs=0)
 
 
 # ----------------------------------------------------------------------- model inputs, runs
@@ -407,10 +469,10 @@ def test_supply_tie_pp_slow_ripple():
     # drift by up to (N - 1) / f_out x df / f_out either way: pp = 2 (N - 1) df / f_out^2
     df, f_out = 1e5, 640e6
     pp = m.supply_tie_pp(1e4, df, f_out, 8, 12.5e-9)
-    assert pp == pytest.approx(2 * 7 * df / f_out ** 2, rel=0.01)
+    assert pp == pytest.approx(2 * 7 * df / f_out ** 2, rel=0.01, abs=0)
     # a faster ripple (fm = fref / 2) turns sign within the cycle: less
     assert m.supply_tie_pp(40e6, df, f_out, 8, 12.5e-9) < pp
-    assert m.supply_tie_pp(1e4, 2 * df, f_out, 8, 12.5e-9) == pytest.approx(2 * pp, rel=1e-6)
+    assert m.supply_tie_pp(1e4, 2 * df, f_out, 8, 12.5e-9) == pytest.approx(2 * pp, rel=1e-6, abs=0)
 
 
 def test_supply_points_cover_the_sweep():
@@ -438,8 +500,8 @@ def test_code_after_step_slews_k_a_cycle_when_noiseless():
 
 def test_acquisition_blanking_holds_the_preset():
     """ACQ_BLANK decisions after the load leave the code at the preset and count no reversal
-    (rtl/seq.sv's held load); then the first step is K << ACQ_SHIFT; with ACQ_BLANK = 0 the run is
-    the one without the constant."""
+    (rtl/seq.sv's held load); then the first step is K << ACQ_SHIFT; with ACQ_BLANK = 0 the code
+    steps from the first decision on; without the constant the run fails (no default)."""
     d = m.default_dco()
     base = dict(RATE, ACQ_SHIFT=2, ACQ_FLIPS=4)
     band = m.band_search(d, 80e6, base)["band"]
@@ -449,8 +511,10 @@ def test_acquisition_blanking_holds_the_preset():
     def run(pkg):
         plant = m.Plant(80e6, d, jitter_ps=1.0, seed=3, tuning_pole_hz=2e6)
         return m.run_acquisition(plant, band, preset, k, pkg)
-    a0, a00 = run(base), run(dict(base, ACQ_BLANK=0))
-    assert a0["codes"] == a00["codes"] and a0["cycles_to_lock"] == a00["cycles_to_lock"]
+    a0 = run(dict(base, ACQ_BLANK=0))
+    assert a0["codes"][:2] == [preset] * 2 and abs(a0["codes"][2] - preset) == k << 2
+    with pytest.raises(m.ModelError, match="ACQ_BLANK"):
+        run({key: v for key, v in base.items() if key != "ACQ_BLANK"})
     for blank in (1, 5, 16):
         a = run(dict(base, ACQ_BLANK=blank))
         c = a["codes"]
@@ -551,7 +615,7 @@ def test_noise_series_has_its_spectrum():
     fg = np.linspace(fs / 1024, fs / 2, 512)
     white = np.full(fg.size, 2 * (2e-12) ** 2 / fs)           # 2 ps rms, white
     x = m.noise_series(fg, white, fs, 1 << 16, seed=3)
-    assert np.std(x) == pytest.approx(2e-12, rel=0.02)
+    assert np.std(x) == pytest.approx(2e-12, rel=0.02, abs=0)
     assert abs(np.corrcoef(x[:-1], x[1:])[0, 1]) < 0.02
     # a low-pass spectrum: neighbouring samples correlate
     red = white * (1 / (1 + (fg / 1e6) ** 2))
@@ -565,7 +629,7 @@ def test_folded_psd_keeps_the_variance():
     f = np.logspace(3, np.log10(2e9), 2000)
     s = 1e-30 / (1 + (f / 30e6) ** 2)
     fg, sf = m.folded_psd(f, s, fs)
-    assert np.trapezoid(sf, fg) == pytest.approx(np.trapezoid(s, f), rel=0.03)
+    assert np.trapezoid(sf, fg) == pytest.approx(np.trapezoid(s, f), rel=0.03, abs=0)
 
 
 def test_plant_adds_the_noise_series():
@@ -595,7 +659,7 @@ def test_lock_time_agrees_with_the_logic_bench():
     # 25.55 and 16.91 us (build/dev/k52/rtl3)
     pkg = m.read_pkg(Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv")
     d = m.default_dco()
-    trim = tuple(pkg.get(k, 0) for k in ("KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "ACQ_SHIFT",
+    trim = tuple(pkg[k] for k in ("KTRIM_RATE_NUM", "KTRIM_BAND_OFS", "ACQ_SHIFT",
                                          "ACQ_BLANK", "SOFTSTART_CYCLES", "BAND_WINDOW_CYCLES",
                                          "PRESET_SHAPE_5"))
     figures = {(40, 4, 2, 0, 512, 32, 4200): (25.55e-6, 17.51e-6),
@@ -652,11 +716,11 @@ def test_supply_dj_sweep_in_either_order():
     fm = [200e3, 5e6]
     a = m.supply_dj(lp, 1.6e9, f, h, fm)
     b = m.supply_dj(lp, 1.6e9, f, h, fm[::-1])
-    assert dict(a) == pytest.approx(dict(b))
+    assert dict(a) == pytest.approx(dict(b), rel=1e-6, abs=0)
     assert max(pp for _, pp in a) == max(pp for _, pp in b)
     # the slow ripple: 10 mV x 0.05 x 1.6 GHz/V = 0.8 MHz, less the loop's share, over 7 edges
     want = 2 * 7 * 0.8e6 * abs(h[0]) / 0.05 / 640e6 ** 2 * abs(1 / (1 + lp.gain(200e3)))
-    assert dict(a)[200e3] == pytest.approx(want, rel=0.05)
+    assert dict(a)[200e3] == pytest.approx(want, rel=0.05, abs=0)
 
 
 # ------------------------------------------------------------ phase-noise plot (noiseplot)
@@ -695,14 +759,14 @@ def test_supply_tie_pp_buffer_and_reference_path_alone():
     f_out, tref = 640e6, 12.5e-9
     # a slow ripple: either delay swings by twice its amplitude
     assert m.supply_tie_pp(1e4, 0.0, f_out, 8, tref, buf_s=2e-12) == pytest.approx(4e-12,
-                                                                                  rel=0.01)
+                                                                                  rel=0.01, abs=0)
     assert m.supply_tie_pp(1e4, 0.0, f_out, 8, tref, ref_s=3e-12) == pytest.approx(6e-12,
-                                                                                  rel=0.01)
+                                                                                  rel=0.01, abs=0)
     # a ripple at fref: the realignment holds the reference path's delay of each reference edge,
     # which then sees one phase only; the buffer's delay follows each output edge's own time
     assert m.supply_tie_pp(80e6, 0.0, f_out, 8, tref, ref_s=3e-12) < 1e-16
     assert m.supply_tie_pp(80e6, 0.0, f_out, 8, tref, buf_s=2e-12) == pytest.approx(4e-12,
-                                                                                   rel=0.01)
+                                                                                   rel=0.01, abs=0)
 
 
 def test_supply_tie_pp_adds_the_paths_with_their_signs():
@@ -713,11 +777,11 @@ def test_supply_tie_pp_adds_the_paths_with_their_signs():
     # the ring speeds up (the same sign as the drift) adds, the other sign subtracts
     same = m.supply_tie_pp(1e4, df, f_out, 8, tref, buf_s=-a)
     other = m.supply_tie_pp(1e4, df, f_out, 8, tref, buf_s=a)
-    assert same == pytest.approx(4 * a, rel=0.02)
-    assert other == pytest.approx(2 * a, rel=0.02)
+    assert same == pytest.approx(4 * a, rel=0.02, abs=0)
+    assert other == pytest.approx(2 * a, rel=0.02, abs=0)
     # a frequency deviation in antiphase is the other sign of the deviation
     flip = m.supply_tie_pp(1e4, df, f_out, 8, tref, buf_s=a, df_phase=math.pi)
-    assert flip == pytest.approx(same, rel=1e-6)
+    assert flip == pytest.approx(same, rel=1e-6, abs=0)
 
 
 def test_supply_tie_pp_refuses_garbled_figures():
@@ -737,8 +801,8 @@ def test_supply_dj_adds_the_direct_paths():
     a = dict(m.supply_dj(lp, 1.6e9, f, h, fm, buf_s_per_v=-300e-12))
     b = dict(m.supply_dj(lp, 1.6e9, f, h, fm[::-1], buf_s_per_v=-300e-12, ref_s_per_v=-80e-12))
     # 10 mV x 300 ps/V = 3 ps amplitude, 6 ps pp; with the reference path in phase 3.8 ps, 7.6 pp
-    assert a[200e3] == pytest.approx(6e-12, rel=0.01)
-    assert b[200e3] == pytest.approx(7.6e-12, rel=0.01)
+    assert a[200e3] == pytest.approx(6e-12, rel=0.01, abs=0)
+    assert b[200e3] == pytest.approx(7.6e-12, rel=0.01, abs=0)
     with pytest.raises(m.ModelError):
         m.supply_dj(lp, 1.6e9, f[:-1], h, fm)
 
@@ -779,11 +843,11 @@ def test_buffer_delays_refuses_short_or_garbled_input():
 
 def test_delay_slope_known_and_in_either_order():
     s = bm.delay_slope([1.79, 1.81], [303e-12, 297e-12])
-    assert s == pytest.approx(-300e-12, rel=1e-9)
-    assert bm.delay_slope([1.81, 1.79], [297e-12, 303e-12]) == pytest.approx(s, rel=1e-9)
+    assert s == pytest.approx(-300e-12, rel=1e-9, abs=0)
+    assert bm.delay_slope([1.81, 1.79], [297e-12, 303e-12]) == pytest.approx(s, rel=1e-9, abs=0)
     dp = bm.DirectPaths([1.79, 1.81], [1100e-12, 1099e-12], [303e-12, 297e-12], [20, 20])
-    assert dp.s_buf == pytest.approx(-300e-12, rel=1e-9)
-    assert dp.s_ref == pytest.approx(-50e-12, rel=1e-9)
+    assert dp.s_buf == pytest.approx(-300e-12, rel=1e-9, abs=0)
+    assert dp.s_ref == pytest.approx(-50e-12, rel=1e-9, abs=0)
     for v, d in (([1.8, 1.8], [1e-12, 2e-12]), ([1.79, 1.81], [1e-12, float("nan")]),
                  ([1.79], [1e-12]), ([1.79, 1.81], [1e-12])):
         with pytest.raises(bm.BlockMeasError):
