@@ -466,6 +466,20 @@ def test_settle_reading_refuses_a_slow_approach_whose_windows_agree():
         osc.settle_reading(t, v, osc.LEAD_S, 140e-9, 15)
 
 
+@pytest.mark.parametrize("offset", [0.02, 0.05, 0.10])
+def test_settle_reading_refuses_a_regulator_paced_recovery(offset):
+    # a ring recovering with the regulator's pace, 300 ns, from 2, 5 or 10 % off: over a 140 ns
+    # span it has covered under half of its approach, so no reading may be called settled (an
+    # earlier check passed these as settled 1.8, 4.5 and 9 % off)
+    t, v = ring_chirp(640e6, 140e-9, offset=offset, tau=300e-9)
+    try:
+        r = osc.settle_reading(t, v, osc.LEAD_S, 140e-9, 0)
+    except MeasureError:
+        return
+    # a reading that is given must be the asymptote's, within the settle tolerance
+    assert r["f_hz"] == pytest.approx(640e6, rel=osc.SETTLE_TOL, abs=0)
+
+
 def test_settle_reading_no_ring_fails():
     t = np.linspace(0, 140e-9, 4001)
     v = {k: np.full_like(t, 0.6) for k in ("v(xmdll.fbp)", "v(xmdll.fbn)", "v(xmdll.vddr)",
