@@ -7,8 +7,9 @@ trace.json): the controller's per-edge log (rtl/mdll_ctrl.sv's MDLL_CTRL_LOG thr
 tandemrail.cosim: time, code, level, early, fine, gear and state, the values just before each
 rising clk edge, the early the one that edge samples), the step's reference edge, the reference
 before the step and the step, the loop's K and preset, the fine path's register fields, the
-ring's gain a DAC level from the calibration (loopbench.ring_gain) and this corner's tuning path
-as fitted transfers (`path_fit`, from loopbench.tuning_fit's decks). No simulation runs here.
+ring's gain at the lock level (`local_ring_gain`, from the run's own cycles before the step) and
+this corner's tuning path as fitted transfers (`path_fit`, from loopbench.tuning_fit's decks). No
+simulation runs here.
 
 1. The logic's state (`replay`): tandemrail.model.LoopLogic (its Dsm2 and FinePath copy
    rtl/mdll_ctrl.sv bit for bit, with the sequencer's S_ACQ / S_TRACK and the lock detector's
@@ -25,7 +26,16 @@ as fitted transfers (`path_fit`, from loopbench.tuning_fit's decks). No simulati
    effective level being the DAC level through the slow path's fit (DC 1) plus the fine code's
    offset from 64 through the fine path's fit (levels a fine code). It runs the logged levels and
    fine codes from the log's first edge, started settled at the preset's level (the transistor
-   run starts its tuning path at the calibrated level's DC solution).
+   run starts its tuning path at the calibrated level's DC solution). Hz a level is the ring's
+   gain at the lock level, Hz a volt of VDDR, times the tuning path's VDDR a level there (its
+   decks' VDDR at three whole levels about it, `volts_per_level_at`): the ring's Hz a volt is
+   read from the run's own 64 cycles
+   before the step (`local_ring_gain`: each cycle's mean ring frequency, N / (Tref + its edge
+   error), against its mean VDDR from the closed loop's waveform, a straight line). The
+   calibration's slope is a chord over its two static levels (at ff 50 MHz levels 7 and 9, the
+   lock at 7.04), while the tuning path's VDDR a level and the ring's relative gain a volt both
+   fall with the level (docs/failures/88); a trace without VDDR a cycle (a record made before
+   the bench wrote it) runs at the calibration's slope, and the record says which.
 3. The lock level (`lock_offset`): the static calibration does not place the ring's frequency to
    the few ps a cycle that set the dither, so the lock level is read from the run itself: over
    the 64 cycles before the step, the model's detector (early where the cycle's effective level
@@ -62,6 +72,7 @@ LOOP_STATES = (cosim.STATES["S_ACQ"], cosim.STATES["S_TRACK"])
 WINDOW = 2 * measure.LOCK_CYCLES        # cycles before the step that place the lock level
 AFTER = measure.AGREE_CYCLES            # cycles after the step
 SENSITIVITY = (0.9, 1.1)                # ring-gain factors of the printed sensitivity
+RING_T_MIN = 5.0                        # the local gain's slope: standard errors from zero at least
 
 
 class AgreeError(ValueError):
@@ -84,10 +95,41 @@ class Inputs:
     fine_fit: m.TransferFit | None   # fine code - 64 -> effective level (levels a code)
     pkg: dict = field(default_factory=dict)   # rtl/mdll_pkg.sv's constants
     n_div: int = 8
+    vddr_at_levels: dict | None = None   # the tuning path's VDDR at whole levels (its decks)
+    ring_local: dict | None = None     # `local_ring_gain` on the run's cycles (None: not recorded)
 
     @property
     def tref(self) -> float:
         return 1.0 / self.fref_hz
+
+    @property
+    def gain_source(self) -> str:
+        return "calibration" if self.ring_local is None else "run"
+
+    def hz_per_level_at(self, level: float) -> float:
+        """The ring's Hz a level that the model runs at about `level` (the lock level): the
+        ring's Hz a volt at the lock level (`ring_local`, the run's own cycles) times the tuning
+        path's VDDR a level there (`volts_per_level_at`); the calibration's slope where the trace
+        holds no VDDR a cycle."""
+        if self.ring_local is None:
+            return self.hz_per_level
+        return float(self.ring_local["hz_per_v"]) * volts_per_level_at(self.vddr_at_levels, level)
+
+
+def volts_per_level_at(vddr_at_levels: dict | None, level: float) -> float:
+    """The tuning path's VDDR a DAC level at `level`: the slope there of the parabola through
+    VDDR at three (or more: least squares) whole levels about it, of the line through two (the
+    DC curve flattens with the level: at ff 5.54 mV from level 6 to 7, 5.17 from 7 to 8)."""
+    if not vddr_at_levels or len(vddr_at_levels) < 2:
+        raise AgreeError("the ring's gain a volt needs the tuning path's VDDR at two or more "
+                         "whole levels")
+    lv = np.array(sorted(float(x) for x in vddr_at_levels), dtype=float)
+    v = np.array([float(vddr_at_levels[k]) for k in sorted(vddr_at_levels, key=float)])
+    c = np.polyfit(lv - level, v, min(2, lv.size - 1))
+    slope = float(c[-2])
+    if not slope > 0:
+        raise AgreeError(f"VDDR does not rise with the DAC level at level {level:.3f}")
+    return slope
 
 
 # ---------------------------------------------------------------------- the tuning path's fit
@@ -99,8 +141,9 @@ def path_fit(f_hz, h_iout, h_fb, vddr_at_levels: dict, vddr_at_codes: dict) -> d
     codes (fdac's step a code: blockmeas.fine_volts_per_code). Fitted as bench model fits them
     (tandemrail.model.fit_path): the slow path normalised to DC 1 (levels a level), the fine path's
     shape times its VDDR a code over VDDR a level (levels a fine code: the ring's frequency follows
-    VDDR alone). Returns {"slow", "fine", "slow_err", "fine_err", "v_per_level", "v_per_code"} (fits
-    as `fit_record`s)."""
+    VDDR alone). Returns {"slow", "fine", "slow_err", "fine_err", "v_per_level" (the line's slope
+    through vddr_at_levels), "vddr_at_levels" (as given, keyed by the level's text: trace.json),
+    "v_per_code"} (fits as `fit_record`s)."""
     f = np.asarray(f_hz, dtype=float)
     hi = np.asarray(h_iout, dtype=complex)
     lv = np.array(sorted(vddr_at_levels), dtype=float)
@@ -112,6 +155,7 @@ def path_fit(f_hz, h_iout, h_fb, vddr_at_levels: dict, vddr_at_codes: dict) -> d
     slow, slow_err = m.fit_path(f, hi / hi[0])
     slow = slow.scaled(1.0 / slow.dc)
     out = {"slow": fit_record(slow), "slow_err": slow_err, "v_per_level": v_level,
+           "vddr_at_levels": {str(int(x)): float(vddr_at_levels[int(x)]) for x in lv},
            "fine": None, "fine_err": None, "v_per_code": None}
     if h_fb is not None:
         try:
@@ -154,13 +198,80 @@ def inputs_from_trace(trace: dict, pkg: dict | None = None) -> Inputs:
     reg = trace["fine_register"]
     fine = (int(reg["s1"]), int(reg["s2"]), int(reg["gain"])) if int(reg.get("en", 1)) else None
     tf = trace["tuning_fit"]
+    fref_hz = float(trace["fref_mhz"]) * 1e6
+    ring = None
+    if tf.get("vddr_cycle_v") is not None:
+        ring = ring_window_gain(trace, fref_hz)
+    at = tf.get("vddr_at_levels")
     return Inputs(edges=[list(e) for e in log["edges"]], t_step_s=float(trace["step_edge_s"]),
-                  fref_hz=float(trace["fref_mhz"]) * 1e6, rel_step=float(trace["ref_step_rel"]),
+                  fref_hz=fref_hz, rel_step=float(trace["ref_step_rel"]),
                   k=int(trace["k_step"]), preset=int(trace["preset"]), fine=fine,
                   hz_per_level=float(trace["ring_gain"]["hz_per_level"]),
                   slow=fit_from_record(tf["slow"]),
                   fine_fit=fit_from_record(tf["fine"]) if tf.get("fine") else None,
-                  pkg=pkg if pkg is not None else m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv"))
+                  pkg=pkg if pkg is not None else m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv"),
+                  vddr_at_levels=None if at is None else {str(k): float(x)
+                                                          for k, x in at.items()},
+                  ring_local=ring)
+
+
+def ring_window_gain(trace: dict, fref_hz: float, n: int = WINDOW) -> dict:
+    """`local_ring_gain` over the n reference cycles before the step: trace.json's per-cycle
+    record (ref_edges_s, edge_error_ps: loopbench.figures; tuning_fit's vddr_cycle_v: VDDR's
+    mean over the cycle that ends at each reference edge, loopbench.cycle_vddr), the cycles that
+    end at the reference edges up to the step's (the step shortens the cycle after it)."""
+    try:
+        ref = np.asarray(trace["ref_edges_s"], dtype=float)
+        err = trace["edge_error_ps"]
+        vddr = trace["tuning_fit"]["vddr_cycle_v"]
+    except (KeyError, TypeError, ValueError) as exc:
+        raise AgreeError(f"the run's per-cycle record lacks or garbles {exc}") from None
+    if not (ref.size == len(err) == len(vddr)) or ref.size == 0:
+        raise AgreeError(f"the per-cycle record's lengths differ: {ref.size} reference edges, "
+                         f"{len(err)} edge errors, {len(vddr)} VDDR means")
+    i0 = int(np.argmin(np.abs(ref - float(trace["step_edge_s"]))))
+    if abs(ref[i0] - float(trace["step_edge_s"])) > 0.25 / fref_hz:
+        raise AgreeError("no reference edge of the per-cycle record at the step edge")
+    if i0 - n + 1 < 1:
+        raise AgreeError(f"the per-cycle record holds {i0} cycles before the step, {n} are needed")
+    sel = range(i0 - n + 1, i0 + 1)
+    e, v = [err[i] for i in sel], [vddr[i] for i in sel]
+    if any(x is None for x in e + v):
+        raise AgreeError("a cycle of the window before the step has no edge error or VDDR")
+    return local_ring_gain(e, v, fref_hz, int(trace.get("n_div", 8)))
+
+
+def local_ring_gain(err_ps, vddr_v, fref_hz: float, n_div: int = 8) -> dict:
+    """The ring's gain at the lock level, Hz a volt of VDDR, from a run's own cycles at the
+    reference fref_hz: each cycle's mean ring frequency n_div / (1 / fref + its edge error) (the
+    realignment starts each cycle afresh, SupplyPlant's relation read backwards) against the
+    cycle's mean VDDR, a straight line by least squares. Returns {"hz_per_v", "se_hz_per_v" (the
+    slope's standard error), "r" (the correlation), "n", "vddr_v" (the cycles' mean VDDR),
+    "resid_ps" (the rms edge error that VDDR does not explain: what no model driven by VDDR
+    reproduces cycle by cycle)}. Raises AgreeError where the slope does not stand RING_T_MIN
+    standard errors above zero (VDDR too still, or the ring not following it)."""
+    e = np.asarray(err_ps, dtype=float) * 1e-12
+    v = np.asarray(vddr_v, dtype=float)
+    if e.size != v.size or e.size < 8 or not (np.isfinite(e).all() and np.isfinite(v).all()):
+        raise AgreeError(f"{e.size} edge errors and {v.size} VDDR means: equal numbers of finite "
+                         "values, 8 or more, are needed")
+    f = n_div / (1.0 / fref_hz + e)
+    dv = v - v.mean()
+    sxx = float((dv ** 2).sum())
+    if not sxx > 0:
+        raise AgreeError("VDDR does not move over the cycles: the ring's gain cannot be read")
+    slope = float((dv * (f - f.mean())).sum() / sxx)
+    res = f - f.mean() - slope * dv
+    se = float(np.sqrt((res ** 2).sum() / (e.size - 2) / sxx))
+    if not slope > RING_T_MIN * se:
+        raise AgreeError(f"the ring's frequency follows VDDR by {slope / 1e6:.3f} +- "
+                         f"{se / 1e6:.3f} MHz a volt over the cycles: not {RING_T_MIN:g} standard "
+                         "errors above zero, so its gain cannot be read from the run")
+    r = float(np.corrcoef(dv, f)[0, 1])
+    e_fit = n_div / (f.mean() + slope * dv) - 1.0 / fref_hz
+    resid = float(np.sqrt(np.mean((e - e_fit) ** 2)) * 1e12)
+    return {"hz_per_v": slope, "se_hz_per_v": se, "r": r, "n": int(e.size),
+            "vddr_v": float(v.mean()), "resid_ps": resid}
 
 
 def step_edge_index(edges, t_step_s: float, tref: float) -> int:
@@ -299,7 +410,7 @@ def plant_replay(inp: Inputs, upto: int, level_lock: float, gain_scale: float = 
     """A SupplyPlant (linear, in levels) that has run the cycles from the log's first clk edge to
     edge `upto` at the logged levels and fine codes (the level and code held from edge j are
     those logged at edge j + 1). Returns (plant, each cycle's effective level - level_lock)."""
-    kv = inp.hz_per_level * gain_scale
+    kv = inp.hz_per_level_at(level_lock) * gain_scale
     plant = m.SupplyPlant(inp.fref_hz, kv, level_lock, inp.slow, None, inp.fine_fit,
                           n_div=inp.n_div, jitter_ps=0.0, level0=inp.preset / m.LEVEL_CODES)
     held = _start_level(inp)
@@ -339,7 +450,7 @@ def trajectory(inp: Inputs, gain_scale: float = 1.0, n: int = AFTER) -> dict:
     step (the module's docstring, 1 to 4), with the ring's gain times gain_scale. Returns
     {"codes" (n + 1, k = 0 the code after the step edge's update), "code_run" (the run's, from
     the same log), "edge_error_ps" and "early" (the model's, cycles 1..n), "offset_level",
-    "window_agree", "window", "step_edge", "replay"}."""
+    "window_agree", "window", "step_edge", "replay", "ring_gain" (`ring_gain_record`)}."""
     j = step_edge_index(inp.edges, inp.t_step_s, inp.tref)
     if j < WINDOW + 1 or j + n + 1 >= len(inp.edges):
         raise AgreeError(f"the log holds {len(inp.edges)} edges with the step at {j}: {WINDOW} "
@@ -372,7 +483,22 @@ def trajectory(inp: Inputs, gain_scale: float = 1.0, n: int = AFTER) -> dict:
             "window_agree": agree_n, "window": WINDOW, "step_edge": j,
             "restarts": logic.restarts - restarts,
             "replay": {"start": rep["start"], "preroll": rep["preroll"],
-                       "checked": rep["checked"], "parted": rep["parted"]}}
+                       "checked": rep["checked"], "parted": rep["parted"]},
+            "ring_gain": ring_gain_record(inp, ref_level + off)}
+
+
+def ring_gain_record(inp: Inputs, level_lock: float) -> dict:
+    """The ring's gain that the model runs at (gain factor 1) and where it comes from, beside the
+    calibration's slope."""
+    hz = inp.hz_per_level_at(level_lock)
+    out = {"source": inp.gain_source, "hz_per_level": hz,
+           "calibration_hz_per_level": inp.hz_per_level,
+           "ratio_to_calibration": hz / inp.hz_per_level, "level_lock": level_lock}
+    if inp.ring_local is not None:
+        out["v_per_level"] = volts_per_level_at(inp.vddr_at_levels, level_lock)
+        out.update({k: inp.ring_local[k] for k in ("hz_per_v", "se_hz_per_v", "r", "n",
+                                                    "vddr_v", "resid_ps")})
+    return out
 
 
 def compare(inp: Inputs, scales=SENSITIVITY) -> dict:
@@ -395,7 +521,7 @@ def compare(inp: Inputs, scales=SENSITIVITY) -> dict:
 def record(res: dict) -> dict:
     """`compare`'s result as plain data for trace.json."""
     keep = ("edge_error_ps", "early", "offset_level", "window_agree", "window", "step_edge",
-            "restarts", "replay", "agree_pct", "sensitivity")
+            "restarts", "replay", "agree_pct", "sensitivity", "ring_gain")
     out = {k: res[k] for k in keep}
     out["codes"] = res["codes"].tolist()
     out["code_run"] = res["code_run"].tolist()

@@ -1488,6 +1488,30 @@ def _timed_block(s: Setup, tag: str, fn, **info):
     return out
 
 
+def cycle_vddr(raw_path: Path, ref_edges_s) -> list:
+    """VDDR's mean over each reference cycle of a closed-loop deck's waveform (its raw file's
+    v(xmdll.vddr), the trapezoid rule between successive reference edges at the multiplexer
+    inputs): entry k the cycle that ends at reference edge k, entry 0 None (no edge before it).
+    Raises rawfile.RawFileError where the file lacks VDDR, LoopBenchError where a cycle lies
+    outside the waveform or holds fewer than two of its points."""
+    t, v = rawfile.read(raw_path, ["v(xmdll.vddr)"])
+    x = v["v(xmdll.vddr)"]
+    ref = np.asarray(ref_edges_s, dtype=float)
+    out = [None]
+    for a, b in zip(ref[:-1], ref[1:]):
+        if not (t[0] <= a < b <= t[-1]):
+            raise LoopBenchError(f"the reference cycle {a * 1e9:.3f} to {b * 1e9:.3f} ns lies "
+                                 f"outside {raw_path.name}'s waveform")
+        sel = (t > a) & (t < b)
+        tt = np.concatenate([[a], t[sel], [b]])
+        xx = np.concatenate([[np.interp(a, t, x)], x[sel], [np.interp(b, t, x)]])
+        if sel.sum() < 2:
+            raise LoopBenchError(f"the reference cycle ending at {b * 1e9:.3f} ns holds "
+                                 f"{int(sel.sum())} points of {raw_path.name}")
+        out.append(float(np.trapezoid(xx, tt) / (b - a)))
+    return out
+
+
 def tuning_fit(s: Setup, cal: dict) -> dict:
     """This corner's tuning path for the agreement (tandemrail.agree.path_fit): bench model's
     decks of the tuning path alone (tandemrail.blockmeas: bias, idac, lpf, ldo and fdac as in
@@ -1496,8 +1520,12 @@ def tuning_fit(s: Setup, cal: dict) -> dict:
     VDDR (`blockmeas.tuning_ac`, with its .noise), VDDR at the levels either side
     (`blockmeas.tuning_levels`) and at fine codes 56, 64 and 72 (`blockmeas.fine_step_dc`),
     fitted as bench model fits them. Operating points and .ac only, seconds of CPU, each logged
-    as a deck (decks.json). Returns path_fit's record with the level. A failed deck raises
-    spice.SimulationError or blockmeas.BlockMeasError."""
+    as a deck (decks.json). With them, the closed loop's VDDR a reference cycle (`cycle_vddr` on
+    closed_loop.raw at trace.json's reference edges, which loopbench.figures wrote), from which
+    tandemrail.agree reads the ring's gain at the lock level. Returns path_fit's record with the
+    level and vddr_cycle_v. A failed deck raises spice.SimulationError or
+    blockmeas.BlockMeasError; a closed loop's record that cannot be read, rawfile.RawFileError or
+    LoopBenchError."""
     from tandemrail import agree, blockmeas
     if not blockmeas.has_fdac(s.netlist):
         raise LoopBenchError(f"the leaf netlist {s.netlist} has no fdac: the tuning path's fine "
@@ -1519,4 +1547,20 @@ def tuning_fit(s: Setup, cal: dict) -> dict:
     s.say(f"tuning path at level {level} for the agreement: VDDR {fit['v_per_level'] * 1e3:.3f} "
           f"mV a level, {fit['v_per_code'] * 1e6:.3f} uV a fine code; the fits' rms error "
           f"{100 * fit['slow_err']:.2f} % (slow path) and {100 * fit['fine_err']:.2f} % (fine)")
+    trace = json.loads((s.run_dir / "trace.json").read_text())
+    fit["vddr_cycle_v"] = cycle_vddr(s.run_dir / "closed_loop.raw", trace["ref_edges_s"])
+    try:
+        ring = agree.ring_window_gain(dict(trace, tuning_fit=fit), s.fref_mhz * 1e6)
+    except agree.AgreeError as exc:
+        s.say(f"the ring's gain at the lock level cannot be read from the closed loop: {exc}")
+    else:
+        rel_cal = cal.get("rel_slope_per_level")
+        rel = ring["hz_per_v"] * agree.volts_per_level_at(fit["vddr_at_levels"],
+                                                          float(cal["level"])) / s.fout
+        s.say(f"the ring's gain at the lock level from the closed loop's {ring['n']} cycles "
+              f"before the step: {ring['hz_per_v'] / 1e9:.4f} GHz a volt of VDDR (+- "
+              f"{ring['se_hz_per_v'] / 1e9:.4f}; r {ring['r']:.3f}, {ring['resid_ps']:.2f} ps rms "
+              f"of edge error unexplained by VDDR), {100 * rel:.3f} % a level with the tuning "
+              "path's VDDR a level"
+              + ("" if rel_cal is None else f" against the calibration's {100 * rel_cal:.3f} %"))
     return fit

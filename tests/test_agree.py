@@ -272,3 +272,131 @@ def test_figures_write_what_the_replay_needs(tmp_path):
     assert tr["preset"] == int(round(6.2 * m.LEVEL_CODES)) and tr["k_step"] == 11
     assert tr["fine_register"] == loopbench.fine_register(80e6)
     assert tr["ctrl_log"]["fields"] == agree.LOG_FIELDS
+
+
+# ------------------------------------------------------------- the ring's gain at the lock level
+
+def test_local_ring_gain_known_answers():
+    fref, n_div, kv, v0 = 50e6, 8, 1.3e9, 1.157
+    rng = np.random.default_rng(3)
+    v = v0 + 1.3e-4 * rng.standard_normal(64)
+    f = n_div * fref + kv * (v - v0)
+    err_ps = (n_div / f - 1.0 / fref) * 1e12
+    g = agree.local_ring_gain(err_ps, v, fref, n_div)
+    assert g["hz_per_v"] == pytest.approx(kv, rel=1e-9)
+    assert g["resid_ps"] == pytest.approx(0.0, abs=1e-6) and g["r"] == pytest.approx(1.0)
+    assert g["n"] == 64 and g["vddr_v"] == pytest.approx(v.mean())
+    # 3 ps rms of edge error that VDDR does not explain: the slope within its standard error
+    noisy = err_ps + 3.0 * rng.standard_normal(64)
+    g = agree.local_ring_gain(noisy, v, fref, n_div)
+    assert abs(g["hz_per_v"] - kv) < 3 * g["se_hz_per_v"] < 0.3 * kv
+    assert g["resid_ps"] == pytest.approx(3.0, rel=0.3)
+    with pytest.raises(agree.AgreeError):          # VDDR still
+        agree.local_ring_gain(err_ps, np.full(64, v0), fref, n_div)
+    with pytest.raises(agree.AgreeError):          # the ring does not follow VDDR
+        agree.local_ring_gain(3.0 * rng.standard_normal(64), v, fref, n_div)
+    with pytest.raises(agree.AgreeError):          # the wrong way
+        agree.local_ring_gain(-err_ps, v, fref, n_div)
+    with pytest.raises(agree.AgreeError):
+        agree.local_ring_gain(err_ps[:5], v[:5], fref, n_div)
+
+
+def test_volts_per_level_at_the_lock_level():
+    # VDDR(level) = 1 + 0.006 (l - 7) - 0.0002 (l - 7)^2: 6.0 mV a level at 7, 5.6 at 8
+    at = {str(lv): 1.0 + 0.006 * (lv - 7) - 0.0002 * (lv - 7) ** 2 for lv in (6, 7, 8)}
+    assert agree.volts_per_level_at(at, 7.0) == pytest.approx(0.006)
+    assert agree.volts_per_level_at(at, 7.5) == pytest.approx(0.0058)
+    assert agree.volts_per_level_at({"6": 1.0, "7": 1.005}, 6.4) == pytest.approx(0.005)
+    for bad in (None, {"7": 1.0}, {"6": 1.0, "7": 0.99}):
+        with pytest.raises(agree.AgreeError):
+            agree.volts_per_level_at(bad, 7.0)
+    # path_fit keeps VDDR at the levels for it
+    f = np.logspace(4, 7.5, 30)
+    h = 1.0 / (1 + 1j * f / 2e6)
+    fit = agree.path_fit(f, h, None, {6: at["6"], 7: at["7"], 8: at["8"]}, {})
+    assert fit["vddr_at_levels"] == at and fit["v_per_level"] == pytest.approx(0.006)
+
+
+V_PER_LEVEL = 6e-3                  # the synthetic tuning path's VDDR a level
+LOCAL_GAIN = 1.2                    # the synthetic ring's gain at the lock, over the calibration's
+
+
+def _run_with_local_gain(monkeypatch) -> dict:
+    """A synthetic run (tests/cases/make_agree_trace.py's) whose ring runs at LOCAL_GAIN times the
+    slope that its trace's calibration records, with the per-cycle record that the bench writes
+    (reference edges, edge errors, VDDR a cycle: the run's own plant replayed through its log,
+    VDDR = 1.15 V + V_PER_LEVEL x the plant's deviation in levels)."""
+    monkeypatch.setattr(gen, "REL_PER_LEVEL", gen.REL_PER_LEVEL * LOCAL_GAIN)
+    tr = gen.synthetic_trace()
+    hz_true = gen.REL_PER_LEVEL * gen.N_DIV * gen.FREF
+    cal = hz_true / LOCAL_GAIN
+    tr["ring_gain"] = {"rel_per_level": gen.REL_PER_LEVEL / LOCAL_GAIN, "hz_per_level": cal,
+                       "hz_per_count": cal / m.LEVEL_CODES}
+    level0 = gen.PRESET / m.LEVEL_CODES
+    plant = m.SupplyPlant(gen.FREF, hz_true, level0 + gen.LOCK_OFS, gen.slow_fit(), None,
+                          gen.fine_fit(), n_div=gen.N_DIV, jitter_ps=0.0, level0=level0)
+    edges = tr["ctrl_log"]["edges"]
+    err, vddr = [None], [None]
+    for e in range(len(edges) - 1):
+        if e == gen.STEP_EDGE:
+            plant.fref_hz = gen.FREF * (1.0 + gen.REL_STEP)
+        plant.reference_cycle(0, edges[e + 1][agree.LEVEL], 1, edges[e + 1][agree.FINE])
+        err.append(plant.error_s * 1e12)
+        vddr.append(1.15 + V_PER_LEVEL * plant.vddr_dev)
+    tr["ref_edges_s"] = [x[agree.T] - gen.CLK_LAG for x in edges]
+    tr["edge_error_ps"] = err
+    tr["tuning_fit"]["vddr_cycle_v"] = vddr
+    tr["tuning_fit"]["vddr_at_levels"] = {str(lv): 1.15 + V_PER_LEVEL * (lv - 6) for lv in (5, 6, 7)}
+    return tr
+
+
+def test_the_ring_gain_is_read_from_the_run(monkeypatch):
+    tr = _run_with_local_gain(monkeypatch)
+    res = agree.compare(agree.inputs_from_trace(tr))
+    ring = res["ring_gain"]
+    assert ring["source"] == "run" and ring["n"] == agree.WINDOW
+    assert ring["ratio_to_calibration"] == pytest.approx(LOCAL_GAIN, rel=1e-6)
+    assert ring["hz_per_v"] == pytest.approx(ring["hz_per_level"] / V_PER_LEVEL, rel=1e-9)
+    assert ring["resid_ps"] < 1e-3
+    assert res["agree_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert agree.record(res)["ring_gain"] == ring
+    # at the true lock level the model is the run itself; the lock level read from the 64
+    # decisions (0.0432 against 0.043) is close enough here, but not at every gain: at 1.15 x
+    # the 2e-4 level moves one decision near zero and the figure reads 14.3 % (a bang-bang
+    # loop's trajectory is that sensitive, docs/failures/88)
+    monkeypatch.setattr(agree, "lock_offset", lambda dev, early: (gen.LOCK_OFS, 0))
+    exact = agree.compare(agree.inputs_from_trace(tr), scales=())
+    assert np.array_equal(exact["codes"], exact["code_run"])
+    monkeypatch.undo()
+    # the same run at the calibration's slope (a trace without VDDR a cycle) is another loop
+    old = dict(tr, tuning_fit={k: v for k, v in tr["tuning_fit"].items() if k != "vddr_cycle_v"})
+    res_cal = agree.compare(agree.inputs_from_trace(old), scales=())
+    assert res_cal["ring_gain"]["source"] == "calibration"
+    assert res_cal["ring_gain"]["ratio_to_calibration"] == 1.0
+    assert res_cal["agree_pct"] > 5.0
+
+
+def test_the_ring_window_refuses_a_short_or_unequal_record(monkeypatch):
+    tr = _run_with_local_gain(monkeypatch)
+    short = copy.deepcopy(tr)
+    short["tuning_fit"]["vddr_cycle_v"] = short["tuning_fit"]["vddr_cycle_v"][:-1]
+    hole = copy.deepcopy(tr)
+    i0 = int(np.argmin(np.abs(np.array(tr["ref_edges_s"]) - tr["step_edge_s"])))
+    hole["edge_error_ps"][i0 - 3] = None
+    for bad in (short, hole):
+        with pytest.raises(agree.AgreeError):
+            agree.inputs_from_trace(bad)
+
+
+def test_cycle_vddr_means_between_reference_edges(monkeypatch, tmp_path):
+    t = np.linspace(0.0, 100e-9, 1001)
+    x = 1.1 + 1e6 * t                         # a ramp: each cycle's mean at its middle
+    monkeypatch.setattr(loopbench.rawfile, "read",
+                        lambda path, names: (t, {"v(xmdll.vddr)": x}))
+    ref = [10.05e-9, 30.05e-9, 50.05e-9]
+    out = loopbench.cycle_vddr(tmp_path / "closed_loop.raw", ref)
+    assert out[0] is None
+    assert out[1] == pytest.approx(1.1 + 1e6 * 20.05e-9, abs=1e-12)
+    assert out[2] == pytest.approx(1.1 + 1e6 * 40.05e-9, abs=1e-12)
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.cycle_vddr(tmp_path / "closed_loop.raw", [90e-9, 110e-9])
