@@ -526,3 +526,69 @@ def record(res: dict) -> dict:
     out["codes"] = res["codes"].tolist()
     out["code_run"] = res["code_run"].tolist()
     return out
+
+
+# ------------------------------------------------------------------- offline, on a run's folder
+
+def complete_from_folder(trace: dict, folder: Path) -> dict:
+    """A copy of a run's trace.json with what a record made before the bench wrote it lacks,
+    read from the run's own folder: tuning_fit's vddr_cycle_v (loopbench.cycle_vddr on
+    closed_loop.raw) and vddr_at_levels (the tuning path's DC deck's agree_dc_N.txt), and
+    without the bench's earlier comparison ("agreement", "code_model_after_step")."""
+    from tandemrail import loopbench
+    tr = copy.deepcopy(trace)
+    for k in ("agreement", "code_model_after_step"):
+        tr.pop(k, None)
+    tf = tr.get("tuning_fit")
+    if tf is None or "ref_edges_s" not in tr:
+        raise AgreeError("the trace lacks tuning_fit or ref_edges_s")
+    if tf.get("vddr_at_levels") is None:
+        at = {}
+        for p in sorted(folder.glob("agree_dc_*.txt")):
+            try:
+                at[p.stem.rsplit("_", 1)[1]] = blockmeas.read_op_values(p, 2, p.name)[1]
+            except blockmeas.BlockMeasError as exc:
+                raise AgreeError(str(exc)) from None
+        tf["vddr_at_levels"] = at or None
+    if tf.get("vddr_cycle_v") is None:
+        tf["vddr_cycle_v"] = loopbench.cycle_vddr(folder / "closed_loop.raw", tr["ref_edges_s"])
+    return tr
+
+
+def main(argv=None) -> int:
+    """python3 -m tandemrail.agree RUN_FOLDER [OUT.json]: `compare` on a bench loop run's folder
+    (its trace.json, completed from the folder by `complete_from_folder`), printed at the ring's
+    gain and at SENSITIVITY's factors; OUT.json, where given, gets the completed trace."""
+    import json
+    import sys
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) not in (1, 2):
+        print(main.__doc__, file=sys.stderr)
+        return 2
+    folder = Path(args[0])
+    tr = complete_from_folder(json.loads((folder / "trace.json").read_text()), folder)
+    if len(args) == 2:
+        Path(args[1]).parent.mkdir(parents=True, exist_ok=True)
+        Path(args[1]).write_text(json.dumps(tr))
+    res = compare(inputs_from_trace(tr))
+    ring = res["ring_gain"]
+    print(f"{folder}: corner {tr.get('corner')}, {tr['fref_mhz']:g} MHz")
+    print("  run's code after the step:   " + " ".join(f"{c:.0f}" for c in res["code_run"]))
+    print("  model's code after the step: " + " ".join(f"{c:.0f}" for c in res["codes"]))
+    print(f"  ring gain from the {ring['source']}: {ring['hz_per_level'] / 1e6:.4f} MHz a level, "
+          f"{ring['ratio_to_calibration']:.4f} x the calibration's slope"
+          + ("" if ring["source"] != "run" else
+             f" ({ring['hz_per_v'] / 1e9:.4f} +- {ring['se_hz_per_v'] / 1e9:.4f} GHz a volt, "
+             f"r {ring['r']:.3f}, {ring['resid_ps']:.2f} ps rms unexplained by VDDR, "
+             f"{ring['v_per_level'] * 1e3:.3f} mV a level)"))
+    print(f"  lock level {res['offset_level']:+.4f} level from the preset's ({res['window_agree']} "
+          f"of {res['window']} decisions)")
+    sens = ", ".join(f"{v['gain_scale']:g} x: "
+                     + ("none" if v["agree_pct"] is None else f"{v['agree_pct']:.2f} %")
+                     for v in res["sensitivity"].values())
+    print(f"  agreement {res['agree_pct']:.2f} % at the ring's gain; {sens}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -400,3 +400,37 @@ def test_cycle_vddr_means_between_reference_edges(monkeypatch, tmp_path):
     assert out[2] == pytest.approx(1.1 + 1e6 * 40.05e-9, abs=1e-12)
     with pytest.raises(loopbench.LoopBenchError):
         loopbench.cycle_vddr(tmp_path / "closed_loop.raw", [90e-9, 110e-9])
+
+
+def test_an_older_record_is_completed_from_its_folder(monkeypatch, tmp_path):
+    """tandemrail.agree's offline command on a run folder whose trace.json predates VDDR a
+    cycle: the closed loop's raw file and the DC deck's files give it, and the figure is the
+    one that the bench's record would give."""
+    tr = _run_with_local_gain(monkeypatch)
+    full = agree.compare(agree.inputs_from_trace(tr), scales=())
+    old = copy.deepcopy(tr)
+    vddr = old["tuning_fit"].pop("vddr_cycle_v")
+    at = old["tuning_fit"].pop("vddr_at_levels")
+    old["agreement"] = {"agree_pct": 99.0}
+    (tmp_path / "trace.json").write_text(json.dumps(old))
+    for lv, v in at.items():
+        (tmp_path / f"agree_dc_{lv}.txt").write_text(f" 1.89 1.15 1.89 {v!r}\n")
+    # a waveform that holds the record's VDDR a cycle over each reference cycle (1 ps ramps)
+    ref = np.array(tr["ref_edges_s"])
+    t = np.sort(np.concatenate([ref[:-1] + 1e-12, ref[1:] - 1e-12,
+                                [ref[0] - 1e-9, ref[-1] + 1e-9]]))
+    x = np.zeros_like(t)
+    for k in range(1, len(ref)):
+        x[(t > ref[k - 1]) & (t < ref[k])] = vddr[k]
+    monkeypatch.setattr(loopbench.rawfile, "read", lambda path, names: (t, {"v(xmdll.vddr)": x}))
+    done = agree.complete_from_folder(old, tmp_path)
+    assert "agreement" not in done and "agreement" in old
+    assert done["tuning_fit"]["vddr_at_levels"] == pytest.approx(at)
+    assert done["tuning_fit"]["vddr_cycle_v"][1:] == pytest.approx(vddr[1:], abs=1e-6)
+    res = agree.compare(agree.inputs_from_trace(done), scales=())
+    assert res["ring_gain"]["ratio_to_calibration"] == pytest.approx(
+        full["ring_gain"]["ratio_to_calibration"], rel=1e-3)
+    assert res["agree_pct"] == full["agree_pct"]
+    assert agree.main([str(tmp_path), str(tmp_path / "out" / "trace.json")]) == 0
+    assert json.loads((tmp_path / "out" / "trace.json").read_text()) == json.loads(
+        json.dumps(done))

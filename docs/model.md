@@ -357,10 +357,23 @@ simulation):
   ring on VDDR, at the whole level nearest the calibrated one; operating points and an .ac,
   seconds of CPU, logged as decks). `fit_path` (the least order under 1 % rms error to 60 MHz, as
   bench model fits) gives the slow path normalised to a level a level and the fine path's shape
-  times its VDDR a code over VDDR a level (levels a fine code). The ring's gain is the
-  calibration's (`loopbench.ring_gain`: Hz a level). The plant runs the run's logged levels and
-  fine codes from the log's first edge, started settled at the preset's level, as the transistor
-  run starts its tuning path.
+  times its VDDR a code over VDDR a level (levels a fine code). The plant runs the run's logged
+  levels and fine codes from the log's first edge, started settled at the preset's level, as the
+  transistor run starts its tuning path.
+- The ring's gain at the lock level: Hz a level = the ring's Hz a volt of VDDR there times the
+  tuning path's VDDR a level there. The Hz a volt is read from the run itself
+  (`agree.local_ring_gain`): over the 64 cycles before the step, each cycle's mean ring frequency
+  N / (Tref + its measured edge error) against its mean VDDR (`loopbench.cycle_vddr` on
+  closed_loop.raw, which tuning_fit adds to trace.json as vddr_cycle_v), a straight line; the
+  slope must stand 5 standard errors above zero, and its standard error, r and the rms edge error
+  that VDDR does not explain are recorded. VDDR a level is the slope at the lock level of the
+  parabola through the tuning path's decks' VDDR at the three whole levels about it
+  (`agree.volts_per_level_at`). The calibration's slope (`loopbench.ring_gain`) is a chord over
+  its two static levels (7 and 9 at ff 50 MHz, with the lock at 7.04), and both factors curve
+  away from a chord: the DC table's VDDR a level falls from 5.54 mV (level 6 to 7) to 4.84 mV (8
+  to 9) at ff, and the ring's relative gain a volt differs from its chord's by -11 to +8 %
+  (docs/failures/88). A trace without VDDR a cycle (one written before tuning_fit added it)
+  runs at the calibration's slope; trace.json's "agreement" says which ("ring_gain").
 - The lock level: the calibration does not place the ring to the few ps a cycle that set the
   dither, so it is read from the run: the level at which the model's ideal detector (early where
   a cycle's effective level lies above it) agrees with the run's decisions at most of the 64
@@ -375,9 +388,11 @@ the slopes of the calibrations in docs/runs/loop.md (runs 52 to 60: K 8 at ss 80
 recover, so over the 30 cycles the figure is set by the first cycles after the step (where the
 lock's dither meets the step's 12.5 or 20 ps) and, where the loop recovers inside the window (the
 50 MHz points), by when it does: the sensitivity says which.
-What the model leaves out: the ring's load on VDDR (a resistor in the fitted decks), the
-tuning path's DC curve (linear about the operating level) and the realignment's load on the
-regulator.
+What the model leaves out: the ring's load on VDDR (a resistor in the fitted decks: on run 63
+the run's VDDR a cycle followed the fitted path's to a slope of 1.027, r 0.972, 0.030 mV rms), the
+tuning path's DC curve beyond its slope at the lock level, the realignment's load on the
+regulator, and whatever sets the run's edge error beyond its cycle's mean VDDR (3.03 ps rms at ff
+50 MHz, 1.32 ps at tt 80 MHz, white: no model driven by VDDR follows it cycle by cycle).
 
 On a transistor run: `signoff sim signoff/mdll.toml loop --corner tt --at fref_mhz=80` on a clean
 copy of commit e41c8e6 (schematic; 61.0 minutes of simulation CPU), whose bench still printed the
@@ -395,6 +410,16 @@ before the step) were a loss of lock for the logic of that run, and its sequence
 acquisition from the preset. That logic recalibrated on a 0.1 % step (docs/failures/84); the
 logic now re-enters the acquisition gear from the present code on such a run, which the model
 copies bit for bit; the figure on a run of the present logic is the CI command's.
+
+The ring's gain read from the run, offline on runs 63 (ff 50 MHz) and 65 (tt 80 MHz) of
+docs/runs/loop.md (schematic; their trace.json completed from their folders' closed_loop.raw
+and agree_dc decks: `python3 -m tandemrail.agree RUN_FOLDER`, commit of docs/failures/88, run 20
+of docs/runs/model.md; no simulation, seconds of CPU): at ff 50 MHz 1.336 +- 0.070 GHz a volt and
+5.340 mV a level, 1.147 times the calibration's 1.555 % a level, **12.50 %** (0.9 x: 25.00 %,
+1.1 x: 12.50 %), against 22.22 % at the calibration's slope; at tt 80 MHz 0.939 times, **0.00 %**
+(0.00 and 0.00 %). At ff 50 MHz the figure is fragile: the run's code turns where the step's mean
+edge error (falling by some 1 ps a cycle) meets the modulator's +-10 ps ripple, and within the
+gain's standard error (+-5.2 %) it reads 12.5 to 33.3 % (docs/failures/88).
 
 ## Figures
 

@@ -1,0 +1,112 @@
+# The agreement at ff 50 MHz: the model's ring ran at the calibration's chord, 13 % below its gain at the lock level (fixed in the model; the figure stays fragile)
+
+Runs (schematic; no new simulation): bench loop run 63 of docs/runs/loop.md (ff 50 MHz, commit
+4852090's bench, `signoff sim signoff/mdll.toml loop --corner ff --at fref_mhz=50`), agree_pct
+22.22 % against the row's 20 % (30.00 and 25.00 % at 0.9 and 1.1 x ring gain), and run 65 (tt
+80 MHz, same tree), 0.00 %. Read again offline: their trace.json, closed_loop.raw (VDDR, the
+edges), the calibration's decks (calib_band_15 and calib_slope_15 at ff, their raw files) and the
+agreement's tuning-path decks (agree_dc, agree_ac, agree_fine_dc), with tandemrail.agree and
+tandemrail.rawfile (development scripts over the module's functions; the figures of the fix
+below from `python3 -m tandemrail.agree RUN_FOLDER`, run 20 of docs/runs/model.md).
+
+## Seen
+
+After the step (+0.1 %, 20 ps at 50 MHz) both codes ramp by K = 49 a cycle. The run's first early
+decision judged reference edge 13 after the step (its edge error -4.14 ps), the model's edge 19.
+Up to edge 13 the two loops held the same codes, DAC levels and fine codes (the model's code
+equals the run's at k = 0..13), so the model's edge errors over those cycles are an open-loop
+prediction of the run's with the same inputs:
+
+| edge after the step | 1 | 2 | 3 | 4 | 5 | 8 | 10 | 11 | 12 | 13 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| run (ps) | 14.4 | 27.0 | 28.3 | 23.3 | 16.8 | 15.5 | 14.3 | 9.7 | 11.5 | -4.1 |
+| model, calibration's gain (ps) | 13.6 | 24.5 | 24.8 | 17.5 | 12.5 | 14.3 | 15.8 | 16.3 | 12.0 | 1.9 |
+| model, the ring's local gain (ps) | 12.7 | 25.1 | 25.6 | 17.1 | 11.4 | 13.5 | 15.2 | 15.7 | 10.8 | -0.8 |
+
+Over the 100 cycles before the step the run's edge error followed the model's with a slope of
+1.20 (r 0.936, 3.15 ps rms apart): the run's loop answered the modulator's dither some 20 % more
+than the model. Split by the run's own VDDR (its mean over each reference cycle, from
+closed_loop.raw):
+
+- The tuning path is not the cause. The run's VDDR a cycle against the model's (the fitted slow
+  and fine paths, in volts through the decks' 5.353 mV a level): slope 1.027, r 0.972, 0.030 mV
+  rms apart (some 2 ps of edge); after the step, at edge 13, +0.298 mV against the model's
+  +0.307 mV. The 600-ohm stand-in of the fitted decks does not show: the ring-loaded VDDR of the
+  calibration's decks is 1.15687 V at level 7 and 1.16694 V at level 9, the stand-in's DC table
+  1.15659 and 1.16661 V. Split into paths, the slow path's part 1.17 and the fine path's 1.24 of
+  the model's (one regression), no separate fine-path error.
+- The ring's gain is. The run's edge error against its own VDDR: -66.4 ps a mV (1.336 +- 0.070
+  GHz a volt over the 64 cycles before the step, r 0.925), against the model's 58.1 ps a mV. The
+  model's Hz a level was the calibration's slope, 1.555 % a level, a chord over levels 7 and 9 of
+  band 15 while the loop locks at level 7.04. Two factors curve away from that chord: VDDR a level
+  at the lock level (the parabola through the tuning path's decks at levels 6, 7, 8) is 5.340 mV,
+  against the chord's 5.037 mV (the DC table falls from 5.54 mV a level between 6 and 7 to 4.84 mV
+  between 8 and 9), x 1.060; the ring's relative gain a volt at the lock, 0.334 % a mV, against
+  the chord's 0.309 % (1.555 % over 5.037 mV), x 1.082. Together x 1.147: the model's ring was 13 %
+  slow against the run's. (At tt 80 MHz, run 65: VDDR a level x 1.059, the ring's gain a volt x
+  0.887, together 0.939.) A plain +10 % in the sensitivity does not find it because the figure
+  is not monotonic in the gain (below).
+- The detector is not the cause. Its decisions against the measured edge errors: 8 of 167 cycles
+  at ff differ, all between -0.19 and +0.81 ps (the threshold near +0.6 ps of the measured edge;
+  the early decisions 14, 25 and 26 after the step at +0.41, +0.57 and +0.81 ps); a constant
+  offset enters the lock level that the comparison reads from the run's decisions (58 of 64
+  agree), so the ideal detector carries it.
+- What VDDR does not explain: 3.03 ps rms of the run's edge error (1.32 ps at tt 80 MHz), white
+  (lag-1 correlation -0.16), not following the previous cycle's error (-0.04: the realignment
+  erases it), the DAC level, its change, the fine code, its change, the previous cycle's VDDR or
+  VDDR's weight over the cycle's halves (each |r| 0.21 or less, or the residual 3.00 ps or more).
+
+## Why the figure is fragile at this point
+
+At ff 50 MHz the step's mean edge error falls by about 1 ps a cycle (K = 49 counts a cycle,
+0.003 level at 311 ps a level, with the fine path's lead), while the modulator's dither moves the
+edge by +-10 ps from cycle to cycle. The code turns at the first cycle where dither and mean
+cross zero, and then dithers on. A difference of 4 K out of the model's 18 K excursion is 22 %:
+the row's 20 % allows a turn some 3 cycles off. With the gain right the crossing at edge 13 is
+found, but the 3 ps of edge error that no model driven by VDDR reproduces decides the decisions
+near zero after it. Measured on run 63 (the module's trajectory with its gain scaled):
+
+- at 0.90 to 0.96 x the local gain 25.0 %, 0.97 to 1.01 x 12.5 %, 1.02 x 33.3 %, 1.03 to 1.09 x
+  25.0 %, 1.10 x 12.5 %; the gain's standard error over 64 cycles is 5.2 %;
+- the same slope by the model's VDDR as an instrument (guarding against the ring's current
+  feeding back into VDDR) gives 1.383 GHz a volt, 1.190 x, where the figure reads 25.0 %;
+- with 3.03 ps rms of Gaussian decision noise in the model (200 seeds), 41 % of the seeds read
+  at or under 20 % at the local gain (median 25.0 %), 3 % at the calibration's slope.
+
+So the fix moves the model to the run's ring and the figure from 22.22 to 12.50 %, but a single
+run at this point is one draw of that residual: the next run (another select circuit) may read
+over 20 % with the model right. The 50 MHz points, where the loop turns inside the 30 cycles, are
+the ones where it matters; at 80 MHz the code rises for the whole window (run 65 reads 0.00 %
+from 0.5 to 2.5 x its local gain).
+
+## Fix (tandemrail/agree.py, loopbench.tuning_fit)
+
+The model's ring runs at its gain at the lock level: Hz a level = the ring's Hz a volt of VDDR,
+read from the run's own 64 cycles before the step (`agree.local_ring_gain`: each cycle's mean
+ring frequency N / (Tref + edge error) against its mean VDDR, a straight line; the slope must
+stand 5 standard errors above zero), times the tuning path's VDDR a level at the lock level
+(`agree.volts_per_level_at`, the parabola through its decks' three whole levels). tuning_fit
+adds the closed loop's VDDR a reference cycle (`loopbench.cycle_vddr` on closed_loop.raw) to
+trace.json, and path_fit keeps VDDR at the levels; a trace without them runs at the
+calibration's slope and says so. Nothing is fitted to the run's codes or decisions: the gain is
+the ring's own input-output slope, measured before the step, as the lock level is read from the
+same cycles.
+
+Offline on the two runs (`python3 -m tandemrail.agree RUN_FOLDER`, their trace.json completed
+from their folders):
+
+| run | gain, x the calibration's slope | agree_pct | 0.9 x | 1.1 x |
+|---|---|---|---|---|
+| 63, ff 50 MHz | 1.147 (1.336 +- 0.070 GHz a volt, 5.340 mV a level) | **12.50** (was 22.22) | 25.00 (was 30.00) | 12.50 (was 25.00) |
+| 65, tt 80 MHz | 0.939 (1.462 +- 0.155 GHz a volt, 7.585 mV a level) | **0.00** (was 0.00) | 0.00 | 0.00 |
+
+## Left
+
+- The figure on a transistor run comes from the bench with this change (the next loop run at ff
+  50 MHz); the offline figure above is this module's on run 63's records.
+- The 3 ps of edge error beyond VDDR has no known source (candidates: VDDR's waveform within the
+  ring's periods beyond its mean, the simulator's steps (41 ps median) at the edges, the
+  realignment's load on the regulator). While it stays, the 50 MHz figures are draws: a figure
+  over 20 % on a run whose model follows its ring, its VDDR and its logic as here would say that
+  the row's 20 % sits below what a noiseless model resolves at that point, not that the model is
+  wrong.
