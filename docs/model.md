@@ -371,8 +371,9 @@ simulation):
   (`agree.volts_per_level_at`). The calibration's slope (`loopbench.ring_gain`) is a chord over
   its two static levels (7 and 9 at ff 50 MHz, with the lock at 7.04), and both factors curve
   away from a chord: the DC table's VDDR a level falls from 5.54 mV (level 6 to 7) to 4.84 mV (8
-  to 9) at ff, and the ring's relative gain a volt differs from its chord's by -11 to +8 %
-  (docs/failures/88). A trace without VDDR a cycle (one written before tuning_fit added it)
+  to 9) at ff, and the cycle's edge error a volt differs from the free-running chord's by -11 to
+  +8 %, nearly all of it in the realigned period (the free periods within 1 % of the chord at ff
+  50 MHz, 6 % at tt 80 MHz; docs/failures/88). A trace without VDDR a cycle (one written before tuning_fit added it)
   runs at the calibration's slope; trace.json's "agreement" says which ("ring_gain").
 - The lock level: the calibration does not place the ring to the few ps a cycle that set the
   dither, so it is read from the run: the level at which the model's ideal detector (early where

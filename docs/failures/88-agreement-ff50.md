@@ -1,4 +1,4 @@
-# The agreement at ff 50 MHz: the model's ring ran at the calibration's chord, 13 % below its gain at the lock level (fixed in the model; the figure stays fragile)
+# The agreement at ff 50 MHz: the model's ring ran at the calibration's free-running chord, 13 % below the loop's gain at the lock level (fixed in the model; the figure stays fragile)
 
 Runs (schematic; no new simulation): bench loop run 63 of docs/runs/loop.md (ff 50 MHz, commit
 4852090's bench, `signoff sim signoff/mdll.toml loop --corner ff --at fref_mhz=50`), agree_pct
@@ -35,24 +35,33 @@ closed_loop.raw):
   calibration's decks is 1.15687 V at level 7 and 1.16694 V at level 9, the stand-in's DC table
   1.15659 and 1.16661 V. Split into paths, the slow path's part 1.17 and the fine path's 1.24 of
   the model's (one regression), no separate fine-path error.
-- The ring's gain is. The run's edge error against its own VDDR: -66.4 ps a mV (1.336 +- 0.070
+- The ring's gain is. The run's edge error against its own VDDR: -66.8 ps a mV (1.336 +- 0.070
   GHz a volt over the 64 cycles before the step, r 0.925), against the model's 58.1 ps a mV. The
   model's Hz a level was the calibration's slope, 1.555 % a level, a chord over levels 7 and 9 of
-  band 15 while the loop locks at level 7.04. Two factors curve away from that chord: VDDR a level
-  at the lock level (the parabola through the tuning path's decks at levels 6, 7, 8) is 5.340 mV,
-  against the chord's 5.037 mV (the DC table falls from 5.54 mV a level between 6 and 7 to 4.84 mV
-  between 8 and 9), x 1.060; the ring's relative gain a volt at the lock, 0.334 % a mV, against
-  the chord's 0.309 % (1.555 % over 5.037 mV), x 1.082. Together x 1.147: the model's ring was 13 %
-  slow against the run's. (At tt 80 MHz, run 65: VDDR a level x 1.059, the ring's gain a volt x
-  0.887, together 0.939.) A plain +10 % in the sensitivity does not find it because the figure
-  is not monotonic in the gain (below).
+  band 15 in free-running decks, while the loop locks at level 7.04 and realigns the ring every
+  cycle. Three factors, from the same cycles:
+  - VDDR a level at the lock level (the parabola through the tuning path's decks at levels 6, 7,
+    8): 5.340 mV, against the chord's 5.037 mV (VDDR of the calibration's two decks; the DC table
+    falls from 5.54 mV a level between 6 and 7 to 4.84 mV between 8 and 9): x 1.060;
+  - the ring's free-running periods in the loop (the seven periods between the first ring edge
+    after each reference edge and the judged edge): -54.4 ps a mV, 0.311 % a mV a period, against
+    the chord's 0.309 % (1.555 % over 5.037 mV): x 1.007, the calibration's gain itself;
+  - the realigned period (from the reference edge to the ring's first edge after it, through the
+    multiplexer on VDDR): -10.9 ps a mV against a free period's -7.8: the cycle's edge error
+    moves x 1.074 more than eight free periods.
+  Together x 1.147: the model's ring was 13 % slow against the run's. At tt 80 MHz (run 65):
+  VDDR a level x 1.059, the free periods 0.273 % a mV a period against the chord's 0.258 %
+  (x 1.059), the realigned period +0.8 ps a mV against a free period's -4.3 (x 0.838): together
+  0.939. A plain +10 % in the sensitivity did not find it because the figure is not monotonic in
+  the gain (below).
 - The detector is not the cause. Its decisions against the measured edge errors: 8 of 167 cycles
   at ff differ, all between -0.19 and +0.81 ps (the threshold near +0.6 ps of the measured edge;
   the early decisions 14, 25 and 26 after the step at +0.41, +0.57 and +0.81 ps); a constant
   offset enters the lock level that the comparison reads from the run's decisions (58 of 64
   agree), so the ideal detector carries it.
-- What VDDR does not explain: 3.03 ps rms of the run's edge error (1.32 ps at tt 80 MHz), white
-  (lag-1 correlation -0.16), not following the previous cycle's error (-0.04: the realignment
+- What VDDR does not explain: 3.03 ps rms of the run's edge error (1.32 ps at tt 80 MHz; at ff
+  2.50 ps of it in the seven free periods, 1.36 ps in the realigned one), white (lag-1
+  correlation -0.16), not following the previous cycle's error (-0.04: the realignment
   erases it), the DAC level, its change, the fine code, its change, the previous cycle's VDDR or
   VDDR's weight over the cycle's halves (each |r| 0.21 or less, or the residual 3.00 ps or more).
 
@@ -106,7 +115,10 @@ from their folders):
   50 MHz); the offline figure above is this module's on run 63's records.
 - The 3 ps of edge error beyond VDDR has no known source (candidates: VDDR's waveform within the
   ring's periods beyond its mean, the simulator's steps (41 ps median) at the edges, the
-  realignment's load on the regulator). While it stays, the 50 MHz figures are draws: a figure
+  realignment's load on the regulator).
+- The realigned period's own supply sensitivity (x 1.40 a free period's at ff 50 MHz, x -0.19 at
+  tt 80 MHz) is a property of the multiplexer and select path that no block bench measures yet;
+  bench model's kv (a free-running ring) leaves it out as the calibration does. While it stays, the 50 MHz figures are draws: a figure
   over 20 % on a run whose model follows its ring, its VDDR and its logic as here would say that
   the row's 20 % sits below what a noiseless model resolves at that point, not that the model is
   wrong.
