@@ -7,9 +7,9 @@ trace.json): the controller's per-edge log (rtl/mdll_ctrl.sv's MDLL_CTRL_LOG thr
 tandemrail.cosim: time, code, level, early, fine, gear and state, the values just before each
 rising clk edge, the early the one that edge samples), the step's reference edge, the reference
 before the step and the step, the loop's K and preset, the fine path's register fields, the
-ring's gain at the lock level (`local_ring_gain`, from the run's own cycles before the step) and
-this corner's tuning path as fitted transfers (`path_fit`, from loopbench.tuning_fit's decks). No
-simulation runs here.
+ring's free-running gain a volt of VDDR from the calibration's open-loop decks
+(loopbench.calib_ring_gain) and this corner's tuning path as fitted transfers and its DC table
+(`path_fit`, from loopbench.tuning_fit's decks). No simulation runs here.
 
 1. The logic's state (`replay`): tandemrail.model.LoopLogic (its Dsm2 and FinePath copy
    rtl/mdll_ctrl.sv bit for bit, with the sequencer's S_ACQ / S_TRACK and the lock detector's
@@ -27,15 +27,22 @@ simulation runs here.
    offset from 64 through the fine path's fit (levels a fine code). It runs the logged levels and
    fine codes from the log's first edge, started settled at the preset's level (the transistor
    run starts its tuning path at the calibrated level's DC solution). Hz a level is the ring's
-   gain at the lock level, Hz a volt of VDDR, times the tuning path's VDDR a level there (its
-   decks' VDDR at three whole levels about it, `volts_per_level_at`): the ring's Hz a volt is
-   read from the run's own 64 cycles
-   before the step (`local_ring_gain`: each cycle's mean ring frequency, N / (Tref + its edge
-   error), against its mean VDDR from the closed loop's waveform, a straight line). The
-   calibration's slope is a chord over its two static levels (at ff 50 MHz levels 7 and 9, the
-   lock at 7.04), while the tuning path's VDDR a level and the ring's relative gain a volt both
-   fall with the level (docs/failures/88); a trace without VDDR a cycle (a record made before
-   the bench wrote it) runs at the calibration's slope, and the record says which.
+   free-running gain, Hz a volt of VDDR, times the tuning path's VDDR a level at the lock level
+   (the slope there of the parabola through its DC table's VDDR at three whole levels about it,
+   `volts_per_level_at`). The Hz a volt comes from the calibration's two open-loop settle decks
+   (loopbench.calib_ring_gain: their settled frequencies at the two calibration levels against
+   their VDDR at the end of each record), never from the run that the model is judged against.
+   The calibration's slope a level is a chord over those two levels in VDDR's own steps (at ff
+   50 MHz levels 7 and 9, the lock at 7.04), while the DC table's VDDR a level falls with the
+   level (docs/failures/88); this gain a volt times the DC table's VDDR a level at the lock
+   replaces it. What no block bench measures is left out: the realigned period's own supply
+   sensitivity (the reference edge to the ring's first edge through the multiplexer), which
+   made the run's cycles follow VDDR x 1.074 more than a free-running ring at ff 50 MHz and
+   x 0.838 at tt 80 MHz (docs/failures/88). A trace without the calibration's gain a volt (a
+   record made before the bench wrote it) runs at the calibration's slope, and the record says
+   which. The ring's gain read from the run's own cycles before the step (`local_ring_gain`
+   on VDDR a reference cycle, loopbench.cycle_vddr) is kept beside it as a diagnostic
+   ("diagnostic_closed_loop_gain"): it never enters the figure.
 3. The lock level (`lock_offset`): the static calibration does not place the ring's frequency to
    the few ps a cycle that set the dither, so the lock level is read from the run itself: over
    the 64 cycles before the step, the model's detector (early where the cycle's effective level
@@ -72,7 +79,7 @@ LOOP_STATES = (cosim.STATES["S_ACQ"], cosim.STATES["S_TRACK"])
 WINDOW = 2 * measure.LOCK_CYCLES        # cycles before the step that place the lock level
 AFTER = measure.AGREE_CYCLES            # cycles after the step
 SENSITIVITY = (0.9, 1.1)                # ring-gain factors of the printed sensitivity
-RING_T_MIN = 5.0                        # the local gain's slope: standard errors from zero at least
+RING_T_MIN = 5.0                        # the diagnostic's slope: standard errors from zero at least
 
 
 class AgreeError(ValueError):
@@ -95,8 +102,10 @@ class Inputs:
     fine_fit: m.TransferFit | None   # fine code - 64 -> effective level (levels a code)
     pkg: dict = field(default_factory=dict)   # rtl/mdll_pkg.sv's constants
     n_div: int = 8
-    vddr_at_levels: dict | None = None   # the tuning path's VDDR at whole levels (its decks)
-    ring_local: dict | None = None     # `local_ring_gain` on the run's cycles (None: not recorded)
+    vddr_at_levels: dict | None = None   # the tuning path's DC table: VDDR at whole levels
+    ring_cal: dict | None = None       # loopbench.calib_ring_gain (None: not recorded)
+    closed_loop: dict | None = None    # the diagnostic: `local_ring_gain` on the run's cycles,
+                                       # or {"error": text}; None: no VDDR a cycle recorded
 
     @property
     def tref(self) -> float:
@@ -104,16 +113,16 @@ class Inputs:
 
     @property
     def gain_source(self) -> str:
-        return "calibration" if self.ring_local is None else "run"
+        return "calibration_slope" if self.ring_cal is None else "calibration_decks_and_dc_table"
 
     def hz_per_level_at(self, level: float) -> float:
         """The ring's Hz a level that the model runs at about `level` (the lock level): the
-        ring's Hz a volt at the lock level (`ring_local`, the run's own cycles) times the tuning
-        path's VDDR a level there (`volts_per_level_at`); the calibration's slope where the trace
-        holds no VDDR a cycle."""
-        if self.ring_local is None:
+        ring's free-running Hz a volt from the calibration's open-loop decks (`ring_cal`) times
+        the tuning path's DC table's VDDR a level there (`volts_per_level_at`); the calibration's
+        slope where the trace holds no gain a volt from its decks."""
+        if self.ring_cal is None:
             return self.hz_per_level
-        return float(self.ring_local["hz_per_v"]) * volts_per_level_at(self.vddr_at_levels, level)
+        return float(self.ring_cal["hz_per_v"]) * volts_per_level_at(self.vddr_at_levels, level)
 
 
 def volts_per_level_at(vddr_at_levels: dict | None, level: float) -> float:
@@ -199,9 +208,20 @@ def inputs_from_trace(trace: dict, pkg: dict | None = None) -> Inputs:
     fine = (int(reg["s1"]), int(reg["s2"]), int(reg["gain"])) if int(reg.get("en", 1)) else None
     tf = trace["tuning_fit"]
     fref_hz = float(trace["fref_mhz"]) * 1e6
-    ring = None
+    ring = tf.get("calib_ring")
+    if ring is not None:
+        try:
+            if not float(ring["hz_per_v"]) > 0:
+                raise AgreeError(f"the calibration's ring gain {ring['hz_per_v']!r} Hz a volt is "
+                                 "not positive")
+        except (KeyError, TypeError, ValueError) as exc:
+            raise AgreeError(f"tuning_fit's calib_ring lacks or garbles {exc}") from None
+    diag = None
     if tf.get("vddr_cycle_v") is not None:
-        ring = ring_window_gain(trace, fref_hz)
+        try:
+            diag = ring_window_gain(trace, fref_hz)
+        except AgreeError as exc:
+            diag = {"error": str(exc)}
     at = tf.get("vddr_at_levels")
     return Inputs(edges=[list(e) for e in log["edges"]], t_step_s=float(trace["step_edge_s"]),
                   fref_hz=fref_hz, rel_step=float(trace["ref_step_rel"]),
@@ -212,11 +232,12 @@ def inputs_from_trace(trace: dict, pkg: dict | None = None) -> Inputs:
                   pkg=pkg if pkg is not None else m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv"),
                   vddr_at_levels=None if at is None else {str(k): float(x)
                                                           for k, x in at.items()},
-                  ring_local=ring)
+                  ring_cal=ring, closed_loop=diag)
 
 
 def ring_window_gain(trace: dict, fref_hz: float, n: int = WINDOW) -> dict:
-    """`local_ring_gain` over the n reference cycles before the step: trace.json's per-cycle
+    """`local_ring_gain` over the n reference cycles before the step (a diagnostic: the model
+    never runs at it): trace.json's per-cycle
     record (ref_edges_s, edge_error_ps: loopbench.figures; tuning_fit's vddr_cycle_v: VDDR's
     mean over the cycle that ends at each reference edge, loopbench.cycle_vddr), the cycles that
     end at the reference edges up to the step's (the step shortens the cycle after it)."""
@@ -242,8 +263,10 @@ def ring_window_gain(trace: dict, fref_hz: float, n: int = WINDOW) -> dict:
 
 
 def local_ring_gain(err_ps, vddr_v, fref_hz: float, n_div: int = 8) -> dict:
-    """The ring's gain at the lock level, Hz a volt of VDDR, from a run's own cycles at the
-    reference fref_hz: each cycle's mean ring frequency n_div / (1 / fref + its edge error) (the
+    """The ring's gain in the closed loop, Hz a volt of VDDR, from a run's own cycles at the
+    reference fref_hz (a diagnostic beside the model's gain from the calibration, never the
+    figure's source: it is read from the run that the model is judged against, and it holds the
+    realigned period's supply sensitivity as well as the free-running ring's): each cycle's mean ring frequency n_div / (1 / fref + its edge error) (the
     realignment starts each cycle afresh, SupplyPlant's relation read backwards) against the
     cycle's mean VDDR, a straight line by least squares. Returns {"hz_per_v", "se_hz_per_v" (the
     slope's standard error), "r" (the correlation), "n", "vddr_v" (the cycles' mean VDDR),
@@ -484,7 +507,8 @@ def trajectory(inp: Inputs, gain_scale: float = 1.0, n: int = AFTER) -> dict:
             "restarts": logic.restarts - restarts,
             "replay": {"start": rep["start"], "preroll": rep["preroll"],
                        "checked": rep["checked"], "parted": rep["parted"]},
-            "ring_gain": ring_gain_record(inp, ref_level + off)}
+            "ring_gain": ring_gain_record(inp, ref_level + off),
+            "diagnostic_closed_loop_gain": closed_loop_record(inp, ref_level + off)}
 
 
 def ring_gain_record(inp: Inputs, level_lock: float) -> dict:
@@ -494,10 +518,26 @@ def ring_gain_record(inp: Inputs, level_lock: float) -> dict:
     out = {"source": inp.gain_source, "hz_per_level": hz,
            "calibration_hz_per_level": inp.hz_per_level,
            "ratio_to_calibration": hz / inp.hz_per_level, "level_lock": level_lock}
-    if inp.ring_local is not None:
+    if inp.ring_cal is not None:
         out["v_per_level"] = volts_per_level_at(inp.vddr_at_levels, level_lock)
-        out.update({k: inp.ring_local[k] for k in ("hz_per_v", "se_hz_per_v", "r", "n",
-                                                    "vddr_v", "resid_ps")})
+        out["hz_per_v"] = float(inp.ring_cal["hz_per_v"])
+        out["calib_ring"] = copy.deepcopy(inp.ring_cal)
+    return out
+
+
+def closed_loop_record(inp: Inputs, level_lock: float) -> dict | None:
+    """The diagnostic: the ring's gain a volt read from the run's own closed-loop cycles before
+    the step (`ring_window_gain`), with what it would make of a level at the lock level and its
+    ratio to the gain that the model runs at. Never the figure's source. None where the trace
+    holds no VDDR a cycle; {"error"} where the cycles do not give a slope."""
+    d = inp.closed_loop
+    if d is None or "error" in d:
+        return None if d is None else dict(d)
+    out = {k: d[k] for k in ("hz_per_v", "se_hz_per_v", "r", "n", "vddr_v", "resid_ps")}
+    if inp.vddr_at_levels:
+        hz = d["hz_per_v"] * volts_per_level_at(inp.vddr_at_levels, level_lock)
+        out.update({"hz_per_level": hz, "ratio_to_model": hz / inp.hz_per_level_at(level_lock),
+                    "ratio_to_calibration": hz / inp.hz_per_level})
     return out
 
 
@@ -521,7 +561,8 @@ def compare(inp: Inputs, scales=SENSITIVITY) -> dict:
 def record(res: dict) -> dict:
     """`compare`'s result as plain data for trace.json."""
     keep = ("edge_error_ps", "early", "offset_level", "window_agree", "window", "step_edge",
-            "restarts", "replay", "agree_pct", "sensitivity", "ring_gain")
+            "restarts", "replay", "agree_pct", "sensitivity", "ring_gain",
+            "diagnostic_closed_loop_gain")
     out = {k: res[k] for k in keep}
     out["codes"] = res["codes"].tolist()
     out["code_run"] = res["code_run"].tolist()
@@ -532,9 +573,11 @@ def record(res: dict) -> dict:
 
 def complete_from_folder(trace: dict, folder: Path) -> dict:
     """A copy of a run's trace.json with what a record made before the bench wrote it lacks,
-    read from the run's own folder: tuning_fit's vddr_cycle_v (loopbench.cycle_vddr on
-    closed_loop.raw) and vddr_at_levels (the tuning path's DC deck's agree_dc_N.txt), and
-    without the bench's earlier comparison ("agreement", "code_model_after_step")."""
+    read from the run's own folder: tuning_fit's calib_ring (loopbench.calib_ring_gain on
+    calibration.json and the calibration's settle decks), vddr_at_levels (the tuning path's DC
+    deck's agree_dc_N.txt) and the diagnostic's vddr_cycle_v (loopbench.cycle_vddr on
+    closed_loop.raw), and without the bench's earlier comparison ("agreement",
+    "code_model_after_step")."""
     from tandemrail import loopbench
     tr = copy.deepcopy(trace)
     for k in ("agreement", "code_model_after_step"):
@@ -550,9 +593,46 @@ def complete_from_folder(trace: dict, folder: Path) -> dict:
             except blockmeas.BlockMeasError as exc:
                 raise AgreeError(str(exc)) from None
         tf["vddr_at_levels"] = at or None
+    if tf.get("calib_ring") is None:
+        import json
+        try:
+            cal = json.loads((folder / "calibration.json").read_text())
+            tf["calib_ring"] = loopbench.calib_ring_gain(folder, cal)
+        except (OSError, ValueError, KeyError, loopbench.LoopBenchError) as exc:
+            raise AgreeError(f"the calibration's ring gain cannot be read from {folder}: "
+                             f"{exc}") from None
     if tf.get("vddr_cycle_v") is None:
         tf["vddr_cycle_v"] = loopbench.cycle_vddr(folder / "closed_loop.raw", tr["ref_edges_s"])
     return tr
+
+
+def gain_lines(res: dict) -> list[str]:
+    """Progress lines of `compare`'s ring gain (the model's) and of the closed-loop diagnostic."""
+    ring = res["ring_gain"]
+    if ring["source"] == "calibration_slope":
+        out = [f"ring gain from the calibration's slope (the trace holds no gain a volt from the "
+               f"calibration's decks): {ring['hz_per_level'] / 1e6:.4f} MHz a level"]
+    else:
+        c = ring["calib_ring"]
+        pts = ", ".join(f"level {lv} {f / 1e6:.3f} MHz at {v:.5f} V" for lv, f, v
+                        in zip(c["levels"], c["f_hz"], c["vddr_v"]))
+        out = [f"ring gain from the calibration's open-loop decks ({pts}): "
+               f"{ring['hz_per_v'] / 1e9:.4f} GHz a volt, times the DC table's "
+               f"{ring['v_per_level'] * 1e3:.3f} mV a level at the lock level "
+               f"{ring['level_lock']:.3f}: {ring['hz_per_level'] / 1e6:.4f} MHz a level, "
+               f"{ring['ratio_to_calibration']:.4f} x the calibration's slope"]
+    d = res.get("diagnostic_closed_loop_gain")
+    if d is None:
+        out.append("diagnostic, not the figure's source: no VDDR a cycle in the trace")
+    elif "error" in d:
+        out.append(f"diagnostic, not the figure's source: {d['error']}")
+    else:
+        out.append(f"diagnostic, not the figure's source: the run's own {d['n']} cycles before "
+                   f"the step give {d['hz_per_v'] / 1e9:.4f} +- {d['se_hz_per_v'] / 1e9:.4f} GHz "
+                   f"a volt (r {d['r']:.3f}, {d['resid_ps']:.2f} ps rms unexplained by VDDR)"
+                   + ("" if "ratio_to_model" not in d else
+                      f", {d['ratio_to_model']:.4f} x the model's gain"))
+    return out
 
 
 def main(argv=None) -> int:
@@ -575,12 +655,8 @@ def main(argv=None) -> int:
     print(f"{folder}: corner {tr.get('corner')}, {tr['fref_mhz']:g} MHz")
     print("  run's code after the step:   " + " ".join(f"{c:.0f}" for c in res["code_run"]))
     print("  model's code after the step: " + " ".join(f"{c:.0f}" for c in res["codes"]))
-    print(f"  ring gain from the {ring['source']}: {ring['hz_per_level'] / 1e6:.4f} MHz a level, "
-          f"{ring['ratio_to_calibration']:.4f} x the calibration's slope"
-          + ("" if ring["source"] != "run" else
-             f" ({ring['hz_per_v'] / 1e9:.4f} +- {ring['se_hz_per_v'] / 1e9:.4f} GHz a volt, "
-             f"r {ring['r']:.3f}, {ring['resid_ps']:.2f} ps rms unexplained by VDDR, "
-             f"{ring['v_per_level'] * 1e3:.3f} mV a level)"))
+    for line in gain_lines(res):
+        print("  " + line)
     print(f"  lock level {res['offset_level']:+.4f} level from the preset's ({res['window_agree']} "
           f"of {res['window']} decisions)")
     sens = ", ".join(f"{v['gain_scale']:g} x: "

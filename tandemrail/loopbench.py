@@ -1525,6 +1525,61 @@ def cycle_vddr(raw_path: Path, ref_edges_s) -> list:
     return out
 
 
+CALIB_VDDR_WINDOWS = 3     # settle windows at a settle deck's end over which its VDDR is read
+
+
+def settle_deck_raw(run_dir: Path, tag: str) -> Path:
+    """The raw file of a settle deck's last part (`_settle`: `tag`, then tag_more1, tag_more2 where
+    it was continued), the one whose record gave the settled frequency."""
+    names = [tag] + [f"{tag}_more{k}" for k in range(1, SETTLE_TRIES + 1)]
+    found = [run_dir / f"{n}.raw" for n in names if (run_dir / f"{n}.raw").is_file()]
+    if not found:
+        raise LoopBenchError(f"no raw file of the settle deck {tag} in {run_dir}")
+    return found[-1]
+
+
+def settle_vddr(raw_path: Path) -> float:
+    """VDDR at a settle deck's end: its mean (the trapezoid rule) over the last CALIB_VDDR_WINDOWS
+    windows of SETTLE_WINDOW whole ring periods, ending at the record's last rising ring edge,
+    where the settled fit's windows end (the record ends within SETTLE_TOL of its asymptote).
+    Raises rawfile.RawFileError where the file lacks a node, LoopBenchError where the ring has
+    too few edges."""
+    t, v = rawfile.read(raw_path, ["v(xmdll.vddr)", "v(xmdll.fbp)", "v(xmdll.fbn)"])
+    e = _ring_edges(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"])
+    n = CALIB_VDDR_WINDOWS * SETTLE_WINDOW
+    if len(e) < n + 1:
+        raise LoopBenchError(f"{raw_path.name} holds {len(e)} rising ring edges, {n + 1} needed")
+    a, b = float(e[-1 - n]), float(e[-1])
+    x = v["v(xmdll.vddr)"]
+    sel = (t > a) & (t < b)
+    tt = np.concatenate([[a], t[sel], [b]])
+    xx = np.concatenate([[np.interp(a, t, x)], x[sel], [np.interp(b, t, x)]])
+    return float(np.trapezoid(xx, tt) / (b - a))
+
+
+def calib_ring_gain(run_dir: Path, cal: dict) -> dict:
+    """The ring's free-running gain a volt of VDDR from the calibration's open-loop settle decks
+    (`calibrate`'s calib_band_<b> at SCAN_LEVEL and calib_slope_<b> at the near level): their
+    settled frequencies (calibration.json's f_settle) against their VDDR at the end of each record
+    (`settle_vddr`), a chord. Not the judged closed loop's cycles: the agreement's model runs at
+    this gain times the tuning path's VDDR a level at the lock level (tandemrail.agree). Returns
+    {"hz_per_v", "levels", "f_hz", "vddr_v", "decks"}; LoopBenchError where VDDR or the frequency
+    does not rise between the two levels."""
+    band = int(cal["band"])
+    levels = [SCAN_LEVEL, int(cal["start_level"])]
+    f = [float(cal["f_settle"][str(lv)]) for lv in levels]
+    raws = [settle_deck_raw(run_dir, f"calib_band_{band}"),
+            settle_deck_raw(run_dir, f"calib_slope_{band}")]
+    v = [settle_vddr(r) for r in raws]
+    dv, df = v[1] - v[0], f[1] - f[0]
+    if not (levels[1] - levels[0]) * dv > 0 or not dv * df > 0:
+        raise LoopBenchError(f"the calibration's decks give {df / 1e6:+.3f} MHz for "
+                             f"{dv * 1e3:+.3f} mV of VDDR from level {levels[0]} to "
+                             f"{levels[1]}: no free-running gain a volt")
+    return {"hz_per_v": df / dv, "levels": levels, "f_hz": f, "vddr_v": v,
+            "decks": [r.stem for r in raws]}
+
+
 def tuning_fit(s: Setup, cal: dict) -> dict:
     """This corner's tuning path for the agreement (tandemrail.agree.path_fit): bench model's
     decks of the tuning path alone (tandemrail.blockmeas: bias, idac, lpf, ldo and fdac as in
@@ -1533,12 +1588,15 @@ def tuning_fit(s: Setup, cal: dict) -> dict:
     VDDR (`blockmeas.tuning_ac`, with its .noise), VDDR at the levels either side
     (`blockmeas.tuning_levels`) and at fine codes 56, 64 and 72 (`blockmeas.fine_step_dc`),
     fitted as bench model fits them. Operating points and .ac only, seconds of CPU, each logged
-    as a deck (decks.json). With them, the closed loop's VDDR a reference cycle (`cycle_vddr` on
-    closed_loop.raw at trace.json's reference edges, which loopbench.figures wrote), from which
-    tandemrail.agree reads the ring's gain at the lock level. Returns path_fit's record with the
-    level and vddr_cycle_v. A failed deck raises spice.SimulationError or
-    blockmeas.BlockMeasError; a closed loop's record that cannot be read, rawfile.RawFileError or
-    LoopBenchError."""
+    as a deck (decks.json). With them, the ring's free-running gain a volt from the
+    calibration's open-loop decks (`calib_ring_gain`), at which with the DC table's VDDR a level
+    tandemrail.agree runs the model's ring, and, as a diagnostic that never enters the figure,
+    the closed loop's VDDR a reference cycle (`cycle_vddr` on closed_loop.raw at trace.json's
+    reference edges, which loopbench.figures wrote), from which tandemrail.agree reads the
+    ring's gain in the judged run's own cycles. Returns path_fit's record with the level,
+    calib_ring and vddr_cycle_v. A failed deck raises spice.SimulationError or
+    blockmeas.BlockMeasError; a calibration's or closed loop's record that cannot be read,
+    rawfile.RawFileError or LoopBenchError."""
     from tandemrail import agree, blockmeas
     if not blockmeas.has_fdac(s.netlist):
         raise LoopBenchError(f"the leaf netlist {s.netlist} has no fdac: the tuning path's fine "
@@ -1560,20 +1618,28 @@ def tuning_fit(s: Setup, cal: dict) -> dict:
     s.say(f"tuning path at level {level} for the agreement: VDDR {fit['v_per_level'] * 1e3:.3f} "
           f"mV a level, {fit['v_per_code'] * 1e6:.3f} uV a fine code; the fits' rms error "
           f"{100 * fit['slow_err']:.2f} % (slow path) and {100 * fit['fine_err']:.2f} % (fine)")
+    rel_cal = cal.get("rel_slope_per_level")
+    v_lock = agree.volts_per_level_at(fit["vddr_at_levels"], float(cal["level"]))
+    ring = calib_ring_gain(s.run_dir, cal)
+    fit["calib_ring"] = ring
+    s.say(f"the model's ring gain: {ring['hz_per_v'] / 1e9:.4f} GHz a volt of VDDR from the "
+          f"calibration's decks {ring['decks'][0]} and {ring['decks'][1]} (levels "
+          f"{ring['levels'][0]} and {ring['levels'][1]}: VDDR {ring['vddr_v'][0]:.5f} and "
+          f"{ring['vddr_v'][1]:.5f} V), times the DC table's {v_lock * 1e3:.3f} mV a level at "
+          f"level {float(cal['level']):.3f}: {100 * ring['hz_per_v'] * v_lock / s.fout:.3f} % a "
+          "level" + ("" if rel_cal is None else
+                     f" against the calibration's chord of {100 * rel_cal:.3f} %"))
     trace = json.loads((s.run_dir / "trace.json").read_text())
     fit["vddr_cycle_v"] = cycle_vddr(s.run_dir / "closed_loop.raw", trace["ref_edges_s"])
     try:
-        ring = agree.ring_window_gain(dict(trace, tuning_fit=fit), s.fref_mhz * 1e6)
+        diag = agree.ring_window_gain(dict(trace, tuning_fit=fit), s.fref_mhz * 1e6)
     except agree.AgreeError as exc:
-        s.say(f"the ring's gain at the lock level cannot be read from the closed loop: {exc}")
+        s.say(f"diagnostic, not the model's gain: the closed loop's cycles give no ring gain "
+              f"({exc})")
     else:
-        rel_cal = cal.get("rel_slope_per_level")
-        rel = ring["hz_per_v"] * agree.volts_per_level_at(fit["vddr_at_levels"],
-                                                          float(cal["level"])) / s.fout
-        s.say(f"the ring's gain at the lock level from the closed loop's {ring['n']} cycles "
-              f"before the step: {ring['hz_per_v'] / 1e9:.4f} GHz a volt of VDDR (+- "
-              f"{ring['se_hz_per_v'] / 1e9:.4f}; r {ring['r']:.3f}, {ring['resid_ps']:.2f} ps rms "
-              f"of edge error unexplained by VDDR), {100 * rel:.3f} % a level with the tuning "
-              "path's VDDR a level"
-              + ("" if rel_cal is None else f" against the calibration's {100 * rel_cal:.3f} %"))
+        s.say(f"diagnostic, not the model's gain: the closed loop's {diag['n']} cycles before "
+              f"the step follow VDDR by {diag['hz_per_v'] / 1e9:.4f} GHz a volt (+- "
+              f"{diag['se_hz_per_v'] / 1e9:.4f}; r {diag['r']:.3f}, {diag['resid_ps']:.2f} ps rms "
+              f"of edge error unexplained by VDDR), {diag['hz_per_v'] / ring['hz_per_v']:.3f} x "
+              "the calibration's free-running gain a volt")
     return fit

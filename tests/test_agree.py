@@ -274,7 +274,52 @@ def test_figures_write_what_the_replay_needs(tmp_path):
     assert tr["ctrl_log"]["fields"] == agree.LOG_FIELDS
 
 
-# ------------------------------------------------------------- the ring's gain at the lock level
+# ----------------------------------------------------------------- the ring's gain: the model's
+
+V_PER_LEVEL = 6e-3                  # the synthetic tuning path's VDDR a level (its DC table)
+CHORD_ERROR = 1.2                   # the synthetic ring's gain over its calibration's slope
+
+
+def _run(monkeypatch) -> dict:
+    """A synthetic run (tests/cases/make_agree_trace.py's) whose ring runs at CHORD_ERROR times the
+    slope that its trace's calibration records, with the bench's record of the calibration's
+    free-running gain a volt (tuning_fit's calib_ring: the ring's true Hz a level over the DC
+    table's V_PER_LEVEL) and the diagnostic's per-cycle record (reference edges, edge errors,
+    VDDR a cycle: the run's own plant replayed through its log, VDDR = 1.15 V + V_PER_LEVEL x
+    the plant's deviation in levels)."""
+    monkeypatch.setattr(gen, "REL_PER_LEVEL", gen.REL_PER_LEVEL * CHORD_ERROR)
+    tr = gen.synthetic_trace()
+    hz_true = gen.REL_PER_LEVEL * gen.N_DIV * gen.FREF
+    cal = hz_true / CHORD_ERROR
+    tr["ring_gain"] = {"rel_per_level": gen.REL_PER_LEVEL / CHORD_ERROR, "hz_per_level": cal,
+                       "hz_per_count": cal / m.LEVEL_CODES}
+    level0 = gen.PRESET / m.LEVEL_CODES
+    plant = m.SupplyPlant(gen.FREF, hz_true, level0 + gen.LOCK_OFS, gen.slow_fit(), None,
+                          gen.fine_fit(), n_div=gen.N_DIV, jitter_ps=0.0, level0=level0)
+    edges = tr["ctrl_log"]["edges"]
+    err, vddr = [None], [None]
+    for e in range(len(edges) - 1):
+        if e == gen.STEP_EDGE:
+            plant.fref_hz = gen.FREF * (1.0 + gen.REL_STEP)
+        plant.reference_cycle(0, edges[e + 1][agree.LEVEL], 1, edges[e + 1][agree.FINE])
+        err.append(plant.error_s * 1e12)
+        vddr.append(1.15 + V_PER_LEVEL * plant.vddr_dev)
+    tr["ref_edges_s"] = [x[agree.T] - gen.CLK_LAG for x in edges]
+    tr["edge_error_ps"] = err
+    tf = tr["tuning_fit"]
+    tf["vddr_cycle_v"] = vddr
+    tf["vddr_at_levels"] = {str(lv): 1.15 + V_PER_LEVEL * (lv - 6) for lv in (5, 6, 7)}
+    tf["calib_ring"] = {"hz_per_v": hz_true / V_PER_LEVEL, "levels": [7, 9],
+                        "f_hz": [640e6, 640e6 + 2 * hz_true],
+                        "vddr_v": [1.15, 1.15 + 2 * V_PER_LEVEL],
+                        "decks": ["calib_band_15", "calib_slope_15"]}
+    return tr
+
+
+def _figure(res: dict) -> tuple:
+    return (res["codes"].tolist(), res["agree_pct"], res["offset_level"], res["ring_gain"],
+            {k: v["agree_pct"] for k, v in res["sensitivity"].items()})
+
 
 def test_local_ring_gain_known_answers():
     fref, n_div, kv, v0 = 50e6, 8, 1.3e9, 1.157
@@ -317,49 +362,22 @@ def test_volts_per_level_at_the_lock_level():
     assert fit["vddr_at_levels"] == at and fit["v_per_level"] == pytest.approx(0.006)
 
 
-V_PER_LEVEL = 6e-3                  # the synthetic tuning path's VDDR a level
-LOCAL_GAIN = 1.2                    # the synthetic ring's gain at the lock, over the calibration's
-
-
-def _run_with_local_gain(monkeypatch) -> dict:
-    """A synthetic run (tests/cases/make_agree_trace.py's) whose ring runs at LOCAL_GAIN times the
-    slope that its trace's calibration records, with the per-cycle record that the bench writes
-    (reference edges, edge errors, VDDR a cycle: the run's own plant replayed through its log,
-    VDDR = 1.15 V + V_PER_LEVEL x the plant's deviation in levels)."""
-    monkeypatch.setattr(gen, "REL_PER_LEVEL", gen.REL_PER_LEVEL * LOCAL_GAIN)
-    tr = gen.synthetic_trace()
-    hz_true = gen.REL_PER_LEVEL * gen.N_DIV * gen.FREF
-    cal = hz_true / LOCAL_GAIN
-    tr["ring_gain"] = {"rel_per_level": gen.REL_PER_LEVEL / LOCAL_GAIN, "hz_per_level": cal,
-                       "hz_per_count": cal / m.LEVEL_CODES}
-    level0 = gen.PRESET / m.LEVEL_CODES
-    plant = m.SupplyPlant(gen.FREF, hz_true, level0 + gen.LOCK_OFS, gen.slow_fit(), None,
-                          gen.fine_fit(), n_div=gen.N_DIV, jitter_ps=0.0, level0=level0)
-    edges = tr["ctrl_log"]["edges"]
-    err, vddr = [None], [None]
-    for e in range(len(edges) - 1):
-        if e == gen.STEP_EDGE:
-            plant.fref_hz = gen.FREF * (1.0 + gen.REL_STEP)
-        plant.reference_cycle(0, edges[e + 1][agree.LEVEL], 1, edges[e + 1][agree.FINE])
-        err.append(plant.error_s * 1e12)
-        vddr.append(1.15 + V_PER_LEVEL * plant.vddr_dev)
-    tr["ref_edges_s"] = [x[agree.T] - gen.CLK_LAG for x in edges]
-    tr["edge_error_ps"] = err
-    tr["tuning_fit"]["vddr_cycle_v"] = vddr
-    tr["tuning_fit"]["vddr_at_levels"] = {str(lv): 1.15 + V_PER_LEVEL * (lv - 6) for lv in (5, 6, 7)}
-    return tr
-
-
-def test_the_ring_gain_is_read_from_the_run(monkeypatch):
-    tr = _run_with_local_gain(monkeypatch)
+def test_the_model_runs_at_the_calibrations_gain_a_volt_and_the_dc_table(monkeypatch):
+    tr = _run(monkeypatch)
     res = agree.compare(agree.inputs_from_trace(tr))
     ring = res["ring_gain"]
-    assert ring["source"] == "run" and ring["n"] == agree.WINDOW
-    assert ring["ratio_to_calibration"] == pytest.approx(LOCAL_GAIN, rel=1e-6)
-    assert ring["hz_per_v"] == pytest.approx(ring["hz_per_level"] / V_PER_LEVEL, rel=1e-9)
-    assert ring["resid_ps"] < 1e-3
+    assert ring["source"] == "calibration_decks_and_dc_table"
+    assert ring["ratio_to_calibration"] == pytest.approx(CHORD_ERROR, rel=1e-6)
+    assert ring["hz_per_v"] == tr["tuning_fit"]["calib_ring"]["hz_per_v"]
+    assert ring["v_per_level"] == pytest.approx(V_PER_LEVEL, rel=1e-9)
+    assert ring["calib_ring"] == tr["tuning_fit"]["calib_ring"]
     assert res["agree_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert agree.record(res)["ring_gain"] == ring
+    rec = agree.record(res)
+    assert rec["ring_gain"] == ring
+    assert rec["diagnostic_closed_loop_gain"] == res["diagnostic_closed_loop_gain"]
+    # the diagnostic reads the run's own gain (here the model's: the run is the model's plant)
+    diag = res["diagnostic_closed_loop_gain"]
+    assert diag["ratio_to_model"] == pytest.approx(1.0, rel=1e-6) and diag["resid_ps"] < 1e-3
     # at the true lock level the model is the run itself; the lock level read from the 64
     # decisions (0.0432 against 0.043) is close enough here, but not at every gain: at 1.15 x
     # the 2e-4 level moves one decision near zero and the figure reads 14.3 % (a bang-bang
@@ -368,16 +386,50 @@ def test_the_ring_gain_is_read_from_the_run(monkeypatch):
     exact = agree.compare(agree.inputs_from_trace(tr), scales=())
     assert np.array_equal(exact["codes"], exact["code_run"])
     monkeypatch.undo()
-    # the same run at the calibration's slope (a trace without VDDR a cycle) is another loop
-    old = dict(tr, tuning_fit={k: v for k, v in tr["tuning_fit"].items() if k != "vddr_cycle_v"})
+    # the same run without the calibration's gain a volt runs at the calibration's slope: another
+    # loop
+    old = copy.deepcopy(tr)
+    del old["tuning_fit"]["calib_ring"]
     res_cal = agree.compare(agree.inputs_from_trace(old), scales=())
-    assert res_cal["ring_gain"]["source"] == "calibration"
+    assert res_cal["ring_gain"]["source"] == "calibration_slope"
     assert res_cal["ring_gain"]["ratio_to_calibration"] == 1.0
     assert res_cal["agree_pct"] > 5.0
+    # and the calibration's gain a volt is what moves the model's ring
+    slow = copy.deepcopy(tr)
+    slow["tuning_fit"]["calib_ring"]["hz_per_v"] /= CHORD_ERROR
+    res_slow = agree.compare(agree.inputs_from_trace(slow), scales=())
+    assert res_slow["ring_gain"]["ratio_to_calibration"] == pytest.approx(1.0, rel=1e-9)
+    assert res_slow["codes"].tolist() == res_cal["codes"].tolist()
+
+
+def test_the_closed_loops_gain_never_enters_the_figure(monkeypatch):
+    """A trace whose closed-loop cycles imply another ring gain (VDDR a cycle's swing about its
+    mean scaled, so that the cycles' slope reads 0.7 x), or hold none, or hold no slope, gives the
+    same figure: only the diagnostic differs."""
+    tr = _run(monkeypatch)
+    base = agree.compare(agree.inputs_from_trace(tr))
+    other = copy.deepcopy(tr)
+    v = other["tuning_fit"]["vddr_cycle_v"]
+    mean = float(np.mean(v[1:]))
+    other["tuning_fit"]["vddr_cycle_v"] = [None] + [mean + (x - mean) / 0.7 for x in v[1:]]
+    res = agree.compare(agree.inputs_from_trace(other))
+    assert res["diagnostic_closed_loop_gain"]["ratio_to_model"] == pytest.approx(0.7, rel=1e-6)
+    assert _figure(res) == _figure(base)
+    none = copy.deepcopy(tr)
+    del none["tuning_fit"]["vddr_cycle_v"]
+    res = agree.compare(agree.inputs_from_trace(none))
+    assert res["diagnostic_closed_loop_gain"] is None and _figure(res) == _figure(base)
+    still = copy.deepcopy(tr)
+    still["tuning_fit"]["vddr_cycle_v"] = [None] + [1.15] * (len(v) - 1)
+    res = agree.compare(agree.inputs_from_trace(still))
+    assert "error" in res["diagnostic_closed_loop_gain"] and _figure(res) == _figure(base)
+    lines = agree.gain_lines(base)
+    assert "calibration's open-loop decks" in lines[0]
+    assert lines[1].startswith("diagnostic, not the figure's source")
 
 
 def test_the_ring_window_refuses_a_short_or_unequal_record(monkeypatch):
-    tr = _run_with_local_gain(monkeypatch)
+    tr = _run(monkeypatch)
     short = copy.deepcopy(tr)
     short["tuning_fit"]["vddr_cycle_v"] = short["tuning_fit"]["vddr_cycle_v"][:-1]
     hole = copy.deepcopy(tr)
@@ -385,7 +437,14 @@ def test_the_ring_window_refuses_a_short_or_unequal_record(monkeypatch):
     hole["edge_error_ps"][i0 - 3] = None
     for bad in (short, hole):
         with pytest.raises(agree.AgreeError):
-            agree.inputs_from_trace(bad)
+            agree.ring_window_gain(bad, gen.FREF)
+        # the diagnostic says so; the figure still runs
+        inp = agree.inputs_from_trace(bad)
+        assert "error" in inp.closed_loop
+    garbled = copy.deepcopy(tr)
+    garbled["tuning_fit"]["calib_ring"] = {"hz_per_v": -1.0}
+    with pytest.raises(agree.AgreeError):
+        agree.inputs_from_trace(garbled)
 
 
 def test_cycle_vddr_means_between_reference_edges(monkeypatch, tmp_path):
@@ -402,31 +461,124 @@ def test_cycle_vddr_means_between_reference_edges(monkeypatch, tmp_path):
         loopbench.cycle_vddr(tmp_path / "closed_loop.raw", [90e-9, 110e-9])
 
 
-def test_an_older_record_is_completed_from_its_folder(monkeypatch, tmp_path):
-    """tandemrail.agree's offline command on a run folder whose trace.json predates VDDR a
-    cycle: the closed loop's raw file and the DC deck's files give it, and the figure is the
-    one that the bench's record would give."""
-    tr = _run_with_local_gain(monkeypatch)
-    full = agree.compare(agree.inputs_from_trace(tr), scales=())
-    old = copy.deepcopy(tr)
-    vddr = old["tuning_fit"].pop("vddr_cycle_v")
-    at = old["tuning_fit"].pop("vddr_at_levels")
-    old["agreement"] = {"agree_pct": 99.0}
-    (tmp_path / "trace.json").write_text(json.dumps(old))
-    for lv, v in at.items():
-        (tmp_path / f"agree_dc_{lv}.txt").write_text(f" 1.89 1.15 1.89 {v!r}\n")
-    # a waveform that holds the record's VDDR a cycle over each reference cycle (1 ps ramps)
-    ref = np.array(tr["ref_edges_s"])
+def _settle_wave(f_ring: float, v_end: float, v_start: float, t_end: float = 200e-9):
+    """A settle deck's waveform: the ring at f_ring (FBP/FBN a sine pair), VDDR at v_start until
+    the last 40 ring periods and at v_end from there (the record's end)."""
+    t = np.arange(0.0, t_end, 10e-12)
+    vp = 0.9 + 0.9 * np.sin(2 * np.pi * f_ring * t)
+    vddr = np.where(t < t_end - 40 / f_ring, v_start, v_end)
+    return t, {"v(xmdll.vddr)": vddr, "v(xmdll.fbp)": vp, "v(xmdll.fbn)": 1.8 - vp}
+
+
+def _calib_decks(monkeypatch, folder: Path, waves: dict) -> None:
+    """calib decks' raw files in `folder`, rawfile.read answering each by its name from `waves`
+    (name -> (t, vectors)) and any other through the read before."""
+    before = loopbench.rawfile.read
+    for name in waves:
+        (folder / f"{name}.raw").write_text("")
+    monkeypatch.setattr(loopbench.rawfile, "read",
+                        lambda path, names: (waves[Path(path).stem] if Path(path).stem in waves
+                                             else before(path, names)))
+
+
+def test_calib_ring_gain_from_the_settle_decks(monkeypatch, tmp_path):
+    cal = {"band": 15, "start_level": 9, "f_settle": {"7": 400e6, "9": 412e6}}
+    _calib_decks(monkeypatch, tmp_path, {
+        "calib_band_15": _settle_wave(400e6, 1.157, 1.150),
+        "calib_slope_15": _settle_wave(412e6, 1.140, 1.140),     # a part continued after it
+        "calib_slope_15_more1": _settle_wave(412e6, 1.167, 1.160)})
+    g = loopbench.calib_ring_gain(tmp_path, cal)
+    assert g["decks"] == ["calib_band_15", "calib_slope_15_more1"]
+    assert g["levels"] == [7, 9] and g["f_hz"] == [400e6, 412e6]
+    assert g["vddr_v"] == pytest.approx([1.157, 1.167], abs=1e-9)
+    assert g["hz_per_v"] == pytest.approx(12e6 / 0.010, rel=1e-6)
+    # the frequency and VDDR that do not rise together give no gain a volt
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.calib_ring_gain(tmp_path, dict(cal, f_settle={"7": 400e6, "9": 399e6}))
+    with pytest.raises(loopbench.LoopBenchError):     # no deck of that band
+        loopbench.calib_ring_gain(tmp_path, dict(cal, band=3))
+
+
+def _closed_loop_wave(monkeypatch, ref_edges_s, vddr) -> None:
+    """rawfile.read answering with a closed loop's waveform that holds VDDR a cycle `vddr` over
+    each reference cycle (1 ps ramps between them)."""
+    ref = np.array(ref_edges_s)
     t = np.sort(np.concatenate([ref[:-1] + 1e-12, ref[1:] - 1e-12,
                                 [ref[0] - 1e-9, ref[-1] + 1e-9]]))
     x = np.zeros_like(t)
     for k in range(1, len(ref)):
         x[(t > ref[k - 1]) & (t < ref[k])] = vddr[k]
     monkeypatch.setattr(loopbench.rawfile, "read", lambda path, names: (t, {"v(xmdll.vddr)": x}))
+
+
+def test_tuning_fit_records_the_calibrations_gain_and_the_diagnostic(monkeypatch, tmp_path):
+    """loopbench.tuning_fit with the tuning path's decks replaced by known answers: its record
+    holds the calibration's gain a volt (calib_ring) and VDDR a cycle, and its progress lines
+    say which is the model's gain and which the diagnostic."""
+    from tandemrail import blockmeas
+    tr = _run(monkeypatch)
+    want = tr["tuning_fit"]
+    ring = want["calib_ring"]
+    (tmp_path / "trace.json").write_text(json.dumps(
+        {k: v for k, v in tr.items() if k != "tuning_fit"}))
+    _closed_loop_wave(monkeypatch, tr["ref_edges_s"], want["vddr_cycle_v"])
+    _calib_decks(monkeypatch, tmp_path, {
+        "calib_band_15": _settle_wave(ring["f_hz"][0], ring["vddr_v"][0], 1.0),
+        "calib_slope_15": _settle_wave(ring["f_hz"][1], ring["vddr_v"][1], 1.0)})
+    f = np.logspace(4, 7.5, 30)
+    h = 1.0 / (1 + 1j * f / 2e6)
+
+    class Ac:
+        f_hz, iout, fb = f, h, h
+
+    monkeypatch.setattr(blockmeas, "has_fdac", lambda netlist: True)
+    monkeypatch.setattr(blockmeas, "Env", lambda *a: type("E", (), {})())
+    monkeypatch.setattr(blockmeas, "tuning_ac", lambda env, level, load, tag: Ac())
+    monkeypatch.setattr(blockmeas, "tuning_levels", lambda env, levels, load, tag: {
+        lv: (1.89, 1.15 + V_PER_LEVEL * (lv - 6)) for lv in levels})
+    monkeypatch.setattr(blockmeas, "fine_step_dc", lambda env, level, load, tag: {
+        c: 1.15 + 1.25e-5 * (c - 64) for c in (56, 64, 72)})
+    s = loopbench.Setup(header=Path("h"), netlist=Path("n"), run_dir=tmp_path, corner="synthetic",
+                        vdd=1.8, fref_mhz=tr["fref_mhz"])
+    cal = {"level": 6.2, "band": 15, "start_level": 9, "rel_slope_per_level": 0.02,
+           "f_settle": {"7": ring["f_hz"][0], "9": ring["f_hz"][1]}}
+    fit = loopbench.tuning_fit(s, cal)
+    assert fit["level"] == 6
+    assert fit["vddr_at_levels"] == pytest.approx(want["vddr_at_levels"])
+    assert fit["calib_ring"]["hz_per_v"] == pytest.approx(ring["hz_per_v"], rel=1e-6)
+    assert fit["vddr_cycle_v"][1:] == pytest.approx(want["vddr_cycle_v"][1:], abs=1e-6)
+    assert any(ln.startswith("loop: the model's ring gain") for ln in s.log)
+    assert any(ln.startswith("loop: diagnostic, not the model's gain") for ln in s.log)
+    assert not [ln for ln in s.log if "=" in ln]
+
+
+def test_an_older_record_is_completed_from_its_folder(monkeypatch, tmp_path):
+    """tandemrail.agree's offline command on a run folder whose trace.json predates the
+    calibration's gain a volt and VDDR a cycle: the calibration's decks, the closed loop's raw
+    file and the DC deck's files give them, and the figure is the one that the bench's record
+    would give."""
+    tr = _run(monkeypatch)
+    full = agree.compare(agree.inputs_from_trace(tr), scales=())
+    old = copy.deepcopy(tr)
+    vddr = old["tuning_fit"].pop("vddr_cycle_v")
+    at = old["tuning_fit"].pop("vddr_at_levels")
+    ring = old["tuning_fit"].pop("calib_ring")
+    old["agreement"] = {"agree_pct": 99.0}
+    (tmp_path / "trace.json").write_text(json.dumps(old))
+    for lv, v in at.items():
+        (tmp_path / f"agree_dc_{lv}.txt").write_text(f" 1.89 1.15 1.89 {v!r}\n")
+    (tmp_path / "calibration.json").write_text(json.dumps(
+        {"band": 15, "start_level": 9, "f_settle": {"7": ring["f_hz"][0], "9": ring["f_hz"][1]}}))
+    _closed_loop_wave(monkeypatch, tr["ref_edges_s"], vddr)
+    _calib_decks(monkeypatch, tmp_path, {
+        "calib_band_15": _settle_wave(ring["f_hz"][0], ring["vddr_v"][0], 1.0),
+        "calib_slope_15": _settle_wave(ring["f_hz"][1], ring["vddr_v"][1], 1.0)})
     done = agree.complete_from_folder(old, tmp_path)
     assert "agreement" not in done and "agreement" in old
     assert done["tuning_fit"]["vddr_at_levels"] == pytest.approx(at)
     assert done["tuning_fit"]["vddr_cycle_v"][1:] == pytest.approx(vddr[1:], abs=1e-6)
+    assert done["tuning_fit"]["calib_ring"]["hz_per_v"] == pytest.approx(ring["hz_per_v"],
+                                                                         rel=1e-6)
     res = agree.compare(agree.inputs_from_trace(done), scales=())
     assert res["ring_gain"]["ratio_to_calibration"] == pytest.approx(
         full["ring_gain"]["ratio_to_calibration"], rel=1e-3)
@@ -434,3 +586,7 @@ def test_an_older_record_is_completed_from_its_folder(monkeypatch, tmp_path):
     assert agree.main([str(tmp_path), str(tmp_path / "out" / "trace.json")]) == 0
     assert json.loads((tmp_path / "out" / "trace.json").read_text()) == json.loads(
         json.dumps(done))
+    # a folder without the calibration's record cannot give the model's gain
+    (tmp_path / "calibration.json").unlink()
+    with pytest.raises(agree.AgreeError):
+        agree.complete_from_folder(old, tmp_path)
