@@ -360,21 +360,29 @@ simulation):
   times its VDDR a code over VDDR a level (levels a fine code). The plant runs the run's logged
   levels and fine codes from the log's first edge, started settled at the preset's level, as the
   transistor run starts its tuning path.
-- The ring's gain at the lock level: Hz a level = the ring's Hz a volt of VDDR there times the
-  tuning path's VDDR a level there. The Hz a volt is read from the run itself
-  (`agree.local_ring_gain`): over the 64 cycles before the step, each cycle's mean ring frequency
-  N / (Tref + its measured edge error) against its mean VDDR (`loopbench.cycle_vddr` on
-  closed_loop.raw, which tuning_fit adds to trace.json as vddr_cycle_v), a straight line; the
-  slope must stand 5 standard errors above zero, and its standard error, r and the rms edge error
-  that VDDR does not explain are recorded. VDDR a level is the slope at the lock level of the
-  parabola through the tuning path's decks' VDDR at the three whole levels about it
-  (`agree.volts_per_level_at`). The calibration's slope (`loopbench.ring_gain`) is a chord over
-  its two static levels (7 and 9 at ff 50 MHz, with the lock at 7.04), and both factors curve
-  away from a chord: the DC table's VDDR a level falls from 5.54 mV (level 6 to 7) to 4.84 mV (8
-  to 9) at ff, and the cycle's edge error a volt differs from the free-running chord's by -11 to
-  +8 %, nearly all of it in the realigned period (the free periods within 1 % of the chord at ff
-  50 MHz, 6 % at tt 80 MHz; docs/failures/88). A trace without VDDR a cycle (one written before tuning_fit added it)
-  runs at the calibration's slope; trace.json's "agreement" says which ("ring_gain").
+- The ring's gain: Hz a level = the ring's free-running Hz a volt of VDDR times the tuning
+  path's VDDR a level at the lock level, both from decks that are not the judged run's closed
+  loop. The Hz a volt is the calibration's (`loopbench.calib_ring_gain`): its two open-loop
+  settle decks' settled frequencies (calib_band_<b> at level 7 and calib_slope_<b> at the near
+  level, calibration.json's f_settle) against their VDDR at the end of each record (the mean over
+  the last 3 windows of 8 ring periods, `loopbench.settle_vddr`), a chord in volts; tuning_fit
+  records it in trace.json as calib_ring. VDDR a level is the slope at the lock level of the
+  parabola through the tuning path's DC table (its decks' VDDR at the three whole levels about
+  it, `agree.volts_per_level_at`). The calibration's slope a level (`loopbench.ring_gain`) is the
+  same chord in DAC levels over 7 and 9 at ff 50 MHz, with the lock at 7.04, while the DC
+  table's VDDR a level falls with the level (5.54 mV from level 6 to 7, 4.84 mV from 8 to 9 at
+  ff): at run 63's lock 5.340 mV against the chord's 4.992 mV, x 1.070 (x 1.078 in Hz a level: the
+  chord's Hz over its two levels against 1.555 % of 8 fref). What no block bench
+  measures is left out: the realigned period's own supply sensitivity (the reference edge to the
+  ring's first edge through the multiplexer on VDDR), with which the run's cycle followed VDDR
+  x 1.074 of what its eight free periods alone give at ff 50 MHz and x 0.838 at tt 80 MHz (runs
+  63 and 65's cycles, docs/failures/88). A trace without calib_ring (one written before tuning_fit added it)
+  runs at the calibration's slope; trace.json's "agreement" says which ("ring_gain"). The ring's
+  gain read from the judged run's own 64 cycles before the step (`agree.local_ring_gain`: each
+  cycle's mean ring frequency N / (Tref + its edge error) against its mean VDDR,
+  `loopbench.cycle_vddr` on closed_loop.raw, stored as vddr_cycle_v) is a diagnostic only, printed
+  and kept in "agreement" as "diagnostic_closed_loop_gain"; it never enters the figure, since
+  the model would then be tuned to the run that it is judged against.
 - The lock level: the calibration does not place the ring to the few ps a cycle that set the
   dither, so it is read from the run: the level at which the model's ideal detector (early where
   a cycle's effective level lies above it) agrees with the run's decisions at most of the 64
@@ -391,8 +399,8 @@ lock's dither meets the step's 12.5 or 20 ps) and, where the loop recovers insid
 50 MHz points), by when it does: the sensitivity says which.
 What the model leaves out: the ring's load on VDDR (a resistor in the fitted decks: on run 63
 the run's VDDR a cycle followed the fitted path's to a slope of 1.027, r 0.972, 0.030 mV rms), the
-tuning path's DC curve beyond its slope at the lock level, the realignment's load on the
-regulator, and whatever sets the run's edge error beyond its cycle's mean VDDR (3.03 ps rms at ff
+tuning path's DC curve beyond its slope at the lock level, the realigned period's own supply
+sensitivity (above), the realignment's load on the regulator, and whatever sets the run's edge error beyond its cycle's mean VDDR (3.03 ps rms at ff
 50 MHz, 1.32 ps at tt 80 MHz, white: no model driven by VDDR follows it cycle by cycle).
 
 On a transistor run: `signoff sim signoff/mdll.toml loop --corner tt --at fref_mhz=80` on a clean
@@ -412,15 +420,21 @@ acquisition from the preset. That logic recalibrated on a 0.1 % step (docs/failu
 logic now re-enters the acquisition gear from the present code on such a run, which the model
 copies bit for bit; the figure on a run of the present logic is the CI command's.
 
-The ring's gain read from the run, offline on runs 63 (ff 50 MHz) and 65 (tt 80 MHz) of
-docs/runs/loop.md (schematic; their trace.json completed from their folders' closed_loop.raw
-and agree_dc decks: `python3 -m tandemrail.agree RUN_FOLDER`, commit of docs/failures/88, run 20
-of docs/runs/model.md; no simulation, seconds of CPU): at ff 50 MHz 1.336 +- 0.070 GHz a volt and
-5.340 mV a level, 1.147 times the calibration's 1.555 % a level, **12.50 %** (0.9 x: 25.00 %,
-1.1 x: 12.50 %), against 22.22 % at the calibration's slope; at tt 80 MHz 0.939 times, **0.00 %**
-(0.00 and 0.00 %). At ff 50 MHz the figure is fragile: the run's code turns where the step's mean
-edge error (falling by some 1 ps a cycle) meets the modulator's +-10 ps ripple, and within the
-gain's standard error (+-5.2 %) it reads 12.5 to 33.3 % (docs/failures/88).
+Offline on runs 63 (ff 50 MHz) and 65 (tt 80 MHz) of docs/runs/loop.md (schematic; their
+trace.json completed from their folders' calibration.json, calib_band/calib_slope decks,
+agree_dc decks and closed_loop.raw: `python3 -m tandemrail.agree RUN_FOLDER`, run 20 of
+docs/runs/model.md; no simulation, seconds of CPU), the model at the calibration's gain a volt
+and the DC table: at ff 50 MHz 1.2552 GHz a volt (399.855 MHz at 1.15693 V, 412.387 MHz at
+1.16691 V) times 5.340 mV a level at the lock level 7.035, 6.703 MHz a level, 1.078 times the
+calibration's 1.555 % a level: **25.00 %** against the row's 20 %, a miss (0.9 x: 33.33 %, 1.1 x:
+25.00 %); at tt 80 MHz 1.6498 GHz a volt times 7.585 mV a level, 1.060 times, **0.00 %** (0.00
+and 0.00 %). At ff 50 MHz this is the row's third recorded miss, after run 63 (22.22 %, the
+calibration's slope) and run 96 (25 %, the model of then) of docs/runs/loop.md. The diagnostic
+reads the run's own cycles at 1.065 times the model's gain at ff 50 MHz (0.886 at tt 80 MHz);
+at that gain the same module gave 12.50 % (docs/failures/88), but that gain is the judged run's
+and is not the figure's source. At ff 50 MHz the figure is fragile: the run's code turns where
+the step's mean edge error (falling by some 1 ps a cycle) meets the modulator's +-10 ps ripple,
+and within +-10 % of the gain it reads 12.5 to 33.3 % (docs/failures/88).
 
 ## Figures
 

@@ -1,4 +1,4 @@
-# The agreement at ff 50 MHz: the model's ring ran at the calibration's free-running chord, 13 % below the loop's gain at the lock level (fixed in the model; the figure stays fragile)
+# The agreement at ff 50 MHz: the calibration's chord a level put the model's ring 7 % below the free-running ring at the lock level and 13 % below the run's own cycles (the model moved to the calibration's gain a volt and the DC table, x 1.078; the figure still misses: 25.00 %)
 
 Runs (schematic; no new simulation): bench loop run 63 of docs/runs/loop.md (ff 50 MHz, commit
 4852090's bench, `signoff sim signoff/mdll.toml loop --corner ff --at fref_mhz=50`), agree_pct
@@ -7,7 +7,9 @@ Runs (schematic; no new simulation): bench loop run 63 of docs/runs/loop.md (ff 
 edges), the calibration's decks (calib_band_15 and calib_slope_15 at ff, their raw files) and the
 agreement's tuning-path decks (agree_dc, agree_ac, agree_fine_dc), with tandemrail.agree and
 tandemrail.rawfile (development scripts over the module's functions; the figures of the fix
-below from `python3 -m tandemrail.agree RUN_FOLDER`, run 20 of docs/runs/model.md).
+below from `python3 -m tandemrail.agree RUN_FOLDER`, run 20 of docs/runs/model.md). The
+analysis below reads the ring's gain from the run's own closed-loop cycles ("the local gain");
+that gain is a diagnosis, not the figure's source (Fix).
 
 ## Seen
 
@@ -82,43 +84,64 @@ near zero after it. Measured on run 63 (the module's trajectory with its gain sc
 - with 3.03 ps rms of Gaussian decision noise in the model (200 seeds), 41 % of the seeds read
   at or under 20 % at the local gain (median 25.0 %), 3 % at the calibration's slope.
 
-So the fix moves the model to the run's ring and the figure from 22.22 to 12.50 %, but a single
-run at this point is one draw of that residual: the next run (another select circuit) may read
-over 20 % with the model right. The 50 MHz points, where the loop turns inside the 30 cycles, are
+The model's gain of the fix (the calibration's gain a volt and the DC table, below) is 0.939 x
+the local gain, inside the first of those bands: 25.00 %. Even a model at the run's own ring
+would read 12.5 to 33.3 % within the gain's standard error: a single run at this point is one
+draw of that residual, and the next run (another select circuit) may read over 20 % with the
+model right. The 50 MHz points, where the loop turns inside the 30 cycles, are
 the ones where it matters; at 80 MHz the code rises for the whole window (run 65 reads 0.00 %
 from 0.5 to 2.5 x its local gain).
 
 ## Fix (tandemrail/agree.py, loopbench.tuning_fit)
 
-The model's ring runs at its gain at the lock level: Hz a level = the ring's Hz a volt of VDDR,
-read from the run's own 64 cycles before the step (`agree.local_ring_gain`: each cycle's mean
-ring frequency N / (Tref + edge error) against its mean VDDR, a straight line; the slope must
-stand 5 standard errors above zero), times the tuning path's VDDR a level at the lock level
-(`agree.volts_per_level_at`, the parabola through its decks' three whole levels). tuning_fit
-adds the closed loop's VDDR a reference cycle (`loopbench.cycle_vddr` on closed_loop.raw) to
-trace.json, and path_fit keeps VDDR at the levels; a trace without them runs at the
-calibration's slope and says so. Nothing is fitted to the run's codes or decisions: the gain is
-the ring's own input-output slope, measured before the step, as the lock level is read from the
-same cycles.
+The model's ring runs at a gain from decks that are not the judged run's closed loop (the
+specification's "the phase-domain model fed by this corner's block benches"): Hz a level = the
+ring's free-running Hz a volt of VDDR from the calibration's open-loop settle decks
+(`loopbench.calib_ring_gain`: calib_band_<b> and calib_slope_<b>'s settled frequencies, the
+calibration's f_settle, against each deck's VDDR at the end of its record, the mean over its last
+3 windows of 8 ring periods, `loopbench.settle_vddr`), times the tuning path's VDDR a level at
+the lock level (`agree.volts_per_level_at`, the parabola through the DC table's three whole
+levels about it). tuning_fit records the gain a volt in trace.json (tuning_fit's calib_ring);
+a trace without it runs at the calibration's slope and says so. Of the three factors of Seen
+this takes the first two (VDDR a level at the lock, and the free-running ring's gain a volt,
+which the free periods in the loop matched to 1 % at ff 50 MHz, 6 % at tt 80 MHz) and leaves out the third: the
+realigned period's own supply sensitivity (x 1.074 at ff 50 MHz and x 0.838 at tt 80 MHz in
+runs 63 and 65's cycles), a property of the multiplexer and select path that no block bench
+measures yet. The local gain (`agree.local_ring_gain` on `loopbench.cycle_vddr`'s VDDR a
+reference cycle, the 64 cycles before the step) stays as a diagnostic: tuning_fit prints it and
+trace.json's "agreement" keeps it as "diagnostic_closed_loop_gain", with its ratio to the
+model's gain; it never enters the figure, since it is read from the run that the model is
+judged against. The sensitivity stays at 0.9 and 1.1 x the model's gain.
 
 Offline on the two runs (`python3 -m tandemrail.agree RUN_FOLDER`, their trace.json completed
-from their folders):
+from their folders' calibration.json, calibration decks, agree_dc decks and closed_loop.raw; the
+completed copies in build/dev/runs/h_agree2/calib_r63_ff50 and calib_r65_tt80):
 
-| run | gain, x the calibration's slope | agree_pct | 0.9 x | 1.1 x |
-|---|---|---|---|---|
-| 63, ff 50 MHz | 1.147 (1.336 +- 0.070 GHz a volt, 5.340 mV a level) | **12.50** (was 22.22) | 25.00 (was 30.00) | 12.50 (was 25.00) |
-| 65, tt 80 MHz | 0.939 (1.462 +- 0.155 GHz a volt, 7.585 mV a level) | **0.00** (was 0.00) | 0.00 | 0.00 |
+| run | model's gain | agree_pct | 0.9 x | 1.1 x | diagnostic: the run's own cycles |
+|---|---|---|---|---|---|
+| 63, ff 50 MHz | 6.703 MHz a level, 1.078 x the calibration's slope (1.2552 GHz a volt: 399.855 MHz at 1.15693 V, 412.387 MHz at 1.16691 V; 5.340 mV a level at the lock level 7.035) | **25.00** (a miss against 20 %) | 33.33 | 25.00 | 1.336 +- 0.070 GHz a volt, 1.065 x the model's |
+| 65, tt 80 MHz | 12.513 MHz a level, 1.060 x (1.6498 GHz a volt: 658.835 MHz at 1.15293 V, 635.182 MHz at 1.13859 V; 7.585 mV a level at 5.344) | **0.00** | 0.00 | 0.00 | 1.462 +- 0.155 GHz a volt, 0.886 x the model's |
+
+At ff 50 MHz this is the row's third recorded miss: run 63 of docs/runs/loop.md read 22.22 %
+(the calibration's slope), run 96 25 % (the model of then); the model of this fix reads 25.00 %
+on run 63's record. At the local gain (1.065 x the model's, 1.147 x the calibration's slope) the
+module read 12.50 % (0.9 x: 25.00 %, 1.1 x: 12.50 %; commit 4ec9bc0); the 6.5 % between the
+two gains is, within the local gain's 5.2 % standard error, the realigned period's supply
+sensitivity (x 1.074), which the model leaves out, and which of the two figures a gain near
+there gives is set by the 3 ps of edge error beyond VDDR (Why the figure is fragile).
 
 ## Left
 
+- The realigned period's own supply sensitivity (x 1.074 a cycle's edge error against eight free
+  periods at ff 50 MHz, x 0.838 at tt 80 MHz) is a property of the multiplexer and select path
+  that no block bench measures yet; bench model's kv (a free-running ring) leaves it out as the
+  calibration does. A block bench of the realigned period's delay against VDDR (the select
+  path and multiplexer on a swept supply) would let the model take it from a block bench.
 - The figure on a transistor run comes from the bench with this change (the next loop run at ff
   50 MHz); the offline figure above is this module's on run 63's records.
 - The 3 ps of edge error beyond VDDR has no known source (candidates: VDDR's waveform within the
   ring's periods beyond its mean, the simulator's steps (41 ps median) at the edges, the
-  realignment's load on the regulator).
-- The realigned period's own supply sensitivity (x 1.40 a free period's at ff 50 MHz, x -0.19 at
-  tt 80 MHz) is a property of the multiplexer and select path that no block bench measures yet;
-  bench model's kv (a free-running ring) leaves it out as the calibration does. While it stays, the 50 MHz figures are draws: a figure
-  over 20 % on a run whose model follows its ring, its VDDR and its logic as here would say that
-  the row's 20 % sits below what a noiseless model resolves at that point, not that the model is
-  wrong.
+  realignment's load on the regulator). While it stays, the 50 MHz figures are draws: a figure
+  over 20 % on a run whose model follows its ring, its VDDR and its logic would say that the
+  row's 20 % sits below what a noiseless model resolves at that point, not that the model is
+  wrong; with the realigned period left out the model does not yet follow its ring there.

@@ -519,22 +519,30 @@ beside it: tt 80 MHz rj_ps 2.6641, supply_dj_ps 7.7039, bw_mhz 0.4937, lock_us 1
 2.9122, 10.785, 0.559, 15.037 (the what-if's figures to the digit; lock_us, which the what-if did
 not compute, from the bench). The other four points were not rerun on this tree.
 
-## Run 20 (2026-12-20): the agreement's model on recorded loop runs, the ring's gain read from the run
+## Run 20 (2026-12-20): the agreement's model on recorded loop runs, the ring's gain from the calibration's decks and the DC table
 
-Command: `python3 -m tandemrail.agree RUN_FOLDER` (tandemrail/agree.py of the commit that adds
-docs/failures/88; working tree of that branch) on the folders of bench loop runs 63 and 65 of
-docs/runs/loop.md (their trace.json completed from the folders' closed_loop.raw and agree_dc
-decks; the completed copies in build/dev/runs/h_agree2/r63_ff50 and r65_tt80). No simulation: the
-model (the logic replayed bit for bit, the fitted tuning path, noiseless, an ideal detector) on
-the records of schematic transistor runs; about 2 s of CPU each. agree_pct at 1.0 / 0.9 / 1.1 x
-the ring's gain:
+Command: `python3 -m tandemrail.agree RUN_FOLDER OUT.json` (tandemrail/agree.py of the commit
+that gives the model the calibration's gain a volt; working tree of branch h_agree2, after its
+merge of main at ba0c3e3) on the folders of bench loop runs 63 (ff 50 MHz) and 65 (tt 80 MHz) of
+docs/runs/loop.md, their trace.json completed from the folders' calibration.json, calib_band and
+calib_slope decks, agree_dc decks and closed_loop.raw (the completed copies in
+build/dev/runs/h_agree2/calib_r63_ff50 and calib_r65_tt80). No simulation: the model (the logic
+replayed bit for bit, the fitted tuning path, noiseless, an ideal detector) on the records of
+schematic transistor runs; about 2 s of CPU each. agree_pct at 1.0 / 0.9 / 1.1 x the model's
+ring gain; the row's limit is 20 %:
 
 | run | ring's gain | agree_pct | 0.9 x | 1.1 x |
 |---|---|---|---|---|
 | 63, ff 50 MHz, the calibration's slope (as the bench printed) | 6.220 MHz a level | 22.22 | 30.00 | 25.00 |
-| 63, ff 50 MHz, the gain at the lock level from the run | 7.136 MHz a level (1.147 x; 1.336 +- 0.070 GHz a volt, r 0.925, 3.03 ps rms beyond VDDR) | 12.50 | 25.00 | 12.50 |
+| 63, ff 50 MHz, the calibration's gain a volt times the DC table's VDDR a level (the model's) | 6.703 MHz a level (1.078 x; 1.2552 GHz a volt from calib_band_15 and calib_slope_15, 5.340 mV a level at the lock level 7.035) | **25.00, a miss** | 33.33 | 25.00 |
+| 63, ff 50 MHz, the gain read from the run's own cycles (a diagnostic, not the figure's source; the module of commit 4ec9bc0) | 7.136 MHz a level (1.147 x; 1.336 +- 0.070 GHz a volt, r 0.925, 3.03 ps rms beyond VDDR) | 12.50 | 25.00 | 12.50 |
 | 65, tt 80 MHz, the calibration's slope | 11.807 MHz a level | 0.00 | 0.00 | 0.00 |
-| 65, tt 80 MHz, the gain at the lock level from the run | 11.090 MHz a level (0.939 x; 1.462 +- 0.155 GHz a volt, r 0.767, 1.32 ps rms beyond VDDR) | 0.00 | 0.00 | 0.00 |
+| 65, tt 80 MHz, the calibration's gain a volt times the DC table's VDDR a level (the model's) | 12.513 MHz a level (1.060 x; 1.6498 GHz a volt from calib_band_3 and calib_slope_3, 7.585 mV a level at 5.344) | **0.00** | 0.00 | 0.00 |
+| 65, tt 80 MHz, the gain read from the run's own cycles (a diagnostic) | 11.090 MHz a level (0.939 x; 1.462 +- 0.155 GHz a volt, r 0.767, 1.32 ps rms beyond VDDR) | 0.00 | 0.00 | 0.00 |
 
-On run 63 the figure reads 12.5 % only from 0.97 to 1.01 x the gain read (and at 1.10 x), 25.0 to
-33.3 % elsewhere within its +-5.2 % standard error (docs/failures/88).
+The model's gain leaves out the realigned period's own supply sensitivity, which no block bench
+measures yet (x 1.074 at ff 50 MHz, x 0.838 at tt 80 MHz in these runs' cycles); the diagnostic
+holds it, and reads 1.065 and 0.886 x the model's gain. At ff 50 MHz this is the row's third
+recorded miss, after runs 63 (22.22 %) and 96 (25 %) of docs/runs/loop.md. On run 63 the figure
+reads 12.5 % only from 0.97 to 1.01 x the run's own gain (and at 1.10 x), 25.0 to 33.3 % elsewhere
+within its +-5.2 % standard error (docs/failures/88).
