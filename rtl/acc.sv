@@ -3,13 +3,21 @@
 // by the sign of the phase error and only its 14 MSBs feed the delta-sigma modulator.
 //   early = 1 (the ring's edge came first: ring fast)  -> code -= k
 //   early = 0 (ring slow)                              -> code += k
-// The code saturates at [LO, HI] instead of wrapping. LO/HI default to the full 18-bit range; the
-// filter top (dfilt) sets them to the modulator's clamp range so that the code cannot wind up
-// beyond what the modulator passes.
+// The code saturates at [LO, HI] instead of wrapping. LO/HI default to the full 18-bit range;
+// mdll_ctrl sets them to the modulator's clamp range so that the code cannot wind up beyond what
+// the modulator passes.
 // load = 1 sets the code to din at the clock edge in place of the step (the sequencer's preset from
 // the gain trim; din is taken as given, the caller keeps it inside [LO, HI]). Both ports default to
 // 0 for instances that do not load.
-// Reset: asynchronous, to the constant PRESET (the caller synchronises the release).
+// The step is registered here: k_next is the step of the next edge (the caller's state decode and
+// the gear's shift), held in k at this edge. With it the limits moved by the step, LO + k and
+// HI - k, are registered at the same edge, so that the limit check compares the code with
+// registered operands in parallel with the adder instead of after it (an add and then a compare
+// did not fit a 10 ns cycle at the slow corner): code - k < LO exactly when code < LO + k, and
+// code + k > HI exactly when code > HI - k, so the codes are those of the compare after the add,
+// edge for edge.
+// Reset: asynchronous, to the constant PRESET and a step of 0 (the caller synchronises the
+// release).
 `timescale 1ns/1ps
 module acc #(
     parameter int          W      = 18,
@@ -22,24 +30,36 @@ module acc #(
     input  logic          clk,
     input  logic          rst_n,
     input  logic          early,
-    input  logic [KW-1:0] k,
+    input  logic [KW-1:0] k_next, // the step of the next edge (registered here)
     output logic [W-1:0]  code,   // the full accumulator
     output logic [OW-1:0] msb,    // its top OW bits, the modulator input
     input  logic          load = 1'b0,
     input  logic [W-1:0]  din  = '0
 );
-    // One guard bit above W so that the step cannot overflow before the limit check.
-    logic [W:0] up, dn;
-    logic [W-1:0] code_next;
+    logic [KW-1:0] k;             // the step of this edge (k_next of the edge before)
+    logic [W:0]    lo_k;          // LO + k (W + 1 bits: no overflow)
+    logic signed [W+1:0] hi_k;    // HI - k (signed: below 0 when k > HI)
+    logic [W-1:0]  up, dn, code_next;
+    logic          dn_low, up_high;
 
-    assign up = {1'b0, code} + {{(W + 1 - KW){1'b0}}, k};
-    assign dn = {1'b0, code} - {{(W + 1 - KW){1'b0}}, k};
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            k    <= '0;
+            lo_k <= (W + 1)'(LO);
+            hi_k <= (W + 2)'(HI);
+        end else begin
+            k    <= k_next;
+            lo_k <= (W + 1)'(LO) + (W + 1)'(k_next);
+            hi_k <= $signed((W + 2)'(HI)) - $signed((W + 2)'(k_next));
+        end
+    end
 
-    // dn[W] set means the subtraction went below zero; up[W] that the addition passed 2^W - 1
-    logic dn_low, up_high;
-    assign dn_low  = dn[W] || (dn[W-1:0] < LO);
-    assign up_high = up[W] || (up[W-1:0] > HI);
-    assign code_next = early ? (dn_low ? LO : dn[W-1:0]) : (up_high ? HI : up[W-1:0]);
+    // the sums wrap where the limit applies instead (dn_low: code - k < LO; up_high: code + k > HI)
+    assign up      = code + W'(k);
+    assign dn      = code - W'(k);
+    assign dn_low  = {1'b0, code} < lo_k;
+    assign up_high = $signed({2'b00, code}) > hi_k;
+    assign code_next = early ? (dn_low ? LO : dn) : (up_high ? HI : up);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) code <= PRESET;

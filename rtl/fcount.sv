@@ -77,8 +77,15 @@ module fcount
 
     // Window: settle, then count
     typedef enum logic [1:0] {M_IDLE, M_SETTLE, M_COUNT} mstate_t;
+    localparam int TMW = 10;       // the timer's width, as the window port's
     mstate_t       ms;
-    logic [9:0]    timer;
+    logic [TMW-1:0] timer;
+    // the settle count that the timer loads, BAND_SETTLE_CYCLES - 1, must fit its width (a cast
+    // would drop the high bits: a short settle); the window port is checked where it is driven
+    // (mdll_ctrl)
+    if (BAND_SETTLE_CYCLES < 1 || BAND_SETTLE_CYCLES > (1 << TMW)) begin : g_timer
+        $error("fcount: BAND_SETTLE_CYCLES (1..1024) outside the timer");
+    end
     logic [CW-1:0] c0;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -92,19 +99,19 @@ module fcount
             done <= 1'b0;
             if (start) begin
                 ms    <= M_SETTLE;
-                timer <= 10'(BAND_SETTLE_CYCLES - 1);
+                timer <= TMW'(BAND_SETTLE_CYCLES - 1);
             end else begin
                 case (ms)
                     M_SETTLE: if (timer == 0) begin
                         ms    <= M_COUNT;
                         c0    <= cbin;
-                        timer <= window - 10'd1;
-                    end else timer <= timer - 10'd1;
+                        timer <= window - TMW'(1);
+                    end else timer <= timer - TMW'(1);
                     M_COUNT: if (timer == 0) begin
                         ms    <= M_IDLE;
                         count <= cbin - c0;
                         done  <= 1'b1;
-                    end else timer <= timer - 10'd1;
+                    end else timer <= timer - TMW'(1);
                     default: ms <= M_IDLE;
                 endcase
             end

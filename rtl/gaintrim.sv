@@ -32,8 +32,20 @@
 // fail (cal_fail): d <= 0 (the ring does not tune), or the band does not bracket the target:
 // T < c_lo - TRIM_TOL_COUNTS (too fast even at the lowest level) or T > c_hi + TRIM_TOL_COUNTS.
 // Length: 2 x (BAND_SETTLE_CYCLES + TRIM_WINDOW_CYCLES) + 3 + 18 cycles (two windows, one cycle to
-// register the operands, the two divisions in parallel, one cycle for the shape's segment and one
-// to limit the results).
+// register the operands, the two divisions in parallel and three cycles of the preset's shape, done
+// at the last; the preset's last stage follows at the next edge).
+// The shape is pipelined so that no cycle holds more than one look-up, carry-save tree or add (in
+// one cycle the look-up, subtract, multiply, two adds and the clamp took about 21 ns at the slow
+// corner): at the divisions' end (G_DIV) the segment j, the place f and the segment's rise
+// S(j + 1) - S(j) (a table of constants by j); in G_MUL the product plus 512 in carry-save form (a
+// tree of 3:2 adders over the rows of the product, no carry chain); in G_SHAPE the sum of its high
+// 18 bits and, apart, the carry out of its low 10 bits, and done; at the next edge the sum of those
+// two (the carry as the adder's carry in) with TRIM_LO_LEVEL x 16384 + 16 S(j) (a table by j) and
+// its limits, compared as the high bits' sum against the limits less the base and the carry
+// (constants by j and the carry) in parallel with the adder. The preset is the one-cycle form's to
+// the bit and done pulses at the same edge as in it; the preset takes its value one edge after done
+// (two after the one-cycle form's), the edge at which the sequencer answers done: it reads the
+// preset at the load, the edge after that.
 `timescale 1ns/1ps
 module gaintrim
     import mdll_pkg::*;
@@ -62,20 +74,32 @@ module gaintrim
 
     localparam int SHAPE_END = SPAN * 1024;
 
-    typedef enum logic [2:0] {G_IDLE, G_LO, G_HI, G_CHECK, G_DIV, G_SHAPE, G_DONE} gstate_t;
+    typedef enum logic [2:0] {G_IDLE, G_LO, G_HI, G_CHECK, G_DIV, G_MUL, G_SHAPE, G_DONE} gstate_t;
     gstate_t       gs;
     logic [CW-1:0] d, dt;
     logic          pdone;
     logic [KW-1:0] kq;
-    logic [17:0]   pq, praw;
+    logic [17:0]   pq;
     logic [31:0]   pnum;
     logic [15:0]   kn;               // K's numerator before rounding
     logic          div_start;
-    logic [3:0]    seg;              // its segment of the shape, 0..SPAN-1
+    logic [3:0]    seg_d;            // the segment and the place as the division's end gives them
+    logic [14:0]   frac_d;           // (0..16384)
     logic [14:0]   frac;             // its place in the segment, 0..16384
-    logic [13:0]   s0, s1;           // the shape at the segment's ends (1/1024 level)
-    logic [25:0]   sprod;
-    logic [17:0]   pshape;
+    logic [13:0]   rise;             // S(j + 1) - S(j) (1/1024 level), j the segment
+    logic [17:0]   base;             // P_LO + 16 S(j)
+    logic          plim;             // the preset's last stage at this edge
+    logic          lim_lo, lim_hi;   // the preset at P_MIN, at P_MAX (from pq)
+    // (base << 10) + rise x frac + 512 in carry-save form, ps + pc (28 bits: the sum is < 2^28)
+    logic [27:0]   ps, pc, ps_d, pc_d;
+    // its final add in three parts of at most 10 bits, registered: the carry out of bits 9..0,
+    // the sum of bits 18..10 (10 bits with its carry), and of bits 27..19 without and with a
+    // carry in
+    logic          cy10;
+    logic [9:0]    smid;
+    logic [8:0]    shi0, shi1;
+    logic [9:0]    mid;              // smid + cy10
+    logic [17:0]   praw;             // base + (rise x frac + 512) >> 10
 
     // the tuning path's shape at whole levels of the linear estimate (rtl/mdll_pkg.sv)
     function automatic logic [13:0] shape_at(input logic [3:0] j);
@@ -93,6 +117,37 @@ module gaintrim
             default: shape_at = 14'(SHAPE_END);
         endcase
     endfunction
+    // the segment's rise and its base (the preset at f = 0): constants by segment
+    function automatic logic [13:0] rise_at(input logic [3:0] j);
+        rise_at = shape_at(j + 4'd1) - shape_at(j);
+    endfunction
+    function automatic logic [17:0] base_at(input logic [3:0] j);
+        base_at = P_LO + 18'({shape_at(j), 4'b0000});
+    endfunction
+    // the preset before its limits as a function of the division's quotient q (elaboration only):
+    // it rises with q (within a segment with f, and at a segment's end to the next one's base),
+    // so each limit is a bound on q, found by bisection
+    function automatic int preset_of(input int q);
+        int j;
+        j = (q >= (SPAN - 1) * LEVEL_CODES) ? SPAN - 1 : q / LEVEL_CODES;
+        preset_of = int'(base_at(4'(j)))
+                    + (int'(rise_at(4'(j))) * (q - j * LEVEL_CODES) + 512) / 1024;
+    endfunction
+    function automatic int first_q_at_least(input int v);   // the least q with preset_of(q) >= v
+        int lo, hi, mid;
+        lo = 0;
+        hi = SPAN * LEVEL_CODES + 1;
+        while (lo < hi) begin
+            mid = (lo + hi) / 2;
+            if (preset_of(mid) >= v) hi = mid;
+            else lo = mid + 1;
+        end
+        first_q_at_least = lo;
+    endfunction
+    // preset_of(q) < P_MIN exactly when q < Q_MIN; preset_of(q) > P_MAX exactly when q >= Q_MAX,
+    // for q in 0..SPAN x 16384 (the quotient of a trim that does not fail: dt <= d)
+    localparam int Q_MIN = first_q_at_least(int'(P_MIN));
+    localparam int Q_MAX = first_q_at_least(int'(P_MAX) + 1);
 
     if (SPAN != 10 || !(0 < PRESET_SHAPE_1 && PRESET_SHAPE_1 < PRESET_SHAPE_2
                         && PRESET_SHAPE_2 < PRESET_SHAPE_3 && PRESET_SHAPE_3 < PRESET_SHAPE_4
@@ -120,12 +175,48 @@ module gaintrim
     if (LEVEL_CODES != 16384 || CW > 15) begin : g_check
         $error("gaintrim: the preset's numerator needs LEVEL_CODES = 2^14 and CW <= 15");
     end
-    assign s0     = shape_at(seg);
-    assign s1     = shape_at(seg + 4'd1);
-    // (S(j + 1) - S(j)) x f: an 11-bit rise (at most SHAPE_END) by a 15-bit place
-    assign sprod  = 26'(s1 - s0) * 26'(frac) + 26'd512;
-    assign pshape = 18'({s0, 4'b0000}) + 18'(sprod >> 10);
-    assign praw   = P_LO + pshape;
+    // (base << 10) + rise x frac + 512 as a tree of carry-save adders (3:2, no carry chain) over
+    // the 15 rows frac[i] x (rise << i) and the row {base, 512}: six levels, 16 -> 11 -> 8 -> 6 ->
+    // 4 -> 3 -> 2 rows
+    function automatic logic [55:0] csa(input logic [27:0] a, input logic [27:0] b,
+                                        input logic [27:0] c);
+        csa = {a ^ b ^ c, ((a & b) | (a & c) | (b & c)) << 1};
+    endfunction
+    always_comb begin
+        logic [27:0] r [16];
+        logic [27:0] t [11];
+        logic [27:0] u [8];
+        logic [27:0] v [6];
+        logic [27:0] w [4];
+        logic [27:0] x [3];
+        for (int i = 0; i < 15; i++) r[i] = frac[i] ? (28'(rise) << i) : 28'd0;
+        r[15] = {base, 10'd512};
+        for (int i = 0; i < 5; i++)
+            {t[2 * i], t[2 * i + 1]} = csa(r[3 * i], r[3 * i + 1], r[3 * i + 2]);
+        t[10] = r[15];
+        for (int i = 0; i < 3; i++)
+            {u[2 * i], u[2 * i + 1]} = csa(t[3 * i], t[3 * i + 1], t[3 * i + 2]);
+        u[6] = t[9];
+        u[7] = t[10];
+        for (int i = 0; i < 2; i++)
+            {v[2 * i], v[2 * i + 1]} = csa(u[3 * i], u[3 * i + 1], u[3 * i + 2]);
+        v[4] = u[6];
+        v[5] = u[7];
+        for (int i = 0; i < 2; i++)
+            {w[2 * i], w[2 * i + 1]} = csa(v[3 * i], v[3 * i + 1], v[3 * i + 2]);
+        {x[0], x[1]} = csa(w[0], w[1], w[2]);
+        x[2] = w[3];
+        {ps_d, pc_d} = csa(x[0], x[1], x[2]);
+    end
+
+    // the segment of the shape: the whole level of pq, the last one at its end
+    assign seg_d   = (pq >= 18'((SPAN - 1) * LEVEL_CODES)) ? 4'(SPAN - 1) : 4'(pq >> 14);
+    assign frac_d  = (pq >= 18'((SPAN - 1) * LEVEL_CODES))
+                     ? 15'(pq - 18'((SPAN - 1) * LEVEL_CODES)) : 15'(pq[13:0]);
+    // the final add's last part: bits 18..10 with the low carry, bits 27..19 by the carry out of
+    // them (the two sums made beforehand)
+    assign mid     = smid + 10'(cy10);
+    assign praw    = {mid[9] ? shi1 : shi0, mid[8:0]};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -138,8 +229,18 @@ module gaintrim
             d         <= '0;
             dt        <= '0;
             kn        <= '0;
-            seg       <= '0;
             frac      <= '0;
+            rise      <= '0;
+            base      <= '0;
+            lim_lo    <= 1'b0;
+            lim_hi    <= 1'b0;
+            plim      <= 1'b0;
+            ps        <= '0;
+            pc        <= '0;
+            cy10      <= 1'b0;
+            smid      <= '0;
+            shi0      <= '0;
+            shi1      <= '0;
             m_start   <= 1'b0;
             div_start <= 1'b0;
             done      <= 1'b0;
@@ -148,6 +249,9 @@ module gaintrim
             m_start   <= 1'b0;
             div_start <= 1'b0;
             done      <= 1'b0;
+            plim      <= 1'b0;
+            // the preset's last stage, the edge after done
+            if (plim) preset <= lim_lo ? P_MIN : lim_hi ? P_MAX : praw;
             if (start) begin
                 fail    <= 1'b0;
                 level   <= 4'(TRIM_LO_LEVEL);
@@ -182,17 +286,30 @@ module gaintrim
                     // the K division (KW bits) ends before the preset's (18 bits) and holds kq
                     G_DIV: if (pdone) begin
                         k    <= (kq == '0) ? KW'(1) : (kq > KW'(K_MAX)) ? KW'(K_MAX) : kq;
-                        // the segment of the shape: the whole level of pq, the last one at its end
-                        seg  <= (pq >= 18'((SPAN - 1) * LEVEL_CODES)) ? 4'(SPAN - 1) : 4'(pq >> 14);
-                        frac <= (pq >= 18'((SPAN - 1) * LEVEL_CODES))
-                                ? 15'(pq - 18'((SPAN - 1) * LEVEL_CODES)) : 15'(pq[13:0]);
+                        frac <= frac_d;
+                        rise <= rise_at(seg_d);
+                        base <= base_at(seg_d);
+                        lim_lo <= pq < 18'(Q_MIN);
+                        lim_hi <= pq >= 18'(Q_MAX);
+                        gs   <= G_MUL;
+                    end
+                    // (base << 10) + rise x f + 512 in carry-save form: at most
+                    // (TRIM_HI_LEVEL x 16384) x 1024 + 512 < 2^28, so 28 bits hold it
+                    G_MUL: begin
+                        ps   <= ps_d;
+                        pc   <= pc_d;
                         gs   <= G_SHAPE;
                     end
                     G_SHAPE: begin
-                        preset <= (praw < P_MIN) ? P_MIN : (praw > P_MAX) ? P_MAX : praw;
-                        gs     <= G_DONE;
+                        cy10 <= 1'((11'(ps[9:0]) + 11'(pc[9:0])) >> 10);
+                        smid <= 10'(ps[18:10]) + 10'(pc[18:10]);
+                        shi0 <= ps[27:19] + pc[27:19];
+                        shi1 <= ps[27:19] + pc[27:19] + 9'd1;
+                        plim <= 1'b1;
+                        done <= 1'b1;
+                        gs   <= G_IDLE;
                     end
-                    G_DONE: begin
+                    G_DONE: begin             // a failure: the preset stays
                         done <= 1'b1;
                         gs   <= G_IDLE;
                     end

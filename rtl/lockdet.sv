@@ -20,6 +20,16 @@
 // leaving the closed loop to recalibrate), so that every closed-loop session that fails reports
 // its clamp; a run does not disarm it (a loop that re-acquires after a run and then reaches the
 // clamp reports the clamp).
+// The span is judged from a register: span_ok holds max(code) - min(code) <= LOCK_SPAN_CODES for
+// the window's codes so far. With a new code the span is max(cmax - cmin, cmax - code,
+// code - cmin) (the differences taken as signed: a code beyond cmax or below cmin gives one of
+// them below 0), so span_ok is updated at each edge as span_ok and cmax - code <= LOCK_SPAN_CODES
+// and code - cmin <= LOCK_SPAN_CODES: two subtracts of registered operands in parallel, no select
+// by the min/max compares. The window's judgement then reads span_ok where it read the subtract
+// of cmin from cmax and its compare (an 18-bit subtract, a compare and the flags' muxes in one
+// cycle did not fit 10 ns at the slow corner): the same value at the same edge (the window's first
+// code sets cmin = cmax = code, its span 0), so lock, lol and the re-arming come at the same edges
+// as before.
 `timescale 1ns/1ps
 module lockdet
     import mdll_pkg::*;
@@ -39,6 +49,7 @@ module lockdet
     localparam int NW = $clog2(LOCK_WINDOW_CYCLES + 1);
     localparam int RW = $clog2(LOL_RUN_CYCLES + 1);
     localparam logic [NW-1:0] HALF = NW'(LOCK_WINDOW_CYCLES / 2);
+    localparam logic signed [18:0] SPAN = 19'(LOCK_SPAN_CODES);
 
     logic [NW-1:0] n, n_early;
     logic [17:0]   cmin, cmax;
@@ -47,6 +58,9 @@ module lockdet
     logic          at_clamp, long_run, lose_run, lose_clamp, lose, armed;
     logic [NW-1:0] imbalance;
     logic          good;
+    logic          span_ok;        // cmax - cmin <= LOCK_SPAN_CODES for the registers as they are
+    logic          span_next;
+    logic signed [18:0] d_hi, d_lo;   // cmax - code, code - cmin
 
     assign at_clamp   = (code == ACC_LO) || (code == ACC_HI);
     assign long_run   = (run >= RW'(LOL_RUN_CYCLES));
@@ -54,7 +68,12 @@ module lockdet
     assign lose_clamp = armed && guard && at_clamp;
     assign lose       = lose_run || lose_clamp;
     assign imbalance  = (n_early >= HALF) ? n_early - HALF : HALF - n_early;
-    assign good       = (imbalance <= NW'(LOCK_BALANCE)) && (cmax - cmin <= 18'(LOCK_SPAN_CODES));
+    assign good       = (imbalance <= NW'(LOCK_BALANCE)) && span_ok;
+    // the window's span after this edge's update of cmin and cmax; after a restart (cmin all ones,
+    // cmax 0) both differences are <= 0 and the first code gives span 0, as cmax - cmin in 18 bits
+    assign d_hi       = $signed({1'b0, cmax}) - $signed({1'b0, code});
+    assign d_lo       = $signed({1'b0, code}) - $signed({1'b0, cmin});
+    assign span_next  = span_ok && (d_hi <= SPAN) && (d_lo <= SPAN);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -62,6 +81,7 @@ module lockdet
             n_early   <= '0;
             cmin      <= '1;
             cmax      <= '0;
+            span_ok   <= 1'b1;
             run       <= '0;
             prev      <= 1'b0;
             lock      <= 1'b0;
@@ -101,16 +121,19 @@ module lockdet
                 n_early <= '0;
                 cmin    <= '1;
                 cmax    <= '0;
+                span_ok <= 1'b1;          // '0 - '1 = 1 in 18 bits
             end else if (n == NW'(LOCK_WINDOW_CYCLES)) begin
                 n       <= NW'(1);
                 n_early <= NW'(early);
                 cmin    <= code;
                 cmax    <= code;
+                span_ok <= 1'b1;
             end else begin
                 n       <= n + 1'b1;
                 n_early <= n_early + NW'(early);
                 if (code < cmin) cmin <= code;
                 if (code > cmax) cmax <= code;
+                span_ok <= span_next;
             end
         end
     end

@@ -97,6 +97,13 @@ module mdll_ctrl
         $error("mdll_ctrl: a parameter is outside its register field's range");
     end
 
+    // the measurement windows go to fcount's 10-bit window port, whose timer loads window - 1:
+    // each must lie in 1..1023 (a cast would drop the high bits and count a short window)
+    if (BAND_WINDOW_CYCLES < 1 || BAND_WINDOW_CYCLES > 1023 || TRIM_WINDOW_CYCLES < 1 ||
+        TRIM_WINDOW_CYCLES > 1023) begin : g_window
+        $error("mdll_ctrl: BAND_WINDOW_CYCLES or TRIM_WINDOW_CYCLES outside the window's 1..1023");
+    end
+
     // ------------------------------------------------------------ reset release
     logic [1:0] rsync;
     logic       rst_s_n;
@@ -121,7 +128,7 @@ module mdll_ctrl
     logic          m_done;
     logic          acc_load, lock_clear, watch, guard, run_evt, clamp_evt;
     logic [GW-1:0] gear;
-    logic [AKW-1:0] k_step;
+    logic [AKW-1:0] k_next;
     logic [13:0]   msb, dsm_x, dsm_x_d;
     logic          preset_ovr_en, bypass, fine_en;
     logic [17:0]   preset_ovr, preset_use;
@@ -133,13 +140,10 @@ module mdll_ctrl
 
     assign loop_on   = (state == S_ACQ) || (state == S_TRACK);
     assign k_use     = k_ovr_en ? k_ovr : k_trim;
-    // the step is registered (one cycle after a state or gear change) so that the state decode
-    // and the gear's shift do not add to the accumulator's adder and limit compare in one cycle
-    always_ff @(posedge clk or negedge rst_s_n) begin
-        if (!rst_s_n) k_step <= '0;
-        else          k_step <= (state == S_ACQ) ? AKW'(k_use) << gear
-                              : (state == S_TRACK) ? AKW'(k_use) : '0;
-    end
+    // the step is registered in acc (one cycle after a state or gear change, with the limits it
+    // moves) so that the state decode and the gear's shift do not add to the accumulator's adder
+    // and limit compare in one cycle
+    assign k_next = (state == S_ACQ) ? AKW'(k_use) << gear : (state == S_TRACK) ? AKW'(k_use) : '0;
     assign cal_level = (state == S_TRIM) ? gt_level : 4'(MID_LEVEL);
     // The modulator's input is registered: the accumulator's adder and limit compare and the
     // modulator's clamp and error-feedback adder do not fit one 10 ns cycle at the slow corner
@@ -193,7 +197,7 @@ module mdll_ctrl
         .c_lo, .c_hi, .done(gt_done), .fail(gt_fail));
 
     acc #(.W(18), .KW(AKW), .OW(14), .PRESET(CODE_RST), .LO(ACC_LO), .HI(ACC_HI)) u_acc (
-        .clk, .rst_n(rst_s_n), .early, .k(k_step), .code, .msb, .load(acc_load),
+        .clk, .rst_n(rst_s_n), .early, .k_next, .code, .msb, .load(acc_load),
         .din(preset_use));
 
     dsm2 #(.XW(14), .L0(L_RST)) u_dsm2 (.clk, .rst_n(rst_s_n), .x(dsm_x), .level);

@@ -76,8 +76,17 @@ module seq
     localparam int GW = $clog2(ACQ_SHIFT + 1);
     localparam int FW = $clog2(ACQ_FLIPS + 1);
     localparam int TW = $clog2(CAL_RETRIES + 1);
+    localparam int TMW = 10;       // the timer's width (the guard below)
 
-    logic [9:0]    timer;
+    // every count that the timer loads must fit its width (a cast would drop the high bits and
+    // give a short wait without a word): BIAS_CYCLES - 1, SOFTSTART_CYCLES - 1 and ACQ_BLANK
+    if (BIAS_CYCLES < 1 || BIAS_CYCLES > (1 << TMW) || SOFTSTART_CYCLES < 1 ||
+        SOFTSTART_CYCLES > (1 << TMW) || ACQ_BLANK < 0 ||
+        ACQ_BLANK > (1 << TMW) - 1) begin : g_timer
+        $error("seq: BIAS_CYCLES, SOFTSTART_CYCLES 1..1024, ACQ_BLANK 0..1023 outside the timer");
+    end
+
+    logic [TMW-1:0] timer;
     logic [FW-1:0] flips;
     logic          prev;
     logic [TW-1:0] tries;          // automatic restarts since the last lock
@@ -90,7 +99,7 @@ module seq
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= S_BIAS;
-            timer      <= 10'(BIAS_CYCLES - 1);
+            timer      <= TMW'(BIAS_CYCLES - 1);
             bias_en    <= 1'b0;
             ldo_en     <= 1'b0;
             div_rstb   <= 1'b0;
@@ -132,7 +141,7 @@ module seq
                 cal_fail   <= 1'b0;
                 gear       <= GW'(ACQ_SHIFT);
                 flips      <= '0;
-                timer      <= 10'(ACQ_BLANK);
+                timer      <= TMW'(ACQ_BLANK);
                 lock_clear <= start;
             end else if (recal) begin
                 state      <= S_BAND;
@@ -153,20 +162,20 @@ module seq
                 lock_clear <= 1'b1;
                 gear       <= GW'(ACQ_SHIFT);
                 flips      <= '0;
-                timer      <= 10'(ACQ_BLANK);
+                timer      <= TMW'(ACQ_BLANK);
             end else begin
                 case (state)
                     S_BIAS: if (timer == 0) begin
                         state  <= S_SOFT;
                         ldo_en <= 1'b1;
-                        timer  <= 10'(SOFTSTART_CYCLES - 1);
-                    end else timer <= timer - 10'd1;
+                        timer  <= TMW'(SOFTSTART_CYCLES - 1);
+                    end else timer <= timer - TMW'(1);
                     S_SOFT: if (timer == 0) begin
                         state      <= S_BAND;
                         div_rstb   <= 1'b1;
                         bs_start   <= 1'b1;
                         lock_clear <= 1'b1;
-                    end else timer <= timer - 10'd1;
+                    end else timer <= timer - TMW'(1);
                     S_BAND: if (bs_done) begin
                         if (bs_fail) begin
                             state    <= S_FAIL;
@@ -190,7 +199,7 @@ module seq
                             mode     <= 1'b1;
                             gear     <= GW'(ACQ_SHIFT);
                             flips    <= '0;
-                            timer    <= 10'(ACQ_BLANK);
+                            timer    <= TMW'(ACQ_BLANK);
                         end
                     end
                     // blanking: the load edge and ACQ_BLANK edges after it load the preset (the
@@ -200,7 +209,7 @@ module seq
                         guard <= 1'b1;        // up from the first edge after the entry
                         if (timer != 0) begin
                             acc_load <= 1'b1;
-                            timer    <= timer - 10'd1;
+                            timer    <= timer - TMW'(1);
                         end else if (gear == '0) begin
                             state <= S_TRACK;
                             watch <= 1'b1;

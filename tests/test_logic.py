@@ -220,6 +220,33 @@ def test_icarus_compiles_without_warnings(tmp_path):
     assert proc.stderr.strip() == "", proc.stderr
 
 
+@pytest.mark.parametrize("name,value,ok", [
+    ("SOFTSTART_CYCLES", 1024, True), ("SOFTSTART_CYCLES", 1025, False),
+    ("BIAS_CYCLES", 0, False), ("ACQ_BLANK", 1023, True), ("ACQ_BLANK", 1024, False),
+    ("BAND_SETTLE_CYCLES", 1100, False), ("BAND_WINDOW_CYCLES", 1024, False),
+    ("TRIM_WINDOW_CYCLES", 1023, True), ("TRIM_WINDOW_CYCLES", 1024, False)])
+def test_timer_constants_that_overflow_stop_elaboration(tmp_path, name, value, ok):
+    """A timing constant that its 10-bit timer or window cannot hold stops elaboration (seq's,
+    fcount's and mdll_ctrl's generate-time $error) instead of being cut by the cast; the largest
+    that fits elaborates. Icarus on a copy of rtl/ with the one constant changed."""
+    assert shutil.which("iverilog"), "Icarus Verilog is not installed"
+    text = (ROOT / "rtl" / "mdll_pkg.sv").read_text()
+    new, n = re.subn(rf"^(\s*localparam int {name} = )\d+;", rf"\g<1>{value};", text, flags=re.M)
+    assert n == 1, name
+    (tmp_path / "mdll_pkg.sv").write_text(new)
+    files = [str(tmp_path / "mdll_pkg.sv")] + [f for f in rtl_files()
+                                               if not f.endswith("mdll_pkg.sv")]
+    proc = subprocess.run(["iverilog", "-g2012", "-s", "mdll_ctrl", "-o", str(tmp_path / "c.vvp"),
+                           *files], capture_output=True, text=True, timeout=120)
+    out = proc.stdout + proc.stderr
+    if ok:
+        assert proc.returncode == 0, out
+    else:
+        assert proc.returncode != 0, f"{name} = {value} elaborated"
+        guards = ("outside the timer", "outside the window")
+        assert any(g in out for g in guards), out
+
+
 def test_yosys_synthesises_without_latches(tmp_path):
     """read_slang, synth: no latch, no warning but ABC's note on a combinational network."""
     assert shutil.which("yosys"), "Yosys is not installed"

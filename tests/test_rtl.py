@@ -93,23 +93,26 @@ def test_acc_steps_and_saturation(tmp_path):
     stim = [(0, 0, 0)] * 2                                    # reset
     stim += [(1, rng.randint(0, 1), rng.randint(0, 63)) for _ in range(2000)]
     stim += [(1, 0, 63)] * 2300                               # up into the top limit
-    stim += [(1, 1, 63)] * 4400                               # down into zero
-    stim += [(1, 0, 1), (1, 1, 0), (1, 0, 0)]                 # off the bottom by one, K = 0
+    stim += [(1, 1, 63)] * 4399 + [(1, 1, 1)]                 # down into zero (each line's k is
+    stim += [(1, 0, 0), (1, 1, 0), (1, 0, 0)]                 # the next edge's step): off the
+    #                                                           bottom by one, K = 0
     stim += [(0, 0, 5), (1, 1, 5), (1, 1, 5)]                 # reset again mid-run
     tr = sim(tmp_path, "tb_acc", ["acc.sv"], stim)
     assert len(tr) == len(stim)
     full, nar = 131072, 1500
+    step = 0                       # the step registered at the edge before (0 from the reset)
     hit = {"full_hi": False, "full_lo": False, "nar_hi": False, "nar_lo": False}
     for (rst_n, early, k), row in zip(stim, tr):
         assert all(known(t) for t in row), f"x/z in the accumulator trace: {row}"
         pre_f, pre_n, post_f, post_n, msb_f = map(int, row)
         if not rst_n:
-            # asynchronous: already at the preset before the edge
+            # asynchronous: already at the preset before the edge, the step at 0
             assert (pre_f, pre_n, post_f, post_n) == (131072, 1500, 131072, 1500)
-            full, nar = 131072, 1500
+            full, nar, step = 131072, 1500, 0
             continue
         assert pre_f == full and pre_n == nar
-        full, nar = acc_next(full, early, k), acc_next(nar, early, k, 1000, 2000)
+        full, nar = acc_next(full, early, step), acc_next(nar, early, step, 1000, 2000)
+        step = k
         assert post_f == full, f"full range: got {post_f}, want {full}"
         assert post_n == nar, f"narrow range: got {post_n}, want {nar}"
         assert msb_f == post_f >> 4

@@ -6,6 +6,7 @@ out by hand for the package's constants, at the bands that bench model's runs ch
 from __future__ import annotations
 
 import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge
 
 from expect import trim_expect
 from harness import PKG
@@ -40,7 +41,12 @@ async def trim(run: UnitRun, c_lo: int, c_hi: int, band: int) -> tuple[int, int,
     dut.band.value = band
     await pulse(dut, "start")
     await wait_done(dut, 200)
-    return int(dut.fail.value), int(dut.k.value), int(dut.preset.value), resp.asked
+    fail, k = int(dut.fail.value), int(dut.k.value)
+    # the preset's last stage (its limit) comes at the edge after done, the one at which the
+    # sequencer answers done (rtl/gaintrim.sv)
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+    return fail, k, int(dut.preset.value), resp.asked
 
 
 @cocotb.test()
