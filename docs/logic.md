@@ -18,7 +18,6 @@ in the form `localparam int NAME = <integer>;`, which the phase-domain model rea
 | regs.sv | `regs` | register block |
 | acc.sv, dsm2.sv, therm.sv | `acc`, `dsm2`, `therm` | 18-bit accumulator, second-order modulator, thermometer code |
 | fine.sv | `fine` | the fast fine path: the fine DAC's code `fine[6:0]` from the modulator's input ("Fine path" below) |
-| dfilt.sv | `dfilt` | acc, dsm2 and therm alone, for the transistor loop's d_cosim (not part of mdll_ctrl) |
 
 The references are "Clock Multiplication Techniques Using Digital MDLLs": Section IV-B (the
 accumulator driven by the sign of the phase error, its 14 MSBs to the modulator), Section IV-C (the
@@ -46,7 +45,7 @@ band search instead of a frequency-locking loop).
 | S_BIAS (0) | bias_en = 1 | BIAS_CYCLES = 32 |
 | S_SOFT (1) | + ldo_en = 1 (the regulator's soft start), DAC level 7 | SOFTSTART_CYCLES = 512 (6.4 us at 80 MHz: 1.19 times the slowest measured soft start, 5.39 us) |
 | S_BAND (2) | + div_rstb = 1, mode = 0, DAC level 7 | 4 windows (5 when band 0 must be counted) of BAND_SETTLE_CYCLES + BAND_WINDOW_CYCLES = 16 + 32, plus 2 |
-| S_TRIM (3) | mode = 0, DAC level 2, then 12 | 2 windows of 16 + TRIM_WINDOW_CYCLES = 16 + 128, plus 21 (operands, divisions, the preset's shape, limit) |
+| S_TRIM (3) | mode = 0, DAC level 2, then 12 | 2 windows of 16 + TRIM_WINDOW_CYCLES = 16 + 128, plus 21 (operands, divisions, the preset's shape in three cycles; its last stage at the edge after done) |
 | S_ACQ (4) | mode = 1, step K << gear, gear ACQ_SHIFT = 2 -> 0. Entered from the calibration (S_TRIM, a restart with the bypass, the start-up bypass): accumulator preset; for ACQ_BLANK = 16 cycles the preset held (acc_load, step 0, no reversal counted). Entered from S_TRACK on a run (re-acquisition): the present code, no load, no blanking | (from the calibration) ACQ_BLANK cycles, then ACQ_FLIPS = 4 decision reversals a gear; (re-acquisition) ACQ_FLIPS reversals a gear |
 | S_TRACK (5) | mode = 1, step K, lock watch | LOL_RUN_CYCLES = 32 equal decisions in a row: S_ACQ (re-acquisition), two edges after the 32nd |
 | S_FAIL (6) | cal_fail = 1, mode = 0, DAC level 7 | a start command |
@@ -75,14 +74,13 @@ build/dev/blank/rtl1`, 22 cases, no failure) S_TRACK is entered at 24.53 us (50 
 (65 MHz) and 16.77 us (80 MHz) and lock comes at 25.83, 21.22 and 17.58 us; lock_low_gain (K 63)
 locks at 18.59 us.
 
-Acquisition blanking (rtl/seq.sv, S_ACQ; rtl/dfilt.sv after its reset release): the load of the
+Acquisition blanking (rtl/seq.sv, S_ACQ): the load of the
 preset is held for ACQ_BLANK cycles after the load edge, so the accumulator does not step, the
 modulator and the DAC run at the preset and no reversal of the decision counts toward the gear;
 the first step, K << ACQ_SHIFT, comes at the (ACQ_BLANK + 1)-th edge after the load, and the gear
 then runs as without the blanking. In those cycles the edge error is the closing transient (the
 first realignment's phase step, the tuning path and the regulator settling from the trim's level
 or the held level), which the gear would otherwise integrate the wrong way (docs/failures/58, 74).
-dfilt holds its gear in its release state through the blanking (the last decision taken as 0);
 tandemrail.cosim.gear_steps gives 0 for the blanked edges (its `blank` argument, ACQ_BLANK by
 default) and tandemrail.model.run_acquisition does the same (the blanked decisions are the
 reference of the next reversal, as seq.sv's `prev`).
@@ -197,6 +195,23 @@ cycles (docs/runs/model.md, run 15). The shape is the schematic's: an extracted 
 be read again on bench model's runs of that netlist. With every S(j) = 1024 j the rule is the
 straight line of before, bit for bit (tandemrail.model.shaped_preset).
 
+The preset's pipeline (rtl/gaintrim.sv's header). In one cycle the shape's look-up, subtract,
+11 x 15 multiply, two adds and the clamp needed about 21 ns at the slow corner (the stock flow's
+trial of the tree of dd548d7: -10.95 ns at ss 100C 1.60 V). They now run as four stages of at most
+one look-up, carry-save tree or add of 10 bits: at the divisions' end the segment j, the place f,
+the segment's rise S(j + 1) - S(j) and base 2 x 16384 + 16 S(j) (tables of constants by j), and
+the two limits, read from the quotient itself (the preset rises with lin, so P_MIN and P_MAX are
+bounds on lin that gaintrim works out by bisection at elaboration); then (base << 10) + rise x f +
+512 as a tree of 3:2 adders over the product's rows (no carry chain); then its final add in three
+parts (the low 10 bits' carry, bits 18..10, bits 27..19 with and without a carry in); then the
+parts joined and the limit chosen. done pulses at the same edge as before (21 cycles after the
+second window's end); the preset takes its value at the next edge, the one at which seq answers
+done, and seq loads it at the edge after that, so the trim's length and every later edge are
+unchanged. The preset is the one-cycle form's to the bit: bench rtl's unit_gaintrim (which now
+reads the preset one edge after done) and a comparison of the two forms over 13064 trims (c_lo 40
+to 131, c_hi c_lo - 1 to c_lo + 140, 4205 of them failing, 851 at P_MIN and 211 at P_MAX; Icarus,
+build/dev/runs/h_logic/equiv/tb_gt.sv) found no difference in K, fail or the preset.
+
 The counts are quantised to one: at 1.49 % a level the preset's error is up to about half a level,
 at 0.45 % about 1.7 levels, which the acquisition gears take up in about 100 cycles. With K of
 13 to 45 at bench model's points the acquisition starts from K << ACQ_SHIFT with ACQ_SHIFT = 2
@@ -214,10 +229,21 @@ In S_TRACK a run of LOL_RUN_CYCLES equal decisions brings the gear back: S_ACQ a
 present code, the step K << ACQ_SHIFT and down a gear after every ACQ_FLIPS reversals, with no
 load of the preset and no blanking, the modulator and the fine path running on (re-acquisition,
 "Lock and loss of lock" below). The
-step and the modulator's input are registered in mdll_ctrl, so an early sampled at edge n changes
-the code at edge n, the modulator's input at n + 1 and the DAC level at n + 2 (dfilt, the loop filter
-that runs inside the transistor loop, has no input register: level at n + 1). The fine code changes at
-the same edge as the modulator's input (n + 1), one edge before the DAC level.
+step and the modulator's input are registered (the step in acc, the modulator's input in
+mdll_ctrl), so an early sampled at edge n changes the code at edge n, the modulator's input at
+n + 1 and the DAC level at n + 2. The fine code changes at the same edge as the modulator's input
+(n + 1), one edge before the DAC level.
+
+The accumulator's limit check. acc registers the step (K << gear in S_ACQ, K in S_TRACK, as seq's
+state and gear stand before the edge: the step of the next edge) together with the limits moved by
+it, ACC_LO + step and ACC_HI - step, so that the check compares the code with registered operands
+beside the adder (code - step < ACC_LO exactly when code < ACC_LO + step, code + step > ACC_HI
+exactly when code > ACC_HI - step) instead of after it; an 18-bit add and then a compare did not
+fit 10 ns at the slow corner (the flow's trial: -1.96 ns). The codes are the same at every edge,
+at the limits too (a comparison of the two forms over 10^6 random cycles with steps of 0 to 511,
+loads at and near both limits, the full-range instance as well: no difference; 92281 edges at
+ACC_LO and 20450 at ACC_HI; build/dev/runs/h_logic/equiv/tb_eq.sv), and tandemrail.model.LoopLogic
+needs no change.
 
 ## Fine path (fine)
 
@@ -287,7 +313,7 @@ against FinePath fed with dsm_x, not its effect on the loop.
   All are `int`; a value outside its field stops elaboration ($error). With BYPASS = 1 the
   accumulator and the modulator's input reset to the preset (PRESET_OVR when PRESET_OVR_EN = 1,
   else level 7.0) and the modulator's level to the preset's nearest level within 2..12, so the DAC
-  carries the preset from reset on (as rtl/dfilt.sv does). For example, band 3, K 14 and a preset
+  carries the preset from reset on. For example, band 3, K 14 and a preset
   of 5.35 levels:
 
       iverilog -g2012 -s mdll_ctrl -Pmdll_ctrl.BYPASS=1 -Pmdll_ctrl.PRESET_OVR_EN=1
@@ -330,6 +356,15 @@ against FinePath fed with dsm_x, not its effect on the loop.
     running (re-acquiring on its runs). The clamp is reported once a closed-loop session (lockdet
     is re-armed by a lock, a start or the sequencer leaving the loop, not by a run), so a
     re-acquisition that runs into the clamp is reported.
+- The span is judged from a register (rtl/lockdet.sv's header): span_ok holds max - min <=
+  LOCK_SPAN_CODES for the window's codes so far, updated at each edge from two subtracts of
+  registered operands (cmax - code and code - cmin, each <= LOCK_SPAN_CODES), where the judgement
+  read the subtract of cmin from cmax and its compare (with the flags' muxes about 12.3 ns at the
+  slow corner in the flow's trial). It is the same value at the same edge: lock, lol, run_evt,
+  clamp_evt and the re-arming come at the same edges as before (the two forms over 10^6 random
+  cycles with runs, clamps, clears and the watch and guard toggled: no difference;
+  build/dev/runs/h_logic/equiv/tb_eq.sv). No flag moves, so tandemrail.model (LoopLogic, the lock
+  watch of run_product_acquisition) needs no change.
 - The clamp watch (seq's guard) rises at the first edge after the entry into S_ACQ from the
   calibration, when the accumulator holds the preset: before the load it holds its code of the
   last closed loop, which after a recalibration on the clamp is the clamp, and lockdet would read
@@ -352,7 +387,7 @@ or unused addresses are ignored; unused addresses read 0.
 
 | Addr | Name | Access | Bits (reset value) |
 |---|---|---|---|
-| 0x0 | CTRL | rw | [0] start: writing 1 restarts the calibration at S_BAND (S_ACQ with the bypass) and clears cal_fail, lock and lol (a pulse, reads 0; ignored in S_BIAS and S_SOFT); [1] auto_restart (1): a loss of lock on the clamp restarts the calibration (a run in tracking re-acquires either way). Every write sets both bits: a start that keeps auto_restart writes 0x3; writing 0x1 clears it |
+| 0x0 | CTRL | rw | [0] start: writing 1 restarts the calibration at S_BAND (S_ACQ with the bypass) and clears cal_fail, lock and lol (a pulse, reads 0; ignored in S_BIAS and S_SOFT); [1] auto_restart (1): a loss of lock on the clamp restarts the calibration (a run in tracking re-acquires either way). Every write sets both bits (rtl/regs.sv): a start command is a write of 0x3, which keeps auto_restart; a write of 0x1 also starts but clears auto_restart, and 0x2 keeps it with no start |
 | 0x1 | BAND_OVR | rw | [4] enable (0), [3:0] band (0): the band output is this band at once; the band search is skipped |
 | 0x2 | DAC_OVR | rw | [15] enable (0), [13:0] modulator input (0x1C00, level 7.0), in 1/1024 of a level: replaces the calibration's and the accumulator's input (clamped to levels 2..12; a whole level gives a static level) |
 | 0x3 | K_OVR | rw | [15] enable (0), [6:0] K (1): replaces the trimmed step (acquisition still starts at K << ACQ_SHIFT) |
@@ -375,39 +410,69 @@ parameters ("Start-up bypass and overrides"); the table gives their defaults.
 
 `yosys -p "read_slang <the files of benches/rtl.py's LOGIC>; hierarchy -top mdll_ctrl; synth -top
 mdll_ctrl; check -assert; stat"` (Yosys 0.69, read_slang built in; tests/test_logic.py runs it and
-checks no latch and no warning but ABC's note that a network is combinational): 6268 generic cells
-of which 647 flip-flops (351 $_DFFE_PN0P_, 51 $_DFFE_PN1P_, 229 $_DFF_PN0_, 16 $_DFF_PN1_), no latch,
-0 problems (the working tree after commit ea3c6fa with the re-acquisition, log
-build/dev/runs/h_relock/yosys/yosys_new.log). The same command on the tree of ea3c6fa gives 6226 cells
-and 646 flip-flops (357 / 51 / 222 / 16, yosys_base.log there): the new flip-flop is lockdet's
-second loss pulse (run_evt beside clamp_evt), and the re-entry's muxes on seq's state, gear, flips,
-timer and watch make the 42 cells. Earlier, the tree with the fine path gave 6211 cells and 640
-flip-flops (352 / 51 / 221 / 16, build/dev/logic3/yosys.log). The tree before it (commit
-5aa2d53) gave 4170 cells and 552 flip-flops (build/dev/logic3/yosys_base.log); the fine module alone
-is 1867 cells with 51 flip-flops; the new register fields (preset override, bypass, fine fields)
-hold 35, and their muxes and the preset's source make most of the rest. Icarus (`iverilog -g2012 -Wall`)
-compiles it with no warning. The divider does one compare and subtract a clock, the preset's
-numerator needs one 16-bit multiply by 10, and the integral step and the modulator's input are
-registered (docs/failures/38-accumulator-and-modulator-in-one-cycle.md).
+checks no latch and no warning but ABC's note that a network is combinational), on the working tree
+after commit f4f08d4 with the pipelines below: 6627 generic cells of which 754 flip-flops (445
+$_DFFE_PN0P_, 51 $_DFFE_PN1P_, 236 $_DFF_PN0_, 22 $_DFF_PN1_), no latch, 0 problems
+(build/dev/runs/h_logic/ystat/new.log). The same command on the tree of f4f08d4 gives 6268 cells
+and 647 flip-flops (351 / 51 / 229 / 16, ystat/main.log there): the 107 new flip-flops are the
+pipeline registers (acc's registered limits, lockdet's span_ok, gaintrim's segment tables, limit
+flags, carry-save rows and partial sums). Icarus (`iverilog -g2012 -Wall`) compiles it with no
+warning. The divider does one compare and subtract a clock, the preset's numerator needs one
+16-bit multiply by 10, and the integral step and the modulator's input are registered
+(docs/failures/38-accumulator-and-modulator-in-one-cycle.md).
 
-A quick timing estimate, not the flow (build/dev/logic3/map.sh and flop_slack.py): Yosys's generic
-synthesis mapped to sky130_fd_sc_hd__ss_100C_1v60 with ABC's delay script (`strash; dch; map -D
-10000; buffer -p; upsize -D 10000; dnsize -D 10000`), OpenSTA with ideal clocks, no wires, 10 ns on
-clk and div and 2 ns of input and output delay. The longest clk paths, to each register: the fine
-code 12.5 ns (slack -2.8 ns), the trim's preset 12.4 ns (-2.7 ns), the fine path's m2 12.3 ns and
-m1 12.0 ns, the accumulator 9.1 ns; the same estimate on the tree before the fine path put the
-trim's preset (since the preset's shape) at 12.6 ns and the next path at 8.9 ns. The fine path's
-arithmetic (x's source mux, a 23-bit subtract, a 23 x 9 multiply, the clamp) is one cycle because
-its code must change at the edge where the modulator's input does and FinePath is its reference;
-it misses the flow's 10 ns (signoff/mdll.limits.toml, flow_period) and, by about 0.3 ns, even the
-12.5 ns of the fastest reference (80 MHz). Rewriting the sections as one sum of three
-terms and a shift, and the product as one sum of products with 64 x 2^16 inside, measured no better
-(12.6 ns for the fine code, 14.3 ns for m1), and was not kept. An estimate with ABC's default area
-script (`abc -D 10000`, the earlier figure's) gives 17.9 ns for the fine code and 19.2 ns for the
-preset: the paths need the flow's sizing and buffering either way; the reset net (fanout 613,
-unbuffered before the flow) is left to the flow's buffering. The OpenROAD flow at 100 MHz (bench
-flow) is not run here; the earlier figure (+1.27 ns of slack on clk) was of the tree of commit
-113e87b, before the preset's shape.
+Every timer constant must fit its timer: seq's 10-bit timer loads BIAS_CYCLES - 1,
+SOFTSTART_CYCLES - 1 and ACQ_BLANK, fcount's loads BAND_SETTLE_CYCLES - 1 and window - 1, and
+mdll_ctrl drives fcount's 10-bit window with BAND_WINDOW_CYCLES and TRIM_WINDOW_CYCLES. A cast to
+10 bits would cut a constant of 1024 or more without a word, so each module stops elaboration with
+$error where one does not fit (1..1024 for the lengths less one, 0..1023 for ACQ_BLANK, 1..1023 for
+the windows; tests/test_logic.py changes one constant at a time on a copy and checks that Icarus
+refuses the first that does not fit and takes the last that does).
+
+### Timing estimate of the three long paths
+
+The stock flow's trial (the tree of dd548d7, before the fine path; sky130_fd_sc_hd, 10 ns, ss
+100C 1.60 V, 5 % derate) missed 100 MHz on three paths: gaintrim's preset shape in one cycle
+(-10.95 ns), acc's add and then limit compare (-1.96 ns) and lockdet's span subtract and compare
+into the flags (-2.27 ns). Each is now pipelined so that no cycle holds more than one add of 18
+bits or one carry-save tree ("Gain trim", "Acquisition and tracking", "Lock and loss of lock"
+above); the integral path's codes, levels, fine codes, gears and states are the same at every edge
+(below). A synthesis estimate, not the flow (build/dev/runs/h_logic/sta, est.sh and groups.py):
+`yosys -p "read_slang --keep-hierarchy <LOGIC>; hierarchy -top mdll_ctrl; synth -top mdll_ctrl;
+dfflibmap -liberty $LIB; abc -D 10000 -liberty $LIB [-script S]; opt_clean; setundef -zero;
+hilomap ...; write_verilog net.v"` with LIB = sky130_fd_sc_hd__ss_100C_1v60.lib (each module mapped
+by its own ABC run: with the design flattened the module that misses worst lets ABC slow every
+other path to its delay), then `sta` on net.v with the same Liberty: 10 ns on clk and div
+(asynchronous groups), `set_timing_derate -early 0.95` and `-late 1.05`, 2 ns of input and output
+delay, no wires, ideal clocks; the worst setup slack at each register's D (the reset net's recovery
+checks, unbuffered before the flow, left out). Two mappings: ABC's default script with `-D 10000`
+(yosys's, which ends in buffer, upsize and dnsize) and S = `strash; dch; map -D 10000; topo;
+buffer -p; upsize -D 10000; dnsize -D 10000` (ABC's delay mapper). The tree of f4f08d4 against the
+working tree after it (Yosys 0.69, OpenSTA as installed; slack in ns, the worst register of the
+path's stages):
+
+| Path (registers) | f4f08d4, default | f4f08d4, delay | this tree, default | this tree, delay |
+|---|---|---|---|---|
+| gaintrim's preset (preset; now also frac, rise, base, lim_lo, lim_hi, ps, pc, cy10, smid, shi0, shi1) | -10.56 | -3.14 | +1.89 (shi0) | +2.60 (shi1) |
+| acc's code (now also its registered limits lo_k, hi_k) | -1.67 | +1.89 | +1.04 | +2.12 |
+| lockdet's judgement (lock, lol, armed; now also span_ok) | +1.84 (lol) | +3.60 (armed) | +3.14 (span_ok) | +2.17 (span_ok) |
+| lockdet's min and max (cmin, cmax) | +1.63 (cmin) | +4.49 (cmin) | +1.89 (cmax) | +1.57 (cmin) |
+
+The default mapping puts the before-figures near the flow's trial for the first two (-10.56 and
+-1.67 against -10.95 and -1.96 after placement). lockdet met in both estimates before as after
+(the trial's -2.27 ns came with wires and placement); its judgement (lock, lol, armed) now has
+6.3 to 7.0 ns of slack and starts at span_ok, and what is left longest in it is the min and max
+compare into cmin and cmax, one 18-bit compare, as before. The estimate moves by up to about 2 ns
+with the mapping alone (ABC builds the same adder as a chain of maj3 cells or with lookahead; the
+unchanged dsm2 gives -2.44 and +1.62): the flow is the figure that counts.
+
+Left over in the same estimate, outside these three paths and the same on the tree of f4f08d4:
+the fine path (fine.sv: the fine code -9.32 / -4.45 ns, m2 -10.19 / -3.08, m1 -7.03 / -3.69,
+default / delay mapping) and the modulator's level (dsm2, -2.44 / +1.62).
+The fine path's arithmetic (x's source mux, a 23-bit subtract, a 23 x 9 multiply, the clamp) is
+one cycle because its code must change at the edge where the modulator's input does, which the
+transistor loop's runs and FinePath hold; it was not in the flow's trial (the tree of dd548d7 had
+no fine path). The OpenROAD flow at 100 MHz (bench flow) is not run here.
 
 ## Bench rtl (benches/rtl.py)
 
@@ -510,15 +575,31 @@ the log, and that a parameter outside its field is refused.
 The K that the trim sets is also given by tandemrail.model.trim_from_counts(c_lo, c_hi, band, pkg),
 the model's bit-exact copy, which the bench's expectations call.
 
-Planted fault: tests/faults/logic_bandsearch_reversed.patch reverses the band search's final
-comparison (the farther of b and b + 1); `patch -p1 --dry-run` then applied on a clean clone of
-commit 113e87b (build/dev/logic2/faultcopy), bench rtl reports failures = 6 of 22 (lock_50mhz,
-lock_low_gain, fail_band_gap, step_loss_of_lock and the band-search unit cases
-band_nearest_both_orders and band_zero_fifth_window; run folder build/dev/logic2/rtl_fault). With
-the re-acquisition (the working tree after ea3c6fa with these changes, copied to
-build/dev/runs/h_relock/faultcopy, `patch -p1 --dry-run` then applied) it reports failures = 6 of 29
-(lock_low_gain, fail_band_gap, step_loss_of_lock, preset_override, band_nearest_both_orders and
-band_zero_fifth_window; run folder build/dev/runs/h_relock/rtl_fault).
+Planted fault (signoff/mdll.toml's [[fault]] logic_bandsearch_reversed, row logic_bench):
+tests/faults/logic_bandsearch_reversed.patch reverses the band search's final comparison (the
+farther of b and b + 1). On the working tree after commit f4f08d4 with the pipelines (copied to
+build/dev/runs/h_logic/faultcopy, `patch -p1 --dry-run`, then applied), `signoff sim
+signoff/mdll.toml rtl --corner tt --out build/dev/runs/h_logic/rtl_fault` reports cases = 29,
+failures = 6: lock_low_gain, fail_band_gap, step_loss_of_lock, preset_override and the band-search
+unit cases band_nearest_both_orders and band_zero_fifth_window (the same six as on the tree of
+ea3c6fa).
+
+The pipelines (gaintrim's preset, acc's limit check, lockdet's span) against the tree of f4f08d4,
+`signoff sim signoff/mdll.toml rtl --corner tt` on both (build/dev/runs/h_logic/rtl2 and rtl_main):
+cases = 29, failures = 0 on both, 50 s of wall time; every case ends at the same simulated time,
+the lock cases' lines are the same to the digit, and bypass_cases' per-edge log is the same file
+byte for byte. The two transistor runs whose figures stand (docs/runs/loop.md: run 65, tt 80 MHz,
+trace build/dev/runs/h_loop/r65_tt80/spec/loop/tt_fref_mhz_80.0/trace.json; run 63, ff 50 MHz,
+r63_ff50/spec/loop/ff_fref_mhz_50.0/trace.json) were checked two ways. tandemrail.agree's replay
+(inputs_from_trace, replay, compare, as benches/loop.py calls them; tandemrail.model.LoopLogic
+unchanged): at both, every logged edge after the entry into S_ACQ reproduced (163 of the 170
+edges checked, parted None; agree_pct 0.00 % at tt 80 MHz with one re-acquisition and 22.22 % at
+ff 50 MHz, as the runs recorded). And this tree's mdll_ctrl under the bench's top
+(tandemrail/sv/ctrl_start.sv, the runs' parameters) in Icarus, its clk edges at the logged times,
+early the logged decisions and rst_n released at the third edge: all 170 log lines of each run
+(code, level, early, fine code, gear, state) the same as the run's (build/dev/runs/h_logic/redrive,
+redrive.py and tb_redrive.sv; the tree of f4f08d4 the same). No flag moved a cycle, so the model
+follows as it was.
 
 Not covered by a case: a noiseless detector. With the plant's jitter at 0 and the lock point on a
 whole DAC level (band 11 at 50 MHz on the default table is 400.0 MHz at level 7) the modulator can
