@@ -410,10 +410,10 @@ parameters ("Start-up bypass and overrides"); the table gives their defaults.
 
 `yosys -p "read_slang <the files of benches/rtl.py's LOGIC>; hierarchy -top mdll_ctrl; synth -top
 mdll_ctrl; check -assert; stat"` (Yosys 0.69, read_slang built in; tests/test_logic.py runs it and
-checks no latch and no warning but ABC's note that a network is combinational), on the working tree
-after commit f4f08d4 with the pipelines below: 6627 generic cells of which 754 flip-flops (445
+checks no latch and no warning but ABC's note that a network is combinational), on commit 96e9fcf
+(the pipelines below): 6627 generic cells of which 754 flip-flops (445
 $_DFFE_PN0P_, 51 $_DFFE_PN1P_, 236 $_DFF_PN0_, 22 $_DFF_PN1_), no latch, 0 problems
-(build/dev/runs/h_logic/ystat/new.log). The same command on the tree of f4f08d4 gives 6268 cells
+(build/dev/runs/h_logic/ystat/c96.log). The same command on the tree of f4f08d4 gives 6268 cells
 and 647 flip-flops (351 / 51 / 229 / 16, ystat/main.log there): the 107 new flip-flops are the
 pipeline registers (acc's registered limits, lockdet's span_ok, gaintrim's segment tables, limit
 flags, carry-save rows and partial sums). Icarus (`iverilog -g2012 -Wall`) compiles it with no
@@ -447,11 +447,11 @@ other path to its delay), then `sta` on net.v with the same Liberty: 10 ns on cl
 delay, no wires, ideal clocks; the worst setup slack at each register's D (the reset net's recovery
 checks, unbuffered before the flow, left out). Two mappings: ABC's default script with `-D 10000`
 (yosys's, which ends in buffer, upsize and dnsize) and S = `strash; dch; map -D 10000; topo;
-buffer -p; upsize -D 10000; dnsize -D 10000` (ABC's delay mapper). The tree of f4f08d4 against the
-working tree after it (Yosys 0.69, OpenSTA as installed; slack in ns, the worst register of the
-path's stages):
+buffer -p; upsize -D 10000; dnsize -D 10000` (ABC's delay mapper). The tree of f4f08d4 (run folders
+final_base, final_base_plain) against commit 96e9fcf (c96_delay, c96_plain; Yosys 0.69, OpenSTA as
+installed; slack in ns, the worst register of the path's stages):
 
-| Path (registers) | f4f08d4, default | f4f08d4, delay | this tree, default | this tree, delay |
+| Path (registers) | f4f08d4, default | f4f08d4, delay | 96e9fcf, default | 96e9fcf, delay |
 |---|---|---|---|---|
 | gaintrim's preset (preset; now also frac, rise, base, lim_lo, lim_hi, ps, pc, cy10, smid, shi0, shi1) | -10.56 | -3.14 | +1.89 (shi0) | +2.60 (shi1) |
 | acc's code (now also its registered limits lo_k, hi_k) | -1.67 | +1.89 | +1.04 | +2.12 |
@@ -577,29 +577,30 @@ the model's bit-exact copy, which the bench's expectations call.
 
 Planted fault (signoff/mdll.toml's [[fault]] logic_bandsearch_reversed, row logic_bench):
 tests/faults/logic_bandsearch_reversed.patch reverses the band search's final comparison (the
-farther of b and b + 1). On the working tree after commit f4f08d4 with the pipelines (copied to
-build/dev/runs/h_logic/faultcopy, `patch -p1 --dry-run`, then applied), `signoff sim
-signoff/mdll.toml rtl --corner tt --out build/dev/runs/h_logic/rtl_fault` reports cases = 29,
+farther of b and b + 1). On commit 96e9fcf (a copy, build/dev/runs/h_logic/fault_96e9fcf,
+`patch -p1 --dry-run`, then applied), `signoff sim signoff/mdll.toml rtl --corner tt --out
+build/dev/runs/h_logic/rtl_fault_96e9fcf` reports cases = 29,
 failures = 6: lock_low_gain, fail_band_gap, step_loss_of_lock, preset_override and the band-search
 unit cases band_nearest_both_orders and band_zero_fifth_window (the same six as on the tree of
 ea3c6fa).
 
 The pipelines (gaintrim's preset, acc's limit check, lockdet's span) against the tree of f4f08d4,
-`signoff sim signoff/mdll.toml rtl --corner tt` on both (build/dev/runs/h_logic/rtl2 and rtl_main):
-cases = 29, failures = 0 on both, 50 s of wall time; every case ends at the same simulated time,
-the lock cases' lines are the same to the digit, and bypass_cases' per-edge log is the same file
-byte for byte. The two transistor runs whose figures stand (docs/runs/loop.md: run 65, tt 80 MHz,
-trace build/dev/runs/h_loop/r65_tt80/spec/loop/tt_fref_mhz_80.0/trace.json; run 63, ff 50 MHz,
+`signoff sim signoff/mdll.toml rtl --corner tt` on commit 96e9fcf and on f4f08d4
+(build/dev/runs/h_logic/rtl_96e9fcf and rtl_main): cases = 29, failures = 0 on both, 50 s of wall
+time; every case ends at the same simulated time, the lock cases' lines are the same to the digit,
+and bypass_cases' per-edge log is the same file byte for byte. The two transistor runs whose figures
+stand (docs/runs/loop.md: run 65, tt 80 MHz, trace
+build/dev/runs/h_loop/r65_tt80/spec/loop/tt_fref_mhz_80.0/trace.json; run 63, ff 50 MHz,
 r63_ff50/spec/loop/ff_fref_mhz_50.0/trace.json) were checked two ways. tandemrail.agree's replay
-(inputs_from_trace, replay, compare, as benches/loop.py calls them; tandemrail.model.LoopLogic
-unchanged): at both, every logged edge after the entry into S_ACQ reproduced (163 of the 170
-edges checked, parted None; agree_pct 0.00 % at tt 80 MHz with one re-acquisition and 22.22 % at
-ff 50 MHz, as the runs recorded). And this tree's mdll_ctrl under the bench's top
-(tandemrail/sv/ctrl_start.sv, the runs' parameters) in Icarus, its clk edges at the logged times,
-early the logged decisions and rst_n released at the third edge: all 170 log lines of each run
-(code, level, early, fine code, gear, state) the same as the run's (build/dev/runs/h_logic/redrive,
-redrive.py and tb_redrive.sv; the tree of f4f08d4 the same). No flag moved a cycle, so the model
-follows as it was.
+(inputs_from_trace, replay, compare, as benches/loop.py calls them, on commit 96e9fcf;
+tandemrail.model.LoopLogic unchanged; build/dev/runs/h_logic/replay): at both, every logged edge
+after the entry into S_ACQ reproduced (163 of the 170 edges checked, parted None; agree_pct 0.00 %
+at tt 80 MHz with one re-acquisition and 22.22 % at ff 50 MHz, as the runs recorded). And mdll_ctrl
+under the bench's top (tandemrail/sv/ctrl_start.sv, the runs' parameters) in Icarus, its clk edges
+at the logged times, early the logged decisions and rst_n released at the third edge: all 170 log
+lines of each run (code, level, early, fine code, gear, state) the same as the run's, on commit
+96e9fcf and on f4f08d4 (build/dev/runs/h_logic/redrive, redrive.py and tb_redrive.sv). No flag moved
+a cycle, so the model follows as it was.
 
 Not covered by a case: a noiseless detector. With the plant's jitter at 0 and the lock point on a
 whole DAC level (band 11 at 50 MHz on the default table is 400.0 MHz at level 7) the modulator can
