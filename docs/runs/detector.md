@@ -384,3 +384,13 @@ mismatch): threshold +17.54 ps against -0.46 ps clean (8.8 and 11.1 s a run).
 Not run: the closed loop and bench model with this saff (the model bench reads the comparators'
 input devices xmpca1/2, xmpcb1/2 at their crossing; their currents now come from the tails); the
 30-sample runs at -40 C and 125 C other than the sign-off pairings.
+
+## With the select window timed from the mux outputs (d1bdcc5)
+
+The detector bench's cut of xro (detbench.refpath_cut) carries sel as a load of the mux outputs;
+d1bdcc5 gave sel a second level shifter on those outputs in place of the mux's dummy tap gates
+(docs/failures/87).
+
+| Date | Tree | Command | Figure |
+|---|---|---|---|
+| 2026-12-20 | d1bdcc5 (branch sel2) | `signoff sim` of a development copy of signoff/mdll.toml (the loop bound raised, nothing else), `detector -j 2`, 3 corners x 30 mismatch samples (run folder build/dev/runs/s3/sel2/det), 8 to 13 simulations on the 8 cores | tt 0.05 to 2.154 ps (signoff sigma 0.57), ss 0.087 to 3.35 ps (sigma 0.779, worst sample 25), ff 0.003 to 1.787 ps (sigma 0.477): the row detector_offset met, at most 5 ps; the same seeds on the sel of before read 2.165 / 3.334 / 1.794 ps (a7c6927 + variant, above, and the CI command's run of d510f8d) |
