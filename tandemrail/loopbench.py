@@ -1504,13 +1504,27 @@ def _timed_block(s: Setup, tag: str, fn, **info):
     return out
 
 
+def deck_stop(raw_path: Path) -> float:
+    """The stop time (s) of the deck that wrote `raw_path`, from the `tran` line of the deck beside
+    it (the same name, .sp), so that a raw file read again after its deck ran is held to the same
+    stop time (rawfile.check_stop). Raises LoopBenchError where the deck or its line is missing."""
+    deck_path = Path(raw_path).with_suffix(".sp")
+    if not deck_path.is_file():
+        raise LoopBenchError(f"no deck {deck_path.name} beside {Path(raw_path).name}")
+    for line in deck_path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == "tran":
+            return float(words[2])
+    raise LoopBenchError(f"{deck_path.name} has no tran line")
+
+
 def cycle_vddr(raw_path: Path, ref_edges_s) -> list:
     """VDDR's mean over each reference cycle of a closed-loop deck's waveform (its raw file's
     v(xmdll.vddr), the trapezoid rule between successive reference edges at the multiplexer
     inputs): entry k the cycle that ends at reference edge k, entry 0 None (no edge before it).
     Raises rawfile.RawFileError where the file lacks VDDR, LoopBenchError where a cycle lies
     outside the waveform or holds fewer than two of its points."""
-    t, v = rawfile.read(raw_path, ["v(xmdll.vddr)"])
+    t, v = rawfile.read(raw_path, ["v(xmdll.vddr)"], t_stop=deck_stop(raw_path))
     x = v["v(xmdll.vddr)"]
     ref = np.asarray(ref_edges_s, dtype=float)
     out = [None]
@@ -1547,7 +1561,8 @@ def settle_vddr(raw_path: Path) -> float:
     where the settled fit's windows end (the record ends within SETTLE_TOL of its asymptote).
     Raises rawfile.RawFileError where the file lacks a node, LoopBenchError where the ring has
     too few edges."""
-    t, v = rawfile.read(raw_path, ["v(xmdll.vddr)", "v(xmdll.fbp)", "v(xmdll.fbn)"])
+    t, v = rawfile.read(raw_path, ["v(xmdll.vddr)", "v(xmdll.fbp)", "v(xmdll.fbn)"],
+                        t_stop=deck_stop(raw_path))
     e = _ring_edges(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"])
     n = CALIB_VDDR_WINDOWS * SETTLE_WINDOW
     if len(e) < n + 1:

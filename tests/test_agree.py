@@ -451,7 +451,8 @@ def test_cycle_vddr_means_between_reference_edges(monkeypatch, tmp_path):
     t = np.linspace(0.0, 100e-9, 1001)
     x = 1.1 + 1e6 * t                         # a ramp: each cycle's mean at its middle
     monkeypatch.setattr(loopbench.rawfile, "read",
-                        lambda path, names: (t, {"v(xmdll.vddr)": x}))
+                        lambda path, names, t_stop: (t, {"v(xmdll.vddr)": x}))
+    (tmp_path / "closed_loop.sp").write_text("tran 1e-11 1e-07\n")
     ref = [10.05e-9, 30.05e-9, 50.05e-9]
     out = loopbench.cycle_vddr(tmp_path / "closed_loop.raw", ref)
     assert out[0] is None
@@ -476,9 +477,11 @@ def _calib_decks(monkeypatch, folder: Path, waves: dict) -> None:
     before = loopbench.rawfile.read
     for name in waves:
         (folder / f"{name}.raw").write_text("")
+        (folder / f"{name}.sp").write_text("tran 1e-11 2e-07\n")
     monkeypatch.setattr(loopbench.rawfile, "read",
-                        lambda path, names: (waves[Path(path).stem] if Path(path).stem in waves
-                                             else before(path, names)))
+                        lambda path, names, t_stop: (waves[Path(path).stem]
+                                                     if Path(path).stem in waves
+                                                     else before(path, names, t_stop=t_stop)))
 
 
 def test_calib_ring_gain_from_the_settle_decks(monkeypatch, tmp_path):
@@ -499,16 +502,18 @@ def test_calib_ring_gain_from_the_settle_decks(monkeypatch, tmp_path):
         loopbench.calib_ring_gain(tmp_path, dict(cal, band=3))
 
 
-def _closed_loop_wave(monkeypatch, ref_edges_s, vddr) -> None:
+def _closed_loop_wave(monkeypatch, ref_edges_s, vddr, folder: Path) -> None:
     """rawfile.read answering with a closed loop's waveform that holds VDDR a cycle `vddr` over
-    each reference cycle (1 ps ramps between them)."""
+    each reference cycle (1 ps ramps between them); its deck's tran line in `folder`."""
+    (folder / "closed_loop.sp").write_text("tran 1e-11 1e-06\n")
     ref = np.array(ref_edges_s)
     t = np.sort(np.concatenate([ref[:-1] + 1e-12, ref[1:] - 1e-12,
                                 [ref[0] - 1e-9, ref[-1] + 1e-9]]))
     x = np.zeros_like(t)
     for k in range(1, len(ref)):
         x[(t > ref[k - 1]) & (t < ref[k])] = vddr[k]
-    monkeypatch.setattr(loopbench.rawfile, "read", lambda path, names: (t, {"v(xmdll.vddr)": x}))
+    monkeypatch.setattr(loopbench.rawfile, "read",
+                        lambda path, names, t_stop: (t, {"v(xmdll.vddr)": x}))
 
 
 def test_tuning_fit_records_the_calibrations_gain_and_the_diagnostic(monkeypatch, tmp_path):
@@ -521,7 +526,7 @@ def test_tuning_fit_records_the_calibrations_gain_and_the_diagnostic(monkeypatch
     ring = want["calib_ring"]
     (tmp_path / "trace.json").write_text(json.dumps(
         {k: v for k, v in tr.items() if k != "tuning_fit"}))
-    _closed_loop_wave(monkeypatch, tr["ref_edges_s"], want["vddr_cycle_v"])
+    _closed_loop_wave(monkeypatch, tr["ref_edges_s"], want["vddr_cycle_v"], tmp_path)
     _calib_decks(monkeypatch, tmp_path, {
         "calib_band_15": _settle_wave(ring["f_hz"][0], ring["vddr_v"][0], 1.0),
         "calib_slope_15": _settle_wave(ring["f_hz"][1], ring["vddr_v"][1], 1.0)})
@@ -569,7 +574,7 @@ def test_an_older_record_is_completed_from_its_folder(monkeypatch, tmp_path):
         (tmp_path / f"agree_dc_{lv}.txt").write_text(f" 1.89 1.15 1.89 {v!r}\n")
     (tmp_path / "calibration.json").write_text(json.dumps(
         {"band": 15, "start_level": 9, "f_settle": {"7": ring["f_hz"][0], "9": ring["f_hz"][1]}}))
-    _closed_loop_wave(monkeypatch, tr["ref_edges_s"], vddr)
+    _closed_loop_wave(monkeypatch, tr["ref_edges_s"], vddr, tmp_path)
     _calib_decks(monkeypatch, tmp_path, {
         "calib_band_15": _settle_wave(ring["f_hz"][0], ring["vddr_v"][0], 1.0),
         "calib_slope_15": _settle_wave(ring["f_hz"][1], ring["vddr_v"][1], 1.0)})
