@@ -98,3 +98,20 @@ a third with the machine's load (calib_band_3: 125 s in run 50, 84 s in run 51).
 | 97 | e41c8e6 + the sel change of this run (a development branch; the change applied to circuits/ in d1bdcc5) | sim, ss, 80 MHz (build/dev/runs/h_sel/loop_ss80) | sel's window timed from the mux outputs (a second level shifter on them), each select line switched by its level shifter's fast fall, so that the window closes before the ring's next edge reaches the mux (docs/failures/87) | **locked 1** (early 14, late 18; 2.22 ps, the 32 before 2.01 ps), spur_dbc **-49.59** (run 92, the committed sel: -25.22), power_mw 6.046; agree_pct 36.36 (the model of then). 10 decks, 52.8 minutes of CPU. Not yet run at the other points nor through bench osc and bench detector at every corner |
 | 98 | d510f8d | `bash .ci/run` on a clean clone beside ../shared (an empty HOME), 14:55-16:44 (108.6 minutes of wall time, 320 CPU-minutes of user time), 8 to 16 simulations on the 8 cores (the runs above beside it) | the CI command on this tree | every loop run stopped at its scan's start: loopbench imported START_OP_TRAN from tandemrail.osc, which bench osc's rework had removed (mended in 151f1be, with a test); pytest had passed (no test reached that import). Bench osc's -40 C points passed their 70-minute bound under the load; its 125 C points, bench detector, model, reg and rtl gave their figures (README); faults 3 of 3 caught. SIGNOFF FAIL on the spec check's errors |
 | 99 | 151f1be (the mended import; the loop bound 45 minutes raised to 200 in a development copy of signoff/mdll.toml) | sim, tt, 80 MHz (build/dev/runs/main/loop3_tt80), 8 to 16 simulations on the 8 cores | the present tree's bench loop end to end (calib_op, the re-acquiring logic, the agreement from the run's own state) | calib_op 8 s; scan; band 3; held -13.6 ps (early 8 of 8): level 5.355; closed loop from -454 ps: **locked 1** (early 19, late 13; 1.59 ps, the 32 before 2.45 ps), spur_dbc -68.90, power_mw 6.926, agree_pct 0.00 (from the run's own state; 0.00 % at 0.9 and 1.1 x ring gain): run 65's figures to the last digit. CPU: calib_op 8 + scan 249 + band 112 + dc 9 + slope 195 + align 64 + held 524 + align 66 + closed loop 2249 + agree decks 10 s = 3486 s (58.1 min; 5156 s of wall time); the run ended after the session that started it, and its record was read from its folder |
+
+## 2026-12-20, the select window timed from the mux outputs
+
+The runs below are of d1bdcc5 (branch sel2: main's f4f08d4 with sel's window timed from the mux
+outputs, docs/failures/87; the realigned and settle decks still at 35 steps a ring cycle) unless
+named, `signoff sim` of a development copy of signoff/mdll.toml whose loop bound is 300 minutes
+(run folders build/dev/runs/s3/sel2/loop_*), six loop runs and up to four other simulations on
+the 8 cores (load 8 to 13). agree_pct as the bench printed it (the model at the calibration's
+slope, before 3827c81); "agree (3827c81)" is `python3 -m tandemrail.agree RUN_FOLDER` of 6dbb6ff
+on the same folder afterwards (the model's gain from the calibration's open-loop decks and the DC
+table at the lock level, docs/model.md section 8).
+
+| # | Commit | Command | Change | Result |
+|---|---|---|---|---|
+| 100 | d1bdcc5 | sim, tt, 80 MHz (loop_tt80) | the select window of d1bdcc5 | scan: band 0 837.4, band 5 568.5, band 10 426.7, band 15 342.9 MHz; band 3: calib_band_3 659.321 MHz at level 7, calib_slope_3 635.260 MHz at level 5: 1.876 % a level, level 5.400, K 15 (counts 120, 144); held once: -20.3 ps (early 8 of 8), level 5.313; closed loop from -439 ps: **locked 1** (early 18, late 14; 1.69 ps, the 32 before 2.32 ps), spur_dbc -45.24 (run 65 on the select window of before: -68.90), power_mw 7.228 (6.926), agree_pct 0.00 (0.9 and 1.1 x: 0.00 %); agree (3827c81) 0.00 % (0.00, 0.00; the model's gain 1.0633 x the calibration's slope). The closed loop 62,505 accepted and 14,190 rejected time points, 376,329 Newton iterations (run 65: 61,187 and 13,081). CPU: calib_op 11 + scan 260 + band 125 + dc 7 + slope 200 + align 60 + held 546 + align 67 + closed loop 2750 + agree decks 11 s = 4042 s (67.4 min; 5425 s of wall time) |
+| 101 | d1bdcc5 | sim, ss, 80 MHz (loop_ss80) | as 100 | scan: band 0 729.6 ... band 15 278.8 MHz; band 1: calib_band_1 continued once, 664.144 MHz at level 7; calib_slope_1 622.946 MHz at level 4: 2.158 % a level, level 5.265, K 9 (counts 119, 147); held once: -31.7 ps (early 8 of 8), level 5.148; closed loop from -477 ps: **locked 1** (early 16, late 16; 1.75 ps, the 32 before 1.86 ps), spur_dbc **-49.92** (run 92 on the select window of before: -25.22; run 97, the change on e41c8e6: -49.59), power_mw 6.049, agree_pct 0.00 (0.00, 0.00); agree (3827c81) 0.00 % (0.00, 0.00). 13 decks, 3514 s (58.6 min; closed loop 2266 s, 57,452 / 9,898 time points) |
+| 102 | d1bdcc5 | sim, ss, 50 MHz (loop_ss50) | as 100 | scan: band 0 723.6 ... band 15 279.0 MHz; band 8: calib_band_8 391.894 MHz at level 7, calib_slope_8 405.705 MHz at level 9: 1.747 % a level, level 8.182, K 30 (counts 115, 136); held once: -24.6 ps (early 8 of 8), level 8.112; closed loop from +535 ps: **locked 1** (early 17, late 15; 2.81 ps, the 32 before 3.00 ps), spur_dbc -44.53 (run 93: -55.30), power_mw 5.374 (5.206), agree_pct 0.00 (0.00, 0.00); agree (3827c81) 0.00 % (0.00, 0.00). 12 decks, 4244 s (70.7 min; closed loop 3081 s, 68,164 / 18,595 time points) |
