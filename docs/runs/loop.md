@@ -115,3 +115,4 @@ table at the lock level, docs/model.md section 8).
 | 100 | d1bdcc5 | sim, tt, 80 MHz (loop_tt80) | the select window of d1bdcc5 | scan: band 0 837.4, band 5 568.5, band 10 426.7, band 15 342.9 MHz; band 3: calib_band_3 659.321 MHz at level 7, calib_slope_3 635.260 MHz at level 5: 1.876 % a level, level 5.400, K 15 (counts 120, 144); held once: -20.3 ps (early 8 of 8), level 5.313; closed loop from -439 ps: **locked 1** (early 18, late 14; 1.69 ps, the 32 before 2.32 ps), spur_dbc -45.24 (run 65 on the select window of before: -68.90), power_mw 7.228 (6.926), agree_pct 0.00 (0.9 and 1.1 x: 0.00 %); agree (3827c81) 0.00 % (0.00, 0.00; the model's gain 1.0633 x the calibration's slope). The closed loop 62,505 accepted and 14,190 rejected time points, 376,329 Newton iterations (run 65: 61,187 and 13,081). CPU: calib_op 11 + scan 260 + band 125 + dc 7 + slope 200 + align 60 + held 546 + align 67 + closed loop 2750 + agree decks 11 s = 4042 s (67.4 min; 5425 s of wall time) |
 | 101 | d1bdcc5 | sim, ss, 80 MHz (loop_ss80) | as 100 | scan: band 0 729.6 ... band 15 278.8 MHz; band 1: calib_band_1 continued once, 664.144 MHz at level 7; calib_slope_1 622.946 MHz at level 4: 2.158 % a level, level 5.265, K 9 (counts 119, 147); held once: -31.7 ps (early 8 of 8), level 5.148; closed loop from -477 ps: **locked 1** (early 16, late 16; 1.75 ps, the 32 before 1.86 ps), spur_dbc **-49.92** (run 92 on the select window of before: -25.22; run 97, the change on e41c8e6: -49.59), power_mw 6.049, agree_pct 0.00 (0.00, 0.00); agree (3827c81) 0.00 % (0.00, 0.00). 13 decks, 3514 s (58.6 min; closed loop 2266 s, 57,452 / 9,898 time points) |
 | 102 | d1bdcc5 | sim, ss, 50 MHz (loop_ss50) | as 100 | scan: band 0 723.6 ... band 15 279.0 MHz; band 8: calib_band_8 391.894 MHz at level 7, calib_slope_8 405.705 MHz at level 9: 1.747 % a level, level 8.182, K 30 (counts 115, 136); held once: -24.6 ps (early 8 of 8), level 8.112; closed loop from +535 ps: **locked 1** (early 17, late 15; 2.81 ps, the 32 before 3.00 ps), spur_dbc -44.53 (run 93: -55.30), power_mw 5.374 (5.206), agree_pct 0.00 (0.00, 0.00); agree (3827c81) 0.00 % (0.00, 0.00). 12 decks, 4244 s (70.7 min; closed loop 3081 s, 68,164 / 18,595 time points) |
+| 103 | d1bdcc5 | sim, tt, 50 MHz (loop_tt50) | as 100 | scan: band 0 833.4 ... band 15 342.7 MHz; band 11: calib_band_11 407.005 MHz at level 7, calib_slope_11 392.032 MHz at level 5: 1.892 % a level, level 6.074, K 31 (counts 118, 143); held once: -20.1 ps (early 8 of 8), level 6.020; closed loop from +531 ps: **locked 1** (early 16, late 16; 3.64 ps, the 32 before 4.08 ps), spur_dbc -53.13 (run 94: -52.70; OUT's period that ends just after an injection 2507.6 ps against 2498.9 ps), power_mw 6.421 (6.235), agree_pct 0.00 (0.00, 0.00); agree (3827c81) 0.00 % (0.00, 0.00). 12 decks, 5387 s (89.8 min; closed loop 3898 s, 79,456 / 28,399 time points, 536,983 Newton iterations) |
