@@ -111,7 +111,7 @@ and are back 0.22-0.37 T after it (circuits/sel.spice, docs/failures/85).
 | VDDR | follows VCTRL within 30 mV at the ring's load, 400-640 MHz |
 | Band coverage, schematic with wire loads | slowest band at level 2 below 330 MHz, fastest band at level 12 above 1000 MHz |
 | Tuning per band, level 2 -> 12 | ratio about 1.3 to 1.5, far above the band step, for the 20 % overlap |
-| Tuning-path bandwidth (lpf and ldo together) | 2 to 5 MHz; delta-sigma noise at 20-40 MHz attenuated by 40 dB or more |
+| Tuning-path bandwidth (lpf and ldo together) | a DAC level's current to VDDR -3 dB at 1.07-1.08 MHz (tt), 0.79 (ss), 1.46-1.47 (ff), 153-287 ns of group delay (docs/runs/model.md run 17, schematic); the fine path (fdac) carries the transient; delta-sigma noise at 12.5-40 MHz attenuated by 40 dB or more (-39.7 / -65.2 dB at 12.5 / 25 MHz at tt 27 C) |
 | Detector | decision threshold (ring pair against reference pair at the mux input) within 5 ps in every mismatch sample, untrimmed, at tt, ss and ff |
 | Power | under 12 mW at 640 MHz out with OUT into 0.3 pF |
 
@@ -139,7 +139,7 @@ RF (res_high_po, 2.4-3.4 kohm seen from FB) and VREP through CF, and the loop ho
 a current I sunk from FB sets VDDR = VCF + RF x I: VDDR rises with the code, 11-21 uV a step over
 the seven points, and follows with the regulator's loop bandwidth (7-12 MHz, 21-30 ns to half of
 a step), where the DAC level reaches VDDR only through the post filter and the regulator's
-reference filter (150-300 ns, two poles near 1 MHz). That is the node for the fine path because it
+reference filter (150-290 ns; the path's -3 dB at 0.79-1.47 MHz over the corners, docs/runs/model.md run 17). That is the node for the fine path because it
 lies inside the loop after the reference filter, at a resistance that turns nanoamperes into the
 microvolts wanted, and because at DC it is the node through which the loop senses VDDR, so the
 step is set by a resistor and a bias-derived current alone (both rise with temperature, as the
