@@ -111,7 +111,7 @@ and are back 0.22-0.37 T after it (circuits/sel.spice, docs/failures/85).
 | VDDR | follows VCTRL within 30 mV at the ring's load, 400-640 MHz |
 | Band coverage, schematic with wire loads | slowest band at level 2 below 330 MHz, fastest band at level 12 above 1000 MHz |
 | Tuning per band, level 2 -> 12 | ratio about 1.3 to 1.5, far above the band step, for the 20 % overlap |
-| Tuning-path bandwidth (lpf and ldo together) | a DAC level's current to VDDR -3 dB at 1.07-1.08 MHz (tt), 0.79 (ss), 1.46-1.47 (ff), 153-287 ns of group delay (docs/runs/model.md run 17, schematic); the fine path (fdac) carries the transient; delta-sigma noise at 12.5-40 MHz attenuated by 40 dB or more (-39.7 / -65.2 dB at 12.5 / 25 MHz at tt 27 C) |
+| Tuning-path bandwidth (lpf and ldo together) | a DAC level's current to VDDR -3 dB at 1.07-1.08 MHz (tt), 0.79 (ss), 1.46-1.47 (ff), 153-287 ns of group delay (docs/runs/model.md run 17, schematic); the fine path (fdac) carries the transient; the modulator's error at 12.5 and 25 MHz 39.7 and 65.2 dB down at tt 27 C (the idac's header) |
 | Detector | decision threshold (ring pair against reference pair at the mux input) within 5 ps in every mismatch sample, untrimmed, at tt, ss and ff |
 | Power | under 12 mW at 640 MHz out with OUT into 0.3 pF |
 
