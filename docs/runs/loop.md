@@ -116,3 +116,5 @@ table at the lock level, docs/model.md section 8).
 | 101 | d1bdcc5 | sim, ss, 80 MHz (loop_ss80) | as 100 | scan: band 0 729.6 ... band 15 278.8 MHz; band 1: calib_band_1 continued once, 664.144 MHz at level 7; calib_slope_1 622.946 MHz at level 4: 2.158 % a level, level 5.265, K 9 (counts 119, 147); held once: -31.7 ps (early 8 of 8), level 5.148; closed loop from -477 ps: **locked 1** (early 16, late 16; 1.75 ps, the 32 before 1.86 ps), spur_dbc **-49.92** (run 92 on the select window of before: -25.22; run 97, the change on e41c8e6: -49.59), power_mw 6.049, agree_pct 0.00 (0.00, 0.00); agree (3827c81) 0.00 % (0.00, 0.00). 13 decks, 3514 s (58.6 min; closed loop 2266 s, 57,452 / 9,898 time points) |
 | 102 | d1bdcc5 | sim, ss, 50 MHz (loop_ss50) | as 100 | scan: band 0 723.6 ... band 15 279.0 MHz; band 8: calib_band_8 391.894 MHz at level 7, calib_slope_8 405.705 MHz at level 9: 1.747 % a level, level 8.182, K 30 (counts 115, 136); held once: -24.6 ps (early 8 of 8), level 8.112; closed loop from +535 ps: **locked 1** (early 17, late 15; 2.81 ps, the 32 before 3.00 ps), spur_dbc -44.53 (run 93: -55.30), power_mw 5.374 (5.206), agree_pct 0.00 (0.00, 0.00); agree (3827c81) 0.00 % (0.00, 0.00). 12 decks, 4244 s (70.7 min; closed loop 3081 s, 68,164 / 18,595 time points) |
 | 103 | d1bdcc5 | sim, tt, 50 MHz (loop_tt50) | as 100 | scan: band 0 833.4 ... band 15 342.7 MHz; band 11: calib_band_11 407.005 MHz at level 7, calib_slope_11 392.032 MHz at level 5: 1.892 % a level, level 6.074, K 31 (counts 118, 143); held once: -20.1 ps (early 8 of 8), level 6.020; closed loop from +531 ps: **locked 1** (early 16, late 16; 3.64 ps, the 32 before 4.08 ps), spur_dbc -53.13 (run 94: -52.70; OUT's period that ends just after an injection 2507.6 ps against 2498.9 ps), power_mw 6.421 (6.235), agree_pct 0.00 (0.00, 0.00); agree (3827c81) 0.00 % (0.00, 0.00). 12 decks, 5387 s (89.8 min; closed loop 3898 s, 79,456 / 28,399 time points, 536,983 Newton iterations) |
+| 104 | d1bdcc5 | sim, ff, 80 MHz (loop_ff80) | as 100 | scan: band 0 905.8, band 5 641.5, band 10 488.8, band 15 400.3 MHz; band 5: calib_band_5 642.648 MHz at level 7, calib_slope_5 619.786 MHz at level 5: 1.828 % a level, level 6.772, K 20 (counts 117, 140); held once (run 95 held three times): -12.0 ps (early 8 of 8), level 6.720; closed loop from -430 ps: **locked 1** (early 17, late 15; 2.23 ps, the 32 before 2.86 ps), spur_dbc -46.80 (run 95: -51.74; OUT's period that ends just after an injection 1558.9 ps against 1563.0 ps), power_mw 8.875 (8.565), agree_pct 7.14 (0.9 and 1.1 x: 7.14 %); agree (3827c81) 7.14 % (7.14, 7.14). CPU: calib_op 31 + scan 493 + band 254 + dc 13 + slope 439 + align 101 + held 1092 + align 117 + closed loop 4987 + agree decks 14 s = 7548 s (125.8 min; closed loop 79,126 / 26,007 time points, 738,902 Newton iterations; run 95's closed loop 70,126 accepted, 539,106 iterations) |
+| - | d1bdcc5 | sim, ff, 50 MHz (loop_ff50) | as 100 | stopped in its slope deck after 28 minutes of wall time, to give its core to run 105 (the same circuits with the finer step): no figure |
