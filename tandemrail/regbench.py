@@ -53,7 +53,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tandemrail import deck, measure, rawfile, spice
+from tandemrail import deck, loopbench, measure, rawfile, spice
 
 PSRR_F_LO = 100e3
 PSRR_F_HI = 50e6
@@ -351,6 +351,15 @@ def prepare(s: Setup) -> None:
     deck.prepare(s.run_dir, s.parents_dir)
 
 
+# The logic's latches held at the staircase's operating point (tandemrail.loopbench.START_LATCH, with
+# xro and outbuf at the deck's top level): at ff 1.89 V -40 C, once sel had its second level
+# shifter (d1bdcc5), the ring's operating point at rest did not converge without them (dynamic
+# gmin, true gmin and source stepping failed, and ngspice's transient fallback ran the deck past
+# bench reg's 30-minute bound in the CI command's run of 6dbb6ff); with them true gmin stepping
+# converges, as bench osc's and bench loop's starts do (docs/failures/75, 83).
+STAIR_LATCH = tuple((n.replace("xmdll.", "", 1), hi) for n, hi in loopbench.START_LATCH)
+
+
 def ring_iv(s: Setup, band: int, fref_hz: float, tag: str) -> tuple[np.ndarray, ...]:
     """The ring's staircase: (VDDR steps, frequency, mean current) at one band, realignment off.
 
@@ -380,6 +389,7 @@ def ring_iv(s: Setup, band: int, fref_hz: float, tag: str) -> tuple[np.ndarray, 
         "xob VDD 0 TAPP OUT TAPN outbuf",
         ".ic v(fbp)=0 v(fbn)=1.0",
     ]
+    body += [f".ic v({n})={(vdd if hi else 0.0):.4f}" for n, hi in STAIR_LATCH]
     tmax = 1.0 / STAIR_F_MAX / STEPS_PER_RING_CYCLE
     raw = s.run_dir / f"{tag}.raw"
     saves = ["v(fbp)", "v(fbn)", "i(vring)"]

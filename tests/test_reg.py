@@ -381,3 +381,14 @@ def test_a_regulator_transient_that_stops_early_fails(tmp_path, monkeypatch):
         rb._run_ldo_deck(s, "short", "x", [], "tran 0.2n 6e-06 0 2e-09", ["v(vddr)"])
     with pytest.raises(rb.RegBenchError, match="no stop time"):
         rb._run_ldo_deck(s, "ok", "x", [], "tran 0.2n 6u 0 2n", ["v(vddr)"])
+
+
+def test_staircase_holds_the_logic_latches_at_its_operating_point():
+    # the ring staircase's deck has xro and outbuf at its top level: bench loop's and bench osc's
+    # latch state, every node of it, with the mdll level stripped
+    from tandemrail import loopbench
+    names = [n for n, _ in rb.STAIR_LATCH]
+    assert len(names) == len(loopbench.START_LATCH)
+    assert "xro.xsel.wlsn" in names and "xro.xsel.lsn" in names and "xob.lsn" in names
+    assert all(not n.startswith("xmdll.") for n in names)
+    assert dict(rb.STAIR_LATCH)["xro.xsel.q1"] == 0

@@ -98,27 +98,29 @@ Calibration by simulation at the corner (band scan from a known operating point,
 continuing the running ring, the tuning path's DC table, the gain trim's K, a realigned deck with
 the step held at zero), then the closed loop with mdll_ctrl itself in d_cosim (start-up bypass,
 16 blanked cycles, acquisition gear, accumulator, modulator, fine path, lock watch), 170 reference
-cycles with a 0.1 % reference step after the lock window. The figures are of development runs
-(`signoff sim` of a copy of signoff/mdll.toml with a longer loop bound, docs/runs/loop.md), not of
-a CI run: a loop run takes 45 to 130 minutes of CPU, more than the CI command's bound (README).
+cycles with a 0.1 % reference step after the lock window. The figures are of development runs on
+the select window of d1bdcc5 (`signoff sim` of a copy of signoff/mdll.toml with a 300-minute loop
+bound, docs/runs/loop.md runs 100-105), not of a CI run: a loop run takes 58 to 126 minutes of
+simulator CPU on the development machine under load, past the CI command's 45-minute bound
+(README). Agreement: the model at the calibration's open-loop gain and the DC table at the lock
+level (`python3 -m tandemrail.agree` on each run's folder, docs/model.md section 8).
 
-| Corner, fref | Run | Locked | Last 32 cycles: early / late, mean edge error (32 before) | Spur at fout +- fref | Power | Agreement with the model |
+| Corner, fref | Run | Locked | Last 32 cycles: early / late, mean edge error (32 before) | Spur at fout +- fref | Power | Agreement (0.9 / 1.1 x gain) |
 |---|---|---|---|---|---|---|
-| tt, 80 MHz | 91 | 1 | 16 / 16, 1.73 ps (1.87 ps) | -63.31 dBc | 6.925 mW | 0.00 % (afterwards, on its trace) |
-| tt, 80 MHz | 64 | 1 | 20 / 12, 1.46 ps (1.44 ps) | -57.69 dBc | 6.924 mW | (the model of then) |
-| tt, 80 MHz | 65 | 1 | 19 / 13, 1.59 ps (2.45 ps) | -68.90 dBc | 6.926 mW | 0.00 % |
-| tt, 50 MHz | 94 | 1 | 17 / 15, 3.40 ps (3.79 ps) | -52.70 dBc | 6.235 mW | (the model of then) |
-| ss, 80 MHz | 92 | 1 | 16 / 16, 2.66 ps (3.05 ps) | **-25.22 dBc** | 5.791 mW | (the model of then) |
-| ss, 50 MHz | 93 | 1 | 16 / 16, 2.96 ps (3.95 ps) | -55.30 dBc | 5.206 mW | (the model of then) |
-| ff, 80 MHz | 95 | 1 | 18 / 14, 1.71 ps (1.84 ps) | -51.74 dBc | 8.565 mW | (the model of then) |
-| ff, 50 MHz | 63 | 1 | 16 / 16, 6.11 ps (7.22 ps) | -56.46 dBc | 7.818 mW | 22.22 % (limit 20) |
+| tt, 80 MHz | 100 | 1 | 18 / 14, 1.69 ps (2.32 ps) | -45.24 dBc | 7.228 mW | 0.00 % (0.00 / 0.00) |
+| tt, 50 MHz | 103 | 1 | 16 / 16, 3.64 ps (4.08 ps) | -53.13 dBc | 6.421 mW | 0.00 % (0.00 / 0.00) |
+| ss, 80 MHz | 101 | 1 | 16 / 16, 1.75 ps (1.86 ps) | -49.92 dBc | 6.049 mW | 0.00 % (0.00 / 0.00) |
+| ss, 50 MHz | 102 | 1 | 17 / 15, 2.81 ps (3.00 ps) | -44.53 dBc | 5.374 mW | 0.00 % (0.00 / 0.00) |
+| ff, 80 MHz | 104 | 1 | 17 / 15, 2.23 ps (2.86 ps) | -46.80 dBc | 8.875 mW | 7.14 % (7.14 / 7.14) |
+FF50_DS_ROW
 
 Power counts the 1.8 V rail over the lock window; the row power holds tt 80 MHz (limit 12 mW).
-The spur at ss 80 MHz misses the -35 dBc row: at ss 125 C the select window closes after the
-ring's next edge and the period after each injection is 92 ps long (docs/failures/87); a change
-staged in docs/candidates gave -49.59 dBc there (run 97). Runs 91-95 ran the logic that
-recalibrated on a run of 32 equal decisions (docs/failures/84); the present logic re-acquires, and
-acts the same before the reference step. Plots: docs/plots/lock_transient_*.png (runs 91-94).
+On the select window of before (runs 62-65, 91-96) the spur at ss 80 MHz missed at -25.22 dBc
+(the window closed after the ring's next edge, docs/failures/87); the window of d1bdcc5 puts every
+point at -44.53 dBc or better, at the cost of 5 to 24 dB at tt 80, ss 50 and ff 80 MHz (the
+window's opening kicks the mux output: at tt 80 MHz the cycle after each injection ends 10.6 ps
+early) and 0.17 to 0.31 mW. Plots: docs/plots/lock_transient_*.png and step_response_*.png
+(runs 100-105).
 
 ## Fine path (fdac and rtl/fine.sv)
 
