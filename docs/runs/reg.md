@@ -71,3 +71,10 @@ Runs 21-29 are of e5 (the same circuit without the minimum load, CSS 26 um or, f
 soft start on, 25.3 um); the committed regulator is g5, runs 31-34. The recovery aims (within
 0.4 mV 100 ns after a +-5 % step, within 2 mV 150 ns after the ring's start) are met on these
 development decks at every point; they are datasheet lines, not rows.
+
+## 2026-12-20: the staircase with the logic's latches held
+
+| Tree | Command | Figures (dropout, least PSRR, load step, soft start) |
+|---|---|---|
+| 6dbb6ff (the CI command's run) | `bash .ci/run`, bench reg | tt 38.66 mV, 42.96 dB, 22.837 mV, 4.415 us; ss 34.38 mV, 40.69 dB, 32.723 mV, 5.318 us; ff: no value, ring_iv's operating point fell back to ngspice's transient op and the run passed the 30-minute bound (docs/failures/93) |
+| a4a9693 | `signoff sim signoff/mdll.toml reg -j 3` (build/dev/runs/s3/fin/reg), schematic | tt 38.66 mV, 42.96 dB, 22.837 mV, 4.415 us; ss 34.38 mV, 40.69 dB, 32.723 mV, 5.318 us; ff 55.78 mV, 42.69 dB, 16.894 mV, 3.523 us |
