@@ -17,7 +17,7 @@ level shifter more tipped the ff -40 C operating point out of Newton's reach.
 Fix (a4a9693): ring_iv holds the latch state of bench loop and bench osc (tandemrail.loopbench's
 START_LATCH, with xro and outbuf at the deck's top level: regbench.STAIR_LATCH) as .ic at its
 operating point. A copy of the failing deck with them: true gmin stepping completed, and the
-staircase ran in about 7 minutes of wall time beside 9 other simulations. `signoff sim
+whole staircase took 141 s of CPU. `signoff sim
 signoff/mdll.toml reg -j 3` on a4a9693 (build/dev/runs/s3/fin/reg): tt dropout 38.66 mV, least
 PSRR 42.96 dB, load step 22.837 mV, soft start 4.415 us; ss 34.38 mV, 40.69 dB, 32.723 mV, 5.318
 us; ff 55.78 mV, 42.69 dB, 16.894 mV, 3.523 us, the three corners in some 6 minutes of wall time.
