@@ -4,8 +4,9 @@ Run: the CI command's run of 6dbb6ff (`bash .ci/run` on a clean clone, 2026-12-2
 (1.89 V, -40 C), schematic. Its first deck, ring_iv (xro with bbpd and outbuf at the deck's top
 level, VDDR a bench staircase from 0.7 V, band 3), logged dynamic gmin, true gmin and source
 stepping failed and "Transient op started": ngspice's transient fallback for the operating point.
-The deck was still in it past the bench's 30-minute bound, so bench reg gave no value at ff, an
-error that no open row covers (SIGNOFF FAIL). At tt and ss the same deck converged; the tree of
+The deck was still in it past the bench's 30-minute bound, so bench reg gave no value at ff:
+its rows (reg_dropout, reg_psrr, reg_load_step, reg_soft_start) are stretch rows with no limit,
+so signoff noted them "not measured" at ff, and the spec check still ended OPEN. At tt and ss the same deck converged; the tree of
 f4f08d4 (before d1bdcc5) had converged at ff too (its CI runs gave bench reg's ff figures).
 
 Cause: d1bdcc5 gave sel a second level shifter, on the mux outputs. With the ring at rest its
