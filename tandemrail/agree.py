@@ -638,7 +638,8 @@ def gain_lines(res: dict) -> list[str]:
 def main(argv=None) -> int:
     """python3 -m tandemrail.agree RUN_FOLDER [OUT.json]: `compare` on a bench loop run's folder
     (its trace.json, completed from the folder by `complete_from_folder`), printed at the ring's
-    gain and at SENSITIVITY's factors; OUT.json, where given, gets the completed trace."""
+    gain and at SENSITIVITY's factors; OUT.json, where given, gets the completed trace with the
+    model's code after the step and the comparison's record."""
     import json
     import sys
     args = sys.argv[1:] if argv is None else argv
@@ -647,10 +648,14 @@ def main(argv=None) -> int:
         return 2
     folder = Path(args[0])
     tr = complete_from_folder(json.loads((folder / "trace.json").read_text()), folder)
+    res = compare(inputs_from_trace(tr))
     if len(args) == 2:
+        # the completed trace with this comparison's model code and record, as the bench writes
+        # them (benches/loop.py report_model), for tandemrail.plots
+        tr["code_model_after_step"] = [float(c) for c in res["codes"]]
+        tr["agreement"] = record(res)
         Path(args[1]).parent.mkdir(parents=True, exist_ok=True)
         Path(args[1]).write_text(json.dumps(tr))
-    res = compare(inputs_from_trace(tr))
     ring = res["ring_gain"]
     print(f"{folder}: corner {tr.get('corner')}, {tr['fref_mhz']:g} MHz")
     print("  run's code after the step:   " + " ".join(f"{c:.0f}" for c in res["code_run"]))

@@ -589,8 +589,12 @@ def test_an_older_record_is_completed_from_its_folder(monkeypatch, tmp_path):
         full["ring_gain"]["ratio_to_calibration"], rel=1e-3)
     assert res["agree_pct"] == full["agree_pct"]
     assert agree.main([str(tmp_path), str(tmp_path / "out" / "trace.json")]) == 0
-    assert json.loads((tmp_path / "out" / "trace.json").read_text()) == json.loads(
-        json.dumps(done))
+    out = json.loads((tmp_path / "out" / "trace.json").read_text())
+    # the completed trace, with the model's code and the comparison's record as the bench writes
+    assert {k: v for k, v in out.items() if k not in ("code_model_after_step", "agreement")} \
+        == json.loads(json.dumps(done))
+    assert out["code_model_after_step"] == [float(c) for c in res["codes"]]
+    assert out["agreement"]["agree_pct"] == res["agree_pct"]
     # a folder without the calibration's record cannot give the model's gain
     (tmp_path / "calibration.json").unlink()
     with pytest.raises(agree.AgreeError):
