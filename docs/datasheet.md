@@ -9,9 +9,8 @@ phase-domain model (tandemrail/model.py, docs/model.md) fed by block measurement
 at the same corner; its jitter figures are estimates (ngspice's devices are silent in transient).
 **RTL**: the logic in Icarus. Nothing here comes from an extracted layout: the ring is not drawn yet.
 
-"The CI run" below is `bash .ci/run` on a clean clone of commit 3fb847b (2026-12-19, 8 cores),
-the earlier design's, unless a section names another run; the README's Results give the present
-design's figures from the CI command's run of d510f8d and from development runs.
+"The CI run" below is `bash .ci/run` on a clean clone of commit 6dbb6ff (2026-12-20, the 8-core
+development machine), the present design's, unless a section names another run.
 
 ## Tuning range (bench osc, schematic, the CI run)
 
@@ -20,15 +19,15 @@ in the loop. Corner = process and supply of tt (1.8 V), ss (1.71 V), ff (1.89 V)
 
 | Point | Slowest band at level 2 | Fastest band at level 12 | Least overlap of adjacent bands |
 |---|---|---|---|
-| tt, -40 C | 305.65 MHz | 901.80 MHz | 97.55 % |
-| tt, 125 C | 289.90 MHz | 833.55 MHz | 155.83 % |
-| ss, -40 C | 261.72 MHz | 846.21 MHz | 50.76 % |
-| ss, 125 C | 245.12 MHz | 765.63 MHz | 103.55 % |
-| ff, -40 C | 354.11 MHz | 952.59 MHz | 106.77 % |
-| ff, 125 C | 339.73 MHz | 897.26 MHz | 179.89 % |
+| tt, -40 C | 308.01 MHz | 913.26 MHz | 90.69 % |
+| tt, 125 C | 294.13 MHz | 849.42 MHz | 150.76 % |
+| ss, -40 C | 263.02 MHz | 858.68 MHz | 57.29 % |
+| ss, 125 C | 248.05 MHz | 780.98 MHz | 104.01 % |
+| ff, -40 C | 358.45 MHz | 966.00 MHz | 107.02 % |
+| ff, 125 C | 345.80 MHz | 916.19 MHz | 175.27 % |
 
-Every point meets all three rows; the least margins are f_low at ff -40 C (354.11 MHz against at most
-400, 11 %) and the overlap at ss -40 C (50.76 % against 20). The bench starts the ring from its
+Every point meets all three rows; the least margins are f_low at ff -40 C (358.45 MHz against at most
+400, 10 %) and the overlap at ss -40 C (57.29 % against 20). The bench starts the ring from its
 symmetric operating point found from a known state of the logic's latches (docs/failures/75). The
 tuning curves of the development runs of docs/runs/osc.md are docs/plots/tuning_six_points.png.
 VCTRL is about two gate voltages of an nfet_01v8_lvt
@@ -43,9 +42,9 @@ samples a corner, untrimmed.
 
 | Corner | Offset, magnitude, worst of 30 | Samples above 5 ps |
 |---|---|---|
-| tt | 2.165 ps | 0 of 30 |
-| ss | 3.334 ps | 0 of 30 |
-| ff | 1.794 ps | 0 of 30 |
+| tt | 2.154 ps | 0 of 30 |
+| ss | 3.350 ps | 0 of 30 |
+| ff | 1.787 ps | 0 of 30 |
 
 Without mismatch the threshold stays within 2 ps of its band-7, 1.2 V value at 1.2 and 1.35 V
 except at ss -40 C band 15 (3.1 to 4.2 ps off); at VDDR 1.0 V it moves by up to 4.72 ps; the tails
@@ -55,30 +54,34 @@ docs/runs/detector.md). bbpd draws about 1.24 mA (2.2 mW) at tt.
 ## Regulator
 
 The regulator's own section (dropout, PSRR curve, load step, soft start, recovery at every corner
-and both temperature ends) is docs/regulator.md. The CI run's bench reg, schematic:
+and both temperature ends) is docs/regulator.md. Bench reg, schematic: tt and ss from the CI run;
+ff from `signoff sim signoff/mdll.toml reg` on a4a9693 (in the CI run the ring staircase's
+operating point at ff -40 C fell back to ngspice's transient op and passed the bench's bound,
+docs/failures/93; a4a9693 holds the logic's latches there, and its tt and ss figures equal the CI
+run's):
 
 | Corner | Dropout | Least PSRR, 100 kHz-50 MHz | Load step 400 <-> 640 MHz ring | Soft start, EN to 90 % |
 |---|---|---|---|---|
-| tt 27 C | 35.86 mV | 43.15 dB | 23.03 mV | 4.42 us |
-| ss 125 C | 32.95 mV | 40.94 dB | 33.01 mV | 5.32 us |
-| ff -40 C | 52.79 mV | 42.51 dB | 17.05 mV | 3.53 us |
+| tt 27 C | 38.66 mV | 42.96 dB | 22.837 mV | 4.415 us |
+| ss 125 C | 34.38 mV | 40.69 dB | 32.723 mV | 5.318 us |
+| ff -40 C | 55.78 mV | 42.69 dB | 16.894 mV | 3.523 us |
 
 ## Jitter, bandwidth and lock time (bench model: model estimates, the CI run)
 
 | Corner, fref | Random jitter, 10 kHz-40 MHz | Supply-induced jitter, 20 mVpp | Tracking bandwidth | Lock from reset |
 |---|---|---|---|---|
-| tt, 80 MHz | 2.86 ps rms | 10.05 ps pp | 0.535 MHz | 16.93 us |
-| tt, 50 MHz | 4.94 ps rms | 19.13 ps pp | 0.708 MHz | 24.12 us |
-| ss, 80 MHz | 2.68 ps rms | 7.71 ps pp | 0.402 MHz | 17.01 us |
-| ss, 50 MHz | 4.49 ps rms | 16.78 ps pp | 0.570 MHz | 25.80 us |
-| ff, 80 MHz | 3.15 ps rms | 10.77 ps pp | 0.488 MHz | 15.96 us |
-| ff, 50 MHz | 5.81 ps rms | 18.38 ps pp | 0.756 MHz | 23.86 us |
+| tt, 80 MHz | 2.65 ps rms | 7.04 ps pp | 0.471 MHz | 16.11 us |
+| tt, 50 MHz | 4.48 ps rms | 9.88 ps pp | 0.607 MHz | 24.06 us |
+| ss, 80 MHz | 2.48 ps rms | 5.32 ps pp | 0.357 MHz | 16.45 us |
+| ss, 50 MHz | 4.17 ps rms | 5.55 ps pp | 0.473 MHz | 24.62 us |
+| ff, 80 MHz | 2.92 ps rms | 9.09 ps pp | 0.554 MHz | 15.18 us |
+| ff, 50 MHz | 5.30 ps rms | 12.16 ps pp | 0.721 MHz | 23.88 us |
 
 Lock time counts from reset release: bias 32 reference cycles, the regulator's soft start 512
 (6.4 us at 80 MHz, 1.2 times the regulator's 5.32 us at ss), the band search (32-cycle windows),
 the gain trim with its preset through the tuning path's measured shape, 16 blanked cycles after
 the accumulator's load, then acquisition and the lock detector's window (docs/logic.md; at ss 50
-MHz 32 + 512 + 192 + 309 + 245 cycles).
+MHz 24.62 us, 1231 reference cycles).
 
 The supply figure holds the tuning path's transfer with its phase and the output buffer's and the
 reference path's delay slopes (docs/model.md, section 4). Phase noise by source:
@@ -87,7 +90,7 @@ docs/runs/model.md run 12, on an earlier tree).
 
 ## Logic (bench rtl, RTL around the model's plant)
 
-The CI run met both of the logic's rows: 22 cases, 0 failures: lock at 50, 65 and 80 MHz from reset,
+The CI run met both of the logic's rows: 29 cases, 0 failures: lock at 50, 65 and 80 MHz from reset,
 references out of range raising cal_fail, a reference step with loss of lock, the registers, the
 gain trim's rule at both rates, a reset test with every output known. States, timing and the
 register map: docs/logic.md.
