@@ -46,7 +46,7 @@ outputs (d1bdcc5, docs/failures/87). Two kinds of run stand behind its figures:
 
 The closed loop on transistors (schematic), development runs on the select window of d1bdcc5
 (runs 100-104; run 105 also with the realigned and settle decks' step of 44.6 ps at 50 MHz,
-ba0c3e3); agree_pct from the model at the calibration's open-loop gain and the DC table at the
+ba0c3e3; at the other 50 MHz points the step was still 71.4 ps); agree_pct from the model at the calibration's open-loop gain and the DC table at the
 lock level (3827c81, `python3 -m tandemrail.agree RUN_FOLDER` on each run's folder):
 
 | point | band, level, K | locked (early / late of the last 32, mean edge error, the 32 before) | spur_dbc | power_mw | agree_pct (0.9 / 1.1 x gain) | CPU | run |
@@ -56,19 +56,24 @@ lock level (3827c81, `python3 -m tandemrail.agree RUN_FOLDER` on each run's fold
 | ss 80 MHz | 1, 5.148, 9 | 1 (16 / 16, 1.75 ps, 1.86 ps) | -49.92 | 6.049 | 0.00 (0.00 / 0.00) | 58.6 min | 101 |
 | ss 50 MHz | 8, 8.112, 30 | 1 (17 / 15, 2.81 ps, 3.00 ps) | -44.53 | 5.374 | 0.00 (0.00 / 0.00) | 70.7 min | 102 |
 | ff 80 MHz | 5, 6.720, 20 | 1 (17 / 15, 2.23 ps, 2.86 ps) | -46.80 | 8.875 | 7.14 (7.14 / 7.14) | 125.8 min | 104 |
-FF50_ROW
+| ff 50 MHz | 15, 7.057, 49 | 1 (15 / 17, 6.56 ps, 5.90 ps) | -45.93 | 8.013 | 16.67 (33.33 / 28.57) | 176.7 min | 105 |
 
 Every loop row of the limits file is met at every point in these runs (lock_typical and power
 hold tt 80 MHz: 7.228 mW against 12). The spur at ss 80 MHz, -25.22 dBc on the select window of
-before (run 92), is -49.92 dBc; elsewhere the new window costs 0.4 to 24 dB of spur (tt 80 MHz
--68.90 before, run 65: the injected cycle now ends 10.6 ps early, the window's opening kicking the
-mux output) and 0.1 to 0.3 mW, still 9.5 dB or more inside -35 dBc (signoff/pending,
-design-select-window-late). At 80 MHz and at tt and ss 50 MHz the 0.1 % step is still being taken
-up at K a cycle 30 cycles after it, by the model and the transistors alike, so agree_pct reads
-0.00 there; FF50_AGREE Lock transients (edge error and integral code a reference cycle, the lock
+before (run 92), is -49.92 dBc; the new window's opening kicks the mux output (at tt 80 MHz the
+cycle after each injection ends 10.6 ps early), which costs 24 dB of spur at tt 80 MHz (-68.90
+before, run 65), 5 to 11 dB at ss 50, ff 80 and ff 50 MHz, nothing at tt 50 MHz, and 0.17 to 0.31
+mW; every point stays 9.5 dB or more inside -35 dBc (signoff/pending, design-select-window-late).
+At tt and ss, both references, the 0.1 % step is still being taken up at K a cycle 30 cycles after
+it, by the model and the transistors alike, so agree_pct reads 0.00 there; at ff 80 MHz the code
+turns at cycle 25 (7.14 %); at ff 50 MHz it turns inside the 30 cycles and reads 16.67 % (the
+bench of ae51199 printed 33.33 % with the model at the calibration's slope), 28.57-33.33 % at 0.9
+and 1.1 times the gain: a fragile pass, the model leaving out the realigned period's own
+sensitivity to VDDR (docs/failures/88). Lock transients (edge error and integral code a reference cycle, the lock
 window shaded, the step marked) and step responses (transistors against the model):
 docs/plots/lock_transient_<corner>_<fref>MHz.png and step_response_<corner>_<fref>MHz.png from
-these runs.
+these runs (`python3 -m tandemrail.agree RUN_FOLDER OUT/trace.json`, then `python3 -m
+tandemrail.plots OUT docs/plots`).
 
 What the CI command's run measured (schematic unless named; "every corner" is tt 1.8 V 27 C, ss
 1.71 V 125 C, ff 1.89 V -40 C, and the range rows run each corner at -40 C and 125 C):
@@ -93,6 +98,18 @@ estimated wire loads; no block is drawn or extracted yet), **model** (the phase-
 tandemrail/model.py fed by block measurements on the schematic at the same corner: every jitter
 figure from it is an estimate), or **RTL** (the logic in Icarus around the model's plant). Every
 row not met, and every part not built, is on the open list signoff/pending, which says why.
+
+Planted faults listed in signoff/mdll.toml, each a patch applied to a copy: the band search's
+comparison reversed (row logic_bench), one crossing comparator's mirror narrowed (row
+detector_offset), the post filter's second capacitor returned to VDD (row supply_jitter). In the
+CI command's run of 6dbb6ff: FAULTS_RESULT
+
+Other plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc,
+docs/runs/osc.md), docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (phase noise
+by source, model), docs/plots/psrr_corners.png (PSRR of the regulator of commit 7199ea8, before its
+rework: the present regulator's figures are in docs/regulator.md). Records of every attempt:
+docs/runs/; design failures: docs/failures/; the logic: docs/logic.md; the model: docs/model.md;
+the regulator's datasheet section: docs/regulator.md; the datasheet: docs/datasheet.md.
 
 ## Two commands
 

@@ -115,7 +115,7 @@ level (`python3 -m tandemrail.agree` on each run's folder, docs/model.md section
 | ss, 80 MHz | 101 | 1 | 16 / 16, 1.75 ps (1.86 ps) | -49.92 dBc | 6.049 mW | 0.00 % (0.00 / 0.00) |
 | ss, 50 MHz | 102 | 1 | 17 / 15, 2.81 ps (3.00 ps) | -44.53 dBc | 5.374 mW | 0.00 % (0.00 / 0.00) |
 | ff, 80 MHz | 104 | 1 | 17 / 15, 2.23 ps (2.86 ps) | -46.80 dBc | 8.875 mW | 7.14 % (7.14 / 7.14) |
-FF50_DS_ROW
+| ff, 50 MHz | 105 | 1 | 15 / 17, 6.56 ps (5.90 ps) | -45.93 dBc | 8.013 mW | 16.67 % (33.33 / 28.57) |
 
 Power counts the 1.8 V rail over the lock window; the row power holds tt 80 MHz (limit 12 mW).
 On the select window of before (runs 62-65, 91-96) the spur at ss 80 MHz missed at -25.22 dBc
