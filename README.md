@@ -37,7 +37,10 @@ outputs (d1bdcc5, docs/failures/87). Two kinds of run stand behind its figures:
 
 - **The CI command's run** (`bash .ci/run` on a clean clone of 6dbb6ff beside ../shared, an empty
   HOME, 2026-12-20 from 20:59, the 8-core development machine carrying one to three other
-  simulations): CI_VERDICT
+  simulations): pytest 477 passed, `signoff lock` PASS, `signoff run signoff/mdll.toml` **SIGNOFF
+  OPEN** (spec: 10 of 20 items passed, the rest on the open list; faults 3 of 3 caught) and
+  `signoff run signoff/xro.toml` SIGNOFF OPEN (the ring is not drawn): 138.1 minutes of wall time,
+  541 CPU-minutes of user and system time.
 - **Development runs of bench loop** (`signoff sim` of a copy of signoff/mdll.toml whose loop
   bound is 300 minutes; docs/runs/loop.md runs 100-105), because a loop run takes 58 to 126
   minutes of simulator CPU on this machine under load and the bench's bound is 45 minutes: in the
@@ -102,7 +105,8 @@ row not met, and every part not built, is on the open list signoff/pending, whic
 Planted faults listed in signoff/mdll.toml, each a patch applied to a copy: the band search's
 comparison reversed (row logic_bench), one crossing comparator's mirror narrowed (row
 detector_offset), the post filter's second capacitor returned to VDD (row supply_jitter). In the
-CI command's run of 6dbb6ff: FAULTS_RESULT
+CI command's run of 6dbb6ff all three were caught (1799 s): logic_bench 6 failures, supply_jitter
+192.49 ps at ff 50 MHz, detector_offset 29.635 ps at ss.
 
 Other plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc,
 docs/runs/osc.md), docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (phase noise
@@ -122,14 +126,14 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
     bash .ci/run           # the tests: installs what is used, then `make test` (pytest, then
                            # `signoff run` whole on every configuration in signoff/)
 
-`make test` is the test command that CI runs. CI time: the earlier design's run took 66.7 minutes
-(4003 s) on 8 cores and 335 CPU-minutes of user time. The present design holds some 600
-CPU-minutes: a bench loop run 45 to 130 minutes of simulator CPU (docs/runs/loop.md runs 62-64, 91-95),
-a bench osc point 19 to 33 (docs/runs/osc.md runs 40-49), bench model 2 to 5 a point, bench
-detector some 15 s a sample. On 8 cores that is over 75 minutes at the least, and on two cores
-some 300 minutes, against CI's 120; the CI command's run of d510f8d took 108.6 minutes of wall time (320 CPU-minutes of user time) on
-a machine shared with 8 to 16 other simulations and stopped its loop runs at once, so it is no
-timing of the whole configuration. No two-core run was made (signoff/pending, ci-time-2-cores).
+`make test` is the test command that CI runs. CI time: the CI command's run of 6dbb6ff on the 8-core
+development machine (one to three other simulations beside it) took 138.1 minutes of wall time
+and 541 CPU-minutes (user and system): bench osc 25 to 55 CPU-minutes a point (ff -40 C the
+longest), bench detector some 35 s a sample, bench model some 6 minutes a point, the six loop runs
+45 minutes each up to their bound, the faults 30 minutes. On two cores that is some 270 minutes,
+over CI's 120; the earlier design's run of 3fb847b took 66.7 minutes and 335 CPU-minutes. No
+two-core run was made (signoff/pending, ci-time-2-cores). A whole loop run to its figures takes 58
+to 177 CPU-minutes on this machine under load (docs/runs/loop.md runs 100-105).
 
 ## Sign-off
 
