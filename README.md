@@ -129,7 +129,7 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
 `make test` is the test command that CI runs. CI time: the CI command's run of 6dbb6ff on the 8-core
 development machine (one to three other simulations beside it) took 138.1 minutes of wall time
 and 541 CPU-minutes (user and system): bench osc 25 to 55 CPU-minutes a point (ff -40 C the
-longest), bench detector some 35 s a sample, bench model some 6 minutes a point, the six loop runs
+longest), bench detector some 35 s a sample, bench model 4.5 to 7 minutes of wall time a point, the six loop runs
 45 minutes each up to their bound, the faults 30 minutes. On two cores that is some 270 minutes,
 over CI's 120; the earlier design's run of 3fb847b took 66.7 minutes and 335 CPU-minutes. No
 two-core run was made (signoff/pending, ci-time-2-cores). A whole loop run to its figures takes 58
