@@ -42,7 +42,7 @@ outputs (d1bdcc5, docs/failures/87). Two kinds of run stand behind its figures:
   `signoff run signoff/xro.toml` SIGNOFF OPEN (the ring is not drawn): 138.1 minutes of wall time,
   541 CPU-minutes of user and system time.
 - **Development runs of bench loop** (`signoff sim` of a copy of signoff/mdll.toml whose loop
-  bound is 300 minutes; docs/runs/loop.md runs 100-105), because a loop run takes 58 to 126
+  bound is 300 minutes; docs/runs/loop.md runs 100-105), because a loop run takes 58 to 177
   minutes of simulator CPU on this machine under load and the bench's bound is 45 minutes: in the
   CI command's run every loop run stops at the bound, and signoff reports it as an error under the
   loop rows' open entries (signoff/pending), so those rows have no CI figure.

@@ -103,7 +103,7 @@ the step held at zero), then the closed loop with mdll_ctrl itself in d_cosim (s
 16 blanked cycles, acquisition gear, accumulator, modulator, fine path, lock watch), 170 reference
 cycles with a 0.1 % reference step after the lock window. The figures are of development runs on
 the select window of d1bdcc5 (`signoff sim` of a copy of signoff/mdll.toml with a 300-minute loop
-bound, docs/runs/loop.md runs 100-105), not of a CI run: a loop run takes 58 to 126 minutes of
+bound, docs/runs/loop.md runs 100-105), not of a CI run: a loop run takes 58 to 177 minutes of
 simulator CPU on the development machine under load, past the CI command's 45-minute bound
 (README). Agreement: the model at the calibration's open-loop gain and the DC table at the lock
 level (`python3 -m tandemrail.agree` on each run's folder, docs/model.md section 8).
