@@ -1532,13 +1532,11 @@ def cycle_vddr(raw_path: Path, ref_edges_s) -> list:
         if not (t[0] <= a < b <= t[-1]):
             raise LoopBenchError(f"the reference cycle {a * 1e9:.3f} to {b * 1e9:.3f} ns lies "
                                  f"outside {raw_path.name}'s waveform")
-        sel = (t > a) & (t < b)
-        tt = np.concatenate([[a], t[sel], [b]])
-        xx = np.concatenate([[np.interp(a, t, x)], x[sel], [np.interp(b, t, x)]])
-        if sel.sum() < 2:
+        inside = int(((t > a) & (t < b)).sum())
+        if inside < 2:
             raise LoopBenchError(f"the reference cycle ending at {b * 1e9:.3f} ns holds "
-                                 f"{int(sel.sum())} points of {raw_path.name}")
-        out.append(float(np.trapezoid(xx, tt) / (b - a)))
+                                 f"{inside} points of {raw_path.name}")
+        out.append(measure.window_mean(t, x, a, b))
     return out
 
 
@@ -1568,11 +1566,7 @@ def settle_vddr(raw_path: Path) -> float:
     if len(e) < n + 1:
         raise LoopBenchError(f"{raw_path.name} holds {len(e)} rising ring edges, {n + 1} needed")
     a, b = float(e[-1 - n]), float(e[-1])
-    x = v["v(xmdll.vddr)"]
-    sel = (t > a) & (t < b)
-    tt = np.concatenate([[a], t[sel], [b]])
-    xx = np.concatenate([[np.interp(a, t, x)], x[sel], [np.interp(b, t, x)]])
-    return float(np.trapezoid(xx, tt) / (b - a))
+    return measure.window_mean(t, v["v(xmdll.vddr)"], a, b)
 
 
 def calib_ring_gain(run_dir: Path, cal: dict) -> dict:

@@ -513,6 +513,18 @@ def spur_dbc(t, v, fref_hz: float, fout_hz: float, n_periods: int = SPUR_MIN_PER
 
 # ---------------------------------------------------------------------------------------- power
 
+def window_mean(t, x, t_start: float, t_stop: float) -> float:
+    """The mean of x(t) over [t_start, t_stop] inside the record: the trapezoidal integral between
+    the record's points, the window's ends interpolated, divided by the window (exact for the
+    simulator's piecewise-linear waveform). The caller checks that the window lies in the record."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    inner = (t > t_start) & (t < t_stop)
+    tt = np.concatenate(([t_start], t[inner], [t_stop]))
+    xx = np.concatenate(([np.interp(t_start, t, x)], x[inner], [np.interp(t_stop, t, x)]))
+    return float(np.sum(0.5 * (xx[1:] + xx[:-1]) * np.diff(tt)) / (t_stop - t_start))
+
+
 def power_mw(t, i_supply, vdd, t_start: float, t_stop: float) -> float:
     """Mean power (mW) delivered by a supply source over [t_start, t_stop].
 
@@ -546,11 +558,7 @@ def power_mw(t, i_supply, vdd, t_start: float, t_stop: float) -> float:
         raise MeasureError(f"window [{t_start:.6g}, {t_stop:.6g}] s is not inside the record "
                            f"[{t[0]:.6g}, {t[-1]:.6g}] s")
     t_start, t_stop = max(t_start, float(t[0])), min(t_stop, float(t[-1]))
-    p = -u * i                                     # power delivered by the source, W
-    inner = (t > t_start) & (t < t_stop)
-    tt = np.concatenate(([t_start], t[inner], [t_stop]))
-    pp = np.concatenate(([np.interp(t_start, t, p)], p[inner], [np.interp(t_stop, t, p)]))
-    mean_w = float(np.sum(0.5 * (pp[1:] + pp[:-1]) * np.diff(tt)) / (t_stop - t_start))
+    mean_w = window_mean(t, -u * i, t_start, t_stop)   # power delivered by the source, W
     if mean_w < 0:
         raise MeasureError(f"the source absorbs {-mean_w * 1e3:.4g} mW on average: i_supply must "
                            "be ngspice's branch current of the supply source (negative when it "

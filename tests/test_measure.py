@@ -877,3 +877,11 @@ def test_first_node_voltages_reads_the_start_of_the_last_plot(tmp_path):
     assert v["mid"] == pytest.approx(0.75, abs=1e-9)
     assert v["xd.c"] == pytest.approx(0.375, abs=1e-9)
     assert not any(k.startswith("i(") or "#" in k for k in v)
+
+
+def test_window_mean_of_a_ramp_with_interpolated_ends():
+    t = np.linspace(0.0, 10e-9, 11)
+    x = 1.0 + 1e8 * t                  # 1.0 to 2.0 V
+    # a window between the record's points: the mean of a ramp is its value at the middle
+    assert measure.window_mean(t, x, 2.5e-9, 7.5e-9) == pytest.approx(1.5, rel=1e-12, abs=0)
+    assert measure.window_mean(t, x, 0.0, 10e-9) == pytest.approx(1.5, rel=1e-12, abs=0)
