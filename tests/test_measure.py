@@ -22,7 +22,7 @@ from tandemrail.measure import (MeasureError, agree_pct, check_ring_edges, cross
                                 crossings_diff, decisions_for_edges, edge_errors, lock_decision,
                                 power_mw, settled_approach, settled_frequency,
                                 sidebands_from_spectrum, spur_dbc,
-                                spur_sidebands)
+                                spur_sidebands, window_mean)
 from tandemrail.rawfile import RawFileError, check_stop, read, read_plots, read_raw
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -883,5 +883,5 @@ def test_window_mean_of_a_ramp_with_interpolated_ends():
     t = np.linspace(0.0, 10e-9, 11)
     x = 1.0 + 1e8 * t                  # 1.0 to 2.0 V
     # a window between the record's points: the mean of a ramp is its value at the middle
-    assert measure.window_mean(t, x, 2.5e-9, 7.5e-9) == pytest.approx(1.5, rel=1e-12, abs=0)
-    assert measure.window_mean(t, x, 0.0, 10e-9) == pytest.approx(1.5, rel=1e-12, abs=0)
+    assert window_mean(t, x, 2.5e-9, 7.5e-9) == pytest.approx(1.5, rel=1e-12, abs=0)
+    assert window_mean(t, x, 0.0, 10e-9) == pytest.approx(1.5, rel=1e-12, abs=0)
