@@ -425,7 +425,7 @@ def _registers(w: Watched) -> tuple:
 def _start_level(inp: Inputs) -> int:
     """The DAC level that the bench's top holds before the first clk edge: the preset's nearest
     level within 2..12 (tandemrail/sv/ctrl_start.sv)."""
-    lo, hi = inp.pkg.get("TRIM_LO_LEVEL", 2), inp.pkg.get("TRIM_HI_LEVEL", 12)
+    lo, hi = m.pkg_value(inp.pkg, "TRIM_LO_LEVEL"), m.pkg_value(inp.pkg, "TRIM_HI_LEVEL")
     return min(max((inp.preset + m.LEVEL_CODES // 2) // m.LEVEL_CODES, lo), hi)
 
 

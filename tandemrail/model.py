@@ -1527,17 +1527,16 @@ class LoopLogic:
     preset, so the fine code sees the step from x0 to the preset at once (and clamps at 0 or TOP
     while the model catches up)."""
 
-    def __init__(self, preset: int, k: int, pkg: dict[str, int] | None = None,
+    def __init__(self, preset: int, k: int, pkg: dict[str, int],
                  fine: FinePath | None = None, code0: int | None = None,
                  x0: int | None = None):
-        pkg = pkg or {}
-        self.shift = pkg.get("ACQ_SHIFT", 2)
-        self.flips_n = pkg.get("ACQ_FLIPS", 4)
-        self.blank_n = pkg.get("ACQ_BLANK", 16) + (0 if code0 is None else 1)
-        self.run_n = pkg.get("LOL_RUN_CYCLES", 32)
-        codes = pkg.get("LEVEL_CODES", LEVEL_CODES)
-        self.lo = pkg.get("TRIM_LO_LEVEL", 2) * codes
-        self.hi = pkg.get("TRIM_HI_LEVEL", 12) * codes + 15
+        self.shift = pkg_value(pkg, "ACQ_SHIFT")
+        self.flips_n = pkg_value(pkg, "ACQ_FLIPS")
+        self.blank_n = pkg_value(pkg, "ACQ_BLANK") + (0 if code0 is None else 1)
+        self.run_n = pkg_value(pkg, "LOL_RUN_CYCLES")
+        codes = pkg_value(pkg, "LEVEL_CODES")
+        self.lo = pkg_value(pkg, "TRIM_LO_LEVEL") * codes
+        self.hi = pkg_value(pkg, "TRIM_HI_LEVEL") * codes + 15
         if not 0 <= preset < 1 << 18 or not 1 <= k < 1 << 7:
             raise ModelError(f"preset {preset} or K {k} out of the logic's range")
         self.preset, self.k = int(preset), int(k)

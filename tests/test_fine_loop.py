@@ -184,7 +184,8 @@ def test_supply_plant_table_mode_is_the_one_pole_plant():
 def test_loop_logic_from_the_calibration_registers():
     # code0 level 7, x0 at MID_LEVEL: edge 1 loads the preset and takes dsm_x from level 7, edge
     # 2 takes the preset into dsm_x (the fine code's step), edge 3 the preset's level
-    pkg = {"ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 16}
+    pkg = {**m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv"),
+           "ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 16}
     preset = int(5.4 * m.LEVEL_CODES)
     logic = m.LoopLogic(preset, 12, pkg, m.FinePath(4, 3, 144, x0=7 * 1024),
                         code0=7 * m.LEVEL_CODES, x0=7 * 1024)

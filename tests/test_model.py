@@ -158,6 +158,9 @@ def test_model_functions_take_no_default_for_a_package_constant():
             ("ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK", "LOL_RUN_CYCLES", "LOCK_WINDOW_CYCLES",
              "LOCK_BALANCE", "LOCK_SPAN_CODES", "LEVEL_CODES", "TRIM_LO_LEVEL",
              "TRIM_HI_LEVEL")),
+        "LoopLogic": (lambda pk: m.LoopLogic(g["preset"], g["k"], pk),
+                      ("ACQ_SHIFT", "ACQ_FLIPS", "ACQ_BLANK", "LOL_RUN_CYCLES", "LEVEL_CODES",
+                       "TRIM_LO_LEVEL", "TRIM_HI_LEVEL")),
         "lock_time": (lambda pk: m.lock_time(d, 80e6, pk, 3e-6, 1.0, 2e6, 1, max_cycles=50),
                       ("BIAS_CYCLES", "SOFTSTART_CYCLES", "BAND_SETTLE_CYCLES", "MID_LEVEL")),
     }

@@ -1,12 +1,16 @@
 """Known answers for the measured-transfer plant, the fine path and the logic's loop arithmetic
 (tandemrail/model.py, Part 6)."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from tandemrail import cosim
 from tandemrail import model as m
+
+# the logic's constants; each test below sets the few that it depends on over them
+PKG = m.read_pkg(Path(__file__).resolve().parent.parent / "rtl" / "mdll_pkg.sv")
 
 
 def test_single_pole_step_integral():
@@ -83,7 +87,7 @@ def test_supply_plant_level_and_fine_paths_add():
 
 
 def test_loop_logic_steps_follow_dfilt_gear():
-    pkg = {"ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 16}
+    pkg = {**PKG, "ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 16}
     rng = np.random.default_rng(3)
     earlies = [int(x) for x in rng.integers(0, 2, 120)]
     preset, k = 6 * m.LEVEL_CODES, 20
@@ -105,7 +109,7 @@ def test_loop_logic_reacquires_on_a_run_from_the_present_code():
     # registers lockdet's pulse at the next edge and seq re-enters S_ACQ at the one after, the
     # gear back at ACQ_SHIFT, the code going on (no load, no blanking); alternating again, the
     # gear falls after ACQ_FLIPS reversals a gear and the loop tracks again
-    pkg = {"ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 16, "LOL_RUN_CYCLES": 32}
+    pkg = {**PKG, "ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 16, "LOL_RUN_CYCLES": 32}
     preset, k = 6 * m.LEVEL_CODES, 20
     earlies = [(j + 1) % 2 for j in range(16 + 40)] + [1] * 40 + [j % 2 for j in range(40)]
     logic = m.LoopLogic(preset, k, pkg)
@@ -139,7 +143,7 @@ def test_loop_logic_reacquires_on_a_run_from_the_present_code():
 
 
 def test_loop_logic_flags_the_clamp():
-    pkg = {"ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 0}
+    pkg = {**PKG, "ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 0}
     logic = m.LoopLogic(int(2.05 * m.LEVEL_CODES), 63, pkg)
     for _ in range(8):
         logic.edge(1)
@@ -149,7 +153,7 @@ def test_loop_logic_flags_the_clamp():
 def test_loop_logic_latency_three_edges():
     # a decision sampled at edge j moves the code at j, the modulator's input at j + 1 and the
     # DAC level at j + 2 (the fine code at j + 1)
-    pkg = {"ACQ_SHIFT": 0, "ACQ_FLIPS": 4, "ACQ_BLANK": 0}
+    pkg = {**PKG, "ACQ_SHIFT": 0, "ACQ_FLIPS": 4, "ACQ_BLANK": 0}
     preset = 6 * m.LEVEL_CODES
     logic = m.LoopLogic(preset, 63, pkg, m.FinePath(3, 3, 255, x0=preset >> 4))
     out = [logic.edge(1) for _ in range(4)]
