@@ -119,3 +119,30 @@ table at the lock level, docs/model.md section 8).
 | 104 | d1bdcc5 | sim, ff, 80 MHz (loop_ff80) | as 100 | scan: band 0 905.8, band 5 641.5, band 10 488.8, band 15 400.3 MHz; band 5: calib_band_5 642.648 MHz at level 7, calib_slope_5 619.786 MHz at level 5: 1.828 % a level, level 6.772, K 20 (counts 117, 140); held once (run 95 held three times): -12.0 ps (early 8 of 8), level 6.720; closed loop from -430 ps: **locked 1** (early 17, late 15; 2.23 ps, the 32 before 2.86 ps), spur_dbc -46.80 (run 95: -51.74; OUT's period that ends just after an injection 1558.9 ps against 1563.0 ps), power_mw 8.875 (8.565), agree_pct 7.14 (0.9 and 1.1 x: 7.14 %); agree (3827c81) 7.14 % (7.14, 7.14). CPU: calib_op 31 + scan 493 + band 254 + dc 13 + slope 439 + align 101 + held 1092 + align 117 + closed loop 4987 + agree decks 14 s = 7548 s (125.8 min; closed loop 79,126 / 26,007 time points, 738,902 Newton iterations; run 95's closed loop 70,126 accepted, 539,106 iterations) |
 | - | d1bdcc5 | sim, ff, 50 MHz (loop_ff50) | as 100 | stopped in its slope deck after 28 minutes of wall time, to give its core to run 105 (the same circuits with the finer step): no figure |
 | 105 | ae51199 (d1bdcc5's select window with ba0c3e3's step: 44.6 ps in the realigned and settle decks at 50 MHz) | sim, ff, 50 MHz (build/dev/runs/s3/int/loop_ff50), 2 to 10 other simulations | the finer step at the slowest point | scan: band 0 903.3, band 5 642.4, band 10 488.4, band 15 399.8 MHz; band 15: calib_band_15 399.997 MHz at level 7, calib_slope_15 412.583 MHz at level 9: 1.561 % a level, level 7.000, K 49 (counts 118, 138); held once: +17.7 ps (early 0 of 8), level 7.057; closed loop from +580 ps: **locked 1** (early 15, late 17; 6.56 ps, the 32 before 5.90 ps), spur_dbc -45.93 (run 63: -56.46; OUT's period that ends just after an injection 2525.1 ps against 2496.4 ps), power_mw 8.013 (7.818); agree_pct as the bench of ae51199 printed it 33.33 (the calibration's slope; 40.00 / 16.67 % at 0.9 / 1.1 x); agree (3827c81) **16.67 %** (0.9 x: 33.33 %, 1.1 x: 28.57 %; the model's gain 1.0784 x the calibration's slope; the run's own cycles, a diagnostic, 1.0737 x the model's). CPU: calib_op 29 + scan 595 + band 382 + dc 10 + slope 420 + align 170 + held 1296 + align 152 + closed loop 7526 + agree decks 16 s = 10601 s (176.7 min; closed loop 109,256 accepted and 24,054 rejected time points, 1,137,478 Newton iterations, against run 96's 87,290 / 28,008 and 912,751 at 71.4 ps on the select window of before: the finer step's saving is eaten by sel's second level shifter, whose decks cost some 40 % more iterations, calib_scan 98,924 against 71,003) |
+
+## The CPU of a loop run: what was tried, and the floor that the definitions set
+
+The aim was some 20 CPU-minutes a loop run at its slowest point, so that the CI command could give
+the loop rows a figure inside CI's 120 minutes on two cores. Attempts, each in the runs above or in
+docs/runs/simulator.md, with what it saved:
+
+| # | Commit | Change | Saving |
+|---|---|---|---|
+| 1 | 0be4fcf | calibration that settles from the tuning path's DC solution at each new level; the final settle deck dropped; the held deck 240 ns, continued only while its edge error moves | the calibration's decks from about 40 to some 20 CPU-minutes at tt 80 MHz (runs 48-62) |
+| 2 | 1977cbf, 6ef6fd2, 9be82de | the scan from a known operating point (ngspice's transient fallback refused: it had cost over 30 CPU-minutes at ff -40 C); the held deck's start mended, so that it runs once | run 62: 51.7 CPU-minutes at tt 80 MHz, one held deck |
+| 3 | - (docs/runs/simulator.md runs 1-8) | device bypass, reltol 2e-3, trtol 14, gear integration | 9 to 40 % of a deck's CPU, each moving a settled frequency by 0.46 to 1.3 % or VDDR by 1.3 mV, more than the bench reads them to: none kept |
+| 4 | ba0c3e3 (simulator.md runs 9-14) | the realigned and settle decks at 44.6 ps steps at both references | 12 to 30 % fewer Newton iterations in pieces of the 50 MHz decks; in whole runs eaten by sel's second level shifter (d1bdcc5: some 40 % more iterations in decks of a running ring) |
+
+The floor. The closed loop is 170 reference cycles: the release's 2, ACQ_BLANK 16 and 56 of
+acquisition, the 64 of the lock window (the 32 judged and the 32 before them, as the row lock
+defines it), the 30 after the reference step (the row agreement) and 2 to log the last code. Run
+105 (ff 50 MHz) spent 7526 s on it, 44 s a reference cycle (some 830 Newton iterations a ring
+cycle of 2.5 ns, at 6.6 ms an iteration on the loaded machine); run 100 (tt 80 MHz) 16 s a cycle.
+A loop already locked at its release would still need 2 + 16 + 64 + 30 + 2 = 114 cycles: 84
+CPU-minutes at ff 50 MHz on the loaded machine and some 45 on an idle one (5.2 against 9.7 ms an
+iteration, simulator.md), with the calibration (some 50 CPU-minutes there) on top. So with the
+ring and its select logic as transistors in ngspice, a loop run at ff 50 MHz cannot come near 20
+CPU-minutes by shorter decks alone: it needs a cheaper time point (fewer devices switching every
+step, or a simulator that evaluates fewer of them), not fewer cycles. Until then the loop rows'
+figures are the development runs', and the CI command's loop runs stop at their bound
+(signoff/pending ci-time-2-cores).
