@@ -128,7 +128,7 @@ docs/runs/simulator.md, with what it saved:
 
 | # | Commit | Change | Saving |
 |---|---|---|---|
-| 1 | 0be4fcf | calibration that settles from the tuning path's DC solution at each new level; the final settle deck dropped; the held deck 240 ns, continued only while its edge error moves | the calibration's decks from about 40 to some 20 CPU-minutes at tt 80 MHz (runs 48-62) |
+| 1 | 0be4fcf | calibration that settles from the tuning path's DC solution at each new level; the final settle deck dropped; the held deck 240 ns, continued only while its edge error moves | tt 80 MHz: run 48 (5aa2d53, before) 65.3 CPU-minutes for the whole command, its calibration decks 1790 s of wall time; run 51 (224107b, the change with the DAC held at the preset's level) 51.4 CPU-minutes, its calibration decks 1409 s of CPU |
 | 2 | 1977cbf, 6ef6fd2, 9be82de | the scan from a known operating point (ngspice's transient fallback refused: it had cost over 30 CPU-minutes at ff -40 C); the held deck's start mended, so that it runs once | run 62: 51.7 CPU-minutes at tt 80 MHz, one held deck |
 | 3 | - (docs/runs/simulator.md runs 1-8) | device bypass, reltol 2e-3, trtol 14, gear integration | 9 to 40 % of a deck's CPU, each moving a settled frequency by 0.46 to 1.3 % or VDDR by 1.3 mV, more than the bench reads them to: none kept |
 | 4 | ba0c3e3 (simulator.md runs 9-14) | the realigned and settle decks at 44.6 ps steps at both references | 12 to 30 % fewer Newton iterations in pieces of the 50 MHz decks; in whole runs eaten by sel's second level shifter (d1bdcc5: some 40 % more iterations in decks of a running ring) |
