@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables test pytest signoff typical loop-tt plots clean
+.PHONY: all setup tables test pytest signoff typical loop-tt plots clean layout
 
 all: tables
 
@@ -18,6 +18,12 @@ tables:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The drawn cell xro: its LVS schematic (circuits/ without the estimated wire loads) in
+# build/lvs/xro.spice, its leaves in build/layout/ and the cell in build/gds/xro.gds.
+layout:
+	$(PYTHON) layout/lvs_schematic.py
+	$(PYTHON) layout/xro.py --leaves
 
 # The test command: pytest, then signoff run, whole, on every configuration in signoff/.
 test: pytest signoff

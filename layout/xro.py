@@ -1,0 +1,538 @@
+#!/usr/bin/env python3
+"""Layout of the multiplexed ring xro (circuits/xro.spice and its leaves) on sky130A, as one cell.
+
+Devices come from Magic's sky130 device procedures (sky130::<device>_draw, batch Magic, one named
+cell per size, each transistor finger an nf = 1 device with its own guard ring and the gate
+contact at the bottom); placement and wiring are this block's fixed scheme:
+
+- A leaf (dcell, bank, mux, refbuf, sel, div8) is a stack of device rows given below by hand
+  (the two halves of every differential stage mirrored about the leaf's centre line). In a row
+  the devices abut with their guard rings shared, so the rings form one tie strip around every
+  device, strapped on met1 along the row's bottom and taken to the row's body net.
+- Under each row runs its wiring channel: every terminal (source, drain, gate) drops on met2 into
+  the channel below its row and lands with via1 on its net's met1 track (tracks packed left to
+  right). To the right of the rows, one met3 riser a net joins the net's tracks of every channel
+  (via1 + via2 on the riser): every port, every net used in more than one channel and the body
+  nets. VDDR, VDD and VSS risers are wide straps. bank's MIM plates sit right of its risers.
+- The assembly places the leaf cells in two rows facing one met4 channel (the upper row mirrored
+  in y); every leaf port riser runs on met3 into the channel and drops via3 on its net's met4
+  track. The ring (mux, d1..d4) and the reference path's copies (xrc1..xrc4) are alike, the
+  feedback stage d4 and the last copy xrc4 sit each beside the multiplexer, so the two paths
+  into it are drawn alike.
+- Every port is labelled on metal in the top cell, in the schematic's port order.
+
+    python3 layout/xro.py [--out build/gds/xro.gds] [--leaves]
+
+--leaves also writes each leaf as a top cell of its own (build/layout/LEAF.gds) for its checks.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+MAGICRC = os.path.join(PDK, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+
+# GDS layers (layer, datatype)
+LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), \
+    (69, 44), (70, 20), (70, 44), (71, 20)
+DIFF, TAP = (65, 20), (65, 44)
+NSDM, PSDM = (93, 44), (94, 20)
+PIN = {67: 16, 68: 16, 69: 16, 70: 16, 71: 16}
+LBL = 5
+
+TRACK_PITCH = 0.56    # met1 channel tracks (0.26 wide)
+TRACK_W = 0.26
+RISER_W = 0.40        # met3 risers
+POWER_W = 1.60
+RISER_GAP = 0.60
+POWER = ("VDDR", "VDD", "VSS")
+RING_GAP = 0.46       # centre lines of two rings side by side (tap edges 0.29 apart)
+
+
+def snap(v):
+    return round(round(v / 0.005) * 0.005, 3)
+
+
+# --------------------------------------------------------------------------- schematic
+def read_subckts():
+    """The subcircuits of circuits/ that xro uses: {name: (ports, [element])}."""
+    subs = {}
+    for name in ("bank", "dcell", "mux", "refbuf", "sel", "div8", "xro"):
+        cur = None
+        with open(os.path.join(ROOT, "circuits", name + ".spice")) as f:
+            for line in f:
+                t = line.split()
+                if not t or t[0].startswith("*"):
+                    continue
+                if t[0].lower() == ".subckt":
+                    cur = t[1]
+                    subs[cur] = (t[2:], [])
+                elif t[0].lower() == ".ends":
+                    cur = None
+                elif cur and t[0][0] in "Xx":
+                    nets = [x for x in t[1:] if "=" not in x]
+                    par = {k.lower(): v for k, v in (x.split("=") for x in t[1:] if "=" in x)}
+                    subs[cur][1].append({"name": t[0], "nets": nets[:-1], "model": nets[-1],
+                                         "par": par})
+    return subs
+
+
+def dev_key(el):
+    m = el["model"]
+    w = float(el["par"]["w"])
+    l = float(el["par"]["l"])
+    return (m, w, l)
+
+
+def dev_cellname(key):
+    m, w, l = key
+    short = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "nlvt",
+             "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__cap_mim_m3_1": "mim"}[m]
+    return "xro_%s_w%d_l%d" % (short, round(w * 100), round(l * 100))
+
+
+# --------------------------------------------------------------------------- devices
+def make_devices(keys, workdir):
+    """Draw every device size with Magic's generator into cells of our own names; read them."""
+    os.makedirs(workdir, exist_ok=True)
+    for f in os.listdir(workdir):
+        os.remove(os.path.join(workdir, f))
+    tcl = []
+    for key in sorted(keys):
+        m, w, l = key
+        name = dev_cellname(key)
+        if "cap_mim" in m:
+            par = "w %g l %g" % (w, l)
+        else:
+            par = "w %g l %g nf 1 guard 1 topc 0 botc 1" % (w, l)
+        tcl += ["load %s" % name, "box 0 0 0 0",
+                "set p [dict merge [sky130::%s_defaults] {%s}]" % (m, par),
+                "sky130::%s_draw $p" % m, "save %s" % name, "gds write %s.gds" % name]
+    tcl.append("quit -noprompt")
+    with open(os.path.join(workdir, "gen.tcl"), "w") as f:
+        f.write("\n".join(tcl) + "\n")
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "gen.tcl"],
+                       cwd=workdir, capture_output=True, text=True)
+    devs = {}
+    for key in keys:
+        name = dev_cellname(key)
+        path = os.path.join(workdir, name + ".gds")
+        if not os.path.exists(path):
+            sys.exit("magic did not write %s:\n%s" % (path, r.stdout[-3000:] + r.stderr[-3000:]))
+        cell = [c for c in gdstk.read_gds(path).cells if c.name == name][0]
+        devs[key] = Device(key, cell)
+    return devs
+
+
+def bb(p):
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return (snap(x0), snap(y0), snap(x1), snap(y1))
+
+
+class Device:
+    """One generated device cell and the places of its terminals (cell coordinates)."""
+
+    def __init__(self, key, cell):
+        self.key, self.cell = key, cell
+        self.cap = "cap_mim" in key[0]
+        polys = cell.polygons
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        self.box = (snap(x0), snap(y0), snap(x1), snap(y1))
+        if self.cap:
+            capm = [bb(p) for p in polys if (p.layer, p.datatype) == (89, 44)][0]
+            m3 = [bb(p) for p in polys if (p.layer, p.datatype) == M3][0]
+            m4 = sorted([bb(p) for p in polys if (p.layer, p.datatype) == M4])
+            self.capm, self.plate, self.top = capm, m3, m4[0]
+            return
+        diff = [bb(p) for p in polys if (p.layer, p.datatype) == DIFF][0]
+        m1 = [bb(p) for p in polys if (p.layer, p.datatype) == M1]
+        strips = sorted([b for b in m1 if b[1] >= diff[1] - 0.01 and b[3] <= diff[3] + 0.01],
+                        key=lambda b: b[0])
+        gate = [b for b in m1 if b[3] < diff[1]][0]
+        assert len(strips) == 2, (key, strips)
+        self.strips = strips
+        self.gate = gate
+        li = [bb(p) for p in polys if (p.layer, p.datatype) == LI]
+        lx0 = min(b[0] for b in li)
+        ly0 = min(b[1] for b in li)
+        lx1 = max(b[2] for b in li)
+        ly1 = max(b[3] for b in li)
+        self.rl, self.rr = lx0 + 0.085, lx1 - 0.085     # ring centre lines
+        self.rb, self.rt = ly0 + 0.085, ly1 - 0.085
+
+
+# --------------------------------------------------------------------------- drawing helpers
+class Drawer:
+    def __init__(self, cell):
+        self.c = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.c.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                   (snap(max(x0, x1)), snap(max(y0, y1))),
+                                   layer=layer[0], datatype=layer[1]))
+
+    def box(self, layer, x, y, w, h):
+        self.rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+    def via1(self, x, y, m1=(0.26, 0.34), m2=(0.26, 0.32)):
+        self.box(VIA1, x, y, 0.15, 0.15)
+        self.box(M1, x, y, *m1)
+        self.box(M2, x, y, *m2)
+
+    def via12_3(self, x, y):
+        """met1 track end to a met3 riser: via1 and via2 stacked."""
+        self.box(VIA1, x, y, 0.15, 0.15)
+        self.box(M1, x, y, 0.32, 0.26)
+        self.box(M2, x, y, 0.40, 0.40)
+        self.box(VIA2, x, y, 0.20, 0.20)
+
+    def via3(self, x, y):
+        self.box(VIA3, x, y, 0.20, 0.20)
+        self.box(M3, x, y, 0.40, 0.40)
+        self.box(M4, x, y, 0.40, 0.40)
+
+    def label(self, layer, x, y, text, w=0.3, h=0.3):
+        self.box((layer[0], PIN[layer[0]]), x, y, w, h)
+        self.c.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LBL))
+
+
+def mcon_row(d, x0, x1, y):
+    """mcons along a 0.17 um li1 strip from x0 to x1 under a 0.23 um met1 strap."""
+    d.rect(M1, x0, y - 0.115, x1, y + 0.115)
+    n = int((x1 - x0 - 0.12 - 0.17) / 0.36) + 1
+    if n < 1:
+        return
+    span = (n - 1) * 0.36
+    xs = (x0 + x1) / 2 - span / 2
+    for i in range(n):
+        d.box(MCON, xs + i * 0.36, y, 0.17, 0.17)
+
+
+# --------------------------------------------------------------------------- leaves
+class Leaf:
+    """A leaf subcircuit drawn as rows of devices over wiring channels with met3 risers."""
+
+    def __init__(self, name, sub, devs, rows, lib):
+        self.name = name
+        self.ports, self.els = sub
+        self.byname = {e["name"]: e for e in self.els}
+        self.devs = devs
+        self.cell = gdstk.Cell("xro_" + name if name != "xro" else name)
+        lib.add(self.cell)
+        self.d = Drawer(self.cell)
+        self.rows = rows
+        self.build()
+
+    def build(self):
+        d = self.d
+        # pass 1: fingers and x places of every row, terminals in row coordinates (yb = 0)
+        plan = []
+        placed = set()
+        for ri, row in enumerate(self.rows):
+            fingers = []
+            for item in row["devs"]:
+                name, flip = (item[1:], True) if item.startswith("~") else (item, False)
+                el = self.byname[name]
+                placed.add(name)
+                for _ in range(int(float(el["par"].get("m", "1")))):
+                    fingers.append((el, flip, self.devs[dev_key(el)]))
+            x = 0.0
+            cx = None
+            fp = []
+            prev = None
+            gaps = []
+            for el, flip, v in fingers:
+                if cx is None:
+                    cx = snap(-v.rl)
+                elif prev.key[1:] == v.key[1:]:
+                    cx = snap(x - v.rl)          # same size: the rings are shared
+                else:
+                    cx = snap(x + RING_GAP - v.rl)   # two rings side by side
+                    gaps.append((x, cx + v.rl, min(prev.rt - prev.rb, v.rt - v.rb),
+                                 "p" in v.key[0].split("__")[1][:1]))
+                fp.append((el, flip, v, cx))
+                x = cx + v.rr
+                prev = v
+            plan.append({"fingers": fp, "x1": x, "body": row["body"], "gaps": gaps,
+                         "top": max(v.box[3] - v.rb for _, _, v in fingers),
+                         "bot": max(v.rb - v.box[1] for _, _, v in fingers)})
+        missing = [e["name"] for e in self.els if e["name"] not in placed
+                   and "cap_mim" not in e["model"]]
+        assert not missing, (self.name, missing)
+        pins = []          # (channel, net, x, y above the row's ring line)
+        for ri, p in enumerate(plan):
+            for el, flip, v, cx in p["fingers"]:
+                dnet, gnet, snet, _b = el["nets"]
+                left, right = (snet, dnet) if flip else (dnet, snet)
+                for strip, net, side in ((v.strips[0], left, -1), (v.strips[1], right, 1)):
+                    sx = cx + (strip[0] + strip[2]) / 2
+                    sy = (strip[1] + strip[3]) / 2 - v.rb
+                    pins.append((ri, net, snap(sx + side * 0.33), sy, ("sd", sx)))
+                g = v.gate
+                pins.append((ri, gnet, snap(cx + (g[0] + g[2]) / 2), g[3] - 0.16 - v.rb,
+                             ("g", None)))
+        for ch, extra in getattr(self, "plate_pins", {}).items():
+            for net, x in extra:
+                pins.append((ch, net, x, None, ("plate", None)))
+        # risers
+        xrows = max(p["x1"] for p in plan)
+        nets_by_ch = {}
+        for ch, net, x, _, _ in pins:
+            nets_by_ch.setdefault(ch, {}).setdefault(net, []).append(x)
+        multi = {}
+        for nets in nets_by_ch.values():
+            for n in nets:
+                multi[n] = multi.get(n, 0) + 1
+        internal = [n for n in sorted(multi) if multi[n] > 1 and n not in self.ports
+                    and n not in POWER]
+        order = internal + [n for n in self.ports if n not in POWER] + \
+            [n for n in POWER if n in self.ports]
+        xr = xrows + 1.2
+        self.risers = {}
+        for n in order:
+            w = POWER_W if n in POWER else RISER_W
+            self.risers[n] = (snap(xr + w / 2), w)
+            xr += w + RISER_GAP
+        self.xend = xr
+        # tracks (left edge) of every channel
+        track_of = {}
+        ntr = {}
+        for ch in range(len(plan)):
+            iv = []
+            for n, xs in nets_by_ch.get(ch, {}).items():
+                lo, hi = min(xs), max(xs)
+                if n in self.risers:
+                    hi = max(hi, self.risers[n][0])
+                iv.append((lo - 0.2, hi + 0.2, n))
+            iv.sort()
+            ends = []
+            for lo, hi, n in iv:
+                for k, e in enumerate(ends):
+                    if e + 0.35 < lo:
+                        ends[k] = hi
+                        track_of[(ch, n)] = (k, lo, hi)
+                        break
+                else:
+                    ends.append(hi)
+                    track_of[(ch, n)] = (len(ends) - 1, lo, hi)
+            ntr[ch] = len(ends)
+        # pass 2: y places: row ring line, then its channel
+        y = 0.0
+        prev_bottom = None
+        for ch, p in enumerate(plan):
+            yb = snap(y - p["top"])
+            if prev_bottom is not None:
+                yb = min(yb, snap(prev_bottom - 1.5 - p["top"]))
+            p["yb"] = yb
+            p["ch_y0"] = snap(yb - 0.7)
+            last = p["ch_y0"] - max(ntr[ch] - 1, 0) * TRACK_PITCH
+            y = last - 0.75
+            prev_bottom = yb - p["bot"]
+        self.ylow = y
+        # draw
+        self.tracks = {}
+        for ch, p in enumerate(plan):
+            yb = p["yb"]
+            for el, flip, v, cx in p["fingers"]:
+                self.cell.add(gdstk.Reference(v.cell, (cx, snap(yb - v.rb))))
+            for xa, xb_, h, pmos in p["gaps"]:
+                # the ring implant across the gap between two rings side by side
+                d.rect(NSDM if pmos else PSDM, xa, yb - 0.21, xb_, yb + h + 0.21)
+        for (ch, n), (k, lo, hi) in track_of.items():
+            ty = snap(plan[ch]["ch_y0"] - k * TRACK_PITCH)
+            d.rect(M1, lo, ty - TRACK_W / 2, hi, ty + TRACK_W / 2)
+            self.tracks.setdefault(n, []).append(ty)
+            if n in self.risers:
+                d.via12_3(self.risers[n][0], ty)
+            track_of[(ch, n)] = ty
+        for ch, n, x, sy, (kind, sx) in pins:
+            ty = track_of[(ch, n)]
+            if kind == "plate":
+                d.via12_3(x, ty)
+                continue
+            y0 = snap(plan[ch]["yb"] + sy)
+            if kind == "sd":
+                d.via1(sx, y0)
+                d.rect(M2, sx, y0 - 0.16, x + (0.07 if x > sx else -0.07), y0 + 0.16)
+            else:
+                d.box(M1, x, y0, 0.29, 0.32)
+                d.via1(x, y0, m1=(0.29, 0.32))
+            d.rect(M2, x - 0.07, ty, x + 0.07, y0)
+            d.via1(x, ty, m1=(0.32, 0.26), m2=(0.26, 0.32))
+        # body straps: each row's bottom ring on met1, taken to its body riser
+        for p in plan:
+            d.rect(LI, -0.085, p["yb"] - 0.085, p["x1"] + 0.085, p["yb"] + 0.085)
+            mcon_row(d, 0.0, p["x1"], p["yb"])
+            xb = self.risers[p["body"]][0]
+            d.rect(M1, p["x1"] - 0.1, p["yb"] - 0.115, xb + 0.2, p["yb"] + 0.115)
+            d.via12_3(xb, p["yb"])
+            self.tracks.setdefault(p["body"], []).append(p["yb"])
+        self.plan = plan
+        self.extra()
+        # risers: from the lowest track to the cell's top edge for ports
+        self.top = max(0.6, getattr(self, "capbox_top", 0.0) + 0.4)
+        for n, (x, w) in self.risers.items():
+            ys = self.tracks.get(n, []) + self.riser_extra.get(n, [])
+            lo = min(ys) - 0.3
+            hi = self.top if n in self.ports else max(ys) + 0.3
+            d.rect(M3, x - w / 2, lo, x + w / 2, hi)
+
+    riser_extra = {}
+
+    def extra(self):
+        pass
+
+    def labels(self, d, dx=0.0, dy=0.0):
+        for n in self.ports:
+            x, w = self.risers[n]
+            d.label(M3, x + dx, self.top - 0.3 + dy, n, w=min(w, 0.3), h=0.3)
+
+
+class Bank(Leaf):
+    """bank: the four switches in one row; the four MIM plates right of the risers, each plate's
+    bottom (met3) on its switch's track, the top plates (met4) strapped to X's riser."""
+
+    def build(self):
+        caps = [e for e in self.els if "cap_mim" in e["model"]]
+        self.caps = caps
+        # plate pins: the cap's bottom-plate via lands on channel 0's track of its net
+        xs = 0.0
+        self.cap_place = []
+        rowsw = sum(self.devs[dev_key(self.byname[n])].rr - self.devs[dev_key(self.byname[n])].rl
+                    for n in self.rows[0]["devs"])
+        x0 = rowsw + 1.2 + 6 * (RISER_W + RISER_GAP) + POWER_W + RISER_GAP + 1.5
+        pins = []
+        for e in caps:
+            v = self.devs[dev_key(e)]
+            cx = snap(x0 - v.plate[0])
+            self.cap_place.append((e, v, cx))
+            pins.append((e["nets"][1], snap(cx + v.capm[2] + 0.5)))
+            x0 = cx + v.plate[2] + 1.4
+        self.plate_pins = {0: pins}
+        Leaf.build(self)
+
+    def extra(self):
+        d = self.d
+        tys = {n: ys[0] for n, ys in self.tracks.items()}
+        ytop = -1e9
+        for e, v, cx in self.cap_place:
+            ty = tys[e["nets"][1]]
+            # plate centred a little above its track, clear of the track's end via
+            cy = snap(ty - (v.plate[1] + v.plate[3]) / 2)
+            self.cell.add(gdstk.Reference(v.cell, (cx, cy)))
+            ytop = max(ytop, cy + v.box[3])
+            e["_xy"] = (cx, cy)
+        ys = snap(ytop + 0.8)
+        xX = self.risers["X"][0]
+        x_last = max(cx + v.top[2] for e, v, cx in self.cap_place)
+        d.rect(M4, xX - 0.2, ys - 0.2, x_last, ys + 0.2)
+        d.via3(xX, ys)
+        for e, v, (cx, cy) in ((e, v, e["_xy"]) for e, v, _ in self.cap_place):
+            tx = cx + (v.top[0] + v.top[2]) / 2
+            d.rect(M4, tx - 0.3, cy + v.top[3] - 0.1, tx + 0.3, ys)
+        self.riser_extra = {"X": [ys]}
+        self.capbox_top = ys + 0.4
+
+    def labels(self, d, dx=0.0, dy=0.0):
+        Leaf.labels(self, d, dx, dy)
+
+
+# Rows of each leaf, top to bottom. '~' swaps a device's source and drain sides, so that the
+# right half mirrors the left.
+ROWS = {
+    "dcell": [
+        {"body": "VDDR", "devs": ["XMP3", "XMP1", "~XMP2", "~XMP4"]},
+        {"body": "VSS", "devs": ["XMN3", "XMN1", "~XMN2", "~XMN4"]},
+    ],
+    "bank": [
+        {"body": "VSS", "devs": ["XMS0", "XMS1", "XMS2", "XMS3"]},
+    ],
+    # OUTN's half (left) mirrors OUTP's (right); in each half the reference and feedback paths
+    # are the same devices in the same order, the reference path outside.
+    "mux": [
+        {"body": "VDDR", "devs": ["XMPRn", "XMPFn", "~XMPFp", "~XMPRp"]},
+        {"body": "VDDR", "devs": ["XMPRSn", "XMPFSn", "XMPXN", "~XMPXP", "~XMPFSp", "~XMPRSp"]},
+        {"body": "VSS", "devs": ["XMNRn", "XMNRSn", "XMNFSn", "XMNFn", "XMNXN",
+                                 "~XMNXP", "~XMNFp", "~XMNFSp", "~XMNRSp", "~XMNRp"]},
+    ],
+    # The VDD front end (input inverter, the T / C branches, the REFCK and REFCKB chains) and the
+    # VDDR stage (REFN's half left, REFP's right) with its dummy tap gates.
+    "refbuf": [
+        {"body": "VDD", "devs": ["XMP0", "XMPT", "XMPG", "XMPK1", "XMPK2", "XMPK3", "XMPK4",
+                                 "XMPK5", "XMPK6", "XMPK7", "XMPK8", "XMPK9", "XMPK10", "XMPK",
+                                 "XMPB1", "XMPB2"]},
+        {"body": "VSS", "devs": ["XMN0", "XMNT", "XMNG", "XMNK1", "XMNK2", "XMNK3", "XMNK4",
+                                 "XMNK5", "XMNK6", "XMNK7", "XMNK8", "XMNK9", "XMNK10", "XMNK",
+                                 "XMNB1", "XMNB2"]},
+        {"body": "VDDR", "devs": ["XMP3B", "XMP1B", "~XMP2B", "~XMP4B"]},
+        {"body": "VSS", "devs": ["XMNDTN", "XMNDN", "XMN3B", "XMN1B",
+                                 "~XMN2B", "~XMN4B", "~XMNDP", "~XMNDTP"]},
+    ],
+}
+
+
+def rows_in_order(sub, parts):
+    """sel and div8: PMOS and NMOS in the schematic's order, each cut into `parts` rows, the
+    rows alternating PMOS (VDD) and NMOS (VSS)."""
+    els = [e for e in sub[1] if e["model"].startswith("sky130_fd_pr__")]
+    p = [e["name"] for e in els if "pfet" in e["model"]]
+    n = [e["name"] for e in els if "nfet" in e["model"]]
+    rows = []
+    for k in range(parts):
+        rows.append({"body": "VDD", "devs": p[k * len(p) // parts:(k + 1) * len(p) // parts]})
+        rows.append({"body": "VSS", "devs": n[k * len(n) // parts:(k + 1) * len(n) // parts]})
+    return rows
+
+LEAVES = {"dcell": Leaf, "bank": Bank}
+
+
+def build(out, leaves_dir=None, only=None):
+    subs = read_subckts()
+    ROWS["sel"] = rows_in_order(subs["sel"], 2)
+    ROWS["div8"] = rows_in_order(subs["div8"], 2)
+    keys = set()
+    for name in ROWS:
+        for e in subs[name][1]:
+            if e["model"].startswith("sky130_fd_pr"):
+                keys.add(dev_key(e))
+    workdir = os.path.join(ROOT, "build", "layout", "devices")
+    devs = make_devices(keys, workdir)
+    lib = gdstk.Library("xro", unit=1e-6, precision=1e-9)
+    for v in devs.values():
+        lib.add(v.cell)
+    leaves = {}
+    for name in ROWS:
+        if only and name not in only:
+            continue
+        leaves[name] = LEAVES.get(name, Leaf)(name, subs[name], devs, ROWS[name], lib)
+    if leaves_dir:
+        os.makedirs(leaves_dir, exist_ok=True)
+        for name, lf in leaves.items():
+            ll = gdstk.Library(name, unit=1e-6, precision=1e-9)
+            top = gdstk.Cell(name)
+            top.add(gdstk.Reference(lf.cell))
+            lf.labels(Drawer(top))
+            for c in [top] + top.dependencies(True):
+                ll.add(c)
+            ll.write_gds(os.path.join(leaves_dir, name + ".gds"))
+    return lib, leaves
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds", "xro.gds"))
+    ap.add_argument("--leaves", action="store_true")
+    ap.add_argument("--only", nargs="*")
+    args = ap.parse_args()
+    lib, leaves = build(args.out, os.path.join(ROOT, "build", "layout") if args.leaves else None,
+                        args.only)
+
+
+if __name__ == "__main__":
+    main()
