@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables test pytest signoff typical loop-tt plots clean layout
+.PHONY: all setup tables test pytest signoff typical loop-tt plots clean layout layout-plot
 
 all: tables
 
@@ -25,10 +25,14 @@ layout:
 	$(PYTHON) layout/lvs_schematic.py
 	$(PYTHON) layout/xro.py --leaves
 
+# The layout's picture in docs/plots/ from build/gds/xro.gds.
+layout-plot: layout
+	$(PYTHON) layout/plot.py
+
 # The test command: pytest, then signoff run, whole, on every configuration in signoff/.
 test: pytest signoff
 
-signoff: | build
+signoff: layout | build
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$c"; \

@@ -233,14 +233,17 @@ class Leaf:
         d = self.d
         # pass 1: fingers and x places of every row, terminals in row coordinates (yb = 0)
         plan = []
-        placed = set()
+        placed = {}
         for ri, row in enumerate(self.rows):
             fingers = []
             for item in row["devs"]:
                 name, flip = (item[1:], True) if item.startswith("~") else (item, False)
+                name, _, k = name.partition("/")
                 el = self.byname[name]
-                placed.add(name)
-                for _ in range(int(float(el["par"].get("m", "1")))):
+                mult = int(float(el["par"].get("m", "1")))
+                k = int(k) if k else mult
+                placed[name] = placed.get(name, 0) + k
+                for _ in range(k):
                     fingers.append((el, flip, self.devs[dev_key(el)]))
             x = 0.0
             cx = None
@@ -262,9 +265,20 @@ class Leaf:
             plan.append({"fingers": fp, "x1": x, "body": row["body"], "gaps": gaps,
                          "top": max(v.box[3] - v.rb for _, _, v in fingers),
                          "bot": max(v.rb - v.box[1] for _, _, v in fingers)})
-        missing = [e["name"] for e in self.els if e["name"] not in placed
-                   and "cap_mim" not in e["model"]]
+        missing = [e["name"] for e in self.els if "cap_mim" not in e["model"] and
+                   placed.get(e["name"], 0) != int(float(e["par"].get("m", "1")))]
         assert not missing, (self.name, missing)
+        # a two-sided leaf is centred on x = 0, its halves mirrored
+        if self.two_sided:
+            for p in plan:
+                dx = snap(-p["x1"] / 2)
+                p["x0"] = dx
+                p["x1"] = snap(p["x1"] + dx)
+                p["fingers"] = [(el, fl, v, snap(cx + dx)) for el, fl, v, cx in p["fingers"]]
+                p["gaps"] = [(a + dx, b + dx, h, pm) for a, b, h, pm in p["gaps"]]
+        else:
+            for p in plan:
+                p["x0"] = 0.0
         pins = []          # (channel, net, x, y above the row's ring line)
         for ri, p in enumerate(plan):
             for el, flip, v, cx in p["fingers"]:
@@ -282,9 +296,12 @@ class Leaf:
                 pins.append((ch, net, x, None, ("plate", None)))
         # risers
         xrows = max(p["x1"] for p in plan)
+        xrows0 = min(p["x0"] for p in plan)
         nets_by_ch = {}
+        allx = {}
         for ch, net, x, _, _ in pins:
             nets_by_ch.setdefault(ch, {}).setdefault(net, []).append(x)
+            allx.setdefault(net, []).append(x)
         multi = {}
         for nets in nets_by_ch.values():
             for n in nets:
@@ -293,13 +310,29 @@ class Leaf:
                     and n not in POWER]
         order = internal + [n for n in self.ports if n not in POWER] + \
             [n for n in POWER if n in self.ports]
-        xr = xrows + 1.2
-        self.risers = {}
+        # the side of each riser: a two-sided leaf takes a net to the side of its terminals,
+        # and a net of both halves (the supplies, SEL / SELB) to both sides
+        sides = {}
         for n in order:
-            w = POWER_W if n in POWER else RISER_W
-            self.risers[n] = (snap(xr + w / 2), w)
-            xr += w + RISER_GAP
-        self.xend = xr
+            xs = allx.get(n, [])
+            m = sum(xs) / len(xs) if xs else 1.0
+            if not self.two_sided:
+                sides[n] = (1,)
+            elif n in POWER or abs(m) < 1.0:
+                sides[n] = (-1, 1)
+            else:
+                sides[n] = (1,) if m > 0 else (-1,)
+        self.risers = {}
+        for side, edge in ((1, xrows), (-1, xrows0)):
+            xr = edge + side * 1.2
+            for n in order:
+                if side not in sides[n]:
+                    continue
+                w = POWER_W if n in POWER else RISER_W
+                self.risers.setdefault(n, []).append((snap(xr + side * w / 2), w))
+                xr += side * (w + RISER_GAP)
+            if side == 1:
+                self.xend = xr
         # tracks (left edge) of every channel
         track_of = {}
         ntr = {}
@@ -307,8 +340,8 @@ class Leaf:
             iv = []
             for n, xs in nets_by_ch.get(ch, {}).items():
                 lo, hi = min(xs), max(xs)
-                if n in self.risers:
-                    hi = max(hi, self.risers[n][0])
+                for rx, _ in self.risers.get(n, []):
+                    lo, hi = min(lo, rx), max(hi, rx)
                 iv.append((lo - 0.2, hi + 0.2, n))
             iv.sort()
             ends = []
@@ -348,8 +381,8 @@ class Leaf:
             ty = snap(plan[ch]["ch_y0"] - k * TRACK_PITCH)
             d.rect(M1, lo, ty - TRACK_W / 2, hi, ty + TRACK_W / 2)
             self.tracks.setdefault(n, []).append(ty)
-            if n in self.risers:
-                d.via12_3(self.risers[n][0], ty)
+            for rx, _ in self.risers.get(n, []):
+                d.via12_3(rx, ty)
             track_of[(ch, n)] = ty
         for ch, n, x, sy, (kind, sx) in pins:
             ty = track_of[(ch, n)]
@@ -367,30 +400,35 @@ class Leaf:
             d.via1(x, ty, m1=(0.32, 0.26), m2=(0.26, 0.32))
         # body straps: each row's bottom ring on met1, taken to its body riser
         for p in plan:
-            d.rect(LI, -0.085, p["yb"] - 0.085, p["x1"] + 0.085, p["yb"] + 0.085)
-            mcon_row(d, 0.0, p["x1"], p["yb"])
-            xb = self.risers[p["body"]][0]
-            d.rect(M1, p["x1"] - 0.1, p["yb"] - 0.115, xb + 0.2, p["yb"] + 0.115)
-            d.via12_3(xb, p["yb"])
+            d.rect(LI, p["x0"] - 0.085, p["yb"] - 0.085, p["x1"] + 0.085, p["yb"] + 0.085)
+            mcon_row(d, p["x0"], p["x1"], p["yb"])
+            for xb, _ in self.risers[p["body"]]:
+                if xb > 0:
+                    d.rect(M1, p["x1"] - 0.1, p["yb"] - 0.115, xb + 0.2, p["yb"] + 0.115)
+                else:
+                    d.rect(M1, xb - 0.2, p["yb"] - 0.115, p["x0"] + 0.1, p["yb"] + 0.115)
+                d.via12_3(xb, p["yb"])
             self.tracks.setdefault(p["body"], []).append(p["yb"])
         self.plan = plan
         self.extra()
         # risers: from the lowest track to the cell's top edge for ports
         self.top = max(0.6, getattr(self, "capbox_top", 0.0) + 0.4)
-        for n, (x, w) in self.risers.items():
+        for n, rs in self.risers.items():
             ys = self.tracks.get(n, []) + self.riser_extra.get(n, [])
             lo = min(ys) - 0.3
             hi = self.top if n in self.ports else max(ys) + 0.3
-            d.rect(M3, x - w / 2, lo, x + w / 2, hi)
+            for x, w in rs:
+                d.rect(M3, x - w / 2, lo, x + w / 2, hi)
 
     riser_extra = {}
+    two_sided = False
 
     def extra(self):
         pass
 
     def labels(self, d, dx=0.0, dy=0.0):
         for n in self.ports:
-            x, w = self.risers[n]
+            x, w = self.risers[n][0]
             d.label(M3, x + dx, self.top - 0.3 + dy, n, w=min(w, 0.3), h=0.3)
 
 
@@ -429,7 +467,7 @@ class Bank(Leaf):
             ytop = max(ytop, cy + v.box[3])
             e["_xy"] = (cx, cy)
         ys = snap(ytop + 0.8)
-        xX = self.risers["X"][0]
+        xX = self.risers["X"][0][0]
         x_last = max(cx + v.top[2] for e, v, cx in self.cap_place)
         d.rect(M4, xX - 0.2, ys - 0.2, x_last, ys + 0.2)
         d.via3(xX, ys)
@@ -447,7 +485,8 @@ class Bank(Leaf):
 # right half mirrors the left.
 ROWS = {
     "dcell": [
-        {"body": "VDDR", "devs": ["XMP3", "XMP1", "~XMP2", "~XMP4"]},
+        {"body": "VDDR", "devs": ["XMP3/2", "XMP1/7", "~XMP2/7", "~XMP4/2"]},
+        {"body": "VDDR", "devs": ["XMP3/2", "XMP1/7", "~XMP2/7", "~XMP4/2"]},
         {"body": "VSS", "devs": ["XMN3", "XMN1", "~XMN2", "~XMN4"]},
     ],
     "bank": [
@@ -456,7 +495,8 @@ ROWS = {
     # OUTN's half (left) mirrors OUTP's (right); in each half the reference and feedback paths
     # are the same devices in the same order, the reference path outside.
     "mux": [
-        {"body": "VDDR", "devs": ["XMPRn", "XMPFn", "~XMPFp", "~XMPRp"]},
+        {"body": "VDDR", "devs": ["XMPRn/8", "XMPFn/8", "~XMPFp/8", "~XMPRp/8"]},
+        {"body": "VDDR", "devs": ["XMPRn/8", "XMPFn/8", "~XMPFp/8", "~XMPRp/8"]},
         {"body": "VDDR", "devs": ["XMPRSn", "XMPFSn", "XMPXN", "~XMPXP", "~XMPFSp", "~XMPRSp"]},
         {"body": "VSS", "devs": ["XMNRn", "XMNRSn", "XMNFSn", "XMNFn", "XMNXN",
                                  "~XMNXP", "~XMNFp", "~XMNFSp", "~XMNRSp", "~XMNRp"]},
@@ -470,7 +510,8 @@ ROWS = {
         {"body": "VSS", "devs": ["XMN0", "XMNT", "XMNG", "XMNK1", "XMNK2", "XMNK3", "XMNK4",
                                  "XMNK5", "XMNK6", "XMNK7", "XMNK8", "XMNK9", "XMNK10", "XMNK",
                                  "XMNB1", "XMNB2"]},
-        {"body": "VDDR", "devs": ["XMP3B", "XMP1B", "~XMP2B", "~XMP4B"]},
+        {"body": "VDDR", "devs": ["XMP3B/2", "XMP1B/7", "~XMP2B/7", "~XMP4B/2"]},
+        {"body": "VDDR", "devs": ["XMP3B/2", "XMP1B/7", "~XMP2B/7", "~XMP4B/2"]},
         {"body": "VSS", "devs": ["XMNDTN", "XMNDN", "XMN3B", "XMN1B",
                                  "~XMN2B", "~XMN4B", "~XMNDP", "~XMNDTP"]},
     ],
@@ -489,7 +530,145 @@ def rows_in_order(sub, parts):
         rows.append({"body": "VSS", "devs": n[k * len(n) // parts:(k + 1) * len(n) // parts]})
     return rows
 
-LEAVES = {"dcell": Leaf, "bank": Bank}
+class TwoSided(Leaf):
+    two_sided = True
+
+
+LEAVES = {"dcell": TwoSided, "mux": TwoSided, "refbuf": TwoSided, "bank": Bank}
+
+
+
+# The assembly: the ring in the upper row (mirrored in y), the reference path, sel, refbuf and
+# div8 in the lower row, facing one met4 channel. The ring runs mux, d1, d4, d2, d3 from left to
+# right, so that every link of the ring (d4 -> mux, the feedback, included) spans at most one
+# stage group; each copy stage of the reference path sits under its ring stage (rc3 under d1,
+# rc4 under d4, rc2 under d2, rc1 under d3), so that REFP/REFN reach the multiplexer from xrc4
+# as FBP/FBN do from xd4. Each stage group is the stage and the banks of its two outputs.
+UPPER = [["xmux", "xbk_mp", "xbk_mn"], ["xd1", "xbk_d1p", "xbk_d1n"],
+         ["xd4", "xbk_fbp", "xbk_fbn"], ["xd2", "xbk_d2p", "xbk_d2n"],
+         ["xd3", "xbk_outp", "xbk_outn"]]
+LOWER = [["xsel"], ["xrc3", "xrb_rap", "xrb_ran"], ["xrc4", "xrb_refp", "xrb_refn"],
+         ["xrc2", "xrb_r2p", "xrb_r2n"], ["xrc1", "xrb_r1p", "xrb_r1n"], ["xrefbuf"], ["xdiv8"]]
+CELL_GAP = 2.0
+M4_PITCH = 0.8
+M4_W = 0.4
+M4_POWER = 2.4
+
+
+def via3_array(d, x0, y0, x1, y1):
+    """via3s at 0.4 um pitch over the overlap of a met3 riser and a met4 strap."""
+    nx = max(1, int((x1 - x0 - 0.2) / 0.4) + 1)
+    ny = max(1, int((y1 - y0 - 0.2) / 0.4) + 1)
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    for i in range(nx):
+        for j in range(ny):
+            d.box(VIA3, cx + (i - (nx - 1) / 2) * 0.4, cy + (j - (ny - 1) / 2) * 0.4, 0.2, 0.2)
+
+
+def assemble(lib, subs, leaves):
+    ports, insts = subs["xro"]
+    inst = {e["name"]: e for e in insts}
+    top = gdstk.Cell("xro")
+    lib.add(top)
+    d = Drawer(top)
+
+    def leaf_of(name):
+        return leaves[inst[name]["model"]]
+
+    def width(name):
+        (x0, _), (x1, _) = leaf_of(name).cell.bounding_box()
+        return x1 - x0
+
+    ends = []        # (x, w, net, side, y at the channel edge)
+    placed = {}      # instance -> (x origin, side)
+
+    def place_row(groups, side, group_x=None, avoid=()):
+        x = 0.0
+        starts = []
+        for gi, g in enumerate(groups):
+            if group_x is not None and gi < len(group_x):
+                x = max(x, group_x[gi])
+            starts.append(x)
+            for name in g:
+                lf = leaf_of(name)
+                (bx0, _), (bx1, _) = lf.cell.bounding_box()
+                ox = x - bx0
+                # keep this cell's risers clear of the other row's in the channel
+                while any(abs((ox + rx) - ax) < (rw + aw) / 2 + 0.6
+                          for p in lf.ports for rx, rw in lf.risers[p] for ax, aw in avoid):
+                    ox += 0.5
+                placed[name] = (snap(ox), side)
+                x = ox + bx1 + CELL_GAP
+        return starts
+
+    up_x = place_row(UPPER, "up")
+    avoid = []
+    for name, (ox, side) in placed.items():
+        lf = leaf_of(name)
+        for p in lf.ports:
+            for rx, rw in lf.risers[p]:
+                avoid.append((ox + rx, rw))
+    place_row(LOWER, "low", group_x=up_x, avoid=avoid)
+    # channel nets
+    nets = {}
+    for name, (ox, side) in placed.items():
+        lf = leaf_of(name)
+        for p, n in zip(lf.ports, inst[name]["nets"]):
+            for x, w in lf.risers[p]:
+                nets.setdefault(n, []).append((snap(ox + x), w, side, name))
+    power = [n for n in POWER if n in nets]
+    # tracks: power straps first (one each), then the signals packed left to right
+    y = 1.2
+    track_y = {}
+    for n in power:
+        y += M4_POWER / 2
+        track_y[n] = (snap(y), M4_POWER)
+        y += M4_POWER / 2 + 0.8
+    iv = sorted((min(x - w / 2 for x, w, _, _ in e) - 0.3,
+                 max(x + w / 2 for x, w, _, _ in e) + 0.3, n)
+                for n, e in nets.items() if n not in power)
+    lanes = []
+    lane_of = {}
+    for lo, hi, n in iv:
+        for k, e in enumerate(lanes):
+            if e + 0.6 < lo:
+                lanes[k] = hi
+                lane_of[n] = k
+                break
+        else:
+            lanes.append(hi)
+            lane_of[n] = len(lanes) - 1
+    y += 0.2
+    for n, k in lane_of.items():
+        track_y[n] = (snap(y + k * M4_PITCH), M4_W)
+    ch_top = snap(y + max(len(lanes) - 1, 0) * M4_PITCH + 1.2)
+    # the cells
+    for name, (ox, side) in placed.items():
+        lf = leaf_of(name)
+        if side == "low":
+            top.add(gdstk.Reference(lf.cell, (ox, snap(-lf.top))))
+        else:
+            top.add(gdstk.Reference(lf.cell, (ox, snap(ch_top + lf.top)), x_reflection=True))
+    # straps and riser ends
+    for n, e in nets.items():
+        ty, tw = track_y[n]
+        lo = min(x - w / 2 for x, w, _, _ in e) - 0.1
+        hi = max(x + w / 2 for x, w, _, _ in e) + 0.1
+        d.rect(M4, lo, ty - tw / 2, hi, ty + tw / 2)
+        for x, w, side, name in e:
+            if side == "low":
+                d.rect(M3, x - w / 2, 0.0, x + w / 2, ty + tw / 2)
+            else:
+                d.rect(M3, x - w / 2, ty - tw / 2, x + w / 2, ch_top)
+            via3_array(d, x - w / 2 + 0.1, ty - tw / 2 + 0.1, x + w / 2 - 0.1, ty + tw / 2 - 0.1)
+            if tw == M4_W:
+                d.box(M3, x, ty, max(w, 0.4), 0.4)
+    # ports: labels on their met4 straps, in the schematic's order
+    for n in ports:
+        ty, tw = track_y[n]
+        x = min(x for x, w, _, _ in nets[n])
+        d.label(M4, x, ty, n, w=0.3, h=min(tw, 0.3))
+    return top
 
 
 def build(out, leaves_dir=None, only=None):
@@ -521,6 +700,16 @@ def build(out, leaves_dir=None, only=None):
             for c in [top] + top.dependencies(True):
                 ll.add(c)
             ll.write_gds(os.path.join(leaves_dir, name + ".gds"))
+    if not only:
+        top = assemble(lib, subs, leaves)
+        os.makedirs(os.path.dirname(out), exist_ok=True)
+        ol = gdstk.Library("xro", unit=1e-6, precision=1e-9)
+        for c in [top] + top.dependencies(True):
+            ol.add(c)
+        ol.write_gds(out)
+        (x0, y0), (x1, y1) = top.bounding_box()
+        print("wrote %s: xro %.2f x %.2f um (%.0f um2)" % (out, x1 - x0, y1 - y0,
+                                                         (x1 - x0) * (y1 - y0)))
     return lib, leaves
 
 
