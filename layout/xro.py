@@ -11,14 +11,17 @@ contact at the bottom); placement and wiring are this block's fixed scheme:
   device, strapped on met1 along the row's bottom and taken to the row's body net.
 - Under each row runs its wiring channel: every terminal (source, drain, gate) drops on met2 into
   the channel below its row and lands with via1 on its net's met1 track (tracks packed left to
-  right). To the right of the rows, one met3 riser a net joins the net's tracks of every channel
-  (via1 + via2 on the riser): every port, every net used in more than one channel and the body
-  nets. VDDR, VDD and VSS risers are wide straps. bank's MIM plates sit right of its risers.
+  right). Beside the rows, one met3 riser a net joins the net's tracks of every channel (via1 +
+  via2 on the riser): every port, every net used in more than one channel and the body nets;
+  the ring's taps nearest the rows. VDDR, VDD and VSS risers are wide straps. dcell, mux and
+  refbuf are centred on their mirror line with risers on both sides (a net on the side of its
+  terminals, a net of both halves on both), and a mirrored pair of nets takes one track.
+  bank's MIM plates sit above its switches, each bottom plate straight down to its track.
 - The assembly places the leaf cells in two rows facing one met4 channel (the upper row mirrored
   in y); every leaf port riser runs on met3 into the channel and drops via3 on its net's met4
-  track. The ring (mux, d1..d4) and the reference path's copies (xrc1..xrc4) are alike, the
-  feedback stage d4 and the last copy xrc4 sit each beside the multiplexer, so the two paths
-  into it are drawn alike.
+  track: the supplies on wide straps, the logic's lines, then the ring's nodes at a wider pitch.
+  The ring (mux, d1..d4) and the reference path's copies (xrc1..xrc4) are the same cells with
+  the same banks; xd4 and xrc4 sit at the same distance from the multiplexer.
 - Every port is labelled on metal in the top cell, in the schematic's port order.
 
     python3 layout/xro.py [--out build/gds/xro.gds] [--leaves]
@@ -27,8 +30,6 @@ contact at the bottom); placement and wiring are this block's fixed scheme:
 """
 import argparse
 import os
-import re
-import shutil
 import subprocess
 import sys
 
@@ -279,14 +280,14 @@ class Leaf:
         else:
             for p in plan:
                 p["x0"] = 0.0
-        pins = []          # (channel, net, x, y above the row's ring line)
+        pins = self.pins = []    # (channel, net, x, y above the row's ring line)
         for ri, p in enumerate(plan):
             for el, flip, v, cx in p["fingers"]:
                 dnet, gnet, snet, _b = el["nets"]
                 left, right = (snet, dnet) if flip else (dnet, snet)
                 for strip, net, side in ((v.strips[0], left, -1), (v.strips[1], right, 1)):
                     sx = cx + (strip[0] + strip[2]) / 2
-                    sy = (strip[1] + strip[3]) / 2 - v.rb
+                    sy = strip[1] + 0.17 - v.rb      # the via at the strip's channel end
                     pins.append((ri, net, snap(sx + side * 0.33), sy, ("sd", sx)))
                 g = v.gate
                 pins.append((ri, gnet, snap(cx + (g[0] + g[2]) / 2), g[3] - 0.16 - v.rb,
@@ -308,7 +309,9 @@ class Leaf:
                 multi[n] = multi.get(n, 0) + 1
         internal = [n for n in sorted(multi) if multi[n] > 1 and n not in self.ports
                     and n not in POWER]
-        order = internal + [n for n in self.ports if n not in POWER] + \
+        # the ring's taps nearest the rows, then the nets inside, then the other ports
+        near = [n for n in self.ports if n in RING_TAPS]
+        order = near + internal + [n for n in self.ports if n not in POWER and n not in near] + \
             [n for n in POWER if n in self.ports]
         # the side of each riser: a two-sided leaf takes a net to the side of its terminals,
         # and a net of both halves (the supplies, SEL / SELB) to both sides
@@ -317,7 +320,7 @@ class Leaf:
             xs = allx.get(n, [])
             m = sum(xs) / len(xs) if xs else 1.0
             if not self.two_sided:
-                sides[n] = (1,)
+                sides[n] = (self.riser_side,)
             elif n in POWER or abs(m) < 1.0:
                 sides[n] = (-1, 1)
             else:
@@ -343,18 +346,23 @@ class Leaf:
                 for rx, _ in self.risers.get(n, []):
                     lo, hi = min(lo, rx), max(hi, rx)
                 iv.append((lo - 0.2, hi + 0.2, n))
-            iv.sort()
-            ends = []
+            # first fit, outermost nets first: in a two-sided leaf the two nets of a mirrored
+            # pair have mirrored spans and take the same track
+            if self.two_sided:
+                iv.sort(key=lambda t: (round(min(t[0], -t[1]), 2), t[2]))
+            else:
+                iv.sort()
+            lanes = []
             for lo, hi, n in iv:
-                for k, e in enumerate(ends):
-                    if e + 0.35 < lo:
-                        ends[k] = hi
+                for k, used in enumerate(lanes):
+                    if all(hi + 0.35 < a or b + 0.35 < lo for a, b in used):
+                        used.append((lo, hi))
                         track_of[(ch, n)] = (k, lo, hi)
                         break
                 else:
-                    ends.append(hi)
-                    track_of[(ch, n)] = (len(ends) - 1, lo, hi)
-            ntr[ch] = len(ends)
+                    lanes.append([(lo, hi)])
+                    track_of[(ch, n)] = (len(lanes) - 1, lo, hi)
+            ntr[ch] = len(lanes)
         # pass 2: y places: row ring line, then its channel
         y = 0.0
         prev_bottom = None
@@ -367,7 +375,6 @@ class Leaf:
             last = p["ch_y0"] - max(ntr[ch] - 1, 0) * TRACK_PITCH
             y = last - 0.75
             prev_bottom = yb - p["bot"]
-        self.ylow = y
         # draw
         self.tracks = {}
         for ch, p in enumerate(plan):
@@ -388,6 +395,9 @@ class Leaf:
             ty = track_of[(ch, n)]
             if kind == "plate":
                 d.via12_3(x, ty)
+                for c3, n3, x3, _, k3 in pins:
+                    if c3 == ch and n3 == n and k3[0] != "plate" and abs(x3 - x) < 0.6:
+                        d.rect(M2, x, ty - 0.16, x3, ty + 0.16)   # one met2 pad, no notch
                 continue
             y0 = snap(plan[ch]["yb"] + sy)
             if kind == "sd":
@@ -422,6 +432,7 @@ class Leaf:
 
     riser_extra = {}
     two_sided = False
+    riser_side = 1
 
     def extra(self):
         pass
@@ -433,61 +444,68 @@ class Leaf:
 
 
 class Bank(Leaf):
-    """bank: the four switches in one row; the four MIM plates right of the risers, each plate's
-    bottom (met3) on its switch's track, the top plates (met4) strapped to X's riser."""
+    """bank: the four switches in one row, the risers left of it, and above it the four MIM
+    plates in two rows (C0, C1 below, C2, C3 above), each bottom plate (met3) taken straight
+    down to its switch's track, passing between the lower plates; the top plates (met4)
+    strapped to X's riser, below the lower row and above the upper row."""
+
+    riser_side = -1
+    # (cap, x of the plate's left edge, row): row 0 just above the switches
+    # the strips land between the switches' terminals (at 3.85 and 5.9 um) or beyond them, and
+    # keep 1.34 um from every other plate's capm (capm.11)
+    CAPS = (("XC1", 1.3, 0), ("XC0", 7.3, 0), ("XC3", 1.4, 1), ("XC2", 8.4, 1))
 
     def build(self):
-        caps = [e for e in self.els if "cap_mim" in e["model"]]
-        self.caps = caps
-        # plate pins: the cap's bottom-plate via lands on channel 0's track of its net
-        xs = 0.0
         self.cap_place = []
-        rowsw = sum(self.devs[dev_key(self.byname[n])].rr - self.devs[dev_key(self.byname[n])].rl
-                    for n in self.rows[0]["devs"])
-        x0 = rowsw + 1.2 + 6 * (RISER_W + RISER_GAP) + POWER_W + RISER_GAP + 1.5
         pins = []
-        for e in caps:
+        for name, x0, row in self.CAPS:
+            e = self.byname[name]
             v = self.devs[dev_key(e)]
             cx = snap(x0 - v.plate[0])
-            self.cap_place.append((e, v, cx))
-            pins.append((e["nets"][1], snap(cx + v.capm[2] + 0.5)))
-            x0 = cx + v.plate[2] + 1.4
+            sx = snap(cx + v.capm[2] + 0.55)
+            self.cap_place.append((e, v, cx, sx, row))
+            pins.append((e["nets"][1], sx))
         self.plate_pins = {0: pins}
         Leaf.build(self)
 
     def extra(self):
         d = self.d
         tys = {n: ys[0] for n, ys in self.tracks.items()}
-        ytop = -1e9
-        for e, v, cx in self.cap_place:
-            ty = tys[e["nets"][1]]
-            # plate centred a little above its track, clear of the track's end via
-            cy = snap(ty - (v.plate[1] + v.plate[3]) / 2)
-            self.cell.add(gdstk.Reference(v.cell, (cx, cy)))
-            ytop = max(ytop, cy + v.box[3])
-            e["_xy"] = (cx, cy)
-        ys = snap(ytop + 0.8)
         xX = self.risers["X"][0][0]
-        x_last = max(cx + v.top[2] for e, v, cx in self.cap_place)
-        d.rect(M4, xX - 0.2, ys - 0.2, x_last, ys + 0.2)
-        d.via3(xX, ys)
-        for e, v, (cx, cy) in ((e, v, e["_xy"]) for e, v, _ in self.cap_place):
+        y_low = 0.8                      # X's strap under the lower plates
+        y0 = 1.5
+        h0 = max(v.plate[3] - v.plate[1] for e, v, cx, sx, r in self.cap_place if r == 0)
+        y1 = y0 + h0 + 1.4
+        h1 = max(v.plate[3] - v.plate[1] for e, v, cx, sx, r in self.cap_place if r == 1)
+        y_high = snap(y1 + h1 + 0.8)      # X's strap over the upper plates
+        xs_low, xs_high = [], []
+        for e, v, cx, sx, row in self.cap_place:
+            yb = y0 if row == 0 else y1
+            cy = snap(yb - v.plate[1])
+            self.cell.add(gdstk.Reference(v.cell, (cx, cy)))
+            # the bottom plate down to its track
+            d.rect(M3, sx - 0.2, tys[e["nets"][1]] - 0.2, sx + 0.2, yb + 0.3)
             tx = cx + (v.top[0] + v.top[2]) / 2
-            d.rect(M4, tx - 0.3, cy + v.top[3] - 0.1, tx + 0.3, ys)
-        self.riser_extra = {"X": [ys]}
-        self.capbox_top = ys + 0.4
-
-    def labels(self, d, dx=0.0, dy=0.0):
-        Leaf.labels(self, d, dx, dy)
+            if row == 0:
+                d.rect(M4, tx - 0.3, y_low - 0.2, tx + 0.3, cy + v.top[1] + 0.1)
+                xs_low.append(tx + 0.3)
+            else:
+                d.rect(M4, tx - 0.3, cy + v.top[3] - 0.1, tx + 0.3, y_high + 0.2)
+                xs_high.append(tx + 0.3)
+        for y, xs in ((y_low, xs_low), (y_high, xs_high)):
+            d.rect(M4, xX - 0.2, y - 0.2, max(xs), y + 0.2)
+            d.via3(xX, y)
+        self.riser_extra = {"X": [y_low, y_high]}
+        self.capbox_top = y_high + 0.4
 
 
 # Rows of each leaf, top to bottom. '~' swaps a device's source and drain sides, so that the
 # right half mirrors the left.
 ROWS = {
     "dcell": [
-        {"body": "VDDR", "devs": ["XMP3/2", "XMP1/7", "~XMP2/7", "~XMP4/2"]},
-        {"body": "VDDR", "devs": ["XMP3/2", "XMP1/7", "~XMP2/7", "~XMP4/2"]},
-        {"body": "VSS", "devs": ["XMN3", "XMN1", "~XMN2", "~XMN4"]},
+        {"body": "VDDR", "devs": ["XMP1/7", "XMP3/2", "~XMP4/2", "~XMP2/7"]},
+        {"body": "VDDR", "devs": ["XMP1/7", "XMP3/2", "~XMP4/2", "~XMP2/7"]},
+        {"body": "VSS", "devs": ["XMN1", "XMN3", "~XMN4", "~XMN2"]},
     ],
     "bank": [
         {"body": "VSS", "devs": ["XMS0", "XMS1", "XMS2", "XMS3"]},
@@ -510,10 +528,10 @@ ROWS = {
         {"body": "VSS", "devs": ["XMN0", "XMNT", "XMNG", "XMNK1", "XMNK2", "XMNK3", "XMNK4",
                                  "XMNK5", "XMNK6", "XMNK7", "XMNK8", "XMNK9", "XMNK10", "XMNK",
                                  "XMNB1", "XMNB2"]},
-        {"body": "VDDR", "devs": ["XMP3B/2", "XMP1B/7", "~XMP2B/7", "~XMP4B/2"]},
-        {"body": "VDDR", "devs": ["XMP3B/2", "XMP1B/7", "~XMP2B/7", "~XMP4B/2"]},
-        {"body": "VSS", "devs": ["XMNDTN", "XMNDN", "XMN3B", "XMN1B",
-                                 "~XMN2B", "~XMN4B", "~XMNDP", "~XMNDTP"]},
+        {"body": "VDDR", "devs": ["XMP1B/7", "XMP3B/2", "~XMP4B/2", "~XMP2B/7"]},
+        {"body": "VDDR", "devs": ["XMP1B/7", "XMP3B/2", "~XMP4B/2", "~XMP2B/7"]},
+        {"body": "VSS", "devs": ["XMNDTN", "XMNDN", "XMN1B", "XMN3B",
+                                 "~XMN4B", "~XMN2B", "~XMNDP", "~XMNDTP"]},
     ],
 }
 
@@ -526,8 +544,10 @@ def rows_in_order(sub, parts):
     n = [e["name"] for e in els if "nfet" in e["model"]]
     rows = []
     for k in range(parts):
-        rows.append({"body": "VDD", "devs": p[k * len(p) // parts:(k + 1) * len(p) // parts]})
-        rows.append({"body": "VSS", "devs": n[k * len(n) // parts:(k + 1) * len(n) // parts]})
+        # right to left, so that the level shifters' input gates (the ring's taps, first in
+        # the schematic) sit next to the risers
+        rows.append({"body": "VDD", "devs": p[k * len(p) // parts:(k + 1) * len(p) // parts][::-1]})
+        rows.append({"body": "VSS", "devs": n[k * len(n) // parts:(k + 1) * len(n) // parts][::-1]})
     return rows
 
 class TwoSided(Leaf):
@@ -553,6 +573,13 @@ CELL_GAP = 2.0
 M4_PITCH = 0.8
 M4_W = 0.4
 M4_POWER = 2.4
+RING_PITCH = 2.4
+# leaf ports on the ring's nodes: their risers sit nearest the rows
+RING_TAPS = ("CKTAP", "CKTAPB", "WTAP", "WTAPB", "CK", "CKB", "INP", "INN", "OUTP", "OUTN",
+             "FBP", "FBN", "REFP", "REFN", "X", "TAPP", "TAPN")
+# the nodes of the ring and of the reference path's copies (xro's nets)
+RING_NODES = ("MP", "MN", "D1P", "D1N", "D2P", "D2N", "OUTP", "OUTN", "FBP", "FBN", "R0P", "R0N",
+              "R1P", "R1N", "R2P", "R2N", "RAP", "RAN", "REFP", "REFN")
 
 
 def via3_array(d, x0, y0, x1, y1):
@@ -624,24 +651,26 @@ def assemble(lib, subs, leaves):
         y += M4_POWER / 2
         track_y[n] = (snap(y), M4_POWER)
         y += M4_POWER / 2 + 0.8
-    iv = sorted((min(x - w / 2 for x, w, _, _ in e) - 0.3,
-                 max(x + w / 2 for x, w, _, _ in e) + 0.3, n)
-                for n, e in nets.items() if n not in power)
-    lanes = []
-    lane_of = {}
-    for lo, hi, n in iv:
-        for k, e in enumerate(lanes):
-            if e + 0.6 < lo:
-                lanes[k] = hi
-                lane_of[n] = k
-                break
-        else:
-            lanes.append(hi)
-            lane_of[n] = len(lanes) - 1
-    y += 0.2
-    for n, k in lane_of.items():
-        track_y[n] = (snap(y + k * M4_PITCH), M4_W)
-    ch_top = snap(y + max(len(lanes) - 1, 0) * M4_PITCH + 1.2)
+    # signals packed left to right: first the lines of the logic and the divider at 0.8 um,
+    # then the ring's and the reference path's nodes at RING_PITCH, nearest the ring's row,
+    # so that a ring node couples little to its neighbours
+    def pack(names, y0, pitch):
+        iv = sorted((min(x - w / 2 for x, w, _, _ in nets[n]) - 0.3,
+                     max(x + w / 2 for x, w, _, _ in nets[n]) + 0.3, n) for n in names)
+        lanes = []
+        for lo, hi, n in iv:
+            for k, e in enumerate(lanes):
+                if e + 0.6 < lo:
+                    lanes[k] = hi
+                    break
+            else:
+                k = len(lanes)
+                lanes.append(hi)
+            track_y[n] = (snap(y0 + k * pitch), M4_W)
+        return y0 + max(len(lanes) - 1, 0) * pitch
+    y = pack([n for n in nets if n not in power and n not in RING_NODES], y + 0.2, M4_PITCH)
+    y = pack([n for n in nets if n in RING_NODES], y + RING_PITCH, RING_PITCH)
+    ch_top = snap(y + 1.2)
     # the cells
     for name, (ox, side) in placed.items():
         lf = leaf_of(name)
@@ -673,7 +702,7 @@ def assemble(lib, subs, leaves):
 
 def build(out, leaves_dir=None, only=None):
     subs = read_subckts()
-    ROWS["sel"] = rows_in_order(subs["sel"], 2)
+    ROWS["sel"] = rows_in_order(subs["sel"], 1)
     ROWS["div8"] = rows_in_order(subs["div8"], 2)
     keys = set()
     for name in ROWS:

@@ -20,39 +20,65 @@ the commit of layout/xro.py it was drawn from.
   m = N is N such fingers side by side (the schematic's parallel 1 um fingers). MIM capacitors
   from `sky130::sky130_fd_pr__cap_mim_m3_1_draw` with the schematic's W and L.
 - Leaves: rows of devices, given by hand in `ROWS` (sel and div8: PMOS and NMOS in the
-  schematic's order, two rows each). Devices of one size share their guard rings; the rings of a
-  row are strapped on met1 along its bottom and taken to its body net. Under each row a channel:
-  every terminal drops on met2 to its net's met1 track. Met3 risers beside the rows join a net's
-  tracks over the channels and carry the ports. dcell, mux and refbuf are centred on their
-  mirror line: the OUTP half mirrors the OUTN half device for device, a net goes to a riser on
-  the side of its terminals, and a net of both halves (VDDR, VSS, SEL, SELB) to risers on both
-  sides. bank's MIM plates sit right of its risers, each bottom plate on its switch's track, the
-  top plates strapped on met4 to X.
+  schematic's order, one row each for sel, two for div8, drawn right to left so that the level
+  shifters' tap gates sit by the risers). Devices of one size share their guard rings, so every
+  device has its substrate (or well) tie all round; the rings of a row are strapped on met1 along
+  its bottom and taken to its body net. Under each row a channel: every terminal drops on met2 to
+  its net's met1 track. Met3 risers beside the rows join a net's tracks over the channels and
+  carry the ports, the ring's taps nearest the rows. dcell, mux and refbuf are centred on their
+  mirror line: the OUTP half mirrors the OUTN half device for device (diffusion, poly and li1
+  mirror exactly), the cross-coupled pair in the middle, a net goes to a riser on the side of its
+  terminals, a net of both halves (VDDR, VSS, SEL, SELB) to risers on both sides, and the two
+  nets of a mirrored pair share one track where their spans allow. bank (21.8 x 25.2 um): the
+  four switches in a row, the four MIM plates in two rows above, each bottom plate taken straight
+  down on met3 to its switch's track, the top plates strapped on met4 to X.
 - Assembly: two rows of leaf cells facing one met4 channel. Upper row (mirrored in y), left to
   right: mux, d1, d4, d2, d3, each with the banks of its two outputs, so that every link of the
   ring, the feedback d4 -> mux included, spans at most one stage group. Lower row: sel (under the
-  mux), the reference copies xrc3, xrc4, xrc2, xrc1 (each under the ring stage in its place, with
-  its banks), refbuf and div8. xrc4 sits under xd4, so REFP/REFN reach the multiplexer as
-  FBP/FBN do. VDDR, VSS and VDD are 2.4 um met4 straps along the channel, fed by 1.6 um met3
-  risers of every leaf. Port labels (met4, texttype 5 over a 16 pin shape on the strap) in the
-  schematic's port order.
+  mux and d1, whose nodes it taps), the reference copies xrc3, xrc4, xrc2, xrc1 (each under the
+  ring stage in its place, with its banks), refbuf and div8. xrc4 sits under xd4, so REFP/REFN
+  reach the multiplexer as FBP/FBN do. In the channel: VDDR, VSS and VDD on 2.4 um met4 straps
+  fed by the 1.6 um met3 risers of every leaf; the logic's and the divider's lines at 0.8 um
+  pitch; the twenty ring and reference nodes at 2.4 um pitch nearest the ring's row. Port labels
+  (met4, texttype 5 over a 16 pin shape on the strap) in the schematic's port order.
 
 ## Checks (this tree, 2026-12-21)
 | what | command | result |
 |---|---|---|
-| each leaf: dcell, bank, mux, refbuf, sel, div8 | `python3 layout/check.py build/layout/LEAF.gds LEAF RUN` | Magic drc(full) 0, KLayout deck (feol, beol, offgrid) 0, netgen match against its own subcircuit |
+| each leaf: dcell, bank, mux, refbuf, sel, div8 | `python3 layout/check.py build/layout/LEAF.gds LEAF RUN` | Magic drc(full) 0, KLayout deck (feol, beol, offgrid) 0, netgen match against its own subcircuit of build/lvs/xro.spice |
 | the cell | `python3 layout/check.py build/gds/xro.gds xro RUN` | Magic 0, KLayout 0, netgen match (416 devices after parallel merging, 194 nets) |
 | sign-off | `signoff run signoff/xro.toml` | drc, lvs, pex, faults PASS; spec OPEN (ring_fast, ring_slow wait for bench ring) |
 
-Area: 805.9 x 143.1 um = 1.153e5 um2 (signoff's figure xro.area_um2).
+Area: 631.2 x 149.0 um = 9.41e4 um2 (signoff's figure xro.area_um2).
 
 The layout fault `tests/faults/layout_feedback_via_missing.patch` leaves out the via3 that joins
 the feedback wire FBP to the multiplexer's FBP riser; the lvs check catches it (a [[fault]] in
 signoff/xro.toml).
 
+## Wiring capacitance of the ring's nodes (extracted)
+`signoff extract signoff/xro.toml` (Magic, capacitance only, coupling included; build/extracted/
+xro.spice), each node's summed capacitance to every other net (to the substrate, the supplies
+and the other signals), fF:
+
+| node | P | N | node | P | N |
+|---|---|---|---|---|---|
+| MP / MN (mux) | 100.7 | 111.6 | R0P / R0N (refbuf) | 75.7 | 74.8 |
+| D1P / D1N | 114.9 | 124.2 | R1P / R1N | 91.9 | 95.9 |
+| D2P / D2N | 107.2 | 117.4 | R2P / R2N | 108.3 | 101.9 |
+| OUTP / OUTN | 91.5 | 92.9 | RAP / RAN | 138.3 | 137.6 |
+| FBP / FBN | 113.9 | 108.8 | REFP / REFN | 117.3 | 113.4 |
+
+The schematic's estimated wire load was 4.4 to 5 fF a ring node (circuits/dcell.spice, mux.spice).
+Of D1P's 115 fF, about 33 fF are in d1's own cell (its output's drains, stubs and tracks; 5 fF
+of it the fingers' own S/D-to-well and S/D-to-source coupling), 18 fF in d2's input, 12 fF in
+the bank's X and 14 fF in sel's tap (each leaf extracted alone); the rest is the channel. The
+ring therefore runs slower drawn than as a schematic by more than the 0.45 to 0.8 of
+../shared/known.md may allow: bench ring measures it. Lower: fingers that share their
+diffusion (one device of nf = N in place of N devices with their own rings) would shorten every
+output's drains and stubs, the largest part.
+
 ## Not done
-- The wiring's symmetry is that of the placement: a channel's tracks are packed left to right,
-  so the two nets of a pair may take tracks 0.56 um (in a leaf) or 0.8 um (in the channel) apart.
-- No extracted-layout simulation here: bench ring (signoff/xro.toml) measures the drawn ring.
-- Area: sel (85.7 um high) sets the lower row's height; the banks (40 um wide each) set most of
-  the length.
+- The two nets of a cross-coupled pair (OUTP/OUTN in dcell) overlap in span, so they take
+  tracks 0.56 um apart, and the channel's tracks of a pair 0.8 or 2.4 um apart.
+- No simulation of the extracted netlist here: bench ring (signoff/xro.toml) measures the drawn
+  ring.
