@@ -44,6 +44,7 @@ LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 
     (69, 44), (70, 20), (70, 44), (71, 20)
 DIFF, TAP = (65, 20), (65, 44)
 NSDM, PSDM = (93, 44), (94, 20)
+CONT = (66, 44)       # licon
 PIN = {67: 16, 68: 16, 69: 16, 70: 16, 71: 16}
 LBL = 5
 
@@ -592,6 +593,34 @@ def via3_array(d, x0, y0, x1, y1):
             d.box(VIA3, cx + (i - (nx - 1) / 2) * 0.4, cy + (j - (ny - 1) / 2) * 0.4, 0.2, 0.2)
 
 
+def guard_ring(d, top, vss):
+    """A p+ substrate ring (tap, li1, met1) round the whole cell, 2 um outside its cells, tied
+    at both ends of the channel to the VSS strap, which runs on out to it."""
+    (x0, y0), (x1, y1) = top.bounding_box()
+    x0, y0, x1, y1 = snap(x0 - 2.0), snap(y0 - 2.0), snap(x1 + 2.0), snap(y1 + 2.0)
+    sides = [(x0, y0, x1, y0), (x0, y1, x1, y1), (x0, y0, x0, y1), (x1, y0, x1, y1)]
+    for xa, ya, xb, yb in sides:
+        for layer, hw in ((TAP, 0.205), (PSDM, 0.33), (LI, 0.165), (M1, 0.145)):
+            d.rect(layer, xa - hw, ya - hw, xb + hw, yb + hw)
+        n = int((max(xb - xa, yb - ya) - 1.0) / 0.5)
+        for i in range(n + 1):
+            t = 0.5 + i * 0.5
+            x, y = (xa + t, ya) if ya == yb else (xa, ya + t)
+            d.box(CONT, x, y, 0.17, 0.17)
+            d.box(MCON, x, y, 0.17, 0.17)
+    ty, tw = vss
+    for x in (x0, x1):
+        d.rect(M4, min(x, x0 + 10) - 0.3 if x == x0 else x1 - 10, ty - tw / 2,
+               x + 0.3 if x == x1 else x0 + 10, ty + tw / 2)
+        for k in range(-2, 3):
+            y = ty + k * 0.4
+            d.box(VIA3, x, y, 0.2, 0.2)
+            d.box(VIA2, x, y, 0.2, 0.2)
+            d.box(VIA1, x, y, 0.15, 0.15)
+        d.rect(M3, x - 0.2, ty - 1.0, x + 0.2, ty + 1.0)
+        d.rect(M2, x - 0.2, ty - 1.0, x + 0.2, ty + 1.0)
+
+
 def assemble(lib, subs, leaves):
     ports, insts = subs["xro"]
     inst = {e["name"]: e for e in insts}
@@ -692,6 +721,7 @@ def assemble(lib, subs, leaves):
             via3_array(d, x - w / 2 + 0.1, ty - tw / 2 + 0.1, x + w / 2 - 0.1, ty + tw / 2 - 0.1)
             if tw == M4_W:
                 d.box(M3, x, ty, max(w, 0.4), 0.4)
+    guard_ring(d, top, track_y["VSS"])
     # ports: labels on their met4 straps, in the schematic's order
     for n in ports:
         ty, tw = track_y[n]

@@ -39,8 +39,10 @@ the commit of layout/xro.py it was drawn from.
   ring stage in its place, with its banks), refbuf and div8. xrc4 sits under xd4, so REFP/REFN
   reach the multiplexer as FBP/FBN do. In the channel: VDDR, VSS and VDD on 2.4 um met4 straps
   fed by the 1.6 um met3 risers of every leaf; the logic's and the divider's lines at 0.8 um
-  pitch; the twenty ring and reference nodes at 2.4 um pitch nearest the ring's row. Port labels
-  (met4, texttype 5 over a 16 pin shape on the strap) in the schematic's port order.
+  pitch; the twenty ring and reference nodes at 2.4 um pitch nearest the ring's row. Round the
+  whole cell, 2 um outside its leaves, a p+ substrate ring (tap, li1, met1) tied to the VSS strap
+  at both ends of the channel. Port labels (met4, texttype 5 over a 16 pin shape on the strap)
+  in the schematic's port order.
 
 ## Checks (this tree, 2026-12-21)
 | what | command | result |
@@ -49,7 +51,7 @@ the commit of layout/xro.py it was drawn from.
 | the cell | `python3 layout/check.py build/gds/xro.gds xro RUN` | Magic 0, KLayout 0, netgen match (416 devices after parallel merging, 194 nets) |
 | sign-off | `signoff run signoff/xro.toml` | drc, lvs, pex, faults PASS; spec OPEN (ring_fast, ring_slow wait for bench ring) |
 
-Area: 631.2 x 149.0 um = 9.41e4 um2 (signoff's figure xro.area_um2).
+Area: 635.8 x 153.7 um = 9.77e4 um2 (signoff's figure xro.area_um2).
 
 The layout fault `tests/faults/layout_feedback_via_missing.patch` leaves out the via3 that joins
 the feedback wire FBP to the multiplexer's FBP riser; the lvs check catches it (a [[fault]] in
