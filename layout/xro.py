@@ -85,18 +85,35 @@ def read_subckts():
     return subs
 
 
-def dev_key(el):
+def dev_key(el, nf=1):
     m = el["model"]
     w = float(el["par"]["w"])
     l = float(el["par"]["l"])
-    return (m, w, l)
+    return (m, w, l, nf)
 
 
 def dev_cellname(key):
-    m, w, l = key
+    m, w, l, nf = key
     short = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "nlvt",
              "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__cap_mim_m3_1": "mim"}[m]
-    return "xro_%s_w%d_l%d" % (short, round(w * 100), round(l * 100))
+    return "xro_%s_w%d_l%d%s" % (short, round(w * 100), round(l * 100),
+                                 "_nf%d" % nf if nf > 1 else "")
+
+
+def row_items(row):
+    """A row's entries: (device, flip, how many nf = 1 fingers or one device of nf fingers).
+    'NAME' is every finger of NAME (m of them) as nf = 1 devices, 'NAME/k' k of them, 'NAME:k'
+    one device of k fingers that share their diffusion; '~' swaps source and drain sides."""
+    for item in row["devs"]:
+        name, flip = (item[1:], True) if item.startswith("~") else (item, False)
+        if ":" in name:
+            name, k = name.split(":")
+            yield name, flip, 1, int(k)
+        elif "/" in name:
+            name, k = name.split("/")
+            yield name, flip, int(k), 1
+        else:
+            yield name, flip, None, 1
 
 
 # --------------------------------------------------------------------------- devices
@@ -107,12 +124,14 @@ def make_devices(keys, workdir):
         os.remove(os.path.join(workdir, f))
     tcl = []
     for key in sorted(keys):
-        m, w, l = key
+        m, w, l, nf = key
         name = dev_cellname(key)
         if "cap_mim" in m:
             par = "w %g l %g" % (w, l)
-        else:
+        elif nf == 1:
             par = "w %g l %g nf 1 guard 1 topc 0 botc 1" % (w, l)
+        else:       # gate contacts alternate top and bottom (l < 0.26)
+            par = "w %g l %g nf %d guard 1 topc 1 botc 1" % (w, l, nf)
         tcl += ["load %s" % name, "box 0 0 0 0",
                 "set p [dict merge [sky130::%s_defaults] {%s}]" % (m, par),
                 "sky130::%s_draw $p" % m, "save %s" % name, "gds write %s.gds" % name]
@@ -152,14 +171,18 @@ class Device:
             m4 = sorted([bb(p) for p in polys if (p.layer, p.datatype) == M4])
             self.capm, self.plate, self.top = capm, m3, m4[0]
             return
-        diff = [bb(p) for p in polys if (p.layer, p.datatype) == DIFF][0]
+        ds = [bb(p) for p in polys if (p.layer, p.datatype) == DIFF]
+        diff = (min(b[0] for b in ds), min(b[1] for b in ds), max(b[2] for b in ds),
+                max(b[3] for b in ds))
         m1 = [bb(p) for p in polys if (p.layer, p.datatype) == M1]
         strips = sorted([b for b in m1 if b[1] >= diff[1] - 0.01 and b[3] <= diff[3] + 0.01],
                         key=lambda b: b[0])
-        gate = [b for b in m1 if b[3] < diff[1]][0]
-        assert len(strips) == 2, (key, strips)
+        self.nf = key[3]
+        assert len(strips) == self.nf + 1, (key, strips)
         self.strips = strips
-        self.gate = gate
+        self.gates_bot = sorted([b for b in m1 if b[3] < diff[1]])
+        self.gates_top = sorted([b for b in m1 if b[1] > diff[3]])
+        self.gate = self.gates_bot[0]
         li = [bb(p) for p in polys if (p.layer, p.datatype) == LI]
         lx0 = min(b[0] for b in li)
         ly0 = min(b[1] for b in li)
@@ -238,15 +261,13 @@ class Leaf:
         placed = {}
         for ri, row in enumerate(self.rows):
             fingers = []
-            for item in row["devs"]:
-                name, flip = (item[1:], True) if item.startswith("~") else (item, False)
-                name, _, k = name.partition("/")
+            for name, flip, k, nf in row_items(row):
                 el = self.byname[name]
-                mult = int(float(el["par"].get("m", "1")))
-                k = int(k) if k else mult
-                placed[name] = placed.get(name, 0) + k
+                if k is None:
+                    k = int(float(el["par"].get("m", "1")))
+                placed[name] = placed.get(name, 0) + k * nf
                 for _ in range(k):
-                    fingers.append((el, flip, self.devs[dev_key(el)]))
+                    fingers.append((el, flip, self.devs[dev_key(el, nf)]))
             x = 0.0
             cx = None
             fp = []
@@ -254,8 +275,8 @@ class Leaf:
             gaps = []
             for el, flip, v in fingers:
                 if cx is None:
-                    cx = snap(-v.rl)
-                elif prev.key[1:] == v.key[1:]:
+                    cx = snap(-v.rl + (RING_GAP / 2 if v.nf > 1 else 0))
+                elif prev.key[1:] == v.key[1:] and v.nf == 1:
                     cx = snap(x - v.rl)          # same size: the rings are shared
                 else:
                     cx = snap(x + RING_GAP - v.rl)   # two rings side by side
@@ -264,6 +285,8 @@ class Leaf:
                 fp.append((el, flip, v, cx))
                 x = cx + v.rr
                 prev = v
+            if prev.nf > 1:
+                x += RING_GAP / 2
             plan.append({"fingers": fp, "x1": x, "body": row["body"], "gaps": gaps,
                          "top": max(v.box[3] - v.rb for _, _, v in fingers),
                          "bot": max(v.rb - v.box[1] for _, _, v in fingers)})
@@ -285,6 +308,23 @@ class Leaf:
         for ri, p in enumerate(plan):
             for el, flip, v, cx in p["fingers"]:
                 dnet, gnet, snet, _b = el["nets"]
+                if v.nf > 1:
+                    # strips alternate drain and source from the left (source first if
+                    # flipped), each straight down; the gate bars top and bottom meet on a
+                    # met2 line in the gap outside the ring, on the outer side of the half
+                    for i, strip in enumerate(v.strips):
+                        net = (snet, dnet)[(i + (0 if flip else 1)) % 2]
+                        sx = cx + (strip[0] + strip[2]) / 2
+                        sy = strip[1] + 0.17 - v.rb
+                        pins.append((ri, net, snap(sx), sy, ("sd0", sx)))
+                    side = 1 if flip else -1
+                    xs = snap(cx + (v.rr if flip else v.rl) + side * RING_GAP / 2)
+                    bars = [(v.gates_top, None), (v.gates_bot, None)]
+                    ys = [((b[0][1] + b[0][3]) / 2 - v.rb, min(x[0] for x in b),
+                           max(x[2] for x in b)) for b, _ in bars if b]
+                    pins.append((ri, gnet, xs, max(y for y, _, _ in ys),
+                                 ("gside", [(cx + a, cx + b_, y) for y, a, b_ in ys])))
+                    continue
                 left, right = (snet, dnet) if flip else (dnet, snet)
                 for strip, net, side in ((v.strips[0], left, -1), (v.strips[1], right, 1)):
                     sx = cx + (strip[0] + strip[2]) / 2
@@ -404,6 +444,13 @@ class Leaf:
             if kind == "sd":
                 d.via1(sx, y0)
                 d.rect(M2, sx, y0 - 0.16, x + (0.07 if x > sx else -0.07), y0 + 0.16)
+            elif kind == "sd0":
+                d.via1(sx, y0)
+            elif kind == "gside":
+                for a, b_, yrel in sx:
+                    yy = snap(plan[ch]["yb"] + yrel)
+                    d.rect(M1, min(a, x - 0.16), yy - 0.115, max(b_, x + 0.16), yy + 0.115)
+                    d.via1(x, yy, m1=(0.32, 0.26), m2=(0.26, 0.32))
             else:
                 d.box(M1, x, y0, 0.29, 0.32)
                 d.via1(x, y0, m1=(0.29, 0.32))
@@ -504,8 +551,8 @@ class Bank(Leaf):
 # right half mirrors the left.
 ROWS = {
     "dcell": [
-        {"body": "VDDR", "devs": ["XMP1/7", "XMP3/2", "~XMP4/2", "~XMP2/7"]},
-        {"body": "VDDR", "devs": ["XMP1/7", "XMP3/2", "~XMP4/2", "~XMP2/7"]},
+        {"body": "VDDR", "devs": ["XMP1:7", "XMP3:2", "~XMP4:2", "~XMP2:7"]},
+        {"body": "VDDR", "devs": ["XMP1:7", "XMP3:2", "~XMP4:2", "~XMP2:7"]},
         {"body": "VSS", "devs": ["XMN1", "XMN3", "~XMN4", "~XMN2"]},
     ],
     "bank": [
@@ -514,9 +561,10 @@ ROWS = {
     # OUTN's half (left) mirrors OUTP's (right); in each half the reference and feedback paths
     # are the same devices in the same order, the reference path outside.
     "mux": [
-        {"body": "VDDR", "devs": ["XMPRn/8", "XMPFn/8", "~XMPFp/8", "~XMPRp/8"]},
-        {"body": "VDDR", "devs": ["XMPRn/8", "XMPFn/8", "~XMPFp/8", "~XMPRp/8"]},
-        {"body": "VDDR", "devs": ["XMPRSn", "XMPFSn", "XMPXN", "~XMPXP", "~XMPFSp", "~XMPRSp"]},
+        {"body": "VDDR", "devs": ["XMPRn:8", "XMPFn:8", "~XMPFp:8", "~XMPRp:8"]},
+        {"body": "VDDR", "devs": ["XMPRn:8", "XMPFn:8", "~XMPFp:8", "~XMPRp:8"]},
+        {"body": "VDDR", "devs": ["XMPRSn:4", "XMPFSn:4", "XMPXN:2",
+                                  "~XMPXP:2", "~XMPFSp:4", "~XMPRSp:4"]},
         {"body": "VSS", "devs": ["XMNRn", "XMNRSn", "XMNFSn", "XMNFn", "XMNXN",
                                  "~XMNXP", "~XMNFp", "~XMNFSp", "~XMNRSp", "~XMNRp"]},
     ],
@@ -529,8 +577,8 @@ ROWS = {
         {"body": "VSS", "devs": ["XMN0", "XMNT", "XMNG", "XMNK1", "XMNK2", "XMNK3", "XMNK4",
                                  "XMNK5", "XMNK6", "XMNK7", "XMNK8", "XMNK9", "XMNK10", "XMNK",
                                  "XMNB1", "XMNB2"]},
-        {"body": "VDDR", "devs": ["XMP1B/7", "XMP3B/2", "~XMP4B/2", "~XMP2B/7"]},
-        {"body": "VDDR", "devs": ["XMP1B/7", "XMP3B/2", "~XMP4B/2", "~XMP2B/7"]},
+        {"body": "VDDR", "devs": ["XMP1B:7", "XMP3B:2", "~XMP4B:2", "~XMP2B:7"]},
+        {"body": "VDDR", "devs": ["XMP1B:7", "XMP3B:2", "~XMP4B:2", "~XMP2B:7"]},
         {"body": "VSS", "devs": ["XMNDTN", "XMNDN", "XMN1B", "XMN3B",
                                  "~XMN4B", "~XMN2B", "~XMNDP", "~XMNDTP"]},
     ],
@@ -569,7 +617,7 @@ UPPER = [["xmux", "xbk_mp", "xbk_mn"], ["xd1", "xbk_d1p", "xbk_d1n"],
          ["xd4", "xbk_fbp", "xbk_fbn"], ["xd2", "xbk_d2p", "xbk_d2n"],
          ["xd3", "xbk_outp", "xbk_outn"]]
 LOWER = [["xsel"], ["xrc3", "xrb_rap", "xrb_ran"], ["xrc4", "xrb_refp", "xrb_refn"],
-         ["xrc2", "xrb_r2p", "xrb_r2n"], ["xrc1", "xrb_r1p", "xrb_r1n"], ["xrefbuf"], ["xdiv8"]]
+         ["xdiv8", "xrc2", "xrb_r2p", "xrb_r2n"], ["xrc1", "xrb_r1p", "xrb_r1n"], ["xrefbuf"]]
 CELL_GAP = 2.0
 M4_PITCH = 0.8
 M4_W = 0.4
@@ -736,9 +784,13 @@ def build(out, leaves_dir=None, only=None):
     ROWS["div8"] = rows_in_order(subs["div8"], 2)
     keys = set()
     for name in ROWS:
-        for e in subs[name][1]:
+        els = {e["name"]: e for e in subs[name][1]}
+        for e in els.values():
             if e["model"].startswith("sky130_fd_pr"):
                 keys.add(dev_key(e))
+        for row in ROWS[name]:
+            for dev, _, _, nf in row_items(row):
+                keys.add(dev_key(els[dev], nf))
     workdir = os.path.join(ROOT, "build", "layout", "devices")
     devs = make_devices(keys, workdir)
     lib = gdstk.Library("xro", unit=1e-6, precision=1e-9)

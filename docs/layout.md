@@ -15,10 +15,15 @@ the commit of layout/xro.py it was drawn from.
 
 ## Scheme
 - Devices: Magic's sky130 device procedures (`sky130::<device>_draw`, batch Magic, into cells of
-  the script's own names, build/layout/devices/): each transistor finger an nf = 1 device of the
-  schematic's W and L with its own guard ring and the gate contact at the bottom; a device with
-  m = N is N such fingers side by side (the schematic's parallel 1 um fingers). MIM capacitors
-  from `sky130::sky130_fd_pr__cap_mim_m3_1_draw` with the schematic's W and L.
+  the script's own names, build/layout/devices/), each with its guard ring, of the schematic's
+  W and L. The parallel 1 um PMOS fingers (m = N) of dcell, mux and refbuf's VDDR stage are
+  devices of nf = 7, 8, 4 or 2 fingers that share their diffusion (two devices per m = 14 or 16,
+  one a row; Magic extracts each finger as a W = 1 device, as the schematic has them, with less
+  junction area than the schematic's ad/as); every other transistor is nf = 1, a device with m = N
+  being N of them side by side. In a shared-diffusion device the gate contacts alternate top and
+  bottom (L < 0.26 um): a met1 bar joins each side's contacts and both bars meet on a met2 line
+  just outside the ring, on the outer side of its half. MIM capacitors from
+  `sky130::sky130_fd_pr__cap_mim_m3_1_draw` with the schematic's W and L.
 - Leaves: rows of devices, given by hand in `ROWS` (sel and div8: PMOS and NMOS in the
   schematic's order, one row each for sel, two for div8, drawn right to left so that the level
   shifters' tap gates sit by the risers). Devices of one size share their guard rings, so every
@@ -35,9 +40,9 @@ the commit of layout/xro.py it was drawn from.
 - Assembly: two rows of leaf cells facing one met4 channel. Upper row (mirrored in y), left to
   right: mux, d1, d4, d2, d3, each with the banks of its two outputs, so that every link of the
   ring, the feedback d4 -> mux included, spans at most one stage group. Lower row: sel (under the
-  mux and d1, whose nodes it taps), the reference copies xrc3, xrc4, xrc2, xrc1 (each under the
-  ring stage in its place, with its banks), refbuf and div8. xrc4 sits under xd4, so REFP/REFN
-  reach the multiplexer as FBP/FBN do. In the channel: VDDR, VSS and VDD on 2.4 um met4 straps
+  mux and d1, whose nodes it taps), the reference copies xrc3 and xrc4 (under d1 and d4, with
+  their banks), div8 (under d2, whose node it taps), xrc2, xrc1 and refbuf. xrc4 sits under xd4,
+  so REFP/REFN reach the multiplexer as FBP/FBN do. In the channel: VDDR, VSS and VDD on 2.4 um met4 straps
   fed by the 1.6 um met3 risers of every leaf; the logic's and the divider's lines at 0.8 um
   pitch; the twenty ring and reference nodes at 2.4 um pitch nearest the ring's row. Round the
   whole cell, 2 um outside its leaves, a p+ substrate ring (tap, li1, met1) tied to the VSS strap
@@ -51,7 +56,7 @@ the commit of layout/xro.py it was drawn from.
 | the cell | `python3 layout/check.py build/gds/xro.gds xro RUN` | Magic 0, KLayout 0, netgen match (416 devices after parallel merging, 194 nets) |
 | sign-off | `signoff run signoff/xro.toml` | drc, lvs, pex, faults PASS; spec OPEN (ring_fast, ring_slow wait for bench ring) |
 
-Area: 635.8 x 153.7 um = 9.77e4 um2 (signoff's figure xro.area_um2).
+Area: 606.7 x 154.8 um = 9.39e4 um2 (signoff's figure xro.area_um2).
 
 The layout fault `tests/faults/layout_feedback_via_missing.patch` leaves out the via3 that joins
 the feedback wire FBP to the multiplexer's FBP riser; the lvs check catches it (a [[fault]] in
@@ -64,20 +69,20 @@ and the other signals), fF:
 
 | node | P | N | node | P | N |
 |---|---|---|---|---|---|
-| MP / MN (mux) | 100.7 | 111.6 | R0P / R0N (refbuf) | 75.7 | 74.8 |
-| D1P / D1N | 114.9 | 124.2 | R1P / R1N | 91.9 | 95.9 |
-| D2P / D2N | 107.2 | 117.4 | R2P / R2N | 108.3 | 101.9 |
-| OUTP / OUTN | 91.5 | 92.9 | RAP / RAN | 138.3 | 137.6 |
-| FBP / FBN | 113.9 | 108.8 | REFP / REFN | 117.3 | 113.4 |
+| MP / MN (mux) | 83.9 | 91.3 | R0P / R0N (refbuf) | 62.8 | 59.3 |
+| D1P / D1N | 89.4 | 99.1 | R1P / R1N | 68.5 | 71.5 |
+| D2P / D2N | 75.5 | 80.3 | R2P / R2N | 88.1 | 96.8 |
+| OUTP / OUTN | 72.2 | 72.9 | RAP / RAN | 122.9 | 113.1 |
+| FBP / FBN | 87.4 | 84.3 | REFP / REFN | 94.9 | 93.9 |
 
 The schematic's estimated wire load was 4.4 to 5 fF a ring node (circuits/dcell.spice, mux.spice).
-Of D1P's 115 fF, about 33 fF are in d1's own cell (its output's drains, stubs and tracks; 5 fF
-of it the fingers' own S/D-to-well and S/D-to-source coupling), 18 fF in d2's input, 12 fF in
-the bank's X and 14 fF in sel's tap (each leaf extracted alone); the rest is the channel. The
-ring therefore runs slower drawn than as a schematic by more than the 0.45 to 0.8 of
-../shared/known.md may allow: bench ring measures it. Lower: fingers that share their
-diffusion (one device of nf = N in place of N devices with their own rings) would shorten every
-output's drains and stubs, the largest part.
+Of D1P's 89 fF, about 23 fF are in d1's own cell (its output's drains, stubs and tracks, and the
+fingers' own S/D-to-well and S/D-to-source coupling), 11 fF in d2's input, 12 fF in the bank's
+X and 14 fF in sel's tap (each leaf extracted alone); the rest, some 29 fF, is the channel. RAP
+/ RAN carry refbuf's dummy tap gates as well, at the far end of the lower row. With nf = 1
+fingers, each in its own ring, D1P was 115 fF (d1's output 33 fF, d2's input 18.5 fF). The
+ring therefore runs slower drawn than as a schematic, perhaps by more than the 0.45 to 0.8 of
+../shared/known.md allows: bench ring measures it.
 
 ## Not done
 - The two nets of a cross-coupled pair (OUTP/OUTN in dcell) overlap in span, so they take
