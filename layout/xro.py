@@ -587,7 +587,7 @@ ROWS = {
 
 def rows_in_order(sub, parts):
     """sel and div8: PMOS and NMOS in the schematic's order, each cut into `parts` rows, the
-    rows alternating PMOS (VDD) and NMOS (VSS)."""
+    rows alternating NMOS (VSS) and PMOS (VDD)."""
     els = [e for e in sub[1] if e["model"].startswith("sky130_fd_pr__")]
     p = [e["name"] for e in els if "pfet" in e["model"]]
     n = [e["name"] for e in els if "nfet" in e["model"]]
@@ -595,8 +595,9 @@ def rows_in_order(sub, parts):
     for k in range(parts):
         # right to left, so that the level shifters' input gates (the ring's taps, first in
         # the schematic) sit next to the risers
-        rows.append({"body": "VDD", "devs": p[k * len(p) // parts:(k + 1) * len(p) // parts][::-1]})
+        # NMOS first: the taps' gates in the row next to the cell's edge that faces the channel
         rows.append({"body": "VSS", "devs": n[k * len(n) // parts:(k + 1) * len(n) // parts][::-1]})
+        rows.append({"body": "VDD", "devs": p[k * len(p) // parts:(k + 1) * len(p) // parts][::-1]})
     return rows
 
 class TwoSided(Leaf):

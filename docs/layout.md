@@ -25,8 +25,8 @@ the commit of layout/xro.py it was drawn from.
   just outside the ring, on the outer side of its half. MIM capacitors from
   `sky130::sky130_fd_pr__cap_mim_m3_1_draw` with the schematic's W and L.
 - Leaves: rows of devices, given by hand in `ROWS` (sel and div8: PMOS and NMOS in the
-  schematic's order, one row each for sel, two for div8, drawn right to left so that the level
-  shifters' tap gates sit by the risers). Devices of one size share their guard rings, so every
+  schematic's order, one row pair for sel, two for div8, NMOS above PMOS and right to left, so
+  that the level shifters' tap gates sit by the risers and next to the channel). Devices of one size share their guard rings, so every
   device has its substrate (or well) tie all round; the rings of a row are strapped on met1 along
   its bottom and taken to its body net. Under each row a channel: every terminal drops on met2 to
   its net's met1 track. Met3 risers beside the rows join a net's tracks over the channels and
@@ -69,16 +69,17 @@ and the other signals), fF:
 
 | node | P | N | node | P | N |
 |---|---|---|---|---|---|
-| MP / MN (mux) | 83.9 | 91.3 | R0P / R0N (refbuf) | 62.8 | 59.3 |
-| D1P / D1N | 89.4 | 99.1 | R1P / R1N | 68.5 | 71.5 |
-| D2P / D2N | 75.5 | 80.3 | R2P / R2N | 88.1 | 96.8 |
+| MP / MN (mux) | 77.6 | 85.4 | R0P / R0N (refbuf) | 62.8 | 59.3 |
+| D1P / D1N | 84.3 | 92.8 | R1P / R1N | 68.5 | 71.5 |
+| D2P / D2N | 73.9 | 78.3 | R2P / R2N | 88.1 | 96.8 |
 | OUTP / OUTN | 72.2 | 72.9 | RAP / RAN | 122.9 | 113.1 |
 | FBP / FBN | 87.4 | 84.3 | REFP / REFN | 94.9 | 93.9 |
 
 The schematic's estimated wire load was 4.4 to 5 fF a ring node (circuits/dcell.spice, mux.spice).
-Of D1P's 89 fF, about 23 fF are in d1's own cell (its output's drains, stubs and tracks, and the
+Of D1P's 84 fF, about 23 fF are in d1's own cell (its output's drains, stubs and tracks, and the
 fingers' own S/D-to-well and S/D-to-source coupling), 11 fF in d2's input, 12 fF in the bank's
-X and 14 fF in sel's tap (each leaf extracted alone); the rest, some 29 fF, is the channel. RAP
+X and 9 fF in sel's tap (each leaf extracted alone); the rest, some 29 fF, is the channel. The
+halves differ by up to 10 % (D1N 92.8 fF: sel's CKTAPB 11.2 fF, and the channel's lanes). RAP
 / RAN carry refbuf's dummy tap gates as well, at the far end of the lower row. With nf = 1
 fingers, each in its own ring, D1P was 115 fF (d1's output 33 fF, d2's input 18.5 fF). The
 ring therefore runs slower drawn than as a schematic, perhaps by more than the 0.45 to 0.8 of
