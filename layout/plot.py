@@ -57,7 +57,7 @@ def main():
         rev, dirty = "?", ""
     ax.set_title("xro layout, %.1f x %.1f um: build/gds/xro.gds from `make layout` (layout/xro.py "
                  "at %s%s); upper row the ring (mux, d1, d4, d2, d3 with their banks), lower row "
-                 "sel, the reference copies rc3, rc4, rc2, rc1, refbuf, div8"
+                 "sel, the reference copies rc3, rc4, div8, rc2, rc1, refbuf"
                  % (x1 - x0, y1 - y0, rev, " + working tree" if dirty else ""), fontsize=8)
     ax.legend(loc="upper right", fontsize=6, ncol=len(LAYERS))
     fig.tight_layout()
