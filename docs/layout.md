@@ -81,9 +81,27 @@ fingers' own S/D-to-well and S/D-to-source coupling), 11 fF in d2's input, 12 fF
 X and 9 fF in sel's tap (each leaf extracted alone); the rest, some 29 fF, is the channel. The
 halves differ by up to 10 % (D1N 92.8 fF: sel's CKTAPB 11.2 fF, and the channel's lanes). RAP
 / RAN carry refbuf's dummy tap gates as well, at the far end of the lower row. With nf = 1
-fingers, each in its own ring, D1P was 115 fF (d1's output 33 fF, d2's input 18.5 fF). The
-ring therefore runs slower drawn than as a schematic, perhaps by more than the 0.45 to 0.8 of
-../shared/known.md allows: bench ring measures it.
+fingers, each in its own ring, D1P was 115 fF (d1's output 33 fF, d2's input 18.5 fF).
+
+## A first look at the drawn ring's frequency (development deck, not a bench)
+A development deck outside the repository (ngspice 45, the kit's `.lib ... sky130.lib.spice tt`,
+27 C, num_threads = 1, KLU, `tran 5p 32n uic`): xro alone, VDD 1.8 V and VDDR 1.35 V from ideal
+sources, REF = 0, MODE = 0, RSTB = 1.8 V, band 0 (B0..B3 = 0), no output buffer or detector
+on its outputs, started with FBP = VDDR, FBN = 0, OUTP = 0, OUTN = VDDR and sel's flip-flops
+and outputs in their MODE = 0 state (q1 = q2 = 0, SEL = 0, SELB = 1.8 V; with every node from
+0 V sel's SEL came up at 1.8 V in the extracted netlist and held the ring on the idle reference
+path). Frequency over FBP's rising edges 6 to 16:
+
+| netlist | f (MHz) | CPU |
+|---|---|---|
+| schematic: circuits/ with the estimated wire loads | 1325.2 | 75 s |
+| extracted: build/extracted/xro.spice from layout/xro.py of c6fb22f (`signoff extract signoff/xro.toml`) | 573.8 | 167 s |
+
+The drawn ring runs at 0.43 of its schematic frequency at this point, under the 0.45 to 0.8 of
+../shared/known.md, and under ring_fast's 640 MHz (at 1.35 V, band 0, but there at ss and ff
+and with the bench's loads) already at tt without loads. Fitted to f ~ 1 / (C_dev + C_wire)
+with the 5 fF estimate against some 80 fF drawn, the nodes' own device load is some 52 fF; to
+keep 900 MHz here a node could carry about 30 fF of wiring. Bench ring is to measure the rows.
 
 ## Not done
 - The two nets of a cross-coupled pair (OUTP/OUTN in dcell) overlap in span, so they take
