@@ -26,10 +26,10 @@ the commit of layout/xro.py it was drawn from.
   `sky130::sky130_fd_pr__cap_mim_m3_1_draw` with the schematic's W and L.
 - Leaves: rows of devices, given by hand in `ROWS` (sel and div8: PMOS and NMOS in the
   schematic's order, one row pair for sel, two for div8, NMOS above PMOS and right to left, so
-  that the level shifters' tap gates sit by the risers and next to the channel). Devices of one size share their guard rings, so every
-  device has its substrate (or well) tie all round; the rings of a row are strapped on met1 along
-  its bottom and taken to its body net. Under each row a channel: every terminal drops on met2 to
-  its net's met1 track. Met3 risers beside the rows join a net's tracks over the channels and
+  that the level shifters' tap gates sit by the risers and next to the channel). Devices of one
+  size share their guard rings, so every device has its substrate (or well) tie all round; the
+  rings of a row are strapped on met1 along its bottom and taken to its body net. Under each row
+  a channel: every terminal drops on met2 to its net's met1 track. Met3 risers beside the rows join a net's tracks over the channels and
   carry the ports, the ring's taps nearest the rows. dcell, mux and refbuf are centred on their
   mirror line: the OUTP half mirrors the OUTN half device for device (diffusion, poly and li1
   mirror exactly), the cross-coupled pair in the middle, a net goes to a riser on the side of its
@@ -42,8 +42,8 @@ the commit of layout/xro.py it was drawn from.
   ring, the feedback d4 -> mux included, spans at most one stage group. Lower row: sel (under the
   mux and d1, whose nodes it taps), the reference copies xrc3 and xrc4 (under d1 and d4, with
   their banks), div8 (under d2, whose node it taps), xrc2, xrc1 and refbuf. xrc4 sits under xd4,
-  so REFP/REFN reach the multiplexer as FBP/FBN do. In the channel: VDDR, VSS and VDD on 2.4 um met4 straps
-  fed by the 1.6 um met3 risers of every leaf; the logic's and the divider's lines at 0.8 um
+  so REFP/REFN reach the multiplexer as FBP/FBN do. In the channel: VDDR, VSS and VDD on 2.4 um
+  met4 straps fed by the 1.6 um met3 risers of every leaf; the logic's and the divider's lines at 0.8 um
   pitch; the twenty ring and reference nodes at 2.4 um pitch nearest the ring's row. Round the
   whole cell, 2 um outside its leaves, a p+ substrate ring (tap, li1, met1) tied to the VSS strap
   at both ends of the channel. Port labels (met4, texttype 5 over a 16 pin shape on the strap)
@@ -53,7 +53,7 @@ the commit of layout/xro.py it was drawn from.
 | what | command | result |
 |---|---|---|
 | each leaf: dcell, bank, mux, refbuf, sel, div8 | `python3 layout/check.py build/layout/LEAF.gds LEAF RUN` | Magic drc(full) 0, KLayout deck (feol, beol, offgrid) 0, netgen match against its own subcircuit of build/lvs/xro.spice |
-| the cell | `python3 layout/check.py build/gds/xro.gds xro RUN` | Magic 0, KLayout 0, netgen match (416 devices after parallel merging, 194 nets) |
+| the cell | `python3 layout/check.py build/gds/xro.gds xro RUN` | Magic 0, KLayout 0, netgen match (706 transistor fingers and 72 MIMs, 416 devices after parallel merging, 194 nets) |
 | sign-off | `signoff run signoff/xro.toml` | drc, lvs, pex, faults PASS; spec OPEN (ring_fast, ring_slow wait for bench ring) |
 
 Area: 606.7 x 154.8 um = 9.39e4 um2 (signoff's figure xro.area_um2).
