@@ -614,11 +614,11 @@ LEAVES = {"dcell": TwoSided, "mux": TwoSided, "refbuf": TwoSided, "bank": Bank}
 # stage group; each copy stage of the reference path sits under its ring stage (rc3 under d1,
 # rc4 under d4, rc2 under d2, rc1 under d3), so that REFP/REFN reach the multiplexer from xrc4
 # as FBP/FBN do from xd4. Each stage group is the stage and the banks of its two outputs.
-UPPER = [["xmux", "xbk_mp", "xbk_mn"], ["xd1", "xbk_d1p", "xbk_d1n"],
-         ["xd4", "xbk_fbp", "xbk_fbn"], ["xd2", "xbk_d2p", "xbk_d2n"],
-         ["xd3", "xbk_outp", "xbk_outn"]]
-LOWER = [["xsel"], ["xrc3", "xrb_rap", "xrb_ran"], ["xrc4", "xrb_refp", "xrb_refn"],
-         ["xdiv8", "xrc2", "xrb_r2p", "xrb_r2n"], ["xrc1", "xrb_r1p", "xrb_r1n"], ["xrefbuf"]]
+UPPER = [["xbk_mn", "xmux", "xbk_mp"], ["xbk_d1n", "xd1", "xbk_d1p"],
+         ["xbk_fbp", "xd4", "xbk_fbn"], ["xbk_d2n", "xd2", "xbk_d2p"],
+         ["xbk_outn", "xd3", "xbk_outp"]]
+LOWER = [["xsel"], ["xrb_ran", "xrc3", "xrb_rap"], ["xrb_refp", "xrc4", "xrb_refn"],
+         ["xdiv8", "xrb_r2n", "xrc2", "xrb_r2p"], ["xrb_r1n", "xrc1", "xrb_r1p"], ["xrefbuf"]]
 CELL_GAP = 2.0
 M4_PITCH = 0.8
 M4_W = 0.4
