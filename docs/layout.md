@@ -38,7 +38,8 @@ the commit of layout/xro.py it was drawn from.
   four switches in a row, the four MIM plates in two rows above, each bottom plate taken straight
   down on met3 to its switch's track, the top plates strapped on met4 to X.
 - Assembly: two rows of leaf cells facing one met4 channel. Upper row (mirrored in y), left to
-  right: mux, d1, d4, d2, d3, each with the banks of its two outputs, so that every link of the
+  right: mux, d1, d4, d2, d3, each between the banks of its two outputs (the N half's bank on
+  the left, where that output's riser is, the P half's on the right), so that every link of the
   ring, the feedback d4 -> mux included, spans at most one stage group. Lower row: sel (under the
   mux and d1, whose nodes it taps), the reference copies xrc3 and xrc4 (under d1 and d4, with
   their banks), div8 (under d2, whose node it taps), xrc2, xrc1 and refbuf. xrc4 sits under xd4,
@@ -56,7 +57,7 @@ the commit of layout/xro.py it was drawn from.
 | the cell | `python3 layout/check.py build/gds/xro.gds xro RUN` | Magic 0, KLayout 0, netgen match (706 transistor fingers and 72 MIMs, 416 devices after parallel merging, 194 nets) |
 | sign-off | `signoff run signoff/xro.toml` | drc, lvs, pex, faults PASS; spec OPEN (ring_fast, ring_slow wait for bench ring) |
 
-Area: 606.7 x 154.8 um = 9.39e4 um2 (signoff's figure xro.area_um2).
+Area: 600.2 x 152.4 um = 9.14e4 um2 (signoff's figure xro.area_um2).
 
 The layout fault `tests/faults/layout_feedback_via_missing.patch` leaves out the via3 that joins
 the feedback wire FBP to the multiplexer's FBP riser; the lvs check catches it (a [[fault]] in
@@ -69,17 +70,17 @@ and the other signals), fF:
 
 | node | P | N | node | P | N |
 |---|---|---|---|---|---|
-| MP / MN (mux) | 77.6 | 85.4 | R0P / R0N (refbuf) | 62.8 | 59.3 |
-| D1P / D1N | 84.3 | 92.8 | R1P / R1N | 68.5 | 71.5 |
-| D2P / D2N | 73.9 | 78.3 | R2P / R2N | 88.1 | 96.8 |
-| OUTP / OUTN | 72.2 | 72.9 | RAP / RAN | 122.9 | 113.1 |
-| FBP / FBN | 87.4 | 84.3 | REFP / REFN | 94.9 | 93.9 |
+| MP / MN (mux) | 76.6 | 86.9 | R0P / R0N (refbuf) | 60.2 | 56.2 |
+| D1P / D1N | 88.6 | 94.6 | R1P / R1N | 67.5 | 66.6 |
+| D2P / D2N | 71.5 | 79.8 | R2P / R2N | 86.4 | 83.3 |
+| OUTP / OUTN | 70.7 | 65.3 | RAP / RAN | 117.3 | 111.9 |
+| FBP / FBN | 81.5 | 80.6 | REFP / REFN | 91.6 | 90.5 |
 
 The schematic's estimated wire load was 4.4 to 5 fF a ring node (circuits/dcell.spice, mux.spice).
-Of D1P's 84 fF, about 23 fF are in d1's own cell (its output's drains, stubs and tracks, and the
+Of D1P's 89 fF, about 23 fF are in d1's own cell (its output's drains, stubs and tracks, and the
 fingers' own S/D-to-well and S/D-to-source coupling), 11 fF in d2's input, 12 fF in the bank's
-X and 9 fF in sel's tap (each leaf extracted alone); the rest, some 29 fF, is the channel. The
-halves differ by up to 10 % (D1N 92.8 fF: sel's CKTAPB 11.2 fF, and the channel's lanes). RAP
+X and 9 fF in sel's tap (each leaf extracted alone); the rest, some 34 fF, is the channel. The
+halves differ by up to 13 % (MN 86.9 against MP 76.6 fF; sel's taps and the channel's lanes). RAP
 / RAN carry refbuf's dummy tap gates as well, at the far end of the lower row. With nf = 1
 fingers, each in its own ring, D1P was 115 fF (d1's output 33 fF, d2's input 18.5 fF).
 
@@ -96,8 +97,9 @@ path). Frequency over FBP's rising edges 6 to 16:
 |---|---|---|
 | schematic: circuits/ with the estimated wire loads | 1325.2 | 75 s |
 | extracted: build/extracted/xro.spice from layout/xro.py of c6fb22f (`signoff extract signoff/xro.toml`) | 573.8 | 167 s |
+| extracted, from layout/xro.py of 40af8ca (each stage between its banks) | 580.7 | about 160 s |
 
-The drawn ring runs at 0.43 of its schematic frequency at this point, under the 0.45 to 0.8 of
+The drawn ring runs at 0.43 to 0.44 of its schematic frequency at this point, under the 0.45 to 0.8 of
 ../shared/known.md, and under ring_fast's 640 MHz (at 1.35 V, band 0, but there at ss and ff
 and with the bench's loads) already at tt without loads. Fitted to f ~ 1 / (C_dev + C_wire)
 with the 5 fF estimate against some 80 fF drawn, the nodes' own device load is some 52 fF; to
