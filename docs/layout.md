@@ -1,0 +1,112 @@
+# Layout of the multiplexed ring xro
+
+The drawn cell `xro` (circuits/xro.spice with refbuf, mux, four dcell, eighteen bank, sel and div8:
+344 transistors, drawn as 706 fingers, and 72 MIM capacitors) is made by one script,
+`layout/xro.py`, run by `make layout`: build/gds/xro.gds (never committed), each leaf also as a cell
+of its own in build/layout/LEAF.gds, and the LVS schematic build/lvs/xro.spice
+(`layout/lvs_schematic.py`: circuits/ with the estimated wire loads, the Ccw_ and cw_ lines,
+dropped; the benches still simulate circuits/ with them). signoff/xro.toml lists the cell with
+`layout = "build/gds/{cell}.gds"` and that schematic; `make signoff` runs `make layout` first.
+
+![xro layout](plots/xro_layout.png)
+
+The picture: `python3 layout/plot.py` (`make layout-plot`) from build/gds/xro.gds; its title names
+the commit of layout/xro.py it was drawn from.
+
+## Scheme
+- Devices: Magic's sky130 device procedures (`sky130::<device>_draw`, batch Magic, into cells of
+  the script's own names, build/layout/devices/), each with its guard ring, of the schematic's
+  W and L. The parallel 1 um PMOS fingers (m = N) of dcell, mux and refbuf's VDDR stage are
+  devices of nf = 7, 8, 4 or 2 fingers that share their diffusion (two devices per m = 14 or 16,
+  one a row; Magic extracts each finger as a W = 1 device, as the schematic has them, with less
+  junction area than the schematic's ad/as); every other transistor is nf = 1, a device with m = N
+  being N of them side by side. In a shared-diffusion device the gate contacts alternate top and
+  bottom (L < 0.26 um): a met1 bar joins each side's contacts and both bars meet on a met2 line
+  just outside the ring, on the outer side of its half. MIM capacitors from
+  `sky130::sky130_fd_pr__cap_mim_m3_1_draw` with the schematic's W and L.
+- Leaves: rows of devices, given by hand in `ROWS` (sel and div8: PMOS and NMOS in the
+  schematic's order, one row pair for sel, two for div8, NMOS above PMOS and right to left, so
+  that the level shifters' tap gates sit by the risers and next to the channel). Devices of one
+  size share their guard rings, so every device has its substrate (or well) tie all round; the
+  rings of a row are strapped on met1 along its bottom and taken to its body net. Under each row
+  a channel: every terminal drops on met2 to its net's met1 track. Met3 risers beside the rows join a net's tracks over the channels and
+  carry the ports, the ring's taps nearest the rows. dcell, mux and refbuf are centred on their
+  mirror line: the OUTP half mirrors the OUTN half device for device (diffusion, poly and li1
+  mirror exactly), the cross-coupled pair in the middle, a net goes to a riser on the side of its
+  terminals, a net of both halves (VDDR, VSS, SEL, SELB) to risers on both sides, and the two
+  nets of a mirrored pair share one track where their spans allow. bank (21.8 x 25.2 um): the
+  four switches in a row, the four MIM plates in two rows above, each bottom plate taken straight
+  down on met3 to its switch's track, the top plates strapped on met4 to X.
+- Assembly: two rows of leaf cells facing one met4 channel. Upper row (mirrored in y), left to
+  right: mux, d1, d4, d2, d3, each between the banks of its two outputs (the N half's bank on
+  the left, where that output's riser is, the P half's on the right), so that every link of the
+  ring, the feedback d4 -> mux included, spans at most one stage group. Lower row: sel (under the
+  mux and d1, whose nodes it taps), the reference copies xrc3 and xrc4 (under d1 and d4, with
+  their banks), div8 (under d2, whose node it taps), xrc2, xrc1 and refbuf. xrc4 sits under xd4,
+  so REFP/REFN reach the multiplexer as FBP/FBN do. In the channel: VDDR, VSS and VDD on 2.4 um
+  met4 straps fed by the 1.6 um met3 risers of every leaf; the logic's and the divider's lines at 0.8 um
+  pitch; the twenty ring and reference nodes at 2.4 um pitch nearest the ring's row. Round the
+  whole cell, 2 um outside its leaves, a p+ substrate ring (tap, li1, met1) tied to the VSS strap
+  at both ends of the channel. Port labels (met4, texttype 5 over a 16 pin shape on the strap)
+  in the schematic's port order.
+
+## Checks (this tree, 2026-12-21)
+| what | command | result |
+|---|---|---|
+| each leaf: dcell, bank, mux, refbuf, sel, div8 | `python3 layout/check.py build/layout/LEAF.gds LEAF RUN` | Magic drc(full) 0, KLayout deck (feol, beol, offgrid) 0, netgen match against its own subcircuit of build/lvs/xro.spice |
+| the cell | `python3 layout/check.py build/gds/xro.gds xro RUN` | Magic 0, KLayout 0, netgen match (706 transistor fingers and 72 MIMs, 416 devices after parallel merging, 194 nets) |
+| sign-off | `signoff run signoff/xro.toml` | drc, lvs, pex, faults PASS; spec OPEN (ring_fast, ring_slow wait for bench ring) |
+
+Area: 600.2 x 152.4 um = 9.14e4 um2 (signoff's figure xro.area_um2).
+
+The layout fault `tests/faults/layout_feedback_via_missing.patch` leaves out the via3 that joins
+the feedback wire FBP to the multiplexer's FBP riser; the lvs check catches it (a [[fault]] in
+signoff/xro.toml).
+
+## Wiring capacitance of the ring's nodes (extracted)
+`signoff extract signoff/xro.toml` (Magic, capacitance only, coupling included; build/extracted/
+xro.spice), each node's summed capacitance to every other net (to the substrate, the supplies
+and the other signals), fF:
+
+| node | P | N | node | P | N |
+|---|---|---|---|---|---|
+| MP / MN (mux) | 76.6 | 86.9 | R0P / R0N (refbuf) | 60.2 | 56.2 |
+| D1P / D1N | 88.6 | 94.6 | R1P / R1N | 67.5 | 66.6 |
+| D2P / D2N | 71.5 | 79.8 | R2P / R2N | 86.4 | 83.3 |
+| OUTP / OUTN | 70.7 | 65.3 | RAP / RAN | 117.3 | 111.9 |
+| FBP / FBN | 81.5 | 80.6 | REFP / REFN | 91.6 | 90.5 |
+
+The schematic's estimated wire load was 4.4 to 5 fF a ring node (circuits/dcell.spice, mux.spice).
+Of D1P's 89 fF, about 23 fF are in d1's own cell (its output's drains, stubs and tracks, and the
+fingers' own S/D-to-well and S/D-to-source coupling), 11 fF in d2's input, 12 fF in the bank's
+X and 9 fF in sel's tap (each leaf extracted alone); the rest, some 34 fF, is the channel. The
+halves differ by up to 13 % (MN 86.9 against MP 76.6 fF; sel's taps and the channel's lanes). RAP
+/ RAN carry refbuf's dummy tap gates as well, at the far end of the lower row. With nf = 1
+fingers, each in its own ring, D1P was 115 fF (d1's output 33 fF, d2's input 18.5 fF).
+
+## A first look at the drawn ring's frequency (development deck, not a bench)
+A development deck outside the repository (ngspice 45, the kit's `.lib ... sky130.lib.spice tt`,
+27 C, num_threads = 1, KLU, `tran 5p 32n uic`): xro alone, VDD 1.8 V and VDDR 1.35 V from ideal
+sources, REF = 0, MODE = 0, RSTB = 1.8 V, band 0 (B0..B3 = 0), no output buffer or detector
+on its outputs, started with FBP = VDDR, FBN = 0, OUTP = 0, OUTN = VDDR and sel's flip-flops
+and outputs in their MODE = 0 state (q1 = q2 = 0, SEL = 0, SELB = 1.8 V; with every node from
+0 V sel's SEL came up at 1.8 V in the extracted netlist and held the ring on the idle reference
+path). Frequency over FBP's rising edges 6 to 16:
+
+| netlist | f (MHz) | CPU |
+|---|---|---|
+| schematic: circuits/ with the estimated wire loads | 1325.2 | 75 s |
+| extracted: build/extracted/xro.spice from layout/xro.py of c6fb22f (`signoff extract signoff/xro.toml`) | 573.8 | 167 s |
+| extracted, from layout/xro.py of 40af8ca (each stage between its banks) | 580.7 | about 160 s |
+
+The drawn ring runs at 0.43 to 0.44 of its schematic frequency at this point, under the 0.45 to 0.8 of
+../shared/known.md, and under ring_fast's 640 MHz (at 1.35 V, band 0, but there at ss and ff
+and with the bench's loads) already at tt without loads. Fitted to f ~ 1 / (C_dev + C_wire)
+with the 5 fF estimate against some 80 fF drawn, the nodes' own device load is some 52 fF; to
+keep 900 MHz here a node could carry about 30 fF of wiring. Bench ring is to measure the rows.
+
+## Not done
+- The two nets of a cross-coupled pair (OUTP/OUTN in dcell) overlap in span, so they take
+  tracks 0.56 um apart, and the channel's tracks of a pair 0.8 or 2.4 um apart.
+- No simulation of the extracted netlist here: bench ring (signoff/xro.toml) measures the drawn
+  ring.
