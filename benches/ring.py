@@ -27,11 +27,11 @@ estimate, 50 time steps a period of the point's step frequency (trap). The frequ
 tandemrail.measure.settled_frequency on the differential rising edges of FBP - FBN from
 LEAD_CYCLES on: windows of WINDOW_CYCLES periods (one divider cycle each, so that every window
 holds the same switching of div8 and sel) agreeing within SETTLE_TOL, over at least MIN_CYCLES
-periods. A record that has not settled over MIN_CYCLES is run again RETRY_STRETCH times as long,
-in periods of the rate that it ran at where that is slower than the estimate (with its time step
-from that rate too), at most RETRIES times. The halves must run in antiphase over the measured
-span (differential swing at least bench osc's SWING_MIN of VDDR both ways). Every failure exits
-non-zero.
+periods. A record that has not settled over MIN_CYCLES is run again, at most RETRIES times: over
+RECORD_CYCLES periods of the rate that it ran at where that is slower than the length estimate
+(with its time step from that rate too), else RETRY_STRETCH times as long. The halves must run
+in antiphase over the measured span (differential swing at least bench osc's SWING_MIN of VDDR
+both ways). Every failure exits non-zero.
 
 Development run (not signoff's): --corner C --temp T --point fast|slow [--bare] --run DIR takes the
 models from the kit (tandemrail.spice.write_header, with signoff's simulator settings in a
@@ -70,7 +70,7 @@ class Point:
 # (an extracted ring runs at 0.45 to 0.8 of its bare schematic: docs/architecture.md), the step
 # estimates over them; a ring faster than f_step is named in the log (its steps are coarser).
 POINTS = {
-    "fast": Point("f_fast_mhz", band=0, vddr=1.35, f_length=600e6, f_step=1.5e9),
+    "fast": Point("f_fast_mhz", band=0, vddr=1.35, f_length=600e6, f_step=1.8e9),
     "slow": Point("f_slow_mhz", band=15, vddr=1.0, f_length=250e6, f_step=0.5e9),
 }
 F_REF = osc.F_REF          # REF at 50 MHz, as in bench osc (the MDLL's 50 to 80 MHz range)
@@ -299,10 +299,18 @@ def retry_point(p: Point, f_seen: float | None) -> Point:
                  f_step=min(p.f_step, 1.25 * f_seen))
 
 
+def retry_plan(p: Point, stretch: float, f_seen: float | None) -> tuple[Point, float]:
+    """The next record's point and stretch: a ring slower than the length estimate gets a record
+    of RECORD_CYCLES periods at its own rate (`retry_point`), one that ran as estimated and has
+    not settled a record RETRY_STRETCH times as long."""
+    q = retry_point(p, f_seen)
+    return (q, stretch) if q.f_length < p.f_length else (q, stretch * RETRY_STRETCH)
+
+
 def run_point(s: Setup, p: Point) -> dict:
-    """One point: the deck, run again RETRY_STRETCH times as long (in periods of the rate that
-    the record before ran at, `retry_point`) while it has not settled. Returns the reading with
-    "cpu_s" (every deck's simulator CPU) and "decks"."""
+    """One point: the deck, run again while it has not settled (`retry_plan`: at the rate that
+    the record before ran at, or longer). Returns the reading with "cpu_s" (every deck's
+    simulator CPU) and "decks"."""
     prepare(s)
     stretch, q = 1.0, p
     for k in range(RETRIES + 1):
@@ -315,8 +323,7 @@ def run_point(s: Setup, p: Point) -> dict:
             if k == RETRIES:
                 raise RingBenchError(f"band {p.band} at VDDR {p.vddr:g} V did not settle in "
                                      f"{RETRIES + 1} records: {exc}") from None
-            q = retry_point(q, ring_rate(t, v["v(fbp)"], v["v(fbn)"]))
-            stretch *= RETRY_STRETCH
+            q, stretch = retry_plan(q, stretch, ring_rate(t, v["v(fbp)"], v["v(fbn)"]))
             s.say(f"{tag} not settled ({exc}): run again over {RECORD_CYCLES * stretch:g} "
                   f"periods of {q.f_length / 1e6:.1f} MHz, steps for {q.f_step / 1e6:.1f} MHz")
     i_ma = -measure.window_mean(t, v["i(vddr_src)"], r["t_settled"], float(t[-1])) * 1e3

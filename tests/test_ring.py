@@ -192,3 +192,13 @@ def test_retry_point_follows_a_slower_ring():
     t, vp, vn, _ = _ring(200e6, 101e-9)
     assert bench.ring_rate(t, vp, vn) == pytest.approx(200e6, rel=1e-6)
     assert bench.ring_rate(t[:5], vp[:5], vn[:5]) is None
+
+
+def test_retry_plan():
+    p = bench.POINTS["slow"]
+    q, k = bench.retry_plan(p, 1.0, 50e6)          # a slow ring: its own rate, no stretch
+    assert q.f_length == pytest.approx(45e6) and k == 1.0
+    q2, k2 = bench.retry_plan(q, k, 50e6)          # at its rate and still unsettled: longer
+    assert q2 == q and k2 == bench.RETRY_STRETCH
+    q3, k3 = bench.retry_plan(p, 2.0, None)        # no edges to go by: longer
+    assert q3 == p and k3 == 2.0 * bench.RETRY_STRETCH
