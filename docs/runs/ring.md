@@ -1,0 +1,140 @@
+# Runs of bench ring (the drawn ring xro, free-running, VDDR held)
+
+Rows (the locked signoff/xro.limits.toml): ring_fast, f_fast_mhz (band 0 at VDDR 1.35 V) at least
+640 MHz, and ring_slow, f_slow_mhz (band 15 at VDDR 1.0 V) at most 400 MHz, each at -40 and 125 C
+at every corner, on the **extracted layout** of xro. xro has no layout yet (signoff/xro.toml:
+layout = ""), so every figure below is from the schematic and none meets a row: both rows stand in
+signoff/pending.
+
+Bench: benches/ring.py. One deck a point: xro alone, MODE = 0, RSTB high, the band held, VDDR from
+a bench source through 1 ohm, VDD and the kit cells' rail from the corner's supply through 1 ohm,
+REF at 50 MHz from an ideal pulse through sky130_fd_sc_hd__clkbuf_2; xro loaded as circuits/mdll.spice
+connects it: outbuf on the d3 tap (TAPP/TAPN) into 0.3 pF, bbpd (two saff) on FBP/FBN, the
+reference pair RFP/RFN and REFCK/REFCKB, DIV into a clkbuf_4. The ring starts from a differential
+kick (.ic on the ports FBP/FBN) at a DC operating point that must converge. The frequency is
+tandemrail.measure.settled_frequency on the rising crossings of FBP - FBN: windows of 8 periods
+(one divider cycle) agreeing within 0.1 %, at least 3 windows (24 periods) settled; the halves
+must run in antiphase (differential swing at least 0.6 of VDDR both ways). Time step: 50 steps a
+period of 1.8 GHz (band 0) or 0.5 GHz (band 15); a record of 64 periods of 600 / 250 MHz, run again
+over 64 periods of its own rate when the ring ran slower than that (ss -40 C band 15, about 51 MHz).
+
+## Commands and sources
+
+Development runs, `python3 benches/ring.py --corner C --temp T --point fast|slow [--bare] --run
+DIR`, from a snapshot of the named commit (its tree unpacked by git archive, so that no later
+edit reached a run): models from tandemrail.spice.write_header at that corner and temperature with
+.param vddr, signoff's simulator settings (.spiceinit: num_threads=1, ng_nomodcheck, norefvalue,
+numdgt=10, ngbehavior=hsa); xro and its children (refbuf, mux, dcell, bank, sel, div8) from
+circuits/; the loads (bbpd, saff, outbuf) from circuits/ with their own wire loads in every run.
+Source "schematic with wire loads": the children as committed, with their estimated wire-load
+capacitors (the Ccw_* lines of refbuf, mux, dcell and bank and the cw_* lines of sel and div8, 102
+in all, which stand in for the layout's wires). Source "bare schematic": --bare, those 102 lines
+dropped: the netlist that the layout's LVS compares against. CPU: simulator CPU seconds of the
+run's decks (one ngspice process, one thread), two of these runs at a time on the 8-core
+development machine beside other simulations. Run folders (DIR, under the development
+machine's run area, not committed) are named in the table.
+
+`signoff sim signoff/xro.toml ring` does not run the bench on the schematic: [library] schematic
+is circuits/xro.spice, a parent that holds instances only, and signoff refuses it before the bench
+starts ("the schematic of xro has no .subckt refbuf, which xro uses"). The bench under signoff
+(its $SIGNOFF_* mode) was run with `signoff sim` on a scratch copy of the configuration whose
+schematic is xro.spice with its six children's files joined (section below).
+
+## 2026-12-21, commit aef039f: every point, schematic with wire loads and bare
+
+| Point | f_fast_mhz, wire loads | CPU | f_fast_mhz, bare | CPU | f_slow_mhz, wire loads | CPU | f_slow_mhz, bare | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 1145.77 | 128 s | 1306.81 | 143 s | 107.35 | 108 s | 110.43 | 131 s |
+| tt 125 C | 1276.34 | 127 s | 1437.30 | 128 s | 294.16 | 89 s | 302.18 | 112 s |
+| ss -40 C | 892.47 | 138 s | 1020.68 | 154 s | 50.81 | 352 s | 52.12 | 392 s |
+| ss 125 C | 1058.77 | 123 s | 1194.62 | 141 s | 205.52 | 104 s | 210.58 | 126 s |
+| ff -40 C | 1402.58 | 160 s | 1595.68 | 176 s | 198.70 | 201 s | 205.01 | 221 s |
+| ff 125 C | 1494.22 | 146 s | 1679.78 | 157 s | 403.45 | 140 s | 415.59 | 152 s |
+
+Every run:
+
+| # | Commit | Command | Corner | Source | Figure (MHz) | Reading | CPU |
+|---|---|---|---|---|---|---|---|
+| 1 | aef039f | `python3 benches/ring.py --corner tt --temp -40 --point fast --run wl_tt_-40_fast` | tt -40 C | schematic with wire loads | f_fast_mhz = 1145.77 | 112 periods from 8.9 ns; VDDR 1.3488 V, I(VDDR) 1.219 mA, swing 1.06 | 128 s |
+| 2 | aef039f | `python3 benches/ring.py --corner tt --temp -40 --point slow --run wl_tt_-40_slow` | tt -40 C | schematic with wire loads | f_slow_mhz = 107.35 | 24 periods from 28.3 ns; VDDR 0.9997 V, I(VDDR) 0.277 mA, swing 1.02 | 108 s |
+| 3 | aef039f | `python3 benches/ring.py --corner tt --temp 125 --point fast --run wl_tt_125_fast` | tt 125 C | schematic with wire loads | f_fast_mhz = 1276.34 | 112 periods from 18.2 ns; VDDR 1.3485 V, I(VDDR) 1.524 mA, swing 1.05 | 127 s |
+| 4 | aef039f | `python3 benches/ring.py --corner tt --temp 125 --point slow --run wl_tt_125_slow` | tt 125 C | schematic with wire loads | f_slow_mhz = 294.16 | 64 periods from 37.6 ns; VDDR 0.9993 V, I(VDDR) 0.650 mA, swing 1.02 | 89 s |
+| 5 | aef039f | `python3 benches/ring.py --corner ss --temp -40 --point fast --run wl_ss_-40_fast` | ss -40 C | schematic with wire loads | f_fast_mhz = 892.47 | 88 periods from 8.0 ns; VDDR 1.3490 V, I(VDDR) 0.962 mA, swing 1.06 | 138 s |
+| 6 | aef039f | `python3 benches/ring.py --corner ss --temp -40 --point slow --run wl_ss_-40_slow` | ss -40 C | schematic with wire loads | f_slow_mhz = 50.81 | 64 periods from 138.5 ns; VDDR 0.9998 V, I(VDDR) 0.195 mA, swing 1.02 | 352 s (87 + 265) |
+| 7 | aef039f | `python3 benches/ring.py --corner ss --temp 125 --point fast --run wl_ss_125_fast` | ss 125 C | schematic with wire loads | f_fast_mhz = 1058.77 | 104 periods from 7.7 ns; VDDR 1.3487 V, I(VDDR) 1.261 mA, swing 1.06 | 123 s |
+| 8 | aef039f | `python3 benches/ring.py --corner ss --temp 125 --point slow --run wl_ss_125_slow` | ss 125 C | schematic with wire loads | f_slow_mhz = 205.52 | 48 periods from 19.7 ns; VDDR 0.9995 V, I(VDDR) 0.525 mA, swing 1.02 | 104 s |
+| 9 | aef039f | `python3 benches/ring.py --corner ff --temp -40 --point fast --run wl_ff_-40_fast` | ff -40 C | schematic with wire loads | f_fast_mhz = 1402.58 | 136 periods from 9.4 ns; VDDR 1.3485 V, I(VDDR) 1.485 mA, swing 1.07 | 160 s |
+| 10 | aef039f | `python3 benches/ring.py --corner ff --temp -40 --point slow --run wl_ff_-40_slow` | ff -40 C | schematic with wire loads | f_slow_mhz = 198.70 | 40 periods from 50.5 ns; VDDR 0.9996 V, I(VDDR) 0.399 mA, swing 1.03 | 201 s |
+| 11 | aef039f | `python3 benches/ring.py --corner ff --temp 125 --point fast --run wl_ff_125_fast` | ff 125 C | schematic with wire loads | f_fast_mhz = 1494.22 | 144 periods from 10.1 ns; VDDR 1.3482 V, I(VDDR) 1.798 mA, swing 1.05 | 146 s |
+| 12 | aef039f | `python3 benches/ring.py --corner ff --temp 125 --point slow --run wl_ff_125_slow` | ff 125 C | schematic with wire loads | f_slow_mhz = 403.45 | 96 periods from 17.5 ns; VDDR 0.9992 V, I(VDDR) 0.792 mA, swing 1.02 | 140 s |
+| 13 | aef039f | `python3 benches/ring.py --corner tt --temp -40 --point fast --bare --run bare_tt_-40_fast` | tt -40 C | bare schematic (--bare) | f_fast_mhz = 1306.81 | 128 periods from 8.6 ns; VDDR 1.3488 V, I(VDDR) 1.218 mA, swing 1.07 | 143 s |
+| 14 | aef039f | `python3 benches/ring.py --corner tt --temp -40 --point slow --bare --run bare_tt_-40_slow` | tt -40 C | bare schematic (--bare) | f_slow_mhz = 110.43 | 24 periods from 36.6 ns; VDDR 0.9997 V, I(VDDR) 0.274 mA, swing 1.02 | 131 s |
+| 15 | aef039f | `python3 benches/ring.py --corner tt --temp 125 --point fast --bare --run bare_tt_125_fast` | tt 125 C | bare schematic (--bare) | f_fast_mhz = 1437.30 | 120 periods from 23.1 ns; VDDR 1.3485 V, I(VDDR) 1.519 mA, swing 1.06 | 128 s |
+| 16 | aef039f | `python3 benches/ring.py --corner tt --temp 125 --point slow --bare --run bare_tt_125_slow` | tt 125 C | bare schematic (--bare) | f_slow_mhz = 302.18 | 72 periods from 16.7 ns; VDDR 0.9994 V, I(VDDR) 0.647 mA, swing 1.02 | 112 s |
+| 17 | aef039f | `python3 benches/ring.py --corner ss --temp -40 --point fast --bare --run bare_ss_-40_fast` | ss -40 C | bare schematic (--bare) | f_fast_mhz = 1020.68 | 96 periods from 11.9 ns; VDDR 1.3490 V, I(VDDR) 0.962 mA, swing 1.07 | 154 s |
+| 18 | aef039f | `python3 benches/ring.py --corner ss --temp -40 --point slow --bare --run bare_ss_-40_slow` | ss -40 C | bare schematic (--bare) | f_slow_mhz = 52.12 | 64 periods from 134.9 ns; VDDR 0.9998 V, I(VDDR) 0.192 mA, swing 1.02 | 392 s (71 + 321) |
+| 19 | aef039f | `python3 benches/ring.py --corner ss --temp 125 --point fast --bare --run bare_ss_125_fast` | ss 125 C | bare schematic (--bare) | f_fast_mhz = 1194.62 | 104 periods from 19.5 ns; VDDR 1.3487 V, I(VDDR) 1.261 mA, swing 1.06 | 141 s |
+| 20 | aef039f | `python3 benches/ring.py --corner ss --temp 125 --point slow --bare --run bare_ss_125_slow` | ss 125 C | bare schematic (--bare) | f_slow_mhz = 210.58 | 48 periods from 24.0 ns; VDDR 0.9995 V, I(VDDR) 0.521 mA, swing 1.02 | 126 s |
+| 21 | aef039f | `python3 benches/ring.py --corner ff --temp -40 --point fast --bare --run bare_ff_-40_fast` | ff -40 C | bare schematic (--bare) | f_fast_mhz = 1595.68 | 152 periods from 11.4 ns; VDDR 1.3485 V, I(VDDR) 1.484 mA, swing 1.07 | 176 s |
+| 22 | aef039f | `python3 benches/ring.py --corner ff --temp -40 --point slow --bare --run bare_ff_-40_slow` | ff -40 C | bare schematic (--bare) | f_slow_mhz = 205.01 | 48 periods from 18.6 ns; VDDR 0.9996 V, I(VDDR) 0.396 mA, swing 1.03 | 221 s |
+| 23 | aef039f | `python3 benches/ring.py --corner ff --temp 125 --point fast --bare --run bare_ff_125_fast` | ff 125 C | bare schematic (--bare) | f_fast_mhz = 1679.78 | 152 periods from 15.6 ns; VDDR 1.3482 V, I(VDDR) 1.792 mA, swing 1.06 | 157 s |
+| 24 | aef039f | `python3 benches/ring.py --corner ff --temp 125 --point slow --bare --run bare_ff_125_slow` | ff 125 C | bare schematic (--bare) | f_slow_mhz = 415.59 | 96 periods from 24.2 ns; VDDR 0.9992 V, I(VDDR) 0.789 mA, swing 1.02 | 152 s |
+
+With the wire loads, f_fast_mhz is 892.47 (ss -40 C) to 1494.22 MHz (ff 125 C) and f_slow_mhz
+50.81 (ss -40 C) to 403.45 MHz (ff 125 C); the bare schematic runs 12.4 to 14.4 % faster in band 0
+and 2.5 to 3.2 % faster in band 15 (where the bank's capacitors outweigh the wires). Against the
+rows (which judge the extracted layout, not these figures): ring_fast holds with the least margin at
+ss -40 C, where the extracted ring must keep at least 0.63 of the bare schematic's 1020.68 MHz to
+reach 640 (an extracted ring runs at 0.45 to 0.8 of its bare schematic: docs/architecture.md);
+ring_slow is missed by the schematic at ff 125 C, by 0.9 % with the wire loads (403.45 MHz) and
+3.9 % bare (415.59 MHz): the extracted ring meets it there only at 0.96 of the bare schematic's
+frequency or less. The halves ran in antiphase from the kick at every point (swing 1.02 to 1.08 of
+VDDR); the ring draws 0.19 to 1.80 mA from VDDR.
+
+Against bench osc (the whole mdll through the regulator, MODE = 0, the CI command's run of 6dbb6ff,
+schematic with wire loads; its run folders' curves.json give the VDDR of each reading): where the
+regulator's VDDR lies at this bench's point the two agree, band 15 at tt 125 C 294.13 MHz at
+level 2 (VDDR 0.9995 V) against 294.16 MHz here at 1.0 V, and band 0 at ss -40 C 858.68 MHz at
+level 12 (1.3353 V) against 892.47 MHz here at 1.35 V (15 mV higher); elsewhere osc's f_low_mhz and
+f_high_mhz are other points, the regulator's VDDR at levels 2 and 12 lying at 0.94 to 1.28 V and 1.03
+to 1.34 V (for example band 15 at ss -40 C 263.02 MHz at 1.2775 V against 50.81 MHz here at 1.0 V,
+and at ff 125 C 345.80 MHz at 0.9395 V against 403.45 MHz here at 1.0 V).
+
+## 2026-12-21, commit 6c80560: the first campaign
+
+The same 24 runs on the bench's first commit (run folders c1), which stepped band 0 for 1.5 GHz and
+ran a record that had not settled again over twice the length estimate's periods: every band-15
+figure as above within 0.01 MHz, but ss -40 C band 15 (51 MHz against the 250 MHz estimate) took
+566 s (69 + 497, a 2.8 us second record) with the wire loads and 411 s bare; band 0 read 0.02 to
+0.14 % lower at the coarser step (0.21 to 2.26 MHz) (ff 125 C bare 1677.52 against 1679.78 MHz, 45 steps a period),
+in 70 to 127 s a run. aef039f takes 64 periods of the ring's own rate (352 s at ss -40 C) and 50
+steps a period up to 1.8 GHz.
+
+## 2026-12-21, the bench under signoff (`signoff sim`, schematic with wire loads)
+
+Tree aef039f (benches/ring.py and circuits/ as committed there), configuration a scratch copy of
+signoff/xro.toml outside the tree whose [library] schematic is circuits/xro.spice with refbuf,
+mux, dcell, bank, sel and div8 joined after it (the same files, wire loads kept), and this bench's
+[[bench]] entry: `signoff sim CONFIG ring --corner ff --at temp=125 --at vddr=1.0` and `... --corner
+ss --at temp=-40 --at vddr=1.35`. The bench read signoff's $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+$SIGNOFF_VDD and $SIGNOFF_VDDR and printed its point's figure only: f_slow_mhz = 403.45 (82 s of
+simulator CPU; signoff: "row ring_slow, missed on the schematic: 403.45 MHz (at most 400)") and
+f_fast_mhz = 892.47 (99 s; "met on the schematic: 892.47 MHz (at least 640)"), the development
+runs' figures to the last digit (runs 12 and 5 above). With both temp and vddr given on the command
+line each row was asked at the other's VDDR too, where the bench prints no figure of its own ("not
+measured"), as it should: no row defines f_fast_mhz at 1.0 V or f_slow_mhz at 1.35 V.
+
+## 2026-12-21, `signoff run signoff/xro.toml` while xro has no layout
+
+On tree aef039f with bench ring listed: drc, lvs, pex and lef N/A (no cell has a layout), lock
+PASS, and spec 1 of 5 items passed, its four others: ring_fast and ring_slow "xro has no layout
+yet; not measured", and the schematic items ring_fast/schematic and ring_slow/schematic "6 of 6
+runs gave no value: ... the schematic of xro has no .subckt refbuf, which xro uses" (signoff judges
+a row's schematic until the layout exists, and refuses [library] schematic = circuits/xro.spice,
+which holds xro's instances only). With the rows of that commit's signoff/pending (ring_fast and
+ring_slow only) the run ended SIGNOFF FAIL (exit 1: the two schematic items failed with no pending
+row); with the schematic items listed too (xro:spec:ring_fast/schematic, xro:spec:ring_slow/
+schematic) it ends SIGNOFF OPEN (exit 0), every failed item open, no simulation run, in seconds.
+Once the layout is listed the schematic items end, their two rows must go, and the rows ring_fast
+and ring_slow are judged on the extracted netlist (12 runs of this bench: 30.3 CPU-minutes on the
+schematic with wire loads, 33.9 bare, in the runs above).
