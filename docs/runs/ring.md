@@ -6,17 +6,17 @@ at every corner, on the **extracted layout** of xro. xro has no layout yet (sign
 layout = ""), so every figure below is from the schematic and none meets a row: both rows stand in
 signoff/pending.
 
-Bench: benches/ring.py. One deck a point: xro alone, MODE = 0, RSTB high, the band held, VDDR from
-a bench source through 1 ohm, VDD and the kit cells' rail from the corner's supply through 1 ohm,
-REF at 50 MHz from an ideal pulse through sky130_fd_sc_hd__clkbuf_2; xro loaded as circuits/mdll.spice
-connects it: outbuf on the d3 tap (TAPP/TAPN) into 0.3 pF, bbpd (two saff) on FBP/FBN, the
-reference pair RFP/RFN and REFCK/REFCKB, DIV into a clkbuf_4. The ring starts from a differential
-kick (.ic on the ports FBP/FBN) at a DC operating point that must converge. The frequency is
-tandemrail.measure.settled_frequency on the rising crossings of FBP - FBN: windows of 8 periods
-(one divider cycle) agreeing within 0.1 %, at least 3 windows (24 periods) settled; the halves
-must run in antiphase (differential swing at least 0.6 of VDDR both ways). Time step: 50 steps a
-period of 1.8 GHz (band 0) or 0.5 GHz (band 15); a record of 64 periods of 600 / 250 MHz, run again
-over 64 periods of its own rate when the ring ran slower than that (ss -40 C band 15, about 51 MHz).
+Bench: benches/ring.py. One deck a point: xro alone, MODE = 0, RSTB high, the band held, VDDR from a
+bench source through 1 ohm, VDD and the kit cells' rail from the corner's supply through 1 ohm, REF
+at 50 MHz from an ideal pulse through sky130_fd_sc_hd__clkbuf_2; xro loaded as circuits/mdll.spice
+connects it: outbuf on the d3 tap (TAPP/TAPN) into 0.3 pF, bbpd (two saff) on FBP/FBN, the reference
+pair RFP/RFN and REFCK/REFCKB, DIV into a clkbuf_4. The ring starts from a differential kick (.ic on
+the ports FBP/FBN) at a DC operating point that must converge. The frequency is
+tandemrail.measure.settled_frequency on the rising crossings of FBP - FBN: windows of 8 periods (one
+divider cycle) agreeing within 0.1 %, at least 3 windows (24 periods) settled; the halves must run
+in antiphase (differential swing at least 0.6 of VDDR both ways). Time step: 50 steps a period of
+1.8 GHz (band 0) or 0.5 GHz (band 15); a record of 64 periods of 600 / 250 MHz, run again over 64
+periods of its own rate when the ring ran slower than that (ss -40 C band 15, about 51 MHz).
 
 ## Commands and sources
 
@@ -93,22 +93,24 @@ VDDR); the ring draws 0.19 to 1.80 mA from VDDR.
 
 Against bench osc (the whole mdll through the regulator, MODE = 0, the CI command's run of 6dbb6ff,
 schematic with wire loads; its run folders' curves.json give the VDDR of each reading): where the
-regulator's VDDR lies at this bench's point the two agree, band 15 at tt 125 C 294.13 MHz at
-level 2 (VDDR 0.9995 V) against 294.16 MHz here at 1.0 V, and band 0 at ss -40 C 858.68 MHz at
-level 12 (1.3353 V) against 892.47 MHz here at 1.35 V (15 mV higher); elsewhere osc's f_low_mhz and
-f_high_mhz are other points, the regulator's VDDR at levels 2 and 12 lying at 0.94 to 1.28 V and 1.03
-to 1.34 V (for example band 15 at ss -40 C 263.02 MHz at 1.2775 V against 50.81 MHz here at 1.0 V,
-and at ff 125 C 345.80 MHz at 0.9395 V against 403.45 MHz here at 1.0 V).
+regulator's VDDR lies at this bench's point the two agree, band 15 at tt 125 C 294.13 MHz at level 2
+(VDDR 0.9995 V) against 294.16 MHz here at 1.0 V, and band 0 at ss -40 C 858.68 MHz at level 12
+(1.3353 V) against 892.47 MHz here at 1.35 V (15 mV higher: 2.3 MHz/mV, about the band-0 slope that
+the two benches give together at tt -40 C, 913.26 MHz at 1.2545 V in osc and 1145.77 MHz at 1.35 V
+here, 2.4 MHz/mV); elsewhere osc's f_low_mhz and f_high_mhz are other points, the regulator's VDDR
+at levels 2 and 12 lying at 0.94 to 1.28 V and 1.03 to 1.34 V (for example band 15 at ss -40 C
+263.02 MHz at 1.2775 V against 50.81 MHz here at 1.0 V, and at ff 125 C 345.80 MHz at 0.9395 V
+against 403.45 MHz here at 1.0 V).
 
 ## 2026-12-21, commit 6c80560: the first campaign
 
 The same 24 runs on the bench's first commit (run folders c1), which stepped band 0 for 1.5 GHz and
 ran a record that had not settled again over twice the length estimate's periods: every band-15
-figure as above within 0.01 MHz, but ss -40 C band 15 (51 MHz against the 250 MHz estimate) took
-566 s (69 + 497, a 2.8 us second record) with the wire loads and 411 s bare; band 0 read 0.02 to
-0.14 % lower at the coarser step (0.21 to 2.26 MHz) (ff 125 C bare 1677.52 against 1679.78 MHz, 45 steps a period),
-in 70 to 127 s a run. aef039f takes 64 periods of the ring's own rate (352 s at ss -40 C) and 50
-steps a period up to 1.8 GHz.
+figure as above within 0.01 MHz, but ss -40 C band 15 (51 MHz against the 250 MHz estimate) took 566
+s (69 + 497, a 2.8 us second record) with the wire loads and 411 s bare; band 0 read 0.02 to 0.14 %
+(0.21 to 2.26 MHz) lower at the coarser step (ff 125 C bare 1677.52 against 1679.78 MHz, 45 steps a
+period), in 70 to 127 s a run. aef039f takes 64 periods of the ring's own rate (352 s at ss -40 C)
+and 50 steps a period up to 1.8 GHz.
 
 ## 2026-12-21, the bench under signoff (`signoff sim`, schematic with wire loads)
 
@@ -126,15 +128,16 @@ measured"), as it should: no row defines f_fast_mhz at 1.0 V or f_slow_mhz at 1.
 
 ## 2026-12-21, `signoff run signoff/xro.toml` while xro has no layout
 
-On tree aef039f with bench ring listed: drc, lvs, pex and lef N/A (no cell has a layout), lock
-PASS, and spec 1 of 5 items passed, its four others: ring_fast and ring_slow "xro has no layout
-yet; not measured", and the schematic items ring_fast/schematic and ring_slow/schematic "6 of 6
-runs gave no value: ... the schematic of xro has no .subckt refbuf, which xro uses" (signoff judges
-a row's schematic until the layout exists, and refuses [library] schematic = circuits/xro.spice,
-which holds xro's instances only). With the rows of that commit's signoff/pending (ring_fast and
-ring_slow only) the run ended SIGNOFF FAIL (exit 1: the two schematic items failed with no pending
-row); with the schematic items listed too (xro:spec:ring_fast/schematic, xro:spec:ring_slow/
-schematic) it ends SIGNOFF OPEN (exit 0), every failed item open, no simulation run, in seconds.
-Once the layout is listed the schematic items end, their two rows must go, and the rows ring_fast
-and ring_slow are judged on the extracted netlist (12 runs of this bench: 30.3 CPU-minutes on the
-schematic with wire loads, 33.9 bare, in the runs above).
+On the tree that adds this page (aef039f, with signoff/pending's rows as they stand there): drc,
+lvs, pex and lef N/A (no cell has a layout), lock PASS, and spec 1 of 5 items passed, its four
+others: ring_fast and ring_slow "xro has no layout yet; not measured", and the schematic items
+ring_fast/schematic and ring_slow/schematic "6 of 6 runs gave no value: ... the schematic of xro has
+no .subckt refbuf, which xro uses" (signoff judges a row's schematic until the layout exists, and
+refuses [library] schematic = circuits/xro.spice, which holds xro's instances only). On 6c80560 (the
+same configuration, signoff/pending with the rows ring_fast and ring_slow only) the run ended
+SIGNOFF FAIL (exit 1: the two schematic items failed with no pending row); with the schematic items
+listed too (xro:spec:ring_fast/schematic, xro:spec:ring_slow/ schematic) it ends SIGNOFF OPEN (exit
+0), every failed item open, no simulation run, in seconds. Once the layout is listed the schematic
+items end, their two rows must go, and the rows ring_fast and ring_slow are judged on the extracted
+netlist (12 runs of this bench: 30.3 CPU-minutes on the schematic with wire loads, 33.9 bare, in the
+runs above).
