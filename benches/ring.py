@@ -66,15 +66,19 @@ class Point:
     f_step: float        # a high estimate: the time step gives STEPS_PER_CYCLE a period up to it
 
 
-# The rows' points (xro.limits.toml). The length estimates lie under the schematic's frequencies
-# (an extracted ring runs at 0.45 to 0.8 of its bare schematic: docs/architecture.md), the step
-# estimates over them; a ring faster than f_step is named in the log (its steps are coarser).
+# The rows' points (xro.limits.toml). The length estimates size the first record: band 0 lies
+# under the schematic's 892 to 1680 MHz (an extracted ring runs at 0.45 to 0.8 of its bare
+# schematic: docs/architecture.md); band 15 ran at 51 to 416 MHz on the schematic, and a ring
+# slower than its estimate is recorded again at its own rate (`retry_plan`). The step estimates
+# lie over the schematic's frequencies; a ring faster than f_step is named in the log (its steps
+# are coarser). docs/runs/ring.md has every point's figure.
 POINTS = {
     "fast": Point("f_fast_mhz", band=0, vddr=1.35, f_length=600e6, f_step=1.8e9),
     "slow": Point("f_slow_mhz", band=15, vddr=1.0, f_length=250e6, f_step=0.5e9),
 }
 F_REF = osc.F_REF          # REF at 50 MHz, as in bench osc (the MDLL's 50 to 80 MHz range)
-STEPS_PER_CYCLE = 50       # time steps a ring period (docs: 50 a cycle for frequency)
+STEPS_PER_CYCLE = 50       # time steps a ring period (50 a cycle for a frequency, as the ring's
+                           # other benches step)
 RECORD_CYCLES = 64         # the record: ring periods at the point's length estimate
 LEAD_CYCLES = 4            # the kick's first periods are left out of the settle check
 WINDOW_CYCLES = 8          # one divider cycle a window
