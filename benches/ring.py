@@ -77,8 +77,7 @@ POINTS = {
     "slow": Point("f_slow_mhz", band=15, vddr=1.0, f_length=250e6, f_step=0.5e9),
 }
 F_REF = osc.F_REF          # REF at 50 MHz, as in bench osc (the MDLL's 50 to 80 MHz range)
-STEPS_PER_CYCLE = 50       # time steps a ring period (50 a cycle for a frequency, as the ring's
-                           # other benches step)
+STEPS_PER_CYCLE = 50       # time steps a ring period (trap: 50 a period for a frequency reading)
 RECORD_CYCLES = 64         # the record: ring periods at the point's length estimate
 LEAD_CYCLES = 4            # the kick's first periods are left out of the settle check
 WINDOW_CYCLES = 8          # one divider cycle a window
