@@ -141,3 +141,27 @@ listed too (xro:spec:ring_fast/schematic, xro:spec:ring_slow/ schematic) it ends
 items end, their two rows must go, and the rows ring_fast and ring_slow are judged on the extracted
 netlist (12 runs of this bench: 30.3 CPU-minutes on the schematic with wire loads, 33.9 bare, in the
 runs above).
+
+## 2026-12-21, `signoff run signoff/xro.toml` on the drawn cell (extracted, capacitance only)
+
+Tree b0a1875 (layout/xro.py's first floorplan: two rows about one shared met4 channel, 600.23 x
+152.35 um; `make layout`, then `signoff run signoff/xro.toml`; 23.3 minutes of wall time and 70.4
+CPU-minutes with two other workers' simulations on the 8 cores): drc, lvs, pex, lock and faults
+PASS; bench ring on signoff's extracted netlist (build/signoff/xro/netlists/xro.spice):
+
+| point | f_fast_mhz (band 0, 1.35 V) | against the bare schematic | f_slow_mhz (band 15, 1.0 V) | CPU (fast / slow) |
+|---|---|---|---|---|
+| tt -40 C | 509.25 | 0.390 | 70.40 | 282 / 537 s (recorded again at its own rate) |
+| tt 125 C | 597.98 | 0.416 | 198.06 | 259 / 212 s |
+| ss -40 C | 393.89 | 0.386 | 34.35 | 255 / 912 s (2 decks) |
+| ss 125 C | 492.74 | 0.412 | 142.89 | 250 / 191 s |
+| ff -40 C | 628.01 | 0.394 | 125.87 | 286 / 260 s |
+| ff 125 C | 703.62 | 0.419 | 262.70 | 264 / 222 s |
+
+ring_fast is missed at five of six points (least 393.89 MHz at ss -40 C against at least 640);
+ring_slow is met at all six (at most 262.70 MHz against 400). The extracted ring runs at 0.39 to
+0.42 of the bare schematic in band 0 and at 0.63 to 0.66 in band 15 (where the banks' capacitors
+dominate the nodes): the floorplan's 56 to 117 fF of wiring a ring node (docs/layout.md) is what
+costs the speed. The run ended SIGNOFF FAIL only because three rows of signoff/pending
+(ring_slow, ring_fast/schematic, ring_slow/schematic) had nothing failing under them; they were
+removed, and ring_fast stays open with these figures.
