@@ -160,7 +160,7 @@ PASS; bench ring on signoff's extracted netlist (build/signoff/xro/netlists/xro.
 
 ring_fast is missed at five of six points (least 393.89 MHz at ss -40 C against at least 640);
 ring_slow is met at all six (at most 262.70 MHz against 400). The extracted ring runs at 0.39 to
-0.42 of the bare schematic in band 0 and at 0.63 to 0.66 in band 15 (where the banks' capacitors
+0.42 of the bare schematic in band 0 and at 0.61 to 0.68 in band 15 (where the banks' capacitors
 dominate the nodes): the floorplan's 56 to 117 fF of wiring a ring node (docs/layout.md) is what
 costs the speed. The run ended SIGNOFF FAIL only because three rows of signoff/pending
 (ring_slow, ring_fast/schematic, ring_slow/schematic) had nothing failing under them; they were
