@@ -21,7 +21,8 @@ contact at the bottom); placement and wiring are this block's fixed scheme:
   in y); every leaf port riser runs on met3 into the channel and drops via3 on its net's met4
   track: the supplies on wide straps, the logic's lines, then the ring's nodes at a wider pitch.
   The ring (mux, d1..d4) and the reference path's copies (xrc1..xrc4) are the same cells with
-  the same banks; xd4 and xrc4 sit at the same distance from the multiplexer.
+  the same banks, each loop folded over both rows (every link about one stage group long),
+  the stages of a link mirrored in x against each other so that its P and N nodes match.
 - Every port is labelled on metal in the top cell, in the schematic's port order.
 
     python3 layout/xro.py [--out build/gds/xro.gds] [--leaves]
@@ -29,6 +30,7 @@ contact at the bottom); placement and wiring are this block's fixed scheme:
 --leaves also writes each leaf as a top cell of its own (build/layout/LEAF.gds) for its checks.
 """
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -608,17 +610,23 @@ LEAVES = {"dcell": TwoSided, "mux": TwoSided, "refbuf": TwoSided, "bank": Bank}
 
 
 
-# The assembly: the ring in the upper row (mirrored in y), the reference path, sel, refbuf and
-# div8 in the lower row, facing one met4 channel. The ring runs mux, d1, d4, d2, d3 from left to
-# right, so that every link of the ring (d4 -> mux, the feedback, included) spans at most one
-# stage group; each copy stage of the reference path sits under its ring stage (rc3 under d1,
-# rc4 under d4, rc2 under d2, rc1 under d3), so that REFP/REFN reach the multiplexer from xrc4
-# as FBP/FBN do from xd4. Each stage group is the stage and the banks of its two outputs.
-UPPER = [["xbk_mn", "xmux", "xbk_mp"], ["xbk_d1n", "xd1", "xbk_d1p"],
-         ["xbk_fbp", "xd4", "xbk_fbn"], ["xbk_d2n", "xd2", "xbk_d2p"],
-         ["xbk_outn", "xd3", "xbk_outp"]]
-LOWER = [["xsel"], ["xrb_ran", "xrc3", "xrb_rap"], ["xrb_refp", "xrc4", "xrb_refn"],
-         ["xdiv8", "xrb_r2n", "xrc2", "xrb_r2p"], ["xrb_r1n", "xrc1", "xrb_r1p"], ["xrefbuf"]]
+# The assembly: two rows facing one met4 channel, the ring and the reference path each folded
+# over both rows so that every link spans about one stage group (the stage and the banks of its
+# two outputs) and no link of a loop runs back along the row. The ring: mux, d1, d2 left to right
+# in the upper row, d3 under d2 and d4 left of it in the lower row, back up to the mux; sel in the
+# lower row with its four ring taps under the mux / d1 edge, div8 right of d2. The reference path:
+# refbuf at the upper row's left end, rc1 under it and rc2, then rc2, rc3, rc4 in the upper row
+# into the mux. '~NAME' is mirrored in x: along a link the two stages' halves alternate sides, so
+# that the P and N nodes of a link span the same distance, and a bank left of its stage is
+# mirrored so that its X riser faces the stage.
+UPPER = [["~xrefbuf"], ["~xrb_r2p", "~xrc2", "xrb_r2n"], ["~xrb_ran", "xrc3", "xrb_rap"],
+         ["~xrb_refp", "xrc4", "xrb_refn"], ["~xbk_mn", "xmux", "xbk_mp"],
+         ["~xbk_d1p", "~xd1", "xbk_d1n"], ["~xbk_d2n", "xd2", "xbk_d2p"], ["xdiv8"]]
+LOWER = [["~xrb_r1n", "xrc1", "xrb_r1p"], ["xsel"],
+         ["~xbk_fbp", "xd4", "xbk_fbn"], ["~xbk_outp", "~xd3", "xbk_outn"]]
+# a lower group placed at (upper group, offset) from that group's left edge; the groups left of
+# the first anchored one are packed leftwards from it, the others rightwards
+LOWER_UNDER = {0: (1, -40.0), 1: (5, -84.0)}
 CELL_GAP = 2.0
 M4_PITCH = 0.8
 M4_W = 0.4
@@ -678,14 +686,23 @@ def assemble(lib, subs, leaves):
     d = Drawer(top)
 
     def leaf_of(name):
-        return leaves[inst[name]["model"]]
+        return leaves[inst[name.lstrip("~")]["model"]]
 
     def width(name):
         (x0, _), (x1, _) = leaf_of(name).cell.bounding_box()
         return x1 - x0
 
+    def xspan(name):
+        """The leaf's x extent as placed: '~NAME' is mirrored in x."""
+        (x0, _), (x1, _) = leaf_of(name).cell.bounding_box()
+        return (-x1, -x0) if name.startswith("~") else (x0, x1)
+
+    def risers(name, p):
+        sx = -1 if name.startswith("~") else 1
+        return [(sx * rx, rw) for rx, rw in leaf_of(name).risers[p]]
+
     ends = []        # (x, w, net, side, y at the channel edge)
-    placed = {}      # instance -> (x origin, side)
+    placed = {}      # instance -> (x origin, side, mirrored in x)
 
     def place_row(groups, side, group_x=None, avoid=()):
         x = 0.0
@@ -696,30 +713,41 @@ def assemble(lib, subs, leaves):
             starts.append(x)
             for name in g:
                 lf = leaf_of(name)
-                (bx0, _), (bx1, _) = lf.cell.bounding_box()
+                bx0, bx1 = xspan(name)
                 ox = x - bx0
                 # keep this cell's risers clear of the other row's in the channel
                 while any(abs((ox + rx) - ax) < (rw + aw) / 2 + 0.6
-                          for p in lf.ports for rx, rw in lf.risers[p] for ax, aw in avoid):
+                          for p in lf.ports for rx, rw in risers(name, p) for ax, aw in avoid):
                     ox += 0.5
-                placed[name] = (snap(ox), side)
+                placed[name.lstrip("~")] = (snap(ox), side, name)
                 x = ox + bx1 + CELL_GAP
         return starts
 
     up_x = place_row(UPPER, "up")
+
+    def gwidth(g):
+        return sum(width(n) for n in g) + CELL_GAP * (len(g) - 1)
+    low_x = {gi: up_x[ui] + dx for gi, (ui, dx) in LOWER_UNDER.items()}
+    first = min(low_x)
+    x = low_x[first]
+    for gi in range(first - 1, -1, -1):
+        x -= gwidth(LOWER[gi]) + CELL_GAP
+        low_x[gi] = x
+    shift = -min(0.0, min(low_x.values()))
+    low_x = [low_x[gi] + shift if gi in low_x else 0.0 for gi in range(len(LOWER))]
     avoid = []
-    for name, (ox, side) in placed.items():
+    for name, (ox, side, pn) in placed.items():
         lf = leaf_of(name)
         for p in lf.ports:
-            for rx, rw in lf.risers[p]:
+            for rx, rw in risers(pn, p):
                 avoid.append((ox + rx, rw))
-    place_row(LOWER, "low", group_x=up_x, avoid=avoid)
+    place_row(LOWER, "low", group_x=low_x, avoid=avoid)
     # channel nets
     nets = {}
-    for name, (ox, side) in placed.items():
+    for name, (ox, side, pn) in placed.items():
         lf = leaf_of(name)
         for p, n in zip(lf.ports, inst[name]["nets"]):
-            for x, w in lf.risers[p]:
+            for x, w in risers(pn, p):
                 nets.setdefault(n, []).append((snap(ox + x), w, side, name))
     power = [n for n in POWER if n in nets]
     # tracks: power straps first (one each), then the signals packed left to right
@@ -750,12 +778,17 @@ def assemble(lib, subs, leaves):
     y = pack([n for n in nets if n in RING_NODES], y + RING_PITCH, RING_PITCH)
     ch_top = snap(y + 1.2)
     # the cells
-    for name, (ox, side) in placed.items():
+    for name, (ox, side, pn) in placed.items():
         lf = leaf_of(name)
+        fx = pn.startswith("~")
+        # the upper row is mirrored in y; '~' mirrors in x as well (a half turn, with the
+        # y reflection undone in the lower row)
         if side == "low":
-            top.add(gdstk.Reference(lf.cell, (ox, snap(-lf.top))))
+            top.add(gdstk.Reference(lf.cell, (ox, snap(-lf.top)), rotation=math.pi if fx else 0,
+                                    x_reflection=fx))
         else:
-            top.add(gdstk.Reference(lf.cell, (ox, snap(ch_top + lf.top)), x_reflection=True))
+            top.add(gdstk.Reference(lf.cell, (ox, snap(ch_top + lf.top)),
+                                    rotation=math.pi if fx else 0, x_reflection=not fx))
     # straps and riser ends
     for n, e in nets.items():
         ty, tw = track_y[n]

@@ -36,8 +36,10 @@ def test_rows_place_every_finger_once():
 def test_assembly_places_every_instance_once():
     xro = _load("xro")
     insts = [e["name"] for e in xro.read_subckts()["xro"][1]]
-    placed = [n for g in xro.UPPER + xro.LOWER for n in g]
+    placed = [n.lstrip("~") for g in xro.UPPER + xro.LOWER for n in g]   # '~': mirrored in x
     assert sorted(placed) == sorted(insts)
+    assert set(xro.LOWER_UNDER) <= set(range(len(xro.LOWER)))
+    assert all(ui < len(xro.UPPER) for ui, _ in xro.LOWER_UNDER.values())
 
 
 def test_lvs_schematic_has_no_wire_loads(tmp_path):

@@ -37,52 +37,62 @@ the commit of layout/xro.py it was drawn from.
   nets of a mirrored pair share one track where their spans allow. bank (21.8 x 25.2 um): the
   four switches in a row, the four MIM plates in two rows above, each bottom plate taken straight
   down on met3 to its switch's track, the top plates strapped on met4 to X.
-- Assembly: two rows of leaf cells facing one met4 channel. Upper row (mirrored in y), left to
-  right: mux, d1, d4, d2, d3, each between the banks of its two outputs (the N half's bank on
-  the left, where that output's riser is, the P half's on the right), so that every link of the
-  ring, the feedback d4 -> mux included, spans at most one stage group. Lower row: sel (under the
-  mux and d1, whose nodes it taps), the reference copies xrc3 and xrc4 (under d1 and d4, with
-  their banks), div8 (under d2, whose node it taps), xrc2, xrc1 and refbuf. xrc4 sits under xd4,
-  so REFP/REFN reach the multiplexer as FBP/FBN do. In the channel: VDDR, VSS and VDD on 2.4 um
-  met4 straps fed by the 1.6 um met3 risers of every leaf; the logic's and the divider's lines at 0.8 um
-  pitch; the twenty ring and reference nodes at 2.4 um pitch nearest the ring's row. Round the
-  whole cell, 2 um outside its leaves, a p+ substrate ring (tap, li1, met1) tied to the VSS strap
-  at both ends of the channel. Port labels (met4, texttype 5 over a 16 pin shape on the strap)
-  in the schematic's port order.
+- Assembly: two rows of leaf cells facing one met4 channel, the upper row mirrored in y; each
+  loop folded over both rows so that every link spans about one stage group (a stage between
+  the banks of its two outputs) and none runs back along a row. Upper row, left to right:
+  refbuf, rc2, rc3, rc4, mux, d1, d2, div8. Lower row: rc1 (under refbuf and rc2), sel (its
+  four ring taps under the mux / d1 edge), d4 and d3 (d3 under d2). The ring: mux -> d1 -> d2
+  along the upper row, down to d3, left to d4 and back up to the mux; the reference path:
+  refbuf -> rc1 (below) -> rc2 (above) -> rc3 -> rc4 -> mux. Along each link the two stages
+  are mirrored in x against each other (`~` in UPPER / LOWER: rc2, d1, d3 and refbuf), so that
+  a stage's OUTP riser faces the next stage's INP riser on the same side and the P and N nodes
+  of the link span about the same length (sel's and div8's taps and the banks aside); a bank left of its stage is mirrored so that its X riser
+  faces the stage. Met4 track lengths (risers' outer centres): MP / MN 82 / 109 um, D1P / D1N
+  110 / 127, D2P / D2N 61 / 92 (div8's tap), OUTP / OUTN 78 / 93, FBP / FBN 151 / 160 (d4
+  right of sel), R1P / R1N 16 / 47, RAP / RAN 257 / 206 (rc3 to refbuf's tap gates). In the
+  channel: VDDR, VSS and VDD on 2.4 um met4 straps fed by the 1.6 um met3 risers of every leaf;
+  the logic's and the divider's lines at 0.8 um pitch; the twenty ring and reference nodes at
+  2.4 um pitch nearest the upper row. Round the whole cell, 2 um outside its leaves, a p+
+  substrate ring (tap, li1, met1) tied to the VSS strap at both ends of the channel. Port labels
+  (met4, texttype 5 over a 16 pin shape on the strap) in the schematic's port order.
 
 ## Checks (this tree, 2026-12-21)
 | what | command | result |
 |---|---|---|
 | each leaf: dcell, bank, mux, refbuf, sel, div8 | `python3 layout/check.py build/layout/LEAF.gds LEAF RUN` | Magic drc(full) 0, KLayout deck (feol, beol, offgrid) 0, netgen match against its own subcircuit of build/lvs/xro.spice |
 | the cell | `python3 layout/check.py build/gds/xro.gds xro RUN` | Magic 0, KLayout 0, netgen match (706 transistor fingers and 72 MIMs, 416 devices after parallel merging, 194 nets) |
+| tests | `python3 -m pytest -q tests` | 482 passed |
 | sign-off | `signoff run signoff/xro.toml` | drc, lvs, pex, faults PASS; spec OPEN (ring_fast, ring_slow wait for bench ring) |
 
-Area: 600.2 x 152.4 um = 9.14e4 um2 (signoff's figure xro.area_um2).
+Area: 622.4 x 158.2 um = 9.85e4 um2 (signoff's figure xro.area_um2; 600.2 x 152.4 um = 9.14e4
+um2 before the loops were folded, docs/failures/94).
 
 The layout fault `tests/faults/layout_feedback_via_missing.patch` leaves out the via3 that joins
 the feedback wire FBP to the multiplexer's FBP riser; the lvs check catches it (a [[fault]] in
 signoff/xro.toml).
 
 ## Wiring capacitance of the ring's nodes (extracted)
-`signoff extract signoff/xro.toml` (Magic, capacitance only, coupling included; build/extracted/
-xro.spice), each node's summed capacitance to every other net (to the substrate, the supplies
-and the other signals), fF:
+`signoff extract signoff/xro.toml` on this tree's layout/xro.py (Magic, capacitance only,
+coupling included; build/extracted/xro.spice), each node's summed capacitance to every other net
+(to the substrate, the supplies and the other signals), fF; in brackets the floorplan before
+(40af8ca, one row for the ring and one for the reference path; docs/failures/94):
 
 | node | P | N | node | P | N |
 |---|---|---|---|---|---|
-| MP / MN (mux) | 76.6 | 86.9 | R0P / R0N (refbuf) | 60.2 | 56.2 |
-| D1P / D1N | 88.6 | 94.6 | R1P / R1N | 67.5 | 66.6 |
-| D2P / D2N | 71.5 | 79.8 | R2P / R2N | 86.4 | 83.3 |
-| OUTP / OUTN | 70.7 | 65.3 | RAP / RAN | 117.3 | 111.9 |
-| FBP / FBN | 81.5 | 80.6 | REFP / REFN | 91.6 | 90.5 |
+| MP / MN (mux) | 74.1 (76.6) | 81.4 (86.9) | R0P / R0N (refbuf) | 55.5 (60.2) | 56.1 (56.2) |
+| D1P / D1N | 77.4 (88.6) | 79.7 (94.6) | R1P / R1N | 56.8 (67.5) | 64.3 (66.6) |
+| D2P / D2N | 64.4 (71.5) | 71.0 (79.8) | R2P / R2N | 62.2 (86.4) | 61.5 (83.3) |
+| OUTP / OUTN | 65.3 (70.7) | 70.8 (65.3) | RAP / RAN | 89.3 (117.3) | 85.9 (111.9) |
+| FBP / FBN | 79.1 (81.5) | 77.8 (80.6) | REFP / REFN | 69.4 (91.6) | 64.2 (90.5) |
 
-The schematic's estimated wire load was 4.4 to 5 fF a ring node (circuits/dcell.spice, mux.spice).
-Of D1P's 89 fF, about 23 fF are in d1's own cell (its output's drains, stubs and tracks, and the
-fingers' own S/D-to-well and S/D-to-source coupling), 11 fF in d2's input, 12 fF in the bank's
-X and 9 fF in sel's tap (each leaf extracted alone); the rest, some 34 fF, is the channel. The
-halves differ by up to 13 % (MN 86.9 against MP 76.6 fF; sel's taps and the channel's lanes). RAP
-/ RAN carry refbuf's dummy tap gates as well, at the far end of the lower row. With nf = 1
-fingers, each in its own ring, D1P was 115 fF (d1's output 33 fF, d2's input 18.5 fF).
+The ring's ten nodes: mean 74.1 fF (79.6 before), 64 to 81 fF; the reference path's: mean 66.5
+fF (81.2). The schematic's estimated wire load was 4.4 to 5 fF a ring node (circuits/dcell.spice,
+mux.spice). The floorplan sets only the channel's share: of D1P's 89 fF before, about 23 fF
+were in d1's own cell (its output's drains, stubs and tracks, and the fingers' own S/D-to-well
+and S/D-to-source coupling), 11 fF in d2's input, 12 fF in the bank's X and 9 fF in sel's tap
+(each leaf extracted alone), some 55 fF that no placement of these leaves removes; a met4 um of
+track costs about 0.1 fF with its met3 risers. The halves still differ by up to 10 % (MN 81.4
+against MP 74.1 fF, D2N 71.0 against D2P 64.4 fF: sel's and div8's taps sit on one side).
 
 ## A first look at the drawn ring's frequency (development deck, not a bench)
 A development deck outside the repository (ngspice 45, the kit's `.lib ... sky130.lib.spice tt`,
@@ -98,14 +108,24 @@ path). Frequency over FBP's rising edges 6 to 16:
 | schematic: circuits/ with the estimated wire loads | 1325.2 | 75 s |
 | extracted: build/extracted/xro.spice from layout/xro.py of c6fb22f (`signoff extract signoff/xro.toml`) | 573.8 | 167 s |
 | extracted, from layout/xro.py of 40af8ca (each stage between its banks) | 580.7 | about 160 s |
+| extracted, from this tree's layout/xro.py (the loops folded over both rows) | 614.4 | 150 s |
 
-The drawn ring runs at 0.43 to 0.44 of its schematic frequency at this point, under the 0.45 to 0.8 of
+The drawn ring runs at 0.46 of its schematic frequency (0.43 to 0.44 before the loops were
+folded), under the 0.45 to 0.8 of
 ../shared/known.md, and under ring_fast's 640 MHz (at 1.35 V, band 0, but there at ss and ff
 and with the bench's loads) already at tt without loads. Fitted to f ~ 1 / (C_dev + C_wire)
 with the 5 fF estimate against some 80 fF drawn, the nodes' own device load is some 52 fF; to
-keep 900 MHz here a node could carry about 30 fF of wiring. Bench ring is to measure the rows.
+keep 900 MHz here a node could carry about 30 fF of wiring (the folded floorplan's 74 fF mean
+predicts 1325.2 x 57 / 126 = 600 MHz; measured 614.4). Bench ring is to measure the rows.
+This tree's figure: `make layout`, `signoff extract signoff/xro.toml`, then the deck above on
+a copy of build/extracted/xro.spice, `ngspice -b DECK` (2026-12-21, 150 s of CPU).
 
 ## Not done
+- About 30 fF a ring node needs the leaves redrawn: the stages abutted and driving the next
+  stage and their banks on li1 / met1 / met2, without each leaf's met1 channels under every
+  row and met3 risers beside it (some 55 fF of a node in the leaves now).
+- FBP / FBN run 151 / 160 um (d4 sits right of sel) and RAP / RAN 257 / 206 um (refbuf's tap
+  gates at the upper row's left end).
 - The two nets of a cross-coupled pair (OUTP/OUTN in dcell) overlap in span, so they take
   tracks 0.56 um apart, and the channel's tracks of a pair 0.8 or 2.4 um apart.
 - No simulation of the extracted netlist here: bench ring (signoff/xro.toml) measures the drawn
