@@ -356,10 +356,15 @@ class Leaf:
         near = [n for n in self.ports if n in RING_TAPS]
         order = near + internal + [n for n in self.ports if n not in POWER and n not in near] + \
             [n for n in POWER if n in self.ports]
+        if self.name in RISER_ORDER:
+            # a leaf's own order: no riser of a ring node beside one of opposite phase (None:
+            # a wider gap)
+            first = RISER_ORDER[self.name]
+            order = first + [n for n in order if n not in first]
         # the side of each riser: a two-sided leaf takes a net to the side of its terminals,
         # and a net of both halves (the supplies, SEL / SELB) to both sides
         sides = {}
-        for n in order:
+        for n in [n for n in order if n is not None]:
             xs = allx.get(n, [])
             m = sum(xs) / len(xs) if xs else 1.0
             if not self.two_sided:
@@ -372,6 +377,9 @@ class Leaf:
         for side, edge in ((1, xrows), (-1, xrows0)):
             xr = edge + side * 1.2
             for n in order:
+                if n is None:
+                    xr += side * RISER_SHIELD_GAP
+                    continue
                 if side not in sides[n]:
                     continue
                 w = POWER_W if n in POWER else RISER_W
@@ -635,6 +643,13 @@ RING_PITCH = 2.4
 # leaf ports on the ring's nodes: their risers sit nearest the rows
 RING_TAPS = ("CKTAP", "CKTAPB", "WTAP", "WTAPB", "CK", "CKB", "INP", "INN", "OUTP", "OUTN",
              "FBP", "FBN", "REFP", "REFN", "X", "TAPP", "TAPN")
+# Riser orders, from the rows outward, that keep a ring node's riser away from one of opposite
+# phase: in dcell an input (INP) and the output it drives (OUTN) run as long neighbours, so
+# VDDR runs between them; sel's taps pair the in-phase nodes (D1P with MP, MN with D1N) with a
+# wider gap between the pairs.
+RISER_ORDER = {"dcell": ["INP", "INN", "VDDR", "OUTP", "OUTN"],
+               "sel": ["CKTAP", "WTAP", None, "WTAPB", "CKTAPB"]}
+RISER_SHIELD_GAP = 1.4
 # the nodes of the ring and of the reference path's copies (xro's nets)
 RING_NODES = ("MP", "MN", "D1P", "D1N", "D2P", "D2N", "OUTP", "OUTN", "FBP", "FBN", "R0P", "R0N",
               "R1P", "R1N", "R2P", "R2N", "RAP", "RAN", "REFP", "REFN")

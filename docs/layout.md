@@ -30,7 +30,10 @@ the commit of layout/xro.py it was drawn from.
   size share their guard rings, so every device has its substrate (or well) tie all round; the
   rings of a row are strapped on met1 along its bottom and taken to its body net. Under each row
   a channel: every terminal drops on met2 to its net's met1 track. Met3 risers beside the rows join a net's tracks over the channels and
-  carry the ports, the ring's taps nearest the rows. dcell, mux and refbuf are centred on their
+  carry the ports, the ring's taps nearest the rows, in an order (`RISER_ORDER`) that keeps a
+  ring node's riser from running beside one of opposite phase: in dcell VDDR runs between an
+  input's riser and that of the output it drives (INP / OUTN, INN / OUTP), sel's four taps
+  stand as the in-phase pairs D1P, MP and MN, D1N with a 2 um gap between the pairs. dcell, mux and refbuf are centred on their
   mirror line: the OUTP half mirrors the OUTN half device for device (diffusion, poly and li1
   mirror exactly), the cross-coupled pair in the middle, a net goes to a riser on the side of its
   terminals, a net of both halves (VDDR, VSS, SEL, SELB) to risers on both sides, and the two
@@ -48,8 +51,8 @@ the commit of layout/xro.py it was drawn from.
   a stage's OUTP riser faces the next stage's INP riser on the same side and the P and N nodes
   of the link span about the same length (sel's and div8's taps and the banks aside); a bank left of its stage is mirrored so that its X riser
   faces the stage. Met4 track lengths (risers' outer centres): MP / MN 82 / 109 um, D1P / D1N
-  110 / 127, D2P / D2N 61 / 92 (div8's tap), OUTP / OUTN 78 / 93, FBP / FBN 151 / 160 (d4
-  right of sel), R1P / R1N 16 / 47, RAP / RAN 257 / 206 (rc3 to refbuf's tap gates). In the
+  110 / 124, D2P / D2N 59 / 92 (div8's tap), OUTP / OUTN 76 / 93, FBP / FBN 149 / 160 (d4
+  right of sel), R1P / R1N 13 / 47, RAP / RAN 257 / 206 (rc3 to refbuf's tap gates). In the
   channel: VDDR, VSS and VDD on 2.4 um met4 straps fed by the 1.6 um met3 risers of every leaf;
   the logic's and the divider's lines at 0.8 um pitch; the twenty ring and reference nodes at
   2.4 um pitch nearest the upper row. Round the whole cell, 2 um outside its leaves, a p+
@@ -64,7 +67,7 @@ the commit of layout/xro.py it was drawn from.
 | tests | `python3 -m pytest -q tests` | 482 passed |
 | sign-off | `signoff run signoff/xro.toml` | drc, lvs, pex, faults PASS; spec OPEN (ring_fast, ring_slow wait for bench ring) |
 
-Area: 622.4 x 158.2 um = 9.85e4 um2 (signoff's figure xro.area_um2; 600.2 x 152.4 um = 9.14e4
+Area: 622.3 x 158.2 um = 9.84e4 um2 (signoff's figure xro.area_um2; 600.2 x 152.4 um = 9.14e4
 um2 before the loops were folded, docs/failures/94).
 
 The layout fault `tests/faults/layout_feedback_via_missing.patch` leaves out the via3 that joins
@@ -79,20 +82,25 @@ coupling included; build/extracted/xro.spice), each node's summed capacitance to
 
 | node | P | N | node | P | N |
 |---|---|---|---|---|---|
-| MP / MN (mux) | 74.1 (76.6) | 81.4 (86.9) | R0P / R0N (refbuf) | 55.5 (60.2) | 56.1 (56.2) |
-| D1P / D1N | 77.4 (88.6) | 79.7 (94.6) | R1P / R1N | 56.8 (67.5) | 64.3 (66.6) |
-| D2P / D2N | 64.4 (71.5) | 71.0 (79.8) | R2P / R2N | 62.2 (86.4) | 61.5 (83.3) |
-| OUTP / OUTN | 65.3 (70.7) | 70.8 (65.3) | RAP / RAN | 89.3 (117.3) | 85.9 (111.9) |
-| FBP / FBN | 79.1 (81.5) | 77.8 (80.6) | REFP / REFN | 69.4 (91.6) | 64.2 (90.5) |
+| MP / MN (mux) | 71.8 (76.6) | 80.6 (86.9) | R0P / R0N (refbuf) | 54.7 (60.2) | 54.9 (56.2) |
+| D1P / D1N | 80.9 (88.6) | 77.6 (94.6) | R1P / R1N | 58.2 (67.5) | 63.4 (66.6) |
+| D2P / D2N | 66.8 (71.5) | 70.6 (79.8) | R2P / R2N | 64.9 (86.4) | 60.8 (83.3) |
+| OUTP / OUTN | 68.1 (70.7) | 69.4 (65.3) | RAP / RAN | 91.6 (117.3) | 85.6 (111.9) |
+| FBP / FBN | 78.5 (81.5) | 80.1 (80.6) | REFP / REFN | 69.8 (91.6) | 67.8 (90.5) |
 
-The ring's ten nodes: mean 74.1 fF (79.6 before), 64 to 81 fF; the reference path's: mean 66.5
+The ring's ten nodes: mean 74.4 fF (79.6 before), 67 to 81 fF; the reference path's: mean 67.2
 fF (81.2). The schematic's estimated wire load was 4.4 to 5 fF a ring node (circuits/dcell.spice,
-mux.spice). The floorplan sets only the channel's share: of D1P's 89 fF before, about 23 fF
-were in d1's own cell (its output's drains, stubs and tracks, and the fingers' own S/D-to-well
-and S/D-to-source coupling), 11 fF in d2's input, 12 fF in the bank's X and 9 fF in sel's tap
-(each leaf extracted alone), some 55 fF that no placement of these leaves removes; a met4 um of
-track costs about 0.1 fF with its met3 risers. The halves still differ by up to 10 % (MN 81.4
-against MP 74.1 fF, D2N 71.0 against D2P 64.4 fF: sel's and div8's taps sit on one side).
+mux.spice). What the ring feels is larger where a node couples to a ring node of another phase
+(the ring's stages 36 degrees apart, MP and D1N, an inverter's input and output, 216): weighing
+each coupling to another ring node by 2 sin(dphi / 2) (two for a node in opposite phase, zero in
+phase), the ten nodes carry a mean of 83.7 fF (95.9 before; 88.5 with the folded floorplan and
+the leaves' earlier riser order, where MP-D1N coupled 10.7 fF and D1P-D1N 8.3 fF, now 4.7 and
+3.9). The floorplan sets only the channel's share: of D1P's 89 fF before, about 23 fF were in
+d1's own cell (its output's drains, stubs and tracks, and the fingers' own S/D-to-well and
+S/D-to-source coupling), 11 fF in d2's input, 12 fF in the bank's X and 9 fF in sel's tap (each
+leaf extracted alone), some 55 fF that no placement of these leaves removes; a met4 um of track
+costs about 0.1 fF with its met3 risers. The halves still differ by up to 11 % (MN 80.6 against
+MP 71.8 fF: sel's SEL / SELB and the mux's own tracks).
 
 ## A first look at the drawn ring's frequency (development deck, not a bench)
 A development deck outside the repository (ngspice 45, the kit's `.lib ... sky130.lib.spice tt`,
@@ -108,23 +116,26 @@ path). Frequency over FBP's rising edges 6 to 16:
 | schematic: circuits/ with the estimated wire loads | 1325.2 | 75 s |
 | extracted: build/extracted/xro.spice from layout/xro.py of c6fb22f (`signoff extract signoff/xro.toml`) | 573.8 | 167 s |
 | extracted, from layout/xro.py of 40af8ca (each stage between its banks) | 580.7 | about 160 s |
-| extracted, from this tree's layout/xro.py (the loops folded over both rows) | 614.4 | 150 s |
+| extracted, the loops folded over both rows, the leaves' earlier riser order (1c4d711) | 614.4 | 150 s |
+| extracted, from this tree's layout/xro.py (folded, riser order against opposite phases) | 635.0 | 146 s |
 
-The drawn ring runs at 0.46 of its schematic frequency (0.43 to 0.44 before the loops were
+The drawn ring runs at 0.48 of its schematic frequency (0.43 to 0.44 before the loops were
 folded), under the 0.45 to 0.8 of
 ../shared/known.md, and under ring_fast's 640 MHz (at 1.35 V, band 0, but there at ss and ff
 and with the bench's loads) already at tt without loads. Fitted to f ~ 1 / (C_dev + C_wire)
 with the 5 fF estimate against some 80 fF drawn, the nodes' own device load is some 52 fF; to
-keep 900 MHz here a node could carry about 30 fF of wiring (the folded floorplan's 74 fF mean
-predicts 1325.2 x 57 / 126 = 600 MHz; measured 614.4). Bench ring is to measure the rows.
+keep 900 MHz here a node could carry about 30 fF of wiring. The two extracted floorplans' own
+pair (phase-weighted means 95.9 and 83.7 fF, 580.7 and 635.0 MHz) fits f ~ 1 / (C_dev + C_wire)
+with C_dev some 47 fF: the weighted wiring would have to come to about 45 fF for 900 MHz.
+Bench ring is to measure the rows.
 This tree's figure: `make layout`, `signoff extract signoff/xro.toml`, then the deck above on
-a copy of build/extracted/xro.spice, `ngspice -b DECK` (2026-12-21, 150 s of CPU).
+a copy of build/extracted/xro.spice, `ngspice -b DECK` (2026-12-21, 146 s of CPU).
 
 ## Not done
 - About 30 fF a ring node needs the leaves redrawn: the stages abutted and driving the next
   stage and their banks on li1 / met1 / met2, without each leaf's met1 channels under every
   row and met3 risers beside it (some 55 fF of a node in the leaves now).
-- FBP / FBN run 151 / 160 um (d4 sits right of sel) and RAP / RAN 257 / 206 um (refbuf's tap
+- FBP / FBN run 149 / 160 um (d4 sits right of sel) and RAP / RAN 257 / 206 um (refbuf's tap
   gates at the upper row's left end).
 - The two nets of a cross-coupled pair (OUTP/OUTN in dcell) overlap in span, so they take
   tracks 0.56 um apart, and the channel's tracks of a pair 0.8 or 2.4 um apart.
