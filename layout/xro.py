@@ -403,15 +403,25 @@ class Leaf:
                 iv.sort(key=lambda t: (round(min(t[0], -t[1]), 2), t[2]))
             else:
                 iv.sort()
+            # a lane next to one that holds a net of opposite phase over the same span is
+            # not taken (an empty lane, or another net, comes between them)
+            anti = ANTIPHASE.get(self.name, ())
+
+            def clash(k, lo, hi, n):
+                near = [t for j in (k - 1, k + 1) if 0 <= j < len(lanes) for t in lanes[j]]
+                return any((n, m) in anti and not (hi < a or b < lo) for a, b, m in near)
             lanes = []
             for lo, hi, n in iv:
                 for k, used in enumerate(lanes):
-                    if all(hi + 0.35 < a or b + 0.35 < lo for a, b in used):
-                        used.append((lo, hi))
+                    if all(hi + 0.35 < a or b + 0.35 < lo for a, b, _ in used) and \
+                            not clash(k, lo, hi, n):
+                        used.append((lo, hi, n))
                         track_of[(ch, n)] = (k, lo, hi)
                         break
                 else:
-                    lanes.append([(lo, hi)])
+                    if clash(len(lanes), lo, hi, n):
+                        lanes.append([])
+                    lanes.append([(lo, hi, n)])
                     track_of[(ch, n)] = (len(lanes) - 1, lo, hi)
             ntr[ch] = len(lanes)
         # pass 2: y places: row ring line, then its channel
@@ -650,6 +660,14 @@ RING_TAPS = ("CKTAP", "CKTAPB", "WTAP", "WTAPB", "CK", "CKB", "INP", "INN", "OUT
 RISER_ORDER = {"dcell": ["INP", "INN", "VDDR", "OUTP", "OUTN"],
                "sel": ["CKTAP", "WTAP", None, "WTAPB", "CKTAPB"]}
 RISER_SHIELD_GAP = 1.4
+# Pairs of a leaf's nets in opposite phase (an inverter's input and output, the two outputs of a
+# cross-coupled pair), whose met1 tracks in a channel do not take neighbouring lanes.
+_ANTI = {"dcell": [("INP", "OUTN"), ("INN", "OUTP"), ("OUTP", "OUTN")],
+         "mux": [("FBP", "fin"), ("FBP", "OUTN"), ("FBN", "fip"), ("FBN", "OUTP"),
+                 ("REFP", "rin"), ("REFP", "OUTN"), ("REFN", "rip"), ("REFN", "OUTP"),
+                 ("OUTP", "OUTN"), ("fin", "fip"), ("rin", "rip"), ("fin", "OUTP"),
+                 ("fip", "OUTN"), ("rin", "OUTP"), ("rip", "OUTN")]}
+ANTIPHASE = {leaf: {q for a, b in pairs for q in ((a, b), (b, a))} for leaf, pairs in _ANTI.items()}
 # the nodes of the ring and of the reference path's copies (xro's nets)
 RING_NODES = ("MP", "MN", "D1P", "D1N", "D2P", "D2N", "OUTP", "OUTN", "FBP", "FBN", "R0P", "R0N",
               "R1P", "R1N", "R2P", "R2N", "RAP", "RAN", "REFP", "REFN")

@@ -33,8 +33,11 @@ the commit of layout/xro.py it was drawn from.
   carry the ports, the ring's taps nearest the rows, in an order (`RISER_ORDER`) that keeps a
   ring node's riser from running beside one of opposite phase: in dcell VDDR runs between an
   input's riser and that of the output it drives (INP / OUTN, INN / OUTP), sel's four taps
-  stand as the in-phase pairs D1P, MP and MN, D1N with a 2 um gap between the pairs. dcell, mux and refbuf are centred on their
-  mirror line: the OUTP half mirrors the OUTN half device for device (diffusion, poly and li1
+  stand as the in-phase pairs D1P, MP and MN, D1N with a 2 um gap between the pairs; and in a
+  channel the met1 tracks of two nets in opposite phase (`ANTIPHASE`: in dcell INP / OUTN,
+  INN / OUTP, OUTP / OUTN; in mux each input, its inverter's node and the output it drives, and
+  the two halves' outputs) never take neighbouring lanes over a common span, another net or an
+  empty lane between them. dcell, mux and refbuf are centred on their mirror line: the OUTP half mirrors the OUTN half device for device (diffusion, poly and li1
   mirror exactly), the cross-coupled pair in the middle, a net goes to a riser on the side of its
   terminals, a net of both halves (VDDR, VSS, SEL, SELB) to risers on both sides, and the two
   nets of a mirrored pair share one track where their spans allow. bank (21.8 x 25.2 um): the
@@ -82,25 +85,25 @@ coupling included; build/extracted/xro.spice), each node's summed capacitance to
 
 | node | P | N | node | P | N |
 |---|---|---|---|---|---|
-| MP / MN (mux) | 71.8 (76.6) | 80.6 (86.9) | R0P / R0N (refbuf) | 54.7 (60.2) | 54.9 (56.2) |
-| D1P / D1N | 80.9 (88.6) | 77.6 (94.6) | R1P / R1N | 58.2 (67.5) | 63.4 (66.6) |
-| D2P / D2N | 66.8 (71.5) | 70.6 (79.8) | R2P / R2N | 64.9 (86.4) | 60.8 (83.3) |
-| OUTP / OUTN | 68.1 (70.7) | 69.4 (65.3) | RAP / RAN | 91.6 (117.3) | 85.6 (111.9) |
-| FBP / FBN | 78.5 (81.5) | 80.1 (80.6) | REFP / REFN | 69.8 (91.6) | 67.8 (90.5) |
+| MP / MN (mux) | 71.0 (76.6) | 80.0 (86.9) | R0P / R0N (refbuf) | 54.4 (60.2) | 54.7 (56.2) |
+| D1P / D1N | 79.5 (88.6) | 77.5 (94.6) | R1P / R1N | 56.8 (67.5) | 63.3 (66.6) |
+| D2P / D2N | 65.5 (71.5) | 70.5 (79.8) | R2P / R2N | 63.6 (86.4) | 60.7 (83.3) |
+| OUTP / OUTN | 66.8 (70.7) | 69.3 (65.3) | RAP / RAN | 90.3 (117.3) | 85.5 (111.9) |
+| FBP / FBN | 78.7 (81.5) | 79.0 (80.6) | REFP / REFN | 69.9 (91.6) | 66.6 (90.5) |
 
-The ring's ten nodes: mean 74.4 fF (79.6 before), 67 to 81 fF; the reference path's: mean 67.2
+The ring's ten nodes: mean 73.8 fF (79.6 before), 65 to 80 fF; the reference path's: mean 66.6
 fF (81.2). The schematic's estimated wire load was 4.4 to 5 fF a ring node (circuits/dcell.spice,
 mux.spice). What the ring feels is larger where a node couples to a ring node of another phase
 (the ring's stages 36 degrees apart, MP and D1N, an inverter's input and output, 216): weighing
 each coupling to another ring node by 2 sin(dphi / 2) (two for a node in opposite phase, zero in
-phase), the ten nodes carry a mean of 83.7 fF (95.9 before; 88.5 with the folded floorplan and
-the leaves' earlier riser order, where MP-D1N coupled 10.7 fF and D1P-D1N 8.3 fF, now 4.7 and
-3.9). The floorplan sets only the channel's share: of D1P's 89 fF before, about 23 fF were in
+phase), the ten nodes carry a mean of 81.4 fF (95.9 before; 88.5 with the folded floorplan and
+the leaves' earlier riser order, where MP-D1N coupled 10.7 fF and D1P-D1N 8.3 fF, now 4.1 and
+2.9; 83.7 with the riser order and the earlier track packing). The floorplan sets only the channel's share: of D1P's 89 fF before, about 23 fF were in
 d1's own cell (its output's drains, stubs and tracks, and the fingers' own S/D-to-well and
 S/D-to-source coupling), 11 fF in d2's input, 12 fF in the bank's X and 9 fF in sel's tap (each
 leaf extracted alone), some 55 fF that no placement of these leaves removes; a met4 um of track
-costs about 0.1 fF with its met3 risers. The halves still differ by up to 11 % (MN 80.6 against
-MP 71.8 fF: sel's SEL / SELB and the mux's own tracks).
+costs about 0.1 fF with its met3 risers. The halves still differ by up to 13 % (MN 80.0 against
+MP 71.0 fF: sel's SEL / SELB and the mux's own tracks).
 
 ## A first look at the drawn ring's frequency (development deck, not a bench)
 A development deck outside the repository (ngspice 45, the kit's `.lib ... sky130.lib.spice tt`,
@@ -117,19 +120,21 @@ path). Frequency over FBP's rising edges 6 to 16:
 | extracted: build/extracted/xro.spice from layout/xro.py of c6fb22f (`signoff extract signoff/xro.toml`) | 573.8 | 167 s |
 | extracted, from layout/xro.py of 40af8ca (each stage between its banks) | 580.7 | about 160 s |
 | extracted, the loops folded over both rows, the leaves' earlier riser order (1c4d711) | 614.4 | 150 s |
-| extracted, from this tree's layout/xro.py (folded, riser order against opposite phases) | 635.0 | 146 s |
+| extracted, folded, riser order against opposite phases (1f5cdad) | 635.0 | 146 s |
+| extracted, from this tree's layout/xro.py (and the tracks of opposite phases apart) | 643.9 | 159 s |
 
-The drawn ring runs at 0.48 of its schematic frequency (0.43 to 0.44 before the loops were
+The drawn ring runs at 0.49 of its schematic frequency (0.43 to 0.44 before the loops were
 folded), under the 0.45 to 0.8 of
 ../shared/known.md, and under ring_fast's 640 MHz (at 1.35 V, band 0, but there at ss and ff
 and with the bench's loads) already at tt without loads. Fitted to f ~ 1 / (C_dev + C_wire)
 with the 5 fF estimate against some 80 fF drawn, the nodes' own device load is some 52 fF; to
-keep 900 MHz here a node could carry about 30 fF of wiring. The two extracted floorplans' own
-pair (phase-weighted means 95.9 and 83.7 fF, 580.7 and 635.0 MHz) fits f ~ 1 / (C_dev + C_wire)
-with C_dev some 47 fF: the weighted wiring would have to come to about 45 fF for 900 MHz.
+keep 900 MHz here a node could carry about 30 fF of wiring. The extracted layouts' own pair
+(phase-weighted means 95.9 and 81.4 fF, 580.7 and 643.9 MHz) fits f ~ 1 / (C_dev + C_wire) with
+C_dev some 52 fF as well: the weighted wiring would have to come to about 44 fF for 900 MHz.
 Bench ring is to measure the rows.
 This tree's figure: `make layout`, `signoff extract signoff/xro.toml`, then the deck above on
-a copy of build/extracted/xro.spice, `ngspice -b DECK` (2026-12-21, 146 s of CPU).
+a copy of build/extracted/xro.spice, `ngspice -b DECK` (2026-12-21, 159 s of CPU). At tt without loads the ring now
+passes 640 MHz; ring_fast is judged at ss and ff, at -40 and 125 C, with the bench's loads.
 
 ## Not done
 - About 30 fF a ring node needs the leaves redrawn: the stages abutted and driving the next
@@ -137,7 +142,7 @@ a copy of build/extracted/xro.spice, `ngspice -b DECK` (2026-12-21, 146 s of CPU
   row and met3 risers beside it (some 55 fF of a node in the leaves now).
 - FBP / FBN run 149 / 160 um (d4 sits right of sel) and RAP / RAN 257 / 206 um (refbuf's tap
   gates at the upper row's left end).
-- The two nets of a cross-coupled pair (OUTP/OUTN in dcell) overlap in span, so they take
-  tracks 0.56 um apart, and the channel's tracks of a pair 0.8 or 2.4 um apart.
+- The channel's met4 tracks of a differential pair run 2.4 um apart, in lanes packed by span
+  alone (no rule for phases there).
 - No simulation of the extracted netlist here: bench ring (signoff/xro.toml) measures the drawn
   ring.

@@ -1,4 +1,4 @@
-# The drawn ring's nodes: 56 to 117 fF of wiring each, the ring at 0.44 of its schematic frequency (fixed in part: the loops folded, 55 to 92 fF, 635.0 MHz; docs/layout.md)
+# The drawn ring's nodes: 56 to 117 fF of wiring each, the ring at 0.44 of its schematic frequency (fixed in part: the loops folded, 54 to 90 fF, 643.9 MHz; docs/layout.md)
 
 Run: layout/xro.py of 40af8ca (`make layout`, `signoff extract signoff/xro.toml`: Magic,
 capacitance only, coupling included), each node's summed capacitance to every other net, fF:
@@ -31,10 +31,11 @@ stage group long, the stages of a link mirrored in x against each other so that 
 nodes of a link span about the same length, sel's taps under the mux / d1 edge, refbuf at the
 start of its path; and in the leaves a riser order that keeps a ring node's riser from running
 beside one of opposite phase (VDDR between dcell's INP and OUTN risers, sel's taps as the
-in-phase pairs D1P, MP and MN, D1N): before it MP coupled 10.7 fF to D1N, the input and output
-of d1's inverter, whose coupling the ring feels twice. The ring nodes went to 67 to 81 fF
-(mean 79.6 -> 74.4 fF; weighted by phase 95.9 -> 83.7 fF), the reference path's to 55 to 92
-fF (mean 81.2 -> 67.2 fF), and the development deck's ring from 580.7 to 635.0 MHz (614.4 with
-the floorplan alone), 622.3 x 158.2 um. The leaves' own share (some 55 fF of D1P) is untouched
+in-phase pairs D1P, MP and MN, D1N) and a track packing that keeps two nets of opposite phase
+off neighbouring lanes in dcell's and mux's channels: before them MP coupled 10.7 fF to D1N,
+the input and output of d1's inverter, whose coupling the ring feels twice. The ring nodes
+went to 65 to 80 fF (mean 79.6 -> 73.8 fF; weighted by phase 95.9 -> 81.4 fF), the reference
+path's to 54 to 90 fF (mean 81.2 -> 66.6 fF), and the development deck's ring from 580.7 to
+643.9 MHz (614.4 with the floorplan alone, 635.0 with the riser order), 622.3 x 158.2 um. The leaves' own share (some 55 fF of D1P) is untouched
 by a floorplan: the aim of about 30 fF a node needs leaves whose stages abut and drive the next
 stage and bank on the lower metals, without each leaf's met1 channels and met3 risers.
