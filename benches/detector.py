@@ -11,9 +11,15 @@ feedback-minus-reference skew of the differential crossings at the multiplexer i
 the first flip-flop decides early and late alike, and exits non-zero when a simulation fails or
 the threshold cannot be read.
 
-Operating point: band 7 and VDDR 1.2 V at every corner, the middle of the loop's range (VDDR about
-0.95 to 1.35 V over DAC levels 2 to 12, docs/architecture.md). One point fits the bench's CPU
-budget (15 s a run); the other bands and VDDR ends are development runs (docs/runs/detector.md).
+Operating point: band 7 and DAC level 7 at every corner, the middle of the bands and of the
+loop's levels 2 to 12. VDDR is the DC level of the ring's tuning path at level 7 (one operating
+point of bias, idac, lpf, ldo and fdac at the fine path's zero, as in mdll; printed), held in the
+bisection's deck by a bench source through 1 ohm. The regulator itself is left out of that deck
+because the offset is the flip-flop pair's, which a regulated VDDR shifts only by its DC level:
+with the tuning path in the deck (--level 7 --regulated) the threshold moved by 0.1 ps at tt
+against a bench source at the same VDDR, within the bisection's 0.25 ps, at 3.6 times the
+CPU (docs/runs/detector.md). One point fits the bench's CPU budget (15 to 20 s a run); the other
+bands and VDDR are development runs (docs/runs/detector.md).
 
 Without signoff's variables it is the development bench: `python3 benches/detector.py --corner ss
 --temp -40 --band 15 --vddr 1.0 --seed 3` writes its own header (tandemrail.spice.write_header,
@@ -39,7 +45,7 @@ from tandemrail import detbench, spice  # noqa: E402
 from tandemrail.measure import MeasureError  # noqa: E402
 from tandemrail.rawfile import RawFileError  # noqa: E402
 
-POINT = detbench.Point(band=7, vddr=1.2)
+POINT = detbench.Point(band=7, level=7)
 # The simulator settings that signoff gives every run (its .spiceinit, read through
 # SPICE_USERINIT_DIR): a development run without them draws other mismatch samples and, with
 # ngbehavior=hsa, parses the kit differently (docs/failures/28).
@@ -51,7 +57,7 @@ FAILURES = (spice.SimulationError, RawFileError, MeasureError, detbench.DetBench
 def report(res: dict, seconds: float, out=sys.stdout) -> None:
     p = res["point"]
     thr = res["threshold_s"] * 1e12
-    print(f"detector: band {p.band}, VDDR {p.vddr:g} V: threshold skew {thr:+.2f} ps (bracket "
+    print(f"detector: {p.label}, VDDR {res['vddr_v']:.4f} V: threshold skew {thr:+.2f} ps (bracket "
           f"{res['bracket_s'] * 1e12:.2f} ps, {len(res['steps'])} steps, {seconds:.1f} s)",
           file=out)
     print(f"offset_ps = {abs(thr):.3f}", file=out)
@@ -80,7 +86,13 @@ def dev_main(argv=None) -> int:
     ap.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     ap.add_argument("--temp", type=float, default=None)
     ap.add_argument("--band", type=int, default=POINT.band)
-    ap.add_argument("--vddr", type=float, default=POINT.vddr)
+    ap.add_argument("--vddr", type=float, default=1.2,
+                    help="VDDR (V) from a bench source through 1 ohm (without --level)")
+    ap.add_argument("--level", type=int, default=None,
+                    help="VDDR at the tuning path's DC level at this DAC level, as bench detector's "
+                         "sign-off run (then --vddr is not used)")
+    ap.add_argument("--regulated", action="store_true",
+                    help="with --level: the tuning path itself in the deck (the regulator's A/B)")
     ap.add_argument("--seed", type=int, default=0, help="mismatch seed; 0: no mismatch")
     ap.add_argument("--prior", type=int, default=0, choices=(0, 1))
     ap.add_argument("--replica-ref", action="store_true")
@@ -104,7 +116,9 @@ def dev_main(argv=None) -> int:
             print(f"detector: --vt-shift {a.vt_shift}: {exc}", file=sys.stderr)
             return 2
         shift = f"_{dev}{float(mv):+g}mV"
-    run = a.run.resolve() / (f"{a.corner}_{temp:g}C_b{a.band}_{a.vddr:g}V_s{a.seed}_p{a.prior}"
+    point = (detbench.Point(a.band, level=a.level, regulated=a.regulated)
+             if a.level is not None else detbench.Point(a.band, vddr=a.vddr))
+    run = a.run.resolve() / (f"{a.corner}_{temp:g}C_{point.tag}_s{a.seed}_p{a.prior}"
                    + ("_rep" if a.replica_ref else "") + f"_h{a.ref_high_ns:g}" + shift)
     run.mkdir(parents=True, exist_ok=True)
     hdr = detbench.dev_header(run / "header.spice", a.corner, temp, a.seed)
@@ -117,7 +131,7 @@ def dev_main(argv=None) -> int:
     t0 = time.time()
     try:
         res = detbench.run_point(spice.run, run, hdr, net, spice.CORNERS[a.corner]["vdd"],
-                                 detbench.Point(a.band, a.vddr), parents_dir=a.circuits,
+                                 point, parents_dir=a.circuits,
                                  prior=a.prior, replica_ref=a.replica_ref,
                                  ref_high=a.ref_high_ns * 1e-9)
     except FAILURES as exc:

@@ -28,13 +28,22 @@ except where a step says otherwise:
   6. stage_noise   .noise of one stage at 32 bias points of the cycle
   7. detector_op   the first flip-flop at its balanced decision point: its input pair's gm
   8. psrr_ldo      the regulator alone from a bench VCTRL (tandemrail.regbench.psrr_curve): printed
-                   beside the tuning path's own supply transfer, to tell the parts apart
-  9. softstart     the regulator's soft start (tandemrail.regbench.soft_start_run)
+                   beside the tuning path's own supply transfer, to tell the parts apart; no
+                   figure reads it (the supply sweep takes step 4's transfer of the whole path),
+                   and a bench VCTRL is what isolates the regulator's part
+  9. softstart     the regulator's soft start in its tuning path (tandemrail.regbench.
+                   soft_start_run: VCTRL from lpf driven by idac at the operating level)
  10. direct_0, direct_1   xro free-running in the operating band on VDDR held at the operating
                    point, loaded as in mdll, at VDD 10 mV below and above its corner value: the
                    output buffer's and the reference path's delay against VDD (the rail's paths
                    to the output edge that bypass VDDR), which the supply sweep adds to the
                    tuning path's in their phases
+The ring's load on VDDR in steps 3, 4 and 4b is a stand-in (tandemrail.regbench.ring_load_lines:
+1/g to a bench source at V - I/g) whose current I and slope g = dI/dV are the ring's own, measured
+in step 2b at this corner with its taps in the operating band: I at the operating level's VDDR, g
+between the VDDR of levels 2 and 12, which bracket it (both printed). The ring's capacitance on
+VDDR is left out, so the regulator sees no help from it at high frequency. Where the blocks'
+decks take VDDR from a bench source instead of the regulator, tandemrail/blockmeas.py says why.
 The model (tandemrail/model.py, docs/model.md) then gives the noise by source, the loop's
 bandwidth after the gain trim, the supply sweep and the lock time (with the logic's cycle counts
 from rtl/mdll_pkg.sv). A failed simulation or an unreadable result exits non-zero.
@@ -163,7 +172,7 @@ def measure(env: bm.Env, fref: float) -> dict:
     # tuning path's supply transfer is the regulator's own (printed, not used by the model)
     f_reg, psrr_reg = regbench.psrr_curve(env.header, env.netlist, env.run_dir, env.vdd,
                                           vctrl_op, i_op, g_op, tag="psrr_ldo")
-    t, vs, t_en = regbench.soft_start_run(env, vctrl_op, i_op)
+    t, vs, t_en = regbench.soft_start_run(env, v_op, i_op, level=int(round(lvl_op)))
     v_final = float(np.mean(vs[t >= t[-1] - 1e-6]))
     t_soft = regbench.time_to_fraction(t, vs, t_en, v_final)
     direct = bm.direct_paths(env, band, v_op, fref, f_est, _env_float("SIGNOFF_TEMP"))
@@ -354,7 +363,10 @@ def report(env: bm.Env, meas: dict, res: dict) -> None:
     isf = meas["isf"]
     env.say(f"gain trim: counts {res['c_lo']} and {res['c_hi']}, K from the gain and the band")
     env.say(f"band {res['band']}, K {res['k']}, preset level {res['preset'] / m.LEVEL_CODES:.3f}, "
-            f"VDDR {meas['v_op']:.4f} V, ring {meas['i_op'] * 1e3:.3f} mA")
+            f"VDDR {meas['v_op']:.4f} V, ring {meas['i_op'] * 1e3:.3f} mA and dI/dV "
+            f"{meas['g_op'] * 1e3:.3f} mS (ring_bands: the ring with its taps in this band, its "
+            f"current at the operating VDDR and its slope between the VDDR of levels "
+            f"{' and '.join(f'{x:.4f}' for x in meas['v_scan'])} V), the tuning path's load")
     env.say(f"ring gain {res['kdco_hz_per_level'] / 1e6:.3f} MHz a level, supply gain "
             f"{res['kv_hz_per_v'] / 1e9:.3f} GHz/V; tuning path as {res['tuning_poles']} poles "
             f"at {res['tuning_pole_hz'] / 1e6:.2f} MHz")

@@ -15,7 +15,9 @@ slope dI/dV = g at 640 MHz (and its current at 400 MHz) are read from that stair
 regulator then drives a resistor 1/g to a bench source at V - I/g: at the ring's VDDR it draws the
 ring's current, and around it the ring's change of current with VDDR, which is all the ring shows
 its supply below its own 400 to 640 MHz (tandemrail/regbench.py says more). The soft start drives
-a plain resistor that draws the 640 MHz current at the setting and nothing at 0 V.
+a plain resistor that draws the 640 MHz current at the setting and nothing at 0 V. VCTRL is the
+tuning path's own (bias, idac at a DAC level, lpf, as in mdll): the level whose VDDR lies nearest
+the ring's 640 MHz point, printed with its VDDR; the PSRR is the tuning path's, rail to VDDR.
 """
 import os
 import sys
@@ -48,7 +50,8 @@ def main() -> int:
         return 1
     s.say(f"PSRR least {r['psrr_worst_db']:.2f} dB at {r['psrr_worst_hz'] / 1e6:.3f} MHz; "
           f"curve in {s.run_dir / 'psrr.csv'}")
-    s.say(f"VDDR setting {r['vddr_set']:.4f} V against VCTRL {r['v_640']:.4f} V; load step "
+    s.say(f"VDDR setting {r['vddr_set']:.4f} V against VCTRL {r['vctrl_level']:.4f} V (DAC level "
+          f"{r['level']}; the ring's 640 MHz point {r['v_640']:.4f} V); load step "
           f"up {r['load_step_up_mv']:+.2f} mV, down {r['load_step_down_mv']:+.2f} mV; soft start "
           f"overshoot {r['soft_start_overshoot_mv']:.2f} mV")
     s.say(f"recovery: the ring's current 5 % up and back at the 640 MHz point, VDDR within 0.4 mV "

@@ -21,6 +21,27 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST), runs it once with ngspice and returns pla
 
 Nothing is cached: every call simulates. A failed simulation raises spice.SimulationError, an
 unreadable result BlockMeasError.
+
+Where VDDR comes from a bench source rather than from the regulator, and why:
+- ring_scan, ring_bands (bench model steps 2, 2b): the ring's frequency and current against VDDR,
+  the table's other axis; the VDDR of each DAC level is the tuning path's own (tuning_levels, with
+  the ring's measured load), and the table joins the two. The scan steps VDDR and the band every
+  few nanoseconds in one transient; on the regulator each step would wait out its settling (some
+  100 ns to 0.4 mV, docs/runs/reg.md), tens of times the scan's CPU. What the regulator adds to the
+  frequency at a level, its output impedance to the ring's own switching, is not measured by an
+  A/B yet (the script that would do it, the ring with its taps on the tuning path at a level
+  against the same ring on a source at that level's mean VDDR, was not run); bench osc and bench
+  loop run the ring on the whole tuning path.
+- ring_core, ring_isf (step 5): the ISF is the ring's phase response to a charge at its node; the
+  regulator's noise and its supply transfer enter the model through the tuning path's own .noise
+  and .ac (tuning_ac), which a regulated VDDR in this deck would count a second time (its devices
+  are silent in transient in any case).
+- stage_noise (step 6): .noise of one stage at held bias points, a small-signal analysis of the
+  stage's devices alone; VDDR's own noise is tuning_ac's .noise, added in the model through the
+  ring's supply gain.
+- direct_paths (step 10): the rail's paths to the output edge that bypass VDDR; VDDR is held so
+  that the path through the regulator (tuning_ac's supply transfer, which the sweep adds in its
+  phase) is not counted twice.
 """
 from __future__ import annotations
 

@@ -17,7 +17,14 @@ The deck (`deck_text`), edges shaped as in the loop:
   stages xro puts between REF and REFP/REFN), the mux itself (its FB inputs on DP/DN, SEL held at
   1 as around an injected edge) and the mux's output loads. REFCK/REFCKB clock the detector, as in
   mdll, with the logic's clock load (a clkbuf_2) on REFCK and the logic's input (a buf_2) on EARLY.
-- VDDR from a bench source (parameter vr) through 1 ohm; the band through deck.driven on B0..B3.
+- VDDR from a bench source through 1 ohm at the DC level of the ring's tuning path as in mdll (a
+  point with a DAC level: `tuning_vddr`, one operating point of bias, idac at that level, lpf, ldo
+  and fdac at the fine path's zero, tandemrail.regbench.tuning_path_lines), or at a VDDR given
+  (development runs). The regulator itself stays out of the bisection's deck: with it (a
+  regulated point, development) the threshold moved by 0.1 ps at tt against a bench source at the
+  same VDDR, within the bisection's 0.25 ps, at 3.6 times the CPU (docs/runs/detector.md, the
+  neighbours' A/B). The regulated point's deck reads its operating point first and takes its
+  VDDR as the replica sources' swing. The band through deck.driven on B0..B3.
 - REF: an ideal pulse through a clkbuf_2 (deck.ref_source), REF_HIGH_S high so that the falling
   reference edge, which clocks the resampler, comes early and the run stays short.
 - development mode replica_ref: the detector's reference pair from a second copy of the replica
@@ -39,7 +46,7 @@ from pathlib import Path
 import numpy as np
 
 from tandemrail import deck as tdeck
-from tandemrail import measure, rawfile, spice
+from tandemrail import measure, rawfile, regbench, spice
 
 WINDOW_S = 64e-12       # half width of the bisection window around equal crossings
 BISECT_STEPS = 9        # 128 ps / 2^9: 0.25 ps resolution
@@ -65,17 +72,53 @@ class DetBenchError(RuntimeError):
     """The bench could not measure a threshold (a failed run, no bracket, garbled data)."""
 
 
+VDDR_GUESS = 1.2         # the replica sources' swing in the deck's text when the tuning path makes
+                         # VDDR: the control script sets it to the operating point's VDDR first
+
+
 @dataclass(frozen=True)
 class Point:
-    """One operating point of the bench: the band code and VDDR (V)."""
+    """One operating point of the bench: the band code and either a DAC level or a VDDR (V) from
+    a bench source through 1 ohm (development runs). A level's VDDR is the tuning path's (bias,
+    idac at that level, lpf, ldo and fdac at its zero, as in mdll): its operating point, then a
+    bench source at that VDDR in the bench's deck (the sign-off bench); or, with regulated, the
+    tuning path itself in the deck (a development A/B: the regulator's output impedance to the
+    replica's and the reference path's switching, at about 3.6 times the CPU)."""
     band: int
-    vddr: float
+    vddr: float | None = None
+    level: int | None = None
+    regulated: bool = False
 
     def __post_init__(self):
         if not 0 <= self.band <= 15:
             raise DetBenchError(f"band {self.band} is outside 0..15")
-        if not 0.8 <= self.vddr <= 1.6:
+        if (self.vddr is None) == (self.level is None):
+            raise DetBenchError("a point has a DAC level or a VDDR, one of the two")
+        if self.vddr is not None and not 0.8 <= self.vddr <= 1.6:
             raise DetBenchError(f"VDDR {self.vddr} V is outside 0.8..1.6 V")
+        if self.level is not None and not 0 <= self.level < regbench.N_LEVELS:
+            raise DetBenchError(f"DAC level {self.level} is outside 0..{regbench.N_LEVELS - 1}")
+        if self.regulated and self.level is None:
+            raise DetBenchError("a regulated point needs a DAC level")
+
+    @property
+    def swing(self) -> float:
+        """The replica sources' swing in the deck's text (VDDR_GUESS for a tuning-path point,
+        which the control script replaces by the operating point's VDDR)."""
+        return VDDR_GUESS if self.vddr is None else self.vddr
+
+    @property
+    def label(self) -> str:
+        if self.level is None:
+            return f"band {self.band}, VDDR {self.vddr:g} V"
+        return (f"band {self.band}, DAC level {self.level} (VDDR " +
+                ("from the tuning path in the deck)" if self.regulated
+                 else "of the tuning path's operating point)"))
+
+    @property
+    def tag(self) -> str:
+        return f"b{self.band}_" + (f"v{self.vddr:g}" if self.level is None
+                                   else f"l{self.level}" + ("r" if self.regulated else ""))
 
 
 # ------------------------------------------------------------------------------ reference path
@@ -194,7 +237,11 @@ def deck_body(vdd: float, point: Point, t_edge: float, prior: int = 0,
     tstop(ref_high)
     q1 = vdd if prior else 0.0
     body = tdeck.supplies(vdd)
-    body += [f"vvddr nvddr 0 dc {point.vddr:g}", "rvddr nvddr VDDR 1"]
+    if point.level is not None and not point.regulated:
+        raise DetBenchError("a DAC level's point without the regulator in the deck runs through "
+                            "run_point, which takes its VDDR from the tuning path's operating point")
+    if point.level is None:
+        body += [f"vvddr nvddr 0 dc {point.vddr:g}", "rvddr nvddr VDDR 1"]
     for k in range(4):
         body += tdeck.driven(f"b{k}", f"B{k}", vdd if (point.band >> k) & 1 else 0.0)
     body += tdeck.driven("mode", "MODE", vdd)
@@ -205,8 +252,8 @@ def deck_body(vdd: float, point: Point, t_edge: float, prior: int = 0,
     body += [
         f"xcut VDD VDDR 0 REF MODE RSTB B0 B1 B2 B3 DP DN {'XRP XRN' if replica_ref else 'REFP REFN'} "
         "REFCK REFCKB SELX SELBX det_refpath",
-        f"vrip RIP 0 {ring_pulse(True, point.vddr, t_edge - RAMP_S / 2)}",
-        f"vrin RIN 0 {ring_pulse(False, point.vddr, t_edge - RAMP_S / 2)}",
+        f"vrip RIP 0 {ring_pulse(True, point.swing, t_edge - RAMP_S / 2)}",
+        f"vrin RIN 0 {ring_pulse(False, point.swing, t_edge - RAMP_S / 2)}",
         "xr2 VDDR 0 RIP RIN R2P R2N dcell", _bank("R2P", "r2p"), _bank("R2N", "r2n"),
         "xr3 VDDR 0 R2P R2N R3P R3N dcell", _bank("R3P", "r3p"), _bank("R3N", "r3n"),
         "xr4 VDDR 0 R3P R3N DP DN dcell", _bank("DP", "dp"), _bank("DN", "dn"),
@@ -215,8 +262,8 @@ def deck_body(vdd: float, point: Point, t_edge: float, prior: int = 0,
         # the detector's reference pair from a second copy of the replica, its edge fixed at
         # t_ref_edge: the pairs then differ only in time, which measures the detector alone
         body += [
-            f"vqip QIP 0 {ring_pulse(True, point.vddr, REPLICA_REF_S - RAMP_S / 2)}",
-            f"vqin QIN 0 {ring_pulse(False, point.vddr, REPLICA_REF_S - RAMP_S / 2)}",
+            f"vqip QIP 0 {ring_pulse(True, point.swing, REPLICA_REF_S - RAMP_S / 2)}",
+            f"vqin QIN 0 {ring_pulse(False, point.swing, REPLICA_REF_S - RAMP_S / 2)}",
             "xq2 VDDR 0 QIP QIN Q2P Q2N dcell", _bank("Q2P", "q2p"), _bank("Q2N", "q2n"),
             "xq3 VDDR 0 Q2P Q2N Q3P Q3N dcell", _bank("Q3P", "q3p"), _bank("Q3N", "q3n"),
             "xq4 VDDR 0 Q3P Q3N REFP REFN dcell", _bank("REFP", "qrp"), _bank("REFN", "qrn"),
@@ -231,6 +278,12 @@ def deck_body(vdd: float, point: Point, t_edge: float, prior: int = 0,
         f".ic v(xpd.q1)={q1} v(xpd.qb1)={vdd - q1} v(early)={q1} v(xpd.lateb)={vdd - q1} "
         f"v(xpd.x2.sb)={vdd - q1} v(xpd.x2.rb)={q1}",
     ]
+    if point.level is not None:
+        # VDDR from the ring's tuning path as in mdll (the regulator and its bypass, the post
+        # filter, the current DAC at the point's level, the bias, fdac at the fine path's zero),
+        # its instances last, so that every device before them draws the same mismatch as in
+        # the deck with a bench source (the kit draws in the order of the instances)
+        body += regbench.tuning_path_lines(vdd, point.level, vdd)
     return body
 
 
@@ -238,19 +291,32 @@ def _tran(ref_high: float = REF_HIGH_S) -> str:
     return f"tran {TMAX_S:.3g} {tdeck.stop_time(tstop(ref_high))} 0 {TMAX_S:.3g}"
 
 
-def _alter_replica(vddr: float, td: str) -> list[str]:
+def _alter_replica(vddr: float | str, td: str, names=("vrip", "vrin")) -> list[str]:
     """Control lines that move the replica's sampled edge: its ramp starts at td (a shell
-    variable reference such as "$tds")."""
+    variable reference such as "$tds"); vddr, its swing, a level or a shell variable ("$vrs")."""
     out = []
-    for name, vp in (("vrip", True), ("vrin", False)):
-        v1, v2 = (0.0, vddr) if vp else (vddr, 0.0)
-        out.append(f"alter @{name}[pulse] = [ {v1:g} {v2:g} {td} {RAMP_S:.6g} {RAMP_S:.6g} "
+    vr = vddr if isinstance(vddr, str) else f"{vddr:g}"
+    for name, vp in zip(names, (True, False)):
+        v1, v2 = ("0", vr) if vp else (vr, "0")
+        out.append(f"alter @{name}[pulse] = [ {v1} {v2} {td} {RAMP_S:.6g} {RAMP_S:.6g} "
                    f"{RING_T / 2 - RAMP_S:.6g} {ONE_SHOT_S:.6g} ]")
     return out
 
 
+def _swing_lines(point: Point, t_edge: float, replica_ref: bool) -> list[str]:
+    """For a tuning-path point: an operating point first, whose VDDR (printed as "vddr V") becomes
+    the replica sources' swing (shell variable vrs) for every step; else nothing."""
+    if point.level is None:
+        return []
+    out = ["op", "let vrx = v(VDDR)", "set vrs = $&vrx", "echo vddr $&vrx"]
+    out += _alter_replica("$vrs", f"{t_edge - RAMP_S / 2:.6g}")
+    if replica_ref:
+        out += _alter_replica("$vrs", f"{REPLICA_REF_S - RAMP_S / 2:.6g}", ("vqip", "vqin"))
+    return out + ["setplot const", "destroy all"]
+
+
 def control_lines(raw: str, vdd: float, point: Point, t_edge: float,
-                  ref_high: float = REF_HIGH_S) -> list[str]:
+                  ref_high: float = REF_HIGH_S, replica_ref: bool = False) -> list[str]:
     """Centring run and bisection for one point, every step appended to `raw`.
 
     The replica's edge moves by `alter` of its sources (no reset, so no re-parse: about 0.8 s a
@@ -265,9 +331,11 @@ def control_lines(raw: str, vdd: float, point: Point, t_edge: float,
             "set earlys = $&earlyd",
             "setplot const",
             "destroy all"]
+    swing = point.vddr if point.level is None else "$vrs"
     return [
         "option method=trap",
         "set appendwrite",
+        *_swing_lines(point, t_edge, replica_ref),
         *step[:4],
         f"meas tran trp0 when v(refp)=v(refn) rise=1 from={T_REF:.6g}",
         "meas tran tfb0 when v(dp)=v(dn) rise=1",
@@ -283,7 +351,7 @@ def control_lines(raw: str, vdd: float, point: Point, t_edge: float,
         "  let mid = (lo + hi) / 2",
         f"  let tdv = mid + {t_edge - RAMP_S / 2:.6g}",
         "  set tds = $&tdv",
-        *["  " + ln for ln in _alter_replica(point.vddr, "$tds")],
+        *["  " + ln for ln in _alter_replica(swing, "$tds")],
         *["  " + ln for ln in step],
         "  echo step $&k tsk $&mid early $earlys",
         f"  if $earlys > {half:.4g}",
@@ -300,8 +368,8 @@ def deck_text(header: Path, netlist: Path, kitcells: Path, parents: Path, cut: P
               vdd: float, point: Point, raw: str, t_edge: float, prior: int = 0,
               replica_ref: bool = False, ref_high: float = REF_HIGH_S) -> str:
     body = deck_body(vdd, point, t_edge, prior, replica_ref, ref_high)
-    control = control_lines(raw, vdd, point, t_edge, ref_high) + ["quit"]
-    return tdeck.deck(f"detector bench: band {point.band}, VDDR {point.vddr} V",
+    control = control_lines(raw, vdd, point, t_edge, ref_high, replica_ref) + ["quit"]
+    return tdeck.deck(f"detector bench: {point.label}",
                       [header, netlist, kitcells, parents, cut], body, control, klu=True,
                       xspice=False)
 
@@ -409,12 +477,20 @@ def run_point(spice_run, run_dir: Path, header: Path, netlist: Path, vdd: float,
               parents_dir: Path | None = None, tag: str = "", prior: int = 0,
               t_edge: float | None = None, replica_ref: bool = False,
               ref_high: float = REF_HIGH_S) -> dict:
-    """Write and run the deck of one point; return its threshold and steps."""
+    """Write and run the deck of one point; return its threshold and steps. A DAC level's point
+    without `regulated` first takes the tuning path's VDDR at that level (tuning_vddr) and runs
+    the deck with a bench source there."""
     run_dir = Path(run_dir)
+    if point.level is not None and not point.regulated:
+        v = tuning_vddr(spice_run, run_dir, header, netlist, vdd, point.level)
+        res = run_point(spice_run, run_dir, header, netlist, vdd, Point(point.band, round(v, 4)),
+                        parents_dir, tag, prior, t_edge, replica_ref, ref_high)
+        res.update(point=point, vddr_v=v)
+        return res
     kc, pa = tdeck.prepare(run_dir, parents_dir)
     cut = run_dir / "refpath_cut.spice"
     cut.write_text(refpath_cut(pa.read_text()))
-    name = f"det_b{point.band}_v{point.vddr:g}{tag}"
+    name = f"det_{point.tag}{tag}"
     raw = run_dir / f"{name}.raw"
     if raw.exists():
         raw.unlink()
@@ -437,7 +513,46 @@ def run_point(spice_run, run_dir: Path, header: Path, netlist: Path, vdd: float,
     # the centring run (first) lies anywhere against the threshold, up to a ring half-period
     # away, where the replica's next edge decides: only the bisection's steps bracket it
     thr, width = threshold(steps[1:])
-    return {"point": point, "threshold_s": thr, "bracket_s": width, "steps": steps}
+    vddr = point.vddr
+    if point.level is not None:
+        m = re.search(r"^vddr (\S+)", text, re.M)
+        if not m:
+            raise DetBenchError(f"{deck_path.name}: the operating point printed no VDDR")
+        vddr = float(m.group(1))
+        if not 0.8 <= vddr <= 1.6:
+            raise DetBenchError(f"{deck_path.name}: the tuning path's VDDR {vddr:.4f} V at DAC "
+                                f"level {point.level} is outside 0.8..1.6 V")
+    return {"point": point, "threshold_s": thr, "bracket_s": width, "steps": steps,
+            "vddr_v": vddr}
+
+
+def tuning_vddr(spice_run, run_dir: Path, header: Path, netlist: Path, vdd: float,
+                level: int) -> float:
+    """VDDR (V) of the ring's tuning path as in mdll (regbench.tuning_path_lines: bias, idac at
+    `level`, lpf, ldo, fdac at the fine path's zero) from one operating point, the regulator's
+    own minimum load on VDDR and nothing else (the ring's 0.5 to 1 mA moves it by a few mV,
+    docs/runs/reg.md). Raises outside 0.8..1.6 V or on a missing or garbled result."""
+    run_dir = Path(run_dir)
+    out = run_dir / f"tuning_l{level}.txt"
+    if out.exists():
+        out.unlink()
+    body = tdeck.supplies(vdd) + regbench.tuning_path_lines(vdd, level, vdd)
+    path = run_dir / f"tuning_l{level}.spice"
+    path.write_text(tdeck.deck(f"detector bench: the tuning path's VDDR at DAC level {level}",
+                               [header, netlist], body, ["op", f"wrdata {out} v(VDDR)"],
+                               klu=True, xspice=False))
+    spice_run(path, run_dir)
+    try:
+        row = np.loadtxt(out).ravel()
+    except (OSError, ValueError) as exc:
+        raise DetBenchError(f"{path.name}: no VDDR: {exc}") from None
+    if row.size != 2 or not np.isfinite(row).all():
+        raise DetBenchError(f"{path.name}: garbled operating point {row}")
+    v = float(row[1])
+    if not 0.8 <= v <= 1.6:
+        raise DetBenchError(f"{path.name}: VDDR {v:.4f} V at DAC level {level} is outside "
+                            "0.8..1.6 V")
+    return v
 
 
 # ------------------------------------------------------------------------ development runs

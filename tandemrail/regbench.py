@@ -1,10 +1,16 @@
 """Bench reg: the regulator's datasheet figures (dropout, PSRR, load step, soft start).
 
-The regulator (circuits/ldo.spice) is simulated with the bias block that feeds its NBIAS, VCTRL
-from a bench source (the regulator is a unity follower of VCTRL; the tuning path that makes VCTRL
-is not part of this bench), VDD from its source through 1 ohm (tandemrail.deck.supplies) and the
-fine current DAC (circuits/fdac.spice) on its feedback node FB as in mdll, its code F0..F6 held
-at the fine path's zero (deck.FINE_ZERO) through the bench's drivers.
+The regulator (circuits/ldo.spice) is simulated in its tuning path as in mdll (tuning_path_lines):
+the bias block that feeds NBIAS, VCTRL from the post filter (circuits/lpf.spice) driven by the
+current DAC (circuits/idac.spice) at a DAC level through the bench's drivers, VDD from its source
+through 1 ohm (tandemrail.deck.supplies) and the fine current DAC (circuits/fdac.spice) on its
+feedback node FB, its code F0..F6 held at the fine path's zero (deck.FINE_ZERO). The level is
+the one whose VDDR (an operating point of each level, `levels_dc`, with the ring's 640 MHz
+equivalent on VDDR) lies nearest the ring's 640 MHz point; the bench prints it with its VCTRL,
+VDDR and the ring's frequency there. The PSRR is therefore the tuning path's from the rail to
+VDDR (idac's and lpf's own paths from VDD included). `psrr_curve` and `soft_start_run` with
+level None keep a bench source on VCTRL: bench model prints that curve of the regulator alone
+beside its tuning path's transfer, to tell the parts apart (no figure uses it).
 
 The ring load. The ring draws its current from VDDR in pulses at its own frequency; what the
 regulator sees of it at the frequencies of these figures (up to 50 MHz, far below the ring's 400
@@ -429,10 +435,39 @@ def ring_load_lines(v: float, i: float, g: float, v0_value: str | None = None) -
     return [f"vload nload 0 {src}", f"rload VDDR nload {1.0 / g:.6g}"]
 
 
-def _ldo_body(vdd: float, vctrl: float, en: float | str, load: list[str]) -> list[str]:
+N_LEVELS = 15              # the DAC's levels 0..14 (circuits/idac.spice)
+
+
+def tuning_path_lines(vdd: float, level: int, en: float | str, fine: int = deck.FINE_ZERO
+                      ) -> list[str]:
+    """The ring's tuning path as in mdll, without the rail's source: bias, idac at a DAC level
+    (T0..T13 through the bench's drivers, its dump on a node of its own), lpf (IDAC -> VCTRL),
+    ldo (VCTRL -> VDDR) and fdac at `fine` (default 64, the fine path's zero) on the regulator's
+    feedback node FB. BIASEN is held high; LDOEN follows `en` (a level or a PWL)."""
+    if not 0 <= int(level) < N_LEVELS:
+        raise RegBenchError(f"DAC level {level} is outside 0..{N_LEVELS - 1}")
+    body = deck.driven("biasen", "BIASEN", vdd) + deck.driven("ldoen", "LDOEN", en)
+    for i in range(N_LEVELS - 1):
+        body += deck.driven(f"t{i}", f"T{i}", vdd if int(level) > i else 0.0)
+    body += deck.fine_inputs(vdd, fine)
+    t = " ".join(f"T{i}" for i in range(N_LEVELS - 1))
+    return body + ["xbias VDD 0 BIASEN NBIAS bias",
+                   f"xidac VDD 0 NBIAS {t} IDAC idac",
+                   "xlpf VDD 0 IDAC VCTRL lpf",
+                   "xldo VDD 0 NBIAS VCTRL LDOEN VDDR FB ldo",
+                   "xfdac VDD 0 NBIAS F0 F1 F2 F3 F4 F5 F6 FB fdac"]
+
+
+def _ldo_body(vdd: float, vctrl: float | None, en: float | str, load: list[str],
+              level: int | None = None) -> list[str]:
     """bias, ldo and fdac as in mdll (fdac on the regulator's FB, its code at the fine path's zero,
-    so that its load on FB and its supply path are in every figure), VCTRL from a bench source."""
+    so that its load on FB and its supply path are in every figure). VCTRL: with `level`, from
+    the tuning path itself (idac at that DAC level into lpf, tuning_path_lines); with level None,
+    from a bench source at `vctrl` (the regulator alone, which bench model prints beside the
+    tuning path's transfer to tell the parts apart)."""
     body = deck.supplies(vdd)
+    if level is not None:
+        return body + tuning_path_lines(vdd, level, en) + load
     body += deck.driven("biasen", "BIASEN", vdd) + deck.driven("ldoen", "LDOEN", en)
     body += deck.fine_inputs(vdd)
     body += [f"vctl VCTRL 0 dc {vctrl:.6g}",
@@ -465,17 +500,20 @@ def _run_ldo_deck(s: Setup, tag: str, title: str, body: list[str], analysis: str
 
 def psrr_curve(header: Path, netlist: Path, run_dir: Path, vdd: float, vctrl: float,
                i_load: float, g_load: float, f_lo: float = PSRR_F_LO, f_hi: float = PSRR_F_HI,
-               points_per_decade: int = PSRR_POINTS_PER_DECADE, tag: str = "psrr"
-               ) -> tuple[np.ndarray, np.ndarray]:
+               points_per_decade: int = PSRR_POINTS_PER_DECADE, tag: str = "psrr",
+               level: int | None = None) -> tuple[np.ndarray, np.ndarray]:
     """PSRR of the regulator from the rail VDD to VDDR by .ac: (frequency Hz, rejection dB > 0).
 
     header: the corner's model header; netlist: the leaf blocks (bias, ldo and fdac are used);
-    run_dir: where the deck, log and raw file go. The regulator follows VCTRL = vctrl (a bench source) with
-    the ring's equivalent on VDDR: i_load (A) at VDDR = vctrl and slope g_load (S). The AC source
-    is the rail's source before its 1 ohm; the rejection is taken against v(VDD) after it."""
+    run_dir: where the deck, log and raw file go. With `level`, VCTRL comes from the tuning path
+    (idac at that DAC level into lpf, tuning_path_lines): the transfer is then the tuning path's
+    from the rail to VDDR, idac's and lpf's own paths from VDD included. With level None the
+    regulator follows a bench source VCTRL = vctrl (the regulator's part alone). The ring's
+    equivalent on VDDR draws i_load (A) at VDDR = vctrl with slope g_load (S). The AC source is
+    the rail's source before its 1 ohm; the rejection is taken against v(VDD) after it."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    body = _ldo_body(vdd, vctrl, vdd, ring_load_lines(vctrl, i_load, g_load))
+    body = _ldo_body(vdd, vctrl, vdd, ring_load_lines(vctrl, i_load, g_load), level)
     body = [ln.replace(f"vsup vsrc 0 dc {vdd}", f"vsup vsrc 0 dc {vdd} ac 1") for ln in body]
     if not any(" ac 1" in ln for ln in body):
         raise RegBenchError("the rail source was not found in the deck")
@@ -486,10 +524,12 @@ def psrr_curve(header: Path, netlist: Path, run_dir: Path, vdd: float, vctrl: fl
     return psrr_db(f.real, vec["v(vddr)"], vec["v(vdd)"])
 
 
-def dropout_sweep(s: Setup, vctrl: float, i_load: float, g_load: float, tag: str = "dropout"
-                  ) -> tuple[np.ndarray, np.ndarray]:
-    """A DC sweep of the rail source from the corner's VDD down to vctrl, ring load at 640 MHz."""
-    body = _ldo_body(s.vdd, vctrl, s.vdd, ring_load_lines(vctrl, i_load, g_load))
+def dropout_sweep(s: Setup, vctrl: float, i_load: float, g_load: float, tag: str = "dropout",
+                  level: int | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """A DC sweep of the rail source from the corner's VDD down to vctrl, ring load at 640 MHz
+    (its equivalent about VDDR = vctrl); VCTRL from the tuning path at `level` (or a bench source
+    at vctrl when level is None)."""
+    body = _ldo_body(s.vdd, vctrl, s.vdd, ring_load_lines(vctrl, i_load, g_load), level)
     _, vec = _run_ldo_deck(s, tag, "dropout, rail swept down", body,
                            f"dc vsup {s.vdd:.4g} {vctrl - 0.05:.4g} -0.005", ["v(vddr)", "v(vdd)"])
     return vec["v(vdd)"], vec["v(vddr)"]
@@ -497,33 +537,78 @@ def dropout_sweep(s: Setup, vctrl: float, i_load: float, g_load: float, tag: str
 
 def load_step_run(s: Setup, vctrl: float, i_lo: float, i_hi: float, g_load: float,
                   t_up: float = 2e-6, t_down: float = 4e-6, t_stop: float = 6e-6,
-                  edge: float = 1e-9, tag: str = "loadstep", max_step: float = 2e-9
-                  ) -> tuple[np.ndarray, np.ndarray]:
+                  edge: float = 1e-9, tag: str = "loadstep", max_step: float = 2e-9,
+                  level: int | None = None) -> tuple[np.ndarray, np.ndarray]:
     """VDDR while the ring's load steps i_lo -> i_hi at t_up and back at t_down (at VDDR = vctrl,
-    conductance g_load all along: the bench source V0 of the equivalent moves)."""
+    conductance g_load all along: the bench source V0 of the equivalent moves); VCTRL from the
+    tuning path at `level` (or a bench source at vctrl when level is None)."""
     v0_lo = vctrl - i_lo / g_load
     v0_hi = vctrl - i_hi / g_load
     pwl = (f"pwl(0 {v0_lo:.6g} {t_up:.6g} {v0_lo:.6g} {t_up + edge:.6g} {v0_hi:.6g} "
            f"{t_down:.6g} {v0_hi:.6g} {t_down + edge:.6g} {v0_lo:.6g})")
-    body = _ldo_body(s.vdd, vctrl, s.vdd, ring_load_lines(vctrl, i_lo, g_load, pwl))
+    body = _ldo_body(s.vdd, vctrl, s.vdd, ring_load_lines(vctrl, i_lo, g_load, pwl), level)
     t, vec = _run_ldo_deck(s, tag, "load step", body,
                            f"tran 0.2n {deck.stop_time(t_stop)} 0 {max_step:.4g}", ["v(vddr)"])
     return t, vec["v(vddr)"]
 
 
 def soft_start_run(s: Setup, vctrl: float, i_load: float, t_en: float = 1e-6,
-                   t_stop: float = 12e-6, tag: str = "softstart"
+                   t_stop: float = 12e-6, tag: str = "softstart", level: int | None = None
                    ) -> tuple[np.ndarray, np.ndarray, float]:
     """VDDR after EN rises at t_en (edge deck.EDGE_S), with a resistor vctrl / i_load on VDDR: it
-    draws the ring's 640 MHz current at the setting and, unlike the equivalent of the other
-    figures, nothing at 0 V (a ring that is not running draws nothing either).
+    draws the ring's current i_load at VDDR = vctrl and, unlike the equivalent of the other
+    figures, nothing at 0 V (a ring that is not running draws nothing either). VCTRL from the
+    tuning path at `level` (bias on from the start, so the post filter has settled when EN
+    rises, as the sequencer starts the regulator after the bias), or from a bench source at
+    vctrl when level is None.
 
     Returns (time, VDDR, the time at which EN's bench source is half-way)."""
     e = deck.EDGE_S
     en = f"pwl(0 0 {t_en:.6g} 0 {t_en + e:.6g} {s.vdd:.4g})"
-    body = _ldo_body(s.vdd, vctrl, en, [f"rload VDDR 0 {vctrl / i_load:.6g}"])
+    body = _ldo_body(s.vdd, vctrl, en, [f"rload VDDR 0 {vctrl / i_load:.6g}"], level)
     t, vec = _run_ldo_deck(s, tag, "soft start", body, f"tran 2n {deck.stop_time(t_stop)} 0 10n", ["v(vddr)"])
     return t, vec["v(vddr)"], t_en + e / 2
+
+
+def levels_dc(s: Setup, load: list[str], levels=range(N_LEVELS), tag: str = "levels_dc"
+              ) -> dict[int, tuple[float, float]]:
+    """VCTRL and VDDR of the tuning path (tuning_path_lines) at each DAC level: an operating
+    point each, the thermometer inputs moved with alter, `load` on VDDR. Returns level ->
+    (VCTRL, VDDR)."""
+    levels = [int(x) for x in levels]
+    control, files = [], {}
+    for lv in levels:
+        for i in range(N_LEVELS - 1):
+            control.append(f"alter v_t{i} dc = {s.vdd if lv > i else 0.0:.4g}")
+        files[lv] = s.run_dir / f"{tag}_{lv}.txt"
+        control += ["op", f"wrdata {files[lv]} v(VCTRL) v(VDDR)"]
+    body = deck.supplies(s.vdd) + tuning_path_lines(s.vdd, levels[0], s.vdd) + load
+    path = s.run_dir / f"{tag}.sp"
+    path.write_text(deck.deck("reg bench: the tuning path at each DAC level", [s.header, s.netlist],
+                              body, control, klu=True, xspice=False))
+    spice.run(path, s.run_dir, timeout_s=None)
+    out = {}
+    for lv, f in files.items():
+        try:
+            row = np.loadtxt(f).ravel()
+        except (OSError, ValueError) as exc:
+            raise RegBenchError(f"{tag}, level {lv}: {exc}") from exc
+        if row.size != 4 or not np.all(np.isfinite(row)):
+            raise RegBenchError(f"{tag}, level {lv}: garbled operating point {row}")
+        out[lv] = (float(row[1]), float(row[3]))
+    return out
+
+
+def nearest_level(vddr_at: dict[int, tuple[float, float]], v_target: float) -> int:
+    """The DAC level whose VDDR (the second of each (VCTRL, VDDR) pair) lies nearest v_target;
+    of two equally near, the lower. Raises unless VDDR rises with the level."""
+    lv = sorted(vddr_at)
+    if len(lv) < 2:
+        raise RegBenchError("two or more levels are needed")
+    v = np.array([vddr_at[k][1] for k in lv])
+    if not np.all(np.isfinite(v)) or np.any(np.diff(v) <= 0):
+        raise RegBenchError(f"VDDR does not rise with the DAC level: {v}")
+    return int(lv[int(np.argmin(np.abs(v - v_target)))])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -548,17 +633,30 @@ def run_all(s: Setup) -> dict:
           f"at 400 MHz: VDDR {v_lo:.4f} V, {i_lo * 1e3:.3f} mA, dI/dV {g_lo * 1e3:.3f} mS")
     out: dict = {"v_640": v_hi, "i_640": i_hi, "g_640": g_hi, "v_400": v_lo, "i_400": i_lo}
 
-    fr, db = psrr_curve(s.header, s.netlist, s.run_dir, s.vdd, v_hi, i_hi, g_hi, tag="psrr")
+    # VCTRL from the tuning path (idac into lpf) at the DAC level whose VDDR lies nearest the
+    # ring's 640 MHz point, the ring's 640 MHz equivalent on VDDR
+    lv_dc = levels_dc(s, ring_load_lines(v_hi, i_hi, g_hi))
+    lv = nearest_level(lv_dc, v_hi)
+    f_at = float(np.interp(lv_dc[lv][1], v, f))
+    s.say("tuning path, VDDR at DAC levels 0..14: " + ", ".join(
+        f"{lv_dc[k][1]:.4f}" for k in sorted(lv_dc)) + " V")
+    s.say(f"figures at DAC level {lv}: VCTRL {lv_dc[lv][0]:.4f} V, VDDR {lv_dc[lv][1]:.4f} V, "
+          f"{(lv_dc[lv][1] - v_hi) * 1e3:+.1f} mV from the ring's 640 MHz point (band "
+          f"{STAIR_BAND} at {f_at / 1e6:.1f} MHz there)")
+    out.update(level=lv, vctrl_level=lv_dc[lv][0], vddr_level=lv_dc[lv][1], f_level=f_at)
+
+    fr, db = psrr_curve(s.header, s.netlist, s.run_dir, s.vdd, v_hi, i_hi, g_hi, tag="psrr",
+                        level=lv)
     out["psrr_f"], out["psrr_db"] = fr, db
     out["psrr_worst_db"], out["psrr_worst_hz"] = psrr_worst(fr, db)
     write_csv(s.run_dir / "psrr.csv", fr, db)
 
-    rail, vddr = dropout_sweep(s, v_hi, i_hi, g_hi)
+    rail, vddr = dropout_sweep(s, v_hi, i_hi, g_hi, level=lv)
     v_set = float(vddr[0])
     out["vddr_set"] = v_set
     out["dropout_mv"] = dropout(rail, vddr, v_set)
 
-    t, vl = load_step_run(s, v_hi, i_lo, i_hi, g_hi)
+    t, vl = load_step_run(s, v_hi, i_lo, i_hi, g_hi, level=lv)
     up, up_signed = excursion(t, vl, 2e-6, 4e-6)
     down, down_signed = excursion(t, vl, 4e-6, 6e-6)
     out["load_step_up_mv"], out["load_step_down_mv"] = up_signed * 1e3, down_signed * 1e3
@@ -566,11 +664,11 @@ def run_all(s: Setup) -> dict:
 
     # recovery (a datasheet line, not a figure): the ring's current up by RECOVERY_STEP and back
     t, vr = load_step_run(s, v_hi, i_hi, i_hi * (1 + RECOVERY_STEP), g_hi, t_up=2e-6, t_down=3e-6,
-                          t_stop=4e-6, tag="recovery", max_step=0.5e-9)
+                          t_stop=4e-6, tag="recovery", max_step=0.5e-9, level=lv)
     out["recovery_up_ns"] = settling_time(t, vr, 2e-6, 3e-6, RECOVERY_TOL)[0] * 1e9
     out["recovery_down_ns"] = settling_time(t, vr, 3e-6, 4e-6, RECOVERY_TOL)[0] * 1e9
 
-    t, vs, t_en = soft_start_run(s, v_hi, i_hi)
+    t, vs, t_en = soft_start_run(s, v_hi, i_hi, level=lv)
     v_final = float(np.mean(vs[t >= t[-1] - 1e-6]))
     out["soft_start_us"] = time_to_fraction(t, vs, t_en, v_final) * 1e6
     out["soft_start_final_v"] = v_final

@@ -1,6 +1,8 @@
 """Known-answer tests of bench detector's measurement and deck pieces (tandemrail/detbench.py)."""
 from __future__ import annotations
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -281,3 +283,67 @@ def test_gate_shift_refuses_an_unknown_device_or_value():
         detbench.gate_shift(CELL + CELL, "XMN1", 0.01)
     with pytest.raises(DetBenchError):
         detbench.gate_shift(CELL, "XMN1", float("nan"))
+
+
+def test_point_takes_a_level_or_a_vddr():
+    assert detbench.Point(7, level=7).tag == "b7_l7"
+    assert detbench.Point(7, level=7, regulated=True).tag == "b7_l7r"
+    assert detbench.Point(7, 1.2).tag == "b7_v1.2"
+    for bad in (dict(), dict(vddr=1.2, level=7), dict(level=15), dict(level=-1),
+                dict(vddr=1.2, regulated=True)):
+        with pytest.raises(DetBenchError):
+            detbench.Point(7, **bad)
+
+
+def test_tuning_path_point_makes_vddr_from_the_path_and_sets_the_swing_from_its_op():
+    with pytest.raises(DetBenchError):       # the sign-off point's VDDR comes from run_point
+        detbench.deck_body(VDD, detbench.Point(7, level=7), detbench.T_EDGE)
+    p = detbench.Point(7, level=7, regulated=True)
+    body = detbench.deck_body(VDD, p, detbench.T_EDGE)
+    assert not any(ln.startswith("vvddr ") for ln in body)
+    assert "xldo VDD 0 NBIAS VCTRL LDOEN VDDR FB ldo" in body
+    assert "xlpf VDD 0 IDAC VCTRL lpf" in body
+    ctl = detbench.control_lines("x.raw", VDD, p, detbench.T_EDGE)
+    i_op, i_tran = ctl.index("op"), next(i for i, ln in enumerate(ctl) if ln.startswith("tran "))
+    assert i_op < i_tran
+    alters = [ln.strip() for ln in ctl if ln.strip().startswith("alter @vrip")]
+    assert alters and all(" $vrs " in ln for ln in alters)   # every step: the op's VDDR
+    assert any(ln.startswith("echo vddr ") for ln in ctl)
+    # a bench-source point keeps its own swing and runs no op first
+    ctl0 = detbench.control_lines("x.raw", VDD, detbench.Point(7, 1.2), detbench.T_EDGE)
+    assert "op" not in ctl0 and not any("$vrs" in ln for ln in ctl0)
+    assert any("[ 0 1.2 $tds" in ln for ln in ctl0)
+
+
+def test_level_point_runs_the_tuning_path_op_then_a_bench_source_at_its_vddr(tmp_path):
+    decks = []
+
+    def fake_run(deck_path, run_dir):
+        text = Path(deck_path).read_text()
+        decks.append(text)
+        if "wrdata" in text and "tuning" in Path(deck_path).name:
+            out = text.split("wrdata ")[1].split()[0]
+            Path(out).write_text("0 1.15437\n")
+            return ""
+        raise detbench.DetBenchError("stop after the deck is written")
+
+    with pytest.raises(detbench.DetBenchError, match="stop after"):
+        detbench.run_point(fake_run, tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", VDD,
+                           detbench.Point(7, level=7))
+    assert "xldo VDD 0 NBIAS VCTRL LDOEN VDDR FB ldo" in decks[0]
+    assert "vvddr nvddr 0 dc 1.1544" in decks[1] and "xldo" not in decks[1]
+
+
+def test_tuning_vddr_garbled_or_out_of_range_raises(tmp_path):
+    def writer(text):
+        def fake_run(deck_path, run_dir):
+            out = Path(deck_path).read_text().split("wrdata ")[1].split()[0]
+            if text is not None:
+                Path(out).write_text(text)
+            return ""
+        return fake_run
+    assert detbench.tuning_vddr(writer("0 1.2\n"), tmp_path, tmp_path / "h", tmp_path / "n",
+                                VDD, 7) == pytest.approx(1.2)
+    for bad in (None, "0 nan\n", "0 1.75\n", "garbage\n", "0 1.2 0 1.3\n"):
+        with pytest.raises(DetBenchError):
+            detbench.tuning_vddr(writer(bad), tmp_path, tmp_path / "h", tmp_path / "n", VDD, 7)

@@ -392,3 +392,55 @@ def test_staircase_holds_the_logic_latches_at_its_operating_point():
     assert "xro.xsel.wlsn" in names and "xro.xsel.lsn" in names and "xob.lsn" in names
     assert all(not n.startswith("xmdll.") for n in names)
     assert dict(rb.STAIR_LATCH)["xro.xsel.q1"] == 0
+
+
+# ---- the tuning path that makes VCTRL (nearest_level, tuning_path_lines)
+
+def _levels(v):
+    return {k: (x - 0.003, x) for k, x in enumerate(v)}
+
+
+@pytest.mark.parametrize("target, want", [(1.1403, 5), (1.10, 1), (1.30, 14), (0.9, 0),
+                                          (1.1465, 6)])
+def test_nearest_level_known_answers(target, want):
+    v = [1.095 + 0.009 * k for k in range(15)]          # 9 mV a level
+    assert rb.nearest_level(_levels(v), target) == want
+
+
+def test_nearest_level_does_not_depend_on_the_order_of_the_levels():
+    v = [1.095 + 0.009 * k for k in range(15)]
+    fwd = _levels(v)
+    rev = dict(reversed(list(fwd.items())))
+    assert rb.nearest_level(fwd, 1.1403) == rb.nearest_level(rev, 1.1403) == 5
+
+
+@pytest.mark.parametrize("v", [[1.1, 1.09, 1.12], [1.1, 1.1, 1.12], [1.1, float("nan"), 1.2],
+                               [1.1]])
+def test_nearest_level_falling_or_garbled_raises(v):
+    with pytest.raises(rb.RegBenchError):
+        rb.nearest_level(_levels(v), 1.1)
+
+
+def test_tuning_path_lines_hold_the_path_as_in_mdll_at_the_level():
+    body = rb.tuning_path_lines(1.8, 7, 1.8)
+    text = "\n".join(body)
+    for inst in ("xbias VDD 0 BIASEN NBIAS bias", "xlpf VDD 0 IDAC VCTRL lpf",
+                 "xldo VDD 0 NBIAS VCTRL LDOEN VDDR FB ldo"):
+        assert inst in text
+    assert any(ln.startswith("xidac VDD 0 NBIAS T0 ") and ln.endswith(" IDAC idac")
+               for ln in body)
+    assert any(ln.startswith("xfdac ") and ln.endswith(" FB fdac") for ln in body)
+    on = [i for i in range(14) if next(ln for ln in body if ln.startswith(f"v_t{i} "))
+          .endswith("dc 1.8")]
+    assert on == list(range(7))                         # level 7: T0..T6 high
+    assert not any(ln.startswith("vctl ") for ln in body)   # no bench source on VCTRL
+    with pytest.raises(rb.RegBenchError):
+        rb.tuning_path_lines(1.8, 15, 1.8)
+
+
+def test_ldo_body_bench_vctrl_only_without_a_level():
+    with_level = rb._ldo_body(1.8, 1.14, 1.8, [], level=5)
+    without = rb._ldo_body(1.8, 1.14, 1.8, [])
+    assert not any(ln.startswith("vctl ") for ln in with_level)
+    assert any(ln.startswith("xlpf ") for ln in with_level)
+    assert "vctl VCTRL 0 dc 1.14" in without and not any(ln.startswith("xlpf ") for ln in without)

@@ -394,3 +394,53 @@ d1bdcc5 gave sel a second level shifter on those outputs in place of the mux's d
 | Date | Tree | Command | Figure |
 |---|---|---|---|
 | 2026-12-20 | d1bdcc5 (branch sel2) | `signoff sim` of a development copy of signoff/mdll.toml (the loop bound raised, nothing else), `detector -j 2`, 3 corners x 30 mismatch samples (run folder build/dev/runs/s3/sel2/det), 8 to 13 simulations on the 8 cores | tt 0.05 to 2.154 ps (signoff sigma 0.57), ss 0.087 to 3.35 ps (sigma 0.779, worst sample 25), ff 0.003 to 1.787 ps (sigma 0.477): the row detector_offset met, at most 5 ps; the same seeds on the sel of before read 2.165 / 3.334 / 1.794 ps (a7c6927 + variant, above, and the CI command's run of d510f8d) |
+
+## VDDR from the tuning path (bench detector's point: band 7, DAC level 7), 2026-12-20
+
+Before this, bench detector held VDDR at 1.2 V from a bench source through 1 ohm at every corner.
+That level lies above the tuning path's range at tt: VDDR at DAC levels 0 to 14 is 1.088 to 1.191 V
+at tt with the ring's 640 MHz load (bench reg's levels_dc on commit 36139a4, `signoff sim
+signoff/mdll.toml reg --corner tt`). The bench now takes band 7 and DAC level 7 (the middle of the
+loop's levels 2 to 12). It runs one operating point of the tuning path at that level (bias, idac,
+lpf, ldo and fdac at the fine path's zero, as in mdll; tandemrail/detbench.py tuning_vddr, about
+2 s) and holds that VDDR by the bench source in the bisection's deck. Each mismatch sample draws
+the tuning path's mismatch as well, so VDDR differs from sample to sample (printed).
+
+**The regulator in the deck: an A/B at tt** (development runs, `python3 benches/detector.py
+--corner tt --level 7 --regulated --seed S` against `--vddr V --seed S`, where V is the regulated
+run's VDDR; commit 36139a4, in which the regulated deck's tuning-path instances came before the
+detector's; run folder build/dev/runs/h_neigh/ab_det, one simulation beside the bench runs):
+
+| seed | VDDR (regulated) | threshold, tuning path in the deck | threshold, bench source at that VDDR | CPU of the bisection |
+|---|---|---|---|---|
+| 0 (no mismatch) | 1.1544 V | -0.48 ps | -0.59 ps | 130.3 s against 36.2 s |
+| 3 | 1.1593 V | -0.68 ps | -1.59 ps | 116.1 s against 39.4 s |
+
+Without mismatch the regulator moves the threshold by 0.11 ps, under the bisection's 0.25 ps
+bracket: the offset is the flip-flop pair's, and a regulated VDDR shifts it by its DC level. The
+seed-3 pair differs by 0.91 ps, but in that commit the two decks did not give the same mismatch
+to the same devices. The kit draws mismatch in instance order, and the regulated deck put some
+hundred tuning-path devices ahead of the detector's. Commit 8183b4d puts them last; the seed-3
+pair was not re-run after that. The bench-source deck at seed 3 gave the sign-off run's sample 3
+to the digit (1.1593 V, -1.59 ps, table below). The regulated deck costs 3.2 to 3.6 times the
+CPU, which would put the 90-sample run at about three CPU-hours. So the regulator stays out of
+the bisection's deck, and its DC level is in it.
+
+**Sign-off run on the tuning path's VDDR** (commit bd76879; `signoff sim signoff/mdll.toml detector
+-j 1` for tt and ss and `... --corner ff -j 1` beside it (two simulations at a time on the shared
+machine); run folders build/dev/runs/h_neigh/after_det and after_det_ff; schematic with estimated wire
+loads):
+
+| corner | samples | offset_ps (magnitude) | signed threshold | VDDR (tuning path, level 7) | bisection's own time a sample | above 5 ps |
+|---|---|---|---|---|---|---|
+| tt 27 C | 30 | 0.053 to 2.098 ps (sample 10) | mean -0.07, sd 1.04 ps | 1.1422 to 1.1653 V | 31.4 to 51.6 s (mean 45.4) | none |
+| ss 125 C | 30 (29 + 1) | 0.176 to 3.416 ps (sample 25) | mean +0.30, sd 1.48 ps | 1.1129 to 1.1365 V | 29.3 to 46.5 s (mean 37.7) | none |
+| ff -40 C | 30 | 0.002 to 1.954 ps (sample 10) | mean -0.36, sd 0.77 ps | 1.1461 to 1.1682 V | 37.1 to 65.9 s (mean 50.7) | none |
+
+The ff run took 25:40 of wall time and 1507 s of user CPU for its 30 samples (`/usr/bin/time`),
+about 50 s a sample with signoff's own work; one sample stays far inside the bench's 20-minute
+bound. In the ss run sample 30 stopped; its seed run alone read 2.368 ps (the 30th entry of that row). The row detector_offset (at most 5 ps in every sample) is met at every corner.
+
+Before this change (VDDR 1.2 V from the bench source, the same flip-flop; the record above, a7c6927
+with the saff of 0b73ef7, mc/v5c_C): tt 0.037 to 2.165 ps, ss 0.102 to 3.334 ps, ff 0.039 to
+1.794 ps, all 90 within 5 ps. That run was not repeated on commit dfaf04c.

@@ -546,3 +546,36 @@ holds it, and reads 1.065 and 0.886 x the model's gain. At ff 50 MHz this is the
 recorded miss, after runs 63 (22.22 %) and 96 (25 %) of docs/runs/loop.md. On run 63 the figure
 reads 12.5 % only from 0.97 to 1.01 x the run's own gain (and at 1.10 x), 25.0 to 33.3 % elsewhere
 within its +-5.2 % standard error (docs/failures/88).
+
+## Run 21 (2026-12-20): the soft start in its tuning path, and the ring's load cited
+
+Bench model's neighbours: every deck with the regulator already took VCTRL from lpf driven by idac
+except the soft start (step 9), which drove VCTRL from a bench source. It now runs in the tuning
+path at the operating level (tandemrail.regbench.soft_start_run with level). The model uses the
+soft start only through the sequencer's wait, max(SOFTSTART_CYCLES, ceil(t_soft / Tref)) with
+SOFTSTART_CYCLES = 512 (6.4 us at 80 MHz, 10.24 us at 50 MHz). A t_soft under 6.4 us leaves
+lock_us, and every other figure, where it was. The psrr_ldo deck (step 8) keeps its bench VCTRL:
+it is printed beside the tuning path's transfer to tell the regulator's part apart, and no
+figure reads it. The ring's load on the regulator stays a stand-in, 1/g to a bench source, whose
+current and slope are the ring's own: step 2b measures the ring with its taps at this corner in
+the operating band, I at the operating VDDR, g between the VDDR of levels 2 and 12. The bench
+now prints both. Why the other decks keep a bench VDDR is in tandemrail/blockmeas.py's docstring.
+
+Command: `signoff sim signoff/mdll.toml model -j 1 --out build/dev/runs/h_neigh/after_model` on a copy
+of commit bd76879 (its bench model is 36139a4's), one simulation beside bench detector's on the
+shared 8-core machine. Stopped by hand after two points, to give the core to bench detector's ff
+samples. Schematic; every figure a model estimate.
+
+| point | rj_ps | supply_dj_ps | bw_mhz | lock_us | soft start | ring load (I, dI/dV) | wall time |
+|---|---|---|---|---|---|---|---|
+| tt 80 | 2.6548 | 7.0435 | 0.4709 | 16.112 | 4.68 us (level 5) | 0.803 mA, 3.037 mS at 1.1410 V (band 3) | about 6.5 min |
+| tt 50 | 4.4844 | 9.8840 | 0.6068 | 24.060 | 4.68 us (level 6) | 0.820 mA, 2.570 mS at 1.1468 V (band 11) | about 6.5 min |
+
+All four rows are met at these two points (12 ps, 25 ps, 0.3 to 0.9 MHz, 30 us). The tuning
+path's least supply rejection, 38.2 dB at 323 kHz, is bench reg's PSRR on its new tuning path to
+the tenth (docs/runs/reg.md run 37). The regulator alone from a bench VCTRL gives 43.0 dB at
+100 kHz. No run of the tree before the change (dfaf04c) was made here; the last recorded figures,
+commit a3d7b17 (above: tt 80 MHz 2.6641 / 7.7039 / 0.4937 / 15.312), come from an older tree
+(sel's window, the package constants and the logic's re-acquisition have changed since). At 4.68 us
+the soft start stays under the 512-cycle wait at both references, so those differences do not
+come from this change. The four points ss 50, ss 80, ff 50 and ff 80 were not run.

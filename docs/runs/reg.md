@@ -78,3 +78,40 @@ development decks at every point; they are datasheet lines, not rows.
 |---|---|---|
 | 6dbb6ff (the CI command's run) | `bash .ci/run`, bench reg | tt 38.66 mV, 42.96 dB, 22.837 mV, 4.415 us; ss 34.38 mV, 40.69 dB, 32.723 mV, 5.318 us; ff: no value, ring_iv's operating point fell back to ngspice's transient op and the run passed the 30-minute bound (docs/failures/93) |
 | a4a9693 | `signoff sim signoff/mdll.toml reg -j 3` (build/dev/runs/s3/fin/reg), schematic | tt 38.66 mV, 42.96 dB, 22.837 mV, 4.415 us; ss 34.38 mV, 40.69 dB, 32.723 mV, 5.318 us; ff 55.78 mV, 42.69 dB, 16.894 mV, 3.523 us |
+
+## VCTRL from the post filter driven by the current DAC (2026-12-20)
+
+Until commit 36139a4 bench reg drove the regulator's VCTRL from a bench source at the ring's 640 MHz
+VDDR. Since then VCTRL comes from the tuning path as in mdll: bias, idac at a DAC level, lpf, and
+fdac at the fine path's zero on FB (tandemrail/regbench.py tuning_path_lines). The level is the
+one whose VDDR, from an operating point of every level with the ring's 640 MHz equivalent on VDDR,
+lies nearest the ring's 640 MHz point. The ring's load is unchanged: its equivalent is
+linearised at the 640 MHz point from the staircase measured in the same run, so at the level's
+VDDR it draws the ring's current there. The PSRR is now the tuning path's, rail to VDDR, with
+idac's and lpf's own paths from VDD. That is the transfer that bench model's supply sweep takes
+(its tuning_ac deck). With idac and lpf in it, the dropout's DC sweep needs dynamic gmin stepping
+at every point under signoff's simulator settings (ngbehavior=hsa), as the regulator alone
+already did (120 times in the run before). Each point costs about 0.7 s, so the sweep takes some
+100 s: 143 points from the rail down to VCTRL - 50 mV in 5 mV steps. It took 7 s without
+signoff's settings (build/dev/runs/h_neigh/dbg). All on the schematic with estimated wire loads.
+
+| # | Date | Tree | Command | What changed | Figures |
+|---|---|---|---|---|---|
+| 36 | 2026-12-20 | dfaf04c (copy in build/dev/runs/h_neigh/base) | `signoff sim signoff/mdll.toml reg --corner tt,ss,ff -j 1 --out build/dev/runs/h_neigh/before_reg` | before: VCTRL from a bench source | tt: dropout 38.66 mV, PSRR 42.96 dB (at 100 kHz), load step 22.837 mV, soft start 4.415 us, recovery 60.7 / 61.0 ns, VDDR setting 1.1448 V against VCTRL 1.1403 V; ss: 34.38 mV, 40.69 dB (at 50 MHz), 32.723 mV, 5.318 us, 79.7 / 80.1 ns; ff: stopped by hand after 16 minutes of CPU in the ring's staircase (ring_iv at ff -40 C), no figure |
+| 37 | 2026-12-20 | 36139a4 | `signoff sim signoff/mdll.toml reg --corner tt -j 1 --out build/dev/runs/h_neigh/dev_reg` | VCTRL from lpf driven by idac | level 5 (VCTRL 1.1341 V, VDDR 1.1386 V, 1.7 mV below the ring's 640 MHz point 1.1403 V, band 3 at 637.1 MHz there); VDDR at levels 0..14 1.0884 to 1.1913 V; PSRR least 38.19 dB at 323 kHz (42.96 dB at 100 kHz before; 43.78 / 43.47 dB at 3.4 MHz, after / before; 50.73 / 49.20 dB at 10.9 MHz); stopped by hand in the dropout sweep (above), no other figure |
+| 38 | 2026-12-20 | bd76879 (copy in build/dev/runs/h_neigh/tree_bd76879; bench reg as 36139a4) | `signoff sim signoff/mdll.toml reg --corner ss -j 1 --out build/dev/runs/h_neigh/after_reg_ss` | VCTRL from lpf driven by idac | level 14, the top (VCTRL 1.1664 V, VDDR 1.1726 V, **17.1 mV below** the ring's 640 MHz point 1.1897 V: band 3 runs 619.4 MHz at the top level at ss 125 C); dropout **256.98 mV** (34.38 before), PSRR 36.14 dB at 100 kHz (40.69 dB at 50 MHz before), load step 33.541 mV (32.723), soft start 5.729 us (5.318), recovery 80.7 / 81.2 ns; 5:29 wall, 326 s user CPU |
+| 39 | 2026-12-20 | bd76879 (the same copy) | `signoff sim signoff/mdll.toml reg --corner tt -j 1 --out build/dev/runs/h_neigh/after_reg_tt` | VCTRL from lpf driven by idac | level 5 (VCTRL 1.1341 V, VDDR 1.1386 V, 1.7 mV below the 640 MHz point; band 3 at 637.1 MHz); dropout **261.96 mV** (38.66 before), PSRR 38.19 dB at 323 kHz (42.96 dB at 100 kHz before), load step 23.011 mV (22.837), soft start 4.683 us (4.415), recovery 61.0 / 61.3 ns (60.7 / 61.0); 9:01 wall, 536 s user CPU (the dropout sweep about 5 minutes of it), inside the bench's 30 minutes |
+
+Not run: bench reg at ff after the change (the run before it was stopped in ff's staircase after
+16 minutes of CPU, and no ff figure exists on either side).
+
+Findings of runs 37 and 38. (1) The tuning path rejects the rail less than the regulator alone at
+low frequency: 38.2 dB at 323 kHz at tt and 36.1 dB at 100 kHz at ss, against 43.0 and 40.7 dB
+from a bench VCTRL. The difference is idac's and lpf's own paths from VDD. Bench model's supply
+sweep already took this transfer (its tuning_ac deck). (2) With the DAC in the path, the dropout is
+the tuning path's: as the rail falls, idac's current sources lose their headroom and VCTRL falls
+with them before the regulator drops out. The dropout is 262 mV at tt and 257 mV at ss: rails of about 1.40 and 1.43 V, still under
+the corners' 1.8 and 1.71 V. (3) At ss 125 C no DAC level brings band 3 to
+640 MHz: level 14 gives 619 MHz there, so 640 MHz at ss needs another band (the loop's band search picks it). The bench
+keeps band 3 and the top level, and says so on its progress line. Bench reg's rows carry no
+limit.
