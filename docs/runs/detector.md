@@ -444,3 +444,52 @@ bound. In the ss run sample 30 stopped; its seed run alone read 2.368 ps (the 30
 Before this change (VDDR 1.2 V from the bench source, the same flip-flop; the record above, a7c6927
 with the saff of 0b73ef7, mc/v5c_C): tt 0.037 to 2.165 ps, ss 0.102 to 3.334 ps, ff 0.039 to
 1.794 ps, all 90 within 5 ps. That run was not repeated on commit dfaf04c.
+
+## The tuning path's VDDR on main (commit f15fa39), 2026-12-21
+
+The change above applied on main as commit f15fa39. Command: `signoff sim signoff/mdll.toml
+detector --corner C -j 1 --out /work/runs/h_neigh2/det_C` for C = ss, tt, ff, 30 mismatch samples
+each, on a copy of f15fa39's files (/work/runs/h_neigh2/tree_a), two other simulations of this
+campaign and two to four of other work beside it on the 8-core machine; schematic with estimated
+wire loads. CPU is user + system of the whole command (`/usr/bin/time -v`); a sample's wall time
+is from the run's own records (the samples run one after another).
+
+| corner | samples | offset_ps (magnitude) | signed threshold | VDDR (tuning path, level 7) | bisection's own time a sample | wall a sample | above 5 ps | wall, CPU of the 30 |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 30 | 0.053 to 2.098 ps (sample 10), signoff's sigma 0.61 | mean -0.07, sd 1.04 ps | 1.1422 to 1.1653 V | 23.6 to 45.3 s (mean 32.4) | 24 to 46 s | none | 16:30, 16.5 CPU-minutes |
+| ss 125 C | 30 | 0.176 to 3.416 ps (sample 25), sigma 0.78 | mean +0.30, sd 1.48 ps | 1.1129 to 1.1365 V | 20.9 to 35.1 s (mean 27.0) | 21 to 36 s | none | 13:48, 13.8 CPU-minutes |
+| ff -40 C | 30 | 0.002 to 1.954 ps (sample 10), sigma 0.517 | mean -0.36, sd 0.77 ps | 1.1461 to 1.1682 V | 30.1 to 59.4 s (mean 41.6) | 31 to 60 s | none | 21:07, 21.1 CPU-minutes |
+
+The row detector_offset (at most 5 ps in every sample) is met at every corner. The figures equal
+the development run of bd76879 above to the digit, ss's sample 30 included (2.368 ps in its own
+run there). Before the change (VDDR 1.2 V from a bench source; the CI command's run of 6dbb6ff,
+README): worst 2.154 ps at tt, 3.350 at ss, 1.787 at ff, all 90 within 5 ps. The tuning path's
+VDDR at level 7 lies 32 to 87 mV under 1.2 V; the worst of 30 moves by -0.06 ps at tt, +0.07 at ss
+and +0.17 at ff.
+
+**The regulator's A/B with mismatch, after 8183b4d** (the regulated deck's tuning-path instances
+after the detector's, so the detector's devices draw the same mismatch in both decks): `python3
+benches/detector.py --corner tt --level 7 --regulated --seed 3 --run /work/runs/h_neigh2/ab_det`,
+then `... --corner tt --vddr 1.1577 --seed 3` at the VDDR that the regulated deck printed (copy of
+f15fa39, development runs with signoff's simulator settings, one simulation beside bench
+detector's ff run):
+
+| seed | VDDR | threshold, tuning path in the deck | threshold, bench source at that VDDR | CPU of the command |
+|---|---|---|---|---|
+| 3 | 1.1577 V (regulated deck) | -1.54 ps (bisection 71.5 s) | -1.58 ps (bisection 32.0 s) | 72.0 s against 32.9 s |
+
+The pair differs by 0.04 ps, under the bisection's 0.25 ps bracket (0.91 ps before 8183b4d, when
+the two decks gave the detector's devices different mismatch). The sign-off run's sample 3, on
+the tuning path's own operating point (1.1593 V; its separate deck draws the tuning path's devices
+in another order), read -1.59 ps. With the 0.11 ps of seed 0 above, the regulator in the deck
+moves the threshold by less than the bracket, at 2.2 to 3.6 times the CPU: the bench keeps it out
+of the bisection's deck.
+
+The longest sample of this bench on record is 71 s (the bd76879 run at ff, bisection 65.9 s,
+with signoff's work); its bound in signoff/mdll.toml, 2.5 minutes, is about twice that.
+
+The planted fault detector_comparator_mirror_narrow (tests/faults/, listed in signoff/mdll.toml)
+on the tuning path's VDDR: `signoff sim signoff/mdll.toml detector --corner ss --samples 2 -j 1
+--out /work/runs/h_neigh2/fault_det_ss` on a copy of f15fa39 with the patch applied: 29.43 ps
+(sample 1, VDDR 1.1183 V) and 26.152 ps (sample 2), the row missed as it must be (29.635 ps at ss
+in the CI command's run of 6dbb6ff, VDDR 1.2 V); 42 and 44 s of wall time a sample.

@@ -579,3 +579,33 @@ commit a3d7b17 (above: tt 80 MHz 2.6641 / 7.7039 / 0.4937 / 15.312), come from a
 (sel's window, the package constants and the logic's re-acquisition have changed since). At 4.68 us
 the soft start stays under the 512-cycle wait at both references, so those differences do not
 come from this change. The four points ss 50, ss 80, ff 50 and ff 80 were not run.
+
+## Run 22 (2026-12-21): run 21's change applied on main, every corner
+
+The change of run 21 (the soft start in its tuning path, the ring's load printed) applied on main
+as commit f15fa39. Command: `signoff sim signoff/mdll.toml model --corner C -j 1 --out
+/work/runs/h_neigh2/model_C` for C = ff, ss, tt, both references of each (the rows' at), on a copy
+of f15fa39's files (/work/runs/h_neigh2/tree_a), two other simulations of this campaign and two to
+four of other work beside it on the 8-core machine. Schematic; every figure a model estimate. Wall
+time a point from the run's own records; CPU is user + system of the whole command (both points,
+`/usr/bin/time -v`).
+
+| point | rj_ps | supply_dj_ps | bw_mhz | lock_us | soft start (in the tuning path) | ring load (I, dI/dV at the operating VDDR, band) | tuning path's least rejection | wall |
+|---|---|---|---|---|---|---|---|---|
+| tt 80 | 2.6548 | 7.0435 | 0.4709 | 16.112 | 4.68 us | 0.803 mA, 3.037 mS at 1.1410 V (band 3) | 38.2 dB at 323 kHz | 3:34 |
+| tt 50 | 4.4844 | 9.884 | 0.6068 | 24.06 | 4.68 us | 0.820 mA, 2.570 mS at 1.1468 V (band 11) | 38.2 dB at 323 kHz | 3:47 |
+| ss 80 | 2.4838 | 5.3186 | 0.3569 | 16.45 | 5.78 us | 0.721 mA, 2.168 mS at 1.1064 V (band 1) | 36.5 dB at 100 kHz | 3:14 |
+| ss 50 | 4.173 | 5.5522 | 0.4732 | 24.62 | 5.78 us | 0.701 mA, 2.174 mS at 1.1016 V (band 7) | 36.5 dB at 100 kHz | 3:56 |
+| ff 80 | 2.9239 | 9.0873 | 0.5537 | 15.175 | 3.68 us | 0.876 mA, 3.357 mS at 1.1556 V (band 5) | 38.8 dB at 516 kHz | 3:32 |
+| ff 50 | 5.2978 | 12.158 | 0.7209 | 23.88 | 3.68 us | 0.837 mA, 4.242 mS at 1.1581 V (band 15) | 38.8 dB at 516 kHz | 5:04 |
+
+CPU of the commands: tt 7.3, ss 7.2, ff 8.6 minutes (user + system, both points each). The rows
+random_jitter (at most 12 ps), supply_jitter (25 ps), bandwidth (0.3 to 0.9 MHz) and lock_time
+(30 us) are met at all six points, and random_jitter_stretch (8 ps, tt) too; supply_jitter_stretch
+(12 ps) is missed at ff 50 MHz by 12.158 ps, as before. Every figure equals the CI command's run
+of 6dbb6ff (the bench with a bench VCTRL in its soft-start deck; docs/datasheet.md's table, at its
+printed digits) and, at tt, run 21. The soft start in its tuning path (3.68 to 5.78 us) stays
+under the sequencer's 512-cycle wait (6.4 us at 80 MHz, 10.24 us at 50 MHz) at every corner, so
+lock_us does not move; at ss 80 MHz the margin is 0.62 us (the regulator alone from a bench VCTRL
+gave 5.32 us there). Bench model's bound in signoff/mdll.toml, 14 minutes, is twice its longest
+point on record (7 minutes of wall time in the CI command's run of 6dbb6ff).

@@ -102,16 +102,37 @@ signoff's settings (build/dev/runs/h_neigh/dbg). All on the schematic with estim
 | 38 | 2026-12-20 | bd76879 (copy in build/dev/runs/h_neigh/tree_bd76879; bench reg as 36139a4) | `signoff sim signoff/mdll.toml reg --corner ss -j 1 --out build/dev/runs/h_neigh/after_reg_ss` | VCTRL from lpf driven by idac | level 14, the top (VCTRL 1.1664 V, VDDR 1.1726 V, **17.1 mV below** the ring's 640 MHz point 1.1897 V: band 3 runs 619.4 MHz at the top level at ss 125 C); dropout **256.98 mV** (34.38 before), PSRR 36.14 dB at 100 kHz (40.69 dB at 50 MHz before), load step 33.541 mV (32.723), soft start 5.729 us (5.318), recovery 80.7 / 81.2 ns; 5:29 wall, 326 s user CPU |
 | 39 | 2026-12-20 | bd76879 (the same copy) | `signoff sim signoff/mdll.toml reg --corner tt -j 1 --out build/dev/runs/h_neigh/after_reg_tt` | VCTRL from lpf driven by idac | level 5 (VCTRL 1.1341 V, VDDR 1.1386 V, 1.7 mV below the 640 MHz point; band 3 at 637.1 MHz); dropout **261.96 mV** (38.66 before), PSRR 38.19 dB at 323 kHz (42.96 dB at 100 kHz before), load step 23.011 mV (22.837), soft start 4.683 us (4.415), recovery 61.0 / 61.3 ns (60.7 / 61.0); 9:01 wall, 536 s user CPU (the dropout sweep about 5 minutes of it), inside the bench's 30 minutes |
 
-Not run: bench reg at ff after the change (the run before it was stopped in ff's staircase after
-16 minutes of CPU, and no ff figure exists on either side).
+Runs 40-42 are of this change applied on main (commit f15fa39: main's a4a9693, the logic's
+latches held at the staircase's operating point, is in it). Command `signoff sim
+signoff/mdll.toml reg --corner C -j 1 --out /work/runs/h_neigh2/reg_C` on a copy of f15fa39's
+files (/work/runs/h_neigh2/tree_a), two other simulations of this campaign and two to four of
+other work beside it on the 8-core machine; schematic with estimated wire loads; CPU is user + system
+of the whole command (`/usr/bin/time -v`), wall time from the same.
 
-Findings of runs 37 and 38. (1) The tuning path rejects the rail less than the regulator alone at
-low frequency: 38.2 dB at 323 kHz at tt and 36.1 dB at 100 kHz at ss, against 43.0 and 40.7 dB
-from a bench VCTRL. The difference is idac's and lpf's own paths from VDD. Bench model's supply
+| # | Date | Tree | Corner | DAC level, VCTRL, VDDR (the ring's 640 MHz point) | dropout | least PSRR | load step | soft start | recovery | wall, CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 40 | 2026-12-21 | f15fa39 | tt 27 C | level 5: 1.1341 V, 1.1386 V (1.1403 V; band 3 at 637.1 MHz there) | 261.96 mV | 38.19 dB at 323 kHz | 23.011 mV | 4.683 us | 61.0 / 61.3 ns | 8:48, 8.8 CPU-minutes (ring_iv about 3 minutes, the dropout sweep about 4.7) |
+| 41 | 2026-12-21 | f15fa39 | ss 125 C | level 14, the top: 1.1664 V, 1.1726 V (1.1897 V; band 3 at 619.4 MHz there) | 256.98 mV | 36.14 dB at 100 kHz | 33.541 mV | 5.729 us | 80.7 / 81.2 ns | 4:03, 4.1 CPU-minutes |
+| 42 | 2026-12-21 | f15fa39 | ff -40 C | level 1: 1.1114 V, 1.1153 V (1.1148 V; band 3 at 641.0 MHz there) | 315.12 mV | 38.82 dB at 459 kHz | 16.986 mV | 3.700 us | 47.6 / 47.8 ns | 7:13, 7.2 CPU-minutes (ring_iv 2 minutes of wall time, the dropout sweep 4.3) |
+
+Runs 40 and 41 give runs 39 and 38 to the digit. Run 42 is the first ff figure of bench reg with
+VCTRL from the tuning path: its ring staircase (ring_iv at ff 1.89 V -40 C), which had been stopped
+after 16 CPU-minutes on dfaf04c (run 36), converged with the latches held (a4a9693,
+docs/failures/93) and took 2 minutes. At ff VDDR spans 1.1053 to 1.1875 V over levels 0..14, and
+the tuning path's dropout sweep (166 points from 1.89 V down to VCTRL - 50 mV, dynamic gmin
+stepping at each) is the longest deck. The same bench with a bench VCTRL (a4a9693, the table
+above): tt 38.66 mV, 42.96 dB, 22.837 mV, 4.415 us; ss 34.38 mV, 40.69 dB, 32.723 mV, 5.318 us;
+ff 55.78 mV, 42.69 dB, 16.894 mV, 3.523 us. The longest run of this bench on record, 9:01 of wall time
+(run 39, tt), sets its bound in signoff/mdll.toml: 18 minutes.
+
+Findings of runs 37 to 42. (1) The tuning path rejects the rail less than the regulator alone at
+low frequency: 38.2 dB at 323 kHz at tt, 36.1 dB at 100 kHz at ss and 38.8 dB at 459 kHz at ff,
+against 43.0, 40.7 and 42.7 dB from a bench VCTRL. The difference is idac's and lpf's own paths from VDD. Bench model's supply
 sweep already took this transfer (its tuning_ac deck). (2) With the DAC in the path, the dropout is
 the tuning path's: as the rail falls, idac's current sources lose their headroom and VCTRL falls
-with them before the regulator drops out. The dropout is 262 mV at tt and 257 mV at ss: rails of about 1.40 and 1.43 V, still under
-the corners' 1.8 and 1.71 V. (3) At ss 125 C no DAC level brings band 3 to
-640 MHz: level 14 gives 619 MHz there, so 640 MHz at ss needs another band (the loop's band search picks it). The bench
+with them before the regulator drops out. The dropout is 262 mV at tt, 257 mV at ss and 315 mV
+at ff: VDDR falls 10 mV below its setting at rails of about 1.40, 1.43 and 1.43 V, under the
+corners' 1.8, 1.71 and 1.89 V. (3) At ss 125 C no DAC level brings band 3 to 640 MHz: level 14
+gives 619 MHz there, so 640 MHz at ss needs another band (the loop's band search picks it). The bench
 keeps band 3 and the top level, and says so on its progress line. Bench reg's rows carry no
 limit.
