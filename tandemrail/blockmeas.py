@@ -28,9 +28,10 @@ Where VDDR comes from a bench source rather than from the regulator, and why:
   the ring's measured load), and the table joins the two. The scan steps VDDR and the band every
   few nanoseconds in one transient; on the regulator each step would wait out its settling (some
   100 ns to 0.4 mV, docs/runs/reg.md), tens of times the scan's CPU. What the regulator adds to the
-  frequency at a level, its output impedance to the ring's own switching, is not measured by an
-  A/B yet (the script that would do it, the ring with its taps on the tuning path at a level
-  against the same ring on a source at that level's mean VDDR, was not run); bench osc and bench
+  frequency at a level, its output impedance to the ring's own switching, was measured by an A/B
+  at the 80 MHz operating bands at tt, ss and ff (docs/runs/model.md run 23): the ring with its
+  taps on the tuning path ran within 0.07 % of the same ring on a source at its mean VDDR (the
+  A/B's resolution), and that VDDR lay within 0.03 mV of the stand-in's. Bench osc and bench
   loop run the ring on the whole tuning path.
 - ring_core, ring_isf (step 5): the ISF is the ring's phase response to a charge at its node; the
   regulator's noise and its supply transfer enter the model through the tuning path's own .noise

@@ -609,3 +609,45 @@ under the sequencer's 512-cycle wait (6.4 us at 80 MHz, 10.24 us at 50 MHz) at e
 lock_us does not move; at ss 80 MHz the margin is 0.62 us (the regulator alone from a bench VCTRL
 gave 5.32 us there). Bench model's bound in signoff/mdll.toml, 14 minutes, is twice its longest
 point on record (7 minutes of wall time in the CI command's run of 6dbb6ff).
+
+## Run 23 (2026-12-21): the ring scan's bench VDDR against the ring on its tuning path (A/B)
+
+Bench model's ring scans (tandemrail/blockmeas.py ring_scan, ring_bands) run the ring with its
+taps on a bench VDDR, and the model takes each DAC level's VDDR from the tuning path with the
+ring's stand-in on it (tuning_dc2). This A/B asks what the real ring on the real regulator changes
+there. Deck A: the ring with its taps as in ring_bands (blockmeas.ring_body: xro's instances,
+bbpd, outbuf into 0.3 pF, MODE = 0) on the tuning path at a DAC level (blockmeas.tuning_body:
+bias, idac, lpf, ldo, fdac at the fine path's zero; a 0 V source between the regulator's output
+and the ring reads the ring's current), 450 ns, the frequency (differential FBP - FBN crossings),
+mean VDDR and the ring's mean current read from 250 to 449 ns. Deck B: blockmeas.ring_scan of the
+same ring and band on a bench VDDR, two steps of 20 ns settling and 60 floor cycles each: at deck
+A's mean VDDR, and at the tuning path's VDDR at that level with the stand-in (bench model's
+tuning_dc2 of run 22). The points are bench model's 80 MHz operating bands with the preset level
+rounded. Command: `python3 ringab.py TREE POINT_DIR RUN_DIR CORNER VDD BAND LEVEL V_STANDIN
+640e6` (a development script, not part of the project: /work/runs/h_neigh2/ringab/ringab.py,
+which imports the tree's tandemrail), on the copy of f15fa39 and the header, leaf netlist and
+simulator settings of run 22's point folders, one simulation of it beside one to two others of
+this campaign; schematic.
+
+| point | band, level | deck A: f, mean VDDR, ring current, VDDR pk-pk after 250 ns | deck B at A's VDDR | A - B | deck B at the stand-in's VDDR | A against it | CPU (A + B) |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | 3, 5 | 637.807 MHz, 1.13859 V, 0.7947 mA, 4.07 mV | 637.650 MHz, 0.7957 mA | +0.156 MHz (+0.025 %) | 637.894 MHz at 1.13862 V | -0.087 MHz (-0.014 %), VDDR -0.03 mV | 17.5 minutes |
+| ss 125 C | 1, 5 | 640.659 MHz, 1.10485 V, 0.7219 mA, 3.68 mV | 640.245 MHz, 0.7229 mA | +0.414 MHz (+0.065 %) | 640.693 MHz at 1.10488 V | -0.034 MHz (-0.005 %), VDDR -0.03 mV | 16.4 minutes |
+| ff -40 C | 5, 7 | 644.754 MHz, 1.15693 V, 0.8593 mA, 4.40 mV | 644.644 MHz, 0.8597 mA | +0.110 MHz (+0.017 %) | 644.779 MHz at 1.15695 V | -0.025 MHz (-0.004 %), VDDR -0.02 mV | 19.0 minutes |
+
+Deck B's two steps lie 0.02 to 0.03 mV apart and still read 0.14 to 0.45 MHz apart. That is
+this A/B's resolution: its first step starts from the ring's .ic, and the band bank's off plates
+drift (signoff/pending, design-bank-floating-plates). Within it, the ring on its regulator runs
+at the frequency of the same ring on a bench source at the same mean VDDR, within 0.07 %. The
+stand-in puts the level's VDDR within 0.03 mV of the regulated ring's, and the model's point
+within 0.014 % of the regulated frequency. The ring gain is about 12 MHz (1.9 %) a level at tt 80
+MHz, so all of this is under 0.04 of a DAC level. The regulator's output impedance to the ring's
+own switching (4 mV peak-to-peak on VDDR) does not move the ring's mean frequency at this
+resolution, and the bench VDDR of the ring scans stands.
+
+At ff -40 C deck A first ran without the logic's latches held: its operating point failed
+(dynamic gmin, true gmin and source stepping) and ngspice fell back to its transient op, still
+there after 28.5 CPU-minutes when it was stopped. The ring_bands deck on a bench VDDR converges
+at ff without them. The row above holds the latches at the operating point as bench reg's
+staircase does (regbench.STAIR_LATCH, flattened names; docs/failures/93). Any deck that puts the
+ring on the tuning path at ff -40 C needs them.
