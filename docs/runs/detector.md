@@ -485,7 +485,9 @@ in another order), read -1.59 ps. With the 0.11 ps of seed 0 above, the regulato
 moves the threshold by less than the bracket, at 2.2 to 3.6 times the CPU: the bench keeps it out
 of the bisection's deck.
 
-The longest sample of this bench on record is 71 s (the bd76879 run at ff, bisection 65.9 s,
+On 6efcab8 (`signoff sim signoff/mdll.toml reg detector model --corner ff -j 3 --out
+/work/runs/h_neigh2/confirm_ff`, samples three at a time) ff gave 0.002 to 1.954 ps again, 47 to
+64 s of wall time a sample. The longest sample of this bench on record is 71 s (the bd76879 run at ff, bisection 65.9 s,
 with signoff's work); its bound in signoff/mdll.toml, 2.5 minutes, is about twice that.
 
 The planted fault detector_comparator_mirror_narrow (tests/faults/, listed in signoff/mdll.toml)

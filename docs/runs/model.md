@@ -607,8 +607,10 @@ of 6dbb6ff (the bench with a bench VCTRL in its soft-start deck; docs/datasheet.
 printed digits) and, at tt, run 21. The soft start in its tuning path (3.68 to 5.78 us) stays
 under the sequencer's 512-cycle wait (6.4 us at 80 MHz, 10.24 us at 50 MHz) at every corner, so
 lock_us does not move; at ss 80 MHz the margin is 0.62 us (the regulator alone from a bench VCTRL
-gave 5.32 us there). Bench model's bound in signoff/mdll.toml, 14 minutes, is twice its longest
-point on record (7 minutes of wall time in the CI command's run of 6dbb6ff).
+gave 5.32 us there). On 6efcab8 (`signoff sim signoff/mdll.toml reg detector model --corner ff -j 3
+--out /work/runs/h_neigh2/confirm_ff`, the three benches three simulations at a time) the ff points
+gave the same figures to the digit in 7:14 (80 MHz) and 8:23 (50 MHz) of wall time. Bench model's
+bound in signoff/mdll.toml, 17 minutes, is about twice that longest point on record.
 
 ## Run 23 (2026-12-21): the ring scan's bench VDDR against the ring on its tuning path (A/B)
 

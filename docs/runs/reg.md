@@ -114,6 +114,7 @@ of the whole command (`/usr/bin/time -v`), wall time from the same.
 | 40 | 2026-12-21 | f15fa39 | tt 27 C | level 5: 1.1341 V, 1.1386 V (1.1403 V; band 3 at 637.1 MHz there) | 261.96 mV | 38.19 dB at 323 kHz | 23.011 mV | 4.683 us | 61.0 / 61.3 ns | 8:48, 8.8 CPU-minutes (ring_iv about 3 minutes, the dropout sweep about 4.7) |
 | 41 | 2026-12-21 | f15fa39 | ss 125 C | level 14, the top: 1.1664 V, 1.1726 V (1.1897 V; band 3 at 619.4 MHz there) | 256.98 mV | 36.14 dB at 100 kHz | 33.541 mV | 5.729 us | 80.7 / 81.2 ns | 4:03, 4.1 CPU-minutes |
 | 42 | 2026-12-21 | f15fa39 | ff -40 C | level 1: 1.1114 V, 1.1153 V (1.1148 V; band 3 at 641.0 MHz there) | 315.12 mV | 38.82 dB at 459 kHz | 16.986 mV | 3.700 us | 47.6 / 47.8 ns | 7:13, 7.2 CPU-minutes (ring_iv 2 minutes of wall time, the dropout sweep 4.3) |
+| 43 | 2026-12-21 | 6efcab8 (copy /work/runs/h_neigh2/tree_b) | ff -40 C, `signoff sim signoff/mdll.toml reg detector model --corner ff -j 3 --out /work/runs/h_neigh2/confirm_ff` (the three benches three simulations at a time) | as run 42 | 315.12 mV | 38.82 dB | 16.986 mV | 3.700 us | as run 42 | 13:12 (ring_iv 3:40, the dropout sweep 7:48; 54 CPU-minutes for the whole command, 30 detector samples and two model points with it) |
 
 Runs 40 and 41 give runs 39 and 38 to the digit. Run 42 is the first ff figure of bench reg with
 VCTRL from the tuning path: its ring staircase (ring_iv at ff 1.89 V -40 C), which had been stopped
@@ -122,10 +123,11 @@ docs/failures/93) and took 2 minutes. At ff VDDR spans 1.1053 to 1.1875 V over l
 the tuning path's dropout sweep (166 points from 1.89 V down to VCTRL - 50 mV, dynamic gmin
 stepping at each) is the longest deck. The same bench with a bench VCTRL (a4a9693, the table
 above): tt 38.66 mV, 42.96 dB, 22.837 mV, 4.415 us; ss 34.38 mV, 40.69 dB, 32.723 mV, 5.318 us;
-ff 55.78 mV, 42.69 dB, 16.894 mV, 3.523 us. The longest run of this bench on record, 9:01 of wall time
-(run 39, tt), sets its bound in signoff/mdll.toml: 18 minutes.
+ff 55.78 mV, 42.69 dB, 16.894 mV, 3.523 us. Run 43 repeats run 42 to the digit in 13:12 of wall time, its decks
+slower by up to 1.8 times beside bench detector's samples and bench model's points. That longest
+run on record sets the bench's bound in signoff/mdll.toml: 27 minutes.
 
-Findings of runs 37 to 42. (1) The tuning path rejects the rail less than the regulator alone at
+Findings of runs 37 to 43. (1) The tuning path rejects the rail less than the regulator alone at
 low frequency: 38.2 dB at 323 kHz at tt, 36.1 dB at 100 kHz at ss and 38.8 dB at 459 kHz at ff,
 against 43.0, 40.7 and 42.7 dB from a bench VCTRL. The difference is idac's and lpf's own paths from VDD. Bench model's supply
 sweep already took this transfer (its tuning_ac deck). (2) With the DAC in the path, the dropout is
