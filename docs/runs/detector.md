@@ -394,3 +394,104 @@ d1bdcc5 gave sel a second level shifter on those outputs in place of the mux's d
 | Date | Tree | Command | Figure |
 |---|---|---|---|
 | 2026-12-20 | d1bdcc5 (branch sel2) | `signoff sim` of a development copy of signoff/mdll.toml (the loop bound raised, nothing else), `detector -j 2`, 3 corners x 30 mismatch samples (run folder build/dev/runs/s3/sel2/det), 8 to 13 simulations on the 8 cores | tt 0.05 to 2.154 ps (signoff sigma 0.57), ss 0.087 to 3.35 ps (sigma 0.779, worst sample 25), ff 0.003 to 1.787 ps (sigma 0.477): the row detector_offset met, at most 5 ps; the same seeds on the sel of before read 2.165 / 3.334 / 1.794 ps (a7c6927 + variant, above, and the CI command's run of d510f8d) |
+
+## VDDR from the tuning path (bench detector's point: band 7, DAC level 7), 2026-12-20
+
+Before this, bench detector held VDDR at 1.2 V from a bench source through 1 ohm at every corner.
+That level lies above the tuning path's range at tt: VDDR at DAC levels 0 to 14 is 1.088 to 1.191 V
+at tt with the ring's 640 MHz load (bench reg's levels_dc on commit 36139a4, `signoff sim
+signoff/mdll.toml reg --corner tt`). The bench now takes band 7 and DAC level 7 (the middle of the
+loop's levels 2 to 12). It runs one operating point of the tuning path at that level (bias, idac,
+lpf, ldo and fdac at the fine path's zero, as in mdll; tandemrail/detbench.py tuning_vddr, about
+2 s) and holds that VDDR by the bench source in the bisection's deck. Each mismatch sample draws
+the tuning path's mismatch as well, so VDDR differs from sample to sample (printed).
+
+**The regulator in the deck: an A/B at tt** (development runs, `python3 benches/detector.py
+--corner tt --level 7 --regulated --seed S` against `--vddr V --seed S`, where V is the regulated
+run's VDDR; commit 36139a4, in which the regulated deck's tuning-path instances came before the
+detector's; run folder build/dev/runs/h_neigh/ab_det, one simulation beside the bench runs):
+
+| seed | VDDR (regulated) | threshold, tuning path in the deck | threshold, bench source at that VDDR | CPU of the bisection |
+|---|---|---|---|---|
+| 0 (no mismatch) | 1.1544 V | -0.48 ps | -0.59 ps | 130.3 s against 36.2 s |
+| 3 | 1.1593 V | -0.68 ps | -1.59 ps | 116.1 s against 39.4 s |
+
+Without mismatch the regulator moves the threshold by 0.11 ps, under the bisection's 0.25 ps
+bracket: the offset is the flip-flop pair's, and a regulated VDDR shifts it by its DC level. The
+seed-3 pair differs by 0.91 ps, but in that commit the two decks did not give the same mismatch
+to the same devices. The kit draws mismatch in instance order, and the regulated deck put some
+hundred tuning-path devices ahead of the detector's. Commit 8183b4d puts them last; the seed-3
+pair was not re-run after that. The bench-source deck at seed 3 gave the sign-off run's sample 3
+to the digit (1.1593 V, -1.59 ps, table below). The regulated deck costs 3.2 to 3.6 times the
+CPU, which would put the 90-sample run at about three CPU-hours. So the regulator stays out of
+the bisection's deck, and its DC level is in it.
+
+**Sign-off run on the tuning path's VDDR** (commit bd76879; `signoff sim signoff/mdll.toml detector
+-j 1` for tt and ss and `... --corner ff -j 1` beside it (two simulations at a time on the shared
+machine); run folders build/dev/runs/h_neigh/after_det and after_det_ff; schematic with estimated wire
+loads):
+
+| corner | samples | offset_ps (magnitude) | signed threshold | VDDR (tuning path, level 7) | bisection's own time a sample | above 5 ps |
+|---|---|---|---|---|---|---|
+| tt 27 C | 30 | 0.053 to 2.098 ps (sample 10) | mean -0.07, sd 1.04 ps | 1.1422 to 1.1653 V | 31.4 to 51.6 s (mean 45.4) | none |
+| ss 125 C | 30 (29 + 1) | 0.176 to 3.416 ps (sample 25) | mean +0.30, sd 1.48 ps | 1.1129 to 1.1365 V | 29.3 to 46.5 s (mean 37.7) | none |
+| ff -40 C | 30 | 0.002 to 1.954 ps (sample 10) | mean -0.36, sd 0.77 ps | 1.1461 to 1.1682 V | 37.1 to 65.9 s (mean 50.7) | none |
+
+The ff run took 25:40 of wall time and 1507 s of user CPU for its 30 samples (`/usr/bin/time`),
+about 50 s a sample with signoff's own work; one sample stays far inside the bench's 20-minute
+bound. In the ss run sample 30 stopped; its seed run alone read 2.368 ps (the 30th entry of that row). The row detector_offset (at most 5 ps in every sample) is met at every corner.
+
+Before this change (VDDR 1.2 V from the bench source, the same flip-flop; the record above, a7c6927
+with the saff of 0b73ef7, mc/v5c_C): tt 0.037 to 2.165 ps, ss 0.102 to 3.334 ps, ff 0.039 to
+1.794 ps, all 90 within 5 ps. That run was not repeated on commit dfaf04c.
+
+## The tuning path's VDDR on main (commit f15fa39), 2026-12-21
+
+The change above applied on main as commit f15fa39. Command: `signoff sim signoff/mdll.toml
+detector --corner C -j 1 --out /work/runs/h_neigh2/det_C` for C = ss, tt, ff, 30 mismatch samples
+each, on a copy of f15fa39's files (/work/runs/h_neigh2/tree_a), two other simulations of this
+campaign and two to four of other work beside it on the 8-core machine; schematic with estimated
+wire loads. CPU is user + system of the whole command (`/usr/bin/time -v`); a sample's wall time
+is from the run's own records (the samples run one after another).
+
+| corner | samples | offset_ps (magnitude) | signed threshold | VDDR (tuning path, level 7) | bisection's own time a sample | wall a sample | above 5 ps | wall, CPU of the 30 |
+|---|---|---|---|---|---|---|---|---|
+| tt 27 C | 30 | 0.053 to 2.098 ps (sample 10), signoff's sigma 0.61 | mean -0.07, sd 1.04 ps | 1.1422 to 1.1653 V | 23.6 to 45.3 s (mean 32.4) | 24 to 46 s | none | 16:30, 16.5 CPU-minutes |
+| ss 125 C | 30 | 0.176 to 3.416 ps (sample 25), sigma 0.78 | mean +0.30, sd 1.48 ps | 1.1129 to 1.1365 V | 20.9 to 35.1 s (mean 27.0) | 21 to 36 s | none | 13:48, 13.8 CPU-minutes |
+| ff -40 C | 30 | 0.002 to 1.954 ps (sample 10), sigma 0.517 | mean -0.36, sd 0.77 ps | 1.1461 to 1.1682 V | 30.1 to 59.4 s (mean 41.6) | 31 to 60 s | none | 21:07, 21.1 CPU-minutes |
+
+The row detector_offset (at most 5 ps in every sample) is met at every corner. The figures equal
+the development run of bd76879 above to the digit, ss's sample 30 included (2.368 ps in its own
+run there). Before the change (VDDR 1.2 V from a bench source; the CI command's run of 6dbb6ff,
+README): worst 2.154 ps at tt, 3.350 at ss, 1.787 at ff, all 90 within 5 ps. The tuning path's
+VDDR at level 7 lies 32 to 87 mV under 1.2 V; the worst of 30 moves by -0.06 ps at tt, +0.07 at ss
+and +0.17 at ff.
+
+**The regulator's A/B with mismatch, after 8183b4d** (the regulated deck's tuning-path instances
+after the detector's, so the detector's devices draw the same mismatch in both decks): `python3
+benches/detector.py --corner tt --level 7 --regulated --seed 3 --run /work/runs/h_neigh2/ab_det`,
+then `... --corner tt --vddr 1.1577 --seed 3` at the VDDR that the regulated deck printed (copy of
+f15fa39, development runs with signoff's simulator settings, one simulation beside bench
+detector's ff run):
+
+| seed | VDDR | threshold, tuning path in the deck | threshold, bench source at that VDDR | CPU of the command |
+|---|---|---|---|---|
+| 3 | 1.1577 V (regulated deck) | -1.54 ps (bisection 71.5 s) | -1.58 ps (bisection 32.0 s) | 72.0 s against 32.9 s |
+
+The pair differs by 0.04 ps, under the bisection's 0.25 ps bracket (0.91 ps before 8183b4d, when
+the two decks gave the detector's devices different mismatch). The sign-off run's sample 3, on
+the tuning path's own operating point (1.1593 V; its separate deck draws the tuning path's devices
+in another order), read -1.59 ps. With the 0.11 ps of seed 0 above, the regulator in the deck
+moves the threshold by less than the bracket, at 2.2 to 3.6 times the CPU: the bench keeps it out
+of the bisection's deck.
+
+On 6efcab8 (`signoff sim signoff/mdll.toml reg detector model --corner ff -j 3 --out
+/work/runs/h_neigh2/confirm_ff`, samples three at a time) ff gave 0.002 to 1.954 ps again, 47 to
+64 s of wall time a sample. The longest sample of this bench on record is 71 s (the bd76879 run at ff, bisection 65.9 s,
+with signoff's work); its bound in signoff/mdll.toml, 2.5 minutes, is about twice that.
+
+The planted fault detector_comparator_mirror_narrow (tests/faults/, listed in signoff/mdll.toml)
+on the tuning path's VDDR: `signoff sim signoff/mdll.toml detector --corner ss --samples 2 -j 1
+--out /work/runs/h_neigh2/fault_det_ss` on a copy of f15fa39 with the patch applied: 29.43 ps
+(sample 1, VDDR 1.1183 V) and 26.152 ps (sample 2), the row missed as it must be (29.635 ps at ss
+in the CI command's run of 6dbb6ff, VDDR 1.2 V); 42 and 44 s of wall time a sample.

@@ -546,3 +546,110 @@ holds it, and reads 1.065 and 0.886 x the model's gain. At ff 50 MHz this is the
 recorded miss, after runs 63 (22.22 %) and 96 (25 %) of docs/runs/loop.md. On run 63 the figure
 reads 12.5 % only from 0.97 to 1.01 x the run's own gain (and at 1.10 x), 25.0 to 33.3 % elsewhere
 within its +-5.2 % standard error (docs/failures/88).
+
+## Run 21 (2026-12-20): the soft start in its tuning path, and the ring's load cited
+
+Bench model's neighbours: every deck with the regulator already took VCTRL from lpf driven by idac
+except the soft start (step 9), which drove VCTRL from a bench source. It now runs in the tuning
+path at the operating level (tandemrail.regbench.soft_start_run with level). The model uses the
+soft start only through the sequencer's wait, max(SOFTSTART_CYCLES, ceil(t_soft / Tref)) with
+SOFTSTART_CYCLES = 512 (6.4 us at 80 MHz, 10.24 us at 50 MHz). A t_soft under 6.4 us leaves
+lock_us, and every other figure, where it was. The psrr_ldo deck (step 8) keeps its bench VCTRL:
+it is printed beside the tuning path's transfer to tell the regulator's part apart, and no
+figure reads it. The ring's load on the regulator stays a stand-in, 1/g to a bench source, whose
+current and slope are the ring's own: step 2b measures the ring with its taps at this corner in
+the operating band, I at the operating VDDR, g between the VDDR of levels 2 and 12. The bench
+now prints both. Why the other decks keep a bench VDDR is in tandemrail/blockmeas.py's docstring.
+
+Command: `signoff sim signoff/mdll.toml model -j 1 --out build/dev/runs/h_neigh/after_model` on a copy
+of commit bd76879 (its bench model is 36139a4's), one simulation beside bench detector's on the
+shared 8-core machine. Stopped by hand after two points, to give the core to bench detector's ff
+samples. Schematic; every figure a model estimate.
+
+| point | rj_ps | supply_dj_ps | bw_mhz | lock_us | soft start | ring load (I, dI/dV) | wall time |
+|---|---|---|---|---|---|---|---|
+| tt 80 | 2.6548 | 7.0435 | 0.4709 | 16.112 | 4.68 us (level 5) | 0.803 mA, 3.037 mS at 1.1410 V (band 3) | about 6.5 min |
+| tt 50 | 4.4844 | 9.8840 | 0.6068 | 24.060 | 4.68 us (level 6) | 0.820 mA, 2.570 mS at 1.1468 V (band 11) | about 6.5 min |
+
+All four rows are met at these two points (12 ps, 25 ps, 0.3 to 0.9 MHz, 30 us). The tuning
+path's least supply rejection, 38.2 dB at 323 kHz, is bench reg's PSRR on its new tuning path to
+the tenth (docs/runs/reg.md run 37). The regulator alone from a bench VCTRL gives 43.0 dB at
+100 kHz. No run of the tree before the change (dfaf04c) was made here; the last recorded figures,
+commit a3d7b17 (above: tt 80 MHz 2.6641 / 7.7039 / 0.4937 / 15.312), come from an older tree
+(sel's window, the package constants and the logic's re-acquisition have changed since). At 4.68 us
+the soft start stays under the 512-cycle wait at both references, so those differences do not
+come from this change. The four points ss 50, ss 80, ff 50 and ff 80 were not run.
+
+## Run 22 (2026-12-21): run 21's change applied on main, every corner
+
+The change of run 21 (the soft start in its tuning path, the ring's load printed) applied on main
+as commit f15fa39. Command: `signoff sim signoff/mdll.toml model --corner C -j 1 --out
+/work/runs/h_neigh2/model_C` for C = ff, ss, tt, both references of each (the rows' at), on a copy
+of f15fa39's files (/work/runs/h_neigh2/tree_a), two other simulations of this campaign and two to
+four of other work beside it on the 8-core machine. Schematic; every figure a model estimate. Wall
+time a point from the run's own records; CPU is user + system of the whole command (both points,
+`/usr/bin/time -v`).
+
+| point | rj_ps | supply_dj_ps | bw_mhz | lock_us | soft start (in the tuning path) | ring load (I, dI/dV at the operating VDDR, band) | tuning path's least rejection | wall |
+|---|---|---|---|---|---|---|---|---|
+| tt 80 | 2.6548 | 7.0435 | 0.4709 | 16.112 | 4.68 us | 0.803 mA, 3.037 mS at 1.1410 V (band 3) | 38.2 dB at 323 kHz | 3:34 |
+| tt 50 | 4.4844 | 9.884 | 0.6068 | 24.06 | 4.68 us | 0.820 mA, 2.570 mS at 1.1468 V (band 11) | 38.2 dB at 323 kHz | 3:47 |
+| ss 80 | 2.4838 | 5.3186 | 0.3569 | 16.45 | 5.78 us | 0.721 mA, 2.168 mS at 1.1064 V (band 1) | 36.5 dB at 100 kHz | 3:14 |
+| ss 50 | 4.173 | 5.5522 | 0.4732 | 24.62 | 5.78 us | 0.701 mA, 2.174 mS at 1.1016 V (band 7) | 36.5 dB at 100 kHz | 3:56 |
+| ff 80 | 2.9239 | 9.0873 | 0.5537 | 15.175 | 3.68 us | 0.876 mA, 3.357 mS at 1.1556 V (band 5) | 38.8 dB at 516 kHz | 3:32 |
+| ff 50 | 5.2978 | 12.158 | 0.7209 | 23.88 | 3.68 us | 0.837 mA, 4.242 mS at 1.1581 V (band 15) | 38.8 dB at 516 kHz | 5:04 |
+
+CPU of the commands: tt 7.3, ss 7.2, ff 8.6 minutes (user + system, both points each). The rows
+random_jitter (at most 12 ps), supply_jitter (25 ps), bandwidth (0.3 to 0.9 MHz) and lock_time
+(30 us) are met at all six points, and random_jitter_stretch (8 ps, tt) too; supply_jitter_stretch
+(12 ps) is missed at ff 50 MHz by 12.158 ps, as before. Every figure equals the CI command's run
+of 6dbb6ff (the bench with a bench VCTRL in its soft-start deck; docs/datasheet.md's table, at its
+printed digits) and, at tt, run 21. The soft start in its tuning path (3.68 to 5.78 us) stays
+under the sequencer's 512-cycle wait (6.4 us at 80 MHz, 10.24 us at 50 MHz) at every corner, so
+lock_us does not move; at ss 80 MHz the margin is 0.62 us (the regulator alone from a bench VCTRL
+gave 5.32 us there). On 6efcab8 (`signoff sim signoff/mdll.toml reg detector model --corner ff -j 3
+--out /work/runs/h_neigh2/confirm_ff`, the three benches three simulations at a time) the ff points
+gave the same figures to the digit in 7:14 (80 MHz) and 8:23 (50 MHz) of wall time. Bench model's
+bound in signoff/mdll.toml, 17 minutes, is about twice that longest point on record.
+
+## Run 23 (2026-12-21): the ring scan's bench VDDR against the ring on its tuning path (A/B)
+
+Bench model's ring scans (tandemrail/blockmeas.py ring_scan, ring_bands) run the ring with its
+taps on a bench VDDR, and the model takes each DAC level's VDDR from the tuning path with the
+ring's stand-in on it (tuning_dc2). This A/B asks what the real ring on the real regulator changes
+there. Deck A: the ring with its taps as in ring_bands (blockmeas.ring_body: xro's instances,
+bbpd, outbuf into 0.3 pF, MODE = 0) on the tuning path at a DAC level (blockmeas.tuning_body:
+bias, idac, lpf, ldo, fdac at the fine path's zero; a 0 V source between the regulator's output
+and the ring reads the ring's current), 450 ns, the frequency (differential FBP - FBN crossings),
+mean VDDR and the ring's mean current read from 250 to 449 ns. Deck B: blockmeas.ring_scan of the
+same ring and band on a bench VDDR, two steps of 20 ns settling and 60 floor cycles each: at deck
+A's mean VDDR, and at the tuning path's VDDR at that level with the stand-in (bench model's
+tuning_dc2 of run 22). The points are bench model's 80 MHz operating bands with the preset level
+rounded. Command: `python3 ringab.py TREE POINT_DIR RUN_DIR CORNER VDD BAND LEVEL V_STANDIN
+640e6` (a development script, not part of the project: /work/runs/h_neigh2/ringab/ringab.py,
+which imports the tree's tandemrail), on the copy of f15fa39 and the header, leaf netlist and
+simulator settings of run 22's point folders, one simulation of it beside one to two others of
+this campaign; schematic.
+
+| point | band, level | deck A: f, mean VDDR, ring current, VDDR pk-pk after 250 ns | deck B at A's VDDR | A - B | deck B at the stand-in's VDDR | A against it | CPU (A + B) |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | 3, 5 | 637.807 MHz, 1.13859 V, 0.7947 mA, 4.07 mV | 637.650 MHz, 0.7957 mA | +0.156 MHz (+0.025 %) | 637.894 MHz at 1.13862 V | -0.087 MHz (-0.014 %), VDDR -0.03 mV | 17.5 minutes |
+| ss 125 C | 1, 5 | 640.659 MHz, 1.10485 V, 0.7219 mA, 3.68 mV | 640.245 MHz, 0.7229 mA | +0.414 MHz (+0.065 %) | 640.693 MHz at 1.10488 V | -0.034 MHz (-0.005 %), VDDR -0.03 mV | 16.4 minutes |
+| ff -40 C | 5, 7 | 644.754 MHz, 1.15693 V, 0.8593 mA, 4.40 mV | 644.644 MHz, 0.8597 mA | +0.110 MHz (+0.017 %) | 644.779 MHz at 1.15695 V | -0.025 MHz (-0.004 %), VDDR -0.02 mV | 19.0 minutes |
+
+Deck B's two steps lie 0.02 to 0.03 mV apart and still read 0.14 to 0.45 MHz apart. That is
+this A/B's resolution: its first step starts from the ring's .ic, and the band bank's off plates
+drift (signoff/pending, design-bank-floating-plates). Within it, the ring on its regulator runs
+at the frequency of the same ring on a bench source at the same mean VDDR, within 0.07 %. The
+stand-in puts the level's VDDR within 0.03 mV of the regulated ring's, and the model's point
+within 0.014 % of the regulated frequency. The ring gain is about 12 MHz (1.9 %) a level at tt 80
+MHz, so all of this is under 0.04 of a DAC level. The regulator's output impedance to the ring's
+own switching (4 mV peak-to-peak on VDDR) does not move the ring's mean frequency at this
+resolution, and the bench VDDR of the ring scans stands.
+
+At ff -40 C deck A first ran without the logic's latches held: its operating point failed
+(dynamic gmin, true gmin and source stepping) and ngspice fell back to its transient op, still
+there after 28.5 CPU-minutes when it was stopped. The ring_bands deck on a bench VDDR converges
+at ff without them. The row above holds the latches at the operating point as bench reg's
+staircase does (regbench.STAIR_LATCH, flattened names; docs/failures/93). Any deck that puts the
+ring on the tuning path at ff -40 C needs them.
