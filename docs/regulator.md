@@ -15,7 +15,10 @@ from the model.
 ## How the figures are made (bench reg)
 
 Bench reg (benches/reg.py, tandemrail/regbench.py) holds the regulator with the bias block that
-feeds its NBIAS, VCTRL from a bench source and VDD from its source through 1 ohm. Its load is the
+feeds its NBIAS and VDD from its source through 1 ohm. Since f15fa39 its VCTRL comes from the
+tuning path as in mdll (idac at one DAC level into lpf, fdac at the fine path's zero on FB): the
+level whose VDDR lies nearest the ring's 640 MHz point; until then VCTRL was a bench source at
+that point, and the sections below that name no later run are of that bench. Its load is the
 ring's equivalent, measured in the same run on the ring itself: the multiplexed ring (xro, MODE = 0,
 band 3, with the detector and the output buffer on its taps) runs from a bench source on VDDR
 stepped through 0.7, 0.85, 0.95, 1.05, 1.2, 1.35 and 1.5 V; at each step the bench reads the ring
@@ -45,7 +48,25 @@ Besides the figures, bench reg prints the recovery line (not a figure): the ring
 its 640 MHz point stepped 5 % up and back (1 ns edges, 0.5 ns time step cap), and the time for
 VDDR to come within 0.4 mV of its final value after each step.
 
-## The reference filter's capacitors (this version)
+## This version: VCTRL from the tuning path (f15fa39)
+
+`signoff sim signoff/mdll.toml reg --corner C` on f15fa39 (docs/runs/reg.md runs 40-42; schematic,
+the corners' own temperatures). The dropout is now the whole tuning path's: VDDR falls 10 mV below
+its setting where idac's cells run out of headroom (docs/runs/reg.md), 220 to 260 mV before the regulator
+alone did; the least PSRR is the rail's path through idac, lpf and the regulator together, as
+bench model's supply sweep takes it.
+
+| Corner | DAC level (VCTRL, VDDR) | Dropout | Least PSRR (at) | Load step | Soft start | Recovery (up / down) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 5 (1.1341 V, 1.1386 V) | 261.96 mV | 38.19 dB (323 kHz) | 23.011 mV | 4.683 us | 61.0 / 61.3 ns |
+| ss, 1.71 V, 125 C | 14, the top (1.1664 V, 1.1726 V) | 256.98 mV | 36.14 dB (100 kHz) | 33.541 mV | 5.729 us | 80.7 / 81.2 ns |
+| ff, 1.89 V, -40 C | 1 (1.1114 V, 1.1153 V) | 315.12 mV | 38.82 dB (459 kHz) | 16.986 mV | 3.700 us | 47.6 / 47.8 ns |
+
+At ss 125 C band 3, the band that stands for the ring here, reaches only 619.4 MHz at the top
+level (VDDR 17.1 mV below its 640 MHz point); the loop picks a faster band there (band 1 at ss
+80 MHz, docs/runs/loop.md run 101). The other temperature ends were not run on this bench.
+
+## The reference filter's capacitors (an earlier bench: VCTRL from a bench source)
 
 The table below was made with the reference filter's capacitors of a quarter of the present ones
 (CI1 0.24 pF, CI2 0.11 pF). With the present ones (CI1 0.92 pF, CI2 0.42 pF: the circuit file's
@@ -62,7 +83,7 @@ corners' own temperatures) gave, schematic:
 The other temperature ends were not rerun with these capacitors; the table below stands for them
 with the smaller ones.
 
-## The fine current DAC on FB (this version)
+## The fine current DAC on FB (an earlier bench: VCTRL from a bench source)
 
 FB is now ldo's last port, and bench reg's regulator decks carry fdac (circuits/fdac.spice) on it
 at code 64, the fine path's zero, as mdll does: its bleed and code 64 sink 1.45 uA from FB at
