@@ -84,7 +84,7 @@ What the CI command's run measured (schematic unless named; "every corner" is tt
 | Specification row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | f_low / f_high / least overlap: tt -40 C 308.01 / 913.26 MHz / 90.69 %, tt 125 C 294.13 / 849.42 / 150.76, ss -40 C 263.02 / 858.68 / 57.29, ss 125 C 248.05 / 780.98 / 104.01, ff -40 C 358.45 / 966.00 / 107.02, ff 125 C 345.80 / 916.19 / 175.27 | schematic | **met** |
-| detector_offset (30 mismatch samples a corner) | at most 5 ps | worst 2.154 ps (tt), 3.350 (ss), 1.787 (ff) | schematic | **met** |
+| detector_offset (30 mismatch samples a corner, band 7, VDDR at the tuning path's DC level of DAC level 7) | at most 5 ps | worst 2.098 ps (tt), 3.416 (ss), 1.954 (ff) | schematic | **met** |
 | random_jitter, 10 kHz-40 MHz | at most 12 ps rms | 5.30 ps (ff 50 MHz); 2.48-4.48 elsewhere | model | **met** |
 | supply_jitter, 20 mVpp 100 kHz-50 MHz | at most 25 ps pp | 12.16 ps (ff 50 MHz); 5.32-9.88 elsewhere | model | **met** |
 | bandwidth | 0.3-0.9 MHz | 0.357 (ss 80) to 0.721 MHz (ff 50) | model | **met** |
@@ -93,7 +93,7 @@ What the CI command's run measured (schematic unless named; "every corner" is tt
 | lock_typical, lock, ref_spur, agreement, power | as the limits file | no CI figure: every loop run stopped at the bench's 45-minute bound (an error under the rows' open entries); met at every point in the development runs above | schematic | open |
 | random_jitter_stretch (8 ps, tt) | stretch | 4.48 ps (tt 50 MHz) | model | met (gates nothing) |
 | supply_jitter_stretch (12 ps) | stretch | 12.16 ps (ff 50 MHz), 1 point of 6 over 12 | model | missed (gates nothing) |
-| reg_dropout, reg_psrr, reg_load_step, reg_soft_start | printed | tt / ss: 38.66 / 34.38 mV, 42.96 / 40.69 dB, 22.837 / 32.723 mV, 4.415 / 5.318 us; ff: no value in this run (the staircase's operating point fell back to ngspice's transient op past the bench's bound, docs/failures/93); on a4a9693, which mends it, `signoff sim signoff/mdll.toml reg`: ff 55.78 mV, 42.69 dB, 16.894 mV, 3.523 us | schematic | printed (docs/regulator.md) |
+| reg_dropout, reg_psrr, reg_load_step, reg_soft_start (VCTRL from idac and lpf, the tuning path's) | printed | tt / ss / ff: 261.96 / 256.98 / 315.12 mV (the tuning path's dropout: idac's headroom), 38.19 / 36.14 / 38.82 dB, 23.011 / 33.541 / 16.986 mV, 4.683 / 5.729 / 3.700 us | schematic | printed (docs/regulator.md) |
 | flow_*; xro ring_fast, ring_slow | | bench flow and the drawn ring are not built | | open |
 
 Source of each figure: **schematic** (the transistor netlists of circuits/ with junction areas and

@@ -7,10 +7,12 @@ Every figure names its source and the run that made it. **Schematic**: the trans
 circuits/ with junction areas and the estimated wire loads of docs/architecture.md. **Model**: the
 phase-domain model (tandemrail/model.py, docs/model.md) fed by block measurements on the schematic
 at the same corner; its jitter figures are estimates (ngspice's devices are silent in transient).
-**RTL**: the logic in Icarus. Nothing here comes from an extracted layout: the ring is not drawn yet.
+**RTL**: the logic in Icarus. **Extracted layout**: the drawn ring xro (layout/xro.py), Magic's
+capacitance-only extraction; only the section "Drawn ring" comes from it (the other benches still
+simulate the schematic, with estimated wire loads where the layout now has its own).
 
-"The CI run" below is `bash .ci/run` on a clean clone of commit 6dbb6ff (2026-12-20, the 8-core
-development machine), the present design's, unless a section names another run.
+"The CI run" below is `bash .ci/run` on a clean clone of commit 9f5f376 (2026-12-21, the 8-core
+development machine, otherwise idle), the present design's, unless a section names another run.
 
 ## Tuning range (bench osc, schematic, the CI run)
 
@@ -37,14 +39,15 @@ step is about 5.7-9.0 mV a level, 1.0-1.75 % of frequency in the loop's calibrat
 ## Detector (bench detector, schematic, the CI run)
 
 The first flip-flop compares the ring pair with the reference pair at the multiplexer input
-through two tail-fed crossing comparators (circuits/saff.spice); band 7, VDDR 1.2 V; 30 mismatch
-samples a corner, untrimmed.
+through two tail-fed crossing comparators (circuits/saff.spice); band 7, VDDR at the tuning path's
+DC level of DAC level 7 (1.11 to 1.17 V over the corners, held by a bench source; 1.2 V in runs
+before f15fa39); 30 mismatch samples a corner, untrimmed.
 
 | Corner | Offset, magnitude, worst of 30 | Samples above 5 ps |
 |---|---|---|
-| tt | 2.154 ps | 0 of 30 |
-| ss | 3.350 ps | 0 of 30 |
-| ff | 1.787 ps | 0 of 30 |
+| tt | 2.098 ps | 0 of 30 |
+| ss | 3.416 ps | 0 of 30 |
+| ff | 1.954 ps | 0 of 30 |
 
 Without mismatch the threshold stays within 2 ps of its band-7, 1.2 V value at 1.2 and 1.35 V
 except at ss -40 C band 15 (3.1 to 4.2 ps off); at VDDR 1.0 V it moves by up to 4.72 ps; the tails
@@ -54,17 +57,20 @@ docs/runs/detector.md). bbpd draws about 1.24 mA (2.2 mW) at tt.
 ## Regulator
 
 The regulator's own section (dropout, PSRR curve, load step, soft start, recovery at every corner
-and both temperature ends) is docs/regulator.md. Bench reg, schematic: tt and ss from the CI run;
-ff from `signoff sim signoff/mdll.toml reg` on a4a9693 (in the CI run the ring staircase's
-operating point at ff -40 C fell back to ngspice's transient op and passed the bench's bound,
-docs/failures/93; a4a9693 holds the logic's latches there, and its tt and ss figures equal the CI
-run's):
+and both temperature ends) is docs/regulator.md. Bench reg, schematic, the CI run: the regulator
+with its VCTRL from the tuning path (idac at the DAC level nearest the ring's 640 MHz point, lpf,
+fdac at the fine path's zero), its load the ring's stand-in; so the dropout is the tuning path's
+(idac's cells run out of headroom first), and the PSRR the rail's path through idac, lpf and the
+regulator together:
 
 | Corner | Dropout | Least PSRR, 100 kHz-50 MHz | Load step 400 <-> 640 MHz ring | Soft start, EN to 90 % |
 |---|---|---|---|---|
-| tt 27 C | 38.66 mV | 42.96 dB | 22.837 mV | 4.415 us |
-| ss 125 C | 34.38 mV | 40.69 dB | 32.723 mV | 5.318 us |
-| ff -40 C | 55.78 mV | 42.69 dB | 16.894 mV | 3.523 us |
+| tt 27 C | 261.96 mV | 38.19 dB | 23.011 mV | 4.683 us |
+| ss 125 C | 256.98 mV | 36.14 dB | 33.541 mV | 5.729 us |
+| ff -40 C | 315.12 mV | 38.82 dB | 16.986 mV | 3.700 us |
+
+The regulator alone (VCTRL from a bench source, `signoff sim signoff/mdll.toml reg` on a4a9693):
+dropout 38.66 / 34.38 / 55.78 mV, least PSRR 42.96 / 40.69 / 42.69 dB at tt / ss / ff.
 
 ## Jitter, bandwidth and lock time (bench model: model estimates, the CI run)
 
