@@ -35,12 +35,13 @@ mdll_ctrl itself in the transistor loop (its gain trim, accumulator and lock det
 96e9fcf with every edge of the loop unchanged), and sel's window timed from the multiplexer's
 outputs (d1bdcc5, docs/failures/87). Two kinds of run stand behind its figures:
 
-- **The CI command's run** (`bash .ci/run` on a clean clone of 6dbb6ff beside ../shared, an empty
-  HOME, 2026-12-20 from 20:59, the 8-core development machine carrying one to three other
-  simulations): pytest 477 passed, `signoff lock` PASS, `signoff run signoff/mdll.toml` **SIGNOFF
-  OPEN** (spec: 10 of 20 items passed, the rest on the open list; faults 3 of 3 caught) and
-  `signoff run signoff/xro.toml` SIGNOFF OPEN (the ring is not drawn): 138.1 minutes of wall time,
-  541 CPU-minutes of user and system time.
+- **The CI command's run** (`bash .ci/run` on a clean clone of 9f5f376 beside ../shared, an empty
+  HOME, 2026-12-21 from 03:02, the 8-core development machine with no other work for most of it):
+  pytest 513 passed, `signoff lock` PASS, `signoff run signoff/mdll.toml` **SIGNOFF OPEN** (spec:
+  10 of 20 items passed, the rest on the open list; faults 3 of 3 caught) and `signoff run
+  signoff/xro.toml` **SIGNOFF OPEN** (drc, lvs, pex and the layout fault passed; ring_slow met,
+  ring_fast missed at three of six points and open): 135.1 minutes of wall time, 652 CPU-minutes
+  of user and system time.
 - **Development runs of bench loop** (`signoff sim` of a copy of signoff/mdll.toml whose loop
   bound is 300 minutes; docs/runs/loop.md runs 100-105), because a loop run takes 58 to 177
   minutes of simulator CPU on this machine under load and the bench's bound is 45 minutes: in the
@@ -94,10 +95,14 @@ What the CI command's run measured (schematic unless named; "every corner" is tt
 | random_jitter_stretch (8 ps, tt) | stretch | 4.48 ps (tt 50 MHz) | model | met (gates nothing) |
 | supply_jitter_stretch (12 ps) | stretch | 12.16 ps (ff 50 MHz), 1 point of 6 over 12 | model | missed (gates nothing) |
 | reg_dropout, reg_psrr, reg_load_step, reg_soft_start (VCTRL from idac and lpf, the tuning path's) | printed | tt / ss / ff: 261.96 / 256.98 / 315.12 mV (the tuning path's dropout: idac's headroom), 38.19 / 36.14 / 38.82 dB, 23.011 / 33.541 / 16.986 mV, 4.683 / 5.729 / 3.700 us | schematic | printed (docs/regulator.md) |
-| flow_*; xro ring_fast, ring_slow | | bench flow and the drawn ring are not built | | open |
+| xro ring_fast (band 0, 1.35 V; bench ring, signoff/xro.toml) | at least 640 MHz | 565.87 (tt -40 C), 658.18 (tt 125 C), 438.78 (ss -40 C), 543.07 (ss 125 C), 695.10 (ff -40 C), 774.01 MHz (ff 125 C): 0.430-0.461 of the bare schematic | extracted layout | open: missed at three points |
+| xro ring_slow (band 15, 1.0 V) | at most 400 MHz | 36.55 (ss -40 C) to 279.23 MHz (ff 125 C) | extracted layout | **met** |
+| flow_* | | bench flow is not built | | open |
 
-Source of each figure: **schematic** (the transistor netlists of circuits/ with junction areas and
-estimated wire loads; no block is drawn or extracted yet), **model** (the phase-domain model of
+Source of each figure: **extracted layout** (the drawn ring xro, layout/xro.py, Magic's
+capacitance-only extraction: rows ring_fast and ring_slow only), **schematic** (the transistor
+netlists of circuits/ with junction areas and estimated wire loads; the system rows still simulate
+the ring's schematic), **model** (the phase-domain model of
 tandemrail/model.py fed by block measurements on the schematic at the same corner: every jitter
 figure from it is an estimate), or **RTL** (the logic in Icarus around the model's plant). Every
 row not met, and every part not built, is on the open list signoff/pending, which says why.
@@ -105,8 +110,10 @@ row not met, and every part not built, is on the open list signoff/pending, whic
 Planted faults listed in signoff/mdll.toml, each a patch applied to a copy: the band search's
 comparison reversed (row logic_bench), one crossing comparator's mirror narrowed (row
 detector_offset), the post filter's second capacitor returned to VDD (row supply_jitter). In the
-CI command's run of 6dbb6ff all three were caught (1799 s): logic_bench 6 failures, supply_jitter
-192.49 ps at ff 50 MHz, detector_offset 29.635 ps at ss.
+CI command's run of 9f5f376 all three were caught (2032 s): logic_bench 6 failures, supply_jitter
+192.49 ps at ff 50 MHz, detector_offset 32.158 ps at ss (all 90 samples over 5 ps). In
+signoff/xro.toml the layout fault (the feedback wire's via into the multiplexer left out) was
+caught by the lvs check.
 
 Other plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc,
 docs/runs/osc.md), docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (phase noise
@@ -126,14 +133,16 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
     bash .ci/run           # the tests: installs what is used, then `make test` (pytest, then
                            # `signoff run` whole on every configuration in signoff/)
 
-`make test` is the test command that CI runs. CI time: the CI command's run of 6dbb6ff on the 8-core
-development machine (one to three other simulations beside it) took 138.1 minutes of wall time
-and 541 CPU-minutes (user and system): bench osc 25 to 55 CPU-minutes a point (ff -40 C the
-longest), bench detector some 35 s a sample, bench model 4.5 to 7 minutes of wall time a point, the six loop runs
-45 minutes each up to their bound, the faults 30 minutes. On two cores that is some 270 minutes,
-over CI's 120; the earlier design's run of 3fb847b took 66.7 minutes and 335 CPU-minutes. No
-two-core run was made (signoff/pending, ci-time-2-cores). A whole loop run to its figures takes 58
-to 177 CPU-minutes on this machine under load (docs/runs/loop.md runs 100-105).
+`make test` is the test command that CI runs. CI time: the CI command's run of 9f5f376 on the 8-core
+development machine took 135.1 minutes of wall time and 652 CPU-minutes (user and system): bench
+osc 25 to 55 CPU-minutes a point (ff -40 C 3272 s, the longest), the six loop runs 45 minutes each
+up to their bound, the faults 34 minutes of wall time, signoff/xro.toml 17 minutes (bench ring 3
+to 12 CPU-minutes a point on the extracted ring). On two cores that is some 330 minutes, over CI's
+120; the run of 6dbb6ff took 138.1 minutes and 541 CPU-minutes, the earlier design's of 3fb847b
+66.7 and 335. No two-core run was made (signoff/pending, ci-time-2-cores). A whole loop run to its
+figures takes 58 to 177 CPU-minutes on this machine under load (docs/runs/loop.md runs 100-105),
+and a loop already locked at its release would still need 114 closed-loop cycles (docs/runs/loop.md,
+'The CPU of a loop run').
 
 ## Sign-off
 

@@ -155,7 +155,30 @@ in bench model's block measurements, docs/runs/model.md run 19). With fdac the r
 PSRR is 0.2-0.4 dB lower and its dropout 1.5-2.5 mV larger (bench reg, docs/regulator.md). The
 register FINE is programmed for the reference: 3 / 3 / 120 (reset) from 65 MHz, 2 / 2 / 144 below.
 
+## Drawn ring (bench ring, extracted layout, the CI run)
+
+xro drawn by layout/xro.py (622.30 x 158.20 um; Magic drc(full) 0, the kit's KLayout deck 0,
+LVS match in `signoff run signoff/xro.toml`, docs/layout.md), alone on its capacitance-only
+extraction with the MDLL's loads (outbuf, bbpd, the DIV buffer), MODE = 0, VDDR held by a bench
+source. Rows ring_fast (band 0, 1.35 V, at least 640 MHz) and ring_slow (band 15, 1.0 V, at most
+400 MHz); the ratio is the extracted frequency over the bare schematic's (circuits/ without the
+estimated wire loads, docs/runs/ring.md):
+
+| Point | Band 0, 1.35 V | Ratio | Band 15, 1.0 V | Ratio |
+|---|---|---|---|---|
+| tt, -40 C | 565.87 MHz (missed) | 0.433 | 74.97 MHz | 0.679 |
+| tt, 125 C | 658.18 MHz | 0.458 | 209.91 MHz | 0.695 |
+| ss, -40 C | 438.78 MHz (missed) | 0.430 | 36.55 MHz | 0.701 |
+| ss, 125 C | 543.07 MHz (missed) | 0.455 | 151.22 MHz | 0.718 |
+| ff, -40 C | 695.10 MHz | 0.436 | 134.47 MHz | 0.656 |
+| ff, 125 C | 774.01 MHz | 0.461 | 279.23 MHz | 0.672 |
+
+The drawn ring's wiring (54 to 90 fF a ring node against the schematic's estimate of 4.4 to 5 fF)
+costs over half of band 0's speed: ring_fast is missed at three points (signoff/pending). The
+system rows above (range, detector, jitter, loop) are still the schematic's: the extracted ring is
+not yet put back into benches osc, detector, model and loop.
+
 ## Not in this datasheet yet
 
-The 200-sample mismatch run and the finer ripple sweep (make targets not written); the drawn ring's
-extracted figures. Each is on the open list, signoff/pending.
+The 200-sample mismatch run and the finer ripple sweep (make targets not written); the system rows
+on the extracted ring. Each is on the open list, signoff/pending.

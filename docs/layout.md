@@ -68,7 +68,7 @@ the commit of layout/xro.py it was drawn from.
 | each leaf: dcell, bank, mux, refbuf, sel, div8 | `python3 layout/check.py build/layout/LEAF.gds LEAF RUN` | Magic drc(full) 0, KLayout deck (feol, beol, offgrid) 0, netgen match against its own subcircuit of build/lvs/xro.spice |
 | the cell | `python3 layout/check.py build/gds/xro.gds xro RUN` | Magic 0, KLayout 0, netgen match (706 transistor fingers and 72 MIMs, 416 devices after parallel merging, 194 nets) |
 | tests | `python3 -m pytest -q tests` | 482 passed |
-| sign-off | `signoff run signoff/xro.toml` | drc, lvs, pex, faults PASS; spec OPEN (ring_fast, ring_slow wait for bench ring) |
+| sign-off | `signoff run signoff/xro.toml` (on 7e5be60 and in the CI command's run of 9f5f376) | drc, lvs, pex, faults PASS; spec OPEN: ring_slow met, ring_fast missed at tt -40 C, ss -40 C and ss 125 C (docs/runs/ring.md) |
 
 Area: 622.3 x 158.2 um = 9.84e4 um2 (signoff's figure xro.area_um2; 600.2 x 152.4 um = 9.14e4
 um2 before the loops were folded, docs/failures/94).

@@ -165,3 +165,31 @@ dominate the nodes): the floorplan's 56 to 117 fF of wiring a ring node (docs/la
 costs the speed. The run ended SIGNOFF FAIL only because three rows of signoff/pending
 (ring_slow, ring_fast/schematic, ring_slow/schematic) had nothing failing under them; they were
 removed, and ring_fast stays open with these figures.
+
+## 2026-12-21, the refolded floorplan (eb480fa), extracted
+
+`signoff run signoff/xro.toml` on 7e5be60 (layout/xro.py as eb480fa: the loops folded over the
+two rows, 622.30 x 158.20 um; the benches' files as 9f5f376, which the CI command ran), 18.4
+minutes of wall time, 65.1 CPU-minutes, the CI command's faults running beside it: drc, lvs, pex,
+lock and faults PASS, SIGNOFF OPEN (ring_fast open).
+
+| point | f_fast_mhz (band 0, 1.35 V) | against the bare schematic | f_slow_mhz (band 15, 1.0 V) | against the bare schematic | CPU (fast / slow) |
+|---|---|---|---|---|---|
+| tt -40 C | 565.87 | 0.433 | 74.97 | 0.679 | 276 / 707 s (2 decks) |
+| tt 125 C | 658.18 | 0.458 | 209.91 | 0.695 | 258 / 206 s |
+| ss -40 C | 438.78 | 0.430 | 36.55 | 0.701 | 252 / 737 s (2 decks) |
+| ss 125 C | 543.07 | 0.455 | 151.22 | 0.718 | 248 / 169 s |
+| ff -40 C | 695.10 | 0.436 | 134.47 | 0.656 | 286 / 226 s |
+| ff 125 C | 774.01 | 0.461 | 279.23 | 0.672 | 263 / 210 s |
+
+ring_fast is met at tt 125 C, ff -40 C and ff 125 C and missed at tt -40 C, ss -40 C and ss 125
+C (least 438.78 MHz against at least 640); ring_slow is met at every point (at most 279.23 MHz
+against 400). Against the first floorplan (b0a1875, above) band 0 runs 1.10 to 1.11 times faster.
+To meet ring_fast at ss -40 C the drawn ring must keep 0.63 of the bare schematic where it keeps
+0.43: about 55 fF of each ring node's 54 to 90 fF of wiring lies inside the leaves
+(docs/layout.md), which is where the next attempt goes.
+
+The CI command's run of 9f5f376 (`bash .ci/run` on a clean clone, signoff/xro.toml from 04:59 to
+05:17, 17.3 minutes of wall time) printed the same twelve figures to the last digit: SIGNOFF OPEN,
+ring_fast "438.78 MHz (at least 640) at ss temp=-40 vddr=1.35; 6 values from 438.78 to 774.01, 3
+outside", the layout fault caught by lvs.
