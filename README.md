@@ -33,7 +33,9 @@ still goes through the slow filter.
 **The present design**: the idac's dump on a node of its own, the fine path (fdac, rtl/fine.sv),
 mdll_ctrl itself in the transistor loop (its gain trim, accumulator and lock detector pipelined in
 96e9fcf with every edge of the loop unchanged), and sel's window timed from the multiplexer's
-outputs (d1bdcc5, docs/failures/87). Two kinds of run stand behind its figures:
+outputs (d1bdcc5, docs/failures/87). The ring xro is drawn (layout/xro.py, docs/layout.md,
+docs/plots/xro_layout.png), clean in DRC and LVS, and judged on its extraction by bench ring; the
+system rows still simulate its schematic. Two kinds of run stand behind its figures:
 
 - **The CI command's run** (`bash .ci/run` on a clean clone of 9f5f376 beside ../shared, an empty
   HOME, 2026-12-21 from 03:02, the 8-core development machine with no other work for most of it):
