@@ -11,18 +11,24 @@ import argparse
 import os
 import re
 import subprocess
+import sys
 import xml.etree.ElementTree as ET
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-TECH = os.path.join(PDK, "sky130A", "libs.tech")
-MAGICRC = os.path.join(TECH, "magic", "sky130A.magicrc")
+sys.path.insert(0, ROOT)
+from tandemrail.spice import pdk_root  # noqa: E402  ($PDK_ROOT/sky130A, or an error)
+
+
+def tech(*parts: str) -> str:
+    """A file of the kit's libs.tech under $PDK_ROOT/sky130A."""
+    return str(pdk_root().joinpath("libs.tech", *parts))
 
 
 def magic(run, script, log):
     with open(os.path.join(run, log + ".tcl"), "w") as f:
         f.write(script)
-    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, log + ".tcl"],
+    rc = tech("magic", "sky130A.magicrc")
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, log + ".tcl"],
                        cwd=run, capture_output=True, text=True)
     with open(os.path.join(run, log + ".log"), "w") as f:
         f.write(r.stdout + r.stderr)
@@ -51,7 +57,7 @@ quit -noprompt
 
 def klayout_drc(gds, cell, run):
     rep = os.path.join(run, "klayout.lyrdb")
-    r = subprocess.run(["klayout", "-b", "-r", os.path.join(TECH, "klayout", "drc", "sky130A_mr.drc"),
+    r = subprocess.run(["klayout", "-b", "-r", tech("klayout", "drc", "sky130A_mr.drc"),
                         "-rd", "input=" + os.path.abspath(gds), "-rd", "top_cell=" + cell,
                         "-rd", "report=" + rep, "-rd", "feol=1", "-rd", "beol=1",
                         "-rd", "offgrid=1", "-rd", "thr=1"], cwd=run, capture_output=True,
@@ -91,7 +97,7 @@ quit -noprompt
     open(lay, "w").write(txt)
     r = subprocess.run(["netgen", "-batch", "lvs", "%s %s" % (lay, cell),
                         "%s %s" % (os.path.abspath(schematic), cell),
-                        os.path.join(TECH, "netgen", "sky130A_setup.tcl"),
+                        tech("netgen", "sky130A_setup.tcl"),
                         os.path.join(run, "netgen.out")], cwd=run, capture_output=True, text=True)
     with open(os.path.join(run, "netgen.log"), "w") as f:
         f.write(r.stdout + r.stderr)

@@ -38,8 +38,8 @@ import sys
 import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
-MAGICRC = os.path.join(PDK, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+sys.path.insert(0, ROOT)
+from tandemrail.spice import pdk_root  # noqa: E402  ($PDK_ROOT/sky130A, or an error)
 
 # GDS layers (layer, datatype)
 LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), \
@@ -140,7 +140,8 @@ def make_devices(keys, workdir):
     tcl.append("quit -noprompt")
     with open(os.path.join(workdir, "gen.tcl"), "w") as f:
         f.write("\n".join(tcl) + "\n")
-    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "gen.tcl"],
+    magicrc = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
+    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "gen.tcl"],
                        cwd=workdir, capture_output=True, text=True)
     devs = {}
     for key in keys:

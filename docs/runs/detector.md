@@ -448,8 +448,8 @@ with the saff of 0b73ef7, mc/v5c_C): tt 0.037 to 2.165 ps, ss 0.102 to 3.334 ps,
 ## The tuning path's VDDR on main (commit f15fa39), 2026-12-21
 
 The change above applied on main as commit f15fa39. Command: `signoff sim signoff/mdll.toml
-detector --corner C -j 1 --out /work/runs/h_neigh2/det_C` for C = ss, tt, ff, 30 mismatch samples
-each, on a copy of f15fa39's files (/work/runs/h_neigh2/tree_a), two other simulations of this
+detector --corner C -j 1 --out build/dev/runs/h_neigh2/det_C` for C = ss, tt, ff, 30 mismatch samples
+each, on a copy of f15fa39's files (build/dev/runs/h_neigh2/tree_a), two other simulations of this
 campaign and two to four of other work beside it on the 8-core machine; schematic with estimated
 wire loads. CPU is user + system of the whole command (`/usr/bin/time -v`); a sample's wall time
 is from the run's own records (the samples run one after another).
@@ -469,7 +469,7 @@ and +0.17 at ff.
 
 **The regulator's A/B with mismatch, after 8183b4d** (the regulated deck's tuning-path instances
 after the detector's, so the detector's devices draw the same mismatch in both decks): `python3
-benches/detector.py --corner tt --level 7 --regulated --seed 3 --run /work/runs/h_neigh2/ab_det`,
+benches/detector.py --corner tt --level 7 --regulated --seed 3 --run build/dev/runs/h_neigh2/ab_det`,
 then `... --corner tt --vddr 1.1577 --seed 3` at the VDDR that the regulated deck printed (copy of
 f15fa39, development runs with signoff's simulator settings, one simulation beside bench
 detector's ff run):
@@ -486,12 +486,12 @@ moves the threshold by less than the bracket, at 2.2 to 3.6 times the CPU: the b
 of the bisection's deck.
 
 On 6efcab8 (`signoff sim signoff/mdll.toml reg detector model --corner ff -j 3 --out
-/work/runs/h_neigh2/confirm_ff`, samples three at a time) ff gave 0.002 to 1.954 ps again, 47 to
+build/dev/runs/h_neigh2/confirm_ff`, samples three at a time) ff gave 0.002 to 1.954 ps again, 47 to
 64 s of wall time a sample. The longest sample of this bench on record is 71 s (the bd76879 run at ff, bisection 65.9 s,
 with signoff's work); its bound in signoff/mdll.toml, 2.5 minutes, is about twice that.
 
 The planted fault detector_comparator_mirror_narrow (tests/faults/, listed in signoff/mdll.toml)
 on the tuning path's VDDR: `signoff sim signoff/mdll.toml detector --corner ss --samples 2 -j 1
---out /work/runs/h_neigh2/fault_det_ss` on a copy of f15fa39 with the patch applied: 29.43 ps
+--out build/dev/runs/h_neigh2/fault_det_ss` on a copy of f15fa39 with the patch applied: 29.43 ps
 (sample 1, VDDR 1.1183 V) and 26.152 ps (sample 2), the row missed as it must be (29.635 ps at ss
 in the CI command's run of 6dbb6ff, VDDR 1.2 V); 42 and 44 s of wall time a sample.

@@ -584,8 +584,8 @@ come from this change. The four points ss 50, ss 80, ff 50 and ff 80 were not ru
 
 The change of run 21 (the soft start in its tuning path, the ring's load printed) applied on main
 as commit f15fa39. Command: `signoff sim signoff/mdll.toml model --corner C -j 1 --out
-/work/runs/h_neigh2/model_C` for C = ff, ss, tt, both references of each (the rows' at), on a copy
-of f15fa39's files (/work/runs/h_neigh2/tree_a), two other simulations of this campaign and two to
+build/dev/runs/h_neigh2/model_C` for C = ff, ss, tt, both references of each (the rows' at), on a copy
+of f15fa39's files (build/dev/runs/h_neigh2/tree_a), two other simulations of this campaign and two to
 four of other work beside it on the 8-core machine. Schematic; every figure a model estimate. Wall
 time a point from the run's own records; CPU is user + system of the whole command (both points,
 `/usr/bin/time -v`).
@@ -608,7 +608,7 @@ printed digits) and, at tt, run 21. The soft start in its tuning path (3.68 to 5
 under the sequencer's 512-cycle wait (6.4 us at 80 MHz, 10.24 us at 50 MHz) at every corner, so
 lock_us does not move; at ss 80 MHz the margin is 0.62 us (the regulator alone from a bench VCTRL
 gave 5.32 us there). On 6efcab8 (`signoff sim signoff/mdll.toml reg detector model --corner ff -j 3
---out /work/runs/h_neigh2/confirm_ff`, the three benches three simulations at a time) the ff points
+--out build/dev/runs/h_neigh2/confirm_ff`, the three benches three simulations at a time) the ff points
 gave the same figures to the digit in 7:14 (80 MHz) and 8:23 (50 MHz) of wall time. Bench model's
 bound in signoff/mdll.toml, 17 minutes, is about twice that longest point on record.
 
@@ -626,7 +626,7 @@ same ring and band on a bench VDDR, two steps of 20 ns settling and 60 floor cyc
 A's mean VDDR, and at the tuning path's VDDR at that level with the stand-in (bench model's
 tuning_dc2 of run 22). The points are bench model's 80 MHz operating bands with the preset level
 rounded. Command: `python3 ringab.py TREE POINT_DIR RUN_DIR CORNER VDD BAND LEVEL V_STANDIN
-640e6` (a development script, not part of the project: /work/runs/h_neigh2/ringab/ringab.py,
+640e6` (a development script, not part of the project: build/dev/runs/h_neigh2/ringab/ringab.py,
 which imports the tree's tandemrail), on the copy of f15fa39 and the header, leaf netlist and
 simulator settings of run 22's point folders, one simulation of it beside one to two others of
 this campaign; schematic.

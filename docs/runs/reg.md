@@ -104,8 +104,8 @@ signoff's settings (build/dev/runs/h_neigh/dbg). All on the schematic with estim
 
 Runs 40-42 are of this change applied on main (commit f15fa39: main's a4a9693, the logic's
 latches held at the staircase's operating point, is in it). Command `signoff sim
-signoff/mdll.toml reg --corner C -j 1 --out /work/runs/h_neigh2/reg_C` on a copy of f15fa39's
-files (/work/runs/h_neigh2/tree_a), two other simulations of this campaign and two to four of
+signoff/mdll.toml reg --corner C -j 1 --out build/dev/runs/h_neigh2/reg_C` on a copy of f15fa39's
+files (build/dev/runs/h_neigh2/tree_a), two other simulations of this campaign and two to four of
 other work beside it on the 8-core machine; schematic with estimated wire loads; CPU is user + system
 of the whole command (`/usr/bin/time -v`), wall time from the same.
 
@@ -114,7 +114,7 @@ of the whole command (`/usr/bin/time -v`), wall time from the same.
 | 40 | 2026-12-21 | f15fa39 | tt 27 C | level 5: 1.1341 V, 1.1386 V (1.1403 V; band 3 at 637.1 MHz there) | 261.96 mV | 38.19 dB at 323 kHz | 23.011 mV | 4.683 us | 61.0 / 61.3 ns | 8:48, 8.8 CPU-minutes (ring_iv about 3 minutes, the dropout sweep about 4.7) |
 | 41 | 2026-12-21 | f15fa39 | ss 125 C | level 14, the top: 1.1664 V, 1.1726 V (1.1897 V; band 3 at 619.4 MHz there) | 256.98 mV | 36.14 dB at 100 kHz | 33.541 mV | 5.729 us | 80.7 / 81.2 ns | 4:03, 4.1 CPU-minutes |
 | 42 | 2026-12-21 | f15fa39 | ff -40 C | level 1: 1.1114 V, 1.1153 V (1.1148 V; band 3 at 641.0 MHz there) | 315.12 mV | 38.82 dB at 459 kHz | 16.986 mV | 3.700 us | 47.6 / 47.8 ns | 7:13, 7.2 CPU-minutes (ring_iv 2 minutes of wall time, the dropout sweep 4.3) |
-| 43 | 2026-12-21 | 6efcab8 (copy /work/runs/h_neigh2/tree_b) | ff -40 C, `signoff sim signoff/mdll.toml reg detector model --corner ff -j 3 --out /work/runs/h_neigh2/confirm_ff` (the three benches three simulations at a time) | as run 42 | 315.12 mV | 38.82 dB | 16.986 mV | 3.700 us | as run 42 | 13:12 (ring_iv 3:40, the dropout sweep 7:48; 54 CPU-minutes for the whole command, 30 detector samples and two model points with it) |
+| 43 | 2026-12-21 | 6efcab8 (copy build/dev/runs/h_neigh2/tree_b) | ff -40 C, `signoff sim signoff/mdll.toml reg detector model --corner ff -j 3 --out build/dev/runs/h_neigh2/confirm_ff` (the three benches three simulations at a time) | as run 42 | 315.12 mV | 38.82 dB | 16.986 mV | 3.700 us | as run 42 | 13:12 (ring_iv 3:40, the dropout sweep 7:48; 54 CPU-minutes for the whole command, 30 detector samples and two model points with it) |
 
 Runs 40 and 41 give runs 39 and 38 to the digit. Run 42 is the first ff figure of bench reg with
 VCTRL from the tuning path: its ring staircase (ring_iv at ff 1.89 V -40 C), which had been stopped
