@@ -161,19 +161,7 @@ def missing_subckts(text: str, top: str = DUT) -> list[str]:
     return sorted(missing)
 
 
-WIRE_LOAD = re.compile(r"^\s*c(cw|w)_\S*\s", re.I)
-
-
-def drop_wire_loads(text: str) -> tuple[str, int]:
-    """A netlist's text without its estimated wire-load capacitors (element lines named Ccw_* or
-    cw_*, the leaves' stand-ins for the layout's wires) and the number of lines dropped."""
-    keep, n = [], 0
-    for ln in text.splitlines():
-        if WIRE_LOAD.match(ln):
-            n += 1
-            continue
-        keep.append(ln)
-    return "\n".join(keep) + "\n", n
+drop_wire_loads = spice.drop_wire_loads   # the bare schematic: the LVS schematic's rule
 
 
 def loads_text(netlist_text: str, folder: Path = spice.CIRCUITS) -> str:

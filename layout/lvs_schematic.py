@@ -10,12 +10,13 @@ be drawn).
 """
 import argparse
 import os
-import re
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from tandemrail.spice import drop_wire_loads  # noqa: E402  (the rule bench ring's --bare uses)
 # xro and every leaf it instantiates, children before parents.
 FILES = ["bank", "dcell", "mux", "refbuf", "sel", "div8", "xro"]
-WIRE_LOAD = re.compile(r"^\s*c?cw_", re.IGNORECASE)
 
 
 def main():
@@ -29,12 +30,9 @@ def main():
     dropped = 0
     for name in FILES:
         with open(os.path.join(ROOT, "circuits", name + ".spice")) as f:
-            for line in f:
-                if WIRE_LOAD.match(line):
-                    dropped += 1
-                    continue
-                lines.append(line.rstrip("\n"))
-        lines.append("")
+            text, n = drop_wire_loads(f.read())
+        dropped += n
+        lines += text.splitlines() + [""]
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     with open(args.out, "w") as f:
         f.write("\n".join(lines) + "\n")

@@ -28,6 +28,22 @@ LEAVES = ["bias", "idac", "lpf", "ldo", "fdac", "refbuf", "mux", "dcell", "bank"
 PARENTS = ["xro", "bbpd", "mdll"]
 
 
+WIRE_LOAD = re.compile(r"^\s*c(cw|w)_\S*\s", re.I)
+
+
+def drop_wire_loads(text: str) -> tuple[str, int]:
+    """A netlist's text without its estimated wire-load capacitors (element lines named Ccw_* or
+    cw_*, the leaves' stand-ins for the layout's wires) and the number of lines dropped: the bare
+    schematic of bench ring's --bare and the drawn cell's LVS schematic (layout/lvs_schematic.py)."""
+    keep, n = [], 0
+    for ln in text.splitlines():
+        if WIRE_LOAD.match(ln):
+            n += 1
+            continue
+        keep.append(ln)
+    return "\n".join(keep) + "\n", n
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
