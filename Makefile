@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables test pytest signoff typical loop-tt plots clean layout layout-plot
+.PHONY: all setup tables test pytest signoff typical loop loop-tt plots clean layout layout-plot
 
 all: tables
 
@@ -29,34 +29,48 @@ layout:
 layout-plot: layout
 	$(PYTHON) layout/plot.py
 
-# The test command: pytest, then signoff run, whole, on every configuration in signoff/.
+# The test command: pytest, then signoff run, whole, on every configuration in signoff/. The
+# configurations run side by side (signoff/xro.toml's bench ring takes cores that signoff/mdll.toml's
+# faults, at two workers each, leave idle); each one's output is printed when it ends.
 test: pytest signoff
+
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))
 
 signoff: layout | build
 	@echo "== signoff/pending (open items)"; cat signoff/pending
-	@set -e; for c in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$c"; \
-	  $(SIGNOFF) run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
-	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-run-%: | build
+	@echo "== $(SIGNOFF) run signoff/$*.toml"
+	@start=$$(date +%s); $(SIGNOFF) run signoff/$*.toml > build/signoff-$*.log 2>&1; \
+	  cat build/signoff-$*.log; echo "(signoff/$*.toml: $$(( $$(date +%s) - start )) s of wall time)"; \
+	  tail -n 1 build/signoff-$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # Main job: every bench at the typical corner (the ring's range at both temperature ends, the
-# detector, the regulator, the model at 80 MHz, the logic's bench, the closed loop at 640 MHz out),
-# each printing its figures; a bench whose row is missed does not stop the others.
-TYPICAL := osc:temp=-40 osc:temp=125 detector: reg: model:fref_mhz=80 rtl: loop:fref_mhz=80
+# detector, the regulator, the model at 80 MHz, the logic's bench, the closed loop at 640 MHz out
+# from long/loop.toml), each printing its figures; a bench whose row is missed does not stop the
+# others.
+TYPICAL := signoff/mdll.toml:osc:temp=-40 signoff/mdll.toml:osc:temp=125 signoff/mdll.toml:detector: \
+           signoff/mdll.toml:reg: signoff/mdll.toml:model:fref_mhz=80 signoff/mdll.toml:rtl: \
+           long/loop.toml:loop:fref_mhz=80
 typical: | build
 	@for b in $(TYPICAL); do \
-	  name=$${b%%:*}; at=$${b#*:}; \
-	  echo "== $(SIGNOFF) sim signoff/mdll.toml $$name --corner tt $${at:+--at $$at}"; \
-	  $(SIGNOFF) sim signoff/mdll.toml $$name --corner tt $${at:+--at $$at} \
+	  cfg=$${b%%:*}; rest=$${b#*:}; name=$${rest%%:*}; at=$${rest#*:}; \
+	  echo "== $(SIGNOFF) sim $$cfg $$name --corner tt $${at:+--at $$at}"; \
+	  $(SIGNOFF) sim $$cfg $$name --corner tt $${at:+--at $$at} \
 	    --out build/typical/$$name$${at:+_$${at%%=*}_$${at#*=}} || true; \
 	done
 
-# The closed loop on transistors at the typical corner, 640 MHz out, with its lock-transient plot
-# in docs/plots/.
+# The closed loop on transistors at its six points (tt, ss and ff at 50 and 80 MHz), outside CI
+# (long/loop.toml): some 1 to 3 hours of simulator CPU a point, six points side by side. Its figures
+# print at the end and stay in build/loop/ (spec/table.md); docs/runs/loop.md records the runs.
+loop: | build
+	$(SIGNOFF) sim long/loop.toml loop -j 6 --out build/loop
+
+# The closed loop at the typical corner, 640 MHz out, with its lock-transient plot in docs/plots/.
 loop-tt:
-	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt --at fref_mhz=80
-	$(PYTHON) -m tandemrail.plots build/signoff/mdll.sim.loop/spec/loop/tt_fref_mhz_80.0 docs/plots
+	$(SIGNOFF) sim long/loop.toml loop --corner tt --at fref_mhz=80 --out build/loop-tt
+	$(PYTHON) -m tandemrail.plots build/loop-tt/spec/loop/tt_fref_mhz_80.0 docs/plots
 
 clean:
 	rm -rf build

@@ -144,5 +144,11 @@ iteration, simulator.md), with the calibration (some 50 CPU-minutes there) on to
 ring and its select logic as transistors in ngspice, a loop run at ff 50 MHz cannot come near 20
 CPU-minutes by shorter decks alone: it needs a cheaper time point (fewer devices switching every
 step, or a simulator that evaluates fewer of them), not fewer cycles. Until then the loop rows'
-figures are the development runs', and the CI command's loop runs stop at their bound
-(signoff/pending ci-time-2-cores).
+figures are the development runs'.
+
+Since the CI command's run of 9f5f376, whose loop runs all stopped at their 45-minute bound, bench
+loop is no longer listed in signoff/mdll.toml: the configuration long/loop.toml includes
+signoff/mdll.toml and adds the bench with a bound of 360 minutes (twice the longest run, 176.7
+CPU-minutes at ff 50 MHz), and `make loop` runs it at the six points (`signoff sim long/loop.toml
+loop -j 6 --out build/loop`). In the CI command's run signoff finds no bench for the loop rows and
+fails them, on their open entries (signoff/pending ci-time-2-cores).
