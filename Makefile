@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables test pytest signoff typical loop loop-tt plots clean layout layout-plot
+.PHONY: all setup tables test pytest signoff typical loop loop-tt ripple plots clean layout layout-plot
 
 all: tables
 
@@ -71,6 +71,14 @@ loop: | build
 loop-tt:
 	$(SIGNOFF) sim long/loop.toml loop --corner tt --at fref_mhz=80 --out build/loop-tt
 	$(PYTHON) -m tandemrail.plots build/loop-tt/spec/loop/tt_fref_mhz_80.0 docs/plots
+
+# The finer supply-ripple sweep, outside CI: bench model at its six points (some 5 to 7 minutes of
+# simulator CPU a point, side by side), then the model again from each point's record at 20 ripple
+# frequencies a decade (benches/ripple.py): the worst point of each, a plot in docs/plots/ and the
+# sweep in build/ripple/ripple.csv. docs/runs/ripple.md records the runs.
+ripple: | build
+	$(SIGNOFF) sim signoff/mdll.toml model -j 6 --out build/ripple
+	$(PYTHON) benches/ripple.py build/ripple docs/plots/supply_ripple.png
 
 clean:
 	rm -rf build

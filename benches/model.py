@@ -227,8 +227,9 @@ def fine_fields(pkg: dict, fref_hz: float) -> tuple[int, int, int]:
 
 
 def _figures(loop: m.Loop, f, vco: dict, sigma_w: float, fref: float, f_out: float,
-             kv: float, ac, s_buf: float, s_ref: float) -> dict:
-    """rj (with its sources), bandwidth and the supply sweep of one loop."""
+             kv: float, ac, s_buf: float, s_ref: float, fm_hz=None) -> dict:
+    """rj (with its sources), bandwidth and the supply sweep of one loop (at the ripple
+    frequencies fm_hz, or the model's own sweep, tandemrail.model.SUPPLY_F)."""
     vco_total = sum(vco.values())
     det_psd = m.detector_tie_psd(sigma_w, fref)
     sigma_e = m.detector_sigma(f, vco_total, sigma_w, loop)
@@ -238,13 +239,16 @@ def _figures(loop: m.Loop, f, vco: dict, sigma_w: float, fref: float, f_out: flo
     rj = jitter.integrated_jitter(f, ldb, RJ_BAND[0], RJ_BAND[1], f_out)
     by_source = {k: jitter.integrated_jitter(f, m.l_dbc(v, f_out), *RJ_BAND, f_out)
                  for k, v in out.items()}
-    sweep = m.supply_dj(loop, kv, ac.f_hz, ac.supply, buf_s_per_v=s_buf, ref_s_per_v=s_ref)
+    sweep = m.supply_dj(loop, kv, ac.f_hz, ac.supply, fm_hz=fm_hz, buf_s_per_v=s_buf,
+                        ref_s_per_v=s_ref)
     return {"sigma_e_s": sigma_e, "out": out, "ldb": ldb, "rj_s": rj, "by_source": by_source,
             "bw_hz": loop.bandwidth_hz(), "sweep": sweep,
             "dj_s": max(pp for _, pp in sweep)}
 
 
-def run_model(meas: dict, fref: float) -> dict:
+def run_model(meas: dict, fref: float, fm_hz=None) -> dict:
+    """The model from the measured inputs; fm_hz, where given, are the supply sweep's ripple
+    frequencies (benches/ripple.py), else the model's own (tandemrail.model.SUPPLY_F)."""
     pkg, table, band = meas["pkg"], meas["table"], meas["band"]
     f_out = 8 * fref
     f = F_MODEL
@@ -285,12 +289,12 @@ def run_model(meas: dict, fref: float) -> dict:
     loop = m.Loop(fref, gt["k"], kdco_count, 1e-12, latency=3, tune_f_hz=ac.f_hz,
                   tune_h=h_tune, fine_s1=s1, fine_s2=s2, fine_gain=g_fine,
                   fine_hz_per_code=k_fine, fine_f_hz=ac.f_hz, fine_h=h_fine)
-    fig = _figures(loop, f, vco, sigma_w, fref, f_out, kv, ac, s_buf, s_ref)
-    sweep_tune = m.supply_dj(loop, kv, ac.f_hz, ac.supply)     # the tuning path alone (printed)
+    fig = _figures(loop, f, vco, sigma_w, fref, f_out, kv, ac, s_buf, s_ref, fm_hz)
+    sweep_tune = m.supply_dj(loop, kv, ac.f_hz, ac.supply, fm_hz=fm_hz)   # tuning path alone
     # the same blocks with the fine path off (the loop of the model before it; printed)
     loop_off = m.Loop(fref, gt["k"], kdco_count, 1e-12, latency=3, tune_f_hz=ac.f_hz,
                       tune_h=h_tune)
-    fig_off = _figures(loop_off, f, vco_off, sigma_w, fref, f_out, kv, ac, s_buf, s_ref)
+    fig_off = _figures(loop_off, f, vco_off, sigma_w, fref, f_out, kv, ac, s_buf, s_ref, fm_hz)
     # the plant's detector noise: the ring-side sources' one-cycle accumulation (before the
     # loop, which the plant closes itself) folded into 0..fref/2, plus the detector's own
     vco_total = sum(vco.values())
