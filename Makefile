@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables test pytest signoff typical loop loop-tt ripple plots clean layout layout-plot
+.PHONY: all setup tables test pytest signoff typical loop loop-tt ripple mismatch plots clean layout layout-plot
 
 all: tables
 
@@ -79,6 +79,13 @@ loop-tt:
 ripple: | build
 	$(SIGNOFF) sim signoff/mdll.toml model -j 6 --out build/ripple
 	$(PYTHON) benches/ripple.py build/ripple docs/plots/supply_ripple.png
+
+# The detector's offset over 200 mismatch samples at tt, ss and ff, outside CI (row detector_offset
+# holds 30): bench detector with --samples 200 on every core, then the mean, sigma and worst of each
+# corner (benches/mismatch.py; build/mismatch/mismatch.csv). docs/runs/mismatch.md records the runs.
+mismatch: | build
+	$(SIGNOFF) sim signoff/mdll.toml detector --samples 200 -j $$(nproc) --out build/mismatch
+	$(PYTHON) benches/mismatch.py build/mismatch
 
 clean:
 	rm -rf build
