@@ -119,8 +119,8 @@ caught by the lvs check.
 
 Other plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc,
 docs/runs/osc.md), docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (phase noise
-by source, model), docs/plots/psrr_corners.png (PSRR of the regulator of commit 7199ea8, before its
-rework: the present regulator's figures are in docs/regulator.md). Records of every attempt:
+by source, model), docs/plots/psrr_tuning_path.png (PSRR of the tuning path with the
+regulator, bench reg at tt, ss and ff, schematic, the CI command's run of 9f5f376). Records of every attempt:
 docs/runs/; design failures: docs/failures/; the logic: docs/logic.md; the model: docs/model.md;
 the regulator's datasheet section: docs/regulator.md; the datasheet: docs/datasheet.md.
 

@@ -72,6 +72,8 @@ regulator together:
 The regulator alone (VCTRL from a bench source, `signoff sim signoff/mdll.toml reg` on a4a9693):
 dropout 38.66 / 34.38 / 55.78 mV, least PSRR 42.96 / 40.69 / 42.69 dB at tt / ss / ff.
 
+![PSRR of the tuning path, tt, ss and ff (bench reg, schematic, the CI command's run of 9f5f376)](plots/psrr_tuning_path.png)
+
 ## Jitter, bandwidth and lock time (bench model: model estimates, the CI run)
 
 | Corner, fref | Random jitter, 10 kHz-40 MHz | Supply-induced jitter, 20 mVpp | Tracking bandwidth | Lock from reset |

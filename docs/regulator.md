@@ -143,17 +143,19 @@ and after the step back (build/signoff/mdll.sim.reg/spec/reg/<corner>/command.lo
 
 ## PSRR curve
 
-![PSRR from 100 kHz to 50 MHz, previous regulator at every corner and both temperature ends](plots/psrr_corners.png)
+![PSRR from 100 kHz to 50 MHz of the tuning path with this regulator, tt, ss and ff](plots/psrr_tuning_path.png)
 
-docs/plots/psrr_corners.png still shows the previous regulator's curves (commit 7199ea8 at every
-corner and both temperature ends, docs/runs/reg.md run 11) and the first cut (a 2 uA replica with
-a second, slow trim integrator, 30 pF on VDDR; commit b1cf784) at tt 27 C; the present
-regulator's curves are the runs above (build/dev/regulator2/reg_g5_<corner>_<temp>/psrr.csv;
-tandemrail.regbench.plot_psrr draws them), not yet in the plot. This regulator stays between 37.9
-and 68 dB over the band at every point, against 37.1 to 63 dB for the previous one; its least lies
-at 5 to 9 MHz (where the loop hands VDDR from the amplifier's gain to C_D) or at 50 MHz. Below
-1 MHz the rail reaches the ring through VCTRL as well (the tuning path's own supply transfer, which
-bench model measures with this regulator in it); that path is not this bench's.
+docs/plots/psrr_tuning_path.png: the rail's transfer to VDDR through the whole tuning path (bias,
+idac at the DAC level nearest the ring's 640 MHz point, lpf, this regulator, fdac at the fine
+path's zero; the ring's stand-in as the load), bench reg on the schematic in the CI command's run
+of 9f5f376 at tt 1.8 V 27 C, ss 1.71 V 125 C and ff 1.89 V -40 C (build/signoff/mdll/spec/reg/
+<corner>/psrr.csv of that run; `python3 -m tandemrail.psrrplot OUT_PNG RUN_DIR TITLE` draws it).
+Its least over 100 kHz to 50 MHz is 38.19 dB at tt (0.323 MHz), 36.14 dB at ss (0.1 MHz) and
+38.82 dB at ff (0.459 MHz), at the band's low end, where the rail reaches VDDR through idac and lpf
+as well as through the regulator; it peaks at 55.76 dB (tt, 17.4 MHz), 62.12 dB (ss, 12.2 MHz) and
+52.56 dB (ff, 22.0 MHz) and reads 43.43, 40.79 and 46.18 dB at 50 MHz. The
+regulator alone (VCTRL from a bench source) is the curve of the runs above; the plot of the
+previous regulator (commit 7199ea8) is gone with it.
 
 ## Recovery after a change of the ring's current, and stability
 
