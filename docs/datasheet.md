@@ -96,6 +96,12 @@ reference path's delay slopes (docs/model.md, section 4). Phase noise by source:
 docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (development runs of the model,
 docs/runs/model.md run 12, on an earlier tree).
 
+At 20 ripple frequencies a decade (`make ripple` on a clean clone of 5ce7cf2, docs/runs/ripple.md;
+the same model from each point's measured inputs) the worst is 12.158 ps pp at ff 50 MHz, 2.24
+MHz, and no point reads more than 0.034 ps above the table's 8-a-decade sweep:
+
+![Supply ripple against its frequency, six points (model, schematic transfers)](plots/supply_ripple.png)
+
 ## Logic (bench rtl, RTL around the model's plant)
 
 The CI run met both of the logic's rows: 29 cases, 0 failures: lock at 50, 65 and 80 MHz from reset,
@@ -182,5 +188,5 @@ not yet put back into benches osc, detector, model and loop.
 
 ## Not in this datasheet yet
 
-The 200-sample mismatch run and the finer ripple sweep (make targets not written); the system rows
-on the extracted ring. Each is on the open list, signoff/pending.
+The 200-sample mismatch run (`make mismatch`, not yet recorded); the system rows on the extracted
+ring. Each is on the open list, signoff/pending.
