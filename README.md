@@ -133,7 +133,12 @@ On a fresh machine with the sky130A kit under `$PDK_ROOT`, ngspice, Icarus Veril
                            # detector, regulator, model at 80 MHz, logic, closed loop at 640 MHz
                            # out), each printing its figures into build/typical/
     bash .ci/run           # the tests: installs what is used, then `make test` (pytest, then
-                           # `signoff run` whole on every configuration in signoff/)
+                           # `signoff run` whole on every configuration in signoff/, side by side)
+
+The long runs that CI cannot hold are make targets whose results are recorded in docs/runs/: `make
+loop` (the closed loop on transistors at its six points, long/loop.toml; loop.md), `make ripple`
+(the supply-ripple sweep at 20 points a decade; ripple.md) and `make mismatch` (the detector's
+offset over 200 samples a corner; mismatch.md).
 
 `make test` is the test command that CI runs. CI time: the CI command's run of 9f5f376 on the 8-core
 development machine took 135.1 minutes of wall time and 652 CPU-minutes (user and system): bench
@@ -161,7 +166,8 @@ every part of the specification not yet built.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block: thirteen leaves (fdac the fine path's) and the parents xro, bbpd, mdll |
 | rtl/ | synthesisable SystemVerilog: the controller mdll_ctrl (seq, fcount, bandsearch, gaintrim, udiv, lockdet, regs, acc, dsm2, therm, fine; constants in mdll_pkg), which the transistor loop runs in d_cosim (under the bench's top tandemrail/sv/ctrl_start.sv) |
-| benches/ | the sign-off benches, one a file: osc, detector, reg, model, rtl, loop (signoff/mdll.toml runs them) and ring (signoff/xro.toml: the drawn ring on its extracted netlist) |
+| benches/ | the sign-off benches, one a file: osc, detector, reg, model, rtl (signoff/mdll.toml runs them), loop (long/loop.toml, `make loop`: outside CI) and ring (signoff/xro.toml: the drawn ring on its extracted netlist); ripple.py and mismatch.py, the long runs' summaries (`make ripple`, `make mismatch`) |
+| long/ | loop.toml: signoff/mdll.toml plus bench loop, for `signoff sim` of the closed loop outside CI (a run takes 1 to 3 hours of simulator CPU) |
 | layout/ | the drawn ring: layout/xro.py (one gdstk script, devices from Magic's sky130 generators; `make layout` writes build/gds/xro.gds, never committed), the LVS schematic's generator, the hand checks and the layout's plot |
 | benches/blocks/, benches/dev/ | the d_cosim smoke deck that a test runs; the loop's development deck |
 | tandemrail/ | Python: deck pieces shared by every bench (deck.py), each bench's decks and figures (osc, detbench, regbench, blockmeas, loopbench, refpath), the phase-domain model (model.py), jitter integration and step response (jitter.py), measurement (measure.py), raw files, d_cosim glue, sizing sweeps, plots |
