@@ -56,9 +56,10 @@ def main():
     except OSError:
         rev, dirty = "?", ""
     ax.set_title("xro layout, %.1f x %.1f um: build/gds/xro.gds from `make layout` (layout/xro.py "
-                 "at %s%s); upper row refbuf, rc2, rc3, rc4, mux, d1, d2, div8, lower row rc1, "
-                 "sel, d4, d3 (each stage between its outputs' banks)"
-                 % (x1 - x0, y1 - y0, rev, " + working tree" if dirty else ""), fontsize=8)
+                 "at %s%s); ring row: refbuf's VDDR stage, rc1..rc4, mux, d1..d4 (each node's "
+                 "bank over and under its tile boundary), over the channel and the logic row: "
+                 "refbuf's front end, sel, div8" % (x1 - x0, y1 - y0, rev,
+                                                   " + working tree" if dirty else ""), fontsize=8)
     ax.legend(loc="upper right", fontsize=6, ncol=len(LAYERS))
     fig.tight_layout()
     os.makedirs(os.path.dirname(a.out), exist_ok=True)

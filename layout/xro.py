@@ -2,244 +2,49 @@
 """Layout of the multiplexed ring xro (circuits/xro.spice and its leaves) on sky130A, as one cell.
 
 Devices come from Magic's sky130 device procedures (sky130::<device>_draw, batch Magic, one named
-cell per size, each transistor finger an nf = 1 device with its own guard ring and the gate
-contact at the bottom); placement and wiring are this block's fixed scheme:
+cell per size, layout/geom.py). The scheme, drawn for the least capacitance on the ring's nodes:
 
-- A leaf (dcell, bank, mux, refbuf, sel, div8) is a stack of device rows given below by hand
-  (the two halves of every differential stage mirrored about the leaf's centre line). In a row
-  the devices abut with their guard rings shared, so the rings form one tie strip around every
-  device, strapped on met1 along the row's bottom and taken to the row's body net.
-- Under each row runs its wiring channel: every terminal (source, drain, gate) drops on met2 into
-  the channel below its row and lands with via1 on its net's met1 track (tracks packed left to
-  right). Beside the rows, one met3 riser a net joins the net's tracks of every channel (via1 +
-  via2 on the riser): every port, every net used in more than one channel and the body nets;
-  the ring's taps nearest the rows. VDDR, VDD and VSS risers are wide straps. dcell, mux and
-  refbuf are centred on their mirror line with risers on both sides (a net on the side of its
-  terminals, a net of both halves on both), and a mirrored pair of nets takes one track.
-  bank's MIM plates sit above its switches, each bottom plate straight down to its track.
-- The assembly places the leaf cells in two rows facing one met4 channel (the upper row mirrored
-  in y); every leaf port riser runs on met3 into the channel and drops via3 on its net's met4
-  track: the supplies on wide straps, the logic's lines, then the ring's nodes at a wider pitch.
-  The ring (mux, d1..d4) and the reference path's copies (xrc1..xrc4) are the same cells with
-  the same banks, each loop folded over both rows (every link about one stage group long),
-  the stages of a link mirrored in x against each other so that its P and N nodes match.
+- The ring row: the stages of the reference path and of the ring in one row, each stage a tile
+  (layout/tiles.py: half A above a horizontal mirror line, half B its mirror image, NMOS next to
+  the line and PMOS outside it), abutted so that a stage's output line (met2, its right edge) is
+  the next stage's input line. Left to right: refbuf's VDDR stage, rc1..rc4, the multiplexer,
+  d1..d4; alternate stages are mirrored (in y) so that each half of the row is one inverter chain
+  (half A: C, R0P, R1N, R2P, RAN, REFP, MN, D1P, D2N, OUTP, FBP). Each node's band bank sits
+  over (half A) or under (half B) the tile boundary where the node is, its capacitors' top plates
+  on a met4 riser from the node's line, its switches in a row with the node's tap (sel's and
+  div8's level-shifter inputs, refbuf's dummy tap gates) beside them. FBP / FBN run back from d4
+  to the multiplexer on met3 just outside the tiles. B0..B3 and the switches' VSS run along the
+  row; the taps' drains, SEL / SELB and refbuf's T / C reach the row on met4 lanes.
+- The logic row under it: refbuf's VDD front end, sel and div8 (without the tap devices, which
+  sit at the ring nodes), each a stack of device rows over met1 channels with met3 risers (Leaf).
+- Between the rows a met4 channel: the supplies on wide straps, every other net on a track.
 - Every port is labelled on metal in the top cell, in the schematic's port order.
 
     python3 layout/xro.py [--out build/gds/xro.gds] [--leaves]
 
---leaves also writes each leaf as a top cell of its own (build/layout/LEAF.gds) for its checks.
+--leaves also writes each leaf as a top cell of its own (build/layout/LEAF.gds) for its checks:
+the stage tile (dcell), the multiplexer (mux), the bank, and sel, div8 and refbuf's front end as
+drawn (without their taps).
 """
 import argparse
 import math
 import os
-import subprocess
 import sys
 
 import gdstk
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
-from tandemrail.spice import pdk_root  # noqa: E402  ($PDK_ROOT/sky130A, or an error)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from geom import *  # noqa: E402,F401,F403  (layers, grid, devices, drawer)
+from geom import (CONT, LI, LBL, M1, M2, M3, M4, MCON, PIN, POWER, POWER_W, PSDM, RING_GAP,  # noqa
+                  RISER_GAP, RISER_W, ROOT, TAP, TRACK_PITCH, TRACK_W, VIA1, VIA2, VIA3, Drawer,
+                  dev_key, make_devices, mcon_row, read_subckts, row_items, snap)
+import tiles  # noqa: E402
 
-# GDS layers (layer, datatype)
-LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), \
-    (69, 44), (70, 20), (70, 44), (71, 20)
-DIFF, TAP = (65, 20), (65, 44)
-NSDM, PSDM = (93, 44), (94, 20)
-CONT = (66, 44)       # licon
-PIN = {67: 16, 68: 16, 69: 16, 70: 16, 71: 16}
-LBL = 5
-
-TRACK_PITCH = 0.56    # met1 channel tracks (0.26 wide)
-TRACK_W = 0.26
-RISER_W = 0.40        # met3 risers
-POWER_W = 1.60
-RISER_GAP = 0.60
-POWER = ("VDDR", "VDD", "VSS")
-RING_GAP = 0.46       # centre lines of two rings side by side (tap edges 0.29 apart)
-
-
-def snap(v):
-    return round(round(v / 0.005) * 0.005, 3)
-
-
-# --------------------------------------------------------------------------- schematic
-def read_subckts():
-    """The subcircuits of circuits/ that xro uses: {name: (ports, [element])}."""
-    subs = {}
-    for name in ("bank", "dcell", "mux", "refbuf", "sel", "div8", "xro"):
-        cur = None
-        with open(os.path.join(ROOT, "circuits", name + ".spice")) as f:
-            for line in f:
-                t = line.split()
-                if not t or t[0].startswith("*"):
-                    continue
-                if t[0].lower() == ".subckt":
-                    cur = t[1]
-                    subs[cur] = (t[2:], [])
-                elif t[0].lower() == ".ends":
-                    cur = None
-                elif cur and t[0][0] in "Xx":
-                    nets = [x for x in t[1:] if "=" not in x]
-                    par = {k.lower(): v for k, v in (x.split("=") for x in t[1:] if "=" in x)}
-                    subs[cur][1].append({"name": t[0], "nets": nets[:-1], "model": nets[-1],
-                                         "par": par})
-    return subs
-
-
-def dev_key(el, nf=1):
-    m = el["model"]
-    w = float(el["par"]["w"])
-    l = float(el["par"]["l"])
-    return (m, w, l, nf)
-
-
-def dev_cellname(key):
-    m, w, l, nf = key
-    short = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "nlvt",
-             "sky130_fd_pr__pfet_01v8": "p", "sky130_fd_pr__cap_mim_m3_1": "mim"}[m]
-    return "xro_%s_w%d_l%d%s" % (short, round(w * 100), round(l * 100),
-                                 "_nf%d" % nf if nf > 1 else "")
-
-
-def row_items(row):
-    """A row's entries: (device, flip, how many nf = 1 fingers or one device of nf fingers).
-    'NAME' is every finger of NAME (m of them) as nf = 1 devices, 'NAME/k' k of them, 'NAME:k'
-    one device of k fingers that share their diffusion; '~' swaps source and drain sides."""
-    for item in row["devs"]:
-        name, flip = (item[1:], True) if item.startswith("~") else (item, False)
-        if ":" in name:
-            name, k = name.split(":")
-            yield name, flip, 1, int(k)
-        elif "/" in name:
-            name, k = name.split("/")
-            yield name, flip, int(k), 1
-        else:
-            yield name, flip, None, 1
-
-
-# --------------------------------------------------------------------------- devices
-def make_devices(keys, workdir):
-    """Draw every device size with Magic's generator into cells of our own names; read them."""
-    os.makedirs(workdir, exist_ok=True)
-    for f in os.listdir(workdir):
-        os.remove(os.path.join(workdir, f))
-    tcl = []
-    for key in sorted(keys):
-        m, w, l, nf = key
-        name = dev_cellname(key)
-        if "cap_mim" in m:
-            par = "w %g l %g" % (w, l)
-        elif nf == 1:
-            par = "w %g l %g nf 1 guard 1 topc 0 botc 1" % (w, l)
-        else:       # gate contacts alternate top and bottom (l < 0.26)
-            par = "w %g l %g nf %d guard 1 topc 1 botc 1" % (w, l, nf)
-        tcl += ["load %s" % name, "box 0 0 0 0",
-                "set p [dict merge [sky130::%s_defaults] {%s}]" % (m, par),
-                "sky130::%s_draw $p" % m, "save %s" % name, "gds write %s.gds" % name]
-    tcl.append("quit -noprompt")
-    with open(os.path.join(workdir, "gen.tcl"), "w") as f:
-        f.write("\n".join(tcl) + "\n")
-    magicrc = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
-    r = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "gen.tcl"],
-                       cwd=workdir, capture_output=True, text=True)
-    devs = {}
-    for key in keys:
-        name = dev_cellname(key)
-        path = os.path.join(workdir, name + ".gds")
-        if not os.path.exists(path):
-            sys.exit("magic did not write %s:\n%s" % (path, r.stdout[-3000:] + r.stderr[-3000:]))
-        cell = [c for c in gdstk.read_gds(path).cells if c.name == name][0]
-        devs[key] = Device(key, cell)
-    return devs
-
-
-def bb(p):
-    (x0, y0), (x1, y1) = p.bounding_box()
-    return (snap(x0), snap(y0), snap(x1), snap(y1))
-
-
-class Device:
-    """One generated device cell and the places of its terminals (cell coordinates)."""
-
-    def __init__(self, key, cell):
-        self.key, self.cell = key, cell
-        self.cap = "cap_mim" in key[0]
-        polys = cell.polygons
-        (x0, y0), (x1, y1) = cell.bounding_box()
-        self.box = (snap(x0), snap(y0), snap(x1), snap(y1))
-        if self.cap:
-            capm = [bb(p) for p in polys if (p.layer, p.datatype) == (89, 44)][0]
-            m3 = [bb(p) for p in polys if (p.layer, p.datatype) == M3][0]
-            m4 = sorted([bb(p) for p in polys if (p.layer, p.datatype) == M4])
-            self.capm, self.plate, self.top = capm, m3, m4[0]
-            return
-        ds = [bb(p) for p in polys if (p.layer, p.datatype) == DIFF]
-        diff = (min(b[0] for b in ds), min(b[1] for b in ds), max(b[2] for b in ds),
-                max(b[3] for b in ds))
-        m1 = [bb(p) for p in polys if (p.layer, p.datatype) == M1]
-        strips = sorted([b for b in m1 if b[1] >= diff[1] - 0.01 and b[3] <= diff[3] + 0.01],
-                        key=lambda b: b[0])
-        self.nf = key[3]
-        assert len(strips) == self.nf + 1, (key, strips)
-        self.strips = strips
-        self.gates_bot = sorted([b for b in m1 if b[3] < diff[1]])
-        self.gates_top = sorted([b for b in m1 if b[1] > diff[3]])
-        self.gate = self.gates_bot[0]
-        li = [bb(p) for p in polys if (p.layer, p.datatype) == LI]
-        lx0 = min(b[0] for b in li)
-        ly0 = min(b[1] for b in li)
-        lx1 = max(b[2] for b in li)
-        ly1 = max(b[3] for b in li)
-        self.rl, self.rr = lx0 + 0.085, lx1 - 0.085     # ring centre lines
-        self.rb, self.rt = ly0 + 0.085, ly1 - 0.085
-
-
-# --------------------------------------------------------------------------- drawing helpers
-class Drawer:
-    def __init__(self, cell):
-        self.c = cell
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.c.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
-                                   (snap(max(x0, x1)), snap(max(y0, y1))),
-                                   layer=layer[0], datatype=layer[1]))
-
-    def box(self, layer, x, y, w, h):
-        self.rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
-
-    def via1(self, x, y, m1=(0.26, 0.34), m2=(0.26, 0.32)):
-        self.box(VIA1, x, y, 0.15, 0.15)
-        self.box(M1, x, y, *m1)
-        self.box(M2, x, y, *m2)
-
-    def via12_3(self, x, y):
-        """met1 track end to a met3 riser: via1 and via2 stacked."""
-        self.box(VIA1, x, y, 0.15, 0.15)
-        self.box(M1, x, y, 0.32, 0.26)
-        self.box(M2, x, y, 0.40, 0.40)
-        self.box(VIA2, x, y, 0.20, 0.20)
-
-    def via3(self, x, y):
-        self.box(VIA3, x, y, 0.20, 0.20)
-        self.box(M3, x, y, 0.40, 0.40)
-        self.box(M4, x, y, 0.40, 0.40)
-
-    def label(self, layer, x, y, text, w=0.3, h=0.3):
-        self.box((layer[0], PIN[layer[0]]), x, y, w, h)
-        self.c.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LBL))
-
-
-def mcon_row(d, x0, x1, y):
-    """mcons along a 0.17 um li1 strip from x0 to x1 under a 0.23 um met1 strap."""
-    d.rect(M1, x0, y - 0.115, x1, y + 0.115)
-    n = int((x1 - x0 - 0.12 - 0.17) / 0.36) + 1
-    if n < 1:
-        return
-    span = (n - 1) * 0.36
-    xs = (x0 + x1) / 2 - span / 2
-    for i in range(n):
-        d.box(MCON, xs + i * 0.36, y, 0.17, 0.17)
+# leaf ports whose risers sit nearest the rows (the taps' drains in sel and div8)
+RING_TAPS = ("lsn", "lsp", "wlsn", "wlsp", "T", "C")
+RISER_ORDER = {"sel": ["lsn", "wlsn", None, "wlsp", "lsp"]}
+RISER_SHIELD_GAP = 1.4
+ANTIPHASE = {}
 
 
 # --------------------------------------------------------------------------- leaves
@@ -512,98 +317,21 @@ class Leaf:
             d.label(M3, x + dx, self.top - 0.3 + dy, n, w=min(w, 0.3), h=0.3)
 
 
-class Bank(Leaf):
-    """bank: the four switches in one row, the risers left of it, and above it the four MIM
-    plates in two rows (C0, C1 below, C2, C3 above), each bottom plate (met3) taken straight
-    down to its switch's track, passing between the lower plates; the top plates (met4)
-    strapped to X's riser, below the lower row and above the upper row."""
 
-    riser_side = -1
-    # (cap, x of the plate's left edge, row): row 0 just above the switches
-    # the strips land between the switches' terminals (at 3.85 and 5.9 um) or beyond them, and
-    # keep 1.34 um from every other plate's capm (capm.11)
-    CAPS = (("XC1", 1.3, 0), ("XC0", 7.3, 0), ("XC3", 1.4, 1), ("XC2", 8.4, 1))
-
-    def build(self):
-        self.cap_place = []
-        pins = []
-        for name, x0, row in self.CAPS:
-            e = self.byname[name]
-            v = self.devs[dev_key(e)]
-            cx = snap(x0 - v.plate[0])
-            sx = snap(cx + v.capm[2] + 0.55)
-            self.cap_place.append((e, v, cx, sx, row))
-            pins.append((e["nets"][1], sx))
-        self.plate_pins = {0: pins}
-        Leaf.build(self)
-
-    def extra(self):
-        d = self.d
-        tys = {n: ys[0] for n, ys in self.tracks.items()}
-        xX = self.risers["X"][0][0]
-        y_low = 0.8                      # X's strap under the lower plates
-        y0 = 1.5
-        h0 = max(v.plate[3] - v.plate[1] for e, v, cx, sx, r in self.cap_place if r == 0)
-        y1 = y0 + h0 + 1.4
-        h1 = max(v.plate[3] - v.plate[1] for e, v, cx, sx, r in self.cap_place if r == 1)
-        y_high = snap(y1 + h1 + 0.8)      # X's strap over the upper plates
-        xs_low, xs_high = [], []
-        for e, v, cx, sx, row in self.cap_place:
-            yb = y0 if row == 0 else y1
-            cy = snap(yb - v.plate[1])
-            self.cell.add(gdstk.Reference(v.cell, (cx, cy)))
-            # the bottom plate down to its track
-            d.rect(M3, sx - 0.2, tys[e["nets"][1]] - 0.2, sx + 0.2, yb + 0.3)
-            tx = cx + (v.top[0] + v.top[2]) / 2
-            if row == 0:
-                d.rect(M4, tx - 0.3, y_low - 0.2, tx + 0.3, cy + v.top[1] + 0.1)
-                xs_low.append(tx + 0.3)
-            else:
-                d.rect(M4, tx - 0.3, cy + v.top[3] - 0.1, tx + 0.3, y_high + 0.2)
-                xs_high.append(tx + 0.3)
-        for y, xs in ((y_low, xs_low), (y_high, xs_high)):
-            d.rect(M4, xX - 0.2, y - 0.2, max(xs), y + 0.2)
-            d.via3(xX, y)
-        self.riser_extra = {"X": [y_low, y_high]}
-        self.capbox_top = y_high + 0.4
-
-
-# Rows of each leaf, top to bottom. '~' swaps a device's source and drain sides, so that the
-# right half mirrors the left.
+# Rows of the leaves drawn by Leaf, top to bottom: refbuf's VDD front end (its input inverter, the
+# T / C branches, the REFCK and REFCKB chains); sel and div8 come from rows_in_order.
 ROWS = {
-    "dcell": [
-        {"body": "VDDR", "devs": ["XMP1:7", "XMP3:2", "~XMP4:2", "~XMP2:7"]},
-        {"body": "VDDR", "devs": ["XMP1:7", "XMP3:2", "~XMP4:2", "~XMP2:7"]},
-        {"body": "VSS", "devs": ["XMN1", "XMN3", "~XMN4", "~XMN2"]},
-    ],
-    "bank": [
-        {"body": "VSS", "devs": ["XMS0", "XMS1", "XMS2", "XMS3"]},
-    ],
-    # OUTN's half (left) mirrors OUTP's (right); in each half the reference and feedback paths
-    # are the same devices in the same order, the reference path outside.
-    "mux": [
-        {"body": "VDDR", "devs": ["XMPRn:8", "XMPFn:8", "~XMPFp:8", "~XMPRp:8"]},
-        {"body": "VDDR", "devs": ["XMPRn:8", "XMPFn:8", "~XMPFp:8", "~XMPRp:8"]},
-        {"body": "VDDR", "devs": ["XMPRSn:4", "XMPFSn:4", "XMPXN:2",
-                                  "~XMPXP:2", "~XMPFSp:4", "~XMPRSp:4"]},
-        {"body": "VSS", "devs": ["XMNRn", "XMNRSn", "XMNFSn", "XMNFn", "XMNXN",
-                                 "~XMNXP", "~XMNFp", "~XMNFSp", "~XMNRSp", "~XMNRp"]},
-    ],
-    # The VDD front end (input inverter, the T / C branches, the REFCK and REFCKB chains) and the
-    # VDDR stage (REFN's half left, REFP's right) with its dummy tap gates.
-    "refbuf": [
+    "refbuf_fe": [
         {"body": "VDD", "devs": ["XMP0", "XMPT", "XMPG", "XMPK1", "XMPK2", "XMPK3", "XMPK4",
                                  "XMPK5", "XMPK6", "XMPK7", "XMPK8", "XMPK9", "XMPK10", "XMPK",
                                  "XMPB1", "XMPB2"]},
         {"body": "VSS", "devs": ["XMN0", "XMNT", "XMNG", "XMNK1", "XMNK2", "XMNK3", "XMNK4",
                                  "XMNK5", "XMNK6", "XMNK7", "XMNK8", "XMNK9", "XMNK10", "XMNK",
                                  "XMNB1", "XMNB2"]},
-        {"body": "VDDR", "devs": ["XMP1B:7", "XMP3B:2", "~XMP4B:2", "~XMP2B:7"]},
-        {"body": "VDDR", "devs": ["XMP1B:7", "XMP3B:2", "~XMP4B:2", "~XMP2B:7"]},
-        {"body": "VSS", "devs": ["XMNDTN", "XMNDN", "XMN1B", "XMN3B",
-                                 "~XMN4B", "~XMN2B", "~XMNDP", "~XMNDTP"]},
     ],
 }
+# refbuf's front end as a leaf of its own: its ports and the inner nets that leave it (T, C)
+FE_PORTS = ["VDD", "VSS", "REF", "REFCK", "REFCKB", "T", "C"]
 
 
 def rows_in_order(sub, parts):
@@ -621,54 +349,65 @@ def rows_in_order(sub, parts):
         rows.append({"body": "VDD", "devs": p[k * len(p) // parts:(k + 1) * len(p) // parts][::-1]})
     return rows
 
-class TwoSided(Leaf):
-    two_sided = True
+
+def sub_part(sub, keep=None, drop=(), ports=None):
+    """A leaf's subcircuit cut down to the devices drawn in it: (ports, elements)."""
+    p, els = sub
+    els = [e for e in els if e["name"] not in drop and (keep is None or e["name"] in keep)]
+    return (ports if ports is not None else p), els
 
 
-LEAVES = {"dcell": TwoSided, "mux": TwoSided, "refbuf": TwoSided, "bank": Bank}
-
-
-
-# The assembly: two rows facing one met4 channel, the ring and the reference path each folded
-# over both rows so that every link spans about one stage group (the stage and the banks of its
-# two outputs) and no link of a loop runs back along the row. The ring: mux, d1, d2 left to right
-# in the upper row, d3 under d2 and d4 left of it in the lower row, back up to the mux; sel in the
-# lower row with its four ring taps under the mux / d1 edge, div8 right of d2. The reference path:
-# refbuf at the upper row's left end, rc1 under it and rc2, then rc2, rc3, rc4 in the upper row
-# into the mux. '~NAME' is mirrored in x: along a link the two stages' halves alternate sides, so
-# that the P and N nodes of a link span the same distance, and a bank left of its stage is
-# mirrored so that its X riser faces the stage.
-UPPER = [["~xrefbuf"], ["~xrb_r2p", "~xrc2", "xrb_r2n"], ["~xrb_ran", "xrc3", "xrb_rap"],
-         ["~xrb_refp", "xrc4", "xrb_refn"], ["~xbk_mn", "xmux", "xbk_mp"],
-         ["~xbk_d1p", "~xd1", "xbk_d1n"], ["~xbk_d2n", "xd2", "xbk_d2p"], ["xdiv8"]]
-LOWER = [["~xrb_r1n", "xrc1", "xrb_r1p"], ["xsel"],
-         ["~xbk_fbp", "xd4", "xbk_fbn"], ["~xbk_outp", "~xd3", "xbk_outn"]]
-# a lower group placed at (upper group, offset) from that group's left edge; the groups left of
-# the first anchored one are packed leftwards from it, the others rightwards
-LOWER_UNDER = {0: (1, -40.0), 1: (5, -84.0)}
+# ---------------------------------------------------------------------------- the ring row
+# The row's stage tiles, left to right: (instance, tile, mirrored in y). refbuf's VDDR stage is
+# a delay-stage tile (its devices are dcell's sizes); its half A is C -> REFP (= R0P).
+COLUMNS = [("xrefbuf", "dcell", True), ("xrc1", "dcell", False), ("xrc2", "dcell", True),
+           ("xrc3", "dcell", False), ("xrc4", "dcell", False), ("xmux", "mux", False),
+           ("xd1", "dcell", True), ("xd2", "dcell", False), ("xd3", "dcell", True),
+           ("xd4", "dcell", False)]
+# The node right of each column: its banks (xro instances, half A then half B) and taps
+# (leaf, device, the drain's net in that leaf, or None for a drain on VSS).
+NODES = [
+    {"nodes": ("R0P", "R0N"), "banks": None,
+     "taps": (("refbuf", "XMNDP", None), ("refbuf", "XMNDN", None))},
+    {"nodes": ("R1N", "R1P"), "banks": ("xrb_r1n", "xrb_r1p")},
+    {"nodes": ("R2P", "R2N"), "banks": ("xrb_r2p", "xrb_r2n")},
+    {"nodes": ("RAN", "RAP"), "banks": ("xrb_ran", "xrb_rap"),
+     "taps": (("refbuf", "XMNDTN", None), ("refbuf", "XMNDTP", None))},
+    {"nodes": ("REFP", "REFN"), "banks": ("xrb_refp", "xrb_refn")},
+    {"nodes": ("MN", "MP"), "banks": ("xbk_mn", "xbk_mp"),
+     "taps": (("sel", "XMN6", "wlsp"), ("sel", "XMN5", "wlsn"))},
+    {"nodes": ("D1P", "D1N"), "banks": ("xbk_d1p", "xbk_d1n"),
+     "taps": (("sel", "XMN1", "lsn"), ("sel", "XMN2", "lsp"))},
+    {"nodes": ("D2N", "D2P"), "banks": ("xbk_d2n", "xbk_d2p"),
+     "taps": (("div8", "XMNL2", "lsp"), ("div8", "XMNL1", "lsn"))},
+    {"nodes": ("OUTP", "OUTN"), "banks": ("xbk_outp", "xbk_outn")},
+    {"nodes": ("FBP", "FBN"), "banks": ("xbk_fbp", "xbk_fbn")},
+]
+TAPPED = {(t[0], t[1]) for n in NODES for t in n.get("taps", ())}
+# The devices each tile draws: half A's (drawn) and half B's (its mirror), as (main NMOS, main
+# PMOS, cross NMOS, cross PMOS); refbuf's VDDR stage is the delay-stage tile with refbuf's
+# devices (the same sizes), its half A C -> REFP.
+STAGE_HALVES = {"dcell": (("XMN1", "XMP1", "XMN3", "XMP3"), ("XMN2", "XMP2", "XMN4", "XMP4")),
+                "refbuf": (("XMN2B", "XMP2B", "XMN4B", "XMP4B"),
+                           ("XMN1B", "XMP1B", "XMN3B", "XMP3B"))}
+MUX_HALF = ("XMPRn", "XMNRn", "XMPFn", "XMNFn", "XMPFSn", "XMNFSn", "XMPRSn", "XMNRSn", "XMPXN",
+            "XMNXN")         # half A; half B the same names ending in p (XMPXP, XMNXP)
+BANK_DEVICES = ("XMS0", "XMS1", "XMS2", "XMS3", "XC0", "XC1", "XC2", "XC3")
+# The logic row (instance, leaf) left to right, and the ring column whose centre sel's and
+# div8's right edges line up with
+LOGIC = [("xrefbuf", "refbuf_fe"), ("xsel", "sel"), ("xdiv8", "div8")]
+SEL_RIGHT_UNDER = "xd2"
+# kept for the layout test's instance check: the ring row's instances and the logic row's
+UPPER = [[c] for c, _, _ in COLUMNS[1:]] + [[b] for n in NODES if n["banks"] for b in n["banks"]]
+LOWER = [[i] for i, _ in LOGIC]
+LOWER_UNDER = {}
 CELL_GAP = 2.0
 M4_PITCH = 0.8
 M4_W = 0.4
 M4_POWER = 2.4
-RING_PITCH = 2.4
-# leaf ports on the ring's nodes: their risers sit nearest the rows
-RING_TAPS = ("CKTAP", "CKTAPB", "WTAP", "WTAPB", "CK", "CKB", "INP", "INN", "OUTP", "OUTN",
-             "FBP", "FBN", "REFP", "REFN", "X", "TAPP", "TAPN")
-# Riser orders, from the rows outward, that keep a ring node's riser away from one of opposite
-# phase: in dcell an input (INP) and the output it drives (OUTN) run as long neighbours, so
-# VDDR runs between them; sel's taps pair the in-phase nodes (D1P with MP, MN with D1N) with a
-# wider gap between the pairs.
-RISER_ORDER = {"dcell": ["INP", "INN", "VDDR", "OUTP", "OUTN"],
-               "sel": ["CKTAP", "WTAP", None, "WTAPB", "CKTAPB"]}
-RISER_SHIELD_GAP = 1.4
-# Pairs of a leaf's nets in opposite phase (an inverter's input and output, the two outputs of a
-# cross-coupled pair), whose met1 tracks in a channel do not take neighbouring lanes.
-_ANTI = {"dcell": [("INP", "OUTN"), ("INN", "OUTP"), ("OUTP", "OUTN")],
-         "mux": [("FBP", "fin"), ("FBP", "OUTN"), ("FBN", "fip"), ("FBN", "OUTP"),
-                 ("REFP", "rin"), ("REFP", "OUTN"), ("REFN", "rip"), ("REFN", "OUTP"),
-                 ("OUTP", "OUTN"), ("fin", "fip"), ("rin", "rip"), ("fin", "OUTP"),
-                 ("fip", "OUTN"), ("rin", "OUTP"), ("rip", "OUTN")]}
-ANTIPHASE = {leaf: {q for a, b in pairs for q in ((a, b), (b, a))} for leaf, pairs in _ANTI.items()}
+LANE_W = 0.3
+# the ports labelled on the ring row (the rest on the channel's tracks)
+RING_PORTS = ("FBP", "FBN", "OUTP", "OUTN", "REFP", "REFN")
 # the nodes of the ring and of the reference path's copies (xro's nets)
 RING_NODES = ("MP", "MN", "D1P", "D1N", "D2P", "D2N", "OUTP", "OUTN", "FBP", "FBN", "R0P", "R0N",
               "R1P", "R1N", "R2P", "R2N", "RAP", "RAN", "REFP", "REFN")
@@ -712,88 +451,181 @@ def guard_ring(d, top, vss):
         d.rect(M2, x - 0.2, ty - 1.0, x + 0.2, ty + 1.0)
 
 
-def assemble(lib, subs, leaves):
+
+RING_GEOM = {}      # the tiles' geometry, for the leaves' own checks
+
+
+def ring_row(lib, subs, devs):
+    """The ring row as a cell, its origin on the mirror line at the first tile's left edge.
+    Returns (cell, info): info["lanes"] [(x, net)] reaching the row's lower edge on met4 and
+    info["trunks"] [(x, width, net)] on met3 there, info["labels"] {port: (layer, x, y)},
+    info["bottom"] (the row's lower edge)."""
+    cell = gdstk.Cell("xro_ring")
+    lib.add(cell)
+    d = Drawer(cell)
+    dels = {e["name"]: e for e in subs["dcell"][1]}
+    mels = {e["name"]: e for e in subs["mux"][1]}
+    bels = {e["name"]: e for e in subs["bank"][1]}
+    tap_el = {e["name"]: e for e in subs["sel"][1]}["XMN1"]      # every tap: nlvt W = 2
+    dtile, dg = tiles.dcell_tile(lib, devs, dels, "xro_dcell", ("XMN1", "XMP1", "XMN3", "XMP3"),
+                                 width=16.0, xe=(14.2, 15.1))
+    mtile, mg = tiles.mux_tile(lib, devs, mels, "xro_mux")
+    kinds = {"dcell": (dtile, dg), "mux": (mtile, mg)}
+    banks = {}
+
+    def bank(caps, tap):
+        key = (caps, tap)
+        if key not in banks:
+            name = "xro_bank" + ("" if caps else "_tap") + {None: "", "vss": "_dummy",
+                                                           "lane": "_tap"}[tap]
+            banks[key] = tiles.bank_cell(lib, devs, bels, name, caps=caps,
+                                         tap=None if tap is None else (tap_el, tap == "vss"))
+        return banks[key]
+    info = {"lanes": [], "trunks": [], "labels": {}}
+    x = 0.0
+    bounds, xs = [], {}
+    for inst, kind, mir in COLUMNS:
+        c, g = kinds[kind]
+        cell.add(gdstk.Reference(c, (x, 0), x_reflection=mir))
+        xs[inst] = x
+        x = snap(x + g.width)
+        bounds.append(x)
+    xw = bounds[-1]
+    thi, yv = dg.thi, dg.yvddr
+    assert abs(mg.thi - thi) < 1e-6 and abs(mg.yvddr - yv) < 1e-6
+    top = 0.0
+    for k, (xb, node) in enumerate(zip(bounds, NODES)):
+        caps = node["banks"] is not None
+        taps = node.get("taps", (None, None))
+        for s, tap in zip((1, -1), taps):
+            kind = None if tap is None else ("vss" if tap[2] is None else "lane")
+            bc, bg = bank(caps, kind)
+            cell.add(gdstk.Reference(bc, (xb, 0), x_reflection=s < 0))
+            top = max(top, bg.top)
+            # the node's riser: met2 -> met4 on its line, up to the bank
+            tiles.stack(d, xb, s * thi, 2, 4)
+            tiles.vwire(d, M4, xb, s * thi, s * bg.y_riser_top, tiles.W_M4)
+            if kind == "lane":
+                tx, ty = bg.tap_drain
+                net = "%s_%s" % (tap[0], tap[2])
+                if s > 0:       # half A's lane steps right of half B's, then down the row
+                    tiles.hwire(d, M4, xb + tx - 0.2, xb + tx + 1.0, ty, LANE_W)
+                    info["lanes"].append((snap(xb + tx + 0.8), net, ty))
+                else:
+                    info["lanes"].append((snap(xb + tx), net, -ty))
+        if node["nodes"][0] in RING_PORTS:
+            for s, n in zip((1, -1), node["nodes"]):
+                info["labels"][n] = (M4, xb, s * (thi + 1.0))
+    bottom = snap(-(top + 0.3))
+    info["bottom"] = bottom
+    # the feedback wire: d4's output line up to met3 at Y_FB, back to the mux's FB input line
+    xfb = snap(xs["xmux"] + mg.xfb)
+    for s in (1, -1):
+        tiles.vwire(d, M3, xw, s * thi, s * tiles.Y_FB, tiles.W_M3)
+        tiles.hwire(d, M3, xfb - 0.15, xw + 0.15, s * tiles.Y_FB, tiles.W_M3)
+        tiles.via2(d, xfb, s * tiles.Y_FB)
+        tiles.vwire(d, M2, xfb, s * (max(mg.ybar) + 0.1), s * tiles.Y_FB, tiles.W_M2)
+    # SEL / SELB: the mux's lines on down to the row's edge
+    for x_, net in ((mg.xsel, "SEL"), (mg.xselb, "SELB")):
+        xa = snap(xs["xmux"] + x_)
+        tiles.vwire(d, M4, xa, -mg.top, bottom, tiles.W_M4)
+        info["lanes"].append((xa, net, -mg.top))
+    # B0..B3 and the switch rows' VSS along the row; the tiles' VDDR and VSS straps out to the
+    # trunks at both ends
+    xl, xr = -10.0, snap(xw + 11.6)
+    for s in (1, -1):
+        for y in tiles.Y_B:
+            tiles.hwire(d, M1, xl, xw + 7.0, s * y, 0.17)
+        tiles.hwire(d, M1, -5.5, xr, s * tiles.Y_SW, 0.3)
+        tiles.hwire(d, M1, -3.7, 0.1, s * yv, 0.3)
+        tiles.hwire(d, M1, xw - 0.1, xw + 9.7, s * yv, 0.3)
+    tiles.hwire(d, M1, -5.5, 0.1, 0.0, 0.4)
+    tiles.hwire(d, M1, xw - 0.1, xr, 0.0, 0.4)
+
+    def trunk(x, w, ys, net):
+        tiles.vwire(d, M3, x, bottom, max(ys) + 0.3, w)
+        for y in ys:
+            for dx in ((-0.3, 0.3) if w >= 0.9 else (0.0,)):
+                tiles.via1(d, x + dx, y, horiz=True)
+                tiles.via2(d, x + dx, y, flat=w >= 0.9)
+        info["trunks"].append((x, w, net))
+    for x_ in (-3.0, snap(xw + 9.0)):
+        trunk(x_, 1.0, (-yv, yv), "VDDR")
+    for x_ in (-4.8, snap(xw + 10.8)):
+        trunk(x_, 1.0, (-tiles.Y_SW, 0.0, tiles.Y_SW), "VSS")
+    for k, y in enumerate(tiles.Y_B):
+        trunk(snap(-6.6 - 1.0 * k), 0.4, (-y, y), "B%d" % k)
+    # refbuf's T (half B) and C (half A) up to its VDDR stage's input lines
+    for x_, y, net in ((-1.0, 2.6, "refbuf_C"), (-1.8, -2.6, "refbuf_T")):
+        tiles.vwire(d, M4, x_, bottom, y, LANE_W)
+        tiles.stack(d, x_, y, 2, 4)
+        tiles.hwire(d, M2, x_, 0.1, y, tiles.W_M2)
+        info["lanes"].append((x_, net, y))
+    # the lanes down to the row's edge
+    for x_, net, y in info["lanes"]:
+        if net not in ("SEL", "SELB", "refbuf_C", "refbuf_T"):
+            tiles.vwire(d, M4, x_, bottom, y, LANE_W)
+    info["xs"], info["bounds"] = xs, bounds
+    RING_GEOM.update({"dcell": dg, "mux": mg})
+    return cell, info
+
+
+def assemble(lib, subs, devs, leaves):
     ports, insts = subs["xro"]
-    inst = {e["name"]: e for e in insts}
     top = gdstk.Cell("xro")
     lib.add(top)
     d = Drawer(top)
+    ring, info = ring_row(lib, subs, devs)
+    # the logic row: sel's right edge under the middle of SEL_RIGHT_UNDER, div8 right of it,
+    # refbuf's front end left of it; each leaf's risers kept clear of the ring row's
+    xs = info["xs"]
+    up = [(x, LANE_W) for x, _, _ in info["lanes"]] + [(x, w) for x, w, _ in info["trunks"]]
+    sel = leaves["sel"]
+    (sx0, _), (sx1, _) = sel.cell.bounding_box()
+    placed = {}
 
-    def leaf_of(name):
-        return leaves[inst[name.lstrip("~")]["model"]]
-
-    def width(name):
-        (x0, _), (x1, _) = leaf_of(name).cell.bounding_box()
-        return x1 - x0
-
-    def xspan(name):
-        """The leaf's x extent as placed: '~NAME' is mirrored in x."""
-        (x0, _), (x1, _) = leaf_of(name).cell.bounding_box()
-        return (-x1, -x0) if name.startswith("~") else (x0, x1)
-
-    def risers(name, p):
-        sx = -1 if name.startswith("~") else 1
-        return [(sx * rx, rw) for rx, rw in leaf_of(name).risers[p]]
-
-    ends = []        # (x, w, net, side, y at the channel edge)
-    placed = {}      # instance -> (x origin, side, mirrored in x)
-
-    def place_row(groups, side, group_x=None, avoid=()):
-        x = 0.0
-        starts = []
-        for gi, g in enumerate(groups):
-            if group_x is not None and gi < len(group_x):
-                x = max(x, group_x[gi])
-            starts.append(x)
-            for name in g:
-                lf = leaf_of(name)
-                bx0, bx1 = xspan(name)
-                ox = x - bx0
-                # keep this cell's risers clear of the other row's in the channel
-                while any(abs((ox + rx) - ax) < (rw + aw) / 2 + 0.6
-                          for p in lf.ports for rx, rw in risers(name, p) for ax, aw in avoid):
-                    ox += 0.5
-                placed[name.lstrip("~")] = (snap(ox), side, name)
-                x = ox + bx1 + CELL_GAP
-        return starts
-
-    up_x = place_row(UPPER, "up")
-
-    def gwidth(g):
-        return sum(width(n) for n in g) + CELL_GAP * (len(g) - 1)
-    low_x = {gi: up_x[ui] + dx for gi, (ui, dx) in LOWER_UNDER.items()}
-    first = min(low_x)
-    x = low_x[first]
-    for gi in range(first - 1, -1, -1):
-        x -= gwidth(LOWER[gi]) + CELL_GAP
-        low_x[gi] = x
-    shift = -min(0.0, min(low_x.values()))
-    low_x = [low_x[gi] + shift if gi in low_x else 0.0 for gi in range(len(LOWER))]
-    avoid = []
-    for name, (ox, side, pn) in placed.items():
-        lf = leaf_of(name)
-        for p in lf.ports:
-            for rx, rw in risers(pn, p):
-                avoid.append((ox + rx, rw))
-    place_row(LOWER, "low", group_x=low_x, avoid=avoid)
-    # channel nets
+    def clear(lf, ox):
+        while any(abs(ox + rx - ax) < (rw + aw) / 2 + 0.6
+                  for p in lf.ports for rx, rw in lf.risers[p] for ax, aw in up):
+            ox += 0.5
+        return snap(ox)
+    ox_sel = clear(sel, xs[SEL_RIGHT_UNDER] + 8.0 - sx1)
+    placed["xsel"] = ox_sel
+    lf = leaves["div8"]
+    (a, _), (b, _) = lf.cell.bounding_box()
+    placed["xdiv8"] = clear(lf, ox_sel + sx1 + CELL_GAP - a)
+    lf = leaves["refbuf_fe"]
+    (a, _), (b, _) = lf.cell.bounding_box()
+    ox = ox_sel + sx0 - CELL_GAP - b
+    while True:             # leftwards until clear
+        if not any(abs(ox + rx - ax) < (rw + aw) / 2 + 0.6
+                   for p in lf.ports for rx, rw in lf.risers[p] for ax, aw in up):
+            break
+        ox -= 0.5
+    placed["xrefbuf"] = snap(ox)
+    # channel nets: (x, width, side, who)
     nets = {}
-    for name, (ox, side, pn) in placed.items():
-        lf = leaf_of(name)
-        for p, n in zip(lf.ports, inst[name]["nets"]):
-            for x, w in risers(pn, p):
-                nets.setdefault(n, []).append((snap(ox + x), w, side, name))
+    netmap = {"xrefbuf": {"T": "refbuf_T", "C": "refbuf_C"},
+              "xsel": {n: "sel_" + n for n in ("lsn", "lsp", "wlsn", "wlsp")},
+              "xdiv8": {n: "div8_" + n for n in ("lsn", "lsp")}}
+    for inst, leafname in LOGIC:
+        lf = leaves[leafname]
+        for p in lf.ports:
+            n = netmap[inst].get(p, p)
+            for rx, rw in lf.risers[p]:
+                nets.setdefault(n, []).append((snap(placed[inst] + rx), rw, "low", inst))
+    for x, net, _ in info["lanes"]:
+        nets.setdefault(net, []).append((x, 0.4, "up", "ring"))
+    for x, w, net in info["trunks"]:
+        nets.setdefault(net, []).append((x, w, "up", "trunk"))
     power = [n for n in POWER if n in nets]
-    # tracks: power straps first (one each), then the signals packed left to right
     y = 1.2
     track_y = {}
     for n in power:
         y += M4_POWER / 2
         track_y[n] = (snap(y), M4_POWER)
         y += M4_POWER / 2 + 0.8
-    # signals packed left to right: first the lines of the logic and the divider at 0.8 um,
-    # then the ring's and the reference path's nodes at RING_PITCH, nearest the ring's row,
-    # so that a ring node couples little to its neighbours
+
     def pack(names, y0, pitch):
         iv = sorted((min(x - w / 2 for x, w, _, _ in nets[n]) - 0.3,
                      max(x + w / 2 for x, w, _, _ in nets[n]) + 0.3, n) for n in names)
@@ -808,98 +640,221 @@ def assemble(lib, subs, leaves):
                 lanes.append(hi)
             track_y[n] = (snap(y0 + k * pitch), M4_W)
         return y0 + max(len(lanes) - 1, 0) * pitch
-    y = pack([n for n in nets if n not in power and n not in RING_NODES], y + 0.2, M4_PITCH)
-    y = pack([n for n in nets if n in RING_NODES], y + RING_PITCH, RING_PITCH)
+    y = pack([n for n in nets if n not in power], y + 0.2, M4_PITCH)
     ch_top = snap(y + 1.2)
-    # the cells
-    for name, (ox, side, pn) in placed.items():
-        lf = leaf_of(name)
-        fx = pn.startswith("~")
-        # the upper row is mirrored in y; '~' mirrors in x as well (a half turn, with the
-        # y reflection undone in the lower row)
-        if side == "low":
-            top.add(gdstk.Reference(lf.cell, (ox, snap(-lf.top)), rotation=math.pi if fx else 0,
-                                    x_reflection=fx))
-        else:
-            top.add(gdstk.Reference(lf.cell, (ox, snap(ch_top + lf.top)),
-                                    rotation=math.pi if fx else 0, x_reflection=not fx))
-    # straps and riser ends
+    y_ring = snap(ch_top + 1.6 - info["bottom"])     # the ring row's mirror line
+    top.add(gdstk.Reference(ring, (0.0, y_ring)))
+    for inst, leafname in LOGIC:
+        lf = leaves[leafname]
+        top.add(gdstk.Reference(lf.cell, (placed[inst], snap(-lf.top))))
+    # straps, risers
     for n, e in nets.items():
         ty, tw = track_y[n]
         lo = min(x - w / 2 for x, w, _, _ in e) - 0.1
         hi = max(x + w / 2 for x, w, _, _ in e) + 0.1
         d.rect(M4, lo, ty - tw / 2, hi, ty + tw / 2)
-        for x, w, side, name in e:
+        for x, w, side, who in e:
             if side == "low":
                 d.rect(M3, x - w / 2, 0.0, x + w / 2, ty + tw / 2)
+                via3_array(d, x - w / 2 + 0.1, ty - tw / 2 + 0.1, x + w / 2 - 0.1,
+                           ty + tw / 2 - 0.1)
             else:
-                d.rect(M3, x - w / 2, ty - tw / 2, x + w / 2, ch_top)
-            via3_array(d, x - w / 2 + 0.1, ty - tw / 2 + 0.1, x + w / 2 - 0.1, ty + tw / 2 - 0.1)
+                # from the ring row: a met3 riser up to the row (a met4 lane ends on a via3)
+                y_end = y_ring + info["bottom"]
+                if who == "ring":
+                    y_end = ch_top + 0.3
+                    d.rect(M4, x - 0.15, y_end - 0.2, x + 0.15, y_ring + info["bottom"])
+                    tiles.via3(d, x, y_end)
+                d.rect(M3, x - w / 2, ty - tw / 2, x + max(w, 0.5) / 2 - (max(w, 0.5) - w) / 2,
+                       y_end + 0.25)
+                via3_array(d, x - w / 2 + 0.1, ty - tw / 2 + 0.1, x + w / 2 - 0.1,
+                           ty + tw / 2 - 0.1)
             if tw == M4_W:
                 d.box(M3, x, ty, max(w, 0.4), 0.4)
     guard_ring(d, top, track_y["VSS"])
-    # ports: labels on their met4 straps, in the schematic's order
+    # ports, in the schematic's order
     for n in ports:
-        ty, tw = track_y[n]
-        x = min(x for x, w, _, _ in nets[n])
-        d.label(M4, x, ty, n, w=0.3, h=min(tw, 0.3))
+        if n in info["labels"]:
+            layer, x, y = info["labels"][n]
+            d.label(layer, x, y + y_ring, n, w=0.3, h=0.3)
+        else:
+            ty, tw = track_y[n]
+            x = min(x for x, w, _, _ in nets[n])
+            d.label(M4, x, ty, n, w=0.3, h=min(tw, 0.3))
     return top
 
 
-def build(out, leaves_dir=None, only=None):
-    subs = read_subckts()
-    ROWS["sel"] = rows_in_order(subs["sel"], 1)
-    ROWS["div8"] = rows_in_order(subs["div8"], 2)
+def drawn_devices(subs):
+    """{leaf: {element: fingers drawn}} over the whole cell, for each leaf's single instance:
+    the tiles' devices (a PMOS of m fingers as one device of nf = m), the bank's, the rows of
+    the leaves that Leaf draws, and the taps drawn at the ring's nodes."""
+    m = lambda e: int(float(e["par"].get("m", "1")))     # noqa: E731
+    out = {}
+    for leaf, halves in STAGE_HALVES.items():
+        els = {e["name"]: e for e in subs[leaf][1]}
+        for half in halves:
+            for n in half:
+                out.setdefault(leaf, {})[n] = m(els[n])
+    mux = {e["name"]: e for e in subs["mux"][1]}
+    for n in MUX_HALF:
+        for name in (n, n[:-1] + ("P" if n.endswith("N") else "p")):
+            out.setdefault("mux", {})[name] = m(mux[name])
+    out["bank"] = {n: 1 for n in BANK_DEVICES}
+    lsubs = leaf_subs(subs)
+    rows = {"refbuf": ROWS["refbuf_fe"], "sel": rows_in_order(lsubs["sel"], 1),
+            "div8": rows_in_order(lsubs["div8"], 2)}
+    for leaf, leaf_rows in rows.items():
+        els = {e["name"]: e for e in subs[leaf][1]}
+        for row in leaf_rows:
+            for name, _, k, nf in row_items(row):
+                have = out.setdefault(leaf, {})
+                have[name] = have.get(name, 0) + (m(els[name]) if k is None else k) * nf
+    for leaf, dev in TAPPED:
+        out[leaf][dev] = out[leaf].get(dev, 0) + 1
+    return out
+
+
+def leaf_subs(subs):
+    """The subcircuits that Leaf draws: sel and div8 without their taps (drawn at the ring's
+    nodes), their drains' nets as ports; refbuf's VDD front end."""
+    sel_taps = [t[1] for t in TAPPED if t[0] == "sel"]
+    div_taps = [t[1] for t in TAPPED if t[0] == "div8"]
+    sp = [p for p in subs["sel"][0] if p not in ("CKTAP", "CKTAPB", "WTAP", "WTAPB")]
+    dp = [p for p in subs["div8"][0] if p not in ("CK", "CKB")]
+    fe = [r for row in ROWS["refbuf_fe"] for r in row["devs"]]
+    return {"sel": sub_part(subs["sel"], drop=sel_taps, ports=sp + ["lsn", "lsp", "wlsn", "wlsp"]),
+            "div8": sub_part(subs["div8"], drop=div_taps, ports=dp + ["lsn", "lsp"]),
+            "refbuf_fe": sub_part(subs["refbuf"], keep=fe, ports=FE_PORTS)}
+
+
+def all_keys(subs):
+    """Every device size the layout draws (the tiles' fingers share their diffusion)."""
     keys = set()
-    for name in ROWS:
-        els = {e["name"]: e for e in subs[name][1]}
-        for e in els.values():
-            if e["model"].startswith("sky130_fd_pr"):
-                keys.add(dev_key(e))
-        for row in ROWS[name]:
-            for dev, _, _, nf in row_items(row):
-                keys.add(dev_key(els[dev], nf))
+    for name in ("dcell", "mux"):
+        for e in subs[name][1]:
+            keys.add(dev_key(e, int(float(e["par"].get("m", "1")))))
+    for e in subs["bank"][1]:
+        keys.add(dev_key(e))
+    for e in subs["sel"][1] + subs["div8"][1] + subs["refbuf"][1]:
+        if e["model"].startswith("sky130_fd_pr"):
+            keys.add(dev_key(e))
+    return keys
+
+
+def write_leaf(path, name, cells, labels, joins=()):
+    """A leaf as a top cell of its own with its port labels (and any joins its check needs)."""
+    ll = gdstk.Library(name, unit=1e-6, precision=1e-9)
+    top = gdstk.Cell(name)
+    for c, origin, refl in cells:
+        top.add(gdstk.Reference(c, origin, x_reflection=refl))
+    d = Drawer(top)
+    for layer, box in joins:
+        d.rect(layer, *box)
+    for layer, x, y, text, w, h in labels:
+        d.label(layer, x, y, text, w=w, h=h)
+    for c in [top] + top.dependencies(True):
+        ll.add(c)
+    ll.write_gds(path)
+
+
+def build(out, leaves_dir=None):
+    subs = read_subckts()
+    lsubs = leaf_subs(subs)
+    ROWS["sel"] = rows_in_order(lsubs["sel"], 1)
+    ROWS["div8"] = rows_in_order(lsubs["div8"], 2)
     workdir = os.path.join(ROOT, "build", "layout", "devices")
-    devs = make_devices(keys, workdir)
+    devs = make_devices(all_keys(subs), workdir)
     lib = gdstk.Library("xro", unit=1e-6, precision=1e-9)
     for v in devs.values():
         lib.add(v.cell)
-    leaves = {}
-    for name in ROWS:
-        if only and name not in only:
-            continue
-        leaves[name] = LEAVES.get(name, Leaf)(name, subs[name], devs, ROWS[name], lib)
+    leaves = {name: Leaf(name, lsubs[name], devs, ROWS[name], lib) for name in lsubs}
+    top = assemble(lib, subs, devs, leaves)
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    ol = gdstk.Library("xro", unit=1e-6, precision=1e-9)
+    for c in [top] + top.dependencies(True):
+        ol.add(c)
+    ol.write_gds(out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print("wrote %s: xro %.2f x %.2f um (%.0f um2)" % (out, x1 - x0, y1 - y0,
+                                                     (x1 - x0) * (y1 - y0)))
     if leaves_dir:
-        os.makedirs(leaves_dir, exist_ok=True)
-        for name, lf in leaves.items():
-            ll = gdstk.Library(name, unit=1e-6, precision=1e-9)
-            top = gdstk.Cell(name)
-            top.add(gdstk.Reference(lf.cell))
-            lf.labels(Drawer(top))
-            for c in [top] + top.dependencies(True):
-                ll.add(c)
-            ll.write_gds(os.path.join(leaves_dir, name + ".gds"))
-    if not only:
-        top = assemble(lib, subs, leaves)
-        os.makedirs(os.path.dirname(out), exist_ok=True)
-        ol = gdstk.Library("xro", unit=1e-6, precision=1e-9)
-        for c in [top] + top.dependencies(True):
-            ol.add(c)
-        ol.write_gds(out)
-        (x0, y0), (x1, y1) = top.bounding_box()
-        print("wrote %s: xro %.2f x %.2f um (%.0f um2)" % (out, x1 - x0, y1 - y0,
-                                                         (x1 - x0) * (y1 - y0)))
+        write_leaves(lib, leaves, lsubs, leaves_dir)
     return lib, leaves
+
+
+def spice_lines(name, sub):
+    """A subcircuit's text from read_subckts' elements (a drawn leaf's own schematic)."""
+    ports, els = sub
+    out = [".subckt %s %s" % (name, " ".join(ports))]
+    for e in els:
+        par = " ".join("%s=%s" % kv for kv in e["par"].items())
+        out.append("%s %s %s %s" % (e["name"], " ".join(e["nets"]), e["model"], par))
+    return out + [".ends %s" % name, ""]
+
+
+def write_leaves(lib, leaves, lsubs, folder):
+    """Each leaf as a top cell of its own with its port labels, and the schematic of what is
+    drawn in it (LEAF.spice): the stage tile and the multiplexer (their halves' supplies joined
+    on the left), one bank (its B and VSS lines as the row has them), and sel, div8 and
+    refbuf's front end (without the taps, which sit at the ring's nodes)."""
+    os.makedirs(folder, exist_ok=True)
+    for name, lf in leaves.items():
+        ll = gdstk.Library(name, unit=1e-6, precision=1e-9)
+        t = gdstk.Cell(name)
+        t.add(gdstk.Reference(lf.cell))
+        lf.labels(Drawer(t))
+        for c in [t] + t.dependencies(True):
+            ll.add(c)
+        ll.write_gds(os.path.join(folder, name + ".gds"))
+        with open(os.path.join(folder, name + ".spice"), "w") as f:
+            f.write("\n".join(spice_lines(name, lsubs[name])))
+    cells = {c.name: c for c in lib.cells}
+    g_d, g_m = RING_GEOM["dcell"], RING_GEOM["mux"]
+    for name, g, ins in (("dcell", g_d, (("INP", 0.0), ("INN", 0.0))),
+                         ("mux", g_m, (("REFP", 0.0), ("REFN", 0.0), ("FBP", g_m.xfb),
+                                       ("FBN", g_m.xfb)))):
+        W, yv = g.width, g.yvddr
+        joins = [(M1, (-3.0, -yv - 0.15, 0.2, -yv + 0.15)), (M1, (-3.0, yv - 0.15, 0.2, yv + 0.15)),
+                 (M1, (-3.0, -0.2, 0.0, 0.2)), (M2, (-2.65, -yv, -2.35, yv))]
+        labels = [(M1, -2.0, yv, "VDDR", 0.3, 0.25), (M1, -2.0, 0.0, "VSS", 0.3, 0.3)]
+        for k, (n, x) in enumerate(ins):
+            labels.append((M2, x, 2.0 if k % 2 == 0 else -2.0, n, 0.2, 0.3))
+        if name == "mux":
+            labels += [(M4, g.xsel, -g.top + 0.3, "SEL", 0.3, 0.3),
+                       (M4, g.xselb, -g.top + 0.3, "SELB", 0.3, 0.3)]
+        labels += [(M2, W, 2.0, "OUTN", 0.2, 0.3), (M2, W, -2.0, "OUTP", 0.2, 0.3)]
+        path = os.path.join(folder, name + ".gds")
+        write_leaf(path, name, [(cells["xro_" + name], (0, 0), False)], labels, joins)
+        _join_vias(path, name, [(-2.5, -yv), (-2.5, yv)])
+    # one bank: the cell with its B lines, the switches' VSS strap, X labelled on its strap
+    bc = cells["xro_bank"]
+    (x0, _), (x1, _) = bc.bounding_box()
+    joins = [(M1, (x0 - 1.0, tiles.Y_SW - 0.15, x1, tiles.Y_SW + 0.15))]
+    labels = [(M4, 0.0, tiles.Y_X, "X", 0.3, 0.3),
+              (M1, x0 - 0.5, tiles.Y_SW, "VSS", 0.3, 0.25)]
+    for k, y in enumerate(tiles.Y_B):
+        joins.append((M1, (x0 - 1.0, y - 0.085, x1, y + 0.085)))
+        labels.append((M1, x0 - 0.5, y, "B%d" % k, 0.3, 0.15))
+    write_leaf(os.path.join(folder, "bank.gds"), "bank", [(bc, (0, 0), False)],
+               labels, joins)
+
+
+def _join_vias(path, name, pts):
+    """via1s joining a leaf check's VDDR straps to the met2 join at pts."""
+    lib = gdstk.read_gds(path)
+    top = [c for c in lib.cells if c.name == name][0]
+    d = Drawer(top)
+    for x, y in pts:
+        tiles.via1(d, x, y)
+    lib.write_gds(path)
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds", "xro.gds"))
     ap.add_argument("--leaves", action="store_true")
-    ap.add_argument("--only", nargs="*")
     args = ap.parse_args()
-    lib, leaves = build(args.out, os.path.join(ROOT, "build", "layout") if args.leaves else None,
-                        args.only)
+    build(args.out, os.path.join(ROOT, "build", "layout") if args.leaves else None)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 """The layout script's plans for xro (layout/xro.py) and its LVS schematic (layout/lvs_schematic.py),
-without Magic: every transistor finger of every leaf placed once, every instance of xro placed
-once, and the LVS schematic free of wire loads."""
+without Magic: every transistor finger of every leaf drawn once, refbuf's VDDR stage of the delay
+stage's sizes, every instance of xro placed once, and the LVS schematic free of wire loads."""
 import importlib.util
 import os
 import subprocess
@@ -16,21 +16,31 @@ def _load(name):
     return mod
 
 
-def test_rows_place_every_finger_once():
+def test_every_finger_drawn_once():
+    # every transistor and capacitor of every leaf drawn once, with its fingers: the tiles'
+    # devices, the bank's, the rows of the leaves drawn as rows, and the taps at the ring's nodes
     xro = _load("xro")
     subs = xro.read_subckts()
-    rows = dict(xro.ROWS, sel=xro.rows_in_order(subs["sel"], 1),
-                div8=xro.rows_in_order(subs["div8"], 2))
-    for leaf, leaf_rows in rows.items():
-        els = {e["name"]: e for e in subs[leaf][1] if "cap_mim" not in e["model"]}
-        placed = {}
-        for row in leaf_rows:
-            for name, _, k, nf in xro.row_items(row):
-                m = int(float(els[name]["par"].get("m", "1")))
-                placed[name] = placed.get(name, 0) + (m if k is None else k) * nf
+    drawn = xro.drawn_devices(subs)
+    for leaf in ("dcell", "mux", "bank", "refbuf", "sel", "div8"):
+        els = {e["name"]: e for e in subs[leaf][1]}
         for name, e in els.items():
-            assert placed.get(name) == int(float(e["par"].get("m", "1"))), (leaf, name)
-        assert set(placed) == set(els), leaf
+            assert drawn[leaf].get(name) == int(float(e["par"].get("m", "1"))), (leaf, name)
+        assert set(drawn[leaf]) == set(els), leaf
+
+
+def test_refbuf_stage_is_a_delay_stage():
+    # refbuf's VDDR stage is drawn with the delay stage's tile: the same device sizes, half for
+    # half
+    xro = _load("xro")
+    subs = xro.read_subckts()
+    d = {e["name"]: e for e in subs["dcell"][1]}
+    r = {e["name"]: e for e in subs["refbuf"][1]}
+    for hd, hr in zip(*(xro.STAGE_HALVES[k] for k in ("dcell", "refbuf"))):
+        for a, b in zip(hd, hr):
+            assert d[a]["model"] == r[b]["model"], (a, b)
+            for k in ("w", "l", "m"):
+                assert d[a]["par"].get(k, "1") == r[b]["par"].get(k, "1"), (a, b, k)
 
 
 def test_assembly_places_every_instance_once():
