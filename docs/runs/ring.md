@@ -2,9 +2,10 @@
 
 Rows (the locked signoff/xro.limits.toml): ring_fast, f_fast_mhz (band 0 at VDDR 1.35 V) at least
 640 MHz, and ring_slow, f_slow_mhz (band 15 at VDDR 1.0 V) at most 400 MHz, each at -40 and 125 C
-at every corner, on the **extracted layout** of xro. xro has no layout yet (signoff/xro.toml:
-layout = ""), so every figure below is from the schematic and none meets a row: both rows stand in
-signoff/pending.
+at every corner, on the **extracted layout** of xro. The first sections are the schematic's
+figures, from before xro was drawn; the last three the drawn cell's, one a floorplan: b0a1875
+and eb480fa missed ring_fast at five and three of six points, the third floorplan (9e38a91,
+'2026-12-21, the third floorplan') meets both rows at every point.
 
 Bench: benches/ring.py. One deck a point: xro alone, MODE = 0, RSTB high, the band held, VDDR from a
 bench source through 1 ohm, VDD and the kit cells' rail from the corner's supply through 1 ohm, REF
@@ -193,3 +194,76 @@ The CI command's run of 9f5f376 (`bash .ci/run` on a clean clone, signoff/xro.to
 05:17, 17.3 minutes of wall time) printed the same twelve figures to the last digit: SIGNOFF OPEN,
 ring_fast "438.78 MHz (at least 640) at ss temp=-40 vddr=1.35; 6 values from 438.78 to 774.01, 3
 outside", the layout fault caught by lvs.
+
+## 2026-12-21, the third floorplan (9e38a91), extracted
+
+Tree 9e38a91 (layout/xro.py with layout/tiles.py: every stage a tile with its halves mirrored
+about a horizontal line, the stages abutted in one row, each node's bank over and under its tile
+boundary, the taps at their nodes, sel, div8 and refbuf's front end in a logic row under a met4
+channel; 233.2 x 126.5 um; docs/layout.md, docs/failures/95). `make layout`, then one command a
+point, three at a time, the development machine loaded by other workers' simulations besides
+(load average 10 to 13 on its 8 cores):
+
+    signoff sim signoff/xro.toml ring --corner C --at temp=T --at vddr=V -j 1 --out RUN
+
+(C tt, ss, ff; T -40, 125; V 1.35 for f_fast_mhz, 1.0 for f_slow_mhz; RUN the run folder
+C_T_fast or C_T_slow of the development machine's run area, not committed). signoff extracted
+the cell itself (capacitance only; build/signoff netlist of 2372 capacitors and 778 devices,
+the floorplan before 2331 and 778). Wiring capacitance of the ring's nodes in that netlist
+(`python3 layout/caps.py`, docs/layout.md): total 24.0 to 35.9 fF, mean 26.9 (73.8 for eb480fa);
+band-0 load 26.8 to 39.1, mean 29.6 (84.8); FBP / FBN 35.8 / 35.9 fF total, the others 24.0 to
+24.9.
+
+| point | f_fast_mhz (band 0, 1.35 V) | against the bare schematic | f_slow_mhz (band 15, 1.0 V) | against the bare schematic | CPU (fast / slow) |
+|---|---|---|---|---|---|
+| tt -40 C | 913.21 | 0.699 | 94.84 | 0.859 | 302 / 689 s (2 decks) |
+| tt 125 C | 1036.54 | 0.721 | 262.70 | 0.869 | 267 / 212 s |
+| ss -40 C | 711.68 | 0.697 | 45.39 | 0.871 | 296 / 852 s (2 decks) |
+| ss 125 C | 859.22 | 0.719 | 186.06 | 0.884 | 261 / 194 s |
+| ff -40 C | 1117.06 | 0.700 | 173.07 | 0.844 | 321 / 245 s |
+| ff 125 C | 1213.23 | 0.722 | 355.80 | 0.856 | 272 / 250 s |
+
+Every run (reading: the settled span, the ring's VDDR, I(VDDR), the differential swing):
+
+| point | figure (MHz) | reading | CPU |
+|---|---|---|---|
+| tt -40 C, 1.35 V | f_fast_mhz = 913.21 | 88 periods from 10.0 ns; 1.3488 V, 1.232 mA, 1.06 | 302 s |
+| tt -40 C, 1.0 V | f_slow_mhz = 94.84 | 64 periods from 74.3 ns (recorded again at its own rate); 0.9997 V, 0.287 mA, 1.02 | 689 s (2 decks) |
+| tt 125 C, 1.35 V | f_fast_mhz = 1036.54 | 96 periods from 13.7 ns; 1.3485 V, 1.534 mA, 1.05 | 267 s |
+| tt 125 C, 1.0 V | f_slow_mhz = 262.70 | 56 periods from 42.1 ns; 0.9993 V, 0.665 mA, 1.02 | 212 s |
+| ss -40 C, 1.35 V | f_fast_mhz = 711.68 | 40 periods from 49.4 ns; 1.3490 V, 0.975 mA, 1.05 | 296 s |
+| ss -40 C, 1.0 V | f_slow_mhz = 45.39 | 64 periods from 208.9 ns (recorded again at its own rate); 0.9998 V, 0.205 mA, 1.02 | 852 s (2 decks) |
+| ss 125 C, 1.35 V | f_fast_mhz = 859.22 | 72 periods from 22.3 ns; 1.3487 V, 1.275 mA, 1.05 | 261 s |
+| ss 125 C, 1.0 V | f_slow_mhz = 186.06 | 40 periods from 37.9 ns; 0.9995 V, 0.537 mA, 1.02 | 194 s |
+| ff -40 C, 1.35 V | f_fast_mhz = 1117.06 | 104 periods from 13.5 ns; 1.3485 V, 1.498 mA, 1.06 | 321 s |
+| ff -40 C, 1.0 V | f_slow_mhz = 173.07 | 40 periods from 23.4 ns; 0.9996 V, 0.410 mA, 1.03 | 245 s |
+| ff 125 C, 1.35 V | f_fast_mhz = 1213.23 | 120 periods from 7.5 ns; 1.3482 V, 1.815 mA, 1.04 | 272 s |
+| ff 125 C, 1.0 V | f_slow_mhz = 355.80 | 80 periods from 31.1 ns; 0.9992 V, 0.808 mA, 1.02 | 250 s |
+
+ring_fast is met at every point (least 711.68 MHz at ss -40 C, 11 % over 640); ring_slow is met
+at every point (at most 355.80 MHz at ff 125 C, 11 % under 400). The drawn ring runs at 0.697
+to 0.722 of the bare schematic in band 0 (0.430 to 0.461 for eb480fa, 0.386 to 0.419 for
+b0a1875) and 0.844 to 0.884 in band 15 (0.656 to 0.718): band 0 1.57 to 1.62 times and band 15
+1.23 to 1.29 times as fast as eb480fa's. The halves ran in antiphase from the kick at every point
+(swing 1.02 to 1.06 of VDDR). CPU: 4161 s (69.4 CPU-minutes) for the twelve runs: the fast
+points 261 to 321 s, the cold band-15 points 689 and 852 s, the warm ones 194 to 250 s, with the
+machine loaded as above. Side by side at one time (load average 5 to 6), the same command at ff
+-40 C band 0 on both floorplans' extracted cells (eb480fa's from a snapshot of 6a37c64):
+eb480fa 695.10 MHz (the CI figure to the digit) in 256 s, 9783 accepted time points, 35166
+iterations; 9e38a91 1117.06 MHz in 285 s, 9844 points, 39581 iterations. The record is the same
+107 ns (64 periods at the bench's 600 MHz length estimate), in which the faster ring now makes
+119 periods where it made 74, and its 1.6 times as many edges cost 13 % more iterations: a
+band-0 run costs some 11 % more CPU with the netlist no larger (2372 capacitors against 2331).
+A band-0 length estimate that followed the drawn ring (benches/ring.py POINTS, 600 MHz; the
+least band-0 figure is now 711.68 MHz) would shorten those records: 91 ns at 700 MHz, 14 % (not
+run).
+
+`signoff run signoff/xro.toml -j 3` on this tree (9e38a91 with the xro:spec:ring_fast row taken
+out of signoff/pending; load average about 9): lock, drc, lvs, pex, spec and faults PASS,
+SIGNOFF PASS xro; spec 1414 s, the same twelve figures to the last digit (ring_fast worst 711.68
+MHz at ss -40 C, ring_slow worst 355.80 MHz at ff 125 C); the runs' CPU 3765 s (62.8 minutes):
+band 0 229 to 283 s (tt -40 C 283, ss -40 C 249, ff -40 C 277), band 15 181 to 267 s and the cold
+points 596 s (tt -40 C) and 746 s (ss -40 C), inside the earlier runs' 182 to 286 s and 912 s.
+The ss -40 C band-0 record settled only from 49.4 ns (12.0 ns in the earlier
+working tree, 7.5 to 42 ns at the other points): its eight-period windows spread over 711.11 to
+712.35 MHz (0.17 %), about the bench's 0.1 % tolerance, window to window and not drifting.
