@@ -472,7 +472,101 @@ default / delay mapping) and the modulator's level (dsm2, -2.44 / +1.62).
 The fine path's arithmetic (x's source mux, a 23-bit subtract, a 23 x 9 multiply, the clamp) is
 one cycle because its code must change at the edge where the modulator's input does, which the
 transistor loop's runs and FinePath hold; it was not in the flow's trial (the tree of dd548d7 had
-no fine path). The OpenROAD flow at 100 MHz (bench flow) is not run here.
+no fine path). The stock OpenROAD flow's figures, which replace this estimate, are in "The
+OpenROAD flow (bench flow)" below.
+
+## The OpenROAD flow (bench flow)
+
+`python3 benches/flow.py` (bench flow of signoff/mdll.toml) runs `make -C $FLOW_HOME
+DESIGN_CONFIG=flow/config.mk WORK_HOME=<run folder>/flow NUM_CORES=<nproc, at most 4>`: the stock
+ORFS flow on sky130hd from rtl/ (read_slang, SYNTH_ARGS = -noabc, the platform's own mapping at
+its typical Liberty, CORE_UTILIZATION 40, OR_SEED 1) to a routed, filled and reported design.
+The flow repairs and times at once at three corners (CORNERS = slow cold fast): the kit's ss
+100 C and ss -40 C Liberty at 1.60 V, its nearest supply under the specification's 1.71 V at both
+ends of its ss temperatures (the cold one is the slower for this logic, below), and ff -40 C at
+1.95 V (the specification's fast corner is ff -40 C), with HOLD_SLACK_MARGIN 0.05 ns. The bench
+reads its figures from the flow's own files (tandemrail/flowreport.py): the period and derates
+from 6_final.sdc, the worst setup and hold slack over the corners and every path group from
+6_report.json, detailed routing's DRC errors and antenna-violating nets (after its repairs) from
+5_2_route.json; a missing file or a value that cannot be read fails the bench with no figure. It
+does not call `make lvs`, which fails as installed.
+
+Constraints (flow/constraint.sdc, each port's budget in its comments): clk 10 ns; div 8 ns (DIV
+of a free-running ring up to about 950 MHz), asynchronous to clk; 5 % derate on cell and net
+delays, early and late. Budgets count from REFCK at the clk port, as the analog side and the core
+see it: EARLY 2.0 ns after the falling edge (the resampler's clock-to-output and wire; 0.1 ns
+min); the register interface 3.0 ns (0.2 min); every output, to the analog side (dac_t, fine,
+band, mode, ldo_en, bias_en, div_rstb) and to the core, settled 3.0 ns before the next edge (0
+hold). The counter's crossing div -> clk (dgray -> g1) has no clock relation: `set_max_delay 5.0
+-ignore_clock_latency` bounds its Gray bits' skew under one DIV period, with `set_false_path
+-hold`; rst_n reaches its synchronisers within 5 ns (`set_max_delay`, no hold check).
+
+Figures of `signoff sim signoff/mdll.toml flow` on the working tree after commit 6a37c64 with the
+bench's files (rtl/ as 6a37c64; run folder h_flow/sim3 of the development runs; placed and routed
+layout, the flow's extraction):
+
+| Row | Figure | Limit |
+|---|---|---|
+| flow_period | period_ns = 10.0000 | <= 10 |
+| flow_derate | derate_pct = 5.0000 | >= 5 |
+| flow_setup_slack | setup_slack_ns = -9.5525 | >= 0: **missed** |
+| flow_hold_slack | hold_slack_ns = 0.1257 | >= 0 |
+| flow_route_violations | route_violations = 0 (0 DRC errors, 0 antenna nets; 3 diodes inserted) | <= 0 |
+
+The run took 2343 s of wall time and 5859 s of CPU (flow_wall_s, flow_cpu_s: make and every process
+under it) on 4 cores of the 8-core development machine, with other work keeping its load at 7 to 10:
+global routing with its timing repair 646 s, detailed routing 987 s, the clock tree 245 s, placement
+254 s, the rest under 3 minutes. It was not run on 2 cores; the repair on the fine path's hopeless
+endpoints is most of global routing's time. The result is repeatable: two earlier runs of the same
+tree (h_flow/r1, `make` by hand, and h_flow/sim2, through signoff) wrote the same 6_final.v and the
+same slacks to the digit.
+6434 cells after synthesis, 9561 instances routed (765 flip-flops, 1207 timing-repair buffers).
+
+Per corner (OpenSTA with one Liberty on the run's 6_final.v, .spef and .sdc; the three antenna
+diodes are not in 6_final.v; setup slack in ns, the worst register of each group; the flow's own
+-9.55 ns, three corners in one session, is 0.23 ns below the one-corner figure):
+
+| Registers | ss 100 C 1.60 V | ss -40 C 1.60 V | ff -40 C 1.95 V |
+|---|---|---|---|
+| fine's code (fine, 7 endpoints) | -7.20 | -9.32 | met (the corner's worst path +2.35) |
+| fine's first section (m1) | -1.68 (11 endpoints) | -3.14 (16) | met |
+| fine's second section (m2) | -0.83 (5) | -2.26 (13) | met |
+| dsm2's level | met | -0.38 (4) | met |
+| hold, worst | +0.176 | +0.188 | +0.127 |
+
+Nothing else misses: gaintrim, acc, lockdet, the div domain (+4.07 ns at 8 ns), the crossing
+(+3.78 ns against its 5 ns bound, arrival 0.85 ns), the reset's bound and the recovery and removal
+checks all meet at every corner. The fine code's path (at the clock tree's stage) is x's source
+mux (about 1.3 ns at ss -40 C), the 23-bit subtract (about 4.3 ns), the 23 x 9 multiply (about 8 ns,
+full adders at 1.2 to 1.3 ns each) and the clamp (about 4 ns): some 19 ns against 10. The sections
+m1 and m2 (mux, subtract, shift, add in one cycle, each feeding itself) miss by up to 3.1 ns at
+the cold corner.
+
+Tried at the clock tree's stage (the flow to `make cts` on copies; OpenROAD with each Liberty on
+4_cts.odb and placement parasitics, ss -40 C; the stock run there gave fine -9.38, m1 -3.24, m2
+-2.15, dsm2 -0.43 ns), none kept:
+- synthesis mapped against the ss -40 C Liberty (LIB_FILES overridden): fine -9.48, m1 -3.74, m2
+  -2.28: no gain;
+- the flow's arithmetic swapping (SWAP_ARITH_OPERATORS = 1, OPENROAD_HIERARCHICAL = 1, no
+  ADDER_MAP_FILE): fine -8.76, m1 -2.27, m2 -1.12, and new misses in gaintrim's divider (-0.94),
+  seq's gear (-0.42), acc (-0.14) and lockdet (-0.05);
+- the sections rewritten with no subtract ahead of the add ((xs - m1) >>> s1 = (xs >> s1) -
+  (m1 >> s1) - [low bits of m1 not 0], three operands through one row of full adders and one add;
+  the same registers as fine.sv over 2,000,000 random cycles in Icarus) and dsm2 with the
+  rounding's half in its error terms (the same over 3,000,000 cycles and every error state): m1
+  -4.27, m2 -1.96, dsm2 -0.03 in the stock flow, -4.28, -1.96, +0.09 mapped against the ss -40 C
+  Liberty and -1.70, -2.47, -0.05 with the register below: within the mapping's spread of about
+  1 ns, no robust gain;
+- a register after d = xs - m2, so that the multiply and the clamp have a cycle of their own (the
+  fine code one edge later, at the DAC level's edge; the code of fine.sv delayed by one edge to
+  the bit, 400,000 random cycles in Icarus; on the rewritten sections, mapped against the ss -40 C
+  Liberty): the fine code still misses by 5.12 ns at ss -40 C
+  (3.31 at ss 100 C): the multiply, its final add and the clamp alone take about 14.6 ns there.
+So the fine path does not close with one register: its 23 x 9 multiply needs two or three stages
+of its own or a narrower product, each stage a further edge of latency, which FinePath, the
+loop's transfer (docs/model.md, "The fine path in the loop": the fine code's latency, one edge
+under the level's, is what the path is for) and the transistor runs would follow. The logic is
+unchanged here, and the bench prints the negative slack.
 
 ## Bench rtl (benches/rtl.py)
 
