@@ -62,7 +62,9 @@ def main(argv=None) -> int:
          "figures": fig, "start_swing": res["start_swing"],
          "settles": {str(lv): r for lv, r in res["settles"].items()},
          "stand_in_ma": {str(lv): x for lv, x in res["stand_in_ma"].items()},
-         "decks": res["decks"]},
+         "estimates": {str(lv): {str(b): x for b, x in e.items()}
+                       for lv, e in res["estimates"].items()},
+         "decks": res["decks"], "wall_s": res["wall_s"]},
         indent=1))
     for line in osc.figure_lines(fig):
         print(line)

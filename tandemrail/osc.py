@@ -5,60 +5,56 @@ band_overlap): the whole mdll (bias, idac, lpf, ldo and xro, loaded as in the lo
 the DIVOUT load, REF running at 50 MHz through its kit buffer) with realignment off (MODE = 0) and
 the DAC held at a static level through tandemrail.deck.driven.
 
-The run is one chain of decks, each after the first continuing the ring and the tuning path of the
-one before (the bench loop's `state_nodes` as initial conditions), so that the regulator recovers
-from the ring's start once and not in every deck (docs/failures/48, 49):
+The run is a start and three chains of decks, one a level, each deck after the start continuing
+the ring and the tuning path of the one before (the bench loop's `state_nodes` as .ic), so that
+the regulator recovers from the ring's start once and not in every deck (docs/failures/48, 49).
+At most MAX_DECKS (3) ngspice processes run at once, one thread each:
 
-0. The DC table (`tuning_table`, deck osc_dc, 10 to 45 s): the tuning path alone (bench loop's
+0. The DC table (`tuning_table`, deck osc_dc): the tuning path alone (bench loop's
    `tuning_circuit`) at levels 2, 7 and 12, its ring stand-in a current sink set to each load of
-   LOAD_GRID_MA in turn (an operating point each) and the table taken, between two loads, where
-   the regulator's replica node VREP meets VDDR: the load that the replica (fitted to the ring)
-   says the running ring draws. It gives the start its tuning path and each change of
-   level the new level's slow nodes.
-1. Start (`settle` with no preset, deck osc_start): level 2, band 0, from the plain operating point,
-   where both halves of the ring sit at the same voltage; the cross-coupling must separate them
-   (differential swing of FBP - FBN at least SWING_MIN of VDDR over [START_CHECK_S, SETTLE_S]),
-   or the run fails. Its operating point holds two things by .ic, released at t = 0: the tuning
-   path's nodes at the DC table's level 2 (`tuning_ic`: the post filter, the reference filter and
-   the regulator's replica and amplifier near where the running ring holds them, so that VDDR does
-   not dip 56 mV and walk back for 0.4 us, docs/failures/49), and the known state of the VDD
-   logic that takes the ring's taps (`latch_ic`, START_LATCH, docs/failures/75: the level
-   shifters of sel, div8 and outbuf, whose two inputs are equal at the symmetric point, in one of
-   their latched states and sel's flip-flops in the state MODE = 0 leaves them in). The ring's own
-   nets are left to the operating point.
-2. For each level of LEVEL_ORDER (2, 7, 12) one level deck steps the band code through the bands
-   in the order of `band_order` (0..15, then 15..0, then 0..15), each band's segment lasting
-   SEGMENT_CYCLES periods of a generous frequency estimate. Between two levels a settle deck holds
-   the band where the last level ended and the next begins, at the new level, from the last level
-   deck's end with its tuning path moved to the new level (bench loop's `move_tuning`: the post
-   filter and the regulator's reference filter take the DC table's values at the new level, every
-   other node of the tuning path keeps the running ring's value plus the table's change),
-   LEVEL_SETTLE_S long.
+   LOAD_GRID_MA in turn (an operating point each), the table taken where the regulator's replica
+   node VREP meets VDDR: the load that the replica (fitted to the ring) says the running ring
+   draws. It presets the start's tuning path and gives each level its slow nodes.
+1. Start (`settle` with no preset, deck osc_start): level 2, band 0, from the plain operating
+   point, where both halves of the ring sit at the same voltage; the cross-coupling must separate
+   them (differential swing of FBP - FBN at least SWING_MIN of VDDR over [START_CHECK_S,
+   SETTLE_S]), or the run fails. Its operating point holds by .ic, released at t = 0, the tuning
+   path at the DC table's level 2 (`tuning_ic`, docs/failures/49) and the VDD logic that takes
+   the ring's taps in a known state (`latch_ic`, START_LATCH, docs/failures/75: the level shifters
+   of sel, div8 and outbuf latched, sel's flip-flops as MODE = 0 leaves them). The ring's own nets
+   are left to the operating point.
+2. Levels 7 and 12 fork from the start's end side by side: a settle deck each (osc_settle_l7
+   holding band 15, osc_settle_l12 band 0), LEVEL_SETTLE_S long, with the tuning path moved from
+   level 2 (bench loop's `move_tuning`: the post filter and the reference filter take the DC
+   table's values at the new level, every other node of the tuning path the running ring's value
+   plus the table's change).
 3. A start or settle deck that has not settled is continued from its end (SETTLE_MORE_S a deck, at
    most SETTLE_TRIES times). Settled (`settle_reading`) needs two checks on its differential
    edges: successive windows of SETTLE_WINDOW_S agree within SETTLE_TOL (SETTLE_WINDOWS at least;
    their mean is the band's reading at that level), and the tail of the approach, in windows of
    one reference period fitted by one exponential (`measure.settled_approach`, FIT_TOL rms),
-   ends within SETTLE_TOL of its asymptote: the windows alone passed slow approaches 0.3 to 0.6 %
-   short (docs/failures/86). The band a level deck starts in is read here, not in the level
-   deck's first segment, just after the release of its initial conditions.
-4. In each level deck's segment the ring frequency comes from the differential rising edges of
-   FBP - FBN by tandemrail.measure.settled_frequency: windows of WINDOW_CYCLES periods, settled
-   once every later window agrees within SETTLE_TOL_BAND. A segment that does not settle is
-   measured again in a deck of its own (that band alone, continuing the level deck's end,
-   RETRY_STRETCH segments long); if it still does not settle, or if a segment's halves are not in
-   antiphase, the run fails.
+   ends within SETTLE_TOL of its asymptote (docs/failures/86). The held bands (band 0 at levels 2
+   and 12, band 15 at level 7) are read here, not in a level deck's first segment, just after
+   the release of its initial conditions.
+4. Then the three level decks run side by side (osc_l2, osc_l7, osc_l12), each continuing its
+   start or settle deck and stepping the band code in the order of `band_order` (0..15 at levels
+   2 and 12, 15..0 at level 7). Each band's segment is SEGMENT_CYCLES periods at its estimate
+   (`segment_estimates`: the three held readings give band 0 and 15 at level 7, hence the band
+   code's shape, and each level's curve through its held band; a lower bound, so that a segment
+   holds at least SEGMENT_CYCLES periods of the ring); the held band's own segment lasts to
+   RELEASE_S, away from the release.
+5. In each segment the ring frequency comes from the differential rising edges of FBP - FBN by
+   tandemrail.measure.settled_frequency: windows of WINDOW_CYCLES periods, settled once every
+   later window agrees within SETTLE_TOL_BAND (MIN_WINDOWS at least). A segment that does not
+   settle is measured again in a deck of its own (that band alone, continuing the level deck's
+   end, RETRY_STRETCH segments long); if it still does not settle, or if a segment's halves are
+   not in antiphase, the run fails.
 
-Every deck takes the same time step bound (STEPS_PER_CYCLE), bounds ngspice's fallback for an
-operating point that does not converge (OPTRAN: a transient of 50 steps instead of the default
-10 us, which ran without an end with the ring oscillating in it) and fails when the fallback was
-used: its end is not a DC solution. A run is 7 decks where nothing needs continuing (osc_dc,
-osc_start, osc_l2, osc_settle_l7, osc_l7, osc_settle_l12, osc_l12), 1.57 us of simulated time
-against 2.5 us before the DC table: at tt 27 C 19 to 20 minutes of simulator CPU against 28.7
-(development runs), at ff -40 C 23.0 (development) and 32.9 (`signoff sim`, with its settings
-and a heavier load) against 62.7 in the CI command's run of the bench before (docs/runs/osc.md
-runs 30 to 44). The three level decks are some two thirds of it: their 48 segments are counts of
-ring periods, at the time-step bound.
+Every deck takes the same time step bound (STEPS_PER_CYCLE at F_STEP), bounds ngspice's fallback
+for an operating point that does not converge (OPTRAN: 50 steps instead of the default 10 us) and
+fails when the fallback was used. A run is 7 decks where nothing needs continuing, some 1.2 to
+1.5 us of simulated time (1.57 us before), and its wall time is that of the start, one settle
+deck and one level deck (docs/runs/osc.md runs 50 to 62).
 
 Figures (the limits file's definitions): f_lo, f_mid, f_hi are the settled frequencies at levels 2,
 7 and 12; f_low_mhz is the least f_lo, f_high_mhz the greatest f_hi, overlap_min_pct the least,
@@ -73,6 +69,8 @@ from __future__ import annotations
 import math
 import os
 import re
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -85,7 +83,7 @@ from tandemrail import rawfile
 from tandemrail import spice
 
 LEVELS = (2, 7, 12)                 # f_lo, f_mid, f_hi (the limits file)
-LEVEL_ORDER = (2, 7, 12)            # the order the chain runs them in
+LEVEL_ORDER = (2, 7, 12)            # the start's level first; the others fork from its end
 BANDS = tuple(range(16))
 STEPS_PER_CYCLE = 25                # time steps a ring cycle at F_STEP, in every deck: the
                                     # band a start or settle deck holds is read there as a figure,
@@ -95,9 +93,22 @@ STEPS_PER_CYCLE = 25                # time steps a ring cycle at F_STEP, in ever
 F_STEP = 1.0e9                      # the time step gives STEPS_PER_CYCLE a cycle up to this
                                     # frequency; slower bands get more steps a cycle, and a band
                                     # above it is named in the run's log
-SEGMENT_CYCLES = 10                 # a band's segment: this many periods of f_estimate(band)
-F_EST0 = 0.8e9                      # estimate of band 0; the period grows about 9.6 % a band
-F_EST_SLOPE = 0.096                 # code (band 15 / band 0 = 0.41 at tt 27 C)
+SEGMENT_CYCLES = 7.5                # a band's segment: this many periods at the band's estimate
+                                    # (`segment_estimates`, a lower bound): 7 periods hold the 7
+                                    # rising edges of MIN_WINDOWS windows of WINDOW_CYCLES, and the
+                                    # half period more covers the estimate and the reference's
+                                    # ripple. In the CI command's run of 9f5f376 every one of the
+                                    # 270 segments after a band change, cut to its first 7.5
+                                    # periods, still settled (docs/runs/osc.md)
+EST_LOW = 0.97                      # the estimate: this fraction of the shape's value (the shape
+                                    # of `segment_estimates` read -2.1 to +1.7 % off the 288
+                                    # readings of that run)
+LEVEL_EXP = 0.622                   # band 0's ln(f(7) / f(2)) over ln(f(12) / f(2)) (levels 2, 7,
+                                    # 12): 0.617 to 0.631 at the six points of that run
+RELEASE_S = 32.5e-9                 # a level deck's second band starts no earlier than this: the
+                                    # held band keeps it away from the release (see `run`)
+F_EST0 = 0.8e9                      # a fixed estimate of band 0 (the start and settle decks'
+F_EST_SLOPE = 0.096                 # windows); the period grows about 9.6 % a band code
 LEAD_S = 20e-9                      # a continuing deck's first segment starts this late: its
                                     # initial conditions are a snapshot of a running ring, whose
                                     # operating point moves VDDR by up to 8 mV at the release
@@ -177,27 +188,62 @@ class Setup:
 
 
 def f_estimate(band: int) -> float:
-    """A generous estimate of a band's frequency, used only to size its segment."""
+    """A fixed estimate of a band's frequency, which sizes the start and settle decks' windows
+    (`settle_window_cycles`)."""
     return F_EST0 / (1.0 + F_EST_SLOPE * band)
 
 
 def band_order(level: int) -> list[int]:
-    """The bands of a level deck in the order they run: up at the first and last level of
-    LEVEL_ORDER, down at the middle one, so that each change of level keeps the band."""
+    """The bands of a level deck in the order they run: up at levels 2 and 12, from band 0,
+    down at level 7, from band 15. Its first band is the one its start or settle deck holds, so
+    that band 0 at level 2 (the start), band 15 at level 7 and band 0 at level 12 (f_high_mhz)
+    are read by the settle checks, and the start's band 0 and level 7's band 15 give the band
+    code's shape before any level deck is written (`segment_estimates`)."""
     k = LEVEL_ORDER.index(level)
     return list(BANDS) if k % 2 == 0 else list(reversed(BANDS))
 
 
-def band_schedule(bands=BANDS, t0: float = LEAD_S
+def segment_estimates(held: dict[int, float]) -> dict[int, dict[int, float]]:
+    """Each level's band frequencies for sizing its segments (level -> {band: Hz}), from the
+    settled readings of the held bands (level -> Hz: band 0 at level 2, band 15 at level 7, band 0
+    at level 12; band_order). Band 0 at level 7 is taken between levels 2 and 12 (ln f at
+    LEVEL_EXP of the way), which with level 7's band 15 gives the band code's shape,
+    f(b) = f(0) / (1 + u b / 15), the same at every level (u within 0.3 % of itself over the
+    levels of each point of the CI command's run of 9f5f376); each level's curve goes through its
+    held band's reading, times EST_LOW (a lower bound: a segment then holds at least
+    SEGMENT_CYCLES periods). OscBenchError when band 15 does not run slower than band 0."""
+    lv2, lv7, lv12 = LEVEL_ORDER
+    f = {lv: float(held[lv]) for lv in LEVEL_ORDER}
+    if not all(math.isfinite(x) and x > 0 for x in f.values()):
+        raise OscBenchError(f"the held bands' readings {held} are not positive frequencies")
+    f7_0 = math.exp((1 - LEVEL_EXP) * math.log(f[lv2]) + LEVEL_EXP * math.log(f[lv12]))
+    u = f7_0 / f[lv7] - 1.0
+    if not u > 0:
+        raise OscBenchError(f"band 15 at level {lv7} ({f[lv7] / 1e6:.2f} MHz) does not run "
+                            f"slower than band 0 there ({f7_0 / 1e6:.2f} MHz, between levels "
+                            f"{lv2} and {lv12})")
+    last = BANDS[-1]
+    out = {}
+    for lv in LEVEL_ORDER:
+        b0 = band_order(lv)[0]
+        f0 = f[lv] * (1.0 + u * b0 / last)
+        out[lv] = {b: EST_LOW * f0 / (1.0 + u * b / last) for b in BANDS}
+    return out
+
+
+def band_schedule(bands, f_est: dict[int, float], t0: float = LEAD_S
                   ) -> tuple[list[tuple[float, int]], list[tuple[int, float, float]]]:
     """(schedule, segments): the band code's (start time, band) list for deck.bands_pwl and each
-    band's measured segment (band, t_start, t_stop). The first band holds from t = 0 and is
-    measured from t0; each later band starts at the end of the previous segment."""
+    band's measured segment (band, t_start, t_stop), SEGMENT_CYCLES periods at f_est[band]. The
+    first band holds from t = 0, is measured from t0 and lasts to RELEASE_S at least; each later
+    band starts at the end of the previous segment."""
     sched, segs = [], []
     t = t0
     for b in bands:
         sched.append((0.0 if not sched else t, b))
-        t1 = t + SEGMENT_CYCLES / f_estimate(b)
+        t1 = t + SEGMENT_CYCLES / f_est[b]
+        if not segs:
+            t1 = max(t1, RELEASE_S)
         segs.append((b, t, t1))
         t = t1
     return sched, segs
@@ -326,10 +372,10 @@ def tuning_table(s: Setup, levels=LEVELS, tag: str = "osc_dc"
                               control, xspice=False))
     s.say(f"running {tag}: the tuning path's operating points with its ring stand-in at "
           f"{len(LOAD_GRID_MA)} loads, levels " + ", ".join(str(lv) for lv in levels))
-    c0 = _cpu_children()
-    spice.run(path, s.run_dir, timeout_s=None)
-    cpu = _cpu_children() - c0
-    s.decks.append({"deck": tag, "t_stop_ns": 0.0, "cpu_s": round(cpu, 1), "tmax_ps": 0.0})
+    w0 = time.monotonic()
+    _, cpu = spice.run_timed(path, s.run_dir, timeout_s=None)
+    s.decks.append({"deck": tag, "t_stop_ns": 0.0, "cpu_s": round(cpu, 1), "tmax_ps": 0.0,
+                    "wall_s": round(time.monotonic() - w0, 1)})
     out, load = {}, {}
     for lv, raw in files.items():
         plots = [pl for pl in rawfile.read_plots(raw)
@@ -381,11 +427,6 @@ def op_fallback(log_text: str) -> bool:
     return OPTRAN_NOTE in log_text
 
 
-def _cpu_children() -> float:
-    t = os.times()
-    return t.children_user + t.children_system
-
-
 def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[str],
                steps: int = STEPS_PER_CYCLE) -> tuple[np.ndarray, dict]:
     tmax = 1.0 / (F_STEP * steps)
@@ -400,11 +441,10 @@ def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[s
     path = s.run_dir / f"{tag}.sp"
     path.write_text(text)
     s.say(f"running {tag} ({t_stop * 1e9:.0f} ns)")
-    c0 = _cpu_children()
-    log = spice.run(path, s.run_dir, timeout_s=None)
-    cpu = _cpu_children() - c0
+    w0 = time.monotonic()
+    log, cpu = spice.run_timed(path, s.run_dir, timeout_s=None)
     s.decks.append({"deck": tag, "t_stop_ns": round(t_stop * 1e9, 3), "cpu_s": round(cpu, 1),
-                    "tmax_ps": round(tmax * 1e12, 2)})
+                    "tmax_ps": round(tmax * 1e12, 2), "wall_s": round(time.monotonic() - w0, 1)})
     s.say(f"{tag}: {cpu:.0f} s of simulator CPU")
     if op_fallback(log):
         raise OscBenchError(f"{tag}: the DC operating point did not converge (ngspice fell back "
@@ -525,11 +565,12 @@ def settle(s: Setup, tag: str, level: int, band: int, preset: dict | None,
     return {**rec, "end": cur, "swing": swing, "t_ns": total * 1e9}
 
 
-def run_level(s: Setup, level: int, preset: dict) -> tuple[dict, dict]:
-    """One level's deck, continuing `preset`: its bands in band_order(level). Returns the
-    measured bands (measure_level) and the ring's state at the deck's end."""
+def run_level(s: Setup, level: int, preset: dict, f_est: dict[int, float]) -> tuple[dict, dict]:
+    """One level's deck, continuing `preset`: its bands in band_order(level), each segment sized
+    by f_est (band -> Hz, `segment_estimates`). Returns the measured bands (measure_level) and
+    the ring's state at the deck's end."""
     state = loopbench.state_nodes(s)
-    sched, segs = band_schedule(band_order(level))
+    sched, segs = band_schedule(band_order(level), f_est)
     t, v = _transient(s, f"osc_l{level}", level_body(s, level, sched, preset), segs[-1][2],
                       state)
     unsettled: dict[int, str] = {}
@@ -538,16 +579,17 @@ def run_level(s: Setup, level: int, preset: dict) -> tuple[dict, dict]:
     for b, why in sorted(unsettled.items()):
         s.say(f"level {level} band {b} did not settle in the level deck ({why}); measured again "
               "in a deck of its own")
-        out[b] = remeasure(s, level, b, end)
+        out[b] = remeasure(s, level, b, end, f_est[b])
     return out, end
 
 
-def remeasure(s: Setup, level: int, band: int, preset: dict) -> dict:
+def remeasure(s: Setup, level: int, band: int, preset: dict, f_est: float) -> dict:
     """One band at one level in a deck of its own, continuing the level deck's end, with
-    RETRY_STRETCH times the segment: for a band whose segment in the level deck did not settle
-    (the regulator re-settling after the band switch, docs/failures/18)."""
+    RETRY_STRETCH times the segment (at the band's estimate f_est): for a band whose segment in
+    the level deck did not settle (the regulator re-settling after the band switch,
+    docs/failures/18)."""
     sched = [(0.0, band)]
-    t1 = LEAD_S + RETRY_STRETCH * SEGMENT_CYCLES / f_estimate(band)
+    t1 = LEAD_S + RETRY_STRETCH * SEGMENT_CYCLES / f_est
     t, v = _transient(s, f"osc_l{level}_b{band}", level_body(s, level, sched, preset), t1, [])
     return measure_level(s, level, t, v, segs=[(band, LEAD_S, t1)])[band]
 
@@ -577,12 +619,11 @@ def segment_frequency(t, vp, vn, t0: float, t1: float) -> dict:
     return measure.settled_frequency(e, t0, WINDOW_CYCLES, SETTLE_TOL_BAND, MIN_WINDOWS)
 
 
-def measure_level(s: Setup, level: int, t, v, segs=None, unsettled: dict | None = None
+def measure_level(s: Setup, level: int, t, v, segs, unsettled: dict | None = None
                   ) -> dict[int, dict]:
-    """Each segment's settled frequency, mean VDDR and VCTRL. A segment that does not settle goes
-    into `unsettled` ({band: reason}) when that dict is given (to be measured again), else it
-    fails the run."""
-    segs = segs or band_schedule()[1]
+    """Each segment's (band, t_start, t_stop) settled frequency, mean VDDR and VCTRL. A segment
+    that does not settle goes into `unsettled` ({band: reason}) when that dict is given (to be
+    measured again), else it fails the run."""
     vp, vn, vr = v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], v["v(xmdll.vddr)"]
     out = {}
     for b, t0, t1 in segs:
@@ -662,51 +703,66 @@ def figures(curves) -> dict:
             "monotonic_levels": bool(all(x[0] < x[1] < x[2] for x in c.values()))}
 
 
+MAX_DECKS = 3                       # ngspice processes of one run at once, one thread each
+
+
 def run(s: Setup) -> dict:
-    """The chain of decks: {"curves": {band: (f_lo, f_mid, f_hi)}, "levels": per-level records,
-    "figures": figures(curves), "start_swing", "settles": each start or settle deck's record,
-    "stand_in_ma": the DC table's ring stand-in a level, "decks": each deck's simulated time and
-    CPU seconds}."""
+    """The decks: the DC table, the start (level 2), then the settle decks of levels 7 and 12
+    side by side, each forking from the start's end, then the three level decks side by side.
+    Returns {"curves": {band: (f_lo, f_mid, f_hi)}, "levels": per-level records, "figures":
+    figures(curves), "start_swing", "settles": each start or settle deck's record,
+    "stand_in_ma": the DC table's ring stand-in a level, "estimates": the segments' band
+    estimates a level, "decks": each deck's simulated time, CPU and wall seconds, "wall_s"}."""
+    w0 = time.monotonic()
     deck.prepare(s.run_dir, s.parents_dir)
     table, load = tuning_table(s)
     slow = loopbench.slow_nodes(s)
-    per, settles, cur = {}, {}, None
-    for k, lv in enumerate(LEVEL_ORDER):
+    first = LEVEL_ORDER[0]
+    st = {first: settle(s, "osc_start", first, band_order(first)[0], None, table[first])}
+    s.say(f"symmetric start (level {first}, band {band_order(first)[0]}, both halves equal at "
+          f"the operating point): differential swing {st[first]['swing']:.2f} of VDDR over "
+          f"{START_CHECK_S * 1e9:.0f}..{SETTLE_S * 1e9:.0f} ns")
+
+    def fork(lv: int) -> dict:
+        # the slow nodes take the new level's DC solution, the others the running ring's value
+        # plus the table's change (bench loop's move_tuning)
+        try:
+            pre = loopbench.move_tuning(st[first]["end"], first, lv, table, slow)
+        except loopbench.LoopBenchError as exc:
+            raise OscBenchError(str(exc)) from None
+        return settle(s, f"osc_settle_l{lv}", lv, band_order(lv)[0], pre)
+
+    with ThreadPoolExecutor(max_workers=MAX_DECKS) as pool:
+        jobs = {lv: pool.submit(fork, lv) for lv in LEVEL_ORDER[1:]}
+        st.update({lv: job.result() for lv, job in jobs.items()})
+        est = segment_estimates({lv: st[lv]["f_hz"] for lv in LEVEL_ORDER})
+        jobs = {lv: pool.submit(run_level, s, lv, st[lv]["end"], est[lv]) for lv in LEVEL_ORDER}
+        done = {lv: job.result() for lv, job in jobs.items()}
+    per, settles = {}, {}
+    for lv in LEVEL_ORDER:
         band = band_order(lv)[0]
-        if k == 0:
-            st = settle(s, "osc_start", lv, band, None, table[lv])
-            s.say(f"symmetric start (level {lv}, band {band}, both halves equal at the operating "
-                  f"point): differential swing {st['swing']:.2f} of VDDR over "
-                  f"{START_CHECK_S * 1e9:.0f}..{SETTLE_S * 1e9:.0f} ns")
-        else:
-            # the slow nodes take the new level's DC solution, the others the running ring's
-            # value plus the table's change (bench loop's move_tuning)
-            try:
-                pre = loopbench.move_tuning(cur, LEVEL_ORDER[k - 1], lv, table, slow)
-            except loopbench.LoopBenchError as exc:
-                raise OscBenchError(str(exc)) from None
-            st = settle(s, f"osc_settle_l{lv}", lv, band, pre)
-        settles[lv] = {key: st[key] for key in ("f_hz", "f_fit_hz", "fit_end_rel", "tau_ns",
-                                                "t_ns", "swing")}
-        per[lv], cur = run_level(s, lv, st["end"])
+        per[lv] = done[lv][0]
+        settles[lv] = {key: st[lv][key] for key in ("f_hz", "f_fit_hz", "fit_end_rel", "tau_ns",
+                                                    "t_ns", "swing")}
         # the band held from the start or settle deck is read there (settle_reading), not in the
         # level deck's first segment: at the release of its initial conditions VDDR dips by 0.2
         # to 0.6 mV for some 40 ns (tt -40 C, level 7: that segment read 343.09 MHz against
         # 343.78 settled), and that segment keeps the next band away from the release
         s.say(f"level {lv} band {band}: {per[lv][band]['f_hz'] / 1e6:.2f} MHz in the level "
-              f"deck's first segment, {st['f_hz'] / 1e6:.2f} MHz settled: the latter is taken")
-        per[lv][band] = {key: st[key] for key in ("f_hz", "vddr", "vctrl", "windows")}
+              f"deck's first segment, {st[lv]['f_hz'] / 1e6:.2f} MHz settled: the latter is taken")
+        per[lv][band] = {key: st[lv][key] for key in ("f_hz", "vddr", "vctrl", "windows")}
         r = per[lv]
         s.say(f"level {lv}: VCTRL {r[0]['vctrl']:.4f} V, VDDR {r[0]['vddr']:.4f} V (band 0) .. "
               f"{r[15]['vddr']:.4f} V (band 15); band 0 {r[0]['f_hz'] / 1e6:.1f} MHz, band 15 "
               f"{r[15]['f_hz'] / 1e6:.1f} MHz")
     curves = {b: tuple(per[lv][b]["f_hz"] for lv in LEVELS) for b in BANDS}
     cpu = sum(d["cpu_s"] for d in s.decks)
+    wall = time.monotonic() - w0
     s.say(f"{len(s.decks)} decks, {sum(d['t_stop_ns'] for d in s.decks):.0f} ns simulated, "
-          f"{cpu:.0f} s of simulator CPU")
+          f"{cpu:.0f} s of simulator CPU, {wall:.0f} s of wall time")
     return {"curves": curves, "levels": per, "figures": figures(curves),
-            "start_swing": settles[LEVEL_ORDER[0]]["swing"], "settles": settles,
-            "stand_in_ma": load, "decks": s.decks}
+            "start_swing": settles[first]["swing"], "settles": settles,
+            "stand_in_ma": load, "estimates": est, "decks": s.decks, "wall_s": wall}
 
 
 def figure_lines(fig: dict) -> list[str]:

@@ -10,6 +10,8 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -121,12 +123,43 @@ def run(deck: Path, cwd: Path, timeout_s: float | None = 1800) -> str:
                               text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"ngspice on {deck.name} ran past {timeout_s:.0f} s") from exc
-    text = proc.stdout + proc.stderr
+    return _checked(proc.stdout + proc.stderr, proc.returncode, deck, log)
+
+
+def run_timed(deck: Path, cwd: Path, timeout_s: float | None = 1800) -> tuple[str, float]:
+    """`run`, and the CPU seconds (user + system) of its own ngspice process, read from that
+    process's resource usage: decks that run side by side are each charged their own."""
+    deck = Path(deck)
+    log = Path(cwd) / (deck.stem + ".log")
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=cwd, stdout=out, stderr=err)
+        t_end = None if timeout_s is None else time.monotonic() + timeout_s
+        while True:
+            pid, status, use = os.wait4(proc.pid, 0 if t_end is None else os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > t_end:
+                proc.kill()
+                os.wait4(proc.pid, 0)
+                proc.returncode = -9
+                raise SimulationError(f"ngspice on {deck.name} ran past {timeout_s:.0f} s")
+            time.sleep(0.5)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        text = out.read().decode(errors="replace") + err.read().decode(errors="replace")
+    text = text.replace("\r\n", "\n").replace("\r", "\n")    # as `run`'s text mode reads it
+    return _checked(text, proc.returncode, deck, log), use.ru_utime + use.ru_stime
+
+
+def _checked(text: str, returncode: int, deck: Path, log: Path) -> str:
+    """Write ngspice's output to its log and return it; SimulationError on a non-zero exit or an
+    error line."""
     log.write_text(text)
     bad = [ln for ln in text.splitlines()
            if re.search(r"(?i)\berror\b|singular matrix|timestep too small|could not find", ln)
            and "no error" not in ln.lower()]
-    if proc.returncode != 0 or bad:
-        raise SimulationError(f"ngspice failed on {deck.name} (exit {proc.returncode}): "
+    if returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck.name} (exit {returncode}): "
                               + "; ".join(bad[:5]) + f"; log in {log}")
     return text

@@ -162,29 +162,71 @@ def test_differential_swing_antiphase_and_in_phase():
         osc.differential(t, vp[:-5], vn, vr, 2e-9, 40e-9)
 
 
+def _model_ring(f0=800e6, u=1.5, ratio12=1.2):
+    """Held-band readings and every band's frequency of a ring that follows the estimates'
+    shape exactly: f(level, b) = f0(level) / (1 + u b / 15), band 0's level ratio taken as
+    LEVEL_EXP sets it."""
+    f0s = {2: f0, 12: f0 * ratio12}
+    f0s[7] = math.exp((1 - osc.LEVEL_EXP) * math.log(f0s[2]) + osc.LEVEL_EXP * math.log(f0s[12]))
+    true = {lv: {b: f0s[lv] / (1 + u * b / 15) for b in osc.BANDS} for lv in osc.LEVELS}
+    held = {lv: true[lv][osc.band_order(lv)[0]] for lv in osc.LEVELS}
+    return held, true
+
+
+def test_segment_estimates_known_answer():
+    held, true = _model_ring()
+    est = osc.segment_estimates(held)
+    for lv in osc.LEVELS:
+        assert est[lv] == pytest.approx({b: osc.EST_LOW * f for b, f in true[lv].items()},
+                                        rel=1e-9)
+    # the same shape at another corner: steeper band codes, a faster ring
+    held, true = _model_ring(f0=950e6, u=1.8, ratio12=1.23)
+    est = osc.segment_estimates(held)
+    assert est[7][0] == pytest.approx(osc.EST_LOW * true[7][0], rel=1e-9)
+
+
+def test_segment_estimates_refuse_a_band_15_not_slower():
+    held, _ = _model_ring()
+    held[7] = held[2] * 1.2              # band 15 at level 7 above band 0 there
+    with pytest.raises(osc.OscBenchError):
+        osc.segment_estimates(held)
+    with pytest.raises(osc.OscBenchError):
+        osc.segment_estimates({2: 800e6, 7: float("nan"), 12: 900e6})
+
+
 def test_band_schedule_segments():
-    sched, segs = osc.band_schedule()
+    held, true = _model_ring()
+    est = osc.segment_estimates(held)
+    sched, segs = osc.band_schedule(list(range(16)), est[2])
     assert [b for _, b in sched] == list(range(16))
     assert sched[0][0] == 0.0
     assert segs[0][1] == pytest.approx(osc.LEAD_S)
+    # the held band keeps the next one away from the release
+    assert segs[0][2] == pytest.approx(max(osc.RELEASE_S,
+                                           osc.LEAD_S + osc.SEGMENT_CYCLES / est[2][0]))
     for (b, t0, t1), (b2, t2, _) in zip(segs, segs[1:]):
-        assert t2 == pytest.approx(t1) and b2 == b + 1
-        assert (t1 - t0) * osc.f_estimate(b) == pytest.approx(osc.SEGMENT_CYCLES)
+        assert t2 == pytest.approx(t1) and b2 == b + 1 and sched[b2][0] == pytest.approx(t1)
+    for b, t0, t1 in segs[1:]:
+        assert (t1 - t0) * est[2][b] == pytest.approx(osc.SEGMENT_CYCLES)
+        # at least SEGMENT_CYCLES periods of the ring itself: the estimate is a lower bound
+        assert (t1 - t0) * true[2][b] >= osc.SEGMENT_CYCLES
+        assert (t1 - t0) * true[2][b] == pytest.approx(osc.SEGMENT_CYCLES / osc.EST_LOW)
+    # 7 periods hold the 7 edges of two windows
+    assert osc.SEGMENT_CYCLES >= osc.MIN_WINDOWS * osc.WINDOW_CYCLES + 1
     # slower bands get longer segments
-    assert segs[15][2] - segs[15][1] > segs[0][2] - segs[0][1]
-    # a descending order: band 15 first, from t0, and each band's segment as long as before
-    sched, segs2 = osc.band_schedule(list(range(15, -1, -1)), t0=5e-9)
+    assert segs[15][2] - segs[15][1] > segs[1][2] - segs[1][1]
+    # a descending order at level 7: band 15 first, from t0
+    sched, segs2 = osc.band_schedule(osc.band_order(7), est[7], t0=5e-9)
     assert [b for _, b in sched] == list(range(15, -1, -1)) and sched[0] == (0.0, 15)
     assert segs2[0][1] == pytest.approx(5e-9)
-    assert {b: t1 - t0 for b, t0, t1 in segs2} == pytest.approx({b: t1 - t0 for b, t0, t1 in segs})
+    assert segs2[0][2] == pytest.approx(max(osc.RELEASE_S, 5e-9 + osc.SEGMENT_CYCLES / est[7][15]))
 
 
-def test_band_order_keeps_the_band_at_each_level_change():
-    orders = [osc.band_order(lv) for lv in osc.LEVEL_ORDER]
-    assert orders[0] == list(range(16)) and orders[1] == list(range(15, -1, -1))
-    for a, b in zip(orders, orders[1:]):
-        assert a[-1] == b[0]
-    assert sorted(osc.LEVEL_ORDER) == list(osc.LEVELS)
+def test_band_order_starts_at_the_held_bands():
+    orders = {lv: osc.band_order(lv) for lv in osc.LEVEL_ORDER}
+    assert orders[2] == list(range(16)) and orders[12] == list(range(16))
+    assert orders[7] == list(range(15, -1, -1))
+    assert osc.LEVEL_ORDER[0] == 2 and sorted(osc.LEVEL_ORDER) == list(osc.LEVELS)
     with pytest.raises(ValueError):
         osc.band_order(5)
 
@@ -487,3 +529,78 @@ def test_settle_reading_no_ring_fails():
     with pytest.raises(MeasureError):
         osc.settle_reading(t, v, osc.LEAD_S, 140e-9, 0)
 
+
+
+def test_run_forks_the_levels_from_the_start_side_by_side(tmp_path, monkeypatch):
+    # the decks replaced by stand-ins that record their order and how many run at once
+    import threading
+    import time
+    from tandemrail import deck, loopbench
+    held, true = _model_ring()
+    lock, active, seen, calls = threading.Lock(), [0], [], []
+
+    def busy(name):
+        with lock:
+            active[0] += 1
+            seen.append(active[0])
+            calls.append(name)
+        time.sleep(0.15)
+        with lock:
+            active[0] -= 1
+
+    def settle(s, tag, level, band, preset, tuning=None):
+        busy(tag)
+        assert band == osc.band_order(level)[0]
+        if tag == "osc_start":
+            assert preset is None and tuning == {"t": level}
+        else:
+            assert preset == {"moved": (2, level)}
+        return {"f_hz": held[level], "f_fit_hz": held[level], "fit_end_rel": 0.0, "tau_ns": 20.0,
+                "t_ns": 140.0, "swing": 1.05 if tag == "osc_start" else None,
+                "vddr": 1.2, "vctrl": 1.19, "windows": 3, "end": {"level": level}}
+
+    def run_level(s, level, preset, f_est):
+        busy(f"osc_l{level}")
+        assert preset == {"level": level}
+        assert f_est == pytest.approx(osc.segment_estimates(held)[level])
+        return {b: {"f_hz": true[level][b] * 1.001, "vddr": 1.2, "vctrl": 1.19, "swing": 1.0,
+                    "windows": 2} for b in osc.BANDS}, {}
+
+    monkeypatch.setattr(deck, "prepare", lambda *a: None)
+    monkeypatch.setattr(osc, "tuning_table", lambda s: ({lv: {"t": lv} for lv in osc.LEVELS},
+                                                        {lv: 0.8 for lv in osc.LEVELS}))
+    monkeypatch.setattr(loopbench, "slow_nodes", lambda s: [])
+    monkeypatch.setattr(loopbench, "move_tuning",
+                        lambda cur, a, b, table, slow: {"moved": (a, b)} if cur == {"level": 2}
+                        else None)
+    monkeypatch.setattr(osc, "settle", settle)
+    monkeypatch.setattr(osc, "run_level", run_level)
+    s = osc.Setup(header=tmp_path, netlist=tmp_path, run_dir=tmp_path, corner="tt", vdd=1.8)
+    res = osc.run(s)
+    assert calls[0] == "osc_start"
+    assert set(calls[1:3]) == {"osc_settle_l7", "osc_settle_l12"}
+    assert set(calls[3:]) == {"osc_l2", "osc_l7", "osc_l12"}
+    assert max(seen) <= osc.MAX_DECKS and max(seen[1:3]) == 2 and max(seen[3:]) == 3
+    # the held bands take the settle decks' readings, the others the level decks'
+    for lv in osc.LEVELS:
+        k = osc.LEVELS.index(lv)
+        for b in osc.BANDS:
+            want = held[lv] if b == osc.band_order(lv)[0] else true[lv][b] * 1.001
+            assert res["curves"][b][k] == pytest.approx(want)
+    assert res["start_swing"] == 1.05 and res["wall_s"] > 0
+
+
+def test_run_timed_charges_the_deck_its_own_cpu(tmp_path):
+    import shutil
+    from tandemrail import spice
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    sp = tmp_path / "rc.sp"
+    sp.write_text("* rc\nv1 in 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 in out 1k\nc1 out 0 1p\n"
+                  ".control\nset num_threads=1\ntran 10p 2u\n.endc\n.end\n")
+    text, cpu = spice.run_timed(sp, tmp_path, timeout_s=60)
+    assert (tmp_path / "rc.log").read_text() == text and cpu > 0
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* bad\nv1 in 0 1\nr1 in out nosuchvalue\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(spice.SimulationError):
+        spice.run_timed(bad, tmp_path, timeout_s=60)
