@@ -52,9 +52,9 @@ At most MAX_DECKS (3) ngspice processes run at once, one thread each:
 
 Every deck takes the same time step bound (STEPS_PER_CYCLE at F_STEP), bounds ngspice's fallback
 for an operating point that does not converge (OPTRAN: 50 steps instead of the default 10 us) and
-fails when the fallback was used. A run is 7 decks where nothing needs continuing, some 1.2 to
-1.5 us of simulated time (1.57 us before), and its wall time is that of the start, one settle
-deck and one level deck (docs/runs/osc.md runs 50 to 62).
+fails when the fallback was used. A run is 7 decks where nothing needs continuing, 1.23 to 1.48
+us of simulated time (1.57 in the one chain before), and its wall time is that of the start, one
+settle deck and one level deck (docs/runs/osc.md runs 50 to 62).
 
 Figures (the limits file's definitions): f_lo, f_mid, f_hi are the settled frequencies at levels 2,
 7 and 12; f_low_mhz is the least f_lo, f_high_mhz the greatest f_hi, overlap_min_pct the least,
@@ -102,7 +102,8 @@ SEGMENT_CYCLES = 7.5                # a band's segment: this many periods at the
                                     # periods, still settled (docs/runs/osc.md)
 EST_LOW = 0.97                      # the estimate: this fraction of the shape's value (the shape
                                     # of `segment_estimates` read -2.1 to +1.7 % off the 288
-                                    # readings of that run)
+                                    # readings of that run, -2.1 to +1.9 % in docs/runs/osc.md
+                                    # runs 51 to 60)
 LEVEL_EXP = 0.622                   # band 0's ln(f(7) / f(2)) over ln(f(12) / f(2)) (levels 2, 7,
                                     # 12): 0.617 to 0.631 at the six points of that run
 RELEASE_S = 32.5e-9                 # a level deck's second band starts no earlier than this: the
@@ -208,7 +209,7 @@ def segment_estimates(held: dict[int, float]) -> dict[int, dict[int, float]]:
     settled readings of the held bands (level -> Hz: band 0 at level 2, band 15 at level 7, band 0
     at level 12; band_order). Band 0 at level 7 is taken between levels 2 and 12 (ln f at
     LEVEL_EXP of the way), which with level 7's band 15 gives the band code's shape,
-    f(b) = f(0) / (1 + u b / 15), the same at every level (u within 0.3 % of itself over the
+    f(b) = f(0) / (1 + u b / 15), the same at every level (u within 1 % of itself over the
     levels of each point of the CI command's run of 9f5f376); each level's curve goes through its
     held band's reading, times EST_LOW (a lower bound: a segment then holds at least
     SEGMENT_CYCLES periods). OscBenchError when band 15 does not run slower than band 0."""

@@ -125,3 +125,77 @@ point: tt 27 C 19 to 20 minutes, tt -40 C 19.2, ff -40 C 23.0 (development) and 
 target of 12 minutes at ff -40 C is not reached: the three level decks (their 48 segments of ten
 estimated periods at the 40 ps time-step bound, which binds 65 % of their steps at tt 27 C) take
 two thirds of a run, and none of the levers here shortens them.
+
+## 2026-12-21: the levels side by side, segments sized from the held bands
+
+The bench of 0396a8d (tandemrail/osc.py: levels 7 and 12 fork from the start's end, their settle
+decks and then the three level decks run side by side, at most three ngspice processes; each
+segment 7.5 periods at an estimate drawn through the held bands' settled readings) against the
+bench of 6a37c64 (one chain of seven decks, segments of ten periods of a fixed estimate), on the
+same circuits. Every run is `signoff sim signoff/mdll.toml osc --corner C --at temp=T --out
+FOLDER` (signoff's settings, the transistor schematic with junction areas and estimated wire
+loads); run folders A_*, B*_* (not committed). CPU is user + system of the whole command
+(/usr/bin/time: signoff, Python and every ngspice process), wall its elapsed time; "decks" is the
+bench's own record of each deck's simulated time and CPU (spice.run_timed: each process's own
+resource usage). The machine had 5 to 11 other simulations and layout jobs on its 8 cores, so
+only runs made at the same time compare CPU and wall like with like (runs 50/51, 57/58, 60/61).
+
+| # | Tree | Point | Result | CPU, wall | Decks (simulated ns / CPU s) |
+|---|---|---|---|---|---|
+| 50 | 6a37c64 | tt 1.8 V -40 C (A_tt-40), beside run 51 | 308.01 / 913.26 / 90.69 % (bands 2 and 1), the CI command's figures to the last digit; continued: level 2 340 ns; no band measured again | 1915 s, 2130 s | 8 decks, 1712 ns: dc 37, start 200/219, start_more1 140/167, l2 364/358, settle l7 140/130, l7 364/374, settle l12 140/196, l12 364/428 |
+| 51 | 0396a8d (its tree but for that commit's reading of the log's carriage returns in spice.run_timed: the same decks) | tt 1.8 V -40 C (B1_tt-40), beside run 50 | 307.99 / 910.48 / 87.24 % (bands 2 and 1); against the CI command's 308.01 / 913.26 / 90.69: -0.01 %, -0.30 %, -3.45 points; continued: level 2 340 ns; no band measured again | 1596 s, 1099 s | 8 decks, 1457 ns: dc 37, start 200/220, start_more1 140/159, settle l7 140/136, settle l12 140/180, l7 273/277, l12 261/273, l2 303/310 |
+| 52 | 0396a8d | ff 1.89 V -40 C (B2_ff-40) | 358.05 / 963.48 / 105.09 % (bands 4 and 3); against the CI command's 358.45 / 966.00 / 107.02: -0.11 %, -0.26 %, -1.93 points; continued: none; no band measured again | 2782 s, 1868 s | 7 decks, 1228 ns: dc 33, start 200/403, settle l7 140/310, settle l12 140/405, l12 233/509, l7 243/507, l2 271/611 |
+| 53 | 6a37c64 | ff 1.89 V -40 C (A_ff-40), beside runs 52 and 54 to 56 | 358.45 / 966.00 / 107.02 % (bands 4 and 3), the CI command's figures to the last digit; continued: none; no band measured again | 3065 s, 3729 s | 7 decks, 1572 ns: dc 50, start 200/447, l2 364/706, settle l7 140/221, l7 364/635, settle l12 140/309, l12 364/687 |
+| 54 | 0396a8d | tt 1.8 V 125 C (B2_tt125) | 294.13 / 847.63 / 148.76 % (bands 2 and 1); against the CI command's 294.13 / 849.42 / 150.76: -0.00 %, -0.21 %, -2.00 points; continued: none; no band measured again | 1295 s, 865 s | 7 decks, 1351 ns: dc 28, start 200/193, settle l7 140/126, settle l12 140/152, l7 283/256, l12 267/251, l2 320/285 |
+| 55 | 0396a8d | ss 1.71 V -40 C (B2_ss-40) | 262.94 / 855.76 / 54.71 % (bands 1 and 0); against the CI command's 263.02 / 858.68 / 57.29: -0.03 %, -0.34 %, -2.58 points; continued: level 2 340 ns; no band measured again | 1573 s, 946 s | 8 decks, 1567 ns: dc 44, start 200/209, start_more1 140/146, settle l7 140/109, settle l12 140/170, l12 296/292, l7 310/292, l2 342/305 |
+| 56 | 0396a8d | ss 1.71 V 125 C (B2_ss125) | 247.93 / 779.38 / 102.82 % (bands 2 and 1); against the CI command's 248.05 / 780.98 / 104.01: -0.05 %, -0.20 %, -1.19 points; continued: none; no band measured again | 1236 s, 691 s | 7 decks, 1480 ns: dc 25, start 200/165, settle l7 140/116, settle l12 140/137, l12 308/254, l7 326/253, l2 365/282 |
+| 57 | 0396a8d | ff 1.89 V 125 C (B2_ff125), beside run 58 | 345.91 / 915.03 / 176.14 % (bands 4 and 3); against the CI command's 345.80 / 916.19 / 175.27: +0.03 %, -0.13 %, +0.87 points; continued: none; no band measured again | 1172 s, 598 s | 7 decks, 1249 ns: dc 23, start 200/194, settle l7 140/107, settle l12 140/131, l7 249/229, l12 236/238, l2 284/246 |
+| 58 | 6a37c64 | ff 1.89 V 125 C (A_ff125), beside run 57 | 345.80 / 916.19 / 175.27 % (bands 4 and 3), the CI command's figures to the last digit; continued: none; no band measured again | 1603 s, 1679 s | 7 decks, 1572 ns: dc 22, start 200/198, l2 364/296, settle l7 140/128, l7 364/377, settle l12 140/180, l12 364/397 |
+| 59 | 0396a8d, run 51's settle deck to level 12 by hand (folder hist) | tt 1.8 V -40 C | the deck as run 51 wrote it but for the .ic of the 40 inner nets of the ring's banks, taken from the CI command's osc_settle_l12 deck (the level-7 deck's end there): level 12 band 0 settled at 914.27 MHz against run 51's 910.48 and the CI command's 913.26, at the same VDDR (1.25436 V against 1.25437). At band 0 every bank switch is off and its inner net floats: from the start's end those nets sat 0.30 to 0.40 V lower over the deck than after the CI command's level-7 sweep, and the off switches' junctions load the ring the more, the lower they sit | one ngspice deck | 140 ns |
+| 60 | 0396a8d | ff 1.89 V -40 C (B3_ff-40), beside run 61 | 358.05 / 963.48 / 105.09 % (bands 4 and 3); against the CI command's 358.45 / 966.00 / 107.02: -0.11 %, -0.26 %, -1.93 points; continued: none; no band measured again | 2795 s, 1590 s | 7 decks, 1228 ns: dc 32, start 200/463, settle l7 140/333, settle l12 140/412, l7 243/485, l12 233/483, l2 271/580 |
+| 61 | 6a37c64 | ff 1.89 V -40 C (A2_ff-40), beside run 60 (which ended in its 27th minute) | 358.45 / 966.00 / 107.02 % (bands 4 and 3), the CI command's figures to the last digit; continued: none; no band measured again | 3201 s, 3302 s | 7 decks, 1572 ns: dc 34, start 200/460, l2 364/790, settle l7 140/248, l7 364/688, settle l12 140/252, l12 364/718 |
+| 62 | 0396a8d and 6a37c64, the settle decks to level 12 of runs 60 and 61 by hand with `rusage all` (folder cost), side by side | ff 1.89 V -40 C | run 60's (forked from the start's end): 60,270 Newton iterations, 2,722 of them the operating point (true gmin stepping), 5,680 accepted and 1,999 rejected time points; run 61's (from the level-7 deck's end): 58,834, 1,477 (dynamic gmin stepping), 5,683 and 2,040: the same transient, the fork's operating point some 1,250 iterations dearer | 351 s and 325 s | 140 ns each |
+
+A/B. Runs made side by side, the bench before first: tt -40 C (50 and 51) 1915 against 1596 s of CPU
+(-16.7 %), 2130 against 1099 s of wall time (52 %; the start was continued once in both); ff 125 C
+(57 and 58) 1603 against 1172 s (-26.9 %), 1679 against 598 s (36 %); ff -40 C, the longest point
+(60 and 61), 3201 against 2795 s (-12.7 %), 3302 against 1590 s (48 %; run 61 ran on without run
+60's three processes after its 27th minute, so its wall time is if anything short). The CPU of one
+deck moves by up to a third with the machine's load within the hour (run 62: the same settle deck
+took 351 s side by side with its counterpart, 412 s in run 60), so simulated time is the steadier
+measure: 1228 to 1567 ns a point against 1572 to 1712 (-8 to -22 %), in 7 decks (8 where the start
+was continued, tt and ss -40 C, as in the CI command's run). No band was measured again, no settle
+deck was continued (the CI command's run continued level 7 at ss 125 C), and every segment held 7.59
+to 7.90 periods of the ring (the estimates 2.1 % low to 1.9 % high against the readings, before
+EST_LOW). The three level decks now run some 25 to 30 % shorter at ff and tt, hardly at ss (ss 125
+C: 999 ns against 1092): the fixed estimate gave 9 to 12 periods a segment at ff and 6 to 9 at ss,
+where the floor is 7 (the 7 edges of two 3-period windows). Runs 52 and 60 read the same figures:
+the bench is deterministic, as the runs of 6a37c64 (50, 53, 58, 61) read the CI command's run of
+9f5f376 to the last digit.
+
+Spread. A segment's reading moves with where its windows fall on the reference's ripple (a sawtooth
+of some +-0.5 % a cycle at 50 MHz): the CI command's 270 segments after a band change, cut to their
+first 7.5 periods, read 0.10 % rms and 0.44 % at most from their whole segments, and every one still
+settled (cut to 7.0 periods, 3 of them lacked the seventh edge). Beyond that the readings at level
+12 carry the bank switches' history (run 59): bands 0 to 7, whose largest bank is off, read 0.14 to
+0.24 % lower on average than in the CI command's run at each point (band 0, f_high_mhz, 0.13 to
+0.34 %), bands 8 to 15 within 0.06 %; levels 2 and 7 agree within 0.10 % rms (-0.04 and +0.02 % on
+average, every band within -0.39 to +0.27 %). The frequencies are taken as agreeing within 0.5 %:
+f_low_mhz -0.11 to +0.03 %, f_high_mhz -0.13 to -0.34 %. overlap_min_pct moves by 1.9 to 2.5 points
+for 0.1 % on each of its pair's two readings, so its spread is some 2 to 3 points from the segments
+alone and up to 7 with level 12's history: -3.45 to +0.87 points. Both moves take the figures toward
+their limits (f_high_mhz at least 640, overlap_min_pct at least 20): the bench reads level 12's fast
+bands from a younger bank state than the one chain did, not by a looser check.
+
+What it does not reach: 30 % less CPU at every point (side by side 12.7 to 26.9 % less, in simulated
+time 8 to 22 %). The start (200 ns, 340 where continued) and the two settle decks (140 ns each) are
+480 to 620 ns a point, as before, and their checks need that length: the CI command's settle decks
+judged at 120 ns would have failed 5 of 12 times, at 130 ns 3, at 140 one (continued there); its
+starts judged at 180 or 190 ns 2 or 3 of 6 (at 200 the 2 that were continued), and the symmetric
+start is judged over [100, 200] ns. The level decks are at their floor, so at ss, where the old
+segments were near it, the cut is small. Each deck also costs its parse (13 to 25 s) and its
+operating point; at ff -40 C the decks that continue the start's end fall to true gmin stepping, as
+the start and the level-2 deck did before (run 62: some 1,250 Newton iterations and 26 s more than
+the same deck continuing a level deck, 351 against 325 s), and a .nodeset of every other node at the
+start's end (folder nsx: the start run again with all 434 node voltages saved) left that operating
+point at 2,798 iterations.
