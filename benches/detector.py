@@ -3,38 +3,41 @@
 
 Under signoff (row detector_offset, 30 mismatch samples at tt, ss and ff) this runs once per corner
 and sample with $SIGNOFF_HEADER (the corner's models, with the sample's seed), $SIGNOFF_NETLIST
-(the leaf blocks), $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD. It builds one deck
-(tandemrail/detbench.py): bbpd from circuits/ with its data from a ring-stage replica and its
-reference pair and clocks from xro's reference path, and bisects the replica's edge in one ngspice
-run (one sample: the mismatch holds across the steps). It prints offset_ps, the magnitude of the
-feedback-minus-reference skew of the differential crossings at the multiplexer inputs at which
-the first flip-flop decides early and late alike, and exits non-zero when a simulation fails or
-the threshold cannot be read.
+(the leaf blocks), $SIGNOFF_DIR, $SIGNOFF_CORNER and $SIGNOFF_VDD, in two ngspice runs
+(tandemrail/detbench.py): one operating point of the ring's tuning path for VDDR, then one deck
+of bbpd from circuits/, its data from a ring-stage replica and its reference pair and clocks from
+xro's reference path, with VDDR from a bench source at that level, in which a centring run and a
+search of 4 to 9 steps move the replica's edge (one sample: the mismatch holds across the steps).
+It prints offset_ps, the magnitude of the feedback-minus-reference skew of the differential
+crossings at the multiplexer inputs at which the first flip-flop decides early and late alike,
+to 0.25 ps within 8 ps of equal crossings; a threshold beyond that prints the skew of the
+outermost step, a lower bound of 7 ps or more, and says so. It exits non-zero when a simulation
+fails or the threshold cannot be read. Its line gives the steps, time points, iterations, wall
+time and the simulations' CPU (user and system of the finished ngspice runs).
 
 Operating point: band 7 and DAC level 7 at every corner, the middle of the bands and of the
-loop's levels 2 to 12. VDDR is the DC level of the ring's tuning path at level 7 (one operating
-point of bias, idac, lpf, ldo and fdac at the fine path's zero, as in mdll; printed), held in the
-bisection's deck by a bench source through 1 ohm. The regulator itself is left out of that deck
-because the offset is the flip-flop pair's, which a regulated VDDR shifts only by its DC level:
-with the tuning path in the deck (--level 7 --regulated) the threshold moved by 0.1 ps at tt
-against a bench source at the same VDDR, within the bisection's 0.25 ps, at 3.6 times the
-CPU (docs/runs/detector.md). One point fits the bench's CPU budget (15 to 20 s a run); the other
-bands and VDDR are development runs (docs/runs/detector.md).
+loop's levels 2 to 12. VDDR is the DC level of the ring's tuning path at level 7 (bias, idac, lpf,
+ldo and fdac at the fine path's zero, as in mdll; printed); the regulator itself stays out of the
+search's deck (detbench's header). The other bands and VDDRs are development runs
+(docs/runs/detector.md).
 
 Without signoff's variables it is the development bench: `python3 benches/detector.py --corner ss
 --temp -40 --band 15 --vddr 1.0 --seed 3` writes its own header (tandemrail.spice.write_header,
 mismatch on with that seed when --seed is not 0) and takes every block from circuits/ (or
---circuits DIR), with signoff's simulator settings (a .spiceinit in the run folder); --replica-ref
-takes the reference pair from a second copy of the replica instead of xro, which measures the
-detector alone; --ref-high-ns lengthens REF's pulse for slow points (VDDR 1.0 V, -40 C), where
-the reference pair crosses after the sign-off run's REFCK has fallen (docs/failures/53); and
---vt-shift DEVICE=MV puts a dc source in series with one saff device's gate, whose effect on
-the threshold is that device's sensitivity to its threshold voltage (docs/runs/detector.md).
+--circuits DIR), with signoff's simulator settings (a .spiceinit in the run folder); --level L
+takes VDDR from the tuning path at DAC level L as the sign-off run does, and --regulated puts the
+tuning path itself in the deck; --replica-ref takes the reference pair from a second copy of the
+replica instead of xro, which measures the detector alone; --ref-high-ns lengthens REF's pulse for
+slow points (VDDR 1.0 V, -40 C), where the reference pair crosses after the sign-off run's REFCK
+has fallen (docs/failures/53); and --vt-shift DEVICE=MV puts a dc source in series with one saff
+device's gate, whose effect on the threshold is that device's sensitivity to its threshold
+voltage (docs/runs/detector.md).
 """
 from __future__ import annotations
 
 import argparse
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -54,12 +57,27 @@ SIGNOFF_SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
 FAILURES = (spice.SimulationError, RawFileError, MeasureError, detbench.DetBenchError)
 
 
-def report(res: dict, seconds: float, out=sys.stdout) -> None:
+def child_cpu() -> float:
+    """User and system CPU (s) of the finished child processes (the simulations) so far."""
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return ru.ru_utime + ru.ru_stime
+
+
+def report(res: dict, seconds: float, cpu: float, out=sys.stdout) -> None:
     p = res["point"]
     thr = res["threshold_s"] * 1e12
-    print(f"detector: {p.label}, VDDR {res['vddr_v']:.4f} V: threshold skew {thr:+.2f} ps (bracket "
-          f"{res['bracket_s'] * 1e12:.2f} ps, {len(res['steps'])} steps, {seconds:.1f} s)",
-          file=out)
+    n = len(res["steps"])
+    where = f"{p.label}, VDDR {res['vddr_v']:.4f} V"
+    cost = (f"{n} steps, {res['points']} time points, {res['iterations']} iterations, "
+            f"{seconds:.1f} s, simulator CPU {cpu:.1f} s")
+    if res["outside"]:
+        print(f"detector: {where}: threshold outside the search window (+-"
+              f"{detbench.WINDOW_S * 1e12:g} ps about the centre): every resolved step decided "
+              f"{'early' if thr > 0 else 'late'}, the outermost at skew {thr:+.2f} ps; the offset "
+              f"is at least {abs(thr):.2f} ps ({cost})", file=out)
+    else:
+        print(f"detector: {where}: threshold skew {thr:+.2f} ps (bracket "
+              f"{res['bracket_s'] * 1e12:.2f} ps, {cost})", file=out)
     print(f"offset_ps = {abs(thr):.3f}", file=out)
 
 
@@ -70,14 +88,14 @@ def signoff_main() -> int:
     if missing:
         print(f"detector: {', '.join(missing)} not set", file=sys.stderr)
         return 2
-    t0 = time.time()
+    t0, c0 = time.time(), child_cpu()
     try:
         res = detbench.run_point(spice.run, Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
                                  Path(env["SIGNOFF_NETLIST"]), float(env["SIGNOFF_VDD"]), POINT)
     except FAILURES as exc:
         print(f"detector: no threshold: {exc}", file=sys.stderr)
         return 1
-    report(res, time.time() - t0)
+    report(res, time.time() - t0, child_cpu() - c0)
     return 0
 
 
@@ -128,7 +146,7 @@ def dev_main(argv=None) -> int:
     os.environ["SPICE_USERINIT_DIR"] = str(init)
     net = run / "cells.spice"
     net.write_text("\n".join(cells[n] for n in detbench.leaves()))
-    t0 = time.time()
+    t0, c0 = time.time(), child_cpu()
     try:
         res = detbench.run_point(spice.run, run, hdr, net, spice.CORNERS[a.corner]["vdd"],
                                  point, parents_dir=a.circuits,
@@ -140,7 +158,7 @@ def dev_main(argv=None) -> int:
     print(f"# {a.corner} {temp:g} C, seed {a.seed}, prior {a.prior}"
           + (", replica reference" if a.replica_ref else ", xro reference path")
           + (f", gate shift {a.vt_shift} mV" if a.vt_shift else ""))
-    report(res, time.time() - t0)
+    report(res, time.time() - t0, child_cpu() - c0)
     return 0
 
 

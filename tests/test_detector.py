@@ -1,6 +1,8 @@
 """Known-answer tests of bench detector's measurement and deck pieces (tandemrail/detbench.py)."""
 from __future__ import annotations
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -56,9 +58,9 @@ def test_threshold_skips_unresolved_steps():
 
 
 def test_threshold_raises_without_a_bracket():
-    with pytest.raises(DetBenchError, match="outside the window"):
+    with pytest.raises(DetBenchError, match="no bracket of resolved steps"):
         threshold([Step(_ps(-5), True, True), Step(_ps(5), True, True)])
-    with pytest.raises(DetBenchError, match="outside the window"):
+    with pytest.raises(DetBenchError, match="no bracket of resolved steps"):
         threshold([Step(_ps(-5), False, False), Step(_ps(5), None, None)])
 
 
@@ -80,49 +82,74 @@ def _ramp(t, t_mid, rise, v0, v1):
     return v0 + (v1 - v0) * x
 
 
-def _waves(t_ref, t_fb, q1_early: bool, early: bool, vr=1.2):
-    t = np.linspace(0, detbench.TSTOP_S, 4001)
+T_READ = detbench.read_time(detbench.T_REF + 0.7e-9)   # REFCK's rise 0.7 ns after REF's
+
+
+def _waves(t_ref, t_fb, q1_early: bool, early: bool, vr=1.2, t_ck=detbench.T_REF + 0.7e-9):
+    t = np.linspace(0, T_READ + 10e-12, 4001)
     q1 = np.full_like(t, VDD if q1_early else 0.0)
+    t_fall = t_ck + detbench.REF_HIGH_S + 0.12e-9
+    ck = _ramp(t, t_ck, 50e-12, 0.0, VDD) - _ramp(t, t_fall, 50e-12, 0.0, VDD)
     return t, {
         "v(refp)": _ramp(t, t_ref, 60e-12, 0.0, vr), "v(refn)": _ramp(t, t_ref, 60e-12, vr, 0.0),
         # the feedback pair with a slower edge and an earlier falling half: the crossing is
         # where the two halves meet, not where either reaches VDDR / 2
         "v(dp)": _ramp(t, t_fb + 20e-12, 200e-12, 0.0, vr),
         "v(dn)": _ramp(t, t_fb - 20e-12, 200e-12, vr, 0.0),
+        "v(refck)": ck, "v(refckb)": VDD - _ramp(t, t_ck, 50e-12, 0.0, VDD)
+        + _ramp(t, t_fall - 0.3e-9, 50e-12, 0.0, VDD),
         "v(xpd.q1)": q1, "v(xpd.qb1)": VDD - q1,
         "v(early)": np.full_like(t, VDD if early else 0.0),
     }
 
 
 def test_step_result_skew_is_feedback_minus_reference():
-    tr = detbench.T_REF + 0.4e-9
+    tr = detbench.T_REF + 0.9e-9
     t, v = _waves(t_ref=tr, t_fb=tr + 30e-12, q1_early=False, early=False)
-    s = step_result(t, v, VDD)
+    s = step_result(t, v, VDD, T_READ)
     assert s.skew_s == pytest.approx(30e-12, abs=0.05e-12)
     assert s.early is False and s.early_out is False
     t, v = _waves(t_ref=tr, t_fb=tr - 50e-12, q1_early=True, early=True)
-    s = step_result(t, v, VDD)
+    s = step_result(t, v, VDD, T_READ)
     assert s.skew_s == pytest.approx(-50e-12, abs=0.05e-12)
     assert s.early is True and s.early_out is True
 
 
 def test_step_result_unresolved_and_garbled_inputs():
-    tr = detbench.T_REF + 0.4e-9
+    tr = detbench.T_REF + 0.9e-9
     t, v = _waves(tr, tr, True, True)
     v["v(xpd.q1)"] = np.full_like(t, 0.95)
     v["v(xpd.qb1)"] = np.full_like(t, 0.85)
-    assert step_result(t, v, VDD).early is None
+    assert step_result(t, v, VDD, T_READ).early is None
     t, v = _waves(tr, tr, True, True)
     del v["v(dp)"]
     with pytest.raises(measure.MeasureError):
-        step_result(t, v, VDD)
+        step_result(t, v, VDD, T_READ)
     t, v = _waves(tr, tr, True, True)
     v["v(refp)"] = np.zeros_like(t)            # no reference edge at all
     with pytest.raises(measure.MeasureError):
-        step_result(t, v, VDD)
+        step_result(t, v, VDD, T_READ)
     t, v = _waves(tr, tr, True, True)
     with pytest.raises(measure.MeasureError):
-        step_result(t[:-1], v, VDD)             # vectors of unequal length
+        step_result(t[:-1], v, VDD, T_READ)     # vectors of unequal length
+
+
+def test_step_result_refuses_a_read_before_the_resampling_edges():
+    tr = detbench.T_REF + 0.9e-9
+    # REFCK rising 0.2 ns later than the read time assumed: its fall comes after the read
+    t, v = _waves(tr, tr - 5e-12, True, True, t_ck=detbench.T_REF + 0.9e-9)
+    with pytest.raises(measure.MeasureError, match="REFCK's fall"):
+        step_result(t, v, VDD, T_READ)
+    t, v = _waves(tr, tr - 5e-12, True, True)
+    v["v(refckb)"] = np.full_like(t, VDD)       # the resampler never clocked
+    with pytest.raises(measure.MeasureError, match="REFCKB's rise is missing"):
+        step_result(t, v, VDD, T_READ)
+    # EDGE_MARGIN_S after both edges: read; less: refused
+    t, v = _waves(tr, tr - 5e-12, True, True)
+    fall = measure.crossings(t, v["v(refck)"], VDD / 2, "fall")[0]
+    assert step_result(t, v, VDD, fall + detbench.EDGE_MARGIN_S + 2e-12).early is True
+    with pytest.raises(measure.MeasureError, match="REFCK's fall"):
+        step_result(t, v, VDD, fall + detbench.EDGE_MARGIN_S - 2e-12)
 
 
 def test_read_steps_rejects_a_truncated_raw_file(tmp_path):
@@ -137,7 +164,7 @@ def test_read_steps_rejects_a_truncated_raw_file(tmp_path):
     data[:, 0] = t
     raw.write_bytes(head.encode() + data.tobytes()[:-8])
     with pytest.raises(Exception, match="(?i)trunc|cut|short|end"):
-        detbench.read_steps(raw, VDD)
+        detbench.read_run(raw, VDD, 0.9e-9, 1e-9)
 
 
 # ------------------------------------------------------------------------------ deck pieces
@@ -214,12 +241,16 @@ def test_dev_header_turns_mismatch_on_with_its_seed(tmp_path):
     assert ".param MC_MM_SWITCH=0" in h0 and "seed" not in h0
 
 
-def test_ref_high_time_sets_the_pulse_the_run_and_the_read_out():
-    assert detbench.tstop() == pytest.approx(detbench.TSTOP_S)
-    assert detbench.tstop(4e-9) == pytest.approx(detbench.T_REF + 4e-9 + 1.2e-9)
+def test_ref_high_time_sets_the_pulse_the_centring_run_and_the_read_out():
+    assert detbench.centre_stop() == pytest.approx(detbench.T_REF + detbench.REF_HIGH_S)
+    assert detbench.centre_stop(4e-9) == pytest.approx(detbench.T_REF + 4e-9)
+    assert detbench.read_time(0.7e-9, 4e-9) == pytest.approx(0.7e-9 + 4e-9
+                                                             + detbench.READ_AFTER_S)
     for bad in (0.1e-9, 50e-9, float("nan")):
         with pytest.raises(DetBenchError):
-            detbench.tstop(bad)
+            detbench.centre_stop(bad)
+        with pytest.raises(DetBenchError):
+            detbench.read_time(0.7e-9, bad)
     body = detbench.deck_body(VDD, detbench.Point(7, 1.2), detbench.T_EDGE, ref_high=4e-9)
     vref = next(ln for ln in body if ln.startswith("vref ")).split("pulse(")[1].split()
     # high for 4 ns after its 100 ps rise; the period leaves it low as long
@@ -227,35 +258,57 @@ def test_ref_high_time_sets_the_pulse_the_run_and_the_read_out():
     assert float(vref[6].rstrip(")")) == pytest.approx(8.2e-9, rel=1e-6)
     ctl = detbench.control_lines("x.raw", VDD, detbench.Point(7, 1.2), detbench.T_EDGE,
                                  ref_high=4e-9)
-    assert any(ln.startswith("tran ") and f"{detbench.tstop(4e-9):.6g}" in ln for ln in ctl)
-    assert not any(f"{detbench.TSTOP_S:.6g}" in ln for ln in ctl)
+    trans = [ln.strip() for ln in ctl if ln.strip().startswith("tran ")]
+    # the centring run to REF's fall, every step to the read time that it sets
+    assert trans[0].split()[2] == f"{detbench.centre_stop(4e-9):.6g}"
+    assert all(ln.split()[2] == "$tsps" for ln in trans[1:]) and len(trans) == 4
+    assert f"let trd = tck0 + {4e-9 + detbench.READ_AFTER_S:.6g}" in ctl
 
 
-def test_read_steps_reads_at_the_end_of_a_longer_run(tmp_path):
-    # a decision that arrives only after the default read time is read with the longer run's
-    raw = tmp_path / "steps.raw"
-    th = detbench.tstop(4e-9)
-    t = np.linspace(0, th, 2001)
-    tr = detbench.T_REF + 2.0e-9
+def _write_raw(raw, plots):
+    """A binary raw file of transient plots, each (t, {name: vector}) over detbench.SAVES."""
     names = ["time"] + detbench.SAVES
-    late_q1 = np.where(t > detbench.TSTOP_S + 0.2e-9, VDD, 0.0)
-    cols = {"v(dp)": _ramp(t, tr - 5e-12, 60e-12, 0.0, 1.2),
-            "v(dn)": _ramp(t, tr - 5e-12, 60e-12, 1.2, 0.0),
-            "v(refp)": _ramp(t, tr, 60e-12, 0.0, 1.2), "v(refn)": _ramp(t, tr, 60e-12, 1.2, 0.0),
-            "v(refck)": np.zeros_like(t), "v(xpd.q1)": late_q1, "v(xpd.qb1)": VDD - late_q1,
-            "v(early)": late_q1}
-    head = ("Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
-            f"No. Variables: {len(names)}\nNo. Points: {t.size}\nVariables:\n"
-            + "".join(f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}\n"
-                      for i, n in enumerate(names)) + "Binary:\n")
-    data = np.column_stack([t] + [cols[n] for n in detbench.SAVES])
-    raw.write_bytes(head.encode() + data.astype("<f8").tobytes())
-    s = detbench.read_steps(raw, VDD, ref_high=4e-9)[0]
-    assert s.early is True and s.early_out is True
-    assert s.skew_s == pytest.approx(-5e-12, abs=0.05e-12)
-    # read at the sign-off run's time, Q1 is still low there: the read time moved
-    s0 = detbench.read_steps(raw, VDD)[0]
-    assert s0.early is False
+    out = b""
+    for t, cols in plots:
+        head = ("Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+                f"No. Variables: {len(names)}\nNo. Points: {t.size}\nVariables:\n"
+                + "".join(f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}\n"
+                          for i, n in enumerate(names)) + "Binary:\n")
+        data = np.column_stack([t] + [cols[n] for n in detbench.SAVES])
+        out += head.encode() + data.astype("<f8").tobytes()
+    raw.write_bytes(out)
+
+
+def _cut(t, cols, t_end):
+    """A waveform set ending exactly at t_end (interpolated there)."""
+    keep = t < t_end
+    return (np.append(t[keep], t_end),
+            {k: np.append(x[keep], np.interp(t_end, t, x)) for k, x in cols.items()})
+
+
+def test_read_run_reads_the_centring_run_and_each_step_at_its_read_time(tmp_path):
+    raw = tmp_path / "steps.raw"
+    tr = detbench.T_REF + 0.9e-9
+    t0, c0 = _waves(tr, tr - 0.4e-9, True, True)
+    centre = _cut(t0, c0, detbench.centre_stop())
+    step = _waves(tr, tr - 5e-12, True, True)
+    # a decision that arrives only after the read time is not taken: Q1 low at the read
+    t2, c2 = _waves(tr, tr + 5e-12, False, False)
+    late_q1 = np.where(t2 > T_READ + 5e-12, VDD, 0.0)
+    c2["v(xpd.q1)"], c2["v(xpd.qb1)"] = late_q1, VDD - late_q1
+    _write_raw(raw, [centre, step, (t2, c2)])
+    (skew0, t_ck), steps = detbench.read_run(raw, VDD, T_READ, T_READ + 10e-12)
+    assert skew0 == pytest.approx(-0.4e-9, abs=0.05e-12)
+    assert t_ck == pytest.approx(detbench.T_REF + 0.7e-9, abs=0.05e-12)
+    assert steps[0].early is True and steps[0].skew_s == pytest.approx(-5e-12, abs=0.05e-12)
+    assert steps[1].early is False
+    # a step cut short of the stop time that the centring run set is refused
+    with pytest.raises(DetBenchError, match="before its stop time"):
+        detbench.read_run(raw, VDD, T_READ, T_READ + 30e-12)
+    # so is a centring run that does not reach REF's fall
+    _write_raw(raw, [_cut(t0, c0, detbench.centre_stop() - 0.1e-9), step])
+    with pytest.raises(DetBenchError, match="centring"):
+        detbench.read_run(raw, VDD, T_READ, T_READ + 10e-12)
 
 
 CELL = """.subckt c VDD VSS A B Y
@@ -347,3 +400,117 @@ def test_tuning_vddr_garbled_or_out_of_range_raises(tmp_path):
     for bad in (None, "0 nan\n", "0 1.75\n", "garbage\n", "0 1.2 0 1.3\n"):
         with pytest.raises(DetBenchError):
             detbench.tuning_vddr(writer(bad), tmp_path, tmp_path / "h", tmp_path / "n", VDD, 7)
+
+
+# ------------------------------------------------------------- the search script in ngspice
+
+def _fake_deck(raw: str, u_thr: float, t_ref: float = 1.0e-9, vr: float = 1.2) -> str:
+    """A deck with the bench's nets and sources but a synthetic decision, for the control script
+    of detbench.control_lines: REFP/REFN cross at t_ref, the replica sources drive DP/DN
+    directly, and EARLY (with xpd's Q1/QB1) is high when DP/DN crossed before t_ref + u_thr.
+    The decision integrates DP - DN over a gate that is symmetric about t_ref + u_thr (the
+    sources' corners and the gate's are breakpoints, so trap integrates it exactly) and takes
+    its sign at the gate's end."""
+    t_x = t_ref + u_thr
+    g0, g1 = t_x - 0.2e-9, t_x + 0.2e-9
+    td = detbench.T_EDGE - detbench.RAMP_S / 2
+    pt = detbench.ring_pulse
+    t_ck = 0.7e-9
+    body = [
+        f"vrip DP 0 {pt(True, vr, td)}", f"vrin DN 0 {pt(False, vr, td)}",
+        f"vrefp REFP 0 pulse(0 {vr} {t_ref - 40e-12:.6g} 80p 80p 1.2n 50n)",
+        f"vrefn REFN 0 pulse({vr} 0 {t_ref - 40e-12:.6g} 80p 80p 1.2n 50n)",
+        f"vck REFCK 0 pulse(0 {VDD} {t_ck - 25e-12:.6g} 50p 50p 1.55n 50n)",
+        f"vckb REFCKB 0 pulse({VDD} 0 {t_ck - 25e-12:.6g} 50p 50p 1.2n 50n)",
+        f"vgate GATE 0 pulse(0 1 {g0:.6g} 1f 1f {g1 - g0:.6g} 50n)",
+        "bint 0 H i = 1e-3 * (v(DP) - v(DN)) * v(GATE)", "ch H 0 1p", "rh H 0 1e12",
+        f"bearly EARLY 0 v = {VDD / 2} + {VDD / 2} * tanh(v(H) / 1e-6)",
+        ".subckt fakepd E", f"bq q1 0 v = v(E)", f"bqb qb1 0 v = {VDD} - v(E)", ".ends fakepd",
+        "xpd EARLY fakepd",
+    ]
+    ctl = detbench.control_lines(raw, VDD, detbench.Point(7, vr), detbench.T_EDGE) + ["quit"]
+    return "* fake detector\n" + "\n".join(body) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("u_thr, n_steps", [(0.3e-12, 4), (-0.6e-12, 4), (1.4e-12, 5),
+                                            (-2.6e-12, 7), (5.1e-12, 9), (12e-12, 5),
+                                            (-20e-12, 5)])
+def test_search_script_brackets_the_threshold_or_stops_at_the_window(tmp_path, u_thr, n_steps):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH: the search script's test needs it")
+    deck = tmp_path / "fake.spice"
+    deck.write_text(_fake_deck("fake.raw", u_thr))
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    text = proc.stdout + proc.stderr
+    assert proc.returncode == 0 and "rror" not in text, text[-2000:]
+    res = detbench.search_result(text, tmp_path / "fake.raw", VDD)
+    assert res["centre_s"] == pytest.approx(1.0e-9 - detbench.T_EDGE, abs=0.01e-12)
+    assert len(res["steps"]) == n_steps
+    # the sources' crossings are exact, so every step's skew is its offset from the centre
+    skews = sorted(s.skew_s for s in res["steps"])
+    assert all(abs(x / detbench.RESOLUTION_S - round(x / detbench.RESOLUTION_S)) < 0.01
+               for x in skews)
+    if abs(u_thr) < detbench.WINDOW_S:
+        assert not res["outside"]
+        assert res["bracket_s"] == pytest.approx(detbench.RESOLUTION_S, abs=0.01e-12)
+        assert abs(res["threshold_s"] - u_thr) <= detbench.RESOLUTION_S / 2 + 0.01e-12
+    else:
+        assert res["outside"]
+        assert res["threshold_s"] == pytest.approx(np.sign(u_thr) * detbench.WINDOW_S,
+                                                   abs=0.01e-12)
+
+
+def _run_fake(tmp_path, u_thr):
+    deck = tmp_path / "fake.spice"
+    deck.write_text(_fake_deck("fake.raw", u_thr))
+    proc = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    assert proc.returncode == 0
+    return proc.stdout + proc.stderr
+
+
+def test_search_result_refuses_script_output_that_the_waveforms_do_not_bear_out(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH: the search script's test needs it")
+    text = _run_fake(tmp_path, 0.3e-12)
+    raw = tmp_path / "fake.raw"
+    assert not detbench.search_result(text, raw, VDD)["outside"]
+    centre = next(ln for ln in text.splitlines() if ln.startswith("centre "))
+    tc = float(centre.split()[1])
+    bad = {
+        "printed centre": text.replace(centre, f"centre {tc + 0.1e-12:.6e}"),
+        "steps written": text.replace(
+            next(ln for ln in text.splitlines() if ln.startswith("step 1 ")) + "\n", ""),
+        "end lines": "\n".join(ln for ln in text.splitlines() if not ln.startswith("bracket")),
+        "bracket of": "\n".join(f"bracket {tc - 1e-12:.6e} {tc + 1e-12:.6e}"
+                                if ln.startswith("bracket") else ln for ln in text.splitlines()),
+        "inside its window": "\n".join(f"outside {tc + 1e-12:.6e}" if ln.startswith("bracket")
+                                       else ln for ln in text.splitlines()),
+        "no read time": "\n".join(ln for ln in text.splitlines() if not ln.startswith("read ")),
+    }
+    for what, t in bad.items():
+        with pytest.raises(DetBenchError, match=what):
+            detbench.search_result(t, raw, VDD)
+
+
+def test_outside_bound_is_the_outermost_resolved_step_and_at_least_the_floor():
+    early = [Step(_ps(u + 0.5), True, True) for u in (0, 1, 2, 4, 8)]
+    assert detbench.outside_bound(early) == pytest.approx(_ps(8.5), rel=1e-6, abs=0)
+    late = [Step(_ps(u + 0.5), False, False) for u in (0, -1, -2, -4, -8)]
+    assert detbench.outside_bound(late) == pytest.approx(_ps(-7.5), rel=1e-6, abs=0)
+    # an unresolved step and one whose resampler disagrees next to the bound are left out
+    assert detbench.outside_bound(early + [Step(_ps(9.0), None, None),
+                                           Step(_ps(8.0), True, False)]) == pytest.approx(_ps(8.5))
+    with pytest.raises(DetBenchError, match="both ways"):
+        detbench.outside_bound(early + [Step(_ps(3.0), False, False)])
+    with pytest.raises(DetBenchError, match="nothing"):
+        detbench.outside_bound([Step(_ps(8.0), None, None)])
+    with pytest.raises(DetBenchError, match="EARLY"):
+        detbench.outside_bound(early + [Step(_ps(1.0), True, False)])
+    # a bound under the floor (the centre far off) or on the wrong side of zero is refused
+    with pytest.raises(DetBenchError, match="no bound"):
+        detbench.outside_bound([Step(_ps(u - 2.0), True, True) for u in (0, 1, 2, 4, 8)])
+    with pytest.raises(DetBenchError, match="no bound"):
+        detbench.outside_bound([Step(_ps(-u - 0.5), True, True) for u in (0, 1, 2, 4, 8)])
+    assert detbench.BOUND_FLOOR_S > 5e-12        # row detector_offset: at most 5 ps
