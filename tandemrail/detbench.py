@@ -71,12 +71,12 @@ T_EDGE = 0.05e-9        # replica source's sampled rising edge at tsk = 0 (the c
 RING_T = 2.5e-9         # replica edge pair: the falling edge RING_T / 2 after the rising (400 MHz)
 ONE_SHOT_S = 50e-9      # the replica sources' period: one edge pair in the run
 RAMP_S = 80e-12         # replica source's ramps
-TMAX_S = 12.5e-12       # maximum time step of every transient: 200 a cycle of the replica's
-                        # 400 MHz (the project's step for timing noise, shared/known.md)
+TMAX_S = 12.5e-12       # maximum time step of every transient: 200 steps a cycle of the
+                        # replica's 400 MHz, the project's step for timing
 READ_AFTER_S = 0.25e-9  # a step's read: REFCK's rise (centring run) + REF's high time + this;
-                        # REFCK falls 1.58 to 1.69 ns after it rises (REF high 1.5 ns, CI record
-                        # of the 90 samples), 60 ps or more before the read; the step runs 10 ps
-                        # beyond its read
+                        # REFCK falls 1.58 to 1.69 ns after it rises (REF high 1.5 ns, the 90
+                        # samples of the CI command's run), 60 ps or more before the read; the
+                        # step runs 10 ps beyond its read
 EDGE_MARGIN_S = 50e-12  # each step's REFCKB rise and REFCK fall at least this before its read
 RESOLUTION_S = 0.25e-12  # the search's final bracket (replica edge shift between an early and a
                          # late decision)
@@ -368,7 +368,7 @@ def control_lines(raw: str, vdd: float, point: Point, t_edge: float,
     stay in the const plot, each step's measures cross over as shell variables, and each step's
     plot is destroyed once written. `option noopiter` sends every transient's operating point
     straight to gmin stepping, where the direct attempt at it fails after its 100 iterations
-    (the same solution: docs/runs/detector.md)."""
+    at nearly every sample (docs/runs/detector.md)."""
     half = vdd / 2
     saves = " ".join(SAVES)
     swing = point.vddr if point.level is None else "$vrs"
@@ -537,7 +537,8 @@ def threshold(steps: list[Step]) -> tuple[float, float]:
     DISAGREE_TOL_S of the threshold (the first flip-flop was still metastable when the resampler
     took it); farther out it raises, as a resampler that does not pass the decision on. Raises
     too when no resolved step of one kind exists (the steps next to the threshold were
-    unresolved or disagreed) or when the decisions do not order (an early decision at a later skew than a late one, beyond 0.05 ps)."""
+    unresolved or disagreed) or when the decisions do not order (an early decision at a later
+    skew than a late one, beyond 0.05 ps)."""
     if len(steps) < 2:
         raise DetBenchError(f"{len(steps)} steps: a search needs two or more")
     agree = [s for s in steps if s.early is not None and s.early == s.early_out]

@@ -429,7 +429,8 @@ def _fake_deck(raw: str, u_thr: float, t_ref: float = 1.0e-9, vr: float = 1.2) -
         "xpd EARLY fakepd",
     ]
     ctl = detbench.control_lines(raw, VDD, detbench.Point(7, vr), detbench.T_EDGE) + ["quit"]
-    return "* fake detector\n" + "\n".join(body) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+    return ("* fake detector\n" + "\n".join(body) + "\n.control\n" + "\n".join(ctl)
+            + "\n.endc\n.end\n")
 
 
 @pytest.mark.parametrize("u_thr, n_steps", [(0.3e-12, 4), (-0.6e-12, 4), (1.4e-12, 5),

@@ -495,3 +495,107 @@ on the tuning path's VDDR: `signoff sim signoff/mdll.toml detector --corner ss -
 --out build/dev/runs/h_neigh2/fault_det_ss` on a copy of f15fa39 with the patch applied: 29.43 ps
 (sample 1, VDDR 1.1183 V) and 26.152 ps (sample 2), the row missed as it must be (29.635 ps at ss
 in the CI command's run of 6dbb6ff, VDDR 1.2 V); 42 and 44 s of wall time a sample.
+
+## The search: a centring run and 4 to 9 steps (commit d3a92e7), 2026-12-21
+
+Bench detector as tandemrail/detbench.py's header describes it: a centring run (tsk = 0, to REF's
+fall) gives the centre and REFCK's rise; one full transient a step at u = 0, then u = 1, 2, 4,
+8 ps on the side that EARLY points to until a decision flips, then halvings to a 0.25 ps bracket,
+every u on a 0.25 ps grid about the centre; no flip up to 8 ps prints the outermost step's skew
+as a lower bound (refused under 7 ps). Each step is read 0.25 ns after REFCK's rise plus REF's high
+time (REFCKB's rise and REFCK's fall checked to come 50 ps or more before it), REF rises at the
+run's start, time steps of at most 12.5 ps, every transient's operating point straight to gmin
+stepping (`option noopiter`), the tuning path's in gmin steps of 3. Schematic with estimated wire
+loads throughout; run folders under runs/h_det/ outside the repository.
+
+**What a sample costs** (Newton iterations and time points of the search deck from its own
+`rusage`; the bench before this one, commit 6a37c64, ran ten 3 ns transients at 10 ps, a centring
+run and 9 bisection steps over +-64 ps; its counts are from its decks rerun with `rusage` appended,
+two samples a corner):
+
+| corner | 6a37c64: time points, iterations | d3a92e7, 30 samples: steps, time points, iterations (mean; range) |
+|---|---|---|
+| tt 27 C | 3320; 13537, 13603 | 4.77 (4 to 7); 1212; 5192 (4344 to 7360) |
+| ss 125 C | 3320; 12784, 12893 | 4.97 (4 to 7); 1341; 5400 (4341 to 7637) |
+| ff -40 C | 3320; 19472, 16991 | 4.43 (4 to 7); 1093; 7318 (5995 to 11808) |
+
+A transient's operating point takes about 98 iterations at tt, 73 at ss and 665 at ff in gmin
+stepping. The direct attempt before it, which `option noopiter` skips, failed after its 100
+iterations in 159 of the CI command's 180 search decks (its 90 samples and the planted fault's
+90); on the deck of 6a37c64's tt sample 1 the option gave the same waveforms to the last digit in
+all ten transients. In the other 21 decks the direct attempt converged; the 9 healthy samples
+among them moved by 0.02 ps at most in the 10 ps runs below. The tuning path's operating
+point took 592 iterations in gmin steps of 10 and 338 in steps of 3, to the same VDDR to 10 digits
+(tt, ss, ff samples 1 and 25); every sample's VDDR below equals the CI command's to the printed 0.1
+mV.
+
+**CPU, paired** (runs/h_det/bench/bench3.sh: the two ngspice runs of a sample, the tuning path
+and the search deck, as `signoff sim` wrote them, with signoff's .spiceinit; the bench of 6a37c64
+and this one in turn, one simulation at a time, three rounds, user + system time; other work on
+the shared machine made one deck's CPU vary by up to 1.5 times between rounds):
+
+| sample | steps | 6a37c64 (s) | d3a92e7 (s) | ratio, mean of the rounds |
+|---|---|---|---|---|
+| tt 1 | 5 | 33.7, 32.1, 27.7 | 16.6, 13.3, 16.8 | 0.50 |
+| tt 2 | 7 | 33.6, 34.2, 36.0 | 16.6, 19.3, 19.3 | 0.53 |
+| ss 1 | 4 | 35.5, 36.2, 32.9 | 15.8, 12.2, 15.0 | 0.41 |
+| ss 25 | 7 | 31.8, 29.2, 37.0 | 21.5, 16.8, 20.7 | 0.60 |
+| ff 1 | 4 | 46.5, 34.1, 52.6 | 22.4, 15.9, 21.1 | 0.45 |
+| ff 10 | 7 | 39.6, 39.2, 42.9 | 25.4, 19.9, 29.7 | 0.62 |
+
+A sample's CPU grows with its steps, on a fixed part that both benches share (parsing both decks,
+the tuning path). Taken at each corner's mean iterations (the table above, linear between the
+corner's two samples) a sample costs 15.2 s against 32.9 s at tt (0.46),
+16.2 against 33.7 at ss (0.48) and 19.9 against 42.5 at ff (0.47): about 0.47 of the bench of
+6a37c64 over the three corners. The planted fault's samples take 5 steps each.
+
+**A/B against the CI command's run** (`signoff sim signoff/mdll.toml detector --corner C -j 1
+--out runs/h_det/v5_C` for C = tt, ss, ff on a copy of d3a92e7's files, runs/h_det/tree_v5, two
+corners at a time; the CI command's run tree /work/citree, build/signoff/mdll/spec/detector):
+
+| corner | offset_ps (magnitude) | worst, CI command's run | signed mean, sd | shift from the CI command's run: largest, mean, samples over 0.125 ps | brackets | wall a sample |
+|---|---|---|---|---|---|---|
+| tt 27 C | 0.000 to 2.30 ps (sample 10) | 2.10 ps (sample 10) | -0.09, 1.03 ps | 0.20 ps (sample 17), -0.017, 7 | 0.25 to 0.27 ps | 11.9 to 22.4 s |
+| ss 125 C | 0.020 to 3.39 ps (sample 25) | 3.42 ps (sample 25) | +0.28, 1.52 ps | 0.21 ps (sample 10), -0.017, 12 | 0.24 to 0.26 ps | 11.4 to 26.0 s |
+| ff -40 C | 0.030 to 1.89 ps (sample 2) | 1.95 ps (sample 10) | -0.32, 0.77 ps | 0.23 ps (sample 22), +0.036, 10 | 0.23 to 0.26 ps | 15.3 to 29.8 s |
+
+The row detector_offset (at most 5 ps in every sample) is met at every corner. Every one of the 90
+thresholds lies within 0.25 ps of the CI command's: each reading is the midpoint of a 0.25 ps
+bracket, the search's grid sits where this run's centre puts it (besides the 50 ps that REF
+moved, the 12.5 ps step moved the centres by -0.4 to +0.6 ps against the 10 ps runs below), and
+two brackets that hold the same threshold have midpoints up to one bracket apart. The mean shifts
+(under 0.04 ps) show no bias. The same search at 10 ps steps (REF and the run 50 ps later than
+here; runs/h_det/v3_C, a working tree of this branch before d3a92e7) read 89 of the 90
+thresholds within 0.25 ps of the CI command's and ss sample 13 0.26 ps off it: there the step
+next to the threshold left the first flip-flop undecided when the resampler took it (Q1 - QB1
+-9 mV at REFCKB's rise), EARLY disagreed with Q1, the step counted as unresolved and the bracket
+widened to 1.24 ps; at 12.5 ps that sample reads -1.00 ps in a 0.25 ps bracket (CI command's
+run -0.82 ps). Between the two time steps the thresholds moved by -0.011, -0.029 and +0.030 ps
+on average (tt, ss, ff).
+
+The longest sample of the search on record took 34.5 s (ff sample 14, a run of the search with REF
+50 ps later, runs/h_det/v4_ff, beside one other run of it); the bench's bound in
+signoff/mdll.toml, 1.2 minutes, is about twice that.
+
+**The planted fault** (tests/faults/detector_comparator_mirror_narrow.patch applied to a copy of
+d3a92e7's files, runs/h_det/faultcopy_v5; `signoff sim signoff/mdll.toml detector --corner ff -j
+1 --out runs/h_det/fault_v5_ff`): every one of the 30 samples found no flip within 8 ps of the
+centre and printed its lower bound, 8.14 to 9.00 ps, and signoff reported the row missed (30
+outside, at most 5 ps); 5 steps and 15 to 29 s a sample. The CI command's run read the fault's
+thresholds at 12.33 to 15.31 ps at ff, 16.90 to 20.89 at tt and 26.15 to 32.16 at ss, all beyond
+this search's window.
+
+**Measured and left out.** Device bypass (`option bypass=1`): 15 to 18 % less CPU a transient,
+but at ff the operating point's gmin stepping failed and true gmin stepping settled on a state
+with every pair at mid-rail (REFCK at 0.87 V at t = 0), and 20 of ff's 30 samples then found no
+threshold. ngspice's `stop` and `resume` (to change an option within a transient, or to share
+the operating point): the resumed transient stopped with "Too many iterations without
+convergence". A shared operating point: ngspice clears the solution before each transient's
+operating point (CKTic), and snsave/snload reparse the deck. Gmin steps of 3 in the search
+deck's operating point: 464 in place of 665 iterations at ff but 25 to 35 more at tt and ss, and
+node voltages 0.1 mV off the default's. A 20 ps centring run: its centre 1.4 ps off the 10 ps
+one's. Time steps of 15 ps: a fifth fewer iterations, thresholds within 0.16 ps of the 10 ps
+runs' on four samples (the fifth, ss sample 13, is the 1.24 ps bracket above); left at the
+12.5 ps that the project takes for timing. Other first offsets and
+doublings (1, 2, 3, 4, 8 or 0.5, 1, 2, 4, 8 ps, counted on the CI command's thresholds): none
+saves more than 0.16 steps a sample, and each costs the planted fault one more step.
