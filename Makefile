@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables test pytest signoff typical loop loop-tt ripple mismatch plots clean layout layout-plot
+.PHONY: all setup tables test pytest signoff typical loop loop-tt flow ripple mismatch plots clean layout layout-plot
 
 all: tables
 
@@ -66,6 +66,11 @@ typical: | build
 # print at the end and stay in build/loop/ (spec/table.md); docs/runs/loop.md records the runs.
 loop: | build
 	$(SIGNOFF) sim long/loop.toml loop -j 6 --out build/loop
+
+# The logic through the stock OpenROAD flow at 100 MHz, outside CI (long/flow.toml): some 40 minutes
+# of wall time on 4 cores; its figures print at the end and stay in build/flow/.
+flow: | build
+	$(SIGNOFF) sim long/flow.toml flow --out build/flow
 
 # The closed loop at the typical corner, 640 MHz out, with its lock-transient plot in docs/plots/.
 loop-tt:
