@@ -33,22 +33,27 @@ still goes through the slow filter.
 **The present design**: the idac's dump on a node of its own, the fine path (fdac, rtl/fine.sv),
 mdll_ctrl itself in the transistor loop (its gain trim, accumulator and lock detector pipelined in
 96e9fcf with every edge of the loop unchanged), and sel's window timed from the multiplexer's
-outputs (d1bdcc5, docs/failures/87). The ring xro is drawn (layout/xro.py, docs/layout.md,
-docs/plots/xro_layout.png), clean in DRC and LVS, and judged on its extraction by bench ring; the
-system rows still simulate its schematic. Two kinds of run stand behind its figures:
+outputs (d1bdcc5, docs/failures/87). The ring xro is drawn (layout/xro.py as 9e38a91,
+docs/layout.md, docs/plots/xro_layout.png: 233.2 x 126.5 um, 24.0 to 35.9 fF of wiring a ring
+node), clean in DRC and LVS, and meets both of its rows on its extraction (bench ring); the system
+rows still simulate its schematic (signoff/pending, system-on-extracted-ring). Three kinds of run
+stand behind its figures:
 
-- **The CI command's run** (`bash .ci/run` on a clean clone of 9f5f376 beside ../shared, an empty
-  HOME, 2026-12-21 from 03:02, the 8-core development machine with no other work for most of it):
-  pytest 513 passed, `signoff lock` PASS, `signoff run signoff/mdll.toml` **SIGNOFF OPEN** (spec:
-  10 of 20 items passed, the rest on the open list; faults 3 of 3 caught) and `signoff run
-  signoff/xro.toml` **SIGNOFF OPEN** (drc, lvs, pex and the layout fault passed; ring_slow met,
-  ring_fast missed at three of six points and open): 135.1 minutes of wall time, 652 CPU-minutes
-  of user and system time.
-- **Development runs of bench loop** (`signoff sim` of a copy of signoff/mdll.toml whose loop
-  bound is 300 minutes; docs/runs/loop.md runs 100-105), because a loop run takes 58 to 177
-  minutes of simulator CPU on this machine under load and the bench's bound is 45 minutes: in the
-  CI command's run every loop run stops at the bound, and signoff reports it as an error under the
-  loop rows' open entries (signoff/pending), so those rows have no CI figure.
+- **The CI command's run of 76aed7b** (`bash .ci/run` on a clean clone beside ../shared, an empty
+  HOME, 2026-12-21 from 10:58, on the 8-core development machine; that tree still listed bench
+  flow in signoff/mdll.toml). It had not ended when this was written: pytest had passed (593
+  tests), and the figures below marked 76aed7b are what its benches had printed by then. Its
+  verdicts, faults and times are not known here.
+- **The CI command's run of 9f5f376** (2026-12-21 from 03:02, complete: pytest 513 passed, `signoff
+  lock` PASS, signoff/mdll.toml and signoff/xro.toml **SIGNOFF OPEN**, 135.1 minutes of wall time,
+  652 CPU-minutes): the figures of benches model, reg and rtl and of the planted faults, whose
+  benches and blocks have not changed since (bench model gained an optional sweep argument, with
+  the same default).
+- **Runs outside CI**: bench loop, 58 to 177 minutes of simulator CPU a run, and bench flow, some
+  40 minutes on 4 cores, are listed in long/loop.toml and long/flow.toml (`make loop`, `make
+  flow`), not in signoff/mdll.toml; in the CI command's run signoff finds no bench for their rows
+  and fails them on their open entries (signoff/pending). Their figures are development runs:
+  docs/runs/loop.md runs 100-105 (below) and docs/logic.md, 'The OpenROAD flow (bench flow)'.
 
 The closed loop on transistors (schematic), development runs on the select window of d1bdcc5
 (runs 100-104; run 105 also with the realigned and settle decks' step of 44.6 ps at 50 MHz,
@@ -81,25 +86,26 @@ docs/plots/lock_transient_<corner>_<fref>MHz.png and step_response_<corner>_<fre
 these runs (`python3 -m tandemrail.agree RUN_FOLDER OUT/trace.json`, then `python3 -m
 tandemrail.plots OUT docs/plots`).
 
-What the CI command's run measured (schematic unless named; "every corner" is tt 1.8 V 27 C, ss
+What the CI command's runs measured (schematic unless named; "every corner" is tt 1.8 V 27 C, ss
 1.71 V 125 C, ff 1.89 V -40 C, and the range rows run each corner at -40 C and 125 C):
 
-| Specification row | Limit | Figure | Source | Status |
+| Specification row | Limit | Figure | Source, run | Status |
 |---|---|---|---|---|
-| range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | f_low / f_high / least overlap: tt -40 C 308.01 / 913.26 MHz / 90.69 %, tt 125 C 294.13 / 849.42 / 150.76, ss -40 C 263.02 / 858.68 / 57.29, ss 125 C 248.05 / 780.98 / 104.01, ff -40 C 358.45 / 966.00 / 107.02, ff 125 C 345.80 / 916.19 / 175.27 | schematic | **met** |
-| detector_offset (30 mismatch samples a corner, band 7, VDDR at the tuning path's DC level of DAC level 7) | at most 5 ps | worst 2.098 ps (tt), 3.416 (ss), 1.954 (ff) | schematic | **met** |
-| random_jitter, 10 kHz-40 MHz | at most 12 ps rms | 5.30 ps (ff 50 MHz); 2.48-4.48 elsewhere | model | **met** |
-| supply_jitter, 20 mVpp 100 kHz-50 MHz | at most 25 ps pp | 12.16 ps (ff 50 MHz); 5.32-9.88 elsewhere | model | **met** |
-| bandwidth | 0.3-0.9 MHz | 0.357 (ss 80) to 0.721 MHz (ff 50) | model | **met** |
-| lock_time | at most 30 us | 24.62 us (ss 50 MHz); 15.18-24.06 elsewhere | model | **met** |
-| logic_bench, logic_cases (bench rtl) | 0 failures, at least 5 cases | 0 failures, 29 cases | RTL | **met** |
-| lock_typical, lock, ref_spur, agreement, power | as the limits file | no CI figure: every loop run stopped at the bench's 45-minute bound (an error under the rows' open entries); met at every point in the development runs above | schematic | open |
-| random_jitter_stretch (8 ps, tt) | stretch | 4.48 ps (tt 50 MHz) | model | met (gates nothing) |
-| supply_jitter_stretch (12 ps) | stretch | 12.16 ps (ff 50 MHz), 1 point of 6 over 12 | model | missed (gates nothing) |
-| reg_dropout, reg_psrr, reg_load_step, reg_soft_start (VCTRL from idac and lpf, the tuning path's) | printed | tt / ss / ff: 261.96 / 256.98 / 315.12 mV (the tuning path's dropout: idac's headroom), 38.19 / 36.14 / 38.82 dB, 23.011 / 33.541 / 16.986 mV, 4.683 / 5.729 / 3.700 us | schematic | printed (docs/regulator.md) |
-| xro ring_fast (band 0, 1.35 V; bench ring, signoff/xro.toml) | at least 640 MHz | 565.87 (tt -40 C), 658.18 (tt 125 C), 438.78 (ss -40 C), 543.07 (ss 125 C), 695.10 (ff -40 C), 774.01 MHz (ff 125 C): 0.430-0.461 of the bare schematic | extracted layout | open: missed at three points |
-| xro ring_slow (band 15, 1.0 V) | at most 400 MHz | 36.55 (ss -40 C) to 279.23 MHz (ff 125 C) | extracted layout | **met** |
-| flow_* | | bench flow is not built | | open |
+| range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | f_low / f_high / least overlap: tt 125 C 294.13 / 847.63 MHz / 148.76 %, ss 125 C 247.93 / 779.38 / 102.82, ff 125 C 345.91 / 915.03 / 176.14 (76aed7b); at -40 C, from development runs of the same bench (docs/runs/osc.md runs 50-62): tt 307.99 / 910.48 / 87.24, ss 262.94 / 855.76 / 54.71, ff 358.05 / 963.48 / 105.09 | schematic; 76aed7b and development runs | **met** |
+| detector_offset (30 mismatch samples a corner, band 7, VDDR at the tuning path's DC level of DAC level 7) | at most 5 ps | worst 2.295 ps (tt), 3.388 (ss), 1.892 (ff); mean -0.085 / +0.279 / -0.320 ps, sigma 1.028 / 1.521 / 0.766 ps | schematic, 76aed7b | **met** |
+| random_jitter, 10 kHz-40 MHz | at most 12 ps rms | 5.30 ps (ff 50 MHz); 2.48-4.48 elsewhere | model, 9f5f376 | **met** |
+| supply_jitter, 20 mVpp 100 kHz-50 MHz | at most 25 ps pp | 12.16 ps (ff 50 MHz); 5.32-9.88 elsewhere; at 20 points a decade 12.158 ps (`make ripple`, docs/runs/ripple.md) | model, 9f5f376 | **met** |
+| bandwidth | 0.3-0.9 MHz | 0.357 (ss 80) to 0.721 MHz (ff 50) | model, 9f5f376 | **met** |
+| lock_time | at most 30 us | 24.62 us (ss 50 MHz); 15.18-24.06 elsewhere | model, 9f5f376 | **met** |
+| logic_bench, logic_cases (bench rtl) | 0 failures, at least 5 cases | 0 failures, 29 cases | RTL, 9f5f376 | **met** |
+| lock_typical, lock, ref_spur, agreement, power | as the limits file | no CI figure: bench loop runs outside CI (long/loop.toml); met at every point in the development runs above | schematic, development runs | open |
+| flow_period, flow_derate, flow_hold_slack, flow_route_violations | 10 ns, 5 %, 0 ns, 0 | 10 ns, 5 %, +0.1257 ns, 0 (0 DRC, 0 antenna nets) in bench flow's development run of 346b3c4; no CI figure (long/flow.toml) | the routed logic, development run | open (met outside CI) |
+| flow_setup_slack | at least 0 ns | -9.5525 ns: rtl/fine.sv's fine code, a 23 x 9 multiply with its add and clamp in one 10 ns cycle (docs/logic.md); every other path meets | the routed logic, development run | open: missed |
+| random_jitter_stretch (8 ps, tt) | stretch | 4.48 ps (tt 50 MHz) | model, 9f5f376 | met (gates nothing) |
+| supply_jitter_stretch (12 ps) | stretch | 12.16 ps (ff 50 MHz), 1 point of 6 over 12 | model, 9f5f376 | missed (gates nothing) |
+| reg_dropout, reg_psrr, reg_load_step, reg_soft_start (VCTRL from idac and lpf, the tuning path's) | printed | tt / ss / ff: 261.96 / 256.98 / 315.12 mV (the tuning path's dropout: idac's headroom), 38.19 / 36.14 / 38.82 dB, 23.011 / 33.541 / 16.986 mV, 4.683 / 5.729 / 3.700 us | schematic, 9f5f376 | printed (docs/regulator.md) |
+| xro ring_fast (band 0, 1.35 V; bench ring, signoff/xro.toml) | at least 640 MHz | 913.21 (tt -40 C), 1036.54 (tt 125 C), 711.68 (ss -40 C), 859.22 (ss 125 C), 1117.06 (ff -40 C), 1213.23 MHz (ff 125 C): 0.697-0.722 of the bare schematic | extracted layout, 76aed7b | **met** |
+| xro ring_slow (band 15, 1.0 V) | at most 400 MHz | 94.84 (tt -40 C), 262.70 (tt 125 C), 186.06 (ss 125 C), 173.07 (ff -40 C), 355.80 MHz (ff 125 C) (76aed7b); ss -40 C 45.39 MHz in `signoff run signoff/xro.toml` of 9e38a91 (docs/runs/ring.md) | extracted layout | **met** |
 
 Source of each figure: **extracted layout** (the drawn ring xro, layout/xro.py, Magic's
 capacitance-only extraction: rows ring_fast and ring_slow only), **schematic** (the transistor
@@ -113,9 +119,12 @@ Planted faults listed in signoff/mdll.toml, each a patch applied to a copy: the 
 comparison reversed (row logic_bench), one crossing comparator's mirror narrowed (row
 detector_offset), the post filter's second capacitor returned to VDD (row supply_jitter). In the
 CI command's run of 9f5f376 all three were caught (2032 s): logic_bench 6 failures, supply_jitter
-192.49 ps at ff 50 MHz, detector_offset 32.158 ps at ss (all 90 samples over 5 ps). In
-signoff/xro.toml the layout fault (the feedback wire's via into the multiplexer left out) was
-caught by the lvs check.
+192.49 ps at ff 50 MHz, detector_offset 32.158 ps at ss (all 90 samples over 5 ps). Bench detector
+now searches within 8 ps of equal crossings and prints a lower bound beyond (never under 7 ps): on
+the patched copy at ff its 30 samples read 8.14 to 9.00 ps, all failing the row (development run,
+docs/runs/detector.md; tt and ss not run with the fault). In signoff/xro.toml the layout fault
+(FBP's via into the multiplexer left out) is caught by the lvs check (`signoff run
+signoff/xro.toml` of 9e38a91, docs/runs/ring.md).
 
 Other plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc,
 docs/runs/osc.md), docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (phase noise
@@ -140,16 +149,19 @@ loop` (the closed loop on transistors at its six points, long/loop.toml; loop.md
 (the supply-ripple sweep at 20 points a decade; ripple.md) and `make mismatch` (the detector's
 offset over 200 samples a corner; mismatch.md).
 
-`make test` is the test command that CI runs. CI time: the CI command's run of 9f5f376 on the 8-core
-development machine took 135.1 minutes of wall time and 652 CPU-minutes (user and system): bench
-osc 25 to 55 CPU-minutes a point (ff -40 C 3272 s, the longest), the six loop runs 45 minutes each
-up to their bound, the faults 34 minutes of wall time, signoff/xro.toml 17 minutes (bench ring 3
-to 12 CPU-minutes a point on the extracted ring). On two cores that is some 330 minutes, over CI's
-120; the run of 6dbb6ff took 138.1 minutes and 541 CPU-minutes, the earlier design's of 3fb847b
-66.7 and 335. No two-core run was made (signoff/pending, ci-time-2-cores). A whole loop run to its
-figures takes 58 to 177 CPU-minutes on this machine under load (docs/runs/loop.md runs 100-105),
-and a loop already locked at its release would still need 114 closed-loop cycles (docs/runs/loop.md,
-'The CPU of a loop run').
+`make test` is the test command that CI runs. CI time. The CI command's run of 9f5f376 took 135.1
+minutes of wall time and 652 CPU-minutes (user and system) on the 8-core development machine: bench
+osc 25 to 55 CPU-minutes a point, the six loop runs 45 minutes each up to their bound, the faults
+34 minutes of wall time, signoff/xro.toml 17 minutes after it. A CI of that tree did not finish
+inside CI's 120 minutes. Since then: bench loop and bench flow run outside CI (long/); bench osc
+runs its three levels side by side (13 to 27 % less CPU and about half the wall time a point,
+docs/runs/osc.md runs 50-62); bench detector searches in 4 to 9 steps (0.47 of the CPU a sample,
+docs/runs/detector.md); the two configurations run side by side. The CI command's run of 76aed7b
+(the tree with bench flow still in it) had not ended when this was written, and no run of the
+present tree was made: its CI time on 8 cores and its CPU total are not measured (signoff/pending,
+ci-time-2-cores). From the parts measured (bench osc 1172 to 2795 CPU-s a point, detector some 20 s
+a sample, model 5 to 7 minutes a point, reg 6 to 12 minutes, bench ring 4 to 14 minutes a run, the
+faults' two simulated rows again) it needs some 400 CPU-minutes: over 120 minutes on two cores.
 
 ## Sign-off
 

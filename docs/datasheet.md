@@ -14,40 +14,46 @@ simulate the schematic, with estimated wire loads where the layout now has its o
 "The CI run" below is `bash .ci/run` on a clean clone of commit 9f5f376 (2026-12-21, the 8-core
 development machine, otherwise idle), the present design's, unless a section names another run.
 
-## Tuning range (bench osc, schematic, the CI run)
+## Tuning range (bench osc, schematic)
 
 Every band 0..15 at DAC levels 2, 7 and 12, realignment off, through bias, idac, lpf, ldo and xro as
-in the loop. Corner = process and supply of tt (1.8 V), ss (1.71 V), ff (1.89 V).
+in the loop. Corner = process and supply of tt (1.8 V), ss (1.71 V), ff (1.89 V). The 125 C points
+are the CI command's run of 76aed7b; the -40 C points are development runs of the same bench
+(`signoff sim signoff/mdll.toml osc`, docs/runs/osc.md runs 50-62), which gave the 125 C points
+to the digit as that CI run did.
 
 | Point | Slowest band at level 2 | Fastest band at level 12 | Least overlap of adjacent bands |
 |---|---|---|---|
-| tt, -40 C | 308.01 MHz | 913.26 MHz | 90.69 % |
-| tt, 125 C | 294.13 MHz | 849.42 MHz | 150.76 % |
-| ss, -40 C | 263.02 MHz | 858.68 MHz | 57.29 % |
-| ss, 125 C | 248.05 MHz | 780.98 MHz | 104.01 % |
-| ff, -40 C | 358.45 MHz | 966.00 MHz | 107.02 % |
-| ff, 125 C | 345.80 MHz | 916.19 MHz | 175.27 % |
+| tt, -40 C | 307.99 MHz | 910.48 MHz | 87.24 % |
+| tt, 125 C | 294.13 MHz | 847.63 MHz | 148.76 % |
+| ss, -40 C | 262.94 MHz | 855.76 MHz | 54.71 % |
+| ss, 125 C | 247.93 MHz | 779.38 MHz | 102.82 % |
+| ff, -40 C | 358.05 MHz | 963.48 MHz | 105.09 % |
+| ff, 125 C | 345.91 MHz | 915.03 MHz | 176.14 % |
 
-Every point meets all three rows; the least margins are f_low at ff -40 C (358.45 MHz against at most
-400, 10 %) and the overlap at ss -40 C (57.29 % against 20). The bench starts the ring from its
+Every point meets all three rows; the least margins are f_low at ff -40 C (358.05 MHz against at most
+400, 10 %) and the overlap at ss -40 C (54.71 % against 20). Level 12 reads 0.13 to 0.34 % lower
+than the bench of before (one chain of decks) gave: the band bank's nodes behind open switches
+float and keep the history of the decks before (docs/runs/osc.md; signoff/pending,
+design-bank-floating-plates). The bench starts the ring from its
 symmetric operating point found from a known state of the logic's latches (docs/failures/75). The
 tuning curves of the development runs of docs/runs/osc.md are docs/plots/tuning_six_points.png.
 VCTRL is about two gate voltages of an nfet_01v8_lvt
 (circuits/lpf.spice), so it falls with temperature and follows process as the ring needs; the DAC
 step is about 5.7-9.0 mV a level, 1.0-1.75 % of frequency in the loop's calibrations.
 
-## Detector (bench detector, schematic, the CI run)
+## Detector (bench detector, schematic, the CI command's run of 76aed7b)
 
 The first flip-flop compares the ring pair with the reference pair at the multiplexer input
 through two tail-fed crossing comparators (circuits/saff.spice); band 7, VDDR at the tuning path's
-DC level of DAC level 7 (1.11 to 1.17 V over the corners, held by a bench source; 1.2 V in runs
-before f15fa39); 30 mismatch samples a corner, untrimmed.
+DC level of DAC level 7 (1.11 to 1.17 V over the corners, held by a bench source); 30 mismatch
+samples a corner, untrimmed; the threshold bracketed to 0.25 ps.
 
-| Corner | Offset, magnitude, worst of 30 | Samples above 5 ps |
-|---|---|---|
-| tt | 2.098 ps | 0 of 30 |
-| ss | 3.416 ps | 0 of 30 |
-| ff | 1.954 ps | 0 of 30 |
+| Corner | Offset, magnitude, worst of 30 | Mean and sigma of the signed threshold | Samples above 5 ps |
+|---|---|---|---|
+| tt | 2.295 ps | -0.085 ps, 1.028 ps | 0 of 30 |
+| ss | 3.388 ps | +0.279 ps, 1.521 ps | 0 of 30 |
+| ff | 1.892 ps | -0.320 ps, 0.766 ps | 0 of 30 |
 
 Without mismatch the threshold stays within 2 ps of its band-7, 1.2 V value at 1.2 and 1.35 V
 except at ss -40 C band 15 (3.1 to 4.2 ps off); at VDDR 1.0 V it moves by up to 4.72 ps; the tails
@@ -163,28 +169,34 @@ in bench model's block measurements, docs/runs/model.md run 19). With fdac the r
 PSRR is 0.2-0.4 dB lower and its dropout 1.5-2.5 mV larger (bench reg, docs/regulator.md). The
 register FINE is programmed for the reference: 3 / 3 / 120 (reset) from 65 MHz, 2 / 2 / 144 below.
 
-## Drawn ring (bench ring, extracted layout, the CI run)
+## Drawn ring (bench ring, extracted layout)
 
-xro drawn by layout/xro.py (622.30 x 158.20 um; Magic drc(full) 0, the kit's KLayout deck 0,
-LVS match in `signoff run signoff/xro.toml`, docs/layout.md), alone on its capacitance-only
-extraction with the MDLL's loads (outbuf, bbpd, the DIV buffer), MODE = 0, VDDR held by a bench
-source. Rows ring_fast (band 0, 1.35 V, at least 640 MHz) and ring_slow (band 15, 1.0 V, at most
-400 MHz); the ratio is the extracted frequency over the bare schematic's (circuits/ without the
-estimated wire loads, docs/runs/ring.md):
+xro drawn by layout/xro.py as 9e38a91 (233.2 x 126.5 um; every stage a tile with its halves
+mirrored, the stages abutted in one row so that a stage's output line is the next one's input;
+24.0 to 35.9 fF of extracted wiring a ring node; Magic drc(full) 0, the kit's KLayout deck 0, LVS
+match; docs/layout.md), alone on its capacitance-only extraction with the MDLL's loads (outbuf,
+bbpd, the DIV buffer), MODE = 0, VDDR held by a bench source. Rows ring_fast (band 0, 1.35 V, at
+least 640 MHz) and ring_slow (band 15, 1.0 V, at most 400 MHz); the ratio is the extracted
+frequency over the bare schematic's (circuits/ without the estimated wire loads,
+docs/runs/ring.md). Figures: the CI command's run of 76aed7b, and ss -40 C band 15 from `signoff
+run signoff/xro.toml` of 9e38a91 (that CI run had not printed it when this was written); the two
+runs agree to the digit at the other eleven points.
 
 | Point | Band 0, 1.35 V | Ratio | Band 15, 1.0 V | Ratio |
 |---|---|---|---|---|
-| tt, -40 C | 565.87 MHz (missed) | 0.433 | 74.97 MHz | 0.679 |
-| tt, 125 C | 658.18 MHz | 0.458 | 209.91 MHz | 0.695 |
-| ss, -40 C | 438.78 MHz (missed) | 0.430 | 36.55 MHz | 0.701 |
-| ss, 125 C | 543.07 MHz (missed) | 0.455 | 151.22 MHz | 0.718 |
-| ff, -40 C | 695.10 MHz | 0.436 | 134.47 MHz | 0.656 |
-| ff, 125 C | 774.01 MHz | 0.461 | 279.23 MHz | 0.672 |
+| tt, -40 C | 913.21 MHz | 0.699 | 94.84 MHz | 0.859 |
+| tt, 125 C | 1036.54 MHz | 0.721 | 262.70 MHz | 0.869 |
+| ss, -40 C | 711.68 MHz | 0.697 | 45.39 MHz | 0.871 |
+| ss, 125 C | 859.22 MHz | 0.719 | 186.06 MHz | 0.884 |
+| ff, -40 C | 1117.06 MHz | 0.700 | 173.07 MHz | 0.844 |
+| ff, 125 C | 1213.23 MHz | 0.722 | 355.80 MHz | 0.856 |
 
-The drawn ring's wiring (54 to 90 fF a ring node against the schematic's estimate of 4.4 to 5 fF)
-costs over half of band 0's speed: ring_fast is missed at three points (signoff/pending). The
-system rows above (range, detector, jitter, loop) are still the schematic's: the extracted ring is
-not yet put back into benches osc, detector, model and loop.
+Both rows are met at every point: band 0 is 11 % over 640 MHz at ss -40 C, band 15 11 % under 400
+MHz at ff 125 C. The floorplan before (eb480fa, 54 to 90 fF of wiring a node) read 0.430 to 0.461
+of the bare schematic in band 0 and missed ring_fast at three points (docs/failures/94, 95). The
+multiplexer's two inputs are not yet drawn alike (FBP / FBN about 11 fF over REFP / REFN;
+signoff/pending, layout-xro). The system rows above (range, detector, jitter, loop) are still the
+schematic's: the extracted ring is not yet put back into benches osc, detector, model and loop.
 
 ## Not in this datasheet yet
 
