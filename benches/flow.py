@@ -52,6 +52,17 @@ def num_cores() -> int:
     return max(1, min(len(os.sched_getaffinity(0)), MAX_CORES))
 
 
+# A make above this script (make flow, make test) hands its jobserver and -j down through these;
+# the flow's own make then runs its steps out of order and stops at once (seen in the CI command's
+# run of 76aed7b: "No rule to make target .../2_1_floorplan.sdc" after 2 s), so they are cleared.
+MAKE_VARS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "GNUMAKEFLAGS")
+
+
+def flow_env() -> dict:
+    """The environment of the flow's make: this one without a parent make's variables."""
+    return {k: v for k, v in os.environ.items() if k not in MAKE_VARS}
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", type=Path, default=ROOT / "build" / "flow",
@@ -76,7 +87,7 @@ def main() -> int:
     with open(log, "w") as fh:
         fh.write(" ".join(cmd) + "\n")
         fh.flush()
-        rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT).returncode
+        rc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, env=flow_env()).returncode
     wall = time.monotonic() - t0
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = ru.ru_utime + ru.ru_stime

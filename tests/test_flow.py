@@ -242,3 +242,14 @@ def test_script_prints_the_figures_of_a_finished_flow(tmp_path):
     assert figs["route_violations"] == 0
     assert figs["flow_cores"] == min(len(__import__("os").sched_getaffinity(0)), 4)
     assert "flow_wall_s" in figs and "flow_cpu_s" in figs
+
+
+def test_flow_env_drops_a_parent_makes_jobserver(monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import flow as bench  # noqa: E402
+    monkeypatch.setenv("MAKEFLAGS", " -j2 --jobserver-auth=3,4")
+    monkeypatch.setenv("MAKELEVEL", "2")
+    monkeypatch.setenv("FLOW_HOME", "/x")
+    env = bench.flow_env()
+    assert "MAKEFLAGS" not in env and "MAKELEVEL" not in env
+    assert env["FLOW_HOME"] == "/x"
