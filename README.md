@@ -40,15 +40,14 @@ rows still simulate its schematic (signoff/pending, system-on-extracted-ring). T
 stand behind its figures:
 
 - **The CI command's run of 76aed7b** (`bash .ci/run` on a clean clone beside ../shared, an empty
-  HOME, 2026-12-21 from 10:58, on the 8-core development machine; that tree still listed bench
-  flow in signoff/mdll.toml). It had not ended when this was written: pytest had passed (593
-  tests), and the figures below marked 76aed7b are what its benches had printed by then. Its
-  verdicts, faults and times are not known here.
+  HOME, 2026-12-21 from 10:58, on the 8-core development machine). That tree still listed bench
+  flow in signoff/mdll.toml, and there the flow stopped after 2 s: the flow's own make took the
+  jobserver of `make test`'s -j (mended in d29d6bc; the flow now runs outside CI). pytest passed
+  (593 tests) and signoff/xro.toml ended **SIGNOFF PASS**; every figure below marked 76aed7b is
+  that run's. RUN_END
 - **The CI command's run of 9f5f376** (2026-12-21 from 03:02, complete: pytest 513 passed, `signoff
   lock` PASS, signoff/mdll.toml and signoff/xro.toml **SIGNOFF OPEN**, 135.1 minutes of wall time,
-  652 CPU-minutes): the figures of benches model, reg and rtl and of the planted faults, whose
-  benches and blocks have not changed since (bench model gained an optional sweep argument, with
-  the same default).
+  652 CPU-minutes): the planted faults' figures where 76aed7b gives none.
 - **Runs outside CI**: bench loop, 58 to 177 minutes of simulator CPU a run, and bench flow, some
   40 minutes on 4 cores, are listed in long/loop.toml and long/flow.toml (`make loop`, `make
   flow`), not in signoff/mdll.toml; in the CI command's run signoff finds no bench for their rows
@@ -91,19 +90,19 @@ What the CI command's runs measured (schematic unless named; "every corner" is t
 
 | Specification row | Limit | Figure | Source, run | Status |
 |---|---|---|---|---|
-| range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | f_low / f_high / least overlap: tt 125 C 294.13 / 847.63 MHz / 148.76 %, ss 125 C 247.93 / 779.38 / 102.82, ff 125 C 345.91 / 915.03 / 176.14 (76aed7b); at -40 C, from development runs of the same bench (docs/runs/osc.md runs 50-62): tt 307.99 / 910.48 / 87.24, ss 262.94 / 855.76 / 54.71, ff 358.05 / 963.48 / 105.09 | schematic; 76aed7b and development runs | **met** |
+| range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | f_low / f_high / least overlap: tt -40 C 307.99 / 910.48 MHz / 87.24 %, tt 125 C 294.13 / 847.63 / 148.76, ss -40 C 262.94 / 855.76 / 54.71, ss 125 C 247.93 / 779.38 / 102.82, ff -40 C 358.05 / 963.48 / 105.09, ff 125 C 345.91 / 915.03 / 176.14 | schematic, 76aed7b | **met** |
 | detector_offset (30 mismatch samples a corner, band 7, VDDR at the tuning path's DC level of DAC level 7) | at most 5 ps | worst 2.295 ps (tt), 3.388 (ss), 1.892 (ff); mean -0.085 / +0.279 / -0.320 ps, sigma 1.028 / 1.521 / 0.766 ps | schematic, 76aed7b | **met** |
-| random_jitter, 10 kHz-40 MHz | at most 12 ps rms | 5.30 ps (ff 50 MHz); 2.48-4.48 elsewhere | model, 9f5f376 | **met** |
-| supply_jitter, 20 mVpp 100 kHz-50 MHz | at most 25 ps pp | 12.16 ps (ff 50 MHz); 5.32-9.88 elsewhere; at 20 points a decade 12.158 ps (`make ripple`, docs/runs/ripple.md) | model, 9f5f376 | **met** |
-| bandwidth | 0.3-0.9 MHz | 0.357 (ss 80) to 0.721 MHz (ff 50) | model, 9f5f376 | **met** |
-| lock_time | at most 30 us | 24.62 us (ss 50 MHz); 15.18-24.06 elsewhere | model, 9f5f376 | **met** |
-| logic_bench, logic_cases (bench rtl) | 0 failures, at least 5 cases | 0 failures, 29 cases | RTL, 9f5f376 | **met** |
+| random_jitter, 10 kHz-40 MHz | at most 12 ps rms | 5.30 ps (ff 50 MHz); 2.48-4.48 elsewhere | model, 76aed7b | **met** |
+| supply_jitter, 20 mVpp 100 kHz-50 MHz | at most 25 ps pp | 12.16 ps (ff 50 MHz); 5.32-9.88 elsewhere; at 20 points a decade 12.158 ps (`make ripple`, docs/runs/ripple.md) | model, 76aed7b | **met** |
+| bandwidth | 0.3-0.9 MHz | 0.357 (ss 80) to 0.721 MHz (ff 50) | model, 76aed7b | **met** |
+| lock_time | at most 30 us | 24.62 us (ss 50 MHz); 15.18-24.06 elsewhere | model, 76aed7b | **met** |
+| logic_bench, logic_cases (bench rtl) | 0 failures, at least 5 cases | 0 failures, 29 cases | RTL, 76aed7b | **met** |
 | lock_typical, lock, ref_spur, agreement, power | as the limits file | no CI figure: bench loop runs outside CI (long/loop.toml); met at every point in the development runs above | schematic, development runs | open |
 | flow_period, flow_derate, flow_hold_slack, flow_route_violations | 10 ns, 5 %, 0 ns, 0 | 10 ns, 5 %, +0.1257 ns, 0 (0 DRC, 0 antenna nets) in bench flow's development run of 346b3c4; no CI figure (long/flow.toml) | the routed logic, development run | open (met outside CI) |
 | flow_setup_slack | at least 0 ns | -9.5525 ns: rtl/fine.sv's fine code, a 23 x 9 multiply with its add and clamp in one 10 ns cycle (docs/logic.md); every other path meets | the routed logic, development run | open: missed |
-| random_jitter_stretch (8 ps, tt) | stretch | 4.48 ps (tt 50 MHz) | model, 9f5f376 | met (gates nothing) |
-| supply_jitter_stretch (12 ps) | stretch | 12.16 ps (ff 50 MHz), 1 point of 6 over 12 | model, 9f5f376 | missed (gates nothing) |
-| reg_dropout, reg_psrr, reg_load_step, reg_soft_start (VCTRL from idac and lpf, the tuning path's) | printed | tt / ss / ff: 261.96 / 256.98 / 315.12 mV (the tuning path's dropout: idac's headroom), 38.19 / 36.14 / 38.82 dB, 23.011 / 33.541 / 16.986 mV, 4.683 / 5.729 / 3.700 us | schematic, 9f5f376 | printed (docs/regulator.md) |
+| random_jitter_stretch (8 ps, tt) | stretch | 4.48 ps (tt 50 MHz) | model, 76aed7b | met (gates nothing) |
+| supply_jitter_stretch (12 ps) | stretch | 12.16 ps (ff 50 MHz), 1 point of 6 over 12 | model, 76aed7b | missed (gates nothing) |
+| reg_dropout, reg_psrr, reg_load_step, reg_soft_start (VCTRL from idac and lpf, the tuning path's) | printed | tt / ss / ff: 261.96 / 256.98 / 315.12 mV (the tuning path's dropout: idac's headroom), 38.19 / 36.14 / 38.82 dB, 23.011 / 33.541 / 16.986 mV, 4.683 / 5.729 / 3.700 us | schematic, 76aed7b | printed (docs/regulator.md) |
 | xro ring_fast (band 0, 1.35 V; bench ring, signoff/xro.toml) | at least 640 MHz | 913.21 (tt -40 C), 1036.54 (tt 125 C), 711.68 (ss -40 C), 859.22 (ss 125 C), 1117.06 (ff -40 C), 1213.23 MHz (ff 125 C): 0.697-0.722 of the bare schematic | extracted layout, 76aed7b | **met** |
 | xro ring_slow (band 15, 1.0 V) | at most 400 MHz | 94.84 (tt -40 C), 262.70 (tt 125 C), 186.06 (ss 125 C), 173.07 (ff -40 C), 355.80 MHz (ff 125 C) (76aed7b); ss -40 C 45.39 MHz in `signoff run signoff/xro.toml` of 9e38a91 (docs/runs/ring.md) | extracted layout | **met** |
 

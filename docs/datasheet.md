@@ -17,10 +17,9 @@ development machine, otherwise idle), the present design's, unless a section nam
 ## Tuning range (bench osc, schematic)
 
 Every band 0..15 at DAC levels 2, 7 and 12, realignment off, through bias, idac, lpf, ldo and xro as
-in the loop. Corner = process and supply of tt (1.8 V), ss (1.71 V), ff (1.89 V). The 125 C points
-are the CI command's run of 76aed7b; the -40 C points are development runs of the same bench
-(`signoff sim signoff/mdll.toml osc`, docs/runs/osc.md runs 50-62), which gave the 125 C points
-to the digit as that CI run did.
+in the loop. Corner = process and supply of tt (1.8 V), ss (1.71 V), ff (1.89 V). Figures: the CI
+command's run of 76aed7b (the development runs of docs/runs/osc.md runs 50-62 gave the same to
+the digit).
 
 | Point | Slowest band at level 2 | Fastest band at level 12 | Least overlap of adjacent bands |
 |---|---|---|---|

@@ -501,8 +501,12 @@ hold). The counter's crossing div -> clk (dgray -> g1) has no clock relation: `s
 -ignore_clock_latency` bounds its Gray bits' skew under one DIV period, with `set_false_path
 -hold`; rst_n reaches its synchronisers within 5 ns (`set_max_delay`, no hold check).
 
-Figures of `signoff sim signoff/mdll.toml flow` on the working tree after commit 6a37c64 with the
-bench's files (rtl/ as 6a37c64; run folder h_flow/sim3 of the development runs; placed and routed
+The bench runs outside CI (long/flow.toml, `make flow`: signoff would run it last, after every
+simulation, and its 40 minutes on 4 cores would bring the CI command's run near its bound). It
+clears a parent make's jobserver before the flow's make (d29d6bc): under `make test`'s -j the flow
+stopped after 2 s in the CI command's run of 76aed7b. Figures of `signoff sim signoff/mdll.toml
+flow` (the bench then listed in signoff/mdll.toml) on the working tree after commit 6a37c64 with
+the bench's files (rtl/ as 6a37c64; run folder h_flow/sim3 of the development runs; placed and routed
 layout, the flow's extraction):
 
 | Row | Figure | Limit |
