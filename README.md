@@ -44,7 +44,10 @@ stand behind its figures:
   flow in signoff/mdll.toml, and there the flow stopped after 2 s: the flow's own make took the
   jobserver of `make test`'s -j (mended in d29d6bc; the flow now runs outside CI). pytest passed
   (593 tests) and signoff/xro.toml ended **SIGNOFF PASS**; every figure below marked 76aed7b is
-  that run's. RUN_END
+  that run's. It took 57.8 minutes of wall time and 358.6 CPU-minutes (user and system): signoff's
+  spec check 2654 s and its faults 688 s for signoff/mdll.toml (faults 3 of 3 caught; its verdict
+  SIGNOFF FAIL, on the flow's four met rows alone, which that tree no longer held open), 2157 s for
+  signoff/xro.toml beside it.
 - **The CI command's run of 9f5f376** (2026-12-21 from 03:02, complete: pytest 513 passed, `signoff
   lock` PASS, signoff/mdll.toml and signoff/xro.toml **SIGNOFF OPEN**, 135.1 minutes of wall time,
   652 CPU-minutes): the planted faults' figures where 76aed7b gives none.
@@ -117,13 +120,12 @@ row not met, and every part not built, is on the open list signoff/pending, whic
 Planted faults listed in signoff/mdll.toml, each a patch applied to a copy: the band search's
 comparison reversed (row logic_bench), one crossing comparator's mirror narrowed (row
 detector_offset), the post filter's second capacitor returned to VDD (row supply_jitter). In the
-CI command's run of 9f5f376 all three were caught (2032 s): logic_bench 6 failures, supply_jitter
-192.49 ps at ff 50 MHz, detector_offset 32.158 ps at ss (all 90 samples over 5 ps). Bench detector
-now searches within 8 ps of equal crossings and prints a lower bound beyond (never under 7 ps): on
-the patched copy at ff its 30 samples read 8.14 to 9.00 ps, all failing the row (development run,
-docs/runs/detector.md; tt and ss not run with the fault). In signoff/xro.toml the layout fault
-(FBP's via into the multiplexer left out) is caught by the lvs check (`signoff run
-signoff/xro.toml` of 9e38a91, docs/runs/ring.md).
+CI command's run of 76aed7b all three were caught (688 s): logic_bench 6 failures, supply_jitter
+68.25 to 192.49 ps (ff 50 MHz the worst, all six points over 25 ps), detector_offset 7.944 to
+8.995 ps at all 90 samples, each a lower bound (bench detector searches within 8 ps of equal
+crossings and beyond prints the outermost step's skew, never under 7 ps; the fault's true offset
+was 12.3 to 32.2 ps in the bisection of 9f5f376's run). In signoff/xro.toml the layout fault
+(FBP's via into the multiplexer left out) was caught by the lvs check in the same run.
 
 Other plots: docs/plots/tuning_six_points.png (tuning curves, development runs of bench osc,
 docs/runs/osc.md), docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (phase noise
@@ -148,19 +150,18 @@ loop` (the closed loop on transistors at its six points, long/loop.toml; loop.md
 (the supply-ripple sweep at 20 points a decade; ripple.md) and `make mismatch` (the detector's
 offset over 200 samples a corner; mismatch.md).
 
-`make test` is the test command that CI runs. CI time. The CI command's run of 9f5f376 took 135.1
-minutes of wall time and 652 CPU-minutes (user and system) on the 8-core development machine: bench
-osc 25 to 55 CPU-minutes a point, the six loop runs 45 minutes each up to their bound, the faults
-34 minutes of wall time, signoff/xro.toml 17 minutes after it. A CI of that tree did not finish
-inside CI's 120 minutes. Since then: bench loop and bench flow run outside CI (long/); bench osc
-runs its three levels side by side (13 to 27 % less CPU and about half the wall time a point,
-docs/runs/osc.md runs 50-62); bench detector searches in 4 to 9 steps (0.47 of the CPU a sample,
-docs/runs/detector.md); the two configurations run side by side. The CI command's run of 76aed7b
-(the tree with bench flow still in it) had not ended when this was written, and no run of the
-present tree was made: its CI time on 8 cores and its CPU total are not measured (signoff/pending,
-ci-time-2-cores). From the parts measured (bench osc 1172 to 2795 CPU-s a point, detector some 20 s
-a sample, model 5 to 7 minutes a point, reg 6 to 12 minutes, bench ring 4 to 14 minutes a run, the
-faults' two simulated rows again) it needs some 400 CPU-minutes: over 120 minutes on two cores.
+`make test` is the test command that CI runs. CI time. The CI command's run of 76aed7b took 57.8
+minutes of wall time and 358.6 CPU-minutes (user and system) on the 8-core development machine:
+pytest 80 s (593 passed), signoff/mdll.toml's spec check 44.2 minutes (bench osc 1505 to 2503 s
+a point, its three levels side by side; detector up to 76 s a sample; model 297 to 570 s a point;
+reg 258 to 451 s) and its faults 11.5 minutes, with signoff/xro.toml (36 minutes) beside them.
+Two cores would need some 180 minutes for it, over CI's 120 (not run there; signoff/pending,
+ci-time-2-cores). The tree after it differs for CI only in that bench flow is no longer listed in
+signoff/mdll.toml (it failed after 2 s in that run, so it cost nothing there) and in bench bounds;
+no CI run of the present tree was made. The run of 9f5f376 before these changes took 135.1 minutes
+and 652 CPU-minutes, and a CI of that tree did not finish inside 120 minutes. Bench loop (58 to
+177 CPU-minutes a run) and bench flow (some 40 minutes on 4 cores, which signoff would start last)
+run outside CI: `make loop`, `make flow`.
 
 ## Sign-off
 
