@@ -107,7 +107,7 @@ What the CI command's runs measured (schematic unless named; "every corner" is t
 | supply_jitter_stretch (12 ps) | stretch | 12.16 ps (ff 50 MHz), 1 point of 6 over 12 | model, 76aed7b | missed (gates nothing) |
 | reg_dropout, reg_psrr, reg_load_step, reg_soft_start (VCTRL from idac and lpf, the tuning path's) | printed | tt / ss / ff: 261.96 / 256.98 / 315.12 mV (the tuning path's dropout: idac's headroom), 38.19 / 36.14 / 38.82 dB, 23.011 / 33.541 / 16.986 mV, 4.683 / 5.729 / 3.700 us | schematic, 76aed7b | printed (docs/regulator.md) |
 | xro ring_fast (band 0, 1.35 V; bench ring, signoff/xro.toml) | at least 640 MHz | 913.21 (tt -40 C), 1036.54 (tt 125 C), 711.68 (ss -40 C), 859.22 (ss 125 C), 1117.06 (ff -40 C), 1213.23 MHz (ff 125 C): 0.697-0.722 of the bare schematic | extracted layout, 76aed7b | **met** |
-| xro ring_slow (band 15, 1.0 V) | at most 400 MHz | 94.84 (tt -40 C), 262.70 (tt 125 C), 186.06 (ss 125 C), 173.07 (ff -40 C), 355.80 MHz (ff 125 C) (76aed7b); ss -40 C 45.39 MHz in `signoff run signoff/xro.toml` of 9e38a91 (docs/runs/ring.md) | extracted layout | **met** |
+| xro ring_slow (band 15, 1.0 V) | at most 400 MHz | 94.84 (tt -40 C), 262.70 (tt 125 C), 45.39 (ss -40 C), 186.06 (ss 125 C), 173.07 (ff -40 C), 355.80 MHz (ff 125 C) | extracted layout, 76aed7b | **met** |
 
 Source of each figure: **extracted layout** (the drawn ring xro, layout/xro.py, Magic's
 capacitance-only extraction: rows ring_fast and ring_slow only), **schematic** (the transistor

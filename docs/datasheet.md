@@ -177,9 +177,8 @@ match; docs/layout.md), alone on its capacitance-only extraction with the MDLL's
 bbpd, the DIV buffer), MODE = 0, VDDR held by a bench source. Rows ring_fast (band 0, 1.35 V, at
 least 640 MHz) and ring_slow (band 15, 1.0 V, at most 400 MHz); the ratio is the extracted
 frequency over the bare schematic's (circuits/ without the estimated wire loads,
-docs/runs/ring.md). Figures: the CI command's run of 76aed7b, and ss -40 C band 15 from `signoff
-run signoff/xro.toml` of 9e38a91 (that CI run had not printed it when this was written); the two
-runs agree to the digit at the other eleven points.
+docs/runs/ring.md). Figures: the CI command's run of 76aed7b (signoff/xro.toml SIGNOFF PASS), the
+same to the digit as `signoff run signoff/xro.toml` of 9e38a91.
 
 | Point | Band 0, 1.35 V | Ratio | Band 15, 1.0 V | Ratio |
 |---|---|---|---|---|
