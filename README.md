@@ -50,7 +50,8 @@ stand behind its figures:
   signoff/xro.toml beside it.
 - **The CI command's run of 9f5f376** (2026-12-21 from 03:02, complete: pytest 513 passed, `signoff
   lock` PASS, signoff/mdll.toml and signoff/xro.toml **SIGNOFF OPEN**, 135.1 minutes of wall time,
-  652 CPU-minutes): the planted faults' figures where 76aed7b gives none.
+  652 CPU-minutes), the run before these changes: the PSRR plot (bench reg, whose figures 76aed7b
+  gave again to the digit) and the detector fault's bisected offsets.
 - **Runs outside CI**: bench loop, 58 to 177 minutes of simulator CPU a run, and bench flow, some
   40 minutes on 4 cores, are listed in long/loop.toml and long/flow.toml (`make loop`, `make
   flow`), not in signoff/mdll.toml; in the CI command's run signoff finds no bench for their rows
