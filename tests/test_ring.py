@@ -48,9 +48,9 @@ def test_figure_line():
             bench.figure_line(bench.POINTS["slow"], bad)
 
 
-def test_env_setup_picks_the_point():
+def test_env_setup_picks_the_point(tmp_path):
     env = {"SIGNOFF_VDDR": "1.0", "SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice",
-           "SIGNOFF_DIR": "/tmp/x", "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.71",
+           "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "ss", "SIGNOFF_VDD": "1.71",
            "SIGNOFF_TEMP": "-40"}
     s, p = bench.env_setup(env)
     assert p.figure == "f_slow_mhz" and (s.corner, s.vdd, s.temp) == ("ss", 1.71, -40.0)

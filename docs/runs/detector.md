@@ -551,7 +551,7 @@ corner's two samples) a sample costs 15.2 s against 32.9 s at tt (0.46),
 
 **A/B against the CI command's run** (`signoff sim signoff/mdll.toml detector --corner C -j 1
 --out runs/h_det/v5_C` for C = tt, ss, ff on a copy of d3a92e7's files, runs/h_det/tree_v5, two
-corners at a time; the CI command's run tree /work/citree, build/signoff/mdll/spec/detector):
+corners at a time; the CI command's run of 9f5f376, its clean clone's build/signoff/mdll/spec/detector):
 
 | corner | offset_ps (magnitude) | worst, CI command's run | signed mean, sd | shift from the CI command's run: largest, mean, samples over 0.125 ps | brackets | wall a sample |
 |---|---|---|---|---|---|---|
