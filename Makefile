@@ -47,12 +47,12 @@ signoff-run-%: | build
 	  tail -n 1 build/signoff-$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # Main job: every bench at the typical corner (the ring's range at both temperature ends, the
-# detector, the regulator, the model at 80 MHz, the logic's bench, the closed loop at 640 MHz out
-# from long/loop.toml), each printing its figures; a bench whose row is missed does not stop the
-# others.
+# detector, the regulator, the model at 80 MHz, the logic's bench, the closed loop at 640 MHz out,
+# the logic through the flow), each printing its figures; a bench whose row is missed does not
+# stop the others.
 TYPICAL := signoff/mdll.toml:osc:temp=-40 signoff/mdll.toml:osc:temp=125 signoff/mdll.toml:detector: \
            signoff/mdll.toml:reg: signoff/mdll.toml:model:fref_mhz=80 signoff/mdll.toml:rtl: \
-           long/loop.toml:loop:fref_mhz=80
+           signoff/mdll.toml:loop:fref_mhz=80 signoff/mdll.toml:flow:
 typical: | build
 	@for b in $(TYPICAL); do \
 	  cfg=$${b%%:*}; rest=$${b#*:}; name=$${rest%%:*}; at=$${rest#*:}; \
@@ -61,20 +61,20 @@ typical: | build
 	    --out build/typical/$$name$${at:+_$${at%%=*}_$${at#*=}} || true; \
 	done
 
-# The closed loop on transistors at its six points (tt, ss and ff at 50 and 80 MHz), outside CI
-# (long/loop.toml): some 1 to 3 hours of simulator CPU a point, six points side by side. Its figures
-# print at the end and stay in build/loop/ (spec/table.md); docs/runs/loop.md records the runs.
+# The closed loop on transistors at its six points (tt, ss and ff at 50 and 80 MHz), the six side
+# by side, as the CI command runs them. Its figures print at the end and stay in build/loop/
+# (spec/table.md); docs/runs/loop.md records the runs.
 loop: | build
-	$(SIGNOFF) sim long/loop.toml loop -j 6 --out build/loop
+	$(SIGNOFF) sim signoff/mdll.toml loop -j 6 --out build/loop
 
-# The logic through the stock OpenROAD flow at 100 MHz, outside CI (long/flow.toml): some 40 minutes
-# of wall time on 4 cores; its figures print at the end and stay in build/flow/.
+# The logic through the stock OpenROAD flow at 100 MHz, as the CI command runs it; its figures
+# print at the end and stay in build/flow/.
 flow: | build
-	$(SIGNOFF) sim long/flow.toml flow --out build/flow
+	$(SIGNOFF) sim signoff/mdll.toml flow --out build/flow
 
 # The closed loop at the typical corner, 640 MHz out, with its lock-transient plot in docs/plots/.
 loop-tt:
-	$(SIGNOFF) sim long/loop.toml loop --corner tt --at fref_mhz=80 --out build/loop-tt
+	$(SIGNOFF) sim signoff/mdll.toml loop --corner tt --at fref_mhz=80 --out build/loop-tt
 	$(PYTHON) -m tandemrail.plots build/loop-tt/spec/loop/tt_fref_mhz_80.0 docs/plots
 
 # The finer supply-ripple sweep, outside CI: bench model at its six points (some 5 to 7 minutes of
