@@ -163,4 +163,6 @@ def dev_main(argv=None) -> int:
 
 
 if __name__ == "__main__":
+    from tandemrail import benchcpu  # noqa: E402 (the run's CPU line and record)
+    benchcpu.install("detector")
     sys.exit(signoff_main() if os.environ.get("SIGNOFF_HEADER") else dev_main())

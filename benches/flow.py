@@ -110,4 +110,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
+    from tandemrail import benchcpu  # noqa: E402 (the run's CPU line and record)
+    benchcpu.install("flow")
     sys.exit(main())

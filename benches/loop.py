@@ -155,4 +155,6 @@ def run(s) -> int:
 
 
 if __name__ == "__main__":
+    from tandemrail import benchcpu  # noqa: E402 (the run's CPU line and record)
+    benchcpu.install("loop")
     sys.exit(main())

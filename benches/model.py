@@ -464,4 +464,6 @@ def main() -> int:
 
 
 if __name__ == "__main__":
+    from tandemrail import benchcpu  # noqa: E402 (the run's CPU line and record)
+    benchcpu.install("model")
     sys.exit(main())

@@ -416,4 +416,6 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
+    from tandemrail import benchcpu  # noqa: E402 (the run's CPU line and record)
+    benchcpu.install("ring")
     sys.exit(main())

@@ -132,4 +132,7 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
+    sys.path.insert(0, str(ROOT))
+    from tandemrail import benchcpu  # noqa: E402 (the run's CPU line and record)
+    benchcpu.install("rtl")
     sys.exit(main())
