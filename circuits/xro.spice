@@ -47,8 +47,8 @@
 *   ring at about 180 MHz) and band 15 (1.35 V). The injected edge left the multiplexer within
 *   -8.0 to +6.5 ps of the ring's own edge wherever the ring ran at 350 to 810 MHz (-20.8 ps at
 *   band 15, ss -40 C, a ring at 327 MHz); docs/runs/refpath.md has every figure. Not simulated
-*   with mismatch, nor extracted. The loop bench at tt 80 MHz (one run, with other blocks' files
-*   mid-edit) did not lock: docs/runs/refpath.md.
+*   with mismatch, nor extracted. The closed loop (bench loop) on this ring's schematic locked at
+*   all six of its points in the development runs 100-105 of docs/runs/loop.md.
 .subckt xro VDD VDDR VSS REF MODE RSTB B0 B1 B2 B3 FBP FBN REFCK OUTP OUTN DIV REFCKB REFP REFN
 xrefbuf VDD VDDR VSS REF R0P R0N REFCK REFCKB RAP RAN refbuf
 xrc1 VDDR VSS R0P R0N R1P R1N dcell
