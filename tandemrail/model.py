@@ -460,7 +460,12 @@ def fine_fields(pkg: dict[str, int], fref_hz: float) -> tuple[int, int, int]:
 #   H_RL(s)  = 1 - beta / (1 + (beta - 1) e^{-sT}) e^{-sT/2} sinc(w T / 2)       (1)
 #   H_REF(s) = N beta / (1 + (beta - 1) e^{-sT}) e^{-sT/2} sinc(w T / 2)          (2)
 # with beta = 1 (the reference edge replaces the ring's: beta_MDLL = 1). H_RL carries the ring's
-# own phase to the output, averaged over the cycle between realignments.
+# own phase to the output, averaged over the cycle between realignments. Both are the limit of
+# many edges a cycle; the model uses their discrete form over the N edges of a cycle (h_rl_edges,
+# h_ref_edges, realigned_psd; docs/model.md, section 1): with the injected edge resetting the
+# accumulated phase, edge n of cycle k reads y = x(t_k + n T / N) - x(t_k), whose in-band transfer
+# is (N - 1) / N of (1) for slow noise (-1.16 dB at N = 8), while the ring's white noise, whose
+# content near the multiples of fref folds into the band, comes out 0.39 dB above (1)'s.
 #
 # The detector samples the ring's edge just before the reference edge replaces it: it sees the
 # whole error accumulated over one cycle, (1 - e^{-sT}) x_osc, not the cycle's average that H_RL
@@ -476,7 +481,8 @@ def fine_fields(pkg: dict[str, int], fref_hz: float) -> tuple[int, int, int]:
 #   L(s) = 2 K K_bb fref K_DCO H_tune(s) e^{-s D T} (1 - e^{-sT}) / (f_out s^2),
 # which at low frequency is the first-order loop w_c = 2 K K_bb K_DCO / f_out (the time-domain
 # plant's pole), and
-#   output TIE = H_RL / (1 + L) x_vco  -  H_RL L / ((1 - e^{-sT}) (1 + L)) n
+#   ring TIE   = x_vco / (1 + L)  -  L / ((1 - e^{-sT}) (1 + L)) n        (before realignment)
+#   output TIE = the ring TIE realigned at the N edges (realigned_psd; for slow noise H_0 x)
 #   tracking   = L / (1 + L)                              (bw_mhz: its -3 dB frequency)
 #
 # The fine path (FinePath, rtl/fine.sv) adds a second way from the code to VDDR. With z = e^{sT}
@@ -501,18 +507,129 @@ def _sinc_half(f_hz, tref):
 
 
 def h_rl(f_hz, tref: float, beta: float = 1.0) -> np.ndarray:
-    """Equation (1): the ring's phase to the output phase under realignment (complex)."""
+    """Equation (1): the ring's phase to the output phase under realignment (complex), the limit
+    of many edges a cycle; kept for comparison: the model uses h_rl_edges and realigned_psd."""
     s = 2j * np.pi * np.asarray(f_hz, dtype=float)
     z = np.exp(-s * tref)
     return 1.0 - beta / (1.0 + (beta - 1.0) * z) * np.exp(-s * tref / 2) * _sinc_half(f_hz, tref)
 
 
 def h_ref(f_hz, tref: float, n_div: int, beta: float = 1.0) -> np.ndarray:
-    """Equation (2): the injected reference's phase to the output phase (complex)."""
+    """Equation (2): the injected reference's phase to the output phase (complex), the limit of
+    many edges a cycle (h_ref_edges is the discrete form)."""
     s = 2j * np.pi * np.asarray(f_hz, dtype=float)
     z = np.exp(-s * tref)
     return n_div * beta / (1.0 + (beta - 1.0) * z) * np.exp(-s * tref / 2) * _sinc_half(f_hz,
                                                                                           tref)
+
+
+def edge_mean(f_hz, tref: float, n_div: int) -> np.ndarray:
+    """D(f) / N = (1 / N) sum_{n=0}^{N-1} e^{-j 2 pi f n T / N} (complex): a value taken at the
+    injected edge and held over the N output edges of its reference cycle, seen at those edges
+    (the discrete form of the hold e^{-sT/2} sinc(w T / 2) of equations (1) and (2)). It is 1 at
+    DC and 0 at every multiple of fref that is not a multiple of N fref."""
+    if int(n_div) != n_div or n_div < 1:
+        raise ModelError(f"the edges a reference cycle must be a whole number, not {n_div!r}")
+    f = np.asarray(f_hz, dtype=float)
+    th = 2.0 * np.pi * f * tref / n_div
+    n = np.arange(int(n_div))
+    return np.exp(-1j * th[..., None] * n).mean(axis=-1)
+
+
+def h_rl_edges(f_hz, tref: float, n_div: int) -> np.ndarray:
+    """The discrete form of equation (1), beta = 1, for a slow perturbation: the ring's TIE x to
+    the output TIE at the N edges of each reference cycle, the injected edge (n = 0) resetting
+    the accumulated phase: y_{k,n} = x(t_k + n T / N) - x(t_k), so H_0 = 1 - D(f) / N. At low
+    frequency |H_0| = pi f T (N - 1) / N, (N - 1) / N of equation (1)'s pi f T (-1.16 dB at
+    N = 8). A perturbation with content near multiples of fref also folds in: realigned_psd."""
+    return 1.0 - edge_mean(f_hz, tref, n_div)
+
+
+def h_ref_edges(f_hz, tref: float, n_div: int) -> np.ndarray:
+    """The discrete form of equation (2), beta = 1, for a slow reference phase: the injected
+    edge's shift held over its N output edges, N D(f) / N in the equation's units (output phase
+    against reference phase; D(f) / N in TIE against TIE)."""
+    return n_div * edge_mean(f_hz, tref, n_div)
+
+
+def _half_decade_tail(f_grid: np.ndarray, s_grid: np.ndarray) -> tuple[float, float]:
+    """The spectrum beyond the grid's last point g_end, as the power law of its last decade:
+    the integrals I1 over [g_end / 10, g_end / sqrt(10)] and I2 over [g_end / sqrt(10), g_end]
+    (trapezoid on the grid; an integral, so that a spectrum with zeros, such as the modulator's,
+    gives its envelope) fix the exponent k from I2 / I1 = 10^((k + 1) / 2). Returns the integral
+    from g_end to infinity and the envelope's value at g_end; raises ModelError when the
+    spectrum does not fall faster than 1 / f there (its aliases would not add up)."""
+    g_end = float(f_grid[-1])
+    mid, lo = g_end / math.sqrt(10.0), g_end / 10.0
+
+    def integral(a, b):
+        x = np.concatenate([[a], f_grid[(f_grid > a) & (f_grid < b)], [b]])
+        y = np.exp(np.interp(np.log(x), np.log(f_grid), np.log(np.maximum(s_grid, 1e-300))))
+        return float(np.trapezoid(np.where(y > 1e-290, y, 0.0), x))
+
+    i1, i2 = integral(lo, mid), integral(mid, g_end)
+    if not (i1 > 0 and i2 > 0):
+        return 0.0, 0.0
+    k1 = 2.0 * math.log10(i2 / i1)                       # k + 1
+    if k1 > -0.1:
+        raise ModelError(f"the spectrum falls as f^{k1 - 1:.2f} over its last decade (to "
+                         f"{g_end:g} Hz): its aliases about the multiples of fref do not add up; "
+                         f"give it on a grid that reaches its fall")
+    tail = i2 / (10.0 ** (-k1 / 2.0) - 1.0)
+    return tail, -k1 * tail / g_end
+
+
+def realigned_psd(f_hz, f_grid, s_grid, tref: float, n_div: int) -> np.ndarray:
+    """The output TIE PSD (one-sided, s^2/Hz, on f_hz) of a ring TIE x of one-sided PSD s_grid
+    (on f_grid, rising, positive; x already under the loop's correction) realigned every
+    reference cycle (beta = 1): at the N edges t_k + n T / N of cycle k the output is
+    y_{k,n} = x(t_k + n T / N) - x(t_k), and its spectrum is the average over all N edges.
+
+    The output is periodic with the reference (a linear periodically time-varying map of x), so
+    its spectrum at f gathers x's at every f - l fref:
+        S_y(f) = sum_l |H_l(f)|^2 S_x(|f - l fref|),
+        H_l = 1 - D(f) / N where l is a multiple of N (the edges' own sampling), -D(f) / N else,
+    with D(f) / N = edge_mean. The l = 0 term is h_rl_edges; the others fold the noise near the
+    multiples of fref into the band, which for the ring's white noise (a random walk, reset each
+    cycle) adds more than the l = 0 term's (N - 1) / N takes off. Terms with |f - l fref| within
+    the grid are read from it (log-log interpolation, held below its first point); the rest by
+    the midpoint rule on the grid's last decade continued as a power law (_half_decade_tail),
+    weighted by the mean of |H_l|^2 over a period of l. f_grid must reach 10 fref."""
+    f = np.asarray(f_hz, dtype=float)
+    fg = np.asarray(f_grid, dtype=float)
+    sg = np.asarray(s_grid, dtype=float)
+    fref = 1.0 / tref
+    if fg.ndim != 1 or fg.shape != sg.shape or fg.size < 4:
+        raise ModelError("the spectrum needs matching frequency and value vectors, 4 or more")
+    if not (np.isfinite(fg).all() and np.isfinite(sg).all()) or (fg <= 0).any() \
+            or (np.diff(fg) <= 0).any() or (sg < 0).any():
+        raise ModelError("the spectrum needs rising positive frequencies and finite values >= 0")
+    if not (np.isfinite(f).all() and (f >= 0).all()):
+        raise ModelError("the output frequencies must be finite and >= 0")
+    g_max = float(fg[-1])
+    if g_max < 10.0 * fref:
+        raise ModelError(f"the spectrum reaches {g_max:g} Hz: the aliases need 10 fref "
+                         f"({10 * fref:g} Hz) or more")
+    tail, s_env = _half_decade_tail(fg, sg)
+    e = edge_mean(f, tref, n_div)
+    w0, w1 = np.abs(1.0 - e) ** 2, np.abs(e) ** 2
+    l_lo = np.ceil((f - g_max) / fref).astype(int)          # |f - l fref| <= g_max
+    l_hi = np.floor((f + g_max) / fref).astype(int)
+    ls = np.arange(l_lo.min(), l_hi.max() + 1)
+    g = np.abs(f[:, None] - ls[None, :] * fref)
+    inside = (ls[None, :] >= l_lo[:, None]) & (ls[None, :] <= l_hi[:, None])
+    lsg = np.log(np.maximum(sg, 1e-300))
+    s_at = np.exp(np.interp(np.log(np.clip(g, fg[0], g_max)), np.log(fg), lsg))
+    s_at = np.where(s_at > 1e-290, s_at, 0.0)                 # zeros stay zeros
+    w = np.where((ls % int(n_div) == 0)[None, :], w0[:, None], w1[:, None])
+    out = (w * np.where(inside, s_at, 0.0)).sum(axis=1)
+    # beyond the grid, both sides: sum_l S(g_l) ~ (integral from the midpoint after the last
+    # term read) / fref
+    start_up = l_hi * fref + 0.5 * fref - f                 # (l_hi + 1/2) fref - f
+    start_dn = f - l_lo * fref + 0.5 * fref                 # f - (l_lo - 1/2) fref
+    rest = 2.0 * tail + s_env * ((g_max - start_up) + (g_max - start_dn))
+    w_mean = ((n_div - 1) * w1 + w0) / n_div
+    return out + w_mean * np.maximum(rest, 0.0) / fref
 
 
 def k_bb(sigma_s: float) -> float:
@@ -546,8 +663,8 @@ class Loop:
     sigma_s: float               # rms timing jitter at the detector's input (estimate)
     n_div: int = 8
     latency: int = 3             # reference edges from a decision to the DAC level it moves: 3 in
-                                 # rtl/mdll_ctrl.sv (resample, accumulator, modulator input), 2 in
-                                 # rtl/dfilt.sv (the transistor loop's filter)
+                                 # rtl/mdll_ctrl.sv (resample, accumulator, modulator input); 2
+                                 # for a controller without the modulator's input register
     tune_f_hz: np.ndarray | None = None   # the tuning path's transfer, normalised to 1 at DC
     tune_h: np.ndarray | None = None      # (complex, on tune_f_hz); None: flat
     fine_s1: int = 0                      # the fine path's register fields (FinePath); gain 0 or
@@ -622,16 +739,29 @@ class Loop:
                 * self.tuning(f) * np.exp(-s * self.latency * t) * (1.0 - np.exp(-s * t))
                 / (self.f_out * s ** 2))
 
-    def vco_transfer(self, f_hz) -> np.ndarray:
-        """A ring-side perturbation (its free-running TIE) to the output TIE."""
-        return h_rl(f_hz, self.tref) / (1.0 + self.gain(f_hz))
+    def vco_to_ring(self, f_hz) -> np.ndarray:
+        """A ring-side perturbation (its free-running TIE) to the ring's TIE under the loop's
+        correction, before realignment: 1 / (1 + L)."""
+        return 1.0 / (1.0 + self.gain(f_hz))
 
-    def detector_transfer(self, f_hz) -> np.ndarray:
-        """The detector's input-referred timing noise to the output TIE."""
+    def detector_to_ring(self, f_hz) -> np.ndarray:
+        """The detector's input-referred timing noise to the ring's TIE through the loop's
+        correction, before realignment: -L / ((1 - e^{-sT}) (1 + L))."""
         f = np.asarray(f_hz, dtype=float)
         lg = self.gain(f)
         acc = 1.0 - np.exp(-2j * np.pi * f * self.tref)
-        return -h_rl(f, self.tref) * lg / (acc * (1.0 + lg))
+        return -lg / (acc * (1.0 + lg))
+
+    def vco_transfer(self, f_hz) -> np.ndarray:
+        """A slow ring-side perturbation to the output TIE at the N edges: h_rl_edges / (1 + L)
+        (the l = 0 term of realigned_psd; output_noise adds the folded terms)."""
+        return h_rl_edges(f_hz, self.tref, self.n_div) * self.vco_to_ring(f_hz)
+
+    def detector_transfer(self, f_hz) -> np.ndarray:
+        """The detector's timing noise to the output TIE at the N edges (the l = 0 term): at low
+        frequency an offset moves the output by (N - 1) / (2 N) of it, the mean of the edges'
+        n / N of the cycle's ramp."""
+        return h_rl_edges(f_hz, self.tref, self.n_div) * self.detector_to_ring(f_hz)
 
     def tracking(self, f_hz) -> np.ndarray:
         lg = self.gain(f_hz)
@@ -655,6 +785,20 @@ class Loop:
 # Each source is a one-sided PSD of the free-running ring's TIE, S_x(f) in s^2/Hz (a ring-side
 # perturbation), or of the detector's timing noise. L(f) = 10 log10((2 pi f_out)^2 S_x / 2).
 
+def _psd_values(x, name: str) -> np.ndarray:
+    """A PSD's values as floats, refused unless every one is finite and >= 0."""
+    a = np.asarray(x, dtype=float)
+    if a.size == 0 or not np.isfinite(a).all() or (a < 0).any():
+        raise ModelError(f"{name}: a PSD needs finite values >= 0")
+    return a
+
+
+def _positive(x: float, name: str) -> float:
+    if not (isinstance(x, (int, float, np.floating, np.integer)) and math.isfinite(x) and x > 0):
+        raise ModelError(f"{name} must be a positive number, not {x!r}")
+    return float(x)
+
+
 def tie_from_phase_psd(s_phi, f_out: float) -> np.ndarray:
     """S_x = S_phi / (2 pi f_out)^2."""
     return np.asarray(s_phi, dtype=float) / (2.0 * np.pi * f_out) ** 2
@@ -663,7 +807,16 @@ def tie_from_phase_psd(s_phi, f_out: float) -> np.ndarray:
 def tie_from_freq_psd(f_hz, s_f, f_out: float) -> np.ndarray:
     """A frequency noise S_f (Hz^2/Hz) of the ring as a TIE PSD: S_f / (f_out^2 (2 pi f)^2)."""
     f = np.asarray(f_hz, dtype=float)
-    return np.asarray(s_f, dtype=float) / (f_out ** 2 * (2.0 * np.pi * f) ** 2)
+    if f.size == 0 or not np.isfinite(f).all() or (f <= 0).any():
+        raise ModelError("the offset frequencies must be finite and positive")
+    sf = _psd_values(s_f, "S_f")
+    try:
+        fits = np.broadcast_shapes(f.shape, sf.shape) == f.shape
+    except ValueError:
+        fits = False
+    if not fits:
+        raise ModelError(f"S_f of shape {sf.shape} does not fit the frequencies' {f.shape}")
+    return sf / (_positive(f_out, "f_out") ** 2 * (2.0 * np.pi * f) ** 2)
 
 
 def ring_phase_psd(f_hz, gamma_q, s_white, s_total_fn, n_nodes: int) -> np.ndarray:
@@ -709,8 +862,11 @@ def fine_code_psd(f_hz, fref_hz: float) -> np.ndarray:
 
 
 def detector_tie_psd(sigma_s: float, fref_hz: float) -> float:
-    """White timing noise sampled once a reference cycle, one-sided: 2 sigma^2 / fref."""
-    return 2.0 * sigma_s ** 2 / fref_hz
+    """White timing noise sampled once a reference cycle, one-sided: 2 sigma^2 / fref (its
+    integral from 0 to fref / 2 is sigma^2)."""
+    if not (math.isfinite(sigma_s) and sigma_s >= 0):
+        raise ModelError(f"the detector's rms timing noise must be >= 0, not {sigma_s!r}")
+    return 2.0 * sigma_s ** 2 / _positive(fref_hz, "fref_hz")
 
 
 BB_QUANT = math.pi / 2.0 - 1.0     # a +-1 decision on Gaussian input: the part of its variance
@@ -729,24 +885,32 @@ def accumulated_jitter(f_hz, s_x, tref: float, loop: Loop | None = None) -> floa
 
 
 def l_dbc(s_x, f_out: float) -> np.ndarray:
-    """SSB phase noise (dBc/Hz) of a TIE PSD: 10 log10((2 pi f_out)^2 S_x / 2)."""
-    return 10.0 * np.log10(np.maximum((2.0 * np.pi * f_out) ** 2 * np.asarray(s_x) / 2.0,
+    """SSB phase noise (dBc/Hz) of a TIE PSD: 10 log10((2 pi f_out)^2 S_x / 2) (L(f) = S_phi / 2,
+    S_phi the one-sided phase PSD; a zero reads as -3000 dBc/Hz)."""
+    sx = _psd_values(s_x, "S_x")
+    return 10.0 * np.log10(np.maximum((2.0 * np.pi * _positive(f_out, "f_out")) ** 2 * sx / 2.0,
                                       1e-300))
 
 
 def output_noise(loop: Loop, f_hz, vco_sources: dict[str, np.ndarray],
                  det_psd) -> dict[str, np.ndarray]:
-    """Output TIE PSD (s^2/Hz) by source: every ring-side source through vco_transfer; the
-    detector's own timing noise det_psd (one-sided, s^2/Hz on f_hz, or a constant) and the
-    bang-bang quantisation (BB_QUANT x loop.sigma_s^2, sampled white) through detector_transfer.
-    vco_sources: name -> free-running TIE PSD on f_hz."""
+    """Output TIE PSD (s^2/Hz, one-sided, over the N edges of every reference cycle) by source:
+    each ring-side source under the loop (vco_to_ring), the detector's own timing noise det_psd
+    (one-sided, s^2/Hz on f_hz, or a constant) and the bang-bang quantisation (BB_QUANT x
+    loop.sigma_s^2, sampled white) through the loop's correction (detector_to_ring), each then
+    realigned in the discrete form (realigned_psd, its aliases read from the same grid).
+    vco_sources: name -> free-running TIE PSD on f_hz; f_hz must reach 10 fref."""
     f = np.asarray(f_hz, dtype=float)
-    hv = np.abs(loop.vco_transfer(f)) ** 2
-    hd = np.abs(loop.detector_transfer(f)) ** 2
-    out = {name: np.asarray(s, dtype=float) * hv for name, s in vco_sources.items()}
-    out["detector"] = np.broadcast_to(np.asarray(det_psd, dtype=float), f.shape) * hd
-    out["bang-bang quantisation"] = (detector_tie_psd(math.sqrt(BB_QUANT) * loop.sigma_s,
-                                                      loop.fref_hz) * hd)
+    hv = np.abs(loop.vco_to_ring(f)) ** 2
+    hd = np.abs(loop.detector_to_ring(f)) ** 2
+
+    def realigned(s_ring):
+        return realigned_psd(f, f, s_ring, loop.tref, loop.n_div)
+
+    out = {name: realigned(np.asarray(s, dtype=float) * hv) for name, s in vco_sources.items()}
+    out["detector"] = realigned(np.broadcast_to(np.asarray(det_psd, dtype=float), f.shape) * hd)
+    out["bang-bang quantisation"] = realigned(
+        detector_tie_psd(math.sqrt(BB_QUANT) * loop.sigma_s, loop.fref_hz) * hd)
     return out
 
 
@@ -783,7 +947,7 @@ def run_acquisition(plant: Plant, band: int, preset: int, k_step: int, pkg: dict
     The accumulator starts at the trim's preset; each cycle the detector decides on the plant's
     edge and the decision reaches the accumulator `latency` edges later (1: the resampling
     flip-flop), and the modulator registers the code from before the edge's update, so that a
-    decision moves the DAC two edges later, as in rtl/dfilt.sv; with x_register (rtl/mdll_ctrl.sv,
+    decision moves the DAC two edges later without x_register; with x_register (rtl/mdll_ctrl.sv,
     the product's controller) the modulator's input is a register of its own: three edges;
     for the first ACQ_BLANK decisions after the load the step is 0 and the reversals do not count
     (the logic reloads the preset: the closing transient of the tuning path and the regulator is

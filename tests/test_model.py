@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tandemrail import jitter
 from tandemrail import model as m
 
 
@@ -335,6 +336,177 @@ def test_h_rl_and_h_ref_with_beta_one():
     assert abs(m.h_rl(1e5, t, beta=0.5)) > 1.5 * abs(m.h_rl(1e5, t))
 
 
+# ------------------------------------------------- the realigned transfer in its discrete form
+#
+# A seeded Monte Carlo of edge times: the free-running ring's edges t_m = m T / N + x_m, and the
+# realigned output's edges, cycle k's edge n at k T + (t_{kN+n} - t_{kN}) (the injected edge n = 0
+# resets the accumulated phase), the output's TIE read at all N edges and its spectrum averaged
+# over 9 bins of a Welch estimate (Hann, 4096 edges, half overlap). 2^22 edges give some 4000
+# averages a point, about 1.6 % rms; the tolerance of 6 % (0.25 dB) passes the discrete form and
+# fails equation (1)'s limit form, which misses by 8 to 30 % at these offsets.
+
+N_EDGES, FREF_MC = 8, 80e6
+T_MC = 1.0 / FREF_MC
+F_OUT_MC = N_EDGES * FREF_MC
+MC_TOL = 0.06
+F_GRID_MC = np.logspace(2, math.log10(2e9), 900)
+
+
+def _realigned_tie(x, n_div=N_EDGES):
+    """The output's TIE at every edge from the free-running ring's TIE x (one value an edge)."""
+    m_idx = np.arange(x.size)
+    t_free = m_idx * T_MC / n_div + x
+    k, n = m_idx // n_div, m_idx % n_div
+    t_out = k * T_MC + (t_free - t_free[k * n_div])
+    return t_out - (k * T_MC + n * T_MC / n_div)
+
+
+def _welch(y, fs, seg=4096):
+    w = np.hanning(seg)
+    segs = np.lib.stride_tricks.sliding_window_view(y, seg)[::seg // 2]
+    p = 2.0 * np.mean(np.abs(np.fft.rfft(segs * w, axis=1)) ** 2, axis=0) / (fs * np.sum(w ** 2))
+    return np.fft.rfftfreq(seg, 1.0 / fs), p
+
+
+def _band_ratio(fq, p, f0, s_fn):
+    """MC over the discrete form, and the limit form over it, on 9 bins about f0."""
+    i = int(np.argmin(np.abs(fq - f0)))
+    fb, pb = fq[i - 4:i + 5], p[i - 4:i + 5]
+    pred = m.realigned_psd(fb, F_GRID_MC, s_fn(F_GRID_MC), T_MC, N_EDGES)
+    limit = np.abs(m.h_rl(fb, T_MC)) ** 2 * s_fn(fb)
+    return pb.mean() / pred.mean(), limit.mean() / pred.mean()
+
+
+def test_edge_mean_and_the_discrete_transfers_known():
+    f = np.array([0.0, 1e3, 80e6, 160e6, 640e6])
+    d = m.edge_mean(f, T_MC, 8)
+    assert abs(d[0] - 1) < 1e-15 and abs(d[4] - 1) < 1e-12      # DC and N fref: every edge alike
+    assert abs(d[2]) < 1e-12 and abs(d[3]) < 1e-12              # fref, 2 fref: the edges cancel
+    # low frequency: |H_0| = pi f T (N - 1) / N, 7/8 of equation (1)'s pi f T; the lag is
+    # (N - 1) / 2 edges (the mean edge) against equation (1)'s half cycle
+    h = m.h_rl_edges(np.array([1e3, 1e5]), T_MC, 8)
+    assert np.abs(h) == pytest.approx(np.pi * np.array([1e3, 1e5]) * T_MC * 7 / 8, rel=1e-4,
+                                      abs=0)
+    # +j (the ring's phase leads), less theta mean(n^2) / (2 mean(n)) = theta (2N - 1) / 6,
+    # theta = 2 pi f T / N
+    theta = 2 * np.pi * np.array([1e3, 1e5]) * T_MC / 8
+    assert np.angle(h) == pytest.approx(np.pi / 2 - theta * 15 / 6, abs=1e-6)
+    assert np.abs(m.h_rl_edges([1e5], T_MC, 8)) / np.abs(m.h_rl([1e5], T_MC)) == pytest.approx(
+        7 / 8, rel=1e-4)
+    assert m.h_ref_edges([0.0], T_MC, 8)[0] == pytest.approx(8.0)
+    assert abs(m.h_ref_edges([80e6], T_MC, 8)[0]) < 1e-11
+    # one edge a cycle is reset at every edge: nothing of the ring passes
+    assert np.abs(m.h_rl_edges([1e5, 3e7], T_MC, 1)) == pytest.approx([0.0, 0.0], abs=1e-12)
+    with pytest.raises(m.ModelError):
+        m.edge_mean([1e5], T_MC, 2.5)
+
+
+def test_realigned_psd_of_a_random_walk_is_its_closed_form():
+    # white frequency noise: per-edge period jitter sigma, a random walk reset every cycle; the
+    # output at edge n is the sum of n steps, cycles independent, so its time-averaged
+    # autocorrelation is R(lag) = sigma^2 / N sum_{a=0}^{N-1-lag} a and
+    # S_y(f) = 2 tau (R(0) + 2 sum_lag R(lag) cos(2 pi f lag tau)), tau = T / N
+    sig, n_div, tau = 1e-13, 8, T_MC / 8
+    c = 2 * sig ** 2 / (tau * (2 * np.pi) ** 2)          # S_x = c / f^2 (one-sided)
+    r = [sig ** 2 / n_div * sum(range(n_div - lag)) for lag in range(n_div)]
+    f = np.array([1e4, 1e6, 2e7, 3.9e7, 1e8])
+    exact = 2 * tau * (r[0] + 2 * sum(r[lag] * np.cos(2 * np.pi * f * lag * tau)
+                                      for lag in range(1, n_div)))
+    got = m.realigned_psd(f, F_GRID_MC, c / F_GRID_MC ** 2, T_MC, n_div)
+    assert got == pytest.approx(exact, rel=1e-3, abs=0)
+    # in band: (N - 1)(2N - 1) / 6 against equation (1)'s N^2 / 4, +0.39 dB at N = 8
+    lim = np.abs(m.h_rl(f[:2], T_MC)) ** 2 * c / f[:2] ** 2
+    assert got[:2] / lim == pytest.approx(7 * 15 / 6 / 16, rel=2e-3)
+
+
+def test_realigned_psd_of_slow_noise_is_the_l0_term():
+    # a spectrum that ends far below fref folds nothing in: |H_0|^2 S alone, -1.16 dB from
+    # equation (1) at N = 8
+    f = np.array([1e4, 1e5, 1e6])
+    s = 1e-30 / F_GRID_MC ** 2 / (1 + (F_GRID_MC / 2e6) ** 8)
+    got = m.realigned_psd(f, F_GRID_MC, s, T_MC, 8)
+    want = np.abs(m.h_rl_edges(f, T_MC, 8)) ** 2 * 1e-30 / f ** 2 / (1 + (f / 2e6) ** 8)
+    assert got == pytest.approx(want, rel=1e-4, abs=0)
+    assert 10 * np.log10(got[0] / (np.abs(m.h_rl(1e4, T_MC)) ** 2 * 1e-30 / 1e8)) == \
+        pytest.approx(20 * np.log10(7 / 8), abs=0.01)
+
+
+@pytest.mark.parametrize("f0, limit_off", [(1e6, 0.08), (5e6, 0.08), (2e7, 0.1)])
+def test_realigned_psd_against_monte_carlo_white_ring_noise(f0, limit_off):
+    rng = np.random.default_rng(1)
+    sig = 1e-13                                            # per-edge period jitter
+    x = np.cumsum(rng.normal(0.0, sig, 2 ** 22))
+    fq, p = _welch(_realigned_tie(x), F_OUT_MC)
+    c = 2 * sig ** 2 / (T_MC / N_EDGES * (2 * np.pi) ** 2)
+    mc, limit = _band_ratio(fq, p, f0, lambda g: c / g ** 2)
+    assert mc == pytest.approx(1.0, abs=MC_TOL)
+    assert limit < 1.0 - limit_off                         # the limit form reads too low here
+
+
+@pytest.mark.parametrize("f0, limit_off", [(1e6, 0.25), (5e6, 0.2), (2e7, 0.12)])
+def test_realigned_psd_against_monte_carlo_flicker_ring_noise(f0, limit_off):
+    # a TIE of a / f^3 (flicker frequency noise), synthesised as the edges' samples of it: the
+    # sampled spectrum is the sum of its aliases about the multiples of N fref
+    rng = np.random.default_rng(2)
+    n, a = 2 ** 22, 1e-12
+    fk = np.fft.rfftfreq(n, 1.0 / F_OUT_MC)
+
+    def s_fn(g):
+        return a / np.maximum(g, fk[1]) ** 3
+
+    sd = sum(s_fn(np.abs(fk[1:] - j * F_OUT_MC)) for j in range(-20, 21))
+    amp = np.zeros(fk.size, dtype=complex)
+    amp[1:] = np.sqrt(sd * n * F_OUT_MC / 4) * (rng.normal(size=fk.size - 1)
+                                                + 1j * rng.normal(size=fk.size - 1))
+    amp[-1] = amp[-1].real
+    x = np.fft.irfft(amp, n=n)
+    fq, p = _welch(_realigned_tie(x), F_OUT_MC)
+    mc, limit = _band_ratio(fq, p, f0, s_fn)
+    assert mc == pytest.approx(1.0, abs=MC_TOL)
+    assert limit > 1.0 + limit_off                         # the limit form reads too high here
+
+
+@pytest.mark.parametrize("fm", [1e5, 1e6, 1e7])
+def test_realigned_transfer_of_a_supply_tone(fm):
+    # a slow supply tone moves the ring's frequency: its TIE a sine of amplitude A at fm; the
+    # output's line at fm (least squares over 2^18 edges) has amplitude |H_0(fm)| A
+    n = np.arange(2 ** 18)
+    t = n * T_MC / N_EDGES
+    amp = 1e-12
+    y = _realigned_tie(amp * np.sin(2 * np.pi * fm * t))
+    basis = np.stack([np.cos(2 * np.pi * fm * t), np.sin(2 * np.pi * fm * t)], axis=1)
+    c, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    got = abs(c[0] + 1j * c[1]) / amp
+    assert got == pytest.approx(abs(m.h_rl_edges(fm, T_MC, N_EDGES)), rel=1e-4, abs=0)
+    assert got / abs(m.h_rl(fm, T_MC)) < 0.88              # equation (1): 1 / 0.875 too high
+    # the edge swapped (the reset at the cycle's last edge, n = N): (N + 1) / N, not (N - 1) / N
+    k = n // N_EDGES
+    y_late = amp * np.sin(2 * np.pi * fm * t) - amp * np.sin(2 * np.pi * fm * (k + 1) * T_MC)
+    c2, *_ = np.linalg.lstsq(basis, y_late, rcond=None)
+    assert abs(c2[0] + 1j * c2[1]) / amp > 1.2 * got
+
+
+@pytest.mark.parametrize("grid, s, err", [
+    (np.logspace(3, 8, 100), None, "10 fref"),                      # grid too short
+    (F_GRID_MC, "flat", "do not add up"),                           # no fall: aliases diverge
+    (F_GRID_MC, "negative", "finite values"),
+    (F_GRID_MC, "nan", "finite values"),
+    (F_GRID_MC[::-1], None, "rising"),
+])
+def test_realigned_psd_refuses_garbled_spectra(grid, s, err):
+    vals = 1e-30 / grid ** 2
+    if s == "flat":
+        vals = np.full(grid.size, 1e-30)
+    elif s == "negative":
+        vals = vals.copy()
+        vals[10] = -vals[10]
+    elif s == "nan":
+        vals = vals.copy()
+        vals[10] = np.nan
+    with pytest.raises(m.ModelError, match=err):
+        m.realigned_psd(np.array([1e6]), grid, vals, T_MC, 8)
+
+
 def test_k_bb():
     assert m.k_bb(1e-12) == pytest.approx(1 / (np.sqrt(2 * np.pi) * 1e-12))
     with pytest.raises(m.ModelError):
@@ -356,8 +528,9 @@ def test_loop_bandwidth_is_the_first_order_pole():
 def test_transfers_at_low_frequency():
     lp = m.Loop(80e6, 4, 560.0, 1e-12)
     f = np.array([1e3])
-    # a detector offset moves the output by half of it (the ring ramps over the cycle)
-    assert abs(lp.detector_transfer(f)[0]) == pytest.approx(0.5, rel=0.02)
+    # a detector offset d moves the output by (N - 1) / (2 N) of it: the cycle's ramp puts edge
+    # n at n d / N, and the mean over n = 0..7 is 7 / 16 (equation (1)'s limit form gave 1 / 2)
+    assert abs(lp.detector_transfer(f)[0]) == pytest.approx(7 / 16, rel=0.01)
     # the loop takes ring-side noise off far below its bandwidth: |H| ~ pi f T x f / bw
     assert abs(lp.vco_transfer(f)[0]) < np.pi * 1e3 * 12.5e-9 * 0.05
 
@@ -441,6 +614,116 @@ def test_detector_sigma_settles_and_adds_in_quadrature():
     assert m.detector_sigma(f, np.zeros_like(f), 2e-12, lp) == pytest.approx(2e-12, rel=1e-6,
                                                                            abs=0)
 
+
+# --------------------------------------- known answers of the spectra that feed random_jitter
+
+def test_tie_from_freq_psd_white_fm_accumulates_its_known_variance():
+    # white frequency noise S_f (Hz^2/Hz, one-sided) on a ring at f_out: the TIE over T is
+    # -(1 / f_out) integral_0^T df dt, of variance S_f T / (2 f_out^2) (two-sided level S_f / 2)
+    f0, t, s_f = 640e6, 12.5e-9, 4e4
+    f = np.logspace(0, 11, 20000)
+    sx = m.tie_from_freq_psd(f, np.full(f.size, s_f), f0)
+    want = math.sqrt(s_f * t / (2 * f0 ** 2))                 # 0.295 ps
+    assert m.accumulated_jitter(f, sx, t) == pytest.approx(want, rel=0.01, abs=0)
+    # the same as a phase noise: S_phi = S_f / f^2 (a frequency noise's phase)
+    assert sx == pytest.approx(m.tie_from_phase_psd(s_f / f ** 2, f0), rel=1e-12, abs=0)
+    # a tone: df = D cos(2 pi fm t) gives a TIE sine of D / (2 pi fm f_out); its power D^2 / 2
+    # in Hz^2 spread over one bin of width b gives S_x b = (D / (2 pi fm f_out))^2 / 2
+    d, fm, b = 1e5, 1e6, 10.0
+    s_tone = m.tie_from_freq_psd(np.array([fm]), np.array([d ** 2 / 2 / b]), f0)[0]
+    assert s_tone * b == pytest.approx((d / (2 * np.pi * fm * f0)) ** 2 / 2, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("f, s_f, f_out", [
+    (np.array([1e3, 0.0]), np.array([1.0, 1.0]), 640e6),        # a zero offset
+    (np.array([1e3, 1e4]), np.array([1.0, -1.0]), 640e6),       # a negative PSD
+    (np.array([1e3, 1e4]), np.array([1.0, np.nan]), 640e6),
+    (np.array([1e3, 1e4]), np.array([1.0, 1.0, 1.0]), 640e6),   # lengths differ
+    (np.array([1e3, 1e4]), np.array([1.0, 1.0]), 0.0),          # no carrier
+])
+def test_tie_from_freq_psd_refuses_garbled_input(f, s_f, f_out):
+    with pytest.raises(m.ModelError):
+        m.tie_from_freq_psd(f, s_f, f_out)
+
+
+def test_l_dbc_known_level_and_its_integral():
+    # S_phi = 2e-10 rad^2/Hz one-sided is L = S_phi / 2 = -100 dBc/Hz
+    f0 = 640e6
+    sx = 2e-10 / (2 * np.pi * f0) ** 2
+    assert m.l_dbc(np.array([sx]), f0)[0] == pytest.approx(-100.0, abs=1e-9)
+    # white TIE of rms sigma sampled at fs: S_x = 2 sigma^2 / fs over 0..fs/2; integrated by
+    # tandemrail.jitter over [f1, f2] it gives sigma sqrt((f2 - f1) / (fs / 2))
+    sig, fs, f1, f2 = 1e-12, 80e6, 1e4, 4e7
+    f = np.logspace(3, 7.7, 50)
+    l = m.l_dbc(np.full(f.size, 2 * sig ** 2 / fs), f0)
+    got = jitter.integrated_jitter(f, l, f1, f2, f0)
+    assert got == pytest.approx(sig * math.sqrt((f2 - f1) / (fs / 2)), rel=1e-9, abs=0)
+    # a seeded series of that rms: its periodogram through l_dbc and jitter gives its rms
+    rng = np.random.default_rng(5)
+    x = rng.normal(0.0, sig, 2 ** 16)
+    fq = np.fft.rfftfreq(x.size, 1.0 / fs)[1:-1]
+    p = 2 * np.abs(np.fft.rfft(x)[1:-1]) ** 2 / (fs * x.size)
+    k = 256                                          # mean over bins of 256: a smooth spectrum
+    fb = fq[:fq.size // k * k].reshape(-1, k).mean(axis=1)
+    pb = p[:fq.size // k * k].reshape(-1, k).mean(axis=1)
+    rms = jitter.integrated_jitter(fb, m.l_dbc(pb, f0), fb[0], fb[-1], f0)
+    assert rms == pytest.approx(np.std(x) * math.sqrt((fb[-1] - fb[0]) / (fs / 2)), rel=0.02)
+    for bad in (np.array([sx, -sx]), np.array([np.nan])):
+        with pytest.raises(m.ModelError):
+            m.l_dbc(bad, f0)
+    with pytest.raises(m.ModelError):
+        m.l_dbc(np.array([sx]), -f0)
+
+
+def test_detector_tie_psd_holds_its_variance():
+    # sigma a sample at fref: 2 sigma^2 / fref over 0..fref/2 integrates back to sigma^2
+    sig, fref = 1.5e-12, 50e6
+    assert m.detector_tie_psd(sig, fref) * fref / 2 == pytest.approx(sig ** 2, rel=1e-12, abs=0)
+    # against a seeded series' Welch estimate
+    rng = np.random.default_rng(6)
+    fq, p = _welch(rng.normal(0.0, sig, 2 ** 20), fref)
+    assert np.mean(p[4:-4]) == pytest.approx(m.detector_tie_psd(sig, fref), rel=0.02)
+    for bad in ((-1e-12, fref), (float("nan"), fref), (sig, 0.0), (sig, -fref)):
+        with pytest.raises(m.ModelError):
+            m.detector_tie_psd(*bad)
+
+
+def test_bang_bang_quantisation_is_the_decision_left_out_of_its_gain():
+    # a +-1 decision on Gaussian e of rms s: the linear gain K = 2 K_bb = sqrt(2 / pi) / s
+    # carries E[d e]; what is left, d - K e, has variance 1 - 2 / pi, referred to the input
+    # (pi / 2 - 1) s^2
+    s = 3e-12
+    rng = np.random.default_rng(7)
+    e = rng.normal(0.0, s, 400000)
+    d = np.sign(e)
+    kg = 2 * m.k_bb(s)
+    assert np.mean(d * e) / np.mean(e * e) == pytest.approx(kg, rel=0.01)
+    assert np.var(d - kg * e) / kg ** 2 == pytest.approx(m.BB_QUANT * s ** 2, rel=0.02)
+    assert m.BB_QUANT == pytest.approx(math.pi / 2 - 1, rel=1e-12)
+
+
+def test_output_noise_detector_terms_at_low_frequency():
+    # far inside the loop's bandwidth the loop follows the detector: the ring's cycle error is
+    # the detector's noise, and the output (edges at n / N of it) is (N - 1) / (2 N) = 7 / 16 of
+    # it; the detector's own white 2 sig^2 / fref and the bang-bang term 2 (pi / 2 - 1)
+    # sigma_e^2 / fref each pass as (7 / 16)^2
+    fref, sig_d, sig_e = 80e6, 0.4e-12, 1.2e-12
+    lp = m.Loop(fref, 4, 560.0, sig_e)                       # bandwidth near 0.15 MHz
+    f = np.logspace(3, math.log10(2e9), 600)
+    out = m.output_noise(lp, f, {"ring": np.zeros(f.size)}, m.detector_tie_psd(sig_d, fref))
+    assert out["detector"][0] == pytest.approx((7 / 16) ** 2 * 2 * sig_d ** 2 / fref, rel=0.01,
+                                               abs=0)
+    assert out["bang-bang quantisation"][0] == pytest.approx(
+        (7 / 16) ** 2 * 2 * (math.pi / 2 - 1) * sig_e ** 2 / fref, rel=0.01, abs=0)
+    assert np.all(out["ring"] == 0.0)
+    # the sign: an early reading (positive n) moves the ring, and so the output, late-negative
+    assert lp.detector_transfer(np.array([1e3]))[0].real == pytest.approx(-7 / 16, rel=0.01)
+    # a ring source alone far above the bandwidth and below fref / 2 passes as realigned_psd
+    sx = m.tie_from_phase_psd(1e-2 / f ** 2, 8 * fref)
+    ring = m.output_noise(lp, f, {"ring": sx}, 0.0)["ring"]
+    i = int(np.argmin(np.abs(f - 2e7)))
+    want = m.realigned_psd(f[i:i + 1], f, sx, lp.tref, 8)[0]
+    assert ring[i] == pytest.approx(want, rel=0.02)
 
 # ----------------------------------------------------------------------- model inputs, runs
 
