@@ -341,9 +341,10 @@ def test_h_rl_and_h_ref_with_beta_one():
 # A seeded Monte Carlo of edge times: the free-running ring's edges t_m = m T / N + x_m, and the
 # realigned output's edges, cycle k's edge n at k T + (t_{kN+n} - t_{kN}) (the injected edge n = 0
 # resets the accumulated phase), the output's TIE read at all N edges and its spectrum averaged
-# over 9 bins of a Welch estimate (Hann, 4096 edges, half overlap). 2^22 edges give some 4000
-# averages a point, about 1.6 % rms; the tolerance of 6 % (0.25 dB) passes the discrete form and
-# fails equation (1)'s limit form, which misses by 8 to 30 % at these offsets.
+# over 17 bins of a Welch estimate (Hann, 8192 edges, half overlap). 2^22 edges give 1023
+# segments, about 2 % rms a point (seeds 1 and 2 read within 2.3 %); the tolerance of 6 %
+# (0.25 dB) passes the discrete form and fails equation (1)'s limit form, which misses by 8 to
+# 30 % at these offsets.
 
 N_EDGES, FREF_MC = 8, 80e6
 T_MC = 1.0 / FREF_MC
@@ -361,7 +362,7 @@ def _realigned_tie(x, n_div=N_EDGES):
     return t_out - (k * T_MC + n * T_MC / n_div)
 
 
-def _welch(y, fs, seg=4096):
+def _welch(y, fs, seg=8192):
     w = np.hanning(seg)
     segs = np.lib.stride_tricks.sliding_window_view(y, seg)[::seg // 2]
     p = 2.0 * np.mean(np.abs(np.fft.rfft(segs * w, axis=1)) ** 2, axis=0) / (fs * np.sum(w ** 2))
@@ -369,9 +370,9 @@ def _welch(y, fs, seg=4096):
 
 
 def _band_ratio(fq, p, f0, s_fn):
-    """MC over the discrete form, and the limit form over it, on 9 bins about f0."""
+    """MC over the discrete form, and the limit form over it, on 17 bins about f0."""
     i = int(np.argmin(np.abs(fq - f0)))
-    fb, pb = fq[i - 4:i + 5], p[i - 4:i + 5]
+    fb, pb = fq[i - 8:i + 9], p[i - 8:i + 9]
     pred = m.realigned_psd(fb, F_GRID_MC, s_fn(F_GRID_MC), T_MC, N_EDGES)
     limit = np.abs(m.h_rl(fb, T_MC)) ** 2 * s_fn(fb)
     return pb.mean() / pred.mean(), limit.mean() / pred.mean()
