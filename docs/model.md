@@ -19,7 +19,81 @@ f_out = N fref.
 
 `h_rl`, `h_ref`. With beta = 1 the reference edge replaces the ring's every cycle: H_RL carries the
 ring's own phase to the output, about sT/2 at low frequency (the ring's error, reset every cycle,
-averaged over the cycle), and 1 at fref.
+averaged over the cycle), and 1 at fref. Both are a limit for many edges a cycle: the output as
+a continuous phase, its cycle average a continuous average (e^{-sT/2} sinc(wT/2) is the moving
+average over T), and nothing of the ring's noise near the multiples of fref in the band. The
+product has N = 8 output edges a reference cycle, and the model uses the discrete form below
+(`edge_mean`, `h_rl_edges`, `h_ref_edges`, `realigned_psd`); `h_rl` and `h_ref` stay for the
+comparison.
+
+**The discrete form.** x(t) is the ring's TIE under the loop's correction (section 2), tau =
+T / N the edge spacing, t_k = k T the injected edges. The injected edge (n = 0) carries none of
+the ring's accumulated phase, and edge n of cycle k has accumulated it since:
+
+    y_{k,n} = x(t_k + n tau) - x(t_k),      n = 0 .. N-1,
+
+and the output's jitter is read over all N edges. In one sequence at the edge rate, y_m = x_m -
+h_m, where h holds the sample taken at each injected edge for the N edges of its cycle: h = d *
+(c x), c_m = 1 at m = 0 mod N and 0 elsewhere, d_n = 1 for n = 0 .. N-1. With c_m = (1 / N)
+sum_{l=0}^{N-1} e^{j 2 pi l m / N},
+
+    Y(f) = (1 - D(f)/N) X(f) - (D(f)/N) sum_{l=1}^{N-1} X(f - l fref),
+    D(f)/N = (1/N) sum_{n=0}^{N-1} e^{-j 2 pi f n tau}                        (`edge_mean`).
+
+The map is periodic in time (period T), so the output is cyclostationary; for a stationary x the
+shifted copies X(f - l fref) are uncorrelated, and the output's spectrum averaged over the N
+edges is, one-sided, with x's one-sided S_x and its sampling at the edge rate N fref written as
+the sum over every integer l,
+
+    S_y(f) = sum_l |H_l(f)|^2 S_x(|f - l fref|),
+    H_l = 1 - D(f)/N   for l a multiple of N (the edges' own sampling, l = 0 in the band),
+    H_l = -D(f)/N      for every other l (x near l fref folded in by the reset).
+
+D(f)/N is 1 at DC and at N fref, 0 at the other multiples of fref; it is the discrete form of
+the hold e^{-sT/2} sinc(wT/2) in (1) and (2). For a slow perturbation (nothing near the
+multiples of fref) only l = 0 is left: the transfer is H_0 = 1 - D/N (`h_rl_edges`), at low
+frequency j w tau (N - 1) / 2 = j w T (N - 1) / (2N) against (1)'s j w T / 2, that is **(N - 1) / N
+of (1), -1.16 dB at N = 8**. The lag is the mean edge (N - 1) / 2 edges after the injection, not
+half a cycle. The reference's phase, held from its injected edge over the N edges, reaches them
+through D(f)/N in TIE units (N D(f) / N = `h_ref_edges` in equation (2)'s units).
+
+The ring's own white noise is a random walk at the edges (per-edge period jitter sigma, S_x = 2
+sigma^2 / (tau (2 pi f)^2) when sampled), and its content near the multiples of fref is not
+negligible against the small l = 0 term in the band: there the folded terms add. The closed form
+for that case (independent cycles, edge n the sum of n steps; R(lag) = sigma^2 / N
+sum_{a=0}^{N-1-lag} a) is S_y(f) = 2 tau (R(0) + 2 sum_{lag>=1} R(lag) cos(2 pi f lag tau)), in
+the band 2 tau sigma^2 (N - 1)(2N - 1) / 6 against (1)'s 2 tau sigma^2 N^2 / 4: **+0.39 dB at N =
+8**, the other way from the slow noise. Flicker noise of the ring (S_x ~ 1 / f^3) and every
+source that goes through the tuning path (its devices, the modulator, the fine code) are slow
+and take the -1.16 dB; at 20 MHz and 80 MHz reference the flicker's folded terms are 9 % of its
+spectrum. The limit form thus reads the white ring noise low and the slow noise high.
+
+`realigned_psd(f, f_grid, s_grid, T, N)` computes the sum: every term with |f - l fref| on the
+given grid read from it (log-log interpolation, held below its first point, zeros kept), the
+rest by the midpoint rule on an integral of the grid's last decade continued as a power law (its
+exponent from the integrals over the decade's two halves, so that a spectrum with zeros, the
+modulator's, gives its envelope), weighted by the mean of |H_l|^2 over a period of l. It
+refuses a grid that ends below 10 fref, values that are not finite and >= 0, frequencies that
+do not rise, and a spectrum that does not fall faster than 1 / f over its last decade (its
+folded terms would not add up). Bench model's grid (1 kHz to 2 GHz, 600 points) reaches 25 fref
+at 80 MHz and 40 fref at 50 MHz. What the form leaves out: the output tap lies a few stages after
+the multiplexer, so the output's edge n has accumulated n plus a fraction of a ring period since
+the injection (the form takes n); the injected edge's own noise (the reference and refbuf, left
+out of the model, section 3).
+
+Tests (tests/test_model.py) check the form with known answers: `edge_mean` at DC, fref, 2 fref
+and N fref, H_0's magnitude (7/8 of (1) at 1 kHz and 100 kHz) and phase (pi/2 less theta (2N -
+1) / 6); `realigned_psd` against the random walk's closed form (within 0.1 % at 10 kHz to 100 MHz,
++0.39 dB against (1) in the band) and against |H_0|^2 S for a spectrum that ends at 2 MHz; and a
+seeded Monte Carlo of edge times: the free-running edges m tau + x_m, the realigned edges of
+cycle k at k T + (t_{kN+n} - t_{kN}), their TIE's Welch spectrum (2^22 edges, Hann segments of
+8192, half overlap) averaged over 17 bins about 1, 5 and 20 MHz at 80 MHz reference, within 6 %
+of `realigned_psd`, for white ring noise (seed 1: 0.987, 0.977, 1.020 of it, where (1) gives
+0.914, 0.912, 0.884) and for flicker (seed 2: 1.019, 0.989, 0.994; (1) 1.302, 1.279, 1.165); and
+a supply tone at 0.1, 1 and 10 MHz, its line at the output (least squares over 2^18 edges)
+within 1e-4 of |H_0|, (1) 1/0.875 above it (-1.16 dB, -1.14 dB at 10 MHz), the reset moved to
+the cycle's last edge more than 1.2 times it. A grid too short, a flat spectrum, a negative or
+nan value and falling frequencies are refused.
 
 ## 2. The integral loop (equations 3 to 5 with K_BB = 0)
 
@@ -38,15 +112,23 @@ plant (section 6) does the same cycle by cycle, and a test checks that the two g
 
 The latency e^{-3sT}: the decision on reference edge k is resampled on the falling edge and taken
 by the accumulator at edge k + 1; the product's controller (rtl/mdll_ctrl.sv) registers the
-modulator's input at edge k + 2 and the modulator the new level at edge k + 3 (rtl/dfilt.sv, the
-filter of the transistor loop, has no input register: k + 2). At low frequency L is the
+modulator's input at edge k + 2 and the modulator the new level at edge k + 3 (a controller
+without that input register would give k + 2: `run_acquisition` with x_register off). At low
+frequency L is the
 first-order loop w_c = 2 K K_bb K_DCO / f_out.
 
-    output TIE = H_RL / (1 + L) x_vco  -  H_RL L / ((1 - e^{-sT}) (1 + L)) n_det
+    ring TIE   = x_vco / (1 + L)  -  L / ((1 - e^{-sT}) (1 + L)) n_det      (before realignment)
+    output TIE = the ring TIE realigned at the N edges (section 1, `realigned_psd`)
     tracking   = L / (1 + L)           bw_mhz: its -3 dB frequency (`Loop.bandwidth_hz`)
 
 x_vco is every ring-side perturbation as the free-running ring's TIE; n_det the detector's timing
-noise. A detector offset moves the output by half of it (the ring ramps over the cycle).
+noise. `Loop.vco_to_ring` and `Loop.detector_to_ring` are the two transfers to the ring's TIE;
+`vco_transfer` and `detector_transfer` add H_0 (the slow-noise transfer to the output), and
+`output_noise` realigns each source's ring TIE with its folded terms. A detector offset moves the
+output by (N - 1) / (2N) of it, 7/16 at N = 8: the cycle's error ramps over the cycle, edge n
+carries n / N of it, and the mean over n = 0 .. N-1 is (N - 1) / (2N) ((1) gave 1/2). The loop's
+bandwidth, lock time and the detector's input jitter do not involve the realignment's output
+transfer and do not move with it.
 
 **The fine path in the loop.** The product reaches VDDR from the code by two paths: the DAC level
 through the post filter (H_tune, above) and the fine current DAC (fdac) through the regulator's
@@ -105,8 +187,8 @@ points; docs/logic.md, "Gain trim", gives the reasoning and the choice).
 | Source | Measured by | Enters as |
 |---|---|---|
 | ring | `ring_isf`: 30 charge kicks of 2 fC into one ring node (d2's OUTP) of the free-running ring core in one transient at 200 steps a cycle, the phase shift of each read from the feedback pair's edges; `stage_noise`: .noise of one stage held at 32 bias points of the cycle (flicker included, Sparse solver: KLU breaks .noise) | S_phi = n [mean(G^2 S_w) + mean(G sqrt(S_fl(f)))^2] / (2 pi f)^2 over the n = 10 ring nodes (G: ISF in rad/C at the bias points; S_w the white current noise, S_fl the excess at offset f, weighted by the ISF's mean) |
-| modulator | (1 - z^-1)^2 shaped error of variance 1/12 level^2 a sample, held a cycle (rtl/dsm2.sv) | S_f = (K_DCO,level \|H_tune\|)^2 S_q, through H_RL / (1 + L): the fine path reads the modulator's input x, not its output, so the shaped error reaches VDDR through the DAC level and the post filter alone (the fine path neither carries nor cancels it; the loop's L now holds both paths) |
-| fine code quantisation | FinePath's floor: an error uniform over one fine code (variance 1/12 code^2; its mean of -1/2 code is a static offset the integral path takes up), white from edge to edge, held a cycle, not shaped (`fine_code_psd`) | S_f = (K_F \|H_fine\|)^2 2 / (12 fref) sinc^2(f / fref), through H_RL / (1 + L); fdac's own device noise is in the tuning path's .noise (fdac at code 64 in that deck) |
+| modulator | (1 - z^-1)^2 shaped error of variance 1/12 level^2 a sample, held a cycle (rtl/dsm2.sv) | S_f = (K_DCO,level \|H_tune\|)^2 S_q, under the loop (1 / (1 + L)) and realigned (section 1): the fine path reads the modulator's input x, not its output, so the shaped error reaches VDDR through the DAC level and the post filter alone (the fine path neither carries nor cancels it; the loop's L now holds both paths) |
+| fine code quantisation | FinePath's floor: an error uniform over one fine code (variance 1/12 code^2; its mean of -1/2 code is a static offset the integral path takes up), white from edge to edge, held a cycle, not shaped (`fine_code_psd`) | S_f = (K_F \|H_fine\|)^2 2 / (12 fref) sinc^2(f / fref), under the loop and realigned; fdac's own device noise is in the tuning path's .noise (fdac at code 64 in that deck) |
 | tuning path devices | .noise at VDDR of bias, idac, lpf, ldo and fdac (at code 64) with the ring's equivalent load | S_f = K_v^2 S_VDDR (K_v: the ring's supply gain, Hz/V, from the ring scan) |
 | detector | the first flip-flop's input pair at its balanced decision point (op): 4 k T gamma / gm of each device (gamma = 1) over the flip-flop's noise bandwidth 1 / (2 x 100 ps aperture), against the ring pair's differential slope at its crossing (from the ISF transient) | white, sampled: 2 sigma^2 / fref, through the detector transfer |
 | bang-bang quantisation | the part of a +-1 decision on Gaussian input that the linear gain does not carry: (pi / 2 - 1) sigma_e^2 | as the detector |
@@ -116,9 +198,24 @@ leaves from git HEAD at commit 3ff474b, build/dev/model/lin) with kicks of 1, 2 
 ISF of 0.00177, 0.00175 and 0.00174 rad/fC rms and 0.00027 rad/fC mean each (peak 0.00430, 0.00424,
 0.00417): the bench's 2 fC reads within 1.1 % of half the charge.
 
-A frequency noise S_f becomes a TIE PSD S_f / (f_out^2 (2 pi f)^2). The output's L(f) = 10 log10((2
-pi f_out)^2 S_x / 2); `rj_ps` integrates it from 10 kHz to 40 MHz with tandemrail/jitter.py
-(sigma_t = sqrt(2 integral 10^(L/10) df) / (2 pi f_out), the spectrum a power law between points).
+A frequency noise S_f becomes a TIE PSD S_f / (f_out^2 (2 pi f)^2). Each source's ring TIE under
+the loop is realigned at the N edges (section 1, `output_noise`). The output's L(f) = 10
+log10((2 pi f_out)^2 S_x / 2); `rj_ps` integrates it from 10 kHz to 40 MHz with
+tandemrail/jitter.py (sigma_t = sqrt(2 integral 10^(L/10) df) / (2 pi f_out), the spectrum a
+power law between points).
+
+Each function on that way has a known-answer test that a factor of 2 breaks (tests/test_model.py;
+each also refuses a negative, nan or misshapen input): `tie_from_freq_psd` on white frequency
+noise S_f gives the one-cycle variance S_f T / (2 f_out^2) (within 1 %) and, on a tone of D Hz at
+fm, a TIE line of power (D / (2 pi fm f_out))^2 / 2; `l_dbc` reads S_phi = 2e-10 rad^2/Hz as
+-100 dBc/Hz, and a white TIE of rms sigma sampled at fs, through `l_dbc` and
+`jitter.integrated_jitter` over [f1, f2], as sigma sqrt((f2 - f1) / (fs / 2)) (to 1e-9; a seeded
+series' periodogram within 2 % of its own rms); `detector_tie_psd` integrates to sigma^2 over 0 to
+fref / 2 and matches a seeded series' Welch estimate within 2 %; the bang-bang term: a seeded
+Monte Carlo of +-1 decisions on Gaussian input leaves (pi / 2 - 1) sigma^2 outside the linear
+gain 2 K_bb (within 2 %), and `output_noise`'s detector and bang-bang terms at 1 kHz, far inside
+the loop, are (7/16)^2 x 2 sigma_det^2 / fref and (7/16)^2 x 2 (pi / 2 - 1) sigma_e^2 / fref
+(within 1 %), the detector's transfer there -7/16 (its sign).
 
 **The detector's input jitter sigma_e** (`detector_sigma`): sigma_e^2 = sigma_det^2 + the one-cycle
 accumulation of the ring-side sources under the loop, integral S_x |1 - e^{-jwT}|^2 / |1 + L|^2 df.
@@ -266,8 +363,9 @@ figures were within 0.5 us at five points and 1.5 us at ss 50 MHz (docs/runs/mod
 
 `code_after_step(kdco_hz_per_count, fref_hz, k_step, ...)`: the integral code over the 30 reference
 cycles after a 0.1 % reference step from typed parameters, on the same plant (a straight tuning
-line through N fref at level 7, the modulator, the tuning poles, and dfilt's latency: the level two
-edges after a decision), after a settle of its own. With a noiseless detector the bang-bang loop
+line through N fref at level 7, the modulator, the tuning poles, and a latency of one edge before
+the accumulator with no modulator input register: the level two edges after a decision), after a
+settle of its own. With a noiseless detector the bang-bang loop
 slews by K a cycle; a small jitter_ps spreads the decisions near balance. Bench loop's agreement
 row no longer uses it: its model starts from the transistor run's own state (section 8).
 
@@ -457,6 +555,23 @@ tests/faults/model_<name>.patch` in the copy, then `python3 -m pytest -q tests`.
 
 Each patch failed that one test and passed the other 449; the copy without a patch passed all
 450.
+
+The realigned transfer's discrete form and the four functions that feed rj_ps were checked the
+same way on copies of commit f94b46e (outside the repository, build/scratch/faults.sh: each
+factor typed into the copy's tandemrail/model.py, then `python3 -m pytest -q tests/test_model.py
+tests/test_jitter.py tests/test_fine_loop.py`, 112 tests; the copy without a change passed all
+112; 2.1 CPU-minutes for the ten copies):
+
+| planted in tandemrail/model.py | failed |
+|---|---|
+| x2 in `tie_from_freq_psd` | test_tie_from_freq_psd_white_fm_accumulates_its_known_variance |
+| `l_dbc`'s 1/2 left out (x2) | test_l_dbc_known_level_and_its_integral |
+| x2 in `detector_tie_psd` | test_detector_tie_psd_holds_its_variance, test_output_noise_detector_terms_at_low_frequency |
+| x2 on `output_noise`'s bang-bang term | test_output_noise_detector_terms_at_low_frequency |
+| x2 on BB_QUANT | test_bang_bang_quantisation_is_the_decision_left_out_of_its_gain, test_output_noise_detector_terms_at_low_frequency |
+| the reset at the cycle's last edge (n = 1..N in `edge_mean`) | 14 tests: every realignment test, test_transfers_at_low_frequency, the output_noise test |
+| the folded terms dropped (l = 0 alone in `realigned_psd`) | the random walk's closed form, the white Monte Carlo at all three offsets, the flicker Monte Carlo at 20 MHz |
+| equation (1) back in `output_noise` | test_output_noise_detector_terms_at_low_frequency |
 
 ## Figures
 

@@ -653,3 +653,53 @@ there after 28.5 CPU-minutes when it was stopped. The ring_bands deck on a bench
 at ff without them. The row above holds the latches at the operating point as bench reg's
 staircase does (regbench.STAIR_LATCH, flattened names; docs/failures/93). Any deck that puts the
 ring on the tuning path at ff -40 C needs them.
+
+## Run 24 (2026-12-21): the realigned transfer in its discrete form
+
+The model's realignment changed from equation (1)'s limit of many edges a cycle to its discrete
+form over the N = 8 edges of a reference cycle, the injected edge resetting the accumulated
+phase and the output read at all N edges, with the ring's noise near the multiples of fref
+folded in (docs/model.md, section 1; commit 26d1c33, tests in f94b46e). In the band the limit
+form read slow noise (the tuning path's devices, the modulator, the fine code, the ring's
+flicker, the detector's path through the loop) 1.16 dB high ((N - 1) / N of the transfer) and
+the ring's white noise 0.39 dB low; the loop's bandwidth, the lock time, the detector's input
+jitter and the supply sweep (edge by edge already, `supply_tie_pp`) do not use it.
+
+Runs 24a, the block measurements: `signoff sim signoff/mdll.toml model --corner C [--at
+fref_mhz=F] -j 1 --out build/<folder>` in the worktree, one simulation at a time, schematic;
+every figure a model estimate. tt 80 MHz (build/mod1) and ff 50 MHz (build/mod2) on e5f2a36
+(ff 50 MHz with the new functions present in the working tree and not yet called), which
+printed the figures of e5f2a36's model; ss both references (build/mod_ss), tt 50 MHz and ff 80
+MHz on 26d1c33, which printed the new model's. CPU (user + system of the command): tt 80 2.3
+minutes, ff 50 3.2, ss both 4.6, tt 50 2.5, ff 80 2.8; 15.4 CPU-minutes in all.
+
+Runs 24b, the model again on each point's record (model/model_meas.pkl, the bench's measured
+inputs; as benches/ripple.py reads it): `python3 build/scratch/rerun.py TREE POINT_DIR F`, a
+development script outside the project's files that imports TREE's benches/model.py and calls
+its run_model, with TREE a copy of e5f2a36 (git archive) for "before" and the tree of f94b46e
+for "after"; 12 to 17 CPU-seconds a model, 3.0 CPU-minutes in all. Each record's "before"
+equals, to the printed digits, run 22 above and the bench's own print where it ran on e5f2a36;
+each "after" equals the bench's own print where it ran on 26d1c33.
+
+| point | rj_ps before -> after | supply_dj_ps | bw_mhz | lock_us | sigma_e (unchanged) | fine path off: rj before -> after |
+|---|---|---|---|---|---|---|
+| tt 80 | 2.6548 -> **2.3426** (-11.8 %) | 7.0435 | 0.4709 | 16.112 | 5.275 ps | 2.880 -> 2.538 |
+| tt 50 | 4.4844 -> **4.0158** (-10.4 %) | 9.8840 | 0.6068 | 24.060 | 8.760 ps | 4.942 -> 4.409 |
+| ss 80 | 2.4838 -> **2.1959** (-11.6 %) | 5.3186 | 0.3569 | 16.450 | 4.952 ps | 2.679 -> 2.365 |
+| ss 50 | 4.1730 -> **3.7276** (-10.7 %) | 5.5522 | 0.4732 | 24.620 | 8.200 ps | 4.652 -> 4.139 |
+| ff 80 | 2.9239 -> **2.5799** (-11.8 %) | 9.0873 | 0.5537 | 15.175 | 5.791 ps | 3.118 -> 2.748 |
+| ff 50 | 5.2978 -> **4.7631** (-10.1 %) | 12.1584 | 0.7209 | 23.880 | 10.292 ps | 5.630 -> 5.049 |
+
+supply_dj_ps, bw_mhz and lock_us are the same to every printed digit before and after. By source
+(rj of each alone, before -> after): tt 80 MHz the tuning path's devices 2.600 -> 2.285 ps, the
+ring 0.362 -> 0.384, the modulator 0.291 -> 0.255, the bang-bang quantisation 0.267 -> 0.234,
+the fine code 0.038 -> 0.033, the detector 0.0018 -> 0.0016; ff 50 MHz the tuning path's devices
+4.409 -> 3.956, the modulator 2.732 -> 2.453, the bang-bang quantisation 0.920 -> 0.806, the ring
+0.557 -> 0.602, the fine code 0.084 -> 0.076, the detector 0.0041 -> 0.0036. Every slow source
+falls by 1.16 dB (x 0.875 in rms); the ring, mostly white at these offsets, rises by 0.3 to 0.7
+dB. Rows random_jitter (12 ps) and random_jitter_stretch (8 ps, tt) stay met with more margin;
+supply_jitter_stretch (12 ps) is still missed at ff 50 MHz (12.158 ps), which this change does
+not touch. The README's and the datasheet's rj figures (the CI command's run of 76aed7b,
+2.48-5.30 ps) are of the limit form; the CI command's next run prints the discrete form's.
+Not run: bench loop (no figure of it uses the model's noise transfer) and `make ripple` (the
+supply sweep is unchanged).
