@@ -53,8 +53,8 @@ D(f)/N is 1 at DC and at N fref, 0 at the other multiples of fref; it is the dis
 the hold e^{-sT/2} sinc(wT/2) in (1) and (2). For a slow perturbation (nothing near the
 multiples of fref) only l = 0 is left: the transfer is H_0 = 1 - D/N (`h_rl_edges`), at low
 frequency j w tau (N - 1) / 2 = j w T (N - 1) / (2N) against (1)'s j w T / 2, that is **(N - 1) / N
-of (1), -1.16 dB at N = 8**. The lag is the mean edge (N - 1) / 2 edges after the injection, not
-half a cycle. The reference's phase, held from its injected edge over the N edges, reaches them
+of (1), -1.16 dB at N = 8**: the output differentiates x over the mean edge's (N - 1) / 2 edge
+spacings after the injection, not over half a cycle. The reference's phase, held from its injected edge over the N edges, reaches them
 through D(f)/N in TIE units (N D(f) / N = `h_ref_edges` in equation (2)'s units).
 
 The ring's own white noise is a random walk at the edges (per-edge period jitter sigma, S_x = 2

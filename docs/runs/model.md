@@ -696,8 +696,8 @@ ring 0.362 -> 0.384, the modulator 0.291 -> 0.255, the bang-bang quantisation 0.
 the fine code 0.038 -> 0.033, the detector 0.0018 -> 0.0016; ff 50 MHz the tuning path's devices
 4.409 -> 3.956, the modulator 2.732 -> 2.453, the bang-bang quantisation 0.920 -> 0.806, the ring
 0.557 -> 0.602, the fine code 0.084 -> 0.076, the detector 0.0041 -> 0.0036. Every slow source
-falls by 1.16 dB (x 0.875 in rms); the ring, mostly white at these offsets, rises by 0.3 to 0.7
-dB. Rows random_jitter (12 ps) and random_jitter_stretch (8 ps, tt) stay met with more margin;
+falls by 1.16 dB (x 0.875 in rms); the ring, mostly white at these offsets, rises by 0.5 dB (tt
+80 MHz) and 0.7 dB (ff 50 MHz); the other four points' sources were not printed. Rows random_jitter (12 ps) and random_jitter_stretch (8 ps, tt) stay met with more margin;
 supply_jitter_stretch (12 ps) is still missed at ff 50 MHz (12.158 ps), which this change does
 not touch. The README's and the datasheet's rj figures (the CI command's run of 76aed7b,
 2.48-5.30 ps) are of the limit form; the CI command's next run prints the discrete form's.
