@@ -1145,8 +1145,8 @@ def supply_tie_pp(fm_hz: float, df_amp_hz: float, f_out: float, n_div: int, tref
     edge at t_k lands late by -(1 / f_out) integral_{t_k}^{t_k + n / f_out} df dt (n = 0..N-1;
     the N-th is the next reference edge). The reference path's delay at t_k moves the injected
     edge, and the realignment holds that shift for the N edges that follow it (the hold whose
-    transfer is H_REF / N, equation (2)); the buffer's delay adds at each output edge's own time
-    t_k + n / f_out. Edges over at least two ripple periods (and min_cycles reference cycles) and
+    transfer is D(f) / N, edge_mean: equation (2)'s H_REF / N over N edges); the buffer's delay
+    adds at each output edge's own time t_k + n / f_out. Edges over at least two ripple periods (and min_cycles reference cycles) and
     n_phases starting phases theta (a ripple locked to the reference would see one phase only)
     are taken; the greatest peak-to-peak is returned."""
     vals = (fm_hz, df_amp_hz, df_phase, buf_s, ref_s)

@@ -251,8 +251,10 @@ measured at the bench's corner and added in its own phase (`supply_dj`, `supply_
 3. The reference path. refbuf's delay from REF to the reference pair is on VDD too; it moves the
    injected edge, which the loop sees as a phase modulation of the reference. The realignment
    passes a reference phase to the output through H_REF (equation 2), the reference edge's shift
-   held for the N edges that follow it (H_REF / N = e^{-sT/2} sinc(fT), that hold's transfer): in
-   the edge domain every edge of cycle k moves by s_ref A cos(2 pi fm t_k + theta). The loop's own
+   held for the N edges that follow it (in equation (2)'s limit H_REF / N = e^{-sT/2} sinc(fT);
+   over the N edges its discrete form D(f) / N, section 1): the sweep is in the edge domain, every
+   edge of cycle k moved by s_ref A cos(2 pi fm t_k + theta), so it takes the discrete form as it
+   is, and the tuning path's part likewise edge by edge. The loop's own
    response to that phase (the detector sees the step between consecutive reference shifts, which
    the integral path follows at most at the tracking bandwidth) is not added: at 10 mV and s_ref
    below 100 ps/V the shift is under 1 ps either way.
