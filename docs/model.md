@@ -562,7 +562,7 @@ The realigned transfer's discrete form and the four functions that feed rj_ps we
 same way on copies of commit f94b46e (outside the repository, build/scratch/faults.sh: each
 factor typed into the copy's tandemrail/model.py, then `python3 -m pytest -q tests/test_model.py
 tests/test_jitter.py tests/test_fine_loop.py`, 112 tests; the copy without a change passed all
-112; 2.1 CPU-minutes for the ten copies):
+112; 2.4 CPU-minutes, user and system, for the ten copies):
 
 | planted in tandemrail/model.py | failed |
 |---|---|
