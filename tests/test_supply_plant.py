@@ -86,7 +86,7 @@ def test_supply_plant_level_and_fine_paths_add():
     assert plant.error_s == pytest.approx(8 / (8 * fref + 2e9 * v) - 1 / fref, rel=1e-9, abs=0)
 
 
-def test_loop_logic_steps_follow_dfilt_gear():
+def test_loop_logic_steps_follow_the_acquisition_gear():
     pkg = {**PKG, "ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 16}
     rng = np.random.default_rng(3)
     earlies = [int(x) for x in rng.integers(0, 2, 120)]
