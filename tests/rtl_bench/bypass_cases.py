@@ -13,8 +13,8 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from expect import BYPASS_FREF_HZ, BYPASS_RUN, LEVEL_CODES, pkg_constants, therm_level
 from harness import (A_BAND_OVR, A_CTRL, A_FINE, A_K, A_K_OVR, A_PRESET_OVR_HI, A_PRESET_OVR_LO,
-                     FINE_RESET, OUTPUTS, PKG, STATES, Loop, fine_errors, known,
-                     reacquisition_errors)
+                     FINE_RESET, OUTPUTS, PKG, STATES, Loop, entry_errors, fine_errors,
+                     known, reacquisition_errors)
 from tandemrail.model import Dsm2
 
 C = pkg_constants(need=("ACQ_BLANK", "ACQ_SHIFT", "FINE_S1", "FINE_S2", "FINE_GAIN"))
@@ -247,5 +247,40 @@ async def bypass_gives_up(dut):
     if any(r["dsm_x"] != X_RST for r in after[-10:]):
         errors.append("the modulator's input is not the preset in S_FAIL")
     fine_errors(loop.trace, errors, X_RST)
+    loop.stop()
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def bypass_recal_entry_at_preset(dut):
+    """With the bypass, a start command in S_TRACK and each restart on the clamp after a +25 %
+    reference step go straight to S_ACQ and load the preset: the loading edge puts the preset on
+    the modulator's input and the fine path, not the code of the last closed loop (near the lock
+    level after the start command, the clamp at level 12 after the step): dsm_x equals the loaded
+    code >> 4 at every loading edge, the DAC's next level lies within 2 levels of it, and the fine
+    code is FinePath's on that input."""
+    errors: list[str] = []
+    loop = Loop(dut, BYPASS_FREF_HZ, seed=29)
+    await loop.start()
+    if await loop.wait_for("lock", 1, loop.cycles_in_us(30)) is None:
+        raise AssertionError("no lock before the start command")
+    await loop.cycles(50)
+    await loop.write(A_CTRL, 0x3)                   # start, auto_restart kept
+    if await loop.wait_for("lock", 1, loop.cycles_in_us(30)) is None:
+        errors.append("no lock after the start command")
+    await loop.cycles(50)
+    await loop.set_fref(BYPASS_FREF_HZ * 1.25)
+    if await loop.wait_for("cal_fail", 1, loop.cycles_in_us(100)) is None:
+        raise AssertionError("cal_fail did not rise within 100 us of a 25 % step")
+    tr = list(loop.trace)
+    # the entries that load over a closed loop's code: the start command's and the restarts'
+    entries = [i for i in range(1, len(tr) - 1) if tr[i]["acc_load"] == 1
+               and tr[i - 1]["acc_load"] != 1 and tr[i - 1]["state"] in
+               (STATES["S_ACQ"], STATES["S_TRACK"])]
+    if len(entries) != PKG["CAL_RETRIES"]:
+        errors.append(f"{len(entries)} restarts from the closed loop, not {PKG['CAL_RETRIES']} "
+                      f"(the start command and {PKG['CAL_RETRIES'] - 1} on the clamp)")
+    entry_errors(dut, tr, entries, errors)
+    fine_errors(tr, errors, X_RST)
     loop.stop()
     assert not errors, "; ".join(errors)

@@ -14,7 +14,7 @@ from expect import acceptable_bands, therm_level, trim_expect, window_counts
 from harness import (A_BAND, A_BAND_OVR, A_CODE, A_CTRL, A_DAC_OVR, A_FINE, A_K, A_K_OVR,
                      A_PRESET, A_PRESET_OVR_HI, A_PRESET_OVR_LO, A_STATUS, A_TRIM_HI, A_TRIM_LO,
                      FINE_RESET, LOOP_ON, OUTPUTS, PKG, STATES, DcoTable, Loop, default_dco,
-                     fine_errors, known, reacquisition_errors, replay_errors)
+                     entry_errors, fine_errors, known, reacquisition_errors, replay_errors)
 
 def low_gain_table() -> DcoTable:
     """The default table's level-7 frequencies with 0.45 % a level instead of 1.49 %."""
@@ -88,6 +88,17 @@ def check_calibration(loop: Loop, errors: list[str]) -> tuple[int, float, float]
     return band, lo, hi
 
 
+async def trim_counts(loop: Loop, lo: float, hi: float, errors: list[str]) -> tuple[int, int]:
+    """The gain trim's two counts read from TRIM_LO and TRIM_HI, each within 1.5 of the plant's
+    (lo, hi); returns them."""
+    c_lo, c_hi = await loop.read(A_TRIM_LO), await loop.read(A_TRIM_HI)
+    for name, got, want in (("count at the low level", c_lo, lo),
+                            ("count at the high level", c_hi, hi)):
+        if abs(got - want) > 1.5:
+            errors.append(f"{name} {got}, plant {want:.2f}")
+    return c_lo, c_hi
+
+
 async def lock_case(dut, fref: float, seed: int, dco=None) -> int:
     """Cold start to lock; returns the K in use."""
     loop = Loop(dut, fref, seed=seed, dco=dco)
@@ -103,11 +114,8 @@ async def lock_case(dut, fref: float, seed: int, dco=None) -> int:
     if any(r["cal_fail"] for r in loop.trace):
         errors.append("cal_fail rose on the way to lock")
     band, lo, hi = check_calibration(loop, errors)
-    c_lo, c_hi, k = await loop.read(A_TRIM_LO), await loop.read(A_TRIM_HI), await loop.read(A_K)
-    for name, got, want in (("count at the low level", c_lo, lo), ("count at the high level",
-                                                                    c_hi, hi)):
-        if abs(got - want) > 1.5:
-            errors.append(f"{name} {got}, plant {want:.2f}")
+    c_lo, c_hi = await trim_counts(loop, lo, hi, errors)
+    k = await loop.read(A_K)
     ks = set()
     for dl in (-1, 0, 1):
         for dh in (-1, 0, 1):
@@ -228,6 +236,15 @@ async def lock_then_step(loop: Loop, step: float) -> int:
     return loop.cycle
 
 
+def longest_run(bits: list[int]) -> int:
+    """The longest run of equal values in a list (0 for an empty one)."""
+    best = run = 0
+    for i, b in enumerate(bits):
+        run = run + 1 if i and b == bits[i - 1] else 1
+        best = max(best, run)
+    return best
+
+
 def state_runs(records: list[dict]) -> str:
     """The states of the records as 'state@first cycle' for each change (a failure's message)."""
     out, last = [], None
@@ -340,20 +357,26 @@ async def step_reacquire_50mhz(dut):
 
 @cocotb.test()
 async def step_small_80mhz(dut):
-    """80 MHz, auto restart on: a +0.1 % reference step (about 870 codes at K = 14 or 15, some 60
-    cycles at K) is tracked, not recalibrated: the run of equal decisions re-enters acquisition
+    """80 MHz, auto restart on: a +0.2 % reference step (about 1740 codes at K = 14 to 18, some
+    100 cycles at K) is tracked, not recalibrated: the run of equal decisions re-enters acquisition
     from the present code (no load of the preset, no state outside S_ACQ and S_TRACK), lock
     comes again within 400 cycles of the step and holds with the ring at 8 x the new fref. From
     the loop's closing through the step, the re-acquisition and the new lock, every edge's code,
     DAC level, fine code, gear and state are those of tandemrail.model.LoopLogic run on the
-    trace's own decisions (bit for bit)."""
+    trace's own decisions (bit for bit). A +0.1 % step sits at the loop's tracking limit: over
+    seeds 20 to 31 its longest run of equal decisions was 14 to 40 and only 4 of 12 reached
+    LOL_RUN_CYCLES (the loop tracked the rest with no loss), so the case steps by 0.2 %, where all
+    12 ran 51 to 62 equal decisions and re-acquired."""
     loop = Loop(dut, 80e6, seed=26)
     await loop.start()
     errors: list[str] = []
-    at = await lock_then_step(loop, 0.001)
+    at = await lock_then_step(loop, 0.002)
     k = await loop.read(A_K)
     if await loop.wait_for("lock", 0, 200) is None:
         errors.append("lock did not fall within 200 cycles of the step (no run reported)")
+    dut._log.info(f"+0.2 % at 80 MHz: the longest run of equal decisions in the 200 cycles after "
+                  f"the step {longest_run([r['early'] for r in loop.trace[at:at + 200]])} (a loss "
+                  f"at {PKG['LOL_RUN_CYCLES']})")
     if await loop.wait_for("lock", 1, 600) is None:
         errors.append("no lock again within 800 cycles of the step")
     await loop.cycles(600)
@@ -370,7 +393,7 @@ async def step_small_80mhz(dut):
     if n < len(after) + 200:
         errors.append(f"the replay compared only {n} edges")
     if back is not None:
-        dut._log.info(f"+0.1 % at 80 MHz: K {k}, {sum(r['run_evt'] for r in after)} run(s), "
+        dut._log.info(f"+0.2 % at 80 MHz: K {k}, {sum(r['run_evt'] for r in after)} run(s), "
                       f"lock again {back} cycles ({back / 80:.2f} us) after the step; LoopLogic "
                       f"matched {n} edges, {logic.reacquisitions} re-acquisition(s)")
     loop.stop()
@@ -609,5 +632,122 @@ async def fine_mid_when_off(dut):
     # the write's edge (the last record before `at`) registered x << 8 with the path still off
     fine_errors(loop.trace[at:], errors, loop.trace[at - 1]["dsm_x"], s1, s2, gain, first_on=True)
     dut._log.info(f"fine codes in the loop {min(on)}..{max(on)}")
+    loop.stop()
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def recal_entry_at_preset(dut):
+    """80 MHz, auto restart on: at every entry into S_ACQ from the calibration (the cold start's,
+    and the restart after a +15 % step runs the accumulator into the clamp) the edge that loads the
+    preset puts the preset on the modulator's input and the fine path, not the accumulator's code
+    before the load (the reset code, level 7, at the cold start; the clamp, level 12, after the
+    restart): dsm_x equals the loaded code >> 4 at every loading edge, the DAC's next level lies
+    within 2 levels of it, and the fine code is FinePath's on that input."""
+    loop = Loop(dut, 80e6, seed=28)
+    await loop.start()
+    errors: list[str] = []
+    await lock_then_step(loop, 0.15)
+    if await loop.wait_for("mode", 0, 4000) is None:
+        raise AssertionError("no recalibration within 4000 cycles of a 15 % step")
+    if await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US)) is None:
+        errors.append("no lock within 30 us of the recalibration")
+    tr = list(loop.trace)
+    entries = [i for i in range(1, len(tr) - 1) if tr[i]["state"] == STATES["S_ACQ"]
+               and tr[i - 1]["state"] == STATES["S_TRIM"]]
+    if len(entries) != 2:
+        errors.append(f"{len(entries)} entries into S_ACQ from the trim, not 2 (cold start, "
+                      f"restart): states {state_runs(tr)}")
+    entry_errors(dut, tr, entries, errors)
+    fine_errors(tr, errors, 7 * 1024)
+    loop.stop()
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def bypass_set_in_calibration(dut):
+    """80 MHz: the bypass and a preset override of 6.0 levels written while the band search runs
+    (S_BAND) leave the calibration alone: the start-up bypass acts in S_BIAS and S_SOFT only, and
+    the preset drives the modulator outside the loop in S_BIAS and S_FAIL only, so the band search
+    counts at level 7 and the gain trim at levels 2 and 12 (every DAC level in those states the
+    calibration's), the band and the trim's counts are the plant's, no cal_fail, and S_ACQ loads
+    the override's code, then lock."""
+    fref = 80e6
+    loop = Loop(dut, fref, seed=30)
+    await loop.start()
+    errors: list[str] = []
+    preset = 6 * 16384
+    if await loop.wait_for("div_rstb", 1, loop.cycles_in_us(LOCK_US)) is None:
+        raise AssertionError("S_BAND never reached")
+    await loop.cycles(4)
+    await loop.write(A_PRESET_OVR_LO, preset & 0xFFFF)
+    at = len(loop.trace)
+    await loop.write(A_PRESET_OVR_HI, 0xC000 | preset >> 16)      # enable and bypass
+    n = await loop.wait_for("lock", 1, loop.cycles_in_us(LOCK_US + 10))
+    if n is None:
+        errors.append("no lock")
+    tr = loop.trace
+    if tr[at]["state"] != STATES["S_BAND"]:
+        errors.append(f"the bypass was written in state {tr[at]['state']}, not S_BAND")
+    # the level that an edge's record shows comes from the modulator's input two edges before
+    lv = {}
+    for a, b in zip(tr[at:], tr[at + 2:]):
+        if a["state"] in (STATES["S_BAND"], STATES["S_TRIM"]) and b["state"] == a["state"]:
+            lv.setdefault(a["state"], set()).add(therm_level(b["dac_t"]))
+    if lv.get(STATES["S_BAND"]) != {PKG["MID_LEVEL"]}:
+        errors.append(f"DAC levels {sorted(lv.get(STATES['S_BAND'], []))} in the band search "
+                      f"after the bypass was set, not {PKG['MID_LEVEL']}")
+    trim_levels = lv.get(STATES["S_TRIM"], set())
+    if not {PKG["TRIM_LO_LEVEL"], PKG["TRIM_HI_LEVEL"]} <= trim_levels or \
+            not trim_levels <= {PKG["TRIM_LO_LEVEL"], PKG["TRIM_HI_LEVEL"], PKG["MID_LEVEL"]}:
+        errors.append(f"DAC levels {sorted(trim_levels)} in the gain trim, not its levels")
+    if any(r["cal_fail"] for r in tr):
+        errors.append("cal_fail rose")
+    band, lo, hi = check_calibration(loop, errors)
+    c_lo, c_hi = await trim_counts(loop, lo, hi, errors)
+    acq = next((i for i, r in enumerate(tr) if r["state"] == STATES["S_ACQ"]), None)
+    if acq is None or tr[acq + 1]["code"] != preset:
+        errors.append("S_ACQ did not load the override's code")
+    dut._log.info(f"band {band}, counts {c_lo}/{c_hi} (plant {lo:.2f}/{hi:.2f}), trim levels "
+                  f"{sorted(trim_levels)}")
+    loop.stop()
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def preset_override_range(dut):
+    """The preset override is clamped to the accumulator's range, levels 2..12 (ACC_LO = 32768,
+    ACC_HI = 196623) where the accumulator loads it; the register reads back the bits written.
+    Written in S_BIAS with the bypass (auto restart off): 0x3FFFF (16.0 levels) loads ACC_HI and
+    puts level 12 on the modulator's input; then, with a start command each, 0x10 (0.001 level)
+    loads ACC_LO and 87654 (5.35 levels, inside the range) loads itself."""
+    loop = Loop(dut, 80e6, seed=31)
+    await loop.start()
+    errors: list[str] = []
+    hi_code = 12 * 16384 + 15
+    lo_code = 2 * 16384
+    await loop.write(A_CTRL, 0x0)                          # auto_restart off
+    for k, (value, want) in enumerate(((0x3FFFF, hi_code), (0x10, lo_code), (87654, 87654))):
+        await loop.write(A_PRESET_OVR_LO, value & 0xFFFF)
+        at = len(loop.trace)
+        await loop.write(A_PRESET_OVR_HI, 0xC000 | value >> 16)
+        if k:
+            await loop.write(A_CTRL, 0x1)                  # start (bypass: S_ACQ at once)
+        await loop.cycles(PKG["ACQ_BLANK"] + 8)
+        got = (await loop.read(A_PRESET_OVR_LO), await loop.read(A_PRESET_OVR_HI))
+        if got != (value & 0xFFFF, 0xC000 | value >> 16):
+            errors.append(f"override {value:#x} reads back {got[0]:#06x} {got[1]:#06x}")
+        tr = loop.trace[at:]
+        loads = [j for j in range(len(tr) - 1) if tr[j]["acc_load"] == 1]
+        if not loads:
+            errors.append(f"override {value:#x}: no load of the accumulator")
+            continue
+        r = tr[loads[0] + 1]
+        if r["code"] != want or r["dsm_x"] != want >> 4:
+            errors.append(f"override {value:#x}: the load took code {r['code']} and modulator "
+                          f"input {r['dsm_x']}, not {want} and {want >> 4}")
+        if not PKG["TRIM_LO_LEVEL"] * 16384 <= r["code"] <= hi_code:
+            errors.append(f"override {value:#x}: code {r['code']} outside levels 2..12")
+        dut._log.info(f"override {value:#x}: loaded {r['code']}, modulator input {r['dsm_x']}")
     loop.stop()
     assert not errors, "; ".join(errors)

@@ -135,6 +135,51 @@ def replay_errors(trace: list[dict], errors: list[str], preset: int, k: int):
     return logic, n
 
 
+def load_errors(trace: list[dict], errors: list[str]) -> int:
+    """Every edge that loads the accumulator (seq's acc_load up in the record before it) puts the
+    loaded code on the modulator's input at the same edge: dsm_x == code >> 4 in that edge's
+    record, so that the DAC never carries the code of the last closed loop (or the calibration's
+    reset code) after a load; and the DAC's level at the next edge lies within 2 levels of the
+    loaded code's. Adds the first mismatch to errors; returns the loading edges checked."""
+    n = 0
+    for j in range(len(trace) - 2):
+        if trace[j]["acc_load"] != 1:
+            continue
+        r, nxt = trace[j + 1], trace[j + 2]
+        n += 1
+        if r["dsm_x"] != r["code"] >> 4:
+            errors.append(f"edge {r['cycle']}: the accumulator loaded {r['code']} (level "
+                          f"{r['code'] / 16384:.3f}) but the modulator's input took {r['dsm_x']} "
+                          f"(level {r['dsm_x'] / 1024:.3f}), fine {r['fine']}")
+            return n
+        level = therm_level(nxt["dac_t"])
+        if abs(level - r["code"] / 16384) > 2:
+            errors.append(f"edge {nxt['cycle']}: DAC level {level} after a load of level "
+                          f"{r['code'] / 16384:.3f}")
+            return n
+    return n
+
+
+def entry_errors(dut, trace: list[dict], entries: list[int], errors: list[str]) -> None:
+    """The loads at the entries into S_ACQ (indices of the records whose edge set acc_load): the
+    code before the load and the loaded code, the modulator's input and the fine code at the
+    loading edge to the case's log; an entry whose preset equals the code before it shows nothing
+    (an error); then load_errors over the whole trace, which must have checked at least the
+    ACQ_BLANK + 1 loading edges of every entry."""
+    for i in entries:
+        old, r = trace[i]["code"], trace[i + 1]
+        dut._log.info(f"entry at edge {trace[i]['cycle']}: code before the load {old} (level "
+                      f"{old / 16384:.3f}), loaded {r['code']} (level {r['code'] / 16384:.3f}), "
+                      f"modulator input {r['dsm_x']} (level {r['dsm_x'] / 1024:.3f}), fine "
+                      f"{r['fine']}")
+        if r["code"] == old:
+            errors.append(f"edge {r['cycle']}: the preset equals the code before the load: the "
+                          f"case shows nothing")
+    n = load_errors(trace, errors)
+    if n < len(entries) * (PKG["ACQ_BLANK"] + 1):
+        errors.append(f"only {n} loading edges checked for {len(entries)} entries")
+
+
 def known(sig) -> bool:
     return sig.value.is_resolvable
 
@@ -213,11 +258,12 @@ class Loop:
             st = dut.u_seq.state
             rec["state"] = int(st.value) if known(st) else None
             # the fine path's code, the modulator's input register and the accumulator after the
-            # edge, the gear, the early that the edge sampled (it changes at falling edges) and
-            # lockdet's two loss pulses (a run in tracking: re-acquisition; the clamp:
-            # recalibration)
+            # edge, the gear, the early that the edge sampled (it changes at falling edges), seq's
+            # load (the accumulator takes its preset at the next edge) and lockdet's two loss
+            # pulses (a run in tracking: re-acquisition; the clamp: recalibration)
             for name, sig in (("fine", dut.fine), ("dsm_x", dut.dsm_x), ("code", dut.u_acc.code),
                               ("gear", dut.u_seq.gear), ("early", dut.early),
+                              ("acc_load", dut.u_seq.acc_load),
                               ("run_evt", dut.u_lockdet.run_evt),
                               ("clamp_evt", dut.u_lockdet.clamp_evt)):
                 rec[name] = int(sig.value) if known(sig) else None
