@@ -18,10 +18,12 @@
 // flip-flop on the falling REFCK edge, so it is synchronous to clk and needs no synchroniser; `div`
 // is asynchronous (fcount). Reset: rst_n asserts asynchronously and is released synchronously
 // through two clk flops (and, for the div domain, two div flops inside fcount).
-// Modulator input: DAC_OVR when enabled; else the accumulator's top 14 bits in S_ACQ and S_TRACK;
-// else, with the start-up bypass, the preset (override) in the states before and after the loop
-// (S_BIAS, S_FAIL); else the calibration's static level (MID_LEVEL, or the gain trim's level in
-// S_TRIM) x 1024.
+// Modulator input: DAC_OVR when enabled; else in S_ACQ and S_TRACK the accumulator's top 14 bits,
+// at an edge that loads the accumulator (acc_load) the loaded code's (the preset in use), so that
+// the load edge does not put the code of the last closed loop (or the reset code) on the DAC and
+// the fine path; else, with the start-up bypass, the preset (override) in the states before and
+// after the loop (S_BIAS, S_FAIL); else the calibration's static level (MID_LEVEL, or the gain
+// trim's level in S_TRIM) x 1024.
 // Accumulator's load (S_ACQ): the preset override's code when enabled, else the trim's preset.
 // Parameters: the reset values of register fields (docs/logic.md, "Register map"), so that a
 // simulation starts configured with no register write (iverilog -P mdll_ctrl.NAME=value); the
@@ -149,9 +151,12 @@ module mdll_ctrl
     // modulator's clamp and error-feedback adder do not fit one 10 ns cycle at the slow corner
     // together. Latency: early sampled at edge n changes the code at edge n, the modulator's
     // input at n + 1 and the DAC level at n + 2 (dfilt, in the transistor loop, has no such
-    // register: level at n + 1).
+    // register: level at n + 1); a load of the preset at edge n reaches the modulator's input at
+    // n and the DAC level at n + 1.
     assign preset_use = preset_ovr_en ? preset_ovr : preset;
-    assign dsm_x_d = dac_ovr_en ? dac_ovr : loop_on ? msb
+    // at a loading edge the accumulator takes preset_use (acc's din), and dsm_x takes its top bits
+    // at the same edge: msb still holds the code before the load
+    assign dsm_x_d = dac_ovr_en ? dac_ovr : loop_on ? (acc_load ? preset_use[17:4] : msb)
                    : bypass ? preset_use[17:4] : {cal_level, 10'd0};
     always_ff @(posedge clk or negedge rst_s_n) begin
         if (!rst_s_n) dsm_x <= X_RST;
