@@ -1503,7 +1503,8 @@ class LoopLogic:
                 (re-acquisition; `reacquisitions` counts them);
       step      registered: K << gear of before the edge;
       acc       18-bit, saturating at ACC_LO..ACC_HI (levels 2..12);
-      dsm_x     the modulator's input register: the accumulator's top 14 bits before the edge;
+      dsm_x     the modulator's input register: the accumulator's top 14 bits before the edge,
+                at an edge that loads the preset the preset's (the loaded code's);
       dsm2      rtl/dsm2.sv (Dsm2) on dsm_x before the edge;
       fine      FinePath on the value dsm_x takes at the edge (None: no fine path, code 64).
     `edge(early)` returns (level, fine) held from this edge on; `code`, `gear`, `state` (S_ACQ or
@@ -1522,10 +1523,11 @@ class LoopLogic:
     calibration left them at the entry edge: `code0` the accumulator before its load (CODE_RST,
     level 7), `x0` the modulator's input (MID_LEVEL x 1024) and the fine path's sections (m1 = m2
     = x0 << FRAC, as the path holds them while the loop is off), the modulator's level at x0's
-    level; the first call is then the first edge after the entry, which loads the preset and
-    takes dsm_x from code0 (ACQ_BLANK + 1 edges load the preset), the second takes dsm_x from the
-    preset, so the fine code sees the step from x0 to the preset at once (and clamps at 0 or TOP
-    while the model catches up)."""
+    level; the first call is then the first edge after the entry, which loads the preset
+    (ACQ_BLANK + 1 edges load it) and takes dsm_x from the preset, not from code0 (the loading
+    edge puts the loaded code on the modulator's input), so the fine code sees the step from x0
+    to the preset at that edge (and clamps at 0 or TOP while the model catches up) and the DAC
+    level follows at the second."""
 
     def __init__(self, preset: int, k: int, pkg: dict[str, int],
                  fine: FinePath | None = None, code0: int | None = None,
@@ -1600,7 +1602,7 @@ class LoopLogic:
         self.run, self.run_evt = run_next, lose_run
         self.k_step = self.k << gear
         x_old = self.dsm_x
-        self.dsm_x = self.code >> 4
+        self.dsm_x = (self.preset if blank else self.code) >> 4
         self.code = code_next
         level = self.dsm.step(x_old << 4)
         if self.fine_path is not None:
