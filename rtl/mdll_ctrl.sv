@@ -22,8 +22,9 @@
 // at an edge that loads the accumulator (acc_load) the loaded code's (the preset in use), so that
 // the load edge does not put the code of the last closed loop (or the reset code) on the DAC and
 // the fine path; else, with the start-up bypass, the preset (override) in the states before and
-// after the loop (S_BIAS, S_FAIL); else the calibration's static level (MID_LEVEL, or the gain
-// trim's level in S_TRIM) x 1024.
+// after the loop (S_BIAS, S_FAIL) and in no other (a bypass set while a band search or gain trim
+// runs leaves it to count at its own levels); else the calibration's static level (MID_LEVEL, or
+// the gain trim's level in S_TRIM) x 1024.
 // Accumulator's load (S_ACQ): the preset override's code when enabled, else the trim's preset.
 // Parameters: the reset values of register fields (docs/logic.md, "Register map"), so that a
 // simulation starts configured with no register write (iverilog -P mdll_ctrl.NAME=value); the
@@ -156,8 +157,11 @@ module mdll_ctrl
     assign preset_use = preset_ovr_en ? preset_ovr : preset;
     // at a loading edge the accumulator takes preset_use (acc's din), and dsm_x takes its top bits
     // at the same edge: msb still holds the code before the load
+    // the preset outside the loop only before it (S_BIAS) and after it (S_FAIL): a bypass written
+    // during a calibration leaves the band search at MID_LEVEL and the trim at its levels
     assign dsm_x_d = dac_ovr_en ? dac_ovr : loop_on ? (acc_load ? preset_use[17:4] : msb)
-                   : bypass ? preset_use[17:4] : {cal_level, 10'd0};
+                   : (bypass && (state == S_BIAS || state == S_FAIL)) ? preset_use[17:4]
+                   : {cal_level, 10'd0};
     always_ff @(posedge clk or negedge rst_s_n) begin
         if (!rst_s_n) dsm_x <= X_RST;
         else          dsm_x <= dsm_x_d;
