@@ -30,11 +30,13 @@
 // simulation starts configured with no register write (iverilog -P mdll_ctrl.NAME=value); the
 // defaults are the product's reset. With BYPASS = 1 the accumulator and the modulator's input
 // reset to the preset (PRESET_OVR when PRESET_OVR_EN = 1, else level 7.0) and the modulator's
-// level to its nearest level within 2..12, so that the DAC carries the preset from reset on.
+// level to its nearest level within 2..12, so that the DAC carries the preset from reset on; the
+// override is clamped to the accumulator's range (levels 2..12), in the reset values as in regs.
 //   AUTO_RESTART   CTRL.auto_restart (1)
 //   BAND_OVR_EN    BAND_OVR.enable (0)        BAND_OVR    BAND_OVR.band, 0..15 (0)
 //   K_OVR_EN       K_OVR.enable (0)           K_OVR       K_OVR.K, 0..63 (1)
-//   PRESET_OVR_EN  PRESET_OVR_HI.enable (0)   PRESET_OVR  the 18-bit preset override (114688)
+//   PRESET_OVR_EN  PRESET_OVR_HI.enable (0)   PRESET_OVR  the 18-bit preset override (114688),
+//                                             used clamped to ACC_LO..ACC_HI
 //   BYPASS         PRESET_OVR_HI.bypass (0)
 //   FINE_EN        FINE.enable (1)            FINE_S1, FINE_S2, FINE_GAIN  FINE.s1, .s2 (0..7),
 //                                             .gain (0..255) (mdll_pkg's FINE_S1, FINE_S2, FINE_GAIN)
@@ -82,8 +84,11 @@ module mdll_ctrl
     output logic [6:0]  fine
 );
     localparam int GW = $clog2(ACQ_SHIFT + 1);
-    // reset values that follow from the parameters
-    localparam logic [17:0] PRESET_RST = (PRESET_OVR_EN != 0) ? 18'(PRESET_OVR)
+    // reset values that follow from the parameters; the override clamped to the accumulator's
+    // range as regs clamps the register's (PRESET_OVR_CL)
+    localparam int PRESET_OVR_CL = (PRESET_OVR < int'(ACC_LO)) ? int'(ACC_LO)
+                                 : (PRESET_OVR > int'(ACC_HI)) ? int'(ACC_HI) : PRESET_OVR;
+    localparam logic [17:0] PRESET_RST = (PRESET_OVR_EN != 0) ? 18'(PRESET_OVR_CL)
                                                               : 18'(MID_LEVEL * LEVEL_CODES);
     localparam logic [17:0] CODE_RST   = (BYPASS != 0) ? PRESET_RST : 18'(MID_LEVEL * LEVEL_CODES);
     localparam logic [13:0] X_RST      = CODE_RST[17:4];

@@ -26,7 +26,12 @@
 //                     place of the trim's preset; [14] bypass [0]: the start-up (and every
 //                     recalibration) goes straight to S_ACQ (seq.sv); [1:0] preset override, bits
 //                     [17:16] [1]; reset code 0x1C000 = level 7.0. Write LO first: the 18 bits
-//                     take effect as they stand at the load.
+//                     take effect as they stand at the load. Range: the override is clamped to
+//                     the accumulator's range ACC_LO..ACC_HI (DAC levels 2..12, the modulator's
+//                     range) where it leaves this block (preset_ovr), so that a load never puts
+//                     the accumulator outside the range that its limits and lockdet's clamp watch
+//                     assume; LO and HI read back the bits written. An override at either end
+//                     starts the loop on the clamp, which lockdet reports as a loss of lock.
 //   0xD FINE      rw  [15] enable [1], [13:11] s2 [FINE_S2], [10:8] s1 [FINE_S1], [7:0] gain
 //                     [FINE_GAIN]: the fine path (fine.sv)
 //   0xE, 0xF      unused (read 0)
@@ -92,7 +97,10 @@ module regs
     logic [15:0] rd;
     logic [15:0] pov_lo;           // preset override, bits [15:0] and [17:16]
     logic [1:0]  pov_hi;
-    assign preset_ovr = {pov_hi, pov_lo};
+    logic [17:0] pov;
+    assign pov = {pov_hi, pov_lo};
+    // clamped to the accumulator's range (header)
+    assign preset_ovr = (pov < ACC_LO) ? ACC_LO : (pov > ACC_HI) ? ACC_HI : pov;
     logic [13:0] preset_top;
     assign preset_top = preset[17:4];
 

@@ -123,6 +123,25 @@ def test_log_with_the_defaults(tmp_path):
     assert set(state[:soft]) == {S_BIAS} and soft == 3 + 2 + BIAS_CYCLES
 
 
+@pytest.mark.parametrize("value,code,level", [(250000, 12 * 16384 + 15, 12), (100, 2 * 16384, 2),
+                                              (87654, 87654, 5)])
+def test_bypass_preset_clamped_to_the_range(tmp_path, value, code, level):
+    """With the bypass a preset override beyond levels 2..12 (15.26 levels, 0.006 level) resets
+    and loads the accumulator at its clamp, ACC_HI = 196623 or ACC_LO = 32768, and the DAC at
+    level 12 or 2; one inside (5.35 levels) is taken as it is."""
+    params = {"BYPASS": 1, "PRESET_OVR_EN": 1, "PRESET_OVR": value, "BAND_OVR_EN": 1,
+              "BAND_OVR": 3, "K_OVR_EN": 1, "K_OVR": 14}
+    lines, stdout = compile_run(tmp_path, params, cycles=40)
+    assert quiet(stdout), stdout
+    rows = check_format(lines, 43)
+    state = [r[6] for r in rows]
+    acq = state.index(S_ACQ)
+    # from reset to the first loads: the clamped code, the DAC at its level (at a clamp lockdet
+    # then reports the loss and, after CAL_RETRIES restarts, S_FAIL)
+    assert acq <= 3 + 10 and {r[1] for r in rows[:acq + 3]} == {code}
+    assert rows[0][2] == level
+
+
 @pytest.mark.parametrize("name,value", [("FINE_S1", 8), ("FINE_GAIN", 256), ("BAND_OVR", 16),
                                         ("K_OVR", 128), ("PRESET_OVR", 1 << 18), ("BYPASS", 2)])
 def test_parameter_out_of_range_refused(tmp_path, name, value):
