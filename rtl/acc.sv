@@ -16,6 +16,9 @@
 // did not fit a 10 ns cycle at the slow corner): code - k < LO exactly when code < LO + k, and
 // code + k > HI exactly when code > HI - k, so the codes are those of the compare after the add,
 // edge for edge.
+// early is the last select of the code's next value (code_e1 / code_e0, each with the load folded
+// in): it arrives late in the cycle (mdll_ctrl's header), and everything else is formed from
+// registers ahead of it.
 // Reset: asynchronous, to the constant PRESET and a step of 0 (the caller synchronises the
 // release).
 `timescale 1ns/1ps
@@ -39,7 +42,9 @@ module acc #(
     logic [KW-1:0] k;             // the step of this edge (k_next of the edge before)
     logic [W:0]    lo_k;          // LO + k (W + 1 bits: no overflow)
     logic signed [W+1:0] hi_k;    // HI - k (signed: below 0 when k > HI)
-    logic [W-1:0]  up, dn, code_next;
+    logic [W-1:0]  up, dn;
+    // keep: the candidates stay nets of their own in synthesis, early their last select
+    (* keep *) logic [W-1:0] code_e1, code_e0;
     logic          dn_low, up_high;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -59,12 +64,14 @@ module acc #(
     assign dn      = code - W'(k);
     assign dn_low  = {1'b0, code} < lo_k;
     assign up_high = $signed({2'b00, code}) > hi_k;
-    assign code_next = early ? (dn_low ? LO : dn) : (up_high ? HI : up);
+    // the next code for early = 1 and for early = 0, the load folded into each, so that early (the
+    // detector's decision, late in the cycle) selects last, through one multiplexer
+    assign code_e1 = load ? din : dn_low ? LO : dn;
+    assign code_e0 = load ? din : up_high ? HI : up;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) code <= PRESET;
-        else if (load) code <= din;
-        else        code <= code_next;
+        else        code <= early ? code_e1 : code_e0;
     end
 
     assign msb = code[W-1 -: OW];

@@ -30,6 +30,9 @@
 // cycle did not fit 10 ns at the slow corner): the same value at the same edge (the window's first
 // code sets cmin = cmax = code, its span 0), so lock, lol and the re-arming come at the same edges
 // as before.
+// early is the last select of every register that it feeds (run, n_early; prev takes it as it
+// is): each one's next value for early = 1 and for early = 0 is formed from registers alone
+// (run_e1 / run_e0, ne_e1 / ne_e0), since early arrives late in the cycle (mdll_ctrl's header).
 `timescale 1ns/1ps
 module lockdet
     import mdll_pkg::*;
@@ -61,6 +64,13 @@ module lockdet
     logic          span_ok;        // cmax - cmin <= LOCK_SPAN_CODES for the registers as they are
     logic          span_next;
     logic signed [18:0] d_hi, d_lo;   // cmax - code, code - cmin
+    // the next run count and early count for early = 1 and for early = 0, from registers alone:
+    // early (late in the cycle) selects between them last
+    logic [RW-1:0] run_kept;
+    // keep: the candidates stay nets of their own in synthesis, early their last select
+    (* keep *) logic [RW-1:0] run_e1, run_e0;
+    (* keep *) logic [NW-1:0] ne_e1, ne_e0;
+    logic          run_restart, win_restart, win_full;
 
     assign at_clamp   = (code == ACC_LO) || (code == ACC_HI);
     assign long_run   = (run >= RW'(LOL_RUN_CYCLES));
@@ -74,6 +84,16 @@ module lockdet
     assign d_hi       = $signed({1'b0, cmax}) - $signed({1'b0, code});
     assign d_lo       = $signed({1'b0, code}) - $signed({1'b0, cmin});
     assign span_next  = span_ok && (d_hi <= SPAN) && (d_lo <= SPAN);
+    // the run: restarted at 1 by the watch off, clear, a loss on a run or a changed decision
+    assign run_restart = !watch || clear || lose_run;
+    assign run_kept    = long_run ? run : run + 1'b1;
+    assign run_e1      = (run_restart || !prev) ? RW'(1) : run_kept;
+    assign run_e0      = (run_restart || prev) ? RW'(1) : run_kept;
+    // the window's early count: 0 on a restart, the decision alone at a full window's end
+    assign win_restart = clear || lose || !watch;
+    assign win_full    = (n == NW'(LOCK_WINDOW_CYCLES));
+    assign ne_e1       = win_restart ? '0 : win_full ? NW'(1) : n_early + 1'b1;
+    assign ne_e0       = win_restart ? '0 : win_full ? '0 : n_early;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -97,8 +117,8 @@ module lockdet
             else if (watch && n == NW'(LOCK_WINDOW_CYCLES) && good) armed <= 1'b1;
             // run of equal decisions (saturating; restarted by a run's loss)
             prev <= early;
-            if (!watch || clear || early != prev || lose_run) run <= RW'(1);
-            else if (!long_run)                               run <= run + 1'b1;
+            run  <= early ? run_e1 : run_e0;
+            n_early <= early ? ne_e1 : ne_e0;
 
             // flags
             if (clear) begin
@@ -116,21 +136,19 @@ module lockdet
 
             // window: restarted by clear, a loss or the watch off; a complete window is judged
             // above and the next starts with this cycle's decision
-            if (clear || lose || !watch) begin
+            // (n_early above: ne_e1, ne_e0)
+            if (win_restart) begin
                 n       <= '0;
-                n_early <= '0;
                 cmin    <= '1;
                 cmax    <= '0;
                 span_ok <= 1'b1;          // '0 - '1 = 1 in 18 bits
-            end else if (n == NW'(LOCK_WINDOW_CYCLES)) begin
+            end else if (win_full) begin
                 n       <= NW'(1);
-                n_early <= NW'(early);
                 cmin    <= code;
                 cmax    <= code;
                 span_ok <= 1'b1;
             end else begin
                 n       <= n + 1'b1;
-                n_early <= n_early + NW'(early);
                 if (code < cmin) cmin <= code;
                 if (code > cmax) cmax <= code;
                 span_ok <= span_next;

@@ -16,7 +16,13 @@
 //   fine        the fast fine path: the fine DAC's code from the modulator's input (fine[6:0])
 // Ports as the blocks page gives them; `early` is the detector's decision, resampled by its second
 // flip-flop on the falling REFCK edge, so it is synchronous to clk and needs no synchroniser; `div`
-// is asynchronous (fcount). Reset: rst_n asserts asynchronously and is released synchronously
+// is asynchronous (fcount). early arrives 2.0 ns after the falling edge (flow/constraint.sdc), 3 ns
+// before the rising edge at 100 MHz: acc, seq and lockdet take it at the same edge, each as the
+// last select of every register it feeds (the register's next value for early = 1 and for early =
+// 0 formed from registers alone, the two kept apart by (* keep *) so that synthesis does not fold
+// early back into them): one multiplexer after early's fanout, no cycle of latency. The flow's
+// synthesis and placement (ss -40 C 1.60 V, placement parasitics, ideal clocks) put early's worst
+// setup slack at +0.59 ns against -0.86 ns before (docs/logic.md, "Signals and polarities"). Reset: rst_n asserts asynchronously and is released synchronously
 // through two clk flops (and, for the div domain, two div flops inside fcount).
 // Modulator input: DAC_OVR when enabled; else in S_ACQ and S_TRACK the accumulator's top 14 bits,
 // at an edge that loads the accumulator (acc_load) the loaded code's (the preset in use), so that

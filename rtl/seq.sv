@@ -41,6 +41,9 @@
 // bypass set a recalibration (a start command or an automatic restart) also goes to S_ACQ and
 // loads the preset again; guard falls for one cycle there, so that lockdet is re-armed as on the
 // way through S_BAND (the caller's preset is then the preset override, docs/logic.md).
+// early (late in the cycle: mdll_ctrl's header) is the last select of gear and flips, the only
+// registers besides prev that it feeds: the next values for early = 1 and early = 0 come from
+// registers alone (gear_e1 / gear_e0, flips_e1 / flips_e0, kept apart for synthesis).
 // Reset (asynchronous, released synchronously by the caller): S_BIAS with every enable low.
 `timescale 1ns/1ps
 module seq
@@ -91,10 +94,53 @@ module seq
     logic          prev;
     logic [TW-1:0] tries;          // automatic restarts since the last lock
     logic          auto, recal, give_up;
+    // the branches of the next-state logic below, one true at a time (the if chain's order)
+    logic          b_fail, b_skip, b_recal, b_start, b_case;
+    // gear and flips: their next values with no reversal of the decision (gear_nx, flips_nx) and
+    // with one (gear_rev, flips_rev), where a reversal counts (acq_count); the reversal is
+    // early != prev, so each register's next value for early = 1 and for early = 0 is formed from
+    // registered signals alone and early selects between them last
+    logic [GW-1:0] gear_nx, gear_rev;
+    // keep: the candidates stay nets of their own in synthesis, early their last select
+    (* keep *) logic [GW-1:0] gear_e1, gear_e0;
+    logic [FW-1:0] flips_nx, flips_rev;
+    (* keep *) logic [FW-1:0] flips_e1, flips_e0;
+    logic          regear, acq_count;
 
     assign auto    = clamp_evt && auto_restart && (state == S_ACQ || state == S_TRACK);
     assign give_up = auto && (tries == TW'(CAL_RETRIES - 1));
     assign recal   = (start && (state != S_BIAS) && (state != S_SOFT)) || (auto && !give_up);
+    assign b_fail  = give_up && !start;
+    assign b_skip  = !b_fail && recal && bypass;
+    assign b_recal = !b_fail && recal && !bypass;
+    assign b_start = !b_fail && !recal && bypass && (state == S_BIAS || state == S_SOFT);
+    assign b_case  = !b_fail && !recal && !b_start;
+
+    // the gear back at ACQ_SHIFT: every entry into S_ACQ (the bypass's restart and start-up, the
+    // trim's end, a run in tracking)
+    assign regear = b_skip || b_start || (b_case && state == S_TRIM && gt_done && !gt_fail) ||
+                    (b_case && state == S_TRACK && run_evt);
+    assign gear_nx  = regear ? GW'(ACQ_SHIFT) : gear;
+    assign flips_nx = regear ? '0 : flips;
+    // S_ACQ after the blanking (timer 0), the gear not yet 0, an edge that steps (acc_load low)
+    assign acq_count = b_case && state == S_ACQ && timer == 0 && gear != '0 && !acc_load;
+    assign gear_rev  = (flips == FW'(ACQ_FLIPS - 1)) ? gear - 1'b1 : gear;
+    assign flips_rev = (flips == FW'(ACQ_FLIPS - 1)) ? '0 : flips + 1'b1;
+    // early = 1 reverses the decision when prev is 0, early = 0 when prev is 1
+    assign gear_e1  = (acq_count && !prev) ? gear_rev : gear_nx;
+    assign gear_e0  = (acq_count && prev) ? gear_rev : gear_nx;
+    assign flips_e1 = (acq_count && !prev) ? flips_rev : flips_nx;
+    assign flips_e0 = (acq_count && prev) ? flips_rev : flips_nx;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gear  <= GW'(ACQ_SHIFT);
+            flips <= '0;
+        end else begin
+            gear  <= early ? gear_e1 : gear_e0;
+            flips <= early ? flips_e1 : flips_e0;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -107,8 +153,6 @@ module seq
             bs_start   <= 1'b0;
             gt_start   <= 1'b0;
             acc_load   <= 1'b0;
-            gear       <= GW'(ACQ_SHIFT);
-            flips      <= '0;
             prev       <= 1'b0;
             lock_clear <= 1'b0;
             watch      <= 1'b0;
@@ -124,26 +168,25 @@ module seq
             bias_en    <= 1'b1;
             if (lock || start)  tries <= '0;
             else if (auto)      tries <= tries + 1'b1;
-            if (give_up && !start) begin
+            if (b_fail) begin
                 state    <= S_FAIL;
                 mode     <= 1'b0;
                 watch    <= 1'b0;
                 guard    <= 1'b0;
                 cal_fail <= 1'b1;
-            end else if (recal && bypass) begin
+            end else if (b_skip) begin
                 // the calibration skipped: the preset loaded again; guard low for this cycle
-                // re-arms lockdet, set again at the next edge (S_ACQ's blanking)
+                // re-arms lockdet, set again at the next edge (S_ACQ's blanking); the gear back
+                // at ACQ_SHIFT (regear)
                 state      <= S_ACQ;
                 acc_load   <= 1'b1;
                 mode       <= 1'b1;
                 watch      <= 1'b0;
                 guard      <= 1'b0;
                 cal_fail   <= 1'b0;
-                gear       <= GW'(ACQ_SHIFT);
-                flips      <= '0;
                 timer      <= TMW'(ACQ_BLANK);
                 lock_clear <= start;
-            end else if (recal) begin
+            end else if (b_recal) begin
                 state      <= S_BAND;
                 mode       <= 1'b0;
                 watch      <= 1'b0;
@@ -151,8 +194,8 @@ module seq
                 cal_fail   <= 1'b0;
                 bs_start   <= 1'b1;
                 lock_clear <= start;      // a loss of lock keeps lol up until the next lock
-            end else if (bypass && (state == S_BIAS || state == S_SOFT)) begin
-                // start-up bypass: straight to the closed loop with every enable up
+            end else if (b_start) begin
+                // start-up bypass: straight to the closed loop with every enable up (regear)
                 state      <= S_ACQ;
                 ldo_en     <= 1'b1;
                 div_rstb   <= 1'b1;
@@ -160,8 +203,6 @@ module seq
                 mode       <= 1'b1;
                 guard      <= 1'b1;
                 lock_clear <= 1'b1;
-                gear       <= GW'(ACQ_SHIFT);
-                flips      <= '0;
                 timer      <= TMW'(ACQ_BLANK);
             end else begin
                 case (state)
@@ -197,14 +238,12 @@ module seq
                             state    <= S_ACQ;
                             acc_load <= 1'b1;
                             mode     <= 1'b1;
-                            gear     <= GW'(ACQ_SHIFT);
-                            flips    <= '0;
-                            timer    <= TMW'(ACQ_BLANK);
+                            timer    <= TMW'(ACQ_BLANK);   // regear
                         end
                     end
                     // blanking: the load edge and ACQ_BLANK edges after it load the preset (the
                     // timer counts the edges still to load after the next); a reversal counts
-                    // only at an edge that steps (acc_load low)
+                    // only at an edge that steps (acc_load low): gear and flips (acq_count)
                     S_ACQ: begin
                         guard <= 1'b1;        // up from the first edge after the entry
                         if (timer != 0) begin
@@ -213,11 +252,6 @@ module seq
                         end else if (gear == '0) begin
                             state <= S_TRACK;
                             watch <= 1'b1;
-                        end else if (early != prev && !acc_load) begin
-                            if (flips == FW'(ACQ_FLIPS - 1)) begin
-                                gear  <= gear - 1'b1;
-                                flips <= '0;
-                            end else flips <= flips + 1'b1;
                         end
                     end
                     // re-acquisition: a run of equal decisions in tracking; the gear back up
@@ -225,9 +259,7 @@ module seq
                     S_TRACK: if (run_evt) begin
                         state <= S_ACQ;
                         watch <= 1'b0;
-                        gear  <= GW'(ACQ_SHIFT);
-                        flips <= '0;
-                        timer <= '0;
+                        timer <= '0;          // regear
                     end
                     default: ;                    // S_FAIL: held
                 endcase

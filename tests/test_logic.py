@@ -266,6 +266,92 @@ def test_yosys_synthesises_without_latches(tmp_path):
     assert flops > 300, f"only {flops} flip-flops: the design was optimised away"
 
 
+def levels_from_port(netlist: dict, top: str, port: str) -> dict[str, int]:
+    """Cells between an input port and each flip-flop it reaches, in a flattened Yosys JSON
+    netlist of generic cells: the flip-flop's output net (its name) -> the largest number of
+    combinational cells on a path from the port to its D (0: the port drives D). Any cell whose
+    type holds "DFF" is a flip-flop; a loop of combinational cells raises ValueError."""
+    mod = netlist["modules"][top]
+    cells = mod["cells"]
+    names: dict[int, str] = {}
+    for n, net in sorted(mod["netnames"].items(), key=lambda kv: (kv[0].count("."), kv[0])):
+        for i, b in enumerate(net["bits"]):
+            if isinstance(b, int) and b not in names:
+                names[b] = f"{n}[{i}]" if len(net["bits"]) > 1 else n
+    sinks: dict[int, list[tuple[str, str]]] = {}
+    for name, c in cells.items():
+        for pin, bits in c["connections"].items():
+            if c["port_directions"][pin] == "input":
+                for b in bits:
+                    sinks.setdefault(b, []).append((name, pin))
+    memo: dict[int, dict[str, int]] = {}
+    busy: set[int] = set()
+
+    def reach(bit: int) -> dict[str, int]:
+        if bit in memo:
+            return memo[bit]
+        if bit in busy:
+            raise ValueError("a combinational loop")
+        busy.add(bit)
+        out: dict[str, int] = {}
+        for name, pin in sinks.get(bit, []):
+            c = cells[name]
+            if "DFF" in c["type"]:
+                if pin == "D":
+                    q = names.get(c["connections"]["Q"][0], name)
+                    out[q] = max(out.get(q, 0), 0)
+                continue
+            for q, bits in c["connections"].items():
+                if c["port_directions"][q] == "output":
+                    for ob in bits:
+                        for k, v in reach(ob).items():
+                            out[k] = max(out.get(k, -1), v + 1)
+        busy.discard(bit)
+        memo[bit] = out
+        return out
+
+    return reach(mod["ports"][port]["bits"][0])
+
+
+def test_levels_from_port_known():
+    """A port through a NOT and an AND to one flop, straight to another; a loop refused."""
+    def cell(t, **conn):
+        return {"type": t, "connections": {k: [v] for k, v in conn.items()},
+                "port_directions": {k: ("output" if k in ("Y", "Q") else "input") for k in conn}}
+    net = {"modules": {"t": {"ports": {"e": {"bits": [2]}},
+                             "netnames": {"e": {"bits": [2]}, "qa": {"bits": [5]},
+                                          "qb": {"bits": [6]}},
+                             "cells": {"n": cell("$_NOT_", A=2, Y=3),
+                                       "a": cell("$_AND_", A=3, B=6, Y=4),
+                                       "fa": cell("$_DFF_P_", D=4, C=9, Q=5),
+                                       "fb": cell("$_DFF_P_", D=2, C=9, Q=6)}}}}
+    assert levels_from_port(net, "t", "e") == {"qa": 2, "qb": 0}
+    net["modules"]["t"]["cells"]["a"] = cell("$_AND_", A=3, B=4, Y=4)
+    with pytest.raises(ValueError):
+        levels_from_port(net, "t", "e")
+
+
+def test_early_reaches_each_flop_through_one_cell(tmp_path):
+    """`early` (the detector's decision, 2.0 ns after the falling clk edge: 3 ns to the rising
+    edge at 100 MHz, flow/constraint.sdc) is the last select of every register that it feeds:
+    in the flattened generic netlist it reaches each flip-flop's D through at most one cell (the
+    multiplexer), and it reaches the accumulator, seq's gear and flips and lockdet's counts."""
+    assert shutil.which("yosys"), "Yosys is not installed"
+    files = " ".join(rtl_files())
+    out = tmp_path / "net.json"
+    proc = subprocess.run(["yosys", "-q", "-p", f"read_slang {files}; hierarchy -top mdll_ctrl; "
+                           f"synth -flatten -top mdll_ctrl; write_json {out}"],
+                          capture_output=True, text=True, timeout=600, cwd=tmp_path)
+    assert proc.returncode == 0, proc.stdout[-3000:] + proc.stderr
+    import json
+    levels = levels_from_port(json.loads(out.read_text()), "mdll_ctrl", "early")
+    deep = {k: v for k, v in levels.items() if v > 1}
+    assert not deep, f"early reaches these flops through more than one cell: {deep}"
+    for need in ("code[0]", "code[17]", "gear[0]", "u_seq.flips[0]", "u_lockdet.run[0]",
+                 "u_lockdet.n_early[6]"):
+        assert any(k.endswith(need) for k in levels), f"early does not reach {need}"
+
+
 # ------------------------------------------------------------------ unit cases (cocotb)
 
 @pytest.mark.parametrize("top,module", [s for s in bench.SUITES if s[0] != "mdll_ctrl"])
