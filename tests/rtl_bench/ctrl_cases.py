@@ -4,7 +4,11 @@ default tuning table of tandemrail.model (band 15 at level 2: 310 MHz; band 0 at
 936 MHz), so that no band brackets 8 x fref: 36 MHz (288 MHz) and 120 MHz (960 MHz)."""
 from __future__ import annotations
 
+import random
+
 import cocotb
+from cocotb.handle import (HierarchyArrayObject, HierarchyObject, LogicArrayObject, LogicObject,
+                           PackedObject, ValueObjectBase)
 from cocotb.types import LogicArray
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
@@ -25,51 +29,164 @@ LOCK_US = 30.0          # the specification's lock time from reset release
 HOLD_CYCLES = 1500      # cycles the lock must hold after it rises
 
 
+# reset values of mdll_ctrl's outputs (the product's parameters): the DAC at MID_LEVEL, fine 64
+RESET_OUTPUTS = {"dac_t": (1 << PKG["MID_LEVEL"]) - 1, "band": 0, "mode": 0, "ldo_en": 0,
+                 "bias_en": 0, "div_rstb": 0, "lock": 0, "lol": 0, "cal_fail": 0, "reg_rdata": 0,
+                 "fine": 64}
+# the read-write registers' reset values (the register case's table)
+RESET_REGS = {A_CTRL: 0x0002, A_BAND_OVR: 0x0000, A_DAC_OVR: 0x1C00, A_K_OVR: 0x0001,
+              A_PRESET_OVR_LO: 0xC000, A_PRESET_OVR_HI: 0x0001, A_FINE: FINE_RESET}
+REG_INPUTS = ("reg_we", "reg_addr", "reg_wdata")
+
+
+def output_errors(dut, when: str) -> list[str]:
+    """Every output known and at its reset value (RESET_OUTPUTS); the differences as text."""
+    bad = [n for n in OUTPUTS if not known(getattr(dut, n))]
+    if bad:
+        return [f"{when}: unknown {bad}"]
+    got = {n: int(getattr(dut, n).value) for n in RESET_OUTPUTS}
+    return [f"{when}: {n} = {v}, reset value {RESET_OUTPUTS[n]}" for n, v in got.items()
+            if v != RESET_OUTPUTS[n]]
+
+
+def snapshot(handle, out: dict[str, str], prefix: str = "") -> dict[str, str]:
+    """Every signal and constant of the hierarchy below handle (instances and generate blocks
+    searched to the leaves), by its path, as its value's text (a logic value's bits, x and z as
+    such)."""
+    for child in handle:
+        name = f"{prefix}{child._name}"
+        if isinstance(child, (HierarchyObject, HierarchyArrayObject)):
+            snapshot(child, out, name + ".")
+        elif isinstance(child, (LogicObject, LogicArrayObject, PackedObject)):
+            out[name] = str(child.value)
+        elif isinstance(child, ValueObjectBase):
+            out[name] = f"value {child.value}"      # integers, enums, reals: compared only
+    return out
+
+
+def set_inputs(dut, pattern: str, rng: random.Random) -> None:
+    """The register interface, early and div at one pattern: "x", "0", "1" or "random"."""
+    for name in ("early", "div") + REG_INPUTS:
+        sig = getattr(dut, name)
+        n = len(sig)
+        if pattern == "random":
+            sig.value = LogicArray("".join(rng.choice("01") for _ in range(n)))
+        else:
+            sig.value = LogicArray(pattern.upper() * n)
+
+
+RESET_PATTERNS = ("x", "0", "1", "random")
+SNAP_EDGES = (0, 1, 40, 600, 1199)     # edges after the logic's first live one
+
+
+async def reset_run(dut, pattern: str, rng: random.Random, hold_through_live: bool = False):
+    """One reset of mdll_ctrl with its register interface (reg_we, reg_addr, reg_wdata), early and
+    div at `pattern` before rst_n falls, through the reset and through the two edges of the
+    release's synchroniser; the register interface driven idle (0) before the third edge, the
+    first at which the logic is out of reset (with hold_through_live, after it: the old case's
+    timing). Returns (errors, the per-edge records from that edge on without their time, the
+    rw registers read back, snapshots of every signal at SNAP_EDGES, the Loop)."""
+    errors: list[str] = []
+    set_inputs(dut, pattern, rng)
+    await Timer(1, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    errors += output_errors(dut, f"pattern {pattern}: in reset before a clock edge")
+    loop = Loop(dut, 80e6, seed=8)
+    await loop.start(drive_inputs=False, reset_cycles=3, edges_after=3 if hold_through_live else 2)
+    for name in REG_INPUTS:
+        getattr(dut, name).value = 0
+    if not hold_through_live:
+        await RisingEdge(dut.clk)             # the first edge out of reset
+    first = loop.cycle
+    snaps: dict[int, dict[str, str]] = {}
+    for i in range(SNAP_EDGES[-1] + 1):
+        if i in SNAP_EDGES:
+            await ReadOnly()
+            snaps[i] = snapshot(dut, {})
+        await RisingEdge(dut.clk)
+    regs = {a: await loop.read(a) for a in RESET_REGS}
+    loop.stop()
+    recs = [{k: v for k, v in r.items() if k != "t_ps"} for r in loop.trace if r["cycle"] >= first]
+    for r in recs:
+        unknown = sorted(k for k, v in r.items() if v is None)
+        if unknown:
+            errors.append(f"pattern {pattern}, edge {r['cycle'] - first}: unknown {unknown}")
+            break
+    for i, snap in snaps.items():
+        xs = sorted(k for k, v in snap.items()
+                    if not v.startswith("value ") and any(c in v.lower() for c in "xzuw-"))
+        if xs:
+            errors.append(f"pattern {pattern}, edge {i}: {len(xs)} signals not 0 or 1, "
+                          f"e.g. {xs[:4]}")
+            break
+    for a, v in regs.items():
+        if v != RESET_REGS[a]:
+            errors.append(f"pattern {pattern}: register {a:#x} reads {v:#06x} after the start-up, "
+                          f"reset value {RESET_REGS[a]:#06x}")
+    return errors, recs, regs, snaps, loop
+
+
+def run_differences(name: str, a, b) -> list[str]:
+    """Where two reset runs differ: the first record, the register read-back, every snapshot."""
+    (_, recs_a, regs_a, snaps_a, _), (_, recs_b, regs_b, snaps_b, _) = a, b
+    out = []
+    diff = next(((ra, rb) for ra, rb in zip(recs_a, recs_b) if ra != rb), None)
+    if diff is not None or len(recs_a) != len(recs_b):
+        out.append(f"{name}: the per-edge records differ (first {diff})")
+    if regs_a != regs_b:
+        out.append(f"{name}: register read-back {regs_b} against {regs_a}")
+    for i in snaps_a:
+        keys = sorted(k for k in snaps_a[i] if snaps_a[i][k] != snaps_b[i].get(k))
+        if keys:
+            out.append(f"{name}, edge {i}: {len(keys)} signals differ, e.g. "
+                       f"{[(k, snaps_a[i][k], snaps_b[i].get(k)) for k in keys[:3]]}")
+            break
+    return out
+
+
 @cocotb.test()
 async def reset_no_unknowns(dut):
-    """Inputs at x before reset: every output defined as soon as rst_n is low (asynchronous, before
-    any clock edge), through the release, over 1200 cycles of start-up with the plant, and again
-    right after a reset asserted mid-run."""
+    """The reset leaves nothing to chance, read without the simulator's x-optimism (Icarus takes
+    `if (reg_we)` and `case (reg_addr)` at x as not taken, so x inputs alone can hide a write).
+    Four resets, the first from power-up (every flop at x, rst_n falling from x with no clock),
+    each later one asserted in the middle of the run before it: the register interface, early and
+    div at x, all 0, all 1 and seeded random before rst_n falls, through the reset and the two
+    edges of the release's synchroniser, then idle (reg_we 0) before the third edge, the first
+    at which the logic leaves reset (the interface's requirement, docs/logic.md). Each run: every
+    output known and at its reset value while rst_n is low before a clock edge; 1200 edges of
+    start-up with the plant (seed 8) with every recorded signal known; the rw registers read back
+    at their reset values; and the four runs the same edge for edge, in the records and in every
+    signal of the hierarchy at five edges (all 0 or 1), so that no flop keeps a value from before
+    the reset or takes one from the inputs while it lasts. Last, the register interface held at a
+    write (K_OVR = 40) through the third edge lands, so that edge is live and the held inputs
+    above end just before it."""
+    rng = random.Random(20261221)
     errors: list[str] = []
-    for name in ("early", "div", "reg_we", "reg_addr", "reg_wdata", "rst_n"):
-        sig = getattr(dut, name)
-        sig.value = LogicArray("X" * len(sig))
-    await Timer(1, unit="ns")
-    # inputs at x; rst_n falls from x with no clock running
+    runs = {}
+    for pattern in RESET_PATTERNS:
+        runs[pattern] = await reset_run(dut, pattern, rng)
+        errors += runs[pattern][0]
+    for pattern in RESET_PATTERNS[1:]:
+        errors += run_differences(f"x against {pattern}", runs["x"], runs[pattern])
+    n_sig = len(runs["x"][3][0])
+    # the write held through the first live edge takes effect
+    for name, v in (("reg_we", 1), ("reg_addr", A_K_OVR), ("reg_wdata", 0x8000 | 40)):
+        getattr(dut, name).value = v
     dut.rst_n.value = 0
-    await Timer(1, unit="ns")
-    bad = [n for n in OUTPUTS if not known(getattr(dut, n))]
-    if bad:
-        errors.append(f"unknown during reset before any clock edge: {bad}")
-    elif int(dut.fine.value) != 64:
-        errors.append(f"fine {int(dut.fine.value)} in reset, not 64")
     loop = Loop(dut, 80e6, seed=8)
-    await loop.start(drive_inputs=False, reset_cycles=3)    # clock runs, inputs still x
-    # the inputs take defined values only after the release
-    dut.early.value = 0
-    dut.div.value = 0
-    dut.reg_we.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
-    for i in range(1200):
-        await FallingEdge(dut.clk)
-        bad = [n for n in OUTPUTS if not known(getattr(dut, n))]
-        if bad:
-            errors.append(f"cycle {i} after release: unknown {bad}")
-            break
-    dut.rst_n.value = 0
-    await Timer(1, unit="ns")
-    bad = [n for n in OUTPUTS if not known(getattr(dut, n))]
-    if bad:
-        errors.append(f"unknown right after a mid-run reset: {bad}")
-    if int(dut.bias_en.value) or int(dut.ldo_en.value) or int(dut.mode.value) or \
-            int(dut.div_rstb.value) or int(dut.lock.value):
-        errors.append("enables, MODE or lock not low in reset")
-    if therm_level(int(dut.dac_t.value)) != PKG["MID_LEVEL"]:
-        errors.append("the DAC is not at the mid level in reset")
-    if known(dut.fine) and int(dut.fine.value) != 64:
-        errors.append(f"fine {int(dut.fine.value)} after a mid-run reset, not 64")
-    assert not errors, "; ".join(errors)
+    await loop.start(drive_inputs=False, reset_cycles=3, edges_after=3)
+    for name in REG_INPUTS:
+        getattr(dut, name).value = 0
+    k_ovr = await loop.read(A_K_OVR)
+    loop.stop()
+    if k_ovr != 0x8000 | 40:
+        errors.append(f"a write held through the third edge after the release left K_OVR at "
+                      f"{k_ovr:#06x}: that edge is not the first live one")
+    dut._log.info(f"four resets ({', '.join(RESET_PATTERNS)}): {len(runs['x'][1])} edges each, "
+                  f"{n_sig} signals in a snapshot; a write held through the third edge gives "
+                  f"K_OVR {k_ovr:#06x}")
+    assert not errors, "; ".join(errors[:8])
 
 
 def check_calibration(loop: Loop, errors: list[str]) -> tuple[int, float, float]:

@@ -206,10 +206,13 @@ class Loop:
         self.plant.fref_hz = 1e12 / self.period_ps
 
     # ------------------------------------------------------------ start and reset
-    async def start(self, drive_inputs: bool = True, reset_cycles: int = 4) -> None:
+    async def start(self, drive_inputs: bool = True, reset_cycles: int = 4,
+                    edges_after: int = 3) -> None:
         """Start the clock and the plant, hold reset for reset_cycles, release it at a falling
-        edge (the reset is asynchronous; its release is synchronised inside), and return three
-        rising edges later, when the logic is out of reset."""
+        edge (the reset is asynchronous; its release is synchronised inside), and return
+        edges_after rising edges later: at 3 (the default) the logic is out of reset (the
+        release passes two synchronising flops, and the third edge is the first that the logic
+        answers); at 2 just before that edge."""
         dut = self.dut
         await Timer(1, unit="ps")                 # out of a ReadOnly phase
         if drive_inputs:
@@ -227,7 +230,7 @@ class Loop:
         self.t_release_ps = get_sim_time(unit="ps")
         self._tasks = [cocotb.start_soon(self._monitor()), cocotb.start_soon(self._div())]
         # the release passes two synchronising flops: registers answer from the third edge on
-        for _ in range(3):
+        for _ in range(edges_after):
             await RisingEdge(dut.clk)
 
     def stop(self) -> None:
