@@ -28,7 +28,35 @@ band search instead of a frequency-locking loop).
 
 - `early` = 1: the ring's edge came before the reference edge, the ring is fast, the accumulator
   steps down. It comes from the detector's second flip-flop, which resamples on the falling REFCK
-  edge, so it is synchronous to `clk` and is sampled with no synchroniser.
+  edge, so it is synchronous to `clk` and is sampled with no synchroniser. It arrives 2.0 ns after
+  the falling edge (flow/constraint.sdc), 3 ns before the rising edge at 100 MHz, and acc, seq
+  and lockdet take it at the same rising edge, each as the last select of every register it feeds
+  (acc's code, seq's gear and flips, lockdet's run and early counts; seq's and lockdet's `prev`
+  take it as it is): the register's next value for early = 1 and for early = 0 is formed from
+  registers alone and the two are kept apart by `(* keep *)`, so that synthesis leaves one
+  multiplexer after early's fanout. There is no cycle of latency: an early sampled at edge n still
+  changes the code at edge n. Before (the tree of 699edf8) early ran through up to seven cells of
+  the generic netlist and the flow's mapping folded it into the gear's and the accumulator's
+  logic. The flow's own synthesis and placement (`make synth` and `make place` of the stock flow
+  with flow/config.mk, NUM_CORES=1; then OpenSTA or OpenROAD with flow/constraint.sdc, one Liberty
+  at a time, ideal clocks; after placement with its parasitics and the flow's resizing, no clock
+  tree yet), early's worst setup slack in ns:
+
+  | Stage, corner | 699edf8 | a3ee750 |
+  |---|---|---|
+  | synthesis, ss -40 C 1.60 V | -0.49 | +0.13 |
+  | synthesis, ss 100 C 1.60 V | -0.10 | +0.58 |
+  | synthesis, ff -40 C 1.95 V | +2.07 | +2.19 |
+  | placement, ss -40 C 1.60 V | -0.86 (acc's code; seq's gear -0.62) | +0.59 (lockdet's early count; acc +0.66, seq +0.77) |
+  | placement, ss 100 C 1.60 V | -0.33 | +0.81 |
+  | placement, ff -40 C 1.95 V | +1.94 | +2.33 |
+
+  A flop fed straight from the port (`prev`) has +1.85 ns there at ss -40 C: what is left is
+  early's buffers and one gate that the flow's timing repair sizes later. The same logic edge for
+  edge: acc, seq and lockdet of a3ee750 against 699edf8's over 10^6 random cycles in Icarus, no
+  difference (build/exp/equiv; docs/runs/rtl.md), and bench rtl's lines and per-edge log the same.
+  tests/test_logic.py checks the structure (early reaches every flip-flop through at most one
+  cell of Yosys's generic netlist). The routed flow was not run on this tree.
 - `dac_t[13:0]`: thermometer code of the modulator's level (level L turns on T0..T(L-1)).
 - `band[3:0]`: 0 is the fastest band, 15 the slowest. `mode` = 1: realignment on.
 - `fine[6:0]`: the fine current DAC's code (fdac, F6 the MSB), 64 its zero; a larger code raises
@@ -37,6 +65,12 @@ band search instead of a frequency-locking loop).
   released through two clk flops (two div flops for the div domain). In reset every enable, `mode`,
   `div_rstb`, `lock`, `lol`, `cal_fail` and `reg_rdata` are 0, `fine` is 64 and the DAC sits at
   level 7 (with the parameter BYPASS = 1: the preset's nearest level, "Start-up bypass" below).
+  The inputs may be anything while `rst_n` is low and over the two rising edges of the release's
+  synchroniser: the logic is in reset until the third rising edge after `rst_n` rises, which is
+  the first it answers (a write held there lands). From that edge on the register interface must
+  be idle or a real write (`reg_we` 0 or 1, not undefined): bench rtl's reset case shows that
+  nothing of the state before the reset or of the inputs during it survives, with x, 0, 1 and
+  random inputs ("Bench rtl" below).
 
 ## States and timing (reference cycles)
 
@@ -232,7 +266,14 @@ load of the preset and no blanking, the modulator and the fine path running on (
 step and the modulator's input are registered (the step in acc, the modulator's input in
 mdll_ctrl), so an early sampled at edge n changes the code at edge n, the modulator's input at
 n + 1 and the DAC level at n + 2. The fine code changes at the same edge as the modulator's input
-(n + 1), one edge before the DAC level.
+(n + 1), one edge before the DAC level. An edge that loads the accumulator (acc_load: the entry
+from the calibration, a restart with the bypass, and the blanking's edges) puts the loaded code,
+the preset in use, on the modulator's input and the fine path at that same edge (mdll_ctrl's
+`acc_load ? preset : msb`), so the DAC takes it at the next edge; before (the RTL of e5f2a36) the
+first loading edge put the code before the load there, the clamp's level 12
+after a restart on the clamp and the reset code's level 7 at the cold start, for one edge
+(docs/failures/96). tandemrail.model.LoopLogic follows (with code0, its first edge takes dsm_x
+from the preset).
 
 The accumulator's limit check. acc registers the step (K << gear in S_ACQ, K in S_TRACK, as seq's
 state and gear stand before the edge: the step of the next edge) together with the limits moved by
@@ -290,14 +331,22 @@ against FinePath fed with dsm_x, not its effect on the loop.
 - Preset override (PRESET_OVR_LO, PRESET_OVR_HI): with its enable, the accumulator's load in S_ACQ
   (the load edge and the ACQ_BLANK edges of the blanking) takes the 18-bit override in place of the
   trim's preset; the trim still runs and PRESET (0xA) still shows its preset. Write LO, then HI.
+  The override is clamped, not rejected: regs passes it on clamped to the accumulator's range
+  ACC_LO..ACC_HI (32768..196623, DAC levels 2 to 12, the modulator's range), and mdll_ctrl clamps
+  the parameter PRESET_OVR's reset value the same way; the two registers read back the bits
+  written. An override at either end starts the loop on the clamp, which lockdet reports as a loss
+  (docs/failures/98).
 - Start-up bypass (PRESET_OVR_HI.bypass): in S_BIAS or S_SOFT the sequencer goes at once to S_ACQ
   with bias_en, ldo_en, div_rstb and MODE at 1 (skipping the bias wait, the soft start, the band
   search and the gain trim) and loads the preset (the override's when enabled, else the trim's
   reset value, level 7.0); then the same blanking, gear, tracking and lock watch as the product.
   With the bypass set, a start command or an automatic restart also goes straight to S_ACQ and
   loads the preset again (guard falls for that edge, so lockdet reports the next session's loss and
-  CAL_RETRIES still ends in S_FAIL); a re-acquisition on a run loads nothing. Outside the loop (S_BIAS, S_FAIL) the modulator's input is the
-  preset. It is meant with the band and K overrides, as the transistor loop bench runs it.
+  CAL_RETRIES still ends in S_FAIL); a re-acquisition on a run loads nothing. Outside the loop
+  the modulator's input is the preset in S_BIAS and S_FAIL only: a bypass set while a band search
+  or gain trim runs (S_SOFT passes straight to S_ACQ) leaves them at their own levels, 7 and 2 /
+  12 (docs/failures/97). It is meant with the band and K overrides, as the transistor loop bench
+  runs it.
 - Parameters of mdll_ctrl, the reset values of these fields (defaults: the product's reset), so
   that a simulation starts configured with no register write:
 
@@ -375,7 +424,10 @@ raised lol within 300 cycles at 80 MHz (auto restart off) and a -3 % step at 50 
 on); in both the loop re-acquired from its code with no recalibration and locked again 566 and
 317 cycles after the step. A +0.1 % step at 80 MHz was re-acquired and locked again 120 cycles
 (1.50 us) after the step, where the same case on the tree of ea3c6fa recalibrated (S_BAND
-35 cycles after the step) and locked again 10.65 us after it (build/dev/runs/h_relock/before). A
+35 cycles after the step) and locked again 10.65 us after it (build/dev/runs/h_relock/before).
+On the tree of 160e125 (build/rtl11) the +3 % and -3 % steps locked again 571 and 328 cycles
+after the step, and the small step's case steps by +0.2 % (at +0.1 % the loop tracks most starts
+with no loss, "Bench rtl" below): re-acquired, lock again 137 cycles (1.71 us) after it. A
 +15 % step at 80 MHz (beyond band 3's level 12) re-acquired, reached the clamp and recalibrated
 into band 2, where it locked again.
 
@@ -398,7 +450,7 @@ or unused addresses are ignored; unused addresses read 0.
 | 0x8 | TRIM_LO | ro | [11:0] gain trim's count at level 2 |
 | 0x9 | TRIM_HI | ro | [11:0] gain trim's count at level 12 |
 | 0xA | PRESET | ro | [13:0] top 14 bits of the trim's preset |
-| 0xB | PRESET_OVR_LO | rw | [15:0] bits [15:0] of the 18-bit preset override (0xC000) |
+| 0xB | PRESET_OVR_LO | rw | [15:0] bits [15:0] of the 18-bit preset override (0xC000); the override is used clamped to 32768..196623 (levels 2..12), and reads back as written |
 | 0xC | PRESET_OVR_HI | rw | [15] enable (0): the accumulator's load takes the override in place of the trim's preset; [14] bypass (0): the start-up and every recalibration go straight to S_ACQ; [1:0] bits [17:16] of the override (1); reset override 0x1C000, level 7.0 |
 | 0xD | FINE | rw | [15] enable (1), [13:11] s2 (FINE_S2 = 3), [10:8] s1 (FINE_S1 = 3), [7:0] gain (FINE_GAIN = 120); reset 0x9B78 with the package's values; below 65 MHz of reference write 0x9290 (2 / 2 / 144) |
 | 0xE, 0xF | - | - | unused, read 0 |
@@ -417,7 +469,10 @@ $_DFFE_PN0P_, 51 $_DFFE_PN1P_, 236 $_DFF_PN0_, 22 $_DFF_PN1_), no latch, 0 probl
 and 647 flip-flops (351 / 51 / 229 / 16, ystat/main.log there): the 107 new flip-flops are the
 pipeline registers (acc's registered limits, lockdet's span_ok, gaintrim's segment tables, limit
 flags, carry-save rows and partial sums). Icarus (`iverilog -g2012 -Wall`) compiles it with no
-warning. The divider does one compare and subtract a clock, the preset's numerator needs one
+warning. On the tree of a3ee750 (build/exp/ystat_fix4.log) the same command gives 6778 cells and
+754 flip-flops (448 $_DFFE_PN0P_, 50 $_DFFE_PN1P_, 233 $_DFF_PN0_, 23 $_DFF_PN1_), no latch, and
+Icarus no warning: the load edge's, the bypass's and the override's fixes and early's
+last-select form add combinational cells, no flip-flop. The divider does one compare and subtract a clock, the preset's numerator needs one
 16-bit multiply by 10, and the integral step and the modulator's input are registered
 (docs/failures/38-accumulator-and-modulator-in-one-cycle.md).
 
@@ -575,9 +630,8 @@ unchanged here, and the bench prints the negative slack.
 ## Bench rtl (benches/rtl.py)
 
 cocotb 2.1 on Icarus 13 through `cocotb_tools.runner`. System cases on mdll_ctrl (tests/rtl_bench/
-ctrl_cases.py, around the plant): reset with the inputs at x (every output defined as soon as
-rst_n is low, before any clock edge, over 1200 cycles after the release and after a mid-run
-reset), lock at 50 and 80 MHz (band nearest to the target within two counts, the trim counts and K
+ctrl_cases.py, around the plant): reset (four resets with the inputs at x, 0, 1 and random,
+compared edge for edge; below), lock at 50 and 80 MHz (band nearest to the target within two counts, the trim counts and K
 against the plant's table, lock within 30 us, held 1500 cycles with the ring within 200 ppm of
 8 x fref), lock on a table with a third of the default gain, cal_fail and no lock at 36 and
 120 MHz (below band 15 at level 2 and above band 0 at level 12 of the default table) and for a
@@ -699,6 +753,54 @@ at the logged times, early the logged decisions and rst_n released at the third 
 lines of each run (code, level, early, fine code, gear, state) the same as the run's, on commit
 96e9fcf and on f4f08d4 (build/dev/runs/h_logic/redrive, redrive.py and tb_redrive.sv). No flag moved
 a cycle, so the model follows as it was.
+
+Four faults found by reading the logic, each with a case that fails on the RTL of e5f2a36 and
+passes on the tree of 160e125, and the reset case made x-honest (33 cases; `signoff sim
+signoff/mdll.toml rtl --out build/rtl5` on ae03da8, the cases on the old RTL: cases = 33,
+failures = 4; `--out build/rtl11` on 160e125: cases = 33, failures = 0, about 40 s of CPU; every
+run in docs/runs/rtl.md):
+- recal_entry_at_preset (ctrl_cases; 80 MHz, lock, +15 %, the clamp's restart, lock): at each of
+  the two entries into S_ACQ from the trim, every loading edge has dsm_x = the loaded code >> 4
+  and the DAC's next level within 2 levels of it (harness.load_errors), and the fine code is
+  FinePath's. Before: at the cold start's entry the accumulator loaded 70176 (4.28 levels) and
+  dsm_x took 7168 (7.0, the reset code); after: 4386 at that edge, and 8233 (8.04) at the
+  restart's, whose code before the load was the clamp, 196623.
+- bypass_recal_entry_at_preset (bypass_cases): the same for a start command in S_TRACK and the
+  clamp's restart with the bypass (before: 87654 loaded, 5216 on dsm_x, the lock code's).
+- bypass_set_in_calibration (ctrl_cases): the bypass and a 6.0-level override written in S_BAND:
+  the band search at level 7 only, the trim at 2 and 12, band 3 and counts 122 / 142 against the
+  plant's 122.28 / 141.79, S_ACQ loading the override, lock. Before: levels 6 and 7 in the band
+  search, the trim at level 6 alone (counts 130 / 130), cal_fail.
+- preset_override_range (ctrl_cases): with the bypass (auto restart off) the override 0x3FFFF
+  loads 196623 and level 12 on dsm_x, 0x10 loads 32768, 87654 loads itself; the registers read
+  back what was written. Before: 262143 and 16 loaded. tests/test_ctrl_log.py checks the
+  parameter's reset value the same way (PRESET_OVR 250000, 100, 87654).
+- early's timing: tests/test_logic.py's test_early_reaches_each_flop_through_one_cell (Yosys's
+  flattened generic netlist: at most one cell from early to any flip-flop's D); on the RTL of
+  699edf8 it reached lockdet's early count through 7 cells, seq's gear through 7, the
+  accumulator through 4 to 7 ("Signals and polarities" above for the flow's slacks).
+- reset_no_unknowns: four resets (the first from power-up with every flop at x, the others
+  asserted mid-run), the register interface, early and div at x, all 0, all 1 and seeded random
+  before rst_n falls, through the reset and the synchroniser's two edges, then idle before the
+  third edge (the first live one); every output at its reset value while rst_n is low, every
+  recorded signal known over 1200 edges of start-up with the plant, the rw registers at their
+  reset values after it, and the four runs the same edge for edge in the records and in all 445
+  signals of the hierarchy at five edges. A last reset holds a write (K_OVR = 40) through the
+  third edge and reads it back, so that edge is the first live one. The case before held the
+  inputs at x through that third edge and passed because Icarus takes `if (reg_we)` and `case
+  (reg_addr)` at x as not taken: with the same checks and the inputs held through the third edge
+  (build/sweep/oldtiming.py on a3ee750's RTL) the random pattern writes CTRL (auto_restart 0 and a
+  start pulse) and with reg_addr at x reg_rdata reads 0 where address 0 reads 2. The case runs on
+  Icarus alone (no Verilator).
+
+step_small_80mhz steps by +0.2 % instead of +0.1 %. On e5f2a36 its seed (26) gave a longest run
+of exactly 32 equal decisions after the +0.1 % step, the least that lockdet reports; with the load
+edge's fix the trajectory moved and the run was 15, so the case failed on "no run". A development
+sweep (build/sweep/sweep_step.py, seeds 20 to 31 at 80 MHz, on the RTL and LoopLogic of
+2b941f7) gave a run of 32 or more in 4 of 12 starts at +0.1 % (longest runs 14 to 40:
+the loop tracks that step with no loss in most starts) and in 12 of 12 at +0.2 % (51 to 62), so
+the case's re-acquisition is exercised at +0.2 % with margin; its replay matches LoopLogic over
+1224 edges with one re-acquisition.
 
 Not covered by a case: a noiseless detector. With the plant's jitter at 0 and the lock point on a
 whole DAC level (band 11 at 50 MHz on the default table is 400.0 MHz at level 7) the modulator can
