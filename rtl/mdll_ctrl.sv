@@ -16,22 +16,33 @@
 //   fine        the fast fine path: the fine DAC's code from the modulator's input (fine[6:0])
 // Ports as the blocks page gives them; `early` is the detector's decision, resampled by its second
 // flip-flop on the falling REFCK edge, so it is synchronous to clk and needs no synchroniser; `div`
-// is asynchronous (fcount). Reset: rst_n asserts asynchronously and is released synchronously
+// is asynchronous (fcount). early arrives 2.0 ns after the falling edge (flow/constraint.sdc), 3 ns
+// before the rising edge at 100 MHz: acc, seq and lockdet take it at the same edge, each as the
+// last select of every register it feeds (the register's next value for early = 1 and for early =
+// 0 formed from registers alone, the two kept apart by (* keep *) so that synthesis does not fold
+// early back into them): one multiplexer after early's fanout, no cycle of latency. The flow's
+// synthesis and placement (ss -40 C 1.60 V, placement parasitics, ideal clocks) put early's worst
+// setup slack at +0.59 ns against -0.86 ns before (docs/logic.md, "Signals and polarities"). Reset: rst_n asserts asynchronously and is released synchronously
 // through two clk flops (and, for the div domain, two div flops inside fcount).
-// Modulator input: DAC_OVR when enabled; else the accumulator's top 14 bits in S_ACQ and S_TRACK;
-// else, with the start-up bypass, the preset (override) in the states before and after the loop
-// (S_BIAS, S_FAIL); else the calibration's static level (MID_LEVEL, or the gain trim's level in
-// S_TRIM) x 1024.
+// Modulator input: DAC_OVR when enabled; else in S_ACQ and S_TRACK the accumulator's top 14 bits,
+// at an edge that loads the accumulator (acc_load) the loaded code's (the preset in use), so that
+// the load edge does not put the code of the last closed loop (or the reset code) on the DAC and
+// the fine path; else, with the start-up bypass, the preset (override) in the states before and
+// after the loop (S_BIAS, S_FAIL) and in no other (a bypass set while a band search or gain trim
+// runs leaves it to count at its own levels); else the calibration's static level (MID_LEVEL, or
+// the gain trim's level in S_TRIM) x 1024.
 // Accumulator's load (S_ACQ): the preset override's code when enabled, else the trim's preset.
 // Parameters: the reset values of register fields (docs/logic.md, "Register map"), so that a
 // simulation starts configured with no register write (iverilog -P mdll_ctrl.NAME=value); the
 // defaults are the product's reset. With BYPASS = 1 the accumulator and the modulator's input
 // reset to the preset (PRESET_OVR when PRESET_OVR_EN = 1, else level 7.0) and the modulator's
-// level to its nearest level within 2..12, so that the DAC carries the preset from reset on.
+// level to its nearest level within 2..12, so that the DAC carries the preset from reset on; the
+// override is clamped to the accumulator's range (levels 2..12), in the reset values as in regs.
 //   AUTO_RESTART   CTRL.auto_restart (1)
 //   BAND_OVR_EN    BAND_OVR.enable (0)        BAND_OVR    BAND_OVR.band, 0..15 (0)
 //   K_OVR_EN       K_OVR.enable (0)           K_OVR       K_OVR.K, 0..63 (1)
-//   PRESET_OVR_EN  PRESET_OVR_HI.enable (0)   PRESET_OVR  the 18-bit preset override (114688)
+//   PRESET_OVR_EN  PRESET_OVR_HI.enable (0)   PRESET_OVR  the 18-bit preset override (114688),
+//                                             used clamped to ACC_LO..ACC_HI
 //   BYPASS         PRESET_OVR_HI.bypass (0)
 //   FINE_EN        FINE.enable (1)            FINE_S1, FINE_S2, FINE_GAIN  FINE.s1, .s2 (0..7),
 //                                             .gain (0..255) (mdll_pkg's FINE_S1, FINE_S2, FINE_GAIN)
@@ -79,8 +90,11 @@ module mdll_ctrl
     output logic [6:0]  fine
 );
     localparam int GW = $clog2(ACQ_SHIFT + 1);
-    // reset values that follow from the parameters
-    localparam logic [17:0] PRESET_RST = (PRESET_OVR_EN != 0) ? 18'(PRESET_OVR)
+    // reset values that follow from the parameters; the override clamped to the accumulator's
+    // range as regs clamps the register's (PRESET_OVR_CL)
+    localparam int PRESET_OVR_CL = (PRESET_OVR < int'(ACC_LO)) ? int'(ACC_LO)
+                                 : (PRESET_OVR > int'(ACC_HI)) ? int'(ACC_HI) : PRESET_OVR;
+    localparam logic [17:0] PRESET_RST = (PRESET_OVR_EN != 0) ? 18'(PRESET_OVR_CL)
                                                               : 18'(MID_LEVEL * LEVEL_CODES);
     localparam logic [17:0] CODE_RST   = (BYPASS != 0) ? PRESET_RST : 18'(MID_LEVEL * LEVEL_CODES);
     localparam logic [13:0] X_RST      = CODE_RST[17:4];
@@ -149,10 +163,16 @@ module mdll_ctrl
     // modulator's clamp and error-feedback adder do not fit one 10 ns cycle at the slow corner
     // together. Latency: early sampled at edge n changes the code at edge n, the modulator's
     // input at n + 1 and the DAC level at n + 2 (dfilt, in the transistor loop, has no such
-    // register: level at n + 1).
+    // register: level at n + 1); a load of the preset at edge n reaches the modulator's input at
+    // n and the DAC level at n + 1.
     assign preset_use = preset_ovr_en ? preset_ovr : preset;
-    assign dsm_x_d = dac_ovr_en ? dac_ovr : loop_on ? msb
-                   : bypass ? preset_use[17:4] : {cal_level, 10'd0};
+    // at a loading edge the accumulator takes preset_use (acc's din), and dsm_x takes its top bits
+    // at the same edge: msb still holds the code before the load
+    // the preset outside the loop only before it (S_BIAS) and after it (S_FAIL): a bypass written
+    // during a calibration leaves the band search at MID_LEVEL and the trim at its levels
+    assign dsm_x_d = dac_ovr_en ? dac_ovr : loop_on ? (acc_load ? preset_use[17:4] : msb)
+                   : (bypass && (state == S_BIAS || state == S_FAIL)) ? preset_use[17:4]
+                   : {cal_level, 10'd0};
     always_ff @(posedge clk or negedge rst_s_n) begin
         if (!rst_s_n) dsm_x <= X_RST;
         else          dsm_x <= dsm_x_d;
