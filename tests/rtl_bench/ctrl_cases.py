@@ -474,16 +474,62 @@ async def step_reacquire_50mhz(dut):
 
 @cocotb.test()
 async def step_small_80mhz(dut):
+    """80 MHz, auto restart on: a +0.1 % reference step (about 870 codes at K = 14 or 15, some 60
+    cycles at K) is tracked, not recalibrated. It sits at the loop's tracking limit (over seeds
+    20 to 31 its longest run of equal decisions after the step was 14 to 40, and 4 of 12 reached
+    LOL_RUN_CYCLES), so either outcome of a tracked step is right: the loop follows with no run
+    (lock held throughout), or a run re-enters acquisition from the present code and lock comes
+    again within 400 cycles. Either way no state outside S_ACQ and S_TRACK, no load of the
+    preset, the code moving by K << gear at every edge, the lock holding over the last 500
+    cycles with the ring at 8 x the new fref, and every edge's code, DAC level, fine code, gear
+    and state those of tandemrail.model.LoopLogic on the trace's own decisions (bit for bit).
+    step_reacquire_80mhz holds the re-acquisition itself at +0.2 %."""
+    loop = Loop(dut, 80e6, seed=26)
+    await loop.start()
+    errors: list[str] = []
+    at = await lock_then_step(loop, 0.001)
+    k = await loop.read(A_K)
+    await loop.cycles(800)
+    after = [r for r in loop.trace if r["cycle"] >= at]
+    run_errors: list[str] = []
+    reacquisition_errors(after, k, run_errors)
+    ran = any(r["run_evt"] for r in after)
+    errors += [e for e in run_errors if ran or not e.startswith("no run of equal decisions")]
+    if ran:
+        back = relocked(loop, after, errors)
+        if back is not None and back > 400:
+            errors.append(f"lock again {back} cycles after the step, over 400")
+    else:
+        if any(r["lock"] != 1 for r in after):
+            errors.append("no run was reported, yet lock fell after the step")
+        tail = after[-500:]
+        rel = sum(r["f_ring"] for r in tail) / len(tail) / (8 * loop.plant.fref_hz) - 1
+        if abs(rel) > 2e-4:
+            errors.append(f"ring {rel * 1e6:.0f} ppm off 8 x fref after the step")
+    if any(r["lock"] != 1 for r in loop.trace[-500:]):
+        errors.append("the lock did not hold over the last 500 cycles")
+    preset = int(dut.u_gaintrim.preset.value)
+    _, n = replay_errors(loop.trace, errors, preset, k)
+    if n < len(after):
+        errors.append(f"the replay compared only {n} edges")
+    dut._log.info(f"+0.1 % at 80 MHz: K {k}, the longest run of equal decisions after the step "
+                  f"{longest_run([r['early'] for r in after])} (a loss at "
+                  f"{PKG['LOL_RUN_CYCLES']}): " + ("re-acquired" if ran else "tracked with no run"))
+    loop.stop()
+    assert not errors, "; ".join(errors)
+
+
+@cocotb.test()
+async def step_reacquire_80mhz(dut):
     """80 MHz, auto restart on: a +0.2 % reference step (about 1740 codes at K = 14 to 18, some
     100 cycles at K) is tracked, not recalibrated: the run of equal decisions re-enters acquisition
     from the present code (no load of the preset, no state outside S_ACQ and S_TRACK), lock
     comes again within 400 cycles of the step and holds with the ring at 8 x the new fref. From
     the loop's closing through the step, the re-acquisition and the new lock, every edge's code,
     DAC level, fine code, gear and state are those of tandemrail.model.LoopLogic run on the
-    trace's own decisions (bit for bit). A +0.1 % step sits at the loop's tracking limit: over
-    seeds 20 to 31 its longest run of equal decisions was 14 to 40 and only 4 of 12 reached
-    LOL_RUN_CYCLES (the loop tracked the rest with no loss), so the case steps by 0.2 %, where all
-    12 ran 51 to 62 equal decisions and re-acquired."""
+    trace's own decisions (bit for bit). Over seeds 20 to 31 all 12 starts ran 51 to 62 equal
+    decisions after a +0.2 % step and re-acquired (step_small_80mhz holds +0.1 %, where a run
+    may or may not come)."""
     loop = Loop(dut, 80e6, seed=26)
     await loop.start()
     errors: list[str] = []
