@@ -156,5 +156,5 @@ def run(s) -> int:
 
 if __name__ == "__main__":
     from tandemrail import benchcpu  # noqa: E402 (the run's CPU line and record)
-    benchcpu.install("loop")
+    benchcpu.install("loop", nice=0)
     sys.exit(main())

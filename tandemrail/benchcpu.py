@@ -1,6 +1,7 @@
 """The CPU and wall time of a bench's run, and the CI command's summary of them.
 
-Each command bench calls `install(NAME)` first. When its process ends (a normal return or
+Each command bench calls `install(NAME)` first (bench loop with `nice=0`, the others at NICE: see
+`install`). When its process ends (a normal return or
 sys.exit), it prints one progress line (never of the form `name = number`, which signoff reads as a
 figure) and writes cpu.json into its run folder ($SIGNOFF_DIR):
 
@@ -39,8 +40,17 @@ def _usage(who: int) -> float:
     return ru.ru_utime + ru.ru_stime
 
 
-def install(bench: str) -> None:
-    """Register the end-of-run line and record for bench NAME."""
+NICE = 4   # the scheduling niceness of every bench but loop (docs/ci.md): the closed loop's six points
+           # are the CI command's longest chains (one ngspice process each, 40 to 100 minutes),
+           # started first by signoff; at NICE the other benches take the cores that they leave
+           # and so do not stretch the longest chain's wall time (a weight of 423 against 1024)
+
+
+def install(bench: str, nice: int = NICE) -> None:
+    """Register the end-of-run line and record for bench NAME, and run the bench (with the
+    simulators that it starts) at niceness `nice` above the caller's."""
+    if nice:
+        os.nice(nice)
     t0 = time.monotonic()
     child0, self0 = _usage(resource.RUSAGE_CHILDREN), _usage(resource.RUSAGE_SELF)
 

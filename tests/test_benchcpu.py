@@ -77,3 +77,12 @@ def test_install_writes_the_record(tmp_path):
 
 def test_not_a_folder_fails(tmp_path):
     assert benchcpu.main([str(tmp_path / "none")]) == 2
+
+
+@pytest.mark.parametrize("nice, more", [(0, 0), (3, 3)])
+def test_install_sets_the_niceness(tmp_path, nice, more):
+    code = ("import os; from tandemrail import benchcpu; n0 = os.nice(0); "
+            f"benchcpu.install('demo', nice={nice}); print(os.nice(0) - n0)")
+    out = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True,
+                         env={"PATH": "/usr/bin:/bin"}, check=True)
+    assert int(out.stdout.strip()) == more

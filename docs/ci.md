@@ -1,0 +1,21 @@
+# The CI command's time: what it runs, in what order, and its budget
+
+`bash .ci/run` installs what the project uses, then runs `make test`: pytest, then `signoff run`
+whole on signoff/mdll.toml and signoff/xro.toml side by side (Makefile, `signoff`). It ends with
+each bench's CPU (simulators and the bench's own Python), their sum and the whole command's wall
+time, from the cpu.json that every bench leaves in its run folder (tandemrail/benchcpu.py).
+
+## Order and priority
+- signoff starts a configuration's bench runs in the order of the limits file's rows, one job a
+  core (its -j, by default every core), and runs the faults last, after every spec run has ended.
+  The locked limits list the closed loop's rows first and the flow's second, so the loop's six
+  points and the flow start first.
+- Every bench but loop lowers its own scheduling priority (niceness 4, tandemrail/benchcpu.py):
+  the loop's points are the longest chains (one ngspice process each through most of a run), and
+  at equal priority the twelve to twenty processes that share the 8 cores early in the run would
+  give each of them about half a core, stretching the longest chain's wall time by as much. At
+  niceness 4 the other benches take what the loop's processes leave. It changes no figure: each
+  bench's decks and counts are the same.
+- A bench's bound (`minutes` in signoff/mdll.toml and signoff/xro.toml) is at least three times
+  the longest wall time that bench showed in a whole CI command's run, where it has finished in
+  one; it only stops a stuck run.
