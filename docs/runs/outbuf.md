@@ -77,19 +77,23 @@ held, VDD at the corner value -10 and +10 mV) give the buffer's rise delay and s
 | point | buffer | band, K | buffer delay, slope | reference path | supply_dj_ps (tuning path alone) | rj_ps | bw_mhz | lock_us |
 |---|---|---|---|---|---|---|---|---|
 | tt 80 MHz | 107c9f1 | 3, 15 | 386.3 ps, +42.8 ps/V | -10.4 ps/V | 5.632 (6.269) | 2.7096 | 0.4586 | 16.062 |
-| tt 80 MHz | e5f2a36 | see below | | | | | | |
+| tt 80 MHz | e5f2a36 | 3, 15 | 538.8 ps, -46.1 ps/V | +6.6 ps/V | 7.0435 (6.266) | 2.6548 | 0.4709 | 16.112 |
 | ss 50 MHz | 107c9f1 | 7, 22 | 524.9 ps, +72.0 ps/V | -43.9 ps/V | 8.7357 (9.300) | 4.1741 | 0.4732 | 24.84 |
 | ss 50 MHz | e5f2a36 | 7, 22 | 772.4 ps, +290.9 ps/V | -27.3 ps/V | 5.5522 (9.297) | 4.173 | 0.4732 | 24.62 |
 | ff 50 MHz | 107c9f1 | not finished: no operating point in ring_bands (run 5) | | | | | | |
 | ff 50 MHz | e5f2a36 | 15, 43 | 503.2 ps, +68.7 ps/V | -59.1 ps/V | 12.158 (12.330) | 5.2978 | 0.7209 | 23.88 |
 
-The e5f2a36 rows give the figures of docs/runs/model.md run 22 to the digit (ss 50 and ff 50 MHz).
+The e5f2a36 rows give the figures of docs/runs/model.md run 22 to the digit at all three points.
 Every row of the two finished 107c9f1 points is met (supply_jitter at most 25 ps, random_jitter 12
 ps, bandwidth 0.3-0.9 MHz, lock_time 30 us; the stretch rows 8 and 12 ps too). The buffer's slope
 in the ring falls from 290.9 to 72.0 ps/V at ss 50 MHz, but supply_dj_ps rises there from 5.55 to
 8.74 ps: the tuning path alone gives 9.30 ps pp at 0.545 MHz, and the old buffer's delay, which
 grows with VDD, moved OUT against it; the lower slope gives up that cancellation. At tt 80 MHz the
-tuning path alone gives 6.27 ps and the new buffer's +42.8 ps/V takes it to 5.63 ps. Wall time of
+tuning path alone gives 6.27 ps, the old buffer's -46.1 ps/V took it up to 7.04 ps and the new
+buffer's +42.8 ps/V down to 5.63 ps. The new buffer also moved the ring's measured load and gain
+a little (tt 80 MHz: the ring's dI/dV on VDDR 2.418 against 3.037 mS, rj 2.7096 against 2.6548
+ps, bw 0.4586 against 0.4709 MHz), its tap pins' drains swinging differently (lsp by some 1.4 V
+against the DCVS's full 1.8 V on both). Wall time of
 a point 4 to 9 minutes beside 10 to 12 other simulations.
 
 ## Run 4 (2026-12-21): the closed loop's cost with each buffer
