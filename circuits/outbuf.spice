@@ -24,7 +24,9 @@
 *   1.9 +86 / +7 / -109, 2.15 +171 / +261 (tt, ss). 1.9 um has the least worst case of the widths
 *   run in the ring; no width is under 100 ps/V in both decks at every point; stronger loads turn
 *   steeply positive at ss -40 C (docs/failures/72); an AC-coupled input stage was dropped
-*   (docs/failures/71).
+*   (docs/failures/71); a current-mirror level shifter with the output inverter alone cut the
+*   slope to -44 .. +37 ps/V (its own bench) but left bench model's ring deck at ff -40 C
+*   without an operating point (docs/failures/96, docs/runs/outbuf.md).
 * Table rows (tables/, tandemrail/sizing.py): inverters NMOS:PMOS 1:2, delay_inv.csv nfet_01v8
 *   L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at 1.8 V (tphl 81.1, tplh 85.2 ps, vm 0.872 V);
 *   delay_inv_ss.csv 107.0 ps at 1.71 V; delay_inv_ff.csv 67.3 ps at 1.89 V (wp_wn = 3: 83.9 ps at
