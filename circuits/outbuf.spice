@@ -26,7 +26,7 @@
 *   steeply positive at ss -40 C (docs/failures/72); an AC-coupled input stage was dropped
 *   (docs/failures/71); a current-mirror level shifter with the output inverter alone cut the
 *   slope to -44 .. +37 ps/V (its own bench) but left bench model's ring deck at ff -40 C
-*   without an operating point (docs/failures/96, docs/runs/outbuf.md).
+*   without an operating point (docs/failures/100, docs/runs/outbuf.md).
 * Table rows (tables/, tandemrail/sizing.py): inverters NMOS:PMOS 1:2, delay_inv.csv nfet_01v8
 *   L = 0.15 wp_wn = 2: FO4 tpd 83.2 ps at 1.8 V (tphl 81.1, tplh 85.2 ps, vm 0.872 V);
 *   delay_inv_ss.csv 107.0 ps at 1.71 V; delay_inv_ff.csv 67.3 ps at 1.89 V (wp_wn = 3: 83.9 ps at

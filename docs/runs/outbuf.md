@@ -41,7 +41,7 @@ Variants first (development scripts build/obdev/mk.py, mk1.py, mk2.py writing ou
 build/obdev/quick.sh and sweep.sh running the bench on them; build/obdev/diag.py reading the
 inner nodes' crossings): a current-mirror level shifter with one or two inverters after it, the
 mirror's ratio and length, an lvt stack in the diode branch, a weak PMOS lifting the mirror's
-gate. What each read is in docs/failures/96 and circuits/outbuf.spice's header (1.7 fF of wire
+gate. What each read is in docs/failures/100 and circuits/outbuf.spice's header (1.7 fF of wire
 load on lsp and lsn there; the committed 2.0 fF, five terminals a net, moved no slope by more than
 1 ps/V). The committed buffer (107c9f1), `python3 -m tandemrail.outbufbench --corner C --temp T
 --out build/ob/new_CT`, 7.9 to 9.5 s of CPU a point:
@@ -134,6 +134,6 @@ buffer) it converged by source stepping; with a 0.42 / 4 um NMOS from the mirror
 source stepping, but that variant's whole bench (a copy of the tree, build/tree_d6) again stayed
 in ring_bands for over 5 minutes and was stopped; with the mirror at L = 0.3 (W 8 / 14) by true
 gmin stepping, but its own bench reads duty 54.2-57.5 % (build/ob/d1_*). circuits/outbuf.spice
-went back to e5f2a36's netlist (docs/failures/96). Not run: bench model at ss 80, tt 50 and ff 80
+went back to e5f2a36's netlist (docs/failures/100). Not run: bench model at ss 80, tt 50 and ff 80
 MHz with the tried buffer; bench osc, ring, reg and loop with it (bench loop's and osc's first
 decks hold the buffer's lsn and lsp, bench model's and ring's ring decks do not).
