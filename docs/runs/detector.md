@@ -599,3 +599,112 @@ runs' on four samples (the fifth, ss sample 13, is the 1.24 ps bracket above); l
 12.5 ps that the project takes for timing. Other first offsets and
 doublings (1, 2, 3, 4, 8 or 0.5, 1, 2, 4, 8 ps, counted on the CI command's thresholds): none
 saves more than 0.16 steps a sample, and each costs the planted fault one more step.
+
+## The detector biased from NBIAS (a development tree, 2026-12-21): tried, not kept
+
+Not kept: circuits/ still holds the saff of before. The redesign met row detector_offset by 6 fs at ss (4.994 ps against 5 ps, the saff of before 3.388 ps), too little margin for a binding row; the commits named below are of that development tree and are not in this repository's history. docs/failures/101 says why the margin went.
+
+saff as its header (circuits/saff.spice) now describes it: the comparator pfets unchanged (W=20
+L=0.15, the same load on FBP/FBN and on the reference pair), their tails pfet 20/1 m=8 mirrored
+20 : 1 from a diode 8/1 that MNBS, a copy of the bias block's unit mirror (nfet 4/2 m=2, gate
+NBIAS), feeds; mirrors nfet 2/0.3; a MIM capacitor from each tail node to VDD (5 x 5 um in
+343f26c, 7 x 7 um from 8e0e169). The resampler is rsaff (circuits/rsaff.spice): saff's sense
+stage, latch and drivers with Q1/QB1 on its sense inputs (nfet 2/0.15), no comparator and no
+bias. bbpd passes NBIAS to the first flip-flop; mdll and every deck that builds bbpd feed it from
+the bias block. The search, its point (band 7, DAC level 7) and its figure are as in the section
+above. Schematic with estimated wire loads throughout; run folders under build/det1, build/det2
+and build/det3 (not committed). How the sizes were reached, and why the margin is small:
+docs/failures/101.
+
+**The row** (`signoff sim signoff/mdll.toml detector --corner C -j 2 --out build/detN/C` for each
+corner in turn, on a git worktree of the commit named; beside other work on the 8-core machine,
+load 8 to 14; CPU is user + system of the command, `/usr/bin/time`; offset_ps as signoff prints
+it, least to worst and sigma of the magnitudes; the signed mean and sd from the bench's lines):
+
+| tree | corner | offset_ps | signed mean, sd | wall, CPU of the 30 |
+|---|---|---|---|---|
+| 343f26c (5 x 5 um) | tt 27 C | 0.04 to 4.21 ps (sample 26), sigma 1.11: met | -0.39, 1.74 ps | 4:43, 387.7 s |
+| 343f26c | ss 125 C | 0.205 to 4.49 ps (sample 26), sigma 1.21: met | -0.53, 2.10 ps | 3:39, 313.3 s |
+| 343f26c | ff -40 C | 0.082 to 5.432 ps (sample 26), sigma 1.26: missed, 1 of 30 above 5 ps | -1.53, 1.63 ps | 5:11, 516.4 s |
+| 8e0e169 (7 x 7 um) | tt 27 C | 0.034 to 4.206 ps (sample 26), sigma 1.16: met | +0.02, 1.82 ps | 2:52, 330.6 s |
+| 8e0e169 | ss 125 C | 0.068 to 4.994 ps (sample 26), sigma 1.27: met | -0.95, 2.23 ps | 2:38, 307.1 s |
+| 8e0e169 | ff -40 C | 0.024 to 4.905 ps (sample 26), sigma 1.13: met | -0.73, 1.71 ps | 3:15, 379.0 s |
+| before: the CI command's run of 76aed7b | tt / ss / ff | worst 2.295 / 3.388 / 1.892 ps | -0.085, 1.028 / +0.279, 1.521 / -0.320, 0.766 ps | |
+
+With 7 x 7 um the row detector_offset (at most 5 ps in every sample) is met at every corner, with
+far less margin than before: 4.21, 4.99 and 4.91 ps against 2.30, 3.39 and 1.89 ps, and sample 26
+the worst at every corner (with 5 x 5 um it missed at ff). The slower comparators
+(docs/failures/101) answer each pair's shape about its crossing, so the pairs' own mismatch (the
+replica's and the reference path's) weighs more. The ss run of 8e0e169 repeats, in 29 of 30 samples
+to the printed 0.01 ps, a run of the same sizes before the tail nodes' wire loads were recounted
+(3.5 to 3.8 fF; build/det1/mc_s2c7_ss, `signoff sim ... --corner ss -j 1` on a copy of the working
+tree): sample 24 read -0.25 against +0.00 ps.
+
+**Threshold without mismatch** (`python3 benches/detector.py --corner C [--temp T] --level 7
+--circuits DIR`, development mode with signoff's simulator settings, VDDR of the tuning path at DAC
+level 7, which rises when cold; DIR the circuits of a git worktree of 8e0e169, and for the former
+saff the same command in a git worktree of e5f2a36, this branch's base; threshold skew in ps):
+
+| corner, temperature | VDDR (tuning path, level 7) | 8e0e169 | e5f2a36 (former saff) |
+|---|---|---|---|
+| tt 27 C | 1.1544 V | -0.62 | -0.66 |
+| ss 125 C | 1.1253 V | -1.71 | -0.45 |
+| ff -40 C | 1.1579 V | -1.31 | -0.88 |
+| tt -40 C | 1.2321 V | -2.02 | -1.68 |
+| tt 125 C | 1.0540 V | -2.95 | -1.93 |
+| ss -40 C | 1.3125 V | -3.48 | -1.39 |
+| ff 125 C | 0.9937 V | -3.98 | -3.72 |
+
+At the other temperature ends of ss and ff the threshold lies 1.8 and 2.7 ps farther out than at
+their sign-off temperatures (the former saff: 0.9 and 2.8 ps); those ends have no mismatch row,
+and with the row's spread (sd 1.7 to 2.2 ps) a 30-sample run there would likely pass 5 ps in
+some samples: not run. The other bands and VDDR 1.0 to 1.35 V (the table of 'The tail-fed
+variant' above) were not run with this saff.
+
+**The tails' headroom** (operating points of saff alone, all four inputs at 0.50 V, the reference
+pair's crossing at ss -40 C and the highest of either pair at any sign-off point, CK low, the
+bias block in the deck, development header; tail VSD / vdsat in V, tail current):
+
+| corner | tail VSD / vdsat | tail current | comparator pfet VSD / vdsat | MNBS current |
+|---|---|---|---|---|
+| ss 1.71 V -40 C | 0.168 / 0.133 (at 0.43 V, the ring pair's crossing there: 0.230 / 0.133) | 132 uA | 0.565 / 0.119 | 7.45 uA |
+| ss 1.71 V 125 C | 0.410 / 0.219 | 211 uA | 0.232 / 0.208 | 11.15 uA |
+| tt 1.8 V 27 C | 0.397 / 0.180 | 199 uA | 0.386 / 0.164 | 10.68 uA |
+| tt 1.8 V -40 C | 0.295 / 0.142 | 161 uA | 0.525 / 0.127 | 8.83 uA |
+| ff 1.89 V -40 C | 0.428 / 0.155 | 201 uA | 0.473 / 0.137 | 10.94 uA |
+| ff 1.89 V 125 C | 0.620 / 0.256 | 315 uA | 0.155 / 0.259 (triode) | 16.55 uA |
+
+Every tail is saturated at the crossing, ss 1.71 V at both temperature ends included; MNBS runs
+at VDS 0.44 to 0.78 V against a vdsat of 0.10 to 0.21 V (the former MNBS, gate at VDD: 0.38 V
+against 0.93 V at tt, in deep triode, 15.9 uA, 10.3 to 24.2 uA over the corners). At ff 125 C
+the comparator pfets themselves leave saturation at the balanced point (the mirrors' VGS, 1.1 V
+at 157 uA in 2/0.3, sets their drains); the crossing's timing there was not run with mismatch.
+The former tails at the same inputs: tt 0.265 / 0.379 V, ss -40 C 0.108 / 0.304 V, triode at
+every point (before this change, the same script).
+
+**Static current of bbpd** (operating points, bbpd on its own VDD source, CK low and CKB high,
+each pair at rest in its four states at the tuning path's VDDR, the bias block on another source;
+mean of the four states): tt 0.235 mA (0.42 mW), ss 125 C 0.264 mA (0.45 mW), ff -40 C 0.345 mA
+(0.65 mW); ss -40 C 0.146, tt -40 C 0.185, tt 125 C 0.387, ff 125 C 0.586 mA. Before: 1.24 mA at
+tt (2.2 mW; first flip-flop 0.63, resampler 0.61 mA), 0.84 at ss, 1.81 mA at ff (the records
+above). rsaff draws no static current; MNBS takes two unit copies (about 10.7 uA at tt) from the
+bias block's NBIAS.
+
+**The planted fault** (tests/faults/detector_comparator_mirror_narrow.patch, rewritten for the
+new mirror: MNCA4 2 um to 1.34 um at L=0.3), applied with `git apply` to a git worktree of
+0355285: `signoff sim signoff/mdll.toml detector --corner tt --samples 6 -j 2` read +5.60 to
++8.50 ps (samples 1 to 6, all six above 5 ps: the row missed, as it must be; 61.8 s of wall time,
+119.2 s of CPU), and the development bench without mismatch +6.62 ps against -0.62 ps clean. The
+same slip moved the former saff by 18 ps (6 to 4 um); here it moves the threshold by 7.2 ps, so
+at tt a sample of the patched tree can fall under 5 ps, but signoff's fault needs only the row to
+fail, which the six samples already do. The 30-sample fault run and the other corners were not
+run.
+
+**Not run**: the 30-sample row at the other temperature ends; the closed loop (bench loop) and
+bench model with this detector (bench model reads the comparator pfets' gm and current at the
+pairs' crossing from saff's operating point, tandemrail/blockmeas.py detector_pair, which now
+has the bias block in its deck); bench ring on the drawn ring with the new loads (the comparator
+pfets on FBP/FBN are unchanged; rsaff no longer loads Q1/QB1 with comparator gates, which is off
+the ring); the loop deck's Newton statistics (the ring-side devices are the same: comparator A's
+pfets, mirror and tail node, now with a MIM capacitor on ta; the resampler's two comparators,
+which switched at the reference rate, are gone); kickback onto a static pair.
