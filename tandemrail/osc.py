@@ -435,7 +435,8 @@ def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[s
     saves = list(dict.fromkeys(SAVES + [f"v({n})" for n in state]))
     stop = deck.stop_time(t_stop)
     control = ["option method=trap", OPTRAN, "save " + " ".join(saves),
-               f"tran {tmax:.4g} {stop} 0 {tmax:.4g}", f"write {raw} " + " ".join(saves)]
+               f"tran {tmax:.4g} {stop} 0 {tmax:.4g}", loopbench.RUSAGE,
+               f"write {raw} " + " ".join(saves)]
     text = deck.deck(f"osc bench: {tag}, corner {s.corner}",
                      [s.header, s.netlist, s.run_dir / "kitcells.spice", s.run_dir / "parents.spice"],
                      body, control)
@@ -444,9 +445,15 @@ def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[s
     s.say(f"running {tag} ({t_stop * 1e9:.0f} ns)")
     w0 = time.monotonic()
     log, cpu = spice.run_timed(path, s.run_dir, timeout_s=None)
+    try:
+        st = loopbench.sim_stats(log)
+    except loopbench.LoopBenchError as exc:
+        raise OscBenchError(f"{tag}: {exc}") from None
     s.decks.append({"deck": tag, "t_stop_ns": round(t_stop * 1e9, 3), "cpu_s": round(cpu, 1),
-                    "tmax_ps": round(tmax * 1e12, 2), "wall_s": round(time.monotonic() - w0, 1)})
-    s.say(f"{tag}: {cpu:.0f} s of simulator CPU")
+                    "tmax_ps": round(tmax * 1e12, 2), "wall_s": round(time.monotonic() - w0, 1),
+                    **st})
+    s.say(f"{tag}: {cpu:.0f} s of simulator CPU, {st['iterations']} Newton iterations, "
+          f"{st['accepted']} accepted and {st['rejected']} rejected time points")
     if op_fallback(log):
         raise OscBenchError(f"{tag}: the DC operating point did not converge (ngspice fell back "
                             "on its transient operating point, which is not a DC solution)")
