@@ -20,18 +20,25 @@ point's figure; a VDDR that no row names is an error. xro and everything inside 
 $SIGNOFF_NETLIST alone (a netlist that lacks a subcircuit xro uses is an error, never filled from
 circuits/); the loads (bbpd, saff, outbuf) come from circuits/ and the kit cells from the kit.
 
-One deck a point: the ring started from a differential kick (.ic FBP = 0, FBN = VDDR, on xro's
-ports, which the extracted netlist keeps) at a DC operating point that must converge (bench
-loop's bounded fallback, `loopbench.check_op`), RECORD_CYCLES ring periods at the point's length
-estimate, 50 time steps a period of the point's step frequency (trap). The frequency is
+Every deck starts the ring from a differential kick (.ic FBP = 0, FBN = VDDR, on xro's ports,
+which the extracted netlist keeps) at a DC operating point that must converge (bench loop's
+bounded fallback, `loopbench.check_op`), trap, STEPS_PER_CYCLE time steps a period of its step
+rate. First the ring's own rate: a rate deck of RATE_CYCLES periods at the point's guess, its
+rate read over the rising edges after the kick's first one, run again at a slower guess while it
+shows fewer than RATE_PERIODS periods there (`measure_rate`). Then the record, sized from that
+rate alone (`own_point`): RECORD_CYCLES periods at LENGTH_MARGIN of it, STEPS_PER_CYCLE steps a
+period at STEP_MARGIN of it (71 and 62.5 of the ring's own periods), so that a 45 MHz band-15 ring
+and a 1.2 GHz band-0 ring take the same count of periods and of steps a period. The frequency is
 tandemrail.measure.settled_frequency on the differential rising edges of FBP - FBN from
 LEAD_CYCLES on: windows of WINDOW_CYCLES periods (one divider cycle each, so that every window
 holds the same switching of div8 and sel) agreeing within SETTLE_TOL, over at least MIN_CYCLES
 periods. A record that has not settled over MIN_CYCLES is run again, at most RETRIES times: over
-RECORD_CYCLES periods of the rate that it ran at where that is slower than the length estimate
-(with its time step from that rate too), else RETRY_STRETCH times as long. The halves must run
-in antiphase over the measured span (differential swing at least bench osc's SWING_MIN of VDDR
-both ways). Every failure exits non-zero.
+RECORD_CYCLES periods of the rate that it ran at where that is slower than its length rate (with
+its time step from that rate too), else RETRY_STRETCH times as long. The halves must run in
+antiphase over the measured span (differential swing at least bench osc's SWING_MIN of VDDR both
+ways). Every failure exits non-zero. The last progress line gives the point's simulator CPU (the
+sum over its decks, decks.json in the run folder with each deck's Newton iterations and accepted
+and rejected time points).
 
 Development run (not signoff's): --corner C --temp T --point fast|slow [--bare] --run DIR takes the
 models from the kit (tandemrail.spice.write_header, with signoff's simulator settings in a
@@ -47,8 +54,10 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -62,23 +71,31 @@ class Point:
     figure: str
     band: int
     vddr: float
-    f_length: float      # a low estimate of the ring's frequency: the record's length in periods
-    f_step: float        # a high estimate: the time step gives STEPS_PER_CYCLE a period up to it
+    f_length: float      # a deck's length: RECORD_CYCLES (a rate deck: RATE_CYCLES) periods at it
+    f_step: float        # its time step: STEPS_PER_CYCLE a period up to this frequency
 
 
-# The rows' points (xro.limits.toml). The length estimates size the first record: band 0 lies
-# under the schematic's 892 to 1680 MHz (an extracted ring runs at 0.45 to 0.8 of its bare
-# schematic: docs/architecture.md); band 15 ran at 51 to 416 MHz on the schematic, and a ring
-# slower than its estimate is recorded again at its own rate (`retry_plan`). The step estimates
-# lie over the schematic's frequencies; a ring faster than f_step is named in the log (its steps
-# are coarser). docs/runs/ring.md has every point's figure.
+# The rows' points (xro.limits.toml), with the first rate deck's guess of the ring's frequency as
+# both rates: near the middle of the drawn ring's range at that point (band 0 711.68 to 1213.23
+# MHz, band 15 45.39 to 355.80 MHz in the CI command's run of 9e38a91: docs/runs/ring.md), not a
+# bound. A ring faster than the guess shows more periods in that rate deck, one slower is run
+# again at a guess from the edges it showed (`next_guess`); the record itself is sized from the
+# ring's measured rate alone (`own_point`). docs/runs/ring.md has every point's figure.
 POINTS = {
-    "fast": Point("f_fast_mhz", band=0, vddr=1.35, f_length=600e6, f_step=1.8e9),
-    "slow": Point("f_slow_mhz", band=15, vddr=1.0, f_length=250e6, f_step=0.5e9),
+    "fast": Point("f_fast_mhz", band=0, vddr=1.35, f_length=0.9e9, f_step=0.9e9),
+    "slow": Point("f_slow_mhz", band=15, vddr=1.0, f_length=200e6, f_step=200e6),
 }
 F_REF = osc.F_REF          # REF at 50 MHz, as in bench osc (the MDLL's 50 to 80 MHz range)
 STEPS_PER_CYCLE = 50       # time steps a ring period (trap: 50 a period for a frequency reading)
-RECORD_CYCLES = 64         # the record: ring periods at the point's length estimate
+RECORD_CYCLES = 64         # the record: this many periods at LENGTH_MARGIN of the ring's rate
+LENGTH_MARGIN = 0.9        # the record's length rate and time-step rate against the ring's rate
+STEP_MARGIN = 1.25         # measured in the rate deck: 71 of its periods at 62.5 steps each
+RATE_CYCLES = 10           # a rate deck: this many periods at its guess, from the kick ...
+RATE_PERIODS = 4           # ... the ring's rate over at least this many periods after its first
+                           # rising edge (the kick's)
+RATE_LOW = 0.8             # a rate deck that showed too few periods is run again at this
+                           # fraction of the rate its edges gave ...
+RATE_TRIES = 4             # ... at most this many rate decks a point
 LEAD_CYCLES = 4            # the kick's first periods are left out of the settle check
 WINDOW_CYCLES = 8          # one divider cycle a window
 SETTLE_TOL = 1e-3          # the settled windows agree within 0.1 % of their mean
@@ -193,8 +210,13 @@ def body_lines(vdd: float, p: Point) -> list[str]:
 
 
 def record_span(p: Point, stretch: float = 1.0) -> float:
-    """The record's length (s): RECORD_CYCLES periods at the point's length estimate."""
+    """The record's length (s): RECORD_CYCLES periods at the point's length rate."""
     return stretch * RECORD_CYCLES / p.f_length
+
+
+def rate_span(p: Point) -> float:
+    """A rate deck's length (s): RATE_CYCLES periods at its guess."""
+    return RATE_CYCLES / p.f_length
 
 
 def time_step(p: Point) -> float:
@@ -205,7 +227,7 @@ def time_step(p: Point) -> float:
 
 def reading(t, vp, vn, vddr, p: Point) -> dict:
     """The point's settled frequency from one record: measure.settled_frequency on the rising
-    edges of vp - vn (bench loop's hysteresis) from LEAD_CYCLES periods at the length estimate
+    edges of vp - vn (bench loop's hysteresis) from LEAD_CYCLES periods at the length rate
     on, windows of WINDOW_CYCLES, within SETTLE_TOL, at least MIN_WINDOWS settled; and the
     halves' antiphase over the settled span (osc.differential at least osc.SWING_MIN). Returns
     {"f_hz", "t_settled", "n_cycles", "windows_hz", "swing", "vddr"}; MeasureError when the record
@@ -280,30 +302,83 @@ def ring_rate(t, vp, vn) -> float | None:
     return float((e.size - 1) / (e[-1] - e[0])) if e.size >= 2 else None
 
 
+def rate_of(edges) -> float | None:
+    """A rate deck's reading: the ring's rate (Hz) over its rising edges after the first (the
+    kick's), or None when those span fewer than RATE_PERIODS periods."""
+    e = np.asarray(edges, dtype=float)[1:]
+    if e.size < RATE_PERIODS + 1:
+        return None
+    return float((e.size - 1) / (e[-1] - e[0]))
+
+
+def next_guess(p: Point, edges) -> Point:
+    """The next rate deck's point after one (sized by p) that showed too few periods: RATE_LOW
+    of the rate over all its edges where it showed two or more, which then holds some
+    RATE_CYCLES / RATE_LOW periods; with fewer, a guess that stretches the deck to RATE_CYCLES
+    times its length (the ring made at most one period in it). Always slower than p."""
+    e = np.asarray(edges, dtype=float)
+    g = p.f_length / RATE_CYCLES
+    if e.size >= 2:
+        g = max(g, RATE_LOW * (e.size - 1) / (e[-1] - e[0]))
+    g = min(g, RATE_LOW * p.f_length)
+    return replace(p, f_length=g, f_step=g)
+
+
+def own_point(p: Point, f_rate: float) -> Point:
+    """The record's point from the ring's measured rate f_rate (Hz): RECORD_CYCLES periods at
+    LENGTH_MARGIN of it (71 of the ring's periods), STEPS_PER_CYCLE steps a period at STEP_MARGIN
+    of it (62.5 a period of the ring)."""
+    if not (math.isfinite(f_rate) and f_rate > 0):
+        raise RingBenchError(f"{f_rate!r} is no ring rate")
+    return replace(p, f_length=LENGTH_MARGIN * f_rate, f_step=STEP_MARGIN * f_rate)
+
+
+def measure_rate(s: Setup, p: Point) -> float:
+    """The ring's rate (Hz) from rate decks: the kick, RATE_CYCLES periods at the point's guess,
+    STEPS_PER_CYCLE steps a period of it, run again at a slower guess (`next_guess`) while it
+    shows fewer than RATE_PERIODS periods after its first edge, at most RATE_TRIES decks."""
+    q = p
+    for k in range(RATE_TRIES):
+        t, v = _transient(s, f"ring_b{p.band}_rate{k}", q, rate_span(q))
+        e = measure.crossings_diff(t, v["v(fbp)"], v["v(fbn)"], 0.0, "rise",
+                                   hysteresis=loopbench.EDGE_HYST)
+        f = rate_of(e)
+        if f is not None:
+            s.say(f"ring_b{p.band}_rate{k}: the ring runs at {f / 1e6:.2f} MHz over "
+                  f"{e.size - 2} periods")
+            return f
+        q = next_guess(q, e)
+        s.say(f"ring_b{p.band}_rate{k}: {e.size} rising edges, too few: run again at a guess "
+              f"of {q.f_length / 1e6:.1f} MHz")
+    raise RingBenchError(f"band {p.band} at VDDR {p.vddr:g} V: {RATE_TRIES} rate decks showed "
+                         f"fewer than {RATE_PERIODS} ring periods after the first edge")
+
+
 def retry_point(p: Point, f_seen: float | None) -> Point:
-    """The point for a record run again: its length estimate and step taken from the rate that
-    the record before ran at (f_seen, Hz) where that is lower (a length under the estimate's
-    count of periods, a time step finer than STEPS_PER_CYCLE needs), else unchanged."""
-    if f_seen is None or not (math.isfinite(f_seen) and f_seen > 0):
+    """The point for a record run again: where the record before held fewer than RECORD_CYCLES
+    periods (its ring's rate f_seen, Hz, under its length rate), its length rate LENGTH_MARGIN of
+    f_seen and its step rate at most STEP_MARGIN of it; else unchanged."""
+    if f_seen is None or not (math.isfinite(f_seen) and f_seen > 0) or f_seen >= p.f_length:
         return p
-    return Point(p.figure, p.band, p.vddr, f_length=min(p.f_length, 0.9 * f_seen),
-                 f_step=min(p.f_step, 1.25 * f_seen))
+    return replace(p, f_length=LENGTH_MARGIN * f_seen, f_step=min(p.f_step, STEP_MARGIN * f_seen))
 
 
 def retry_plan(p: Point, stretch: float, f_seen: float | None) -> tuple[Point, float]:
-    """The next record's point and stretch: a ring slower than the length estimate gets a record
-    of RECORD_CYCLES periods at its own rate (`retry_point`), one that ran as estimated and has
-    not settled a record RETRY_STRETCH times as long."""
+    """The next record's point and stretch: a ring slower than the record's length rate gets a
+    record of RECORD_CYCLES periods at its own rate (`retry_point`), one that ran as sized and
+    has not settled a record RETRY_STRETCH times as long."""
     q = retry_point(p, f_seen)
     return (q, stretch) if q.f_length < p.f_length else (q, stretch * RETRY_STRETCH)
 
 
 def run_point(s: Setup, p: Point) -> dict:
-    """One point: the deck, run again while it has not settled (`retry_plan`: at the rate that
-    the record before ran at, or longer). Returns the reading with "cpu_s" (every deck's
+    """One point: the ring's rate (`measure_rate`), then the record sized from it, run again
+    while it has not settled (`retry_plan`: at the rate that the record before ran at, or
+    longer). Returns the reading with "cpu_s" (every deck's
     simulator CPU) and "decks"."""
     prepare(s)
-    stretch, q = 1.0, p
+    f_rate = measure_rate(s, p)
+    stretch, q = 1.0, own_point(p, f_rate)
     for k in range(RETRIES + 1):
         tag = f"ring_b{p.band}" + (f"_retry{k}" if k else "")
         t, v = _transient(s, tag, q, record_span(q, stretch))
@@ -319,7 +394,7 @@ def run_point(s: Setup, p: Point) -> dict:
                   f"periods of {q.f_length / 1e6:.1f} MHz, steps for {q.f_step / 1e6:.1f} MHz")
     i_ma = -measure.window_mean(t, v["i(vddr_src)"], r["t_settled"], float(t[-1])) * 1e3
     if r["f_hz"] > q.f_step:
-        s.say(f"the ring ran at {r['f_hz'] / 1e6:.1f} MHz, above the step estimate of "
+        s.say(f"the ring ran at {r['f_hz'] / 1e6:.1f} MHz, above the step rate of "
               f"{q.f_step / 1e6:.0f} MHz: fewer than {STEPS_PER_CYCLE} steps a period")
     cpu = loopbench.run_cpu_s(s.decks)
     s.say(f"{s.corner} {s.temp:g} C, band {p.band}, VDDR {p.vddr:g} V: {r['f_hz'] / 1e6:.2f} MHz "

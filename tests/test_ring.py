@@ -179,11 +179,99 @@ def test_reading_refuses_a_drift():
 def test_record_and_step_are_counts():
     for p in bench.POINTS.values():
         assert bench.record_span(p) * p.f_length == pytest.approx(bench.RECORD_CYCLES)
+        assert bench.rate_span(p) * p.f_length == pytest.approx(bench.RATE_CYCLES)
         assert bench.time_step(p) * p.f_step == pytest.approx(1 / bench.STEPS_PER_CYCLE)
 
 
+def test_own_point_counts_the_rings_own_periods():
+    # a 45 MHz ring and a 1.2 GHz one: the same 71.1 periods and 62.5 steps a period of their own
+    for f in (45e6, 1.2e9):
+        q = bench.own_point(bench.POINTS["slow"], f)
+        assert (q.figure, q.band, q.vddr) == ("f_slow_mhz", 15, 1.0)
+        assert q.f_length == pytest.approx(0.9 * f) and q.f_step == pytest.approx(1.25 * f)
+        assert bench.record_span(q) * f == pytest.approx(64 / 0.9)
+        assert 1 / (bench.time_step(q) * f) == pytest.approx(62.5)
+    for bad in (0.0, -1e6, float("nan"), float("inf")):
+        with pytest.raises(bench.RingBenchError):
+            bench.own_point(bench.POINTS["fast"], bad)
+
+
+def test_rate_of_skips_the_kicks_edge():
+    # the kick's edge at 0.3 ns, then a 500 MHz ring from 1 ns: 500 MHz exactly, not the mean
+    # over all edges (which would read 5 / 9.7 ns = 515 MHz)
+    edges = np.concatenate([[0.3e-9], 1e-9 + 2e-9 * np.arange(5)])
+    assert bench.rate_of(edges) == pytest.approx(500e6, rel=1e-12)
+    assert bench.rate_of(edges[:-1]) is None           # 3 periods after the kick's edge: too few
+    assert bench.rate_of([]) is None
+
+
+def test_next_guess_slows_down():
+    p = bench.POINTS["slow"]                                # 200 MHz guess, a 50 ns deck
+    # three edges of a 50 MHz ring: 0.8 of its rate
+    q = bench.next_guess(p, [5e-9, 25e-9, 45e-9])
+    assert q.f_length == pytest.approx(40e6) and q.f_step == pytest.approx(40e6)
+    assert (q.figure, q.band, q.vddr) == (p.figure, p.band, p.vddr)
+    # one edge or none: a deck RATE_CYCLES times as long
+    for e in ([], [30e-9]):
+        q = bench.next_guess(p, e)
+        assert bench.rate_span(q) == pytest.approx(bench.RATE_CYCLES * bench.rate_span(p))
+    # edges that give a rate near the guess still slow it by RATE_LOW at least
+    q = bench.next_guess(p, 1e-9 + 5e-9 * np.arange(4))
+    assert q.f_length == pytest.approx(0.8 * p.f_length)
+
+
+def _fake_transient(f_ring, calls, vddr=1.0):
+    """A stand-in for bench._transient: a ring at f_ring (Hz) for any length, its calls kept."""
+    def run(s, tag, p, t_stop):
+        calls.append((tag, p, t_stop))
+        t = np.arange(0.0, t_stop, 1.0 / (f_ring * 64))
+        ph = 2 * np.pi * f_ring * t - np.pi / 2            # the kick: FBP low, FBN high at t = 0
+        v = {"v(fbp)": vddr / 2 * (1 + np.sin(ph)), "v(fbn)": vddr / 2 * (1 - np.sin(ph)),
+             "v(vddr)": np.full_like(t, vddr), "i(vddr_src)": np.full_like(t, -2e-4)}
+        return t, v
+    return run
+
+
+def _setup(tmp_path):
+    return bench.Setup(header=tmp_path / "h", netlist=tmp_path / "n", run_dir=tmp_path,
+                       corner="ss", vdd=1.71, temp=-40.0)
+
+
+def test_measure_rate_follows_a_slow_ring(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(bench, "_transient", _fake_transient(45e6, calls))
+    f = bench.measure_rate(_setup(tmp_path), bench.POINTS["slow"])
+    assert f == pytest.approx(45e6, rel=1e-3)
+    assert [c[0] for c in calls] == ["ring_b15_rate0", "ring_b15_rate1"]
+    assert calls[0][2] == pytest.approx(10 / 200e6)       # 10 periods at the 200 MHz guess
+    assert calls[1][1].f_length < 45e6                     # then slower than the ring
+
+
+def test_measure_rate_refuses_a_dead_ring(monkeypatch, tmp_path):
+    def dead(s, tag, p, t_stop):
+        t = np.linspace(0.0, t_stop, 200)
+        return t, {"v(fbp)": np.zeros_like(t), "v(fbn)": np.ones_like(t)}
+    monkeypatch.setattr(bench, "_transient", dead)
+    with pytest.raises(bench.RingBenchError, match="rate decks"):
+        bench.measure_rate(_setup(tmp_path), bench.POINTS["fast"])
+
+
+def test_run_point_sizes_the_record_from_the_rate(monkeypatch, tmp_path):
+    for f_ring, point in ((45e6, "slow"), (1.2e9, "fast")):
+        calls = []
+        monkeypatch.setattr(bench, "_transient", _fake_transient(f_ring, calls))
+        monkeypatch.setattr(bench, "prepare", lambda s: None)
+        r = bench.run_point(_setup(tmp_path), bench.POINTS[point])
+        assert r["f_hz"] == pytest.approx(f_ring, rel=1e-4)
+        tag, q, t_stop = calls[-1]
+        assert tag == f"ring_b{bench.POINTS[point].band}"
+        assert t_stop * f_ring == pytest.approx(64 / 0.9, rel=2e-3)
+        assert 1 / (bench.time_step(q) * f_ring) == pytest.approx(62.5, rel=2e-3)
+        assert r["i_vddr_ma"] == pytest.approx(0.2)
+
+
 def test_retry_point_follows_a_slower_ring():
-    p = bench.POINTS["slow"]                       # estimates 250 MHz length, 500 MHz step
+    p = bench.POINTS["slow"]                       # 200 MHz length and step rates
     q = bench.retry_point(p, 50e6)
     assert (q.figure, q.band, q.vddr) == (p.figure, p.band, p.vddr)
     assert q.f_length == pytest.approx(45e6) and q.f_step == pytest.approx(62.5e6)
