@@ -27,7 +27,7 @@ rate. First the ring's own rate: a rate deck of RATE_CYCLES periods at the point
 rate read over the rising edges after the kick's first one, run again at a slower guess while it
 shows fewer than RATE_PERIODS periods there (`measure_rate`). Then the record, sized from that
 rate alone (`own_point`): RECORD_CYCLES periods at LENGTH_MARGIN of it, STEPS_PER_CYCLE steps a
-period at STEP_MARGIN of it (71 and 62.5 of the ring's own periods), so that a 45 MHz band-15 ring
+period at STEP_MARGIN of it (71 and 80 of the ring's own periods), so that a 45 MHz band-15 ring
 and a 1.2 GHz band-0 ring take the same count of periods and of steps a period. The frequency is
 tandemrail.measure.settled_frequency on the differential rising edges of FBP - FBN from
 LEAD_CYCLES on: windows of WINDOW_CYCLES periods (one divider cycle each, so that every window
@@ -89,7 +89,12 @@ F_REF = osc.F_REF          # REF at 50 MHz, as in bench osc (the MDLL's 50 to 80
 STEPS_PER_CYCLE = 50       # time steps a ring period (trap: 50 a period for a frequency reading)
 RECORD_CYCLES = 64         # the record: this many periods at LENGTH_MARGIN of the ring's rate
 LENGTH_MARGIN = 0.9        # the record's length rate and time-step rate against the ring's rate
-STEP_MARGIN = 1.25         # measured in the rate deck: 71 of its periods at 62.5 steps each
+STEP_MARGIN = 1.6          # measured in the rate deck: 71 of its periods at 80 steps each.
+                           # Trap reads the ring slower at a coarser step, about 9 / N^2 of its
+                           # frequency at N steps a period (band 0 at tt: 911.98 and 1035.33 MHz
+                           # at 62.5 steps against 913.21 and 1036.54 at the CI record's 99 and
+                           # 87, docs/runs/ring.md); that record took 62 to 144 steps a period,
+                           # and 80 keeps every figure within about 0.09 % of its own
 RATE_CYCLES = 10           # a rate deck: this many periods at its guess, from the kick ...
 RATE_PERIODS = 4           # ... the ring's rate over at least this many periods after its first
                            # rising edge (the kick's)
@@ -312,22 +317,26 @@ def rate_of(edges) -> float | None:
 
 
 def next_guess(p: Point, edges) -> Point:
-    """The next rate deck's point after one (sized by p) that showed too few periods: RATE_LOW
-    of the rate over all its edges where it showed two or more, which then holds some
-    RATE_CYCLES / RATE_LOW periods; with fewer, a guess that stretches the deck to RATE_CYCLES
-    times its length (the ring made at most one period in it). Always slower than p."""
+    """The next rate deck's point after one (sized by p) that showed too few periods. Where it
+    showed two edges or more, their mean rate f: STEPS_PER_CYCLE steps a period of f and a
+    length of (RATE_PERIODS + 2) / RATE_LOW periods of f (7.5), which holds RATE_PERIODS periods
+    after the first edge even where f was RATE_LOW too high. With fewer edges (the ring made at
+    most one period), a deck RATE_CYCLES times as long at a step that rate gives. Always longer
+    than p's deck."""
     e = np.asarray(edges, dtype=float)
-    g = p.f_length / RATE_CYCLES
+    span = rate_span(p)
     if e.size >= 2:
-        g = max(g, RATE_LOW * (e.size - 1) / (e[-1] - e[0]))
-    g = min(g, RATE_LOW * p.f_length)
+        f = (e.size - 1) / (e[-1] - e[0])
+        span = max(2 * span, (RATE_PERIODS + 2) / (RATE_LOW * f))
+        return replace(p, f_length=RATE_CYCLES / span, f_step=f)
+    g = p.f_length / RATE_CYCLES
     return replace(p, f_length=g, f_step=g)
 
 
 def own_point(p: Point, f_rate: float) -> Point:
     """The record's point from the ring's measured rate f_rate (Hz): RECORD_CYCLES periods at
     LENGTH_MARGIN of it (71 of the ring's periods), STEPS_PER_CYCLE steps a period at STEP_MARGIN
-    of it (62.5 a period of the ring)."""
+    of it (80 a period of the ring)."""
     if not (math.isfinite(f_rate) and f_rate > 0):
         raise RingBenchError(f"{f_rate!r} is no ring rate")
     return replace(p, f_length=LENGTH_MARGIN * f_rate, f_step=STEP_MARGIN * f_rate)

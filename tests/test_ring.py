@@ -184,13 +184,13 @@ def test_record_and_step_are_counts():
 
 
 def test_own_point_counts_the_rings_own_periods():
-    # a 45 MHz ring and a 1.2 GHz one: the same 71.1 periods and 62.5 steps a period of their own
+    # a 45 MHz ring and a 1.2 GHz one: the same 71.1 periods and 80 steps a period of their own
     for f in (45e6, 1.2e9):
         q = bench.own_point(bench.POINTS["slow"], f)
         assert (q.figure, q.band, q.vddr) == ("f_slow_mhz", 15, 1.0)
-        assert q.f_length == pytest.approx(0.9 * f) and q.f_step == pytest.approx(1.25 * f)
+        assert q.f_length == pytest.approx(0.9 * f) and q.f_step == pytest.approx(1.6 * f)
         assert bench.record_span(q) * f == pytest.approx(64 / 0.9)
-        assert 1 / (bench.time_step(q) * f) == pytest.approx(62.5)
+        assert 1 / (bench.time_step(q) * f) == pytest.approx(80)
     for bad in (0.0, -1e6, float("nan"), float("inf")):
         with pytest.raises(bench.RingBenchError):
             bench.own_point(bench.POINTS["fast"], bad)
@@ -207,17 +207,19 @@ def test_rate_of_skips_the_kicks_edge():
 
 def test_next_guess_slows_down():
     p = bench.POINTS["slow"]                                # 200 MHz guess, a 50 ns deck
-    # three edges of a 50 MHz ring: 0.8 of its rate
+    # three edges of a 50 MHz ring: 7.5 of its periods (150 ns), 50 steps a period of it
     q = bench.next_guess(p, [5e-9, 25e-9, 45e-9])
-    assert q.f_length == pytest.approx(40e6) and q.f_step == pytest.approx(40e6)
+    assert bench.rate_span(q) == pytest.approx(150e-9)
+    assert bench.time_step(q) == pytest.approx(1 / (50 * 50e6))
     assert (q.figure, q.band, q.vddr) == (p.figure, p.band, p.vddr)
     # one edge or none: a deck RATE_CYCLES times as long
     for e in ([], [30e-9]):
         q = bench.next_guess(p, e)
         assert bench.rate_span(q) == pytest.approx(bench.RATE_CYCLES * bench.rate_span(p))
-    # edges that give a rate near the guess still slow it by RATE_LOW at least
+        assert bench.time_step(q) == pytest.approx(bench.RATE_CYCLES * bench.time_step(p))
+    # edges of a ring near the guess: the deck still twice as long
     q = bench.next_guess(p, 1e-9 + 5e-9 * np.arange(4))
-    assert q.f_length == pytest.approx(0.8 * p.f_length)
+    assert bench.rate_span(q) == pytest.approx(2 * bench.rate_span(p))
 
 
 def _fake_transient(f_ring, calls, vddr=1.0):
@@ -244,7 +246,7 @@ def test_measure_rate_follows_a_slow_ring(monkeypatch, tmp_path):
     assert f == pytest.approx(45e6, rel=1e-3)
     assert [c[0] for c in calls] == ["ring_b15_rate0", "ring_b15_rate1"]
     assert calls[0][2] == pytest.approx(10 / 200e6)       # 10 periods at the 200 MHz guess
-    assert calls[1][1].f_length < 45e6                     # then slower than the ring
+    assert calls[1][2] * 45e6 >= bench.RATE_PERIODS + 2   # then long enough for the ring
 
 
 def test_measure_rate_refuses_a_dead_ring(monkeypatch, tmp_path):
@@ -266,7 +268,7 @@ def test_run_point_sizes_the_record_from_the_rate(monkeypatch, tmp_path):
         tag, q, t_stop = calls[-1]
         assert tag == f"ring_b{bench.POINTS[point].band}"
         assert t_stop * f_ring == pytest.approx(64 / 0.9, rel=2e-3)
-        assert 1 / (bench.time_step(q) * f_ring) == pytest.approx(62.5, rel=2e-3)
+        assert 1 / (bench.time_step(q) * f_ring) == pytest.approx(80, rel=2e-3)
         assert r["i_vddr_ma"] == pytest.approx(0.2)
 
 
@@ -274,7 +276,7 @@ def test_retry_point_follows_a_slower_ring():
     p = bench.POINTS["slow"]                       # 200 MHz length and step rates
     q = bench.retry_point(p, 50e6)
     assert (q.figure, q.band, q.vddr) == (p.figure, p.band, p.vddr)
-    assert q.f_length == pytest.approx(45e6) and q.f_step == pytest.approx(62.5e6)
+    assert q.f_length == pytest.approx(45e6) and q.f_step == pytest.approx(80e6)
     assert bench.retry_point(p, 2e9) == p          # a faster ring keeps the estimates
     assert bench.retry_point(p, None) == p
     t, vp, vn, _ = _ring(200e6, 101e-9)
