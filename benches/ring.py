@@ -357,8 +357,8 @@ def measure_rate(s: Setup, p: Point) -> float:
                   f"{e.size - 2} periods")
             return f
         q = next_guess(q, e)
-        s.say(f"ring_b{p.band}_rate{k}: {e.size} rising edges, too few: run again at a guess "
-              f"of {q.f_length / 1e6:.1f} MHz")
+        s.say(f"ring_b{p.band}_rate{k}: {e.size} rising edges, too few: run again over "
+              f"{rate_span(q) * 1e9:.0f} ns at steps for {q.f_step / 1e6:.1f} MHz")
     raise RingBenchError(f"band {p.band} at VDDR {p.vddr:g} V: {RATE_TRIES} rate decks showed "
                          f"fewer than {RATE_PERIODS} ring periods after the first edge")
 
