@@ -7,7 +7,7 @@ figures, from before xro was drawn; the last three the drawn cell's, one a floor
 and eb480fa missed ring_fast at five and three of six points, the third floorplan (9e38a91,
 '2026-12-21, the third floorplan') meets both rows at every point.
 
-Bench: benches/ring.py. One deck a point: xro alone, MODE = 0, RSTB high, the band held, VDDR from a
+Bench: benches/ring.py. One deck a point (from 3ef8bd9 a rate deck or two first, below): xro alone, MODE = 0, RSTB high, the band held, VDDR from a
 bench source through 1 ohm, VDD and the kit cells' rail from the corner's supply through 1 ohm, REF
 at 50 MHz from an ideal pulse through sky130_fd_sc_hd__clkbuf_2; xro loaded as circuits/mdll.spice
 connects it: outbuf on the d3 tap (TAPP/TAPN) into 0.3 pF, bbpd (two saff) on FBP/FBN, the reference
@@ -15,9 +15,13 @@ pair RFP/RFN and REFCK/REFCKB, DIV into a clkbuf_4. The ring starts from a diffe
 the ports FBP/FBN) at a DC operating point that must converge. The frequency is
 tandemrail.measure.settled_frequency on the rising crossings of FBP - FBN: windows of 8 periods (one
 divider cycle) agreeing within 0.1 %, at least 3 windows (24 periods) settled; the halves must run
-in antiphase (differential swing at least 0.6 of VDDR both ways). Time step: 50 steps a period of
-1.8 GHz (band 0) or 0.5 GHz (band 15); a record of 64 periods of 600 / 250 MHz, run again over 64
-periods of its own rate when the ring ran slower than that (ss -40 C band 15, about 51 MHz).
+in antiphase (differential swing at least 0.6 of VDDR both ways). Time step and length:
+through e5f2a36, 50 steps a period of 1.8 GHz (band 0) or 0.5 GHz (band 15) and a record of 64 periods of 600 / 250 MHz, run again over 64 periods of its own rate when the
+ring ran slower than that; from 3ef8bd9 the ring's rate first (a rate deck of 10 periods at a
+guess of 0.9 GHz or 200 MHz, run again at the rate its edges gave while it shows fewer than 4
+periods after the kick's edge), then the record sized from that rate alone: 64 periods at 0.9 of
+it (71 of the ring's own), 50 steps a period at 1.6 of it (80 a period of the ring's own) (the last
+section, '2026-12-21, the record sized from the ring's own rate').
 
 ## Commands and sources
 
@@ -267,3 +271,77 @@ points 596 s (tt -40 C) and 746 s (ss -40 C), inside the earlier runs' 182 to 28
 The ss -40 C band-0 record settled only from 49.4 ns (12.0 ns in the earlier
 working tree, 7.5 to 42 ns at the other points): its eight-period windows spread over 711.11 to
 712.35 MHz (0.17 %), about the bench's 0.1 % tolerance, window to window and not drifting.
+
+## 2026-12-21, the record sized from the ring's own rate (3ef8bd9), extracted
+
+The bench of e5f2a36 stepped every point for the fastest ring (50 steps a period of 1.8 GHz at band
+0, of 0.5 GHz at band 15) and ran a record of 64 periods of a fixed estimate (600 / 250 MHz): the
+cold band-15 points (tt and ss -40 C, 95 and 45 MHz) ran a first record of 256 ns at 40 ps that
+held 11 to 24 periods and did not settle, then a second one at their own rate, and every band-0
+point ran 76 to 130 of its periods at 74 to 126 steps each. 3ef8bd9 measures the ring's rate
+first (a rate deck of 10 periods at a guess of 0.9 GHz or 200 MHz from the kick, run again over
+7.5 periods of the rate its edges gave while it shows fewer than 4 periods after the kick's edge)
+and sizes the record from that rate alone: 64 periods at 0.9 of it (71 of the ring's own periods),
+50 steps a period at 1.6 of it (80 of the ring's own). The windows (8 periods, 0.1 %, at least 3),
+MIN_CYCLES (20), the lead, the retries, the corners, levels and rows are as before.
+
+Commands, on 3ef8bd9 (`make layout` first; signoff extracts the cell itself, capacitance only),
+one point each, at most two at a time on the 8-core development machine with 7 to 13 other jobs
+on it (load average 10 to 14): `signoff sim signoff/xro.toml ring --corner C --at temp=T --at
+vddr=V -j 1 --out build/ring2/C_T_V` (C tt, ss, ff; T -40, 125; V 1.35 for f_fast_mhz, 1.0 for
+f_slow_mhz; each command also reports the other row as not measured and exits 1, as above). Source:
+**extracted layout** (layout/xro.py as 9e38a91, 233.2 x 126.5 um). CPU: the bench's simulator CPU
+(the sum of its decks' own rusage, its last progress line), and in brackets user + system of the
+whole command (/usr/bin/time: signoff's extraction, Python and ngspice).
+
+| point | figure (MHz) | the CI record (9e38a91) | change | reading | decks (simulated / step: CPU, accepted / rejected points, Newton iterations) | CPU (command) |
+|---|---|---|---|---|---|---|
+| tt -40 C, 1.35 V | f_fast_mhz = 912.80 | 913.21 | -0.045 % | 64 periods from 7.8 ns; 1.3488 V, 1.231 mA, 1.06 | rate 11 ns / 22.2 ps: 24 s, 536 / 24, 2,508; record 78 ns / 13.7 ps: 143 s, 5,830 / 136, 23,577 | 167 s (174 s) |
+| tt -40 C, 1.0 V | f_slow_mhz = 94.86 | 94.84 | +0.021 % | 64 periods from 74.2 ns; 0.9997 V, 0.287 mA, 1.03 | rate 50 ns / 100 ps: 32 s, 621 / 90, 3,550; rate 100 ns / 212 ps: 64 s, 979 / 361, 8,168; record 750 ns / 132 ps: 294 s, 7,931 / 1,740, 52,857 | 390 s (398 s) |
+| tt 125 C, 1.35 V | f_fast_mhz = 1036.12 | 1036.54 | -0.041 % | 64 periods from 6.9 ns; 1.3485 V, 1.534 mA, 1.05 | rate 11 ns / 22.2 ps: 16 s, 536 / 22, 2,272; record 69 ns / 12.1 ps: 76 s, 5,741 / 0, 21,474 | 93 s (100 s) |
+| tt 125 C, 1.0 V | f_slow_mhz = 262.62 | 262.70 | -0.030 % | 64 periods from 26.8 ns; 0.9993 V, 0.660 mA, 1.02 | rate 50 ns / 100 ps: 16 s, 687 / 168, 3,804; record 272 ns / 47.7 ps: 97 s, 6,280 / 431, 27,049 | 112 s (118 s) |
+| ss -40 C, 1.35 V | f_fast_mhz = 711.13 | 711.68 | -0.077 % | 56 periods from 21.3 ns; 1.3490 V, 0.973 mA, 1.05 | rate 11 ns / 22.2 ps: 17 s, 530 / 21, 2,354; record 100 ns / 17.6 ps: 156 s, 5,862 / 136, 23,806 | 173 s (181 s) |
+| ss -40 C, 1.0 V | f_slow_mhz = 45.39 | 45.39 | 0.000 % | 64 periods from 142.8 ns; 0.9998 V, 0.205 mA, 1.02 | rate 50 ns / 100 ps: 12 s, 562 / 32, 2,403; rate 241 ns / 644 ps: 48 s, 1,661 / 615, 12,379; record 1567 ns / 275 ps: 390 s, 11,085 / 3,559, 78,856 | 449 s (456 s) |
+| ss 125 C, 1.35 V | f_fast_mhz = 858.57 | 859.22 | -0.076 % | 64 periods from 8.4 ns; 1.3487 V, 1.271 mA, 1.05 | rate 11 ns / 22.2 ps: 18 s, 531 / 14, 2,180; record 83 ns / 14.6 ps: 116 s, 5,752 / 0, 21,640 | 133 s (142 s) |
+| ss 125 C, 1.0 V | f_slow_mhz = 185.94 | 186.06 | -0.064 % | 64 periods from 37.9 ns; 0.9995 V, 0.535 mA, 1.02 | rate 50 ns / 100 ps: 13 s, 640 / 103, 3,215; record 383 ns / 67.3 ps: 162 s, 6,453 / 528, 28,599 | 175 s (182 s) |
+| ff -40 C, 1.35 V | f_fast_mhz = 1116.77 | 1117.06 | -0.026 % | 64 periods from 6.4 ns; 1.3485 V, 1.502 mA, 1.06 | rate 11 ns / 22.2 ps: 18 s, 560 / 54, 2,773; record 64 ns / 11.2 ps: 84 s, 5,828 / 112, 23,424 | 102 s (109 s) |
+| ff -40 C, 1.0 V | f_slow_mhz = 172.99 | 173.07 | -0.046 % | 64 periods from 40.7 ns; 0.9996 V, 0.408 mA, 1.03 | rate 50 ns / 100 ps: 51 s, 817 / 222, 8,292; record 411 ns / 72.3 ps: 310 s, 7,638 / 1,275, 62,768 | 360 s (368 s) |
+| ff 125 C, 1.35 V | f_fast_mhz = 1213.14 | 1213.23 | -0.007 % | 64 periods from 5.9 ns; 1.3482 V, 1.811 mA, 1.04 | rate 11 ns / 22.2 ps: 13 s, 537 / 25, 2,323; record 59 ns / 10.4 ps: 95 s, 5,744 / 0, 21,101 | 108 s (114 s) |
+| ff 125 C, 1.0 V | f_slow_mhz = 355.92 | 355.80 | +0.034 % | 64 periods from 19.8 ns; 0.9992 V, 0.805 mA, 1.02 | rate 50 ns / 100 ps: 24 s, 771 / 248, 4,627; record 201 ns / 35.3 ps: 104 s, 6,202 / 483, 26,221 | 128 s (135 s) |
+
+Figures: all twelve within -0.077 to +0.034 % of the CI record (band 0 -0.007 to -0.077 %, band 15
+-0.064 to +0.034 %), inside the bench's own 0.1 % window agreement; ss -40 C band 15 reads the
+record's 45.39 MHz again (80 steps a period against its retry's 62.5). Both rows are met as
+before (ring_fast least 711.13 MHz, at least 640; ring_slow most 355.92 MHz, at most 400); the
+halves ran in antiphase at every point (swing 1.02 to 1.06 of VDDR).
+
+The step's bias: trap reads a ring slower at a coarser step, about 9 / N^2 of its frequency at N
+steps a period. At 62.5 steps (5d149a4, run folder build/ring1_tt, the same command at tt -40 and
+125 C: 1.25 of the rate) band 0 read 911.98 and 1035.33 MHz (-0.135 and -0.117 % against the
+record's 99 and 87 steps a period) and tt 125 C band 15 262.44 MHz (-0.099 %, against 95 steps);
+the CI record took 62 to 144 steps a period (its cold retries 62.5), so 3ef8bd9 takes 80, which
+puts each point within about 0.09 % of it.
+
+CPU: 2390 s (39.8 CPU-minutes) of simulator CPU for the twelve points (2477 s for the commands),
+against 4161 s (69.4) in the record's twelve runs and 3765 s (62.8) in its `signoff run -j 3`,
+both on a machine about as loaded. Per point: band 0 93 to 173 s (the record 261 to 321 s), the
+cold band-15 points 390 s (tt -40 C, 689 s) and 449 s (ss -40 C, 852 s), tt and ff 125 C band 15
+112 and 128 s (212 and 250 s). What load does not move, the counts: a band-0 record now holds
+5,741 to 5,862 accepted points where the old 107 ns record at 11.1 ps held at least 9,630 (the
+bound alone), plus a rate deck of 530 to 560. One point costs more than before, ff -40 C band 15
+(360 s against 245 s), and ss 125 C band 15 about as much (175 against 194 s): their rings (173
+and 186 MHz) the old 256 ns record held for 44 and 48 periods (40 measured), the new one for 71
+(64 measured); a band-15 period at ff -40 C costs some 880 Newton iterations, the VDD-side loads'
+edges (known traps: 6 to 10 iterations an edge there). tt 125 C band 15, run alone on the old
+bench (e5f2a36, build/ring0, 106 s: 6,910 accepted and 428 rejected points, 28,520 iterations,
+262.70 MHz, the record's figure) against the new (112 s, 30,853 iterations with its rate deck):
+even. The gain is the band-0 points (a step from their own rate, 80 steps a period where 74 to
+126 were taken) and the cold band-15 points (no first record that cannot settle).
+
+Not run: the bare schematic and the schematic with wire loads (the rows judge the extracted
+layout; the development form of the bench is unchanged but for the sizing); `signoff run
+signoff/xro.toml` whole on this tree; a record of 64 of the ring's own periods rather than 71
+(LENGTH_MARGIN 1.0: the rate decks read the ring 0.00 to 0.53 % under its figure, ss -40 C band
+15 45.39 against 45.39 MHz, ff 125 C band 15 354.04 against 355.92), which would save some 10 %
+more; a first band-15 guess under 200 MHz, or 3 periods after the kick's edge instead of 4, would
+spare tt -40 C its second rate deck (64 s).
