@@ -98,8 +98,8 @@ STEP_MARGIN = 1.6          # measured in the rate deck: 71 of its periods at 80 
 RATE_CYCLES = 10           # a rate deck: this many periods at its guess, from the kick ...
 RATE_PERIODS = 4           # ... the ring's rate over at least this many periods after its first
                            # rising edge (the kick's)
-RATE_LOW = 0.8             # a rate deck that showed too few periods is run again at this
-                           # fraction of the rate its edges gave ...
+RATE_LOW = 0.8             # a rate deck that showed too few periods is run again over
+                           # (RATE_PERIODS + 2) / RATE_LOW periods of the rate its edges gave ...
 RATE_TRIES = 4             # ... at most this many rate decks a point
 LEAD_CYCLES = 4            # the kick's first periods are left out of the settle check
 WINDOW_CYCLES = 8          # one divider cycle a window
