@@ -52,13 +52,12 @@ At most MAX_DECKS (3) ngspice processes run at once, one thread each:
 
 Every deck takes the same time step bound (STEPS_PER_CYCLE at F_STEP), bounds ngspice's fallback
 for an operating point that does not converge (OPTRAN: 50 steps instead of the default 10 us) and
-fails when the fallback was used; a deck that continues a running ring tries CONTINUE_OP's
-stepping first and runs again with the default where that fell back. A run is 7 decks where
-nothing needs continuing, 1.23 to 1.48 us of simulated time (1.57 in the one chain before), and
-its wall time is that of the start, one settle deck and one level deck (docs/runs/osc.md runs 50
-to 62). Each deck's record (curves.json "decks") and progress line give its simulator CPU,
-Newton iterations and accepted and rejected time points; the run's last progress line its total
-simulator CPU (docs/runs/osc.md runs 63 to 66: where that CPU goes).
+fails when the fallback was used. A run is 7 decks where nothing needs continuing, 1.23 to 1.48
+us of simulated time (1.57 in the one chain before), and its wall time is that of the start, one
+settle deck and one level deck (docs/runs/osc.md runs 50 to 62). Each deck's record (curves.json
+"decks") and progress line give its simulator CPU, Newton iterations and accepted and rejected time
+points, the run's last progress line its total simulator CPU (docs/runs/osc.md runs 63 to 66:
+where a point's CPU goes).
 
 Figures (the limits file's definitions): f_lo, f_mid, f_hi are the settled frequencies at levels 2,
 7 and 12; f_low_mhz is the least f_lo, f_high_mhz the greatest f_hi, overlap_min_pct the least,
@@ -432,37 +431,15 @@ def op_fallback(log_text: str) -> bool:
     return OPTRAN_NOTE in log_text
 
 
-# A deck that continues a running ring (its preset held by .ic: bench loop's state_nodes, some
-# 140 nodes) finds its operating point with CONTINUE_OP: ngspice's spice3 gmin stepping of 10
-# steps, then source stepping, in place of its default dynamic then true gmin stepping. From the
-# start's end at ff -40 C (band 0: the banks' inner nets held at -0.41 to +0.71 V) the default took
-# 2986 Newton iterations and 81.7 s of CPU for the deck to its first time point, CONTINUE_OP 808
-# and 23.5 s (osc_l2 of docs/runs/osc.md run 63, run 65), every node within 0.24 mV but the
-# detector's, whose flip-flops the default left at their metastable point and source stepping
-# latched: its reference clock's first edge (2 ns) sets them either way, and a continuing deck is
-# read from LEAD_S (20 ns). The symmetric start keeps the default (its state depends on which DC
-# solution the stepping falls into, docs/failures/75). Where CONTINUE_OP ends in ngspice's
-# transient fallback the deck runs again with the default, and fails only if that falls back too.
-CONTINUE_OP = "option gminsteps=10"
-
-
-def transient_control(raw: Path, saves: list[str], tmax: float, stop: str,
-                      continuing: bool) -> list[str]:
-    """A transient deck's .control lines: trap, OPTRAN (and CONTINUE_OP for a deck that
-    continues a running ring), the saves, the transient at the step bound tmax to stop, the
-    simulator's statistics (loopbench.RUSAGE) and the raw file."""
-    return (["option method=trap", OPTRAN] + ([CONTINUE_OP] if continuing else [])
-            + ["save " + " ".join(saves), f"tran {tmax:.4g} {stop} 0 {tmax:.4g}", loopbench.RUSAGE,
-               f"write {raw} " + " ".join(saves)])
-
-
 def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[str],
-               steps: int = STEPS_PER_CYCLE, continuing: bool = True) -> tuple[np.ndarray, dict]:
+               steps: int = STEPS_PER_CYCLE) -> tuple[np.ndarray, dict]:
     tmax = 1.0 / (F_STEP * steps)
     raw = s.run_dir / f"{tag}.raw"
     saves = list(dict.fromkeys(SAVES + [f"v({n})" for n in state]))
     stop = deck.stop_time(t_stop)
-    control = transient_control(raw, saves, tmax, stop, continuing)
+    control = ["option method=trap", OPTRAN, "save " + " ".join(saves),
+               f"tran {tmax:.4g} {stop} 0 {tmax:.4g}", loopbench.RUSAGE,
+               f"write {raw} " + " ".join(saves)]
     text = deck.deck(f"osc bench: {tag}, corner {s.corner}",
                      [s.header, s.netlist, s.run_dir / "kitcells.spice", s.run_dir / "parents.spice"],
                      body, control)
@@ -481,10 +458,6 @@ def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[s
     s.say(f"{tag}: {cpu:.0f} s of simulator CPU, {st['iterations']} Newton iterations, "
           f"{st['accepted']} accepted and {st['rejected']} rejected time points")
     if op_fallback(log):
-        if continuing:
-            s.say(f"{tag}: the operating point by spice3 gmin and source stepping fell back on "
-                  "ngspice's transient operating point: run again with its default stepping")
-            return _transient(s, f"{tag}_op", body, t_stop, state, steps, continuing=False)
         raise OscBenchError(f"{tag}: the DC operating point did not converge (ngspice fell back "
                             "on its transient operating point, which is not a DC solution)")
     return rawfile.read(raw, saves, t_stop=float(stop))
@@ -578,7 +551,7 @@ def settle(s: Setup, tag: str, level: int, band: int, preset: dict | None,
         body = level_body(s, level, [(0.0, band)], cur, tuning if start and first else None)
         if start and first:
             body += latch_ic(s)
-        t, v = _transient(s, name, body, span, state, continuing=cur is not None)
+        t, v = _transient(s, name, body, span, state)
         total += span
         if start and first:
             swing = differential(t, v["v(xmdll.fbp)"], v["v(xmdll.fbn)"], v["v(xmdll.vddr)"],

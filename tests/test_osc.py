@@ -606,47 +606,31 @@ def test_run_timed_charges_the_deck_its_own_cpu(tmp_path):
         spice.run_timed(bad, tmp_path, timeout_s=60)
 
 
-def test_transient_control_orders_the_continuing_operating_point():
-    saves = ["v(xmdll.fbp)", "v(xmdll.fbn)"]
-    start = osc.transient_control("r.raw", saves, 40e-12, "2e-07", continuing=False)
-    cont = osc.transient_control("r.raw", saves, 40e-12, "2e-07", continuing=True)
-    assert osc.CONTINUE_OP not in start and "gminsteps" not in " ".join(start)
-    assert cont == start[:2] + [osc.CONTINUE_OP] + start[2:]
-    assert cont[1] == osc.OPTRAN and cont[2] == "option gminsteps=10"
-    assert start[-3:] == ["tran 4e-11 2e-07 0 4e-11", osc.loopbench.RUSAGE,
-                          "write r.raw v(xmdll.fbp) v(xmdll.fbn)"]
-
-
-def _stats_log(fallback: bool) -> str:
-    return ((osc.OPTRAN_NOTE + "\n" if fallback else "") + "Transient iterations = 100\n"
-            "Accepted timepoints = 40\nRejected timepoints = 2\nTransient analysis time = 1.5\n")
-
-
-def test_continuing_deck_falls_back_on_the_default_stepping(tmp_path, monkeypatch):
-    runs = []
+def test_transient_records_the_simulators_counts(tmp_path, monkeypatch):
+    log = ("Transient iterations = 86286\nAccepted timepoints = 9324\nRejected timepoints = 1935\n"
+           "Transient analysis time = 639.6\n")
+    decks = []
 
     def run_timed(path, cwd, timeout_s=None):
-        text = path.read_text()
-        runs.append((path.name, osc.CONTINUE_OP in text))
-        return _stats_log(fallback=osc.CONTINUE_OP in text), 3.0
+        decks.append(path.read_text())
+        return log, 367.5
 
     monkeypatch.setattr(osc.spice, "run_timed", run_timed)
     monkeypatch.setattr(osc.rawfile, "read", lambda raw, saves, t_stop: ("t", raw.name))
     s = osc.Setup(header=tmp_path / "h", netlist=tmp_path / "n", run_dir=tmp_path, corner="ff",
                   vdd=1.89, temp=-40.0)
-    out = osc._transient(s, "osc_l2", ["r1 a 0 1"], 100e-9, [])
-    # CONTINUE_OP fell back: the deck ran again with ngspice's default stepping, and that is read
-    assert runs == [("osc_l2.sp", True), ("osc_l2_op.sp", False)]
-    assert out == ("t", "osc_l2_op.raw")
-    assert [d["deck"] for d in s.decks] == ["osc_l2", "osc_l2_op"]
-    assert s.decks[0]["iterations"] == 100 and s.decks[0]["rejected"] == 2
-    # the start (not continuing) has no second try: its fallback fails the run
-    runs.clear()
-    monkeypatch.setattr(osc.spice, "run_timed",
-                        lambda path, cwd, timeout_s=None: (_stats_log(True), 3.0))
-    with pytest.raises(osc.OscBenchError, match="did not converge"):
-        osc._transient(s, "osc_start", ["r1 a 0 1"], 100e-9, [], continuing=False)
-    # a log without the simulator's statistics fails too
-    monkeypatch.setattr(osc.spice, "run_timed", lambda path, cwd, timeout_s=None: ("", 3.0))
+    assert osc._transient(s, "osc_l2", ["r1 a 0 1"], 271.471e-9, []) == ("t", "osc_l2.raw")
+    assert osc.loopbench.RUSAGE in decks[0]            # the deck asks ngspice for its counts
+    d = s.decks[0]
+    assert (d["deck"], d["iterations"], d["accepted"], d["rejected"]) == ("osc_l2", 86286, 9324,
+                                                                          1935)
+    assert d["cpu_s"] == 367.5 and d["t_stop_ns"] == 271.471 and d["tmax_ps"] == 40.0
+    assert "86286 Newton iterations, 9324 accepted and 1935 rejected" in s.log[-1]
+    # a log without the counts (a deck without rusage, or two analyses) fails the run
+    monkeypatch.setattr(osc.spice, "run_timed", lambda path, cwd, timeout_s=None: ("", 1.0))
     with pytest.raises(osc.OscBenchError, match="rusage"):
         osc._transient(s, "osc_l7", ["r1 a 0 1"], 100e-9, [])
+    monkeypatch.setattr(osc.spice, "run_timed",
+                        lambda path, cwd, timeout_s=None: (log + log, 1.0))
+    with pytest.raises(osc.OscBenchError, match="not one"):
+        osc._transient(s, "osc_l12", ["r1 a 0 1"], 100e-9, [])
