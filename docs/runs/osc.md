@@ -199,3 +199,93 @@ the start and the level-2 deck did before (run 62: some 1,250 Newton iterations 
 the same deck continuing a level deck, 351 against 325 s), and a .nodeset of every other node at the
 start's end (folder nsx: the start run again with all 434 node voltages saved) left that operating
 point at 2,798 iterations.
+
+## 2026-12-21: where a point's CPU goes (ff 1.89 V -40 C), and the continuing decks' operating point
+
+Runs 63 to 66, all at ff 1.89 V -40 C (the longest point), the transistor schematic with junction
+areas and estimated wire loads (signoff/mdll.toml). "sim" is `signoff sim signoff/mdll.toml osc
+--corner ff --at temp=-40 -j 1 --out FOLDER` with its three ngspice processes held to two cores
+(`taskset -c 4,5`), the 8-core development machine carrying 7 to 13 other jobs (load average 5 to
+14); CPU is user + system of the whole command (/usr/bin/time) and, per deck, the bench's own
+record (spice.run_timed: the process's own rusage), with ngspice's counts (`rusage`: Newton
+iterations, accepted and rejected time points, which load does not move). Run folders build/osc1,
+build/itl, build/optest and build/osc2 of the worktree (not committed).
+
+Run 63: sim on 679b641 (the bench of e5f2a36 with each deck's ngspice counts recorded, nothing
+else changed): f_low_mhz 358.05, f_high_mhz 963.48, overlap_min_pct 105.09 (bands 4 and 3), runs 52
+and 60 to the last digit; no deck continued, no band measured again; 1547 s of CPU (1544 s in the
+seven decks), 20.6 minutes of wall time. Per deck ("OP": ngspice's analysis time outside the
+transient, wall-clock, so about twice its CPU with two processes sharing a core; "bound": the
+stop time over the 40 ps step bound, the points that the bound alone sets):
+
+| deck | simulated | CPU | iterations | accepted | rejected | bound | OP (wall) | its operating point |
+|---|---|---|---|---|---|---|---|---|
+| osc_dc | 13 x 3 operating points | 19 s | - | - | - | - | - | Newton |
+| osc_start | 200 ns | 190 s | 67,874 | 7,431 | 1,979 | 5,000 | 24 s | dynamic gmin failed, true gmin |
+| osc_settle_l7 (from the start's end) | 140 ns | 173 s | 40,686 | 4,502 | 789 | 3,500 | 57 s | dynamic gmin failed, true gmin |
+| osc_settle_l12 (from the start's end) | 140 ns | 222 s | 55,266 | 5,625 | 2,005 | 3,500 | 58 s | dynamic gmin failed, true gmin |
+| osc_l7 (from its settle deck) | 243 ns | 282 s | 79,111 | 8,462 | 1,896 | 6,079 | 20 s | dynamic gmin |
+| osc_l12 (from its settle deck) | 233 ns | 291 s | 78,724 | 8,458 | 2,133 | 5,837 | 22 s | dynamic gmin |
+| osc_l2 (from the start's end) | 271 ns | 368 s | 86,286 | 9,324 | 1,935 | 6,787 | 142 s | dynamic gmin failed, true gmin |
+
+Where it goes: (1) time points: the 40 ps bound sets 67 to 78 % of each deck's accepted points,
+the ring's and the reference's edges the rest, and 15 to 36 % more are rejected (7.2 to 9.1 Newton
+iterations an accepted point); (2) the operating points of the three decks that continue the
+start's end: about 75 s of CPU for osc_l2 alone (run 65), some 14 % of the run with the other two,
+where the decks that continue a settle deck take some 10 s. The start ends in band 0, where every
+bank switch is off, and holds the banks' inner nets at -0.41 to -0.37 V on one half and 0.47 to
+0.71 V on the other (level 7's settle deck ends in band 15 with them within 25 mV of 0).
+
+What the step can give: the bound is 25 steps a cycle at 1 GHz, 26 (band 0 at level 12, 963 MHz)
+to 70 (band 15 at level 2, 358 MHz) steps a period at this point. Bench ring's rule (80 steps a
+period of the ring's own rate, 50 at the least) would make every band above 312 MHz (above 500 MHz
+at 50) finer, not coarser, and a level deck runs its 16 bands under one bound, set by its fastest:
+at this point no deck holds only bands slow enough for a coarser step (the settle deck of level 7
+holds band 15 at 400.10 MHz, 62.5 steps a period). Nothing is cut there.
+
+Run 64: osc_settle_l7 of run 63 run again by hand with `.options itl4=20` (ngspice's transient
+iteration limit a time point, default 10): 40,686 iterations, 4,502 accepted and 789 rejected
+points, run 63's counts exactly, 192.7 s of CPU: no time point reached the limit, so its
+rejections are the truncation-error test's, which only accuracy options would cut (bypass, xmu
+and chgtol moved the ring's edge by 12 to 40 ps in the loop's decks: not used).
+
+Run 65: osc_l2 of run 63 to its first time point (`tran 40p 40p`, every node saved), by hand, one
+after the other: ngspice's default operating point (dynamic gmin stepping failed, true gmin
+stepping) 2,986 Newton iterations, 82.3 s of CPU; with `option gminsteps=10` after OPTRAN
+(spice3 gmin stepping of 10 steps failed, source stepping completed) 808 iterations, 24.0 s. The
+two solutions agree within 0.24 mV at every node (the idac's gate lines the most, inside the
+Newton tolerance of 1 mV) but the detector's: the default leaves its flip-flops at the
+metastable point (x2's CA and CB both 1.0304 V, Q1 0.729 V), source stepping latches them (CA
+1.885 V, CB 0 V); the reference's first edge, at 2 ns, clocks them either way, and a continuing
+deck is read from LEAD_S (20 ns). (Two runs of `op` alone, 38.4 and 36.4 s, do not count: without
+a transient the .ic lines hold nothing and the circuit is another one.)
+
+Run 66: sim on e74044d (run 63's bench with `option gminsteps=10` after OPTRAN in every deck that
+continues a running ring, and a second try with the default where that fell back), the same
+command and cores (build/osc2), the machine more loaded than in run 63 (load average 9 to 10; the
+unchanged start deck took 292 s for run 63's exact 67,874 iterations against 190 s): f_low_mhz
+358.03, f_high_mhz 963.53, overlap_min_pct 105.46 (bands 4 and 3) against 358.05, 963.48 and
+105.09: -0.005 %, +0.005 %, +0.37 points, every band's three readings within -0.10 to +0.08 % of
+run 63 (rms 0.02, 0.04 and 0.02 % at levels 2, 7 and 12), the detector's different start leaving
+the figures inside their spread. No deck fell back. 1666 s of CPU, 27.2 minutes of wall time;
+per deck (CPU; iterations; accepted / rejected; ngspice's analysis time outside the transient,
+wall-clock): start 292 s; 67,874; 7,431 / 1,979; 56 s (default, as before), settle l7 119 s;
+40,151; 4,476 / 770; 39 s, settle l12 168 s; 56,700; 5,674 / 2,003; 44 s, l2 379 s; 87,592;
+9,375 / 1,976; 83 s, l7 342 s; 78,441; 8,456 / 1,870; 89 s, l12 339 s; 80,157; 8,498 / 2,199;
+84 s. Against run 63 the operating point outside the transient fell for the three decks that
+continue the start's end (57, 58, 142 s there) and rose for the two that continue a settle deck
+(20 and 22 s there, where ngspice's dynamic gmin stepping succeeds at once): spice3 gmin stepping
+fails in every deck and source stepping then costs about the same wherever it starts. Not kept
+(1c7a5f1 is run 63's bench again): at this load the run's CPU shows no gain, and a rule that
+tried the option only for the decks that continue the start's end was not run at any point.
+
+What was cut: nothing in the bench's numerics; its time step, lengths, segments and settle checks
+are as in run 63. What a point's CPU is made of at ff -40 C, from run 63: the three level decks
+60 %, the two settle decks 26 %, the start 12 %, the DC table 1 %; within the decks the 40 ps
+bound's points (67 to 78 %), the rejected points (15 to 36 % more) and three operating points of
+some 50 to 75 s of CPU each. Left open, with what each would need: (a) the operating point of the
+decks that continue the start's end by spice3 gmin then source stepping alone (run 65: 82 s to
+24 s for osc_l2), as a rule for those decks only, with an A/B at all six points under equal load;
+(b) a held band's step from its own rate: none of this point's decks holds only bands slow enough
+for it, and at the corners where level 7's band 15 runs under 312 MHz (ss) its settle deck (140 ns,
+one of seven decks) is the only one that could take it.
