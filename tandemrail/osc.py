@@ -54,7 +54,10 @@ Every deck takes the same time step bound (STEPS_PER_CYCLE at F_STEP), bounds ng
 for an operating point that does not converge (OPTRAN: 50 steps instead of the default 10 us) and
 fails when the fallback was used. A run is 7 decks where nothing needs continuing, 1.23 to 1.48
 us of simulated time (1.57 in the one chain before), and its wall time is that of the start, one
-settle deck and one level deck (docs/runs/osc.md runs 50 to 62).
+settle deck and one level deck (docs/runs/osc.md runs 50 to 62). Each deck's record (curves.json
+"decks") and progress line give its simulator CPU, Newton iterations and accepted and rejected time
+points, the run's last progress line its total simulator CPU (docs/runs/osc.md runs 63 to 66:
+where a point's CPU goes).
 
 Figures (the limits file's definitions): f_lo, f_mid, f_hi are the settled frequencies at levels 2,
 7 and 12; f_low_mhz is the least f_lo, f_high_mhz the greatest f_hi, overlap_min_pct the least,
@@ -435,7 +438,8 @@ def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[s
     saves = list(dict.fromkeys(SAVES + [f"v({n})" for n in state]))
     stop = deck.stop_time(t_stop)
     control = ["option method=trap", OPTRAN, "save " + " ".join(saves),
-               f"tran {tmax:.4g} {stop} 0 {tmax:.4g}", f"write {raw} " + " ".join(saves)]
+               f"tran {tmax:.4g} {stop} 0 {tmax:.4g}", loopbench.RUSAGE,
+               f"write {raw} " + " ".join(saves)]
     text = deck.deck(f"osc bench: {tag}, corner {s.corner}",
                      [s.header, s.netlist, s.run_dir / "kitcells.spice", s.run_dir / "parents.spice"],
                      body, control)
@@ -444,9 +448,15 @@ def _transient(s: Setup, tag: str, body: list[str], t_stop: float, state: list[s
     s.say(f"running {tag} ({t_stop * 1e9:.0f} ns)")
     w0 = time.monotonic()
     log, cpu = spice.run_timed(path, s.run_dir, timeout_s=None)
+    try:
+        st = loopbench.sim_stats(log)
+    except loopbench.LoopBenchError as exc:
+        raise OscBenchError(f"{tag}: {exc}") from None
     s.decks.append({"deck": tag, "t_stop_ns": round(t_stop * 1e9, 3), "cpu_s": round(cpu, 1),
-                    "tmax_ps": round(tmax * 1e12, 2), "wall_s": round(time.monotonic() - w0, 1)})
-    s.say(f"{tag}: {cpu:.0f} s of simulator CPU")
+                    "tmax_ps": round(tmax * 1e12, 2), "wall_s": round(time.monotonic() - w0, 1),
+                    **st})
+    s.say(f"{tag}: {cpu:.0f} s of simulator CPU, {st['iterations']} Newton iterations, "
+          f"{st['accepted']} accepted and {st['rejected']} rejected time points")
     if op_fallback(log):
         raise OscBenchError(f"{tag}: the DC operating point did not converge (ngspice fell back "
                             "on its transient operating point, which is not a DC solution)")

@@ -604,3 +604,33 @@ def test_run_timed_charges_the_deck_its_own_cpu(tmp_path):
     bad.write_text("* bad\nv1 in 0 1\nr1 in out nosuchvalue\n.control\nop\n.endc\n.end\n")
     with pytest.raises(spice.SimulationError):
         spice.run_timed(bad, tmp_path, timeout_s=60)
+
+
+def test_transient_records_the_simulators_counts(tmp_path, monkeypatch):
+    log = ("Transient iterations = 86286\nAccepted timepoints = 9324\nRejected timepoints = 1935\n"
+           "Transient analysis time = 639.6\n")
+    decks = []
+
+    def run_timed(path, cwd, timeout_s=None):
+        decks.append(path.read_text())
+        return log, 367.5
+
+    monkeypatch.setattr(osc.spice, "run_timed", run_timed)
+    monkeypatch.setattr(osc.rawfile, "read", lambda raw, saves, t_stop: ("t", raw.name))
+    s = osc.Setup(header=tmp_path / "h", netlist=tmp_path / "n", run_dir=tmp_path, corner="ff",
+                  vdd=1.89, temp=-40.0)
+    assert osc._transient(s, "osc_l2", ["r1 a 0 1"], 271.471e-9, []) == ("t", "osc_l2.raw")
+    assert osc.loopbench.RUSAGE in decks[0]            # the deck asks ngspice for its counts
+    d = s.decks[0]
+    assert (d["deck"], d["iterations"], d["accepted"], d["rejected"]) == ("osc_l2", 86286, 9324,
+                                                                          1935)
+    assert d["cpu_s"] == 367.5 and d["t_stop_ns"] == 271.471 and d["tmax_ps"] == 40.0
+    assert "86286 Newton iterations, 9324 accepted and 1935 rejected" in s.log[-1]
+    # a log without the counts (a deck without rusage, or two analyses) fails the run
+    monkeypatch.setattr(osc.spice, "run_timed", lambda path, cwd, timeout_s=None: ("", 1.0))
+    with pytest.raises(osc.OscBenchError, match="rusage"):
+        osc._transient(s, "osc_l7", ["r1 a 0 1"], 100e-9, [])
+    monkeypatch.setattr(osc.spice, "run_timed",
+                        lambda path, cwd, timeout_s=None: (log + log, 1.0))
+    with pytest.raises(osc.OscBenchError, match="not one"):
+        osc._transient(s, "osc_l12", ["r1 a 0 1"], 100e-9, [])
