@@ -24,7 +24,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tandemrail import agree, loopbench  # noqa: E402
+from tandemrail.acqstudy import StudyError  # noqa: E402
 from tandemrail.blockmeas import BlockMeasError  # noqa: E402
+from tandemrail.regbench import RegBenchError  # noqa: E402
 from tandemrail.spice import SimulationError  # noqa: E402
 from tandemrail.rawfile import RawFileError  # noqa: E402
 from tandemrail.measure import MeasureError  # noqa: E402
@@ -38,13 +40,14 @@ def env(name: str) -> str:
     return value
 
 
-def model_codes(s, cal):
+def model_codes(s, fit):
     """The phase-domain model's integral code over the 30 cycles after the same reference step,
     started from this run's own state at the step (tandemrail.agree.compare on the run's
-    trace.json), with this corner's tuning path measured and fitted (loopbench.tuning_fit, whose
-    record goes into trace.json first) and the ring's gain from the calibration; also at +-10 %
-    ring gain. Returns compare's result (its "codes" the model's, "code_run" the run's)."""
-    fit = loopbench.tuning_fit(s, cal)
+    trace.json), with this corner's tuning path measured and fitted before the closed loop
+    (loopbench.tuning_fit, whose record, with the closed loop's diagnostic, goes into trace.json
+    first) and the ring's gain from the calibration; also at +-10 % ring gain. Returns compare's
+    result (its "codes" the model's, "code_run" the run's)."""
+    fit = loopbench.closed_loop_diagnostic(s, fit)
     loopbench.add_to_trace(s, {"tuning_fit": fit})
     trace = json.loads((s.run_dir / "trace.json").read_text())
     return agree.compare(agree.inputs_from_trace(trace))
@@ -81,16 +84,31 @@ def miss_figures(s) -> int:
     return 0
 
 
+def procs() -> int:
+    """ngspice processes of this run at once: loopbench.MAX_PROCS, or fewer where $LOOP_PROCS
+    (a whole number 1 or more) asks for fewer; anything else in it fails."""
+    text = os.environ.get("LOOP_PROCS")
+    if text is None:
+        return loopbench.MAX_PROCS
+    if not text.isdigit() or int(text) < 1:
+        print(f"loop: $LOOP_PROCS is {text!r}, not a whole number 1 or more", file=sys.stderr)
+        sys.exit(2)
+    return min(int(text), loopbench.MAX_PROCS)
+
+
 def main() -> int:
     s = loopbench.Setup(header=Path(env("SIGNOFF_HEADER")), netlist=Path(env("SIGNOFF_NETLIST")),
                         run_dir=Path(env("SIGNOFF_DIR")), corner=env("SIGNOFF_CORNER"),
-                        vdd=float(env("SIGNOFF_VDD")), fref_mhz=float(env("SIGNOFF_FREF_MHZ")))
+                        vdd=float(env("SIGNOFF_VDD")), fref_mhz=float(env("SIGNOFF_FREF_MHZ")),
+                        procs=procs())
     loopbench._prepare(s)
     try:
         return run(s)
     finally:
         wall = sum(d["wall_s"] for d in s.decks)
         cpu = loopbench.run_cpu_s(s.decks)
+        for line in loopbench.deck_cpu_lines(s.decks):
+            s.say(line)
         s.say(f"{len(s.decks)} decks, {cpu:.0f} s ({cpu / 60:.1f} min) of simulation CPU time, "
               f"{wall:.0f} s of wall time")
 
@@ -105,8 +123,23 @@ def run(s) -> int:
         print(f"loop: calibration could not run: {exc}", file=sys.stderr)
         return 1
     try:
+        fit = loopbench.tuning_fit(s, cal)
+    except (SimulationError, RawFileError, BlockMeasError, RegBenchError,
+            loopbench.LoopBenchError) as exc:
+        print(f"loop: the tuning path's decks for the model could not run: {exc}",
+              file=sys.stderr)
+        return 1
+    try:
+        acq = loopbench.acquisition(s, cal, fit)
+    except StudyError as exc:
+        acq = {"error": str(exc), "acq_cycles": s.acq_cycles}
+        s.say(f"the model's acquisition gives no size ({exc}): the closed loop acquires for "
+              f"the bench's former fixed {s.acq_cycles} cycles")
+    (s.run_dir / "acquisition.json").write_text(json.dumps(acq, indent=1))
+    try:
         res = loopbench.closed_loop(s, cal)
         fig = loopbench.figures(s, res, cal)
+        loopbench.add_to_trace(s, {"acquisition": acq})
     except loopbench.DesignMiss as miss:
         s.say(f"the closed loop did not run as a loop: {miss}")
         return miss_figures(s)
@@ -121,7 +154,7 @@ def run(s) -> int:
           + " ".join(str(int(c)) for c in fig["code_step"]))
     agree_fig = None
     try:
-        cmp = model_codes(s, cal)
+        cmp = model_codes(s, fit)
     except (SimulationError, RawFileError, BlockMeasError) as exc:
         print(f"loop: the tuning path's decks for the agreement could not run: {exc}",
               file=sys.stderr)

@@ -63,7 +63,9 @@ import json
 import math
 import re
 import resource
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -94,22 +96,16 @@ F_LOOP_STEP = 640e6    # the realigned and settle decks' step: steps_loop a cycl
                        # at 44.6 ps the ring's edges converge in fewer (docs/runs/simulator.md)
 
 
+MAX_PROCS = 3          # ngspice processes of one run at once at most: the run shares CI's cores with
+                       # the other five points, and signoff's -j counts the bench as one job
+
+
 class LoopBenchError(RuntimeError):
     """The bench could not produce its figures (a failed simulation or an unreadable result)."""
 
 
 class DesignMiss(RuntimeError):
     """The design cannot reach the operating point (no band brackets 8 x fref): a measured miss."""
-
-
-class Mispairing(LoopBenchError):
-    """A realigned round whose select pulse covered a neighbouring ring edge: its edge error is
-    near a whole ring period and says nothing about the ring's frequency. periods: how many ring
-    periods the covered edge lay from the nearest one (feedback minus reference, rounded)."""
-
-    def __init__(self, text: str, periods: int):
-        super().__init__(text)
-        self.periods = periods
 
 
 @dataclass
@@ -126,6 +122,7 @@ class Setup:
     steps_freq: int = 20         # time steps a ring cycle (at F_SCAN_MAX) in the band scan
     steps_loop: int = 35         # time steps a ring cycle at F_LOOP_STEP in the realigned and
                                  # settle decks (`loop_f_step`)
+    procs: int = MAX_PROCS       # ngspice processes of this run at once at most (`side_by_side`)
     parents_dir: Path | None = None   # development runs only: parents from another folder
     extra_saves: list = field(default_factory=list)   # development runs only: more vectors
     log: list = field(default_factory=list)
@@ -231,20 +228,45 @@ def _transient(s: Setup, tag: str, title: str, body: list[str], saves: list[str]
 
 def _run_timed(s: Setup, deck_path: Path) -> tuple[str, float, float]:
     """Run one deck; returns (the simulator's output, wall s, CPU s). The CPU time is the
-    simulator process's own (user + system, the children's rusage around the run; d_cosim's
-    Icarus runs inside it), the steadier measure on a shared machine."""
-    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulator process's own (user + system, from that process's resource usage, so that decks
+    run side by side are each charged their own; d_cosim's Icarus runs inside it), the steadier
+    measure on a shared machine."""
     t0 = time.monotonic()
-    text = spice.run(deck_path, s.run_dir, timeout_s=None)
+    text, cpu = spice.run_timed(deck_path, s.run_dir, timeout_s=None)
     wall = time.monotonic() - t0
-    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
     return text, wall, cpu
 
 
+_DECKS_LOCK = threading.Lock()
+
+
 def _log_deck(s: Setup, st: dict) -> None:
-    s.decks.append(st)
-    (s.run_dir / "decks.json").write_text(json.dumps(s.decks, indent=1))
+    with _DECKS_LOCK:
+        s.decks.append(st)
+        (s.run_dir / "decks.json").write_text(json.dumps(s.decks, indent=1))
+
+
+def side_by_side(s: Setup, jobs: list) -> list:
+    """Run the callables `jobs` (each an independent deck or chain of decks) side by side, at most
+    Setup.procs at once, and return their results in order; the first exception raised by any of
+    them is raised here once all have ended."""
+    if len(jobs) <= 1 or s.procs <= 1:
+        return [j() for j in jobs]
+    with ThreadPoolExecutor(max_workers=min(len(jobs), s.procs)) as ex:
+        futs = [ex.submit(j) for j in jobs]
+        wait(futs)
+    return [f.result() for f in futs]
+
+
+def deck_cpu_lines(decks: list[dict]) -> list[str]:
+    """Progress lines of each deck's CPU time, in the order they ran (decks.json), grouped by the
+    deck's kind (calib_band_3 and its continuation calib_band_3_more1 under one name), never of
+    the form `name = number`."""
+    groups: dict[str, float] = {}
+    for d in decks:
+        name = re.sub(r"_more\d+$", "", str(d.get("deck", "?")))
+        groups[name] = groups.get(name, 0.0) + float(d.get("cpu_s", 0.0))
+    return [f"CPU of deck {name}: {cpu:.0f} s" for name, cpu in groups.items()]
 
 
 def run_cpu_s(decks: list[dict]) -> float:
@@ -284,6 +306,15 @@ def _open_loop(s: Setup, tag: str, bands: list[tuple[float, int]],
                       t_stop)
 
 
+def logic_input_loads() -> list[str]:
+    """The logic's inputs on mdll's REFCK and EARLY, as the product has them there (and bench
+    detector loads them, tandemrail/detbench.py): a kit clkbuf_2 (the logic's clock tree) on
+    REFCK and a kit buf_2 on EARLY, on the kit cells' supply VDDL. d_cosim's adc_bridge beside
+    them draws nothing."""
+    return ["xle EARLY 0 0 VDDL VDDL earlyl sky130_fd_sc_hd__buf_2",
+            "xlc REFCK 0 0 VDDL VDDL refckl sky130_fd_sc_hd__clkbuf_2"]
+
+
 def open_loop_body(s: Setup, bands: list[tuple[float, int]],
                    levels: list[tuple[float, int]], preset: dict | None = None) -> list[str]:
     """The open-loop deck's circuit: supplies, REF through its kit buffer, the loads, every
@@ -292,7 +323,8 @@ def open_loop_body(s: Setup, bands: list[tuple[float, int]],
     (`state_nodes`, from an earlier deck's end) continues that ring; without one the ring is
     kicked from the operating point."""
     vdd = s.vdd
-    body = deck.supplies(vdd) + deck.ref_source(vdd, s.fref_mhz * 1e6) + deck.loads()
+    body = (deck.supplies(vdd) + deck.ref_source(vdd, s.fref_mhz * 1e6) + deck.loads()
+            + logic_input_loads())
     body += deck.driven("mode", "MODE", 0.0) + deck.driven("rstb", "RSTB", vdd)
     body += deck.driven("ldoen", "LDOEN", vdd) + deck.driven("biasen", "BIASEN", vdd)
     for k in range(4):
@@ -326,9 +358,9 @@ def tuning_nodes(s: Setup) -> list[str]:
 # their values at the end of an earlier deck continues that ring (phase, supply, post filter), where
 # a start from the operating point (a static ring that draws no current) would make the regulator
 # recover from the ring's start for some 0.6 us (docs/failures/14). The select line and the
-# divider are in the state too (SELECT_NETS below), as the last open-loop deck left them wherever
-# a deck continues a realigned one (`with_idle_select`); the reference path and the detector are
-# left to the operating point: each deck starts with REF low and the divider in reset or counting.
+# divider are in the state too (SELECT_NETS below), as the last open-loop deck left them (every
+# realigned deck continues an open-loop one); the reference path and the detector are left to the
+# operating point: each deck starts with REF low and the divider in reset or counting.
 RING_NETS = ["xmdll.fbp", "xmdll.fbn", "xmdll.tapp", "xmdll.tapn", "xmdll.xro.mp", "xmdll.xro.mn",
              "xmdll.xro.d1p", "xmdll.xro.d1n", "xmdll.xro.d2p", "xmdll.xro.d2n",
              "xmdll.xro.xmux.fin", "xmdll.xro.xmux.fip"]
@@ -360,25 +392,6 @@ def state_nodes(s: Setup) -> list[str]:
     text = Path(s.netlist).read_text()
     banks = [f"xmdll.xro.{b}.{n}" for b in RING_BANKS for n in internal_nodes(text, "bank")]
     return RING_NETS + banks + select_nodes(s) + tuning_nodes(s)
-
-
-def with_idle_select(state: dict, idle: dict) -> dict:
-    """A realigned deck's end state (MODE = 1) made fit to start another deck: the select logic's
-    nodes (`select_nodes`) replaced by `idle`, their values at the last open-loop (MODE = 0)
-    deck's end, every other node as the realigned deck left it. At a realigned deck's end sel is
-    armed (the deck stops at a reference edge, where a select pulse is due): a deck that started
-    from those values fired a select pulse before its first reference edge and held the ring for
-    about 2 ns (VDDR 8-11 mV high, over 150 ns to recover: docs/failures/81, docs/runs/loop.md runs
-    57 and 58); from the open-loop deck's values the first select pulse is the first after the
-    release. Raises LoopBenchError when `idle` is empty or a node of it is not in `state`."""
-    if not idle:
-        raise LoopBenchError("no open-loop select state to start a deck from a realigned one")
-    missing = [n for n in idle if n not in state]
-    if missing:
-        raise LoopBenchError(f"the realigned deck's state lacks select nodes {missing[:4]}")
-    out = dict(state)
-    out.update(idle)
-    return out
 
 
 def end_state(vec: dict, nodes: list[str]) -> dict:
@@ -607,7 +620,7 @@ START_LATCH = (("xmdll.xro.xsel.lsn", 1), ("xmdll.xro.xsel.lsp", 0),
 
 
 def start_nodeset(s: Setup, bands: list[tuple[float, int]],
-                  levels: list[tuple[float, int]]) -> list[str]:
+                  levels: list[tuple[float, int]], tag: str = "calib_op") -> list[str]:
     """The scan deck's .nodeset (the one deck that starts from an operating point): deck
     calib_op, the scan's body (its ring kicked) with the logic's latches held in a known state
     by .ic (START_LATCH, as bench osc's start: at a ring at rest the level shifters of sel, div8
@@ -616,44 +629,48 @@ def start_nodeset(s: Setup, bands: list[tuple[float, int]],
     (dynamic gmin, true gmin and source stepping failed: docs/failures/83). Fails when that
     operating point needed ngspice's transient fallback."""
     latch = START_LATCH
-    raw = s.run_dir / "calib_op.raw"
+    raw = s.run_dir / f"{tag}.raw"
     body = open_loop_body(s, bands[:1], levels[:1], None)
     body += [f".ic v({n})={(s.vdd if hi else 0.0):.4f}" for n, hi in latch]
     control = [OPTRAN, START_OP_TRAN, f"write {raw}"]
-    deck_path = s.run_dir / "calib_op.sp"
-    deck_path.write_text(_deck(s, f"loop bench: calib_op (the scan's start with the logic's "
+    deck_path = s.run_dir / f"{tag}.sp"
+    deck_path.write_text(_deck(s, f"loop bench: {tag} (the scan's start with the logic's "
                                   f"latches held), {s.corner}", body, control))
-    s.say("running calib_op (the scan's operating point with the logic's latches held)")
+    s.say(f"running {tag} (the scan's operating point with the logic's latches held)")
     text, wall, cpu = _run_timed(s, deck_path)
-    check_op(text, "calib_op")
-    _log_deck(s, {"deck": "calib_op", "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
+    check_op(text, tag)
+    _log_deck(s, {"deck": tag, "wall_s": round(wall, 1), "cpu_s": round(cpu, 1),
                   "t_stop_ns": 0.0})
     volts = rawfile.first_node_voltages(raw)
     missing = [n for n, _ in latch if n not in volts]
     if missing:
-        raise LoopBenchError(f"calib_op: the netlist has no node {', '.join(missing)}")
+        raise LoopBenchError(f"{tag}: the netlist has no node {', '.join(missing)}")
     lines = [f"v({n})={x:.6g}" for n, x in volts.items()]
-    s.say(f"calib_op: {len(lines)} node voltages for the scan's .nodeset, {cpu:.0f} s of CPU")
+    s.say(f"{tag}: {len(lines)} node voltages for the scan's .nodeset, {cpu:.0f} s of CPU")
     return [".nodeset " + " ".join(lines[i:i + 6]) for i in range(0, len(lines), 6)]
 
 
-def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
-    """Deck calib_scan: the ring at SCAN_LEVEL while the band steps through `scan_bands`. Each
-    band's frequency is read once successive windows of SCAN_WINDOW cycles agree within SCAN_TOL
-    (`measure.settled_frequency`); a scan in which one band has not settled runs again with every
-    span LONGER times as long, at most twice. Returns the bands' frequencies, a line through
-    their periods for every band, and the running ring's state at the deck's end."""
-    order = scan_bands(s.fout)
+SCAN_PARTS = 2                  # the scan's bands split over this many decks run side by side
+
+
+def _scan_part(s: Setup, nodes: list[str], order: list[int], part: str,
+               stretch: float = 1.0) -> dict:
+    """One deck of the band scan, calib_scan<part>: the ring at SCAN_LEVEL while the band steps
+    through `order`, from its own operating point (calib_op<part>, `start_nodeset`). Each band's
+    frequency is read once successive windows of SCAN_WINDOW cycles agree within SCAN_TOL
+    (`measure.settled_frequency`); a deck in which one band has not settled runs again with every
+    span LONGER times as long, at most twice. Returns the bands' frequencies and the running
+    ring's state at the deck's end."""
     t, bands, spans = 0.0, [], []
     for b in order:
         span = (SCAN_FIRST if not bands else SCAN_SPAN) * stretch
         bands.append((t, b))
         spans.append((b, t, t + span))
         t += span
-    known = start_nodeset(s, bands, [(0.0, SCAN_LEVEL)])
-    tvec, vec = _open_loop(s, "calib_scan" + ("" if stretch == 1.0 else f"_x{stretch:g}"), bands,
-                           [(0.0, SCAN_LEVEL)], t, nodes, F_SCAN_MAX, s.steps_freq,
-                           extra=known)
+    suffix = part + ("" if stretch == 1.0 else f"_x{stretch:g}")
+    known = start_nodeset(s, bands, [(0.0, SCAN_LEVEL)], tag="calib_op" + suffix)
+    tvec, vec = _open_loop(s, "calib_scan" + suffix, bands, [(0.0, SCAN_LEVEL)], t, nodes,
+                           F_SCAN_MAX, s.steps_freq, extra=known)
     edges = _ring_edges(tvec, vec["v(xmdll.fbp)"], vec["v(xmdll.fbn)"])
     f = {}
     try:
@@ -667,8 +684,34 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
         if stretch >= LONGER ** 2:
             raise LoopBenchError(f"the band scan did not settle in {stretch:.2f} times its "
                                  f"spans: {exc}") from None
-        s.say(f"band scan not settled ({exc}): run again with spans {LONGER} times as long")
-        return _scan(s, nodes, stretch * LONGER)
+        s.say(f"band scan{part} not settled ({exc}): run again with spans {LONGER} times as "
+              "long")
+        return _scan_part(s, nodes, order, part, stretch * LONGER)
+    return {"f": f, "end": end_state(vec, nodes)}
+
+
+def scan_parts(order: list[int], parts: int = SCAN_PARTS) -> list[list[int]]:
+    """The scan's bands in `parts` consecutive groups (the last ends on order's last band)."""
+    n = max(1, min(parts, len(order)))
+    cuts = [round(k * len(order) / n) for k in range(n + 1)]
+    return [order[cuts[k]:cuts[k + 1]] for k in range(n)]
+
+
+def _scan(s: Setup, nodes: list[str], extra_jobs: list | None = None) -> tuple[dict, list]:
+    """Deck calib_scan: the bands of `scan_bands` split over SCAN_PARTS decks run side by side
+    (`_scan_part`, each from its own operating point), beside `extra_jobs` (independent decks,
+    whose results are returned second). Returns the bands' frequencies, a line through their
+    periods for every band, and the running ring's state at the end of the deck that ends on the
+    scan's last band."""
+    order = scan_bands(s.fout)
+    groups = scan_parts(order)
+    names = [f"_{chr(ord('a') + k)}" if len(groups) > 1 else "" for k in range(len(groups))]
+    jobs = [lambda g=g, nm=nm: _scan_part(s, nodes, g, nm) for g, nm in zip(groups, names)]
+    res = side_by_side(s, jobs + list(extra_jobs or []))
+    parts, extra = res[:len(groups)], res[len(groups):]
+    f = {}
+    for r in parts:
+        f.update(r["f"])
     s.say("band scan at level %d: " % SCAN_LEVEL
           + ", ".join(f"band {b} {f[b] / 1e6:.1f} MHz" for b in sorted(f)))
     bs = sorted(f)
@@ -681,7 +724,7 @@ def _scan(s: Setup, nodes: list[str], stretch: float = 1.0) -> dict:
     period = np.polyfit(bs, 1.0 / fb, 1)
     return {"f_scan": {str(b): x for b, x in f.items()}, "last_band": order[-1],
             "f_band": {b: 1.0 / np.polyval(period, b) for b in range(16)},
-            "end": end_state(vec, nodes)}
+            "end": parts[-1]["end"]}, extra
 
 
 def _settle(s: Setup, tag: str, band: int, level: int, start: dict, nodes: list[str],
@@ -787,17 +830,26 @@ def calibrate(s: Setup) -> dict:
     """
     target = s.fout
     nodes = state_nodes(s)
-    scan = _scan(s, nodes)
+    slow = slow_nodes(s)
+    scan, (dc,) = _scan(s, nodes, [lambda: tuning_dc(s)])
     f_line = dict(scan["f_band"])
     band = min(range(16), key=lambda b: abs(math.log(f_line[b] / target)))
     s.say(f"band {band} (line through the scan: {f_line[band] / 1e6:.1f} MHz at level "
           f"{SCAN_LEVEL})")
     cur, hops, f7 = scan["end"], [], None
     for hop in range(BAND_HOPS + 1):
-        st = _settle(s, f"calib_band_{band}", band, SCAN_LEVEL, cur, nodes,
-                     settle_span(SETTLE_BAND, s.fout), SETTLE_TOL)
-        cur, f7 = st["end"], st["f"]
-        hops.append({"band": band, "f_hz": f7, "fit": st["fit"]})
+        # the band deck (level 7) and the slope deck (the near level, its tuning path at that
+        # level's DC solution) both continue the same running ring, side by side
+        near = near_level(target, f_line[band])
+        start = move_tuning(cur, SCAN_LEVEL, near, dc, slow)
+        bd, sl = side_by_side(s, [
+            lambda b=band, c=cur: _settle(s, f"calib_band_{b}", b, SCAN_LEVEL, c, nodes,
+                                          settle_span(SETTLE_BAND, s.fout), SETTLE_TOL),
+            lambda b=band, c=start, nr=near: _settle(s, f"calib_slope_{b}", b, nr, c, nodes,
+                                                     settle_span(SETTLE_LEVEL, s.fout),
+                                                     SETTLE_TOL)])
+        f7 = bd["f"]
+        hops.append({"band": band, "f_hz": f7, "fit": bd["fit"]})
         scale = f7 / f_line[band]
         f_line = {b: x * scale for b, x in f_line.items()}
         nxt = min(range(16), key=lambda b: abs(math.log(f_line[b] / target)))
@@ -805,13 +857,9 @@ def calibrate(s: Setup) -> dict:
             break
         s.say(f"band {band} runs at {f7 / 1e6:.2f} MHz at level {SCAN_LEVEL}: band {nxt} is "
               "nearer the target")
+        cur = bd["end"]
         band = nxt
-    dc = tuning_dc(s)
-    slow = slow_nodes(s)
-    near = near_level(target, f7)
-    start = move_tuning(cur, SCAN_LEVEL, near, dc, slow)
-    st = _settle(s, f"calib_slope_{band}", band, near, start, nodes,
-                 settle_span(SETTLE_LEVEL, s.fout), SETTLE_TOL)
+    st = sl
     cur, f_near = st["end"], st["f"]
     rel = (f_near / f7) ** (1.0 / (near - SCAN_LEVEL)) - 1.0
     if rel <= 0:
@@ -835,15 +883,13 @@ def calibrate(s: Setup) -> dict:
            "f_scan": scan["f_scan"], "f_band_level7": {str(b): x for b, x in f_line.items()},
            "f_settle": {str(SCAN_LEVEL): f7, str(near): f_near}, "slope_fit": st["fit"],
            "tuning_dc": {str(lv): v for lv, v in dc.items()}}
-    # the held deck and the closed loop start with their tuning path at their own level's DC
+    # the align deck and the closed loop start with their tuning path at the preset level's DC
     # solution, so that the DAC's move from the settled level to the dithered one does not start
     # the loop with a tuning-path transient (docs/failures/73, 74)
     cal["preset_v"] = move_tuning(cur, near, level, dc, slow)
-    # the select logic as the last open-loop deck left it: every deck continued from a realigned
-    # deck's end takes these in place of that deck's armed ones (`with_idle_select`)
-    cal["select_idle_v"] = {n: cur[n] for n in select_nodes(s)}
-    cal["t_release"], cal["phase_s"] = align(s, cal)
-    held(s, cal, nodes)
+    # no held deck: the closed loop acquires from the preset (the level interpolated from the
+    # settled decks) with the phase error that the release leaves, as the row lock defines its
+    # start; its acquisition is sized by the phase-domain model (tandemrail.acqstudy)
     cal["t_release"], cal["phase_s"] = align(s, cal)
     (s.run_dir / "calibration.json").write_text(json.dumps(cal, indent=1))
     return cal
@@ -925,7 +971,7 @@ def loop_body(s: Setup, cal: dict, tag: str, mode: int, k_step: int, t_release: 
         ref = deck.ref_source(vdd, s.fref_mhz * 1e6, t_ref0)
     else:
         ref = ref_step_source(vdd, src_edges)
-    body = deck.supplies(vdd) + ref + deck.loads()
+    body = deck.supplies(vdd) + ref + deck.loads() + logic_input_loads()
     body += deck.driven("mode", "MODE", vdd if mode else 0.0)
     rel = f"pwl(0 0 {t_release:.6g} 0 {t_release + EDGE:.6g} {vdd})"
     body += deck.driven("rstb", "RSTB", rel) + deck.driven("rstn", "RSTN", rel)
@@ -1031,67 +1077,6 @@ def select_errors(sel_rises: np.ndarray, fb_edges: np.ndarray,
     return np.array(out)
 
 
-def round_error(sel_err: np.ndarray, near_err: np.ndarray, t_ring: float) -> float:
-    """The edge error of a realigned round (s): the mean over its measured cycles of the
-    covered feedback edge minus the reference edge (`select_errors`).
-
-    With the select pulse on the right ring edge this equals the nearest-edge error
-    (`measure.edge_errors`) and lies well inside half a ring period. A pulse on a neighbouring
-    edge reads a whole ring period off the nearest-edge error (near +-t_ring): that is a
-    mispairing, not a frequency error, and raises Mispairing rather than steering the level by it.
-    """
-    a = np.asarray(sel_err, dtype=float)
-    b = np.asarray(near_err, dtype=float)
-    if a.size == 0 or a.size != b.size or not np.isfinite(a).all() or not np.isfinite(b).all():
-        raise LoopBenchError("a round's edge errors are missing, unequal in number or not finite")
-    e, e_near = float(np.mean(a)), float(np.mean(b))
-    if abs(e - e_near) > t_ring / 2 or abs(e) > t_ring / 2:
-        raise Mispairing(f"the select pulses covered a feedback edge {e * 1e12:.0f} ps from the "
-                         f"reference edge, {(e - e_near) / t_ring:+.2f} ring periods from the "
-                         f"nearest one ({e_near * 1e12:.0f} ps): a neighbouring ring edge",
-                         int(round((e - e_near) / t_ring)))
-    return e
-
-
-def captured(sel_rises: np.ndarray, sel_falls: np.ndarray, ref_edges: np.ndarray) -> np.ndarray:
-    """For each select pulse, whether the reference edge nearest its rise fell inside it (rise
-    before the edge, fall after it): only then does the multiplexer pass the reference's edge.
-    A pulse that opens after the reference edge passes the reference's level at its own rise, so
-    the ring is realigned to its own select timing and runs free of the reference."""
-    rises = np.asarray(sel_rises, dtype=float)
-    falls = np.asarray(sel_falls, dtype=float)
-    ref = np.asarray(ref_edges, dtype=float)
-    if ref.size == 0:
-        raise LoopBenchError("no reference edge to judge the select pulses by")
-    out = []
-    for r in rises:
-        f = falls[falls > r]
-        if f.size == 0:
-            out.append(False)
-            continue
-        e = ref[np.argmin(np.abs(ref - r))]
-        out.append(bool(r < e < f[0]))
-    return np.array(out, dtype=bool)
-
-
-def capture_loss_error(sel_err: np.ndarray, ok: np.ndarray, n_last: int = 2) -> float | None:
-    """The edge error (s) of a realigned deck that lost the reference: the mean of sel_err over
-    the last n_last captured pulses (ok, `captured`) before the first pulse that missed it, where
-    the ring's late edge let the select pulse open after the reference edge. None when no pulse
-    missed it, or when fewer than n_last captured pulses precede the first miss (nothing to
-    steer by)."""
-    a = np.asarray(sel_err, dtype=float)
-    ok = np.asarray(ok, dtype=bool)
-    if a.size != ok.size:
-        raise LoopBenchError("the select errors and the capture flags differ in number")
-    if ok.all():
-        return None
-    first = int(np.argmin(ok))
-    if first < n_last:
-        return None
-    return float(np.mean(a[first - n_last:first]))
-
-
 # the multiplexer's reference pair: xro's REFP/REFN ports, nets RFP/RFN of mdll
 REFP_V, REFN_V = "v(xmdll.rfp)", "v(xmdll.rfn)"
 
@@ -1152,167 +1137,6 @@ def check_select(rises: np.ndarray, tref: float, tol: float = 0.1) -> None:
                          f"{int(bad.sum())} of {gaps.size} intervals off by more than "
                          f"{100 * tol:.0f} %, the first {gaps[k] * 1e9:.2f} ns at "
                          f"{r[k + 1] * 1e9:.1f} ns")
-
-
-HELD_LEAD = 200e-9    # the held deck: after the release, the closing transient before the cycles
-                      # it compares. The deck starts with its tuning path at the dithered level's
-                      # DC solution and (since the d_cosim top's modulator of the preset) the DAC
-                      # at the preset's mean level from the first clock edge; what is left is the
-                      # dithered DAC's own settling (its output net some 0.9 mV above the DC
-                      # table's, VCTRL 0.2-0.6 mV): at tt 80 MHz the edge error went from 0 to
-                      # -12 ps in some 125 ns after the release, overshot to -16 ps until 200 ns
-                      # and held -12 +- 1.5 ps from there (docs/runs/loop.md run 62). With the DAC
-                      # at the whole level until the controller's modulator ran, the transient
-                      # lasted some 300 ns, every continuation repeated it, and with 100 ns here
-                      # the deck was continued twice and read as it stood (runs 60, 61:
-                      # docs/failures/85)...
-HELD_MEASURED = 8     # ...then twice 8 cycles: the last 8 give the edge error...
-HELD_FLAT_PS = 5.0    # ...once their mean lies within 5 ps of the 8 cycles' before, or within
-                      # 2.5 standard errors of the difference where the cycles scatter more;
-                      # else the deck is continued. The dithered DAC moves 8-cycle means by a few
-                      # ps with the tuning path flat (run 52: -13.7 then -18.2 ps, and the
-                      # continuation, with a closing transient of its own, -18.9 ps); 5 ps is
-                      # 0.02 level at 80 MHz, which the acquisition takes
-HELD_MORE = 2         # continuations of an unsettled held deck at most
-
-
-def held_cycles(tref: float) -> int:
-    """The held deck's reference cycles: two to the release, HELD_LEAD of closing transient (whole
-    cycles, rounded up) and twice HELD_MEASURED."""
-    return 2 + int(math.ceil(HELD_LEAD / tref - 1e-9)) + 2 * HELD_MEASURED
-
-
-def held_flat(e_last: np.ndarray, e_prev: np.ndarray, tol_ps: float = HELD_FLAT_PS) -> dict:
-    """Whether a held deck's edge error has settled: the mean of its last cycles' errors (s)
-    against the mean of the same number of cycles before them, flat when they differ by at most
-    tol_ps or by at most 2.5 standard errors of the difference (the cycles' own scatter, from
-    the dithered DAC). Returns {"mean_ps", "prev_ps", "drift_ps", "limit_ps", "flat"}; raises
-    LoopBenchError on missing, unequal, too few (under 3) or non-finite input."""
-    a = np.asarray(e_last, dtype=float) * 1e12
-    b = np.asarray(e_prev, dtype=float) * 1e12
-    if a.size < 3 or a.size != b.size or not np.isfinite(a).all() or not np.isfinite(b).all():
-        raise LoopBenchError("the held deck's edge errors are missing, too few, unequal in "
-                             "number or not finite")
-    m, p = float(np.mean(a)), float(np.mean(b))
-    se = math.sqrt((np.var(a, ddof=1) + np.var(b, ddof=1)) / a.size)
-    limit = max(tol_ps, 2.5 * se)
-    return {"mean_ps": m, "prev_ps": p, "drift_ps": m - p, "limit_ps": limit,
-            "flat": abs(m - p) <= limit}
-
-
-def held(s: Setup, cal: dict, nodes: list[str]) -> None:
-    """Calibration's last deck, calib_held: the closed loop's own deck (MODE = 1, realignment on,
-    the modulator dithering at the preset code) with the step held at zero, continued from the
-    last settle deck's ring with its tuning path at this level's DC solution, with the release of
-    `align` and the reference source moved by the phase that align left (a phase step of a third
-    of a ring period at the first realignment moves VDDR by about 8 mV for some 300 ns:
-    build/dev/loop2, tt 80 MHz). The mean edge error over its last HELD_MEASURED cycles (each
-    select pulse's covered feedback edge against the reference edge at the multiplexer inputs)
-    holds what the settle decks cannot see: the dithered DAC and the realignment's load on the
-    tuning path (docs/failures/05), and the time steps that the logic's events add; the level is
-    corrected by error / (Tref x the relative slope a level). The deck runs the release, a
-    HELD_LEAD of closing transient and twice HELD_MEASURED cycles; where its last cycles' mean
-    still moves (`held_flat`: against the cycles before them) it is continued from its end,
-    aligned again, at most HELD_MORE times.
-    A deck whose pulses covered a neighbouring ring edge (`round_error`: a mispairing) moves the
-    release by the whole ring periods it was off and runs again, once. A deck whose ring ran so
-    late that its select pulses opened after the reference edge (`captured`, `capture_loss_error`)
-    is corrected by the error of its last pulses that still passed the reference, aligned again
-    and run again, once (docs/failures/76). The deck's end (the ring running, the tuning path
-    settled at the dithered level) is the closed loop's start. Updates cal (level, t_release,
-    preset_v, held)."""
-    n_cycles = held_cycles(s.tref)
-    moved = corrected = False
-    more = 0
-    runs = []
-    for attempt in range(3 + HELD_MORE):
-        tag = "calib_held" if attempt == 0 else f"calib_held_{attempt}"
-        res = _loop_deck(s, cal, tag, mode=1, k_step=0, n_cycles=n_cycles,
-                         save_nodes=nodes, title=f"loop bench: {tag}, MODE 1, {s.corner}",
-                         t_release=cal["t_release"], t_ref0=T_REF0 + cal["phase_s"])
-        t, v = res["t"], res["v"]
-        t1 = res["t_stop"]
-        t0 = t1 - HELD_MEASURED * s.tref
-        ref, fb = _mux_edges(t, v)
-        rises = measure.crossings(t, v["v(xmdll.xro.sel)"], s.vdd / 2, "rise", EDGE_HYST)
-        falls = measure.crossings(t, v["v(xmdll.xro.sel)"], s.vdd / 2, "fall", EDGE_HYST)
-        check_select(rises[rises > cal["t_release"]], s.tref)
-        # the pulses after the first realignment: did each pass the reference's edge?
-        after = rises[(rises > cal["t_release"]) & (rises <= t1 - 0.5 / s.fout)][1:]
-        ok = captured(after, falls, ref)
-        lost = capture_loss_error(select_errors(after, fb, ref), ok)
-        prev = after[(after >= t0 - (HELD_MEASURED + 0.5) * s.tref) & (after < t0 - 0.5 * s.tref)]
-        rises = rises[(rises >= t0 - 0.5 * s.tref) & (rises <= t1 - 0.5 / s.fout)]
-        if len(rises) < HELD_MEASURED // 2:
-            raise LoopBenchError(f"{tag}: only {len(rises)} select pulses in its last "
-                                 f"{HELD_MEASURED} cycles")
-        e_sel = select_errors(rises, fb, ref)
-        covered = [fb[fb >= x][0] for x in rises]
-        e_near = measure.edge_errors(ref[[int(np.argmin(np.abs(ref - c))) for c in covered]], fb)
-        try:
-            e = round_error(e_sel, e_near, 1.0 / s.fout)
-        except Mispairing as exc:
-            if lost is not None and not corrected:
-                # the ring ran late enough that the select pulses opened after the reference
-                # edge (docs/failures/76): the level is corrected by the error of the last
-                # pulses that still passed the reference, and the deck runs again
-                corrected = True
-                old = cal["level"]
-                cal["level"] = old + lost / (s.tref * cal["rel_slope_per_level"])
-                if not 2.0 <= cal["level"] <= 12.0:
-                    raise DesignMiss(f"8 x fref needs DAC level {cal['level']:.2f} in band "
-                                     f"{cal['band']} in the realigned loop, outside 2..12")
-                cal["preset_v"] = move_tuning(cal["preset_v"], old, cal["level"],
-                                              _dc_of(cal), slow_nodes(s))
-                first = int(np.argmin(ok))
-                s.say(f"{tag} lost the reference at select pulse {first + 1} after the "
-                      f"first ({exc}); the pulses before it read {lost * 1e12:.1f} ps: level "
-                      f"{old:.3f} -> {cal['level']:.3f}, deck run again")
-                # the moved tuning path changes the ring's phase at the release: align again
-                cal["t_release"], cal["phase_s"] = align(s, cal)
-                continue
-            if moved:
-                raise LoopBenchError(f"{tag} was mispaired twice: {exc}") from None
-            moved = True
-            cal["t_release"] -= exc.periods / s.fout
-            s.say(f"{tag} rejected: {exc}; release moved by {-exc.periods} ring periods")
-            continue
-        flat = None
-        if len(prev) == len(rises):
-            flat = held_flat(e_sel, select_errors(prev, fb, ref))
-            runs.append({"deck": tag, **flat})
-        if flat is not None and not flat["flat"] and more < HELD_MORE:
-            more += 1
-            s.say(f"{tag}: edge error {flat['mean_ps']:.1f} ps over its last {HELD_MEASURED} "
-                  f"cycles, {flat['prev_ps']:.1f} ps over the {HELD_MEASURED} before: still "
-                  f"moving, continued from its end")
-            cal["preset_v"] = with_idle_select(end_state(v, nodes), cal["select_idle_v"])
-            cal["t_release"], cal["phase_s"] = align(s, cal)
-            continue
-        if flat is None or not flat["flat"]:
-            s.say(f"{tag}: the edge error's mean "
-                  + ("could not be compared with the cycles before" if flat is None else
-                     f"still moved by {flat['drift_ps']:.1f} ps after {more} continuations")
-                  + ": the correction is read from the last cycles as they are")
-        break
-    else:
-        raise LoopBenchError("calib_held found no measurable round in its runs")
-    early = [x for x in res["early"][-HELD_MEASURED:] if x >= 0]
-    old = cal["level"]
-    new = old + e / (s.tref * cal["rel_slope_per_level"])
-    s.say(f"{tag} at level {old:.3f}: feedback - reference edge {e * 1e12:.1f} ps over the "
-          f"last {HELD_MEASURED} cycles (early {sum(early)} of {len(early)}): level {new:.3f}")
-    if not 2.0 <= new <= 12.0:
-        raise DesignMiss(f"8 x fref needs DAC level {new:.2f} in band {cal['band']} in the "
-                         "realigned loop, outside the held range 2..12")
-    cal["held"] = {"level": old, "edge_error_ps": e * 1e12, "early": sum(early),
-                   "measured": len(early), "level_after": new, "cycles": n_cycles,
-                   "decks": runs}
-    cal["level"] = float(new)
-    # the held deck's end, its select logic idle (`with_idle_select`) and its tuning path moved
-    # from the held level to the corrected one
-    cal["preset_v"] = move_tuning(with_idle_select(end_state(v, nodes), cal["select_idle_v"]),
-                                  old, new, _dc_of(cal), slow_nodes(s))
 
 
 def closed_loop(s: Setup, cal: dict) -> dict:
@@ -1592,21 +1416,93 @@ def calib_ring_gain(run_dir: Path, cal: dict) -> dict:
             "decks": [r.stem for r in raws]}
 
 
+def ring_stand_in(s: Setup, cal: dict) -> dict:
+    """The running ring's stand-in on VDDR for the tuning path's decks of the agreement, as bench
+    reg makes it (tandemrail.regbench: `ring_iv`, the multiplexed ring's current against a VDDR
+    staircase in the calibrated band, realignment off; `operating_point` at 8 x fref; the load a
+    resistor 1/g to a source at V - I / g: the ring's current at its VDDR with its dI/dV), run in
+    the subfolder ring_iv of this run's folder and logged as deck ring_iv. Returns {"vddr_v",
+    "current_a", "g_s", "band", "lines"}; regbench.RegBenchError where the staircase does not
+    bracket 8 x fref."""
+    from tandemrail import regbench
+    sub = s.run_dir / "ring_iv"
+    sub.mkdir(exist_ok=True)
+    rs = regbench.Setup(header=s.header, netlist=s.netlist, run_dir=sub, corner=s.corner,
+                        vdd=s.vdd, parents_dir=s.parents_dir)
+    rs.say = s.say
+    regbench.prepare(rs)
+    band = int(cal["band"])
+    v, f, i = _timed_block(s, "ring_iv", lambda: regbench.ring_iv(rs, band, s.fref_mhz * 1e6,
+                                                                  "ring_iv"), band=band)
+    vr, ir, g = regbench.operating_point(v, f, i, s.fout)
+    s.say(f"the ring's stand-in on VDDR: {ir * 1e3:.3f} mA at {vr:.4f} V, {g * 1e3:.3f} mS "
+          f"(band {band}, {s.fout / 1e6:.0f} MHz)")
+    return {"vddr_v": vr, "current_a": ir, "g_s": g, "band": band,
+            "lines": regbench.ring_load_lines(vr, ir, g)}
+
+
+def closed_loop_diagnostic(s: Setup, fit: dict) -> dict:
+    """The closed loop's VDDR a reference cycle (`cycle_vddr` on closed_loop.raw at trace.json's
+    reference edges, which loopbench.figures wrote) added to tuning_fit's record, and the ring's
+    gain that tandemrail.agree reads from the judged run's own cycles printed: a diagnostic that
+    never enters the figure."""
+    from tandemrail import agree
+    trace = json.loads((s.run_dir / "trace.json").read_text())
+    fit["vddr_cycle_v"] = cycle_vddr(s.run_dir / "closed_loop.raw", trace["ref_edges_s"])
+    ring = fit["calib_ring"]
+    try:
+        diag = agree.ring_window_gain(dict(trace, tuning_fit=fit), s.fref_mhz * 1e6)
+    except agree.AgreeError as exc:
+        s.say(f"diagnostic, not the model's gain: the closed loop's cycles give no ring gain "
+              f"({exc})")
+    else:
+        s.say(f"diagnostic, not the model's gain: the closed loop's {diag['n']} cycles before "
+              f"the step follow VDDR by {diag['hz_per_v'] / 1e9:.4f} GHz a volt (+- "
+              f"{diag['se_hz_per_v'] / 1e9:.4f}; r {diag['r']:.3f}, {diag['resid_ps']:.2f} ps rms "
+              f"of edge error unexplained by VDDR), {diag['hz_per_v'] / ring['hz_per_v']:.3f} x "
+              "the calibration's free-running gain a volt")
+    return fit
+
+
+def acquisition(s: Setup, cal: dict, fit: dict) -> dict:
+    """The closed loop's acquisition cycles from the phase-domain model (tandemrail.acqstudy) on
+    this run's own loop: K, the preset, the fine register, this corner's tuning path (`fit`,
+    tuning_fit's) and the ring's gain at the preset's level (the calibration's decks' Hz a volt
+    times the DC table's VDDR a level, as tandemrail.agree runs the model). Sets
+    Setup.acq_cycles and returns the study's record (without its per-start rows)."""
+    from tandemrail import acqstudy, agree, model
+    pkg = model.read_pkg(ROOT / "rtl" / "mdll_pkg.sv")
+    preset = int(round(cal["level"] * LEVEL_LSB))
+    hz = float(fit["calib_ring"]["hz_per_v"]) * agree.volts_per_level_at(
+        fit["vddr_at_levels"], float(cal["level"]))
+    pt = acqstudy.point_from_fit(s.fref_mhz * 1e6, cal["k_step"], preset, fit,
+                                 fine_register(s.fref_mhz * 1e6), pkg, hz)
+    st = acqstudy.study(pt)
+    s.acq_cycles = int(st["acq_cycles"])
+    s.say(f"acquisition from the model over {st['starts']} starts (preset level error within "
+          f"+-{st['level_max']:.2f} level, phase error within half a ring period, seed "
+          f"{st['seed']}; ring gain {hz / 1e6:.3f} MHz a level): the worst start "
+          f"({st['worst']['level_err']:+.3f} level, {st['worst']['phase_ps']:+.0f} ps) settles "
+          f"after {st['worst']['acq']} cycles, the median {st['median_acq']:.0f}; with margin "
+          f"{st['margin']:g} and {st['entry']} entry edges the closed loop acquires for "
+          f"{s.acq_cycles} cycles before its 64-cycle lock window")
+    return {k: v for k, v in st.items() if k != "per_start"} | {"hz_per_level": hz}
+
+
 def tuning_fit(s: Setup, cal: dict) -> dict:
     """This corner's tuning path for the agreement (tandemrail.agree.path_fit): bench model's
     decks of the tuning path alone (tandemrail.blockmeas: bias, idac, lpf, ldo and fdac as in
-    mdll, RING_LOAD_OHMS on VDDR for the ring as in this bench's DC table) at the whole DAC level
+    mdll, the running ring's stand-in on VDDR, `ring_stand_in`) at the whole DAC level
     nearest the calibrated one: the .ac from the DAC's current and from a current sunk from FB to
     VDDR (`blockmeas.tuning_ac`, with its .noise), VDDR at the levels either side
     (`blockmeas.tuning_levels`) and at fine codes 56, 64 and 72 (`blockmeas.fine_step_dc`),
     fitted as bench model fits them. Operating points and .ac only, seconds of CPU, each logged
     as a deck (decks.json). With them, the ring's free-running gain a volt from the
     calibration's open-loop decks (`calib_ring_gain`), at which with the DC table's VDDR a level
-    tandemrail.agree runs the model's ring, and, as a diagnostic that never enters the figure,
-    the closed loop's VDDR a reference cycle (`cycle_vddr` on closed_loop.raw at trace.json's
-    reference edges, which loopbench.figures wrote), from which tandemrail.agree reads the
-    ring's gain in the judged run's own cycles. Returns path_fit's record with the level,
-    calib_ring and vddr_cycle_v. A failed deck raises spice.SimulationError or
+    tandemrail.agree runs the model's ring. It needs no closed loop: the bench runs it before the
+    closed loop, whose acquisition it sizes (`acquisition`); `closed_loop_diagnostic` adds the
+    closed loop's VDDR a cycle afterwards. Returns path_fit's record with the level, calib_ring
+    and ring_stand_in. A failed deck raises spice.SimulationError or
     blockmeas.BlockMeasError; a calibration's or closed loop's record that cannot be read,
     rawfile.RawFileError or LoopBenchError."""
     from tandemrail import agree, blockmeas
@@ -1618,7 +1514,8 @@ def tuning_fit(s: Setup, cal: dict) -> dict:
     env = blockmeas.Env(s.header, s.netlist, s.run_dir, s.corner, s.vdd, s.parents_dir)
     env.say = s.say
     level = min(max(int(round(cal["level"])), 3), 11)
-    load = [f"rringload VDDR 0 {RING_LOAD_OHMS:g}"]
+    ring_eq = ring_stand_in(s, cal)
+    load = ring_eq["lines"]
     ac = _timed_block(s, "agree_ac", lambda: blockmeas.tuning_ac(env, level, load, "agree_ac"),
                       level=level)
     dc = _timed_block(s, "agree_dc", lambda: blockmeas.tuning_levels(
@@ -1641,17 +1538,5 @@ def tuning_fit(s: Setup, cal: dict) -> dict:
           f"level {float(cal['level']):.3f}: {100 * ring['hz_per_v'] * v_lock / s.fout:.3f} % a "
           "level" + ("" if rel_cal is None else
                      f" against the calibration's chord of {100 * rel_cal:.3f} %"))
-    trace = json.loads((s.run_dir / "trace.json").read_text())
-    fit["vddr_cycle_v"] = cycle_vddr(s.run_dir / "closed_loop.raw", trace["ref_edges_s"])
-    try:
-        diag = agree.ring_window_gain(dict(trace, tuning_fit=fit), s.fref_mhz * 1e6)
-    except agree.AgreeError as exc:
-        s.say(f"diagnostic, not the model's gain: the closed loop's cycles give no ring gain "
-              f"({exc})")
-    else:
-        s.say(f"diagnostic, not the model's gain: the closed loop's {diag['n']} cycles before "
-              f"the step follow VDDR by {diag['hz_per_v'] / 1e9:.4f} GHz a volt (+- "
-              f"{diag['se_hz_per_v'] / 1e9:.4f}; r {diag['r']:.3f}, {diag['resid_ps']:.2f} ps rms "
-              f"of edge error unexplained by VDDR), {diag['hz_per_v'] / ring['hz_per_v']:.3f} x "
-              "the calibration's free-running gain a volt")
+    fit["ring_stand_in"] = {k: v for k, v in ring_eq.items() if k != "lines"}
     return fit

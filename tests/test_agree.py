@@ -248,9 +248,10 @@ def test_bench_hook_on_the_synthetic_trace(tmp_path, monkeypatch):
     s = loopbench.Setup(header=Path("h"), netlist=Path("n"), run_dir=tmp_path, corner="synthetic",
                         vdd=1.8, fref_mhz=tr["fref_mhz"])
     calls = []
-    monkeypatch.setattr(loopbench, "tuning_fit", lambda s_, cal: calls.append(cal) or fit)
-    cmp = bench.model_codes(s, {"level": 6.37})
-    assert calls == [{"level": 6.37}]
+    monkeypatch.setattr(loopbench, "closed_loop_diagnostic",
+                        lambda s_, f: calls.append(f) or f)
+    cmp = bench.model_codes(s, fit)
+    assert calls == [fit]
     assert cmp["agree_pct"] == pytest.approx(0.0, abs=1e-9)
     assert measure.agree_pct(tr["code_after_step"], cmp["codes"]) == pytest.approx(0.0, abs=1e-9)
     bench.report_model(s, cmp)
@@ -536,18 +537,28 @@ def test_tuning_fit_records_the_calibrations_gain_and_the_diagnostic(monkeypatch
     class Ac:
         f_hz, iout, fb = f, h, h
 
+    # the ring's stand-in (bench reg's equivalent: 0.8 mA at 1.14 V, 2.5 mS) is every deck's load
+    stand = {"vddr_v": 1.14, "current_a": 0.8e-3, "g_s": 2.5e-3, "band": 15,
+             "lines": ["vload nload 0 dc 0.82", "rload VDDR nload 400"]}
+    loads = []
+    monkeypatch.setattr(loopbench, "ring_stand_in", lambda s_, cal_: dict(stand))
     monkeypatch.setattr(blockmeas, "has_fdac", lambda netlist: True)
     monkeypatch.setattr(blockmeas, "Env", lambda *a: type("E", (), {})())
-    monkeypatch.setattr(blockmeas, "tuning_ac", lambda env, level, load, tag: Ac())
-    monkeypatch.setattr(blockmeas, "tuning_levels", lambda env, levels, load, tag: {
-        lv: (1.89, 1.15 + V_PER_LEVEL * (lv - 6)) for lv in levels})
-    monkeypatch.setattr(blockmeas, "fine_step_dc", lambda env, level, load, tag: {
-        c: 1.15 + 1.25e-5 * (c - 64) for c in (56, 64, 72)})
+    monkeypatch.setattr(blockmeas, "tuning_ac",
+                        lambda env, level, load, tag: loads.append(load) or Ac())
+    monkeypatch.setattr(blockmeas, "tuning_levels", lambda env, levels, load, tag: loads.append(
+        load) or {lv: (1.89, 1.15 + V_PER_LEVEL * (lv - 6)) for lv in levels})
+    monkeypatch.setattr(blockmeas, "fine_step_dc", lambda env, level, load, tag: loads.append(
+        load) or {c: 1.15 + 1.25e-5 * (c - 64) for c in (56, 64, 72)})
     s = loopbench.Setup(header=Path("h"), netlist=Path("n"), run_dir=tmp_path, corner="synthetic",
                         vdd=1.8, fref_mhz=tr["fref_mhz"])
     cal = {"level": 6.2, "band": 15, "start_level": 9, "rel_slope_per_level": 0.02,
            "f_settle": {"7": ring["f_hz"][0], "9": ring["f_hz"][1]}}
     fit = loopbench.tuning_fit(s, cal)
+    assert loads == [stand["lines"]] * 3
+    assert fit["ring_stand_in"] == {k: v for k, v in stand.items() if k != "lines"}
+    assert "vddr_cycle_v" not in fit                  # no closed loop yet: the bench runs it first
+    fit = loopbench.closed_loop_diagnostic(s, fit)
     assert fit["level"] == 6
     assert fit["vddr_at_levels"] == pytest.approx(want["vddr_at_levels"])
     assert fit["calib_ring"]["hz_per_v"] == pytest.approx(ring["hz_per_v"], rel=1e-6)

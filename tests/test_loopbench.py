@@ -320,28 +320,6 @@ def test_step_index_and_code_after_step():
 
 # --------------------------------------------------------------------- calibration's decisions
 
-def test_round_error_accepts_a_round_on_the_right_edge():
-    sel = np.array([-20e-12, -24e-12, -18e-12])
-    assert loopbench.round_error(sel, sel, T_RING) == pytest.approx(-20.667e-12, rel=1e-3, abs=0)
-
-
-@pytest.mark.parametrize("periods", [1, -1])
-def test_round_error_rejects_a_round_a_ring_period_off(periods):
-    near = np.array([-20e-12, -24e-12, -18e-12])
-    sel = near + periods * T_RING            # the pulses covered the neighbouring ring edge
-    with pytest.raises(loopbench.Mispairing) as exc:
-        loopbench.round_error(sel, near, T_RING)
-    assert exc.value.periods == periods
-    assert "neighbouring ring edge" in str(exc.value)
-
-
-def test_round_error_garbled_input_fails():
-    with pytest.raises(loopbench.LoopBenchError):
-        loopbench.round_error(np.array([]), np.array([]), T_RING)
-    with pytest.raises(loopbench.LoopBenchError):
-        loopbench.round_error(np.array([1e-12, 2e-12]), np.array([1e-12]), T_RING)
-
-
 def test_select_errors_take_the_covered_edge():
     fb = 1e-9 + T_RING * np.arange(40)
     ref = np.array([fb[8] + 30e-12, fb[16] + 30e-12])
@@ -739,56 +717,6 @@ def test_slow_nodes_are_the_load_independent_tuning_nodes(tmp_path):
     assert "xmdll.xldo.pcas" not in slow     # a running ring holds it off its DC value
 
 
-def test_captured_needs_the_reference_edge_inside_the_pulse():
-    ref = np.array([10e-9, 22.5e-9, 35e-9])
-    rises = np.array([9.8e-9, 22.6e-9, 34.9e-9])
-    falls = np.array([10.7e-9, 23.3e-9, 35.7e-9])
-    assert loopbench.captured(rises, falls, ref).tolist() == [True, False, True]
-    # a pulse with no fall recorded did not pass the edge
-    assert loopbench.captured(np.array([40e-9]), falls, ref).tolist() == [False]
-    with pytest.raises(loopbench.LoopBenchError):
-        loopbench.captured(rises, falls, np.array([]))
-
-
-def test_capture_loss_error_is_the_last_captured_pulses():
-    err = np.array([5e-12, 120e-12, 180e-12, 230e-12, 260e-12])
-    ok = np.array([True, True, True, False, False])
-    assert loopbench.capture_loss_error(err, ok) == pytest.approx(150e-12, rel=1e-6, abs=0)
-    assert loopbench.capture_loss_error(err, np.ones(5, dtype=bool)) is None
-    # lost at once: nothing to steer by
-    assert loopbench.capture_loss_error(err, np.array([True, False, True, True, True])) is None
-    with pytest.raises(loopbench.LoopBenchError):
-        loopbench.capture_loss_error(err, ok[:3])
-
-
-def test_held_flat_compares_the_last_cycles_with_those_before():
-    # the dithered DAC's scatter of about 0.5 ps here: the 5 ps limit rules
-    last = np.array([-53.0, -54.0, -52.5, -53.5, -53.0, -54.0, -52.5, -53.5]) * 1e-12
-    got = loopbench.held_flat(last, last + 4e-12)
-    assert got["mean_ps"] == pytest.approx(-53.25) and got["prev_ps"] == pytest.approx(-49.25)
-    assert got["drift_ps"] == pytest.approx(-4.0) and got["flat"]
-    assert got["limit_ps"] == pytest.approx(loopbench.HELD_FLAT_PS) == 5.0
-    # still moving by 6 ps (either way) is not flat
-    assert not loopbench.held_flat(last, last + 6e-12)["flat"]
-    assert not loopbench.held_flat(last, last - 6e-12)["flat"]
-    assert loopbench.held_flat(last, last + 1.6e-12, tol_ps=1.5)["flat"] is False
-    # cycles that scatter by +-6 ps (sd 6.4 ps): 2.5 standard errors of the difference, 8.0 ps
-    noisy = last + np.array([6, -6, 6, -6, 6, -6, 6, -6]) * 1e-12
-    got = loopbench.held_flat(noisy, noisy + 7e-12)
-    assert got["limit_ps"] == pytest.approx(2.5 * np.sqrt(2 * np.var(noisy * 1e12, ddof=1) / 8))
-    assert got["flat"]
-    assert not loopbench.held_flat(noisy, noisy + 14e-12)["flat"]    # twice that drift
-    for bad in ((last, last[:4]), (last[:2], last[:2]), (last, np.full(8, np.nan))):
-        with pytest.raises(loopbench.LoopBenchError):
-            loopbench.held_flat(*bad)
-
-
-def test_held_cycles_cover_the_release_the_transient_and_twice_the_measured():
-    assert loopbench.held_cycles(12.5e-9) == 2 + 16 + 16          # 80 MHz: 200 ns in 16 cycles
-    assert loopbench.held_cycles(20e-9) == 2 + 10 + 16            # 50 MHz: in 10
-    assert loopbench.held_cycles(1 / 65e6) == 2 + 13 + 16
-
-
 def _ring_record(f_of_t, t_stop, n=200001):
     """A running ring's feedback pair whose frequency follows f_of_t (Hz, of t in s)."""
     t = np.linspace(0.0, t_stop, n)
@@ -860,105 +788,13 @@ SELECT_NETLIST = (SUB + "\n.subckt ldo VDD VSS NBIAS VCTRL EN VDDR\nr1 VCTRL vcf
                   ".ends div8\n")
 
 
-def test_with_idle_select_takes_the_select_logic_from_the_open_loop_end(tmp_path):
+def test_select_nodes_are_the_select_line_the_divider_and_their_latches(tmp_path):
     net = tmp_path / "cells.spice"
     net.write_text(SELECT_NETLIST)
     s = loopbench.Setup(header=Path("h"), netlist=net, run_dir=tmp_path, corner="tt", vdd=1.8,
                         fref_mhz=80.0)
-    sel = loopbench.select_nodes(s)
-    assert sel == ["xmdll.xro.sel", "xmdll.xro.selb", "divout", "xmdll.xro.xsel.q1",
-                   "xmdll.xro.xdiv8.ck1"]
-    armed = {n: 1.7 for n in sel} | {"xmdll.fbp": 0.3, "xmdll.vctrl": 1.1}
-    idle = {n: 0.01 for n in sel}
-    got = loopbench.with_idle_select(armed, idle)
-    assert {n: got[n] for n in sel} == idle
-    assert got["xmdll.fbp"] == 0.3 and got["xmdll.vctrl"] == 1.1
-    assert armed["xmdll.xro.sel"] == 1.7                    # the deck's own end is not changed
-    with pytest.raises(loopbench.LoopBenchError, match="no open-loop select state"):
-        loopbench.with_idle_select(armed, {})
-    with pytest.raises(loopbench.LoopBenchError, match="lacks select nodes"):
-        loopbench.with_idle_select({"xmdll.fbp": 0.3}, idle)
-
-
-def _realigned_record(s, t_ref0, n_cycles, err_of_t, nodes, end):
-    """A realigned deck's record: the reference pair with rising edges 0.5 ns after each source
-    edge, the ring's feedback pair at 8 x fref with every eighth edge err_of_t(t) from them, SEL
-    pulsing around each reference edge after the release, and the state nodes ending at `end`."""
-    fout = s.fout
-    t_stop = t_ref0 + n_cycles * s.tref
-    t = np.arange(0.0, t_stop, 5e-12)
-    tr0 = t_ref0 + 0.5e-9
-    ph_ref = 2 * np.pi * (t - tr0) / s.tref
-    ph_fb = 2 * np.pi * fout * (t - tr0 - err_of_t(t))
-    k = np.round((t - tr0) / s.tref)
-    near = tr0 + k * s.tref
-    sel = np.where((np.abs(t - near) < 0.3 / fout) & (near > loopbench.default_release(s)),
-                   s.vdd, 0.0)
-    v = {loopbench.REFP_V: 0.6 + np.sin(ph_ref) / 2, loopbench.REFN_V: 0.6 - np.sin(ph_ref) / 2,
-         "v(xmdll.fbp)": 0.6 + np.sin(ph_fb) / 2, "v(xmdll.fbn)": 0.6 - np.sin(ph_fb) / 2,
-         "v(xmdll.xro.sel)": sel}
-    for n in nodes:
-        if f"v({n})" not in v:
-            v[f"v({n})"] = np.full(t.size, end[n])
-    return t, v, t_stop
-
-
-def _held_setup(tmp_path):
-    """A held deck's bench at tt 80 MHz, band 3, level 5.5, 1.5 % a level: (setup, select nodes,
-    saved nodes, the select logic idle, cal)."""
-    net = tmp_path / "cells.spice"
-    net.write_text(SELECT_NETLIST)
-    s = loopbench.Setup(header=Path("h"), netlist=net, run_dir=tmp_path, corner="tt", vdd=1.8,
-                        fref_mhz=80.0)
-    sel = loopbench.select_nodes(s)
-    tuning = loopbench.tuning_nodes(s)
-    nodes = ["xmdll.fbp", "xmdll.fbn", "xmdll.xro.mp"] + sel + tuning
-    dc = {lv: {n: 1.0 + 0.01 * lv for n in tuning} for lv in (4, 5, 6, 7)}
-    idle = {n: 0.02 for n in sel}
-    cal = {"band": 3, "level": 5.5, "rel_slope_per_level": 0.015, "phase_s": 0.0,
-           "t_release": loopbench.default_release(s),
-           "tuning_dc": {str(k): x for k, x in dc.items()}, "select_idle_v": idle,
-           "preset_v": {n: 0.5 for n in nodes} | idle}
-    return s, sel, nodes, idle, cal
-
-
-def test_decks_after_a_realigned_deck_start_with_the_open_loop_select_logic(tmp_path,
-                                                                           monkeypatch):
-    s, sel, nodes, idle, cal = _held_setup(tmp_path)       # idle: the slope deck's end
-    armed = {n: 1.75 for n in sel}                        # a realigned deck's end: sel armed
-    starts = []
-
-    def fake_deck(s_, cal_, tag, mode, k_step, n_cycles, save_nodes, title, t_release=None,
-                  step_at=None, t_ref0=loopbench.T_REF0):
-        starts.append((tag, dict(cal_["preset_v"])))
-        t_cut = t_ref0 + (n_cycles - 8.5) * s.tref + 0.25 / s.fout
-        if tag == "calib_held":       # still moving: -10 ps, then -25 ps over its last 8 cycles
-            err = lambda t: np.where(t < t_cut, -10e-12, -25e-12)   # noqa: E731
-        else:                         # the continuation: flat at -20 ps
-            err = lambda t: np.full(t.size, -20e-12)                # noqa: E731
-        end = {n: 0.7 for n in nodes} | armed
-        t, v, t_stop = _realigned_record(s, t_ref0, n_cycles, err, nodes, end)
-        return {"t": t, "v": v, "t_stop": t_stop, "t_release": t_release,
-                "early": [1] * n_cycles, "clk_times": [], "codes": [], "log": []}
-
-    def fake_align(s_, cal_):
-        starts.append(("calib_align", dict(cal_["preset_v"])))
-        return loopbench.default_release(s), 0.0
-
-    monkeypatch.setattr(loopbench, "_loop_deck", fake_deck)
-    monkeypatch.setattr(loopbench, "align", fake_align)
-    loopbench.held(s, cal, nodes)
-    assert [x[0] for x in starts] == ["calib_held", "calib_align", "calib_held_1"]
-    # the first held deck continues the open-loop deck (its select logic idle already); the align
-    # deck and the continuation after it take the held deck's end with the open-loop select logic
-    for tag, pre in starts:
-        assert {n: pre[n] for n in sel} == idle, tag
-    assert starts[1][1]["xmdll.xro.mp"] == 0.7 and starts[2][1]["xmdll.xro.mp"] == 0.7
-    # the closed loop's start (cal["preset_v"]): the continuation's end, the select logic idle
-    assert {n: cal["preset_v"][n] for n in sel} == idle
-    assert cal["preset_v"]["xmdll.xro.mp"] == 0.7
-    assert cal["held"]["edge_error_ps"] == pytest.approx(-20.0, abs=0.5)
-    assert [d["flat"] for d in cal["held"]["decks"]] == [False, True]
+    assert loopbench.select_nodes(s) == ["xmdll.xro.sel", "xmdll.xro.selb", "divout",
+                                         "xmdll.xro.xsel.q1", "xmdll.xro.xdiv8.ck1"]
 
 
 def test_start_top_gives_the_dac_the_presets_mean_until_the_controllers_modulator_runs(tmp_path):
@@ -1060,33 +896,171 @@ def test_a_transient_deck_that_stops_early_fails(tmp_path, monkeypatch):
             loopbench._transient(s, tag, "t", [], ["v(a)"], 1e-12, t_stop)
 
 
-@pytest.mark.parametrize("err_ps", [20.0, -20.0])
-def test_held_deck_corrects_the_level_by_its_edge_error_with_its_sign(tmp_path, monkeypatch,
-                                                                      err_ps):
-    """The held deck's mean edge error e (feedback - reference, positive: the ring late) moves the
-    level by e / (Tref x the relative slope a level): a ring 20 ps late a 12.5 ns cycle runs
-    1.6e-3 slow, which at 1.5 % a level is 0.1067 level more (levels rise in frequency); a ring
-    20 ps early gets 0.1067 level less."""
-    s, sel, nodes, idle, cal = _held_setup(tmp_path)
-    tags = []
+# ------------------------------------------------------------- the acquisition study (acqstudy)
 
-    def fake_deck(s_, cal_, tag, mode, k_step, n_cycles, save_nodes, title, t_release=None,
-                  step_at=None, t_ref0=loopbench.T_REF0):
-        tags.append(tag)
-        t, v, t_stop = _realigned_record(s, t_ref0, n_cycles,
-                                         lambda t: np.full(t.size, err_ps * 1e-12), nodes,
-                                         {n: 0.7 for n in nodes})
-        return {"t": t, "v": v, "t_stop": t_stop, "t_release": t_release,
-                "early": [0 if err_ps > 0 else 1] * n_cycles, "clk_times": [], "codes": [],
-                "log": []}
+from tandemrail import acqstudy, model  # noqa: E402
 
-    monkeypatch.setattr(loopbench, "_loop_deck", fake_deck)
-    monkeypatch.setattr(loopbench, "align", lambda s_, cal_: (loopbench.default_release(s), 0.0))
-    loopbench.held(s, cal, nodes)
-    assert tags == ["calib_held"]                       # flat at once: one deck
-    want = 5.5 + err_ps * 1e-12 / (12.5e-9 * 0.015)
-    assert abs(want - 5.5) == pytest.approx(0.10667, rel=1e-3)
-    assert cal["held"]["edge_error_ps"] == pytest.approx(err_ps, rel=0.02, abs=0)
-    assert cal["level"] == pytest.approx(want, rel=0, abs=0.003)
-    assert (cal["level"] > 5.5) == (err_ps > 0)         # late: a higher (faster) level
-    assert cal["held"]["level"] == 5.5 and cal["held"]["level_after"] == cal["level"]
+
+def _lock_record(n_acq=100, n_lock=200, late_ps=200.0, dither_ps=2.0):
+    """n_acq cycles 200 ps late (decided late: one of them in the 64 fails the rule), then a
+    dither of +-2 ps (late, early, ...)."""
+    e = [late_ps * 1e-12] * n_acq + [(dither_ps if k % 2 == 0 else -dither_ps) * 1e-12
+                                     for k in range(n_lock)]
+    d = [0] * n_acq + [0 if k % 2 == 0 else 1 for k in range(n_lock)]
+    return e, d
+
+
+def test_settled_edge_is_the_first_window_wholly_in_lock():
+    e, d = _lock_record()
+    # the rule first holds when the 64 cycles before the end all lie in the dither: n - 64 = 100
+    assert acqstudy.settled_edge(e, d) == 164
+    assert acqstudy.settled_edge(e, d, hold=1) == 164
+
+
+def test_settled_edge_none_when_the_lock_lapses_before_hold_ends():
+    e, d = _lock_record(n_lock=64 + 10)          # in lock at ends 164..174: 11 ends, not 16
+    assert acqstudy.HOLD == 16
+    assert acqstudy.settled_edge(e, d) is None
+    assert acqstudy.settled_edge(e, d, hold=11) == 164
+
+
+def test_settled_edge_garbled_input_fails():
+    e, d = _lock_record()
+    with pytest.raises(acqstudy.StudyError):
+        acqstudy.settled_edge(e[:-1], d)
+    with pytest.raises(acqstudy.StudyError):
+        acqstudy.settled_edge(e[:-1] + [float("nan")], d)
+    with pytest.raises(acqstudy.StudyError):
+        acqstudy.settled_edge(e, d[:-1] + [2])
+    with pytest.raises(acqstudy.StudyError):
+        acqstudy.settled_edge(e, d, hold=0)
+
+
+def test_size_is_the_worst_times_margin_plus_entry():
+    assert acqstudy.size(40) == 40 * 5 // 4 + acqstudy.ENTRY_EDGES
+    assert acqstudy.size(41, margin=1.25, entry=2) == 54      # ceil(51.25) + 2
+    assert acqstudy.size(0) == acqstudy.ENTRY_EDGES
+    with pytest.raises(acqstudy.StudyError):
+        acqstudy.size(-1)
+    with pytest.raises(acqstudy.StudyError):
+        acqstudy.size(10, margin=0.5)
+
+
+def test_starts_cover_the_box_from_a_fixed_seed():
+    t_ring = 1.0 / 640e6
+    st = acqstudy.starts(t_ring, n=20, seed=3, level_max=0.2)
+    assert len(st) == 25 and st[0] == (0.0, 0.0)
+    half = 0.5 * t_ring * 0.999
+    assert set(st[1:5]) == {(-0.2, -half), (-0.2, half), (0.2, -half), (0.2, half)}
+    lv = np.array([x[0] for x in st])
+    ph = np.array([x[1] for x in st])
+    assert np.all(np.abs(lv) <= 0.2) and np.all(np.abs(ph) <= half)
+    assert st == acqstudy.starts(t_ring, n=20, seed=3, level_max=0.2)
+    assert st != acqstudy.starts(t_ring, n=20, seed=4, level_max=0.2)
+
+
+# the tuning path of tt 80 MHz as loopbench.tuning_fit fitted it in a development run of this
+# bench (band 3, level 5, the ring's stand-in 0.812 mA at 1.1403 V): slow path in levels a level,
+# fine path in levels a code
+TT80_SLOW = {"num": [1.0, -0.012408507471128434, 7.462253195311688e-05], "den": [1.0, 1.3278346581962763, 0.48151756526606754, 0.0719620115604957, 0.005970022138854835, 0.0001380935578300308], "delay_s": 0.0, "f_norm_hz": 1000000.0}
+TT80_FINE = {"num": [0.0019225029033632871, 9.890150786896483e-05], "den": [1.0, 0.16126046013890918, 0.015383661695460314, 2.6555278085294164e-05], "delay_s": 2e-09, "f_norm_hz": 1000000.0}
+TT80_FINE_REG = {"en": 1, "s1": 3, "s2": 3, "gain": 120}
+
+
+def _point(k=15, fref=80e6, hz_per_level=12.795e6, preset=88279):
+    pkg = model.read_pkg(loopbench.ROOT / "rtl" / "mdll_pkg.sv")
+    return acqstudy.point_from_fit(fref, k, preset, {"slow": TT80_SLOW, "fine": TT80_FINE},
+                                   TT80_FINE_REG, pkg, hz_per_level)
+
+
+def test_run_start_follows_the_level_error_with_its_sign():
+    p = _point()
+    lv = model.LEVEL_CODES
+    res = {}
+    for err in (0.15, -0.15, 0.0):
+        r = acqstudy.run_start(p, err, 0.0)
+        # the code goes to the lock level, preset + err, and dithers there: the last 64 codes'
+        # mean within 0.01 level of it
+        assert abs(np.mean(r["code"][-64:]) - (p.preset + err * lv)) < 0.01 * lv, err
+        res[err] = r["acq"]
+    # at the gear's 4 K (60 counts a cycle) 0.15 level is 41 cycles of slew: the acquisition is
+    # of that size (not half of it, not twice), and the centre start needs next to none
+    assert 30 <= res[0.15] <= 82 and 30 <= res[-0.15] <= 82
+    assert res[0.0] < 10
+    # twice the step, about half the acquisition
+    fast = _point(k=30)
+    assert acqstudy.run_start(fast, 0.15, 0.0)["acq"] < 0.7 * res[0.15]
+
+
+def test_run_start_carries_the_phase_error_into_the_first_cycle():
+    p = _point()
+    r = acqstudy.run_start(p, 0.0, -300e-12)
+    # the first cycle runs at the modulator's first whole level, some 0.4 level from the lock
+    # level (0.4 x 1.88 % of 1.5625 ns: 12 ps), plus the phase error
+    assert r["error_s"][0] == pytest.approx(-300e-12, abs=20e-12)
+    assert r["early"][0] == 1
+
+
+def test_study_sizes_from_its_worst_start():
+    p = _point()
+    st = acqstudy.study(p, n=4)
+    assert st["starts"] == 9
+    worst = max(r[2] for r in st["per_start"])
+    assert st["worst"]["acq"] == worst
+    assert st["acq_cycles"] == acqstudy.size(worst)
+    with pytest.raises(acqstudy.StudyError):
+        acqstudy.study(_point(k=0))
+
+
+# ------------------------------------------------------------------- side by side, CPU lines
+
+def test_scan_parts_split_in_order_and_end_on_the_last_band():
+    assert loopbench.scan_parts([15, 10, 0, 5], 2) == [[15, 10], [0, 5]]
+    assert loopbench.scan_parts([15, 10, 0, 5], 1) == [[15, 10, 0, 5]]
+    assert loopbench.scan_parts([15, 10, 0, 5], 3)[-1][-1] == 5
+    assert sum(loopbench.scan_parts([0, 5, 15, 10], 3), []) == [0, 5, 15, 10]
+
+
+def test_deck_cpu_lines_group_continuations_and_print_no_figures():
+    decks = [{"deck": "calib_op_a", "cpu_s": 6.2}, {"deck": "calib_band_3", "cpu_s": 100.0},
+             {"deck": "calib_band_3_more1", "cpu_s": 50.4}, {"deck": "closed_loop",
+                                                             "cpu_s": 2750.0}]
+    lines = loopbench.deck_cpu_lines(decks)
+    assert lines == ["CPU of deck calib_op_a: 6 s", "CPU of deck calib_band_3: 150 s",
+                     "CPU of deck closed_loop: 2750 s"]
+    assert not any(re.search(r"\w\s*=\s*[-0-9.]", ln) for ln in lines)
+
+
+def test_side_by_side_keeps_order_and_raises():
+    s = loopbench.Setup(header=None, netlist=None, run_dir=None, corner="tt", vdd=1.8,
+                        fref_mhz=80, procs=3)
+    assert loopbench.side_by_side(s, [lambda k=k: k * k for k in range(5)]) == [0, 1, 4, 9, 16]
+
+    def bad():
+        raise loopbench.LoopBenchError("x")
+    with pytest.raises(loopbench.LoopBenchError):
+        loopbench.side_by_side(s, [lambda: 1, bad])
+
+
+def test_logic_input_loads_are_the_kit_cells_on_refck_and_early():
+    lines = loopbench.logic_input_loads()
+    assert any(ln.split()[1] == "REFCK" and ln.endswith("sky130_fd_sc_hd__clkbuf_2")
+               for ln in lines)
+    assert any(ln.split()[1] == "EARLY" and ln.endswith("sky130_fd_sc_hd__buf_2")
+               for ln in lines)
+
+
+def test_loop_procs_from_the_environment(monkeypatch):
+    import sys
+    sys.path.insert(0, str(loopbench.ROOT / "benches"))
+    import loop as bench                     # benches/loop.py
+    monkeypatch.delenv("LOOP_PROCS", raising=False)
+    assert bench.procs() == loopbench.MAX_PROCS == 3
+    monkeypatch.setenv("LOOP_PROCS", "2")
+    assert bench.procs() == 2
+    monkeypatch.setenv("LOOP_PROCS", "9")
+    assert bench.procs() == 3                # never more than the bench's own bound
+    for bad in ("0", "two", "-1", ""):
+        monkeypatch.setenv("LOOP_PROCS", bad)
+        with pytest.raises(SystemExit):
+            bench.procs()
