@@ -12,9 +12,14 @@ logic's registers replayed bit for bit from the run's log, the tuning path's sta
 levels and fine codes through this corner's measured and fitted transfer, loopbench.tuning_fit,
 the ring's gain from the calibration; noiseless, an ideal bang-bang detector); the same at
 +-10 % ring gain is printed beside it as a progress line and kept in trace.json, a sensitivity
-that gates nothing. It exits non-zero when a simulation fails or its results cannot be read. A
-corner at which no band holds 8 x fref, or whose select line does not pulse once a reference
-cycle, is a measured miss: it prints locked = 0 and says why.
+that gates nothing. Before the closed loop it runs the tuning path's decks for the model (with
+the ring's stand-in from bench reg's staircase) and sizes the closed loop's acquisition by the
+model's own acquisition from the run's preset (tandemrail/acqstudy.py); where the model gives no
+size it says so and keeps the former fixed acquisition. It prints every deck's CPU time as a
+progress line. At most three ngspice processes run at once ($LOOP_PROCS may ask for fewer). It
+exits non-zero when a simulation fails or its results cannot be read. A corner at which no band
+holds 8 x fref, or whose select line does not pulse once a reference cycle, is a measured miss:
+it prints locked = 0 and says why.
 """
 import json
 import os

@@ -2,50 +2,49 @@
 
 One run at one corner and one reference frequency:
 
-1. Calibration, on the whole mdll netlist (`calibrate`): an open-loop deck (MODE = 0) holds DAC
-   level 7 while the band steps through 15, 10, 5 and 0; a line through the four periods gives
-   every band's frequency, and the band nearest 8 x fref is taken. A settle deck continues the
-   scan's running ring in that band at level 7 (another band where the settled point shows it
-   nearer); a deck of operating points gives the tuning path's DC solution at every DAC level
-   (`tuning_dc`); a slope deck continues the ring at a level near the target with its tuning
-   path started at that level's DC solution (`move_tuning`: the post filter and the
-   regulator's reference filter, some 300 ns, start settled). The two frequencies give the
-   band's slope, the level for 8 x fref is interpolated from the near one, and the logic's gain
-   trim (its bit-exact copy in tandemrail.model) gives the integral step K from that tuning.
+1. Calibration, on the whole mdll netlist (`calibrate`): open-loop decks (MODE = 0) hold DAC
+   level 7 while the band steps through 15, 10, 0 and 5 (400 MHz: 0, 5, 15, 10), the bands split
+   over SCAN_PARTS decks run side by side, each from its own operating point (`_scan_part`,
+   `start_nodeset`), beside the tuning path's DC solution at every DAC level (`tuning_dc`); a
+   line through the four periods gives every band's frequency, and the band nearest 8 x fref is
+   taken. Two settle decks then continue the scan's running ring side by side: the band deck in
+   that band at level 7, the slope deck at a level near the target (`near_level`, from the
+   scan's line) with its tuning path started at that level's DC solution (`move_tuning`: the
+   post filter and the regulator's reference filter, some 300 ns, start settled); where the
+   band deck shows another band nearer, both run again there. The two frequencies give the
+   band's slope, the level for 8 x fref is interpolated from the near one (the preset), and the
+   logic's gain trim (its bit-exact copy in tandemrail.model) gives the integral step K.
    Every frequency is the asymptote of its deck's approach (`measure.settled_approach`: the
    tail of its windows' frequencies fitted with one exponential, read once the record ends
    within 0.1 % of it), not a reading after a fixed wait or of windows that merely agree (which
    called a ring still 0.7 % off settled: docs/runs/loop.md run 48); a deck that has not settled
-   is continued, longer.
-   Each deck after the first starts from the end of the one before (`state_nodes`: the ring's
+   is continued, longer. The settle decks start from the scan's end (`state_nodes`: the ring's
    nets and the tuning path as initial conditions), so the ring keeps running, as it does in the
-   product through its band search and gain trim, and the regulator does not have to recover
-   from a ring that starts from rest. The scan runs at Setup.steps_freq steps a ring cycle; the
-   settle decks at the closed loop's time step. A short realigned deck then finds the divider's
-   release that puts the first select pulse on the ring edge nearest a reference edge. (The
-   product's own band search and gain trim count DIV in the logic over thousands of reference
-   cycles; this bench's calibration is the same search made by simulation at this corner.)
-   Last, a realigned deck with the step held at zero (`held`) measures the edge error that the
-   settle decks cannot see (the dithered DAC, the realignment's load, the logic's events in the
-   time step) and corrects the level by the settled slope; it starts with its tuning path at the
-   level's DC solution and is continued only where its last cycles' mean still moves
-   (`held_flat`); where its select pulses lost the reference (a ring so late that the pulse
-   opened after the reference edge), it is corrected from the last captured pulses and run
-   again.
-2. Closed loop (MODE = 1): every analog block as transistors, the product's controller
+   product through its band search and gain trim. The scan runs at Setup.steps_freq steps a ring
+   cycle; the settle decks at the closed loop's time step. A short realigned deck (`align`) then
+   finds the divider's release that puts the first select pulse on the ring edge nearest a
+   reference edge. (The product's own band search and gain trim count DIV in the logic over
+   thousands of reference cycles; this bench's calibration is the same search made by
+   simulation at this corner.) No held deck corrects the level: the closed loop acquires from
+   the preset, as the row lock defines its start.
+2. The model's side, before the closed loop: the tuning path's decks for the agreement
+   (`tuning_fit`, with the running ring's stand-in from bench reg's staircase, `ring_stand_in`)
+   and the acquisition they size (`acquisition`: tandemrail.acqstudy, the phase-domain model's
+   own acquisition from this run's preset, K and tuning over seeded starts), Setup.acq_cycles.
+3. Closed loop (MODE = 1): every analog block as transistors, the product's controller
    rtl/mdll_ctrl.sv in ngspice's d_cosim on Icarus (tandemrail.cosim: its start-up bypass and its
    band, K and preset overrides set from the calibration, so that it goes from its reset release
    straight to S_ACQ: the blanking, the acquisition gear, acc, dsm2, therm and the fine path, and
    S_TRACK with its lock watch), kit buffers between the bridges and the analog inputs (T0..T13,
-   and F0..F6 where mdll has the fine DAC), DIVOUT into its DIV input. The run starts from the
-   calibrated band, DAC code and K, continuing the held deck's ring with its tuning path moved to
-   the corrected level; the divider is released where the first select pulse
-   meets the ring edge nearest a reference edge, with the phase error between them left in.
-   After ACQ_CYCLES of acquisition and LOCK_WINDOW cycles in lock, the reference frequency steps
-   by REF_STEP (the bench's source changes its period at a reference edge, still through the kit
-   clkbuf_2), and the run goes on for AFTER_STEP cycles (and two more, so that the last code is
-   logged).
-3. Figures, as the limits file defines them: locked (the last 32 cycles before the step against
+   and F0..F6 where mdll has the fine DAC), DIVOUT into its DIV input, the logic's kit cells on
+   REFCK and EARLY (`logic_input_loads`). The run starts from the calibrated band, DAC preset
+   and K, continuing the slope deck's ring with its tuning path moved to the preset level; the
+   divider is released where the first select pulse meets the ring edge nearest a reference
+   edge, with the phase error between them left in. After Setup.acq_cycles of acquisition and
+   LOCK_WINDOW cycles in lock, the reference frequency steps by REF_STEP (the bench's source
+   changes its period at a reference edge, still through the kit clkbuf_2), and the run goes on
+   for AFTER_STEP cycles (and two more, so that the last code is logged).
+4. Figures, as the limits file defines them: locked (the last 32 cycles before the step against
    the 32 before them); only when locked = 1 (`figure_lines`): spur_dbc, power_mw (the last 32
    cycles before the step) and agree_pct (the integral code's trajectory over the 30 cycles after
    the step against the model's); for an unlocked run each withheld figure's reason is printed
@@ -53,9 +52,10 @@ One run at one corner and one reference frequency:
 
 Every deck's models come from $SIGNOFF_HEADER and the leaf blocks from $SIGNOFF_NETLIST (or, in a
 development run, from the caller); the parents (xro, bbpd, mdll) are included from circuits/.
-Each deck's CPU time (the simulator's process), wall time and the simulator's accepted and rejected
-time points (ngspice's rusage) are logged and written to decks.json in the run folder; the bench
-prints the run's total CPU time.
+Each deck's CPU time (the simulator's own process), wall time and the simulator's accepted and
+rejected time points (ngspice's rusage) are logged and written to decks.json in the run folder; the
+bench prints each deck's CPU time as a progress line (`deck_cpu_lines`) and the run's total. At most
+Setup.procs (MAX_PROCS, 3) ngspice processes run at once (`side_by_side`).
 """
 from __future__ import annotations
 
