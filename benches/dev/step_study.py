@@ -61,6 +61,7 @@ def main() -> int:
     ap.add_argument("--vdd", type=float, required=True)
     ap.add_argument("--fref", type=float, required=True)
     ap.add_argument("--spiceinit", required=True, help="folder of signoff's .spiceinit")
+    ap.add_argument("--procs", type=int, default=2, help="decks at once (1: one after another)")
     a = ap.parse_args()
     run, out = Path(a.run).resolve(), Path(a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
@@ -68,7 +69,8 @@ def main() -> int:
     cal = json.loads((run / "calibration.json").read_text())
     steps = [int(x) for x in a.steps.split(",")]
     s0 = loopbench.Setup(header=run / "header.spice", netlist=run / "cells.spice", run_dir=out,
-                         corner=a.corner, vdd=a.vdd, fref_mhz=a.fref, procs=len(steps))
+                         corner=a.corner, vdd=a.vdd, fref_mhz=a.fref,
+                         procs=max(1, min(a.procs, len(steps))))
     rows = loopbench.side_by_side(s0, [lambda n=n: run_one(run, out, cal, a.corner, a.vdd,
                                                            a.fref, n, a.cycles) for n in steps])
     base = rows[0]

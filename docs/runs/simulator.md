@@ -51,3 +51,33 @@ is finer (more accurate, not coarser), and runs 12 and 13 put the saving between
 iterations. Bench osc's decks already run at 40 ps (tandemrail/osc.py STEPS_PER_CYCLE, F_STEP). The
 A/B of the 50 MHz figures is the CI command's run of this tree against the development runs of the
 same circuits at 71.4 ps (docs/runs/loop.md).
+
+## 2026-12-21, the realigned decks' step from a preset, at both references
+
+Short decks of bench loop's realigned deck from a calibration's preset, two step bounds each:
+`python3 benches/dev/step_study.py RUN --cycles N --steps 35,45` (run 15 on 67a3483's script,
+run 17 with its --procs 1 of the next commit, the decks one after another): loopbench._loop_deck with MODE 1, the modulator dithering at the
+preset code and K held at 0 (so that both decks follow one trajectory), the calibration's preset
+voltages and release, signoff's .spiceinit; schematic, with the run's header and leaf netlist as
+signoff wrote them. 35 steps a 640 MHz cycle is 44.6 ps (the bench's step since ba0c3e3), 45 steps
+34.7 ps. Edges: every rising feedback edge at the multiplexer inputs after the release, paired by
+index with the 44.6 ps deck's, and each reference cycle's edge error (the select pulse's covered
+feedback edge against the reference edge). The machine carried 8 to 14 other simulations.
+
+| # | Deck | Step | CPU; Newton iterations; accepted / rejected points | Edges against 44.6 ps |
+|---|---|---|---|---|
+| 15 | tt 80 MHz, the calibration of docs/runs/loop.md run 106 (band 3, level 5.388, release 23.875 ns), 16 reference cycles (202 ns; build/step_tt80) | 44.6 ps | 181 s; 35,928; 5,958 / 1,377 | - |
+| 16 | as 15 | 34.7 ps | 187 s (+3 %); 37,199 (+3.5 %); 6,783 / 910 | feedback edges up to 29.75 ps apart (9.58 ps rms over 114); each cycle's edge error 12 to 15 ps earlier from the fourth cycle on (15.90 ps rms over 14 cycles, 32.90 at most): the finer step runs the ring 0.11 % faster |
+| 17 | ff 50 MHz, the calibration of docs/runs/loop.md run 107 (band 15, level 7.002, release 37.000 ns), 8 reference cycles (162 ns; build/step_ff50) | 44.6 ps | 165 s; 52,719; 5,130 / 1,107 | - |
+| 18 | as 17 | 34.7 ps | 163 s (-1 %); 44,911 (-14.8 %); 5,625 / 761 | feedback edges up to 24.20 ps apart (10.83 ps rms over 49); each cycle's edge error 9 to 28 ps earlier (15.34 ps rms over 6 cycles): 0.06 % faster |
+
+Reading: at 50 MHz the finer step takes 14.8 % fewer Newton iterations (fewer rejected points, as
+the 17.7 % of ../shared known.md) but no less CPU (each point's iterations cost more, and it takes
+10 % more points); at 80 MHz it costs 3 % more. At both references it moves the ring's edges by
+12 to 15 ps a reference cycle, five to ten times the numerical floor of 1 to 3 ps: the ring's
+frequency under trap integration still depends on the step at 44.6 ps (docs/failures/11), so the
+two steps do not agree within the floor and neither is cheaper by more than 3 %. Bench loop keeps
+44.6 ps (loopbench.F_LOOP_STEP, Setup.steps_loop 35) in every realigned and settle deck at both
+references: its calibration and its closed loop share the step, so the step's own speed-up of
+the ring is taken up by the calibrated level. Not run: a coarser bound (run 54 of
+docs/runs/loop.md found that at 80 MHz the truncation error, not the bound, sets the step there).
