@@ -84,9 +84,10 @@ LEVEL_LSB = 1 << (ACC_BITS - 4)        # accumulator counts per DAC level (top 1
 
 ACQ_BLANK = cosim.acq_constants()[2]   # the logic's blanking after the loop closes (rtl/mdll_pkg.sv)
 ACQ_CYCLES = 56 + ACQ_BLANK  # closed loop: reference cycles of acquisition before the lock
-                       # window: the logic's blanking, then 56 (the first realignment's phase step
-                       # moves VDDR for some 300 ns, and the gear's 4K overshoots on the tuning
-                       # path's two poles before it drops: docs/runs/loop.md runs 21 and 30-36)
+                       # window where the phase-domain model gives no size (`acquisition` sets
+                       # Setup.acq_cycles from tandemrail.acqstudy otherwise): the bench's former
+                       # fixed acquisition, the logic's blanking and 56 (docs/runs/loop.md runs 21
+                       # and 30-36)
 LOCK_WINDOW = 2 * measure.LOCK_CYCLES   # the 32 judged cycles and the 32 before them
 AFTER_STEP = measure.AGREE_CYCLES       # cycles recorded after the reference step
 REF_STEP = 1e-3        # the reference step: +0.1 % of frequency
@@ -118,7 +119,8 @@ class Setup:
     fref_mhz: float
     k_step: int | None = None    # integral step (accumulator counts a decision): None takes
                                  # the gain trim's K from the calibration
-    acq_cycles: int = ACQ_CYCLES  # closed loop: cycles before the 64-cycle lock window
+    acq_cycles: int = ACQ_CYCLES  # closed loop: cycles before the 64-cycle lock window (the
+                                  # bench sets it from the model's acquisition, `acquisition`)
     steps_freq: int = 20         # time steps a ring cycle (at F_SCAN_MAX) in the band scan
     steps_loop: int = 35         # time steps a ring cycle at F_LOOP_STEP in the realigned and
                                  # settle decks (`loop_f_step`)

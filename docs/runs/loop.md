@@ -152,3 +152,33 @@ signoff/mdll.toml and adds the bench with a bound of 360 minutes (twice the long
 CPU-minutes at ff 50 MHz), and `make loop` runs it at the six points (`signoff sim long/loop.toml
 loop -j 6 --out build/loop`). In the CI command's run signoff finds no bench for the loop rows and
 fails them, on their open entries (signoff/pending ci-time-2-cores).
+
+## 2026-12-21, the loop run from its preset: no held deck, the model's acquisition, decks side by side
+
+The runs below are `signoff sim signoff/mdll.toml loop --corner C --at fref_mhz=F -j 1` of this
+branch (schematic, with junction areas and estimated wire loads), on the 8-core machine beside
+the other work on it (9 to 16 simulations). The bench as changed (68aa2d6, 67a3483): the held deck
+and its second align deck are gone, the closed loop starts from the calibration's preset level
+(interpolated from the settled band and slope decks) with the phase error that the release
+leaves; the band scan runs as two decks side by side (bands 15, 10 and 0, 5 at 640 MHz; each
+from its own operating point), beside the DC table; the band and slope decks run side by side
+from the scan's end; at most three ngspice processes at once ($LOOP_PROCS asks for fewer); the
+tuning path's decks of the agreement run before the closed loop with the ring's own stand-in on
+VDDR (bench reg's staircase in the calibrated band: its current and dI/dV at 8 x fref) in place of
+600 ohm, and size its acquisition through tandemrail/acqstudy.py (the phase-domain model's
+LoopLogic around a SupplyPlant of the run's own tuning-path fit and ring gain, with the run's
+preset and K: 29 starts from seed 20261221, the preset's level error within +-0.15 level and the
+phase error within half a ring period, the detector's noise 2 ps rms; a start has settled at the
+first edge from which the limits file's lock rule holds at 16 consecutive edges; the acquisition
+is the worst start's cycles before the 64-cycle window times 1.25, plus the logic's 2 entry edges:
+docs/failures/96); REFCK carries a kit clkbuf_2 and EARLY a buf_2 as in the product; every deck's
+CPU is its own process's and is printed as a progress line. Lengths: the closed loop is 2 + the
+acquisition + 64 + 30 + 2 reference cycles. CPU times are the simulator processes' own
+(decks.json); the same deck's CPU moves with the machine's load (run 108's closed loop took 4.2 ms
+a Newton iteration, run 100's 7.3 ms), so iterations are given beside it.
+
+| # | Commit | Command | Change | Result |
+|---|---|---|---|---|
+| 106 | 68aa2d6's working tree before its commit | sim, tt, 80 MHz (build/dev_tt80), stopped in its closed loop | the bench above with the study's first form (noiseless, settled only where the rule held to the record's end, level error 0.2) | scan: band 0 834.0, 5 569.3, 10 426.7, 15 342.9 MHz (calib_scan_a 71 s, calib_scan_b 93 s); band 3: calib_band_3 659.654 MHz at level 7 (86 s), calib_slope_3 635.355 MHz at level 5 (125 s; started from the scan's end, settled at once: the record ends +0.000 % from its asymptote): 1.894 % a level, level 5.388, K 15 (counts 120, 144); align -715 ps; the ring's stand-in 0.812 mA at 1.1403 V, 2.579 mS; the study sized the acquisition at 265 cycles (worst start 210, median 65): the closed loop would have run 363 cycles; stopped (docs/failures/96). Calibration 434 s of CPU (run 100's, held deck included, 1276 s) |
+| 107 | 68aa2d6 (its working tree some minutes before the commit: the same functions; acqstudy.py as committed, imported at its acquisition) | sim, ff, 50 MHz (build/cal_ff50), `LOOP_PROCS=1` (the decks one after another, beside run 108 and the step decks of docs/runs/simulator.md) | the bench of 68aa2d6 at the slowest point | see below |
+| 108 | 67a3483 | sim, tt, 80 MHz (build/v_tt80), `LOOP_PROCS=2` | the bench of 67a3483 | calibration as run 106 to the digit (level 5.388, K 15, align -715 ps); the model's acquisition: ring gain 12.795 MHz a level (1.999 % a level against the chord's 1.894 %), worst start (-0.150 level, -780 ps) 50 cycles, median 31: 65 cycles (the bench before: 72), a closed loop of 163 cycles; first select pulse -742 ps; **locked 1** (early 19, late 13; 1.50 ps, the 32 before 1.70 ps), spur_dbc **-44.88** (run 100: -45.24), power_mw **7.224** (7.228), agree_pct **0.00** (0.9 and 1.1 x: 0.00 %; the lock level 0.0999 level below the preset, where the model's detector agrees with the run's in 48 of 64 cycles). CPU: calib_op 5 + 6 + scan 88 + 112 + dc 5 + band 91 + slope 156 + align 39 + ring_iv 63 + agree decks 7 + closed loop 1514 s = 2086 s (**34.8 min**; run 100: 67.4 min). The closed loop 59,960 accepted and 13,785 rejected time points, 361,442 Newton iterations (run 100: 62,505 / 14,190, 376,329 over 170 cycles); calibration 502 s of CPU against run 100's 1276 s. Wall time 38 minutes from start to end (the scan's two decks 194 s, band and slope 256 s side by side) |
