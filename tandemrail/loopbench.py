@@ -2,10 +2,11 @@
 
 One run at one corner and one reference frequency:
 
-1. Calibration, on the whole mdll netlist (`calibrate`): open-loop decks (MODE = 0) hold DAC
-   level 7 while the band steps through 15, 10, 0 and 5 (400 MHz: 0, 5, 15, 10), the bands split
-   over SCAN_PARTS decks run side by side, each from its own operating point (`_scan_part`,
-   `start_nodeset`), beside the tuning path's DC solution at every DAC level (`tuning_dc`); a
+1. Calibration, on the whole mdll netlist (`calibrate`): an open-loop deck (MODE = 0) holds DAC
+   level 7 while the band steps through 15, 10, 0 and 5 (400 MHz: 0, 5, 15, 10), from its own
+   operating point (`_scan_part`, `start_nodeset`; SCAN_PARTS decks side by side could split the
+   bands, but a split's short last part leaves the settle decks a ring still recovering from its
+   start), beside the tuning path's DC solution at every DAC level (`tuning_dc`); a
    line through the four periods gives every band's frequency, and the band nearest 8 x fref is
    taken. Two settle decks then continue the scan's running ring side by side: the band deck in
    that band at level 7, the slope deck at a level near the target (`near_level`, from the
@@ -652,7 +653,14 @@ def start_nodeset(s: Setup, bands: list[tuple[float, int]],
     return [".nodeset " + " ".join(lines[i:i + 6]) for i in range(0, len(lines), 6)]
 
 
-SCAN_PARTS = 2                  # the scan's bands split over this many decks run side by side
+SCAN_PARTS = 1                  # decks the scan's bands are split over, run side by side. Two
+                                # (bands 15, 10 and 0, 5, each part from its own operating point)
+                                # left the last part's ring 180 ns from its start where the one
+                                # deck gives it 300: at ss 80 MHz the band deck that continued it
+                                # then did not settle in two continuations, its asymptote
+                                # wandering 658.6 to 665.5 MHz, where after the one deck it
+                                # settled in one (docs/failures/97, docs/runs/loop.md runs 109,
+                                # 113). The scan runs beside the DC table all the same
 
 
 def _scan_part(s: Setup, nodes: list[str], order: list[int], part: str,
