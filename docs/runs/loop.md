@@ -180,7 +180,7 @@ a Newton iteration, run 100's 7.3 ms), so iterations are given beside it.
 | # | Commit | Command | Change | Result |
 |---|---|---|---|---|
 | 106 | 68aa2d6's working tree before its commit | sim, tt, 80 MHz (build/dev_tt80), stopped in its closed loop | the bench above with the study's first form (noiseless, settled only where the rule held to the record's end, level error 0.2) | scan: band 0 834.0, 5 569.3, 10 426.7, 15 342.9 MHz (calib_scan_a 71 s, calib_scan_b 93 s); band 3: calib_band_3 659.654 MHz at level 7 (86 s), calib_slope_3 635.355 MHz at level 5 (125 s; started from the scan's end, settled at once: the record ends +0.000 % from its asymptote): 1.894 % a level, level 5.388, K 15 (counts 120, 144); align -715 ps; the ring's stand-in 0.812 mA at 1.1403 V, 2.579 mS; the study sized the acquisition at 265 cycles (worst start 210, median 65): the closed loop would have run 363 cycles; stopped (docs/failures/96). Calibration 434 s of CPU (run 100's, held deck included, 1276 s) |
-| 107 | 68aa2d6 (its working tree some minutes before the commit: the same functions; acqstudy.py as committed, imported at its acquisition) | sim, ff, 50 MHz (build/cal_ff50), `LOOP_PROCS=1` (the decks one after another, beside run 108 and the step decks of docs/runs/simulator.md) | the bench of 68aa2d6 at the slowest point | see below |
+| 107 | 68aa2d6 (its working tree some minutes before the commit: the same functions; acqstudy.py as committed, imported at its acquisition) | sim, ff, 50 MHz (build/cal_ff50), `LOOP_PROCS=1` (the decks one after another, beside run 108 and the step decks of docs/runs/simulator.md) | the bench of 68aa2d6 at the slowest point | scan (two decks): band 0 904.2, 5 642.5, 10 488.4, 15 400.2 MHz; band 15: calib_band_15 399.988 MHz at level 7, calib_slope_15 at level 9 (from the scan's end, settled at once): 1.568 % a level, level 7.002, K 49 (counts 118, 138); align -1231 ps; the ring's stand-in 0.865 mA at 1.1573 V, 3.144 mS; the model: 6.794 MHz a level (1.699 % against the chord's 1.568 %), worst start (-0.071 level, -170 ps) 54 cycles, median 34: 70 cycles, a closed loop of 168; first select pulse -1322 ps; **locked 1** (early 16, late 16; 5.73 ps, the 32 before 5.71 ps), spur_dbc **-45.37** (run 105: -45.93), power_mw **8.013** (8.013), agree_pct **12.50** (run 105, by the bench of then: 33.33, by 3827c81's command 16.67; 0.9 x: 10.00 %, 1.1 x: 25.00 %; the lock level 0.0519 level above the preset, where the model's detector agrees with the run's in 57 of 64 cycles). CPU: calib_op 24 + 24 + scan 198 + 150 + dc 4 + band 155 + slope 207 + align 86 + ring_iv 73 + agree decks 8 + closed loop 4405 s = 5334 s (**88.9 min**; run 105: 176.7 min); the closed loop 107,958 accepted and 23,724 rejected time points, 1,130,074 Newton iterations (run 105: 109,256 / 24,054, 1,137,478 over 170 cycles; 3.9 ms an iteration against 6.6), calibration 848 s against run 105's 3054 s (held deck 1296 s and its align 152 s gone). 93 minutes of wall time |
 | 108 | 67a3483 | sim, tt, 80 MHz (build/v_tt80), `LOOP_PROCS=2` | the bench of 67a3483 | calibration as run 106 to the digit (level 5.388, K 15, align -715 ps); the model's acquisition: ring gain 12.795 MHz a level (1.999 % a level against the chord's 1.894 %), worst start (-0.150 level, -780 ps) 50 cycles, median 31: 65 cycles (the bench before: 72), a closed loop of 163 cycles; first select pulse -742 ps; **locked 1** (early 19, late 13; 1.50 ps, the 32 before 1.70 ps), spur_dbc **-44.88** (run 100: -45.24), power_mw **7.224** (7.228), agree_pct **0.00** (0.9 and 1.1 x: 0.00 %; the lock level 0.0999 level below the preset, where the model's detector agrees with the run's in 48 of 64 cycles). CPU: calib_op 5 + 6 + scan 88 + 112 + dc 5 + band 91 + slope 156 + align 39 + ring_iv 63 + agree decks 7 + closed loop 1514 s = 2086 s (**34.8 min**; run 100: 67.4 min). The closed loop 59,960 accepted and 13,785 rejected time points, 361,442 Newton iterations (run 100: 62,505 / 14,190, 376,329 over 170 cycles); calibration 502 s of CPU against run 100's 1276 s. Wall time 38 minutes from start to end (the scan's two decks 194 s, band and slope 256 s side by side) |
 | 109 | 67a3483 | sim, ss, 80 MHz (build/acq_ss80), `LOOP_PROCS=1`, to be stopped at its closed loop (calibration and the model's acquisition only) | the bench of 67a3483, the scan split over two decks | scan: band 0 722.3 (the first band of the second deck, 120 ns from its operating point; the one deck of run 113: 729.6), 5 478.0, 10 353.5, 15 278.8 MHz; band 1: calib_band_1 not settled in 120 ns nor in two continuations of 160 ns (the fit's asymptote 660.8, 665.5, 658.6 MHz; the record ending +0.41, -0.22, +0.84 % from it): exited 1, "calib_band_1 did not settle", no figure; 448 s of CPU (docs/failures/97) |
 | 110 | 67a3483 | sim, ss, 50 MHz (build/acq_ss50), as 109 | as 109 | scan: band 0 723.6, 5 478.5, 10 353.0, 15 278.0 MHz; band 8: calib_band_8 392.720 MHz at level 7, calib_slope_8 406.511 MHz at level 9 (from the scan's end, settled at once): 1.741 % a level, level 8.064, K 30 (counts 115, 136); align +24 ps; the ring's stand-in 0.785 mA at 1.1309 V, 2.231 mS; the model: 6.869 MHz a level (1.717 % against the chord's 1.741 %), worst start (+0.150 level, +1249 ps) 76 cycles, median 39: **97 cycles** of acquisition, a closed loop of 195; stopped there. 581 s of CPU (calib_op 5 + 7, scan 105 + 116, dc 5, band 119, slope 102, align 38, ring_iv 76, agree decks 7) |
@@ -206,3 +206,23 @@ cycles for 0.15 level), and the held deck, which took that error out before the 
 before. The worst starts of tt 50, ss 80 and ff 50 MHz lie well above their medians where a
 locked model's rule lapsed for a few edges under the detector's noise after first holding; the
 sizing takes the worst all the same.
+
+| # | Commit | Command | Change | Result |
+|---|---|---|---|---|
+| 114 | ec79a19 | sim, tt, 80 MHz (build/f_tt80), `LOOP_PROCS=1`, beside run 107 and run 112 | the bench as committed: the scan in one deck | scan (one deck, 177 s): band 0 837.5, 5 568.6, 10 426.7, 15 342.9 MHz; band 3: 659.310 MHz at level 7 (61 s), 635.045 MHz at level 5 (117 s): 1.893 % a level, level 5.415, K 15 (counts 120, 144); align +688 ps (the release 3 ring periods later); the model: 12.726 MHz a level, worst start (+0.120 level, +110 ps) 53 cycles, median 31: 69 cycles, a closed loop of 167; first select pulse +652 ps; **locked 1** (early 15, late 17; 1.92 ps, the 32 before 2.37 ps), spur_dbc **-45.91**, power_mw **7.222**, agree_pct **0.00** (0.9 and 1.1 x: 0.00 %; the lock level 0.1067 level below the preset). CPU: calib_op 8 + scan 177 + dc 4 + band 61 + slope 117 + align 37 + ring_iv 69 + agree decks 7 + closed loop 1447 s = 1926 s (**32.1 min**; run 100: 67.4 min); the closed loop 61,368 accepted and 13,883 rejected time points, 369,405 Newton iterations (3.9 ms an iteration); 33 minutes of wall time, the decks one after another |
+
+### The CPU of a loop run after these changes
+
+| # | Commit | Change | Saving |
+|---|---|---|---|
+| 5 | 68aa2d6 to ec79a19 (runs 106-114) | no held deck; the closed loop's acquisition from the model (64 to 164 cycles in place of 72); the scan beside the DC table and the band and slope decks side by side from the scan's end; the tuning path's decks with the ring's stand-in (ring_iv, 63-89 s) | tt 80 MHz: 34.8 and 32.1 CPU-minutes (runs 108, 114) against run 100's 67.4, the calibration 502 and 404 s against 1276 s; ff 50 MHz: 88.9 against 176.7 (run 107 against run 105), the calibration 848 s against 3054 s. The closed loop's Newton iterations a cycle are those of before (tt 80 MHz 2,212 a cycle against 2,214; ff 50 MHz 6,727 against 6,691): what fell is the calibration, the held deck, the cycles (163-168 against 170), and the CPU an iteration with the machine's load (3.9-4.2 ms against 6.6-7.3) |
+
+Against the aims of 12 CPU-minutes at tt 80 MHz and 25 at the slowest point, neither is met.
+The closed loop alone took 1447 s at tt 80 MHz (167 cycles, 8.7 s a cycle) and 4405 s at ff 50
+MHz (168 cycles, 26 s a cycle) at this load; its 64 + 30 + 4 cycles of lock window, step and
+release are fixed by the rows, and the acquisition that the model asks for from the preset is 64
+to 70 cycles at four points, 97 at ss 50 MHz and 164 at ss 80 MHz (K 9): without the held deck
+the ss 80 MHz run's closed loop grows from 170 to 262 cycles. The floor of the section above
+stands: a loop run at ff 50 MHz cannot come near 25 CPU-minutes by shorter decks alone. Not run:
+the closed loop at tt 50, ss 50, ss 80 and ff 80 MHz on this bench (runs 109-113 stopped at it),
+and the six points side by side as CI runs them.
