@@ -659,7 +659,7 @@ SCAN_PARTS = 1                  # decks the scan's bands are split over, run sid
                                 # deck gives it 300: at ss 80 MHz the band deck that continued it
                                 # then did not settle in two continuations, its asymptote
                                 # wandering 658.6 to 665.5 MHz, where after the one deck it
-                                # settled in one (docs/failures/97, docs/runs/loop.md runs 109,
+                                # settled in one (docs/failures/103, docs/runs/loop.md runs 109,
                                 # 113). The scan runs beside the DC table all the same
 
 

@@ -171,7 +171,7 @@ preset and K: 29 starts from seed 20261221, the preset's level error within +-0.
 phase error within half a ring period, the detector's noise 2 ps rms; a start has settled at the
 first edge from which the limits file's lock rule holds at 16 consecutive edges; the acquisition
 is the worst start's cycles before the 64-cycle window times 1.25, plus the logic's 2 entry edges:
-docs/failures/96); REFCK carries a kit clkbuf_2 and EARLY a buf_2 as in the product; every deck's
+docs/failures/102); REFCK carries a kit clkbuf_2 and EARLY a buf_2 as in the product; every deck's
 CPU is its own process's and is printed as a progress line. Lengths: the closed loop is 2 + the
 acquisition + 64 + 30 + 2 reference cycles. CPU times are the simulator processes' own
 (decks.json); the same deck's CPU moves with the machine's load (run 108's closed loop took 4.2 ms
@@ -179,10 +179,10 @@ a Newton iteration, run 100's 7.3 ms), so iterations are given beside it.
 
 | # | Commit | Command | Change | Result |
 |---|---|---|---|---|
-| 106 | 68aa2d6's working tree before its commit | sim, tt, 80 MHz (build/dev_tt80), stopped in its closed loop | the bench above with the study's first form (noiseless, settled only where the rule held to the record's end, level error 0.2) | scan: band 0 834.0, 5 569.3, 10 426.7, 15 342.9 MHz (calib_scan_a 71 s, calib_scan_b 93 s); band 3: calib_band_3 659.654 MHz at level 7 (86 s), calib_slope_3 635.355 MHz at level 5 (125 s; started from the scan's end, settled at once: the record ends +0.000 % from its asymptote): 1.894 % a level, level 5.388, K 15 (counts 120, 144); align -715 ps; the ring's stand-in 0.812 mA at 1.1403 V, 2.579 mS; the study sized the acquisition at 265 cycles (worst start 210, median 65): the closed loop would have run 363 cycles; stopped (docs/failures/96). Calibration 434 s of CPU (run 100's, held deck included, 1276 s) |
+| 106 | 68aa2d6's working tree before its commit | sim, tt, 80 MHz (build/dev_tt80), stopped in its closed loop | the bench above with the study's first form (noiseless, settled only where the rule held to the record's end, level error 0.2) | scan: band 0 834.0, 5 569.3, 10 426.7, 15 342.9 MHz (calib_scan_a 71 s, calib_scan_b 93 s); band 3: calib_band_3 659.654 MHz at level 7 (86 s), calib_slope_3 635.355 MHz at level 5 (125 s; started from the scan's end, settled at once: the record ends +0.000 % from its asymptote): 1.894 % a level, level 5.388, K 15 (counts 120, 144); align -715 ps; the ring's stand-in 0.812 mA at 1.1403 V, 2.579 mS; the study sized the acquisition at 265 cycles (worst start 210, median 65): the closed loop would have run 363 cycles; stopped (docs/failures/102). Calibration 434 s of CPU (run 100's, held deck included, 1276 s) |
 | 107 | 68aa2d6 (its working tree some minutes before the commit: the same functions; acqstudy.py as committed, imported at its acquisition) | sim, ff, 50 MHz (build/cal_ff50), `LOOP_PROCS=1` (the decks one after another, beside run 108 and the step decks of docs/runs/simulator.md) | the bench of 68aa2d6 at the slowest point | scan (two decks): band 0 904.2, 5 642.5, 10 488.4, 15 400.2 MHz; band 15: calib_band_15 399.988 MHz at level 7, calib_slope_15 at level 9 (from the scan's end, settled at once): 1.568 % a level, level 7.002, K 49 (counts 118, 138); align -1231 ps; the ring's stand-in 0.865 mA at 1.1573 V, 3.144 mS; the model: 6.794 MHz a level (1.699 % against the chord's 1.568 %), worst start (-0.071 level, -170 ps) 54 cycles, median 34: 70 cycles, a closed loop of 168; first select pulse -1322 ps; **locked 1** (early 16, late 16; 5.73 ps, the 32 before 5.71 ps), spur_dbc **-45.37** (run 105: -45.93), power_mw **8.013** (8.013), agree_pct **12.50** (run 105, by the bench of then: 33.33, by 3827c81's command 16.67; 0.9 x: 10.00 %, 1.1 x: 25.00 %; the lock level 0.0519 level above the preset, where the model's detector agrees with the run's in 57 of 64 cycles). CPU: calib_op 24 + 24 + scan 198 + 150 + dc 4 + band 155 + slope 207 + align 86 + ring_iv 73 + agree decks 8 + closed loop 4405 s = 5334 s (**88.9 min**; run 105: 176.7 min); the closed loop 107,958 accepted and 23,724 rejected time points, 1,130,074 Newton iterations (run 105: 109,256 / 24,054, 1,137,478 over 170 cycles; 3.9 ms an iteration against 6.6), calibration 848 s against run 105's 3054 s (held deck 1296 s and its align 152 s gone). 93 minutes of wall time |
 | 108 | 67a3483 | sim, tt, 80 MHz (build/v_tt80), `LOOP_PROCS=2` | the bench of 67a3483 | calibration as run 106 to the digit (level 5.388, K 15, align -715 ps); the model's acquisition: ring gain 12.795 MHz a level (1.999 % a level against the chord's 1.894 %), worst start (-0.150 level, -780 ps) 50 cycles, median 31: 65 cycles (the bench before: 72), a closed loop of 163 cycles; first select pulse -742 ps; **locked 1** (early 19, late 13; 1.50 ps, the 32 before 1.70 ps), spur_dbc **-44.88** (run 100: -45.24), power_mw **7.224** (7.228), agree_pct **0.00** (0.9 and 1.1 x: 0.00 %; the lock level 0.0999 level below the preset, where the model's detector agrees with the run's in 48 of 64 cycles). CPU: calib_op 5 + 6 + scan 88 + 112 + dc 5 + band 91 + slope 156 + align 39 + ring_iv 63 + agree decks 7 + closed loop 1514 s = 2086 s (**34.8 min**; run 100: 67.4 min). The closed loop 59,960 accepted and 13,785 rejected time points, 361,442 Newton iterations (run 100: 62,505 / 14,190, 376,329 over 170 cycles); calibration 502 s of CPU against run 100's 1276 s. Wall time 38 minutes from start to end (the scan's two decks 194 s, band and slope 256 s side by side) |
-| 109 | 67a3483 | sim, ss, 80 MHz (build/acq_ss80), `LOOP_PROCS=1`, to be stopped at its closed loop (calibration and the model's acquisition only) | the bench of 67a3483, the scan split over two decks | scan: band 0 722.3 (the first band of the second deck, 120 ns from its operating point; the one deck of run 113: 729.6), 5 478.0, 10 353.5, 15 278.8 MHz; band 1: calib_band_1 not settled in 120 ns nor in two continuations of 160 ns (the fit's asymptote 660.8, 665.5, 658.6 MHz; the record ending +0.41, -0.22, +0.84 % from it): exited 1, "calib_band_1 did not settle", no figure; 448 s of CPU (docs/failures/97) |
+| 109 | 67a3483 | sim, ss, 80 MHz (build/acq_ss80), `LOOP_PROCS=1`, to be stopped at its closed loop (calibration and the model's acquisition only) | the bench of 67a3483, the scan split over two decks | scan: band 0 722.3 (the first band of the second deck, 120 ns from its operating point; the one deck of run 113: 729.6), 5 478.0, 10 353.5, 15 278.8 MHz; band 1: calib_band_1 not settled in 120 ns nor in two continuations of 160 ns (the fit's asymptote 660.8, 665.5, 658.6 MHz; the record ending +0.41, -0.22, +0.84 % from it): exited 1, "calib_band_1 did not settle", no figure; 448 s of CPU (docs/failures/103) |
 | 110 | 67a3483 | sim, ss, 50 MHz (build/acq_ss50), as 109 | as 109 | scan: band 0 723.6, 5 478.5, 10 353.0, 15 278.0 MHz; band 8: calib_band_8 392.720 MHz at level 7, calib_slope_8 406.511 MHz at level 9 (from the scan's end, settled at once): 1.741 % a level, level 8.064, K 30 (counts 115, 136); align +24 ps; the ring's stand-in 0.785 mA at 1.1309 V, 2.231 mS; the model: 6.869 MHz a level (1.717 % against the chord's 1.741 %), worst start (+0.150 level, +1249 ps) 76 cycles, median 39: **97 cycles** of acquisition, a closed loop of 195; stopped there. 581 s of CPU (calib_op 5 + 7, scan 105 + 116, dc 5, band 119, slope 102, align 38, ring_iv 76, agree decks 7) |
 | 111 | 67a3483 | sim, tt, 50 MHz (build/acq_tt50), as 109 | as 109 | scan: band 0 833.4, 5 569.8, 10 426.2, 15 343.1 MHz; band 11: 407.549 MHz at level 7, 392.445 MHz at level 5: 1.906 % a level, level 6.010, K 31 (counts 118, 143); align -306 ps; stand-in 0.821 mA at 1.1453 V, 2.575 mS; the model: 7.548 MHz a level, worst start (-0.121 level, -1080 ps) 54 cycles, median 30: **70 cycles**, a closed loop of 168; stopped there. 529 s of CPU |
 | 112 | 63bc0c6 (the functions of 67a3483) | sim, ff, 80 MHz (build/acq_ff80), as 109 | as 109 | scan: band 0 903.4, 5 642.0, 10 488.8, 15 400.3 MHz; band 5: 642.832 MHz at level 7, 662.577 MHz at level 9 (the near level above 7 from the scan's line; run 104's slope deck at level 5 gave 1.828 %): 1.524 % a level, level 6.708, K 25 (counts 119, 138); align -435 ps; stand-in 0.870 mA at 1.1555 V, 3.070 mS; the model: 10.758 MHz a level (1.681 % against the chord's 1.524 %), worst start (-0.131 level, +387 ps) 49 cycles, median 23: **64 cycles**, a closed loop of 162; stopped there. 963 s of CPU (scan 200 + 239 s, calib_op 31 + 23 s) |
