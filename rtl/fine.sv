@@ -3,31 +3,46 @@
 // The DAC level reaches VDDR through the post filter and the regulator's reference filter (two
 // poles near 1 MHz); the fine current DAC (fdac, 7 bits, code MID = 64 its zero) reaches it through
 // the regulator's feedback node within tens of ns. The fine code is the modulator's input less a
-// fixed two-pole model of the slow path's response to it, scaled by g: the part of x that the slow
-// path has not delivered yet. At each rising edge, from the registers as they stand before it:
-//   xs   = x << FRAC                          x: the value that mdll_ctrl's modulator input
-//                                             register (dsm_x) takes at this edge
-//   m1  <= m1 + ((xs - m1) >>> s1)            two first-order sections, a = 2^-s each
+// fixed two-pole model of the slow path's response to it, scaled by the gain: the part of x that
+// the slow path has not delivered yet. At each rising edge n, from the registers before it:
+//   xs   = x << FRAC                        x: the value that mdll_ctrl's modulator input register
+//                                           (dsm_x) takes at edge n
+//   m1  <= m1 + ((xs - m1) >>> s1)          two first-order sections, a = 2^-s each
 //   m2  <= m2 + ((m1 - m2) >>> s2)
-//   d    = xs - m2
-//   fine <= clamp(MID + ((d * g) >>> (FRAC + GAIN_SHIFT)), 0, TOP)
-// with FRAC = 8, GAIN_SHIFT = 8, MID = 64, TOP = 127; every shift arithmetic (floor). With `on` low
-// (the loop off: not S_ACQ or S_TRACK, or the path disabled) m1 <= m2 <= xs and fine <= MID.
-// Latency: the fine code changes at the same edge as the modulator's input, one edge before the
-// DAC level that the same x gives.
-// Widths (no value can overflow them):
-//   x 14 bits unsigned, so xs = x << 8 lies in [0, XS_MAX], XS_MAX = 16383 x 256 < 2^22.
-//   m1, m2: 22 bits unsigned. Each update moves a section from its value toward its input and never
-//     past it: for D = in - m >= 0, 0 <= D >>> s <= D; for D < 0, D <= floor(D / 2^s) <= -1. So
-//     m1 stays between its last value and xs, m2 between its last value and m1, and both stay in
-//     [0, XS_MAX] from a reset value in it (m1 = m2 = x0 << 8).
-//   differences xs - m1, m1 - m2, xs - m2: 23 bits signed (|.| <= XS_MAX < 2^22); a section's sum
-//     m + (D >>> s) is formed in 23 bits signed and lies in [0, XS_MAX], so its low 22 bits are it.
-//   g: 8 bits unsigned, taken as 9 bits signed; d x g: |d x g| <= XS_MAX x 255 = 1,069,482,240
-//     < 2^30: 31 bits signed.
-//   (d x g) >>> 16: bits [30:16] of the product, 15 bits signed (-16320..16319); MID plus it lies
-//     in -16256..16383: 16 bits signed before the clamp to 0..127.
-// Reset (asynchronous; the caller synchronises the release): m1 = m2 = X0 << 8, fine = MID.
+//   p   <= (xs - m2) * G                    G: the gain's digits as registered (below)
+//   fine <= clamp(MID + (p >>> (FRAC + GAIN_SHIFT)), 0, TOP)    with p of the edge before
+// FRAC = 8, GAIN_SHIFT = 8, MID = 64, TOP = 127; every shift arithmetic (floor). With `on` low
+// (the loop off, or the path disabled) m1 <= m2 <= xs, and the fine code is MID one edge later.
+// Latency: the fine code that x sets comes one edge after dsm_x takes x, at the edge where the DAC
+// level that x gives changes (the same edge as dsm2's level): the product has a cycle of its own.
+// The gain as signed digits. G is the value of g's three most significant non-zero digits in its
+// non-adjacent form (digits -1, 0, 1; the top one +1): g = 120 = 128 - 8 and 144 = 128 + 16 (the
+// package's two gains) are exact, and so is every g whose form has at most three digits (168 of
+// the 256 values); the rest lose their fourth digit, at most 2.9 % of g (the worst: 171 -> 176:
+// tandemrail.model.fine_gain_digits). Three digits make three shifted copies
+// of d for one row of full adders; a fourth would add a row. The digits (three one-hot positions
+// 0..8 and two signs) are registered from g at every edge, so a change of g acts one edge later
+// than a change of s1 or s2, and a reset clears them (G = 0 until the first edge).
+// The product without a subtract: d G = sum_j sign_j ((x << (8 + k_j)) - (m2 << k_j)), six shifted
+// terms (each digit negates one: ~v + 1, the ones gathered in the low bits of the top digit's
+// x term, which are 0), reduced by full adders to three words that are registered (p0, p1, p2);
+// at the next edge one more row of full adders and one 31-bit add give p. |p| <= XS_MAX x 256 <
+// 2^30: p fits 31 bits signed, so the words are kept modulo 2^31.
+// The clamp needs no adder: MID + (p >>> 16) lies in 0..127 exactly when p[30:22] are all equal,
+// and it is then {~p[22], p[21:16]}; otherwise 0 (p < 0) or TOP.
+// m1 in a shifted frame: the register y holds m1 << s1r (s1r: the s1 of its last update; 29 bits).
+// Since xs is a multiple of 2^8 > 2^s1, with r = m1 mod 2^s1 and nz = (r != 0):
+//   (m1 + ((xs - m1) >>> s1)) << s1 = y + ((x << 8) | (!nz << s1)) + (~m1 & ~(2^s1 - 1))  mod 2^29
+// three operands, one row of full adders and one add, with x unshifted (its mux in mdll_ctrl is the
+// late input). An edge with the loop on at which s1 differs from s1r re-frames instead
+// (y <= m1 << s1: m1 holds for that edge). m2 in 22 bits, with no subtract ahead of its add:
+//   m2 + ((m1 - m2) >>> s2) = m2 + (m1 >> s2) + ~(m2 >> s2) + (m1 mod 2^s2 >= m2 mod 2^s2)  mod 2^22
+// Widths: x 14 bits, xs <= XS_MAX = 16383 x 256 < 2^22; each section moves toward its input and
+// never past it, so m1, m2 stay in [0, XS_MAX] (22 bits unsigned) from a reset value in it.
+// Registers: y 29, s1r 3, m2 22, digits 29, on_d 1, p0..p2 93, fine 7.
+// Timing (flow, ss -40 C 1.60 V, 10 ns, 5 % derate): docs/logic.md, "The OpenROAD flow (bench flow)".
+// Reset (asynchronous; the caller synchronises the release): m1 = m2 = X0 << 8 (s1r = 0),
+// digits 0, words 0, on_d 0, fine = MID.
 `timescale 1ns/1ps
 module fine #(
     parameter logic [13:0] X0 = 14'd7168      // the modulator input's reset value (level 7.0)
@@ -46,40 +61,128 @@ module fine #(
     localparam int MID = 64;
     localparam int TOP = 127;
     localparam int SW = 14 + FRAC;                // 22: xs, m1, m2
+    localparam int YW = SW + 7;                   // 29: m1 << s1
+    localparam int PW = 31;                       // the product, modulo 2^31
 
-    logic        [SW-1:0] xs, m1, m2, m1_n, m2_n;
-    logic signed [SW:0]   d1, d2, d, u1, u2;      // 23 bits signed
-    logic signed [8:0]    gs;
-    logic signed [30:0]   p;
-    logic signed [14:0]   q;
-    logic signed [15:0]   f;
+    // ------------------------------------------------------------------ the gain's digits
+    // non-adjacent form: digit i (0..8) is t[i+1] - g[i+1] with t = 3 g; the top three non-zero
+    // digits as one-hot positions oh0 > oh1 > oh2 (oh0's digit is +1) and the signs of the others
+    logic [9:0]  g3, gz;
+    logic [8:0]  dpos, dneg, dnz, oh0_n, oh1_n, oh2_n;
+    logic [8:0]  oh0, oh1, oh2;
+    logic        ng1, ng2;
+    logic [1:0]  ndig;                            // how many digits: the negations' ones
+    always_comb begin
+        int c;
+        gz = {2'b00, g};
+        g3 = gz + (gz << 1);                      // 3 g (10 bits)
+        for (int i = 0; i < 9; i++) begin
+            dpos[i] = g3[i + 1] & ~gz[i + 1];
+            dneg[i] = ~g3[i + 1] & gz[i + 1];
+        end
+        dnz = dpos | dneg;
+        c = 0;
+        for (int i = 8; i >= 0; i--) begin
+            oh0_n[i] = dnz[i] && (c == 0);
+            oh1_n[i] = dnz[i] && (c == 1);
+            oh2_n[i] = dnz[i] && (c == 2);
+            if (dnz[i] && c < 3) c = c + 1;
+        end
+    end
 
-    assign xs = {x, {FRAC{1'b0}}};
-    assign d1 = $signed({1'b0, xs}) - $signed({1'b0, m1});
-    assign d2 = $signed({1'b0, m1}) - $signed({1'b0, m2});
-    assign d  = $signed({1'b0, xs}) - $signed({1'b0, m2});
-    assign u1 = $signed({1'b0, m1}) + (d1 >>> s1);
-    assign u2 = $signed({1'b0, m2}) + (d2 >>> s2);
-    assign m1_n = u1[SW-1:0];
-    assign m2_n = u2[SW-1:0];
-    assign gs = $signed({1'b0, g});
-    assign p  = d * gs;                           // 31 bits: no overflow (header)
-    assign q  = p[30:FRAC + GAIN_SHIFT];          // (d x g) >>> 16 (a part-select is unsigned:
-    assign f  = 16'(MID) + 16'(q);                //  q holds it as signed, and extends its sign)
+    // ------------------------------------------------------------------ the sections
+    logic [YW-1:0] y, y_step, yb, yc;
+    logic [2:0]    s1r;
+    logic [SW-1:0] m1, m2, m2_n, m1_hi, m2_hi, m1_lo, m2_lo, mask2;
+    logic [YW-1:0] mask1;
+    logic          nz1, ge2;
+    assign m1    = SW'(y >> s1r);
+    assign mask1 = (YW'(1) << s1) - YW'(1);
+    assign nz1   = |(YW'(m1) & mask1);
+    assign yb    = (YW'(x) << FRAC) | (YW'(!nz1) << s1);
+    assign yc    = ~YW'(m1) & ~mask1;
+    assign y_step = y + yb + yc;                  // (m1 + ((xs - m1) >>> s1)) << s1, mod 2^29
+    assign mask2 = (SW'(1) << s2) - SW'(1);
+    assign m1_hi = m1 >> s2;
+    assign m2_hi = m2 >> s2;
+    assign m1_lo = m1 & mask2;
+    assign m2_lo = m2 & mask2;
+    assign ge2   = (m1_lo >= m2_lo);
+    assign m2_n  = m2 + m1_hi + ~m2_hi + SW'(ge2); // m2 + ((m1 - m2) >>> s2), mod 2^22
+
+    // ------------------------------------------------------------------ the product's terms
+    function automatic logic [PW-1:0] pick(input logic [8:0] oh, input logic [PW-1:0] v);
+        pick = '0;
+        for (int k = 0; k < 9; k++) pick = pick | ({PW{oh[k]}} & (v << k));
+    endfunction
+    logic [PW-1:0] xv, mv, tx0, tx1, tx2, tm0, tm1, tm2;
+    logic [PW-1:0] as_, ac_, bs_, bc_, cs_, cc_;
+    logic [PW-1:0] p0, p1, p2, es_, ec_, p;
+    logic          on_d;
+    assign xv  = PW'(x) << FRAC;
+    assign mv  = PW'(m2);
+    // digit j: + (x << 8 + k) - (m2 << k), negated when its sign is -1; one term inverted a digit
+    assign tx0 = pick(oh0, xv) | PW'(ndig);       // the top digit is +1; its low 8 bits are 0
+    assign tx1 = pick(oh1, xv) ^ {PW{ng1}};
+    assign tx2 = pick(oh2, xv) ^ {PW{ng2}};
+    assign tm0 = pick(oh0, mv) ^ {PW{|oh0}};
+    assign tm1 = pick(oh1, mv) ^ {PW{|oh1 & ~ng1}};
+    assign tm2 = pick(oh2, mv) ^ {PW{|oh2 & ~ng2}};
+    // full adders: the m2 terms (early), the x terms (late), then one row joining them
+    assign as_ = tm0 ^ tm1 ^ tm2;
+    assign ac_ = ((tm0 & tm1) | (tm0 & tm2) | (tm1 & tm2)) << 1;
+    assign bs_ = tx0 ^ tx1 ^ tx2;
+    assign bc_ = ((tx0 & tx1) | (tx0 & tx2) | (tx1 & tx2)) << 1;
+    assign cs_ = bs_ ^ bc_ ^ as_;
+    assign cc_ = ((bs_ & bc_) | (bs_ & as_) | (bc_ & as_)) << 1;
+    // the next edge: one row and the add
+    assign es_ = p0 ^ p1 ^ p2;
+    assign ec_ = ((p0 & p1) | (p0 & p2) | (p1 & p2)) << 1;
+    assign p   = es_ + ec_;                       // (xs - m2) G of the edge before, 31 bits signed
+
+    logic [6:0] code;
+    logic       in_range;
+    logic [8:0] top;
+    assign top      = p[30:22];
+    assign in_range = (&top) | ~(|top);           // MID + (p >>> 16) in 0..127
+    assign code     = in_range ? {~p[22], p[21:16]} : top[8] ? 7'd0 : 7'(TOP);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            m1   <= {X0, {FRAC{1'b0}}};
+            y    <= YW'({X0, {FRAC{1'b0}}});
+            s1r  <= 3'd0;
             m2   <= {X0, {FRAC{1'b0}}};
-            fine <= 7'(MID);
-        end else if (!on) begin
-            m1   <= xs;
-            m2   <= xs;
+            oh0  <= '0;
+            oh1  <= '0;
+            oh2  <= '0;
+            ng1  <= 1'b0;
+            ng2  <= 1'b0;
+            ndig <= 2'd0;
+            on_d <= 1'b0;
+            p0   <= '0;
+            p1   <= '0;
+            p2   <= '0;
             fine <= 7'(MID);
         end else begin
-            m1   <= m1_n;
-            m2   <= m2_n;
-            fine <= (f < 0) ? 7'd0 : (f > 16'(TOP)) ? 7'(TOP) : f[6:0];
+            oh0  <= oh0_n;
+            oh1  <= oh1_n;
+            oh2  <= oh2_n;
+            ng1  <= |(oh1_n & dneg);
+            ng2  <= |(oh2_n & dneg);
+            ndig <= 2'(|oh0_n) + 2'(|oh1_n) + 2'(|oh2_n);
+            on_d <= on;
+            p0   <= cs_;
+            p1   <= cc_;
+            p2   <= ac_;
+            fine <= on_d ? code : 7'(MID);
+            s1r  <= s1;
+            if (!on) begin
+                y  <= YW'({x, {FRAC{1'b0}}}) << s1;
+                m2 <= {x, {FRAC{1'b0}}};
+            end else begin
+                y  <= (s1 == s1r) ? y_step : YW'(m1) << s1;
+                m2 <= m2_n;
+            end
         end
     end
 endmodule

@@ -385,6 +385,28 @@ class Dsm2:
 
 
 
+def fine_gain_digits(gain: int) -> list[tuple[int, int]]:
+    """rtl/fine.sv's gain digits: the three most significant non-zero digits (position k, sign
+    +1 or -1) of g's non-adjacent form (digit i = bit i + 1 of 3 g less bit i + 1 of g), top first;
+    the top digit of a positive g is +1. Fewer than three when the form has fewer (none for 0)."""
+    g = int(gain)
+    if not 0 <= g <= 255:
+        raise ModelError(f"fine path: gain in 0..255, not {gain}")
+    t = 3 * g
+    digits = []
+    for i in range(8, -1, -1):
+        d = ((t >> (i + 1)) & 1) - ((g >> (i + 1)) & 1)
+        if d and len(digits) < 3:
+            digits.append((i, d))
+    return digits
+
+
+def fine_gain_value(gain: int) -> int:
+    """G, the value of `fine_gain_digits`: g itself for the 168 gains whose form has at most three
+    digits (120 = 128 - 8, 144 = 128 + 16 among them), within 2.9 % of g for the others."""
+    return sum(sign << k for k, sign in fine_gain_digits(gain))
+
+
 class FinePath:
     """rtl/fine.sv, bit-exact: the fast fine path beside the modulator's slow one.
 
@@ -392,18 +414,25 @@ class FinePath:
     poles near 1 MHz, 150-300 ns); the fine current DAC (fdac) reaches it through the regulator's
     feedback node within 12-25 ns. The logic drives the fine DAC with the modulator's input less a
     fixed two-pole model of the slow path's response to it, so that the two paths' sum is nearly
-    flat and the fine path carries only the transient:
+    flat and the fine path carries only the transient. At each edge, from the registers before it:
 
         xs = x << FRAC                          x: the value the modulator's input register takes
         m1 <- m1 + ((xs - m1) >> s1)               at this edge (1/1024 level, 14 bits)
         m2 <- m2 + ((m1 - m2) >> s2)            two first-order sections, a = 2^-s each
-        d  = xs - m2                            the part of x the slow path has not delivered yet
-        fine <- clamp(MID + ((d g) >> (FRAC + GAIN_SHIFT)), 0, TOP)
+        p  <- (xs - m2) G                       G: the gain's digits as registered at the edge
+                                                   before (fine_gain_value of the g of then)
+        fine <- clamp(MID + (p >> (FRAC + GAIN_SHIFT)), 0, TOP)   with p of the edge before
 
-    Every right shift is arithmetic (floor, as SystemVerilog's >>> on a signed value); m1, m2, d
-    and fine are computed from the registers as they stood before the edge. While the loop is
-    off (not S_ACQ or S_TRACK) or the path is disabled, m1 = m2 = xs and fine = MID (the fine
-    DAC's zero); s1, s2 (0..7) and g (0..255) are register fields."""
+    so the fine code that x sets comes one edge after x, at the edge of the DAC level it gives.
+    Every right shift is arithmetic (floor, as SystemVerilog's >>> on a signed value). While the
+    loop is off (not S_ACQ or S_TRACK) or the path is disabled, m1 = m2 = xs and the fine code is
+    MID (the fine DAC's zero) from the next edge; s1, s2 (0..7) and g (0..255) are register
+    fields. m1's register keeps it shifted by the s1 of its last update (s1r): at an edge with
+    the loop on and s1 unlike s1r, m1 holds (the frame changes) while m2 steps.
+
+    A new FinePath is settled (as the loop leaves it after running with these fields: the digits
+    of `gain` registered, s1r = s1, on_d and p as a held x gives them: p = 0); `reset()` is
+    rtl/fine.sv's reset (digits 0, s1r 0, on_d low)."""
 
     FRAC = 8
     GAIN_SHIFT = 8
@@ -415,23 +444,47 @@ class FinePath:
             raise ModelError(f"fine path: s1, s2 in 0..7 and gain in 0..255, not "
                              f"{s1}, {s2}, {gain}")
         self.s1, self.s2, self.gain, self.enable = int(s1), int(s2), int(gain), bool(enable)
+        self.settle(x0, on=True)
+
+    def settle(self, x0: int, on: bool) -> None:
+        """The registers as a held x0 leaves them: m1 = m2 = x0 << FRAC, p = 0, the digits of the
+        present gain, s1r = s1, on_d = `on` (the loop on at the edge before), fine = MID."""
         self.m1 = self.m2 = int(x0) << self.FRAC
+        self.s1r = self.s1
+        self.g_reg = fine_gain_value(self.gain)
+        self.p = 0
+        self.on_d = bool(on)
+        self.fine = self.MID
+
+    def reset(self, x0: int) -> None:
+        """rtl/fine.sv's asynchronous reset."""
+        self.m1 = self.m2 = int(x0) << self.FRAC
+        self.s1r = 0
+        self.g_reg = 0
+        self.p = 0
+        self.on_d = False
         self.fine = self.MID
 
     def step(self, x: int, loop_on: bool = True) -> int:
         """Register one edge for the modulator input x; returns the fine code from this edge on."""
         xs = int(x) << self.FRAC
-        if not (loop_on and self.enable):
-            self.m1 = self.m2 = xs
-            self.fine = self.MID
-            return self.fine
-        d = xs - self.m2
-        fine = self.MID + ((d * self.gain) >> (self.FRAC + self.GAIN_SHIFT))
+        on = bool(loop_on and self.enable)
+        if self.on_d:
+            code = min(max(self.MID + (self.p >> (self.FRAC + self.GAIN_SHIFT)), 0), self.TOP)
+        else:
+            code = self.MID
         m1, m2 = self.m1, self.m2
-        self.m1 = m1 + ((xs - m1) >> self.s1)
-        self.m2 = m2 + ((m1 - m2) >> self.s2)
-        self.fine = min(max(fine, 0), self.TOP)
-        return self.fine
+        self.p = (xs - m2) * self.g_reg
+        if not on:
+            self.m1 = self.m2 = xs
+        else:
+            self.m1 = m1 + ((xs - m1) >> self.s1) if self.s1 == self.s1r else m1
+            self.m2 = m2 + ((m1 - m2) >> self.s2)
+        self.s1r = self.s1
+        self.g_reg = fine_gain_value(self.gain)
+        self.on_d = on
+        self.fine = code
+        return code
 
 
 def fine_fields(pkg: dict[str, int], fref_hz: float) -> tuple[int, int, int]:
@@ -480,19 +533,22 @@ def fine_fields(pkg: dict[str, int], fref_hz: float) -> tuple[int, int, int]:
 #   tracking   = L / (1 + L)                              (bw_mhz: its -3 dB frequency)
 #
 # The fine path (FinePath, rtl/fine.sv) adds a second way from the code to VDDR. With z = e^{sT}
-# and a_i = 2^-s_i, the fine code follows the modulator's input register x (the same edge as x,
-# one edge before the DAC level, so D - 1 edges after the decision):
+# and a_i = 2^-s_i, the fine code follows the modulator's input register x one edge later (its
+# product has a register of its own), at the edge of the DAC level that x gives, so D edges after
+# the decision as the level is:
 #   M(z)   = a1 a2 z^-2 / ((1 - (1 - a1) z^-1) (1 - (1 - a2) z^-1))    the two-section model
-#   fine   = 64 + G (1 - M(z)) x,   G = g / 2^12 fine codes a count   (x << 8, x g >> 16; x the
-#                                                                      code's top 14 bits)
+#   fine   = 64 + G (1 - M(z)) z^-1 x,   G = g' / 2^12 fine codes a count   (x << 8, x g' >> 16;
+#            x the code's top 14 bits; g' the gain's three signed digits, fine_gain_value)
 # and reaches the ring as K_F H_fine(s) fine, K_F the ring's Hz a fine code (kv times fdac's VDDR
-# step a code), H_fine fdac's transfer normalised to 1 at DC. The ring's Hz a count is then
-#   P(s) = K_DCO H_tune(s) + K_F G H_fine(s) (1 - M(e^{sT})) e^{sT}      (e^{sT}: one edge sooner)
-#        = K_DCO T(s),   T(s) = H_tune(s) + rho H_fine(s) (1 - M(e^{sT})) e^{sT},
+# step a code), H_fine fdac's transfer normalised to 1 at DC. The ring's Hz a count, counted from
+# the DAC level's edge as H_tune is, is then
+#   P(s) = K_DCO H_tune(s) + K_F G H_fine(s) (1 - M(e^{sT}))
+#        = K_DCO T(s),   T(s) = H_tune(s) + rho H_fine(s) (1 - M(e^{sT})),
 #   rho    = K_F G / K_DCO                                   (1: the fine path matches the slow)
 # and L(s) is the line above with H_tune replaced by T(s); T(0) = 1 (M(1) = 1), so the loop's
-# low-frequency gain and the trim's K rule stay as they were. When H_tune(s) = M(e^{sT}) e^{sT}
-# (the model matches the slow path) and rho H_fine = 1, T = 1: the two paths' sum is flat.
+# low-frequency gain and the trim's K rule stay as they were. When H_tune(s) = M(e^{sT}) (the model
+# matches the slow path) and rho H_fine = 1, T = 1: the two paths' sum is flat. (The fine code one
+# edge sooner, as before, put a factor e^{sT} on the fine term.)
 # With no fine path (g = 0 or K_F = 0) L(s) is the expression above, unchanged.
 
 def _sinc_half(f_hz, tref):
@@ -523,9 +579,10 @@ def k_bb(sigma_s: float) -> float:
 
 
 def fine_codes_per_count(gain: int) -> float:
-    """G: fine codes an accumulator count, g / 2^12 (FinePath: x = code >> 4, (x << FRAC) g >>
-    (FRAC + GAIN_SHIFT); the floor left out)."""
-    return gain / float(1 << (FinePath.GAIN_SHIFT + 4))
+    """G: fine codes an accumulator count, g' / 2^12 with g' = fine_gain_value(gain), the gain's
+    three signed digits (FinePath: x = code >> 4, (x << FRAC) g' >> (FRAC + GAIN_SHIFT); the floor
+    left out)."""
+    return fine_gain_value(gain) / float(1 << (FinePath.GAIN_SHIFT + 4))
 
 
 def fine_model_z(f_hz, fref_hz: float, s1: int, s2: int) -> np.ndarray:
@@ -599,15 +656,15 @@ class Loop:
             / self.kdco_hz_per_count
 
     def tuning(self, f_hz) -> np.ndarray:
-        """T(s) = H_tune(s) + rho H_fine(s) (1 - M(e^{sT})) e^{sT}: the ring's response to a
-        count, both paths, against K_DCO (H_tune alone with no fine path)."""
+        """T(s) = H_tune(s) + rho H_fine(s) (1 - M(e^{sT})): the ring's response to a count, both
+        paths, against K_DCO (H_tune alone with no fine path); the fine code comes at the DAC
+        level's edge."""
         f = np.asarray(f_hz, dtype=float)
         h = self.tune(f)
         if not self.fine_on:
             return h
-        z = np.exp(2j * np.pi * f * self.tref)
         mz = fine_model_z(f, self.fref_hz, self.fine_s1, self.fine_s2)
-        return h + self.rho * self.fine_tune(f) * (1.0 - mz) * z
+        return h + self.rho * self.fine_tune(f) * (1.0 - mz)
 
     def gain(self, f_hz) -> np.ndarray:
         """L(s) above (complex): H_tune alone with no fine path, T(s) with it."""
@@ -1505,7 +1562,8 @@ class LoopLogic:
       acc       18-bit, saturating at ACC_LO..ACC_HI (levels 2..12);
       dsm_x     the modulator's input register: the accumulator's top 14 bits before the edge;
       dsm2      rtl/dsm2.sv (Dsm2) on dsm_x before the edge;
-      fine      FinePath on the value dsm_x takes at the edge (None: no fine path, code 64).
+      fine      FinePath on the value dsm_x takes at the edge (None: no fine path, code 64); its
+                code comes one edge later, with the level of the same x.
     `edge(early)` returns (level, fine) held from this edge on; `code`, `gear`, `state` (S_ACQ or
     S_TRACK), `watch` and `dsm_x` are the registers after the edge.
 
@@ -1524,8 +1582,8 @@ class LoopLogic:
     = x0 << FRAC, as the path holds them while the loop is off), the modulator's level at x0's
     level; the first call is then the first edge after the entry, which loads the preset and
     takes dsm_x from code0 (ACQ_BLANK + 1 edges load the preset), the second takes dsm_x from the
-    preset, so the fine code sees the step from x0 to the preset at once (and clamps at 0 or TOP
-    while the model catches up)."""
+    preset, so the fine code sees the step from x0 to the preset at the edge after (and clamps at
+    0 or TOP while the model catches up)."""
 
     def __init__(self, preset: int, k: int, pkg: dict[str, int],
                  fine: FinePath | None = None, code0: int | None = None,
@@ -1555,8 +1613,8 @@ class LoopLogic:
         self.dsm = Dsm2(level0=min(max(lvl0, 2), 12))
         self.fine_path = fine
         if fine is not None:
-            fine.m1 = fine.m2 = self.dsm_x << FinePath.FRAC
-            fine.fine = FinePath.MID
+            # the bypass's start: the loop on at the edge before; the calibration's: off
+            fine.settle(self.dsm_x, on=code0 is None)
         self.fine = FinePath.MID
 
     def edge(self, early: int) -> tuple[int, int]:

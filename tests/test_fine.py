@@ -94,7 +94,8 @@ def model_trace(stim, x0: int) -> list[tuple[int, int, int, int]]:
     out = []
     for rst, on, x, s1, s2, g in stim:
         if not rst:
-            fp = FinePath(s1, s2, g, enable=True, x0=x0)
+            fp.s1, fp.s2, fp.gain = s1, s2, g
+            fp.reset(x0)
             out.append((fp.fine, fp.fine, fp.m1, fp.m2))
             continue
         pre = fp.fine

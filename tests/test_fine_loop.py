@@ -43,18 +43,35 @@ def test_fine_model_z_is_the_sections_transfer(s1, s2):
 
 
 def test_fine_path_codes_follow_g_one_minus_m():
-    # a step of x by 64 (1/16 level) at gain 128: the code is 64 + floor(G (1 - M) step), G in
-    # codes a count (g / 4096) and the step 64 x 16 counts, within the floor's one code
+    # a step of x by 64 (1/16 level) at gain 128: one edge later the code is 64 + floor(G (1 - M)
+    # step), G in codes a count (g / 4096) and the step 64 x 16 counts, within the floor's one code
     s1, s2, g = 4, 3, 128
     fp = m.FinePath(s1, s2, g, x0=7 * 1024)
     d = _sections_impulse(s1, s2, 60)
     step = np.cumsum(d)                      # (1 - M) applied to a unit step
     counts = 64 * 16
-    for k in range(60):
+    assert fp.step(7 * 1024 + 64) == 64      # the edge that takes x: the code of before
+    for k in range(59):
         code = fp.step(7 * 1024 + 64)
         want = 64 + m.fine_codes_per_count(g) * counts * step[k]
         assert want - 1.0 <= code <= want + 0.05     # the sections' own floors: a few LSB
     assert m.fine_codes_per_count(g) == 128 / 4096
+
+
+def test_gain_digits_known():
+    # the non-adjacent form's top three digits: 120 = 128 - 8, 144 = 128 + 16, 255 = 256 - 1 exact;
+    # 171 = 10101011b = 256 - 64 - 16 - 4 - 1 (NAF 1 0 -1 0 -1 0 -1 0 -1) keeps 256 - 64 - 16 = 176
+    assert m.fine_gain_digits(120) == [(7, 1), (3, -1)]
+    assert m.fine_gain_digits(144) == [(7, 1), (4, 1)]
+    assert m.fine_gain_digits(255) == [(8, 1), (0, -1)]
+    assert m.fine_gain_digits(0) == []
+    assert m.fine_gain_value(171) == 176
+    vals = [m.fine_gain_value(g) for g in range(256)]
+    assert sum(v == g for g, v in enumerate(vals)) == 168
+    assert max(abs(v - g) / g for g, v in enumerate(vals) if g) == pytest.approx(5 / 171)
+    assert m.fine_codes_per_count(171) == 176 / 4096
+    with pytest.raises(m.ModelError):
+        m.fine_gain_digits(256)
 
 
 # ---------------------------------------------------------------------------- the loop gain
@@ -73,8 +90,9 @@ def _old_gain(lp, f):
 
 
 def _slow(f, fref=FREF, s1=4, s2=3):
-    """A slow path that the fine path's model matches: H_tune = M(e^{sT}) e^{sT}."""
-    return m.fine_model_z(f, fref, s1, s2) * np.exp(2j * np.pi * f / fref)
+    """A slow path that the fine path's model matches: H_tune = M(e^{sT}) (the fine code at the
+    DAC level's edge)."""
+    return m.fine_model_z(f, fref, s1, s2)
 
 
 F_TUNE = np.logspace(3, math.log10(0.49 * FREF), 800)
@@ -106,31 +124,36 @@ def _matched(factor=1.0, k=16, latency=1, s1=4, s2=3, g=144):
 
 
 def test_matched_fine_path_makes_the_sum_flat():
-    # seen from the modulator's input register the two paths sum to z^-1 T(s): flat when the
-    # slow path is z M(z) and rho H_fine = 1 (then T(s) = e^{sT}: the fine path's latency)
+    # the fine code comes at the DAC level's edge: the two paths sum to T(s), flat when the slow
+    # path is M(z) and rho H_fine = 1
     f = np.logspace(4, math.log10(FREF / 4), 200)
     zi = np.exp(-2j * np.pi * f / FREF)
     lp = _matched()
     assert lp.rho == pytest.approx(1.0, rel=1e-12)
-    assert np.max(np.abs(lp.tuning(f) * zi - 1.0)) < 0.03
+    assert np.max(np.abs(lp.tuning(f) - 1.0)) < 1e-4          # the slow path interpolated
+    # the factor e^{sT} of a fine code one edge sooner is not there
+    assert np.max(np.abs(lp.tuning(f) * zi - 1.0)) > 0.3
     # the slow path alone falls by more than 3 dB within that range; the fine path at twice or
     # half its match leaves the sum far from flat
     assert np.min(np.abs(lp.tune(f))) < 0.5
     for factor in (2.0, 0.5):
-        assert np.max(np.abs(_matched(factor).tuning(f) * zi - 1.0)) > 0.3
+        assert np.max(np.abs(_matched(factor).tuning(f) - 1.0)) > 0.3
     # at DC both paths together are the slow path's gain alone: M(1) = 1
     assert abs(_matched(2.0).tuning(np.array([1e3]))[0] - 1.0) < 1e-2
 
 
 def test_matched_fine_path_gives_the_first_order_bandwidth():
     # w_c = 2 K K_bb K_DCO / f_out: the flat loop's -3 dB with no latency; the matched fine path
-    # (latency 1 for the level, 0 for the fine code) is that loop, while its slow path alone and
-    # the fine path at twice its match are not
+    # (latency 1 for the level and the fine code alike) is the flat loop of latency 1, while its
+    # slow path alone and the fine path at twice its match are not
     k = 32
     wc = 2 * k * m.k_bb(5e-12) * KDCO / (8 * FREF)
-    flat = m.Loop(FREF, k, KDCO, 5e-12, latency=0)
-    assert flat.bandwidth_hz() == pytest.approx(wc / (2 * np.pi), rel=0.05)
-    assert _matched(k=k).bandwidth_hz() == pytest.approx(flat.bandwidth_hz(), rel=0.01)
+    flat0 = m.Loop(FREF, k, KDCO, 5e-12, latency=0)
+    assert flat0.bandwidth_hz() == pytest.approx(wc / (2 * np.pi), rel=0.05)
+    flat = m.Loop(FREF, k, KDCO, 5e-12, latency=1)
+    assert _matched(k=k).bandwidth_hz() == pytest.approx(flat.bandwidth_hz(), rel=1e-3)
+    # one edge of latency more peaks the loop: 6.5 % wider than with none, beyond the tolerance
+    assert flat.bandwidth_hz() > 1.05 * flat0.bandwidth_hz()
     slow_only = m.Loop(FREF, k, KDCO, 5e-12, latency=1, tune_f_hz=F_TUNE,
                        tune_h=_slow(F_TUNE))
     assert slow_only.bandwidth_hz() > 1.2 * flat.bandwidth_hz()
@@ -138,14 +161,13 @@ def test_matched_fine_path_gives_the_first_order_bandwidth():
 
 
 def test_fine_transfer_is_interpolated_and_scaled():
-    # fdac one pole at 10 MHz: the fine term is rho H_fine (1 - M) z on top of the slow path
+    # fdac one pole at 10 MHz: the fine term is rho H_fine (1 - M) on top of the slow path
     f = np.array([2e5, 2e6, 8e6])
     hf = 1.0 / (1.0 + 1j * F_TUNE / 10e6)
     lp = m.Loop(FREF, 16, KDCO, 5e-12, tune_f_hz=F_TUNE, tune_h=_slow(F_TUNE), fine_s1=4,
                 fine_s2=3, fine_gain=144, fine_hz_per_code=2.0 * KDCO / m.fine_codes_per_count(144),
                 fine_f_hz=F_TUNE, fine_h=hf)
-    z = np.exp(2j * np.pi * f / FREF)
-    want = (_slow(f) + 2.0 / (1.0 + 1j * f / 10e6) * (1.0 - m.fine_model_z(f, FREF, 4, 3)) * z)
+    want = (_slow(f) + 2.0 / (1.0 + 1j * f / 10e6) * (1.0 - m.fine_model_z(f, FREF, 4, 3)))
     assert np.max(np.abs(lp.tuning(f) / want - 1.0)) < 0.01
 
 
@@ -183,7 +205,7 @@ def test_supply_plant_table_mode_is_the_one_pole_plant():
 
 def test_loop_logic_from_the_calibration_registers():
     # code0 level 7, x0 at MID_LEVEL: edge 1 loads the preset and takes dsm_x from level 7, edge
-    # 2 takes the preset into dsm_x (the fine code's step), edge 3 the preset's level
+    # 2 takes the preset into dsm_x, edge 3 the preset's level and the fine code's step
     pkg = {**m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv"),
            "ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 16}
     preset = int(5.4 * m.LEVEL_CODES)
@@ -192,8 +214,10 @@ def test_loop_logic_from_the_calibration_registers():
     e1 = logic.edge(0)
     assert e1 == (7, 64) and logic.code == preset and logic.dsm_x == 7 * 1024
     e2 = logic.edge(0)
-    assert e2 == (7, 0) and logic.dsm_x == preset >> 4      # -1.6 level x 576 codes: clamped
-    levels = [logic.edge(0)[0] for _ in range(40)]
+    assert e2 == (7, 64) and logic.dsm_x == preset >> 4
+    e3 = logic.edge(0)
+    assert e3[1] == 0                                       # -1.6 level x 576 codes: clamped
+    levels = [e3[0]] + [logic.edge(0)[0] for _ in range(39)]
     assert abs(np.mean(levels) - 5.4) < 0.1
     # the default start (the bypass) is as before: the fine path settled at the preset
     logic = m.LoopLogic(preset, 12, pkg, m.FinePath(4, 3, 144, x0=7 * 1024))
