@@ -427,12 +427,14 @@ class FinePath:
     Every right shift is arithmetic (floor, as SystemVerilog's >>> on a signed value). While the
     loop is off (not S_ACQ or S_TRACK) or the path is disabled, m1 = m2 = xs and the fine code is
     MID (the fine DAC's zero) from the next edge; s1, s2 (0..7) and g (0..255) are register
-    fields. m1's register keeps it shifted by the s1 of its last update (s1r): at an edge with
-    the loop on and s1 unlike s1r, m1 holds (the frame changes) while m2 steps.
+    fields, registered again in the path: m1's register keeps it shifted by the s1 of the edge
+    before (s1q), and at an edge with the loop on and s1 unlike s1q m1 holds (the frame changes)
+    while m2 steps; m2 steps with the s2 of the edge before (s2q), the product with the digits of
+    the g of the edge before.
 
     A new FinePath is settled (as the loop leaves it after running with these fields: the digits
-    of `gain` registered, s1r = s1, on_d and p as a held x gives them: p = 0); `reset()` is
-    rtl/fine.sv's reset (digits 0, s1r 0, on_d low)."""
+    of `gain` registered, s1q = s1, s2q = s2, on_d and p as a held x gives them: p = 0); `reset()`
+    is rtl/fine.sv's reset (digits 0, s1q = s2q = 0, on_d low)."""
 
     FRAC = 8
     GAIN_SHIFT = 8
@@ -448,9 +450,10 @@ class FinePath:
 
     def settle(self, x0: int, on: bool) -> None:
         """The registers as a held x0 leaves them: m1 = m2 = x0 << FRAC, p = 0, the digits of the
-        present gain, s1r = s1, on_d = `on` (the loop on at the edge before), fine = MID."""
+        present gain, s1q = s1, s2q = s2, on_d = `on` (the loop on at the edge before), fine =
+        MID."""
         self.m1 = self.m2 = int(x0) << self.FRAC
-        self.s1r = self.s1
+        self.s1q, self.s2q = self.s1, self.s2
         self.g_reg = fine_gain_value(self.gain)
         self.p = 0
         self.on_d = bool(on)
@@ -459,7 +462,7 @@ class FinePath:
     def reset(self, x0: int) -> None:
         """rtl/fine.sv's asynchronous reset."""
         self.m1 = self.m2 = int(x0) << self.FRAC
-        self.s1r = 0
+        self.s1q = self.s2q = 0
         self.g_reg = 0
         self.p = 0
         self.on_d = False
@@ -478,9 +481,9 @@ class FinePath:
         if not on:
             self.m1 = self.m2 = xs
         else:
-            self.m1 = m1 + ((xs - m1) >> self.s1) if self.s1 == self.s1r else m1
-            self.m2 = m2 + ((m1 - m2) >> self.s2)
-        self.s1r = self.s1
+            self.m1 = m1 + ((xs - m1) >> self.s1) if self.s1 == self.s1q else m1
+            self.m2 = m2 + ((m1 - m2) >> self.s2q)
+        self.s1q, self.s2q = self.s1, self.s2
         self.g_reg = fine_gain_value(self.gain)
         self.on_d = on
         self.fine = code
