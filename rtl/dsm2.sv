@@ -6,11 +6,15 @@
 //   q = round(y / 1024)          (nearest level, halves round up) = floor((y + 512) / 1024)
 //   e = y - 1024 q               (in [-512, 511])
 // so that 1024 q = xc - (1 - z^-1)^2 e: the quantisation error is shaped by (1 - z^-1)^2.
-// Implementation: e is the low 10 bits of y read as a signed number, and q = y[.. : 10] + y[9];
-// no subtractor follows the quantiser. With the clamp, y stays in [513, 13822] and q in 1..13;
-// q is limited to 0..14 as a guard that a clamped input never reaches (e = y[9:0] assumes it
-// inactive). q and the error history are registered on the rising edge of clk; the output is the
-// registered level. Reset (asynchronous): e[n-1] = e[n-2] = 0 and the level to L0.
+// Implementation: with E = 2 e[n-1] - e[n-2] + 512, y' = xc + E = y + 512, so q = y'[.. : 10] and
+// e = y'[9:0] - 512, whose 10 bits are y'[9:0] with bit 9 inverted: no adder follows the add. The
+// clamp is a carry-select: x + E, XMIN + E and XMAX + E are formed side by side and the compares
+// of x with XMIN and XMAX pick one, so the compare does not lie ahead of the add. With the
+// clamp, y stays in [513, 13822] and q in 1..13; q is limited to 0..14 as a guard that a clamped
+// input never reaches (the error's form assumes it inactive). q and the error history are
+// registered on the rising edge of clk; the output is the registered level. Reset
+// (asynchronous): e[n-1] = e[n-2] = 0 and the level to L0.
+// Timing (flow, ss -40 C 1.60 V, 10 ns, 5 % derate): docs/logic.md, "The OpenROAD flow (bench flow)".
 `timescale 1ns/1ps
 module dsm2 #(
     parameter int XW   = 14,
@@ -24,14 +28,17 @@ module dsm2 #(
     output logic [3:0]    level
 );
     logic signed [9:0]  e1, e2;      // e[n-1], e[n-2]
-    logic signed [15:0] xc, y;
-    logic        [5:0]  qy;          // round(y / 1024) for 0 <= y < 2^15
+    logic signed [16:0] ex, elo, ehi, yr;        // y + 512 for x, XMIN and XMAX (17 bits signed)
+    logic               below, above;
     logic        [3:0]  q;
 
-    assign xc = (x < XW'(XMIN)) ? 16'(XMIN) : (x > XW'(XMAX)) ? 16'(XMAX) : 16'(x);
-    assign y  = xc + 16'(2 * e1) - 16'(e2);
-    assign qy = 6'(y[14:10]) + 6'(y[9]);
-    assign q  = (y < 0) ? 4'd0 : (qy > 6'd14) ? 4'd14 : qy[3:0];
+    assign ex    = 17'(x) + 17'(2 * e1) - 17'(e2) + 17'd512;
+    assign elo   = 17'(XMIN) + 17'(2 * e1) - 17'(e2) + 17'd512;
+    assign ehi   = 17'(XMAX) + 17'(2 * e1) - 17'(e2) + 17'd512;
+    assign below = x < XW'(XMIN);
+    assign above = x > XW'(XMAX);
+    assign yr    = below ? elo : above ? ehi : ex;
+    assign q     = yr[16] ? 4'd0 : (yr[15:10] > 6'd14) ? 4'd14 : yr[13:10];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -39,7 +46,7 @@ module dsm2 #(
             e2    <= '0;
             level <= L0;
         end else begin
-            e1    <= y[9:0];
+            e1    <= {~yr[9], yr[8:0]};
             e2    <= e1;
             level <= q;
         end

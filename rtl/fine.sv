@@ -22,7 +22,7 @@
 // tandemrail.model.fine_gain_digits). Three digits make three shifted copies
 // of d for one row of full adders; a fourth would add a row. The digits (three one-hot positions
 // 0..8 and two signs) are registered from g at every edge, so a change of g acts one edge after
-// it is written (as does s2's, below), and a reset clears them (G = 0 until the first edge).
+// it is written, and a reset clears them (G = 0 until the first edge).
 // The product without a subtract: d G = sum_j sign_j ((x << (8 + k_j)) - (m2 << k_j)), six shifted
 // terms (each digit negates one: ~v + 1, the ones gathered in the low bits of the top digit's
 // x term, which are 0), reduced by full adders to three words that are registered (p0, p1, p2);
@@ -30,17 +30,19 @@
 // 2^30: p fits 31 bits signed, so the words are kept modulo 2^31.
 // The clamp needs no adder: MID + (p >>> 16) lies in 0..127 exactly when p[30:22] are all equal,
 // and it is then {~p[22], p[21:16]}; otherwise 0 (p < 0) or TOP.
-// m1 in a shifted frame: the register y holds m1 << s1q (s1q: the s1 of the edge before; 29 bits).
-// Since xs is a multiple of 2^8 > 2^s1, with r = m1 mod 2^s1 and nz = (r != 0):
-//   (m1 + ((xs - m1) >>> s1)) << s1 = y + ((x << 8) | (!nz << s1)) + (~m1 & ~(2^s1 - 1))  mod 2^29
-// three operands, one row of full adders and one add, with x unshifted (its mux in mdll_ctrl is the
-// late input). An edge with the loop on at which s1 differs from s1q re-frames instead
-// (y <= m1 << s1: m1 holds for that edge). m2 in 22 bits, with no subtract ahead of its add:
-//   m2 + ((m1 - m2) >>> s2) = m2 + (m1 >> s2) + ~(m2 >> s2) + (m1 mod 2^s2 >= m2 mod 2^s2)  mod 2^22
+// The sections in shifted frames: the register y holds m1 << s1q and z holds m2 << s2q (s1q, s2q:
+// the fields of the edge before; 29 bits each), so that the shifts lie ahead of the adds, on
+// registers. Since xs is a multiple of 2^8 > 2^s1, with nz = (m1 mod 2^s1 != 0):
+//   (m1 + ((xs - m1) >>> s1)) << s1 = y + (x << 8) + (~m1 & ~(2^s1 - 1)) + !nz 2^s1   mod 2^29
+//   (m2 + ((m1 - m2) >>> s2)) << s2 = (z + m1 - m2) & ~(2^s2 - 1)                     mod 2^29
+// three operands, one row of full adders and one add each, with x unshifted (its mux in
+// mdll_ctrl is the late input). An edge with the loop on at which s1 (s2) differs from s1q (s2q)
+// re-frames that section instead (y <= m1 << s1: m1 holds for that edge; z likewise).
 // Widths: x 14 bits, xs <= XS_MAX = 16383 x 256 < 2^22; each section moves toward its input and
-// never past it, so m1, m2 stay in [0, XS_MAX] (22 bits unsigned) from a reset value in it.
-// m2 steps with s2q, the s2 of the edge before. Registers: y 29, m2 22, the shifts' controls 34
-// (s1q, s2q, their sum, masks), digits 29, on_d 1, p0..p2 93, fine 7.
+// never past it, so m1, m2 stay in [0, XS_MAX] (22 bits unsigned) from a reset value in it, and
+// y, z, z + m1 - m2 < XS_MAX x 2^7 + XS_MAX < 2^29.
+// Registers: y 29, z 29, the shifts' controls 27 (s1q, s2q, masks), digits 29, on_d 1, p0..p2 93,
+// fine 7.
 // Timing (flow, ss -40 C 1.60 V, 10 ns, 5 % derate): docs/logic.md, "The OpenROAD flow (bench flow)".
 // Reset (asynchronous; the caller synchronises the release): m1 = m2 = X0 << 8 (s1q = s2q = 0),
 // digits 0, words 0, on_d 0, fine = MID.
@@ -92,30 +94,26 @@ module fine #(
     end
 
     // ------------------------------------------------------------------ the sections
-    // The shifts' controls are registered (s1q = s1 and s2q = s2 of the edge before, their sum
-    // and masks), so that no field register's decode lies on a section's add: s1q is also m1's
-    // frame, and s2 acts one edge after it is written.
-    logic [YW-1:0] y, y_step, yb, yc;
+    // Both sections are kept in frames shifted by their s (y = m1 << s1q, z = m2 << s2q: s1q and
+    // s2q the fields of the edge before), and the shifts' controls (masks) are registered, so that
+    // no field register's decode and no shift lies after a section's add.
+    logic [YW-1:0] y, z, y_step, z_sum, z_step, yb, yc;
     logic [2:0]    s1q, s2q;
-    logic [3:0]    s12q;
     logic [6:0]    mask1q, mask2q;
     logic [13:0]   masky1q;                       // mask1 << s1: m1's low s1 bits within y
-    logic [SW-1:0] m1, m2, m2_n, m1_hi, m2_hi;
-    logic [6:0]    m1_lo, m2_lo;
-    logic          nz1, ge2;
+    logic [SW-1:0] m1, m2;
+    logic          nz1;
     assign m1    = SW'(y >> s1q);
+    assign m2    = SW'(z >> s2q);
     assign nz1   = |(y[13:0] & masky1q);          // m1 mod 2^s1 != 0
     // (m1 + ((xs - m1) >>> s1)) << s1 = y + (x << 8) + (~m1 & ~mask1) + !nz1 2^s1; every operand
     // is 0 below bit s1, so the last term goes in as ones there and a carry into bit 0
     assign yb    = YW'(x) << FRAC;
     assign yc    = ~YW'(m1) & ~YW'(mask1q) | (YW'(mask1q) & {YW{!nz1}});
     assign y_step = y + yb + yc + YW'(!nz1);      // mod 2^29
-    assign m1_hi = SW'(y >> s12q);                // m1 >> s2
-    assign m2_hi = m2 >> s2q;
-    assign m1_lo = m1[6:0] & mask2q;
-    assign m2_lo = m2[6:0] & mask2q;
-    assign ge2   = (m1_lo >= m2_lo);
-    assign m2_n  = m2 + m1_hi + ~m2_hi + SW'(ge2); // m2 + ((m1 - m2) >>> s2), mod 2^22
+    // (m2 + ((m1 - m2) >>> s2)) << s2 = (z + m1 - m2) with its low s2 bits cleared
+    assign z_sum  = z + YW'(m1) + ~YW'(m2) + YW'(1);
+    assign z_step = z_sum & ~YW'(mask2q);
 
     // ------------------------------------------------------------------ the product's terms
     function automatic logic [PW-1:0] pick(input logic [8:0] oh, input logic [PW-1:0] v);
@@ -159,11 +157,10 @@ module fine #(
             y    <= YW'({X0, {FRAC{1'b0}}});
             s1q  <= 3'd0;
             s2q  <= 3'd0;
-            s12q <= 4'd0;
             mask1q  <= 7'd0;
             mask2q  <= 7'd0;
             masky1q <= 14'd0;
-            m2   <= {X0, {FRAC{1'b0}}};
+            z    <= YW'({X0, {FRAC{1'b0}}});
             oh0  <= '0;
             oh1  <= '0;
             oh2  <= '0;
@@ -189,16 +186,15 @@ module fine #(
             fine <= on_d ? code : 7'(MID);
             s1q  <= s1;
             s2q  <= s2;
-            s12q <= 4'(s1) + 4'(s2);
             mask1q  <= 7'((8'd1 << s1) - 8'd1);
             mask2q  <= 7'((8'd1 << s2) - 8'd1);
             masky1q <= 14'(7'((8'd1 << s1) - 8'd1)) << s1;
             if (!on) begin
                 y  <= YW'({x, {FRAC{1'b0}}}) << s1;
-                m2 <= {x, {FRAC{1'b0}}};
+                z  <= YW'({x, {FRAC{1'b0}}}) << s2;
             end else begin
                 y  <= (s1 == s1q) ? y_step : YW'(m1) << s1;
-                m2 <= m2_n;
+                z  <= (s2 == s2q) ? z_step : YW'(m2) << s2;
             end
         end
     end

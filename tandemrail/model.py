@@ -427,10 +427,10 @@ class FinePath:
     Every right shift is arithmetic (floor, as SystemVerilog's >>> on a signed value). While the
     loop is off (not S_ACQ or S_TRACK) or the path is disabled, m1 = m2 = xs and the fine code is
     MID (the fine DAC's zero) from the next edge; s1, s2 (0..7) and g (0..255) are register
-    fields, registered again in the path: m1's register keeps it shifted by the s1 of the edge
-    before (s1q), and at an edge with the loop on and s1 unlike s1q m1 holds (the frame changes)
-    while m2 steps; m2 steps with the s2 of the edge before (s2q), the product with the digits of
-    the g of the edge before.
+    fields, registered again in the path: the sections' registers keep m1 and m2 shifted by the
+    s1 and s2 of the edge before (s1q, s2q), and at an edge with the loop on and s1 unlike s1q
+    m1 holds (its frame changes) while m2 steps, and likewise m2 when s2 is unlike s2q; the
+    product takes the digits of the g of the edge before.
 
     A new FinePath is settled (as the loop leaves it after running with these fields: the digits
     of `gain` registered, s1q = s1, s2q = s2, on_d and p as a held x gives them: p = 0); `reset()`
@@ -482,7 +482,7 @@ class FinePath:
             self.m1 = self.m2 = xs
         else:
             self.m1 = m1 + ((xs - m1) >> self.s1) if self.s1 == self.s1q else m1
-            self.m2 = m2 + ((m1 - m2) >> self.s2q)
+            self.m2 = m2 + ((m1 - m2) >> self.s2) if self.s2 == self.s2q else m2
         self.s1q, self.s2q = self.s1, self.s2
         self.g_reg = fine_gain_value(self.gain)
         self.on_d = on

@@ -607,7 +607,9 @@ async def fine_mid_when_off(dut):
     at = len(loop.trace)
     await loop.cycles(300)
     # the write's edge (the last record before `at`) registered x << 8 with the path still off
-    fine_errors(loop.trace[at:], errors, loop.trace[at - 1]["dsm_x"], s1, s2, gain, first_on=True)
+    # (the path registers the fields at that edge too: the first edges on run with the old ones)
+    fine_errors(loop.trace[at:], errors, loop.trace[at - 1]["dsm_x"], s1, s2, gain, first_on=True,
+                before=(PKG["FINE_S1"], PKG["FINE_S2"], PKG["FINE_GAIN"]))
     dut._log.info(f"fine codes in the loop {min(on)}..{max(on)}")
     loop.stop()
     assert not errors, "; ".join(errors)

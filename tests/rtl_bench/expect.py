@@ -82,12 +82,16 @@ def trim_expect(c_lo: int, c_hi: int, band: int, pkg: dict[str, int]) -> tuple[b
 
 
 def fine_expect(xs: list[int], on: list[bool], s1: int, s2: int, gain: int,
-                x0: int) -> list[int]:
+                x0: int, before: tuple[int, int, int] | None = None) -> list[int]:
     """The fine code after each edge: xs[n] the value the modulator's input register took at edge
     n, on[n] the loop on (S_ACQ or S_TRACK before the edge, and the path enabled); the registers
-    start at x0 << 8 (reset). tandemrail.model.FinePath, the reference of rtl/fine.sv."""
+    start at x0 << 8 with the loop off at the edge before (reset, or a held input), registered
+    with the fields `before` (s1, s2, gain; default the same fields) when these were written at
+    that edge. tandemrail.model.FinePath, the reference of rtl/fine.sv."""
     from tandemrail.model import FinePath
-    fp = FinePath(s1, s2, gain, enable=True, x0=x0)
+    fp = FinePath(*(before or (s1, s2, gain)), enable=True, x0=x0)
+    fp.settle(x0, on=False)
+    fp.s1, fp.s2, fp.gain = s1, s2, gain
     return [fp.step(x, loop_on=o) for x, o in zip(xs, on)]
 
 

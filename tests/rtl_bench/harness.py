@@ -48,11 +48,14 @@ FINE_RESET = 0x8000 | PKG["FINE_S2"] << 11 | PKG["FINE_S1"] << 8 | PKG["FINE_GAI
 
 
 def fine_errors(trace: list[dict], errors: list[str], x0: int, s1: int | None = None,
-                s2: int | None = None, gain: int | None = None, first_on: bool = False) -> None:
+                s2: int | None = None, gain: int | None = None, first_on: bool = False,
+                before: tuple[int, int, int] | None = None) -> None:
     """The fine code of every record against the model (FinePath, fed with the modulator's input
     register as it stood after edge n and the state before edge n: the loop on), from registers
     at x0 << 8 (their reset value, or the input register's value at an edge with the loop off);
-    fine = 64 wherever the loop is off. The fields are the package's reset values unless given.
+    fine = 64 wherever the loop was off at this edge and the one before (the code comes one edge
+    after its input). The fields are the package's reset values unless given; `before`:
+    the fields that the path held before they were written at the edge before the first record.
     first_on: the loop on at the first record's edge (the trace starts inside the loop). Adds the
     first mismatch to errors."""
     s1 = PKG["FINE_S1"] if s1 is None else s1
@@ -60,9 +63,11 @@ def fine_errors(trace: list[dict], errors: list[str], x0: int, s1: int | None = 
     gain = PKG["FINE_GAIN"] if gain is None else gain
     xs = [r["dsm_x"] for r in trace]
     on = [first_on] + [r["state"] in LOOP_ON for r in trace[:-1]]
-    want = fine_expect(xs, on, s1, s2, gain, x0)
+    want = fine_expect(xs, on, s1, s2, gain, x0, before)
     for n, (r, w, o) in enumerate(zip(trace, want, on)):
-        if not o and r["fine"] != 64:
+        # the code comes one edge after its input: 64 once the loop was off at this edge and the one
+        # before
+        if not o and (n == 0 or not on[n - 1]) and r["fine"] != 64:
             errors.append(f"edge {r['cycle']}: fine {r['fine']} with the loop off")
             return
         if r["fine"] != w:
