@@ -202,8 +202,8 @@ module mdll_ctrl
 
     dsm2 #(.XW(14), .L0(L_RST)) u_dsm2 (.clk, .rst_n(rst_s_n), .x(dsm_x), .level);
 
-    // the fine path takes the modulator's input as dsm_x takes it: the fine code changes at the
-    // same edge as dsm_x, one edge before the DAC level
+    // the fine path takes the modulator's input as dsm_x takes it: the fine code changes one edge
+    // after dsm_x, at the DAC level's edge (its product has a register of its own)
     fine #(.X0(X_RST)) u_fine (
         .clk, .rst_n(rst_s_n), .on(loop_on && fine_en), .x(dsm_x_d), .s1(fine_s1),
         .s2(fine_s2), .g(fine_gain), .fine);
