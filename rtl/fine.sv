@@ -68,30 +68,30 @@ module fine #(
     localparam int PW = 31;                       // the product, modulo 2^31
 
     // ------------------------------------------------------------------ the gain's digits
-    // non-adjacent form: digit i (0..8) is t[i+1] - g[i+1] with t = 3 g; the top three non-zero
-    // digits as one-hot positions oh0 > oh1 > oh2 (oh0's digit is +1) and the signs of the others
+    // non-adjacent form: digit i (0..8) is t[i+1] - g[i+1] with t = 3 g (registered: dposa, dnega);
+    // at the next edge the top three non-zero digits as one-hot positions oh0 > oh1 > oh2 (oh0's
+    // digit is +1), the signs of the others, their count, and for the m2 terms the one-hot of
+    // k - s2 + 7 (ohm: m2 << k = z << (k - s2), z = m2 << s2)
+    function automatic logic [8:0] highest(input logic [8:0] v);   // one-hot of the top set bit
+        logic above;
+        above = 1'b0;
+        for (int i = 8; i >= 0; i--) begin
+            highest[i] = v[i] & ~above;
+            above = above | v[i];
+        end
+    endfunction
     logic [9:0]  g3, gz;
-    logic [8:0]  dpos, dneg, dnz, oh0_n, oh1_n, oh2_n;
+    logic [8:0]  dposa, dnega, dnza, oh0_n, oh1_n, oh2_n;
     logic [8:0]  oh0, oh1, oh2;
+    logic [15:0] ohm0, ohm1, ohm2;
     logic        ng1, ng2;
     logic [1:0]  ndig;                            // how many digits: the negations' ones
-    always_comb begin
-        int c;
-        gz = {2'b00, g};
-        g3 = gz + (gz << 1);                      // 3 g (10 bits)
-        for (int i = 0; i < 9; i++) begin
-            dpos[i] = g3[i + 1] & ~gz[i + 1];
-            dneg[i] = ~g3[i + 1] & gz[i + 1];
-        end
-        dnz = dpos | dneg;
-        c = 0;
-        for (int i = 8; i >= 0; i--) begin
-            oh0_n[i] = dnz[i] && (c == 0);
-            oh1_n[i] = dnz[i] && (c == 1);
-            oh2_n[i] = dnz[i] && (c == 2);
-            if (dnz[i] && c < 3) c = c + 1;
-        end
-    end
+    assign gz    = {2'b00, g};
+    assign g3    = gz + (gz << 1);                // 3 g (10 bits)
+    assign dnza  = dposa | dnega;
+    assign oh0_n = highest(dnza);
+    assign oh1_n = highest(dnza & ~oh0_n);
+    assign oh2_n = highest(dnza & ~oh0_n & ~oh1_n);
 
     // ------------------------------------------------------------------ the sections
     // Both sections are kept in frames shifted by their s (y = m1 << s1q, z = m2 << s2q: s1q and
@@ -107,12 +107,19 @@ module fine #(
     assign m2    = SW'(z >> s2q);
     assign nz1   = |(y[13:0] & masky1q);          // m1 mod 2^s1 != 0
     // (m1 + ((xs - m1) >>> s1)) << s1 = y + (x << 8) + (~m1 & ~mask1) + !nz1 2^s1; every operand
-    // is 0 below bit s1, so the last term goes in as ones there and a carry into bit 0
+    // is 0 below bit s1, so the last term goes in as ones there and a carry into bit 0, which
+    // takes the free bit 0 of the full adders' carry word
+    logic [YW-1:0] ys, yk, zs, zk, zc;
     assign yb    = YW'(x) << FRAC;
     assign yc    = ~YW'(m1) & ~YW'(mask1q) | (YW'(mask1q) & {YW{!nz1}});
-    assign y_step = y + yb + yc + YW'(!nz1);      // mod 2^29
-    // (m2 + ((m1 - m2) >>> s2)) << s2 = (z + m1 - m2) with its low s2 bits cleared
-    assign z_sum  = z + YW'(m1) + ~YW'(m2) + YW'(1);
+    assign ys    = y ^ yb ^ yc;
+    assign yk    = {((y & yb) | (y & yc) | (yb & yc)) , 1'b0} | YW'(!nz1);
+    assign y_step = ys + yk;                      // mod 2^29
+    // (m2 + ((m1 - m2) >>> s2)) << s2 = (z + m1 + ~m2 + 1) with its low s2 bits cleared
+    assign zc    = ~YW'(m2);
+    assign zs    = z ^ YW'(m1) ^ zc;
+    assign zk    = {((z & YW'(m1)) | (z & zc) | (YW'(m1) & zc)), 1'b1};
+    assign z_sum  = zs + zk;
     assign z_step = z_sum & ~YW'(mask2q);
 
     // ------------------------------------------------------------------ the product's terms
@@ -120,19 +127,27 @@ module fine #(
         pick = '0;
         for (int k = 0; k < 9; k++) pick = pick | ({PW{oh[k]}} & (v << k));
     endfunction
-    logic [PW-1:0] xv, mv, tx0, tx1, tx2, tm0, tm1, tm2;
+    function automatic logic [PW-1:0] pickz(input logic [15:0] oh, input logic [YW-1:0] v);
+        // v << (j - 7) for the one-hot j: exact, as z's low s2 bits are 0 and j - 7 >= -s2
+        logic [YW+15:0] w;
+        pickz = '0;
+        for (int j = 0; j < 16; j++) begin
+            w = (YW+16)'(v) << j;
+            pickz = pickz | ({PW{oh[j]}} & PW'(w >> 7));
+        end
+    endfunction
+    logic [PW-1:0] xv, tx0, tx1, tx2, tm0, tm1, tm2;
     logic [PW-1:0] as_, ac_, bs_, bc_, cs_, cc_;
     logic [PW-1:0] p0, p1, p2, es_, ec_, p;
     logic          on_d;
     assign xv  = PW'(x) << FRAC;
-    assign mv  = PW'(m2);
     // digit j: + (x << 8 + k) - (m2 << k), negated when its sign is -1; one term inverted a digit
     assign tx0 = pick(oh0, xv) | PW'(ndig);       // the top digit is +1; its low 8 bits are 0
     assign tx1 = pick(oh1, xv) ^ {PW{ng1}};
     assign tx2 = pick(oh2, xv) ^ {PW{ng2}};
-    assign tm0 = pick(oh0, mv) ^ {PW{|oh0}};
-    assign tm1 = pick(oh1, mv) ^ {PW{|oh1 & ~ng1}};
-    assign tm2 = pick(oh2, mv) ^ {PW{|oh2 & ~ng2}};
+    assign tm0 = pickz(ohm0, z) ^ {PW{|oh0}};
+    assign tm1 = pickz(ohm1, z) ^ {PW{|oh1 & ~ng1}};
+    assign tm2 = pickz(ohm2, z) ^ {PW{|oh2 & ~ng2}};
     // full adders: the m2 terms (early), the x terms (late), then one row joining them
     assign as_ = tm0 ^ tm1 ^ tm2;
     assign ac_ = ((tm0 & tm1) | (tm0 & tm2) | (tm1 & tm2)) << 1;
@@ -161,9 +176,14 @@ module fine #(
             mask2q  <= 7'd0;
             masky1q <= 14'd0;
             z    <= YW'({X0, {FRAC{1'b0}}});
+            dposa <= '0;
+            dnega <= '0;
             oh0  <= '0;
             oh1  <= '0;
             oh2  <= '0;
+            ohm0 <= '0;
+            ohm1 <= '0;
+            ohm2 <= '0;
             ng1  <= 1'b0;
             ng2  <= 1'b0;
             ndig <= 2'd0;
@@ -173,11 +193,18 @@ module fine #(
             p2   <= '0;
             fine <= 7'(MID);
         end else begin
+            for (int i = 0; i < 9; i++) begin
+                dposa[i] <= g3[i + 1] & ~gz[i + 1];
+                dnega[i] <= ~g3[i + 1] & gz[i + 1];
+            end
             oh0  <= oh0_n;
             oh1  <= oh1_n;
             oh2  <= oh2_n;
-            ng1  <= |(oh1_n & dneg);
-            ng2  <= |(oh2_n & dneg);
+            ohm0 <= ({7'd0, oh0_n} << 7) >> s2;
+            ohm1 <= ({7'd0, oh1_n} << 7) >> s2;
+            ohm2 <= ({7'd0, oh2_n} << 7) >> s2;
+            ng1  <= |(oh1_n & dnega);
+            ng2  <= |(oh2_n & dnega);
             ndig <= 2'(|oh0_n) + 2'(|oh1_n) + 2'(|oh2_n);
             on_d <= on;
             p0   <= cs_;

@@ -419,8 +419,8 @@ class FinePath:
         xs = x << FRAC                          x: the value the modulator's input register takes
         m1 <- m1 + ((xs - m1) >> s1)               at this edge (1/1024 level, 14 bits)
         m2 <- m2 + ((m1 - m2) >> s2)            two first-order sections, a = 2^-s each
-        p  <- (xs - m2) G                       G: the gain's digits as registered at the edge
-                                                   before (fine_gain_value of the g of then)
+        p  <- (xs - m2) G                       G: the gain's digits as registered (fine_gain_value
+                                                   of the g of two edges before)
         fine <- clamp(MID + (p >> (FRAC + GAIN_SHIFT)), 0, TOP)   with p of the edge before
 
     so the fine code that x sets comes one edge after x, at the edge of the DAC level it gives.
@@ -430,7 +430,8 @@ class FinePath:
     fields, registered again in the path: the sections' registers keep m1 and m2 shifted by the
     s1 and s2 of the edge before (s1q, s2q), and at an edge with the loop on and s1 unlike s1q
     m1 holds (its frame changes) while m2 steps, and likewise m2 when s2 is unlike s2q; the
-    product takes the digits of the g of the edge before.
+    product takes the digits of the g of two edges before (they are formed in two registered
+    steps).
 
     A new FinePath is settled (as the loop leaves it after running with these fields: the digits
     of `gain` registered, s1q = s1, s2q = s2, on_d and p as a held x gives them: p = 0); `reset()`
@@ -454,7 +455,7 @@ class FinePath:
         MID."""
         self.m1 = self.m2 = int(x0) << self.FRAC
         self.s1q, self.s2q = self.s1, self.s2
-        self.g_reg = fine_gain_value(self.gain)
+        self.g_reg = self.g_a = fine_gain_value(self.gain)
         self.p = 0
         self.on_d = bool(on)
         self.fine = self.MID
@@ -463,7 +464,7 @@ class FinePath:
         """rtl/fine.sv's asynchronous reset."""
         self.m1 = self.m2 = int(x0) << self.FRAC
         self.s1q = self.s2q = 0
-        self.g_reg = 0
+        self.g_reg = self.g_a = 0
         self.p = 0
         self.on_d = False
         self.fine = self.MID
@@ -484,7 +485,7 @@ class FinePath:
             self.m1 = m1 + ((xs - m1) >> self.s1) if self.s1 == self.s1q else m1
             self.m2 = m2 + ((m1 - m2) >> self.s2) if self.s2 == self.s2q else m2
         self.s1q, self.s2q = self.s1, self.s2
-        self.g_reg = fine_gain_value(self.gain)
+        self.g_reg, self.g_a = self.g_a, fine_gain_value(self.gain)
         self.on_d = on
         self.fine = code
         return code

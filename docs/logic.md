@@ -231,8 +231,8 @@ load of the preset and no blanking, the modulator and the fine path running on (
 "Lock and loss of lock" below). The
 step and the modulator's input are registered (the step in acc, the modulator's input in
 mdll_ctrl), so an early sampled at edge n changes the code at edge n, the modulator's input at
-n + 1 and the DAC level at n + 2. The fine code changes at the same edge as the modulator's input
-(n + 1), one edge before the DAC level.
+n + 1 and the DAC level at n + 2. The fine code changes at the DAC level's edge (n + 2; "Fine
+path" below).
 
 The accumulator's limit check. acc registers the step (K << gear in S_ACQ, K in S_TRACK, as seq's
 state and gear stand before the edge: the step of the next edge) together with the limits moved by
@@ -249,30 +249,60 @@ needs no change.
 
 The DAC level reaches VDDR through the post filter and the regulator's reference filter (two poles
 near 1 MHz, 150-300 ns); the fine current DAC (fdac, 7 bits into the regulator's feedback node)
-reaches it within tens of ns. rtl/fine.sv drives the fine DAC with the modulator's input less a fixed
-two-pole model of the slow path's response to it, so that it carries only the part of a step that
-the slow path has not delivered yet. It is bit-exact to tandemrail.model.FinePath (FRAC = 8,
+reaches it within tens of ns. rtl/fine.sv drives the fine DAC with the modulator's input less a
+fixed two-pole model of the slow path's response to it, so that it carries only the part of a step
+that the slow path has not delivered yet. It is bit-exact to tandemrail.model.FinePath (FRAC = 8,
 GAIN_SHIFT = 8, MID = 64, TOP = 127). At each rising edge, from the registers before the edge:
 
     xs   = x << 8                     x: the value that the modulator's input register dsm_x takes
                                          at this edge (14 bits, 1/1024 level)
     m1  <= m1 + ((xs - m1) >>> s1)    two first-order sections, a = 2^-s each
     m2  <= m2 + ((m1 - m2) >>> s2)
-    d    = xs - m2
-    fine <= clamp(64 + ((d g) >>> 16), 0, 127)
+    p   <= (xs - m2) G                G: the gain's three signed digits (below)
+    fine <= clamp(64 + (p >>> 16), 0, 127)      p of the edge before
 
-every shift arithmetic (floor). While the loop is off (any state but S_ACQ and S_TRACK) or the path
-is disabled (FINE.enable = 0), m1 <= m2 <= xs and fine <= 64. As the loop closes the sections start
-from the last x of the loop-off states (the gain trim's level in the normal start-up, the preset
-with the bypass), so the first loop edges carry the step from there to the accumulator's code.
+every shift arithmetic (floor). The fine code that x sets comes one edge after dsm_x takes x, at the
+edge where the DAC level of the same x changes: an early sampled at edge n changes the code at n,
+the modulator's input at n + 1, and the DAC level and the fine code at n + 2. (Until 92700ff the fine
+code came one edge sooner, with dsm_x; its multiply, add and clamp then shared one cycle and missed
+100 MHz by 9.55 ns, docs/failures/96.) While the loop is off (any state but S_ACQ and S_TRACK) or the
+path is disabled (FINE.enable = 0), m1 <= m2 <= xs and the fine code is 64 from the next edge. As the
+loop closes the sections start from the last x of the loop-off states (the gain trim's level in the
+normal start-up, the preset with the bypass), so the first loop edges carry the step from there to
+the accumulator's code.
 
-Widths (rtl/fine.sv's header): xs is at most 16383 x 256 < 2^22; each section moves from its value
-toward its input and never past it (for D = in - m >= 0, 0 <= D >>> s <= D; for D < 0,
-D <= D >>> s <= -1), so m1 and m2 stay in [0, 16383 x 256] and are 22-bit unsigned registers; the
-differences are 23-bit signed; g is 8 bits unsigned (9 bits signed), |d g| <= 16383 x 256 x 255 <
-2^30, a 31-bit signed product; (d g) >>> 16 is its bits [30:16] (15 bits signed), and 64 plus it
-(16 bits signed) is clamped to 0..127. Nothing can overflow. Registers: m1, m2 (22 bits each) and
-fine (7): 51 flip-flops. Reset: m1 = m2 = (the modulator input's reset value) << 8, fine = 64.
+The gain as signed digits. G is the value of the gain field g's three most significant non-zero
+digits in its non-adjacent form (digits -1, 0, +1, no two adjacent; the top one +1;
+tandemrail.model.fine_gain_digits and fine_gain_value): 120 = 128 - 8 and 144 = 128 + 16, the
+package's two gains, are exact, and so is every g with at most three digits (168 of the 256 values);
+the others lose their fourth digit, at most 2.9 % of g (171 gives 176). Three digits give three
+shifted copies of the difference, which one row of full adders takes; a fourth would add a row to
+the cycle. The digits (three one-hot positions 0..8 and two signs) are registered inside fine.sv from
+g at every edge, so the register block keeps g as it is (the FINE register reads back g).
+
+The arithmetic (rtl/fine.sv's header): the product is formed without a subtract as
+sum_j sign_j ((x << (8 + k_j)) - (m2 << k_j)), six shifted terms reduced by full adders to three
+words, which are registered; the next edge adds them (one more row and one 31-bit add) and clamps
+by the sign bits (64 + (p >>> 16) lies in 0..127 exactly when p[30:22] are equal, and is then
+{~p[22], p[21:16]}). |p| <= 16383 x 256 x 256 < 2^30. The sections are kept in frames shifted by
+their s: y = m1 << s1 and z = m2 << s2 (29 bits each), with s1 and s2 registered (s1q, s2q: the
+fields of the edge before) and their masks too, so that each section is three operands through one
+row of full adders and one add, with no shift after it and x unshifted (x's mux in mdll_ctrl is the
+late input):
+
+    (m1 + ((xs - m1) >>> s1)) << s1 = y + (x << 8) + (~m1 & ~(2^s1 - 1)) + [m1 mod 2^s1 = 0] 2^s1
+    (m2 + ((m1 - m2) >>> s2)) << s2 = (z + m1 - m2) & ~(2^s2 - 1)
+
+both modulo 2^29 (xs is a multiple of 2^8 > 2^s1; each section moves from its value toward its input
+and never past it, so m1, m2 stay in [0, 16383 x 256]). What the registers add to the fields'
+timing: a change of g or of s2 acts one edge after it is written, and at an edge with the loop on
+at which s1 (s2) differs from the s1q (s2q) of its frame the section re-frames instead of stepping
+(m1 or m2 holds for that edge); FinePath does the same. With fixed fields the code is the one-edge
+form's delayed by an edge, bit for bit (FinePath against the model of 6a37c64 over 10^6 random
+cycles, 200 random fields and exact gains: no difference; rtl/fine.sv against FinePath:
+tests/test_fine.py). Registers: y, z (29 each), the shifts' controls (27), the digits (29), on_d,
+the three words (93) and fine (7). Reset: m1 = m2 = (the modulator input's reset value) << 8 with
+s1q = s2q = 0, the digits 0, fine = 64.
 
 Fields (register FINE, 0xD): enable (reset 1), s1 and s2 (3 bits, reset mdll_pkg's FINE_S1 = 3 and
 FINE_S2 = 3), gain g (8 bits, reset FINE_GAIN = 120). The two sections are fixed in reference

@@ -54,26 +54,29 @@ feedback node, driven by the logic's fine path (rtl/fine.sv = `FinePath`). With 
 a_i = 2^-s_i (s1, s2 the register fields FINE.s1, FINE.s2) and g = FINE.gain:
 
     M(z)   = a1 a2 z^-2 / ((1 - (1 - a1) z^-1) (1 - (1 - a2) z^-1))     the two-section model
-    fine   = 64 + G (1 - M(z)) x,   G = g / 2^12 fine codes a count      (floor left out)
+    fine   = 64 + G (1 - M(z)) z^-1 x,   G = g' / 2^12 fine codes a count  (floor left out)
     level  = z^-1 x + (1 - z^-1)^2 e_dsm                                (rtl/dsm2.sv)
 
 x is the modulator's input register (dsm_x, in accumulator counts: the code one edge before); the
-fine code changes at the edge at which x does, one edge before the DAC level, so D - 1 = 2 edges
-after the decision against the level's D = 3. `fine_model_z` is M(z) and a test checks it against
-the sections' own impulse response. The ring's Hz a count is then
+fine code changes one edge after x does, at the edge of the DAC level (its product has a register
+of its own, docs/logic.md "Fine path"), so D = 3 edges after the decision, as the level. g' is the
+value of the gain's three signed digits (`fine_gain_value`: g itself for 120 and 144, within 2.9 %
+for any g). `fine_model_z` is M(z) and a test checks it against the sections' own impulse
+response. The ring's Hz a count, from the level's edge, is then
 
-    P(s)   = K_DCO H_tune(s) + K_F G H_fine(s) (1 - M(e^{sT})) e^{sT} = K_DCO T(s)
-    T(s)   = H_tune(s) + rho H_fine(s) (1 - M(e^{sT})) e^{sT},   rho = K_F G / K_DCO
+    P(s)   = K_DCO H_tune(s) + K_F G H_fine(s) (1 - M(e^{sT})) = K_DCO T(s)
+    T(s)   = H_tune(s) + rho H_fine(s) (1 - M(e^{sT})),   rho = K_F G / K_DCO
     L(s)   = 2 K K_bb fref K_DCO T(s) e^{-3sT} (1 - e^{-sT}) / (f_out s^2)
 
 K_F is the ring's Hz a fine code (K_v times fdac's VDDR step a code at the operating point) and
 H_fine fdac's current into FB -> VDDR, normalised to 1 at DC (both measured, section 5). T(0) = 1
 (M(1) = 1): the loop's low-frequency gain, and so the trim's K rule, are the slow path's alone.
-Seen from x the two paths sum to z^-1 T(s); when the model matches the slow path (H_tune = z M)
-and rho H_fine = 1, T(s) = e^{sT} and the loop is the first-order loop with the fine path's
-latency of two edges and a flat tuning path (`Loop.tuning`, `Loop.rho`; tests hold the sum flat
-within 3 %, its bandwidth at the flat loop's within 1 %, and both miss by far at twice the
-fine gain). With no fine path (gain 0 or K_F = 0) `Loop.gain` is the expression above with
+When the model matches the slow path (H_tune = M) and rho H_fine = 1, T(s) = 1 and the loop is the
+first-order loop with the level's latency of three edges and a flat tuning path (`Loop.tuning`,
+`Loop.rho`; tests hold the sum flat within 1e-4, its bandwidth at the flat loop's of the same
+latency within 0.1 %, and both miss by far at twice the fine gain). Until the fine code moved to
+the level's edge (docs/failures/96) the fine term carried e^{sT} (one edge sooner, two edges after
+the decision) and the matched loop had two edges of latency. With no fine path (gain 0 or K_F = 0) `Loop.gain` is the expression above with
 H_tune alone, bit for bit (a test compares the arrays). `bw_mhz`, the noise transfers and the
 supply sweep's 1 / (1 + L) all use this L.
 
