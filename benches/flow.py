@@ -13,8 +13,9 @@ Prints the figures of the rows flow_* (tandemrail.flowreport, read from the flow
   hold_slack_ns     the worst hold slack over the corners and path groups
   route_violations  detailed routing's DRC errors plus antenna-violating nets (5_2_route.json),
                     and each of the two (route_drc_errors, route_antenna_nets)
-and the run's flow_wall_s, flow_cpu_s (make and every process under it) and flow_cores. A flow that fails, or a
-report that is missing or cannot be read, exits non-zero with no figure.
+and the run's flow_wall_s, flow_cpu_s (make and every process under it) and flow_cores; each
+stage's wall and CPU time from its log goes to stderr (not a figure). A flow that fails, or a
+report or stage log that is missing or cannot be read, exits non-zero with no figure.
 
 Run folder: $SIGNOFF_DIR when signoff runs it (no_corners: the flow times its own corners), else
 --out (default build/flow). The flow's work folder, <run folder>/flow, is emptied first: nothing of
@@ -98,9 +99,13 @@ def main() -> int:
         return 1
     try:
         figs = flowreport.figures(work)
+        stages = flowreport.stage_times(work)
     except flowreport.FlowReportError as err:
         print(f"bench flow: {err}", file=sys.stderr)
         return 1
+    for name, (s_wall, s_cpu) in stages.items():
+        print(f"bench flow: stage {name}: {s_wall:.1f} s of wall time, {s_cpu:.1f} s of CPU",
+              file=sys.stderr)
     for name, value in figs.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"flow_wall_s = {wall:.1f}")

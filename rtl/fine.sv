@@ -19,13 +19,14 @@
 // non-adjacent form (digits -1, 0, 1; the top one +1): g = 120 = 128 - 8 and 144 = 128 + 16 (the
 // package's two gains) are exact, and so is every g whose form has at most three digits (168 of
 // the 256 values); the rest lose their fourth digit, at most 2.9 % of g (the worst: 171 -> 176:
-// tandemrail.model.fine_gain_digits). Three digits make three shifted copies
-// of d for one row of full adders; a fourth would add a row. The digits (three one-hot positions
-// 0..8 and two signs) are registered from g at every edge, so a change of g acts one edge after
-// it is written, and a reset clears them (G = 0 until the first edge).
+// tandemrail.model.fine_gain_digits). Three digits make three shifted copies of d for one row of
+// full adders; a fourth would add a row. The digits (three one-hot positions 0..8 and two signs)
+// are formed from g in two registered steps (3 g's form, then the top three by priority), so a
+// change of g acts two edges after it is written, and a reset clears them (G = 0 until then).
 // The product without a subtract: d G = sum_j sign_j ((x << (8 + k_j)) - (m2 << k_j)), six shifted
 // terms (each digit negates one: ~v + 1, the ones gathered in the low bits of the top digit's
-// x term, which are 0), reduced by full adders to three words that are registered (p0, p1, p2);
+// x term, which are 0; the m2 terms shifted out of z = m2 << s2 by a one-hot of k_j - s2),
+// reduced by full adders to three words that are registered (p0, p1, p2);
 // at the next edge one more row of full adders and one 31-bit add give p. |p| <= XS_MAX x 256 <
 // 2^30: p fits 31 bits signed, so the words are kept modulo 2^31.
 // The clamp needs no adder: MID + (p >>> 16) lies in 0..127 exactly when p[30:22] are all equal,
@@ -41,8 +42,8 @@
 // Widths: x 14 bits, xs <= XS_MAX = 16383 x 256 < 2^22; each section moves toward its input and
 // never past it, so m1, m2 stay in [0, XS_MAX] (22 bits unsigned) from a reset value in it, and
 // y, z, z + m1 - m2 < XS_MAX x 2^7 + XS_MAX < 2^29.
-// Registers: y 29, z 29, the shifts' controls 27 (s1q, s2q, masks), digits 29, on_d 1, p0..p2 93,
-// fine 7.
+// Registers: y 29, z 29, the shifts' controls 27 (s1q, s2q, masks), the digits 18 + 77 (3 g's form;
+// the positions, signs, count and the m2 terms' one-hots), on_d 1, p0..p2 93, fine 7.
 // Timing (flow, ss -40 C 1.60 V, 10 ns, 5 % derate): docs/logic.md, "The OpenROAD flow (bench flow)".
 // Reset (asynchronous; the caller synchronises the release): m1 = m2 = X0 << 8 (s1q = s2q = 0),
 // digits 0, words 0, on_d 0, fine = MID.

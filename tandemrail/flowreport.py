@@ -8,6 +8,9 @@ The flow (make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk) leaves, under its WOR
                                                  CORNERS of flow/config.mk
   logs/sky130hd/mdll_ctrl/base/5_2_route.json   detailed routing: detailedroute__route__drc_errors,
                                                  detailedroute__antenna__violating__nets
+  logs/sky130hd/mdll_ctrl/base/<stage>.log      each stage's log, which ends in the flow's line
+                                                 "Elapsed time: M:SS.ss[h:]min:sec. CPU time: user U
+                                                 sys S (..)": the stage times (stage_times)
 
 Every reader raises FlowReportError when its file is missing or a value it needs is absent or not a
 number: the bench then exits non-zero and prints no figure (never a zero or a pass).
@@ -183,4 +186,38 @@ def figures(work: Path, clock: str = "clk") -> dict[str, float]:
     out: dict[str, float] = {"period_ns": period_ns(sdc, clock), "derate_pct": derate_pct(sdc)}
     out.update(slacks_ns(_metrics(logs_dir(work) / "6_report.json")))
     out.update(route_violations(_metrics(logs_dir(work) / "5_2_route.json")))
+    return out
+
+
+_TIME = re.compile(r"^Elapsed time: (\S+)\[h:\]min:sec\. CPU time: user (\S+) sys (\S+) ", re.M)
+
+
+def _clock_s(text: str, where: str) -> float:
+    """[h:]m:ss.ss as the flow's time line writes it, in seconds."""
+    parts = text.split(":")
+    if not 2 <= len(parts) <= 3:
+        raise FlowReportError(f"{where}: elapsed time {text!r} is not [h:]m:ss")
+    secs = 0.0
+    for part in parts:
+        secs = 60.0 * secs + _number(part, f"{where}: elapsed time {text!r}")
+    return secs
+
+
+def stage_times(work: Path) -> dict[str, tuple[float, float]]:
+    """Each stage's (wall, CPU) in seconds from its log (CPU: user plus system), in the order of
+    the stages' names (1_1_yosys_canonicalize ... 6_report); a log holding several time lines (a
+    stage of several tool runs) sums them. FlowReportError when there is no stage log, or when a
+    log has no time line or one that cannot be read (a stage that stopped)."""
+    logs = sorted(Path(logs_dir(work)).glob("*.log")) if Path(logs_dir(work)).is_dir() else []
+    if not logs:
+        raise FlowReportError(f"no stage log in {logs_dir(work)}")
+    out = {}
+    for log in logs:
+        found = _TIME.findall(_read(log))
+        if not found:
+            raise FlowReportError(f"{log.name} has no time line: the stage did not finish")
+        wall = sum(_clock_s(w, log.name) for w, _, _ in found)
+        cpu = sum(_number(u, f"{log.name}: user time") + _number(t, f"{log.name}: system time")
+                  for _, u, t in found)
+        out[log.stem] = (wall, cpu)
     return out

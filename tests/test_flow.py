@@ -4,8 +4,9 @@ The fixtures in tests/cases/flow/ are excerpts of a real run of the stock OpenRO
 mdll_ctrl (flow/config.mk, flow/constraint.sdc; the tree of 6a37c64): 6_final.sdc (the header,
 both clocks, a few port delays, the exceptions, the environment and the derates, as write_sdc
 wrote them), 6_report.json (its finish__timing__* and instance counts) and 5_2_route.json (its
-detailedroute__* metrics). Every case that breaks a file must make the reader raise: a missing or
-unreadable figure is never a zero or a pass.
+detailedroute__* metrics); 2_1_floorplan.log is written in the form of a stage log's end (its time
+line). Every case that breaks a file must make the reader raise: a missing or unreadable figure is
+never a zero or a pass.
 """
 from __future__ import annotations
 
@@ -159,6 +160,42 @@ def test_a_file_that_is_not_json_raises(tmp_path, part):
         fr.figures(work)
 
 
+# ---- the stage times
+
+def _logs(tmp_path: Path, logs: dict[str, str]) -> Path:
+    d = fr.logs_dir(tmp_path)
+    d.mkdir(parents=True)
+    for name, text in logs.items():
+        (d / name).write_text(text)
+    return tmp_path
+
+
+def test_stage_times_of_the_fixture_and_a_sum(tmp_path):
+    log = (CASES / "2_1_floorplan.log").read_text()
+    two = ("Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 100.25 sys 0.75 (2%). x\n"
+           "Elapsed time: 0:10.00[h:]min:sec. CPU time: user 20.00 sys 1.00 (210%). x\n")
+    times = fr.stage_times(_logs(tmp_path, {"2_1_floorplan.log": log, "5_2_route.log": two}))
+    assert list(times) == ["2_1_floorplan", "5_2_route"]
+    assert times["2_1_floorplan"] == pytest.approx((40.12, 38.75))
+    assert times["5_2_route"] == pytest.approx((3723.5 + 10.0, 122.0))
+
+
+@pytest.mark.parametrize("text", [
+    "no time line here\n",
+    "Elapsed time: 0:4x.12[h:]min:sec. CPU time: user 37.50 sys 1.25 (96%). x\n",
+    "Elapsed time: 40.12[h:]min:sec. CPU time: user 37.50 sys 1.25 (96%). x\n",
+    "Elapsed time: 0:40.12[h:]min:sec. CPU time: user nan sys 1.25 (96%). x\n",
+])
+def test_stage_times_garbled_or_unfinished_raises(tmp_path, text):
+    with pytest.raises(fr.FlowReportError):
+        fr.stage_times(_logs(tmp_path, {"3_3_place_gp.log": text}))
+
+
+def test_stage_times_without_logs_raises(tmp_path):
+    with pytest.raises(fr.FlowReportError):
+        fr.stage_times(tmp_path)
+
+
 # ---- the script
 
 def test_script_reads_corners_and_caps_cores():
@@ -224,7 +261,7 @@ def test_script_prints_the_figures_of_a_finished_flow(tmp_path):
         "all:\n"
         f"\tmkdir -p {res} {logs}\n"
         f"\tcp {CASES}/6_final.sdc {res}/\n"
-        f"\tcp {CASES}/6_report.json {CASES}/5_2_route.json {logs}/\n")
+        f"\tcp {CASES}/6_report.json {CASES}/5_2_route.json {CASES}/2_1_floorplan.log {logs}/\n")
     env = dict(__import__("os").environ, FLOW_HOME=str(fake), PDK_ROOT=str(tmp_path))
     env.pop("SIGNOFF_DIR", None)
     p = subprocess.run([sys.executable, str(ROOT / "benches" / "flow.py"), "--out",
@@ -242,6 +279,7 @@ def test_script_prints_the_figures_of_a_finished_flow(tmp_path):
     assert figs["route_violations"] == 0
     assert figs["flow_cores"] == min(len(__import__("os").sched_getaffinity(0)), 4)
     assert "flow_wall_s" in figs and "flow_cpu_s" in figs
+    assert "stage 2_1_floorplan: 40.1 s of wall time, 38.8 s of CPU" in p.stderr
 
 
 def test_flow_env_drops_a_parent_makes_jobserver(monkeypatch):

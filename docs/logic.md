@@ -277,8 +277,10 @@ tandemrail.model.fine_gain_digits and fine_gain_value): 120 = 128 - 8 and 144 = 
 package's two gains, are exact, and so is every g with at most three digits (168 of the 256 values);
 the others lose their fourth digit, at most 2.9 % of g (171 gives 176). Three digits give three
 shifted copies of the difference, which one row of full adders takes; a fourth would add a row to
-the cycle. The digits (three one-hot positions 0..8 and two signs) are registered inside fine.sv from
-g at every edge, so the register block keeps g as it is (the FINE register reads back g).
+the cycle. The digits (three one-hot positions 0..8 and two signs) are formed inside fine.sv from g
+in two registered steps (3 g's form, then the top three by priority), so the register block keeps
+g as it is (the FINE register reads back g) and the recoding, which g being a static field never
+times, stays out of the datapath's cycles.
 
 The arithmetic (rtl/fine.sv's header): the product is formed without a subtract as
 sum_j sign_j ((x << (8 + k_j)) - (m2 << k_j)), six shifted terms reduced by full adders to three
@@ -295,7 +297,7 @@ late input):
 
 both modulo 2^29 (xs is a multiple of 2^8 > 2^s1; each section moves from its value toward its input
 and never past it, so m1, m2 stay in [0, 16383 x 256]). What the registers add to the fields'
-timing: a change of g or of s2 acts one edge after it is written, and at an edge with the loop on
+timing: a change of g acts two edges after it is written, and at an edge with the loop on
 at which s1 (s2) differs from the s1q (s2q) of its frame the section re-frames instead of stepping
 (m1 or m2 holds for that edge); FinePath does the same. With fixed fields the code is the one-edge
 form's delayed by an edge, bit for bit (FinePath against the model of 6a37c64 over 10^6 random
