@@ -15,6 +15,12 @@ export SDC_FILE = $(FLOW_CFG_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 # yosys's own early ABC pass skipped: the flow's ABC maps the design once, at the clock period
 export SYNTH_ARGS = -noabc
+# Full adders mapped by ABC into gates, not onto the kit's fa cells (the platform's default map):
+# at ss -40 C 1.60 V an fa cell's sum takes 1.26 to 1.35 ns (the run of e15fc0f at the clock
+# tree's stage), so the carry-save rows of the fine path, gaintrim's preset and the sections each
+# cost a full gate delay or more beside an XOR's; the adders' carry chains stay the flow's
+# Kogge-Stone map.
+export ADDER_MAP_FILE :=
 
 # Corners: the flow repairs and reports setup and hold at each. Slow: ss at the kit's 1.60 V, the
 # lowest library at or under the specification's 1.71 V, at both temperature ends of the kit's ss

@@ -42,7 +42,7 @@
 // Widths: x 14 bits, xs <= XS_MAX = 16383 x 256 < 2^22; each section moves toward its input and
 // never past it, so m1, m2 stay in [0, XS_MAX] (22 bits unsigned) from a reset value in it, and
 // y, z, z + m1 - m2 < XS_MAX x 2^7 + XS_MAX < 2^29.
-// Registers: y 29, z 29, the shifts' controls 27 (s1q, s2q, masks), the digits 18 + 77 (3 g's form;
+// Registers: y 29, z 29, the shifts' controls 43 (s1q, s2q, their one-hots, masks), the digits 18 + 77 (3 g's form;
 // the positions, signs, count and the m2 terms' one-hots), on_d 1, p0..p2 93, fine 7.
 // Timing (flow, ss -40 C 1.60 V, 10 ns, 5 % derate): docs/logic.md, "The OpenROAD flow (bench flow)".
 // Reset (asynchronous; the caller synchronises the release): m1 = m2 = X0 << 8 (s1q = s2q = 0),
@@ -104,8 +104,14 @@ module fine #(
     logic [13:0]   masky1q;                       // mask1 << s1: m1's low s1 bits within y
     logic [SW-1:0] m1, m2;
     logic          nz1;
-    assign m1    = SW'(y >> s1q);
-    assign m2    = SW'(z >> s2q);
+    // y >> s1q and z >> s2q as one-hot AND-OR shifts (registered one-hots of s1 and s2)
+    function automatic logic [SW-1:0] shr(input logic [7:0] oh, input logic [YW-1:0] v);
+        shr = '0;
+        for (int k = 0; k < 8; k++) shr = shr | ({SW{oh[k]}} & SW'(v >> k));
+    endfunction
+    logic [7:0]    oh1q, oh2q;
+    assign m1    = shr(oh1q, y);
+    assign m2    = shr(oh2q, z);
     assign nz1   = |(y[13:0] & masky1q);          // m1 mod 2^s1 != 0
     // (m1 + ((xs - m1) >>> s1)) << s1 = y + (x << 8) + (~m1 & ~mask1) + !nz1 2^s1; every operand
     // is 0 below bit s1, so the last term goes in as ones there and a carry into bit 0, which
@@ -173,6 +179,8 @@ module fine #(
             y    <= YW'({X0, {FRAC{1'b0}}});
             s1q  <= 3'd0;
             s2q  <= 3'd0;
+            oh1q <= 8'd1;
+            oh2q <= 8'd1;
             mask1q  <= 7'd0;
             mask2q  <= 7'd0;
             masky1q <= 14'd0;
@@ -214,6 +222,8 @@ module fine #(
             fine <= on_d ? code : 7'(MID);
             s1q  <= s1;
             s2q  <= s2;
+            oh1q <= 8'd1 << s1;
+            oh2q <= 8'd1 << s2;
             mask1q  <= 7'((8'd1 << s1) - 8'd1);
             mask2q  <= 7'((8'd1 << s2) - 8'd1);
             masky1q <= 14'(7'((8'd1 << s1) - 8'd1)) << s1;

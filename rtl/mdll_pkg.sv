@@ -152,14 +152,17 @@ package mdll_pkg;
     // at tt and ff (23-38 at ss 80 MHz, the slowest path); 4 / 3 locked ss 80 MHz more often
     // (33-39) but put ff 80 MHz's bandwidth at 1.05 MHz, over the specification's 0.9 (the
     // model's sections slower than the fast corner's path: a shelf in the tuning transfer); at
-    // 50 MHz 2 / 2 / 144 gives bw 0.47-0.71 MHz and locked 39-42 of 42, where 3 / 3 put ff 50 MHz
-    // at 1.65 MHz. g sets fine codes a level, 4 g: fdac's step (11.4-21.2 uV a code, fdac.spice)
+    // 50 MHz 2 / 2 / 144 gave bw 0.47-0.71 MHz and locked 39-42 of 42, where 3 / 3 put ff 50 MHz
+    // at 1.65 MHz. With the fine code one edge later (at the DAC level's edge, rtl/fine.sv) 2 / 2 /
+    // 144 put ff 50 MHz at 0.932 MHz (bench model, docs/runs/model.md run 24), so the model's
+    // second section is one step faster below 65 MHz: 2 / 1 / 144, bw 0.51-0.74 MHz at 50 MHz on
+    // the same block records (the 80 MHz fields unchanged: 0.36-0.58 MHz). g sets fine codes a level, 4 g: fdac's step (11.4-21.2 uV a code, fdac.spice)
     // follows the slow path's mV a level over temperature (about 2 uV a code per mV a level).
     localparam int FINE_S1 = 3;
     localparam int FINE_S2 = 3;
     localparam int FINE_GAIN = 120;
     localparam int FINE_LOW_S1 = 2;
-    localparam int FINE_LOW_S2 = 2;
+    localparam int FINE_LOW_S2 = 1;
     localparam int FINE_LOW_GAIN = 144;
     localparam int FINE_LOW_BELOW_MHZ = 65;
 
