@@ -310,9 +310,10 @@ Fields (register FINE, 0xD): enable (reset 1), s1 and s2 (3 bits, reset mdll_pkg
 FINE_S2 = 3), gain g (8 bits, reset FINE_GAIN = 120). The two sections are fixed in reference
 cycles and the slow path they model is fixed in seconds, so the SoC programs the register for its
 reference: the reset values (3 / 3 / 120) from FINE_LOW_BELOW_MHZ = 65 MHz up, FINE_LOW_S1 /
-FINE_LOW_S2 / FINE_LOW_GAIN = 2 / 2 / 144 below it (write 0x9290 there). mdll_pkg.sv gives the
-reasons (the model's time-domain lock study, docs/runs/model.md run 17, and bench model's
-bandwidth, run 19); tandemrail.model.fine_fields is the rule that benches model and loop apply.
+FINE_LOW_S2 / FINE_LOW_GAIN = 2 / 1 / 144 below it (write 0x8A90 there; 2 / 2 / 144 until the
+fine code moved to the level's edge, which put ff 50 MHz's bandwidth at 0.93 MHz: docs/runs/model.md
+run 24). mdll_pkg.sv gives the reasons (the model's time-domain lock study, docs/runs/model.md runs
+17 and 24, and bench model's bandwidth, runs 19 and 24); tandemrail.model.fine_fields is the rule that benches model and loop apply.
 The cocotb bench's plant
 (tandemrail.model.Plant) has no fine path: bench rtl checks the fine code as logic, bit for bit
 against FinePath fed with dsm_x, not its effect on the loop.
@@ -432,7 +433,7 @@ or unused addresses are ignored; unused addresses read 0.
 | 0xA | PRESET | ro | [13:0] top 14 bits of the trim's preset |
 | 0xB | PRESET_OVR_LO | rw | [15:0] bits [15:0] of the 18-bit preset override (0xC000) |
 | 0xC | PRESET_OVR_HI | rw | [15] enable (0): the accumulator's load takes the override in place of the trim's preset; [14] bypass (0): the start-up and every recalibration go straight to S_ACQ; [1:0] bits [17:16] of the override (1); reset override 0x1C000, level 7.0 |
-| 0xD | FINE | rw | [15] enable (1), [13:11] s2 (FINE_S2 = 3), [10:8] s1 (FINE_S1 = 3), [7:0] gain (FINE_GAIN = 120); reset 0x9B78 with the package's values; below 65 MHz of reference write 0x9290 (2 / 2 / 144) |
+| 0xD | FINE | rw | [15] enable (1), [13:11] s2 (FINE_S2 = 3), [10:8] s1 (FINE_S1 = 3), [7:0] gain (FINE_GAIN = 120); reset 0x9B78 with the package's values; below 65 MHz of reference write 0x8A90 (2 / 1 / 144) |
 | 0xE, 0xF | - | - | unused, read 0 |
 
 The reset values of BAND_OVR, K_OVR, PRESET_OVR_LO/HI, FINE and CTRL.auto_restart are mdll_ctrl's

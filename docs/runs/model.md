@@ -653,3 +653,77 @@ there after 28.5 CPU-minutes when it was stopped. The ring_bands deck on a bench
 at ff without them. The row above holds the latches at the operating point as bench reg's
 staircase does (regbench.STAIR_LATCH, flattened names; docs/failures/93). Any deck that puts the
 ring on the tuning path at ff -40 C needs them.
+
+## Run 24 (2026-12-21): the fine code one edge later (at the DAC level's edge), and the fields below 65 MHz
+
+The fine path of rtl/fine.sv moved its code one edge later, so that its product has a register of
+its own (docs/failures/96, docs/logic.md "Fine path"); FinePath follows, and the tuning transfer's
+fine term loses its e^{sT}: T(s) = H_tune(s) + rho H_fine(s) (1 - M(e^{sT})). Schematic; every
+figure a model estimate.
+
+**Bench model at the six points.** Command: `taskset -c 2,3 signoff sim signoff/mdll.toml model
+--corner C -j 1 --out build/model/C` for C = tt, ss, ff (both references of each), on the tree of
+92700ff (FINE_LOW_S1 / S2 / GAIN still 2 / 2 / 144) with FinePath's later form of the working
+tree (the gain's digits in two registered steps; with fixed fields the same codes), the 8-core
+machine at a load of 10 to 13, a flow run beside it on the same two cores. CPU (user + system of
+each command, both points): tt 5.0, ss 4.1, ff 5.7 minutes; wall 5:46, 4:34, 6:26. Against run
+22 (the fine code one edge sooner, the same circuits):
+
+| point | rj_ps | supply_dj_ps | bw_mhz | lock_us | run 22: rj / supply_dj / bw / lock_us |
+|---|---|---|---|---|---|
+| tt 80 | 2.6755 | 7.0963 | 0.4827 | 16.112 | 2.6548 / 7.0435 / 0.4709 / 16.112 |
+| tt 50 | 4.5384 | 10.068 | 0.6567 | 24.04 | 4.4844 / 9.884 / 0.6068 / 24.06 |
+| ss 80 | 2.4968 | 5.317 | 0.3606 | 16.45 | 2.4838 / 5.3186 / 0.3569 / 16.45 |
+| ss 50 | 4.209 | 5.5329 | 0.4888 | 25.22 | 4.173 / 5.5522 / 0.4732 / 24.62 |
+| ff 80 | 2.9516 | 9.5017 | 0.5818 | 15.475 | 2.9239 / 9.0873 / 0.5537 / 15.175 |
+| ff 50 | 5.3781 | 14.218 | **0.9323** | 23.66 | 5.2978 / 12.158 / 0.7209 / 23.88 |
+
+At 80 MHz the bandwidth rose 1 to 5 %, as the linear what-if of the change had said (+2 to
++4.5 %); at 50 MHz by 3 to 8 % at tt and ss and by 29 % at ff, over the specification's 0.9 MHz:
+ff 50 MHz sits on the shelf of docs/failures/82 (the model's sections, 2^-s a reference cycle,
+slower than that corner's path), where one edge of the fine code's latency more moves the -3 dB
+point far.
+
+**The fields below 65 MHz** (a what-if: bench model's own `run_model` on each 50 MHz run's
+model_meas.pkl with the package's FINE_LOW_* changed; build/study/bw.py, a development script, not
+committed; 12 to 17 s of CPU a point and setting):
+
+| FINE_LOW_S1 / S2 / GAIN | tt 50 bw, supply_dj, lock | ss 50 | ff 50 |
+|---|---|---|---|
+| 2 / 2 / 144 (the runs above) | 0.6567, 10.068, 24.04 | 0.4888, 5.533, 25.22 | 0.9323, 14.218, 23.66 |
+| 2 / 2 / 128 | 0.6774, 10.638, 24.06 | 0.5068, 5.535, 24.84 | 0.9101, 13.708, 24.02 |
+| 2 / 2 / 112 | 0.7012, 11.385, 24.04 | 0.5260, 5.537, 25.24 | 0.9088, 13.635, 23.88 |
+| **2 / 1 / 144 (kept)** | 0.6440, 11.297, 24.06 | 0.5086, 5.582, 24.84 | 0.7404, 12.485, 24.02 |
+| 1 / 2 / 144 | the same as 2 / 1 / 144 to the digit | | |
+| 1 / 1 / 144 | 0.6715, 13.192, 24.08 | 0.5437, 7.046, 25.30 | 0.7382, 13.241, 24.08 |
+| 2 / 1 / 128 | 0.6674, 11.946, 24.06 | 0.5257, 6.031, 24.84 | 0.7681, 12.419, 24.02 |
+
+(bw_mhz, supply_dj_ps, lock_us; rj_ps within 4.20 to 5.36 ps in every row.) A lower gain does not
+leave the shelf; a faster second section does: FINE_LOW_S2 = 1 (rtl/mdll_pkg.sv, commit 552b65c),
+which puts the three 50 MHz points at 0.51 to 0.74 MHz, 1.22 times inside the 0.9 MHz limit at ff
+50 MHz; supply_dj rises at tt 50 MHz to 11.30 ps (9.88 in run 22), under the 25 ps row and the
+12 ps stretch. The 80 MHz fields (3 / 3 / 120) stay; their figures are the runs above. Not run:
+bench model at the 50 MHz points on the tree of 552b65c (the what-if's inputs are those runs' own
+block records, unchanged by the package).
+
+**Seeded starts of the product's acquisition** (build/study/seeds.py, a development script, not
+committed: for each point, bench model's block records as above and `lock_time_product` as bench
+model calls it, the detector's noise series drawn with seeds 1 to 42; the fine code one edge later
+with the package's fields against the model of 6a37c64 (one edge sooner, 2 / 2 / 144 below 65 MHz),
+and at 50 MHz also the later code with 2 / 2 / 144; every start's longest of the trim's four count
+outcomes, as lock_time_product gives it). Locked starts of 42, lock_us median / latest, and the
+acquisition's cycles to lock median / latest:
+
+| point (band) | later code, package's fields | one edge sooner (6a37c64) | later code, 2 / 2 / 144 |
+|---|---|---|---|
+| tt 80 (3) | 42, 15.89 / 17.43 us, 226 / 349 | 42, 15.90 / 17.04 us, 227 / 318 | |
+| tt 50 (11) | 42, 23.91 / 24.52 us, 150 / 181 | 42, 23.87 / 24.32 us, 148 / 171 | 42, 24.01 / 24.68 us, 156 / 189 |
+| ss 80 (1) | 42, 16.55 / 19.72 us, 279 / 533 | 42, 16.68 / 20.88 us, 289 / 625 | |
+| ss 50 (7) | 42, 25.10 / 27.50 us, 210 / 330 | 42, 24.88 / 26.52 us, 199 / 281 | 42, 24.92 / 26.16 us, 201 / 263 |
+| ff 80 (5) | 42, 15.32 / 16.24 us, 181 / 254 | 42, 15.26 / 16.25 us, 176 / 255 | |
+| ff 50 (15) | 42, 23.76 / 24.18 us, 143 / 164 | 42, 23.66 / 23.98 us, 138 / 154 | 42, 23.76 / 24.16 us, 143 / 163 |
+
+Every start locks at every point, the latest at 27.50 us (ss 50 MHz), inside the 30 us row; the
+acquisition lengthens by at most 11 cycles at the median. 5 to 7 s of CPU a point and variant (on the same two cores
+as a flow run). Not run: the transistor loop (bench loop) with the later
+fine code or the new 50 MHz fields; run 17's replica of the transistor loop's judged window.
