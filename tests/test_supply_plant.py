@@ -57,19 +57,24 @@ def test_state_space_step_matches_the_transfer():
 
 
 def test_fine_path_known_codes_and_flat_sum():
-    # a step of 1/16 level (64 in 1/1024 level) at gain 128: 64 x 256 x 128 >> 16 = 32 codes
+    # a step of 1/16 level (64 in 1/1024 level) at gain 128: 64 x 256 x 128 >> 16 = 32 codes, one
+    # edge after the edge that takes x (the code comes at the DAC level's edge)
     fp = m.FinePath(2, 3, 128, x0=7 * 1024)
+    assert fp.step(7 * 1024 + 64) == 64
     assert fp.step(7 * 1024 + 64) == 64 + 32
     # a matched model: the slow path is the model's own two sections; the sum of the slow
-    # path's part and the fine code's is the step at every edge, within one code
+    # path's part and the fine code's is the step at every edge, within one code, the fine code
+    # taken against the model's state before the edge before
     fp = m.FinePath(2, 3, 128, x0=7 * 1024)
     x1 = 7 * 1024 + 64
     m1 = m2 = float(7 * 1024 << 8)
+    prev = None
     for _ in range(40):
         code = fp.step(x1)
-        slow = m2                              # the model's state before the edge
-        fine_part = (code - 64) * (1 << 16) / 128
-        assert slow + fine_part == pytest.approx(x1 << 8, abs=(1 << 16) / 128 + 1e-9)
+        if prev is not None:
+            fine_part = (code - 64) * (1 << 16) / 128
+            assert prev + fine_part == pytest.approx(x1 << 8, abs=(1 << 16) / 128 + 1e-9)
+        prev = m2                              # the model's state before this edge
         m1, m2 = m1 + (x1 * 256 - m1) / 4, m2 + (m1 - m2) / 8
     assert code == 64
 
@@ -152,13 +157,14 @@ def test_loop_logic_flags_the_clamp():
 
 def test_loop_logic_latency_three_edges():
     # a decision sampled at edge j moves the code at j, the modulator's input at j + 1 and the
-    # DAC level at j + 2 (the fine code at j + 1)
+    # DAC level and the fine code at j + 2
     pkg = {**PKG, "ACQ_SHIFT": 0, "ACQ_FLIPS": 4, "ACQ_BLANK": 0}
     preset = 6 * m.LEVEL_CODES
     logic = m.LoopLogic(preset, 63, pkg, m.FinePath(3, 3, 255, x0=preset >> 4))
     out = [logic.edge(1) for _ in range(4)]
     assert out[0] == (6, 64)                 # edge 0: code moves, level and fine not yet
-    assert out[1][1] < 64 and out[1][0] == 6  # edge 1: dsm_x moved, the fine code with it
+    assert out[1] == (6, 64)                 # edge 1: dsm_x moved, the level and fine not yet
+    assert out[2][1] < 64                    # edge 2: the fine code with the level's edge
     assert logic.code == preset - 4 * 63
 
 
