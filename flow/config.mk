@@ -15,12 +15,6 @@ export SDC_FILE = $(FLOW_CFG_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 # yosys's own early ABC pass skipped: the flow's ABC maps the design once, at the clock period
 export SYNTH_ARGS = -noabc
-# Full adders mapped by ABC into gates, not onto the kit's fa cells (the platform's default map):
-# at ss -40 C 1.60 V an fa cell's sum takes 1.26 to 1.35 ns (the run of e15fc0f at the clock
-# tree's stage), so the carry-save rows of the fine path, gaintrim's preset and the sections each
-# cost a full gate delay or more beside an XOR's; the adders' carry chains stay the flow's
-# Kogge-Stone map.
-export ADDER_MAP_FILE :=
 
 # Corners: the flow repairs and reports setup and hold at each. Slow: ss at the kit's 1.60 V, the
 # lowest library at or under the specification's 1.71 V, at both temperature ends of the kit's ss
@@ -37,3 +31,12 @@ export CORE_UTILIZATION = 40
 export TNS_END_PERCENT = 100
 # a fixed seed for detailed routing, so that a run repeats
 export OR_SEED = 1
+
+# Detailed routing reuses the pin access that global routing computed (the flow's global_route
+# step runs pin_access before it routes): the router's own pin access, the same computation again,
+# took about 6 CPU-minutes on one thread at this design's 11,700 instances (the run of e15fc0f:
+# global routing 634 s, of which pin_access 369 s; detailed routing's own pin access still running
+# after 4 minutes when that run was stopped). These
+# are the flow's own detailed_route arguments (-or_seed 1 -droute_end_iter 64 -verbose 1
+# -drc_report_iter_step 5) with -no_pin_access added.
+export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
