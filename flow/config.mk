@@ -16,6 +16,18 @@ export SYNTH_HDL_FRONTEND = slang
 # yosys's own early ABC pass skipped: the flow's ABC maps the design once, at the clock period
 export SYNTH_ARGS = -noabc
 
+# Cells left out of the mapping (added to the platform's own list): the four-input OR and NOR
+# gates, whose four stacked p-devices make them the slowest logic cells at ss -40 C 1.60 V: in the
+# run of 274359d at the clock tree's stage an or4_1 took 1.51 ns, an or4_4 1.57 ns and an or4b_2
+# 1.85 ns on the paths into dsm2's level and fine's first section, where a NAND of two-input ORs
+# takes about half.
+export DONT_USE_CELLS += sky130_fd_sc_hd__or4_1 sky130_fd_sc_hd__or4_2 sky130_fd_sc_hd__or4_4 \
+    sky130_fd_sc_hd__or4b_1 sky130_fd_sc_hd__or4b_2 sky130_fd_sc_hd__or4b_4 \
+    sky130_fd_sc_hd__or4bb_1 sky130_fd_sc_hd__or4bb_2 sky130_fd_sc_hd__or4bb_4 \
+    sky130_fd_sc_hd__nor4_1 sky130_fd_sc_hd__nor4_2 sky130_fd_sc_hd__nor4_4 \
+    sky130_fd_sc_hd__nor4b_1 sky130_fd_sc_hd__nor4b_2 sky130_fd_sc_hd__nor4b_4 \
+    sky130_fd_sc_hd__nor4bb_1 sky130_fd_sc_hd__nor4bb_2 sky130_fd_sc_hd__nor4bb_4
+
 # Corners: the flow repairs and reports setup and hold at each. Slow: ss at the kit's 1.60 V, the
 # lowest library at or under the specification's 1.71 V, at both temperature ends of the kit's ss
 # libraries (100 C, its hottest; -40 C, where the cells are slower still at this supply). Fast: ff

@@ -109,9 +109,12 @@ module fine #(
         shr = '0;
         for (int k = 0; k < 8; k++) shr = shr | ({SW{oh[k]}} & SW'(v >> k));
     endfunction
-    logic [7:0]    oh1q, oh2q;
-    assign m1    = shr(oh1q, y);
-    assign m2    = shr(oh2q, z);
+    // the one-hots' bit 0 (s = 0, their reset) is kept inverted, so that every one of their flops
+    // resets to 0 (a set flop's clock-to-output is some 0.5 ns longer at ss -40 C)
+    logic [7:1]    oh1h, oh2h;
+    logic          nz1s, nz2s;                    // s1 != 0, s2 != 0
+    assign m1    = shr({oh1h, ~nz1s}, y);
+    assign m2    = shr({oh2h, ~nz2s}, z);
     assign nz1   = |(y[13:0] & masky1q);          // m1 mod 2^s1 != 0
     // (m1 + ((xs - m1) >>> s1)) << s1 = y + (x << 8) + (~m1 & ~mask1) + !nz1 2^s1; every operand
     // is 0 below bit s1, so the last term goes in as ones there and a carry into bit 0, which
@@ -179,8 +182,10 @@ module fine #(
             y    <= YW'({X0, {FRAC{1'b0}}});
             s1q  <= 3'd0;
             s2q  <= 3'd0;
-            oh1q <= 8'd1;
-            oh2q <= 8'd1;
+            oh1h <= '0;
+            oh2h <= '0;
+            nz1s <= 1'b0;
+            nz2s <= 1'b0;
             mask1q  <= 7'd0;
             mask2q  <= 7'd0;
             masky1q <= 14'd0;
@@ -222,8 +227,10 @@ module fine #(
             fine <= on_d ? code : 7'(MID);
             s1q  <= s1;
             s2q  <= s2;
-            oh1q <= 8'd1 << s1;
-            oh2q <= 8'd1 << s2;
+            oh1h <= 7'((8'd1 << s1) >> 1);
+            oh2h <= 7'((8'd1 << s2) >> 1);
+            nz1s <= (s1 != 3'd0);
+            nz2s <= (s2 != 3'd0);
             mask1q  <= 7'((8'd1 << s1) - 8'd1);
             mask2q  <= 7'((8'd1 << s2) - 8'd1);
             masky1q <= 14'(7'((8'd1 << s1) - 8'd1)) << s1;
