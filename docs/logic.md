@@ -534,76 +534,65 @@ hold). The counter's crossing div -> clk (dgray -> g1) has no clock relation: `s
 -ignore_clock_latency` bounds its Gray bits' skew under one DIV period, with `set_false_path
 -hold`; rst_n reaches its synchronisers within 5 ns (`set_max_delay`, no hold check).
 
-The bench runs outside CI (long/flow.toml, `make flow`: signoff would run it last, after every
-simulation, and its 40 minutes on 4 cores would bring the CI command's run near its bound). It
-clears a parent make's jobserver before the flow's make (d29d6bc): under `make test`'s -j the flow
-stopped after 2 s in the CI command's run of 76aed7b. Figures of `signoff sim signoff/mdll.toml
-flow` (the bench then listed in signoff/mdll.toml) on the working tree after commit 6a37c64 with
-the bench's files (rtl/ as 6a37c64; run folder h_flow/sim3 of the development runs; placed and routed
-layout, the flow's extraction):
+The bench is in signoff/mdll.toml again (e5f2a36: its rows come second in the limits file, so it
+starts beside the loop's points), bounded at 80 minutes. It clears a parent make's jobserver before
+the flow's make (d29d6bc): under `make test`'s -j the flow stopped after 2 s in the CI command's run
+of 76aed7b.
 
-| Row | Figure | Limit |
-|---|---|---|
-| flow_period | period_ns = 10.0000 | <= 10 |
-| flow_derate | derate_pct = 5.0000 | >= 5 |
-| flow_setup_slack | setup_slack_ns = -9.5525 | >= 0: **missed** |
-| flow_hold_slack | hold_slack_ns = 0.1257 | >= 0 |
-| flow_route_violations | route_violations = 0 (0 DRC errors, 0 antenna nets; 3 diodes inserted) | <= 0 |
+Settings of the stock flow that flow/config.mk adds (each with its reason there):
+- DETAILED_ROUTE_ARGS: the flow's own detailed_route arguments with -no_pin_access. The flow's
+  global routing step runs pin_access before it routes, and detailed routing ran the same pin
+  access again; at this design's 11,700 instances it is one thread's work of 4.4 to 6.1 minutes
+  each time (cpu = elapsed in its log line), the largest single step of the flow.
+- DONT_USE_CELLS: the four-input OR and NOR cells. ABC maps at the typical Liberty, where they are
+  fine; at ss -40 C 1.60 V their four stacked p-devices take 1.5 to 1.85 ns (or4_1, or4_4, or4b_2
+  on dsm2's level and fine's first section at the clock tree's stage of the run of 274359d).
+Tried and not kept: full adders mapped by ABC into gates (ADDER_MAP_FILE :=, the run of 552b65c to
+the clock tree): the fine path's and gaintrim's carry-save rows gained 0.2 to 0.5 ns, but acc,
+seq and lockdet, outside the fine path, lost about 1 ns each (to -0.01, -0.17 and 0.00 ns).
 
-The run took 2343 s of wall time and 5859 s of CPU (flow_wall_s, flow_cpu_s: make and every process
-under it) on 4 cores of the 8-core development machine, with other work keeping its load at 7 to 10:
-global routing with its timing repair 646 s, detailed routing 987 s, the clock tree 245 s, placement
-254 s, the rest under 3 minutes. It was not run on 2 cores; the repair on the fine path's hopeless
-endpoints is most of global routing's time. The result is repeatable: two earlier runs of the same
-tree (h_flow/r1, `make` by hand, and h_flow/sim2, through signoff) wrote the same 6_final.v and the
-same slacks to the digit.
-6434 cells after synthesis, 9561 instances routed (765 flip-flops, 1207 timing-repair buffers).
+**The run of 1e10235** (`taskset -c 2,3 signoff sim signoff/mdll.toml flow --out build/flow7` on
+commit 1e10235, 2026-12-21 from 18:25, so NUM_CORES = 2; the 8-core development machine at a load
+of 9 to 13; placed and routed layout, the flow's extraction):
 
-Per corner (OpenSTA with one Liberty on the run's 6_final.v, .spef and .sdc; the three antenna
-diodes are not in 6_final.v; setup slack in ns, the worst register of each group; the flow's own
--9.55 ns, three corners in one session, is 0.23 ns below the one-corner figure):
+@@ROWS@@
 
-| Registers | ss 100 C 1.60 V | ss -40 C 1.60 V | ff -40 C 1.95 V |
-|---|---|---|---|
-| fine's code (fine, 7 endpoints) | -7.20 | -9.32 | met (the corner's worst path +2.35) |
-| fine's first section (m1) | -1.68 (11 endpoints) | -3.14 (16) | met |
-| fine's second section (m2) | -0.83 (5) | -2.26 (13) | met |
-| dsm2's level | met | -0.38 (4) | met |
-| hold, worst | +0.176 | +0.188 | +0.127 |
+@@STAGES@@
 
-Nothing else misses: gaintrim, acc, lockdet, the div domain (+4.07 ns at 8 ns), the crossing
-(+3.78 ns against its 5 ns bound, arrival 0.85 ns), the reset's bound and the recovery and removal
-checks all meet at every corner. The fine code's path (at the clock tree's stage) is x's source
-mux (about 1.3 ns at ss -40 C), the 23-bit subtract (about 4.3 ns), the 23 x 9 multiply (about 8 ns,
-full adders at 1.2 to 1.3 ns each) and the clamp (about 4 ns): some 19 ns against 10. The sections
-m1 and m2 (mux, subtract, shift, add in one cycle, each feeding itself) miss by up to 3.1 ns at
-the cold corner.
+@@CORNERS@@
 
-Tried at the clock tree's stage (the flow to `make cts` on copies; OpenROAD with each Liberty on
-4_cts.odb and placement parasitics, ss -40 C; the stock run there gave fine -9.38, m1 -3.24, m2
--2.15, dsm2 -0.43 ns), none kept:
-- synthesis mapped against the ss -40 C Liberty (LIB_FILES overridden): fine -9.48, m1 -3.74, m2
-  -2.28: no gain;
-- the flow's arithmetic swapping (SWAP_ARITH_OPERATORS = 1, OPENROAD_HIERARCHICAL = 1, no
-  ADDER_MAP_FILE): fine -8.76, m1 -2.27, m2 -1.12, and new misses in gaintrim's divider (-0.94),
-  seq's gear (-0.42), acc (-0.14) and lockdet (-0.05);
-- the sections rewritten with no subtract ahead of the add ((xs - m1) >>> s1 = (xs >> s1) -
-  (m1 >> s1) - [low bits of m1 not 0], three operands through one row of full adders and one add;
-  the same registers as fine.sv over 2,000,000 random cycles in Icarus) and dsm2 with the
-  rounding's half in its error terms (the same over 3,000,000 cycles and every error state): m1
-  -4.27, m2 -1.96, dsm2 -0.03 in the stock flow, -4.28, -1.96, +0.09 mapped against the ss -40 C
-  Liberty and -1.70, -2.47, -0.05 with the register below: within the mapping's spread of about
-  1 ns, no robust gain;
-- a register after d = xs - m2, so that the multiply and the clamp have a cycle of their own (the
-  fine code one edge later, at the DAC level's edge; the code of fine.sv delayed by one edge to
-  the bit, 400,000 random cycles in Icarus; on the rewritten sections, mapped against the ss -40 C
-  Liberty): the fine code still misses by 5.12 ns at ss -40 C
-  (3.31 at ss 100 C): the multiply, its final add and the clamp alone take about 14.6 ns there.
-So the fine path does not close with one register: its 23 x 9 multiply needs two or three stages
-of its own or a narrower product, each stage a further edge of latency, which FinePath, the
-loop's transfer (docs/model.md, "The fine path in the loop": the fine code's latency, one edge
-under the level's, is what the path is for) and the transistor runs would follow. The logic is
-unchanged here, and the bench prints the negative slack.
+On the way (each a `make` of the flow, NUM_CORES = 2, on the commit named, to the clock tree's
+stage or beyond; the figures from OpenROAD with the ss -40 C Liberty alone on 4_cts.odb and
+placement parasitics, the worst register of each group, setup slack in ns; build/sta1/cts.tcl, a
+development script; the flow's own worst over its three corners in brackets):
+
+| commit | fine.y (m1) | fine.z (m2) | the product's words | fine's code | the digits | dsm2 | gaintrim | acc, seq, lockdet |
+|---|---|---|---|---|---|---|---|---|
+| 92700ff (the digits counted serially from g in one cycle) | -0.33 | -1.07 | -0.00 | +0.55 | -9.31 | -0.13 | -0.02 | +0.94, +1.04, +0.82 (-9.24) |
+| e15fc0f (the digits in two steps, the sections' carry in the free bit) | -0.13 | -0.50 | +0.34 | +0.09 | +2.0 | -0.17 | -0.16 | +0.96, +1.41, +0.76 (-0.41) |
+| 552b65c (ABC's adders, dsm2's E registered) | +0.07 | -0.20 | +0.81 | +0.12 | +1.6 | -0.71 (E) | +0.08 | -0.01, -0.17, 0.00 (-0.70) |
+| 274359d (the platform's adders, dsm2's u form) | -0.08 | +0.02 | +0.61 | +0.74 | +1.5 | +0.05 | -0.06 | +0.32, +0.97, +1.42 (-0.06) |
+| 1e10235 (no four-input OR and NOR) | +0.01 | -0.13 | +0.03 | +0.19 | +2.0 | +0.29 | -0.03 | +1.06, +0.56, +1.18 (-0.06) |
+
+The run of e15fc0f went on through global routing (634 s, of which pin access 369 s on one
+thread; after its repair -0.865 ns, worst at dsm2's level, 24 endpoints) and was stopped in
+detailed routing's own pin access, still running after 4 minutes; the runs of 552b65c and
+274359d were stopped after the clock tree's stage, when its figures had shown the next change.
+
+**Before: the run of 6a37c64** (`signoff sim signoff/mdll.toml flow` on the working tree after
+commit 6a37c64 with the bench's files, 4 cores, the machine at a load of 7 to 10): period 10 ns,
+derate 5 %, setup -9.5525 ns, hold +0.1257 ns, 0 route violations (0 DRC, 0 antenna nets, 3 diodes);
+2343 s of wall time and 5859 s of CPU: global routing with its timing repair 646 s, detailed
+routing 987 s, the clock tree 245 s, placement 254 s, the rest under 3 minutes; 6434 cells after
+synthesis, 9561 instances routed (1207 timing-repair buffers). Per corner (OpenSTA, one Liberty on
+6_final.v, .spef and .sdc): fine's code -7.20 / -9.32 ns at ss 100 C / ss -40 C, m1 -1.68 / -3.14,
+m2 -0.83 / -2.26, dsm2's level -0.38 at ss -40 C, all met at ff -40 C; hold +0.176 / +0.188 /
++0.127 ns. The fine code's path was x's source mux, a 23-bit subtract, the 23 x 9 multiply (full
+adders at 1.2 to 1.3 ns each) and the clamp, some 19 ns; the sections a mux, a subtract, a shift
+and an add feeding themselves. What was tried on that tree without a gain (synthesis against the
+cold Liberty, the flow's arithmetic swapping, the sections with no subtract ahead of their add, a
+register after d = xs - m2 alone: the fine code still -5.12 ns) is in docs/failures/96's history;
+the fix, the fine code one edge later with its product in carry-save words, is "Fine path" above.
 
 ## Bench rtl (benches/rtl.py)
 

@@ -26,3 +26,20 @@ the shifts' controls registered; dsm2's clamp as a carry-select beside its add, 
 half inside the add. The model follows (tandemrail.model.FinePath; the tuning transfer loses
 its e^{sT} on the fine term). Figures after the fix: docs/logic.md, "The OpenROAD flow (bench
 flow)"; the model's: docs/runs/model.md, run 24.
+
+Tried on the tree of 6a37c64 at the clock tree's stage (ss -40 C; the stock run there gave the fine
+code -9.38, m1 -3.24, m2 -2.15, dsm2 -0.43 ns), none kept: synthesis mapped against the ss -40 C
+Liberty (-9.48 / -3.74 / -2.28); the flow's arithmetic swapping (SWAP_ARITH_OPERATORS = 1,
+OPENROAD_HIERARCHICAL = 1, no ADDER_MAP_FILE: -8.76 / -2.27 / -1.12 and new misses in gaintrim,
+seq, acc and lockdet); the sections with no subtract ahead of their add and dsm2 with the
+rounding's half in its error terms (bit-exact in Icarus; within the mapping's spread of about
+1 ns); a register after d = xs - m2 alone (the fine code still -5.12 ns: multiply, final add and
+clamp about 14.6 ns).
+
+On the way to the fix (docs/logic.md, "The OpenROAD flow (bench flow)", the table of commits): the
+gain's digits first counted serially from g in one cycle (a running count over nine positions:
+-9.24 ns in the flow at the clock tree's stage, on a static field), then formed in two registered
+steps; dsm2's history sum first registered as E (a second add after the level's add: -0.71 ns),
+then kept as u = e + 512 so that one add serves both; the shifts' one-hot bit 0 first reset to 1
+(a set flop, 1.48 ns clock-to-output), then kept inverted; the kit's four-input OR and NOR cells
+(1.5 to 1.85 ns at ss -40 C) left out of the mapping.
