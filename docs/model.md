@@ -80,6 +80,12 @@ the decision) and the matched loop had two edges of latency. With no fine path (
 H_tune alone, bit for bit (a test compares the arrays). `bw_mhz`, the noise transfers and the
 supply sweep's 1 / (1 + L) all use this L.
 
+With the fine code at the level's edge bench model gave bw_mhz 0.36 to 0.66 MHz at five of the six
+points and 0.93 MHz at ff 50 MHz with the fields of then (2 / 2 / 144 below 65 MHz), so the fields
+below 65 MHz became 2 / 1 / 144 (0.51 to 0.74 MHz at 50 MHz on the same block records), and 42
+seeded starts a point of the product's acquisition all locked, the latest at 27.50 us
+(docs/runs/model.md, run 24).
+
 A consequence for bw_mhz: the slow path's lag alone makes the loop peak, which lifted its -3 dB
 frequency above the first-order w_c / (2 pi) (tt 80 MHz: 0.535 MHz with the slow path alone
 against 0.32 MHz for w_c); the fine path takes most of that lag away, so the tracking bandwidth
