@@ -15,7 +15,9 @@
 // that a clamped input never reaches (the error's form assumes it inactive). q and the error
 // history are registered on the rising edge of clk; the output is the registered level. Reset
 // (asynchronous): e[n-1] = e[n-2] = 0 (u = 512) and the level to L0.
-// Timing (flow, ss -40 C 1.60 V, 10 ns, 5 % derate): docs/logic.md, "The OpenROAD flow (bench flow)".
+// Timing: bench flow's run of 1e10235 (10 ns, 5 % derate), the placed design after global routing's
+// repair: the level +0.90 ns at ss -40 C 1.60 V with placement parasitics (-0.38 ns routed in the
+// run of 6a37c64; docs/logic.md, "The OpenROAD flow (bench flow)").
 `timescale 1ns/1ps
 module dsm2 #(
     parameter int XW   = 14,

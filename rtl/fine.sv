@@ -44,7 +44,10 @@
 // y, z, z + m1 - m2 < XS_MAX x 2^7 + XS_MAX < 2^29.
 // Registers: y 29, z 29, the shifts' controls 43 (s1q, s2q, their one-hots, masks), the digits 18 + 77 (3 g's form;
 // the positions, signs, count and the m2 terms' one-hots), on_d 1, p0..p2 93, fine 7.
-// Timing (flow, ss -40 C 1.60 V, 10 ns, 5 % derate): docs/logic.md, "The OpenROAD flow (bench flow)".
+// Timing: bench flow's run of 1e10235 (10 ns, 5 % derate), the placed design after global routing's
+// repair (not yet routed): at ss -40 C 1.60 V alone with placement parasitics z (m2) +0.00 ns, y (m1)
+// +0.37, the product's words +0.29, the fine code +0.39, the digits +2.05; with the flow's three
+// corners and global-route parasitics z -0.234 ns (docs/logic.md, "The OpenROAD flow (bench flow)").
 // Reset (asynchronous; the caller synchronises the release): m1 = m2 = X0 << 8 (s1q = s2q = 0),
 // digits 0, words 0, on_d 0, fine = MID.
 `timescale 1ns/1ps

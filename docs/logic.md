@@ -555,11 +555,33 @@ seq and lockdet, outside the fine path, lost about 1 ns each (to -0.01, -0.17 an
 commit 1e10235, 2026-12-21 from 18:25, so NUM_CORES = 2; the 8-core development machine at a load
 of 9 to 13; placed and routed layout, the flow's extraction):
 
-@@ROWS@@
+The run had reached detailed routing when this record was written (19:00): its rows' figures
+(6_report.json, 5_2_route.json) are not in it yet. What the flow's own logs gave up to then:
 
-@@STAGES@@
+| | Figure (the flow's log) | Limit |
+|---|---|---|
+| setup, after global routing's repair (5_1_grt.log, three corners, global-route parasitics) | -0.234 ns at fine.z[25] (m2's section), 11 endpoints, total -1.4 ns; at the clock tree's stage -0.06 ns | >= 0: **missed** by 0.23 ns |
+| setup at ss -40 C alone on 5_1_grt.odb (OpenROAD, placement parasitics; build/sta1/cts.tcl) | fine.z +0.002, fine.y +0.37, the product's words +0.29, fine's code +0.39, dsm2 +0.90, gaintrim +0.04, acc +1.06, seq +0.56, lockdet +1.18, the digits +2.05 ns | |
+| detailed routing's first pass (5_2_route log) | 7591 violations after the 0th iteration, the 1st iteration running | |
 
-@@CORNERS@@
+So the fine path, -9.55 ns on 6a37c64, is within 0.25 ns of 10 ns at the cold slow corner, and
+its margin is not there: the two sections (each a one-hot shift, one row of full adders and a
+29-bit add feeding itself) and gaintrim's preset tree (six full adders of 1.26 to 1.35 ns at ss
+-40 C, outside the fine path) stay within 0.1 ns of it at the clock tree's stage.
+
+Stage times of that run from the flow's logs (tandemrail.flowreport.stage_times, as bench flow
+prints them; wall / CPU in s, 2 cores): synthesis 35.9 / 34.4 (yosys 32.3), floorplan 33.3 / 33.0,
+global placement 149.0 / 155.0 (3_1 and 3_3; one thread), resizing 31.5 / 31.6, detailed placement
+32.0 / 31.3, clock tree 53.1 / 53.1, global routing 471.4 / 562.2 (pin access 261 s on one
+thread, repair_timing 108 s), in all 804.1 s of wall time and 898.5 s of CPU to the end of global
+routing; detailed routing's 0th iteration alone then took 14:43 of wall time and 14:22 of CPU (one
+thread busy of the two). Pin access, global placement and most of detailed routing run on one
+thread, so 4 cores would not shorten them: the flow does not fit 15 minutes on 4 cores at this
+design's size (11,700 instances) as it stands; -no_pin_access saved detailed routing's own pin
+access (about 4.4 to 6 minutes).
+
+Not run: the per-corner OpenSTA on the final netlist and extraction (6_final.*), the flow's final
+figures, and a run on 4 cores.
 
 On the way (each a `make` of the flow, NUM_CORES = 2, on the commit named, to the clock tree's
 stage or beyond; the figures from OpenROAD with the ss -40 C Liberty alone on 4_cts.odb and
