@@ -44,11 +44,3 @@ export TNS_END_PERCENT = 100
 # a fixed seed for detailed routing, so that a run repeats
 export OR_SEED = 1
 
-# Detailed routing reuses the pin access that global routing computed (the flow's global_route
-# step runs pin_access before it routes): the router's own pin access, the same computation again,
-# took about 6 CPU-minutes on one thread at this design's 11,700 instances (the run of e15fc0f:
-# global routing 634 s, of which pin_access 369 s; detailed routing's own pin access still running
-# after 4 minutes when that run was stopped). These
-# are the flow's own detailed_route arguments (-or_seed 1 -droute_end_iter 64 -verbose 1
-# -drc_report_iter_step 5) with -no_pin_access added.
-export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access

@@ -540,19 +540,24 @@ the flow's make (d29d6bc): under `make test`'s -j the flow stopped after 2 s in 
 of 76aed7b.
 
 Settings of the stock flow that flow/config.mk adds (each with its reason there):
-- DETAILED_ROUTE_ARGS: the flow's own detailed_route arguments with -no_pin_access. The flow's
-  global routing step runs pin_access before it routes, and detailed routing ran the same pin
-  access again; at this design's 11,700 instances it is one thread's work of 4.4 to 6.1 minutes
-  each time (cpu = elapsed in its log line), the largest single step of the flow.
 - DONT_USE_CELLS: the four-input OR and NOR cells. ABC maps at the typical Liberty, where they are
   fine; at ss -40 C 1.60 V their four stacked p-devices take 1.5 to 1.85 ns (or4_1, or4_4, or4b_2
   on dsm2's level and fine's first section at the clock tree's stage of the run of 274359d).
-Tried and not kept: full adders mapped by ABC into gates (ADDER_MAP_FILE :=, the run of 552b65c to
+Tried and not kept (yet): detailed routing with the flow's own arguments and -no_pin_access
+(DETAILED_ROUTE_ARGS), in the run of 1e10235 below. The flow's global routing runs pin_access
+before it routes, and detailed routing runs the same pin access again: at this design's 11,700
+instances one thread's work of 4.4 to 6.1 minutes each time (cpu = elapsed in its log line). With
+the option the router started at once, but its 0th iteration left 7591 violations (4380 met1
+shorts) after 14:43 on one thread, and whether it converges to none was not known when this was
+written; the pin access that global routing computes precedes its timing repair (287 cells
+resized, 27 buffers in that run), so the reused access may be stale for those cells. flow/config.mk
+keeps the flow's own arguments until a complete run shows 0 route violations with it.
+Also tried and not kept: full adders mapped by ABC into gates (ADDER_MAP_FILE :=, the run of 552b65c to
 the clock tree): the fine path's and gaintrim's carry-save rows gained 0.2 to 0.5 ns, but acc,
 seq and lockdet, outside the fine path, lost about 1 ns each (to -0.01, -0.17 and 0.00 ns).
 
 **The run of 1e10235** (`taskset -c 2,3 signoff sim signoff/mdll.toml flow --out build/flow7` on
-commit 1e10235, 2026-12-21 from 18:25, so NUM_CORES = 2; the 8-core development machine at a load
+commit 1e10235, with -no_pin_access, 2026-12-21 from 18:25, so NUM_CORES = 2; the 8-core development machine at a load
 of 9 to 13; placed and routed layout, the flow's extraction):
 
 The run had reached detailed routing when this record was written (19:00): its rows' figures
@@ -575,10 +580,10 @@ global placement 149.0 / 155.0 (3_1 and 3_3; one thread), resizing 31.5 / 31.6, 
 32.0 / 31.3, clock tree 53.1 / 53.1, global routing 471.4 / 562.2 (pin access 261 s on one
 thread, repair_timing 108 s), in all 804.1 s of wall time and 898.5 s of CPU to the end of global
 routing; detailed routing's 0th iteration alone then took 14:43 of wall time and 14:22 of CPU (one
-thread busy of the two). Pin access, global placement and most of detailed routing run on one
-thread, so 4 cores would not shorten them: the flow does not fit 15 minutes on 4 cores at this
-design's size (11,700 instances) as it stands; -no_pin_access saved detailed routing's own pin
-access (about 4.4 to 6 minutes).
+thread busy of the two). Pin access, global placement and most of detailed routing ran on one
+thread, so 4 cores would not shorten them much: the flow does not fit 15 minutes on 4 cores at
+this design's size (11,700 instances) as it stands. -no_pin_access saved detailed routing's own
+pin access (4.4 to 6 minutes) but is not kept (above).
 
 Not run: the per-corner OpenSTA on the final netlist and extraction (6_final.*), the flow's final
 figures, and a run on 4 cores.
