@@ -263,7 +263,7 @@ GAIN_SHIFT = 8, MID = 64, TOP = 127). At each rising edge, from the registers be
 
 every shift arithmetic (floor). The fine code that x sets comes one edge after dsm_x takes x, at the
 edge where the DAC level of the same x changes: an early sampled at edge n changes the code at n,
-the modulator's input at n + 1, and the DAC level and the fine code at n + 2. (Until 92700ff the fine
+the modulator's input at n + 1, and the DAC level and the fine code at n + 2. (Until 616415d the fine
 code came one edge sooner, with dsm_x; its multiply, add and clamp then shared one cycle and missed
 100 MHz by 9.55 ns, docs/failures/96.) While the loop is off (any state but S_ACQ and S_TRACK) or the
 path is disabled (FINE.enable = 0), m1 <= m2 <= xs and the fine code is 64 from the next edge. As the
@@ -300,8 +300,8 @@ and never past it, so m1, m2 stay in [0, 16383 x 256]). What the registers add t
 timing: a change of g acts two edges after it is written, and at an edge with the loop on
 at which s1 (s2) differs from the s1q (s2q) of its frame the section re-frames instead of stepping
 (m1 or m2 holds for that edge); FinePath does the same. With fixed fields the code is the one-edge
-form's delayed by an edge, bit for bit (FinePath against the model of 6a37c64 over 10^6 random
-cycles, 200 random fields and exact gains: no difference; rtl/fine.sv against FinePath:
+form's delayed by an edge, bit for bit (FinePath of 1e10235 against the model of 6a37c64 over
+10^6 random cycles, 200 random fields and exact gains: no difference; rtl/fine.sv against FinePath:
 tests/test_fine.py). Registers: y, z (29 each), the shifts' controls (27), the digits (29), on_d,
 the three words (93) and fine (7). Reset: m1 = m2 = (the modulator input's reset value) << 8 with
 s1q = s2q = 0, the digits 0, fine = 64.
