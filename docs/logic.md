@@ -543,7 +543,7 @@ Settings of the stock flow that flow/config.mk adds (each with its reason there)
 - DONT_USE_CELLS: the four-input OR and NOR cells. ABC maps at the typical Liberty, where they are
   fine; at ss -40 C 1.60 V their four stacked p-devices take 1.5 to 1.85 ns (or4_1, or4_4, or4b_2
   on dsm2's level and fine's first section at the clock tree's stage of the run of 274359d).
-Tried and not kept (yet): detailed routing with the flow's own arguments and -no_pin_access
+Tried and not kept (yet): detailed routing with -no_pin_access added to the flow's own arguments
 (DETAILED_ROUTE_ARGS), in the run of 1e10235 below. The flow's global routing runs pin_access
 before it routes, and detailed routing runs the same pin access again: at this design's 11,700
 instances one thread's work of 4.4 to 6.1 minutes each time (cpu = elapsed in its log line). With
@@ -558,7 +558,7 @@ seq and lockdet, outside the fine path, lost about 1 ns each (to -0.01, -0.17 an
 
 **The run of 1e10235** (`taskset -c 2,3 signoff sim signoff/mdll.toml flow --out build/flow7` on
 commit 1e10235, with -no_pin_access, 2026-12-21 from 18:25, so NUM_CORES = 2; the 8-core development machine at a load
-of 9 to 13; placed and routed layout, the flow's extraction):
+of 9 to 13; the figures below are of the placed design after global routing, from the flow's logs):
 
 The run had reached detailed routing when this record was written (19:00): its rows' figures
 (6_report.json, 5_2_route.json) are not in it yet. What the flow's own logs gave up to then:
