@@ -548,8 +548,8 @@ Tried and not kept (yet): detailed routing with -no_pin_access added to the flow
 before it routes, and detailed routing runs the same pin access again: at this design's 11,700
 instances one thread's work of 4.4 to 6.1 minutes each time (cpu = elapsed in its log line). With
 the option the router started at once, but its 0th iteration left 7591 violations (4380 met1
-shorts) after 14:43 on one thread, and whether it converges to none was not known when this was
-written; the pin access that global routing computes precedes its timing repair (287 cells
+shorts) after 14:43 on one thread and 5079 after the 1st, and whether it converges to none was
+not known when this was written; the pin access that global routing computes precedes its timing repair (287 cells
 resized, 27 buffers in that run), so the reused access may be stale for those cells. flow/config.mk
 keeps the flow's own arguments until a complete run shows 0 route violations with it.
 Also tried and not kept: full adders mapped by ABC into gates (ADDER_MAP_FILE :=, the run of 552b65c to
@@ -567,7 +567,7 @@ The run had reached detailed routing when this record was written (19:00): its r
 |---|---|---|
 | setup, after global routing's repair (5_1_grt.log, three corners, global-route parasitics) | -0.234 ns at fine.z[25] (m2's section), 11 endpoints, total -1.4 ns; at the clock tree's stage -0.06 ns | >= 0: **missed** by 0.23 ns |
 | setup at ss -40 C alone on 5_1_grt.odb (OpenROAD, placement parasitics; build/sta1/cts.tcl) | fine.z +0.002, fine.y +0.37, the product's words +0.29, fine's code +0.39, dsm2 +0.90, gaintrim +0.04, acc +1.06, seq +0.56, lockdet +1.18, the digits +2.05 ns | |
-| detailed routing's first pass (5_2_route log) | 7591 violations after the 0th iteration, the 1st iteration running | |
+| detailed routing (5_2_route log) | 7591 violations after the 0th iteration (14:43), 5079 after the 1st (about 8 minutes), the 2nd running at 19:07 | |
 
 So the fine path, -9.55 ns on 6a37c64, is within 0.25 ns of 10 ns at the cold slow corner, and
 its margin is not there: the two sections (each a one-hot shift, one row of full adders and a
