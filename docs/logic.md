@@ -548,8 +548,8 @@ Tried and not kept (yet): detailed routing with -no_pin_access added to the flow
 before it routes, and detailed routing runs the same pin access again: at this design's 11,700
 instances one thread's work of 4.4 to 6.1 minutes each time (cpu = elapsed in its log line). With
 the option the router started at once, but its 0th iteration left 7591 violations (4380 met1
-shorts) after 14:43 on one thread and 5079 after the 1st, and whether it converges to none was
-not known when this was written; the pin access that global routing computes precedes its timing repair (287 cells
+shorts) after 14:43 on one thread, 5079 after the 1st and 4794 after the 2nd, when the run was
+stopped: it converged too slowly to finish in the time this record had; the pin access that global routing computes precedes its timing repair (287 cells
 resized, 27 buffers in that run), so the reused access may be stale for those cells. flow/config.mk
 keeps the flow's own arguments until a complete run shows 0 route violations with it.
 Also tried and not kept: full adders mapped by ABC into gates (ADDER_MAP_FILE :=, the run of 552b65c to
@@ -560,14 +560,14 @@ seq and lockdet, outside the fine path, lost about 1 ns each (to -0.01, -0.17 an
 commit 1e10235, with -no_pin_access, 2026-12-21 from 18:25, so NUM_CORES = 2; the 8-core development machine at a load
 of 9 to 13; the figures below are of the placed design after global routing, from the flow's logs):
 
-The run had reached detailed routing when this record was written (19:00): its rows' figures
-(6_report.json, 5_2_route.json) are not in it yet. What the flow's own logs gave up to then:
+The run was stopped in detailed routing (19:15, its 3rd iteration): its rows' figures
+(6_report.json, 5_2_route.json) were never written. What the flow's own logs gave up to then:
 
 | | Figure (the flow's log) | Limit |
 |---|---|---|
 | setup, after global routing's repair (5_1_grt.log, three corners, global-route parasitics) | -0.234 ns at fine.z[25] (m2's section), 11 endpoints, total -1.4 ns; at the clock tree's stage -0.06 ns | >= 0: **missed** by 0.23 ns |
 | setup at ss -40 C alone on 5_1_grt.odb (OpenROAD, placement parasitics; build/sta1/cts.tcl) | fine.z +0.002, fine.y +0.37, the product's words +0.29, fine's code +0.39, dsm2 +0.90, gaintrim +0.04, acc +1.06, seq +0.56, lockdet +1.18, the digits +2.05 ns | |
-| detailed routing (5_2_route log) | 7591 violations after the 0th iteration (14:43), 5079 after the 1st (about 8 minutes), the 2nd running at 19:07 | |
+| detailed routing (5_2_route log) | 7591 violations after the 0th iteration (14:43), 5079 after the 1st (about 8 minutes), 4794 after the 2nd; the run was stopped at 19:15 in the 3rd | |
 
 So the fine path, -9.55 ns on 6a37c64, is within 0.25 ns of 10 ns at the cold slow corner, and
 its margin is not there: the two sections (each a one-hot shift, one row of full adders and a
