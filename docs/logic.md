@@ -265,15 +265,14 @@ load of the preset and no blanking, the modulator and the fine path running on (
 "Lock and loss of lock" below). The
 step and the modulator's input are registered (the step in acc, the modulator's input in
 mdll_ctrl), so an early sampled at edge n changes the code at edge n, the modulator's input at
-n + 1 and the DAC level at n + 2. The fine code changes at the same edge as the modulator's input
-(n + 1), one edge before the DAC level. An edge that loads the accumulator (acc_load: the entry
-from the calibration, a restart with the bypass, and the blanking's edges) puts the loaded code,
-the preset in use, on the modulator's input and the fine path at that same edge (mdll_ctrl's
-`acc_load ? preset : msb`), so the DAC takes it at the next edge; before (the RTL of e5f2a36) the
-first loading edge put the code before the load there, the clamp's level 12
-after a restart on the clamp and the reset code's level 7 at the cold start, for one edge
-(docs/failures/96). tandemrail.model.LoopLogic follows (with code0, its first edge takes dsm_x
-from the preset).
+n + 1 and the DAC level at n + 2. The fine code changes at the DAC level's edge (n + 2; "Fine
+path" below). An edge that loads the accumulator (acc_load: the entry from the calibration, a
+restart with the bypass, and the blanking's edges) puts the loaded code, the preset in use, on the
+modulator's input and the fine path at that same edge (mdll_ctrl's `acc_load ? preset : msb`), so
+the DAC level and the fine code take it at the next edge; before (the RTL of e5f2a36) the first
+loading edge put the code before the load there, the clamp's level 12 after a restart on the clamp
+and the reset code's level 7 at the cold start, for one edge (docs/failures/96).
+tandemrail.model.LoopLogic follows (with code0, its first edge takes dsm_x from the preset).
 
 The accumulator's limit check. acc registers the step (K << gear in S_ACQ, K in S_TRACK, as seq's
 state and gear stand before the edge: the step of the next edge) together with the limits moved by
@@ -290,38 +289,71 @@ needs no change.
 
 The DAC level reaches VDDR through the post filter and the regulator's reference filter (two poles
 near 1 MHz, 150-300 ns); the fine current DAC (fdac, 7 bits into the regulator's feedback node)
-reaches it within tens of ns. rtl/fine.sv drives the fine DAC with the modulator's input less a fixed
-two-pole model of the slow path's response to it, so that it carries only the part of a step that
-the slow path has not delivered yet. It is bit-exact to tandemrail.model.FinePath (FRAC = 8,
+reaches it within tens of ns. rtl/fine.sv drives the fine DAC with the modulator's input less a
+fixed two-pole model of the slow path's response to it, so that it carries only the part of a step
+that the slow path has not delivered yet. It is bit-exact to tandemrail.model.FinePath (FRAC = 8,
 GAIN_SHIFT = 8, MID = 64, TOP = 127). At each rising edge, from the registers before the edge:
 
     xs   = x << 8                     x: the value that the modulator's input register dsm_x takes
                                          at this edge (14 bits, 1/1024 level)
     m1  <= m1 + ((xs - m1) >>> s1)    two first-order sections, a = 2^-s each
     m2  <= m2 + ((m1 - m2) >>> s2)
-    d    = xs - m2
-    fine <= clamp(64 + ((d g) >>> 16), 0, 127)
+    p   <= (xs - m2) G                G: the gain's three signed digits (below)
+    fine <= clamp(64 + (p >>> 16), 0, 127)      p of the edge before
 
-every shift arithmetic (floor). While the loop is off (any state but S_ACQ and S_TRACK) or the path
-is disabled (FINE.enable = 0), m1 <= m2 <= xs and fine <= 64. As the loop closes the sections start
-from the last x of the loop-off states (the gain trim's level in the normal start-up, the preset
-with the bypass), so the first loop edges carry the step from there to the accumulator's code.
+every shift arithmetic (floor). The fine code that x sets comes one edge after dsm_x takes x, at the
+edge where the DAC level of the same x changes: an early sampled at edge n changes the code at n,
+the modulator's input at n + 1, and the DAC level and the fine code at n + 2. (Until 616415d the fine
+code came one edge sooner, with dsm_x; its multiply, add and clamp then shared one cycle and missed
+100 MHz by 9.55 ns, docs/failures/104.) While the loop is off (any state but S_ACQ and S_TRACK) or the
+path is disabled (FINE.enable = 0), m1 <= m2 <= xs and the fine code is 64 from the next edge. As the
+loop closes the sections start from the last x of the loop-off states (the gain trim's level in the
+normal start-up, the preset with the bypass), so the first loop edges carry the step from there to
+the accumulator's code.
 
-Widths (rtl/fine.sv's header): xs is at most 16383 x 256 < 2^22; each section moves from its value
-toward its input and never past it (for D = in - m >= 0, 0 <= D >>> s <= D; for D < 0,
-D <= D >>> s <= -1), so m1 and m2 stay in [0, 16383 x 256] and are 22-bit unsigned registers; the
-differences are 23-bit signed; g is 8 bits unsigned (9 bits signed), |d g| <= 16383 x 256 x 255 <
-2^30, a 31-bit signed product; (d g) >>> 16 is its bits [30:16] (15 bits signed), and 64 plus it
-(16 bits signed) is clamped to 0..127. Nothing can overflow. Registers: m1, m2 (22 bits each) and
-fine (7): 51 flip-flops. Reset: m1 = m2 = (the modulator input's reset value) << 8, fine = 64.
+The gain as signed digits. G is the value of the gain field g's three most significant non-zero
+digits in its non-adjacent form (digits -1, 0, +1, no two adjacent; the top one +1;
+tandemrail.model.fine_gain_digits and fine_gain_value): 120 = 128 - 8 and 144 = 128 + 16, the
+package's two gains, are exact, and so is every g with at most three digits (168 of the 256 values);
+the others lose their fourth digit, at most 2.9 % of g (171 gives 176). Three digits give three
+shifted copies of the difference, which one row of full adders takes; a fourth would add a row to
+the cycle. The digits (three one-hot positions 0..8 and two signs) are formed inside fine.sv from g
+in two registered steps (3 g's form, then the top three by priority), so the register block keeps
+g as it is (the FINE register reads back g) and the recoding, which g being a static field never
+times, stays out of the datapath's cycles.
+
+The arithmetic (rtl/fine.sv's header): the product is formed without a subtract as
+sum_j sign_j ((x << (8 + k_j)) - (m2 << k_j)), six shifted terms reduced by full adders to three
+words, which are registered; the next edge adds them (one more row and one 31-bit add) and clamps
+by the sign bits (64 + (p >>> 16) lies in 0..127 exactly when p[30:22] are equal, and is then
+{~p[22], p[21:16]}). |p| <= 16383 x 256 x 256 < 2^30. The sections are kept in frames shifted by
+their s: y = m1 << s1 and z = m2 << s2 (29 bits each), with s1 and s2 registered (s1q, s2q: the
+fields of the edge before) and their masks too, so that each section is three operands through one
+row of full adders and one add, with no shift after it and x unshifted (x's mux in mdll_ctrl is the
+late input):
+
+    (m1 + ((xs - m1) >>> s1)) << s1 = y + (x << 8) + (~m1 & ~(2^s1 - 1)) + [m1 mod 2^s1 = 0] 2^s1
+    (m2 + ((m1 - m2) >>> s2)) << s2 = (z + m1 - m2) & ~(2^s2 - 1)
+
+both modulo 2^29 (xs is a multiple of 2^8 > 2^s1; each section moves from its value toward its input
+and never past it, so m1, m2 stay in [0, 16383 x 256]). What the registers add to the fields'
+timing: a change of g acts two edges after it is written, and at an edge with the loop on
+at which s1 (s2) differs from the s1q (s2q) of its frame the section re-frames instead of stepping
+(m1 or m2 holds for that edge); FinePath does the same. With fixed fields the code is the one-edge
+form's delayed by an edge, bit for bit (FinePath of 1e10235 against the model of 6a37c64 over
+10^6 random cycles, 200 random fields and exact gains: no difference; rtl/fine.sv against FinePath:
+tests/test_fine.py). Registers: y, z (29 each), the shifts' controls (27), the digits (29), on_d,
+the three words (93) and fine (7). Reset: m1 = m2 = (the modulator input's reset value) << 8 with
+s1q = s2q = 0, the digits 0, fine = 64.
 
 Fields (register FINE, 0xD): enable (reset 1), s1 and s2 (3 bits, reset mdll_pkg's FINE_S1 = 3 and
 FINE_S2 = 3), gain g (8 bits, reset FINE_GAIN = 120). The two sections are fixed in reference
 cycles and the slow path they model is fixed in seconds, so the SoC programs the register for its
 reference: the reset values (3 / 3 / 120) from FINE_LOW_BELOW_MHZ = 65 MHz up, FINE_LOW_S1 /
-FINE_LOW_S2 / FINE_LOW_GAIN = 2 / 2 / 144 below it (write 0x9290 there). mdll_pkg.sv gives the
-reasons (the model's time-domain lock study, docs/runs/model.md run 17, and bench model's
-bandwidth, run 19); tandemrail.model.fine_fields is the rule that benches model and loop apply.
+FINE_LOW_S2 / FINE_LOW_GAIN = 2 / 1 / 144 below it (write 0x8A90 there; 2 / 2 / 144 until the
+fine code moved to the level's edge, which put ff 50 MHz's bandwidth at 0.93 MHz: docs/runs/model.md
+run 25). mdll_pkg.sv gives the reasons (the model's time-domain lock study, docs/runs/model.md runs
+17 and 25, and bench model's bandwidth, runs 19 and 25); tandemrail.model.fine_fields is the rule that benches model and loop apply.
 The cocotb bench's plant
 (tandemrail.model.Plant) has no fine path: bench rtl checks the fine code as logic, bit for bit
 against FinePath fed with dsm_x, not its effect on the loop.
@@ -452,7 +484,7 @@ or unused addresses are ignored; unused addresses read 0.
 | 0xA | PRESET | ro | [13:0] top 14 bits of the trim's preset |
 | 0xB | PRESET_OVR_LO | rw | [15:0] bits [15:0] of the 18-bit preset override (0xC000); the override is used clamped to 32768..196623 (levels 2..12), and reads back as written |
 | 0xC | PRESET_OVR_HI | rw | [15] enable (0): the accumulator's load takes the override in place of the trim's preset; [14] bypass (0): the start-up and every recalibration go straight to S_ACQ; [1:0] bits [17:16] of the override (1); reset override 0x1C000, level 7.0 |
-| 0xD | FINE | rw | [15] enable (1), [13:11] s2 (FINE_S2 = 3), [10:8] s1 (FINE_S1 = 3), [7:0] gain (FINE_GAIN = 120); reset 0x9B78 with the package's values; below 65 MHz of reference write 0x9290 (2 / 2 / 144) |
+| 0xD | FINE | rw | [15] enable (1), [13:11] s2 (FINE_S2 = 3), [10:8] s1 (FINE_S1 = 3), [7:0] gain (FINE_GAIN = 120); reset 0x9B78 with the package's values; below 65 MHz of reference write 0x8A90 (2 / 1 / 144) |
 | 0xE, 0xF | - | - | unused, read 0 |
 
 The reset values of BAND_OVR, K_OVR, PRESET_OVR_LO/HI, FINE and CTRL.auto_restart are mdll_ctrl's
@@ -556,76 +588,92 @@ hold). The counter's crossing div -> clk (dgray -> g1) has no clock relation: `s
 -ignore_clock_latency` bounds its Gray bits' skew under one DIV period, with `set_false_path
 -hold`; rst_n reaches its synchronisers within 5 ns (`set_max_delay`, no hold check).
 
-The bench runs outside CI (long/flow.toml, `make flow`: signoff would run it last, after every
-simulation, and its 40 minutes on 4 cores would bring the CI command's run near its bound). It
-clears a parent make's jobserver before the flow's make (d29d6bc): under `make test`'s -j the flow
-stopped after 2 s in the CI command's run of 76aed7b. Figures of `signoff sim signoff/mdll.toml
-flow` (the bench then listed in signoff/mdll.toml) on the working tree after commit 6a37c64 with
-the bench's files (rtl/ as 6a37c64; run folder h_flow/sim3 of the development runs; placed and routed
-layout, the flow's extraction):
+The bench is in signoff/mdll.toml again (e5f2a36: its rows come second in the limits file, so it
+starts beside the loop's points), bounded at 80 minutes. It clears a parent make's jobserver before
+the flow's make (d29d6bc): under `make test`'s -j the flow stopped after 2 s in the CI command's run
+of 76aed7b.
 
-| Row | Figure | Limit |
+Settings of the stock flow that flow/config.mk adds (each with its reason there):
+- DONT_USE_CELLS: the four-input OR and NOR cells. ABC maps at the typical Liberty, where they are
+  fine; at ss -40 C 1.60 V their four stacked p-devices take 1.5 to 1.85 ns (or4_1, or4_4, or4b_2
+  on dsm2's level and fine's first section at the clock tree's stage of the run of 274359d).
+Tried and not kept (yet): detailed routing with -no_pin_access added to the flow's own arguments
+(DETAILED_ROUTE_ARGS), in the run of 1e10235 below. The flow's global routing runs pin_access
+before it routes, and detailed routing runs the same pin access again: at this design's 11,700
+instances one thread's work of 4.4 to 6.1 minutes each time (cpu = elapsed in its log line). With
+the option the router started at once, but its 0th iteration left 7591 violations (4380 met1
+shorts) after 14:43 on one thread, 5079 after the 1st and 4794 after the 2nd, when the run was
+stopped: it converged too slowly to finish in the time this record had; the pin access that global routing computes precedes its timing repair (287 cells
+resized, 27 buffers in that run), so the reused access may be stale for those cells. flow/config.mk
+keeps the flow's own arguments until a complete run shows 0 route violations with it.
+Also tried and not kept: full adders mapped by ABC into gates (ADDER_MAP_FILE :=, the run of 552b65c to
+the clock tree): the fine path's and gaintrim's carry-save rows gained 0.2 to 0.5 ns, but acc,
+seq and lockdet, outside the fine path, lost about 1 ns each (to -0.01, -0.17 and 0.00 ns).
+
+**The run of 1e10235** (`taskset -c 2,3 signoff sim signoff/mdll.toml flow --out build/flow7` on
+commit 1e10235, with -no_pin_access, 2026-12-21 from 18:25, so NUM_CORES = 2; the 8-core development machine at a load
+of 9 to 13; the figures below are of the placed design after global routing, from the flow's logs):
+
+The run was stopped in detailed routing (19:15, its 3rd iteration): its rows' figures
+(6_report.json, 5_2_route.json) were never written. What the flow's own logs gave up to then:
+
+| | Figure (the flow's log) | Limit |
 |---|---|---|
-| flow_period | period_ns = 10.0000 | <= 10 |
-| flow_derate | derate_pct = 5.0000 | >= 5 |
-| flow_setup_slack | setup_slack_ns = -9.5525 | >= 0: **missed** |
-| flow_hold_slack | hold_slack_ns = 0.1257 | >= 0 |
-| flow_route_violations | route_violations = 0 (0 DRC errors, 0 antenna nets; 3 diodes inserted) | <= 0 |
+| setup, after global routing's repair (5_1_grt.log, three corners, global-route parasitics) | -0.234 ns at fine.z[25] (m2's section), 11 endpoints, total -1.4 ns; at the clock tree's stage -0.06 ns | >= 0: **missed** by 0.23 ns |
+| setup at ss -40 C alone on 5_1_grt.odb (OpenROAD, placement parasitics; build/sta1/cts.tcl) | fine.z +0.002, fine.y +0.37, the product's words +0.29, fine's code +0.39, dsm2 +0.90, gaintrim +0.04, acc +1.06, seq +0.56, lockdet +1.18, the digits +2.05 ns | |
+| detailed routing (5_2_route log) | 7591 violations after the 0th iteration (14:43), 5079 after the 1st (about 8 minutes), 4794 after the 2nd; the run was stopped at 19:15 in the 3rd | |
 
-The run took 2343 s of wall time and 5859 s of CPU (flow_wall_s, flow_cpu_s: make and every process
-under it) on 4 cores of the 8-core development machine, with other work keeping its load at 7 to 10:
-global routing with its timing repair 646 s, detailed routing 987 s, the clock tree 245 s, placement
-254 s, the rest under 3 minutes. It was not run on 2 cores; the repair on the fine path's hopeless
-endpoints is most of global routing's time. The result is repeatable: two earlier runs of the same
-tree (h_flow/r1, `make` by hand, and h_flow/sim2, through signoff) wrote the same 6_final.v and the
-same slacks to the digit.
-6434 cells after synthesis, 9561 instances routed (765 flip-flops, 1207 timing-repair buffers).
+So the fine path, -9.55 ns on 6a37c64, is within 0.25 ns of 10 ns at the cold slow corner, and
+its margin is not there: the two sections (each a one-hot shift, one row of full adders and a
+29-bit add feeding itself) and gaintrim's preset tree (six full adders of 1.26 to 1.35 ns at ss
+-40 C, outside the fine path) stay within 0.1 ns of it at the clock tree's stage.
 
-Per corner (OpenSTA with one Liberty on the run's 6_final.v, .spef and .sdc; the three antenna
-diodes are not in 6_final.v; setup slack in ns, the worst register of each group; the flow's own
--9.55 ns, three corners in one session, is 0.23 ns below the one-corner figure):
+Stage times of that run from the flow's logs (tandemrail.flowreport.stage_times, as bench flow
+prints them; wall / CPU in s, 2 cores): synthesis 35.9 / 34.4 (yosys 32.3), floorplan 33.3 / 33.0,
+global placement 149.0 / 155.0 (3_1 and 3_3; one thread), resizing 31.5 / 31.6, detailed placement
+32.0 / 31.3, clock tree 53.1 / 53.1, global routing 471.4 / 562.2 (pin access 261 s on one
+thread, repair_timing 108 s), in all 804.1 s of wall time and 898.5 s of CPU to the end of global
+routing; detailed routing's 0th iteration alone then took 14:43 of wall time and 14:22 of CPU (one
+thread busy of the two). Pin access, global placement and most of detailed routing ran on one
+thread, so 4 cores would not shorten them much: the flow does not fit 15 minutes on 4 cores at
+this design's size (11,700 instances) as it stands. -no_pin_access saved detailed routing's own
+pin access (4.4 to 6 minutes) but is not kept (above).
 
-| Registers | ss 100 C 1.60 V | ss -40 C 1.60 V | ff -40 C 1.95 V |
-|---|---|---|---|
-| fine's code (fine, 7 endpoints) | -7.20 | -9.32 | met (the corner's worst path +2.35) |
-| fine's first section (m1) | -1.68 (11 endpoints) | -3.14 (16) | met |
-| fine's second section (m2) | -0.83 (5) | -2.26 (13) | met |
-| dsm2's level | met | -0.38 (4) | met |
-| hold, worst | +0.176 | +0.188 | +0.127 |
+Not run: the per-corner OpenSTA on the final netlist and extraction (6_final.*), the flow's final
+figures, and a run on 4 cores.
 
-Nothing else misses: gaintrim, acc, lockdet, the div domain (+4.07 ns at 8 ns), the crossing
-(+3.78 ns against its 5 ns bound, arrival 0.85 ns), the reset's bound and the recovery and removal
-checks all meet at every corner. The fine code's path (at the clock tree's stage) is x's source
-mux (about 1.3 ns at ss -40 C), the 23-bit subtract (about 4.3 ns), the 23 x 9 multiply (about 8 ns,
-full adders at 1.2 to 1.3 ns each) and the clamp (about 4 ns): some 19 ns against 10. The sections
-m1 and m2 (mux, subtract, shift, add in one cycle, each feeding itself) miss by up to 3.1 ns at
-the cold corner.
+On the way (each a `make` of the flow, NUM_CORES = 2, on the commit named, to the clock tree's
+stage or beyond; the figures from OpenROAD with the ss -40 C Liberty alone on 4_cts.odb and
+placement parasitics, the worst register of each group, setup slack in ns; build/sta1/cts.tcl, a
+development script; the flow's own worst over its three corners in brackets):
 
-Tried at the clock tree's stage (the flow to `make cts` on copies; OpenROAD with each Liberty on
-4_cts.odb and placement parasitics, ss -40 C; the stock run there gave fine -9.38, m1 -3.24, m2
--2.15, dsm2 -0.43 ns), none kept:
-- synthesis mapped against the ss -40 C Liberty (LIB_FILES overridden): fine -9.48, m1 -3.74, m2
-  -2.28: no gain;
-- the flow's arithmetic swapping (SWAP_ARITH_OPERATORS = 1, OPENROAD_HIERARCHICAL = 1, no
-  ADDER_MAP_FILE): fine -8.76, m1 -2.27, m2 -1.12, and new misses in gaintrim's divider (-0.94),
-  seq's gear (-0.42), acc (-0.14) and lockdet (-0.05);
-- the sections rewritten with no subtract ahead of the add ((xs - m1) >>> s1 = (xs >> s1) -
-  (m1 >> s1) - [low bits of m1 not 0], three operands through one row of full adders and one add;
-  the same registers as fine.sv over 2,000,000 random cycles in Icarus) and dsm2 with the
-  rounding's half in its error terms (the same over 3,000,000 cycles and every error state): m1
-  -4.27, m2 -1.96, dsm2 -0.03 in the stock flow, -4.28, -1.96, +0.09 mapped against the ss -40 C
-  Liberty and -1.70, -2.47, -0.05 with the register below: within the mapping's spread of about
-  1 ns, no robust gain;
-- a register after d = xs - m2, so that the multiply and the clamp have a cycle of their own (the
-  fine code one edge later, at the DAC level's edge; the code of fine.sv delayed by one edge to
-  the bit, 400,000 random cycles in Icarus; on the rewritten sections, mapped against the ss -40 C
-  Liberty): the fine code still misses by 5.12 ns at ss -40 C
-  (3.31 at ss 100 C): the multiply, its final add and the clamp alone take about 14.6 ns there.
-So the fine path does not close with one register: its 23 x 9 multiply needs two or three stages
-of its own or a narrower product, each stage a further edge of latency, which FinePath, the
-loop's transfer (docs/model.md, "The fine path in the loop": the fine code's latency, one edge
-under the level's, is what the path is for) and the transistor runs would follow. The logic is
-unchanged here, and the bench prints the negative slack.
+| commit | fine.y (m1) | fine.z (m2) | the product's words | fine's code | the digits | dsm2 | gaintrim | acc, seq, lockdet |
+|---|---|---|---|---|---|---|---|---|
+| 92700ff (the digits counted serially from g in one cycle) | -0.33 | -1.07 | -0.00 | +0.55 | -9.31 | -0.13 | -0.02 | +0.94, +1.04, +0.82 (-9.24) |
+| e15fc0f (the digits in two steps, the sections' carry in the free bit) | -0.13 | -0.50 | +0.34 | +0.09 | +2.0 | -0.17 | -0.16 | +0.96, +1.41, +0.76 (-0.41) |
+| 552b65c (ABC's adders, dsm2's E registered) | +0.07 | -0.20 | +0.81 | +0.12 | +1.6 | -0.71 (E) | +0.08 | -0.01, -0.17, 0.00 (-0.70) |
+| 274359d (the platform's adders, dsm2's u form) | -0.08 | +0.02 | +0.61 | +0.74 | +1.5 | +0.05 | -0.06 | +0.32, +0.97, +1.42 (-0.06) |
+| 1e10235 (no four-input OR and NOR) | +0.01 | -0.13 | +0.03 | +0.19 | +2.0 | +0.29 | -0.03 | +1.06, +0.56, +1.18 (-0.06) |
+
+The run of e15fc0f went on through global routing (634 s, of which pin access 369 s on one
+thread; after its repair -0.865 ns, worst at dsm2's level, 24 endpoints) and was stopped in
+detailed routing's own pin access, still running after 4 minutes; the runs of 552b65c and
+274359d were stopped after the clock tree's stage, when its figures had shown the next change.
+
+**Before: the run of 6a37c64** (`signoff sim signoff/mdll.toml flow` on the working tree after
+commit 6a37c64 with the bench's files, 4 cores, the machine at a load of 7 to 10): period 10 ns,
+derate 5 %, setup -9.5525 ns, hold +0.1257 ns, 0 route violations (0 DRC, 0 antenna nets, 3 diodes);
+2343 s of wall time and 5859 s of CPU: global routing with its timing repair 646 s, detailed
+routing 987 s, the clock tree 245 s, placement 254 s, the rest under 3 minutes; 6434 cells after
+synthesis, 9561 instances routed (1207 timing-repair buffers). Per corner (OpenSTA, one Liberty on
+6_final.v, .spef and .sdc): fine's code -7.20 / -9.32 ns at ss 100 C / ss -40 C, m1 -1.68 / -3.14,
+m2 -0.83 / -2.26, dsm2's level -0.38 at ss -40 C, all met at ff -40 C; hold +0.176 / +0.188 /
++0.127 ns. The fine code's path was x's source mux, a 23-bit subtract, the 23 x 9 multiply (full
+adders at 1.2 to 1.3 ns each) and the clamp, some 19 ns; the sections a mux, a subtract, a shift
+and an add feeding themselves. What was tried on that tree without a gain (synthesis against the
+cold Liberty, the flow's arithmetic swapping, the sections with no subtract ahead of their add, a
+register after d = xs - m2 alone: the fine code still -5.12 ns) is in docs/failures/104's history;
+the fix, the fine code one edge later with its product in carry-save words, is "Fine path" above.
 
 ## Bench rtl (benches/rtl.py)
 
