@@ -162,9 +162,8 @@ module mdll_ctrl
     // The modulator's input is registered: the accumulator's adder and limit compare and the
     // modulator's clamp and error-feedback adder do not fit one 10 ns cycle at the slow corner
     // together. Latency: early sampled at edge n changes the code at edge n, the modulator's
-    // input at n + 1 and the DAC level at n + 2 (dfilt, in the transistor loop, has no such
-    // register: level at n + 1); a load of the preset at edge n reaches the modulator's input at
-    // n and the DAC level at n + 1.
+    // input at n + 1 and the DAC level and the fine code at n + 2; a load of the preset at edge n
+    // reaches the modulator's input at n and the DAC level and the fine code at n + 1.
     assign preset_use = preset_ovr_en ? preset_ovr : preset;
     // at a loading edge the accumulator takes preset_use (acc's din), and dsm_x takes its top bits
     // at the same edge: msb still holds the code before the load

@@ -120,7 +120,7 @@ package mdll_pkg;
     localparam int ACQ_SHIFT = 2;
     localparam int ACQ_FLIPS = 4;
     // Acquisition blanking: for this many reference cycles after the load of the preset (seq.sv
-    // holds acc_load; dfilt.sv after its reset release) the accumulator does not step and the
+    // holds acc_load) the accumulator does not step and the
     // reversals do not count; the modulator and the DAC run at the preset; then the gear above.
     // In the first 10 to 20 cycles after the loop closes the edge error is the closing transient
     // (the first realignment's phase step, the tuning path settling from the trim's level 7 or

@@ -17,8 +17,8 @@ parameters (`ctrl_params`): from its reset release it goes straight to S_ACQ (bi
 start, band search and gain trim skipped), loads the preset, blanks for ACQ_BLANK edges and then
 steps at K << gear, down to K, with the lock watch of the product: the loop datapath of the
 product, with the calibration that this bench makes by simulation in its place. Latency: early
-sampled at edge n changes the code at edge n, the modulator's input at n + 1 and the DAC level at
-n + 2 (the fine code at n + 1), as rtl/dfilt.sv's was before it (tandemrail.model.LoopLogic).
+sampled at edge n changes the code at edge n, the modulator's input at n + 1 and the DAC level and
+the fine code at n + 2 (tandemrail.model.LoopLogic).
 
 The IDAC inputs therefore see the edges and drive of a kit buffer on VDD/VSS, never an ideal
 bridge. Tool facts this relies on (shared/known.md): d_cosim maps the module's ports in declaration

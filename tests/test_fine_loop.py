@@ -204,19 +204,21 @@ def test_supply_plant_table_mode_is_the_one_pole_plant():
 
 
 def test_loop_logic_from_the_calibration_registers():
-    # code0 level 7, x0 at MID_LEVEL: edge 1 loads the preset and takes dsm_x from level 7, edge
-    # 2 takes the preset into dsm_x, edge 3 the preset's level and the fine code's step
+    # code0 level 7, x0 at MID_LEVEL: edge 1 loads the preset and takes it into dsm_x (the
+    # loading edge puts the loaded code on the modulator's input), still showing level 7 and the
+    # fine path's code of before; edge 2 gives the preset's level and the fine code's step, one
+    # edge after dsm_x, with the level of the same x
     pkg = {**m.read_pkg(ROOT / "rtl" / "mdll_pkg.sv"),
            "ACQ_SHIFT": 2, "ACQ_FLIPS": 4, "ACQ_BLANK": 16}
     preset = int(5.4 * m.LEVEL_CODES)
     logic = m.LoopLogic(preset, 12, pkg, m.FinePath(4, 3, 144, x0=7 * 1024),
                         code0=7 * m.LEVEL_CODES, x0=7 * 1024)
     e1 = logic.edge(0)
-    assert e1 == (7, 64) and logic.code == preset and logic.dsm_x == 7 * 1024
+    assert e1 == (7, 64) and logic.code == preset and logic.dsm_x == preset >> 4
     e2 = logic.edge(0)
-    assert e2 == (7, 64) and logic.dsm_x == preset >> 4
-    e3 = logic.edge(0)
-    assert e3[1] == 0                                       # -1.6 level x 576 codes: clamped
+    assert e2[0] in (5, 6) and logic.dsm_x == preset >> 4
+    assert e2[1] == 0                                       # -1.6 level x 576 codes: clamped
+    e3 = e2
     levels = [e3[0]] + [logic.edge(0)[0] for _ in range(39)]
     assert abs(np.mean(levels) - 5.4) < 0.1
     # the default start (the bypass) is as before: the fine path settled at the preset

@@ -209,7 +209,7 @@ def rtl_files() -> list[str]:
 
 
 def test_every_rtl_file_in_the_bench():
-    on_disk = {p.name for p in (ROOT / "rtl").glob("*.sv")} - {"dfilt.sv"}
+    on_disk = {p.name for p in (ROOT / "rtl").glob("*.sv")}
     assert on_disk == set(bench.LOGIC)
 
 
