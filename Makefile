@@ -36,13 +36,20 @@ test: pytest signoff
 
 SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))
 
+# Jobs a configuration's signoff runs at once (its -j; the default is one a core). signoff/mdll.toml
+# starts the loop's six points first, and each holds its job for 30 to 80 minutes: at one job a core
+# the flow and one more job would share what is left, one bench point at a time. At 12 every other
+# bench runs beside them at niceness 4 (tandemrail/benchcpu.py), taking the cores that the loop's
+# processes leave (docs/ci.md).
+SIGNOFF_JOBS_mdll := -j 12
+
 signoff: layout | build
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
 
 signoff-run-%: | build
 	@echo "== $(SIGNOFF) run signoff/$*.toml"
-	@start=$$(date +%s); $(SIGNOFF) run signoff/$*.toml > build/signoff-$*.log 2>&1; \
+	@start=$$(date +%s); $(SIGNOFF) run signoff/$*.toml $(SIGNOFF_JOBS_$*) > build/signoff-$*.log 2>&1; \
 	  cat build/signoff-$*.log; echo "(signoff/$*.toml: $$(( $$(date +%s) - start )) s of wall time)"; \
 	  tail -n 1 build/signoff-$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
