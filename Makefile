@@ -38,10 +38,13 @@ SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))
 
 # Jobs a configuration's signoff runs at once (its -j; the default is one a core). signoff/mdll.toml
 # starts the loop's six points first, and each holds its job for 30 to 80 minutes: at one job a core
-# the flow and one more job would share what is left, one bench point at a time. At 12 every other
-# bench runs beside them at niceness 4 (tandemrail/benchcpu.py), taking the cores that the loop's
-# processes leave (docs/ci.md).
-SIGNOFF_JOBS_mdll := -j 12
+# the flow and one more job would share what is left, one bench point at a time. At 10 three more
+# jobs run beside them at niceness 4 (tandemrail/benchcpu.py), taking the cores that the loop's
+# processes leave. Every ngspice process holds some 600 MB (the kit's models; 670 MB for the
+# extracted ring), and the machine has 23 GB: at most 6 x 3 loop processes early in the run, 3 x 3
+# of bench osc's, 4 of bench ring's and the flow stay under 21 GB (docs/ci.md).
+SIGNOFF_JOBS_mdll := -j 10
+SIGNOFF_JOBS_xro := -j 4
 
 signoff: layout | build
 	@echo "== signoff/pending (open items)"; cat signoff/pending

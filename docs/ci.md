@@ -10,10 +10,15 @@ time, from the cpu.json that every bench leaves in its run folder (tandemrail/be
   core (its -j, by default every core), and runs the faults last, after every spec run has ended.
   The locked limits list the closed loop's rows first and the flow's second, so the loop's six
   points and the flow start first.
-- signoff/mdll.toml runs with -j 12 (Makefile, SIGNOFF_JOBS_mdll): the loop's six points hold six
-  jobs for 30 to 80 minutes each, and at one job a core (-j 8) the flow and one more job would
-  share what is left, every other bench point waiting its turn behind them (seen in the first
-  minutes of a CI command's run of f173887's successor, stopped and started again with -j 12).
+- signoff/mdll.toml runs with -j 10 and signoff/xro.toml with -j 4 (Makefile, SIGNOFF_JOBS_mdll and
+  SIGNOFF_JOBS_xro). The loop's six points hold six jobs for 30 to 80 minutes each: at one job a
+  core (-j 8) the flow and one more job would share what is left, every other bench point waiting
+  its turn behind them (seen in the first minutes of a CI command's run at the default -j, stopped).
+  Memory bounds the rest: every ngspice process holds some 600 MB (the kit's models; 670 MB for
+  the extracted ring), and a run at -j 12 and -j 8 held 23 processes and 15.2 GB of the machine's
+  23 GB ten minutes in, before bench osc's three-deck phases; at -j 10 and -j 4 the worst case
+  (6 x 3 loop processes early on, 3 x 3 of bench osc's, 4 of bench ring's and the flow's) stays
+  under some 21 GB.
 - Every bench but loop lowers its own scheduling priority (niceness 4, tandemrail/benchcpu.py):
   the loop's points are the longest chains (one ngspice process each through most of a run), and
   at equal priority the twelve to twenty processes that share the 8 cores early in the run would
