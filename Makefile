@@ -97,7 +97,8 @@ ripple: | build
 
 # The detector's offset over 200 mismatch samples at tt, ss and ff, outside CI (row detector_offset
 # holds 30): bench detector with --samples 200 on every core, then the mean, sigma and worst of each
-# corner (benches/mismatch.py; build/mismatch/mismatch.csv). docs/runs/mismatch.md records the runs.
+# corner (benches/mismatch.py; build/mismatch/mismatch.csv). It has not been run yet (signoff/pending,
+# make-mismatch), so no record of it exists.
 mismatch: | build
 	$(SIGNOFF) sim signoff/mdll.toml detector --samples 200 -j $$(nproc) --out build/mismatch
 	$(PYTHON) benches/mismatch.py build/mismatch
