@@ -28,3 +28,23 @@ time, from the cpu.json that every bench leaves in its run folder (tandemrail/be
 - A bench's bound (`minutes` in signoff/mdll.toml and signoff/xro.toml) is at least three times
   the longest wall time that bench showed in a whole CI command's run, where it has finished in
   one; it only stops a stuck run.
+
+## The CI command's run of ef1a163 (2026-12-21, from 19:33, the 8-core machine, nothing else running)
+
+`bash .ci/run` on a clean clone beside a copy of ../shared, an empty HOME: exit 0 after 5292 s
+(88.2 minutes). pytest 69 s (657 passed); signoff/mdll.toml SIGNOFF OPEN in 5217 s (spec 4995 s,
+faults 221 s after it); signoff/xro.toml SIGNOFF PASS in 2653 s beside it. The benches recorded
+554.6 CPU-minutes (README, 'CI time', has the table); the loop's ff 50 MHz point, stopped at its
+80-minute bound, left no record (some 65 CPU-minutes at about 0.8 of a core).
+
+- The loop's six points started first (their run folders at 19:37), at niceness 0; each got some
+  0.7 to 0.8 of a core while the flow's four threads and the other benches ran beside them at
+  niceness 4. The points ended after 52 (tt 80 MHz) to 75 minutes (ff 80 MHz); ff 50 MHz at the
+  bound.
+- The flow ended last, after 83.2 minutes of wall time (detailed routing 44.5 minutes of it), and
+  set the end of the spec check; the faults then took 221 s.
+- Memory stayed under some 12 GB of the 23 GB at -j 10 and -j 4.
+- Against the budget (420 CPU-minutes, 60 minutes): over in both (signoff/pending ci-budget). The
+  bounds after this run: each bench's at least three times its longest wall time here, but for
+  loop (80 minutes) and flow (120 minutes), whose three times are more than CI's 120 minutes; their
+  comments in signoff/mdll.toml say so.

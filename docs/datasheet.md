@@ -11,8 +11,10 @@ at the same corner; its jitter figures are estimates (ngspice's devices are sile
 capacitance-only extraction; only the section "Drawn ring" comes from it (the other benches still
 simulate the schematic, with estimated wire loads where the layout now has its own).
 
-"The CI run" below is `bash .ci/run` on a clean clone of commit 9f5f376 (2026-12-21, the 8-core
-development machine, otherwise idle), the present design's, unless a section names another run.
+"The CI run" below is `bash .ci/run` on a clean clone of commit ef1a163 (2026-12-21, the 8-core
+development machine, nothing else running; README, 'Results'), unless a section names another run.
+Its figures for bench osc, detector and reg equal those of the CI command's run of 76aed7b, which
+some sections below still cite, to the digit.
 
 ## Tuning range (bench osc, schematic)
 
@@ -83,12 +85,17 @@ dropout 38.66 / 34.38 / 55.78 mV, least PSRR 42.96 / 40.69 / 42.69 dB at tt / ss
 
 | Corner, fref | Random jitter, 10 kHz-40 MHz | Supply-induced jitter, 20 mVpp | Tracking bandwidth | Lock from reset |
 |---|---|---|---|---|
-| tt, 80 MHz | 2.65 ps rms | 7.04 ps pp | 0.471 MHz | 16.11 us |
-| tt, 50 MHz | 4.48 ps rms | 9.88 ps pp | 0.607 MHz | 24.06 us |
-| ss, 80 MHz | 2.48 ps rms | 5.32 ps pp | 0.357 MHz | 16.45 us |
-| ss, 50 MHz | 4.17 ps rms | 5.55 ps pp | 0.473 MHz | 24.62 us |
-| ff, 80 MHz | 2.92 ps rms | 9.09 ps pp | 0.554 MHz | 15.18 us |
-| ff, 50 MHz | 5.30 ps rms | 12.16 ps pp | 0.721 MHz | 23.88 us |
+| tt, 80 MHz | 2.36 ps rms | 7.10 ps pp | 0.483 MHz | 15.78 us |
+| tt, 50 MHz | 4.06 ps rms | 11.30 ps pp | 0.644 MHz | 24.06 us |
+| ss, 80 MHz | 2.21 ps rms | 5.32 ps pp | 0.361 MHz | 16.16 us |
+| ss, 50 MHz | 3.78 ps rms | 5.58 ps pp | 0.509 MHz | 25.24 us |
+| ff, 80 MHz | 2.60 ps rms | 9.50 ps pp | 0.582 MHz | 15.18 us |
+| ff, 50 MHz | 4.79 ps rms | 12.48 ps pp | 0.740 MHz | 23.90 us |
+
+The random jitter uses the realigned transfer in its discrete form over the eight edges of a
+reference cycle (docs/model.md section 1; 10 to 12 % under equation (1)'s limit form,
+docs/failures/105); the fine code one edge later and the fields 2 / 1 / 144 below 65 MHz
+(docs/logic.md 'Fine path') moved the bandwidth and the supply figure at 50 MHz.
 
 Lock time counts from reset release: bias 32 reference cycles, the regulator's soft start 512
 (6.4 us at 80 MHz, 1.2 times the regulator's 5.32 us at ss), the band search (32-cycle windows),
@@ -98,51 +105,53 @@ MHz 24.62 us, 1231 reference cycles).
 
 The supply figure holds the tuning path's transfer with its phase and the output buffer's and the
 reference path's delay slopes (docs/model.md, section 4). Phase noise by source:
-docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (development runs of the model,
-docs/runs/model.md run 12, on an earlier tree).
+docs/plots/phase_noise_tt_80MHz.png and phase_noise_tt_50MHz.png (bench model of the CI run).
 
 At 20 ripple frequencies a decade (`make ripple` on a clean clone of 5ce7cf2, docs/runs/ripple.md;
-the same model from each point's measured inputs) the worst is 12.158 ps pp at ff 50 MHz, 2.24
+the same model from each point's measured inputs, on the logic before the fine code moved; not
+run again) the worst is 12.158 ps pp at ff 50 MHz, 2.24
 MHz, and no point reads more than 0.034 ps above the table's 8-a-decade sweep:
 
 ![Supply ripple against its frequency, six points (model, schematic transfers)](plots/supply_ripple.png)
 
 ## Logic (bench rtl, RTL around the model's plant)
 
-The CI run met both of the logic's rows: 29 cases, 0 failures: lock at 50, 65 and 80 MHz from reset,
+The CI run met both of the logic's rows: 34 cases, 0 failures: lock at 50, 65 and 80 MHz from reset,
 references out of range raising cal_fail, a reference step with loss of lock, the registers, the
 gain trim's rule at both rates, a reset test with every output known. States, timing and the
 register map: docs/logic.md.
 
-## Closed loop on transistors (bench loop, schematic, development runs)
+## Closed loop on transistors (bench loop, schematic, the CI run)
 
-Calibration by simulation at the corner (band scan from a known operating point, settle decks
-continuing the running ring, the tuning path's DC table, the gain trim's K, a realigned deck with
-the step held at zero), then the closed loop with mdll_ctrl itself in d_cosim (start-up bypass,
-16 blanked cycles, acquisition gear, accumulator, modulator, fine path, lock watch), 170 reference
-cycles with a 0.1 % reference step after the lock window. The figures are of development runs on
-the select window of d1bdcc5 (`signoff sim` of a copy of signoff/mdll.toml with a 300-minute loop
-bound, docs/runs/loop.md runs 100-105), not of a CI run: a loop run takes 58 to 177 minutes of
-simulator CPU on the development machine under load, past the CI command's 45-minute bound
-(README). Agreement: the model at the calibration's open-loop gain and the DC table at the lock
-level (`python3 -m tandemrail.agree` on each run's folder, docs/model.md section 8).
+Calibration by simulation at the corner (band scan from a known operating point beside the tuning
+path's DC table, then the band and slope decks side by side, the gain trim's K, an alignment deck),
+the acquisition sized from the phase-domain model over 29 seeded starts, then the closed loop with
+mdll_ctrl itself in d_cosim (start-up bypass, 16 blanked cycles, acquisition gear, accumulator,
+modulator, fine path, lock watch), 2 + acquisition + 64 + 30 + 2 reference cycles with a 0.1 %
+reference step after the lock window (docs/runs/loop.md runs 115-120). Agreement: the model from
+the run's own state at the calibration's open-loop gain and the DC table at the lock level, its
+tuning path fitted with the ring's own stand-in (docs/model.md section 8).
 
 | Corner, fref | Run | Locked | Last 32 cycles: early / late, mean edge error (32 before) | Spur at fout +- fref | Power | Agreement (0.9 / 1.1 x gain) |
 |---|---|---|---|---|---|---|
-| tt, 80 MHz | 100 | 1 | 18 / 14, 1.69 ps (2.32 ps) | -45.24 dBc | 7.228 mW | 0.00 % (0.00 / 0.00) |
-| tt, 50 MHz | 103 | 1 | 16 / 16, 3.64 ps (4.08 ps) | -53.13 dBc | 6.421 mW | 0.00 % (0.00 / 0.00) |
-| ss, 80 MHz | 101 | 1 | 16 / 16, 1.75 ps (1.86 ps) | -49.92 dBc | 6.049 mW | 0.00 % (0.00 / 0.00) |
-| ss, 50 MHz | 102 | 1 | 17 / 15, 2.81 ps (3.00 ps) | -44.53 dBc | 5.374 mW | 0.00 % (0.00 / 0.00) |
-| ff, 80 MHz | 104 | 1 | 17 / 15, 2.23 ps (2.86 ps) | -46.80 dBc | 8.875 mW | 7.14 % (7.14 / 7.14) |
-| ff, 50 MHz | 105 | 1 | 15 / 17, 6.56 ps (5.90 ps) | -45.93 dBc | 8.013 mW | 16.67 % (33.33 / 28.57) |
+| tt, 80 MHz | 115 | 1 | 20 / 12, 1.71 ps (2.46 ps) | -45.45 dBc | 7.220 mW | 0.00 % |
+| tt, 50 MHz | 118 | **0** | the select check stopped the run (docs/failures/106) | - | - | - |
+| ss, 80 MHz | 116 | 1 | 17 / 15, 1.81 ps (1.73 ps) | -47.31 dBc | 6.052 mW | 0.00 % |
+| ss, 50 MHz | 117 | 1 | 18 / 14, 2.91 ps (3.55 ps) | -49.81 dBc | 5.370 mW | 0.00 % |
+| ff, 80 MHz | 119 | 1 | 15 / 17, 2.02 ps (1.90 ps) | -46.44 dBc | 8.883 mW | **27.78 %** (27.78 / 27.78) |
+| ff, 50 MHz | 120 | stopped at the bench's 80-minute bound | - | - | - | - |
+
+The development runs 100-105 of docs/runs/loop.md (the bench of before, with its held deck, on the
+logic before its fixes) locked at all six points; run 107 of this bench (before the logic's
+changes) locked at ff 50 MHz: 16 / 16, 5.73 ps, -45.37 dBc, 8.013 mW, 12.50 %.
 
 Power counts the 1.8 V rail over the lock window; the row power holds tt 80 MHz (limit 12 mW).
 On the select window of before (runs 62-65, 91-96) the spur at ss 80 MHz missed at -25.22 dBc
-(the window closed after the ring's next edge, docs/failures/87); the window of d1bdcc5 puts every
-point at -44.53 dBc or better, at the cost of 5 to 24 dB at tt 80, ss 50 and ff 80 MHz (the
+(the window closed after the ring's next edge, docs/failures/87); the window of d1bdcc5 put every
+point at -44.53 dBc or better in runs 100-105, at the cost of 5 to 24 dB at tt 80, ss 50 and ff 80 MHz (the
 window's opening kicks the mux output: at tt 80 MHz the cycle after each injection ends 10.6 ps
 early) and 0.17 to 0.31 mW. Plots: docs/plots/lock_transient_*.png and step_response_*.png
-(runs 100-105).
+of the CI run at tt 80, ss 80, ss 50 and ff 80 MHz (runs 115, 116, 117, 119).
 
 ## Fine path (fdac and rtl/fine.sv)
 

@@ -226,3 +226,22 @@ the ss 80 MHz run's closed loop grows from 170 to 262 cycles. The floor of the s
 stands: a loop run at ff 50 MHz cannot come near 25 CPU-minutes by shorter decks alone. Not run:
 the closed loop at tt 50, ss 50, ss 80 and ff 80 MHz on this bench (runs 109-113 stopped at it),
 and the six points side by side as CI runs them.
+
+## 2026-12-21, the six points in the CI command's run of ef1a163
+
+`bash .ci/run` on a clean clone of ef1a163 (the bench of 2b21055 with the logic's fixes of
+docs/failures/96-99 and the fine code one edge later, docs/failures/104), the six points side by
+side at niceness 0 beside the other benches (docs/ci.md); schematic. CPU from each run's own line.
+
+| # | Point | Calibration | Closed loop (cycles) | Result | CPU, wall |
+|---|---|---|---|---|---|
+| 115 | tt 80 MHz | band 3, level 5.415, K 15 | 177 | **locked 1** (early 20 / late 12; 1.71 ps, the 32 before 2.46 ps), spur_dbc -45.45, power_mw 7.220, agree_pct 0.00 | 38.0 min, 52.0 min |
+| 116 | ss 80 MHz | band 1, level 5.220, K 9 | 250 | **locked 1** (17 / 15; 1.81 ps, 1.73 ps), -47.31 dBc, 6.052 mW, 0.00 % | 43.0 min, 58.1 min |
+| 117 | ss 50 MHz | band 8, level 8.066, K 30 | 184 | **locked 1** (18 / 14; 2.91 ps, 3.55 ps), -49.81 dBc, 5.370 mW, 0.00 % | 42.8 min, 57.7 min |
+| 118 | tt 50 MHz | band 11, level 6.011, K 31; align left 1186 ps | 185 | **locked 0**: select check, a double select pulse at 232.85 ns after the ring ran uncaptured (docs/failures/106) | 47.6 min, 63.8 min |
+| 119 | ff 80 MHz | band 5, level 6.722, K 25 | 169 | **locked 1** (15 / 17; 2.02 ps, 1.90 ps), -46.44 dBc, 8.883 mW, agree_pct **27.78** (the model's code two cycles past the run's turn, then its re-acquisition) | 57.8 min, 75.0 min |
+| 120 | ff 50 MHz | band 15, level 7.001, K 49 | 178 | stopped in the closed loop by the bench's 80-minute bound: no figure | not recorded |
+
+The lock transients and step responses of runs 115, 116, 117 and 119 are docs/plots/
+lock_transient_* and step_response_* (tt 80, ss 80, ss 50, ff 80 MHz); those of tt 50 and ff 50
+MHz of the runs before were removed with the design they showed.
