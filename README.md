@@ -32,7 +32,7 @@ still goes through the slow filter.
 
 `bash .ci/run` on a clean clone of ef1a163 beside a copy of ../shared, with an empty HOME, on the
 8-core development machine with nothing else running (2026-12-21, from 19:33). The commits after
-it change documents, signoff/pending and Makefile comments only. Every row of the limits file is
+it change documents, plots, signoff/pending, Makefile comments and benches' bounds (`minutes`) only. Every row of the limits file is
 in that run, the closed loop's and the flow's too. Source of each figure: **extracted layout** (the
 drawn ring xro, Magic's capacitance-only extraction: bench ring's rows only), **schematic** (the
 transistor netlists of circuits/ with junction areas and estimated wire loads; the system benches
