@@ -45,7 +45,7 @@ C and 125 C.
 | Specification row | Limit | Figure in the CI command's run of ef1a163 | Source | Status |
 |---|---|---|---|---|
 | lock_typical (tt 80 MHz) | locked | 1: early 20 / late 12 of the last 32, mean edge error 1.71 ps (the 32 before 2.46 ps) | schematic | **met** |
-| lock (six points) | locked | tt 80, ss 80, ss 50, ff 80 MHz locked (ss 80: 17 / 15, 1.81 ps; ss 50: 18 / 14, 2.91 ps; ff 80: 15 / 17, 2.02 ps); **tt 50 MHz 0**: the run started 1186 ps from the reference edge, outside sel's window, and a double select pulse stopped it (docs/failures/106); **ff 50 MHz** stopped in its closed loop by the bench's 80-minute bound (calibrated: band 15, level 7.001, K 49; the model's acquisition 178 cycles; development run 107 of the bench before the logic's changes locked there, 16 / 16, 5.73 ps) | schematic | open |
+| lock (six points) | locked | tt 80, ss 80, ss 50, ff 80 MHz locked (ss 80: 17 / 15, 1.81 ps; ss 50: 18 / 14, 2.91 ps; ff 80: 15 / 17, 2.02 ps); **tt 50 MHz 0**: the run started 1186 ps from the reference edge, outside sel's window, and a double select pulse stopped it (docs/failures/106); **ff 50 MHz** stopped in its closed loop by the bench's 80-minute bound (calibrated: band 15, level 7.001, K 49; a closed loop of 178 cycles; development run 107 of the bench before the logic's changes locked there, 16 / 16, 5.73 ps) | schematic | open |
 | ref_spur | at most -35 dBc | -45.45 (tt 80), -47.31 (ss 80), -49.81 (ss 50), -46.44 dBc (ff 80); none at tt 50 and ff 50 MHz (not locked / not finished) | schematic | open |
 | agreement | at most 20 % | 0.00 (tt 80, ss 80, ss 50); **27.78 % at ff 80 MHz** (the model's code slews two cycles past the run's turn at cycle 27, then re-acquires at its 32nd equal decision); none at tt 50 and ff 50 MHz | model against schematic | open |
 | power (tt 80 MHz) | at most 12 mW | 7.220 mW | schematic | **met** |
