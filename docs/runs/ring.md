@@ -283,7 +283,7 @@ first (a rate deck of 10 periods at a guess of 0.9 GHz or 200 MHz from the kick,
 7.5 periods of the rate its edges gave while it shows fewer than 4 periods after the kick's edge)
 and sizes the record from that rate alone: 64 periods at 0.9 of it (71 of the ring's own periods),
 50 steps a period at 1.6 of it (80 of the ring's own). The windows (8 periods, 0.1 %, at least 3),
-MIN_CYCLES (20), the lead-in before the record, the retries, the corners, levels and rows are as before.
+MIN_CYCLES (20), the settling time before the record, the retries, the corners, levels and rows are as before.
 
 Commands, on 3ef8bd9 (`make layout` first; signoff extracts the cell itself, capacitance only),
 one point each, at most two at a time on the 8-core development machine with 7 to 13 other jobs
