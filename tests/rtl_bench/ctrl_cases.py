@@ -392,11 +392,16 @@ def relocked(loop: Loop, after: list[dict], errors: list[str]) -> int | None:
         return None
     if after[back]["lol"]:
         errors.append("lol still up at the new lock")
+    ring_at_target(loop, after, errors)
+    return back
+
+
+def ring_at_target(loop: Loop, after: list[dict], errors: list[str]) -> None:
+    """The ring at 8 x the present fref, within 200 ppm, over the last 500 records."""
     tail = after[-500:]
     rel = sum(r["f_ring"] for r in tail) / len(tail) / (8 * loop.plant.fref_hz) - 1
     if abs(rel) > 2e-4:
         errors.append(f"ring {rel * 1e6:.0f} ppm off 8 x fref after the step")
-    return back
 
 
 @cocotb.test()
@@ -502,10 +507,7 @@ async def step_small_80mhz(dut):
     else:
         if any(r["lock"] != 1 for r in after):
             errors.append("no run was reported, yet lock fell after the step")
-        tail = after[-500:]
-        rel = sum(r["f_ring"] for r in tail) / len(tail) / (8 * loop.plant.fref_hz) - 1
-        if abs(rel) > 2e-4:
-            errors.append(f"ring {rel * 1e6:.0f} ppm off 8 x fref after the step")
+        ring_at_target(loop, after, errors)
     if any(r["lock"] != 1 for r in loop.trace[-500:]):
         errors.append("the lock did not hold over the last 500 cycles")
     preset = int(dut.u_gaintrim.preset.value)
