@@ -25,7 +25,10 @@ bench's acquisition is the worst start's, times MARGIN, plus the logic's entry e
 
 The model leaves out what the transistors add (the first realignment's kick on VDDR, the
 detector's offset and noise, the modulator's ripple on the edge): MARGIN covers them, and the
-bench's own lock figure still judges the transistors' window as the row defines it.
+bench's own lock figure still judges the transistors' window as the row defines it. It also takes
+every phase error within half a ring period as captured by the first realignment, which the
+transistors need not do: at tt 50 MHz in the CI command's run of ef1a163 a start 1186 ps from the
+reference edge (of a 2.50 ns period) fell outside sel's window (docs/failures/106).
 """
 from __future__ import annotations
 
