@@ -36,20 +36,20 @@ it change documents, plots, signoff/pending, Makefile comments and benches' boun
 in that run, the closed loop's and the flow's too. Source of each figure: **extracted layout** (the
 drawn ring xro, Magic's capacitance-only extraction: bench ring's rows only), **schematic** (the
 transistor netlists of circuits/ with junction areas and estimated wire loads; the system benches
-still simulate the ring's schematic, signoff/pending system-on-extracted-ring), **model** (the
-phase-domain model of tandemrail/model.py fed by this run's block measurements on the schematic at
-the same corner: every jitter figure from it is an estimate) or **RTL** / **routed logic**. "Every
-corner" is tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C; the range rows run each corner at -40
-C and 125 C.
+still simulate the ring's schematic, signoff/pending system-on-extracted-ring; on the drawn cell
+the select path fails and the loop does not lock), **model** (the phase-domain model of
+tandemrail/model.py fed by this run's block measurements on the schematic at the same corner: every
+jitter figure from it is an estimate) or **RTL** / **routed logic**. "Every corner" is tt 1.8 V 27
+C, ss 1.71 V 125 C, ff 1.89 V -40 C; the range rows run each corner at -40 C and 125 C.
 
 | Specification row | Limit | Figure in the CI command's run of ef1a163 | Source | Status |
 |---|---|---|---|---|
-| lock_typical (tt 80 MHz) | locked | 1: early 20 / late 12 of the last 32, mean edge error 1.71 ps (the 32 before 2.46 ps) | schematic | **met** |
+| lock_typical (tt 80 MHz) | locked | 1: early 20 / late 12 of the last 32, mean edge error 1.71 ps (the 32 before 2.46 ps) | schematic | met on the schematic; fails on the drawn cell |
 | lock (six points) | locked | tt 80, ss 80, ss 50, ff 80 MHz locked (ss 80: 17 / 15, 1.81 ps; ss 50: 18 / 14, 2.91 ps; ff 80: 15 / 17, 2.02 ps); **tt 50 MHz 0**: the run started 1186 ps from the reference edge, outside sel's window, and a double select pulse stopped it (docs/failures/106); **ff 50 MHz** stopped in its closed loop by the bench's 80-minute bound (calibrated: band 15, level 7.001, K 49; a closed loop of 178 cycles; development run 107 of the bench before the logic's changes locked there, 16 / 16, 5.73 ps) | schematic | open |
 | ref_spur | at most -35 dBc | -45.45 (tt 80), -47.31 (ss 80), -49.81 (ss 50), -46.44 dBc (ff 80); none at tt 50 and ff 50 MHz (not locked / not finished) | schematic | open |
 | agreement | at most 20 % | 0.00 (tt 80, ss 80, ss 50); **27.78 % at ff 80 MHz** (the model's code slews two cycles past the run's turn at cycle 27, then re-acquires at its 32nd equal decision); none at tt 50 and ff 50 MHz | model against schematic | open |
 | power (tt 80 MHz) | at most 12 mW | 7.220 mW | schematic | **met** |
-| range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | f_low / f_high / least overlap: tt -40 C 307.99 / 910.48 MHz / 87.24 %, tt 125 C 294.13 / 847.63 / 148.76, ss -40 C 262.94 / 855.76 / 54.71, ss 125 C 247.93 / 779.38 / 102.82, ff -40 C 358.05 / 963.48 / 105.09, ff 125 C 345.91 / 915.03 / 176.14 | schematic | **met** |
+| range_low, range_high, band_overlap (bench osc) | at most 400 MHz, at least 640 MHz, 20 % | f_low / f_high / least overlap: tt -40 C 307.99 / 910.48 MHz / 87.24 %, tt 125 C 294.13 / 847.63 / 148.76, ss -40 C 262.94 / 855.76 / 54.71, ss 125 C 247.93 / 779.38 / 102.82, ff -40 C 358.05 / 963.48 / 105.09, ff 125 C 345.91 / 915.03 / 176.14 | schematic | range_low, band_overlap **met**; range_high met on the schematic; fails on the drawn cell |
 | detector_offset (30 mismatch samples a corner, band 7) | at most 5 ps | worst 2.295 (tt), 3.388 (ss), 1.892 ps (ff) | schematic | **met** |
 | random_jitter, 10 kHz-40 MHz | at most 12 ps rms | 4.7862 ps (ff 50 MHz); 2.2071-4.0559 elsewhere (the realigned transfer in its discrete form, docs/failures/105) | model | **met** |
 | supply_jitter, 20 mVpp 100 kHz-50 MHz | at most 25 ps pp | 12.4846 ps (ff 50 MHz); 5.3170-11.2972 elsewhere | model | **met** |

@@ -199,11 +199,14 @@ same to the digit as `signoff run signoff/xro.toml` of 9e38a91.
 | ff, 125 C | 1213.23 MHz | 0.722 | 355.80 MHz | 0.856 |
 
 Both rows are met at every point: band 0 is 11 % over 640 MHz at ss -40 C, band 15 11 % under 400
-MHz at ff 125 C. The floorplan before (eb480fa, 54 to 90 fF of wiring a node) read 0.430 to 0.461
-of the bare schematic in band 0 and missed ring_fast at three points (docs/failures/94, 95). The
-multiplexer's two inputs are not yet drawn alike (FBP / FBN about 11 fF over REFP / REFN;
-signoff/pending, layout-xro). The system rows above (range, detector, jitter, loop) are still the
-schematic's: the extracted ring is not yet put back into benches osc, detector, model and loop.
+MHz at ff 125 C. The drawn cell fails in the system: div8 does not divide by 8 at the top of the
+range and sel makes no select pulse, so the loop does not lock on it; with the tuning path's VDDR,
+band 0 at level 12 stays under 640 MHz at ss 125 C. The floorplan before (eb480fa, 54 to 90 fF of
+wiring a node) read 0.430 to 0.461 of the bare schematic in band 0 and missed ring_fast at three
+points (docs/failures/94, 95). The multiplexer's two inputs are not yet drawn alike (FBP / FBN
+about 11 fF over REFP / REFN; signoff/pending, layout-xro). The system rows above (range, detector,
+jitter, loop) are still the schematic's: the extracted ring is not yet put back into benches osc,
+detector, model and loop.
 
 ## Not in this datasheet yet
 

@@ -142,6 +142,7 @@ to 774.01 MHz.
   inverter), so the reference path's inverter drives some 3 fF more than the feedback path's.
 - The taps' drains of half A cross the row on their lanes: sel's lsn 39.1 fF against lsp 27.6
   fF, div8's lsp 25.3 against lsn 21.4 fF (sel's WTAP pair 47.9 / 50.7 fF); refbuf's T and C
-  30.2 / 30.1 fF. The level shifters' timing is simulated on the schematic only.
+  30.2 / 30.1 fF. On the extraction these wires stop the select path: the level shifters do not
+  reach VDD in a half period, div8 miscounts at the top of the range, and sel's window never opens.
 - VDDR reaches the ring row's straps at its two ends only (met1 straps 0.3 um wide along the
   tiles, 184 um); no supply drop is extracted (capacitance only).
